@@ -1,0 +1,77 @@
+# rotrak architecture: the contract between blocks
+
+This page fixes what each block of rotrak does, its ports, its timing and its sizes' targets, so that
+each block can be designed and checked on its own bench and then dropped into the loop. The figures
+of the specification are defined in the specification, section "Rows and figures"; the ports are
+those of the blocks page, with the changes listed in `docs/blocks.md`.
+
+## Conventions
+
+- Supply `vdd` (the parameter `{vdd}`: 0.70 V at tt), ground `vss`. Digital controls swing rail to rail.
+- Devices: ASAP7 BSIM-CMG, `nmos_rvt`/`pmos_rvt` (also `_lvt`, `_slvt`), instance names start with
+  `N`, `l=20n` unless a longer channel is argued for, width by `nfin`.
+- Every resistor is written `R*{rscale}`, every capacitor `C*{cscale}` (ideal elements: the kit has
+  none), and every local net of a subcircuit carries `C... net vss {cwire}` (the wire load).
+- One block a file, `circuits/NAME.sp`, holding `.subckt NAME ...`; comments give the topology and
+  the reason for each size.
+- ngspice: `set num_threads=1`, trap, a max step of 2 ps or less on ASAP7.
+
+## Ring and injection timing
+
+The ring has three inverting stages: the injection multiplexer (a transmission-gate 2:1 mux followed
+by an inverter, so that the stage inverts) and two current-starved inverters.
+
+    y  = NOT( sel ? ref : fb )        inj_mux
+    out = NOT y  (starved stage 1)    the ring's output: its rising edge is the injected edge
+    fb  = NOT out (starved stage 2)   the mux's ring input: its rising edge is the Nth (natural) edge
+
+Within one ring period T = 6 d (d: a mean stage delay), taking an `out` rising edge at 0:
+`fb` falls at 1 d, `y` rises at 2 d, `out` falls at 3 d, `fb` rises at 4 d, `y` falls at 5 d,
+`out` rises at 6 d. While `fb` is low and `y` high (from 1 d to 4 d), switching the mux to `ref`
+(low) changes nothing; that is when `sel` may rise.
+
+Injection sequence, cycles counted by `out` rising edges R_k, injected edge R_N:
+
+1. The divider counts falling edges of `out`. `last` rises just after the falling edge of `out` in
+   cycle N-2 and falls just after the one in cycle N-1 (`last` changes within about 4 d of an `out`
+   falling edge, well before the next `fb` falling edge).
+2. `sel_gate` raises `sel` on the falling edge of `fb` in cycle N-1 (while `last` = 1 and
+   `inj_en` = 1): about half a ring period before the natural edge, so that a ring that is slow by up
+   to about T/2 still finds the window open when the reference edge comes.
+3. The ring's natural `fb` rising edge and the reference's rising edge both reach the PFD, gated by
+   `sel`; the mux passes `ref`, so `out` rises 2 d after the reference edge.
+4. `sel_gate` releases `sel` when `ref` and `out` are both high (about 2 d after the reference edge
+   plus the gate's own delay), before `fb` falls, so the mux hands back to the ring without a glitch.
+5. The PFD is held reset while `sel` is low. Reference first gives UP (the ring is slow, vctrl rises,
+   the ring speeds up), `fb` first gives DN. Where the ring is so slow that its own edge never comes
+   (the injected edge overtakes it), UP lasts until `sel` falls: the sign stays right.
+
+`inj_en` = 0 holds `sel` low: the ring free-runs (band search and Kd counting).
+
+## Blocks
+
+| block | ports (SPICE order) | function and targets |
+|---|---|---|
+| `inj_mux` | `vdd vss a ref sel y` | y = NOT(sel ? ref : a); both paths' delays as equal as sizing allows |
+| `starved_inv` | `vdd vss vctrl in out` | inverter starved by an NMOS whose gate is `vctrl` (higher vctrl, faster), lightly starved |
+| `cap_bank` | `vss node b0 b1 b2 b3 b4` | binary switched capacitors from `node` to `vss`; code 0 is fastest |
+| `ring` | `vdd vss vctrl ref sel b0 b1 b2 b3 b4 out fb` | the three stages, a bank on the stage nodes |
+| `divider` | `vdd vss clk nsel rstb div last` | TSPC, counts falling edges of `clk`; nsel = 0: N = 16, 1: N = 24; `div` is a clock at f/N for the logic; `rstb` = 0 resets |
+| `sel_gate` | `vdd vss last clk ref inj_en sel out` | set on the falling edge of `clk` (= ring `fb`) while `last`; reset while `ref` and `out` are high |
+| `pfd` | `vdd vss ref fb sel up upb dn dnb` | UP on the rising edge of (ref AND sel), DN on that of (fb AND sel), both reset after a delay once both are high, and held reset while sel is low |
+| `cpump` | `vdd vss vbn vbp up upb dn dnb c0 c1 c2 c3 c4 c5 out` | UP sources, DN sinks code x 0.5 uA (code 1 to 63) |
+| `lpf` | `vdd vss vbn iin vctrl fmid flo fhi` | integrating C on `iin`, unity-gain Sallen-Key around a differential-pair follower to `vctrl`; fmid/flo/fhi force the control to its mid, low, high voltage |
+| `bias` | `vdd vss en vbn vbp` | beta multiplier with start-up; en = 0 turns it off |
+| `outbuf` | `vdd vss in out` | inverter chain, non-inverting, driving 20 fF |
+| `rotrak_core` | `vdd vss ref clk_out div b0 b1 b2 b3 b4 c0 c1 c2 c3 c4 c5 nsel inj_en bias_en fmid flo fhi rstb` | the analog top |
+
+## Loop design values
+
+- Loop gain alpha = Kp Kd N, with Kp = Icp / Tref (A per second of phase error), Kd the change of one
+  ring period per volt of control (s/V), N the ratio. Design value **alpha = 2.0e-5 A/V**.
+- As Kd N is close to S Tref, where S is the ring's relative period change per volt, alpha is close
+  to Icp S: the pump code mostly corrects S between bands and corners. The ring aims at S of about
+  1 /V at mid control, which puts the code near 40 (20 uA).
+- Filter: F(s) = (4.2144 wc^3 / alpha) / (s (s^2 + 4.2677 wc s + 6.9529 wc^2)), wc = 2 pi 10 MHz.
+- Control range: the follower is linear over at least 0.25 to 0.55 V at tt; fmid, flo and fhi force
+  about 0.40, 0.30 and 0.50 V (ratios of vdd).
