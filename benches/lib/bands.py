@@ -1,0 +1,102 @@
+"""Band-table computations for the rotrak oscillator bench.
+
+Pure functions (numpy only), tested by tests/test_bands.py on cases with answers known in closed
+form.  Definitions follow the specification, section "Rows and figures", rows band_low, band_high
+and band_overlap.
+"""
+from __future__ import annotations
+
+import numpy as np
+
+BAND_LO_GHZ = 3.8
+BAND_HI_GHZ = 6.3
+
+
+def crossings(t, v, level, rising=True):
+    """Times at which v crosses `level` (rising or falling), linearly interpolated."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float) - level
+    if t.shape != v.shape or t.ndim != 1:
+        raise ValueError("t and v must be 1-D arrays of one length")
+    if rising:
+        idx = np.nonzero((v[:-1] < 0) & (v[1:] >= 0))[0]
+    else:
+        idx = np.nonzero((v[:-1] > 0) & (v[1:] <= 0))[0]
+    dv = v[idx + 1] - v[idx]
+    frac = -v[idx] / dv
+    return t[idx] + frac * (t[idx + 1] - t[idx])
+
+
+def frequency(t, v, level, t_start, n_min=4, rising=True):
+    """Mean frequency from the rising crossings of `level` after t_start.
+
+    The mean of the periods between the first and the last crossing after t_start is
+    (last - first) / (count - 1).  Raises ValueError when fewer than n_min periods are found.
+    """
+    tc = crossings(t, v, level, rising)
+    tc = tc[tc >= t_start]
+    if len(tc) < n_min + 1:
+        raise ValueError(f"only {max(len(tc) - 1, 0)} periods after t = {t_start:g} s "
+                         f"(need {n_min})")
+    return (len(tc) - 1) / (tc[-1] - tc[0])
+
+
+def band_edges(table):
+    """Lower and upper edge of each band: the smaller and larger of its frequencies at the two ends
+    of the control range.  `table` maps code -> (f_at_low_end, f_at_high_end)."""
+    return {c: (min(fl, fh), max(fl, fh)) for c, (fl, fh) in table.items()}
+
+
+def band_low(table):
+    """Least lower edge over all bands (row band_low)."""
+    return min(lo for lo, _ in band_edges(table).values())
+
+
+def band_high(table):
+    """Greatest upper edge over all bands (row band_high)."""
+    return max(hi for _, hi in band_edges(table).values())
+
+
+def band_overlap_pct(table, lo=BAND_LO_GHZ, hi=BAND_HI_GHZ):
+    """Row band_overlap: bands that reach into [lo, hi], sorted by centre; for each band and the
+    next above it, 100 (upper edge of the lower - lower edge of the upper) / lower edge of the
+    upper; the least.  Returns (least, list of (code_lower, code_upper, pct)).
+
+    Raises ValueError when fewer than two bands reach into the window (no pair to judge).
+    """
+    edges = band_edges(table)
+    inside = [(c, e) for c, e in edges.items() if e[1] >= lo and e[0] <= hi]
+    if len(inside) < 2:
+        raise ValueError("fewer than two bands reach into the window")
+    inside.sort(key=lambda ce: (0.5 * (ce[1][0] + ce[1][1]), ce[0]))
+    pairs = []
+    for (c1, (l1, h1)), (c2, (l2, h2)) in zip(inside[:-1], inside[1:]):
+        pairs.append((c1, c2, 100.0 * (h1 - l2) / l2))
+    return min(p[2] for p in pairs), pairs
+
+
+def kd_and_s(v, f):
+    """Kd = d(period)/d(vctrl) and S = Kd / T at the middle point of three (v, f) samples.
+
+    The derivative at the middle point is that of the parabola through the three points (exact for
+    a quadratic period curve).  Returns (Kd in s/V, S in 1/V, T in s)."""
+    v = np.asarray(v, dtype=float)
+    T = 1.0 / np.asarray(f, dtype=float)
+    if v.shape != (3,) or not (v[0] < v[1] < v[2]):
+        raise ValueError("need three increasing control voltages")
+    coef = np.polyfit(v, T, 2)
+    kd = 2 * coef[0] * v[1] + coef[1]
+    return kd, kd / T[1], T[1]
+
+
+def nearest_band(f_mid, target):
+    """Code whose frequency at mid control is nearest the target, and its relative error."""
+    code = min(f_mid, key=lambda c: abs(f_mid[c] - target))
+    return code, (f_mid[code] - target) / target
+
+
+def band_steps(f_mid):
+    """Relative step between neighbouring bands at mid control, sorted by frequency:
+    list of (f_lower, f_upper, step) with step = f_upper / f_lower - 1."""
+    fs = sorted(f_mid.values())
+    return [(a, b, b / a - 1.0) for a, b in zip(fs[:-1], fs[1:])]

@@ -1,0 +1,42 @@
+* rotrak_core: the analog top of rotrak (an injection-locked ring clock multiplier, a multiplying DLL).
+*
+* Ports (SPICE order): vdd vss ref clk_out div b0 b1 b2 b3 b4 c0 c1 c2 c3 c4 c5 nsel inj_en bias_en
+*                      fmid flo fhi rstb
+*
+* Topology (docs/architecture.md gives the contract and the injection timing):
+*   bias      beta multiplier; vbn/vbp feed the charge pump's DAC and the filter's follower.
+*   ring      inj_mux (y = NOT(sel ? ref : fb)) and two starved inverters (out, fb), 5-bit banks.
+*   divider   TSPC /16 or /24 clocked by the ring's out; `last` marks the cycle before injection.
+*   sel_gate  raises sel on fb's falling edge in the last cycle, drops it once ref and out are high.
+*   pfd       compares ref with fb while sel is high; reset delay against a dead zone.
+*   cpump     6-bit current DAC into the filter's integrating node iin.
+*   lpf       integrating capacitor, then a Sallen-Key biquad around a differential-pair follower;
+*             fmid/flo/fhi force the control voltage (preset and Kd measurement).
+*   outbuf    inverter chain from out to clk_out (20 fF load outside).
+* Every local net carries {cwire} to vss (the wire load; doubled in the rerun).
+* This file is included by the decks that use it (it is not a library cell): the leaf cells come
+* from the bench's netlist, and ring.sp is included beside it.
+.subckt rotrak_core vdd vss ref clk_out div b0 b1 b2 b3 b4 c0 c1 c2 c3 c4 c5 nsel inj_en bias_en
++ fmid flo fhi rstb
+Xbias vdd vss bias_en vbn vbp bias
+Xring vdd vss vctrl ref sel b0 b1 b2 b3 b4 out fb ring
+Xdiv  vdd vss out nsel rstb div last divider
+Xsel  vdd vss last fb ref inj_en sel out sel_gate
+Xpfd  vdd vss ref fb sel up upb dn dnb pfd
+Xcp   vdd vss vbn vbp up upb dn dnb c0 c1 c2 c3 c4 c5 iin cpump
+Xlpf  vdd vss vbn iin vctrl fmid flo fhi lpf
+Xbuf  vdd vss out clk_out outbuf
+* wire loads on the local nets
+Cw_vbn   vbn   vss {cwire}
+Cw_vbp   vbp   vss {cwire}
+Cw_vctrl vctrl vss {cwire}
+Cw_sel   sel   vss {cwire}
+Cw_out   out   vss {cwire}
+Cw_fb    fb    vss {cwire}
+Cw_last  last  vss {cwire}
+Cw_up    up    vss {cwire}
+Cw_upb   upb   vss {cwire}
+Cw_dn    dn    vss {cwire}
+Cw_dnb   dnb   vss {cwire}
+Cw_iin   iin   vss {cwire}
+.ends rotrak_core
