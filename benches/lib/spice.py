@@ -1,0 +1,91 @@
+"""Running ngspice from a bench script and reading what it wrote.
+
+A bench script writes a deck into its run folder, runs ngspice on it in batch mode (one thread:
+the .spiceinit that signoff provides through SPICE_USERINIT_DIR sets num_threads=1 and loads the
+BSIM-CMG osdi), and reads the binary raw file back. Every failure raises: a non-zero exit, an
+error line, a missing raw file or a transient that stopped short of its stop time.
+"""
+import os
+import subprocess
+
+import numpy as np
+
+
+class SimError(RuntimeError):
+    """A simulation that failed or did not reach its end."""
+
+
+def run(deck_path, log_path=None, timeout_steps=None):
+    """Run ngspice -b on deck_path in its folder; return the log text. Raise SimError on failure."""
+    folder = os.path.dirname(os.path.abspath(deck_path))
+    log_path = log_path or os.path.splitext(deck_path)[0] + ".log"
+    with open(log_path, "w") as log:
+        proc = subprocess.run(["ngspice", "-b", os.path.basename(deck_path)], cwd=folder,
+                              stdout=log, stderr=subprocess.STDOUT)
+    text = open(log_path, errors="replace").read()
+    if proc.returncode != 0:
+        raise SimError(f"ngspice exited {proc.returncode} on {deck_path}; see {log_path}")
+    for bad in ("Timestep too small", "singular matrix", "simulation(s) aborted",
+                "Error on line", "doAnalyses: iteration limit"):
+        if bad.lower() in text.lower():
+            raise SimError(f"ngspice reported '{bad}' on {deck_path}; see {log_path}")
+    return text
+
+
+def read_raw(path):
+    """Read an ngspice raw file (binary or ascii, real data). Return dict name -> numpy array."""
+    with open(path, "rb") as f:
+        data = f.read()
+    names, npoints, nvars, pos, binary = [], None, None, 0, None
+    while True:
+        end = data.index(b"\n", pos)
+        line = data[pos:end].decode("latin-1")
+        pos = end + 1
+        key = line.split(":", 1)[0].strip().lower()
+        if key == "no. variables":
+            nvars = int(line.split(":", 1)[1])
+        elif key == "no. points":
+            npoints = int(line.split(":", 1)[1])
+        elif key == "flags" and "complex" in line.lower():
+            raise SimError(f"{path}: complex data is not read here")
+        elif key == "variables":
+            for _ in range(nvars):
+                end = data.index(b"\n", pos)
+                parts = data[pos:end].decode("latin-1").split()
+                pos = end + 1
+                names.append(parts[1].lower())
+        elif key in ("binary", "values"):
+            binary = key == "binary"
+            break
+    if nvars is None or npoints is None or len(names) != nvars:
+        raise SimError(f"{path}: unreadable header")
+    if binary:
+        arr = np.frombuffer(data, dtype="<f8", count=npoints * nvars, offset=pos)
+        arr = arr.reshape(npoints, nvars)
+    else:
+        vals = data[pos:].decode("latin-1").split()
+        # ascii: index then nvars values per point
+        rows, i = [], 0
+        while i < len(vals) and len(rows) < npoints:
+            rows.append([float(v.split(",")[0]) for v in vals[i + 1:i + 1 + nvars]])
+            i += 1 + nvars
+        arr = np.array(rows)
+    if arr.shape[0] != npoints:
+        raise SimError(f"{path}: {arr.shape[0]} of {npoints} points")
+    return {n: arr[:, k].copy() for k, n in enumerate(names)}
+
+
+def check_reached(time, tstop, what="transient"):
+    """Raise SimError unless the transient's last point is at its stop time."""
+    if len(time) == 0 or time[-1] < tstop * (1 - 1e-6):
+        last = time[-1] if len(time) else float("nan")
+        raise SimError(f"{what} stopped at {last:.4e} s, short of {tstop:.4e} s")
+
+
+def env_corner():
+    """The corner's settings from signoff's environment; raise if a needed one is missing."""
+    need = ["SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"]
+    missing = [k for k in need if not os.environ.get(k)]
+    if missing:
+        raise SimError("not run by signoff: missing " + ", ".join(missing))
+    return {k[len("SIGNOFF_"):].lower(): v for k, v in os.environ.items() if k.startswith("SIGNOFF_")}
