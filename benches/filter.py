@@ -32,7 +32,6 @@ Any failed simulation or missing value exits non-zero.
 """
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -41,6 +40,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from benches.lib import poles  # noqa: E402
+from benches.lib import spice  # noqa: E402
 
 VMID = 0.40
 RBIG = 1e9
@@ -57,29 +57,6 @@ def env(name):
         raise RuntimeError(f"{name} is not set (run by signoff)")
     return v
 
-
-def run_ngspice(deck: Path):
-    log = deck.with_suffix(".log")
-    r = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent,
-                       stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    log.write_text(r.stdout)
-    bad = re.search(r"(?i)(timestep too small|singular matrix|no convergence|"
-                    r"error on line|unknown subckt|could not find|fatal|aborted)", r.stdout)
-    if r.returncode != 0 or bad:
-        raise RuntimeError(f"ngspice failed on {deck.name} (rc {r.returncode}"
-                           f"{', ' + bad.group(0) if bad else ''}); see {log}")
-    return r.stdout
-
-
-def check_cells(netlist: Path, names):
-    text = netlist.read_text().lower()
-    for name in names:
-        m = re.search(r"^\s*\.subckt\s+" + name + r"\b(.*?)^\s*\.ends", text, re.S | re.M)
-        if not m:
-            raise RuntimeError(f"the netlist {netlist} holds no .subckt {name}")
-        body = [ln for ln in m.group(1).splitlines()[1:] if ln.strip() and ln.strip()[0] in "nmx"]
-        if not body:
-            raise RuntimeError(f".subckt {name} in {netlist} holds no devices")
 
 
 def head(header, netlist, title):
@@ -122,7 +99,7 @@ quit
 .endc
 .end
 """)
-    run_ngspice(deck)
+    spice.run(str(deck))
     d = read_cols(data, 2)
     vin, vc = d[:, 0], d[:, 1]
     npts = int(round(vdd / 0.0025)) + 1
@@ -157,7 +134,7 @@ print v(vctrl) v(iin)
 .endc
 .end
 """)
-    out = run_ngspice(deck)
+    out = spice.run(str(deck))
     mv = re.search(r"^v\(vctrl\)\s*=\s*([-+0-9.eE]+)", out, re.M)
     mi = re.search(r"^v\(iin\)\s*=\s*([-+0-9.eE]+)", out, re.M)
     if not (mv and mi):
@@ -209,7 +186,7 @@ quit
 .endc
 .end
 """)
-    run_ngspice(deck)
+    spice.run(str(deck))
     d = read_cols(data, 2)
     t, v = d[:, 0], d[:, 1]
     if t[-1] < tstop * (1 - 1e-6):
@@ -236,7 +213,7 @@ def main():
     vdd = float(env("SIGNOFF_VDD"))
     work.mkdir(parents=True, exist_ok=True)
     try:
-        check_cells(Path(netlist), ["lpf", "bias"])
+        spice.check_cells(Path(netlist), ["lpf", "bias"])
         vmin, vmax, gmin, gmax, vset = reach(work, header, netlist, vdd)
         vset = mid_point(work, header, netlist, vset)
         vop, leak, f, h = ac(work, header, netlist, vset)

@@ -6,25 +6,34 @@ cscale cwire ndiv) and $SIGNOFF_NETLIST (the leaf cells) set; it includes circui
 circuits/rotrak_core.sp itself. It measures everything it needs from the netlist, in this order:
 
 1. The ring at this corner, in the core (injection off, the filter forced to its mid voltage),
-   at band codes found by bisection: the band whose frequency at mid control is nearest the
+   at band codes found by an interpolating search: the band whose frequency at mid control is nearest the
    target N x 250 MHz, as the sequencer will choose it.
 2. Kd at that band: the ring period with the control forced low and high (flo, fhi), and the
    control voltage measured there; the pump code that makes alpha = Kp Kd N its design value,
    Kp = Icp / Tref, Icp = code x 0.5 uA.
 3. The closed loop: ideal 250 MHz reference, the preset codes, the filter forced to mid until
-   the release, then free; trap with a max step of one 200th of the output period for the whole
-   run (ngspice keeps one max step per transient), up to `release + ACQ_NS + WINDOW_NS`.
-4. From the buffer's output: the per-cycle phase error e_k, the lock criterion, the spur, the
-   power and the static phase error, as the specification defines them (benches/lib/lockmeas.py).
+   the release, then free; trap throughout. ngspice keeps one max step per transient, so the run
+   has a max step of 2 ps (the step trap's limit, tool notes) during acquisition, and a step
+   pacer (an isolated sine source, see below) makes the step fine, over 200 steps an output cycle,
+   from COARSE_NS after the release to the stop time; the bench counts the steps and fails when
+   there are fewer than 200 a cycle there.
+4. From the buffer's output: the per-cycle phase error e_k over the whole run and the lock
+   criterion (benches/lib/lockmeas.py, as the specification defines them); then, over the part of
+   the lock window that has the fine step (at least 200 ns), the spur, the power and the static
+   phase error.
 
 It prints locked, spur_dbc, power_mw and static_phase_ps, plus a few figures of its own, and
-exits non-zero when ngspice failed or stopped short of its stop time, or a measure failed.
-With --plot DIR it also writes the lock transient plot (control voltage and e_k) to DIR.
+exits non-zero when ngspice failed or stopped short of its stop time, or a measure failed. When
+the loop does not lock it prints locked = 0 and none of the window's figures. It writes the lock
+transient (control voltage and e_k) as lock_N.png and e_k per cycle as cycles.csv in SIGNOFF_DIR.
+
+Measured run time of the closed loop (one ngspice thread): see the constant notes below.
 """
-import argparse
 import math
 import os
 import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -35,35 +44,49 @@ from lib import lockmeas  # noqa: E402
 TREF = 4e-9              # 250 MHz reference period
 ALPHA = 2.0e-5           # design value of alpha = Kp Kd N, A/V (docs/architecture.md)
 I_LSB = 0.5e-6           # pump DAC step, A
-RELEASE_NS = 10.0        # filter forced to mid until then
-ACQ_NS = 200.0           # lock must come within 600 ns of the release; this run allows ACQ_NS
-WINDOW_NS = 200.0        # and then holds at least this long (the specification asks for 200 ns)
+RELEASE_NS = 20.0        # filter forced to mid until then
+COARSE_NS = 150.0        # acquisition after the release, at the coarse max step
+FINE_NS = 220.0          # then the fine part, where the lock window's figures are taken
+MIN_WINDOW_NS = 200.0    # the specification asks the lock to hold at least 200 ns
+COARSE_TMAX = 2e-12      # the step trap allows 2 ps (tool notes); ASAP7 chains abort at 5 ps
+PACE_PER_PERIOD = 32     # pacer frequency / output frequency in the fine part
 ROOT = os.getcwd()
+
+
+# The deck starts from all nodes at 0 V (uic: the whole core has no operating point that
+# ngspice finds, see docs/failures/loop-operating-point.md) and ramps the supply and every
+# high control level up in RAMP; the bias starts within about 6 ns and the forced filter within
+# 10 ns (their benches).
+RAMP = "PWL(0 0 100p {vdd})"
+T_RSTB_NS = 10.0         # the divider is held in reset until then
+T_REF_NS = 2.0           # first reference edge
+FREE_T0 = 12e-9          # free runs: measured from here (bias and forcing settled) ...
+FREE_SPAN = 3e-9         # ... for this long
 
 
 def bits(value, n, prefix):
     """Voltage sources that set a control bus: prefix0..prefix{n-1} from an integer code."""
-    return "\n".join(f"V{prefix}{i} {prefix}{i} 0 {{{'vdd' if (value >> i) & 1 else 0}}}"
+    return "\n".join(f"V{prefix}{i} {prefix}{i} 0 {RAMP if (value >> i) & 1 else 0}"
                      for i in range(n))
 
 
 def core_deck(title, band, code, ndiv, controls, tstop, tmax, save, ref_on, extra=""):
     """A deck of rotrak_core with ideal sources. controls: dict of fmid/flo/fhi/inj_en values
     as SPICE source specs (DC values or PWL)."""
-    nsel = "{vdd}" if ndiv == 24 else "0"
-    ref = ("PULSE(0 {vdd} 2n 10p 10p 1.99n 4n)" if ref_on else "0")
+    nsel = RAMP if ndiv == 24 else "0"
+    ref = (f"PULSE(0 {{vdd}} {T_REF_NS}n 10p 10p 1.99n 4n)" if ref_on else "0")
     lines = [f"* {title}",
              f".include {os.environ['SIGNOFF_HEADER']}",
              f".include {os.environ['SIGNOFF_NETLIST']}",
              f".include {ROOT}/circuits/ring.sp",
              f".include {ROOT}/circuits/rotrak_core.sp",
-             "Vdd vdd 0 {vdd}",
+             f"Vdd vdd 0 {RAMP}",
              f"Vref ref 0 {ref}",
              bits(band, 5, "b"),
              bits(code, 6, "c"),
              f"Vnsel nsel 0 {nsel}",
-             "Vbias_en bias_en 0 {vdd}",
-             "Vrstb rstb 0 PWL(0 0 1n 0 1.01n {vdd})",
+             f"Vbias_en bias_en 0 {RAMP}",
+             f"Vrstb rstb 0 PWL(0 0 {T_RSTB_NS}n 0 {T_RSTB_NS + 0.01}n {{vdd}})",
              ]
     for name in ("inj_en", "fmid", "flo", "fhi"):
         lines.append(f"V{name} {name} 0 {controls.get(name, '0')}")
@@ -72,14 +95,13 @@ def core_deck(title, band, code, ndiv, controls, tstop, tmax, save, ref_on, extr
         " fhi rstb rotrak_core",
         "Cload clk_out 0 20f",
         "Cdiv div 0 1f",
-        # start the ring from an unbalanced state (the DC point of a ring is its metastable point)
-        ".ic v(xcore.fb)=0",
         extra,
+        ".option method=trap",
         ".control",
         "set num_threads=1",
         "set filetype=binary",
         f"save {save}",
-        f"tran 1p {tstop:.6e} 0 {tmax:.4e}",
+        f"tran 1p {tstop:.6e} 0 {tmax:.4e} uic",
         "write out.raw",
         ".endc",
         ".end", ""]
@@ -104,52 +126,95 @@ def run_core(name, **kw):
 def free_run(band, ndiv, force, vdd):
     """Free-running ring in the core (inj_en = 0), control forced by `force` (fmid/flo/fhi).
     Returns (frequency in Hz, mean control voltage)."""
-    tstop = 6e-9
+    tstop = FREE_T0 + FREE_SPAN
     data = run_core(f"free_b{band}_{force}", band=band, code=0, ndiv=ndiv,
-                    controls={force: "{vdd}", "inj_en": "0"}, tstop=tstop, tmax=2e-12,
+                    controls={force: RAMP, "inj_en": "0"}, tstop=tstop, tmax=2e-12,
                     save="v(clk_out) v(xcore.vctrl)", ref_on=False)
     t, v = data["time"], data["v(clk_out)"]
     ups = lockmeas.rising_crossings(t, v, vdd / 2)
-    ups = ups[ups > 2e-9]          # after the start-up transient
+    ups = ups[ups > FREE_T0]       # after the start-up of the bias, the forcing and the ring
     if len(ups) < 6:
         raise spice.SimError(f"free run band {band} {force}: only {len(ups)} output edges")
     freq = (len(ups) - 1) / (ups[-1] - ups[0])
-    sel = t > 2e-9
+    sel = t > FREE_T0
     vc = float(np.mean(data["v(xcore.vctrl)"][sel]))
     return freq, vc
 
 
 def pick_band(ndiv, vdd, log):
-    """Bisection over the 32 codes (code 0 fastest) for the band nearest the target at mid."""
+    """The band whose frequency at mid control is nearest the target (code 0 is fastest).
+
+    The ring's period is close to linear in the code (a binary bank), so the search interpolates:
+    codes 8 and 24 first, then the two codes around the interpolated target, then one code further
+    at a time until two neighbouring codes bracket the target. Runs of one round go in parallel,
+    one ngspice thread each."""
     target = ndiv / TREF
-    cache = {}
+    freq = {}
 
-    def f(b):
-        if b not in cache:
-            cache[b] = free_run(b, ndiv, "fmid", vdd)[0]
-            log(f"band {b:2d} at mid control: {cache[b] / 1e9:.4f} GHz")
-        return cache[b]
+    def measure(codes):
+        codes = sorted({c for c in codes if 0 <= c <= 31 and c not in freq})
+        with ThreadPoolExecutor(max_workers=max(1, len(codes))) as ex:
+            for c, (f, _) in zip(codes, ex.map(lambda c: free_run(c, ndiv, "fmid", vdd), codes)):
+                freq[c] = f
+                log(f"band {c:2d} at mid control: {f / 1e9:.4f} GHz")
 
-    lo, hi = 0, 31
-    if f(lo) < target or f(hi) > target:
-        raise spice.SimError(f"target {target / 1e9:.3f} GHz outside the bands at mid "
-                             f"({f(hi) / 1e9:.3f} to {f(lo) / 1e9:.3f} GHz)")
-    while hi - lo > 1:                     # invariant: f(lo) >= target > f(hi)
-        mid = (lo + hi) // 2
-        if f(mid) >= target:
-            lo = mid
-        else:
-            hi = mid
-    best = min((lo, hi), key=lambda b: abs(math.log(f(b) / target)))
-    return best, f(best)
+    measure([8, 24])
+    p8, p24 = 1 / freq[8], 1 / freq[24]
+    cstar = 8 + (1 / target - p8) * 16 / (p24 - p8)
+    c0 = int(min(max(math.floor(cstar), 0), 30))
+    measure([c0, c0 + 1])
+    for _ in range(32):
+        known = sorted(freq)
+        pair = [(a, a + 1) for a in known if a + 1 in freq and freq[a] >= target > freq[a + 1]]
+        if pair:
+            lo, hi = pair[0]
+            break
+        fastest, slowest = min(known), max(known)
+        if freq[slowest] >= target:          # every measured code is too fast: go slower
+            if slowest == 31:
+                raise spice.SimError(f"target {target / 1e9:.3f} GHz below band 31 at mid")
+            measure([slowest + 1])
+        elif freq[fastest] < target:         # every measured code is too slow: go faster
+            if fastest == 0:
+                raise spice.SimError(f"target {target / 1e9:.3f} GHz above band 0 at mid")
+            measure([fastest - 1])
+        else:                                # bracketed by codes that are not neighbours
+            a = max(c for c in known if freq[c] >= target)
+            measure([a + 1])
+    else:
+        raise spice.SimError("band search did not end")
+    best = min((lo, hi), key=lambda b: abs(math.log(freq[b] / target)))
+    return best, freq[best]
+
+
+def plot_lock(folder, corner, ndiv, t, vctrl, cyc, lk, t_rel):
+    """The lock transient: control voltage, and e_k per reference cycle, against time after release."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, (a1, a2) = plt.subplots(2, 1, figsize=(6.4, 4.4), sharex=True, dpi=100)
+    a1.plot((t - t_rel) * 1e9, vctrl, lw=0.8)
+    a1.set_ylabel("vctrl (V)")
+    a1.set_title(f"rotrak closed loop, transistors, {corner}, N = {ndiv}: lock transient", fontsize=9)
+    a2.plot((cyc.t_ref - t_rel) * 1e9, cyc.e * 1e12, ".-", ms=3, lw=0.6)
+    a2.axhline(10, color="0.5", lw=0.6, ls="--")
+    a2.axhline(-10, color="0.5", lw=0.6, ls="--")
+    if lk.locked:
+        a2.axvline(lk.lock_time * 1e9, color="g", lw=0.8, label="in lock from here")
+        a2.legend(fontsize=7, loc="upper right")
+    a2.set_ylabel("e_k (ps)")
+    a2.set_xlabel("time after release (ns)")
+    a2.set_ylim(-60, 60)
+    for a in (a1, a2):
+        a.grid(alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(os.path.join(folder, f"lock_{ndiv}.png"))
+    plt.close(fig)
 
 
 def main():
-    ap = argparse.ArgumentParser()
-    ap.add_argument("--plot", help="folder for the lock-transient PNG")
-    args = ap.parse_args()
     spice.env_corner()
-    ndiv = int(os.environ.get("SIGNOFF_NDIV", "0"))
+    ndiv = int(round(float(os.environ.get("SIGNOFF_NDIV", "0"))))
     if ndiv not in (16, 24):
         raise spice.SimError(f"SIGNOFF_NDIV must be 16 or 24, not {ndiv}")
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -164,8 +229,8 @@ def main():
     target = ndiv / TREF
     log(f"loop bench, corner {corner}, N {ndiv}, target {target / 1e9:.3f} GHz")
     band, fband = pick_band(ndiv, vdd, log)
-    flo, vlo = free_run(band, ndiv, "flo", vdd)
-    fhi, vhi = free_run(band, ndiv, "fhi", vdd)
+    with ThreadPoolExecutor(max_workers=2) as ex:
+        (flo, vlo), (fhi, vhi) = ex.map(lambda f: free_run(band, ndiv, f, vdd), ("flo", "fhi"))
     kd = (1 / fhi - 1 / flo) / (vhi - vlo)           # s/V, negative: higher control, faster
     code = int(round(ALPHA * TREF / (abs(kd) * ndiv * I_LSB)))
     code = min(max(code, 1), 63)
@@ -174,25 +239,68 @@ def main():
         f"{vlo:.3f} and {vhi:.3f} V, pump code {code}")
 
     tper = 1 / target
-    tmax = tper / 200
     t_rel = RELEASE_NS * 1e-9
-    tstop = t_rel + (ACQ_NS + WINDOW_NS) * 1e-9
-    fmid = f"PWL(0 {{vdd}} {t_rel:.4e} {{vdd}} {t_rel + 10e-12:.4e} 0)"
+    t_fine = t_rel + COARSE_NS * 1e-9
+    tstop = t_fine + FINE_NS * 1e-9
+    fpace = PACE_PER_PERIOD * target
+    fmid = f"PWL(0 0 100p {{vdd}} {t_rel:.4e} {{vdd}} {t_rel + 10e-12:.4e} 0)"
+    # The step pacer: an isolated sine source on a 1 ohm / 1 pF node, idle (0 V) until t_fine and
+    # then at PACE_PER_PERIOD times the output frequency, so that trap's truncation-error control
+    # takes about 7.5 steps per pacer cycle, i.e. over 200 steps a cycle of the output, in the
+    # fine part; before it the max step is COARSE_TMAX. It shares no node with the core and its
+    # current is not in i(vdd).
+    pacer = (f"Vpace pace 0 SIN(0 1 {fpace:.6e} {t_fine:.6e})\n"
+             "Rpace pace pacen 1\nCpace pacen 0 1p")
+    t0 = time.time()
     data = run_core("closed", band=band, code=code, ndiv=ndiv,
-                    controls={"fmid": fmid, "inj_en": "{vdd}"}, tstop=tstop, tmax=tmax,
-                    save="v(clk_out) v(ref) i(vdd) v(xcore.vctrl)", ref_on=True)
+                    controls={"fmid": fmid, "inj_en": RAMP}, tstop=tstop, tmax=COARSE_TMAX,
+                    save="v(clk_out) v(ref) i(vdd) v(xcore.vctrl)", ref_on=True, extra=pacer)
+    wall = time.time() - t0
     t = data["time"]
-    res = lockmeas.measure_loop(t, data["v(clk_out)"], data["v(ref)"], -data["i(vdd)"],
-                                vdd=vdd, ndiv=ndiv, t_release=t_rel)
-    log(f"closed loop: {len(t)} time points, lock at {res['lock_time_ns']} ns after release")
-    for k in ("locked", "spur_dbc", "power_mw", "static_phase_ps"):
-        print(f"{k} = {res[k]:.6g}")
+    fine = t >= t_fine
+    steps_per_cycle = (np.count_nonzero(fine) - 1) / ((tstop - t_fine) / tper)
+    log(f"closed loop: {len(t)} time points in {wall:.0f} s wall time; "
+        f"{steps_per_cycle:.0f} steps a cycle after {t_fine * 1e9:.0f} ns")
+    res = lockmeas.analyse(t, data["v(clk_out)"], data["v(ref)"], -data["i(vdd)"], vdd, ndiv,
+                           t_rel, t_stop=tstop)
+    cyc, lk = res["cycles"], res["lock"]
+    with open(os.path.join(os.environ["SIGNOFF_DIR"], "cycles.csv"), "w") as f:
+        f.write("# reference cycles of the closed loop: t_ref_ns, e_ps, count\n")
+        for k in range(len(cyc)):
+            f.write(f"{cyc.t_ref[k] * 1e9:.4f},{cyc.e[k] * 1e12:.4f},{cyc.count[k]:.0f}\n")
+    log(f"lock: {lk.locked} ({lk.reason or 'in lock'}), from "
+        f"{'-' if lk.lock_time is None else f'{lk.lock_time * 1e9:.1f} ns'} after release")
+    figures = {"locked": lk.locked}
+    if lk.locked:
+        # the figures of the lock window are taken where the step is fine (>= 200 a cycle)
+        w0 = max(lk.window[0], t_fine)
+        if lk.window[1] - w0 < MIN_WINDOW_NS * 1e-9:
+            raise spice.SimError(f"fine-step part of the lock window only "
+                                 f"{(lk.window[1] - w0) * 1e9:.1f} ns")
+        if steps_per_cycle < 200:
+            raise spice.SimError(f"only {steps_per_cycle:.0f} steps a cycle in the lock window")
+        tr = lockmeas.rising_crossings(t, data["v(ref)"], vdd / 2)
+        window = (w0, lk.window[1])
+        figures["static_phase_ps"] = 1e12 * lockmeas.static_phase(cyc, window)
+        sp = lockmeas.spur_dbc(t, data["v(clk_out)"], tr, ndiv, w0)
+        figures["spur_dbc"] = sp["spur_dbc"]
+        k0 = int(np.searchsorted(tr, w0 - 1e-15))
+        k1 = int(np.searchsorted(tr, window[1], side="right")) - 1
+        figures["power_mw"] = 1e3 * lockmeas.mean_power(t, vdd, -data["i(vdd)"], (tr[k0], tr[k1]))
+        figures["lock_time_ns"] = lk.lock_time * 1e9
+        log(f"figures over {window[0] * 1e9:.1f} to {window[1] * 1e9:.1f} ns: spur sidebands "
+            f"{sp['lower_dbc']:.2f} and {sp['upper_dbc']:.2f} dBc over {sp['n_cycles']} cycles")
+    plot_lock(os.environ["SIGNOFF_DIR"], corner, ndiv, t, data["v(xcore.vctrl)"], cyc, lk, t_rel)
+    for k, v in figures.items():
+        print(f"{k} = {v:.6g}")
     print(f"preset_band = {band}")
     print(f"preset_code = {code}")
     print(f"preset_error_pct = {100 * (fband / target - 1):.4g}")
     print(f"kd_ps_per_v = {kd * 1e12:.5g}")
-    if args.plot:
-        lockmeas.plot_lock(args.plot, corner, ndiv, t, data["v(xcore.vctrl)"], res)
+    print(f"sim_minutes = {wall / 60:.2f}")
+    if not lk.locked:
+        # the row lock reads locked = 0; the other rows of this run have no figure
+        log("not locked: spur, power and static phase are not measured")
     return 0
 
 

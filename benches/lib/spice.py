@@ -6,6 +6,7 @@ BSIM-CMG osdi), and reads the binary raw file back. Every failure raises: a non-
 error line, a missing raw file or a transient that stopped short of its stop time.
 """
 import os
+import re
 import subprocess
 
 import numpy as np
@@ -26,7 +27,8 @@ def run(deck_path, log_path=None, timeout_steps=None):
     if proc.returncode != 0:
         raise SimError(f"ngspice exited {proc.returncode} on {deck_path}; see {log_path}")
     for bad in ("Timestep too small", "singular matrix", "simulation(s) aborted",
-                "Error on line", "doAnalyses: iteration limit"):
+                "Error on line", "doAnalyses: iteration limit", "no convergence",
+                "unknown subckt", "could not find", "fatal"):
         if bad.lower() in text.lower():
             raise SimError(f"ngspice reported '{bad}' on {deck_path}; see {log_path}")
     return text
@@ -73,6 +75,18 @@ def read_raw(path):
     if arr.shape[0] != npoints:
         raise SimError(f"{path}: {arr.shape[0]} of {npoints} points")
     return {n: arr[:, k].copy() for k, n in enumerate(names)}
+
+
+def check_cells(netlist, names):
+    """Raise SimError when a needed .subckt is missing from netlist or holds no device."""
+    text = open(netlist).read().lower()
+    for name in names:
+        m = re.search(r"^\s*\.subckt\s+" + name + r"\b(.*?)^\s*\.ends", text, re.S | re.M)
+        if not m:
+            raise SimError(f"the netlist {netlist} holds no .subckt {name}")
+        body = [ln for ln in m.group(1).splitlines()[1:] if ln.strip() and ln.strip()[0] in "nmx"]
+        if not body:
+            raise SimError(f".subckt {name} in {netlist} holds no devices (cell not written yet)")
 
 
 def check_reached(time, tstop, what="transient"):

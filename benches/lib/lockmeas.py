@@ -1,0 +1,278 @@
+"""Lock measurements of the rotrak loop from sampled waveforms.
+
+Used by the behavioural loop (benches/behav/run_behav.py) and meant for the transistor loop bench.
+Definitions follow the specification, section 8 ("Rows and figures"):
+
+* Edges are the rising mid-supply crossings of a waveform, by linear interpolation between samples.
+* Reference cycle k: take the k-th rising crossing r_k of the reference; the injected edge of cycle k
+  is the first rising crossing of clk_out later than r_k + ref_offset (ref_offset defaults to 0:
+  the injected edge is the first output edge after the reference edge, which holds while the delay
+  from the reference edge to clk_out is shorter than one output period). Cycle k is made of the N
+  output periods that end at its injected edge, the last of them being the injected period:
+      e_k = mean(the N - 1 other periods) - (the injected period).
+  A ring that is slow between injections gives e_k > 0; a fast one e_k < 0.
+  count_k is the number of output edges from the injected edge of cycle k - 1 to that of cycle k
+  (N in lock; NaN for the first cycle).
+* In lock from cycle k0: every cycle k >= k0 has |e_k| <= tol (10 ps) and count_k = N, up to the
+  last complete cycle of the run. lock = 1 when such a k0 begins no later than 600 ns after release
+  and the span from the start of cycle k0 to the end of the last cycle is at least 200 ns. The count
+  condition rejects a ring that is not injected at all (its periods are all equal, e_k = 0) but runs
+  at another frequency.
+* Static phase error: |mean e_k| over the cycles of the lock window.
+* Spur: clk_out resampled uniformly (linear interpolation) over M >= 16 whole reference cycles,
+  from one reference rising crossing to the one M cycles later, with a periodic Hann window. The
+  record holds a whole number of reference cycles, so in lock the carrier and the 250 MHz sidebands
+  fall on bins (carrier at bin M N, sidebands at M N +- M); the Hann window keeps what is not
+  periodic in the record (residual settling of the loop, the ends) from leaking onto those bins
+  with the rectangular window's slow sidelobe decay (-6 dB/octave against -18 dB/octave). The
+  resampling rate is 256 points per output period by default, so that the harmonics of a
+  square-ish clock that alias back near the carrier are negligible (at 64 points a period, a
+  square wave with 10 ps edges moved a J1/J0 sideband by 0.3 dB). Each
+  line's power is the sum over its bin and the two next to it (the Hann main lobe), the same factor
+  for every line, so ratios are exact for lines on bins. spur = the larger of the two sidebands,
+  in dBc.
+* Power: mean of vdd x supply current over the lock window (trapezoidal integration over the
+  samples, divided by the window's length). The supply current is positive when the supply
+  delivers it (ngspice's i(Vdd) is negative then: pass -i(Vdd)).
+
+Every function raises LockMeasError on missing or unusable data; none returns a silent zero.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+
+import numpy as np
+
+
+class LockMeasError(ValueError):
+    """Missing or unusable data for a lock measurement."""
+
+
+def _as_series(t, v, name="v"):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or v.ndim != 1:
+        raise LockMeasError(f"{name}: time and values must be 1-D")
+    if t.size < 2 or t.size != v.size:
+        raise LockMeasError(f"{name}: need at least two samples and as many values as times "
+                            f"(got {t.size} times, {v.size} values)")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise LockMeasError(f"{name}: non-finite samples")
+    if np.any(np.diff(t) < 0):
+        raise LockMeasError(f"{name}: time is not non-decreasing")
+    return t, v
+
+
+def rising_crossings(t, v, level):
+    """Times at which v rises through level, by linear interpolation between samples.
+
+    A crossing is counted where one sample is below level and the next at or above it.
+    Raises LockMeasError when there is none.
+    """
+    t, v = _as_series(t, v)
+    if not np.isfinite(level):
+        raise LockMeasError("level must be finite")
+    i = np.nonzero((v[:-1] < level) & (v[1:] >= level))[0]
+    if i.size == 0:
+        raise LockMeasError(f"no rising crossing of {level:g}")
+    dt = t[i + 1] - t[i]
+    dv = v[i + 1] - v[i]
+    return t[i] + (level - v[i]) * dt / dv
+
+
+@dataclass
+class Cycles:
+    """Per reference cycle k: see the module's docstring."""
+    n_div: int
+    t_ref: np.ndarray      # reference rising crossing r_k
+    t_begin: np.ndarray    # first edge of the cycle's N periods
+    t_inj: np.ndarray      # injected edge (end of the cycle)
+    e: np.ndarray          # e_k, s
+    inj_period: np.ndarray  # the injected period, s
+    mean_other: np.ndarray  # mean of the N - 1 others, s
+    count: np.ndarray      # output edges since the previous cycle's injected edge (NaN for k = 0)
+
+    def __len__(self):
+        return int(self.e.size)
+
+
+def cycle_errors(t_out, t_ref, n_div, ref_offset=0.0):
+    """Per-cycle phase errors e_k from output and reference rising-crossing times.
+
+    t_out, t_ref: sorted rising-crossing times (e.g. from rising_crossings) of clk_out and ref.
+    n_div: N. Reference edges whose cycle is incomplete (fewer than N output periods before the
+    injected edge, or no output edge after them) are skipped. Raises when no cycle is complete.
+    """
+    t_out = np.asarray(t_out, dtype=float)
+    t_ref = np.asarray(t_ref, dtype=float)
+    n = int(n_div)
+    if n < 2 or n != n_div:
+        raise LockMeasError(f"n_div must be an integer >= 2 (got {n_div!r})")
+    if t_out.size < n + 1 or t_ref.size < 1:
+        raise LockMeasError(f"need at least {n + 1} output edges and one reference edge "
+                            f"(got {t_out.size} and {t_ref.size})")
+    if np.any(np.diff(t_out) <= 0) or np.any(np.diff(t_ref) <= 0):
+        raise LockMeasError("crossing times must be strictly increasing")
+    j = np.searchsorted(t_out, t_ref + ref_offset, side="right")
+    keep = (j < t_out.size) & (j >= n)
+    if not np.any(keep):
+        raise LockMeasError("no complete reference cycle in the data")
+    rk, jk = t_ref[keep], j[keep]
+    per = np.diff(t_out)  # per[i] = t_out[i+1] - t_out[i]
+    inj = per[jk - 1]
+    others = np.array([per[a - n:a - 1].mean() for a in jk])
+    count = np.full(jk.size, np.nan)
+    count[1:] = np.diff(jk)
+    return Cycles(n_div=n, t_ref=rk, t_begin=t_out[jk - n], t_inj=t_out[jk], e=others - inj,
+                  inj_period=inj, mean_other=others, count=count)
+
+
+@dataclass
+class Lock:
+    locked: int
+    k0: int | None = None          # first cycle of the lock window (index into Cycles)
+    t_lock: float | None = None    # start of cycle k0, s
+    lock_time: float | None = None  # t_lock - t_release, s
+    window: tuple | None = None    # (t_begin of k0, t_inj of the last cycle), s
+    span: float | None = None      # window length, s
+    reason: str = ""
+    extra: dict = field(default_factory=dict)
+
+
+def find_lock(cycles, t_release, tol=10e-12, max_after=600e-9, min_span=200e-9, t_stop=None):
+    """Lock decision (module docstring). Only cycles that begin at or after t_release count.
+
+    t_stop: the run's stop time; when given, the last complete cycle must end within two
+    reference periods of it (else the output stopped: not locked).
+    """
+    if not isinstance(cycles, Cycles) or len(cycles) == 0:
+        raise LockMeasError("find_lock needs a non-empty Cycles")
+    n = cycles.n_div
+    ok = (np.abs(cycles.e) <= tol) & (cycles.count == n)
+    after = cycles.t_begin >= t_release
+    if not np.any(after):
+        raise LockMeasError("no cycle begins after release")
+    last = len(cycles) - 1
+    if t_stop is not None:
+        tref = np.median(np.diff(cycles.t_ref)) if len(cycles) > 1 else None
+        if tref is None or cycles.t_inj[last] < t_stop - 2 * tref:
+            return Lock(0, reason="the output edges stop before the end of the run")
+    if not ok[last]:
+        return Lock(0, reason="the last cycle is not within tolerance")
+    # earliest k0 with all of k0..last ok: walk back from the end
+    k0 = last
+    while k0 - 1 >= 0 and ok[k0 - 1] and after[k0 - 1]:
+        k0 -= 1
+    if not after[k0]:
+        raise LockMeasError("internal: lock start before release")
+    t_lock = float(cycles.t_begin[k0])
+    window = (t_lock, float(cycles.t_inj[last]))
+    span = window[1] - window[0]
+    lock_time = t_lock - t_release
+    res = Lock(0, k0=k0, t_lock=t_lock, lock_time=lock_time, window=window, span=span)
+    if lock_time > max_after:
+        res.reason = f"in lock only from {lock_time * 1e9:.1f} ns after release"
+    elif span < min_span:
+        res.reason = f"lock window of {span * 1e9:.1f} ns is shorter than {min_span * 1e9:.0f} ns"
+    else:
+        res.locked = 1
+    return res
+
+
+def static_phase(cycles, window):
+    """|mean e_k| over the cycles that lie in window = (t0, t1) (begin >= t0, end <= t1)."""
+    if window is None:
+        raise LockMeasError("no lock window")
+    t0, t1 = window
+    sel = (cycles.t_begin >= t0 - 1e-15) & (cycles.t_inj <= t1 + 1e-15)
+    if not np.any(sel):
+        raise LockMeasError("no cycle in the window")
+    return float(abs(np.mean(cycles.e[sel])))
+
+
+def spur_dbc(t, v, t_ref, n_div, t_start, n_cycles=None, samples_per_period=256, max_cycles=None):
+    """Larger sideband at f_out +- f_ref relative to the carrier, in dBc.
+
+    t, v: the sampled output; t_ref: reference rising crossings; the record starts at the first
+    reference crossing at or after t_start and spans n_cycles whole reference cycles (default: as
+    many as the data holds, at most max_cycles). Returns a dict with spur_dbc, lower_dbc, upper_dbc,
+    n_cycles, f_out, f_ref. Raises when fewer than 16 cycles are available or the data does not
+    cover the record.
+    """
+    t, v = _as_series(t, v, "output")
+    t_ref = np.asarray(t_ref, dtype=float)
+    n = int(n_div)
+    k = int(np.searchsorted(t_ref, t_start - 1e-15, side="left"))
+    avail = t_ref.size - 1 - k
+    if n_cycles is None:
+        m = avail if max_cycles is None else min(avail, int(max_cycles))
+    else:
+        m = int(n_cycles)
+    if m < 16:
+        raise LockMeasError(f"spur needs >= 16 whole reference cycles (have {m})")
+    if k + m >= t_ref.size:
+        raise LockMeasError("not enough reference edges for the record")
+    t0, t1 = t_ref[k], t_ref[k + m]
+    if t0 < t[0] or t1 > t[-1]:
+        raise LockMeasError("the output samples do not cover the record")
+    ns = m * n * int(samples_per_period)
+    tu = t0 + (t1 - t0) * np.arange(ns) / ns
+    x = np.interp(tu, t, v)
+    x = x - x.mean()
+    w = 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(ns) / ns)  # periodic Hann
+    p = np.abs(np.fft.rfft(x * w)) ** 2
+    bc, bl, bu = m * n, m * n - m, m * n + m
+
+    def line(b):
+        return p[b - 1:b + 2].sum()
+
+    pc = line(bc)
+    if not pc > 0:
+        raise LockMeasError("no carrier")
+    lo = 10 * np.log10(line(bl) / pc)
+    hi = 10 * np.log10(line(bu) / pc)
+    tref = (t1 - t0) / m
+    return {"spur_dbc": float(max(lo, hi)), "lower_dbc": float(lo), "upper_dbc": float(hi),
+            "n_cycles": m, "f_ref": 1 / tref, "f_out": n / tref}
+
+
+def mean_power(t, vdd, i_supply, window):
+    """Mean of vdd x i_supply over window = (t0, t1); vdd may be a number or a series on t."""
+    t = np.asarray(t, dtype=float)
+    i_supply = np.asarray(i_supply, dtype=float)
+    _as_series(t, i_supply, "supply current")
+    vd = np.broadcast_to(np.asarray(vdd, dtype=float), t.shape)
+    if not np.all(np.isfinite(vd)):
+        raise LockMeasError("vdd: non-finite samples")
+    if window is None:
+        raise LockMeasError("no window")
+    t0, t1 = window
+    if not (t1 > t0) or t0 < t[0] or t1 > t[-1]:
+        raise LockMeasError("the samples do not cover the window")
+    p = vd * i_supply
+    tt = np.concatenate(([t0], t[(t > t0) & (t < t1)], [t1]))
+    pp = np.interp(tt, t, p)
+    return float(np.trapezoid(pp, tt) / (t1 - t0))
+
+
+def analyse(t, v_out, v_ref, i_supply, vdd, n_div, t_release, t_stop=None, tol=10e-12,
+            ref_offset=0.0):
+    """All loop figures from one run. Returns a dict (lock, lock_time, static_phase, spur, power,
+    and the Cycles); spur, static phase and power only when locked (else None)."""
+    vmid = 0.5 * float(np.mean(vdd))
+    to = rising_crossings(t, v_out, vmid)
+    tr = rising_crossings(t, v_ref, vmid)
+    cyc = cycle_errors(to, tr, n_div, ref_offset=ref_offset)
+    lk = find_lock(cyc, t_release, tol=tol, t_stop=t_stop)
+    out = {"cycles": cyc, "lock": lk, "locked": lk.locked, "lock_time": lk.lock_time,
+           "static_phase": None, "spur": None, "power": None}
+    if lk.window is not None:
+        out["static_phase_window"] = static_phase(cyc, lk.window)
+    if lk.locked:
+        out["static_phase"] = static_phase(cyc, lk.window)
+        out["spur"] = spur_dbc(t, v_out, tr, n_div, lk.window[0])
+        k = int(np.searchsorted(tr, lk.window[0] - 1e-15))
+        # power over the whole reference cycles of the lock window
+        kl = int(np.searchsorted(tr, lk.window[1], side="right")) - 1
+        out["power"] = mean_power(t, vdd, i_supply, (tr[k], tr[kl]))
+    return out

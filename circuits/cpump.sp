@@ -1,0 +1,120 @@
+* cpump: charge pump with a 6-bit binary current DAC and a replica-matched DN side, rotrak.
+*
+* Ports: vdd vss vbn vbp up upb dn dnb c0 c1 c2 c3 c4 c5 out
+*   up = 1: sources code x 0.5 uA into out; dn = 1: sinks code x 0.5 uA (code = c5..c0, 1..63;
+*   code 0: off). vbn is the bias's nmos reference (gate of an nmos_rvt nfin=2 l=40n at 10 uA).
+*   vbp is not used (the pmos side is derived from the DAC current); it stays a port so that the
+*   architecture's port list holds. upb drives the UP switch; dnb is not used.
+*
+* Topology
+*   1. DAC: six nmos_rvt sinks on vbn, each with its code switch in its drain (so that the switch's
+*      drop does not degenerate the sink's gate drive), summing into the pmos reference diode Npd.
+*      Unit 0.625 uA (= 10 uA / 16): bit4 is the bias's own device (nfin=2 l=40n, 10 uA), bit5 two
+*      of them (nfin=4), bit3 nfin=1 l=40n (5 uA); bits 2..0 (2.5, 1.25, 0.625 uA) are single fins
+*      made long (l = 95n, 210n, 460n, from a length sweep of an nfin=1 device on vbn at
+*      Vds = 0.3 V, tt: 2.0 uA at 120n, 1.05 uA at 240n, 0.64 uA at 400n, then trimmed on the
+*      pump's code 1 and 2 currents): one device a bit instead of series stacks, to stay lean.
+*   2. UP: the DAC current in Npd (pmos_lvt nfin=30) is copied 24:30 (x 0.8, so that
+*      code x 0.625 uA becomes code x 0.5 uA) into the UP source Nuo.
+*   3. DN by replica: Npc (= Nuo, with an always-on switch Npcs = Nus) feeds the replica sink Nnd
+*      (= Ndo, with an always-on switch Nnds = Nds) at node rx. The amplifier Na1..Na4 drives the
+*      common gate nd of Nnd and Ndo so that v(rx) = v(out). Npc then has the terminal voltages of
+*      Nuo and Nnd those of Ndo at any out, so DN = UP wherever out sits, including near the top
+*      of the range where the UP source leaves saturation (0.15 V of headroom at 0.55 V, 0.115 V
+*      at ss): without the amplifier (Nnd as a diode) the UP/DN ratio at 0.55 V was 0.91 (tt) and
+*      0.82 (ss). The amplifier is a tail-less nmos pair (Na1 on rx, Na2 on out) with a pmos mirror
+*      load: a tail would need 0.3 V of common mode above its own saturation and could not cover
+*      0.25..0.55 V in 0.7 V; long, single-fin rvt inputs (l=300n) keep its current at 6 nA
+*      (out 0.25 V) to 2.7 uA (out 0.55 V), and strong lvt loads (nfin=2 l=40n) keep the mirror in
+*      control of nd over the whole range (weaker rvt loads let nd latch low at out = 0.55 V with
+*      rx at vdd: the loads' current must exceed the inputs' at every common mode).
+*      Cnd (100 fF) on nd is the replica loop's dominant pole and holds nd against the kick of
+*      Ndo's source node; Cpd (100 fF) holds the pmos gates.
+*   4. Switching: switches in the sources (Nus: pmos, gate upb; Nds: nmos, gate dn), the current
+*      devices' drains tied to out. The switches never touch out, so their gate feed-through and
+*      channel charge go into the small source nodes ua/da and not into the filter. What is left
+*      is the off-edge charge: after a switch opens, ua (da) keeps discharging through the current
+*      device into (out of) out until that device cuts off. The UP half has about twice the fins
+*      on ua, so with both pulses equally wide (the lock condition) it left a net UP charge of
+*      0.12 fC (5.8 ps of Icp at code 40, tt, before the replica was added); Cda (0.7 fF) on da
+*      makes the DN half's off-edge charge equal (swept: 0.4 fF gave +2.4 ps, 0.8 fF -0.8 ps).
+*      Low-Vt pmos (lvt) for the current devices keeps the DAC's node pd high (0.36..0.54 V) so
+*      that the DAC sinks stay saturated; the switches are rvt, which keeps the leakage into out
+*      with up = dn = 0 at 0.1 nA or less at tt (4 nA at ss, 105 C).
+*
+* Sizes
+*   Current devices l = 40n (twice the minimum). Longer current devices were tried at tt (60n and
+*   80n with the fins scaled, and 120n): the UP/DN ratio at 0.55 V got no better, since the loss
+*   there is headroom, not channel-length modulation. Wide devices (pmos nfin = 24, nmos 12: about
+*   1.3 uA/fin at code 63) keep the saturation voltage low.
+*   Switches l = 20n: pmos nfin=12, nmos nfin=6: tens of mV of drop at 31.5 uA with a few fF on
+*   ua/da.
+*   Device count: 12 (DAC) + 2 (Npd, Npds) + 4 (Npc, Npcs, Nnd, Nnds) + 4 (amplifier)
+*   + 4 (UP, DN) = 26.
+*
+* Measured (benches/blocks/cpump.sp, 2026-12-18, headers of the locked tt/ss/ff corners, the bias
+* block on vbn, out an ideal source):
+*   tt: code 40 at out 0.40 V: UP 21.14 uA, DN 21.16 uA; worst UP/DN mismatch over codes 16..63:
+*       0.19 % at 0.40 V, 0.39 % over 0.25..0.55 V; leakage 44..102 pA; charge against the UP-DN
+*       time difference at code 40, -50..+50 ps: slope 20.83 uA, offset at 0 ps -0.27 ps, worst
+*       residual 0.56 ps, no dead zone (steps of 2 ps resolved). Offset with out at 0.25 / 0.55 V
+*       (same deck, the transient's out changed): +0.03 / -2.7 ps.
+*   ss: mismatch 0.24 % at 0.40 V, 1.13 % over the range; offset -2.1 ps; leakage 2.9..4.2 nA.
+*   ff: 0.22 % and 0.30 %; offset +0.60 ps; leakage under 21 pA.
+*   Wire load doubled (cwire 0.30 fF, tt, before the replica was added): offset 0.29 ps.
+
+.subckt cpump vdd vss vbn vbp up upb dn dnb c0 c1 c2 c3 c4 c5 out
+* --- DAC: sinks on vbn, code switch in the drain
+N0a d0 vbn vss vss nmos_rvt nfin=1 l=460n
+N0b pd c0 d0 vss nmos_rvt nfin=1 l=20n
+N1a d1 vbn vss vss nmos_rvt nfin=1 l=210n
+N1b pd c1 d1 vss nmos_rvt nfin=1 l=20n
+N2a d2 vbn vss vss nmos_rvt nfin=1 l=95n
+N2b pd c2 d2 vss nmos_rvt nfin=1 l=20n
+N3a d3 vbn vss vss nmos_rvt nfin=1 l=40n
+N3b pd c3 d3 vss nmos_rvt nfin=1 l=20n
+N4a d4 vbn vss vss nmos_rvt nfin=2 l=40n
+N4b pd c4 d4 vss nmos_rvt nfin=2 l=20n
+N5a d5 vbn vss vss nmos_rvt nfin=4 l=40n
+N5b pd c5 d5 vss nmos_rvt nfin=4 l=20n
+* --- pmos reference diode (DAC current) with its always-on series switch
+Npds pa vss vdd vdd pmos_rvt nfin=12 l=20n
+Npd pd pd pa vdd pmos_lvt nfin=30 l=40n
+* --- copy into the nmos reference diode
+Npcs pc vss vdd vdd pmos_rvt nfin=12 l=20n
+Npc rx pd pc vdd pmos_lvt nfin=24 l=40n
+Nnd rx nd nc vss nmos_rvt nfin=12 l=40n
+Nnds nc vdd vss vss nmos_rvt nfin=6 l=20n
+* --- replica amplifier: nd = A (v(rx) - v(out)); tail-less nmos pair, pmos mirror load
+Na1 ad rx vss vss nmos_lvt nfin=1 l=300n
+Na2 nd out vss vss nmos_lvt nfin=1 l=300n
+Na3 ad ad vdd vdd pmos_lvt nfin=4 l=40n
+Na4 nd ad vdd vdd pmos_lvt nfin=4 l=40n
+* --- UP: switch in the source
+Nus ua upb vdd vdd pmos_rvt nfin=12 l=20n
+Nuo out pd ua vdd pmos_lvt nfin=24 l=40n
+* --- DN: switch in the source
+Ndo out nd da vss nmos_rvt nfin=12 l=40n
+Nds da dn vss vss nmos_rvt nfin=6 l=20n
+* --- mirror-gate hold capacitors
+Cpd pd vdd {100f*cscale}
+Cnd nd vss {100f*cscale}
+* --- off-edge charge balance: DN's source node made to match UP's larger one (see Switching)
+Cda da vss {0.7f*cscale}
+* --- wire loads on the local nets
+Cw_d0 d0 vss {cwire}
+Cw_d1 d1 vss {cwire}
+Cw_d2 d2 vss {cwire}
+Cw_d3 d3 vss {cwire}
+Cw_d4 d4 vss {cwire}
+Cw_d5 d5 vss {cwire}
+Cw_pd pd vss {cwire}
+Cw_pa pa vss {cwire}
+Cw_pc pc vss {cwire}
+Cw_nd nd vss {cwire}
+Cw_rx rx vss {cwire}
+Cw_ad ad vss {cwire}
+Cw_nc nc vss {cwire}
+Cw_ua ua vss {cwire}
+Cw_da da vss {cwire}
+.ends cpump

@@ -1,0 +1,98 @@
+"""Tests of benches/lib/bands.py on self-made cases whose answers are known in closed form
+(tests/cases/bands_*)."""
+import json
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+from lib import bands  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+
+
+def load(name):
+    d = json.loads((CASES / name).read_text())
+    d["table"] = {int(k): tuple(v) for k, v in d["bands"].items()}
+    return d
+
+
+def test_sine_frequency():
+    arr = np.loadtxt(CASES / "bands_sine_5ghz.csv", delimiter=",")
+    f = bands.frequency(arr[:, 0], arr[:, 1], 0.35, 0.5e-9, n_min=8)
+    assert f == pytest.approx(5e9, rel=1e-6)
+
+
+def test_sine_crossings_known_times():
+    # rising crossings of 0.35 + 0.35 sin(2 pi f t + 0.3) at t = (k - 0.3 / (2 pi)) / f
+    arr = np.loadtxt(CASES / "bands_sine_5ghz.csv", delimiter=",")
+    tc = bands.crossings(arr[:, 0], arr[:, 1], 0.35)
+    k = np.arange(1, len(tc) + 1)
+    expect = (k - 0.3 / (2 * math.pi)) / 5e9
+    assert np.max(np.abs(tc - expect)) < 1e-15
+    tf = bands.crossings(arr[:, 0], arr[:, 1], 0.35, rising=False)
+    assert tf[0] == pytest.approx((0.5 - 0.3 / (2 * math.pi)) / 5e9, abs=1e-15)
+
+
+def test_too_few_periods():
+    arr = np.loadtxt(CASES / "bands_sine_5ghz.csv", delimiter=",")
+    with pytest.raises(ValueError):
+        bands.frequency(arr[:, 0], arr[:, 1], 0.35, 3.5e-9, n_min=8)
+    with pytest.raises(ValueError):  # a flat line has no crossing
+        bands.frequency(arr[:, 0], np.full(len(arr), 0.7), 0.35, 0.0)
+
+
+@pytest.mark.parametrize("name", ["bands_geometric.json", "bands_gap.json", "bands_reversed.json"])
+def test_band_rows(name):
+    d = load(name)
+    assert bands.band_low(d["table"]) == pytest.approx(d["band_low"], rel=1e-12)
+    assert bands.band_high(d["table"]) == pytest.approx(d["band_high"], rel=1e-12)
+    least, pairs = bands.band_overlap_pct(d["table"])
+    assert least == pytest.approx(d["overlap_pct"], rel=1e-9)
+    if "pairs" in d:
+        assert [(p[0], p[1]) for p in pairs] == [(p[0], p[1]) for p in d["pairs"]]
+        assert [p[2] for p in pairs] == pytest.approx([p[2] for p in d["pairs"]], rel=1e-9)
+
+
+def test_geometric_every_pair_and_exclusion():
+    d = load("bands_geometric.json")
+    least, pairs = bands.band_overlap_pct(d["table"])
+    # upper edge 3.0*1.05**k*1.10 >= 3.8 GHz from k = 3 on (1.05**k >= 1.1515), and the lower
+    # edge 3.0*1.05**k <= 6.3 GHz up to k = 15: bands 3..15 are in, bands 0..2 and 99 are out
+    assert [p[0] for p in pairs] == list(range(3, 15))
+    assert all(p[2] == pytest.approx(100 * 0.05 / 1.05, rel=1e-9) for p in pairs)
+
+
+def test_window_needs_two_bands():
+    with pytest.raises(ValueError):
+        bands.band_overlap_pct({0: (1.0, 2.0), 1: (7.0, 8.0), 2: (4.0, 5.0)})
+
+
+def test_kd_quadratic_exact():
+    # T(v) = 200 ps - 150 ps/V (v - 0.4) + 80 ps/V^2 (v - 0.4)^2: Kd at 0.4 V is -150 ps/V exactly
+    v = np.array([0.2, 0.4, 0.6])
+    T = 200e-12 - 150e-12 * (v - 0.4) + 80e-12 * (v - 0.4) ** 2
+    kd, s, t_mid = bands.kd_and_s(v, 1 / T)
+    assert kd == pytest.approx(-150e-12, rel=1e-9)
+    assert t_mid == pytest.approx(200e-12, rel=1e-12)
+    assert s == pytest.approx(-0.75, rel=1e-9)
+
+
+def test_kd_unequal_spacing():
+    # parabola through three unequally spaced points is still exact for a quadratic
+    v = np.array([0.25, 0.40, 0.55 + 0.02])
+    T = 150e-12 - 100e-12 * v + 50e-12 * v ** 2
+    kd, _, _ = bands.kd_and_s(v, 1 / T)
+    assert kd == pytest.approx(-100e-12 + 2 * 50e-12 * 0.40, rel=1e-9)
+
+
+def test_nearest_band_and_steps():
+    fmid = {0: 6.30, 1: 6.10, 2: 5.90, 3: 5.70}
+    code, err = bands.nearest_band(fmid, 6.0)
+    assert code in (1, 2) and abs(err) == pytest.approx(0.1 / 6.0, rel=1e-9)
+    steps = bands.band_steps(fmid)
+    assert [s[2] for s in steps] == pytest.approx([5.9 / 5.7 - 1, 6.1 / 5.9 - 1, 6.3 / 6.1 - 1])
