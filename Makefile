@@ -1,6 +1,6 @@
 # rotrak: benches, the main job and the tests.
-#   make main   the closed loop at tt in both modes, the oscillator and filter benches; writes figures
-#               (build/figures.txt) and the plots in docs/plots/
+#   make main   the closed loop at tt in both modes, the oscillator and filter benches; writes the
+#               figures (build/signoff-main.txt) and copies the plots to docs/plots/
 #   make test   the Python tests of the measurement code, then the whole sign-off run (all benches at
 #               every corner the limits name); prints signoff/pending
 SHELL := /bin/bash
@@ -30,11 +30,15 @@ loop16: $(PY)
 loop24: $(PY)
 	signoff sim $(CFG) loop --corner tt --at ndiv=24
 
-# The main job: every bench at tt, then the plots from the runs' own outputs.
+# The main job: every bench at tt (the closed loop in both modes among them), then the plots
+# that the benches wrote in their run folders are copied to docs/plots.
+RUN := build/signoff/rotrak-w0.15/spec
 main: $(PY)
 	mkdir -p build docs/plots
 	signoff run $(CFG) -j $(JOBS) | tee build/signoff-main.txt
-	$(PY) benches/plots.py build/signoff/rotrak-w0.15 docs/plots
+	cp $(RUN)/osc/tt/tuning_tt.png docs/plots/tuning_tt.png
+	cp $(RUN)/loop/tt_ndiv_16.0/lock_16.png docs/plots/lock_16.png
+	cp $(RUN)/loop/tt_ndiv_24.0/lock_24.png docs/plots/lock_24.png
 
 pytest: $(PY)
 	$(PY) -m pytest -q tests

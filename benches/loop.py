@@ -27,7 +27,11 @@ exits non-zero when ngspice failed or stopped short of its stop time, or a measu
 the loop does not lock it prints locked = 0 and none of the window's figures. It writes the lock
 transient (control voltage and e_k) as lock_N.png and e_k per cycle as cycles.csv in SIGNOFF_DIR.
 
-Measured run time of the closed loop (one ngspice thread): see the constant notes below.
+Measured run time (one ngspice thread each, `signoff sim signoff/rotrak.toml loop --corner tt
+--at ndiv=16` and `--at ndiv=24`, run side by side, 2026-12-19): the closed loop took 25.9 min at
+N = 16 and 36.9 min at N = 24 (297 k time points, about 5 to 7 ms a point for the 284-device core),
+plus about 6 minutes of free runs. That is over the 20 minutes that one closed-loop run should
+take; `minutes` in the bench's configuration is set to 60 for it.
 """
 import math
 import os
@@ -187,15 +191,17 @@ def pick_band(ndiv, vdd, log):
     return best, freq[best]
 
 
-def plot_lock(folder, corner, ndiv, t, vctrl, cyc, lk, t_rel):
-    """The lock transient: control voltage, and e_k per reference cycle, against time after release."""
+def plot_lock(folder, corner, ndiv, t, vctrl, cyc, lk, t_rel, title=None, name=None):
+    """The lock transient: control voltage, and e_k per reference cycle, against time after release.
+    Written to folder/name (default lock_N.png); title defaults to the transistor loop's."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     fig, (a1, a2) = plt.subplots(2, 1, figsize=(6.4, 4.4), sharex=True, dpi=100)
     a1.plot((t - t_rel) * 1e9, vctrl, lw=0.8)
     a1.set_ylabel("vctrl (V)")
-    a1.set_title(f"rotrak closed loop, transistors, {corner}, N = {ndiv}: lock transient", fontsize=9)
+    a1.set_title(title or f"rotrak closed loop, transistors, {corner}, N = {ndiv}: lock transient",
+                 fontsize=9)
     a2.plot((cyc.t_ref - t_rel) * 1e9, cyc.e * 1e12, ".-", ms=3, lw=0.6)
     a2.axhline(10, color="0.5", lw=0.6, ls="--")
     a2.axhline(-10, color="0.5", lw=0.6, ls="--")
@@ -208,7 +214,7 @@ def plot_lock(folder, corner, ndiv, t, vctrl, cyc, lk, t_rel):
     for a in (a1, a2):
         a.grid(alpha=0.3)
     fig.tight_layout()
-    fig.savefig(os.path.join(folder, f"lock_{ndiv}.png"))
+    fig.savefig(os.path.join(folder, name or f"lock_{ndiv}.png"))
     plt.close(fig)
 
 

@@ -115,11 +115,11 @@ Vss vss 0 0
 Vc vctrl 0 {vc:.6f}
 Vref ref 0 0
 Vsel sel 0 0
-{bits}Xring vdd vss vctrl ref sel b0 b1 b2 b3 b4 out fb ring
+{bits}Xring vdd vss vctrl ref sel b0 b1 b2 b3 b4 out fb y ring
 * the ring's loads in rotrak_core: divider and select gate (running, inj_en = 0), PFD (sel = 0),
 * output buffer driving 20 fF
 Xdiv vdd vss out vss vdd div last divider
-Xsel vdd vss last fb ref vss selx out sel_gate
+Xsel vdd vss last y ref vss selx out sel_gate
 Xpfd vdd vss ref fb vss up upb dn dnb pfd
 Xbuf vdd vss out clk_out outbuf
 Cload clk_out 0 20f

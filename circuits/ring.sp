@@ -1,4 +1,4 @@
-* ring: the rotrak three-stage ring (ports: vdd vss vctrl ref sel b0 b1 b2 b3 b4 out fb).
+* ring: the rotrak three-stage ring (ports: vdd vss vctrl ref sel b0 b1 b2 b3 b4 out fb y).
 * Not a library cell: decks .include this file; it instantiates the leaf cells inj_mux, starved_inv
 * and cap_bank by name (they come from the configuration's netlist).
 *
@@ -6,11 +6,16 @@
 *   fb  -> inj_mux (a input; ref and sel from outside) -> y
 *   y   -> starved_inv Xs1 -> out   (the ring's output: its rising edge is the injected edge)
 *   out -> starved_inv Xs2 -> fb    (back to the mux: its rising edge is the natural edge)
+* Both stages are starved on their rising edges (starved_inv.sp): the node still moving when the
+* reference edge comes is `fb`, on its starved rising ramp, and the injected edge pulls it down
+* through an unstarved NMOS, so a ring that waited for the reference carries little of the wait
+* into the next cycle (docs/failures/ring-incomplete-swing.md).
 * `out` and `fb` are the stage nodes themselves, with no buffers (a buffer between fb and the PFD
-* would be an offset).  A cap bank (same code b0..b4) sits on each of the two starved-driven nodes
-* out and fb, so that the banked delay is the one that vctrl controls and S changes little from band
+* would be an offset).  `y` is a port too: sel_gate sets `sel` on its rising edge (the ring's
+* falling edge has then passed the mux; docs/failures/sel-mid-edge-switch.md).  A cap bank (same
+* code b0..b4) sits on each of the two starved-driven nodes out and fb, so that the banked delay is the one that vctrl controls and S changes little from band
 * to band; y (driven by the mux's unstarved inverter) carries no bank.
-* Devices: inj_mux 10 + 2 x starved_inv 4 + 2 x cap_bank 5 = 28 transistors.
+* Devices: inj_mux 10 + 2 x starved_inv 6 + 2 x cap_bank 20 = 62 transistors.
 *
 * How the bank is sized (the two ends first, the step follows):
 *  - The top: code 0 at the high end of the control range must still reach 6.3 GHz at ss, where
@@ -18,21 +23,28 @@
 *    sizing runs).  Any speed beyond that only widens the span that the 31 steps must cover, so
 *    Cf_out and Cf_fb (0.8 fF each) trim the top to about 9.6 GHz at tt.
 *  - The bottom: code 31 at the low end must still reach down to 3.8 GHz at ff, where the ring runs
-*    about 1.38 times as fast as at tt (and the caps are 0.90x): the bank unit 0.54 fF (31 units,
-*    16.7 fF, on each of out and fb) puts code 31's low end at about 2.63 GHz at tt.
-*  - The step: the period at mid control grows by about 5.5 ps a code (binary bank: period close to
-*    linear in code, 120 ps at code 0 to 290 ps at code 31 at tt).  The relative step is largest at
-*    the fast end: 3.2 % near 6.0 GHz and 2.7 % near 4.0 GHz at tt (limits about 3.5 % and 5 %,
-*    so that N*T*delta stays under T/2 on the first injected cycle).  Each band tunes over about
-*    1.45 to 1.6x across 0.2 to 0.6 V, so adjacent bands overlap by about 40 %.
-*  Measured: benches/osc.py with the stand-in control range 0.20 to 0.60 V (the filter cells did
-*  not exist yet), 2026-12-18; tt: band_low 2.634 GHz, band_high 9.561 GHz, overlap 39.6 %.
-.subckt ring vdd vss vctrl ref sel b0 b1 b2 b3 b4 out fb
+*    about 1.38 times as fast as at tt (and the caps are 0.90x), i.e. about 2.75 GHz or lower at
+*    tt.  The first sizing (NMOS-only switches, 0.54 fF unit) put it at 2.63 GHz; behind
+*    transmission gates the whole capacitor counts over the whole swing, and a 0.155 fF unit (plus
+*    the switches' junctions, cap_bank.sp) puts it at 2.42 GHz.
+*  - The step: the period at mid control grows by about 5.6 ps a code on average (110.6 ps at code 0
+*    in the core's loads, about 285 ps at code 31, tt).  The relative step is largest at the fast
+*    end (aim: about 3.5 % near 6.0 GHz and 5 % near 4.0 GHz, so that N*T*delta stays within the
+*    select window's margin on the first injected cycles, docs/architecture.md).  Each band tunes
+*    over about 1.5x across 0.2 to 0.6 V, so adjacent bands overlap by 40 % or more.
+*  Measured: `signoff sim signoff/rotrak.toml osc --corner tt` (the control range that the filter
+*  reaches, 0.037 to 0.658 V; the core's loads on out and fb; transmission-gate bank), 2026-12-19:
+*  band_low 2.424 GHz, band_high 10.513 GHz, least overlap 49.9 %; nearest band to 4.0 GHz code 24
+*  (-0.66 %), to 6.0 GHz code 9 (+0.16 %).  Known limit: the steps are uneven (the junctions of
+*  the 1-fin switches of bits 0 and 1 are a large share of those bits), alternating about 7.9 and
+*  4.2 ps near 6 GHz, so the largest relative step there is 5.4 %, above the 3.5 % aimed at; the
+*  corners stage must even them out (cap_bank.sp).
+.subckt ring vdd vss vctrl ref sel b0 b1 b2 b3 b4 out fb y
 Xmux vdd vss fb ref sel y inj_mux
 Xs1 vdd vss vctrl y out starved_inv
 Xs2 vdd vss vctrl out fb starved_inv
-Xb1 vss out b0 b1 b2 b3 b4 cap_bank
-Xb2 vss fb b0 b1 b2 b3 b4 cap_bank
+Xb1 vdd vss out b0 b1 b2 b3 b4 cap_bank
+Xb2 vdd vss fb b0 b1 b2 b3 b4 cap_bank
 Cf_out out vss {0.8f*cscale}
 Cf_fb fb vss {0.8f*cscale}
 Cw_y y vss {cwire}

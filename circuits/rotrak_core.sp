@@ -19,9 +19,9 @@
 .subckt rotrak_core vdd vss ref clk_out div b0 b1 b2 b3 b4 c0 c1 c2 c3 c4 c5 nsel inj_en bias_en
 + fmid flo fhi rstb
 Xbias vdd vss bias_en vbn vbp bias
-Xring vdd vss vctrl ref sel b0 b1 b2 b3 b4 out fb ring
+Xring vdd vss vctrl ref sel b0 b1 b2 b3 b4 out fb y ring
 Xdiv  vdd vss out nsel rstb div last divider
-Xsel  vdd vss last fb ref inj_en sel out sel_gate
+Xsel  vdd vss last y ref inj_en sel out sel_gate
 Xpfd  vdd vss ref fb sel up upb dn dnb pfd
 Xcp   vdd vss vbn vbp up upb dn dnb c0 c1 c2 c3 c4 c5 iin cpump
 Xlpf  vdd vss vbn iin vctrl fmid flo fhi lpf

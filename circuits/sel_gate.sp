@@ -1,63 +1,78 @@
 * sel_gate: select gate of the injection (after the select logic of "Design of Multiplying Delay
 * Locked Loop for Different Multiplying Factors", section II: sel asserted just after the falling
-* edge of the last cycle, released when both the reference and the ring clock are high).
+* edge of the last cycle has passed the mux, released when both the reference and the ring clock
+* are high).
 *
 * Ports: vdd vss last clk ref inj_en sel out
-*   clk  : the ring's `fb` node (its falling edge sets sel while last = 1 and inj_en = 1)
+*   clk  : the ring's `y` node, the mux output (its rising edge sets sel while last = 1 and
+*          inj_en = 1: the ring's falling edge has then gone through the mux, see
+*          docs/failures/sel-mid-edge-switch.md)
 *   out  : the ring's `out` node (sel falls when ref AND out)
 *
-* Topology (16 devices):
-*   Stage 1, an n-clocked inverter that samples last on clk (fb):
-*       a = NOT(last AND inj_en) while clk is high; while clk is low `a` can only rise.
-*     So `a` holds the value of last seen at the clk falling edge: a rise of last during a clk
-*     low phase (which happens one ring cycle early: last rises a few tens of ps after an `out`
-*     falling edge, before `fb` rises) cannot set sel; a fall of last while clk is low (at the
-*     end of the last cycle) turns the set path off.
-*   Set path, two series PMOS P(a)-P(clk) onto the latch node s: s is pulled high from the clk
-*     falling edge for as long as clk is low and `a` is low (clk device next to s, so that the
+* Topology (18 devices):
+*   Input inverter ck = NOT clk (slvt, 1 fin each: the least load on `y`, which drives the first
+*     starved stage). ck has the polarity that `fb` has, one stage later; everything below is
+*     clocked by ck.
+*   Stage 1, an n-clocked inverter that samples last on ck:
+*       a = NOT(last AND inj_en) while ck is high; while ck is low `a` can only rise.
+*     So `a` holds the value of last seen at the ck falling edge: last rises a clock-to-Q after
+*     an `out` falling edge, while ck is low (y high), so it can first set sel at the next ck
+*     falling edge, one ring cycle later; a fall of last while ck is low (at the end of the last
+*     cycle) turns the set path off.
+*   Set path, two series PMOS P(a)-P(ck) onto the latch node s: s is pulled high from the ck
+*     falling edge for as long as ck is low and `a` is low (ck device next to s, so that the
 *     inner node is already high and the set is one PMOS delay).
 *   Reset path, two series NMOS N(out)-N(ref) from s to vss: s is pulled low while ref and out
 *     are both high (out, the later input in lock, next to s).
 *   s is held by a weak keeper (the inverter sb -> s, 1 fin each, long channel so that the set
 *     and reset paths overpower it); s -> sb (inverter I1) -> sel (inverter I3, 3 fins, drives the
 *     mux's transmission gates and the PFD with fast edges). Nothing in the gate is dynamic while
-*     sel must be held: s is static through the keeper, `a` is static while clk is high; `a`
-*     floats only while clk is low (under half a ring period). s floats (keeper half off) only
-*     while armed: from the clk rising edge that sees last = 1 to the next clk falling edge.
+*     sel must be held: s is static through the keeper, `a` is static while ck is high; `a`
+*     floats only while ck is low (under half a ring period). s floats (keeper half off) only
+*     while armed: from the ck rising edge that sees last = 1 to the next ck falling edge.
 *   inj_en = 0: stage 1 holds `a` high, so the set path is off and the keeper's pull-down (1 fin,
 *     20 nm, against the 150 nm pull-up) brings s and sel low and holds them there.
 *
-* Sizes: clk port sees P(clk) 2 fins + N(clk) 1 fin; out port 2 fins; ref 2 fins; last and
-* inj_en 2 fins. The timing path (set PMOS, reset NMOS, I1, I3) is slvt: with rvt the bench gave
-* a 27.7 ps set and a 24.9 ps release (tt, 2026-12-18), lvt 21.8 / 19.4 ps, slvt 18.0 / 16.1 ps.
+* Sizes: clk port sees the input inverter, 1 + 1 fins; ck drives P(ck) 2 fins + N(ck) 1 fin; out
+* port 2 fins; ref 2 fins; last and inj_en 2 fins. The timing path (input inverter, set PMOS,
+* reset NMOS, I1, I3) is slvt: with rvt the bench gave a 27.7 ps set and a 24.9 ps release
+* (tt, 2026-12-18, before the input inverter), lvt 21.8 / 19.4 ps, slvt 18.0 / 16.1 ps.
 * Set PMOS 2 fins each (no fight: the keeper's pull-down is off while armed); reset NMOS 2 fins
 * each against the keeper PMOS of 1 fin at l = 150 nm (about a third of a 20 nm device's
 * current: a weak keeper); keeper NMOS 1 fin. I1 2+2 fins, I3 3+3 fins (sel into about 1 fF).
+* Measured with the input inverter (benches/blocks/sel_gate.sp, ideal 6 GHz ring edges, N = 24,
+* tt, 2026-12-18): set 21.9 ps from y rising, release 16.3 ps after the later of ref and out,
+* width 105.6 ps, 20-80 % rise 5.7 ps and fall 4.7 ps, held at 0.700 V through a 4 ns stall,
+* 0.2 mV with inj_en = 0, no extra pulse.
 .subckt sel_gate vdd vss last clk ref inj_en sel out
-* stage 1: a = NOT(last AND inj_en), n-clocked by clk
-Np1  a    last   vdd  vdd pmos_rvt l=20n nfin=1
-Np2  a    inj_en vdd  vdd pmos_rvt l=20n nfin=1
-Nn1  a    clk    m1   vss nmos_rvt l=20n nfin=1
-Nn2  m1   last   m2   vss nmos_rvt l=20n nfin=1
-Nn3  m2   inj_en vss  vss nmos_rvt l=20n nfin=1
-* set: P(a) - P(clk) onto s
-Np3  s1   a      vdd  vdd pmos_slvt l=20n nfin=2
-Np4  s    clk    s1   vdd pmos_slvt l=20n nfin=2
+* input inverter: ck = NOT clk (clk is the ring's y, the mux output); ck falls when y rises
+Npi  ck   clk    vdd  vdd  pmos_slvt l=20n nfin=1
+Nni  ck   clk    vss  vss  nmos_slvt l=20n nfin=1
+* stage 1: a = NOT(last AND inj_en), n-clocked by ck
+Np1  a    last   vdd  vdd  pmos_rvt l=20n nfin=1
+Np2  a    inj_en vdd  vdd  pmos_rvt l=20n nfin=1
+Nn1  a    ck     m1   vss  nmos_rvt l=20n nfin=1
+Nn2  m1   last   m2   vss  nmos_rvt l=20n nfin=1
+Nn3  m2   inj_en vss  vss  nmos_rvt l=20n nfin=1
+* set: P(a) - P(ck) onto s
+Np3  s1   a      vdd  vdd  pmos_slvt l=20n nfin=2
+Np4  s    ck     s1   vdd  pmos_slvt l=20n nfin=2
 * reset: N(out) - N(ref) from s
-Nn4  s    out    r1   vss nmos_slvt l=20n nfin=2
-Nn5  r1   ref    vss  vss nmos_slvt l=20n nfin=2
+Nn4  s    out    r1   vss  nmos_slvt l=20n nfin=2
+Nn5  r1   ref    vss  vss  nmos_slvt l=20n nfin=2
 * I1: s -> sb
-Np5  sb   s      vdd  vdd pmos_slvt l=20n nfin=2
-Nn6  sb   s      vss  vss nmos_slvt l=20n nfin=2
+Np5  sb   s      vdd  vdd  pmos_slvt l=20n nfin=2
+Nn6  sb   s      vss  vss  nmos_slvt l=20n nfin=2
 * keeper: sb -> s; the pull-down half is turned off while `a` is low (armed), so the set path
 * meets no fight; the pull-up half is a long-channel PMOS that the reset path overpowers
-Np6  s    sb     vdd  vdd pmos_rvt l=150n nfin=1
-Nn7  s    sb     k1   vss nmos_rvt l=20n nfin=1
-Nn9  k1   a      vss  vss nmos_rvt l=20n nfin=1
+Np6  s    sb     vdd  vdd  pmos_rvt l=150n nfin=1
+Nn7  s    sb     k1   vss  nmos_rvt l=20n nfin=1
+Nn9  k1   a      vss  vss  nmos_rvt l=20n nfin=1
 * I3: sb -> sel (output driver)
-Np7  sel  sb     vdd  vdd pmos_slvt l=20n nfin=3
-Nn8  sel  sb     vss  vss nmos_slvt l=20n nfin=3
+Np7  sel  sb     vdd  vdd  pmos_slvt l=20n nfin=3
+Nn8  sel  sb     vss  vss  nmos_slvt l=20n nfin=3
 * wire load on every local net
+Cw_ck  ck  vss {cwire}
 Cw_a   a   vss {cwire}
 Cw_m1  m1  vss {cwire}
 Cw_m2  m2  vss {cwire}

@@ -3,8 +3,14 @@
 * counters run in step on it: /16 and /24 with one count high (`last`) and with half the counts high
 * (`div`, a clock at f/N for the logic). nsel = 0 selects N = 16, nsel = 1 N = 24. `last` rises just
 * after one falling edge of clk and falls just after the next, once every N falling edges.
-* Behavioural simplification: rstb = 0 stops the count (the clock is gated off); it does not return
-* the counters to zero. All digital delays are a few ps (XSPICE defaults of 1 ns are overridden).
+* Reset: rstb = 0 gates the clock off, so the counters hold their initial count (i_count = 1) until
+* rstb rises; then `last` first rises just after the (N-1)th falling edge of clk and falls just after
+* the Nth, as the transistor divider does (its reset leaves one clock edge of uncertainty, N-1 or N).
+* With i_count = 0 `last` rose at the release itself, which put the first injection window about
+* half a reference period away from where the transistor divider puts it (the failure note
+* "behavioural divider: the injection window after reset"). A reset while running does not return
+* the count to its start (the decks release rstb once). All digital delays are a few ps (XSPICE
+* defaults of 1 ns are overridden).
 .subckt divider vdd vss clk nsel rstb div last
 aadc [clk nsel rstb] [dclk dnsel drstb] dv_adc
 ainv dclk dclkn dv_inv
@@ -26,8 +32,8 @@ adac [dlast ddiv] [last div] dv_dac
 .model dv_inv d_inverter(rise_delay=2p fall_delay=2p)
 .model dv_and d_and(rise_delay=2p fall_delay=2p)
 .model dv_or d_or(rise_delay=2p fall_delay=2p)
-.model dv_l16 d_fdiv(div_factor=16 high_cycles=1 i_count=0 rise_delay=4p fall_delay=4p)
-.model dv_l24 d_fdiv(div_factor=24 high_cycles=1 i_count=0 rise_delay=4p fall_delay=4p)
-.model dv_d16 d_fdiv(div_factor=16 high_cycles=8 i_count=0 rise_delay=4p fall_delay=4p)
-.model dv_d24 d_fdiv(div_factor=24 high_cycles=12 i_count=0 rise_delay=4p fall_delay=4p)
+.model dv_l16 d_fdiv(div_factor=16 high_cycles=1 i_count=1 rise_delay=4p fall_delay=4p)
+.model dv_l24 d_fdiv(div_factor=24 high_cycles=1 i_count=1 rise_delay=4p fall_delay=4p)
+.model dv_d16 d_fdiv(div_factor=16 high_cycles=8 i_count=1 rise_delay=4p fall_delay=4p)
+.model dv_d24 d_fdiv(div_factor=24 high_cycles=12 i_count=1 rise_delay=4p fall_delay=4p)
 .ends divider

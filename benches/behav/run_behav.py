@@ -1,243 +1,256 @@
-"""Run the behavioural rotrak loop (benches/behav/loop_tb.sp) in a mode and measure it.
+"""Behavioural rotrak loop, and the same loop with chosen blocks swapped to their transistors.
 
-    .venv/bin/python benches/behav/run_behav.py --ndiv 16 --err -3 [--err -1.5 ...] [--run DIR]
+    .venv/bin/python benches/behav/run_behav.py --ndiv 16|24 [--swap outbuf,bias,...] [--run DIR]
+        [--after-ns 300]
 
-Steps, all by simulation of the behavioural core (benches/behav/rotrak_core.sp):
-1. Band placement. The ring free-runs (inj_en = 0) with vctrl held at fmid (0.40 V) at band code 0
-   with two values of the fixed stage capacitance; the period is linear in the stage capacitance
-   (a current-limited stage), which gives the fixed capacitance and bank unit that put band code 16
-   on the target period 1/(N f_ref) with one code = 1.5 % of the target period. Codes 18, 17, 15,
-   14 then preset the ring about 3 % and 1.5 % slow and fast; the preset error of the chosen code
-   is measured, free-running at fmid, and reported.
-2. Pump code, as the loop bench will: Kd = (T(fhi) - T(flo)) / (v_hi - v_lo), the ring free-running
-   at the chosen band with flo and fhi forced, code = round(alpha Tref / (|Kd| N x 0.5 uA)).
-3. The loop: fmid forced until t_release, then released; inj_en = 1 throughout; run to
-   t_release + 900 ns. benches/lib/lockmeas.py measures lock, lock time, e_k, static phase, spur
-   and power. Each run writes summary.json, cycles.csv (e_k per cycle) and ek.png in its folder.
+Run from the project's root. The deck is the transistor closed-loop deck of benches/loop.py (its
+functions build it): the analog top circuits/rotrak_core.sp, whose leaf blocks come either from
+benches/behav/ (behavioural, same subcircuit names and ports) or, for the blocks named in --swap,
+from circuits/ (transistors). Blocks: outbuf bias lpf cpump pfd sel_gate divider ring; `ring`
+swaps the ring and its three leaf cells (inj_mux, starved_inv, cap_bank) together.
 
-ngspice: one thread, trap, 1 ps maximum step; the script exits non-zero when a simulation fails
-or stops short of its stop time. Run folders default to /tmp/behav/runs (never the work tree).
+What it does, in loop.py's order and with loop.py's own functions:
+1. The band: loop.pick_band, the band whose free-running frequency at mid control (fmid forced,
+   inj_en = 0) is nearest the target N x 250 MHz, found by loop.py's interpolating search.
+2. Kd and the pump code: loop.free_run at that band with flo and fhi forced;
+   Kd = (T(fhi) - T(flo)) / (v(fhi) - v(flo)) and code = round(ALPHA Tref / (|Kd| N 0.5 uA)),
+   ALPHA = 2e-5 A/V, clipped to 1..63.
+3. The closed loop: loop.core_deck's deck (all nodes from 0 V with uic, supply and every high
+   control ramped in 100 ps, divider reset until 10 ns, fmid forced until the release at 20 ns,
+   trap, 2 ps max step), run to --after-ns after the release. The only change: while any
+   behavioural XSPICE block (pfd, sel_gate, divider) is in the deck, the reference is a
+   breakpoint-free source, 0.35 (1 + tanh(140 sin(2 pi 250 MHz (t - 2 ns)))) V (10-90 % edge about
+   10 ps, first rising crossing at 2 ns, as loop.py's pulse), because the pulse's breakpoints stall
+   ngspice's time step in decks with XSPICE instances (the failure note
+   "behavioural loop: the transient stalls at a reference breakpoint").
+4. benches/lib/lockmeas.py (analyse) judges lock on clk_out and ref, as the specification defines
+   it, with the release as t_release.
+
+Prints `locked = 0|1`, `lock_time_ns`, `static_phase_ps` (over the lock window; also printed
+when not locked, as `static_phase_window_ps`, where a window exists), the presets and the Kd. Writes
+summary.json, cycles.csv (e_k per reference cycle) and lock.png in the run folder. Exits 1 when
+ngspice fails or stops short of its stop time, or a measure fails; a loop that simulates
+properly but does not lock exits 0 with locked = 0.
+
+ngspice runs with one thread (the .spiceinit written into the run folder and named by
+SPICE_USERINIT_DIR), one at a time unless --parallel lets loop.py's band search and Kd runs go two
+by two.
+The header is the ASAP7 TT corner: 0.70 V, 25 C, R and C x1.00, cwire 0.15 fF.
 """
 import argparse
 import json
 import os
-import re
-import subprocess
 import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
 HERE = os.path.dirname(os.path.abspath(__file__))
-sys.path.insert(0, os.path.join(HERE, "..", ".."))
-from benches.lib import lockmeas  # noqa: E402
+PROJECT = os.path.abspath(os.path.join(HERE, "..", ".."))
+sys.path.insert(0, os.path.join(PROJECT, "benches"))
+import loop  # noqa: E402  (benches/loop.py: the transistor closed-loop bench)
+from lib import lockmeas, spice  # noqa: E402
 
+BLOCKS = ["outbuf", "bias", "lpf", "cpump", "pfd", "sel_gate", "divider", "ring"]
+RING_LEAVES = ["inj_mux", "starved_inv", "cap_bank"]
+XSPICE_BLOCKS = {"pfd", "sel_gate", "divider"}     # behavioural blocks built of XSPICE gates
 VDD = 0.70
-FREF = 250e6
-ALPHA = 2.0e-5
-IU = 0.5e-6
-V_LO, V_HI = 0.30 / 0.70 * VDD, 0.50 / 0.70 * VDD
-BAND_MID = 16
-STEP = 0.015          # period change per band code, relative to the target period
-T_RELEASE = 60e-9
-T_AFTER = 900e-9
-TMAX = "1p"
+PDK = "/opt/pdk/asap7"
+HEADER = f""".include {PDK}/models/ngspice/7nm_TT.pm
+.option seed=1
+.temp 25
+.param vdd=0.7
+.param rscale=1.0
+.param cscale=1.0
+.param cwire=0.15f
+"""
+SPICEINIT = f"""set num_threads=1
+set ng_nomodcheck
+osdi {PDK}/models/osdi/bsimcmg.osdi
+"""
+SMOOTH_REF = ("Bref ref 0 V = {vdd}*0.5*(1+tanh(140*sin(2*3.14159265358979*250e6*"
+              f"(time-{loop.T_REF_NS}n))))")
 
 
-class SimError(RuntimeError):
-    pass
+class _Serial(ThreadPoolExecutor):
+    """loop.py's executor with one worker: one ngspice at a time."""
+
+    def __init__(self, max_workers=None, **kw):
+        super().__init__(max_workers=1, **kw)
 
 
-def deck_text(params, outfile, tstop):
-    """loop_tb.sp with its .param values replaced, absolute includes, output file and stop time."""
-    src = open(os.path.join(HERE, "loop_tb.sp")).read()
-    lines = []
-    for ln in src.splitlines():
-        if ln.startswith(".param"):
-            toks = ln.split()[1:]
-            new = []
-            for tk in toks:
-                k, v = tk.split("=", 1)
-                new.append(f"{k}={params.pop(k, v)}")
-            ln = ".param " + " ".join(new)
-        elif ln.startswith(".include"):
-            ln = ".include " + os.path.join(HERE, ln.split()[1])
-        elif ln.startswith("tran "):
-            ln = f"tran 1p {tstop:.6g} 0 {TMAX} uic"
-        lines.append(ln.replace("OUTFILE", outfile))
-    if params:
-        raise KeyError(f"unknown deck parameters {sorted(params)}")
-    return "\n".join(lines) + "\n"
-
-
-def simulate(folder, name, params, tstop):
-    """Write and run one deck; return the data columns (dict). Raise SimError on any failure."""
+def prepare(folder, swaps):
+    """Write the header, the leaf netlist, a root folder whose circuits/ holds the ring and the
+    core, and the .spiceinit; point loop.py and ngspice at them."""
     os.makedirs(folder, exist_ok=True)
-    out = os.path.join(folder, name + ".txt")
-    deck = os.path.join(folder, name + ".sp")
-    log = os.path.join(folder, name + ".log")
-    if os.path.exists(out):
-        os.remove(out)
-    open(deck, "w").write(deck_text(dict(params), out, tstop))
-    with open(log, "w") as fh:
-        rc = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=fh,
-                            stderr=subprocess.STDOUT).returncode
-    text = open(log, errors="replace").read()
-    if rc != 0:
-        raise SimError(f"{deck}: ngspice exit {rc}")
-    for bad in ("timestep too small", "aborted", "error", "singular matrix"):
-        if bad in text.lower():
-            raise SimError(f"{deck}: '{bad}' in {log}")
-    if not os.path.exists(out):
-        raise SimError(f"{deck}: no output written")
-    with open(out) as fh:
-        head = fh.readline().split()
-    data = np.loadtxt(out, skiprows=1)
-    if data.ndim != 2 or data.shape[0] < 10:
-        raise SimError(f"{deck}: too little data")
-    if data[-1, 0] < tstop * (1 - 1e-6):
-        raise SimError(f"{deck}: stopped at {data[-1, 0]:.4g} s before {tstop:.4g} s")
-    return {h: data[:, i] for i, h in enumerate(head)}
+    init = os.path.join(folder, "init")
+    os.makedirs(init, exist_ok=True)
+    with open(os.path.join(init, ".spiceinit"), "w") as f:
+        f.write(SPICEINIT)
+    header = os.path.join(folder, "header.sp")
+    with open(header, "w") as f:
+        f.write("* ASAP7 TT header of the behavioural / swap runs\n" + HEADER)
+    ring_src = os.path.join(PROJECT, "circuits") if "ring" in swaps else HERE
+    lines = ["* leaf cells: transistors (circuits/) for the swapped blocks, else behavioural"]
+    for b in BLOCKS:
+        if b == "ring":
+            for leaf in RING_LEAVES:
+                lines.append(f".include {os.path.join(ring_src, leaf + '.sp')}")
+        else:
+            src = os.path.join(PROJECT, "circuits") if b in swaps else HERE
+            lines.append(f".include {os.path.join(src, b + '.sp')}")
+    netlist = os.path.join(folder, "netlist.sp")
+    with open(netlist, "w") as f:
+        f.write("\n".join(lines) + "\n")
+    # loop.core_deck includes ROOT/circuits/ring.sp and ROOT/circuits/rotrak_core.sp
+    root = os.path.join(folder, "root")
+    os.makedirs(os.path.join(root, "circuits"), exist_ok=True)
+    for name, src in (("ring.sp", os.path.join(ring_src, "ring.sp")),
+                      ("rotrak_core.sp", os.path.join(PROJECT, "circuits", "rotrak_core.sp"))):
+        with open(os.path.join(root, "circuits", name), "w") as f:
+            f.write(f".include {src}\n")
+    os.environ["SPICE_USERINIT_DIR"] = init
+    os.environ["SIGNOFF_HEADER"] = header
+    os.environ["SIGNOFF_NETLIST"] = netlist
+    os.environ["SIGNOFF_DIR"] = folder
+    loop.ROOT = root
 
 
-def bits(code, n):
-    return {i: (code >> i) & 1 for i in range(n)}
-
-
-def base_params(ndiv, band, code, cfix, cu):
-    p = {"nsel": 0 if ndiv == 16 else 1, "cfix": f"{cfix:.6g}", "cu": f"{cu:.6g}"}
-    for i, b in bits(band, 5).items():
-        p[f"bb{i}"] = b
-    for i, b in bits(code, 6).items():
-        p[f"cb{i}"] = b
-    return p
-
-
-def free_period(folder, name, ndiv, band, cfix, cu, force):
-    """Mean free-running period of clk_out (inj_en = 0, vctrl forced) over 5..35 ns."""
-    p = base_params(ndiv, band, 40, cfix, cu)
-    p.update(inj=0, fmid_on=int(force == "mid"), flo_on=int(force == "lo"),
-             fhi_on=int(force == "hi"), trel="1")
-    d = simulate(folder, name, p, 35e-9)
-    tc = lockmeas.rising_crossings(d["time"], d["v(clk_out)"], VDD / 2)
-    tc = tc[tc > 5e-9]
-    if tc.size < 20:
-        raise SimError(f"{name}: ring does not oscillate ({tc.size} edges)")
-    return float((tc[-1] - tc[0]) / (tc.size - 1))
-
-
-def place_bands(folder, ndiv):
-    t_target = 1.0 / (ndiv * FREF)
-    ca, cb = 6e-15, 12e-15
-    ta = free_period(folder, "cal_a", ndiv, 0, ca, 0.1e-15, "mid")
-    tb = free_period(folder, "cal_b", ndiv, 0, cb, 0.1e-15, "mid")
-    g = (tb - ta) / (cb - ca)
-    a = ta - g * ca
-    cu = STEP * t_target / g
-    cfix = (t_target - a) / g - BAND_MID * cu
-    return {"t_target": t_target, "cfix": cfix, "cu": cu, "slope_s_per_f": g, "cal": [ta, tb]}
-
-
-def choose(folder, ndiv, err_pct, bands):
-    """Band code for a preset frequency error err_pct; its measured error; Kd and the pump code."""
-    n_codes = int(round(-err_pct / 100 / STEP))
-    band = BAND_MID + n_codes
-    tag = f"b{band}"
-    tm = free_period(folder, f"free_{tag}_mid", ndiv, band, bands["cfix"], bands["cu"], "mid")
-    tl = free_period(folder, f"free_{tag}_lo", ndiv, band, bands["cfix"], bands["cu"], "lo")
-    th = free_period(folder, f"free_{tag}_hi", ndiv, band, bands["cfix"], bands["cu"], "hi")
-    kd = (th - tl) / (V_HI - V_LO)
-    tref = 1 / FREF
-    code = int(round(ALPHA * tref / (abs(kd) * ndiv * IU)))
-    if not 1 <= code <= 63:
-        raise SimError(f"pump code {code} out of range")
-    return {"band": band, "t_mid": tm, "t_lo": tl, "t_hi": th,
-            "preset_err_pct": 100 * (bands["t_target"] / tm - 1),
-            "kd_s_per_v": kd, "S_per_v": kd / tm, "code": code,
-            "alpha_a_per_v": code * IU * abs(kd) * ndiv / tref}
-
-
-def loop(folder, ndiv, sel, bands):
-    p = base_params(ndiv, sel["band"], sel["code"], bands["cfix"], bands["cu"])
-    p.update(inj=1, fmid_on=1, trel=f"{T_RELEASE:.6g}")
-    tstop = T_RELEASE + T_AFTER
-    d = simulate(folder, "loop", p, tstop)
-    t = d["time"]
-    res = lockmeas.analyse(t, d["v(clk_out)"], d["v(ref)"], -d["i(vdd)"], VDD, ndiv, T_RELEASE,
-                           t_stop=tstop)
-    cyc = res["cycles"]
-    with open(os.path.join(folder, "cycles.csv"), "w") as fh:
-        fh.write("# k,t_ref_s,t_begin_s,t_inj_s,e_ps,inj_period_ps,mean_other_ps,count,vctrl_v\n")
-        vc = np.interp(cyc.t_inj, t, d["v(x1.vctrl)"])
-        for k in range(len(cyc)):
-            fh.write(f"{k},{cyc.t_ref[k]:.6e},{cyc.t_begin[k]:.6e},{cyc.t_inj[k]:.6e},"
-                     f"{cyc.e[k] * 1e12:.3f},{cyc.inj_period[k] * 1e12:.3f},"
-                     f"{cyc.mean_other[k] * 1e12:.3f},{cyc.count[k]:.0f},{vc[k]:.5f}\n")
-    lk = res["lock"]
-    summary = {"ndiv": ndiv, "band": sel["band"], "code": sel["code"],
-               "preset_err_pct": sel["preset_err_pct"], "kd_s_per_v": sel["kd_s_per_v"],
-               "locked": lk.locked, "reason": lk.reason,
-               "lock_time_ns": None if lk.lock_time is None else lk.lock_time * 1e9,
-               "window_ns": None if lk.window is None else [x * 1e9 for x in lk.window],
-               "static_phase_ps": None if res["static_phase"] is None else res["static_phase"] * 1e12,
-               "spur_dbc": None if res["spur"] is None else res["spur"]["spur_dbc"],
-               "spur_cycles": None if res["spur"] is None else res["spur"]["n_cycles"],
-               "power_mw": None if res["power"] is None else res["power"] * 1e3,
-               "vctrl_end_v": float(d["v(x1.vctrl)"][-1]),
-               "sel_pulses": int(lockmeas.rising_crossings(t, d["v(x1.sel)"], VDD / 2).size)}
-    try:
-        import matplotlib
-        matplotlib.use("Agg")
-        import matplotlib.pyplot as plt
-        fig, ax = plt.subplots(2, 1, sharex=True, figsize=(7, 5))
-        ax[0].plot(cyc.t_inj * 1e9, cyc.e * 1e12, ".-", ms=3)
-        ax[0].axhline(10, color="k", lw=0.5)
-        ax[0].axhline(-10, color="k", lw=0.5)
-        ax[0].axvline(T_RELEASE * 1e9, color="r", lw=0.5)
-        ax[0].set_ylabel("e_k (ps)")
-        ax[0].set_ylim(-120, 120)
-        ax[1].plot(t[::50] * 1e9, d["v(x1.vctrl)"][::50])
-        ax[1].set_ylabel("vctrl (V)")
-        ax[1].set_xlabel("t (ns)")
-        ax[0].set_title(f"N={ndiv} band {sel['band']} preset {sel['preset_err_pct']:+.2f} %")
-        fig.tight_layout()
-        fig.savefig(os.path.join(folder, "ek.png"), dpi=90)
-    except ImportError:
-        pass
-    os.remove(os.path.join(folder, "loop.txt"))  # large; the cycles and summary are kept
-    return summary
+def closed_loop(folder, band, code, ndiv, after_ns, smooth_ref):
+    """The closed-loop run of loop.py (without its fine-step pacer): returns (data, tstop, wall)."""
+    t_rel = loop.RELEASE_NS * 1e-9
+    tstop = t_rel + after_ns * 1e-9
+    fmid = f"PWL(0 0 100p {{vdd}} {t_rel:.4e} {{vdd}} {t_rel + 10e-12:.4e} 0)"
+    text = loop.core_deck("closed", band=band, code=code, ndiv=ndiv,
+                          controls={"fmid": fmid, "inj_en": loop.RAMP}, tstop=tstop,
+                          tmax=loop.COARSE_TMAX,
+                          save="v(clk_out) v(ref) i(vdd) v(xcore.vctrl) v(xcore.sel)",
+                          ref_on=True)
+    if smooth_ref:
+        lines = text.splitlines()
+        k = [i for i, ln in enumerate(lines) if ln.startswith("Vref ")]
+        if len(k) != 1:
+            raise spice.SimError("deck has no single Vref line to replace")
+        lines[k[0]] = SMOOTH_REF
+        text = "\n".join(lines) + "\n"
+    work = os.path.join(folder, "closed")
+    os.makedirs(work, exist_ok=True)
+    deck = os.path.join(work, "closed.sp")
+    with open(deck, "w") as f:
+        f.write(text)
+    t0 = time.time()
+    spice.run(deck)
+    wall = time.time() - t0
+    raw = os.path.join(work, "out.raw")
+    if not os.path.exists(raw):
+        raise spice.SimError("closed loop: no raw file written")
+    data = spice.read_raw(raw)
+    spice.check_reached(data["time"], tstop, "closed loop")
+    return data, tstop, wall
 
 
 def main():
-    ap = argparse.ArgumentParser()
+    ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
     ap.add_argument("--ndiv", type=int, choices=(16, 24), required=True)
-    ap.add_argument("--err", type=float, action="append", required=True,
-                    help="preset ring-frequency error in per cent (repeatable)")
-    ap.add_argument("--run", default="/tmp/behav/runs")
+    ap.add_argument("--swap", default="", help="comma-separated blocks taken from circuits/: "
+                    + ",".join(BLOCKS))
+    ap.add_argument("--run", default=None, help="run folder (default /tmp/behav/runs/nN_SWAPS)")
+    ap.add_argument("--after-ns", type=float, default=400.0,
+                    help="closed-loop run time after the release, ns")
+    ap.add_argument("--parallel", action="store_true",
+                    help="let loop.py run its band-search and Kd runs two at a time (default: one "
+                    "ngspice at a time, so that two of these scripts may run side by side)")
     a = ap.parse_args()
-    top = os.path.join(a.run, f"n{a.ndiv}")
-    os.makedirs(top, exist_ok=True)
-    bands = place_bands(os.path.join(top, "cal"), a.ndiv)
-    print(f"bands: cfix = {bands['cfix'] * 1e15:.4f} fF, cu = {bands['cu'] * 1e15:.4f} fF", flush=True)
-    allres = {"bands": bands, "runs": []}
-    for err in a.err:
-        folder = os.path.join(top, f"err{err:+.1f}")
-        sel = choose(os.path.join(folder, "free"), a.ndiv, err, bands)
-        print(f"N={a.ndiv} err {err:+.1f} %: band {sel['band']}, measured preset "
-              f"{sel['preset_err_pct']:+.3f} %, Kd = {sel['kd_s_per_v'] * 1e12:.2f} ps/V, "
-              f"S = {sel['S_per_v']:.3f} /V, code {sel['code']}", flush=True)
-        s = loop(folder, a.ndiv, sel, bands)
-        s["requested_err_pct"] = err
-        json.dump(s, open(os.path.join(folder, "summary.json"), "w"), indent=1)
-        allres["runs"].append(s)
-        for k in ("locked", "reason", "lock_time_ns", "static_phase_ps", "spur_dbc", "power_mw",
-                  "vctrl_end_v", "sel_pulses"):
-            print(f"  {k} = {s[k]}", flush=True)
-    json.dump(allres, open(os.path.join(top, "all.json"), "w"), indent=1)
+    swaps = [s for s in a.swap.split(",") if s]
+    bad = [s for s in swaps if s not in BLOCKS]
+    if bad:
+        ap.error(f"unknown blocks {bad}; choose from {BLOCKS}")
+    tag = "-".join(swaps) if swaps else "behav"
+    folder = os.path.abspath(a.run or os.path.join("/tmp/behav/runs", f"n{a.ndiv}_{tag}"))
+    if folder.startswith(PROJECT + os.sep):
+        ap.error("the run folder must lie outside the work tree")
+    prepare(folder, swaps)
+    if not a.parallel:
+        loop.ThreadPoolExecutor = _Serial
+    ndiv = a.ndiv
+    logf = open(os.path.join(folder, "run_behav.txt"), "w")
+
+    def log(msg):
+        print(msg, flush=True)
+        logf.write(msg + "\n")
+        logf.flush()
+
+    target = ndiv / loop.TREF
+    log(f"N = {ndiv}, target {target / 1e9:.3f} GHz, transistor blocks: {', '.join(swaps) or 'none'}")
+    band, fband = loop.pick_band(ndiv, VDD, log)
+    with loop.ThreadPoolExecutor(max_workers=2) as ex:
+        (flo, vlo), (fhi, vhi) = ex.map(lambda f: loop.free_run(band, ndiv, f, VDD), ("flo", "fhi"))
+    kd = (1 / fhi - 1 / flo) / (vhi - vlo)
+    code = int(round(loop.ALPHA * loop.TREF / (abs(kd) * ndiv * loop.I_LSB)))
+    code = min(max(code, 1), 63)
+    err = 100 * (fband / target - 1)
+    log(f"preset band {band} ({fband / 1e9:.4f} GHz at mid, error {err:+.2f} %), "
+        f"Kd {kd * 1e12:.2f} ps/V between {vlo:.3f} and {vhi:.3f} V, pump code {code}")
+
+    smooth = bool(XSPICE_BLOCKS - set(swaps))
+    data, tstop, wall = closed_loop(folder, band, code, ndiv, a.after_ns, smooth)
+    t = data["time"]
+    t_rel = loop.RELEASE_NS * 1e-9
+    log(f"closed loop: {len(t)} time points, {wall:.0f} s wall time, reference "
+        f"{'smooth (XSPICE blocks in the deck)' if smooth else 'pulse'}")
+    res = lockmeas.analyse(t, data["v(clk_out)"], data["v(ref)"], -data["i(vdd)"], VDD, ndiv,
+                           t_rel, t_stop=tstop)
+    cyc, lk = res["cycles"], res["lock"]
+    with open(os.path.join(folder, "cycles.csv"), "w") as f:
+        f.write("# reference cycles: t_ref_ns, e_ps, count, vctrl_v at the injected edge\n")
+        vc = np.interp(cyc.t_inj, t, data["v(xcore.vctrl)"])
+        for k in range(len(cyc)):
+            f.write(f"{cyc.t_ref[k] * 1e9:.4f},{cyc.e[k] * 1e12:.4f},{cyc.count[k]:.0f},"
+                    f"{vc[k]:.5f}\n")
+    after = cyc.t_begin >= t_rel
+    summary = {
+        "ndiv": ndiv, "swaps": swaps, "band": band, "f_band_mid_ghz": fband / 1e9,
+        "preset_error_pct": err, "kd_ps_per_v": kd * 1e12, "v_lo": vlo, "v_hi": vhi,
+        "pump_code": code, "reference": "smooth" if smooth else "pulse",
+        "t_release_ns": loop.RELEASE_NS, "t_stop_ns": tstop * 1e9, "time_points": len(t),
+        "wall_s": wall, "locked": lk.locked, "reason": lk.reason,
+        "lock_time_ns": None if lk.lock_time is None else lk.lock_time * 1e9,
+        "window_ns": None if lk.window is None else [w * 1e9 for w in lk.window],
+        "static_phase_ps": None if res["static_phase"] is None else res["static_phase"] * 1e12,
+        "static_phase_window_ps": (res["static_phase_window"] * 1e12
+                                   if "static_phase_window" in res else None),
+        "spur_dbc": None if res["spur"] is None else res["spur"]["spur_dbc"],
+        "power_mw": None if res["power"] is None else res["power"] * 1e3,
+        "vctrl_end_v": float(data["v(xcore.vctrl)"][-1]),
+        "max_abs_e_last_20_ps": float(np.max(np.abs(cyc.e[after][-20:])) * 1e12),
+    }
+    with open(os.path.join(folder, "summary.json"), "w") as f:
+        json.dump(summary, f, indent=1)
+    loop.plot_lock(folder, "tt", ndiv, t, data["v(xcore.vctrl)"], cyc, lk, t_rel,
+                   title=f"rotrak loop, N = {ndiv}, transistors: {', '.join(swaps) or 'none'}",
+                   name="lock.png")
+    log(f"lock: {lk.locked} ({lk.reason or 'in lock'})")
+    print(f"locked = {lk.locked}")
+    if lk.lock_time is not None:
+        print(f"lock_time_ns = {lk.lock_time * 1e9:.2f}")
+    if res["static_phase"] is not None:
+        print(f"static_phase_ps = {res['static_phase'] * 1e12:.3f}")
+    elif summary["static_phase_window_ps"] is not None:
+        print(f"static_phase_window_ps = {summary['static_phase_window_ps']:.3f}")
+    print(f"max_abs_e_last_20_ps = {summary['max_abs_e_last_20_ps']:.3f}")
+    print(f"preset_band = {band}")
+    print(f"preset_error_pct = {err:.3f}")
+    print(f"kd_ps_per_v = {kd * 1e12:.3f}")
+    print(f"pump_code = {code}")
+    print(f"vctrl_end_v = {summary['vctrl_end_v']:.4f}")
+    print(f"sim_minutes = {wall / 60:.2f}")
+    return 0
 
 
 if __name__ == "__main__":
     try:
-        main()
-    except (SimError, lockmeas.LockMeasError) as exc:
-        print(f"FAILED: {exc}", file=sys.stderr)
+        sys.exit(main())
+    except (spice.SimError, lockmeas.LockMeasError) as e:
+        print(f"run_behav failed: {e}", file=sys.stderr)
         sys.exit(1)

@@ -5,7 +5,7 @@
 * model file, .temp and .param values). Ideal sources; ring timing of 6.0 GHz, N = 24 (T = 166.67 ps,
 * stage delay d = T/6), reference 250 MHz aligned as in lock (its rising edge at the ring's natural
 * fb rising edge, 2 d before the injected out edge). Load on sel: 1 fF (mux and PFD gates).
-* Prints: sel.t_set_ps (fb falling mid-supply to sel rising mid-supply), sel.t_release_ps (later of
+* Prints: sel.t_set_ps (y rising mid-supply to sel rising mid-supply), sel.t_release_ps (later of
 * ref and out rising to sel falling), sel.width_ps, sel.t_rise_ps / sel.t_fall_ps (20-80 %),
 * sel.hold_min_v (sel held 4 ns with the ring stopped), sel.inj_off_max_v (inj_en = 0),
 * sel.extra_pulses (sel pulses beyond one per reference cycle). Exit code 1 on any failed measure.
@@ -15,25 +15,25 @@
 .param vdd=0.70 rscale=1.0 cscale=1.0 cwire=0.15f
 .param T={1/6e9} d={T/6} N=24 tr=10p
 Vdd vdd 0 {vdd}
-* A: periodic ring (out rises at k T), injection each N cycles
+* A: periodic ring (out rises at k T, y at k T + 2 d), injection each N cycles
 Vout out 0 pulse(0 {vdd} 0 {tr} {tr} {3*d-tr} {T})
-Vfb  fb  0 pulse({vdd} 0 {d} {tr} {tr} {3*d-tr} {T})
+Vy   y   0 pulse(0 {vdd} {2*d} {tr} {tr} {3*d-tr} {T})
 Vref ref 0 pulse(0 {vdd} {(N-1)*T+4*d} {tr} {tr} {N*T/2} {N*T})
 Vlst lst 0 pulse(0 {vdd} {(N-2)*T+3*d+20p} {tr} {tr} {T-tr} {N*T})
 Ven  en  0 {vdd}
 Ven0 en0 0 0
-XA vdd 0 lst fb ref en  sela out sel_gate
+XA vdd 0 lst y ref en  sela out sel_gate
 CLA sela 0 1f
 * C: the same with inj_en = 0
-XC vdd 0 lst fb ref en0 selc out sel_gate
+XC vdd 0 lst y ref en0 selc out sel_gate
 CLC selc 0 1f
-* B: hold test: sel set at 1.0 ns, the ring then stopped (fb high, out low) for 4 ns,
-*    ref rising at 5.0 ns and out 2 d later
-VfbB fbB 0 pwl(0 {vdd} 1n {vdd} {1n+tr} 0 {1n+3*d} 0 {1n+3*d+tr} {vdd})
+* B: hold test: sel set at 1.0 ns + d, the ring then stopped (y held high by the mux while ref is
+*    low, out low) for 4 ns, ref rising at 5.0 ns, y falling d and out 2 d later
+VyB  yB  0 pwl(0 0 {1n+d} 0 {1n+d+tr} {vdd} {5n+d} {vdd} {5n+d+tr} 0)
 VouB outB 0 pwl(0 0 5n 0 {5n+2*d} 0 {5n+2*d+tr} {vdd})
 VreB refB 0 pwl(0 0 5n 0 {5n+tr} {vdd})
 VlsB lstB 0 pwl(0 0 0.9n 0 {0.9n+tr} {vdd} 1.1n {vdd} {1.1n+tr} 0)
-XB vdd 0 lstB fbB refB en selb outB sel_gate
+XB vdd 0 lstB yB refB en selb outB sel_gate
 CLB selb 0 1f
 .option method=trap
 .tran 0.5p 12.2n uic
@@ -58,10 +58,10 @@ let holdmin = -999
 let offmax = -999
 let x4 = -999
 let x2 = -999
-* second injection: fb falling in cycle 2N-1, out rising at 2 N T
+* second injection: y rising in cycle 2N-1, out rising at 2 N T
 let t1 = (2*nT-1)*TT
 let t2 = 2*nT*TT - 20p
-meas tran tset trig v(fb) val=0.35 fall=1 td=t1 targ v(sela) val=0.35 rise=2
+meas tran tset trig v(y) val=0.35 rise=1 td=t1 targ v(sela) val=0.35 rise=2
 meas tran trel trig v(out) val=0.35 rise=1 td=t2 targ v(sela) val=0.35 fall=2
 meas tran wid trig v(sela) val=0.35 rise=2 targ v(sela) val=0.35 fall=2
 meas tran trise trig v(sela) val=0.14 rise=2 targ v(sela) val=0.56 rise=2

@@ -19,32 +19,42 @@ those of the blocks page, with the changes listed in `docs/blocks.md`.
 ## Ring and injection timing
 
 The ring has three inverting stages: the injection multiplexer (a transmission-gate 2:1 mux followed
-by an inverter, so that the stage inverts) and two current-starved inverters.
+by an inverter, so that the stage inverts) and two current-starved inverters (`starved_inv`),
+starved on their rising edges through a PMOS mirrored from `vctrl`, so that the edge that an
+injection starts is an unstarved one (docs/failures/ring-incomplete-swing.md).
 
     y  = NOT( sel ? ref : fb )        inj_mux
-    out = NOT y  (starved stage 1)    the ring's output: its rising edge is the injected edge
-    fb  = NOT out (starved stage 2)   the mux's ring input: its rising edge is the Nth (natural) edge
+    out = NOT y  (starved_inv)        the ring's output: its rising edge is the injected edge
+    fb  = NOT out (starved_inv)       the mux's ring input: its rising edge is the Nth (natural) edge
 
 Within one ring period T = 6 d (d: a mean stage delay), taking an `out` rising edge at 0:
 `fb` falls at 1 d, `y` rises at 2 d, `out` falls at 3 d, `fb` rises at 4 d, `y` falls at 5 d,
-`out` rises at 6 d. While `fb` is low and `y` high (from 1 d to 4 d), switching the mux to `ref`
-(low) changes nothing; that is when `sel` may rise.
+`out` rises at 6 d. The starved edges are slow, so these are the mid-supply crossings of edges that
+take tens of ps. The mux may be switched to
+`ref` (low) only while `fb` is settled low and `y` settled high, i.e. after the `fb` falling edge
+has gone through the mux (after about 2 d) and before the natural `fb` rising edge (4 d); switched
+while that falling edge is still passing through it, the mux snaps its node to the reference's stiff
+low level and the edge leaves early (docs/failures/sel-mid-edge-switch.md).
 
 Injection sequence, cycles counted by `out` rising edges R_k, injected edge R_N:
 
 1. The divider counts falling edges of `out`. `last` rises just after the falling edge of `out` in
-   cycle N-2 and falls just after the one in cycle N-1 (`last` changes within about 4 d of an `out`
-   falling edge, well before the next `fb` falling edge).
-2. `sel_gate` raises `sel` on the falling edge of `fb` in cycle N-1 (while `last` = 1 and
-   `inj_en` = 1): about half a ring period before the natural edge, so that a ring that is slow by up
-   to about T/2 still finds the window open when the reference edge comes.
+   cycle N-2 and falls just after the one in cycle N-1.
+2. `sel_gate` raises `sel` on the rising edge of `y` (the mux output) in cycle N-1, while
+   `last` = 1 and `inj_en` = 1: its input inverter makes `ck` = NOT `y`, and the set path conducts
+   from the falling edge of `ck`. `sel` then reaches the mux about 2.5 d to 3 d into the cycle,
+   once that edge has passed the mux and about 1 d before the natural edge. A ring that is fast
+   by any amount finds the window open and waits for the reference (the mux holds `y` high while
+   `ref` is low); a ring that is slow by more than the rest of that margin (about 70 ps at 4 GHz,
+   40 ps at 6 GHz, accumulated over the N cycles) sees the reference edge before `sel`: the band
+   presets keep the first cycles inside it.
 3. The ring's natural `fb` rising edge and the reference's rising edge both reach the PFD, gated by
    `sel`; the mux passes `ref`, so `out` rises 2 d after the reference edge.
 4. `sel_gate` releases `sel` when `ref` and `out` are both high (about 2 d after the reference edge
    plus the gate's own delay), before `fb` falls, so the mux hands back to the ring without a glitch.
 5. The PFD is held reset while `sel` is low. Reference first gives UP (the ring is slow, vctrl rises,
-   the ring speeds up), `fb` first gives DN. Where the ring is so slow that its own edge never comes
-   (the injected edge overtakes it), UP lasts until `sel` falls: the sign stays right.
+   the ring speeds up), `fb` first gives DN. A `fb` edge that comes before `sel` gives DN from the
+   rising edge of `sel`, a reference edge before `sel` UP from it: the sign stays right.
 
 `inj_en` = 0 holds `sel` low: the ring free-runs (band search and Kd counting).
 
@@ -53,11 +63,11 @@ Injection sequence, cycles counted by `out` rising edges R_k, injected edge R_N:
 | block | ports (SPICE order) | function and targets |
 |---|---|---|
 | `inj_mux` | `vdd vss a ref sel y` | y = NOT(sel ? ref : a); both paths' delays as equal as sizing allows |
-| `starved_inv` | `vdd vss vctrl in out` | inverter starved by an NMOS whose gate is `vctrl` (higher vctrl, faster), lightly starved |
-| `cap_bank` | `vss node b0 b1 b2 b3 b4` | binary switched capacitors from `node` to `vss`; code 0 is fastest |
-| `ring` | `vdd vss vctrl ref sel b0 b1 b2 b3 b4 out fb` | the three stages, a bank on the stage nodes |
+| `starved_inv` | `vdd vss vctrl in out` | inverter starved on its rising edge by a PMOS mirrored from `vctrl` (higher vctrl, faster), with a floor current |
+| `cap_bank` | `vdd vss node b0 b1 b2 b3 b4` | binary switched capacitors from `node` to `vss` through transmission gates; code 0 is fastest |
+| `ring` | `vdd vss vctrl ref sel b0 b1 b2 b3 b4 out fb y` | the three stages, a bank on the stage nodes |
 | `divider` | `vdd vss clk nsel rstb div last` | TSPC, counts falling edges of `clk`; nsel = 0: N = 16, 1: N = 24; `div` is a clock at f/N for the logic; `rstb` = 0 resets |
-| `sel_gate` | `vdd vss last clk ref inj_en sel out` | set on the falling edge of `clk` (= ring `fb`) while `last`; reset while `ref` and `out` are high |
+| `sel_gate` | `vdd vss last clk ref inj_en sel out` | set on the rising edge of `clk` (= ring `y`, the mux output) while `last`; reset while `ref` and `out` are high |
 | `pfd` | `vdd vss ref fb sel up upb dn dnb` | UP on the rising edge of (ref AND sel), DN on that of (fb AND sel), both reset after a delay once both are high, and held reset while sel is low |
 | `cpump` | `vdd vss vbn vbp up upb dn dnb c0 c1 c2 c3 c4 c5 out` | UP sources, DN sinks code x 0.5 uA (code 1 to 63) |
 | `lpf` | `vdd vss vbn iin vctrl fmid flo fhi` | integrating C on `iin`, unity-gain Sallen-Key around a differential-pair follower to `vctrl`; fmid/flo/fhi force the control to its mid, low, high voltage |
