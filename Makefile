@@ -37,8 +37,8 @@ main: $(PY)
 	mkdir -p build docs/plots
 	signoff run $(CFG) -j $(JOBS) | tee build/signoff-main.txt
 	cp $(RUN)/osc/tt/tuning_tt.png docs/plots/tuning_tt.png
-	cp $(RUN)/loop/tt_ndiv_16.0/lock_16.png docs/plots/lock_16.png
-	cp $(RUN)/loop/tt_ndiv_24.0/lock_24.png docs/plots/lock_24.png
+	cp $(RUN)/loop/tt_ndiv_16/lock_16.png docs/plots/lock_16.png
+	cp $(RUN)/loop/tt_ndiv_24/lock_24.png docs/plots/lock_24.png
 
 pytest: $(PY)
 	$(PY) -m pytest -q tests

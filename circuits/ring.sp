@@ -13,8 +13,9 @@
 * `out` and `fb` are the stage nodes themselves, with no buffers (a buffer between fb and the PFD
 * would be an offset).  `y` is a port too: sel_gate sets `sel` on its rising edge (the ring's
 * falling edge has then passed the mux; docs/failures/sel-mid-edge-switch.md).  A cap bank (same
-* code b0..b4) sits on each of the two starved-driven nodes out and fb, so that the banked delay is the one that vctrl controls and S changes little from band
-* to band; y (driven by the mux's unstarved inverter) carries no bank.
+* code b0..b4) sits on each of the two starved-driven nodes out and fb, so that the banked delay
+* is the one that vctrl controls and S changes little from band to band; y (driven by the mux's
+* unstarved inverter) carries no bank.
 * Devices: inj_mux 10 + 2 x starved_inv 6 + 2 x cap_bank 20 = 62 transistors.
 *
 * How the bank is sized (the two ends first, the step follows):
@@ -31,14 +32,15 @@
 *    in the core's loads, about 285 ps at code 31, tt).  The relative step is largest at the fast
 *    end (aim: about 3.5 % near 6.0 GHz and 5 % near 4.0 GHz, so that N*T*delta stays within the
 *    select window's margin on the first injected cycles, docs/architecture.md).  Each band tunes
-*    over about 1.5x across 0.2 to 0.6 V, so adjacent bands overlap by 40 % or more.
-*  Measured: `signoff sim signoff/rotrak.toml osc --corner tt` (the control range that the filter
-*  reaches, 0.037 to 0.658 V; the core's loads on out and fb; transmission-gate bank), 2026-12-19:
-*  band_low 2.424 GHz, band_high 10.513 GHz, least overlap 49.9 %; nearest band to 4.0 GHz code 24
-*  (-0.66 %), to 6.0 GHz code 9 (+0.16 %).  Known limit: the steps are uneven (the junctions of
-*  the 1-fin switches of bits 0 and 1 are a large share of those bits), alternating about 7.9 and
-*  4.2 ps near 6 GHz, so the largest relative step there is 5.4 %, above the 3.5 % aimed at; the
-*  corners stage must even them out (cap_bank.sp).
+*    over about 1.6x across 0.2 to 0.6 V (rising-edge starving through the 1:3 mirror tunes
+*    harder than the first cut's), so adjacent bands overlap by 70 % or more.
+*  Measured: the osc bench in `signoff run signoff/rotrak.toml` (run by `.ci/run` on a clean clone;
+*  the control range that the filter reaches, 0.037 to 0.658 V; the core's loads on out and fb),
+*  tt, 2026-12-19: band_low 1.978 GHz, band_high 10.121 GHz, least overlap 72.6 %; S at mid control
+*  -1.8 to -2.0 /V; nearest band to 4.0 GHz code 22 (-0.71 %), to 6.0 GHz code 8 (+0.66 %).  Known
+*  limit: the steps are uneven (the junctions of the 1-fin switches of bits 0 and 1 are a large
+*  share of those bits), so the largest relative step near 6 GHz is 5.4 %, above the 3.5 % aimed
+*  at (3.4 % near 4 GHz); the corners stage must even them out (cap_bank.sp).
 .subckt ring vdd vss vctrl ref sel b0 b1 b2 b3 b4 out fb y
 Xmux vdd vss fb ref sel y inj_mux
 Xs1 vdd vss vctrl y out starved_inv

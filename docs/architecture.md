@@ -42,12 +42,12 @@ Injection sequence, cycles counted by `out` rising edges R_k, injected edge R_N:
    cycle N-2 and falls just after the one in cycle N-1.
 2. `sel_gate` raises `sel` on the rising edge of `y` (the mux output) in cycle N-1, while
    `last` = 1 and `inj_en` = 1: its input inverter makes `ck` = NOT `y`, and the set path conducts
-   from the falling edge of `ck`. `sel` then reaches the mux about 2.5 d to 3 d into the cycle,
-   once that edge has passed the mux and about 1 d before the natural edge. A ring that is fast
+   from the falling edge of `ck`. `sel` then reaches the mux once that edge has passed the mux and before the
+   natural edge. A ring that is fast
    by any amount finds the window open and waits for the reference (the mux holds `y` high while
-   `ref` is low); a ring that is slow by more than the rest of that margin (about 70 ps at 4 GHz,
-   40 ps at 6 GHz, accumulated over the N cycles) sees the reference edge before `sel`: the band
-   presets keep the first cycles inside it.
+   `ref` is low); a ring that is slow by more than the rest of that margin, accumulated over the N
+   cycles, sees the reference edge before `sel` (that margin has not been measured yet): the band
+   presets must keep the first cycles inside it.
 3. The ring's natural `fb` rising edge and the reference's rising edge both reach the PFD, gated by
    `sel`; the mux passes `ref`, so `out` rises 2 d after the reference edge.
 4. `sel_gate` releases `sel` when `ref` and `out` are both high (about 2 d after the reference edge

@@ -128,7 +128,7 @@ N = 16 unless said, 320 or 420 ns runs); each failure has its note in docs/failu
   session (the cumulative runs up to the PFD took 2 to 9 minutes each). The steps after the PFD
   are therefore open: `--swap outbuf,bias,lpf,cpump,pfd,sel_gate`, then `...,divider` (with the
   divider the deck has no XSPICE block left and takes the bench's pulse reference), then
-  `...,ring`, which is the full transistor core (about 290 devices, about 10 ms a time point at the 2 ps
+  `...,ring`, which is the full transistor core (284 devices, about 10 ms a time point at the 2 ps
   step, so about 35 minutes for a 420 ns run; the loop bench runs that deck itself).
 - The PFD swap (outbuf, bias, lpf, cpump, pfd as transistors) did not lock at N = 16: e_k stayed
   within 0.6 ps in most reference cycles, but every third to fifth cycle had e_k of -7 to -12 ps,
