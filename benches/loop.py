@@ -29,7 +29,7 @@ transient (control voltage and e_k) as lock_N.png and e_k per cycle as cycles.cs
 
 Measured run time (one ngspice thread each, `signoff sim signoff/rotrak.toml loop --corner tt
 --at ndiv=16` and `--at ndiv=24`, run side by side, 2026-12-19): the closed loop took 25.9 min at
-N = 16 and 36.9 min at N = 24 (297 k time points, about 5 to 7 ms a point for the 284-device core),
+N = 16 and 36.9 min at N = 24 (297 k and 403 k time points, about 5 ms a point for the 284-device core),
 plus about 6 minutes of free runs. In the CI run of the same day (`.ci/run` on a clean clone) the
 N = 16 closed loop took 49.1 min and the N = 24 bench did not finish within its 60 minutes: the
 machine ran about half as fast. Either way this is over the 20 minutes that one closed-loop run
