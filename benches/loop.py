@@ -51,7 +51,8 @@ TREF = 4e-9              # 250 MHz reference period
 ALPHA = 2.0e-5           # design value of alpha = Kp Kd N, A/V (docs/architecture.md)
 I_LSB = 0.5e-6           # pump DAC step, A
 RELEASE_NS = 20.0        # filter forced to mid until then
-COARSE_NS = 150.0        # acquisition after the release, at the coarse max step
+COARSE_NS = 80.0         # acquisition after the release, at the coarse max step: e_k has
+                         # settled 70 ns after release in both modes at tt (docs/plots)
 FINE_NS = 220.0          # then the fine part, where the lock window's figures are taken
 MIN_WINDOW_NS = 200.0    # the specification asks the lock to hold at least 200 ns
 COARSE_TMAX = 2e-12      # the step trap allows 2 ps (tool notes); ASAP7 chains abort at 5 ps
