@@ -3,7 +3,8 @@
 * Ports: vdd vss ref fb sel up upb dn dnb
 *   up  set by the rising edge of (ref AND sel), dn by the rising edge of (fb AND sel); once both
 *   are high, both reset after the reset-loop delay; while sel = 0 both are held low.
-*   upb = NOT up, dnb = NOT dn (complementary pairs for the pump's switches).
+*   upb = NOT up drives the pump's UP switch, dn its DN switch; dnb = NOT dn (the pump does not
+*   use it; it stays a port so that the blocks page's port list holds).
 *
 * Topology: two identical precharged cells (a dynamic PFD of the kind described in "Design of
 * High-Order Delay-Locked Loops for Frequency Selectivity", section 3.1: a precharge stage, an
@@ -17,8 +18,19 @@
 *           is already high); P(ua) pulls it high when ua is low (reset); P(sel) holds it high
 *           while sel = 0 (comparison off; ubi is static for the whole time between injections,
 *           and an up that is still set when sel falls ends with sel).
-*     up  = NOT ubi (slvt inverter); upb = ubi through an always-on transmission gate (2+2
-*           fins) whose RC delay stands in for the inverter's, so that the pair crosses together.
+*     up  = NOT ubi (slvt inverter), upb = NOT up (a second slvt inverter): the pump's UP switch
+*           (upb, a 12-fin pmos) gets a full-swing pulse two inverters after ubi.
+*   DN cell outputs: dnx = NOT dbi (slvt inverter), dn = dnx through an always-on transmission
+*     gate (2+2 fins, a non-inverting stage with about an inverter's delay), dnb = NOT dnx. The
+*     pump's DN switch (dn, a 6-fin nmos) gets a full-swing pulse an inverter and a gate after dbi,
+*     so that both switches see the same number of stages from their cell.
+*   Why not the raw cell nodes: ubi and dbi are runts. The reset comes before the three-high
+*     evaluation stack has pulled them down (ubi reaches about 0.18 V, tt), and the first cut took
+*     upb from ubi through a transmission gate: the UP switch's gate then went down only to about
+*     0.16 V and for a shorter time, while DN (an inverter output) swung fully, and the pair needed
+*     UP ahead of DN for zero net charge: by 9.0 ps at pump code 17 on the PFD + pump bench, which
+*     set most of the loop's static phase
+*     (docs/failures/pfd-runt-up-drive.md).
 *   Reset: rst = NOR(ubi, dbi) = up AND dn. Once both are set, rst rises, pulls ua and da low,
 *     ubi and dbi rise, up and dn fall, rst falls. The pulse that both outputs carry is the loop
 *     delay NOR + N(rst) + P(ua) + output inverter; sized for about 20 to 25 ps so that the pump's
@@ -30,10 +42,17 @@
 * Evaluation stack 3 fins each with the clock input (ref / fb) next to ubi, so that the set is one
 * discharge of ubi; P(ua) 3 fins and N(rst) 3 fins, NOR PMOS 4 fins: these set the reset pulse
 * (bench, tt, 2026-12-18: 2-fin stack, 2-fin P(ua), 1-fin NOR and NAND+inverter reset from up/dn
-* gave 40 to 43 ps; the sizes here give 23.8 ps). Output inverter slvt 3+3 fins (0.5 fF of switch
-* gate on the bench). With upb taken from a second inverter after up the pair was 7.4 ps apart,
-* with upb = ubi directly 5.3 ps; the transmission gate brings it to 1.2 ps.
-* Device count: 2 x (3 + 5 + 2 + 2) + 4 = 28.
+* gave 40 to 43 ps; these sizes gave 23.8 ps with the first cut's output stage and give 19.7 ps
+* with this one, whose ubi no longer drives a transmission gate; benches/blocks/pfd.sp, tt,
+* 2026-12-19). First output inverters (up, dnx) slvt 3+3 fins; second stages (upb and dnb
+* inverters) slvt 2+2 fins, the dn gate rvt 2+2 fins. Measured on the PFD + pump bench
+* (benches/blocks/pfd_cpump.sp, tt, 2026-12-19), the input time difference for zero net charge
+* (fb after ref, in ps) at pump codes 8 / 17 / 40: +1.90 / -0.67 / -2.13 with these sizes;
+* +5.16 / +0.83 / -1.34 with 1+1-fin second stages; +14.36 / +8.98 / +6.60 with the first cut
+* (upb = ubi through a gate, dn = NOT dbi). 2+2 fins spread less over the codes. In a scratch
+* variant of that bench the dn gate's size (1 to 3 fins) moved the figure by under 0.4 ps.
+* Charge slope at code 17: 8.79 uA, worst deviation from a line over -40..+40 ps 0.44 ps.
+* Device count: 2 x (3 + 5 + 2) + 6 (output stages) + 4 (reset) = 30.
 .subckt pfd vdd vss ref fb sel up upb dn dnb
 * ---- UP cell: ua precharge node, ubi active-low up, up = NOT ubi
 Npu1 ux   ref  vdd  vdd pmos_rvt l=20n nfin=1
@@ -46,7 +65,7 @@ Nnu3 uy   ua   uz   vss nmos_rvt l=20n nfin=3
 Nnu4 uz   sel  vss  vss nmos_rvt l=20n nfin=3
 Npu5 up   ubi  vdd  vdd pmos_slvt l=20n nfin=3
 Nnu5 up   ubi  vss  vss nmos_slvt l=20n nfin=3
-* ---- DN cell: da, dbi, dn = NOT dbi
+* ---- DN cell: da, dbi (its output stage is below)
 Npd1 dx   fb   vdd  vdd pmos_rvt l=20n nfin=1
 Npd2 da   rst  dx   vdd pmos_rvt l=20n nfin=1
 Nnd1 da   rst  vss  vss nmos_rvt l=20n nfin=3
@@ -55,14 +74,16 @@ Npd4 dbi   sel  vdd  vdd pmos_rvt l=20n nfin=1
 Nnd2 dbi   fb   dy   vss nmos_rvt l=20n nfin=3
 Nnd3 dy   da   dz   vss nmos_rvt l=20n nfin=3
 Nnd4 dz   sel  vss  vss nmos_rvt l=20n nfin=3
-Npd5 dn   dbi  vdd  vdd pmos_slvt l=20n nfin=3
-Nnd5 dn   dbi  vss  vss nmos_slvt l=20n nfin=3
-* ---- upb, dnb: ubi and dbi through an always-on transmission gate, whose delay matches
-*      the inverter's so that upb falls as up rises
-Ntun upb vdd ubi vss nmos_rvt l=20n nfin=2
-Ntup upb vss ubi vdd pmos_rvt l=20n nfin=2
-Ntdn dnb vdd dbi vss nmos_rvt l=20n nfin=2
-Ntdp dnb vss dbi vdd pmos_rvt l=20n nfin=2
+* ---- output stages: upb = NOT up; dnx = NOT dbi, dn = dnx through an always-on gate,
+*      dnb = NOT dnx (full-swing drives for the pump's switches, equal stage counts)
+Npub upb  up   vdd  vdd pmos_slvt l=20n nfin=2
+Nnub upb  up   vss  vss nmos_slvt l=20n nfin=2
+Npdx dnx  dbi  vdd  vdd pmos_slvt l=20n nfin=3
+Nndx dnx  dbi  vss  vss nmos_slvt l=20n nfin=3
+Ntdn dn   vdd  dnx  vss nmos_rvt l=20n nfin=2
+Ntdp dn   vss  dnx  vdd pmos_rvt l=20n nfin=2
+Npdb dnb  dnx  vdd  vdd pmos_slvt l=20n nfin=2
+Nndb dnb  dnx  vss  vss nmos_slvt l=20n nfin=2
 * ---- reset: rst = NOR(ubi, dbi) = up AND dn
 Npr1 rx   ubi  vdd  vdd pmos_rvt l=20n nfin=4
 Npr2 rst  dbi  rx   vdd pmos_rvt l=20n nfin=4
@@ -81,4 +102,5 @@ Cw_rx   rx   vss {cwire}
 Cw_rst  rst  vss {cwire}
 Cw_ubi ubi vss {cwire}
 Cw_dbi dbi vss {cwire}
+Cw_dnx dnx vss {cwire}
 .ends pfd

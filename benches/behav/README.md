@@ -75,7 +75,7 @@ Cumulative, one block a step: outbuf, bias, lpf, cpump, pfd, sel_gate, divider, 
   transistors are biased from its vbn (the behavioural bias only gives a fixed 0.30 V).
 - `lpf` (41 devices) and `cpump` (26): the continuous-time part of the loop; they set alpha and
   the filter's poles but not the edge timing.
-- `pfd` (28), `sel_gate` (18), `divider` (85): the edge-timing blocks, from the one whose timing
+- `pfd` (30), `sel_gate` (18), `divider` (85): the edge-timing blocks, from the one whose timing
   enters the static phase most directly to the largest. With the divider the last XSPICE block
   leaves the deck and the reference becomes the bench's pulse.
 - `ring` last: it changes the band table and Kd (the presets come from its own free runs, as the
@@ -128,7 +128,7 @@ N = 16 unless said, 320 or 420 ns runs); each failure has its note in docs/failu
   session (the cumulative runs up to the PFD took 2 to 9 minutes each). The steps after the PFD
   are therefore open: `--swap outbuf,bias,lpf,cpump,pfd,sel_gate`, then `...,divider` (with the
   divider the deck has no XSPICE block left and takes the bench's pulse reference), then
-  `...,ring`, which is the full transistor core (284 devices, about 10 ms a time point at the 2 ps
+  `...,ring`, which is the full transistor core (286 devices, about 10 ms a time point at the 2 ps
   step, so about 35 minutes for a 420 ns run; the loop bench runs that deck itself).
 - The PFD swap (outbuf, bias, lpf, cpump, pfd as transistors) did not lock at N = 16: e_k stayed
   within 0.6 ps in most reference cycles, but every third to fifth cycle had e_k of -7 to -12 ps,
@@ -137,6 +137,16 @@ N = 16 unless said, 320 or 420 ns runs); each failure has its note in docs/failu
   release to the end (0.44 ps at most in the last 20 cycles), a window of 74 ns, short of the
   200 ns the criterion asks: not locked by the criterion in a 420 ns run; a longer run was not
   made. The PFD swap rows are the last ones run; a row missing from the table was not run.
+- The two PFD swap rows above used the first cut of the transistor PFD. With its output stage
+  changed (full-swing switch drives, failure note "The pump's UP switch was driven by a runt")
+  the same two commands were run again on 2026-12-19 (run folders /tmp/behav2/n16_pfd and
+  n24_pfd, `--run` given): N = 16 band 26, code 42: not locked, the same pattern (e_k near 0 with
+  dips to -5 to -12 ps every few cycles; lock window 44 ns, static phase over it 2.35 ps, max
+  abs e_k in the last 20 cycles 10.34 ps, 13.6 min); N = 24 band 3, code 41: in lock from
+  346.0 ns to the end (window 52 ns, short of 200 ns; 0.58 ps max abs e_k in the last 20
+  cycles, 17.7 min). So the first cut's pump offset was not what kept the N = 16 PFD swap out of
+  lock; its cause is still not found. The transistor loop itself (benches/loop.py) locks with this
+  PFD in both modes.
 - Only TT was run; no corner, no doubled wire load.
 - The behavioural XSPICE blocks see edges at the time points (2 ps apart), so e_k in the
   behavioural runs carries about 2 ps of step noise; static phase figures of runs with
