@@ -46,47 +46,54 @@ page, with the changes recorded in docs/blocks.md.
 
 ## Results
 
-Status: **not signed off.** The last CI run (`.ci/run` on a clean clone, empty HOME, which runs
-`make test`: the Python tests, then `signoff run signoff/rotrak.toml`; corner tt; 2026-12-19) ended
-in **SIGNOFF FAIL**: the closed loop at N = 24 did not finish within the 60 minutes its bench then
-had (the machine ran at about half the speed of the earlier runs), so the rows lock, spur, power
-and static_phase had no N = 24 value in that run. The bench now has 110 minutes; CI has not been
-rerun since. The N = 24 figures below come from a `signoff sim` run of the same netlists (the stage
-cell was then named `starved_invp`; its devices are those of `circuits/starved_inv.sp`).
+Status: **not signed off** (SIGNOFF OPEN). The last CI run (`.ci/run` on a clean clone with an
+empty HOME, which runs `make test`: the Python tests, then `signoff run signoff/rotrak.toml -j 8`;
+corner tt; 2026-12-19, commit "PFD: full-swing drives for the pump's switches") ended in
+**SIGNOFF OPEN**: every row that it ran at tt is met, and all that failed is on the pending list
+(the rows of the model, the logic and the flow, not built yet). Every figure below is from that
+run.
 
-| row | limit | figure | run |
-|---|---|---|---|
-| band_low | <= 3.8 GHz | 1.978 GHz | CI run, osc bench, tt, 2026-12-19 |
-| band_high | >= 6.3 GHz | 10.121 GHz | same |
-| band_overlap | >= 3 % | 72.6 % | same |
-| filter_poles | <= 5 % | 0.0073 % | CI run, filter bench, tt, 2026-12-19 |
-| lock, N = 16 | = 1 | 1 (in lock 22.1 ns after release; e_k steady at +7.8 ps) | CI run, loop bench, tt, 2026-12-19 |
-| lock, N = 24 | = 1 | 1 (in lock 10.1 ns after release; e_k +9.5 ps, 0.5 ps inside the 10 ps tolerance) | `signoff sim signoff/rotrak.toml loop --corner tt --at ndiv=24`, 2026-12-19 |
-| spur, N = 16 | <= -30 dBc | -31.21 dBc | CI run, loop bench, tt, 2026-12-19 |
-| spur, N = 24 | <= -30 dBc | **-26.95 dBc (not met, pending)** | `signoff sim ... --at ndiv=24`, 2026-12-19 |
-| power, N = 24 | <= 6.5 mW | 0.214 mW | `signoff sim ... --at ndiv=24`, 2026-12-19 |
-| static_phase (stretch), N = 16 | <= 4 ps | **7.78 ps (not met, pending)** | CI run, loop bench, tt, 2026-12-19 |
-| static_phase (stretch), N = 24 | <= 4 ps | **9.51 ps (not met, pending)** | `signoff sim ... --at ndiv=24`, 2026-12-19 |
+| row | limit | figure |
+|---|---|---|
+| band_low | <= 3.8 GHz | 1.978 GHz (osc bench) |
+| band_high | >= 6.3 GHz | 10.121 GHz |
+| band_overlap | >= 3 % | 72.6 % |
+| filter_poles | <= 5 % | 0.0073 % (filter bench) |
+| lock, N = 16 | = 1 | 1 (in lock 26.1 ns after release) |
+| lock, N = 24 | = 1 | 1 (in lock 14.1 ns after release) |
+| spur, N = 16 | <= -30 dBc | -40.84 dBc |
+| spur, N = 24 | <= -30 dBc | -35.30 dBc |
+| power, N = 24 | <= 6.5 mW | 0.215 mW (N = 16: 0.186 mW) |
+| static_phase (stretch), N = 16 | <= 4 ps | 1.79 ps |
+| static_phase (stretch), N = 24 | <= 4 ps | 1.37 ps |
 
 Presets that the loop bench chose from its own free runs: N = 16 band 21 (+0.47 % at mid control),
-Kd -588 ps/V, pump code 17; N = 24 band 8 (+0.04 %), Kd -382 ps/V, pump code 17. Closed-loop
-simulation time: 49.1 min at N = 16 in the CI run; 25.9 and 36.9 min (N = 16, N = 24) in
-side-by-side `signoff sim` runs; the issue's aim is 20 minutes (pending, `loop-run-time`). Only tt
-was run; no ss or ff corner and no doubled wire load.
+Kd -588 ps/V, pump code 17; N = 24 band 8 (+0.04 %), Kd -382 ps/V, pump code 17.
+Closed-loop simulation time in that run: 40.7 min at N = 16 and 57.9 min at N = 24, against
+the issue's aim of 20 minutes (pending, `loop-run-time`); the whole CI run took 61.5 minutes (07:15 to 08:17 UTC, with
+other simulations running on the machine beside it; the CI run before it, with the first PFD,
+took 52 minutes), over the issue's hour by 1.5 minutes (pending, `loop-run-time`).
+Only tt was run; no ss or ff corner and no doubled wire load.
 
-Plots (docs/plots/): `tuning_tt.png`, the 32 tuning curves at tt (CI run); `lock_16.png`, the lock
-transient at N = 16 (CI run); `lock_24.png`, at N = 24 (the `signoff sim` run above). Each shows the
-control voltage and e_k per reference cycle against time after release.
+Plots (docs/plots/, from that run): `tuning_tt.png`, the 32 tuning curves at tt; `lock_16.png` and
+`lock_24.png`, the lock transients (control voltage and e_k per reference cycle against time after
+release).
 
 ### Open items
-- The spur at N = 24 and the static phase error in both modes come from the injection's timing:
-  the reference edge is sharp and the ring's own `fb` edge a starved ramp, so at the same
-  mid-supply crossing the reference reaches the mux output earlier, and the PFD's fb input is slower
-  than its ref input. A delay or edge shaping matched to the `fb` path on the mux's reference input
-  is the next step; it would also widen the lock margin at N = 24.
-- The band steps are uneven (5.4 % near 6 GHz, cap_bank.sp); the slow-side margin of the select
-  window (how slow a preset ring may start before the reference edge comes ahead of `sel`) has not
-  been measured (docs/architecture.md, "Ring and injection timing").
+- The static phase error is what is left of three parts that were measured one by one in a
+  scratch closed-loop run with the first PFD (docs/failures/pfd-runt-up-drive.md): the slow, starved `fb` edge
+  delays both the mux's ring path (12.8 ps more than the reference path at N = 24) and the PFD's
+  DN cell (about 15 ps), and these nearly cancel; the PFD and pump pair's own offset is -0.67 ps
+  at pump code 17 and moves from +1.9 ps (code 8) to -2.1 ps (code 40)
+  (benches/blocks/pfd_cpump.sp, tt). Neither the cancellation nor the code dependence has been
+  run at ss or ff yet.
+- The behavioural loop with the transistor PFD swapped in does not lock at N = 16
+  (benches/behav/README.md); the cause is not found.
+- The band steps are uneven (5.4 % near 6 GHz, cap_bank.sp). Presets one band off the chosen
+  one still acquire at tt (benches/acq.py, 2026-12-19: in lock 42 to 46 ns after release one band
+  faster in either mode and one band slower at N = 16; 186 ns at N = 24 one band slower, where the
+  reference edge came before `sel` for the first 100 ns; docs/architecture.md, "Ring and
+  injection timing", step 2); at ss and ff this has not been run.
 - Every other row, cell and fault not built yet is in `signoff/pending`.
 
 ## Tools
@@ -114,6 +121,7 @@ transistors are in benches/behav/README.md.
 - `circuits/`: one block a file, each a hand-written SPICE subcircuit whose comments give its
   topology and the reason for each size; `ring.sp` and `rotrak_core.sp` are included by the decks.
 - `benches/`: `osc.py` (bands), `filter.py` (pole fit), `loop.py` (the closed transistor loop),
+  `acq.py` (the same loop from a band preset off the chosen one; not a signoff bench),
   `lib/` (their measurement code), `blocks/` (block benches, plain ngspice decks), `behav/` (the
   behavioural loop).
 - `tests/`: Python tests of the measurement code on cases in `tests/cases/` whose answers are known

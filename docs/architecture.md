@@ -46,8 +46,26 @@ Injection sequence, cycles counted by `out` rising edges R_k, injected edge R_N:
    natural edge. A ring that is fast
    by any amount finds the window open and waits for the reference (the mux holds `y` high while
    `ref` is low); a ring that is slow by more than the rest of that margin, accumulated over the N
-   cycles, sees the reference edge before `sel` (that margin has not been measured yet): the band
-   presets must keep the first cycles inside it.
+   cycles, sees the reference edge before `sel`. Then the mux switches at `sel` to a reference that
+   is already high, so the injected edge follows `sel` (the ring's own timing) and the ring is not
+   pulled into phase; the PFD's UP then starts at `sel` (step 5), of the right sign, and in the
+   run below the control climbed slowly (0.40 to about 0.44 V in 100 ns) until the window caught
+   the reference again, with a large phase step then. Measured with benches/acq.py (`.venv/bin/python
+   benches/acq.py --ndiv N --band B --code 17`, 250 ns after release, and `--after-ns 420` for
+   N = 24 band 9; whole transistor loop, tt, 2 ps max step, 2026-12-19), presets off the chosen
+   one (band 21 at N = 16, band 8 at N = 24): N = 16 band 22
+   (-1.31 % at mid in the loop bench's free run): no early reference edge, in lock 42.2 ns after
+   release; band 23 (one more code slower): 6 early edges (the last 22 ns after release), in lock
+   from 90.2 ns to the end of a 250 ns run (a 156 ns window, short of the criterion's 200 ns: not
+   locked by the criterion in that run; no longer run was made); band 20 (faster): in lock
+   46.2 ns; N = 24 band 9 (-4.67 %): 22 early edges, the last 102 ns after release, then a phase
+   excursion beyond -50 ps, in lock from 186.1 ns (420 ns run); band 7 (faster): in lock 42.1 ns.
+   So the slow side's edge lies between a ring 1.3 % slow (about 50 ps of lag over the N - 1 free
+   periods; no early edge) and one about 4.2 % slow (band 23 at N = 16, from the osc bench's
+   3.0 % step between bands 22 and 23; about 160 ps) or 4.7 % slow (band 9 at N = 24, about
+   180 ps), where the first injections miss; a ring that starts beyond it still acquires here,
+   slowly. The band presets should keep the first cycles inside it: the band search
+   picks the band nearest the target, half a band step (up to 2.7 % near 6 GHz) from it at most.
 3. The ring's natural `fb` rising edge and the reference's rising edge both reach the PFD, gated by
    `sel`; the mux passes `ref`, so `out` rises 2 d after the reference edge.
 4. `sel_gate` releases `sel` when `ref` and `out` are both high (about 2 d after the reference edge
