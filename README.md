@@ -70,9 +70,11 @@ run.
 Presets that the loop bench chose from its own free runs: N = 16 band 21 (+0.47 % at mid control),
 Kd -588 ps/V, pump code 17; N = 24 band 8 (+0.04 %), Kd -382 ps/V, pump code 17.
 Closed-loop simulation time in that run: 40.7 min at N = 16 and 57.9 min at N = 24, against
-the issue's aim of 20 minutes (pending, `loop-run-time`); the whole CI run took 61.5 minutes (07:15 to 08:17 UTC, with
-other simulations running on the machine beside it; the CI run before it, with the first PFD,
-took 52 minutes), over the issue's hour by 1.5 minutes (pending, `loop-run-time`).
+the issue's aim of 20 minutes (pending, `loop-run-time`); the whole CI run took 61.5 minutes (07:15
+to 08:17 UTC, other simulations beside it), and a rerun on the next commit (these docs, the
+acquisition bench; 08:36 to 09:37 UTC, nothing else running) 61.2 minutes with the same figures
+(closed loop 40.6 and 57.4 min): over the issue's hour (pending, `loop-run-time`). The CI run
+before them, with the first PFD, took 52 minutes.
 Only tt was run; no ss or ff corner and no doubled wire load.
 
 Plots (docs/plots/, from that run): `tuning_tt.png`, the 32 tuning curves at tt; `lock_16.png` and
