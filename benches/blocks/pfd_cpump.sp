@@ -19,7 +19,7 @@
 *   pfdcp.slope_ua_code17 = <I>                 least-squares dQ/dt over -40..+40 ps at code 17
 *   pfdcp.resid_ps_code17 = <t>                 worst deviation from that line, as time
 * Codes 8, 17 and 40: 17 is the code that the loop bench picks at tt in both modes.
-* Exits with code 2 when a measure fails.
+* Exits with code 2 when a measure fails or a transient stops short of its stop time.
 .include header.sp
 .include ../../circuits/bias.sp
 .include ../../circuits/cpump.sp
@@ -83,13 +83,21 @@ foreach code 8 17 40
     alterparam dt = $&dd
     reset
     tran 0.1p 18n 0 0.5p
+    let tend = time[length(time)-1]
+    set stend = "$&tend"
+    let q = -1
     meas tran q integ i(vout) from=10n to=18n
-    if q eq 'undefined'
-      let fail = 1
-    end
     let qq = q/2*1e15
     set sq = "$&qq"
     setplot $wplot
+    if $stend < 17.99e-9
+      echo "pfdcp: transient stopped short at $stend (code $code)"
+      let fail = 1
+    end
+    if abs($sq + 0.5e15) < 1
+      echo "pfdcp: charge measure failed (code $code)"
+      let fail = 1
+    end
     let qs[k] = $sq
     let dk = dts[k]
     echo "pfdcp.table code $code dt_ps $&dk q_fc $sq"
