@@ -27,13 +27,12 @@ exits non-zero when ngspice failed or stopped short of its stop time, or a measu
 the loop does not lock it prints locked = 0 and none of the window's figures. It writes the lock
 transient (control voltage and e_k) as lock_N.png and e_k per cycle as cycles.csv in SIGNOFF_DIR.
 
-Measured run time (one ngspice thread each): in the CI run of 2026-12-19 (`.ci/run` on a clean
-clone, with the first cut of the PFD) the closed loop took 33.6 min at N = 16 and 48.6 min at
-N = 24; in side-by-side `signoff sim signoff/rotrak.toml loop --corner tt --at ndiv=16` and
-`--at ndiv=24` runs of the same day with the present PFD (other runs on the machine) 39.6 and
-54.4 min (368 k time points at N = 24, about 9 ms a point for the 286-device core), plus about 8
-minutes of free runs. The machine's speed varies by up to two. This is over the 20 minutes that
-one closed-loop run should take (signoff/pending, loop-run-time): the fine part that the
+Measured run time (one ngspice thread each): in the CI runs of 2026-12-19 on the present design
+(`.ci/run` on a clean clone) the closed loop took 40.7 and 40.6 min at N = 16 and 57.9 and
+57.4 min at N = 24 (368 k time points at N = 24, about 9 ms a point for the 286-device core),
+plus about 8 minutes of free runs; the CI run before them, with the first cut of the PFD, 33.6 and
+48.6 min. The machine's speed varies by up to two. This is over the 20 minutes that one
+closed-loop run should take (signoff/pending, loop-run-time): the fine part that the
 specification asks for (at least 200 steps a cycle over at least 200 ns) holds most of the points.
 `minutes` in the bench's configuration is 110.
 """

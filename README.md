@@ -83,7 +83,8 @@ release).
 
 ### Open items
 - The static phase error is what is left of three parts that were measured one by one in a
-  scratch closed-loop run with the first PFD (docs/failures/pfd-runt-up-drive.md): the slow, starved `fb` edge
+  scratch closed-loop run with the first PFD (a script not kept in the project; tt,
+  2026-12-19; docs/failures/pfd-runt-up-drive.md): the slow, starved `fb` edge
   delays both the mux's ring path (12.8 ps more than the reference path at N = 24) and the PFD's
   DN cell (about 15 ps), and these nearly cancel; the PFD and pump pair's own offset is -0.67 ps
   at pump code 17 and moves from +1.9 ps (code 8) to -2.1 ps (code 40)

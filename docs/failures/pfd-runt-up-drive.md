@@ -7,7 +7,8 @@ N = 24.
 
 **Cause.** A scratch closed-loop run at N = 24 that saved the ring's and the PFD's nodes (band 8,
 pump code 17, 2 ps max step to 90 ns after release, then over 200 steps a cycle for 12 ns;
-2026-12-19) split the error into its parts, at mid-supply crossings and relative to the reference
+2026-12-19; a scratch script that called benches/loop.py's deck functions, not kept in the
+project) split the error into its parts, at mid-supply crossings and relative to the reference
 edge in lock: `fb` crossed 8.5 ps before the reference; the mux passed the reference edge (6 ps
 rise) to `y` in 8.9 ps and the starved `fb` edge (about 65 ps rise) in 21.7 ps; the PFD's DN began
 31 ps after `fb`, its UP 16 ps after the reference; UP lasted 28.5 ps and DN 22 ps. The slow `fb`
