@@ -2,41 +2,42 @@
 
 Run by signoff as the command bench `loop` (signoff sim signoff/rotrak.toml loop --corner tt
 --at ndiv=24), from the project's root, with $SIGNOFF_HEADER (models, .temp, .param vdd rscale
-cscale cwire ndiv) and $SIGNOFF_NETLIST (the leaf cells) set; it includes circuits/ring.sp and
-circuits/rotrak_core.sp itself. It measures everything it needs from the netlist, in this order:
+cscale cwire ndiv) and $SIGNOFF_NETLIST (the leaf cells) set; benches/lib/coredeck.py builds the
+decks (circuits/ring.sp and circuits/rotrak_core.sp beside the netlist). It measures everything it
+needs from the netlist, in this order:
 
-1. The ring at this corner, in the core (injection off, the filter forced to its mid voltage),
-   at band codes found by an interpolating search: the band whose frequency at mid control is nearest the
-   target N x 250 MHz, as the sequencer will choose it.
-2. Kd at that band: the ring period with the control forced low and high (flo, fhi), and the
-   control voltage measured there; the pump code that makes alpha = Kp Kd N its design value,
-   Kp = Icp / Tref, Icp = code x 0.5 uA.
-3. The closed loop: ideal 250 MHz reference, the preset codes, the filter forced to mid until
-   the release, then free; trap throughout. ngspice keeps one max step per transient, so the run
-   has a max step of 2 ps (the step trap's limit, tool notes) during acquisition, and a step
-   pacer (an isolated sine source, see below) makes the step fine, over 200 steps an output cycle,
-   from COARSE_NS after the release to the stop time; the bench counts the steps and fails when
-   there are fewer than 200 a cycle there.
-4. From the buffer's output: the per-cycle phase error e_k over the whole run and the lock
-   criterion (benches/lib/lockmeas.py, as the specification defines them); then, over the part of
-   the lock window that has the fine step (at least 200 ns), the spur, the power and the static
-   phase error.
+1. The presets, chosen as the sequencer chooses them (coredeck.py's docstring): the band by free
+   runs of the ring in the core (injection off, the filter forced to mid), the slowest band not
+   slower than the target N x 250 MHz, found by an interpolating search (a few rounds of one or
+   two runs); Kd from free runs with the filter forced low and high, and the pump code from the
+   two counts as the logic computes it.
+2. One closed-loop run: ideal 250 MHz reference, the preset codes, the filter forced to mid until
+   the release at RELEASE_NS, then free; trap throughout, a max step of COARSE_TMAX (50 steps a
+   cycle at 6 GHz, 75 at 4 GHz). The lock part ends at T_STEP: then every reference edge comes
+   20 ps later at once (the reference phase step of the row step_match), and the run goes on for
+   AFTER_NS. Over the last FINE_CYCLES reference cycles before the step a step pacer (an isolated
+   sine source) makes the step fine, FINE_STEPS a cycle of the output; the bench counts them and
+   fails when there are fewer.
+3. From the buffer's output: e_k per reference cycle and the lock criterion over the lock part
+   (benches/lib/lockmeas.py, as the specification defines them: in lock no later than 600 ns
+   after release and for at least 200 ns to the end of the lock part). When the loop locked too
+   late for a 200 ns window before T_STEP, the run is made again with the step later (and once
+   more at 600 ns + 200 ns after release if it was not in lock at the end of the lock part).
+   Over the fine part (16 whole reference cycles in lock): the spur, the static phase error and
+   the hand-back pattern (the mean output period by its position in the reference cycle,
+   benches/lib/handback.py, peak-to-peak); the power over the whole lock window.
+   After the step: the output's phase per reference cycle over AFTER_NS.
 
-It prints locked, spur_dbc, power_mw and static_phase_ps, plus a few figures of its own, and
-exits non-zero when ngspice failed or stopped short of its stop time, or a measure failed. When
-the loop does not lock it prints locked = 0 and none of the window's figures. It writes the lock
-transient (control voltage and e_k) as lock_N.png and e_k per cycle as cycles.csv in SIGNOFF_DIR.
+The coarse step, the fine part's length and its steps a cycle were checked against one fine
+reference run (README, "Cost"; the error on each figure is written there).
 
-Measured run time (one ngspice thread each): in the CI runs of 2026-12-19 on the present design
-(`.ci/run` on a clean clone) the closed loop took 40.7 and 40.6 min at N = 16 and 57.9 and
-57.4 min at N = 24 (368 k time points at N = 24, about 9 ms a point for the 286-device core),
-plus about 8 minutes of free runs; the CI run before them, with the first cut of the PFD, 33.6 and
-48.6 min. The machine's speed varies by up to two. This is over the 20 minutes that one
-closed-loop run should take (signoff/pending, loop-run-time): the fine part that the
-specification asks for (at least 200 steps a cycle over at least 200 ns) holds most of the points.
-`minutes` in the bench's configuration is 110.
+It prints locked, spur_dbc, power_mw, static_phase_ps, and figures of its own (presets, lock
+time, hand-back pattern, run time), and exits non-zero when ngspice failed or stopped short of
+its stop time, or a measure failed. When the loop does not lock it prints locked = 0 and none of
+the window's figures. It writes the lock transient (control voltage and e_k) as lock_N.png and e_k
+per cycle as cycles.csv in SIGNOFF_DIR.
 """
-import math
+import argparse
 import os
 import sys
 import time
@@ -45,191 +46,92 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__))))
-from lib import spice  # noqa: E402
+from lib import coredeck  # noqa: E402
+from lib import handback  # noqa: E402
 from lib import lockmeas  # noqa: E402
+from lib import spice  # noqa: E402
+from lib.coredeck import RAMP, TREF, T_REF_NS  # noqa: E402
 
-TREF = 4e-9              # 250 MHz reference period
-ALPHA = 2.0e-5           # design value of alpha = Kp Kd N, A/V (docs/architecture.md)
-I_LSB = 0.5e-6           # pump DAC step, A
 RELEASE_NS = 20.0        # filter forced to mid until then
-COARSE_NS = 80.0         # acquisition after the release, at the coarse max step: e_k has
-                         # settled 70 ns after release in both modes at tt (docs/plots)
-FINE_NS = 220.0          # then the fine part, where the lock window's figures are taken
-MIN_WINDOW_NS = 200.0    # the specification asks the lock to hold at least 200 ns
-COARSE_TMAX = 2e-12      # the step trap allows 2 ps (tool notes); ASAP7 chains abort at 5 ps
-PACE_PER_PERIOD = 32     # pacer frequency / output frequency in the fine part
-ROOT = os.getcwd()
+ACQ_NS = 80.0            # the lock window is taken to begin by then after the release
+LOCK_SPAN_NS = 200.0     # the specification asks the lock to hold at least 200 ns
+MAX_LOCK_NS = 600.0      # ... and to begin no later than 600 ns after release
+STEP_PS = 20.0           # the reference phase step
+AFTER_NS = 300.0         # the step response is taken over this long
+FINE_CYCLES = 16         # whole reference cycles of the fine part (spur record: >= 16)
+COARSE_TMAX = 3.3e-12    # max step outside the fine part
+FINE_STEPS = 200         # steps a cycle of the output in the fine part
+PACE_RATIO = 7.5         # trap takes about 7.5 steps a cycle of the isolated sine pacer
 
 
-# The deck starts from all nodes at 0 V (uic: the whole core has no operating point that
-# ngspice finds, see docs/failures/loop-operating-point.md) and ramps the supply and every
-# high control level up in RAMP; the bias starts within about 6 ns and the forced filter within
-# 10 ns (their benches).
-RAMP = "PWL(0 0 100p {vdd})"
-T_RSTB_NS = 10.0         # the divider is held in reset until then
-T_REF_NS = 2.0           # first reference edge
-FREE_T0 = 12e-9          # free runs: measured from here (bias and forcing settled) ...
-FREE_SPAN = 3e-9         # ... for this long
+def step_time(after_release_ns):
+    """The step instant: the middle of the reference's low phase after the given time."""
+    t = (RELEASE_NS + after_release_ns) * 1e-9
+    k = int(np.ceil((t - T_REF_NS * 1e-9) / TREF))
+    return T_REF_NS * 1e-9 + k * TREF + 0.75 * TREF
 
 
-def bits(value, n, prefix):
-    """Voltage sources that set a control bus: prefix0..prefix{n-1} from an integer code."""
-    return "\n".join(f"V{prefix}{i} {prefix}{i} 0 {RAMP if (value >> i) & 1 else 0}"
-                     for i in range(n))
-
-
-def core_deck(title, band, code, ndiv, controls, tstop, tmax, save, ref_on, extra=""):
-    """A deck of rotrak_core with ideal sources. controls: dict of fmid/flo/fhi/inj_en values
-    as SPICE source specs (DC values or PWL)."""
-    nsel = RAMP if ndiv == 24 else "0"
-    ref = (f"PULSE(0 {{vdd}} {T_REF_NS}n 10p 10p 1.99n 4n)" if ref_on else "0")
-    lines = [f"* {title}",
-             f".include {os.environ['SIGNOFF_HEADER']}",
-             f".include {os.environ['SIGNOFF_NETLIST']}",
-             f".include {ROOT}/circuits/ring.sp",
-             f".include {ROOT}/circuits/rotrak_core.sp",
-             f"Vdd vdd 0 {RAMP}",
-             f"Vref ref 0 {ref}",
-             bits(band, 5, "b"),
-             bits(code, 6, "c"),
-             f"Vnsel nsel 0 {nsel}",
-             f"Vbias_en bias_en 0 {RAMP}",
-             f"Vrstb rstb 0 PWL(0 0 {T_RSTB_NS}n 0 {T_RSTB_NS + 0.01}n {{vdd}})",
-             ]
-    for name in ("inj_en", "fmid", "flo", "fhi"):
-        lines.append(f"V{name} {name} 0 {controls.get(name, '0')}")
-    lines += [
-        "Xcore vdd 0 ref clk_out div b0 b1 b2 b3 b4 c0 c1 c2 c3 c4 c5 nsel inj_en bias_en fmid flo"
-        " fhi rstb rotrak_core",
-        "Cload clk_out 0 20f",
-        "Cdiv div 0 1f",
-        extra,
-        ".option method=trap",
-        ".control",
-        "set num_threads=1",
-        "set filetype=binary",
-        f"save {save}",
-        f"tran 1p {tstop:.6e} 0 {tmax:.4e} uic",
-        "write out.raw",
-        ".endc",
-        ".end", ""]
-    return "\n".join(lines)
-
-
-def run_core(name, **kw):
-    work = os.path.join(os.environ["SIGNOFF_DIR"], name)
-    os.makedirs(work, exist_ok=True)
-    deck = os.path.join(work, name + ".sp")
-    with open(deck, "w") as f:
-        f.write(core_deck(name, **kw))
-    spice.run(deck)
-    raw = os.path.join(work, "out.raw")
-    if not os.path.exists(raw):
-        raise spice.SimError(f"{name}: no raw file written")
-    data = spice.read_raw(raw)
-    spice.check_reached(data["time"], kw["tstop"], name)
-    return data
-
-
-def free_run(band, ndiv, force, vdd):
-    """Free-running ring in the core (inj_en = 0), control forced by `force` (fmid/flo/fhi).
-    Returns (frequency in Hz, mean control voltage)."""
-    tstop = FREE_T0 + FREE_SPAN
-    data = run_core(f"free_b{band}_{force}", band=band, code=0, ndiv=ndiv,
-                    controls={force: RAMP, "inj_en": "0"}, tstop=tstop, tmax=2e-12,
-                    save="v(clk_out) v(xcore.vctrl)", ref_on=False)
-    t, v = data["time"], data["v(clk_out)"]
-    ups = lockmeas.rising_crossings(t, v, vdd / 2)
-    ups = ups[ups > FREE_T0]       # after the start-up of the bias, the forcing and the ring
-    if len(ups) < 6:
-        raise spice.SimError(f"free run band {band} {force}: only {len(ups)} output edges")
-    freq = (len(ups) - 1) / (ups[-1] - ups[0])
-    sel = t > FREE_T0
-    vc = float(np.mean(data["v(xcore.vctrl)"][sel]))
-    return freq, vc
-
-
-def pick_band(ndiv, vdd, log):
-    """The band whose frequency at mid control is nearest the target (code 0 is fastest).
-
-    The ring's period is close to linear in the code (a binary bank), so the search interpolates:
-    codes 8 and 24 first, then the two codes around the interpolated target, then one code further
-    at a time until two neighbouring codes bracket the target. Runs of one round go in parallel,
-    one ngspice thread each."""
+def closed_run(work, name, band, code, rtrim, ndiv, vdd, t_step, coarse, fine_steps):
+    """The closed-loop run with the step at t_step. Returns (data, times dict, wall seconds)."""
     target = ndiv / TREF
-    freq = {}
-
-    def measure(codes):
-        codes = sorted({c for c in codes if 0 <= c <= 31 and c not in freq})
-        with ThreadPoolExecutor(max_workers=max(1, len(codes))) as ex:
-            for c, (f, _) in zip(codes, ex.map(lambda c: free_run(c, ndiv, "fmid", vdd), codes)):
-                freq[c] = f
-                log(f"band {c:2d} at mid control: {f / 1e9:.4f} GHz")
-
-    measure([8, 24])
-    p8, p24 = 1 / freq[8], 1 / freq[24]
-    cstar = 8 + (1 / target - p8) * 16 / (p24 - p8)
-    c0 = int(min(max(math.floor(cstar), 0), 30))
-    measure([c0, c0 + 1])
-    for _ in range(32):
-        known = sorted(freq)
-        pair = [(a, a + 1) for a in known if a + 1 in freq and freq[a] >= target > freq[a + 1]]
-        if pair:
-            lo, hi = pair[0]
-            break
-        fastest, slowest = min(known), max(known)
-        if freq[slowest] >= target:          # every measured code is too fast: go slower
-            if slowest == 31:
-                raise spice.SimError(f"target {target / 1e9:.3f} GHz below band 31 at mid")
-            measure([slowest + 1])
-        elif freq[fastest] < target:         # every measured code is too slow: go faster
-            if fastest == 0:
-                raise spice.SimError(f"target {target / 1e9:.3f} GHz above band 0 at mid")
-            measure([fastest - 1])
-        else:                                # bracketed by codes that are not neighbours
-            a = max(c for c in known if freq[c] >= target)
-            measure([a + 1])
-    else:
-        raise spice.SimError("band search did not end")
-    best = min((lo, hi), key=lambda b: abs(math.log(freq[b] / target)))
-    return best, freq[best]
+    t_rel = RELEASE_NS * 1e-9
+    # the fine part: from half a reference period before the reference edge FINE_CYCLES + 1
+    # cycles before the step to the step (one whole cycle of margin for the record's ends)
+    t_fine = t_step - 0.75 * TREF - (FINE_CYCLES + 1) * TREF - 0.5 * TREF
+    tstop = t_step + AFTER_NS * 1e-9 + TREF
+    fpace = fine_steps / PACE_RATIO * target
+    n_pace = int(np.ceil((t_step - t_fine) * fpace))
+    t_fine_end = t_fine + n_pace / fpace
+    fmid = f"PWL(0 0 100p {{vdd}} {t_rel:.4e} {{vdd}} {t_rel + 10e-12:.4e} 0)"
+    # The step pacer: two isolated sine sources in series on a 1 ohm / 1 pF node; the second
+    # starts a whole number of periods after the first with the opposite sign, so the pacer runs
+    # from t_fine to t_fine_end only. trap's truncation-error control then takes about PACE_RATIO
+    # steps a pacer cycle. It shares no node with the core and its current is not in i(vdd).
+    pacer = (f"Vpace1 pace pmid SIN(0 1 {fpace:.6e} {t_fine:.6e})\n"
+             f"Vpace2 pmid 0 SIN(0 -1 {fpace:.6e} {t_fine_end:.6e})\n"
+             "Rpace pace pacen 1\nCpace pacen 0 1p")
+    ref = coredeck.ref_pwl(vdd, tstop, t_step, STEP_PS * 1e-12)
+    t0 = time.time()
+    data = coredeck.run_core(work, name, tstop, band=band, code=code, ndiv=ndiv,
+                             controls={"fmid": fmid, "inj_en": RAMP}, tmax=coarse,
+                             save="v(clk_out) v(ref) i(vdd) v(xcore.vctrl)", ref=ref,
+                             extra=pacer, rtrim=rtrim)
+    wall = time.time() - t0
+    return data, dict(t_rel=t_rel, t_fine=t_fine, t_fine_end=t_fine_end, t_step=t_step,
+                      tstop=tstop), wall
 
 
-def plot_lock(folder, corner, ndiv, t, vctrl, cyc, lk, t_rel, title=None, name=None):
-    """The lock transient: control voltage, and e_k per reference cycle, against time after release.
-    Written to folder/name (default lock_N.png); title defaults to the transistor loop's."""
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-    fig, (a1, a2) = plt.subplots(2, 1, figsize=(6.4, 4.4), sharex=True, dpi=100)
-    a1.plot((t - t_rel) * 1e9, vctrl, lw=0.8)
-    a1.set_ylabel("vctrl (V)")
-    a1.set_title(title or f"rotrak closed loop, transistors, {corner}, N = {ndiv}: lock transient",
-                 fontsize=9)
-    a2.plot((cyc.t_ref - t_rel) * 1e9, cyc.e * 1e12, ".-", ms=3, lw=0.6)
-    a2.axhline(10, color="0.5", lw=0.6, ls="--")
-    a2.axhline(-10, color="0.5", lw=0.6, ls="--")
-    if lk.locked:
-        a2.axvline(lk.lock_time * 1e9, color="g", lw=0.8, label="in lock from here")
-        a2.legend(fontsize=7, loc="upper right")
-    a2.set_ylabel("e_k (ps)")
-    a2.set_xlabel("time after release (ns)")
-    a2.set_ylim(-60, 60)
-    for a in (a1, a2):
-        a.grid(alpha=0.3)
-    fig.tight_layout()
-    fig.savefig(os.path.join(folder, name or f"lock_{ndiv}.png"))
-    plt.close(fig)
+def judge(data, tm, ndiv, vdd):
+    """Lock over the lock part (release to the step). Returns (cycles, lock, edges)."""
+    t = data["time"]
+    t_out = lockmeas.rising_crossings(t, data["v(clk_out)"], vdd / 2)
+    t_ref = lockmeas.rising_crossings(t, data["v(ref)"], vdd / 2)
+    cyc = lockmeas.cycle_errors(t_out, t_ref, ndiv)
+    part = cyc.t_inj <= tm["t_step"]
+    lock_cyc = lockmeas.Cycles(n_div=cyc.n_div, t_ref=cyc.t_ref[part], t_begin=cyc.t_begin[part],
+                               t_inj=cyc.t_inj[part], e=cyc.e[part],
+                               inj_period=cyc.inj_period[part], mean_other=cyc.mean_other[part],
+                               count=cyc.count[part])
+    lk = lockmeas.find_lock(lock_cyc, tm["t_rel"], t_stop=tm["t_step"])
+    return cyc, lock_cyc, lk, t_out, t_ref
 
 
-def main():
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--coarse-ps", type=float, default=COARSE_TMAX * 1e12,
+                    help="max step outside the fine part (design checks only)")
+    ap.add_argument("--fine-steps", type=int, default=FINE_STEPS,
+                    help="steps a cycle in the fine part (design checks only)")
+    a = ap.parse_args(argv)
+    coarse = a.coarse_ps * 1e-12
     spice.env_corner()
     ndiv = int(round(float(os.environ.get("SIGNOFF_NDIV", "0"))))
     if ndiv not in (16, 24):
         raise spice.SimError(f"SIGNOFF_NDIV must be 16 or 24, not {ndiv}")
     vdd = float(os.environ["SIGNOFF_VDD"])
     corner = os.environ["SIGNOFF_CORNER"]
-    logf = open(os.path.join(os.environ["SIGNOFF_DIR"], "loop_bench.txt"), "w")
+    work = os.environ["SIGNOFF_DIR"]
+    logf = open(os.path.join(work, "loop_bench.txt"), "w")
 
     def log(msg):
         print(msg)
@@ -237,79 +139,96 @@ def main():
         logf.flush()
 
     target = ndiv / TREF
-    log(f"loop bench, corner {corner}, N {ndiv}, target {target / 1e9:.3f} GHz")
-    band, fband = pick_band(ndiv, vdd, log)
+    log(f"loop bench, corner {corner}, N {ndiv}, target {target / 1e9:.3f} GHz, coarse step "
+        f"{coarse * 1e12:.2f} ps, {a.fine_steps} steps a cycle in the fine part")
+    t_begin = time.time()
+    rtrim = 16
+    band, fband, _ = coredeck.pick_band(work, ndiv, vdd, log, rtrim)
     with ThreadPoolExecutor(max_workers=2) as ex:
-        (flo, vlo), (fhi, vhi) = ex.map(lambda f: free_run(band, ndiv, f, vdd), ("flo", "fhi"))
+        (flo, vlo), (fhi, vhi) = ex.map(
+            lambda f: coredeck.free_run(work, band, ndiv, f, vdd, rtrim), ("flo", "fhi"))
     kd = (1 / fhi - 1 / flo) / (vhi - vlo)           # s/V, negative: higher control, faster
-    code = int(round(ALPHA * TREF / (abs(kd) * ndiv * I_LSB)))
-    code = min(max(code, 1), 63)
-    log(f"preset band {band} ({fband / 1e9:.4f} GHz at mid, error "
-        f"{100 * (fband / target - 1):+.2f} %), Kd {kd * 1e12:.1f} ps/V between "
-        f"{vlo:.3f} and {vhi:.3f} V, pump code {code}")
+    code, c_lo, c_hi = coredeck.pump_code(flo, fhi, ndiv)
+    log(f"preset band {band} ({fband / 1e9:.4f} GHz at mid, {100 * (fband / target - 1):+.2f} %),"
+        f" Kd {kd * 1e12:.1f} ps/V between {vlo:.3f} and {vhi:.3f} V, counts {c_lo:.2f} at flo "
+        f"and {c_hi:.2f} at fhi, pump code {code}, trim code {rtrim}")
+    presets_min = (time.time() - t_begin) / 60
 
-    tper = 1 / target
-    t_rel = RELEASE_NS * 1e-9
-    t_fine = t_rel + COARSE_NS * 1e-9
-    tstop = t_fine + FINE_NS * 1e-9
-    fpace = PACE_PER_PERIOD * target
-    fmid = f"PWL(0 0 100p {{vdd}} {t_rel:.4e} {{vdd}} {t_rel + 10e-12:.4e} 0)"
-    # The step pacer: an isolated sine source on a 1 ohm / 1 pF node, idle (0 V) until t_fine and
-    # then at PACE_PER_PERIOD times the output frequency, so that trap's truncation-error control
-    # takes about 7.5 steps per pacer cycle, i.e. over 200 steps a cycle of the output, in the
-    # fine part; before it the max step is COARSE_TMAX. It shares no node with the core and its
-    # current is not in i(vdd).
-    pacer = (f"Vpace pace 0 SIN(0 1 {fpace:.6e} {t_fine:.6e})\n"
-             "Rpace pace pacen 1\nCpace pacen 0 1p")
-    t0 = time.time()
-    data = run_core("closed", band=band, code=code, ndiv=ndiv,
-                    controls={"fmid": fmid, "inj_en": RAMP}, tstop=tstop, tmax=COARSE_TMAX,
-                    save="v(clk_out) v(ref) i(vdd) v(xcore.vctrl)", ref_on=True, extra=pacer)
-    wall = time.time() - t0
-    t = data["time"]
-    fine = t >= t_fine
-    steps_per_cycle = (np.count_nonzero(fine) - 1) / ((tstop - t_fine) / tper)
-    log(f"closed loop: {len(t)} time points in {wall:.0f} s wall time; "
-        f"{steps_per_cycle:.0f} steps a cycle after {t_fine * 1e9:.0f} ns")
-    res = lockmeas.analyse(t, data["v(clk_out)"], data["v(ref)"], -data["i(vdd)"], vdd, ndiv,
-                           t_rel, t_stop=tstop)
-    cyc, lk = res["cycles"], res["lock"]
-    with open(os.path.join(os.environ["SIGNOFF_DIR"], "cycles.csv"), "w") as f:
+    t_step = step_time(ACQ_NS + LOCK_SPAN_NS)
+    runs, wall = 0, 0.0
+    while True:
+        data, tm, w = closed_run(work, f"closed{runs}", band, code, rtrim, ndiv, vdd, t_step,
+                                 coarse, a.fine_steps)
+        runs += 1
+        wall += w
+        t = data["time"]
+        cyc, lock_cyc, lk, t_out, t_ref = judge(data, tm, ndiv, vdd)
+        log(f"closed loop run {runs} (step at {t_step * 1e9:.2f} ns): {len(t)} time points in "
+            f"{w:.0f} s; lock: {lk.locked} ({lk.reason or 'in lock'})")
+        if lk.locked or runs == 3:
+            break
+        t_late = t_step
+        if lk.lock_time is not None and lk.lock_time <= MAX_LOCK_NS * 1e-9:
+            # in lock at the end of the lock part, but too late for a 200 ns window: step later
+            t_step = step_time(lk.lock_time * 1e9 + LOCK_SPAN_NS + 10.0)
+        else:
+            t_step = step_time(MAX_LOCK_NS + LOCK_SPAN_NS + 10.0)
+        if t_step <= t_late:
+            break
+
+    fine = (t >= tm["t_fine"]) & (t <= tm["t_fine_end"])
+    steps_per_cycle = (np.count_nonzero(fine) - 1) / ((tm["t_fine_end"] - tm["t_fine"]) * target)
+    with open(os.path.join(work, "cycles.csv"), "w") as f:
         f.write("# reference cycles of the closed loop: t_ref_ns, e_ps, count\n")
         for k in range(len(cyc)):
             f.write(f"{cyc.t_ref[k] * 1e9:.4f},{cyc.e[k] * 1e12:.4f},{cyc.count[k]:.0f}\n")
+    with open(os.path.join(work, "edges.csv"), "w") as f:
+        f.write(f"# output rising crossings (ns); step at {tm['t_step'] * 1e9:.4f} ns\n")
+        f.write("\n".join(f"{x * 1e9:.6f}" for x in t_out) + "\n")
     log(f"lock: {lk.locked} ({lk.reason or 'in lock'}), from "
-        f"{'-' if lk.lock_time is None else f'{lk.lock_time * 1e9:.1f} ns'} after release")
+        f"{'-' if lk.lock_time is None else f'{lk.lock_time * 1e9:.1f} ns'} after release; "
+        f"{steps_per_cycle:.0f} steps a cycle in the fine part")
     figures = {"locked": lk.locked}
     if lk.locked:
-        # the figures of the lock window are taken where the step is fine (>= 200 a cycle)
-        w0 = max(lk.window[0], t_fine)
-        if lk.window[1] - w0 < MIN_WINDOW_NS * 1e-9:
-            raise spice.SimError(f"fine-step part of the lock window only "
-                                 f"{(lk.window[1] - w0) * 1e9:.1f} ns")
-        if steps_per_cycle < 200:
-            raise spice.SimError(f"only {steps_per_cycle:.0f} steps a cycle in the lock window")
-        tr = lockmeas.rising_crossings(t, data["v(ref)"], vdd / 2)
-        window = (w0, lk.window[1])
-        figures["static_phase_ps"] = 1e12 * lockmeas.static_phase(cyc, window)
-        sp = lockmeas.spur_dbc(t, data["v(clk_out)"], tr, ndiv, w0)
+        if steps_per_cycle < a.fine_steps:
+            raise spice.SimError(f"only {steps_per_cycle:.0f} steps a cycle in the fine part")
+        # the fine part's 16 whole reference cycles, all inside the lock window
+        k0 = int(np.searchsorted(t_ref, tm["t_fine"] + 0.5 * TREF))
+        w0, w1 = t_ref[k0], t_ref[k0 + FINE_CYCLES]
+        if w0 < lk.window[0] or w1 > tm["t_fine_end"] or w1 > lk.window[1] + 1e-12:
+            raise spice.SimError(f"the fine part {w0 * 1e9:.2f} to {w1 * 1e9:.2f} ns is not inside "
+                                 f"the lock window and the fine steps")
+        fine_win = (w0, w1 + 0.5 * TREF)
+        figures["static_phase_ps"] = 1e12 * lockmeas.static_phase(lock_cyc, fine_win)
+        sp = lockmeas.spur_dbc(t, data["v(clk_out)"], t_ref, ndiv, w0, n_cycles=FINE_CYCLES)
         figures["spur_dbc"] = sp["spur_dbc"]
-        k0 = int(np.searchsorted(tr, w0 - 1e-15))
-        k1 = int(np.searchsorted(tr, window[1], side="right")) - 1
-        figures["power_mw"] = 1e3 * lockmeas.mean_power(t, vdd, -data["i(vdd)"], (tr[k0], tr[k1]))
+        kw0 = int(np.searchsorted(t_ref, lk.window[0] - 1e-15))
+        kw1 = int(np.searchsorted(t_ref, lk.window[1], side="right")) - 1
+        figures["power_mw"] = 1e3 * lockmeas.mean_power(t, vdd, -data["i(vdd)"],
+                                                         (t_ref[kw0], t_ref[kw1]))
         figures["lock_time_ns"] = lk.lock_time * 1e9
-        log(f"figures over {window[0] * 1e9:.1f} to {window[1] * 1e9:.1f} ns: spur sidebands "
-            f"{sp['lower_dbc']:.2f} and {sp['upper_dbc']:.2f} dBc over {sp['n_cycles']} cycles")
-    plot_lock(os.environ["SIGNOFF_DIR"], corner, ndiv, t, data["v(xcore.vctrl)"], cyc, lk, t_rel)
+        pp, pattern, m = handback.pattern_pp(t_out, lock_cyc, fine_win)
+        figures["handback_pp_ps"] = pp * 1e12
+        figures["handback_first_ps"] = pattern[0] * 1e12
+        figures["handback_injected_ps"] = pattern[-1] * 1e12
+        figures["static_phase_window_ps"] = 1e12 * lockmeas.static_phase(lock_cyc, lk.window)
+        log(f"fine part {w0 * 1e9:.1f} to {w1 * 1e9:.1f} ns: spur sidebands {sp['lower_dbc']:.2f} "
+            f"and {sp['upper_dbc']:.2f} dBc over {sp['n_cycles']} cycles; hand-back pattern (ps, "
+            f"position 0 first after the injected edge): "
+            + " ".join(f"{x * 1e12:+.2f}" for x in pattern))
+    coredeck.plot_lock(work, corner, ndiv, t, data["v(xcore.vctrl)"], cyc, lk, tm["t_rel"],
+                       t_step=tm["t_step"])
     for k, v in figures.items():
         print(f"{k} = {v:.6g}")
     print(f"preset_band = {band}")
     print(f"preset_code = {code}")
     print(f"preset_error_pct = {100 * (fband / target - 1):.4g}")
+    print(f"rtrim_code = {rtrim}")
     print(f"kd_ps_per_v = {kd * 1e12:.5g}")
+    print(f"closed_runs = {runs}")
     print(f"sim_minutes = {wall / 60:.2f}")
+    print(f"preset_minutes = {presets_min:.2f}")
     if not lk.locked:
-        # the row lock reads locked = 0; the other rows of this run have no figure
         log("not locked: spur, power and static phase are not measured")
     return 0
 
@@ -317,6 +236,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except spice.SimError as e:
+    except (spice.SimError, lockmeas.LockMeasError) as e:
         print(f"loop bench failed: {e}", file=sys.stderr)
         sys.exit(1)

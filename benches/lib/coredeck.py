@@ -1,0 +1,272 @@
+"""Decks of the whole transistor core (circuits/rotrak_core.sp) with ideal sources, and the free
+runs of its ring, shared by the closed-loop bench (benches/loop.py) and the acquisition bench
+(benches/acq.py).
+
+Every deck includes the corner's $SIGNOFF_HEADER (models, .temp, .param vdd rscale cscale cwire
+ndiv) and $SIGNOFF_NETLIST (the leaf cells), and circuits/ring.sp and circuits/rotrak_core.sp
+beside them. It starts from all nodes at 0 V (uic: the whole core has no operating point that
+ngspice finds, docs/failures/loop-operating-point.md) and ramps the supply and every high control
+level up in RAMP; the bias starts within about 6 ns and the forced filter within 10 ns (their
+benches).
+
+The core's ports are read from its .subckt line, so a deck serves the core as it stands: the
+trim bits r0..r4 are driven from the trim code, cal_en is held low (the RC replica off) and the
+digital outputs cal_q, ld_up and ld_dn carry 1 fF each.
+
+How the sequencer's choices are mirrored here (docs/architecture.md, "Loop design values"; the
+logic's integer form is in rtl/rotrak_seq.sv):
+- band: the SLOWEST band whose free-running frequency with the filter forced to mid is not slower
+  than the target N x 250 MHz, since a fast ring waits for the reference while a slow one lets the
+  reference edge come before the select window;
+- pump code: from the ring's cycle counts over 80 reference cycles with the filter forced low and
+  high, code = alpha dV / (80 I_lsb) x c_lo c_hi / (c_hi - c_lo), dV = 2/7 vdd, the counts being
+  f x 80 Tref / N (real-valued here: the logic's counts are whole numbers).
+"""
+from __future__ import annotations
+
+import math
+import os
+import re
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+from . import lockmeas, spice
+
+TREF = 4e-9               # 250 MHz reference period
+ALPHA = 2.0e-5            # design value of alpha = Kp Kd N, A/V (docs/architecture.md)
+I_LSB = 0.5e-6            # pump DAC step, A
+COUNT_CYCLES = 80         # reference cycles a count of the sequencer
+FORCE_DV_RATIO = 2.0 / 7  # fhi - flo as a share of vdd (lpf.sp: 5/7 and 3/7 of vdd)
+RAMP = "PWL(0 0 100p {vdd})"
+T_RSTB_NS = 10.0          # the divider is held in reset until then
+T_REF_NS = 2.0            # first reference rising edge
+T_EDGE = 10e-12           # reference rise and fall time
+FREE_T0 = 12e-9           # free runs: measured from here (bias and forcing settled) ...
+FREE_SPAN = 3e-9          # ... for this long
+FREE_TMAX = 2e-12         # max step of the free runs (the step trap: ASAP7 chains abort at 5 ps)
+
+ROOT = os.path.abspath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", ".."))
+CORE = os.path.join(ROOT, "circuits", "rotrak_core.sp")
+RING = os.path.join(ROOT, "circuits", "ring.sp")
+
+
+def core_ports():
+    """The ports of rotrak_core in SPICE order, from its .subckt line (with continuations)."""
+    text = open(CORE).read()
+    m = re.search(r"^\.subckt\s+rotrak_core\s+(.*?)(?=^[^+])", text, re.M | re.S | re.I)
+    if not m:
+        raise spice.SimError(f"{CORE}: no .subckt rotrak_core line")
+    return m.group(1).replace("\n+", " ").split()
+
+
+def bits(value, n, prefix):
+    """Voltage sources that set a control bus: prefix0..prefix{n-1} from an integer code."""
+    return "\n".join(f"V{prefix}{i} {prefix}{i} 0 {RAMP if (value >> i) & 1 else 0}"
+                     for i in range(n))
+
+
+def ref_pulse():
+    """The ideal 250 MHz reference as a pulse source (rising edges at T_REF_NS + k Tref)."""
+    return f"PULSE(0 {{vdd}} {T_REF_NS}n {T_EDGE:.3e} {T_EDGE:.3e} {TREF / 2 - T_EDGE:.4e} {TREF:.4e})"
+
+
+def ref_pwl(vdd, tstop, t_step, delay):
+    """The ideal reference as a PWL whose edges after t_step come `delay` later (the reference
+    phase step): rising edges at T_REF_NS + k Tref, high for Tref/2 (mid-supply crossings),
+    edges T_EDGE long. t_step should lie in a low phase, away from the edges."""
+    pts = [(0.0, 0.0)]
+    k = 0
+    while True:
+        tr = T_REF_NS * 1e-9 + k * TREF
+        if tr > tstop:
+            break
+        d = delay if tr > t_step else 0.0
+        tf = tr + TREF / 2
+        df = delay if tf > t_step else 0.0
+        pts += [(tr + d - T_EDGE / 2, 0.0), (tr + d + T_EDGE / 2, vdd),
+                (tf + df - T_EDGE / 2, vdd), (tf + df + T_EDGE / 2, 0.0)]
+        k += 1
+    body = " ".join(f"{t:.6e} {v:.4f}" for t, v in pts)
+    # continuation lines of modest length
+    words = body.split(" ")
+    lines, cur = [], []
+    for i in range(0, len(words), 2):
+        cur.append(words[i] + " " + words[i + 1])
+        if len(cur) == 8:
+            lines.append(" ".join(cur))
+            cur = []
+    if cur:
+        lines.append(" ".join(cur))
+    return "PWL(" + "\n+ ".join(lines) + ")"
+
+
+def core_deck(title, band, code, ndiv, controls, tstop, tmax, save, ref, extra="", rtrim=16):
+    """A deck of rotrak_core with ideal sources. controls: dict of fmid/flo/fhi/inj_en values as
+    SPICE source specs (DC values or PWL); ref: the reference source spec ('0' for none)."""
+    ports = core_ports()
+    nsel = RAMP if ndiv == 24 else "0"
+    lines = [f"* {title}",
+             f".include {os.environ['SIGNOFF_HEADER']}",
+             f".include {os.environ['SIGNOFF_NETLIST']}",
+             f".include {RING}",
+             f".include {CORE}",
+             f"Vdd vdd 0 {RAMP}",
+             f"Vref ref 0 {ref}",
+             bits(band, 5, "b"),
+             bits(code, 6, "c"),
+             f"Vnsel nsel 0 {nsel}",
+             f"Vbias_en bias_en 0 {RAMP}",
+             f"Vrstb rstb 0 PWL(0 0 {T_RSTB_NS}n 0 {T_RSTB_NS + 0.01}n {{vdd}})"]
+    for name in ("inj_en", "fmid", "flo", "fhi"):
+        lines.append(f"V{name} {name} 0 {controls.get(name, '0')}")
+    if "r0" in ports:
+        lines.append(bits(rtrim, 5, "r"))
+    if "cal_en" in ports:
+        lines.append("Vcal_en cal_en 0 0")
+    for out in ("cal_q", "ld_up", "ld_dn"):
+        if out in ports:
+            lines.append(f"C{out} {out} 0 1f")
+    nodes = ["vdd" if p == "vdd" else "0" if p == "vss" else p for p in ports]
+    lines += ["Xcore " + " ".join(nodes) + " rotrak_core",
+              "Cload clk_out 0 20f",
+              "Cdiv div 0 1f",
+              extra,
+              ".option method=trap",
+              ".control",
+              "set num_threads=1",
+              "set filetype=binary",
+              f"save {save}",
+              f"tran 1p {tstop:.6e} 0 {tmax:.4e} uic",
+              "write out.raw",
+              ".endc",
+              ".end", ""]
+    return "\n".join(lines)
+
+
+def run_core(work, name, tstop, **kw):
+    """Write and run a core deck in work/name; return its waveforms (raises SimError on any
+    failure, a missing raw file or a transient that stopped short)."""
+    folder = os.path.join(work, name)
+    os.makedirs(folder, exist_ok=True)
+    deck = os.path.join(folder, name + ".sp")
+    with open(deck, "w") as f:
+        f.write(core_deck(name, tstop=tstop, **kw))
+    spice.run(deck)
+    raw = os.path.join(folder, "out.raw")
+    if not os.path.exists(raw):
+        raise spice.SimError(f"{name}: no raw file written")
+    data = spice.read_raw(raw)
+    spice.check_reached(data["time"], tstop, name)
+    os.remove(raw)
+    return data
+
+
+def free_run(work, band, ndiv, force, vdd, rtrim=16):
+    """Free-running ring in the core (inj_en = 0), control forced by `force` (fmid/flo/fhi).
+    Returns (frequency in Hz, mean control voltage)."""
+    tstop = FREE_T0 + FREE_SPAN
+    data = run_core(work, f"free_b{band}_{force}", tstop, band=band, code=1, ndiv=ndiv,
+                    controls={force: RAMP, "inj_en": "0"}, tmax=FREE_TMAX,
+                    save="v(clk_out) v(xcore.vctrl)", ref="0", rtrim=rtrim)
+    t, v = data["time"], data["v(clk_out)"]
+    ups = lockmeas.rising_crossings(t, v, vdd / 2)
+    ups = ups[ups > FREE_T0]       # after the start-up of the bias, the forcing and the ring
+    if len(ups) < 6:
+        raise spice.SimError(f"free run band {band} {force}: only {len(ups)} output edges")
+    freq = (len(ups) - 1) / (ups[-1] - ups[0])
+    vc = float(np.mean(data["v(xcore.vctrl)"][t > FREE_T0]))
+    return freq, vc
+
+
+def pick_band(work, ndiv, vdd, log, rtrim=16):
+    """The slowest band not slower than the target at mid control (module docstring).
+
+    The ring's period is close to linear in the code (a binary bank), so the search interpolates:
+    codes 8 and 24 first, then the two codes around the interpolated target, then one code at a
+    time until two neighbouring codes bracket the target (or the end of the bank is reached).
+    Runs of one round go in parallel, one ngspice thread each. Returns (band, its frequency,
+    the frequencies measured)."""
+    target = ndiv / TREF
+    freq = {}
+
+    def measure(codes):
+        codes = sorted({c for c in codes if 0 <= c <= 31 and c not in freq})
+        if not codes:
+            return
+        with ThreadPoolExecutor(max_workers=len(codes)) as ex:
+            runs = ex.map(lambda c: free_run(work, c, ndiv, "fmid", vdd, rtrim), codes)
+            for c, (f, _) in zip(codes, runs):
+                freq[c] = f
+                log(f"band {c:2d} at mid control: {f / 1e9:.4f} GHz")
+
+    measure([8, 24])
+    p8, p24 = 1 / freq[8], 1 / freq[24]
+    cstar = 8 + (1 / target - p8) * 16 / (p24 - p8)
+    c0 = int(min(max(math.floor(cstar), 0), 30))
+    measure([c0, c0 + 1])
+    for _ in range(32):
+        known = sorted(freq)
+        pair = [a for a in known if a + 1 in freq and freq[a] >= target > freq[a + 1]]
+        if pair:
+            return pair[0], freq[pair[0]], freq
+        fastest, slowest = known[0], known[-1]
+        if freq[slowest] >= target:          # every measured code is fast enough: go slower
+            if slowest == 31:
+                return 31, freq[31], freq
+            measure([slowest + 1])
+        elif freq[fastest] < target:         # every measured code is too slow: go faster
+            if fastest == 0:
+                raise spice.SimError(f"target {target / 1e9:.3f} GHz above band 0 at mid")
+            measure([fastest - 1])
+        else:                                # bracketed by codes that are not neighbours
+            a = max(c for c in known if freq[c] >= target)
+            measure([a + 1])
+    raise spice.SimError("band search did not end")
+
+
+def pump_code(f_lo, f_hi, ndiv):
+    """The sequencer's pump code from the ring's frequencies with the filter forced low and high
+    (module docstring). Returns (code, c_lo, c_hi); c_lo and c_hi are the counts over 80
+    reference cycles, real-valued.
+
+    k = alpha dV / (80 I_lsb) = 2.0e-5 x 0.2 / (80 x 0.5e-6) = 0.1, with dV = 2/7 of the nominal
+    0.70 V: the logic holds k fixed whatever the supply, and so does this (at 0.665 V the forced
+    levels are 0.19 V apart, so alpha comes out 5 % low; at 0.735 V 5 % high)."""
+    c_lo = f_lo * COUNT_CYCLES * TREF / ndiv
+    c_hi = f_hi * COUNT_CYCLES * TREF / ndiv
+    if not c_hi > c_lo:
+        raise spice.SimError(f"no tuning: count {c_lo:.2f} at flo, {c_hi:.2f} at fhi")
+    k = ALPHA * FORCE_DV_RATIO * 0.70 / (COUNT_CYCLES * I_LSB)
+    code = int(round(k * c_lo * c_hi / (c_hi - c_lo)))
+    return min(max(code, 1), 63), c_lo, c_hi
+
+
+def plot_lock(folder, corner, ndiv, t, vctrl, cyc, lk, t_rel, title=None, name=None, t_step=None):
+    """The lock transient: control voltage, and e_k per reference cycle, against time after release.
+    Written to folder/name (default lock_N.png)."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, (a1, a2) = plt.subplots(2, 1, figsize=(6.4, 4.4), sharex=True, dpi=100)
+    a1.plot((t - t_rel) * 1e9, vctrl, lw=0.8)
+    a1.set_ylabel("vctrl (V)")
+    a1.set_title(title or f"rotrak closed loop, transistors, {corner}, N = {ndiv}: lock transient",
+                 fontsize=9)
+    a2.plot((cyc.t_ref - t_rel) * 1e9, cyc.e * 1e12, ".-", ms=3, lw=0.6)
+    a2.axhline(10, color="0.5", lw=0.6, ls="--")
+    a2.axhline(-10, color="0.5", lw=0.6, ls="--")
+    if lk.locked:
+        a2.axvline(lk.lock_time * 1e9, color="g", lw=0.8, label="in lock from here")
+    if t_step is not None:
+        a2.axvline((t_step - t_rel) * 1e9, color="r", lw=0.8, label="20 ps reference step")
+    if lk.locked or t_step is not None:
+        a2.legend(fontsize=7, loc="upper right")
+    a2.set_ylabel("e_k (ps)")
+    a2.set_xlabel("time after release (ns)")
+    a2.set_ylim(-60, 60)
+    for a in (a1, a2):
+        a.grid(alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(os.path.join(folder, name or f"lock_{ndiv}.png"))
+    plt.close(fig)
