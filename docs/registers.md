@@ -1,0 +1,164 @@
+# rotrak logic: register map, sequencer and start-up timing
+
+The logic (`rtl/`, top `rotrak_ctrl`) runs on the reference clock `clk_ref` (250 MHz, 4 ns a cycle)
+with an asynchronous active-low reset `rst_n`. Its ports are those of the interfaces fixed for
+this session ("Logic top"). Every figure on this page is a count of reference cycles set by a
+parameter of the RTL (named in brackets); the times in ns assume the 250 MHz reference. Figures
+measured by the logic bench say so and name the run.
+
+## Bus
+
+APB-style, zero wait states: `pready` is always 1. A write takes effect at the rising edge of
+`clk_ref` where `psel & penable & pwrite` is 1; `prdata` is combinational from `paddr` while `psel`
+is 1 (0 while `psel` is 0). Reads have no side effects. Data are 8 bits, addresses 4 bits.
+
+## Register map
+
+| addr | name | bits | field | reset | access | meaning |
+|---|---|---|---|---|---|---|
+| 0x0 | CTRL | 0 | `enable` | 0 | RW | 1 runs the sequencer; 0 stops it at once (state IDLE, every analog control off, `locked` 0); stored codes are kept |
+| | | 1 | `mode` | 0 | RW | requested mode: 0 is N = 16 (4.0 GHz, `nsel` = 0), 1 is N = 24 (6.0 GHz, `nsel` = 1) |
+| | | 2 | `use_stored` | 0 | RW | 1: a mode change (or an enable) whose mode has valid stored codes skips trim, band search and Kd, and presets the stored codes |
+| | | 3 | `override` | 0 | RW | manual code override: 1 makes BAND0..ICP1 and RTRIM writable; a sequence then skips trim, search and Kd and uses the codes as written; in RUN a write to the active mode's codes reaches `band`/`icp` at once |
+| | | 4 | `auto_recal` | 1 | RW | after a loss of lock: 1 recalibrates (trim, search, Kd) if the loop has not relocked within 512 cycles; 0 waits for relock without end |
+| | | 6:5 | - | 0 | R | reserved, read 0, written bits ignored |
+| | | 7 | `start` | 0 | W | write 1: start a calibration (trim, band search, Kd, pump code) of the requested mode; reads 0 |
+| 0x1 | STATUS | 0 | `locked` | 0 | R | lock flag (also the `locked` port) |
+| | | 1 | `lol` | 0 | R/W1C | loss of lock, sticky: set when `locked` falls because of bad cycles; a write of 1 clears it |
+| | | 2 | `cal_done` | 0 | R | the sequence has passed calibration: set on entering PRESET (codes ready, from calibration, stored codes or override) or FAIL; cleared when a new sequence starts |
+| | | 3 | `cal_fail` | 0 | R | last calibration failed (also the `cal_fail` port): the target is outside the chosen band's forced reach (c_lo <= 80 <= c_hi and c_hi > c_lo do not hold); cleared when a new sequence starts |
+| | | 4 | `bus_err` | 0 | R/W1C | sticky: a bus write was refused (see "Bad input"); a write of 1 clears it |
+| | | 5 | `active_mode` | 0 | R | mode that `nsel` and the codes in use belong to |
+| | | 6 | `trim_end` | 0 | R | the last trim ended at code 0 or 31 (the replica may be outside the trim range); information only |
+| | | 7 | `busy` | 0 | R | 1 in BIAS, TRIM, BAND, KDLO, KDHI, CALC, PRESET |
+| 0x2 | SEQ | 3:0 | `state` | 0 | R | sequencer state (table below) |
+| | | 4 | `valid0` | 0 | R | stored codes of mode 0 come from a successful calibration |
+| | | 5 | `valid1` | 0 | R | same for mode 1 |
+| | | 7:6 | - | 0 | R | read 0 |
+| 0x3 | RTRIM | 4:0 | `rtrim` | 0x10 | R, W if `override` | filter time-constant trim (shared by both modes: the RC does not depend on N) |
+| 0x4 | BAND0 | 4:0 | `band0` | 0x10 | R, W if `override` | stored band code of mode 0 (0 fastest, 31 slowest) |
+| 0x5 | ICP0 | 5:0 | `icp0` | 0x14 | R, W if `override` | stored pump code of mode 0 (1..63, Icp = code x 0.5 uA) |
+| 0x6 | BAND1 | 4:0 | `band1` | 0x10 | R, W if `override` | stored band code of mode 1 |
+| 0x7 | ICP1 | 5:0 | `icp1` | 0x14 | R, W if `override` | stored pump code of mode 1 |
+| 0x8 | KDLO | 7:0 | `c_lo` | 0 | R | div count over 80 cycles with `flo` = 1, last calibration (255 if it was 255 or more) |
+| 0x9 | KDHI | 7:0 | `c_hi` | 0 | R | same with `fhi` = 1 |
+| 0xA-0xF | - | - | - | - | - | unmapped: read 0; a write is refused |
+
+Unused bits of a register read 0. Stored codes and their valid bits are reset by `rst_n` only.
+
+## Sequencer states (SEQ.state)
+
+| code | state | outputs (others 0) | leaves |
+|---|---|---|---|
+| 0 | IDLE | none: `bias_en`, `cal_en`, `inj_en`, forces and `div_rstb` all 0 | `enable` = 1 |
+| 1 | BIAS | `bias_en`, `fmid` | after 16 cycles [BIAS_CYC]: TRIM, or PRESET when the codes are not calibrated (override, or use_stored with valid codes and no start) |
+| 2 | TRIM | `bias_en`, `fmid`, `cal_en`; `rtrim` = SAR trial | after 4 + 5 x 7 cycles [TRIM_WARM, TRIM_BIT]: BAND |
+| 3 | BAND | `bias_en`, `fmid`, `div_rstb`; `band` = trial | after 5 counts: KDLO |
+| 4 | KDLO | `bias_en`, `flo`, `div_rstb`; `band` = search result | after one count: KDHI |
+| 5 | KDHI | `bias_en`, `fhi`, `div_rstb` | after one count: CALC, or FAIL |
+| 6 | CALC | `bias_en`, `fmid`, `div_rstb` | pump code computed and stored: PRESET |
+| 7 | PRESET | `bias_en`, `fmid`; `band`, `icp` = codes of the active mode; `div_rstb` = 0 (divider restarts in phase at release) | after 6 cycles [PRESET_CYC]: RUN |
+| 8 | RUN | `bias_en`, `inj_en`, `div_rstb`; lock detector on | start, mode change, auto recalibration, disable |
+| 9 | FAIL | `bias_en`, `fmid`, `div_rstb`; `cal_fail` = 1; `band` = search result | start, mode change, disable |
+
+`nsel` is the active mode in every state. `rtrim` is the stored trim except in TRIM. All outputs
+are registered (one cycle after the state that sets them), so no output glitches.
+
+What starts a sequence (checked in IDLE, RUN and FAIL; `enable` = 0 wins everywhere):
+- IDLE and `enable` = 1: BIAS with the requested mode; a cold start is reset release, then one
+  write CTRL = `enable` (+ `mode`), or CTRL = `enable | start` (+ `mode`).
+- RUN or FAIL and `start`: TRIM (the bias is already on), or PRESET with `override`.
+- RUN or FAIL and `mode` differs from the active mode: the active mode follows; PRESET at once
+  when `override`, or `use_stored` and the new mode's codes are valid; else BAND (a search for the
+  new mode; the trim is kept). A mode written while the sequencer is busy is acted on when it
+  reaches RUN or FAIL.
+- RUN, `auto_recal`, and no relock within 512 cycles [RELOCK_CYC] of a loss of lock: TRIM.
+  This fires once for each loss; if it does not lock after it, the logic waits in RUN.
+
+## Calibration steps
+
+- Trim: 5-bit SAR on `rtrim`, MSB first. Each bit sets the trial code, then waits 7 cycles: 2 for
+  the replica (interfaces: "at least 2 reference cycles after a change of rtrim"), 2 for the
+  synchroniser on `cal_q`, 1 for the registered output, 2 spare. `cal_q` = 1 (time constant too
+  short) keeps the bit. The result is the largest code whose replica is still short of its
+  target (within one LSB of it); it is stored at the end of TRIM.
+- Band search: `inj_en` = 0, `fmid` = 1, binary over 5 steps (trial = result | bit, MSB first);
+  a step keeps its bit when its count is at least 81. The result is the slowest band that is not
+  slower than the target (interfaces: "Sequence"). A reference above every band ends at band 0,
+  one below every band at band 31; both then fail the Kd check below.
+- Counting: `div` clocks a 10-bit gray counter in its own domain, enabled through a two-flop
+  synchroniser clocked by `div` from a registered enable in the reference domain; its gray value
+  reaches the reference domain through two flops. A count is: settle (8 cycles after a forcing
+  or divider change [SETTLE_FORCE], 4 after a band change [SETTLE_BAND]), snapshot the stopped
+  counter, enable for exactly 80 cycles, then 13 cycles [DRAIN] for the enable to fall through the
+  `div`-side synchroniser and the value to cross back, then difference with the snapshot.
+  The two-edge delay of the `div`-side synchroniser is the same at start and stop, so the count is
+  the number of `div` rising edges in the 80-cycle window; the drain is long enough for `div`
+  down to about 50 MHz (ring 1.2 GHz at N = 24). `clk_ref` never samples `div`.
+- Kd: counts c_lo with `flo` = 1 and c_hi with `fhi` = 1 at the chosen band. Calibration fails
+  (FAIL, `cal_fail` = 1, `locked` never set) unless c_lo <= 80 <= c_hi and c_hi > c_lo.
+- Pump code: icp = (c_lo c_hi + 5 (c_hi - c_lo)) / (10 (c_hi - c_lo)), integer division (a
+  sequential shift-add multiply and a 6-step restoring division), clamped to 1..63 (interfaces:
+  "Sequence"). Band and pump code are then stored for the mode and its valid bit set.
+- Preset and release: 6 cycles with `fmid` = 1, `inj_en` = 0 and the divider held in reset, then
+  `fmid` = 0, `inj_en` = 1 and `div_rstb` = 1 together at one reference edge, so the divider's
+  first `last` comes about one reference period after the release.
+
+## Lock detector
+
+- `ld_up` and `ld_dn` each pass a two-flop synchroniser; a cycle is good when both are 0.
+- In RUN the first 4 cycles after release are ignored [BLANK_CYC] (stale flags in the
+  synchronisers); then 32 consecutive good cycles [LOCK_RUN] set `locked`.
+  Why 32: 128 ns in tolerance is about 8 time constants of the 10 MHz loop (16 ns), so a loop
+  still acquiring cannot pass through the +-10 ps window that long by chance; and the logic's part
+  of a mode change (1 + 6 + 4 + 32 + 2 cycles, 180 ns) leaves 420 ns of the 600 ns limit for the
+  loop's acquisition. 64 would take 256 ns of it.
+- In lock, a leaky count adds 4 for each bad cycle and takes 1 for each good one (not below 0);
+  at 16 [LOSS_LEVEL] `locked` falls and STATUS.lol is set. So 4 bad cycles in a row, or a bad share
+  above one in five for long, is a loss; a lone bad cycle (a reference phase step gives one) is not.
+- After a loss the loop keeps running with its codes and the detector counts good cycles again:
+  32 in a row relock (`locked` rises again, lol stays set until cleared). With `auto_recal` = 1 and
+  no relock in 512 cycles the sequencer recalibrates once.
+- The detector sees only what `lock_sense` flags; it relies on the flags being refreshed in each
+  injection (interfaces: "ld_up, ld_dn"). A loop in which no injection takes place and whose
+  flags stay at 0 would be seen as locked.
+
+## Bad input and the logic's answer
+
+| input | answer |
+|---|---|
+| write to 0xA-0xF | refused (nothing changes), STATUS.bus_err set |
+| write to SEQ, KDLO, KDHI (read-only) | refused, bus_err set |
+| write to RTRIM, BANDx, ICPx with `override` = 0 | refused, bus_err set |
+| write to RTRIM, BANDx, ICPx while busy | refused, bus_err set (a calibration owns the codes) |
+| out-of-range code: RTRIM or BANDx > 31, ICPx = 0 or > 63 | refused (the register keeps its value), bus_err set |
+| CTRL write with `start` = 1 while busy | the whole write is refused (no field changes; the calibration goes on), bus_err set |
+| CTRL write with `start` = 1 and `enable` = 0 | written as given (the sequencer stops); start has no effect; bus_err set |
+| reserved bits written 1 | ignored |
+| `mode` written while busy | accepted; acted on when the sequencer reaches RUN or FAIL |
+| `enable` = 0 during a calibration | stop at once (IDLE, all controls off); stored codes and valid bits unchanged (codes are stored only at the end of their step) |
+| `rst_n` = 0 at any time (during calibration too) | asynchronous: every register, stored code and valid bit to its reset value, every output to 0 (`pready` 1); a new cold start is needed |
+| STATUS write | only lol and bus_err (write 1 to clear); other bits ignored, no error |
+
+## Start-up timing
+
+Cold start: reset release, then the bus writes CTRL (`enable`, `mode`). Cycles of 4 ns:
+
+| step | cycles | ns | note |
+|---|---|---|---|
+| bus write (setup + access) | 2 | 8 | the driver's; more if it waits |
+| IDLE to BIAS | 1 | 4 | |
+| BIAS | 16 | 64 | bias starts in 3.8 ns at ss (docs/failures, "bias: start-up slowed by the output hold capacitors"); `fmid` settles the filter meanwhile |
+| TRIM | 39 | 156 | 4 warm-up + 5 bits x 7 |
+| BAND | 489 | 1956 | (8 + 80 + 13) + 4 x (4 + 80 + 13) |
+| KDLO, KDHI | 202 | 808 | 2 x (8 + 80 + 13) |
+| CALC | about 17 | 68 | validation, 7 multiply steps, 6 division steps |
+| PRESET | 6 | 24 | filter settles to mid in 10.2 ns at tt (docs/failures, "lpf: forcing only the integrating node settles slowly and leaks") |
+| RUN: blank + good run + synchroniser | 4 + 32 + 2 | 152 | plus the loop's own acquisition |
+| logic total | about 810 | about 3240 | |
+| left for acquisition within 5 us | about 440 | about 1760 | |
+
+Mode change with stored codes (CTRL write to lock flag): 2 (write) + 1 + 6 (PRESET) + 4 + 32 + 2
+= 47 cycles (188 ns) plus the loop's acquisition.
+
+The bench's figures for these are in benches/logic/README.md.
