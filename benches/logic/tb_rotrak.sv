@@ -1,0 +1,633 @@
+// tb_rotrak: the logic bench of rotrak (Icarus 13, -g2012). rotrak_ctrl against the behavioural
+// stand-in of the analog core (core_standin.sv). Each scenario resets the logic, drives the bus
+// as a driver would, and checks what the logic does against figures that this bench computes
+// from the stand-in's own table (band, trim, pump code). A scenario that fails stays here and is
+// printed as a MISS. Output: one line a scenario ("case NN name: pass|MISS, ...", no equals sign
+// with spaces), then "failures = N" and "cases = M". Fixed values only (no random numbers); every
+// wait is a bounded count of reference cycles; a watchdog on simulated time stops a runaway run
+// (no counts line then, so the runner fails).
+`timescale 1ps / 1fs
+module tb_rotrak;
+  // ---------------------------------------------------------------- DUT and stand-in
+  logic       clk_ref = 1'b0;
+  logic       rst_n   = 1'b1;   // falls in reset_all: async-reset flops need an edge in simulation
+  logic       psel = 1'b0, penable = 1'b0, pwrite = 1'b0;
+  logic [3:0] paddr  = 4'h0;
+  logic [7:0] pwdata = 8'h00;
+  wire  [7:0] prdata;
+  wire        pready;
+  wire        div, ld_up, ld_dn, cal_q;
+  wire  [4:0] band, rtrim;
+  wire  [5:0] icp;
+  wire        nsel, inj_en, bias_en, fmid, flo, fhi, cal_en, div_rstb, locked, cal_fail;
+
+  rotrak_ctrl dut (
+    .clk_ref(clk_ref), .rst_n(rst_n), .psel(psel), .penable(penable), .pwrite(pwrite),
+    .paddr(paddr), .pwdata(pwdata), .prdata(prdata), .pready(pready), .div(div),
+    .ld_up(ld_up), .ld_dn(ld_dn), .cal_q(cal_q), .band(band), .icp(icp), .rtrim(rtrim),
+    .nsel(nsel), .inj_en(inj_en), .bias_en(bias_en), .fmid(fmid), .flo(flo), .fhi(fhi),
+    .cal_en(cal_en), .div_rstb(div_rstb), .locked(locked), .cal_fail(cal_fail));
+
+  core_standin core (
+    .ref_clk(clk_ref), .band(band), .icp(icp), .rtrim(rtrim), .nsel(nsel), .inj_en(inj_en),
+    .bias_en(bias_en), .fmid(fmid), .flo(flo), .fhi(fhi), .cal_en(cal_en), .div_rstb(div_rstb),
+    .div(div), .cal_q(cal_q), .ld_up(ld_up), .ld_dn(ld_dn));
+
+  // ---------------------------------------------------------------- register addresses, states
+  localparam logic [3:0] A_CTRL = 4'h0, A_STATUS = 4'h1, A_SEQ = 4'h2, A_RTRIM = 4'h3,
+                         A_BAND0 = 4'h4, A_ICP0 = 4'h5, A_BAND1 = 4'h6, A_ICP1 = 4'h7,
+                         A_KDLO = 4'h8, A_KDHI = 4'h9;
+  localparam int S_IDLE = 0, S_BIAS = 1, S_TRIM = 2, S_BAND = 3, S_KDLO = 4, S_KDHI = 5,
+                 S_CALC = 6, S_PRESET = 7, S_RUN = 8, S_FAIL = 9;
+  localparam logic [7:0] C_EN = 8'h01, C_MODE = 8'h02, C_STORED = 8'h04, C_OVR = 8'h08,
+                         C_NORECAL = 8'h10, C_START = 8'h80;
+
+  // ---------------------------------------------------------------- reference clock
+  real tref_ps = 4000.0;
+  initial forever #(tref_ps / 2.0) clk_ref = ~clk_ref;
+
+  initial begin
+    #(2.0e9);   // 2 ms of simulated time: far beyond every scenario's bounded waits
+    $display("watchdog: simulated time limit reached");
+    $fatal(1);
+  end
+
+  // ---------------------------------------------------------------- monitors
+  int  cyc = 0;
+  int  n_trim = 0, n_band = 0, n_kdlo = 0, n_preset = 0, n_fail = 0;
+  int  lock_rises = 0, lock_falls = 0, inj_rises = 0;
+  int  fmid_run = 0, fmid_max = 0;     // longest run of fmid cycles
+  logic [3:0] st_prev = 4'd0;
+  logic lk_prev = 1'b0, inj_prev = 1'b0;
+  always @(posedge clk_ref) begin
+    cyc <= cyc + 1;
+    if (dut.state != st_prev) begin
+      if (dut.state == S_TRIM)   n_trim   <= n_trim + 1;
+      if (dut.state == S_BAND)   n_band   <= n_band + 1;
+      if (dut.state == S_KDLO)   n_kdlo   <= n_kdlo + 1;
+      if (dut.state == S_PRESET) n_preset <= n_preset + 1;
+      if (dut.state == S_FAIL)   n_fail   <= n_fail + 1;
+    end
+    st_prev <= dut.state;
+    if (locked && !lk_prev) lock_rises <= lock_rises + 1;
+    if (!locked && lk_prev) lock_falls <= lock_falls + 1;
+    lk_prev <= locked;
+    if (inj_en && !inj_prev) inj_rises <= inj_rises + 1;
+    inj_prev <= inj_en;
+    if (fmid) begin
+      fmid_run <= fmid_run + 1;
+      if (fmid_run + 1 > fmid_max) fmid_max <= fmid_run + 1;
+    end else fmid_run <= 0;
+  end
+
+  // +trace prints each state change (for debugging the bench; off in the signoff run)
+  bit trace = 1'b0;
+  initial trace = $test$plusargs("trace");
+  always @(posedge clk_ref)
+    if (trace && dut.state != st_prev)
+      $display("trace t_ns %.1f state %0d -> %0d band %0d trial %0d meas %0d clo %0d chi %0d v %.3f",
+               $realtime * 1.0e-3, st_prev, dut.state, band, dut.u_seq.trial, dut.u_seq.meas,
+               dut.u_seq.clo, dut.u_seq.chi, core.v);
+
+  task automatic clear_monitors();
+    n_trim = 0; n_band = 0; n_kdlo = 0; n_preset = 0; n_fail = 0;
+    lock_rises = 0; lock_falls = 0; inj_rises = 0; fmid_max = 0;
+  endtask
+
+  // ---------------------------------------------------------------- bookkeeping
+  int failures = 0, cases = 0;
+  task automatic report(input string name, input bit ok, input string detail);
+    cases = cases + 1;
+    if (!ok) failures = failures + 1;
+    $display("case %0d %s: %s, %s", cases, name, ok ? "pass" : "MISS", detail);
+  endtask
+
+  // ---------------------------------------------------------------- bus driver
+  task automatic cycles(input int n);
+    repeat (n) @(posedge clk_ref);
+  endtask
+
+  // APB write: setup, access; the write takes effect at the access phase's closing edge
+  task automatic apb_write(input logic [3:0] a, input logic [7:0] d);
+    @(posedge clk_ref); #1;
+    psel = 1'b1; pwrite = 1'b1; penable = 1'b0; paddr = a; pwdata = d;
+    @(posedge clk_ref); #1;
+    penable = 1'b1;
+    @(posedge clk_ref); #1;
+    psel = 1'b0; penable = 1'b0; pwrite = 1'b0;
+  endtask
+
+  task automatic apb_read(input logic [3:0] a, output logic [7:0] d);
+    @(posedge clk_ref); #1;
+    psel = 1'b1; pwrite = 1'b0; penable = 1'b0; paddr = a;
+    @(posedge clk_ref); #1;
+    penable = 1'b1;
+    #10;
+    d = prdata;
+    @(posedge clk_ref); #1;
+    psel = 1'b0; penable = 1'b0;
+  endtask
+
+  task automatic dump_regs(output logic [127:0] r);
+    logic [7:0] d;
+    r = '0;
+    for (int i = 0; i < 16; i++) begin
+      apb_read(4'(i), d);
+      r[8*i +: 8] = d;
+    end
+  endtask
+
+  // ---------------------------------------------------------------- the stand-in's table
+  function automatic real f0(input int b);
+    return 6.6e9 * (1.0 / 3.0) ** (b / 31.0);
+  endfunction
+  function automatic int nof(input int mode);
+    return mode ? 24 : 16;
+  endfunction
+  // expected count over 80 cycles at band b, control offset dv from mid
+  function automatic real rcount(input int b, input int mode, input real fref, input real dv);
+    return 80.0 * f0(b) * (1.0 + 1.5 * dv) / (nof(mode) * fref);
+  endfunction
+  // a band the search may end at: it can count 81 (r > 80) and the next slower band cannot be
+  // sure to (r < 82); the count of a window is within one of r
+  function automatic bit band_ok(input int b, input int mode, input real fref);
+    if (rcount(b, mode, fref, 0.0) <= 80.0) return 1'b0;
+    if (b == 31) return 1'b1;
+    return rcount(b + 1, mode, fref, 0.0) < 82.0;
+  endfunction
+  function automatic int trim_expected(input real rc);
+    int c;
+    c = 0;
+    for (int k = 0; k < 32; k++)
+      if ((1.0 + rc) * (1.0 + 0.03 * (k - 16.0)) < 1.0) c = k;
+    return c;
+  endfunction
+  function automatic int icp_expected(input int clo, input int chi);
+    real x;
+    int  q;
+    x = 0.1 * clo * chi / (chi - clo);
+    q = $rtoi(x + 0.5);
+    if (q < 1) q = 1;
+    if (q > 63) q = 63;
+    return q;
+  endfunction
+  function automatic real absr(input real x);
+    return (x < 0.0) ? -x : x;
+  endfunction
+
+  // ---------------------------------------------------------------- scenario helpers
+  realtime t_rel;   // reset release
+  real     fref_now;
+
+  task automatic reset_all(input real fref, input real rc);
+    rst_n = 1'b0;
+    psel = 1'b0; penable = 1'b0; pwrite = 1'b0;
+    core.e_dist_ps = 0.0;
+    core.dist_hold = 1'b0;
+    core.rc_err = rc;
+    core.f_ref_hz = fref;
+    fref_now = fref;
+    tref_ps = 1.0e12 / fref;
+    cycles(4);
+    #(tref_ps / 4.0);
+    rst_n = 1'b1;
+    t_rel = $realtime;
+    clear_monitors();
+  endtask
+
+  task automatic wait_locked(input int maxc, output bit ok);
+    ok = 1'b0;
+    for (int i = 0; i < maxc; i++) begin
+      @(posedge clk_ref);
+      if (locked) begin ok = 1'b1; break; end
+    end
+  endtask
+
+  // after a write that leaves RUN: wait for the flag to drop (at most 8 cycles), then for lock
+  task automatic wait_relocked(input int maxc, output bit ok);
+    for (int i = 0; i < 8 && locked; i++) @(posedge clk_ref);
+    wait_locked(maxc, ok);
+  endtask
+
+  task automatic wait_state(input int s, input int maxc, output bit ok);
+    ok = 1'b0;
+    for (int i = 0; i < maxc; i++) begin
+      @(posedge clk_ref);
+      if (dut.state == s) begin ok = 1'b1; break; end
+    end
+  endtask
+
+  task automatic wait_not_state(input int s, input int maxc, output bit ok);
+    ok = 1'b0;
+    for (int i = 0; i < maxc; i++) begin
+      @(posedge clk_ref);
+      if (dut.state != s) begin ok = 1'b1; break; end
+    end
+  endtask
+
+  // Checks after a calibration that should have locked in `mode`: registers, outputs, codes.
+  task automatic check_cal(input int mode, input real fref, input real rc, output bit ok,
+                           output string why);
+    logic [7:0] st, sq, rt, bd, ip, kl, kh;
+    int b, cl, ch;
+    real rl, rh;
+    ok = 1'b1; why = "";
+    apb_read(A_STATUS, st);
+    apb_read(A_SEQ, sq);
+    apb_read(A_RTRIM, rt);
+    apb_read(mode ? A_BAND1 : A_BAND0, bd);
+    apb_read(mode ? A_ICP1 : A_ICP0, ip);
+    apb_read(A_KDLO, kl);
+    apb_read(A_KDHI, kh);
+    b = bd; cl = kl; ch = kh;
+    rl = rcount(b, mode, fref, -0.1);
+    rh = rcount(b, mode, fref, 0.1);
+    if (!st[0] || !locked)                  begin ok = 0; why = {why, " not locked;"}; end
+    if (st[3] || cal_fail)                  begin ok = 0; why = {why, " cal_fail set;"}; end
+    if (!st[2])                             begin ok = 0; why = {why, " cal_done clear;"}; end
+    if (st[5] != mode[0] || nsel != mode[0]) begin ok = 0; why = {why, " wrong mode;"}; end
+    if (sq[3:0] != S_RUN)                   begin ok = 0; why = {why, " state not RUN;"}; end
+    if (!sq[4 + mode])                      begin ok = 0; why = {why, " codes not valid;"}; end
+    if (!band_ok(b, mode, fref))            begin ok = 0; why = {why, " band not the slowest at or above target;"}; end
+    if (band != bd[4:0])                    begin ok = 0; why = {why, " band output differs from stored;"}; end
+    if (rt != 8'(trim_expected(rc)) || rtrim != rt[4:0])
+                                            begin ok = 0; why = {why, " trim wrong;"}; end
+    if (absr(cl - rl) > 1.0 || absr(ch - rh) > 1.0)
+                                            begin ok = 0; why = {why, " Kd counts off the stand-in;"}; end
+    if (ip != 8'(icp_expected(cl, ch)) || icp != ip[5:0])
+                                            begin ok = 0; why = {why, " pump code wrong;"}; end
+    if (!inj_en || fmid || flo || fhi || cal_en || !bias_en || !div_rstb)
+                                            begin ok = 0; why = {why, " controls not released;"}; end
+    why = {$sformatf("band %0d, trim %0d (expected %0d), c_lo %0d (stand-in %.2f), c_hi %0d (%.2f), icp %0d (expected %0d);",
+                     b, rt, trim_expected(rc), cl, rl, ch, rh, ip, icp_expected(cl, ch)), why};
+  endtask
+
+  // Cold start: reset release, one CTRL write, then wait for the lock flag.
+  task automatic cold_start(input int mode, input real fref, input real rc, input int maxc,
+                            output bit lk, output real t_us, output int ncyc);
+    int c0;
+    reset_all(fref, rc);
+    c0 = cyc;
+    apb_write(A_CTRL, C_EN | (mode ? C_MODE : 8'h00));
+    wait_locked(maxc, lk);
+    t_us = ($realtime - t_rel) * 1.0e-6;
+    ncyc = cyc - c0;
+  endtask
+
+  // ---------------------------------------------------------------- scenarios
+  bit ok, ok2, lk;
+  string why;
+  real t_us, t_ns;
+  int nc, c0, c1, b0, b1, i0, i1;
+  logic [7:0] d, d2;
+  logic [127:0] ra, rb;
+
+  task automatic sc_cold(input string name, input int mode, input real fref, input real rc);
+    cold_start(mode, fref, rc, 2000, lk, t_us, nc);
+    if (!lk) begin
+      report(name, 1'b0, $sformatf("no lock flag within 2000 cycles (state %0d)", dut.state));
+      return;
+    end
+    check_cal(mode, fref, rc, ok, why);
+    c0 = lock_falls;
+    cycles(200);
+    if (lock_falls != c0) begin ok = 0; why = {why, " lock flag fell afterwards;"}; end
+    if (t_us >= 5.0) begin ok = 0; why = {why, " cold start not under 5 us;"}; end
+    report(name, ok, $sformatf("lock flag %.3f us after reset release (%0d cycles from the write), %s",
+                               t_us, nc, why));
+  endtask
+
+  task automatic sc_mode_change(input string name, input int to_mode);
+    int bst, ist, bands_before;
+    apb_read(to_mode ? A_BAND1 : A_BAND0, d);  bst = d;
+    apb_read(to_mode ? A_ICP1 : A_ICP0, d);    ist = d;
+    bands_before = n_band;
+    fmid_max = 0;
+    apb_write(A_CTRL, C_EN | C_STORED | (to_mode ? C_MODE : 8'h00));
+    // the write took effect at the last edge of apb_write (1 ps before now)
+    t_ns = $realtime;
+    c0 = cyc;
+    wait_relocked(1000, lk);
+    t_ns = ($realtime - t_ns) * 1.0e-3;
+    nc = cyc - c0;
+    ok = lk && (n_band == bands_before) && (nsel == to_mode[0]) && (band == 5'(bst)) &&
+         (icp == 6'(ist)) && (fmid_max <= 8) && (t_ns < 600.0);
+    report(name, ok, $sformatf("lock flag %.1f ns (%0d cycles) after the write, fmid %0d cycles, band %0d icp %0d as stored, search runs %0d, locked %0d",
+                               t_ns, nc, fmid_max, band, icp, n_band - bands_before, lk));
+  endtask
+
+  task automatic sc_uncovered(input string name, input int mode, input real fref, input int want_band);
+    reset_all(fref, 0.0);
+    apb_write(A_CTRL, C_EN | (mode ? C_MODE : 8'h00));
+    wait_state(S_FAIL, 2000, ok2);
+    cycles(600);
+    apb_read(A_STATUS, d);
+    apb_read(A_KDLO, d2);
+    c0 = d2;
+    apb_read(A_KDHI, d2);
+    c1 = d2;
+    apb_read(A_SEQ, d2);
+    ok = ok2 && cal_fail && d[3] && d[2] && !d[0] && (lock_rises == 0) && (inj_rises == 0) &&
+         (band == 5'(want_band)) && (d2[3:0] == S_FAIL) && (d2[4 + mode] == 1'b0) &&
+         !((c0 <= 80) && (c1 >= 80) && (c1 > c0));
+    report(name, ok, $sformatf("reference %.1f MHz, mode %0d: state %0d, cal_fail %0d, band %0d, c_lo %0d, c_hi %0d, lock flag rises %0d, injection starts %0d",
+                               fref * 1.0e-6, mode, d2[3:0], cal_fail, band, c0, c1, lock_rises, inj_rises));
+  endtask
+
+  initial begin
+    // -------------------------------------------------------------- 1, 2: cold start each mode
+    sc_cold("cold_start_mode0_N16", 0, 250.0e6, 0.10);
+    sc_cold("cold_start_mode1_N24", 1, 250.0e6, -0.12);
+
+    // -------------------------------------------------------------- 3, 4: mode change each way
+    cold_start(1, 250.0e6, 0.0, 2000, lk, t_us, nc);          // calibrates mode 1
+    apb_write(A_CTRL, C_EN);                                   // mode 0, no stored codes: search
+    wait_relocked(2000, ok2);
+    ok2 = ok2 && lk && dut.valid0 && dut.valid1;
+    if (!ok2) $display("note: mode change set-up did not reach lock in both modes");
+    sc_mode_change("mode_change_N16_to_N24_stored", 1);
+    sc_mode_change("mode_change_N24_to_N16_stored", 0);
+
+    // -------------------------------------------------------------- 5, 6, 7: band search ends
+    cold_start(1, 6.5e9 / 24.0, 0.0, 2000, lk, t_us, nc);
+    if (lk) check_cal(1, 6.5e9 / 24.0, 0.0, ok, why); else begin ok = 0; why = "no lock"; end
+    report("band_search_lowest_code0", ok && (band == 5'd0), why);
+
+    cold_start(0, 2.15e9 / 16.0, 0.0, 2000, lk, t_us, nc);
+    if (lk) check_cal(0, 2.15e9 / 16.0, 0.0, ok, why); else begin ok = 0; why = "no lock"; end
+    report("band_search_highest_code31", ok && (band == 5'd31), why);
+
+    cold_start(1, 200.0e6, 0.05, 2000, lk, t_us, nc);
+    if (lk) check_cal(1, 200.0e6, 0.05, ok, why); else begin ok = 0; why = "no lock"; end
+    report("band_search_middle", ok && (band > 5'd0) && (band < 5'd31), why);
+
+    // -------------------------------------------------------------- 8, 9: uncovered reference
+    // 15 % below the lowest band edge (band 31 at the filter's low end 0.25 V), N = 16;
+    // 15 % above the highest (band 0 at 0.55 V), N = 24
+    sc_uncovered("uncovered_reference_below_N16", 0, 0.85 * f0(31) * (1.0 - 1.5 * 0.15) / 16.0, 31);
+    sc_uncovered("uncovered_reference_above_N24", 1, 1.15 * f0(0) * (1.0 + 1.5 * 0.15) / 24.0, 0);
+
+    // -------------------------------------------------------------- 10: loss of lock and relock
+    cold_start(0, 250.0e6, 0.0, 2000, lk, t_us, nc);
+    cycles(50);
+    c0 = lock_falls;
+    // one bad cycle (a phase step gives one): no loss
+    @(posedge clk_ref); #10; core.e_dist_ps = 40.0;
+    @(posedge clk_ref); #10; core.e_dist_ps = 0.0;
+    cycles(20);
+    ok = lk && locked && (lock_falls == c0);
+    // held disturbance: the phase error stays beyond tolerance, the control frozen
+    @(posedge clk_ref); #10; core.e_dist_ps = 100.0; core.dist_hold = 1'b1;
+    c0 = cyc;
+    for (int i = 0; i < 20 && locked; i++) @(posedge clk_ref);
+    c1 = cyc - c0;
+    apb_read(A_STATUS, d);
+    ok = ok && !locked && d[1] && (c1 <= 10);
+    cycles(40);
+    core.e_dist_ps = 0.0; core.dist_hold = 1'b0;
+    core.v = core.v + 0.03;                                    // the loop must pull back
+    c0 = cyc;
+    wait_locked(300, ok2);
+    nc = cyc - c0;
+    apb_read(A_STATUS, d);
+    ok = ok && ok2 && d[1] && (n_trim == 1) && (dut.state == S_RUN);
+    apb_write(A_STATUS, 8'h02);                                // clear lol
+    apb_read(A_STATUS, d2);
+    ok = ok && !d2[1] && d2[0];
+    report("loss_of_lock_and_relock", ok,
+           $sformatf("one bad cycle kept the flag; held error dropped it after %0d cycles, lol set; relock %0d cycles after the error went, no recalibration (trim runs %0d), lol cleared by write: status %02h then %02h",
+                     c1, nc, n_trim, d, d2));
+
+    // -------------------------------------------------------------- 11: loss, recalibration
+    cold_start(0, 250.0e6, 0.0, 2000, lk, t_us, nc);
+    cycles(20);
+    @(posedge clk_ref); #10; core.e_dist_ps = -100.0; core.dist_hold = 1'b1;
+    for (int i = 0; i < 20 && locked; i++) @(posedge clk_ref);
+    c0 = cyc;
+    wait_not_state(S_RUN, 800, ok2);
+    c1 = cyc - c0;
+    core.e_dist_ps = 0.0; core.dist_hold = 1'b0;
+    wait_locked(2000, lk);
+    apb_read(A_STATUS, d);
+    ok = ok2 && lk && (n_trim == 2) && d[1] && (c1 >= 500) && (c1 <= 530);
+    report("loss_of_lock_auto_recalibration", ok,
+           $sformatf("no relock: recalibration %0d cycles after the loss (RELOCK_CYC 512), trim runs %0d, locked again %0d, status %02h",
+                     c1, n_trim, lk, d));
+
+    // -------------------------------------------------------------- 12: loss, no auto recal
+    cold_start(0, 250.0e6, 0.0, 2000, lk, t_us, nc);
+    apb_write(A_CTRL, C_EN | C_NORECAL);                       // no_recal = 1
+    cycles(20);
+    @(posedge clk_ref); #10; core.e_dist_ps = 100.0; core.dist_hold = 1'b1;
+    cycles(700);
+    ok = !locked && (dut.state == S_RUN) && (n_trim == 1);
+    core.e_dist_ps = 0.0; core.dist_hold = 1'b0;
+    wait_locked(300, ok2);
+    report("loss_of_lock_wait_without_recal", ok && ok2,
+           $sformatf("no_recal 1: 700 bad cycles left the sequencer in RUN (trim runs %0d), relock %0d", n_trim, ok2));
+
+    // -------------------------------------------------------------- 13: every register field
+    reset_all(250.0e6, 0.0);
+    dump_regs(ra);
+    ok = (ra == {48'h0, 8'h00, 8'h00, 8'h14, 8'h10, 8'h14, 8'h10, 8'h10, 8'h00, 8'h00, 8'h00});
+    why = $sformatf("reset values %s;", ok ? "as the map" : "WRONG");
+    apb_write(A_CTRL, 8'h1E); apb_read(A_CTRL, d);            // mode use_stored override no_recal
+    ok2 = (d == 8'h1E);
+    apb_write(A_CTRL, 8'h60); apb_read(A_CTRL, d);            // reserved bits only
+    ok2 = ok2 && (d == 8'h00);
+    apb_write(A_CTRL, C_OVR);
+    apb_write(A_RTRIM, 8'h15); apb_write(A_BAND0, 8'h07); apb_write(A_ICP0, 8'h2A);
+    apb_write(A_BAND1, 8'h1B); apb_write(A_ICP1, 8'h3F);
+    dump_regs(rb);
+    ok2 = ok2 && (rb[8*3 +: 8] == 8'h15) && (rb[8*4 +: 8] == 8'h07) && (rb[8*5 +: 8] == 8'h2A) &&
+          (rb[8*6 +: 8] == 8'h1B) && (rb[8*7 +: 8] == 8'h3F) && (rb[8*1 +: 8] == 8'h00);
+    why = {why, $sformatf(" CTRL and codes write/read %s;", ok2 ? "ok" : "WRONG")};
+    ok = ok && ok2;
+    apb_write(4'hB, 8'h55); apb_read(A_STATUS, d);            // sets bus_err
+    apb_write(A_STATUS, 8'hED); apb_read(A_STATUS, d2);       // all but bit 4: no change
+    ok2 = d[4] && d2[4];
+    apb_write(A_STATUS, 8'h10); apb_read(A_STATUS, d2);       // clears bus_err
+    ok2 = ok2 && !d2[4] && (d2 == 8'h00);
+    why = {why, $sformatf(" bus_err set, kept, cleared by W1C %s;", ok2 ? "ok" : "WRONG")};
+    ok = ok && ok2;
+    apb_write(A_CTRL, C_EN | C_START); apb_read(A_CTRL, d);   // start reads 0
+    apb_read(A_SEQ, d2);
+    ok2 = (d == 8'h01) && (d2[3:0] != S_IDLE) && (d2[3:0] != S_RUN);
+    why = {why, $sformatf(" start reads 0 and starts (CTRL %02h, state %0d);", d, d2[3:0])};
+    ok = ok && ok2 && pready;
+    apb_write(A_CTRL, 8'h00);
+    report("registers_every_field", ok, why);
+
+    // -------------------------------------------------------------- 14: manual override
+    reset_all(250.0e6, 0.0);
+    apb_write(A_CTRL, C_OVR);
+    apb_write(A_RTRIM, 8'd12); apb_write(A_BAND0, 8'd13); apb_write(A_ICP0, 8'd26);
+    apb_write(A_CTRL, C_OVR | C_EN);
+    wait_locked(400, lk);
+    ok = lk && (band == 5'd13) && (icp == 6'd26) && (rtrim == 5'd12) && (n_trim == 0) && (n_band == 0);
+    apb_write(A_BAND0, 8'd12);
+    apb_write(A_ICP0, 8'd30);
+    cycles(2); #1;                                             // 2 cycles after the write edge
+    ok = ok && (band == 5'd12) && (icp == 6'd30);
+    apb_read(A_SEQ, d);
+    ok = ok && !d[4];                                          // manual codes are not "valid"
+    report("manual_code_override", ok,
+           $sformatf("override: trim runs %0d, search runs %0d, rtrim %0d, lock %0d, live writes reach band %0d icp %0d, SEQ %02h",
+                     n_trim, n_band, rtrim, lk, band, icp, d));
+
+    // -------------------------------------------------------------- 15: unknown and read-only addresses
+    reset_all(250.0e6, 0.0);
+    dump_regs(ra);
+    ok = 1'b1;
+    for (int a = 0; a < 16; a++) begin
+      if (a == 0 || a == 1 || (a >= 3 && a <= 7)) continue;
+      apb_write(4'(a), 8'hFF);
+      apb_read(A_STATUS, d);
+      ok = ok && d[4];
+      apb_write(A_STATUS, 8'h10);
+    end
+    dump_regs(rb);
+    ok = ok && (ra == rb) && (rb[127:80] == 48'h0);
+    report("bad_address_write", ok, "writes to SEQ, KDLO, KDHI and 0xA-0xF refused with bus_err, registers unchanged, 0xA-0xF read 0");
+
+    // -------------------------------------------------------------- 16: out-of-range override
+    reset_all(250.0e6, 0.0);
+    apb_write(A_CTRL, C_OVR);
+    ok = 1'b1;
+    begin : range_cases
+      logic [3:0] aa [0:5];
+      logic [7:0] dd [0:5];
+      aa[0] = A_BAND0; dd[0] = 8'd32;
+      aa[1] = A_ICP0;  dd[1] = 8'd0;
+      aa[2] = A_ICP0;  dd[2] = 8'd64;
+      aa[3] = A_RTRIM; dd[3] = 8'd32;
+      aa[4] = A_BAND1; dd[4] = 8'hFF;
+      aa[5] = A_ICP1;  dd[5] = 8'hC1;
+      for (int k = 0; k < 6; k++) begin
+        apb_write(aa[k], dd[k]);
+        apb_read(A_STATUS, d);
+        ok = ok && d[4];
+        apb_write(A_STATUS, 8'h10);
+      end
+    end
+    dump_regs(rb);
+    ok = ok && (rb[8*3 +: 8] == 8'h10) && (rb[8*4 +: 8] == 8'h10) && (rb[8*5 +: 8] == 8'h14) &&
+         (rb[8*6 +: 8] == 8'h10) && (rb[8*7 +: 8] == 8'h14);
+    apb_write(A_CTRL, 8'h00);                                  // override off
+    apb_write(A_BAND0, 8'd5);
+    apb_read(A_STATUS, d); apb_read(A_BAND0, d2);
+    ok = ok && d[4] && (d2 == 8'h10);
+    apb_write(A_STATUS, 8'h10);
+    apb_write(A_CTRL, C_OVR | C_EN);                           // busy (BIAS) for 16 cycles
+    apb_write(A_BAND0, 8'd5);
+    apb_read(A_STATUS, d); apb_read(A_BAND0, d2);
+    ok = ok && d[4] && (d2 == 8'h10);
+    report("bad_override_out_of_range", ok,
+           "band 32, icp 0, icp 64, rtrim 32, band 0xFF, icp 0xC1 refused; code write without override refused; code write while busy refused; each sets bus_err, codes unchanged");
+
+    // -------------------------------------------------------------- 17: start while calibrating
+    reset_all(250.0e6, 0.0);
+    apb_write(A_CTRL, C_EN);
+    wait_state(S_BAND, 200, ok2);
+    cycles(30);
+    apb_write(A_CTRL, C_EN | C_MODE | C_START);
+    apb_read(A_CTRL, d); apb_read(A_STATUS, d2);
+    wait_locked(2000, lk);
+    ok = ok2 && (d == 8'h01) && d2[4] && lk && (n_trim == 1) && (n_band == 1) && (nsel == 1'b0);
+    report("start_while_calibrating", ok,
+           $sformatf("write refused whole (CTRL %02h), bus_err %0d, calibration went on to lock %0d in mode %0d, trim runs %0d, search runs %0d",
+                     d, d2[4], lk, nsel, n_trim, n_band));
+
+    // -------------------------------------------------------------- 18: reset during calibration
+    reset_all(250.0e6, 0.0);
+    apb_write(A_CTRL, C_EN);
+    wait_state(S_KDLO, 800, ok2);
+    cycles(17);
+    #(tref_ps / 3.0);
+    rst_n = 1'b0;                                              // between edges
+    #1;
+    ok = ok2 && (band == 5'd16) && (icp == 6'd20) && (rtrim == 5'd16) && !nsel && !inj_en &&
+         !bias_en && !fmid && !flo && !fhi && !cal_en && !div_rstb && !locked && !cal_fail &&
+         pready && (dut.state == S_IDLE);
+    cycles(3);
+    #(tref_ps / 4.0);
+    rst_n = 1'b1;
+    t_rel = $realtime;
+    clear_monitors();
+    dump_regs(ra);
+    ok = ok && (ra == {48'h0, 8'h00, 8'h00, 8'h14, 8'h10, 8'h14, 8'h10, 8'h10, 8'h00, 8'h00, 8'h00});
+    apb_write(A_CTRL, C_EN);
+    wait_locked(2000, lk);
+    if (lk) check_cal(0, 250.0e6, 0.0, ok2, why); else begin ok2 = 0; why = "no lock"; end
+    report("reset_during_calibration", ok && ok2,
+           {"outputs and registers at reset values at once, then a cold start locks: ", why});
+
+    // -------------------------------------------------------------- 19: disable during calibration
+    cold_start(0, 250.0e6, 0.0, 2000, lk, t_us, nc);
+    apb_read(A_BAND0, d); b0 = d;
+    apb_read(A_ICP0, d);  i0 = d;
+    apb_write(A_CTRL, C_EN | C_START);
+    wait_state(S_BAND, 100, ok2);
+    cycles(100);
+    apb_write(A_CTRL, 8'h00);                                  // enable 0
+    cycles(2); #1;                                             // 2 cycles after the write edge
+    ok = lk && ok2 && !bias_en && !cal_en && !fmid && !flo && !fhi && !inj_en && !div_rstb &&
+         (dut.state == S_IDLE);
+    apb_read(A_BAND0, d); b1 = d;
+    apb_read(A_ICP0, d);  i1 = d;
+    apb_read(A_SEQ, d2);
+    ok = ok && (b1 == b0) && (i1 == i0) && d2[4];
+    c0 = n_band;
+    apb_write(A_CTRL, C_EN | C_STORED);             // stored codes: no search
+    wait_locked(300, lk);
+    ok = ok && lk && (n_band == c0) && (band == 5'(b0));
+    report("disable_during_calibration", ok,
+           $sformatf("enable 0 in the search: controls off in 2 cycles, stored codes kept (band %0d icp %0d, before %0d %0d, SEQ %02h), enable with use_stored locks without a search (lock %0d, search runs %0d then %0d)",
+                     b1, i1, b0, i0, d2, lk, c0, n_band));
+
+    // -------------------------------------------------------------- 20: mode written while busy
+    reset_all(250.0e6, 0.0);
+    apb_write(A_CTRL, C_EN);
+    wait_state(S_BAND, 200, ok2);
+    apb_write(A_CTRL, C_EN | C_MODE);
+    apb_read(A_STATUS, d);
+    wait_state(S_RUN, 2000, ok);
+    wait_locked(2000, lk);
+    if (lk) check_cal(1, 250.0e6, 0.0, ok2, why); else begin ok2 = 0; why = "no lock"; end
+    ok = ok && ok2 && !d[4] && dut.valid0 && (n_band == 2);
+    report("mode_written_while_calibrating", ok,
+           {$sformatf("accepted (bus_err %0d), acted on after mode 0's calibration (search runs %0d): ", d[4], n_band), why});
+
+    // -------------------------------------------------------------- 21: start without enable
+    reset_all(250.0e6, 0.0);
+    apb_write(A_CTRL, C_START);
+    cycles(50);
+    apb_read(A_STATUS, d);
+    ok = d[4] && (dut.state == S_IDLE) && !bias_en && (n_trim == 0);
+    report("start_without_enable", ok, $sformatf("start with enable 0: no sequence, bus_err %0d", d[4]));
+
+    // -------------------------------------------------------------- 22: use_stored, codes not valid
+    cold_start(0, 250.0e6, 0.0, 2000, lk, t_us, nc);
+    c0 = n_band;
+    apb_write(A_CTRL, C_EN | C_STORED | C_MODE);
+    wait_relocked(2000, ok2);
+    if (ok2) check_cal(1, 250.0e6, 0.0, ok, why); else begin ok = 0; why = "no lock"; end
+    report("use_stored_without_valid_codes", lk && ok && (n_band == c0 + 1),
+           {"mode 1 had no valid codes: searched, then locked: ", why});
+
+    // -------------------------------------------------------------- 23: start from RUN
+    cold_start(1, 250.0e6, 0.08, 2000, lk, t_us, nc);
+    apb_write(A_CTRL, C_EN | C_MODE | C_START);
+    cycles(4);
+    lk = lk && !locked;
+    wait_locked(2000, ok2);
+    apb_read(A_STATUS, d);
+    if (ok2) check_cal(1, 250.0e6, 0.08, ok, why); else begin ok = 0; why = "no lock"; end
+    report("start_calibration_from_run", lk && ok2 && ok && !d[1] && (n_trim == 2),
+           {$sformatf("recalibrated (trim runs %0d), flag dropped without lol (%0d): ", n_trim, d[1]), why});
+
+    $display("failures = %0d", failures);
+    $display("cases = %0d", cases);
+    $finish;
+  end
+endmodule

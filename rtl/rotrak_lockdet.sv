@@ -1,0 +1,100 @@
+// rotrak_lockdet: lock and loss-of-lock detection from the lock-sense flags.
+// ld_up / ld_dn (asynchronous; 1 = the reference led / lagged by more than the tolerance in the
+// last injection) each pass a two-flop synchroniser; a cycle is good when both are 0.
+// While run = 1 (the sequencer's RUN state, i.e. inj_en):
+//   - the first BLANK_CYC cycles are ignored (stale flags in the synchronisers);
+//   - unlocked: LOCK_RUN good cycles in a row set locked;
+//   - locked: a leaky count adds LOSS_BAD for a bad cycle and takes 1 for a good one; reaching
+//     LOSS_LEVEL drops locked and pulses lol_event; the run of good cycles starts again (relock);
+//   - after a loss, RELOCK_CYC cycles without relock pulse relock_timeout once.
+// run = 0 clears everything (no lol_event: leaving RUN is not a loss of lock).
+`timescale 1ns / 1ps
+module rotrak_lockdet #(
+  parameter int LOCK_RUN   = 32,
+  parameter int BLANK_CYC  = 4,
+  parameter int LOSS_BAD   = 4,
+  parameter int LOSS_LEVEL = 16,
+  parameter int RELOCK_CYC = 512
+) (
+  input  logic clk,
+  input  logic rst_n,
+  input  logic run,
+  input  logic ld_up,
+  input  logic ld_dn,
+  output logic locked,
+  output logic lol_event,
+  output logic relock_timeout
+);
+  logic up_s, dn_s, bad;
+  rotrak_sync #(.W(1)) u_up (.clk(clk), .rst_n(rst_n), .d(ld_up), .q(up_s));
+  rotrak_sync #(.W(1)) u_dn (.clk(clk), .rst_n(rst_n), .d(ld_dn), .q(dn_s));
+  assign bad = up_s | dn_s;
+
+  logic [5:0] good;      // run of good cycles, up to LOCK_RUN - 1
+  logic [4:0] bucket;    // leaky count of bad cycles while locked, below LOSS_LEVEL
+  logic [2:0] blank;
+  logic       armed;     // a loss happened and no relock yet
+  logic [9:0] relock_cnt;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      locked         <= 1'b0;
+      lol_event      <= 1'b0;
+      relock_timeout <= 1'b0;
+      good           <= '0;
+      bucket         <= '0;
+      blank          <= 3'(BLANK_CYC);
+      armed          <= 1'b0;
+      relock_cnt     <= '0;
+    end else if (!run) begin
+      locked         <= 1'b0;
+      lol_event      <= 1'b0;
+      relock_timeout <= 1'b0;
+      good           <= '0;
+      bucket         <= '0;
+      blank          <= 3'(BLANK_CYC);
+      armed          <= 1'b0;
+      relock_cnt     <= '0;
+    end else begin
+      lol_event      <= 1'b0;
+      relock_timeout <= 1'b0;
+      if (blank != 3'd0) begin
+        blank <= blank - 3'd1;
+      end else if (!locked) begin
+        if (bad) begin
+          good <= '0;
+        end else if (good == 6'(LOCK_RUN - 1)) begin
+          locked <= 1'b1;
+          good   <= '0;
+          bucket <= '0;
+          armed  <= 1'b0;
+        end else begin
+          good <= good + 6'd1;
+        end
+        if (armed) begin
+          if (relock_cnt == 10'(RELOCK_CYC - 1)) begin
+            relock_timeout <= 1'b1;
+            armed          <= 1'b0;
+          end else begin
+            relock_cnt <= relock_cnt + 10'd1;
+          end
+        end
+      end else begin
+        if (bad) begin
+          if (6'(bucket) + 6'(LOSS_BAD) >= 6'(LOSS_LEVEL)) begin
+            locked     <= 1'b0;
+            lol_event  <= 1'b1;
+            bucket     <= '0;
+            good       <= '0;
+            armed      <= 1'b1;
+            relock_cnt <= '0;
+          end else begin
+            bucket <= bucket + 5'(LOSS_BAD);
+          end
+        end else if (bucket != 5'd0) begin
+          bucket <= bucket - 5'd1;
+        end
+      end
+    end
+  end
+endmodule

@@ -1,0 +1,417 @@
+// rotrak_seq: the sequencer. IDLE -> BIAS -> TRIM (5-bit SAR on rtrim with cal_q) -> BAND (binary
+// band search, div counted over 80 reference cycles a step) -> KDLO, KDHI (counts at flo and fhi)
+// -> CALC (pump code in integer arithmetic) -> PRESET (fmid, codes, divider held) -> RUN (release,
+// lock detection); FAIL when the target lies outside the chosen band's forced reach. The states,
+// what starts and leaves each one and the cycle budget are in docs/registers.md ("Sequencer
+// states", "Calibration steps", "Start-up timing").
+// All analog controls are registered decodes of the state (one cycle after it), so they never
+// glitch. The count enable to the div domain (cnt_en) is a flop that is high for exactly
+// COUNT_CYC cycles a count.
+`timescale 1ns / 1ps
+module rotrak_seq #(
+  parameter int W            = 10,   // div counter width (counts up to 1023 in 80 cycles)
+  parameter int BIAS_CYC     = 16,   // bias start-up wait
+  parameter int TRIM_WARM    = 4,    // replica warm-up before the first trim decision
+  parameter int TRIM_BIT     = 7,    // cycles a trim bit: 2 replica + 2 synchroniser + 1 output + 2
+  parameter int SETTLE_FORCE = 8,    // settling after a forcing or divider change, before a count
+  parameter int SETTLE_BAND  = 4,    // settling after a band change, before a count
+  parameter int COUNT_CYC    = 80,   // count window (interfaces: 80 reference cycles)
+  parameter int DRAIN        = 13,   // after the window: enable falls through, value crosses back
+  parameter int PRESET_CYC   = 6     // forcing to mid before release
+) (
+  input  logic         clk,
+  input  logic         rst_n,
+  // control fields
+  input  logic         enable,
+  input  logic         req_mode,
+  input  logic         use_stored,
+  input  logic         override,
+  input  logic         no_recal,
+  input  logic         start_pulse,
+  // analog decisions
+  input  logic         cal_q,            // asynchronous: synchronised here
+  input  logic [W-1:0] cnt,              // div count, reference domain (rotrak_divcnt)
+  output logic         cnt_en,
+  input  logic         relock_timeout,
+  // stored codes
+  input  logic         valid0,
+  input  logic         valid1,
+  input  logic [4:0]   band0,
+  input  logic [5:0]   icp0,
+  input  logic [4:0]   band1,
+  input  logic [5:0]   icp1,
+  input  logic [4:0]   rtrim_st,
+  output logic         commit_trim,
+  output logic [4:0]   trim_val,
+  output logic         commit_codes,
+  output logic         commit_mode,
+  output logic [4:0]   band_val,
+  output logic [5:0]   icp_val,
+  // status
+  output logic [3:0]   state,
+  output logic         busy,
+  output logic         cal_done,
+  output logic         cal_fail,
+  output logic         active_mode,
+  output logic         trim_end,
+  output logic [7:0]   kdlo,
+  output logic [7:0]   kdhi,
+  // analog controls (registered)
+  output logic [4:0]   band,
+  output logic [5:0]   icp,
+  output logic [4:0]   rtrim,
+  output logic         nsel,
+  output logic         inj_en,
+  output logic         bias_en,
+  output logic         fmid,
+  output logic         flo,
+  output logic         fhi,
+  output logic         cal_en,
+  output logic         div_rstb
+);
+  typedef enum logic [3:0] {
+    S_IDLE   = 4'd0,
+    S_BIAS   = 4'd1,
+    S_TRIM   = 4'd2,
+    S_BAND   = 4'd3,
+    S_KDLO   = 4'd4,
+    S_KDHI   = 4'd5,
+    S_CALC   = 4'd6,
+    S_PRESET = 4'd7,
+    S_RUN    = 4'd8,
+    S_FAIL   = 4'd9
+  } st_t;
+
+  typedef enum logic [1:0] {M_SETTLE = 2'd0, M_COUNT = 2'd1, M_DRAIN = 2'd2} mph_t;
+
+  localparam logic [W-1:0] TARGET = W'(COUNT_CYC);      // count at exactly N x f_ref
+  localparam logic [W-1:0] KEEP   = W'(COUNT_CYC + 1);  // a band step keeps its bit at >= 81
+
+  st_t         st;
+  mph_t        mph;
+  logic [7:0]  timer;
+  logic [2:0]  idx;          // bit under trial (TRIM, BAND)
+  logic [4:0]  trial;        // code under trial (TRIM, BAND)
+  logic [4:0]  bres;         // band search result
+  logic [W-1:0] snap, clo, chi;
+  logic        skip;         // BIAS goes to PRESET (codes not calibrated)
+  logic        act_mode;
+
+  // CALC datapath: icp = (clo chi + 5 d) / (10 d), d = chi - clo, clamped to 1..63
+  localparam int PW = W + 8;            // clo <= 80 < 2^7: product below 2^(W+7); num below 2^(W+8)
+  logic [3:0]    cstep;
+  logic [6:0]    ma;                    // multiplier (clo, shifted right)
+  logic [PW-1:0] mb;                    // multiplicand (chi, shifted left)
+  logic [PW-1:0] acc;                   // product, then numerator, then remainder
+  logic [PW-1:0] den;                   // 10 d
+  logic [W-1:0]  dd;                    // d
+  logic [5:0]    q;
+
+  logic cal_q_s;
+  rotrak_sync #(.W(1)) u_calq (.clk(clk), .rst_n(rst_n), .d(cal_q), .q(cal_q_s));
+
+  logic [W-1:0] meas;
+  assign meas = cnt - snap;   // modulo 2^W: the counter is never cleared
+
+  logic valid_req;
+  assign valid_req = req_mode ? valid1 : valid0;
+
+  logic meas_done;
+  assign meas_done = (mph == M_DRAIN) && (timer == 8'd0);
+
+  logic [4:0] bitm;           // one-hot of idx
+  assign bitm = 5'd1 << idx;
+
+  logic [PW+6-1:0] den_sh;    // den << (5 - step) for the division step under way
+  assign den_sh = {6'd0, den} << (4'd14 - cstep);   // cstep 9..14 -> shift 5..0
+
+  function automatic logic [7:0] sat8(input logic [W-1:0] v);
+    return (v > W'(255)) ? 8'hFF : v[7:0];
+  endfunction
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      st           <= S_IDLE;
+      mph          <= M_SETTLE;
+      timer        <= '0;
+      idx          <= '0;
+      trial        <= '0;
+      bres         <= '0;
+      snap         <= '0;
+      clo          <= '0;
+      chi          <= '0;
+      skip         <= 1'b0;
+      act_mode     <= 1'b0;
+      cnt_en       <= 1'b0;
+      commit_trim  <= 1'b0;
+      trim_val     <= '0;
+      commit_codes <= 1'b0;
+      commit_mode  <= 1'b0;
+      band_val     <= '0;
+      icp_val      <= '0;
+      cal_done     <= 1'b0;
+      cal_fail     <= 1'b0;
+      trim_end     <= 1'b0;
+      cstep        <= '0;
+      ma           <= '0;
+      mb           <= '0;
+      acc          <= '0;
+      den          <= '0;
+      dd           <= '0;
+      q            <= '0;
+    end else begin
+      commit_trim  <= 1'b0;
+      commit_codes <= 1'b0;
+      if (!enable) begin
+        // Stop at once. Codes were stored only at the end of their steps: nothing half-set.
+        st     <= S_IDLE;
+        mph    <= M_SETTLE;
+        cnt_en <= 1'b0;
+      end else begin
+        unique case (st)
+          S_IDLE: begin
+            act_mode <= req_mode;
+            skip     <= override | (use_stored & valid_req & ~start_pulse);
+            cal_done <= 1'b0;
+            cal_fail <= 1'b0;
+            st       <= S_BIAS;
+            timer    <= 8'(BIAS_CYC - 1);
+          end
+
+          S_BIAS: begin
+            if (timer != 8'd0) timer <= timer - 8'd1;
+            else if (skip) begin
+              st       <= S_PRESET;
+              timer    <= 8'(PRESET_CYC - 1);
+              cal_done <= 1'b1;
+            end else begin
+              st    <= S_TRIM;
+              trial <= 5'b10000;
+              idx   <= 3'd4;
+              timer <= 8'(TRIM_WARM + TRIM_BIT - 1);
+            end
+          end
+
+          S_TRIM: begin
+            if (timer != 8'd0) timer <= timer - 8'd1;
+            else begin
+              // cal_q = 1: the replica is too short, a larger code is needed: keep the bit
+              if (idx == 3'd0) begin
+                trim_val    <= cal_q_s ? trial : (trial & ~bitm);
+                commit_trim <= 1'b1;
+                trim_end    <= ((cal_q_s ? trial : (trial & ~bitm)) == 5'd0) ||
+                               ((cal_q_s ? trial : (trial & ~bitm)) == 5'd31);
+                st    <= S_BAND;
+                trial <= 5'b10000;
+                idx   <= 3'd4;
+                mph   <= M_SETTLE;
+                timer <= 8'(SETTLE_FORCE - 1);
+              end else begin
+                trial <= (cal_q_s ? trial : (trial & ~bitm)) | (bitm >> 1);
+                idx   <= idx - 3'd1;
+                timer <= 8'(TRIM_BIT - 1);
+              end
+            end
+          end
+
+          S_BAND, S_KDLO, S_KDHI: begin
+            unique case (mph)
+              M_SETTLE: begin
+                if (timer != 8'd0) timer <= timer - 8'd1;
+                else begin
+                  snap   <= cnt;               // counter stopped: stable
+                  cnt_en <= 1'b1;
+                  mph    <= M_COUNT;
+                  timer  <= 8'(COUNT_CYC - 1);
+                end
+              end
+              M_COUNT: begin
+                if (timer != 8'd0) timer <= timer - 8'd1;
+                else begin
+                  cnt_en <= 1'b0;
+                  mph    <= M_DRAIN;
+                  timer  <= 8'(DRAIN - 1);
+                end
+              end
+              default: begin // M_DRAIN
+                if (!meas_done) timer <= timer - 8'd1;
+                else begin
+                  mph <= M_SETTLE;
+                  if (st == S_BAND) begin
+                    // keep the bit when the trial band is not slower than the target
+                    if (idx == 3'd0) begin
+                      bres  <= (meas >= KEEP) ? trial : (trial & ~bitm);
+                      st    <= S_KDLO;
+                      timer <= 8'(SETTLE_FORCE - 1);
+                    end else begin
+                      trial <= ((meas >= KEEP) ? trial : (trial & ~bitm)) | (bitm >> 1);
+                      idx   <= idx - 3'd1;
+                      timer <= 8'(SETTLE_BAND - 1);
+                    end
+                  end else if (st == S_KDLO) begin
+                    clo   <= meas;
+                    st    <= S_KDHI;
+                    timer <= 8'(SETTLE_FORCE - 1);
+                  end else begin
+                    chi <= meas;
+                    if ((clo <= TARGET) && (meas >= TARGET) && (meas > clo)) begin
+                      st    <= S_CALC;
+                      cstep <= 4'd0;
+                      ma    <= clo[6:0];           // clo <= 80
+                      mb    <= PW'(meas);
+                      acc   <= '0;
+                      dd    <= meas - clo;
+                    end else begin
+                      st       <= S_FAIL;
+                      cal_fail <= 1'b1;
+                      cal_done <= 1'b1;
+                    end
+                  end
+                end
+              end
+            endcase
+          end
+
+          S_CALC: begin
+            cstep <= cstep + 4'd1;
+            if (cstep <= 4'd6) begin                        // 7 multiply steps
+              if (ma[0]) acc <= acc + mb;
+              ma <= ma >> 1;
+              mb <= mb << 1;
+            end else if (cstep == 4'd7) begin               // numerator and denominator
+              acc <= acc + PW'(dd) + PW'({dd, 2'b00});      // + 5 d
+              den <= PW'({dd, 3'b000}) + PW'({dd, 1'b0});   // 10 d
+            end else if (cstep == 4'd8) begin               // quotient >= 64: clamp
+              q <= 6'd0;
+              if ({6'd0, acc} >= ({6'd0, den} << 6)) begin
+                q     <= 6'd63;
+                cstep <= 4'd15;
+              end
+            end else if (cstep <= 4'd14) begin              // 6 restoring division steps
+              if ({6'd0, acc} >= den_sh) begin
+                acc <= acc - den_sh[PW-1:0];
+                q   <= q | (6'd1 << (4'd14 - cstep));
+              end
+            end else begin                                  // store, then preset
+              commit_codes <= 1'b1;
+              commit_mode  <= act_mode;
+              band_val     <= bres;
+              icp_val      <= (q == 6'd0) ? 6'd1 : q;
+              st           <= S_PRESET;
+              timer        <= 8'(PRESET_CYC - 1);
+              cal_done     <= 1'b1;
+            end
+          end
+
+          S_PRESET: begin
+            if (timer != 8'd0) timer <= timer - 8'd1;
+            else               st <= S_RUN;
+          end
+
+          default: begin // S_RUN, S_FAIL
+            if (start_pulse) begin
+              act_mode <= req_mode;   // a start calibrates the requested mode
+              cal_done <= 1'b0;
+              cal_fail <= 1'b0;
+              if (override) begin
+                st       <= S_PRESET;
+                timer    <= 8'(PRESET_CYC - 1);
+                cal_done <= 1'b1;
+              end else begin
+                st    <= S_TRIM;
+                trial <= 5'b10000;
+                idx   <= 3'd4;
+                timer <= 8'(TRIM_WARM + TRIM_BIT - 1);
+              end
+            end else if (req_mode != act_mode) begin
+              act_mode <= req_mode;
+              cal_fail <= 1'b0;
+              if (override || (use_stored && valid_req)) begin
+                st       <= S_PRESET;
+                timer    <= 8'(PRESET_CYC - 1);
+                cal_done <= 1'b1;
+              end else begin
+                st       <= S_BAND;
+                cal_done <= 1'b0;
+                trial    <= 5'b10000;
+                idx      <= 3'd4;
+                mph      <= M_SETTLE;
+                timer    <= 8'(SETTLE_FORCE - 1);
+              end
+            end else if ((st == S_RUN) && relock_timeout && !no_recal) begin
+              cal_done <= 1'b0;
+              if (override) begin
+                st       <= S_PRESET;
+                timer    <= 8'(PRESET_CYC - 1);
+                cal_done <= 1'b1;
+              end else begin
+                st    <= S_TRIM;
+                trial <= 5'b10000;
+                idx   <= 3'd4;
+                timer <= 8'(TRIM_WARM + TRIM_BIT - 1);
+              end
+            end
+          end
+        endcase
+      end
+    end
+  end
+
+  // ---- registered analog controls (decode of the state, one cycle later) ----
+  logic       n_bias, n_cal, n_fmid, n_flo, n_fhi, n_inj, n_divr;
+  logic [4:0] n_band, n_rtrim;
+  logic [5:0] n_icp;
+  always_comb begin
+    n_bias  = (st != S_IDLE);
+    n_cal   = (st == S_TRIM);
+    n_fmid  = (st == S_BIAS) || (st == S_TRIM) || (st == S_BAND) || (st == S_CALC) ||
+              (st == S_PRESET) || (st == S_FAIL);
+    n_flo   = (st == S_KDLO);
+    n_fhi   = (st == S_KDHI);
+    n_inj   = (st == S_RUN);
+    n_divr  = (st == S_BAND) || (st == S_KDLO) || (st == S_KDHI) || (st == S_CALC) ||
+              (st == S_RUN) || (st == S_FAIL);
+    n_icp   = act_mode ? icp1 : icp0;
+    if (st == S_BAND)
+      n_band = trial;
+    else if ((st == S_KDLO) || (st == S_KDHI) || (st == S_CALC) || (st == S_FAIL))
+      n_band = bres;
+    else
+      n_band = act_mode ? band1 : band0;
+    n_rtrim = (st == S_TRIM) ? trial : rtrim_st;
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      bias_en  <= 1'b0;
+      cal_en   <= 1'b0;
+      fmid     <= 1'b0;
+      flo      <= 1'b0;
+      fhi      <= 1'b0;
+      inj_en   <= 1'b0;
+      div_rstb <= 1'b0;
+      nsel     <= 1'b0;
+      band     <= 5'd16;   // the stored codes' reset values (rotrak_codes)
+      icp      <= 6'd20;
+      rtrim    <= 5'd16;
+    end else begin
+      bias_en  <= n_bias;
+      cal_en   <= n_cal;
+      fmid     <= n_fmid;
+      flo      <= n_flo;
+      fhi      <= n_fhi;
+      inj_en   <= n_inj;
+      div_rstb <= n_divr;
+      nsel     <= act_mode;
+      band     <= n_band;
+      icp      <= n_icp;
+      rtrim    <= n_rtrim;
+    end
+  end
+
+  assign state       = st;
+  assign busy        = (st != S_IDLE) && (st != S_RUN) && (st != S_FAIL);
+  assign active_mode = act_mode;
+  assign kdlo        = sat8(clo);
+  assign kdhi        = sat8(chi);
+endmodule
