@@ -97,15 +97,20 @@ module rotrak_seq #(
   logic        skip;         // BIAS goes to PRESET (codes not calibrated)
   logic        act_mode;
 
-  // CALC datapath: icp = (clo chi + 5 d) / (10 d), d = chi - clo, clamped to 1..63
-  localparam int PW = W + 8;            // clo <= 80 < 2^7: product below 2^(W+7); num below 2^(W+8)
+  // CALC datapath: icp = (clo chi + 5 d) / (10 d), d = chi - clo, clamped to 1..63.
+  // clo <= 80 < 2^7 and chi < 2^W: product below 2^(W+7), numerator below 2^(W+8);
+  // 10 d < 2^(W+4), and (10 d) << 6 < 2^(W+10).
+  localparam int PW = W + 8;
+  localparam int DW = W + 10;
   logic [3:0]    cstep;
   logic [6:0]    ma;                    // multiplier (clo, shifted right)
   logic [PW-1:0] mb;                    // multiplicand (chi, shifted left)
   logic [PW-1:0] acc;                   // product, then numerator, then remainder
-  logic [PW-1:0] den;                   // 10 d
+  logic [DW-1:0] den;                   // (10 d) << k, k from 6 down to 0
   logic [W-1:0]  dd;                    // d
   logic [5:0]    q;
+  logic          ge;                    // acc >= den
+  assign ge = ({{(DW-PW){1'b0}}, acc} >= den);
 
   logic cal_q_s;
   rotrak_sync #(.W(1)) u_calq (.clk(clk), .rst_n(rst_n), .d(cal_q), .q(cal_q_s));
@@ -121,9 +126,6 @@ module rotrak_seq #(
 
   logic [4:0] bitm;           // one-hot of idx
   assign bitm = 5'd1 << idx;
-
-  logic [PW+6-1:0] den_sh;    // den << (5 - step) for the division step under way
-  assign den_sh = {6'd0, den} << (4'd14 - cstep);   // cstep 9..14 -> shift 5..0
 
   function automatic logic [7:0] sat8(input logic [W-1:0] v);
     return (v > W'(255)) ? 8'hFF : v[7:0];
@@ -274,24 +276,24 @@ module rotrak_seq #(
 
           S_CALC: begin
             cstep <= cstep + 4'd1;
-            if (cstep <= 4'd6) begin                        // 7 multiply steps
+            if (cstep <= 4'd6) begin                        // 7 shift-add multiply steps
               if (ma[0]) acc <= acc + mb;
               ma <= ma >> 1;
               mb <= mb << 1;
-            end else if (cstep == 4'd7) begin               // numerator and denominator
+            end else if (cstep == 4'd7) begin               // numerator, denominator << 6
               acc <= acc + PW'(dd) + PW'({dd, 2'b00});      // + 5 d
-              den <= PW'({dd, 3'b000}) + PW'({dd, 1'b0});   // 10 d
-            end else if (cstep == 4'd8) begin               // quotient >= 64: clamp
-              q <= 6'd0;
-              if ({6'd0, acc} >= ({6'd0, den} << 6)) begin
+              den <= DW'({dd, 9'b0}) + DW'({dd, 7'b0});     // (8 d + 2 d) << 6
+              q   <= 6'd0;
+            end else if (cstep == 4'd8) begin               // quotient >= 64: clamp to 63
+              den <= den >> 1;
+              if (ge) begin
                 q     <= 6'd63;
                 cstep <= 4'd15;
               end
             end else if (cstep <= 4'd14) begin              // 6 restoring division steps
-              if ({6'd0, acc} >= den_sh) begin
-                acc <= acc - den_sh[PW-1:0];
-                q   <= q | (6'd1 << (4'd14 - cstep));
-              end
+              den <= den >> 1;
+              q   <= {q[4:0], ge};
+              if (ge) acc <= acc - den[PW-1:0];
             end else begin                                  // store, then preset
               commit_codes <= 1'b1;
               commit_mode  <= act_mode;

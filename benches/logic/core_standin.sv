@@ -2,7 +2,7 @@
 // material; simulation only). It answers the logic's controls the way the interfaces fixed for
 // this session describe the core, crudely:
 //  - ring: f = f0(band) * (1 + S (v - VMID)), f0(0) = 6.6 GHz down to f0(31) = 2.2 GHz in equal
-//    ratios, S = 1.5 /V; stopped while bias_en = 0.
+//    ratios, S = 1.5 /V (s_gain, the bench may change it); stopped while bias_en = 0.
 //  - filter control v: a force (fmid 0.40 V, flo 0.30 V, fhi 0.50 V) takes hold FORCE_NS after it
 //    is applied (before that v keeps its old value, so a count started too early reads the old
 //    frequency); with no force and inj_en = 1 the loop integrates the pump charge each reference
@@ -32,8 +32,8 @@ module core_standin (
   real rc_err    = 0.0;
   real e_dist_ps = 0.0;     // disturbance added to the phase error
   bit  dist_hold = 0;       // 1: the control voltage is frozen (the loop cannot correct)
+  real s_gain    = 1.5;     // S, relative frequency change per volt of control
 
-  localparam real S     = 1.5;
   localparam real VMID  = 0.40;
   localparam real VLO   = 0.30;
   localparam real VHI   = 0.50;
@@ -51,7 +51,7 @@ module core_standin (
   endfunction
 
   function automatic real fring(input int b, input real vc);
-    return f0(b) * (1.0 + S * (vc - VMID));
+    return f0(b) * (1.0 + s_gain * (vc - VMID));
   endfunction
 
   function automatic int ndiv(input logic ns);
@@ -116,7 +116,7 @@ module core_standin (
     real f, vl;
     int n;
     n = ndiv(nsel);
-    vl = VMID + (n * f_ref_hz / f0(band) - 1.0) / S;   // control at which the ring is on target
+    vl = VMID + (n * f_ref_hz / f0(band) - 1.0) / s_gain;   // control at which the ring is on target
     return inj_en && !(fmid || flo || fhi) && (vl >= VMIN) && (vl <= VMAX);
   endfunction
 

@@ -57,6 +57,7 @@ module tb_rotrak;
   int  n_trim = 0, n_band = 0, n_kdlo = 0, n_preset = 0, n_fail = 0;
   int  lock_rises = 0, lock_falls = 0, inj_rises = 0;
   int  fmid_run = 0, fmid_max = 0;     // longest run of fmid cycles
+  int  cyc_inj = 0;                    // cycle of the last release (inj_en rise)
   logic [3:0] st_prev = 4'd0;
   logic lk_prev = 1'b0, inj_prev = 1'b0;
   always @(posedge clk_ref) begin
@@ -72,7 +73,7 @@ module tb_rotrak;
     if (locked && !lk_prev) lock_rises <= lock_rises + 1;
     if (!locked && lk_prev) lock_falls <= lock_falls + 1;
     lk_prev <= locked;
-    if (inj_en && !inj_prev) inj_rises <= inj_rises + 1;
+    if (inj_en && !inj_prev) begin inj_rises <= inj_rises + 1; cyc_inj <= cyc; end
     inj_prev <= inj_en;
     if (fmid) begin
       fmid_run <= fmid_run + 1;
@@ -146,7 +147,7 @@ module tb_rotrak;
   endfunction
   // expected count over 80 cycles at band b, control offset dv from mid
   function automatic real rcount(input int b, input int mode, input real fref, input real dv);
-    return 80.0 * f0(b) * (1.0 + 1.5 * dv) / (nof(mode) * fref);
+    return 80.0 * f0(b) * (1.0 + core.s_gain * dv) / (nof(mode) * fref);
   endfunction
   // a band the search may end at: it can count 81 (r > 80) and the next slower band cannot be
   // sure to (r < 82); the count of a window is within one of r
@@ -184,6 +185,7 @@ module tb_rotrak;
     psel = 1'b0; penable = 1'b0; pwrite = 1'b0;
     core.e_dist_ps = 0.0;
     core.dist_hold = 1'b0;
+    core.s_gain = 1.5;
     core.rc_err = rc;
     core.f_ref_hz = fref;
     fref_now = fref;
@@ -263,15 +265,16 @@ module tb_rotrak;
   endtask
 
   // Cold start: reset release, one CTRL write, then wait for the lock flag.
+  int c_wr, c_lk;   // cycle of the enabling write's edge, of the lock flag
   task automatic cold_start(input int mode, input real fref, input real rc, input int maxc,
                             output bit lk, output real t_us, output int ncyc);
-    int c0;
     reset_all(fref, rc);
-    c0 = cyc;
     apb_write(A_CTRL, C_EN | (mode ? C_MODE : 8'h00));
+    c_wr = cyc - 1;
     wait_locked(maxc, lk);
+    c_lk = cyc - 1;
     t_us = ($realtime - t_rel) * 1.0e-6;
-    ncyc = cyc - c0;
+    ncyc = c_lk - c_wr;
   endtask
 
   // ---------------------------------------------------------------- scenarios
@@ -293,8 +296,8 @@ module tb_rotrak;
     cycles(200);
     if (lock_falls != c0) begin ok = 0; why = {why, " lock flag fell afterwards;"}; end
     if (t_us >= 5.0) begin ok = 0; why = {why, " cold start not under 5 us;"}; end
-    report(name, ok, $sformatf("lock flag %.3f us after reset release (%0d cycles from the write), %s",
-                               t_us, nc, why));
+    report(name, ok, $sformatf("lock flag %.3f us after reset release, %0d cycles after the write (release at %0d, lock flag %0d after release), %s",
+                               t_us, nc, cyc_inj - 1 - c_wr, c_lk - cyc_inj + 1, why));
   endtask
 
   task automatic sc_mode_change(input string name, input int to_mode);
@@ -625,6 +628,82 @@ module tb_rotrak;
     if (ok2) check_cal(1, 250.0e6, 0.08, ok, why); else begin ok = 0; why = "no lock"; end
     report("start_calibration_from_run", lk && ok2 && ok && !d[1] && (n_trim == 2),
            {$sformatf("recalibrated (trim runs %0d), flag dropped without lol (%0d): ", n_trim, d[1]), why});
+
+    // -------------------------------------------------------------- 24: trim at its range ends
+    begin : trim_ends
+      bit okt;
+      logic [7:0] s1, s2;
+      cold_start(0, 250.0e6, -0.40, 2000, lk, t_us, nc);
+      if (lk) check_cal(0, 250.0e6, -0.40, ok, why); else begin ok = 0; why = "no lock"; end
+      apb_read(A_STATUS, s1);
+      okt = ok && (rtrim == 5'd31) && s1[6];
+      cold_start(0, 250.0e6, 0.90, 2000, lk, t_us, nc);
+      if (lk) check_cal(0, 250.0e6, 0.90, ok, why); else begin ok = 0; why = "no lock"; end
+      apb_read(A_STATUS, s2);
+      okt = okt && ok && (rtrim == 5'd0) && s2[6];
+      cold_start(0, 250.0e6, 0.0, 2000, lk, t_us, nc);
+      apb_read(A_STATUS, s1);
+      okt = okt && lk && !s1[6];
+      report("trim_at_range_ends", okt,
+             $sformatf("replica 40 %% short: trim 31, 90 %% long: trim 0, trim_end set in both and clear at mid (status %02h then %02h)", s2, s1));
+    end
+
+    // -------------------------------------------------------------- 25: pump code over its range
+    begin : pump_range
+      bit okp;
+      int q1, q2, q3;
+      string w1, w2, w3;
+      // S 0.3 /V: c_hi - c_lo small, code clamped to 63; S 4 and 6 /V: small codes
+      reset_all(250.0e6, 0.0);
+      rst_n = 1'b0;
+      core.s_gain = 0.3;
+      core.f_ref_hz = f0(10) * 80.0 / 81.5 / 16.0; fref_now = core.f_ref_hz;
+      tref_ps = 1.0e12 / core.f_ref_hz;
+      cycles(2); rst_n = 1'b1; clear_monitors();
+      apb_write(A_CTRL, C_EN);
+      wait_locked(2000, lk);
+      if (lk) check_cal(0, core.f_ref_hz, 0.0, ok, w1); else begin ok = 0; w1 = "no lock"; end
+      q1 = icp;
+      okp = ok && (q1 == 63);
+      reset_all(250.0e6, 0.0);
+      rst_n = 1'b0; core.s_gain = 4.0; cycles(2); rst_n = 1'b1; clear_monitors();
+      apb_write(A_CTRL, C_EN);
+      wait_locked(2000, lk);
+      if (lk) check_cal(0, 250.0e6, 0.0, ok, w2); else begin ok = 0; w2 = "no lock"; end
+      q2 = icp;
+      okp = okp && ok;
+      reset_all(250.0e6, 0.0);
+      rst_n = 1'b0; core.s_gain = 6.0; cycles(2); rst_n = 1'b1; clear_monitors();
+      apb_write(A_CTRL, C_EN | C_MODE);
+      wait_locked(2000, lk);
+      if (lk) check_cal(1, 250.0e6, 0.0, ok, w3); else begin ok = 0; w3 = "no lock"; end
+      q3 = icp;
+      okp = okp && ok;
+      report("pump_code_range", okp,
+             $sformatf("S 0.3 /V: %s S 4 /V: %s S 6 /V: %s", w1, w2, w3));
+    end
+
+    // -------------------------------------------------------------- 26: loss criterion
+    begin : loss_rule
+      bit okl;
+      int f0c;
+      cold_start(0, 250.0e6, 0.0, 2000, lk, t_us, nc);
+      cycles(50);
+      f0c = lock_falls;
+      @(posedge clk_ref); #10; core.e_dist_ps = 40.0;          // 3 bad cycles in a row
+      cycles(3); #10; core.e_dist_ps = 0.0;
+      cycles(40);
+      okl = lk && locked && (lock_falls == f0c);
+      for (int k = 0; k < 12; k++) begin                       // then one in two bad
+        @(posedge clk_ref); #10; core.e_dist_ps = 40.0;
+        @(posedge clk_ref); #10; core.e_dist_ps = 0.0;
+      end
+      cycles(4);
+      okl = okl && !locked && (lock_falls == f0c + 1);
+      wait_locked(300, ok2);
+      report("loss_of_lock_criterion", okl && ok2,
+             $sformatf("3 bad cycles in a row keep the flag; one in two bad drops it (falls %0d); relock %0d", lock_falls - f0c, ok2));
+    end
 
     $display("failures = %0d", failures);
     $display("cases = %0d", cases);

@@ -20,7 +20,7 @@ is 1 (0 while `psel` is 0). Reads have no side effects. Data are 8 bits, address
 | | | 1 | `mode` | 0 | RW | requested mode: 0 is N = 16 (4.0 GHz, `nsel` = 0), 1 is N = 24 (6.0 GHz, `nsel` = 1) |
 | | | 2 | `use_stored` | 0 | RW | 1: a mode change (or an enable) whose mode has valid stored codes skips trim, band search and Kd, and presets the stored codes |
 | | | 3 | `override` | 0 | RW | manual code override: 1 makes BAND0..ICP1 and RTRIM writable; a sequence then skips trim, search and Kd and uses the codes as written; in RUN a write to the active mode's codes reaches `band`/`icp` at once |
-| | | 4 | `auto_recal` | 1 | RW | after a loss of lock: 1 recalibrates (trim, search, Kd) if the loop has not relocked within 512 cycles; 0 waits for relock without end |
+| | | 4 | `no_recal` | 0 | RW | after a loss of lock: 0 recalibrates (trim, search, Kd) if the loop has not relocked within 512 cycles; 1 only waits for relock, without end (reset 0, so a plain CTRL = `enable` write keeps the recalibration) |
 | | | 6:5 | - | 0 | R | reserved, read 0, written bits ignored |
 | | | 7 | `start` | 0 | W | write 1: start a calibration (trim, band search, Kd, pump code) of the requested mode; reads 0 |
 | 0x1 | STATUS | 0 | `locked` | 0 | R | lock flag (also the `locked` port) |
@@ -32,14 +32,14 @@ is 1 (0 while `psel` is 0). Reads have no side effects. Data are 8 bits, address
 | | | 6 | `trim_end` | 0 | R | the last trim ended at code 0 or 31 (the replica may be outside the trim range); information only |
 | | | 7 | `busy` | 0 | R | 1 in BIAS, TRIM, BAND, KDLO, KDHI, CALC, PRESET |
 | 0x2 | SEQ | 3:0 | `state` | 0 | R | sequencer state (table below) |
-| | | 4 | `valid0` | 0 | R | stored codes of mode 0 come from a successful calibration |
+| | | 4 | `valid0` | 0 | R | stored codes of mode 0 come from a successful calibration (cleared by a manual write of BAND0 or ICP0) |
 | | | 5 | `valid1` | 0 | R | same for mode 1 |
 | | | 7:6 | - | 0 | R | read 0 |
-| 0x3 | RTRIM | 4:0 | `rtrim` | 0x10 | R, W if `override` | filter time-constant trim (shared by both modes: the RC does not depend on N) |
-| 0x4 | BAND0 | 4:0 | `band0` | 0x10 | R, W if `override` | stored band code of mode 0 (0 fastest, 31 slowest) |
-| 0x5 | ICP0 | 5:0 | `icp0` | 0x14 | R, W if `override` | stored pump code of mode 0 (1..63, Icp = code x 0.5 uA) |
-| 0x6 | BAND1 | 4:0 | `band1` | 0x10 | R, W if `override` | stored band code of mode 1 |
-| 0x7 | ICP1 | 5:0 | `icp1` | 0x14 | R, W if `override` | stored pump code of mode 1 |
+| 0x3 | RTRIM | 4:0 | `rtrim` | 0x10 | R, W if `override` | stored filter time-constant trim (shared by both modes: the RC does not depend on N); written by each trim |
+| 0x4 | BAND0 | 4:0 | `band0` | 0x10 | R, W if `override` | stored band code of mode 0 (0 fastest, 31 slowest); a manual write clears `valid0` |
+| 0x5 | ICP0 | 5:0 | `icp0` | 0x14 | R, W if `override` | stored pump code of mode 0 (1..63, Icp = code x 0.5 uA); a manual write clears `valid0` |
+| 0x6 | BAND1 | 4:0 | `band1` | 0x10 | R, W if `override` | stored band code of mode 1; a manual write clears `valid1` |
+| 0x7 | ICP1 | 5:0 | `icp1` | 0x14 | R, W if `override` | stored pump code of mode 1; a manual write clears `valid1` |
 | 0x8 | KDLO | 7:0 | `c_lo` | 0 | R | div count over 80 cycles with `flo` = 1, last calibration (255 if it was 255 or more) |
 | 0x9 | KDHI | 7:0 | `c_hi` | 0 | R | same with `fhi` = 1 |
 | 0xA-0xF | - | - | - | - | - | unmapped: read 0; a write is refused |
@@ -61,8 +61,12 @@ Unused bits of a register read 0. Stored codes and their valid bits are reset by
 | 8 | RUN | `bias_en`, `inj_en`, `div_rstb`; lock detector on | start, mode change, auto recalibration, disable |
 | 9 | FAIL | `bias_en`, `fmid`, `div_rstb`; `cal_fail` = 1; `band` = search result | start, mode change, disable |
 
-`nsel` is the active mode in every state. `rtrim` is the stored trim except in TRIM. All outputs
-are registered (one cycle after the state that sets them), so no output glitches.
+`nsel` is the active mode in every state. `rtrim` is the stored trim except in TRIM; `band` and
+`icp` are the active mode's stored codes except where the table says otherwise (so after reset
+they are 16, 20 and 16 with every control 0). All outputs are registered (one cycle after the
+state that sets them), so no output glitches. `locked` falls 3 cycles after a write that leaves
+RUN (start or mode change): the sequencer leaves RUN 1 cycle after the write, `inj_en` falls the
+next, and the detector clears the flag on the next.
 
 What starts a sequence (checked in IDLE, RUN and FAIL; `enable` = 0 wins everywhere):
 - IDLE and `enable` = 1: BIAS with the requested mode; a cold start is reset release, then one
@@ -72,7 +76,7 @@ What starts a sequence (checked in IDLE, RUN and FAIL; `enable` = 0 wins everywh
   when `override`, or `use_stored` and the new mode's codes are valid; else BAND (a search for the
   new mode; the trim is kept). A mode written while the sequencer is busy is acted on when it
   reaches RUN or FAIL.
-- RUN, `auto_recal`, and no relock within 512 cycles [RELOCK_CYC] of a loss of lock: TRIM.
+- RUN, `no_recal` = 0, and no relock within 512 cycles [RELOCK_CYC] of a loss of lock: TRIM.
   This fires once for each loss; if it does not lock after it, the logic waits in RUN.
 
 ## Calibration steps
@@ -111,13 +115,13 @@ What starts a sequence (checked in IDLE, RUN and FAIL; `enable` = 0 wins everywh
   synchronisers); then 32 consecutive good cycles [LOCK_RUN] set `locked`.
   Why 32: 128 ns in tolerance is about 8 time constants of the 10 MHz loop (16 ns), so a loop
   still acquiring cannot pass through the +-10 ps window that long by chance; and the logic's part
-  of a mode change (1 + 6 + 4 + 32 + 2 cycles, 180 ns) leaves 420 ns of the 600 ns limit for the
-  loop's acquisition. 64 would take 256 ns of it.
+  of a mode change (46 cycles, 184 ns: "Start-up timing") leaves about 416 ns of the 600 ns limit
+  for the loop's acquisition. 64 would take 256 ns of it (312 ns in all).
 - In lock, a leaky count adds 4 for each bad cycle and takes 1 for each good one (not below 0);
   at 16 [LOSS_LEVEL] `locked` falls and STATUS.lol is set. So 4 bad cycles in a row, or a bad share
   above one in five for long, is a loss; a lone bad cycle (a reference phase step gives one) is not.
 - After a loss the loop keeps running with its codes and the detector counts good cycles again:
-  32 in a row relock (`locked` rises again, lol stays set until cleared). With `auto_recal` = 1 and
+  32 in a row relock (`locked` rises again, lol stays set until cleared). With `no_recal` = 0 and
   no relock in 512 cycles the sequencer recalibrates once.
 - The detector sees only what `lock_sense` flags; it relies on the flags being refreshed in each
   injection (interfaces: "ld_up, ld_dn"). A loop in which no injection takes place and whose
@@ -137,28 +141,53 @@ What starts a sequence (checked in IDLE, RUN and FAIL; `enable` = 0 wins everywh
 | reserved bits written 1 | ignored |
 | `mode` written while busy | accepted; acted on when the sequencer reaches RUN or FAIL |
 | `enable` = 0 during a calibration | stop at once (IDLE, all controls off); stored codes and valid bits unchanged (codes are stored only at the end of their step) |
-| `rst_n` = 0 at any time (during calibration too) | asynchronous: every register, stored code and valid bit to its reset value, every output to 0 (`pready` 1); a new cold start is needed |
+| `rst_n` = 0 at any time (during calibration too) | asynchronous: every register, stored code and valid bit to its reset value, every control output to 0, `band`/`icp`/`rtrim` to 16/20/16 (`pready` 1); a new cold start is needed |
 | STATUS write | only lol and bus_err (write 1 to clear); other bits ignored, no error |
 
 ## Start-up timing
 
-Cold start: reset release, then the bus writes CTRL (`enable`, `mode`). Cycles of 4 ns:
+Cold start: reset release, then the bus writes CTRL (`enable`, and `mode`; `start` may be set in
+the same write). Cycles of the reference (4 ns at 250 MHz), counted from the write's edge (the
+rising edge that closes the APB access phase); exact counts of the RTL unless marked:
 
-| step | cycles | ns | note |
+| step | cycles | ns at 250 MHz | note |
 |---|---|---|---|
-| bus write (setup + access) | 2 | 8 | the driver's; more if it waits |
+| bus write before its edge (setup + access) | 2 | 8 | the driver's; more if it waits after reset |
 | IDLE to BIAS | 1 | 4 | |
 | BIAS | 16 | 64 | bias starts in 3.8 ns at ss (docs/failures, "bias: start-up slowed by the output hold capacitors"); `fmid` settles the filter meanwhile |
 | TRIM | 39 | 156 | 4 warm-up + 5 bits x 7 |
 | BAND | 489 | 1956 | (8 + 80 + 13) + 4 x (4 + 80 + 13) |
 | KDLO, KDHI | 202 | 808 | 2 x (8 + 80 + 13) |
-| CALC | about 17 | 68 | validation, 7 multiply steps, 6 division steps |
+| CALC | 16 | 64 | 7 multiply steps, numerator, clamp test, 6 division steps, store (9 when clamped) |
 | PRESET | 6 | 24 | filter settles to mid in 10.2 ns at tt (docs/failures, "lpf: forcing only the integrating node settles slowly and leaks") |
-| RUN: blank + good run + synchroniser | 4 + 32 + 2 | 152 | plus the loop's own acquisition |
-| logic total | about 810 | about 3240 | |
-| left for acquisition within 5 us | about 440 | about 1760 | |
+| release (`inj_en`, `div_rstb` rise; `fmid` falls) | 1 | 4 | registered outputs: 770 cycles after the write's edge |
+| lock flag: synchroniser, blank, good run | 2 + 4 + 32 | 152 | at least 38 cycles after release, plus the loop's own acquisition |
+| logic total, write edge to lock flag | 808 + acquisition | 3232 + acquisition | |
+| left within 5 us (1250 cycles) for the bus write and the loop's acquisition | 442 | 1768 | |
 
-Mode change with stored codes (CTRL write to lock flag): 2 (write) + 1 + 6 (PRESET) + 4 + 32 + 2
-= 47 cycles (188 ns) plus the loop's acquisition.
+The logic bench (`signoff sim signoff/rotrak.toml logic --corner tt --out build/logic`,
+2026-12-19; stand-in of the core, benches/logic/README.md) measured the release 770 cycles after
+the write in both modes, and the lock flag 52 (N = 16) and 49 (N = 24) cycles after release, i.e.
+3.303 us and 3.291 us after reset release. The stand-in's acquisition (about 12 cycles) is not the
+core's: the model's cold_start row measures the real figure.
 
-The bench's figures for these are in benches/logic/README.md.
+Mode change with stored codes, from the write's edge: 1 (to PRESET) + 6 (PRESET) + 1 (registered
+release) = 8 cycles to release (32 ns), then at least 38 to the lock flag: 46 cycles (184 ns) plus
+the loop's acquisition, against the 600 ns limit. The bench measured 232 ns (N = 16 to 24) and
+244 ns (N = 24 to 16) with the stand-in.
+
+## Notes for simulation and integration
+
+- The `div` counter's flops are clocked by `div` and reset asynchronously by `rst_n`. In an event
+  simulator (Icarus, d_cosim) `rst_n` must fall after t = 0: a reset that is low from t = 0 gives
+  no edge, and with the ring off there is no `div` edge either, so those flops stay X and every
+  count with them (docs/failures/logic-divcnt-reset-edge.md). Verilator (two-state) does not
+  show this, but pulse the reset anyway.
+- `prdata` is combinational from `paddr` and `psel`; all other outputs are flops.
+- The RTL has no simulation-only constructs (no delays, no initial blocks); each file carries
+  `timescale 1ns / 1ps` for d_cosim with Icarus.
+- The band search and Kd counts are exact (every `div` rising edge in the 80-cycle window) while
+  `div` runs at 50 MHz or more during the drain; with a slower `div` (a trial band far below the
+  target) a count can come out a few edges short and the next one as many long. Such counts lie
+  far below 80; near the target count `div` runs at about the reference frequency, so no decision
+  that matters changes.
