@@ -45,6 +45,8 @@ module core_standin (
 
   real v = VMID;
   real e_ps = 0.0;
+  real v_release = 0.0;     // control voltage at the last release (first injected cycle)
+  bit  loop_was_on = 1'b0;
 
   function automatic real f0(input int b);
     return 6.6e9 * (1.0 / 3.0) ** (b / 31.0);
@@ -86,6 +88,8 @@ module core_standin (
     if (!(cal_en && bias_en)) q = 1'b0;
     // loop
     if (bias_en && inj_en && div_rstb && !(fmid || flo || fhi)) begin
+      if (!loop_was_on) v_release = v;
+      loop_was_on = 1'b1;
       f = fring(band, v);
       e = n / f - tref;
       e_ps = e * 1.0e12 + e_dist_ps;
@@ -100,6 +104,7 @@ module core_standin (
       #850;
       cal_q = q;
     end else begin
+      loop_was_on = 1'b0;
       #1000;
       cal_q = q;
     end

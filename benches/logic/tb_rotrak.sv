@@ -58,6 +58,8 @@ module tb_rotrak;
   int  lock_rises = 0, lock_falls = 0, inj_rises = 0;
   int  fmid_run = 0, fmid_max = 0;     // longest run of fmid cycles
   int  cyc_inj = 0;                    // cycle of the last release (inj_en rise)
+  int  good_run = 0;                   // stand-in flags good for this many cycles in a row
+  int  early_locks = 0;                // lock flag rises after fewer than 32 good cycles
   logic [3:0] st_prev = 4'd0;
   logic lk_prev = 1'b0, inj_prev = 1'b0;
   always @(posedge clk_ref) begin
@@ -70,7 +72,12 @@ module tb_rotrak;
       if (dut.state == S_FAIL)   n_fail   <= n_fail + 1;
     end
     st_prev <= dut.state;
-    if (locked && !lk_prev) lock_rises <= lock_rises + 1;
+    if (!inj_en || ld_up || ld_dn) good_run <= 0;
+    else                           good_run <= good_run + 1;
+    if (locked && !lk_prev) begin
+      lock_rises <= lock_rises + 1;
+      if (good_run < 32) early_locks <= early_locks + 1;
+    end
     if (!locked && lk_prev) lock_falls <= lock_falls + 1;
     lk_prev <= locked;
     if (inj_en && !inj_prev) begin inj_rises <= inj_rises + 1; cyc_inj <= cyc; end
@@ -97,8 +104,18 @@ module tb_rotrak;
 
   // ---------------------------------------------------------------- bookkeeping
   int failures = 0, cases = 0;
-  task automatic report(input string name, input bit ok, input string detail);
+  task automatic report(input string name, input bit ok_in, input string detail_in);
+    bit ok;
+    string detail;
+    ok = ok_in;
+    detail = detail_in;
     cases = cases + 1;
+    // every scenario: the lock flag never rose before 32 good cycles of the stand-in's flags
+    if (early_locks != 0) begin
+      ok = 1'b0;
+      detail = {detail, $sformatf(" lock flag rose %0d times before 32 good cycles;", early_locks)};
+    end
+    early_locks = 0;
     if (!ok) failures = failures + 1;
     $display("case %0d %s: %s, %s", cases, name, ok ? "pass" : "MISS", detail);
   endtask
@@ -247,6 +264,7 @@ module tb_rotrak;
     if (!st[0] || !locked)                  begin ok = 0; why = {why, " not locked;"}; end
     if (st[3] || cal_fail)                  begin ok = 0; why = {why, " cal_fail set;"}; end
     if (!st[2])                             begin ok = 0; why = {why, " cal_done clear;"}; end
+    if (st[7])                              begin ok = 0; why = {why, " busy set in RUN;"}; end
     if (st[5] != mode[0] || nsel != mode[0]) begin ok = 0; why = {why, " wrong mode;"}; end
     if (sq[3:0] != S_RUN)                   begin ok = 0; why = {why, " state not RUN;"}; end
     if (!sq[4 + mode])                      begin ok = 0; why = {why, " codes not valid;"}; end
@@ -258,6 +276,8 @@ module tb_rotrak;
                                             begin ok = 0; why = {why, " Kd counts off the stand-in;"}; end
     if (ip != 8'(icp_expected(cl, ch)) || icp != ip[5:0])
                                             begin ok = 0; why = {why, " pump code wrong;"}; end
+    if (absr(core.v_release - 0.40) > 1.0e-6)
+                                            begin ok = 0; why = {why, " control not at mid at release;"}; end
     if (!inj_en || fmid || flo || fhi || cal_en || !bias_en || !div_rstb)
                                             begin ok = 0; why = {why, " controls not released;"}; end
     why = {$sformatf("band %0d, trim %0d (expected %0d), c_lo %0d (stand-in %.2f), c_hi %0d (%.2f), icp %0d (expected %0d);",
@@ -314,9 +334,10 @@ module tb_rotrak;
     t_ns = ($realtime - t_ns) * 1.0e-3;
     nc = cyc - c0;
     ok = lk && (n_band == bands_before) && (nsel == to_mode[0]) && (band == 5'(bst)) &&
-         (icp == 6'(ist)) && (fmid_max <= 8) && (t_ns < 600.0);
-    report(name, ok, $sformatf("lock flag %.1f ns (%0d cycles) after the write, fmid %0d cycles, band %0d icp %0d as stored, search runs %0d, locked %0d",
-                               t_ns, nc, fmid_max, band, icp, n_band - bands_before, lk));
+         (icp == 6'(ist)) && (fmid_max <= 8) && (t_ns < 600.0) &&
+         (absr(core.v_release - 0.40) < 1.0e-6);
+    report(name, ok, $sformatf("lock flag %.1f ns (%0d cycles) after the write, fmid %0d cycles, band %0d icp %0d as stored, search runs %0d, locked %0d, control at release %.3f V",
+                               t_ns, nc, fmid_max, band, icp, n_band - bands_before, lk, core.v_release));
   endtask
 
   task automatic sc_uncovered(input string name, input int mode, input real fref, input int want_band);
@@ -536,10 +557,10 @@ module tb_rotrak;
     apb_write(A_CTRL, C_EN | C_MODE | C_START);
     apb_read(A_CTRL, d); apb_read(A_STATUS, d2);
     wait_locked(2000, lk);
-    ok = ok2 && (d == 8'h01) && d2[4] && lk && (n_trim == 1) && (n_band == 1) && (nsel == 1'b0);
+    ok = ok2 && (d == 8'h01) && d2[4] && d2[7] && lk && (n_trim == 1) && (n_band == 1) && (nsel == 1'b0);
     report("start_while_calibrating", ok,
-           $sformatf("write refused whole (CTRL %02h), bus_err %0d, calibration went on to lock %0d in mode %0d, trim runs %0d, search runs %0d",
-                     d, d2[4], lk, nsel, n_trim, n_band));
+           $sformatf("write refused whole (CTRL %02h), bus_err %0d, busy %0d, calibration went on to lock %0d in mode %0d, trim runs %0d, search runs %0d",
+                     d, d2[4], d2[7], lk, nsel, n_trim, n_band));
 
     // -------------------------------------------------------------- 18: reset during calibration
     reset_all(250.0e6, 0.0);
