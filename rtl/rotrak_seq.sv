@@ -170,7 +170,7 @@ module rotrak_seq #(
         mph    <= M_SETTLE;
         cnt_en <= 1'b0;
       end else begin
-        unique case (st)
+        case (st)
           S_IDLE: begin
             act_mode <= req_mode;
             skip     <= override | (use_stored & valid_req & ~start_pulse);
@@ -310,7 +310,7 @@ module rotrak_seq #(
             else               st <= S_RUN;
           end
 
-          default: begin // S_RUN, S_FAIL
+          S_RUN, S_FAIL: begin
             if (start_pulse) begin
               act_mode <= req_mode;   // a start calibrates the requested mode
               cal_done <= 1'b0;
@@ -354,6 +354,8 @@ module rotrak_seq #(
               end
             end
           end
+
+          default: st <= S_IDLE;   // no other code is reachable; return to a defined state
         endcase
       end
     end
