@@ -46,6 +46,18 @@ is 1 (0 while `psel` is 0). Reads have no side effects. Data are 8 bits, address
 
 Unused bits of a register read 0. Stored codes and their valid bits are reset by `rst_n` only.
 
+## Driver recipes
+
+| to | bus writes (after reset release) | then |
+|---|---|---|
+| cold start in mode M | CTRL = 0x01 (M = 0) or 0x03 (M = 1); 0x81 / 0x83 (with `start`) does the same | bias, trim, search, Kd, pump code, release; STATUS.locked (and the `locked` port) rises; or STATUS.cal_fail with state FAIL |
+| calibrate the other mode too | CTRL = `enable` with the other `mode`, `use_stored` = 0 | search for it (trim kept), lock; both valid bits set |
+| mode change with stored codes | CTRL = `enable` + `use_stored` + new `mode` (0x05 to N = 16, 0x07 to N = 24) | PRESET 6 cycles, release, lock; a search only if that mode's codes are not valid |
+| recalibrate | CTRL = current value + `start` (e.g. 0x87) | trim, search, Kd of the requested mode, release, lock |
+| manual codes | CTRL = 0x08 (`override`), then RTRIM, BANDx, ICPx, then CTRL = 0x09 / 0x0B | bias, PRESET with the written codes, release, lock; later writes of the active mode's codes reach `band`/`icp` 2 cycles after the write |
+| clear sticky bits | STATUS = 0x12 (lol and bus_err), or 0x02 / 0x10 | |
+| stop | CTRL = 0x00 | IDLE at once, every control off, codes kept |
+
 ## Sequencer states (SEQ.state)
 
 | code | state | outputs (others 0) | leaves |
@@ -104,6 +116,11 @@ What starts a sequence (checked in IDLE, RUN and FAIL; `enable` = 0 wins everywh
 - Pump code: icp = (c_lo c_hi + 5 (c_hi - c_lo)) / (10 (c_hi - c_lo)), integer division (a
   sequential shift-add multiply and a 6-step restoring division), clamped to 1..63 (interfaces:
   "Sequence"). Band and pump code are then stored for the mode and its valid bit set.
+  Each count is within one of the true edge count (the window's phase against `div`), and the
+  code divides by c_hi - c_lo (about 24 with S near 1.5 /V), so the code moves by up to about
+  8 % between two calibrations of the same ring: the same stand-in gave 26 in the Icarus run and
+  27 or 28 in a Verilator run of the bench (benches/logic/README.md). The window is fixed at 80
+  cycles by the interfaces; a longer one would shrink this.
 - Preset and release: 6 cycles with `fmid` = 1, `inj_en` = 0 and the divider held in reset, then
   `fmid` = 0, `inj_en` = 1 and `div_rstb` = 1 together at one reference edge, so the divider's
   first `last` comes about one reference period after the release.

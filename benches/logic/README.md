@@ -74,4 +74,8 @@ in these is the stand-in's, not the core's.
 - It checks the logic's decisions, not the analog timing of the real core (band settling, the
   filter's force settling at a corner, the lock-sense delay): those come with the model's d_cosim
   run and the transistor deck.
-- Only Icarus runs it; Verilator only lints the RTL (`verilator --lint-only -Wall`, clean).
+- The signoff bench runs Icarus only. The same bench also builds and runs under Verilator 5.046
+  (`verilator --binary --timing -j 1 -Wno-fatal -Wno-lint -Wno-style --top-module tb_rotrak
+  rtl/*.sv benches/logic/core_standin.sv benches/logic/tb_rotrak.sv`, run by hand on 2026-12-19):
+  failures = 0, cases = 26. Its counts differ from Icarus's by one here and there (the `div`
+  phase against the window), and so the pump codes (27 or 28 against 26 in the cold starts).
