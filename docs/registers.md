@@ -208,3 +208,16 @@ the loop's acquisition, against the 600 ns limit. The bench measured 232 ns (N =
   target) a count can come out a few edges short and the next one as many long. Such counts lie
   far below 80; near the target count `div` runs at about the reference frequency, so no decision
   that matters changes.
+
+## Clock domains and crossings (for timing)
+
+- `clk_ref`: the reference, 4 ns (250 MHz); every flop but four registers of `u_cnt`.
+- `div`: clocks `u_cnt.en_d1`, `u_cnt.en_d2`, `u_cnt.bin[9:0]` and `u_cnt.gray[9:0]` only
+  (rotrak_divcnt); up to about 1 GHz (ring at the top of its range / 16): time that domain at
+  a 1 ns period.
+- Crossings, each into a two-flop synchroniser (`rotrak_sync` or `en_d1`/`en_d2`):
+  `u_seq.cnt_en` (clk_ref) to `u_cnt.en_d1` (div), one bit; `u_cnt.gray[9:0]` (div) to
+  `u_cnt.u_sync.s1` (clk_ref), gray code: constrain its skew (max delay of one `div` period,
+  datapath only) rather than cutting it, so that one edge changes one captured bit;
+  `ld_up`, `ld_dn`, `cal_q` (inputs) to `u_lock.u_up`, `u_lock.u_dn`, `u_seq.u_calq`.
+- `rst_n` is an asynchronous reset of every flop (both domains).
