@@ -16,10 +16,10 @@ is 1 (0 while `psel` is 0). Reads have no side effects. Data are 8 bits, address
 
 | addr | name | bits | field | reset | access | meaning |
 |---|---|---|---|---|---|---|
-| 0x0 | CTRL | 0 | `enable` | 0 | RW | 1 runs the sequencer; 0 stops it at once (state IDLE, every analog control off, `locked` 0); stored codes are kept |
+| 0x0 | CTRL | 0 | `enable` | 0 | RW | 1 runs the sequencer; 0 stops it: state IDLE 1 cycle after the write, every analog control off after 2, `locked` 0 after 3; stored codes are kept |
 | | | 1 | `mode` | 0 | RW | requested mode: 0 is N = 16 (4.0 GHz, `nsel` = 0), 1 is N = 24 (6.0 GHz, `nsel` = 1) |
 | | | 2 | `use_stored` | 0 | RW | 1: a mode change (or an enable) whose mode has valid stored codes skips trim, band search and Kd, and presets the stored codes |
-| | | 3 | `override` | 0 | RW | manual code override: 1 makes BAND0..ICP1 and RTRIM writable; a sequence then skips trim, search and Kd and uses the codes as written; in RUN a write to the active mode's codes reaches `band`/`icp` at once |
+| | | 3 | `override` | 0 | RW | manual code override: 1 makes BAND0..ICP1 and RTRIM writable; a sequence then skips trim, search and Kd and uses the codes as written; in RUN a write to the active mode's codes reaches `band`/`icp` 2 cycles after the write |
 | | | 4 | `no_recal` | 0 | RW | after a loss of lock: 0 recalibrates (trim, search, Kd) if the loop has not relocked within 512 cycles; 1 only waits for relock, without end (reset 0, so a plain CTRL = `enable` write keeps the recalibration) |
 | | | 6:5 | - | 0 | R | reserved, read 0, written bits ignored |
 | | | 7 | `start` | 0 | W | write 1: start a calibration (trim, band search, Kd, pump code) of the requested mode; reads 0 |
@@ -136,7 +136,9 @@ What starts a sequence (checked in IDLE, RUN and FAIL; `enable` = 0 wins everywh
   for the loop's acquisition. 64 would take 256 ns of it (312 ns in all).
 - In lock, a leaky count adds 4 for each bad cycle and takes 1 for each good one (not below 0);
   at 16 [LOSS_LEVEL] `locked` falls and STATUS.lol is set. So 4 bad cycles in a row, or a bad share
-  above one in five for long, is a loss; a lone bad cycle (a reference phase step gives one) is not.
+  above one in five for long, is a loss; a lone bad cycle is not. A reference phase step should
+  give one bad cycle only: the injected edge follows the reference at once, so only the cycle of
+  the step compares a moved reference edge with the ring's own edge (reasoning, not simulated).
 - After a loss the loop keeps running with its codes and the detector counts good cycles again:
   32 in a row relock (`locked` rises again, lol stays set until cleared). With `no_recal` = 0 and
   no relock in 512 cycles the sequencer recalibrates once.
@@ -185,7 +187,7 @@ rising edge that closes the APB access phase); exact counts of the RTL unless ma
 The logic bench (`signoff sim signoff/rotrak.toml logic --corner tt --out build/logic`,
 2026-12-19; stand-in of the core, benches/logic/README.md) measured the release 770 cycles after
 the write in both modes, and the lock flag 52 (N = 16) and 49 (N = 24) cycles after release, i.e.
-3.303 us and 3.291 us after reset release. The stand-in's acquisition (about 12 cycles) is not the
+3.303 us and 3.291 us after reset release. The stand-in's acquisition (11 to 14 cycles) is not the
 core's: the model's cold_start row measures the real figure.
 
 Mode change with stored codes, from the write's edge: 1 (to PRESET) + 6 (PRESET) + 1 (registered
