@@ -127,6 +127,15 @@ module rotrak_seq #(
   logic [4:0] bitm;           // one-hot of idx
   assign bitm = 5'd1 << idx;
 
+  // Commits to the stored codes happen at the edge that leaves TRIM (trim) and CALC (band and pump
+  // code), so the code outputs go from the trial values straight to the stored ones.
+  assign trim_val     = cal_q_s ? trial : (trial & ~bitm);
+  assign commit_trim  = enable && (st == S_TRIM) && (timer == 8'd0) && (idx == 3'd0);
+  assign commit_codes = enable && (st == S_CALC) && (cstep == 4'd15);
+  assign commit_mode  = act_mode;
+  assign band_val     = bres;
+  assign icp_val      = (q == 6'd0) ? 6'd1 : q;
+
   function automatic logic [7:0] sat8(input logic [W-1:0] v);
     return (v > W'(255)) ? 8'hFF : v[7:0];
   endfunction
@@ -145,12 +154,6 @@ module rotrak_seq #(
       skip         <= 1'b0;
       act_mode     <= 1'b0;
       cnt_en       <= 1'b0;
-      commit_trim  <= 1'b0;
-      trim_val     <= '0;
-      commit_codes <= 1'b0;
-      commit_mode  <= 1'b0;
-      band_val     <= '0;
-      icp_val      <= '0;
       cal_done     <= 1'b0;
       cal_fail     <= 1'b0;
       trim_end     <= 1'b0;
@@ -162,8 +165,6 @@ module rotrak_seq #(
       dd           <= '0;
       q            <= '0;
     end else begin
-      commit_trim  <= 1'b0;
-      commit_codes <= 1'b0;
       if (!enable) begin
         // Stop at once. Codes were stored only at the end of their steps: nothing half-set.
         st     <= S_IDLE;
@@ -199,17 +200,14 @@ module rotrak_seq #(
             else begin
               // cal_q = 1: the replica is too short, a larger code is needed: keep the bit
               if (idx == 3'd0) begin
-                trim_val    <= cal_q_s ? trial : (trial & ~bitm);
-                commit_trim <= 1'b1;
-                trim_end    <= ((cal_q_s ? trial : (trial & ~bitm)) == 5'd0) ||
-                               ((cal_q_s ? trial : (trial & ~bitm)) == 5'd31);
+                trim_end <= (trim_val == 5'd0) || (trim_val == 5'd31);
                 st    <= S_BAND;
                 trial <= 5'b10000;
                 idx   <= 3'd4;
                 mph   <= M_SETTLE;
                 timer <= 8'(SETTLE_FORCE - 1);
               end else begin
-                trial <= (cal_q_s ? trial : (trial & ~bitm)) | (bitm >> 1);
+                trial <= trim_val | (bitm >> 1);
                 idx   <= idx - 3'd1;
                 timer <= 8'(TRIM_BIT - 1);
               end
@@ -295,10 +293,6 @@ module rotrak_seq #(
               q   <= {q[4:0], ge};
               if (ge) acc <= acc - den[PW-1:0];
             end else begin                                  // store, then preset
-              commit_codes <= 1'b1;
-              commit_mode  <= act_mode;
-              band_val     <= bres;
-              icp_val      <= (q == 6'd0) ? 6'd1 : q;
               st           <= S_PRESET;
               timer        <= 8'(PRESET_CYC - 1);
               cal_done     <= 1'b1;

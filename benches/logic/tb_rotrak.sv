@@ -60,6 +60,10 @@ module tb_rotrak;
   int  cyc_inj = 0;                    // cycle of the last release (inj_en rise)
   int  good_run = 0;                   // stand-in flags good for this many cycles in a row
   int  early_locks = 0;                // lock flag rises after fewer than 32 good cycles
+  int  code_glitches = 0;              // a code output off the stored code where it should hold it
+  bit  chk_codes_d = 1'b0, chk_trim_d = 1'b0;
+  logic [4:0] exp_band_d = 5'd16, exp_rtrim_d = 5'd16;
+  logic [5:0] exp_icp_d = 6'd20;
   logic [3:0] st_prev = 4'd0;
   logic lk_prev = 1'b0, inj_prev = 1'b0;
   always @(posedge clk_ref) begin
@@ -72,6 +76,17 @@ module tb_rotrak;
       if (dut.state == S_FAIL)   n_fail   <= n_fail + 1;
     end
     st_prev <= dut.state;
+    // The code outputs are flops loaded from the state and the stored codes of the cycle before:
+    // in PRESET and RUN band/icp must be the active mode's stored codes of the cycle before, and
+    // outside TRIM rtrim the stored trim of the cycle before, every cycle (no one-cycle detour).
+    if (rst_n && chk_codes_d && (band != exp_band_d || icp != exp_icp_d))
+      code_glitches <= code_glitches + 1;
+    if (rst_n && chk_trim_d && rtrim != exp_rtrim_d) code_glitches <= code_glitches + 1;
+    chk_codes_d <= rst_n && (dut.state == S_PRESET || dut.state == S_RUN);
+    chk_trim_d  <= rst_n && (dut.state != S_TRIM);
+    exp_band_d  <= dut.active_mode ? dut.band1 : dut.band0;
+    exp_icp_d   <= dut.active_mode ? dut.icp1 : dut.icp0;
+    exp_rtrim_d <= dut.rtrim_st;
     if (!inj_en || ld_up || ld_dn) good_run <= 0;
     else                           good_run <= good_run + 1;
     if (locked && !lk_prev) begin
@@ -116,6 +131,11 @@ module tb_rotrak;
       detail = {detail, $sformatf(" lock flag rose %0d times before 32 good cycles;", early_locks)};
     end
     early_locks = 0;
+    if (code_glitches != 0) begin
+      ok = 1'b0;
+      detail = {detail, $sformatf(" code outputs left their stored values %0d times;", code_glitches)};
+    end
+    code_glitches = 0;
     if (!ok) failures = failures + 1;
     $display("case %0d %s: %s, %s", cases, name, ok ? "pass" : "MISS", detail);
   endtask

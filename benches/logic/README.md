@@ -51,7 +51,8 @@ figures the bench computes itself.
 | 26 | loss_of_lock_criterion | 3 bad cycles in a row keep the flag; one cycle in two bad drops it; relock |
 
 Every scenario also fails if the lock flag ever rose before the stand-in's flags had been good for
-32 cycles in a row.
+32 cycles in a row, or if a code output left its stored value for a cycle where it should hold it
+(`band`/`icp` in PRESET and RUN, `rtrim` outside TRIM; docs/failures/logic-commit-one-cycle-detour.md).
 
 Register fields, where each is written and read: CTRL enable, mode, use_stored, override,
 no_recal, reserved (13), start (13, 17, 21, 23); STATUS locked, cal_done, active_mode, busy (1-7
