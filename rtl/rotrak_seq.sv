@@ -7,6 +7,8 @@
 // All analog controls are registered decodes of the state (one cycle after it), so they never
 // glitch. The count enable to the div domain (cnt_en) is a flop that is high for exactly
 // COUNT_CYC cycles a count.
+// Stored codes are committed (combinational strobes to rotrak_codes) at the edge that leaves TRIM
+// and CALC, so the code outputs go from the trial values straight to the stored ones.
 `timescale 1ns / 1ps
 module rotrak_seq #(
   parameter int W            = 10,   // div counter width (counts up to 1023 in 80 cycles)

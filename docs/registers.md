@@ -162,6 +162,7 @@ What starts a sequence (checked in IDLE, RUN and FAIL; `enable` = 0 wins everywh
 | `enable` = 0 during a calibration | stop at once (IDLE, all controls off); stored codes and valid bits unchanged (codes are stored only at the end of their step) |
 | `rst_n` = 0 at any time (during calibration too) | asynchronous: every register, stored code and valid bit to its reset value, every control output to 0, `band`/`icp`/`rtrim` to 16/20/16 (`pready` 1); a new cold start is needed |
 | STATUS write | only lol and bus_err (write 1 to clear); other bits ignored, no error |
+| access phase held longer than one cycle (`psel & penable` for 2 cycles; not APB) | each such cycle with `pwrite` is a write (`pready` is always 1) |
 
 ## Start-up timing
 
