@@ -71,7 +71,7 @@ def step_time(after_release_ns):
     return T_REF_NS * 1e-9 + k * TREF + 0.75 * TREF
 
 
-def closed_run(work, name, band, code, rtrim, ndiv, vdd, t_step, coarse, fine_steps):
+def closed_run(work, name, band, code, rtrim, ndiv, vdd, t_step, coarse, fine_steps, keep_raw):
     """The closed-loop run with the step at t_step. Returns (data, times dict, wall seconds)."""
     target = ndiv / TREF
     t_rel = RELEASE_NS * 1e-9
@@ -79,9 +79,12 @@ def closed_run(work, name, band, code, rtrim, ndiv, vdd, t_step, coarse, fine_st
     # cycles before the step to the step (one whole cycle of margin for the record's ends)
     t_fine = t_step - 0.75 * TREF - (FINE_CYCLES + 1) * TREF - 0.5 * TREF
     tstop = t_step + AFTER_NS * 1e-9 + TREF
-    fpace = fine_steps / PACE_RATIO * target
-    n_pace = int(np.ceil((t_step - t_fine) * fpace))
-    t_fine_end = t_fine + n_pace / fpace
+    if fine_steps:
+        fpace = fine_steps / PACE_RATIO * target
+        n_pace = int(np.ceil((t_step - t_fine) * fpace))
+        t_fine_end = t_fine + n_pace / fpace
+    else:
+        t_fine_end = t_step
     fmid = f"PWL(0 0 100p {{vdd}} {t_rel:.4e} {{vdd}} {t_rel + 10e-12:.4e} 0)"
     # The step pacer: two isolated sine sources in series on a 1 ohm / 1 pF node; the second
     # starts a whole number of periods after the first with the opposite sign, so the pacer runs
@@ -89,13 +92,13 @@ def closed_run(work, name, band, code, rtrim, ndiv, vdd, t_step, coarse, fine_st
     # steps a pacer cycle. It shares no node with the core and its current is not in i(vdd).
     pacer = (f"Vpace1 pace pmid SIN(0 1 {fpace:.6e} {t_fine:.6e})\n"
              f"Vpace2 pmid 0 SIN(0 -1 {fpace:.6e} {t_fine_end:.6e})\n"
-             "Rpace pace pacen 1\nCpace pacen 0 1p")
+             "Rpace pace pacen 1\nCpace pacen 0 1p") if fine_steps else ""
     ref = coredeck.ref_pwl(vdd, tstop, t_step, STEP_PS * 1e-12)
     t0 = time.time()
     data = coredeck.run_core(work, name, tstop, band=band, code=code, ndiv=ndiv,
                              controls={"fmid": fmid, "inj_en": RAMP}, tmax=coarse,
                              save="v(clk_out) v(ref) i(vdd) v(xcore.vctrl)", ref=ref,
-                             extra=pacer, rtrim=rtrim)
+                             extra=pacer, rtrim=rtrim, keep_raw=keep_raw)
     wall = time.time() - t0
     return data, dict(t_rel=t_rel, t_fine=t_fine, t_fine_end=t_fine_end, t_step=t_step,
                       tstop=tstop), wall
@@ -121,7 +124,9 @@ def main(argv=None):
     ap.add_argument("--coarse-ps", type=float, default=COARSE_TMAX * 1e12,
                     help="max step outside the fine part (design checks only)")
     ap.add_argument("--fine-steps", type=int, default=FINE_STEPS,
-                    help="steps a cycle in the fine part (design checks only)")
+                    help="steps a cycle in the fine part, 0 for none (design checks only)")
+    ap.add_argument("--keep-raw", action="store_true",
+                    help="keep the closed loop's raw file (design checks only)")
     a = ap.parse_args(argv)
     coarse = a.coarse_ps * 1e-12
     spice.env_corner()
@@ -158,7 +163,7 @@ def main(argv=None):
     runs, wall = 0, 0.0
     while True:
         data, tm, w = closed_run(work, f"closed{runs}", band, code, rtrim, ndiv, vdd, t_step,
-                                 coarse, a.fine_steps)
+                                 coarse, a.fine_steps, a.keep_raw)
         runs += 1
         wall += w
         t = data["time"]
@@ -178,6 +183,7 @@ def main(argv=None):
 
     fine = (t >= tm["t_fine"]) & (t <= tm["t_fine_end"])
     steps_per_cycle = (np.count_nonzero(fine) - 1) / ((tm["t_fine_end"] - tm["t_fine"]) * target)
+    need_steps = a.fine_steps or min(50, int(1 / (coarse * target)))
     with open(os.path.join(work, "cycles.csv"), "w") as f:
         f.write("# reference cycles of the closed loop: t_ref_ns, e_ps, count\n")
         for k in range(len(cyc)):
@@ -190,7 +196,7 @@ def main(argv=None):
         f"{steps_per_cycle:.0f} steps a cycle in the fine part")
     figures = {"locked": lk.locked}
     if lk.locked:
-        if steps_per_cycle < a.fine_steps:
+        if steps_per_cycle < need_steps:
             raise spice.SimError(f"only {steps_per_cycle:.0f} steps a cycle in the fine part")
         # the fine part's 16 whole reference cycles, all inside the lock window
         k0 = int(np.searchsorted(t_ref, tm["t_fine"] + 0.5 * TREF))

@@ -144,9 +144,10 @@ def core_deck(title, band, code, ndiv, controls, tstop, tmax, save, ref, extra="
     return "\n".join(lines)
 
 
-def run_core(work, name, tstop, **kw):
+def run_core(work, name, tstop, keep_raw=False, **kw):
     """Write and run a core deck in work/name; return its waveforms (raises SimError on any
-    failure, a missing raw file or a transient that stopped short)."""
+    failure, a missing raw file or a transient that stopped short). The raw file is removed
+    unless keep_raw (design checks)."""
     folder = os.path.join(work, name)
     os.makedirs(folder, exist_ok=True)
     deck = os.path.join(folder, name + ".sp")
@@ -158,7 +159,8 @@ def run_core(work, name, tstop, **kw):
         raise spice.SimError(f"{name}: no raw file written")
     data = spice.read_raw(raw)
     spice.check_reached(data["time"], tstop, name)
-    os.remove(raw)
+    if not keep_raw:
+        os.remove(raw)
     return data
 
 
