@@ -1,32 +1,40 @@
 #!/usr/bin/env python3
-"""rotrak filter bench (signoff bench `filter`): the loop filter `lpf` against the Gaussian target.
+"""rotrak filter bench (signoff bench `filter`): the loop filter `lpf`, trimmed by the chip's own
+RC calibration, against the Gaussian target.
 
 Run from the project's root by `signoff sim signoff/rotrak.toml filter --corner tt`. signoff sets
-SIGNOFF_HEADER (models, .temp, .param vdd rscale cscale cwire), SIGNOFF_NETLIST (the cells lpf and
-bias), SIGNOFF_DIR (work folder), SIGNOFF_VDD and SPICE_USERINIT_DIR (its .spiceinit loads the
-BSIM-CMG osdi). vbn comes from `bias` (en = vdd); fmid = flo = fhi = 0 unless said.
+SIGNOFF_HEADER (models, .temp, .param vdd rscale cscale cwire), SIGNOFF_NETLIST (the cells lpf,
+bias and rc_cal), SIGNOFF_DIR (work folder), SIGNOFF_VDD and SPICE_USERINIT_DIR (its .spiceinit
+loads the BSIM-CMG osdi). vbn comes from `bias` (en = vdd); fmid = flo = fhi = 0 unless said.
 vctrl carries a fixed 5 fF stand-in for the ring's starving gates and their wire (not scaled by
 cscale: it stands in for gate load, not for a written capacitor).
 
-1. Reach: DC sweep with iin tied to a source from vss to vdd; vctrl with iin at vss and at vdd
-   (vctrl_min_v, vctrl_max_v), the follower's least incremental gain over vctrl 0.25 to 0.55 V
-   (follower_gain_min), and the iin voltage that puts vctrl at the mid control voltage 0.40 V.
-2. Small-signal transfer vctrl / i(iin) at mid control: iin reaches that voltage through 1 GOhm, so a
-   DC point exists; with C0 + C2 of about 0.51 pF this moves the integrator's pole to about
-   -1/(1 GOhm x 0.51 pF) = -2.0e3 rad/s, 3e-5 of wc (0.003 % in the figure): negligible. AC sweep
-   100 kHz to 1 GHz, 40 points a decade. The DC point must put vctrl within 5 mV of 0.40 V (the
-   current that leaks out of iin through the off forcing gates, 37 pA at tt, drops tens of mV on
-   the 1 GOhm, so the source is corrected from the operating point, at most four times; the leak is
-   printed as iin_leak_pa).
-3. Three-pole fit (benches/lib/poles.py: constant over a cubic, Sanathanan-Koerner iteration) over
+0. Trim: the calibration as the chip runs it (benches/lib/rccal.py: a 5-bit SAR on the replica
+   `rc_cal` against the 250 MHz reference, one short transistor transient a step; it never reads
+   rscale or cscale). Its code drives lpf's trim bits r0..r4 (DC levels vss / vdd) in every run
+   below. Prints rtrim_code and the decision of each step.
+1. Forcing: transient from vctrl at its low end (iin through 1 GOhm to vss); fhi, then flo, then
+   fmid for 80 ns each (edges 20 ps), then released for 60 ns. Prints the forced levels, the longest
+   time to settle within 1 % of each level, and the largest move of vctrl in the 20 ns after
+   release. The forced mid (about 4/7 of vdd: 0.38 V at ss, 0.42 V at ff) is the mid control
+   voltage at which the transfer is measured below.
+2. Reach: DC sweep with iin tied to a source from vss to vdd; vctrl with iin at vss and at vdd
+   (vctrl_min_v, vctrl_max_v), the follower's least and largest incremental gain over vctrl 0.25 to
+   0.55 V (follower_gain_min/max) and over the forced span (force_lo_v to force_hi_v:
+   follower_gain_forced_min), and the iin voltage that puts vctrl at the mid control voltage.
+3. Small-signal transfer vctrl / i(iin) at mid control: iin reaches that voltage through 1 GOhm, so a
+   DC point exists; with C0 + C2 of about 0.5 pF this moves the integrator's pole to about
+   -1/(1 GOhm x 0.5 pF) = -2.0e3 rad/s, 3e-5 of wc (0.003 % in the figure): negligible. AC sweep
+   100 kHz to 1 GHz, 40 points a decade. The DC point must put vctrl within 5 mV of the mid (the
+   current that leaks out of iin through the off forcing gates drops tens of mV on the 1 GOhm, so
+   the source is corrected from the operating point, at most four times; the leak is printed as
+   iin_leak_pa).
+4. Three-pole fit (benches/lib/poles.py: constant over a cubic, Sanathanan-Koerner iteration) over
    100 kHz to 100 MHz, where the integrator and the biquad dominate; the follower's far poles and the
    zero pair from its output resistance lie above. pole_error_pct is the specification's figure
    (row filter_poles): the largest of 100 |p - p_target| / |p_target| over the pair and
    100 |p0| / wc for the integrator. Also prints the parts and the fit's rms relative residual;
    a residual above 0.25 fails the bench.
-4. Forcing: transient from vctrl at its low end (iin through 1 GOhm to vss); fhi, then flo, then fmid
-   for 80 ns each (edges 20 ps), then released for 60 ns. Prints the forced levels, the longest time to
-   settle within 1 % of each level, and the largest move of vctrl in the 20 ns after release.
 
 Any failed simulation or missing value exits non-zero.
 """
@@ -40,15 +48,17 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from benches.lib import poles  # noqa: E402
+from benches.lib import rccal  # noqa: E402
 from benches.lib import spice  # noqa: E402
 
-VMID = 0.40
 RBIG = 1e9
 CLOAD = "5f"
 AC_POINTS_PER_DECADE = 40
 # A fit whose rms relative residual over the band exceeds this is not a three-pole response: the
 # bench fails rather than report its poles (tt: 0.03).
 MAX_RESIDUAL = 0.25
+# The ring's control range that the follower must cover with a gain near one.
+VC_LO, VC_HI = 0.25, 0.55
 
 
 def env(name):
@@ -58,16 +68,15 @@ def env(name):
     return v
 
 
+def head(header, netlist, title, code):
+    bits = "".join(f"Vr{i} r{i} vss {{vdd*{(code >> i) & 1}}}\n" for i in range(5))
+    return (f"* filter bench: {title} (trim code {code})\n.include {header}\n.include {netlist}\n"
+            "Vdd vdd 0 {vdd}\nVss vss 0 0\nXbias vdd vss vdd vbn vbp bias\n"
+            f"Cload vctrl vss {CLOAD}\n" + bits)
 
-def head(header, netlist, title):
-    return f"""* filter bench: {title}
-.include {header}
-.include {netlist}
-Vdd vdd 0 {{vdd}}
-Vss vss 0 0
-Xbias vdd vss vdd vbn vbp bias
-Cload vctrl vss {CLOAD}
-"""
+
+LPF_QUIET = "Xlpf vdd vss vbn iin vctrl vss vss vss r0 r1 r2 r3 r4 lpf\n"
+LPF_FORCED = "Xlpf vdd vss vbn iin vctrl fmid flo fhi r0 r1 r2 r3 r4 lpf\n"
 
 
 def read_cols(path: Path, ncols):
@@ -85,11 +94,10 @@ def read_cols(path: Path, ncols):
     return np.array(rows)
 
 
-def reach(work, header, netlist, vdd):
+def reach(work, header, netlist, vdd, code, vmid, vlo, vhi):
     deck = work / "reach.sp"
     data = work / "reach.dat"
-    deck.write_text(head(header, netlist, "reach") + f"""Xlpf vdd vss vbn iin vctrl vss vss vss lpf
-Vtie iin vss 0
+    deck.write_text(head(header, netlist, "reach", code) + LPF_QUIET + f"""Vtie iin vss 0
 .control
 set num_threads=1
 set wr_singlescale
@@ -106,23 +114,26 @@ quit
     if len(vin) < npts - 1 or abs(vin[-1] - vdd) > 2e-3:
         raise RuntimeError(f"reach sweep incomplete ({len(vin)} points, last {vin[-1]:.4f} V)")
     g = np.gradient(vc, vin)
-    band = (vc >= 0.25) & (vc <= 0.55)
-    if band.sum() < 10 or vc.min() > 0.25 or vc.max() < 0.55:
-        raise RuntimeError(f"vctrl does not span 0.25 to 0.55 V ({vc.min():.3f} to {vc.max():.3f})")
+    band = (vc >= VC_LO) & (vc <= VC_HI)
+    if band.sum() < 10 or vc.min() > VC_LO or vc.max() < VC_HI:
+        raise RuntimeError(f"vctrl does not span {VC_LO} to {VC_HI} V ({vc.min():.3f} to {vc.max():.3f})")
     if np.any(np.diff(vc[band]) <= 0):
-        raise RuntimeError("vctrl is not monotonic in iin over 0.25 to 0.55 V")
-    vset = float(np.interp(VMID, vc[band], vin[band]))
-    return float(vc[0]), float(vc[-1]), float(g[band].min()), float(g[band].max()), vset
+        raise RuntimeError(f"vctrl is not monotonic in iin over {VC_LO} to {VC_HI} V")
+    forced = (vc >= vlo) & (vc <= vhi)
+    if forced.sum() < 10:
+        raise RuntimeError("too few sweep points over the forced span")
+    vset = float(np.interp(vmid, vc[band], vin[band]))
+    return (float(vc[0]), float(vc[-1]), float(g[band].min()), float(g[band].max()),
+            float(g[forced].min()), vset)
 
 
-def ac(work, header, netlist, vset, tag="ac", do_ac=True):
+def ac(work, header, netlist, code, vset, tag="ac", do_ac=True):
     deck = work / f"{tag}.sp"
     data = work / f"{tag}.dat"
     sweep = (f"ac dec {AC_POINTS_PER_DECADE} 1e5 1e9\n"
              "let hr = real(v(vctrl))\nlet hi = imag(v(vctrl))\n"
              f"wrdata {data.name} hr hi\n") if do_ac else ""
-    deck.write_text(head(header, netlist, "small-signal transfer") + f"""Xlpf vdd vss vbn iin vctrl vss vss vss lpf
-Rbig iin nset {RBIG:.3e}
+    deck.write_text(head(header, netlist, "small-signal transfer", code) + LPF_QUIET + f"""Rbig iin nset {RBIG:.3e}
 Vset nset vss {vset:.6f}
 Iac vss iin dc 0 ac 1
 .control
@@ -150,20 +161,20 @@ print v(vctrl) v(iin)
     return vop, leak, f, h
 
 
-def mid_point(work, header, netlist, vtie):
+def mid_point(work, header, netlist, code, vtie, vmid):
     """Source voltage behind Rbig that puts v(iin) at vtie (the tied iin voltage that gave
-    vctrl = 0.40 V): the current leaking out of iin drops a voltage on Rbig, so the source is
+    vctrl = vmid): the current leaking out of iin drops a voltage on Rbig, so the source is
     corrected from the operating point, at most four times."""
     vset = vtie
     for i in range(4):
-        vop, viin, _ = ac(work, header, netlist, vset, tag=f"op{i}", do_ac=False)
-        if abs(vop - VMID) < 1e-3:
+        vop, viin, _ = ac(work, header, netlist, code, vset, tag=f"op{i}", do_ac=False)
+        if abs(vop - vmid) < 1e-3:
             return vset
         vset += vtie - viin
     return vset
 
 
-def forcing(work, header, netlist, vdd):
+def forcing(work, header, netlist, vdd, code):
     tw, tr, edge = 80e-9, 60e-9, 20e-12
     t1 = 5e-9
     seq = [("fhi", t1), ("flo", t1 + tw), ("fmid", t1 + 2 * tw)]
@@ -174,8 +185,7 @@ def forcing(work, header, netlist, vdd):
                    f"{t0 + tw - edge:.4e} {vdd:.6f} {t0 + tw:.4e} 0)")
     deck = work / "force.sp"
     data = work / "force.dat"
-    deck.write_text(head(header, netlist, "forcing") + f"""Xlpf vdd vss vbn iin vctrl fmid flo fhi lpf
-Rbig iin vss {RBIG:.3e}
+    deck.write_text(head(header, netlist, "forcing", code) + LPF_FORCED + f"""Rbig iin vss {RBIG:.3e}
 """ + "\n".join(src) + f"""
 .control
 set num_threads=1
@@ -206,6 +216,32 @@ quit
     return levels, max(settle), drift
 
 
+def measure(work, header, netlist, vdd, code):
+    """Every figure of the filter with the trim bits at `code` (steps 1 to 4 above)."""
+    levels, tset, drift = forcing(work, header, netlist, vdd, code)
+    vmid = levels["fmid"]
+    vmin, vmax, gmin, gmax, gforced, vset = reach(work, header, netlist, vdd, code, vmid,
+                                                  levels["flo"], levels["fhi"])
+    vset = mid_point(work, header, netlist, code, vset, vmid)
+    vop, leak, f, h = ac(work, header, netlist, code, vset)
+    if abs(vop - vmid) > 5e-3:
+        raise RuntimeError(f"ac operating point vctrl = {vop:.4f} V, not within 5 mV of {vmid:.4f}")
+    p, k, resid = poles.fit_three_poles(f, h)
+    if resid > MAX_RESIDUAL:
+        raise RuntimeError(f"the three-pole fit does not describe the response in its band "
+                           f"(rms relative residual {resid:.3f} > {MAX_RESIDUAL})")
+    err, e0, ep = poles.pole_error_pct(p)
+    p0, pa, _ = poles.split_poles(p)
+    out = dict(pole_error_pct=err, pair_error_pct=ep, integrator_error_pct=e0, fit_residual=resid,
+               vctrl_min_v=vmin, vctrl_max_v=vmax, follower_gain_min=gmin, follower_gain_max=gmax,
+               follower_gain_forced_min=gforced, mid_vctrl_v=vop, iin_leak_pa=leak * 1e12,
+               force_hi_v=levels["fhi"], force_lo_v=levels["flo"], force_mid_v=levels["fmid"],
+               force_settle_ns=tset * 1e9, release_drift_mv=drift * 1e3)
+    if not np.all(np.isfinite(list(out.values()))):
+        raise RuntimeError("a figure is not finite")
+    return out, p0, pa, k
+
+
 def main():
     header = env("SIGNOFF_HEADER")
     netlist = env("SIGNOFF_NETLIST")
@@ -213,45 +249,28 @@ def main():
     vdd = float(env("SIGNOFF_VDD"))
     work.mkdir(parents=True, exist_ok=True)
     try:
-        spice.check_cells(Path(netlist), ["lpf", "bias"])
-        vmin, vmax, gmin, gmax, vset = reach(work, header, netlist, vdd)
-        vset = mid_point(work, header, netlist, vset)
-        vop, leak, f, h = ac(work, header, netlist, vset)
-        if abs(vop - VMID) > 5e-3:
-            raise RuntimeError(f"ac operating point vctrl = {vop:.4f} V, not within 5 mV of {VMID}")
-        p, k, resid = poles.fit_three_poles(f, h)
-        if resid > MAX_RESIDUAL:
-            raise RuntimeError(f"the three-pole fit does not describe the response in its band "
-                               f"(rms relative residual {resid:.3f} > {MAX_RESIDUAL})")
-        err, e0, ep = poles.pole_error_pct(p)
-        p0, pa, pb = poles.split_poles(p)
-        levels, tset, drift = forcing(work, header, netlist, vdd)
-        vals = [vmin, vmax, gmin, err, e0, ep, resid, tset, drift] + list(levels.values())
-        if not np.all(np.isfinite(vals)):
-            raise RuntimeError("a figure is not finite")
+        spice.check_cells(Path(netlist), ["lpf", "bias", "rc_cal"])
+        code = rccal.run_calibration(work / "rccal", header, netlist, vdd)
+        steps = code.steps
+        out, p0, pa, k = measure(work, header, netlist, vdd, code)
     except (RuntimeError, ValueError, OSError, poles.FitError) as e:
         print(f"filter: FAILED: {e}", file=sys.stderr)
         return 1
+    for s in steps:
+        print(f"filter: calibration step {s['step']}: code {s['code']:2d} -> q = {s['q']} "
+              f"(replica at the decision {s['vcap_v']:.4f} V, threshold {s['vth_v']:.4f} V)"
+              f"{', kept' if s['keep'] else ''}")
     _, ta, _ = poles.target_poles()
     print(f"filter: fitted poles (rad/s): p0 {p0.real:.4e}, pair {pa.real:.5e} +- j{abs(pa.imag):.5e}"
           f" (target {ta.real:.5e} +- j{ta.imag:.5e}); fit band "
           f"{poles.FIT_FMIN:.0e} to {poles.FIT_FMAX:.0e} Hz")
     print(f"filter: gain k/wc^3 {k / poles.WC ** 3:.5e} ohm (target {4.2144 / 2e-5:.5e})")
-    print(f"pole_error_pct = {err:.4f}")
-    print(f"pair_error_pct = {ep:.4f}")
-    print(f"integrator_error_pct = {e0:.5f}")
-    print(f"fit_residual = {resid:.5f}")
-    print(f"vctrl_min_v = {vmin:.4f}")
-    print(f"vctrl_max_v = {vmax:.4f}")
-    print(f"follower_gain_min = {gmin:.4f}")
-    print(f"follower_gain_max = {gmax:.4f}")
-    print(f"mid_vctrl_v = {vop:.4f}")
-    print(f"iin_leak_pa = {leak * 1e12:.2f}")
-    print(f"force_hi_v = {levels['fhi']:.4f}")
-    print(f"force_lo_v = {levels['flo']:.4f}")
-    print(f"force_mid_v = {levels['fmid']:.4f}")
-    print(f"force_settle_ns = {tset * 1e9:.2f}")
-    print(f"release_drift_mv = {drift * 1e3:.3f}")
+    print(f"rtrim_code = {code}")
+    fmt = dict(pole_error_pct=".4f", pair_error_pct=".4f", integrator_error_pct=".5f",
+               fit_residual=".5f", iin_leak_pa=".2f", force_settle_ns=".2f",
+               release_drift_mv=".3f")
+    for name, val in out.items():
+        print(f"{name} = {val:{fmt.get(name, '.4f')}}")
     return 0
 
 

@@ -90,14 +90,37 @@
 * x0.90) the pole error is about 21 % and 30 % (filter bench: 20.7 % and 30.3 %); no trim of the
 * time constants exists yet (open).
 
-.subckt lpf vdd vss vbn iin vctrl fmid flo fhi
+.subckt lpf vdd vss vbn iin vctrl fmid flo fhi r0 r1 r2 r3 r4
 
 * integrator and Sallen-Key (values from model/filter_design.py, trim with AIM_SHIFT)
-C0 iin vss {459.74f*cscale}
-R1 iin m {132.65k*rscale}
-R2 m p {59.017k*rscale}
+C0 iin vss {449.09f*cscale}
 C1 m vctrl {100f*cscale}
 C2 p vss {50f*cscale}
+* R1 (nominal 113.16 k at code 12): trim array at the iin end, LSB first, then the base to m.
+* Segment i is shorted by a pmos_slvt switch whose gate is bit i (bit 0: on, shorted; bit 1: in).
+R1S0 iin a1 {2.839k*rscale}
+R1S1 a1 a2 {5.160k*rscale}
+R1S2 a2 a3 {9.726k*rscale}
+R1S3 a3 a4 {18.802k*rscale}
+R1S4 a4 a5 {36.921k*rscale}
+R1B a5 m {82.717k*rscale}
+NQA0 iin r0 a1 vdd pmos_slvt nfin=16 l=20n
+NQA1 a1 r1 a2 vdd pmos_slvt nfin=16 l=20n
+NQA2 a2 r2 a3 vdd pmos_slvt nfin=16 l=20n
+NQA3 a3 r3 a4 vdd pmos_slvt nfin=16 l=20n
+NQA4 a4 r4 a5 vdd pmos_slvt nfin=16 l=20n
+* R2 (nominal 64.859 k at code 12): trim array at the m end, LSB first, then the base to p.
+R2S0 m b1 {1.671k*rscale}
+R2S1 b1 b2 {3.010k*rscale}
+R2S2 b2 b3 {5.632k*rscale}
+R2S3 b3 b4 {10.839k*rscale}
+R2S4 b4 b5 {21.226k*rscale}
+R2B b5 p {47.128k*rscale}
+NQB0 m r0 b1 vdd pmos_slvt nfin=24 l=20n
+NQB1 b1 r1 b2 vdd pmos_slvt nfin=24 l=20n
+NQB2 b2 r2 b3 vdd pmos_slvt nfin=24 l=20n
+NQB3 b3 r3 b4 vdd pmos_slvt nfin=24 l=20n
+NQB4 b4 r4 b5 vdd pmos_slvt nfin=24 l=20n
 
 * follower: 5-transistor OTA, unity-gain (output vctrl on the inverting input)
 NT1 tail vbn vss vss nmos_rvt nfin=2 l=40n
@@ -157,6 +180,16 @@ NGG2 x en vctrl vdd pmos_rvt nfin=2 l=20n
 
 * wire loads on the local nets
 Cw_m m vss {cwire}
+Cw_a1 a1 vss {cwire}
+Cw_a2 a2 vss {cwire}
+Cw_a3 a3 vss {cwire}
+Cw_a4 a4 vss {cwire}
+Cw_a5 a5 vss {cwire}
+Cw_b1 b1 vss {cwire}
+Cw_b2 b2 vss {cwire}
+Cw_b3 b3 vss {cwire}
+Cw_b4 b4 vss {cwire}
+Cw_b5 b5 vss {cwire}
 Cw_p p vss {cwire}
 Cw_tail tail vss {cwire}
 Cw_d1 d1 vss {cwire}

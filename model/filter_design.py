@@ -94,28 +94,127 @@ def ideal_values(alpha=ALPHA, wc=WC, c1=C1_CHOICE, c2=C2_CHOICE, root=ROOT):
     return dict(C0=c0, C1=c1, C2=c2, R1=r1, R2=p / r1)
 
 
-def _mna(v, fol, cwire):
-    """G and C matrices of the filter with a behavioural follower.
+# --- time-constant trim (circuits/lpf.sp, circuits/rc_cal.sp) -------------------------------------
+# R1 and R2 are each a fixed base in series with five binary-weighted segments, each shorted by a
+# pmos_slvt switch whose gate is its trim bit (bit 0: gate at vss, switch on, segment shorted; bit 1:
+# gate at vdd, off, segment in). At tt the array is exactly linear: R(code) = R (K0 + code D), a
+# larger code a larger R. Range K0 .. K0 + 31 D = 0.76 .. 1.38 of nominal, nominal (k = 1) at code 12:
+# the needed factor is 1/(rscale cscale) = 0.7905 (ss, ss_cold) .. 1.3072 (ff) (the transistor
+# figures at the corners moved that to 0.7931 and 1.3029), which leaves 3.5 % (low side) and 5.6 %
+# (high side) for the replica's and the follower's own corner spread.
+TRIM_K0 = 0.76
+TRIM_D = 0.02
+TRIM_NOM = 12
+TRIM_BITS = 5
+# Switch sizes (fins) of the R1 and R2 arrays: their on-resistance at tt and 4/7 of vdd is 0.14 of
+# the array's step (R1 11.56 k fin / 32 = 361 ohm against 2.65 k; R2 in the same ratio).
+SW_NFIN_R1 = 32
+# pmos_slvt nfin=1 l=20n as a switch (gate at vss, body at vdd), node at 4/7 of vdd (the forced mid):
+# on-resistance times fins, and the node capacitance (both terminals tied) on and off per fin.
+# Scratch ngspice runs (dc of 1 mV across nfin=10 and 20; ac at 100 MHz), build/scratch, 2026-12-19.
+SWITCH = {
+    "tt": dict(ron_fin=11.56e3, con_fin=0.0612e-15, coff_fin=0.0226e-15),
+    "ss": dict(ron_fin=17.4e3, con_fin=0.0524e-15, coff_fin=0.0211e-15),
+    "ss_cold": dict(ron_fin=15.3e3, con_fin=0.0529e-15, coff_fin=0.0211e-15),
+    "ff": dict(ron_fin=10.8e3, con_fin=0.0740e-15, coff_fin=0.0240e-15),
+}
+CORNERS = {"tt": (1.00, 1.00), "ss": (1.15, 1.10), "ss_cold": (1.15, 1.10), "ff": (0.85, 0.90)}
 
-    Unknowns: v(iin), v(m), v(p), v(vctrl), x (mirror state). Follower output current
-    gm (vp - vo)/2 + gm x/2 - go vo, with (1 + s/wm) x = vp - vo: half the pair's signal reaches the
-    output directly, half through the PMOS mirror's pole."""
-    g1, g2 = 1 / v["R1"], 1 / v["R2"]
-    gm, go, wm = fol["gm"], fol["go"], fol["wm"]
-    n = 5
+
+def trim_k(code):
+    """Trim factor of R1 and R2 at a code (at tt; linear in the code)."""
+    return TRIM_K0 + TRIM_D * code
+
+
+def array_values(rnom, nfin, ron_fin=None):
+    """Written values (at rscale = 1) of a trimmed resistor: (base, [seg0..seg4]).
+
+    With the switch's on-resistance Ron = ron_fin / nfin (tt), a shorted segment is seg || Ron; the
+    segments are sized so that opening switch i adds exactly 2^i D rnom (seg^2 / (seg + Ron) =
+    2^i D rnom), and the base so that code 0 gives K0 rnom: R(code) = rnom (K0 + code D) at tt."""
+    ron = (SWITCH["tt"]["ron_fin"] if ron_fin is None else ron_fin) / nfin
+    segs = []
+    for i in range(TRIM_BITS):
+        a = TRIM_D * rnom * 2 ** i
+        segs.append((a + np.sqrt(a * a + 4 * a * ron)) / 2)
+    base = rnom * TRIM_K0 - sum(s * ron / (s + ron) for s in segs)
+    if base <= 0:
+        raise ValueError("switch on-resistance too large for the base")
+    return base, segs
+
+
+def _build(elems, nodes):
+    """G and C from element tuples ('R'|'C', a, b, value); node '0' is ground."""
+    idx = {n: i for i, n in enumerate(nodes)}
+    n = len(nodes)
     G = np.zeros((n, n))
     C = np.zeros((n, n))
-    I, M, P, O, X = range(n)
-    # R1 iin-m, R2 m-p
-    for a, b, g in ((I, M, g1), (M, P, g2)):
-        G[a, a] += g; G[b, b] += g; G[a, b] -= g; G[b, a] -= g
-    # capacitors: C0 iin-0, C2 p-0, C1 m-vctrl, wires on m and p, follower cin at p, cout at vctrl
-    C[I, I] += v["C0"]
-    C[P, P] += v["C2"] + cwire + fol["cin"]
-    C[M, M] += cwire
-    C[O, O] += fol["cout"]
-    c1 = v["C1"]
-    C[M, M] += c1; C[O, O] += c1; C[M, O] -= c1; C[O, M] -= c1
+    for kind, a, b, val in elems:
+        M, y = (G, 1.0 / val) if kind == "R" else (C, val)
+        ia, ib = idx.get(a), idx.get(b)
+        if ia is not None:
+            M[ia, ia] += y
+        if ib is not None:
+            M[ib, ib] += y
+        if ia is not None and ib is not None:
+            M[ia, ib] -= y
+            M[ib, ia] -= y
+    return G, C, idx
+
+
+def _trimmed_chain(name, a, b, rnom, nfin, code, corner, rs, cwire, msb_first=False):
+    """Elements of a trimmed resistor from a (array end) to b: five segments with their switches
+    (LSB next to a, or MSB next to a), then the base. Returns (elements, internal nodes)."""
+    sw = SWITCH[corner]
+    base, segs = array_values(rnom, nfin)
+    ron = sw["ron_fin"] / nfin
+    elems, nodes = [], []
+    prev = a
+    order = range(TRIM_BITS - 1, -1, -1) if msb_first else range(TRIM_BITS)
+    for j, i in enumerate(order):
+        nxt = f"{name}{j + 1}"
+        nodes.append(nxt)
+        elems.append(("R", prev, nxt, segs[i] * rs))
+        on = not (code >> i) & 1
+        if on:
+            elems.append(("R", prev, nxt, ron))
+        c = (sw["con_fin"] if on else sw["coff_fin"]) * nfin / 2
+        elems += [("C", prev, "0", c), ("C", nxt, "0", c), ("C", nxt, "0", cwire)]
+        prev = nxt
+    elems.append(("R", prev, b, base * rs))
+    return elems, nodes
+
+
+def _mna(v, fol, cwire, code=None, corner="tt"):
+    """G and C matrices of the filter with a behavioural follower.
+
+    Unknowns: v(iin), v(m), v(p), v(vctrl), x (mirror state), then the trim arrays' inner nodes.
+    Follower output current gm (vp - vo)/2 + gm x/2 - go vo, with (1 + s/wm) x = vp - vo: half the
+    pair's signal reaches the output directly, half through the PMOS mirror's pole.
+    v without 'nfin1' is the untrimmed filter (plain R1, R2); with it, R1 and R2 are trimmed
+    resistors (array at the iin end of R1 and at the m end of R2) at `code` (default TRIM_NOM), and
+    the passives take the corner's rscale and cscale."""
+    rs, cs = CORNERS[corner]
+    elems = []
+    inner = []
+    if "nfin1" in v:
+        code = TRIM_NOM if code is None else code
+        ends1 = ("iin", "m") if v.get("r1_end", "iin") == "iin" else ("m", "iin")
+        ends2 = ("m", "p") if v.get("r2_end", "m") == "m" else ("p", "m")
+        msb = v.get("msb_first", False)
+        e, n = _trimmed_chain("a", *ends1, v["R1"], v["nfin1"], code, corner, rs, cwire, msb)
+        elems += e; inner += n
+        e, n = _trimmed_chain("b", *ends2, v["R2"], v["nfin2"], code, corner, rs, cwire, msb)
+        elems += e; inner += n
+    else:
+        elems += [("R", "iin", "m", v["R1"] * rs), ("R", "m", "p", v["R2"] * rs)]
+    elems += [("C", "iin", "0", v["C0"] * cs), ("C", "p", "0", v["C2"] * cs + cwire + fol["cin"]),
+              ("C", "m", "0", cwire), ("C", "vctrl", "0", fol["cout"]),
+              ("C", "m", "vctrl", v["C1"] * cs)]
+    nodes = ["iin", "m", "p", "vctrl", "x"] + inner
+    G, C, idx = _build(elems, nodes)
+    gm, go, wm = fol["gm"], fol["go"], fol["wm"]
+    P, O, X = idx["p"], idx["vctrl"], idx["x"]
     # follower: KCL at vctrl, current leaving = -(gm/2 (vp - vo) + gm/2 x - go vo)
     G[O, P] -= gm / 2; G[O, O] += gm / 2 + go; G[O, X] -= gm / 2
     # mirror state: x + (s/wm) x - vp + vo = 0
@@ -123,24 +222,24 @@ def _mna(v, fol, cwire):
     return G, C
 
 
-def network_poles(v, fol=FOLLOWER_TT, cwire=CWIRE):
+def network_poles(v, fol=FOLLOWER_TT, cwire=CWIRE, code=None, corner="tt"):
     """All finite poles of the network, sorted by magnitude."""
-    G, C = _mna(v, fol, cwire)
+    G, C = _mna(v, fol, cwire, code, corner)
     ev = scipy.linalg.eig(G, -C, right=False)
     ev = ev[np.isfinite(ev)]
     return ev[np.argsort(np.abs(ev))]
 
 
-def network_response(v, f, fol=FOLLOWER_TT, cwire=CWIRE):
+def network_response(v, f, fol=FOLLOWER_TT, cwire=CWIRE, code=None, corner="tt"):
     """vctrl / iin (ohm) at frequencies f."""
-    G, C = _mna(v, fol, cwire)
+    G, C = _mna(v, fol, cwire, code, corner)
     b = np.zeros(G.shape[0]); b[0] = 1.0
     return np.array([np.linalg.solve(G + 2j * np.pi * fi * C, b)[3] for fi in np.atleast_1d(f)])
 
 
-def dominant(v, fol=FOLLOWER_TT, cwire=CWIRE):
+def dominant(v, fol=FOLLOWER_TT, cwire=CWIRE, code=None, corner="tt"):
     """The integrator's pole and the complex pair (upper half first)."""
-    ev = network_poles(v, fol, cwire)
+    ev = network_poles(v, fol, cwire, code, corner)
     p0 = ev[0]
     pair = [e for e in ev[1:] if e.imag > 0]
     pair = min(pair, key=abs)
@@ -153,25 +252,30 @@ def pole_error_pct(p0, pair, wc=WC, alpha=ALPHA):
     return max(100 * abs(pair - pt) / abs(pt), 100 * abs(p0) / wc)
 
 
-def fitted_dominant(v, fol=None, cwire=CWIRE):
+def fitted_dominant(v, fol=None, cwire=CWIRE, code=None, corner="tt"):
     """The poles that the filter bench's fit (benches/lib/poles.py, same band) finds in the model."""
     fol = FOLLOWER_TT if fol is None else fol
     f = np.logspace(np.log10(poles.FIT_FMIN), np.log10(poles.FIT_FMAX), 61)
-    p, _, resid = poles.fit_three_poles(f, network_response(v, f, fol, cwire))
+    p, _, resid = poles.fit_three_poles(f, network_response(v, f, fol, cwire, code, corner))
     p0, pa, _ = poles.split_poles(p)
     return p0, pa, resid
 
 
 def trim(alpha=ALPHA, wc=WC, fol=None, cwire=CWIRE, c1=C1_CHOICE, c2=C2_CHOICE, root=ROOT,
-         aim_shift=0j, fitted=True):
+         aim_shift=0j, fitted=True, arrays=None):
     """C0, R1, R2 such that the real network's complex pair and its gain A/(s Ctot) meet the target.
 
     fitted=True aims the pair that the bench's three-pole fit finds (the follower's output
     resistance puts a complex zero pair a few times above the biquad, which the fit absorbs);
     fitted=False aims the network's eigenvalue. aim_shift (rad/s) is subtracted from the aim: the
-    measured offset between the transistor bench and this model, for the final trim."""
+    measured offset between the transistor bench and this model, for the final trim.
+    arrays = dict(nfin1=.., nfin2=..): R1 and R2 are trimmed resistors, solved at code TRIM_NOM
+    (tt), their switches' on-resistance and capacitance included; R1 and R2 are then the
+    nominal values (k = 1) of the trim law."""
     fol = FOLLOWER_TT if fol is None else fol
     v0 = ideal_values(alpha, wc, c1, c2, root)
+    if arrays:
+        v0 = dict(v0, **arrays)
     k, a1, a0, pt = target(alpha, wc)
     ct = a0 / k
     aim = pt[1] - aim_shift

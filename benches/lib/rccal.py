@@ -1,0 +1,134 @@
+"""The filter's time-constant calibration as the chip runs it: a 5-bit SAR on the replica `rc_cal`.
+
+The sequencer (rtl/rotrak_ctrl.sv) raises cal_en and then, MSB first, sets the next bit of rtrim,
+waits two or more reference cycles and keeps the bit if cal_q = 1 ("the replica's time constant is
+shorter than its target: a larger code is needed"). Here each step is one short transistor
+transient of rc_cal alone (the cell from $SIGNOFF_NETLIST, the corner from $SIGNOFF_HEADER) with the
+candidate code on r0..r4, en = vdd and an ideal 250 MHz reference (edges 20 ps, low at t = 0, first
+rising edge at 2 ns): the first rising edge decides on the replica as the operating point left it
+(charged, the code change in the chip), the next two on full reference cycles with the candidate
+code, as the logic's two-cycle wait does; q is read 1 ns after the third rising edge (10 ns), where
+the interface says it is valid. The replica's voltage and the threshold just before that edge are
+recorded too. Nothing here reads rscale or cscale: the corner reaches the decision only through the
+netlist's devices.
+
+Cost: five transients of 11.5 ns of a 30-device cell, a few seconds each.
+
+    code = run_calibration(work_dir, header, netlist, vdd)   # an int; code.steps holds the record
+"""
+from pathlib import Path
+
+import numpy as np
+
+from . import spice
+
+TREF = 4e-9
+EDGE = 20e-12
+T_FIRST_RISE = 2e-9
+N_RISES = 3                       # the decision read is the one at the third rising edge
+T_READ_AFTER = 1e-9               # q is read this long after that edge
+TSTEP_MAX = 2e-12
+BITS = 5
+
+
+class Calibration(int):
+    """The calibrated code (an int) with the record of its SAR steps in .steps."""
+
+    def __new__(cls, code, steps):
+        obj = int.__new__(cls, code)
+        obj.steps = steps
+        return obj
+
+
+def decision_time():
+    return T_FIRST_RISE + (N_RISES - 1) * TREF
+
+
+def deck_text(header, netlist, vdd, code, data_name):
+    """One SAR step's deck: rc_cal with `code`, en = vdd, the reference from t = 0."""
+    tstop = decision_time() + T_READ_AFTER + 0.5e-9
+    bits = "".join(f"Vr{i} r{i} 0 {vdd * ((code >> i) & 1):.6f}\n" for i in range(BITS))
+    # PULSE(v1 v2 delay rise fall width period): low until T_FIRST_RISE
+    high = TREF / 2 - EDGE
+    return f"""* rc_cal SAR step, code {code}
+.include {header}
+.include {netlist}
+Vdd vdd 0 {vdd:.6f}
+Ven en 0 {vdd:.6f}
+Vref ref 0 PULSE(0 {vdd:.6f} {T_FIRST_RISE - EDGE / 2:.4e} {EDGE:.3e} {EDGE:.3e} {high:.4e} {TREF:.4e})
+{bits}Xrc vdd 0 vbn en ref r0 r1 r2 r3 r4 q rc_cal
+Rvbn vbn 0 1e6
+.control
+set num_threads=1
+set wr_singlescale
+option method=trap
+tran 1p {tstop:.4e} 0 {TSTEP_MAX:.3e}
+wrdata {data_name} v(q) v(xrc.c) v(xrc.vth) v(ref)
+quit
+.endc
+.end
+"""
+
+
+def read_step(path):
+    rows = []
+    for ln in Path(path).read_text().splitlines():
+        parts = ln.split()
+        if len(parts) != 5:
+            continue
+        try:
+            rows.append([float(x) for x in parts])
+        except ValueError:
+            continue
+    if not rows:
+        raise spice.SimError(f"no data in {path}")
+    d = np.array(rows)
+    return d[:, 0], d[:, 1], d[:, 2], d[:, 3]
+
+
+def step(work_dir, header, netlist, vdd, code, tag):
+    """Run one SAR step; return (q, vcap before the decision edge, vth there)."""
+    work = Path(work_dir)
+    work.mkdir(parents=True, exist_ok=True)
+    deck = work / f"{tag}.sp"
+    data = f"{tag}.dat"
+    deck.write_text(deck_text(header, netlist, vdd, code, data))
+    spice.run(str(deck))
+    t, q, vc, vth = read_step(work / data)
+    td = decision_time()
+    tread = td + T_READ_AFTER
+    spice.check_reached(t, tread + 0.5e-9, f"rc_cal step {tag}")
+    qv = float(np.interp(tread, t, q))
+    if 0.2 * vdd < qv < 0.8 * vdd:
+        raise spice.SimError(f"rc_cal step {tag}: q = {qv:.3f} V is not a logic level at {tread:.3e} s")
+    tb = td - EDGE
+    return int(qv > vdd / 2), float(np.interp(tb, t, vc)), float(np.interp(tb, t, vth))
+
+
+def sar(decide, bits=BITS):
+    """The sequencer's SAR, MSB first: for each bit set it on the code found so far, ask
+    decide(code) -> (q, info), keep the bit if q = 1. Returns (code, steps); each step is a dict
+    with step, code (the trial), q, keep and the entries of info. Pure: decide does the work."""
+    code = 0
+    steps = []
+    for n, bit in enumerate(range(bits - 1, -1, -1)):
+        trial = code | (1 << bit)
+        q, info = decide(trial, n)
+        if q not in (0, 1):
+            raise ValueError(f"decision {q!r} is not 0 or 1")
+        if q:
+            code = trial
+        steps.append(dict(step=n, code=trial, q=int(q), keep=bool(q), **info))
+    return code, steps
+
+
+def run_calibration(work_dir, header, netlist, vdd):
+    """The 5-bit SAR on rc_cal at the corner of header and netlist (one transient a step).
+
+    Returns the code (a Calibration, i.e. an int with .steps: one dict per step with step, code,
+    q, keep, vcap_v, vth_v)."""
+    def decide(trial, n):
+        q, vcap, vth = step(work_dir, header, netlist, vdd, trial, f"sar{n}_code{trial}")
+        return q, dict(vcap_v=vcap, vth_v=vth)
+    code, steps = sar(decide)
+    return Calibration(code, steps)
