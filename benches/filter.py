@@ -12,7 +12,9 @@ cscale: it stands in for gate load, not for a written capacitor).
 0. Trim: the calibration as the chip runs it (benches/lib/rccal.py: a 5-bit SAR on the replica
    `rc_cal` against the 250 MHz reference, one short transistor transient a step; it never reads
    rscale or cscale). Its code drives lpf's trim bits r0..r4 (DC levels vss / vdd) in every run
-   below. Prints rtrim_code and the decision of each step.
+   below. Prints rtrim_code and the decision of each step; then rc_cal's supply current with
+   en = 0 (rc_cal_off_static_na with the reference held low, rc_cal_off_running_ua with it
+   running: the comparator's clock only).
 1. Forcing: transient from vctrl at its low end (iin through 1 GOhm to vss); fhi, then flo, then
    fmid for 80 ns each (edges 20 ps), then released for 60 ns. Prints the forced levels, the longest
    time to settle within 1 % of each level, and the largest move of vctrl in the 20 ns after
@@ -253,12 +255,15 @@ def main():
         code = rccal.run_calibration(work / "rccal", header, netlist, vdd)
         steps = code.steps
         out, p0, pa, k = measure(work, header, netlist, vdd, code)
+        # rc_cal with en = 0: held reference (static current) and running reference
+        off_static = rccal.supply_current(work / "rccal", header, netlist, vdd, 0, 0, code)
+        off_run = rccal.supply_current(work / "rccal", header, netlist, vdd, 0, "run", code)
     except (RuntimeError, ValueError, OSError, poles.FitError) as e:
         print(f"filter: FAILED: {e}", file=sys.stderr)
         return 1
     for s in steps:
         print(f"filter: calibration step {s['step']}: code {s['code']:2d} -> q = {s['q']} "
-              f"(replica at the decision {s['vcap_v']:.4f} V, threshold {s['vth_v']:.4f} V)"
+              f"(replica {s['vcap_v']:.4f} V, threshold {s['vth_v']:.4f} V at the deciding edge)"
               f"{', kept' if s['keep'] else ''}")
     _, ta, _ = poles.target_poles()
     print(f"filter: fitted poles (rad/s): p0 {p0.real:.4e}, pair {pa.real:.5e} +- j{abs(pa.imag):.5e}"
@@ -271,6 +276,8 @@ def main():
                release_drift_mv=".3f")
     for name, val in out.items():
         print(f"{name} = {val:{fmt.get(name, '.4f')}}")
+    print(f"rc_cal_off_static_na = {off_static * 1e9:.2f}")
+    print(f"rc_cal_off_running_ua = {off_run * 1e6:.4f}")
     return 0
 
 

@@ -30,7 +30,8 @@ CR c vss {58.13f*cscale}
 RDL ref rs {50k*rscale}
 CDL rs vss {10f*cscale}
 NDL c rs nd vss nmos_lvt nfin=12 l=20n
-NDS nd ref vss vss nmos_lvt nfin=12 l=20n
+NDS nd ref nd2 vss nmos_lvt nfin=12 l=20n
+NDE nd2 en vss vss nmos_lvt nfin=12 l=20n
 
 * threshold: half of vdd (the supply cancels), foot switch on en; CTH matches CR against kickback
 RTA vdd vth {50k*rscale}
@@ -39,8 +40,7 @@ NTF nf en vss vss nmos_slvt nfin=16 l=20n
 CTH vth vss {58.13f*cscale}
 
 * comparator: StrongARM latch clocked by ref (evaluates while ref is high)
-NCT tail ref ne vss nmos_slvt nfin=8 l=20n
-NCE ne en vss vss nmos_slvt nfin=16 l=20n
+NCT tail ref vss vss nmos_slvt nfin=8 l=20n
 NCA xa c tail vss nmos_slvt nfin=16 l=20n
 NCB xb vth tail vss nmos_slvt nfin=16 l=20n
 NCL1 oa ob xa vss nmos_slvt nfin=4 l=20n
@@ -77,11 +77,11 @@ Cw_e4 e4 vss {cwire}
 Cw_e5 e5 vss {cwire}
 Cw_c c vss {cwire}
 Cw_nd nd vss {cwire}
+Cw_nd2 nd2 vss {cwire}
 Cw_rs rs vss {cwire}
 Cw_vth vth vss {cwire}
 Cw_nf nf vss {cwire}
 Cw_tail tail vss {cwire}
-Cw_ne ne vss {cwire}
 Cw_xa xa vss {cwire}
 Cw_xb xb vss {cwire}
 Cw_oa oa vss {cwire}

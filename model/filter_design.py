@@ -106,9 +106,11 @@ TRIM_K0 = 0.76
 TRIM_D = 0.02
 TRIM_NOM = 12
 TRIM_BITS = 5
-# Switch sizes (fins) of the R1 and R2 arrays: their on-resistance at tt and 4/7 of vdd is 0.14 of
-# the array's step (R1 11.56 k fin / 32 = 361 ohm against 2.65 k; R2 in the same ratio).
-SW_NFIN_R1 = 32
+# Switch sizes (fins) of the R1 and R2 arrays (see circuits/lpf.sp for the choice): at tt and 4/7 of
+# vdd the on-resistance is 11.56 k fin / 16 = 723 ohm in R1 (0.32 of its 2.26 k step) and
+# 11.56 k fin / 24 = 482 ohm in R2 (0.37 of its 1.30 k step); their channel capacitance (0.06 fF a
+# fin when on, 0.023 when off) is what the trim below solves around.
+ARRAYS = dict(nfin1=16, nfin2=24, r1_end="iin", r2_end="m", msb_first=False)
 # pmos_slvt nfin=1 l=20n as a switch (gate at vss, body at vdd), node at 4/7 of vdd (the forced mid):
 # on-resistance times fins, and the node capacitance (both terminals tied) on and off per fin.
 # Scratch ngspice runs (dc of 1 mV across nfin=10 and 20; ac at 100 MHz), build/scratch, 2026-12-19.
@@ -141,6 +143,61 @@ def array_values(rnom, nfin, ron_fin=None):
     if base <= 0:
         raise ValueError("switch on-resistance too large for the base")
     return base, segs
+
+
+# --- the replica rc_cal (circuits/rc_cal.sp) -------------------------------------------------------
+# A capacitor CR charged from vdd through a trimmed resistor of the same law (array at the vdd end,
+# behind the head switch NPH) during the reference's low half; a StrongARM compares it with vdd/2
+# at the rising edge. The SAR ends on the largest code whose replica crosses vdd/2 within Tref/2,
+# so the tt design puts that boundary between codes 12 and 13 (REP_CENTER): the nominal code 12 is
+# then chosen with room on both sides.
+REP_BETA = 0.5                    # threshold RTB / (RTA + RTB)
+REP_CENTER = TRIM_NOM + 0.5       # design boundary at tt
+REP_C_DESIGN = 60e-15             # capacitor the resistor is derived for
+REP_CPAR = 1.5e-15                # estimate: comparator input, discharge drain, wire on c
+REP_NFIN = 52                     # array switches (fins)
+# pmos_slvt on-resistance x fins at the replica's array nodes (about vdd - 0.08 V: the array sits
+# at the vdd end; same scratch runs as SWITCH): tt 0.62 V, ss and ss_cold 0.59 V, ff 0.65 V.
+REP_RON_FIN = {"tt": 7.1e3, "ss": 10.67e3, "ss_cold": 8.79e3, "ff": 5.39e3}
+REP_HEAD_RON = {"tt": 222.0, "ss": 334.0, "ss_cold": 290.0, "ff": 166.0}   # NPH pmos_lvt nfin=32
+# Tune of CR at tt (one iteration, transistor runs of rc_cal alone, build/scratch, 2026-12-19):
+# with CR = 58.8 fF the SAR boundary (found by scaling CR until q flips at code 12) fell at code
+# 11.78; CR = 58.8 fF x k(11.78) / k(12.35) = 58.13 fF aims it at 12.35, a little below the design
+# centre, because the corners' boundaries sat about 0.3 code above their filters' optimum + 0.5
+# (the filter bench's own figures at codes 1, 2, 3 (ss, ss_cold) and 27, 28 (ff)). Measured with
+# 58.13 fF: tt 12.28, ss 2.12, ss_cold 2.32, ff 27.53.
+REP_C = 58.13e-15
+
+
+def rc_cal_values():
+    """The replica's nominal resistance (k = 1) and its written array: (R, base, segments)."""
+    tau = (TREF / 2) / np.log(1 / (1 - REP_BETA))
+    r = tau / (REP_C_DESIGN + REP_CPAR) / trim_k(REP_CENTER)
+    base, segs = array_values(r, REP_NFIN, REP_RON_FIN["tt"])
+    return r, base, segs
+
+
+def replica_tau(code, corner, c=REP_C):
+    """The replica's time constant in this model: its trimmed resistance with the switches' and the
+    head switch's on-resistance at the corner, times CR cscale + REP_CPAR."""
+    rs, cs = CORNERS[corner]
+    _, base, segs = rc_cal_values()
+    ron = REP_RON_FIN[corner] / REP_NFIN
+    r = base * rs + REP_HEAD_RON[corner]
+    for i, sg in enumerate(segs):
+        sg *= rs
+        r += sg if (code >> i) & 1 else sg * ron / (sg + ron)
+    return r * (c * cs + REP_CPAR)
+
+
+def replica_code(corner, c=REP_C):
+    """The code the SAR finds in this model: the largest whose replica time constant is below that
+    of the tt design boundary (the comparator ideal, delays left out)."""
+    lo = replica_tau(int(REP_CENTER), "tt", c)
+    hi = replica_tau(int(REP_CENTER) + 1, "tt", c)
+    target = np.sqrt(lo * hi)
+    codes = [cd for cd in range(2 ** TRIM_BITS) if replica_tau(cd, corner, c) < target]
+    return max(codes) if codes else 0
 
 
 def _build(elems, nodes):
@@ -185,15 +242,12 @@ def _trimmed_chain(name, a, b, rnom, nfin, code, corner, rs, cwire, msb_first=Fa
     return elems, nodes
 
 
-def _mna(v, fol, cwire, code=None, corner="tt"):
-    """G and C matrices of the filter with a behavioural follower.
+def _netlist(v, fol, cwire, code=None, corner="tt"):
+    """Element tuples and node names of the filter (without the follower's controlled source).
 
-    Unknowns: v(iin), v(m), v(p), v(vctrl), x (mirror state), then the trim arrays' inner nodes.
-    Follower output current gm (vp - vo)/2 + gm x/2 - go vo, with (1 + s/wm) x = vp - vo: half the
-    pair's signal reaches the output directly, half through the PMOS mirror's pole.
     v without 'nfin1' is the untrimmed filter (plain R1, R2); with it, R1 and R2 are trimmed
-    resistors (array at the iin end of R1 and at the m end of R2) at `code` (default TRIM_NOM), and
-    the passives take the corner's rscale and cscale."""
+    resistors (array at the iin end of R1 and at the m end of R2, or as v's r1_end, r2_end say)
+    at `code` (default TRIM_NOM), and the passives take the corner's rscale and cscale."""
     rs, cs = CORNERS[corner]
     elems = []
     inner = []
@@ -211,7 +265,16 @@ def _mna(v, fol, cwire, code=None, corner="tt"):
     elems += [("C", "iin", "0", v["C0"] * cs), ("C", "p", "0", v["C2"] * cs + cwire + fol["cin"]),
               ("C", "m", "0", cwire), ("C", "vctrl", "0", fol["cout"]),
               ("C", "m", "vctrl", v["C1"] * cs)]
-    nodes = ["iin", "m", "p", "vctrl", "x"] + inner
+    return elems, ["iin", "m", "p", "vctrl", "x"] + inner
+
+
+def _mna(v, fol, cwire, code=None, corner="tt"):
+    """G and C matrices of the filter with a behavioural follower.
+
+    Unknowns: v(iin), v(m), v(p), v(vctrl), x (mirror state), then the trim arrays' inner nodes.
+    Follower output current gm (vp - vo)/2 + gm x/2 - go vo, with (1 + s/wm) x = vp - vo: half the
+    pair's signal reaches the output directly, half through the PMOS mirror's pole."""
+    elems, nodes = _netlist(v, fol, cwire, code, corner)
     G, C, idx = _build(elems, nodes)
     gm, go, wm = fol["gm"], fol["go"], fol["wm"]
     P, O, X = idx["p"], idx["vctrl"], idx["x"]
@@ -297,16 +360,26 @@ def trim(alpha=ALPHA, wc=WC, fol=None, cwire=CWIRE, c1=C1_CHOICE, c2=C2_CHOICE, 
     return dict(v0, C0=v0["C0"] * x[0], R1=v0["R1"] * x[1], R2=v0["R2"] * x[2])
 
 
-def vctrl_noise_rms(v, f1=1e6, f2=100e6, fol=FOLLOWER_TT, cwire=CWIRE, n=400):
-    """rms noise on vctrl from R1 and R2 (thermal, 25 C), integrated f1..f2."""
-    G, C = _mna(v, fol, cwire)
+def vctrl_noise_rms(v, f1=1e6, f2=100e6, fol=FOLLOWER_TT, cwire=CWIRE, n=400, code=None,
+                    corner="tt"):
+    """rms noise on vctrl from every resistor of the network (R1, R2, their trim segments and the
+    switches' on-resistance; thermal, 25 C), integrated f1..f2."""
+    G, C = _mna(v, fol, cwire, code, corner)
+    elems, nodes = _netlist(v, fol, cwire, code, corner)
+    idx = {nm: i for i, nm in enumerate(nodes)}
     f = np.logspace(np.log10(f1), np.log10(f2), n)
     psd = np.zeros_like(f)
-    for a, b, r in ((0, 1, v["R1"]), (1, 2, v["R2"])):
-        for i, fi in enumerate(f):
+    for i, fi in enumerate(f):
+        Y = G + 2j * np.pi * fi * C
+        for kind, a, b, r in elems:
+            if kind != "R":
+                continue
             rhs = np.zeros(G.shape[0], complex)
-            rhs[a] -= 1 / r; rhs[b] += 1 / r        # unit series voltage -> Norton pair
-            psd[i] += 4 * KT * r * abs(np.linalg.solve(G + 2j * np.pi * fi * C, rhs)[3]) ** 2
+            if a in idx:
+                rhs[idx[a]] += 1.0
+            if b in idx:
+                rhs[idx[b]] -= 1.0
+            psd[i] += 4 * KT / r * abs(np.linalg.solve(Y, rhs)[3]) ** 2
     return float(np.sqrt(np.trapezoid(psd, f)))
 
 
@@ -346,8 +419,31 @@ def sampling_effect(tref=TREF, wc=WC, pade_order=5):
 
 def spice_lines(v):
     """Element values as written in circuits/lpf.sp."""
-    return (f"C0 {v['C0']*1e15:.2f}f  C1 {v['C1']*1e15:.2f}f  C2 {v['C2']*1e15:.2f}f  "
-            f"R1 {v['R1']/1e3:.3f}k  R2 {v['R2']/1e3:.3f}k")
+    out = (f"C0 {v['C0']*1e15:.2f}f  C1 {v['C1']*1e15:.2f}f  C2 {v['C2']*1e15:.2f}f  "
+           f"R1 {v['R1']/1e3:.3f}k  R2 {v['R2']/1e3:.3f}k")
+    if "nfin1" in v:
+        for name, r, n in (("R1", v["R1"], v["nfin1"]), ("R2", v["R2"], v["nfin2"])):
+            base, segs = array_values(r, n)
+            out += (f"\n    {name}: base {base/1e3:.3f}k, segments (LSB first) "
+                    + ", ".join(f"{x/1e3:.3f}k" for x in segs) + f", switches nfin={n}")
+    return out
+
+
+def ideal_code(v, corner, near, fol=None):
+    """Continuous code at which the fitted pair's magnitude meets the target's (linear between the
+    two codes that bracket it, searched from `near`), and the pole error at the codes around."""
+    pt = target()[3][1]
+    errs, rad = {}, {}
+    for cd in range(max(near - 2, 0), min(near + 3, 2 ** TRIM_BITS)):
+        p0, pa, _ = fitted_dominant(v, fol, code=cd, corner=corner)
+        pa = pa + AIM_SHIFT
+        errs[cd] = pole_error_pct(p0, pa)
+        rad[cd] = abs(pa) / abs(pt) - 1
+    cds = sorted(rad)
+    for c0, c1 in zip(cds[:-1], cds[1:]):
+        if rad[c0] >= 0 > rad[c1]:
+            return c0 + rad[c0] / (rad[c0] - rad[c1]), errs
+    return float("nan"), errs
 
 
 def main():
@@ -359,22 +455,39 @@ def main():
     p0, pair, res = fitted_dominant(vi)
     print(f"  with the tt follower in place, fitted pair {pair:.5e}  error "
           f"{pole_error_pct(p0, pair):.2f} %  (fit residual {res:.3f})")
-    vt = trim(aim_shift=AIM_SHIFT)
-    print(f"trimmed for the tt follower (aim shift {AIM_SHIFT:.3e}):", spice_lines(vt))
+    vu = trim(aim_shift=AIM_SHIFT)
+    print(f"untrimmed design (no arrays; aim shift {AIM_SHIFT:.3e}):", spice_lines(vu))
+    print(f"trim law: R(code) = R (K0 + code D) at tt, K0 {TRIM_K0}, D {TRIM_D} (range "
+          f"{trim_k(0):.2f} .. {trim_k(31):.2f}), nominal code {TRIM_NOM}; needed 1/(rscale cscale): "
+          + ", ".join(f"{c} {1/(r*cc):.4f}" for c, (r, cc) in CORNERS.items()))
+    vt = trim(aim_shift=AIM_SHIFT, arrays=ARRAYS)
+    print(f"trimmed for the tt follower with the arrays at code {TRIM_NOM}:", spice_lines(vt))
     p0, pair, res = fitted_dominant(vt)
     e0, ea = dominant(vt)
     print(f"  predicted poles: integrator {e0.real:.3e} (fitted {p0.real:.3e}) rad/s; pair as the "
           f"bench's fit finds it {pair:.5e} (fit residual {res:.3f}); network eigenvalue pair {ea:.5e}")
-    print(f"  model's fitted error without the aim shift {pole_error_pct(p0, pair + AIM_SHIFT):.3f} %")
     for name, d in (("gm x0.7", dict(gm=0.7, go=0.7)), ("gm x1.3", dict(gm=1.3, go=1.3)),
                     ("cout x2", dict(cout=2.0)), ("cin x2", dict(cin=2.0))):
         fol = {kk: vv * d.get(kk, 1.0) for kk, vv in FOLLOWER_TT.items()}
         p0, pair, _ = fitted_dominant(vt, fol)
         print(f"  sensitivity, follower {name}: fitted error moves to "
               f"{pole_error_pct(p0, pair + AIM_SHIFT):.2f} %")
-    print(f"  total C {(vt['C0']+vt['C1']+vt['C2'])*1e15:.1f} fF;  vctrl noise from R1, R2, "
-          f"1-100 MHz: {vctrl_noise_rms(vt)*1e6:.0f} uV rms")
+    print(f"  total C {(vt['C0']+vt['C1']+vt['C2'])*1e15:.1f} fF;  vctrl noise from the resistors, "
+          f"1-100 MHz: {vctrl_noise_rms(vt)*1e6:.0f} uV rms (untrimmed design "
+          f"{vctrl_noise_rms(vu)*1e6:.0f})")
     print("  far poles (follower):", ", ".join(f"{e:.3e}" for e in network_poles(vt)[3:]))
+    r, base, segs = rc_cal_values()
+    print(f"replica rc_cal: R {r/1e3:.3f}k for CR {REP_C_DESIGN*1e15:.1f} fF + {REP_CPAR*1e15:.1f} fF "
+          f"(tau {(TREF/2)/np.log(1/(1-REP_BETA))*1e9:.4f} ns at code {REP_CENTER}); base "
+          f"{base/1e3:.3f}k, segments " + ", ".join(f"{x/1e3:.4f}k" for x in segs)
+          + f", switches nfin={REP_NFIN}; CR after the tt tune {REP_C*1e15:.2f} fF")
+    print("per corner (tt follower; passives, switches and wires at the corner):")
+    for corner, near in (("tt", 12), ("ss", 2), ("ss_cold", 2), ("ff", 27)):
+        x, errs = ideal_code(vt, corner, near)
+        rc = replica_code(corner)
+        print(f"  {corner}: filter's optimum code {x:.2f}; pole error by code "
+              + ", ".join(f"{cd}: {e:.2f} %" for cd, e in errs.items())
+              + f"; this model's replica picks {rc}")
     s = sampling_effect()
     print("sampling effect (Tref = 4 ns, wc = 2 pi 10 MHz):")
     for name, what in (("ct", "continuous Gaussian "), ("pade", "Pade delay Tref/2   "),

@@ -8,8 +8,9 @@ candidate code on r0..r4, en = vdd and an ideal 250 MHz reference (edges 20 ps, 
 rising edge at 2 ns): the first rising edge decides on the replica as the operating point left it
 (charged, the code change in the chip), the next two on full reference cycles with the candidate
 code, as the logic's two-cycle wait does; q is read 1 ns after the third rising edge (10 ns), where
-the interface says it is valid. The replica's voltage and the threshold just before that edge are
-recorded too. Nothing here reads rscale or cscale: the corner reaches the decision only through the
+the interface says it is valid. The replica's voltage and the threshold at the middle of that edge
+are recorded too (the comparator decides within a few ps of it: q flips where the replica is about
+0.6 mV below the threshold there, at every corner). Nothing here reads rscale or cscale: the corner reaches the decision only through the
 netlist's devices.
 
 Cost: five transients of 11.5 ns of a 30-device cell, a few seconds each.
@@ -87,7 +88,7 @@ def read_step(path):
 
 
 def step(work_dir, header, netlist, vdd, code, tag):
-    """Run one SAR step; return (q, vcap before the decision edge, vth there)."""
+    """Run one SAR step; return (q, vcap and vth at the middle of the deciding edge)."""
     work = Path(work_dir)
     work.mkdir(parents=True, exist_ok=True)
     deck = work / f"{tag}.sp"
@@ -101,8 +102,8 @@ def step(work_dir, header, netlist, vdd, code, tag):
     qv = float(np.interp(tread, t, q))
     if 0.2 * vdd < qv < 0.8 * vdd:
         raise spice.SimError(f"rc_cal step {tag}: q = {qv:.3f} V is not a logic level at {tread:.3e} s")
-    tb = td - EDGE
-    return int(qv > vdd / 2), float(np.interp(tb, t, vc)), float(np.interp(tb, t, vth))
+    # the replica and the threshold at the middle of the deciding edge
+    return int(qv > vdd / 2), float(np.interp(td, t, vc)), float(np.interp(td, t, vth))
 
 
 def sar(decide, bits=BITS):
@@ -132,3 +133,56 @@ def run_calibration(work_dir, header, netlist, vdd):
         return q, dict(vcap_v=vcap, vth_v=vth)
     code, steps = sar(decide)
     return Calibration(code, steps)
+
+
+def supply_current(work_dir, header, netlist, vdd, en, ref, code=0):
+    """Supply current of rc_cal (A) with en = 0 or 1 and ref held low (ref = 0), held high (1) or
+    running at 250 MHz ('run'). Transient: the supply ramps up in 1 ns, one reference pulse with
+    en = 1 sets the output latch (3 to 5 ns), then en and ref take their levels from 8 ns; the
+    current is averaged over 32 to 40 ns (two reference cycles when it runs)."""
+    work = Path(work_dir)
+    work.mkdir(parents=True, exist_ok=True)
+    tag = f"idd_en{en}_ref{ref}_code{code}"
+    bits = "".join(f"Vr{i} r{i} 0 {vdd * ((code >> i) & 1):.6f}\n" for i in range(BITS))
+    v = f"{vdd:.6f}"
+    ven = f"PWL(0 0 1n {v} 8n {v} 8.02n {vdd * en:.6f})"
+    if ref == "run":
+        vref = (f"PULSE(0 {v} {8e-9 + TREF / 2:.4e} {EDGE:.3e} {EDGE:.3e} "
+                f"{TREF / 2 - EDGE:.4e} {TREF:.4e})")
+    else:
+        vref = f"PWL(0 0 3n 0 3.02n {v} 5n {v} 5.02n 0 8n 0 8.02n {vdd * ref:.6f})"
+    t0, t1 = 32e-9, 40e-9
+    deck = work / f"{tag}.sp"
+    data = f"{tag}.dat"
+    deck.write_text(f"""* rc_cal supply current, en = {en}, ref = {ref}, code {code}
+.include {header}
+.include {netlist}
+Vdd vdd 0 PWL(0 0 1n {v})
+Ven en 0 {ven}
+Vref ref 0 {vref}
+{bits}Xrc vdd 0 vbn en ref r0 r1 r2 r3 r4 q rc_cal
+Rvbn vbn 0 1e6
+.control
+set num_threads=1
+set wr_singlescale
+tran 1p {t1:.4e} 0 {TSTEP_MAX:.3e}
+wrdata {data} i(Vdd)
+quit
+.endc
+.end
+""")
+    spice.run(str(deck))
+    rows = []
+    for ln in (work / data).read_text().splitlines():
+        parts = ln.split()
+        if len(parts) == 2:
+            try:
+                rows.append([float(x) for x in parts])
+            except ValueError:
+                pass
+    if not rows:
+        raise spice.SimError(f"no data in {work / data}")
+    d = np.array(rows)
+    spice.check_reached(d[:, 0], t1, f"rc_cal supply current {tag}")
+    w = d[:, 0] >= t0
+    return -float(np.trapezoid(d[w, 1], d[w, 0]) / (d[w, 0][-1] - d[w, 0][0]))
