@@ -1,13 +1,103 @@
 * rc_cal: rotrak RC replica of the loop filter's time constants, compared with the reference.
-* (Comments with the topology, sizes and figures: see the end of this header.)
 *
 * Ports: vdd vss vbn en ref r0 r1 r2 r3 r4 q
-*   en  : 1 runs the block; 0: no static current (divider foot and discharge cut, replica idle).
-*   ref : the 250 MHz reference (clock of the comparator and of the replica's phases).
-*   r0..r4 : the filter's trim code (LSB first), the same bits as lpf's.
-*   q   : 1 = with this code the replica's time constant is SHORTER than its target (raise the code).
-*         Valid from about 100 ps after a reference rising edge until the next one.
-*   vbn : unused (the comparator is dynamic); kept for the fixed port list.
+*   en  : 1 runs the block; 0 turns it off: no static current (the threshold divider's foot and
+*         the replica's discharge are cut, the replica rests charged at vdd).
+*   ref : the 250 MHz reference (it clocks the comparator and sets the replica's two phases).
+*   r0..r4 : the filter's trim code rtrim (LSB first), the same bits as lpf's r0..r4.
+*   q   : 1 = with this code the replica's time constant is SHORTER than its target (a larger code
+*         is needed); 0 = longer. One decision a reference cycle, at the rising edge; q settles
+*         within about 50 ps of that edge and holds until the next one.
+*   vbn : not used (the comparator is dynamic); kept for the fixed port list.
+*
+* How it decides (the sequencer runs a 5-bit SAR on q, MSB first, two or more reference cycles a
+* bit; benches/lib/rccal.py runs the same SAR on this cell):
+*   While ref is high the replica capacitor CR is discharged and its resistor cut from vdd (head
+*   switch NPH off); at ref's falling edge it starts to charge from vss toward vdd through the
+*   trimmed resistor; at the next rising edge a StrongARM latch compares it with vth = vdd/2
+*   (RTA = RTB, so the supply cancels). CR crosses vdd/2 within Tref/2 = 2 ns exactly when its time
+*   constant is below 2 ns / ln 2 = 2.885 ns: then q = 1.
+*   Tracking: the replica's resistor follows the filter's trim law (k = 0.76 + 0.02 code, exact at
+*   tt, model/filter_design.py rc_cal_values), the same kinds of written R and C scale with rscale
+*   and cscale, and its switches are the filter's kind (pmos_slvt, gate = bit). So its time
+*   constant at a code moves with the corner as the filter's pair does; the SAR ends on the largest
+*   code whose replica is still short, i.e. about where k rscale cscale = 1.
+*
+* Topology
+*   NPH pmos_lvt (gate ref) from vdd to top; the array RRS0..RRS4 (LSB first from top) shunted by
+*   NQR0..NQR4 (gate r0..r4: bit 0 shorts its segment), then the base RRB to c; CR c-vss.
+*   Discharge c - NDL (gate rs) - NDS (gate ref) - NDE (gate en) - vss; rs is ref through RDL-CDL.
+*   Threshold RTA vdd-vth, RTB vth-nf, NTF nf-vss (gate en); CTH vth-vss.
+*   StrongARM: tail NCT (gate ref), input pair NCA (c) / NCB (vth), cross-coupled NCL1/NCL2 and
+*   NCP1/NCP2, reset of the outputs (NCR1/NCR2) and of the inner nodes xa, xb (NCR3/NCR4) while
+*   ref is low. Output inverters NIA (oa -> pa), NIB (ob -> pb); NOR2 set-reset latch: pa high
+*   (the c side fell first: c above vth) sets q, pb high resets it, both low (reset phase) hold.
+*   Devices: 33 transistors (5 switches, head, 3 discharge, divider foot, 11 comparator, 4
+*   inverter, 8 latch).
+*
+* Sizes and why
+*   Resistor: nominal 46.452 k (k = 1) for 60 fF + 1.5 fF of parasitics at the design boundary
+*     code 12.5 (tau 2.885 ns at k = 1.01): base 34.654 k, segments 1.0499 / 1.9859 / 3.8481 /
+*     7.5665 / 15.000 k, sized with the switches' tt on-resistance in them. The array sits at the
+*     vdd end: the switches' channel capacitance then charges through little resistance (it
+*     delays the start by a few ps instead of slowing tau) and leaves c's node alone.
+*   Switches NQR pmos_slvt nfin=52: on-resistance 7.1 k fin / 52 = 137 ohm at the array's node
+*     voltage (about vdd - 0.08 V) at tt, 0.30 % of the resistor, the same or lower share than in
+*     the filter's arrays (0.64 % R1, 0.74 % R2), so their corner drift barely moves the replica
+*     (nfin=26 in the first cut; 52 halves the on-resistance; its effect alone was not
+*     measured).
+*   CR 58.13 fF: 60 fF was the design value; one tune at tt (the SAR boundary found by scaling
+*     CR until q flips at code 12: 11.78 with 58.8 fF) aimed the boundary at code 12.35, a little
+*     below the design centre 12.5, because the other corners sat about 0.3 code above their
+*     filters' optimum + 0.5 (figures below). CTH = CR: the comparator's kick-back at the clock
+*     edge lands on equal capacitors on both inputs.
+*   Threshold divider 2 x 50 k (7 uA while en), foot switch NTF nmos_slvt nfin=16: at the
+*     decision vth sits at 0.5029 to 0.5032 of vdd over the four corners (the foot's resistance
+*     and the kick-back; the ratio's spread is what counts, 0.03 % of vdd). Thevenin 25 k with CTH:
+*     1.45 ns; with en, vth falls from vdd and is within 1.4 mV of its level two cycles later,
+*     where the SAR's first decision (code 16) is 3.7 codes or more from the boundary at every
+*     corner.
+*   Head NPH pmos_lvt nfin=32: 222 ohm at tt (0.5 % of the resistor, 334 ohm at ss). lvt, not
+*     slvt: the slvt head leaked 0.65 uA at ss (105 C) while off, which the discharge had to fight;
+*     c then started each charge 3.8 mV above vss, worth 0.6 code at ss (docs/failures/rc-cal-
+*     head-leak.md); lvt leaks 0.11 uA there.
+*   Discharge NDL, NDS, NDE nmos_lvt nfin=12 in series: NDL's gate rs follows ref through
+*     50 k x 10 fF (500 ps), so the discharge starts some 200 ps after the rising edge, when the
+*     latch has decided (about 30 ps), and NDS (gate ref itself) ends it at the falling edge, when
+*     NPH turns on: the charge starts on ref's own edge. c is back at 0.5 mV (tt), 1.4 mV (ss),
+*     0.9 mV (ss_cold), 0.2 mV (ff) above vss when the charge starts: under 0.2 code. NDE (en)
+*     keeps the replica charged and idle while en = 0.
+*   StrongARM: tail nmos_slvt nfin=8, input pair nmos_slvt nfin=16 (1 fF on c), latch nfin=4,
+*     resets nfin=2. The inner nodes xa, xb are reset to vdd: without NCR3/NCR4 the rising c
+*     pumped xa through NCA's gate-drain capacitance (0.70 V against 0.64 V on xb at ss before the
+*     edge), a systematic 6 to 9 mV offset in the running replica (docs/failures/rc-cal-xnode-
+*     memory.md).
+*   Output inverters before the latch: the first cut drove a NAND2 set-reset latch straight from
+*     oa, ob; its inputs load oa and ob by the latch's state, which gave the comparator a
+*     hysteresis of -7 / +6 mV (about one code) (docs/failures/rc-cal-latch-hysteresis.md).
+*     With the inverters (identical, in the same state at every edge) the DC offset is within
+*     0.02 mV whatever q was.
+*   Logic rvt nfin=2.
+*
+* Figures (2026-12-19)
+*   SAR boundary (the code, continuous, at which the decision flips; found by scaling CR at a fixed
+*   code, build/scratch scripts on the cell alone, the corners' headers as signoff writes them):
+*     tt 12.28, ss 2.12, ss_cold 2.32, ff 27.53; the filter's optimum + 0.5 (lpf bench figures)
+*     tt 12.49, ss 2.03, ss_cold 2.19, ff 27.90. So the replica sits -0.2, +0.1, +0.1, -0.4 code
+*     from the filter: under 0.6 % of the time constant at every corner.
+*   Comparator in the running replica: q flips where c is 0.56, 0.57, 0.58, 0.21 mV (tt, ss,
+*     ss_cold, ff) below vth at the middle of the deciding edge: 0.07 code of spread (a code
+*     is about 5 mV there). It decides (pa or pb up) about 30 ps after that edge at ss with 1 mV.
+*   Calibration codes and filter (signoff sim signoff/rotrak.toml filter --corner CORNER --out
+*   build/filter): tt 12 (0.138 %), ss 2 (1.243 %), ss_cold 2 (0.957 %), ff 27 (0.821 %); with
+*   -D wire_ff=0.30: tt 12 (1.097 %), ff 27 (0.507 %). The SAR takes 16 to 20 s of the bench.
+*   Supply (same runs): en = 0 with ref held low 34.7 nA (tt), 209 nA (ss), 11.4 nA (ss_cold),
+*     21.7 nA (ff), leakage only; en = 0 with ref running 0.85, 0.98, 0.68, 1.09 uA (the
+*     comparator's clock). en = 1 at tt (scratch run of rccal.supply_current): 7.0 uA with ref
+*     held low (the divider), 14.8 uA with ref running.
+*   Not simulated: mismatch. The input pair's threshold mismatch (20 mV / sqrt(nfin) a device)
+*     is about 7 mV rms across the pair, some 1.4 codes: it would need a larger pair or an offset
+*     cancellation; no row judges it today.
 
 .subckt rc_cal vdd vss vbn en ref r0 r1 r2 r3 r4 q
 

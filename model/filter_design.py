@@ -1,4 +1,5 @@
-"""rotrak loop filter `lpf`: design equations, the real-follower trim and the sampling effect.
+"""rotrak loop filter `lpf`: design equations, the real-follower trim, the time-constant trim with
+its replica `rc_cal`, and the sampling effect.
 
 Method: pole-zero positioning ("Design of High-Order Delay-Locked Loops for Frequency
 Selectivity", chapter 2, tables 2.1 and 2.2, and section 3.3.1): the closed loop is the third-order
@@ -31,8 +32,18 @@ the filter bench's own three-pole fit (benches/lib/poles.py, same band) finds, a
 low-frequency gain A/(s Ctot), meet the target with the follower in place. AIM_SHIFT then takes out
 the offset that the transistor bench measured against this model at tt (one iteration).
 
-Run `python model/filter_design.py` to print the values, the predicted poles, the noise and the
-sampling-effect figures.
+Time-constant trim (circuits/lpf.sp, "Time-constant trim"): R1 and R2 are each a base plus five
+binary segments shorted by pmos switches, R(code) = R (K0 + D code) exactly at tt (array_values
+sizes the segments with the switches' on-resistance in them). `trim(arrays=ARRAYS)` solves C0 and
+the nominal R1, R2 at code TRIM_NOM with the arrays' switches (on-resistance, channel capacitance)
+and wire loads in the network; `_netlist` builds the network at any code and corner (rscale,
+cscale, the switches' corner on-resistance). `ideal_code` finds the code at which the fitted pair's
+magnitude meets the target's. The replica (rc_cal_values, replica_tau, replica_code) is a first-
+order model of circuits/rc_cal.sp: its resistor follows the same law; the comparator and its
+delays are left out (the transistor figures are in the cell's comments).
+
+Run `.venv/bin/python model/filter_design.py` to print the values, the predicted poles per corner
+and code, the noise and the sampling-effect figures.
 """
 import numpy as np
 import scipy.linalg
@@ -465,7 +476,8 @@ def main():
     p0, pair, res = fitted_dominant(vt)
     e0, ea = dominant(vt)
     print(f"  predicted poles: integrator {e0.real:.3e} (fitted {p0.real:.3e}) rad/s; pair as the "
-          f"bench's fit finds it {pair:.5e} (fit residual {res:.3f}); network eigenvalue pair {ea:.5e}")
+          f"bench's fit finds it in this model {pair:.5e} (plus AIM_SHIFT in the transistor bench: "
+          f"{pair + AIM_SHIFT:.5e}; fit residual {res:.3f}); network eigenvalue pair {ea:.5e}")
     for name, d in (("gm x0.7", dict(gm=0.7, go=0.7)), ("gm x1.3", dict(gm=1.3, go=1.3)),
                     ("cout x2", dict(cout=2.0)), ("cin x2", dict(cin=2.0))):
         fol = {kk: vv * d.get(kk, 1.0) for kk, vv in FOLLOWER_TT.items()}
