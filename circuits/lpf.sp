@@ -149,7 +149,7 @@
 *
 * Corners after the calibration (filter bench: the SAR on rc_cal against the 250 MHz reference,
 * its code on r0..r4; signoff sim signoff/rotrak.toml filter --corner CORNER --out build/filter,
-* 2026-12-19; bench time 78 to 83 s each)
+* 2026-12-19; bench time 73 to 96 s each, the calibration 16 to 20 s of it)
 *   corner   code  pole_error_pct  (the filter at the codes around, same bench's decks)
 *   tt        12   0.138           (11: 2.33)
 *   ss         2   1.243           (1: 1.395, 3: 3.34)

@@ -33,7 +33,7 @@
 *   ref is low. Output inverters NIA (oa -> pa), NIB (ob -> pb); NOR2 set-reset latch: pa high
 *   (the c side fell first: c above vth) sets q, pb high resets it, both low (reset phase) hold.
 *   Devices: 33 transistors (5 switches, head, 3 discharge, divider foot, 11 comparator, 4
-*   inverter, 8 latch).
+*   inverters, 8 latch).
 *
 * Sizes and why
 *   Resistor: nominal 46.452 k (k = 1) for 60 fF + 1.5 fF of parasitics at the design boundary
@@ -46,15 +46,18 @@
 *     the filter's arrays (0.64 % R1, 0.74 % R2), so their corner drift barely moves the replica
 *     (nfin=26 in the first cut; 52 halves the on-resistance; its effect alone was not
 *     measured).
-*   CR 58.13 fF: 60 fF was the design value; one tune at tt (the SAR boundary found by scaling
-*     CR until q flips at code 12: 11.78 with 58.8 fF) aimed the boundary at code 12.35, a little
-*     below the design centre 12.5, because the other corners sat about 0.3 code above their
-*     filters' optimum + 0.5 (figures below). CTH = CR: the comparator's kick-back at the clock
-*     edge lands on equal capacitors on both inputs.
+*   CR 57.55 fF: 60 fF was the design value. Tune at tt (the SAR boundary found by scaling CR
+*     until q flips at code 12): 11.78 with 58.8 fF; 58.13 fF aimed it at 12.35, a little below
+*     the design centre 12.5, because the other corners sat about 0.3 code above their filters'
+*     optimum + 0.5, and gave 12.28; the larger input pair (below) moved it back to 11.78, and
+*     57.55 fF to 12.28 again. CTH = CR: the comparator's kick-back at the clock edge (about 8 mV
+*     on vth, settled again by the next edge to the same level each cycle) lands on equal
+*     capacitors on both inputs.
 *   Threshold divider 2 x 50 k (7 uA while en), foot switch NTF nmos_slvt nfin=16: at the
-*     decision vth sits at 0.5029 to 0.5032 of vdd over the four corners (the foot's resistance
-*     and the kick-back; the ratio's spread is what counts, 0.03 % of vdd). Thevenin 25 k with CTH:
-*     1.45 ns; with en, vth falls from vdd and is within 1.4 mV of its level two cycles later,
+*     decision vth sits at 0.5074 to 0.5078 of vdd over the four corners (the foot's resistance
+*     and the kick-back; the ratio's spread is what counts, 0.05 % of vdd, 0.07 code). Thevenin
+*     25 k with CTH: 1.45 ns; with en, vth falls from vdd and is within 1.4 mV of its level two
+*     cycles later,
 *     where the SAR's first decision (code 16) is 3.7 codes or more from the boundary at every
 *     corner.
 *   Head NPH pmos_lvt nfin=32: 222 ohm at tt (0.5 % of the resistor, 334 ohm at ss). lvt, not
@@ -63,12 +66,17 @@
 *     head-leak.md); lvt leaks 0.11 uA there.
 *   Discharge NDL, NDS, NDE nmos_lvt nfin=12 in series: NDL's gate rs follows ref through
 *     50 k x 10 fF (500 ps), so the discharge starts some 200 ps after the rising edge, when the
-*     latch has decided (about 30 ps), and NDS (gate ref itself) ends it at the falling edge, when
+*     latch has decided (about 25 ps), and NDS (gate ref itself) ends it at the falling edge, when
 *     NPH turns on: the charge starts on ref's own edge. c is back at 0.5 mV (tt), 1.4 mV (ss),
 *     0.9 mV (ss_cold), 0.2 mV (ff) above vss when the charge starts: under 0.2 code. NDE (en)
 *     keeps the replica charged and idle while en = 0.
-*   StrongARM: tail nmos_slvt nfin=8, input pair nmos_slvt nfin=16 (1 fF on c), latch nfin=4,
-*     resets nfin=2. The inner nodes xa, xb are reset to vdd: without NCR3/NCR4 the rising c
+*   StrongARM: tail nmos_slvt nfin=16, input pair nmos_slvt nfin=64, latch nfin=4, resets
+*     nfin=2. The pair's size is set by mismatch (not by any corner): its threshold offset
+*     (20 mV / sqrt(nfin) a device) dominates the comparator's; a scratch run of 12 fixed seeds
+*     (tt, DC inputs, that sigma on every comparator device) gave 7.5 mV rms with nfin=16 and
+*     3.6 mV rms (0.7 code) with nfin=64. The larger pair lengthened the replica by about 1 %
+*     (its gate on c), taken out by CR; the corners moved with tt to within 0.1 code.
+*     The inner nodes xa, xb are reset to vdd: without NCR3/NCR4 the rising c
 *     pumped xa through NCA's gate-drain capacitance (0.70 V against 0.64 V on xb at ss before the
 *     edge), a systematic 6 to 9 mV offset in the running replica (docs/failures/rc-cal-xnode-
 *     memory.md).
@@ -82,22 +90,24 @@
 * Figures (2026-12-19)
 *   SAR boundary (the code, continuous, at which the decision flips; found by scaling CR at a fixed
 *   code, build/scratch scripts on the cell alone, the corners' headers as signoff writes them):
-*     tt 12.28, ss 2.12, ss_cold 2.32, ff 27.53; the filter's optimum + 0.5 (lpf bench figures)
-*     tt 12.49, ss 2.03, ss_cold 2.19, ff 27.90. So the replica sits -0.2, +0.1, +0.1, -0.4 code
-*     from the filter: under 0.6 % of the time constant at every corner.
-*   Comparator in the running replica: q flips where c is 0.56, 0.57, 0.58, 0.21 mV (tt, ss,
-*     ss_cold, ff) below vth at the middle of the deciding edge: 0.07 code of spread (a code
-*     is about 5 mV there). It decides (pa or pb up) about 30 ps after that edge at ss with 1 mV.
+*     tt 12.28, ss 2.12, ss_cold 2.37, ff 27.69; the filter's optimum + 0.5 (lpf bench figures)
+*     tt 12.49, ss 2.03, ss_cold 2.19, ff 27.90. So the replica sits -0.2, +0.1, +0.2, -0.2 code
+*     from the filter: under 0.5 % of the time constant at every corner.
+*   Comparator in the running replica: q flips where c is 0.41, 0.52, 0.70, 0.21 mV (tt, ss,
+*     ss_cold, ff) below vth at the middle of the deciding edge: 0.1 code of spread (a code is
+*     about 5 mV there). With DC inputs (build/scratch comparator test) the flip point is within
+*     0.02 mV after either decision. It decides (pa or pb up) about 25 ps after the edge at ss
+*     with 1 mV; the clock edge kicks c and vth down together by about 10 mV.
 *   Calibration codes and filter (signoff sim signoff/rotrak.toml filter --corner CORNER --out
 *   build/filter): tt 12 (0.138 %), ss 2 (1.243 %), ss_cold 2 (0.957 %), ff 27 (0.821 %); with
-*   -D wire_ff=0.30: tt 12 (1.097 %), ff 27 (0.507 %). The SAR takes 16 to 20 s of the bench.
-*   Supply (same runs): en = 0 with ref held low 34.7 nA (tt), 209 nA (ss), 11.4 nA (ss_cold),
-*     21.7 nA (ff), leakage only; en = 0 with ref running 0.85, 0.98, 0.68, 1.09 uA (the
+*   -D wire_ff=0.30: tt 12 (1.097 %), ff 27 (0.507 %). The SAR takes 16 to 20 s of the bench
+*   (73 to 96 s in all).
+*   Supply (same runs): en = 0 with ref held low 45.7 nA (tt), 275 nA (ss), 13.8 nA (ss_cold),
+*     28.6 nA (ff), leakage only; en = 0 with ref running 1.65, 1.72, 1.31, 1.98 uA (the
 *     comparator's clock). en = 1 at tt (scratch run of rccal.supply_current): 7.0 uA with ref
-*     held low (the divider), 14.8 uA with ref running.
-*   Not simulated: mismatch. The input pair's threshold mismatch (20 mV / sqrt(nfin) a device)
-*     is about 7 mV rms across the pair, some 1.4 codes: it would need a larger pair or an offset
-*     cancellation; no row judges it today.
+*     held low (the divider), 15.0 uA with ref running.
+*   Mismatch (see the StrongARM above): 3.6 mV rms of comparator offset, 0.7 code rms of the
+*     calibrated code at tt; no row judges it, and an offset cancellation would be the next step.
 
 .subckt rc_cal vdd vss vbn en ref r0 r1 r2 r3 r4 q
 
@@ -114,7 +124,7 @@ NQR1 e1 r1 e2 vdd pmos_slvt nfin=52 l=20n
 NQR2 e2 r2 e3 vdd pmos_slvt nfin=52 l=20n
 NQR3 e3 r3 e4 vdd pmos_slvt nfin=52 l=20n
 NQR4 e4 r4 e5 vdd pmos_slvt nfin=52 l=20n
-CR c vss {58.13f*cscale}
+CR c vss {57.55f*cscale}
 * discharge: while ref is high, from about 200 ps after its rising edge (rs is ref through
 * RDL-CDL, 500 ps) until its falling edge (NDS follows ref itself)
 RDL ref rs {50k*rscale}
@@ -127,12 +137,12 @@ NDE nd2 en vss vss nmos_lvt nfin=12 l=20n
 RTA vdd vth {50k*rscale}
 RTB vth nf {50k*rscale}
 NTF nf en vss vss nmos_slvt nfin=16 l=20n
-CTH vth vss {58.13f*cscale}
+CTH vth vss {57.55f*cscale}
 
 * comparator: StrongARM latch clocked by ref (evaluates while ref is high)
-NCT tail ref vss vss nmos_slvt nfin=8 l=20n
-NCA xa c tail vss nmos_slvt nfin=16 l=20n
-NCB xb vth tail vss nmos_slvt nfin=16 l=20n
+NCT tail ref vss vss nmos_slvt nfin=16 l=20n
+NCA xa c tail vss nmos_slvt nfin=64 l=20n
+NCB xb vth tail vss nmos_slvt nfin=64 l=20n
 NCL1 oa ob xa vss nmos_slvt nfin=4 l=20n
 NCL2 ob oa xb vss nmos_slvt nfin=4 l=20n
 NCP1 oa ob vdd vdd pmos_slvt nfin=4 l=20n

@@ -171,13 +171,14 @@ REP_NFIN = 52                     # array switches (fins)
 # at the vdd end; same scratch runs as SWITCH): tt 0.62 V, ss and ss_cold 0.59 V, ff 0.65 V.
 REP_RON_FIN = {"tt": 7.1e3, "ss": 10.67e3, "ss_cold": 8.79e3, "ff": 5.39e3}
 REP_HEAD_RON = {"tt": 222.0, "ss": 334.0, "ss_cold": 290.0, "ff": 166.0}   # NPH pmos_lvt nfin=32
-# Tune of CR at tt (one iteration, transistor runs of rc_cal alone, build/scratch, 2026-12-19):
-# with CR = 58.8 fF the SAR boundary (found by scaling CR until q flips at code 12) fell at code
-# 11.78; CR = 58.8 fF x k(11.78) / k(12.35) = 58.13 fF aims it at 12.35, a little below the design
-# centre, because the corners' boundaries sat about 0.3 code above their filters' optimum + 0.5
-# (the filter bench's own figures at codes 1, 2, 3 (ss, ss_cold) and 27, 28 (ff)). Measured with
-# 58.13 fF: tt 12.28, ss 2.12, ss_cold 2.32, ff 27.53.
-REP_C = 58.13e-15
+# Tune of CR at tt (transistor runs of rc_cal alone, build/scratch, 2026-12-19): with CR = 58.8 fF the
+# SAR boundary (found by scaling CR until q flips at code 12) fell at code 11.78; CR = 58.8 fF x
+# k(11.78) / k(12.35) = 58.13 fF aimed it at 12.35, a little below the design centre, because the
+# corners' boundaries sat about 0.3 code above their filters' optimum + 0.5 (the filter bench's own
+# figures at codes 1, 2, 3 (ss, ss_cold) and 27, 28 (ff)); measured 12.28. The comparator's input
+# pair then grew from nfin=16 to 64 (mismatch), which moved it back to 11.78: 57.55 fF, measured
+# tt 12.28, ss 2.12, ss_cold 2.37, ff 27.69.
+REP_C = 57.55e-15
 
 
 def rc_cal_values():
