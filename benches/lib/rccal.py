@@ -9,13 +9,16 @@ rising edge at 2 ns): the first rising edge decides on the replica as the operat
 (charged, the code change in the chip), the next two on full reference cycles with the candidate
 code, as the logic's two-cycle wait does; q is read 1 ns after the third rising edge (10 ns), where
 the interface says it is valid. The replica's voltage and the threshold at the middle of that edge
-are recorded too (the comparator decides within a few ps of it: q flips where the replica is about
-0.6 mV below the threshold there, at every corner). Nothing here reads rscale or cscale: the corner reaches the decision only through the
-netlist's devices.
+are recorded too (q flips where the replica is 0.2 to 0.7 mV below the threshold there, over the
+four corners). Nothing here reads rscale or cscale: the corner reaches the decision only through
+the netlist's devices.
 
-Cost: five transients of 11.5 ns of a 30-device cell, a few seconds each.
+Cost: five transients of 11.5 ns of a 33-device cell, 3 to 4 s each (16 to 20 s in all).
 
     code = run_calibration(work_dir, header, netlist, vdd)   # an int; code.steps holds the record
+
+supply_current(work_dir, header, netlist, vdd, en, ref, code) gives the cell's supply current with en
+and the reference held or running (the filter bench prints the en = 0 figures).
 """
 from pathlib import Path
 
