@@ -102,6 +102,10 @@
 *   build/filter): tt 12 (0.138 %), ss 2 (1.243 %), ss_cold 2 (0.957 %), ff 27 (0.821 %); with
 *   -D wire_ff=0.30: tt 12 (1.097 %), ff 27 (0.507 %). The SAR takes 16 to 20 s of the bench
 *   (73 to 96 s in all).
+*   The SAR's codes in one transient with the code changed 50 ps after a rising edge every three
+*     cycles, as the sequencer does (build/scratch script; tt, ss, ff; ss_cold not run): every q
+*     after the second and after the third edge of each step equals the per-step runs' (tt 16, 8,
+*     12, 14, 13 -> 0, 1, 1, 0, 0), so one cycle after a code change q is already right.
 *   Supply (same runs): en = 0 with ref held low 45.7 nA (tt), 275 nA (ss), 13.8 nA (ss_cold),
 *     28.6 nA (ff), leakage only; en = 0 with ref running 1.65, 1.72, 1.31, 1.98 uA (the
 *     comparator's clock). en = 1 at tt (scratch run of rccal.supply_current): 7.0 uA with ref
