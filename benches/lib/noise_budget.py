@@ -1,0 +1,727 @@
+"""Noise budget of rotrak: output phase noise from device noise, shaped by the MDLL's loop, and its
+rms jitter over 1 to 100 MHz (specification, section 8, row jitter).
+
+Entry point: run(work_dir, header, netlist, vdd, ndiv, band, icp, rtrim, kd_s_per_v,
+filter_tf=None) -> dict. It measures everything from the netlist at the corner (the header's
+models, .temp and .param vdd rscale cscale cwire): nothing is read from another bench. The method,
+its sources and its assumptions are in docs/noise.md; in short:
+
+1. Filter (lpf with its bias, vctrl at the mid control voltage that fmid forces): an AC sweep of
+   vctrl / i(iin) (the transfer Z, fitted by three poles as the filter bench does, unless
+   filter_tf is given) and .noise of vctrl with per-device contributions: the filter's own devices
+   and resistors (share "filter") and the bias's devices through the follower (share "bias").
+2. Pump (cpump with its bias, code icp, UP and DN both on, output held at the integrating node's
+   mid voltage by a source): .noise of the output current, per device. In lock the pump conducts
+   only while the PFD's reset pulse holds both switches on; a short transient of the PFD with
+   coincident edges (loaded by the pump) gives that on-time t_on, and the pump's noise is that of
+   the on-state current gated by a rectangular window of duty t_on / Tref (the window's Fourier
+   series folds the on-state PSD, so white noise scales by the duty and flicker by its square).
+   The bias's devices in that deck give the bias's share through the pump (UP and DN both follow
+   the bias, so most of it cancels).
+3. Ring (the three-stage ring with its loads in the core, vctrl an ideal source at the mid
+   voltage, the preset band): the impulse sensitivity function (ISF) h(theta) in seconds per
+   coulomb at each stage node (y, out, fb), from small charge kicks in one transient against a
+   control run with kicks of zero charge (the same breakpoints), which also shows the simulator's
+   floor; then .noise of the ring's devices at DC bias points along the cycle (the stage nodes
+   held at their voltages there by sources), per device, split into thermal (white) and 1/f.
+   The cyclostationary combination of "A General Theory of Phase Noise in Electrical Oscillators"
+   (Hajimiri and Lee, IEEE JSSC 1998, sections on the ISF and on cyclostationary sources): white
+   noise gives the per-period jitter variance T <h^2 S> / 2, flicker the rate <h sqrt(K)>^2 / f
+   per device.
+4. Loop: a discrete-time model per reference cycle (the lifted system of docs/noise.md): the ring's
+   per-period timing errors (own noise, and Kd times vctrl noise averaged over the period)
+   accumulate from the injected edge, which the reference replaces (the MDLL's reset: "Design of
+   Multiplying Delay Locked Loop for Different Multiplying Factors", section II); the natural Nth
+   edge's error e_k is the PFD's input; the pump's charge Icp e_k at the injection drives the
+   filter Z, whose vctrl changes every later period by Kd (the DLL-like loop of "Design of
+   High-Order Delay-Locked Loops for Frequency Selectivity", section 2.1, eq. 2.14, with the
+   sampling kept exact). The time-averaged PSD of the output edges' timing error is the output
+   phase noise; its integral over 1 to 100 MHz, both sidebands, is jitter_ps.
+
+BSIM-CMG's default noise parameters apply: the ASAP7 model cards carry none.
+"""
+from __future__ import annotations
+
+import math
+import os
+import re
+import time
+
+import numpy as np
+import scipy.linalg
+
+from . import spice
+
+K_B = 1.380649e-23
+TREF = 4e-9
+JITTER_BAND = (1e6, 100e6)
+ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+NOISE_GRID = (1e3, 1e11, 10)        # .noise sweeps: from, to, points a decade
+
+
+class NoiseError(RuntimeError):
+    """A noise-budget simulation or measure that failed."""
+
+
+# ----------------------------------------------------------------------------------------------
+# Pure functions (tested in tests/test_noise_budget.py)
+# ----------------------------------------------------------------------------------------------
+
+def loglog_interp(f, fs, ys):
+    """Interpolate a positive spectrum ys(fs) at f, linearly in log-log; beyond the ends it is
+    extended with the end segments' slopes."""
+    f = np.abs(np.asarray(f, float))
+    lf, lx, ly = np.log(np.maximum(f, 1e-300)), np.log(fs), np.log(np.maximum(ys, 1e-300))
+    out = np.interp(lf, lx, ly)
+    lo, hi = lf < lx[0], lf > lx[-1]
+    s0 = (ly[1] - ly[0]) / (lx[1] - lx[0])
+    s1 = (ly[-1] - ly[-2]) / (lx[-1] - lx[-2])
+    out[lo] = ly[0] + s0 * (lf[lo] - lx[0])
+    out[hi] = ly[-1] + s1 * (lf[hi] - lx[-1])
+    return np.exp(out)
+
+
+def gated_psd(f, fs, s_on, duty, fref, kmax=None):
+    """PSD (one-sided, per Hz) of a noise current whose on-state PSD is s_on(fs), gated on for a
+    fraction `duty` of each reference period (a rectangular window, period 1/fref):
+        S(f) = sum_k |c_k|^2 S_on(|f - k fref|),  c_k = duty sinc(k duty).
+    White noise comes out scaled by duty (Parseval), flicker near f by duty^2."""
+    f = np.atleast_1d(np.asarray(f, float))
+    if not 0 < duty <= 1:
+        raise NoiseError(f"duty {duty} out of (0, 1]")
+    kmax = kmax or int(math.ceil(40 / duty))
+    k = np.arange(-kmax, kmax + 1)
+    ck2 = (duty * np.sinc(k * duty)) ** 2
+    out = np.zeros_like(f)
+    for i, fi in enumerate(f):
+        out[i] = np.sum(ck2 * loglog_interp(fi - k * fref, fs, s_on))
+    # the tail beyond kmax, taken as white at the table's top value
+    tail = duty - ck2.sum()
+    return out + max(tail, 0.0) * s_on[-1]
+
+
+def periodic_interp(theta, th_k, y_k):
+    """Linear interpolation of a 1-periodic function sampled at phases th_k (any order)."""
+    o = np.argsort(np.mod(th_k, 1.0))
+    x = np.mod(np.asarray(th_k, float)[o], 1.0)
+    y = np.asarray(y_k, float)[o]
+    x = np.concatenate([x - 1, x, x + 1])
+    y = np.concatenate([y, y, y])
+    return np.interp(np.mod(theta, 1.0), x, y)
+
+
+def isf_from_edges(e_ctrl, e_kick, t_kicks, charges, settle=1.2):
+    """Impulse sensitivity from edge times of a control run and a kicked run.
+
+    e_ctrl, e_kick: rising-crossing times of the same node in the two runs (same count, same
+    order); t_kicks: kick times (sorted); charges: their charges (C). For kick i the shift
+    d_j = e_kick[j] - e_ctrl[j] is averaged over the edges from settle periods after the kick to
+    the next kick, and the same before it (from settle periods after the previous kick).
+    Returns (phase of each kick in the control run's cycle, from its last edge, 0..1;
+    step_i / q_i in s/C; step_i in s; the control run's own apparent steps in s, from the
+    residual of its edges against a straight line: the simulator's floor)."""
+    e_ctrl, e_kick = np.asarray(e_ctrl, float), np.asarray(e_kick, float)
+    if e_ctrl.shape != e_kick.shape:
+        raise NoiseError(f"edge counts differ: {e_ctrl.size} and {e_kick.size}")
+    per = np.diff(e_ctrl)
+    T = float(np.median(per))
+    d = e_kick - e_ctrl
+    j = np.arange(e_ctrl.size)
+    fit = np.polyfit(j, e_ctrl, 1)
+    resid = e_ctrl - np.polyval(fit, j)
+    t_kicks = np.asarray(t_kicks, float)
+    bounds = np.concatenate([[e_ctrl[0] - 1e-15], t_kicks, [e_ctrl[-1] + 1e-15]])
+    means, fmeans = [], []
+    for i in range(len(bounds) - 1):
+        a = bounds[i] + (settle * T if i > 0 else 0.0)
+        b = bounds[i + 1]
+        sel = (e_ctrl > a) & (e_ctrl < b)
+        if sel.sum() < 1:
+            raise NoiseError(f"no settled edge between kicks {i - 1} and {i}")
+        means.append(d[sel].mean())
+        fmeans.append(resid[sel].mean())
+    step = np.diff(means)
+    floor = np.diff(fmeans)
+    idx = np.searchsorted(e_ctrl, t_kicks) - 1
+    if np.any(idx < 0):
+        raise NoiseError("a kick before the first edge")
+    phase = (t_kicks - e_ctrl[idx]) / per[np.minimum(idx, per.size - 1)]
+    return phase, step / np.asarray(charges, float), step, floor
+
+
+def ring_rates(phases, isf, white, flick):
+    """Cyclostationary combination (Hajimiri and Lee, 1998).
+
+    phases: (M,) bias-point phases; isf: dict node -> (M,) h in s/C at those phases;
+    white: dict node -> dict device -> (M,) one-sided white current PSD (A^2/Hz) into that node;
+    flick: same for the 1/f coefficient K (A^2, S = K / f).
+    Returns (D, C, per_dev): D = <h^2 S_w> summed (s^2/s: the two-sided PSD of the timing rate
+    is D / 2), C = sum over devices of <h sqrt(K)>^2 (the one-sided PSD of the timing rate from
+    flicker is C / f), per_dev: device -> (white part of D, flicker part of C)."""
+    D, C, per = 0.0, 0.0, {}
+    for node, h in isf.items():
+        for dev, sw in white[node].items():
+            dw = float(np.mean(h ** 2 * sw))
+            c0 = float(np.mean(h * np.sqrt(np.maximum(flick[node][dev], 0.0))))
+            D += dw
+            C += c0 ** 2
+            a, b = per.get(dev, (0.0, 0.0))
+            per[dev] = (a + dw, b + c0 ** 2)
+    return D, C, per
+
+
+def mdll_lifted(zss, kd, icp, ndiv, tref=TREF):
+    """The MDLL's loop per reference cycle as a lifted state-space system.
+
+    zss: (A, B, C) of the filter's transfer Z(s) from the integrating node's current to vctrl
+    (strictly proper). kd: period change per volt (s/V, negative: higher vctrl, faster).
+    Inputs: the N per-period timing errors of one cycle d[kN + n] (n = 0..N-1), before the loop's
+    correction; outputs: the N output edges' timing errors x[kN + n], edge kN being the injected
+    one (x = 0). Returns (Acl, Bcl, Ccl, Dcl) with X_k = Ccl xi_k + Dcl D_k,
+    xi_{k+1} = Acl xi_k + Bcl D_k (xi: the filter's state at the start of a cycle, just after the
+    pump's charge Icp e_{k-1})."""
+    A, B, C = (np.atleast_2d(np.asarray(m, float)) for m in zss)
+    B = B.reshape(-1, 1)
+    C = C.reshape(1, -1)
+    nx = A.shape[0]
+    n = int(ndiv)
+    to = tref / n
+    kap = kd / to
+    # Van Loan: expm([[A, I], [0, 0]] t) = [[e^At, int_0^t e^As ds], [0, I]]
+    big = np.zeros((2 * nx, 2 * nx))
+    big[:nx, :nx] = A
+    big[:nx, nx:] = np.eye(nx)
+    psi = []
+    for i in range(n + 1):
+        e = scipy.linalg.expm(big * (i * to))
+        psi.append(e[:nx, nx:])
+    phi = scipy.linalg.expm(A * tref)
+    gam = np.vstack([C @ (psi[i + 1] - psi[i]) for i in range(n)])      # (N, nx)
+    one = np.ones((1, n))
+    low = np.tril(np.ones((n, n)), -1)                                   # x_n = sum_{i<n}
+    acl = phi + icp * kap * B @ (one @ gam)
+    bcl = icp * B @ one
+    ccl = kap * low @ gam
+    dcl = low
+    return acl, bcl, ccl, dcl
+
+
+def lifted_psd(sys_l, f, s_in, f_out, ndiv):
+    """Time-averaged PSD of the output edges' timing error of the lifted system sys_l, for a
+    stationary input sequence (one value a period of the output) whose two-sided PSD as a
+    function of physical frequency is s_in(f) (s^2/Hz, periodic in f_out).
+
+    Returns the two-sided PSD of the output timing error (s^2/Hz) at the frequencies f:
+    S(f) = (1 / N^2) sum_p S_seq(w_p) |v^H M(e^{jNw}) u_p|^2 / f_out, with w = 2 pi f / f_out,
+    w_p = w + 2 pi p / N, u_p[a] = e^{j w_p a}, v[a] = e^{j w a} (docs/noise.md)."""
+    acl, bcl, ccl, dcl = sys_l
+    n = int(ndiv)
+    a_idx = np.arange(n)
+    nx = acl.shape[0]
+    out = np.zeros(len(f))
+    for i, fi in enumerate(np.atleast_1d(f)):
+        w = 2 * np.pi * fi / f_out
+        z = np.exp(1j * n * w)
+        res = np.linalg.solve(z * np.eye(nx) - acl, np.eye(nx))
+        m = ccl @ res @ bcl + dcl
+        v = np.exp(1j * w * a_idx)
+        fp = fi + np.arange(n) * f_out / n
+        wp = 2 * np.pi * fp / f_out
+        u = np.exp(1j * np.outer(a_idx, wp))                # (N, P)
+        g = v.conj() @ (m @ u)                              # (P,)
+        sseq = s_in(fp) * f_out                             # sequence PSD (per radian / 2 pi)
+        out[i] = float(np.sum(sseq * np.abs(g) ** 2)) / n ** 2 / f_out
+    return out
+
+
+def period_average_psd(f, s_v2, kd, f_out, images=4):
+    """Two-sided PSD (s^2/Hz, as a function of f, periodic in f_out) of the per-period sequence
+    u[j] = kd f_out int_{period j} v dt, for a vctrl noise v of two-sided PSD s_v2(f) (V^2/Hz)."""
+    f = np.atleast_1d(np.asarray(f, float))
+    tot = np.zeros_like(f)
+    for l in range(-images, images + 1):
+        fl = f + l * f_out
+        tot += s_v2(fl) * np.sinc(fl / f_out) ** 2
+    return kd ** 2 * tot
+
+
+def integrate_jitter(f, s2, band=JITTER_BAND):
+    """rms time (s) from a two-sided timing PSD s2(f) (s^2/Hz) over band, both sidebands:
+    sqrt(int 2 s2 df), trapezoid in log f."""
+    f = np.asarray(f, float)
+    sel = (f >= band[0] * (1 - 1e-9)) & (f <= band[1] * (1 + 1e-9))
+    if sel.sum() < 10:
+        raise NoiseError("fewer than 10 frequencies in the jitter band")
+    ff, ss = f[sel], 2 * np.asarray(s2, float)[sel]
+    return float(np.sqrt(np.trapezoid(ss * ff, np.log(ff))))
+
+
+# ----------------------------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------------------------
+
+def _subckt_ports(netlist, name):
+    text = open(netlist).read()
+    m = re.search(r"^\s*\.subckt\s+" + name + r"\s+(.*?)$((?:\n\+.*$)*)", text, re.M | re.I)
+    if not m:
+        raise NoiseError(f"the netlist holds no .subckt {name}")
+    ports = (m.group(1) + " " + m.group(2).replace("+", " ")).split()
+    return [p for p in ports if "=" not in p]
+
+
+def _bits(prefix, value, n, vdd):
+    return "\n".join(f"V{prefix}{i} {prefix}{i} 0 {vdd if (value >> i) & 1 else 0}"
+                     for i in range(n))
+
+
+def _lpf_line(netlist, fmid, flo="0", fhi="0", rtrim=0, vdd=0.7):
+    """Sources and the instance of lpf, with the trim bits when the netlist's lpf has them."""
+    ports = _subckt_ports(netlist, "lpf")
+    src = [f"Vfmid fmid 0 {fmid}", f"Vflo flo 0 {flo}", f"Vfhi fhi 0 {fhi}"]
+    inst = "Xlpf vdd 0 vbn iin vctrl fmid flo fhi"
+    if len(ports) == 13:
+        src.append(_bits("r", int(rtrim), 5, vdd))
+        inst += " r0 r1 r2 r3 r4"
+    elif len(ports) != 8:
+        raise NoiseError(f"lpf has {len(ports)} ports; 8 or 13 (with r0..r4) expected")
+    return "\n".join(src) + "\n" + inst + " lpf", len(ports) == 13
+
+
+def _deck_head(title, header, netlist):
+    return (f"* noise budget: {title} (generated by benches/lib/noise_budget.py)\n"
+            f".include {header}\n.include {netlist}\n")
+
+
+def _run(work, name, text):
+    path = os.path.join(work, name + ".sp")
+    with open(path, "w") as f:
+        f.write(text)
+    try:
+        return spice.run(path)
+    except spice.SimError as e:
+        raise NoiseError(str(e)) from e
+
+
+def _read_cols(path, ncols):
+    rows = []
+    for ln in open(path).read().splitlines():
+        parts = ln.split()
+        if len(parts) != ncols:
+            continue
+        try:
+            rows.append([float(x) for x in parts])
+        except ValueError:
+            continue
+    if not rows:
+        raise NoiseError(f"no data in {path}")
+    return np.array(rows)
+
+
+def _noise_contrib(raw):
+    """Per-device noise densities of one .noise spectrum plot: freq, total^2, {dev: (tot^2,
+    flicker^2)} (units of the output squared per Hz)."""
+    d = spice.read_raw(raw)
+    f = d.get("frequency")
+    if f is None or "onoise_spectrum" not in d:
+        raise NoiseError(f"{raw}: no noise spectrum")
+    devs = {}
+    for k, v in d.items():
+        m = re.match(r"onoise_(.+?)(_1overf)?$", k)
+        if not m or k == "onoise_spectrum":
+            continue
+        name = m.group(1)
+        if re.search(r"_(corl|id|igb|igbd|igbs|igd|igs|rd|rg|rs|ig|sid|thermal)$", name):
+            continue
+        tot, fl = devs.get(name, (None, None))
+        if m.group(2):
+            fl = v ** 2
+        else:
+            tot = v ** 2
+        devs[name] = (tot, fl)
+    out = {}
+    for name, (tot, fl) in devs.items():
+        if tot is None:
+            continue
+        out[name] = (tot, fl if fl is not None else np.zeros_like(tot))
+    total = d["onoise_spectrum"] ** 2
+    s = sum(v[0] for v in out.values())
+    if not np.allclose(s, total, rtol=2e-2):
+        raise NoiseError(f"{raw}: device contributions do not add up to the total "
+                         f"({np.max(np.abs(s / total - 1)):.3f})")
+    return np.real(f), total, out
+
+
+NOISE_SWEEP = "dec {2} {0:.3e} {1:.3e}".format(*NOISE_GRID)
+
+
+def filter_noise(work, header, netlist, vdd, rtrim, log):
+    """lpf with its bias at the mid control voltage: Z(f) = vctrl / i(iin) and the vctrl noise
+    (one-sided V^2/Hz) split into filter and bias devices. Returns a dict."""
+    lpf_forced, trim = _lpf_line(netlist, "{vdd}", rtrim=rtrim, vdd=vdd)
+    txt = _deck_head("filter at mid control, forced (operating point)", header, netlist) + f"""
+Vdd vdd 0 {{vdd}}
+Xbias vdd 0 vdd vbn vbp bias
+{lpf_forced}
+Cload vctrl 0 5f
+.control
+set num_threads=1
+op
+print v(vctrl) v(iin) v(vbn)
+.endc
+.end
+"""
+    out = _run(work, "filter_op", txt)
+    vals = {}
+    for n in ("vctrl", "iin", "vbn"):
+        m = re.search(r"^v\(" + n + r"\)\s*=\s*([-+0-9.eE]+)", out, re.M)
+        if not m:
+            raise NoiseError(f"filter operating point: no v({n})")
+        vals[n] = float(m.group(1))
+    vmid, viin = vals["vctrl"], vals["iin"]
+    lpf_free, _ = _lpf_line(netlist, "0", rtrim=rtrim, vdd=vdd)
+    # iin reaches viin through a noiseless 100 Mohm (a VCCS): a DC point exists, and the
+    # integrator's pole moves to about -1/(100 Mohm x 0.5 pF) = -2e4 rad/s (3 kHz), far below
+    # the 1 MHz that the budget starts from; no noise of its own enters.
+    txt = _deck_head("filter at mid control: AC and noise", header, netlist) + f"""
+Vdd vdd 0 {{vdd}}
+Xbias vdd 0 vdd vbn vbp bias
+{lpf_free}
+Cload vctrl 0 5f
+Vset nset 0 {viin:.6f}
+Gbig iin nset iin nset 1e-8
+Iac 0 iin dc 0 ac 1
+.control
+set num_threads=1
+set filetype=binary
+set wr_singlescale
+op
+print v(vctrl) v(iin)
+ac {NOISE_SWEEP}
+let hr = real(v(vctrl))
+let hi = imag(v(vctrl))
+wrdata filter_ac.dat hr hi
+noise v(vctrl) Iac {NOISE_SWEEP} 1
+setplot noise1
+write filter_noise.raw all
+.endc
+.end
+"""
+    out = _run(work, "filter_noise", txt)
+    m = re.search(r"^v\(vctrl\)\s*=\s*([-+0-9.eE]+)", out, re.M)
+    if not m:
+        raise NoiseError("filter AC deck: no operating point")
+    vop = float(m.group(1))
+    if abs(vop - vmid) > 0.01:
+        raise NoiseError(f"filter AC deck: vctrl {vop:.4f} V, not within 10 mV of the forced "
+                         f"mid {vmid:.4f} V")
+    d = _read_cols(os.path.join(work, "filter_ac.dat"), 3)
+    fz, z = d[:, 0], d[:, 1] + 1j * d[:, 2]
+    f, tot, devs = _noise_contrib(os.path.join(work, "filter_noise.raw"))
+    if len(f) != len(fz) or not np.allclose(f, fz, rtol=1e-6):
+        raise NoiseError("filter: AC and noise grids differ")
+    bias = sum((v[0] for k, v in devs.items() if ".xbias." in k), np.zeros_like(f))
+    filt = tot - bias
+    log(f"filter: mid control {vmid:.4f} V (iin {viin:.4f} V, vbn {vals['vbn']:.4f} V); "
+        f"vctrl noise at 10 MHz {np.sqrt(np.interp(1e7, f, tot)) * 1e9:.2f} nV/rtHz "
+        f"(bias {np.sqrt(np.interp(1e7, f, bias)) * 1e9:.2f})")
+    return dict(vmid=vmid, viin=viin, vbn=vals["vbn"], f=f, z=z, s_filter=filt, s_bias=bias,
+                trim_ports=trim, top=sorted(devs.items(), key=lambda kv: -np.interp(1e7, f,
+                                                                              kv[1][0]))[:5])
+
+
+def pump_noise(work, header, netlist, vdd, icp, viin, log):
+    """cpump with its bias, code icp, UP and DN on, output held at viin: one-sided current noise
+    PSD (A^2/Hz) of the output, split into pump and bias devices; and the PFD's on-time."""
+    txt = _deck_head("pump on (UP and DN), output held", header, netlist) + f"""
+Vdd vdd 0 {{vdd}}
+Xbias vdd 0 vdd vbn vbp bias
+{_bits("c", icp, 6, "{vdd}")}
+Vupb upb 0 0
+Vup up 0 {{vdd}}
+Vdn dn 0 {{vdd}}
+Vdnb dnb 0 0
+Xcp vdd 0 vbn vbp up upb dn dnb c0 c1 c2 c3 c4 c5 out cpump
+Vam out nh 0
+Vh nh 0 dc {viin:.6f} ac 1
+Hs ns 0 Vam 1
+.control
+set num_threads=1
+set filetype=binary
+op
+print i(Vam)
+noise v(ns) Vh {NOISE_SWEEP} 1
+setplot noise1
+write pump_noise.raw all
+.endc
+.end
+"""
+    out = _run(work, "pump_noise", txt)
+    m = re.search(r"^i\(vam\)\s*=\s*([-+0-9.eE]+)", out, re.M | re.I)
+    if not m:
+        raise NoiseError("pump deck: no operating point")
+    inet = float(m.group(1))
+    f, tot, devs = _noise_contrib(os.path.join(work, "pump_noise.raw"))
+    bias = sum((v[0] for k, v in devs.items() if ".xbias." in k), np.zeros_like(f))
+    # on-time: the PFD with coincident edges, loaded by the pump
+    tw = 1.0e-9
+    txt = _deck_head("PFD reset pulse with coincident edges", header, netlist) + f"""
+Vdd vdd 0 {{vdd}}
+Xbias vdd 0 vdd vbn vbp bias
+{_bits("c", icp, 6, "{vdd}")}
+Vref ref 0 PULSE(0 {{vdd}} {tw:.3e} 10p 10p 1n 4n)
+Vfb fb 0 PULSE(0 {{vdd}} {tw:.3e} 10p 10p 1n 4n)
+Vsel sel 0 PULSE(0 {{vdd}} 0.7n 10p 10p 0.5n 4n)
+Xp vdd 0 ref fb sel up upb dn dnb pfd
+Xcp vdd 0 vbn vbp up upb dn dnb c0 c1 c2 c3 c4 c5 out cpump
+Cw_up up 0 {{cwire}}
+Cw_upb upb 0 {{cwire}}
+Cw_dn dn 0 {{cwire}}
+Cw_dnb dnb 0 {{cwire}}
+Vout out 0 {viin:.6f}
+.option method=trap
+.control
+set num_threads=1
+set filetype=binary
+save v(upb) v(dn)
+tran 0.2p 1.6n 0 0.5p
+write pfd_pulse.raw
+.endc
+.end
+"""
+    _run(work, "pfd_pulse", txt)
+    d = spice.read_raw(os.path.join(work, "pfd_pulse.raw"))
+    spice.check_reached(d["time"], 1.6e-9, "PFD pulse transient")
+    t = d["time"]
+    widths = []
+    for name, sign in (("v(upb)", -1), ("v(dn)", 1)):
+        v = sign * (d[name] - vdd / 2)
+        on = v > 0
+        if on[0] or on[-1] or on.sum() < 3:
+            raise NoiseError(f"PFD pulse: {name} has no single pulse")
+        dt = np.diff(t)
+        # width: time above the mid level, from the crossings (trapezoid of the indicator)
+        i0 = np.nonzero(~on[:-1] & on[1:])[0]
+        i1 = np.nonzero(on[:-1] & ~on[1:])[0]
+        if len(i0) != 1 or len(i1) != 1:
+            raise NoiseError(f"PFD pulse: {name} crosses mid-supply more than twice")
+        ta = t[i0[0]] + (0 - v[i0[0]]) * dt[i0[0]] / (v[i0[0] + 1] - v[i0[0]])
+        tb = t[i1[0]] + (0 - v[i1[0]]) * dt[i1[0]] / (v[i1[0] + 1] - v[i1[0]])
+        widths.append(tb - ta)
+    t_on = float(np.mean(widths))
+    log(f"pump: code {icp}, net on-state current {inet * 1e9:.1f} nA; on-state noise at 10 MHz "
+        f"{np.sqrt(np.interp(1e7, f, tot)) * 1e12:.3f} pA/rtHz (bias "
+        f"{np.sqrt(np.interp(1e7, f, bias)) * 1e12:.3f}); PFD on-time (upb {widths[0] * 1e12:.1f}"
+        f" ps, dn {widths[1] * 1e12:.1f} ps) {t_on * 1e12:.1f} ps")
+    return dict(f=f, s_pump=tot - bias, s_bias=bias, t_on=t_on, widths=widths, inet=inet)
+
+
+# The ring's loads in the core (rotrak_core.sp): out drives the divider's clock inverter, the
+# select gate and the output buffer; fb the PFD; y the select gate. The divider (85 devices) is
+# replaced by its clock input stage, an rvt 2+2-fin inverter as in the divider, loaded by the
+# fins that its node ck drives there (6 pmos, 8 nmos): it keeps the load on out and cuts the
+# transient's cost. inj_en = 0 and last = 0: the ring free-runs; ref = 0.
+RING_LOADS = """Xsel vdd 0 last y ref inj_en sel out sel_gate
+Xpfd vdd 0 ref fb sel up upb dn dnb pfd
+Xbuf vdd 0 out clk_out outbuf
+Cload clk_out 0 20f
+Nck_p dck out vdd vdd pmos_rvt l=20n nfin=2
+Nck_n dck out 0 0 nmos_rvt l=20n nfin=2
+Nckl_p dckl dck vdd vdd pmos_rvt l=20n nfin=6
+Nckl_n dckl dck 0 0 nmos_rvt l=20n nfin=8
+Cw_dck dck 0 {cwire}
+Cw_dckl dckl 0 {cwire}
+Vlast last 0 0
+Vinj inj_en 0 0
+Cw_sel sel 0 {cwire}
+Cw_out out 0 {cwire}
+Cw_fb fb 0 {cwire}
+Cw_last last 0 {cwire}
+Cw_up up 0 {cwire}
+Cw_upb upb 0 {cwire}
+Cw_dn dn 0 {cwire}
+Cw_dnb dnb 0 {cwire}
+"""
+RING_NODES = ("y", "out", "fb")
+KICK_Q = 30e-18          # C: about 12 mV on a stage node (a few fF), 2 % of the swing
+KICK_WIDTH = 1e-12       # s: half width of the triangular current pulse
+KICKS_PER_NODE = 18      # kicks of +q per node, at spread phases
+LIN_PAIRS = 2            # per node: a +q kick followed by a -q kick at the same phase
+SPACING = 3.618          # periods between kicks (an irrational part spreads the phases)
+T_SETTLE = 2.0e-9        # start of the first kick window
+RING_TMAX = 1e-12        # max step of the ring transients
+
+
+def _kick_plan(t_est):
+    """Kicks: (node, time, charge sign), one after the other, SPACING periods apart, the nodes in
+    turn; then for each node LIN_PAIRS pairs: a +q kick and, 4 periods (an integer number) later,
+    a -q kick at the same phase (the linearity check)."""
+    plan, t = [], T_SETTLE
+    for i in range(KICKS_PER_NODE):
+        for node in RING_NODES:
+            t += SPACING * t_est
+            plan.append((node, t, 1))
+    for i in range(LIN_PAIRS):
+        for node in RING_NODES:
+            t += SPACING * t_est
+            plan.append((node, t, 1))
+            t += 4 * t_est
+            plan.append((node, t, -1))
+    return plan
+
+
+def _ring_deck(header, netlist, title, vdd, band, ndiv, vmid, plan, q, tstop):
+    src = []
+    for node in RING_NODES:
+        pts = ["0 0"]
+        for nd, t, sgn in plan:
+            if nd != node:
+                continue
+            ip = sgn * q / KICK_WIDTH
+            pts.append(f"{t - KICK_WIDTH:.6e} 0 {t:.6e} {ip:.6e} {t + KICK_WIDTH:.6e} 0")
+        src.append(f"Ik_{node} 0 {node} PWL({' '.join(pts)})")
+    return _deck_head(title, header, netlist) + f""".include {ROOT}/circuits/ring.sp
+Vdd vdd 0 PWL(0 0 100p {{vdd}})
+Vc vctrl 0 {vmid:.6f}
+Vref ref 0 0
+{_bits("b", band, 5, "PWL(0 0 100p {vdd})")}
+Xring vdd 0 vctrl ref sel b0 b1 b2 b3 b4 out fb y ring
+{RING_LOADS}
+{chr(10).join(src)}
+.option method=trap
+.control
+set num_threads=1
+set filetype=binary
+save v(out) v(fb) v(y)
+tran 0.5p {tstop:.6e} 0 {RING_TMAX:.3e} uic
+write ring.raw
+.endc
+.end
+"""
+
+
+def _ring_run(work, name, header, netlist, vdd, band, ndiv, vmid, plan, q, tstop):
+    sub = os.path.join(work, name)
+    os.makedirs(sub, exist_ok=True)
+    _run(sub, name, _ring_deck(header, netlist, name, vdd, band, ndiv, vmid, plan, q, tstop))
+    d = spice.read_raw(os.path.join(sub, "ring.raw"))
+    spice.check_reached(d["time"], tstop, name)
+    return d
+
+
+def _edges(t, v, level, t0):
+    i = np.nonzero((v[:-1] < level) & (v[1:] >= level))[0]
+    e = t[i] + (level - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
+    return e[e > t0]
+
+
+def ring_isf(work, header, netlist, vdd, band, ndiv, vmid, log):
+    """ISF of the free-running ring at each stage node from charge kicks (see the module's
+    docstring). Returns a dict with the phases and h (s/C) per node, the floor, the period and the
+    control run's waveforms."""
+    t_est = TREF / ndiv
+    plan = _kick_plan(t_est)
+    tstop = plan[-1][1] + 3.2 * t_est
+    t0 = time.time()
+    ctrl = _ring_run(work, "ring_ctrl", header, netlist, vdd, band, ndiv, vmid, plan, 0.0, tstop)
+    t1 = time.time()
+    kick = _ring_run(work, "ring_kick", header, netlist, vdd, band, ndiv, vmid, plan, KICK_Q,
+                     tstop)
+    t2 = time.time()
+    tc, vc = ctrl["time"], ctrl["v(out)"]
+    late = tc > 1e-9
+    level = 0.5 * (vc[late].max() + vc[late].min())
+    e_c = _edges(tc, vc, level, 1e-9)
+    e_k = _edges(kick["time"], kick["v(out)"], level, 1e-9)
+    if e_c.size != e_k.size or e_c.size < 50:
+        raise NoiseError(f"ring runs: {e_c.size} and {e_k.size} out edges")
+    t_k = np.array([p[1] for p in plan])
+    sgn = np.array([p[2] for p in plan], float)
+    phase, h, step, floor = isf_from_edges(e_c, e_k, t_k, sgn * KICK_Q)
+    per = float(np.median(np.diff(e_c[e_c > T_SETTLE])))
+    isf = {}
+    lin = []
+    nodes = np.array([p[0] for p in plan])
+    for node in RING_NODES:
+        sel = (nodes == node) & (sgn > 0)
+        isf[node] = (phase[sel], h[sel])
+        ii = np.nonzero(nodes == node)[0]
+        for a, b in zip(ii[:-1], ii[1:]):
+            if sgn[a] > 0 and sgn[b] < 0:
+                lin.append((node, phase[a], h[a], h[b]))
+    hmax = max(np.abs(v[1]).max() for v in isf.values())
+    floor_rms = float(np.sqrt(np.mean(floor ** 2)))
+    step_rms = float(np.sqrt(np.mean(step ** 2)))
+    lin_dev = [abs(hb - ha) / hmax for _, _, ha, hb in lin]
+    log(f"ring: band {band}, vctrl {vmid:.4f} V: {1 / per / 1e9:.4f} GHz; {len(plan)} kicks of "
+        f"{KICK_Q * 1e18:.0f} aC in one transient ({tstop * 1e9:.1f} ns; control run "
+        f"{t1 - t0:.0f} s, kicked run {t2 - t1:.0f} s)")
+    log(f"ring: steps rms {step_rms * 1e15:.1f} fs, largest {np.abs(step).max() * 1e15:.1f} fs; "
+        f"simulator floor (control run, the same measure) rms {floor_rms * 1e15:.2f} fs, largest "
+        f"{np.abs(floor).max() * 1e15:.2f} fs; linearity (+q against -q at one phase, "
+        f"{len(lin)} pairs): worst {100 * max(lin_dev):.2f} % of the largest |h|")
+    return dict(isf=isf, period=per, floor_rms=floor_rms, floor_max=float(np.abs(floor).max()),
+                step_rms=step_rms, step_max=float(np.abs(step).max()), lin=lin,
+                lin_worst=float(max(lin_dev)), ctrl=ctrl, edges=e_c, level=level, hmax=hmax,
+                n_kicks=len(plan), tstop=tstop, sim_s=(t1 - t0, t2 - t1))
+
+
+N_BIAS = 24              # DC bias points along the cycle
+
+
+def ring_noise_points(work, header, netlist, vdd, band, vmid, ctrl, edges, log):
+    """.noise of the ring's devices at N_BIAS DC bias points along one cycle of the control run:
+    the stage nodes y, out and fb held at their voltages there by sources; for each held node the
+    one-sided noise current PSD per device at 1 MHz and 100 MHz. Returns phases, white (A^2/Hz)
+    and flicker coefficient K (A^2) per node and device."""
+    t, = (ctrl["time"],)
+    j0 = int(np.searchsorted(edges, T_SETTLE + 20 * (edges[1] - edges[0])))
+    ta, tb = edges[j0], edges[j0 + 1]
+    phases = np.arange(N_BIAS) / N_BIAS
+    tt = ta + phases * (tb - ta)
+    vals = {n: np.interp(tt, t, ctrl[f"v({n})"]) for n in RING_NODES}
+    lines = []
+    k = 0
+    names = []
+    for j in range(N_BIAS):
+        for n in RING_NODES:
+            lines.append(f"alter Vh_{n} dc = {vals[n][j]:.6f}")
+        for n in RING_NODES:
+            k += 1
+            lines.append(f"noise v(ns_{n}) Vh_{n} dec 1 1e6 1e8 1")
+            lines.append(f"setplot noise{2 * k - 1}")
+            lines.append(f"write rn_{j}_{n}.raw all")
+            lines.append("setplot const")
+            names.append((j, n, f"rn_{j}_{n}.raw"))
+    hold = "\n".join(f"Vam_{n} {n} nh_{n} 0\nVh_{n} nh_{n} 0 dc 0 ac 1\nHs_{n} ns_{n} 0 Vam_{n} 1"
+                     for n in RING_NODES)
+    sub = os.path.join(work, "ring_noise")
+    os.makedirs(sub, exist_ok=True)
+    txt = _deck_head("ring devices at bias points of the cycle", header, netlist) + f"""\
+.include {ROOT}/circuits/ring.sp
+Vdd vdd 0 {{vdd}}
+Vc vctrl 0 {vmid:.6f}
+Vref ref 0 0
+Vsel sel 0 0
+{_bits("b", band, 5, "{vdd}")}
+Xring vdd 0 vctrl ref sel b0 b1 b2 b3 b4 out fb y ring
+{hold}
+.control
+set num_threads=1
+set filetype=binary
+{chr(10).join(lines)}
+.endc
+.end
+"""
+    t0 = time.time()
+    _run(sub, "ring_noise", txt)
+    white = {n: {} for n in RING_NODES}
+    flick = {n: {} for n in RING_NODES}
+    for j, n, fn in names:
+        f, tot, devs = _noise_contrib(os.path.join(sub, fn))
+        if len(f) != 3:
+            raise NoiseError(f"{fn}: {len(f)} frequencies")
+        for dev, (s, fl) in devs.items():
+            white[n].setdefault(dev, np.zeros(N_BIAS))[j] = max(s[-1] - fl[-1], 0.0)
+            flick[n].setdefault(dev, np.zeros(N_BIAS))[j] = fl[0] * f[0]
+    log(f"ring noise: {N_BIAS} bias points x {len(RING_NODES)} nodes in {time.time() - t0:.0f} s")
+    return dict(phases=phases, white=white, flick=flick, vals=vals)
