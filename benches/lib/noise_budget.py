@@ -119,7 +119,7 @@ def isf_from_edges(e_ctrl, e_kick, t_kicks, charges, settle=1.2):
     the next kick, and the same before it (from settle periods after the previous kick).
     Returns (phase of each kick in the control run's cycle, from its last edge, 0..1;
     step_i / q_i in s/C; step_i in s; the control run's own apparent steps in s, from the
-    residual of its edges against a straight line: the simulator's floor)."""
+    residual of its edges against a smooth curve: the simulator's floor)."""
     e_ctrl, e_kick = np.asarray(e_ctrl, float), np.asarray(e_kick, float)
     if e_ctrl.shape != e_kick.shape:
         raise NoiseError(f"edge counts differ: {e_ctrl.size} and {e_kick.size}")
@@ -127,8 +127,11 @@ def isf_from_edges(e_ctrl, e_kick, t_kicks, charges, settle=1.2):
     T = float(np.median(per))
     d = e_kick - e_ctrl
     j = np.arange(e_ctrl.size)
-    fit = np.polyfit(j, e_ctrl, 1)
-    resid = e_ctrl - np.polyval(fit, j)
+    # the control run's own edges against a smooth curve (a polynomial of degree 5 in the edge
+    # index: the free-running period still settles slowly, by 0.03 % over 40 ns at tt)
+    x = (j - j.mean()) / max(j.std(), 1.0)
+    fit = np.polyfit(x, e_ctrl - e_ctrl[0] - j * T, 5)
+    resid = e_ctrl - e_ctrl[0] - j * T - np.polyval(fit, x)
     t_kicks = np.asarray(t_kicks, float)
     bounds = np.concatenate([[e_ctrl[0] - 1e-15], t_kicks, [e_ctrl[-1] + 1e-15]])
     means, fmeans = [], []
@@ -292,14 +295,30 @@ def _deck_head(title, header, netlist):
             f".include {header}\n.include {netlist}\n")
 
 
-def _run(work, name, text):
+BAD = ("timestep too small", "singular matrix", "simulation(s) aborted", "error on line",
+       "iteration limit", "no convergence", "unknown subckt", "could not find", "fatal",
+       "failed", "error:")
+
+
+def _run(work, name, text, allow=()):
+    """Run ngspice -b on the deck; raise NoiseError on a non-zero exit or any line of the log
+    with a sign of failure. `allow`: log lines (lower case, substrings) that are not failures,
+    e.g. the singular-matrix warnings that the gmin stepping of a DC point recovers from."""
+    import subprocess
     path = os.path.join(work, name + ".sp")
     with open(path, "w") as f:
         f.write(text)
-    try:
-        return spice.run(path)
-    except spice.SimError as e:
-        raise NoiseError(str(e)) from e
+    log_path = os.path.join(work, name + ".log")
+    with open(log_path, "w") as log:
+        proc = subprocess.run(["ngspice", "-b", os.path.basename(path)], cwd=work, stdout=log,
+                              stderr=subprocess.STDOUT)
+    out = open(log_path, errors="replace").read()
+    if proc.returncode != 0:
+        raise NoiseError(f"ngspice exited {proc.returncode} on {path}; see {log_path}")
+    for ln in out.lower().splitlines():
+        if any(b in ln for b in BAD) and not any(a in ln for a in allow):
+            raise NoiseError(f"ngspice: '{ln.strip()}' on {path}; see {log_path}")
+    return out
 
 
 def _read_cols(path, ncols):
@@ -452,14 +471,21 @@ print i(Vam)
 noise v(ns) Vh {NOISE_SWEEP} 1
 setplot noise1
 write pump_noise.raw all
+setplot const
+alter Vdn dc = 0
+op
+echo "UP alone"
+print i(Vam)
 .endc
 .end
 """
     out = _run(work, "pump_noise", txt)
-    m = re.search(r"^i\(vam\)\s*=\s*([-+0-9.eE]+)", out, re.M | re.I)
-    if not m:
+    m = re.findall(r"^i\(vam\)\s*=\s*([-+0-9.eE]+)", out, re.M | re.I)
+    if len(m) != 2:
         raise NoiseError("pump deck: no operating point")
-    inet = float(m.group(1))
+    inet, iup = float(m[0]), abs(float(m[1]))
+    if not 0.5 * icp * 0.5e-6 < iup < 2 * icp * 0.5e-6:
+        raise NoiseError(f"pump: UP current {iup * 1e6:.2f} uA at code {icp}")
     f, tot, devs = _noise_contrib(os.path.join(work, "pump_noise.raw"))
     bias = sum((v[0] for k, v in devs.items() if ".xbias." in k), np.zeros_like(f))
     # on-time: the PFD with coincident edges, loaded by the pump
@@ -508,11 +534,11 @@ write pfd_pulse.raw
         tb = t[i1[0]] + (0 - v[i1[0]]) * dt[i1[0]] / (v[i1[0] + 1] - v[i1[0]])
         widths.append(tb - ta)
     t_on = float(np.mean(widths))
-    log(f"pump: code {icp}, net on-state current {inet * 1e9:.1f} nA; on-state noise at 10 MHz "
+    log(f"pump: code {icp}, UP {iup * 1e6:.3f} uA, net on-state current {inet * 1e9:.1f} nA; on-state noise at 10 MHz "
         f"{np.sqrt(np.interp(1e7, f, tot)) * 1e12:.3f} pA/rtHz (bias "
         f"{np.sqrt(np.interp(1e7, f, bias)) * 1e12:.3f}); PFD on-time (upb {widths[0] * 1e12:.1f}"
         f" ps, dn {widths[1] * 1e12:.1f} ps) {t_on * 1e12:.1f} ps")
-    return dict(f=f, s_pump=tot - bias, s_bias=bias, t_on=t_on, widths=widths, inet=inet)
+    return dict(f=f, s_pump=tot - bias, s_bias=bias, t_on=t_on, widths=widths, inet=inet, iup=iup)
 
 
 # The ring's loads in the core (rotrak_core.sp): out drives the divider's clock inverter, the
@@ -548,6 +574,7 @@ KICKS_PER_NODE = 18      # kicks of +q per node, at spread phases
 LIN_PAIRS = 2            # per node: a +q kick followed by a -q kick at the same phase
 SPACING = 3.618          # periods between kicks (an irrational part spreads the phases)
 T_SETTLE = 2.0e-9        # start of the first kick window
+T_PRE = 2.6e-9           # the pre-run that measures the period
 RING_TMAX = 1e-12        # max step of the ring transients
 
 
@@ -572,6 +599,8 @@ def _kick_plan(t_est):
 def _ring_deck(header, netlist, title, vdd, band, ndiv, vmid, plan, q, tstop):
     src = []
     for node in RING_NODES:
+        if not plan:
+            break
         pts = ["0 0"]
         for nd, t, sgn in plan:
             if nd != node:
@@ -618,7 +647,14 @@ def ring_isf(work, header, netlist, vdd, band, ndiv, vmid, log):
     """ISF of the free-running ring at each stage node from charge kicks (see the module's
     docstring). Returns a dict with the phases and h (s/C) per node, the floor, the period and the
     control run's waveforms."""
-    t_est = TREF / ndiv
+    # a short free run first: the period, so that the kicks' phases are planned on it (the
+    # linearity pairs' -q kick lands at the +q kick's phase)
+    pre = _ring_run(work, "ring_pre", header, netlist, vdd, band, ndiv, vmid, [], 0.0, T_PRE)
+    lvl = 0.5 * (pre["v(out)"][pre["time"] > 1e-9].max() + pre["v(out)"][pre["time"] > 1e-9].min())
+    e_pre = _edges(pre["time"], pre["v(out)"], lvl, 1.5e-9)
+    if e_pre.size < 4:
+        raise NoiseError(f"ring pre-run: {e_pre.size} out edges after 1.5 ns")
+    t_est = float(np.mean(np.diff(e_pre)))
     plan = _kick_plan(t_est)
     tstop = plan[-1][1] + 3.2 * t_est
     t0 = time.time()
@@ -666,6 +702,7 @@ def ring_isf(work, header, netlist, vdd, band, ndiv, vmid, log):
 
 
 N_BIAS = 24              # DC bias points along the cycle
+N_FINE = 480             # phase grid on which the ISF and the noise are combined
 
 
 def ring_noise_points(work, header, netlist, vdd, band, vmid, ctrl, edges, log):
@@ -705,6 +742,10 @@ Vsel sel 0 0
 {_bits("b", band, 5, "{vdd}")}
 Xring vdd 0 vctrl ref sel b0 b1 b2 b3 b4 out fb y ring
 {hold}
+* the off bits' capacitor nodes of the banks float behind off switches: without a shunt the DC
+* point is not found (gmin and source stepping fail); 1 Gohm from every node to ground holds
+* them (near ground) and is negligible against the devices elsewhere
+.option rshunt=1e9
 .control
 set num_threads=1
 set filetype=binary
@@ -713,7 +754,9 @@ set filetype=binary
 .end
 """
     t0 = time.time()
-    _run(sub, "ring_noise", txt)
+    out = _run(sub, "ring_noise", txt, allow=("warning: singular matrix",))
+    # every analysis must have written its spectrum (a failed DC point writes none, and its
+    # "failed" line has already raised above)
     white = {n: {} for n in RING_NODES}
     flick = {n: {} for n in RING_NODES}
     for j, n, fn in names:
@@ -725,3 +768,200 @@ set filetype=binary
             flick[n].setdefault(dev, np.zeros(N_BIAS))[j] = fl[0] * f[0]
     log(f"ring noise: {N_BIAS} bias points x {len(RING_NODES)} nodes in {time.time() - t0:.0f} s")
     return dict(phases=phases, white=white, flick=flick, vals=vals)
+
+
+# ----------------------------------------------------------------------------------------------
+# The budget
+# ----------------------------------------------------------------------------------------------
+
+# 40 points a decade, 100 kHz to 100 MHz (1 MHz and 100 MHz on the grid). It stays below
+# fref / 2: at multiples of fref the cyclostationary average folds the ring's near-carrier noise.
+F_PLOT = np.logspace(5, 8, 121)
+
+
+def _filter_ss(filter_tf, fz, z):
+    """(A, B, C) of Z(s): from filter_tf (python-control TransferFunction, or (num, den) in s,
+    V/A), else a three-pole fit of the measured Z (benches/lib/poles.py, as the filter bench)."""
+    import scipy.signal
+    if filter_tf is None:
+        from . import poles
+        p, k, resid = poles.fit_three_poles(fz, z)
+        if resid > 0.25:
+            raise NoiseError(f"three-pole fit of the filter: residual {resid:.3f}")
+        num, den = [float(k)], np.real(np.poly(p))
+        how = f"three-pole fit (rms residual {resid:.4f})"
+    else:
+        if hasattr(filter_tf, "num"):
+            num = np.squeeze(np.asarray(filter_tf.num[0][0], float))
+            den = np.squeeze(np.asarray(filter_tf.den[0][0], float))
+        else:
+            num, den = (np.atleast_1d(np.asarray(x, float)) for x in filter_tf)
+        how = "filter_tf as given"
+    a, b, c, d = scipy.signal.tf2ss(num, den)
+    if np.any(np.abs(d) > 0):
+        raise NoiseError("the filter's transfer must be strictly proper")
+    return (a, b, c), how, (np.atleast_1d(num), np.atleast_1d(den))
+
+
+def _wrap(f, fo):
+    return np.mod(np.asarray(f, float) + fo / 2, fo) - fo / 2
+
+
+def _plot(path, f, curves, free, jitter_ps, title):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, ax = plt.subplots(figsize=(6.4, 4.0), dpi=80)
+    for name, l_dbc in curves.items():
+        ax.semilogx(f, l_dbc, lw=1.2, label=name)
+    ax.semilogx(f, free, "k:", lw=0.9, label="ring free-running")
+    ax.axvspan(*JITTER_BAND, color="0.92", zorder=0)
+    ax.set_xlabel("offset frequency (Hz)")
+    ax.set_ylabel("L(f) (dBc/Hz)")
+    ax.set_title(title + f": {jitter_ps:.3f} ps rms, 1 to 100 MHz", fontsize=9)
+    ax.grid(alpha=0.3, which="both")
+    top = max(np.max(v) for v in curves.values())
+    ax.set_ylim(top - 80, top + 20)
+    ax.legend(fontsize=7, loc="lower left")
+    fig.tight_layout()
+    fig.savefig(path)
+    plt.close(fig)
+
+
+def run(work_dir, header, netlist, vdd, ndiv, band, icp, rtrim, kd_s_per_v, filter_tf=None,
+        log=print, corner=""):
+    """The noise budget at one corner and mode (see the module's docstring and docs/noise.md).
+
+    work_dir: a folder for the decks and the plot; header, netlist: the corner's header (models,
+    .temp, .param vdd rscale cscale cwire) and the leaf cells (signoff's SIGNOFF_HEADER and
+    SIGNOFF_NETLIST); vdd (V); ndiv (16 or 24); band (0..31), icp (pump code 1..63), rtrim (filter
+    trim code 0..31, used when the netlist's lpf has trim ports), kd_s_per_v: the ring's period
+    change per volt at that band (s/V, negative), as the loop measures it; filter_tf: the filter's
+    transfer iin -> vctrl (V/A) for the loop, else the measured one, fitted.
+
+    Returns a dict: jitter_ps (the specification's figure), share_pct {ring, pump, filter, bias}
+    (shares of the jitter's variance, which add to 100), jitter_ps_by_source, and the measured
+    parts (floor of the ISF run, PFD on-time, vctrl noise, ...); writes phase_noise.png."""
+    t_start = time.time()
+    os.makedirs(work_dir, exist_ok=True)
+    ndiv, band, icp = int(ndiv), int(band), int(icp)
+    if ndiv not in (16, 24) or not 0 <= band <= 31 or not 1 <= icp <= 63:
+        raise NoiseError(f"bad mode or codes: ndiv {ndiv}, band {band}, icp {icp}")
+    if not kd_s_per_v < 0:
+        raise NoiseError(f"kd_s_per_v must be negative (got {kd_s_per_v})")
+    spice.check_cells(netlist, ["inj_mux", "starved_inv", "cap_bank", "cpump", "lpf", "bias",
+                                "pfd", "sel_gate", "outbuf"])
+    fo = ndiv / TREF
+    to = 1 / fo
+    flt = filter_noise(work_dir, header, netlist, vdd, rtrim, log)
+    pmp = pump_noise(work_dir, header, netlist, vdd, icp, flt["viin"], log)
+    rng = ring_isf(work_dir, header, netlist, vdd, band, ndiv, flt["vmid"], log)
+    pts = ring_noise_points(work_dir, header, netlist, vdd, band, flt["vmid"], rng["ctrl"],
+                            rng["edges"], log)
+    # the ISF (from the kicks' phases) and the device noise (from the bias points) are both
+    # interpolated, periodically and linearly, onto a fine phase grid before they are combined
+    fine = np.arange(N_FINE) / N_FINE
+    isf_f = {n: periodic_interp(fine, *rng["isf"][n]) for n in RING_NODES}
+    wh_f = {n: {d: periodic_interp(fine, pts["phases"], v) for d, v in pts["white"][n].items()}
+            for n in RING_NODES}
+    fl_f = {n: {d: periodic_interp(fine, pts["phases"], v) for d, v in pts["flick"][n].items()}
+            for n in RING_NODES}
+    D, C, per_dev = ring_rates(fine, isf_f, wh_f, fl_f)
+    by_node = {n: ring_rates(fine, {n: isf_f[n]}, wh_f, fl_f)[:2] for n in RING_NODES}
+    D24, C24, _ = ring_rates(pts["phases"], {n: periodic_interp(pts["phases"], *rng["isf"][n])
+                                             for n in RING_NODES}, pts["white"], pts["flick"])
+    log(f"ring: white rate D {D:.4e} s (on the {N_BIAS} bias points alone {D24:.4e}), flicker "
+        f"C {C:.4e} ({C24:.4e}); by node: " + ", ".join(
+            f"{n} {100 * by_node[n][0] / D:.1f} % of D, {100 * by_node[n][1] / max(C, 1e-300):.1f}"
+            f" % of C" for n in RING_NODES))
+    sigma_per = math.sqrt(rng["period"] * D / 2)
+
+    # the loop per reference cycle
+    zss, how, (znum, zden) = _filter_ss(filter_tf, flt["f"], flt["z"])
+    sys_l = mdll_lifted(zss, kd_s_per_v, pmp["iup"], ndiv)
+    rho = float(np.max(np.abs(np.linalg.eigvals(sys_l[0]))))
+    if rho >= 1:
+        raise NoiseError(f"the per-cycle loop is unstable (spectral radius {rho:.4f})")
+
+    # inputs: two-sided PSDs of the per-period timing errors (s^2/Hz), functions of f
+    fz, absz = flt["f"], np.abs(flt["z"])
+    duty = pmp["t_on"] / TREF
+    gp = gated_psd(fz, pmp["f"], pmp["s_pump"], duty, 1 / TREF)
+    gb = gated_psd(fz, pmp["f"], np.maximum(pmp["s_bias"], 1e-60), duty, 1 / TREF)
+    v_pump = gp * absz ** 2                                 # one-sided V^2/Hz at vctrl
+    v_bias = gb * absz ** 2 + flt["s_bias"]
+    v_filt = flt["s_filter"]
+
+    def vsrc(tab):
+        return lambda f: 0.5 * loglog_interp(f, fz, np.maximum(tab, 1e-60))
+
+    def ring_in(f):
+        fw = np.abs(_wrap(f, fo))
+        return to ** 2 * (D / 2 + C / (2 * np.maximum(fw, 1.0)) * np.sinc(fw / fo) ** 2)
+
+    def budget(kd, sys_, v_pump_):
+        inputs = {"ring": ring_in}
+        for name, tab in (("pump", v_pump_), ("filter", v_filt), ("bias", v_bias)):
+            sv = vsrc(tab)
+            inputs[name] = (lambda sv_: lambda f: period_average_psd(f, sv_, kd, fo))(sv)
+        psd = {k: lifted_psd(sys_, F_PLOT, fn, fo, ndiv) for k, fn in inputs.items()}
+        return psd, {k: integrate_jitter(F_PLOT, v) for k, v in psd.items()}
+
+    out_psd, jit = budget(kd_s_per_v, sys_l, v_pump)
+    # the ring's part split into its white and flicker parts
+    ring_w = integrate_jitter(F_PLOT, lifted_psd(sys_l, F_PLOT, lambda f: np.full_like(
+        np.asarray(f, float), to ** 2 * D / 2), fo, ndiv))
+    total = math.sqrt(sum(v ** 2 for v in jit.values()))
+    share = {k: 100 * v ** 2 / total ** 2 for k, v in jit.items()}
+
+    # what a ring of half the tuning gain would give (the band plan may narrow each band's
+    # tuning): Kd / 2 with the pump code doubled (alpha held), the pump's noise measured again at
+    # that code; the ring's own noise and ISF are kept as measured (a narrower ring's are not
+    # known here), so this is the Kvco-driven part's move only.
+    icp2 = min(2 * icp, 63)
+    pmp2 = pump_noise(work_dir, header, netlist, vdd, icp2, flt["viin"], log)
+    gp2 = gated_psd(fz, pmp2["f"], pmp2["s_pump"], pmp2["t_on"] / TREF, 1 / TREF)
+    sys_h = mdll_lifted(zss, kd_s_per_v / 2, pmp2["iup"], ndiv)
+    _, jit_h = budget(kd_s_per_v / 2, sys_h, gp2 * absz ** 2)
+    total_h = math.sqrt(sum(v ** 2 for v in jit_h.values()))
+
+    l_dbc = {k: 10 * np.log10((2 * np.pi * fo) ** 2 * v) for k, v in out_psd.items()}
+    l_dbc["total"] = 10 * np.log10((2 * np.pi * fo) ** 2 * sum(out_psd.values()))
+    free = 10 * np.log10((2 * np.pi * fo) ** 2 * (D / 2 + C / (2 * F_PLOT)) / (2 * np.pi * F_PLOT)
+                         ** 2)
+    png = os.path.join(work_dir, "phase_noise.png")
+    _plot(png, F_PLOT, l_dbc, free, total * 1e12,
+          f"rotrak noise budget{', ' + corner if corner else ''}, N = {ndiv}, band {band}, "
+          f"code {icp}")
+    with open(os.path.join(work_dir, "phase_noise.csv"), "w") as fh:
+        fh.write("# generated by benches/lib/noise_budget.py: output phase noise L(f), dBc/Hz\n")
+        fh.write("f_hz," + ",".join(l_dbc) + ",ring_free\n")
+        for i, f in enumerate(F_PLOT):
+            fh.write(f"{f:.6e}," + ",".join(f"{l_dbc[k][i]:.3f}" for k in l_dbc) +
+                     f",{free[i]:.3f}\n")
+
+    top_ring = sorted(per_dev.items(), key=lambda kv: -kv[1][0])[:6]
+    i1 = int(np.argmin(np.abs(F_PLOT - 1e6)))
+    i10 = int(np.argmin(np.abs(F_PLOT - 1e7)))
+    res = dict(
+        jitter_ps=total * 1e12, share_pct=share,
+        jitter_ps_by_source={k: v * 1e12 for k, v in jit.items()},
+        l_1mhz_dbc=float(l_dbc["total"][i1]), l_10mhz_dbc=float(l_dbc["total"][i10]),
+        ring_free_l_1mhz_dbc=float(free[i1]), ring_free_l_10mhz_dbc=float(free[i10]),
+        ring_period_jitter_fs=sigma_per * 1e15, ring_white_rate=D, ring_flicker_rate=C,
+        ring_freq_ghz=1e-9 / rng["period"], isf_floor_rms_fs=rng["floor_rms"] * 1e15,
+        isf_floor_max_fs=rng["floor_max"] * 1e15, isf_step_rms_fs=rng["step_rms"] * 1e15,
+        isf_step_max_fs=rng["step_max"] * 1e15, isf_lin_worst_pct=100 * rng["lin_worst"],
+        isf_kicks=rng["n_kicks"], isf_hmax_ps_per_fc=rng["hmax"] * 1e12 * 1e-15,
+        pfd_on_ps=pmp["t_on"] * 1e12, pump_up_ua=pmp["iup"] * 1e6, vmid_v=flt["vmid"],
+        filter_model=how, loop_radius=rho, trim_ports=flt["trim_ports"],
+        top_ring_devices=[(k, v) for k, v in top_ring], png=png,
+        kd_half_jitter_ps=total_h * 1e12, kd_half_icp=icp2, ring_white_jitter_ps=ring_w * 1e12,
+        ring_flicker_jitter_ps=math.sqrt(max(jit["ring"] ** 2 - ring_w ** 2, 0.0)) * 1e12,
+        ring_white_by_node_pct={n: 100 * by_node[n][0] / D for n in RING_NODES},
+        kd_half_by_source={k: v * 1e12 for k, v in jit_h.items()},
+        minutes=(time.time() - t_start) / 60)
+    log(f"noise budget: jitter {total * 1e12:.4f} ps rms (1 to 100 MHz, both sidebands); "
+        + ", ".join(f"{k} {jit[k] * 1e12:.4f} ps ({share[k]:.1f} %)" for k in jit)
+        + f"; {res['minutes']:.2f} min")
+    return res
