@@ -575,7 +575,9 @@ LIN_PAIRS = 2            # per node: a +q kick followed by a -q kick at the same
 SPACING = 3.618          # periods between kicks (an irrational part spreads the phases)
 T_SETTLE = 2.0e-9        # start of the first kick window
 T_PRE = 2.6e-9           # the pre-run that measures the period
-RING_TMAX = 1e-12        # max step of the ring transients
+RING_STEPS = 166         # max step of the kick runs: the period over this (1.0 ps at 6 GHz,
+                         # 1.5 ps at 4 GHz; the step trap of the tool notes allows 2 ps)
+T_PRE_STEP = 1e-12       # max step of the pre-run
 
 
 def _kick_plan(t_est):
@@ -596,7 +598,7 @@ def _kick_plan(t_est):
     return plan
 
 
-def _ring_deck(header, netlist, title, vdd, band, ndiv, vmid, plan, q, tstop):
+def _ring_deck(header, netlist, title, vdd, band, ndiv, vmid, plan, q, tstop, tmax):
     src = []
     for node in RING_NODES:
         if not plan:
@@ -621,17 +623,18 @@ Xring vdd 0 vctrl ref sel b0 b1 b2 b3 b4 out fb y ring
 set num_threads=1
 set filetype=binary
 save v(out) v(fb) v(y)
-tran 0.5p {tstop:.6e} 0 {RING_TMAX:.3e} uic
+tran 0.5p {tstop:.6e} 0 {tmax:.3e} uic
 write ring.raw
 .endc
 .end
 """
 
 
-def _ring_run(work, name, header, netlist, vdd, band, ndiv, vmid, plan, q, tstop):
+def _ring_run(work, name, header, netlist, vdd, band, ndiv, vmid, plan, q, tstop, tmax):
     sub = os.path.join(work, name)
     os.makedirs(sub, exist_ok=True)
-    _run(sub, name, _ring_deck(header, netlist, name, vdd, band, ndiv, vmid, plan, q, tstop))
+    _run(sub, name, _ring_deck(header, netlist, name, vdd, band, ndiv, vmid, plan, q, tstop,
+                                        tmax))
     d = spice.read_raw(os.path.join(sub, "ring.raw"))
     spice.check_reached(d["time"], tstop, name)
     return d
@@ -649,19 +652,22 @@ def ring_isf(work, header, netlist, vdd, band, ndiv, vmid, log):
     control run's waveforms."""
     # a short free run first: the period, so that the kicks' phases are planned on it (the
     # linearity pairs' -q kick lands at the +q kick's phase)
-    pre = _ring_run(work, "ring_pre", header, netlist, vdd, band, ndiv, vmid, [], 0.0, T_PRE)
+    pre = _ring_run(work, "ring_pre", header, netlist, vdd, band, ndiv, vmid, [], 0.0, T_PRE,
+                    T_PRE_STEP)
     lvl = 0.5 * (pre["v(out)"][pre["time"] > 1e-9].max() + pre["v(out)"][pre["time"] > 1e-9].min())
     e_pre = _edges(pre["time"], pre["v(out)"], lvl, 1.5e-9)
     if e_pre.size < 4:
         raise NoiseError(f"ring pre-run: {e_pre.size} out edges after 1.5 ns")
     t_est = float(np.mean(np.diff(e_pre)))
     plan = _kick_plan(t_est)
+    tmax = min(t_est / RING_STEPS, 2e-12)
     tstop = plan[-1][1] + 3.2 * t_est
     t0 = time.time()
-    ctrl = _ring_run(work, "ring_ctrl", header, netlist, vdd, band, ndiv, vmid, plan, 0.0, tstop)
+    ctrl = _ring_run(work, "ring_ctrl", header, netlist, vdd, band, ndiv, vmid, plan, 0.0, tstop,
+                     tmax)
     t1 = time.time()
     kick = _ring_run(work, "ring_kick", header, netlist, vdd, band, ndiv, vmid, plan, KICK_Q,
-                     tstop)
+                     tstop, tmax)
     t2 = time.time()
     tc, vc = ctrl["time"], ctrl["v(out)"]
     late = tc > 1e-9
@@ -689,7 +695,8 @@ def ring_isf(work, header, netlist, vdd, band, ndiv, vmid, log):
     step_rms = float(np.sqrt(np.mean(step ** 2)))
     lin_dev = [abs(hb - ha) / hmax for _, _, ha, hb in lin]
     log(f"ring: band {band}, vctrl {vmid:.4f} V: {1 / per / 1e9:.4f} GHz; {len(plan)} kicks of "
-        f"{KICK_Q * 1e18:.0f} aC in one transient ({tstop * 1e9:.1f} ns; control run "
+        f"{KICK_Q * 1e18:.0f} aC in one transient ({tstop * 1e9:.1f} ns, max step "
+        f"{tmax * 1e12:.2f} ps; control run "
         f"{t1 - t0:.0f} s, kicked run {t2 - t1:.0f} s)")
     log(f"ring: steps rms {step_rms * 1e15:.1f} fs, largest {np.abs(step).max() * 1e15:.1f} fs; "
         f"simulator floor (control run, the same measure) rms {floor_rms * 1e15:.2f} fs, largest "
