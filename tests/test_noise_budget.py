@@ -108,7 +108,10 @@ def test_isf_from_edges_recovers_steps():
     ph, h, st, floor = nb.isf_from_edges(e, ek, tk, q)
     assert np.allclose(st, steps, atol=1e-18)
     assert np.allclose(h, steps / q)
-    assert np.allclose(ph, [0.3, 0.7, 0.1, 0.5], atol=1e-9)
+    # phases in the kicked run: its edges carry the earlier kicks' shifts
+    shift = np.concatenate([[0.0], np.cumsum(steps)[:-1]])
+    # (the period in which a kick lands also carries that kick's own step)
+    assert np.allclose(ph, (np.array([0.3, 0.7, 0.1, 0.5]) * T - shift) / (T + steps), atol=1e-9)
     assert np.all(np.abs(floor) < 1e-18)
 
 
@@ -130,3 +133,23 @@ def test_period_average_white_and_integrate():
     f = np.logspace(6, 8, 300)
     assert nb.integrate_jitter(f, np.full_like(f, 1e-30)) == pytest.approx(
         np.sqrt(2e-30 * 99e6), rel=1e-6)
+
+
+def test_kick_plan_spacing_and_phases():
+    T, t_edge = 165.7e-12, 2.47e-9
+    cross = {"y": (0.33, 0.83), "out": (0.0, 0.5), "fb": (0.66, 0.16)}
+    plan = nb._kick_plan(t_edge, T, cross)
+    t = np.array([p[1] for p in plan])
+    assert t[0] > nb.T_SETTLE and np.all(np.diff(t) >= nb.SPACING * T * (1 - 1e-9))
+    for node in nb.RING_NODES:
+        ph = np.sort(np.mod((t[[p[0] == node and p[3] == "u" for p in plan]] - t_edge) / T, 1.0))
+        gaps = np.diff(np.concatenate([ph, [ph[0] + 1]]))
+        assert len(ph) == nb.N_UNIFORM and gaps.max() <= 1 / nb.N_UNIFORM + 1e-9
+        dense = np.mod((t[[p[0] == node and p[3] == "d" for p in plan]] - t_edge) / T, 1.0)
+        for c in cross[node]:
+            near = np.abs(np.mod(dense - c + 0.5, 1.0) - 0.5) <= 0.08 + 1e-9
+            assert near.sum() == len(nb.DENSE)
+    pairs = [(a, b) for a, b in zip(plan[:-1], plan[1:]) if a[2] > 0 > b[2]]
+    assert len(pairs) == 2 * len(nb.RING_NODES)
+    for a, b in pairs:
+        assert a[0] == b[0] and b[1] - a[1] == pytest.approx(nb.SPACING * T)

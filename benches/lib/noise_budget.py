@@ -117,7 +117,8 @@ def isf_from_edges(e_ctrl, e_kick, t_kicks, charges, settle=1.2):
     order); t_kicks: kick times (sorted); charges: their charges (C). For kick i the shift
     d_j = e_kick[j] - e_ctrl[j] is averaged over the edges from settle periods after the kick to
     the next kick, and the same before it (from settle periods after the previous kick).
-    Returns (phase of each kick in the control run's cycle, from its last edge, 0..1;
+    Returns (phase of each kick in the kicked run's cycle, from its last edge before the kick,
+    0..1;
     step_i / q_i in s/C; step_i in s; the control run's own apparent steps in s, from the
     residual of its edges against a smooth curve: the simulator's floor)."""
     e_ctrl, e_kick = np.asarray(e_ctrl, float), np.asarray(e_kick, float)
@@ -145,10 +146,13 @@ def isf_from_edges(e_ctrl, e_kick, t_kicks, charges, settle=1.2):
         fmeans.append(resid[sel].mean())
     step = np.diff(means)
     floor = np.diff(fmeans)
-    idx = np.searchsorted(e_ctrl, t_kicks) - 1
+    # the phase where the kick lands is that of the kicked ring, which the kicks before it have
+    # shifted (by up to several ps late in the run): measured on the kicked run's own edges
+    per_k = np.diff(e_kick)
+    idx = np.searchsorted(e_kick, t_kicks) - 1
     if np.any(idx < 0):
         raise NoiseError("a kick before the first edge")
-    phase = (t_kicks - e_ctrl[idx]) / per[np.minimum(idx, per.size - 1)]
+    phase = (t_kicks - e_kick[idx]) / per_k[np.minimum(idx, per_k.size - 1)]
     return phase, step / np.asarray(charges, float), step, floor
 
 
@@ -568,33 +572,52 @@ Cw_dn dn 0 {cwire}
 Cw_dnb dnb 0 {cwire}
 """
 RING_NODES = ("y", "out", "fb")
-KICK_Q = 30e-18          # C: about 12 mV on a stage node (a few fF), 2 % of the swing
+# Kick charges: out and fb carry the banks (a few fF); y, driven by the mux's unstarved inverter,
+# has a fast edge on a small node, where 30 aC moved the ISF by 20 % between +q and -q at 4 GHz
+# (docs/failures/noise-isf-floor.md), so it gets less.
+KICK_Q = {"y": 8e-18, "out": 20e-18, "fb": 20e-18}
 KICK_WIDTH = 1e-12       # s: half width of the triangular current pulse
-KICKS_PER_NODE = 18      # kicks of +q per node, at spread phases
-LIN_PAIRS = 2            # per node: a +q kick followed by a -q kick at the same phase
-SPACING = 3.618          # periods between kicks (an irrational part spreads the phases)
-T_SETTLE = 2.0e-9        # start of the first kick window
-T_PRE = 2.6e-9           # the pre-run that measures the period
+N_UNIFORM = 12           # kicks per node at uniformly spread phases
+DENSE = (-0.08, -0.056, -0.032, -0.008, 0.016, 0.04)   # phase offsets of the dense kicks around
+                         # each of the node's two mid-swing crossings (the ISF peaks near them)
+PAIR_OFFSET = -0.02      # the linearity pairs: one at each crossing of each node, this early
+SPACING = 3              # periods between kicks (plus the rise of their phase; the kicks are
+                         # sorted by phase so that two kicks lie at least 3 periods apart)
+T_SETTLE = 2.0e-9        # the first kick comes after this
+T_PRE = 2.6e-9           # the pre-run that measures the period and the crossings
+T_PRE_STEP = 1e-12       # max step of the pre-run
 RING_STEPS = 166         # max step of the kick runs: the period over this (1.0 ps at 6 GHz,
                          # 1.5 ps at 4 GHz; the step trap of the tool notes allows 2 ps)
-T_PRE_STEP = 1e-12       # max step of the pre-run
 
 
-def _kick_plan(t_est):
-    """Kicks: (node, time, charge sign), one after the other, SPACING periods apart, the nodes in
-    turn; then for each node LIN_PAIRS pairs: a +q kick and, 4 periods (an integer number) later,
-    a -q kick at the same phase (the linearity check)."""
-    plan, t = [], T_SETTLE
-    for i in range(KICKS_PER_NODE):
-        for node in RING_NODES:
-            t += SPACING * t_est
-            plan.append((node, t, 1))
-    for i in range(LIN_PAIRS):
-        for node in RING_NODES:
-            t += SPACING * t_est
-            plan.append((node, t, 1))
-            t += 4 * t_est
-            plan.append((node, t, -1))
+def _kick_plan(t_edge, t_est, cross):
+    """Kicks: (node, time, charge sign, kind: u uniform, d dense, p pair). t_edge: an out rising edge of the pre-run, t_est its
+    period, cross: node -> its two mid-swing crossing phases after that edge (0..1).
+    For each node N_UNIFORM kicks at the phases (m + 1/2) / N_UNIFORM (the nodes offset by a
+    third of that step) and six dense ones around each crossing (DENSE); all of them sorted by
+    phase, the nodes interleaved, one every SPACING periods plus the rise of the phase (a period
+    more where the phase falls back). Then the linearity pairs: at each node's crossings
+    (+ PAIR_OFFSET) a +q kick and SPACING periods later a -q kick at the same phase. The phases
+    are planned on the pre-run; the ISF uses the phases measured in the control run."""
+    base = t_edge + math.ceil((T_SETTLE - t_edge) / t_est) * t_est
+    seq = []
+    for n, node in enumerate(RING_NODES):
+        for m in range(N_UNIFORM):
+            seq.append(((m + 0.5) / N_UNIFORM + n / (len(RING_NODES) * N_UNIFORM)) % 1.0)
+            seq[-1] = (node, seq[-1], 1, "u")
+        for c in cross[node]:
+            seq += [(node, (c + o) % 1.0, 1, "d") for o in DENSE]
+    seq.sort(key=lambda x: x[1])
+    pairs = sorted(((node, (c + PAIR_OFFSET) % 1.0) for node in RING_NODES
+                    for c in cross[node]), key=lambda x: x[1])
+    for node, ph in pairs:
+        seq += [(node, ph, 1, "p"), (node, ph, -1, "p")]
+    plan, n_per, last = [], 0, None
+    for node, ph, sgn, kind in seq:
+        if last is not None:
+            n_per += SPACING + (1 if ph < last else 0)
+        plan.append((node, base + (n_per + ph) * t_est, sgn, kind))
+        last = ph
     return plan
 
 
@@ -604,10 +627,10 @@ def _ring_deck(header, netlist, title, vdd, band, ndiv, vmid, plan, q, tstop, tm
         if not plan:
             break
         pts = ["0 0"]
-        for nd, t, sgn in plan:
+        for nd, t, sgn, *_ in plan:
             if nd != node:
                 continue
-            ip = sgn * q / KICK_WIDTH
+            ip = sgn * (q[node] if q else 0.0) / KICK_WIDTH
             pts.append(f"{t - KICK_WIDTH:.6e} 0 {t:.6e} {ip:.6e} {t + KICK_WIDTH:.6e} 0")
         src.append(f"Ik_{node} 0 {node} PWL({' '.join(pts)})")
     return _deck_head(title, header, netlist) + f""".include {ROOT}/circuits/ring.sp
@@ -659,11 +682,23 @@ def ring_isf(work, header, netlist, vdd, band, ndiv, vmid, log):
     if e_pre.size < 4:
         raise NoiseError(f"ring pre-run: {e_pre.size} out edges after 1.5 ns")
     t_est = float(np.mean(np.diff(e_pre)))
-    plan = _kick_plan(t_est)
+    e_last = float(e_pre[-2])
+    cross = {}
+    for node in RING_NODES:
+        tp, vp = pre["time"], pre[f"v({node})"]
+        w = (tp >= e_last - 0.3 * t_est) & (tp < e_last + 0.7 * t_est)   # one period
+        mid = 0.5 * (vp[tp > 1e-9].max() + vp[tp > 1e-9].min())
+        up = _edges(tp[w], vp[w], mid, 0.0)
+        dn = _edges(tp[w], -vp[w], -mid, 0.0)
+        if up.size != 1 or dn.size != 1:
+            raise NoiseError(f"ring pre-run: {node} crosses mid-swing {up.size} and {dn.size} "
+                             f"times in a period")
+        cross[node] = (float((up[0] - e_last) / t_est) % 1.0, float((dn[0] - e_last) / t_est) % 1.0)
+    plan = _kick_plan(e_last, t_est, cross)
     tmax = min(t_est / RING_STEPS, 2e-12)
     tstop = plan[-1][1] + 3.2 * t_est
     t0 = time.time()
-    ctrl = _ring_run(work, "ring_ctrl", header, netlist, vdd, band, ndiv, vmid, plan, 0.0, tstop,
+    ctrl = _ring_run(work, "ring_ctrl", header, netlist, vdd, band, ndiv, vmid, plan, None, tstop,
                      tmax)
     t1 = time.time()
     kick = _ring_run(work, "ring_kick", header, netlist, vdd, band, ndiv, vmid, plan, KICK_Q,
@@ -678,31 +713,38 @@ def ring_isf(work, header, netlist, vdd, band, ndiv, vmid, log):
         raise NoiseError(f"ring runs: {e_c.size} and {e_k.size} out edges")
     t_k = np.array([p[1] for p in plan])
     sgn = np.array([p[2] for p in plan], float)
-    phase, h, step, floor = isf_from_edges(e_c, e_k, t_k, sgn * KICK_Q)
+    qk = np.array([KICK_Q[p[0]] for p in plan])
+    phase, h, step, floor = isf_from_edges(e_c, e_k, t_k, sgn * qk)
     per = float(np.median(np.diff(e_c[e_c > T_SETTLE])))
-    isf = {}
+    isf, isf_u = {}, {}
     lin = []
     nodes = np.array([p[0] for p in plan])
+    kind = np.array([p[3] for p in plan])
+    hh = h.copy()
+    keep = sgn > 0
+    for a in range(len(plan) - 1):
+        b = a + 1
+        if kind[a] == "p" and sgn[a] > 0 and sgn[b] < 0 and nodes[a] == nodes[b]:
+            lin.append((nodes[a], phase[a], h[a], h[b]))
+            hh[a] = 0.5 * (h[a] + h[b])     # the pair's mean: the even-order term cancels
     for node in RING_NODES:
-        sel = (nodes == node) & (sgn > 0)
-        isf[node] = (phase[sel], h[sel])
-        ii = np.nonzero(nodes == node)[0]
-        for a, b in zip(ii[:-1], ii[1:]):
-            if sgn[a] > 0 and sgn[b] < 0:
-                lin.append((node, phase[a], h[a], h[b]))
+        sel = (nodes == node) & keep
+        isf[node] = (phase[sel], hh[sel])
+        su = (nodes == node) & (kind == "u")
+        isf_u[node] = (phase[su], h[su])
     hmax = max(np.abs(v[1]).max() for v in isf.values())
     floor_rms = float(np.sqrt(np.mean(floor ** 2)))
     step_rms = float(np.sqrt(np.mean(step ** 2)))
     lin_dev = [abs(hb - ha) / hmax for _, _, ha, hb in lin]
     log(f"ring: band {band}, vctrl {vmid:.4f} V: {1 / per / 1e9:.4f} GHz; {len(plan)} kicks of "
-        f"{KICK_Q * 1e18:.0f} aC in one transient ({tstop * 1e9:.1f} ns, max step "
+        f"{'/'.join(f'{KICK_Q[n] * 1e18:.0f}' for n in RING_NODES)} aC (y/out/fb) in one transient ({tstop * 1e9:.1f} ns, max step "
         f"{tmax * 1e12:.2f} ps; control run "
         f"{t1 - t0:.0f} s, kicked run {t2 - t1:.0f} s)")
     log(f"ring: steps rms {step_rms * 1e15:.1f} fs, largest {np.abs(step).max() * 1e15:.1f} fs; "
         f"simulator floor (control run, the same measure) rms {floor_rms * 1e15:.2f} fs, largest "
         f"{np.abs(floor).max() * 1e15:.2f} fs; linearity (+q against -q at one phase, "
         f"{len(lin)} pairs): worst {100 * max(lin_dev):.2f} % of the largest |h|")
-    return dict(isf=isf, period=per, floor_rms=floor_rms, floor_max=float(np.abs(floor).max()),
+    return dict(isf=isf, isf_uniform=isf_u, cross=cross, period=per, floor_rms=floor_rms, floor_max=float(np.abs(floor).max()),
                 step_rms=step_rms, step_max=float(np.abs(step).max()), lin=lin,
                 lin_worst=float(max(lin_dev)), ctrl=ctrl, edges=e_c, level=level, hmax=hmax,
                 n_kicks=len(plan), tstop=tstop, sim_s=(t1 - t0, t2 - t1))
@@ -835,6 +877,32 @@ def _plot(path, f, curves, free, jitter_ps, title):
     plt.close(fig)
 
 
+def _plot_isf(path, rng, title):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    c, ec = rng["ctrl"], rng["edges"]
+    j0 = int(np.searchsorted(ec, T_SETTLE + 5 * rng["period"]))
+    ta, tb = ec[j0], ec[j0 + 1]
+    tt = np.linspace(ta, tb, 400)
+    fig, (a1, a2) = plt.subplots(2, 1, figsize=(6.4, 4.6), dpi=80, sharex=True)
+    for node in RING_NODES:
+        a1.plot((tt - ta) / (tb - ta), np.interp(tt, c["time"], c[f"v({node})"]), label=node)
+        ph, h = rng["isf"][node]
+        o = np.argsort(ph)
+        a2.plot(ph[o], h[o] * 1e-3, ".-", ms=4, label=node)
+    a1.set_ylabel("V")
+    a1.set_title(title, fontsize=9)
+    a2.set_ylabel("h (ps/fC)")
+    a2.set_xlabel("phase after the rising mid-swing crossing of out")
+    for a in (a1, a2):
+        a.grid(alpha=0.3)
+        a.legend(fontsize=7)
+    fig.tight_layout()
+    fig.savefig(path)
+    plt.close(fig)
+
+
 def run(work_dir, header, netlist, vdd, ndiv, band, icp, rtrim, kd_s_per_v, filter_tf=None,
         log=print, corner=""):
     """The noise budget at one corner and mode (see the module's docstring and docs/noise.md).
@@ -875,6 +943,11 @@ def run(work_dir, header, netlist, vdd, ndiv, band, icp, rtrim, kd_s_per_v, filt
             for n in RING_NODES}
     D, C, per_dev = ring_rates(fine, isf_f, wh_f, fl_f)
     by_node = {n: ring_rates(fine, {n: isf_f[n]}, wh_f, fl_f)[:2] for n in RING_NODES}
+    # the ISF's resolution: the same combination from the uniform kicks alone
+    D_u, C_u, _ = ring_rates(fine, {n: periodic_interp(fine, *rng["isf_uniform"][n])
+                                    for n in RING_NODES}, wh_f, fl_f)
+    log(f"ring: white rate from the {N_UNIFORM} uniform kicks a node alone {D_u / D:.3f} of "
+        f"that from all kicks (flicker {C_u / max(C, 1e-300):.3f})")
     D24, C24, _ = ring_rates(pts["phases"], {n: periodic_interp(pts["phases"], *rng["isf"][n])
                                              for n in RING_NODES}, pts["white"], pts["flick"])
     log(f"ring: white rate D {D:.4e} s (on the {N_BIAS} bias points alone {D24:.4e}), flicker "
@@ -936,6 +1009,9 @@ def run(work_dir, header, netlist, vdd, ndiv, band, icp, rtrim, kd_s_per_v, filt
     l_dbc["total"] = 10 * np.log10((2 * np.pi * fo) ** 2 * sum(out_psd.values()))
     free = 10 * np.log10((2 * np.pi * fo) ** 2 * (D / 2 + C / (2 * F_PLOT)) / (2 * np.pi * F_PLOT)
                          ** 2)
+    _plot_isf(os.path.join(work_dir, "isf.png"), rng,
+              f"rotrak ring{', ' + corner if corner else ''}, band {band}, vctrl "
+              f"{flt['vmid']:.3f} V: stage voltages and ISF from the kicks")
     png = os.path.join(work_dir, "phase_noise.png")
     _plot(png, F_PLOT, l_dbc, free, total * 1e12,
           f"rotrak noise budget{', ' + corner if corner else ''}, N = {ndiv}, band {band}, "
@@ -966,6 +1042,7 @@ def run(work_dir, header, netlist, vdd, ndiv, band, icp, rtrim, kd_s_per_v, filt
         kd_half_jitter_ps=total_h * 1e12, kd_half_icp=icp2, ring_white_jitter_ps=ring_w * 1e12,
         ring_flicker_jitter_ps=math.sqrt(max(jit["ring"] ** 2 - ring_w ** 2, 0.0)) * 1e12,
         ring_white_by_node_pct={n: 100 * by_node[n][0] / D for n in RING_NODES},
+        isf_uniform_white_ratio=D_u / D,
         kd_half_by_source={k: v * 1e12 for k, v in jit_h.items()},
         minutes=(time.time() - t_start) / 60)
     log(f"noise budget: jitter {total * 1e12:.4f} ps rms (1 to 100 MHz, both sidebands); "

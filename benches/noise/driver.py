@@ -53,7 +53,8 @@ def main():
               "ring_period_jitter_fs", "ring_freq_ghz", "isf_floor_rms_fs", "isf_floor_max_fs",
               "isf_step_rms_fs", "isf_step_max_fs", "isf_lin_worst_pct", "isf_kicks",
               "pfd_on_ps", "pump_up_ua", "vmid_v", "loop_radius", "kd_half_jitter_ps",
-              "kd_half_icp", "ring_white_jitter_ps", "ring_flicker_jitter_ps", "minutes"):
+              "kd_half_icp", "ring_white_jitter_ps", "ring_flicker_jitter_ps", "isf_uniform_white_ratio",
+              "minutes"):
         print(f"{k} = {r[k]:.6g}")
     print(f"trim_ports = {int(r['trim_ports'])}")
     return 0

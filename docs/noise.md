@@ -75,11 +75,18 @@ free-running, with the loads it sees in the core: the select gate (inj_en = 0, l
 PFD (ref = 0), the output buffer with 20 fF, the core's wire loads, and in place of the
 85-device divider its clock input stage (an rvt 2+2-fin inverter as in the divider, loaded by
 the 6 pmos and 8 nmos fins that its node drives there). A 2.6 ns pre-run gives the period. Then
-two transients of the same deck (trap, max step 1 ps, uic): a control run whose 66 kick sources
-carry zero charge (the same breakpoints) and a kicked run, 18 kicks of +30 aC per stage node
-(y, out, fb; about 12 mV on a few fF, 2 % of the swing) at phases spread by a spacing of 3.618
-periods, plus two pairs per node of a +q kick and, four periods later, a -q kick at the same
-phase (linearity). Each kick is a triangular current pulse 2 ps wide. For each kick the shift of
+two transients of the same deck (trap, uic, max step the period over 166: 1.0 ps at 6 GHz,
+1.5 ps at 4 GHz): a control run whose 84 kick sources carry zero charge (the same breakpoints)
+and a kicked run. The pre-run also gives each node's two mid-swing crossings in the cycle. The
+kicks, per node: 12 at uniformly spread phases ((m + 1/2) / 12, the nodes offset by a third of
+that step), and 6 around each crossing (offsets -0.08 to +0.04 of the cycle, where the ISF
+peaks); all sorted by phase, one every three periods plus the rise of the phase; then at each
+crossing (-0.02) a linearity pair, a +q kick and three periods later a -q kick at the same
+phase (the pair's mean is the ISF point there: the even-order term cancels). Charges: 20 aC on
+out and fb (their banks make them a few fF), 8 aC on y, a small node on a fast edge.
+How the plan got there (docs/failures/noise-isf-floor.md): a golden-ratio spacing left gaps of
+0.124 of the cycle in each node's phases, and 30 aC on y moved its ISF by 18 % between +q and
+-q at 4 GHz, where y's ISF is a narrow peak of 1e5 s/C. Each kick is a triangular current pulse 2 ps wide. For each kick the shift of
 out's rising mid-swing crossings (kicked minus control) is averaged over the settled edges
 (from 1.2 periods after the kick) up to the next kick and before it; the step over the charge is
 h(theta) in s/C, theta the kick's phase after the last rising edge of out in the control run.
@@ -191,42 +198,58 @@ the shares are those variances over the total.
 ## Figures (tt, N = 24)
 
 Run: `signoff sim signoff/rotrak.toml noise --corner tt --at ndiv=24 --out build/noise` with the
-temporary `[[bench]]` below (worktree `noise`, 2026-12-19), presets band 8, pump code 17,
-Kd -382 ps/V (the loop bench's at tt), rtrim 16 (not used: the present lpf has no trim ports).
+temporary `[[bench]]` below (worktree `noise`, 2026-12-19, 14:18 UTC), presets band 8, pump
+code 17, Kd -382 ps/V (the loop bench's at tt), rtrim 16 (not used: the present lpf has no trim
+ports).
 
 | figure | value |
 |---|---|
-| jitter (1 to 100 MHz, both sidebands) | **2.683 ps rms** (limit 4 ps) |
-| ring | 1.952 ps, 53.0 % of the variance (white 1.948 ps, flicker 0.136 ps) |
-| filter (R1, R2, follower) | 1.836 ps, 46.8 % |
-| pump | 0.111 ps, 0.17 % |
-| bias (through pump and follower) | 0.064 ps, 0.06 % |
-| L(f) at 1 MHz / 10 MHz, total | -110.0 / -99.1 dBc/Hz |
-| free-running ring, L at 1 MHz / 10 MHz | -68.0 / -88.6 dBc/Hz; 795 fs rms a period |
-| ring frequency in the ISF runs | 6.0335 GHz (vctrl 0.3991 V) |
-| ISF steps (66 kicks of 30 aC) | 769 fs rms, 1838 fs largest |
-| simulator floor (control run) | 2.78 fs rms, 9.45 fs largest |
-| linearity (+q against -q, 6 pairs) | within 1.83 % of the largest |h| |
-| ring white rate by node | y 27.0 %, out 46.4 %, fb 26.6 % |
+| jitter (1 to 100 MHz, both sidebands) | **2.815 ps rms** (limit 4 ps) |
+| ring | 2.130 ps, 57.3 % of the variance (white 2.124 ps, flicker 0.170 ps) |
+| filter (R1, R2, follower) | 1.836 ps, 42.5 % |
+| pump | 0.111 ps, 0.15 % |
+| bias (through pump and follower) | 0.064 ps, 0.05 % |
+| L(f) at 1 MHz / 10 MHz, total | -109.4 / -98.8 dBc/Hz |
+| free-running ring, L at 1 MHz / 10 MHz | -67.1 / -87.8 dBc/Hz; 867 fs rms a period |
+| ring frequency in the ISF runs | 6.0336 GHz (vctrl 0.3991 V) |
+| ISF steps (84 kicks: 8 aC on y, 20 aC on out and fb; max step 1.00 ps) | 450 fs rms, 866 fs largest |
+| simulator floor (control run) | 3.49 fs rms, 10.4 fs largest |
+| linearity (+q against -q, 6 pairs) | within 3.49 % of the largest |h| |
+| white rate from the 12 uniform kicks a node alone | 0.951 of that from all 28 a node |
+| ring white rate by node | y 35.0 %, out 40.1 %, fb 24.9 % |
 | PFD on-time; pump UP current | 21.7 ps; 8.660 uA (code 17) |
 | vctrl noise of the filter at 10 MHz | 55.3 nV/rtHz (bias part 0.89) |
 | per-cycle loop: spectral radius | 0.778 |
-| cost | 5.14 min (the two runs before it, which combined the ISF and the noise on the 24 bias points alone, gave 2.699 ps in 4.79 and 4.92 min) |
+| cost | 5.12 min (ring transients 129 and 139 s, ring noise 17 s) |
 
-The largest devices of the ring's white rate: the mux's output inverter nmos (13.8 %), the first
-starved stage's nmos (13.5 %), its mirror nmos Nm (12.2 %), the second stage's nmos (9.8 %), the
-first stage's mirror diode Npd (8.3 %) and the mux's output pmos (7.6 %).
+The largest devices of the ring's white rate: the first starved stage's mirror nmos Nm (11.7 %),
+the mux's a-path transmission gate (pmos 9.6 %, nmos 8.9 %: its channel's thermal noise in
+series with the mux's output inverter), the mux's output pmos (9.3 %), the first stage's nmos
+(8.5 %) and its mirror diode Npd (8.0 %).
+
+How the figure moved with the ISF's sampling (same corner and codes, 2026-12-19): 2.683 ps with
+18 kicks a node at golden-ratio phases (30 aC), 2.781 ps with 16 at uniform phases (30 aC),
+2.815 ps with the plan above; the filter's, pump's and bias's parts did not move. Near y's rising
+and fb's falling crossings the kicks do not agree with each other at the same phase (fb at 0.251
+of the cycle: 21.1 ps/fC from one kick, -0.1 and -0.7 from the pair there; y at 0.35: -40.9
+against -8.2 and -9.3): the ISF is not resolved linearly at those two points. The ring's part is
+uncertain by about 5 % for that (the uniform kicks alone give 0.951 of its white rate).
 
 ![output phase noise by source, tt, N = 24](plots/noise_tt_24.png)
 
-**Kvco share.** The ring's own noise is the largest single share (53.0 %, 1.952 ps); the parts
-that reach the ring through its tuning gain Kd (filter, pump and bias: 47.0 %, 1.84 ps) come
+![stage voltages and ISF from the kicks, tt, N = 24](plots/noise_isf_tt_24.png)
+
+**Kvco share.** The ring's own noise is the largest single share (57.3 %, 2.130 ps); the parts
+that reach the ring through its tuning gain Kd (filter, pump and bias: 42.7 %, 1.840 ps) come
 next, almost all of it the filter's resistors. A ring with half the tuning gain (Kd / 2, pump
 code 34 so that alpha holds; the pump measured again at that code; the ring's own noise and ISF
-kept as measured, since a narrower band's are not known here) gives 2.160 ps in the same run:
+kept as measured, since a narrower band's are not known here) gives 2.322 ps in the same run:
 narrowing the bands' tuning lowers the Kd-borne part, not the ring's own.
+The filter's part is the thermal noise of R1 and R2 (132.65 k and 59.0 k: about 56 nV/rtHz at
+vctrl, as 4kT(R1 + R2) gives), which the loop passes near its bandwidth (the filter's curve
+peaks near 13 MHz in the plot).
 
-N = 16: see the report of this session (run after the N = 24 figures).
+N16_PLACEHOLDER
 
 ## Tests
 
