@@ -29,11 +29,11 @@ method of `benches/lib/noise_budget.py`, its assumptions, what it leaves out, an
   (`isf_floor_rms_fs`, `isf_step_rms_fs`, `isf_lin_worst_pct`, `ring_period_jitter_fs`,
   `ring_free_l_1mhz_dbc`, `pfd_on_ps`, `pump_up_ua`, `vmid_v`, ...); `kd_half_jitter_ps` (the
   what-if below); `png`: `phase_noise.png` (dpi 80) in `work_dir`, the output phase noise by
-  source; `phase_noise.csv` beside it. It raises `NoiseError` when a simulation fails, a transient
+  source; `phase_noise.csv` beside it; `isf.png`, the stage voltages and the ISF from the kicks. It raises `NoiseError` when a simulation fails, a transient
   stops short, a DC point is not found, a spectrum is missing or the per-cycle loop is unstable.
-- Cost: 4.8 to 5.1 minutes at one corner on one core (one ngspice process at a time; runs of
-  2026-12-19 at tt on the shared machine). The two ring transients take about 2 minutes each,
-  the 72 ring noise analyses 20 s, the filter, pump and PFD decks about 5 s.
+- Cost: about 5.1 minutes at one corner on one core (one ngspice process at a time; runs of
+  2026-12-19 at tt on the shared machine, N = 24 and N = 16). The two ring transients take about
+  2 minutes each, the 72 ring noise analyses 17 to 20 s, the filter, pump and PFD decks about 5 s.
 
 The driver `benches/noise/driver.py` runs it under signoff (a temporary `[[bench]]`, see the end
 of this page) with the loop bench's preset codes at tt.
@@ -86,10 +86,12 @@ phase (the pair's mean is the ISF point there: the even-order term cancels). Cha
 out and fb (their banks make them a few fF), 8 aC on y, a small node on a fast edge.
 How the plan got there (docs/failures/noise-isf-floor.md): a golden-ratio spacing left gaps of
 0.124 of the cycle in each node's phases, and 30 aC on y moved its ISF by 18 % between +q and
--q at 4 GHz, where y's ISF is a narrow peak of 1e5 s/C. Each kick is a triangular current pulse 2 ps wide. For each kick the shift of
-out's rising mid-swing crossings (kicked minus control) is averaged over the settled edges
-(from 1.2 periods after the kick) up to the next kick and before it; the step over the charge is
-h(theta) in s/C, theta the kick's phase after the last rising edge of out in the control run.
+-q at 4 GHz, where y's ISF is a narrow peak of 1e5 s/C; and the kicks' phases must be taken on
+the kicked run, which the earlier kicks have shifted by several ps.
+Each kick is a triangular current pulse 2 ps wide. For each kick the shift of out's rising
+mid-swing crossings (kicked minus control) is averaged over the settled edges (from 1.2 periods
+after the kick) up to the next kick and before it; the step over the charge is h(theta) in s/C,
+theta the kick's phase after the last rising edge of out before it in the kicked run.
 The simulator's floor is the same step measure on the control run's own edges against a smooth
 curve (a degree-5 polynomial in the edge index: the free-running period still settles by 0.03 %
 over the 40 ns, docs/failures/noise-isf-floor.md).
@@ -174,8 +176,8 @@ the shares are those variances over the total.
 ## Assumptions and what is left out
 
 - BSIM-CMG's default noise parameters: the ASAP7 model cards carry none. The figures are only as
-  good as those defaults (their flicker is weak: the ring's flicker part is 0.136 ps of its
-  1.952 ps at tt).
+  good as those defaults (their flicker is weak: the ring's flicker part is 0.182 ps of its
+  2.183 ps at tt, N = 24).
 - Left out: the PFD's, the select gate's, the divider's and the output buffer's own noise (not
   among the row's sources), the supply (ideal), the reference (noiseless by the specification),
   mismatch, and any memory of the ring across an injection (ring.sp: the `fb` ramp carries a
@@ -198,58 +200,79 @@ the shares are those variances over the total.
 ## Figures (tt, N = 24)
 
 Run: `signoff sim signoff/rotrak.toml noise --corner tt --at ndiv=24 --out build/noise` with the
-temporary `[[bench]]` below (worktree `noise`, 2026-12-19, 14:18 UTC), presets band 8, pump
-code 17, Kd -382 ps/V (the loop bench's at tt), rtrim 16 (not used: the present lpf has no trim
-ports).
+temporary `[[bench]]` below (worktree `noise`, commit "Noise budget: dense kicks around each
+node's crossings, ...", 2026-12-19, 14:32 UTC), presets band 8, pump code 17, Kd -382 ps/V (the
+loop bench's at tt), rtrim 16 (not used: the present lpf has no trim ports).
 
 | figure | value |
 |---|---|
-| jitter (1 to 100 MHz, both sidebands) | **2.815 ps rms** (limit 4 ps) |
-| ring | 2.130 ps, 57.3 % of the variance (white 2.124 ps, flicker 0.170 ps) |
-| filter (R1, R2, follower) | 1.836 ps, 42.5 % |
+| jitter (1 to 100 MHz, both sidebands) | **2.855 ps rms** (limit 4 ps) |
+| ring | 2.183 ps, 58.5 % of the variance (white 2.175 ps, flicker 0.182 ps) |
+| filter (R1, R2, follower) | 1.836 ps, 41.3 % |
 | pump | 0.111 ps, 0.15 % |
 | bias (through pump and follower) | 0.064 ps, 0.05 % |
-| L(f) at 1 MHz / 10 MHz, total | -109.4 / -98.8 dBc/Hz |
-| free-running ring, L at 1 MHz / 10 MHz | -67.1 / -87.8 dBc/Hz; 867 fs rms a period |
+| L(f) at 1 MHz / 10 MHz, total | -109.2 / -98.7 dBc/Hz |
+| free-running ring, L at 1 MHz / 10 MHz | -66.8 / -87.6 dBc/Hz; 888 fs rms a period |
 | ring frequency in the ISF runs | 6.0336 GHz (vctrl 0.3991 V) |
 | ISF steps (84 kicks: 8 aC on y, 20 aC on out and fb; max step 1.00 ps) | 450 fs rms, 866 fs largest |
 | simulator floor (control run) | 3.49 fs rms, 10.4 fs largest |
-| linearity (+q against -q, 6 pairs) | within 3.49 % of the largest |h| |
-| white rate from the 12 uniform kicks a node alone | 0.951 of that from all 28 a node |
-| ring white rate by node | y 35.0 %, out 40.1 %, fb 24.9 % |
+| linearity (+q against -q, 6 pairs; the -q kick lands a little later in phase, moved by the +q kick's own step) | within 3.49 % of the largest |h| |
+| white rate from the 12 uniform kicks a node alone | 0.933 of that from all 28 a node |
+| ring white rate by node | y 37.7 %, out 36.8 %, fb 25.4 % |
 | PFD on-time; pump UP current | 21.7 ps; 8.660 uA (code 17) |
 | vctrl noise of the filter at 10 MHz | 55.3 nV/rtHz (bias part 0.89) |
 | per-cycle loop: spectral radius | 0.778 |
-| cost | 5.12 min (ring transients 129 and 139 s, ring noise 17 s) |
+| cost | 5.11 min (ring transients 142 and 128 s, ring noise 17 s) |
 
 The largest devices of the ring's white rate: the first starved stage's mirror nmos Nm (11.7 %),
-the mux's a-path transmission gate (pmos 9.6 %, nmos 8.9 %: its channel's thermal noise in
-series with the mux's output inverter), the mux's output pmos (9.3 %), the first stage's nmos
-(8.5 %) and its mirror diode Npd (8.0 %).
+the mux's a-path transmission gate (pmos 10.8 %, nmos 8.9 %: its channel's thermal noise in
+series with the mux's output inverter), the mux's output inverter (pmos 9.5 %, nmos 8.6 %) and
+the first stage's mirror diode Npd (8.0 %).
 
-How the figure moved with the ISF's sampling (same corner and codes, 2026-12-19): 2.683 ps with
-18 kicks a node at golden-ratio phases (30 aC), 2.781 ps with 16 at uniform phases (30 aC),
-2.815 ps with the plan above; the filter's, pump's and bias's parts did not move. Near y's rising
-and fb's falling crossings the kicks do not agree with each other at the same phase (fb at 0.251
-of the cycle: 21.1 ps/fC from one kick, -0.1 and -0.7 from the pair there; y at 0.35: -40.9
-against -8.2 and -9.3): the ISF is not resolved linearly at those two points. The ring's part is
-uncertain by about 5 % for that (the uniform kicks alone give 0.951 of its white rate).
+How the figure moved while the ISF's measure was put right (same corner and codes, 2026-12-19;
+docs/failures/noise-isf-floor.md): 2.683 ps with 18 kicks a node at golden-ratio phases (30 aC),
+2.781 ps with 16 at uniform phases, 2.815 ps with the dense plan, all three with the kicks' phases
+taken on the control run; 2.855 ps with the phases on the kicked run (the table). The filter's,
+pump's and bias's parts did not move. The uniform kicks alone give 0.933 of the white rate of
+all kicks: the ring's part is resolved to a few per cent by the dense kicks, not better.
 
 ![output phase noise by source, tt, N = 24](plots/noise_tt_24.png)
 
 ![stage voltages and ISF from the kicks, tt, N = 24](plots/noise_isf_tt_24.png)
 
-**Kvco share.** The ring's own noise is the largest single share (57.3 %, 2.130 ps); the parts
-that reach the ring through its tuning gain Kd (filter, pump and bias: 42.7 %, 1.840 ps) come
+**Kvco share.** The ring's own noise is the largest single share (58.5 %, 2.183 ps); the parts
+that reach the ring through its tuning gain Kd (filter, pump and bias: 41.5 %, 1.840 ps) come
 next, almost all of it the filter's resistors. A ring with half the tuning gain (Kd / 2, pump
 code 34 so that alpha holds; the pump measured again at that code; the ring's own noise and ISF
-kept as measured, since a narrower band's are not known here) gives 2.322 ps in the same run:
+kept as measured, since a narrower band's are not known here) gives 2.371 ps in the same run:
 narrowing the bands' tuning lowers the Kd-borne part, not the ring's own.
 The filter's part is the thermal noise of R1 and R2 (132.65 k and 59.0 k: about 56 nV/rtHz at
 vctrl, as 4kT(R1 + R2) gives), which the loop passes near its bandwidth (the filter's curve
 peaks near 13 MHz in the plot).
 
-N16_PLACEHOLDER
+## Figures (tt, N = 16)
+
+Run: `signoff sim signoff/rotrak.toml noise --corner tt --at ndiv=16 --out build/noise16`, the
+same commit and temporary bench (2026-12-19, 14:37 UTC), presets band 21, pump code 17,
+Kd -588 ps/V (the loop bench's at tt).
+
+| figure | value |
+|---|---|
+| jitter (1 to 100 MHz, both sidebands) | 3.206 ps rms (the row's limit is set at 6.0 GHz) |
+| ring | 2.615 ps, 66.5 % (white 2.608 ps, flicker 0.189 ps) |
+| filter | 1.850 ps, 33.3 % |
+| pump; bias | 0.110 ps, 0.12 %; 0.065 ps, 0.04 % |
+| L(f) at 1 MHz / 10 MHz, total | -111.4 / -101.5 dBc/Hz |
+| free-running ring, L at 1 MHz / 10 MHz | -68.8 / -89.4 dBc/Hz; 1320 fs rms a period (4.0370 GHz) |
+| ISF steps (84 kicks, max step 1.49 ps) | 543 fs rms, 942 fs largest |
+| simulator floor | 5.78 fs rms, 18.7 fs largest |
+| linearity (+q against -q) | within 9.07 % of the largest |h|: the pair on y at 0.368 of the cycle gave -56.4 and -46.2 ps/fC (8 aC); the pair's mean is the ISF point there |
+| white rate from the uniform kicks alone | 0.893 of that from all kicks |
+| ring white rate by node | y 49.1 %, out 32.4 %, fb 18.5 % |
+| Kd / 2 (code 34) | 2.776 ps |
+| cost | 5.01 min |
+
+![output phase noise by source, tt, N = 16](plots/noise_tt_16.png)
 
 ## Tests
 
