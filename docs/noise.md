@@ -29,8 +29,9 @@ method of `benches/lib/noise_budget.py`, its assumptions, what it leaves out, an
   (`isf_floor_rms_fs`, `isf_step_rms_fs`, `isf_lin_worst_pct`, `ring_period_jitter_fs`,
   `ring_free_l_1mhz_dbc`, `pfd_on_ps`, `pump_up_ua`, `vmid_v`, ...); `kd_half_jitter_ps` (the
   what-if below); `png`: `phase_noise.png` (dpi 80) in `work_dir`, the output phase noise by
-  source; `phase_noise.csv` beside it; `isf.png`, the stage voltages and the ISF from the kicks. It raises `NoiseError` when a simulation fails, a transient
-  stops short, a DC point is not found, a spectrum is missing or the per-cycle loop is unstable.
+  source; `phase_noise.csv` beside it; `isf.png`, the stage voltages and the ISF from the
+  kicks. It raises `NoiseError` when a simulation fails, a transient stops short, a DC point is
+  not found, a spectrum is missing or the per-cycle loop is unstable.
 - Cost: about 5.1 minutes at one corner on one core (one ngspice process at a time; runs of
   2026-12-19 at tt on the shared machine, N = 24 and N = 16). The two ring transients take about
   2 minutes each, the 72 ring noise analyses 17 to 20 s, the filter, pump and PFD decks about 5 s.
