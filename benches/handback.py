@@ -1,0 +1,381 @@
+"""handback bench: the injection hand-back pattern of the rotrak ring without the loop.
+
+Run by signoff as the command bench `handback` (signoff sim signoff/rotrak.toml handback --corner
+tt --at ndiv=24), from the project's root, with $SIGNOFF_HEADER and $SIGNOFF_NETLIST set. The deck
+holds the ring (circuits/ring.sp with its banks), the divider, the select gate, the PFD (as a load
+on fb, ref and sel, its outputs on 1 fF each) and the output buffer into 20 fF, wired as
+circuits/rotrak_core.sp wires them, with the core's wire loads on their nets. The control voltage
+comes from an ideal source, the reference is an ideal 250 MHz pulse (10 ps edges), so nothing of
+the pump and filter (no ripple on vctrl) is in it: what is left in the pattern is the ring's own
+response to the injection and the hand-back.
+
+1. Band: free runs (inj_en = 0) at the forced mid control 4/7 vdd, the slowest band not slower
+   than the target N x 250 MHz (as benches/lib/coredeck.py picks it), by an interpolating search.
+2. Control voltage: free runs of that band at mid -+ 25 mV give the control where the free ring
+   runs at the target; injected runs then correct it (one or two rounds, by e_k's slope
+   N x Kd) until the mean e_k is within E_TOL.
+3. The measuring run at that control: the ring first runs about 3 % fast for PULL_CYCLES reference
+   cycles (a fast ring waits for the reference, so the first injections pull it into phase
+   whatever its start), then the control steps to the value of step 2; after SETTLE_CYCLES the
+   fine part of FINE_CYCLES whole reference cycles (FINE_STEPS time steps an output cycle, made by
+   an isolated sine pacer as in benches/loop.py) gives the spur (lockmeas.spur_dbc), e_k and the
+   hand-back pattern (handback.period_pattern: mean output period by position in the reference
+   cycle, position 0 the first after the injected edge). Then the control steps to the value at
+   which the free ring runs SLOW_PCT slow, and after SLOW_CYCLES the bench checks that every
+   injection is still caught: each injected edge lies within CATCH_TOL of its delay from the
+   reference edge in the fine part (a reference edge that comes before sel gives an injected edge
+   that follows sel, later). It also prints the window's slack, the time from sel rising
+   (mid-supply) to the reference's rising edge, in the fine part and at the slow control.
+
+Prints (name = number): band, vctrl_v, e_ps (mean e_k over the fine part), handback_pp_ps,
+handback_first_ps, handback_second_ps, handback_injected_ps, spur_dbc, slack_ps, slow_slack_ps,
+slow_caught (1 when every injection at the slow control was caught), slow_err_ps (mean e_k
+there), run minutes; the pattern itself and the edge timing of one injection in handback.txt.
+Exits non-zero when ngspice fails or stops short, or a measure fails.
+"""
+from __future__ import annotations
+
+import math
+import os
+import sys
+import time
+
+import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__))))
+from lib import handback  # noqa: E402
+from lib import lockmeas  # noqa: E402
+from lib import spice  # noqa: E402
+
+ROOT = os.path.abspath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+RING = os.path.join(ROOT, "circuits", "ring.sp")
+
+TREF = 4e-9
+T_EDGE = 10e-12
+T_REF0 = 3e-9           # first reference rising edge
+T_RSTB = 1.5e-9         # divider reset released here
+RAMP = "PWL(0 0 100p {vdd})"
+FREE_T0 = 1.0e-9        # free runs: periods counted from here ...
+FREE_SPAN = 2.5e-9      # ... for this long
+FREE_TMAX = 2e-12
+COARSE_TMAX = 3.3e-12   # injected runs outside the fine part (the loop bench's coarse step)
+FINE_STEPS = 200        # steps an output cycle in the fine part
+PACE_RATIO = 7.5        # trap takes about 7.5 steps a cycle of the isolated sine pacer
+PULL_CYCLES = 5         # reference cycles at the fast control
+SETTLE_CYCLES = 3       # reference cycles at the measuring control before the fine part
+FINE_CYCLES = 16        # whole reference cycles of the fine part (the spur record)
+SLOW_PCT = 1.3          # the slow-side check: the free ring this much slow
+SLOW_CYCLES = 4         # reference cycles at the slow control (the first is the check's)
+FAST_PCT = 3.0          # the pull-in part: the free ring this much fast
+E_TOL = 0.3e-12         # the control's search ends when |mean e_k| is below this
+CATCH_TOL = 10e-12      # an injected edge later than this beyond its fine-part delay: missed
+SEARCH_CYCLES = 3       # reference cycles measured in a search run (after the settle)
+
+
+def deck(name, band, ndiv, vctrl, tstop, tmax, inj_en=True, extra="", save=None):
+    """The block deck. vctrl: a SPICE source spec for the control voltage."""
+    nsel = RAMP if ndiv == 24 else "0"
+    b = "\n".join(f"Vb{i} b{i} 0 {RAMP if (band >> i) & 1 else 0}" for i in range(5))
+    ref = (f"PULSE(0 {{vdd}} {T_REF0 - T_EDGE / 2:.4e} {T_EDGE:.3e} {T_EDGE:.3e} "
+           f"{TREF / 2 - T_EDGE:.4e} {TREF:.4e})") if inj_en else "0"
+    save = save or "v(clk_out) v(ref) v(sel)"
+    return f"""* handback bench: {name} (generated by benches/handback.py)
+.include {os.environ['SIGNOFF_HEADER']}
+.include {os.environ['SIGNOFF_NETLIST']}
+.include {RING}
+Vdd vdd 0 {RAMP}
+Vctrl vctrl 0 {vctrl}
+Vref ref 0 {ref}
+{b}
+Vnsel nsel 0 {nsel}
+Vinj inj_en 0 {RAMP if inj_en else 0}
+Vrstb rstb 0 PWL(0 0 {T_RSTB:.4e} 0 {T_RSTB + 10e-12:.4e} {{vdd}})
+Xring vdd 0 vctrl ref sel b0 b1 b2 b3 b4 out fb y ring
+Xdiv  vdd 0 out nsel rstb div last divider
+Xsel  vdd 0 last y ref inj_en sel out sel_gate
+Xpfd  vdd 0 ref fb sel up upb dn dnb pfd
+Xbuf  vdd 0 out clk_out outbuf
+Cload clk_out 0 20f
+Cdiv div 0 1f
+Cup up 0 1f
+Cupb upb 0 1f
+Cdn dn 0 1f
+Cdnb dnb 0 1f
+* the core's wire loads on these nets (rotrak_core.sp)
+Cw_vctrl vctrl 0 {{cwire}}
+Cw_sel sel 0 {{cwire}}
+Cw_out out 0 {{cwire}}
+Cw_fb fb 0 {{cwire}}
+Cw_last last 0 {{cwire}}
+Cw_up up 0 {{cwire}}
+Cw_upb upb 0 {{cwire}}
+Cw_dn dn 0 {{cwire}}
+Cw_dnb dnb 0 {{cwire}}
+{extra}
+.option method=trap
+.control
+set num_threads=1
+set filetype=binary
+save {save}
+tran 1p {tstop:.6e} 0 {tmax:.4e} uic
+write out.raw
+.endc
+.end
+"""
+
+
+class Bench:
+    def __init__(self, work, ndiv, vdd, log):
+        self.work, self.ndiv, self.vdd, self.log = work, ndiv, vdd, log
+        self.target = ndiv / TREF
+        self.runs = 0
+        self.sim_s = 0.0
+
+    def run(self, name, tstop, **kw):
+        folder = os.path.join(self.work, name)
+        os.makedirs(folder, exist_ok=True)
+        path = os.path.join(folder, name + ".sp")
+        with open(path, "w") as f:
+            f.write(deck(name, ndiv=self.ndiv, tstop=tstop, **kw))
+        t0 = time.time()
+        spice.run(path)
+        self.sim_s += time.time() - t0
+        self.runs += 1
+        raw = os.path.join(folder, "out.raw")
+        if not os.path.exists(raw):
+            raise spice.SimError(f"{name}: no raw file written")
+        data = spice.read_raw(raw)
+        spice.check_reached(data["time"], tstop, name)
+        os.remove(raw)
+        return data
+
+    def free(self, band, v):
+        """Free-running frequency of a band at a fixed control voltage."""
+        tstop = FREE_T0 + FREE_SPAN
+        d = self.run(f"free_b{band}_{v * 1e3:.1f}mV", tstop, band=band, vctrl=f"{v:.5f}",
+                     tmax=FREE_TMAX, inj_en=False, save="v(clk_out)")
+        ups = lockmeas.rising_crossings(d["time"], d["v(clk_out)"], self.vdd / 2)
+        ups = ups[ups > FREE_T0]
+        if len(ups) < 6:
+            raise spice.SimError(f"free run band {band} at {v:.3f} V: only {len(ups)} edges")
+        return (len(ups) - 1) / (ups[-1] - ups[0])
+
+    def pick_band(self, vmid):
+        freq = {}
+
+        def measure(c):
+            if 0 <= c <= 31 and c not in freq:
+                freq[c] = self.free(c, vmid)
+                self.log(f"band {c:2d} at {vmid:.3f} V: {freq[c] / 1e9:.4f} GHz")
+
+        for c in (8, 24):
+            measure(c)
+        p8, p24 = 1 / freq[8], 1 / freq[24]
+        cstar = 8 + (1 / self.target - p8) * 16 / (p24 - p8)
+        c0 = int(min(max(math.floor(cstar), 0), 30))
+        measure(c0)
+        measure(c0 + 1)
+        for _ in range(32):
+            known = sorted(freq)
+            pair = [a for a in known if a + 1 in freq and freq[a] >= self.target > freq[a + 1]]
+            if pair:
+                return pair[0], freq[pair[0]]
+            fastest, slowest = known[0], known[-1]
+            if freq[slowest] >= self.target:
+                if slowest == 31:
+                    return 31, freq[31]
+                measure(slowest + 1)
+            elif freq[fastest] < self.target:
+                if fastest == 0:
+                    raise spice.SimError("target above band 0 at mid")
+                measure(fastest - 1)
+            else:
+                a = max(c for c in known if freq[c] >= self.target)
+                measure(a + 1)
+        raise spice.SimError("band search did not end")
+
+    def ctrl_pwl(self, steps):
+        """PWL of the control: steps = [(t, v)], each value held from t (10 ps ramps)."""
+        pts = [(0.0, steps[0][1])]
+        for t, v in steps[1:]:
+            pts += [(t, pts[-1][1]), (t + 10e-12, v)]
+        return "PWL(" + " ".join(f"{t:.5e} {v:.5f}" for t, v in pts) + ")"
+
+    def injected(self, name, band, v_fast, v_meas, fine=False, v_slow=None):
+        """Injected run: pull-in at v_fast, then v_meas (settle, then the measured cycles), then
+        optionally v_slow. Returns (data, times)."""
+        t_meas = T_REF0 + PULL_CYCLES * TREF - 0.25 * TREF      # control step: ref low phase
+        t_m0 = T_REF0 + (PULL_CYCLES + SETTLE_CYCLES) * TREF     # first measured ref edge
+        ncyc = FINE_CYCLES if fine else SEARCH_CYCLES
+        t_m1 = t_m0 + ncyc * TREF
+        steps = [(0.0, v_fast), (t_meas, v_meas)]
+        tstop = t_m1 + 0.6 * TREF
+        t_slow = None
+        if v_slow is not None:
+            t_slow = t_m1 + 0.75 * TREF
+            steps.append((t_slow, v_slow))
+            tstop = t_slow + (SLOW_CYCLES + 0.5) * TREF
+        extra = ""
+        if fine:
+            # the step pacer (benches/loop.py): two isolated sines in series, the second
+            # cancelling the first a whole number of periods later
+            t_f0 = t_m0 - 0.5 * TREF
+            t_f1w = t_m1 + 0.5 * TREF
+            fpace = FINE_STEPS / PACE_RATIO * self.target
+            n_pace = int(np.ceil((t_f1w - t_f0) * fpace))
+            t_f1 = t_f0 + n_pace / fpace
+            extra = (f"Vpace1 pace pmid SIN(0 1 {fpace:.6e} {t_f0:.6e})\n"
+                     f"Vpace2 pmid 0 SIN(0 -1 {fpace:.6e} {t_f1:.6e})\n"
+                     "Rpace pace pacen 1\nCpace pacen 0 1p")
+        d = self.run(name, tstop, band=band, vctrl=self.ctrl_pwl(steps),
+                     tmax=COARSE_TMAX, extra=extra,
+                     save="v(clk_out) v(ref) v(sel) v(out) v(fb) v(y) v(xring.xmux.m)"
+                     if fine else None)
+        tm = dict(t_m0=t_m0, t_m1=t_m1, t_slow=t_slow, tstop=tstop)
+        if fine:
+            tm.update(t_f0=t_f0, t_f1=t_f1)
+        return d, tm
+
+    def cycles(self, d):
+        t = d["time"]
+        t_out = lockmeas.rising_crossings(t, d["v(clk_out)"], self.vdd / 2)
+        t_ref = lockmeas.rising_crossings(t, d["v(ref)"], self.vdd / 2)
+        return t_out, t_ref, lockmeas.cycle_errors(t_out, t_ref, self.ndiv)
+
+
+def window(cyc, t0, t1):
+    """Indices of the cycles whose reference edge lies in [t0, t1)."""
+    return np.nonzero((cyc.t_ref >= t0 - 1e-12) & (cyc.t_ref < t1 - 1e-12))[0]
+
+
+def main():
+    spice.env_corner()
+    ndiv = int(round(float(os.environ.get("SIGNOFF_NDIV", "0"))))
+    if ndiv not in (16, 24):
+        raise spice.SimError(f"SIGNOFF_NDIV must be 16 or 24, not {ndiv}")
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    corner = os.environ["SIGNOFF_CORNER"]
+    work = os.environ["SIGNOFF_DIR"]
+    logf = open(os.path.join(work, "handback.txt"), "w")
+
+    def log(msg):
+        print(msg)
+        logf.write(msg + "\n")
+        logf.flush()
+
+    t_begin = time.time()
+    b = Bench(work, ndiv, vdd, log)
+    log(f"handback bench, corner {corner}, N {ndiv}, target {b.target / 1e9:.3f} GHz")
+    vmid = 4.0 / 7.0 * vdd
+    band, fband = b.pick_band(vmid)
+    dv = 0.025
+    f_lo, f_hi = b.free(band, vmid - dv), b.free(band, vmid + dv)
+    kd = (1 / f_hi - 1 / f_lo) / (2 * dv)                 # s/V (negative)
+    # quadratic through the three points for the control at the target period
+    vs = np.array([vmid - dv, vmid, vmid + dv])
+    ps = 1 / np.array([f_lo, fband, f_hi])
+    cpar = np.polyfit(vs, ps, 2)
+
+    def v_at(period):
+        roots = np.roots(cpar - np.array([0, 0, period]))
+        roots = roots[np.isreal(roots)].real
+        if roots.size == 0:
+            return vmid + (period - ps[1]) / kd
+        return float(roots[np.argmin(np.abs(roots - vmid))])
+
+    v0 = v_at(1 / b.target)
+    v_fast = v_at(1 / b.target / (1 + FAST_PCT / 100))
+    log(f"band {band} ({fband / 1e9:.4f} GHz at {vmid:.3f} V, {100 * (fband / b.target - 1):+.2f} %),"
+        f" Kd {kd * 1e12:.1f} ps/V; free ring at the target at {v0:.4f} V")
+
+    v = v0
+    for it in range(3):
+        d, tm = b.injected(f"search{it}", band, v_fast, v)
+        _, _, cyc = b.cycles(d)
+        k = window(cyc, tm["t_m0"], tm["t_m1"])
+        if k.size < SEARCH_CYCLES - 1 or np.any(cyc.count[k] != ndiv):
+            raise spice.SimError(f"search run {it}: not injected every cycle")
+        e = float(np.mean(cyc.e[k]))
+        log(f"search {it}: vctrl {v:.5f} V, mean e_k {e * 1e12:+.3f} ps over {k.size} cycles")
+        if abs(e) < E_TOL:
+            break
+        v = v - e / (ndiv * kd)
+    v_meas = v
+    # the slow control: the free ring SLOW_PCT slow (Kd's local slope from the same fit)
+    v_slow = v_at(1 / b.target * (1 + SLOW_PCT / 100))
+
+    d, tm = b.injected("fine", band, v_fast, v_meas, fine=True, v_slow=v_slow)
+    t = d["time"]
+    t_out, t_ref, cyc = b.cycles(d)
+    kf = window(cyc, tm["t_m0"], tm["t_m1"])
+    if kf.size != FINE_CYCLES or np.any(cyc.count[kf] != ndiv):
+        raise spice.SimError(f"fine part: {kf.size} cycles, counts {cyc.count[kf]}")
+    fine = (t >= tm["t_f0"]) & (t <= tm["t_f1"])
+    spc = (np.count_nonzero(fine) - 1) / ((tm["t_f1"] - tm["t_f0"]) * b.target)
+    if spc < FINE_STEPS:
+        raise spice.SimError(f"only {spc:.0f} steps a cycle in the fine part")
+    # the cycles that lie wholly in the fine part (as benches/loop.py takes them)
+    win = (cyc.t_ref[kf[0]], cyc.t_ref[kf[-1]] + 0.5 * TREF)
+    pp, pattern, m = handback.pattern_pp(t_out, cyc, win)
+    e_mean = float(np.mean(cyc.e[kf]))
+    sp = lockmeas.spur_dbc(t, d["v(clk_out)"], t_ref, ndiv, cyc.t_ref[kf[0]] - 1e-13,
+                           n_cycles=FINE_CYCLES)
+    # window slack: sel rising (mid-supply) before each reference edge
+    t_sel = lockmeas.rising_crossings(t, d["v(sel)"], vdd / 2)
+
+    def slack(k):
+        r = cyc.t_ref[k]
+        before = t_sel[(t_sel < r + 0.5 * TREF / ndiv) & (t_sel > r - TREF / 2)]
+        if before.size != 1:
+            raise spice.SimError(f"cycle at {r * 1e9:.2f} ns: {before.size} sel edges near it")
+        return r - before[0]
+
+    slack_f = np.array([slack(k) for k in kf])
+    delay_f = cyc.t_inj[kf] - cyc.t_ref[kf]
+    ks = window(cyc, tm["t_slow"], tm["tstop"])
+    if ks.size < SLOW_CYCLES - 1:
+        raise spice.SimError(f"slow part: only {ks.size} cycles")
+    slack_s = np.array([slack(k) for k in ks])
+    delay_s = cyc.t_inj[ks] - cyc.t_ref[ks]
+    caught = int(np.all(np.abs(delay_s - delay_f.mean()) < CATCH_TOL)
+                 and np.all(cyc.count[ks] == ndiv))
+
+    # one injection's edge timing (the middle of the fine part), mid-supply crossings
+    kmid = kf[FINE_CYCLES // 2]
+    r = cyc.t_ref[kmid]
+    rows = []
+    for node in ("ref", "sel", "fb", "xring.xmux.m", "y", "out", "clk_out"):
+        v_ = d[f"v({node})"]
+        up = lockmeas.rising_crossings(t, v_, vdd / 2)
+        dn = lockmeas.rising_crossings(t, -v_, -vdd / 2)
+        sel_ = lambda a: a[(a > r - 0.35e-9) & (a < r + 0.45e-9)] - r  # noqa: E731
+        rows.append(f"  {node:13s} rise " + " ".join(f"{x * 1e12:+7.1f}" for x in sel_(up))
+                    + " | fall " + " ".join(f"{x * 1e12:+7.1f}" for x in sel_(dn)))
+    log(f"edges around the reference edge at {r * 1e9:.3f} ns (ps from it):\n" + "\n".join(rows))
+    log(f"fine part: {m} cycles, mean e_k {e_mean * 1e12:+.3f} ps, spur sidebands "
+        f"{sp['lower_dbc']:.2f} / {sp['upper_dbc']:.2f} dBc; hand-back pattern (ps, position 0 "
+        f"first after the injected edge): " + " ".join(f"{x * 1e12:+.2f}" for x in pattern))
+    log(f"slack (ref after sel) {slack_f.mean() * 1e12:.1f} ps in the fine part, "
+        f"{' '.join(f'{x * 1e12:.1f}' for x in slack_s)} ps at the slow control; injected edge "
+        f"delay after ref {delay_f.mean() * 1e12:.1f} ps, at the slow control "
+        f"{' '.join(f'{x * 1e12:.1f}' for x in delay_s)} ps")
+    figures = {
+        "band": band, "vctrl_v": v_meas, "e_ps": e_mean * 1e12, "handback_pp_ps": pp * 1e12,
+        "handback_first_ps": pattern[0] * 1e12, "handback_second_ps": pattern[1] * 1e12,
+        "handback_injected_ps": pattern[-1] * 1e12, "spur_dbc": sp["spur_dbc"],
+        "slack_ps": slack_f.mean() * 1e12, "slow_slack_ps": slack_s.min() * 1e12,
+        "slow_caught": caught, "slow_err_ps": float(np.mean(cyc.e[ks])) * 1e12,
+        "inj_delay_ps": delay_f.mean() * 1e12,
+        "sim_runs": b.runs, "sim_minutes": b.sim_s / 60,
+        "run_minutes": (time.time() - t_begin) / 60}
+    for k_, v_ in figures.items():
+        print(f"{k_} = {v_:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SimError, lockmeas.LockMeasError) as e:
+        print(f"handback bench failed: {e}", file=sys.stderr)
+        sys.exit(1)
