@@ -11,26 +11,29 @@ response to the injection and the hand-back.
 
 1. Band: free runs (inj_en = 0) at the forced mid control 4/7 vdd, the slowest band not slower
    than the target N x 250 MHz (as benches/lib/coredeck.py picks it), by an interpolating search.
-2. Control voltage: free runs of that band at mid -+ 25 mV give the control where the free ring
-   runs at the target; injected runs then correct it (one or two rounds, by e_k's slope
-   N x Kd) until the mean e_k is within E_TOL.
-3. The measuring run at that control: the ring first runs about 3 % fast for PULL_CYCLES reference
-   cycles (a fast ring waits for the reference, so the first injections pull it into phase
-   whatever its start), then the control steps to the value of step 2; after SETTLE_CYCLES the
-   fine part of FINE_CYCLES whole reference cycles (FINE_STEPS time steps an output cycle, made by
-   an isolated sine pacer as in benches/loop.py) gives the spur (lockmeas.spur_dbc), e_k and the
-   hand-back pattern (handback.period_pattern: mean output period by position in the reference
-   cycle, position 0 the first after the injected edge). Then the control steps to the value at
-   which the free ring runs SLOW_PCT slow, and after SLOW_CYCLES the bench checks that every
-   injection is still caught: each injected edge lies within CATCH_TOL of its delay from the
-   reference edge in the fine part (a reference edge that comes before sel gives an injected edge
-   that follows sel, later). It also prints the window's slack, the time from sel rising
-   (mid-supply) to the reference's rising edge, in the fine part and at the slow control.
+2. Free runs of that band at mid -+ 25 mV: the controls at which the free ring runs at the target,
+   FAST_PCT fast and SLOW_PCT slow (a parabola through the three).
+3. Injected runs, each: PULL_CYCLES reference cycles at the fast control (a fast ring waits for the
+   reference, so the first injections pull it into phase whatever its start), then the measuring
+   control; after SETTLE_CYCLES, MEAS_CYCLES whole reference cycles at FINE_STEPS time steps an
+   output cycle (an isolated sine pacer, as in benches/loop.py), then the slow control for
+   SLOW_CYCLES. The measuring control starts at the free ring's target value and is corrected
+   (secant on the mean e_k of the measured cycles) until |e_k| < E_TOL, MAX_RUNS runs at most.
+4. From the last run: the hand-back pattern over the measured cycles (handback.period_pattern:
+   mean output period by position in the reference cycle, position 0 the first after the
+   injected edge; with a fixed control and an ideal reference the cycles repeat, settle_ps says
+   by how much they still differ); the spur (lockmeas.spur_dbc) of a record made of the last
+   measured cycle repeated SPUR_CYCLES times; the window's slack (the reference's rising edge after
+   sel's, mid-supply) in lock and in the cycle wholly at the slow control, and whether that
+   cycle's injection was caught (its injected edge within CATCH_TOL of the locked delay after the
+   reference edge: a reference edge that comes before sel gives an injected edge that follows
+   sel); slack_margin_ps is the slack in lock less the lag that a ring SLOW_PCT slow gathers over
+   N - 1 periods.
 
-Prints (name = number): band, vctrl_v, e_ps (mean e_k over the fine part), handback_pp_ps,
-handback_first_ps, handback_second_ps, handback_injected_ps, spur_dbc, slack_ps, slow_slack_ps,
-slow_caught (1 when every injection at the slow control was caught), slow_err_ps (mean e_k
-there), run minutes; the pattern itself and the edge timing of one injection in handback.txt.
+Prints (name = number): band, vctrl_v, e_ps (mean e_k of the measured cycles), handback_pp_ps,
+handback_first_ps, handback_second_ps, handback_injected_ps, settle_ps, spur_dbc, slack_ps,
+slack_margin_ps, slow_slack_ps, slow_caught, inj_delay_ps, sim_runs, sim_minutes, run_minutes;
+the search, the pattern and the edge timing of the last injection in handback.txt.
 Exits non-zero when ngspice fails or stops short, or a measure fails.
 """
 from __future__ import annotations
@@ -61,15 +64,16 @@ FREE_TMAX = 2e-12
 COARSE_TMAX = 3.3e-12   # injected runs outside the fine part (the loop bench's coarse step)
 FINE_STEPS = 200        # steps an output cycle in the fine part
 PACE_RATIO = 7.5        # trap takes about 7.5 steps a cycle of the isolated sine pacer
-PULL_CYCLES = 5         # reference cycles at the fast control
-SETTLE_CYCLES = 3       # reference cycles at the measuring control before the fine part
-FINE_CYCLES = 16        # whole reference cycles of the fine part (the spur record)
+PULL_CYCLES = 3         # reference cycles at the fast control (the first catch: the second edge)
+SETTLE_CYCLES = 1       # whole reference cycles at the measuring control before the fine part
+MEAS_CYCLES = 2         # whole reference cycles of the fine part
 SLOW_PCT = 1.3          # the slow-side check: the free ring this much slow
-SLOW_CYCLES = 4         # reference cycles at the slow control (the first is the check's)
+SLOW_CYCLES = 2         # reference cycles at the slow control (the second is wholly slow)
 FAST_PCT = 3.0          # the pull-in part: the free ring this much fast
 E_TOL = 0.3e-12         # the control's search ends when |mean e_k| is below this
-CATCH_TOL = 10e-12      # an injected edge later than this beyond its fine-part delay: missed
-SEARCH_CYCLES = 3       # reference cycles measured in a search run (after the settle)
+MAX_RUNS = 4            # injected runs of the search at most
+CATCH_TOL = 10e-12      # an injected edge later than this beyond its locked delay: missed
+SPUR_CYCLES = 16        # the spur's record: the last measured cycle repeated this many times
 
 
 def deck(name, band, ndiv, vctrl, tstop, tmax, inj_en=True, extra="", save=None):
@@ -201,40 +205,30 @@ class Bench:
             pts += [(t, pts[-1][1]), (t + 10e-12, v)]
         return "PWL(" + " ".join(f"{t:.5e} {v:.5f}" for t, v in pts) + ")"
 
-    def injected(self, name, band, v_fast, v_meas, fine=False, v_slow=None):
-        """Injected run: pull-in at v_fast, then v_meas (settle, then the measured cycles), then
-        optionally v_slow. Returns (data, times)."""
-        t_meas = T_REF0 + PULL_CYCLES * TREF - 0.25 * TREF      # control step: ref low phase
-        t_m0 = T_REF0 + (PULL_CYCLES + SETTLE_CYCLES) * TREF     # first measured ref edge
-        ncyc = FINE_CYCLES if fine else SEARCH_CYCLES
-        t_m1 = t_m0 + ncyc * TREF
-        steps = [(0.0, v_fast), (t_meas, v_meas)]
-        tstop = t_m1 + 0.6 * TREF
-        t_slow = None
-        if v_slow is not None:
-            t_slow = t_m1 + 0.75 * TREF
-            steps.append((t_slow, v_slow))
-            tstop = t_slow + (SLOW_CYCLES + 0.5) * TREF
-        extra = ""
-        if fine:
-            # the step pacer (benches/loop.py): two isolated sines in series, the second
-            # cancelling the first a whole number of periods later
-            t_f0 = t_m0 - 0.5 * TREF
-            t_f1w = t_m1 + 0.5 * TREF
-            fpace = FINE_STEPS / PACE_RATIO * self.target
-            n_pace = int(np.ceil((t_f1w - t_f0) * fpace))
-            t_f1 = t_f0 + n_pace / fpace
-            extra = (f"Vpace1 pace pmid SIN(0 1 {fpace:.6e} {t_f0:.6e})\n"
-                     f"Vpace2 pmid 0 SIN(0 -1 {fpace:.6e} {t_f1:.6e})\n"
-                     "Rpace pace pacen 1\nCpace pacen 0 1p")
-        d = self.run(name, tstop, band=band, vctrl=self.ctrl_pwl(steps),
-                     tmax=COARSE_TMAX, extra=extra,
-                     save="v(clk_out) v(ref) v(sel) v(out) v(fb) v(y) v(xring.xmux.m)"
-                     if fine else None)
-        tm = dict(t_m0=t_m0, t_m1=t_m1, t_slow=t_slow, tstop=tstop)
-        if fine:
-            tm.update(t_f0=t_f0, t_f1=t_f1)
-        return d, tm
+    def injected(self, name, band, v_fast, v_meas, v_slow):
+        """Injected run (module docstring): pull-in at v_fast, the control steps to v_meas, then
+        SETTLE_CYCLES, the fine part of MEAS_CYCLES whole cycles, then v_slow. Returns (data,
+        times)."""
+        t_meas = T_REF0 + (PULL_CYCLES - 1) * TREF + 0.75 * TREF   # in a low phase of ref
+        t_m0 = T_REF0 + (PULL_CYCLES + SETTLE_CYCLES) * TREF    # ref edge: start of the part
+        t_m1 = t_m0 + MEAS_CYCLES * TREF                        # ref edge: end of the part
+        t_slow = t_m1 + 0.75 * TREF
+        tstop = t_slow + (SLOW_CYCLES - 0.65) * TREF
+        steps = [(0.0, v_fast), (t_meas, v_meas), (t_slow, v_slow)]
+        # the step pacer (benches/loop.py): two isolated sines in series, the second cancelling
+        # the first a whole number of periods later; from half a cycle before t_m0 (the first
+        # measured cycle begins at the injected edge after t_m0) to half a cycle after t_m1
+        t_f0 = t_m0 - 0.5 * TREF
+        fpace = FINE_STEPS / PACE_RATIO * self.target
+        n_pace = int(np.ceil((t_m1 + 0.25 * TREF - t_f0) * fpace))
+        t_f1 = t_f0 + n_pace / fpace
+        extra = (f"Vpace1 pace pmid SIN(0 1 {fpace:.6e} {t_f0:.6e})\n"
+                 f"Vpace2 pmid 0 SIN(0 -1 {fpace:.6e} {t_f1:.6e})\n"
+                 "Rpace pace pacen 1\nCpace pacen 0 1p")
+        d = self.run(name, tstop, band=band, vctrl=self.ctrl_pwl(steps), tmax=COARSE_TMAX,
+                     extra=extra,
+                     save="v(clk_out) v(ref) v(sel) v(out) v(fb) v(y) v(xring.xmux.m)")
+        return d, dict(t_m0=t_m0, t_m1=t_m1, t_slow=t_slow, tstop=tstop, t_f0=t_f0, t_f1=t_f1)
 
     def cycles(self, d):
         t = d["time"]
@@ -244,8 +238,23 @@ class Bench:
 
 
 def window(cyc, t0, t1):
-    """Indices of the cycles whose reference edge lies in [t0, t1)."""
-    return np.nonzero((cyc.t_ref >= t0 - 1e-12) & (cyc.t_ref < t1 - 1e-12))[0]
+    """Indices of the cycles whose reference edge lies in (t0, t1] (the cycle at r_k ends at the
+    injected edge after r_k and begins at the one after r_{k-1})."""
+    return np.nonzero((cyc.t_ref > t0 + 1e-12) & (cyc.t_ref <= t1 + 1e-12))[0]
+
+
+def tiled_spur(t, v, r0, r1, ndiv):
+    """lockmeas.spur_dbc on the waveform from the reference edge r0 to the next one r1, repeated
+    SPUR_CYCLES times: with an ideal reference and a fixed control the injected ring is periodic
+    in the reference period, so this is the record that SPUR_CYCLES such cycles give, without
+    simulating them (it leaves out whatever is not periodic)."""
+    seg = (t >= r0) & (t < r1)
+    ts, vs = t[seg] - r0, v[seg]
+    per = r1 - r0
+    tt = np.concatenate([ts + k * per for k in range(SPUR_CYCLES)] + [[SPUR_CYCLES * per]])
+    vv = np.concatenate([vs] * SPUR_CYCLES + [vs[:1]])
+    t_ref = np.arange(SPUR_CYCLES + 1) * per
+    return lockmeas.spur_dbc(tt, vv, t_ref, ndiv, 0.0, n_cycles=SPUR_CYCLES)
 
 
 def main():
@@ -271,12 +280,13 @@ def main():
     dv = 0.025
     f_lo, f_hi = b.free(band, vmid - dv), b.free(band, vmid + dv)
     kd = (1 / f_hi - 1 / f_lo) / (2 * dv)                 # s/V (negative)
-    # quadratic through the three points for the control at the target period
     vs = np.array([vmid - dv, vmid, vmid + dv])
     ps = 1 / np.array([f_lo, fband, f_hi])
     cpar = np.polyfit(vs, ps, 2)
 
     def v_at(period):
+        """The control at which the free ring has this period (the parabola through the three
+        free runs)."""
         roots = np.roots(cpar - np.array([0, 0, period]))
         roots = roots[np.isreal(roots)].real
         if roots.size == 0:
@@ -285,87 +295,99 @@ def main():
 
     v0 = v_at(1 / b.target)
     v_fast = v_at(1 / b.target / (1 + FAST_PCT / 100))
+    v_slow_off = v_at(1 / b.target * (1 + SLOW_PCT / 100)) - v0
     log(f"band {band} ({fband / 1e9:.4f} GHz at {vmid:.3f} V, {100 * (fband / b.target - 1):+.2f} %),"
-        f" Kd {kd * 1e12:.1f} ps/V; free ring at the target at {v0:.4f} V")
+        f" Kd {kd * 1e12:.1f} ps/V; free ring at the target at {v0:.4f} V, {SLOW_PCT} % slow "
+        f"{v_slow_off * 1e3:+.2f} mV from it")
 
     v = v0
-    for it in range(3):
-        d, tm = b.injected(f"search{it}", band, v_fast, v)
-        _, _, cyc = b.cycles(d)
-        k = window(cyc, tm["t_m0"], tm["t_m1"])
-        if k.size < SEARCH_CYCLES - 1 or np.any(cyc.count[k] != ndiv):
-            raise spice.SimError(f"search run {it}: not injected every cycle")
-        e = float(np.mean(cyc.e[k]))
-        log(f"search {it}: vctrl {v:.5f} V, mean e_k {e * 1e12:+.3f} ps over {k.size} cycles")
-        if abs(e) < E_TOL:
+    slope = ndiv * kd
+    hist = []
+    for it in range(MAX_RUNS):
+        d, tm = b.injected(f"inj{it}", band, v_fast, v, v + v_slow_off)
+        t = d["time"]
+        t_out, t_ref, cyc = b.cycles(d)
+        kf = window(cyc, tm["t_m0"], tm["t_m1"])
+        if kf.size != MEAS_CYCLES or np.any(cyc.count[kf] != ndiv):
+            raise spice.SimError(f"run {it}: {kf.size} measured cycles, counts {cyc.count[kf]}")
+        e = float(np.mean(cyc.e[kf]))
+        log(f"run {it}: vctrl {v:.5f} V, mean e_k {e * 1e12:+.3f} ps "
+            f"({' '.join(f'{x * 1e12:+.3f}' for x in cyc.e[kf])})")
+        hist.append((v, e))
+        if abs(e) < E_TOL or it == MAX_RUNS - 1:
             break
-        v = v - e / (ndiv * kd)
+        if len(hist) >= 2 and hist[-1][0] != hist[-2][0]:
+            slope = (hist[-1][1] - hist[-2][1]) / (hist[-1][0] - hist[-2][0])
+        v = v - e / slope
+    if abs(e) >= 3 * E_TOL:
+        raise spice.SimError(f"the control search ended at e_k {e * 1e12:+.3f} ps")
     v_meas = v
-    # the slow control: the free ring SLOW_PCT slow (Kd's local slope from the same fit)
-    v_slow = v_at(1 / b.target * (1 + SLOW_PCT / 100))
 
-    d, tm = b.injected("fine", band, v_fast, v_meas, fine=True, v_slow=v_slow)
-    t = d["time"]
-    t_out, t_ref, cyc = b.cycles(d)
-    kf = window(cyc, tm["t_m0"], tm["t_m1"])
-    if kf.size != FINE_CYCLES or np.any(cyc.count[kf] != ndiv):
-        raise spice.SimError(f"fine part: {kf.size} cycles, counts {cyc.count[kf]}")
     fine = (t >= tm["t_f0"]) & (t <= tm["t_f1"])
     spc = (np.count_nonzero(fine) - 1) / ((tm["t_f1"] - tm["t_f0"]) * b.target)
     if spc < FINE_STEPS:
         raise spice.SimError(f"only {spc:.0f} steps a cycle in the fine part")
-    # the cycles that lie wholly in the fine part (as benches/loop.py takes them)
-    win = (cyc.t_ref[kf[0]], cyc.t_ref[kf[-1]] + 0.5 * TREF)
-    pp, pattern, m = handback.pattern_pp(t_out, cyc, win)
-    e_mean = float(np.mean(cyc.e[kf]))
-    sp = lockmeas.spur_dbc(t, d["v(clk_out)"], t_ref, ndiv, cyc.t_ref[kf[0]] - 1e-13,
-                           n_cycles=FINE_CYCLES)
-    # window slack: sel rising (mid-supply) before each reference edge
+    pp, pattern, m = handback.pattern_pp(t_out, cyc, (tm["t_m0"], tm["t_m1"] + 0.5 * TREF))
+    if m != MEAS_CYCLES:
+        raise spice.SimError(f"pattern over {m} cycles, not {MEAS_CYCLES}")
+    # the two measured cycles differ by what is not yet settled
+    per = np.diff(t_out)
+    rows = [per[int(np.searchsorted(t_out, cyc.t_begin[k] - 1e-15)):][:ndiv] for k in kf]
+    settle = float(np.max(np.abs(rows[1] - rows[0])))
+    sp = tiled_spur(t, d["v(clk_out)"], cyc.t_ref[kf[-1]] - TREF, cyc.t_ref[kf[-1]], ndiv)
     t_sel = lockmeas.rising_crossings(t, d["v(sel)"], vdd / 2)
 
     def slack(k):
+        """Reference edge after sel's rising edge (mid-supply) in cycle k."""
         r = cyc.t_ref[k]
-        before = t_sel[(t_sel < r + 0.5 * TREF / ndiv) & (t_sel > r - TREF / 2)]
-        if before.size != 1:
-            raise spice.SimError(f"cycle at {r * 1e9:.2f} ns: {before.size} sel edges near it")
-        return r - before[0]
+        near = t_sel[(t_sel < r + 0.5 / b.target) & (t_sel > r - TREF / 2)]
+        if near.size != 1:
+            raise spice.SimError(f"cycle at {r * 1e9:.2f} ns: {near.size} sel edges near it")
+        return r - near[0]
 
-    slack_f = np.array([slack(k) for k in kf])
-    delay_f = cyc.t_inj[kf] - cyc.t_ref[kf]
+    slack_f = float(np.mean([slack(k) for k in kf]))
+    delay_f = float(np.mean(cyc.t_inj[kf] - cyc.t_ref[kf]))
     ks = window(cyc, tm["t_slow"], tm["tstop"])
-    if ks.size < SLOW_CYCLES - 1:
-        raise spice.SimError(f"slow part: only {ks.size} cycles")
-    slack_s = np.array([slack(k) for k in ks])
-    delay_s = cyc.t_inj[ks] - cyc.t_ref[ks]
-    caught = int(np.all(np.abs(delay_s - delay_f.mean()) < CATCH_TOL)
-                 and np.all(cyc.count[ks] == ndiv))
+    if ks.size != SLOW_CYCLES:
+        raise spice.SimError(f"slow part: {ks.size} cycles, not {SLOW_CYCLES}")
+    k_s = ks[-1]                      # the cycle wholly at the slow control
+    slack_s = slack(k_s)
+    delay_s = cyc.t_inj[k_s] - cyc.t_ref[k_s]
+    caught = int(abs(delay_s - delay_f) < CATCH_TOL and cyc.count[k_s] == ndiv)
+    lag = SLOW_PCT / 100 * (ndiv - 1) / b.target
 
-    # one injection's edge timing (the middle of the fine part), mid-supply crossings
-    kmid = kf[FINE_CYCLES // 2]
-    r = cyc.t_ref[kmid]
+    # one injection's edge timing (the last measured cycle), mid-supply crossings
+    r = cyc.t_ref[kf[-1]]
     rows = []
     for node in ("ref", "sel", "fb", "xring.xmux.m", "y", "out", "clk_out"):
         v_ = d[f"v({node})"]
-        up = lockmeas.rising_crossings(t, v_, vdd / 2)
-        dn = lockmeas.rising_crossings(t, -v_, -vdd / 2)
-        sel_ = lambda a: a[(a > r - 0.35e-9) & (a < r + 0.45e-9)] - r  # noqa: E731
-        rows.append(f"  {node:13s} rise " + " ".join(f"{x * 1e12:+7.1f}" for x in sel_(up))
-                    + " | fall " + " ".join(f"{x * 1e12:+7.1f}" for x in sel_(dn)))
+        w_ = (t > r - 0.4e-9) & (t < r + 0.5e-9)
+
+        def cr(x, lvl):
+            try:
+                a_ = lockmeas.rising_crossings(t[w_], x[w_], lvl)
+            except lockmeas.LockMeasError:
+                return np.array([])
+            return a_[(a_ > r - 0.35e-9) & (a_ < r + 0.45e-9)] - r
+        rows.append(f"  {node:13s} rise " + " ".join(f"{x * 1e12:+7.1f}" for x in cr(v_, vdd / 2))
+                    + " | fall " + " ".join(f"{x * 1e12:+7.1f}" for x in cr(-v_, -vdd / 2)))
     log(f"edges around the reference edge at {r * 1e9:.3f} ns (ps from it):\n" + "\n".join(rows))
-    log(f"fine part: {m} cycles, mean e_k {e_mean * 1e12:+.3f} ps, spur sidebands "
-        f"{sp['lower_dbc']:.2f} / {sp['upper_dbc']:.2f} dBc; hand-back pattern (ps, position 0 "
-        f"first after the injected edge): " + " ".join(f"{x * 1e12:+.2f}" for x in pattern))
-    log(f"slack (ref after sel) {slack_f.mean() * 1e12:.1f} ps in the fine part, "
-        f"{' '.join(f'{x * 1e12:.1f}' for x in slack_s)} ps at the slow control; injected edge "
-        f"delay after ref {delay_f.mean() * 1e12:.1f} ps, at the slow control "
-        f"{' '.join(f'{x * 1e12:.1f}' for x in delay_s)} ps")
+    log(f"measured part: {m} cycles ({spc:.0f} steps a cycle), mean e_k {e * 1e12:+.3f} ps, "
+        f"cycle-to-cycle difference of the periods at most {settle * 1e12:.3f} ps; spur (record of "
+        f"the last cycle repeated {SPUR_CYCLES} times) {sp['lower_dbc']:.2f} / {sp['upper_dbc']:.2f}"
+        f" dBc; hand-back pattern (ps, position 0 first after the injected edge): "
+        + " ".join(f"{x * 1e12:+.2f}" for x in pattern))
+    log(f"window: reference {slack_f * 1e12:.1f} ps after sel in lock; a ring {SLOW_PCT} % slow "
+        f"lags {lag * 1e12:.1f} ps over the N - 1 free periods; at the slow control the reference "
+        f"came {slack_s * 1e12:.1f} ps after sel, injected edge {delay_s * 1e12:.1f} ps after it "
+        f"(in lock {delay_f * 1e12:.1f} ps): {'caught' if caught else 'missed'}")
     figures = {
-        "band": band, "vctrl_v": v_meas, "e_ps": e_mean * 1e12, "handback_pp_ps": pp * 1e12,
+        "band": band, "vctrl_v": v_meas, "e_ps": e * 1e12, "handback_pp_ps": pp * 1e12,
         "handback_first_ps": pattern[0] * 1e12, "handback_second_ps": pattern[1] * 1e12,
-        "handback_injected_ps": pattern[-1] * 1e12, "spur_dbc": sp["spur_dbc"],
-        "slack_ps": slack_f.mean() * 1e12, "slow_slack_ps": slack_s.min() * 1e12,
-        "slow_caught": caught, "slow_err_ps": float(np.mean(cyc.e[ks])) * 1e12,
-        "inj_delay_ps": delay_f.mean() * 1e12,
+        "handback_injected_ps": pattern[-1] * 1e12, "settle_ps": settle * 1e12,
+        "spur_dbc": sp["spur_dbc"], "slack_ps": slack_f * 1e12,
+        "slack_margin_ps": (slack_f - lag) * 1e12, "slow_slack_ps": slack_s * 1e12,
+        "slow_caught": caught, "inj_delay_ps": delay_f * 1e12,
         "sim_runs": b.runs, "sim_minutes": b.sim_s / 60,
         "run_minutes": (time.time() - t_begin) / 60}
     for k_, v_ in figures.items():
