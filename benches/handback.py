@@ -248,8 +248,9 @@ def tiled_spur(t, v, r0, r1, ndiv):
     SPUR_CYCLES times: with an ideal reference and a fixed control the injected ring is periodic
     in the reference period, so this is the record that SPUR_CYCLES such cycles give, without
     simulating them (it leaves out whatever is not periodic)."""
-    seg = (t >= r0) & (t < r1)
-    ts, vs = t[seg] - r0, v[seg]
+    seg = (t > r0) & (t < r1)
+    ts = np.concatenate([[0.0], t[seg] - r0])
+    vs = np.concatenate([[np.interp(r0, t, v)], v[seg]])
     per = r1 - r0
     tt = np.concatenate([ts + k * per for k in range(SPUR_CYCLES)] + [[SPUR_CYCLES * per]])
     vv = np.concatenate([vs] * SPUR_CYCLES + [vs[:1]])
