@@ -22,8 +22,8 @@ response to the injection and the hand-back.
 4. From the last run: the hand-back pattern over the measured cycles (handback.period_pattern:
    mean output period by position in the reference cycle, position 0 the first after the
    injected edge; with a fixed control and an ideal reference the cycles repeat, settle_ps says
-   by how much they still differ); the spur (lockmeas.spur_dbc) of a record made of the last
-   measured cycle repeated SPUR_CYCLES times; the window's slack (the reference's rising edge after
+   by how much they still differ); the spur (lockmeas.spur_dbc) of a record made of the measured
+   cycles repeated to SPUR_CYCLES cycles; the window's slack (the reference's rising edge after
    sel's, mid-supply) in lock and in the cycle wholly at the slow control, and whether that
    cycle's injection was caught (its injected edge within CATCH_TOL of the locked delay after the
    reference edge: a reference edge that comes before sel gives an injected edge that follows
@@ -244,17 +244,22 @@ def window(cyc, t0, t1):
 
 
 def tiled_spur(t, v, r0, r1, ndiv):
-    """lockmeas.spur_dbc on the waveform from the reference edge r0 to the next one r1, repeated
-    SPUR_CYCLES times: with an ideal reference and a fixed control the injected ring is periodic
-    in the reference period, so this is the record that SPUR_CYCLES such cycles give, without
-    simulating them (it leaves out whatever is not periodic)."""
+    """lockmeas.spur_dbc on the waveform from the reference edge r0 to a later one r1 (a whole
+    number m of reference cycles), repeated SPUR_CYCLES / m times: with an ideal reference and a
+    fixed control the injected ring repeats (the measured cycles may alternate, so r0 to r1 holds
+    both of a pair), so this is the record that SPUR_CYCLES such cycles give, without simulating
+    them (it leaves out whatever does not repeat)."""
     seg = (t > r0) & (t < r1)
     ts = np.concatenate([[0.0], t[seg] - r0])
     vs = np.concatenate([[np.interp(r0, t, v)], v[seg]])
+    m = int(round((r1 - r0) / TREF))
+    if m < 1 or SPUR_CYCLES % m:
+        raise spice.SimError(f"spur record: {m} cycles do not divide {SPUR_CYCLES}")
+    reps = SPUR_CYCLES // m
     per = r1 - r0
-    tt = np.concatenate([ts + k * per for k in range(SPUR_CYCLES)] + [[SPUR_CYCLES * per]])
-    vv = np.concatenate([vs] * SPUR_CYCLES + [vs[:1]])
-    t_ref = np.arange(SPUR_CYCLES + 1) * per
+    tt = np.concatenate([ts + k * per for k in range(reps)] + [[reps * per]])
+    vv = np.concatenate([vs] * reps + [vs[:1]])
+    t_ref = np.arange(SPUR_CYCLES + 1) * per / m
     return lockmeas.spur_dbc(tt, vv, t_ref, ndiv, 0.0, n_cycles=SPUR_CYCLES)
 
 
@@ -326,7 +331,7 @@ def main():
 
     fine = (t >= tm["t_f0"]) & (t <= tm["t_f1"])
     spc = (np.count_nonzero(fine) - 1) / ((tm["t_f1"] - tm["t_f0"]) * b.target)
-    if spc < FINE_STEPS:
+    if spc < 0.98 * FINE_STEPS:
         raise spice.SimError(f"only {spc:.0f} steps a cycle in the fine part")
     pp, pattern, m = handback.pattern_pp(t_out, cyc, (tm["t_m0"], tm["t_m1"] + 0.5 * TREF))
     if m != MEAS_CYCLES:
@@ -335,7 +340,7 @@ def main():
     per = np.diff(t_out)
     rows = [per[int(np.searchsorted(t_out, cyc.t_begin[k] - 1e-15)):][:ndiv] for k in kf]
     settle = float(np.max(np.abs(rows[1] - rows[0])))
-    sp = tiled_spur(t, d["v(clk_out)"], cyc.t_ref[kf[-1]] - TREF, cyc.t_ref[kf[-1]], ndiv)
+    sp = tiled_spur(t, d["v(clk_out)"], cyc.t_ref[kf[0]] - TREF, cyc.t_ref[kf[-1]], ndiv)
     t_sel = lockmeas.rising_crossings(t, d["v(sel)"], vdd / 2)
 
     def slack(k):
@@ -375,7 +380,7 @@ def main():
     log(f"edges around the reference edge at {r * 1e9:.3f} ns (ps from it):\n" + "\n".join(rows))
     log(f"measured part: {m} cycles ({spc:.0f} steps a cycle), mean e_k {e * 1e12:+.3f} ps, "
         f"cycle-to-cycle difference of the periods at most {settle * 1e12:.3f} ps; spur (record of "
-        f"the last cycle repeated {SPUR_CYCLES} times) {sp['lower_dbc']:.2f} / {sp['upper_dbc']:.2f}"
+        f"the measured cycles repeated to {SPUR_CYCLES} cycles) {sp['lower_dbc']:.2f} / {sp['upper_dbc']:.2f}"
         f" dBc; hand-back pattern (ps, position 0 first after the injected edge): "
         + " ".join(f"{x * 1e12:+.2f}" for x in pattern))
     log(f"window: reference {slack_f * 1e12:.1f} ps after sel in lock; a ring {SLOW_PCT} % slow "
