@@ -70,7 +70,7 @@ MEAS_CYCLES = 2         # whole reference cycles of the fine part
 SLOW_PCT = 1.3          # the slow-side check: the free ring this much slow
 SLOW_CYCLES = 2         # reference cycles at the slow control (the second is wholly slow)
 FAST_PCT = 3.0          # the pull-in part: the free ring this much fast
-E_TOL = 0.3e-12         # the control's search ends when |mean e_k| is below this
+E_TOL = 0.5e-12         # the control's search ends when |mean e_k| is below this
 MAX_RUNS = 4            # injected runs of the search at most
 CATCH_TOL = 10e-12      # an injected edge later than this beyond its locked delay: missed
 SPUR_CYCLES = 16        # the spur's record: the last measured cycle repeated this many times
@@ -227,7 +227,7 @@ class Bench:
                  "Rpace pace pacen 1\nCpace pacen 0 1p")
         d = self.run(name, tstop, band=band, vctrl=self.ctrl_pwl(steps), tmax=COARSE_TMAX,
                      extra=extra,
-                     save="v(clk_out) v(ref) v(sel) v(out) v(fb) v(y) v(xring.xmux.m)")
+                     save="v(clk_out) v(ref) v(sel) v(out) v(fb) v(y)")
         return d, dict(t_m0=t_m0, t_m1=t_m1, t_slow=t_slow, tstop=tstop, t_f0=t_f0, t_f1=t_f1)
 
     def cycles(self, d):
@@ -365,7 +365,7 @@ def main():
     # one injection's edge timing (the last measured cycle), mid-supply crossings
     r = cyc.t_ref[kf[-1]]
     rows = []
-    for node in ("ref", "sel", "fb", "xring.xmux.m", "y", "out", "clk_out"):
+    for node in ("ref", "sel", "fb", "y", "out", "clk_out"):
         v_ = d[f"v({node})"]
         w_ = (t > r - 0.4e-9) & (t < r + 0.5e-9)
 

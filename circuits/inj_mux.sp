@@ -1,41 +1,59 @@
 * inj_mux: injection multiplexer of the rotrak ring (ports: vdd vss a ref sel y).
 *
 * y = NOT(sel ? ref : a).  Topology: two inverters in a row make selb (from sel) and seld (from
-* selb); two transmission gates onto the shared node m (a-gate: NMOS at selb, PMOS at seld;
-* ref-gate: NMOS at seld, PMOS at selb); an inverter from m to y, so the stage inverts.
+* selb); two clocked (tristate) inverters drive y: the ring side y = NOT a while sel = 0 (PMOS
+* enable at seld, NMOS enable at selb), the reference side y = NOT ref while sel = 1 (PMOS enable
+* at selb, NMOS enable at seld).  In each stack the enable device sits at the rail and the data
+* device at y.
 *
-* Why both gate lines are buffered: with the first cut (ref-gate NMOS and a-gate PMOS driven by sel
-* itself, the others by one inverter) the on-gate of one path had a driven gate line and that of the
-* other a gate line held by a 1-fin inverter, which the swing of m couples into: the ref path was
-* 0.6 ps faster on y rising and 0.7 ps slower on y falling (TT 0.70 V 25 C, /tmp/ring/mux_tb.sp,
-* 2026-12-18).  With selb and seld both from inverters of one size, each path's NMOS gate is held
-* high by a PMOS and its PMOS gate held low by an NMOS, so the two paths see the same circuit.
+* Why clocked inverters and not transmission gates onto a shared node (the cut before this one:
+* two transmission gates onto a node m, then an inverter to y): with the gates, `a` (the ring's fb
+* node) carried m and the output inverter's gate while the ring side was on and lost them while
+* the reference was selected; m sat at the reference's high level (0.70 to 0.75 V) until the
+* hand-back and was then connected to fb while fb was falling.  fb rose 35 mV higher in the
+* injected cycle than in a free one and fell late, and the first output period after the injected
+* edge was about 3.2 ps long at N = 24, tt (docs/failures/handback-fb-dummy-load.md,
+* docs/failures/handback-early-handover.md, docs/failures/handback-tg-mux.md).  Here `a` only
+* drives two gates whatever sel is, and no node held by the reference is ever connected to it.
+* Enable devices at the rails: with the data devices at the rails (the first try of this
+* topology) the node between data and enable device of the ring side sat at vdd while disabled
+* and shared its charge with y at the hand-back, so y rose early and the first period came 3.2 ps
+* short (docs/failures/handback-tg-mux.md).  With the enable device at the rail that node is cut
+* off from y by the data device at the moment of the hand-back (fb high, the PMOS data device
+* off), so nothing is shared.
+*
+* Why both gate lines are buffered (kept from the first cut, docs/failures/ring-mux-path-skew.md):
+* each side's enable NMOS gate is held high by a PMOS and its enable PMOS gate low by an NMOS, so
+* the two sides see the same circuit.
 *
 * Sizes and their reasons:
-*  - The two transmission gates are identical (NMOS and PMOS rvt, nfin=2, l=20n) and share m, so
-*    the a->y and ref->y delays differ only by what drives a and ref.  2 fins keep the gate's
-*    resistance small against the output inverter's input and the wire load.
-*  - Output inverter: rvt nfin=2, l=20n, drives y (the first starved stage and its wire).
-*  - selb and seld inverters: rvt nfin=2, l=20n: they hold the gate lines firmly against coupling
-*    from m and switch the gates within a few picoseconds (1 fin: 2.6 ps slower sel-to-y).
-*
-* Measured (ideal 10 ps ramps through identical rvt nfin=2 inverters on a and ref, y loaded by one
-* starved_inv at vctrl 0.40 V, TT 0.70 V 25 C, ngspice 45 trap, 0.5 ps max step, 2026-12-18):
-* a->y 9.35 ps (y rising) and 9.29 ps (y falling), ref->y 9.36 ps and 9.28 ps, difference below
-* 0.02 ps; sel rising to y falling (ref high, a low) 18.7 ps, i.e. about 9.4 ps beyond the path
-* delay.
+*  - The two clocked inverters are identical (rvt, nfin=3, l=20n, all four devices each), so the
+*    a->y and ref->y delays differ only by what drives a and ref.  3 fins in a two-high stack
+*    drive y about as a 1.5-fin inverter; the cut before (2-fin gates before a 2-fin inverter)
+*    was about as fast: at one control the free ring runs about 1.7 % slower with this mux
+*    (band 8, tt, scratch runs of the handback bench's deck, 2026-12-19).
+*  - selb and seld inverters: rvt nfin=2, l=20n (unchanged).
+* Device count: 12 (10 before).
 .subckt inj_mux vdd vss a ref sel y
 Nsp selb sel vdd vdd pmos_rvt nfin=2 l=20n
 Nsn selb sel vss vss nmos_rvt nfin=2 l=20n
 Ndp seld selb vdd vdd pmos_rvt nfin=2 l=20n
 Ndn seld selb vss vss nmos_rvt nfin=2 l=20n
-Nan a selb m vss nmos_rvt nfin=2 l=20n
-Nap a seld m vdd pmos_rvt nfin=2 l=20n
-Nrn ref seld m vss nmos_rvt nfin=2 l=20n
-Nrp ref selb m vdd pmos_rvt nfin=2 l=20n
-Nyp y m vdd vdd pmos_rvt nfin=2 l=20n
-Nyn y m vss vss nmos_rvt nfin=2 l=20n
+* ring side: y = NOT a while sel = 0
+Nae  ap  seld vdd vdd pmos_rvt nfin=3 l=20n
+Nap  y   a    ap  vdd pmos_rvt nfin=3 l=20n
+Nan  y   a    an  vss nmos_rvt nfin=3 l=20n
+Nane an  selb vss vss nmos_rvt nfin=3 l=20n
+* reference side: y = NOT ref while sel = 1
+Nre  rp  selb vdd vdd pmos_rvt nfin=3 l=20n
+Nrp  y   ref  rp  vdd pmos_rvt nfin=3 l=20n
+Nrn  y   ref  rn  vss nmos_rvt nfin=3 l=20n
+Nrne rn  seld vss vss nmos_rvt nfin=3 l=20n
+* wire load on every local net
 Cw_selb selb vss {cwire}
 Cw_seld seld vss {cwire}
-Cw_m m vss {cwire}
+Cw_ap   ap   vss {cwire}
+Cw_an   an   vss {cwire}
+Cw_rp   rp   vss {cwire}
+Cw_rn   rn   vss {cwire}
 .ends inj_mux
