@@ -32,7 +32,8 @@ response to the injection and the hand-back.
 
 Prints (name = number): band, vctrl_v, e_ps (mean e_k of the measured cycles), handback_pp_ps,
 handback_first_ps, handback_second_ps, handback_injected_ps, settle_ps, spur_dbc, slack_ps,
-slack_margin_ps, slow_slack_ps, slow_caught, inj_delay_ps, sim_runs, sim_minutes, run_minutes;
+slack_margin_ps, slow_slack_ps, slow_caught, inj_delay_ps, pfd_dn_after_up_ps (the PFD's dn rising
+edge after up's in the measured cycles), sim_runs, sim_minutes, run_minutes;
 the search, the pattern and the edge timing of the last injection in handback.txt.
 Exits non-zero when ngspice fails or stops short, or a measure fails.
 """
@@ -227,7 +228,7 @@ class Bench:
                  "Rpace pace pacen 1\nCpace pacen 0 1p")
         d = self.run(name, tstop, band=band, vctrl=self.ctrl_pwl(steps), tmax=COARSE_TMAX,
                      extra=extra,
-                     save="v(clk_out) v(ref) v(sel) v(out) v(fb) v(y)")
+                     save="v(clk_out) v(ref) v(sel) v(out) v(fb) v(y) v(up) v(dn)")
         return d, dict(t_m0=t_m0, t_m1=t_m1, t_slow=t_slow, tstop=tstop, t_f0=t_f0, t_f1=t_f1)
 
     def cycles(self, d):
@@ -352,6 +353,20 @@ def main():
         return r - near[0]
 
     slack_f = float(np.mean([slack(k) for k in kf]))
+    # the PFD's view in the measured cycles: dn's rising edge after up's (mid-supply); the loop
+    # settles where the pump's net charge is zero, so a change of this figure between two designs
+    # at e_k = 0 is about the change of the loop's static phase
+    t_up = lockmeas.rising_crossings(t, d["v(up)"], vdd / 2)
+    t_dn = lockmeas.rising_crossings(t, d["v(dn)"], vdd / 2)
+
+    def first_after(a, t0):
+        x = a[(a > t0) & (a < t0 + 0.5 * TREF)]
+        if x.size == 0:
+            raise spice.SimError(f"no PFD edge in the window after {t0 * 1e9:.2f} ns")
+        return x[0]
+
+    skew = float(np.mean([first_after(t_dn, cyc.t_ref[k] - 0.2e-9)
+                          - first_after(t_up, cyc.t_ref[k] - 0.2e-9) for k in kf]))
     delay_f = float(np.mean(cyc.t_inj[kf] - cyc.t_ref[kf]))
     ks = window(cyc, tm["t_slow"], tm["tstop"])
     if ks.size != SLOW_CYCLES:
@@ -393,7 +408,7 @@ def main():
         "handback_injected_ps": pattern[-1] * 1e12, "settle_ps": settle * 1e12,
         "spur_dbc": sp["spur_dbc"], "slack_ps": slack_f * 1e12,
         "slack_margin_ps": (slack_f - lag) * 1e12, "slow_slack_ps": slack_s * 1e12,
-        "slow_caught": caught, "inj_delay_ps": delay_f * 1e12,
+        "slow_caught": caught, "inj_delay_ps": delay_f * 1e12, "pfd_dn_after_up_ps": skew * 1e12,
         "sim_runs": b.runs, "sim_minutes": b.sim_s / 60,
         "run_minutes": (time.time() - t_begin) / 60}
     for k_, v_ in figures.items():
