@@ -26,7 +26,7 @@
 *     are both high (out, the later input in lock, next to s).
 *   s is held by a weak keeper (the inverter sb -> s, 1 fin each, long channel so that the set
 *     and reset paths overpower it); s -> sb (inverter I1) -> sel (inverter I3, 3 fins, drives the
-*     mux's transmission gates and the PFD with fast edges). Nothing in the gate is dynamic while
+*     mux's gate-line inverter and the PFD with fast edges). Nothing in the gate is dynamic while
 *     sel must be held: s is static through the keeper, `a` is static while ck is high; `a`
 *     floats only while ck is low (under half a ring period). s floats (keeper half off) only
 *     while armed: from the ck rising edge that sees last = 1 to the next ck falling edge.
