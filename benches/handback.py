@@ -25,9 +25,9 @@ response to the injection and the hand-back.
    by how much they still differ); the spur (lockmeas.spur_dbc) of a record made of the measured
    cycles repeated to SPUR_CYCLES cycles; the window's slack (the reference's rising edge after
    sel's, mid-supply) in lock and in the cycle wholly at the slow control, and whether that
-   cycle's injection was caught (its injected edge within CATCH_TOL of the locked delay after the
-   reference edge: a reference edge that comes before sel gives an injected edge that follows
-   sel); slack_margin_ps is the slack in lock less the lag that a ring SLOW_PCT slow gathers over
+   cycle's injection was caught (the reference edge after sel's, N periods in the cycle; a
+   reference edge that comes before sel gives an injected edge that follows sel, and the injected
+   edge's delay after the reference is printed beside it); slack_margin_ps is the slack in lock less the lag that a ring SLOW_PCT slow gathers over
    N - 1 periods.
 
 Prints (name = number): band, vctrl_v, e_ps (mean e_k of the measured cycles), handback_pp_ps,
@@ -73,7 +73,6 @@ SLOW_CYCLES = 2         # reference cycles at the slow control (the second is wh
 FAST_PCT = 3.0          # the pull-in part: the free ring this much fast
 E_TOL = 0.5e-12         # the control's search ends when |mean e_k| is below this
 MAX_RUNS = 4            # injected runs of the search at most
-CATCH_TOL = 10e-12      # an injected edge later than this beyond its locked delay: missed
 SPUR_CYCLES = 16        # the spur's record: the last measured cycle repeated this many times
 
 
@@ -374,7 +373,7 @@ def main():
     k_s = ks[-1]                      # the cycle wholly at the slow control
     slack_s = slack(k_s)
     delay_s = cyc.t_inj[k_s] - cyc.t_ref[k_s]
-    caught = int(abs(delay_s - delay_f) < CATCH_TOL and cyc.count[k_s] == ndiv)
+    caught = int(slack_s > 0 and cyc.count[k_s] == ndiv)
     lag = SLOW_PCT / 100 * (ndiv - 1) / b.target
 
     # one injection's edge timing (the last measured cycle), mid-supply crossings
