@@ -36,6 +36,6 @@ about 70 ps after the reference edge, and in a ring slow enough that the referen
 before `sel` the early release cuts the injected `y` pulse to about 30 ps, shorter than the
 starved `out` rise. Attempt (2) keeps `sel`, but its gain is about the same.
 
-**Fix.** Neither kept. The mux that came of it drives y from two clocked inverters, so that fb
-only ever sees two gates and no node held by the reference meets it (inj_mux.sp;
-docs/failures/handback-tg-mux.md for its first cut).
+**Fix.** Neither kept. The next attempt drove y from two clocked inverters, so that fb only ever
+sees two gates and no node held by the reference meets it (docs/failures/handback-tg-mux.md,
+handback-mux-ref-coupling.md, handback-mux-static-phase.md).

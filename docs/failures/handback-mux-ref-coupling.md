@@ -16,6 +16,8 @@ peak-to-peak 3.02 ps (TG mux 3.52); spur of the tiled 16-cycle record -28.77 dBc
 side drove it. In the TG mux the reference met only the off transmission gate onto m, behind the
 output inverter.
 
-**Fix.** The reference side's stack turned round: data devices at the rails, enable devices at y
-(inj_mux.sp), so that ref's edges reach only the inner nodes, cut off from y while the side is
-disabled. The ring side keeps its enable devices at the rails (docs/failures/handback-tg-mux.md).
+**Fix.** The reference side's stack turned round: data devices at the rails, enable devices at y,
+so that ref's edges reach only the inner nodes, cut off from y while the side is disabled; the
+ring side keeps its enable devices at the rails (docs/failures/handback-tg-mux.md). That mux took
+the pattern away but moved the PFD's balance point and was not kept
+(docs/failures/handback-mux-static-phase.md).

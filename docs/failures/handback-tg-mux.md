@@ -16,7 +16,8 @@ reference edge came before sel and the injections followed sel; not a figure of 
 its enable PMOS (off) charges to vdd; at the hand-back the enable PMOS turns on while y is low
 and shares that charge with y, which then starts its rise from above ground: y rises early.
 
-**Fix.** Enable devices at the rails, data devices at y (inj_mux.sp): at the hand-back fb is
-high, so the data PMOS cuts the inner node off from y, and nothing is shared. With that order
+**Fix.** Enable devices at the rails, data devices at y: at the hand-back fb is high, so the
+data PMOS cuts the inner node off from y, and nothing is shared. With that order
 (same run setup, vctrl 0.40565 V): first period +1.79 ps at e_k -2.31 ps (the TG mux: +3.09 ps
-at e_k -0.75 ps).
+at e_k -0.75 ps). The clocked-inverter mux was not kept in the end
+(docs/failures/handback-mux-static-phase.md).
