@@ -18,13 +18,16 @@ that much, and the window's slack fell.
 
 **Figures** (handback bench: `signoff sim signoff/rotrak.toml handback --corner C --at ndiv=N
 --out build/hb/fix3-C-N` with this mux, against `signoff sim signoff/hb_base.toml handback ...
---out build/hb/base-C-N` on a copy of the transmission-gate circuits; 2026-12-19; the band is the
-one the bench's band search picked for each mux):
+--out build/hb/base-C-N` (tt, 24: build/hb/base2-tt-24; tt, 16: signoff/rotrak.toml before the
+change) on a copy of the transmission-gate circuits; 2026-12-19; the band is the one the bench's
+band search picked for each mux):
 
 | corner, N | mux | band | first period (ps) | pattern p-p (ps) | spur, tiled 16 cycles (dBc) | slack (ps) | PFD dn after up (ps) |
 |---|---|---|---|---|---|---|---|
-| tt, 24 | TG | 8 | +3.20 | 3.52 | -32.83 | 46.1 | BASE_TT24 |
+| tt, 24 | TG | 8 | +3.16 | 3.47 | -33.73 | 45.8 | 2.36 |
 | tt, 24 | clocked | 9 | +0.01 | 0.64 | -45.68 | 41.8 | 11.80 |
+| tt, 16 | TG | 21 | +1.68 | 1.97 | -43.13 | 74.2 | not printed (run before the figure) |
+| tt, 16 | clocked | 22 | -5.23 | 5.71 | -31.35 | 67.8 | 12.34 |
 | ss_cold, 16 | TG | 8 | +2.95 | 3.37 | -37.51 | 76.0 | 2.19 |
 | ss_cold, 16 | clocked | 9 | -2.04 | 2.44 | -40.92 | 69.5 | 16.87 |
 
@@ -34,7 +37,7 @@ output inverter) and the PFD's DN cell (README, "Open items"). In the clocked-in
 slow `fb` edge drives y's stack directly, a faster response than through the gate and m, while
 the reference side (data devices at the rails) also discharges its inner node and is slower;
 the cancellation is gone. The PFD figure at e_k = 0 (dn's rising edge after up's) moved by
-about 14.7 ps at ss_cold, N = 16: the loop, which settles where up and dn match (to the pump's
+9.4 ps at tt, N = 24 and 14.7 ps at ss_cold, N = 16: the loop, which settles where up and dn match (to the pump's
 own offset, -0.67 ps at code 17), would then sit about that far from e_k = 0, over the static
 phase limit of 4 ps. The slack before the reference edge fell by 4 to 6 ps for the same reason.
 
