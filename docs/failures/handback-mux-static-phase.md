@@ -41,7 +41,11 @@ the cancellation is gone. The PFD figure at e_k = 0 (dn's rising edge after up's
 own offset, -0.67 ps at code 17), would then sit about that far from e_k = 0, over the static
 phase limit of 4 ps. The slack before the reference edge fell by 4 to 6 ps for the same reason.
 
-**Fix.** Not kept: inj_mux.sp is the transmission-gate mux again. What this mux needs before it
-can be used: ring-side and reference-side delays re-balanced for their real edges (the slow
-`fb` ramp and the reference's edge), so that the PFD figure comes back to its old value at every
-corner, with the select window's slack kept.
+The cut before this one, with both sides' data devices at y (handback-mux-ref-coupling.md), kept
+the balance (4.29 against 2.36 ps, slack 48.6 ps, tt, N = 24): the move comes from turning the
+reference side's stack round, which makes its inner node part of every reference edge.
+
+**Fix.** Not kept: inj_mux.sp is the transmission-gate mux again. The way on is the cut with both
+data stacks at y (balanced), with the reference's falling edge kept out of y some other way (it
+comes 2 ns after the injection, while the ring side drives y), checked at every corner and mode
+for the pattern, the PFD figure and the slack.
