@@ -8,7 +8,7 @@ corner", part 2), and this pattern, not the static phase, sets the N = 24 spur.
 output buffer into 20 fF; ideal control set for e_k = 0, ideal reference; pattern = mean period by
 position in the reference cycle; spur of the measured cycles tiled to 16 cycles;
 `signoff sim signoff/rotrak.toml handback --corner C --at ndiv=N`, 2026-12-19, the transmission-
-gate mux; ss_cold, ff and the second tt, 24 run on a copy of those circuits, signoff/hb_base.toml):
+gate mux; ss_cold, ff and the second tt, 24 run on a copy of those circuits through signoff/hb_base.toml, a throw-away configuration not kept):
 
 | corner, N | band | first period (ps) | pattern p-p (ps) | spur (dBc) | slack (ps) | cycles differ by (ps) |
 |---|---|---|---|---|---|---|

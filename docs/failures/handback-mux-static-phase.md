@@ -18,7 +18,7 @@ that much, and the window's slack fell.
 
 **Figures** (handback bench: `signoff sim signoff/rotrak.toml handback --corner C --at ndiv=N
 --out build/hb/fix3-C-N` with this mux, against `signoff sim signoff/hb_base.toml handback ...
---out build/hb/base-C-N` (tt, 24: build/hb/base2-tt-24; tt, 16: signoff/rotrak.toml before the
+--out build/hb/base-C-N` (signoff/hb_base.toml: a throw-away configuration, not kept; tt, 24: build/hb/base2-tt-24; tt, 16: signoff/rotrak.toml before the
 change) on a copy of the transmission-gate circuits; 2026-12-19; the band is the one the bench's
 band search picked for each mux):
 
