@@ -2,7 +2,7 @@
 from a band a given number of codes off it, at one corner. Not a sign-off bench: a design check
 of the select window's start margin (docs/architecture.md, "Ring and injection timing", step 2).
 
-    signoff sim signoff/acq.toml acq --corner ss --at ndiv=24 --out build/acq
+    signoff sim signoff/design.toml acq --corner ss --at ndiv=24 --out build/acq
         [ACQ_OFFSET=+1 in the environment: start one band slower than the pick; default 0]
 
 The deck is the loop bench's (benches/lib/coredeck.py): ideal 250 MHz reference, filter forced to
@@ -27,7 +27,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from lib import coredeck, lockmeas, spice  # noqa: E402
+from lib import coredeck, lockmeas, rccal, spice  # noqa: E402
 from lib.coredeck import RAMP, TREF  # noqa: E402
 
 RELEASE_NS = 20.0
@@ -45,7 +45,8 @@ def main():
     corner = os.environ["SIGNOFF_CORNER"]
     work = os.environ["SIGNOFF_DIR"]
     target = ndiv / TREF
-    rtrim = 16
+    rtrim = int(rccal.run_calibration(os.path.join(work, "rccal"), os.environ["SIGNOFF_HEADER"],
+                                      os.environ["SIGNOFF_NETLIST"], vdd))
     pick, fpick, freq = coredeck.pick_band(work, ndiv, vdd, print, rtrim)
     band = pick + offset
     if not 0 <= band <= 31:
