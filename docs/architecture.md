@@ -65,7 +65,9 @@ Injection sequence, cycles counted by `out` rising edges R_k, injected edge R_N:
    3.0 % step between bands 22 and 23; about 160 ps) or 4.7 % slow (band 9 at N = 24, about
    180 ps), where the first injections miss; a ring that starts beyond it still acquires here,
    slowly. The band presets should keep the first cycles inside it: the band search
-   picks the band nearest the target, half a band step (up to 2.7 % near 6 GHz) from it at most.
+   picks the slowest band that is not slower than the target at mid control (rtl/rotrak_seq.sv,
+   benches/lib/coredeck.py), so the ring starts between 0 and one band step fast, on the side
+   where it waits for the reference.
 3. The ring's natural `fb` rising edge and the reference's rising edge both reach the PFD, gated by
    `sel`; the mux passes `ref`, so `out` rises 2 d after the reference edge.
 4. `sel_gate` releases `sel` when `ref` and `out` are both high (about 2 d after the reference edge
@@ -88,10 +90,12 @@ Injection sequence, cycles counted by `out` rising edges R_k, injected edge R_N:
 | `sel_gate` | `vdd vss last clk ref inj_en sel out` | set on the rising edge of `clk` (= ring `y`, the mux output) while `last`; reset while `ref` and `out` are high |
 | `pfd` | `vdd vss ref fb sel up upb dn dnb` | UP on the rising edge of (ref AND sel), DN on that of (fb AND sel), both reset after a delay once both are high, and held reset while sel is low |
 | `cpump` | `vdd vss vbn vbp up upb dn dnb c0 c1 c2 c3 c4 c5 out` | UP sources, DN sinks code x 0.5 uA (code 1 to 63) |
-| `lpf` | `vdd vss vbn iin vctrl fmid flo fhi` | integrating C on `iin`, unity-gain Sallen-Key around a differential-pair follower to `vctrl`; fmid/flo/fhi force the control to its mid, low, high voltage |
+| `lpf` | `vdd vss vbn iin vctrl fmid flo fhi r0 r1 r2 r3 r4` | integrating C on `iin`, unity-gain Sallen-Key around a differential-pair follower to `vctrl`; fmid/flo/fhi force the control to its mid, low, high voltage; r0..r4 trim R1 and R2 (k = 0.76 + 0.02 code) |
+| `rc_cal` | `vdd vss vbn en ref r0 r1 r2 r3 r4 q` | RC replica of the filter's time constants with the same trim; q = 1 when its time constant at this code is shorter than its target (half a reference period to vdd/2) |
+| `lock_sense` | `vdd vss ref fb sel up dn ld_up ld_dn` | samples UP a fixed delay after (ref AND sel) and DN after (fb AND sel): a flag when the phase error is beyond about 10 ps |
 | `bias` | `vdd vss en vbn vbp` | beta multiplier with start-up; en = 0 turns it off |
 | `outbuf` | `vdd vss in out` | inverter chain, non-inverting, driving 20 fF |
-| `rotrak_core` | `vdd vss ref clk_out div b0 b1 b2 b3 b4 c0 c1 c2 c3 c4 c5 nsel inj_en bias_en fmid flo fhi rstb` | the analog top |
+| `rotrak_core` | `vdd vss ref clk_out div b0 b1 b2 b3 b4 c0 c1 c2 c3 c4 c5 nsel inj_en bias_en fmid flo fhi rstb r0 r1 r2 r3 r4 cal_en cal_q ld_up ld_dn` | the analog top |
 
 ## Loop design values
 

@@ -8,4 +8,10 @@ The blocks page allows blocks to gain ports where a design needs them, recorded 
 | `sel_gate` | gains `out` after `sel`; its `clk` is the ring's `y` | `sel` is released once the reference edge has gone through the mux, i.e. when `ref` and `out` are both high, so the mux hands back to the ring without a glitch; the set edge is `y`'s rising edge, once the ring's falling edge has passed the mux and about a stage delay before the natural edge (set on `fb`'s falling edge, the mux was switched while that edge was still in it: docs/failures/sel-mid-edge-switch.md) |
 | `cap_bank` | gains `vdd` before `vss` | each bit's switch is a transmission gate, whose PMOS needs the complement of the bit (made by inverters in the bank) and an n-well tie: with an NMOS alone the bank capacitors crept towards vdd below threshold and gave the ring a memory of its last phase error (docs/failures/cap-bank-nmos-memory.md) |
 
+| `lpf` | gains `r0 r1 r2 r3 r4` after `fhi` | the filter's time-constant trim (rtrim, LSB first; a larger code, larger R1 and R2): at the corners the pole pair moves with 1/(R C), 20.7 % at ss and 30.3 % at ff untrimmed (circuits/lpf.sp, "Time-constant trim") |
+| `rc_cal` | new block: `vdd vss vbn en ref r0 r1 r2 r3 r4 q` | the RC replica that the chip's calibration times against half a reference period; the sequencer's SAR turns `q` into rtrim (circuits/rc_cal.sp) |
+| `lock_sense` | new block: `vdd vss ref fb sel up dn ld_up ld_dn` | the lock detector must observe the phase: the PFD's UP and DN sampled a fixed delay after their own gated edges give the logic one flag each when the error is beyond about 10 ps (circuits/lock_sense.sp) |
+| `rotrak_core` | gains `r0 r1 r2 r3 r4 cal_en cal_q ld_up ld_dn` after `rstb` | the trim bits to `lpf` and `rc_cal`, the replica's enable and decision, and the lock-sense flags, all to and from the logic |
+| `rotrak_ctrl` | gains `cal_q`, `ld_up`, `ld_dn` inputs and `rtrim[4:0]`, `cal_en`, `div_rstb` outputs | the filter-trim calibration, the lock detector's inputs and the divider's reset (docs/registers.md) |
+
 No port was renamed or removed.
