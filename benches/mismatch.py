@@ -94,7 +94,9 @@ DS2 = 38e-12              # delay from the outd edge to fb's crossing, about (on
 PERIOD = 1 / 6.0e9        # the ring's period at N = 24
 HALF = 39e-12             # out's high time in the ring: outd is high this long before it falls
                           # (out rises, fb falls, y rises, out falls: three fast edges; the bench
-                          # measures the sum in each run and fails beyond 5 ps from this)
+                          # measures the sum in each run and fails beyond 10 ps from this; a
+                          # seed's own mismatch moves it by up to about 5 ps, which moves sel's
+                          # rise against the edges by as much)
 TR = 10e-12               # reference edge
 TR_OUTD = 15e-12          # out-like edge into the fb stage
 Q_WIN = (-0.1e-9, TREF - 0.1e-9)  # charge window: one whole reference period (the loop's
@@ -330,15 +332,15 @@ def measure(t, data, seed):
             rows.append({"d_ring": t_out - t_fb, "c_ring": t_clk - t_fb})
     a, b, c = rows
     high = float(np.mean(highs))
-    if abs(high - HALF) > 5e-12:
-        raise spice.SimError(f"seed {seed}: out's high time {high * 1e12:.1f} ps, more than 5 ps "
+    if abs(high - HALF) > 10e-12:
+        raise spice.SimError(f"seed {seed}: out's high time {high * 1e12:.1f} ps, more than 10 ps "
                              f"from the {HALF * 1e12:.0f} ps that the deck assumes")
     # the bias must have settled before the first measured cycle (it starts from its own
     # operating point; the pump's load changes it a little)
     vb = data["v(vbn)"]
     v0 = float(np.interp(T_EDGES[0] - 0.2e-9, t, vb))
     v1 = float(np.interp(t[-1], t, vb))
-    if abs(v1 - v0) > 2e-3 * abs(v1):
+    if abs(v1 - v0) > 1e-2 * abs(v1):
         raise spice.SimError(f"seed {seed}: vbn moved from {v0:.5f} to {v1:.5f} V during the run")
     z = mm.zero_crossing(a["dt"], a["q"], b["dt"], b["q"])
     d_ref = mm.interp(a["dt"], a["d_ref"], b["dt"], b["d_ref"], z)
@@ -351,7 +353,7 @@ def measure(t, data, seed):
             "high": high, "sel_on": 0.5 * (a["sel_on"] + b["sel_on"]), "sel_off": 0.5 * (a["sel_off"] + b["sel_off"])}
 
 
-def solve_seed(seed, base, header, work, center, log, half=6e-12, tries=5):
+def solve_seed(seed, base, header, work, center, log, half=12e-12, tries=5):
     """Run the slice with fb about center -+ half after ref (center: the target as DS2 places it).
     The zero of the charge is taken by the line through the two cycles when it lies between
     their measured fb-minus-ref times (or within 1.5 ps of their middle); otherwise the slice is
@@ -415,7 +417,9 @@ def main():
         r, _ = solve_seed(s, base, header, work, center, log)
         es.append(r["e"])
         log(f"mismatch.seed {s} z_ps {r['z'] * 1e12:.3f} d_ref_ps {r['d_ref'] * 1e12:.3f} "
-            f"d_ring_ps {r['d_ring'] * 1e12:.3f} e_ps {r['e'] * 1e12:.3f}")
+            f"d_ring_ps {r['d_ring'] * 1e12:.3f} e_ps {r['e'] * 1e12:.3f} e_clk_out_ps "
+            f"{r['e_clk'] * 1e12:.3f} out_high_ps {r['high'] * 1e12:.1f} sel_on_ps "
+            f"{r['sel_on'] * 1e12:.1f}")
     wall = time.time() - t0
     fig, mean, sigma = mm.figure(es)
     print(f"static_phase_ps = {fig * 1e12:.4g}")

@@ -9,10 +9,16 @@
 * The flags change about 100 ps after the gated edge and hold (statically) until the next sample.
 *
 * Topology, per channel (UP shown; DN is the same with fb, dn, ld_dn):
-*   gu  = NAND(ref, sel), 1-fin devices (light on ref, fb and sel); the delay capacitor Cdu on gu
-*         and the clock inverter gu -> cku (2 fins: it drives the flop's four clock gates with a
-*         sharp edge) set D: cku rises D after the gated edge, and falls again after sel (or ref)
-*         falls, so the flop is clocked once per injection and never between injections.
+*   gu  : the gated edge, latched. N(ref)-N(sel) pull gu low at the rising edge of (ref AND sel);
+*         only P(ref) pulls it back up, so gu stays low until ref falls (2 ns later), also after
+*         sel has fallen (gu then floats low; a leak can only end the clock pulse early, after the
+*         sample). For DN the pull-up is P(fb)-P(ref) in series: gd stays low until both fb and ref
+*         are low, and the pull-up never fights the set when fb rises before ref.
+*         Why latched: sel falls about 70 ps after the reference edge at N = 24 and D, set by a
+*         capacitor, grows at ss; with a plain NAND(ref, sel) the clock pulse ended with sel and
+*         was swallowed at ss (no flag was ever sampled; block bench, ss, 2026-12-19).
+*   Cdu on gu and the clock inverter gu -> cku (2 fins: it drives the flop's four clock gates with
+*         a sharp edge) set D: cku rises D after the gated edge.
 *   a 9-device positive-edge TSPC flop (the divider's kind) on cku with d = up:
 *         stage 1  au = NOT up while cku is low (P(up)-P(cku) / N(up));
 *         stage 2  bu precharged while cku is low, discharged at the cku rising edge iff au is high,
@@ -20,38 +26,50 @@
 *         stage 3  qu = NOT bu while cku is high (P(bu) / N(bu)-N(cku)).
 *   ld_up = NOT qu (output inverter: the port never touches a dynamic node), and a weak keeper
 *         (ld_up -> qu, l = 300 nm) that holds qu statically while cku is low: the flop's clock is
-*         low for the whole 4 ns between injections, while stage 3 floats.
-*   Only qu floats between injections; au (stage 1 transparent) and bu (precharged) are driven
-*   then, so the keeper on qu is all the static hold needs.
-* Override Npov: while ld_up = 1 (qu low) it pulls qd high, i.e. clears ld_dn. Why: the DN
-*   channel's clock pulse (fb AND sel) is short when fb comes late (sel falls about 70 ps after
-*   the reference edge at N = 24) and the delay capacitor swallows it, so with fb more than about
-*   15 ps late the DN flop is not clocked and would keep a stale 1 from an earlier cycle. In that
-*   case the UP channel is set (its clock, ref AND sel, always lasts until sel falls), and the
-*   override clears ld_dn. When the DN channel samples a 1 while ld_up is still 1 (fb early after a
-*   cycle with ref early), the DN flop's stage 3 fights the override until the UP channel samples
-*   (|error| later, while ckd is still high): the bench's hold runs cover both orders.
-*   The UP channel needs no such device: ref AND sel lasts from the reference edge (or sel's rise)
-*   until sel falls, at least about 70 ps.
-*
-* Sizes: NAND and flop data inputs 1 fin (up and dn each see 1 + 1 fins; ref, fb see 1 + 1, sel
-* 2 + 2); stage 2 pull-down 2 fins (bu falls fast, which keeps stage 3's output dip short);
+*         low for the 2 ns while ref is low, and stage 3 floats then.
+*   Only qu floats while cku is low; au (stage 1 transparent) and bu (precharged) are driven then,
+*   so the keeper on qu is all the static hold needs.
+* Override Npov: while ld_up = 1 (qu low) it pulls qd high, i.e. clears ld_dn. Why: a ring so
+*   slow that fb rises after sel has fallen gives no DN sample, and the DN flop would keep a stale
+*   1 from an earlier cycle; ld_up is set then. (Before the gated edge was latched, the DN clock
+*   was also swallowed for fb only 25 ps late, docs/failures/lock-sense-dn-clock.md.) When the DN
+*   channel samples a 1 while ld_up is still 1 (fb early after a cycle with ref early), the DN
+*   flop's stage 3 fights the override until the UP channel samples, |error| later, while ckd is
+*   still high: the bench's hold runs cover both orders.
+* Sizes: gate and flop data inputs 1 fin (up and dn each see 1 + 1 fins; ref sees 1 + 1 and 1,
+* fb 1 + 1, sel 1 + 1); stage 2 pull-down 2 fins (bu falls fast, which keeps stage 3's output dip short);
 * stage 3 and output 1 fin; keepers 1 fin at l = 300 nm (weak against stage 3's 20 nm devices);
 * override 1 fin at 20 nm (it must beat the DN keeper's pull-down; a 300 nm override did not
 * clear ld_dn, a 60 nm one did but in 174 ps, a 20 nm one in about 120 ps; block bench, tt,
 * 2026-12-19). Delay capacitors: Cdu 1.9 fF, Cdd 2.25 fF (the DN channel needs more: dn comes one
 * stage later out of the PFD than up, so its pulse ends later).
-* Device count: 2 x 19 + 1 = 39 (NAND 4, clock inverter 2, TSPC 9, output inverter 2, keeper 2;
-* override 1). Over the aim of about 30: the static hold (keeper and output inverter, 8 devices)
-* is needed for the 4 ns between injections.
+* Device count: 18 + 19 + 1 = 38 (gated-edge latch 3 (UP) or 4 (DN), clock inverter 2, TSPC 9,
+* output inverter 2, keeper 2; override 1). Over the aim of about 30: the static hold (keeper and
+* output inverter, 8 devices) is needed for the time between injections.
 *
+* Measured (benches/blocks/lock_sense.sp: the real PFD in front, ideal 10 ps edges, sel from 35 ps
+* before to 70 ps after the reference edge as at N = 24, 2026-12-19; thresholds are the fb-minus-
+* ref time at which the flag flips, mean of the two starting states, "sticky" the difference
+* between them: the flag keeps its old value inside it):
+*   tt: ld_up above +10.78 ps (sticky 0.16 ps), ld_dn below -11.88 ps (sticky 0.16 ps); the
+*       flags change 95 to 116 ps after the reference edge and held through 4 ns with sel low.
+*       (Before the gated edge was latched: +9.84 / -10.23 ps, sticky 2.0 / 1.9 ps.)
+*   ss: ld_up above +28.8 ps, ld_dn below -24.3 ps, but ld_dn also reads 1 at dt = 0, and the
+*       hold runs at +-25 ps lie inside these thresholds (docs/failures/lock-sense-ss.md).
+*   ff: ld_up above +3.67 ps (sticky 0 ps), ld_dn below -4.38 ps (sticky 0.16 ps); changes 71 to
+*       89 ps after the reference edge; held through 4 ns with sel low.
+* Load on the PFD + pump pair (a scratch copy of benches/blocks/pfd_cpump.sp, code 17 only, with
+* lock_sense on up and dn; tt, 2026-12-19; run with the NAND gating, whose devices on up and dn
+* are the same as now): input time difference for zero net charge -0.674 ps
+* without it (the bench's own figure) and -1.224 ps with it; slope 8.789 / 8.849 uA; worst
+* deviation from the line 0.44 / 0.54 ps. In the mismatch bench's ring slice (nominal, tt) the
+* block moved the zero-charge time by -0.75 ps and the slice's static phase error by -0.63 ps.
 * Known limits: a ring so slow that fb does not rise while sel is high gives no DN sample (ld_dn
 * is then cleared by the override, since ld_up is set); the flags of the first injection after
 * power-up are whatever the keepers start in.
 .subckt lock_sense vdd vss ref fb sel up dn ld_up ld_dn
 * ======== UP channel: samples up at D after the rising edge of (ref AND sel)
 Npga gu  ref vdd vdd pmos_rvt l=20n nfin=1
-Npgb gu  sel vdd vdd pmos_rvt l=20n nfin=1
 Nnga gu  ref gu1 vss nmos_rvt l=20n nfin=1
 Nngb gu1 sel vss vss nmos_rvt l=20n nfin=1
 Cdu  gu  vss {1.9f*cscale}
@@ -71,8 +89,8 @@ Nn6u ld_up qu vss vss nmos_rvt l=20n nfin=1
 Np7u qu ld_up vdd vdd pmos_rvt l=300n nfin=1
 Nn7u qu ld_up vss vss nmos_rvt l=300n nfin=1
 * ======== DN channel: samples dn at D after the rising edge of (fb AND sel)
-Npgc gd  fb  vdd vdd pmos_rvt l=20n nfin=1
-Npgd gd  sel vdd vdd pmos_rvt l=20n nfin=1
+Npgc gdp fb  vdd vdd pmos_rvt l=20n nfin=1
+Npgd gd  ref gdp vdd pmos_rvt l=20n nfin=1
 Nngc gd  fb  gd1 vss nmos_rvt l=20n nfin=1
 Nngd gd1 sel vss vss nmos_rvt l=20n nfin=1
 Cdd  gd  vss {2.25f*cscale}
@@ -104,6 +122,7 @@ Cw_bu1 bu1 vss {cwire}
 Cw_qu  qu  vss {cwire}
 Cw_qu1 qu1 vss {cwire}
 Cw_gd  gd  vss {cwire}
+Cw_gdp gdp vss {cwire}
 Cw_gd1 gd1 vss {cwire}
 Cw_ckd ckd vss {cwire}
 Cw_ad1 ad1 vss {cwire}

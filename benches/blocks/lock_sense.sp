@@ -10,30 +10,34 @@
 *
 * Stimulus: ideal ref and fb pulses, 10 ps edges, 400 ps wide, injection cycles at T1..T4 = 0.3, 1.3,
 * 2.3, 3.3 ns and T5 = 7.3 ns (4 ns after T4, as at N = 24); fb's edge of cycle k comes dt_k after
-* ref's (dt > 0: ref first, UP wider, the ring is slow). sel is high from 100 ps before to 160 ps
-* after each T_k and low in between. Between T4 and T5 (sel low) fb toggles at 6 GHz and ref has
-* one more pulse (at 5.3 ns): no flag may change then. Loads as in the core: the pump's switch
-* gates (0.5 fF on upb and on dn) and the wire loads on up, upb, dn.
-* dt_1 = -50 ps (ld_up = 0, ld_dn = 1), dt_2 = dt, dt_3 = +50 ps (ld_up = 1, ld_dn = 0), dt_4 = dt,
+* ref's (dt > 0: ref first, UP wider, the ring is slow). sel is high from 35 ps before to 70 ps after
+* each T_k (the select gate's timing in lock at N = 24, where sel falls soonest) and low in between.
+* Between T4 and T5 (sel low) fb toggles at 6 GHz and ref has one more pulse (at 5.3 ns): no flag
+* may change then. Loads as in the core: the pump's switch gates (0.5 fF on upb and on dn) and the
+* wire loads on up, upb, dn, dnb and the flags.
+* dt_1 = -50 ps (ld_up = 0, ld_dn = 1), dt_2 = dt, dt_3 = +25 ps (ld_up = 1, ld_dn = 0), dt_4 = dt,
 * dt_5 = dtc. So cycle 2 samples ld_up from 0 and ld_dn from 1, cycle 4 the other way round.
 *
 * Control part:
-*   1. Threshold of ld_up: bisection on dt in [0, 40] ps (ld_up after cycle 2), 8 steps; then the
-*      bracket's two ends are run again and both cycles (from 0 and from 1) must read 0 at the low
-*      end and 1 at the high end (no hysteresis wider than the bracket).
-*   2. Threshold of ld_dn: the same on dt in [-40, 0] ps (ld_dn after cycle 4).
-*   3. Hold and change: dt = +40 ps, dtc = -40 ps, and dt = -40 ps, dtc = +40 ps, to 7.6 ns: each
+*   1. ld_up: runs at dt = 0 and 40 ps (both starting states must read 0 and 1 there), then two
+*      bisections on dt in [0, 40] ps, 8 steps each: one on the flag as read after cycle 2 (from
+*      0), one after cycle 4 (from 1).
+*   2. ld_dn: the same on dt in [-40, 0] ps.
+*   3. Hold and change: dt = +25 ps, dtc = -25 ps, and dt = -25 ps, dtc = +25 ps, to 7.6 ns: each
 *      flag after cycle 4 (T4 + 250 ps) must equal its value at T5 - 50 ps (held over 4 ns with
 *      sel low), and must change at cycle 5; the change time after T5 is measured (the interface
 *      asks for 200 ps at most).
 * Printed lines
-*   lock_sense.up_threshold_ps = <t>   dt above which ld_up = 1 (midpoint of the final bracket)
+*   lock_sense.up_threshold_ps = <t>   dt above which ld_up = 1 (mean of the two bisections)
+*   lock_sense.up_hysteresis_ps = <t>  difference of the two bisections (the flag keeps its old
+*                                      value inside it)
 *   lock_sense.dn_threshold_ps = <t>   dt below which ld_dn = 1 (negative: ref lagged)
+*   lock_sense.dn_hysteresis_ps = <t>
 *   lock_sense.bracket_ps = <t>        width of the final brackets
 *   lock_sense.up_rise_ps / up_fall_ps / dn_rise_ps / dn_fall_ps = <t>   T5 to the flag's
 *                                      mid-supply crossing
 *   lock_sense.hold_ok = 1             every flag held through the 4 ns with sel low
-* Exits with code 2 when a transient stops short of its stop time, a measure fails, a bracket end
+* Exits with code 2 when a transient stops short of its stop time, a measure fails, a range end
 * reads wrong or a flag does not hold or change.
 .include header.sp
 .include ../../circuits/pfd.sp
