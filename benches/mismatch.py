@@ -62,6 +62,10 @@ Prints per seed `mismatch.seed <s> z_ps .. d_ref_ps .. d_ring_ps .. e_ps ..`, th
 mean_ps, sigma_ps, nominal_ps (e of seed 0; the closed loop's static phase at tt, N = 24 was
 1.37 ps in the CI run of 2026-12-19, |mean e_k|), sim_minutes. Exits non-zero when ngspice fails,
 stops short, or a crossing or charge is missing.
+
+Measured (`signoff sim signoff/rotrak.toml mismatch --corner tt --at ndiv=24 --out build/mm`,
+2026-12-19, machine loaded by other work): static_phase_ps = 30.2 (mean -3.59 ps, sigma 8.87 ps),
+nominal -1.58 ps, 21.3 minutes of simulation (about 1.9 slice runs a seed).
 """
 import os
 import sys
