@@ -1,7 +1,10 @@
 * rotrak_core: the analog top of rotrak (an injection-locked ring clock multiplier, a multiplying DLL).
 *
 * Ports (SPICE order): vdd vss ref clk_out div b0 b1 b2 b3 b4 c0 c1 c2 c3 c4 c5 nsel inj_en bias_en
-*                      fmid flo fhi rstb
+*                      fmid flo fhi rstb r0 r1 r2 r3 r4 cal_en cal_q ld_up ld_dn
+*   r0..r4 : the filter's time-constant trim (rtrim, LSB first), to lpf and to the replica rc_cal.
+*   cal_en, cal_q : the replica calibration's enable and its comparator's decision (to the logic).
+*   ld_up, ld_dn : the lock-sense flags (to the logic's lock detector).
 *
 * Topology (docs/architecture.md gives the contract and the injection timing):
 *   bias      beta multiplier; vbn/vbp feed the charge pump's DAC and the filter's follower.
@@ -14,18 +17,25 @@
 *   lpf       integrating capacitor, then a Sallen-Key biquad around a differential-pair follower;
 *             fmid/flo/fhi force the control voltage (preset and Kd measurement).
 *   outbuf    inverter chain from out to clk_out (20 fF load outside).
+*   rc_cal    RC replica of the filter's time constants with the same trim code, compared with
+*             half a reference period; the sequencer's SAR turns cal_q into rtrim (off while cal_en
+*             is 0, as in the closed loop).
+*   lock_sense  samples the PFD's UP and DN a fixed delay after their own gated edges: the lock
+*             detector's view of the phase.
 * Every local net carries {cwire} to vss (the wire load; doubled in the rerun).
 * This file is included by the decks that use it (it is not a library cell): the leaf cells come
 * from the bench's netlist, and ring.sp is included beside it.
 .subckt rotrak_core vdd vss ref clk_out div b0 b1 b2 b3 b4 c0 c1 c2 c3 c4 c5 nsel inj_en bias_en
-+ fmid flo fhi rstb
++ fmid flo fhi rstb r0 r1 r2 r3 r4 cal_en cal_q ld_up ld_dn
 Xbias vdd vss bias_en vbn vbp bias
 Xring vdd vss vctrl ref sel b0 b1 b2 b3 b4 out fb y ring
 Xdiv  vdd vss out nsel rstb div last divider
 Xsel  vdd vss last y ref inj_en sel out sel_gate
 Xpfd  vdd vss ref fb sel up upb dn dnb pfd
 Xcp   vdd vss vbn vbp up upb dn dnb c0 c1 c2 c3 c4 c5 iin cpump
-Xlpf  vdd vss vbn iin vctrl fmid flo fhi lpf
+Xlpf  vdd vss vbn iin vctrl fmid flo fhi r0 r1 r2 r3 r4 lpf
+Xcal  vdd vss vbn cal_en ref r0 r1 r2 r3 r4 cal_q rc_cal
+Xls   vdd vss ref fb sel up dn ld_up ld_dn lock_sense
 Xbuf  vdd vss out clk_out outbuf
 * wire loads on the local nets
 Cw_vbn   vbn   vss {cwire}
@@ -40,4 +50,7 @@ Cw_upb   upb   vss {cwire}
 Cw_dn    dn    vss {cwire}
 Cw_dnb   dnb   vss {cwire}
 Cw_iin   iin   vss {cwire}
+Cw_ldup  ld_up vss {cwire}
+Cw_lddn  ld_dn vss {cwire}
+Cw_calq  cal_q vss {cwire}
 .ends rotrak_core
