@@ -276,3 +276,65 @@ def analyse(t, v_out, v_ref, i_supply, vdd, n_div, t_release, t_stop=None, tol=1
         kl = int(np.searchsorted(tr, lk.window[1], side="right")) - 1
         out["power"] = mean_power(t, vdd, i_supply, (tr[k], tr[kl]))
     return out
+
+
+def phase_per_cycle(t_out, t_ref, n_div, t_step, tref, n_pre=10):
+    """The output's phase per reference cycle around a reference phase step (row step_match).
+
+    t_out, t_ref: sorted rising mid-supply crossings of the output and of the (stepped)
+    reference; n_div: N; t_step: the time of the step (the reference edges after it are
+    delayed); tref: the reference period. Reference cycle k holds the N output edges after the
+    injected edge of cycle k - 1 up to and including the injected edge of cycle k (the injected
+    edge as in cycle_errors: the first output edge later than reference edge k). Edge i of cycle
+    k (i = 1..N) has the grid time t_ref0 + (N (k - k0 - 1) + i) tref / N, where k0 is the last
+    reference edge before t_step and t_ref0 its time: the ideal grid continued from the
+    reference edges before the step (the undelayed reference). The phase of cycle k is the mean
+    of (t_edge - t_grid) over its N edges, minus the mean of that quantity over the n_pre (10)
+    cycles whose reference edge comes before the step.
+
+    Returns (t_cycle, phase): the reference edge time of each complete cycle and its phase (s).
+    Raises LockMeasError when fewer than n_pre whole cycles precede the step, when a cycle does
+    not hold exactly N edges, or on unusable input.
+    """
+    t_out = np.asarray(t_out, dtype=float)
+    t_ref = np.asarray(t_ref, dtype=float)
+    n = int(n_div)
+    if n < 2 or n != n_div:
+        raise LockMeasError(f"n_div must be an integer >= 2 (got {n_div!r})")
+    if not (np.isfinite(t_step) and np.isfinite(tref) and tref > 0):
+        raise LockMeasError("t_step and tref must be finite, tref > 0")
+    if t_out.ndim != 1 or t_ref.ndim != 1 or not np.all(np.isfinite(t_out)) \
+            or not np.all(np.isfinite(t_ref)):
+        raise LockMeasError("crossing times must be finite 1-D arrays")
+    if np.any(np.diff(t_out) <= 0) or np.any(np.diff(t_ref) <= 0):
+        raise LockMeasError("crossing times must be strictly increasing")
+    before = np.nonzero(t_ref < t_step)[0]
+    if before.size == 0:
+        raise LockMeasError("no reference edge before the step")
+    k0 = int(before[-1])
+    t_ref0 = t_ref[k0]
+    j = np.searchsorted(t_out, t_ref, side="right")     # injected edge of each cycle: t_out[j]
+    ok = j < t_out.size
+    ks = np.nonzero(ok)[0]
+    ks = ks[ks >= 1]
+    ks = ks[ok[ks - 1]]                                   # the previous cycle's injected edge exists
+    t_cyc, ph = [], []
+    for k in ks:
+        a, b = j[k - 1], j[k]                             # edges a+1 .. b
+        if b - a != n:
+            if k <= k0 and k > k0 - n_pre:
+                raise LockMeasError(f"cycle {k} before the step holds {b - a} edges, not {n}")
+            if k > k0:
+                raise LockMeasError(f"cycle {k} after the step holds {b - a} edges, not {n}")
+            continue
+        i = np.arange(1, n + 1)
+        grid = t_ref0 + (n * (k - k0 - 1) + i) * tref / n
+        t_cyc.append(t_ref[k])
+        ph.append(float(np.mean(t_out[a + 1:b + 1] - grid)))
+    t_cyc = np.array(t_cyc)
+    ph = np.array(ph)
+    pre = (t_cyc < t_step)
+    if pre.sum() < n_pre:
+        raise LockMeasError(f"only {int(pre.sum())} whole cycles before the step (need {n_pre})")
+    ref_level = float(np.mean(ph[pre][-n_pre:]))
+    return t_cyc, ph - ref_level

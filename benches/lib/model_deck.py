@@ -1,0 +1,300 @@
+"""Decks of the rotrak behavioural loop model (specification, section "Model").
+
+The model is one ngspice deck: the Verilog-A blocks of model/ (osc.va the injected ring, lpf.va the
+filter, cpump.va the pump, pfd.va the gated PFD with the lock-sense flags, selgate.va the select
+gate), compiled by OpenVAF into the run folder, and the digital part through d_cosim (a vlnggen
+build, also in the run folder): either the divider alone (model/rotrak_div.v, runs from preset
+codes) or the divider with the real logic and a bus master (model/rotrak_cosim.v around
+rtl/rotrak_ctrl.sv). Everything analog is continuous-time, so the edges' timing is the
+integrator's, not an event queue's.
+
+The reference is a breakpoint-free square wave, vdd/2 (1 + tanh(A sin(2 pi f (t - t0 - d(t))))),
+edges about 13 ps (10-90 %); d(t) is the phase step, a smooth 20 ps ramp placed in the middle of a
+low half-period, so that every reference edge after it is delayed by the whole step at once.
+Parameters of the blocks come from benches/lib/model_meas.py (the transistor blocks at the
+corner); this file only writes decks and compiles.
+"""
+from __future__ import annotations
+
+import os
+import shutil
+import subprocess
+
+ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+MODEL = os.path.join(ROOT, "model")
+VA = ("osc", "lpf", "cpump", "pfd", "selgate")
+KAPPA = 3.06904          # osc.va: I0 = kappa Cn vdd / T gives a free-running period T. With the
+                         # step bound of osc.va (T / 40) the integration error is the same share of
+                         # every period, so kappa takes it out: free runs of osc.va alone (trap,
+                         # 2026-12-19) gave 80.002, 149.992 and 300.016 ps for T = 80, 150, 300 ps
+REF_A = 140.0            # reference sharpness: 10-90 % edge 2 x 1.47 / (2 pi A) of a period
+TRIM_DEFAULT = 16        # the filter's trim code before the filter's calibration code is known
+
+
+class ModelError(RuntimeError):
+    """A model build or run that failed."""
+
+
+def compile_va(run_dir):
+    """OpenVAF every Verilog-A block of model/ into run_dir; return {name: osdi path}."""
+    out = {}
+    for name in VA:
+        src = os.path.join(MODEL, name + ".va")
+        dst = os.path.join(run_dir, name + ".osdi")
+        p = subprocess.run(["openvaf", src, "-o", dst], capture_output=True, text=True)
+        if p.returncode != 0 or not os.path.exists(dst):
+            raise ModelError(f"openvaf {src} failed: {p.stdout[-400:]} {p.stderr[-400:]}")
+        out[name] = dst
+    return out
+
+
+def compile_verilog(run_dir, top_file, sources=()):
+    """Build a d_cosim shared object with vlnggen in run_dir from model/top_file (which must end
+    in .v) and extra sources (paths); return the .so path."""
+    work = os.path.join(run_dir, "vl_" + os.path.splitext(top_file)[0])
+    os.makedirs(work, exist_ok=True)
+    shutil.copy(os.path.join(MODEL, top_file), work)
+    args = [os.path.basename(top_file)]
+    for s in sources:
+        shutil.copy(s, work)
+        args.append(os.path.basename(s))
+    log = os.path.join(work, "vlnggen.log")
+    with open(log, "w") as f:
+        p = subprocess.run(["ngspice", "vlnggen", "--", "-Wno-fatal", "--top-module",
+                            os.path.splitext(top_file)[0]] + args,
+                           cwd=work, stdout=f, stderr=subprocess.STDOUT, timeout=600)
+    so = os.path.join(work, os.path.splitext(top_file)[0] + ".so")
+    if p.returncode != 0 or not os.path.exists(so):
+        raise ModelError(f"vlnggen {top_file} failed; see {log}")
+    return so
+
+
+def ref_source(f_ref, t0, vdd_expr="{vdd}", t_step=None, step=20e-12, node="ref"):
+    """The reference: B source on node. t_step: time of the phase step (the middle of its ramp;
+    must lie in the middle of a low half-period: t0 + (k + 0.75) / f_ref)."""
+    if t_step is None:
+        d = "0"
+    else:
+        d = f"{step:.6e}*0.5*(1+tanh((time-{t_step:.9e})/50e-12))"
+    return (f"B{node} {node} 0 V = {vdd_expr}*0.5*(1+tanh({REF_A}*sin(2*pi*{f_ref:.9e}*"
+            f"(time-{t0:.9e}-{d}))))")
+
+
+def step_time(f_ref, t0, t_after):
+    """The first time after t_after in the middle of a low half-period of the reference."""
+    import math
+    k = math.ceil((t_after - t0) * f_ref - 0.75)
+    return t0 + (k + 0.75) / f_ref
+
+
+def osc_model_line(p):
+    """.model line of osc.va from p = {'v': [v1, v2, v3], 'base': [..3], 'bits': [[..3] x 5]}."""
+    v1, v2, v3 = p["v"]
+    parts = [f"v1={v1:.6g} v2={v2:.6g} v3={v3:.6g}"]
+    parts.append("t0a={:.6e} t0b={:.6e} t0c={:.6e}".format(*p["base"]))
+    for i, d in enumerate(p["bits"]):
+        parts.append(f"d{i}a={d[0]:.6e} d{i}b={d[1]:.6e} d{i}c={d[2]:.6e}")
+    parts.append("ga={:.6e} gb={:.6e} gc={:.6e}".format(*p["g"]))
+    parts.append(f"kappa={KAPPA}")
+    return ".model osc_m rotrak_osc " + " ".join(parts)
+
+
+def cp_model_line(p):
+    """.model line of cpump.va from p = {'up': [off, w0..w5], 'dn': [off, w0..w5]} (A)."""
+    u, d = p["up"], p["dn"]
+    parts = [f"iu_off={u[0]:.6e} id_off={d[0]:.6e}"]
+    parts += [f"iu{i}={u[i + 1]:.6e} id{i}={d[i + 1]:.6e}" for i in range(6)]
+    return ".model cp_m rotrak_cpump " + " ".join(parts)
+
+
+def lpf_model_line(p):
+    """.model line of lpf.va from p = {c0, c1, c2, r1, r2, g0, code0, rstep, vmid, vlo, vhi}."""
+    return (".model lpf_m rotrak_lpf "
+            f"c0={p['c0']:.6e} c1={p['c1']:.6e} c2={p['c2']:.6e} rr1={p['r1']:.6e} "
+            f"rr2={p['r2']:.6e} g0={p.get('g0', 0):.6e} code0={p['code0']} "
+            f"rstep={p.get('rstep', 0):.6g} vmid={p['vmid']:.6f} vlo={p['vlo']:.6f} "
+            f"vhi={p['vhi']:.6f}")
+
+
+def pfd_model_line(p=None):
+    p = p or {}
+    return (".model pfd_m rotrak_pfd "
+            f"trst={p.get('trst', 8e-12):.4e} dls={p.get('dls', 20e-12):.4e}")
+
+
+def bits_sources(value, n, prefix, level="{vdd}"):
+    return "\n".join(f"V{prefix}{i} {prefix}{i} 0 {level if (value >> i) & 1 else 0}"
+                     for i in range(n))
+
+
+def analog_part(params, osdi):
+    """The Verilog-A instances and models (nodes: vdd ref out fb y sel last vctrl iin up dn
+    ld_up ld_dn b0..b4 c0..c5 r0..r4 fmid flo fhi inj_en)."""
+    lines = [f"* compiled Verilog-A: {', '.join(sorted(osdi))}",
+             "Nosc vdd 0 vctrl ref sel b0 b1 b2 b3 b4 out fb y osc_m",
+             "Npfd vdd 0 ref fb sel up dn ld_up ld_dn pfd_m",
+             "Nsel vdd 0 last y ref inj_en sel out sel_m",
+             "Ncp vdd 0 up dn c0 c1 c2 c3 c4 c5 iin cp_m",
+             "Nlpf vdd 0 0 iin vctrl fmid flo fhi r0 r1 r2 r3 r4 lpf_m",
+             osc_model_line(params["osc"]),
+             cp_model_line(params["cp"]),
+             lpf_model_line(params["lpf"]),
+             pfd_model_line(params.get("pfd")),
+             ".model sel_m rotrak_selgate",
+             ]
+    return "\n".join(lines)
+
+
+def control_block(osdi, tstop, tmax, save, extra_cmds=""):
+    pre = "\n".join(f"pre_osdi {p}" for p in osdi.values())
+    return "\n".join([
+        ".option method=trap",
+        ".control",
+        pre,
+        "set num_threads=1",
+        "set filetype=binary",
+        f"save {save}",
+        f"tran 1p {tstop:.6e} 0 {tmax:.4e} uic",
+        "write out.raw",
+        extra_cmds,
+        ".endc",
+        ".end", ""])
+
+
+def preset_deck(params, osdi, div_so, ndiv, band, code, trim, f_ref, t_release, tstop, tmax,
+                t_step=None, t_ref0=2e-9, t_rstb=10e-9, vdd=0.7, save=None):
+    """The model loop from preset codes, no logic: the filter forced to its mid level until
+    t_release, then free; injection on from the start (as benches/loop.py); the divider held in
+    reset until t_rstb. Optional reference phase step (20 ps) at t_step."""
+    save = save or "v(out) v(ref) v(vctrl) v(fb) v(last) v(sel)"
+    fmid = f"PWL(0 {{vdd}} {t_release:.6e} {{vdd}} {t_release + 10e-12:.6e} 0)"
+    lines = [f"* rotrak loop model from preset codes: N {ndiv}, band {band}, pump code {code}, "
+             f"trim {trim} (written by benches/lib/model_deck.py)",
+             f".param vdd={vdd:.6f}",
+             "Vdd vdd 0 {vdd}",
+             ref_source(f_ref, t_ref0, t_step=t_step),
+             bits_sources(band, 5, "b"), bits_sources(code, 6, "c"), bits_sources(trim, 5, "r"),
+             f"Vfmid fmid 0 {fmid}", "Vflo flo 0 0", "Vfhi fhi 0 0",
+             "Vinj inj_en 0 {vdd}",
+             f"Vnsel nsel 0 {'{vdd}' if ndiv == 24 else 0}",
+             f"Vrstb rstb 0 PWL(0 0 {t_rstb:.6e} 0 {t_rstb + 10e-12:.6e} {{vdd}})",
+             analog_part(params, osdi),
+             "* divider through d_cosim (model/rotrak_div.v)",
+             "Adiv_in [rstb nsel out] [drstb dnsel dclk] div_adc",
+             "Adiv [drstb dnsel dclk] [dlast ddiv] div_cos",
+             "Adiv_out [dlast ddiv] [last div] div_dac",
+             ".model div_adc adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1p "
+             "fall_delay=1p)",
+             ".model div_dac dac_bridge(out_low=0 out_high={vdd} t_rise=5p t_fall=5p)",
+             f".model div_cos d_cosim simulation=\"{div_so}\" delay=1p",
+             "Cl last 0 1f", "Cdv div 0 1f",
+             control_block(osdi, tstop, tmax, save)]
+    return "\n".join(lines)
+
+
+def run_deck(text, folder, name):
+    """Write folder/name.sp, run ngspice (one thread; under a step-free guard: a missing shared
+    object makes d_cosim hang, so the run is refused when one named in the deck is missing)."""
+    from . import spice
+    import re
+    for so in re.findall(r'simulation="([^"]+)"', text):
+        if not os.path.exists(so):
+            raise ModelError(f"d_cosim library {so} is missing")
+    os.makedirs(folder, exist_ok=True)
+    for old in ("out.raw",):
+        if os.path.exists(os.path.join(folder, old)):
+            os.remove(os.path.join(folder, old))
+    deck = os.path.join(folder, name + ".sp")
+    with open(deck, "w") as f:
+        f.write(text)
+    log = spice.run(deck)
+    raw = os.path.join(folder, "out.raw")
+    if not os.path.exists(raw):
+        raise ModelError(f"{name}: no raw file written")
+    return spice.read_raw(raw), log
+
+
+COSIM_IN = ["wd7", "wd6", "wd5", "wd4", "wd3", "wd2", "wd1", "wd0", "go", "rstn", "calq",
+            "ld_dn", "ld_up", "out", "ref"]                          # din[14:0], MSB first
+COSIM_OUT = (["div", "last", "calfail", "locked", "rstb", "cal_en", "fhi", "flo", "fmid",
+              "bias_en", "inj_en", "nsel"] + [f"r{i}" for i in range(4, -1, -1)]
+             + [f"c{i}" for i in range(5, -1, -1)] + [f"b{i}" for i in range(4, -1, -1)])
+
+
+def writes_sources(writes, t_setup=8e-9):
+    """PWL sources for the bus master of model/rotrak_cosim.v: writes = [(t, value)], CTRL is
+    written with value after the input `go` changes level at t (wdata settles t_setup before)."""
+    lines = []
+    go = ["0 0"]
+    level = 0
+    for t, _ in writes:
+        a = "{vdd}" if level else "0"
+        level ^= 1
+        b = "{vdd}" if level else "0"
+        go.append(f"{t:.6e} {a} {t + 20e-12:.6e} {b}")
+    lines.append(f"Vgo go 0 PWL({' '.join(go)})")
+    for bit in range(8):
+        pts = ["0 0"]
+        prev = 0
+        for t, val in writes:
+            now = (val >> bit) & 1
+            if now != prev:
+                ts = t - t_setup
+                pts.append(f"{ts:.6e} {'{vdd}' if prev else 0} {ts + 20e-12:.6e} "
+                           f"{'{vdd}' if now else 0}")
+                prev = now
+        lines.append(f"Vwd{bit} wd{bit} 0 PWL({' '.join(pts)})")
+    return "\n".join(lines)
+
+
+def logic_deck(params, osdi, cosim_so, writes, f_ref, tstop, trim_target, t_release_rst=10e-9,
+               t_step=None, t_ref0=2e-9, vdd=0.7, save=None, tmax=5e-12):
+    """The model loop with the real logic: reset pulse, then released at t_release_rst; the bus
+    master writes CTRL at the times in `writes`; the RC replica (rc_cal) is a comparator of the
+    trim code against trim_target (cal_q = 1 while rtrim < trim_target and cal_en = 1, so the
+    SAR ends at trim_target). Optional 20 ps reference phase step at t_step."""
+    save = save or ("v(out) v(ref) v(vctrl) v(locked) v(calfail) v(inj_en) v(fmid) v(flo) "
+                    "v(fhi) v(nsel) v(cal_en) " + " ".join(f"v(b{i})" for i in range(5)) + " "
+                    + " ".join(f"v(c{i})" for i in range(6)) + " "
+                    + " ".join(f"v(r{i})" for i in range(5)))
+    rst = (f"PWL(0 0 0.3n 0 0.32n {{vdd}} 0.6n {{vdd}} 0.62n 0 {t_release_rst:.6e} 0 "
+           f"{t_release_rst + 20e-12:.6e} {{vdd}})")
+    code = "+".join(f"{1 << i}*0.5*(1+tanh((v(r{i})-{{vdd/2}})/{{0.04*vdd}}))" for i in range(5))
+    lines = [f"* rotrak loop model with the real logic (written by benches/lib/model_deck.py)",
+             f".param vdd={vdd:.6f}",
+             "Vdd vdd 0 {vdd}",
+             ref_source(f_ref, t_ref0, t_step=t_step),
+             f"Vrstn rstn 0 {rst}",
+             writes_sources(writes),
+             f"Bcalq calq 0 V = {{vdd}}*0.5*(1+tanh((v(cal_en)-{{vdd/2}})/{{0.04*vdd}}))"
+             f"*0.5*(1+tanh(({trim_target + 0.5}-({code}))/0.05))",
+             analog_part(params, osdi),
+             "* the logic, the divider and the bus master through d_cosim (model/rotrak_cosim.v)",
+             f"Acin [{' '.join(COSIM_IN)}] [{' '.join('d_' + n for n in COSIM_IN)}] cos_adc",
+             f"Acos [{' '.join('d_' + n for n in COSIM_IN)}] "
+             f"[{' '.join('q_' + n for n in COSIM_OUT)}] cos_m",
+             f"Acout [{' '.join('q_' + n for n in COSIM_OUT)}] [{' '.join(COSIM_OUT)}] cos_dac",
+             ".model cos_adc adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1p "
+             "fall_delay=1p)",
+             ".model cos_dac dac_bridge(out_low=0 out_high={vdd} t_rise=20p t_fall=20p)",
+             f".model cos_m d_cosim simulation=\"{cosim_so}\" delay=1p",
+             "\n".join(f"Cq_{n} {n} 0 1f" for n in COSIM_OUT),
+             control_block(osdi, tstop, tmax, save)]
+    return "\n".join(lines)
+
+
+def rtl_sources():
+    """The logic's SystemVerilog sources: rtl/*.sv of the project (ROTRAK_RTL may name another
+    folder while the logic is developed elsewhere)."""
+    import glob
+    folder = os.environ.get("ROTRAK_RTL") or os.path.join(ROOT, "rtl")
+    src = sorted(glob.glob(os.path.join(folder, "*.sv")))
+    if not any(os.path.basename(s) == "rotrak_ctrl.sv" for s in src):
+        raise ModelError(f"no rtl/rotrak_ctrl.sv in {folder}")
+    return src
+
+
+def compile_cosim(run_dir):
+    """The d_cosim library of the logic, the divider and the bus master."""
+    return compile_verilog(run_dir, "rotrak_cosim.v",
+                           [os.path.join(MODEL, "rotrak_div.v")] + rtl_sources())

@@ -1,0 +1,425 @@
+"""Block measurements of the rotrak transistor blocks at one corner, for the loop model.
+
+Every function builds its own deck on $SIGNOFF_HEADER and $SIGNOFF_NETLIST (the corner's models and
+leaf cells), runs ngspice (one thread) and returns the model's parameters with the measured
+figures; none reads another bench's results. Used by benches/model.py and by step_response()
+(benches/lib/model_loop.py) for the closed-loop bench.
+
+* filter_meas: the lpf (with its trim ports tied to the trim code, when it has them) and the bias:
+  the control range (DC sweep of the tied iin voltage from vss to vdd: vctrl at both ends, as the
+  osc bench defines the range), the three forced levels (operating points with fmid, flo, fhi),
+  and the small-signal transfer from the current into iin to vctrl at mid control (iin through
+  1 GOhm from the tied voltage that gives the forced mid level; AC 100 kHz to 1 GHz), fitted with
+  three poles (benches/lib/poles.py) over 100 kHz to 100 MHz. The model filter (model/lpf.va) is
+  the ideal RC network whose transfer is that fit, with the integrator's pole at 0 (the fitted
+  one is the 1 GOhm tie's).
+* pump_meas: the cpump with the bias, its output held at the forced mid level by a voltage source:
+  operating points at every code 1..63 with up on, then with dn on; the six bit weights and an
+  offset of each side fitted by least squares (model/cpump.va is that binary DAC).
+* ring_meas: the ring with the blocks that load it in the core (divider, select gate, PFD, lock
+  sense where the netlist has it, output buffer into 20 fF; wire loads on out and fb), with an
+  ideal control voltage, free-running (sel = 0) in one transient that steps through segments of
+  (control voltage, band): bands 0, 1, 2, 4, 8, 16 and 31 at the three forced levels give the
+  base period, the five bits' increments and the bank's sublinearity at each level (model/osc.va:
+  T = T0 + D - g D^2 with D the sum of the bits' increments, each term a parabola in the control
+  voltage); band 21 halfway between the low and mid levels and band 13 halfway between the mid
+  and high levels are the check points of that interpolation (their error is printed). Each segment lasts SEG_NS; its first SETTLE_NS are left out.
+"""
+from __future__ import annotations
+
+import os
+import re
+
+import numpy as np
+
+from . import spice
+from . import poles as poles_mod
+
+SEG_NS = 2.0
+SETTLE_NS = 0.5
+RING_TMAX = 2e-12          # max step of the ring's transient (the step trap's limit)
+FIT_BANDS = (0, 1, 2, 4, 8, 16, 31)
+RBIG = 1e9
+ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+
+class MeasError(RuntimeError):
+    """A block measurement that failed."""
+
+
+def subckt_ports(netlist_text, name):
+    """Port list of .subckt name in a netlist's text (with + continuation lines), or None."""
+    lines = netlist_text.splitlines()
+    for i, ln in enumerate(lines):
+        m = re.match(r"\s*\.subckt\s+(\S+)(.*)$", ln, re.I)
+        if m and m.group(1).lower() == name.lower():
+            rest = m.group(2)
+            j = i + 1
+            while j < len(lines) and lines[j].lstrip().startswith("+"):
+                rest += " " + lines[j].lstrip()[1:]
+                j += 1
+            return [p for p in rest.split() if "=" not in p]
+    return None
+
+
+def netlist_text(netlist):
+    return open(netlist).read()
+
+
+def _head(title, header, netlist, extra_includes=()):
+    inc = "".join(f".include {p}\n" for p in extra_includes)
+    return (f"* {title} (written by benches/lib/model_meas.py)\n.include {header}\n"
+            f".include {netlist}\n{inc}")
+
+
+def _bits(value, n, prefix, level="{vdd}"):
+    return "".join(f"V{prefix}{i} {prefix}{i} 0 {level if (value >> i) & 1 else 0}\n"
+                   for i in range(n))
+
+
+def _lpf_inst(ports, iin="iin", vctrl="vctrl", fmid="0", flo="0", fhi="0"):
+    """An lpf instance line for its port list (trim ports r0..r4 to nodes r0..r4)."""
+    conn = {"vdd": "vdd", "vss": "0", "vbn": "vbn", "iin": iin, "vctrl": vctrl, "fmid": fmid,
+            "flo": flo, "fhi": fhi}
+    nodes = [conn.get(p.lower(), p.lower()) for p in ports]
+    return "Xlpf " + " ".join(nodes) + " lpf\n"
+
+
+def _read_cols(path, ncols):
+    rows = []
+    for ln in open(path).read().splitlines():
+        parts = ln.split()
+        if len(parts) != ncols:
+            continue
+        try:
+            rows.append([float(x) for x in parts])
+        except ValueError:
+            continue
+    if not rows:
+        raise MeasError(f"no data in {path}")
+    return np.array(rows)
+
+
+def filter_meas(work, header, netlist, vdd, trim):
+    """Control range, forced levels and fitted transfer of the lpf at trim code `trim`."""
+    os.makedirs(work, exist_ok=True)
+    text = netlist_text(netlist)
+    ports = subckt_ports(text, "lpf")
+    if ports is None or subckt_ports(text, "bias") is None:
+        raise MeasError("the netlist holds no lpf or no bias")
+    has_trim = all(p in [q.lower() for q in ports] for p in ("r0", "r1", "r2", "r3", "r4"))
+    trimsrc = _bits(trim, 5, "r") if has_trim else ""
+    base = (f"Vdd vdd 0 {{vdd}}\nXbias vdd 0 vdd vbn vbp bias\nCload vctrl 0 5f\n{trimsrc}")
+    # 1. reach: DC sweep of the tied iin voltage
+    deck = os.path.join(work, "lpf_reach.sp")
+    dat = os.path.join(work, "lpf_reach.dat")
+    with open(deck, "w") as f:
+        f.write(_head("lpf reach", header, netlist) + base + _lpf_inst(ports) +
+                f"Vtie iin 0 0\n.control\nset num_threads=1\nset wr_singlescale\n"
+                f"dc Vtie 0 {vdd:.6f} 0.0025\nwrdata {dat} v(vctrl)\nquit\n.endc\n.end\n")
+    spice.run(deck)
+    d = _read_cols(dat, 2)
+    vin, vc = d[:, 0], d[:, 1]
+    if abs(vin[-1] - vdd) > 3e-3 or len(vin) < 100:
+        raise MeasError("lpf reach sweep incomplete")
+    vmin, vmax = float(vc[0]), float(vc[-1])
+    # 2. forced levels
+    levels = {}
+    for name in ("fmid", "flo", "fhi"):
+        deck = os.path.join(work, f"lpf_{name}.sp")
+        kw = {name: "vdd"}
+        with open(deck, "w") as f:
+            f.write(_head(f"lpf forced by {name}", header, netlist) + base + _lpf_inst(ports, **kw)
+                    + f"Rbig iin 0 {RBIG:.3e}\n.control\nset num_threads=1\nop\nprint v(vctrl)\n"
+                    "quit\n.endc\n.end\n")
+        out = spice.run(deck)
+        m = re.search(r"^v\(vctrl\)\s*=\s*([-+0-9.eE]+)", out, re.M)
+        if not m:
+            raise MeasError(f"no operating point with {name}")
+        levels[name] = float(m.group(1))
+    vmid = levels["fmid"]
+    band = (vc > vmid - 0.1) & (vc < vmid + 0.1)
+    if band.sum() < 5 or np.any(np.diff(vc[band]) <= 0):
+        raise MeasError("vctrl not monotonic in the tied iin voltage near mid control")
+    vset = float(np.interp(vmid, vc[band], vin[band]))
+    # 3. AC at mid control
+    deck = os.path.join(work, "lpf_ac.sp")
+    dat = os.path.join(work, "lpf_ac.dat")
+    with open(deck, "w") as f:
+        f.write(_head("lpf small-signal transfer", header, netlist) + base + _lpf_inst(ports)
+                + f"Rbig iin nset {RBIG:.3e}\nVset nset 0 {vset:.6f}\nIac 0 iin dc 0 ac 1\n"
+                ".control\nset num_threads=1\nset wr_singlescale\nop\nprint v(vctrl)\n"
+                "ac dec 40 1e5 1e9\nlet hr = real(v(vctrl))\nlet hi = imag(v(vctrl))\n"
+                f"wrdata {dat} hr hi\nquit\n.endc\n.end\n")
+    out = spice.run(deck)
+    m = re.search(r"^v\(vctrl\)\s*=\s*([-+0-9.eE]+)", out, re.M)
+    if not m:
+        raise MeasError("no operating point in the AC run")
+    v_ac = float(m.group(1))
+    d = _read_cols(dat, 3)
+    fr, h = d[:, 0], d[:, 1] + 1j * d[:, 2]
+    if len(fr) < 160 or fr[-1] < 0.99e9:
+        raise MeasError("lpf AC sweep incomplete")
+    pl, k, resid = poles_mod.fit_three_poles(fr, h)
+    if resid > 0.25:
+        raise MeasError(f"lpf three-pole fit residual {resid:.3f}")
+    p0, pa, pb = poles_mod.split_poles(pl)
+    lpf = rc_from_poles(k, pa, pb)
+    lpf.update(code0=trim, rstep=0.0, vmid=vmid, vlo=levels["flo"], vhi=levels["fhi"])
+    return {"vmin": vmin, "vmax": vmax, "levels": levels, "v_ac": v_ac, "poles": (p0, pa, pb),
+            "k": k, "resid": resid, "lpf": lpf, "has_trim": has_trim, "f": fr, "h": h}
+
+
+def rc_from_poles(k, pa, pb, c2=50e-15):
+    """Ideal C0, C1, C2, R1 = R2 of model/lpf.va for vctrl/i = k / (s (s - pa)(s - pb)).
+
+    i/vctrl = (1/k) (s^3 + a2 s^2 + a1 s), a2 = -(pa + pb), a1 = pa pb; with R1 = R2 = R:
+    C0 + C2 = a1 / k, 2 C0 C2 R + R C1 C2 = a2 / k, C0 R^2 C1 C2 = 1 / k, i.e.
+    2 C0 C2 R^2 - (a2/k) R + 1/(k C0) = 0 (the larger root). C2 is lowered when the root is not
+    real."""
+    a2 = float(-(pa + pb).real)
+    a1 = float((pa * pb).real)
+    for _ in range(40):
+        c0 = a1 / k - c2
+        disc = (a2 / k) ** 2 - 8 * c2 / k
+        if c0 > 0 and disc > 0:
+            r = ((a2 / k) + np.sqrt(disc)) / (4 * c0 * c2)
+            c1 = 1 / (k * c0 * r * r * c2)
+            return {"c0": c0, "c1": c1, "c2": c2, "r1": r, "r2": r, "g0": 0.0}
+        c2 *= 0.7
+    raise MeasError("no RC network for the fitted filter")
+
+
+def rc_transfer(lpf, s):
+    """vctrl / i(iin) of the model filter's RC network at complex s (numpy array)."""
+    c0, c1, c2, r1, r2, g0 = (lpf[x] for x in ("c0", "c1", "c2", "r1", "r2", "g0"))
+    y = (g0 + s * (c0 + c2 + g0 * c2 * (r1 + r2))
+         + s ** 2 * (c0 * c2 * (r1 + r2) + r2 * c1 * c2 + g0 * r1 * r2 * c1 * c2)
+         + s ** 3 * c0 * r1 * r2 * c1 * c2)
+    return 1 / y
+
+
+def _run_ops(deck):
+    """spice.run for a deck of operating points: a 'singular matrix' warning that ngspice's
+    gmin stepping then resolves is accepted (every point must still print, checked by the
+    caller); any other failure raises."""
+    try:
+        return spice.run(deck)
+    except spice.SimError as e:
+        if "singular matrix" not in str(e):
+            raise
+        log = os.path.splitext(deck)[0] + ".log"
+        text = open(log, errors="replace").read()
+        for bad in ("Timestep too small", "simulation(s) aborted", "Error on line",
+                    "iteration limit", "no convergence", "unknown subckt", "fatal"):
+            if bad.lower() in text.lower():
+                raise
+        if text.lower().count("singular matrix") > text.count("gmin stepping completed"):
+            raise
+        return text
+
+
+def pump_meas(work, header, netlist, vdd, vout):
+    """Up and down current of the cpump at every code 1..63 (output held at vout); fitted DAC."""
+    os.makedirs(work, exist_ok=True)
+    text = netlist_text(netlist)
+    if subckt_ports(text, "cpump") is None:
+        raise MeasError("the netlist holds no cpump")
+    res = {}
+    for side in ("up", "dn"):
+        deck = os.path.join(work, f"cp_{side}.sp")
+        up, dn = ("vdd", "0") if side == "up" else ("0", "vdd")
+        upb, dnb = ("0", "vdd") if side == "up" else ("vdd", "0")
+        cmds = []
+        for code in range(1, 64):
+            for i in range(6):
+                cmds.append(f"alter Vc{i} dc = {vdd if (code >> i) & 1 else 0:.6f}")
+            cmds.append("op")
+            cmds.append(f"print i(vout)")
+        with open(deck, "w") as f:
+            f.write(_head(f"cpump {side} current per code", header, netlist)
+                    + "Vdd vdd 0 {vdd}\nXbias vdd 0 vdd vbn vbp bias\n"
+                    + "".join(f"Vc{i} c{i} 0 0\n" for i in range(6))
+                    + f"Vup up 0 {up}\nVupb upb 0 {upb}\nVdn dn 0 {dn}\nVdnb dnb 0 {dnb}\n"
+                    + "Xcp vdd 0 vbn vbp up upb dn dnb c0 c1 c2 c3 c4 c5 out cpump\n"
+                    + f"Vout out 0 {vout:.6f}\n.control\nset num_threads=1\n"
+                    + "\n".join(cmds) + "\nquit\n.endc\n.end\n")
+        out = _run_ops(deck)
+        vals = [float(x) for x in re.findall(r"^i\(vout\)\s*=\s*([-+0-9.eE]+)", out, re.M)]
+        if len(vals) != 63:
+            raise MeasError(f"cpump {side}: {len(vals)} of 63 operating points")
+        # i(vout) is the current into the source's + node from out: UP sources into out, so the
+        # source takes it in (positive); DN sinks from out, the source delivers it (negative)
+        cur = np.array(vals) if side == "up" else -np.array(vals)
+        codes = np.arange(1, 64)
+        a = np.column_stack([np.ones(63)] + [((codes >> i) & 1).astype(float) for i in range(6)])
+        # relative weights, so that the low codes (the loop's) are fitted as well as the high ones
+        w, *_ = np.linalg.lstsq(a / cur[:, None], np.ones(63), rcond=None)
+        fit = a @ w
+        res[side] = {"i": cur, "w": w, "err_pct": float(100 * np.max(np.abs(fit - cur) / cur))}
+    return {"up": list(res["up"]["w"]), "dn": list(res["dn"]["w"]),
+            "i_up": res["up"]["i"], "i_dn": res["dn"]["i"],
+            "fit_err_pct": max(res["up"]["err_pct"], res["dn"]["err_pct"])}
+
+
+def pump_current(cp, code):
+    """Mean of the model's up and down current at a code (A)."""
+    bits = np.array([1.0] + [(code >> i) & 1 for i in range(6)])
+    return 0.5 * (np.dot(cp["up"], bits) + np.dot(cp["dn"], bits))
+
+
+def ring_segments(levels, extra=()):
+    """The (vctrl, band) segments of the ring's transient: FIT_BANDS at each of the three levels,
+    then the check points, then `extra` (e.g. the band edges)."""
+    vlo, vmid, vhi = levels
+    seg = [(v, b) for v in (vlo, vmid, vhi) for b in FIT_BANDS]
+    seg += [(0.5 * (vlo + vmid), 21), (0.5 * (vmid + vhi), 13)]
+    seg += list(extra)
+    return seg
+
+
+def ring_meas(work, header, netlist, vdd, levels, extra=(), seg_ns=SEG_NS):
+    """Free-running frequency at each (vctrl, band) segment; returns (segments, freqs)."""
+    os.makedirs(work, exist_ok=True)
+    text = netlist_text(netlist)
+    for c in ("inj_mux", "starved_inv", "cap_bank", "divider", "sel_gate", "pfd", "outbuf"):
+        if subckt_ports(text, c) is None:
+            raise MeasError(f"the netlist holds no {c}")
+    seg = ring_segments(levels, extra)
+    # segment lengths: the extra ones (band edges at the ends of the range) run 3 times as long
+    dur = [seg_ns * 1e-9 * (3 if k >= len(seg) - len(extra) else 1) for k in range(len(seg))]
+    tb = np.concatenate(([0.0], np.cumsum(dur)))
+    edge = 20e-12
+    vpts, bpts = [f"0 {seg[0][0]:.6f}"], [[f"0 {vdd if (seg[0][1] >> i) & 1 else 0:.6f}"]
+                                          for i in range(5)]
+    for k in range(1, len(seg)):
+        t = tb[k]
+        vpts.append(f"{t:.6e} {seg[k - 1][0]:.6f} {t + edge:.6e} {seg[k][0]:.6f}")
+        for i in range(5):
+            a = vdd if (seg[k - 1][1] >> i) & 1 else 0
+            b = vdd if (seg[k][1] >> i) & 1 else 0
+            bpts[i].append(f"{t:.6e} {a:.6f} {t + edge:.6e} {b:.6f}")
+    tstop = float(tb[-1])
+    ls = ""
+    if subckt_ports(text, "lock_sense") is not None:
+        ls = "Xls vdd 0 ref fb 0 up dn ld_up ld_dn lock_sense\n"
+    deck = os.path.join(work, "ring.sp")
+    with open(deck, "w") as f:
+        f.write(_head("ring free runs, control and band stepped", header, netlist,
+                      [os.path.join(ROOT, "circuits", "ring.sp")])
+                + "Vdd vdd 0 PWL(0 0 20p {vdd})\n"
+                + f"Vc vctrl 0 PWL({' '.join(vpts)})\n"
+                + "".join(f"Vb{i} b{i} 0 PWL({' '.join(bpts[i])})\n" for i in range(5))
+                + "Vref ref 0 0\nVsel sel 0 0\n"
+                + "Xring vdd 0 vctrl ref sel b0 b1 b2 b3 b4 out fb y ring\n"
+                + "Xdiv vdd 0 out 0 vdd div last divider\n"
+                + "Xsel vdd 0 last y ref 0 selx out sel_gate\n"
+                + "Xpfd vdd 0 ref fb 0 up upb dn dnb pfd\n" + ls
+                + "Xbuf vdd 0 out clk_out outbuf\nCload clk_out 0 20f\n"
+                + "Cw_out out 0 {cwire}\nCw_fb fb 0 {cwire}\n"
+                + ".option method=trap\n.control\nset num_threads=1\nset filetype=binary\n"
+                + f"save v(out)\ntran 1p {tstop:.6e} 0 {RING_TMAX:.3e}\nwrite ring.raw\n"
+                + ".endc\n.end\n")
+    spice.run(deck)
+    data = spice.read_raw(os.path.join(work, "ring.raw"))
+    t = data["time"]
+    spice.check_reached(t, tstop, "ring free runs")
+    v = data["v(out)"]
+    i = np.nonzero((v[:-1] < vdd / 2) & (v[1:] >= vdd / 2))[0]
+    tc = t[i] + (vdd / 2 - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
+    freqs = []
+    for k in range(len(seg)):
+        a, b = tb[k] + SETTLE_NS * 1e-9, tb[k + 1]
+        e = tc[(tc > a) & (tc <= b)]
+        if len(e) < 4:
+            raise MeasError(f"ring segment {seg[k]}: only {len(e)} edges")
+        freqs.append((len(e) - 1) / (e[-1] - e[0]))
+    return seg, np.array(freqs)
+
+
+def _quad(x, xs, ys):
+    """osc.va's parabola through (xs, ys), continued linearly beyond the ends."""
+    x1, x2, x3 = xs
+    a, b, c = ys
+    if x < x1:
+        s1 = (a * (2 * x1 - x2 - x3) / ((x1 - x2) * (x1 - x3)) + b * (x1 - x3) / ((x2 - x1) * (x2 - x3))
+              + c * (x1 - x2) / ((x3 - x1) * (x3 - x2)))
+        return a + s1 * (x - x1)
+    if x > x3:
+        s3 = (a * (x3 - x2) / ((x1 - x2) * (x1 - x3)) + b * (x3 - x1) / ((x2 - x1) * (x2 - x3))
+              + c * (2 * x3 - x1 - x2) / ((x3 - x1) * (x3 - x2)))
+        return c + s3 * (x - x3)
+    return (a * (x - x2) * (x - x3) / ((x1 - x2) * (x1 - x3))
+            + b * (x - x1) * (x - x3) / ((x2 - x1) * (x2 - x3))
+            + c * (x - x1) * (x - x2) / ((x3 - x1) * (x3 - x2)))
+
+
+def osc_fit(levels, seg, freqs):
+    """osc.va's parameters from the fit segments: base period (band 0) and bit increments
+    (band 2^i minus band 0) at each level."""
+    per = {s: 1 / f for s, f in zip(seg, freqs)}
+    base, bits, g = [], [[] for _ in range(5)], []
+    for v in levels:
+        base.append(per[(v, 0)])
+        for i in range(5):
+            bits[i].append(per[(v, 1 << i)] - per[(v, 0)])
+        d31 = sum(bits[i][-1] for i in range(5))
+        g.append((per[(v, 0)] + d31 - per[(v, 31)]) / d31 ** 2)
+    return {"v": list(levels), "base": base, "bits": bits, "g": g}
+
+
+def osc_period(osc, band, v):
+    """The period that osc.va's fit gives at a band and control voltage (s)."""
+    d = 0.0
+    for i in range(5):
+        if (band >> i) & 1:
+            d += _quad(v, osc["v"], osc["bits"][i])
+    return _quad(v, osc["v"], osc["base"]) + d - _quad(v, osc["v"], osc["g"]) * d * d
+
+
+def osc_kd(osc, band, v, dv=1e-3):
+    """dT/dv of the fit (s/V) at a band and control voltage."""
+    return (osc_period(osc, band, v + dv) - osc_period(osc, band, v - dv)) / (2 * dv)
+
+
+def osc_check(osc, seg, freqs, start):
+    """Relative error (%) of the fit at the segments from index `start` on: list of
+    (vctrl, band, measured Hz, fitted Hz, error %)."""
+    out = []
+    for (v, b), f in list(zip(seg, freqs))[start:]:
+        ff = 1 / osc_period(osc, b, v)
+        out.append((v, b, f, ff, 100 * (ff / f - 1)))
+    return out
+
+
+def measure_blocks(work, header, netlist, vdd, trim, edges=False, log=print):
+    """Everything the model needs at this corner: returns (params for model_deck, info)."""
+    fm = filter_meas(os.path.join(work, "lpf"), header, netlist, vdd, trim)
+    lv = (fm["levels"]["flo"], fm["levels"]["fmid"], fm["levels"]["fhi"])
+    log(f"filter: range {fm['vmin']:.4f} to {fm['vmax']:.4f} V, forced lo/mid/hi "
+        f"{lv[0]:.4f}/{lv[1]:.4f}/{lv[2]:.4f} V, trim {trim}"
+        f"{'' if fm['has_trim'] else ' (no trim ports in this netlist: not applied)'}; "
+        f"poles {fm['poles'][1].real:.4e} +- j{abs(fm['poles'][1].imag):.4e} rad/s, fit residual "
+        f"{fm['resid']:.4f}")
+    cp = pump_meas(os.path.join(work, "cpump"), header, netlist, vdd, lv[1])
+    log(f"pump: code 1 {cp['i_up'][0] * 1e6:.3f}/{cp['i_dn'][0] * 1e6:.3f} uA, code 63 "
+        f"{cp['i_up'][-1] * 1e6:.2f}/{cp['i_dn'][-1] * 1e6:.2f} uA (up/dn); DAC fit error "
+        f"{cp['fit_err_pct']:.2f} % at worst")
+    extra = []
+    if edges:
+        extra = [(fm["vmin"], 31), (fm["vmax"], 0)]
+    seg, freqs = ring_meas(os.path.join(work, "ring"), header, netlist, vdd, lv, extra=extra,
+                           seg_ns=SEG_NS)
+    osc = osc_fit(lv, seg, freqs)
+    nfit = 3 * len(FIT_BANDS)
+    chk = osc_check(osc, seg, freqs, nfit)[:2]
+    for v, b, f, ff, e in chk:
+        log(f"ring check: band {b} at {v:.4f} V: measured {f / 1e9:.4f} GHz, fit {ff / 1e9:.4f} GHz "
+            f"({e:+.3f} %)")
+    info = {"filter": fm, "pump": cp, "ring_seg": seg, "ring_f": freqs, "ring_check": chk,
+            "levels": lv}
+    if edges:
+        info["band_low_hz"] = float(freqs[-2])
+        info["band_high_hz"] = float(freqs[-1])
+    params = {"osc": osc, "cp": {"up": cp["up"], "dn": cp["dn"]}, "lpf": fm["lpf"], "pfd": {}}
+    return params, info

@@ -1,0 +1,106 @@
+// osc.va: behavioural rotrak ring for the loop model (OpenVAF, continuous-time only).
+//
+// Ports as circuits/ring.sp: vdd vss vctrl ref sel b0 b1 b2 b3 b4 out fb y.
+// Three inverting stages, each a tanh-switched current into a capacitor (1 fF) with soft rail
+// limits:
+//     u   = s(sel) ref + (1 - s(sel)) fb         the injection mux as a continuous select
+//     y   = NOT u,  out = NOT y,  fb = NOT out   (so out's rising edge is the injected edge and
+//                                                 fb's rising edge the ring's natural Nth edge)
+// Each stage's current is I0 = KAPPA Cn vdd / T(band, vctrl): the equations are the same in the
+// time scaled by T, so the free-running period is T times a constant, taken out by KAPPA (its value
+// from a free run of this model, see below). No cross, timer, transition or absdelay: injection
+// happens by itself when the select passes the reference's edge to the first stage.
+//
+// T(band, vctrl) is fitted to the transistor ring at the corner (benches/lib/model_meas.py): the
+// banks are binary capacitors on the starved nodes, so the period is additive in the bits,
+//     T = T0(v) + sum_i bit_i dT_i(v),
+// corrected for the bank's sublinearity (the bits do not quite add up: the measured period of
+// band 31 is shorter than the sum) as T = T0 + D - g D^2, D = sum_i bit_i dT_i,
+// and each of T0, dT_0..dT_4 and g is the parabola through its values at three control voltages
+// (v1 < v2 < v3), continued beyond v1 and v3 on its end slope. bit_i = s(b_i - vdd/2).
+`include "constants.vams"
+`include "disciplines.vams"
+
+module rotrak_osc(vdd, vss, vctrl, ref, sel, b0, b1, b2, b3, b4, out, fb, y);
+    inout vdd, vss, vctrl, ref, sel, b0, b1, b2, b3, b4, out, fb, y;
+    electrical vdd, vss, vctrl, ref, sel, b0, b1, b2, b3, b4, out, fb, y;
+
+    parameter real v1 = 0.3;
+    parameter real v2 = 0.4;
+    parameter real v3 = 0.5;
+    // periods (s) at v1, v2, v3: base (band 0) and the five bits' increments
+    parameter real t0a = 100p;  parameter real t0b = 90p;  parameter real t0c = 80p;
+    parameter real d0a = 3p;    parameter real d0b = 3p;   parameter real d0c = 3p;
+    parameter real d1a = 6p;    parameter real d1b = 6p;   parameter real d1c = 6p;
+    parameter real d2a = 12p;   parameter real d2b = 12p;  parameter real d2c = 12p;
+    parameter real d3a = 24p;   parameter real d3b = 24p;  parameter real d3c = 24p;
+    parameter real d4a = 48p;   parameter real d4b = 48p;  parameter real d4c = 48p;
+    parameter real ga = 0;      parameter real gb = 0;     parameter real gc = 0;     // 1/s
+    parameter real kappa = 3.0;      // I0 = kappa Cn vdd / T (calibrated, see model_deck.py)
+    parameter real cn = 1f;          // stage node capacitance
+    parameter real win = 0.04;       // input switching window, fraction of vdd
+    parameter real wrail = 0.05;     // rail roll-off, fraction of vdd
+    parameter real tmin = 20p;       // floor of the period
+
+    real vd, vin, sselv, u, tp, dsum, i0, bit0, bit1, bit2, bit3, bit4;
+    real sa, sb, sc;
+
+    analog function real quad;       // parabola through (x1,a) (x2,b) (x3,c), linear beyond ends
+        input x, x1, x2, x3, a, b, c;
+        real x, x1, x2, x3, a, b, c, s1, s3;
+        begin
+            if (x < x1) begin
+                s1 = a * (2*x1 - x2 - x3) / ((x1 - x2) * (x1 - x3))
+                   + b * (x1 - x3) / ((x2 - x1) * (x2 - x3))
+                   + c * (x1 - x2) / ((x3 - x1) * (x3 - x2));
+                quad = a + s1 * (x - x1);
+            end else if (x > x3) begin
+                s3 = a * (x3 - x2) / ((x1 - x2) * (x1 - x3))
+                   + b * (x3 - x1) / ((x2 - x1) * (x2 - x3))
+                   + c * (2*x3 - x1 - x2) / ((x3 - x1) * (x3 - x2));
+                quad = c + s3 * (x - x3);
+            end else begin
+                quad = a * (x - x2) * (x - x3) / ((x1 - x2) * (x1 - x3))
+                     + b * (x - x1) * (x - x3) / ((x2 - x1) * (x2 - x3))
+                     + c * (x - x1) * (x - x2) / ((x3 - x1) * (x3 - x2));
+            end
+        end
+    endfunction
+
+    analog begin
+        vd = max(V(vdd, vss), 0.05);
+        vin = V(vctrl, vss);
+        bit0 = 0.5 * (1 + tanh((V(b0, vss) - 0.5*vd) / (win*vd)));
+        bit1 = 0.5 * (1 + tanh((V(b1, vss) - 0.5*vd) / (win*vd)));
+        bit2 = 0.5 * (1 + tanh((V(b2, vss) - 0.5*vd) / (win*vd)));
+        bit3 = 0.5 * (1 + tanh((V(b3, vss) - 0.5*vd) / (win*vd)));
+        bit4 = 0.5 * (1 + tanh((V(b4, vss) - 0.5*vd) / (win*vd)));
+        dsum = bit0 * quad(vin, v1, v2, v3, d0a, d0b, d0c)
+           + bit1 * quad(vin, v1, v2, v3, d1a, d1b, d1c)
+           + bit2 * quad(vin, v1, v2, v3, d2a, d2b, d2c)
+           + bit3 * quad(vin, v1, v2, v3, d3a, d3b, d3c)
+           + bit4 * quad(vin, v1, v2, v3, d4a, d4b, d4c);
+        tp = quad(vin, v1, v2, v3, t0a, t0b, t0c) + dsum
+           - quad(vin, v1, v2, v3, ga, gb, gc) * dsum * dsum;
+        tp = max(tp, tmin);
+        i0 = kappa * cn * vd / tp;
+        sselv = 0.5 * (1 + tanh((V(sel, vss) - 0.5*vd) / (win*vd)));
+        u = sselv * V(ref, vss) + (1 - sselv) * V(fb, vss);
+        // stage 1: y = NOT u
+        sa = 0.5 * (1 + tanh((u - 0.5*vd) / (win*vd)));
+        I(vss, y) <+ i0 * ((1 - sa) * tanh(max(V(vdd, y), 0) / (wrail*vd))
+                           - sa * tanh(max(V(y, vss), 0) / (wrail*vd)));
+        I(y, vss) <+ cn * ddt(V(y, vss));
+        // stage 2: out = NOT y
+        sb = 0.5 * (1 + tanh((V(y, vss) - 0.5*vd) / (win*vd)));
+        I(vss, out) <+ i0 * ((1 - sb) * tanh(max(V(vdd, out), 0) / (wrail*vd))
+                             - sb * tanh(max(V(out, vss), 0) / (wrail*vd)));
+        I(out, vss) <+ cn * ddt(V(out, vss));
+        // stage 3: fb = NOT out
+        sc = 0.5 * (1 + tanh((V(out, vss) - 0.5*vd) / (win*vd)));
+        I(vss, fb) <+ i0 * ((1 - sc) * tanh(max(V(vdd, fb), 0) / (wrail*vd))
+                            - sc * tanh(max(V(fb, vss), 0) / (wrail*vd)));
+        I(fb, vss) <+ cn * ddt(V(fb, vss));
+        $bound_step(tp / 40);
+    end
+endmodule

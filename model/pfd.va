@@ -1,0 +1,76 @@
+// pfd.va: behavioural gated PFD with the lock-sense flags, for the rotrak loop model (OpenVAF,
+// continuous-time only: every flip-flop is a master-slave pair of first-order latch nodes).
+//
+// Ports: vdd vss ref fb sel up dn ld_up ld_dn
+//   up: D flip-flop (D = 1) clocked by ref AND sel; dn: clocked by fb AND sel; both reset once
+//   both are high, through a first-order reset delay (trst), and held reset while sel is low
+//   (as circuits/pfd.sp and docs/architecture.md, "Ring and injection timing", step 5). The
+//   gated clocks lag sel's reset release by tck, so an input already high when sel rises clocks
+//   its flip-flop at sel's rising edge.
+//   ld_up / ld_dn (the lock_sense block of the fixed interfaces): a flip-flop samples up (dn) a
+//   delay dls after the gated reference (ring) edge, and holds it until the next one; 1 means that
+//   pulse was still high, i.e. the reference led (lagged) by more than about dls minus the reset
+//   path's delay (the lock tolerance).
+// Internal state nodes are normalised to 0..1 V; a latch node follows its target at rate 1/tl.
+`include "constants.vams"
+`include "disciplines.vams"
+
+module rotrak_pfd(vdd, vss, ref, fb, sel, up, dn, ld_up, ld_dn);
+    inout vdd, vss, ref, fb, sel, up, dn, ld_up, ld_dn;
+    electrical vdd, vss, ref, fb, sel, up, dn, ld_up, ld_dn;
+    electrical cku, ckd, mu, qu, md, qd, rd, lu1, lu2, ld1, ld2, smu, squ, smd, sqd;
+
+    parameter real tl = 0.5p;       // latch time constant
+    parameter real tck = 2p;        // gated clock lag
+    parameter real trst = 8p;       // reset delay (first-order)
+    parameter real dls = 12p;       // lock-sense sampling delay (each of two first-order lags: dls/1.68)
+    parameter real w = 0.04;        // input window, fraction of vdd
+    parameter real wl = 0.05;       // latch-level window (normalised)
+    parameter real rout = 100;      // output resistance
+
+    real vd, sr, sf, ss, clu, cld, rst, eu, ed, qun, qdn, tlsd;
+
+    analog function real sg;        // smooth step of x about x0 with width ww
+        input x, x0, ww;
+        real x, x0, ww;
+        sg = 0.5 * (1 + tanh((x - x0) / ww));
+    endfunction
+
+    analog begin
+        vd = max(V(vdd, vss), 0.05);
+        sr = sg(V(ref, vss), 0.5*vd, w*vd);
+        sf = sg(V(fb, vss), 0.5*vd, w*vd);
+        ss = sg(V(sel, vss), 0.5*vd, w*vd);
+        // gated clocks with a short lag
+        I(cku) <+ tck * ddt(V(cku)) - (sr * ss - V(cku));
+        I(ckd) <+ tck * ddt(V(ckd)) - (sf * ss - V(ckd));
+        clu = sg(V(cku), 0.5, wl);
+        cld = sg(V(ckd), 0.5, wl);
+        // reset: (up AND dn) through a first-order delay, OR NOT sel
+        qun = sg(V(qu), 0.5, wl);
+        qdn = sg(V(qd), 0.5, wl);
+        I(rd) <+ trst * ddt(V(rd)) - (qun * qdn - V(rd));
+        rst = 1 - (1 - sg(V(rd), 0.5, wl)) * ss;
+        // UP flip-flop: master follows 1 while its clock is low, slave follows master while high
+        I(mu) <+ tl * ddt(V(mu)) - ((1 - clu) * (1 - V(mu)) - 10 * rst * V(mu));
+        I(qu) <+ tl * ddt(V(qu)) - (clu * (V(mu) - V(qu)) - 10 * rst * V(qu));
+        I(md) <+ tl * ddt(V(md)) - ((1 - cld) * (1 - V(md)) - 10 * rst * V(md));
+        I(qd) <+ tl * ddt(V(qd)) - (cld * (V(md) - V(qd)) - 10 * rst * V(qd));
+        V(up, vss) <+ vd * qun + rout * I(up, vss);
+        V(dn, vss) <+ vd * qdn + rout * I(dn, vss);
+        // lock sense: the gated clocks delayed by two lags, then flip-flops with D = up (dn)
+        tlsd = dls / 1.678;
+        I(lu1) <+ tlsd * ddt(V(lu1)) - (clu - V(lu1));
+        I(lu2) <+ tlsd * ddt(V(lu2)) - (V(lu1) - V(lu2));
+        I(ld1) <+ tlsd * ddt(V(ld1)) - (cld - V(ld1));
+        I(ld2) <+ tlsd * ddt(V(ld2)) - (V(ld1) - V(ld2));
+        eu = sg(V(lu2), 0.5, wl);
+        ed = sg(V(ld2), 0.5, wl);
+        I(smu) <+ tl * ddt(V(smu)) - ((1 - eu) * (qun - V(smu)));
+        I(squ) <+ tl * ddt(V(squ)) - (eu * (V(smu) - V(squ)));
+        I(smd) <+ tl * ddt(V(smd)) - ((1 - ed) * (qdn - V(smd)));
+        I(sqd) <+ tl * ddt(V(sqd)) - (ed * (V(smd) - V(sqd)));
+        V(ld_up, vss) <+ vd * sg(V(squ), 0.5, wl) + rout * I(ld_up, vss);
+        V(ld_dn, vss) <+ vd * sg(V(sqd), 0.5, wl) + rout * I(ld_dn, vss);
+    end
+endmodule
