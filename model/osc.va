@@ -1,29 +1,37 @@
 // osc.va: behavioural rotrak ring for the loop model (OpenVAF, continuous-time only).
 //
-// Ports as circuits/ring.sp: vdd vss vctrl ref sel b0 b1 b2 b3 b4 out fb y.
+// Ports as circuits/ring.sp (vdd vss vctrl ref sel b0 b1 b2 b3 b4 out fb y), and `fine`: the
+// model's pace (1: T/80 a time step at most, for the injected loop; 0: T/20, for the free runs of
+// the calibration; the deck ties it to inj_en), and `pace` (1: at most tpace a step, for the
+// phase step's figures, where the T/80 pace leaves 0.5 ps of numerical scatter on e_k).
 // Three inverting stages, each a tanh-switched current into a capacitor (1 fF) with soft rail
 // limits:
 //     u   = s(sel) ref + (1 - s(sel)) fb         the injection mux as a continuous select
 //     y   = NOT u,  out = NOT y,  fb = NOT out   (so out's rising edge is the injected edge and
 //                                                 fb's rising edge the ring's natural Nth edge)
 // Each stage's current is I0 = KAPPA Cn vdd / T(band, vctrl): the equations are the same in the
-// time scaled by T, so the free-running period is T times a constant, taken out by KAPPA (its value
-// from a free run of this model, see below). No cross, timer, transition or absdelay: injection
+// time scaled by T, so the free-running period is T times a constant, taken out by kappa (from free
+// runs of this model: benches/lib/model_deck.py). The integration error of a step bound of T/n is
+// also the same share of every period: kappa20 and kappa80 take it out at either pace.
+// No cross, timer, transition or absdelay: injection
 // happens by itself when the select passes the reference's edge to the first stage.
 //
 // T(band, vctrl) is fitted to the transistor ring at the corner (benches/lib/model_meas.py): the
 // banks are binary capacitors on the starved nodes, so the period is additive in the bits,
 //     T = T0(v) + sum_i bit_i dT_i(v),
 // corrected for the bank's sublinearity (the bits do not quite add up: the measured period of
-// band 31 is shorter than the sum) as T = T0 + D - g D^2, D = sum_i bit_i dT_i,
-// and each of T0, dT_0..dT_4 and g is the parabola through its values at three control voltages
-// (v1 < v2 < v3), continued beyond v1 and v3 on its end slope. bit_i = s(b_i - vdd/2).
+// band 31 is shorter than the sum) as T = T0 + D - g D^2, D = sum_i bit_i dT_i, with T0, dT_i and
+// g measured at three control voltages v1 < v2 < v3 (the filter's forced levels); between them
+// log(1/T) is the parabola through the band's three values (continued beyond v1 and v3 on its
+// end slope). bit_i = s(b_i - vdd/2). (A parabola in T put the tuning curve 0.9 % off halfway
+// between the mid and high levels, one in f 1.6 % off halfway between the low and mid levels;
+// in log f the largest of the check points was 0.9 %: tt, 2026-12-19, model_meas.py's segments.)
 `include "constants.vams"
 `include "disciplines.vams"
 
-module rotrak_osc(vdd, vss, vctrl, ref, sel, b0, b1, b2, b3, b4, out, fb, y);
-    inout vdd, vss, vctrl, ref, sel, b0, b1, b2, b3, b4, out, fb, y;
-    electrical vdd, vss, vctrl, ref, sel, b0, b1, b2, b3, b4, out, fb, y;
+module rotrak_osc(vdd, vss, vctrl, ref, sel, b0, b1, b2, b3, b4, out, fb, y, fine, pace);
+    inout vdd, vss, vctrl, ref, sel, b0, b1, b2, b3, b4, out, fb, y, fine, pace;
+    electrical vdd, vss, vctrl, ref, sel, b0, b1, b2, b3, b4, out, fb, y, fine, pace;
 
     parameter real v1 = 0.3;
     parameter real v2 = 0.4;
@@ -36,13 +44,17 @@ module rotrak_osc(vdd, vss, vctrl, ref, sel, b0, b1, b2, b3, b4, out, fb, y);
     parameter real d3a = 24p;   parameter real d3b = 24p;  parameter real d3c = 24p;
     parameter real d4a = 48p;   parameter real d4b = 48p;  parameter real d4c = 48p;
     parameter real ga = 0;      parameter real gb = 0;     parameter real gc = 0;     // 1/s
-    parameter real kappa = 3.0;      // I0 = kappa Cn vdd / T (calibrated, see model_deck.py)
+    parameter real kappa80 = 3.05591; // I0 = kappa Cn vdd / T at a step bound of T/80 (model_deck.py)
+    parameter real kappa20 = 3.11891; // the same at T/20
+    parameter real kappa1 = 3.05368;  // the same at tpace (within 0.07 % for T = 100 to 250 ps)
+    parameter real tpace = 1p;
     parameter real cn = 1f;          // stage node capacitance
     parameter real win = 0.04;       // input switching window, fraction of vdd
     parameter real wrail = 0.05;     // rail roll-off, fraction of vdd
     parameter real tmin = 20p;       // floor of the period
+    parameter real tmax = 2n;        // ceiling of the period
 
-    real vd, vin, sselv, u, tp, dsum, i0, bit0, bit1, bit2, bit3, bit4;
+    real vd, vin, sselv, u, tp, ta, tb, tc, i0, sf, sp, kap, bs, bit0, bit1, bit2, bit3, bit4;
     real sa, sb, sc;
 
     analog function real quad;       // parabola through (x1,a) (x2,b) (x3,c), linear beyond ends
@@ -67,6 +79,15 @@ module rotrak_osc(vdd, vss, vctrl, ref, sel, b0, b1, b2, b3, b4, out, fb, y);
         end
     endfunction
 
+    analog function real lvl;        // period at one level: T0 + D - g D^2, D = sum of the bits' dT
+        input k0, k1, k2, k3, k4, t0, e0, e1, e2, e3, e4, g;
+        real k0, k1, k2, k3, k4, t0, e0, e1, e2, e3, e4, g, d;
+        begin
+            d = k0 * e0 + k1 * e1 + k2 * e2 + k3 * e3 + k4 * e4;
+            lvl = t0 + d - g * d * d;
+        end
+    endfunction
+
     analog begin
         vd = max(V(vdd, vss), 0.05);
         vin = V(vctrl, vss);
@@ -75,15 +96,16 @@ module rotrak_osc(vdd, vss, vctrl, ref, sel, b0, b1, b2, b3, b4, out, fb, y);
         bit2 = 0.5 * (1 + tanh((V(b2, vss) - 0.5*vd) / (win*vd)));
         bit3 = 0.5 * (1 + tanh((V(b3, vss) - 0.5*vd) / (win*vd)));
         bit4 = 0.5 * (1 + tanh((V(b4, vss) - 0.5*vd) / (win*vd)));
-        dsum = bit0 * quad(vin, v1, v2, v3, d0a, d0b, d0c)
-           + bit1 * quad(vin, v1, v2, v3, d1a, d1b, d1c)
-           + bit2 * quad(vin, v1, v2, v3, d2a, d2b, d2c)
-           + bit3 * quad(vin, v1, v2, v3, d3a, d3b, d3c)
-           + bit4 * quad(vin, v1, v2, v3, d4a, d4b, d4c);
-        tp = quad(vin, v1, v2, v3, t0a, t0b, t0c) + dsum
-           - quad(vin, v1, v2, v3, ga, gb, gc) * dsum * dsum;
-        tp = max(tp, tmin);
-        i0 = kappa * cn * vd / tp;
+        // the band's period at each of the three levels, then log f interpolated in vctrl
+        ta = lvl(bit0, bit1, bit2, bit3, bit4, t0a, d0a, d1a, d2a, d3a, d4a, ga);
+        tb = lvl(bit0, bit1, bit2, bit3, bit4, t0b, d0b, d1b, d2b, d3b, d4b, gb);
+        tc = lvl(bit0, bit1, bit2, bit3, bit4, t0c, d0c, d1c, d2c, d3c, d4c, gc);
+        tp = exp(-quad(vin, v1, v2, v3, -ln(ta), -ln(tb), -ln(tc)));
+        tp = min(max(tp, tmin), tmax);
+        sf = 0.5 * (1 + tanh((V(fine, vss) - 0.5*vd) / (win*vd)));
+        sp = 0.5 * (1 + tanh((V(pace, vss) - 0.5*vd) / (win*vd)));
+        kap = kappa20 + sf * (kappa80 - kappa20) + sp * (kappa1 - kappa80);
+        i0 = kap * cn * vd / tp;
         sselv = 0.5 * (1 + tanh((V(sel, vss) - 0.5*vd) / (win*vd)));
         u = sselv * V(ref, vss) + (1 - sselv) * V(fb, vss);
         // stage 1: y = NOT u
@@ -101,6 +123,7 @@ module rotrak_osc(vdd, vss, vctrl, ref, sel, b0, b1, b2, b3, b4, out, fb, y);
         I(vss, fb) <+ i0 * ((1 - sc) * tanh(max(V(vdd, fb), 0) / (wrail*vd))
                             - sc * tanh(max(V(fb, vss), 0) / (wrail*vd)));
         I(fb, vss) <+ cn * ddt(V(fb, vss));
-        $bound_step(tp / 40);
+        bs = tp / (20 + 60 * sf);
+        $bound_step(bs * (1 - sp) + min(bs, tpace) * sp);
     end
 endmodule

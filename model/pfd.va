@@ -20,15 +20,16 @@ module rotrak_pfd(vdd, vss, ref, fb, sel, up, dn, ld_up, ld_dn);
     electrical vdd, vss, ref, fb, sel, up, dn, ld_up, ld_dn;
     electrical cku, ckd, mu, qu, md, qd, rd, lu1, lu2, ld1, ld2, smu, squ, smd, sqd;
 
-    parameter real tl = 0.5p;       // latch time constant
-    parameter real tck = 2p;        // gated clock lag
+    parameter real tl = 2p;         // latch time constant (resolved by the time step: trap rings on a
+                                    // node much faster than the step)
+    parameter real tck = 3p;        // gated clock lag
     parameter real trst = 8p;       // reset delay (first-order)
     parameter real dls = 12p;       // lock-sense sampling delay (each of two first-order lags: dls/1.68)
     parameter real w = 0.04;        // input window, fraction of vdd
     parameter real wl = 0.05;       // latch-level window (normalised)
     parameter real rout = 100;      // output resistance
 
-    real vd, sr, sf, ss, clu, cld, rst, eu, ed, qun, qdn, tlsd;
+    real vd, sr, sf, ss, clu, cld, clum, cldm, rst, eu, ed, eum, edm, qun, qdn, tlsd;
 
     analog function real sg;        // smooth step of x about x0 with width ww
         input x, x0, ww;
@@ -44,17 +45,21 @@ module rotrak_pfd(vdd, vss, ref, fb, sel, up, dn, ld_up, ld_dn);
         // gated clocks with a short lag
         I(cku) <+ tck * ddt(V(cku)) - (sr * ss - V(cku));
         I(ckd) <+ tck * ddt(V(ckd)) - (sf * ss - V(ckd));
-        clu = sg(V(cku), 0.5, wl);
-        cld = sg(V(ckd), 0.5, wl);
+        // master and slave see their clock through thresholds 0.35 and 0.65 apart, so they are
+        // never transparent together (no set on a falling clock, as an edge-triggered flop)
+        clu = sg(V(cku), 0.65, wl);
+        cld = sg(V(ckd), 0.65, wl);
+        clum = sg(V(cku), 0.35, wl);
+        cldm = sg(V(ckd), 0.35, wl);
         // reset: (up AND dn) through a first-order delay, OR NOT sel
         qun = sg(V(qu), 0.5, wl);
         qdn = sg(V(qd), 0.5, wl);
         I(rd) <+ trst * ddt(V(rd)) - (qun * qdn - V(rd));
         rst = 1 - (1 - sg(V(rd), 0.5, wl)) * ss;
         // UP flip-flop: master follows 1 while its clock is low, slave follows master while high
-        I(mu) <+ tl * ddt(V(mu)) - ((1 - clu) * (1 - V(mu)) - 10 * rst * V(mu));
+        I(mu) <+ tl * ddt(V(mu)) - ((1 - clum) * (1 - V(mu)) - 10 * rst * V(mu));
         I(qu) <+ tl * ddt(V(qu)) - (clu * (V(mu) - V(qu)) - 10 * rst * V(qu));
-        I(md) <+ tl * ddt(V(md)) - ((1 - cld) * (1 - V(md)) - 10 * rst * V(md));
+        I(md) <+ tl * ddt(V(md)) - ((1 - cldm) * (1 - V(md)) - 10 * rst * V(md));
         I(qd) <+ tl * ddt(V(qd)) - (cld * (V(md) - V(qd)) - 10 * rst * V(qd));
         V(up, vss) <+ vd * qun + rout * I(up, vss);
         V(dn, vss) <+ vd * qdn + rout * I(dn, vss);
@@ -64,11 +69,13 @@ module rotrak_pfd(vdd, vss, ref, fb, sel, up, dn, ld_up, ld_dn);
         I(lu2) <+ tlsd * ddt(V(lu2)) - (V(lu1) - V(lu2));
         I(ld1) <+ tlsd * ddt(V(ld1)) - (cld - V(ld1));
         I(ld2) <+ tlsd * ddt(V(ld2)) - (V(ld1) - V(ld2));
-        eu = sg(V(lu2), 0.5, wl);
-        ed = sg(V(ld2), 0.5, wl);
-        I(smu) <+ tl * ddt(V(smu)) - ((1 - eu) * (qun - V(smu)));
+        eu = sg(V(lu2), 0.65, wl);
+        ed = sg(V(ld2), 0.65, wl);
+        eum = sg(V(lu2), 0.35, wl);
+        edm = sg(V(ld2), 0.35, wl);
+        I(smu) <+ tl * ddt(V(smu)) - ((1 - eum) * (qun - V(smu)));
         I(squ) <+ tl * ddt(V(squ)) - (eu * (V(smu) - V(squ)));
-        I(smd) <+ tl * ddt(V(smd)) - ((1 - ed) * (qdn - V(smd)));
+        I(smd) <+ tl * ddt(V(smd)) - ((1 - edm) * (qdn - V(smd)));
         I(sqd) <+ tl * ddt(V(sqd)) - (ed * (V(smd) - V(sqd)));
         V(ld_up, vss) <+ vd * sg(V(squ), 0.5, wl) + rout * I(ld_up, vss);
         V(ld_dn, vss) <+ vd * sg(V(sqd), 0.5, wl) + rout * I(ld_dn, vss);

@@ -23,11 +23,12 @@ import subprocess
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 MODEL = os.path.join(ROOT, "model")
 VA = ("osc", "lpf", "cpump", "pfd", "selgate")
-KAPPA = 3.06904          # osc.va: I0 = kappa Cn vdd / T gives a free-running period T. With the
-                         # step bound of osc.va (T / 40) the integration error is the same share of
-                         # every period, so kappa takes it out: free runs of osc.va alone (trap,
-                         # 2026-12-19) gave 80.002, 149.992 and 300.016 ps for T = 80, 150, 300 ps
-REF_A = 140.0            # reference sharpness: 10-90 % edge 2 x 1.47 / (2 pi A) of a period
+KAPPA80 = 3.05591        # osc.va: I0 = kappa Cn vdd / T gives a free-running period T. With a step
+KAPPA20 = 3.11891        # bound of T / 80 (fine = 1) or T / 20 (fine = 0) the integration error is
+                         # the same share of every period, so kappa takes it out: free runs of
+                         # osc.va alone (trap, 2026-12-19) at kappa 3.05368 gave periods 1.00073
+                         # (T / 80) and 1.02136 to 1.02152 (T / 20) times T, for T = 80 to 300 ps
+REF_A = 50.0             # reference sharpness: 10-90 % edge 2 x 1.47 / (2 pi A) of a period (37 ps)
 TRIM_DEFAULT = 16        # the filter's trim code before the filter's calibration code is known
 
 
@@ -95,7 +96,7 @@ def osc_model_line(p):
     for i, d in enumerate(p["bits"]):
         parts.append(f"d{i}a={d[0]:.6e} d{i}b={d[1]:.6e} d{i}c={d[2]:.6e}")
     parts.append("ga={:.6e} gb={:.6e} gc={:.6e}".format(*p["g"]))
-    parts.append(f"kappa={KAPPA}")
+    parts.append(f"kappa80={KAPPA80} kappa20={KAPPA20}")
     return ".model osc_m rotrak_osc " + " ".join(parts)
 
 
@@ -131,7 +132,7 @@ def analog_part(params, osdi):
     """The Verilog-A instances and models (nodes: vdd ref out fb y sel last vctrl iin up dn
     ld_up ld_dn b0..b4 c0..c5 r0..r4 fmid flo fhi inj_en)."""
     lines = [f"* compiled Verilog-A: {', '.join(sorted(osdi))}",
-             "Nosc vdd 0 vctrl ref sel b0 b1 b2 b3 b4 out fb y osc_m",
+             "Nosc vdd 0 vctrl ref sel b0 b1 b2 b3 b4 out fb y inj_en pace osc_m",
              "Npfd vdd 0 ref fb sel up dn ld_up ld_dn pfd_m",
              "Nsel vdd 0 last y ref inj_en sel out sel_m",
              "Ncp vdd 0 up dn c0 c1 c2 c3 c4 c5 iin cp_m",
@@ -161,12 +162,25 @@ def control_block(osdi, tstop, tmax, save, extra_cmds=""):
         ".end", ""])
 
 
+def pace_source(t_pace):
+    """The osc's fine pace (at most 1 ps a step) from t_pace on (None: never)."""
+    if t_pace is None:
+        return "Vpace pace 0 0"
+    return f"Vpace pace 0 PWL(0 0 {t_pace:.6e} 0 {t_pace + 20e-12:.6e} {{vdd}})"
+
+
+PACE_BEFORE_STEP = 250e-9   # the fine pace starts this long before a phase step (its kappa differs
+                            # from the T/80 pace's by up to 0.15 %: a disturbance the loop settles)
+
+
 def preset_deck(params, osdi, div_so, ndiv, band, code, trim, f_ref, t_release, tstop, tmax,
-                t_step=None, t_ref0=2e-9, t_rstb=10e-9, vdd=0.7, save=None):
+                t_step=None, t_ref0=2e-9, t_rstb=10e-9, vdd=0.7, save=None, t_pace="auto"):
     """The model loop from preset codes, no logic: the filter forced to its mid level until
     t_release, then free; injection on from the start (as benches/loop.py); the divider held in
     reset until t_rstb. Optional reference phase step (20 ps) at t_step."""
-    save = save or "v(out) v(ref) v(vctrl) v(fb) v(last) v(sel)"
+    save = save or "v(out) v(ref) v(vctrl) v(fb) v(last) v(sel) v(y) v(up) v(dn)"
+    if t_pace == "auto":
+        t_pace = None if t_step is None else max(t_release, t_step - PACE_BEFORE_STEP)
     fmid = f"PWL(0 {{vdd}} {t_release:.6e} {{vdd}} {t_release + 10e-12:.6e} 0)"
     lines = [f"* rotrak loop model from preset codes: N {ndiv}, band {band}, pump code {code}, "
              f"trim {trim} (written by benches/lib/model_deck.py)",
@@ -178,6 +192,7 @@ def preset_deck(params, osdi, div_so, ndiv, band, code, trim, f_ref, t_release, 
              "Vinj inj_en 0 {vdd}",
              f"Vnsel nsel 0 {'{vdd}' if ndiv == 24 else 0}",
              f"Vrstb rstb 0 PWL(0 0 {t_rstb:.6e} 0 {t_rstb + 10e-12:.6e} {{vdd}})",
+             pace_source(t_pace),
              analog_part(params, osdi),
              "* divider through d_cosim (model/rotrak_div.v)",
              "Adiv_in [rstb nsel out] [drstb dnsel dclk] div_adc",
@@ -248,7 +263,7 @@ def writes_sources(writes, t_setup=8e-9):
 
 
 def logic_deck(params, osdi, cosim_so, writes, f_ref, tstop, trim_target, t_release_rst=10e-9,
-               t_step=None, t_ref0=2e-9, vdd=0.7, save=None, tmax=5e-12):
+               t_step=None, t_ref0=2e-9, vdd=0.7, save=None, tmax=5e-12, t_pace="auto"):
     """The model loop with the real logic: reset pulse, then released at t_release_rst; the bus
     master writes CTRL at the times in `writes`; the RC replica (rc_cal) is a comparator of the
     trim code against trim_target (cal_q = 1 while rtrim < trim_target and cal_en = 1, so the
@@ -259,12 +274,15 @@ def logic_deck(params, osdi, cosim_so, writes, f_ref, tstop, trim_target, t_rele
                     + " ".join(f"v(r{i})" for i in range(5)))
     rst = (f"PWL(0 0 0.3n 0 0.32n {{vdd}} 0.6n {{vdd}} 0.62n 0 {t_release_rst:.6e} 0 "
            f"{t_release_rst + 20e-12:.6e} {{vdd}})")
+    if t_pace == "auto":
+        t_pace = None if t_step is None else t_step - PACE_BEFORE_STEP
     code = "+".join(f"{1 << i}*0.5*(1+tanh((v(r{i})-{{vdd/2}})/{{0.04*vdd}}))" for i in range(5))
     lines = [f"* rotrak loop model with the real logic (written by benches/lib/model_deck.py)",
              f".param vdd={vdd:.6f}",
              "Vdd vdd 0 {vdd}",
              ref_source(f_ref, t_ref0, t_step=t_step),
              f"Vrstn rstn 0 {rst}",
+             pace_source(t_pace),
              writes_sources(writes),
              f"Bcalq calq 0 V = {{vdd}}*0.5*(1+tanh((v(cal_en)-{{vdd/2}})/{{0.04*vdd}}))"
              f"*0.5*(1+tanh(({trim_target + 0.5}-({code}))/0.05))",

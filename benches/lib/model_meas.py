@@ -21,8 +21,8 @@ figures; none reads another bench's results. Used by benches/model.py and by ste
   ideal control voltage, free-running (sel = 0) in one transient that steps through segments of
   (control voltage, band): bands 0, 1, 2, 4, 8, 16 and 31 at the three forced levels give the
   base period, the five bits' increments and the bank's sublinearity at each level (model/osc.va:
-  T = T0 + D - g D^2 with D the sum of the bits' increments, each term a parabola in the control
-  voltage); band 21 halfway between the low and mid levels and band 13 halfway between the mid
+  T = T0 + D - g D^2 with D the sum of the bits' increments at each level, and log(1/T) the
+  parabola through the band's three levels); band 21 halfway between the low and mid levels and band 13 halfway between the mid
   and high levels are the check points of that interpolation (their error is printed). Each segment lasts SEG_NS; its first SETTLE_NS are left out.
 """
 from __future__ import annotations
@@ -40,6 +40,7 @@ SETTLE_NS = 0.5
 RING_TMAX = 2e-12          # max step of the ring's transient (the step trap's limit)
 FIT_BANDS = (0, 1, 2, 4, 8, 16, 31)
 RBIG = 1e9
+TMAX_MODEL = 2e-9          # osc.va's ceiling of the period (a floor of the frequency)
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 
@@ -370,11 +371,12 @@ def osc_fit(levels, seg, freqs):
 
 def osc_period(osc, band, v):
     """The period that osc.va's fit gives at a band and control voltage (s)."""
-    d = 0.0
-    for i in range(5):
-        if (band >> i) & 1:
-            d += _quad(v, osc["v"], osc["bits"][i])
-    return _quad(v, osc["v"], osc["base"]) + d - _quad(v, osc["v"], osc["g"]) * d * d
+    fl = []
+    for k in range(3):
+        d = sum(osc["bits"][i][k] for i in range(5) if (band >> i) & 1)
+        fl.append(1 / (osc["base"][k] + d - osc["g"][k] * d * d))
+    lf = _quad(v, osc["v"], np.log(fl))
+    return float(min(max(np.exp(-lf), 20e-12), TMAX_MODEL))
 
 
 def osc_kd(osc, band, v, dv=1e-3):

@@ -1,0 +1,388 @@
+"""model bench: the rotrak behavioural loop model with the real logic, at one corner.
+
+Run by signoff as the command bench `model` (signoff sim signoff/rotrak.toml model --corner tt
+--at ndiv=24), from the project's root, with $SIGNOFF_HEADER and $SIGNOFF_NETLIST. signoff runs it
+three times a corner: with SIGNOFF_NDIV = 16, with 24 (rows bandwidth, cold_start, step_settle,
+peaking, jitter) and without it (rows mode_change, uncovered_low, uncovered_high, which have no
+`at`; signoff judges them from that run only).
+
+1. The blocks at the corner (benches/lib/model_meas.py): the filter's range, forced levels and
+   transfer (at the trim code that benches/lib/rccal.py's run_calibration finds on the replica
+   rc_cal, when the netlist has it; else code 16), the pump's current at every code, and the
+   ring's free-running frequency at bands 0, 1, 2, 4, 8, 16, 31 at the three forced control
+   levels (one transient), checked against two more points (band 21 between the low and mid
+   levels, band 13 between mid and high). Without SIGNOFF_NDIV also band 31 at the low end and
+   band 0 at the high end of the filter's range: the lowest and highest band edges.
+2. The model (benches/lib/model_deck.py): model/osc.va, lpf.va, cpump.va, pfd.va (with the
+   lock-sense flags), selgate.va compiled by OpenVAF, and the logic (rtl/rotrak_ctrl.sv), the
+   divider and a bus master (model/rotrak_cosim.v) through d_cosim, built by vlnggen; the RC
+   replica is a comparator that leads the logic's trim to the code of step 1.
+3. With SIGNOFF_NDIV = N: one run: reset released at 10 ns, then CTRL = enable (+ mode) written;
+   the logic biases, trims, searches the band, measures Kd, sets the pump code and releases; after
+   its lock flag, a 20 ps reference phase step; 300 ns more. Prints
+     lock_time_us    reset release to the lock flag (the output must then be in lock by the
+                     specification's criterion and the flag stay set up to the step)
+     step_settle_ns  from the step until the phase error e_k (less its mean over the 10 cycles
+                     before the step) stays within 2 % of the step (0.4 ps)
+     bw_mhz, peaking_db  python-control on the model's own parameters after the logic's trim:
+                     L(s) = Icp / Tref |Kd| N F(s) with the logic's pump code (the model pump's
+                     mean current), Kd of the model ring's fit at the logic's band and the control
+                     voltage in lock, F the model filter at the logic's trim code
+     step_check_pct  that closed loop's step response against the model's transient one (the
+                     natural edge's phase, 20 ps + e_k less its mean before the step), largest
+                     difference over 300 ns in % of the step
+     jitter_ps       (N = 24) benches/lib/noise_budget.py's run() at the logic's codes, with the
+                     model's Kd and filter
+4. Without SIGNOFF_NDIV: one run at N = 16 then 24 (cold start in mode 0, CTRL = enable + mode 1
+   to calibrate mode 1, then CTRL = enable + use_stored + mode 0 and + mode 1: two mode changes
+   with stored codes), then two cold starts with references that no band covers. Prints
+     mode_change_ns          the slower, from the write's edge (the reference edge that closes the
+                             APB access) to the lock flag in the new mode
+     uncovered_low_flagged   reference 15 % below the lowest band edge, mode 0: 1 when the
+                             calibration ends with cal_fail and locked never rises
+     uncovered_high_flagged  reference 15 % above the highest band edge, mode 1: likewise
+Every run's reach of its stop time is checked; any failed simulation or figure that can't be
+measured exits 1. Writes model_N.png (lock transient and step) in $SIGNOFF_DIR.
+"""
+from __future__ import annotations
+
+import json
+import math
+import os
+import sys
+import time
+
+import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__))))
+from lib import lockmeas  # noqa: E402
+from lib import model_deck as md  # noqa: E402
+from lib import model_figs as mf  # noqa: E402
+from lib import model_meas as mm  # noqa: E402
+from lib import spice  # noqa: E402
+
+TREF = 4e-9
+STEP = 20e-12
+T_RST = 10e-9                 # reset release
+T_WRITE = 22e-9               # the first bus write (go toggles; the write's edge is 5 edges later)
+LOCK_BUDGET = 4.6e-6          # the step comes this long after the reset release at the latest
+AFTER_STEP = 320e-9
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def log_to(path):
+    f = open(path, "w")
+
+    def log(msg):
+        print(msg)
+        f.write(msg + "\n")
+        f.flush()
+    return log
+
+
+def trim_code(work, header, netlist, vdd, log):
+    """The filter's trim code: benches/lib/rccal.py's run_calibration on rc_cal when the netlist
+    has it, else 16."""
+    text = mm.netlist_text(netlist)
+    if mm.subckt_ports(text, "rc_cal") is None:
+        log(f"trim: no rc_cal in the netlist; code {md.TRIM_DEFAULT}")
+        return md.TRIM_DEFAULT
+    from lib import rccal
+    code = int(rccal.run_calibration(os.path.join(work, "rccal"), header, netlist, vdd))
+    log(f"trim: rc_cal calibration gives code {code}")
+    return code
+
+
+def edges_of(t, v, level):
+    i = np.nonzero((v[:-1] < level) & (v[1:] >= level))[0]
+    return t[i] + (level - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
+
+
+def code_at(data, prefix, n, tt, vdd):
+    t = data["time"]
+    return sum(int(np.interp(tt, t, data[f"v({prefix}{i})"]) > vdd / 2) << i for i in range(n))
+
+
+def write_edge(t_ref_edges, t_go):
+    """The reference edge at which the bus master's write takes effect: the 5th rising edge after
+    `go` changes (two synchroniser flops, the edge detect, setup, access: model/rotrak_cosim.v)."""
+    k = int(np.searchsorted(t_ref_edges, t_go + 1e-12))
+    if k + 4 >= len(t_ref_edges):
+        raise BenchError("no reference edges after the write")
+    return float(t_ref_edges[k + 4])
+
+
+def model_filter_tf(lpf):
+    """(num, den) of the model filter vctrl / i(iin) at its trim (g0 = 0): 1 / (s (...))."""
+    c0, c1, c2, r1, r2 = (lpf[x] for x in ("c0", "c1", "c2", "r1", "r2"))
+    den = [c0 * r1 * r2 * c1 * c2, c0 * c2 * (r1 + r2) + r2 * c1 * c2, c0 + c2, 0.0]
+    return [1.0], den
+
+
+def run_logic(work, name, params, osdi, so, writes, f_ref, tstop, trim, vdd, t_step=None):
+    text = md.logic_deck(params, osdi, so, writes, f_ref, tstop, trim, t_release_rst=T_RST,
+                         t_step=t_step, vdd=vdd)
+    t0 = time.time()
+    data, _ = md.run_deck(text, os.path.join(work, name), name)
+    spice.check_reached(data["time"], tstop, f"model run {name}")
+    return data, time.time() - t0
+
+
+def cold_and_step(work, params, info, osdi, so, ndiv, trim, vdd, corner, log):
+    mode = 1 if ndiv == 24 else 0
+    t_step = md.step_time(1 / TREF, 2e-9, T_RST + LOCK_BUDGET)
+    tstop = t_step + AFTER_STEP
+    data, wall = run_logic(work, f"cold{ndiv}", params, osdi, so, [(T_WRITE, 0x01 | (mode << 1))],
+                           1 / TREF, tstop, trim, vdd, t_step=t_step)
+    t = data["time"]
+    log(f"cold start and step run: {len(t)} time points, {wall:.0f} s")
+    h = vdd / 2
+    lk_up = edges_of(t, data["v(locked)"], h)
+    if len(lk_up) == 0:
+        raise BenchError(f"no lock flag within {LOCK_BUDGET * 1e6:.1f} us of the reset release")
+    t_lock = float(lk_up[0])
+    if t_lock > t_step - 200e-9:
+        raise BenchError(f"lock flag at {t_lock * 1e9:.0f} ns: too late for the step")
+    seg = (t >= t_lock) & (t <= t_step)
+    if np.any(data["v(locked)"][seg] < h):
+        raise BenchError("the lock flag falls before the step")
+    if np.any(data["v(calfail)"] > h):
+        raise BenchError("cal_fail set in the cold start")
+    band = code_at(data, "b", 5, t_lock, vdd)
+    icp = code_at(data, "c", 6, t_lock, vdd)
+    rtrim = code_at(data, "r", 5, t_lock, vdd)
+    t_rel = float(edges_of(t, data["v(inj_en)"], h)[0])
+    to = edges_of(t, data["v(out)"], h)
+    tr = edges_of(t, data["v(ref)"], h)
+    cyc = lockmeas.cycle_errors(to, tr, ndiv)
+    # in lock by the specification's criterion from the flag to the step
+    w = (cyc.t_begin >= t_lock) & (cyc.t_inj < t_step)
+    if not np.all((np.abs(cyc.e[w]) <= 10e-12) & (cyc.count[w] == ndiv)):
+        raise BenchError("the lock flag is set but the output is not in lock (e_k or edge count)")
+    lock_time = t_lock - T_RST
+    log(f"logic: band {band}, pump code {icp}, trim {rtrim}; release {t_rel * 1e9:.1f} ns, lock "
+        f"flag {t_lock * 1e9:.1f} ns ({(t_lock - t_rel) * 1e9:.1f} ns after release)")
+    # the step: e_k of the cycles after it
+    pre = np.nonzero(cyc.t_ref < t_step)[0][-10:]
+    e0 = float(np.mean(cyc.e[pre]))
+    post = (cyc.t_ref > t_step) & (cyc.t_ref <= t_step + 300e-9)
+    kfirst = int(np.nonzero(post)[0][0])
+    t_first = cyc.t_ref[kfirst]                     # the first delayed reference edge
+    tk = cyc.t_ref[post] - t_first
+    de = cyc.e[post] - e0
+    settle = mf.settle_time(cyc.t_inj[post] - t_step, de, 0.02 * STEP)
+    # the linear loop on the model's own parameters
+    vlock = float(np.mean(data["v(vctrl)"][(t > t_step - 100e-9) & (t < t_step)]))
+    kd = mm.osc_kd(params["osc"], band, vlock)
+    icp_a = mm.pump_current(params["cp"], icp)
+    lpf = dict(params["lpf"])
+    ks = 1 + lpf.get("rstep", 0.0) * (rtrim - lpf["code0"])
+    lpf["r1"] *= ks
+    lpf["r2"] *= ks
+    fnum, fden = model_filter_tf(lpf)
+    num, den = mf.loop_tf(icp_a, kd, ndiv, fnum, fden, TREF)
+    bw, peak = mf.bw_peaking(num, den)
+    y = mf.step_samples(num, den, tk)
+    phi_nat = STEP + de
+    check = float(100 * np.max(np.abs(phi_nat - STEP * y)) / STEP)
+    alpha = icp_a / TREF * abs(kd) * ndiv
+    log(f"loop: Kd {kd * 1e12:.1f} ps/V at {vlock:.4f} V, Icp {icp_a * 1e6:.2f} uA, alpha "
+        f"{alpha:.4e} A/V (design 2.0e-5)")
+    # output phase per cycle around the step (the function the closed-loop bench compares)
+    tc, ph = lockmeas.phase_per_cycle(to, tr, ndiv, t_step, TREF)
+    with open(os.path.join(os.environ["SIGNOFF_DIR"], f"step_{ndiv}.csv"), "w") as f:
+        f.write("# generated by benches/model.py: cycles after the 20 ps step: t_ns (reference "
+                "edge after the first delayed one), e_k - e_pre (ps), linear model natural-edge "
+                "phase - 20 ps (ps), output phase per cycle (ps)\n")
+        phm = np.interp(cyc.t_ref[post], tc, ph)
+        for a, b, c, d in zip(tk, de, STEP * y - STEP, phm):
+            f.write(f"{a * 1e9:.4f},{b * 1e12:.4f},{c * 1e12:.4f},{d * 1e12:.4f}\n")
+    plot(os.environ["SIGNOFF_DIR"], corner, ndiv, data, cyc, t_rel, t_lock, t_step, tk, de,
+         STEP * y - STEP)
+    figs = {"lock_time_us": lock_time * 1e6, "step_settle_ns": settle * 1e9, "bw_mhz": bw / 1e6,
+            "peaking_db": peak, "step_check_pct": check}
+    extra = {"band": band, "icp": icp, "rtrim": rtrim, "kd": kd, "fnum": fnum, "fden": fden,
+             "sim_s": wall, "release_to_lock_ns": (t_lock - t_rel) * 1e9}
+    return figs, extra
+
+
+def plot(folder, corner, ndiv, data, cyc, t_rel, t_lock, t_step, tk, de, lin):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    t = data["time"]
+    fig, ax = plt.subplots(3, 1, figsize=(6.4, 6.0), dpi=80)
+    ax[0].plot(t * 1e6, data["v(vctrl)"], lw=0.6)
+    ax[0].axvline(t_lock * 1e6, color="g", lw=0.8, label="lock flag")
+    ax[0].axvline(t_rel * 1e6, color="0.5", lw=0.8, ls="--", label="release")
+    ax[0].set_ylabel("vctrl (V)")
+    ax[0].set_xlabel("time (us)")
+    ax[0].legend(fontsize=7)
+    ax[0].set_title(f"rotrak loop model with the real logic, {corner}, N = {ndiv}: cold start",
+                    fontsize=9)
+    sel = cyc.t_ref > t_rel
+    ax[1].plot((cyc.t_ref[sel] - t_rel) * 1e9, cyc.e[sel] * 1e12, ".-", ms=2, lw=0.5)
+    ax[1].axhline(10, color="0.5", lw=0.6, ls="--")
+    ax[1].axhline(-10, color="0.5", lw=0.6, ls="--")
+    ax[1].set_ylim(-60, 60)
+    ax[1].set_xlim(0, (t_lock - t_rel) * 1e9 + 100)
+    ax[1].set_ylabel("e_k (ps)")
+    ax[1].set_xlabel("time after release (ns)")
+    ax[2].plot(tk * 1e9, de * 1e12, ".", ms=3, label="model: e_k less its value before")
+    ax[2].plot(tk * 1e9, lin * 1e12, "-", lw=0.8, label="linear loop: natural edge - step")
+    ax[2].axhline(0.4, color="0.5", lw=0.6, ls="--")
+    ax[2].axhline(-0.4, color="0.5", lw=0.6, ls="--")
+    ax[2].set_xlabel("time after the 20 ps reference step (ns)")
+    ax[2].set_ylabel("phase error (ps)")
+    ax[2].legend(fontsize=7)
+    for a in ax:
+        a.grid(alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(os.path.join(folder, f"model_{ndiv}.png"))
+    plt.close(fig)
+
+
+def lock_after(t, locked, t0, h):
+    up = edges_of(t, locked, h)
+    up = up[up > t0]
+    return float(up[0]) if len(up) else None
+
+
+def mode_changes(work, params, osdi, so, trim, vdd, log):
+    """Cold start in mode 0, calibrate mode 1, then the two mode changes with stored codes."""
+    w1 = T_WRITE
+    w2 = w1 + 3.9e-6
+    w3 = w2 + 3.9e-6
+    w4 = w3 + 1.0e-6
+    tstop = w4 + 1.0e-6
+    writes = [(w1, 0x01), (w2, 0x03), (w3, 0x05), (w4, 0x07)]
+    data, wall = run_logic(work, "modes", params, osdi, so, writes, 1 / TREF, tstop, trim, vdd)
+    t = data["time"]
+    h = vdd / 2
+    tr = edges_of(t, data["v(ref)"], h)
+    edges = [write_edge(tr, w) for w, _ in writes]
+    res = []
+    for i, (name, ndiv_new) in enumerate((("cold start, N = 16", 16), ("calibrate N = 24", 24),
+                                          ("N = 24 to 16, stored codes", 16),
+                                          ("N = 16 to 24, stored codes", 24))):
+        tl = lock_after(t, data["v(locked)"], edges[i] + 8e-9, h)
+        nxt = edges[i + 1] if i + 1 < len(edges) else tstop
+        if tl is None or tl > nxt:
+            raise BenchError(f"{name}: no lock flag before the next write")
+        nsel = np.interp(tl, t, data["v(nsel)"]) > h
+        if nsel != (ndiv_new == 24):
+            raise BenchError(f"{name}: nsel is not that of N = {ndiv_new} at the lock flag")
+        band = code_at(data, "b", 5, tl, vdd)
+        icp = code_at(data, "c", 6, tl, vdd)
+        log(f"{name}: write edge {edges[i] * 1e9:.1f} ns, lock flag {tl * 1e9:.1f} ns "
+            f"({(tl - edges[i]) * 1e9:.1f} ns), band {band}, pump code {icp}")
+        res.append(tl - edges[i])
+    log(f"mode change run: {len(t)} time points, {wall:.0f} s")
+    return max(res[2], res[3]), wall
+
+
+def uncovered(work, params, osdi, so, trim, vdd, f_ref, mode, name, log):
+    """Cold start with a reference that no band covers: 1 when cal_fail rises and locked never."""
+    tref = 1 / f_ref
+    tstop = T_WRITE + 840 * tref
+    data, wall = run_logic(work, name, params, osdi, so, [(T_WRITE, 0x01 | (mode << 1))], f_ref,
+                           tstop, trim, vdd)
+    t = data["time"]
+    h = vdd / 2
+    failed = bool(np.any(data["v(calfail)"] > h))
+    locked = bool(np.any(data["v(locked)"] > h))
+    band = code_at(data, "b", 5, t[-1], vdd)
+    tf = edges_of(t, data["v(calfail)"], h)
+    log(f"{name}: reference {f_ref / 1e6:.2f} MHz, mode {mode}: cal_fail "
+        f"{'set at ' + format(tf[0] * 1e9, '.0f') + ' ns' if failed else 'never set'}, "
+        f"lock flag {'set' if locked else 'never set'}, band at the end {band}; {len(t)} points, "
+        f"{wall:.0f} s")
+    if not failed:
+        # the sequence must have ended: the calibration takes 808 reference cycles
+        return 0, wall
+    return int(failed and not locked), wall
+
+
+def main():
+    spice.env_corner()
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    work = os.environ["SIGNOFF_DIR"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    corner = os.environ["SIGNOFF_CORNER"]
+    nd = os.environ.get("SIGNOFF_NDIV")
+    ndiv = int(round(float(nd))) if nd else None
+    if ndiv not in (None, 16, 24):
+        raise BenchError(f"SIGNOFF_NDIV must be 16 or 24, not {nd}")
+    log = log_to(os.path.join(work, "model_bench.txt"))
+    t_all = time.time()
+    log(f"model bench, corner {corner}, {'N = ' + str(ndiv) if ndiv else 'no ndiv: mode change and uncovered references'}")
+    trim = trim_code(work, header, netlist, vdd, log)
+    t0 = time.time()
+    params, info = mm.measure_blocks(os.path.join(work, "blocks"), header, netlist, vdd, trim,
+                                     edges=ndiv is None, log=log)
+    t_blocks = time.time() - t0
+    log(f"block measurements: {t_blocks:.0f} s")
+    with open(os.path.join(work, "model_params.json"), "w") as f:
+        json.dump(params, f, indent=1, default=float)
+    osdi = md.compile_va(work)
+    so = md.compile_cosim(work)
+    figs = {}
+    chk = max(abs(c[4]) for c in info["ring_check"])
+    figs["ring_fit_err_pct"] = chk
+    figs["pump_fit_err_pct"] = info["pump"]["fit_err_pct"]
+    figs["trim_code"] = trim
+    if ndiv:
+        f, extra = cold_and_step(work, params, info, osdi, so, ndiv, trim, vdd, corner, log)
+        figs.update(f)
+        figs["band"] = extra["band"]
+        figs["pump_code"] = extra["icp"]
+        figs["release_to_lock_ns"] = extra["release_to_lock_ns"]
+        if ndiv == 24 and corner == "tt":
+            jit = jitter(work, header, netlist, vdd, extra, log)
+            if jit is not None:
+                figs["jitter_ps"] = jit
+    else:
+        mc, _ = mode_changes(work, params, osdi, so, trim, vdd, log)
+        figs["mode_change_ns"] = mc * 1e9
+        flo = 0.85 * info["band_low_hz"] / 16
+        fhi = 1.15 * info["band_high_hz"] / 24
+        log(f"band edges at this corner: lowest {info['band_low_hz'] / 1e9:.4f} GHz (band 31 at "
+            f"{info['filter']['vmin']:.4f} V), highest {info['band_high_hz'] / 1e9:.4f} GHz (band 0 "
+            f"at {info['filter']['vmax']:.4f} V)")
+        figs["uncovered_low_flagged"], _ = uncovered(work, params, osdi, so, trim, vdd, flo, 0,
+                                                     "uncovered_low", log)
+        figs["uncovered_high_flagged"], _ = uncovered(work, params, osdi, so, trim, vdd, fhi, 1,
+                                                      "uncovered_high", log)
+    figs["bench_minutes"] = (time.time() - t_all) / 60
+    for k, v in figs.items():
+        print(f"{k} = {v:.6g}")
+    return 0
+
+
+def jitter(work, header, netlist, vdd, extra, log):
+    """benches/lib/noise_budget.py's run() at the logic's codes, the model's Kd and filter."""
+    try:
+        from lib import noise_budget
+    except ImportError:
+        log("jitter: benches/lib/noise_budget.py is not in this tree (the noise budget's branch "
+            "is not merged): jitter_ps not measured")
+        return None
+    res = noise_budget.run(os.path.join(work, "noise"), header, netlist, vdd, 24, extra["band"],
+                           extra["icp"], extra["rtrim"], extra["kd"],
+                           filter_tf=(extra["fnum"], extra["fden"]), log=log,
+                           corner=os.environ["SIGNOFF_CORNER"])
+    log(f"noise budget: {res['jitter_ps']:.4f} ps rms; shares {res.get('share_pct')}")
+    return float(res["jitter_ps"])
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, spice.SimError, md.ModelError, mm.MeasError, lockmeas.LockMeasError,
+            mf.FigError) as e:
+        print(f"model bench failed: {e}", file=sys.stderr)
+        sys.exit(1)
