@@ -1,0 +1,226 @@
+# rotrak logic: register map, sequencer and start-up timing
+
+The logic (`rtl/`, top `rotrak_ctrl`) runs on the reference clock `clk_ref` (250 MHz, 4 ns a cycle)
+with an asynchronous active-low reset `rst_n`. Its ports are those of the interfaces fixed for
+this session ("Logic top"). Every figure on this page is a count of reference cycles set by a
+parameter of the RTL (named in brackets); the times in ns assume the 250 MHz reference. Figures
+measured by the logic bench say so and name the run.
+
+## Bus
+
+APB-style, zero wait states: `pready` is always 1. A write takes effect at the rising edge of
+`clk_ref` where `psel & penable & pwrite` is 1; `prdata` is combinational from `paddr` while `psel`
+is 1 (0 while `psel` is 0). Reads have no side effects. Data are 8 bits, addresses 4 bits.
+
+## Register map
+
+| addr | name | bits | field | reset | access | meaning |
+|---|---|---|---|---|---|---|
+| 0x0 | CTRL | 0 | `enable` | 0 | RW | 1 runs the sequencer; 0 stops it: state IDLE 1 cycle after the write, every analog control off after 2, `locked` 0 after 3; stored codes are kept |
+| | | 1 | `mode` | 0 | RW | requested mode: 0 is N = 16 (4.0 GHz, `nsel` = 0), 1 is N = 24 (6.0 GHz, `nsel` = 1) |
+| | | 2 | `use_stored` | 0 | RW | 1: a mode change (or an enable) whose mode has valid stored codes skips trim, band search and Kd, and presets the stored codes |
+| | | 3 | `override` | 0 | RW | manual code override: 1 makes BAND0..ICP1 and RTRIM writable; a sequence then skips trim, search and Kd and uses the codes as written; in RUN a write to the active mode's codes reaches `band`/`icp` 2 cycles after the write |
+| | | 4 | `no_recal` | 0 | RW | after a loss of lock: 0 recalibrates (trim, search, Kd) if the loop has not relocked within 512 cycles; 1 only waits for relock, without end (reset 0, so a plain CTRL = `enable` write keeps the recalibration) |
+| | | 6:5 | - | 0 | R | reserved, read 0, written bits ignored |
+| | | 7 | `start` | 0 | W | write 1: start a calibration (trim, band search, Kd, pump code) of the requested mode; reads 0 |
+| 0x1 | STATUS | 0 | `locked` | 0 | R | lock flag (also the `locked` port) |
+| | | 1 | `lol` | 0 | R/W1C | loss of lock, sticky: set when `locked` falls because of bad cycles; a write of 1 clears it |
+| | | 2 | `cal_done` | 0 | R | the sequence has passed calibration: set on entering PRESET (codes ready, from calibration, stored codes or override) or FAIL; cleared when a new sequence starts |
+| | | 3 | `cal_fail` | 0 | R | last calibration failed (also the `cal_fail` port): the target is outside the chosen band's forced reach (c_lo <= 80 <= c_hi and c_hi > c_lo do not hold); cleared when a new sequence starts |
+| | | 4 | `bus_err` | 0 | R/W1C | sticky: a bus write was refused (see "Bad input"); a write of 1 clears it |
+| | | 5 | `active_mode` | 0 | R | mode that `nsel` and the codes in use belong to |
+| | | 6 | `trim_end` | 0 | R | the last trim ended at code 0 or 31 (the replica may be outside the trim range); information only |
+| | | 7 | `busy` | 0 | R | 1 in BIAS, TRIM, BAND, KDLO, KDHI, CALC, PRESET |
+| 0x2 | SEQ | 3:0 | `state` | 0 | R | sequencer state (table below) |
+| | | 4 | `valid0` | 0 | R | stored codes of mode 0 come from a successful calibration (cleared by a manual write of BAND0 or ICP0) |
+| | | 5 | `valid1` | 0 | R | same for mode 1 |
+| | | 7:6 | - | 0 | R | read 0 |
+| 0x3 | RTRIM | 4:0 | `rtrim` | 0x10 | R, W if `override` | stored filter time-constant trim (shared by both modes: the RC does not depend on N); written by each trim |
+| 0x4 | BAND0 | 4:0 | `band0` | 0x10 | R, W if `override` | stored band code of mode 0 (0 fastest, 31 slowest); a manual write clears `valid0` |
+| 0x5 | ICP0 | 5:0 | `icp0` | 0x14 | R, W if `override` | stored pump code of mode 0 (1..63, Icp = code x 0.5 uA); a manual write clears `valid0` |
+| 0x6 | BAND1 | 4:0 | `band1` | 0x10 | R, W if `override` | stored band code of mode 1; a manual write clears `valid1` |
+| 0x7 | ICP1 | 5:0 | `icp1` | 0x14 | R, W if `override` | stored pump code of mode 1; a manual write clears `valid1` |
+| 0x8 | KDLO | 7:0 | `c_lo` | 0 | R | div count over 80 cycles with `flo` = 1, last calibration (255 if it was 255 or more) |
+| 0x9 | KDHI | 7:0 | `c_hi` | 0 | R | same with `fhi` = 1 |
+| 0xA-0xF | - | - | - | - | - | unmapped: read 0; a write is refused |
+
+Unused bits of a register read 0. Stored codes and their valid bits are reset by `rst_n` only.
+
+## Driver recipes
+
+| to | bus writes (after reset release) | then |
+|---|---|---|
+| cold start in mode M | CTRL = 0x01 (M = 0) or 0x03 (M = 1); 0x81 / 0x83 (with `start`) does the same | bias, trim, search, Kd, pump code, release; STATUS.locked (and the `locked` port) rises; or STATUS.cal_fail with state FAIL |
+| calibrate the other mode too | CTRL = `enable` with the other `mode`, `use_stored` = 0 | search for it (trim kept), lock; both valid bits set |
+| mode change with stored codes | CTRL = `enable` + `use_stored` + new `mode` (0x05 to N = 16, 0x07 to N = 24) | PRESET 6 cycles, release, lock; a search only if that mode's codes are not valid |
+| recalibrate | CTRL = current value + `start` (e.g. 0x87) | trim, search, Kd of the requested mode, release, lock |
+| manual codes | CTRL = 0x08 (`override`), then RTRIM, BANDx, ICPx, then CTRL = 0x09 / 0x0B | bias, PRESET with the written codes, release, lock; later writes of the active mode's codes reach `band`/`icp` 2 cycles after the write |
+| clear sticky bits | STATUS = 0x12 (lol and bus_err), or 0x02 / 0x10 | |
+| stop | CTRL = 0x00 | IDLE at once, every control off, codes kept |
+
+## Sequencer states (SEQ.state)
+
+| code | state | outputs (others 0) | leaves |
+|---|---|---|---|
+| 0 | IDLE | none: `bias_en`, `cal_en`, `inj_en`, forces and `div_rstb` all 0 | `enable` = 1 |
+| 1 | BIAS | `bias_en`, `fmid` | after 16 cycles [BIAS_CYC]: TRIM, or PRESET when the codes are not calibrated (override, or use_stored with valid codes and no start) |
+| 2 | TRIM | `bias_en`, `fmid`, `cal_en`; `rtrim` = SAR trial | after 4 + 5 x 7 cycles [TRIM_WARM, TRIM_BIT]: BAND |
+| 3 | BAND | `bias_en`, `fmid`, `div_rstb`; `band` = trial | after 5 counts: KDLO |
+| 4 | KDLO | `bias_en`, `flo`, `div_rstb`; `band` = search result | after one count: KDHI |
+| 5 | KDHI | `bias_en`, `fhi`, `div_rstb` | after one count: CALC, or FAIL |
+| 6 | CALC | `bias_en`, `fmid`, `div_rstb` | pump code computed and stored: PRESET |
+| 7 | PRESET | `bias_en`, `fmid`; `band`, `icp` = codes of the active mode; `div_rstb` = 0 (divider restarts in phase at release) | after 6 cycles [PRESET_CYC]: RUN |
+| 8 | RUN | `bias_en`, `inj_en`, `div_rstb`; lock detector on | start, mode change, auto recalibration, disable |
+| 9 | FAIL | `bias_en`, `fmid`, `div_rstb`; `cal_fail` = 1; `band` = search result | start, mode change, disable |
+
+`nsel` is the active mode in every state. `rtrim` is the stored trim except in TRIM; `band` and
+`icp` are the active mode's stored codes except where the table says otherwise (so after reset
+they are 16, 20 and 16 with every control 0). All outputs are registered (one cycle after the
+state that sets them), so no output glitches. `locked` falls 3 cycles after a write that leaves
+RUN (start or mode change): the sequencer leaves RUN 1 cycle after the write, `inj_en` falls the
+next, and the detector clears the flag on the next.
+
+What starts a sequence (checked in IDLE, RUN and FAIL; `enable` = 0 wins everywhere):
+- IDLE and `enable` = 1: BIAS with the requested mode; a cold start is reset release, then one
+  write CTRL = `enable` (+ `mode`), or CTRL = `enable | start` (+ `mode`).
+- RUN or FAIL and `start`: TRIM (the bias is already on), or PRESET with `override`.
+- RUN or FAIL and `mode` differs from the active mode: the active mode follows; PRESET at once
+  when `override`, or `use_stored` and the new mode's codes are valid; else BAND (a search for the
+  new mode; the trim is kept). A mode written while the sequencer is busy is acted on when it
+  reaches RUN or FAIL.
+- RUN, `no_recal` = 0, and no relock within 512 cycles [RELOCK_CYC] of a loss of lock: TRIM.
+  This fires once for each loss; if it does not lock after it, the logic waits in RUN.
+
+## Calibration steps
+
+- Trim: 5-bit SAR on `rtrim`, MSB first. Each bit sets the trial code, then waits 7 cycles: 2 for
+  the replica (interfaces: "at least 2 reference cycles after a change of rtrim"), 2 for the
+  synchroniser on `cal_q`, 1 for the registered output, 2 spare. `cal_q` = 1 (time constant too
+  short) keeps the bit. The result is the largest code whose replica is still short of its
+  target (within one LSB of it); it is stored at the end of TRIM.
+- Band search: `inj_en` = 0, `fmid` = 1, binary over 5 steps (trial = result | bit, MSB first);
+  a step keeps its bit when its count is at least 81. The result is the slowest band that is not
+  slower than the target (interfaces: "Sequence"). A reference above every band ends at band 0,
+  one below every band at band 31; both then fail the Kd check below.
+- Counting: `div` clocks a 10-bit gray counter in its own domain, enabled through a two-flop
+  synchroniser clocked by `div` from a registered enable in the reference domain; its gray value
+  reaches the reference domain through two flops. A count is: settle (8 cycles after a forcing
+  or divider change [SETTLE_FORCE], 4 after a band change [SETTLE_BAND]), snapshot the stopped
+  counter, enable for exactly 80 cycles, then 13 cycles [DRAIN] for the enable to fall through the
+  `div`-side synchroniser and the value to cross back, then difference with the snapshot.
+  The two-edge delay of the `div`-side synchroniser is the same at start and stop, so the count is
+  the number of `div` rising edges in the 80-cycle window; the drain is long enough for `div`
+  down to about 50 MHz (ring 1.2 GHz at N = 24). `clk_ref` never samples `div`.
+- Kd: counts c_lo with `flo` = 1 and c_hi with `fhi` = 1 at the chosen band. Calibration fails
+  (FAIL, `cal_fail` = 1, `locked` never set) unless c_lo <= 80 <= c_hi and c_hi > c_lo.
+- Pump code: icp = (c_lo c_hi + 5 (c_hi - c_lo)) / (10 (c_hi - c_lo)), integer division (a
+  sequential shift-add multiply and a 6-step restoring division), clamped to 1..63 (interfaces:
+  "Sequence"). Band and pump code are then stored for the mode and its valid bit set.
+  Each count is within one of the true edge count (the window's phase against `div`), and the
+  code divides by c_hi - c_lo (about 24 with S near 1.5 /V), so the code moves by up to about
+  8 % between two calibrations of the same ring: the same stand-in gave 26 in the Icarus run and
+  27 or 28 in a Verilator run of the bench (benches/logic/README.md). The window is fixed at 80
+  cycles by the interfaces; a longer one would shrink this.
+- Preset and release: 6 cycles with `fmid` = 1, `inj_en` = 0 and the divider held in reset, then
+  `fmid` = 0, `inj_en` = 1 and `div_rstb` = 1 together at one reference edge, so the divider's
+  first `last` comes about one reference period after the release.
+
+## Lock detector
+
+- `ld_up` and `ld_dn` each pass a two-flop synchroniser; a cycle is good when both are 0.
+- In RUN the first 4 cycles after release are ignored [BLANK_CYC] (stale flags in the
+  synchronisers); then 32 consecutive good cycles [LOCK_RUN] set `locked`.
+  Why 32: 128 ns in tolerance is about 8 time constants of the 10 MHz loop (16 ns), so a loop
+  still acquiring cannot pass through the +-10 ps window that long by chance; and the logic's part
+  of a mode change (46 cycles, 184 ns: "Start-up timing") leaves about 416 ns of the 600 ns limit
+  for the loop's acquisition. 64 would take 256 ns of it (312 ns in all).
+- In lock, a leaky count adds 4 for each bad cycle and takes 1 for each good one (not below 0);
+  at 16 [LOSS_LEVEL] `locked` falls and STATUS.lol is set. So 4 bad cycles in a row, or a bad share
+  above one in five for long, is a loss; a lone bad cycle is not. A reference phase step should
+  give one bad cycle only: the injected edge follows the reference at once, so only the cycle of
+  the step compares a moved reference edge with the ring's own edge (reasoning, not simulated).
+- After a loss the loop keeps running with its codes and the detector counts good cycles again:
+  32 in a row relock (`locked` rises again, lol stays set until cleared). With `no_recal` = 0 and
+  no relock in 512 cycles the sequencer recalibrates once.
+- The detector sees only what `lock_sense` flags; it relies on the flags being refreshed in each
+  injection (interfaces: "ld_up, ld_dn"). A loop in which no injection takes place and whose
+  flags stay at 0 would be seen as locked.
+
+## Bad input and the logic's answer
+
+| input | answer |
+|---|---|
+| write to 0xA-0xF | refused (nothing changes), STATUS.bus_err set |
+| write to SEQ, KDLO, KDHI (read-only) | refused, bus_err set |
+| write to RTRIM, BANDx, ICPx with `override` = 0 | refused, bus_err set |
+| write to RTRIM, BANDx, ICPx while busy | refused, bus_err set (a calibration owns the codes) |
+| out-of-range code: RTRIM or BANDx > 31, ICPx = 0 or > 63 | refused (the register keeps its value), bus_err set |
+| CTRL write with `start` = 1 while busy | the whole write is refused (no field changes; the calibration goes on), bus_err set |
+| CTRL write with `start` = 1 and `enable` = 0 | written as given (the sequencer stops); start has no effect; bus_err set |
+| reserved bits written 1 | ignored |
+| `mode` written while busy | accepted; acted on when the sequencer reaches RUN or FAIL |
+| `enable` = 0 during a calibration | stop at once (IDLE, all controls off); stored codes and valid bits unchanged (codes are stored only at the end of their step) |
+| `rst_n` = 0 at any time (during calibration too) | asynchronous: every register, stored code and valid bit to its reset value, every control output to 0, `band`/`icp`/`rtrim` to 16/20/16 (`pready` 1); a new cold start is needed |
+| STATUS write | only lol and bus_err (write 1 to clear); other bits ignored, no error |
+| access phase held longer than one cycle (`psel & penable` for 2 cycles; not APB) | each such cycle with `pwrite` is a write (`pready` is always 1) |
+
+## Start-up timing
+
+Cold start: reset release, then the bus writes CTRL (`enable`, and `mode`; `start` may be set in
+the same write). Cycles of the reference (4 ns at 250 MHz), counted from the write's edge (the
+rising edge that closes the APB access phase); exact counts of the RTL unless marked:
+
+| step | cycles | ns at 250 MHz | note |
+|---|---|---|---|
+| bus write before its edge (setup + access) | 2 | 8 | the driver's; more if it waits after reset |
+| IDLE to BIAS | 1 | 4 | |
+| BIAS | 16 | 64 | bias starts in 3.8 ns at ss (docs/failures, "bias: start-up slowed by the output hold capacitors"); `fmid` settles the filter meanwhile |
+| TRIM | 39 | 156 | 4 warm-up + 5 bits x 7 |
+| BAND | 489 | 1956 | (8 + 80 + 13) + 4 x (4 + 80 + 13) |
+| KDLO, KDHI | 202 | 808 | 2 x (8 + 80 + 13) |
+| CALC | 16 | 64 | 7 multiply steps, numerator, clamp test, 6 division steps, store (9 when clamped) |
+| PRESET | 6 | 24 | filter settles to mid in 10.2 ns at tt (docs/failures, "lpf: forcing only the integrating node settles slowly and leaks") |
+| release (`inj_en`, `div_rstb` rise; `fmid` falls) | 1 | 4 | registered outputs: 770 cycles after the write's edge |
+| lock flag: synchroniser, blank, good run | 2 + 4 + 32 | 152 | at least 38 cycles after release, plus the loop's own acquisition |
+| logic total, write edge to lock flag | 808 + acquisition | 3232 + acquisition | |
+| left within 5 us (1250 cycles) for the bus write and the loop's acquisition | 442 | 1768 | |
+
+The logic bench (`signoff sim signoff/rotrak.toml logic --corner tt --out build/logic`,
+2026-12-19; stand-in of the core, benches/logic/README.md) measured the release 770 cycles after
+the write in both modes, and the lock flag 52 (N = 16) and 49 (N = 24) cycles after release, i.e.
+3.303 us and 3.291 us after reset release. The stand-in's acquisition (11 to 14 cycles) is not the
+core's: the model's cold_start row measures the real figure.
+
+Mode change with stored codes, from the write's edge: 1 (to PRESET) + 6 (PRESET) + 1 (registered
+release) = 8 cycles to release (32 ns), then at least 38 to the lock flag: 46 cycles (184 ns) plus
+the loop's acquisition, against the 600 ns limit. The bench measured 232 ns (N = 16 to 24) and
+244 ns (N = 24 to 16) with the stand-in.
+
+## Notes for simulation and integration
+
+- The `div` counter's flops are clocked by `div` and reset asynchronously by `rst_n`. In an event
+  simulator (Icarus, d_cosim) `rst_n` must fall after t = 0: a reset that is low from t = 0 gives
+  no edge, and with the ring off there is no `div` edge either, so those flops stay X and every
+  count with them (docs/failures/logic-divcnt-reset-edge.md). Verilator (two-state) does not
+  show this, but pulse the reset anyway.
+- `prdata` is combinational from `paddr` and `psel`; all other outputs are flops.
+- The RTL has no simulation-only constructs (no delays, no initial blocks); each file carries
+  `timescale 1ns / 1ps` for d_cosim with Icarus.
+- The band search and Kd counts are exact (every `div` rising edge in the 80-cycle window) while
+  `div` runs at 50 MHz or more during the drain; with a slower `div` (a trial band far below the
+  target) a count can come out a few edges short and the next one as many long. Such counts lie
+  far below 80; near the target count `div` runs at about the reference frequency, so no decision
+  that matters changes.
+
+## Clock domains and crossings (for timing)
+
+- `clk_ref`: the reference, 4 ns (250 MHz); every flop but four registers of `u_cnt`.
+- `div`: clocks `u_cnt.en_d1`, `u_cnt.en_d2`, `u_cnt.bin[9:0]` and `u_cnt.gray[9:0]` only
+  (rotrak_divcnt); up to about 1 GHz (ring at the top of its range / 16): time that domain at
+  a 1 ns period.
+- Crossings, each into a two-flop synchroniser (`rotrak_sync` or `en_d1`/`en_d2`):
+  `u_seq.cnt_en` (clk_ref) to `u_cnt.en_d1` (div), one bit; `u_cnt.gray[9:0]` (div) to
+  `u_cnt.u_sync.s1` (clk_ref), gray code: constrain its skew (max delay of one `div` period,
+  datapath only) rather than cutting it, so that one edge changes one captured bit;
+  `ld_up`, `ld_dn`, `cal_q` (inputs) to `u_lock.u_up`, `u_lock.u_dn`, `u_seq.u_calq`.
+- `rst_n` is an asynchronous reset of every flop (both domains).
