@@ -58,3 +58,14 @@ def test_settle_time():
     assert mf.settle_time(t, np.zeros(10), 0.4) == 0.0
     with pytest.raises(mf.FigError):
         mf.settle_time(t, np.ones(10), 0.4)
+
+
+def test_error_response_first_order():
+    """L = a / s: S = s / (s + a), h_S(t) = exp(-a t); e(t) = -(exp(-a t) - exp(-a (t - T)))."""
+    a, tref = 2 * np.pi * 5e6, 4e-9
+    num, den = mf.loop_tf(1.0, 1.0, 1, [a * tref], [1, 0], tref)    # L = a / s
+    t = np.array([0.0, 4e-9, 8e-9, 40e-9])
+    e = mf.error_response(num, den, t, tref)
+    want = -(np.exp(-a * t) - np.where(t >= tref, np.exp(-a * (t - tref)), 0.0))
+    assert np.allclose(e, want, atol=2e-4)
+    assert e[0] == pytest.approx(-1.0, abs=1e-6)

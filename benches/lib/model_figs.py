@@ -63,6 +63,23 @@ def step_samples(num, den, t):
     return np.interp(t, grid, y)
 
 
+def error_response(num, den, t, tref=4e-9):
+    """Per-cycle phase error e(t) of the loop after a unit reference phase step, as the injected
+    ring sees it: the injected edge follows the reference at once, so the reference's phase
+    reaches the loop as its increment over one cycle, a pulse of one reference period, and the
+    error is that pulse through S = 1 - T = 1 / (1 + L):
+        e(t) = -(h_S(t) - h_S(t - tref)),  h_S the unit-step response of S (0 before 0).
+    t: times from the step (>= 0); returns e at t (the first cycle, t = 0, gives -1)."""
+    num, den = np.atleast_1d(num), np.atleast_1d(den)
+    n = max(len(num), len(den))
+    sn = np.polysub(np.pad(den, (n - len(den), 0)), np.pad(num, (n - len(num), 0)))
+    t = np.asarray(t, float)
+    hs = step_samples(sn, den, np.concatenate((t, np.maximum(t - tref, 0.0))))
+    h1, h0 = hs[:t.size], hs[t.size:]
+    h0 = np.where(t - tref < 0, 0.0, h0)
+    return -(h1 - h0)
+
+
 def settle_time(t, dev, tol):
     """The time of the last sample outside +-tol (the deviation stays within tol after it); 0 when
     none is outside. t: sample times after the step (sorted), dev: the deviation. Raises FigError
