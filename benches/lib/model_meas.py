@@ -144,8 +144,26 @@ def filter_meas(work, header, netlist, vdd, trim):
         raise MeasError("vctrl not monotonic in the tied iin voltage near mid control")
     vset = float(np.interp(vmid, vc[band], vin[band]))
     # 3. AC at mid control
-    deck = os.path.join(work, "lpf_ac.sp")
-    dat = os.path.join(work, "lpf_ac.dat")
+    v_ac, fr, h, pl, k, resid = _lpf_ac(work, header, netlist, base, ports, vset, "lpf_ac")
+    p0, pa, pb = poles_mod.split_poles(pl)
+    lpf = rc_from_poles(k, pa, pb)
+    rstep = 0.0
+    if has_trim:
+        # the trim's law, for a logic trim other than this code: the pair's magnitude at a code
+        # 4 away (both resistors scale together, |p| ~ 1 / R)
+        c2 = trim + 4 if trim <= 27 else trim - 4
+        base2 = base.replace(trimsrc, _bits(c2, 5, "r"))
+        _, _, _, pl2, _, _ = _lpf_ac(work, header, netlist, base2, ports, vset, "lpf_ac2")
+        ratio = abs(poles_mod.split_poles(pl)[1]) / abs(poles_mod.split_poles(pl2)[1])
+        rstep = (ratio - 1) / (c2 - trim)
+    lpf.update(code0=trim, rstep=rstep, vmid=vmid, vlo=levels["flo"], vhi=levels["fhi"])
+    return {"vmin": vmin, "vmax": vmax, "levels": levels, "v_ac": v_ac, "poles": (p0, pa, pb),
+            "k": k, "resid": resid, "lpf": lpf, "has_trim": has_trim, "f": fr, "h": h}
+
+
+def _lpf_ac(work, header, netlist, base, ports, vset, tag):
+    deck = os.path.join(work, tag + ".sp")
+    dat = os.path.join(work, tag + ".dat")
     with open(deck, "w") as f:
         f.write(_head("lpf small-signal transfer", header, netlist) + base + _lpf_inst(ports)
                 + f"Rbig iin nset {RBIG:.3e}\nVset nset 0 {vset:.6f}\nIac 0 iin dc 0 ac 1\n"
@@ -164,11 +182,7 @@ def filter_meas(work, header, netlist, vdd, trim):
     pl, k, resid = poles_mod.fit_three_poles(fr, h)
     if resid > 0.25:
         raise MeasError(f"lpf three-pole fit residual {resid:.3f}")
-    p0, pa, pb = poles_mod.split_poles(pl)
-    lpf = rc_from_poles(k, pa, pb)
-    lpf.update(code0=trim, rstep=0.0, vmid=vmid, vlo=levels["flo"], vhi=levels["fhi"])
-    return {"vmin": vmin, "vmax": vmax, "levels": levels, "v_ac": v_ac, "poles": (p0, pa, pb),
-            "k": k, "resid": resid, "lpf": lpf, "has_trim": has_trim, "f": fr, "h": h}
+    return v_ac, fr, h, pl, k, resid
 
 
 def rc_from_poles(k, pa, pb, c2=50e-15):
@@ -361,11 +375,22 @@ def osc_fit(levels, seg, freqs):
     per = {s: 1 / f for s, f in zip(seg, freqs)}
     base, bits, g = [], [[] for _ in range(5)], []
     for v in levels:
-        base.append(per[(v, 0)])
+        t0 = per[(v, 0)]
+        m = [per[(v, 1 << i)] - t0 for i in range(5)]
+        m31 = per[(v, 31)] - t0
+        # d_i - g d_i^2 = m_i (each single bit) and D - g D^2 = m31, D = sum d_i: fixed point
+        d, gg = list(m), 0.0
+        for _ in range(60):
+            big = sum(d)
+            gg = (big - m31) / big ** 2
+            if abs(gg) < 1e-30:
+                d = list(m)
+            else:
+                d = [(1 - np.sqrt(1 - 4 * gg * mi)) / (2 * gg) for mi in m]
+        base.append(t0)
         for i in range(5):
-            bits[i].append(per[(v, 1 << i)] - per[(v, 0)])
-        d31 = sum(bits[i][-1] for i in range(5))
-        g.append((per[(v, 0)] + d31 - per[(v, 31)]) / d31 ** 2)
+            bits[i].append(float(d[i]))
+        g.append(float(gg))
     return {"v": list(levels), "base": base, "bits": bits, "g": g}
 
 
@@ -400,7 +425,7 @@ def measure_blocks(work, header, netlist, vdd, trim, edges=False, log=print):
     lv = (fm["levels"]["flo"], fm["levels"]["fmid"], fm["levels"]["fhi"])
     log(f"filter: range {fm['vmin']:.4f} to {fm['vmax']:.4f} V, forced lo/mid/hi "
         f"{lv[0]:.4f}/{lv[1]:.4f}/{lv[2]:.4f} V, trim {trim}"
-        f"{'' if fm['has_trim'] else ' (no trim ports in this netlist: not applied)'}; "
+        f"{' (R step ' + format(100 * fm['lpf']['rstep'], '.2f') + ' % a code)' if fm['has_trim'] else ' (no trim ports in this netlist: not applied)'}; "
         f"poles {fm['poles'][1].real:.4e} +- j{abs(fm['poles'][1].imag):.4e} rad/s, fit residual "
         f"{fm['resid']:.4f}")
     cp = pump_meas(os.path.join(work, "cpump"), header, netlist, vdd, lv[1])

@@ -1,0 +1,67 @@
+"""Tests of the pure functions of benches/lib/model_meas.py (closed-form cases)."""
+import os
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+from benches.lib import model_meas as mm  # noqa: E402
+
+
+def test_rc_from_poles_reproduces_the_transfer():
+    """The specification's target filter: k / (s (s - pa)(s - pb)) with pa, pb = wc (-2.1339 +-
+    j1.5491) and k = 4.2144 wc^3 / alpha; the RC network found has that transfer."""
+    wc = 2 * np.pi * 10e6
+    pa = wc * (-2.13385 + 1.54907j)
+    pb = np.conj(pa)
+    k = 4.2144 * wc ** 3 / 2e-5
+    rc = mm.rc_from_poles(k, pa, pb)
+    s = 2j * np.pi * np.logspace(5, 9, 50)
+    want = k / (s * (s - pa) * (s - pb))
+    assert np.allclose(mm.rc_transfer(rc, s), want, rtol=1e-9)
+    assert rc["r1"] == rc["r2"] and rc["c0"] > 0 and rc["c1"] > 0
+
+
+def test_subckt_ports_with_continuation():
+    text = ".subckt foo a b\n+ c d w=1\nR1 a b 1\n.ends\n.SUBCKT bar x y\n.ends\n"
+    assert mm.subckt_ports(text, "foo") == ["a", "b", "c", "d"]
+    assert mm.subckt_ports(text, "BAR") == ["x", "y"]
+    assert mm.subckt_ports(text, "baz") is None
+
+
+def _osc():
+    levels = (0.3, 0.4, 0.5)
+    seg, freqs = [], []
+    base = [150e-12, 115e-12, 100e-12]
+    bits = [[d * (2 ** i) for d in (6e-12, 5e-12, 4.5e-12)] for i in range(5)]
+    g = [1e9, 1.2e9, 1.4e9]
+    for k, v in enumerate(levels):
+        for b in mm.FIT_BANDS:
+            d = sum(bits[i][k] for i in range(5) if (b >> i) & 1)
+            seg.append((v, b))
+            freqs.append(1 / (base[k] + d - g[k] * d * d))
+    return levels, seg, np.array(freqs), base, bits, g
+
+
+def test_osc_fit_is_exact_at_its_segments():
+    """The fit passes through every segment it was made from (bands 0, 2^i and 31 at each level;
+    its bit increments are the single-bit bands' own, sublinearity included)."""
+    levels, seg, freqs, base, bits, g = _osc()
+    osc = mm.osc_fit(levels, seg, freqs)
+    assert np.allclose(osc["base"], base, rtol=1e-12)
+    for (v, b), f in zip(seg, freqs):
+        assert mm.osc_period(osc, b, v) == pytest.approx(1 / f, rel=1e-9)
+
+
+def test_osc_period_log_parabola_between_levels():
+    """Between the levels log(1/T) is the parabola through the three: for a band whose 1/T is
+    exp(a + b v + c v^2) at the levels, the fit gives exactly that in between."""
+    levels = (0.3, 0.4, 0.5)
+    a, b, c = 22.0, 2.0, -1.5
+    per = [np.exp(-(a + b * v + c * v * v)) for v in levels]
+    osc = {"v": list(levels), "base": per, "bits": [[0.0] * 3 for _ in range(5)], "g": [0.0] * 3}
+    for v in (0.33, 0.45, 0.49):
+        assert mm.osc_period(osc, 0, v) == pytest.approx(np.exp(-(a + b * v + c * v * v)), rel=1e-9)
+    assert mm.osc_kd(osc, 0, 0.4) < 0
