@@ -166,6 +166,7 @@ def cold_and_step(work, params, info, osdi, so, ndiv, trim, vdd, corner, log):
     if not np.all((np.abs(cyc.e[w]) <= 10e-12) & (cyc.count[w] == ndiv)):
         raise BenchError("the lock flag is set but the output is not in lock (e_k or edge count)")
     lock_time = t_lock - T_RST
+    ring_err = model_ring_check(data, params, vdd, log)
     log(f"logic: band {band}, pump code {icp}, trim {rtrim}; release {t_rel * 1e9:.1f} ns, lock "
         f"flag {t_lock * 1e9:.1f} ns ({(t_lock - t_rel) * 1e9:.1f} ns after release)")
     # the step: e_k of the cycles after it
@@ -204,10 +205,37 @@ def cold_and_step(work, params, info, osdi, so, ndiv, trim, vdd, corner, log):
             f.write(f"{a * 1e9:.4f},{b * 1e12:.4f},{c * 1e12:.4f},{d * 1e12:.4f}\n")
     plot(os.environ["SIGNOFF_DIR"], corner, ndiv, data, cyc, t_rel, t_lock, t_step, tk, de, lin)
     figs = {"lock_time_us": lock_time * 1e6, "step_settle_ns": settle * 1e9, "bw_mhz": bw / 1e6,
-            "peaking_db": peak, "step_check_pct": check}
+            "peaking_db": peak, "step_check_pct": check, "model_ring_err_pct": ring_err}
     extra = {"band": band, "icp": icp, "rtrim": rtrim, "kd": kd, "fnum": fnum, "fden": fden,
              "sim_s": wall, "release_to_lock_ns": (t_lock - t_rel) * 1e9}
     return figs, extra
+
+
+def model_ring_check(data, params, vdd, log):
+    """The model ring's own frequency in the logic's Kd counts (flo, then fhi forced, injection
+    off) against the fit it was given (the integration at the coarse pace, kappa20): largest
+    error in %."""
+    t = data["time"]
+    h = vdd / 2
+    errs = []
+    for name in ("flo", "fhi"):
+        up, dn = edges_of(t, data[f"v({name})"], h), edges_of(t, -data[f"v({name})"], -h)
+        if len(up) == 0:
+            raise BenchError(f"no {name} window in the run")
+        a = float(up[0])
+        b = float(dn[dn > a][0])
+        a, b = a + 0.3 * (b - a), b - 0.1 * (b - a)
+        to = edges_of(t, data["v(out)"], h)
+        e = to[(to > a) & (to < b)]
+        f = (len(e) - 1) / (e[-1] - e[0])
+        band = code_at(data, "b", 5, 0.5 * (a + b), vdd)
+        sel = (t > a) & (t < b)
+        v = float(np.mean(data["v(vctrl)"][sel]))
+        ff = 1 / mm.osc_period(params["osc"], band, v)
+        errs.append(100 * (f / ff - 1))
+        log(f"model ring with {name} (band {band}, {v:.4f} V): {f / 1e9:.4f} GHz against the fit's "
+            f"{ff / 1e9:.4f} GHz ({errs[-1]:+.3f} %)")
+    return max(abs(x) for x in errs)
 
 
 def plot(folder, corner, ndiv, data, cyc, t_rel, t_lock, t_step, tk, de, lin):

@@ -263,7 +263,7 @@ def writes_sources(writes, t_setup=8e-9):
 
 
 def logic_deck(params, osdi, cosim_so, writes, f_ref, tstop, trim_target, t_release_rst=10e-9,
-               t_step=None, t_ref0=2e-9, vdd=0.7, save=None, tmax=5e-12, t_pace="auto"):
+               t_step=None, t_ref0=2e-9, vdd=0.7, save=None, tmax=20e-12, t_pace="auto"):
     """The model loop with the real logic: reset pulse, then released at t_release_rst; the bus
     master writes CTRL at the times in `writes`; the RC replica (rc_cal) is a comparator of the
     trim code against trim_target (cal_q = 1 while rtrim < trim_target and cal_en = 1, so the

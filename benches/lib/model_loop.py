@@ -29,7 +29,7 @@ def _crossings(t, v, level):
 
 
 def run_preset(work, params, osdi, div_so, ndiv, band, code, trim, tstop, t_step=None,
-               vdd=0.7, f_ref=1 / TREF, tmax=5e-12, name="preset"):
+               vdd=0.7, f_ref=1 / TREF, tmax=20e-12, name="preset"):
     """One preset-code model run; returns (data, wall seconds)."""
     text = md.preset_deck(params, osdi, div_so, ndiv, band, code, trim, f_ref, RELEASE, tstop,
                           tmax, t_step=t_step, vdd=vdd)

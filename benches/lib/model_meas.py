@@ -215,23 +215,27 @@ def rc_transfer(lpf, s):
 
 
 def _run_ops(deck):
-    """spice.run for a deck of operating points: a 'singular matrix' warning that ngspice's
-    gmin stepping then resolves is accepted (every point must still print, checked by the
-    caller); any other failure raises."""
-    try:
-        return spice.run(deck)
-    except spice.SimError as e:
-        if "singular matrix" not in str(e):
-            raise
-        log = os.path.splitext(deck)[0] + ".log"
-        text = open(log, errors="replace").read()
-        for bad in ("Timestep too small", "simulation(s) aborted", "Error on line",
-                    "iteration limit", "no convergence", "unknown subckt", "fatal"):
-            if bad.lower() in text.lower():
-                raise
-        if text.lower().count("singular matrix") > text.count("gmin stepping completed"):
-            raise
-        return text
+    """ngspice -b on a deck of operating points; returns its stdout (the printed values), kept
+    apart from stderr, whose notes would otherwise break a printed line. A 'singular matrix'
+    warning that ngspice's gmin stepping then resolves is accepted (every point must still
+    print, checked by the caller); any other failure raises spice.SimError."""
+    import subprocess
+    folder = os.path.dirname(os.path.abspath(deck))
+    base = os.path.splitext(deck)[0]
+    with open(base + ".log", "w") as out, open(base + ".err", "w") as err:
+        proc = subprocess.run(["ngspice", "-b", os.path.basename(deck)], cwd=folder, stdout=out,
+                              stderr=err)
+    text = open(base + ".log", errors="replace").read()
+    both = text + open(base + ".err", errors="replace").read()
+    if proc.returncode != 0:
+        raise spice.SimError(f"ngspice exited {proc.returncode} on {deck}")
+    for bad in ("Timestep too small", "simulation(s) aborted", "Error on line",
+                "iteration limit", "no convergence", "unknown subckt", "could not find", "fatal"):
+        if bad.lower() in both.lower():
+            raise spice.SimError(f"ngspice reported '{bad}' on {deck}")
+    if both.lower().count("singular matrix") > both.count("gmin stepping completed"):
+        raise spice.SimError(f"unresolved singular matrix on {deck}")
+    return text
 
 
 def pump_meas(work, header, netlist, vdd, vout):
