@@ -401,10 +401,16 @@ def jitter(work, header, netlist, vdd, extra, log):
         log("jitter: benches/lib/noise_budget.py is not in this tree (the noise budget's branch "
             "is not merged): jitter_ps not measured")
         return None
-    res = noise_budget.run(os.path.join(work, "noise"), header, netlist, vdd, 24, extra["band"],
-                           extra["icp"], extra["rtrim"], extra["kd"],
-                           filter_tf=(extra["fnum"], extra["fden"]), log=log,
-                           corner=os.environ["SIGNOFF_CORNER"])
+    try:
+        res = noise_budget.run(os.path.join(work, "noise"), header, netlist, vdd, 24,
+                               extra["band"], extra["icp"], extra["rtrim"], extra["kd"],
+                               filter_tf=(extra["fnum"], extra["fden"]), log=log,
+                               corner=os.environ["SIGNOFF_CORNER"])
+    except Exception as e:      # the noise budget's own failure: the row jitter gets no figure
+        print(f"model bench: the noise budget failed, jitter_ps not measured: {e}",
+              file=sys.stderr)
+        log(f"jitter: the noise budget failed ({type(e).__name__}: {e}); jitter_ps not measured")
+        return None
     log(f"noise budget: {res['jitter_ps']:.4f} ps rms; shares {res.get('share_pct')}")
     return float(res["jitter_ps"])
 
