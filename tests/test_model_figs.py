@@ -69,3 +69,11 @@ def test_error_response_first_order():
     want = -(np.exp(-a * t) - np.where(t >= tref, np.exp(-a * (t - tref)), 0.0))
     assert np.allclose(e, want, atol=2e-4)
     assert e[0] == pytest.approx(-1.0, abs=1e-6)
+
+
+def test_error_response_edge_time_jitter():
+    """A sample a femtosecond short of tref is taken as tref (measured edge times)."""
+    a, tref = 2 * np.pi * 5e6, 4e-9
+    num, den = mf.loop_tf(1.0, 1.0, 1, [a * tref], [1, 0], tref)
+    e = mf.error_response(num, den, np.array([tref - 1e-15]), tref)
+    assert e[0] == pytest.approx(-(np.exp(-a * tref) - 1.0), abs=2e-4)

@@ -74,9 +74,12 @@ def error_response(num, den, t, tref=4e-9):
     n = max(len(num), len(den))
     sn = np.polysub(np.pad(den, (n - len(den), 0)), np.pad(num, (n - len(num), 0)))
     t = np.asarray(t, float)
+    # a time within 1 % of a period of tref counts as tref (measured edge times carry a
+    # small offset)
+    before = t - tref < -0.01 * tref
     hs = step_samples(sn, den, np.concatenate((t, np.maximum(t - tref, 0.0))))
     h1, h0 = hs[:t.size], hs[t.size:]
-    h0 = np.where(t - tref < 0, 0.0, h0)
+    h0 = np.where(before, 0.0, h0)
     return -(h1 - h0)
 
 
