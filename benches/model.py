@@ -45,7 +45,17 @@ peaking, jitter) and without it (rows mode_change, uncovered_low, uncovered_high
                              calibration ends with cal_fail and locked never rises
      uncovered_high_flagged  reference 15 % above the highest band edge, mode 1: likewise
 Every run's reach of its stop time is checked; any failed simulation or figure that can't be
-measured exits 1. Writes model_N.png (lock transient and step) in $SIGNOFF_DIR.
+measured exits 1, except the noise budget's own failure, which leaves jitter_ps unprinted (the
+row jitter then fails for want of a figure) and the other figures standing. Writes model_N.png
+(lock transient and step) and step_N.csv in $SIGNOFF_DIR.
+
+Run time (one ngspice process at a time, tt, on the shared machine, 2026-12-19): block
+measurements 132 to 182 s (the ring's 23-segment transient most of it); the cold start and step
+run 220 to 262 s (1.6 to 1.9 M time points); the noise budget about 5 minutes (N = 24, tt only);
+without ndiv the mode-change run (9.9 us of model time) 413 s and the two uncovered references
+222 s and 52 s. So about 7 minutes a mode (12 with the noise budget) and 15 without ndiv
+(`signoff sim signoff/rotrak.toml model --corner tt --at ndiv=24 --out build/model`, and the
+same at ndiv=16 and without --at).
 """
 from __future__ import annotations
 
