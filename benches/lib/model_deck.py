@@ -117,10 +117,15 @@ def lpf_model_line(p):
             f"vhi={p['vhi']:.6f}")
 
 
+DLS = 23e-12    # pfd.va's lock-sense delay: with trst = 8 ps the flags rise for a lead or lag
+                # of 10 ps and more and stay 0 at 8 ps (pfd.va alone, 20 ps input ramps, trap,
+                # 2026-12-19), the interfaces' "about 10 ps"; dls = 20 ps gave 8 ps
+
+
 def pfd_model_line(p=None):
     p = p or {}
     return (".model pfd_m rotrak_pfd "
-            f"trst={p.get('trst', 8e-12):.4e} dls={p.get('dls', 20e-12):.4e}")
+            f"trst={p.get('trst', 8e-12):.4e} dls={p.get('dls', DLS):.4e}")
 
 
 def bits_sources(value, n, prefix, level="{vdd}"):
