@@ -306,7 +306,10 @@ def ring_meas(work, header, netlist, vdd, levels, extra=(), seg_ns=SEG_NS):
             raise MeasError(f"the netlist holds no {c}")
     seg = ring_segments(levels, extra)
     # segment lengths: the extra ones (band edges at the ends of the range) run 3 times as long
-    dur = [seg_ns * 1e-9 * (3 if k >= len(seg) - len(extra) else 1) for k in range(len(seg))]
+    # (and the slow fit bands 16 and 31 twice as long: at ss band 31 at the low level ran below
+    # 2 GHz, 3 edges in 1.5 ns)
+    dur = [seg_ns * 1e-9 * (3 if k >= len(seg) - len(extra) else (2 if seg[k][1] >= 16 else 1))
+           for k in range(len(seg))]
     tb = np.concatenate(([0.0], np.cumsum(dur)))
     edge = 20e-12
     vpts, bpts = [f"0 {seg[0][0]:.6f}"], [[f"0 {vdd if (seg[0][1] >> i) & 1 else 0:.6f}"]
