@@ -27,7 +27,10 @@ needs from the netlist, in this order:
    The spur and the hand-back pattern (the mean output period by its position in the reference
    cycle, benches/lib/handback.py, peak-to-peak) over FINE_CYCLES whole reference cycles from
    ACQ_NS after the release; the static phase error and the power over the whole lock window.
-   After the step: the output's phase per reference cycle over AFTER_NS.
+   After the step: the output's phase per reference cycle over AFTER_NS (lockmeas.py,
+   phase_per_cycle), against the behavioural model's, run from the same preset codes at the
+   corner with its blocks measured from the same netlist (benches/lib/model_loop.py,
+   step_response): step_match_pct = 100 max |model - transistors| / 20 ps (row step_match).
 
 One max step for the whole run, since a fine part (a step pacer at 200 steps a cycle over 17
 reference cycles) moved the simulated loop's operating point and the figures taken in it, instead
@@ -35,11 +38,12 @@ of refining them (docs/failures/loop-fine-part.md); the option --fine-steps keep
 checks. The coarse step was checked against one fine reference run (README, "Cost"; the error on
 each figure is written there).
 
-It prints locked, spur_dbc, power_mw, static_phase_ps, and figures of its own (presets, lock
+It prints locked, spur_dbc, power_mw, static_phase_ps, step_match_pct, and figures of its own (presets, lock
 time, hand-back pattern, run time), and exits non-zero when ngspice failed or stopped short of
 its stop time, or a measure failed. When the loop does not lock it prints locked = 0 and none of
-the window's figures. It writes the lock transient (control voltage and e_k) as lock_N.png and e_k
-per cycle as cycles.csv in SIGNOFF_DIR.
+the window's figures. It writes the lock transient (control voltage and e_k) as lock_N.png, the
+step (transistors and model) as step_N.png and step.csv, and e_k per cycle as cycles.csv in
+SIGNOFF_DIR.
 """
 import argparse
 import os
@@ -53,6 +57,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__))))
 from lib import coredeck  # noqa: E402
 from lib import handback  # noqa: E402
 from lib import lockmeas  # noqa: E402
+from lib import model_loop  # noqa: E402
 from lib import rccal  # noqa: E402
 from lib import spice  # noqa: E402
 from lib.coredeck import RAMP, TREF, T_REF_NS  # noqa: E402
@@ -115,6 +120,25 @@ def closed_run(work, name, band, code, rtrim, ndiv, vdd, tm, coarse, keep_raw):
                              save="v(clk_out) v(ref) i(vdd) v(xcore.vctrl)", ref=ref,
                              extra=pacer, rtrim=rtrim, keep_raw=keep_raw)
     return data, time.time() - t0
+
+
+def plot_step(folder, corner, ndiv, t, p_tr, p_mod):
+    """The output's phase per reference cycle after the 20 ps step, transistors and model."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, ax = plt.subplots(figsize=(5.6, 3.2), dpi=80)
+    ax.plot(t * 1e9, p_tr * 1e12, ".-", ms=3, lw=0.8, label="transistors")
+    ax.plot(t * 1e9, p_mod * 1e12, ".-", ms=3, lw=0.8, label="model")
+    ax.axhline(STEP_PS, color="0.5", lw=0.6, ls="--")
+    ax.set_xlabel("time after the reference step (ns)")
+    ax.set_ylabel("output phase (ps)")
+    ax.set_title(f"rotrak, {corner}, N = {ndiv}: 20 ps reference phase step", fontsize=9)
+    ax.grid(alpha=0.3)
+    ax.legend(fontsize=7)
+    fig.tight_layout()
+    fig.savefig(os.path.join(folder, f"step_{ndiv}.png"))
+    plt.close(fig)
 
 
 def judge(data, tm, ndiv, vdd):
@@ -247,6 +271,33 @@ def main(argv=None):
             + " ".join(f"{x * 1e12:+.2f}" for x in pattern))
     coredeck.plot_lock(work, corner, ndiv, t, data["v(xcore.vctrl)"], cyc, lk, tm["t_rel"],
                        t_step=tm["t_step"])
+    if lk.locked:
+        # the step: the transistors' output phase per reference cycle against the model's, run
+        # from the same preset codes at this corner (benches/lib/model_loop.py, step_response)
+        tc, ph = lockmeas.phase_per_cycle(t_out, t_ref, ndiv, tm["t_step"], TREF)
+        after = (tc >= tm["t_step"]) & (tc <= tm["t_step"] + AFTER_NS * 1e-9)
+        k_tr = np.round((tc[after] - tm["t_step"]) / TREF).astype(int)
+        mod = model_loop.step_response(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                                       os.path.join(work, "model"), ndiv, band, code, rtrim,
+                                       tm["t_step"], vdd=vdd, log=log)
+        k_mod = np.round(mod["t"] / TREF).astype(int)
+        common = np.intersect1d(k_tr, k_mod)
+        if common.size < 0.9 * AFTER_NS * 1e-9 / TREF:
+            raise spice.SimError(f"step response: only {common.size} cycles in common with the model")
+        p_tr = ph[after][np.searchsorted(k_tr, common)]
+        p_mod = mod["phase"][np.searchsorted(k_mod, common)]
+        diff = np.abs(p_mod - p_tr)
+        figures["step_match_pct"] = 100 * diff.max() / (STEP_PS * 1e-12)
+        figures["step_peak_ps"] = 1e12 * p_tr.max()
+        figures["model_step_peak_ps"] = 1e12 * p_mod.max()
+        log(f"step: transistors peak {p_tr.max() * 1e12:.2f} ps, model {p_mod.max() * 1e12:.2f} ps,"
+            f" largest difference {diff.max() * 1e12:.2f} ps at cycle {common[diff.argmax()]} after "
+            f"the step; model run {mod['sim_seconds']:.0f} s")
+        with open(os.path.join(work, "step.csv"), "w") as f:
+            f.write("# cycles after the 20 ps step: k, transistor phase (ps), model phase (ps)\n")
+            for k, a_, b_ in zip(common, p_tr, p_mod):
+                f.write(f"{k},{a_ * 1e12:.4f},{b_ * 1e12:.4f}\n")
+        plot_step(work, corner, ndiv, common * TREF, p_tr, p_mod)
     for k, v in figures.items():
         print(f"{k} = {v:.6g}")
     print(f"preset_band = {band}")

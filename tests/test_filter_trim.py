@@ -11,9 +11,14 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-import sys
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from model import filter_design as fd  # noqa: E402
+import importlib.util
+
+# model/filter_design.py by its path: with benches/ on sys.path (tests/test_bands.py puts it
+# there) the name `model` would be benches/model.py, the model bench
+_spec = importlib.util.spec_from_file_location(
+    "filter_design", Path(__file__).resolve().parent.parent / "model" / "filter_design.py")
+fd = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(fd)
 
 CASE = json.loads((Path(__file__).resolve().parent / "cases" / "filter_trim.json").read_text())
 

@@ -405,7 +405,11 @@ print v(vctrl) v(iin) v(vbn)
     # iin reaches viin through a noiseless 100 Mohm (a VCCS): a DC point exists, and the
     # integrator's pole moves to about -1/(100 Mohm x 0.5 pF) = -2e4 rad/s (3 kHz), far below
     # the 1 MHz that the budget starts from; no noise of its own enters.
-    txt = _deck_head("filter at mid control: AC and noise", header, netlist) + f"""
+    # The current that leaks out of iin through the off forcing and trim gates (about 0.1 nA)
+    # drops some mV on the 100 Mohm, so the source is corrected from the operating point (the
+    # follower's gain is near 1), at most four times, as the filter bench does.
+    for attempt in range(5):
+        txt = _deck_head("filter at mid control: AC and noise", header, netlist) + f"""
 Vdd vdd 0 {{vdd}}
 Xbias vdd 0 vdd vbn vbp bias
 {lpf_free}
@@ -429,11 +433,14 @@ write filter_noise.raw all
 .endc
 .end
 """
-    out = _run(work, "filter_noise", txt)
-    m = re.search(r"^v\(vctrl\)\s*=\s*([-+0-9.eE]+)", out, re.M)
-    if not m:
-        raise NoiseError("filter AC deck: no operating point")
-    vop = float(m.group(1))
+        out = _run(work, "filter_noise", txt)
+        m = re.search(r"^v\(vctrl\)\s*=\s*([-+0-9.eE]+)", out, re.M)
+        if not m:
+            raise NoiseError("filter AC deck: no operating point")
+        vop = float(m.group(1))
+        if abs(vop - vmid) <= 0.002:
+            break
+        viin += vmid - vop
     if abs(vop - vmid) > 0.01:
         raise NoiseError(f"filter AC deck: vctrl {vop:.4f} V, not within 10 mV of the forced "
                          f"mid {vmid:.4f} V")
