@@ -1,6 +1,6 @@
 """Lock measurements of the rotrak loop from sampled waveforms.
 
-Used by the behavioural loop (benches/behav/run_behav.py) and meant for the transistor loop bench.
+Used by the transistor loop bench (benches/loop.py), the acquisition bench and the loop model.
 Definitions follow the specification, section 8 ("Rows and figures"):
 
 * Edges are the rising mid-supply crossings of a waveform, by linear interpolation between samples.

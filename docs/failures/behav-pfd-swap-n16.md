@@ -29,9 +29,9 @@ Neither was taken out one at a time, so neither is shown to be the cause.
 the transistor blocks' behaviour, is now served by the loop model (benches/model.py, the
 specification's section "Model"), which is continuous-time throughout: its ring (model/osc.va),
 PFD (model/pfd.va) and select gate (model/selgate.va) are Verilog-A with no event sampling, and
-only the divider and the logic are digital (d_cosim). benches/behav stays in the tree because
-benches/acq.py runs its closed-loop deck (run_behav.closed_loop with every block as transistors);
-its behavioural blocks are not used by any signoff bench.
+only the divider and the logic are digital (d_cosim). benches/behav was then retired: once
+benches/acq.py built its decks from benches/lib/coredeck.py, no bench used it; its decks, README
+and runs remain in the project's history (the commit "Merge the behavioural model", and before).
 
 **Not run.** The swaps after the PFD (select gate, divider, ring), a run with a finer max step to
 test the quantization lead, and the PFD swap with a breakpoint-free behavioural select gate.
