@@ -1,6 +1,6 @@
 # rotrak: benches, the main job and the tests.
-#   make main   the closed loop at tt in both modes, the oscillator and filter benches; writes the
-#               figures (build/signoff-main.txt) and copies the plots to docs/plots/
+#   make main   the whole sign-off run at every corner (signoff/rotrak.toml); writes the figures
+#               (build/signoff-main.txt) and copies the plots to docs/plots/
 #   make test   the Python tests of the measurement code, then the whole sign-off run (all benches at
 #               every corner the limits name); prints signoff/pending
 SHELL := /bin/bash
@@ -9,7 +9,7 @@ PY    := $(VENV)/bin/python
 CFG   := signoff/rotrak.toml
 JOBS  ?= $(shell nproc)
 
-.PHONY: venv osc filter loop16 loop24 main pytest signoff test clean
+.PHONY: venv osc filter loop16 loop24 model16 model24 logic main pytest signoff test clean
 
 $(PY): requirements.txt
 	python3 -m venv $(VENV)
@@ -30,15 +30,25 @@ loop16: $(PY)
 loop24: $(PY)
 	signoff sim $(CFG) loop --corner tt --at ndiv=24
 
-# The main job: every bench at tt (the closed loop in both modes among them), then the plots
-# that the benches wrote in their run folders are copied to docs/plots.
+model16: $(PY)
+	signoff sim $(CFG) model --corner tt --at ndiv=16
+
+model24: $(PY)
+	signoff sim $(CFG) model --corner tt --at ndiv=24
+
+logic: $(PY)
+	signoff sim $(CFG) logic --corner tt
+
+# The main job: the whole sign-off run, then the plots that the benches wrote in their run folders
+# are copied to docs/plots (tuning curves at the four corners, the lock transient and the step at
+# tt in both modes, the phase noise by source at tt, N = 24).
 RUN := build/signoff/rotrak-w0.15/spec
 main: $(PY)
 	mkdir -p build docs/plots
 	signoff run $(CFG) -j $(JOBS) | tee build/signoff-main.txt
-	cp $(RUN)/osc/tt/tuning_tt.png docs/plots/tuning_tt.png
-	cp $(RUN)/loop/tt_ndiv_16/lock_16.png docs/plots/lock_16.png
-	cp $(RUN)/loop/tt_ndiv_24/lock_24.png docs/plots/lock_24.png
+	for c in tt ss ss_cold ff; do cp $(RUN)/osc/$$c/tuning_$$c.png docs/plots/tuning_$$c.png; done
+	for n in 16 24; do cp $(RUN)/loop/tt_ndiv_$$n.0/lock_$$n.png docs/plots/lock_$$n.png; \
+	  cp $(RUN)/loop/tt_ndiv_$$n.0/step_$$n.png docs/plots/step_$$n.png; done
 
 pytest: $(PY)
 	$(PY) -m pytest -q tests

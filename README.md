@@ -9,10 +9,14 @@ current DAC, a third-order filter) trims the ring so that the injected edge land
 own would have. The loop is designed by pole-zero positioning on a third-order Gaussian closed
 loop, and the filter is derived from it (docs/architecture.md, "Loop design values").
 
-This is the first cut: every analog block is ASAP7 transistors (`circuits/`), and the whole
-transistor loop locks from preset codes at the typical corner in both modes. The logic, the
-behavioural model with its noise budget, the ss and ff corners and the flow come later
-(`signoff/pending` lists all that is open).
+This cut calibrates itself and runs every row at the four corners of the locked limits (tt, ss,
+ss_cold, ff): the logic (`rtl/`: sequencer, lock detector, stored codes, registers) trims the
+filter's time constants against the reference through an RC replica, searches the band, measures
+Kd and sets the pump code; a behavioural model (`model/`: Verilog-A ring, filter, pump, PFD and
+select gate, the real logic through d_cosim) gives the start-up, mode-change, bandwidth and step
+rows, with a noise budget for the jitter; the whole transistor loop gives lock, spur, power,
+static phase and the step against the model. The logic's OpenROAD flow, the doubled wire loads
+and the datasheet come with the next issues (`signoff/pending` lists all that is open).
 
 ## Block diagram
 
@@ -31,104 +35,99 @@ behavioural model with its noise budget, the ss and ff corners and the flow come
                 |           v        |              v                |
    +------------+----+   +-----------------+  up/dn   +-------+  iin  +--------------------+
    | divider /16 /24 |   | pfd, gated by   |--------->| cpump |------>| lpf: integrating C |
-   | (TSPC, nsel)    |   | sel (ref vs fb) |          | c[5:0]|       | + Sallen-Key       |
-   +-----------------+   +-----------------+          +-------+       | biquad; forced to  |
-        ^ out    | div (to the logic)                    ^ vbn vbp    | fmid / flo / fhi   |
-        |        v                                       |            +---------+----------+
-        +--- out                     +------+            |                      |
-                                     | bias |------------+                      +--> vctrl
-                                     +------+ (beta multiplier, bias_en)
+   | (TSPC, nsel)    |   | sel (ref vs fb) |    |     | c[5:0]|       | + Sallen-Key       |
+   +-----------------+   +-----------------+    |     +-------+       | biquad; r[4:0] trim|
+        ^ out    | div                          v         ^ vbn vbp   | forced fmid/flo/fhi|
+        |        |                       +------------+   |           +---------+----------+
+        +--- out |                       | lock_sense |   |                     |
+                 |                       +------------+   |                     +--> vctrl
+                 |                          | ld_up ld_dn  |
+                 |        +--------+        |         +------+
+                 |        | rc_cal |--cal_q-+         | bias | (beta multiplier, bias_en)
+                 |        +--------+ (RC replica, r[4:0], cal_en)
+                 v            ^                 v
+          +------------------------------------------------------------------+
+          | rotrak_ctrl (rtl/): sequencer, lock detector, stored codes, APB   |
+          | registers; clocked by ref -> band, icp, rtrim, nsel, inj_en,      |
+          | bias_en, fmid/flo/fhi, cal_en, div_rstb; locked, cal_fail         |
+          +------------------------------------------------------------------+
 ```
 
 The timing of the injection (which edge opens the select window, which releases it, what the PFD
 compares) is in docs/architecture.md, "Ring and injection timing"; ports are those of the blocks
-page, with the changes recorded in docs/blocks.md.
+page, with the changes recorded in docs/blocks.md; the register map, the sequencer's states and the
+start-up timing are in docs/registers.md.
 
 ## Results
 
-Status: **not signed off** (SIGNOFF OPEN). The last CI run (`.ci/run` on a clean clone with an
-empty HOME, which runs `make test`: the Python tests, then `signoff run signoff/rotrak.toml -j 8`;
-corner tt; 2026-12-19, commit "PFD: full-swing drives for the pump's switches") ended in
-**SIGNOFF OPEN**: every row that it ran at tt is met, and all that failed is on the pending list
-(the rows of the model, the logic and the flow, not built yet). Every figure below is from that
-run.
+RESULTS_STATUS
 
-| row | limit | figure |
-|---|---|---|
-| band_low | <= 3.8 GHz | 1.978 GHz (osc bench) |
-| band_high | >= 6.3 GHz | 10.121 GHz |
-| band_overlap | >= 3 % | 72.6 % |
-| filter_poles | <= 5 % | 0.0073 % (filter bench) |
-| lock, N = 16 | = 1 | 1 (in lock 26.1 ns after release) |
-| lock, N = 24 | = 1 | 1 (in lock 14.1 ns after release) |
-| spur, N = 16 | <= -30 dBc | -40.84 dBc |
-| spur, N = 24 | <= -30 dBc | -35.30 dBc |
-| power, N = 24 | <= 6.5 mW | 0.215 mW (N = 16: 0.186 mW) |
-| static_phase (stretch), N = 16 | <= 4 ps | 1.79 ps |
-| static_phase (stretch), N = 24 | <= 4 ps | 1.37 ps |
+<!-- results table: begin -->
+<!-- results table: end -->
 
-Presets that the loop bench chose from its own free runs: N = 16 band 21 (+0.47 % at mid control),
-Kd -588 ps/V, pump code 17; N = 24 band 8 (+0.04 %), Kd -382 ps/V, pump code 17.
-Closed-loop simulation time in that run: 40.7 min at N = 16 and 57.9 min at N = 24, against
-the issue's aim of 20 minutes (pending, `loop-run-time`); the whole CI run took 61.5 minutes (07:15
-to 08:17 UTC, other simulations beside it), and a rerun on the next commit (these docs, the
-acquisition bench; 08:36 to 09:37 UTC, nothing else running) 61.2 minutes with the same figures
-(closed loop 40.6 and 57.4 min): over the issue's hour (pending, `loop-run-time`). The CI run
-before them, with the first PFD, took 52 minutes.
-Only tt was run; no ss or ff corner and no doubled wire load.
+RESULTS_NOTES
 
-Plots (docs/plots/, from that run): `tuning_tt.png`, the 32 tuning curves at tt; `lock_16.png` and
-`lock_24.png`, the lock transients (control voltage and e_k per reference cycle against time after
-release).
+## Cost
 
-### Open items
-- The static phase error is what is left of three parts that were measured one by one in a
-  scratch closed-loop run with the first PFD (a script not kept in the project; tt,
-  2026-12-19; docs/failures/pfd-runt-up-drive.md): the slow, starved `fb` edge
-  delays both the mux's ring path (12.8 ps more than the reference path at N = 24) and the PFD's
-  DN cell (about 15 ps), and these nearly cancel; the PFD and pump pair's own offset is -0.67 ps
-  at pump code 17 and moves from +1.9 ps (code 8) to -2.1 ps (code 40)
-  (benches/blocks/pfd_cpump.sp, tt). Neither the cancellation nor the code dependence has been
-  run at ss or ff yet.
-- The behavioural loop with the transistor PFD swapped in does not lock at N = 16
-  (benches/behav/README.md); the cause is not found.
-- The band steps are uneven (5.4 % near 6 GHz, cap_bank.sp). Presets one band off the chosen
-  one still acquire at tt (benches/acq.py, 2026-12-19: in lock 42 to 46 ns after release one band
-  faster in either mode and one band slower at N = 16; 186 ns at N = 24 one band slower, where the
-  reference edge came before `sel` for the first 100 ns; docs/architecture.md, "Ring and
-  injection timing", step 2); at ss and ff this has not been run.
-- Every other row, cell and fault not built yet is in `signoff/pending`.
+CI runs `make test`: the Python tests, then `signoff run signoff/rotrak.toml -j 8`, every bench at
+every corner that its rows name. COST_FIGURES
+
+How the closed-loop run was made cheap, and what it costs in accuracy (docs/failures/loop-fine-part.md):
+one max step for the whole run, 50 steps a cycle of the output (3.33 ps at N = 24, 5 ps at
+N = 16), against the first cut's 2 ps with a fine part of 200 steps a cycle. Checked against one
+fine reference run (1.5 ps max step, 400 steps a cycle over the last 17 reference cycles before
+the step; tt, N = 24, the design before the corner repairs, 2026-12-19, `signoff sim` of
+benches/loop.py with those options; 535.8 k time points, 117 min on the loaded machine) against
+the same run at 3.3 ps throughout (186.4 k points, 48 min): spur -34.15 against -34.35 dBc (+0.20
+dB), static phase (mean e_k over 100 to 230 ns) 1.20 against 1.43 ps (-0.23 ps), hand-back
+pattern peak-to-peak 4.83 against 4.61 ps, power 0.2157 against 0.2155 mW, output phase after the
+20 ps step within 0.43 ps (2.1 % of the step, the unit of step_match). Lock time (start of the
+in-lock run) 2.1 against 14.1 ns after release. N = 16 at 5 ps was run once (124 k points, lock,
+spur -42.7 dBc) with no fine reference of its own. The presets come from the band search (a few
+rounds of 15 ns free runs), the RC calibration (5 short transients of rc_cal) and two free runs
+for Kd; the model's step run adds its block measurements and about a minute.
 
 ## Tools
 
 The project needs `signoff`, the sign-off command on this machine (`signoff help`): it judges every
 row of the specification from the benches' printed figures. Only a run whose last line is
 **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything that failed is on the pending
-list, `signoff/pending`. It also needs ngspice 45 with the ASAP7 kit under `$PDK_ROOT` and
-Python 3 (the venv that the commands below make: numpy, scipy, control, matplotlib, pytest).
+list, `signoff/pending`. It also needs ngspice 45 with the ASAP7 kit under `$PDK_ROOT`, OpenVAF
+(the model's Verilog-A), Verilator (the logic in the model, through ngspice's d_cosim), Icarus
+Verilog (the logic bench), and Python 3 (the venv that the commands below make: numpy, scipy,
+control, matplotlib, pytest). `.ci/run` fails when one of these tools is missing.
 
 ## Commands
 
-    make main    # the main job: every bench at tt (oscillator, filter, closed loop at N = 16 and
-                 # N = 24) through signoff; figures in build/signoff-main.txt, plots to docs/plots/
+    make main    # the main job: the whole sign-off run at every corner; figures in
+                 # build/signoff-main.txt, plots to docs/plots/
     make test    # the tests: Python tests of the measurement code (tests/), then the whole
                  # signoff run; prints signoff/pending; fails on SIGNOFF FAIL or ERROR
 
 `.ci/run` installs what the project uses and runs `make test`. While designing, one bench at one
-corner: `signoff sim signoff/rotrak.toml loop --corner tt --at ndiv=24` (or `make osc`, `make
-filter`, `make loop16`, `make loop24`). The behavioural loop and the block-by-block swaps to
-transistors are in benches/behav/README.md.
+corner: `signoff sim signoff/rotrak.toml loop --corner tt --at ndiv=24 --out build/me` (or `make
+osc`, `make filter`, `make loop16`, `make loop24`, `make model24`, `make logic`). Design checks
+that no row reads are in `signoff/design.toml`: `acq` (the whole loop from the sequencer's band
+or one a few codes off it) and `handback` (the injection hand-back without the loop).
 
 ## Layout of the project
 
 - `circuits/`: one block a file, each a hand-written SPICE subcircuit whose comments give its
   topology and the reason for each size; `ring.sp` and `rotrak_core.sp` are included by the decks.
-- `benches/`: `osc.py` (bands), `filter.py` (pole fit), `loop.py` (the closed transistor loop),
-  `acq.py` (the same loop from a band preset off the chosen one; not a signoff bench),
-  `lib/` (their measurement code), `blocks/` (block benches, plain ngspice decks), `behav/` (the
-  behavioural loop).
+- `rtl/`: the logic, synthesisable SystemVerilog (top `rotrak_ctrl`).
+- `model/`: the behavioural model's Verilog-A blocks and its d_cosim wrapper, and the filter's
+  design script (`filter_design.py`).
+- `benches/`: `osc.py` (bands), `filter.py` (the RC calibration, then the pole fit), `loop.py`
+  (the closed transistor loop and the step against the model), `model.py` (the behavioural loop
+  with the real logic, and the noise budget), `mismatch.py` (20 seeds), `logic/` (the logic's
+  SystemVerilog bench), `acq.py` and `handback.py` (design checks), `lib/` (their deck builders
+  and measurement code), `blocks/` (block benches, plain ngspice decks), `noise/` (the noise
+  budget's driver). The first behavioural loop (benches/behav) is retired: the model covers it
+  (docs/failures/behav-pfd-swap-n16.md).
 - `tests/`: Python tests of the measurement code on cases in `tests/cases/` whose answers are known
   in closed form.
-- `docs/`: the architecture contract, the port changes, `failures/` (one note for each design
-  failure met, with its cause and fix), `plots/`.
-- `signoff/`: the configuration, the locked limits and the pending list.
+- `docs/`: the architecture contract, the port changes, the register map, the noise budget,
+  `failures/` (one note for each design failure met, with its cause and fix), `plots/`, and
+  `results_table.py` (writes the results table above from a run's spec/values.csv).
+- `signoff/`: the configuration, the locked limits, the design-check configuration and the pending
+  list.
