@@ -3,32 +3,55 @@
 
 Run from the project's root by `signoff sim signoff/rotrak.toml osc --corner tt`.  signoff sets
 SIGNOFF_HEADER (models, .temp, .param vdd rscale cscale cwire), SIGNOFF_NETLIST (the cells inj_mux
-starved_inv cap_bank lpf bias divider sel_gate pfd outbuf), SIGNOFF_DIR (work folder), SIGNOFF_VDD
-and SPICE_USERINIT_DIR (its .spiceinit loads the BSIM-CMG osdi).  The deck includes
+starved_inv cap_bank lpf bias cpump divider sel_gate pfd outbuf), SIGNOFF_DIR (work folder),
+SIGNOFF_VDD and SPICE_USERINIT_DIR (its .spiceinit loads the BSIM-CMG osdi).  The deck includes
 circuits/ring.sp itself.
 
-1. Control range: DC operating point of `lpf` (fmid = flo = fhi = 0) with vbn from `bias` (en = vdd),
-   iin tied to vss (low end) and to vdd (high end).  The bench stops with an error when the netlist
-   holds no lpf or bias devices.
-2. For each code 0..31 the ring free-runs (sel = 0, ref = 0) at five control voltages: the low end,
-   halfway to the middle, the middle (0.40 V, where the filter forces it for the band search), halfway
-   to the top, and the high end: transient, trap, max step 1 ps, vdd ramped from 0 in 20 ps (no .ic,
-   no kick: the ramp starts the ring), frequency from the mean period between the rising
-   mid-supply crossings of `out` after a start-up time.
-3. Prints band_low_ghz, band_high_ghz, band_overlap_pct (specification, rows band_low, band_high,
-   band_overlap: the band edges are the frequencies at the two ends of the range) and writes the
-   band table, with Kd and S at the middle (the parabola through the three middle points), to
-   $SIGNOFF_DIR/bands.log and to stdout, and the 32 tuning curves to $SIGNOFF_DIR/tuning_CORNER.png.
+1. Control voltages, all measured at the corner (DC operating points of `lpf` with vbn from `bias`,
+   en = vdd; trim ports of lpf beyond its first eight, if any, tied to vss: they set resistors,
+   which carry no current at DC):
+   - the filter's reach (the specification's band edges): iin tied to vss and to vdd, no force;
+   - the forced levels that the sequencer uses: fmid, flo, fhi = 1 in turn (iin left to the
+     filter), i.e. where the band search and the Kd counts really run;
+   - the pump's compliance: a DC sweep of `cpump`'s output (an ideal source, 5 mV steps) at code
+     32 with UP on and with DN on; the range around the forced mid where both currents stay within
+     10 % of their values there, mapped to vctrl through the filter's DC transfer from iin to vctrl
+     (a DC sweep of a source on iin, no force).
+2. For each code 0..31 the ring free-runs (sel = 0, ref = 0) at seven control voltages: the two ends
+   of the reach, flo, fmid, fhi and the two ends of the compliance range, in ONE transient a code:
+   vctrl steps from the lowest level up (the mirror settles fastest on a step up), each level
+   held for T_SET (T_START for the first, from the supply ramp) plus N_PERIODS + 1.2 periods of
+   its guessed frequency; the frequency of a level is the mean period between the rising
+   mid-supply crossings of `out` after its settling time.  Trap, vdd ramped from 0 in 20 ps (the
+   ramp starts the ring), max step 1/(STEPS_PER_CYCLE f) for the fastest level (the tool notes: 50
+   steps a cycle for a frequency), at most TSTEP_CAP.  The two end codes run first from a rough
+   guess; the others' guesses interpolate their periods.  A level with fewer than N_PERIODS
+   periods, or a step too coarse for the measured frequency, makes the run go again with the
+   measured frequencies (at most three runs).  --check CODES reruns codes as separate runs at a
+   fixed 1 ps step and 8 periods after 0.6 ns (the first cut's settings) and prints the
+   differences.
+3. The divider alone (an ideal clock, 10 ps edges or a fifth of the period, rstb released after
+   0.3 ns) at DIV_FREQS, both N: the division holds when the `last` pulses come N clock periods
+   apart, `div` has a period of N clock periods and `last` is one clock period wide (within 20 %).
+   divider_fmax_ghz is the highest frequency of the list up to which every run holds.  The fastest
+   frequency that the sequencer counts is band 0 at fmid (the binary search can visit it) or any
+   band at fhi (the Kd count); the bench fails (exit 1) when it exceeds divider_fmax_ghz.
+4. Prints band_low_ghz, band_high_ghz, band_overlap_pct (specification, rows band_low, band_high,
+   band_overlap: the band edges are the frequencies at the two ends of the reach),
+   band_overlap_compliance_pct (the same rule with the edges at the ends of the compliance range),
+   the forced levels, and for each target (4.0 GHz at N = 16, 6.0 GHz at N = 24) the band that the
+   sequencer keeps (the slowest whose count at fmid is at least 81), its error at fmid, the steps
+   to its neighbours, S at mid (the parabola through flo, fmid, fhi), the counts at flo and fhi,
+   the pump code by the sequencer's integer formula and the exact one; writes the band table to
+   $SIGNOFF_DIR/bands.log and stdout, and the tuning curves to $SIGNOFF_DIR/tuning_CORNER.png.
+   It fails (exit 1) on a failed simulation or measure.
 
 Loads: the ring carries the blocks that load it in rotrak_core, as the core wires them: the
 divider (clock = out, running, N = 16), the select gate (clock = fb, out = out; inj_en = 0 so its
 output is idle), the PFD (fb input, sel = 0) and the output buffer driving 20 fF; out and fb carry
-their wire loads {cwire}, as local nets of the core do.  A first cut of this bench put fixed
-stand-in capacitors (1.0 fF on out, 0.5 fF on fb) there instead; the ring then ran 18 % slower at
-code 0 than in the core (docs/failures/osc-stand-in-loads.md).
+their wire loads {cwire}, as local nets of the core do (docs/failures/osc-stand-in-loads.md).
 
-Options: --range VLO VHI skips step 1 and uses that control range (design work only; sign-off
-always measures the range).
+Options: --codes LIST (design work: only these codes; the rows are then not printed).
 """
 from __future__ import annotations
 
@@ -36,6 +59,7 @@ import argparse
 import os
 import re
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -48,10 +72,20 @@ from lib import spice  # noqa: E402
 
 RING = ROOT / "circuits" / "ring.sp"
 NCODES = 32
-MAX_PROCS = 4           # at most four ngspice processes (one thread each) at a time
-TSTEP_MAX = "1p"        # transient max step (ASAP7 needs <= 2 ps)
-T_START = 0.6e-9        # start-up time left out of the frequency
-N_PERIODS = 8           # periods measured after start-up (at least)
+MAX_PROCS = 2           # at most two ngspice processes (one thread each) at a time
+STEPS_PER_CYCLE = 50    # max step 1/(50 f) (tool notes: 50 steps a cycle for a frequency)
+MIN_STEPS = 40          # a run with fewer steps a cycle than this at its measured f is rerun
+TSTEP_CAP = 2e-12       # never coarser (the step trap: ASAP7 chains abort at 5 ps, 3 ps failed at ff)
+TSTEP_FLOOR = 0.5e-12
+T_START = 0.4e-9        # start-up time left out of the frequency (first level of a run)
+T_SET = 0.12e-9         # settling time left out after each step of vctrl
+T_RAMP = 10e-12         # vctrl ramps between levels in this time
+N_PERIODS = 3           # periods measured at each level (at least)
+PUMP_CODE = 32          # the "mid code" of the compliance sweep
+PUMP_TOL = 0.10         # compliance: both currents within 10 % of their value at the forced mid
+DIV_FREQS = [4e9, 6e9, 8e9, 10e9, 12e9, 14e9, 16e9, 18e9, 20e9, 22e9, 24e9, 26e9, 28e9]
+TARGETS = ((16, 4.0e9), (24, 6.0e9))
+POINTS = ("end_lo", "c_lo", "flo", "fmid", "fhi", "c_hi", "end_hi")
 
 
 def env(name):
@@ -61,22 +95,35 @@ def env(name):
     return val
 
 
+def subckt_ports(netlist, name):
+    m = re.search(r"^\s*\.subckt\s+" + name + r"\s+([^\n]*)", Path(netlist).read_text(), re.M | re.I)
+    if not m:
+        raise RuntimeError(f"no .subckt {name} in {netlist}")
+    return [p for p in m.group(1).split() if "=" not in p]
 
-def control_range(work: Path, header: str, netlist: str):
-    """Low and high end of vctrl that the filter reaches: lpf DC point, iin at vss and at vdd."""
-    spice.check_cells(Path(netlist), ["lpf", "bias"])
-    ends = []
-    for tag, node in (("low", "0"), ("high", "vdd")):
-        deck = work / f"range_{tag}.sp"
-        deck.write_text(f"""* osc bench: control range, iin tied to {'vss' if node == '0' else 'vdd'}
+
+def lpf_line(netlist, iin, fmid, flo, fhi):
+    """An lpf instance; ports beyond the first eight (trim bits) tied to vss."""
+    extra = len(subckt_ports(netlist, "lpf")) - 8
+    if extra < 0:
+        raise RuntimeError("lpf has fewer than eight ports")
+    return f"Xlpf vdd vss vbn {iin} vctrl {fmid} {flo} {fhi}" + " vss" * extra + " lpf"
+
+
+def op_vctrl(work, header, netlist, tag, iin_src, force):
+    """DC operating point of lpf (+ bias): v(vctrl), with iin driven by iin_src (None: left to the
+    filter) and one force input (or none) at vdd."""
+    f = {k: ("vdd" if k == force else "vss") for k in ("fmid", "flo", "fhi")}
+    src = f"Vin iin 0 {iin_src}\n" if iin_src is not None else ""
+    deck = work / f"dc_{tag}.sp"
+    deck.write_text(f"""* osc bench: filter DC point ({tag})
 .include {header}
 .include {netlist}
 Vdd vdd 0 {{vdd}}
 Vss vss 0 0
 Xbias vdd vss vdd vbn vbp bias
-Xlpf vdd vss vbn iin vctrl vss vss vss lpf
-Vin iin {node} 0
-.control
+{lpf_line(netlist, "iin", f["fmid"], f["flo"], f["fhi"])}
+{src}.control
 set num_threads=1
 op
 print v(vctrl)
@@ -84,27 +131,83 @@ quit
 .endc
 .end
 """)
-        out = spice.run(str(deck), str(work / f"range_{tag}.log"))
-        m = re.search(r"^v\(vctrl\)\s*=\s*([-+0-9.eE]+)", out, re.M)
-        if not m:
-            raise RuntimeError(f"no v(vctrl) in the {tag}-end operating point")
-        ends.append(float(m.group(1)))
-    return ends[0], ends[1]
+    out = spice.run(str(deck), str(work / f"dc_{tag}.log"))
+    m = re.search(r"^v\(vctrl\)\s*=\s*([-+0-9.eE]+)", out, re.M)
+    if not m:
+        raise RuntimeError(f"no v(vctrl) in the operating point {tag}")
+    return float(m.group(1))
 
 
-def t_stop_for(f_guess):
-    """Stop time for N_PERIODS + 3 periods after start-up, rounded as the deck writes it."""
-    return float(f"{T_START + (N_PERIODS + 3) / f_guess:.6e}")
+def dc_sweep(work, header, netlist, tag, body, sweep, probes, vdd):
+    """A DC sweep (`sweep`: source start stop step) of a deck body; returns arrays of probes."""
+    data = work / f"{tag}.dat"
+    deck = work / f"{tag}.sp"
+    deck.write_text(f"""* osc bench: DC sweep ({tag})
+.include {header}
+.include {netlist}
+Vdd vdd 0 {{vdd}}
+Vss vss 0 0
+{body}
+.control
+set num_threads=1
+dc {sweep}
+wrdata {data} {' '.join(probes)}
+quit
+.endc
+.end
+""")
+    spice.run(str(deck), str(work / f"{tag}.log"))
+    arr = np.loadtxt(data)
+    if arr.ndim != 2 or arr.shape[0] < 10:
+        raise RuntimeError(f"{tag}: DC sweep wrote no data")
+    # wrdata writes (sweep, value) pairs per probe
+    return arr[:, 0], [arr[:, 2 * k + 1] for k in range(len(probes))]
 
 
-def f_guess_for(code, i):
-    """First guess of the frequency (sets the stop time): slower for higher codes and lower control.
-    A guess that is too high only costs a rerun (measure), never a wrong figure."""
-    return 3.2e9 * (0.70, 0.85, 0.95, 1.0, 1.05)[i] * (1 - 0.35 * code / (NCODES - 1))
+def control_points(work, header, netlist, vdd):
+    spice.check_cells(Path(netlist), ["lpf", "bias", "cpump"])
+    jobs = {"end_lo": ("0", None), "end_hi": ("{vdd}", None),
+            "fmid": (None, "fmid"), "flo": (None, "flo"), "fhi": (None, "fhi")}
+    with ThreadPoolExecutor(max_workers=MAX_PROCS) as ex:
+        vals = dict(zip(jobs, ex.map(lambda k: op_vctrl(work, header, netlist, k, *jobs[k]), jobs)))
+    step = 0.005
+    stop = round(vdd / step) * step
+    # the filter's DC transfer iin -> vctrl (no force)
+    body = ("Xbias vdd vss vdd vbn vbp bias\n" + lpf_line(netlist, "iin", "vss", "vss", "vss") +
+            "\nVin iin 0 0")
+    vi, (vo,) = dc_sweep(work, header, netlist, "lpf_transfer", body, f"Vin 0 {stop:.4f} {step}",
+                         ["v(vctrl)"], vdd)
+    if np.any(np.diff(vo) <= 0):
+        raise RuntimeError("the filter's DC transfer iin -> vctrl is not increasing")
+    # the pump at code PUMP_CODE, UP on and DN on, output swept
+    bits = " ".join(f"c{i}" for i in range(6))
+    cb = "\n".join(f"Vc{i} c{i} 0 {'{vdd}' if (PUMP_CODE >> i) & 1 else 0}" for i in range(6))
+    res = {}
+    for name, (up, upb, dn, dnb) in (("up", ("{vdd}", "0", "0", "{vdd}")),
+                                     ("dn", ("0", "{vdd}", "{vdd}", "0"))):
+        body = (f"Xbias vdd vss vdd vbn vbp bias\n{cb}\nVup up 0 {up}\nVupb upb 0 {upb}\n"
+                f"Vdn dn 0 {dn}\nVdnb dnb 0 {dnb}\nVout out 0 0\n"
+                f"Xcp vdd vss vbn vbp up upb dn dnb {bits} out cpump\n"
+                ".nodeset v(xbias.ng)=0.31 v(xbias.pg)=0.35")
+        vp, (ip,) = dc_sweep(work, header, netlist, f"pump_{name}", body,
+                             f"Vout 0 {stop:.4f} {step}", ["i(Vout)"], vdd)
+        res[name] = (vp, ip)
+    v_iin_mid = float(np.interp(vals["fmid"], vo, vi))
+    ilo, ihi = bands.compliance_range(res["up"][0], res["up"][1], res["dn"][1], v_iin_mid, PUMP_TOL)
+    vals["c_lo"] = float(np.interp(ilo, vi, vo))
+    vals["c_hi"] = float(np.interp(ihi, vi, vo))
+    i_up = float(np.interp(v_iin_mid, res["up"][0], np.abs(res["up"][1])))
+    i_dn = float(np.interp(v_iin_mid, res["dn"][0], np.abs(res["dn"][1])))
+    info = dict(iin_lo=ilo, iin_hi=ihi, i_up_ua=i_up * 1e6, i_dn_ua=i_dn * 1e6, v_iin_mid=v_iin_mid)
+    return vals, info
 
 
-def osc_deck(work, header, netlist, code, vc, tag, tstop):
-    bits = " ".join(f"Vb{i} b{i} 0 {{{(code >> i) & 1}*vdd}}\n" for i in range(5))
+def tstep_for(f):
+    return min(max(1.0 / (STEPS_PER_CYCLE * f), TSTEP_FLOOR), TSTEP_CAP)
+
+
+def osc_deck(work, header, netlist, code, vc, tag, tstop, tmax):
+    bits = "".join(f"Vb{i} b{i} 0 {{{(code >> i) & 1}*vdd}}\n" for i in range(5))
     data = work / f"{tag}.dat"
     text = f"""* osc bench: code {code}, vctrl {vc:.4f} V
 .include {header}
@@ -129,7 +232,7 @@ Cw_fb fb 0 {{cwire}}
 .options method=trap
 .control
 set num_threads=1
-tran 0.5p {tstop:.6e} 0 {TSTEP_MAX}
+tran 0.5p {tstop:.6e} 0 {tmax:.4e}
 wrdata {data} v(out)
 quit
 .endc
@@ -140,89 +243,308 @@ quit
     return deck, data
 
 
-def measure(work, header, netlist, vdd, code, vc, tag, f_guess=4e9):
-    """Frequency of the free-running ring; reruns once, longer, when too few periods are seen."""
-    for attempt in range(2):
-        tstop = t_stop_for(f_guess)
-        deck, data = osc_deck(work, header, netlist, code, vc, tag, tstop)
+def stepped_deck(work, header, netlist, code, segs, tag, tmax):
+    """One transient for one code: vctrl steps through the levels of segs, a list of
+    (vctrl, t_begin, t_end); returns (deck, data)."""
+    pwl = []
+    for k, (vc, t0, t1) in enumerate(segs):
+        pwl.append(f"{t0 + (T_RAMP if k else 0):.6e} {vc:.6f}")
+        pwl.append(f"{t1:.6e} {vc:.6f}")
+    deck, data = osc_deck(work, header, netlist, code, segs[0][0], tag, segs[-1][2], tmax)
+    text = deck.read_text().replace(f"Vc vctrl 0 {segs[0][0]:.6f}", "Vc vctrl 0 PWL(" + " ".join(pwl) + ")")
+    deck.write_text(text)
+    return deck, data
+
+
+def measure_code(work, header, netlist, vdd, code, vpts, f_guess):
+    """Frequencies of one code at every point of vpts, from one transient in which vctrl steps
+    from the lowest level up: a step up turns the mirror's input device on harder, which pulls vpg
+    down within tens of ps, whereas after a step down only the diode's own shrinking current pulls
+    vpg up (stepping down, c_lo came out 1.6 % fast against a separate run; tt, 2026-12-19); at
+    the supply ramp Cpg carries vpg up with vdd, so the lowest level starts settled; each level holds for T_SET (T_START for the first) plus N_PERIODS + 1.2 periods of its
+    guessed frequency.  Reruns, at most twice, with the measured frequencies when a level showed
+    fewer than N_PERIODS periods or the step was too coarse for the fastest level."""
+    order = sorted(vpts, key=lambda p: vpts[p])
+    guess = {p: f_guess[p] for p in order}
+    for attempt in range(3):
+        segs, t = [], 0.0
+        for k, p in enumerate(order):
+            dur = (T_START if k == 0 else T_SET) + (N_PERIODS + 1.2) / guess[p]
+            segs.append((vpts[p], t, t + dur))
+            t += dur
+        segs = [(v, float(f"{a:.6e}"), float(f"{b:.6e}")) for v, a, b in segs]
+        tmax = tstep_for(max(guess.values()))
+        tag = f"osc_c{code:02d}"
+        deck, data = stepped_deck(work, header, netlist, code, segs, tag, tmax)
         spice.run(str(deck), str(work / f"{tag}.log"))
         arr = np.loadtxt(data)
-        t, v = arr[:, 0], arr[:, 1]
-        if t[-1] < tstop * (1 - 1e-6):
-            raise RuntimeError(f"{tag}: transient stopped at {t[-1]:.4e} s, short of {tstop:.4e} s")
-        try:
-            f = bands.frequency(t, v, vdd / 2, T_START, n_min=N_PERIODS)
+        tt, v = arr[:, 0], arr[:, 1]
+        if tt[-1] < segs[-1][2] * (1 - 1e-6):
+            raise RuntimeError(f"{tag}: transient stopped at {tt[-1]:.4e} s, short of {segs[-1][2]:.4e} s")
+        tc = bands.crossings(tt, v, vdd / 2)
+        res, again = {}, False
+        for k, p in enumerate(order):
+            _, t0, t1 = segs[k]
+            w = tc[(tc >= t0 + (T_START if k == 0 else T_SET)) & (tc <= t1)]
+            if len(w) >= N_PERIODS + 1:
+                res[p] = (len(w) - 1) / (w[-1] - w[0])
+                guess[p] = res[p]
+            else:
+                again = True
+                if len(w) >= 2:      # a frequency from what was seen, a little slow for margin
+                    guess[p] = 0.9 * (len(w) - 1) / (w[-1] - w[0])
+                elif attempt == 2:
+                    raise RuntimeError(f"{tag}: the ring did not oscillate at {p}")
+                else:
+                    guess[p] *= 0.5
+        if not again and 1.0 / (max(res.values()) * tmax) >= MIN_STEPS - 1e-9:
             data.unlink()
-            return f
-        except ValueError:
-            n = len(bands.crossings(t, v, vdd / 2))
-            if n < 3:
-                raise RuntimeError(f"{tag}: the ring did not oscillate ({n} crossings)")
-            f_guess = max(0.8 * (n - 1) / t[-1], 1e8)
-    raise RuntimeError(f"{tag}: fewer than {N_PERIODS} periods after start-up")
+            return res
+        if not again and tmax <= TSTEP_FLOOR * 1.001:
+            data.unlink()
+            return res
+    raise RuntimeError(f"osc_c{code:02d}: no clean measure after three runs")
 
 
-def band_table(work, header, netlist, vdd, vlo, vhi, vmid, f_guess=None):
-    vs = (vlo, 0.5 * (vlo + vmid), vmid, 0.5 * (vmid + vhi), vhi)
-    jobs = [(c, i) for c in range(NCODES) for i in range(len(vs))]
-    guess = f_guess or f_guess_for
+def f_guess_for(code):
+    """First guess at fmid for the two end codes (sets the run's length and step; a wrong guess
+    costs a rerun only)."""
+    return 0.65 / (100e-12 + 12e-12 * code)     # tt's ring, 35 % slow (ss_cold is slower)
+
+
+def band_table(work, header, netlist, vdd, vpts, codes, log):
+    """Frequencies of every code at every point of vpts (name -> vctrl), one stepped run a code.
+    The two end codes run first; the others' guesses interpolate their periods linearly in the
+    code (a binary bank), 10 % slow so that a level rather holds too long than too short."""
+    ends = [c for c in (min(codes), max(codes))]
+    ends = sorted(set(ends))
+
+    def first_guess(c):
+        fm = f_guess_for(c)
+        return {p: fm * max(0.3, 1 + 1.5 * (vpts[p] - vpts["fmid"])) for p in vpts}
+
+    meas = {}
+    with ThreadPoolExecutor(max_workers=MAX_PROCS) as ex:
+        for c, f in zip(ends, ex.map(lambda c: measure_code(work, header, netlist, vdd, c, vpts,
+                                                              first_guess(c)), ends)):
+            meas[c] = f
+        log(f"end codes {ends} done")
+        c0, c1 = ends[0], ends[-1]
+
+        def guess(c):
+            x = 0.0 if c1 == c0 else (c - c0) / (c1 - c0)
+            return {p: 0.9 / ((1 - x) / meas[c0][p] + x / meas[c1][p]) for p in vpts}
+
+        rest = [c for c in codes if c not in meas]
+        for c, f in zip(rest, ex.map(lambda c: measure_code(work, header, netlist, vdd, c, vpts,
+                                                              guess(c)), rest)):
+            meas[c] = f
+    rows = []
+    for c in codes:
+        f = {p: meas[c][p] for p in POINTS}
+        kd, s, _ = bands.kd_and_s([vpts["flo"], vpts["fmid"], vpts["fhi"]],
+                                  [f["flo"], f["fmid"], f["fhi"]])
+        kd2 = (1 / f["fhi"] - 1 / f["flo"]) / (vpts["fhi"] - vpts["flo"])
+        rows.append(dict(code=c, f=f, kd=kd, s=s, kd_seq=kd2))
+    return rows
+
+
+def reference_check(work, header, netlist, vdd, vpts, rows, codes, log):
+    """Design check (option --check): the chosen codes again as separate runs at a fixed 1 ps max
+    step, 8 periods after 0.6 ns (the first cut's settings); the relative differences."""
+    byc = {r["code"]: r for r in rows}
+    jobs = [(c, p) for c in codes for p in POINTS]
 
     def one(job):
-        c, i = job
-        return job, measure(work, header, netlist, vdd, c, vs[i], f"osc_c{c:02d}_v{i}", guess(c, i))
+        c, p = job
+        return job, measure_fixed(work, header, netlist, vdd, c, vpts[p], f"ref_c{c:02d}_{p}",
+                                  byc[c]["f"][p])
 
-    res = {}
+    worst = 0.0
     with ThreadPoolExecutor(max_workers=MAX_PROCS) as ex:
-        for job, f in ex.map(one, jobs):
-            res[job] = f
-    rows = []
-    for c in range(NCODES):
-        f = [res[(c, i)] for i in range(len(vs))]
-        kd, s, _ = bands.kd_and_s(vs[1:4], f[1:4])
-        rows.append(dict(code=c, f=f, f_low=f[0], f_mid=f[2], f_high=f[-1], kd=kd, s=s))
-    return rows, vs
+        for (c, p), f in ex.map(one, jobs):
+            d = byc[c]["f"][p] / f - 1
+            worst = max(worst, abs(d))
+            log(f"check code {c} {p}: bench {byc[c]['f'][p] / 1e9:.4f} GHz, 1 ps reference "
+                f"{f / 1e9:.4f} GHz, {100 * d:+.3f} %")
+    return worst
 
 
-def report(rows, vlo, vhi, vmid, corner, logfile):
-    table = {r["code"]: (r["f_low"] / 1e9, r["f_high"] / 1e9) for r in rows}
-    lo = bands.band_low(table)
-    hi = bands.band_high(table)
-    ov, pairs = bands.band_overlap_pct(table)
-    lines = [f"osc band table, corner {corner}, vctrl low {vlo:.4f} V, mid {vmid:.4f} V, "
-             f"high {vhi:.4f} V",
-             "code  f_low_GHz  f_mid_GHz  f_high_GHz  Kd_ps_per_V  S_per_V"]
+def measure_fixed(work, header, netlist, vdd, code, vc, tag, f):
+    """The first cut's measure: 1 ps max step, 0.6 ns start-up, 8 periods."""
+    tstop = float(f"{0.6e-9 + 11 / f:.6e}")
+    deck, data = osc_deck(work, header, netlist, code, vc, tag, tstop, 1e-12)
+    spice.run(str(deck), str(work / f"{tag}.log"))
+    arr = np.loadtxt(data)
+    if arr[-1, 0] < tstop * (1 - 1e-6):
+        raise RuntimeError(f"{tag}: transient stopped short")
+    data.unlink()
+    return bands.frequency(arr[:, 0], arr[:, 1], vdd / 2, 0.6e-9, n_min=8)
+
+
+def divider_run(work, header, netlist, vdd, f, nsel):
+    """The divider alone at an ideal clock f; True when it divides by N (see the docstring)."""
+    n = 24 if nsel else 16
+    tr = min(10e-12, 0.2 / f)
+    trel = 0.3e-9
+    tstop = trel + (3 * n + 3) / f
+    tag = f"div_{f / 1e9:.0f}g_n{n}"
+    data = work / f"{tag}.dat"
+    deck = work / f"{tag}.sp"
+    deck.write_text(f"""* osc bench: divider alone, clock {f / 1e9:.1f} GHz, N = {n}
+.include {header}
+.include {netlist}
+Vdd vdd 0 {{vdd}}
+Vss vss 0 0
+Vclk clk 0 PULSE(0 {{vdd}} 0 {tr:.4e} {tr:.4e} {0.5 / f - tr:.6e} {1 / f:.6e})
+Vns nsel 0 {'{vdd}' if nsel else 0}
+Vr rstb 0 PWL(0 0 {trel:.4e} 0 {trel + 10e-12:.4e} {{vdd}})
+X1 vdd vss clk nsel rstb div last divider
+Cl1 div 0 0.5f
+Cl2 last 0 0.5f
+.options method=trap
+.control
+set num_threads=1
+tran 0.5p {tstop:.6e} 0 {tstep_for(f):.4e} uic
+wrdata {data} v(last) v(div)
+quit
+.endc
+.end
+""")
+    spice.run(str(deck), str(work / f"{tag}.log"))
+    arr = np.loadtxt(data)
+    t, vl, vd = arr[:, 0], arr[:, 1], arr[:, 3]
+    if t[-1] < tstop * (1 - 1e-6):
+        raise RuntimeError(f"{tag}: transient stopped at {t[-1]:.4e} s, short of {tstop:.4e} s")
+    data.unlink()
+    tp = 1 / f
+    lr = bands.crossings(t, vl, vdd / 2)
+    lf = bands.crossings(t, vl, vdd / 2, rising=False)
+    dr = bands.crossings(t, vd, vdd / 2)
+    if len(lr) < 3 or len(dr) < 3:
+        return False
+    lf = lf[lf > lr[0]]
+    if len(lf) < 1:
+        return False
+    ok = abs((lr[1] - lr[0]) / (n * tp) - 1) < 1e-3 and abs((lr[2] - lr[1]) / (n * tp) - 1) < 1e-3
+    ok = ok and abs((dr[2] - dr[1]) / (n * tp) - 1) < 1e-3
+    ok = ok and abs((lf[0] - lr[0]) / tp - 1) <= 0.2
+    return bool(ok)
+
+
+def divider_fmax(work, header, netlist, vdd, log):
+    fmax = 0.0
+    with ThreadPoolExecutor(max_workers=MAX_PROCS) as ex:
+        for f in DIV_FREQS:
+            oks = list(ex.map(lambda m: divider_run(work, header, netlist, vdd, f, m), (0, 1)))
+            log(f"divider alone at {f / 1e9:.1f} GHz: N 16 {'divides' if oks[0] else 'FAILS'}, "
+                f"N 24 {'divides' if oks[1] else 'FAILS'}")
+            if not all(oks):
+                break
+            fmax = f
+    return fmax
+
+
+def report(rows, vpts, info, corner, logfile, div_fmax):
+    pts = ", ".join(f"{p} {vpts[p]:.4f} V" for p in POINTS)
+    lines = [f"osc band table, corner {corner}; vctrl points: {pts}",
+             f"pump compliance (code {PUMP_CODE}, UP and DN within {100 * PUMP_TOL:.0f} % of "
+             f"{info['i_up_ua']:.2f} / {info['i_dn_ua']:.2f} uA at iin {info['v_iin_mid']:.4f} V): "
+             f"iin {info['iin_lo']:.4f} to {info['iin_hi']:.4f} V, vctrl {vpts['c_lo']:.4f} to "
+             f"{vpts['c_hi']:.4f} V",
+             "code " + " ".join(f"{p:>8s}" for p in POINTS) + "   (GHz)  Kd_ps_per_V  S_per_V"]
     for r in rows:
-        lines.append(f"{r['code']:4d}  {r['f_low']/1e9:9.4f}  {r['f_mid']/1e9:9.4f}  "
-                     f"{r['f_high']/1e9:10.4f}  {r['kd']*1e12:11.2f}  {r['s']:7.3f}")
-    fmid = {r["code"]: r["f_mid"] / 1e9 for r in rows}
-    for target in (4.0, 6.0):
-        c, d = bands.nearest_band(fmid, target)
-        steps = [s for a, b, s in bands.band_steps(fmid) if a <= target * 1.1 and b >= target / 1.1]
-        r = rows[c]
-        lines.append(f"nearest band to {target:.1f} GHz at mid control: code {c}, error "
-                     f"{100*d:+.2f} %, Kd {r['kd']*1e12:.2f} ps/V, S {r['s']:.3f} /V, "
-                     f"largest band step within 10 % of it {100*max(steps, default=0):.2f} %")
-    worst = min(pairs, key=lambda p: p[2])
-    lines.append(f"least overlap between codes {worst[0]} and {worst[1]}: {worst[2]:.2f} %")
+        lines.append(f"{r['code']:4d} " + " ".join(f"{r['f'][p] / 1e9:8.4f}" for p in POINTS) +
+                     f"   {r['kd'] * 1e12:11.2f}  {r['s']:7.3f}")
+    fmid = {r["code"]: r["f"]["fmid"] for r in rows}
+    byc = {r["code"]: r for r in rows}
+    steps = bands.code_steps(fmid)
+    fig = {}
+    mono = bands.monotonic(fmid)
+    lines.append(f"frequency at fmid falls with every code: {'yes' if mono else 'NO'}")
+    fig["bands_monotonic"] = int(mono)
+    lines.append("steps at fmid (code to code+1, %): " +
+                 " ".join(f"{100 * steps[c]:.2f}" for c in sorted(steps)))
+    for ndiv, target in TARGETS:
+        g = f"{target / 1e9:.0f}g"
+        c = bands.choose_band(fmid, ndiv)
+        near = [steps[a] for a in steps if abs(fmid[a] / target - 1) <= 0.10
+                or abs(fmid[a + 1] / target - 1) <= 0.10]
+        fig[f"step_max_near_{g}_pct"] = 100 * max(near, default=float("nan"))
+        if c is None:
+            lines.append(f"target {target / 1e9:.1f} GHz (N {ndiv}): no band is fast enough at fmid")
+            fig[f"band_{g}"] = -1
+            continue
+        r = byc[c]
+        cl = bands.count(r["f"]["flo"], ndiv)
+        ch = bands.count(r["f"]["fhi"], ndiv)
+        cm = bands.count(r["f"]["fmid"], ndiv)
+        code = bands.pump_code(cl, ch)
+        exact = bands.pump_code_exact(r["kd_seq"], ndiv)
+        s_up = steps.get(c)            # to the next slower band
+        s_dn = steps.get(c - 1)        # from the next faster band
+        cal_ok = cl <= bands.N_COUNT <= ch and ch > cl
+        lines.append(
+            f"target {target / 1e9:.1f} GHz (N {ndiv}): band {c}, fmid {r['f']['fmid'] / 1e9:.4f} GHz "
+            f"(error {100 * (r['f']['fmid'] / target - 1):+.2f} %), step to band {c + 1} "
+            f"{'-' if s_up is None else f'{100 * s_up:.2f} %'}, from band {c - 1} "
+            f"{'-' if s_dn is None else f'{100 * s_dn:.2f} %'}; S {r['s']:.3f} /V, Kd(flo..fhi) "
+            f"{r['kd_seq'] * 1e12:.1f} ps/V; counts flo/fmid/fhi {cl}/{cm}/{ch} "
+            f"({'in reach' if cal_ok else 'OUT OF REACH: cal_fail'}); pump code {code} "
+            f"(exact {exact:.1f})")
+        fig[f"band_{g}"] = c
+        fig[f"band_{g}_error_pct"] = 100 * (r["f"]["fmid"] / target - 1)
+        fig[f"band_{g}_step_slower_pct"] = float("nan") if s_up is None else 100 * s_up
+        fig[f"band_{g}_step_faster_pct"] = float("nan") if s_dn is None else 100 * s_dn
+        fig[f"band_{g}_s_per_v"] = r["s"]
+        fig[f"band_{g}_kd_ps_per_v"] = r["kd_seq"] * 1e12
+        fig[f"band_{g}_pump_code"] = -1 if code is None else code
+        fig[f"band_{g}_pump_code_exact"] = exact
+        fig[f"band_{g}_cal_ok"] = int(cal_ok)
+    reach = {c: (byc[c]["f"]["end_lo"] / 1e9, byc[c]["f"]["end_hi"] / 1e9) for c in byc}
+    comp = {c: (byc[c]["f"]["c_lo"] / 1e9, byc[c]["f"]["c_hi"] / 1e9) for c in byc}
+    fig["band_low_ghz"] = bands.band_low(reach)
+    fig["band_high_ghz"] = bands.band_high(reach)
+    ov, pairs = bands.band_overlap_pct(reach)
+    fig["band_overlap_pct"] = ov
+    ovc, pairs_c = bands.band_overlap_pct(comp)
+    fig["band_overlap_compliance_pct"] = ovc
+    w = min(pairs, key=lambda p: p[2])
+    wc = min(pairs_c, key=lambda p: p[2])
+    lines.append(f"least overlap over the reach between codes {w[0]} and {w[1]}: {w[2]:.2f} %; "
+                 f"over the compliance range between {wc[0]} and {wc[1]}: {wc[2]:.2f} %")
+    fastest = max([fmid[min(fmid)]] + [r["f"]["fhi"] for r in rows])
+    fig["fastest_count_ghz"] = fastest / 1e9
+    fig["divider_fmax_ghz"] = div_fmax / 1e9
+    lines.append(f"fastest counted frequency {fastest / 1e9:.3f} GHz (band 0 at fmid or a band at "
+                 f"fhi); divider divides up to {div_fmax / 1e9:.1f} GHz (list step 2 GHz)")
+    for p in ("flo", "fmid", "fhi", "end_lo", "end_hi", "c_lo", "c_hi"):
+        fig[f"vctrl_{p}_v"] = vpts[p]
     text = "\n".join(lines)
     assert " = " not in text
     Path(logfile).write_text(text + "\n")
     print(text)
-    return lo, hi, ov
+    return fig, fastest
 
 
-def plot(rows, vs, png):
+def plot(rows, vpts, png, corner):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
+    order = sorted(POINTS, key=lambda p: vpts[p])
     fig, ax = plt.subplots(figsize=(5, 3.6), dpi=80)
     for r in rows:
-        ax.plot(vs, np.array(r["f"]) / 1e9, ".-", lw=0.8, ms=2.5,
+        ax.plot([vpts[p] for p in order], [r["f"][p] / 1e9 for p in order], ".-", lw=0.8, ms=2.5,
                 color=plt.cm.viridis(r["code"] / (NCODES - 1)))
     ax.axhspan(bands.BAND_LO_GHZ, bands.BAND_HI_GHZ, color="0.9", zorder=0)
+    for p in ("flo", "fmid", "fhi"):
+        ax.axvline(vpts[p], color="0.6", lw=0.5, ls="--")
+    ax.axvspan(vpts["c_lo"], vpts["c_hi"], color="0.95", zorder=0)
+    for t in (4.0, 6.0):
+        ax.axhline(t, color="r", lw=0.5)
     ax.set_xlabel("vctrl (V)")
     ax.set_ylabel("f (GHz)")
-    ax.set_title("ring tuning curves, codes 0 (top) to 31", fontsize=9)
+    ax.set_title(f"ring tuning curves, {corner}, codes 0 (top) to 31", fontsize=9)
     ax.grid(True, lw=0.3)
     fig.tight_layout()
     fig.savefig(png, dpi=80)
@@ -230,8 +552,9 @@ def plot(rows, vs, png):
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--range", nargs=2, type=float, metavar=("VLO", "VHI"),
-                    help="use this control range instead of measuring it (design work only)")
+    ap.add_argument("--codes", help="design work only: comma-separated codes (no rows printed)")
+    ap.add_argument("--check", help="also rerun these codes (comma-separated) at a 1 ps step and "
+                    "8 periods, as separate runs, and print the differences (design check)")
     a = ap.parse_args(argv)
     header = env("SIGNOFF_HEADER")
     netlist = env("SIGNOFF_NETLIST")
@@ -239,26 +562,43 @@ def main(argv=None):
     vdd = float(env("SIGNOFF_VDD"))
     corner = os.environ.get("SIGNOFF_CORNER", "?")
     work.mkdir(parents=True, exist_ok=True)
-    spice.check_cells(Path(netlist), ["inj_mux", "starved_inv", "cap_bank", "divider", "sel_gate", "pfd",
-                                "outbuf"])
+    t0 = time.time()
+
+    def log(msg):
+        print(f"[{time.time() - t0:6.0f} s] {msg}", flush=True)
+
     try:
-        if a.range:
-            vlo, vhi = a.range
-        else:
-            vlo, vhi = control_range(work, header, netlist)
-        if not (0 < vlo < vhi < vdd):
-            raise RuntimeError(f"control range {vlo:.4f} to {vhi:.4f} V is not usable")
-        vmid = 0.40 if vlo < 0.40 < vhi else 0.5 * (vlo + vhi)
-        rows, vs = band_table(work, header, netlist, vdd, vlo, vhi, vmid)
-        lo, hi, ov = report(rows, vlo, vhi, vmid, corner, work / "bands.log")
-        plot(rows, vs, work / f"tuning_{corner}.png")
+        spice.check_cells(Path(netlist), ["inj_mux", "starved_inv", "cap_bank", "divider",
+                                          "sel_gate", "pfd", "outbuf"])
+        vpts, info = control_points(work, header, netlist, vdd)
+        log("control points: " + ", ".join(f"{p} {vpts[p]:.4f}" for p in POINTS))
+        if not (0 < vpts["end_lo"] < vpts["flo"] < vpts["fmid"] < vpts["fhi"] < vpts["end_hi"] < vdd):
+            raise RuntimeError("control points out of order")
+        codes = list(range(NCODES)) if not a.codes else [int(c) for c in a.codes.split(",")]
+        rows = band_table(work, header, netlist, vdd, vpts, codes, log)
+        log("band table done")
+        if a.codes:
+            for r in rows:
+                print(r["code"], " ".join(f"{p} {r['f'][p] / 1e9:.4f}" for p in POINTS),
+                      f"S {r['s']:.3f}")
+            return 0
+        if a.check:
+            worst = reference_check(work, header, netlist, vdd, vpts, rows,
+                                    [int(c) for c in a.check.split(",")], log)
+            log(f"check: largest difference {100 * worst:.3f} %")
+        div_fmax = divider_fmax(work, header, netlist, vdd, log)
+        fig, fastest = report(rows, vpts, info, corner, work / "bands.log", div_fmax)
+        plot(rows, vpts, work / f"tuning_{corner}.png", corner)
     except (RuntimeError, ValueError, OSError) as e:
         print(f"osc: FAILED: {e}", file=sys.stderr)
         return 1
-    figures = {"band_low_ghz": f"{lo:.4f}", "band_high_ghz": f"{hi:.4f}",
-               "band_overlap_pct": f"{ov:.3f}"}
-    for key, val in figures.items():
-        print(f"{key} = {val}")
+    fig["bench_minutes"] = (time.time() - t0) / 60
+    for key, val in fig.items():
+        print(f"{key} = {val:.6g}" if isinstance(val, float) else f"{key} = {val}")
+    if fastest > div_fmax:
+        print(f"osc: FAILED: the sequencer counts {fastest / 1e9:.3f} GHz, above the divider's "
+              f"{div_fmax / 1e9:.1f} GHz", file=sys.stderr)
+        return 1
     return 0
 
 

@@ -18,25 +18,24 @@
 * into a two-cycle limit cycle of +21 / -15 ps (docs/failures/cap-bank-nmos-memory.md).  With the
 * PMOS in parallel, x_i follows the node over the whole swing in both directions.
 *
-* Sizes and their reasons:
-*  - Ci = 2^i * 0.155 fF - 0.15 fF: with the 0.15 fF wire load of x_i the switched capacitance of
-*    bit i is 2^i * 0.155 fF, binary (bit 0 is almost all wire load).  With transmission gates the whole
-*    capacitor is seen over the whole swing: in the core at mid control (tt, 2026-12-18, free runs
-*    of benches/loop.py's deck) the 0.54 fF unit of the NMOS-only bank gave 5.5 ps a code, the same
-*    unit behind transmission gates 16.3 ps a code, and 0.18 fF 6.5 ps (code 0 110.6 ps, code 31
-*    313.2 ps).  0.155 fF puts the step near 5.6 ps, 3.4 % near 6 GHz, and code 31 near 285 ps
-*    at mid control, as ring.sp's band plan needs.  In the doubled-wire-load rerun every bit
-*    gains 0.15 fF, which is most of bit 0 and bit 1: the bank then steps unevenly and can step
-*    back at codes 7 -> 8 and 15 -> 16 (the rerun reports it).
-*  - Ni and Pi: rvt, l=20n, nfin = 1, 1, 2, 4, 8 each: about 1 fin per 0.3 fF (RC of each switch
-*    and its capacitor near 1 ps, against a 167 ps period), and half the fins of a strictly
-*    binary set, since the node side of every switch's junction loads the node whatever the code
-*    (the first cut with 1..16 fins against a 0.54 fF unit put code 0 at 124 ps).
+* Sizes and their reasons (band plan of 2026-12-19, corners stage; ring.sp gives the plan):
+*  - The unit: U = 3.0 fF of switched capacitance (capacitor, the x-side junctions of the switch
+*    and the wire load of x), so that the wire load is 5 % of bit 0 and the step stays binary and
+*    monotonic when every wire load doubles: with Ci = 2^i U - (x-side junctions) - 0.15 fF, a
+*    wire load of 0.30 fF adds 0.15 fF to each bit, so code 15 -> 16 moves by U - 3 x 0.15 fF
+*    = 0.85 U instead of U, and every other step by U or more (the first cut's bit 0 was 0.005 fF
+*    of capacitor and 0.15 fF of wire: docs/failures/cap-bank-wire-bits.md).  The whole bank, 31 U
+*    = 93 fF a node, spans the corners (ring.sp).
+*  - Ni and Pi: slvt, l=20n, nfin = 2, 4, 8, 16, 32 (2 fins a unit, binary, so the x-side
+*    junctions are binary too and Ci = 2^i (U - 0.58 fF) - 0.15 fF with about 0.29 fF a fin pair).
+*    slvt because an rvt gate barely turns on at SS 0.665 V: with rvt switches at this unit the
+*    bank lost most of its effect at ss_cold (code 31 4.14 GHz against 1.43 GHz with slvt at mid
+*    control; design runs of 2026-12-19, ring only with stand-in loads), a capacitor that lags the
+*    node (the memory of docs/failures/cap-bank-nmos-memory.md).  With slvt the switch's RC is a
+*    few ps against a stage delay of tens.  The node side of the off switches (62 fin pairs, about
+*    18 fF) is part of each node's fixed load, in place of most of a fixed capacitor.
 *  - Inverters for bb_i: rvt, 1 fin each; they switch only when the code changes.
-*  Known limit (tt, 2026-12-19, free runs at mid control): the x_i-side junctions of a 1-fin
-*  NMOS + PMOS pair act like about 0.29 fF, so bits 0 and 1 (both 1 fin) weigh about 0.44 and
-*  0.60 fF rather than 1 : 2, and the code steps alternate (near 6 GHz about 7.9 ps for an odd
-*  code, 4.2 ps for an even one).  The corners stage evens them out.
+*  Device count unchanged: 20.
 .subckt cap_bank vdd vss node b0 b1 b2 b3 b4
 * bb_i = NOT b_i
 Nq0 bb0 b0 vdd vdd pmos_rvt nfin=1 l=20n
@@ -50,21 +49,22 @@ Nr3 bb3 b3 vss vss nmos_rvt nfin=1 l=20n
 Nq4 bb4 b4 vdd vdd pmos_rvt nfin=1 l=20n
 Nr4 bb4 b4 vss vss nmos_rvt nfin=1 l=20n
 * transmission gates node -> x_i
-N0 node b0 x0 vss nmos_rvt nfin=1 l=20n
-N1 node b1 x1 vss nmos_rvt nfin=1 l=20n
-N2 node b2 x2 vss nmos_rvt nfin=2 l=20n
-N3 node b3 x3 vss nmos_rvt nfin=4 l=20n
-N4 node b4 x4 vss nmos_rvt nfin=8 l=20n
-NP0 node bb0 x0 vdd pmos_rvt nfin=1 l=20n
-NP1 node bb1 x1 vdd pmos_rvt nfin=1 l=20n
-NP2 node bb2 x2 vdd pmos_rvt nfin=2 l=20n
-NP3 node bb3 x3 vdd pmos_rvt nfin=4 l=20n
-NP4 node bb4 x4 vdd pmos_rvt nfin=8 l=20n
-C0 x0 vss {0.005f*cscale}
-C1 x1 vss {0.160f*cscale}
-C2 x2 vss {0.470f*cscale}
-C3 x3 vss {1.090f*cscale}
-C4 x4 vss {2.330f*cscale}
+N0 node b0 x0 vss nmos_slvt nfin=2 l=20n
+N1 node b1 x1 vss nmos_slvt nfin=4 l=20n
+N2 node b2 x2 vss nmos_slvt nfin=8 l=20n
+N3 node b3 x3 vss nmos_slvt nfin=16 l=20n
+N4 node b4 x4 vss nmos_slvt nfin=32 l=20n
+NP0 node bb0 x0 vdd pmos_slvt nfin=2 l=20n
+NP1 node bb1 x1 vdd pmos_slvt nfin=4 l=20n
+NP2 node bb2 x2 vdd pmos_slvt nfin=8 l=20n
+NP3 node bb3 x3 vdd pmos_slvt nfin=16 l=20n
+NP4 node bb4 x4 vdd pmos_slvt nfin=32 l=20n
+* Ci = 2^i x (3.0 - 0.58) fF - 0.15 fF
+C0 x0 vss {2.27f*cscale}
+C1 x1 vss {4.69f*cscale}
+C2 x2 vss {9.53f*cscale}
+C3 x3 vss {19.21f*cscale}
+C4 x4 vss {38.57f*cscale}
 Cw_x0 x0 vss {cwire}
 Cw_x1 x1 vss {cwire}
 Cw_x2 x2 vss {cwire}

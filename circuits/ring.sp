@@ -16,38 +16,46 @@
 * code b0..b4) sits on each of the two starved-driven nodes out and fb, so that the banked delay
 * is the one that vctrl controls and S changes little from band to band; y (driven by the mux's
 * unstarved inverter) carries no bank.
-* Devices: inj_mux 10 + 2 x starved_inv 6 + 2 x cap_bank 20 = 62 transistors.
+* Devices: inj_mux 10 + 2 x starved_inv 6 + 2 x cap_bank 20 = 62 transistors (unchanged by the
+* band plan of 2026-12-19: the same devices, wider).
 *
-* How the bank is sized (the two ends first, the step follows):
-*  - The top: code 0 at the high end of the control range must still reach 6.3 GHz at ss, where
-*    the ring runs about 0.69 times as fast as at tt (this ring, code 0: 6.67 against 9.57 GHz in the
-*    sizing runs).  Any speed beyond that only widens the span that the 31 steps must cover, so
-*    Cf_out and Cf_fb (0.8 fF each) trim the top to about 9.6 GHz at tt.
-*  - The bottom: code 31 at the low end must still reach down to 3.8 GHz at ff, where the ring runs
-*    about 1.38 times as fast as at tt (and the caps are 0.90x), i.e. about 2.75 GHz or lower at
-*    tt.  The first sizing (NMOS-only switches, 0.54 fF unit) put it at 2.63 GHz; behind
-*    transmission gates the whole capacitor counts over the whole swing, and a 0.155 fF unit (plus
-*    the switches' junctions, cap_bank.sp) puts it at 2.42 GHz.
-*  - The step: the period at mid control grows by about 5.6 ps a code on average (110.6 ps at code 0
-*    in the core's loads, about 285 ps at code 31, tt).  The relative step is largest at the fast
-*    end (aim: about 3.5 % near 6.0 GHz and 5 % near 4.0 GHz, so that N*T*delta stays within the
-*    select window's margin on the first injected cycles, docs/architecture.md).  Each band tunes
-*    over about 1.6x across 0.2 to 0.6 V (rising-edge starving through the 1:3 mirror tunes
-*    harder than the first cut's), so adjacent bands overlap by 70 % or more.
-*  Measured: the osc bench in `signoff run signoff/rotrak.toml` (run by `.ci/run` on a clean clone;
-*  the control range that the filter reaches, 0.037 to 0.658 V; the core's loads on out and fb),
-*  tt, 2026-12-19: band_low 1.978 GHz, band_high 10.121 GHz, least overlap 72.6 %; S at mid control
-*  -1.8 to -2.0 /V; nearest band to 4.0 GHz code 22 (-0.71 %), to 6.0 GHz code 8 (+0.66 %).  Known
-*  limit: the steps are uneven (the junctions of the 1-fin switches of bits 0 and 1 are a large
-*  share of those bits), so the largest relative step near 6 GHz is 5.4 %, above the 3.5 % aimed
-*  at (3.4 % near 4 GHz); the corners stage must even them out (cap_bank.sp).
+* Band plan (corners stage, 2026-12-19; issue "Self-calibrating loop at every corner").
+*  What binds: the sequencer keeps the SLOWEST band whose count at the filter's forced mid (4/7 of
+*  vdd) is at least 81, i.e. 1.25 % or more above the target, so 6.0 GHz must lie below band 0 at
+*  ss and ss_cold (the slowest ring: SS 0.665 V, in temperature inversion, cold is slower) and
+*  4.0 GHz above band 31 at ff (FF 0.735 V 0 C), each with a band on either side and margin for
+*  the doubled wire loads; band_low / band_high / band_overlap at all four corners.
+*  Why the bank had to widen: at one code and mid control the first cut ran 2.1 to 2.3 times as
+*  fast at ff as at ss_cold (code 0: 12.54 against 5.92 GHz; code 31: 4.83 against 2.11 GHz;
+*  design runs of benches/osc.py's deck, 2 ps max step, 2026-12-19), so its bank (2.6x) could
+*  not hold both targets.  The spread comes from the starving current (an lvt device at 4/7 of
+*  vdd spreads 2.83x between those corners, a 1-fin DC point at 0.3 V drain) and from the
+*  capacitors (+-10 % each way: 1.22x on the bank's share).  The ring is now less starved and
+*  slvt (starved_inv.sp: about half the pull-up current from a long slvt floor, 1.76x), and the
+*  bank spans about 4.5x (31 units of 3.0 fF on each node; cap_bank.sp), the fixed load of each
+*  node 9.5 fF (Cf_out, Cf_fb) plus about 18 fF of switch junctions.  Everything is four times
+*  the first cut's width, so the wire loads and the core's other loads are a small share.
+*  Known limit: a binary bank changes the period by the same amount at every code, so the
+*  relative step is largest at the fast end, which is where 6.0 GHz sits at ss_cold: about 9 %
+*  there against about 3 % near 4.0 GHz at ff (figures below).  Steps near 3.5 % at every
+*  corner would need near-geometric bands (current-scaled top bits); that was tried and did not
+*  work in this ring (docs/failures/ring-segment-headroom.md).
+*  Measured so far (2026-12-19; the full bench at every corner follows in the next commit):
+*   - osc bench (this design, benches/osc.py --codes 0,16,31 run outside signoff with the
+*     corner's header; the filter's forced levels measured: fmid 0.399 V, flo 0.302 V, fhi
+*     0.496 V at tt), tt: code 0 at flo / fmid / fhi 8.24 / 9.61 / 10.08 GHz, code 16 3.18 / 3.81
+*     / 4.04 GHz, code 31 2.03 / 2.44 / 2.59 GHz; S at mid -1.10, -1.31, -1.34 /V.
+*   - design probe (ring only, stand-in loads 1.2 fF on out and 0.6 fF on fb, vctrl at 3/7, 4/7,
+*     5/7 of vdd, trap 2 ps; a scratch script, not kept): ss_cold code 0 5.34 / 6.56 / 7.02 GHz,
+*     code 1 6.03 GHz at mid (8.8 % step), code 31 1.56 GHz at mid; ff code 0 13.64 GHz at mid,
+*     code 30 3.81 and code 31 3.14 / 3.72 / 3.92 GHz (2.3 % step).
 .subckt ring vdd vss vctrl ref sel b0 b1 b2 b3 b4 out fb y
 Xmux vdd vss fb ref sel y inj_mux
 Xs1 vdd vss vctrl y out starved_inv
 Xs2 vdd vss vctrl out fb starved_inv
 Xb1 vdd vss out b0 b1 b2 b3 b4 cap_bank
 Xb2 vdd vss fb b0 b1 b2 b3 b4 cap_bank
-Cf_out out vss {0.8f*cscale}
-Cf_fb fb vss {0.8f*cscale}
+Cf_out out vss {9.5f*cscale}
+Cf_fb fb vss {9.5f*cscale}
 Cw_y y vss {cwire}
 .ends ring

@@ -17,32 +17,41 @@
 * ramp; the edge that the injection starts pulls it down through an unstarved NMOS, several times
 * faster than the ramp, so a wait changes the next cycle by a fraction of the wait.
 *
-* Sizes and their reasons:
-*  - Nn: rvt, nfin=3, l=20n.  The unstarved falling edge: 3 fins against the bank, so that it is
-*    several times faster than the starved ramp.
-*  - Np: rvt, nfin=3, l=20n: the switch in series with the starving devices.
-*  - Nps: lvt, nfin=3, l=40n, gate vpg; Npd: lvt, nfin=1, l=40n; Nm: lvt, nfin=1, l=40n.  A 1:3
-*    mirror: Nps carries about three times Nm's current, so the
-*    mirror branch burns a third of the stage's starving current.  lvt so that it still conducts at
-*    the low end of the control range (an rvt fin carries 14 nA at 0.2 V and the ring stopped:
-*    docs/failures/ring-rvt-starver.md); 40 nm, twice the minimum length, for lower flicker noise
-*    (the tool notes: flicker sets a ring's noise).
-*  - Npf: rvt, nfin=1, l=60n, gate at vss: a floor current that bounds the starving, so that the
-*    ring keeps running below the control range; the long channel keeps it small and its flicker low.
-*  - Cpg: 2 fF to vdd (ideal, C*{cscale}): the mirror's 1/gm is some tens of kilohms, so without it
+* Sizes and their reasons (band plan of 2026-12-19, corners stage; ring.sp gives the plan):
+*  Every device is four times the first cut's width and the bank and fixed capacitors grew with
+*  it (ring.sp), so that the wire loads (0.15 fF, 0.30 fF in the rerun) and the loads of the
+*  divider, select gate, PFD and buffer are a small share of each node (a 1-fin bank bit was almost
+*  all wire load in the first cut).  Device count unchanged (7 with Cpg, 6 transistors).
+*  - Nn: slvt, nfin=12, l=20n.  The unstarved falling edge; slvt (a large overdrive at 0.665 V) so
+*    that its speed moves less between SS 0.665 V and FF 0.735 V than rvt's (a 1-fin device at
+*    Vgs = vdd, 0.3 V drain: rvt 22.3 / 42.4 uA at ss_cold / ff, 1.90 x; slvt l=100n 15.9 /
+*    28.0 uA, 1.76 x; scratch DC points, 2026-12-19).  The ring's spread between ss_cold and ff at
+*    one code sets how wide the bank must be (ring.sp).
+*  - Np: slvt, nfin=12, l=20n: the switch in series with the starving devices; slvt so that its
+*    own drop (its gate swings only to vss while its source sp sits below vdd) stays small.
+*  - Nps: lvt, nfin=12, l=40n, gate vpg; Npd: lvt, nfin=4, l=40n; Nm: slvt, nfin=4, l=40n.  A 1:3
+*    mirror: Nps carries about three times Nm's current, so the mirror branch burns a third of
+*    the stage's starving current.  Nm is slvt (it still conducts at the low end of the control
+*    range, docs/failures/ring-rvt-starver.md, and its current spreads less over the corners than
+*    lvt's: at 4/7 vdd, 2.30 x against 2.83 x between ss_cold and ff, same scratch DC points);
+*    40 nm, twice the minimum length, for lower flicker noise (the tool notes).
+*  - Npf: slvt, nfin=6, l=100n, gate at vss: the unstarved floor.  It carries about half of the
+*    pull-up current at mid control, so that each band tunes less (S near 1.0 to 1.5 /V instead of
+*    1.8 to 2.0 /V; the bank covers the range instead) and the ring is less starved (flicker);
+*    slvt and long because that current spreads least over the corners (1.76 x, above).
+*  - Cpg: 8 fF to vdd (ideal, C*{cscale}): the mirror's 1/gm is some kilohms, so without it
 *    each edge on sp would kick vpg through Nps's gate-drain capacitance; to vdd, so that vpg follows
-*    supply steps and Nps's gate-source voltage holds.
-*  Measured in the core (free runs of benches/loop.py's deck at mid control, tt, 2026-12-19), with
-*  both ring stages of this kind: `fb` swings 0.12 to 0.60 V and `out` 0.00 to 0.57 V at band 19
-*  (4.23 GHz).  The ring's figures are in ring.sp.
+*    supply steps and Nps's gate-source voltage holds.  With 1/gm near 2.5 k it settles in about
+*    20 ps.
+*  Measured: the ring's figures are in ring.sp.
 .subckt starved_inv vdd vss vctrl in out
-Nm  vpg vctrl vss vss nmos_lvt nfin=1 l=40n
-Npd vpg vpg   vdd vdd pmos_lvt nfin=1 l=40n
-Cpg vpg vdd {2f*cscale}
-Nps sp  vpg   vdd vdd pmos_lvt nfin=3 l=40n
-Npf sp  vss   vdd vdd pmos_rvt nfin=1 l=60n
-Np  out in    sp  vdd pmos_rvt nfin=3 l=20n
-Nn  out in    vss vss nmos_rvt nfin=3 l=20n
+Nm  vpg vctrl vss vss nmos_slvt nfin=4 l=40n
+Npd vpg vpg   vdd vdd pmos_lvt nfin=4 l=40n
+Cpg vpg vdd {8f*cscale}
+Nps sp  vpg   vdd vdd pmos_lvt nfin=12 l=40n
+Npf sp  vss   vdd vdd pmos_slvt nfin=6 l=100n
+Np  out in    sp  vdd pmos_slvt nfin=12 l=20n
+Nn  out in    vss vss nmos_slvt nfin=12 l=20n
 Cw_sp  sp  vss {cwire}
 Cw_vpg vpg vss {cwire}
 .ends starved_inv

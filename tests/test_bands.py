@@ -96,3 +96,61 @@ def test_nearest_band_and_steps():
     assert code in (1, 2) and abs(err) == pytest.approx(0.1 / 6.0, rel=1e-9)
     steps = bands.band_steps(fmid)
     assert [s[2] for s in steps] == pytest.approx([5.9 / 5.7 - 1, 6.1 / 5.9 - 1, 6.3 / 6.1 - 1])
+
+
+# --- the sequencer's view: counts, kept band, pump code, compliance range (closed-form cases)
+
+def test_count_and_choose_band():
+    # target 6.0 GHz at N = 24: count = floor(f * 80 * 4 ns / 24); 6.0 GHz gives exactly 80
+    assert bands.count(6.0e9, 24) == 80
+    assert bands.count(6.0e9 * 81 / 80, 24) == 81
+    assert bands.count(6.0e9 * 81 / 80 * (1 - 1e-6), 24) == 80
+    # geometric bands, code 0 fastest: f = 8 GHz / 1.05^code
+    f = {c: 8e9 / 1.05 ** c for c in range(32)}
+    c = bands.choose_band(f, 24)
+    # slowest band with f >= 6.075 GHz: 1.05^c <= 8/6.075 -> c <= 5.64
+    assert c == 5
+    assert bands.choose_band({0: 5.9e9, 1: 5.5e9}, 24) is None
+
+
+def test_pump_code_formula():
+    # interfaces: (c_lo c_hi + 5 (c_hi - c_lo)) / (10 (c_hi - c_lo)), integer, clamped 1..63
+    assert (76 * 86 + 50) // 100 == 65                                # above 63: clamped
+    assert bands.pump_code(76, 86) == 63
+    assert bands.pump_code(60, 100) == (6000 + 200) // 400            # 15
+    assert bands.pump_code(70, 90) == (70 * 90 + 100) // 200          # 32
+    assert bands.pump_code(70, 90) == 32
+    assert bands.pump_code(80, 80) is None
+    assert bands.pump_code(10, 1000) == 1
+    # exact code from Kd: alpha Tref / (I_lsb |Kd| N) = 2e-5 * 4e-9 / (0.5e-6 * 1e-10 * 16) = 100
+    assert bands.pump_code_exact(-1e-10, 16) == pytest.approx(100.0)
+
+
+def test_pump_code_matches_exact_for_linear_period():
+    # period linear in vctrl: T = T0 (1 - S (v - vm)), flo/fhi 0.1 V either side, N = 24
+    T0, S, N = 1 / 6e9, 1.2, 24
+    tl, th = T0 * (1 + 0.1 * S), T0 * (1 - 0.1 * S)
+    cl, ch = bands.count(1 / tl, N), bands.count(1 / th, N)
+    kd = (th - tl) / 0.2
+    assert abs(bands.pump_code(cl, ch) - bands.pump_code_exact(kd, N)) < 3
+
+
+def test_monotonic_and_steps():
+    f = {c: 8e9 / 1.05 ** c for c in range(32)}
+    assert bands.monotonic(f)
+    st = bands.code_steps(f)
+    assert all(v == pytest.approx(0.05) for v in st.values())
+    f[16] = f[15] * 1.001
+    assert not bands.monotonic(f)
+
+
+def test_compliance_range():
+    v = np.linspace(0, 0.7, 141)
+    # UP flat at 16 uA, falls linearly above 0.5 V by 100 % per 0.1 V; DN flat, falls below 0.2 V
+    up = np.where(v > 0.5, 16e-6 * (1 - (v - 0.5) / 0.1), 16e-6)
+    dn = -np.where(v < 0.2, 16e-6 * (1 - (0.2 - v) / 0.1), 16e-6)
+    lo, hi = bands.compliance_range(v, up, dn, 0.4, 0.10)
+    assert lo == pytest.approx(0.19, abs=1e-9)
+    assert hi == pytest.approx(0.51, abs=1e-9)
+    with pytest.raises(ValueError):
+        bands.compliance_range(v, up, dn, 0.8)

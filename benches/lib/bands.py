@@ -100,3 +100,86 @@ def band_steps(f_mid):
     list of (f_lower, f_upper, step) with step = f_upper / f_lower - 1."""
     fs = sorted(f_mid.values())
     return [(a, b, b / a - 1.0) for a, b in zip(fs[:-1], fs[1:])]
+
+
+# --- the sequencer's view (docs: interfaces fixed for the session, "Logic top"): counts of the
+# divided ring over 80 reference cycles, the band it keeps and the pump code it derives.
+
+TREF = 4e-9          # reference period, s
+N_COUNT = 80         # reference cycles a count
+ALPHA = 2.0e-5       # design value of alpha = Kp Kd N, A/V
+I_LSB = 0.5e-6       # pump DAC step, A
+
+
+def count(f, ndiv, n_ref=N_COUNT, tref=TREF):
+    """Whole divided cycles of a ring at f (Hz) divided by ndiv, over n_ref reference cycles:
+    floor(f n_ref tref / ndiv) (the count that a phase-aligned start gives)."""
+    return int(np.floor(f * n_ref * tref / ndiv + 1e-9))
+
+
+def choose_band(f_mid, ndiv, n_ref=N_COUNT):
+    """The band the sequencer keeps: the SLOWEST (highest code) whose count at mid control is at
+    least n_ref + 1, i.e. not slower than the target.  `f_mid` maps code -> Hz.  Returns None when
+    no band is fast enough."""
+    ok = [c for c, f in f_mid.items() if count(f, ndiv, n_ref) >= n_ref + 1]
+    return max(ok) if ok else None
+
+
+def pump_code(c_lo, c_hi):
+    """The sequencer's pump code from the two Kd counts, in its integer arithmetic:
+    (c_lo c_hi + 5 (c_hi - c_lo)) / (10 (c_hi - c_lo)), clamped to 1..63.  None when c_hi <= c_lo."""
+    d = c_hi - c_lo
+    if d <= 0:
+        return None
+    return min(max((c_lo * c_hi + 5 * d) // (10 * d), 1), 63)
+
+
+def pump_code_exact(kd, ndiv, alpha=ALPHA, tref=TREF, i_lsb=I_LSB):
+    """Pump code (not rounded) that makes alpha = (Icp / Tref) |Kd| N: alpha Tref / (I_lsb |Kd| N)."""
+    return alpha * tref / (i_lsb * abs(kd) * ndiv)
+
+
+def monotonic(f_mid):
+    """True when the frequency falls strictly from each code to the next."""
+    codes = sorted(f_mid)
+    return all(f_mid[a] > f_mid[b] for a, b in zip(codes[:-1], codes[1:]))
+
+
+def code_steps(f_mid):
+    """Relative step from each code to the next slower code: dict code -> f(code)/f(code+1) - 1."""
+    codes = sorted(f_mid)
+    return {a: f_mid[a] / f_mid[b] - 1.0 for a, b in zip(codes[:-1], codes[1:]) if b == a + 1}
+
+
+def compliance_range(v, i_up, i_dn, v_nom, tol=0.10):
+    """The output range of a charge pump where both |UP| and |DN| stay within tol of their values
+    at v_nom: the contiguous interval of the sweep v (increasing) around v_nom where
+    | |I| / |I(v_nom)| - 1 | <= tol for both currents, its ends interpolated linearly.
+    Returns (v_lo, v_hi)."""
+    v = np.asarray(v, dtype=float)
+    if v.ndim != 1 or len(v) < 3 or np.any(np.diff(v) <= 0):
+        raise ValueError("need an increasing sweep")
+    if not (v[0] < v_nom < v[-1]):
+        raise ValueError("v_nom outside the sweep")
+    dev = []
+    for cur in (i_up, i_dn):
+        a = np.abs(np.asarray(cur, dtype=float))
+        a0 = np.interp(v_nom, v, a)
+        if a0 <= 0:
+            raise ValueError("zero current at v_nom")
+        dev.append(np.abs(a / a0 - 1.0))
+    d = np.maximum(dev[0], dev[1]) - tol          # <= 0 inside
+    k = int(np.searchsorted(v, v_nom))
+    if d[min(k, len(v) - 1)] > 0 and d[max(k - 1, 0)] > 0:
+        raise ValueError("the currents are off by more than tol at v_nom itself")
+    # walk down from the point at or below v_nom that is inside
+    i = k if d[min(k, len(v) - 1)] <= 0 else k - 1
+    lo = i
+    while lo > 0 and d[lo - 1] <= 0:
+        lo -= 1
+    hi = i
+    while hi < len(v) - 1 and d[hi + 1] <= 0:
+        hi += 1
+    v_lo = v[lo] if lo == 0 else v[lo - 1] + (v[lo] - v[lo - 1]) * (0 - d[lo - 1]) / (d[lo] - d[lo - 1])
+    v_hi = v[hi] if hi == len(v) - 1 else v[hi] + (v[hi + 1] - v[hi]) * (0 - d[hi]) / (d[hi + 1] - d[hi])
+    return float(v_lo), float(v_hi)
