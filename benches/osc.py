@@ -83,7 +83,7 @@ T_RAMP = 10e-12         # vctrl ramps between levels in this time
 N_PERIODS = 3           # periods measured at each level (at least)
 PUMP_CODE = 32          # the "mid code" of the compliance sweep
 PUMP_TOL = 0.10         # compliance: both currents within 10 % of their value at the forced mid
-DIV_FREQS = [4e9, 6e9, 8e9, 10e9, 12e9, 14e9, 16e9, 18e9, 20e9, 22e9, 24e9, 26e9, 28e9]
+DIV_FREQS = [8e9, 10e9, 12e9, 14e9, 16e9, 18e9, 20e9, 22e9, 24e9, 26e9, 28e9]
 TARGETS = ((16, 4.0e9), (24, 6.0e9))
 POINTS = ("end_lo", "c_lo", "flo", "fmid", "fhi", "c_hi", "end_hi")
 
@@ -517,7 +517,7 @@ def report(rows, vpts, info, corner, logfile, div_fmax):
     fig["fastest_count_ghz"] = fastest / 1e9
     fig["divider_fmax_ghz"] = div_fmax / 1e9
     lines.append(f"fastest counted frequency {fastest / 1e9:.3f} GHz (band 0 at fmid or a band at "
-                 f"fhi); divider divides up to {div_fmax / 1e9:.1f} GHz (list step 2 GHz)")
+                 f"fhi); divider divides up to {div_fmax / 1e9:.1f} GHz (list 8 to 28 GHz in 2 GHz steps, to the first failure)")
     for p in ("flo", "fmid", "fhi", "end_lo", "end_hi", "c_lo", "c_hi"):
         fig[f"vctrl_{p}_v"] = vpts[p]
     text = "\n".join(lines)

@@ -40,15 +40,16 @@
 *  there against about 3 % near 4.0 GHz at ff (figures below).  Steps near 3.5 % at every
 *  corner would need near-geometric bands (current-scaled top bits); that was tried and did not
 *  work in this ring (docs/failures/ring-segment-headroom.md).
-*  Measured so far (2026-12-19; the full bench at every corner follows in the next commit):
-*   - osc bench (this design, benches/osc.py --codes 0,16,31 run outside signoff with the
-*     corner's header; the filter's forced levels measured: fmid 0.399 V, flo 0.302 V, fhi
-*     0.496 V at tt), tt: code 0 at flo / fmid / fhi 8.24 / 9.61 / 10.08 GHz, code 16 3.18 / 3.81
-*     / 4.04 GHz, code 31 2.03 / 2.44 / 2.59 GHz; S at mid -1.10, -1.31, -1.34 /V.
-*   - design probe (ring only, stand-in loads 1.2 fF on out and 0.6 fF on fb, vctrl at 3/7, 4/7,
-*     5/7 of vdd, trap 2 ps; a scratch script, not kept): ss_cold code 0 5.34 / 6.56 / 7.02 GHz,
-*     code 1 6.03 GHz at mid (8.8 % step), code 31 1.56 GHz at mid; ff code 0 13.64 GHz at mid,
-*     code 30 3.81 and code 31 3.14 / 3.72 / 3.92 GHz (2.3 % step).
+*  Measured: `signoff sim signoff/rotrak.toml osc --corner C --out build/bands-C-w0.15` (this
+*  design, 2026-12-19; the filter's forced levels and the pump's compliance measured at the
+*  corner; band at fmid for each target = the sequencer's choice, the slowest with count >= 81):
+*   ss_cold: forced flo / fmid / fhi 0.286 / 0.378 / 0.470 V, reach 0.035 to 0.627 V, compliance
+*     0.115 to 0.552 V; band_low 0.984 GHz, band_high 7.379 GHz, band_overlap 55.0 %, over the
+*     compliance range 53.6 %; monotonic; 6.0 GHz: band 1 at 6.133 GHz (+2.22 %), step 9.00 % to
+*     band 2, 9.16 % from band 0 (6.695 GHz); S -1.65 /V, pump code 27 (exact 24.7), counts
+*     66/81/87; 4.0 GHz: band 6 at 4.148 GHz (+3.69 %), steps 6.77 / 7.23 %, S -1.74 /V, code 26;
+*     divider alone divides up to 12 GHz, fastest count 7.17 GHz; bench 16.0 min (machine load
+*     about 10 on 8 cores).
 .subckt ring vdd vss vctrl ref sel b0 b1 b2 b3 b4 out fb y
 Xmux vdd vss fb ref sel y inj_mux
 Xs1 vdd vss vctrl y out starved_inv

@@ -1,8 +1,11 @@
 * divider characterisation bench (plain ngspice deck).
-* Run from any folder:  SPICE_USERINIT_DIR=<folder whose .spiceinit holds
-*   "set num_threads=1" and "osdi $PDK_ROOT/asap7/models/osdi/bsimcmg.osdi">  ngspice -b divider.sp
-* Corner: tt, 0.70 V, 25 C (the .include and .temp/.param lines below; for another corner change the
-* model file, .temp and .param values). Ideal square clock with 10 ps edges, rstb low until 0.30 ns
+* Run from a scratch folder that holds header.sp (the corner's models, .temp and
+* .param vdd rscale cscale cwire ndiv: a copy of $SIGNOFF_HEADER, for example), with
+* SPICE_USERINIT_DIR pointing to a .spiceinit that loads bsimcmg.osdi and sets num_threads=1:
+*     cd /tmp/run && cp "$SIGNOFF_HEADER" header.sp && ngspice -b /work/main/benches/blocks/divider.sp
+* (the cell is included relative to this deck, ../../circuits/divider.sp).  Any corner: the header
+* sets it.  The osc bench (benches/osc.py) repeats the frequency search at each corner and holds
+* the band search against it. Ideal square clock with 10 ps edges, rstb low until 0.30 ns
 * (10 ps ramp), 0.5 fF on div and on last. One run per (clock frequency, nsel) of the list below,
 * each over 3 N + 3 clock periods after the reset; the start (uic, counter in reset) needs no
 * operating point.
@@ -16,10 +19,8 @@
 * then divider.fmax_ghz = the highest clock of the list up to which every run, both modes, holds.
 * Exit code 1 on a run that stops short or a failed measure in the runs at 8 GHz and below (above
 * 8 GHz a failed measure is a failing division: it ends the frequency search).
-.include $PDK_ROOT/asap7/models/ngspice/7nm_TT.pm
+.include header.sp
 .include ../../circuits/divider.sp
-.temp 25
-.param vdd=0.70 rscale=1.0 cscale=1.0 cwire=0.15f
 .param f=8g nsel=0 tr=10p
 Vdd vdd 0 {vdd}
 Vclk clk 0 pulse(0 {vdd} 0 {tr} {tr} {0.5/f-tr} {1/f})
@@ -32,7 +33,7 @@ Cl2 last 0 0.5f
 .tran 1p 1n uic
 .control
 * frequency list (Hz) and modes; each frequency is run in both modes
-let fl = vector(9)
+let fl = vector(13)
 let fl[0] = 4e9
 let fl[1] = 6e9
 let fl[2] = 8e9
@@ -42,7 +43,11 @@ let fl[5] = 14e9
 let fl[6] = 16e9
 let fl[7] = 18e9
 let fl[8] = 20e9
-let nf = 9
+let fl[9] = 22e9
+let fl[10] = 24e9
+let fl[11] = 26e9
+let fl[12] = 28e9
+let nf = 13
 let trr = 10e-12
 let trel = 305e-12
 let fmax = 0
