@@ -50,6 +50,14 @@
 *     66/81/87; 4.0 GHz: band 6 at 4.148 GHz (+3.69 %), steps 6.77 / 7.23 %, S -1.74 /V, code 26;
 *     divider alone divides up to 12 GHz, fastest count 7.17 GHz; bench 16.0 min (machine load
 *     about 10 on 8 cores).
+*   ff: forced flo / fmid / fhi 0.317 / 0.419 / 0.521 V, reach 0.032 to 0.692 V, compliance
+*     0.117 to 0.621 V; band_low 2.387 GHz, band_high 14.712 GHz, band_overlap 51.2 %, over the
+*     compliance range 50.4 %; monotonic; 4.0 GHz: band 26 at 4.151 GHz (+3.77 %), steps 2.74 %
+*     to band 27, 2.73 % from band 25; band 31 at 3.670 GHz; S -1.09 /V, pump code 36 (exact
+*     37.9), counts 70/83/87; 6.0 GHz: band 14 at 6.085 GHz (+1.41 %), steps 4.08 / 4.26 %,
+*     S -1.05 /V, code 37; largest step 8.21 % (code 0 -> 1); 15 -> 16 is 2.81 % against 4.08 and
+*     3.78 % beside it (bit 4 weighs about 0.3 U less than 16 U at ff); divider alone divides up
+*     to 20 GHz, fastest count 14.47 GHz; bench 10.4 min.
 .subckt ring vdd vss vctrl ref sel b0 b1 b2 b3 b4 out fb y
 Xmux vdd vss fb ref sel y inj_mux
 Xs1 vdd vss vctrl y out starved_inv
