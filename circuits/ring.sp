@@ -58,6 +58,14 @@
 *     S -1.05 /V, code 37; largest step 8.21 % (code 0 -> 1); 15 -> 16 is 2.81 % against 4.08 and
 *     3.78 % beside it (bit 4 weighs about 0.3 U less than 16 U at ff); divider alone divides up
 *     to 20 GHz, fastest count 14.47 GHz; bench 10.4 min.
+*   tt: forced flo / fmid / fhi 0.302 / 0.399 / 0.496 V, reach 0.037 to 0.658 V, compliance
+*     0.125 to 0.582 V; band_low 1.531 GHz, band_high 10.307 GHz, band_overlap 51.8 %, over the
+*     compliance range 50.7 %; monotonic; 6.0 GHz: band 6 at 6.181 GHz (+3.01 %), steps 6.31 %
+*     to band 7, 6.69 % from band 5; S -1.22 /V, pump code 33 (exact 33.6), counts 69/82/87;
+*     4.0 GHz: band 14 at 4.104 GHz (+2.60 %), steps 4.17 / 4.42 %, S -1.27 /V, code 33;
+*     divider alone divides up to 16 GHz, fastest count 10.08 GHz; bench 10.0 min.  The bench's
+*     stepped runs against separate runs at a fixed 1 ps step and 8 periods (the first cut's
+*     settings), codes 0, 16, 31 at all seven points: within 0.27 % (tt).
 .subckt ring vdd vss vctrl ref sel b0 b1 b2 b3 b4 out fb y
 Xmux vdd vss fb ref sel y inj_mux
 Xs1 vdd vss vctrl y out starved_inv
