@@ -66,6 +66,14 @@
 *     divider alone divides up to 16 GHz, fastest count 10.08 GHz; bench 10.0 min.  The bench's
 *     stepped runs against separate runs at a fixed 1 ps step and 8 periods (the first cut's
 *     settings), codes 0, 16, 31 at all seven points: within 0.27 % (tt).
+*  Doubled wire loads, `signoff sim signoff/rotrak.toml osc -D wire_ff=0.30 --corner C --out
+*  build/bands-C-w0.30` (2026-12-19):
+*   ss_cold: band 0 at 6.466 GHz at fmid, band 1 at 5.905 GHz, so 6.0 GHz falls to band 0
+*     (+7.76 %, the fastest band: no band left on its fast side); S -1.61 /V, pump code 28, counts
+*     69/86/92 (in reach); 4.0 GHz: band 5 (+6.67 %); band_low 0.957 GHz, band_high 7.117 GHz,
+*     band_overlap 54.0 % (compliance 52.6 %); monotonic, 15 -> 16 3.64 % against 4.49 and
+*     4.11 % beside it (the 0.85 U of cap_bank.sp); largest step 9.50 %; divider alone divides
+*     up to 8 GHz (not 10), fastest count 6.92 GHz; bench 12.9 min.
 .subckt ring vdd vss vctrl ref sel b0 b1 b2 b3 b4 out fb y
 Xmux vdd vss fb ref sel y inj_mux
 Xs1 vdd vss vctrl y out starved_inv
