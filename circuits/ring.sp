@@ -32,8 +32,9 @@
 *  vdd spreads 2.83x between those corners, a 1-fin DC point at 0.3 V drain) and from the
 *  capacitors (+-10 % each way: 1.22x on the bank's share).  The ring is now less starved and
 *  slvt (starved_inv.sp: about half the pull-up current from a long slvt floor, 1.76x), and the
-*  bank spans about 4.5x (31 units of 3.0 fF on each node; cap_bank.sp), the fixed load of each
-*  node 9.5 fF (Cf_out, Cf_fb) plus about 18 fF of switch junctions.  Everything is four times
+*  bank spans 3.8 to 4.3x in period at mid control (31 units of 3.0 fF on each node;
+*  cap_bank.sp), the fixed load of each node 9.5 fF (Cf_out, Cf_fb) plus about 18 fF of switch
+*  junctions.  Everything is four times
 *  the first cut's width, so the wire loads and the core's other loads are a small share.
 *  Known limit: a binary bank changes the period by the same amount at every code, so the
 *  relative step is largest at the fast end, which is where 6.0 GHz sits at ss_cold: about 9 %

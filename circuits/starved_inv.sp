@@ -36,8 +36,9 @@
 *    lvt's: at 4/7 vdd, 2.30 x against 2.83 x between ss_cold and ff, same scratch DC points);
 *    40 nm, twice the minimum length, for lower flicker noise (the tool notes).
 *  - Npf: slvt, nfin=6, l=100n, gate at vss: the unstarved floor.  It carries about half of the
-*    pull-up current at mid control, so that each band tunes less (S near 1.0 to 1.5 /V instead of
-*    1.8 to 2.0 /V; the bank covers the range instead) and the ring is less starved (flicker);
+*    pull-up current at mid control, so that each band tunes less (S at mid -1.1 to -1.3 /V at
+*    tt instead of the first cut's -1.8 to -2.0 /V; -0.9 to -1.1 at ff, -1.6 to -1.8 at ss_cold;
+*    ring.sp) and the bank covers the range instead and the ring is less starved (flicker);
 *    slvt and long because that current spreads least over the corners (1.76 x, above).
 *  - Cpg: 8 fF to vdd (ideal, C*{cscale}): the mirror's 1/gm is some kilohms, so without it
 *    each edge on sp would kick vpg through Nps's gate-drain capacitance; to vdd, so that vpg follows
