@@ -75,6 +75,12 @@
 *     band_overlap 54.0 % (compliance 52.6 %); monotonic, 15 -> 16 3.64 % against 4.49 and
 *     4.11 % beside it (the 0.85 U of cap_bank.sp); largest step 9.50 %; divider alone divides
 *     up to 8 GHz (not 10), fastest count 6.92 GHz; bench 12.9 min.
+*   ff: 4.0 GHz: band 25 at 4.129 GHz (+3.22 %), steps 2.70 / 2.93 %, S -1.07 /V, pump code 38;
+*     band 31 at 3.553 GHz; 6.0 GHz: band 13 (+1.91 %), steps 4.20 / 4.61 %, code 40;
+*     band_low 2.322 GHz, band_high 14.217 GHz, band_overlap 49.8 % (compliance 49.0 %);
+*     monotonic, 15 -> 16 2.39 % against 4.17 and 3.90 % beside it; divider alone divides up to
+*     14 GHz (not 16), fastest count 13.98 GHz (band 0 at fhi): no margin left (open); bench
+*     7.5 min.
 .subckt ring vdd vss vctrl ref sel b0 b1 b2 b3 b4 out fb y
 Xmux vdd vss fb ref sel y inj_mux
 Xs1 vdd vss vctrl y out starved_inv
