@@ -67,6 +67,13 @@
 *     divider alone divides up to 16 GHz, fastest count 10.08 GHz; bench 10.0 min.  The bench's
 *     stepped runs against separate runs at a fixed 1 ps step and 8 periods (the first cut's
 *     settings), codes 0, 16, 31 at all seven points: within 0.27 % (tt).
+*   ss (`--corner ss --out build/bands-ss-w0.15`): forced flo / fmid / fhi 0.289 / 0.381 / 0.472 V,
+*     compliance 0.167 to 0.531 V; band_low 1.021 GHz, band_high 6.976 GHz, band_overlap 52.8 %
+*     (compliance 49.8 %); 6.0 GHz: band 1 at 6.030 GHz counts 80, so band 0 at 6.503 GHz
+*     (+8.38 %, the fastest band), step 7.84 %; S -1.08 /V, pump code 45 (exact 39.8); 4.0 GHz:
+*     band 6 (+6.97 %), steps 6.12 / 6.46 %, code 39; divider 10 GHz, fastest count 6.82 GHz;
+*     bench 11.0 min.  With slvt devices the ring is no longer in temperature inversion at SS:
+*     ss (105 C) is now its slowest corner for band 0, not ss_cold.
 *  Doubled wire loads, `signoff sim signoff/rotrak.toml osc -D wire_ff=0.30 --corner C --out
 *  build/bands-C-w0.30` (2026-12-19):
 *   ss_cold: band 0 at 6.466 GHz at fmid, band 1 at 5.905 GHz, so 6.0 GHz falls to band 0
