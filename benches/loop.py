@@ -244,9 +244,12 @@ def main(argv=None):
         if steps_per_cycle < need_steps:
             raise spice.SimError(f"only {steps_per_cycle:.0f} steps a cycle in the fine part")
         # the fine part's 16 whole reference cycles, all inside the lock window
-        k0 = int(np.searchsorted(t_ref, tm["t_fine"] + 0.5 * TREF))
+        # the first reference edge of the spur's record lies half a reference period after
+        # t_fine; a quarter period on either side finds it whatever the crossing's last digits
+        k0 = int(np.searchsorted(t_ref, tm["t_fine"] + 0.25 * TREF))
         w0, w1 = t_ref[k0], t_ref[k0 + FINE_CYCLES]
-        if w0 < lk.window[0] or w1 > tm["t_fine_end"] or w1 > lk.window[1] + 1e-12:
+        if (w0 < lk.window[0] or w1 > lk.window[1] + 1e-12
+                or (a.fine_steps and w1 > tm["t_fine_end"])):
             raise spice.SimError(f"the fine part {w0 * 1e9:.2f} to {w1 * 1e9:.2f} ns is not inside "
                                  f"the lock window and the fine steps")
         fine_win = (w0, w1 + 0.5 * TREF)
