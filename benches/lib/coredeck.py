@@ -166,15 +166,20 @@ def run_core(work, name, tstop, keep_raw=False, **kw):
 
 def free_run(work, band, ndiv, force, vdd, rtrim=16):
     """Free-running ring in the core (inj_en = 0), control forced by `force` (fmid/flo/fhi).
-    Returns (frequency in Hz, mean control voltage)."""
-    tstop = FREE_T0 + FREE_SPAN
-    data = run_core(work, f"free_b{band}_{force}", tstop, band=band, code=1, ndiv=ndiv,
-                    controls={force: RAMP, "inj_en": "0"}, tmax=FREE_TMAX,
-                    save="v(clk_out) v(xcore.vctrl)", ref="0", rtrim=rtrim)
-    t, v = data["time"], data["v(clk_out)"]
-    ups = lockmeas.rising_crossings(t, v, vdd / 2)
-    ups = ups[ups > FREE_T0]       # after the start-up of the bias, the forcing and the ring
-    if len(ups) < 6:
+    Returns (frequency in Hz, mean control voltage). The run spans FREE_SPAN after FREE_T0;
+    when that holds fewer than six output edges (a slow band), it is made again, four times as
+    long (docs/failures/loop-free-run-span.md)."""
+    for span in (FREE_SPAN, 4 * FREE_SPAN):
+        tstop = FREE_T0 + span
+        data = run_core(work, f"free_b{band}_{force}", tstop, band=band, code=1, ndiv=ndiv,
+                        controls={force: RAMP, "inj_en": "0"}, tmax=FREE_TMAX,
+                        save="v(clk_out) v(xcore.vctrl)", ref="0", rtrim=rtrim)
+        t, v = data["time"], data["v(clk_out)"]
+        ups = lockmeas.rising_crossings(t, v, vdd / 2)
+        ups = ups[ups > FREE_T0]   # after the start-up of the bias, the forcing and the ring
+        if len(ups) >= 6:
+            break
+    else:
         raise spice.SimError(f"free run band {band} {force}: only {len(ups)} output edges")
     freq = (len(ups) - 1) / (ups[-1] - ups[0])
     vc = float(np.mean(data["v(xcore.vctrl)"][t > FREE_T0]))

@@ -9,5 +9,6 @@ edges over FREE_SPAN = 3 ns after FREE_T0 = 12 ns (benches/lib/coredeck.py).
 at the forced mid and band 24 near 1.3 GHz, so 3 ns hold only 4 to 5 of its periods, under the six
 edges the free run asks for.
 
-**Fix.** Not made in this stop (signoff/pending): a free run whose span follows the period (rerun
-longer when too few edges are seen, as the osc bench does), or first probes nearer the targets.
+**Fix.** A free run that holds fewer than six edges is made again, four times as long
+(benches/lib/coredeck.py, free_run). Run after the fix at ss_cold in both modes (the README's
+results name the runs).
