@@ -60,17 +60,66 @@ start-up timing are in docs/registers.md.
 
 ## Results
 
-RESULTS_STATUS
+Status: **not signed off**. The CI run of this stop (`.ci/run` on a clean clone with an empty HOME,
+which runs `make test`: the Python tests, then `signoff run signoff/rotrak.toml -j 8` at the four
+corners; commit "Pending list for the corners stage", 2026-12-19, 15:27 to 16:21 UTC, 54 min) ended in
+**SIGNOFF FAIL**: 11 of 20 rows met, and rows failed that the pending list did not hold (lock,
+spur, power, step_match, jitter). The loop bench had stopped at every corner: after the closed
+run at tt N = 24 and ss N = 16 on a rounding in its own check (mended in commit "Loop bench: find
+the spur record's first reference edge"), and before it elsewhere for the causes in
+`signoff/pending`. The mended loop bench was then run alone at tt N = 24 and ss N = 16 on a clean clone of commit
+"Loop bench: find the spur record's first reference edge", and at ss_cold N = 16 and N = 24 on
+one of commit "Loop bench: a free run of a slow band is made again" (`signoff sim
+signoff/rotrak.toml loop --corner C --at ndiv=N`, 2026-12-19, 16:09 to 17:00 UTC, four at a time);
+at ss_cold N = 16 it stopped at rc_cal's node as at tt N = 16 and ff. The pending list was then
+written from those runs; the whole `.ci/run` was not run again on the final commit.
 
 <!-- results table: begin -->
 <!-- results table: end -->
 
-RESULTS_NOTES
+What the figures say, row by row:
+- Bands, filter, start-up, mode change, step settling, uncovered references and the logic are met
+  at every corner they name. The RC calibration puts the filter's poles within 1.3 % at every
+  corner (trim codes 12, 2, 2, 27 at tt, ss, ss_cold, ff).
+- The closed transistor loop locks where it ran (tt N = 24, ss N = 16, ss_cold N = 24) with the
+  sequencer's presets (tt N = 24: band 6, +2.70 % at mid, pump code 34, trim 12), but the spur fails
+  (-18.6, -23.6, -18.2 dBc): the band plan's wider ring tripled the hand-back disturbance
+  (docs/failures/ring-wide-handback-spur.md). On the ring before the band plan, tt N = 24 gave
+  -34.15 dBc (README, "Cost"). The loop gave no figure at tt N = 16, ss_cold N = 16 and ff (the RC
+  replica's idle comparator, docs/failures/rc-cal-idle-metastable.md) and at ss N = 24 (band 0's
+  output swing, docs/failures/ring-out-swing-ss.md).
+- Power at tt N = 24: 0.38 mW against 6.5 mW. step_match: 11.2 % at tt N = 24, 27.3 % at ss N = 16.
+- The model's bandwidth after the logic's trim is outside 7 to 13 MHz at 4 of 8 corners and modes
+  (docs/failures/model-bandwidth-corners.md); the jitter was not measured on the present ring (the
+  noise budget's DC points of the ring do not converge); on the ring before the band plan it was
+  2.86 ps at tt N = 24 (docs/noise.md).
+- Everything unmet, and why, is in `signoff/pending`.
+
+Plots (docs/plots/): `tuning_tt.png`, `tuning_ss.png`, `tuning_ss_cold.png`, `tuning_ff.png` (the
+32 bands at each corner, from the CI run); `lock_tt_24.png` and `step_tt_24.png` (the lock
+transient, and the 20 ps step, transistors against the model, tt N = 24), `lock_ss_16.png` and
+`step_ss_16.png` (ss N = 16), from the loop bench runs named above; `noise_tt_24.png`,
+`noise_tt_16.png`, `noise_isf_tt_24.png` (the phase noise by source and the ring's impulse
+sensitivity, from the noise budget's own runs on the ring before the band plan, docs/noise.md).
 
 ## Cost
 
 CI runs `make test`: the Python tests, then `signoff run signoff/rotrak.toml -j 8`, every bench at
-every corner that its rows name. COST_FIGURES
+every corner that its rows name. Times per bench run (corner and mode), from the CI run of
+2026-12-19 (`.ci/run` on a clean clone, 54 min in all) unless named otherwise:
+
+| bench | runs | time per run in the CI run (from its command logs' times) |
+|---|---|---|
+| loop | 8 (4 corners x 2 modes) | tt N = 24 50.9 min and ss N = 16 36.9 min (both to the end of the closed run, where they stopped); the five others stopped in 2.8 to 10.1 min. Run alone, four at a time: tt N = 24 35.5 min closed loop + 5.6 min presets + about 4 min for the model's step |
+| osc | 4 | 13.6 (ff) to 20.4 min (ss_cold), on two processes each |
+| filter | 4 | 1.3 to 1.4 min |
+| model | 12 (4 corners x ndiv 16, 24 and once without) | 6.8 to 15.0 min |
+| mismatch | 1 (tt) | 22.2 min |
+| logic | 1 | under 1 min |
+
+The issue's aims, one closed-loop run in 25 minutes or less and the whole CI in 60 minutes or
+less, are not shown: the CI run took 54 min because five loop runs stopped early; with every loop
+run to its end it is estimated at 65 to 75 min (signoff/pending, loop-run-time).
 
 How the closed-loop run was made cheap, and what it costs in accuracy (docs/failures/loop-fine-part.md):
 one max step for the whole run, 50 steps a cycle of the output (3.33 ps at N = 24, 5 ps at
