@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Writes the results table of README.md from a sign-off run's spec/values.csv.
 
-    python3 docs/results_table.py "RUN TEXT" "LABEL=VALUES.csv" ["LABEL=VALUES.csv" ...]
+    python3 docs/results_table.py "RUN TEXT" "LABEL=VALUES.csv" ["LABEL=VALUES.csv" ...]  (split at the last "=")
 
 Several values.csv files may be given (a whole run, then single-bench runs of a later commit):
 a figure of a later file takes the place of the same row, corner and mode of an earlier one, and
@@ -36,8 +36,8 @@ def limit_text(spec):
 def main(run_text, files):
     limits = tomllib.loads((ROOT / "signoff" / "rotrak.limits.toml").read_text())
     cells, src = {}, {}
-    labels = [f.split("=", 1)[0] for f in files]
-    files = [f.split("=", 1)[1] for f in files]
+    labels = [f.rsplit("=", 1)[0] for f in files]
+    files = [f.rsplit("=", 1)[1] for f in files]
     for n, values_csv in enumerate(files):
         with open(values_csv, newline="") as f:
             for r in csv.DictReader(f):
@@ -59,13 +59,14 @@ def main(run_text, files):
              "|---|---|---|" + "---|" * len(CORNERS)]
     for spec in limits["spec"]:
         name = spec["name"]
-        modes = sorted({m for (r, m, _) in cells if r == name}) or [""]
+        nd = spec.get("at", {}).get("ndiv")
+        modes = [f"N = {n}" for n in (nd if isinstance(nd, list) else [nd])] if nd else [""]
         for mode in modes:
             row = [name + (" (stretch)" if spec.get("stretch") else ""), mode or "-",
                    limit_text(spec)]
             for c in CORNERS:
                 v = cells.get((name, mode, c))
-                if v is None and c not in spec.get("corners", CORNERS):
+                if c not in spec.get("corners", CORNERS):
                     row.append("n/a")
                 else:
                     row.append(f"{float(v):.4g} ({src[(name, mode, c)]})" if v is not None
