@@ -156,6 +156,10 @@ every corner that its rows name. Times per bench run (corner and mode), from the
 | mismatch | 1 (tt) | 22.2 min |
 | logic | 1 | under 1 min |
 
+Wall time of the CI run: 54 min (15:27 to 16:21 UTC), SIGNOFF FAIL; its slowest bench run was
+the loop at tt N = 24, 50.9 min to where it stopped. No `.ci/run` on the final commit has ended:
+one started at 16:58 UTC was seen only to 17:19 (the session's end came first).
+
 The issue's aims, one closed-loop run in 25 minutes or less and the whole CI in 60 minutes or
 less, are not shown: the CI run took 54 min because five loop runs stopped early; with every loop
 run to its end it is estimated at 65 to 75 min (signoff/pending, loop-run-time).
