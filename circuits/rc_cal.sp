@@ -28,11 +28,11 @@
 *   NQR0..NQR4 (gate r0..r4: bit 0 shorts its segment), then the base RRB to c; CR c-vss.
 *   Discharge c - NDL (gate rs) - NDS (gate ref) - NDE (gate en) - vss; rs is ref through RDL-CDL.
 *   Threshold RTA vdd-vth, RTB vth-nf, NTF nf-vss (gate en); CTH vth-vss.
-*   StrongARM: tail NCT (gate ref), input pair NCA (c) / NCB (vth), cross-coupled NCL1/NCL2 and
+*   StrongARM: tail NCT (gate ref) over NCE (gate en), input pair NCA (c) / NCB (vth), cross-coupled NCL1/NCL2 and
 *   NCP1/NCP2, reset of the outputs (NCR1/NCR2) and of the inner nodes xa, xb (NCR3/NCR4) while
 *   ref is low. Output inverters NIA (oa -> pa), NIB (ob -> pb); NOR2 set-reset latch: pa high
 *   (the c side fell first: c above vth) sets q, pb high resets it, both low (reset phase) hold.
-*   Devices: 33 transistors (5 switches, head, 3 discharge, divider foot, 11 comparator, 4
+*   Devices: 34 transistors (5 switches, head, 3 discharge, divider foot, 12 comparator, 4
 *   inverters, 8 latch).
 *
 * Sizes and why
@@ -70,6 +70,11 @@
 *     NPH turns on: the charge starts on ref's own edge. c is back at 0.5 mV (tt), 1.4 mV (ss),
 *     0.9 mV (ss_cold), 0.2 mV (ff) above vss when the charge starts: under 0.2 code. NDE (en)
 *     keeps the replica charged and idle while en = 0.
+*   Tail gate NCE nmos_slvt nfin=32 (gate en), under NCT: with en = 0 the replica and the
+*     threshold both rest at vdd, and a latch still clocked by ref compared two equal inputs every
+*     cycle; in the closed loop that metastable decision stopped the transient ("Timestep too
+*     small" at q, docs/failures/rc-cal-idle-metastable.md). Twice NCT's fins, so the pair of
+*     them adds about half of NCT's on-resistance to the tail.
 *   StrongARM: tail nmos_slvt nfin=16, input pair nmos_slvt nfin=64, latch nfin=4, resets
 *     nfin=2. The pair's size is set by mismatch (not by any corner): its threshold offset
 *     (20 mV / sqrt(nfin) a device) dominates the comparator's; a scratch run of 12 fixed seeds
@@ -99,16 +104,20 @@
 *     0.02 mV after either decision. It decides (pa or pb up) about 25 ps after the edge at ss
 *     with 1 mV; the clock edge kicks c and vth down together by about 10 mV.
 *   Calibration codes and filter (signoff sim signoff/rotrak.toml filter --corner CORNER --out
-*   build/filter): tt 12 (0.138 %), ss 2 (1.243 %), ss_cold 2 (0.957 %), ff 27 (0.821 %); with
+*   build/filter): tt 12 (0.138 %), ss 2 (1.243 %), ss_cold 2 (0.957 %), ff 27 (0.821 %), the
+*   same codes and errors before and after the tail gate NCE (runs of 2026-12-19); with
 *   -D wire_ff=0.30: tt 12 (1.097 %), ff 27 (0.507 %). The SAR takes 16 to 20 s of the bench
 *   (73 to 96 s in all).
 *   The SAR's codes in one transient with the code changed 50 ps after a rising edge every three
 *     cycles, as the sequencer does (build/scratch script; tt, ss, ff; ss_cold not run): every q
 *     after the second and after the third edge of each step equals the per-step runs' (tt 16, 8,
 *     12, 14, 13 -> 0, 1, 1, 0, 0), so one cycle after a code change q is already right.
-*   Supply (same runs): en = 0 with ref held low 45.7 nA (tt), 275 nA (ss), 13.8 nA (ss_cold),
-*     28.6 nA (ff), leakage only; en = 0 with ref running 1.65, 1.72, 1.31, 1.98 uA (the
-*     comparator's clock). en = 1 at tt (scratch run of rccal.supply_current): 7.0 uA with ref
+*   Supply (same runs, before the tail gate NCE): en = 0 with ref held low 45.7 nA (tt), 275 nA
+*     (ss), 13.8 nA (ss_cold), 28.6 nA (ff), leakage only; en = 0 with ref running 1.65, 1.72,
+*     1.31, 1.98 uA (the comparator's clock). With NCE (filter bench, rc_cal_off_static_na and
+*     rc_cal_off_running_ua, `signoff sim signoff/rotrak.toml filter --corner C`, 2026-12-19):
+*     35.7 / 219.6 / 11.8 / 22.0 nA held low and 0.068 / 0.361 / 0.022 / 0.045 uA running (tt,
+*     ss, ss_cold, ff): the idle latch no longer evaluates. en = 1 at tt (scratch run of rccal.supply_current): 7.0 uA with ref
 *     held low (the divider), 15.0 uA with ref running.
 *   Mismatch (see the StrongARM above): 3.6 mV rms of comparator offset, 0.7 code rms of the
 *     calibrated code at tt; no row judges it, and an offset cancellation would be the next step.
@@ -143,8 +152,9 @@ RTB vth nf {50k*rscale}
 NTF nf en vss vss nmos_slvt nfin=16 l=20n
 CTH vth vss {57.55f*cscale}
 
-* comparator: StrongARM latch clocked by ref (evaluates while ref is high)
-NCT tail ref vss vss nmos_slvt nfin=16 l=20n
+* comparator: StrongARM latch clocked by ref (evaluates while ref is high and en is 1)
+NCT tail ref te vss nmos_slvt nfin=16 l=20n
+NCE te en vss vss nmos_slvt nfin=32 l=20n
 NCA xa c tail vss nmos_slvt nfin=64 l=20n
 NCB xb vth tail vss nmos_slvt nfin=64 l=20n
 NCL1 oa ob xa vss nmos_slvt nfin=4 l=20n
@@ -186,6 +196,7 @@ Cw_rs rs vss {cwire}
 Cw_vth vth vss {cwire}
 Cw_nf nf vss {cwire}
 Cw_tail tail vss {cwire}
+Cw_te te vss {cwire}
 Cw_xa xa vss {cwire}
 Cw_xb xb vss {cwire}
 Cw_oa oa vss {cwire}

@@ -12,10 +12,11 @@ edge (tail NCT, gate ref) and compares two equal inputs: each decision is metast
 integration of that node's regeneration failed. (From circuits/rc_cal.sp's topology and the
 failing node; the inner nodes were not saved in that run.)
 
-**Fix.** Not made in this stop (signoff/pending): gate the latch's tail with en (one series
-device), so that the comparator does not evaluate while the block is off; then the figures of the
-filter bench's calibration must be run again at the four corners. Tried once, not committed: that
-run's tt, N = 16 closed-loop deck with rc_cal's tail split into NCT (gate ref) over a new NCE
-(gate en, nmos_slvt nfin=32), run by hand to 60 ns (ngspice, the run's own header and netlist with
-only that change, 2026-12-19): it reached 60 ns with no time-step failure, where the unchanged
-deck had stopped at 42 ns. The calibration with the changed tail was not run.
+**Fix.** The latch's tail is gated by en: NCT (gate ref) now sits over NCE (gate en,
+nmos_slvt nfin=32), so with en = 0 the comparator does not evaluate (circuits/rc_cal.sp). First
+tried by hand on the failing deck (that run's tt, N = 16 closed-loop deck with only this change,
+ngspice, 2026-12-19): it reached 60 ns with no time-step failure, where the unchanged deck had
+stopped at 42 ns. The filter bench's calibration with the gated tail (`signoff sim
+signoff/rotrak.toml filter --corner C`, 2026-12-19) gives the same codes and pole errors as
+before at the four corners (tt 12, 0.138 %; ss 2, 1.243 %; ss_cold 2, 0.957 %; ff 27, 0.821 %),
+and the block's current with en = 0 and ref running fell from 1.65 to 0.068 uA at tt.
