@@ -40,7 +40,10 @@ each figure is written there).
 
 It prints locked, spur_dbc, power_mw, static_phase_ps, step_match_pct, and figures of its own (presets, lock
 time, hand-back pattern, run time), and exits non-zero when ngspice failed or stopped short of
-its stop time, or a measure failed. When the loop does not lock it prints locked = 0 and none of
+its stop time, or a measure failed, in the presets or the transistor run. When only the model's
+step (a simulation of its own) fails, it says why in its log and prints everything but
+step_match_pct, whose row then fails as not measured: a non-zero exit would have taken every
+row of the run with it. When the loop does not lock it prints locked = 0 and none of
 the window's figures. It writes the lock transient (control voltage and e_k) as lock_N.png, the
 step (transistors and model) as step_N.png and step.csv, and e_k per cycle as cycles.csv in
 SIGNOFF_DIR.
@@ -183,8 +186,11 @@ def main(argv=None):
         logf.flush()
 
     target = ndiv / TREF
-    log(f"loop bench, corner {corner}, N {ndiv}, target {target / 1e9:.3f} GHz, coarse step "
-        f"{coarse * 1e12:.2f} ps, {a.fine_steps} steps a cycle in the fine part")
+    # with no fine part (the sign-off runs) the window from t_fine is the spur's record only
+    part = "fine part" if a.fine_steps else "spur record"
+    log(f"loop bench, corner {corner}, N {ndiv}, target {target / 1e9:.3f} GHz, max step "
+        f"{coarse * 1e12:.2f} ps" + (f", {a.fine_steps} steps a cycle in the fine part"
+                                     if a.fine_steps else ", no fine part"))
     t_begin = time.time()
     # the filter's time-constant trim, as the chip's calibration finds it on the replica rc_cal
     rtrim = int(rccal.run_calibration(os.path.join(work, "rccal"), os.environ["SIGNOFF_HEADER"],
@@ -209,7 +215,7 @@ def main(argv=None):
         wall += w
         t = data["time"]
         cyc, lock_cyc, lk, t_out, t_ref = judge(data, tm, ndiv, vdd)
-        log(f"closed loop run {runs} (fine part from {tm['t_fine'] * 1e9:.2f} ns, step at "
+        log(f"closed loop run {runs} ({part} from {tm['t_fine'] * 1e9:.2f} ns, step at "
             f"{tm['t_step'] * 1e9:.2f} ns): {len(t)} time points in {w:.0f} s; lock: {lk.locked} "
             f"({lk.reason or 'in lock'})")
         late = lk.lock_time is not None and lk.window[0] > tm["t_fine"]
@@ -236,13 +242,13 @@ def main(argv=None):
         f.write("\n".join(f"{x * 1e9:.6f}" for x in t_out) + "\n")
     log(f"lock: {lk.locked} ({lk.reason or 'in lock'}), from "
         f"{'-' if lk.lock_time is None else f'{lk.lock_time * 1e9:.1f} ns'} after release; "
-        f"{steps_per_cycle:.0f} steps a cycle in the fine part")
+        f"{steps_per_cycle:.0f} steps a cycle in the {part}")
     figures = {"locked": lk.locked}
     if lk.locked and lk.window[0] > tm["t_fine"]:
-        raise spice.SimError("the loop came into lock after the fine part began in every run")
+        raise spice.SimError(f"the loop came into lock after the {part} began in every run")
     if lk.locked:
         if steps_per_cycle < need_steps:
-            raise spice.SimError(f"only {steps_per_cycle:.0f} steps a cycle in the fine part")
+            raise spice.SimError(f"only {steps_per_cycle:.0f} steps a cycle in the {part}")
         # the fine part's 16 whole reference cycles, all inside the lock window
         # the first reference edge of the spur's record lies half a reference period after
         # t_fine; a quarter period on either side finds it whatever the crossing's last digits
@@ -250,8 +256,8 @@ def main(argv=None):
         w0, w1 = t_ref[k0], t_ref[k0 + FINE_CYCLES]
         if (w0 < lk.window[0] or w1 > lk.window[1] + 1e-12
                 or (a.fine_steps and w1 > tm["t_fine_end"])):
-            raise spice.SimError(f"the fine part {w0 * 1e9:.2f} to {w1 * 1e9:.2f} ns is not inside "
-                                 f"the lock window and the fine steps")
+            raise spice.SimError(f"the {part} {w0 * 1e9:.2f} to {w1 * 1e9:.2f} ns is not inside "
+                                 f"the lock window" + (" and the fine steps" if a.fine_steps else ""))
         fine_win = (w0, w1 + 0.5 * TREF)
         # the static phase over the lock window (the specification's definition); with a fine
         # part (design checks), over the cycles from SETTLE_NS after it to the step
@@ -268,25 +274,35 @@ def main(argv=None):
         figures["handback_pp_ps"] = pp * 1e12
         figures["handback_first_ps"] = pattern[0] * 1e12
         figures["handback_injected_ps"] = pattern[-1] * 1e12
-        log(f"fine part {w0 * 1e9:.1f} to {w1 * 1e9:.1f} ns: spur sidebands {sp['lower_dbc']:.2f} "
+        log(f"{part} {w0 * 1e9:.1f} to {w1 * 1e9:.1f} ns: spur sidebands {sp['lower_dbc']:.2f} "
             f"and {sp['upper_dbc']:.2f} dBc over {sp['n_cycles']} cycles; hand-back pattern (ps, "
             f"position 0 first after the injected edge): "
             + " ".join(f"{x * 1e12:+.2f}" for x in pattern))
     coredeck.plot_lock(work, corner, ndiv, t, data["v(xcore.vctrl)"], cyc, lk, tm["t_rel"],
                        t_step=tm["t_step"])
+    mod, model_error = None, None
     if lk.locked:
         # the step: the transistors' output phase per reference cycle against the model's, run
         # from the same preset codes at this corner (benches/lib/model_loop.py, step_response)
         tc, ph = lockmeas.phase_per_cycle(t_out, t_ref, ndiv, tm["t_step"], TREF)
         after = (tc >= tm["t_step"]) & (tc <= tm["t_step"] + AFTER_NS * 1e-9)
         k_tr = np.round((tc[after] - tm["t_step"]) / TREF).astype(int)
-        mod = model_loop.step_response(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                                       os.path.join(work, "model"), ndiv, band, code, rtrim,
-                                       tm["t_step"], vdd=vdd, log=log)
-        k_mod = np.round(mod["t"] / TREF).astype(int)
-        common = np.intersect1d(k_tr, k_mod)
-        if common.size < 0.9 * AFTER_NS * 1e-9 / TREF:
-            raise spice.SimError(f"step response: only {common.size} cycles in common with the model")
+        # The model's step is a second simulation: when it fails, step_match_pct is not printed
+        # (its row then fails as not measured) and the transistor run's figures stand.
+        try:
+            mod = model_loop.step_response(os.environ["SIGNOFF_HEADER"],
+                                           os.environ["SIGNOFF_NETLIST"],
+                                           os.path.join(work, "model"), ndiv, band, code, rtrim,
+                                           tm["t_step"], vdd=vdd, log=log)
+            k_mod = np.round(mod["t"] / TREF).astype(int)
+            common = np.intersect1d(k_tr, k_mod)
+            if common.size < 0.9 * AFTER_NS * 1e-9 / TREF:
+                raise spice.SimError(f"only {common.size} cycles in common with the model")
+        except (spice.SimError, lockmeas.LockMeasError) as e:
+            model_error = f"the model's step failed: {e}"
+            log(f"step: {model_error}; step_match_pct is not printed")
+            mod = None
+    if lk.locked and mod is not None:
         p_tr = ph[after][np.searchsorted(k_tr, common)]
         p_mod = mod["phase"][np.searchsorted(k_mod, common)]
         diff = np.abs(p_mod - p_tr)
