@@ -82,18 +82,7 @@ LPF_FORCED = "Xlpf vdd vss vbn iin vctrl fmid flo fhi r0 r1 r2 r3 r4 lpf\n"
 
 
 def read_cols(path: Path, ncols):
-    rows = []
-    for ln in path.read_text().splitlines():
-        parts = ln.split()
-        if len(parts) != ncols:
-            continue
-        try:
-            rows.append([float(x) for x in parts])
-        except ValueError:
-            continue
-    if not rows:
-        raise RuntimeError(f"no data in {path}")
-    return np.array(rows)
+    return spice.read_cols(path, ncols, RuntimeError)
 
 
 def reach(work, header, netlist, vdd, code, vmid, vlo, vhi):

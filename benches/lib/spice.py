@@ -34,6 +34,24 @@ def run(deck_path, log_path=None, timeout_steps=None):
     return text
 
 
+def read_cols(path, ncols, error=SimError):
+    """The rows of exactly ncols numbers in a wrdata / print text file, as an array; other lines
+    (headers, ngspice's notes) are not data. Raise error (SimError by default) when no row is."""
+    rows = []
+    with open(path) as f:
+        for ln in f.read().splitlines():
+            parts = ln.split()
+            if len(parts) != ncols:
+                continue
+            try:
+                rows.append([float(x) for x in parts])
+            except ValueError:
+                continue
+    if not rows:
+        raise error(f"no data in {path}")
+    return np.array(rows)
+
+
 def read_raw(path):
     """Read an ngspice raw file (binary or ascii, real data). Return dict name -> numpy array."""
     with open(path, "rb") as f:
