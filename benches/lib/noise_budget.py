@@ -628,7 +628,10 @@ def _kick_plan(t_edge, t_est, cross):
     return plan
 
 
-def _ring_deck(header, netlist, title, vdd, band, ndiv, vmid, plan, q, tstop, tmax):
+def _ring_deck(header, netlist, title, vdd, band, ndiv, vmid, plan, q, tstop, tmax, saves=None):
+    """The ring's transient deck. saves: the vectors to save (default the three stage nodes;
+    "all" for every node, as the pre-run does to find the ring's inner nodes)."""
+    saves = saves or "v(out) v(fb) v(y)"
     src = []
     for node in RING_NODES:
         if not plan:
@@ -652,7 +655,7 @@ Xring vdd 0 vctrl ref sel b0 b1 b2 b3 b4 out fb y ring
 .control
 set num_threads=1
 set filetype=binary
-save v(out) v(fb) v(y)
+save {saves}
 tran 0.5p {tstop:.6e} 0 {tmax:.3e} uic
 write ring.raw
 .endc
@@ -660,11 +663,12 @@ write ring.raw
 """
 
 
-def _ring_run(work, name, header, netlist, vdd, band, ndiv, vmid, plan, q, tstop, tmax):
+def _ring_run(work, name, header, netlist, vdd, band, ndiv, vmid, plan, q, tstop, tmax,
+              saves=None):
     sub = os.path.join(work, name)
     os.makedirs(sub, exist_ok=True)
     _run(sub, name, _ring_deck(header, netlist, name, vdd, band, ndiv, vmid, plan, q, tstop,
-                                        tmax))
+                               tmax, saves))
     d = spice.read_raw(os.path.join(sub, "ring.raw"))
     spice.check_reached(d["time"], tstop, name)
     return d
@@ -682,8 +686,14 @@ def ring_isf(work, header, netlist, vdd, band, ndiv, vmid, log):
     control run's waveforms."""
     # a short free run first: the period, so that the kicks' phases are planned on it (the
     # linearity pairs' -q kick lands at the +q kick's phase)
+    # it saves every node, so that the ring's inner nodes (x<subckt>.<node> below xring, not the
+    # devices' own internal nodes) are known: the control run saves them for the DC points'
+    # nodesets (ring_noise_points)
     pre = _ring_run(work, "ring_pre", header, netlist, vdd, band, ndiv, vmid, [], 0.0, T_PRE,
-                    T_PRE_STEP)
+                    T_PRE_STEP, saves="all")
+    inner = sorted(k[2:-1] for k in pre if re.fullmatch(r"v\(xring\.[^#()]+\)", k))
+    if not inner:
+        raise NoiseError("ring pre-run: no inner node of xring among the saved vectors")
     lvl = 0.5 * (pre["v(out)"][pre["time"] > 1e-9].max() + pre["v(out)"][pre["time"] > 1e-9].min())
     e_pre = _edges(pre["time"], pre["v(out)"], lvl, 1.5e-9)
     if e_pre.size < 4:
@@ -706,7 +716,7 @@ def ring_isf(work, header, netlist, vdd, band, ndiv, vmid, log):
     tstop = plan[-1][1] + 3.2 * t_est
     t0 = time.time()
     ctrl = _ring_run(work, "ring_ctrl", header, netlist, vdd, band, ndiv, vmid, plan, None, tstop,
-                     tmax)
+                     tmax, saves="v(out) v(fb) v(y) " + " ".join(f"v({n})" for n in inner))
     t1 = time.time()
     kick = _ring_run(work, "ring_kick", header, netlist, vdd, band, ndiv, vmid, plan, KICK_Q,
                      tstop, tmax)
@@ -754,43 +764,63 @@ def ring_isf(work, header, netlist, vdd, band, ndiv, vmid, log):
     return dict(isf=isf, isf_uniform=isf_u, cross=cross, period=per, floor_rms=floor_rms, floor_max=float(np.abs(floor).max()),
                 step_rms=step_rms, step_max=float(np.abs(step).max()), lin=lin,
                 lin_worst=float(max(lin_dev)), ctrl=ctrl, edges=e_c, level=level, hmax=hmax,
+                inner=inner,
                 n_kicks=len(plan), tstop=tstop, sim_s=(t1 - t0, t2 - t1))
 
 
 N_BIAS = 24              # DC bias points along the cycle
+# the ring's .noise sweep: 1 MHz (flicker), 100 MHz (white), and on to 10 GHz, so that the white
+# part can also be read at the oscillation's frequency (a check of taking it as white: sources
+# behind a capacitance, the banks' switches and the mirror behind Cpg, change between the two)
+RING_NOISE_SWEEP = "dec 2 1e6 1e10"
 N_FINE = 480             # phase grid on which the ISF and the noise are combined
 
 
-def ring_noise_points(work, header, netlist, vdd, band, vmid, ctrl, edges, log):
+def ring_noise_points(work, header, netlist, vdd, band, vmid, ctrl, edges, inner, log):
     """.noise of the ring's devices at N_BIAS DC bias points along one cycle of the control run:
     the stage nodes y, out and fb held at their voltages there by sources; for each held node the
     one-sided noise current PSD per device at 1 MHz and 100 MHz. Returns phases, white (A^2/Hz)
-    and flicker coefficient K (A^2) per node and device."""
+    and flicker coefficient K (A^2) per node and device.
+
+    Each point is its own deck, whose .nodeset gives the ring's inner nodes (`inner`: the
+    stepping nodes sp and vpg, the mux's m, selb and seld, the banks' x_i and bb_i; saved by the
+    control run) their transient voltages at that instant. A nodeset only starts the Newton
+    iteration: ngspice releases it once the first solution is found, and the DC point is then
+    the circuit's own with nothing but y, out and fb held (docs/failures/noise-ring-dc-point.md:
+    without it, one deck that solved each point from the last one needed gmin and source
+    stepping on the ring of the band plan). Any stepping that fails fails the budget."""
     t, = (ctrl["time"],)
     j0 = int(np.searchsorted(edges, T_SETTLE + 20 * (edges[1] - edges[0])))
     ta, tb = edges[j0], edges[j0 + 1]
     phases = np.arange(N_BIAS) / N_BIAS
     tt = ta + phases * (tb - ta)
     vals = {n: np.interp(tt, t, ctrl[f"v({n})"]) for n in RING_NODES}
-    lines = []
-    k = 0
-    names = []
-    for j in range(N_BIAS):
-        for n in RING_NODES:
-            lines.append(f"alter Vh_{n} dc = {vals[n][j]:.6f}")
-        for n in RING_NODES:
-            k += 1
-            lines.append(f"noise v(ns_{n}) Vh_{n} dec 1 1e6 1e8 1")
-            lines.append(f"setplot noise{2 * k - 1}")
-            lines.append(f"write rn_{j}_{n}.raw all")
-            lines.append("setplot const")
-            names.append((j, n, f"rn_{j}_{n}.raw"))
-    hold = "\n".join(f"Vam_{n} {n} nh_{n} 0\nVh_{n} nh_{n} 0 dc 0 ac 1\nHs_{n} ns_{n} 0 Vam_{n} 1"
-                     for n in RING_NODES)
+    ivals = {n: np.interp(tt, t, ctrl[f"v({n})"]) for n in inner}
+    hold = "\n".join(f"Vam_{n} {n} nh_{n} 0\nVh_{n} nh_{n} 0 dc {{v_{n}}} ac 1\n"
+                     f"Hs_{n} ns_{n} 0 Vam_{n} 1" for n in RING_NODES)
     sub = os.path.join(work, "ring_noise")
     os.makedirs(sub, exist_ok=True)
-    txt = _deck_head("ring devices at bias points of the cycle", header, netlist) + f"""\
+    white = {n: {} for n in RING_NODES}
+    flick = {n: {} for n in RING_NODES}
+    white_hf = {n: {} for n in RING_NODES}
+    f_out = 1.0 / float(np.median(np.diff(edges)))
+    dc_dev = np.zeros((N_BIAS, len(inner)))
+    stepped = 0
+    t0 = time.time()
+    for j in range(N_BIAS):
+        lines, names = [], []
+        for k, n in enumerate(RING_NODES):
+            lines.append(f"noise v(ns_{n}) Vh_{n} {RING_NOISE_SWEEP} 1")
+            lines.append(f"setplot noise{2 * k + 1}")
+            lines.append(f"write rn_{j}_{n}.raw all")
+            lines.append("setplot const")
+            names.append((n, f"rn_{j}_{n}.raw"))
+        nodeset = "\n".join(f".nodeset v({n})={ivals[n][j]:.6f}" for n in inner)
+        params = " ".join(f"v_{n}={vals[n][j]:.6f}" for n in RING_NODES)
+        txt = _deck_head(f"ring devices at bias point {j} of {N_BIAS} (phase {phases[j]:.4f} of "
+                         "the cycle)", header, netlist) + f"""\
 .include {ROOT}/circuits/ring.sp
+.param {params}
 Vdd vdd 0 {{vdd}}
 Vc vctrl 0 {vmid:.6f}
 Vref ref 0 0
@@ -798,32 +828,50 @@ Vsel sel 0 0
 {_bits("b", band, 5, "{vdd}")}
 Xring vdd 0 vctrl ref sel b0 b1 b2 b3 b4 out fb y ring
 {hold}
-* the off bits' capacitor nodes of the banks float behind off switches: without a shunt the DC
-* point is not found (gmin and source stepping fail); 1 Gohm from every node to ground holds
-* them (near ground) and is negligible against the devices elsewhere
+* the inner nodes start from their transient voltages at this instant (released once solved)
+{nodeset}
+* the off bits' capacitor nodes of the banks float behind off switches: 1 Gohm from every node
+* to ground gives them a DC path (near ground); negligible against the devices elsewhere
 .option rshunt=1e9
 .control
 set num_threads=1
 set filetype=binary
+op
+{chr(10).join(f"print v({n})" for n in inner)}
 {chr(10).join(lines)}
 .endc
 .end
 """
-    t0 = time.time()
-    out = _run(sub, "ring_noise", txt, allow=("warning: singular matrix",))
-    # every analysis must have written its spectrum (a failed DC point writes none, and its
-    # "failed" line has already raised above)
-    white = {n: {} for n in RING_NODES}
-    flick = {n: {} for n in RING_NODES}
-    for j, n, fn in names:
-        f, tot, devs = _noise_contrib(os.path.join(sub, fn))
-        if len(f) != 3:
-            raise NoiseError(f"{fn}: {len(f)} frequencies")
-        for dev, (s, fl) in devs.items():
-            white[n].setdefault(dev, np.zeros(N_BIAS))[j] = max(s[-1] - fl[-1], 0.0)
-            flick[n].setdefault(dev, np.zeros(N_BIAS))[j] = fl[0] * f[0]
-    log(f"ring noise: {N_BIAS} bias points x {len(RING_NODES)} nodes in {time.time() - t0:.0f} s")
-    return dict(phases=phases, white=white, flick=flick, vals=vals)
+        out = _run(sub, f"rn_{j}", txt, allow=("warning: singular matrix",))
+        if re.search(r"gmin stepping|source stepping", out, re.I):
+            stepped += 1
+        for i, n in enumerate(inner):
+            m = re.search(r"^v\(" + re.escape(n) + r"\)\s*=\s*([-+0-9.eE]+)", out, re.M | re.I)
+            if not m:
+                raise NoiseError(f"ring bias point {j}: no DC value of {n} in rn_{j}.log")
+            dc_dev[j, i] = float(m.group(1)) - ivals[n][j]
+        # every analysis must have written its spectrum
+        for n, fn in names:
+            f, tot, devs = _noise_contrib(os.path.join(sub, fn))
+            i1, i100 = (int(np.argmin(np.abs(np.log(f / x)))) for x in (1e6, 1e8))
+            if len(f) != 9 or abs(f[i1] / 1e6 - 1) > 1e-6 or abs(f[i100] / 1e8 - 1) > 1e-6:
+                raise NoiseError(f"{fn}: frequencies {f}")
+            for dev, (s, fl) in devs.items():
+                white[n].setdefault(dev, np.zeros(N_BIAS))[j] = max(s[i100] - fl[i100], 0.0)
+                flick[n].setdefault(dev, np.zeros(N_BIAS))[j] = fl[i1] * f[i1]
+                white_hf[n].setdefault(dev, np.zeros(N_BIAS))[j] = max(float(
+                    loglog_interp([f_out], f, np.maximum(s - fl, 1e-60))[0]), 0.0)
+    # how far the DC point's inner nodes lie from the transient's (the quasi-static assumption:
+    # docs/noise.md): the largest difference by node
+    worst = np.abs(dc_dev).max(axis=0)
+    order = np.argsort(-worst)
+    log(f"ring noise: {N_BIAS} bias points x {len(RING_NODES)} nodes in {time.time() - t0:.0f} s"
+        f" ({N_BIAS} decks, {len(inner)} inner nodes set by .nodeset; {stepped} needed gmin or "
+        f"source stepping); inner nodes at DC against the transient, largest differences: "
+        + ", ".join(f"{inner[i]} {1e3 * worst[i]:.1f} mV" for i in order[:6]))
+    return dict(phases=phases, white=white, flick=flick, vals=vals, stepped=stepped,
+                white_hf=white_hf, f_out=f_out,
+                dc_dev={n: dc_dev[:, i] for i, n in enumerate(inner)})
 
 
 # ----------------------------------------------------------------------------------------------
@@ -939,7 +987,7 @@ def run(work_dir, header, netlist, vdd, ndiv, band, icp, rtrim, kd_s_per_v, filt
     pmp = pump_noise(work_dir, header, netlist, vdd, icp, flt["viin"], log)
     rng = ring_isf(work_dir, header, netlist, vdd, band, ndiv, flt["vmid"], log)
     pts = ring_noise_points(work_dir, header, netlist, vdd, band, flt["vmid"], rng["ctrl"],
-                            rng["edges"], log)
+                            rng["edges"], rng["inner"], log)
     # the ISF (from the kicks' phases) and the device noise (from the bias points) are both
     # interpolated, periodically and linearly, onto a fine phase grid before they are combined
     fine = np.arange(N_FINE) / N_FINE
@@ -955,6 +1003,15 @@ def run(work_dir, header, netlist, vdd, ndiv, band, icp, rtrim, kd_s_per_v, filt
                                     for n in RING_NODES}, wh_f, fl_f)
     log(f"ring: white rate from the {N_UNIFORM} uniform kicks a node alone {D_u / D:.3f} of "
         f"that from all kicks (flicker {C_u / max(C, 1e-300):.3f})")
+    # the white part read at the ring's frequency instead of 100 MHz (a check, not the figure)
+    whf_f = {n: {d: periodic_interp(fine, pts["phases"], v) for d, v in pts["white_hf"][n].items()}
+             for n in RING_NODES}
+    D_hf, _, per_hf = ring_rates(fine, isf_f, whf_f, fl_f)
+    moved = sorted(per_hf, key=lambda d: -abs(per_hf[d][0] - per_dev[d][0]))[:4]
+    log(f"ring: white rate with each device's PSD read at {pts['f_out'] / 1e9:.3f} GHz instead of "
+        f"100 MHz: {D_hf / D:.3f} of D; largest moves: " + ", ".join(
+            f"{d} {100 * per_dev[d][0] / D:.1f} -> {100 * per_hf[d][0] / D:.1f} % of D"
+            for d in moved))
     D24, C24, _ = ring_rates(pts["phases"], {n: periodic_interp(pts["phases"], *rng["isf"][n])
                                              for n in RING_NODES}, pts["white"], pts["flick"])
     log(f"ring: white rate D {D:.4e} s (on the {N_BIAS} bias points alone {D24:.4e}), flicker "
@@ -1049,7 +1106,8 @@ def run(work_dir, header, netlist, vdd, ndiv, band, icp, rtrim, kd_s_per_v, filt
         kd_half_jitter_ps=total_h * 1e12, kd_half_icp=icp2, ring_white_jitter_ps=ring_w * 1e12,
         ring_flicker_jitter_ps=math.sqrt(max(jit["ring"] ** 2 - ring_w ** 2, 0.0)) * 1e12,
         ring_white_by_node_pct={n: 100 * by_node[n][0] / D for n in RING_NODES},
-        isf_uniform_white_ratio=D_u / D,
+        isf_uniform_white_ratio=D_u / D, ring_white_hf_ratio=D_hf / D,
+        ring_dc_stepped=pts["stepped"],
         kd_half_by_source={k: v * 1e12 for k, v in jit_h.items()},
         minutes=(time.time() - t_start) / 60)
     log(f"noise budget: jitter {total * 1e12:.4f} ps rms (1 to 100 MHz, both sidebands); "

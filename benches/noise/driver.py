@@ -3,8 +3,10 @@ corner; it is not a signoff bench of the project (the model's bench calls noise_
 
 Run by a temporary [[bench]] (command `.venv/bin/python benches/noise/driver.py`, every leaf
 cell in `cell`) as `signoff sim signoff/rotrak.toml noise --corner tt --at ndiv=24 --out
-build/noise`. It takes the preset codes that the loop bench chose at tt (CI run of 2026-12-19,
-README): N = 24 band 8, pump code 17, Kd -382 ps/V; N = 16 band 21, code 17, Kd -588 ps/V;
+build/noise`. It takes the codes of the band plan's ring at tt: N = 24 band 6, pump code 34 (the
+loop bench's presets, README "Results"), Kd -197 ps/V (S = -1.22 /V at 6.181 GHz, the osc bench's
+figure in circuits/ring.sp); N = 16 band 14, code 33, Kd -309 ps/V (S = -1.27 /V at 4.104 GHz,
+same source). The model bench passes its own (the logic's codes, the model's Kd and filter).
 NOISE_BAND, NOISE_ICP, NOISE_KD_PS_PER_V and NOISE_RTRIM override them (rtrim reaches the
 filter only when the netlist's lpf has the trim ports r0..r4; 16 by default). Prints the figures
 as `name = number` and writes phase_noise.png in SIGNOFF_DIR; exits 1 when a simulation fails.
@@ -17,7 +19,7 @@ sys.path.insert(0, ROOT)
 from benches.lib import noise_budget as nb  # noqa: E402
 from benches.lib import spice  # noqa: E402
 
-PRESETS = {24: (8, 17, -382e-12), 16: (21, 17, -588e-12)}
+PRESETS = {24: (6, 34, -197e-12), 16: (14, 33, -309e-12)}
 
 
 def main():
@@ -54,7 +56,7 @@ def main():
               "isf_step_rms_fs", "isf_step_max_fs", "isf_lin_worst_pct", "isf_kicks",
               "pfd_on_ps", "pump_up_ua", "vmid_v", "loop_radius", "kd_half_jitter_ps",
               "kd_half_icp", "ring_white_jitter_ps", "ring_flicker_jitter_ps", "isf_uniform_white_ratio",
-              "minutes"):
+              "ring_white_hf_ratio", "ring_dc_stepped", "minutes"):
         print(f"{k} = {r[k]:.6g}")
     print(f"trim_ports = {int(r['trim_ports'])}")
     return 0
