@@ -153,3 +153,9 @@ def test_kick_plan_spacing_and_phases():
     assert len(pairs) == 2 * len(nb.RING_NODES)
     for a, b in pairs:
         assert a[0] == b[0] and b[1] - a[1] == pytest.approx(nb.SPACING * T)
+
+
+def test_ring_inner_nodes_leaves_out_device_nodes():
+    names = ["time", "v(out)", "v(xring.xs1.sp)", "v(xring.xb2.x4)", "v(n.xring.xs1.nm#di)",
+             "v(n.xring.xmux.nyp#t)", "v(xsel.a)", "i(vdd)", "v(xring.xmux.m)"]
+    assert nb.ring_inner_nodes(names) == ["xring.xb2.x4", "xring.xmux.m", "xring.xs1.sp"]

@@ -156,6 +156,13 @@ def isf_from_edges(e_ctrl, e_kick, t_kicks, charges, settle=1.2):
     return phase, step / np.asarray(charges, float), step, floor
 
 
+def ring_inner_nodes(names):
+    """The ring's inner nodes among a transient's saved vector names: v(xring.<...>) for the
+    nodes inside the ring's subcircuits (e.g. xring.xs1.sp), not the devices' own internal
+    nodes (v(n.xring.xs1.nm#di), with '#'), sorted."""
+    return sorted(k[2:-1] for k in names if re.fullmatch(r"v\(xring\.[^#()]+\)", k))
+
+
 def ring_rates(phases, isf, white, flick):
     """Cyclostationary combination (Hajimiri and Lee, 1998).
 
@@ -691,7 +698,7 @@ def ring_isf(work, header, netlist, vdd, band, ndiv, vmid, log):
     # nodesets (ring_noise_points)
     pre = _ring_run(work, "ring_pre", header, netlist, vdd, band, ndiv, vmid, [], 0.0, T_PRE,
                     T_PRE_STEP, saves="all")
-    inner = sorted(k[2:-1] for k in pre if re.fullmatch(r"v\(xring\.[^#()]+\)", k))
+    inner = ring_inner_nodes(pre)
     if not inner:
         raise NoiseError("ring pre-run: no inner node of xring among the saved vectors")
     lvl = 0.5 * (pre["v(out)"][pre["time"] > 1e-9].max() + pre["v(out)"][pre["time"] > 1e-9].min())
@@ -783,10 +790,11 @@ def ring_noise_points(work, header, netlist, vdd, band, vmid, ctrl, edges, inner
     and flicker coefficient K (A^2) per node and device.
 
     Each point is its own deck, whose .nodeset gives the ring's inner nodes (`inner`: the
-    stepping nodes sp and vpg, the mux's m, selb and seld, the banks' x_i and bb_i; saved by the
+    stages' sp and vpg, the mux's m, selb and seld, the banks' x_i and bb_i; saved by the
     control run) their transient voltages at that instant. A nodeset only starts the Newton
-    iteration: ngspice releases it once the first solution is found, and the DC point is then
-    the circuit's own with nothing but y, out and fb held (docs/failures/noise-ring-dc-point.md:
+    iteration: ngspice holds it in the first iterations and then lets the node go, so the DC
+    point is the circuit's own with nothing but y, out and fb held (the same noise as the
+    source-stepped solution within 1e-6, docs/failures/noise-ring-dc-point.md;
     without it, one deck that solved each point from the last one needed gmin and source
     stepping on the ring of the band plan). Any stepping that fails fails the budget."""
     t, = (ctrl["time"],)
@@ -828,7 +836,8 @@ Vsel sel 0 0
 {_bits("b", band, 5, "{vdd}")}
 Xring vdd 0 vctrl ref sel b0 b1 b2 b3 b4 out fb y ring
 {hold}
-* the inner nodes start from their transient voltages at this instant (released once solved)
+* the inner nodes start from their transient voltages at this instant (a start only: ngspice
+* lets them go after its first iterations)
 {nodeset}
 * the off bits' capacitor nodes of the banks float behind off switches: 1 Gohm from every node
 * to ground gives them a DC path (near ground); negligible against the devices elsewhere
@@ -959,7 +968,7 @@ def _plot_isf(path, rng, title):
 
 
 def run(work_dir, header, netlist, vdd, ndiv, band, icp, rtrim, kd_s_per_v, filter_tf=None,
-        log=print, corner=""):
+        log=print, corner="", ring_vctrl=None):
     """The noise budget at one corner and mode (see the module's docstring and docs/noise.md).
 
     work_dir: a folder for the decks and the plot; header, netlist: the corner's header (models,
@@ -967,7 +976,9 @@ def run(work_dir, header, netlist, vdd, ndiv, band, icp, rtrim, kd_s_per_v, filt
     SIGNOFF_NETLIST); vdd (V); ndiv (16 or 24); band (0..31), icp (pump code 1..63), rtrim (filter
     trim code 0..31, used when the netlist's lpf has trim ports), kd_s_per_v: the ring's period
     change per volt at that band (s/V, negative), as the loop measures it; filter_tf: the filter's
-    transfer iin -> vctrl (V/A) for the loop, else the measured one, fitted.
+    transfer iin -> vctrl (V/A) for the loop, else the measured one, fitted; ring_vctrl: the
+    control voltage at which the ring's ISF and noise are taken (V), by default the filter's
+    mid control voltage.
 
     Returns a dict: jitter_ps (the specification's figure), share_pct {ring, pump, filter, bias}
     (shares of the jitter's variance, which add to 100), jitter_ps_by_source, and the measured
@@ -985,8 +996,9 @@ def run(work_dir, header, netlist, vdd, ndiv, band, icp, rtrim, kd_s_per_v, filt
     to = 1 / fo
     flt = filter_noise(work_dir, header, netlist, vdd, rtrim, log)
     pmp = pump_noise(work_dir, header, netlist, vdd, icp, flt["viin"], log)
-    rng = ring_isf(work_dir, header, netlist, vdd, band, ndiv, flt["vmid"], log)
-    pts = ring_noise_points(work_dir, header, netlist, vdd, band, flt["vmid"], rng["ctrl"],
+    v_ring = flt["vmid"] if ring_vctrl is None else float(ring_vctrl)
+    rng = ring_isf(work_dir, header, netlist, vdd, band, ndiv, v_ring, log)
+    pts = ring_noise_points(work_dir, header, netlist, vdd, band, v_ring, rng["ctrl"],
                             rng["edges"], rng["inner"], log)
     # the ISF (from the kicks' phases) and the device noise (from the bias points) are both
     # interpolated, periodically and linearly, onto a fine phase grid before they are combined
@@ -1075,7 +1087,7 @@ def run(work_dir, header, netlist, vdd, ndiv, band, icp, rtrim, kd_s_per_v, filt
                          ** 2)
     _plot_isf(os.path.join(work_dir, "isf.png"), rng,
               f"rotrak ring{', ' + corner if corner else ''}, band {band}, vctrl "
-              f"{flt['vmid']:.3f} V: stage voltages and ISF from the kicks")
+              f"{v_ring:.3f} V: stage voltages and ISF from the kicks")
     png = os.path.join(work_dir, "phase_noise.png")
     _plot(png, F_PLOT, l_dbc, free, total * 1e12,
           f"rotrak noise budget{', ' + corner if corner else ''}, N = {ndiv}, band {band}, "
@@ -1101,6 +1113,7 @@ def run(work_dir, header, netlist, vdd, ndiv, band, icp, rtrim, kd_s_per_v, filt
         isf_step_max_fs=rng["step_max"] * 1e15, isf_lin_worst_pct=100 * rng["lin_worst"],
         isf_kicks=rng["n_kicks"], isf_hmax_ps_per_fc=rng["hmax"] * 1e12 * 1e-15,
         pfd_on_ps=pmp["t_on"] * 1e12, pump_up_ua=pmp["iup"] * 1e6, vmid_v=flt["vmid"],
+        ring_vctrl_v=v_ring,
         filter_model=how, loop_radius=rho, trim_ports=flt["trim_ports"],
         top_ring_devices=[(k, v) for k, v in top_ring], png=png,
         kd_half_jitter_ps=total_h * 1e12, kd_half_icp=icp2, ring_white_jitter_ps=ring_w * 1e12,

@@ -9,7 +9,7 @@ method of `benches/lib/noise_budget.py`, its assumptions, what it leaves out, an
 
     from benches.lib import noise_budget
     r = noise_budget.run(work_dir, header, netlist, vdd, ndiv, band, icp, rtrim, kd_s_per_v,
-                         filter_tf=None, log=print, corner="")
+                         filter_tf=None, log=print, corner="", ring_vctrl=None)
 
 - `work_dir`: a folder for the decks, their logs and the plot. `header`, `netlist`: signoff's
   `$SIGNOFF_HEADER` (models, `.temp`, `.param vdd rscale cscale cwire`) and `$SIGNOFF_NETLIST`
@@ -17,27 +17,32 @@ method of `benches/lib/noise_budget.py`, its assumptions, what it leaves out, an
   divider is not needed). `circuits/ring.sp` is included from the project.
 - `vdd` (V), `ndiv` (16 or 24), `band` (0..31), `icp` (pump code 1..63), `rtrim` (the filter's
   trim code, passed to `lpf` when the netlist's lpf has the trim ports r0..r4 of the session's
-  interfaces; the present lpf has none and `trim_ports` = 0 says so), `kd_s_per_v`: the ring's
+  interfaces; the present lpf has them and `trim_ports` = 1 says so), `kd_s_per_v`: the ring's
   change of one period per volt at that band (negative), as the loop measures it.
 - `filter_tf`: the filter's transfer from the integrating node's current to vctrl (V/A) for the
   loop, as a python-control `TransferFunction` or `(num, den)` in s; by default the budget
   measures it (AC of lpf with its bias at mid control) and fits three poles as the filter bench
   does (`benches/lib/poles.py`). The noise's own transfer (pump current to vctrl) is always the
   measured one.
+- `ring_vctrl`: the control voltage (V) at which the ring's ISF and device noise are taken; by
+  default the filter's mid control voltage (the model bench passes none).
 - Returns a dict: `jitter_ps` (the row's figure); `share_pct` {ring, pump, filter, bias}, shares
   of the jitter's variance (they add to 100); `jitter_ps_by_source`; the measured parts
   (`isf_floor_rms_fs`, `isf_step_rms_fs`, `isf_lin_worst_pct`, `ring_period_jitter_fs`,
-  `ring_free_l_1mhz_dbc`, `pfd_on_ps`, `pump_up_ua`, `vmid_v`, ...); `kd_half_jitter_ps` (the
+  `ring_free_l_1mhz_dbc`, `pfd_on_ps`, `pump_up_ua`, `vmid_v`, `ring_dc_stepped` (bias points
+  that needed gmin or source stepping), `ring_white_hf_ratio` (the check of section 3), ...);
+  `kd_half_jitter_ps` (the
   what-if below); `png`: `phase_noise.png` (dpi 80) in `work_dir`, the output phase noise by
   source; `phase_noise.csv` beside it; `isf.png`, the stage voltages and the ISF from the
   kicks. It raises `NoiseError` when a simulation fails, a transient stops short, a DC point is
   not found, a spectrum is missing or the per-cycle loop is unstable.
-- Cost: about 5.1 minutes at one corner on one core (one ngspice process at a time; runs of
-  2026-12-19 at tt on the shared machine, N = 24 and N = 16). The two ring transients take about
-  2 minutes each, the 72 ring noise analyses 17 to 20 s, the filter, pump and PFD decks about 5 s.
+- Cost: about 6.4 minutes at one corner on one core (one ngspice process at a time; runs of
+  2026-12-19 at tt on the shared machine, load about 10 on 8 cores, N = 24 and N = 16). The two
+  ring transients take 2.5 to 3.3 minutes each, the 24 decks of the ring's bias points 6 to 10 s,
+  the filter, pump and PFD decks about 5 s.
 
 The driver `benches/noise/driver.py` runs it under signoff (a temporary `[[bench]]`, see the end
-of this page) with the loop bench's preset codes at tt.
+of this page) with the band plan's codes at tt (its docstring says where they come from).
 
 ## Method
 
@@ -97,13 +102,23 @@ The simulator's floor is the same step measure on the control run's own edges ag
 curve (a degree-5 polynomial in the edge index: the free-running period still settles by 0.03 %
 over the 40 ns, docs/failures/noise-isf-floor.md).
 
-**Device noise.** 24 DC bias points along one settled cycle of the control run: the ring alone
-with y, out and fb held at their voltages there by sources (the other nodes solved at DC;
-`.option rshunt=1e9` for the banks' floating nodes, docs/failures/noise-ring-dc-point.md), and
-for each held node a `.noise` of the current in its source (a CCVS), per device, at 1, 10 and
-100 MHz. White part: the device's total minus its 1/f part at 100 MHz; flicker: K = S_1/f(1 MHz)
-x 1 MHz. The load blocks' devices are not in these decks (only their gate noise would reach the
-ring's nodes).
+**Device noise.** 24 DC bias points along one settled cycle of the control run: the ring alone with
+y, out and fb held at their voltages there by sources (the other nodes solved at DC; `.option
+rshunt=1e9` for the banks' floating nodes), and for each held node a `.noise` of the current in its
+source (a CCVS), per device, from 1 MHz to 10 GHz at two points a decade. Each point is its own
+deck, whose `.nodeset` starts the ring's 27 inner nodes (the stages' sp and vpg, the mux's m, selb
+and seld, the banks' x_i and bb_i) at the control run's voltages at that instant: the control run
+saves them, and the pre-run, which saves every node, lists them. ngspice holds a nodeset only in its
+first iterations and then lets the node go, so the point is the circuit's own, with nothing held but
+y, out and fb (docs/failures/noise-ring-dc-point.md: one deck that solved each point from the last
+needed gmin and source stepping on the band plan's ring). The budget fails on any stepping that
+failed, and it logs how many points needed stepping (none at tt, N = 24 or 16). White part: the
+device's total minus its 1/f part at 100 MHz; flicker: K = S_1/f(1 MHz) x 1 MHz. As a check of
+taking the white part as white up to the oscillation's harmonics, the budget also reads each
+device's white part at the ring's frequency and logs the white rate D that this gives
+(`ring_white_hf_ratio`; not used for the figure): sources behind a capacitance change between the
+two, the banks' switches (behind their capacitors) and the starving mirror (behind Cpg). The load
+blocks' devices are not in these decks (only their gate noise would reach the ring's nodes).
 
 **Combination** ("A General Theory of Phase Noise in Electrical Oscillators", Hajimiri and Lee,
 IEEE JSSC 1998, the sections on the ISF and on cyclostationary noise sources; that paper is not
@@ -184,9 +199,17 @@ the shares are those variances over the total.
   mismatch, and any memory of the ring across an injection (ring.sp: the `fb` ramp carries a
   fraction of a wait into the next cycle).
 - Quasi-static bias points: the devices' noise at each phase is that of the DC point with the
-  stage nodes held at the transient's voltages (internal nodes such as `sp` and `vpg` solved at
-  DC). White noise is taken as white up to the oscillation's harmonics; for the starving
-  mirror's devices (Nm, Npd), whose noise reaches the stage through vpg, this is an upper bound.
+  stage nodes held at the transient's voltages (inner nodes such as `sp` and `vpg` solved at
+  DC). How far the DC point's inner nodes lie from the transient's (tt, N = 24, band 6): the
+  stages' sp and vpg within 10 mV, the mux's m up to 45 mV (its transmission gate's lag), the
+  banks' on bits' x_i up to 110 mV (the switches' lag), the off bits' x_i up to 126 mV (at DC
+  1 Gohm against the off switches' leakage; the transient starts them at 0 V with uic).
+  The 24 points resolve the noise's phase well: 48 and 96 points move D by +1.1 and +1.3 %
+  (the same control run and ISF, scratch decks, 2026-12-19).
+  White noise is taken as white up to the oscillation's harmonics; for the starving mirror's
+  devices (Nm, Npd), whose noise reaches the stage through vpg, this is an upper bound. Read at
+  the ring's frequency instead of 100 MHz, D is 0.969 of the figure's at N = 24 (mirror devices
+  lower, the mux's a-path gate 28.9 -> 27.8 % of D) and 0.991 at N = 16.
 - vctrl noise is taken to move the period by Kd at every frequency (the starving mirror's own
   bandwidth is not applied), also an upper bound; the follower's wideband noise is small here.
 - The bias's noise through the pump and through the follower is treated as independent (it is
@@ -195,83 +218,104 @@ the shares are those variances over the total.
   switching edges' own noise is not modelled.
 - The filter's loop transfer is its three-pole fit (or filter_tf); the follower's far poles and
   its zero pair are in the measured |Z| that carries the pump's noise, not in the loop.
-- The ring's noise is taken at the mid control voltage and at the preset band; in lock vctrl sits
-  near it (0.396 V at tt in the loop bench).
+- The ring's noise is taken at the mid control voltage (0.3991 V, 6.184 GHz at band 6) and at the
+  logic's band; in lock the model's vctrl sits at 0.3685 V (model bench, tt N = 24). At that
+  voltage (5.952 GHz; driver with `NOISE_RING_VCTRL=0.3685`, Kd -261.1 ps/V, the measured filter
+  at trim 16, `--out build/noise-dev3`, 2026-12-19) the ring's part is 1.637 ps against 1.571 ps
+  at the mid (+4 %), and the total 2.079 ps.
 
 ## Figures (tt, N = 24)
 
-Run: `signoff sim signoff/rotrak.toml noise --corner tt --at ndiv=24 --out build/noise` with the
-temporary `[[bench]]` below (worktree `noise`, commit "Noise budget: dense kicks around each
-node's crossings, ...", 2026-12-19, 14:32 UTC), presets band 8, pump code 17, Kd -382 ps/V (the
-loop bench's at tt), rtrim 16 (not used: the present lpf has no trim ports).
+Run: `signoff sim signoff/rotrak.toml model --corner tt --at ndiv=24 --out build/noise-tt24`
+(the model bench, which calls the budget at the logic's codes: band 6, pump code 34, trim 12, the
+model's Kd -261.1 ps/V at its lock voltage 0.3685 V and the model's filter; worktree `noise`,
+commit "Noise budget: each ring bias point its own deck, ...", 2026-12-19, 18:44 to 19:01 UTC).
+The ring is the band plan's of 2026-12-19 (circuits/ring.sp). Figures marked (d) are from the
+driver on the same ring, band and control voltage (`NOISE_BAND=6 NOISE_ICP=34
+NOISE_KD_PS_PER_V=-197 signoff sim signoff/rotrak.toml noise --corner tt --at ndiv=24 --out
+build/noise-dev2`, the same commit but for the check at the ring's frequency, 2026-12-19): the
+ring's decks there are the model run's (the same D and C), the loop's Kd and filter are not.
 
 | figure | value |
 |---|---|
-| jitter (1 to 100 MHz, both sidebands) | **2.855 ps rms** (limit 4 ps) |
-| ring | 2.183 ps, 58.5 % of the variance (white 2.175 ps, flicker 0.182 ps) |
-| filter (R1, R2, follower) | 1.836 ps, 41.3 % |
-| pump | 0.111 ps, 0.15 % |
-| bias (through pump and follower) | 0.064 ps, 0.05 % |
-| L(f) at 1 MHz / 10 MHz, total | -109.2 / -98.7 dBc/Hz |
-| free-running ring, L at 1 MHz / 10 MHz | -66.8 / -87.6 dBc/Hz; 888 fs rms a period |
-| ring frequency in the ISF runs | 6.0336 GHz (vctrl 0.3991 V) |
-| ISF steps (84 kicks: 8 aC on y, 20 aC on out and fb; max step 1.00 ps) | 450 fs rms, 866 fs largest |
-| simulator floor (control run) | 3.49 fs rms, 10.4 fs largest |
-| linearity (+q against -q, 6 pairs; the -q kick lands a little later in phase, moved by the +q kick's own step) | within 3.49 % of the largest |h| |
-| white rate from the 12 uniform kicks a node alone | 0.933 of that from all 28 a node |
-| ring white rate by node | y 37.7 %, out 36.8 %, fb 25.4 % |
-| PFD on-time; pump UP current | 21.7 ps; 8.660 uA (code 17) |
-| vctrl noise of the filter at 10 MHz | 55.3 nV/rtHz (bias part 0.89) |
-| per-cycle loop: spectral radius | 0.778 |
-| cost | 5.11 min (ring transients 142 and 128 s, ring noise 17 s) |
+| jitter (1 to 100 MHz, both sidebands) | **2.016 ps rms** (limit 4 ps) |
+| ring | 1.571 ps, 60.7 % of the variance |
+| filter (every device and resistor of lpf) | 1.260 ps, 39.0 % |
+| pump | 0.089 ps, 0.20 % |
+| bias (through pump and follower) | 0.045 ps, 0.05 % |
+| L(f) at 1 MHz / 10 MHz / 100 MHz, total | -112.7 / -102.1 / -108.7 dBc/Hz (phase_noise.csv) |
+| free-running ring, L at 1 MHz / 10 MHz (d) | -70.2 / -90.7 dBc/Hz; 618 fs rms a period |
+| ring's part, white and flicker (d: Kd -197 ps/V) | 1.536 and 0.095 ps of 1.539 ps |
+| ring frequency in the ISF runs | 6.1836 GHz (vctrl 0.3991 V, the mid) |
+| ISF steps (84 kicks: 8 aC on y, 20 aC on out and fb; max step 0.97 ps) | 115 fs rms, 248 fs largest |
+| simulator floor (control run, kicks of zero charge) | 3.44 fs rms, 12.3 fs largest |
+| linearity (+q against -q, 6 pairs) | within 6.58 % of the largest |h| |
+| white rate from the 12 uniform kicks a node alone | 0.828 of that from all 28 a node |
+| ring white rate by node | y 79.6 %, out 10.0 %, fb 10.4 % |
+| ring bias points | 24 decks in 10 s, none needed gmin or source stepping |
+| white rate with the PSDs read at 6.18 GHz (check) | 0.969 of D |
+| PFD on-time; pump UP current | 21.7 ps; 17.41 uA (code 34) |
+| vctrl noise of the filter at 10 MHz | 53.1 nV/rtHz (bias part 0.83) |
+| budget's cost in the model bench | 6.35 min (ring transients 160 and 188 s) |
 
-The largest devices of the ring's white rate: the first starved stage's mirror nmos Nm (11.7 %),
-the mux's a-path transmission gate (pmos 10.8 %, nmos 8.9 %: its channel's thermal noise in
-series with the mux's output inverter), the mux's output inverter (pmos 9.5 %, nmos 8.6 %) and
-the first stage's mirror diode Npd (8.0 %).
+The largest devices of the ring's white rate (d): the mux's a-path transmission gate (nmos Nan
+28.9 %, pmos Nap 28.9 %: its channel's thermal noise in series with the mux's output inverter),
+the mux's output inverter (pmos 11.6 %, nmos 10.0 %), the second stage's nmos Nn (4.7 %) and the
+first stage's mirror nmos Nm (2.6 %). The mux (79 % of the white rate) grew less than the rest
+in the band plan (its gates from 2 to 4 fins, its output inverter from 2 to 8, the stages and
+banks four times; git history of circuits/inj_mux.sp): the gate's thermal noise reaches y
+through an inverter of four times the gain. On the ring before, the gate was 19.7 % and the
+inverter 18.1 %, and the first stage's mirror nmos (11.7 %) the largest single device.
 
-How the figure moved while the ISF's measure was put right (same corner and codes, 2026-12-19;
-docs/failures/noise-isf-floor.md): 2.683 ps with 18 kicks a node at golden-ratio phases (30 aC),
-2.781 ps with 16 at uniform phases, 2.815 ps with the dense plan, all three with the kicks' phases
-taken on the control run; 2.855 ps with the phases on the kicked run (the table). The filter's,
-pump's and bias's parts did not move. The uniform kicks alone give 0.933 of the white rate of
-all kicks: the ring's part is resolved to a few per cent by the dense kicks, not better.
+How the figure moved from the ring before the band plan (2.855 ps, band 8, code 17, Kd
+-382 ps/V; ring 2.183 ps, filter 1.836 ps): the ring's part fell to 1.571 ps (its ISF steps are a
+quarter of the old: 115 against 450 fs rms for the same kicks, on nodes of about four times the
+capacitance) and the
+filter's to 1.260 ps (a smaller Kd). The loop's bandwidth at this corner is 15.3 MHz (row
+bandwidth, model bench, same run), not 10: the filter's curve peaks near 14 MHz in the plot.
 
 ![output phase noise by source, tt, N = 24](plots/noise_tt_24.png)
 
 ![stage voltages and ISF from the kicks, tt, N = 24](plots/noise_isf_tt_24.png)
 
-**Kvco share.** The ring's own noise is the largest single share (58.5 %, 2.183 ps); the parts
-that reach the ring through its tuning gain Kd (filter, pump and bias: 41.5 %, 1.840 ps) come
-next, almost all of it the filter's resistors. A ring with half the tuning gain (Kd / 2, pump
-code 34 so that alpha holds; the pump measured again at that code; the ring's own noise and ISF
-kept as measured, since a narrower band's are not known here) gives 2.371 ps in the same run:
-narrowing the bands' tuning lowers the Kd-borne part, not the ring's own.
-The filter's part is the thermal noise of R1 and R2 (132.65 k and 59.0 k: about 56 nV/rtHz at
-vctrl, as 4kT(R1 + R2) gives), which the loop passes near its bandwidth (the filter's curve
-peaks near 13 MHz in the plot).
+**The ring's share is the largest**: 60.7 % of the variance (1.571 ps) against the parts that reach
+the ring through its tuning gain (filter, pump and bias: 39.3 %, 1.264 ps), almost all of that the
+filter's resistors. The issue's remedy for this case, narrowing each band's tuning and letting the
+bank cover the range, acts on the Kd-borne part only: a ring with half the tuning gain (Kd / 2, pump
+code doubled to hold alpha, here limited to 63 against 68, so alpha is 7 % low; the pump measured
+again at that code; the ring's own noise and ISF kept as measured, since a narrower band's are not
+known here) gives 1.745 ps against 2.079 ps (driver at Kd -261.1 ps/V with the ring at the lock
+voltage, `--out build/noise-dev3`) and 1.599 against 1.794 ps (driver at Kd -197 ps/V, `--out
+build/noise-dev2`); both driver runs with the measured filter at trim 16 (the driver's default
+then), not the model's at trim 12. The ring's own part comes mostly from the mux (above), which does
+not tune: narrowing the bands would not lower it; a mux gate of lower resistance against its output
+inverter's gain would (not tried here: the ring is not the noise budget's to change).
 
 ## Figures (tt, N = 16)
 
-Run: `signoff sim signoff/rotrak.toml noise --corner tt --at ndiv=16 --out build/noise16`, the
-same commit and temporary bench (2026-12-19, 14:37 UTC), presets band 21, pump code 17,
-Kd -588 ps/V (the loop bench's at tt).
+Run: `signoff sim signoff/rotrak.toml noise --corner tt --at ndiv=16 --out build/noise-dev16`
+(the driver, the same commit, 2026-12-19, 18:44 to 18:51 UTC), band 14, pump code 33, Kd
+-309 ps/V (S = -1.27 /V at 4.104 GHz, circuits/ring.sp), trim 16 (the driver's default then; the
+present lpf has the trim ports, so the code reaches the filter). The model bench gives no jitter
+at N = 16 (the row is set at 6.0 GHz).
 
 | figure | value |
 |---|---|
-| jitter (1 to 100 MHz, both sidebands) | 3.206 ps rms (the row's limit is set at 6.0 GHz) |
-| ring | 2.615 ps, 66.5 % (white 2.608 ps, flicker 0.189 ps) |
-| filter | 1.850 ps, 33.3 % |
-| pump; bias | 0.110 ps, 0.12 %; 0.065 ps, 0.04 % |
-| L(f) at 1 MHz / 10 MHz, total | -111.4 / -101.5 dBc/Hz |
-| free-running ring, L at 1 MHz / 10 MHz | -68.8 / -89.4 dBc/Hz; 1320 fs rms a period (4.0370 GHz) |
-| ISF steps (84 kicks, max step 1.49 ps) | 543 fs rms, 942 fs largest |
-| simulator floor | 5.78 fs rms, 18.7 fs largest |
-| linearity (+q against -q) | within 9.07 % of the largest |h|: the pair on y at 0.368 of the cycle gave -56.4 and -46.2 ps/fC (8 aC); the pair's mean is the ISF point there |
-| white rate from the uniform kicks alone | 0.893 of that from all kicks |
-| ring white rate by node | y 49.1 %, out 32.4 %, fb 18.5 % |
-| Kd / 2 (code 34) | 2.776 ps |
-| cost | 5.01 min |
+| jitter (1 to 100 MHz, both sidebands) | 2.375 ps rms (the row's limit is set at 6.0 GHz) |
+| ring | 2.178 ps, 84.1 % (white 2.176 ps, flicker 0.098 ps) |
+| filter | 0.943 ps, 15.8 % |
+| pump; bias | 0.074 ps, 0.10 %; 0.034 ps, 0.02 % |
+| L(f) at 1 MHz / 10 MHz, total | -113.3 / -104.3 dBc/Hz |
+| free-running ring, L at 1 MHz / 10 MHz | -70.8 / -91.0 dBc/Hz; 1090 fs rms a period (4.1065 GHz) |
+| ISF steps (84 kicks, max step 1.47 ps) | 165 fs rms, 426 fs largest |
+| simulator floor | 6.24 fs rms, 20.4 fs largest |
+| linearity (+q against -q) | within 0.74 % of the largest |h| |
+| white rate from the uniform kicks alone | 0.742 of that from all kicks |
+| ring white rate by node | y 86.8 %, out 6.4 %, fb 6.8 % |
+| largest ring devices (white rate) | mux Nan 35.7 %, Nap 28.2 %, Nyp 12.4 %, Nyn 10.4 % |
+| ring bias points | 24 decks in 8 s, none needed stepping; PSDs at 4.11 GHz: 0.991 of D |
+| Kd / 2 (code 63) | 2.223 ps |
+| cost | 6.80 min |
 
 ![output phase noise by source, tt, N = 16](plots/noise_tt_16.png)
 
@@ -283,7 +327,8 @@ sigma^2 (N - 1) / 2; the closed loop on the specification's Gaussian target (cas
 `tests/cases/noise_mdll_gauss.json`) against a seeded Monte-Carlo run of the same per-cycle
 model (integrated jitter within 8 %); the gated PSD (white times the duty, flicker times its
 square); the ISF steps from synthetic edges; the cyclostationary combination in closed form; the
-period average of white vctrl noise and the band integral.
+period average of white vctrl noise and the band integral; the choice of the ring's inner nodes
+for the bias points' nodesets.
 
 ## The temporary bench
 

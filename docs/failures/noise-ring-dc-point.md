@@ -17,3 +17,35 @@ then sit near ground, and the DC points converge (the log keeps "singular matrix
 dynamic gmin stepping recovers from; the budget accepts only those, and fails on any "failed"
 line or missing spectrum). 1 GOhm is negligible against the devices at every other node.
 The ring's 72 noise analyses (24 points, 3 nodes) then take 20 s.
+
+**Seen next** (the band plan's ring of 2026-12-19: stage devices four times as wide, slvt
+switches and stage devices, a large unstarved floor; the model bench in the CI run of 2026-12-19
+on commit "Pending list for the corners stage", tt N = 24): the ring's DC points end with
+"dynamic gmin stepping failed", and jitter_ps is not printed. Reproduced with the driver
+(`NOISE_BAND=6 NOISE_ICP=34 NOISE_KD_PS_PER_V=-197 signoff sim signoff/rotrak.toml noise --corner
+tt --at ndiv=24 --out build/noise-dev1`, 2026-12-19): in the one deck of 72 analyses, bias point
+2 of 24 (y 2 mV, out 0.345 V, fb 0.525 V held) failed plain Newton, dynamic and true gmin
+stepping in its y and fb analyses; source stepping then completed, and all 72 spectra were
+written. The singular-matrix warnings during the stepping name the banks' gate lines (bb3, bb4),
+the bank switches' internal drain nodes and the mux's output PMOS.
+
+**Cause.** The deck solved each point from the previous point's solution, with no start for
+the ring's 27 inner nodes (the stages' sp and vpg, the mux's m, selb and seld, the banks' x_i and
+bb_i). The budget rightly stops on a stepping that failed, since it may leave no solution. Why the
+band plan's ring is harder to start than the ring before was not isolated.
+The solution that source stepping found was the circuit's: the same held voltages in a deck with
+nodesets (below) give the same noise within 1e-6 at point 2, and all 72 spectra of that run agree
+with those of the fixed route within 0.04 % (build/noise-dev1 against build/noise-dev2, the same
+control run).
+
+**Fix.** Each bias point is its own deck (24 decks, each with the three .noise analyses). Its
+`.nodeset` starts the 27 inner nodes at the control run's voltages at that instant (the control run
+saves them; the pre-run, which saves every node, lists them). ngspice holds a nodeset only in its
+first iterations and then lets the node go, so the DC point is the circuit's own, with only y, out
+and fb held: no node is held or shorted for the noise analysis. The shunt stays: with the nodesets
+but without it (four points of a scratch free run at the same corner and band), three of four points
+still needed gmin stepping, and at two of them source stepping failed too and only ngspice's
+transient operating point found them; the shunt's effect on those points' noise was below 0.13 %.
+Same driver run with the fix (`--out build/noise-dev2`, 2026-12-19): no point needed gmin or source
+stepping, 24 decks in 7 s. The budget still fails on any "failed" line, and it logs how many points
+needed stepping.
