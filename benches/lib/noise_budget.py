@@ -786,8 +786,9 @@ N_FINE = 480             # phase grid on which the ISF and the noise are combine
 def ring_noise_points(work, header, netlist, vdd, band, vmid, ctrl, edges, inner, log):
     """.noise of the ring's devices at N_BIAS DC bias points along one cycle of the control run:
     the stage nodes y, out and fb held at their voltages there by sources; for each held node the
-    one-sided noise current PSD per device at 1 MHz and 100 MHz. Returns phases, white (A^2/Hz)
-    and flicker coefficient K (A^2) per node and device.
+    one-sided noise current PSD per device from 1 MHz to 10 GHz (RING_NOISE_SWEEP). Returns
+    phases, white (A^2/Hz, at 100 MHz; white_hf: read at the ring's frequency, for the check) and
+    flicker coefficient K (A^2, from 1 MHz) per node and device.
 
     Each point is its own deck, whose .nodeset gives the ring's inner nodes (`inner`: the
     stages' sp and vpg, the mux's m, selb and seld, the banks' x_i and bb_i; saved by the
