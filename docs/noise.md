@@ -36,10 +36,10 @@ method of `benches/lib/noise_budget.py`, its assumptions, what it leaves out, an
   source; `phase_noise.csv` beside it; `isf.png`, the stage voltages and the ISF from the
   kicks. It raises `NoiseError` when a simulation fails, a transient stops short, a DC point is
   not found, a spectrum is missing or the per-cycle loop is unstable.
-- Cost: about 6.4 minutes at one corner on one core (one ngspice process at a time; runs of
-  2026-12-19 at tt on the shared machine, load about 10 on 8 cores, N = 24 and N = 16). The two
-  ring transients take 2.5 to 3.3 minutes each, the 24 decks of the ring's bias points 6 to 10 s,
-  the filter, pump and PFD decks about 5 s.
+- Cost: 4.4 to 7.0 minutes at one corner on one core (one ngspice process at a time; five runs
+  of 2026-12-19 at tt on the shared machine, N = 24 and N = 16, as the load varied). The two ring
+  transients take 1.9 to 3.4 minutes each, the 24 decks of the ring's bias points 6 to 10 s, the
+  filter, pump and PFD decks about 5 s.
 
 The driver `benches/noise/driver.py` runs it under signoff (a temporary `[[bench]]`, see the end
 of this page) with the band plan's codes at tt (its docstring says where they come from).
@@ -192,8 +192,8 @@ the shares are those variances over the total.
 ## Assumptions and what is left out
 
 - BSIM-CMG's default noise parameters: the ASAP7 model cards carry none. The figures are only as
-  good as those defaults (their flicker is weak: the ring's flicker part is 0.182 ps of its
-  2.183 ps at tt, N = 24).
+  good as those defaults (their flicker is weak: the ring's flicker part is 0.095 ps of its
+  1.539 ps at tt, N = 24, driver run `--out build/noise-dev2`).
 - Left out: the PFD's, the select gate's, the divider's and the output buffer's own noise (not
   among the row's sources), the supply (ideal), the reference (noiseless by the specification),
   mismatch, and any memory of the ring across an injection (ring.sp: the `fb` ramp carries a
@@ -221,15 +221,18 @@ the shares are those variances over the total.
 - The ring's noise is taken at the mid control voltage (0.3991 V, 6.184 GHz at band 6) and at the
   logic's band; in lock the model's vctrl sits at 0.3685 V (model bench, tt N = 24). At that
   voltage (5.952 GHz; driver with `NOISE_RING_VCTRL=0.3685`, Kd -261.1 ps/V, the measured filter
-  at trim 16, `--out build/noise-dev3`, 2026-12-19) the ring's part is 1.637 ps against 1.571 ps
-  at the mid (+4 %), and the total 2.079 ps.
+  at trim 16, `--out build/noise-dev3`, 2026-12-19) the free-running ring's jitter is 655 fs
+  rms a period against 618 fs at the mid (+6 %), its part of the jitter 1.637 ps against the
+  model run's 1.571 ps (whose filter is the model's), and the total 2.079 ps.
 
 ## Figures (tt, N = 24)
 
 Run: `signoff sim signoff/rotrak.toml model --corner tt --at ndiv=24 --out build/noise-tt24`
 (the model bench, which calls the budget at the logic's codes: band 6, pump code 34, trim 12, the
 model's Kd -261.1 ps/V at its lock voltage 0.3685 V and the model's filter; worktree `noise`,
-commit "Noise budget: each ring bias point its own deck, ...", 2026-12-19, 18:44 to 19:01 UTC).
+commit "Noise budget: ring_noise_points docstring ...", 2026-12-19, 19:09 to 19:22 UTC; a run on
+the commit "Noise budget: each ring bias point its own deck, ...", 18:44 to 19:01 UTC, gave the
+same figures to the last digit).
 The ring is the band plan's of 2026-12-19 (circuits/ring.sp). Figures marked (d) are from the
 driver on the same ring, band and control voltage (`NOISE_BAND=6 NOISE_ICP=34
 NOISE_KD_PS_PER_V=-197 signoff sim signoff/rotrak.toml noise --corner tt --at ndiv=24 --out
@@ -252,11 +255,16 @@ ring's decks there are the model run's (the same D and C), the loop's Kd and fil
 | linearity (+q against -q, 6 pairs) | within 6.58 % of the largest |h| |
 | white rate from the 12 uniform kicks a node alone | 0.828 of that from all 28 a node |
 | ring white rate by node | y 79.6 %, out 10.0 %, fb 10.4 % |
-| ring bias points | 24 decks in 10 s, none needed gmin or source stepping |
+| ring bias points | 24 decks in 6 s, none needed gmin or source stepping |
 | white rate with the PSDs read at 6.18 GHz (check) | 0.969 of D |
 | PFD on-time; pump UP current | 21.7 ps; 17.41 uA (code 34) |
 | vctrl noise of the filter at 10 MHz | 53.1 nV/rtHz (bias part 0.83) |
-| budget's cost in the model bench | 6.35 min (ring transients 160 and 188 s) |
+| budget's cost in the model bench | 4.37 min (ring transients 112 and 127 s); 6.35 min in the earlier run |
+
+The ISF's resolution: the 12 uniform kicks a node alone give 0.828 of the white rate of all 28
+(0.742 at N = 16; 0.933 on the ring before), so the dense kicks around the crossings add a fifth,
+most of it at y's narrow peaks (the ISF plot). A denser plan on y was not run; from that ratio,
+the ring's part may move by a tenth or so with one (an estimate, not a run).
 
 The largest devices of the ring's white rate (d): the mux's a-path transmission gate (nmos Nan
 28.9 %, pmos Nap 28.9 %: its channel's thermal noise in series with the mux's output inverter),
