@@ -49,7 +49,7 @@ of this page) with the band plan's codes at tt (its docstring says where they co
 ### 1. Filter (lpf with its bias)
 
 The forcing (`fmid` = 1) gives the mid control voltage and the integrating node's voltage there
-(tt: vctrl 0.3991 V, iin 0.3961 V). Released (`fmid` = 0), iin reaches that voltage through a
+(tt: vctrl 0.3991 V, iin 0.4090 V at trim 12). Released (`fmid` = 0), iin reaches that voltage through a
 noiseless 100 Mohm (a VCCS), so a DC point exists and the integrator's pole sits near 3 kHz, far
 below the 1 MHz where the budget starts. In that deck: an AC sweep of vctrl / i(iin) (Z, 1 kHz to
 100 GHz, 10 points a decade) and `.noise` of v(vctrl) with its per-device contributions. The
@@ -63,7 +63,7 @@ In lock the pump conducts only while the PFD's reset pulse holds UP and DN on to
 deck holds both on (code icp), its output held at the integrating node's mid voltage by a source;
 a CCVS reads the current in that source, and `.noise` gives the output current's PSD per device
 (pump devices: share "pump"; bias devices: added to "bias"). A second operating point with DN
-off gives the UP current, which the loop model uses as Icp (tt, code 17: 8.660 uA). The on-time
+off gives the UP current, which the loop model uses as Icp (tt, code 34: 17.41 uA). The on-time
 t_on comes from a transient of the PFD with coincident reference and feedback edges, loaded by the
 pump: the widths of `upb` low and `dn` high at mid-supply (tt: 22.7 and 20.7 ps, t_on = 21.7 ps).
 The pump's noise in lock is the on-state noise gated by a rectangular window of duty
