@@ -48,14 +48,14 @@ of this page) with the band plan's codes at tt (its docstring says where they co
 
 ### 1. Filter (lpf with its bias)
 
-The forcing (`fmid` = 1) gives the mid control voltage and the integrating node's voltage there
-(tt: vctrl 0.3991 V, iin 0.4090 V at trim 12). Released (`fmid` = 0), iin reaches that voltage through a
+The forcing (`fmid` = 1) gives the mid control voltage and the integrating node's voltage there (tt:
+vctrl 0.3991 V, iin 0.4090 V at trim 12). Released (`fmid` = 0), iin reaches that voltage through a
 noiseless 100 Mohm (a VCCS), so a DC point exists and the integrator's pole sits near 3 kHz, far
 below the 1 MHz where the budget starts. In that deck: an AC sweep of vctrl / i(iin) (Z, 1 kHz to
-100 GHz, 10 points a decade) and `.noise` of v(vctrl) with its per-device contributions. The
-bias's devices (`xbias`) are the share "bias" (through the follower's tail), all others (R1, R2,
-the follower, the forcing gates) the share "filter". vctrl carries 5 fF for the ring's gates, as
-in the filter bench.
+100 GHz, 10 points a decade) and `.noise` of v(vctrl) with its per-device contributions. The bias's
+devices (`xbias`) are the share "bias" (through the follower's tail), all others (R1, R2, the
+follower, the forcing gates) the share "filter". vctrl carries 5 fF for the ring's gates, as in the
+filter bench.
 
 ### 2. Pump (cpump with its bias) and the PFD's on-time
 
