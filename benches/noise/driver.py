@@ -3,10 +3,14 @@ corner; it is not a signoff bench of the project (the model's bench calls noise_
 
 Run by a temporary [[bench]] (command `.venv/bin/python benches/noise/driver.py`, every leaf
 cell in `cell`) as `signoff sim signoff/rotrak.toml noise --corner tt --at ndiv=24 --out
-build/noise`. It takes the preset codes that the loop bench chose at tt (CI run of 2026-12-19,
-README): N = 24 band 8, pump code 17, Kd -382 ps/V; N = 16 band 21, code 17, Kd -588 ps/V;
-NOISE_BAND, NOISE_ICP, NOISE_KD_PS_PER_V and NOISE_RTRIM override them (rtrim reaches the
-filter only when the netlist's lpf has the trim ports r0..r4; 16 by default). Prints the figures
+build/noise`. It takes the codes of the band plan's ring at tt: N = 24 band 6, pump code 34 (the
+loop bench's presets, README "Results"), Kd -197 ps/V (S = -1.22 /V at 6.181 GHz, the osc bench's
+figure in circuits/ring.sp); N = 16 band 14, code 33, Kd -309 ps/V (S = -1.27 /V at 4.104 GHz,
+same source). The model bench passes its own (the logic's codes, the model's Kd and filter).
+NOISE_BAND, NOISE_ICP, NOISE_KD_PS_PER_V and NOISE_RTRIM override them, and NOISE_RING_VCTRL
+(V) takes the ring's ISF and noise at that control voltage instead of the mid (rtrim reaches the
+filter when the netlist's lpf has the trim ports r0..r4, as the present one has; by default 12,
+the logic's trim code at tt in the CI run of 2026-12-19, README). Prints the figures
 as `name = number` and writes phase_noise.png in SIGNOFF_DIR; exits 1 when a simulation fails.
 """
 import os
@@ -17,7 +21,7 @@ sys.path.insert(0, ROOT)
 from benches.lib import noise_budget as nb  # noqa: E402
 from benches.lib import spice  # noqa: E402
 
-PRESETS = {24: (8, 17, -382e-12), 16: (21, 17, -588e-12)}
+PRESETS = {24: (6, 34, -197e-12), 16: (14, 33, -309e-12)}
 
 
 def main():
@@ -27,7 +31,7 @@ def main():
     band = int(os.environ.get("NOISE_BAND", band))
     icp = int(os.environ.get("NOISE_ICP", icp))
     kd = float(os.environ.get("NOISE_KD_PS_PER_V", kd * 1e12)) * 1e-12
-    rtrim = int(os.environ.get("NOISE_RTRIM", 16))
+    rtrim = int(os.environ.get("NOISE_RTRIM", 12))
     work = os.environ["SIGNOFF_DIR"]
     logf = open(os.path.join(work, "noise_budget.txt"), "w")
 
@@ -38,9 +42,11 @@ def main():
 
     log(f"noise budget driver: corner {os.environ['SIGNOFF_CORNER']}, N {ndiv}, band {band}, "
         f"code {icp}, Kd {kd * 1e12:.1f} ps/V, rtrim {rtrim}")
+    v_ring = os.environ.get("NOISE_RING_VCTRL")
     r = nb.run(work, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
                float(os.environ["SIGNOFF_VDD"]), ndiv, band, icp, rtrim, kd, log=log,
-               corner=os.environ["SIGNOFF_CORNER"])
+               corner=os.environ["SIGNOFF_CORNER"],
+               ring_vctrl=float(v_ring) if v_ring else None)
     for name, v in r["top_ring_devices"]:
         log(f"ring device {name}: {100 * v[0] / r['ring_white_rate']:.1f} % of the white rate, "
             f"{100 * v[1] / max(r['ring_flicker_rate'], 1e-300):.1f} % of the flicker rate")
@@ -52,9 +58,10 @@ def main():
     for k in ("l_1mhz_dbc", "l_10mhz_dbc", "ring_free_l_1mhz_dbc", "ring_free_l_10mhz_dbc",
               "ring_period_jitter_fs", "ring_freq_ghz", "isf_floor_rms_fs", "isf_floor_max_fs",
               "isf_step_rms_fs", "isf_step_max_fs", "isf_lin_worst_pct", "isf_kicks",
-              "pfd_on_ps", "pump_up_ua", "vmid_v", "loop_radius", "kd_half_jitter_ps",
+              "pfd_on_ps", "pump_up_ua", "vmid_v", "ring_vctrl_v", "loop_radius",
+              "kd_half_jitter_ps",
               "kd_half_icp", "ring_white_jitter_ps", "ring_flicker_jitter_ps", "isf_uniform_white_ratio",
-              "minutes"):
+              "ring_white_hf_ratio", "ring_dc_stepped", "minutes"):
         print(f"{k} = {r[k]:.6g}")
     print(f"trim_ports = {int(r['trim_ports'])}")
     return 0
