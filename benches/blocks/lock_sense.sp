@@ -81,9 +81,16 @@ Cw_ld ld_dn 0 {cwire}
 set num_threads=1
 set wplot = $curplot
 let fail = 0
-op
-let vx = v(vdd)
+* the supply from a 10 ps transient from the initial conditions, as every run below starts: the
+* operating point of the PFD has no DC solution at ss_cold (gmin and source stepping fail, with
+* either cut of this block; 2026-12-19)
+tran 1p 10p 0 1p uic
+let vx = v(vdd)[length(time)-1]
 let vh = vx/2
+if vx < 0.6
+  echo "lock_sense: supply not read ($&vx V)"
+  let fail = 1
+end
 set svh = "$&vh"
 setplot $wplot
 destroy all

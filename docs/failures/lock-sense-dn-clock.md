@@ -28,3 +28,9 @@ still high: ld_dn rose 100 ps after the reference edge in that case (hold run, d
 
 Runs: `ngspice -b benches/blocks/lock_sense.sp` from a folder holding a tt header.sp (TT models,
 25 C, vdd 0.70 V, cwire 0.15 fF), 2026-12-19.
+
+**Later.** The second cut (docs/failures/lock-sense-ss.md, "Fix") no longer clocks the DN channel
+from (fb AND sel): each channel is clocked from its own PFD output, latched for the sel window,
+and samples the other channel's latched edge. The override Npov was removed with it: a ring so
+late that fb does not rise while sel is high leaves ld_dn at its last value, but ld_up is then
+set (its flop samples "dn not seen"), so the lock detector reads a bad cycle either way.

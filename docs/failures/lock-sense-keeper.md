@@ -15,3 +15,7 @@ positive-edge TSPC with the divider's stage order (stage 3 pulls down through tw
 a long pmos keeper easily), and keepers at l = 300 nm. With l = 200 nm the flags worked, with a
 sticky zone (the flag kept its old value) of up to 1.7 ps at the threshold; at 300 nm the zone is
 2.0 ps (UP) and 1.9 ps (DN), the bench's `hysteresis` figures (tt, 2026-12-19).
+
+**Later.** The second cut (docs/failures/lock-sense-ss.md, "Fix") keeps this flop, its clock
+inverter and the 300 nm keepers; its clock now comes from three slvt inverters after the latched
+PFD edge, with sharp edges at every corner.
