@@ -16,8 +16,9 @@ It prints `locked` (the specification's criterion over the run, which needs the 
 within 50 ns of release to leave 200 ns), `lock_time_ns`, `early_ref_cycles` (injections after the
 release whose reference edge came before `sel` rose: the select window's slow side), the time of
 the last of them, `max_abs_e_last_20_ps`, the band and its free-running error, and `sim_minutes`,
-and writes cycles.csv and lock.png in the run folder. Exits 1 when ngspice fails or stops short,
-or a measure fails.
+and writes cycles.csv and lock.png in the run folder. The band, its error and the pump code are
+printed before the closed-loop run, so that a run that stops in it still gives its presets. Exits
+1 when ngspice fails or stops short, or a measure fails.
 """
 import os
 import sys
@@ -60,6 +61,11 @@ def main():
     if band not in freq:
         freq[band] = res["fmid"][0]
     code, c_lo, c_hi = coredeck.pump_code(res["flo"][0], res["fhi"][0], ndiv)
+    # the presets first, so that a closed-loop run that stops still leaves them in the log
+    print(f"pick_band = {pick}")
+    print(f"band = {band}")
+    print(f"band_error_pct = {100 * (freq[band] / target - 1):.3f}")
+    print(f"pump_code = {code}", flush=True)
     t_rel = RELEASE_NS * 1e-9
     tstop = t_rel + AFTER_NS * 1e-9
     fmid = f"PWL(0 0 100p {{vdd}} {t_rel:.4e} {{vdd}} {t_rel + 10e-12:.4e} 0)"
@@ -90,10 +96,6 @@ def main():
     print(f"# lock: {lk.reason or 'in lock'}")
     if lk.lock_time is not None:
         print(f"lock_time_ns = {lk.lock_time * 1e9:.2f}")
-    print(f"pick_band = {pick}")
-    print(f"band = {band}")
-    print(f"band_error_pct = {100 * (freq[band] / target - 1):.3f}")
-    print(f"pump_code = {code}")
     print(f"early_ref_cycles = {len(early)}")
     if early:
         print(f"last_early_ref_ns = {(tr[early[-1]] - t_rel) * 1e9:.1f}")
