@@ -93,23 +93,27 @@ N = 24, 18:23 UTC). The runs below used a scratch copy of that file with `lock_s
 both lists and nothing else changed: `signoff sim build/ls-design.toml acq --corner C --at
 ndiv=N --out build/ls-acq-CN` (build/ls-design.toml is not committed). The circuits were
 those of main at commit "README: the CI run's wall time and slowest bench; the unfinished run on
-the final commit", except at ff N = 16, which ran with the second cut of lock_sense (commit
-"lock_sense: each channel clocked by its own PFD edge, ...": the same loads on the PFD within
-0.2 ps of zero-charge time). "Start error" is the picked band's free-running frequency at mid
-control against the target, from the same run's band search.
+the final commit", except in the runs marked (b), made with the second cut of lock_sense (commit
+"lock_sense: each channel clocked by its own PFD edge, ...": zero-charge time of the PFD and pump
+within 0.2 ps of the first cut's; no load on fb any more, so the free-running ring came out
+0.1 % faster) and with benches/acq.py printing the presets before the closed loop (commit "acq:
+print the presets before the closed-loop run; ..."; run folders build/ls-acq-ff16b and -ff24b).
+"Start error" is the picked band's free-running frequency at mid control against the target.
 
 | corner | N | picked band (next slower) | start error | pump code | result |
 |---|---|---|---|---|---|
 | ss | 16 | 7, 4.0034 GHz (8: 3.7835 GHz) | +0.085 % | 34 | locked = 1, in lock 14.19 ns after release; early_ref_cycles = 0 (no injection missed); max abs e_k over the last 20 cycles 4.622 ps; 19.0 min of closed-loop simulation |
 | ss | 24 | 0, 6.4562 GHz (1: 5.9863 GHz) | +7.60 % | not measured | stopped before the closed loop: the free run of band 0 with the filter forced low (for the pump code) gave no output edge ("no rising crossing of 0.3325"): docs/failures/ring-out-swing-ss.md |
-| ff | 16 | 27, 4.0424 GHz (28: 3.9429 GHz) | +1.06 % | not printed | stopped in the closed loop 6.0 ns after release ("Timestep too small" at 26.0 ns, node cal_q): docs/failures/rc-cal-idle-metastable.md |
+| ff | 16 (b) | 27, 4.0424 GHz (28: 3.9429 GHz) | +1.060 % | 36 | stopped in the closed loop 6.0 ns after release ("Timestep too small" at 26.0 ns, node cal_q): docs/failures/rc-cal-idle-metastable.md; the run before the acq.py change, same circuits, stopped there too |
 | ff | 24 | 14, 6.0786 GHz (15: 5.8398 GHz) | +1.31 % | not printed | stopped in the closed loop 10.0 ns after release ("Timestep too small" at 30.0 ns, node cal_q): same cause |
+| ff | 24 (b) | 14, 6.0832 GHz (15: 5.8440 GHz) | +1.387 % | 38 | stopped in the closed loop 6.0 ns after release ("Timestep too small" at 26.0 ns, node cal_q): same cause |
 
 So the start margin is shown at ss N = 16 only: from a ring 0.085 % fast the loop acquired with no
 early reference edge. At ss N = 24 the target lies just above band 1 (0.23 % slow), so the pick
 is band 0, the fastest, 7.6 % fast: on the side of the window where the ring waits, but the run
-did not get to the closed loop. At ff both picks start 1.1 to 1.3 % fast, on the waiting side, and the runs stopped at rc_cal's comparator before any figure. None of the
-three stops lies in benches/acq.py. Not run: any offset start (ACQ_OFFSET), tt and ss_cold.
+did not get to the closed loop. At ff both picks start 1.1 to 1.4 % fast, on the waiting side,
+and the runs stopped at rc_cal's comparator before any figure of the closed loop. None of the
+stops lies in benches/acq.py. Not run: any offset start (ACQ_OFFSET), tt and ss_cold.
 
 ## Blocks
 
