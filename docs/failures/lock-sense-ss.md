@@ -36,11 +36,14 @@ up, gd from dn; precharged while sel is low, with a feedback device that holds t
 it has crossed the first inverter's threshold, so a runt dn pulse still latches), takes its
 clock three slvt inverters later (sharp edge, about 20 to 35 ps), and samples the other channel's
 latched node. A flag thus says which of the PFD's two edges came more than a gate delay tau
-before the other, and the PFD's set delay and reset pulse drop out. Block bench, 2026-12-19 (the
-figures with their runs are in circuits/lock_sense.sp, "Measured"): every check passes at tt,
-ss, ss_cold and ff, ld_up = ld_dn = 0 at dt = 0 everywhere, the thresholds are within 2 ps of
-symmetric, and they scale with the corner's gate speed (+6.3 / -8.3 ps at ff to +13.3 / -13.0 ps
-at ss).
+before the other, and the PFD's set delay and reset pulse drop out. The first cut's override
+(ld_up = 1 clears ld_dn) stays: without it, at ss with the doubled wire loads (0.30 fF), dn with
+fb 25 ps late crossed mid-supply only 30 ps after fb, the DN clock came after sel's fall and
+ld_dn read 1 beside ld_up = 1. Block bench, 2026-12-19 (figures with their runs in
+circuits/lock_sense.sp, "Measured"): every check passes at tt, ss, ss_cold and ff, and at tt and
+ss with the doubled wire loads; ld_up = ld_dn = 0 at dt = 0 everywhere; the thresholds are within
+2.5 ps of symmetric and scale with the corner's gate speed: tt +8.59 / -10.39 ps, ss
++13.36 / -13.28 ps, ss_cold +10.47 / -12.89 ps, ff +6.33 / -8.36 ps.
 
 **Still open.** The thresholds' spread over the corners (a gate delay's): at ss they lie about
 3 ps outside the specification's +-10 ps window, so the detector there asks for slightly less
