@@ -31,6 +31,8 @@ Runs: `ngspice -b benches/blocks/lock_sense.sp` from a folder holding a tt heade
 
 **Later.** The second cut (docs/failures/lock-sense-ss.md, "Fix") no longer clocks the DN channel
 from (fb AND sel): each channel is clocked from its own PFD output, latched for the sel window,
-and samples the other channel's latched edge. The override Npov was removed with it: a ring so
-late that fb does not rise while sel is high leaves ld_dn at its last value, but ld_up is then
-set (its flop samples "dn not seen"), so the lock detector reads a bad cycle either way.
+and samples the other channel's latched edge. The override Npov stays: a ring so late that fb
+does not rise while sel is high gives no DN clock, ld_up is then set (its flop samples "dn not
+seen") and clears the stale ld_dn; and at ss with the doubled wire loads a late, slow dn gave a
+DN clock only after sel's fall, whose wrong sample the override also clears (block bench,
+2026-12-19; circuits/lock_sense.sp, "Override").
