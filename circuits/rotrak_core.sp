@@ -20,8 +20,8 @@
 *   rc_cal    RC replica of the filter's time constants with the same trim code, compared with
 *             half a reference period; the sequencer's SAR turns cal_q into rtrim (off while cal_en
 *             is 0, as in the closed loop).
-*   lock_sense  samples the PFD's UP and DN a fixed delay after their own gated edges: the lock
-*             detector's view of the phase.
+*   lock_sense  each of the PFD's UP and DN, latched on its own edge, samples the other a gate
+*             delay later: the lock detector's view of the phase.
 * Every local net carries {cwire} to vss (the wire load; doubled in the rerun).
 * This file is included by the decks that use it (it is not a library cell): the leaf cells come
 * from the bench's netlist, and ring.sp is included beside it.
