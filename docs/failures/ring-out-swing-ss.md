@@ -18,6 +18,27 @@ falling edge comes, and at the low end of the control range `out` peaks under 0.
 buffer's first inverter (outbuf.sp, sized for a full-swing input) then gives a runt. The osc bench
 measures frequency on `out` itself, which still crosses mid-supply, so it did not see this.
 
-**Fix.** Not made in this stop (signoff/pending). Candidates: keep band 0 at ss off the fastest
-end (the band plan's margin at the top), a buffer whose first stage has its threshold at the
-middle of `out`'s swing, or a ring whose output stage is not the starved one.
+**Not only ss, band 0.** Design runs of the same ring with its core loads and the first cut's
+buffer (the circuit of benches/blocks/outbuf_ring.sp, 2026-12-19) found `out` short of the
+supply at every band and corner: it peaks at 0.41 to 0.63 V and bottoms at 0.00 to 0.06 V (the
+ring deck's sweep of bands 0 to 31 at vctrl 0.28 to 0.53 V, below). The first cut's buffer gave
+runts at the fast end at other corners too (clk_out up to 0.49 V at tt band 0 at flo, 0.44 V at
+ss_cold band 0 at flo, 0.64 V at ff band 0 at fmid) and, where it crossed, a duty cycle of 8 to
+28 %.
+
+**Fix** (circuits/outbuf.sp, header). The buffer's first stage is a skewed inverter, a 1-fin
+sram PMOS against a 2-fin slvt NMOS, whose threshold (0.219 to 0.248 V over the four corners,
+DC sweeps of the stage) sits at the middle of `out`'s real swing; the rest of the chain is
+unchanged. A self-biased, AC-coupled first stage was tried first and not kept
+(docs/failures/outbuf-ac-coupled.md). The ring itself is unchanged.
+
+Figures of the fix (2026-12-19):
+- benches/blocks/outbuf_ring.sp at tt, ss, ss_cold and ff (bands 0, 8, 16, 24, 31 at vctrl
+  0.28, 0.40, 0.53 V, which spans flo to fhi at every corner): all 60 points give one
+  full-swing clk_out edge a ring cycle (clk_out reaches both rails in every period);
+  duty cycle 37.2 % (ss_cold band 0 at 0.28 V) to 54.4 % (ss band 31 at 0.53 V); delay from
+  out's mid-swing crossing 25.5 ps (ff) to 86.9 ps (ss_cold band 31 at 0.28 V). At ss band 0
+  at 0.28 V (the failing point): clk_out -0.010 to 0.673 V, duty 39.1 %, delay 52.8 ps.
+- The buffer's load on `out` moves the ring's frequency by -0.07 to -0.23 % against the first
+  cut (tt band 6 at fmid -0.18 %); power at tt band 6 at fmid 84.4 uW (the first cut 82.5 uW).
+- Loop bench: LOOP_FIGURES
