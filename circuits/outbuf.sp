@@ -87,6 +87,15 @@
 *  low threshold meets a full-swing input's rising edge early and its falling edge late, so
 *  such an input would come out at about 56 % duty), output rise / fall 14.4 / 11.7 ps (20-80 %),
 *  112.8 uA, 78.9 uW. The first cut: 33 ps, 14.4 / 11.7 ps, 111 uA.
+*  Copies of that bench with the corner's model file, .temp, .param line and the measure levels
+*  at its own mid-supply and 20 / 80 % (design runs, 2026-12-19): ss 41.1 / 53.7 ps delay,
+*  21.8 / 16.8 ps rise / fall, 104.5 uA; ss_cold 37.9 / 49.9 ps, 19.1 / 15.3 ps, 104.1 uA;
+*  ff 23.3 / 31.4 ps, 10.2 / 8.7 ps, 122.6 uA.
+*  Mismatch bench with this buffer (`signoff sim signoff/rotrak.toml mismatch --corner tt --at
+*  ndiv=24 --out build/swing-mm`, 2026-12-19): it runs through, clk_out's edge found after
+*  `out`'s in every ring slice; e_clk_out within 0.10 ps of e for all 20 seeds; static_phase_ps
+*  36.26 (the CI run of 2026-12-19 with the first cut's buffer: 36.23).
+*  Loop bench: docs/failures/ring-out-swing-ss.md, "Fix".
 * Device count: 8.
 .subckt outbuf vdd vss in out
 Np1 o1  in  vdd vdd pmos_sram l=20n nfin=1
