@@ -41,4 +41,17 @@ Figures of the fix (2026-12-19):
   at 0.28 V (the failing point): clk_out -0.010 to 0.673 V, duty 39.1 %, delay 52.8 ps.
 - The buffer's load on `out` moves the ring's frequency by -0.07 to -0.23 % against the first
   cut (tt band 6 at fmid -0.18 %); power at tt band 6 at fmid 84.4 uW (the first cut 82.5 uW).
-- Loop bench: LOOP_FIGURES
+- Loop bench: `signoff sim signoff/rotrak.toml loop --corner ss --at ndiv=24 --out
+  build/swing-loop-ss24` (main's ring and mux, 2026-12-19, 18:47 to 20:24 UTC) now passes the
+  presets: band 0 (6.4432 GHz at mid, +7.39 %), Kd -174.7 ps/V between 0.286 and 0.467 V,
+  counts 74.47 at flo and 90.44 at fhi, pump code 42, trim code 2. The first closed run
+  (fine part from 80 ns) came into lock too late for its spur record (lock window 160 ns);
+  the second (fine part from 132 ns, step at 337 ns, 194.6 k time points, 2527 s) locked from
+  102.1 ns after release; spur sidebands -17.53 and -15.55 dBc (the hand-back disturbance,
+  docs/failures/ring-wide-handback-spur.md; pattern +17.75 ps at the first position after the
+  injected edge, about -1.0 ps at the others, +4.80 ps at the last). The bench then stopped in
+  the behavioural model's step run, "the model is not in lock before the step (lock window of
+  84.0 ns is shorter than 158 ns)" (docs/failures/loop-model-lock-ss24.md), so it printed none
+  of its figures (locked, spur_dbc, static_phase_ps, step_match_pct). The mean e_k over the
+  lock window, taken by hand from the run's cycles.csv (cycles with their reference edge from
+  122.1 to 333 ns), is -5.5 ps: a reading of the bench's record, not its printed figure.

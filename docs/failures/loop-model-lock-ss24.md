@@ -1,0 +1,22 @@
+# loop bench at ss, N = 24: the behavioural model is not in lock before the step
+
+**What failed.** `signoff sim signoff/rotrak.toml loop --corner ss --at ndiv=24 --out
+build/swing-loop-ss24` (main's ring, mux and select gate, the output buffer of
+circuits/outbuf.sp with the skewed first stage, 2026-12-19, 18:47 to 20:24 UTC): the transistor
+loop locked (second closed run, in lock from 102.1 ns after release to the step at 337 ns), then
+the model's step run, from the same presets (band 0, pump code 42, trim code 2), stopped the
+bench with "the model is not in lock before the step (lock window of 84.0 ns is shorter than
+158 ns)". The bench exited 1 and printed none of its figures.
+
+**Figures.** The model's block measurements in that run: filter forced lo / mid / hi 0.2892 /
+0.3809 / 0.4719 V, poles -1.2854e8 +- j9.2553e7 rad/s; pump code 1 0.494 / 0.495 uA, code 63
+29.56 / 29.59 uA; ring checks band 21 at 0.3351 V +0.594 %, band 13 at 0.4264 V +2.681 % (fit
+against measured).
+
+**Cause.** Not analysed in this run. The model's timeline is the transistors' (the step at
+337 ns, after the later second run): the model came into lock 84 ns before the step, later than
+the transistors, at band 0 (+7.39 % at mid, the fastest band) where the control must travel
+furthest from mid. The output buffer is not in the model's path (the model's ring is fitted on
+`out`).
+
+**Fix.** Not made (benches/loop.py and benches/lib/model_loop.py were outside this work).
