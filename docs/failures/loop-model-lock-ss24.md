@@ -14,9 +14,11 @@ bench with "the model is not in lock before the step (lock window of 84.0 ns is 
 against measured).
 
 **Cause.** Not analysed in this run. The model's timeline is the transistors' (the step at
-337 ns, after the later second run): the model came into lock 84 ns before the step, later than
-the transistors, at band 0 (+7.39 % at mid, the fastest band) where the control must travel
-furthest from mid. The output buffer is not in the model's path (the model's ring is fitted on
+337 ns, after the later second run, and it asks for lock from 158 ns before it): the model came
+into lock 84 ns before the step, about 130 ns later than the transistors. A possible reason, not
+checked: band 0 lies +7.39 % above the target at mid, so the control must travel far from mid,
+and the model's lock time at ss may differ from the transistors' more than the bench allows for.
+The output buffer is not in the model's path (the model's ring is fitted on
 `out`).
 
 **Fix.** Not made (benches/loop.py and benches/lib/model_loop.py were outside this work).
