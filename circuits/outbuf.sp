@@ -15,7 +15,7 @@
 *   `out` never swings to the supply at any band or corner: it peaks at 0.41 to 0.63 V and its
 *   bottom lies at 0.00 to 0.06 V (the falling edge of a heavy bank at the slow end is slow too),
 *   so the middle of its swing lies at 0.22 to 0.31 V, under mid-supply (0.33 to 0.37 V). The
-*   first cut's buffer (1/3/9/27 rvt, threshold 0.34 to 0.36 V) gave clk_out only up to 0.31 V
+*   first cut's buffer (1/3/9/27 rvt, threshold 0.33 to 0.36 V) gave clk_out only up to 0.31 V
 *   at ss, band 0, vctrl 0.289 V (flo), and up to 0.49 V at tt band 0 at flo; where it did
 *   cross it gave a duty cycle of 8 to 28 % (design runs of the ring deck's circuit with that
 *   buffer: tt and ss, bands 0, 16, 31 at flo, fmid, fhi, and ss_cold band 0 at flo, where
