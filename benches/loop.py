@@ -66,10 +66,10 @@ from lib import spice  # noqa: E402
 from lib.coredeck import RAMP, TREF, T_REF_NS  # noqa: E402
 
 RELEASE_NS = 20.0        # filter forced to mid until then
-ACQ_NS = 100.0           # the spur's record begins this long after the release (the loop in
-                         # lock): 60 ns made the run again at tt, N = 16, which came into lock
-                         # at about 62 ns (loop bench, 2026-12-19); 40 ns more cost about 7 %
-                         # of a run, a second run 100 %
+ACQ_NS = 120.0           # the spur's record begins this long after the release (the loop in
+                         # lock): 60 ns made the run again at tt, N = 16 and at ss, N = 24, which
+                         # came into lock 62 and 102 ns after release (loop bench, 2026-12-19);
+                         # 60 ns more cost about 10 % of a run, a second run 100 %
 LOCK_SPAN_NS = 200.0     # the specification asks the lock to hold at least 200 ns
 MAX_LOCK_NS = 600.0      # ... and to begin no later than 600 ns after release
 SETTLE_NS = 60.0         # coarse steps after the fine part before the static phase is taken
@@ -301,7 +301,7 @@ def main(argv=None):
             common = np.intersect1d(k_tr, k_mod)
             if common.size < 0.9 * AFTER_NS * 1e-9 / TREF:
                 raise spice.SimError(f"only {common.size} cycles in common with the model")
-        except (spice.SimError, lockmeas.LockMeasError) as e:
+        except (RuntimeError, lockmeas.LockMeasError) as e:  # SimError, MeasError, no lock
             model_error = f"the model's step failed: {e}"
             log(f"step: {model_error}; step_match_pct is not printed")
             mod = None
