@@ -19,7 +19,9 @@ module rotrak_seq #(
   parameter int SETTLE_BAND  = 4,    // settling after a band change, before a count
   parameter int COUNT_CYC    = 80,   // count window (interfaces: 80 reference cycles)
   parameter int DRAIN        = 13,   // after the window: enable falls through, value crosses back
-  parameter int PRESET_CYC   = 6     // forcing to mid before release
+  parameter int PRESET_CYC   = 6,    // forcing to mid before release
+  parameter int PUMP_KX      = 43800, // pump code constant (docs/registers.md, "Calibration steps")
+  parameter int PUMP_M0      = 60     // pump code's trim fold: divides by (PUMP_M0 + rtrim)
 ) (
   input  logic         clk,
   input  logic         rst_n,
@@ -99,20 +101,33 @@ module rotrak_seq #(
   logic        skip;         // BIAS goes to PRESET (codes not calibrated)
   logic        act_mode;
 
-  // CALC datapath: icp = (clo chi + 5 d) / (10 d), d = chi - clo, clamped to 1..63.
-  // clo <= 80 < 2^7 and chi < 2^W: product below 2^(W+7), numerator below 2^(W+8);
-  // 10 d < 2^(W+4), and (10 d) << 6 < 2^(W+10).
-  localparam int PW = W + 8;
-  localparam int DW = W + 10;
-  logic [3:0]    cstep;
-  logic [6:0]    ma;                    // multiplier (clo, shifted right)
-  logic [PW-1:0] mb;                    // multiplicand (chi, shifted left)
-  logic [PW-1:0] acc;                   // product, then numerator, then remainder
-  logic [DW-1:0] den;                   // (10 d) << k, k from 6 down to 0
-  logic [W-1:0]  dd;                    // d
-  logic [5:0]    q;
-  logic          ge;                    // acc >= den
-  assign ge = ({{(DW-PW){1'b0}}, acc} >= den);
+  // CALC datapath (docs/registers.md, "Calibration steps", pump code): the count's slope where
+  // the loop operates, from the parabola through the three counts (clo at flo, cmid at fmid, chi
+  // at fhi, the chosen band), taken at the count of lock (80):
+  //   Q = (chi - clo)^2 - 8 (chi + clo - 2 cmid) (cmid - 80)   (= (2 c')^2, c' the slope a half span)
+  //   clamped to d^2 / 4 .. 4 d^2 (d = chi - clo: the slope within 0.5 to 2 times the secant's),
+  // then icp = round(KX / ((M0 + rtrim) sqrt(Q))), clamped to 1..63. The trim code rises with the
+  // passives' 1 / (R C) (the RC calibration), and the pump's step (beta-multiplier bias) and the
+  // integrator's gain (1 / C) rise with it: dividing by (M0 + rtrim) takes that out (M0 = 60:
+  // the code moves 1/72 a trim step at code 12, the sensitivity the model runs measured between
+  // ss and ff; docs/failures/model-bandwidth-corners.md, attempt 2).
+  // The rounding is a 6-step SAR on the code k: k keeps a bit while (2k - 1)^2 (M0 + rtrim)^2 Q
+  // <= 4 KX^2, exact integer arithmetic (no division, no square root).
+  localparam int          KX   = PUMP_KX;
+  localparam logic [63:0] RLIM = 64'(4) * 64'(KX) * 64'(KX);
+  logic [3:0]         cstep;
+  logic [W-1:0]       cmid;             // count at fmid, the chosen band (the search's extra step)
+  logic               midc;             // the band search's extra count at its result is running
+  logic signed [31:0] qd2, qcv, qq;     // d^2, (chi + clo - 2 cmid)(cmid - 80), Q
+  logic [13:0]        mm2;              // (M0 + rtrim)^2
+  logic [47:0]        pp;               // (M0 + rtrim)^2 Q
+  logic [5:0]         q;                // code under trial (SAR)
+  logic [5:0]         qt;               // q with the bit under trial
+  logic [6:0]         qo;               // 2 qt - 1
+  logic [63:0]        lhs;              // (2 qt - 1)^2 (M0 + rtrim)^2 Q
+  assign qt  = q | (6'd1 << (4'd13 - cstep));   // cstep 8..13: bits 5..0
+  assign qo  = {qt, 1'b0} - 7'd1;
+  assign lhs = 64'(qo) * 64'(qo) * 64'(pp);
 
   logic cal_q_s;
   rotrak_sync #(.W(1)) u_calq (.clk(clk), .rst_n(rst_n), .d(cal_q), .q(cal_q_s));
@@ -133,7 +148,7 @@ module rotrak_seq #(
   // code), so the code outputs go from the trial values straight to the stored ones.
   assign trim_val     = cal_q_s ? trial : (trial & ~bitm);
   assign commit_trim  = enable && (st == S_TRIM) && (timer == 8'd0) && (idx == 3'd0);
-  assign commit_codes = enable && (st == S_CALC) && (cstep == 4'd15);
+  assign commit_codes = enable && (st == S_CALC) && (cstep == 4'd14);
   assign commit_mode  = act_mode;
   assign band_val     = bres;
   assign icp_val      = (q == 6'd0) ? 6'd1 : q;
@@ -160,11 +175,13 @@ module rotrak_seq #(
       cal_fail     <= 1'b0;
       trim_end     <= 1'b0;
       cstep        <= '0;
-      ma           <= '0;
-      mb           <= '0;
-      acc          <= '0;
-      den          <= '0;
-      dd           <= '0;
+      cmid         <= '0;
+      midc         <= 1'b0;
+      qd2          <= '0;
+      qcv          <= '0;
+      qq           <= '0;
+      mm2          <= '0;
+      pp           <= '0;
       q            <= '0;
     end else begin
       if (!enable) begin
@@ -172,6 +189,7 @@ module rotrak_seq #(
         st     <= S_IDLE;
         mph    <= M_SETTLE;
         cnt_en <= 1'b0;
+        midc   <= 1'b0;
       end else begin
         case (st)
           S_IDLE: begin
@@ -206,6 +224,7 @@ module rotrak_seq #(
                 st    <= S_BAND;
                 trial <= 5'b10000;
                 idx   <= 3'd4;
+                midc  <= 1'b0;
                 mph   <= M_SETTLE;
                 timer <= 8'(SETTLE_FORCE - 1);
               end else begin
@@ -241,10 +260,18 @@ module rotrak_seq #(
                   mph <= M_SETTLE;
                   if (st == S_BAND) begin
                     // keep the bit when the trial band is not slower than the target
-                    if (idx == 3'd0) begin
-                      bres  <= (meas >= KEEP) ? trial : (trial & ~bitm);
+                    if (midc) begin
+                      // the extra count: the chosen band at fmid
+                      cmid  <= meas;
+                      midc  <= 1'b0;
                       st    <= S_KDLO;
                       timer <= 8'(SETTLE_FORCE - 1);
+                    end else if (idx == 3'd0) begin
+                      // the search's result, then one more count at it (fmid stays on)
+                      bres  <= (meas >= KEEP) ? trial : (trial & ~bitm);
+                      trial <= (meas >= KEEP) ? trial : (trial & ~bitm);
+                      midc  <= 1'b1;
+                      timer <= 8'(SETTLE_BAND - 1);
                     end else begin
                       trial <= ((meas >= KEEP) ? trial : (trial & ~bitm)) | (bitm >> 1);
                       idx   <= idx - 3'd1;
@@ -259,10 +286,6 @@ module rotrak_seq #(
                     if ((clo <= TARGET) && (meas >= TARGET) && (meas > clo)) begin
                       st    <= S_CALC;
                       cstep <= 4'd0;
-                      ma    <= clo[6:0];           // clo <= 80
-                      mb    <= PW'(meas);
-                      acc   <= '0;
-                      dd    <= meas - clo;
                     end else begin
                       st       <= S_FAIL;
                       cal_fail <= 1'b1;
@@ -276,24 +299,22 @@ module rotrak_seq #(
 
           S_CALC: begin
             cstep <= cstep + 4'd1;
-            if (cstep <= 4'd6) begin                        // 7 shift-add multiply steps
-              if (ma[0]) acc <= acc + mb;
-              ma <= ma >> 1;
-              mb <= mb << 1;
-            end else if (cstep == 4'd7) begin               // numerator, denominator << 6
-              acc <= acc + PW'(dd) + PW'({dd, 2'b00});      // + 5 d
-              den <= DW'({dd, 9'b0}) + DW'({dd, 7'b0});     // (8 d + 2 d) << 6
-              q   <= 6'd0;
-            end else if (cstep == 4'd8) begin               // quotient >= 64: clamp to 63
-              den <= den >> 1;
-              if (ge) begin
-                q     <= 6'd63;
-                cstep <= 4'd15;
-              end
-            end else if (cstep <= 4'd14) begin              // 6 restoring division steps
-              den <= den >> 1;
-              q   <= {q[4:0], ge};
-              if (ge) acc <= acc - den[PW-1:0];
+            if (cstep == 4'd0) begin                        // d^2, curvature x offset, (M0+rtrim)^2
+              qd2 <= 32'(chi - clo) * 32'(chi - clo);
+              qcv <= ($signed(32'(chi)) + $signed(32'(clo)) - $signed(32'({cmid, 1'b0})))
+                     * ($signed(32'(cmid)) - $signed(32'(TARGET)));
+              mm2 <= (14'(PUMP_M0) + 14'(rtrim_st)) * (14'(PUMP_M0) + 14'(rtrim_st));
+            end else if (cstep == 4'd1) begin               // Q
+              qq <= qd2 - (qcv <<< 3);
+            end else if (cstep == 4'd2) begin               // clamp Q to d^2/4 .. 4 d^2
+              if (qq < (qd2 >>> 2))      qq <= qd2 >>> 2;
+              else if (qq > (qd2 <<< 2)) qq <= qd2 <<< 2;
+              q <= 6'd0;
+            end else if (cstep == 4'd3) begin
+              pp <= 48'(mm2) * 48'(qq);
+              cstep <= 4'd8;
+            end else if (cstep <= 4'd13) begin              // SAR, bits 5..0
+              if (lhs <= RLIM) q <= qt;
             end else begin                                  // store, then preset
               st           <= S_PRESET;
               timer        <= 8'(PRESET_CYC - 1);
@@ -333,6 +354,7 @@ module rotrak_seq #(
                 cal_done <= 1'b0;
                 trial    <= 5'b10000;
                 idx      <= 3'd4;
+                midc     <= 1'b0;
                 mph      <= M_SETTLE;
                 timer    <= 8'(SETTLE_FORCE - 1);
               end

@@ -114,25 +114,52 @@ def test_count_and_choose_band():
 
 
 def test_pump_code_formula():
-    # interfaces: (c_lo c_hi + 5 (c_hi - c_lo)) / (10 (c_hi - c_lo)), integer, clamped 1..63
-    assert (76 * 86 + 50) // 100 == 65                                # above 63: clamped
-    assert bands.pump_code(76, 86) == 63
-    assert bands.pump_code(60, 100) == (6000 + 200) // 400            # 15
-    assert bands.pump_code(70, 90) == (70 * 90 + 100) // 200          # 32
-    assert bands.pump_code(70, 90) == 32
-    assert bands.pump_code(80, 80) is None
-    assert bands.pump_code(10, 1000) == 1
+    # rtl/rotrak_seq.sv, CALC: Q = d^2 - 8 (c_hi + c_lo - 2 c_mid)(c_mid - 80), clamped to
+    # d^2/4 .. 4 d^2; code = round(KX / ((38 + rtrim) sqrt(Q))) half up, clamped to 1..63
+    kx, m0 = bands.PUMP_KX, bands.TRIM_M0
+    # straight line through 80 at mid: Q = d^2 (no curvature, or the lock at mid)
+    assert bands.pump_q(70, 80, 90) == 400
+    assert bands.pump_q(69, 80, 87) == 18 ** 2
+    # c = 82 + 9 v - 4 v^2 (v in half spans): counts 69/82/87, lock at v = (9 - sqrt(113)) / 8,
+    # slope there sqrt(81 + 32) = sqrt(113) a half span: Q = 4 x 113
+    assert bands.pump_q(69, 82, 87) == 452
+    # the clamps: slope at most twice and at least half the secant's
+    assert bands.pump_q(60, 98, 100) == 4 * 40 ** 2
+    assert bands.pump_q(70, 70, 90) == 4 * 20 ** 2
+    assert bands.pump_q(60, 75, 81) == 21 ** 2 // 4
+    for cl, cm, ch, rt in ((70, 80, 90, 12), (69, 82, 87, 12), (69, 82, 87, 2), (70, 83, 96, 27),
+                           (33, 82, 131, 15), (75, 86, 90, 2)):
+        x = kx / ((m0 + rt) * np.sqrt(bands.pump_q(cl, cm, ch)))
+        assert bands.pump_code(cl, ch, cm, rt) == min(max(int(np.floor(x + 0.5)), 1), 63)
+        assert bands.pump_code_real(cl, ch, cm, rt) == bands.pump_code(cl, ch, cm, rt)
+    assert bands.pump_code(79, 84, 82, 15) == 63                       # small slope: clamped
+    assert bands.pump_code(80, 80, 80, 12) is None
+    assert bands.pump_code(10, 1000, 500, 31) == 1
     # exact code from Kd: alpha Tref / (I_lsb |Kd| N) = 2e-5 * 4e-9 / (0.5e-6 * 1e-10 * 16) = 100
     assert bands.pump_code_exact(-1e-10, 16) == pytest.approx(100.0)
 
 
-def test_pump_code_matches_exact_for_linear_period():
-    # period linear in vctrl: T = T0 (1 - S (v - vm)), flo/fhi 0.1 V either side, N = 24
-    T0, S, N = 1 / 6e9, 1.2, 24
-    tl, th = T0 * (1 + 0.1 * S), T0 * (1 - 0.1 * S)
-    cl, ch = bands.count(1 / tl, N), bands.count(1 / th, N)
-    kd = (th - tl) / 0.2
-    assert abs(bands.pump_code(cl, ch) - bands.pump_code_exact(kd, N)) < 3
+def test_pump_code_integer_rounding_is_exact():
+    # the SAR on (2k - 1)^2 (38 + rtrim)^2 Q <= 4 KX^2 is round-half-up of the real value
+    kx, m0 = bands.PUMP_KX, bands.TRIM_M0
+    for cl in range(40, 81, 7):
+        for cm in range(cl + 1, 100, 5):
+            for ch in range(max(cm, 81), 120, 6):
+                for rt in (0, 2, 12, 27, 31):
+                    x = kx / ((m0 + rt) * np.sqrt(float(bands.pump_q(cl, cm, ch))))
+                    k = bands.pump_code(cl, ch, cm, rt)
+                    assert k == min(max(int(np.floor(x + 0.5)), 1), 63)
+
+
+def test_pump_code_local_slope_for_bent_curve():
+    # a count curve c(v) = 82 + 9 v - 4 v^2 (v in half spans of 0.1 V): the code follows the
+    # slope at c = 80, not the secant from flo to fhi
+    cl, cm, ch = 69, 82, 87
+    v = (9 - np.sqrt(113)) / 8
+    slope = 9 - 8 * v                       # counts a half span at the lock
+    x = bands.PUMP_KX / ((bands.TRIM_M0 + 12) * 2 * slope)
+    assert bands.pump_code(cl, ch, cm, 12) == int(np.floor(x + 0.5))
+    assert bands.pump_code(cl, ch, cm, 12) < bands.pump_code(cl, ch, None, 12)
 
 
 def test_monotonic_and_steps():

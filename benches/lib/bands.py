@@ -125,13 +125,62 @@ def choose_band(f_mid, ndiv, n_ref=N_COUNT):
     return max(ok) if ok else None
 
 
-def pump_code(c_lo, c_hi):
-    """The sequencer's pump code from the two Kd counts, in its integer arithmetic:
-    (c_lo c_hi + 5 (c_hi - c_lo)) / (10 (c_hi - c_lo)), clamped to 1..63.  None when c_hi <= c_lo."""
+PUMP_KX = 43800      # the logic's pump-code constant (rtl/rotrak_seq.sv, PUMP_KX)
+TRIM_M0 = 60         # the logic's trim fold: the code divides by TRIM_M0 + rtrim (PUMP_M0)
+
+
+TRIM_NOM = 12        # the filter's nominal trim code (factor 1.00)
+
+
+def pump_q(c_lo, c_mid, c_hi):
+    """The logic's Q = (2 c')^2, c' the count's slope a half span at the count of lock (80), from
+    the parabola through the counts at flo, fmid and fhi, clamped to d^2/4 .. 4 d^2 (d = c_hi -
+    c_lo). Integer counts give the logic's integer; real counts its real-valued form. c_mid None:
+    Q = d^2 (the secant alone: not the logic's rule)."""
     d = c_hi - c_lo
-    if d <= 0:
+    d2 = d * d
+    if c_mid is None:
+        return d2
+    q = d2 - 8 * (c_hi + c_lo - 2 * c_mid) * (c_mid - N_COUNT)
+    if isinstance(d2, (int, np.integer)):
+        lo, hi = d2 >> 2, d2 << 2
+    else:
+        lo, hi = d2 / 4, 4 * d2
+    return min(max(q, lo), hi)
+
+
+def pump_code(c_lo, c_hi, c_mid=None, rtrim=None, kx=PUMP_KX, m0=None):
+    """The sequencer's pump code from its three counts at the chosen band (c_lo at flo, c_mid at
+    fmid, c_hi at fhi) and the trim code, in its integer arithmetic (rtl/rotrak_seq.sv, CALC): the
+    largest k in 1..63 with (2k - 1)^2 (m0 + rtrim)^2 Q <= 4 kx^2, i.e. round(kx / ((m0 + rtrim)
+    sqrt(Q))) (half up), 0 giving 1. None when c_hi <= c_lo (the logic fails the calibration).
+    Without c_mid (Q = d^2) or rtrim (the nominal 12) it is not the logic's code: callers that
+    mirror the logic pass both."""
+    c_lo, c_hi = int(c_lo), int(c_hi)
+    if c_hi <= c_lo:
         return None
-    return min(max((c_lo * c_hi + 5 * d) // (10 * d), 1), 63)
+    c_mid = None if c_mid is None else int(c_mid)
+    rtrim = TRIM_NOM if rtrim is None else int(rtrim)
+    m0 = TRIM_M0 if m0 is None else m0
+    p = (m0 + rtrim) ** 2 * pump_q(c_lo, c_mid, c_hi)
+    lim = 4 * kx * kx
+    k = 0
+    for bit in (32, 16, 8, 4, 2, 1):
+        t = k | bit
+        if (2 * t - 1) ** 2 * p <= lim:
+            k = t
+    return max(k, 1)
+
+
+def pump_code_real(c_lo, c_hi, c_mid=None, rtrim=None, kx=PUMP_KX):
+    """The same rule on real-valued counts (the transistor benches' free runs): round(kx /
+    ((TRIM_M0 + rtrim) sqrt(Q))), half up, clamped to 1..63. None when c_hi <= c_lo."""
+    if not c_hi > c_lo:
+        return None
+    rtrim = TRIM_NOM if rtrim is None else rtrim
+    q = pump_q(float(c_lo), None if c_mid is None else float(c_mid), float(c_hi))
+    x = kx / ((TRIM_M0 + rtrim) * np.sqrt(q))
+    return int(min(max(np.floor(x + 0.5), 1), 63))
 
 
 def pump_code_exact(kd, ndiv, alpha=ALPHA, tref=TREF, i_lsb=I_LSB):

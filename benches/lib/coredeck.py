@@ -232,21 +232,24 @@ def pick_band(work, ndiv, vdd, log, rtrim=16):
     raise spice.SimError("band search did not end")
 
 
-def pump_code(f_lo, f_hi, ndiv):
-    """The sequencer's pump code from the ring's frequencies with the filter forced low and high
-    (module docstring). Returns (code, c_lo, c_hi); c_lo and c_hi are the counts over 80
-    reference cycles, real-valued.
+def pump_code(f_lo, f_hi, ndiv, f_mid=None, rtrim=None):
+    """The sequencer's pump code from the ring's frequencies with the filter forced low, high and
+    (f_mid) to mid at the chosen band, and the filter's trim code (module docstring). Returns
+    (code, c_lo, c_hi); c_lo and c_hi are the counts over 80 reference cycles, real-valued.
 
-    k = alpha dV / (80 I_lsb) = 2.0e-5 x 0.2 / (80 x 0.5e-6) = 0.1, with dV = 2/7 of the nominal
-    0.70 V: the logic holds k fixed whatever the supply, and so does this (at 0.665 V the forced
-    levels are 0.19 V apart, so alpha comes out 5 % low; at 0.735 V 5 % high)."""
+    The rule is the logic's (rtl/rotrak_seq.sv, CALC; benches/lib/bands.py, pump_code_real, which
+    this calls): the count's slope where the loop operates (the parabola through the three counts,
+    at the count of lock), then code = round(KX / ((M0 + rtrim) sqrt(Q))). Without f_mid (the
+    secant alone) or rtrim (the nominal 12) the code is not the logic's: a caller that mirrors the
+    sequencer passes both."""
+    from . import bands
     c_lo = f_lo * COUNT_CYCLES * TREF / ndiv
     c_hi = f_hi * COUNT_CYCLES * TREF / ndiv
+    c_mid = None if f_mid is None else f_mid * COUNT_CYCLES * TREF / ndiv
     if not c_hi > c_lo:
         raise spice.SimError(f"no tuning: count {c_lo:.2f} at flo, {c_hi:.2f} at fhi")
-    k = ALPHA * FORCE_DV_RATIO * 0.70 / (COUNT_CYCLES * I_LSB)
-    code = int(round(k * c_lo * c_hi / (c_hi - c_lo)))
-    return min(max(code, 1), 63), c_lo, c_hi
+    code = bands.pump_code_real(c_lo, c_hi, c_mid, rtrim)
+    return code, c_lo, c_hi
 
 
 def plot_lock(folder, corner, ndiv, t, vctrl, cyc, lk, t_rel, title=None, name=None, t_step=None):

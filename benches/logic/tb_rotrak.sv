@@ -200,14 +200,26 @@ module tb_rotrak;
       if ((1.0 + rc) * (1.0 + 0.03 * (k - 16.0)) < 1.0) c = k;
     return c;
   endfunction
-  function automatic int icp_expected(input int clo, input int chi);
-    real x;
-    int  q;
-    x = 0.1 * clo * chi / (chi - clo);
-    q = $rtoi(x + 0.5);
-    if (q < 1) q = 1;
-    if (q > 63) q = 63;
-    return q;
+  // the pump code of rtl/rotrak_seq.sv (CALC) from its three counts and the trim code, in the same
+  // integer arithmetic (benches/lib/bands.py, pump_code): Q = d^2 - 8 (chi + clo - 2 cmid)
+  // (cmid - 80) clamped to d^2/4 .. 4 d^2, then the largest k with (2k-1)^2 (60+rtrim)^2 Q <=
+  // 4 x 43800^2, at least 1
+  function automatic int icp_expected(input int clo, input int cmid, input int chi, input int rt);
+    longint d2, q, p, lim;
+    int k, t;
+    d2 = longint'(chi - clo) * longint'(chi - clo);
+    q = d2 - 8 * longint'(chi + clo - 2 * cmid) * longint'(cmid - 80);
+    if (q < d2 / 4) q = d2 / 4;
+    else if (q > 4 * d2) q = 4 * d2;
+    p = longint'(60 + rt) * longint'(60 + rt) * q;
+    lim = 4 * longint'(43800) * longint'(43800);
+    k = 0;
+    for (int b = 5; b >= 0; b--) begin
+      t = k | (1 << b);
+      if (longint'(2 * t - 1) * longint'(2 * t - 1) * p <= lim) k = t;
+    end
+    if (k < 1) k = 1;
+    return k;
   endfunction
   function automatic real absr(input real x);
     return (x < 0.0) ? -x : x;
@@ -268,8 +280,8 @@ module tb_rotrak;
   task automatic check_cal(input int mode, input real fref, input real rc, output bit ok,
                            output string why);
     logic [7:0] st, sq, rt, bd, ip, kl, kh;
-    int b, cl, ch;
-    real rl, rh;
+    int b, cl, cm, ch;
+    real rl, rm, rh;
     ok = 1'b1; why = "";
     apb_read(A_STATUS, st);
     apb_read(A_SEQ, sq);
@@ -279,7 +291,9 @@ module tb_rotrak;
     apb_read(A_KDLO, kl);
     apb_read(A_KDHI, kh);
     b = bd; cl = kl; ch = kh;
+    cm = dut.u_seq.cmid;             // the count at fmid (not in the register map)
     rl = rcount(b, mode, fref, -0.1);
+    rm = rcount(b, mode, fref, 0.0);
     rh = rcount(b, mode, fref, 0.1);
     if (!st[0] || !locked)                  begin ok = 0; why = {why, " not locked;"}; end
     if (st[3] || cal_fail)                  begin ok = 0; why = {why, " cal_fail set;"}; end
@@ -292,16 +306,16 @@ module tb_rotrak;
     if (band != bd[4:0])                    begin ok = 0; why = {why, " band output differs from stored;"}; end
     if (rt != 8'(trim_expected(rc)) || rtrim != rt[4:0])
                                             begin ok = 0; why = {why, " trim wrong;"}; end
-    if (absr(cl - rl) > 1.0 || absr(ch - rh) > 1.0)
+    if (absr(cl - rl) > 1.0 || absr(cm - rm) > 1.0 || absr(ch - rh) > 1.0)
                                             begin ok = 0; why = {why, " Kd counts off the stand-in;"}; end
-    if (ip != 8'(icp_expected(cl, ch)) || icp != ip[5:0])
+    if (ip != 8'(icp_expected(cl, cm, ch, rt)) || icp != ip[5:0])
                                             begin ok = 0; why = {why, " pump code wrong;"}; end
     if (absr(core.v_release - 0.40) > 1.0e-6)
                                             begin ok = 0; why = {why, " control not at mid at release;"}; end
     if (!inj_en || fmid || flo || fhi || cal_en || !bias_en || !div_rstb)
                                             begin ok = 0; why = {why, " controls not released;"}; end
-    why = {$sformatf("band %0d, trim %0d (expected %0d), c_lo %0d (stand-in %.2f), c_hi %0d (%.2f), icp %0d (expected %0d);",
-                     b, rt, trim_expected(rc), cl, rl, ch, rh, ip, icp_expected(cl, ch)), why};
+    why = {$sformatf("band %0d, trim %0d (expected %0d), c_lo %0d (stand-in %.2f), c_mid %0d (%.2f), c_hi %0d (%.2f), icp %0d (expected %0d);",
+                     b, rt, trim_expected(rc), cl, rl, cm, rm, ch, rh, ip, icp_expected(cl, cm, ch, rt)), why};
   endtask
 
   // Cold start: reset release, one CTRL write, then wait for the lock flag.

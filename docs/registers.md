@@ -65,7 +65,7 @@ Unused bits of a register read 0. Stored codes and their valid bits are reset by
 | 0 | IDLE | none: `bias_en`, `cal_en`, `inj_en`, forces and `div_rstb` all 0 | `enable` = 1 |
 | 1 | BIAS | `bias_en`, `fmid` | after 16 cycles [BIAS_CYC]: TRIM, or PRESET when the codes are not calibrated (override, or use_stored with valid codes and no start) |
 | 2 | TRIM | `bias_en`, `fmid`, `cal_en`; `rtrim` = SAR trial | after 4 + 5 x 7 cycles [TRIM_WARM, TRIM_BIT]: BAND |
-| 3 | BAND | `bias_en`, `fmid`, `div_rstb`; `band` = trial | after 5 counts: KDLO |
+| 3 | BAND | `bias_en`, `fmid`, `div_rstb`; `band` = trial, then the result | after 5 search counts and one count at the result: KDLO |
 | 4 | KDLO | `bias_en`, `flo`, `div_rstb`; `band` = search result | after one count: KDHI |
 | 5 | KDHI | `bias_en`, `fhi`, `div_rstb` | after one count: CALC, or FAIL |
 | 6 | CALC | `bias_en`, `fmid`, `div_rstb` | pump code computed and stored: PRESET |
@@ -101,7 +101,10 @@ What starts a sequence (checked in IDLE, RUN and FAIL; `enable` = 0 wins everywh
 - Band search: `inj_en` = 0, `fmid` = 1, binary over 5 steps (trial = result | bit, MSB first);
   a step keeps its bit when its count is at least 81. The result is the slowest band that is not
   slower than the target (interfaces: "Sequence"). A reference above every band ends at band 0,
-  one below every band at band 31; both then fail the Kd check below.
+  one below every band at band 31; both then fail the Kd check below. A sixth count, still with
+  `fmid` = 1, is made at the result: c_mid, the chosen band's count at mid control, which the pump
+  code uses to place the operating point on the tuning curve (not in the register map; the logic
+  bench reads it from `u_seq.cmid`).
 - Counting: `div` clocks a 10-bit gray counter in its own domain, enabled through a two-flop
   synchroniser clocked by `div` from a registered enable in the reference domain; its gray value
   reaches the reference domain through two flops. A count is: settle (8 cycles after a forcing
@@ -113,14 +116,33 @@ What starts a sequence (checked in IDLE, RUN and FAIL; `enable` = 0 wins everywh
   down to about 50 MHz (ring 1.2 GHz at N = 24). `clk_ref` never samples `div`.
 - Kd: counts c_lo with `flo` = 1 and c_hi with `fhi` = 1 at the chosen band. Calibration fails
   (FAIL, `cal_fail` = 1, `locked` never set) unless c_lo <= 80 <= c_hi and c_hi > c_lo.
-- Pump code: icp = (c_lo c_hi + 5 (c_hi - c_lo)) / (10 (c_hi - c_lo)), integer division (a
-  sequential shift-add multiply and a 6-step restoring division), clamped to 1..63 (interfaces:
-  "Sequence"). Band and pump code are then stored for the mode and its valid bit set.
+- Pump code: alpha = (Icp / Tref) |Kd| N must meet its design value where the loop operates,
+  i.e. at the control voltage where the chosen band's count is 80 (the band is chosen fast at
+  mid, so that point lies between flo and fmid). The ring's tuning curve bends (a large unstarved
+  floor: at tt, N = 24 the counts were 69 / 82 / 87 at flo / fmid / fhi), so the secant from flo
+  to fhi is not the slope there: at ss, N = 24 the model ring's slope at the lock was 1.69 times
+  the secant (docs/failures/model-bandwidth-corners.md). The logic takes the slope of the
+  parabola through the three counts at the count 80; with d = c_hi - c_lo,
+      Q = d^2 - 8 (c_hi + c_lo - 2 c_mid) (c_mid - 80)  (= (2 c')^2, c' the counts a half span),
+  clamped to d^2 / 4 .. 4 d^2 (a slope between half and twice the secant's), then
+      icp = round(KX / ((M0 + rtrim) sqrt(Q))), half up, clamped to 1..63,
+  KX = 43800 [PUMP_KX], M0 = 60 [PUMP_M0]. At Kd N = Tref c' / (80 h) (h the half span in volts)
+  the design code is alpha 80 h / (I_lsb c'). The trim code rises with the passives' 1 / (R C)
+  (the RC calibration sets k = 0.76 + 0.02 rtrim to about 1 / (rscale cscale)), and the pump's
+  step (beta-multiplier bias, about 1 / R^2) and the integrator's gain (1 / C) rise with it;
+  dividing by (M0 + rtrim) takes out the share that the model runs measured between ss
+  (rtrim 2) and ff (rtrim 27): 1/72 a trim step at code 12, about 0.7 of the factor k's own
+  0.02. KX then puts tt at 10.9 and 11.3 MHz, a little above 10 MHz, because ss_cold, at the
+  same trim code as ss, has a pump step 18 % smaller than ss (the bias current falls at 0 C) and
+  the fold cannot tell the two apart (docs/failures/model-bandwidth-corners.md, attempt 2). The
+  arithmetic is exact integer: a 6-step SAR on the code k keeps a bit while (2k - 1)^2
+  (M0 + rtrim)^2 Q <= 4 KX^2 (no division, no square root); CALC takes 11 cycles. Band and pump
+  code are then stored for the mode and its valid bit set.
   Each count is within one of the true edge count (the window's phase against `div`), and the
-  code divides by c_hi - c_lo (about 24 with S near 1.5 /V), so the code moves by up to about
-  8 % between two calibrations of the same ring: the same stand-in gave 26 in the Icarus run and
-  27 or 28 in a Verilator run of the bench (benches/logic/README.md). The window is fixed at 80
-  cycles by the interfaces; a longer one would shrink this.
+  slope rests on differences of about 13 to 24 counts, so the code moves by up to about 10 %
+  between two calibrations of the same ring (model, attempt 2 of the failure note: the bandwidth
+  over every floor/ceiling choice of the three counts). The window is fixed at 80 cycles by the
+  interfaces; a longer one would shrink this.
 - Preset and release: 6 cycles with `fmid` = 1, `inj_en` = 0 and the divider held in reset, then
   `fmid` = 0, `inj_en` = 1 and `div_rstb` = 1 together at one reference edge, so the divider's
   first `last` comes about one reference period after the release.
@@ -176,14 +198,14 @@ rising edge that closes the APB access phase); exact counts of the RTL unless ma
 | IDLE to BIAS | 1 | 4 | |
 | BIAS | 16 | 64 | bias starts in 3.8 ns at ss (docs/failures, "bias: start-up slowed by the output hold capacitors"); `fmid` settles the filter meanwhile |
 | TRIM | 39 | 156 | 4 warm-up + 5 bits x 7 |
-| BAND | 489 | 1956 | (8 + 80 + 13) + 4 x (4 + 80 + 13) |
+| BAND | 586 | 2344 | (8 + 80 + 13) + 5 x (4 + 80 + 13): five search counts and c_mid |
 | KDLO, KDHI | 202 | 808 | 2 x (8 + 80 + 13) |
-| CALC | 16 | 64 | 7 multiply steps, numerator, clamp test, 6 division steps, store (9 when clamped) |
+| CALC | 11 | 44 | products, Q, clamp, (38 + rtrim)^2 Q, 6 SAR steps, store |
 | PRESET | 6 | 24 | filter settles to mid in 10.2 ns at tt (docs/failures, "lpf: forcing only the integrating node settles slowly and leaks") |
-| release (`inj_en`, `div_rstb` rise; `fmid` falls) | 1 | 4 | registered outputs: 770 cycles after the write's edge |
+| release (`inj_en`, `div_rstb` rise; `fmid` falls) | 1 | 4 | registered outputs: 862 cycles after the write's edge |
 | lock flag: synchroniser, blank, good run | 2 + 4 + 32 | 152 | at least 38 cycles after release, plus the loop's own acquisition |
-| logic total, write edge to lock flag | 808 + acquisition | 3232 + acquisition | |
-| left within 5 us (1250 cycles) for the bus write and the loop's acquisition | 442 | 1768 | |
+| logic total, write edge to lock flag | 900 + acquisition | 3600 + acquisition | |
+| left within 5 us (1250 cycles) for the bus write and the loop's acquisition | 350 | 1400 | |
 
 The logic bench (`signoff sim signoff/rotrak.toml logic --corner tt --out build/logic`,
 2026-12-19; stand-in of the core, benches/logic/README.md) measured the release 770 cycles after
