@@ -53,7 +53,8 @@ Run time (one ngspice process at a time, tt, on the shared machine, 2026-12-19):
 measurements 132 to 182 s (the ring's 23-segment transient most of it); the cold start and step
 run 220 to 262 s (1.6 to 1.9 M time points); the noise budget about 5 minutes (N = 24, tt only);
 without ndiv the mode-change run (9.9 us of model time) 413 s and the two uncovered references
-222 s and 52 s. So about 7 minutes a mode (12 with the noise budget) and 15 without ndiv
+222 s and 52 s (since the band search's sixth count, 2026-12-19, the mode-change run spans 10.9 us
+and the uncovered runs 940 reference cycles instead of 840). So about 7 minutes a mode (12 with the noise budget) and 15 without ndiv
 (`signoff sim signoff/rotrak.toml model --corner tt --at ndiv=24 --out build/model`, and the
 same at ndiv=16 and without --at).
 """
@@ -294,8 +295,8 @@ def lock_after(t, locked, t0, h):
 def mode_changes(work, params, osdi, so, trim, vdd, log):
     """Cold start in mode 0, calibrate mode 1, then the two mode changes with stored codes."""
     w1 = T_WRITE
-    w2 = w1 + 3.9e-6
-    w3 = w2 + 3.9e-6
+    w2 = w1 + 4.4e-6             # a calibration with the band search's sixth count: 862 cycles
+    w3 = w2 + 4.4e-6             # to release (3.45 us) plus the acquisition and the lock flag
     w4 = w3 + 1.0e-6
     tstop = w4 + 1.0e-6
     writes = [(w1, 0x01), (w2, 0x03), (w3, 0x05), (w4, 0x07)]
@@ -327,7 +328,7 @@ def mode_changes(work, params, osdi, so, trim, vdd, log):
 def uncovered(work, params, osdi, so, trim, vdd, f_ref, mode, name, log):
     """Cold start with a reference that no band covers: 1 when cal_fail rises and locked never."""
     tref = 1 / f_ref
-    tstop = T_WRITE + 840 * tref
+    tstop = T_WRITE + 940 * tref      # cal_fail comes 845 cycles after the write's edge
     data, wall = run_logic(work, name, params, osdi, so, [(T_WRITE, 0x01 | (mode << 1))], f_ref,
                            tstop, trim, vdd)
     t = data["time"]
@@ -341,7 +342,7 @@ def uncovered(work, params, osdi, so, trim, vdd, f_ref, mode, name, log):
         f"lock flag {'set' if locked else 'never set'}, band at the end {band}; {len(t)} points, "
         f"{wall:.0f} s")
     if not failed:
-        # the sequence must have ended: the calibration takes 808 reference cycles
+        # the sequence must have ended: cal_fail comes 845 reference cycles after the write
         return 0, wall
     return int(failed and not locked), wall
 

@@ -207,16 +207,16 @@ rising edge that closes the APB access phase); exact counts of the RTL unless ma
 | logic total, write edge to lock flag | 900 + acquisition | 3600 + acquisition | |
 | left within 5 us (1250 cycles) for the bus write and the loop's acquisition | 350 | 1400 | |
 
-The logic bench (`signoff sim signoff/rotrak.toml logic --corner tt --out build/logic`,
-2026-12-19; stand-in of the core, benches/logic/README.md) measured the release 770 cycles after
-the write in both modes, and the lock flag 52 (N = 16) and 49 (N = 24) cycles after release, i.e.
-3.303 us and 3.291 us after reset release. The stand-in's acquisition (11 to 14 cycles) is not the
-core's: the model's cold_start row measures the real figure.
+The logic bench (`signoff sim signoff/rotrak.toml logic --out build/bw-logic`, 2026-12-19;
+stand-in of the core, benches/logic/README.md) measured the release 862 cycles after the write in
+both modes, and the lock flag 55 (N = 16) and 52 (N = 24) cycles after release, i.e. 3.683 us and
+3.671 us after reset release. The stand-in's acquisition (11 to 14 cycles) is not the core's: the
+model's cold_start row measures the real figure.
 
 Mode change with stored codes, from the write's edge: 1 (to PRESET) + 6 (PRESET) + 1 (registered
 release) = 8 cycles to release (32 ns), then at least 38 to the lock flag: 46 cycles (184 ns) plus
-the loop's acquisition, against the 600 ns limit. The bench measured 232 ns (N = 16 to 24) and
-244 ns (N = 24 to 16) with the stand-in.
+the loop's acquisition, against the 600 ns limit. The bench measured 240 ns (N = 16 to 24) and
+260 ns (N = 24 to 16) with the stand-in.
 
 ## Notes for simulation and integration
 

@@ -28,7 +28,7 @@ figures the bench computes itself.
 
 | # | name | what it checks |
 |---|---|---|
-| 1, 2 | cold_start_mode0_N16, cold_start_mode1_N24 | reset release, one CTRL write, lock flag under 5 us; band is the slowest not slower than the target (within the count's +-1), trim as the replica's table, Kd counts within 1 of the stand-in's, pump code = round(0.1 c_lo c_hi / (c_hi - c_lo)), stored codes valid, controls released, the flag stays up 200 cycles |
+| 1, 2 | cold_start_mode0_N16, cold_start_mode1_N24 | reset release, one CTRL write, lock flag under 5 us; band is the slowest not slower than the target (within the count's +-1), trim as the replica's table, the counts c_lo, c_mid (the band search's sixth count, read from `u_seq.cmid`) and c_hi within 1 of the stand-in's, pump code as rtl/rotrak_seq.sv's CALC (round(43800 / ((60 + rtrim) sqrt(Q))), Q from the three counts; docs/registers.md, "Calibration steps"), recomputed by the bench in the same integer arithmetic, stored codes valid, controls released, the flag stays up 200 cycles |
 | 3, 4 | mode_change_N16_to_N24_stored, ..._N24_to_N16_stored | use_stored: no search, stored band and pump code, at most 8 cycles of fmid, control at mid at release, lock flag within 600 ns of the write |
 | 5, 6, 7 | band_search_lowest_code0, ..._highest_code31, ..._middle | search ends at band 0 (reference 6.5 GHz / 24), band 31 (2.15 GHz / 16) and a middle band (200 MHz, N = 24), each then locks with the checks of 1 |
 | 8, 9 | uncovered_reference_below_N16, ..._above_N24 | reference 15 % below the lowest band edge (N = 16) and 15 % above the highest (N = 24): FAIL, cal_fail (port and STATUS), lock flag never, injection never, band 31 / 0, the Kd test fails, codes not valid |
@@ -47,7 +47,7 @@ figures the bench computes itself.
 | 22 | use_stored_without_valid_codes | mode change with use_stored to a mode with no valid codes: a search, then lock |
 | 23 | start_calibration_from_run | start in RUN: flag drops without lol, recalibration, lock |
 | 24 | trim_at_range_ends | replica 40 % short: trim 31, 90 % long: trim 0, trim_end set in both, clear at mid |
-| 25 | pump_code_range | S = 0.3 /V: code clamped to 63; S = 4 /V: 9; S = 6 /V: 4 (each against the formula) |
+| 25 | pump_code_range | S = 0.3 /V: code clamped to 63; S = 4 /V: 9; S = 6 /V: 6 (each against the formula) |
 | 26 | loss_of_lock_criterion | 3 bad cycles in a row keep the flag; one cycle in two bad drops it; relock |
 
 Every scenario also fails if the lock flag ever rose before the stand-in's flags had been good for
@@ -60,12 +60,12 @@ and every check of a lock), lol (10, 11), cal_fail (8, 9), bus_err (13, 15, 16, 
 (24); SEQ state and valid bits (1-9, 13, 14, 19); RTRIM, BAND0, ICP0, BAND1, ICP1 (13, 14, 16,
 and read after each calibration); KDLO, KDHI (read after each calibration, 8, 9).
 
-## Figures of the run (2026-12-19, `signoff sim signoff/rotrak.toml logic --corner tt --out build/logic`)
+## Figures of the run (2026-12-19, `signoff sim signoff/rotrak.toml logic --out build/bw-logic`)
 
-failures = 0, cases = 26. Cold start (250 MHz): release 770 cycles after the enabling write in both
-modes; lock flag 3.303 us (N = 16) and 3.291 us (N = 24) after reset release. Mode change with
-stored codes: lock flag 232 ns (16 to 24) and 244 ns (24 to 16) after the write. The acquisition
-in these is the stand-in's, not the core's.
+failures = 0, cases = 26. Cold start (250 MHz): release 862 cycles after the enabling write in both
+modes (770 before the band search's sixth count); lock flag 3.683 us (N = 16) and 3.671 us
+(N = 24) after reset release. Mode change with stored codes: lock flag 240 ns (16 to 24) and
+260 ns (24 to 16) after the write. The acquisition in these is the stand-in's, not the core's.
 
 ## What this bench does not show
 
@@ -79,4 +79,6 @@ in these is the stand-in's, not the core's.
   (`verilator --binary --timing -j 1 -Wno-fatal -Wno-lint -Wno-style --top-module tb_rotrak
   rtl/*.sv benches/logic/core_standin.sv benches/logic/tb_rotrak.sv`, run by hand on 2026-12-19):
   failures = 0, cases = 26. Its counts differ from Icarus's by one here and there (the `div`
-  phase against the window), and so the pump codes (27 or 28 against 26 in the cold starts).
+  phase against the window), and so the pump codes (27 or 28 against 26 in the cold starts). That
+  run was made on the pump code of before the corners fix (docs/failures/model-bandwidth-corners.md,
+  attempt 2) and not repeated.

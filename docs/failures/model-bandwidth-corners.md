@@ -1,5 +1,7 @@
 # Loop bandwidth off its limits at ff and ss_cold after the logic's trim
 
+## Attempt 1 (the first cut of the corners stage)
+
 **What failed.** The model's closed-loop bandwidth after the real logic has set the pump code
 (row bandwidth, 7 to 13 MHz) came out at 14.94 MHz at ff and 5.41 MHz at ss_cold, N = 24; tt gave
 12.16 MHz (N = 24) and 10.48 MHz (N = 16), ss 7.95 MHz (model bench, `signoff sim
@@ -19,3 +21,62 @@ reference current that tracks the filter's capacitor over its resistor, so that 
 1 / (R C), which the RC calibration already sets; or a calibration step of the logic that measures
 the pump's charge on the replica's capacitor against the reference period and folds it into the
 code.
+
+## Attempt 2: the slope where the loop operates, and the trim code folded into the pump code
+
+**What failed.** On the band plan of the corners stage (the wider ring) the CI run of 2026-12-19
+gave 15.35 (tt), 17.24 (ss), 17.56 (ff) and 7.54 MHz (ss_cold) at N = 24, 11.75, 11.85, 14.78 and
+9.63 MHz at N = 16; peaking 0.50 dB at ss and 0.31 dB at ff, N = 24.
+
+**Which factor moves alpha.** The model bench was run at each corner on the design of that CI run
+(`signoff sim signoff/rotrak.toml model --corner C --at ndiv=24 --out build/bw-base-C-24`,
+2026-12-19, ss and ff; it gave 17.24 and 17.56 MHz again, so the bench is deterministic), and its
+block parameters (model_params.json: the filter's fit, the pump's DAC, the ring's fit at the
+three forced levels) were then read by a script that repeats the logic's band search and counts
+on the model ring and evaluates the bench's own linear loop (benches/model.py's loop_tf and
+bw_peaking), for both modes (tt and ss_cold parameters from the attempt-2 runs below: the blocks
+do not depend on the logic). It reproduces the bench: ss N = 24 Kd -282.1 ps/V at 0.3225 V
+(bench -283.0 at 0.3221 V), ff N = 24 -220.4 at 0.3914 V (bench -221.3 at 0.3909 V). Factors
+against the design (alpha 2.0e-5 with 0.5 uA a code step, Ctot 525.1 fF, a forced span of
+0.200 V):
+
+| corner | pump step (uA) | Ctot (fF) | forced span (V) | slope at lock / secant, N = 16 | N = 24 |
+|---|---|---|---|---|---|
+| tt | 0.515 | 523.2 | 0.194 | 1.31 | 1.29 |
+| ss | 0.473 | 579.2 | 0.183 | 1.19 | 1.69 |
+| ss_cold | 0.385 | 573.6 | 0.184 | 1.24 | 1.08 |
+| ff | 0.589 | 470.2 | 0.204 | 1.06 | 1.25 |
+
+- The largest factor is Kd: the logic took the secant from flo to fhi, while the loop locks
+  where the chosen band's count is 80, between flo and fmid (the band is chosen fast at mid), and
+  the tuning curve bends hard there (model ring counts at flo / fmid / fhi, tt N = 24:
+  70.1 / 83.4 / 88.3; ss N = 24: 75.2 / 86.6 / 90.8). The slope at the lock was 1.06 to 1.69
+  times the secant, most where the lock lies far below mid (ss N = 24, band 0, 0.3225 V against
+  mid 0.381 V).
+- The pump's step is 3 % high at tt and moves -8 % (ss), -25 % (ss_cold), +14 % (ff) from it;
+  the integrator's gain follows 1 / C (Ctot +10.7 % at ss and ss_cold, -10.1 % at ff; the trim
+  moves R only); the forced span follows vdd (-6 % at ss, +5 % at ff against tt), and the
+  logic's constant took 0.2 V. ss_cold and ss share rscale, cscale and the trim code (2), but the
+  pump's step is 18 % smaller at 0 C (the beta multiplier's current falls when cold).
+- The model's own extraction is not at fault: the model ring's counts in the run agree with the
+  fit within 0.17 % (model_ring_err_pct), and the offline figures above match the bench's.
+
+**Fix (made, rtl/rotrak_seq.sv, CALC; docs/registers.md, "Calibration steps").** (1) The band
+search makes a sixth count at its result with fmid still on (c_mid), and the pump code takes the
+slope of the parabola through c_lo, c_mid, c_hi at the count 80: Q = d^2 - 8 (c_hi + c_lo -
+2 c_mid)(c_mid - 80) = (2 c')^2, clamped to d^2/4 .. 4 d^2. (2) The code is KX / ((M0 + rtrim)
+sqrt(Q)): the trim code rises with 1 / (R C) of the passives, and the pump's step and the
+integrator's gain rise with it. The fitted share, M0 = 60 (1/72 a trim step at code 12, 0.7 of
+the trim factor's 0.02), is the ratio of alpha's error between ss (rtrim 2) and ff (rtrim 27) in
+the table; KX = 43800 then sets the level. Both were chosen by the offline script over a scan of
+M0 (30 to 60) and KX, judging the largest distance from 10 MHz of the eight figures with the
+logic's integer counts, and of all 64 floor/ceiling choices of the three counts (the count's
++-1): with M0 = 60, KX = 43800 the eight nominal figures were 8.54 to 11.86 MHz and every
+choice 7.57 to 12.97 MHz; the pure fold 1 / k (M0 = 38) gave 8.22 to 11.86 and 6.70 to
+13.17 MHz. What the fold cannot take out is the temperature of the pump's step: ss and ss_cold
+have the same trim code, and ss_cold sits about 25 % lower in bandwidth than ss in every mode.
+A pump reference that does not fall at 0 C (or one that tracks the trimmed R) would remove it;
+not made (bias.sp feeds the filter's follower and rc_cal as well, and the pump has no trim port).
+(3) The cold start is 92 cycles (368 ns) longer: the sixth count (97 cycles) less 5 of CALC.
+Python mirrors: benches/lib/bands.py (pump_code, integer, exactly the logic's SAR;
+pump_code_real for real counts) and coredeck.pump_code, which calls pump_code_real.
