@@ -55,7 +55,8 @@ run 220 to 262 s (1.6 to 1.9 M time points); the noise budget about 5 minutes (N
 without ndiv the mode-change run (9.9 us of model time) 413 s and the two uncovered references
 222 s and 52 s (since the band search's sixth count, 2026-12-19, the mode-change run spans 10.9 us
 and the uncovered runs 940 reference cycles instead of 840). So about 7 minutes a mode (12 with
-the noise budget) and 15 without ndiv (`signoff sim signoff/rotrak.toml model --corner tt --at ndiv=24 --out build/model`, and the
+the noise budget) and 15 without ndiv
+(`signoff sim signoff/rotrak.toml model --corner tt --at ndiv=24 --out build/model`, and the
 same at ndiv=16 and without --at).
 """
 from __future__ import annotations
