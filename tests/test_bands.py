@@ -181,3 +181,15 @@ def test_compliance_range():
     assert hi == pytest.approx(0.51, abs=1e-9)
     with pytest.raises(ValueError):
         bands.compliance_range(v, up, dn, 0.8)
+
+
+def test_coredeck_pump_code_mirrors_the_logic():
+    # benches/lib/coredeck.py's pump_code (real-valued counts from the free runs' frequencies)
+    # gives the logic's code when the counts are whole numbers
+    from lib import coredeck
+    tref, n = 4e-9, 24
+    for cl, cm, ch, rt in ((69, 82, 87, 12), (75, 86, 90, 2), (70, 83, 96, 27), (66, 81, 87, 2)):
+        f = [c * n / (80 * tref) for c in (cl, cm, ch)]
+        code, c_lo, c_hi = coredeck.pump_code(f[0], f[2], n, f_mid=f[1], rtrim=rt)
+        assert c_lo == pytest.approx(cl) and c_hi == pytest.approx(ch)
+        assert code == bands.pump_code(cl, ch, cm, rt)
