@@ -132,9 +132,11 @@ What starts a sequence (checked in IDLE, RUN and FAIL; `enable` = 0 wins everywh
   step (beta-multiplier bias, about 1 / R^2) and the integrator's gain (1 / C) rise with it;
   dividing by (M0 + rtrim) takes out the share that the model runs measured between ss
   (rtrim 2) and ff (rtrim 27): 1/72 a trim step at code 12, about 0.7 of the factor k's own
-  0.02. KX then puts tt at 10.9 and 11.3 MHz, a little above 10 MHz, because ss_cold, at the
-  same trim code as ss, has a pump step 18 % smaller than ss (the bias current falls at 0 C) and
-  the fold cannot tell the two apart (docs/failures/model-bandwidth-corners.md, attempt 2). The
+  0.02. KX sets the level a little above 10 MHz at tt (10.9 and 11.3 MHz in the offline
+  evaluation of the model's parameters with whole counts; the model bench gave 8.6 and 11.3 MHz,
+  its counts falling the other way at N = 16), because ss_cold, at the same trim code as ss, has
+  a pump step 18 % smaller than ss (the bias current falls at 0 C) and the fold cannot tell the
+  two apart (docs/failures/model-bandwidth-corners.md, attempt 2). The
   arithmetic is exact integer: a 6-step SAR on the code k keeps a bit while (2k - 1)^2
   (M0 + rtrim)^2 Q <= 4 KX^2 (no division, no square root); CALC takes 11 cycles. Band and pump
   code are then stored for the mode and its valid bit set.

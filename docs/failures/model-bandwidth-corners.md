@@ -80,3 +80,32 @@ not made (bias.sp feeds the filter's follower and rc_cal as well, and the pump h
 (3) The cold start is 92 cycles (368 ns) longer: the sixth count (97 cycles) less 5 of CALC.
 Python mirrors: benches/lib/bands.py (pump_code, integer, exactly the logic's SAR;
 pump_code_real for real counts) and coredeck.pump_code, which calls pump_code_real.
+
+**Figures after the fix** (`signoff sim signoff/rotrak.toml model --corner C --at ndiv=N --out
+build/bw-C-N`, 2026-12-19, commit "Pump code from the slope where the loop operates ..." with the
+model bench's longer mode-change and uncovered runs; ss N = 16 from the run without --at,
+`--out build/bw-ss-modes`, which also ran N = 16 and 24). In brackets the CI run's figures before.
+
+| corner | N | band | pump code | bandwidth (MHz) | peaking (dB) | cold_start (us) | step_settle (ns) |
+|---|---|---|---|---|---|---|---|
+| tt | 16 | 15 | 26 | 8.59 (11.75) | 0 (0) | 3.664 (3.284) | 53.1 (45.1) |
+| tt | 24 | 6 | 27 | 11.34 (15.35) | 0 (0.018) | 3.668 (3.320) | 49.1 (73.1) |
+| ss | 16 | 7 | 35 | 11.33 (11.85) | 0 (0) | 3.668 (3.288) | 49.1 (49.1) |
+| ss | 24 | 0 | 30 | 11.67 (17.24) | 0 (0.50) | 3.700 (3.528) | 49.1 (73.1) |
+| ss_cold | 16 | SSCOLD16 |
+| ss_cold | 24 | 1 | 28 | 8.02 (7.54) | 0 (0) | 3.672 (3.300) | 53.1 (57.1) |
+| ff | 16 | 27 | 28 | 10.98 (14.78) | 0 (0) | 3.656 (3.300) | 49.1 (69.1) |
+| ff | 24 | 14 | 25 | 11.18 (17.56) | 0 (0.31) | 3.664 (3.316) | 49.1 (69.1) |
+
+The cold start is about 0.37 us longer (the sixth count), 3.66 to 3.70 us against the 5 us
+limit. Without --at at ss (`signoff sim signoff/rotrak.toml model --corner ss --out
+build/bw-ss-modes`): mode_change 252 ns (16 to 24; 24 to 16 208 ns; CI 448 ns), uncovered_low
+and uncovered_high 1 (cal_fail 849 reference cycles after the write at 54.8 MHz: the bench's
+uncovered runs had to grow from 840 to 940 cycles, benches/model.py). MODES_OTHER
+The figures differ from the offline script's by the window's phase against `div` in the counts
+(ss_cold N = 24: code 28 against 31; tt N = 16: band 15 against 14), which the script's range
+over every floor/ceiling choice covers. The tt figures straddle 10 MHz (8.6 and 11.3 MHz) for
+the same reason. Still open: the pump's step falls at 0 C (ss_cold 0.385 uA against ss
+0.473 uA at one trim code), which puts ss_cold at the low side (8.0 MHz); the spec's "Kd
+measurement from counts at two control voltages" now has a third count (at fmid, in the band
+search) to place the operating point.
