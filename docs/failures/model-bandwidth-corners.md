@@ -92,7 +92,7 @@ model bench's longer mode-change and uncovered runs; ss N = 16 from the run with
 | tt | 24 | 6 | 27 | 11.34 (15.35) | 0 (0.018) | 3.668 (3.320) | 49.1 (73.1) |
 | ss | 16 | 7 | 35 | 11.33 (11.85) | 0 (0) | 3.668 (3.288) | 49.1 (49.1) |
 | ss | 24 | 0 | 30 | 11.67 (17.24) | 0 (0.50) | 3.700 (3.528) | 49.1 (73.1) |
-| ss_cold | 16 | SSCOLD16 |
+| ss_cold | 16 | 6 | 22 | 7.56 (9.63) | 0 (0) | 3.692 (3.308) | 53.1 (49.1) |
 | ss_cold | 24 | 1 | 28 | 8.02 (7.54) | 0 (0) | 3.672 (3.300) | 53.1 (57.1) |
 | ff | 16 | 27 | 28 | 10.98 (14.78) | 0 (0) | 3.656 (3.300) | 49.1 (69.1) |
 | ff | 24 | 14 | 25 | 11.18 (17.56) | 0 (0.31) | 3.664 (3.316) | 49.1 (69.1) |
@@ -106,6 +106,8 @@ The figures differ from the offline script's by the window's phase against `div`
 (ss_cold N = 24: code 28 against 31; tt N = 16: band 15 against 14), which the script's range
 over every floor/ceiling choice covers. The tt figures straddle 10 MHz (8.6 and 11.3 MHz) for
 the same reason. Still open: the pump's step falls at 0 C (ss_cold 0.385 uA against ss
-0.473 uA at one trim code), which puts ss_cold at the low side (8.0 MHz); the spec's "Kd
+0.473 uA at one trim code), which puts ss_cold at the low side (7.56 and 8.02 MHz, 0.56 MHz above the limit at N = 16,
+against 11.67 MHz at ss N = 24, 1.33 MHz below the upper one): KX about 5 % higher would centre
+the eight figures (not rerun); the spec's "Kd
 measurement from counts at two control voltages" now has a third count (at fmid, in the band
 search) to place the operating point.
