@@ -1,9 +1,9 @@
 // rotrak_seq: the sequencer. IDLE -> BIAS -> TRIM (5-bit SAR on rtrim with cal_q) -> BAND (binary
 // band search, div counted over 80 reference cycles a step, then a sixth count at the result) ->
 // KDLO, KDHI (counts at flo and fhi) -> CALC (pump code in integer arithmetic) -> PRESET (fmid,
-// codes, divider held) -> RUN (release, lock detection); FAIL when the target lies outside the chosen band's forced reach. The states,
-// what starts and leaves each one and the cycle budget are in docs/registers.md ("Sequencer
-// states", "Calibration steps", "Start-up timing").
+// codes, divider held) -> RUN (release, lock detection); FAIL when the target lies outside the
+// chosen band's forced reach. The states, what starts and leaves each one and the cycle budget are
+// in docs/registers.md ("Sequencer states", "Calibration steps", "Start-up timing").
 // All analog controls are registered decodes of the state (one cycle after it), so they never
 // glitch. The count enable to the div domain (cnt_en) is a flop that is high for exactly
 // COUNT_CYC cycles a count.
