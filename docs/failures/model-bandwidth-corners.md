@@ -77,7 +77,10 @@ choice 7.57 to 12.97 MHz; the pure fold 1 / k (M0 = 38) gave 8.22 to 11.86 and 6
 have the same trim code, and ss_cold sits about 25 % lower in bandwidth than ss in every mode.
 A pump reference that does not fall at 0 C (or one that tracks the trimmed R) would remove it;
 not made (bias.sp feeds the filter's follower and rc_cal as well, and the pump has no trim port).
-(3) The cold start is 92 cycles (368 ns) longer: the sixth count (97 cycles) less 5 of CALC.
+An intermediate cut (KX 32000, M0 38: the pure 1 / k fold) was run at ss_cold and tt, N = 24
+(`--out build/bw-a2-C-24`): ss_cold 9.89 MHz (code 32); tt was stopped after its cold start (code
+28, alpha 2.26e-5 A/V, about 11.9 MHz by the same loop); their block parameters are the tt and
+ss_cold rows of the table. (3) The cold start is 92 cycles (368 ns) longer: the sixth count (97 cycles) less 5 of CALC.
 Python mirrors: benches/lib/bands.py (pump_code, integer, exactly the logic's SAR;
 pump_code_real for real counts) and coredeck.pump_code, which calls pump_code_real.
 
