@@ -28,9 +28,9 @@ code.
 gave 15.35 (tt), 17.24 (ss), 17.56 (ff) and 7.54 MHz (ss_cold) at N = 24, 11.75, 11.85, 14.78 and
 9.63 MHz at N = 16; peaking 0.50 dB at ss and 0.31 dB at ff, N = 24.
 
-**Which factor moves alpha.** The model bench was run at each corner on the design of that CI run
+**Which factor moves alpha.** The model bench was run at ss and ff on the design of that CI run
 (`signoff sim signoff/rotrak.toml model --corner C --at ndiv=24 --out build/bw-base-C-24`,
-2026-12-19, ss and ff; it gave 17.24 and 17.56 MHz again, so the bench is deterministic), and its
+2026-12-19; it gave 17.24 and 17.56 MHz again, so the bench is deterministic), and its
 block parameters (model_params.json: the filter's fit, the pump's DAC, the ring's fit at the
 three forced levels) were then read by a script that repeats the logic's band search and counts
 on the model ring and evaluates the bench's own linear loop (benches/model.py's loop_tf and
@@ -74,13 +74,14 @@ logic's integer counts, and of all 64 floor/ceiling choices of the three counts 
 +-1): with M0 = 60, KX = 43800 the eight nominal figures were 8.54 to 11.86 MHz and every
 choice 7.57 to 12.97 MHz; the pure fold 1 / k (M0 = 38) gave 8.22 to 11.86 and 6.70 to
 13.17 MHz. What the fold cannot take out is the temperature of the pump's step: ss and ss_cold
-have the same trim code, and ss_cold sits about 25 % lower in bandwidth than ss in every mode.
+have the same trim code, and ss_cold sits 20 to 35 % lower in bandwidth than ss in each mode.
 A pump reference that does not fall at 0 C (or one that tracks the trimmed R) would remove it;
 not made (bias.sp feeds the filter's follower and rc_cal as well, and the pump has no trim port).
 An intermediate cut (KX 32000, M0 38: the pure 1 / k fold) was run at ss_cold and tt, N = 24
 (`--out build/bw-a2-C-24`): ss_cold 9.89 MHz (code 32); tt was stopped after its cold start (code
 28, alpha 2.26e-5 A/V, about 11.9 MHz by the same loop); their block parameters are the tt and
-ss_cold rows of the table. (3) The cold start is 92 cycles (368 ns) longer: the sixth count (97 cycles) less 5 of CALC.
+ss_cold rows of the table. (3) The cold start is 92 cycles (368 ns) longer: the sixth count
+(97 cycles) less 5 of CALC.
 Python mirrors: benches/lib/bands.py (pump_code, integer, exactly the logic's SAR;
 pump_code_real for real counts) and coredeck.pump_code, which calls pump_code_real.
 
@@ -109,8 +110,8 @@ The figures differ from the offline script's by the window's phase against `div`
 (ss_cold N = 24: code 28 against 31; tt N = 16: band 15 against 14), which the script's range
 over every floor/ceiling choice covers. The tt figures straddle 10 MHz (8.6 and 11.3 MHz) for
 the same reason. Still open: the pump's step falls at 0 C (ss_cold 0.385 uA against ss
-0.473 uA at one trim code), which puts ss_cold at the low side (7.56 and 8.02 MHz, 0.56 MHz above the limit at N = 16,
-against 11.67 MHz at ss N = 24, 1.33 MHz below the upper one): KX about 5 % higher would centre
-the eight figures (not rerun); the spec's "Kd
-measurement from counts at two control voltages" now has a third count (at fmid, in the band
-search) to place the operating point.
+0.473 uA at one trim code), which puts ss_cold at the low side (7.56 and 8.02 MHz, 0.56 MHz
+above the limit at N = 16, against 11.67 MHz at ss N = 24, 1.33 MHz below the upper one): KX
+about 5 % higher would centre the eight figures (not rerun). The specification ("Logic") asks
+for "a Kd measurement from counts at two control voltages": Kd is still counted at flo and fhi,
+and the band search's sixth count at fmid places the operating point on the curve.
