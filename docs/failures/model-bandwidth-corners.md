@@ -105,7 +105,11 @@ The cold start is about 0.37 us longer (the sixth count), 3.66 to 3.70 us agains
 limit. Without --at at ss (`signoff sim signoff/rotrak.toml model --corner ss --out
 build/bw-ss-modes`): mode_change 252 ns (16 to 24; 24 to 16 208 ns; CI 448 ns), uncovered_low
 and uncovered_high 1 (cal_fail 849 reference cycles after the write at 54.8 MHz: the bench's
-uncovered runs had to grow from 840 to 940 cycles, benches/model.py). MODES_OTHER
+uncovered runs had to grow from 840 to 940 cycles, benches/model.py). At ff (`signoff sim
+signoff/rotrak.toml model -j 1 --corner ff --out build/bw-ff-modes`, which ran N = 16 and 24
+again with the same figures): mode_change 212 ns (16 to 24; 24 to 16 204 ns; CI 232 ns),
+uncovered_low and uncovered_high flagged (cal_fail set, lock flag never). The runs without --at
+at tt and ss_cold were not made (an ss_cold one was stopped unfinished for time).
 The figures differ from the offline script's by the window's phase against `div` in the counts
 (ss_cold N = 24: code 28 against 31; tt N = 16: band 15 against 14), which the script's range
 over every floor/ceiling choice covers. The tt figures straddle 10 MHz (8.6 and 11.3 MHz) for
