@@ -60,7 +60,9 @@ def main():
         res = {f: j.result() for f, j in jobs.items()}
     if band not in freq:
         freq[band] = res["fmid"][0]
-    code, c_lo, c_hi = coredeck.pump_code(res["flo"][0], res["fhi"][0], ndiv)
+    # the logic's rule: the three counts at the picked band and the trim code
+    code, c_lo, c_hi = coredeck.pump_code(res["flo"][0], res["fhi"][0], ndiv, f_mid=freq[pick],
+                                          rtrim=rtrim)
     # the presets first, so that a closed-loop run that stops still leaves them in the log
     print(f"pick_band = {pick}")
     print(f"band = {band}")

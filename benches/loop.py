@@ -203,7 +203,8 @@ def main(argv=None):
         (flo, vlo), (fhi, vhi) = ex.map(
             lambda f: coredeck.free_run(work, band, ndiv, f, vdd, rtrim), ("flo", "fhi"))
     kd = (1 / fhi - 1 / flo) / (vhi - vlo)           # s/V, negative: higher control, faster
-    code, c_lo, c_hi = coredeck.pump_code(flo, fhi, ndiv)
+    # the logic's rule: the three counts at the band (fmid's from the band search) and the trim
+    code, c_lo, c_hi = coredeck.pump_code(flo, fhi, ndiv, f_mid=fband, rtrim=rtrim)
     log(f"preset band {band} ({fband / 1e9:.4f} GHz at mid, {100 * (fband / target - 1):+.2f} %),"
         f" Kd {kd * 1e12:.1f} ps/V between {vlo:.3f} and {vhi:.3f} V, counts {c_lo:.2f} at flo "
         f"and {c_hi:.2f} at fhi, pump code {code}, trim code {rtrim}")

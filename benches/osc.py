@@ -479,7 +479,9 @@ def report(rows, vpts, info, corner, logfile, div_fmax):
         cl = bands.count(r["f"]["flo"], ndiv)
         ch = bands.count(r["f"]["fhi"], ndiv)
         cm = bands.count(r["f"]["fmid"], ndiv)
-        code = bands.pump_code(cl, ch)
+        # the logic's rule on the three counts; this bench does not run the RC calibration, so
+        # the code is at the nominal trim (bands.TRIM_NOM)
+        code = bands.pump_code(cl, ch, cm)
         exact = bands.pump_code_exact(r["kd_seq"], ndiv)
         s_up = steps.get(c)            # to the next slower band
         s_dn = steps.get(c - 1)        # from the next faster band

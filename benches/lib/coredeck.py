@@ -18,9 +18,12 @@ logic's integer form is in rtl/rotrak_seq.sv):
 - band: the SLOWEST band whose free-running frequency with the filter forced to mid is not slower
   than the target N x 250 MHz, since a fast ring waits for the reference while a slow one lets the
   reference edge come before the select window;
-- pump code: from the ring's cycle counts over 80 reference cycles with the filter forced low and
-  high, code = alpha dV / (80 I_lsb) x c_lo c_hi / (c_hi - c_lo), dV = 2/7 vdd, the counts being
-  f x 80 Tref / N (real-valued here: the logic's counts are whole numbers).
+- pump code: from the ring's cycle counts over 80 reference cycles at the chosen band with the
+  filter forced low, to mid and high (c_lo, c_mid, c_hi), and the trim code: the count's slope
+  where the loop operates (the parabola through the three counts, at the count of lock, 80), then
+  code = round(KX / ((M0 + rtrim) sqrt(Q))) (rtl/rotrak_seq.sv, CALC; benches/lib/bands.py,
+  pump_code_real); the counts are f x 80 Tref / N, real-valued here (the logic's are whole
+  numbers).
 """
 from __future__ import annotations
 
