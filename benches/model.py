@@ -219,7 +219,7 @@ def cold_and_step(work, params, info, osdi, so, ndiv, trim, vdd, corner, log):
     figs = {"lock_time_us": lock_time * 1e6, "step_settle_ns": settle * 1e9, "bw_mhz": bw / 1e6,
             "peaking_db": peak, "step_check_pct": check, "model_ring_err_pct": ring_err}
     extra = {"band": band, "icp": icp, "rtrim": rtrim, "kd": kd, "fnum": fnum, "fden": fden,
-             "sim_s": wall, "release_to_lock_ns": (t_lock - t_rel) * 1e9}
+             "vlock": vlock, "sim_s": wall, "release_to_lock_ns": (t_lock - t_rel) * 1e9}
     return figs, extra
 
 
@@ -406,18 +406,15 @@ def main():
 
 
 def jitter(work, header, netlist, vdd, extra, log):
-    """benches/lib/noise_budget.py's run() at the logic's codes, the model's Kd and filter."""
-    try:
-        from lib import noise_budget
-    except ImportError:
-        log("jitter: benches/lib/noise_budget.py is not in this tree (the noise budget's branch "
-            "is not merged): jitter_ps not measured")
-        return None
+    """benches/lib/noise_budget.py's run() at the logic's codes, the model's Kd and filter, with
+    the ring's bias points taken at the model's lock voltage (vlock) rather than at the forced
+    mid control."""
+    from lib import noise_budget
     try:
         res = noise_budget.run(os.path.join(work, "noise"), header, netlist, vdd, 24,
                                extra["band"], extra["icp"], extra["rtrim"], extra["kd"],
                                filter_tf=(extra["fnum"], extra["fden"]), log=log,
-                               corner=os.environ["SIGNOFF_CORNER"])
+                               corner=os.environ["SIGNOFF_CORNER"], ring_vctrl=extra["vlock"])
     except Exception as e:      # the noise budget's own failure: the row jitter gets no figure
         print(f"model bench: the noise budget failed, jitter_ps not measured: {e}",
               file=sys.stderr)
