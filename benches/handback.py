@@ -66,7 +66,11 @@ COARSE_TMAX = 3.3e-12   # injected runs outside the fine part (the loop bench's 
 FINE_STEPS = 200        # steps an output cycle in the fine part
 PACE_RATIO = 7.5        # trap takes about 7.5 steps a cycle of the isolated sine pacer
 PULL_CYCLES = 3         # reference cycles at the fast control (the first catch: the second edge)
-SETTLE_CYCLES = 1       # whole reference cycles at the measuring control before the fine part
+SETTLE_CYCLES = 5       # whole reference cycles at the measuring control before the fine part:
+                        # the wide ring carries a phase error into the next cycle with the
+                        # opposite sign (docs/failures/handback-early-release-alternation.md),
+                        # about -0.65 a cycle with the sharp hand-back, so one cycle left an
+                        # alternation of +-6 ps in the measured pair; five leave about 0.1 of it
 MEAS_CYCLES = 2         # whole reference cycles of the fine part
 SLOW_PCT = 1.3          # the slow-side check: the free ring this much slow
 SLOW_CYCLES = 2         # reference cycles at the slow control (the second is wholly slow)

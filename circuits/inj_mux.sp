@@ -28,10 +28,10 @@
 * 0.02 ps; sel rising to y falling (ref high, a low) 18.7 ps, i.e. about 9.4 ps beyond the path
 * delay.
 .subckt inj_mux vdd vss a ref sel y
-Nsp selb sel vdd vdd pmos_rvt nfin=2 l=20n
-Nsn selb sel vss vss nmos_rvt nfin=2 l=20n
-Ndp seld selb vdd vdd pmos_rvt nfin=2 l=20n
-Ndn seld selb vss vss nmos_rvt nfin=2 l=20n
+Nsp selb sel vdd vdd pmos_slvt nfin=4 l=20n
+Nsn selb sel vss vss nmos_slvt nfin=3 l=20n
+Ndp seld selb vdd vdd pmos_slvt nfin=3 l=20n
+Ndn seld selb vss vss nmos_slvt nfin=3 l=20n
 Nan a selb m vss nmos_rvt nfin=4 l=20n
 Nap a seld m vdd pmos_rvt nfin=4 l=20n
 Nrn ref seld m vss nmos_rvt nfin=4 l=20n

@@ -58,10 +58,10 @@ Nn3  m2   inj_en vss  vss  nmos_rvt l=20n nfin=1
 Np3  s1   a      vdd  vdd  pmos_slvt l=20n nfin=2
 Np4  s    ck     s1   vdd  pmos_slvt l=20n nfin=2
 * reset: N(out) - N(ref) from s
-Nn4  s    out    r1   vss  nmos_slvt l=20n nfin=2
-Nn5  r1   ref    vss  vss  nmos_slvt l=20n nfin=2
+Nn4  s    out    r1   vss  nmos_slvt l=20n nfin=3
+Nn5  r1   ref    vss  vss  nmos_slvt l=20n nfin=3
 * I1: s -> sb
-Np5  sb   s      vdd  vdd  pmos_slvt l=20n nfin=2
+Np5  sb   s      vdd  vdd  pmos_slvt l=20n nfin=3
 Nn6  sb   s      vss  vss  nmos_slvt l=20n nfin=2
 * keeper: sb -> s; the pull-down half is turned off while `a` is low (armed), so the set path
 * meets no fight; the pull-up half is a long-channel PMOS that the reset path overpowers
@@ -69,8 +69,20 @@ Np6  s    sb     vdd  vdd  pmos_rvt l=150n nfin=1
 Nn7  s    sb     k1   vss  nmos_rvt l=20n nfin=1
 Nn9  k1   a      vss  vss  nmos_rvt l=20n nfin=1
 * I3: sb -> sel (output driver)
-Np7  sel  sb     vdd  vdd  pmos_slvt l=20n nfin=3
-Nn8  sel  sb     vss  vss  nmos_slvt l=20n nfin=3
+* fast set: an = NOT a; xb = NAND(clk, an); sel = NAND(sb, xb)
+Npan an   a      vdd  vdd  pmos_rvt l=20n nfin=1
+Nnan an   a      vss  vss  nmos_rvt l=20n nfin=1
+Npx2 xb   an     vdd  vdd  pmos_slvt l=20n nfin=1
+Nnx1 xb   clk    xx   vss  nmos_slvt l=20n nfin=1
+Nnx2 xx   an     vss  vss  nmos_slvt l=20n nfin=2
+Np7  sel  sb     vdd  vdd  pmos_slvt l=20n nfin=4
+Np7b sel  xb     vdd  vdd  pmos_slvt l=20n nfin=4
+Nn8  sel  sb     sx3  vss  nmos_slvt l=20n nfin=6
+Nn8b sx3  xb     vss  vss  nmos_slvt l=20n nfin=6
+Cw_an  an  vss {cwire}
+Cw_xb  xb  vss {cwire}
+Cw_xx  xx  vss {cwire}
+Cw_sx3 sx3 vss {cwire}
 * wire load on every local net
 Cw_ck  ck  vss {cwire}
 Cw_a   a   vss {cwire}
