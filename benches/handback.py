@@ -158,15 +158,17 @@ class Bench:
         return data
 
     def free(self, band, v):
-        """Free-running frequency of a band at a fixed control voltage."""
-        tstop = FREE_T0 + FREE_SPAN
-        d = self.run(f"free_b{band}_{v * 1e3:.1f}mV", tstop, band=band, vctrl=f"{v:.5f}",
-                     tmax=FREE_TMAX, inj_en=False, save="v(clk_out)")
-        ups = lockmeas.rising_crossings(d["time"], d["v(clk_out)"], self.vdd / 2)
-        ups = ups[ups > FREE_T0]
-        if len(ups) < 6:
-            raise spice.SimError(f"free run band {band} at {v:.3f} V: only {len(ups)} edges")
-        return (len(ups) - 1) / (ups[-1] - ups[0])
+        """Free-running frequency of a band at a fixed control voltage (a slow band that gives
+        fewer than 6 edges in FREE_SPAN, e.g. band 24 at ss, is run once more over 3 x FREE_SPAN)."""
+        for span in (FREE_SPAN, 3 * FREE_SPAN):
+            tag = "" if span == FREE_SPAN else "_long"
+            d = self.run(f"free_b{band}_{v * 1e3:.1f}mV{tag}", FREE_T0 + span, band=band,
+                         vctrl=f"{v:.5f}", tmax=FREE_TMAX, inj_en=False, save="v(clk_out)")
+            ups = lockmeas.rising_crossings(d["time"], d["v(clk_out)"], self.vdd / 2)
+            ups = ups[ups > FREE_T0]
+            if len(ups) >= 6:
+                return (len(ups) - 1) / (ups[-1] - ups[0])
+        raise spice.SimError(f"free run band {band} at {v:.3f} V: only {len(ups)} edges")
 
     def pick_band(self, vmid):
         freq = {}

@@ -9,7 +9,7 @@
 *          docs/failures/sel-mid-edge-switch.md)
 *   out  : the ring's `out` node (sel falls when ref AND out)
 *
-* Topology (18 devices):
+* Topology (25 devices; 18 before the fast set of 2026-12-19):
 *   Input inverter ck = NOT clk (slvt, 1 fin each: the least load on `y`, which drives the first
 *     starved stage). ck has the polarity that `fb` has, one stage later; everything below is
 *     clocked by ck.
@@ -25,8 +25,15 @@
 *   Reset path, two series NMOS N(out)-N(ref) from s to vss: s is pulled low while ref and out
 *     are both high (out, the later input in lock, next to s).
 *   s is held by a weak keeper (the inverter sb -> s, 1 fin each, long channel so that the set
-*     and reset paths overpower it); s -> sb (inverter I1) -> sel (inverter I3, 3 fins, drives the
-*     mux's gate-line inverter and the PFD with fast edges). Nothing in the gate is dynamic while
+*     and reset paths overpower it); s -> sb (inverter I1) -> sel.
+*   Fast set (2026-12-19): an = NOT a; xb = NOT(clk AND an), a dynamic NAND whose only pull-up is
+*     P(an) (so that `y` sees one 1-fin NMOS gate); sel = NAND(sb, xb) (the output stage I3, drives
+*     the mux's gate-line inverter and the PFD with fast edges).  While armed (a low), y rising
+*     pulls xb low and sel rises two gates after y instead of four (ck, s, sb, sel); the latch
+*     (s, sb) follows and holds sel once an falls (a rises when last falls, about 40 ps after the
+*     set, before the reference edge).  xb is low only while armed and y high, the same condition
+*     as the set path P(a)-P(ck), so it adds no set of its own; it floats low only if y falls
+*     while a is still low, and then sel stays high until a rises (no such case in the runs). Nothing in the gate is dynamic while
 *     sel must be held: s is static through the keeper, `a` is static while ck is high; `a`
 *     floats only while ck is low (under half a ring period). s floats (keeper half off) only
 *     while armed: from the ck rising edge that sees last = 1 to the next ck falling edge.
@@ -37,10 +44,24 @@
 * port 2 fins; ref 2 fins; last and inj_en 2 fins. The timing path (input inverter, set PMOS,
 * reset NMOS, I1, I3) is slvt: with rvt the bench gave a 27.7 ps set and a 24.9 ps release
 * (tt, 2026-12-18, before the input inverter), lvt 21.8 / 19.4 ps, slvt 18.0 / 16.1 ps.
-* Set PMOS 2 fins each (no fight: the keeper's pull-down is off while armed); reset NMOS 2 fins
-* each against the keeper PMOS of 1 fin at l = 150 nm (about a third of a 20 nm device's
-* current: a weak keeper); keeper NMOS 1 fin. I1 2+2 fins, I3 3+3 fins (sel into about 1 fF).
-* Measured with the input inverter (benches/blocks/sel_gate.sp, ideal 6 GHz ring edges, N = 24,
+* Set PMOS 2 fins each (no fight: the keeper's pull-down is off while armed); reset NMOS 3 fins
+* each (2 before 2026-12-19) against the keeper PMOS of 1 fin at l = 150 nm (about a third of a
+* 20 nm device's current: a weak keeper); keeper NMOS 1 fin. I1 3 (PMOS) + 2 fins (2 + 2 before).
+* Fast set: an inverter rvt 1 + 1 fins; xb: N(clk) slvt 1 fin (y's load: 1+1 fins of the input
+* inverter and this 1 fin; a static NAND with a PMOS on y too slowed the ring by 1.1 %, this one by
+* 0.3 %: band 6 at mid control 6.1697 against 6.1864 GHz, handback bench, tt, N = 24, 2026-12-19),
+* N(an) 2 fins, P(an) 1 fin; output NAND slvt, PMOS 4 + 4 fins, series NMOS 6 + 6 fins (the
+* release: the reset NMOS, I1's PMOS and these set how soon sel falls after ref and out are high,
+* and with it the mux's hand-back, inj_mux.sp).
+* Why the set had to be faster: the reference must come after sel by more than a ring 1.3 % slow
+* lags over N - 1 free periods (49.8 ps at 6 GHz, N = 24); with the four-gate set the reference came
+* 42.6 ps after sel at tt, N = 24 (handback bench, build/hb-base-tt24, 2026-12-19: slack_margin
+* -7.2 ps, the slow ring missed); the NAND set gains about 4.7 ps (47.3 ps with the mux of
+* docs/failures/handback-early-release-alternation.md, cut 3), and the larger gate-line inverters
+* of the mux (7 fins on sel) take back about 2 ps (45.1 ps, first run of this design): still short
+* of 49.8 ps (open, see the report of the hand-back work).
+* Measured before the fast set and the release sizes of 2026-12-19 (not rerun on this bench) with
+* the input inverter (benches/blocks/sel_gate.sp, ideal 6 GHz ring edges, N = 24,
 * tt, 2026-12-18): set 21.9 ps from y rising, release 16.3 ps after the later of ref and out,
 * width 105.6 ps, 20-80 % rise 5.7 ps and fall 4.7 ps, held at 0.700 V through a 4 ns stall,
 * 0.2 mV with inj_en = 0, no extra pulse.
@@ -73,12 +94,12 @@ Nn9  k1   a      vss  vss  nmos_rvt l=20n nfin=1
 Npan an   a      vdd  vdd  pmos_rvt l=20n nfin=1
 Nnan an   a      vss  vss  nmos_rvt l=20n nfin=1
 Npx2 xb   an     vdd  vdd  pmos_slvt l=20n nfin=1
-Nnx1 xb   clk    xx   vss  nmos_slvt l=20n nfin=1
-Nnx2 xx   an     vss  vss  nmos_slvt l=20n nfin=2
+Nnx1 xb   clk    xx   vss  nmos_slvt l=20n nfin=2
+Nnx2 xx   an     vss  vss  nmos_slvt l=20n nfin=3
 Np7  sel  sb     vdd  vdd  pmos_slvt l=20n nfin=4
 Np7b sel  xb     vdd  vdd  pmos_slvt l=20n nfin=4
 Nn8  sel  sb     sx3  vss  nmos_slvt l=20n nfin=6
-Nn8b sx3  xb     vss  vss  nmos_slvt l=20n nfin=6
+Nn8b sx3  xb     vss  vss  nmos_slvt l=20n nfin=4
 Cw_an  an  vss {cwire}
 Cw_xb  xb  vss {cwire}
 Cw_xx  xx  vss {cwire}
