@@ -42,6 +42,40 @@ only: an alternation from cycle to cycle puts its energy at f_ref / 2, which tha
 see, so the one-cycle run's -47.1 dBc was not a result; settle_ps (the largest difference of one
 period between the two measured cycles) is the figure that shows it.
 
-**Not fixed.** The slow ring is still missed: the set is 4.7 ps faster, but the mux's larger
-gate-line inverter loads `sel` more; the margin is -4.8 ps at tt, N = 24. The other corners and
-the closed loop: see the report of this work and the figures added below when run.
+**Final sizes and corners** (the select gate's xb stage 2 + 3 fins and its release NAND 6 + 4 fins,
+commit after the first run; handback bench, five settling cycles, 2026-12-19):
+
+| corner, N | band | first period | p-p | cycles differ by | spur | slack / margin | slow slack | slow_caught | PFD dn after up | run |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt, 24 | 6 | +2.66 ps | 2.85 ps | 0.83 ps | -34.46 dBc (upper -35.99) | 51.8 / +2.0 ps | +2.6 ps | 0 (see below) | 6.64 ps | /tmp/hb/p_v12 (a copy with these circuits), build/tt24 |
+| ss_cold, 24 | 1 | +3.87 ps | 4.13 ps | 0.28 ps | -30.03 dBc (upper -32.90) | 57.2 / +7.3 ps | +1.7 ps | 0 (see below) | 7.13 ps | build/hb-sscold24 |
+| ss, 16 | 7 | +2.30 ps | 2.54 ps | 4.38 ps | -38.85 dBc | 65.8 / +17.0 ps | +22.0 ps | 1 | 6.86 ps | build/hb-ss16, with the first cut's select gate (xb 1 + 2 fins, NAND 6 + 6): not rerun |
+| ff, 24 | 14 | - | - | - | - | - | - | - | - | stopped after the search's first run: e_k -9.56 and +6.89 ps in the measured pair (build/hb-ff24-stopped) |
+
+So the first period came down from +11.0 to +2.7 ps at tt, N = 24 and the spur from -23.2 to
+-34.5 dBc, but:
+- ss_cold, N = 24 only just meets -30 dBc (+3.9 ps first period: the logic is slower there and
+  hands back later against `fb`'s fall);
+- at ff, N = 24 the ring still alternates after five settling cycles (the logic is faster there,
+  so the hand-back comes earlier against `fb`'s fall and the memory of
+  handback-early-release-alternation.md is stronger): the f_ref / 2 sideband is not measured by the
+  bench and is open. A scratch cut with an rvt reset device on `out` (the release waits for `out`
+  to rise further, a delay that follows the ring's own edge rather than the logic's) gave a
+  settled pair at ff, N = 24 in its first run (e_k +19.91 and +21.08 ps at the free ring's control,
+  /tmp/hb/p_v13, `signoff sim signoff/design.toml handback --corner ff --at ndiv=24 --out
+  build/ff24`); it was not carried to the other corners or kept;
+- the release is timed by logic, not by the ring, so its place against `fb`'s fall moves over the
+  corners by several picoseconds; a release that follows the ring over PVT while staying after
+  `fb`'s fall is the open design point.
+
+**The bench's slow_caught at N = 24.** slow_caught needs N output periods in the slow cycle,
+counted from `clk_out`'s edges against the reference edge. At N = 24 the output buffer puts
+`clk_out` about 120 ps after `out`, so in lock the last free `clk_out` edge before the injection
+comes 166.7 - 120.5 = 46.2 ps before the reference edge, and a ring 1.3 % slow brings it
+0.013 x 22 x 166.7 = 47.7 ps later, after the reference edge: the cycle then counts 23 periods
+whatever the injection does (the runs print the "injected edge" 3.3 ps and 13.2 ps after the
+reference, i.e. that free edge). At N = 16 (250 ps periods) the edge stays before the reference and
+the figure is 1. So at N = 24 slow_caught is 0 for any select gate with this buffer; the figure
+to judge there is slow_slack_ps (the reference after sel in the slow cycle: +2.6 ps at tt, +1.7 ps
+at ss_cold, thin). The count should be made on `out` or with the lock's buffer delay as the
+reference offset (benches/handback.py; not changed in this stop).
