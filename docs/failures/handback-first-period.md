@@ -41,4 +41,6 @@ N = 24 (first period +0.01 ps, spur -45.7 dBc) but moved the PFD's balance point
 The injected ring also alternates from cycle to cycle at a fixed control (the last column: the
 largest difference of one period between the two measured cycles), most at N = 16 and at ff.
 
-**Fix.** Open.
+**Fix.** Open on the band plan's ring: a sharp, earlier release (handback-sharp-release.md) cut the
+first period to +2.7 ps at tt, N = 24 (+3.9 ps at ss_cold, N = 24), and an earlier hand-back made
+the wide ring alternate (handback-early-release-alternation.md).
