@@ -49,7 +49,7 @@ commit after the first run; handback bench, five settling cycles, 2026-12-19):
 |---|---|---|---|---|---|---|---|---|---|---|
 | tt, 24 | 6 | +2.66 ps | 2.85 ps | 0.83 ps | -34.46 dBc (upper -35.99) | 51.8 / +2.0 ps | +2.6 ps | 0 (see below) | 6.64 ps | /tmp/hb/p_v12 (a copy with these circuits), build/tt24 |
 | ss_cold, 24 | 1 | +3.87 ps | 4.13 ps | 0.28 ps | -30.03 dBc (upper -32.90) | 57.2 / +7.3 ps | +1.7 ps | 0 (see below) | 7.13 ps | build/hb-sscold24 |
-| ss, 16 | 7 | +2.30 ps | 2.54 ps | 4.38 ps | -38.85 dBc | 65.8 / +17.0 ps | +22.0 ps | 1 | 6.86 ps | build/hb-ss16, with the first cut's select gate (xb 1 + 2 fins, NAND 6 + 6): not rerun |
+| ss, 16 | 7 | +2.30 ps | 2.54 ps | 4.38 ps | -38.85 dBc | 65.8 / +17.0 ps | +22.0 ps | 1 | 6.86 ps | build/hb-ss16-firstcut, with the first cut's select gate (xb 1 + 2 fins, NAND 6 + 6) |
 | ff, 24 | 14 | - | - | - | - | - | - | - | - | stopped after the search's first run: e_k -9.56 and +6.89 ps in the measured pair (build/hb-ff24-stopped) |
 
 So the first period came down from +11.0 to +2.7 ps at tt, N = 24 and the spur from -23.2 to
@@ -60,10 +60,11 @@ So the first period came down from +11.0 to +2.7 ps at tt, N = 24 and the spur f
   so the hand-back comes earlier against `fb`'s fall and the memory of
   handback-early-release-alternation.md is stronger): the f_ref / 2 sideband is not measured by the
   bench and is open. A scratch cut with an rvt reset device on `out` (the release waits for `out`
-  to rise further, a delay that follows the ring's own edge rather than the logic's) gave a
-  settled pair at ff, N = 24 in its first run (e_k +19.91 and +21.08 ps at the free ring's control,
-  /tmp/hb/p_v13, `signoff sim signoff/design.toml handback --corner ff --at ndiv=24 --out
-  build/ff24`); it was not carried to the other corners or kept;
+  to rise further) settled at ff, N = 24 (cycles differ by 0.56 ps) but handed back far too late:
+  first period +18.69 ps, spur -17.04 dBc, slack 53.3 / +3.5 ps, slow_caught 1 (/tmp/hb/p_v13,
+  `signoff sim signoff/design.toml handback --corner ff --at ndiv=24 --out build/ff24`,
+  2026-12-19); between alternating (a release some picoseconds early) and waiting (some
+  picoseconds late) the window at ff is narrow; not kept, not run at the other corners;
 - the release is timed by logic, not by the ring, so its place against `fb`'s fall moves over the
   corners by several picoseconds; a release that follows the ring over PVT while staying after
   `fb`'s fall is the open design point.
