@@ -74,6 +74,13 @@
 *     band 6 (+6.97 %), steps 6.12 / 6.46 %, code 39; divider 10 GHz, fastest count 6.82 GHz;
 *     bench 11.0 min.  With slvt devices the ring is no longer in temperature inversion at SS:
 *     ss (105 C) is now its slowest corner for band 0, not ss_cold.
+*  After the hand-back work of 2026-12-19 (sel_gate.sp's fast set puts a 2-fin NMOS gate more on y;
+*  the ring is about 0.55 % slower at one control), tt only, `signoff sim signoff/rotrak.toml osc
+*  --corner tt --out build/hb-osc-tt`: band_low 1.524 GHz, band_high 10.265 GHz, band_overlap
+*  51.77 % (compliance 50.66 %), monotonic; 6.0 GHz: band 6 at +2.45 %, steps 6.33 / 6.71 %, pump
+*  code 35 (exact 33.4); 4.0 GHz: band 14 at +1.98 %, steps 4.17 / 4.42 %, code 32; fastest count
+*  10.04 GHz.  The other corners and the doubled loads were not rerun after that change (ss_cold's
+*  6.0 GHz band 1 was +2.22 %, about 0.5 % from the sequencer's 1.25 %).
 *  Doubled wire loads, `signoff sim signoff/rotrak.toml osc -D wire_ff=0.30 --corner C --out
 *  build/bands-C-w0.30` (2026-12-19):
 *   ss_cold: band 0 at 6.466 GHz at fmid, band 1 at 5.905 GHz, so 6.0 GHz falls to band 0
