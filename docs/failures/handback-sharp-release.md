@@ -49,6 +49,7 @@ commit after the first run; handback bench, five settling cycles, 2026-12-19):
 |---|---|---|---|---|---|---|---|---|---|---|
 | tt, 24 | 6 | +2.66 ps | 2.85 ps | 0.83 ps | -34.46 dBc (upper -35.99) | 51.8 / +2.0 ps | +2.6 ps | 0 (see below) | 6.64 ps | /tmp/hb/p_v12 (a copy with these circuits), build/tt24 |
 | ss_cold, 24 | 1 | +3.87 ps | 4.13 ps | 0.28 ps | -30.03 dBc (upper -32.90) | 57.2 / +7.3 ps | +1.7 ps | 0 (see below) | 7.13 ps | build/hb-sscold24 |
+| ss, 16 | 6 | +2.66 ps | 2.95 ps | 1.52 ps | -35.67 dBc | 74.4 / +25.7 ps | +26.0 ps | 1 | 6.60 ps | build/hb-ss16 |
 | ss, 16 | 7 | +2.30 ps | 2.54 ps | 4.38 ps | -38.85 dBc | 65.8 / +17.0 ps | +22.0 ps | 1 | 6.86 ps | build/hb-ss16-firstcut, with the first cut's select gate (xb 1 + 2 fins, NAND 6 + 6) |
 | ff, 24 | 14 | - | - | - | - | - | - | - | - | stopped after the search's first run: e_k -9.56 and +6.89 ps in the measured pair (build/hb-ff24-stopped) |
 
