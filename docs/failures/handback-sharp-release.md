@@ -81,3 +81,8 @@ the figure is 1. So at N = 24 slow_caught is 0 for any select gate with this buf
 to judge there is slow_slack_ps (the reference after sel in the slow cycle: +2.6 ps at tt, +1.7 ps
 at ss_cold, thin). The count should be made on `out` or with the lock's buffer delay as the
 reference offset (benches/handback.py; not changed in this stop).
+
+**The closed loop** (`signoff sim signoff/rotrak.toml loop --corner tt --at ndiv=24 --out
+build/hb-loop-tt24`, this design, started 19:40 UTC 2026-12-19): it picked band 6 (6.1283 GHz at
+mid, +2.14 %), pump code 34, trim code 12, and was stopped at 20:45 with its first closed run
+(589 ns) unfinished, on a machine at a load of about 11: no locked, spur or static-phase figure.
