@@ -108,7 +108,23 @@ print the presets before the closed-loop run; ..."; run folders build/ls-acq-ff1
 | ff | 24 | 14, 6.0786 GHz (15: 5.8398 GHz) | +1.31 % | not printed | stopped in the closed loop 10.0 ns after release ("Timestep too small" at 30.0 ns, node cal_q): same cause |
 | ff | 24 (b) | 14, 6.0832 GHz (15: 5.8440 GHz) | +1.387 % | 38 | stopped in the closed loop 6.0 ns after release ("Timestep too small" at 26.0 ns, node cal_q): same cause |
 
-So the start margin is shown at ss N = 16 only: from a ring 0.085 % fast the loop acquired with no
+Both ff runs were made again after rc_cal's comparator was gated by its enable (commit "rc_cal:
+the comparator's tail gated by en, ..."), on main at commit "Design checks list lock_sense (the
+core instantiates it); ...", with the second cut of lock_sense and signoff/design.toml as
+committed there (`signoff sim signoff/design.toml acq --corner ff --at ndiv=N --out
+build/acq-ffN`, 2026-12-19, 20:17 to 20:45 UTC, the pump code by the two-count rule that the
+logic had before the bandwidth change):
+
+| corner | N | picked band | start error | pump code | result |
+|---|---|---|---|---|---|
+| ff | 16 | 27 | +1.06 % | 36 | locked = 1, in lock 42.16 ns after release; early_ref_cycles = 0; max abs e_k over the last 20 cycles 5.132 ps; 20.6 min of closed-loop simulation |
+| ff | 24 | 14 | +1.387 % | 38 | locked = 1, in lock 42.12 ns after release; early_ref_cycles = 0; max abs e_k over the last 20 cycles 6.077 ps; 21.3 min |
+
+So at ff both picks, 1.1 and 1.4 % fast, acquire with no early reference edge. Not run after the
+changes that came later in this stop (the output buffer, the select gate's fast set, the
+three-count pump code), and not at ss, N = 24 after the buffer change.
+
+Before those reruns, the start margin was shown at ss N = 16 only: from a ring 0.085 % fast the loop acquired with no
 early reference edge. At ss N = 24 the target lies just above band 1 (0.23 % slow), so the pick
 is band 0, the fastest, 7.6 % fast: on the side of the window where the ring waits, but the run
 did not get to the closed loop. At ff both picks start 1.1 to 1.4 % fast, on the waiting side,

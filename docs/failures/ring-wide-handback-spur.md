@@ -23,6 +23,11 @@ widened with it (pass gates 4 fins, output inverter 8 fins), and the select gate
 the mux, was not, so the reference holds the node longer against a larger charge. Not separated
 further in this stop.
 
-**Fix.** Not made (signoff/pending, rotrak:spec:spur). Next: the hand-back bench
-(signoff/design.toml, handback) on the present ring, then the make-before-break mux of the
-hand-back attempts, or a select gate sized with the ring.
+**Fix** (attempt 2 at the corners, docs/failures/handback-sharp-release.md): the mux's gate-line
+inverters made slvt and larger, so that the hand-back is sharp, the select gate's release a little
+faster and its set a NAND on `y` (circuits/inj_mux.sp, circuits/sel_gate.sp). Hand-back bench
+(`signoff sim signoff/design.toml handback --corner C --at ndiv=N`, 2026-12-19): first period
++11.02 -> +2.66 ps and spur -23.17 -> -34.46 dBc at tt, N = 24; ss, N = 16 +2.66 ps, -35.67 dBc;
+ss_cold, N = 24 +3.87 ps, -30.03 dBc (just inside); at ff, N = 24 the ring alternates from cycle
+to cycle (e_k -9.56 / +6.89 ps at a fixed control), so there the release comes too early. The
+closed loop with these blocks: the CI run's figures (README, "Results"; signoff/pending).
