@@ -25,7 +25,7 @@ response to the injection and the hand-back.
    by how much they still differ); the spur (lockmeas.spur_dbc) of a record made of the measured
    cycles repeated to SPUR_CYCLES cycles; the window's slack (the reference's rising edge after
    sel's, mid-supply) in lock and in the cycle wholly at the slow control, and whether that
-   cycle's injection was caught (the reference edge after sel's, N periods in the cycle; a
+   cycle's injection was caught (the reference edge after sel's, N periods of out in the cycle; a
    reference edge that comes before sel gives an injected edge that follows sel, and the injected
    edge's delay after the reference is printed beside it); slack_margin_ps is the slack in lock less the lag that a ring SLOW_PCT slow gathers over
    N - 1 periods.
@@ -379,7 +379,16 @@ def main():
     k_s = ks[-1]                      # the cycle wholly at the slow control
     slack_s = slack(k_s)
     delay_s = cyc.t_inj[k_s] - cyc.t_ref[k_s]
-    caught = int(slack_s > 0 and cyc.count[k_s] == ndiv)
+    # the slow cycle's periods are counted on the ring's own out, not on clk_out: the buffer's
+    # delay (about 120 ps at N = 24, against 166.7 ps periods) puts the last free clk_out edge
+    # after the reference edge in a ring 1.3 % slow, so that clk_out counts N - 1 whatever the
+    # injection does (docs/failures/handback-sharp-release.md, "The bench's slow_caught")
+    cyc_ring = lockmeas.cycle_errors(lockmeas.rising_crossings(t, d["v(out)"], vdd / 2),
+                                     cyc.t_ref, ndiv)
+    k_r = np.nonzero(np.abs(cyc_ring.t_ref - cyc.t_ref[k_s]) < 1e-12)[0]
+    if k_r.size != 1:
+        raise spice.SimError("the slow cycle has no count on out")
+    caught = int(slack_s > 0 and cyc_ring.count[k_r[0]] == ndiv)
     lag = SLOW_PCT / 100 * (ndiv - 1) / b.target
 
     # one injection's edge timing (the last measured cycle), mid-supply crossings
