@@ -47,8 +47,8 @@ main: $(PY)
 	mkdir -p build docs/plots
 	signoff run $(CFG) -j $(JOBS) | tee build/signoff-main.txt
 	for c in tt ss ss_cold ff; do cp $(RUN)/osc/$$c/tuning_$$c.png docs/plots/tuning_$$c.png; done
-	for n in 16 24; do cp $(RUN)/loop/tt_ndiv_$$n.0/lock_$$n.png docs/plots/lock_$$n.png; \
-	  cp $(RUN)/loop/tt_ndiv_$$n.0/step_$$n.png docs/plots/step_$$n.png; done
+	for n in 16 24; do cp $(RUN)/loop/tt_ndiv_$$n/lock_$$n.png docs/plots/lock_tt_$$n.png; \
+	  cp $(RUN)/loop/tt_ndiv_$$n/step_$$n.png docs/plots/step_tt_$$n.png; done
 
 pytest: $(PY)
 	$(PY) -m pytest -q tests
