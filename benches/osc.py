@@ -276,7 +276,18 @@ def measure_code(work, header, netlist, vdd, code, vpts, f_guess):
         tmax = tstep_for(max(guess.values()))
         tag = f"osc_c{code:02d}"
         deck, data = stepped_deck(work, header, netlist, code, segs, tag, tmax)
-        spice.run(str(deck), str(work / f"{tag}.log"))
+        try:
+            spice.run(str(deck), str(work / f"{tag}.log"))
+        except spice.SimError as e:
+            # ASAP7's step trap (tool notes): the one remedy is a smaller max step, so the same
+            # deck is run once more at half the step; a second failure stands. Seen at ss, code
+            # 17 (CI run of 2026-12-19: "Timestep too small" at the stop time, 2 ps; the deck
+            # run by hand at 1 ps reached its end).
+            if "Timestep too small" not in str(e):
+                raise
+            tmax = 0.5 * tmax
+            deck, data = stepped_deck(work, header, netlist, code, segs, tag, tmax)
+            spice.run(str(deck), str(work / f"{tag}.log"))
         arr = np.loadtxt(data)
         tt, v = arr[:, 0], arr[:, 1]
         if tt[-1] < segs[-1][2] * (1 - 1e-6):
