@@ -3,7 +3,9 @@
 
     python3 docs/results_table.py "RUN TEXT" "LABEL=VALUES.csv" ["LABEL=VALUES.csv" ...]  (split at the last "=")
 
-Several values.csv files may be given (a whole run, then single-bench runs of a later commit):
+A LABEL=FOLDER argument, FOLDER a run's spec/ folder, reads the figures from its runs' command
+logs instead (logged_figures): signoff leaves a row out of values.csv when one of its runs gave no
+value. Several files may be given (a whole run, then single-bench runs of a later commit):
 a figure of a later file takes the place of the same row, corner and mode of an earlier one, and
 each cell then says which file it came from by a letter (a, b, ...) that the table's header
 explains. The table replaces what stands between the README's lines `<!-- results table: begin -->` and
@@ -33,14 +35,39 @@ def limit_text(spec):
     return " and ".join(parts) + (f" {unit}" if unit else "")
 
 
+def logged_figures(spec_dir, limits):
+    """Rows as values.csv has them, read from a run folder's command logs (spec/BENCH/CORNER or
+    spec/BENCH/CORNER_ndiv_N, each with command.log and its "name = number" lines): signoff leaves
+    a row out of values.csv when one of its runs gave no value, so the figures of its other runs
+    are taken from there. A figure counts for a row when the bench and name are the row's figure
+    and the folder's ndiv is the row's (none for a row without one)."""
+    out = []
+    for spec in limits["spec"]:
+        bench, name = spec["figure"].split(".", 1)
+        nd = spec.get("at", {}).get("ndiv")
+        for log in sorted((spec_dir / bench).glob("*/command.log")):
+            m = re.fullmatch(r"(.+?)(?:_ndiv_([0-9.]+))?", log.parent.name)
+            corner, ndiv = m.group(1), m.group(2)
+            if (ndiv is None) != (nd is None):
+                continue
+            for ln in log.read_text(errors="replace").splitlines():
+                f = re.fullmatch(rf"{re.escape(name)} = ([-+0-9.eE]+)", ln.strip())
+                if f:
+                    where = corner + (f" ndiv={int(float(ndiv))}" if ndiv else "")
+                    out.append({"row": spec["name"], "where": where, "value": f.group(1)})
+    return out
+
+
 def main(run_text, files):
     limits = tomllib.loads((ROOT / "signoff" / "rotrak.limits.toml").read_text())
     cells, src = {}, {}
     labels = [f.rsplit("=", 1)[0] for f in files]
     files = [f.rsplit("=", 1)[1] for f in files]
     for n, values_csv in enumerate(files):
-        with open(values_csv, newline="") as f:
-            for r in csv.DictReader(f):
+        rows = (csv.DictReader(open(values_csv, newline="")) if not Path(values_csv).is_dir()
+                else logged_figures(Path(values_csv), limits))
+        if True:
+            for r in rows:
                 corner = r["where"].split()[0]
                 m = re.search(r"ndiv=([0-9.]+)", r["where"])
                 mode = f"N = {int(float(m.group(1)))}" if m else ""

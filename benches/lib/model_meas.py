@@ -87,18 +87,7 @@ def _lpf_inst(ports, iin="iin", vctrl="vctrl", fmid="0", flo="0", fhi="0"):
 
 
 def _read_cols(path, ncols):
-    rows = []
-    for ln in open(path).read().splitlines():
-        parts = ln.split()
-        if len(parts) != ncols:
-            continue
-        try:
-            rows.append([float(x) for x in parts])
-        except ValueError:
-            continue
-    if not rows:
-        raise MeasError(f"no data in {path}")
-    return np.array(rows)
+    return spice.read_cols(path, ncols, MeasError)
 
 
 def filter_meas(work, header, netlist, vdd, trim):

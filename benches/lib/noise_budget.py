@@ -333,18 +333,7 @@ def _run(work, name, text, allow=()):
 
 
 def _read_cols(path, ncols):
-    rows = []
-    for ln in open(path).read().splitlines():
-        parts = ln.split()
-        if len(parts) != ncols:
-            continue
-        try:
-            rows.append([float(x) for x in parts])
-        except ValueError:
-            continue
-    if not rows:
-        raise NoiseError(f"no data in {path}")
-    return np.array(rows)
+    return spice.read_cols(path, ncols, NoiseError)
 
 
 def _noise_contrib(raw):

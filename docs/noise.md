@@ -5,6 +5,14 @@ and bias by .noise; ring by its impulse sensitivity function) shaped by the loop
 100 MHz, both sidebands, as rms time", limit 4 ps rms at tt, 6.0 GHz. This page gives the
 method of `benches/lib/noise_budget.py`, its assumptions, what it leaves out, and its figures.
 
+**Sign-off figure** (model bench at tt, N = 24 in the CI run of 2026-12-19, `.ci/run` on a
+clean clone, commit "Loop bench: 110 minutes before signoff stops it ...", with the three-count
+pump code, the output buffer's skewed first stage and the select gate's fast set, the ring's
+bias points at the model's lock voltage 0.3726 V): **1.959 ps rms**, ring 1.570 ps (64.2 %),
+filter 1.168 ps (35.6 %), pump 0.086 ps (0.2 %), bias 0.042 ps (0.05 %); logic's band 6, pump
+code 27, trim 12. The plots `docs/plots/noise_tt_24.png` and `noise_isf_tt_24.png` come from
+that run. The figures further down are from the runs named with them (before those changes).
+
 ## The function
 
     from benches.lib import noise_budget
