@@ -22,3 +22,10 @@ The output buffer is not in the model's path (the model's ring is fitted on
 `out`).
 
 **Fix.** Not made (benches/loop.py and benches/lib/model_loop.py were outside this work).
+
+**Seen next.** With the loop bench's spur record moved to 120 ns after release (one closed run,
+the step at 345 ns) and the three-count pump code, the CI run of 2026-12-19 (commit "Loop bench:
+110 minutes before signoff stops it ...") gave the model's step at ss, N = 24 and step_match
+4.87 %: the model was in lock before that later step. The bench also no longer loses the
+transistor figures when the model's step fails (benches/loop.py: step_match alone is then not
+printed). The cause of the model's later lock in the run above was not analysed.
