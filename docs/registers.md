@@ -149,6 +149,14 @@ What starts a sequence (checked in IDLE, RUN and FAIL; `enable` = 0 wins everywh
   `fmid` = 0, `inj_en` = 1 and `div_rstb` = 1 together at one reference edge, so the divider's
   first `last` comes about one reference period after the release.
 
+**Size of the pump-code datapath.** The three-count rule's CALC step multiplies in one cycle
+each (d^2, the curvature term, (M0 + rtrim)^2 Q, and the SAR's 64-bit (2k - 1)^2 product): Yosys's
+generic synthesis of rotrak_ctrl (`yosys -p "read_slang rtl/*.sv --top rotrak_ctrl; synth -top
+rotrak_ctrl; stat"`, 2026-12-19) gives 9361 cells, against 1730 with the two-count rule's
+shift-add multiplier and restoring divider. CALC has cycles to spare (it runs once per
+calibration), so a shift-add form of these products would bring the size back; not made yet
+(the flow of the next stages will place this logic).
+
 ## Lock detector
 
 - `ld_up` and `ld_dn` each pass a two-flop synchroniser; a cycle is good when both are 0.
