@@ -165,6 +165,13 @@ benches' printed times:
 | mismatch | 1 (tt) | 21.9 min |
 | logic | 1 | under 1 min |
 
+Wall time of the CI run: 104 min (20:45 to 22:29 UTC), SIGNOFF FAIL (the osc bench at ss, see
+"Results"); its slowest bench run was the loop at tt, N = 24: 57.6 min of closed run plus 10.7 min
+of presets and the model's step. A second `.ci/run` on a clean clone of the final commit, with
+shared/ beside it as CI lays it out (`CI=true`, an empty HOME), was started at 22:42 UTC; at about
+105 min it cannot end inside this session, and its end was not seen (the filter and osc benches
+had begun when it was last looked at): no `.ci/run` on the final commit has been seen to end.
+
 The slowest chain was the loop at ss_cold and ff, N = 24: started about 20 minutes after the run
 began (the eight cores were full), then 7 to 12 min of presets and 56 to 57 min of closed run.
 The issue's aims, one closed-loop run in 25 minutes or less and the whole CI in 60 minutes or
