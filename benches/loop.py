@@ -81,6 +81,10 @@ COARSE_MAX = 5e-12       # frequency), at most 5 ps: the step trap aborts ASAP7 
 FINE_STEPS = 0           # steps a cycle of a fine part (design checks only): 0, none, since a
                          # fine part of 200 steps a cycle moved the figures instead of refining
                          # them (docs/failures/loop-fine-part.md)
+TRAP_RETRY_PS = 3.33     # a closed run that ngspice ends with "Timestep too small" (the kit's step
+                         # trap) is made again once at this max step (ff, N = 16 fell into it 2 ns
+                         # after release at 5 ps in the CI run of 2026-12-19: docs/failures/
+                         # lock-sense-loop-timestep.md); 3.33 ps ran to the end at all 4 corners
 PACE_RATIO = 7.5         # trap takes about 7.5 steps a cycle of the isolated sine pacer
 
 
@@ -108,8 +112,9 @@ def timeline(acq_ns, fine_steps, target):
                 t_step=t_step, tstop=t_step + AFTER_NS * 1e-9 + TREF)
 
 
-def closed_run(work, name, band, code, rtrim, ndiv, vdd, tm, coarse, keep_raw):
-    """The closed-loop run on the timeline tm. Returns (data, wall seconds)."""
+def closed_run(work, name, band, code, rtrim, ndiv, vdd, tm, coarse, keep_raw, log=None):
+    """The closed-loop run on the timeline tm. Returns (data, wall seconds). A run that falls
+    into the kit's step trap is made once more at TRAP_RETRY_PS (coredeck.run_core)."""
     fmid = f"PWL(0 0 100p {{vdd}} {tm['t_rel']:.4e} {{vdd}} {tm['t_rel'] + 10e-12:.4e} 0)"
     # The step pacer: two isolated sine sources in series on a 1 ohm / 1 pF node; the second
     # starts a whole number of periods after the first with the opposite sign, so the pacer runs
@@ -124,7 +129,8 @@ def closed_run(work, name, band, code, rtrim, ndiv, vdd, tm, coarse, keep_raw):
     data = coredeck.run_core(work, name, tm["tstop"], band=band, code=code, ndiv=ndiv,
                              controls={"fmid": fmid, "inj_en": RAMP}, tmax=coarse,
                              save="v(clk_out) v(ref) i(vdd) v(xcore.vctrl)", ref=ref,
-                             extra=pacer, rtrim=rtrim, keep_raw=keep_raw)
+                             extra=pacer, rtrim=rtrim, keep_raw=keep_raw,
+                             trap_retry=TRAP_RETRY_PS * 1e-12, log=log)
     return data, time.time() - t0
 
 
@@ -214,7 +220,7 @@ def main(argv=None):
     while True:
         tm = timeline(acq, a.fine_steps, target)
         data, w = closed_run(work, f"closed{runs}", band, code, rtrim, ndiv, vdd, tm, coarse,
-                             a.keep_raw)
+                             a.keep_raw, log)
         runs += 1
         wall += w
         t = data["time"]

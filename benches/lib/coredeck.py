@@ -47,7 +47,11 @@ T_REF_NS = 2.0            # first reference rising edge
 T_EDGE = 10e-12           # reference rise and fall time
 FREE_T0 = 12e-9           # free runs: measured from here (bias and forcing settled) ...
 FREE_SPAN = 3e-9          # ... for this long
-FREE_TMAX = 2e-12         # max step of the free runs (the step trap: ASAP7 chains abort at 5 ps)
+STEPS_PER_CYCLE = 50      # max step of a run: 50 steps a cycle of the target N x 250 MHz (tool
+STEP_CAP = 5e-12          # notes: for a frequency), at most 5 ps (the step trap: ASAP7 chains abort
+                          # above it)
+FREE_RETRY_TMAX = 2e-12   # a free run that falls into the step trap ("Timestep too small") is made
+                          # again once at this max step (the free runs' step before 2026-12-20)
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", ".."))
 CORE = os.path.join(ROOT, "circuits", "rotrak_core.sp")
@@ -147,16 +151,36 @@ def core_deck(title, band, code, ndiv, controls, tstop, tmax, save, ref, extra="
     return "\n".join(lines)
 
 
-def run_core(work, name, tstop, keep_raw=False, **kw):
+def run_tmax(ndiv):
+    """The max step of a core run at mode ndiv: STEPS_PER_CYCLE a cycle of the target, at most
+    STEP_CAP (3.33 ps at N = 24, 5 ps at N = 16)."""
+    return min(STEP_CAP, float(f"{TREF / ndiv / STEPS_PER_CYCLE:.3g}"))
+
+
+def run_core(work, name, tstop, keep_raw=False, trap_retry=None, log=None, **kw):
     """Write and run a core deck in work/name; return its waveforms (raises SimError on any
     failure, a missing raw file or a transient that stopped short). The raw file is removed
-    unless keep_raw (design checks)."""
+    unless keep_raw (design checks). With trap_retry (a max step), a run that ngspice ends with
+    "Timestep too small" (the kit's step trap, tool notes) is made once more at that max step,
+    its first log kept beside it as NAME_trap.log; a second failure stands."""
     folder = os.path.join(work, name)
     os.makedirs(folder, exist_ok=True)
     deck = os.path.join(folder, name + ".sp")
     with open(deck, "w") as f:
         f.write(core_deck(name, tstop=tstop, **kw))
-    spice.run(deck)
+    try:
+        spice.run(deck)
+    except spice.SimError as e:
+        if not (trap_retry and "Timestep too small" in str(e) and kw["tmax"] > trap_retry):
+            raise
+        os.replace(os.path.join(folder, name + ".log"), os.path.join(folder, name + "_trap.log"))
+        if log:
+            log(f"{name}: step trap at a {kw['tmax'] * 1e12:.2f} ps max step ({e}); made again at "
+                f"{trap_retry * 1e12:.2f} ps")
+        kw["tmax"] = trap_retry
+        with open(deck, "w") as f:
+            f.write(core_deck(name, tstop=tstop, **kw))
+        spice.run(deck)
     raw = os.path.join(folder, "out.raw")
     if not os.path.exists(raw):
         raise spice.SimError(f"{name}: no raw file written")
@@ -175,8 +199,8 @@ def free_run(work, band, ndiv, force, vdd, rtrim=16):
     for span in (FREE_SPAN, 4 * FREE_SPAN):
         tstop = FREE_T0 + span
         data = run_core(work, f"free_b{band}_{force}", tstop, band=band, code=1, ndiv=ndiv,
-                        controls={force: RAMP, "inj_en": "0"}, tmax=FREE_TMAX,
-                        save="v(clk_out) v(xcore.vctrl)", ref="0", rtrim=rtrim)
+                        controls={force: RAMP, "inj_en": "0"}, tmax=run_tmax(ndiv),
+                        save="v(clk_out) v(xcore.vctrl)", ref="0", rtrim=rtrim, trap_retry=FREE_RETRY_TMAX)
         t, v = data["time"], data["v(clk_out)"]
         ups = lockmeas.rising_crossings(t, v, vdd / 2)
         ups = ups[ups > FREE_T0]   # after the start-up of the bias, the forcing and the ring
