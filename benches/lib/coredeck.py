@@ -171,9 +171,12 @@ def run_core(work, name, tstop, keep_raw=False, trap_retry=None, log=None, **kw)
     try:
         spice.run(deck)
     except spice.SimError as e:
-        if not (trap_retry and "Timestep too small" in str(e) and kw["tmax"] > trap_retry):
+        # ngspice ends a trapped run with a non-zero exit, so the log, not the message, tells
+        logf = os.path.join(folder, name + ".log")
+        trapped = os.path.exists(logf) and "timestep too small" in open(logf, errors="replace").read().lower()
+        if not (trap_retry and trapped and kw["tmax"] > trap_retry):
             raise
-        os.replace(os.path.join(folder, name + ".log"), os.path.join(folder, name + "_trap.log"))
+        os.replace(logf, os.path.join(folder, name + "_trap.log"))
         if log:
             log(f"{name}: step trap at a {kw['tmax'] * 1e12:.2f} ps max step ({e}); made again at "
                 f"{trap_retry * 1e12:.2f} ps")

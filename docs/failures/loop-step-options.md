@@ -1,0 +1,67 @@
+# Loop bench: coarser steps and looser tolerances do not make the closed run cheap enough
+
+**What was tried** (the issue's aim: one closed-loop run, lock plus step, in 25 minutes or less on
+one core). All on the closed-loop deck of the CI run of 2026-12-19 (tt, N = 24, band 6, pump code
+30, trim 12, commit "Loop bench: 110 minutes before signoff stops it ..."; the circuits have not
+changed since), one ngspice thread each, on this machine, 2026-12-20.
+
+1. **Solver options over the first 40 ns** (start-up, release at 20 ns, acquisition), eight runs
+   side by side (the load of a CI run), `rusage all`:
+
+   | max step, options | time points | Newton iterations | wall (s) |
+   |---|---|---|---|
+   | 3.33 ps (the CI's N = 24 step) | 12 176 | 43 123 | 179 |
+   | 3.33 ps, reltol = 2e-3 | 12 176 | 42 061 | 168 |
+   | 3.33 ps, vntol = 1e-5, abstol = 1e-10 | 12 176 | 41 442 | 178 |
+   | 5 ps | 8 149 | 31 490 | 131 |
+   | 5 ps, reltol = 2e-3 | 8 149 | 30 752 | 138 |
+   | 5 ps, gear | stopped at 6.9 k points, "Timestep too small" | | |
+   | 8 ps, chgtol = 1e-16 | 10 080 | 39 397 | 161 |
+   | 10 ps | stopped at once, "Timestep too small" | | |
+
+   The steps sit at the max step throughout (the truncation control never asks for smaller
+   ones at the default chgtol), so the cost is the max step's: looser tolerances save nothing,
+   and a tighter chgtol under a larger max step takes the small steps itself. Alone on the
+   machine the 3.33 ps run took 148 s (12.2 ms a point, 3.5 iterations a point, 91 % of the time
+   in the device load of the core's 384 BSIM-CMG devices).
+
+2. **The whole closed run at 5 ps at N = 24** (`benches/loop.py --coarse-ps 5` with the CI run's
+   header and netlist at tt, N = 24, run outside signoff with signoff's environment set by hand;
+   presets from 2 ps free runs as in the CI run, so the same band 6, pump code 30, trim 12): 131.8 k
+   time points in 34.5 min (the CI's 3.33 ps run: 197.0 k in 57.6 min). Against the 3.33 ps run:
+
+   | figure | 3.33 ps (CI) | 5 ps | difference |
+   |---|---|---|---|
+   | lock time (ns after release) | 58.1 | 58.1 | 0 |
+   | static_phase_ps | 5.31 | 4.35 | -0.96 |
+   | spur_dbc | -24.20 | -25.14 | -0.94 dB |
+   | handback_injected_ps | +4.86 | +3.91 | -0.95 |
+   | handback_first_ps | +4.09 | +4.10 | +0.01 |
+   | step_match_pct | 21.82 | 21.10 | -0.72 |
+   | power_mw | 0.3807 | 0.3813 | +0.0006 |
+
+   The coarser step moves the injected period (the PFD's and pump's pulses, 20 to 40 ps long, get
+   four to eight points) by a picosecond, and flatters the static phase and the spur by about
+   1 ps and 1 dB: the same direction as from 1.5 ps to 3.3 ps (-0.23 ps, docs/failures/
+   loop-fine-part.md), four times as large. A sign-off figure that errs by 1 dB on the optimistic
+   side of a binding row is not taken: N = 24 stays at 3.33 ps.
+
+3. **4 ps at N = 24** (the same way, presets from 3.33 ps free runs: band 6, code 30): the run
+   stopped at 22.005 ns, at the first reference edge after the release, with "Timestep too
+   small ... vr2#branch"; the 5 ps run passed that point. The kit's step trap (tool notes) is not
+   monotonic in the max step, so a run at any step above 3.33 ps can fall into it; ff, N = 16 fell
+   into it at 5 ps in the CI run (docs/failures/lock-sense-loop-timestep.md).
+
+**Cause.** The closed run's length is set by the specification (lock no later than 600 ns after
+release and 200 ns in lock, then 300 ns after the 20 ps step: about 650 ns with the bench's
+margins), its cost per time point by the core's device count, and its time points by the max
+step, which accuracy and the step trap hold at 3.33 ps (N = 24) and 5 ps (N = 16). At 15.7 ms a
+point under a CI run's load that is about 35 min at N = 16 and 57 min at N = 24.
+
+**Fix.** Made: the free runs of the presets at 50 steps a cycle of the target (3.33 / 5 ps, from
+2 ps: -0.08 % on the frequencies, 4.5 k points against 7.5 k a run; design-check probes at tt,
+N = 24, band 6, forced mid and high, 2026-12-20), and one retry at 3.33 ps of a closed run that
+falls into the step trap (at 2 ps for a free run). Not made: a closed run of 25 minutes; the
+row stays in signoff/pending (loop-run-time). Untried: fine steps only around the PFD's
+and the injection's events in each reference cycle (where the 5 ps error comes from), coarse
+ones elsewhere.
