@@ -19,21 +19,35 @@ circuits/ring.sp itself.
      (a DC sweep of a source on iin, no force).
 2. For each code 0..31 the ring free-runs (sel = 0, ref = 0) at seven control voltages: the two ends
    of the reach, flo, fmid, fhi and the two ends of the compliance range, in ONE transient a code:
-   vctrl steps from the lowest level up (the mirror settles fastest on a step up), each level
-   held for T_SET (T_START for the first, from the supply ramp) plus N_PERIODS + 1.2 periods of
-   its guessed frequency; the frequency of a level is the mean period between the rising
-   mid-supply crossings of `out` after its settling time.  Trap, vdd ramped from 0 in 20 ps (the
-   ramp starts the ring), max step 1/(STEPS_PER_CYCLE f) for the fastest level (the tool notes: 50
-   steps a cycle for a frequency), at most TSTEP_CAP.  The two end codes run first from a rough
-   guess; the others' guesses interpolate their periods.  A level with fewer than N_PERIODS
-   periods, or a step too coarse for the measured frequency, makes the run go again with the
-   measured frequencies (at most three runs).  --check CODES reruns codes as separate runs at a
-   fixed 1 ps step and 8 periods after 0.6 ns (the first cut's settings) and prints the
-   differences.
+   vctrl steps from the lowest level up (the mirror settles fastest on a step up), each level held
+   for T_SET (T_START for the first, from the supply ramp) plus N_PERIODS + 1.2 periods of its
+   guessed frequency; the frequency of a level is the mean period between the rising mid-supply
+   crossings of `out` after its settling time. Trap, vdd ramped from 0 in 20 ps (the ramp starts the
+   ring; a corner every picosecond keeps the steps on it short), max step for the fastest level f
+   (tstep_free): 1/(STEPS_PER_CYCLE f) (the tool notes: 50 steps a cycle for a frequency) at most
+   TSTEP_CAP (2 ps), or, where coarser (f below 6.25 GHz), 1/(STEPS_SLOW f) at most TSTEP_CAP_SLOW
+   (1/(80 f), 4.5 ps): every frequency then lies within about 0.06 % of its figure at 2 ps. A run
+   that falls into the kit's step trap ("Timestep too small") goes again at 3/4 of the step, then at
+   half of that. The two end codes run first from a rough guess (their slow branch taken at twice
+   the guess, which can be half the true frequency); the others' guesses interpolate their periods,
+   and they run longest first. A level with fewer than N_PERIODS periods, or a step too coarse for
+   the measured frequency, makes the run go again with the measured frequencies (at most three
+   runs). The levels' lengths decide which crossings each level's mean takes, and the first period
+   after a step of vctrl is not yet settled (ss_cold code 30 at flo: 775.9 ps, then 791.8, 792.3,
+   792.3 ps; 2 ps probe run of the CI run's deck of 2026-12-19), so the lengths and guesses are
+   those of that run's bench: the same crossings are measured, and the figures move only by the
+   step's error. --check CODES reruns codes as separate runs at a fixed 1 ps step and 8 periods
+   after 0.6 ns (the first cut's settings) and prints the differences.
 3. The divider alone (an ideal clock, 10 ps edges or a fifth of the period, rstb released after
    0.3 ns) at DIV_FREQS, both N: the division holds when the `last` pulses come N clock periods
    apart, `div` has a period of N clock periods and `last` is one clock period wide (within 20 %).
-   divider_fmax_ghz is the highest frequency of the list up to which every run holds.  The fastest
+   divider_fmax_ghz is the highest frequency of the list at which both N hold, found by bisection
+   over the list (N = 24 run only where N = 16 held): three or four frequencies in place of every
+   one up to the first failure.  The bisection takes a divider that divides at a frequency of the
+   list to divide at every lower one, as the CI run of 2026-12-19 found at each corner (every
+   frequency below the first failure held: 16, 12 and 20 GHz at tt, ss_cold and ff).  It runs
+   beside the band table, in the processes' free time (SLOTS: at most MAX_PROCS ngspice runs of
+   the bench at once).  The fastest
    frequency that the sequencer counts is band 0 at fmid (the binary search can visit it) or any
    band at fhi (the Kd count); the bench fails (exit 1) when it exceeds divider_fmax_ghz.
 4. Prints band_low_ghz, band_high_ghz, band_overlap_pct (specification, rows band_low, band_high,
@@ -59,6 +73,7 @@ import argparse
 import os
 import re
 import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -75,7 +90,10 @@ NCODES = 32
 MAX_PROCS = 2           # at most two ngspice processes (one thread each) at a time
 STEPS_PER_CYCLE = 50    # max step 1/(50 f) (tool notes: 50 steps a cycle for a frequency)
 MIN_STEPS = 40          # a run with fewer steps a cycle than this at its measured f is rerun
-TSTEP_CAP = 2e-12       # never coarser (the step trap: ASAP7 chains abort at 5 ps, 3 ps failed at ff)
+TSTEP_CAP = 2e-12       # the cap of 1/(50 f) (the step trap: ASAP7 chains abort at 5 ps, 3 ps failed at ff)
+STEPS_SLOW = 80         # a free run may go up to 1/(80 f) ...
+TSTEP_CAP_SLOW = 4.5e-12  # ... at most 4.5 ps (slow runs; see tstep_free)
+TRAP_RETRY = 0.75       # after the step trap: again at 3/4 of the step, then at half of that
 TSTEP_FLOOR = 0.5e-12
 T_START = 0.4e-9        # start-up time left out of the frequency (first level of a run)
 T_SET = 0.12e-9         # settling time left out after each step of vctrl
@@ -86,6 +104,16 @@ PUMP_TOL = 0.10         # compliance: both currents within 10 % of their value a
 DIV_FREQS = [8e9, 10e9, 12e9, 14e9, 16e9, 18e9, 20e9, 22e9, 24e9, 26e9, 28e9]
 TARGETS = ((16, 4.0e9), (24, 6.0e9))
 POINTS = ("end_lo", "c_lo", "flo", "fmid", "fhi", "c_hi", "end_hi")
+
+
+SLOTS = threading.BoundedSemaphore(MAX_PROCS)   # every ngspice run of the bench holds one
+
+
+def run_spice(deck, log):
+    """spice.run, holding one of the MAX_PROCS slots: the band table and the divider's search
+    share the two processes."""
+    with SLOTS:
+        return spice.run(str(deck), str(log))
 
 
 def env(name):
@@ -131,7 +159,7 @@ quit
 .endc
 .end
 """)
-    out = spice.run(str(deck), str(work / f"dc_{tag}.log"))
+    out = run_spice(deck, work / f"dc_{tag}.log")
     m = re.search(r"^v\(vctrl\)\s*=\s*([-+0-9.eE]+)", out, re.M)
     if not m:
         raise RuntimeError(f"no v(vctrl) in the operating point {tag}")
@@ -156,7 +184,7 @@ quit
 .endc
 .end
 """)
-    spice.run(str(deck), str(work / f"{tag}.log"))
+    run_spice(deck, work / f"{tag}.log")
     arr = np.loadtxt(data)
     if arr.ndim != 2 or arr.shape[0] < 10:
         raise RuntimeError(f"{tag}: DC sweep wrote no data")
@@ -203,7 +231,57 @@ def control_points(work, header, netlist, vdd):
 
 
 def tstep_for(f):
+    """Max step of a divider run at clock f: 1/(50 f), 0.5 to 2 ps."""
     return min(max(1.0 / (STEPS_PER_CYCLE * f), TSTEP_FLOOR), TSTEP_CAP)
+
+
+def tstep_free(f, slow_margin=1.0):
+    """Max step of a free run whose fastest level is guessed at f: 1/(50 f) capped at 2 ps (as the
+    divider's), or 1/(80 f) capped at 4.5 ps where that is coarser, i.e. below 6.25 GHz.
+
+    Why 1/(80 f): trap's error on a ring's frequency grows with the square of (step x f): against
+    the 2 ps runs of the CI run of 2026-12-19 the frequency fell by 301 % x the growth of
+    (step f)^2 (ff code 25 at 4 ps: -0.075 % at 4.56 GHz; ss_cold code 12 at 3.81 ps: -0.028 %;
+    ss_cold code 30 at 5 ps: -0.017 % at 1.78 GHz; probe runs of that run's decks, 2026-12-20).
+    The interior codes' guesses are 10 % slow, so their steps are 1/(72 f) of the true f, and
+    every frequency lies within 301 % / 72^2 = 0.058 % of its 2 ps figure, less the 2 ps run's own
+    share (about 0.035 % at 3 to 5 GHz); 1/(50 f) would move it by up to 0.12 %.  Why 4.5 ps: the
+    step trap ("Timestep too small", at xring.xmux.selb) grows more frequent with the step: in
+    the bench's runs with a 6 ps cap (tt and ss_cold, 2026-12-20) 4 of the 12 runs at 6 ps fell
+    in, 1 of 6 at 5 to 5.9 ps and 1 of 13 at 4 to 5 ps (and probe runs: tt code 20 at 3.49 ps, ff
+    code 13 at 2.96 ps), and each fall costs the partial run and a rerun at a finer step, which
+    outweighs the points that a coarser cap saves (6 ps: 3300 to 3800 points a code; 11 ps fell
+    in at once).  Most falls at ff came on the supply ramp (7 of 8, 14 to 17 ps), which the deck
+    therefore draws with a corner every picosecond (osc_deck).  With both, the trap still strikes
+    in mid-run (ss_cold: 6 falls at 3.4 and 4.5 ps; ff: 5 at 2.6 to 3.5 ps; the bench's runs of
+    2026-12-20), and the reruns keep the bench at ss_cold above 8 min
+    (docs/failures/osc-step-cap-6ps.md).
+
+    slow_margin: the end codes' first runs start from a rough guess, up to half the true
+    frequency (ff code 31: 1.94 GHz guessed at end_hi, 3.93 GHz measured), so band_table takes
+    their slow branch at twice the guess (the fast branch, as in the CI run, at the guess)."""
+    fast = min(1.0 / (STEPS_PER_CYCLE * f), TSTEP_CAP)
+    slow = min(1.0 / (STEPS_SLOW * slow_margin * f), TSTEP_CAP_SLOW)
+    return max(max(fast, slow), TSTEP_FLOOR)
+
+
+def next_tstep(tmax, trap):
+    """The max step of the rerun after the trap-th fall (0, 1) into the step trap: TRAP_RETRY of
+    the step after the first, half the step after the second (None below TSTEP_FLOOR: the
+    failure stands).  The trap strikes a deck at one step and spares it at a step a little finer
+    (ss_cold code 12 fell in at 4.26 ps, codes 13 to 20 ran at 4.45 to 5.83 ps), so the first
+    rerun stays coarse; the second halves the step, as the CI run's ss code 17 needed (2 ps
+    failed, 1 ps reached its end)."""
+    nxt = (TRAP_RETRY if trap == 0 else 0.5) * tmax
+    return nxt if nxt >= TSTEP_FLOOR * 0.999 else None
+
+
+# the supply's ramp from 0 to vdd in 20 ps, drawn with a corner every picosecond: the corners are
+# breakpoints, which keep the steps on the ramp short (the step trap struck there at 2.4 to 4.5 ps
+# without them: 7 of the 8 falls of the bench's run at ff, 2026-12-20; ff code 31 at 4.5 ps
+# fell in at 14.1 ps, and with the corners reached its end, 6306 points against 6178 for its
+# length over the step)
+VDD_RAMP = " ".join(f"{k}p {{{k / 20:.2f}*vdd}}" for k in range(1, 21))
 
 
 def osc_deck(work, header, netlist, code, vc, tag, tstop, tmax):
@@ -213,7 +291,7 @@ def osc_deck(work, header, netlist, code, vc, tag, tstop, tmax):
 .include {header}
 .include {netlist}
 .include {RING}
-Vdd vdd 0 PWL(0 0 20p {{vdd}})
+Vdd vdd 0 PWL(0 0 {VDD_RAMP})
 Vss vss 0 0
 Vc vctrl 0 {vc:.6f}
 Vref ref 0 0
@@ -256,7 +334,24 @@ def stepped_deck(work, header, netlist, code, segs, tag, tmax):
     return deck, data
 
 
-def measure_code(work, header, netlist, vdd, code, vpts, f_guess):
+def plan_levels(vpts, guess):
+    """The levels of one stepped run, from the lowest vctrl up: a list of (vctrl, t_begin, t_end),
+    each level T_SET (T_START for the first) plus N_PERIODS + 1.2 periods of its guessed
+    frequency long, times rounded to 7 digits as the deck writes them."""
+    segs, t = [], 0.0
+    for k, p in enumerate(sorted(vpts, key=lambda p: vpts[p])):
+        dur = (T_START if k == 0 else T_SET) + (N_PERIODS + 1.2) / guess[p]
+        segs.append((vpts[p], t, t + dur))
+        t += dur
+    return [(v, float(f"{a:.6e}"), float(f"{b:.6e}")) for v, a, b in segs]
+
+
+def run_cost(vpts, guess):
+    """Time points that a free run is expected to take: its length over its max step."""
+    return plan_levels(vpts, guess)[-1][2] / tstep_free(max(guess.values()))
+
+
+def measure_code(work, header, netlist, vdd, code, vpts, f_guess, slow_margin=1.0):
     """Frequencies of one code at every point of vpts, from one transient in which vctrl steps
     from the lowest level up: a step up turns the mirror's input device on harder, which pulls vpg
     down within tens of ps, whereas after a step down only the diode's own shrinking current pulls
@@ -267,27 +362,26 @@ def measure_code(work, header, netlist, vdd, code, vpts, f_guess):
     order = sorted(vpts, key=lambda p: vpts[p])
     guess = {p: f_guess[p] for p in order}
     for attempt in range(3):
-        segs, t = [], 0.0
-        for k, p in enumerate(order):
-            dur = (T_START if k == 0 else T_SET) + (N_PERIODS + 1.2) / guess[p]
-            segs.append((vpts[p], t, t + dur))
-            t += dur
-        segs = [(v, float(f"{a:.6e}"), float(f"{b:.6e}")) for v, a, b in segs]
-        tmax = tstep_for(max(guess.values()))
+        segs = plan_levels(vpts, guess)
+        tmax = tstep_free(max(guess.values()), slow_margin if attempt == 0 else 1.0)
         tag = f"osc_c{code:02d}"
-        deck, data = stepped_deck(work, header, netlist, code, segs, tag, tmax)
-        try:
-            spice.run(str(deck), str(work / f"{tag}.log"))
-        except spice.SimError as e:
-            # ASAP7's step trap (tool notes): the one remedy is a smaller max step, so the same
-            # deck is run once more at half the step; a second failure stands. Seen at ss, code
-            # 17 (CI run of 2026-12-19: "Timestep too small" at the stop time, 2 ps; the deck
-            # run by hand at 1 ps reached its end).
-            if "Timestep too small" not in str(e):
-                raise
-            tmax = 0.5 * tmax
+        for trap in range(3):
             deck, data = stepped_deck(work, header, netlist, code, segs, tag, tmax)
-            spice.run(str(deck), str(work / f"{tag}.log"))
+            try:
+                run_spice(deck, work / f"{tag}.log")
+                break
+            except spice.SimError as e:
+                # ASAP7's step trap (tool notes): the one remedy is a smaller max step, so the
+                # same deck is run again at a finer step (next_tstep), at most twice; a failure
+                # after two reruns (or below TSTEP_FLOOR) stands.  Seen at ss, code 17
+                # (CI run of 2026-12-19: "Timestep too small" at the stop time, 2 ps; the deck
+                # run by hand at 1 ps reached its end) and at 3 to 4 ps (tstep_free).
+                nxt = next_tstep(tmax, trap)
+                if "Timestep too small" not in str(e) or trap == 2 or nxt is None:
+                    raise
+                # the failed run's log stays, as TAG_trapK.log, for the record
+                (work / f"{tag}.log").replace(work / f"{tag}_trap{trap + 1}.log")
+                tmax = nxt
         arr = np.loadtxt(data)
         tt, v = arr[:, 0], arr[:, 1]
         if tt[-1] < segs[-1][2] * (1 - 1e-6):
@@ -323,10 +417,13 @@ def f_guess_for(code):
     return 0.65 / (100e-12 + 12e-12 * code)     # tt's ring, 35 % slow (ss_cold is slower)
 
 
-def band_table(work, header, netlist, vdd, vpts, codes, log):
+def band_table(work, header, netlist, vdd, vpts, codes, log, side=None):
     """Frequencies of every code at every point of vpts (name -> vctrl), one stepped run a code.
     The two end codes run first; the others' guesses interpolate their periods linearly in the
-    code (a binary bank), 10 % slow so that a level rather holds too long than too short."""
+    code (a binary bank), 10 % slow so that a level rather holds too long than too short.  The
+    others then run longest first (run_cost), so that the two processes end together.  `side`, if
+    given, is called once the end codes are under way (main starts the divider's search there: it
+    takes a process whenever one is free)."""
     ends = [c for c in (min(codes), max(codes))]
     ends = sorted(set(ends))
 
@@ -336,9 +433,12 @@ def band_table(work, header, netlist, vdd, vpts, codes, log):
 
     meas = {}
     with ThreadPoolExecutor(max_workers=MAX_PROCS) as ex:
-        for c, f in zip(ends, ex.map(lambda c: measure_code(work, header, netlist, vdd, c, vpts,
-                                                              first_guess(c)), ends)):
-            meas[c] = f
+        futs = [ex.submit(measure_code, work, header, netlist, vdd, c, vpts, first_guess(c), 2.0)
+                for c in ends]
+        if side is not None:
+            side()
+        for c, fu in zip(ends, futs):
+            meas[c] = fu.result()
         log(f"end codes {ends} done")
         c0, c1 = ends[0], ends[-1]
 
@@ -346,7 +446,8 @@ def band_table(work, header, netlist, vdd, vpts, codes, log):
             x = 0.0 if c1 == c0 else (c - c0) / (c1 - c0)
             return {p: 0.9 / ((1 - x) / meas[c0][p] + x / meas[c1][p]) for p in vpts}
 
-        rest = [c for c in codes if c not in meas]
+        rest = sorted((c for c in codes if c not in meas),
+                      key=lambda c: (-run_cost(vpts, guess(c)), c))
         for c, f in zip(rest, ex.map(lambda c: measure_code(work, header, netlist, vdd, c, vpts,
                                                               guess(c)), rest)):
             meas[c] = f
@@ -385,7 +486,7 @@ def measure_fixed(work, header, netlist, vdd, code, vc, tag, f):
     """The first cut's measure: 1 ps max step, 0.6 ns start-up, 8 periods."""
     tstop = float(f"{0.6e-9 + 11 / f:.6e}")
     deck, data = osc_deck(work, header, netlist, code, vc, tag, tstop, 1e-12)
-    spice.run(str(deck), str(work / f"{tag}.log"))
+    run_spice(deck, work / f"{tag}.log")
     arr = np.loadtxt(data)
     if arr[-1, 0] < tstop * (1 - 1e-6):
         raise RuntimeError(f"{tag}: transient stopped short")
@@ -422,7 +523,7 @@ quit
 .endc
 .end
 """)
-    spice.run(str(deck), str(work / f"{tag}.log"))
+    run_spice(deck, work / f"{tag}.log")
     arr = np.loadtxt(data)
     t, vl, vd = arr[:, 0], arr[:, 1], arr[:, 3]
     if t[-1] < tstop * (1 - 1e-6):
@@ -443,17 +544,32 @@ quit
     return bool(ok)
 
 
+def bisect_holds(n, holds):
+    """The largest index i of 0..n-1 with holds(i), for a holds() that is true up to some index
+    and false beyond it; -1 when holds(0) is false.  Calls holds() about log2(n + 1) times."""
+    lo, hi = -1, n          # holds(lo) (or lo = -1), not holds(hi) (or hi = n)
+    while hi - lo > 1:
+        mid = (lo + hi) // 2
+        if holds(mid):
+            lo = mid
+        else:
+            hi = mid
+    return lo
+
+
 def divider_fmax(work, header, netlist, vdd, log):
-    fmax = 0.0
-    with ThreadPoolExecutor(max_workers=MAX_PROCS) as ex:
-        for f in DIV_FREQS:
-            oks = list(ex.map(lambda m: divider_run(work, header, netlist, vdd, f, m), (0, 1)))
-            log(f"divider alone at {f / 1e9:.1f} GHz: N 16 {'divides' if oks[0] else 'FAILS'}, "
-                f"N 24 {'divides' if oks[1] else 'FAILS'}")
-            if not all(oks):
-                break
-            fmax = f
-    return fmax
+    """The highest frequency of DIV_FREQS at which the divider divides at both N, by bisection
+    over the list: N = 16 first, then N = 24 where N = 16 held."""
+    def holds(i):
+        f = DIV_FREQS[i]
+        ok16 = divider_run(work, header, netlist, vdd, f, 0)
+        ok24 = divider_run(work, header, netlist, vdd, f, 1) if ok16 else None
+        log(f"divider alone at {f / 1e9:.1f} GHz: N 16 {'divides' if ok16 else 'FAILS'}, "
+            f"N 24 {'not run' if ok24 is None else 'divides' if ok24 else 'FAILS'}")
+        return bool(ok16 and ok24)
+
+    i = bisect_holds(len(DIV_FREQS), holds)
+    return DIV_FREQS[i] if i >= 0 else 0.0
 
 
 def report(rows, vpts, info, corner, logfile, div_fmax):
@@ -530,7 +646,8 @@ def report(rows, vpts, info, corner, logfile, div_fmax):
     fig["fastest_count_ghz"] = fastest / 1e9
     fig["divider_fmax_ghz"] = div_fmax / 1e9
     lines.append(f"fastest counted frequency {fastest / 1e9:.3f} GHz (band 0 at fmid or a band at "
-                 f"fhi); divider divides up to {div_fmax / 1e9:.1f} GHz (list 8 to 28 GHz in 2 GHz steps, to the first failure)")
+                 f"fhi); divider divides up to {div_fmax / 1e9:.1f} GHz (list 8 to 28 GHz in 2 GHz steps, "
+                 f"by bisection)")
     for p in ("flo", "fmid", "fhi", "end_lo", "end_hi", "c_lo", "c_hi"):
         fig[f"vctrl_{p}_v"] = vpts[p]
     text = "\n".join(lines)
@@ -580,6 +697,14 @@ def main(argv=None):
     def log(msg):
         print(f"[{time.time() - t0:6.0f} s] {msg}", flush=True)
 
+    # the divider's search runs beside the band table, in its own thread, from the moment the
+    # end codes are under way; SLOTS keeps the two at MAX_PROCS ngspice runs together
+    dex = ThreadPoolExecutor(max_workers=1)
+    dfut = []
+
+    def start_divider():
+        dfut.append(dex.submit(divider_fmax, work, header, netlist, vdd, log))
+
     try:
         spice.check_cells(Path(netlist), ["inj_mux", "starved_inv", "cap_bank", "divider",
                                           "sel_gate", "pfd", "outbuf"])
@@ -588,7 +713,8 @@ def main(argv=None):
         if not (0 < vpts["end_lo"] < vpts["flo"] < vpts["fmid"] < vpts["fhi"] < vpts["end_hi"] < vdd):
             raise RuntimeError("control points out of order")
         codes = list(range(NCODES)) if not a.codes else [int(c) for c in a.codes.split(",")]
-        rows = band_table(work, header, netlist, vdd, vpts, codes, log)
+        rows = band_table(work, header, netlist, vdd, vpts, codes, log,
+                          side=None if a.codes else start_divider)
         log("band table done")
         if a.codes:
             for r in rows:
@@ -599,12 +725,17 @@ def main(argv=None):
             worst = reference_check(work, header, netlist, vdd, vpts, rows,
                                     [int(c) for c in a.check.split(",")], log)
             log(f"check: largest difference {100 * worst:.3f} %")
-        div_fmax = divider_fmax(work, header, netlist, vdd, log)
+        if not dfut:
+            raise RuntimeError("the divider's search was not started")
+        div_fmax = dfut[0].result()
+        log("divider done")
         fig, fastest = report(rows, vpts, info, corner, work / "bands.log", div_fmax)
         plot(rows, vpts, work / f"tuning_{corner}.png", corner)
     except (RuntimeError, ValueError, OSError) as e:
         print(f"osc: FAILED: {e}", file=sys.stderr)
         return 1
+    finally:
+        dex.shutdown(wait=True)
     fig["bench_minutes"] = (time.time() - t0) / 60
     for key, val in fig.items():
         print(f"{key} = {val:.6g}" if isinstance(val, float) else f"{key} = {val}")
