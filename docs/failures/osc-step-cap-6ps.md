@@ -37,8 +37,12 @@ about 120 free runs of the CI run), and a fall in mid-run costs most of the run 
 finer step, which eats up much of what the coarser step saves at the slow corners.
 
 **Fix.** Attempt 3 is kept (benches/osc.py: tstep_free, next_tstep, VDD_RAMP): the bench runs in 5.8
-to 8.4 min a corner against 19 to 30 in the CI run. Not made: the aim of 8 min at ss_cold. What is
-left to try: a step bounded level by level (each level at 1/(80 f) of its own frequency, about 12 %
-fewer points at ss_cold by the CI run's table), or shorter levels, which would change which periods
-each level's mean takes (the first period after a step of vctrl is 2 % short at flo, ss_cold code
-30), so the figures would move by more than the step's error.
+to 8.4 min a corner against 19 to 30 in the CI run (ss 6.93 min, `... --corner ss --out
+build/oc-ss`, 01:49 to 01:57 UTC, no fall; tt 6.78 min, `... --corner tt --out build/oc-tt2`, 01:57
+to 02:04 UTC, one fall), its figures within 0.047 % of the CI run's (of a run of the CI run's bench
+at ss, `... --corner ss --out build/oc-ref-ss`, 00:48 to 01:03 UTC, where the CI run had stopped),
+the bands, counts and pump codes the same. Not made: the aim of 8 min at ss_cold. What is left to
+try: a step bounded level by level (each level at 1/(80 f) of its own frequency, about 12 % fewer
+points at ss_cold by the CI run's table), or shorter levels, which would change which periods each
+level's mean takes (the first period after a step of vctrl is 2 % short at flo, ss_cold code 30), so
+the figures would move by more than the step's error.
