@@ -17,3 +17,7 @@ once more at half the max step; a second failure stands. Decks that do not fall 
 run as before. The osc bench alone at ss on that commit with the fix (`signoff sim
 signoff/rotrak.toml osc --corner ss`, 22:00 to 22:25 UTC): band_low 1.014 GHz, band_high
 6.932 GHz, band_overlap 52.89 %, met.
+
+**Later (2026-12-20).** The retry at half the step was replaced, with the osc bench's coarser
+steps, by a retry at 3/4 of the step and then at half of that, the failed logs kept
+(docs/failures/osc-step-cap-6ps.md).
