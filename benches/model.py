@@ -10,9 +10,11 @@ peaking, jitter) and without it (rows mode_change, uncovered_low, uncovered_high
    transfer (at the trim code that benches/lib/rccal.py's run_calibration finds on the replica
    rc_cal, when the netlist has it; else code 16), the pump's current at every code, and the
    ring's free-running frequency at bands 0, 1, 2, 4, 8, 16, 31 at the three forced control
-   levels (one transient), checked against two more points (band 21 between the low and mid
-   levels, band 13 between mid and high). Without SIGNOFF_NDIV also band 31 at the low end and
-   band 0 at the high end of the filter's range: the lowest and highest band edges.
+   levels (one transient, each segment as long as its expected period needs, after a short
+   pilot transient that gives those periods), checked against two more points (band 21 between
+   the low and mid levels, band 13 between mid and high). Without SIGNOFF_NDIV also band 31 at
+   the low end and band 0 at the high end of the filter's range: the lowest and highest band
+   edges.
 2. The model (benches/lib/model_deck.py): model/osc.va, lpf.va, cpump.va, pfd.va (with the
    lock-sense flags), selgate.va compiled by OpenVAF, and the logic (rtl/rotrak_ctrl.sv), the
    divider and a bus master (model/rotrak_cosim.v) through d_cosim, built by vlnggen; the RC
@@ -49,15 +51,32 @@ measured exits 1, except the noise budget's own failure, which leaves jitter_ps 
 row jitter then fails for want of a figure) and the other figures standing. Writes model_N.png
 (lock transient and step) and step_N.csv in $SIGNOFF_DIR.
 
-Run time (one ngspice process at a time, tt, on the shared machine, 2026-12-19): block
-measurements 132 to 182 s (the ring's 23-segment transient most of it); the cold start and step
-run 220 to 262 s (1.6 to 1.9 M time points); the noise budget about 5 minutes (N = 24, tt only);
-without ndiv the mode-change run (9.9 us of model time) 413 s and the two uncovered references
-222 s and 52 s (since the band search's sixth count, 2026-12-19, the mode-change run spans 10.9 us
-and the uncovered runs 940 reference cycles instead of 840). So about 7 minutes a mode (12 with
-the noise budget) and 15 without ndiv
-(`signoff sim signoff/rotrak.toml model --corner tt --at ndiv=24 --out build/model`, and the
-same at ndiv=16 and without --at).
+Run time, one core each (runs outside CI, two benches at a time on the shared machine,
+2026-12-20: `signoff sim signoff/rotrak.toml model --corner tt -j 1 --out build/mc-tt2`, the same
+with `--corner ss` and with `--corner ff -j 2`): with ndiv 5.3 to 7.0 min (block measurements
+105 to 215 s, the ring's pilot and transient most of it; the cold start and step run 150 to
+214 s, 1.19 to 1.49 M time points), tt N = 24 with the noise budget 12.6 min (the budget 5.7
+min, its two ring transients for the ISF 5.3 min of it); without ndiv 11.9 (tt), 13.9 (ss) and
+12.1 (ff) min (the mode-change run 2.5 M time points in 324 to 364 s). In the CI run of
+2026-12-19 (before the ring's segments were cut to their periods, the replica's comparator
+moved into Verilog-A, the uncovered runs' max step raised and the raw files removed after
+reading): 8.7 to 13.7 min with ndiv (18.1 at tt N = 24), 20.2 to 21.7 min without.
+What sets the time points: osc.va's step bound, T/80 while the injection is on (72 % of the
+mode-change run's points, 2.1 to 3.1 ps) and T/20 while the ring free-runs for the logic's
+counts (8 to 12 ps); 1 ps from 250 ns before the phase step (0.57 M of the 1.2 M points at
+N = 16); the breakpoints of the bridges' edges about 5 % (steps below 1 ps); the 20 ps max
+step only in the slowest bands (the uncovered runs). A T/20 pace in lock lost the lock
+(docs/failures/model-coarse-pace-in-lock.md). The cost of a time point: 45 us a Newton
+iteration, 3.5 iterations a point (the replica's comparator as a B source took about a fifth
+of it; model/calq.va).
+Against the CI run's figures (the fine reference; the table is in
+docs/failures/model-ring-segments-pump-code.md): ring_fit_err_pct within 0.004, the pump,
+filter, trim and band figures and the flags unchanged, mode_change_ns unchanged; at N = 24
+(tt, ss, ff) lock_time_us, step_settle_ns and pump code unchanged, bw_mhz within 0.25 %,
+jitter_ps within 0.05 %; step_check_pct (the largest of a difference at the 0.1 ps level of the
+numerics) within 0.6; at N = 16 the logic's pump code moved by two steps at each corner (its
+counts' knife edge: 2e-5 of the ring's periods moves it), bw_mhz by 9 to 10 % with it, lock_time_us
+by up to 16 ns.
 """
 from __future__ import annotations
 
@@ -82,6 +101,11 @@ T_RST = 10e-9                 # reset release
 T_WRITE = 22e-9               # the first bus write (go toggles; the write's edge is 5 edges later)
 LOCK_BUDGET = 4.6e-6          # the step comes this long after the reset release at the latest
 AFTER_STEP = 320e-9
+UNCOVERED_TMAX = 50e-12       # the uncovered runs' max step: about T/20 of the slowest band or
+                              # above (33 ps at tt, 49 ps at ss, 51 ps at ss_cold: the lowest band
+                              # edges of the CI run of 2026-12-19), so that osc.va's own T/20
+                              # bound, for which kappa20 is set, holds the step there (the
+                              # injection stays off in these runs); it was 20 ps, finer than T/20
 
 
 class BenchError(RuntimeError):
@@ -137,9 +161,10 @@ def model_filter_tf(lpf):
     return [1.0], den
 
 
-def run_logic(work, name, params, osdi, so, writes, f_ref, tstop, trim, vdd, t_step=None):
+def run_logic(work, name, params, osdi, so, writes, f_ref, tstop, trim, vdd, t_step=None,
+              tmax=20e-12):
     text = md.logic_deck(params, osdi, so, writes, f_ref, tstop, trim, t_release_rst=T_RST,
-                         t_step=t_step, vdd=vdd)
+                         t_step=t_step, vdd=vdd, tmax=tmax)
     t0 = time.time()
     data, _ = md.run_deck(text, os.path.join(work, name), name)
     spice.check_reached(data["time"], tstop, f"model run {name}")
@@ -331,7 +356,7 @@ def uncovered(work, params, osdi, so, trim, vdd, f_ref, mode, name, log):
     tref = 1 / f_ref
     tstop = T_WRITE + 940 * tref      # cal_fail comes 845 cycles after the write's edge
     data, wall = run_logic(work, name, params, osdi, so, [(T_WRITE, 0x01 | (mode << 1))], f_ref,
-                           tstop, trim, vdd)
+                           tstop, trim, vdd, tmax=UNCOVERED_TMAX)
     t = data["time"]
     h = vdd / 2
     failed = bool(np.any(data["v(calfail)"] > h))

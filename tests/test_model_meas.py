@@ -65,3 +65,31 @@ def test_osc_period_log_parabola_between_levels():
     for v in (0.33, 0.45, 0.49):
         assert mm.osc_period(osc, 0, v) == pytest.approx(np.exp(-(a + b * v + c * v * v)), rel=1e-9)
     assert mm.osc_kd(osc, 0, 0.4) < 0
+
+
+def test_seg_freqs_leaves_out_the_settling_periods():
+    """A segment whose first two periods are off (10 % and 1 %) and whose later ones are exactly
+    100 ps: the frequency is that of the later ones."""
+    tb = np.array([0.0, 1e-9])
+    per = [110e-12, 101e-12] + [100e-12] * 5
+    tc = 20e-12 + np.concatenate(([0.0], np.cumsum(per)))
+    f = mm._seg_freqs(tc, tb, [(0.4, 0)])
+    assert f[0] == pytest.approx(1e10, rel=1e-12)
+
+
+def test_seg_freqs_fails_on_too_few_periods():
+    tb = np.array([0.0, 1e-9])
+    tc = 20e-12 + 100e-12 * np.arange(5)      # 4 periods: 2 left out, 2 < MEAS_PERIODS
+    with pytest.raises(mm.MeasError):
+        mm._seg_freqs(tc, tb, [(0.4, 0)])
+
+
+def test_expected_period_interpolates_and_continues():
+    """log T0 linear between the levels, continued below the low one on the low-to-mid slope,
+    held at the high level's above it; times 1 + BAND_SLOPE band."""
+    lv, t0 = (0.3, 0.4, 0.5), (120e-12, 100e-12, 90e-12)
+    assert mm.expected_period(t0, lv, 0, 0.4) == pytest.approx(100e-12)
+    assert mm.expected_period(t0, lv, 0, 0.35) == pytest.approx(np.sqrt(120e-12 * 100e-12))
+    assert mm.expected_period(t0, lv, 0, 0.2) == pytest.approx(120e-12 * 1.2)
+    assert mm.expected_period(t0, lv, 0, 0.7) == pytest.approx(90e-12)
+    assert mm.expected_period(t0, lv, 31, 0.4) == pytest.approx(100e-12 * (1 + 31 * mm.BAND_SLOPE))

@@ -2,7 +2,8 @@
 
 The model is one ngspice deck: the Verilog-A blocks of model/ (osc.va the injected ring, lpf.va the
 filter, cpump.va the pump, pfd.va the gated PFD with the lock-sense flags, selgate.va the select
-gate), compiled by OpenVAF into the run folder, and the digital part through d_cosim (a vlnggen
+gate; with the logic also calq.va, the RC replica's comparator), compiled by OpenVAF into the run
+folder, and the digital part through d_cosim (a vlnggen
 build, also in the run folder): either the divider alone (model/rotrak_div.v, runs from preset
 codes) or the divider with the real logic and a bus master (model/rotrak_cosim.v around
 rtl/rotrak_ctrl.sv). Everything analog is continuous-time, so the edges' timing is the
@@ -22,7 +23,7 @@ import subprocess
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 MODEL = os.path.join(ROOT, "model")
-VA = ("osc", "lpf", "cpump", "pfd", "selgate")
+VA = ("osc", "lpf", "cpump", "pfd", "selgate", "calq")
 KAPPA80 = 3.05591        # osc.va: I0 = kappa Cn vdd / T gives a free-running period T. With a step
 KAPPA20 = 3.11891        # bound of T / 80 (fine = 1) or T / 20 (fine = 0) the integration error is
                          # the same share of every period, so kappa takes it out: free runs of
@@ -231,7 +232,9 @@ def run_deck(text, folder, name):
     raw = os.path.join(folder, "out.raw")
     if not os.path.exists(raw):
         raise ModelError(f"{name}: no raw file written")
-    return spice.read_raw(raw), log
+    data = spice.read_raw(raw)
+    os.remove(raw)              # read once; a model run's raw file is hundreds of MB
+    return data, log
 
 
 COSIM_IN = ["wd7", "wd6", "wd5", "wd4", "wd3", "wd2", "wd1", "wd0", "go", "rstn", "calq",
@@ -271,8 +274,9 @@ def logic_deck(params, osdi, cosim_so, writes, f_ref, tstop, trim_target, t_rele
                t_step=None, t_ref0=2e-9, vdd=0.7, save=None, tmax=20e-12, t_pace="auto"):
     """The model loop with the real logic: reset pulse, then released at t_release_rst; the bus
     master writes CTRL at the times in `writes`; the RC replica (rc_cal) is a comparator of the
-    trim code against trim_target (cal_q = 1 while rtrim < trim_target and cal_en = 1, so the
-    SAR ends at trim_target). Optional 20 ps reference phase step at t_step."""
+    trim code against trim_target (model/calq.va: cal_q = 1 while rtrim < trim_target and
+    cal_en = 1, so the SAR ends at trim_target). Optional 20 ps reference phase step at t_step.
+    tmax: the transient's max step."""
     save = save or ("v(out) v(ref) v(vctrl) v(locked) v(calfail) v(inj_en) v(fmid) v(flo) "
                     "v(fhi) v(nsel) v(cal_en) " + " ".join(f"v(b{i})" for i in range(5)) + " "
                     + " ".join(f"v(c{i})" for i in range(6)) + " "
@@ -281,7 +285,6 @@ def logic_deck(params, osdi, cosim_so, writes, f_ref, tstop, trim_target, t_rele
            f"{t_release_rst + 20e-12:.6e} {{vdd}})")
     if t_pace == "auto":
         t_pace = None if t_step is None else t_step - PACE_BEFORE_STEP
-    code = "+".join(f"{1 << i}*0.5*(1+tanh((v(r{i})-{{vdd/2}})/{{0.04*vdd}}))" for i in range(5))
     lines = [f"* rotrak loop model with the real logic (written by benches/lib/model_deck.py)",
              f".param vdd={vdd:.6f}",
              "Vdd vdd 0 {vdd}",
@@ -289,8 +292,8 @@ def logic_deck(params, osdi, cosim_so, writes, f_ref, tstop, trim_target, t_rele
              f"Vrstn rstn 0 {rst}",
              pace_source(t_pace),
              writes_sources(writes),
-             f"Bcalq calq 0 V = {{vdd}}*0.5*(1+tanh((v(cal_en)-{{vdd/2}})/{{0.04*vdd}}))"
-             f"*0.5*(1+tanh(({trim_target + 0.5}-({code}))/0.05))",
+             "Ncalq vdd 0 cal_en r0 r1 r2 r3 r4 calq calq_m",
+             f".model calq_m rotrak_calq target={int(trim_target)} vsup={vdd:.6f}",
              analog_part(params, osdi),
              "* the logic, the divider and the bus master through d_cosim (model/rotrak_cosim.v)",
              f"Acin [{' '.join(COSIM_IN)}] [{' '.join('d_' + n for n in COSIM_IN)}] cos_adc",

@@ -56,8 +56,11 @@ def step_response(header, netlist, work, ndiv, band, code, trim, t_step, vdd=Non
     lock_time (s after release, the specification's criterion on the model's output before the
     step), params, info, sim_seconds. Raises spice.SimError (or a subclass of RuntimeError) when a
     simulation fails, and lockmeas.LockMeasError when the model is not in lock before the step.
-    Cost: the block measurements (about 3 minutes at tt on one core: filter, pump, one ring
-    transient of 21 segments) and one model run of t_step + 300 ns (about 20 s a microsecond).
+    Cost: the block measurements (about 3 minutes at tt on one core: filter, pump, the ring's
+    pilot of 3 segments and one transient of 23; 164 to 169 s in the model bench's runs at tt,
+    `signoff sim signoff/rotrak.toml model --corner tt -j 2 --out build/mc-tt`, 2026-12-20, run
+    outside CI) and one model run of t_step + 300 ns (about 20 s a microsecond). Interface and
+    step as before; only the ring's segments are shorter (benches/lib/model_meas.py, ring_meas).
     """
     vdd = float(os.environ["SIGNOFF_VDD"]) if vdd is None else vdd
     os.makedirs(work, exist_ok=True)

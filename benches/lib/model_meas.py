@@ -22,8 +22,19 @@ figures; none reads another bench's results. Used by benches/model.py and by ste
   (control voltage, band): bands 0, 1, 2, 4, 8, 16 and 31 at the three forced levels give the
   base period, the five bits' increments and the bank's sublinearity at each level (model/osc.va:
   T = T0 + D - g D^2 with D the sum of the bits' increments at each level, and log(1/T) the
-  parabola through the band's three levels); band 21 halfway between the low and mid levels and band 13 halfway between the mid
-  and high levels are the check points of that interpolation (their error is printed). Each segment lasts SEG_NS; its first SETTLE_NS are left out.
+  parabola through the band's three levels); band 21 halfway between the low and mid levels and
+  band 13 halfway between the mid and high levels are the check points of that interpolation
+  (their error is printed). Each segment lasts SEG_PERIODS of its expected period (a pilot
+  transient of band 0 at the three levels, and T0 (1 + BAND_SLOPE band) from it: at least the
+  period at every band, tt, ss_cold and ff in the CI run of 2026-12-19); the first SETTLE_PERIODS
+  periods after the switch are left out and the frequency is the mean over the whole periods
+  after them (at least MEAS_PERIODS, else the measurement fails). Until 2026-12-20 every segment
+  lasted 2 ns (4 ns for bands 16 and up, 6 ns for the extra ones) with its first 0.5 ns left out:
+  60 ns of transient at every corner (72 ns with the band edges) at the 2 ps max step, against
+  35 ns (44 ns) at tt and 51 ns (65 ns) at ss now, plus the pilot's 3.6 ns (runs outside CI,
+  `signoff sim signoff/rotrak.toml model --corner tt -j 1 --out build/mc-tt2`, the same at ss,
+  2026-12-20). The slow bands' second period, which the 0.5 ns kept, was 0.2 to 0.7 % off
+  (docs/failures/model-ring-segments-pump-code.md).
 """
 from __future__ import annotations
 
@@ -35,8 +46,14 @@ import numpy as np
 from . import spice
 from . import poles as poles_mod
 
-SEG_NS = 2.0
-SETTLE_NS = 0.5
+SETTLE_PERIODS = 2         # periods left out after a segment's switch (the 2nd was within
+                           # 0.75 %, the 3rd within 0.13 % of the settled period: free runs of
+                           # 2 to 6 ns a segment at tt, ss_cold and ff, CI run of 2026-12-19)
+MEAS_PERIODS = 3           # whole periods measured at least
+SEG_PERIODS = 6.5          # a segment's length in expected periods
+EXTRA_LONG = 1.5           # the extra segments (the ends of the control range) this much longer
+PILOT_NS = 1.2             # the pilot's band-0 segments (ns)
+BAND_SLOPE = 0.12          # expected period T0 (1 + 0.12 band): at least the period of every band
 RING_TMAX = 2e-12          # max step of the ring's transient (the step trap's limit)
 FIT_BANDS = (0, 1, 2, 4, 8, 16, 31)
 RBIG = 1e9
@@ -286,19 +303,9 @@ def ring_segments(levels, extra=()):
     return seg
 
 
-def ring_meas(work, header, netlist, vdd, levels, extra=(), seg_ns=SEG_NS):
-    """Free-running frequency at each (vctrl, band) segment; returns (segments, freqs)."""
-    os.makedirs(work, exist_ok=True)
-    text = netlist_text(netlist)
-    for c in ("inj_mux", "starved_inv", "cap_bank", "divider", "sel_gate", "pfd", "outbuf"):
-        if subckt_ports(text, c) is None:
-            raise MeasError(f"the netlist holds no {c}")
-    seg = ring_segments(levels, extra)
-    # segment lengths: the extra ones (band edges at the ends of the range) run 3 times as long
-    # (and the slow fit bands 16 and 31 twice as long: at ss band 31 at the low level ran below
-    # 2 GHz, 3 edges in 1.5 ns)
-    dur = [seg_ns * 1e-9 * (3 if k >= len(seg) - len(extra) else (2 if seg[k][1] >= 16 else 1))
-           for k in range(len(seg))]
+def _ring_run(work, name, header, netlist, vdd, text, seg, dur, title):
+    """One free-running transient of the ring through the (vctrl, band) segments `seg`, each
+    lasting dur[k] (s); returns (rising edge times of out at vdd/2, segment boundaries)."""
     tb = np.concatenate(([0.0], np.cumsum(dur)))
     edge = 20e-12
     vpts, bpts = [f"0 {seg[0][0]:.6f}"], [[f"0 {vdd if (seg[0][1] >> i) & 1 else 0:.6f}"]
@@ -314,10 +321,10 @@ def ring_meas(work, header, netlist, vdd, levels, extra=(), seg_ns=SEG_NS):
     ls = ""
     if subckt_ports(text, "lock_sense") is not None:
         ls = "Xls vdd 0 ref fb 0 up dn ld_up ld_dn lock_sense\n"
-    deck = os.path.join(work, "ring.sp")
+    deck = os.path.join(work, name + ".sp")
+    raw = os.path.join(work, name + ".raw")
     with open(deck, "w") as f:
-        f.write(_head("ring free runs, control and band stepped", header, netlist,
-                      [os.path.join(ROOT, "circuits", "ring.sp")])
+        f.write(_head(title, header, netlist, [os.path.join(ROOT, "circuits", "ring.sp")])
                 + "Vdd vdd 0 PWL(0 0 20p {vdd})\n"
                 + f"Vc vctrl 0 PWL({' '.join(vpts)})\n"
                 + "".join(f"Vb{i} b{i} 0 PWL({' '.join(bpts[i])})\n" for i in range(5))
@@ -329,23 +336,69 @@ def ring_meas(work, header, netlist, vdd, levels, extra=(), seg_ns=SEG_NS):
                 + "Xbuf vdd 0 out clk_out outbuf\nCload clk_out 0 20f\n"
                 + "Cw_out out 0 {cwire}\nCw_fb fb 0 {cwire}\n"
                 + ".option method=trap\n.control\nset num_threads=1\nset filetype=binary\n"
-                + f"save v(out)\ntran 1p {tstop:.6e} 0 {RING_TMAX:.3e}\nwrite ring.raw\n"
+                + f"save v(out)\ntran 1p {tstop:.6e} 0 {RING_TMAX:.3e}\nwrite {name}.raw\n"
                 + ".endc\n.end\n")
     spice.run(deck)
-    data = spice.read_raw(os.path.join(work, "ring.raw"))
+    data = spice.read_raw(raw)
+    os.remove(raw)
     t = data["time"]
-    spice.check_reached(t, tstop, "ring free runs")
+    spice.check_reached(t, tstop, f"ring free runs ({name})")
     v = data["v(out)"]
     i = np.nonzero((v[:-1] < vdd / 2) & (v[1:] >= vdd / 2))[0]
     tc = t[i] + (vdd / 2 - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
+    return tc, tb
+
+
+def _seg_freqs(tc, tb, seg):
+    """Free-running frequency of each segment: the mean over its whole periods after the first
+    SETTLE_PERIODS (edges e_SETTLE_PERIODS to the segment's last); at least MEAS_PERIODS."""
     freqs = []
     for k in range(len(seg)):
-        a, b = tb[k] + SETTLE_NS * 1e-9, tb[k + 1]
-        e = tc[(tc > a) & (tc <= b)]
-        if len(e) < 4:
-            raise MeasError(f"ring segment {seg[k]}: only {len(e)} edges")
+        e = tc[(tc > tb[k]) & (tc <= tb[k + 1])][SETTLE_PERIODS:]
+        if len(e) < MEAS_PERIODS + 1:
+            raise MeasError(f"ring segment {seg[k]}: {max(len(e) - 1, 0)} periods after the "
+                            f"first {SETTLE_PERIODS}, fewer than {MEAS_PERIODS}")
         freqs.append((len(e) - 1) / (e[-1] - e[0]))
-    return seg, np.array(freqs)
+    return np.array(freqs)
+
+
+def expected_period(t0, levels, band, v):
+    """A period at least the ring's at (band, v), for the segment's length: T0(v) (1 + BAND_SLOPE
+    band), T0 the pilot's band-0 periods at the three levels, log T0 linear between them and
+    continued below the low level on the low-to-mid slope; above the high level T0 of the high
+    level (the ring is faster there)."""
+    lv = np.asarray(levels, float)
+    lt = np.log(np.asarray(t0, float))
+    if v <= lv[0]:
+        slope = (lt[1] - lt[0]) / (lv[1] - lv[0])
+        lgt = lt[0] + slope * (v - lv[0])
+    else:
+        lgt = float(np.interp(v, lv, lt))
+    return float(np.exp(lgt)) * (1 + BAND_SLOPE * band)
+
+
+def ring_meas(work, header, netlist, vdd, levels, extra=()):
+    """Free-running frequency at each (vctrl, band) segment; returns (segments, freqs).
+
+    A pilot transient (band 0 at the three levels, PILOT_NS each) gives the expected periods;
+    then one transient through the segments, each SEG_PERIODS expected periods long (EXTRA_LONG
+    times that for the `extra` ones, at the ends of the control range)."""
+    os.makedirs(work, exist_ok=True)
+    text = netlist_text(netlist)
+    for c in ("inj_mux", "starved_inv", "cap_bank", "divider", "sel_gate", "pfd", "outbuf"):
+        if subckt_ports(text, c) is None:
+            raise MeasError(f"the netlist holds no {c}")
+    pseg = [(v, 0) for v in levels]
+    tc, tb = _ring_run(work, "ring_pilot", header, netlist, vdd, text, pseg,
+                       [PILOT_NS * 1e-9] * len(pseg), "ring pilot: band 0 at the three levels")
+    t0 = 1 / _seg_freqs(tc, tb, pseg)
+    seg = ring_segments(levels, extra)
+    nx = len(seg) - len(extra)
+    dur = [SEG_PERIODS * (EXTRA_LONG if k >= nx else 1) * expected_period(t0, levels, b, v)
+           for k, (v, b) in enumerate(seg)]
+    tc, tb = _ring_run(work, "ring", header, netlist, vdd, text, seg, dur,
+                       "ring free runs, control and band stepped")
+    return seg, _seg_freqs(tc, tb, seg)
 
 
 def _quad(x, xs, ys):
@@ -431,8 +484,7 @@ def measure_blocks(work, header, netlist, vdd, trim, edges=False, log=print):
     extra = []
     if edges:
         extra = [(fm["vmin"], 31), (fm["vmax"], 0)]
-    seg, freqs = ring_meas(os.path.join(work, "ring"), header, netlist, vdd, lv, extra=extra,
-                           seg_ns=SEG_NS)
+    seg, freqs = ring_meas(os.path.join(work, "ring"), header, netlist, vdd, lv, extra=extra)
     osc = osc_fit(lv, seg, freqs)
     nfit = 3 * len(FIT_BANDS)
     chk = osc_check(osc, seg, freqs, nfit)[:2]

@@ -336,10 +336,18 @@ def _read_cols(path, ncols):
     return spice.read_cols(path, ncols, NoiseError)
 
 
+def _read_raw(path):
+    """spice.read_raw, then the raw file removed (each is read once; the ring's runs write tens of
+    MB)."""
+    d = spice.read_raw(path)
+    os.remove(path)
+    return d
+
+
 def _noise_contrib(raw):
     """Per-device noise densities of one .noise spectrum plot: freq, total^2, {dev: (tot^2,
     flicker^2)} (units of the output squared per Hz)."""
-    d = spice.read_raw(raw)
+    d = _read_raw(raw)
     f = d.get("frequency")
     if f is None or "onoise_spectrum" not in d:
         raise NoiseError(f"{raw}: no noise spectrum")
@@ -522,7 +530,7 @@ write pfd_pulse.raw
 .end
 """
     _run(work, "pfd_pulse", txt)
-    d = spice.read_raw(os.path.join(work, "pfd_pulse.raw"))
+    d = _read_raw(os.path.join(work, "pfd_pulse.raw"))
     spice.check_reached(d["time"], 1.6e-9, "PFD pulse transient")
     t = d["time"]
     widths = []
@@ -665,7 +673,7 @@ def _ring_run(work, name, header, netlist, vdd, band, ndiv, vmid, plan, q, tstop
     os.makedirs(sub, exist_ok=True)
     _run(sub, name, _ring_deck(header, netlist, name, vdd, band, ndiv, vmid, plan, q, tstop,
                                tmax, saves))
-    d = spice.read_raw(os.path.join(sub, "ring.raw"))
+    d = _read_raw(os.path.join(sub, "ring.raw"))
     spice.check_reached(d["time"], tstop, name)
     return d
 
