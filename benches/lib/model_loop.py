@@ -61,6 +61,11 @@ def step_response(header, netlist, work, ndiv, band, code, trim, t_step, vdd=Non
     `signoff sim signoff/rotrak.toml model --corner tt -j 2 --out build/mc-tt`, 2026-12-20, run
     outside CI) and one model run of t_step + 300 ns (about 20 s a microsecond). Interface and
     step as before; only the ring's segments are shorter (benches/lib/model_meas.py, ring_meas).
+    Against the CI run of 2026-12-19 (its loop bench's presets at tt, step at 345 ns: N = 16
+    band 14, pump code 30, trim 12; N = 24 band 6, code 30, trim 12; this function called by a
+    scratch script on that run's header and cells, 2026-12-20, 219 and 218 s on one core): the
+    phase per cycle over the 75 cycles after the step within 0.080 ps (N = 16, rms 0.034 ps)
+    and 0.068 ps (N = 24, rms 0.029 ps), 0.4 % of the step at most.
     """
     vdd = float(os.environ["SIGNOFF_VDD"]) if vdd is None else vdd
     os.makedirs(work, exist_ok=True)
