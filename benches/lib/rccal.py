@@ -99,6 +99,7 @@ def step(work_dir, header, netlist, vdd, code, tag):
     deck.write_text(deck_text(header, netlist, vdd, code, data))
     spice.run(str(deck))
     t, q, vc, vth = read_step(work / data)
+    (work / data).unlink()          # waveform text, read: benches keep no waveforms
     td = decision_time()
     tread = td + T_READ_AFTER
     spice.check_reached(t, tread + 0.5e-9, f"rc_cal step {tag}")
