@@ -12,12 +12,14 @@ needs from the netlist, in this order:
    runs of the ring in the core (injection off, the filter forced to mid), the slowest band not
    slower than the target N x 250 MHz, found by an interpolating search (a few rounds of one or
    two runs); Kd from free runs with the filter forced low and high, and the pump code from the
-   two counts as the logic computes it.
+   three counts as the logic computes it. The free runs take the closed run's max step (50 steps
+   a cycle of the target: docs/failures/loop-step-options.md gives their error).
 2. One closed-loop run: ideal 250 MHz reference, the preset codes, the filter forced to mid until
    the release at RELEASE_NS, then free; trap throughout, one max step for the whole run,
-   COARSE_STEPS a cycle of the output (3.33 ps at 6 GHz, 5 ps at 4 GHz). The lock part ends at
-   the step: every reference edge after it comes 20 ps later at once (the reference phase step of
-   the row step_match), and the run goes on for AFTER_NS. The step lies LOCK_SPAN_NS after the
+   COARSE_STEPS a cycle of the output (3.33 ps at 6 GHz, 5 ps at 4 GHz; a run that ngspice ends
+   with "Timestep too small", the kit's step trap, is made once more at TRAP_RETRY_PS). The lock
+   part ends at the step: every reference edge after it comes 20 ps later at once (the reference
+   phase step of the row step_match), and the run goes on for AFTER_NS. The step lies LOCK_SPAN_NS after the
    spur's record begins (ACQ_NS after the release).
 3. From the buffer's output: e_k per reference cycle and the lock criterion over the lock part
    (benches/lib/lockmeas.py, as the specification defines them: in lock no later than 600 ns
