@@ -54,13 +54,18 @@
 * Charge slope at code 17: 8.79 uA, worst deviation from a line over -40..+40 ps 0.44 ps.
 * Device count: 2 x (3 + 5 + 2) + 6 (output stages) + 4 (reset) = 30.
 .subckt pfd vdd vss ref fb sel up upb dn dnb
+* ---- reference delay: ref -> rdb -> refd, two rvt inverters in front of the UP cell
+Nrap rdb  ref  vdd  vdd pmos_slvt l=20n nfin=2
+Nran rdb  ref  vss  vss nmos_slvt l=20n nfin=2
+Nrbp refd rdb  vdd  vdd pmos_slvt l=20n nfin=1
+Nrbn refd rdb  vss  vss nmos_slvt l=20n nfin=1
 * ---- UP cell: ua precharge node, ubi active-low up, up = NOT ubi
-Npu1 ux   ref  vdd  vdd pmos_rvt l=20n nfin=1
+Npu1 ux   refd vdd  vdd pmos_rvt l=20n nfin=1
 Npu2 ua   rst  ux   vdd pmos_rvt l=20n nfin=1
 Nnu1 ua   rst  vss  vss nmos_rvt l=20n nfin=3
 Npu3 ubi   ua   vdd  vdd pmos_rvt l=20n nfin=3
 Npu4 ubi   sel  vdd  vdd pmos_rvt l=20n nfin=1
-Nnu2 ubi   ref  uy   vss nmos_rvt l=20n nfin=3
+Nnu2 ubi   refd uy   vss nmos_rvt l=20n nfin=3
 Nnu3 uy   ua   uz   vss nmos_rvt l=20n nfin=3
 Nnu4 uz   sel  vss  vss nmos_rvt l=20n nfin=3
 Npu5 up   ubi  vdd  vdd pmos_slvt l=20n nfin=3
@@ -90,6 +95,8 @@ Npr2 rst  dbi  rx   vdd pmos_rvt l=20n nfin=4
 Nnr1 rst  ubi  vss  vss nmos_rvt l=20n nfin=1
 Nnr2 rst  dbi  vss  vss nmos_rvt l=20n nfin=1
 * ---- wire load on every local net
+Cw_rdb  rdb  vss {cwire}
+Cw_refd refd vss {cwire}
 Cw_ux   ux   vss {cwire}
 Cw_ua   ua   vss {cwire}
 Cw_uy   uy   vss {cwire}
