@@ -55,7 +55,7 @@
 * Device count: 2 x (3 + 5 + 2) + 6 (output stages) + 4 (reset) = 30.
 .subckt pfd vdd vss ref fb sel up upb dn dnb
 * ---- reference delay: ref -> rdb -> refd, two rvt inverters in front of the UP cell
-Nrap rdb  ref  vdd  vdd pmos_slvt l=20n nfin=2
+Nrap rdb  ref  vdd  vdd pmos_slvt l=20n nfin=1
 Nran rdb  ref  vss  vss nmos_slvt l=20n nfin=2
 Nrbp refd rdb  vdd  vdd pmos_slvt l=20n nfin=1
 Nrbn refd rdb  vss  vss nmos_slvt l=20n nfin=1
