@@ -1,15 +1,34 @@
 * pfd: phase-frequency detector gated by sel, with a delay in its reset
 *
 * Ports: vdd vss ref fb sel up upb dn dnb
-*   up  set by the rising edge of (ref AND sel), dn by the rising edge of (fb AND sel); once both
-*   are high, both reset after the reset-loop delay; while sel = 0 both are held low.
+*   up  set by the rising edge of (ref AND sel), ref taken through a fixed reference delay (below),
+*   dn by the rising edge of (fb AND sel); once both are high, both reset after the reset-loop
+*   delay; while sel = 0 both are held low.
 *   upb = NOT up drives the pump's UP switch, dn its DN switch; dnb = NOT dn (the pump does not
 *   use it; it stays a port so that the blocks page's port list holds).
 *
-* Topology: two identical precharged cells (a dynamic PFD of the kind described in "Design of
-* High-Order Delay-Locked Loops for Frequency Selectivity", section 3.1: a precharge stage, an
-* evaluation stage, an output inverter and a reset device) and a NOR reset.
-*   UP cell (the DN cell is the same with fb for ref):
+* Topology: a reference delay, then two identical precharged cells (a dynamic PFD of the kind
+* described in "Design of High-Order Delay-Locked Loops for Frequency Selectivity", section 3.1: a
+* precharge stage, an evaluation stage, an output inverter and a reset device) and a NOR reset.
+*   Reference delay: refd = ref through two slvt inverters (ref -> rdb -> refd); the UP cell
+*     takes refd where it took ref. Why: the loop settles where the PFD and pump give zero net
+*     charge, and that point must put the injected edge where the ring's own edge would be.
+*     Both the mux's ring path and the DN cell are slowed by the slow, starved `fb` edge, by
+*     similar amounts that do not cancel: on the mismatch bench's nominal slice (benches/
+*     mismatch.py, seed 0: band 8, pump code 17, vctrl 0.40 V, ideal 10 ps reference edges; the
+*     figures defined in its docstring) with ref straight into the UP cell, the PFD and pump's
+*     zero-charge point lay with fb z = -18.87 ps after ref (i.e. before it), the mux passed
+*     ref to `out` in d_ref = 50.78 ps and fb in d_ring = 64.71 ps, so e = z + d_ring - d_ref =
+*     -4.94 ps at tt (ss -6.95, ss_cold -7.87, ff -4.75 ps): the injected edge late, the injected
+*     output period long by that much; the closed loop's static phase was 3.5 to 6.6 ps over the
+*     corners (CI run of 2026-12-19) and the spur failed at every corner (docs/failures/
+*     pfd-zero-charge-point.md). The delay moves the zero-charge point by about 1.4 times its
+*     own delay (d_ref falls as fb comes later, about 0.4 ps a ps, at tt) and puts the injected
+*     edge a little early, so that the injected period's deviation (negative) cancels most of
+*     the first period's hand-back excess (+3 to +5 ps, positive), which is where the spur is
+*     smallest (docs/failures/pfd-zero-charge-point.md, the trade-off). Figures of this cut
+*     below ("Measured with the reference delay").
+*   UP cell (the DN cell is the same with fb for ref, and refd there is ref delayed):
 *     ua  : precharge node. P(ref)-P(rst) pull it high while ref is low and rst is low; N(rst)
 *           pulls it low (the reset). After a reset ua stays low until ref falls, so one ref
 *           edge sets up at most once (edge-triggered: no re-trigger while ref stays high).
@@ -38,7 +57,8 @@
 *   Blind zone: a cell takes a new edge only once its input has fallen and ua has precharged;
 *     in this loop each input has one rising edge per sel window, so no edge is lost.
 *
-* Sizes: ref and fb ports see P 1 fin + N 3 fins (4 fins); sel sees 1 + 3 fins per cell.
+* Sizes: the fb port sees P 1 fin + N 3 fins (4 fins), the ref port the reference delay's 1 + 2 fins;
+* sel sees 1 + 3 fins per cell.
 * Evaluation stack 3 fins each with the clock input (ref / fb) next to ubi, so that the set is one
 * discharge of ubi; P(ua) 3 fins and N(rst) 3 fins, NOR PMOS 4 fins: these set the reset pulse
 * (bench, tt, 2026-12-18: 2-fin stack, 2-fin P(ua), 1-fin NOR and NAND+inverter reset from up/dn
@@ -52,9 +72,20 @@
 * (upb = ubi through a gate, dn = NOT dbi). 2+2 fins spread less over the codes. In a scratch
 * variant of that bench the dn gate's size (1 to 3 fins) moved the figure by under 0.4 ps.
 * Charge slope at code 17: 8.79 uA, worst deviation from a line over -40..+40 ps 0.44 ps.
-* Device count: 2 x (3 + 5 + 2) + 6 (output stages) + 4 (reset) = 30.
+* Reference delay: first inverter slvt PMOS 1 + NMOS 2 fins (its falling output, the one that
+* carries ref's rising edge, pulled down by 2 fins; 3 fins of load on ref against the 4 fins of
+* the UP cell's inputs that ref drove before), second slvt 1 + 1 fins (its rising output charges
+* the UP cell's 1 + 3 fins). The sizes set the shift: the first inverter's fins traded against the
+* second's moved e at tt from +1.66 (2+2 / 2+2 fins) through +2.81 (3+3 / 1+1), +3.24 (this cut),
+* +3.59 (2+2 / 1+1) to +4.22 ps (1+1 / 2+2); rvt 1+1 / 2+2 gave +9.07 ps (all on the nominal
+* slice at tt, 2026-12-20, docs/failures/pfd-zero-charge-point.md). slvt: the least spread over
+* the corners that inverters give here (rvt moved e by +23.7 ps at ss against +9.6 ps at ff).
+* Measured with the reference delay (nominal slice, `signoff sim signoff/rotrak.toml mismatch
+* --corner C --out DIR`, the line mismatch.nominal, 2026-12-20): tt e = +3.24 ps (z -11.58,
+* d_ref 49.89, d_ring 64.71 ps); ss, ss_cold, ff see docs/failures/pfd-zero-charge-point.md.
+* Device count: 4 (reference delay) + 2 x (3 + 5 + 2) + 6 (output stages) + 4 (reset) = 34.
 .subckt pfd vdd vss ref fb sel up upb dn dnb
-* ---- reference delay: ref -> rdb -> refd, two rvt inverters in front of the UP cell
+* ---- reference delay: ref -> rdb -> refd, two slvt inverters in front of the UP cell
 Nrap rdb  ref  vdd  vdd pmos_slvt l=20n nfin=1
 Nran rdb  ref  vss  vss nmos_slvt l=20n nfin=2
 Nrbp refd rdb  vdd  vdd pmos_slvt l=20n nfin=1

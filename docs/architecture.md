@@ -69,7 +69,8 @@ Injection sequence, cycles counted by `out` rising edges R_k, injected edge R_N:
    benches/lib/coredeck.py), so the ring starts between 0 and one band step fast, on the side
    where it waits for the reference.
 3. The ring's natural `fb` rising edge and the reference's rising edge both reach the PFD, gated by
-   `sel`; the mux passes `ref`, so `out` rises 2 d after the reference edge.
+   `sel`, the reference through the PFD's reference delay (two slvt inverters, below: "Static
+   phase"); the mux passes `ref`, so `out` rises 2 d after the reference edge.
 4. `sel_gate` releases `sel` when `ref` and `out` are both high (about 2 d after the reference edge
    plus the gate's own delay), before `fb` falls, so the mux hands back to the ring without a glitch.
 5. The PFD is held reset while `sel` is low. Reference first gives UP (the ring is slow, vctrl rises,
@@ -77,6 +78,26 @@ Injection sequence, cycles counted by `out` rising edges R_k, injected edge R_N:
    rising edge of `sel`, a reference edge before `sel` UP from it: the sign stays right.
 
 `inj_en` = 0 holds `sel` low: the ring free-runs (band search and Kd counting).
+
+## Static phase
+
+The loop settles where the PFD and pump give zero net charge over a reference period; the static
+phase error e (the specification's e_k: the mean of the N - 1 periods without the injected edge
+minus the injected period) is then z + d_ring - d_ref, with z the fb-minus-ref time of zero charge
+and d_ref, d_ring the mux's paths from `ref` and from `fb` to `out` (the mismatch bench's slice,
+benches/mismatch.py, docstring). The slow, starved `fb` edge delays both the mux's ring path and
+the PFD's DN cell, by amounts that nearly cancel; with the reference straight into the UP cell the
+rest was e = -4.9 ps at tt (the injected edge late, its period long), 3.5 to 6.6 ps in the closed
+loop over the corners (CI run of 2026-12-19). The first period after the injected edge carries the
+hand-back's residue F (+3 to +5 ps in the loop); the spur is smallest at e = F, where the injected
+period is as much short as the first one is long, and fails (-30 dBc) for e below about F - 5 ps
+or above about F + 4.5 ps at N = 24 (F - 7 and F + 7 ps at N = 16; benches/blocks/spur_pattern.py).
+Design value: e between +1 and +4 ps at tt, so that the spur has room on both sides and the
+stretch row static_phase (|e| <= 4 ps) holds at tt. The PFD's reference delay (circuits/pfd.sp:
+ref through two slvt inverters into the UP cell) shifts e by about 8 ps at tt (the loop moves
+further than the delay: d_ref falls by about 0.4 ps for each ps that `fb` comes later). The shift
+scales with the gate speed, and the mux's and PFD's errors do not quite, so e spreads over the
+corners: figures and the trade-off in docs/failures/pfd-zero-charge-point.md.
 
 ## Start margin at the corners
 

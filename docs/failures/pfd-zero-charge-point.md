@@ -1,0 +1,108 @@
+# The PFD and pump's zero-charge point left the injected edge 5 ps late: static phase and spur
+
+**What failed.** In the CI run of 2026-12-19 the closed transistor loop settled with the injected
+output period 4.4 to 5.5 ps long (static_phase 3.5 to 6.6 ps over the corners, stretch limit
+4 ps), and with the first period after the injected edge 3 to 5 ps long as well (the hand-back's
+residue, handback-sharp-release.md) the two long periods sit side by side in every reference
+cycle: the spur failed at every corner where the loop ran (-22.97 to -28.31 dBc against
+-30 dBc). The hand-back pattern at tt, N = 24: +4.09 ps (position 0, first after the injected
+edge), about -0.4 ps for the 22 middle periods, +4.86 ps (the injected period).
+
+**Where the 5 ps comes from.** Measured on the mismatch bench's nominal slice (benches/mismatch.py,
+seed 0; its docstring defines the figures: z the fb-minus-ref time at which the PFD and pump give
+zero net charge over a reference period, d_ref the mux's path from ref to `out`, d_ring its path
+from `fb` to `out`, e = z + d_ring - d_ref the static phase error that the loop settles at; band 8,
+pump code 17, vctrl 0.40 V at every corner; `signoff sim signoff/rotrak.toml mismatch --corner C
+--out DIR`, the line `mismatch.nominal`, the run stopped after it; 2026-12-20, on a copy of the
+tree at commit "README: the wall time of the CI run and its slowest bench; ..." where marked
+"before"):
+
+| corner | z (ps) | d_ref (ps) | d_ring (ps) | e (ps) |
+|---|---|---|---|---|
+| tt, before | -18.87 | 50.78 | 64.71 | -4.94 |
+| ss, before | -26.12 | 70.26 | 89.43 | -6.95 |
+| ss_cold, before | -30.04 | 63.41 | 85.58 | -7.87 |
+| ff, before | -13.34 | 36.67 | 45.26 | -4.75 |
+
+Two large delays of the slow, starved `fb` rising edge nearly cancel: the mux passes `fb` to `out`
+14 ps (tt) later than it passes the sharp reference, and the PFD's DN cell answers `fb` later still
+against its UP cell's answer to the reference, so that the zero-charge point lies with `fb` 18.9 ps
+before the reference. The rest, -4.9 ps at tt, puts the injected edge late: e < 0, the injected
+period long. The pump's own offset is a small part of it (benches/blocks/pfd_cpump.sp with sharp,
+equal edges: -0.67 ps at code 17, pfd.sp). The slice's e at tt (-4.94 ps) is close to the closed
+loop's (-5.31 ps at tt, N = 24); at the other corners the slice runs band 8 at 0.40 V, not the
+corner's own band, and reads differently from the loop (ss -6.95 against 3.5 / 4.9 ps in the loop).
+
+**The spur against e.** With the hand-back's first-period excess F and a static phase e (the
+injected edge e early), a locked cycle has the periods F, then N - 2 equal ones, then the injected
+one; benches/blocks/spur_pattern.py builds such a clock and measures its spur with the loop bench's
+measure (lockmeas.spur_dbc, 16 cycles; it reads -24.32 dBc for the tt, N = 24 pattern above,
+against -24.20 dBc in the CI run). Its table (`.venv/bin/python benches/blocks/spur_pattern.py`,
+2026-12-20), e window for <= -30 dBc:
+
+| F | N = 16 | N = 24 |
+|---|---|---|
+| 2 ps | -5.25 .. +9.00 ps | -2.75 .. +6.75 ps |
+| 3 ps | -4.25 .. +9.75 ps | -1.75 .. +7.50 ps |
+| 4 ps | -3.25 .. +10.75 ps | -0.75 .. +8.50 ps |
+| 5 ps | -2.25 .. +11.50 ps | +0.25 .. +9.50 ps |
+
+The spur is smallest at e = F (the injected period short by as much as the first is long: one
+edge displaced, -44 dBc at F = 4 ps, N = 24) and fails for e below about F - 5 ps, where the loop
+was. The stretch row static_phase asks |e| <= 4 ps. So the target is e positive, between about
++1 and +4 ps at tt, with room for the corners' spread on both sides.
+
+**Tries** (the same slice, 2026-12-20):
+
+| cut | tt e (ps) | ss e | ss_cold e | ff e |
+|---|---|---|---|---|
+| before | -4.94 | -6.95 | -7.87 | -4.75 |
+| replicas of the mux's two paths at half scale in front of both PFD cells (always-on transmission gate 2 + 2 fins, inverter 4 + 4, slvt inverter 6 + 6 into the cell) | -3.37 | -5.09 | - | -3.46 |
+| ref through an RC (10 kOhm, 1 fF) into the UP cell | +14.68 | - | - | +8.43 |
+| ref through two rvt inverters, 1 + 1 and 2 + 2 fins | +9.07 | +16.74 | - | +4.89 |
+| two slvt inverters, 1 + 1 and 2 + 2 fins | +4.22 | +7.40 | - | +1.73 |
+| two slvt inverters, 2 + 2 and 2 + 2 fins | +1.66 | +3.25 | - | -0.33 |
+| two slvt inverters, 2 + 2 and 1 + 1 fins | +3.59 | +7.10 | +3.59 | +0.93 |
+| two slvt inverters, 3 + 3 and 1 + 1 fins | +2.81 | - | - | - |
+| two slvt inverters, PMOS 1 + NMOS 2 and 1 + 1 fins (kept) | +3.24 | see below | | |
+
+- The replica front end (each PFD input seeing a copy of the mux path that its edge takes, so that
+  the cells compare two sharp edges delayed as the mux delays them) moved e by only +1.3 to +1.9
+  ps: the half-scale copy, with the wire loads not scaled, is more sensitive to `fb`'s slope than
+  the mux itself. It loads `fb` with a second transmission gate and the mismatch of its small
+  devices reached the figure: seed 1 at ff read e = +4.44 ps against the nominal -3.46 ps. Not
+  kept.
+- The RC moved e the most and tracked the corners no better than gates (ff / tt 0.67): the UP
+  cell's own answer to a slow edge, which is a gate's, sets most of it. Not kept.
+- Every delay moves e by about 1.4 times its own delay at tt: d_ref falls by about 0.4 ps for each
+  ps that `fb` comes later against the reference (the slice's two injected cycles), so the loop
+  moves further than the delay.
+- Inverters scale over the corners as gates do, and the mux's sensitivity to `fb`'s timing with
+  them: the shift in e was 1.65 (ss) and 0.67 (ff) times that at tt for the slvt 2 + 2 / 1 + 1
+  cut, 2.5 and 0.69 for rvt. No inverter-only delay is constant over the corners; slvt spreads
+  least of those tried.
+
+**At the loop's own operating points.** The slice at band 8 and 0.40 V is not where the loop runs
+at ss and ff. benches/blocks/static_slice.py runs the same slice (seed 0) at a chosen band,
+control and pump code: the band and the control at which the hand-back bench's free ring runs at
+6 GHz (`signoff sim signoff/design.toml handback --corner C --at ndiv=24`, 2026-12-20), the pump
+code of the loop bench's presets (tt, N = 24: 30 in build/sp-loop-tt24; 38 at ff and 34 at ss from
+the runs in docs/architecture.md, "Start margin at the corners"). `.venv/bin/python
+benches/blocks/static_slice.py --header H --band B --vctrl V --code K [--half-ps T] --out DIR`,
+H the corner's header.spice from a signoff run folder, 2026-12-20; "before" on a copy of the tree
+at commit "README: the wall time of the CI run ...":
+
+| corner, N = 24 | band, control, code | before: e (e on clk_out) | kept cut: e (e on clk_out) | loop, CI run of 2026-12-19 |
+|---|---|---|---|---|
+| ff | 14, 0.4115 V, 38 | -7.35 (-7.33) ps | -0.80 (-0.78) ps | 6.55 ps |
+| ss | 0, 0.324 V, 34, out high 24 ps | -4.69 (-6.29) ps | +3.53 (+7.67) ps | 3.54 ps |
+
+At ff the slice before the change (-7.35 ps) reads close to the closed loop (|e| 6.55 ps), and the
+delay shifts e by +6.55 ps there; at ss, N = 24 by +8.2 ps (+14.0 ps on clk_out), not the 14 ps
+that the band-8 slice gave at ss: the mux's sensitivity to `fb`'s timing depends on the band. At
+ss, band 0, the slice's assumptions do not hold well (out is high 23.4 ps, not 39 ps, and the
+ideal sel then rises only 7 to 17 ps before the reference), so e and e on clk_out part by 4 ps
+there: those two figures are the least certain.
+
+**Fix** (circuits/pfd.sp): the reference delay of the last row of the tries, ref -> two slvt
+inverters -> the UP cell, about 8.2 ps of shift in e at tt.
