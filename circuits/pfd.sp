@@ -65,11 +65,11 @@
 * gave 40 to 43 ps; these sizes gave 23.8 ps with the first cut's output stage and give 19.7 ps
 * with this one, whose ubi no longer drives a transmission gate; benches/blocks/pfd.sp, tt,
 * 2026-12-19). First output inverters (up, dnx) slvt 3+3 fins; second stages (upb and dnb
-* inverters) slvt 2+2 fins, the dn gate rvt 2+2 fins. Measured on the PFD + pump bench
-* (benches/blocks/pfd_cpump.sp, tt, 2026-12-19), the input time difference for zero net charge
-* (fb after ref, in ps) at pump codes 8 / 17 / 40: +1.90 / -0.67 / -2.13 with these sizes;
-* +5.16 / +0.83 / -1.34 with 1+1-fin second stages; +14.36 / +8.98 / +6.60 with the first cut
-* (upb = ubi through a gate, dn = NOT dbi). 2+2 fins spread less over the codes. In a scratch
+* inverters) slvt 2+2 fins, the dn gate rvt 2+2 fins. Measured on the PFD + pump bench before
+* the reference delay (benches/blocks/pfd_cpump.sp, tt, 2026-12-19), the input time difference
+* for zero net charge (fb after ref, in ps) at pump codes 8 / 17 / 40: +1.90 / -0.67 / -2.13 with
+* these sizes; +5.16 / +0.83 / -1.34 with 1+1-fin second stages; +14.36 / +8.98 / +6.60 with
+* the first cut (upb = ubi through a gate, dn = NOT dbi). 2+2 fins spread less over the codes. In a scratch
 * variant of that bench the dn gate's size (1 to 3 fins) moved the figure by under 0.4 ps.
 * Charge slope at code 17: 8.79 uA, worst deviation from a line over -40..+40 ps 0.44 ps.
 * Reference delay: first inverter slvt PMOS 1 + NMOS 2 fins (its falling output, the one that

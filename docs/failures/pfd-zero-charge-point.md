@@ -86,23 +86,45 @@ was. The stretch row static_phase asks |e| <= 4 ps. So the target is e positive,
 at ss and ff. benches/blocks/static_slice.py runs the same slice (seed 0) at a chosen band,
 control and pump code: the band and the control at which the hand-back bench's free ring runs at
 6 GHz (`signoff sim signoff/design.toml handback --corner C --at ndiv=24`, 2026-12-20), the pump
-code of the loop bench's presets (tt, N = 24: 30 in build/sp-loop-tt24; 38 at ff and 34 at ss from
-the runs in docs/architecture.md, "Start margin at the corners"). `.venv/bin/python
+code of the loop bench's presets (tt, N = 24: 30 in build/sp-loop-tt24), and at ff and ss those
+of the acquisition runs in docs/architecture.md, "Start margin at the corners" (38 at ff, N = 24;
+34 at ss, N = 16, since no code was printed at ss, N = 24). `.venv/bin/python
 benches/blocks/static_slice.py --header H --band B --vctrl V --code K [--half-ps T] --out DIR`,
 H the corner's header.spice from a signoff run folder, 2026-12-20; "before" on a copy of the tree
 at commit "README: the wall time of the CI run ...":
 
 | corner, N = 24 | band, control, code | before: e (e on clk_out) | kept cut: e (e on clk_out) | loop, CI run of 2026-12-19 |
 |---|---|---|---|---|
+| tt | 6, 0.3802 V, 30 | -5.28 (-5.25) ps | +2.29 (+2.29) ps | 5.31 ps |
 | ff | 14, 0.4115 V, 38 | -7.35 (-7.33) ps | -0.80 (-0.78) ps | 6.55 ps |
 | ss | 0, 0.324 V, 34, out high 24 ps | -4.69 (-6.29) ps | +3.53 (+7.67) ps | 3.54 ps |
+| ss_cold | 1, 0.3673 V, 34, out high 25 ps | -5.29 (-6.47) ps | +3.87 (+8.17) ps | 3.93 ps |
 
-At ff the slice before the change (-7.35 ps) reads close to the closed loop (|e| 6.55 ps), and the
-delay shifts e by +6.55 ps there; at ss, N = 24 by +8.2 ps (+14.0 ps on clk_out), not the 14 ps
-that the band-8 slice gave at ss: the mux's sensitivity to `fb`'s timing depends on the band. At
-ss, band 0, the slice's assumptions do not hold well (out is high 23.4 ps, not 39 ps, and the
-ideal sel then rises only 7 to 17 ps before the reference), so e and e on clk_out part by 4 ps
-there: those two figures are the least certain.
+At tt and ff the slice before the change (-5.28 and -7.35 ps) reads close to the closed loop (|e|
+5.31 and 6.55 ps); the delay shifts e by +7.56 ps at tt and +6.55 ps at ff; at ss, N = 24 by +8.2 ps (+14.0 ps on clk_out), not the 14 ps
+that the band-8 slice gave at ss, and at ss_cold by +9.2 ps (+14.6 ps on clk_out): the mux's
+sensitivity to `fb`'s timing depends on the band. At ss and ss_cold, bands 0 and 1, the slice's
+assumptions do not hold well (out is high 23 to 25 ps, not 39 ps, and the ideal sel then rises
+only 7 to 19 ps before the reference), so e and e on clk_out part by 4 ps there: those figures
+are the least certain.
 
 **Fix** (circuits/pfd.sp): the reference delay of the last row of the tries, ref -> two slvt
 inverters -> the UP cell, about 8.2 ps of shift in e at tt.
+
+**Hand-back bench with the kept cut** (`signoff sim signoff/design.toml handback --corner C --at
+ndiv=N --out build/sp-hb-C-N`, 2026-12-20, on a machine at a load of about 11). The bench holds
+the control where e_k is near zero and has the PFD only as a load, so its spur is that of e = 0
+and does not show the PFD's shift; what it gives here is the first period's excess F at each
+corner (the residue that e should cancel), the PFD's dn after up at e = 0, and the window's
+slack with the reference delay's load on ref:
+
+| corner, N | band, control | F (first period) | settle (cycles differ by) | spur at e = 0 | PFD dn after up at e = 0 | slack / margin | slow ring |
+|---|---|---|---|---|---|---|---|
+| tt, 24 | 6, 0.3802 V | +2.82 ps | 0.78 ps | -34.58 dBc | -0.71 ps (+6.64 before, handback-sharp-release.md) | 52.0 / +2.1 ps | caught |
+| ss, 24 | 0, 0.3240 V | +5.68 ps | 0.18 ps | -28.42 dBc | -3.23 ps | 56.2 / +6.3 ps | missed (reference 4.3 ps before sel) |
+| ss_cold, 24 | 1, 0.3673 V | +4.09 ps | 0.25 ps | -30.81 dBc | -1.79 ps | 57.3 / +7.5 ps | caught |
+| ff, 24 | 14, 0.4115 V | alternates | 18.87 ps | not a result (-58.09 dBc over an alternating pair) | -0.17 ps | 53.3 / +3.5 ps | caught |
+
+At ss, N = 24 the hand-back alone, at e = 0, already fails the spur (F = +5.7 ps): there the
+positive e that the reference delay gives is what brings it under -30 dBc. At ff, N = 24 the ring
+still alternates at a fixed control (pending row injection-handback), so F is not measured there.
