@@ -108,6 +108,12 @@ assumptions do not hold well (out is high 23 to 25 ps, not 39 ps, and the ideal 
 only 7 to 19 ps before the reference), so e and e on clk_out part by 4 ps there: those figures
 are the least certain.
 
+Doubled wire load (the same slices with `.param cwire=0.30f` in the corner's header, at the same
+band, control and code; the ring then runs a little slower than 6 GHz there, so these are the
+shift's check, not the loop's figure): tt e -7.77 before, +3.63 ps with the kept cut (shift
++11.4 ps, against +7.56 ps at 0.15 fF: the delay's small inverters carry the wire); ff -9.83
+before, -0.09 ps with the kept cut (shift +9.74 ps).
+
 **Fix** (circuits/pfd.sp): the reference delay of the last row of the tries, ref -> two slvt
 inverters -> the UP cell, about 8.2 ps of shift in e at tt.
 
@@ -124,6 +130,14 @@ slack with the reference delay's load on ref:
 | ss, 24 | 0, 0.3240 V | +5.68 ps | 0.18 ps | -28.42 dBc | -3.23 ps | 56.2 / +6.3 ps | missed (reference 4.3 ps before sel) |
 | ss_cold, 24 | 1, 0.3673 V | +4.09 ps | 0.25 ps | -30.81 dBc | -1.79 ps | 57.3 / +7.5 ps | caught |
 | ff, 24 | 14, 0.4115 V | alternates | 18.87 ps | not a result (-58.09 dBc over an alternating pair) | -0.17 ps | 53.3 / +3.5 ps | caught |
+| tt, 16 | 14, 0.3832 V | alternates | 18.26 ps | not a result (-59.87 dBc) | -0.74 ps (+6.18 before) | 78.8 / +30.1 ps | caught |
+| ss, 16 | 6, 0.3374 V | +2.64 ps | 1.53 ps | -38.80 dBc | -3.70 ps | 74.4 / +25.7 ps | caught |
+
+The tt, N = 16 ring alternates from cycle to cycle at a fixed control with the circuits before
+this change as well (the same bench on a copy of the tree at commit "README: the wall time of the
+CI run ...": settle 18.13 ps, first period +0.46 ps over the pair, PFD dn after up +6.18 ps,
+/tmp/sp-b0/build/hb-tt-16, not kept, 2026-12-20): the reference delay, which the bench's ideal reference
+drives, does not cause it (pending row injection-handback).
 
 At ss, N = 24 the hand-back alone, at e = 0, already fails the spur (F = +5.7 ps): there the
 positive e that the reference delay gives is what brings it under -30 dBc. At ff, N = 24 the ring
