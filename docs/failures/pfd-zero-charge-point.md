@@ -142,3 +142,25 @@ drives, does not cause it (pending row injection-handback).
 At ss, N = 24 the hand-back alone, at e = 0, already fails the spur (F = +5.7 ps): there the
 positive e that the reference delay gives is what brings it under -30 dBc. At ff, N = 24 the ring
 still alternates at a fixed control (pending row injection-handback), so F is not measured there.
+
+**The trade-off chosen.** The spur is binding, static_phase a stretch row: the delay puts e
+positive at every corner where it was measured, near the first period's excess F rather than at
+zero, so that the injected period's deviation cancels most of F. Predicted spur from the kept
+cut's e at each operating point (the slices above) and the hand-back bench's F at e = 0
+(benches/blocks/spur_pattern.py's pattern, `spur(pattern(N, F, e))`, 2026-12-20; the same
+calculation with e = 0 gives -34.9, -28.7 and -31.6 dBc at tt, ss and ss_cold, N = 24, against
+the hand-back bench's -34.58, -28.42 and -30.81 dBc):
+
+| corner, N = 24 | F | e (e on clk_out) | predicted spur | with e = 0 |
+|---|---|---|---|---|
+| tt | +2.82 ps | +2.29 ps | -45.7 dBc | -34.9 dBc |
+| ss | +5.68 ps | +3.53 (+7.67) ps | -36.1 (-35.4) dBc | -28.7 dBc |
+| ss_cold | +4.09 ps | +3.87 (+8.17) ps | -43.8 (-31.0) dBc | -31.6 dBc |
+| ff | not measured (alternates) | -0.80 ps | -32.4 / -30.3 / -28.6 dBc for F = 3 / 4 / 5 ps | -34.4 / -31.8 / -29.8 dBc |
+
+A static phase of zero would meet the stretch row and fail the spur at ss, N = 24 (F = 5.7 ps);
+the kept cut meets the stretch row (|e| <= 4 ps) at tt and ff, on the slices, and gives it up at
+ss and ss_cold on clk_out if those figures hold (7.7 to 8.2 ps). At ff, N = 24 the margin is the
+thinnest: e is still slightly negative there, and F is unknown while the ring alternates; a longer
+delay would help ff and push ss and ss_cold on clk_out beyond the spur's upper edge (about F +
+4.5 ps).
