@@ -82,7 +82,12 @@
 * the corners that inverters give here (rvt moved e by +23.7 ps at ss against +9.6 ps at ff).
 * Measured with the reference delay (nominal slice, `signoff sim signoff/rotrak.toml mismatch
 * --corner C --out DIR`, the line mismatch.nominal, 2026-12-20): tt e = +3.24 ps (z -11.58,
-* d_ref 49.89, d_ring 64.71 ps); ss, ss_cold, ff see docs/failures/pfd-zero-charge-point.md.
+* d_ref 49.89, d_ring 64.71 ps); at the loop's operating point at tt, N = 24 (band 6, 0.3802 V,
+* code 30; benches/blocks/static_slice.py) e = +2.29 ps against -5.28 ps before; ss, ss_cold,
+* ff and the doubled wire load in docs/failures/pfd-zero-charge-point.md. Closed loop, tt,
+* N = 24 (`signoff sim signoff/rotrak.toml loop --corner tt --at ndiv=24`, 2026-12-20):
+* static_phase 1.66 ps (5.31 before), spur -44.74 dBc (-24.20 before), locked, step_match
+* 27.09 % (21.82 before: see the note).
 * Device count: 4 (reference delay) + 2 x (3 + 5 + 2) + 6 (output stages) + 4 (reset) = 34.
 .subckt pfd vdd vss ref fb sel up upb dn dnb
 * ---- reference delay: ref -> rdb -> refd, two slvt inverters in front of the UP cell

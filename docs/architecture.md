@@ -97,7 +97,11 @@ stretch row static_phase (|e| <= 4 ps) holds at tt. The PFD's reference delay (c
 ref through two slvt inverters into the UP cell) shifts e by about 8 ps at tt (the loop moves
 further than the delay: d_ref falls by about 0.4 ps for each ps that `fb` comes later). The shift
 scales with the gate speed, and the mux's and PFD's errors do not quite, so e spreads over the
-corners: figures and the trade-off in docs/failures/pfd-zero-charge-point.md.
+corners: figures and the trade-off in docs/failures/pfd-zero-charge-point.md. With it the closed
+loop at tt, N = 24 settled at static_phase 1.66 ps with the injected period -2.25 ps against the
+first period's +2.85 ps, spur -44.74 dBc (loop bench, `signoff sim signoff/rotrak.toml loop
+--corner tt --at ndiv=24`, 2026-12-20; -24.20 dBc and 5.31 ps before); its step_match got worse
+(27.09 % against 21.82 %), see that note.
 
 ## Start margin at the corners
 

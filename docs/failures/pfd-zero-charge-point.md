@@ -164,3 +164,20 @@ ss and ss_cold on clk_out if those figures hold (7.7 to 8.2 ps). At ff, N = 24 t
 thinnest: e is still slightly negative there, and F is unknown while the ring alternates; a longer
 delay would help ff and push ss and ss_cold on clk_out beyond the spur's upper edge (about F +
 4.5 ps).
+
+**The closed loop with the kept cut** (`signoff sim signoff/rotrak.toml loop --corner tt --at
+ndiv=24 --out build/sp-loop-tt24`, 2026-12-20, 01:04 to 02:13 UTC, on a machine at a load of
+about 11; presets band 6, +2.07 %, pump code 30, trim code 12; one closed run, 197.0 k time points,
+45.7 min): locked = 1 (in lock 46.1 ns after release), spur -44.74 dBc (-24.20 dBc in the CI run
+of 2026-12-19), static_phase 1.66 ps (5.31 ps), power 0.380 mW (0.381 mW), hand-back pattern
++2.85 ps at position 0, -0.01 to -0.07 ps for the middle periods, -2.25 ps for the injected
+period (+4.09, about -0.4 and +4.86 ps before): the injected period now cancels most of the first
+period's excess, as the slice at this operating point (e = +2.29 ps) and the pattern's spur
+(-45.7 dBc) had it. step_match 27.09 % (21.82 % in the CI run; limit 20 %): after the 20 ps
+step the transistors' phase read 0.89, 25.49, 17.92, 21.24, 20.11, 20.60 ps in cycles 0 to 5
+(model 0.84, 20.07, 20.44, 20.90, 21.26, 21.45 ps), the alternation of loop-step-alternation.md,
+now 5.42 ps in cycle 1. Likely cause, not separated in this stop: with e positive the reference,
+and with it the select gate's release (timed by ref and out), comes earlier against `fb`'s fall,
+and a release before `fb` falls lets more of the cycle's error into the next
+(handback-early-release-alternation.md); the step row was failing before and fails by more now.
+Not run: the loop at the other corners and at N = 16, and at the doubled wire load.
