@@ -132,12 +132,16 @@ slack with the reference delay's load on ref:
 | ff, 24 | 14, 0.4115 V | alternates | 18.87 ps | not a result (-58.09 dBc over an alternating pair) | -0.17 ps | 53.3 / +3.5 ps | caught |
 | tt, 16 | 14, 0.3832 V | alternates | 18.26 ps | not a result (-59.87 dBc) | -0.74 ps (+6.18 before) | 78.8 / +30.1 ps | caught |
 | ss, 16 | 6, 0.3374 V | +2.64 ps | 1.53 ps | -38.80 dBc | -3.70 ps | 74.4 / +25.7 ps | caught |
+| ss_cold, 16 | 6, 0.3605 V | +2.09 ps | 0.28 ps | -39.86 dBc | -0.23 ps | 83.7 / +34.9 ps | caught |
+| ff, 16 | 27, 0.4150 V | - | - | - | - | - | bench failed: its second search run measured 2 reference cycles with 16 and 2 output periods (e_k -102.4 / +69.0 ps in the first run) |
 
 The tt, N = 16 ring alternates from cycle to cycle at a fixed control with the circuits before
 this change as well (the same bench on a copy of the tree at commit "README: the wall time of the
 CI run ...": settle 18.13 ps, first period +0.46 ps over the pair, PFD dn after up +6.18 ps,
 /tmp/sp-b0/build/hb-tt-16, not kept, 2026-12-20): the reference delay, which the bench's ideal reference
-drives, does not cause it (pending row injection-handback).
+drives, does not cause it (pending row injection-handback). The ff, N = 16 run fails the same
+way on that copy (run 1: 2 measured cycles, counts 16 and 2; /tmp/sp-b0/build/hb-ff-16, not kept,
+2026-12-20): the bench's search, not this change.
 
 At ss, N = 24 the hand-back alone, at e = 0, already fails the spur (F = +5.7 ps): there the
 positive e that the reference delay gives is what brings it under -30 dBc. At ff, N = 24 the ring
