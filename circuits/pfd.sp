@@ -22,8 +22,8 @@
 *     -4.94 ps at tt (ss -6.95, ss_cold -7.87, ff -4.75 ps): the injected edge late, the injected
 *     output period long by that much; the closed loop's static phase was 3.5 to 6.6 ps over the
 *     corners (CI run of 2026-12-19) and the spur failed at every corner (docs/failures/
-*     pfd-zero-charge-point.md). The delay moves the zero-charge point by about 1.4 times its
-*     own delay (d_ref falls as fb comes later, about 0.4 ps a ps, at tt) and puts the injected
+*     pfd-zero-charge-point.md). The delay moves z, and e moves by about 1.4 times as much
+*     (d_ref falls as fb comes later, about 0.4 ps a ps, at tt); it puts the injected
 *     edge a little early, so that the injected period's deviation (negative) cancels most of
 *     the first period's hand-back excess (+3 to +5 ps, positive), which is where the spur is
 *     smallest (docs/failures/pfd-zero-charge-point.md, the trade-off). Figures of this cut
@@ -78,8 +78,8 @@
 * the UP cell's 1 + 3 fins). The sizes set the shift: the first inverter's fins traded against the
 * second's moved e at tt from +1.66 (2+2 / 2+2 fins) through +2.81 (3+3 / 1+1), +3.24 (this cut),
 * +3.59 (2+2 / 1+1) to +4.22 ps (1+1 / 2+2); rvt 1+1 / 2+2 gave +9.07 ps (all on the nominal
-* slice at tt, 2026-12-20, docs/failures/pfd-zero-charge-point.md). slvt: the least spread over
-* the corners that inverters give here (rvt moved e by +23.7 ps at ss against +9.6 ps at ff).
+* slice at tt, 2026-12-20, docs/failures/pfd-zero-charge-point.md). slvt, not rvt: of the two
+* tried, it spreads less over the corners (rvt moved e by +23.7 ps at ss against +9.6 ps at ff).
 * Measured with the reference delay (nominal slice, `signoff sim signoff/rotrak.toml mismatch
 * --corner C --out DIR`, the line mismatch.nominal, 2026-12-20): tt e = +3.24 ps (z -11.58,
 * d_ref 49.89, d_ring 64.71 ps); at the loop's operating point at tt, N = 24 (band 6, 0.3802 V,
