@@ -71,7 +71,8 @@
 * these sizes; +5.16 / +0.83 / -1.34 with 1+1-fin second stages; +14.36 / +8.98 / +6.60 with
 * the first cut (upb = ubi through a gate, dn = NOT dbi). 2+2 fins spread less over the codes. In a scratch
 * variant of that bench the dn gate's size (1 to 3 fins) moved the figure by under 0.4 ps.
-* Charge slope at code 17: 8.79 uA, worst deviation from a line over -40..+40 ps 0.44 ps.
+* Charge slope at code 17: 8.79 uA, worst deviation from a line over -40..+40 ps 0.44 ps (before
+* the reference delay).
 * Reference delay: first inverter slvt PMOS 1 + NMOS 2 fins (its falling output, the one that
 * carries ref's rising edge, pulled down by 2 fins; 3 fins of load on ref against the 4 fins of
 * the UP cell's inputs that ref drove before), second slvt 1 + 1 fins (its rising output charges
@@ -87,7 +88,10 @@
 * ff and the doubled wire load in docs/failures/pfd-zero-charge-point.md. Closed loop, tt,
 * N = 24 (`signoff sim signoff/rotrak.toml loop --corner tt --at ndiv=24`, 2026-12-20):
 * static_phase 1.66 ps (5.31 before), spur -44.74 dBc (-24.20 before), locked, step_match
-* 27.09 % (21.82 before: see the note).
+* 27.09 % (21.82 before: see the note). PFD + pump bench with the delay (benches/blocks/
+* pfd_cpump.sp, tt, 2026-12-20, sharp equal inputs): zero charge at fb +8.81 / +5.82 / +4.53 ps
+* after ref at codes 8 / 17 / 40 (the delay as the cells see it: about 6.6 ps); charge slope at
+* code 17 8.79 uA, worst deviation from a line 0.56 ps.
 * Device count: 4 (reference delay) + 2 x (3 + 5 + 2) + 6 (output stages) + 4 (reset) = 34.
 .subckt pfd vdd vss ref fb sel up upb dn dnb
 * ---- reference delay: ref -> rdb -> refd, two slvt inverters in front of the UP cell
