@@ -166,7 +166,7 @@ stops lies in benches/acq.py. Not run: any offset start (ACQ_OFFSET), tt and ss_
 | `ring` | `vdd vss vctrl ref sel b0 b1 b2 b3 b4 out fb y` | the three stages, a bank on the stage nodes |
 | `divider` | `vdd vss clk nsel rstb div last` | TSPC, counts falling edges of `clk`; nsel = 0: N = 16, 1: N = 24; `div` is a clock at f/N for the logic; `rstb` = 0 resets |
 | `sel_gate` | `vdd vss last clk ref inj_en sel out` | set on the rising edge of `clk` (= ring `y`, the mux output) while `last`; reset while `ref` and `out` are high |
-| `pfd` | `vdd vss ref fb sel up upb dn dnb` | UP on the rising edge of (ref AND sel), DN on that of (fb AND sel), both reset after a delay once both are high, and held reset while sel is low |
+| `pfd` | `vdd vss ref fb sel up upb dn dnb` | UP on the rising edge of (ref AND sel), the reference through a delay of two slvt inverters ("Static phase" above), DN on that of (fb AND sel), both reset after a delay once both are high, and held reset while sel is low |
 | `cpump` | `vdd vss vbn vbp up upb dn dnb c0 c1 c2 c3 c4 c5 out` | UP sources, DN sinks code x 0.5 uA (code 1 to 63) |
 | `lpf` | `vdd vss vbn iin vctrl fmid flo fhi r0 r1 r2 r3 r4` | integrating C on `iin`, unity-gain Sallen-Key around a differential-pair follower to `vctrl`; fmid/flo/fhi force the control to its mid, low, high voltage; r0..r4 trim R1 and R2 (k = 0.76 + 0.02 code) |
 | `rc_cal` | `vdd vss vbn en ref r0 r1 r2 r3 r4 q` | RC replica of the filter's time constants with the same trim; q = 1 when its time constant at this code is shorter than its target (half a reference period to vdd/2) |
