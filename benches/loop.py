@@ -16,11 +16,12 @@ needs from the netlist, in this order:
    a cycle of the target: docs/failures/loop-step-options.md gives their error).
 2. One closed-loop run: ideal 250 MHz reference, the preset codes, the filter forced to mid until
    the release at RELEASE_NS, then free; trap throughout, one max step for the whole run,
-   COARSE_STEPS a cycle of the output (3.33 ps at 6 GHz, 5 ps at 4 GHz; a run that ngspice ends
-   with "Timestep too small", the kit's step trap, is made once more at TRAP_RETRY_PS). The lock
-   part ends at the step: every reference edge after it comes 20 ps later at once (the reference
-   phase step of the row step_match), and the run goes on for AFTER_NS. The step lies LOCK_SPAN_NS after the
-   spur's record begins (ACQ_NS after the release).
+   COARSE_STEPS a cycle of the output (3.33 ps at 6 GHz, 5 ps at 4 GHz, where a step pacer makes
+   the steps about 1.9 ps in a window around each reference edge: EDGE_PACE_PS); a run that
+   ngspice ends with "Timestep too small", the kit's step trap, is made once more at
+   TRAP_RETRY_PS. The lock part ends at the step: every reference edge after it comes 20 ps later
+   at once (the reference phase step of the row step_match), and the run goes on for AFTER_NS.
+   The step lies LOCK_SPAN_NS after the spur's record begins (ACQ_NS after the release).
 3. From the buffer's output: e_k per reference cycle and the lock criterion over the lock part
    (benches/lib/lockmeas.py, as the specification defines them: in lock no later than 600 ns
    after release and for at least 200 ns to the end of the lock part). When the loop came into
@@ -87,6 +88,15 @@ TRAP_RETRY_PS = 3.33     # a closed run that ngspice ends with "Timestep too sma
                          # trap) is made again once at this max step (ff, N = 16 fell into it 2 ns
                          # after release at 5 ps in the CI run of 2026-12-19: docs/failures/
                          # lock-sense-loop-timestep.md); 3.33 ps ran to the end at all 4 corners
+EDGE_PACE_PS = {16: 1.5, 24: 0.0}  # max step in a window around each reference rising edge, by
+                         # mode, 0 for none: at N = 16 (5 ps elsewhere) the window brings the
+                         # figures to those of a 3.33 ps run within 0.14 ps and 0.04 dB, where 5 ps
+                         # alone flattered them by 0.46 ps and 0.91 dB; at N = 24 a narrower
+                         # window at 5 ps left 0.66 ps, so N = 24 keeps 3.33 ps and no window
+                         # (docs/failures/loop-step-options.md)
+EDGE_CENTRE_PS = 25.0    # the window's centre after the reference edge and its width (about
+EDGE_SIGMA_PS = 15.0     # +-3.4 sigma: -26 to +76 ps, which holds the PFD's pulses, the pump's
+                         # current and the injected edge), as checked against the 3.33 ps run
 PACE_RATIO = 7.5         # trap takes about 7.5 steps a cycle of the isolated sine pacer
 
 
@@ -114,7 +124,23 @@ def timeline(acq_ns, fine_steps, target):
                 t_step=t_step, tstop=t_step + AFTER_NS * 1e-9 + TREF)
 
 
-def closed_run(work, name, band, code, rtrim, ndiv, vdd, tm, coarse, keep_raw, log=None):
+def edge_pacer(step):
+    """A step pacer in a window around every reference rising edge: an isolated sine of
+    1 / (PACE_RATIO step) under a Gaussian envelope centred EDGE_CENTRE_PS after each edge (of the
+    reference grid T_REF_NS + k Tref), on a 1 ohm / 1 pF node. trap's truncation control takes
+    about PACE_RATIO steps a sine cycle wherever the envelope is above about 1e-5 (the charge's
+    relative tolerance holds down to chgtol), i.e. within about 3.4 EDGE_SIGMA_PS of the centre,
+    and the max step elsewhere. It shares no node with the core and its current is not in i(vdd)."""
+    fp = 1.0 / (PACE_RATIO * step)
+    c = T_REF_NS * 1e-9 + EDGE_CENTRE_PS * 1e-12
+    sig = EDGE_SIGMA_PS * 1e-12
+    phase = f"(time - {TREF:.4e}*floor((time - {c:.6e} + {TREF / 2:.4e})/{TREF:.4e}) - {c:.6e})"
+    return (f"Bepace epace 0 V = sin(6.283185307*{fp:.5e}*time) * exp(-pow({phase}/{sig:.4e}, 2))\n"
+            "Repace epace epacen 1\nCepace epacen 0 1p")
+
+
+def closed_run(work, name, band, code, rtrim, ndiv, vdd, tm, coarse, keep_raw, log=None,
+               edge_pace_ps=0.0):
     """The closed-loop run on the timeline tm. Returns (data, wall seconds). A run that falls
     into the kit's step trap is made once more at TRAP_RETRY_PS (coredeck.run_core)."""
     fmid = f"PWL(0 0 100p {{vdd}} {tm['t_rel']:.4e} {{vdd}} {tm['t_rel'] + 10e-12:.4e} 0)"
@@ -126,6 +152,8 @@ def closed_run(work, name, band, code, rtrim, ndiv, vdd, tm, coarse, keep_raw, l
     pacer = (f"Vpace1 pace pmid SIN(0 1 {fp:.6e} {tm['t_fine']:.6e})\n"
              f"Vpace2 pmid 0 SIN(0 -1 {fp:.6e} {tm['t_fine_end']:.6e})\n"
              "Rpace pace pacen 1\nCpace pacen 0 1p") if fp else ""
+    if edge_pace_ps:
+        pacer += "\n" + edge_pacer(edge_pace_ps * 1e-12)
     ref = coredeck.ref_pwl(vdd, tm["tstop"], tm["t_step"], STEP_PS * 1e-12)
     t0 = time.time()
     data = coredeck.run_core(work, name, tm["tstop"], band=band, code=code, ndiv=ndiv,
@@ -177,6 +205,9 @@ def main(argv=None):
                     "COARSE_STEPS a cycle of the output, at most COARSE_MAX)")
     ap.add_argument("--fine-steps", type=int, default=FINE_STEPS,
                     help="steps a cycle in the fine part, 0 for none (design checks only)")
+    ap.add_argument("--edge-pace-ps", type=float, default=None,
+                    help="max step in a window around each reference edge, 0 for none (design "
+                    "checks only; default: EDGE_PACE_PS of the mode)")
     ap.add_argument("--keep-raw", action="store_true",
                     help="keep the closed loop's raw file (design checks only)")
     a = ap.parse_args(argv)
@@ -186,6 +217,8 @@ def main(argv=None):
         raise spice.SimError(f"SIGNOFF_NDIV must be 16 or 24, not {ndiv}")
     coarse = (a.coarse_ps * 1e-12 if a.coarse_ps else
               min(COARSE_MAX, float(f"{TREF / ndiv / COARSE_STEPS:.3g}")))
+    if a.edge_pace_ps is None:
+        a.edge_pace_ps = EDGE_PACE_PS[ndiv]
     vdd = float(os.environ["SIGNOFF_VDD"])
     corner = os.environ["SIGNOFF_CORNER"]
     work = os.environ["SIGNOFF_DIR"]
@@ -201,7 +234,8 @@ def main(argv=None):
     part = "fine part" if a.fine_steps else "spur record"
     log(f"loop bench, corner {corner}, N {ndiv}, target {target / 1e9:.3f} GHz, max step "
         f"{coarse * 1e12:.2f} ps" + (f", {a.fine_steps} steps a cycle in the fine part"
-                                     if a.fine_steps else ", no fine part"))
+                                     if a.fine_steps else ", no fine part")
+        + (f", at most {a.edge_pace_ps:.2f} ps around each reference edge" if a.edge_pace_ps else ""))
     t_begin = time.time()
     # the filter's time-constant trim, as the chip's calibration finds it on the replica rc_cal
     rtrim = int(rccal.run_calibration(os.path.join(work, "rccal"), os.environ["SIGNOFF_HEADER"],
@@ -222,7 +256,7 @@ def main(argv=None):
     while True:
         tm = timeline(acq, a.fine_steps, target)
         data, w = closed_run(work, f"closed{runs}", band, code, rtrim, ndiv, vdd, tm, coarse,
-                             a.keep_raw, log)
+                             a.keep_raw, log, edge_pace_ps=a.edge_pace_ps)
         runs += 1
         wall += w
         t = data["time"]

@@ -52,6 +52,32 @@ changed since), one ngspice thread each, on this machine, 2026-12-20.
    monotonic in the max step, so a run at any step above 3.33 ps can fall into it; ff, N = 16 fell
    into it at 5 ps in the CI run (docs/failures/lock-sense-loop-timestep.md).
 
+4. **Fine steps only around each reference edge** (the same way, 2026-12-20, presets from the
+   free runs at the closed run's step: band 6 / code 30 at N = 24, band 14 / code 30 at N = 16,
+   the CI run's presets): a step pacer, an isolated sine under a Gaussian envelope centred 25 ps
+   after every reference rising edge (sigma 15 ps), makes trap take steps of about 1.9 ps from
+   about 26 ps before to 76 ps after the edge, where the PFD's pulses, the pump's current and the
+   injected edge lie, and the max step elsewhere (4.4 % more points at N = 24 in a 14 ns probe).
+   Against runs at 3.33 ps throughout (the CI run at N = 24; at N = 16 a run made for this,
+   `benches/loop.py --coarse-ps 3.33` at tt, N = 16: 197.0 k points, 38.6 min):
+
+   | figure | N = 16: 3.33 ps | 5 ps (CI) | 5 ps + window | N = 24: 3.33 ps (CI) | 5 ps | 5 ps + window |
+   |---|---|---|---|---|---|---|
+   | static_phase_ps | 5.84 | 5.38 | 5.98 | 5.31 | 4.35 | 4.65 |
+   | spur_dbc | -27.40 | -28.31 | -27.44 | -24.20 | -25.14 | -24.41 |
+   | handback_injected_ps | +5.25 | +4.68 | +5.36 | +4.86 | +3.91 | +4.17 |
+   | handback_first_ps | +3.84 | +3.46 | +3.72 | +4.09 | +4.10 | +4.47 |
+   | step_match_pct | 46.07 | 46.31 | 45.68 | 21.82 | 21.10 | 21.28 |
+   | lock time (ns) | 70.1 | 66.1 | 70.1 | 58.1 | 58.1 | 58.1 |
+   | time points | 197.0 k | 131.8 k | 137.2 k | 197.0 k | 131.8 k | 137.2 k |
+
+   At N = 16 the window brings every figure to the 3.33 ps run's within 0.14 ps, 0.04 dB and
+   0.4 % of step_match, at 4 % more points than 5 ps alone: the N = 16 closed run now takes it.
+   At N = 24 (33 steps a cycle elsewhere) 0.66 ps of the static phase is left: the edge before the
+   injected one, about 140 ps before the reference edge, lies outside the window, so N = 24 keeps
+   3.33 ps throughout. Untried: a window at N = 24 wide enough for that edge (about -200 to
+   +100 ps, some 940 points a cycle against 1200 at 3.33 ps).
+
 **Cause.** The closed run's length is set by the specification (lock no later than 600 ns after
 release and 200 ns in lock, then 300 ns after the 20 ps step: about 650 ns with the bench's
 margins), its cost per time point by the core's device count, and its time points by the max
@@ -60,8 +86,7 @@ point under a CI run's load that is about 35 min at N = 16 and 57 min at N = 24.
 
 **Fix.** Made: the free runs of the presets at 50 steps a cycle of the target (3.33 / 5 ps, from
 2 ps: -0.08 % on the frequencies, 4.5 k points against 7.5 k a run; design-check probes at tt,
-N = 24, band 6, forced mid and high, 2026-12-20), and one retry at 3.33 ps of a closed run that
-falls into the step trap (at 2 ps for a free run). Not made: a closed run of 25 minutes; the
-row stays in signoff/pending (loop-run-time). Untried: fine steps only around the PFD's
-and the injection's events in each reference cycle (where the 5 ps error comes from), coarse
-ones elsewhere.
+N = 24, band 6, forced mid and high, 2026-12-20), one retry at 3.33 ps of a closed run that
+falls into the step trap (at 2 ps for a free run), and at N = 16 the window of fine steps
+around each reference edge (item 4), which costs 4 % and takes away the 5 ps step's bias. Not
+made: a closed run of 25 minutes; the row stays in signoff/pending (loop-run-time).
