@@ -155,7 +155,11 @@ Wall time of the CI run: 127 min (`time` of `.ci/run`: 127 min 24 s real, 712 mi
 120: the loop bench at ff, N = 16 (started 17 min in) ran to its 110-minute limit. The loop
 bench's limit is now 90 minutes (signoff/rotrak.toml; the N = 24 benches took at most 74 min),
 which ends that bench 106 min into the run, about when the last model benches ended (04:36
-UTC); the whole `.ci/run` was not run again with it. The slowest chains were the loop benches at N = 24 (71 to 74 min,
+UTC). A second `.ci/run` on a clean clone of the commit with that limit ("Pending list, README results
+and cost, plots from the CI run of 2026-12-20 ..."), shared/ beside it, CI=true, an empty HOME, was
+started at 04:59 UTC; at about 108 min it cannot end inside this session, and its end was not
+seen: its wall time and slowest bench are not known, and the 90-minute limit has not been seen
+to bring CI inside 120 minutes. The slowest chains were the loop benches at N = 24 (71 to 74 min,
 started at 02:53 to 03:10) and ff, N = 16 (cut at its 110-minute limit); the model benches waited for free
 cores until the N = 16 loop benches ended (03:50 to 04:18).
 
