@@ -3,59 +3,57 @@
 Run by signoff as the command bench `loop` (signoff sim signoff/rotrak.toml loop --corner tt
 --at ndiv=24), from the project's root, with $SIGNOFF_HEADER (models, .temp, .param vdd rscale
 cscale cwire ndiv) and $SIGNOFF_NETLIST (the leaf cells) set; benches/lib/coredeck.py builds the
-decks (circuits/ring.sp and circuits/rotrak_core.sp beside the netlist). It measures everything it
-needs from the netlist, in this order:
+decks (circuits/ring.sp and circuits/rotrak_core.sp beside the netlist). One ngspice run at a time.
+It measures everything it needs from the netlist, in this order:
 
 1. The presets, chosen as the sequencer chooses them (coredeck.py's docstring): the filter's
-   time-constant trim by the chip's own calibration on the replica rc_cal
-   (benches/lib/rccal.py, run_calibration), the band by free
-   runs of the ring in the core (injection off, the filter forced to mid), the slowest band not
-   slower than the target N x 250 MHz, found by an interpolating search (a few rounds of one or
-   two runs); Kd from free runs with the filter forced low and high, and the pump code from the
-   three counts as the logic computes it. The free runs take the closed run's max step (50 steps
-   a cycle of the target: docs/failures/loop-step-options.md gives their error).
-2. One closed-loop run: ideal 250 MHz reference, the preset codes, the filter forced to mid until
-   the release at RELEASE_NS, then free; trap throughout, one max step for the whole run,
-   COARSE_STEPS a cycle of the output (3.33 ps at 6 GHz, 5 ps at 4 GHz, where a step pacer makes
-   the steps about 1.9 ps in a window around each reference edge: EDGE_PACE_PS); a run that
+   time-constant trim by the chip's own calibration on the replica rc_cal (benches/lib/rccal.py,
+   run_calibration), the band by free runs of the ring in the core (injection off, the filter
+   forced to mid), the slowest band not slower than the target N x 250 MHz, found by an
+   interpolating search; Kd from free runs with the filter forced low and high, and the pump code
+   from the three counts as the logic computes it. The free runs take 50 steps a cycle of the
+   target (coredeck.run_tmax).
+2. One closed-loop run, and only one: ideal 250 MHz reference, the preset codes, the filter forced
+   to mid until the release at RELEASE_NS, then free; trap, a max step of COARSE_PS[N] with a
+   window of finer steps (EDGE_WINDOW[N]) around each reference edge, where the PFD's and pump's
+   pulses and the injected edge lie, and at N = 24 the ring's last natural edge before it (the
+   error of these steps against finer runs: docs/failures/loop-step-options.md). A run that
    ngspice ends with "Timestep too small", the kit's step trap, is made once more at
-   TRAP_RETRY_PS. The lock part ends at the step: every reference edge after it comes 20 ps later
-   at once (the reference phase step of the row step_match), and the run goes on for AFTER_NS.
-   The step lies LOCK_SPAN_NS after the spur's record begins (ACQ_NS after the release).
-3. From the buffer's output: e_k per reference cycle and the lock criterion over the lock part
-   (benches/lib/lockmeas.py, as the specification defines them: in lock no later than 600 ns
-   after release and for at least 200 ns to the end of the lock part). When the loop came into
-   lock after the spur's record began, the run is made again with everything later (and once
-   more at 600 ns after release if it was not in lock at the end of the lock part).
-   The spur and the hand-back pattern (the mean output period by its position in the reference
-   cycle, benches/lib/handback.py, peak-to-peak) over FINE_CYCLES whole reference cycles from
-   ACQ_NS after the release; the static phase error and the power over the whole lock window.
+   TRAP_RETRY_PS. The lock part ends at the step, LOCK_SPAN_NS after ACQ_NS after the release:
+   every reference edge after it comes 20 ps later at once (the reference phase step of the row
+   step_match), and the run goes on for AFTER_NS.
+3. From the buffer's output: e_k per reference cycle (benches/lib/lockmeas.py) and the row lock
+   as the specification defines it: in lock no later than 600 ns after release and for at least
+   200 ns to the end of the lock part, and in lock again from POST_LOCK_NS after the step to the
+   end of the run. A loop that is not in lock by then prints locked = 0 and its e_k figures
+   (e_last_max_ps, e_post_max_ps); a loop that is in lock over the lock part prints every figure
+   of its lock window whatever happens after the step. Premises checked (the bench fails when one
+   does not hold): the clk_out edge taken as the injected one is the buffered copy of the ring's
+   first out edge after the reference edge, and the buffer's delay is under one output period
+   (lockmeas.check_injected_edges); the reference edges after the step are 20 ps late; the power
+   is positive.
+   In the lock window: the spur over the FINE_CYCLES whole reference cycles before the step, the
+   hand-back pattern (the mean output period by its position in the reference cycle,
+   benches/lib/handback.py) over the same cycles, the static phase error and the power over the
+   whole lock window.
    After the step: the output's phase per reference cycle over AFTER_NS (lockmeas.py,
    phase_per_cycle), against the behavioural model's, run from the same preset codes at the
    corner with its blocks measured from the same netlist (benches/lib/model_loop.py,
-   step_response): step_match_pct = 100 max |model - transistors| / 20 ps (row step_match).
+   step_response): step_match_pct = 100 max |model - transistors| / 20 ps (row step_match), only
+   when both responses end within STEP_END_TOL of the 20 ps step.
 
-One max step for the whole run, since a fine part (a step pacer at 200 steps a cycle over 17
-reference cycles) moved the simulated loop's operating point and the figures taken in it, instead
-of refining them (docs/failures/loop-fine-part.md); the option --fine-steps keeps it for design
-checks. The coarse step was checked against one fine reference run (README, "Cost"; the error on
-each figure is written there).
-
-It prints locked, spur_dbc, power_mw, static_phase_ps, step_match_pct, and figures of its own (presets, lock
-time, hand-back pattern, run time), and exits non-zero when ngspice failed or stopped short of
-its stop time, or a measure failed, in the presets or the transistor run. When only the model's
-step (a simulation of its own) fails, it says why in its log and prints everything but
-step_match_pct, whose row then fails as not measured: a non-zero exit would have taken every
-row of the run with it. When the loop does not lock it prints locked = 0 and none of
-the window's figures. It writes the lock transient (control voltage and e_k) as lock_N.png, the
-step (transistors and model) as step_N.png and step.csv, and e_k per cycle as cycles.csv in
-SIGNOFF_DIR.
+It prints locked, spur_dbc, power_mw, static_phase_ps, step_match_pct, and figures of its own
+(presets, lock time, hand-back pattern, run time), and exits non-zero when ngspice failed or
+stopped short of its stop time, or a measure or a premise failed, in the presets or the transistor
+run. When only the model's step (a simulation of its own) fails, it says why in its log and prints
+everything but step_match_pct, whose row then fails as not measured. It writes the lock transient
+(control voltage and e_k) as lock_N.png, the step (transistors and model) as step_N.png and
+step.csv, e_k per cycle as cycles.csv and the output edges as edges.csv in SIGNOFF_DIR.
 """
 import argparse
 import os
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -69,34 +67,28 @@ from lib import spice  # noqa: E402
 from lib.coredeck import RAMP, TREF, T_REF_NS  # noqa: E402
 
 RELEASE_NS = 20.0        # filter forced to mid until then
-ACQ_NS = 120.0           # the spur's record begins this long after the release (the loop in
-                         # lock): 60 ns made the run again at tt, N = 16 and at ss, N = 24, which
-                         # came into lock 62 and 102 ns after release (loop bench, 2026-12-19);
-                         # 60 ns more cost about 10 % of a run, a second run 100 %
-LOCK_SPAN_NS = 200.0     # the specification asks the lock to hold at least 200 ns
+ACQ_NS = 120.0           # the lock part's 200 ns begin this long after the release: the loop
+                         # came into lock 26 to 86 ns after release at seven of the eight corners
+                         # and modes (CI run of 2026-12-20); a loop that locks later fails the row
+LOCK_SPAN_NS = 200.0     # the specification asks the lock to hold at least 200 ns before the step
 MAX_LOCK_NS = 600.0      # ... and to begin no later than 600 ns after release
-SETTLE_NS = 60.0         # coarse steps after the fine part before the static phase is taken
+POST_LOCK_NS = 150.0     # ... and to hold again from 150 ns after the step to the end of the run
 STEP_PS = 20.0           # the reference phase step
+STEP_REF_TOL_PS = 0.5    # the reference edges after the step lie 20 ps +- this off the grid
+STEP_END_TOL = 0.10      # both step responses end (mean of their last 10 cycles) within 10 % of it
 AFTER_NS = 300.0         # the step response is taken over this long
-FINE_CYCLES = 16         # whole reference cycles of the fine part (spur record: >= 16)
-COARSE_STEPS = 50        # steps a cycle of the output outside the fine part (tool notes: for a
-COARSE_MAX = 5e-12       # frequency), at most 5 ps: the step trap aborts ASAP7 chains above it
-FINE_STEPS = 0           # steps a cycle of a fine part (design checks only): 0, none, since a
-                         # fine part of 200 steps a cycle moved the figures instead of refining
-                         # them (docs/failures/loop-fine-part.md)
+FINE_CYCLES = 16         # whole reference cycles of the spur's record (the specification: >= 16)
+COARSE_PS = {16: 5.0, 24: 5.0}   # max step outside the windows, by mode (5 ps: the step trap
+                         # aborts ASAP7 chains above it)
+# The window of finer steps around each reference rising edge, by mode: (step pacer's step, the
+# window's centre after the edge, its sigma), in ps; the window spans about +-3.4 sigma. At N = 16
+# it holds the PFD's pulses, the pump's current and the injected edge (-26 to +76 ps); at N = 24
+# also the ring's last natural edge before the injected one, one output period (167 ps) before
+# the reference edge (-200 to +100 ps). docs/failures/loop-step-options.md gives each figure's
+# error against runs at finer steps.
+EDGE_WINDOW = {16: (1.5, 25.0, 15.0), 24: (1.5, -50.0, 44.0)}
 TRAP_RETRY_PS = 3.33     # a closed run that ngspice ends with "Timestep too small" (the kit's step
-                         # trap) is made again once at this max step (ff, N = 16 fell into it 2 ns
-                         # after release at 5 ps in the CI run of 2026-12-19: docs/failures/
-                         # lock-sense-loop-timestep.md); 3.33 ps ran to the end at all 4 corners
-EDGE_PACE_PS = {16: 1.5, 24: 0.0}  # max step in a window around each reference rising edge, by
-                         # mode, 0 for none: at N = 16 (5 ps elsewhere) the window brings the
-                         # figures to those of a 3.33 ps run within 0.14 ps and 0.04 dB, where 5 ps
-                         # alone flattered them by 0.46 ps and 0.91 dB; at N = 24 a narrower
-                         # window at 5 ps left 0.66 ps, so N = 24 keeps 3.33 ps and no window
-                         # (docs/failures/loop-step-options.md)
-EDGE_CENTRE_PS = 25.0    # the window's centre after the reference edge and its width (about
-EDGE_SIGMA_PS = 15.0     # +-3.4 sigma: -26 to +76 ps, which holds the PFD's pulses, the pump's
-                         # current and the injected edge), as checked against the 3.33 ps run
+                         # trap) is made again once at this max step (the window kept)
 PACE_RATIO = 7.5         # trap takes about 7.5 steps a cycle of the isolated sine pacer
 
 
@@ -106,59 +98,39 @@ def ref_edge_after(t):
     return T_REF_NS * 1e-9 + k * TREF
 
 
-def timeline(acq_ns, fine_steps, target):
-    """The run's instants: release, the fine part (from half a reference period before the first
-    reference edge acq_ns after release, FINE_CYCLES + 1 cycles; the pacer runs a whole number of
-    its periods), the static-phase window (SETTLE_NS after the fine part, to the step) and the step
-    (the middle of a low phase of the reference, no earlier than acq_ns + LOCK_SPAN_NS after the
-    release and 20 cycles after the static window begins), and the stop."""
+def timeline():
+    """The run's instants: release, the step (the middle of a low phase of the reference, the
+    first after ACQ_NS + LOCK_SPAN_NS after the release) and the stop (AFTER_NS and one reference
+    cycle later)."""
     t_rel = RELEASE_NS * 1e-9
-    t_fine = ref_edge_after(t_rel + acq_ns * 1e-9) - 0.5 * TREF
-    span = (FINE_CYCLES + 1) * TREF
-    fpace = fine_steps / PACE_RATIO * target if fine_steps else 0.0
-    t_fine_end = t_fine + (np.ceil(span * fpace) / fpace if fine_steps else span)
-    t_static = t_fine_end + SETTLE_NS * 1e-9 if fine_steps else t_fine
-    t_step = ref_edge_after(max(t_rel + (acq_ns + LOCK_SPAN_NS) * 1e-9,
-                                t_static + 20 * TREF)) + 0.75 * TREF
-    return dict(t_rel=t_rel, t_fine=t_fine, t_fine_end=t_fine_end, fpace=fpace, t_static=t_static,
-                t_step=t_step, tstop=t_step + AFTER_NS * 1e-9 + TREF)
+    t_step = ref_edge_after(t_rel + (ACQ_NS + LOCK_SPAN_NS) * 1e-9) + 0.75 * TREF
+    return dict(t_rel=t_rel, t_step=t_step, tstop=t_step + AFTER_NS * 1e-9 + TREF)
 
 
-def edge_pacer(step):
+def edge_pacer(step, centre, sigma):
     """A step pacer in a window around every reference rising edge: an isolated sine of
-    1 / (PACE_RATIO step) under a Gaussian envelope centred EDGE_CENTRE_PS after each edge (of the
+    1 / (PACE_RATIO step) under a Gaussian envelope centred `centre` after each edge (of the
     reference grid T_REF_NS + k Tref), on a 1 ohm / 1 pF node. trap's truncation control takes
     about PACE_RATIO steps a sine cycle wherever the envelope is above about 1e-5 (the charge's
-    relative tolerance holds down to chgtol), i.e. within about 3.4 EDGE_SIGMA_PS of the centre,
-    and the max step elsewhere. It shares no node with the core and its current is not in i(vdd)."""
+    relative tolerance holds down to chgtol), i.e. within about 3.4 sigma of the centre, and the
+    max step elsewhere. It shares no node with the core and its current is not in i(vdd)."""
     fp = 1.0 / (PACE_RATIO * step)
-    c = T_REF_NS * 1e-9 + EDGE_CENTRE_PS * 1e-12
-    sig = EDGE_SIGMA_PS * 1e-12
+    c = T_REF_NS * 1e-9 + centre
     phase = f"(time - {TREF:.4e}*floor((time - {c:.6e} + {TREF / 2:.4e})/{TREF:.4e}) - {c:.6e})"
-    return (f"Bepace epace 0 V = sin(6.283185307*{fp:.5e}*time) * exp(-pow({phase}/{sig:.4e}, 2))\n"
+    return (f"Bepace epace 0 V = sin(6.283185307*{fp:.5e}*time) * exp(-pow({phase}/{sigma:.4e}, 2))\n"
             "Repace epace epacen 1\nCepace epacen 0 1p")
 
 
-def closed_run(work, name, band, code, rtrim, ndiv, vdd, tm, coarse, keep_raw, log=None,
-               edge_pace_ps=0.0):
+def closed_run(work, name, band, code, rtrim, ndiv, vdd, tm, coarse, window, keep_raw, log=None):
     """The closed-loop run on the timeline tm. Returns (data, wall seconds). A run that falls
     into the kit's step trap is made once more at TRAP_RETRY_PS (coredeck.run_core)."""
     fmid = f"PWL(0 0 100p {{vdd}} {tm['t_rel']:.4e} {{vdd}} {tm['t_rel'] + 10e-12:.4e} 0)"
-    # The step pacer: two isolated sine sources in series on a 1 ohm / 1 pF node; the second
-    # starts a whole number of periods after the first with the opposite sign, so the pacer runs
-    # from t_fine to t_fine_end only. trap's truncation-error control then takes about PACE_RATIO
-    # steps a pacer cycle. It shares no node with the core and its current is not in i(vdd).
-    fp = tm["fpace"]
-    pacer = (f"Vpace1 pace pmid SIN(0 1 {fp:.6e} {tm['t_fine']:.6e})\n"
-             f"Vpace2 pmid 0 SIN(0 -1 {fp:.6e} {tm['t_fine_end']:.6e})\n"
-             "Rpace pace pacen 1\nCpace pacen 0 1p") if fp else ""
-    if edge_pace_ps:
-        pacer += "\n" + edge_pacer(edge_pace_ps * 1e-12)
+    pacer = edge_pacer(window[0] * 1e-12, window[1] * 1e-12, window[2] * 1e-12) if window else ""
     ref = coredeck.ref_pwl(vdd, tm["tstop"], tm["t_step"], STEP_PS * 1e-12)
     t0 = time.time()
     data = coredeck.run_core(work, name, tm["tstop"], band=band, code=code, ndiv=ndiv,
                              controls={"fmid": fmid, "inj_en": RAMP}, tmax=coarse,
-                             save="v(clk_out) v(ref) i(vdd) v(xcore.vctrl)", ref=ref,
+                             save="v(clk_out) v(ref) i(vdd) v(xcore.vctrl) v(xcore.out)", ref=ref,
                              extra=pacer, rtrim=rtrim, keep_raw=keep_raw,
                              trap_retry=TRAP_RETRY_PS * 1e-12, log=log)
     return data, time.time() - t0
@@ -183,31 +155,35 @@ def plot_step(folder, corner, ndiv, t, p_tr, p_mod):
     plt.close(fig)
 
 
+def sub_cycles(cyc, sel):
+    """The cycles of cyc where sel holds."""
+    return lockmeas.Cycles(n_div=cyc.n_div, t_ref=cyc.t_ref[sel], t_begin=cyc.t_begin[sel],
+                           t_inj=cyc.t_inj[sel], e=cyc.e[sel], inj_period=cyc.inj_period[sel],
+                           mean_other=cyc.mean_other[sel], count=cyc.count[sel])
+
+
 def judge(data, tm, ndiv, vdd):
-    """Lock over the lock part (release to the step). Returns (cycles, lock, edges)."""
+    """e_k of the whole run, the lock over the lock part (release to the step) and the lock after
+    the step. Returns (cycles, lock-part cycles, Lock of the lock part, post-step verdict dict,
+    output edges, reference edges)."""
     t = data["time"]
     t_out = lockmeas.rising_crossings(t, data["v(clk_out)"], vdd / 2)
     t_ref = lockmeas.rising_crossings(t, data["v(ref)"], vdd / 2)
     cyc = lockmeas.cycle_errors(t_out, t_ref, ndiv)
-    part = cyc.t_inj <= tm["t_step"]
-    lock_cyc = lockmeas.Cycles(n_div=cyc.n_div, t_ref=cyc.t_ref[part], t_begin=cyc.t_begin[part],
-                               t_inj=cyc.t_inj[part], e=cyc.e[part],
-                               inj_period=cyc.inj_period[part], mean_other=cyc.mean_other[part],
-                               count=cyc.count[part])
+    lock_cyc = sub_cycles(cyc, cyc.t_inj <= tm["t_step"])
     lk = lockmeas.find_lock(lock_cyc, tm["t_rel"], t_stop=tm["t_step"])
-    return cyc, lock_cyc, lk, t_out, t_ref
+    post = lockmeas.hold_lock(cyc, tm["t_step"] + POST_LOCK_NS * 1e-9, tm["tstop"])
+    return cyc, lock_cyc, lk, post, t_out, t_ref
 
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--coarse-ps", type=float, default=None,
-                    help="max step outside the fine part (design checks only; default: "
-                    "COARSE_STEPS a cycle of the output, at most COARSE_MAX)")
-    ap.add_argument("--fine-steps", type=int, default=FINE_STEPS,
-                    help="steps a cycle in the fine part, 0 for none (design checks only)")
-    ap.add_argument("--edge-pace-ps", type=float, default=None,
-                    help="max step in a window around each reference edge, 0 for none (design "
-                    "checks only; default: EDGE_PACE_PS of the mode)")
+                    help="max step outside the windows (design checks only; default: COARSE_PS)")
+    ap.add_argument("--window", type=float, nargs=3, default=None,
+                    metavar=("STEP_PS", "CENTRE_PS", "SIGMA_PS"),
+                    help="the window of finer steps around each reference edge (design checks "
+                    "only; default: EDGE_WINDOW of the mode; a step of 0 for none)")
     ap.add_argument("--keep-raw", action="store_true",
                     help="keep the closed loop's raw file (design checks only)")
     a = ap.parse_args(argv)
@@ -215,10 +191,10 @@ def main(argv=None):
     ndiv = int(round(float(os.environ.get("SIGNOFF_NDIV", "0"))))
     if ndiv not in (16, 24):
         raise spice.SimError(f"SIGNOFF_NDIV must be 16 or 24, not {ndiv}")
-    coarse = (a.coarse_ps * 1e-12 if a.coarse_ps else
-              min(COARSE_MAX, float(f"{TREF / ndiv / COARSE_STEPS:.3g}")))
-    if a.edge_pace_ps is None:
-        a.edge_pace_ps = EDGE_PACE_PS[ndiv]
+    coarse = (a.coarse_ps or COARSE_PS[ndiv]) * 1e-12
+    window = tuple(a.window) if a.window else EDGE_WINDOW[ndiv]
+    if not window[0]:
+        window = None
     vdd = float(os.environ["SIGNOFF_VDD"])
     corner = os.environ["SIGNOFF_CORNER"]
     work = os.environ["SIGNOFF_DIR"]
@@ -230,20 +206,17 @@ def main(argv=None):
         logf.flush()
 
     target = ndiv / TREF
-    # with no fine part (the sign-off runs) the window from t_fine is the spur's record only
-    part = "fine part" if a.fine_steps else "spur record"
     log(f"loop bench, corner {corner}, N {ndiv}, target {target / 1e9:.3f} GHz, max step "
-        f"{coarse * 1e12:.2f} ps" + (f", {a.fine_steps} steps a cycle in the fine part"
-                                     if a.fine_steps else ", no fine part")
-        + (f", at most {a.edge_pace_ps:.2f} ps around each reference edge" if a.edge_pace_ps else ""))
+        f"{coarse * 1e12:.2f} ps" + (f", about {window[0]:.2f} ps from {window[1] - 3.4 * window[2]:.0f}"
+                                     f" to {window[1] + 3.4 * window[2]:.0f} ps around each "
+                                     "reference edge" if window else ", no window"))
     t_begin = time.time()
     # the filter's time-constant trim, as the chip's calibration finds it on the replica rc_cal
     rtrim = int(rccal.run_calibration(os.path.join(work, "rccal"), os.environ["SIGNOFF_HEADER"],
                                       os.environ["SIGNOFF_NETLIST"], vdd))
     band, fband, _ = coredeck.pick_band(work, ndiv, vdd, log, rtrim)
-    with ThreadPoolExecutor(max_workers=2) as ex:
-        (flo, vlo), (fhi, vhi) = ex.map(
-            lambda f: coredeck.free_run(work, band, ndiv, f, vdd, rtrim), ("flo", "fhi"))
+    flo, vlo = coredeck.free_run(work, band, ndiv, "flo", vdd, rtrim)
+    fhi, vhi = coredeck.free_run(work, band, ndiv, "fhi", vdd, rtrim)
     kd = (1 / fhi - 1 / flo) / (vhi - vlo)           # s/V, negative: higher control, faster
     # the logic's rule: the three counts at the band (fmid's from the band search) and the trim
     code, c_lo, c_hi = coredeck.pump_code(flo, fhi, ndiv, f_mid=fband, rtrim=rtrim)
@@ -252,33 +225,15 @@ def main(argv=None):
         f"and {c_hi:.2f} at fhi, pump code {code}, trim code {rtrim}")
     presets_min = (time.time() - t_begin) / 60
 
-    acq, runs, wall = ACQ_NS, 0, 0.0
-    while True:
-        tm = timeline(acq, a.fine_steps, target)
-        data, w = closed_run(work, f"closed{runs}", band, code, rtrim, ndiv, vdd, tm, coarse,
-                             a.keep_raw, log, edge_pace_ps=a.edge_pace_ps)
-        runs += 1
-        wall += w
-        t = data["time"]
-        cyc, lock_cyc, lk, t_out, t_ref = judge(data, tm, ndiv, vdd)
-        log(f"closed loop run {runs} ({part} from {tm['t_fine'] * 1e9:.2f} ns, step at "
-            f"{tm['t_step'] * 1e9:.2f} ns): {len(t)} time points in {w:.0f} s; lock: {lk.locked} "
-            f"({lk.reason or 'in lock'})")
-        late = lk.lock_time is not None and lk.window[0] > tm["t_fine"]
-        if (lk.locked and not late) or runs == 3:
-            break
-        if lk.lock_time is not None and lk.lock_time <= MAX_LOCK_NS * 1e-9:
-            # in lock at the end of the lock part, but after the fine part began: all later
-            new = lk.lock_time * 1e9 + 10.0
-        else:
-            new = MAX_LOCK_NS
-        if new <= acq:
-            break
-        acq = new
-
-    fine = (t >= tm["t_fine"]) & (t <= tm["t_fine_end"])
-    steps_per_cycle = (np.count_nonzero(fine) - 1) / ((tm["t_fine_end"] - tm["t_fine"]) * target)
-    need_steps = a.fine_steps or int(0.9 / (coarse * target))
+    tm = timeline()
+    data, wall = closed_run(work, "closed", band, code, rtrim, ndiv, vdd, tm, coarse, window,
+                            a.keep_raw, log)
+    t = data["time"]
+    cyc, lock_cyc, lk, post, t_out, t_ref = judge(data, tm, ndiv, vdd)
+    locked = int(bool(lk.locked and post["held"]))
+    log(f"closed loop run (step at {tm['t_step'] * 1e9:.2f} ns, stop at {tm['tstop'] * 1e9:.2f} "
+        f"ns): {len(t)} time points in {wall:.0f} s; lock part: {lk.locked} "
+        f"({lk.reason or 'in lock'}); after the step: {int(post['held'])} ({post['reason'] or 'in lock'})")
     with open(os.path.join(work, "cycles.csv"), "w") as f:
         f.write("# reference cycles of the closed loop: t_ref_ns, e_ps, count\n")
         for k in range(len(cyc)):
@@ -286,55 +241,68 @@ def main(argv=None):
     with open(os.path.join(work, "edges.csv"), "w") as f:
         f.write(f"# output rising crossings (ns); step at {tm['t_step'] * 1e9:.4f} ns\n")
         f.write("\n".join(f"{x * 1e9:.6f}" for x in t_out) + "\n")
-    log(f"lock: {lk.locked} ({lk.reason or 'in lock'}), from "
-        f"{'-' if lk.lock_time is None else f'{lk.lock_time * 1e9:.1f} ns'} after release; "
-        f"{steps_per_cycle:.0f} steps a cycle in the {part}")
-    figures = {"locked": lk.locked}
-    if lk.locked and lk.window[0] > tm["t_fine"]:
-        raise spice.SimError(f"the loop came into lock after the {part} began in every run")
+    # premise: the reference was stepped (its edges after the step 20 ps late on the grid)
+    late = lockmeas.grid_offset(t_ref, T_REF_NS * 1e-9, TREF, t_from=tm["t_step"])
+    if abs(late - STEP_PS * 1e-12) > STEP_REF_TOL_PS * 1e-12:
+        raise spice.SimError(f"the reference edges after the step lie {late * 1e12:.2f} ps off the "
+                             f"grid, not {STEP_PS:.0f} ps")
+    figures = {"locked": locked, "locked_lock_part": lk.locked, "locked_after_step": int(post["held"]),
+               "e_post_max_ps": 1e12 * post["max_abs_e"]}
+    last = lock_cyc.t_inj > tm["t_step"] - 10 * TREF
+    if np.any(last):
+        figures["e_last_max_ps"] = 1e12 * float(np.max(np.abs(lock_cyc.e[last])))
     if lk.locked:
-        if steps_per_cycle < need_steps:
-            raise spice.SimError(f"only {steps_per_cycle:.0f} steps a cycle in the {part}")
-        # the fine part's 16 whole reference cycles, all inside the lock window
-        # the first reference edge of the spur's record lies half a reference period after
-        # t_fine; a quarter period on either side finds it whatever the crossing's last digits
-        k0 = int(np.searchsorted(t_ref, tm["t_fine"] + 0.25 * TREF))
-        w0, w1 = t_ref[k0], t_ref[k0 + FINE_CYCLES]
-        if (w0 < lk.window[0] or w1 > lk.window[1] + 1e-12
-                or (a.fine_steps and w1 > tm["t_fine_end"])):
-            raise spice.SimError(f"the {part} {w0 * 1e9:.2f} to {w1 * 1e9:.2f} ns is not inside "
-                                 f"the lock window" + (" and the fine steps" if a.fine_steps else ""))
-        fine_win = (w0, w1 + 0.5 * TREF)
-        # the static phase over the lock window (the specification's definition); with a fine
-        # part (design checks), over the cycles from SETTLE_NS after it to the step
-        figures["static_phase_ps"] = 1e12 * lockmeas.static_phase(
-            lock_cyc, (tm["t_static"], tm["t_step"]) if a.fine_steps else lk.window)
+        # premise: the injected clk_out edge is the buffered injected edge of the ring's out
+        win = (t >= lk.window[0]) & (t <= lk.window[1])
+        vo = data["v(xcore.out)"][win]
+        t_ring = lockmeas.rising_crossings(t, data["v(xcore.out)"], 0.5 * (vo.min() + vo.max()))
+        inj = lockmeas.check_injected_edges(t_ring, t_out, sub_cycles(lock_cyc, (
+            lock_cyc.t_begin >= lk.window[0] - 1e-15) & (lock_cyc.t_inj <= lk.window[1] + 1e-15)))
+        figures["buffer_delay_ps"] = 1e12 * inj["buffer_delay"]
+        figures["ref_to_out_ps"] = 1e12 * inj["ref_to_out"]
+        # the spur's record: the FINE_CYCLES whole reference cycles before the step
+        k1 = int(np.searchsorted(t_ref, tm["t_step"])) - 1
+        k0 = k1 - FINE_CYCLES
+        w0, w1 = t_ref[k0], t_ref[k1]
+        if w0 < lk.window[0]:
+            raise spice.SimError(f"the spur's record {w0 * 1e9:.2f} to {w1 * 1e9:.2f} ns is not "
+                                 "inside the lock window")
+        figures["static_phase_ps"] = 1e12 * lockmeas.static_phase(lock_cyc, lk.window)
         sp = lockmeas.spur_dbc(t, data["v(clk_out)"], t_ref, ndiv, w0, n_cycles=FINE_CYCLES)
         figures["spur_dbc"] = sp["spur_dbc"]
         kw0 = int(np.searchsorted(t_ref, lk.window[0] - 1e-15))
         kw1 = int(np.searchsorted(t_ref, lk.window[1], side="right")) - 1
-        figures["power_mw"] = 1e3 * lockmeas.mean_power(t, vdd, -data["i(vdd)"],
-                                                         (t_ref[kw0], t_ref[kw1]))
+        power = lockmeas.mean_power(t, vdd, -data["i(vdd)"], (t_ref[kw0], t_ref[kw1]))
+        if not power > 0:
+            raise spice.SimError(f"the mean supply power over the lock window is {power:.4g} W")
+        figures["power_mw"] = 1e3 * power
         figures["lock_time_ns"] = lk.lock_time * 1e9
-        pp, pattern, m = handback.pattern_pp(t_out, lock_cyc, fine_win)
+        pp, pattern, m = handback.pattern_pp(t_out, lock_cyc, (w0, w1 + 0.5 * TREF))
         figures["handback_pp_ps"] = pp * 1e12
         figures["handback_first_ps"] = pattern[0] * 1e12
         figures["handback_injected_ps"] = pattern[-1] * 1e12
-        log(f"{part} {w0 * 1e9:.1f} to {w1 * 1e9:.1f} ns: spur sidebands {sp['lower_dbc']:.2f} "
-            f"and {sp['upper_dbc']:.2f} dBc over {sp['n_cycles']} cycles; hand-back pattern (ps, "
-            f"position 0 first after the injected edge): "
+        log(f"spur record {w0 * 1e9:.1f} to {w1 * 1e9:.1f} ns: sidebands {sp['lower_dbc']:.2f} "
+            f"and {sp['upper_dbc']:.2f} dBc over {sp['n_cycles']} cycles; buffer delay "
+            f"{inj['buffer_delay'] * 1e12:.1f} ps, reference to out {inj['ref_to_out'] * 1e12:.1f} ps;"
+            " hand-back pattern (ps, position 0 first after the injected edge): "
             + " ".join(f"{x * 1e12:+.2f}" for x in pattern))
+    else:
+        log("not in lock over the lock part: spur, power, static phase and the step are not measured")
     coredeck.plot_lock(work, corner, ndiv, t, data["v(xcore.vctrl)"], cyc, lk, tm["t_rel"],
                        t_step=tm["t_step"])
-    mod, model_error = None, None
-    if lk.locked:
+    if locked:
         # the step: the transistors' output phase per reference cycle against the model's, run
         # from the same preset codes at this corner (benches/lib/model_loop.py, step_response)
         tc, ph = lockmeas.phase_per_cycle(t_out, t_ref, ndiv, tm["t_step"], TREF)
         after = (tc >= tm["t_step"]) & (tc <= tm["t_step"] + AFTER_NS * 1e-9)
         k_tr = np.round((tc[after] - tm["t_step"]) / TREF).astype(int)
+        end_tr = float(np.mean(ph[after][-10:]))
+        if abs(end_tr - STEP_PS * 1e-12) > STEP_END_TOL * STEP_PS * 1e-12:
+            raise spice.SimError(f"the transistors' phase ends at {end_tr * 1e12:.2f} ps after the "
+                                 f"{STEP_PS:.0f} ps step")
         # The model's step is a second simulation: when it fails, step_match_pct is not printed
         # (its row then fails as not measured) and the transistor run's figures stand.
+        mod = None
         try:
             mod = model_loop.step_response(os.environ["SIGNOFF_HEADER"],
                                            os.environ["SIGNOFF_NETLIST"],
@@ -344,25 +312,30 @@ def main(argv=None):
             common = np.intersect1d(k_tr, k_mod)
             if common.size < 0.9 * AFTER_NS * 1e-9 / TREF:
                 raise spice.SimError(f"only {common.size} cycles in common with the model")
+            end_mod = float(np.mean(mod["phase"][np.searchsorted(k_mod, common)][-10:]))
+            if abs(end_mod - STEP_PS * 1e-12) > STEP_END_TOL * STEP_PS * 1e-12:
+                raise spice.SimError(f"the model's phase ends at {end_mod * 1e12:.2f} ps after "
+                                     f"the {STEP_PS:.0f} ps step")
         except (RuntimeError, lockmeas.LockMeasError) as e:  # SimError, MeasError, no lock
-            model_error = f"the model's step failed: {e}"
-            log(f"step: {model_error}; step_match_pct is not printed")
+            log(f"step: the model's step failed: {e}; step_match_pct is not printed")
             mod = None
-    if lk.locked and mod is not None:
-        p_tr = ph[after][np.searchsorted(k_tr, common)]
-        p_mod = mod["phase"][np.searchsorted(k_mod, common)]
-        diff = np.abs(p_mod - p_tr)
-        figures["step_match_pct"] = 100 * diff.max() / (STEP_PS * 1e-12)
-        figures["step_peak_ps"] = 1e12 * p_tr.max()
-        figures["model_step_peak_ps"] = 1e12 * p_mod.max()
-        log(f"step: transistors peak {p_tr.max() * 1e12:.2f} ps, model {p_mod.max() * 1e12:.2f} ps,"
-            f" largest difference {diff.max() * 1e12:.2f} ps at cycle {common[diff.argmax()]} after "
-            f"the step; model run {mod['sim_seconds']:.0f} s")
-        with open(os.path.join(work, "step.csv"), "w") as f:
-            f.write("# cycles after the 20 ps step: k, transistor phase (ps), model phase (ps)\n")
-            for k, a_, b_ in zip(common, p_tr, p_mod):
-                f.write(f"{k},{a_ * 1e12:.4f},{b_ * 1e12:.4f}\n")
-        plot_step(work, corner, ndiv, common * TREF, p_tr, p_mod)
+        if mod is not None:
+            p_tr = ph[after][np.searchsorted(k_tr, common)]
+            p_mod = mod["phase"][np.searchsorted(k_mod, common)]
+            diff = np.abs(p_mod - p_tr)
+            figures["step_match_pct"] = 100 * diff.max() / (STEP_PS * 1e-12)
+            figures["step_peak_ps"] = 1e12 * p_tr.max()
+            figures["model_step_peak_ps"] = 1e12 * p_mod.max()
+            log(f"step: transistors peak {p_tr.max() * 1e12:.2f} ps, model {p_mod.max() * 1e12:.2f}"
+                f" ps, largest difference {diff.max() * 1e12:.2f} ps at cycle "
+                f"{common[diff.argmax()]} after the step; model run {mod['sim_seconds']:.0f} s")
+            with open(os.path.join(work, "step.csv"), "w") as f:
+                f.write("# cycles after the 20 ps step: k, transistor phase (ps), model phase (ps)\n")
+                for k, a_, b_ in zip(common, p_tr, p_mod):
+                    f.write(f"{k},{a_ * 1e12:.4f},{b_ * 1e12:.4f}\n")
+            plot_step(work, corner, ndiv, common * TREF, p_tr, p_mod)
+    elif lk.locked:
+        log("not in lock after the step: step_match is not measured")
     for k, v in figures.items():
         print(f"{k} = {v:.6g}")
     print(f"preset_band = {band}")
@@ -370,11 +343,9 @@ def main(argv=None):
     print(f"preset_error_pct = {100 * (fband / target - 1):.4g}")
     print(f"rtrim_code = {rtrim}")
     print(f"kd_ps_per_v = {kd * 1e12:.5g}")
-    print(f"closed_runs = {runs}")
+    print(f"time_points = {len(t)}")
     print(f"sim_minutes = {wall / 60:.2f}")
     print(f"preset_minutes = {presets_min:.2f}")
-    if not lk.locked:
-        log("not locked: spur, power and static phase are not measured")
     return 0
 
 

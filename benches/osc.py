@@ -87,7 +87,7 @@ from lib import spice  # noqa: E402
 
 RING = ROOT / "circuits" / "ring.sp"
 NCODES = 32
-MAX_PROCS = 2           # at most two ngspice processes (one thread each) at a time
+MAX_PROCS = 1           # one ngspice process (one thread) at a time: signoff runs -j 8 benches at once
 STEPS_PER_CYCLE = 50    # max step 1/(50 f) (tool notes: 50 steps a cycle for a frequency)
 MIN_STEPS = 40          # a run with fewer steps a cycle than this at its measured f is rerun
 TSTEP_CAP = 2e-12       # the cap of 1/(50 f) (the step trap: ASAP7 chains abort at 5 ps, 3 ps failed at ff)

@@ -30,7 +30,6 @@ from __future__ import annotations
 import math
 import os
 import re
-from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -166,6 +165,9 @@ def run_core(work, name, tstop, keep_raw=False, trap_retry=None, log=None, **kw)
     folder = os.path.join(work, name)
     os.makedirs(folder, exist_ok=True)
     deck = os.path.join(folder, name + ".sp")
+    raw = os.path.join(folder, "out.raw")
+    if os.path.exists(raw):          # a raw file of an earlier run is never read as this one's
+        os.remove(raw)
     with open(deck, "w") as f:
         f.write(core_deck(name, tstop=tstop, **kw))
     try:
@@ -181,10 +183,11 @@ def run_core(work, name, tstop, keep_raw=False, trap_retry=None, log=None, **kw)
             log(f"{name}: step trap at a {kw['tmax'] * 1e12:.2f} ps max step ({e}); made again at "
                 f"{trap_retry * 1e12:.2f} ps")
         kw["tmax"] = trap_retry
+        if os.path.exists(raw):
+            os.remove(raw)
         with open(deck, "w") as f:
             f.write(core_deck(name, tstop=tstop, **kw))
         spice.run(deck)
-    raw = os.path.join(folder, "out.raw")
     if not os.path.exists(raw):
         raise spice.SimError(f"{name}: no raw file written")
     data = spice.read_raw(raw)
@@ -222,8 +225,7 @@ def pick_band(work, ndiv, vdd, log, rtrim=16):
     The ring's period is close to linear in the code (a binary bank), so the search interpolates:
     codes 8 and 24 first, then the two codes around the interpolated target, then one code at a
     time until two neighbouring codes bracket the target (or the end of the bank is reached).
-    Runs of one round go in parallel, one ngspice thread each. Returns (band, its frequency,
-    the frequencies measured)."""
+    One ngspice run at a time. Returns (band, its frequency, the frequencies measured)."""
     target = ndiv / TREF
     freq = {}
 
@@ -231,11 +233,9 @@ def pick_band(work, ndiv, vdd, log, rtrim=16):
         codes = sorted({c for c in codes if 0 <= c <= 31 and c not in freq})
         if not codes:
             return
-        with ThreadPoolExecutor(max_workers=len(codes)) as ex:
-            runs = ex.map(lambda c: free_run(work, c, ndiv, "fmid", vdd, rtrim), codes)
-            for c, (f, _) in zip(codes, runs):
-                freq[c] = f
-                log(f"band {c:2d} at mid control: {f / 1e9:.4f} GHz")
+        for c in codes:
+            freq[c] = free_run(work, c, ndiv, "fmid", vdd, rtrim)[0]
+            log(f"band {c:2d} at mid control: {freq[c] / 1e9:.4f} GHz")
 
     measure([8, 24])
     p8, p24 = 1 / freq[8], 1 / freq[24]

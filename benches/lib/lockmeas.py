@@ -338,3 +338,95 @@ def phase_per_cycle(t_out, t_ref, n_div, t_step, tref, n_pre=10):
         raise LockMeasError(f"only {int(pre.sum())} whole cycles before the step (need {n_pre})")
     ref_level = float(np.mean(ph[pre][-n_pre:]))
     return t_cyc, ph - ref_level
+
+
+def hold_lock(cycles, t_from, t_stop, tol=10e-12):
+    """Whether the loop is in lock from t_from to the end of the run (the specification's lock
+    row after the reference step): every cycle that begins at or after t_from has |e_k| <= tol and
+    count_k = N, at least one such cycle exists, and the last complete cycle ends within two
+    reference periods of t_stop (else the output stopped). Returns a dict: held (bool),
+    max_abs_e (s, NaN when no cycle), n_cycles, reason ('' when held)."""
+    if not isinstance(cycles, Cycles) or len(cycles) == 0:
+        raise LockMeasError("hold_lock needs a non-empty Cycles")
+    sel = cycles.t_begin >= t_from
+    n = int(sel.sum())
+    if n == 0:
+        return {"held": False, "max_abs_e": float("nan"), "n_cycles": 0,
+                "reason": "no whole cycle after the start of the window"}
+    e, cnt = cycles.e[sel], cycles.count[sel]
+    out = {"held": False, "max_abs_e": float(np.max(np.abs(e))), "n_cycles": n, "reason": ""}
+    tref = np.median(np.diff(cycles.t_ref)) if len(cycles) > 1 else np.inf
+    if cycles.t_inj[-1] < t_stop - 2 * tref:
+        out["reason"] = "the output edges stop before the end of the run"
+    elif np.any(cnt != cycles.n_div):
+        out["reason"] = f"{int(np.sum(cnt != cycles.n_div))} cycles without N output edges"
+    elif np.any(np.abs(e) > tol):
+        out["reason"] = f"|e_k| up to {out['max_abs_e'] * 1e12:.2f} ps"
+    else:
+        out["held"] = True
+    return out
+
+
+def grid_offset(t_edges, t0, period, t_from):
+    """Mean offset of the edges at or after t_from from the grid t0 + k period (each edge against
+    its nearest grid point), s: a reference delayed by d after t_from gives d. Raises when fewer
+    than five edges lie after t_from or the offsets scatter by more than a hundredth of the
+    period (not one delay)."""
+    t = np.asarray(t_edges, dtype=float)
+    t = t[t >= t_from]
+    if t.size < 5:
+        raise LockMeasError(f"grid_offset: {t.size} edges after {t_from:.4e} s (need 5)")
+    off = t - (t0 + np.round((t - t0) / period) * period)
+    if off.max() - off.min() > 0.01 * period:
+        raise LockMeasError("grid_offset: the edges do not lie at one offset from the grid")
+    return float(off.mean())
+
+
+def check_injected_edges(t_ring, t_clk, cycles):
+    """Premise of cycle_errors in a run: the clk_out edge that it takes as cycle k's injected edge
+    (the first clk_out edge after reference edge k) is the buffered copy of the ring's injected
+    edge (the ring's first out edge after reference edge k), i.e. the delay from the reference
+    edge through the mux, the stage and the buffer is shorter than one output period.
+
+    t_ring, t_clk: the rising crossings of the ring's out and of clk_out over the whole run, from
+    its start (clk_out edge j is the buffered copy of out edge j: the ring and the buffer start
+    from rest, so their first edges pair); cycles: the Cycles (from cycle_errors on t_clk) to
+    check. Every pair's delay must lie between 0 and one output period (the mean of the cycle's
+    other periods) and the delays must agree within a quarter period; the ring's first out edge
+    after each reference edge must come within half an output period of it, and its copy must be
+    the injected edge taken. Returns a dict: buffer_delay (mean, s), ref_to_out (mean, s),
+    ref_to_clk (largest, s). Raises LockMeasError when a premise fails."""
+    t_ring = np.asarray(t_ring, dtype=float)
+    t_clk = np.asarray(t_clk, dtype=float)
+    if not isinstance(cycles, Cycles) or len(cycles) == 0:
+        raise LockMeasError("check_injected_edges needs a non-empty Cycles")
+    period = float(np.mean(cycles.mean_other))
+    j = np.searchsorted(t_clk, cycles.t_inj - 1e-15)
+    if np.any(j >= t_clk.size) or np.any(np.abs(t_clk[np.minimum(j, t_clk.size - 1)]
+                                                 - cycles.t_inj) > 1e-15):
+        raise LockMeasError("check_injected_edges: the injected edges are not among the clk_out edges")
+    if j.max() >= t_ring.size:
+        raise LockMeasError(f"check_injected_edges: {t_ring.size} out edges against "
+                            f"{t_clk.size} clk_out edges: they do not pair")
+    j0, j1 = int(j.min()) - cycles.n_div, int(j.max())
+    if j0 < 0:
+        raise LockMeasError("check_injected_edges: the cycles begin before the first edges")
+    d = t_clk[j0:j1 + 1] - t_ring[j0:j1 + 1]
+    if d.min() <= 0 or d.max() >= period or d.max() - d.min() > 0.25 * period:
+        raise LockMeasError(f"check_injected_edges: buffer delays {d.min() * 1e12:.1f} to "
+                            f"{d.max() * 1e12:.1f} ps against an output period of "
+                            f"{period * 1e12:.1f} ps: out and clk_out edges do not pair")
+    i = np.searchsorted(t_ring, cycles.t_ref, side="right")
+    if np.any(i >= t_ring.size):
+        raise LockMeasError("check_injected_edges: no out edge after a reference edge")
+    r2o = t_ring[i] - cycles.t_ref
+    if r2o.max() >= 0.5 * period:
+        raise LockMeasError(f"check_injected_edges: the ring's out edge comes up to "
+                            f"{r2o.max() * 1e12:.1f} ps after the reference edge (half a period "
+                            f"is {0.5 * period * 1e12:.1f} ps)")
+    if np.any(i != j):
+        raise LockMeasError(f"check_injected_edges: in {int(np.sum(i != j))} cycles the clk_out edge "
+                            "taken as injected is not the copy of the ring's injected out edge")
+    r2c = cycles.t_inj - cycles.t_ref
+    return {"buffer_delay": float(d.mean()), "ref_to_out": float(r2o.mean()),
+            "ref_to_clk": float(r2c.max())}

@@ -16,10 +16,28 @@ class SimError(RuntimeError):
     """A simulation that failed or did not reach its end."""
 
 
+def outputs_of(deck_text):
+    """The files that a deck's control block writes (`write F`, `wrdata F ...`, `print ... > F`)."""
+    names = []
+    for ln in deck_text.splitlines():
+        w = ln.split()
+        if len(w) >= 2 and w[0].lower() in ("write", "wrdata"):
+            names.append(w[1])
+        elif ">" in w and w.index(">") + 1 < len(w) and w[0].lower() == "print":
+            names.append(w[w.index(">") + 1])
+    return names
+
+
 def run(deck_path, log_path=None, timeout_steps=None):
-    """Run ngspice -b on deck_path in its folder; return the log text. Raise SimError on failure."""
+    """Run ngspice -b on deck_path in its folder; return the log text. Raise SimError on failure.
+    The files that the deck writes are removed first, so that an output of an earlier run is never
+    read as this one's."""
     folder = os.path.dirname(os.path.abspath(deck_path))
     log_path = log_path or os.path.splitext(deck_path)[0] + ".log"
+    for name in outputs_of(open(deck_path, errors="replace").read()):
+        old = os.path.join(folder, name)
+        if os.path.isfile(old):
+            os.remove(old)
     with open(log_path, "w") as log:
         proc = subprocess.run(["ngspice", "-b", os.path.basename(deck_path)], cwd=folder,
                               stdout=log, stderr=subprocess.STDOUT)
