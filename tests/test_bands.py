@@ -1,8 +1,11 @@
 """Tests of benches/lib/bands.py on self-made cases whose answers are known in closed form
-(tests/cases/bands_*)."""
+(tests/cases/bands_*) or worked by hand. The pump-code oracles take the logic's constants from
+rtl/rotrak_seq.sv and Q from the count curve's root, not from the module under test."""
 import json
 import math
+import re
 import sys
+from decimal import ROUND_FLOOR, Decimal, getcontext
 from pathlib import Path
 
 import numpy as np
@@ -113,53 +116,100 @@ def test_count_and_choose_band():
     assert bands.choose_band({0: 5.9e9, 1: 5.5e9}, 24) is None
 
 
-def test_pump_code_formula():
-    # rtl/rotrak_seq.sv, CALC: Q = d^2 - 8 (c_hi + c_lo - 2 c_mid)(c_mid - 80), clamped to
-    # d^2/4 .. 4 d^2; code = round(KX / ((38 + rtrim) sqrt(Q))) half up, clamped to 1..63
-    kx, m0 = bands.PUMP_KX, bands.TRIM_M0
-    # straight line through 80 at mid: Q = d^2 (no curvature, or the lock at mid)
-    assert bands.pump_q(70, 80, 90) == 400
-    assert bands.pump_q(69, 80, 87) == 18 ** 2
-    # c = 82 + 9 v - 4 v^2 (v in half spans): counts 69/82/87, lock at v = (9 - sqrt(113)) / 8,
-    # slope there sqrt(81 + 32) = sqrt(113) a half span: Q = 4 x 113
-    assert bands.pump_q(69, 82, 87) == 452
-    # the clamps: slope at most twice and at least half the secant's
-    assert bands.pump_q(60, 98, 100) == 4 * 40 ** 2
-    assert bands.pump_q(70, 70, 90) == 4 * 20 ** 2
-    assert bands.pump_q(60, 75, 81) == 21 ** 2 // 4
-    for cl, cm, ch, rt in ((70, 80, 90, 12), (69, 82, 87, 12), (69, 82, 87, 2), (70, 83, 96, 27),
-                           (33, 82, 131, 15), (75, 86, 90, 2)):
-        x = kx / ((m0 + rt) * np.sqrt(bands.pump_q(cl, cm, ch)))
-        assert bands.pump_code(cl, ch, cm, rt) == min(max(int(np.floor(x + 0.5)), 1), 63)
-        assert bands.pump_code_real(cl, ch, cm, rt) == bands.pump_code(cl, ch, cm, rt)
-    assert bands.pump_code(79, 84, 82, 15) == 63                       # small slope: clamped
-    assert bands.pump_code(80, 80, 80, 12) is None
-    assert bands.pump_code(10, 1000, 500, 31) == 1
+# The logic's constants, from rtl/rotrak_seq.sv (parameters PUMP_KX and PUMP_M0): the oracles
+# below use these numbers, not the Python module's, and a test checks that the three agree.
+KX, M0 = 43800, 60
+
+
+def test_constants_match_the_logic():
+    rtl = (ROOT / "rtl" / "rotrak_seq.sv").read_text()
+    kx = re.search(r"parameter\s+int\s+PUMP_KX\s*=\s*(\d+)", rtl)
+    m0 = re.search(r"parameter\s+int\s+PUMP_M0\s*=\s*(\d+)", rtl)
+    assert kx and m0, "PUMP_KX / PUMP_M0 not found in rtl/rotrak_seq.sv"
+    assert (int(kx.group(1)), int(m0.group(1))) == (KX, M0)
+    assert (bands.PUMP_KX, bands.TRIM_M0) == (KX, M0)
+
+
+def q_oracle(c_lo, c_mid, c_hi):
+    """Q = (2 c')^2 from the slope c' of the parabola c(v) = c_mid + b v + a v^2 through (-1, c_lo),
+    (0, c_mid), (1, c_hi) at its root c(v) = 80 nearest the middle, clamped to floor(d^2 / 4) ..
+    4 d^2 (d = c_hi - c_lo; the logic's d^2 >>> 2); a curve that never reaches 80 takes the
+    floor. Worked from the curve's root, not from the logic's closed form."""
+    d = c_hi - c_lo
+    a, b = (c_hi + c_lo - 2 * c_mid) / 2, d / 2
+    lo, hi = (d * d) // 4, 4 * d * d
+    if a == 0:
+        v = (80 - c_mid) / b
+    else:
+        disc = b * b - 4 * a * (c_mid - 80)
+        if disc < 0:
+            return lo
+        v = min(((-b + r * math.sqrt(disc)) / (2 * a) for r in (1, -1)), key=abs)
+    slope = b + 2 * a * v
+    return min(max(round(4 * slope * slope), lo), hi)
+
+
+def code_oracle(c_lo, c_mid, c_hi, rtrim):
+    """round(KX / ((M0 + rtrim) sqrt(Q))) half up, clamped to 1..63, in 50-digit decimals."""
+    getcontext().prec = 50
+    x = Decimal(KX) / (Decimal(M0 + rtrim) * Decimal(q_oracle(c_lo, c_mid, c_hi)).sqrt())
+    return min(max(int((x + Decimal("0.5")).to_integral_value(rounding=ROUND_FLOOR)), 1), 63)
+
+
+# (c_lo, c_mid, c_hi, rtrim) -> (Q, code), worked by hand: x = 43800 / ((60 + rtrim) sqrt(Q))
+HAND = [
+    ((70, 80, 90, 12), 400, 30),     # a line through 80 at mid: Q = d^2; x = 43800 / (72 x 20) = 30.42
+    ((69, 82, 87, 12), 452, 29),     # c = 82 + 9 v - 4 v^2: lock at v = (9 - sqrt 113) / 8, slope
+                                     # sqrt 113 a half span: Q = 4 x 113; x = 28.61
+    ((69, 82, 87, 2), 452, 33),      # the same at rtrim 2: x = 43800 / (62 x 21.26) = 33.23
+    ((70, 83, 96, 27), 676, 19),     # a line (a = 0): Q = 26^2; x = 43800 / (87 x 26) = 19.36
+    ((33, 82, 131, 15), 9604, 6),    # a line, d = 98: x = 43800 / (75 x 98) = 5.96
+    ((75, 86, 90, 2), 561, 30),      # Q = 225 + 8 x 7 x 6 = 561; x = 43800 / (62 x 23.69) = 29.83
+    ((79, 82, 84, 15), 41, 63),      # Q = 25 + 8 x 1 x 2 = 41; x = 91.2: clamped to 63
+    ((10, 500, 1000, 31), 946500, 1),  # Q = 990^2 - 8 x 10 x 420; x = 0.495 rounds to 0: 1
+    ((60, 98, 100, 12), 6400, 8),    # Q = 1600 + 8 x 36 x 18 = 6784 > 4 d^2 = 6400: clamped;
+                                     # x = 43800 / (72 x 80) = 7.60
+    ((70, 70, 90, 12), 1600, 15),    # Q = 400 + 8 x 20 x 10 = 2000 > 4 d^2 = 1600: clamped;
+                                     # x = 43800 / (72 x 40) = 15.21
+    ((60, 75, 81, 12), 110, 58),     # Q = 441 - 8 x 9 x 5 = 81 < floor(441 / 4) = 110: clamped;
+                                     # x = 43800 / (72 x 10.49) = 58.00
+]
+
+
+@pytest.mark.parametrize("case,q,code", HAND, ids=[str(h[0]) for h in HAND])
+def test_pump_code_hand_answers(case, q, code):
+    c_lo, c_mid, c_hi, rt = case
+    assert q_oracle(c_lo, c_mid, c_hi) == q
+    assert bands.pump_q(c_lo, c_mid, c_hi) == q
+    assert bands.pump_code(c_lo, c_hi, c_mid, rt) == code
+    assert bands.pump_code_real(c_lo, c_hi, c_mid, rt) == code
+
+
+def test_pump_q_secant_and_none():
+    assert bands.pump_q(69, None, 87) == 18 ** 2           # without c_mid: the secant's d^2
+    assert bands.pump_code(80, 80, 80, 12) is None          # no tuning: the logic fails
+    assert bands.pump_code_real(80.0, 79.5, 80.0, 12) is None
     # exact code from Kd: alpha Tref / (I_lsb |Kd| N) = 2e-5 * 4e-9 / (0.5e-6 * 1e-10 * 16) = 100
     assert bands.pump_code_exact(-1e-10, 16) == pytest.approx(100.0)
 
 
 def test_pump_code_integer_rounding_is_exact():
-    # the SAR on (2k - 1)^2 (38 + rtrim)^2 Q <= 4 KX^2 is round-half-up of the real value
-    kx, m0 = bands.PUMP_KX, bands.TRIM_M0
+    # the logic's SAR on (2k - 1)^2 (M0 + rtrim)^2 Q <= 4 KX^2 is round-half-up of the real value,
+    # against the curve-root oracle in 50-digit decimals, over a grid of counts and trim codes
     for cl in range(40, 81, 7):
         for cm in range(cl + 1, 100, 5):
             for ch in range(max(cm, 81), 120, 6):
                 for rt in (0, 2, 12, 27, 31):
-                    x = kx / ((m0 + rt) * np.sqrt(float(bands.pump_q(cl, cm, ch))))
-                    k = bands.pump_code(cl, ch, cm, rt)
-                    assert k == min(max(int(np.floor(x + 0.5)), 1), 63)
+                    assert bands.pump_code(cl, ch, cm, rt) == code_oracle(cl, cm, ch, rt), \
+                        (cl, cm, ch, rt)
 
 
 def test_pump_code_local_slope_for_bent_curve():
-    # a count curve c(v) = 82 + 9 v - 4 v^2 (v in half spans of 0.1 V): the code follows the
-    # slope at c = 80, not the secant from flo to fhi
-    cl, cm, ch = 69, 82, 87
-    v = (9 - np.sqrt(113)) / 8
-    slope = 9 - 8 * v                       # counts a half span at the lock
-    x = bands.PUMP_KX / ((bands.TRIM_M0 + 12) * 2 * slope)
-    assert bands.pump_code(cl, ch, cm, 12) == int(np.floor(x + 0.5))
-    assert bands.pump_code(cl, ch, cm, 12) < bands.pump_code(cl, ch, None, 12)
+    # c(v) = 82 + 9 v - 4 v^2 (v in half spans of 0.1 V): the code follows the slope at c = 80
+    # (sqrt 113 = 10.63 counts a half span: 29), not the secant from flo to fhi (9 counts a half
+    # span: x = 43800 / (72 x 18) = 33.8, 34)
+    assert bands.pump_code(69, 87, 82, 12) == 29
+    assert bands.pump_code(69, 87, None, 12) == 34
 
 
 def test_monotonic_and_steps():
@@ -185,11 +235,12 @@ def test_compliance_range():
 
 def test_coredeck_pump_code_mirrors_the_logic():
     # benches/lib/coredeck.py's pump_code (real-valued counts from the free runs' frequencies)
-    # gives the logic's code when the counts are whole numbers
+    # gives the logic's code when the counts are whole numbers (hand answers above)
     from lib import coredeck
     tref, n = 4e-9, 24
-    for cl, cm, ch, rt in ((69, 82, 87, 12), (75, 86, 90, 2), (70, 83, 96, 27), (66, 81, 87, 2)):
+    for (cl, cm, ch, rt), code in (((69, 82, 87, 12), 29), ((75, 86, 90, 2), 30),
+                                   ((70, 83, 96, 27), 19), ((66, 81, 87, 2), 31)):
         f = [c * n / (80 * tref) for c in (cl, cm, ch)]
-        code, c_lo, c_hi = coredeck.pump_code(f[0], f[2], n, f_mid=f[1], rtrim=rt)
+        got, c_lo, c_hi = coredeck.pump_code(f[0], f[2], n, f_mid=f[1], rtrim=rt)
         assert c_lo == pytest.approx(cl) and c_hi == pytest.approx(ch)
-        assert code == bands.pump_code(cl, ch, cm, rt)
+        assert got == code == code_oracle(cl, cm, ch, rt)

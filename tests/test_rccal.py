@@ -1,5 +1,6 @@
-"""Tests of benches/lib/rccal.py's pure parts: the SAR the sequencer runs, the result type and the
-deck it writes for one step (no simulation is run here).
+"""Tests of benches/lib/rccal.py: the SAR the sequencer runs, the result type, the deck it writes
+for one step, and step() / run_calibration() with spice.run replaced by a stand-in that writes the
+waveform file ngspice would (no simulation is run here).
 
 Cases in tests/cases/rccal_sar.json: a comparator stand-in that answers q = 1 exactly when the
 trial code is below a boundary (a monotone replica); the SAR must end on the largest code below
@@ -8,6 +9,7 @@ it, with the listed trials.
 import json
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 import sys
@@ -56,3 +58,90 @@ def test_deck_sets_bits_and_reference():
     assert "PULSE(0 0.700000" in txt and "4.0000e-09)" in txt
     # the stop time leaves room after the read instant
     assert rccal.decision_time() + rccal.T_READ_AFTER < 11.5e-9 + 1e-15
+
+
+# ---- step(): one SAR step through a stand-in spice.run that writes the wrdata file ngspice would
+# (columns t, v(q), v(xrc.c), v(xrc.vth), v(ref)); the deciding edge is at 10 ns, q read at 11 ns
+
+def fake_step_run(q_final, stop=11.5e-9, q_at_read=None, write=True):
+    """A spice.run stand-in: q goes from 0 to q_final at 10.05 ns (or sits at q_at_read from
+    10.5 ns on); c ramps 0.30 + 0.01 V/ns x t, vth is 0.355 V; the record ends at `stop`."""
+    calls = []
+
+    def run(deck, log_path=None, timeout_steps=None):
+        deck = Path(deck)
+        calls.append(deck.read_text())
+        if not write:
+            return "ok"
+        t = np.linspace(0, stop, 2301)
+        q = np.where(t < 10.05e-9, 0.0, q_final)
+        if q_at_read is not None:
+            q = np.where(t < 10.5e-9, q, q_at_read)
+        c = 0.30 + 0.01e9 * t
+        vth = np.full(t.size, 0.355)
+        ref = np.zeros(t.size)
+        data = deck.parent / (deck.stem + ".dat")
+        np.savetxt(data, np.column_stack([t, q, c, vth, ref]), fmt="%.9e")
+        return "ok"
+    return run, calls
+
+
+def test_step_reads_q_and_the_edge_values(tmp_path, monkeypatch):
+    run, calls = fake_step_run(0.7)
+    monkeypatch.setattr(rccal.spice, "run", run)
+    q, vcap, vth = rccal.step(tmp_path, "h.sp", "n.sp", 0.7, 0b01101, "t1")
+    assert q == 1
+    assert vcap == pytest.approx(0.30 + 0.01 * 10.0, abs=1e-6)       # c at 10 ns: 0.40 V
+    assert vth == pytest.approx(0.355, abs=1e-9)
+    assert len(calls) == 1 and "code 13" in calls[0] and "Vr2 r2 0 0.700000" in calls[0]
+    assert not (tmp_path / "t1.dat").exists()                        # waveform text removed
+
+
+def test_step_q_low(tmp_path, monkeypatch):
+    run, _ = fake_step_run(0.0)
+    monkeypatch.setattr(rccal.spice, "run", run)
+    q, _, _ = rccal.step(tmp_path, "h.sp", "n.sp", 0.7, 16, "t2")
+    assert q == 0
+
+
+def test_step_q_not_a_logic_level_raises(tmp_path, monkeypatch):
+    run, _ = fake_step_run(0.7, q_at_read=0.35)
+    monkeypatch.setattr(rccal.spice, "run", run)
+    with pytest.raises(rccal.spice.SimError, match="logic level"):
+        rccal.step(tmp_path, "h.sp", "n.sp", 0.7, 16, "t3")
+
+
+def test_step_stopped_short_raises(tmp_path, monkeypatch):
+    run, _ = fake_step_run(0.7, stop=11.2e-9)
+    monkeypatch.setattr(rccal.spice, "run", run)
+    with pytest.raises(rccal.spice.SimError, match="short of"):
+        rccal.step(tmp_path, "h.sp", "n.sp", 0.7, 16, "t4")
+
+
+def test_step_no_data_raises(tmp_path, monkeypatch):
+    run, _ = fake_step_run(0.7, write=False)
+    monkeypatch.setattr(rccal.spice, "run", run)
+    with pytest.raises((rccal.spice.SimError, OSError)):
+        rccal.step(tmp_path, "h.sp", "n.sp", 0.7, 16, "t5")
+    (tmp_path / "t6.dat").write_text("no numbers here\n")
+    with pytest.raises(rccal.spice.SimError, match="no data"):
+        rccal.read_step(tmp_path / "t6.dat")
+
+
+def test_run_calibration_through_step(tmp_path, monkeypatch):
+    # a stand-in replica whose q is 1 below code 19: the SAR must end on 18 (16, 24, 20, 18, 19)
+    def run(deck, log_path=None, timeout_steps=None):
+        deck = Path(deck)
+        code = int(deck.read_text().split("code ")[1].split()[0])
+        t = np.linspace(0, 11.5e-9, 1151)
+        q = np.full(t.size, 0.7 if code < 19 else 0.0)
+        np.savetxt(deck.parent / (deck.stem + ".dat"),
+                   np.column_stack([t, q, np.full(t.size, 0.3), np.full(t.size, 0.35), t * 0]))
+        return "ok"
+    monkeypatch.setattr(rccal.spice, "run", run)
+    cal = rccal.run_calibration(tmp_path, "h.sp", "n.sp", 0.7)
+    assert cal == 18
+    assert [s["code"] for s in cal.steps] == [16, 24, 20, 18, 19]
+    assert [s["q"] for s in cal.steps] == [1, 0, 0, 1, 0]
+    assert all(s["vcap_v"] == pytest.approx(0.3) and s["vth_v"] == pytest.approx(0.35)
+               for s in cal.steps)

@@ -1,0 +1,278 @@
+"""Tests of benches/lib/coredeck.py through its public functions, with ngspice replaced:
+
+* run_core's step-trap retry (spice.run monkeypatched: a failure whose log holds "Timestep too
+  small" once, then a success; two such failures; a failure of another kind);
+* free_run's longer second run when the first holds fewer than six output edges (run_core
+  monkeypatched to return synthetic square waves of known frequency);
+* pick_band's rule on synthetic frequency tables (free_run monkeypatched): the slowest band whose
+  frequency at mid control is not below the target, with the band search's start on either side
+  of the answer, band 0 too slow (raises), every band fast enough (31).
+
+The answers are worked out by hand in each test from the table it builds.
+"""
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from benches.lib import coredeck, spice  # noqa: E402
+
+TREF = 4e-9
+
+
+@pytest.fixture
+def env(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.sp"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "netlist.sp"))
+    return tmp_path
+
+
+def deck_tmax(deck_path):
+    """The max step of a deck's tran line."""
+    m = re.search(r"^tran\s+\S+\s+(\S+)\s+\S+\s+(\S+)\s+uic", Path(deck_path).read_text(), re.M)
+    assert m, "no tran line in the deck"
+    return float(m.group(2))
+
+
+class FakeRun:
+    """Stands in for spice.run: outcome k of the list for call k ('ok', 'trap' or 'other').
+    A failure writes the deck's log the way ngspice would and raises SimError; a success writes
+    out.raw (its contents are read by the fake read_raw)."""
+
+    def __init__(self, outcomes):
+        self.outcomes = list(outcomes)
+        self.tmax = []
+
+    def __call__(self, deck, log_path=None, timeout_steps=None):
+        self.tmax.append(deck_tmax(deck))
+        what = self.outcomes[len(self.tmax) - 1]
+        folder = os.path.dirname(deck)
+        logf = os.path.splitext(deck)[0] + ".log"
+        if what == "trap":
+            Path(logf).write_text("doAnalyses: TRAN:  Timestep too small; time = 1.2e-08\n")
+            raise spice.SimError("ngspice exited 1")
+        if what == "other":
+            Path(logf).write_text("singular matrix: check node x\n")
+            raise spice.SimError("ngspice exited 1")
+        Path(logf).write_text("No. of Data Rows : 100\n")
+        Path(folder, "out.raw").write_text("fake")
+        return "ok"
+
+
+def fake_read_raw(tstop):
+    def read(path):
+        assert Path(path).read_text() == "fake"
+        return {"time": np.linspace(0, tstop, 11), "v(clk_out)": np.zeros(11)}
+    return read
+
+
+def core_kw(tmax):
+    return dict(band=3, code=20, ndiv=24, controls={"fmid": coredeck.RAMP, "inj_en": "0"},
+                tmax=tmax, save="v(clk_out)", ref="0")
+
+
+def test_run_core_trap_retried_at_the_retry_step(env, monkeypatch):
+    fake = FakeRun(["trap", "ok"])
+    monkeypatch.setattr(coredeck.spice, "run", fake)
+    monkeypatch.setattr(coredeck.spice, "read_raw", fake_read_raw(20e-9))
+    msgs = []
+    data = coredeck.run_core(str(env), "r1", 20e-9, trap_retry=2e-12, log=msgs.append,
+                             **core_kw(3.33e-12))
+    assert fake.tmax == [pytest.approx(3.33e-12), pytest.approx(2e-12)]
+    assert data["time"][-1] == pytest.approx(20e-9)
+    folder = env / "r1"
+    assert "Timestep too small" in (folder / "r1_trap.log").read_text()   # first log kept
+    assert "Data Rows" in (folder / "r1.log").read_text()
+    assert deck_tmax(folder / "r1.sp") == pytest.approx(2e-12)            # the deck as rerun
+    assert not (folder / "out.raw").exists()                              # removed (keep_raw off)
+    assert len(msgs) == 1 and "3.33 ps" in msgs[0] and "2.00 ps" in msgs[0]
+
+
+def test_run_core_second_trap_stands(env, monkeypatch):
+    fake = FakeRun(["trap", "trap", "ok"])
+    monkeypatch.setattr(coredeck.spice, "run", fake)
+    monkeypatch.setattr(coredeck.spice, "read_raw", fake_read_raw(20e-9))
+    with pytest.raises(spice.SimError):
+        coredeck.run_core(str(env), "r2", 20e-9, trap_retry=2e-12, **core_kw(3.33e-12))
+    assert len(fake.tmax) == 2
+
+
+def test_run_core_other_failure_not_retried(env, monkeypatch):
+    fake = FakeRun(["other", "ok"])
+    monkeypatch.setattr(coredeck.spice, "run", fake)
+    monkeypatch.setattr(coredeck.spice, "read_raw", fake_read_raw(20e-9))
+    with pytest.raises(spice.SimError):
+        coredeck.run_core(str(env), "r3", 20e-9, trap_retry=2e-12, **core_kw(3.33e-12))
+    assert len(fake.tmax) == 1
+
+
+@pytest.mark.parametrize("retry,tmax", [(None, 3.33e-12), (2e-12, 2e-12), (2e-12, 1.5e-12)])
+def test_run_core_trap_without_a_finer_retry_stands(env, monkeypatch, retry, tmax):
+    # no retry asked for, or the run's step is already at or below the retry step
+    fake = FakeRun(["trap", "ok"])
+    monkeypatch.setattr(coredeck.spice, "run", fake)
+    monkeypatch.setattr(coredeck.spice, "read_raw", fake_read_raw(20e-9))
+    with pytest.raises(spice.SimError):
+        coredeck.run_core(str(env), "r4", 20e-9, trap_retry=retry, **core_kw(tmax))
+    assert len(fake.tmax) == 1
+
+
+def test_run_core_short_run_raises(env, monkeypatch):
+    monkeypatch.setattr(coredeck.spice, "run", FakeRun(["ok"]))
+    monkeypatch.setattr(coredeck.spice, "read_raw", fake_read_raw(15e-9))
+    with pytest.raises(spice.SimError, match="short of"):
+        coredeck.run_core(str(env), "r5", 20e-9, **core_kw(3.33e-12))
+
+
+def test_run_core_no_raw_raises(env, monkeypatch):
+    def run_no_raw(deck, log_path=None, timeout_steps=None):
+        return "ok"
+    monkeypatch.setattr(coredeck.spice, "run", run_no_raw)
+    with pytest.raises(spice.SimError, match="no raw"):
+        coredeck.run_core(str(env), "r6", 20e-9, **core_kw(3.33e-12))
+
+
+# ---- free_run: a second run four times as long when the first holds fewer than six edges
+
+def square(t0, tstop, f, first_edge, vdd, dt=1e-12):
+    """A square wave with rising mid-supply crossings at first_edge + k / f (10 ps ramps)."""
+    t = np.arange(0.0, tstop + dt / 2, dt)
+    ph = ((t - first_edge) * f) % 1.0
+    tr = 10e-12 * f
+    v = np.where(ph < tr / 2, 0.5 + ph / tr, np.where(ph < 0.5 - tr / 2, 1.0,
+                 np.where(ph < 0.5 + tr / 2, 0.5 - (ph - 0.5) / tr, np.where(ph < 1 - tr / 2, 0.0,
+                                                                           0.5 + (ph - 1) / tr))))
+    return t, vdd * np.clip(v, 0, 1)
+
+
+def fake_free_core(f, calls, vctrl=0.4):
+    def run_core(work, name, tstop, **kw):
+        calls.append((name, tstop))
+        t, v = square(0.0, tstop, f, 0.1e-9, 0.7)
+        return {"time": t, "v(clk_out)": v, "v(xcore.vctrl)": np.full(t.size, vctrl)}
+    return run_core
+
+
+def test_free_run_one_run_when_six_edges(monkeypatch, tmp_path):
+    # 3.0 GHz over the 3 ns span after 12 ns: 9 rising edges
+    calls = []
+    monkeypatch.setattr(coredeck, "run_core", fake_free_core(3.0e9, calls))
+    f, vc = coredeck.free_run(str(tmp_path), 5, 24, "fmid", 0.7)
+    assert f == pytest.approx(3.0e9, rel=1e-6) and vc == pytest.approx(0.4)
+    assert [c[1] for c in calls] == [pytest.approx(15e-9)]
+    assert "b5" in calls[0][0] and "fmid" in calls[0][0]
+
+
+def test_free_run_longer_when_fewer_than_six_edges(monkeypatch, tmp_path):
+    # 1.2 GHz: 3 or 4 edges in 3 ns (too few), 14 or 15 in 12 ns
+    calls = []
+    monkeypatch.setattr(coredeck, "run_core", fake_free_core(1.2e9, calls))
+    f, _ = coredeck.free_run(str(tmp_path), 31, 16, "flo", 0.7)
+    assert f == pytest.approx(1.2e9, rel=1e-6)
+    assert [c[1] for c in calls] == [pytest.approx(15e-9), pytest.approx(24e-9)]
+
+
+def test_free_run_too_few_edges_in_the_long_run_raises(monkeypatch, tmp_path):
+    # 0.35 GHz: 4 edges in 12 ns
+    calls = []
+    monkeypatch.setattr(coredeck, "run_core", fake_free_core(0.35e9, calls))
+    with pytest.raises(spice.SimError, match="output edges"):
+        coredeck.free_run(str(tmp_path), 31, 16, "flo", 0.7)
+    assert len(calls) == 2
+
+
+# ---- pick_band on synthetic tables
+
+def run_pick(monkeypatch, tmp_path, table, ndiv):
+    measured = []
+
+    def free_run(work, band, nd, force, vdd, rtrim=16):
+        assert force == "fmid" and nd == ndiv
+        measured.append(band)
+        return table[band], 0.4
+    monkeypatch.setattr(coredeck, "free_run", free_run)
+    msgs = []
+    out = coredeck.pick_band(str(tmp_path), ndiv, 0.7, msgs.append)
+    return out, measured, msgs
+
+
+def test_pick_band_start_above_the_answer(monkeypatch, tmp_path):
+    # f = 8 GHz / 1.05^c, target 6 GHz (N = 24): 1.05^c <= 4/3 -> c <= 5.896: band 5
+    # (5: 6.268 GHz, 6: 5.970 GHz). The period is convex in c, so the chord through codes 8 and
+    # 24 reaches the target's period at c* = 6.68: the search starts at 6 and 7, both too slow,
+    # and must go one code faster
+    table = {c: 8e9 / 1.05 ** c for c in range(32)}
+    (band, f, freq), measured, msgs = run_pick(monkeypatch, tmp_path, table, 24)
+    assert band == 5 and f == pytest.approx(table[5])
+    assert {5, 6, 7, 8, 24}.issubset(measured) and set(freq) == set(measured)
+    assert len(measured) == len(set(measured)) == len(msgs)      # each band measured once
+
+
+def test_pick_band_start_below_the_answer(monkeypatch, tmp_path):
+    # T = 200 ps + 10 ps (c - 8) from code 8 on, and T = 150 ps + 3 ps c below 8; target 6 GHz
+    # (166.67 ps): the line through 8 and 24 gives c* = 4.67, a start at 4 and 5 (162 and 165 ps,
+    # both fast enough); code 6 (168 ps, 5.95 GHz) is too slow: band 5, found going slower
+    table = {c: 1 / ((150e-12 + 3e-12 * c) if c < 8 else 200e-12 + 10e-12 * (c - 8))
+             for c in range(32)}
+    (band, _, _), measured, _ = run_pick(monkeypatch, tmp_path, table, 24)
+    assert band == 5 and {4, 5, 6}.issubset(measured)
+
+
+def test_pick_band_start_below_past_code_24(monkeypatch, tmp_path):
+    # T = 100 ps + 4 ps (c - 8) up to 24 (164 ps), then 0.8 ps a code: target 6 GHz (166.67 ps)
+    # lies past 24 (c* = 24.67, start at 24 and 25, both fast); 26 (165.6 ps) and 27 (166.4 ps)
+    # are fast, 28 (167.2 ps, 5.981 GHz) too slow: band 27
+    table = {c: 1 / ((100e-12 + 4e-12 * (c - 8)) if c <= 24 else 164e-12 + 0.8e-12 * (c - 24))
+             for c in range(32)}
+    (band, _, _), measured, _ = run_pick(monkeypatch, tmp_path, table, 24)
+    assert band == 27 and {25, 26, 27, 28}.issubset(measured)
+
+
+def test_pick_band_bracket_at_once(monkeypatch, tmp_path):
+    # a concave period curve T = 100 ps + 300 ps (c/31)^0.5; target 4 GHz (N = 16, 250 ps):
+    # (c/31)^0.5 = 0.5 -> c = 7.75: band 7 (245.3 ps, 4.077 GHz; band 8 252.4 ps, 3.962 GHz);
+    # c* = 7.66 starts at 7 and 8, which bracket the target
+    table = {c: 1 / (100e-12 + 300e-12 * (c / 31) ** 0.5) for c in range(32)}
+    (band, _, _), measured, _ = run_pick(monkeypatch, tmp_path, table, 16)
+    assert band == 7 and sorted(measured) == [7, 8, 24]
+
+
+def test_pick_band_frequency_equal_to_the_target_is_kept(monkeypatch, tmp_path):
+    # T = 200 ps + 10 ps (c - 8), target 4 GHz (N = 16, 250 ps): code 13 runs at the target
+    # exactly, which is not below it: band 13, not 12
+    table = {c: 1 / (200e-12 + 10e-12 * (c - 8)) for c in range(32)}
+    table[13] = 16 / 4e-9
+    (band, f, _), _, _ = run_pick(monkeypatch, tmp_path, table, 16)
+    assert band == 13 and f == 16 / 4e-9
+
+
+def test_pick_band_band_zero_too_slow_raises(monkeypatch, tmp_path):
+    table = {c: 5.9e9 / 1.02 ** c for c in range(32)}     # all below 6 GHz
+    with pytest.raises(spice.SimError, match="above band 0"):
+        run_pick(monkeypatch, tmp_path, table, 24)
+
+
+def test_pick_band_all_fast_returns_31(monkeypatch, tmp_path):
+    table = {c: 9e9 / 1.01 ** c for c in range(32)}       # band 31 at 6.6 GHz, above 6 GHz
+    (band, f, _), _, _ = run_pick(monkeypatch, tmp_path, table, 24)
+    assert band == 31 and f == pytest.approx(table[31])
+
+
+@pytest.mark.parametrize("ndiv", [16, 24])
+def test_pick_band_every_position(monkeypatch, tmp_path, ndiv):
+    # the target between codes a and a + 1 for every a: T(c) = Tt + g(c - a - 0.5) with
+    # g(x) = 2 ps x + 0.002 ps x^3 (rising, odd: T = Tt half-way between a and a + 1, and the
+    # chord through 8 and 24 off the curve); the answer is a each time
+    tt = TREF / ndiv
+    for a in range(31):
+        table = {c: 1 / (tt + 2e-12 * (c - a - 0.5) + 0.002e-12 * (c - a - 0.5) ** 3)
+                 for c in range(32)}
+        f = [table[c] for c in range(32)]
+        assert min(f) > 0 and all(x > y for x, y in zip(f, f[1:]))
+        (band, _, _), _, _ = run_pick(monkeypatch, tmp_path, table, ndiv)
+        assert band == a, f"target between {a} and {a + 1}"

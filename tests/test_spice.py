@@ -1,0 +1,206 @@
+"""Tests of benches/lib/spice.py: run (exit code and error lines), read_raw (binary and ascii raw
+files from a real ngspice run of an RC deck, and truncated or garbled ones) and check_reached.
+
+run's error lines are checked with a stand-in `ngspice` on PATH (a shell script that prints a
+given log and exits with a given code), so that each listed line can be produced on demand; the
+raw files come from real ngspice runs of a four-element RC deck (no kit, well under a second).
+"""
+import os
+import shutil
+import stat
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from benches.lib import spice  # noqa: E402
+
+# The error lines that run() must treat as a failed simulation (written out here, not read from
+# the code, so that a line dropped from the code's list fails the test).
+ERROR_LINES = ["Timestep too small", "singular matrix", "simulation(s) aborted", "Error on line",
+               "doAnalyses: iteration limit", "no convergence", "unknown subckt", "could not find",
+               "fatal"]
+
+# RC deck: a 1 V step at 0.1 ns (10 ps rise) into 1 kOhm and 1 pF (tau = 1 ns), high for 1 ns.
+RC_DECK = """* rc deck for tests/test_spice.py
+V1 in 0 PULSE(0 1 0.1n 10p 10p 1n 2n)
+R1 in out 1k
+C1 out 0 1p
+.tran 10p 5n 0 10p
+.control
+set num_threads=1
+{stop}run
+set filetype=binary
+write rc_bin.raw v(out) v(in)
+set filetype=ascii
+write rc_asc.raw v(out) v(in)
+.endc
+.end
+"""
+
+
+def fake_ngspice(tmp_path, monkeypatch, log_text, code):
+    """Put a stand-in `ngspice` first on PATH: it prints log_text and exits with code."""
+    bindir = tmp_path / "bin"
+    bindir.mkdir(exist_ok=True)
+    (bindir / "log.txt").write_text(log_text)
+    exe = bindir / "ngspice"
+    exe.write_text(f"#!/bin/sh\ncat '{bindir / 'log.txt'}'\nexit {code}\n")
+    exe.chmod(exe.stat().st_mode | stat.S_IEXEC)
+    monkeypatch.setenv("PATH", f"{bindir}{os.pathsep}{os.environ['PATH']}")
+    deck = tmp_path / "d.sp"
+    deck.write_text("* stand-in deck\n.end\n")
+    return deck
+
+
+def test_run_clean_log_returns_text(tmp_path, monkeypatch):
+    deck = fake_ngspice(tmp_path, monkeypatch, "Circuit: x\nNo. of Data Rows : 12\n", 0)
+    text = spice.run(str(deck))
+    assert "No. of Data Rows : 12" in text
+    assert (tmp_path / "d.log").read_text() == text
+
+
+@pytest.mark.parametrize("code", [1, 2, 139])
+def test_run_nonzero_exit_raises(tmp_path, monkeypatch, code):
+    deck = fake_ngspice(tmp_path, monkeypatch, "Circuit: x\nall fine in the log\n", code)
+    with pytest.raises(spice.SimError, match=f"exited {code}"):
+        spice.run(str(deck))
+
+
+@pytest.mark.parametrize("line", ERROR_LINES)
+@pytest.mark.parametrize("case", ["as_is", "upper"])
+def test_run_error_line_raises(tmp_path, monkeypatch, line, case):
+    shown = line if case == "as_is" else line.upper()
+    deck = fake_ngspice(tmp_path, monkeypatch, f"Circuit: x\nnote: {shown} at t = 1e-9\n", 0)
+    with pytest.raises(spice.SimError):
+        spice.run(str(deck))
+
+
+def test_run_log_path_given(tmp_path, monkeypatch):
+    deck = fake_ngspice(tmp_path, monkeypatch, "Error on line 3\n", 0)
+    log = tmp_path / "other.log"
+    with pytest.raises(spice.SimError):
+        spice.run(str(deck), log_path=str(log))
+    assert "Error on line 3" in log.read_text()
+
+
+# ---- real ngspice runs of the RC deck
+
+def ngspice_rc(folder, stop=""):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH: the raw-file tests cannot run")
+    (folder / "rc.sp").write_text(RC_DECK.format(stop=stop))
+    return spice.run(str(folder / "rc.sp"))
+
+
+@pytest.fixture(scope="module")
+def rc_raw(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("rc")
+    ngspice_rc(folder)
+    return folder
+
+
+@pytest.mark.parametrize("name", ["rc_bin.raw", "rc_asc.raw"])
+def test_read_raw_rc_known_answer(rc_raw, name):
+    d = spice.read_raw(str(rc_raw / name))
+    assert sorted(d) == ["time", "v(in)", "v(out)"]
+    t, vo, vi = d["time"], d["v(out)"], d["v(in)"]
+    assert len(t) == len(vo) == len(vi) > 100
+    assert t[0] == 0.0 and np.all(np.diff(t) > 0)
+    spice.check_reached(t, 5e-9)
+    # the step's mid-point is at 0.105 ns; v(out) = 1 - exp(-(t - 0.105 ns) / 1 ns) while high
+    for tq in (0.6e-9, 1.105e-9):
+        assert np.interp(tq, t, vo) == pytest.approx(1 - np.exp(-(tq - 0.105e-9) / 1e-9), abs=5e-3)
+    assert np.interp(0.6e-9, t, vi) == pytest.approx(1.0, abs=1e-9)
+    assert np.interp(1.5e-9, t, vi) == pytest.approx(0.0, abs=1e-9)
+    # the fall's mid-point is at 1.115 ns (high 1 ns after the 10 ps rise): the capacitor then
+    # discharges from 1 - exp(-1.01) with the same tau until the next rise at 2.1 ns
+    v_fall = 1 - np.exp(-1.01)
+    assert np.interp(2.0e-9, t, vo) == pytest.approx(v_fall * np.exp(-0.885), abs=5e-3)
+
+
+def test_read_raw_binary_equals_ascii(rc_raw):
+    b = spice.read_raw(str(rc_raw / "rc_bin.raw"))
+    a = spice.read_raw(str(rc_raw / "rc_asc.raw"))
+    for k in b:
+        assert np.allclose(b[k], a[k], rtol=1e-12, atol=1e-18)
+
+
+def garble(src, dst, how):
+    data = src.read_bytes()
+    if how == "cut_data":
+        data = data[:-1000]
+    elif how == "cut_header":
+        data = data[:200]
+    elif how == "wrong_count":
+        data = data.replace(b"No. Variables: 3", b"No. Variables: 4")
+    elif how == "empty":
+        data = b""
+    dst.write_bytes(data)
+
+
+@pytest.mark.parametrize("name", ["rc_bin.raw", "rc_asc.raw"])
+@pytest.mark.parametrize("how", ["cut_data", "cut_header", "wrong_count", "empty"])
+def test_read_raw_truncated_or_garbled_raises(rc_raw, tmp_path, name, how):
+    bad = tmp_path / name
+    garble(rc_raw / name, bad, how)
+    with pytest.raises(Exception):
+        spice.read_raw(str(bad))
+
+
+# Listed miss: read_raw raises numpy's or Python's ValueError, not SimError, on a file cut in its
+# data (np.frombuffer: "buffer is smaller than requested size"; ascii: an inhomogeneous array)
+# or in its header (bytes.index: "subsection not found"), so run_core's promise "raises SimError
+# on any failure" does not hold for a cut raw file, and a caller that catches SimError only (the
+# loop bench's model step, the benches' main) gets a traceback instead of its message. The
+# bench still fails; the mend is in benches/lib/spice.py (not this branch's file).
+@pytest.mark.xfail(strict=True, reason="read_raw raises ValueError, not SimError, on a cut file")
+@pytest.mark.parametrize("name", ["rc_bin.raw", "rc_asc.raw"])
+@pytest.mark.parametrize("how", ["cut_data", "cut_header"])
+def test_read_raw_truncated_raises_simerror(rc_raw, tmp_path, name, how):
+    bad = tmp_path / name
+    garble(rc_raw / name, bad, how)
+    with pytest.raises(spice.SimError):
+        spice.read_raw(str(bad))
+
+
+def test_read_raw_complex_raises(rc_raw, tmp_path):
+    bad = tmp_path / "c.raw"
+    bad.write_bytes((rc_raw / "rc_asc.raw").read_bytes().replace(b"Flags: real", b"Flags: complex"))
+    with pytest.raises(spice.SimError, match="complex"):
+        spice.read_raw(str(bad))
+
+
+def test_run_stopped_short_is_caught_by_check_reached(tmp_path):
+    # ngspice stops the transient at v(out) = 0.5 V (about 0.8 ns) and still exits 0 with a
+    # clean log: only check_reached tells
+    ngspice_rc(tmp_path, stop="stop when v(out) > 0.5\n")
+    d = spice.read_raw(str(tmp_path / "rc_bin.raw"))
+    assert d["time"][-1] < 1e-9
+    with pytest.raises(spice.SimError, match="short of"):
+        spice.check_reached(d["time"], 5e-9, "rc")
+
+
+def test_check_reached():
+    t = np.linspace(0, 5e-9, 501)
+    spice.check_reached(t, 5e-9)
+    spice.check_reached(t, 5e-9 * (1 + 0.5e-6))          # within its 1e-6 of the stop time
+    with pytest.raises(spice.SimError):
+        spice.check_reached(t, 5e-9 * (1 + 2e-6))
+    with pytest.raises(spice.SimError):
+        spice.check_reached(t[:-1], 5e-9)                 # one step short
+    with pytest.raises(spice.SimError):
+        spice.check_reached(np.array([]), 5e-9)
+
+
+def test_read_cols(tmp_path):
+    p = tmp_path / "w.txt"
+    p.write_text("time v(a) v(b)\n0 1 2\nnote: 3 words here\n1e-9 3 4\n1 2\n")
+    a = spice.read_cols(str(p), 3)
+    assert a.tolist() == [[0.0, 1.0, 2.0], [1e-9, 3.0, 4.0]]
+    p.write_text("nothing here\n")
+    with pytest.raises(spice.SimError):
+        spice.read_cols(str(p), 3)
