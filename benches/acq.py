@@ -2,7 +2,7 @@
 from a band a given number of codes off it, at one corner. Not a sign-off bench: a design check
 of the select window's start margin (docs/architecture.md, "Ring and injection timing", step 2).
 
-    signoff sim signoff/design.toml acq --corner ss --at ndiv=24 --out build/acq
+    signoff sim benches/design.toml acq --corner ss --at ndiv=24 --out build/acq
         [ACQ_OFFSET=+1 in the environment: start one band slower than the pick; default 0]
 
 The deck is the loop bench's (benches/lib/coredeck.py): ideal 250 MHz reference, filter forced to

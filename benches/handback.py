@@ -1,6 +1,6 @@
 """handback bench: the injection hand-back pattern of the rotrak ring without the loop.
 
-Run by signoff as the command bench `handback` (signoff sim signoff/design.toml handback --corner
+Run by signoff as the command bench `handback` (signoff sim benches/design.toml handback --corner
 tt --at ndiv=24), from the project's root, with $SIGNOFF_HEADER and $SIGNOFF_NETLIST set. The deck
 holds the ring (circuits/ring.sp with its banks), the divider, the select gate, the PFD (as a load
 on fb, ref and sel, its outputs on 1 fF each) and the output buffer into 20 fF, wired as

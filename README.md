@@ -198,7 +198,7 @@ control, matplotlib, pytest). `.ci/run` fails when one of these tools is missing
 `.ci/run` installs what the project uses and runs `make test`. While designing, one bench at one
 corner: `signoff sim signoff/rotrak.toml loop --corner tt --at ndiv=24 --out build/me` (or `make
 osc`, `make filter`, `make loop16`, `make loop24`, `make model24`, `make logic`). Design checks
-that no row reads are in `signoff/design.toml`: `acq` (the whole loop from the sequencer's band
+that no row reads are in `benches/design.toml`: `acq` (the whole loop from the sequencer's band
 or one a few codes off it) and `handback` (the injection hand-back without the loop).
 
 ## Layout of the project
@@ -211,14 +211,15 @@ or one a few codes off it) and `handback` (the injection hand-back without the l
 - `benches/`: `osc.py` (bands), `filter.py` (the RC calibration, then the pole fit), `loop.py`
   (the closed transistor loop and the step against the model), `model.py` (the behavioural loop
   with the real logic, and the noise budget), `mismatch.py` (20 seeds), `logic/` (the logic's
-  SystemVerilog bench), `acq.py` and `handback.py` (design checks), `lib/` (their deck builders
+  SystemVerilog bench), `acq.py` and `handback.py` (design checks; their configuration is
+  `design.toml`), `lib/` (their deck builders
   and measurement code), `blocks/` (block benches, plain ngspice decks), `noise/` (the noise
   budget's driver). The first behavioural loop (benches/behav) is retired: the model covers it
   (docs/failures/behav-pfd-swap-n16.md).
 - `tests/`: Python tests of the measurement code on cases in `tests/cases/` whose answers are known
   in closed form.
 - `docs/`: the architecture contract, the port changes, the register map, the noise budget,
-  `failures/` (one note for each design failure met, with its cause and fix), `plots/`, and
+  `failures/` (one note for each design failure met, with its cause and fix, and the run records
+  moved out of the circuits' comments; `failures/README.md` lists them by block), `plots/`, and
   `results_table.py` (writes the results table above from a run's spec/values.csv).
-- `signoff/`: the configuration, the locked limits, the design-check configuration and the pending
-  list.
+- `signoff/`: the configuration, the locked limits and the pending list.
