@@ -1,6 +1,7 @@
 # rotrak: benches, the main job and the tests.
 #   make main   the whole sign-off run at every corner (signoff/rotrak.toml); writes the figures
-#               (build/signoff-main.txt) and copies the plots to docs/plots/
+#               (build/signoff-main.txt) and copies the plots to docs/plots/; fails when signoff
+#               fails (SIGNOFF FAIL or ERROR)
 #   make test   the Python tests of the measurement code, then the whole sign-off run (all benches at
 #               every corner the limits name); prints signoff/pending
 SHELL := /bin/bash
@@ -45,7 +46,7 @@ logic: $(PY)
 RUN := build/signoff/rotrak-w0.15/spec
 main: $(PY)
 	mkdir -p build docs/plots
-	signoff run $(CFG) -j $(JOBS) | tee build/signoff-main.txt
+	set -o pipefail; signoff run $(CFG) -j $(JOBS) | tee build/signoff-main.txt
 	for c in tt ss ss_cold ff; do cp $(RUN)/osc/$$c/tuning_$$c.png docs/plots/tuning_$$c.png; done
 	for n in 16 24; do cp $(RUN)/loop/tt_ndiv_$$n/lock_$$n.png docs/plots/lock_tt_$$n.png; \
 	  cp $(RUN)/loop/tt_ndiv_$$n/step_$$n.png docs/plots/step_tt_$$n.png; done
