@@ -39,15 +39,10 @@
 *   Enable switches minimum (nfin=1, l=20n): they only hold nodes at the rails.
 *   Device count: 16 transistors.
 *
-* Measured (benches/blocks/bias.sp, 2026-12-18; corners of signoff/rotrak.limits.toml):
-*   tt: mirror on vbn 9.98 uA, on vbp 10.05 uA (drains at vdd/2); vbn 0.441 V, vbp 0.223 V;
-*       supply 52.9 uA; start-up 6.2 ns from the start of a 5 ns supply ramp, 3.2 ns from en.
-*   ss: 9.26 / 9.12 uA; start-up 6.9 ns (ramp), 3.8 ns (en).
-*   ff: 11.26 / 11.47 uA; start-up 5.4 ns (ramp), 2.5 ns (en).
-*   off (en = 0): mirrors under 0.4 nA, supply 18 nA (tt), 135 nA (ss), 11 nA (ff);
-*       vbn under 0.4 mV, vbp within 0.1 mV of vdd.
-*   The corner spread (-8 % / +13 %) is smaller than 1/R^2 alone: mobility falls at 105 C (ss) and
-*   rises at 0 C (ff), which moves 1/(beta R^2) the other way.
+* The corner spread of the current (-8 % at ss, +13 % at ff) is smaller than 1/R^2 alone: mobility
+* falls at 105 C (ss) and rises at 0 C (ff), which moves 1/(beta R^2) the other way.
+* Measured (mirror currents, start-up, the off state at tt, ss and ff):
+* docs/failures/bias-design-runs.md.
 
 .subckt bias vdd vss en vbn vbp
 * beta-multiplier core

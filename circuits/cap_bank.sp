@@ -18,7 +18,7 @@
 * into a two-cycle limit cycle of +21 / -15 ps (docs/failures/cap-bank-nmos-memory.md).  With the
 * PMOS in parallel, x_i follows the node over the whole swing in both directions.
 *
-* Sizes and their reasons (band plan of 2026-12-19, corners stage; ring.sp gives the plan):
+* Sizes and their reasons (the band plan: ring.sp):
 *  - The unit: U = 3.0 fF of switched capacitance (capacitor, the x-side junctions of the switch
 *    and the wire load of x), so that the wire load is 5 % of bit 0 and the step stays binary and
 *    monotonic when every wire load doubles: with Ci = 2^i U - (x-side junctions) - 0.15 fF, a
@@ -30,12 +30,12 @@
 *    junctions are binary too and Ci = 2^i (U - 0.58 fF) - 0.15 fF with about 0.29 fF a fin pair).
 *    slvt because an rvt gate barely turns on at SS 0.665 V: with rvt switches at this unit the
 *    bank lost most of its effect at ss_cold (code 31 4.14 GHz against 1.43 GHz with slvt at mid
-*    control; design runs of 2026-12-19, ring only with stand-in loads), a capacitor that lags the
-*    node (the memory of docs/failures/cap-bank-nmos-memory.md).  With slvt the switch's RC is a
-*    few ps against a stage delay of tens.  The node side of the off switches (62 fin pairs, about
+*    control; docs/failures/cap-bank-rvt-switch-ss.md), a capacitor that lags the node (the
+*    memory of docs/failures/cap-bank-nmos-memory.md).  With slvt the switch's RC is a few ps
+*    against a stage delay of tens.  The node side of the off switches (62 fin pairs, about
 *    18 fF) is part of each node's fixed load, in place of most of a fixed capacitor.
 *  - Inverters for bb_i: rvt, 1 fin each; they switch only when the code changes.
-*  Device count unchanged: 20.
+*  Devices: 20 transistors.
 .subckt cap_bank vdd vss node b0 b1 b2 b3 b4
 * bb_i = NOT b_i
 Nq0 bb0 b0 vdd vdd pmos_rvt nfin=1 l=20n

@@ -6,7 +6,7 @@
 * by more than the lock tolerance; ld_dn = 1: up came more than about tau after dn (the reference
 * lagged). Both flags compare the PFD's own two edges with each other, so the PFD's set delay and
 * its reset pulse drop out; only tau (a gate delay) and the PFD's up/dn output skew are left.
-* The flags change 60 to 105 ps after the reference edge (bench below; 145 ps at ss with the
+* The flags change 60 to 105 ps after the reference edge (block bench; 145 ps at ss with the
 * doubled wire loads) and hold statically until the next injection. The ports ref and fb are not
 * used (they stay so that the ports hold); the block loads only up, dn (2 fins each) and sel
 * (4 fins).
@@ -18,8 +18,8 @@
 * makes "32 good cycles" mean "32 cycles within +-10 ps"; a threshold well above 10 ps would let
 * the logic claim a lock that the specification's criterion refuses, one well below it would
 * count the loop's static phase error (about 5 ps, README "Results") and jitter as bad cycles.
-* tau is a gate delay, so the thresholds scale with the corner's gate speed (measured below:
-* about 0.75 times tt's at ff, 1.4 times at ss).
+* tau is a gate delay, so the thresholds scale with the corner's gate speed (about 0.75 times tt's
+* at ff, 1.4 times at ss; block bench).
 *
 * Topology, per channel (UP shown; DN is the same with dn for up and the other channel's nodes):
 *   gu  : up seen, latched (active low). P(sel) precharges it while sel is low; N(up) (slvt,
@@ -28,7 +28,7 @@
 *         the PFD's pulses are short (about 20 ps at tt) and dn's is a runt at its shortest
 *         (0.55 V peak at tt with fb 20 ps late), and without the feedback such a pulse left gd
 *         part-way down (0.2 V), so that the DN clock came late, as sel fell, and sampled gu
-*         while it was being precharged (ld_dn = 1 at +20 ps; scratch sweep, tt, 2026-12-19).
+*         while it was being precharged (ld_dn = 1 at +20 ps, tt).
 *   mu, nu, cku: three slvt inverters from gu, with Cmu = 1.1 fF on mu: cku rises tau after gu
 *         falls; the last inverter (2 fins) drives the flop's four clock gates with a sharp edge.
 *         cku stays high until sel falls.
@@ -48,7 +48,7 @@
 *   several ps after gu; the UP clock gets the capacitor and the DN clock none, and its inverters
 *   are larger, so that the two thresholds come out about symmetric. With equal rvt chains and
 *   no capacitor ld_up was set already at dt = 0 and ld_dn flipped between -20 and -15 ps: the
-*   centre lay about 9 ps to the DN side (scratch sweep, tt, 2026-12-19). The chains are slvt so
+*   centre lay about 9 ps to the DN side (tt). The chains are slvt so
 *   that they stay well inside the sel window at ss (an rvt chain with the capacitor on the
 *   first node clocked the flop only as sel fell there).
 * Why this, not a fixed delay after (ref AND sel) (the first cut): that delay was a 1-fin rvt
@@ -61,11 +61,11 @@
 *   i.e. clears ld_dn. Why: when fb comes late, dn is the later and slower PFD edge, and at ss
 *   with the doubled wire loads (0.30 fF) it crossed mid-supply only 30 ps after fb, so that with
 *   fb 25 ps late the DN clock came after sel had fallen and sampled gu while it was being
-*   precharged: ld_dn read 1 beside ld_up = 1 and both hold runs failed (block bench, ss header
-*   with cwire 0.30 fF, 2026-12-19). A ring so late that fb does not rise while sel is high gives
-*   no DN clock at all; ld_up is 1 then and the override clears the stale ld_dn. When the DN
-*   flop samples a 1 while ld_up is still 1 from the cycle before, its stage 3 fights the
-*   override until the UP flop samples 0; ckd stays high until sel falls, so stage 3 wins then
+*   precharged: ld_dn read 1 beside ld_up = 1 and both hold runs failed (block bench, ss, cwire
+*   0.30 fF; docs/failures/lock-sense-dn-clock.md). A ring so late that fb does not rise while
+*   sel is high gives no DN clock at all; ld_up is 1 then and the override clears the stale ld_dn.
+*   When the DN flop samples a 1 while ld_up is still 1 from the cycle before, its stage 3 fights
+*   the override until the UP flop samples 0; ckd stays high until sel falls, so stage 3 wins then
 *   (ld_dn rose 77 ps after the reference edge at tt, 143 ps at ss with the doubled loads).
 * Known limit: the flags of the first injection after power-up are whatever the keepers start in
 *   (the detector blanks 4 cycles).
@@ -73,35 +73,10 @@
 *   1), over the aim of about 30: the latch's feedback (2) and the three-inverter clock (6) are
 *   what makes the sample robust at ss.
 *
-* Measured (benches/blocks/lock_sense.sp: the real PFD in front, ideal 10 ps edges, sel from
-* 35 ps before to 70 ps after the reference edge as at N = 24; thresholds are the fb-minus-ref
-* time at which the flag flips, mean of the two starting states; "sticky" the difference between
-* them; changes: T5 to the flag's mid-supply crossing; 2026-12-19):
-*   tt      ld_up above  +8.59 ps (sticky 0.47 ps), ld_dn below -10.39 ps (sticky 0.63 ps); changes
-*           73 to 82 ps after the reference edge
-*   ss      ld_up above +13.36 ps (sticky 1.25 ps), ld_dn below -13.28 ps (sticky 1.41 ps); 98 to
-*           102 ps
-*   ss_cold ld_up above +10.47 ps (sticky 0.78 ps), ld_dn below -12.89 ps (sticky 0.94 ps); 89 to
-*           95 ps
-*   ff      ld_up above  +6.33 ps (sticky 0.31 ps), ld_dn below  -8.36 ps (sticky 0.31 ps); 59 to
-*           71 ps
-*   doubled wire loads (cwire 0.30 fF): tt +7.73 / -10.63 ps (sticky 0.94 / 1.09 ps), 90 to 97 ps;
-*           ss +10.94 / -13.59 ps (sticky 2.97 / 3.91 ps), 122 to 143 ps. Without the override
-*           the figures at 0.15 fF were the same within 0.35 ps (ld_dn rose 41 ps after the edge
-*           at tt), but at ss
-*           with 0.30 fF both hold runs failed (Override, above).
-*   At every corner both flags read 0 at dt = 0 from both starting states, and both hold runs
-*   (+-25 ps) held every flag through 4 ns with sel low and changed it at the next injection.
-*   Command: `cd F && cp HEADER header.sp && ngspice -b benches/blocks/lock_sense.sp`, F a scratch
-*   folder, HEADER the corner's models, .temp and .param lines as signoff writes them (the four
-*   corners of signoff/rotrak.limits.toml, cwire 0.15 fF unless given), branch ls, 2026-12-19.
-*   (First cut, fixed delay after the gated reference edge: tt +10.78 / -11.88 ps, ss +28.8 /
-*   -24.3 ps with ld_dn set at dt = 0, ff +3.67 / -4.38 ps.)
-* Load on the PFD + pump pair (a scratch copy of benches/blocks/pfd_cpump.sp, code 17, charge at
-* dt = -10 and +10 ps, the bench's zero-charge line; tt, 2026-12-19): input time difference for
-* zero net charge -0.674 ps without the block, -1.224 ps with the first cut, -1.399 ps with this
-* one (run before the override was added; it loads no PFD node); charge per ps of input
-* difference between those two points 9.15 / 9.31 / 9.33 aC/ps.
+* Measured (thresholds, stickiness and flag timing at every corner and with the doubled wire
+* loads, the first cut's thresholds, the load on the PFD + pump pair; the commands):
+* docs/failures/lock-sense-design-runs.md.
+
 .subckt lock_sense vdd vss ref fb sel up dn ld_up ld_dn
 * ======== UP channel: up seen (gu), its clock cku, a flop sampling gd (dn seen)
 Npcu gu  sel vdd vdd pmos_rvt l=20n nfin=1

@@ -21,11 +21,8 @@
 * so C0 + C2 = 1.6498 alpha/wc = 525.1 fF, (C0+C2)/(C0 R1 R2 C1 C2) = 6.9529 wc^2 and
 * (R1+R2)/(R1 R2 C1) + 1/(R1 C0) = 4.2677 wc (model/filter_design.py, which derives every value).
 *
-* Bench figures quoted below: signoff sim signoff/rotrak.toml filter --corner tt (and --corner ss,
-* --corner ff), from /work/main, 2026-12-18, for the untrimmed filter; figures of the trimmed filter
-* (marked 2026-12-19) from signoff sim signoff/rotrak.toml filter --corner CORNER --out build/filter
-* in the filter worktree, 2026-12-19; model figures: .venv/bin/python model/filter_design.py, same
-* days.
+* Bench and model figures quoted below: the filter bench (benches/filter.py) and
+* model/filter_design.py; the runs that gave them are in docs/failures/lpf-design-runs.md.
 *
 * Topology
 *   C0 iin-vss (integrator); R1 iin-m, R2 m-p, C2 p-vss, C1 m-vctrl (Sallen-Key, unity gain).
@@ -53,32 +50,29 @@
 *     a small Ro push it up: the model's three-pole fit over 100 kHz-100 MHz then has a 3 % rms
 *     residual, and its fitted poles move by 0.1 % for gm -30 %.
 *     Noise: vctrl noise from R1 and R2 is 0.36 mV rms over 1-100 MHz (model, 25 C); ngspice
-*     .noise of the whole filter with its bias at mid control (the bench's AC deck with a noise
-*     analysis, tt, 2026-12-18; BSIM-CMG default noise parameters) gives 0.38 mV rms; the scan of
-*     C1, C2 reached 0.22 mV only with C1 = 400 fF and R1 near 28 k, where the zero pair falls in
-*     band. Total C 0.61 pF (below 2 pF). With the trim (2026-12-19, model): 0.345 mV rms at
-*     code 12 (0.36 mV untrimmed: R1 is smaller, R2 larger; the switches' on-resistance is
-*     included); total C 0.60 pF. The ngspice .noise run was not repeated on the trimmed filter.
+*     .noise of the whole untrimmed filter with its bias at mid control gives 0.38 mV rms; the
+*     scan of C1, C2 reached 0.22 mV only with C1 = 400 fF and R1 near 28 k, where the zero pair
+*     falls in band. With the trim (model): 0.345 mV rms at code 12 (R1 is smaller, R2 larger;
+*     the switches' on-resistance is included); total C 0.60 pF (below 2 pF).
 *   C0, R1, R2 trimmed: model/filter_design.py (trim) solves the full small-signal network with the
 *     follower (gain 0.98, output resistance, input and output capacitance, mirror pole, wire loads)
 *     so that the poles found by the bench's own fit meet the target and the low-frequency gain
 *     A/(s Ctot) is that of the target; then the filter bench's measured offset at tt
 *     (-1.7e4 + j2.46e6 rad/s; of the model's follower parameters the input capacitance on C2 is
 *     the most sensitive: doubling it moves the fitted poles by 3.9 %) was taken out by the same
-*     trim (AIM_SHIFT). Result at tt: pole_error_pct 0.007 (see benches/filter.py). With the trim
-*     arrays in place the same solve (model, at code 12, the switches' on-resistance and channel
-*     capacitance and the arrays' wire loads included, same AIM_SHIFT) gives C0 449.09 fF,
+*     trim (AIM_SHIFT). With the trim arrays in place the same solve (model, at code 12, the
+*     switches' on-resistance and channel capacitance and the arrays' wire loads included, same
+*     AIM_SHIFT) gives C0 449.09 fF,
 *     R1 113.16 k, R2 64.86 k: the arrays' capacitance, mostly that of R2's switches between m and
-*     p, takes the place of part of R1 (132.65 k untrimmed). Bench at tt, code 12: 0.138 %
-*     (2026-12-19).
+*     p, takes the place of part of R1 (132.65 k untrimmed). Bench at tt, code 12: 0.138 %.
 *   Input pair nmos_slvt nfin=128 l=40n: 40 uA per 128 fins keeps the pair in weak inversion, Vgs
 *     about 0.17 V, so the tail stays in saturation down to vctrl near 0.25 V; l=40n doubles the
-*     output resistance (follower gain 0.98 instead of 0.96 at l=20n, scratch DC sweep at tt).
+*     output resistance (follower gain 0.98 instead of 0.96 at l=20n, DC sweep at tt).
 *   Mirror pmos_slvt nfin=128 l=40n: low Vsg (about 0.18 V) so the pair's diode-side device keeps
 *     its Vds up to vctrl = 0.55 V; l=40n for output resistance. Incremental follower gain over
 *     vctrl 0.25 to 0.55 V at tt: 0.954 to 0.982 (filter bench).
 *   Tail 80 uA: gm = 1.18 mS (Ro = 0.85 k); closed-loop follower bandwidth 16.7 GHz with 6 fF
-*     (scratch AC, tt, ideal 10 uA reference), about 600 times the biquad's 26 MHz; the model's far
+*     (AC, tt, ideal 10 uA reference), about 600 times the biquad's 26 MHz; the model's far
 *     poles are near 15 GHz. Power 56 uW.
 *   String: 14 k in all (50 uA, 35 uW, while forcing only). Thevenin 3.4 k at t4 plus the gates;
 *     a forced level settles within 1 % in 10 ns at tt from the far end of the range (filter
@@ -87,13 +81,14 @@
 *     C0), m and p gates nfin=4 (their nodes carry 100 fF and 50 fF; small so that their
 *     capacitance is a small part of C2), guard nfin=2 (it only holds x). Leak out of iin with no
 *     force input high: 37 pA at tt (filter bench, untrimmed); with the trim arrays 136 pA at tt,
-*     239 pA at ss (2026-12-19; the switches' junctions to their body at vdd), a static phase
+*     239 pA at ss (the switches' junctions to their body at vdd), a static phase
 *     error of about 136 pA / 20 uA x 4 ns = 0.03 ps at tt.
 *   Head switch NS pmos_slvt nfin=48: well under 1 % of the string's 14 k (forced levels at tt
 *     0.302, 0.399, 0.496 V).
 *   Logic (inverters for the gates' complements, NOR3) rvt nfin=2: speed does not matter.
 *
-* The PFD's sampling (model/filter_design.py, sampling_effect; run 2026-12-18, python-control 0.10):
+* The PFD's sampling (model/filter_design.py, sampling_effect; the run:
+* docs/failures/lpf-design-runs.md):
 *   the reference (250 MHz) is only 25 times the loop bandwidth. The pump delivers one charge packet a
 *   reference period and the injected ring's error is the period error summed over the reference
 *   period, so the exact sampled loop is the zero-order-hold equivalent of the continuous loop
@@ -103,10 +98,10 @@
 *   Pade delay of Tref/2 (order 5): overshoot 2.42 %, no peaking, -3 dB at 11.31 MHz.
 *   The filter is kept on the continuous Gaussian target anyway: the row filter_poles judges it there.
 *
-* Time-constant trim (2026-12-19)
+* Time-constant trim
 *   Why: the pair moves with 1/(rscale cscale): 0.79 at ss and ss_cold (R x1.15, C x1.10), 1.31 at
-*   ff (x0.85, x0.90); untrimmed, the pole error was 20.7 % (ss) and 30.3 % (ff) (filter bench,
-*   2026-12-18; docs/failures/lpf-corners-rc.md).
+*   ff (x0.85, x0.90); untrimmed, the pole error was 20.7 % (ss) and 30.3 % (ff) (filter bench;
+*   docs/failures/lpf-corners-rc.md).
 *   Law: R1 = R1n k, R2 = R2n k, k = 0.76 + 0.02 code (exact at tt, model/filter_design.py,
 *     array_values): code 0..31 gives k 0.76..1.38, the nominal k = 1 at code 12. Scaling R1 and
 *     R2 by one factor scales the pair exactly (both terms of its polynomial), and leaves C0 + C2,
@@ -127,19 +122,19 @@
 *     instead of 10.
 *   Switch sizes: on-resistance against the segment, their capacitance, their noise. pmos_slvt
 *     on-resistance at 4/7 of vdd is 11.56 k fin (tt), 17.4 k (ss), 15.3 k (ss_cold), 10.8 k (ff);
-*     channel capacitance 0.061 fF a fin on, 0.023 off (scratch runs, 2026-12-19). The segments are
-*     sized with the tt on-resistance in them (seg^2/(seg + Ron) = 2^i D R), so the code is exactly
-*     linear at tt; at the corners the on-resistance moves and the replica (same law, same kind of
-*     switch) follows it. The capacitance is what limits the size: the first cut had R2's switches
-*     at nfin=8 (Ron 1.2 x R2's step); at ss its 50 % larger on-resistance put the filter's optimum
-*     0.4 code below the replica's, and the chosen code gave 2.1 % (docs/failures/lpf-trim-r2-switch-
-*     ron.md). R1's switches nfin=16 (723 ohm at tt, 0.32 of R1's 2.26 k step), R2's nfin=24 (482
-*     ohm, 0.37 of R2's 1.30 k step). The model's scan over nfin (16/8, 16/16, 16/24, 16/32) moves
-*     the optimum toward 1/(rscale cscale) as R2's switches grow, while their channel capacitance
-*     between m and p (1.5 fF each when on) makes the pair's steps uneven (2.4 % and 1.8 % on
-*     either side of code 12 at tt); 16/24 is the compromise. Noise: the on-resistances (at most
-*     5 x 723 ohm in R1, 5 x 482 ohm in R2) add 4 kT Ron to 113 k and 65 k: under 4 % of the
-*     resistors' noise power (model: 345 uV rms with them at code 12).
+*     channel capacitance 0.061 fF a fin on, 0.023 off (docs/failures/lpf-design-runs.md). The
+*     segments are sized with the tt on-resistance in them (seg^2/(seg + Ron) = 2^i D R), so the
+*     code is exactly linear at tt; at the corners the on-resistance moves and the replica (same
+*     law, same kind of switch) follows it. The capacitance is what limits the size: the first cut
+*     had R2's switches at nfin=8 (Ron 1.2 x R2's step); at ss its 50 % larger on-resistance put the
+*     filter's optimum 0.4 code below the replica's, and the chosen code gave 2.1 %
+*     (docs/failures/lpf-trim-r2-switch-ron.md). R1's switches nfin=16 (723 ohm at tt, 0.32 of R1's
+*     2.26 k step), R2's nfin=24 (482 ohm, 0.37 of R2's 1.30 k step). The model's scan over nfin
+*     (16/8, 16/16, 16/24, 16/32) moves the optimum toward 1/(rscale cscale) as R2's switches grow,
+*     while their channel capacitance between m and p (1.5 fF each when on) makes the pair's steps
+*     uneven (2.4 % and 1.8 % on either side of code 12 at tt); 16/24 is the compromise. Noise: the
+*     on-resistances (at most 5 x 723 ohm in R1, 5 x 482 ohm in R2) add 4 kT Ron to 113 k and 65 k:
+*     under 4 % of the resistors' noise power (model: 345 uV rms with them at code 12).
 *   Placement: R1's array at the iin end (its nodes' capacitance lands next to C0, 449 fF), R2's at
 *     the m end (next to C1), LSB first from that end. Model: with R2's array at the p end the trim
 *     did not converge at nfin 16/36 (its capacitance then sits on C2's node); LSB first gave more
@@ -147,21 +142,8 @@
 *     nfin 16/8).
 *   Devices added: 10 pmos (NQA0..4, NQB0..4), and 10 wire loads (a1..a5, b1..b5).
 *
-* Corners after the calibration (filter bench: the SAR on rc_cal against the 250 MHz reference,
-* its code on r0..r4; signoff sim signoff/rotrak.toml filter --corner CORNER --out build/filter,
-* 2026-12-19; bench time 73 to 96 s each, the calibration 16 to 20 s of it)
-*   corner   code  pole_error_pct  (the filter at the codes around, same bench's decks)
-*   tt        12   0.138           (11: 2.33)
-*   ss         2   1.243           (1: 1.395, 3: 3.34)
-*   ss_cold    2   0.957           (1: 1.87, 3: 3.20)
-*   ff        27   0.821           (28: 1.30)
-*   with -D wire_ff=0.30 (doubled wire loads): tt code 12, 1.097 %; ff code 27, 0.507 %.
-*   The codes around were measured with the same bench's functions at a fixed code (build/scratch
-*   script, 2026-12-19), not by signoff.
-* Follower range at the slow supply (0.665 V, same runs): vctrl reaches 0.056..0.622 V (ss) and
-*   0.035..0.627 V (ss_cold); least incremental gain over vctrl 0.25..0.55 V 0.887 (ss, at the
-*   0.55 V end) and 0.934 (ss_cold), over the forced span (0.29..0.47 V) 0.960 and 0.973. Forced
-*   levels ss 0.289 / 0.381 / 0.472 V, settling 13.5 ns (ss), 15.0 ns (ss_cold).
+* Measured (the calibrated code and pole error at every corner, the codes around, the doubled
+* wire loads, the follower's range at the slow supply): docs/failures/lpf-design-runs.md.
 
 .subckt lpf vdd vss vbn iin vctrl fmid flo fhi r0 r1 r2 r3 r4
 

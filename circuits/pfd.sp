@@ -14,20 +14,15 @@
 *     takes refd where it took ref. Why: the loop settles where the PFD and pump give zero net
 *     charge, and that point must put the injected edge where the ring's own edge would be.
 *     Both the mux's ring path and the DN cell are slowed by the slow, starved `fb` edge, by
-*     similar amounts that do not cancel: on the mismatch bench's nominal slice (benches/
-*     mismatch.py, seed 0: band 8, pump code 17, vctrl 0.40 V, ideal 10 ps reference edges; the
-*     figures defined in its docstring) with ref straight into the UP cell, the PFD and pump's
-*     zero-charge point lay with fb z = -18.87 ps after ref (i.e. before it), the mux passed
-*     ref to `out` in d_ref = 50.78 ps and fb in d_ring = 64.71 ps, so e = z + d_ring - d_ref =
-*     -4.94 ps at tt (ss -6.95, ss_cold -7.87, ff -4.75 ps): the injected edge late, the injected
-*     output period long by that much; the closed loop's static phase was 3.5 to 6.6 ps over the
-*     corners (CI run of 2026-12-19) and the spur failed at every corner (docs/failures/
-*     pfd-zero-charge-point.md). The delay moves z, and e moves by about 1.4 times as much
-*     (d_ref falls as fb comes later, about 0.4 ps a ps, at tt); it puts the injected
-*     edge a little early, so that the injected period's deviation (negative) cancels most of
-*     the first period's hand-back excess (+3 to +5 ps, positive), which is where the spur is
-*     smallest (docs/failures/pfd-zero-charge-point.md, the trade-off). Figures of this cut
-*     below ("Measured with the reference delay").
+*     similar amounts that do not cancel: with ref straight into the UP cell the injected edge
+*     came about 5 ps late at tt (e = -4.94 ps on the mismatch bench's nominal slice; -4.75 to
+*     -7.87 ps over the corners), the injected output period long by that much, and the spur
+*     failed at every corner (docs/failures/pfd-zero-charge-point.md). The delay moves the
+*     zero-charge point, and e moves by about 1.4 times as much (the mux's reference path gets
+*     faster as fb comes later, about 0.4 ps a ps, at tt); it puts the injected edge a little
+*     early, so that the injected period's deviation (negative) cancels most of the first
+*     period's hand-back excess (+3 to +5 ps, positive), which is where the spur is smallest
+*     (docs/failures/pfd-zero-charge-point.md, the trade-off).
 *   UP cell (the DN cell is the same with fb for ref, and refd there is ref delayed):
 *     ua  : precharge node. P(ref)-P(rst) pull it high while ref is low and rst is low; N(rst)
 *           pulls it low (the reset). After a reset ua stays low until ref falls, so one ref
@@ -48,8 +43,7 @@
 *     upb from ubi through a transmission gate: the UP switch's gate then went down only to about
 *     0.16 V and for a shorter time, while DN (an inverter output) swung fully, and the pair needed
 *     UP ahead of DN for zero net charge: by 9.0 ps at pump code 17 on the PFD + pump bench, which
-*     set most of the loop's static phase
-*     (docs/failures/pfd-runt-up-drive.md).
+*     set most of the loop's static phase (docs/failures/pfd-runt-up-drive.md).
 *   Reset: rst = NOR(ubi, dbi) = up AND dn. Once both are set, rst rises, pulls ua and da low,
 *     ubi and dbi rise, up and dn fall, rst falls. The pulse that both outputs carry is the loop
 *     delay NOR + N(rst) + P(ua) + output inverter; sized for about 20 to 25 ps so that the pump's
@@ -60,38 +54,21 @@
 * Sizes: the fb port sees P 1 fin + N 3 fins (4 fins), the ref port the reference delay's 1 + 2 fins;
 * sel sees 1 + 3 fins per cell.
 * Evaluation stack 3 fins each with the clock input (ref / fb) next to ubi, so that the set is one
-* discharge of ubi; P(ua) 3 fins and N(rst) 3 fins, NOR PMOS 4 fins: these set the reset pulse
-* (bench, tt, 2026-12-18: 2-fin stack, 2-fin P(ua), 1-fin NOR and NAND+inverter reset from up/dn
-* gave 40 to 43 ps; these sizes gave 23.8 ps with the first cut's output stage and give 19.7 ps
-* with this one, whose ubi no longer drives a transmission gate; benches/blocks/pfd.sp, tt,
-* 2026-12-19). First output inverters (up, dnx) slvt 3+3 fins; second stages (upb and dnb
-* inverters) slvt 2+2 fins, the dn gate rvt 2+2 fins. Measured on the PFD + pump bench before
-* the reference delay (benches/blocks/pfd_cpump.sp, tt, 2026-12-19), the input time difference
-* for zero net charge (fb after ref, in ps) at pump codes 8 / 17 / 40: +1.90 / -0.67 / -2.13 with
-* these sizes; +5.16 / +0.83 / -1.34 with 1+1-fin second stages; +14.36 / +8.98 / +6.60 with
-* the first cut (upb = ubi through a gate, dn = NOT dbi). 2+2 fins spread less over the codes. In a scratch
-* variant of that bench the dn gate's size (1 to 3 fins) moved the figure by under 0.4 ps.
-* Charge slope at code 17: 8.79 uA, worst deviation from a line over -40..+40 ps 0.44 ps (before
-* the reference delay).
+* discharge of ubi; P(ua) 3 fins and N(rst) 3 fins, NOR PMOS 4 fins: these set the reset pulse,
+* about 20 ps (a 2-fin stack, a 2-fin P(ua) and a 1-fin NOR gave 40 to 43 ps).
+* First output inverters (up, dnx) slvt 3+3 fins; second stages (upb and dnb inverters) slvt 2+2
+* fins, the dn gate rvt 2+2 fins: with 2+2-fin second stages the input time difference for zero
+* net charge spreads least over the pump codes (8 to 40: 4.0 ps, against 6.5 ps with 1+1 fins);
+* the dn gate's size (1 to 3 fins) moved it by under 0.4 ps.
 * Reference delay: first inverter slvt PMOS 1 + NMOS 2 fins (its falling output, the one that
 * carries ref's rising edge, pulled down by 2 fins; 3 fins of load on ref against the 4 fins of
 * the UP cell's inputs that ref drove before), second slvt 1 + 1 fins (its rising output charges
-* the UP cell's 1 + 3 fins). The sizes set the shift: the first inverter's fins traded against the
-* second's moved e at tt from +1.66 (2+2 / 2+2 fins) through +2.81 (3+3 / 1+1), +3.24 (this cut),
-* +3.59 (2+2 / 1+1) to +4.22 ps (1+1 / 2+2); rvt 1+1 / 2+2 gave +9.07 ps (all on the nominal
-* slice at tt, 2026-12-20, docs/failures/pfd-zero-charge-point.md). slvt, not rvt: of the two
-* tried, it spreads less over the corners (rvt moved e by +23.7 ps at ss against +9.6 ps at ff).
-* Measured with the reference delay (nominal slice, `signoff sim signoff/rotrak.toml mismatch
-* --corner C --out DIR`, the line mismatch.nominal, 2026-12-20): tt e = +3.24 ps (z -11.58,
-* d_ref 49.89, d_ring 64.71 ps); at the loop's operating point at tt, N = 24 (band 6, 0.3802 V,
-* code 30; benches/blocks/static_slice.py) e = +2.29 ps against -5.28 ps before; ss, ss_cold,
-* ff and the doubled wire load in docs/failures/pfd-zero-charge-point.md. Closed loop, tt,
-* N = 24 (`signoff sim signoff/rotrak.toml loop --corner tt --at ndiv=24`, 2026-12-20):
-* static_phase 1.66 ps (5.31 before), spur -44.74 dBc (-24.20 before), locked, step_match
-* 27.09 % (21.82 before: see the note). PFD + pump bench with the delay (benches/blocks/
-* pfd_cpump.sp, tt, 2026-12-20, sharp equal inputs): zero charge at fb +8.81 / +5.82 / +4.53 ps
-* after ref at codes 8 / 17 / 40 (the delay as the cells see it: about 6.6 ps); charge slope at
-* code 17 8.79 uA, worst deviation from a line 0.56 ps.
+* the UP cell's 1 + 3 fins). The split of fins between the two inverters sets the shift: over the
+* splits tried e at tt ran from +1.66 to +4.22 ps, this one +3.24 ps (rvt 1+1 / 2+2: +9.07 ps).
+* slvt, not rvt: of the two tried, it spreads less over the corners (rvt moved e by +23.7 ps at ss
+* against +9.6 ps at ff).
+* Measured (the PFD + pump bench, the nominal slice at every corner, the closed loop with the
+* delay): docs/failures/pfd-design-runs.md.
 * Device count: 4 (reference delay) + 2 x (3 + 5 + 2) + 6 (output stages) + 4 (reset) = 34.
 .subckt pfd vdd vss ref fb sel up upb dn dnb
 * ---- reference delay: ref -> rdb -> refd, two slvt inverters in front of the UP cell

@@ -9,7 +9,7 @@
 *          docs/failures/sel-mid-edge-switch.md)
 *   out  : the ring's `out` node (sel falls when ref AND out)
 *
-* Topology (25 devices; 18 before the fast set of 2026-12-19):
+* Topology (25 devices):
 *   Input inverter ck = NOT clk (slvt, 1 fin each: the least load on `y`, which drives the first
 *     starved stage). ck has the polarity that `fb` has, one stage later; everything below is
 *     clocked by ck.
@@ -26,14 +26,15 @@
 *     are both high (out, the later input in lock, next to s).
 *   s is held by a weak keeper (the inverter sb -> s, 1 fin each, long channel so that the set
 *     and reset paths overpower it); s -> sb (inverter I1) -> sel.
-*   Fast set (2026-12-19): an = NOT a; xb = NOT(clk AND an), a dynamic NAND whose only pull-up is
-*     P(an) (so that `y` sees one NMOS gate and no PMOS); sel = NAND(sb, xb) (the output stage I3, drives
+*   Fast set: an = NOT a; xb = NOT(clk AND an), a dynamic NAND whose only pull-up is P(an) (so
+*     that `y` sees one NMOS gate and no PMOS); sel = NAND(sb, xb) (the output stage I3, drives
 *     the mux's gate-line inverter and the PFD with fast edges).  While armed (a low), y rising
 *     pulls xb low and sel rises two gates after y instead of four (ck, s, sb, sel); the latch
 *     (s, sb) follows and holds sel once an falls (a rises when last falls, about 38 ps after y
-*     rose in a scratch run at tt, N = 24, before the reference edge).  xb is low only while armed and y high, the same condition
-*     as the set path P(a)-P(ck), so it adds no set of its own; it floats low only if y falls
-*     while a is still low, and then sel stays high until a rises (no such case in the runs).
+*     rose at tt, N = 24, before the reference edge).  xb is low only while armed and y high, the
+*     same condition as the set path P(a)-P(ck), so it adds no set of its own; it floats low only
+*     if y falls while a is still low, and then sel stays high until a rises (no such case in the
+*     runs).
 *   Apart from xb in that case, nothing in the gate is dynamic while sel must be held: s is
 *     static through the keeper, `a` is static while ck is high; `a`
 *     floats only while ck is low (under half a ring period). s floats (keeper half off) only
@@ -42,29 +43,25 @@
 *     20 nm, against the 150 nm pull-up) brings s and sel low and holds them there.
 *
 * Sizes: clk port sees the input inverter, 1 + 1 fins, and xb's N(clk), 2 fins; ck drives P(ck)
-* 2 fins + N(ck) 1 fin; out port 3 fins; ref 3 fins; last and inj_en 2 fins. The timing path (input inverter, set PMOS,
-* reset NMOS, I1, I3) is slvt: with rvt the bench gave a 27.7 ps set and a 24.9 ps release
-* (tt, 2026-12-18, before the input inverter), lvt 21.8 / 19.4 ps, slvt 18.0 / 16.1 ps.
+* 2 fins + N(ck) 1 fin; out port 3 fins; ref 3 fins; last and inj_en 2 fins. The timing path
+* (input inverter, set PMOS, reset NMOS, I1, I3) is slvt: on the block bench rvt gave a 27.7 ps
+* set and a 24.9 ps release, lvt 21.8 / 19.4 ps, slvt 18.0 / 16.1 ps.
 * Set PMOS 2 fins each (no fight: the keeper's pull-down is off while armed); reset NMOS 3 fins
-* each (2 before 2026-12-19) against the keeper PMOS of 1 fin at l = 150 nm (about a third of a
+* each (2 in the cut before) against the keeper PMOS of 1 fin at l = 150 nm (about a third of a
 * 20 nm device's current: a weak keeper); keeper NMOS 1 fin. I1 3 (PMOS) + 2 fins (2 + 2 before).
 * Fast set: an inverter rvt 1 + 1 fins; xb: N(clk) slvt 2 fins, N(an) 3 fins, P(an) 1 fin (y's
 * load: 1+1 fins of the input inverter and these 2 fins; a static NAND with a PMOS on y too slowed
-* the ring by 1.1 %, this one by 0.55 %: band 6 at 0.400 V 6.1524 against 6.1864 GHz, handback
-* bench, tt, N = 24, 2026-12-19; with a 1-fin N(clk) 0.28 % but 6.8 ps less slack); output NAND
+* the ring by 1.1 %, this one by 0.55 %; a 1-fin N(clk) 0.28 % but 6.8 ps less slack); output NAND
 * slvt, PMOS 4 + 4 fins, series NMOS 6 (sb) + 4 (xb) fins (the release: the reset NMOS, I1's PMOS
 * and these set how soon sel falls after ref and out are high, and with it the mux's hand-back,
 * inj_mux.sp).
 * Why the set had to be faster: the reference must come after sel by more than a ring 1.3 % slow
 * lags over N - 1 free periods (49.8 ps at 6 GHz, N = 24); with the four-gate set the reference came
-* 42.6 ps after sel at tt, N = 24 (handback bench, build/hb-base-tt24, 2026-12-19: slack_margin
-* -7.2 ps, the slow ring missed); with this set 51.8 ps (slack_margin +2.0 ps; with a 1-fin N(clk)
-* and 6-fin NMOS on xb 45.0 ps; same bench, 2026-12-19, docs/failures/handback-sharp-release.md).
-* Measured before the fast set and the release sizes of 2026-12-19 (not rerun on this bench) with
-* the input inverter (benches/blocks/sel_gate.sp, ideal 6 GHz ring edges, N = 24,
-* tt, 2026-12-18): set 21.9 ps from y rising, release 16.3 ps after the later of ref and out,
-* width 105.6 ps, 20-80 % rise 5.7 ps and fall 4.7 ps, held at 0.700 V through a 4 ns stall,
-* 0.2 mV with inj_en = 0, no extra pulse.
+* 42.6 ps after sel at tt, N = 24 (slack_margin -7.2 ps, the slow ring missed); with this set
+* 51.8 ps (slack_margin +2.0 ps; with a 1-fin N(clk) and 6-fin NMOS on xb 45.0 ps;
+* docs/failures/handback-sharp-release.md).
+* Measured: docs/failures/sel-gate-design-runs.md (the runs behind these figures, and the block
+* bench's figures of the cut before the fast set).
 .subckt sel_gate vdd vss last clk ref inj_en sel out
 * input inverter: ck = NOT clk (clk is the ring's y, the mux output); ck falls when y rises
 Npi  ck   clk    vdd  vdd  pmos_slvt l=20n nfin=1

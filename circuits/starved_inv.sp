@@ -17,15 +17,15 @@
 * ramp; the edge that the injection starts pulls it down through an unstarved NMOS, several times
 * faster than the ramp, so a wait changes the next cycle by a fraction of the wait.
 *
-* Sizes and their reasons (band plan of 2026-12-19, corners stage; ring.sp gives the plan):
+* Sizes and their reasons (the band plan: ring.sp):
 *  Every device is four times the first cut's width and the bank and fixed capacitors grew with
 *  it (ring.sp), so that the wire loads (0.15 fF, 0.30 fF in the rerun) and the loads of the
 *  divider, select gate, PFD and buffer are a small share of each node (a 1-fin bank bit was almost
-*  all wire load in the first cut).  Device count unchanged (7 with Cpg, 6 transistors).
+*  all wire load in the first cut).  Devices: 6 transistors and Cpg.
 *  - Nn: slvt, nfin=12, l=20n.  The unstarved falling edge; slvt (a large overdrive at 0.665 V) so
 *    that its speed moves less between SS 0.665 V and FF 0.735 V than rvt's (a 1-fin device at
-*    Vgs = vdd, 0.3 V drain: rvt 22.3 / 42.4 uA at ss_cold / ff, 1.90 x; slvt l=100n 15.9 /
-*    28.0 uA, 1.76 x; scratch DC points, 2026-12-19).  The ring's spread between ss_cold and ff at
+*    Vgs = vdd, 0.3 V drain, between ss_cold and ff: rvt 1.90 x, slvt l=100n 1.76 x; DC points in
+*    docs/failures/ring-band-plan-runs.md).  The ring's spread between ss_cold and ff at
 *    one code sets how wide the bank must be (ring.sp).
 *  - Np: slvt, nfin=12, l=20n: the switch in series with the starving devices; slvt so that its
 *    own drop (its gate swings only to vss while its source sp sits below vdd) stays small.
@@ -33,7 +33,7 @@
 *    mirror: Nps carries about three times Nm's current, so the mirror branch burns a third of
 *    the stage's starving current.  Nm is slvt (it still conducts at the low end of the control
 *    range, docs/failures/ring-rvt-starver.md, and its current spreads less over the corners than
-*    lvt's: at 4/7 vdd, 2.30 x against 2.83 x between ss_cold and ff, same scratch DC points);
+*    lvt's: at 4/7 vdd, 2.30 x against 2.83 x between ss_cold and ff, the same DC points);
 *    40 nm, twice the minimum length, for lower flicker noise (the tool notes).
 *  - Npf: slvt, nfin=6, l=100n, gate at vss: the unstarved floor.  It carries about half of the
 *    pull-up current at mid control, so that each band tunes less (S at mid -1.1 to -1.3 /V at
@@ -44,7 +44,7 @@
 *    each edge on sp would kick vpg through Nps's gate-drain capacitance; to vdd, so that vpg follows
 *    supply steps and Nps's gate-source voltage holds.  With 1/gm near 2.5 k it settles in about
 *    20 ps.
-*  Measured: the ring's figures are in ring.sp.
+*  Measured: the ring's figures are in docs/failures/ring-band-plan-runs.md.
 .subckt starved_inv vdd vss vctrl in out
 Nm  vpg vctrl vss vss nmos_slvt nfin=4 l=40n
 Npd vpg vpg   vdd vdd pmos_lvt nfin=4 l=40n

@@ -1,0 +1,190 @@
+# Design failures and run records, by block
+
+One note for each design failure met (what was seen, its cause and its fix), and the run
+records moved out of the circuits' comments (the notes named `*-design-runs` and
+`ring-band-plan-runs`: the runs behind each circuit's sizes and figures). Each line names a
+note and gives its title; a test (tests/test_failures_index.py) checks that every note is
+listed here once and that every entry exists.
+
+## ring
+
+The three-stage ring and its band plan (circuits/ring.sp, starved_inv.sp).
+
+- [ring-band-plan-runs.md](ring-band-plan-runs.md): ring: the band plan of the corners stage and the runs that measured it
+- [ring-band-span.md](ring-band-span.md): ring: bands too narrow to cover both corner ends with small steps
+- [ring-corner-bands.md](ring-corner-bands.md): ring: the bands did not hold 6.0 GHz at ss and 4.0 GHz at ff
+- [ring-incomplete-swing.md](ring-incomplete-swing.md): ring: the mux input never reached the rail, so the ring remembered each phase error
+- [ring-out-swing-ss.md](ring-out-swing-ss.md): Ring output swing at the fast end at ss: the output buffer stops crossing mid-supply
+- [ring-rvt-starver.md](ring-rvt-starver.md): ring: rvt starving device alone stops the ring at the low end of the control range
+- [ring-segment-headroom.md](ring-segment-headroom.md): ring: current-scaled band segments did not scale (tried, not adopted)
+- [ring-wide-handback-spur.md](ring-wide-handback-spur.md): The band plan's wider ring made the hand-back disturbance three times larger: the spur fails
+- [ring-window-closed.md](ring-window-closed.md): ring: with one stage starved on each edge, the select window closed
+
+## cap_bank
+
+The switched-capacitor bank (circuits/cap_bank.sp).
+
+- [cap-bank-nmos-memory.md](cap-bank-nmos-memory.md): cap_bank: NMOS-only switches let the bank capacitors creep
+- [cap-bank-rvt-switch-ss.md](cap-bank-rvt-switch-ss.md): cap_bank: rvt switches hide a large bank at SS
+- [cap-bank-wire-bits.md](cap-bank-wire-bits.md): cap_bank: the small bits were mostly wire load
+
+## inj_mux
+
+The injection multiplexer (circuits/inj_mux.sp).
+
+- [inj-mux-design-runs.md](inj-mux-design-runs.md): inj_mux: the hand-back's gate-line timing, and the first cut's path delays
+- [ring-mux-path-skew.md](ring-mux-path-skew.md): ring: mux paths unequal when one gate line is driven by sel itself
+
+## hand-back
+
+The hand-back from the reference to the ring: the mux and the select gate together, and the hand-back bench (benches/handback.py).
+
+- [handback-early-handover.md](handback-early-handover.md): hand-back: handing the mux back before fb falls removed only a third of the first period's excess
+- [handback-early-release-alternation.md](handback-early-release-alternation.md): hand-back: handing the mux back before fb falls made the wide ring alternate from cycle to cycle
+- [handback-fb-dummy-load.md](handback-fb-dummy-load.md): hand-back: a dummy load on fb during the injection did not shorten the first period
+- [handback-first-period.md](handback-first-period.md): hand-back: the first output period after the injected edge is long (transmission-gate mux)
+- [handback-mux-ref-coupling.md](handback-mux-ref-coupling.md): hand-back: the reference's falling edge coupled into y through the mux's data devices
+- [handback-mux-static-phase.md](handback-mux-static-phase.md): hand-back: the clocked-inverter mux removed the pattern but moved the PFD's balance point
+- [handback-sharp-release.md](handback-sharp-release.md): hand-back: a sharp, earlier release cut the first period from +11.0 to +2.5 ps; the slow ring is still missed
+- [handback-tg-mux.md](handback-tg-mux.md): hand-back: clocked-inverter mux with its data devices at the rails shortened the first period
+
+## sel_gate
+
+The select gate (circuits/sel_gate.sp).
+
+- [sel-gate-design-runs.md](sel-gate-design-runs.md): sel_gate: the set too slow for a slow ring, and the runs behind the fast set
+- [sel-mid-edge-switch.md](sel-mid-edge-switch.md): sel switched the mux while the ring's edge was still in it: a static error of 91 ps
+
+## pfd
+
+The phase-frequency detector (circuits/pfd.sp).
+
+- [pfd-design-runs.md](pfd-design-runs.md): pfd: the runs behind its sizes and its reference delay
+- [pfd-runt-up-drive.md](pfd-runt-up-drive.md): The pump's UP switch was driven by a runt: a static phase error of 8 to 10 ps
+- [pfd-zero-charge-point.md](pfd-zero-charge-point.md): The PFD and pump's zero-charge point left the injected edge 5 ps late: static phase and spur
+
+## cpump
+
+The charge pump (circuits/cpump.sp).
+
+- [cpump-dac-source-degeneration.md](cpump-dac-source-degeneration.md): cpump: DAC current low with the code switches in the sinks' sources
+- [cpump-design-runs.md](cpump-design-runs.md): cpump: the block bench's figures at the corners
+- [cpump-headroom-at-055.md](cpump-headroom-at-055.md): cpump: UP current falls near the top of the control range
+- [cpump-off-edge-charge.md](cpump-off-edge-charge.md): cpump: static offset from unequal off-edge charge of the UP and DN halves
+
+## lpf
+
+The loop filter and its bench (circuits/lpf.sp, benches/filter.py).
+
+- [lpf-bench-dc-point.md](lpf-bench-dc-point.md): lpf bench: the 1 GOhm DC path does not hold the mid control voltage
+- [lpf-corners-rc.md](lpf-corners-rc.md): lpf: the pole error at ss and ff is the passive spread (fixed by the time-constant trim)
+- [lpf-design-runs.md](lpf-design-runs.md): lpf: the runs behind the filter's figures
+- [lpf-follower-zero.md](lpf-follower-zero.md): lpf: the follower's output resistance puts a zero pair in the fit band
+- [lpf-force-settle.md](lpf-force-settle.md): lpf: forcing only the integrating node settles slowly and leaks
+- [lpf-trim-r2-switch-ron.md](lpf-trim-r2-switch-ron.md): lpf trim: small switches in R2 move the filter's optimum code at ss
+
+## bias
+
+The bias (circuits/bias.sp).
+
+- [bias-design-runs.md](bias-design-runs.md): bias: the block bench's figures at the corners
+- [bias-output-cap-slew.md](bias-output-cap-slew.md): bias: start-up slowed by the output hold capacitors
+
+## rc_cal
+
+The RC replica of the filter's calibration (circuits/rc_cal.sp).
+
+- [rc-cal-design-runs.md](rc-cal-design-runs.md): rc_cal: the runs behind the replica's sizes and its figures
+- [rc-cal-head-leak.md](rc-cal-head-leak.md): rc_cal: the slvt head switch leaks at 105 C and the replica starts above vss
+- [rc-cal-idle-metastable.md](rc-cal-idle-metastable.md): rc_cal off in the closed loop: its comparator decides between two equal inputs every cycle
+- [rc-cal-latch-hysteresis.md](rc-cal-latch-hysteresis.md): rc_cal: a NAND latch on the StrongARM's outputs gives the comparator a hysteresis
+- [rc-cal-xnode-memory.md](rc-cal-xnode-memory.md): rc_cal: the rising replica pumps the StrongARM's inner node (a 6 to 9 mV offset)
+
+## lock_sense
+
+The lock-sense flags (circuits/lock_sense.sp).
+
+- [lock-sense-design-runs.md](lock-sense-design-runs.md): lock_sense: the block bench's thresholds and the runs behind the second cut
+- [lock-sense-dn-clock.md](lock-sense-dn-clock.md): lock_sense: the DN channel's clock was swallowed when fb came late
+- [lock-sense-keeper.md](lock-sense-keeper.md): lock_sense: the first keeper held the flop's output against its own stage 3
+- [lock-sense-loop-timestep.md](lock-sense-loop-timestep.md): The closed loop at ff, N = 16 stops at lock_sense's flag: "Timestep too small" at ld_up
+- [lock-sense-ss.md](lock-sense-ss.md): lock_sense at ss: thresholds three times tt's, and a DN flag set at dt = 0
+
+## divider
+
+The divider (circuits/divider.sp).
+
+- [divider-low-swing-ss.md](divider-low-swing-ss.md): The divider miscounts at N = 16 when the ring's out swings 0.04 to 0.42 V (ss, band 31, flo)
+
+## outbuf
+
+The output buffer (circuits/outbuf.sp).
+
+- [outbuf-ac-coupled.md](outbuf-ac-coupled.md): outbuf: a self-biased, AC-coupled first stage did not settle within the benches' runs
+- [outbuf-design-runs.md](outbuf-design-runs.md): outbuf: the runs behind the skewed first stage
+
+## loop bench
+
+The closed transistor loop (benches/loop.py, benches/lib/coredeck.py).
+
+- [loop-ff16-not-in-lock.md](loop-ff16-not-in-lock.md): ff, N = 16: the closed loop is not in lock at the end of its lock part (PFD with the reference delay)
+- [loop-fine-part.md](loop-fine-part.md): Loop bench: a fine-step part moved the figures instead of refining them
+- [loop-free-run-span.md](loop-free-run-span.md): Loop bench: the band search's free runs too short for the slow bands at ss_cold
+- [loop-late-lock-rerun.md](loop-late-lock-rerun.md): Loop bench: a loop in lock just after the spur record's start was run twice
+- [loop-model-lock-ss24.md](loop-model-lock-ss24.md): loop bench at ss, N = 24: the behavioural model is not in lock before the step
+- [loop-operating-point.md](loop-operating-point.md): loop bench: the whole core has no operating point that ngspice finds
+- [loop-step-alternation.md](loop-step-alternation.md): The transistor loop's step response alternates from cycle to cycle: step_match fails at tt, N = 16
+- [loop-step-options.md](loop-step-options.md): Loop bench: coarser steps and looser tolerances do not make the closed run cheap enough
+
+## osc bench
+
+The oscillator bench (benches/osc.py).
+
+- [osc-fixed-mid.md](osc-fixed-mid.md): osc bench: a fixed "mid" of 0.40 V disagreed with the loop
+- [osc-stand-in-loads.md](osc-stand-in-loads.md): osc bench: stand-in load capacitors made the bands 18 % slower than in the core
+- [osc-step-cap-6ps.md](osc-step-cap-6ps.md): osc bench: coarser steps for the free runs, held back by the kit's step trap
+- [osc-step-trap-ss.md](osc-step-trap-ss.md): osc bench at ss: a free run stopped by the kit's step trap at its stop time
+
+## model
+
+The behavioural loop model (benches/model.py, model/).
+
+- [model-bandwidth-corners.md](model-bandwidth-corners.md): Loop bandwidth off its limits at ff and ss_cold after the logic's trim
+- [model-coarse-pace-in-lock.md](model-coarse-pace-in-lock.md): Loop model: the ring's T/20 pace while the lock flag is set loses the lock
+- [model-ring-fit.md](model-ring-fit.md): Loop model: the ring's fitted frequency was 1 to 2 % off between the measured points
+- [model-ring-segments-pump-code.md](model-ring-segments-pump-code.md): Model bench: shorter ring segments moved the logic's pump code at N = 16
+- [model-select-gate.md](model-select-gate.md): Loop model: the select gate lost late sets and set on a falling clock
+- [model-step-scatter.md](model-step-scatter.md): Loop model: numerical scatter of 0.5 ps on e_k, above the step-settle tolerance
+
+## behavioural loop (retired)
+
+The first behavioural loop (benches/behav, retired: the model covers it).
+
+- [behav-divider-reset-phase.md](behav-divider-reset-phase.md): behavioural divider: the injection window after reset
+- [behav-pfd-edge-before-sel.md](behav-pfd-edge-before-sel.md): behavioural PFD: an edge before sel is lost
+- [behav-pfd-swap-n16.md](behav-pfd-swap-n16.md): Behavioural loop: with the transistor PFD swapped in it does not lock at N = 16 (cause not found)
+- [behav-ring-step-quantization.md](behav-ring-step-quantization.md): behavioural ring: edge timing quantized by the time step
+- [behav-ring-triangular-swing.md](behav-ring-triangular-swing.md): behavioural ring: triangular swings
+- [behav-xspice-breakpoint-stall.md](behav-xspice-breakpoint-stall.md): behavioural loop: the transient stalls at a reference breakpoint
+
+## logic
+
+The logic and its bench (rtl/, benches/logic/).
+
+- [logic-bench-flag-latency.md](logic-bench-flag-latency.md): logic bench: a wait for the lock flag right after a mode change returned at once
+- [logic-commit-one-cycle-detour.md](logic-commit-one-cycle-detour.md): logic: code outputs took a one-cycle detour at each commit
+- [logic-ctrl-recal-default.md](logic-ctrl-recal-default.md): logic: the automatic recalibration was lost by a plain CTRL write
+- [logic-divcnt-reset-edge.md](logic-divcnt-reset-edge.md): logic: div counter X in simulation when the reset has no edge
+
+## noise
+
+The noise budget (benches/lib/noise_budget.py, docs/noise.md).
+
+- [noise-isf-floor.md](noise-isf-floor.md): Noise budget: the ISF run's floor and linearity looked poor
+- [noise-ring-dc-point.md](noise-ring-dc-point.md): Noise budget: the ring's DC bias points are not found
+
+## mismatch
+
+The mismatch bench (benches/mismatch.py).
+
+- [mismatch-slice-window.md](mismatch-slice-window.md): mismatch bench: the first ring slice took too short a charge window and the wrong sel timing

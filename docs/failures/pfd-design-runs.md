@@ -1,0 +1,44 @@
+# pfd: the runs behind its sizes and its reference delay
+
+Moved from the comments of circuits/pfd.sp (the circuit keeps the reasons; the runs are here).
+The failures these runs belong to: docs/failures/pfd-runt-up-drive.md (the UP switch driven by a
+runt) and docs/failures/pfd-zero-charge-point.md (the zero-charge point that left the injected
+edge late; the reference delay is its fix).
+
+**Reset pulse** (bench, tt, 2026-12-18): a 2-fin stack, 2-fin P(ua), 1-fin NOR and NAND+inverter
+reset from up/dn gave 40 to 43 ps; the present sizes gave 23.8 ps with the first cut's output
+stage and give 19.7 ps with the present one, whose ubi no longer drives a transmission gate
+(benches/blocks/pfd.sp, tt, 2026-12-19).
+
+**Output stages** (PFD + pump bench before the reference delay, benches/blocks/pfd_cpump.sp, tt,
+2026-12-19): the input time difference for zero net charge (fb after ref, in ps) at pump codes
+8 / 17 / 40: +1.90 / -0.67 / -2.13 with the present sizes; +5.16 / +0.83 / -1.34 with 1+1-fin
+second stages; +14.36 / +8.98 / +6.60 with the first cut (upb = ubi through a gate, dn = NOT dbi).
+In a scratch variant of that bench the dn gate's size (1 to 3 fins) moved the figure by under
+0.4 ps. Charge slope at code 17: 8.79 uA, worst deviation from a line over -40..+40 ps 0.44 ps
+(before the reference delay).
+
+**Without the reference delay** (the mismatch bench's nominal slice, benches/mismatch.py, seed 0:
+band 8, pump code 17, vctrl 0.40 V, ideal 10 ps reference edges; the figures defined in its
+docstring): the PFD and pump's zero-charge point lay with fb z = -18.87 ps after ref (i.e. before
+it), the mux passed ref to `out` in d_ref = 50.78 ps and fb in d_ring = 64.71 ps, so
+e = z + d_ring - d_ref = -4.94 ps at tt (ss -6.95, ss_cold -7.87, ff -4.75 ps): the injected edge
+late, the injected output period long by that much; the closed loop's static phase was 3.5 to
+6.6 ps over the corners (CI run of 2026-12-19) and the spur failed at every corner.
+
+**Reference delay's sizes** (all on the nominal slice at tt, 2026-12-20): the first inverter's fins
+traded against the second's moved e from +1.66 (2+2 / 2+2 fins) through +2.81 (3+3 / 1+1), +3.24
+(the present cut, 1+2 / 1+1), +3.59 (2+2 / 1+1) to +4.22 ps (1+1 / 2+2); rvt 1+1 / 2+2 gave
++9.07 ps; rvt moved e by +23.7 ps at ss against +9.6 ps at ff.
+
+**With the reference delay** (nominal slice, `signoff sim signoff/rotrak.toml mismatch --corner C
+--out DIR`, the line mismatch.nominal, 2026-12-20): tt e = +3.24 ps (z -11.58, d_ref 49.89,
+d_ring 64.71 ps); at the loop's operating point at tt, N = 24 (band 6, 0.3802 V, code 30;
+benches/blocks/static_slice.py) e = +2.29 ps against -5.28 ps before; ss, ss_cold, ff and the
+doubled wire load in docs/failures/pfd-zero-charge-point.md. Closed loop, tt, N = 24 (`signoff sim
+signoff/rotrak.toml loop --corner tt --at ndiv=24`, 2026-12-20): static_phase 1.66 ps (5.31
+before), spur -44.74 dBc (-24.20 before), locked, step_match 27.09 % (21.82 before: see
+docs/failures/pfd-zero-charge-point.md). PFD + pump bench with the delay
+(benches/blocks/pfd_cpump.sp, tt, 2026-12-20, sharp equal inputs): zero charge at fb +8.81 /
++5.82 / +4.53 ps after ref at codes 8 / 17 / 40 (the delay as the cells see it: about 6.6 ps);
+charge slope at code 17 8.79 uA, worst deviation from a line 0.56 ps.

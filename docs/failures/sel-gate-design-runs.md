@@ -1,0 +1,28 @@
+# sel_gate: the set too slow for a slow ring, and the runs behind the fast set
+
+Moved from the comments of circuits/sel_gate.sp (the circuit keeps the reasons; the runs are here).
+
+**Seen.** With the four-gate set (ck, s, sb, sel) the reference came 42.6 ps after sel at tt,
+N = 24 (handback bench, build/hb-base-tt24, 2026-12-19: slack_margin -7.2 ps): a ring 1.3 % slow
+lags 49.8 ps over N - 1 free periods at 6 GHz, N = 24, so it was missed
+(docs/failures/handback-sharp-release.md).
+
+**Fix (2026-12-19).** The fast set sel = NAND(sb, xb), xb a dynamic NAND of `y` and NOT a: sel rises
+two gates after `y` instead of four. The gate went from 18 to 25 devices; reset NMOS 3 fins each
+(2 before), I1 3 + 2 fins (2 + 2 before). With this set the reference came 51.8 ps after sel
+(slack_margin +2.0 ps); with a 1-fin N(clk) and a 6-fin NMOS on xb, 45.0 ps (same bench,
+2026-12-19).
+
+**Runs.**
+- The fast set's load on `y` (handback bench, tt, N = 24, 2026-12-19): band 6 at 0.400 V ran at
+  6.1524 GHz against 6.1864 GHz without it (0.55 % slower); a static NAND with a PMOS on `y` too
+  slowed the ring by 1.1 %; a 1-fin N(clk) by 0.28 %, with 6.8 ps less slack.
+- `a` rises when last falls, about 38 ps after `y` rose, before the reference edge (scratch run at
+  tt, N = 24, 2026-12-19).
+- Device kinds of the timing path (block bench, tt, 2026-12-18, before the input inverter): set /
+  release rvt 27.7 / 24.9 ps, lvt 21.8 / 19.4 ps, slvt 18.0 / 16.1 ps.
+- Measured before the fast set and the release sizes of 2026-12-19 (not rerun on this bench),
+  with the input inverter (benches/blocks/sel_gate.sp, ideal 6 GHz ring edges, N = 24, tt,
+  2026-12-18): set 21.9 ps from y rising, release 16.3 ps after the later of ref and out, width
+  105.6 ps, 20-80 % rise 5.7 ps and fall 4.7 ps, held at 0.700 V through a 4 ns stall, 0.2 mV
+  with inj_en = 0, no extra pulse.
