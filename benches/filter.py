@@ -31,12 +31,26 @@ cscale: it stands in for gate load, not for a written capacitor).
    current that leaks out of iin through the off forcing gates drops tens of mV on the 1 GOhm, so
    the source is corrected from the operating point, at most four times; the leak is printed as
    iin_leak_pa).
-4. Three-pole fit (benches/lib/poles.py: constant over a cubic, Sanathanan-Koerner iteration) over
-   100 kHz to 100 MHz, where the integrator and the biquad dominate; the follower's far poles and the
-   zero pair from its output resistance lie above. pole_error_pct is the specification's figure
-   (row filter_poles): the largest of 100 |p - p_target| / |p_target| over the pair and
-   100 |p0| / wc for the integrator. Also prints the parts and the fit's rms relative residual;
-   a residual above 0.25 fails the bench.
+4. Dominant-pole fit (benches/lib/poles.py, dominant_poles) over 100 kHz to 100 MHz. The band holds
+   more than the integrator and the biquad: the complex zero pair from the follower's output
+   resistance in series with C1 (244 to 348 MHz over the corners, Q 7 to 18) already lowers |H| by 8
+   to 17 % at 100 MHz, and the follower's far pole (3.5 to 4.8 GHz) adds phase. So rational models
+   of rising order are fitted in turn (three poles; and the next pole; three poles and a zero pair;
+   and the next pole; and the next two), each minimising the relative error, and the first whose rms
+   relative residual over the band is at most 1e-5 is kept (at every corner: three poles, a zero
+   pair and the next pole, residual 1.1e-7 to 5.4e-7, weighting_spread_pct at most 0.0011; runs
+   `signoff sim signoff/rotrak.toml filter --corner C`, 2026-12-20). Its three poles of least
+   magnitude are reported; every other pole and every zero must lie at least 1.5 times further out.
+   The kept model is fitted again minimising the absolute error (the relative error weighted by |H|,
+   about four decades across the band) and the two figures must agree within 0.01 points
+   (weighting_spread_pct). pole_error_pct is the specification's figure (row filter_poles) from the
+   relative fit: the largest of 100 |p - p_target| / |p_target| over the pair and 100 |p0| / wc for
+   the integrator. Also printed: the parts, the kept order (fit_zeros, fit_poles) and residual, the
+   figure under the absolute weighting, the residual of each model tried, the other poles and the
+   zeros, and, for comparison only, the figure and residual of the plain three-pole fit this bench
+   used before 2026-12-20 (plain3_pole_error_pct, plain3_fit_residual; see the failure note "filter:
+   the three-pole fit's bias"). No model holding, poles or zeros too close to the three, or the two
+   weightings disagreeing fail the bench.
 
 Any failed simulation or missing value exits non-zero.
 """
@@ -56,9 +70,6 @@ from benches.lib import spice  # noqa: E402
 RBIG = 1e9
 CLOAD = "5f"
 AC_POINTS_PER_DECADE = 40
-# A fit whose rms relative residual over the band exceeds this is not a three-pole response: the
-# bench fails rather than report its poles (tt: 0.03).
-MAX_RESIDUAL = 0.25
 # The ring's control range that the follower must cover with a gain near one.
 VC_LO, VC_HI = 0.25, 0.55
 
@@ -217,20 +228,25 @@ def measure(work, header, netlist, vdd, code):
     vop, leak, f, h = ac(work, header, netlist, code, vset)
     if abs(vop - vmid) > 5e-3:
         raise RuntimeError(f"ac operating point vctrl = {vop:.4f} V, not within 5 mV of {vmid:.4f}")
-    p, k, resid = poles.fit_three_poles(f, h)
-    if resid > MAX_RESIDUAL:
-        raise RuntimeError(f"the three-pole fit does not describe the response in its band "
-                           f"(rms relative residual {resid:.3f} > {MAX_RESIDUAL})")
-    err, e0, ep = poles.pole_error_pct(p)
-    p0, pa, _ = poles.split_poles(p)
-    out = dict(pole_error_pct=err, pair_error_pct=ep, integrator_error_pct=e0, fit_residual=resid,
+    # raises FitError (the bench fails) when no model holds, the three are not separated or the
+    # weightings disagree
+    fit = poles.dominant_poles(f, h)
+    err, e0, ep = fit.errors["relative"]
+    p0, pa, _ = poles.split_poles(fit.poles)
+    # the plain three-pole fit on the same data, for comparison only
+    p3, _, resid3 = poles.fit_three_poles(f, h)
+    out = dict(pole_error_pct=err, pair_error_pct=ep, integrator_error_pct=e0,
+               fit_zeros=fit.chosen.nzeros, fit_poles=fit.chosen.npoles,
+               fit_residual=fit.chosen.resid, pole_error_abs_pct=fit.errors["absolute"][0],
+               weighting_spread_pct=fit.spread_pct,
+               plain3_pole_error_pct=poles.pole_error_pct(p3)[0], plain3_fit_residual=resid3,
                vctrl_min_v=vmin, vctrl_max_v=vmax, follower_gain_min=gmin, follower_gain_max=gmax,
                follower_gain_forced_min=gforced, mid_vctrl_v=vop, iin_leak_pa=leak * 1e12,
                force_hi_v=levels["fhi"], force_lo_v=levels["flo"], force_mid_v=levels["fmid"],
                force_settle_ns=tset * 1e9, release_drift_mv=drift * 1e3)
     if not np.all(np.isfinite(list(out.values()))):
         raise RuntimeError("a figure is not finite")
-    return out, p0, pa, k
+    return out, p0, pa, fit
 
 
 def main():
@@ -243,7 +259,7 @@ def main():
         spice.check_cells(Path(netlist), ["lpf", "bias", "rc_cal"])
         code = rccal.run_calibration(work / "rccal", header, netlist, vdd)
         steps = code.steps
-        out, p0, pa, k = measure(work, header, netlist, vdd, code)
+        out, p0, pa, fit = measure(work, header, netlist, vdd, code)
         # rc_cal with en = 0: held reference (static current) and running reference
         off_static = rccal.supply_current(work / "rccal", header, netlist, vdd, 0, 0, code)
         off_run = rccal.supply_current(work / "rccal", header, netlist, vdd, 0, "run", code)
@@ -258,11 +274,21 @@ def main():
     print(f"filter: fitted poles (rad/s): p0 {p0.real:.4e}, pair {pa.real:.5e} +- j{abs(pa.imag):.5e}"
           f" (target {ta.real:.5e} +- j{ta.imag:.5e}); fit band "
           f"{poles.FIT_FMIN:.0e} to {poles.FIT_FMAX:.0e} Hz")
+    k = fit.chosen.k_dominant.real
     print(f"filter: gain k/wc^3 {k / poles.WC ** 3:.5e} ohm (target {4.2144 / 2e-5:.5e})")
+    print("filter: models tried (zeros/poles: rms relative residual): "
+          + ", ".join(f"{nz}/{npo}: {r:.3e}" for nz, npo, r in fit.tried)
+          + f"; kept the first at most {poles.MAX_RESIDUAL:.0e}")
+    for wname, fw in fit.fits.items():
+        print(f"filter: {wname} weighting: other poles (rad/s) "
+              + (", ".join(f"{p.real:.4e}{p.imag:+.4e}j" for p in fw.poles[3:]) or "none")
+              + "; zeros " + (", ".join(f"{z.real:.4e}{z.imag:+.4e}j" for z in fw.zeros) or "none")
+              + f"; residual {fw.resid:.3e}; pole error {fit.errors[wname][0]:.4f} %")
     print(f"rtrim_code = {code}")
     fmt = dict(pole_error_pct=".4f", pair_error_pct=".4f", integrator_error_pct=".5f",
-               fit_residual=".5f", iin_leak_pa=".2f", force_settle_ns=".2f",
-               release_drift_mv=".3f")
+               fit_zeros="d", fit_poles="d", fit_residual=".3e", pole_error_abs_pct=".4f",
+               weighting_spread_pct=".5f", plain3_pole_error_pct=".4f", plain3_fit_residual=".5f",
+               iin_leak_pa=".2f", force_settle_ns=".2f", release_drift_mv=".3f")
     for name, val in out.items():
         print(f"{name} = {val:{fmt.get(name, '.4f')}}")
     print(f"rc_cal_off_static_na = {off_static * 1e9:.2f}")
