@@ -76,6 +76,7 @@ The charge pump (circuits/cpump.sp).
 
 The loop filter and its bench (circuits/lpf.sp, benches/filter.py).
 
+- [filter-three-pole-fit-bias.md](filter-three-pole-fit-bias.md): filter: the three-pole fit's bias
 - [lpf-bench-dc-point.md](lpf-bench-dc-point.md): lpf bench: the 1 GOhm DC path does not hold the mid control voltage
 - [lpf-corners-rc.md](lpf-corners-rc.md): lpf: the pole error at ss and ff is the passive spread (fixed by the time-constant trim)
 - [lpf-design-runs.md](lpf-design-runs.md): lpf: the runs behind the filter's figures
