@@ -22,7 +22,7 @@ from benches.lib import spice  # noqa: E402
 # the code, so that a line dropped from the code's list fails the test).
 ERROR_LINES = ["Timestep too small", "singular matrix", "simulation(s) aborted", "Error on line",
                "doAnalyses: iteration limit", "no convergence", "unknown subckt", "could not find",
-               "fatal"]
+               "fatal", "simulation interrupted"]
 
 # RC deck: a 1 V step at 0.1 ns (10 ps rise) into 1 kOhm and 1 pF (tau = 1 ns), high for 1 ns.
 RC_DECK = """* rc deck for tests/test_spice.py
@@ -157,7 +157,6 @@ def test_read_raw_truncated_or_garbled_raises(rc_raw, tmp_path, name, how):
 # on any failure" does not hold for a cut raw file, and a caller that catches SimError only (the
 # loop bench's model step, the benches' main) gets a traceback instead of its message. The
 # bench still fails; the mend is in benches/lib/spice.py (not this branch's file).
-@pytest.mark.xfail(strict=True, reason="read_raw raises ValueError, not SimError, on a cut file")
 @pytest.mark.parametrize("name", ["rc_bin.raw", "rc_asc.raw"])
 @pytest.mark.parametrize("how", ["cut_data", "cut_header"])
 def test_read_raw_truncated_raises_simerror(rc_raw, tmp_path, name, how):
@@ -174,10 +173,11 @@ def test_read_raw_complex_raises(rc_raw, tmp_path):
         spice.read_raw(str(bad))
 
 
-def test_run_stopped_short_is_caught_by_check_reached(tmp_path):
-    # ngspice stops the transient at v(out) = 0.5 V (about 0.8 ns) and still exits 0 with a
-    # clean log: only check_reached tells
-    ngspice_rc(tmp_path, stop="stop when v(out) > 0.5\n")
+def test_run_stopped_short_is_caught_by_run_and_check_reached(tmp_path):
+    # ngspice stops the transient at v(out) = 0.5 V (about 0.8 ns) and still exits 0: run()
+    # reads "simulation interrupted" in its log, and check_reached tells from the raw file too
+    with pytest.raises(spice.SimError, match="interrupted"):
+        ngspice_rc(tmp_path, stop="stop when v(out) > 0.5\n")
     d = spice.read_raw(str(tmp_path / "rc_bin.raw"))
     assert d["time"][-1] < 1e-9
     with pytest.raises(spice.SimError, match="short of"):

@@ -45,6 +45,7 @@ def run(deck_path, log_path=None, timeout_steps=None):
     if proc.returncode != 0:
         raise SimError(f"ngspice exited {proc.returncode} on {deck_path}; see {log_path}")
     for bad in ("Timestep too small", "singular matrix", "simulation(s) aborted",
+                "simulation interrupted",
                 "Error on line", "doAnalyses: iteration limit", "no convergence",
                 "unknown subckt", "could not find", "fatal"):
         if bad.lower() in text.lower():
@@ -71,7 +72,15 @@ def read_cols(path, ncols, error=SimError):
 
 
 def read_raw(path):
-    """Read an ngspice raw file (binary or ascii, real data). Return dict name -> numpy array."""
+    """Read an ngspice raw file (binary or ascii, real data). Return dict name -> numpy array.
+    Raise SimError on a file that is cut short or garbled."""
+    try:
+        return _read_raw(path)
+    except (ValueError, IndexError) as e:     # a cut or garbled file
+        raise SimError(f"{path}: unreadable raw file ({e})") from None
+
+
+def _read_raw(path):
     with open(path, "rb") as f:
         data = f.read()
     names, npoints, nvars, pos, binary = [], None, None, 0, None

@@ -108,10 +108,10 @@ first period's +2.85 ps, spur -44.74 dBc (loop bench, `signoff sim signoff/rotra
 The select window's slow side (step 2 of "Ring and injection timing") is why the band search
 picks the slowest band that is not slower than the target at mid control: the ring then starts
 between 0 and one band step fast, where it waits for the reference. The acquisition design check
-(benches/acq.py, signoff/design.toml `acq`: the whole transistor loop from the presets that the
+(benches/acq.py, benches/design.toml `acq`: the whole transistor loop from the presets that the
 sequencer would choose, filter forced to mid until the release at 20 ns, 250 ns after it, the loop
 bench's coarse 3.3 ps step) was asked to show this at ss and ff. Runs of 2026-12-19 on branch ls,
-two at a time at most. signoff/design.toml as committed lists `lock_sense` neither in
+two at a time at most. benches/design.toml as committed lists `lock_sense` neither in
 `[library] cells` nor in the acq bench's `cell`, while circuits/rotrak_core.sp instantiates it since the lock-sense block was added,
 so each run stopped at the band search's first free run ("unknown subckt ... lock_sense"; ss
 N = 24, 18:23 UTC). The runs below used a scratch copy of that file with `lock_sense` added to
@@ -135,8 +135,8 @@ print the presets before the closed-loop run; ..."; run folders build/ls-acq-ff1
 
 Both ff runs were made again after rc_cal's comparator was gated by its enable (commit "rc_cal:
 the comparator's tail gated by en, ..."), on main at commit "Design checks list lock_sense (the
-core instantiates it); ...", with the second cut of lock_sense and signoff/design.toml as
-committed there (`signoff sim signoff/design.toml acq --corner ff --at ndiv=N --out
+core instantiates it); ...", with the second cut of lock_sense and benches/design.toml as
+committed there (`signoff sim benches/design.toml acq --corner ff --at ndiv=N --out
 build/acq-ffN`, 2026-12-19, 20:17 to 20:45 UTC, the pump code by the two-count rule that the
 logic had before the bandwidth change):
 
