@@ -2,6 +2,7 @@
 #   make main   the whole sign-off run at every corner (signoff/rotrak.toml); writes the figures
 #               (build/signoff-main.txt) and copies the plots to docs/plots/; fails when signoff
 #               fails (SIGNOFF FAIL or ERROR)
+#   make wire   the same at the doubled wire load (0.30 fF), build/signoff-wire.txt; not in CI
 #   make test   the Python tests of the measurement code, then the whole sign-off run (all benches at
 #               every corner the limits name); prints signoff/pending
 SHELL := /bin/bash
@@ -10,7 +11,7 @@ PY    := $(VENV)/bin/python
 CFG   := signoff/rotrak.toml
 JOBS  ?= $(shell nproc)
 
-.PHONY: venv osc filter loop16 loop24 model16 model24 logic main pytest signoff test clean
+.PHONY: venv osc filter loop16 loop24 model16 model24 logic main wire pytest signoff test clean
 
 $(PY): requirements.txt
 	python3 -m venv $(VENV)
@@ -50,6 +51,12 @@ main: $(PY)
 	for c in tt ss ss_cold ff; do cp $(RUN)/osc/$$c/tuning_$$c.png docs/plots/tuning_$$c.png; done
 	for n in 16 24; do cp $(RUN)/loop/tt_ndiv_$$n/lock_$$n.png docs/plots/lock_tt_$$n.png; \
 	  cp $(RUN)/loop/tt_ndiv_$$n/step_$$n.png docs/plots/step_tt_$$n.png; done
+
+# The doubled-load rerun (specification, section 7): the whole sign-off run with every wire load at
+# 0.30 fF, in its own folder (build/signoff/rotrak-w0.30); not in CI. It fails when signoff fails.
+wire: $(PY)
+	mkdir -p build
+	set -o pipefail; signoff run $(CFG) -D wire_ff=0.30 -j $(JOBS) | tee build/signoff-wire.txt
 
 pytest: $(PY)
 	$(PY) -m pytest -q tests
