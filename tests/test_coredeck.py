@@ -5,8 +5,11 @@
 * free_run's longer second run when the first holds fewer than six output edges (run_core
   monkeypatched to return synthetic square waves of known frequency);
 * pick_band's rule on synthetic frequency tables (free_run monkeypatched): the slowest band whose
-  frequency at mid control is not below the target, with the band search's start on either side
-  of the answer, band 0 too slow (raises), every band fast enough (31).
+  count at mid control is at least 81 (a frequency not below 81/80 of the target N x 250 MHz, the
+  logic's rule), with the band search's start on either side of the answer, band 0 too slow
+  (raises), every band fast enough (31). The tables below are written against the kept frequency
+  f_keep = 81/80 N x 250 MHz: run_pick multiplies each table by 81/80, so that each hand-worked
+  answer is the one for the target named in its test; one test checks the 81/80 itself.
 
 The answers are worked out by hand in each test from the table it builds.
 """
@@ -188,8 +191,12 @@ def test_free_run_too_few_edges_in_the_long_run_raises(monkeypatch, tmp_path):
 
 # ---- pick_band on synthetic tables
 
-def run_pick(monkeypatch, tmp_path, table, ndiv):
+KEEP = 81 / 80      # the logic keeps a band whose count over 80 reference cycles is >= 81
+
+
+def run_pick(monkeypatch, tmp_path, table, ndiv, scale=KEEP):
     measured = []
+    table = {c: f * scale for c, f in table.items()}
 
     def free_run(work, band, nd, force, vdd, rtrim=16):
         assert force == "fmid" and nd == ndiv
@@ -208,7 +215,7 @@ def test_pick_band_start_above_the_answer(monkeypatch, tmp_path):
     # and must go one code faster
     table = {c: 8e9 / 1.05 ** c for c in range(32)}
     (band, f, freq), measured, msgs = run_pick(monkeypatch, tmp_path, table, 24)
-    assert band == 5 and f == pytest.approx(table[5])
+    assert band == 5 and f == pytest.approx(table[5] * KEEP)
     assert {5, 6, 7, 8, 24}.issubset(measured) and set(freq) == set(measured)
     assert len(measured) == len(set(measured)) == len(msgs)      # each band measured once
 
@@ -248,7 +255,16 @@ def test_pick_band_frequency_equal_to_the_target_is_kept(monkeypatch, tmp_path):
     table = {c: 1 / (200e-12 + 10e-12 * (c - 8)) for c in range(32)}
     table[13] = 16 / 4e-9
     (band, f, _), _, _ = run_pick(monkeypatch, tmp_path, table, 16)
-    assert band == 13 and f == 16 / 4e-9
+    assert band == 13 and f == pytest.approx(16 / 4e-9 * KEEP, rel=1e-15)
+
+
+def test_pick_band_keeps_count_81_not_the_target(monkeypatch, tmp_path):
+    # N = 24: band 9 at +1.0 % above 6 GHz (count 80.8) is not kept, band 8 at +1.3 % (count
+    # 81.04) is; no scaling of the table here
+    table = {c: 6e9 * (1.013 if c == 8 else 1.010 if c == 9 else 1.1 ** (8 - c)) for c in range(32)}
+    assert all(x > y for x, y in zip([table[c] for c in range(32)], [table[c] for c in range(1, 32)]))
+    (band, _, _), _, _ = run_pick(monkeypatch, tmp_path, table, 24, scale=1.0)
+    assert band == 8
 
 
 def test_pick_band_band_zero_too_slow_raises(monkeypatch, tmp_path):
@@ -260,7 +276,7 @@ def test_pick_band_band_zero_too_slow_raises(monkeypatch, tmp_path):
 def test_pick_band_all_fast_returns_31(monkeypatch, tmp_path):
     table = {c: 9e9 / 1.01 ** c for c in range(32)}       # band 31 at 6.6 GHz, above 6 GHz
     (band, f, _), _, _ = run_pick(monkeypatch, tmp_path, table, 24)
-    assert band == 31 and f == pytest.approx(table[31])
+    assert band == 31 and f == pytest.approx(table[31] * KEEP)
 
 
 @pytest.mark.parametrize("ndiv", [16, 24])

@@ -15,9 +15,10 @@ digital outputs cal_q, ld_up and ld_dn carry 1 fF each.
 
 How the sequencer's choices are mirrored here (docs/architecture.md, "Loop design values"; the
 logic's integer form is in rtl/rotrak_seq.sv):
-- band: the SLOWEST band whose free-running frequency with the filter forced to mid is not slower
-  than the target N x 250 MHz, since a fast ring waits for the reference while a slow one lets the
-  reference edge come before the select window;
+- band: the SLOWEST band whose count with the filter forced to mid is at least KEEP_COUNT (81),
+  the logic's rule (rtl/rotrak_seq.sv, KEEP): a frequency at least 81/80 of the target N x 250
+  MHz, since a fast ring waits for the reference while a slow one lets the reference edge come
+  before the select window (the counts are real-valued here, the logic's whole numbers);
 - pump code: from the ring's cycle counts over 80 reference cycles at the chosen band with the
   filter forced low, to mid and high (c_lo, c_mid, c_hi), and the trim code: the count's slope
   where the loop operates (the parabola through the three counts, at the count of lock, 80), then
@@ -39,6 +40,7 @@ TREF = 4e-9               # 250 MHz reference period
 ALPHA = 2.0e-5            # design value of alpha = Kp Kd N, A/V (docs/architecture.md)
 I_LSB = 0.5e-6            # pump DAC step, A
 COUNT_CYCLES = 80         # reference cycles a count of the sequencer
+KEEP_COUNT = 81           # the band search keeps the slowest band whose count is at least this
 FORCE_DV_RATIO = 2.0 / 7  # fhi - flo as a share of vdd (lpf.sp: 5/7 and 3/7 of vdd)
 RAMP = "PWL(0 0 100p {vdd})"
 T_RSTB_NS = 10.0          # the divider is held in reset until then
@@ -220,13 +222,13 @@ def free_run(work, band, ndiv, force, vdd, rtrim=16):
 
 
 def pick_band(work, ndiv, vdd, log, rtrim=16):
-    """The slowest band not slower than the target at mid control (module docstring).
+    """The slowest band whose count at mid control is at least KEEP_COUNT (module docstring).
 
     The ring's period is close to linear in the code (a binary bank), so the search interpolates:
     codes 8 and 24 first, then the two codes around the interpolated target, then one code at a
     time until two neighbouring codes bracket the target (or the end of the bank is reached).
     One ngspice run at a time. Returns (band, its frequency, the frequencies measured)."""
-    target = ndiv / TREF
+    target = ndiv / TREF * KEEP_COUNT / COUNT_CYCLES   # the slowest frequency kept
     freq = {}
 
     def measure(codes):
