@@ -101,9 +101,9 @@ module rotrak_seq #(
   logic        skip;         // BIAS goes to PRESET (codes not calibrated)
   logic        act_mode;
 
-  // CALC datapath (docs/registers.md, "Calibration steps", pump code): the count's slope where
-  // the loop operates, from the parabola through the three counts (clo at flo, cmid at fmid, chi
-  // at fhi, the chosen band), taken at the count of lock (80):
+  // Pump code (docs/registers.md, "Calibration steps"): the count's slope where the loop
+  // operates, from the parabola through the three counts (clo at flo, cmid at fmid, chi at fhi,
+  // the chosen band), taken at the count of lock (80):
   //   Q = (chi - clo)^2 - 8 (chi + clo - 2 cmid) (cmid - 80)   (= (2 c')^2, c' the slope a half span)
   //   clamped to d^2 / 4 .. 4 d^2 (d = chi - clo: the slope within 0.5 to 2 times the secant's),
   // then icp = round(KX / ((M0 + rtrim) sqrt(Q))), clamped to 1..63. The trim code rises with the
@@ -111,23 +111,16 @@ module rotrak_seq #(
   // integrator's gain (1 / C) rise with it: dividing by (M0 + rtrim) takes that out (M0 = 60:
   // the code moves 1/72 a trim step at code 12, the sensitivity the model runs measured between
   // ss and ff; docs/failures/model-bandwidth-corners.md, attempt 2).
-  // The rounding is a 6-step SAR on the code k: k keeps a bit while (2k - 1)^2 (M0 + rtrim)^2 Q
-  // <= 4 KX^2, exact integer arithmetic (no division, no square root).
-  localparam int          KX   = PUMP_KX;
-  localparam logic [63:0] RLIM = 64'(4) * 64'(KX) * 64'(KX);
-  logic [3:0]         cstep;
+  // Exact integers, serial (rotrak_pump): the part without chi runs in KDHI while chi is counted
+  // (pump_pre in KDHI's first cycle), the rest in CALC (pump_go in CALC's first cycle; CALC ends
+  // when the code is done, 19 cycles).
   logic [W-1:0]       cmid;             // count at fmid, the chosen band (the search's extra step)
   logic               midc;             // the band search's extra count at its result is running
-  logic signed [31:0] qd2, qcv, qq;     // d^2, (chi + clo - 2 cmid)(cmid - 80), Q
-  logic [13:0]        mm2;              // (M0 + rtrim)^2
-  logic [47:0]        pp;               // (M0 + rtrim)^2 Q
-  logic [5:0]         q;                // code under trial (SAR)
-  logic [5:0]         qt;               // q with the bit under trial
-  logic [6:0]         qo;               // 2 qt - 1
-  logic [63:0]        lhs;              // (2 qt - 1)^2 (M0 + rtrim)^2 Q
-  assign qt  = q | (6'd1 << (4'd13 - cstep));   // cstep 8..13: bits 5..0
-  assign qo  = {qt, 1'b0} - 7'd1;
-  assign lhs = 64'(qo) * 64'(qo) * 64'(pp);
+  logic               pump_pre, pump_go, pump_done;
+  logic [5:0]         pcode;
+  rotrak_pump #(.W(W), .TARGET(COUNT_CYC), .KX(PUMP_KX), .M0(PUMP_M0)) u_pump (
+    .clk(clk), .rst_n(rst_n), .pre_go(pump_pre), .calc_go(pump_go),
+    .clo(clo), .cmid(cmid), .chi(chi), .rtrim(rtrim_st), .done(pump_done), .code(pcode));
 
   logic cal_q_s;
   rotrak_sync #(.W(1)) u_calq (.clk(clk), .rst_n(rst_n), .d(cal_q), .q(cal_q_s));
@@ -148,10 +141,10 @@ module rotrak_seq #(
   // code), so the code outputs go from the trial values straight to the stored ones.
   assign trim_val     = cal_q_s ? trial : (trial & ~bitm);
   assign commit_trim  = enable && (st == S_TRIM) && (timer == 8'd0) && (idx == 3'd0);
-  assign commit_codes = enable && (st == S_CALC) && (cstep == 4'd14);
+  assign commit_codes = enable && (st == S_CALC) && !pump_go && pump_done;
   assign commit_mode  = act_mode;
   assign band_val     = bres;
-  assign icp_val      = (q == 6'd0) ? 6'd1 : q;
+  assign icp_val      = (pcode == 6'd0) ? 6'd1 : pcode;
 
   function automatic logic [7:0] sat8(input logic [W-1:0] v);
     return (v > W'(255)) ? 8'hFF : v[7:0];
@@ -174,16 +167,13 @@ module rotrak_seq #(
       cal_done     <= 1'b0;
       cal_fail     <= 1'b0;
       trim_end     <= 1'b0;
-      cstep        <= '0;
       cmid         <= '0;
       midc         <= 1'b0;
-      qd2          <= '0;
-      qcv          <= '0;
-      qq           <= '0;
-      mm2          <= '0;
-      pp           <= '0;
-      q            <= '0;
+      pump_pre     <= 1'b0;
+      pump_go      <= 1'b0;
     end else begin
+      pump_pre <= 1'b0;
+      pump_go  <= 1'b0;
       if (!enable) begin
         // Stop at once. Codes were stored only at the end of their steps: nothing half-set.
         st     <= S_IDLE;
@@ -278,14 +268,15 @@ module rotrak_seq #(
                       timer <= 8'(SETTLE_BAND - 1);
                     end
                   end else if (st == S_KDLO) begin
-                    clo   <= meas;
-                    st    <= S_KDHI;
-                    timer <= 8'(SETTLE_FORCE - 1);
+                    clo      <= meas;
+                    st       <= S_KDHI;
+                    timer    <= 8'(SETTLE_FORCE - 1);
+                    pump_pre <= 1'b1;
                   end else begin
                     chi <= meas;
                     if ((clo <= TARGET) && (meas >= TARGET) && (meas > clo)) begin
-                      st    <= S_CALC;
-                      cstep <= 4'd0;
+                      st      <= S_CALC;
+                      pump_go <= 1'b1;
                     end else begin
                       st       <= S_FAIL;
                       cal_fail <= 1'b1;
@@ -298,24 +289,7 @@ module rotrak_seq #(
           end
 
           S_CALC: begin
-            cstep <= cstep + 4'd1;
-            if (cstep == 4'd0) begin                        // d^2, curvature x offset, (M0+rtrim)^2
-              qd2 <= 32'(chi - clo) * 32'(chi - clo);
-              qcv <= ($signed(32'(chi)) + $signed(32'(clo)) - $signed(32'({cmid, 1'b0})))
-                     * ($signed(32'(cmid)) - $signed(32'(TARGET)));
-              mm2 <= (14'(PUMP_M0) + 14'(rtrim_st)) * (14'(PUMP_M0) + 14'(rtrim_st));
-            end else if (cstep == 4'd1) begin               // Q
-              qq <= qd2 - (qcv <<< 3);
-            end else if (cstep == 4'd2) begin               // clamp Q to d^2/4 .. 4 d^2
-              if (qq < (qd2 >>> 2))      qq <= qd2 >>> 2;
-              else if (qq > (qd2 <<< 2)) qq <= qd2 <<< 2;
-              q <= 6'd0;
-            end else if (cstep == 4'd3) begin
-              pp <= 48'(mm2) * 48'(qq);
-              cstep <= 4'd8;
-            end else if (cstep <= 4'd13) begin              // SAR, bits 5..0
-              if (lhs <= RLIM) q <= qt;
-            end else begin                                  // store, then preset
+            if (!pump_go && pump_done) begin                // code stored, then preset
               st           <= S_PRESET;
               timer        <= 8'(PRESET_CYC - 1);
               cal_done     <= 1'b1;
