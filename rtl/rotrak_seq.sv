@@ -1,9 +1,10 @@
 // rotrak_seq: the sequencer. IDLE -> BIAS -> TRIM (5-bit SAR on rtrim with cal_q) -> BAND (binary
 // band search, div counted over 80 reference cycles a step, then a sixth count at the result) ->
-// KDLO, KDHI (counts at flo and fhi) -> CALC (pump code in integer arithmetic) -> PRESET (fmid,
-// codes, divider held) -> RUN (release, lock detection); FAIL when the target lies outside the
-// chosen band's forced reach. The states, what starts and leaves each one and the cycle budget are
-// in docs/registers.md ("Sequencer states", "Calibration steps", "Start-up timing").
+// KDLO, KDHI (counts at flo and fhi) -> CALC (pump code in integer arithmetic, serial: rotrak_pump)
+// -> PRESET (fmid, codes, divider held) -> RUN (release, lock detection); FAIL when the target lies
+// outside the chosen band's forced reach. The states, what starts and leaves each one and the
+// cycle budget are in docs/registers.md ("Sequencer states", "Calibration steps", "Start-up
+// timing").
 // All analog controls are registered decodes of the state (one cycle after it), so they never
 // glitch. The count enable to the div domain (cnt_en) is a flop that is high for exactly
 // COUNT_CYC cycles a count.
@@ -113,7 +114,7 @@ module rotrak_seq #(
   // ss and ff; docs/failures/model-bandwidth-corners.md, attempt 2).
   // Exact integers, serial (rotrak_pump): the part without chi runs in KDHI while chi is counted
   // (pump_pre in KDHI's first cycle), the rest in CALC (pump_go in CALC's first cycle; CALC ends
-  // when the code is done, 19 cycles).
+  // when the code is done, 33 cycles).
   logic [W-1:0]       cmid;             // count at fmid, the chosen band (the search's extra step)
   logic               midc;             // the band search's extra count at its result is running
   logic               pump_pre, pump_go, pump_done;

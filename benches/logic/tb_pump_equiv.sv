@@ -8,8 +8,8 @@
 //   B  every rtrim x edge values of clo, cmid and chi (0, 1, the target, the counter's top, ...);
 //   C  random over the whole input range, fixed seed (NRAND vectors, +nrand=N).
 // Each vector: pre_go with clo, cmid and rtrim, then calc_go with chi PRE_WAIT cycles later (the
-// sequencer gives about 100, the KDHI count), then at most 40 cycles for done; set D also gives
-// calc_go before the pre has finished (1 to 40 cycles after pre_go). Prints the first mismatches,
+// sequencer gives about 100, the KDHI count), then at most 80 cycles for done; set D also gives
+// calc_go before the pre has finished (0 to 40 cycles after pre_go's cycle). Prints the first mismatches,
 // then "vectors = N" and "mismatches = M"; $fatal on a time-out.
 `timescale 1ns / 1ps
 module tb_pump_equiv;

@@ -2,7 +2,9 @@
 // stand-in of the analog core (core_standin.sv). Each scenario resets the logic, drives the bus
 // as a driver would, and checks what the logic does against figures that this bench computes
 // from the stand-in's own table (band, trim, pump code). A scenario that fails stays here and is
-// printed as a MISS. Output: one line a scenario ("case NN name: pass|MISS, ...", no equals sign
+// printed as a MISS. Case 1 (power-up reset) scans every register and output for X and Z with
+// x_scan from xregs.svh, which benches/logic/xregs.sh writes from the RTL (run.sh passes its
+// folder with -I). Output: one line a scenario ("case NN name: pass|MISS, ...", no equals sign
 // with spaces), then "failures = N" and "cases = M". Fixed values only (no random numbers); every
 // wait is a bounded count of reference cycles; a watchdog on simulated time stops a runaway run
 // (no counts line then, so the runner fails).
@@ -140,6 +142,29 @@ module tb_rotrak;
     $display("case %0d %s: %s, %s", cases, name, ok ? "pass" : "MISS", detail);
   endtask
 
+  // ---------------------------------------------------------------- unknown values (reset test)
+  // x_scan (xregs.svh, written by benches/logic/xregs.sh from the RTL) applies $isunknown to every
+  // register of rotrak_ctrl and to every output port; while x_on it runs at each falling edge of
+  // clk_ref (mid-cycle). x_first keeps the time and names of the first scan with an unknown.
+`define XCHK(sig, nm) if ($isunknown(sig)) begin nbad = nbad + 1; if (names.len() < 400) names = {names, " ", nm}; end
+`include "xregs.svh"
+  bit      x_on = 1'b0;
+  int      x_scans = 0, x_bad_scans = 0;
+  string   x_first = "";
+  task automatic x_sample();
+    int nb;
+    string nm;
+    x_scan(nb, nm);
+    x_scans = x_scans + 1;
+    if (nb != 0) begin
+      if (x_bad_scans == 0)
+        x_first = $sformatf("first at %.3f ns (state %0d): %0d unknown:%s", $realtime * 1.0e-3,
+                            dut.u_seq.st, nb, nm);
+      x_bad_scans = x_bad_scans + 1;
+    end
+  endtask
+  always @(negedge clk_ref) if (x_on) x_sample();
+
   // ---------------------------------------------------------------- bus driver
   task automatic cycles(input int n);
     repeat (n) @(posedge clk_ref);
@@ -200,30 +225,52 @@ module tb_rotrak;
       if ((1.0 + rc) * (1.0 + 0.03 * (k - 16.0)) < 1.0) c = k;
     return c;
   endfunction
-  // the pump code of rtl/rotrak_seq.sv (CALC) from its three counts and the trim code, in the same
-  // integer arithmetic (benches/lib/bands.py, pump_code): Q = d^2 - 8 (chi + clo - 2 cmid)
-  // (cmid - 80) clamped to d^2/4 .. 4 d^2, then the largest k with (2k-1)^2 (60+rtrim)^2 Q <=
-  // 4 x 43800^2, at least 1
-  function automatic int icp_expected(input int clo, input int cmid, input int chi, input int rt);
-    longint d2, q, p, lim;
-    int k, t;
-    d2 = longint'(chi - clo) * longint'(chi - clo);
-    q = d2 - 8 * longint'(chi + clo - 2 * cmid) * longint'(cmid - 80);
-    if (q < d2 / 4) q = d2 / 4;
-    else if (q > 4 * d2) q = 4 * d2;
-    p = longint'(60 + rt) * longint'(60 + rt) * q;
-    lim = 4 * longint'(43800) * longint'(43800);
-    k = 0;
-    for (int b = 5; b >= 0; b--) begin
-      t = k | (1 << b);
-      if (longint'(2 * t - 1) * longint'(2 * t - 1) * p <= lim) k = t;
-    end
-    if (k < 1) k = 1;
-    return k;
-  endfunction
   function automatic real absr(input real x);
     return (x < 0.0) ? -x : x;
   endfunction
+  // The pump code that the loop design asks for, from the stand-in's known tuning (not from the
+  // counts): alpha = (Icp / Tref) |Kd| N at its design value, Icp = k x I_LSB, and |Kd| the slope of
+  // the ring's period where the loop locks (f = N fref): with f = f0(b) (1 + S (v - 0.40)),
+  // |Kd| = S f0(b) / (N fref)^2, so k_alpha = ALPHA Tref / (I_LSB |Kd| N) = ALPHA N fref / (I_LSB S f0(b)).
+  // The logic scales its code by the trim fold, (M0 + 12) / (M0 + rtrim) (the core's pump step and
+  // integrator gain rise with the trim code; 12 the nominal trim), and aims at LEVEL x k_alpha at
+  // the nominal trim (docs/registers.md, "Calibration steps": KX / (M0 + 12) = 608.3 against
+  // ALPHA / I_LSB x 80 x 2 h = 640, h = 0.1 V the forced half span); the stand-in's pump step
+  // and capacitor are fixed, so both factors show here as they are:
+  //   k_want = k_alpha x LEVEL x (M0 + 12) / (M0 + rtrim).
+  localparam real ALPHA = 2.0e-5;    // A/V, design value (docs/architecture.md, "Loop design values")
+  localparam real I_LSB = 0.5e-6;    // A, pump step (the stand-in's)
+  localparam real M0_F  = 60.0;      // trim fold (docs/registers.md)
+  localparam real RT_NOM = 12.0;     // nominal trim code
+  localparam real LEVEL = 0.9505;    // the logic's aim at the nominal trim, against the design
+  function automatic real icp_want(input int b, input int mode, input real fref, input int rt);
+    return ALPHA * nof(mode) * fref / (I_LSB * core.s_gain * f0(b)) * LEVEL *
+           (M0_F + RT_NOM) / (M0_F + rt);
+  endfunction
+  // Tolerance, from the counts' quantisation only: the logic takes the slope from whole counts,
+  // each within 1 of the stand-in's real count (r_lo, r_mid, r_hi: checked on their own). On the
+  // stand-in's straight tuning line the slope estimate's square Q = d^2 - 8 K M (d = c_hi - c_lo,
+  // K = c_hi + c_lo - 2 c_mid, M = c_mid - 80) has d within 2 of d0 = r_hi - r_lo, |K| <= 4
+  // (0 for real counts) and |M| <= |r_mid - 80| + 1, and the logic clamps it to d^2/4 .. 4 d^2;
+  // the code goes as 1 / sqrt(Q), with 0.5 for its rounding and the range 1..63:
+  //   [k_want d0 / sqrt(Q_hi) - 0.5, k_want d0 / sqrt(Q_lo) + 0.5], Q_lo = max((d0-2)^2 - 32 M1,
+  //   (d0-2)^2 / 4), Q_hi = min((d0+2)^2 + 32 M1, 4 (d0+2)^2), M1 = |r_mid - 80| + 1.
+  task automatic icp_window(input real kw, input real rl, input real rm, input real rh,
+                            output real lo, output real hi);
+    real d0, m1, qlo, qhi;
+    d0 = rh - rl;
+    m1 = absr(rm - 80.0) + 1.0;
+    qlo = (d0 - 2.0) * (d0 - 2.0) - 32.0 * m1;
+    if (qlo < (d0 - 2.0) * (d0 - 2.0) / 4.0) qlo = (d0 - 2.0) * (d0 - 2.0) / 4.0;
+    qhi = (d0 + 2.0) * (d0 + 2.0) + 32.0 * m1;
+    if (qhi > 4.0 * (d0 + 2.0) * (d0 + 2.0)) qhi = 4.0 * (d0 + 2.0) * (d0 + 2.0);
+    lo = kw * d0 / $sqrt(qhi) - 0.5;
+    hi = kw * d0 / $sqrt(qlo) + 0.5;
+    if (lo < 1.0) lo = 1.0;
+    if (hi < 1.0) hi = 1.0;
+    if (lo > 63.0) lo = 63.0;
+    if (hi > 63.0) hi = 63.0;
+  endtask
 
   // ---------------------------------------------------------------- scenario helpers
   realtime t_rel;   // reset release
@@ -281,7 +328,7 @@ module tb_rotrak;
                            output string why);
     logic [7:0] st, sq, rt, bd, ip, kl, kh;
     int b, cl, cm, ch;
-    real rl, rm, rh;
+    real rl, rm, rh, kw, klo, khi;
     ok = 1'b1; why = "";
     apb_read(A_STATUS, st);
     apb_read(A_SEQ, sq);
@@ -308,14 +355,16 @@ module tb_rotrak;
                                             begin ok = 0; why = {why, " trim wrong;"}; end
     if (absr(cl - rl) > 1.0 || absr(cm - rm) > 1.0 || absr(ch - rh) > 1.0)
                                             begin ok = 0; why = {why, " Kd counts off the stand-in;"}; end
-    if (ip != 8'(icp_expected(cl, cm, ch, rt)) || icp != ip[5:0])
-                                            begin ok = 0; why = {why, " pump code wrong;"}; end
+    kw = icp_want(b, mode, fref, rt);
+    icp_window(kw, rl, rm, rh, klo, khi);
+    if (real'(ip) < klo || real'(ip) > khi || icp != ip[5:0])
+                                            begin ok = 0; why = {why, " pump code off the loop design;"}; end
     if (absr(core.v_release - 0.40) > 1.0e-6)
                                             begin ok = 0; why = {why, " control not at mid at release;"}; end
     if (!inj_en || fmid || flo || fhi || cal_en || !bias_en || !div_rstb)
                                             begin ok = 0; why = {why, " controls not released;"}; end
-    why = {$sformatf("band %0d, trim %0d (expected %0d), c_lo %0d (stand-in %.2f), c_mid %0d (%.2f), c_hi %0d (%.2f), icp %0d (expected %0d);",
-                     b, rt, trim_expected(rc), cl, rl, cm, rm, ch, rh, ip, icp_expected(cl, cm, ch, rt)), why};
+    why = {$sformatf("band %0d, trim %0d (expected %0d), c_lo %0d (stand-in %.2f), c_mid %0d (%.2f), c_hi %0d (%.2f), icp %0d (design %.2f, window %.2f to %.2f);",
+                     b, rt, trim_expected(rc), cl, rl, cm, rm, ch, rh, ip, kw, klo, khi), why};
   endtask
 
   // Cold start: reset release, one CTRL write, then wait for the lock flag.
@@ -393,11 +442,41 @@ module tb_rotrak;
   endtask
 
   initial begin
-    // -------------------------------------------------------------- 1, 2: cold start each mode
+    // -------------------------------------------------------------- 1: power-up reset, no unknown
+    // From t = 0 (every flop of the logic X, as at power-up): rst_n falls at 1 ns, before the first
+    // clock edge, and stays low 8 cycles; then 64 idle cycles, a read of all 16 addresses, a cold
+    // start to the lock flag and 50 cycles in lock. Every register and output is scanned from 1 ps
+    // after rst_n falls and at each falling clock edge: a single X or Z fails the case.
+    begin : power_up
+      bit okx;
+      #1000;
+      rst_n = 1'b0;
+      #1;
+      x_sample();
+      x_on = 1'b1;
+      cycles(8);
+      #(tref_ps / 4.0);
+      rst_n = 1'b1;
+      t_rel = $realtime;
+      clear_monitors();
+      cycles(64);
+      dump_regs(ra);
+      apb_write(A_CTRL, C_EN);
+      wait_locked(2000, lk);
+      cycles(50);
+      x_on = 1'b0;
+      okx = (x_bad_scans == 0) && lk && (x_scans > 900) && !$isunknown(ra);
+      why = $sformatf("%0d registers and %0d outputs scanned %0d times, %0d scans with an unknown, register reads %s, lock flag %0d",
+                      XREG_N, XOUT_N, x_scans, x_bad_scans, $isunknown(ra) ? "UNKNOWN" : "known", lk);
+      if (x_bad_scans != 0) why = {why, "; ", x_first};
+      report("power_up_reset_no_unknown", okx, why);
+    end
+
+    // -------------------------------------------------------------- 2, 3: cold start each mode
     sc_cold("cold_start_mode0_N16", 0, 250.0e6, 0.10);
     sc_cold("cold_start_mode1_N24", 1, 250.0e6, -0.12);
 
-    // -------------------------------------------------------------- 3, 4: mode change each way
+    // -------------------------------------------------------------- 4, 5: mode change each way
     cold_start(1, 250.0e6, 0.0, 2000, lk, t_us, nc);          // calibrates mode 1
     apb_write(A_CTRL, C_EN);                                   // mode 0, no stored codes: search
     wait_relocked(2000, ok2);
@@ -406,7 +485,7 @@ module tb_rotrak;
     sc_mode_change("mode_change_N16_to_N24_stored", 1);
     sc_mode_change("mode_change_N24_to_N16_stored", 0);
 
-    // -------------------------------------------------------------- 5, 6, 7: band search ends
+    // -------------------------------------------------------------- 6, 7, 8: band search ends
     cold_start(1, 6.5e9 / 24.0, 0.0, 2000, lk, t_us, nc);
     if (lk) check_cal(1, 6.5e9 / 24.0, 0.0, ok, why); else begin ok = 0; why = "no lock"; end
     report("band_search_lowest_code0", ok && (band == 5'd0), why);
@@ -419,13 +498,13 @@ module tb_rotrak;
     if (lk) check_cal(1, 200.0e6, 0.05, ok, why); else begin ok = 0; why = "no lock"; end
     report("band_search_middle", ok && (band > 5'd0) && (band < 5'd31), why);
 
-    // -------------------------------------------------------------- 8, 9: uncovered reference
+    // -------------------------------------------------------------- 9, 10: uncovered reference
     // 15 % below the lowest band edge (band 31 at the filter's low end 0.25 V), N = 16;
     // 15 % above the highest (band 0 at 0.55 V), N = 24
     sc_uncovered("uncovered_reference_below_N16", 0, 0.85 * f0(31) * (1.0 - 1.5 * 0.15) / 16.0, 31);
     sc_uncovered("uncovered_reference_above_N24", 1, 1.15 * f0(0) * (1.0 + 1.5 * 0.15) / 24.0, 0);
 
-    // -------------------------------------------------------------- 10: loss of lock and relock
+    // -------------------------------------------------------------- 11: loss of lock and relock
     cold_start(0, 250.0e6, 0.0, 2000, lk, t_us, nc);
     cycles(50);
     c0 = lock_falls;
@@ -456,7 +535,7 @@ module tb_rotrak;
            $sformatf("one bad cycle kept the flag; held error dropped it after %0d cycles, lol set; relock %0d cycles after the error went, no recalibration (trim runs %0d), lol cleared by write: status %02h then %02h",
                      c1, nc, n_trim, d, d2));
 
-    // -------------------------------------------------------------- 11: loss, recalibration
+    // -------------------------------------------------------------- 12: loss, recalibration
     cold_start(0, 250.0e6, 0.0, 2000, lk, t_us, nc);
     cycles(20);
     @(posedge clk_ref); #10; core.e_dist_ps = -100.0; core.dist_hold = 1'b1;
@@ -472,7 +551,7 @@ module tb_rotrak;
            $sformatf("no relock: recalibration %0d cycles after the loss (RELOCK_CYC 512), trim runs %0d, locked again %0d, status %02h",
                      c1, n_trim, lk, d));
 
-    // -------------------------------------------------------------- 12: loss, no auto recal
+    // -------------------------------------------------------------- 13: loss, no auto recal
     cold_start(0, 250.0e6, 0.0, 2000, lk, t_us, nc);
     apb_write(A_CTRL, C_EN | C_NORECAL);                       // no_recal = 1
     cycles(20);
@@ -484,7 +563,7 @@ module tb_rotrak;
     report("loss_of_lock_wait_without_recal", ok && ok2,
            $sformatf("no_recal 1: 700 bad cycles left the sequencer in RUN (trim runs %0d), relock %0d", n_trim, ok2));
 
-    // -------------------------------------------------------------- 13: every register field
+    // -------------------------------------------------------------- 14: every register field
     reset_all(250.0e6, 0.0);
     dump_regs(ra);
     ok = (ra == {48'h0, 8'h00, 8'h00, 8'h14, 8'h10, 8'h14, 8'h10, 8'h10, 8'h00, 8'h00, 8'h00});
@@ -516,7 +595,7 @@ module tb_rotrak;
     apb_write(A_CTRL, 8'h00);
     report("registers_every_field", ok, why);
 
-    // -------------------------------------------------------------- 14: manual override
+    // -------------------------------------------------------------- 15: manual override
     reset_all(250.0e6, 0.0);
     apb_write(A_CTRL, C_OVR);
     apb_write(A_RTRIM, 8'd12); apb_write(A_BAND0, 8'd13); apb_write(A_ICP0, 8'd26);
@@ -533,7 +612,7 @@ module tb_rotrak;
            $sformatf("override: trim runs %0d, search runs %0d, rtrim %0d, lock %0d, live writes reach band %0d icp %0d, SEQ %02h",
                      n_trim, n_band, rtrim, lk, band, icp, d));
 
-    // -------------------------------------------------------------- 15: unknown and read-only addresses
+    // -------------------------------------------------------------- 16: unknown and read-only addresses
     reset_all(250.0e6, 0.0);
     dump_regs(ra);
     ok = 1'b1;
@@ -548,7 +627,7 @@ module tb_rotrak;
     ok = ok && (ra == rb) && (rb[127:80] == 48'h0);
     report("bad_address_write", ok, "writes to SEQ, KDLO, KDHI and 0xA-0xF refused with bus_err, registers unchanged, 0xA-0xF read 0");
 
-    // -------------------------------------------------------------- 16: out-of-range override
+    // -------------------------------------------------------------- 17: out-of-range override
     reset_all(250.0e6, 0.0);
     apb_write(A_CTRL, C_OVR);
     ok = 1'b1;
@@ -583,7 +662,7 @@ module tb_rotrak;
     report("bad_override_out_of_range", ok,
            "band 32, icp 0, icp 64, rtrim 32, band 0xFF, icp 0xC1 refused; code write without override refused; code write while busy refused; each sets bus_err, codes unchanged");
 
-    // -------------------------------------------------------------- 17: start while calibrating
+    // -------------------------------------------------------------- 18: start while calibrating
     reset_all(250.0e6, 0.0);
     apb_write(A_CTRL, C_EN);
     wait_state(S_BAND, 200, ok2);
@@ -596,7 +675,7 @@ module tb_rotrak;
            $sformatf("write refused whole (CTRL %02h), bus_err %0d, busy %0d, calibration went on to lock %0d in mode %0d, trim runs %0d, search runs %0d",
                      d, d2[4], d2[7], lk, nsel, n_trim, n_band));
 
-    // -------------------------------------------------------------- 18: reset during calibration
+    // -------------------------------------------------------------- 19: reset during calibration
     reset_all(250.0e6, 0.0);
     apb_write(A_CTRL, C_EN);
     wait_state(S_KDLO, 800, ok2);
@@ -620,7 +699,7 @@ module tb_rotrak;
     report("reset_during_calibration", ok && ok2,
            {"outputs and registers at reset values at once, then a cold start locks: ", why});
 
-    // -------------------------------------------------------------- 19: disable during calibration
+    // -------------------------------------------------------------- 20: disable during calibration
     cold_start(0, 250.0e6, 0.0, 2000, lk, t_us, nc);
     apb_read(A_BAND0, d); b0 = d;
     apb_read(A_ICP0, d);  i0 = d;
@@ -643,7 +722,7 @@ module tb_rotrak;
            $sformatf("enable 0 in the search: controls off in 2 cycles, stored codes kept (band %0d icp %0d, before %0d %0d, SEQ %02h), enable with use_stored locks without a search (lock %0d, search runs %0d then %0d)",
                      b1, i1, b0, i0, d2, lk, c0, n_band));
 
-    // -------------------------------------------------------------- 20: mode written while busy
+    // -------------------------------------------------------------- 21: mode written while busy
     reset_all(250.0e6, 0.0);
     apb_write(A_CTRL, C_EN);
     wait_state(S_BAND, 200, ok2);
@@ -656,7 +735,7 @@ module tb_rotrak;
     report("mode_written_while_calibrating", ok,
            {$sformatf("accepted (bus_err %0d), acted on after mode 0's calibration (search runs %0d): ", d[4], n_band), why});
 
-    // -------------------------------------------------------------- 21: start without enable
+    // -------------------------------------------------------------- 22: start without enable
     reset_all(250.0e6, 0.0);
     apb_write(A_CTRL, C_START);
     cycles(50);
@@ -664,7 +743,7 @@ module tb_rotrak;
     ok = d[4] && (dut.state == S_IDLE) && !bias_en && (n_trim == 0);
     report("start_without_enable", ok, $sformatf("start with enable 0: no sequence, bus_err %0d", d[4]));
 
-    // -------------------------------------------------------------- 22: use_stored, codes not valid
+    // -------------------------------------------------------------- 23: use_stored, codes not valid
     cold_start(0, 250.0e6, 0.0, 2000, lk, t_us, nc);
     c0 = n_band;
     apb_write(A_CTRL, C_EN | C_STORED | C_MODE);
@@ -673,7 +752,7 @@ module tb_rotrak;
     report("use_stored_without_valid_codes", lk && ok && (n_band == c0 + 1),
            {"mode 1 had no valid codes: searched, then locked: ", why});
 
-    // -------------------------------------------------------------- 23: start from RUN
+    // -------------------------------------------------------------- 24: start from RUN
     cold_start(1, 250.0e6, 0.08, 2000, lk, t_us, nc);
     apb_write(A_CTRL, C_EN | C_MODE | C_START);
     cycles(4);
@@ -684,7 +763,7 @@ module tb_rotrak;
     report("start_calibration_from_run", lk && ok2 && ok && !d[1] && (n_trim == 2),
            {$sformatf("recalibrated (trim runs %0d), flag dropped without lol (%0d): ", n_trim, d[1]), why});
 
-    // -------------------------------------------------------------- 24: trim at its range ends
+    // -------------------------------------------------------------- 25: trim at its range ends
     begin : trim_ends
       bit okt;
       logic [7:0] s1, s2;
@@ -703,7 +782,7 @@ module tb_rotrak;
              $sformatf("replica 40 %% short: trim 31, 90 %% long: trim 0, trim_end set in both and clear at mid (status %02h then %02h)", s2, s1));
     end
 
-    // -------------------------------------------------------------- 25: pump code over its range
+    // -------------------------------------------------------------- 26: pump code over its range
     begin : pump_range
       bit okp;
       int q1, q2, q3;
@@ -738,7 +817,7 @@ module tb_rotrak;
              $sformatf("S 0.3 /V: %s S 4 /V: %s S 6 /V: %s", w1, w2, w3));
     end
 
-    // -------------------------------------------------------------- 26: loss criterion
+    // -------------------------------------------------------------- 27: loss criterion
     begin : loss_rule
       bit okl;
       int f0c;
