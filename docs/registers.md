@@ -67,7 +67,7 @@ Unused bits of a register read 0. Stored codes and their valid bits are reset by
 | 2 | TRIM | `bias_en`, `fmid`, `cal_en`; `rtrim` = SAR trial | after 4 + 5 x 7 cycles [TRIM_WARM, TRIM_BIT]: BAND |
 | 3 | BAND | `bias_en`, `fmid`, `div_rstb`; `band` = trial, then the result | after 5 search counts and one count at the result: KDLO |
 | 4 | KDLO | `bias_en`, `flo`, `div_rstb`; `band` = search result | after one count: KDHI |
-| 5 | KDHI | `bias_en`, `fhi`, `div_rstb` | after one count: CALC, or FAIL |
+| 5 | KDHI | `bias_en`, `fhi`, `div_rstb`; the pump code's first part runs (see "Calibration steps") | after one count: CALC, or FAIL |
 | 6 | CALC | `bias_en`, `fmid`, `div_rstb` | pump code computed and stored: PRESET |
 | 7 | PRESET | `bias_en`, `fmid`; `band`, `icp` = codes of the active mode; `div_rstb` = 0 (divider restarts in phase at release) | after 6 cycles [PRESET_CYC]: RUN |
 | 8 | RUN | `bias_en`, `inj_en`, `div_rstb`; lock detector on | start, mode change, auto recalibration, disable |
@@ -137,8 +137,21 @@ What starts a sequence (checked in IDLE, RUN and FAIL; `enable` = 0 wins everywh
   its counts falling the other way at N = 16), because ss_cold, at the same trim code as ss, has
   a pump step 18 % smaller than ss (the bias current falls at 0 C) and the fold cannot tell the
   two apart (docs/failures/model-bandwidth-corners.md, attempt 2). The
-  arithmetic is exact integer: a 6-step SAR on the code k keeps a bit while (2k - 1)^2
-  (M0 + rtrim)^2 Q <= 4 KX^2 (no division, no square root); CALC takes 11 cycles. Band and pump
+  arithmetic is exact integer: the code is the largest k in 0..63 with (2k - 1)^2 (M0 + rtrim)^2 Q
+  <= 4 KX^2 (0 gives 1), worked out serially, one add or subtract a cycle (rtl/rotrak_pump.sv).
+  In KDHI, while c_hi is counted (c_lo, c_mid and rtrim are fixed by then), 40 cycles of the
+  101: m^2 = (60 + rtrim)^2 by shift-add (7 cycles), L = floor(4 KX^2 / m^2) by restoring
+  division (22), G = 16 (c_mid - c_lo)(c_mid - 80) by shift-add (10). In CALC (33 cycles), with
+  c_hi + c_lo - 2 c_mid = d - 2 (c_mid - c_lo): Q = G + d (d - 8 (c_mid - 80)) and d^2 by
+  shift-add on the bits of d (10), the clamp (1), X = floor(L / Q) by restoring division on the
+  same subtractor (14; X of 2^14 or more, and Q = 0, give 63), then a 6-step SAR on k with
+  (2k - 1)^2 <= X, the square updated by adds, (u + 2b)^2 = u^2 + 4bu + 4b^2 for the bit b under
+  trial (6), and the store (1). For whole numbers, x m^2 <= 4 KX^2 exactly when x <= L, and
+  (2k - 1)^2 Q <= L exactly when (2k - 1)^2 <= X, so the code is the same as that of the rule
+  worked out in one cycle (the CALC of before, 11 cycles): benches/logic/run_pump_equiv.sh
+  compares the two on 4 412 553 sets of counts and trim codes (every trim code with c_lo 50..80,
+  c_mid 55..115, c_hi 80..135; edge values; 10^6 random sets over the whole range, fixed seed)
+  and found no difference (2026-12-20). Band and pump
   code are then stored for the mode and its valid bit set.
   Each count is within one of the true edge count (the window's phase against `div`), and the
   slope rests on differences of about 13 to 24 counts, so the code moves by up to about 10 %
@@ -149,13 +162,15 @@ What starts a sequence (checked in IDLE, RUN and FAIL; `enable` = 0 wins everywh
   `fmid` = 0, `inj_en` = 1 and `div_rstb` = 1 together at one reference edge, so the divider's
   first `last` comes about one reference period after the release.
 
-**Size of the pump-code datapath.** The three-count rule's CALC step multiplies in one cycle
-each (d^2, the curvature term, (M0 + rtrim)^2 Q, and the SAR's 64-bit (2k - 1)^2 product): Yosys's
-generic synthesis of rotrak_ctrl (`yosys -p "read_slang rtl/*.sv --top rotrak_ctrl; synth -top
-rotrak_ctrl; stat"`, 2026-12-19) gives 9361 cells, against 1730 with the two-count rule's
-shift-add multiplier and restoring divider. CALC has cycles to spare (it runs once per
-calibration), so a shift-add form of these products would bring the size back; not made yet
-(the flow of the next stages will place this logic).
+**Size of the pump-code datapath.** Yosys's generic synthesis of rotrak_ctrl (`yosys -p
+"read_slang rtl/*.sv --top rotrak_ctrl; synth -top rotrak_ctrl; stat; ltp -noff"`, 2026-12-20):
+9361 cells (364 flip-flops) and a longest path of 112 levels with the single-cycle CALC of
+before (its products d^2, the curvature term, (M0 + rtrim)^2 Q and the SAR's 64-bit
+(2k - 1)^2 product, one cycle each); 3110 cells (435 flip-flops) and 57 levels with the serial
+datapath (rotrak_pump synthesised on its own: 1992 cells). A first serial form that kept the
+comparison with (2k - 1)^2 Q, updating it by shifts and adds (37-bit sums), gave 3560 cells and
+72 levels with CALC at 19 cycles; the division by Q narrows the SAR to 16 bits for 14 cycles
+more.
 
 ## Lock detector
 
@@ -210,17 +225,17 @@ rising edge that closes the APB access phase); exact counts of the RTL unless ma
 | TRIM | 39 | 156 | 4 warm-up + 5 bits x 7 |
 | BAND | 586 | 2344 | (8 + 80 + 13) + 5 x (4 + 80 + 13): five search counts and c_mid |
 | KDLO, KDHI | 202 | 808 | 2 x (8 + 80 + 13) |
-| CALC | 11 | 44 | products, Q, clamp, (38 + rtrim)^2 Q, 6 SAR steps, store |
+| CALC | 33 | 132 | Q and d^2 (10 shift-add steps), clamp, floor(L / Q) (14 division steps), 6 SAR steps, store; m^2 = (60 + rtrim)^2, L and G ran in KDHI |
 | PRESET | 6 | 24 | filter settles to mid in 10.2 ns at tt (docs/failures, "lpf: forcing only the integrating node settles slowly and leaks") |
-| release (`inj_en`, `div_rstb` rise; `fmid` falls) | 1 | 4 | registered outputs: 862 cycles after the write's edge |
+| release (`inj_en`, `div_rstb` rise; `fmid` falls) | 1 | 4 | registered outputs: 884 cycles after the write's edge |
 | lock flag: synchroniser, blank, good run | 2 + 4 + 32 | 152 | at least 38 cycles after release, plus the loop's own acquisition |
-| logic total, write edge to lock flag | 900 + acquisition | 3600 + acquisition | |
-| left within 5 us (1250 cycles) for the bus write and the loop's acquisition | 350 | 1400 | |
+| logic total, write edge to lock flag | 922 + acquisition | 3688 + acquisition | |
+| left within 5 us (1250 cycles) for the bus write and the loop's acquisition | 328 | 1312 | |
 
-The logic bench (`signoff sim signoff/rotrak.toml logic --out build/bw-logic`, 2026-12-19;
-stand-in of the core, benches/logic/README.md) measured the release 862 cycles after the write in
-both modes, and the lock flag 55 (N = 16) and 52 (N = 24) cycles after release, i.e. 3.683 us and
-3.671 us after reset release. The stand-in's acquisition (11 to 14 cycles) is not the core's: the
+The logic bench (`signoff sim signoff/rotrak.toml logic --corner tt --out build/lg-1`, 2026-12-20;
+stand-in of the core, benches/logic/README.md) measured the release 884 cycles after the write in
+both modes, and the lock flag 55 (N = 16) and 52 (N = 24) cycles after release, i.e. 3.771 us and
+3.759 us after reset release (862 cycles, 3.683 and 3.671 us, with the single-cycle CALC). The stand-in's acquisition (11 to 14 cycles) is not the core's: the
 model's cold_start row measures the real figure.
 
 Mode change with stored codes, from the write's edge: 1 (to PRESET) + 6 (PRESET) + 1 (registered

@@ -1,14 +1,17 @@
 # Logic bench
 
 `signoff sim signoff/rotrak.toml logic --corner tt --out build/logic` (the `logic` command bench,
-`no_corners`) runs `benches/logic/run.sh`: Icarus 13 (`iverilog -g2012`) compiles `rtl/*.sv` with
-`core_standin.sv` (a behavioural stand-in of the analog core) and `tb_rotrak.sv` (the scenarios),
-then `vvp` runs them. It prints one line a scenario (`case NN name: pass|MISS, ...`), then
-`failures = N` and `cases = M`. The runner exits non-zero when compilation or simulation fails or
-either counts line is missing; a failing scenario only counts in `failures` and stays listed.
-Everything is fixed (no random numbers); every wait is a bounded count of reference cycles, and a
-watchdog on simulated time (2 ms) stops a runaway run without a counts line. While debugging,
-`vvp -n build/logic/.../tb_rotrak.vvp +trace` prints each state change.
+`no_corners`) runs `benches/logic/run.sh`: `xregs.sh` lists every register and output of
+`rotrak_ctrl` with Yosys (`read_slang rtl/*.sv`, `proc`, the Q side of each flip-flop or latch)
+into `xregs.svh` in the run folder, then Icarus 13 (`iverilog -g2012`) compiles `rtl/*.sv` with
+`core_standin.sv` (a behavioural stand-in of the analog core) and `tb_rotrak.sv` (the scenarios,
+which include `xregs.svh`), and `vvp` runs them. It prints one line a scenario (`case NN name:
+pass|MISS, ...`), then `failures = N` and `cases = M`. The runner exits non-zero when the list
+(Yosys fails, finds no register, or names one by an internal name), compilation or simulation
+fails or either counts line is missing; a failing scenario only counts in `failures` and stays
+listed. Everything is fixed (no random numbers); every wait is a bounded count of reference
+cycles, and a watchdog on simulated time (2 ms) stops a runaway run without a counts line. While
+debugging, `vvp -n build/logic/.../tb_rotrak.vvp +trace` prints each state change.
 
 ## The stand-in (core_standin.sv)
 
@@ -24,48 +27,93 @@ figures the bench computes itself.
 - RC replica: tau / target = (1 + rc_err)(1 + 0.03 (rtrim - 16)), `cal_q` = tau < 1, 1 ns after
   each reference edge for the rtrim of the cycle before; wrong for 2 edges after `cal_en` rises.
 
-## Scenarios (26)
+## Scenarios (27)
 
 | # | name | what it checks |
 |---|---|---|
-| 1, 2 | cold_start_mode0_N16, cold_start_mode1_N24 | reset release, one CTRL write, lock flag under 5 us; band is the slowest not slower than the target (within the count's +-1), trim as the replica's table, the counts c_lo, c_mid (the band search's sixth count, read from `u_seq.cmid`) and c_hi within 1 of the stand-in's, pump code as rtl/rotrak_seq.sv's CALC (round(43800 / ((60 + rtrim) sqrt(Q))), Q from the three counts; docs/registers.md, "Calibration steps"), recomputed by the bench in the same integer arithmetic, stored codes valid, controls released, the flag stays up 200 cycles |
-| 3, 4 | mode_change_N16_to_N24_stored, ..._N24_to_N16_stored | use_stored: no search, stored band and pump code, at most 8 cycles of fmid, control at mid at release, lock flag within 600 ns of the write |
-| 5, 6, 7 | band_search_lowest_code0, ..._highest_code31, ..._middle | search ends at band 0 (reference 6.5 GHz / 24), band 31 (2.15 GHz / 16) and a middle band (200 MHz, N = 24), each then locks with the checks of 1 |
-| 8, 9 | uncovered_reference_below_N16, ..._above_N24 | reference 15 % below the lowest band edge (N = 16) and 15 % above the highest (N = 24): FAIL, cal_fail (port and STATUS), lock flag never, injection never, band 31 / 0, the Kd test fails, codes not valid |
-| 10 | loss_of_lock_and_relock | one bad cycle keeps the flag; a held error drops it (7 cycles) and sets lol; relock after the error goes, no recalibration, lol sticky, cleared by a write of 1 |
-| 11 | loss_of_lock_auto_recalibration | no relock: recalibration 513 cycles after the loss, then lock |
-| 12 | loss_of_lock_wait_without_recal | no_recal = 1: 700 bad cycles, still RUN; relock when the error goes |
-| 13 | registers_every_field | reset values of all 16 addresses; CTRL fields; reserved bits; code registers under override; bus_err set, kept by a write of 0, cleared by a write of 1; start reads 0 and starts |
-| 14 | manual_code_override | override: no trim or search, written codes on the outputs, lock; live writes reach band and icp in 2 cycles; manual codes not valid |
-| 15 | bad_address_write | writes to SEQ, KDLO, KDHI, 0xA-0xF refused with bus_err, no register changed, 0xA-0xF read 0 |
-| 16 | bad_override_out_of_range | band 32, icp 0, icp 64, rtrim 32, band 0xFF, icp 0xC1, a code write without override and one while busy: refused, bus_err, codes unchanged |
-| 17 | start_while_calibrating | CTRL write with start in the search: refused whole, bus_err, busy, one calibration only, lock in the first mode |
-| 18 | reset_during_calibration | rst_n between edges in KDLO: every output and register at its reset value at once; a cold start then locks |
-| 19 | disable_during_calibration | enable 0 in a search: controls off 2 cycles after the write, stored codes kept; enable with use_stored locks without a search |
-| 20 | mode_written_while_calibrating | accepted, acted on after the first mode's calibration, locks in the new mode |
-| 21 | start_without_enable | start with enable 0: no sequence, bus_err |
-| 22 | use_stored_without_valid_codes | mode change with use_stored to a mode with no valid codes: a search, then lock |
-| 23 | start_calibration_from_run | start in RUN: flag drops without lol, recalibration, lock |
-| 24 | trim_at_range_ends | replica 40 % short: trim 31, 90 % long: trim 0, trim_end set in both, clear at mid |
-| 25 | pump_code_range | S = 0.3 /V: code clamped to 63; S = 4 /V: 9; S = 6 /V: 6 (each against the formula) |
-| 26 | loss_of_lock_criterion | 3 bad cycles in a row keep the flag; one cycle in two bad drops it; relock |
+| 1 | power_up_reset_no_unknown | from t = 0 (every flop X, as at power-up) rst_n falls at 1 ns, before the first clock edge, for 8 cycles; then 64 idle cycles, a read of all 16 addresses, a cold start to the lock flag and 50 cycles in lock: `$isunknown` on every register (87, from `xregs.sh`) and every output port (15) at each falling clock edge and 1 ps after rst_n falls; one X or Z anywhere fails |
+| 2, 3 | cold_start_mode0_N16, cold_start_mode1_N24 | reset release, one CTRL write, lock flag under 5 us; band is the slowest not slower than the target (within the count's +-1), trim as the replica's table, the counts c_lo, c_mid (the band search's sixth count, read from `u_seq.cmid`) and c_hi within 1 of the stand-in's, pump code within the loop design's window (below), stored codes valid, controls released, the flag stays up 200 cycles |
+| 4, 5 | mode_change_N16_to_N24_stored, ..._N24_to_N16_stored | use_stored: no search, stored band and pump code, at most 8 cycles of fmid, control at mid at release, lock flag within 600 ns of the write |
+| 6, 7, 8 | band_search_lowest_code0, ..._highest_code31, ..._middle | search ends at band 0 (reference 6.5 GHz / 24), band 31 (2.15 GHz / 16) and a middle band (200 MHz, N = 24), each then locks with the checks of 2 |
+| 9, 10 | uncovered_reference_below_N16, ..._above_N24 | reference 15 % below the lowest band edge (N = 16) and 15 % above the highest (N = 24): FAIL, cal_fail (port and STATUS), lock flag never, injection never, band 31 / 0, the Kd test fails, codes not valid |
+| 11 | loss_of_lock_and_relock | one bad cycle keeps the flag; a held error drops it (7 cycles) and sets lol; relock after the error goes, no recalibration, lol sticky, cleared by a write of 1 |
+| 12 | loss_of_lock_auto_recalibration | no relock: recalibration 513 cycles after the loss, then lock |
+| 13 | loss_of_lock_wait_without_recal | no_recal = 1: 700 bad cycles, still RUN; relock when the error goes |
+| 14 | registers_every_field | reset values of all 16 addresses; CTRL fields; reserved bits; code registers under override; bus_err set, kept by a write of 0, cleared by a write of 1; start reads 0 and starts |
+| 15 | manual_code_override | override: no trim or search, written codes on the outputs, lock; live writes reach band and icp in 2 cycles; manual codes not valid |
+| 16 | bad_address_write | writes to SEQ, KDLO, KDHI, 0xA-0xF refused with bus_err, no register changed, 0xA-0xF read 0 |
+| 17 | bad_override_out_of_range | band 32, icp 0, icp 64, rtrim 32, band 0xFF, icp 0xC1, a code write without override and one while busy: refused, bus_err, codes unchanged |
+| 18 | start_while_calibrating | CTRL write with start in the search: refused whole, bus_err, busy, one calibration only, lock in the first mode |
+| 19 | reset_during_calibration | rst_n between edges in KDLO: every output and register at its reset value at once; a cold start then locks |
+| 20 | disable_during_calibration | enable 0 in a search: controls off 2 cycles after the write, stored codes kept; enable with use_stored locks without a search |
+| 21 | mode_written_while_calibrating | accepted, acted on after the first mode's calibration, locks in the new mode |
+| 22 | start_without_enable | start with enable 0: no sequence, bus_err |
+| 23 | use_stored_without_valid_codes | mode change with use_stored to a mode with no valid codes: a search, then lock |
+| 24 | start_calibration_from_run | start in RUN: flag drops without lol, recalibration, lock |
+| 25 | trim_at_range_ends | replica 40 % short: trim 31, 90 % long: trim 0, trim_end set in both, clear at mid |
+| 26 | pump_code_range | S = 0.3 /V: code clamped to 63; S = 4 /V and 6 /V: small codes (9 and 6), each within the loop design's window |
+| 27 | loss_of_lock_criterion | 3 bad cycles in a row keep the flag; one cycle in two bad drops it; relock |
+
+**The pump-code check** (every scenario that calibrates: 2, 3, 6-8, 19, 21, 23-26) does not
+repeat the logic's arithmetic. The code the loop design asks for follows from the stand-in's
+known tuning and the design alpha (docs/architecture.md, "Loop design values": alpha = Kp Kd N =
+2.0e-5 A/V, Icp = code x 0.5 uA): at the lock (f = N fref) the period's slope is |Kd| = S f0(b) /
+(N fref)^2, so k_alpha = alpha N fref / (0.5 uA x S f0(b)). The logic scales it by its trim fold
+(60 + 12) / (60 + rtrim) and aims at 0.9505 of it at the nominal trim 12 (docs/registers.md,
+"Calibration steps": KX / 72 = 608.3 against alpha / 0.5 uA x 80 x 2 x 0.1 V = 640); the
+stand-in's pump step and capacitor are fixed, so both factors enter the expected code as they
+are. The window around it comes from the counts' quantisation only: each count within 1 of the
+stand-in's real count (checked on its own), which moves the slope estimate's square Q =
+d^2 - 8 K M by d within 2 of the real d0, |K| <= 4 and |M| <= |r_mid - 80| + 1, then the clamp to
+d^2/4 .. 4 d^2, and 0.5 for the rounding (tb_rotrak.sv, icp_window): about -17 % to +28 % at
+the cold starts (e.g. 23 in 20.19 to 31.25, design 24.35), -10 % to +10 % at S = 4 /V. A factor
+of 2 in the logic's formula fails it, checked on copies of rtl/ (2026-12-20, `sh
+benches/logic/run.sh` from a copy of the tree): 4 KX^2 made 16 KX^2 in rotrak_pump.sv (codes x2:
+44 to 49 at the cold starts), the clamped Q taken x4 (codes /2: 11 to 13), and M0 = 38 (the value
+docs/registers.md named before, codes x1.44): failures = 11 each (cases 2, 3, 6, 7, 8, 19, 21,
+23, 24, 25, 26).
+
+**The reset test** caught the trim_end flop without its reset, on a copy of the tree
+(2026-12-20): `rm -rf /tmp/lg-trimend && mkdir -p /tmp/lg-trimend/benches && cp -r rtl
+/tmp/lg-trimend/ && cp -r benches/logic /tmp/lg-trimend/benches/ && cd /tmp/lg-trimend && sed -i
+'/^      trim_end     <= 1.b0;$/d' rtl/rotrak_seq.sv && SIGNOFF_DIR=/tmp/lg-trimend/out sh
+benches/logic/run.sh` gave `case 1 power_up_reset_no_unknown: MISS, ... 179 scans with an
+unknown, register reads UNKNOWN, ...; first at 1.001 ns (state 0): 1 unknown: u_seq.trim_end`,
+failures = 1, cases = 27 (every other case passed: trim_end is set at the first trim's end).
 
 Every scenario also fails if the lock flag ever rose before the stand-in's flags had been good for
 32 cycles in a row, or if a code output left its stored value for a cycle where it should hold it
 (`band`/`icp` in PRESET and RUN, `rtrim` outside TRIM; docs/failures/logic-commit-one-cycle-detour.md).
 
 Register fields, where each is written and read: CTRL enable, mode, use_stored, override,
-no_recal, reserved (13), start (13, 17, 21, 23); STATUS locked, cal_done, active_mode, busy (1-7
-and every check of a lock), lol (10, 11), cal_fail (8, 9), bus_err (13, 15, 16, 17, 21), trim_end
-(24); SEQ state and valid bits (1-9, 13, 14, 19); RTRIM, BAND0, ICP0, BAND1, ICP1 (13, 14, 16,
-and read after each calibration); KDLO, KDHI (read after each calibration, 8, 9).
+no_recal, reserved (14), start (14, 18, 22, 24); STATUS locked, cal_done, active_mode, busy (2-8
+and every check of a lock), lol (11, 12), cal_fail (9, 10), bus_err (14, 16, 17, 18, 22), trim_end
+(25); SEQ state and valid bits (2-10, 14, 15, 20); RTRIM, BAND0, ICP0, BAND1, ICP1 (14, 15, 17,
+and read after each calibration); KDLO, KDHI (read after each calibration, 9, 10); every register
+and output free of X and Z from reset on (1).
 
-## Figures of the run (2026-12-19, `signoff sim signoff/rotrak.toml logic --out build/bw-logic`)
+## Figures of the run (2026-12-20, `signoff sim signoff/rotrak.toml logic --corner tt --out build/lg-1`)
 
-failures = 0, cases = 26. Cold start (250 MHz): release 862 cycles after the enabling write in both
-modes (770 before the band search's sixth count); lock flag 3.683 us (N = 16) and 3.671 us
-(N = 24) after reset release. Mode change with stored codes: lock flag 240 ns (16 to 24) and
-260 ns (24 to 16) after the write. The acquisition in these is the stand-in's, not the core's.
+failures = 0, cases = 27. Power-up: 87 registers and 15 outputs scanned 1114 times, none unknown.
+Cold start (250 MHz): release 884 cycles after the enabling write in both modes (862 with the
+single-cycle CALC of before: the serial pump code adds 22 cycles); lock flag 3.771 us (N = 16)
+and 3.759 us (N = 24) after reset release. Pump codes 22 to 24 at S = 1.5 /V (design 22.26 to
+24.40), 63, 9 and 6 at S = 0.3, 4 and 6 /V (design 119.42, 8.77, 5.94). Mode change with stored
+codes: lock flag 240 ns (16 to 24) and 260 ns (24 to 16) after the write. The acquisition in
+these is the stand-in's, not the core's.
+
+## The pump-code datapath against the one it replaced (tb_pump_equiv.sv, run_pump_equiv.sh)
+
+`sh benches/logic/run_pump_equiv.sh [folder]` (not a signoff bench; Verilator 5.046, about 3
+minutes) runs rtl/rotrak_pump.sv, the serial datapath, against the single-cycle CALC arithmetic
+of rtl/rotrak_seq.sv at commit 256ff19 (copied into the bench as a function) on inputs the
+sequencer can give it (c_lo <= 80, c_hi >= 80, c_hi > c_lo, any c_mid, rtrim 0..31): every rtrim
+with c_lo 50..80, c_mid 55..115, c_hi 80..135 (3 386 720 sets), every rtrim with edge values
+(25 792), 10^6 random sets over the whole range (xorshift32, fixed seed) and 41 with calc_go
+before the pre has finished. 2026-12-20: vectors = 4412553, mismatches = 0 (every code 0..63
+seen). It can fail (copies of rotrak_pump.sv, 2026-12-20): the SAR's `<=` made `<`,
+mismatches = 255191; in the first serial form (the SAR on (2k - 1)^2 Q, commit 2ccf406) the same
+change gave 4022 and the Q accumulator 3 bits too narrow 115967.
 
 ## What this bench does not show
 
@@ -75,10 +123,17 @@ modes (770 before the band search's sixth count); lock flag 3.683 us (N = 16) an
 - It checks the logic's decisions, not the analog timing of the real core (band settling, the
   filter's force settling at a corner, the lock-sense delay): those come with the model's d_cosim
   run and the transistor deck.
+- The stand-in's tuning is a straight line, so the curvature term of the pump code's Q
+  (c_hi + c_lo - 2 c_mid) is 0 but for the counts' rounding: an error in that term alone (its sign,
+  a factor) would stay inside the window. The equivalence bench above shows that the serial
+  datapath gives the codes of the single-cycle one, not that the rule is right; the model bench,
+  whose ring bends, does.
+- The reset test needs a four-state simulator: under Verilator (two-state) it passes whatever the
+  reset does.
 - The signoff bench runs Icarus only. The same bench also builds and runs under Verilator 5.046
-  (`verilator --binary --timing -j 1 -Wno-fatal -Wno-lint -Wno-style --top-module tb_rotrak
-  rtl/*.sv benches/logic/core_standin.sv benches/logic/tb_rotrak.sv`, run by hand on 2026-12-19):
-  failures = 0, cases = 26. Its counts differ from Icarus's by one here and there (the `div`
-  phase against the window), and so the pump codes (27 or 28 against 26 in the cold starts). That
-  run was made on the pump code of before the corners fix (docs/failures/model-bandwidth-corners.md,
-  attempt 2) and not repeated.
+  (`sh benches/logic/xregs.sh build/x/xregs.svh`, then `verilator --binary --timing -j 1
+  -Wno-fatal -Wno-lint -Wno-style --top-module tb_rotrak -Ibuild/x rtl/*.sv
+  benches/logic/core_standin.sv benches/logic/tb_rotrak.sv`, run by hand on 2026-12-20):
+  failures = 0, cases = 27. Its counts differ from Icarus's by one here and there (the `div`
+  phase against the window), and so the pump codes (25 against 23 in the N = 16 cold start, both
+  within the window).
