@@ -235,8 +235,12 @@ rising edge that closes the APB access phase); exact counts of the RTL unless ma
 The logic bench (`signoff sim signoff/rotrak.toml logic --corner tt --out build/lg-1`, 2026-12-20;
 stand-in of the core, benches/logic/README.md) measured the release 884 cycles after the write in
 both modes, and the lock flag 55 (N = 16) and 52 (N = 24) cycles after release, i.e. 3.771 us and
-3.759 us after reset release (862 cycles, 3.683 and 3.671 us, with the single-cycle CALC). The stand-in's acquisition (11 to 14 cycles) is not the core's: the
-model's cold_start row measures the real figure.
+3.759 us after reset release (862 cycles, 3.683 and 3.671 us, with the single-cycle CALC). The
+stand-in's acquisition (11 to 14 cycles) is not the core's: the model's cold_start row measures
+the real figure (`signoff sim signoff/rotrak.toml model --corner tt --at ndiv=24 --out
+build/lg-model24`, 2026-12-20, the model with this logic through d_cosim: release 3578 ns, lock
+flag 3762 ns, cold_start 3.752 us against 3.668 us in the CI run of 2026-12-20 with the
+single-cycle CALC).
 
 Mode change with stored codes, from the write's edge: 1 (to PRESET) + 6 (PRESET) + 1 (registered
 release) = 8 cycles to release (32 ns), then at least 38 to the lock flag: 46 cycles (184 ns) plus
