@@ -21,3 +21,10 @@ regeneration the simulator can follow at the loop's step (a keeper that resolves
 state within a few ps, or a sampling edge that cannot coincide with the threshold), or a
 smaller max step at N = 16 (3.33 ps, as at N = 24: about 1.5 times the time points of the
 closed run).
+
+**Later finding** (2026-12-20, docs/failures/lock-sense-trap-node-order.md): the cause above is
+wrong. ngspice names the first node in its order that has not converged; with the flags' load
+capacitors moved in the deck it names a node of the bias at the same instant, and with lock_sense
+replaced by a stand-in with no transistors the 5 ps run still traps (13.87 ns) at a PFD event. No
+flop of lock_sense is deciding at 24.19 ns: the trap is the kit's step trap at the long select
+windows of ff, N = 16, not a metastable flop.
