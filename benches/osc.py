@@ -46,8 +46,8 @@ circuits/ring.sp itself.
    one up to the first failure.  The bisection takes a divider that divides at a frequency of the
    list to divide at every lower one, as the CI run of 2026-12-19 found at each corner (every
    frequency below the first failure held: 16, 12 and 20 GHz at tt, ss_cold and ff).  It runs
-   beside the band table, in the processes' free time (SLOTS: at most MAX_PROCS ngspice runs of
-   the bench at once).  The fastest
+   beside the band table in a thread of its own, sharing the bench's one ngspice process (SLOTS:
+   MAX_PROCS, one ngspice run of the bench at a time).  The fastest
    frequency that the sequencer counts is band 0 at fmid (the binary search can visit it) or any
    band at fhi (the Kd count); the bench fails (exit 1) when it exceeds divider_fmax_ghz.
 4. Prints band_low_ghz, band_high_ghz, band_overlap_pct (specification, rows band_low, band_high,
@@ -111,7 +111,7 @@ SLOTS = threading.BoundedSemaphore(MAX_PROCS)   # every ngspice run of the bench
 
 def run_spice(deck, log):
     """spice.run, holding one of the MAX_PROCS slots: the band table and the divider's search
-    share the two processes."""
+    share the bench's ngspice process."""
     with SLOTS:
         return spice.run(str(deck), str(log))
 
@@ -421,7 +421,7 @@ def band_table(work, header, netlist, vdd, vpts, codes, log, side=None):
     """Frequencies of every code at every point of vpts (name -> vctrl), one stepped run a code.
     The two end codes run first; the others' guesses interpolate their periods linearly in the
     code (a binary bank), 10 % slow so that a level rather holds too long than too short.  The
-    others then run longest first (run_cost), so that the two processes end together.  `side`, if
+    others then run longest first (run_cost).  `side`, if
     given, is called once the end codes are under way (main starts the divider's search there: it
     takes a process whenever one is free)."""
     ends = [c for c in (min(codes), max(codes))]
