@@ -90,3 +90,32 @@ N = 24, band 6, forced mid and high, 2026-12-20), one retry at 3.33 ps of a clos
 falls into the step trap (at 2 ps for a free run), and at N = 16 the window of fine steps
 around each reference edge (item 4), which costs 4 % and takes away the 5 ps step's bias. Not
 made: a closed run of 25 minutes; the row stays in signoff/pending (loop-run-time).
+
+**5. N = 24 at 5 ps with a wide window** (issue "Every row again with doubled wire loads ...",
+Phase A; 2026-12-20, 10:27 to 11:13 UTC, the loop bench of this stop: one closed run, the spur's
+record the 16 reference cycles before the step, presets one ngspice at a time; tt, N = 24, presets
+band 6, pump code 30, trim 12 in all three; the machine loaded with about nine runs on eight
+cores). A: `signoff sim signoff/rotrak.toml loop --corner tt --at ndiv=24 --out build/lp-A24` (the
+new default: 5 ps, the pacer's 1.5 ps from -200 to +100 ps around each reference edge, which holds
+the ring's last natural edge before the injected one); B: the same deck run with `--window 2.6
+-50 44` (about 3.3 ps in the window); R: `--coarse-ps 3.33 --window 0 0 0` (the CI run's 3.33 ps
+throughout, the reference):
+
+| figure | R: 3.33 ps | A: 5 ps + 1.5 ps window | A - R | B: 5 ps + 2.6 ps window | B - R |
+|---|---|---|---|---|---|
+| static_phase_ps | 1.665 | 1.541 | -0.12 | 1.615 | -0.05 |
+| spur_dbc | -44.91 | -44.55 | +0.36 dB | -44.53 | +0.38 dB |
+| step_match_pct | 27.20 | 26.89 | -0.31 | 25.28 | -1.92 |
+| handback_first_ps | +2.84 | +2.92 | +0.08 | +2.90 | +0.06 |
+| handback_injected_ps | -2.28 | -2.22 | +0.06 | -2.36 | -0.08 |
+| power_mw | 0.3799 | 0.3805 | +0.0006 | 0.3806 | +0.0007 |
+| lock_time_ns | 46.09 | 46.09 | 0 | 46.09 | 0 |
+| time points | 197.0 k | 146.8 k | -25 % | 137.9 k | -30 % |
+| closed run | 32.4 min | 29.0 min | -11 % | 26.9 min | -17 % |
+
+R gives the CI run's figures of 2026-12-20 at 3.33 ps (static phase 1.665 ps, step_match 27.18 %)
+but for the spur, whose record moved from 140 ns after release to the 16 cycles before the step
+(-44.74 there, -44.91 here). The window's steps cost more Newton iterations than the steps they
+replace (11.8 ms a point against 9.9 ms), so 25 % fewer points save 11 % of the time. A is taken:
+its errors are 0.12 ps on the static phase, 0.36 dB on the spur (pessimistic) and 0.31 points on
+step_match; B's 1.9 points on step_match (optimistic) are not.
