@@ -8,7 +8,8 @@ peaking, jitter) and without it (rows mode_change, uncovered_low, uncovered_high
 
 1. The blocks at the corner (benches/lib/model_meas.py): the filter's range, forced levels and
    transfer (at the trim code that benches/lib/rccal.py's run_calibration finds on the replica
-   rc_cal, when the netlist has it; else code 16), the pump's current at every code, and the
+   rc_cal; a netlist without rc_cal, an lpf without trim ports or a ring without one of its
+   loads, the lock sense among them, fails the bench), the pump's current at every code, and the
    ring's free-running frequency at bands 0, 1, 2, 4, 8, 16, 31 at the three forced control
    levels (one transient, each segment as long as its expected period needs, after a short
    pilot transient that gives those periods), checked against two more points (band 21 between
@@ -25,7 +26,13 @@ peaking, jitter) and without it (rows mode_change, uncovered_low, uncovered_high
      lock_time_us    reset release to the lock flag (the output must then be in lock by the
                      specification's criterion and the flag stay set up to the step)
      step_settle_ns  from the step until the phase error e_k (less its mean over the 10 cycles
-                     before the step) stays within 2 % of the step (0.4 ps)
+                     before the step) stays within 2 % of the step (0.4 ps); only from a step
+                     that was measured (model_figs.check_step, else the bench fails): the
+                     reference edges after it 20 ps late (within 1 fs) against the grid of the
+                     10 before, e_k within the band over those 10 cycles, the first e_k after
+                     the step below -0.4 ps (it leaves the band at once), and the output's phase
+                     (lockmeas.phase_per_cycle) over the last 10 cycles of the 300 ns within 10 %
+                     of 20 ps
      bw_mhz, peaking_db  python-control on the model's own parameters after the logic's trim:
                      L(s) = Icp / Tref |Kd| N F(s) with the logic's pump code (the model pump's
                      mean current), Kd of the model ring's fit at the logic's band and the control
@@ -35,7 +42,8 @@ peaking, jitter) and without it (rows mode_change, uncovered_low, uncovered_high
                      one-cycle pulse of the reference's phase, and e(t) = -20 ps (h_S(t) -
                      h_S(t - Tref)) with h_S the step response of 1 / (1 + L)
                      (model_figs.error_response); the largest difference from the model's e_k
-                     (less its mean before the step) over 300 ns, in % of the step
+                     (less its mean before the step) over 300 ns, in % of the step; over
+                     STEP_CHECK_MAX (10 %) the bench fails
      jitter_ps       (N = 24) benches/lib/noise_budget.py's run() at the logic's codes, with the
                      model's Kd and filter
 4. Without SIGNOFF_NDIV: one run at N = 16 then 24 (cold start in mode 0, CTRL = enable + mode 1
@@ -101,11 +109,19 @@ T_RST = 10e-9                 # reset release
 T_WRITE = 22e-9               # the first bus write (go toggles; the write's edge is 5 edges later)
 LOCK_BUDGET = 4.6e-6          # the step comes this long after the reset release at the latest
 AFTER_STEP = 320e-9
-UNCOVERED_TMAX = 50e-12       # the uncovered runs' max step: about T/20 of the slowest band or
-                              # above (33 ps at tt, 49 ps at ss, 51 ps at ss_cold: the lowest band
-                              # edges of the CI run of 2026-12-19), so that osc.va's own T/20
-                              # bound, for which kappa20 is set, holds the step there (the
-                              # injection stays off in these runs); it was 20 ps, finer than T/20
+STEP_WINDOW = 300e-9          # the cycles after the step that the step's figures use
+STEP_CHECK_MAX = 10.0         # step_check_pct above this (%) fails the bench
+UNCOVERED_NFREE = 14          # osc.va's pace in the uncovered runs, where the ring only runs
+                              # free (T / 14 with its kappa, model_deck.KAPPA; the other runs keep
+                              # T / 20): the logic's counts there lie 15 % off every band's
+UNCOVERED_TMAX = 80e-12       # their max step: above T / 14 of the slowest band (47 ps at tt, 70
+                              # ps at ss, 73 ps at ss_cold: the lowest band edges of the CI run of
+                              # 2026-12-19), so that osc.va's own bound, for which its kappa is
+                              # set, holds the step there (the injection stays off in these runs)
+UNCOVERED_CYCLES = 880        # their length in reference cycles from the write: cal_fail comes
+                              # 845 cycles after the write's edge (850 after the write)
+MODE_WINDOW = 0.8e-6          # from a mode change's write to the next write, and from the last
+                              # to the end: the 600 ns limit and 200 ns more
 
 
 class BenchError(RuntimeError):
@@ -123,12 +139,11 @@ def log_to(path):
 
 
 def trim_code(work, header, netlist, vdd, log):
-    """The filter's trim code: benches/lib/rccal.py's run_calibration on rc_cal when the netlist
-    has it, else 16."""
+    """The filter's trim code: benches/lib/rccal.py's run_calibration on rc_cal (a netlist
+    without rc_cal fails the bench)."""
     text = mm.netlist_text(netlist)
     if mm.subckt_ports(text, "rc_cal") is None:
-        log(f"trim: no rc_cal in the netlist; code {md.TRIM_DEFAULT}")
-        return md.TRIM_DEFAULT
+        raise BenchError("the netlist holds no rc_cal: no trim code")
     from lib import rccal
     code = int(rccal.run_calibration(os.path.join(work, "rccal"), header, netlist, vdd))
     log(f"trim: rc_cal calibration gives code {code}")
@@ -162,9 +177,9 @@ def model_filter_tf(lpf):
 
 
 def run_logic(work, name, params, osdi, so, writes, f_ref, tstop, trim, vdd, t_step=None,
-              tmax=20e-12):
+              tmax=20e-12, nfree=md.NFREE):
     text = md.logic_deck(params, osdi, so, writes, f_ref, tstop, trim, t_release_rst=T_RST,
-                         t_step=t_step, vdd=vdd, tmax=tmax)
+                         t_step=t_step, vdd=vdd, tmax=tmax, nfree=nfree)
     t0 = time.time()
     data, _ = md.run_deck(text, os.path.join(work, name), name)
     spice.check_reached(data["time"], tstop, f"model run {name}")
@@ -209,30 +224,41 @@ def cold_and_step(work, params, info, osdi, so, ndiv, trim, vdd, corner, log):
     # the step: e_k of the cycles after it
     pre = np.nonzero(cyc.t_ref < t_step)[0][-10:]
     e0 = float(np.mean(cyc.e[pre]))
-    post = (cyc.t_ref > t_step) & (cyc.t_ref <= t_step + 300e-9)
+    post = (cyc.t_ref > t_step) & (cyc.t_ref <= t_step + STEP_WINDOW)
+    if not np.any(post):
+        raise BenchError("no complete cycle after the step")
     kfirst = int(np.nonzero(post)[0][0])
     t_first = cyc.t_ref[kfirst]                     # the first delayed reference edge
     tk = cyc.t_ref[post] - t_first
     de = cyc.e[post] - e0
+    # that the step happened and reached the loop: the reference edges after it are 20 ps late,
+    # the output's phase ends near 20 ps, e_k leaves the band at once (and was within it before)
+    tc, ph = lockmeas.phase_per_cycle(to, tr, ndiv, t_step, TREF)
+    delays = mf.ref_delays(tr, t_step, TREF)
+    tail = ph[(tc > t_step) & (tc <= t_step + STEP_WINDOW)][-10:]
+    mf.check_step(delays, tail, de, cyc.e[pre] - e0, STEP, 0.02 * STEP)
+    log(f"step: reference edges after it {np.mean(delays) * 1e12:.3f} ps late (from "
+        f"{np.min(delays) * 1e12:.3f} to {np.max(delays) * 1e12:.3f}); e_k before it within "
+        f"{np.max(np.abs(cyc.e[pre] - e0)) * 1e12:.3f} ps of its mean; first e_k after it "
+        f"{de[0] * 1e12:+.3f} ps; the output's phase over the last 10 cycles {np.mean(tail) * 1e12:.3f} ps")
     settle = mf.settle_time(cyc.t_inj[post] - t_step, de, 0.02 * STEP)
     # the linear loop on the model's own parameters
     vlock = float(np.mean(data["v(vctrl)"][(t > t_step - 100e-9) & (t < t_step)]))
     kd = mm.osc_kd(params["osc"], band, vlock)
     icp_a = mm.pump_current(params["cp"], icp)
     lpf = dict(params["lpf"])
-    ks = 1 + lpf.get("rstep", 0.0) * (rtrim - lpf["code0"])
+    ks = 1 + lpf["rstep"] * (rtrim - lpf["code0"])
     lpf["r1"] *= ks
     lpf["r2"] *= ks
     fnum, fden = model_filter_tf(lpf)
     num, den = mf.loop_tf(icp_a, kd, ndiv, fnum, fden, TREF)
     bw, peak = mf.bw_peaking(num, den)
     lin = STEP * mf.error_response(num, den, tk, TREF)
-    check = float(100 * np.max(np.abs(de - lin)) / STEP)
+    check = mf.step_check_pct(de, lin, STEP, STEP_CHECK_MAX)
     alpha = icp_a / TREF * abs(kd) * ndiv
     log(f"loop: Kd {kd * 1e12:.1f} ps/V at {vlock:.4f} V, Icp {icp_a * 1e6:.2f} uA, alpha "
         f"{alpha:.4e} A/V (design 2.0e-5)")
     # output phase per cycle around the step (the function the closed-loop bench compares)
-    tc, ph = lockmeas.phase_per_cycle(to, tr, ndiv, t_step, TREF)
     with open(os.path.join(os.environ["SIGNOFF_DIR"], f"step_{ndiv}.csv"), "w") as f:
         f.write("# generated by benches/model.py: cycles after the 20 ps step: t_ns (reference "
                 "edge after the first delayed one), e_k - e_pre (ps), the linear loop's e (ps), "
@@ -323,8 +349,8 @@ def mode_changes(work, params, osdi, so, trim, vdd, log):
     w1 = T_WRITE
     w2 = w1 + 4.4e-6             # a calibration with the band search's sixth count: 862 cycles
     w3 = w2 + 4.4e-6             # to release (3.45 us) plus the acquisition and the lock flag
-    w4 = w3 + 1.0e-6
-    tstop = w4 + 1.0e-6
+    w4 = w3 + MODE_WINDOW
+    tstop = w4 + MODE_WINDOW
     writes = [(w1, 0x01), (w2, 0x03), (w3, 0x05), (w4, 0x07)]
     data, wall = run_logic(work, "modes", params, osdi, so, writes, 1 / TREF, tstop, trim, vdd)
     t = data["time"]
@@ -354,9 +380,9 @@ def mode_changes(work, params, osdi, so, trim, vdd, log):
 def uncovered(work, params, osdi, so, trim, vdd, f_ref, mode, name, log):
     """Cold start with a reference that no band covers: 1 when cal_fail rises and locked never."""
     tref = 1 / f_ref
-    tstop = T_WRITE + 940 * tref      # cal_fail comes 845 cycles after the write's edge
+    tstop = T_WRITE + UNCOVERED_CYCLES * tref
     data, wall = run_logic(work, name, params, osdi, so, [(T_WRITE, 0x01 | (mode << 1))], f_ref,
-                           tstop, trim, vdd, tmax=UNCOVERED_TMAX)
+                           tstop, trim, vdd, tmax=UNCOVERED_TMAX, nfree=UNCOVERED_NFREE)
     t = data["time"]
     h = vdd / 2
     failed = bool(np.any(data["v(calfail)"] > h))

@@ -1,9 +1,10 @@
 // osc.va: behavioural rotrak ring for the loop model (OpenVAF, continuous-time only).
 //
 // Ports as circuits/ring.sp (vdd vss vctrl ref sel b0 b1 b2 b3 b4 out fb y), and `fine`: the
-// model's pace (1: T/80 a time step at most, for the injected loop; 0: T/20, for the free runs of
-// the calibration; the deck ties it to inj_en), and `pace` (1: at most tpace a step, for the
-// phase step's figures, where the T/80 pace leaves 0.5 ps of numerical scatter on e_k).
+// model's pace (1: T/nfine a time step at most, for the injected loop, nfine = 80 or 40; 0:
+// T/nfree = T/20, for the free runs of the calibration; the deck ties it to inj_en), and `pace`
+// (1: at most tpace a step, for the phase step's figures, where the T/80 pace leaves 0.5 ps of
+// numerical scatter on e_k).
 // Three inverting stages, each a tanh-switched current into a capacitor (1 fF) with soft rail
 // limits:
 //     u   = s(sel) ref + (1 - s(sel)) fb         the injection mux as a continuous select
@@ -12,7 +13,8 @@
 // Each stage's current is I0 = KAPPA Cn vdd / T(band, vctrl): the equations are the same in the
 // time scaled by T, so the free-running period is T times a constant, taken out by kappa (from free
 // runs of this model: benches/lib/model_deck.py). The integration error of a step bound of T/n is
-// also the same share of every period: kappa20 and kappa80 take it out at either pace.
+// also the same share of every period: kfree and kfine (the kappas of T/nfree and T/nfine,
+// model_deck.py's KAPPA) take it out at either pace, kpace at tpace.
 // No cross, timer, transition or absdelay: injection
 // happens by itself when the select passes the reference's edge to the first stage.
 //
@@ -44,9 +46,11 @@ module rotrak_osc(vdd, vss, vctrl, ref, sel, b0, b1, b2, b3, b4, out, fb, y, fin
     parameter real d3a = 24p;   parameter real d3b = 24p;  parameter real d3c = 24p;
     parameter real d4a = 48p;   parameter real d4b = 48p;  parameter real d4c = 48p;
     parameter real ga = 0;      parameter real gb = 0;     parameter real gc = 0;     // 1/s
-    parameter real kappa80 = 3.05591; // I0 = kappa Cn vdd / T at a step bound of T/80 (model_deck.py)
-    parameter real kappa20 = 3.11891; // the same at T/20
-    parameter real kappa1 = 3.05368;  // the same at tpace (within 0.07 % for T = 100 to 250 ps)
+    parameter real nfine = 80;       // steps a period at most with fine = 1 (the injected loop)
+    parameter real nfree = 20;       // the same with fine = 0 (the free runs)
+    parameter real kfine = 3.05591;  // I0 = kappa Cn vdd / T at a step bound of T/nfine (model_deck.py)
+    parameter real kfree = 3.11891;  // the same at T/nfree
+    parameter real kpace = 3.05368;  // the same at tpace (within 0.07 % for T = 100 to 250 ps)
     parameter real tpace = 1p;
     parameter real cn = 1f;          // stage node capacitance
     parameter real win = 0.04;       // input switching window, fraction of vdd
@@ -104,7 +108,7 @@ module rotrak_osc(vdd, vss, vctrl, ref, sel, b0, b1, b2, b3, b4, out, fb, y, fin
         tp = min(max(tp, tmin), tmax);
         sf = 0.5 * (1 + tanh((V(fine, vss) - 0.5*vd) / (win*vd)));
         sp = 0.5 * (1 + tanh((V(pace, vss) - 0.5*vd) / (win*vd)));
-        kap = kappa20 + sf * (kappa80 - kappa20) + sp * (kappa1 - kappa80);
+        kap = kfree + sf * (kfine - kfree) + sp * (kpace - kfine);
         i0 = kap * cn * vd / tp;
         sselv = 0.5 * (1 + tanh((V(sel, vss) - 0.5*vd) / (win*vd)));
         u = sselv * V(ref, vss) + (1 - sselv) * V(fb, vss);
@@ -123,7 +127,7 @@ module rotrak_osc(vdd, vss, vctrl, ref, sel, b0, b1, b2, b3, b4, out, fb, y, fin
         I(vss, fb) <+ i0 * ((1 - sc) * tanh(max(V(vdd, fb), 0) / (wrail*vd))
                             - sc * tanh(max(V(fb, vss), 0) / (wrail*vd)));
         I(fb, vss) <+ cn * ddt(V(fb, vss));
-        bs = tp / (20 + 60 * sf);
+        bs = tp / (nfree + (nfine - nfree) * sf);
         $bound_step(bs * (1 - sp) + min(bs, tpace) * sp);
     end
 endmodule

@@ -55,9 +55,106 @@ def test_settle_time():
     t = np.arange(10) * 4e-9
     dev = np.array([5, 3, -2, 0.5, 0.3, 0.1, 0.1, 0.05, 0.0, 0.0])
     assert mf.settle_time(t, dev, 0.4) == pytest.approx(12e-9)   # last outside: index 3 (0.5)
-    assert mf.settle_time(t, np.zeros(10), 0.4) == 0.0
     with pytest.raises(mf.FigError):
         mf.settle_time(t, np.ones(10), 0.4)
+
+
+def test_settle_time_fails_without_a_step():
+    """No sample outside the band: the step was not seen, no figure (it was 0, a pass)."""
+    t = np.arange(10) * 4e-9
+    with pytest.raises(mf.FigError, match="not seen"):
+        mf.settle_time(t, np.zeros(10), 0.4)
+    with pytest.raises(mf.FigError, match="not seen"):
+        mf.settle_time(t, np.full(10, 0.39), 0.4)
+
+
+def _ref_edges(step, t_step=50.5e-9, tref=4e-9, n=40, t0=2e-9):
+    k = np.arange(n)
+    t = t0 + k * tref
+    return np.where(t > t_step, t + step, t), t_step
+
+
+def test_ref_delays_known_step():
+    """Edges of a 4 ns grid, those after the step 20 ps late: each delay is 20 ps."""
+    tr, ts = _ref_edges(20e-12)
+    d = mf.ref_delays(tr, ts, 4e-9)
+    assert d.size == 10
+    assert np.allclose(d, 20e-12, atol=1e-16)
+    tr0, _ = _ref_edges(0.0)
+    assert np.allclose(mf.ref_delays(tr0, ts, 4e-9), 0.0, atol=1e-16)
+
+
+def test_ref_delays_fails_on_short_data_or_wrong_period():
+    tr, ts = _ref_edges(20e-12, t_step=20.5e-9)          # only 5 edges before the step
+    with pytest.raises(mf.FigError):
+        mf.ref_delays(tr, ts, 4e-9)
+    tr, ts = _ref_edges(20e-12, tref=4.02e-9)            # period 0.5 % off
+    with pytest.raises(mf.FigError):
+        mf.ref_delays(tr, ts, 4e-9)
+
+
+def _good_step():
+    """A first-order settling e_k (tau 12 ns) of a 20 ps step, sampled every 4 ns from the step;
+    the output's phase settles to the step."""
+    step, tol = 20e-12, 0.4e-12
+    t = np.arange(75) * 4e-9
+    dev = -step * np.exp(-t / 12e-9)
+    delays = np.full(10, step)
+    tail = np.full(10, step * (1 - 1e-3))
+    pre = np.array([0.1, -0.1, 0.05, 0.0, -0.05, 0.08, -0.08, 0.02, 0.0, 0.0]) * 1e-12
+    return delays, tail, dev, pre, step, tol, t
+
+
+def test_check_step_passes_a_measured_step_and_settle_follows():
+    delays, tail, dev, pre, step, tol, t = _good_step()
+    mf.check_step(delays, tail, dev, pre, step, tol)
+    # -20 ps exp(-t / 12 ns) stays within 0.4 ps from t > 12 ln(50) = 46.9 ns: the last sample
+    # outside is at 44 ns
+    assert mf.settle_time(t, dev, tol) == pytest.approx(44e-9)
+
+
+@pytest.mark.parametrize("what", ["no_ref_step", "ref_step_doubled", "ref_step_sign",
+                                  "phase_not_followed", "phase_doubled", "ek_never_left",
+                                  "ek_sign", "ek_late", "pre_not_settled"])
+def test_check_step_fails_on_each_wrong_premise(what):
+    delays, tail, dev, pre, step, tol, t = _good_step()
+    if what == "no_ref_step":
+        delays = np.zeros(10)
+    elif what == "ref_step_doubled":
+        delays = 2 * delays
+    elif what == "ref_step_sign":
+        delays = -delays
+    elif what == "phase_not_followed":
+        tail = np.zeros(10)
+    elif what == "phase_doubled":
+        tail = 2 * tail
+    elif what == "ek_never_left":
+        dev = np.zeros_like(dev)
+    elif what == "ek_sign":
+        dev = -dev
+    elif what == "ek_late":                       # the first cycle did not see the step
+        dev = np.concatenate(([0.0], dev[:-1]))
+    elif what == "pre_not_settled":
+        pre = pre.copy()
+        pre[3] = 0.6e-12
+    with pytest.raises(mf.FigError):
+        mf.check_step(delays, tail, dev, pre, step, tol)
+
+
+def test_step_check_pct_gates_at_its_limit():
+    """A difference of 0.9 ps on a 20 ps step is 4.5 %; 3 ps is 15 %: over the 10 % limit."""
+    lin = -20e-12 * np.exp(-np.arange(50) / 3.0)
+    dev = lin.copy()
+    dev[7] += 0.9e-12
+    assert mf.step_check_pct(dev, lin, 20e-12, 10.0) == pytest.approx(4.5)
+    dev[9] -= 3e-12
+    with pytest.raises(mf.FigError, match="more than 10"):
+        mf.step_check_pct(dev, lin, 20e-12, 10.0)
+    with pytest.raises(mf.FigError):
+        mf.step_check_pct(dev[:-1], lin, 20e-12, 10.0)
+    # no step in the model at all: e_k flat against the linear loop's -20 ps first cycle
+    with pytest.raises(mf.FigError):
+        mf.step_check_pct(np.zeros_like(lin), lin, 20e-12, 10.0)
 
 
 def test_error_response_first_order():

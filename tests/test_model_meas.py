@@ -93,3 +93,78 @@ def test_expected_period_interpolates_and_continues():
     assert mm.expected_period(t0, lv, 0, 0.2) == pytest.approx(120e-12 * 1.2)
     assert mm.expected_period(t0, lv, 0, 0.7) == pytest.approx(90e-12)
     assert mm.expected_period(t0, lv, 31, 0.4) == pytest.approx(100e-12 * (1 + 31 * mm.BAND_SLOPE))
+
+
+CASES = os.path.join(ROOT, "tests", "cases")
+PARTIAL = os.path.join(CASES, "model_cells_partial.sp")
+
+
+def _stdout(points):
+    """ngspice's printout of marked operating points: (marker, value) pairs."""
+    lines = ["Circuit: cpump up current per code", ""]
+    for mk, v in points:
+        lines += ["Doing analysis at TEMP = 25.000000 and TNOM = 25.000000", "",
+                  "No. of Data Rows : 1", f"v(mk) = {mk:.6e}", f"i(vout) = {v:.6e}"]
+    return "\n".join(lines) + "\n"
+
+
+def test_marked_values_reads_each_point():
+    codes = list(range(1, 6))
+    vals = [0.5e-6 * c + 1e-9 for c in codes]
+    got = mm.marked_values(_stdout(zip(codes, vals)), "i(vout)", codes, "cpump up")
+    assert got == pytest.approx(vals, rel=1e-6)
+
+
+def test_marked_values_fails_on_a_stale_point():
+    """A failed op leaves the last plot current: the print repeats the previous point's marker
+    (and value), which must fail, not become the next code's current."""
+    codes = list(range(1, 6))
+    pts = [(1, 0.5e-6), (2, 1.0e-6), (2, 1.0e-6), (4, 2.0e-6), (5, 2.5e-6)]
+    with pytest.raises(mm.MeasError, match="stale"):
+        mm.marked_values(_stdout(pts), "i(vout)", codes, "cpump up")
+
+
+def test_marked_values_fails_on_a_missing_point_or_value():
+    codes = list(range(1, 6))
+    pts = [(1, 0.5e-6), (2, 1.0e-6), (4, 2.0e-6), (5, 2.5e-6)]
+    with pytest.raises(mm.MeasError):
+        mm.marked_values(_stdout(pts), "i(vout)", codes, "cpump up")
+    text = _stdout([(c, 1e-6) for c in codes]).replace("i(vout) = 1.000000e-06\n", "", 1)
+    with pytest.raises(mm.MeasError, match="has no"):
+        mm.marked_values(text, "i(vout)", codes, "cpump up")
+    # markers in another order
+    pts = [(1, 0.5e-6), (3, 1.5e-6), (2, 1.0e-6), (4, 2.0e-6), (5, 2.5e-6)]
+    with pytest.raises(mm.MeasError):
+        mm.marked_values(_stdout(pts), "i(vout)", codes, "cpump up")
+
+
+def test_filter_without_trim_ports_fails(tmp_path):
+    """An lpf without r0..r4 can't take the trim code: the measurement fails (it used to go on
+    untrimmed)."""
+    with pytest.raises(mm.MeasError, match="trim"):
+        mm.filter_meas(str(tmp_path), "header.sp", PARTIAL, 0.7, 12)
+
+
+def test_ring_without_lock_sense_fails(tmp_path):
+    """The ring's loads include the lock sense: a netlist without it fails (it used to be left
+    out of the load)."""
+    with pytest.raises(mm.MeasError, match="lock_sense"):
+        mm.ring_meas(str(tmp_path), "header.sp", PARTIAL, 0.7, (0.3, 0.4, 0.5))
+
+
+def test_bench_without_rc_cal_fails(tmp_path):
+    """benches/model.py: no rc_cal, no trim code (it used to take code 16)."""
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("model_bench",
+                                                  os.path.join(ROOT, "benches", "model.py"))
+    mb = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mb)
+    with pytest.raises(mb.BenchError, match="rc_cal"):
+        mb.trim_code(str(tmp_path), "header.sp", PARTIAL, 0.7, lambda m: None)
+
+
+def test_fresh_removes_old_outputs(tmp_path):
+    a, b = tmp_path / "x.dat", tmp_path / "y.raw"
+    a.write_text("1 2\n")
+    mm._fresh(str(a), str(b))
+    assert not a.exists() and not b.exists()

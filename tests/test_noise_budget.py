@@ -159,3 +159,37 @@ def test_ring_inner_nodes_leaves_out_device_nodes():
     names = ["time", "v(out)", "v(xring.xs1.sp)", "v(xring.xb2.x4)", "v(n.xring.xs1.nm#di)",
              "v(n.xring.xmux.nyp#t)", "v(xsel.a)", "i(vdd)", "v(xring.xmux.m)"]
     assert nb.ring_inner_nodes(names) == ["xring.xb2.x4", "xring.xmux.m", "xring.xs1.sp"]
+
+
+def test_lpf_without_trim_ports_fails():
+    """The budget's filter needs the trim ports (it used to run an lpf without them untrimmed)."""
+    partial = str(CASES / "model_cells_partial.sp")       # an lpf of 8 ports
+    with pytest.raises(nb.NoiseError, match="trim"):
+        nb._lpf_line(partial, "{vdd}", rtrim=12, vdd=0.7)
+
+
+def test_lpf_line_sets_the_trim_bits(tmp_path):
+    net = tmp_path / "lpf.sp"
+    net.write_text(".subckt lpf vdd vss vbn iin vctrl fmid flo fhi r0 r1 r2 r3 r4\n"
+                   "R1 iin vctrl 1k\n.ends\n")
+    text, trim = nb._lpf_line(str(net), "{vdd}", rtrim=12, vdd=0.7)
+    assert trim
+    # 12 = 0b01100: r2 and r3 high, the others low
+    assert "Vr2 r2 0 0.7" in text and "Vr3 r3 0 0.7" in text
+    assert "Vr0 r0 0 0\n" in text and "Vr4 r4 0 0" in text
+    assert text.rstrip().endswith("fmid flo fhi r0 r1 r2 r3 r4 lpf")
+
+
+def test_written_files_of_a_deck():
+    deck = (".control\nop\nwrdata filter_ac.dat hr hi\nnoise v(x) Iac dec 10 1 1e9 1\n"
+            "setplot noise1\nwrite filter_noise.raw all\n  WRITE ring.raw\n.endc\n")
+    assert nb.written_files(deck) == ["filter_ac.dat", "filter_noise.raw", "ring.raw"]
+
+
+def test_run_removes_old_outputs_first(tmp_path):
+    """A deck that fails before it writes its raw file must not leave an older one behind."""
+    (tmp_path / "old.raw").write_text("stale")
+    deck = "* fails at once\n.include nowhere_nokit.sp\n.control\nop\nwrite old.raw\n.endc\n.end\n"
+    with pytest.raises(nb.NoiseError):
+        nb._run(str(tmp_path), "bad", deck)
+    assert not (tmp_path / "old.raw").exists()

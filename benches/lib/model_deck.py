@@ -24,13 +24,20 @@ import subprocess
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 MODEL = os.path.join(ROOT, "model")
 VA = ("osc", "lpf", "cpump", "pfd", "selgate", "calq")
-KAPPA80 = 3.05591        # osc.va: I0 = kappa Cn vdd / T gives a free-running period T. With a step
-KAPPA20 = 3.11891        # bound of T / 80 (fine = 1) or T / 20 (fine = 0) the integration error is
-                         # the same share of every period, so kappa takes it out: free runs of
-                         # osc.va alone (trap, 2026-12-19) at kappa 3.05368 gave periods 1.00073
-                         # (T / 80) and 1.02136 to 1.02152 (T / 20) times T, for T = 80 to 300 ps
+KAPPA = {80: 3.05591,    # osc.va: I0 = kappa Cn vdd / T gives a free-running period T. With a step
+         40: 3.06895,    # bound of T / n the integration error is the same share of every period,
+         20: 3.11891,    # so kappa takes it out: free runs of osc.va alone (trap, band 0) at kappa
+         14: 3.21146}    # 3.05368 gave periods 1.00073 (T / 80), 1.02136 to 1.02152 (T / 20) times
+                         # T for T = 80 to 300 ps (2026-12-19); again 2026-12-20 (T = 80, 160, 300
+                         # and 700 ps, 350 periods): 1.000733 to 1.000736 (T / 80), 1.004998 to
+                         # 1.005001 (T / 40), 1.021423 to 1.021426 (T / 20), 1.051660 to 1.051677
+                         # (T / 14; each period within 0.5 % rms of the mean)
+NFINE_LOGIC = 40         # the pace while injected in the runs with the logic (T / 40: half the
+                         # time points of T / 80 there; the preset runs of the closed-loop bench
+                         # keep T / 80); the free runs keep T / 20 (NFREE), where the logic's
+                         # counts set the codes
+NFREE = 20
 REF_A = 50.0             # reference sharpness: 10-90 % edge 2 x 1.47 / (2 pi A) of a period (37 ps)
-TRIM_DEFAULT = 16        # the filter's trim code before the filter's calibration code is known
 
 
 class ModelError(RuntimeError):
@@ -89,15 +96,19 @@ def step_time(f_ref, t0, t_after):
     return t0 + (k + 0.75) / f_ref
 
 
-def osc_model_line(p):
-    """.model line of osc.va from p = {'v': [v1, v2, v3], 'base': [..3], 'bits': [[..3] x 5]}."""
+def osc_model_line(p, nfine=80, nfree=NFREE):
+    """.model line of osc.va from p = {'v': [v1, v2, v3], 'base': [..3], 'bits': [[..3] x 5]};
+    the step bound T / nfine while fine = 1 and T / nfree while fine = 0 (keys of KAPPA)."""
     v1, v2, v3 = p["v"]
     parts = [f"v1={v1:.6g} v2={v2:.6g} v3={v3:.6g}"]
     parts.append("t0a={:.6e} t0b={:.6e} t0c={:.6e}".format(*p["base"]))
     for i, d in enumerate(p["bits"]):
         parts.append(f"d{i}a={d[0]:.6e} d{i}b={d[1]:.6e} d{i}c={d[2]:.6e}")
     parts.append("ga={:.6e} gb={:.6e} gc={:.6e}".format(*p["g"]))
-    parts.append(f"kappa80={KAPPA80} kappa20={KAPPA20}")
+    for n in (nfine, nfree):
+        if n not in KAPPA:
+            raise ModelError(f"no kappa for a step bound of T / {n}")
+    parts.append(f"nfine={nfine} kfine={KAPPA[nfine]} nfree={nfree} kfree={KAPPA[nfree]}")
     return ".model osc_m rotrak_osc " + " ".join(parts)
 
 
@@ -134,16 +145,17 @@ def bits_sources(value, n, prefix, level="{vdd}"):
                      for i in range(n))
 
 
-def analog_part(params, osdi):
+def analog_part(params, osdi, nfine=80, nfree=NFREE):
     """The Verilog-A instances and models (nodes: vdd ref out fb y sel last vctrl iin up dn
-    ld_up ld_dn b0..b4 c0..c5 r0..r4 fmid flo fhi inj_en)."""
+    ld_up ld_dn b0..b4 c0..c5 r0..r4 fmid flo fhi inj_en); nfine: osc.va's pace while
+    injected (T / nfine), nfree while it runs free (T / nfree)."""
     lines = [f"* compiled Verilog-A: {', '.join(sorted(osdi))}",
              "Nosc vdd 0 vctrl ref sel b0 b1 b2 b3 b4 out fb y inj_en pace osc_m",
              "Npfd vdd 0 ref fb sel up dn ld_up ld_dn pfd_m",
              "Nsel vdd 0 last y ref inj_en sel out sel_m",
              "Ncp vdd 0 up dn c0 c1 c2 c3 c4 c5 iin cp_m",
              "Nlpf vdd 0 0 iin vctrl fmid flo fhi r0 r1 r2 r3 r4 lpf_m",
-             osc_model_line(params["osc"]),
+             osc_model_line(params["osc"], nfine, nfree),
              cp_model_line(params["cp"]),
              lpf_model_line(params["lpf"]),
              pfd_model_line(params.get("pfd")),
@@ -177,6 +189,11 @@ def pace_source(t_pace):
 
 PACE_BEFORE_STEP = 250e-9   # the fine pace starts this long before a phase step (its kappa differs
                             # from the T/80 pace's by up to 0.15 %: a disturbance the loop settles)
+PACE_BEFORE_STEP_LOGIC = 150e-9   # the same in the runs with the logic (model.py): the loop
+                            # settles the pace's change (up to 0.15 % of the period, 6 ps on e_k)
+                            # in the 110 ns before the 10 cycles that give e_k's mean before the
+                            # step (the step's own response: 20 ps to 2 % in 49 ns, to 0.2 % by
+                            # 100 ns); model.py checks those 10 cycles lie within 0.4 ps
 
 
 def preset_deck(params, osdi, div_so, ndiv, band, code, trim, f_ref, t_release, tstop, tmax,
@@ -271,12 +288,14 @@ def writes_sources(writes, t_setup=8e-9):
 
 
 def logic_deck(params, osdi, cosim_so, writes, f_ref, tstop, trim_target, t_release_rst=10e-9,
-               t_step=None, t_ref0=2e-9, vdd=0.7, save=None, tmax=20e-12, t_pace="auto"):
+               t_step=None, t_ref0=2e-9, vdd=0.7, save=None, tmax=20e-12, t_pace="auto",
+               nfine=NFINE_LOGIC, nfree=NFREE):
     """The model loop with the real logic: reset pulse, then released at t_release_rst; the bus
     master writes CTRL at the times in `writes`; the RC replica (rc_cal) is a comparator of the
     trim code against trim_target (model/calq.va: cal_q = 1 while rtrim < trim_target and
     cal_en = 1, so the SAR ends at trim_target). Optional 20 ps reference phase step at t_step.
-    tmax: the transient's max step."""
+    tmax: the transient's max step; nfine, nfree: osc.va's pace while injected (T / nfine) and
+    while it runs free (T / nfree)."""
     save = save or ("v(out) v(ref) v(vctrl) v(locked) v(calfail) v(inj_en) v(fmid) v(flo) "
                     "v(fhi) v(nsel) v(cal_en) " + " ".join(f"v(b{i})" for i in range(5)) + " "
                     + " ".join(f"v(c{i})" for i in range(6)) + " "
@@ -284,7 +303,7 @@ def logic_deck(params, osdi, cosim_so, writes, f_ref, tstop, trim_target, t_rele
     rst = (f"PWL(0 0 0.3n 0 0.32n {{vdd}} 0.6n {{vdd}} 0.62n 0 {t_release_rst:.6e} 0 "
            f"{t_release_rst + 20e-12:.6e} {{vdd}})")
     if t_pace == "auto":
-        t_pace = None if t_step is None else t_step - PACE_BEFORE_STEP
+        t_pace = None if t_step is None else t_step - PACE_BEFORE_STEP_LOGIC
     lines = [f"* rotrak loop model with the real logic (written by benches/lib/model_deck.py)",
              f".param vdd={vdd:.6f}",
              "Vdd vdd 0 {vdd}",
@@ -294,7 +313,7 @@ def logic_deck(params, osdi, cosim_so, writes, f_ref, tstop, trim_target, t_rele
              writes_sources(writes),
              "Ncalq vdd 0 cal_en r0 r1 r2 r3 r4 calq calq_m",
              f".model calq_m rotrak_calq target={int(trim_target)} vsup={vdd:.6f}",
-             analog_part(params, osdi),
+             analog_part(params, osdi, nfine, nfree),
              "* the logic, the divider and the bus master through d_cosim (model/rotrak_cosim.v)",
              f"Acin [{' '.join(COSIM_IN)}] [{' '.join('d_' + n for n in COSIM_IN)}] cos_adc",
              f"Acos [{' '.join('d_' + n for n in COSIM_IN)}] "

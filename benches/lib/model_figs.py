@@ -7,7 +7,10 @@ Tested by tests/test_model_figs.py on cases with answers known in closed form.
   and F(s) the filter's transfer from the current into iin to vctrl (V/A); the closed loop from the
   reference's phase to the ring's natural edge is T(s) = L / (1 + L).
 * bw_peaking: -3 dB frequency of T (relative to T(0)) and its peak above T(0), in dB.
-* settle_time: from a step until a per-cycle deviation stays within a tolerance.
+* settle_time: from a step until a per-cycle deviation stays within a tolerance (a step must be
+  seen: some sample outside the tolerance).
+* ref_delays, check_step: that a reference phase step happened and reached the loop.
+* step_check_pct: the linear loop's step response against the model's, gated.
 """
 from __future__ import annotations
 
@@ -84,16 +87,80 @@ def error_response(num, den, t, tref=4e-9):
 
 
 def settle_time(t, dev, tol):
-    """The time of the last sample outside +-tol (the deviation stays within tol after it); 0 when
-    none is outside. t: sample times after the step (sorted), dev: the deviation. Raises FigError
-    when the last sample is outside (not settled within the data)."""
+    """The time of the last sample outside +-tol (the deviation stays within tol after it).
+    t: sample times after the step (sorted), dev: the deviation. Raises FigError when no sample
+    is outside (no step was seen: a figure of 0 would pass a step that never reached the loop)
+    and when the last sample is outside (not settled within the data)."""
     t = np.asarray(t, float)
     dev = np.asarray(dev, float)
     if t.size == 0 or t.size != dev.size or not np.all(np.isfinite(dev)):
         raise FigError("no usable samples")
     out = np.nonzero(np.abs(dev) > tol)[0]
     if out.size == 0:
-        return 0.0
+        raise FigError(f"no sample outside +-{tol:.3g}: the step was not seen")
     if out[-1] == t.size - 1:
         raise FigError("not settled within the data")
     return float(t[out[-1]])
+
+
+def ref_delays(t_ref, t_step, tref, n_before=10, n_after=10):
+    """Delays (s) of the first n_after reference edges after t_step against the grid continued
+    from the n_before edges before it (a least-squares line through them: their mean phase and
+    period). Raises FigError when there are fewer edges on either side, or when the edges before
+    the step are not a grid of period tref within 0.1 %."""
+    t_ref = np.asarray(t_ref, float)
+    bi = np.nonzero(t_ref < t_step)[0]
+    ai = np.nonzero(t_ref > t_step)[0]
+    if bi.size < n_before or ai.size < n_after:
+        raise FigError(f"{bi.size} reference edges before and {ai.size} after the step; "
+                       f"{n_before} and {n_after} needed")
+    k_b = bi[-n_before:]
+    slope, icpt = np.polyfit(k_b.astype(float), t_ref[k_b], 1)
+    if abs(slope / tref - 1) > 1e-3:
+        raise FigError(f"reference period {slope * 1e9:.4f} ns before the step, not "
+                       f"{tref * 1e9:.4f} ns")
+    k_a = ai[:n_after]
+    return t_ref[k_a] - (icpt + slope * k_a)
+
+
+def check_step(delays, phase_tail, dev, dev_pre, step, tol, delay_tol=1e-12, phase_tol=0.1):
+    """The premises of a measured step response; raises FigError naming the first that fails.
+
+    delays: the reference edges' delays after the step (ref_delays): each within delay_tol of
+    step; phase_tail: the output's phase per cycle (against the grid before the step) over the
+    last cycles of the run: its mean within phase_tol of the step (relative); dev: e_k less its
+    mean before the step, cycles after the step in order: the first one leaves the +-tol band on
+    the side of a reference delay (the injected edge follows the reference at once, so the first
+    e_k moves by -step); dev_pre: the same over the cycles before the step: all within +-tol (the
+    loop was settled when the step came)."""
+    delays = np.asarray(delays, float)
+    dev, dev_pre = np.asarray(dev, float), np.asarray(dev_pre, float)
+    phase_tail = np.asarray(phase_tail, float)
+    if delays.size == 0 or dev.size == 0 or dev_pre.size == 0 or phase_tail.size == 0:
+        raise FigError("no samples for the step's checks")
+    if np.max(np.abs(delays - step)) > delay_tol:
+        raise FigError(f"the reference edges after the step are {delays.min() * 1e12:.3f} to "
+                       f"{delays.max() * 1e12:.3f} ps late, not {step * 1e12:.3f} ps")
+    if np.max(np.abs(dev_pre)) > tol:
+        raise FigError(f"e_k before the step spreads {np.max(np.abs(dev_pre)) * 1e12:.3f} ps "
+                       f"from its mean, more than {tol * 1e12:.3f} ps: not settled")
+    if not -dev[0] > tol:
+        raise FigError(f"the first e_k after the step moved by {dev[0] * 1e12:+.3f} ps: not "
+                       f"below -{tol * 1e12:.3f} ps (the step did not reach the loop)")
+    ph = float(np.mean(phase_tail))
+    if abs(ph / step - 1) > phase_tol:
+        raise FigError(f"the output's phase at the end is {ph * 1e12:.3f} ps, not within "
+                       f"{100 * phase_tol:.0f} % of the step's {step * 1e12:.3f} ps")
+
+
+def step_check_pct(dev, lin, step, limit):
+    """Largest difference between the model's step response dev and the linear loop's lin, in %
+    of the step; raises FigError when it is over limit (%) or the two differ in length."""
+    dev, lin = np.asarray(dev, float), np.asarray(lin, float)
+    if dev.size == 0 or dev.size != lin.size or not np.all(np.isfinite(dev - lin)):
+        raise FigError("the model's and the linear loop's step responses are not comparable")
+    pct = float(100 * np.max(np.abs(dev - lin)) / step)
+    if pct > limit:
+        raise FigError(f"the linear loop's step response differs from the model's by {pct:.2f} % "
+                       f"of the step, more than {limit:g} %")
+    return pct

@@ -5,7 +5,7 @@ leaf cells), runs ngspice (one thread) and returns the model's parameters with t
 figures; none reads another bench's results. Used by benches/model.py and by step_response()
 (benches/lib/model_loop.py) for the closed-loop bench.
 
-* filter_meas: the lpf (with its trim ports tied to the trim code, when it has them) and the bias:
+* filter_meas: the lpf (its trim ports tied to the trim code; an lpf without them fails) and the bias:
   the control range (DC sweep of the tied iin voltage from vss to vdd: vctrl at both ends, as the
   osc bench defines the range), the three forced levels (operating points with fmid, flo, fhi),
   and the small-signal transfer from the current into iin to vctrl at mid control (iin through
@@ -14,10 +14,13 @@ figures; none reads another bench's results. Used by benches/model.py and by ste
   the ideal RC network whose transfer is that fit, with the integrator's pole at 0 (the fitted
   one is the 1 GOhm tie's).
 * pump_meas: the cpump with the bias, its output held at the forced mid level by a voltage source:
-  operating points at every code 1..63 with up on, then with dn on; the six bit weights and an
-  offset of each side fitted by least squares (model/cpump.va is that binary DAC).
+  operating points at every code 1..63 with up on, then with dn on (one ngspice run a side; each
+  point marked by a source set to its code and printed with the current, so that a failed point,
+  whose print would repeat the last plot's values, fails the measurement: marked_values); the six
+  bit weights and an offset of each side fitted by least squares (model/cpump.va is that binary
+  DAC).
 * ring_meas: the ring with the blocks that load it in the core (divider, select gate, PFD, lock
-  sense where the netlist has it, output buffer into 20 fF; wire loads on out and fb), with an
+  sense, output buffer into 20 fF; a netlist without one of them fails; wire loads on out and fb), with an
   ideal control voltage, free-running (sel = 0) in one transient that steps through segments of
   (control voltage, band): bands 0, 1, 2, 4, 8, 16 and 31 at the three forced levels give the
   base period, the five bits' increments and the bank's sublinearity at each level (model/osc.va:
@@ -107,6 +110,14 @@ def _read_cols(path, ncols):
     return spice.read_cols(path, ncols, MeasError)
 
 
+def _fresh(*paths):
+    """Remove what a deck is about to write (its data files and log), so that a run that fails
+    to write one can't leave an older file to be read."""
+    for p in paths:
+        if os.path.exists(p):
+            os.remove(p)
+
+
 def filter_meas(work, header, netlist, vdd, trim):
     """Control range, forced levels and fitted transfer of the lpf at trim code `trim`."""
     os.makedirs(work, exist_ok=True)
@@ -114,8 +125,10 @@ def filter_meas(work, header, netlist, vdd, trim):
     ports = subckt_ports(text, "lpf")
     if ports is None or subckt_ports(text, "bias") is None:
         raise MeasError("the netlist holds no lpf or no bias")
-    has_trim = all(p in [q.lower() for q in ports] for p in ("r0", "r1", "r2", "r3", "r4"))
-    trimsrc = _bits(trim, 5, "r") if has_trim else ""
+    if not all(p in [q.lower() for q in ports] for p in ("r0", "r1", "r2", "r3", "r4")):
+        raise MeasError("the netlist's lpf has no trim ports r0..r4: the trim code can't be "
+                        "applied")
+    trimsrc = _bits(trim, 5, "r")
     base = (f"Vdd vdd 0 {{vdd}}\nXbias vdd 0 vdd vbn vbp bias\nCload vctrl 0 5f\n{trimsrc}")
     # 1. reach: DC sweep of the tied iin voltage
     deck = os.path.join(work, "lpf_reach.sp")
@@ -124,6 +137,7 @@ def filter_meas(work, header, netlist, vdd, trim):
         f.write(_head("lpf reach", header, netlist) + base + _lpf_inst(ports) +
                 f"Vtie iin 0 0\n.control\nset num_threads=1\nset wr_singlescale\n"
                 f"dc Vtie 0 {vdd:.6f} 0.0025\nwrdata {dat} v(vctrl)\nquit\n.endc\n.end\n")
+    _fresh(dat)
     spice.run(deck)
     d = _read_cols(dat, 2)
     vin, vc = d[:, 0], d[:, 1]
@@ -153,18 +167,16 @@ def filter_meas(work, header, netlist, vdd, trim):
     v_ac, fr, h, pl, k, resid = _lpf_ac(work, header, netlist, base, ports, vset, "lpf_ac")
     p0, pa, pb = poles_mod.split_poles(pl)
     lpf = rc_from_poles(k, pa, pb)
-    rstep = 0.0
-    if has_trim:
-        # the trim's law, for a logic trim other than this code: the pair's magnitude at a code
-        # 4 away (both resistors scale together, |p| ~ 1 / R)
-        c2 = trim + 4 if trim <= 27 else trim - 4
-        base2 = base.replace(trimsrc, _bits(c2, 5, "r"))
-        _, _, _, pl2, _, _ = _lpf_ac(work, header, netlist, base2, ports, vset, "lpf_ac2")
-        ratio = abs(poles_mod.split_poles(pl)[1]) / abs(poles_mod.split_poles(pl2)[1])
-        rstep = (ratio - 1) / (c2 - trim)
+    # the trim's law, for a logic trim other than this code: the pair's magnitude at a code 4
+    # away (both resistors scale together, |p| ~ 1 / R)
+    c2 = trim + 4 if trim <= 27 else trim - 4
+    base2 = base.replace(trimsrc, _bits(c2, 5, "r"))
+    _, _, _, pl2, _, _ = _lpf_ac(work, header, netlist, base2, ports, vset, "lpf_ac2")
+    ratio = abs(poles_mod.split_poles(pl)[1]) / abs(poles_mod.split_poles(pl2)[1])
+    rstep = (ratio - 1) / (c2 - trim)
     lpf.update(code0=trim, rstep=rstep, vmid=vmid, vlo=levels["flo"], vhi=levels["fhi"])
     return {"vmin": vmin, "vmax": vmax, "levels": levels, "v_ac": v_ac, "poles": (p0, pa, pb),
-            "k": k, "resid": resid, "lpf": lpf, "has_trim": has_trim, "f": fr, "h": h}
+            "k": k, "resid": resid, "lpf": lpf, "f": fr, "h": h}
 
 
 def _lpf_ac(work, header, netlist, base, ports, vset, tag):
@@ -176,6 +188,7 @@ def _lpf_ac(work, header, netlist, base, ports, vset, tag):
                 ".control\nset num_threads=1\nset wr_singlescale\nop\nprint v(vctrl)\n"
                 "ac dec 40 1e5 1e9\nlet hr = real(v(vctrl))\nlet hi = imag(v(vctrl))\n"
                 f"wrdata {dat} hr hi\nquit\n.endc\n.end\n")
+    _fresh(dat)
     out = spice.run(deck)
     m = re.search(r"^v\(vctrl\)\s*=\s*([-+0-9.eE]+)", out, re.M)
     if not m:
@@ -228,6 +241,7 @@ def _run_ops(deck):
     import subprocess
     folder = os.path.dirname(os.path.abspath(deck))
     base = os.path.splitext(deck)[0]
+    _fresh(base + ".log", base + ".err")
     with open(base + ".log", "w") as out, open(base + ".err", "w") as err:
         proc = subprocess.run(["ngspice", "-b", os.path.basename(deck)], cwd=folder, stdout=out,
                               stderr=err)
@@ -244,6 +258,39 @@ def _run_ops(deck):
     return text
 
 
+def marked_values(text, vector, codes, what):
+    """The values of `vector` printed after each operating point of a deck whose points are
+    marked (before each `op` the marker source is set to the point's code, and `print v(mk)
+    vector` follows it). A failed operating point leaves the last plot current, whose values a
+    print would show again: its marker then repeats the previous code. Returns the values in the
+    order of codes; raises MeasError unless the printed markers are exactly codes, in order, each
+    followed by one value."""
+    rx = re.compile(r"^(v\(mk\)|" + re.escape(vector.lower()) + r")\s*=\s*([-+0-9.eE]+)\s*$")
+    pairs, mark = [], None
+    for ln in text.splitlines():
+        m = rx.match(ln.strip().lower())
+        if not m:
+            continue
+        if m.group(1) == "v(mk)":
+            if mark is not None:
+                raise MeasError(f"{what}: marker {mark} has no {vector}")
+            mark = float(m.group(2))
+        else:
+            if mark is None:
+                raise MeasError(f"{what}: a {vector} without a marker")
+            pairs.append((mark, float(m.group(2))))
+            mark = None
+    if mark is not None:
+        raise MeasError(f"{what}: marker {mark} has no {vector}")
+    got = [round(k) for k, _ in pairs]
+    if got != list(codes) or any(abs(k - round(k)) > 1e-6 for k, _ in pairs):
+        bad = next((c for c, g in zip(codes, got) if c != g), None)
+        raise MeasError(f"{what}: {len(pairs)} marked points of {len(codes)}; markers not those "
+                        f"of the codes in order (first wrong at code {bad}): a stale or missing "
+                        "operating point")
+    return [v for _, v in pairs]
+
+
 def pump_meas(work, header, netlist, vdd, vout):
     """Up and down current of the cpump at every code 1..63 (output held at vout); fitted DAC."""
     os.makedirs(work, exist_ok=True)
@@ -251,33 +298,35 @@ def pump_meas(work, header, netlist, vdd, vout):
     if subckt_ports(text, "cpump") is None:
         raise MeasError("the netlist holds no cpump")
     res = {}
+    codes = list(range(1, 64))
     for side in ("up", "dn"):
         deck = os.path.join(work, f"cp_{side}.sp")
         up, dn = ("vdd", "0") if side == "up" else ("0", "vdd")
         upb, dnb = ("0", "vdd") if side == "up" else ("vdd", "0")
         cmds = []
-        for code in range(1, 64):
+        for code in codes:
             for i in range(6):
                 cmds.append(f"alter Vc{i} dc = {vdd if (code >> i) & 1 else 0:.6f}")
+            cmds.append(f"alter Vmk dc = {code}")
             cmds.append("op")
-            cmds.append(f"print i(vout)")
+            cmds.append("print v(mk) i(vout)")
         with open(deck, "w") as f:
             f.write(_head(f"cpump {side} current per code", header, netlist)
                     + "Vdd vdd 0 {vdd}\nXbias vdd 0 vdd vbn vbp bias\n"
                     + "".join(f"Vc{i} c{i} 0 0\n" for i in range(6))
                     + f"Vup up 0 {up}\nVupb upb 0 {upb}\nVdn dn 0 {dn}\nVdnb dnb 0 {dnb}\n"
                     + "Xcp vdd 0 vbn vbp up upb dn dnb c0 c1 c2 c3 c4 c5 out cpump\n"
-                    + f"Vout out 0 {vout:.6f}\n.control\nset num_threads=1\n"
+                    + f"Vout out 0 {vout:.6f}\n"
+                    + "* the point's marker: set to the code before each op, printed with it\n"
+                    + "Vmk mk 0 0\nRmk mk 0 1k\n.control\nset num_threads=1\n"
                     + "\n".join(cmds) + "\nquit\n.endc\n.end\n")
         out = _run_ops(deck)
-        vals = [float(x) for x in re.findall(r"^i\(vout\)\s*=\s*([-+0-9.eE]+)", out, re.M)]
-        if len(vals) != 63:
-            raise MeasError(f"cpump {side}: {len(vals)} of 63 operating points")
+        vals = marked_values(out, "i(vout)", codes, f"cpump {side}")
         # i(vout) is the current into the source's + node from out: UP sources into out, so the
         # source takes it in (positive); DN sinks from out, the source delivers it (negative)
         cur = np.array(vals) if side == "up" else -np.array(vals)
-        codes = np.arange(1, 64)
-        a = np.column_stack([np.ones(63)] + [((codes >> i) & 1).astype(float) for i in range(6)])
+        cv = np.array(codes)
+        a = np.column_stack([np.ones(63)] + [((cv >> i) & 1).astype(float) for i in range(6)])
         # relative weights, so that the low codes (the loop's) are fitted as well as the high ones
         w, *_ = np.linalg.lstsq(a / cur[:, None], np.ones(63), rcond=None)
         fit = a @ w
@@ -318,11 +367,10 @@ def _ring_run(work, name, header, netlist, vdd, text, seg, dur, title):
             b = vdd if (seg[k][1] >> i) & 1 else 0
             bpts[i].append(f"{t:.6e} {a:.6f} {t + edge:.6e} {b:.6f}")
     tstop = float(tb[-1])
-    ls = ""
-    if subckt_ports(text, "lock_sense") is not None:
-        ls = "Xls vdd 0 ref fb 0 up dn ld_up ld_dn lock_sense\n"
+    ls = "Xls vdd 0 ref fb 0 up dn ld_up ld_dn lock_sense\n"
     deck = os.path.join(work, name + ".sp")
     raw = os.path.join(work, name + ".raw")
+    _fresh(raw)
     with open(deck, "w") as f:
         f.write(_head(title, header, netlist, [os.path.join(ROOT, "circuits", "ring.sp")])
                 + "Vdd vdd 0 PWL(0 0 20p {vdd})\n"
@@ -385,7 +433,8 @@ def ring_meas(work, header, netlist, vdd, levels, extra=()):
     times that for the `extra` ones, at the ends of the control range)."""
     os.makedirs(work, exist_ok=True)
     text = netlist_text(netlist)
-    for c in ("inj_mux", "starved_inv", "cap_bank", "divider", "sel_gate", "pfd", "outbuf"):
+    for c in ("inj_mux", "starved_inv", "cap_bank", "divider", "sel_gate", "pfd", "outbuf",
+              "lock_sense"):
         if subckt_ports(text, c) is None:
             raise MeasError(f"the netlist holds no {c}")
     pseg = [(v, 0) for v in levels]
@@ -474,7 +523,7 @@ def measure_blocks(work, header, netlist, vdd, trim, edges=False, log=print):
     lv = (fm["levels"]["flo"], fm["levels"]["fmid"], fm["levels"]["fhi"])
     log(f"filter: range {fm['vmin']:.4f} to {fm['vmax']:.4f} V, forced lo/mid/hi "
         f"{lv[0]:.4f}/{lv[1]:.4f}/{lv[2]:.4f} V, trim {trim}"
-        f"{' (R step ' + format(100 * fm['lpf']['rstep'], '.2f') + ' % a code)' if fm['has_trim'] else ' (no trim ports in this netlist: not applied)'}; "
+        f" (R step {100 * fm['lpf']['rstep']:.2f} % a code); "
         f"poles {fm['poles'][1].real:.4e} +- j{abs(fm['poles'][1].imag):.4e} rad/s, fit residual "
         f"{fm['resid']:.4f}")
     cp = pump_meas(os.path.join(work, "cpump"), header, netlist, vdd, lv[1])

@@ -288,17 +288,22 @@ def _bits(prefix, value, n, vdd):
                      for i in range(n))
 
 
+LPF_PORTS = ["vdd", "vss", "vbn", "iin", "vctrl", "fmid", "flo", "fhi", "r0", "r1", "r2", "r3",
+             "r4"]
+
+
 def _lpf_line(netlist, fmid, flo="0", fhi="0", rtrim=0, vdd=0.7):
-    """Sources and the instance of lpf, with the trim bits when the netlist's lpf has them."""
-    ports = _subckt_ports(netlist, "lpf")
-    src = [f"Vfmid fmid 0 {fmid}", f"Vflo flo 0 {flo}", f"Vfhi fhi 0 {fhi}"]
-    inst = "Xlpf vdd 0 vbn iin vctrl fmid flo fhi"
-    if len(ports) == 13:
-        src.append(_bits("r", int(rtrim), 5, vdd))
-        inst += " r0 r1 r2 r3 r4"
-    elif len(ports) != 8:
-        raise NoiseError(f"lpf has {len(ports)} ports; 8 or 13 (with r0..r4) expected")
-    return "\n".join(src) + "\n" + inst + " lpf", len(ports) == 13
+    """Sources and the instance of lpf with its trim bits at rtrim. An lpf whose ports are not
+    LPF_PORTS (e.g. one without the trim ports r0..r4, where the trim code could not be applied)
+    fails."""
+    ports = [p.lower() for p in _subckt_ports(netlist, "lpf")]
+    if ports != LPF_PORTS:
+        raise NoiseError(f"lpf's ports are {' '.join(ports)}, not {' '.join(LPF_PORTS)}: the "
+                         "trim code can't be applied")
+    src = [f"Vfmid fmid 0 {fmid}", f"Vflo flo 0 {flo}", f"Vfhi fhi 0 {fhi}",
+           _bits("r", int(rtrim), 5, vdd)]
+    inst = "Xlpf vdd 0 vbn iin vctrl fmid flo fhi r0 r1 r2 r3 r4"
+    return "\n".join(src) + "\n" + inst + " lpf", True
 
 
 def _deck_head(title, header, netlist):
@@ -317,9 +322,14 @@ def _run(work, name, text, allow=()):
     e.g. the singular-matrix warnings that the gmin stepping of a DC point recovers from."""
     import subprocess
     path = os.path.join(work, name + ".sp")
+    log_path = os.path.join(work, name + ".log")
+    # what the deck writes is removed first, so that a run that fails to write a file can't leave
+    # an older one to be read
+    for out in [log_path] + [os.path.join(work, m) for m in written_files(text)]:
+        if os.path.exists(out):
+            os.remove(out)
     with open(path, "w") as f:
         f.write(text)
-    log_path = os.path.join(work, name + ".log")
     with open(log_path, "w") as log:
         proc = subprocess.run(["ngspice", "-b", os.path.basename(path)], cwd=work, stdout=log,
                               stderr=subprocess.STDOUT)
@@ -330,6 +340,11 @@ def _run(work, name, text, allow=()):
         if any(b in ln for b in BAD) and not any(a in ln for a in allow):
             raise NoiseError(f"ngspice: '{ln.strip()}' on {path}; see {log_path}")
     return out
+
+
+def written_files(text):
+    """The files that a deck's control block writes (write and wrdata commands), in order."""
+    return re.findall(r"^\s*(?:write|wrdata)\s+(\S+)", text, re.M | re.I)
 
 
 def _read_cols(path, ncols):
@@ -478,27 +493,35 @@ Xcp vdd 0 vbn vbp up upb dn dnb c0 c1 c2 c3 c4 c5 out cpump
 Vam out nh 0
 Vh nh 0 dc {viin:.6f} ac 1
 Hs ns 0 Vam 1
+* the operating points' marker (1, then 2), printed with each: a failed second point, whose
+* print would repeat the first's values, fails
+Vmk mk 0 0
+Rmk mk 0 1k
 .control
 set num_threads=1
 set filetype=binary
+alter Vmk dc = 1
 op
-print i(Vam)
+print v(mk) i(Vam)
 noise v(ns) Vh {NOISE_SWEEP} 1
 setplot noise1
 write pump_noise.raw all
 setplot const
 alter Vdn dc = 0
+alter Vmk dc = 2
 op
 echo "UP alone"
-print i(Vam)
+print v(mk) i(Vam)
 .endc
 .end
 """
     out = _run(work, "pump_noise", txt)
-    m = re.findall(r"^i\(vam\)\s*=\s*([-+0-9.eE]+)", out, re.M | re.I)
-    if len(m) != 2:
-        raise NoiseError("pump deck: no operating point")
-    inet, iup = float(m[0]), abs(float(m[1]))
+    from .model_meas import MeasError, marked_values
+    try:
+        inet, iup = marked_values(out, "i(vam)", [1, 2], "pump deck")
+    except MeasError as e:
+        raise NoiseError(str(e)) from e
+    iup = abs(iup)
     if not 0.5 * icp * 0.5e-6 < iup < 2 * icp * 0.5e-6:
         raise NoiseError(f"pump: UP current {iup * 1e6:.2f} uA at code {icp}")
     f, tot, devs = _noise_contrib(os.path.join(work, "pump_noise.raw"))
@@ -972,7 +995,7 @@ def run(work_dir, header, netlist, vdd, ndiv, band, icp, rtrim, kd_s_per_v, filt
     work_dir: a folder for the decks and the plot; header, netlist: the corner's header (models,
     .temp, .param vdd rscale cscale cwire) and the leaf cells (signoff's SIGNOFF_HEADER and
     SIGNOFF_NETLIST); vdd (V); ndiv (16 or 24); band (0..31), icp (pump code 1..63), rtrim (filter
-    trim code 0..31, used when the netlist's lpf has trim ports), kd_s_per_v: the ring's period
+    trim code 0..31; an lpf without trim ports fails), kd_s_per_v: the ring's period
     change per volt at that band (s/V, negative), as the loop measures it; filter_tf: the filter's
     transfer iin -> vctrl (V/A) for the loop, else the measured one, fitted; ring_vctrl: the
     control voltage at which the ring's ISF and noise are taken (V), by default the filter's
