@@ -191,7 +191,9 @@ control, matplotlib, pytest). `.ci/run` fails when one of these tools is missing
 ## Commands
 
     make main    # the main job: the whole sign-off run at every corner; figures in
-                 # build/signoff-main.txt, plots to docs/plots/
+                 # build/signoff-main.txt, plots to docs/plots/; fails when signoff fails
+    make wire    # the doubled-load rerun (every wire load 0.30 fF, specification section 7):
+                 # the whole sign-off run in build/signoff/rotrak-w0.30; not in CI, not run yet
     make test    # the tests: Python tests of the measurement code (tests/), then the whole
                  # signoff run; prints signoff/pending; fails on SIGNOFF FAIL or ERROR
 
@@ -217,7 +219,8 @@ or one a few codes off it) and `handback` (the injection hand-back without the l
   budget's driver). The first behavioural loop (benches/behav) is retired: the model covers it
   (docs/failures/behav-pfd-swap-n16.md).
 - `tests/`: Python tests of the measurement code on cases in `tests/cases/` whose answers are known
-  in closed form.
+  in closed form, of the deck and run helpers against stand-ins of ngspice and small real RC runs,
+  and of the benches' wiring (every row's figure printed by its bench).
 - `docs/`: the architecture contract, the port changes, the register map, the noise budget,
   `failures/` (one note for each design failure met, with its cause and fix, and the run records
   moved out of the circuits' comments; `failures/README.md` lists them by block), `plots/`, and
