@@ -47,3 +47,31 @@ def pattern_pp(t_out, cycles, window):
     """Peak-to-peak of period_pattern, in seconds, and the pattern itself."""
     pattern, m = period_pattern(t_out, cycles, window)
     return float(pattern.max() - pattern.min()), pattern, m
+
+
+def fit_memory(e, e0, n_first=0):
+    """The injection's memory from the e_k after a phase kick: the least-squares m of
+    x_{k+1} = -m x_k, x_k = e_k - e0, over the sequence e (the e_k of consecutive whole cycles,
+    from the cycle that took the kick on; e0 the settled e_k before it).
+
+    A reference phase step of s at cycle k0 gives e_k0 = e0 - s (+ what the ring adds) and, with a
+    ring that forgets the injected cycle's phase (m = 0), e_k = e0 after it; a ring that carries a
+    part m of each cycle's error into the next with the opposite sign gives x_{k0+j} = (-m)^j x_k0.
+    The forcing is in the first cycle only, so every pair (x_k, x_{k+1}) of the sequence counts;
+    n_first drops that many leading cycles (a single-edge kick forces two cycles: give 1).
+    Returns (m, residual): residual is the rms of x_{k+1} + m x_k over the pairs divided by the
+    rms of x_k over them (0: a clean geometric sequence). Raises on fewer than two pairs, a
+    non-finite value, or a sequence that does not move (all x_k 0)."""
+    e = np.asarray(e, dtype=float)[int(n_first):]
+    if e.ndim != 1 or e.size < 3:
+        raise LockMeasError(f"fit_memory: {e.size} cycles after the kick (need 3)")
+    if not (np.all(np.isfinite(e)) and np.isfinite(e0)):
+        raise LockMeasError("fit_memory: non-finite e_k")
+    x = e - float(e0)
+    a, b = x[:-1], x[1:]
+    den = float(np.dot(a, a))
+    if den <= 0.0:
+        raise LockMeasError("fit_memory: the kick left no error to follow")
+    m = -float(np.dot(a, b)) / den
+    res = float(np.sqrt(np.mean((b + m * a) ** 2)) / np.sqrt(den / a.size))
+    return m, res
