@@ -48,7 +48,8 @@ handback_first_ps, handback_second_ps, handback_injected_ps, settle_ps, spur_dbc
 slack_margin_ps, slow_slack_ps, slow_caught, inj_delay_ps, pfd_dn_after_up_ps (the PFD's dn rising
 edge after up's in the measured cycles), memory_small, memory_small_residual,
 memory_small_cycles, memory_20ps, memory_20ps_residual, memory_20ps_cycles (the cycles of the
-response that the fit used), sim_runs, sim_minutes, run_minutes;
+response that the fit used), memory_base_pp_ps (the base run's e_k peak-to-peak over those cycles:
+the fit is a small-signal memory only while it is small), sim_runs, sim_minutes, run_minutes;
 the search, the pattern and the edge timing of the last injection in handback.txt.
 Exits non-zero when ngspice fails or stops short, or a measure fails.
 """
@@ -351,7 +352,8 @@ def kick_memory(b, band, v_fast, v_meas, log):
     with the same input, and their e_k must agree within KICK_SMALL / 4. The memory is
     handback.fit_memory of the response from the kicked cycle on, up to the first cycle that does
     not hold N periods in either run (a dropped or doubled injection ends it). Returns
-    {tag: dict(m, res, n, x)} for the tags 'small' and '20ps'."""
+    {tag: dict(m, res, n, x)} for the tags 'small' and '20ps', and 'base_pp' (the base run's e_k
+    peak-to-peak over the cycles of the shorter response, KICK_PRE before the step included)."""
     runs = {}
     for tag, step in (("base", 0.0), ("small", KICK_SMALL), ("20ps", KICK_LARGE)):
         d, tm = b.kick(f"kick_{tag}", band, v_fast, v_meas, step)
@@ -377,6 +379,11 @@ def kick_memory(b, band, v_fast, v_meas, log):
         m, res = handback.fit_memory(xs, 0.0)
         log(f"kick {tag}: memory {m:+.4f} (fit residual {res:.3f}) over {n_ok} cycles")
         out[tag] = dict(m=m, res=res, n=n_ok, x=xs)
+    # the base run's own swing from cycle to cycle over the cycles of the response: the fit is a
+    # small-signal memory only while this is small (at ff, N = 16 the base run sits in a period-2
+    # limit cycle of about +-90 ps and the fitted figures are not a memory)
+    nb = KICK_PRE + min(out["small"]["n"], out["20ps"]["n"])
+    out["base_pp"] = float(np.ptp(e_b[:nb]))
     return out
 
 
@@ -462,7 +469,8 @@ def main():
     ks_, kl_ = km["small"], km["20ps"]
     mem = {"memory_small": ks_["m"], "memory_small_residual": ks_["res"],
            "memory_small_cycles": ks_["n"], "memory_20ps": kl_["m"],
-           "memory_20ps_residual": kl_["res"], "memory_20ps_cycles": kl_["n"]}
+           "memory_20ps_residual": kl_["res"], "memory_20ps_cycles": kl_["n"],
+           "memory_base_pp_ps": km["base_pp"] * 1e12}
     if search_err is not None:
         for k_, v_ in mem.items():
             print(f"{k_} = {v_:.6g}")

@@ -102,3 +102,74 @@ def test_ref_pwl_step():
     # no step: the plain pulse
     txt0 = hb.ref_pwl(30e-9)
     assert "2.000000e-11" not in txt0 and txt0.count("{vdd}") == txt.count("{vdd}")
+
+
+class FakeBench:
+    """Stands in for benches/handback.py's Bench in kick_memory: kick() returns synthetic edges
+    whose e_k are base[k] + response (-s (-m)^j from the kicked cycle on), cycles() the same
+    analysis as Bench.cycles."""
+
+    def __init__(self, hb, ndiv, base, m, pre_offset=0.0):
+        self.hb, self.ndiv, self.base, self.m, self.pre_offset = hb, ndiv, base, m, pre_offset
+
+    def kick(self, name, band, v_fast, v_meas, step):
+        hb = self.hb
+        k_step = hb.PULL_CYCLES + hb.SETTLE_CYCLES + hb.KICK_PRE
+        n_cyc = k_step + hb.KICK_CYCLES
+        e = np.array(self.base[:n_cyc], dtype=float)
+        if step:
+            j = np.arange(hb.KICK_CYCLES)
+            e[k_step:] += -step * (-self.m) ** j
+            e[k_step - hb.KICK_PRE:k_step] += self.pre_offset
+        r = hb.T_REF0 + np.arange(n_cyc) * hb.TREF + np.where(np.arange(n_cyc) >= k_step, step, 0)
+        t_out = [r[0] + 100e-12]
+        for k in range(1, n_cyc):
+            span = r[k] - r[k - 1]
+            p = (span + e[k]) / self.ndiv           # N - 1 periods p, the injected one p - e
+            for _ in range(self.ndiv - 1):
+                t_out.append(t_out[-1] + p)
+            t_out.append(r[k] + 100e-12)
+        t_p0 = hb.T_REF0 + (hb.PULL_CYCLES + hb.SETTLE_CYCLES - 1) * hb.TREF
+        tm = dict(t_p0=t_p0, t_k=r[k_step], tstop=r[-1] + 0.35 * hb.TREF, k_step=k_step)
+        return dict(t_out=np.array(t_out), t_ref=r), tm
+
+    def cycles(self, d):
+        return d["t_out"], d["t_ref"], lockmeas.cycle_errors(d["t_out"], d["t_ref"], self.ndiv)
+
+
+def _hb():
+    os.environ.setdefault("SIGNOFF_HEADER", "h")
+    os.environ.setdefault("SIGNOFF_NETLIST", "n")
+    import handback as hb  # benches/handback.py
+    return hb
+
+
+@pytest.mark.parametrize("m", [0.78, 0.15, 1.05])
+def test_kick_memory_against_an_alternating_base(m):
+    # the base run alternates and grows on its own (+-3 ps, x -1.1 a cycle): the response is
+    # taken against it, so the fit still gives m
+    hb = _hb()
+    base = 3e-12 * (-1.1) ** np.arange(40)
+    fb = FakeBench(hb, 16, base, m)
+    out = hb.kick_memory(fb, 14, 0.4, 0.38, lambda s: None)
+    assert out["small"]["m"] == pytest.approx(m, abs=1e-3)
+    assert out["20ps"]["m"] == pytest.approx(m, abs=1e-3)
+    assert out["20ps"]["n"] == hb.KICK_CYCLES
+    # the first response is the step itself, with its sign
+    assert out["20ps"]["x"][0] == pytest.approx(-20e-12, abs=1e-14)
+
+
+def test_kick_memory_fails_when_the_runs_differ_before_the_step():
+    hb = _hb()
+    fb = FakeBench(hb, 16, np.zeros(40), 0.5, pre_offset=1e-12)
+    with pytest.raises(Exception, match="before the step"):
+        hb.kick_memory(fb, 14, 0.4, 0.38, lambda s: None)
+
+
+def test_kick_memory_reports_the_base_swing():
+    hb = _hb()
+    base = 3e-12 * (-1.0) ** np.arange(40)     # +-3 ps: 6 ps peak-to-peak
+    out = hb.kick_memory(FakeBench(hb, 16, base, 0.5), 14, 0.4, 0.38, lambda s: None)
+    assert out["base_pp"] == pytest.approx(6e-12, abs=1e-14)
+    out0 = hb.kick_memory(FakeBench(hb, 16, np.zeros(40), 0.5), 14, 0.4, 0.38, lambda s: None)
+    assert out0["base_pp"] == pytest.approx(0.0, abs=1e-15)

@@ -60,5 +60,7 @@ comes, and `out` is still on the tail of its fall. The select gate hands the mux
 rise, 30 to 45 ps before `fb` falls, so the ring's next edge is `fb`'s fall, and that comes later
 the higher `fb` had climbed (7.6 ps of the 12.5) and the lower `out` had fallen (4.9 ps): about
 half of the wait reaches the next edge directly, and the rest of the cycle adds to it (m 0.78).
-The starved stages' source and bias nodes (sp, vpg) move by a few mV between the two cycles and
-carry little.
+Of the starved stages' inner nodes, the mirror gates (vpg) differ by about 1 mV between the two
+cycles at the reference edge and the first stage's pull-up source (sp) not at all (0.700 V in
+both); the second stage's sp, the source of `fb`'s pull-up, is 29 mV lower in cycle B, part of
+`fb`'s own ramp.
