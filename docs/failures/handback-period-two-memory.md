@@ -5,7 +5,8 @@ cycle to cycle; at fast conditions the alternation grows and the loop drops inje
 project's issue, Phase B, item 6). The hand-back bench (benches/handback.py: the ring, divider,
 select gate, PFD as a load and buffer, an ideal control voltage and reference) shows the same
 mode without the loop, so it is the injection's own: e_{k+1} = -m e_k with m, the injection's
-memory, near 0.8 at tt, N = 16.
+memory, 0.76 to 0.78 at tt, N = 16, 0.47 to 0.50 at ss, 0.28 to 0.37 at ss_cold, and above 1 (a
+period-2 limit cycle) at ff and at tt, 0.735 V, 0 C: the faster the condition, the larger.
 
 **Measurement** (the bench's kick runs, benches/handback.py, docstring step 5): at the control
 where the mean e_k of the measured cycles is near zero, every reference edge from one cycle on is
@@ -21,6 +22,7 @@ handback-sharp-release.md says).
 |---|---|---|---|---|
 | tt, N = 16 (build/p2-tt16-kick2) | 0.760 (0.12) | 0.783 (0.02) | -23.9, +18.5, -15.0, +11.3, -9.1, +6.9, -5.5, +4.3 | band 14, vctrl 0.3832 V, first period +0.45 ps, settle_ps 18.3 ps, spur -59.9 dBc, slack 78.8 / +30.1 ps |
 | ss, N = 16 (build/p2-ss16-kick) | 0.504 (0.15) | 0.469 (0.04) | -21.9, +9.8, -5.5, +2.8, -1.5, +0.7, -0.3, +0.1 | band 6, vctrl 0.33735 V, first period +2.64 ps, settle_ps 1.53 ps, spur -38.8 dBc, slack 74.4 / +25.7 ps, base run's swing 2.8 ps |
+| ss_cold, N = 16 (build/p2-sscold16-kick) | 0.367 (0.16) | 0.276 (0.02) | -20.9, +5.7, -1.9, +0.6, -0.1, 0.0 | band 6, vctrl 0.36049 V, first period +2.09 ps, settle_ps 0.28 ps, spur -39.9 dBc, slack 83.7 / +34.9 ps |
 | ff, N = 16 (build/p2-ff16-kick) | 0.68 (0.43) | 0.58 (1.02) | -37.4, +65.4, -31.0, +52.0, -22.3, -70.5, then a dropped injection | not a memory: the base run sits in a period-2 limit cycle (e_k +67.0, -102.4, +70.7, -106.9, +72.1, -108.8, +73.2) and drops an injection; the control search failed as below (band 27, kicks at 0.41503 V) |
 | tt, N = 16, 0.735 V, 0 C (build/p2-tt16-fast-kick) | 0.90 (0.42) | 0.98 (0.25) | -29.1, +38.3, -28.4, +35.5, -26.9, +33.5, -25.7, +31.7 | the base run in a limit cycle of about +-37 ps decaying by about 0.95 a cycle (+37.8, -44.1, +35.8, -41.0, +33.9 ...); the control search failed (run 3 at 0.39733 V: a measured cycle held 0 periods); band 17, kicks at 0.40413 V |
 
