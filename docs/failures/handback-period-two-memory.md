@@ -5,8 +5,10 @@ cycle to cycle; at fast conditions the alternation grows and the loop drops inje
 project's issue, Phase B, item 6). The hand-back bench (benches/handback.py: the ring, divider,
 select gate, PFD as a load and buffer, an ideal control voltage and reference) shows the same
 mode without the loop, so it is the injection's own: e_{k+1} = -m e_k with m, the injection's
-memory, 0.76 to 0.78 at tt, N = 16, 0.47 to 0.50 at ss, 0.28 to 0.37 at ss_cold, and above 1 (a
-period-2 limit cycle) at ff and at tt, 0.735 V, 0 C: the faster the condition, the larger.
+memory, 0.76 to 0.78 at tt, N = 16, 0.47 to 0.50 at ss, 0.28 to 0.37 at ss_cold, and near or above 1
+at ff (a period-2 limit cycle of about +-90 ps) and at tt, 0.735 V, 0 C (a +-37 ps alternation
+that decays by about 0.95 a cycle): the faster the condition, the larger (why it grows with speed
+was not measured: no inner-node run at ff was read beyond the trap below).
 
 **Measurement** (the bench's kick runs, benches/handback.py, docstring step 5): at the control
 where the mean e_k of the measured cycles is near zero, every reference edge from one cycle on is
