@@ -48,7 +48,8 @@ peaking, jitter) and without it (rows mode_change, uncovered_low, uncovered_high
                      model's Kd and filter
 4. Without SIGNOFF_NDIV: one run at N = 16 then 24 (cold start in mode 0, CTRL = enable + mode 1
    to calibrate mode 1, then CTRL = enable + use_stored + mode 0 and + mode 1: two mode changes
-   with stored codes), then two cold starts with references that no band covers. Prints
+   with stored codes, each given 0.8 us to its lock flag, else the bench fails), then two cold
+   starts with references that no band covers (880 reference cycles each). Prints
      mode_change_ns          the slower, from the write's edge (the reference edge that closes the
                              APB access) to the lock flag in the new mode
      uncovered_low_flagged   reference 15 % below the lowest band edge, mode 0: 1 when the
@@ -59,32 +60,43 @@ measured exits 1, except the noise budget's own failure, which leaves jitter_ps 
 row jitter then fails for want of a figure) and the other figures standing. Writes model_N.png
 (lock transient and step) and step_N.csv in $SIGNOFF_DIR.
 
-Run time, one core each (runs outside CI, two benches at a time on the shared machine,
-2026-12-20: `signoff sim signoff/rotrak.toml model --corner tt -j 1 --out build/mc-tt2`, the same
-with `--corner ss` and with `--corner ff -j 2`): with ndiv 5.3 to 7.0 min (block measurements
-105 to 215 s, the ring's pilot and transient most of it; the cold start and step run 150 to
-214 s, 1.19 to 1.49 M time points), tt N = 24 with the noise budget 12.6 min (the budget 5.7
-min, its two ring transients for the ISF 5.3 min of it); without ndiv 11.9 (tt), 13.9 (ss) and
-12.1 (ff) min (the mode-change run 2.5 M time points in 324 to 364 s). In the CI run of
-2026-12-19 (before the ring's segments were cut to their periods, the replica's comparator
-moved into Verilog-A, the uncovered runs' max step raised and the raw files removed after
-reading): 8.7 to 13.7 min with ndiv (18.1 at tt N = 24), 20.2 to 21.7 min without.
-What sets the time points: osc.va's step bound, T/80 while the injection is on (72 % of the
-mode-change run's points, 2.1 to 3.1 ps) and T/20 while the ring free-runs for the logic's
-counts (8 to 12 ps); 1 ps from 250 ns before the phase step (0.57 M of the 1.2 M points at
-N = 16); the breakpoints of the bridges' edges about 5 % (steps below 1 ps); the 20 ps max
-step only in the slowest bands (the uncovered runs). A T/20 pace in lock lost the lock
-(docs/failures/model-coarse-pace-in-lock.md). The cost of a time point: 45 us a Newton
+Run time, one core each (runs outside CI, two model benches at a time beside other projects'
+simulations, load 5 to 9 on the 8 cores, so the minutes carry +-20 %; 2026-12-20:
+`signoff sim signoff/rotrak.toml model --corner C -j 1 --out build/md-new1-C`, C = tt, ss, ff,
+ss_cold, all three runs a corner, and `--at ndiv=24 --out build/md-new2-tt24`): with ndiv 3.4
+to 5.0 min (block measurements 82 to 167 s, the ring's pilot and transient most of it; the cold
+start and step run 80 to 119 s, 0.97 to 1.21 M time points), tt N = 24 with the noise budget
+8.0 and 9.3 min (the budget 4.0 and 4.6 min, its two ring transients for the ISF 214 and 252 s
+of it); without ndiv 6.2 (tt), 7.6 (ss), 7.1 (ff) and 7.3 (ss_cold) min (the mode-change run
+1.56 to 1.68 M time points in 159 to 183 s, the uncovered runs 0.19 to 0.20 M and 0.43 to 0.48
+M points, 21 to 62 s each). The same runs of the code before (T/80 while injected, the fine
+pace from 250 ns before the step, 1 us mode-change windows, the uncovered runs at T/20 for 940
+cycles; build/md-base-C): with ndiv 3.9 to 6.1 min (cold start and step run 1.18 to 1.49 M
+points), tt N = 24 8.8 and 8.9 min, without ndiv 7.4 (tt), 9.0 (ss), 8.7 (ff) and 9.6 (ss_cold)
+min (mode-change run 2.44 to 2.56 M points). One run at a time (load 1 to 7): tt N = 24 8.6
+min (build/md-new3-tt24-alone) against 8.3 min for the code before (build/md-base3-tt24-alone,
+run after it at a lower load); the same decks run back to back by ngspice alone: the cold start
+and step run at tt, N = 24, 104 and 114 s against 124 and 115 s (19 % fewer points, the ones
+left out mostly cheap ones of the 1 ps pace), the mode-change run at tt 168 s against 257 s. In
+the CI run of 2026-12-20: 7.3 to 9.8 min with ndiv, 14.9 at tt N = 24, 15.7 to 17.9 without.
+What sets the time points: osc.va's step bound, T/40 while the injection is on (model_deck's
+NFINE_LOGIC, with its own kappa; the closed-loop bench's preset runs keep T/80) and T/20 while
+the ring free-runs for the logic's counts (8 to 12 ps), T/14 in the uncovered runs, where the
+ring only runs free; 1 ps from 150 ns before the phase step to the end (0.47 M points); the
+breakpoints of the bridges' edges about 5 % (steps below 1 ps). A T/20 pace in lock lost the
+lock (docs/failures/model-coarse-pace-in-lock.md). The cost of a time point: 45 us a Newton
 iteration, 3.5 iterations a point (the replica's comparator as a B source took about a fifth
-of it; model/calq.va).
-Against the CI run's figures (the fine reference; the table is in
-docs/failures/model-ring-segments-pump-code.md): ring_fit_err_pct within 0.004, the pump,
-filter, trim and band figures and the flags unchanged, mode_change_ns unchanged; at N = 24
-(tt, ss, ff) lock_time_us, step_settle_ns and pump code unchanged, bw_mhz within 0.25 %,
-jitter_ps within 0.05 %; step_check_pct (the largest of a difference at the 0.1 ps level of the
-numerics) within 0.6; at N = 16 the logic's pump code moved by two steps at each corner (its
-counts' knife edge: 2e-5 of the ring's periods moves it), bw_mhz by 9 to 10 % with it, lock_time_us
-by up to 16 ns.
+of it; model/calq.va). The block measurements and the noise
+budget are as before: a divider stand-in in the ring's transient and a coarser step in the
+ISF's were tried and not taken (docs/failures/model-bench-checks-and-cost.md).
+Against the code before (the finer settings, the same corners, the table in
+docs/failures/model-bench-checks-and-cost.md): the block figures, band and pump code at both
+N (the calibration's counts come before the injection, so the N = 16 pump code's knife edge,
+docs/failures/model-ring-segments-pump-code.md, is not touched), the uncovered flags and
+cal_fail's times unchanged; mode_change_ns unchanged but at ss_cold (-4 ns, one cycle);
+lock_time_us and release_to_lock_ns within one cycle (4 ns); bw_mhz within 0.02 %; jitter_ps
+within 0.01 %; step_settle_ns by one cycle at three runs (ff both N, ss_cold N = 24) and
+step_check_pct by up to 0.51: e_k at the 0.1 ps level of the step response's numerics.
 """
 from __future__ import annotations
 
@@ -240,7 +252,8 @@ def cold_and_step(work, params, info, osdi, so, ndiv, trim, vdd, corner, log):
     log(f"step: reference edges after it {np.mean(delays) * 1e12:.3f} ps late (from "
         f"{np.min(delays) * 1e12:.3f} to {np.max(delays) * 1e12:.3f}); e_k before it within "
         f"{np.max(np.abs(cyc.e[pre] - e0)) * 1e12:.3f} ps of its mean; first e_k after it "
-        f"{de[0] * 1e12:+.3f} ps; the output's phase over the last 10 cycles {np.mean(tail) * 1e12:.3f} ps")
+        f"{de[0] * 1e12:+.3f} ps; the output's phase over the last 10 cycles "
+        f"{np.mean(tail) * 1e12:.3f} ps")
     settle = mf.settle_time(cyc.t_inj[post] - t_step, de, 0.02 * STEP)
     # the linear loop on the model's own parameters
     vlock = float(np.mean(data["v(vctrl)"][(t > t_step - 100e-9) & (t < t_step)]))

@@ -48,7 +48,7 @@ module rotrak_osc(vdd, vss, vctrl, ref, sel, b0, b1, b2, b3, b4, out, fb, y, fin
     parameter real ga = 0;      parameter real gb = 0;     parameter real gc = 0;     // 1/s
     parameter real nfine = 80;       // steps a period at most with fine = 1 (the injected loop)
     parameter real nfree = 20;       // the same with fine = 0 (the free runs)
-    parameter real kfine = 3.05591;  // I0 = kappa Cn vdd / T at a step bound of T/nfine (model_deck.py)
+    parameter real kfine = 3.05591;  // I0 = kappa Cn vdd / T at a step bound of T/nfine (KAPPA)
     parameter real kfree = 3.11891;  // the same at T/nfree
     parameter real kpace = 3.05368;  // the same at tpace (within 0.07 % for T = 100 to 250 ps)
     parameter real tpace = 1p;

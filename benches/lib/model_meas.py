@@ -5,14 +5,14 @@ leaf cells), runs ngspice (one thread) and returns the model's parameters with t
 figures; none reads another bench's results. Used by benches/model.py and by step_response()
 (benches/lib/model_loop.py) for the closed-loop bench.
 
-* filter_meas: the lpf (its trim ports tied to the trim code; an lpf without them fails) and the bias:
-  the control range (DC sweep of the tied iin voltage from vss to vdd: vctrl at both ends, as the
-  osc bench defines the range), the three forced levels (operating points with fmid, flo, fhi),
+* filter_meas: the lpf (its trim ports tied to the trim code; an lpf without them fails) and the
+  bias: the control range (DC sweep of the tied iin voltage from vss to vdd: vctrl at both ends, as
+  the osc bench defines the range), the three forced levels (operating points with fmid, flo, fhi),
   and the small-signal transfer from the current into iin to vctrl at mid control (iin through
   1 GOhm from the tied voltage that gives the forced mid level; AC 100 kHz to 1 GHz), fitted with
-  three poles (benches/lib/poles.py) over 100 kHz to 100 MHz. The model filter (model/lpf.va) is
-  the ideal RC network whose transfer is that fit, with the integrator's pole at 0 (the fitted
-  one is the 1 GOhm tie's).
+  three poles (benches/lib/poles.py) over 100 kHz to 100 MHz. The model filter (model/lpf.va) is the
+  ideal RC network whose transfer is that fit, with the integrator's pole at 0 (the fitted one is
+  the 1 GOhm tie's).
 * pump_meas: the cpump with the bias, its output held at the forced mid level by a voltage source:
   operating points at every code 1..63 with up on, then with dn on (one ngspice run a side; each
   point marked by a source set to its code and printed with the current, so that a failed point,
@@ -20,24 +20,23 @@ figures; none reads another bench's results. Used by benches/model.py and by ste
   bit weights and an offset of each side fitted by least squares (model/cpump.va is that binary
   DAC).
 * ring_meas: the ring with the blocks that load it in the core (divider, select gate, PFD, lock
-  sense, output buffer into 20 fF; a netlist without one of them fails; wire loads on out and fb), with an
-  ideal control voltage, free-running (sel = 0) in one transient that steps through segments of
-  (control voltage, band): bands 0, 1, 2, 4, 8, 16 and 31 at the three forced levels give the
+  sense, output buffer into 20 fF; a netlist without one of them fails; wire loads on out and fb),
+  with an ideal control voltage, free-running (sel = 0) in one transient that steps through segments
+  of (control voltage, band): bands 0, 1, 2, 4, 8, 16 and 31 at the three forced levels give the
   base period, the five bits' increments and the bank's sublinearity at each level (model/osc.va:
-  T = T0 + D - g D^2 with D the sum of the bits' increments at each level, and log(1/T) the
-  parabola through the band's three levels); band 21 halfway between the low and mid levels and
-  band 13 halfway between the mid and high levels are the check points of that interpolation
-  (their error is printed). Each segment lasts SEG_PERIODS of its expected period (a pilot
-  transient of band 0 at the three levels, and T0 (1 + BAND_SLOPE band) from it: at least the
-  period at every band, tt, ss_cold and ff in the CI run of 2026-12-19); the first SETTLE_PERIODS
-  periods after the switch are left out and the frequency is the mean over the whole periods
-  after them (at least MEAS_PERIODS, else the measurement fails). Until 2026-12-20 every segment
-  lasted 2 ns (4 ns for bands 16 and up, 6 ns for the extra ones) with its first 0.5 ns left out:
-  60 ns of transient at every corner (72 ns with the band edges) at the 2 ps max step, against
-  35 ns (44 ns) at tt and 51 ns (65 ns) at ss now, plus the pilot's 3.6 ns (runs outside CI,
-  `signoff sim signoff/rotrak.toml model --corner tt -j 1 --out build/mc-tt2`, the same at ss,
-  2026-12-20). The slow bands' second period, which the 0.5 ns kept, was 0.2 to 0.7 % off
-  (docs/failures/model-ring-segments-pump-code.md).
+  T = T0 + D - g D^2 with D the sum of the bits' increments at each level, and log(1/T) the parabola
+  through the band's three levels); band 21 halfway between the low and mid levels and band 13
+  halfway between the mid and high levels are the check points of that interpolation (their error is
+  printed). Each segment lasts SEG_PERIODS of its expected period (a pilot transient of band 0 at
+  the three levels, and T0 (1 + BAND_SLOPE band) from it: at least the period at every band, tt,
+  ss_cold and ff in the CI run of 2026-12-19); the first SETTLE_PERIODS periods after the switch are
+  left out and the frequency is the mean over the whole periods after them (at least MEAS_PERIODS,
+  else the measurement fails). Until 2026-12-20 every segment lasted 2 ns (4 ns for bands 16 and up,
+  6 ns for the extra ones) with its first 0.5 ns left out: 60 ns of transient at every corner (72 ns
+  with the band edges) at the 2 ps max step, against 35 ns (44 ns) at tt and 51 ns (65 ns) at ss
+  now, plus the pilot's 3.6 ns (runs outside CI, `signoff sim signoff/rotrak.toml model --corner tt
+  -j 1 --out build/mc-tt2`, the same at ss, 2026-12-20). The slow bands' second period, which the
+  0.5 ns kept, was 0.2 to 0.7 % off (docs/failures/model-ring-segments-pump-code.md).
 """
 from __future__ import annotations
 
