@@ -206,15 +206,17 @@ times before (mode_change_ns moved only at ss_cold: 236.0 -> 232.0 ns). All figu
 
 lock_time_us and release_to_lock_ns move by one reference cycle (4 ns) at most (the
 acquisition at T/40); bw_mhz within 0.02 % (Kd at the lock voltage, the mean of vctrl before
-the step); jitter_ps within 0.01 %. step_settle_ns moved by one cycle at ff (49.1 -> 53.1 ns at
-N = 16, 53.1 -> 49.1 ns at N = 24), and step_check_pct by up to 0.44: both are the numerics of
-the step response, e_k at the 0.1 ps level. At ff, N = 24 the e_k of the cycle 52 ns after the
+the step); jitter_ps within 0.01 %. step_settle_ns moved by one cycle at three runs (ff: 49.1
+-> 53.1 ns at N = 16, 53.1 -> 49.1 ns at N = 24; ss_cold, N = 24: 53.1 -> 49.1 ns), and
+step_check_pct by up to 0.51: both are the numerics of the step response, e_k at the 0.1 ps
+level. At ff, N = 24 the e_k of the cycle 52 ns after the
 step, the one nearest the 0.4 ps band, was 0.433 ps before, 0.337 ps after, and 0.241 ps with
 T/40 and the fine pace from 250 ns before the step (a run of this change with only that set
 back, build/md-var250-ff24: step_settle_ns 49.08, step_check_pct 1.68): the shorter fine pace
-does not bias it. The CI run of 2026-12-20 (README, "Results") gave 49.08 at ff, N = 24, where
-the run before this change on this machine gave 53.08; and 3.676 us of lock_time_us at ss,
-N = 24, where both runs here gave 3.696: the CI run and the runs here differ at that level.
+does not bias it. The CI run of 2026-12-20 (README, "Results") of the code before gave 49.08 at
+ff, N = 24 and 53.08 at ss_cold, N = 24, where the runs of the same code here gave 53.08 and
+53.08; and 3.676 us of lock_time_us at ss, N = 24, where both runs here gave 3.696: the CI run
+and the runs here differ at that level.
 
 **Tried and not taken.**
 - The ring's divider as its clock input stage (the noise budget's stand-in, 85 devices to 4;
@@ -225,7 +227,7 @@ N = 24, where both runs here gave 3.696: the CI run and the runs here differ at 
 - The noise budget's ISF transients at a coarser step (scratch runs of noise_budget.run at the
   tt N = 24 baseline's codes, Kd and filter, vctrl 0.3726 V, 2026-12-20; reference: T/166,
   1.01 ps, jitter 1.95983 ps, floor 3.96 fs rms against steps of 118.0 fs rms): T/133 (1.27
-  ps) jitter +0.17 %, floor 6.78 fs, steps 122.2 fs, about 20 % fewer points; T/110 (1.53 ps)
+  ps) jitter +0.17 %, floor 6.78 fs, steps 122.2 fs, at most 20 % fewer points; T/110 (1.53 ps)
   jitter +0.55 %, floor 11.9 fs, steps 125.2 fs, the two transients in 137 s against 247 s. The
   kicks' steps move with the step size by 3 to 6 % and the floor doubles or triples. A spacing
   of 2.5 periods between kicks (not a whole number) moved each kick off its planned phase
