@@ -52,10 +52,14 @@ def test_check_injected_edges_known_delays():
     assert r["ref_to_clk"] == pytest.approx(90e-12, abs=1e-15)
 
 
-def test_check_injected_edges_long_path_fails():
+@pytest.mark.parametrize("r2o,buf", [
     # reference to clk_out longer than one output period (167 ps): the first clk_out edge after
     # the reference edge is the copy of the natural edge before the injected one
-    t_ref, t_ring, t_clk = train(r2o=30e-12, buf=150e-12)
+    (30e-12, 150e-12),
+    # out comes more than half an output period after the reference edge
+    (100e-12, 20e-12)])
+def test_check_injected_edges_long_paths_fail(r2o, buf):
+    t_ref, t_ring, t_clk = train(r2o=r2o, buf=buf)
     cyc = cycles_of(t_ref, t_clk)
     with pytest.raises(lm.LockMeasError):
         lm.check_injected_edges(t_ring, t_clk, cyc)
@@ -70,14 +74,6 @@ def test_check_injected_edges_unpaired_trains_fail():
     # one out edge missing at the start
     with pytest.raises(lm.LockMeasError):
         lm.check_injected_edges(t_ring[1:], t_clk, cyc)
-
-
-def test_check_injected_edges_slow_mux_fails():
-    # out comes more than half an output period after the reference edge
-    t_ref, t_ring, t_clk = train(r2o=100e-12, buf=20e-12)
-    cyc = cycles_of(t_ref, t_clk)
-    with pytest.raises(lm.LockMeasError):
-        lm.check_injected_edges(t_ring, t_clk, cyc)
 
 
 def test_hold_lock_in_and_out():
