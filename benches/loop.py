@@ -290,16 +290,25 @@ def main(argv=None):
         log("not in lock over the lock part: spur, power, static phase and the step are not measured")
     coredeck.plot_lock(work, corner, ndiv, t, data["v(xcore.vctrl)"], cyc, lk, tm["t_rel"],
                        t_step=tm["t_step"])
+    step_ok = False
     if locked:
         # the step: the transistors' output phase per reference cycle against the model's, run
-        # from the same preset codes at this corner (benches/lib/model_loop.py, step_response)
-        tc, ph = lockmeas.phase_per_cycle(t_out, t_ref, ndiv, tm["t_step"], TREF)
-        after = (tc >= tm["t_step"]) & (tc <= tm["t_step"] + AFTER_NS * 1e-9)
-        k_tr = np.round((tc[after] - tm["t_step"]) / TREF).astype(int)
-        end_tr = float(np.mean(ph[after][-10:]))
-        if abs(end_tr - STEP_PS * 1e-12) > STEP_END_TOL * STEP_PS * 1e-12:
-            raise spice.SimError(f"the transistors' phase ends at {end_tr * 1e12:.2f} ps after the "
-                                 f"{STEP_PS:.0f} ps step")
+        # from the same preset codes at this corner (benches/lib/model_loop.py, step_response).
+        # A step response that cannot be measured (a cycle without N edges in the 150 ns after the
+        # step, which the lock row allows) or that does not end at the step leaves step_match
+        # unprinted (its row then fails as not measured) and the other figures standing.
+        try:
+            tc, ph = lockmeas.phase_per_cycle(t_out, t_ref, ndiv, tm["t_step"], TREF)
+            after = (tc >= tm["t_step"]) & (tc <= tm["t_step"] + AFTER_NS * 1e-9)
+            k_tr = np.round((tc[after] - tm["t_step"]) / TREF).astype(int)
+            end_tr = float(np.mean(ph[after][-10:]))
+            if abs(end_tr - STEP_PS * 1e-12) > STEP_END_TOL * STEP_PS * 1e-12:
+                raise lockmeas.LockMeasError(f"the transistors' phase ends at {end_tr * 1e12:.2f} "
+                                             f"ps after the {STEP_PS:.0f} ps step")
+            step_ok = True
+        except lockmeas.LockMeasError as e:
+            log(f"step: the transistors' step response: {e}; step_match_pct is not printed")
+    if step_ok:
         # The model's step is a second simulation: when it fails, step_match_pct is not printed
         # (its row then fails as not measured) and the transistor run's figures stand.
         mod = None
@@ -334,7 +343,7 @@ def main(argv=None):
                 for k, a_, b_ in zip(common, p_tr, p_mod):
                     f.write(f"{k},{a_ * 1e12:.4f},{b_ * 1e12:.4f}\n")
             plot_step(work, corner, ndiv, common * TREF, p_tr, p_mod)
-    elif lk.locked:
+    elif lk.locked and not locked:
         log("not in lock after the step: step_match is not measured")
     for k, v in figures.items():
         print(f"{k} = {v:.6g}")
