@@ -9,8 +9,8 @@ It measures everything it needs from the netlist, in this order:
 1. The presets, chosen as the sequencer chooses them (coredeck.py's docstring): the filter's
    time-constant trim by the chip's own calibration on the replica rc_cal (benches/lib/rccal.py,
    run_calibration), the band by free runs of the ring in the core (injection off, the filter
-   forced to mid), the slowest band not slower than the target N x 250 MHz, found by an
-   interpolating search; Kd from free runs with the filter forced low and high, and the pump code
+   forced to mid), the slowest band whose count is at least 81 (at least 81/80 of the target
+   N x 250 MHz, the logic's rule), found by an interpolating search; Kd from free runs with the filter forced low and high, and the pump code
    from the three counts as the logic computes it. The free runs take 50 steps a cycle of the
    target (coredeck.run_tmax).
 2. One closed-loop run, and only one: ideal 250 MHz reference, the preset codes, the filter forced

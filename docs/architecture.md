@@ -65,9 +65,9 @@ Injection sequence, cycles counted by `out` rising edges R_k, injected edge R_N:
    3.0 % step between bands 22 and 23; about 160 ps) or 4.7 % slow (band 9 at N = 24, about
    180 ps), where the first injections miss; a ring that starts beyond it still acquires here,
    slowly. The band presets should keep the first cycles inside it: the band search
-   picks the slowest band that is not slower than the target at mid control (rtl/rotrak_seq.sv,
-   benches/lib/coredeck.py), so the ring starts between 0 and one band step fast, on the side
-   where it waits for the reference.
+   picks the slowest band whose count at mid control is at least 81, i.e. at least 1.25 % fast
+   (rtl/rotrak_seq.sv, KEEP; benches/lib/coredeck.py), so the ring starts between 1.25 % and one
+   band step fast, on the side where it waits for the reference.
 3. The ring's natural `fb` rising edge and the reference's rising edge both reach the PFD, gated by
    `sel`, the reference through the PFD's reference delay (two slvt inverters, below: "Static
    phase"); the mux passes `ref`, so `out` rises 2 d after the reference edge.
@@ -106,8 +106,8 @@ first period's +2.85 ps, spur -44.74 dBc (loop bench, `signoff sim signoff/rotra
 ## Start margin at the corners
 
 The select window's slow side (step 2 of "Ring and injection timing") is why the band search
-picks the slowest band that is not slower than the target at mid control: the ring then starts
-between 0 and one band step fast, where it waits for the reference. The acquisition design check
+picks the slowest band whose count at mid control is at least 81 (1.25 % fast): the ring then
+starts between 1.25 % and one band step fast, where it waits for the reference. The acquisition design check
 (benches/acq.py, benches/design.toml `acq`: the whole transistor loop from the presets that the
 sequencer would choose, filter forced to mid until the release at 20 ns, 250 ns after it, the loop
 bench's coarse 3.3 ps step) was asked to show this at ss and ff. Runs of 2026-12-19 on branch ls,
