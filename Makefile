@@ -3,6 +3,7 @@
 #               (build/signoff-main.txt) and copies the plots to docs/plots/; fails when signoff
 #               fails (SIGNOFF FAIL or ERROR)
 #   make wire   the same at the doubled wire load (0.30 fF), build/signoff-wire.txt; not in CI
+#   make moves  docs/wire-load-moves.md from the last 0.15 fF run (make test or make main) and make wire
 #   make test   the Python tests of the measurement code, then the whole sign-off run (all benches at
 #               every corner the limits name); prints signoff/pending
 SHELL := /bin/bash
@@ -11,7 +12,13 @@ PY    := $(VENV)/bin/python
 CFG   := signoff/rotrak.toml
 JOBS  ?= $(shell nproc)
 
-.PHONY: venv osc filter loop16 loop24 model16 model24 logic main wire pytest signoff test clean
+.PHONY: venv osc filter loop16 loop24 model16 model24 logic main wire moves pytest signoff test clean
+
+# A run's record beside its log (tools/wire_moves.py reads it): the commit, whether the tree had
+# changes, and the start and end in UTC.
+META_START = { echo "commit=$$(git rev-parse HEAD)"; echo "dirty=$$(git status --porcelain --untracked-files=no | wc -l)"; \
+  echo "start=$$(date -u +%Y-%m-%dT%H:%M:%S)"; } > $(1)
+META_END = echo "end=$$(date -u +%Y-%m-%dT%H:%M:%S)" >> $(1)
 
 $(PY): requirements.txt
 	python3 -m venv $(VENV)
@@ -47,7 +54,9 @@ logic: $(PY)
 RUN := build/signoff/rotrak-w0.15/spec
 main: $(PY)
 	mkdir -p build docs/plots
-	set -o pipefail; signoff run $(CFG) -j $(JOBS) | tee build/signoff-main.txt
+	$(call META_START,build/signoff-main.meta)
+	set -o pipefail; signoff run $(CFG) -j $(JOBS) | tee build/signoff-main.txt; rc=$$?; \
+	  $(call META_END,build/signoff-main.meta); exit $$rc
 	for c in tt ss ss_cold ff; do cp $(RUN)/osc/$$c/tuning_$$c.png docs/plots/tuning_$$c.png; done
 	for n in 16 24; do cp $(RUN)/loop/tt_ndiv_$$n/lock_$$n.png docs/plots/lock_tt_$$n.png; \
 	  cp $(RUN)/loop/tt_ndiv_$$n/step_$$n.png docs/plots/step_tt_$$n.png; done
@@ -56,14 +65,24 @@ main: $(PY)
 # 0.30 fF, in its own folder (build/signoff/rotrak-w0.30); not in CI. It fails when signoff fails.
 wire: $(PY)
 	mkdir -p build
-	set -o pipefail; signoff run $(CFG) -D wire_ff=0.30 -j $(JOBS) | tee build/signoff-wire.txt
+	$(call META_START,build/signoff-wire.meta)
+	set -o pipefail; signoff run $(CFG) -D wire_ff=0.30 -j $(JOBS) | tee build/signoff-wire.txt; rc=$$?; \
+	  $(call META_END,build/signoff-wire.meta); exit $$rc
+
+# The move report: the 0.15 fF run of make test (CI) or, if newer, of make main, against make wire.
+BASE_LOG = $(shell ls -t build/signoff-test.txt build/signoff-main.txt 2>/dev/null | head -n 1)
+moves: $(PY)
+	test -n "$(BASE_LOG)" || { echo "no 0.15 fF run (make test or make main) in build/"; exit 1; }
+	$(PY) tools/wire_moves.py build/signoff/rotrak-w0.15 $(BASE_LOG) build/signoff/rotrak-w0.30 build/signoff-wire.txt
 
 pytest: $(PY)
 	$(PY) -m pytest -q tests
 
 signoff: $(PY)
 	@echo "== signoff/pending (every figure not met yet, and every part not built yet)"; cat signoff/pending
-	signoff run $(CFG) -j $(JOBS) | tee build/signoff-test.txt; test "$${PIPESTATUS[0]}" = 0
+	$(call META_START,build/signoff-test.meta)
+	signoff run $(CFG) -j $(JOBS) | tee build/signoff-test.txt; rc=$${PIPESTATUS[0]}; \
+	  $(call META_END,build/signoff-test.meta); test "$$rc" = 0
 	@tail -n 1 build/signoff-test.txt | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
 test: pytest

@@ -1,0 +1,203 @@
+"""Move report of the doubled wire load: docs/wire-load-moves.md from two sign-off runs.
+
+    .venv/bin/python tools/wire_moves.py BASE_RUN BASE_LOG WIRE_RUN WIRE_LOG [-o docs/wire-load-moves.md]
+
+BASE_RUN / WIRE_RUN are signoff's run folders (build/signoff/rotrak-w0.15, .../rotrak-w0.30), each
+with spec/values.csv, report.json and the osc bench's bands.log per corner. BASE_LOG / WIRE_LOG
+are the runs' printed output (build/signoff-test.txt or -main.txt, build/signoff-wire.txt), whose
+last line is signoff's verdict, each with a record beside it (the same name with .meta, written
+by the Makefile: commit, start and end in UTC). Every input must be there and parse; a missing
+one stops the script with an error (no row is left out in silence).
+
+The report has, for every row, corner and mode of either run: the figure at each load, the move
+(absolute and in % of the 0.15 fF figure), and whether each figure lies within the row's limit
+in signoff/rotrak.limits.toml (a comparison for this report: signoff's verdict, in the runs'
+last lines, is the sign-off). Then the oscillator's own moves, from each corner's bands.log: the
+band the sequencer's rule picks for each target with its error, Kd, S and the steps to the bands
+beside it, and the divider's highest clock.
+"""
+from __future__ import annotations
+
+import argparse
+import csv
+import datetime as dt
+import os
+import re
+import sys
+import tomllib
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+LIMITS = os.path.join(ROOT, "signoff", "rotrak.limits.toml")
+CORNERS = ("tt", "ss", "ss_cold", "ff")
+
+
+class ReportError(Exception):
+    pass
+
+
+def read_values(run):
+    path = os.path.join(run, "spec", "values.csv")
+    if not os.path.isfile(path):
+        raise ReportError(f"missing {path}")
+    out = {}
+    with open(path, newline="") as f:
+        rows = list(csv.DictReader(f))
+    if not rows or set(rows[0]) < {"row", "where", "value", "unit"}:
+        raise ReportError(f"{path}: not signoff's values table")
+    for r in rows:
+        try:
+            v = float(r["value"]) if r["value"] != "" else None
+        except ValueError as e:
+            raise ReportError(f"{path}: value {r['value']!r} of {r['row']} at {r['where']}") from e
+        out[(r["row"], r["where"])] = (v, r["unit"])
+    return out
+
+
+def read_meta(log):
+    """The run's verdict (its output's last line) and the Makefile's record beside it."""
+    if not os.path.isfile(log):
+        raise ReportError(f"missing {log}")
+    lines = [ln.rstrip("\n") for ln in open(log, errors="replace") if ln.strip()]
+    verdict = next((ln for ln in reversed(lines) if ln.startswith("SIGNOFF ")), None)
+    if verdict is None:
+        raise ReportError(f"{log}: no SIGNOFF line (the run did not end)")
+    meta_path = os.path.splitext(log)[0] + ".meta"
+    if not os.path.isfile(meta_path):
+        raise ReportError(f"missing {meta_path} (the Makefile writes it beside the log)")
+    meta = {}
+    for ln in open(meta_path):
+        if "=" in ln:
+            k, v = ln.rstrip("\n").split("=", 1)
+            meta[k.strip()] = v.strip()
+    for k in ("commit", "start", "end"):
+        if k not in meta:
+            raise ReportError(f"{meta_path}: no {k}")
+    t0 = dt.datetime.fromisoformat(meta["start"])
+    t1 = dt.datetime.fromisoformat(meta["end"])
+    meta["wall_min"] = (t1 - t0).total_seconds() / 60
+    meta["verdict"] = verdict
+    return meta
+
+
+def limits():
+    with open(LIMITS, "rb") as f:
+        cfg = tomllib.load(f)
+    return {s["name"]: s for s in cfg.get("spec", [])}
+
+
+def within(spec, v):
+    if v is None:
+        return "no figure"
+    ok = ("min" not in spec or v >= spec["min"]) and ("max" not in spec or v <= spec["max"])
+    return "within" if ok else "outside"
+
+
+def fmt(v):
+    return "-" if v is None else f"{v:.4g}"
+
+
+BAND_RE = re.compile(
+    r"target (?P<f>[\d.]+) GHz \(N (?P<n>\d+)\): band (?P<band>\d+), fmid (?P<fmid>[\d.]+) GHz "
+    r"\(error (?P<err>[-+\d.]+) %\), step to band -?\d+ (?P<up>[\d.]+ %|-), from band -?\d+ "
+    r"(?P<down>[\d.]+ %|-); S (?P<s>[-+\d.]+) /V, Kd\(flo\.\.fhi\) (?P<kd>[-+\d.]+) ps/V")
+DIV_RE = re.compile(r"divider divides up to (?P<div>[\d.]+) GHz")
+
+
+def read_bands(run, corner):
+    path = os.path.join(run, "spec", "osc", corner, "bands.log")
+    if not os.path.isfile(path):
+        raise ReportError(f"missing {path}")
+    txt = open(path).read()
+    targets = {m["n"]: m.groupdict() for m in BAND_RE.finditer(txt)}
+    if set(targets) != {"16", "24"}:
+        raise ReportError(f"{path}: target lines for N = 16 and 24 not both found")
+    d = DIV_RE.search(txt)
+    if d is None:
+        raise ReportError(f"{path}: no divider line")
+    return targets, float(d["div"])
+
+
+def move(a, b):
+    if a is None or b is None:
+        return "-", "-"
+    d = b - a
+    pct = f"{100 * d / abs(a):+.1f} %" if a != 0 else "-"
+    return f"{d:+.4g}", pct
+
+
+def report(base, base_log, wire, wire_log):
+    va, vb = read_values(base), read_values(wire)
+    ma, mb = read_meta(base_log), read_meta(wire_log)
+    specs = limits()
+    out = ["<!-- Generated by tools/wire_moves.py from two sign-off runs' spec/values.csv and the "
+           "osc bench's bands.log; do not edit by hand: run `make moves`. -->",
+           "# Wire-load moves: every row at 0.15 fF and at 0.30 fF", ""]
+    if ma["commit"] != mb["commit"]:
+        out += [f"**The two runs are of different commits** ({ma['commit']} and {mb['commit']}): "
+                "the moves below mix a design change with the load.", ""]
+    out += ["| run | load | commit | tracked files changed | start (UTC) | wall time | verdict |",
+            "|---|---|---|---|---|---|---|"]
+    for m, load, log in ((ma, "0.15 fF", base_log), (mb, "0.30 fF", wire_log)):
+        out.append(f"| {os.path.basename(log)} | {load} | {m['commit'][:12]} | {m.get('dirty', '?')} | "
+                   f"{m['start']} | {m['wall_min']:.1f} min | {m['verdict']} |")
+    out += ["", "Within: the figure lies within the row's limit (signoff/rotrak.limits.toml); this "
+            "column is this report's comparison, and only the runs' verdicts above are signoff's.",
+            "", "| row | where | unit | 0.15 fF | 0.30 fF | move | move % | 0.15 fF | 0.30 fF |",
+            "|---|---|---|---|---|---|---|---|---|"]
+    order = list(specs)
+    def where_key(w):
+        c, _, at = w.partition(" ")
+        return (CORNERS.index(c) if c in CORNERS else len(CORNERS), c, at)
+    keys = sorted(set(va) | set(vb),
+                  key=lambda k: (order.index(k[0]) if k[0] in order else len(order), where_key(k[1])))
+    for row, where in keys:
+        if row not in specs:
+            raise ReportError(f"row {row} is in a values table but not in the limits")
+        a, ua = va.get((row, where), (None, ""))
+        b, ub = vb.get((row, where), (None, ""))
+        d, p = move(a, b)
+        out.append(f"| {row} | {where} | {ua or ub} | {fmt(a)} | {fmt(b)} | {d} | {p} | "
+                   f"{within(specs[row], a)} | {within(specs[row], b)} |")
+    out += ["", "## The oscillator's own moves (osc bench, bands.log)", "",
+            "Band: the sequencer's rule (the slowest band whose count at the filter's forced mid is "
+            "at least 81); error: its frequency at fmid against the target; steps to the next "
+            "slower / from the next faster band at fmid (- where there is none).", "",
+            "| corner | N | band 0.15 / 0.30 | error % 0.15 / 0.30 | Kd ps/V 0.15 / 0.30 (move %) | "
+            "S /V 0.15 / 0.30 | step to slower % | step from faster % |", "|---|---|---|---|---|---|---|---|"]
+    divs = []
+    for c in CORNERS:
+        ta, da = read_bands(base, c)
+        tb, db = read_bands(wire, c)
+        divs.append((c, da, db))
+        for n in ("16", "24"):
+            a, b = ta[n], tb[n]
+            kd = move(float(a["kd"]), float(b["kd"]))[1]
+            out.append(f"| {c} | {n} | {a['band']} / {b['band']} | {a['err']} / {b['err']} | "
+                       f"{a['kd']} / {b['kd']} ({kd}) | {a['s']} / {b['s']} | {a['up']} / {b['up']} | "
+                       f"{a['down']} / {b['down']} |".replace(" %", ""))
+    out += ["", "| corner | divider's highest clock, GHz, 0.15 / 0.30 fF |", "|---|---|"]
+    out += [f"| {c} | {a:.1f} / {b:.1f} |" for c, a, b in divs]
+    return "\n".join(out) + "\n"
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("base_run")
+    ap.add_argument("base_log")
+    ap.add_argument("wire_run")
+    ap.add_argument("wire_log")
+    ap.add_argument("-o", "--out", default=os.path.join(ROOT, "docs", "wire-load-moves.md"))
+    a = ap.parse_args(argv)
+    try:
+        text = report(a.base_run, a.base_log, a.wire_run, a.wire_log)
+    except ReportError as e:
+        print(f"wire_moves: {e}", file=sys.stderr)
+        return 1
+    with open(a.out, "w") as f:
+        f.write(text)
+    print(f"wrote {a.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
