@@ -67,3 +67,15 @@ def test_missing_input_fails(tmp_path, what):
         open(os.path.join(b[0], "spec", "osc", "ff", "bands.log"), "w").write("target 4.0 GHz\n")
     with pytest.raises(wire_moves.ReportError):
         wire_moves.report(*a, *b)
+
+
+def test_band_table(tmp_path):
+    run, _ = make_run(tmp_path, "base", {("band_high", "ss"): 6.9}, "abc123")
+    p = os.path.join(run, "spec", "osc", "ss", "bands.log")
+    rows = "".join(f"  {k:2d}   1.0 1.1 {2.0 - k / 100:.4f} 3.0 4.0 5.0 6.0  -115.13   -1.099\n" for k in range(32))
+    open(p, "a").write(rows)
+    t = wire_moves.read_table(run, "ss")
+    assert t[5][2] == 1.95 and t[0][3] == 3.0 and len(t[31]) == 7
+    open(p, "w").write(rows.replace("  17 ", "  xx "))
+    with pytest.raises(wire_moves.ReportError):
+        wire_moves.read_table(run, "ss")

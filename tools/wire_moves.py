@@ -25,10 +25,13 @@ import os
 import re
 import sys
 import tomllib
+from pathlib import Path
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 LIMITS = os.path.join(ROOT, "signoff", "rotrak.limits.toml")
 CORNERS = ("tt", "ss", "ss_cold", "ff")
+sys.path.insert(0, os.path.join(ROOT, "docs"))
+import results_table  # noqa: E402
 
 
 class ReportError(Exception):
@@ -36,6 +39,8 @@ class ReportError(Exception):
 
 
 def read_values(run):
+    """values.csv, and every figure of a row's runs from their command logs (results_table's
+    logged_figures): signoff leaves a row out of values.csv when one of its runs gave no value."""
     path = os.path.join(run, "spec", "values.csv")
     if not os.path.isfile(path):
         raise ReportError(f"missing {path}")
@@ -50,6 +55,13 @@ def read_values(run):
         except ValueError as e:
             raise ReportError(f"{path}: value {r['value']!r} of {r['row']} at {r['where']}") from e
         out[(r["row"], r["where"])] = (v, r["unit"])
+    with open(LIMITS, "rb") as f:
+        lim = tomllib.load(f)
+    units = {s["name"]: s.get("unit", "") for s in lim["spec"]}
+    for r in results_table.logged_figures(Path(run) / "spec", lim):
+        key = (r["row"], r["where"])
+        if out.get(key, (None,))[0] is None:
+            out[key] = (float(r["value"]), units[r["row"]])
     return out
 
 
@@ -117,6 +129,43 @@ def read_bands(run, corner):
     return targets, float(d["div"])
 
 
+TABLE_RE = re.compile(r"^\s*(\d+)((?:\s+-?[\d.]+){9})\s*$", re.M)
+
+
+def read_table(run, corner):
+    """The osc bench's band table: code -> (end_lo, c_lo, flo, fmid, fhi, c_hi, end_hi) in GHz."""
+    path = os.path.join(run, "spec", "osc", corner, "bands.log")
+    rows = {int(m[1]): [float(x) for x in m[2].split()][:7] for m in TABLE_RE.finditer(open(path).read())}
+    if sorted(rows) != list(range(32)):
+        raise ReportError(f"{path}: band table has codes {sorted(rows)}, not 0 to 31")
+    return rows
+
+
+def plot(base, wire, out_png):
+    """Tuning curves at both loads at the corners that bound the bands: ss_cold (the top, 6.0 GHz)
+    and ff (the bottom, 4.0 GHz): each band's frequency at the filter's forced flo, fmid, fhi."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, axes = plt.subplots(1, 2, figsize=(9, 3.6))
+    for ax, c in zip(axes, ("ss_cold", "ff")):
+        for run, style, load in ((base, "-", "0.15 fF"), (wire, "--", "0.30 fF")):
+            t = read_table(run, c)
+            codes = sorted(t)
+            for i, (lev, col) in enumerate((("flo", "C0"), ("fmid", "C1"), ("fhi", "C2"))):
+                ax.plot(codes, [t[k][2 + i] for k in codes], style, color=col, lw=1,
+                        label=f"{lev}, {load}")
+        for f in (4.0, 6.0):
+            ax.axhline(f, color="k", lw=0.6, ls=":")
+        ax.set_title(f"{c}: bands at the forced control levels")
+        ax.set_xlabel("band code")
+        ax.set_ylabel("GHz")
+        ax.grid(alpha=0.3)
+    axes[0].legend(fontsize=7)
+    fig.tight_layout()
+    fig.savefig(out_png, dpi=90)
+
+
 def move(a, b):
     if a is None or b is None:
         return "-", "-"
@@ -148,7 +197,20 @@ def report(base, base_log, wire, wire_log):
     def where_key(w):
         c, _, at = w.partition(" ")
         return (CORNERS.index(c) if c in CORNERS else len(CORNERS), c, at)
-    keys = sorted(set(va) | set(vb),
+    # every row, corner and mode: a row measured at more than one corner is listed at every
+    # corner (and mode) that its limits name, so a run that gave no figure there shows as such;
+    # a row with no figure in either run gets one line
+    found = set(va) | set(vb)
+    for name, spec in specs.items():
+        wheres = {w for r, w in found if r == name}
+        if not wheres:
+            found.add((name, "(no run)"))
+            continue
+        if len({w.split()[0] for w in wheres}) > 1:
+            nd = spec.get("at", {}).get("ndiv")
+            modes = [f" ndiv={n}" for n in (nd if isinstance(nd, list) else [nd])] if nd else [""]
+            found |= {(name, c + m) for c in spec.get("corners", CORNERS) for m in modes}
+    keys = sorted(found,
                   key=lambda k: (order.index(k[0]) if k[0] in order else len(order), where_key(k[1])))
     for row, where in keys:
         if row not in specs:
@@ -156,7 +218,7 @@ def report(base, base_log, wire, wire_log):
         a, ua = va.get((row, where), (None, ""))
         b, ub = vb.get((row, where), (None, ""))
         d, p = move(a, b)
-        out.append(f"| {row} | {where} | {ua or ub} | {fmt(a)} | {fmt(b)} | {d} | {p} | "
+        out.append(f"| {row} | {where} | {ua or ub or specs[row].get('unit', '')} | {fmt(a)} | {fmt(b)} | {d} | {p} | "
                    f"{within(specs[row], a)} | {within(specs[row], b)} |")
     out += ["", "## The oscillator's own moves (osc bench, bands.log)", "",
             "Band: the sequencer's rule (the slowest band whose count at the filter's forced mid is "
@@ -187,15 +249,18 @@ def main(argv=None):
     ap.add_argument("wire_run")
     ap.add_argument("wire_log")
     ap.add_argument("-o", "--out", default=os.path.join(ROOT, "docs", "wire-load-moves.md"))
+    ap.add_argument("--plot", default=os.path.join(ROOT, "docs", "plots", "tuning_wire.png"),
+                    help="the tuning curves at both loads, ss_cold and ff")
     a = ap.parse_args(argv)
     try:
         text = report(a.base_run, a.base_log, a.wire_run, a.wire_log)
+        plot(a.base_run, a.wire_run, a.plot)
     except ReportError as e:
         print(f"wire_moves: {e}", file=sys.stderr)
         return 1
     with open(a.out, "w") as f:
         f.write(text)
-    print(f"wrote {a.out}")
+    print(f"wrote {a.out} and {a.plot}")
     return 0
 
 
