@@ -75,7 +75,7 @@ def main():
     data = coredeck.run_core(work, "acq", tstop, band=band, code=code, ndiv=ndiv,
                              controls={"fmid": fmid, "inj_en": RAMP}, tmax=COARSE_TMAX,
                              save="v(clk_out) v(ref) i(vdd) v(xcore.vctrl) v(xcore.sel)",
-                             ref=coredeck.ref_pulse(), rtrim=rtrim)
+                             ref=coredeck.ref_pulse(), rtrim=rtrim, trap_retry=2e-12, log=print)
     wall = time.time() - t0
     t = data["time"]
     res = lockmeas.analyse(t, data["v(clk_out)"], data["v(ref)"], -data["i(vdd)"], vdd, ndiv,
@@ -103,6 +103,7 @@ def main():
         print(f"last_early_ref_ns = {(tr[early[-1]] - t_rel) * 1e9:.1f}")
     print(f"max_abs_e_last_20_ps = {np.max(np.abs(cyc.e[after][-20:])) * 1e12:.3f}")
     print(f"sim_minutes = {wall / 60:.2f}")
+    print(f"trap_retries = {spice.trap_retries()}")
     return 0
 
 

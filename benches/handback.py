@@ -63,6 +63,7 @@ import time
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__))))
+from lib import bitdrive  # noqa: E402
 from lib import handback  # noqa: E402
 from lib import lockmeas  # noqa: E402
 from lib import spice  # noqa: E402
@@ -117,11 +118,15 @@ def ref_pwl(tstop, k_step=None, step=0.0):
     return "PWL(" + " ".join(f"{t:.6e} {v}" for t, v in pts) + ")"
 
 
-def deck(name, band, ndiv, vctrl, tstop, tmax, inj_en=True, extra="", save=None, ref=None):
+def deck(name, band, ndiv, vctrl, tstop, tmax, rdrv, inj_en=True, extra="", save=None, ref=None):
     """The block deck. vctrl: a SPICE source spec for the control voltage; ref: one for the
-    reference (default the ideal 250 MHz pulse)."""
+    reference (default the ideal 250 MHz pulse); rdrv: the bits' source resistance (bitdrive)."""
     nsel = RAMP if ndiv == 24 else "0"
-    b = "\n".join(f"Vb{i} b{i} 0 {RAMP if (band >> i) & 1 else 0}" for i in range(5))
+    b = bitdrive.bus(band, 5, "b", rdrv, RAMP)
+    bitsrc = "\n".join([bitdrive.source("nsel", nsel, rdrv),
+                        bitdrive.source("inj_en", RAMP if inj_en else "0", rdrv),
+                        bitdrive.source("rstb", f"PWL(0 0 {T_RSTB:.4e} 0 {T_RSTB + 10e-12:.4e} {{vdd}})",
+                                        rdrv)])
     if ref is None:
         ref = (f"PULSE(0 {{vdd}} {T_REF0 - T_EDGE / 2:.4e} {T_EDGE:.3e} {T_EDGE:.3e} "
                f"{TREF / 2 - T_EDGE:.4e} {TREF:.4e})") if inj_en else "0"
@@ -134,9 +139,7 @@ Vdd vdd 0 {RAMP}
 Vctrl vctrl 0 {vctrl}
 Vref ref 0 {ref}
 {b}
-Vnsel nsel 0 {nsel}
-Vinj inj_en 0 {RAMP if inj_en else 0}
-Vrstb rstb 0 PWL(0 0 {T_RSTB:.4e} 0 {T_RSTB + 10e-12:.4e} {{vdd}})
+{bitsrc}
 Xring vdd 0 vctrl ref sel b0 b1 b2 b3 b4 out fb y ring
 Xdiv  vdd 0 out nsel rstb div last divider
 Xsel  vdd 0 last y ref inj_en sel out sel_gate
@@ -182,10 +185,19 @@ class Bench:
         folder = os.path.join(self.work, name)
         os.makedirs(folder, exist_ok=True)
         path = os.path.join(folder, name + ".sp")
-        with open(path, "w") as f:
-            f.write(deck(name, ndiv=self.ndiv, tstop=tstop, **kw))
+        raw = os.path.join(folder, "out.raw")
+        rdrv = bitdrive.resistance(self.work, log=self.log)
+
+        def write(tmax):
+            if os.path.exists(raw):
+                os.remove(raw)
+            with open(path, "w") as f:
+                f.write(deck(name, ndiv=self.ndiv, tstop=tstop, rdrv=rdrv, **dict(kw, tmax=tmax)))
+            return path
+
         t0 = time.time()
-        spice.run(path)
+        # the kit's step trap: once more at half the step (spice.run_trap_retry)
+        spice.run_trap_retry(write, kw["tmax"], kw["tmax"] / 2, log=self.log)
         self.sim_s += time.time() - t0
         self.runs += 1
         raw = os.path.join(folder, "out.raw")

@@ -354,6 +354,7 @@ def main(argv=None):
     print(f"kd_ps_per_v = {kd * 1e12:.5g}")
     print(f"time_points = {len(t)}")
     print(f"sim_minutes = {wall / 60:.2f}")
+    print(f"trap_retries = {spice.trap_retries()}")
     print(f"preset_minutes = {presets_min:.2f}")
     return 0
 

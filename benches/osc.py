@@ -27,8 +27,10 @@ circuits/ring.sp itself.
    (tstep_free): 1/(STEPS_PER_CYCLE f) (the tool notes: 50 steps a cycle for a frequency) at most
    TSTEP_CAP (2 ps), or, where coarser (f below 6.25 GHz), 1/(STEPS_SLOW f) at most TSTEP_CAP_SLOW
    (1/(80 f), 4.5 ps): every frequency then lies within about 0.06 % of its figure at 2 ps. A run
-   that falls into the kit's step trap ("Timestep too small") goes again at 3/4 of the step, then at
-   half of that. The two end codes run first from a rough guess (their slow branch taken at twice
+   that falls into the kit's step trap ("Timestep too small") goes again once at half the step
+   (spice.run_trap_retry, the handling of every bench); a second fall fails the bench. The band
+   bits b0..b4 (and the divider's nsel and rstb) are driven through the kit logic cell's output
+   resistance (benches/lib/bitdrive.py), measured at the corner. The two end codes run first from a rough guess (their slow branch taken at twice
    the guess, which can be half the true frequency); the others' guesses interpolate their periods,
    and they run longest first. A level with fewer than N_PERIODS periods, or a step too coarse for
    the measured frequency, makes the run go again with the measured frequencies (at most three
@@ -83,6 +85,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 from lib import bands  # noqa: E402
+from lib import bitdrive  # noqa: E402
 from lib import spice  # noqa: E402
 
 RING = ROOT / "circuits" / "ring.sp"
@@ -285,7 +288,9 @@ VDD_RAMP = " ".join(f"{k}p {{{k / 20:.2f}*vdd}}" for k in range(1, 21))
 
 
 def osc_deck(work, header, netlist, code, vc, tag, tstop, tmax):
-    bits = "".join(f"Vb{i} b{i} 0 {{{(code >> i) & 1}*vdd}}\n" for i in range(5))
+    # the band bits as a logic cell drives them (bitdrive.py; high bits rise with the supply)
+    bits = bitdrive.bus(code, 5, "b", bitdrive.resistance(str(work), header),
+                        f"PWL(0 0 {VDD_RAMP})") + "\n"
     data = work / f"{tag}.dat"
     text = f"""* osc bench: code {code}, vctrl {vc:.4f} V
 .include {header}
@@ -365,23 +370,20 @@ def measure_code(work, header, netlist, vdd, code, vpts, f_guess, slow_margin=1.
         segs = plan_levels(vpts, guess)
         tmax = tstep_free(max(guess.values()), slow_margin if attempt == 0 else 1.0)
         tag = f"osc_c{code:02d}"
-        for trap in range(3):
-            deck, data = stepped_deck(work, header, netlist, code, segs, tag, tmax)
-            try:
-                run_spice(deck, work / f"{tag}.log")
-                break
-            except spice.SimError as e:
-                # ASAP7's step trap (tool notes): the one remedy is a smaller max step, so the
-                # same deck is run again at a finer step (next_tstep), at most twice; a failure
-                # after two reruns (or below TSTEP_FLOOR) stands.  Seen at ss, code 17
-                # (CI run of 2026-12-19: "Timestep too small" at the stop time, 2 ps; the deck
-                # run by hand at 1 ps reached its end) and at 3 to 4 ps (tstep_free).
-                nxt = next_tstep(tmax, trap)
-                if "Timestep too small" not in str(e) or trap == 2 or nxt is None:
-                    raise
-                # the failed run's log stays, as TAG_trapK.log, for the record
-                (work / f"{tag}.log").replace(work / f"{tag}_trap{trap + 1}.log")
-                tmax = nxt
+        made = {}
+
+        def write(step):
+            made["data"] = stepped_deck(work, header, netlist, code, segs, tag, step)[1]
+            return str(work / f"{tag}.sp")
+
+        # ASAP7's step trap (docs/failures/step-trap-cause.md): the one handling of every bench
+        # (spice.run_trap_retry), once more at half the step (next_tstep's second rung: ss code
+        # 17 fell in at 2 ps and reached its end at 1 ps, CI run of 2026-12-19); a second fall,
+        # or a step below TSTEP_FLOOR, stands.  The failed log stays as TAG_trap.log.
+        with SLOTS:
+            _, tmax = spice.run_trap_retry(write, tmax, next_tstep(tmax, 1), log=print,
+                                           log_path=str(work / f"{tag}.log"))
+        data = made["data"]
         arr = np.loadtxt(data)
         tt, v = arr[:, 0], arr[:, 1]
         if tt[-1] < segs[-1][2] * (1 - 1e-6):
@@ -509,8 +511,9 @@ def divider_run(work, header, netlist, vdd, f, nsel):
 Vdd vdd 0 {{vdd}}
 Vss vss 0 0
 Vclk clk 0 PULSE(0 {{vdd}} 0 {tr:.4e} {tr:.4e} {0.5 / f - tr:.6e} {1 / f:.6e})
-Vns nsel 0 {'{vdd}' if nsel else 0}
-Vr rstb 0 PWL(0 0 {trel:.4e} 0 {trel + 10e-12:.4e} {{vdd}})
+{bitdrive.source("nsel", "{vdd}" if nsel else "0", bitdrive.resistance(str(work), header))}
+{bitdrive.source("rstb", f"PWL(0 0 {trel:.4e} 0 {trel + 10e-12:.4e} {{vdd}})",
+                 bitdrive.resistance(str(work), header))}
 X1 vdd vss clk nsel rstb div last divider
 Cl1 div 0 0.5f
 Cl2 last 0 0.5f
@@ -708,6 +711,9 @@ def main(argv=None):
     try:
         spice.check_cells(Path(netlist), ["inj_mux", "starved_inv", "cap_bank", "divider",
                                           "sel_gate", "pfd", "outbuf"])
+        # the bits' source resistance, measured before the divider's thread starts (one ngspice
+        # at a time; later decks read it from bitdrive's cache)
+        bitdrive.resistance(str(work), header, log)
         vpts, info = control_points(work, header, netlist, vdd)
         log("control points: " + ", ".join(f"{p} {vpts[p]:.4f}" for p in POINTS))
         if not (0 < vpts["end_lo"] < vpts["flo"] < vpts["fmid"] < vpts["fhi"] < vpts["end_hi"] < vdd):
@@ -737,6 +743,7 @@ def main(argv=None):
     finally:
         dex.shutdown(wait=True)
     fig["bench_minutes"] = (time.time() - t0) / 60
+    fig["trap_retries"] = spice.trap_retries()
     for key, val in fig.items():
         print(f"{key} = {val:.6g}" if isinstance(val, float) else f"{key} = {val}")
     if fastest > div_fmax:

@@ -1,5 +1,8 @@
 """Tests of benches/lib/coredeck.py through its public functions, with ngspice replaced:
 
+* core_deck's bit sources: every code and enable bit of the core through the driver's
+  resistance, with the code's levels (bitdrive.py), and bitdrive's measurement (its parse of the
+  printed operating point, its extraction of the kit cell);
 * run_core's step-trap retry (spice.run monkeypatched: a failure whose log holds "Timestep too
   small" once, then a success; two such failures; a failure of another kind);
 * free_run's longer second run when the first holds fewer than six output edges (run_core
@@ -23,7 +26,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from benches.lib import coredeck, spice  # noqa: E402
+from benches.lib import bitdrive, coredeck, spice  # noqa: E402
 
 TREF = 4e-9
 
@@ -76,7 +79,7 @@ def fake_read_raw(tstop):
 
 def core_kw(tmax):
     return dict(band=3, code=20, ndiv=24, controls={"fmid": coredeck.RAMP, "inj_en": "0"},
-                tmax=tmax, save="v(clk_out)", ref="0")
+                tmax=tmax, save="v(clk_out)", ref="0", rdrv=1234.5)
 
 
 def test_run_core_trap_retried_at_the_retry_step(env, monkeypatch):
@@ -292,3 +295,150 @@ def test_pick_band_every_position(monkeypatch, tmp_path, ndiv):
         assert min(f) > 0 and all(x > y for x, y in zip(f, f[1:]))
         (band, _, _), _, _ = run_pick(monkeypatch, tmp_path, table, ndiv)
         assert band == a, f"target between {a} and {a + 1}"
+
+
+# ---- the bit sources (benches/lib/bitdrive.py) in core_deck
+
+BIT_PINS = ([f"b{i}" for i in range(5)] + [f"c{i}" for i in range(6)] + [f"r{i}" for i in range(5)]
+            + ["nsel", "inj_en", "bias_en", "cal_en", "fmid", "flo", "fhi", "rstb"])
+
+
+def deck_elements(text):
+    """Element lines of a deck (continuations joined), first word lower-cased."""
+    out = []
+    for ln in text.splitlines():
+        if ln.startswith("+") and out:
+            out[-1] += " " + ln[1:]
+        elif ln.strip() and not ln.startswith(("*", ".")):
+            out.append(ln)
+    return [ln.split() for ln in out]
+
+
+@pytest.mark.parametrize("band,code,rtrim,ndiv", [(3, 20, 27, 24), (28, 41, 4, 16)])
+def test_core_deck_drives_every_bit_through_the_driver(env, band, code, rtrim, ndiv):
+    text = coredeck.core_deck("t", band=band, code=code, ndiv=ndiv,
+                              controls={"fmid": "PWL(0 0 100p {vdd} 20n {vdd} 20.01n 0)",
+                                        "inj_en": coredeck.RAMP},
+                              tstop=1e-9, tmax=5e-12, save="v(clk_out)", ref="0", rdrv=1234.5,
+                              rtrim=rtrim)
+    els = deck_elements(text)
+    want = {f"b{i}": (band >> i) & 1 for i in range(5)}
+    want.update({f"c{i}": (code >> i) & 1 for i in range(6)})
+    want.update({f"r{i}": (rtrim >> i) & 1 for i in range(5)})
+    want.update(nsel=int(ndiv == 24), bias_en=1, cal_en=0, flo=0, fhi=0, inj_en=1)
+    for pin in BIT_PINS:
+        # nothing but the resistor (and the core's X line) touches the pin
+        touching = [w for w in els if pin in w[1:3] and w[0][0].lower() != "x"]
+        assert [w[0] for w in touching] == [f"R{pin}_drv"], pin
+        r = touching[0]
+        assert r[1:4] == [f"{pin}_drv", pin, "1234.5"], pin
+        src = [w for w in els if w[0] == f"V{pin}"]
+        assert len(src) == 1 and src[0][1:3] == [f"{pin}_drv", "0"], pin
+        spec = " ".join(src[0][3:])
+        if pin in want:
+            assert spec == (coredeck.RAMP if want[pin] else "0"), (pin, spec)
+    rst = " ".join([w for w in els if w[0] == "Vrstb"][0][3:])
+    assert rst.startswith("PWL(0 0 10.0n 0") and rst.endswith("{vdd})")
+    fmid = " ".join([w for w in els if w[0] == "Vfmid"][0][3:])
+    assert fmid == "PWL(0 0 100p {vdd} 20n {vdd} 20.01n 0)"
+
+
+def test_core_deck_without_a_resistance_fails(env):
+    with pytest.raises(spice.SimError):
+        coredeck.core_deck("t", band=3, code=20, ndiv=16, controls={}, tstop=1e-9, tmax=5e-12,
+                           save="v(clk_out)", ref="0", rdrv=0.0)
+
+
+def test_run_core_measures_the_resistance_when_not_given(env, monkeypatch):
+    seen = []
+    monkeypatch.setattr(coredeck.bitdrive, "resistance", lambda work, log=None: seen.append(work) or 987.0)
+    monkeypatch.setattr(coredeck.spice, "run", FakeRun(["ok"]))
+    monkeypatch.setattr(coredeck.spice, "read_raw", fake_read_raw(20e-9))
+    kw = core_kw(3.33e-12)
+    del kw["rdrv"]
+    coredeck.run_core(str(env), "r7", 20e-9, **kw)
+    assert seen == [str(env)]
+    assert "Rb0_drv b0_drv b0 987.0" in (env / "r7" / "r7.sp").read_text()
+
+
+def op_text(vdd=0.7, yh0=0.7, yh1=0.699, yl0=0.0, yl1=0.0008):
+    return (f"v(vdd) = {vdd}\nv(yh0) = {yh0}\nv(yh1) = {yh1}\nv(yl0) = {yl0}\n"
+            f"v(yl1) = {yl1}\n")
+
+
+def test_bitdrive_parse_known_answer():
+    up, dn = bitdrive.parse(op_text())             # 1 mV and 0.8 mV at 1 uA
+    assert up == pytest.approx(1000.0) and dn == pytest.approx(800.0)
+    up, dn = bitdrive.parse(op_text(yh1=0.6992, yl1=0.0012))   # the other side weaker
+    assert up == pytest.approx(800.0) and dn == pytest.approx(1200.0)
+
+
+@pytest.mark.parametrize("bad", [dict(yh0=0.69), dict(yl0=0.01), dict(yh1=0.701),
+                                 dict(yl1=-0.0001), dict(yh1=0.5)])
+def test_bitdrive_parse_bad_points_fail(bad):
+    with pytest.raises(bitdrive.DriveError):
+        bitdrive.parse(op_text(**bad))
+
+
+def test_bitdrive_parse_missing_value_fails():
+    with pytest.raises(bitdrive.DriveError, match="yl1"):
+        bitdrive.parse("\n".join(op_text().splitlines()[:4]))
+
+
+def test_bitdrive_resistance_is_the_weaker_side(monkeypatch, tmp_path):
+    monkeypatch.setattr(bitdrive, "_CACHE", {})
+    monkeypatch.setattr(bitdrive, "kit_netlist", lambda: str(CELL_NET_PATH(tmp_path)))
+    calls = []
+    monkeypatch.setattr(bitdrive.spice, "run", lambda deck: calls.append(deck) or
+                        op_text(yh1=0.6992, yl1=0.0012))
+    h = str(tmp_path / "h.sp")
+    assert bitdrive.resistance(str(tmp_path), h) == pytest.approx(1200.0)
+    assert bitdrive.resistance(str(tmp_path), h) == pytest.approx(1200.0)
+    assert len(calls) == 1                           # once per header
+    deck = Path(calls[0]).read_text()
+    assert f".include {h}" in deck and "Ih1 yh1 0 DC 1.000e-06" in deck
+
+
+CELL_NET = """* Design:\tINVx9_X
+.subckt INVx9_X VSS VDD A Y
+M0 Y A VSS VSS nmos_rvt L=2e-08 W=8.1e-08 nfin=3 $X=0.1 $Y=0.2
+.ends
+*
+* Design:\tBUFx2_ASAP7_75t_R
+.subckt PM_BUFx2_ASAP7_75t_R%Y vss 1 2
+r1 1 2 6.1 $w=1e-08 $l=3e-08
++ $Y=0.1 $X2=0.2
+.ends
+.subckt BUFx2_ASAP7_75t_R VSS VDD A Y
+M1 N_1 A VSS VSS nmos_rvt L=2e-08 W=8.1e-08 nfin=3 $X=0.125 $Y=0.027
+M4 N_1 A VDD VDD pmos_rvt L=2e-08 W=8.1e-08 nfin=3 $X=0.125 $Y=0.162
+x_PM vss Y N_1 PM_BUFx2_ASAP7_75t_R%Y
+.ends
+*
+* Design:\tBUFx3_ASAP7_75t_R
+.subckt BUFx3_ASAP7_75t_R VSS VDD A Y
+M0 Y A VSS VSS nmos_rvt L=2e-08 W=8.1e-08 nfin=3
+.ends
+"""
+
+
+def CELL_NET_PATH(tmp_path):
+    p = tmp_path / "cells.sp"
+    p.write_text(CELL_NET)
+    return p
+
+
+def test_bitdrive_cell_text():
+    text = bitdrive.cell_text(CELL_NET)
+    lines = text.splitlines()
+    assert lines[0].startswith(".subckt PM_BUFx2_ASAP7_75t_R%Y")
+    assert "N1 N_1 A VSS VSS nmos_rvt L=2e-08 nfin=3" in lines
+    assert "N4 N_1 A VDD VDD pmos_rvt L=2e-08 nfin=3" in lines
+    assert "r1 1 2 6.1" in lines
+    assert "$" not in text and "W=" not in text and "INVx9" not in text and "BUFx3" not in text
+    assert lines[-1] == ".ends"
+
+
+def test_bitdrive_cell_missing_fails():
+    with pytest.raises(bitdrive.DriveError):
+        bitdrive.cell_text(CELL_NET.replace("BUFx2", "BUFx7"))

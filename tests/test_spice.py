@@ -204,3 +204,115 @@ def test_read_cols(tmp_path):
     p.write_text("nothing here\n")
     with pytest.raises(spice.SimError):
         spice.read_cols(str(p), 3)
+
+
+# ---- run_trap_retry: the one handling of the kit's step trap (docs/failures/step-trap-cause.md)
+
+TRAP_LOG = "doAnalyses: TRAN:  Timestep too small; time = 2.41875e-08, timestep = 6.25e-24\n"
+
+
+class StubRun:
+    """Stands in for spice.run: outcome k of the list for call k ('ok', 'trap' or 'other'),
+    writing the log the way ngspice would; records the deck's max step (its text is the step)."""
+
+    def __init__(self, outcomes):
+        self.outcomes, self.steps = list(outcomes), []
+
+    def __call__(self, deck, log_path=None, timeout_steps=None):
+        self.steps.append(float(Path(deck).read_text()))
+        what = self.outcomes[len(self.steps) - 1]
+        log = log_path or os.path.splitext(deck)[0] + ".log"
+        if what == "trap":
+            Path(log).write_text(TRAP_LOG)
+            raise spice.SimError("ngspice exited 1")
+        if what == "other":
+            Path(log).write_text("singular matrix\n")
+            raise spice.SimError("ngspice exited 1")
+        Path(log).write_text("No. of Data Rows : 10\n")
+        return "No. of Data Rows : 10\n"
+
+
+def writer(tmp_path):
+    deck = tmp_path / "d.sp"
+
+    def write(step):
+        deck.write_text(f"{step:.6e}")
+        return str(deck)
+    return write
+
+
+@pytest.fixture
+def fresh_retries(monkeypatch):
+    monkeypatch.setattr(spice, "TRAP_RETRIES", [])
+
+
+def test_trap_retry_once_then_passes(tmp_path, monkeypatch, fresh_retries):
+    stub = StubRun(["trap", "ok"])
+    monkeypatch.setattr(spice, "run", stub)
+    msgs = []
+    text, step = spice.run_trap_retry(writer(tmp_path), 5e-12, 3.33e-12, log=msgs.append)
+    assert stub.steps == [pytest.approx(5e-12), pytest.approx(3.33e-12)]
+    assert step == pytest.approx(3.33e-12) and "Data Rows" in text
+    assert "Timestep too small" in (tmp_path / "d_trap.log").read_text()   # first log kept
+    assert "Data Rows" in (tmp_path / "d.log").read_text()
+    assert spice.trap_retries() == 1
+    assert len(msgs) == 1 and "5.00 ps" in msgs[0] and "3.33 ps" in msgs[0]
+
+
+def test_trap_twice_fails(tmp_path, monkeypatch, fresh_retries):
+    stub = StubRun(["trap", "trap", "ok"])
+    monkeypatch.setattr(spice, "run", stub)
+    with pytest.raises(spice.SimError, match="again"):
+        spice.run_trap_retry(writer(tmp_path), 5e-12, 2.5e-12)
+    assert len(stub.steps) == 2
+    assert spice.trap_retries() == 1
+
+
+def test_no_trap_no_retry(tmp_path, monkeypatch, fresh_retries):
+    stub = StubRun(["ok"])
+    monkeypatch.setattr(spice, "run", stub)
+    assert spice.run_trap_retry(writer(tmp_path), 5e-12, 2.5e-12)[1] == pytest.approx(5e-12)
+    assert len(stub.steps) == 1 and spice.trap_retries() == 0
+
+
+def test_other_failure_not_retried(tmp_path, monkeypatch, fresh_retries):
+    stub = StubRun(["other", "ok"])
+    monkeypatch.setattr(spice, "run", stub)
+    with pytest.raises(spice.SimError):
+        spice.run_trap_retry(writer(tmp_path), 5e-12, 2.5e-12)
+    assert len(stub.steps) == 1 and spice.trap_retries() == 0
+
+
+@pytest.mark.parametrize("retry", [None, 5e-12, 6e-12])
+def test_trap_without_a_finer_retry_fails(tmp_path, monkeypatch, fresh_retries, retry):
+    stub = StubRun(["trap", "ok"])
+    monkeypatch.setattr(spice, "run", stub)
+    with pytest.raises(spice.SimError, match="no finer retry"):
+        spice.run_trap_retry(writer(tmp_path), 5e-12, retry)
+    assert len(stub.steps) == 1 and spice.trap_retries() == 0
+
+
+def test_trap_retry_through_run_with_a_stand_in_ngspice(tmp_path, monkeypatch, fresh_retries):
+    # the real run(): a stand-in ngspice that ends its first run in the trap (exit 1), its second
+    # cleanly; the retry's deck holds the finer step
+    bindir = tmp_path / "bin"
+    bindir.mkdir()
+    exe = bindir / "ngspice"
+    exe.write_text("#!/bin/sh\nif [ -e once ]; then echo 'No. of Data Rows : 5'; exit 0; fi\n"
+                   f"touch once\necho '{TRAP_LOG.strip()}'\nexit 1\n")
+    exe.chmod(exe.stat().st_mode | stat.S_IEXEC)
+    monkeypatch.setenv("PATH", f"{bindir}{os.pathsep}{os.environ['PATH']}")
+    write = writer(tmp_path)
+    text, step = spice.run_trap_retry(write, 4e-12, 2e-12)
+    assert step == pytest.approx(2e-12) and "Data Rows" in text
+    assert float((tmp_path / "d.sp").read_text()) == pytest.approx(2e-12)
+    assert spice.trap_retries() == 1
+
+
+def test_trapped(tmp_path):
+    p = tmp_path / "x.log"
+    p.write_text("note\n" + TRAP_LOG.upper())
+    assert spice.trapped(str(p))
+    p.write_text("singular matrix\n")
+    assert not spice.trapped(str(p))
+    assert not spice.trapped(str(tmp_path / "none.log"))

@@ -34,7 +34,7 @@ import re
 
 import numpy as np
 
-from . import lockmeas, spice
+from . import bitdrive, lockmeas, spice
 
 TREF = 4e-9               # 250 MHz reference period
 ALPHA = 2.0e-5            # design value of alpha = Kp Kd N, A/V (docs/architecture.md)
@@ -68,10 +68,10 @@ def core_ports():
     return m.group(1).replace("\n+", " ").split()
 
 
-def bits(value, n, prefix):
-    """Voltage sources that set a control bus: prefix0..prefix{n-1} from an integer code."""
-    return "\n".join(f"V{prefix}{i} {prefix}{i} 0 {RAMP if (value >> i) & 1 else 0}"
-                     for i in range(n))
+def bits(value, n, prefix, rdrv):
+    """A control bus prefix0..prefix{n-1} from an integer code, each bit as a logic cell drives
+    it (benches/lib/bitdrive.py): high bits rise with the supply (RAMP), through rdrv ohm."""
+    return bitdrive.bus(value, n, prefix, rdrv, RAMP)
 
 
 def ref_pulse():
@@ -109,9 +109,10 @@ def ref_pwl(vdd, tstop, t_step, delay):
     return "PWL(" + "\n+ ".join(lines) + ")"
 
 
-def core_deck(title, band, code, ndiv, controls, tstop, tmax, save, ref, extra="", rtrim=16):
-    """A deck of rotrak_core with ideal sources. controls: dict of fmid/flo/fhi/inj_en values as
-    SPICE source specs (DC values or PWL); ref: the reference source spec ('0' for none)."""
+def core_deck(title, band, code, ndiv, controls, tstop, tmax, save, ref, rdrv, extra="", rtrim=16):
+    """A deck of rotrak_core with an ideal supply and reference, and every code and enable bit
+    driven through rdrv ohm (bitdrive.py). controls: dict of fmid/flo/fhi/inj_en values as SPICE
+    source specs (DC values or PWL); ref: the reference source spec ('0' for none)."""
     ports = core_ports()
     nsel = RAMP if ndiv == 24 else "0"
     lines = [f"* {title}",
@@ -121,17 +122,17 @@ def core_deck(title, band, code, ndiv, controls, tstop, tmax, save, ref, extra="
              f".include {CORE}",
              f"Vdd vdd 0 {RAMP}",
              f"Vref ref 0 {ref}",
-             bits(band, 5, "b"),
-             bits(code, 6, "c"),
-             f"Vnsel nsel 0 {nsel}",
-             f"Vbias_en bias_en 0 {RAMP}",
-             f"Vrstb rstb 0 PWL(0 0 {T_RSTB_NS}n 0 {T_RSTB_NS + 0.01}n {{vdd}})"]
+             bits(band, 5, "b", rdrv),
+             bits(code, 6, "c", rdrv),
+             bitdrive.source("nsel", nsel, rdrv),
+             bitdrive.source("bias_en", RAMP, rdrv),
+             bitdrive.source("rstb", f"PWL(0 0 {T_RSTB_NS}n 0 {T_RSTB_NS + 0.01}n {{vdd}})", rdrv)]
     for name in ("inj_en", "fmid", "flo", "fhi"):
-        lines.append(f"V{name} {name} 0 {controls.get(name, '0')}")
+        lines.append(bitdrive.source(name, controls.get(name, "0"), rdrv))
     if "r0" in ports:
-        lines.append(bits(rtrim, 5, "r"))
+        lines.append(bits(rtrim, 5, "r", rdrv))
     if "cal_en" in ports:
-        lines.append("Vcal_en cal_en 0 0")
+        lines.append(bitdrive.source("cal_en", "0", rdrv))
     for out in ("cal_q", "ld_up", "ld_dn"):
         if out in ports:
             lines.append(f"C{out} {out} 0 1f")
@@ -161,35 +162,25 @@ def run_tmax(ndiv):
 def run_core(work, name, tstop, keep_raw=False, trap_retry=None, log=None, **kw):
     """Write and run a core deck in work/name; return its waveforms (raises SimError on any
     failure, a missing raw file or a transient that stopped short). The raw file is removed
-    unless keep_raw (design checks). With trap_retry (a max step), a run that ngspice ends with
-    "Timestep too small" (the kit's step trap, tool notes) is made once more at that max step,
-    its first log kept beside it as NAME_trap.log; a second failure stands."""
+    unless keep_raw (design checks). The bits' source resistance is measured at the corner
+    (bitdrive.resistance) unless kw gives rdrv. A run that ngspice ends with "Timestep too small"
+    (the kit's step trap) is made once more at the max step trap_retry (spice.run_trap_retry:
+    its first log kept as NAME_trap.log; a second trap stands; no retry without trap_retry)."""
     folder = os.path.join(work, name)
     os.makedirs(folder, exist_ok=True)
     deck = os.path.join(folder, name + ".sp")
     raw = os.path.join(folder, "out.raw")
-    if os.path.exists(raw):          # a raw file of an earlier run is never read as this one's
-        os.remove(raw)
-    with open(deck, "w") as f:
-        f.write(core_deck(name, tstop=tstop, **kw))
-    try:
-        spice.run(deck)
-    except spice.SimError as e:
-        # ngspice ends a trapped run with a non-zero exit, so the log, not the message, tells
-        logf = os.path.join(folder, name + ".log")
-        trapped = os.path.exists(logf) and "timestep too small" in open(logf, errors="replace").read().lower()
-        if not (trap_retry and trapped and kw["tmax"] > trap_retry):
-            raise
-        os.replace(logf, os.path.join(folder, name + "_trap.log"))
-        if log:
-            log(f"{name}: step trap at a {kw['tmax'] * 1e12:.2f} ps max step ({e}); made again at "
-                f"{trap_retry * 1e12:.2f} ps")
-        kw["tmax"] = trap_retry
-        if os.path.exists(raw):
+    if "rdrv" not in kw:
+        kw["rdrv"] = bitdrive.resistance(work, log=log)
+
+    def write(tmax):
+        if os.path.exists(raw):      # a raw file of an earlier run is never read as this one's
             os.remove(raw)
         with open(deck, "w") as f:
-            f.write(core_deck(name, tstop=tstop, **kw))
-        spice.run(deck)
+            f.write(core_deck(name, tstop=tstop, **dict(kw, tmax=tmax)))
+        return deck
+
+    spice.run_trap_retry(write, kw["tmax"], trap_retry, log=log)
     if not os.path.exists(raw):
         raise spice.SimError(f"{name}: no raw file written")
     data = spice.read_raw(raw)

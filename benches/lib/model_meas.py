@@ -45,7 +45,7 @@ import re
 
 import numpy as np
 
-from . import spice
+from . import bitdrive, spice
 from . import poles as poles_mod
 
 SETTLE_PERIODS = 2         # periods left out after a segment's switch (the 2nd was within
@@ -92,9 +92,9 @@ def _head(title, header, netlist, extra_includes=()):
             f".include {netlist}\n{inc}")
 
 
-def _bits(value, n, prefix, level="{vdd}"):
-    return "".join(f"V{prefix}{i} {prefix}{i} 0 {level if (value >> i) & 1 else 0}\n"
-                   for i in range(n))
+def _bits(value, n, prefix, rdrv, level="{vdd}"):
+    """A control bus through the logic's source resistance rdrv (benches/lib/bitdrive.py)."""
+    return bitdrive.bus(value, n, prefix, rdrv, level) + "\n"
 
 
 def _lpf_inst(ports, iin="iin", vctrl="vctrl", fmid="0", flo="0", fhi="0"):
@@ -127,7 +127,8 @@ def filter_meas(work, header, netlist, vdd, trim):
     if not all(p in [q.lower() for q in ports] for p in ("r0", "r1", "r2", "r3", "r4")):
         raise MeasError("the netlist's lpf has no trim ports r0..r4: the trim code can't be "
                         "applied")
-    trimsrc = _bits(trim, 5, "r")
+    rdrv = bitdrive.resistance(work, header)
+    trimsrc = _bits(trim, 5, "r", rdrv)
     base = (f"Vdd vdd 0 {{vdd}}\nXbias vdd 0 vdd vbn vbp bias\nCload vctrl 0 5f\n{trimsrc}")
     # 1. reach: DC sweep of the tied iin voltage
     deck = os.path.join(work, "lpf_reach.sp")
@@ -169,7 +170,7 @@ def filter_meas(work, header, netlist, vdd, trim):
     # the trim's law, for a logic trim other than this code: the pair's magnitude at a code 4
     # away (both resistors scale together, |p| ~ 1 / R)
     c2 = trim + 4 if trim <= 27 else trim - 4
-    base2 = base.replace(trimsrc, _bits(c2, 5, "r"))
+    base2 = base.replace(trimsrc, _bits(c2, 5, "r", rdrv))
     _, _, _, pl2, _, _ = _lpf_ac(work, header, netlist, base2, ports, vset, "lpf_ac2")
     ratio = abs(poles_mod.split_poles(pl)[1]) / abs(poles_mod.split_poles(pl2)[1])
     rstep = (ratio - 1) / (c2 - trim)
@@ -312,7 +313,8 @@ def pump_meas(work, header, netlist, vdd, vout):
         with open(deck, "w") as f:
             f.write(_head(f"cpump {side} current per code", header, netlist)
                     + "Vdd vdd 0 {vdd}\nXbias vdd 0 vdd vbn vbp bias\n"
-                    + "".join(f"Vc{i} c{i} 0 0\n" for i in range(6))
+                    + "".join(bitdrive.source(f"c{i}", "0", bitdrive.resistance(work, header))
+                              + "\n" for i in range(6))
                     + f"Vup up 0 {up}\nVupb upb 0 {upb}\nVdn dn 0 {dn}\nVdnb dnb 0 {dnb}\n"
                     + "Xcp vdd 0 vbn vbp up upb dn dnb c0 c1 c2 c3 c4 c5 out cpump\n"
                     + f"Vout out 0 {vout:.6f}\n"
@@ -369,23 +371,29 @@ def _ring_run(work, name, header, netlist, vdd, text, seg, dur, title):
     ls = "Xls vdd 0 ref fb 0 up dn ld_up ld_dn lock_sense\n"
     deck = os.path.join(work, name + ".sp")
     raw = os.path.join(work, name + ".raw")
-    _fresh(raw)
-    with open(deck, "w") as f:
-        f.write(_head(title, header, netlist, [os.path.join(ROOT, "circuits", "ring.sp")])
-                + "Vdd vdd 0 PWL(0 0 20p {vdd})\n"
-                + f"Vc vctrl 0 PWL({' '.join(vpts)})\n"
-                + "".join(f"Vb{i} b{i} 0 PWL({' '.join(bpts[i])})\n" for i in range(5))
-                + "Vref ref 0 0\nVsel sel 0 0\n"
-                + "Xring vdd 0 vctrl ref sel b0 b1 b2 b3 b4 out fb y ring\n"
-                + "Xdiv vdd 0 out 0 vdd div last divider\n"
-                + "Xsel vdd 0 last y ref 0 selx out sel_gate\n"
-                + "Xpfd vdd 0 ref fb 0 up upb dn dnb pfd\n" + ls
-                + "Xbuf vdd 0 out clk_out outbuf\nCload clk_out 0 20f\n"
-                + "Cw_out out 0 {cwire}\nCw_fb fb 0 {cwire}\n"
-                + ".option method=trap\n.control\nset num_threads=1\nset filetype=binary\n"
-                + f"save v(out)\ntran 1p {tstop:.6e} 0 {RING_TMAX:.3e}\nwrite {name}.raw\n"
-                + ".endc\n.end\n")
-    spice.run(deck)
+    rdrv = bitdrive.resistance(work, header)
+
+    def write(tmax):
+        _fresh(raw)
+        with open(deck, "w") as f:
+            f.write(_head(title, header, netlist, [os.path.join(ROOT, "circuits", "ring.sp")])
+                    + "Vdd vdd 0 PWL(0 0 20p {vdd})\n"
+                    + f"Vc vctrl 0 PWL({' '.join(vpts)})\n"
+                    + "".join(bitdrive.source(f"b{i}", f"PWL({' '.join(bpts[i])})", rdrv) + "\n"
+                              for i in range(5))
+                    + "Vref ref 0 0\nVsel sel 0 0\n"
+                    + "Xring vdd 0 vctrl ref sel b0 b1 b2 b3 b4 out fb y ring\n"
+                    + "Xdiv vdd 0 out 0 vdd div last divider\n"
+                    + "Xsel vdd 0 last y ref 0 selx out sel_gate\n"
+                    + "Xpfd vdd 0 ref fb 0 up upb dn dnb pfd\n" + ls
+                    + "Xbuf vdd 0 out clk_out outbuf\nCload clk_out 0 20f\n"
+                    + "Cw_out out 0 {cwire}\nCw_fb fb 0 {cwire}\n"
+                    + ".option method=trap\n.control\nset num_threads=1\nset filetype=binary\n"
+                    + f"save v(out)\ntran 1p {tstop:.6e} 0 {tmax:.3e}\nwrite {name}.raw\n"
+                    + ".endc\n.end\n")
+        return deck
+
+    spice.run_trap_retry(write, RING_TMAX, RING_TMAX / 2, log=print)
     data = spice.read_raw(raw)
     os.remove(raw)
     t = data["time"]

@@ -16,6 +16,10 @@ class SimError(RuntimeError):
     """A simulation that failed or did not reach its end."""
 
 
+TRAP_LINE = "timestep too small"   # how ngspice ends a run caught in the kit's step trap
+TRAP_RETRIES = []        # one (deck, max step, retry's max step) per retry made in this process
+
+
 def outputs_of(deck_text):
     """The files that a deck's control block writes (`write F`, `wrdata F ...`, `print ... > F`)."""
     names = []
@@ -51,6 +55,51 @@ def run(deck_path, log_path=None, timeout_steps=None):
         if bad.lower() in text.lower():
             raise SimError(f"ngspice reported '{bad}' on {deck_path}; see {log_path}")
     return text
+
+
+def trapped(log_path):
+    """Whether the log of a failed run shows the step trap ("Timestep too small")."""
+    return os.path.isfile(log_path) and TRAP_LINE in open(log_path, errors="replace").read().lower()
+
+
+def run_trap_retry(write, tmax, retry, log=None, log_path=None):
+    """The one handling of the kit's step trap for every bench (docs/failures/
+    step-trap-cause.md: the trap is the simulator's, not the circuit's or a bit source's).
+
+    write(step) writes the deck at max step `step` and returns its path. The deck is run at tmax;
+    when ngspice stops it with "Timestep too small", its log is kept as STEM_trap.log, the retry
+    is logged (log, a callable) and counted in TRAP_RETRIES, and the deck is written and run once
+    more at `retry` (finer than tmax). A second trap, any other failure, or a trap with no finer
+    retry raises SimError. Returns (the log text of the run that passed, its max step)."""
+    deck = write(tmax)
+    lp = log_path or os.path.splitext(deck)[0] + ".log"
+    try:
+        return run(deck, lp), tmax
+    except SimError as e:
+        if not trapped(lp):
+            raise
+        if retry is None or not retry < tmax:
+            raise SimError(f"{e} (step trap at a {tmax * 1e12:.3g} ps max step, no finer retry)") from None
+        kept = os.path.splitext(lp)[0] + "_trap.log"
+        os.replace(lp, kept)
+        TRAP_RETRIES.append((deck, tmax, retry))
+        if log:
+            log(f"{os.path.basename(deck)}: step trap at a {tmax * 1e12:.2f} ps max step (log kept "
+                f"as {os.path.basename(kept)}); made again at {retry * 1e12:.2f} ps")
+    deck = write(retry)
+    try:
+        return run(deck, lp), retry
+    except SimError as e:
+        if trapped(lp):
+            raise SimError(f"{e}: the step trap again at the retry's {retry * 1e12:.2f} ps max "
+                           "step") from None
+        raise
+
+
+def trap_retries():
+    """The number of step-trap retries made in this process (each bench prints it as
+    trap_retries)."""
+    return len(TRAP_RETRIES)
 
 
 def read_cols(path, ncols, error=SimError):
