@@ -139,6 +139,7 @@ The closed transistor loop (benches/loop.py, benches/lib/coredeck.py).
 - [loop-operating-point.md](loop-operating-point.md): loop bench: the whole core has no operating point that ngspice finds
 - [loop-step-alternation.md](loop-step-alternation.md): The transistor loop's step response alternates from cycle to cycle: step_match fails at tt, N = 16
 - [loop-step-options.md](loop-step-options.md): Loop bench: coarser steps and looser tolerances do not make the closed run cheap enough
+- [step-trap-cause.md](step-trap-cause.md): The kit's step trap is not set off by the ideal bit sources: it is the simulator's, and every bench now retries it once the same way
 
 ## osc bench
 

@@ -119,3 +119,8 @@ but for the spur, whose record moved from 140 ns after release to the 16 cycles 
 replace (11.8 ms a point against 9.9 ms), so 25 % fewer points save 11 % of the time. A is taken:
 its errors are 0.12 ps on the static phase, 0.36 dB on the spur (pessimistic) and 0.31 points on
 step_match; B's 1.9 points on step_match (optimistic) are not.
+
+**Later (2026-12-20).** The retry of a trapped run is now spice.run_trap_retry, the one handling
+of every bench (the same steps here: 3.33 ps for a closed run, 2 ps for a free run), and the
+trap's cause was probed: it is the simulator's, not the ideal bit sources' (the bits are now
+driven through the kit buffer's output resistance; docs/failures/step-trap-cause.md).

@@ -21,3 +21,6 @@ signoff/rotrak.toml osc --corner ss`, 22:00 to 22:25 UTC): band_low 1.014 GHz, b
 **Later (2026-12-20).** The retry at half the step was replaced, with the osc bench's coarser
 steps, by a retry at 3/4 of the step and then at half of that, the failed logs kept
 (docs/failures/osc-step-cap-6ps.md).
+
+**Later (2026-12-20, the handling of every bench).** One retry only, at half the step
+(spice.run_trap_retry); a second fall fails the bench (docs/failures/step-trap-cause.md).

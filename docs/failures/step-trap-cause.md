@@ -1,0 +1,71 @@
+# The kit's step trap is not set off by the ideal bit sources: it is the simulator's, and every bench now retries it once the same way
+
+**What failed.** "Timestep too small" stopped runs of every bench that simulates transistors:
+the loop at ff (N = 16 at 13.4 ns, N = 24 at 0.2 ns, 5 ps max step, CI run of 2026-12-20), the
+osc bench at several codes, and the ring measurement of the model's block benches (no retry
+there: step_match had no figure at ss, 50 C, N = 24, "trouble with node vb4#branch"). The
+nodes named were logic nodes (ld_up, ld_dn, xcore.xbias.ng) and ideal bit sources (vb4#branch,
+vcal_en#branch, vr2#branch). The bits came from ideal DC or PWL sources on the core's pins,
+where the specification (section 11) feeds clocks and data through a real source impedance with
+real edges.
+
+**Probe runs** (2026-12-20, 15:45 to 15:53 UTC, ngspice 45, one thread, trap, on this branch's
+circuits at commit "README: the second CI run of this stop ..." (83050fb); header of ff from
+`signoff sim signoff/rotrak.toml filter --corner ff --out build/trap-hdr`, cells from
+circuits/*.sp). DECK is the loop bench's closed-loop deck at ff, N = 16 written by
+coredeck.core_deck (band 27, pump code 30, trim 27, the N = 16 window of fine steps around each
+reference edge, release at 20 ns), its tran cut to `tran 1p 30n 0 MS uic`:
+
+| variant | MS | result | named node |
+|---|---|---|---|
+| A: ideal bit sources (the decks before this change) | 5 ps | trap at 24.1875 ns | ld_dn |
+| A with itl4 = 100 (ten times the Newton iterations a step) | 5 ps | trap at 24.1875 ns | ld_dn |
+| A with KLU in place of Sparse 1.3 | 5 ps | trap at 4.1925 ns | ld_up |
+| A with xmu = 0.4 (trap damped toward Euler) | 5 ps | trap at 4.0875 ns | ld_up |
+| B: all 24 bit and enable pins behind 2 kOhm | 5 ps | trap at 4.1925 ns | b0 |
+| C: behind the measured 1025 Ohm of the kit buffer (this change) | 5 ps | trap at 0.2725 ns | b0 |
+| C | 3.33 ps | reached 30 ns (9331 points) | |
+
+At 4.1925 ns (A with KLU, every node saved) the nodes that move most over the last 5 ps step
+are the PFD's DN output stage (dnx 0.13 to 0.38 V, dn 0.11 to 0.28 V, dnb 0.74 to 0.58 V), 190 ps
+after the reference's fall; no bit pin moves.
+
+**Cause.** Not the bit sources: with every code and enable bit behind a real source impedance
+the deck still traps, earlier. Not the Newton iteration limit: ten times the iterations trap at
+the same instant. Not the linear solver: KLU traps too. After the first failed step ngspice cuts
+the step by 8 again and again down to 6e-24 s (its delmin / 8), and Newton fails at every one of
+them: no edge of the circuit needs a step twelve orders of magnitude below the edges' own, so the
+failure is in the simulator's handling of the failed step, not an event of the circuit. Its
+instant moves with anything that perturbs the time points (solver, xmu, the bits' impedance,
+and in the earlier probes lock_sense's devices and the max step itself: docs/failures/
+lock-sense-trap-node-order.md), and it lands where a fast edge passes in one or two max steps
+(here the PFD's DN stage; at start-up at 0.27 ns). The named node is the first unknown in
+ngspice's order that has not converged: the ideal sources' branches and then the bit pins come
+first in every deck, so they are named. One mechanism fits, read in ngspice's OSDI load and not
+tested: the OSDI devices take their terminal voltages from the last Newton iterate, so each
+retry after a rejected step starts from the failed step's iterate (the built-in devices
+extrapolate from the accepted states), and the OSDI load counts a device's limiting as a
+nonconvergence. The one remedy seen is a finer max step (C passes at 3.33 ps).
+
+**Fix.** Made (this change):
+- every code and enable bit of every deck of coredeck (loop, acquisition, free runs), osc
+  (band bits, the divider's nsel and rstb), hand-back, mismatch and model_meas (trim and pump
+  bits, the ring's band bits) is driven as a logic cell drives it (benches/lib/bitdrive.py): its
+  source behind the output resistance of the kit's BUFx2_ASAP7_75t_R, measured once a run at the
+  corner from the kit's cell netlist (1025 Ohm at ff: 1025 pull-up, 817 pull-down; the larger is
+  taken). This is the specification's source impedance; it does not remove the trap (above);
+- one handling of the trap for every bench, spice.run_trap_retry: the run is made once more at a
+  finer max step (loop closed runs 3.33 ps, free runs 2 ps, osc, hand-back, mismatch and the
+  model's ring measurement half the step), its first log kept as NAME_trap.log, the retry logged
+  and counted; a second trap fails the run. loop, acq and osc print the count as trap_retries.
+
+Not made: a deck or circuit change that removes the trap (none found); the model bench,
+hand-back and mismatch print no trap_retries yet (their result lines belong to other work);
+the RC calibration's decks (benches/lib/rccal.py), the filter bench's trim bits and the noise
+budget's decks still drive their bits from ideal sources (files of other work).
+
+**Runs with the change** (2026-12-20, this branch): `signoff sim signoff/rotrak.toml osc --corner
+ff --out build/trap-osc-ff` (15:52 to 16:03 UTC, 11.1 min, the machine loaded with about eight
+other runs): band_low 2.379 GHz, band_high 14.62 GHz, band_overlap 51.24 % (CI run of
+2026-12-20 at ideal bits: 2.372, 14.61, 51.21), trap_retries 4 (codes 19, 21, 23, 26 at 2.5 to
+3.1 ps, each reached its end at half the step).
