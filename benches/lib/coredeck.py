@@ -1,12 +1,13 @@
-"""Decks of the whole transistor core (circuits/rotrak_core.sp) with ideal sources, and the free
-runs of its ring, shared by the closed-loop bench (benches/loop.py) and the acquisition bench
+"""Decks of the whole transistor core (circuits/rotrak_core.sp) with an ideal supply and reference
+and every code and enable bit driven as a logic cell drives it (benches/lib/bitdrive.py), and the
+free runs of its ring, shared by the closed-loop bench (benches/loop.py) and the acquisition bench
 (benches/acq.py).
 
 Every deck includes the corner's $SIGNOFF_HEADER (models, .temp, .param vdd rscale cscale cwire
 ndiv) and $SIGNOFF_NETLIST (the leaf cells), and circuits/ring.sp and circuits/rotrak_core.sp
 beside them. It starts from all nodes at 0 V (uic: the whole core has no operating point that
 ngspice finds, docs/failures/loop-operating-point.md) and ramps the supply and every high control
-level up in RAMP; the bias starts within about 6 ns and the forced filter within 10 ns (their
+level up in RAMP (each bit behind the kit buffer's output resistance, measured at the corner); the bias starts within about 6 ns and the forced filter within 10 ns (their
 benches).
 
 The core's ports are read from its .subckt line, so a deck serves the core as it stands: the
