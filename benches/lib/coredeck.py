@@ -7,8 +7,8 @@ Every deck includes the corner's $SIGNOFF_HEADER (models, .temp, .param vdd rsca
 ndiv) and $SIGNOFF_NETLIST (the leaf cells), and circuits/ring.sp and circuits/rotrak_core.sp
 beside them. It starts from all nodes at 0 V (uic: the whole core has no operating point that
 ngspice finds, docs/failures/loop-operating-point.md) and ramps the supply and every high control
-level up in RAMP (each bit behind the kit buffer's output resistance, measured at the corner); the bias starts within about 6 ns and the forced filter within 10 ns (their
-benches).
+level up in RAMP (each bit behind the kit buffer's output resistance, measured at the corner);
+the bias starts within about 6 ns and the forced filter within 10 ns (their benches).
 
 The core's ports are read from its .subckt line, so a deck serves the core as it stands: the
 trim bits r0..r4 are driven from the trim code, cal_en is held low (the RC replica off) and the
