@@ -201,7 +201,7 @@ def run_pick(monkeypatch, tmp_path, table, ndiv, scale=KEEP):
     measured = []
     table = {c: f * scale for c, f in table.items()}
 
-    def free_run(work, band, nd, force, vdd, rtrim=16):
+    def free_run(work, band, nd, force, vdd, rtrim=16, log=None):
         assert force == "fmid" and nd == ndiv
         measured.append(band)
         return table[band], 0.4

@@ -191,16 +191,18 @@ def run_core(work, name, tstop, keep_raw=False, trap_retry=None, log=None, **kw)
     return data
 
 
-def free_run(work, band, ndiv, force, vdd, rtrim=16):
+def free_run(work, band, ndiv, force, vdd, rtrim=16, log=None):
     """Free-running ring in the core (inj_en = 0), control forced by `force` (fmid/flo/fhi).
     Returns (frequency in Hz, mean control voltage). The run spans FREE_SPAN after FREE_T0;
     when that holds fewer than six output edges (a slow band), it is made again, four times as
-    long (docs/failures/loop-free-run-span.md)."""
+    long (docs/failures/loop-free-run-span.md). log (a callable) gets the bit driver's resistance
+    and any step-trap retry."""
     for span in (FREE_SPAN, 4 * FREE_SPAN):
         tstop = FREE_T0 + span
         data = run_core(work, f"free_b{band}_{force}", tstop, band=band, code=1, ndiv=ndiv,
                         controls={force: RAMP, "inj_en": "0"}, tmax=run_tmax(ndiv),
-                        save="v(clk_out) v(xcore.vctrl)", ref="0", rtrim=rtrim, trap_retry=FREE_RETRY_TMAX)
+                        save="v(clk_out) v(xcore.vctrl)", ref="0", rtrim=rtrim,
+                        trap_retry=FREE_RETRY_TMAX, log=log)
         t, v = data["time"], data["v(clk_out)"]
         ups = lockmeas.rising_crossings(t, v, vdd / 2)
         ups = ups[ups > FREE_T0]   # after the start-up of the bias, the forcing and the ring
@@ -228,7 +230,7 @@ def pick_band(work, ndiv, vdd, log, rtrim=16):
         if not codes:
             return
         for c in codes:
-            freq[c] = free_run(work, c, ndiv, "fmid", vdd, rtrim)[0]
+            freq[c] = free_run(work, c, ndiv, "fmid", vdd, rtrim, log=log)[0]
             log(f"band {c:2d} at mid control: {freq[c] / 1e9:.4f} GHz")
 
     measure([8, 24])
