@@ -442,3 +442,68 @@ def test_bitdrive_cell_text():
 def test_bitdrive_cell_missing_fails():
     with pytest.raises(bitdrive.DriveError):
         bitdrive.cell_text(CELL_NET.replace("BUFx2", "BUFx7"))
+
+
+# ---- every bench's deck: no bit pin on an ideal source (each through bitdrive.source)
+
+def bench_module(name):
+    """A bench script (benches/NAME.py) as a module of its own name, beside benches/lib."""
+    import importlib.util
+    sys.path.insert(0, str(ROOT / "benches"))
+    spec = importlib.util.spec_from_file_location(f"{name}_bench_for_tests", ROOT / "benches" / f"{name}.py")
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
+
+
+def check_driven(text, pins, r="1000.0"):
+    """Every pin of `pins` is touched by exactly its R<pin>_drv (from <pin>_drv, fed by V<pin>)
+    among the deck's non-instance elements."""
+    els = deck_elements(text)
+    for pin in pins:
+        touching = [w for w in els if pin in w[1:3] and w[0][0].lower() not in "xn"]
+        assert [w[0] for w in touching] == [f"R{pin}_drv"], (pin, touching)
+        assert touching[0][1:4] == [f"{pin}_drv", pin, r], pin
+        assert [w[1:3] for w in els if w[0] == f"V{pin}"] == [[f"{pin}_drv", "0"]], pin
+
+
+def test_handback_deck_bits_driven(monkeypatch, env):
+    hb = bench_module("handback")
+    text = hb.deck("t", band=21, ndiv=24, vctrl="0.4", tstop=1e-9, tmax=2e-12, rdrv=1000.0)
+    check_driven(text, [f"b{i}" for i in range(5)] + ["nsel", "inj_en", "rstb"])
+
+
+def test_mismatch_decks_bits_driven(env):
+    mmb = bench_module("mismatch")
+    text = mmb.deck("h.sp", "n.sp", (-1e-12, 1e-12), "t", [], 0.7, 1000.0)
+    check_driven(text, [f"b{i}" for i in range(5)] + [f"c{i}" for i in range(6)]
+                 + ["nsel", "rstb", "inj_en"])
+    check_driven(mmb.op_deck("h.sp", "n.sp", 1000.0), [f"c{i}" for i in range(6)])
+
+
+def test_osc_deck_bits_driven(monkeypatch, tmp_path):
+    osc = bench_module("osc")
+    monkeypatch.setattr(osc.bitdrive, "resistance", lambda work, header=None, log=None: 1000.0)
+    deck, _ = osc.osc_deck(tmp_path, "h.sp", "n.sp", 19, 0.4, "t", 1e-9, 2e-12)
+    check_driven(deck.read_text(), [f"b{i}" for i in range(5)])
+    # code 19 = 10011: b0, b1, b4 rise with the supply, b2, b3 low
+    els = {w[0]: " ".join(w[3:]) for w in deck_elements(deck.read_text())}
+    assert [els[f"Vb{i}"].startswith("PWL(0 0 1p") for i in range(5)] == [True, True, False, False, True]
+    assert els["Vb2"] == "0" and els["Vb3"] == "0"
+
+
+def test_model_meas_ring_run_bits_driven_and_retried(monkeypatch, tmp_path):
+    from benches.lib import model_meas
+    monkeypatch.setattr(model_meas.bitdrive, "resistance", lambda work, header=None, log=None: 1000.0)
+    seen = {}
+
+    def fake_retry(write, tmax, retry, log=None, log_path=None):
+        seen["deck"] = Path(write(tmax)).read_text()
+        seen["steps"] = (tmax, retry)
+        raise spice.SimError("stop here")
+    monkeypatch.setattr(model_meas.spice, "run_trap_retry", fake_retry)
+    with pytest.raises(spice.SimError, match="stop here"):
+        model_meas._ring_run(str(tmp_path), "ring", "h.sp", "n.sp", 0.7, "", [(0.3, 5), (0.4, 26)],
+                             [1e-9, 1e-9], "t")
+    check_driven(seen["deck"], [f"b{i}" for i in range(5)])
+    assert seen["steps"] == (model_meas.RING_TMAX, model_meas.RING_TMAX / 2)
