@@ -41,11 +41,11 @@ and in the earlier probes lock_sense's devices and the max step itself: docs/fai
 lock-sense-trap-node-order.md), and it lands where a fast edge passes in one or two max steps
 (here the PFD's DN stage; at start-up at 0.27 ns). The named node is the first unknown in
 ngspice's order that has not converged: the ideal sources' branches and then the bit pins come
-first in every deck, so they are named. One mechanism fits, read in ngspice's OSDI load and not
-tested: the OSDI devices take their terminal voltages from the last Newton iterate, so each
-retry after a rejected step starts from the failed step's iterate (the built-in devices
-extrapolate from the accepted states), and the OSDI load counts a device's limiting as a
-nonconvergence. The one remedy seen is a finer max step (C passes at 3.33 ps).
+first in every deck, so they are named. One mechanism would fit, read in ngspice's OSDI load and
+not tested: the OSDI devices evaluate at the last Newton iterate (ngspice's built-in devices
+extrapolate from the accepted states at the first iteration of a step), so a retry after a
+rejected step may start from the failed step's iterate, and the OSDI load counts a device's
+limiting as a nonconvergence. The one remedy seen is a finer max step (C passes at 3.33 ps).
 
 **Fix.** Made (this change):
 - every code and enable bit of every deck of coredeck (loop, acquisition, free runs), osc
