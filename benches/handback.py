@@ -581,6 +581,7 @@ def main():
         "run_minutes": (time.time() - t_begin) / 60}
     for k_, v_ in figures.items():
         print(f"{k_} = {v_:.6g}")
+    print(f"trap_retries = {spice.trap_retries()}")
     return 0
 
 

@@ -438,6 +438,7 @@ def main():
     print(f"sigma_ps = {sigma * 1e12:.4g}")
     print(f"nominal_ps = {nom['e'] * 1e12:.4g}")
     print(f"sim_minutes = {wall / 60:.2f}")
+    print(f"trap_retries = {spice.trap_retries()}")
     return 0
 
 
