@@ -57,10 +57,12 @@ limiting as a nonconvergence. The one remedy seen is a finer max step (C passes 
 - one handling of the trap for every bench, spice.run_trap_retry: the run is made once more at a
   finer max step (loop closed runs 3.33 ps, free runs 2 ps, osc, hand-back, mismatch and the
   model's ring measurement half the step), its first log kept as NAME_trap.log, the retry logged
-  and counted; a second trap fails the run. loop, acq and osc print the count as trap_retries.
+  and counted; a second trap fails the run. loop, acq, osc, hand-back and mismatch print the count as
+trap_retries.
 
-Not made: a deck or circuit change that removes the trap (none found); the model bench,
-hand-back and mismatch print no trap_retries yet (their result lines belong to other work);
+Not made: a deck or circuit change that removes the trap (none found); the model bench
+prints no trap_retries yet (benches/model.py belongs to other work; its block measurements
+retry and log);
 the RC calibration's decks (benches/lib/rccal.py), the filter bench's trim bits and the noise
 budget's decks still drive their bits from ideal sources (files of other work).
 
