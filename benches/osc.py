@@ -30,8 +30,9 @@ circuits/ring.sp itself.
    that falls into the kit's step trap ("Timestep too small") goes again once at half the step
    (spice.run_trap_retry, the handling of every bench); a second fall fails the bench. The band
    bits b0..b4 (and the divider's nsel and rstb) are driven through the kit logic cell's output
-   resistance (benches/lib/bitdrive.py), measured at the corner. The two end codes run first from a rough guess (their slow branch taken at twice
-   the guess, which can be half the true frequency); the others' guesses interpolate their periods,
+   resistance (benches/lib/bitdrive.py), measured at the corner. The two end codes run first
+   from a rough guess (their slow branch taken at twice the guess, which can be half the true
+   frequency); the others' guesses interpolate their periods,
    and they run longest first. A level with fewer than N_PERIODS periods, or a step too coarse for
    the measured frequency, makes the run go again with the measured frequencies (at most three
    runs). The levels' lengths decide which crossings each level's mean takes, and the first period
@@ -96,7 +97,8 @@ MIN_STEPS = 40          # a run with fewer steps a cycle than this at its measur
 TSTEP_CAP = 2e-12       # the cap of 1/(50 f) (the step trap: ASAP7 chains abort at 5 ps, 3 ps failed at ff)
 STEPS_SLOW = 80         # a free run may go up to 1/(80 f) ...
 TSTEP_CAP_SLOW = 4.5e-12  # ... at most 4.5 ps (slow runs; see tstep_free)
-TRAP_RETRY = 0.75       # after the step trap: again at 3/4 of the step, then at half of that
+TRAP_RETRY = 0.75       # next_tstep's first rung (3/4 of the step); the bench's one retry after
+                        # the step trap is its second (half the step), spice.run_trap_retry
 TSTEP_FLOOR = 0.5e-12
 T_START = 0.4e-9        # start-up time left out of the frequency (first level of a run)
 T_SET = 0.12e-9         # settling time left out after each step of vctrl
