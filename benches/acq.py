@@ -7,7 +7,9 @@ of the select window's start margin (docs/architecture.md, "Ring and injection t
 
 The deck is the loop bench's (benches/lib/coredeck.py): ideal 250 MHz reference, filter forced to
 mid until the release at 20 ns, trap, the loop bench's coarse max step throughout (no fine part,
-so no spur, power or static phase figures), run to 250 ns after the release. The presets are
+so no spur, power or static phase figures), run to 250 ns after the release; a run that falls
+into the kit's step trap is made once more at 2 ps (spice.run_trap_retry), counted in
+`trap_retries`. The presets are
 found as the loop bench finds them (the slowest band whose count at mid control is at least 81,
 the pump code from the counts at flo and fhi), then the band is moved by ACQ_OFFSET codes
 (positive: slower).
