@@ -25,6 +25,12 @@ reference edge, release at 20 ns), its tran cut to `tran 1p 30n 0 MS uic`:
 | B: all 24 bit and enable pins behind 2 kOhm | 5 ps | trap at 4.1925 ns | b0 |
 | C: behind the measured 1025 Ohm of the kit buffer (this change) | 5 ps | trap at 0.2725 ns | b0 |
 | C | 3.33 ps | reached 30 ns (9331 points) | |
+| C with chgtol = 1e-16 | 5 ps | trap at 13.604 ns | b0 |
+| C with chgtol = 1e-17 | 5 ps | reached 30 ns (9940 points, 136 s) | |
+| C with rshunt = 1e12 | 5 ps | trap at 4.1925 ns | b0 |
+| C with method = gear | 5 ps | trap at 0.2775 ns | b0 |
+| C with gmin = 1e-10 | 5 ps | trap at 0.2725 ns | b0 |
+| C with the supply's ramp drawn with a corner every 5 ps | 5 ps | trap at 4.1925 ns | b0 |
 
 At 4.1925 ns (A with KLU, every node saved) the nodes that move most over the last 5 ps step
 are the PFD's DN output stage (dnx 0.13 to 0.38 V, dn 0.11 to 0.28 V, dnb 0.74 to 0.58 V), 190 ps
@@ -45,7 +51,12 @@ first in every deck, so they are named. One mechanism would fit, read in ngspice
 not tested: the OSDI devices evaluate at the last Newton iterate (ngspice's built-in devices
 extrapolate from the accepted states at the first iteration of a step), so a retry after a
 rejected step may start from the failed step's iterate, and the OSDI load counts a device's
-limiting as a nonconvergence. The one remedy seen is a finer max step (C passes at 3.33 ps).
+limiting as a nonconvergence. The remedies seen both take smaller steps at the edges: a finer max step (C passes at
+3.33 ps), or a charge tolerance of 1e-17 under which trap's truncation control shortens the
+steps itself (C passes at 5 ps, with 7 % more points than at 3.33 ps; not taken: it costs no
+less than the retry's step, and its error on the loop's figures has not been measured).
+Corners on the supply's ramp (the osc bench's remedy at start-up) move the trap from the
+start-up (0.27 ns) to the next fast PFD event (4.19 ns), not away.
 
 **Fix.** Made (this change):
 - every code and enable bit of every deck of coredeck (loop, acquisition, free runs), osc
@@ -66,8 +77,16 @@ retry and log);
 the RC calibration's decks (benches/lib/rccal.py), the filter bench's trim bits and the noise
 budget's decks still drive their bits from ideal sources (files of other work).
 
-**Runs with the change** (2026-12-20, this branch): `signoff sim signoff/rotrak.toml osc --corner
-ff --out build/trap-osc-ff` (15:52 to 16:03 UTC, 11.1 min, the machine loaded with about eight
-other runs): band_low 2.379 GHz, band_high 14.62 GHz, band_overlap 51.24 % (CI run of
-2026-12-20 at ideal bits: 2.372, 14.61, 51.21), trap_retries 4 (codes 19, 21, 23, 26 at 2.5 to
-3.1 ps, each reached its end at half the step).
+**Runs with the change** (2026-12-20, this branch, the machine loaded with six to eight other
+runs):
+- `signoff sim signoff/rotrak.toml osc --corner ff --out build/trap-osc-ff` (15:52 to 16:03 UTC,
+  11.1 min): band_low 2.379 GHz, band_high 14.62 GHz, band_overlap 51.24 % (the CI run of
+  2026-12-20, with ideal bit sources: 2.372, 14.61, 51.21), trap_retries 4 (codes 19, 21, 23 and
+  26 fell in at 2.5 to 3.1 ps, and each reached its end at half the step).
+- `signoff sim signoff/rotrak.toml loop --corner ff --at ndiv=24 --out build/trap-loop-ff24`
+  (16:04 to 16:49 UTC): the 5 ps closed run still falls into the trap, at 4.1225 ns (the CI run:
+  0.2 ns), and the retry at 3.33 ps reached its end (208 987 points, 32.7 min); trap_retries 1;
+  presets band 13, pump code 22, trim 27 (the CI run's); locked 1, lock time 70.08 ns, spur
+  -39.31 dBc, static_phase 1.005 ps, step_match 44.97 %, power 0.498 mW (the CI run: locked,
+  -39.44 dBc, 0.933 ps, 44.97 %). The model's block measurements in that run (model/blocks/)
+  drive their bits through the same 1025 Ohm and did not fall in.
