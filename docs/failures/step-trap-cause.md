@@ -9,8 +9,9 @@ vcal_en#branch, vr2#branch). The bits came from ideal DC or PWL sources on the c
 where the specification (section 11) feeds clocks and data through a real source impedance with
 real edges.
 
-**Probe runs** (2026-12-20, 15:45 to 15:53 and 16:50 to 16:53 UTC, ngspice 45, one thread, trap, on this branch's
-circuits at commit "README: the second CI run of this stop ..." (83050fb); header of ff from
+**Probe runs** (2026-12-20, 15:45 to 15:53 and 16:50 to 16:53 UTC, ngspice 45, one thread,
+trap, on this branch's circuits at commit "README: the second CI run of this stop ..."
+(83050fb); header of ff from
 `signoff sim signoff/rotrak.toml filter --corner ff --out build/trap-hdr`, cells from
 circuits/*.sp). DECK is the loop bench's closed-loop deck at ff, N = 16 written by
 coredeck.core_deck (band 27, pump code 30, trim 27, the N = 16 window of fine steps around each
