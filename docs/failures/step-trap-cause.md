@@ -91,3 +91,6 @@ runs):
   -39.31 dBc, static_phase 1.005 ps, step_match 44.97 %, power 0.498 mW (the CI run: locked,
   -39.44 dBc, 0.933 ps, 44.97 %). The model's block measurements in that run (model/blocks/)
   drive their bits through the same 1025 Ohm and did not fall in.
+- `signoff sim signoff/rotrak.toml mismatch --corner tt --out build/trap-mm-tt` (16:53 to 17:10
+  UTC, 15.6 min): bits through 1386 Ohm (tt: 1386 pull-up, 1031 pull-down); static_phase 34.04 ps,
+  mean 5.294 ps, sigma 9.583 ps (the CI run of 2026-12-20: 34.07, 5.34, 9.58), trap_retries 0.
