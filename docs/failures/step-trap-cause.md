@@ -94,3 +94,7 @@ runs):
 - `signoff sim signoff/rotrak.toml mismatch --corner tt --out build/trap-mm-tt` (16:53 to 17:10
   UTC, 15.6 min): bits through 1386 Ohm (tt: 1386 pull-up, 1031 pull-down); static_phase 34.04 ps,
   mean 5.294 ps, sigma 9.583 ps (the CI run of 2026-12-20: 34.07, 5.34, 9.58), trap_retries 0.
+- `signoff sim benches/design.toml handback --corner tt --at ndiv=16 --out build/trap-hb-tt16`
+  (17:10 to 17:29 UTC, 11.6 min of simulation): bits through 1386 Ohm; band 14, memory_small
+  0.768, memory_20ps 0.788, spur -60.92 dBc, trap_retries 0 (the hand-back runs of 2026-12-20
+  with ideal bit sources: 0.76 / 0.78).
