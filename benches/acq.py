@@ -7,7 +7,9 @@ of the select window's start margin (docs/architecture.md, "Ring and injection t
 
 The deck is the loop bench's (benches/lib/coredeck.py): ideal 250 MHz reference, filter forced to
 mid until the release at 20 ns, trap, the loop bench's coarse max step throughout (no fine part,
-so no spur, power or static phase figures), run to 250 ns after the release. The presets are
+so no spur, power or static phase figures), run to 250 ns after the release; a run that falls
+into the kit's step trap is made once more at 2 ps (spice.run_trap_retry), counted in
+`trap_retries`. The presets are
 found as the loop bench finds them (the slowest band whose count at mid control is at least 81,
 the pump code from the counts at flo and fhi), then the band is moved by ACQ_OFFSET codes
 (positive: slower).
@@ -75,7 +77,7 @@ def main():
     data = coredeck.run_core(work, "acq", tstop, band=band, code=code, ndiv=ndiv,
                              controls={"fmid": fmid, "inj_en": RAMP}, tmax=COARSE_TMAX,
                              save="v(clk_out) v(ref) i(vdd) v(xcore.vctrl) v(xcore.sel)",
-                             ref=coredeck.ref_pulse(), rtrim=rtrim)
+                             ref=coredeck.ref_pulse(), rtrim=rtrim, trap_retry=2e-12, log=print)
     wall = time.time() - t0
     t = data["time"]
     res = lockmeas.analyse(t, data["v(clk_out)"], data["v(ref)"], -data["i(vdd)"], vdd, ndiv,
@@ -103,6 +105,7 @@ def main():
         print(f"last_early_ref_ns = {(tr[early[-1]] - t_rel) * 1e9:.1f}")
     print(f"max_abs_e_last_20_ps = {np.max(np.abs(cyc.e[after][-20:])) * 1e12:.3f}")
     print(f"sim_minutes = {wall / 60:.2f}")
+    print(f"trap_retries = {spice.trap_retries()}")
     return 0
 
 
