@@ -16,7 +16,27 @@
 * code b0..b4) sits on each of the two starved-driven nodes out and fb, so that the banked delay
 * is the one that vctrl controls and S changes little from band to band; y (driven by the mux's
 * unstarved inverter) carries no bank.
-* Devices: inj_mux 10 + 2 x starved_inv 6 + 2 x cap_bank 20 = 62 transistors.
+* Devices: inj_mux 10 + 2 x starved_inv 6 + 2 x cap_bank 20 + the fb keeper 7 + the out
+* keeper 7 = 76 transistors.
+*
+* Why two keepers (failure notes "hand-back: the injected ring carries most of each cycle's phase
+* error into the next with the opposite sign" and "hand-back: an fb keeper and an out keeper cut
+* the period-2 memory"): in lock the ring barely waits for the reference, so the two nodes that
+* are still settling when the injected edge comes, fb on its starved rising ramp and out on the
+* tail of its fall, reach a level that depends on how long the ring waited; that level sets when
+* the injected out edge and the next fb edge come, so the ring carried about 0.8 of each cycle's
+* phase error into the next with the opposite sign (a period-2 mode that grew at ff).  Each keeper
+* drives its node to the rail once it has switched, so the level no longer depends on the wait.
+* fb keeper: outb = NOT out, kb = NAND(fb, outb), PMOS Nkp from vdd to fb, gate kb: on while fb is
+*   high and out low; out's injected rise turns it off (outb falls).  Nkp slvt 8 fins; NAND slvt
+*   1 + 1 (PMOS), 2 + 2 (series NMOS); out's inverter slvt 1 + 1 (the least load on out).
+* out keeper: yb = NOT y, ko = NOR(out, yb), NMOS Nko from out to vss, gate ko: on while out is
+*   low and y high (the tail of out's fall, where Xs1's NMOS alone leaves a 20 ps decay through
+*   the bank's capacitance); y's fall (the injected edge) turns it off.  Nko slvt 8 fins (4 fins
+*   left 0.22 of the memory at ff, 8 fins 0.14); NOR slvt 2 + 2 (series PMOS), 1 + 1 (NMOS); y's
+*   inverter slvt 1 + 1 (the least load on y).
+* Both keepers act in free runs too (each fights its node's next edge until its gate falls), which
+* slows every band; the fixed loads below were cut to win the fast end back.
 *
 * Band plan (issue "Self-calibrating loop at every corner"):
 *  What binds: the sequencer keeps the SLOWEST band whose count at the filter's forced mid (4/7 of
@@ -30,9 +50,11 @@
 *  share).  So the ring is less starved and slvt (starved_inv.sp: about half the pull-up current
 *  from a long slvt floor, 1.76x between those corners), and the bank spans 3.8 to 4.3x in period
 *  at mid control (31 units of 3.0 fF on each node; cap_bank.sp).
-*  Cf_out, Cf_fb 9.5 fF: each node's fixed load (with about 18 fF of the bank's off-switch
+*  Cf_out, Cf_fb 6.0 fF: each node's fixed load (with about 18 fF of the bank's off-switch
 *  junctions); it sets the fast end, band 0 (the bank unit sets the slow end;
-*  docs/failures/ring-band-span.md).  Every device is four times the first cut's width, so that
+*  docs/failures/ring-band-span.md).  It was 9.5 fF before the keepers, which slow band 0 by
+*  about 12 %: 6.0 fF puts band 0 back a little above where it was at ss 105 C (the slowest
+*  band 0), and leaves ff's band 0 slower than before (the divider's margin).  Every device is four times the first cut's width, so that
 *  the wire loads and the core's other loads on out and fb are a small share.  Cw_y: y's wire.
 *  Known limit: a binary bank changes the period by the same amount at every code, so the
 *  relative step is largest at the fast end, which is where 6.0 GHz sits at ss_cold (about 9 %
@@ -46,7 +68,29 @@ Xs1 vdd vss vctrl y out starved_inv
 Xs2 vdd vss vctrl out fb starved_inv
 Xb1 vdd vss out b0 b1 b2 b3 b4 cap_bank
 Xb2 vdd vss fb b0 b1 b2 b3 b4 cap_bank
-Cf_out out vss {9.5f*cscale}
-Cf_fb fb vss {9.5f*cscale}
+Cf_out out vss {6.0f*cscale}
+Cf_fb fb vss {6.0f*cscale}
 Cw_y y vss {cwire}
+* fb keeper
+Nkop outb out vdd vdd pmos_slvt nfin=1 l=20n
+Nkon outb out vss vss nmos_slvt nfin=1 l=20n
+Nkp1 kb fb vdd vdd pmos_slvt nfin=1 l=20n
+Nkp2 kb outb vdd vdd pmos_slvt nfin=1 l=20n
+Nkn1 kb fb k1 vss nmos_slvt nfin=2 l=20n
+Nkn2 k1 outb vss vss nmos_slvt nfin=2 l=20n
+Nkp fb kb vdd vdd pmos_slvt nfin=8 l=20n
+Cw_outb outb vss {cwire}
+Cw_kb kb vss {cwire}
+Cw_k1 k1 vss {cwire}
+* out keeper
+Nkyp yb y vdd vdd pmos_slvt nfin=1 l=20n
+Nkyn yb y vss vss nmos_slvt nfin=1 l=20n
+Nkop1 ko1 out vdd vdd pmos_slvt nfin=2 l=20n
+Nkop2 ko yb ko1 vdd pmos_slvt nfin=2 l=20n
+Nkon1 ko out vss vss nmos_slvt nfin=1 l=20n
+Nkon2 ko yb vss vss nmos_slvt nfin=1 l=20n
+Nko out ko vss vss nmos_slvt nfin=8 l=20n
+Cw_yb yb vss {cwire}
+Cw_ko ko vss {cwire}
+Cw_ko1 ko1 vss {cwire}
 .ends ring
