@@ -43,6 +43,7 @@ The hand-back from the reference to the ring: the mux and the select gate togeth
 - [handback-early-release-alternation.md](handback-early-release-alternation.md): hand-back: handing the mux back before fb falls made the wide ring alternate from cycle to cycle
 - [handback-fb-dummy-load.md](handback-fb-dummy-load.md): hand-back: a dummy load on fb during the injection did not shorten the first period
 - [handback-first-period.md](handback-first-period.md): hand-back: the first output period after the injected edge is long (transmission-gate mux)
+- [handback-out-keeper.md](handback-out-keeper.md): hand-back: an fb keeper and an out keeper cut the period-2 memory
 - [handback-fb-keeper.md](handback-fb-keeper.md): hand-back: candidate fixes of the period-2 memory; an fb keeper cuts it to 0.23 at tt, 0.33 at ff and 0.28 at the fast condition (N = 16), the band slows 5 to 12 %
 - [handback-period-two-memory.md](handback-period-two-memory.md): hand-back: the injected ring carries most of each cycle's phase error into the next with the opposite sign (the period-2 mode)
 - [handback-mux-ref-coupling.md](handback-mux-ref-coupling.md): hand-back: the reference's falling edge coupled into y through the mux's data devices

@@ -62,7 +62,7 @@ the 0.2 goal at tt (0.23) and ff (0.33): what is left is mostly `out`'s level (a
 0.52 that reached the next edge directly in the present design, handback-period-two-memory.md),
 which cut D is meant for.
 
-**Fix.** Open. B' is a candidate, not merged into circuits/ring.sp: its lines are below, as the change to ring.sp that was run.
+**Fix.** Open in this note. B' is now in circuits/ring.sp, with an out keeper (cut D, widened to 8 fins) and smaller fixed loads: the failure note "hand-back: an fb keeper and an out keeper cut the period-2 memory". Its lines as first run are below.
 
 **Candidate B' as run** (the change to circuits/ring.sp, a unified diff against the ring of this stop):
 
