@@ -60,14 +60,61 @@ committed):
 | D, Cf 7.5 fF | tt, 0.735 V, 0 C (build/cpD/build/ring-hbD-fast-16) | 14 | 0.034 (0.29) | 0.175 (0.02) | -21.91 +3.79 -0.87 +0.20 -0.21 | -61.6 dBc | 72.0 / +23.2 ps | 1 |
 | D, Cf 6.5 fF | ff (build/cpD/build/ring-hbD65-ff-16) | 23 | 0.271 (0.29) | 0.221 (0.03) | -22.30 +4.81 -1.41 +0.70 -0.35 | -64.9 dBc | 75.1 / +26.4 ps | 1 |
 | out keeper 8 fins, Cf 6.5 fF | ff (build/cpE/build/ring-hbE-ff-16) | 22 | 0.191 (0.16) | 0.143 (0.02) | -21.38 +3.01 -0.65 +0.30 -0.17 | -62.5 dBc | 72.5 / +23.7 ps | 1 |
-RESULTS_FINAL
+
+This design (fb keeper, out keeper 8 fins, Cf 6.0 fF; circuits/ring.sp at commit "ring: an fb
+keeper and an out keeper ..."), same command, 2026-12-20:
+
+| corner, N = 16 | band | vctrl | memory_small (res.) | memory_20ps (res.) | response to 20 ps (ps) | spur | slack / margin, slow slack | slow_caught |
+|---|---|---|---|---|---|---|---|---|
+| tt (build/ring-hb-tt-16) | 13 | 0.39605 V | 0.054 (0.07) | 0.115 (0.01) | -21.24 +2.43 -0.35 -0.13 +0.04 | -60.6 dBc | 69.8 / +21.1 ps, 19.7 ps | 1 |
+| ff (build/ring-hb-ff-16) | 22 | 0.39007 V | 0.214 (0.13) | 0.139 (0.02) | -21.41 +2.93 -0.64 +0.25 -0.15 | -66.3 dBc | 72.3 / +23.5 ps, 20.2 ps | 1 |
+| ss (build/ring-hb-ss-16) | 6 | 0.34323 V | 0.079 (0.05) | 0.080 (0.01) | -20.98 +1.68 -0.12 -0.02 -0.09 | -50.5 dBc | 62.8 / +14.0 ps, 8.4 ps | 1 |
+| ss_cold (build/ring-hb-ss_cold-16) | 7 | 0.37580 V | -0.027 (0.12) | 0.063 (0.01) | -20.68 +1.30 -0.16 +0.04 -0.09 | -56.6 dBc | 70.3 / +21.5 ps, 18.8 ps | 1 |
+| tt, 0.735 V, 0 C (build/ring-hb-fast-16) | 15 | 0.41254 V | -0.049 (0.39) | 0.129 (0.02) | -21.20 +2.72 -0.50 +0.15 -0.19 | -61.9 dBc | 70.5 / +21.7 ps, 20.4 ps | 1 |
+
+Against the goal of 0.2 or less: met under the 20 ps kick at all five conditions (0.063 to
+0.139); under the small kick met at tt, ss, ss_cold and the fast condition, and missed at ff
+(0.214, residual 0.13: its response after the second cycle, +-0.2 ps, is at the level of the
+base run's own three-cycle pattern, so the figure is not sure to 0.02). The window's slack
+at ss fell from 74.4 / +25.7 ps (the design before the keepers) to 62.8 / +14.0 ps: the slow
+ring is still caught, with 8.4 ps to spare at the slow control.
 
 The small kick's response after its second cycle is at the level of the base run's own
 cycle-to-cycle pattern (a three-cycle pattern of about +-0.2 to 0.4 ps in e_k at ff), so its
 memory figure has a residual of 0.13 to 0.30 and is less sure than the 20 ps kick's.
 
-BANDS_FINAL
+**Band plan** (osc bench, `signoff sim signoff/rotrak.toml osc --corner C [-D wire_ff=0.30]
+--out build/ring-osc-...`, this design, 2026-12-20; band at fmid = the sequencer's choice, the
+slowest with count >= 81):
 
-LOOP_FINAL
+| corner | band_low | band_high | band_overlap (compliance) | 6.0 GHz: band, error, band 0 at fmid | 4.0 GHz: band, error; band 31 at fmid | fastest count / divider |
+|---|---|---|---|---|---|---|
+| ss (build/ring-osc-ss) | 0.913 GHz | 7.472 GHz | 54.0 % (50.6 %) | band 1, +5.82 %, steps 9.59 / 9.85 %; band 0 6.975 GHz | band 6, +4.83 % | 7.30 / 10 GHz |
+| ss_cold (build/ring-osc-ss_cold) | 0.942 GHz | 8.158 GHz | 50.1 % (48.8 %) | band 2, +2.10 %, steps 9.87 / 10.29 %; band 0 7.456 GHz | band 6, +7.97 %, steps 7.70 / 8.26 % | 7.94 / 12 GHz |
+| ss_cold, 0.30 fF (build/ring-osc-ss_cold-w0.30) | 0.910 GHz | 7.521 GHz | 48.6 % (47.3 %) | band 1, +3.85 %, steps 10.08 / 10.47 %; band 0 6.884 GHz | band 5, +8.94 % | 7.33 / 8 GHz |
+| ff (build/ring-osc-ff) | 2.093 GHz | 14.443 GHz | 51.1 % (50.3 %) | band 11, +6.23 % | band 22, +2.98 %, steps 3.25 / 3.39 %; band 31 3.200 GHz | 14.21 / 20 GHz |
 
-**Not run**: NOT_RUN
+Every band row is met with margin at the four runs, monotonic at each. The sequencer's rule holds:
+6.0 GHz lies below band 0 at ss and ss_cold with a faster band beside the chosen one (at 0.30 fF
+at ss_cold too: band 1, where the design before the keepers fell to band 0 with no band on its
+fast side), and 4.0 GHz lies above band 31 at ff (3.200 GHz). What moved: the relative steps at
+the fast end grew with the smaller fixed load (about 10 % near 6.0 GHz at ss_cold against 9 %
+before, 8 % near 4.0 GHz at ss_cold against 7 %), so the chosen band's error at fmid can reach
+8 to 9 % (ss_cold, 4.0 GHz); at ss_cold with the doubled loads the divider's margin over the
+fastest count is 8 against 7.33 GHz (before: 8 against 6.92 GHz). Not run: the osc bench at tt,
+at ss and ff with the doubled loads.
+
+**Closed loop at ff, N = 16** (`signoff sim signoff/rotrak.toml loop --corner ff --at ndiv=16
+--out build/ring-loop-ff16`, this design, 2026-12-20, 16:37 to 17:22 UTC): preset band 22
+(+3.01 % at mid), pump code 25, trim 27; the 5 ps closed run fell into the kit's step trap and
+ran again at 3.33 ps (201.4 k time points, 34.6 min). Locked = 1 in the lock part and after the
+step (e_post_max 2.37 ps, e_last_max 2.40 ps), lock time 50.1 ns, spur -41.49 dBc, static phase
+1.72 ps, step_match 12.57 % (transistors' peak 22.56 ps, model 21.35 ps), power 0.522 mW: the
+rows lock, spur, power, step_match and static_phase are met at ff, N = 16, where the design
+before the keepers was not in lock (the failure note "ff, N = 16: the closed loop is not in lock
+at the end of its lock part").
+
+**Not run**: the hand-back bench at N = 24 (tt and ff); the loop at tt, N = 16 (step_match) and
+at every other corner and mode; the osc bench at tt, and at ss and ff with the doubled loads; the
+hand-back bench with the doubled loads; the step trap at the 5 ps step is still there (the
+loop ran again at 3.33 ps).

@@ -89,3 +89,7 @@ build/bands-C-w0.30` (2026-12-19):
 **Open.** The relative step is largest at the fast end (about 9 % at ss_cold near 6.0 GHz against
 about 3 % near 4.0 GHz at ff; docs/failures/ring-segment-headroom.md), and with the doubled wire
 loads at ff the divider has no margin over the fastest count.
+
+**After the two keepers** (fixed loads 9.5 -> 6.0 fF): the osc bench at ss, ss_cold (also at
+0.30 fF) and ff, 2026-12-20, are in the failure note "hand-back: an fb keeper and an out keeper
+cut the period-2 memory"; the figures above are of the design before them.
