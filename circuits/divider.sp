@@ -1,52 +1,72 @@
-* divider: TSPC divide-by-16/24 counter with a retimed one-period `last`
+* divider: divide-by-16/24 counter (TSPC at the clock rate, static flops where the clock is
+* slow) with a retimed one-period `last`
 *
 * Ports: vdd vss clk nsel rstb div last
 *   clk  : the ring's `out` node; the divider counts its FALLING edges
 *   nsel : 0 -> N = 16, 1 -> N = 24 (static while running)
-*   rstb : 0 holds the counter (asynchronous reset of T0, F1, F2, T2, T3 outputs to 0)
-*   div  : f/N clock, 50 % duty (buffered output of the last toggle T3)
+*   rstb : 0 holds the counter (asynchronous reset: q0 = q1 = q2b = t2 = 0, t3 = 1)
+*   div  : f/N clock, 50 % duty (inverter on the last toggle T3)
 *   last : high for exactly one clk period in every N, changes a retiming flop's clock-to-Q
 *          after a clk falling edge
 *
-* Topology (all flops are 9-device true-single-phase-clock (TSPC) positive-edge flops of the
-* Yuan-Svensson kind: stage 1 = p-clocked inverter (A = NOT d while CK is low), stage 2 =
-* precharged n-evaluate (B = NOT A at CK rise), stage 3 = n-clocked inverter (Q = NOT B), so a
-* 9-device flop stores Q = NOT d; with logic in stage 1 it stores Q = NOT g(inputs)):
+* Two kinds of flop.  TSPC: 9-device true-single-phase-clock positive-edge flops of the
+*   Yuan-Svensson kind (stage 1 = p-clocked inverter, A = NOT d while CK is low; stage 2 =
+*   precharged n-evaluate, B = NOT A at CK rise; stage 3 = n-clocked inverter, Q = NOT B; so
+*   Q = NOT d, or NOT g(inputs) with logic in stage 1): T0, T2, RT.  Static: transmission-gate
+*   master-slave flops (master transparent while CK is low, slave while CK is high, each latch
+*   closed by a clocked inverter; the slave's output gate is a NOR or NAND with the reset), with
+*   no node that floats at any clock rate: F1, F2, T3.
 *
 *   clk -> INV -> ck  (one inverter: the port loads the ring with 2+2 fins only, and its
 *                      rising edge is the falling edge of clk)
-*   T0  : toggle on ck          q0  = f/2            (the only stage at the full clock rate)
-*   F1  : on q0, stage 1 = AOI:  q1' = NOR(q1, q2 AND nsel)
-*   F2  : on q0, plain:          q2b' = NOT q1       (q2 = NOT q2b by an inverter)
+*   T0  : TSPC toggle on ck       q0 = f/2            (the only stage at the full clock rate)
+*   q0b : inverter on q0, the static flops' second clock phase
+*   F1  : static, on q0 rising:   q1' = NOR(q1, q2 AND nsel)   (static AOI before it)
+*   F2  : static, on q0 rising:   q2b' = NOT q1 (d = F1's slave node, NOT q1; output NOR with
+*                                 the reset, so q2b comes straight from the flop); q2 = NOT q2b
 *         nsel = 0: q1 toggles (/2); nsel = 1: (q1,q2) = 00 -> 10 -> 01 -> 00 (/3, and the
 *         illegal state 11 goes to 01, so the cell starts by itself)
-*   T2  : toggle on q2 rising    t2  (/2)
-*   T3  : toggle on t2 rising    t3  (/2)   ->  q0 x (2|3) x 2 x 2 = 16 | 24
-*   S   : sb = NAND4(q1, q2b, t2, t3): low in one q0 period of every N/2 (cell state 10 and
-*         t2 = t3 = 1 is reached once a cycle in both modes)
-*   RT  : retiming flop on ck, stage 1 = NOR(q0, sb), so that last' = (q0 = 0) AND (sb = 0).
-*         The terminal window of its input opens when q0 falls and closes when q0 rises;
-*         both are single edges of the fast stage T0 (the slow stages settle two clk periods
-*         before they are sampled), so the ripple delays of F1..T3 never reach `last`;
-*         RT samples at the next clk falling edge, so `last` is high for one clk period,
-*         from a clock-to-Q after one clk falling edge to a clock-to-Q after the next.
-*   div : inverter on t3 (the logic's load never touches a dynamic node).
+*   T2  : TSPC toggle on q2b rising   t2  (/2)
+*   T3  : static toggle on t2 rising  t3  (/2; d = its slave node, NOT t3)
+*                                  ->  q0 x (2|3) x 2 x 2 = 16 | 24
+*   S   : sb = NAND4(q1, q2b, NOT t2, t3): low in one q0 period of every N/2 (cell state 10,
+*         t2 = 0, t3 = 1 is reached once a cycle in both modes)
+*   RT  : TSPC retiming flop on ck, stage 1 = NOR(q0, sb), so that last' = (q0 = 0) AND
+*         (sb = 0).  The terminal window of its input opens when q0 falls and closes when q0
+*         rises.  In N = 16 the state is entered at a q0 rise by q1, q2b and t2 at once (t2
+*         toggles on q2b's rise), so sb falls a ripple q0 -> F2 -> T2 -> S after that q0 rise
+*         and must be down before the ck rise that ends the window's first clk period: that
+*         ripple sets the highest clock (below); RT samples at the next clk falling edge, so
+*         `last` is high for one clk period.
+*   div : inverter on t3 (the logic's load never touches a flop's node).
 *
-* Reset (rstb = 0): in each reset flop a PMOS (gate rstb) holds B high, an NMOS (gate rstb) in
-* series with stage 2 stops its evaluation, and an NMOS (gate rst = NOT rstb) pulls Q low. So
-* q0 = q1 = q2b = t2 = t3 = 0 whatever the clocks do; F1..T3 see no clock edge (their clocks
-* are held low by the reset stages) and T0 at most one early toggle when rstb rises (one
-* clk edge of uncertainty: first `last` after N-1 or N falling edges). RT is not reset: with
-* the counter held, its input is 0 and `last` goes low at the first clk falling edge.
+* Why static flops in F1, F2, T3 (docs/failures/divider-slow-clock-leak.md): with TSPC flops
+*   in every stage, at ss (105 C) and a 1.42 GHz clock (band 31, filter forced low) the
+*   divider divided by 12 at N = 16 and never marked `last`, with an ideal full-swing clock
+*   as with the ring's out: the F1/F2 cell's floating nodes leak within the half q0 period
+*   (0.7 ns) that they must hold.  T0 and T2 kept as TSPC: T0 holds its state at a 0.7 GHz
+*   clock at ss, and both sit on the N = 16 ripple above (a static T2 cut the highest clock at
+*   ss from 10 to 8 GHz); T3 (floats longest: half its period, 8 clk periods at N = 16) and the
+*   F cell made static, the divider divides at 0.5 GHz at ss.  RT's nodes float for at most
+*   one clk period.
 *
-* Sizes: T0 and RT run at the full clock (8 GHz target at tt): 2 fins on their stage-2/3
-* devices, 1 fin elsewhere. F1, F2, T2, T3 run at f/2 or slower: 1 fin everywhere (least
-* load on q0). Clock inverter N2/P2: drives the clock gates of T0 and RT (about 12 fins).
-* Known limit: the slow stages (T2, T3) are dynamic; their floating nodes hold for up to
-* half their clock period (about 1 ns at 4 GHz, N = 16).
+* Reset (rstb = 0): T0: a PMOS (gate rstb) holds B high, an NMOS (gate rstb) in series with
+* stage 2 stops its evaluation, an NMOS (gate rst = NOT rstb) pulls q0 low; T2: an NMOS (rst)
+* pulls t2 low; F1, F2: their output NOR pulls q1, q2b low (the slave's clocked inverter then
+* holds the slave node high while q0 is low); T3: its output NAND with rstb holds t3 high.
+* F1, F2, T2, T3 see no clock edge during reset (q0, q2b, t2 held low), and T0 at most one
+* early toggle when rstb rises (first `last` after N-1 or N falling edges). RT is not reset:
+* with the counter held, its input is 0 and `last` goes low at the first clk falling edge.
 *
-* Device count: 2 (clk inv) + 2 (rst inv) + 12 (T0) + 15 (F1) + 12 (F2) + 2 (q2 inv)
-*               + 12 (T2) + 12 (T3) + 8 (NAND4) + 11 (RT) + 2 (div inv) = 90
+* Sizes: T0 and RT run at the full clock: 2 fins on their stage-2/3 devices, 1 fin elsewhere.
+* Every other device 1 fin (least load on q0, which drives 8 fins of F1/F2 and the q0b
+* inverter, about as many as the TSPC F cell did). Clock inverter Npck/Nnck: drives the clock
+* gates of T0 and RT (about 12 fins).
+* Highest clock (ideal clock, both N, 2 GHz grid; docs/failures/divider-slow-clock-leak.md):
+* tt 14, ss 10, ss_cold 10, ff 18 GHz (0.30 fF at ff: 14 GHz).
+*
+* Device count: 4 (clk, rst inv) + 12 (T0) + 2 (q0b) + 6 (AOI) + 18 (F1) + 20 (F2, q2 inv)
+*               + 10 (T2) + 22 (T3, t2n inv) + 8 (NAND4) + 11 (RT) + 2 (div inv) = 115
 .subckt divider vdd vss clk nsel rstb div last
 
 * ---- clock and reset inverters
@@ -69,33 +89,62 @@ Nn04 q0   t0b t0w  vss nmos_rvt l=20n nfin=2
 Nn05 t0w  ck  vss  vss nmos_rvt l=20n nfin=2
 Nnq0 q0   rst vss  vss nmos_rvt l=20n nfin=1
 
-* ---- F1: on q0, q1' = NOR(q1, q2 AND nsel), with reset
-Np11 f1x  q1   vdd  vdd pmos_rvt l=20n nfin=1
-Np12 f1v  q2   f1x  vdd pmos_rvt l=20n nfin=1
-Np13 f1v  nsel f1x  vdd pmos_rvt l=20n nfin=1
-Np14 f1a  q0   f1v  vdd pmos_rvt l=20n nfin=1
-Nn11 f1a  q1   vss  vss nmos_rvt l=20n nfin=1
-Nn12 f1a  q2   f1u  vss nmos_rvt l=20n nfin=1
-Nn13 f1u  nsel vss  vss nmos_rvt l=20n nfin=1
-Np15 f1b  q0   vdd  vdd pmos_rvt l=20n nfin=1
-Nn14 f1b  f1a  f1y  vss nmos_rvt l=20n nfin=1
-Nn15 f1y  q0   vss  vss nmos_rvt l=20n nfin=1
-Np16 q1   f1b  vdd  vdd pmos_rvt l=20n nfin=1
-Nn16 q1   f1b  f1w  vss nmos_rvt l=20n nfin=1
-Nn17 f1w  q0   vss  vss nmos_rvt l=20n nfin=1
-Nnq1 q1   rst  vss  vss nmos_rvt l=20n nfin=1
+* ---- q0b: the complementary clock of the static F1 and F2
+Npqb q0b  q0   vdd  vdd pmos_rvt l=20n nfin=1
+Nnqb q0b  q0   vss  vss nmos_rvt l=20n nfin=1
 
-* ---- F2: on q0, q2b' = NOT q1, with reset; q2 = NOT q2b
-Np21 f2x  q1   vdd  vdd pmos_rvt l=20n nfin=1
-Np22 f2a  q0   f2x  vdd pmos_rvt l=20n nfin=1
-Nn21 f2a  q1   vss  vss nmos_rvt l=20n nfin=1
-Np23 f2b  q0   vdd  vdd pmos_rvt l=20n nfin=1
-Nn22 f2b  f2a  f2y  vss nmos_rvt l=20n nfin=1
-Nn23 f2y  q0   vss  vss nmos_rvt l=20n nfin=1
-Np24 q2b  f2b  vdd  vdd pmos_rvt l=20n nfin=1
-Nn24 q2b  f2b  f2w  vss nmos_rvt l=20n nfin=1
-Nn25 f2w  q0   vss  vss nmos_rvt l=20n nfin=1
-Nnq2 q2b  rst  vss  vss nmos_rvt l=20n nfin=1
+* ---- F1 input: d1 = NOR(q1, q2 AND nsel)
+Npa1 d1x  q1   vdd  vdd pmos_rvt l=20n nfin=1
+Npa2 d1   q2   d1x  vdd pmos_rvt l=20n nfin=1
+Npa3 d1   nsel d1x  vdd pmos_rvt l=20n nfin=1
+Nna1 d1   q1   vss  vss nmos_rvt l=20n nfin=1
+Nna2 d1   q2   d1u  vss nmos_rvt l=20n nfin=1
+Nna3 d1u  nsel vss  vss nmos_rvt l=20n nfin=1
+
+* ---- F1: static flop on q0 rising, q1 = d1, reset to 0
+* master (transparent while q0 is low): transmission gate d1 -> m1, m1b = NOT m1,
+* clocked inverter m1b -> m1 while q0 is high
+Nnm1 d1   q0b  m1   vss nmos_rvt l=20n nfin=1
+Npm1 d1   q0   m1   vdd pmos_rvt l=20n nfin=1
+Npm2 m1b  m1   vdd  vdd pmos_rvt l=20n nfin=1
+Nnm2 m1b  m1   vss  vss nmos_rvt l=20n nfin=1
+Npm3 m1p  m1b  vdd  vdd pmos_rvt l=20n nfin=1
+Npm4 m1   q0b  m1p  vdd pmos_rvt l=20n nfin=1
+Nnm3 m1   q0   m1n  vss nmos_rvt l=20n nfin=1
+Nnm4 m1n  m1b  vss  vss nmos_rvt l=20n nfin=1
+* slave (transparent while q0 is high): m1b -> sl1, q1 = NOR(sl1, rst),
+* clocked inverter q1 -> sl1 while q0 is low
+Nntg1 m1b  q0   sl1   vss nmos_rvt l=20n nfin=1
+Nptg1 m1b  q0b  sl1   vdd pmos_rvt l=20n nfin=1
+Npo1 q1x  rst  vdd  vdd pmos_rvt l=20n nfin=1
+Npo2 q1   sl1   q1x  vdd pmos_rvt l=20n nfin=1
+Nno1 q1   sl1   vss  vss nmos_rvt l=20n nfin=1
+Nno2 q1   rst  vss  vss nmos_rvt l=20n nfin=1
+Npf1 sl1p  q1   vdd  vdd pmos_rvt l=20n nfin=1
+Npf2 sl1   q0   sl1p  vdd pmos_rvt l=20n nfin=1
+Nnf1 sl1   q0b  sl1n  vss nmos_rvt l=20n nfin=1
+Nnf2 sl1n  q1   vss  vss nmos_rvt l=20n nfin=1
+
+* ---- F2: static flop on q0 rising, d = sl1 (= NOT q1), q2b = NOT q1 sampled, reset to 0;
+* q2 = NOT q2b
+Nnm5 sl1  q0b  m2   vss nmos_rvt l=20n nfin=1
+Npm5 sl1  q0   m2   vdd pmos_rvt l=20n nfin=1
+Npm6 m2b  m2   vdd  vdd pmos_rvt l=20n nfin=1
+Nnm6 m2b  m2   vss  vss nmos_rvt l=20n nfin=1
+Npm7 m2p  m2b  vdd  vdd pmos_rvt l=20n nfin=1
+Npm8 m2   q0b  m2p  vdd pmos_rvt l=20n nfin=1
+Nnm7 m2   q0   m2n  vss nmos_rvt l=20n nfin=1
+Nnm8 m2n  m2b  vss  vss nmos_rvt l=20n nfin=1
+Nntg2 m2b q0   sl2  vss nmos_rvt l=20n nfin=1
+Nptg2 m2b q0b  sl2  vdd pmos_rvt l=20n nfin=1
+Npo3 q2x  rst  vdd  vdd pmos_rvt l=20n nfin=1
+Npo4 q2b  sl2  q2x  vdd pmos_rvt l=20n nfin=1
+Nno3 q2b  sl2  vss  vss nmos_rvt l=20n nfin=1
+Nno4 q2b  rst  vss  vss nmos_rvt l=20n nfin=1
+Npf3 sl2p q2b  vdd  vdd pmos_rvt l=20n nfin=1
+Npf4 sl2  q0   sl2p vdd pmos_rvt l=20n nfin=1
+Nnf3 sl2  q0b  sl2n vss nmos_rvt l=20n nfin=1
+Nnf4 sl2n q2b  vss  vss nmos_rvt l=20n nfin=1
 Npq2 q2   q2b  vdd  vdd pmos_rvt l=20n nfin=1
 Nnq2i q2  q2b  vss  vss nmos_rvt l=20n nfin=1
 
@@ -111,17 +160,27 @@ Nn34 t2   t2bb t2w  vss nmos_rvt l=20n nfin=1
 Nn35 t2w  q2b  vss  vss nmos_rvt l=20n nfin=1
 Nnq3 t2   rst  vss  vss nmos_rvt l=20n nfin=1
 
-* ---- T3: toggle on t2, t3, with reset
-Np41 t3x  t3   vdd  vdd pmos_rvt l=20n nfin=1
-Np42 t3a  t2   t3x  vdd pmos_rvt l=20n nfin=1
-Nn41 t3a  t3   vss  vss nmos_rvt l=20n nfin=1
-Np43 t3bb t2   vdd  vdd pmos_rvt l=20n nfin=1
-Nn42 t3bb t3a  t3y  vss nmos_rvt l=20n nfin=1
-Nn43 t3y  t2   vss  vss nmos_rvt l=20n nfin=1
-Np44 t3   t3bb vdd  vdd pmos_rvt l=20n nfin=1
-Nn44 t3   t3bb t3w  vss nmos_rvt l=20n nfin=1
-Nn45 t3w  t2   vss  vss nmos_rvt l=20n nfin=1
-Npq4 t3   rstb vdd  vdd pmos_rvt l=20n nfin=1
+* ---- T3: static toggle on t2 rising, t3, reset (set) to 1 (slave node u2 = NOT t3 is its d)
+Npc2 c3b  t2   vdd  vdd pmos_rvt l=20n nfin=1
+Nnc2 c3b  t2   vss  vss nmos_rvt l=20n nfin=1
+Nnmd u2   c3b  m4   vss nmos_rvt l=20n nfin=1
+Npmd u2   t2   m4   vdd pmos_rvt l=20n nfin=1
+Npme m4b  m4   vdd  vdd pmos_rvt l=20n nfin=1
+Nnme m4b  m4   vss  vss nmos_rvt l=20n nfin=1
+Npmf m4p  m4b  vdd  vdd pmos_rvt l=20n nfin=1
+Npmg m4   c3b  m4p  vdd pmos_rvt l=20n nfin=1
+Nnmf m4   t2   m4n  vss nmos_rvt l=20n nfin=1
+Nnmg m4n  m4b  vss  vss nmos_rvt l=20n nfin=1
+Nntg4 m4b t2   u2   vss nmos_rvt l=20n nfin=1
+Nptg4 m4b c3b  u2   vdd pmos_rvt l=20n nfin=1
+Npo7 t3   u2   vdd  vdd pmos_rvt l=20n nfin=1
+Npo8 t3   rstb vdd  vdd pmos_rvt l=20n nfin=1
+Nno7 t3   u2   t3y  vss nmos_rvt l=20n nfin=1
+Nno8 t3y  rstb vss  vss nmos_rvt l=20n nfin=1
+Npf7 u2p  t3   vdd  vdd pmos_rvt l=20n nfin=1
+Npf8 u2   t2   u2p  vdd pmos_rvt l=20n nfin=1
+Nnf7 u2   c3b  u2n  vss nmos_rvt l=20n nfin=1
+Nnf8 u2n  t3   vss  vss nmos_rvt l=20n nfin=1
 Npt2 t2n  t2   vdd  vdd pmos_rvt l=20n nfin=1
 Nnt2 t2n  t2   vss  vss nmos_rvt l=20n nfin=1
 
@@ -163,33 +222,45 @@ Cw_t0y  t0y  vss {cwire}
 Cw_t0z  t0z  vss {cwire}
 Cw_t0w  t0w  vss {cwire}
 Cw_q1   q1   vss {cwire}
-Cw_f1x  f1x  vss {cwire}
-Cw_f1v  f1v  vss {cwire}
-Cw_f1a  f1a  vss {cwire}
-Cw_f1u  f1u  vss {cwire}
-Cw_f1b  f1b  vss {cwire}
-Cw_f1y  f1y  vss {cwire}
-Cw_f1w  f1w  vss {cwire}
 Cw_q2b  q2b  vss {cwire}
 Cw_q2   q2   vss {cwire}
-Cw_f2x  f2x  vss {cwire}
-Cw_f2a  f2a  vss {cwire}
-Cw_f2b  f2b  vss {cwire}
-Cw_f2y  f2y  vss {cwire}
-Cw_f2w  f2w  vss {cwire}
+Cw_q0b   q0b  vss {cwire}
+Cw_d1x   d1x  vss {cwire}
+Cw_d1    d1   vss {cwire}
+Cw_d1u   d1u  vss {cwire}
+Cw_m1    m1   vss {cwire}
+Cw_m1b   m1b  vss {cwire}
+Cw_m1p   m1p  vss {cwire}
+Cw_m1n   m1n  vss {cwire}
+Cw_sl1   sl1  vss {cwire}
+Cw_q1x   q1x  vss {cwire}
+Cw_sl1p  sl1p  vss {cwire}
+Cw_sl1n  sl1n  vss {cwire}
+Cw_m2    m2   vss {cwire}
+Cw_m2b   m2b  vss {cwire}
+Cw_m2p   m2p  vss {cwire}
+Cw_m2n   m2n  vss {cwire}
+Cw_sl2   sl2  vss {cwire}
+Cw_q2x   q2x  vss {cwire}
+Cw_sl2p  sl2p  vss {cwire}
+Cw_sl2n  sl2n  vss {cwire}
 Cw_t2   t2   vss {cwire}
-Cw_t2x  t2x  vss {cwire}
-Cw_t2a  t2a  vss {cwire}
-Cw_t2bb t2bb vss {cwire}
-Cw_t2y  t2y  vss {cwire}
-Cw_t2w  t2w  vss {cwire}
 Cw_t3   t3   vss {cwire}
 Cw_t2n  t2n  vss {cwire}
-Cw_t3x  t3x  vss {cwire}
-Cw_t3a  t3a  vss {cwire}
-Cw_t3bb t3bb vss {cwire}
-Cw_t3y  t3y  vss {cwire}
-Cw_t3w  t3w  vss {cwire}
+Cw_t2x   t2x  vss {cwire}
+Cw_t2a   t2a  vss {cwire}
+Cw_t2bb  t2bb vss {cwire}
+Cw_t2y   t2y  vss {cwire}
+Cw_t2w   t2w  vss {cwire}
+Cw_c3b   c3b  vss {cwire}
+Cw_u2    u2   vss {cwire}
+Cw_m4    m4   vss {cwire}
+Cw_m4b   m4b  vss {cwire}
+Cw_m4p   m4p  vss {cwire}
+Cw_m4n   m4n  vss {cwire}
+Cw_t3y   t3y  vss {cwire}
+Cw_u2p   u2p  vss {cwire}
+Cw_u2n   u2n  vss {cwire}
 Cw_sb   sb   vss {cwire}
 Cw_s1   s1   vss {cwire}
 Cw_s2   s2   vss {cwire}
