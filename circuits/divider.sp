@@ -40,13 +40,13 @@
 *         `last` is high for one clk period.
 *   div : inverter on t3 (the logic's load never touches a flop's node).
 *
-* Why static flops in F1, F2, T3 (docs/failures/divider-slow-clock-leak.md): with TSPC flops
+* Why static flops in F1, F2, T3 (failure note "The divider miscounts with a slow clock at ss"): with TSPC flops
 *   in every stage, at ss (105 C) and a 1.42 GHz clock (band 31, filter forced low) the
 *   divider divided by 12 at N = 16 and never marked `last`, with an ideal full-swing clock
 *   as with the ring's out: the F1/F2 cell's floating nodes leak within the half q0 period
 *   (0.7 ns) that they must hold.  T0 and T2 kept as TSPC: T0 holds its state at a 0.7 GHz
-*   clock at ss, and both sit on the N = 16 ripple above (a static T2 cut the highest clock at
-*   ss from 10 to 8 GHz); T3 (floats longest: half its period, 8 clk periods at N = 16) and the
+*   clock at ss, and both sit on the N = 16 ripple above (with a static T2 the divider failed
+*   at 10 GHz at ss, where it holds with the TSPC T2); T3 (floats longest: half its period, 8 clk periods at N = 16) and the
 *   F cell made static, the divider divides at 0.5 GHz at ss.  RT's nodes float for at most
 *   one clk period.
 *
@@ -62,7 +62,7 @@
 * Every other device 1 fin (least load on q0, which drives 8 fins of F1/F2 and the q0b
 * inverter, about as many as the TSPC F cell did). Clock inverter Npck/Nnck: drives the clock
 * gates of T0 and RT (about 12 fins).
-* Highest clock (ideal clock, both N, 2 GHz grid; docs/failures/divider-slow-clock-leak.md):
+* Highest clock (ideal clock, both N, 2 GHz grid; the same note):
 * tt 14, ss 10, ss_cold 10, ff 18 GHz (0.30 fF at ff: 14 GHz).
 *
 * Device count: 4 (clk, rst inv) + 12 (T0) + 2 (q0b) + 6 (AOI) + 18 (F1) + 20 (F2, q2 inv)

@@ -1,0 +1,178 @@
+"""The divider block bench's checks (benches/blocks/divider_ring.py, analyse) on signals with
+known answers: a ring-like out and `last` pulses placed by hand."""
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches", "blocks"))
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import divider_ring as dr  # noqa: E402
+from lib import spice  # noqa: E402
+
+VDD = 0.7
+DT = 1e-12
+
+
+def signals(periods, n, skip=(), extra=(), width=1.0, lo=0.04, hi=0.42, delay=15e-12,
+            t_first=None):
+    """out: a sawtooth-like wave (slow rise, fast fall) of the given periods (list of seconds,
+    one per cycle), swinging lo..hi; last: a pulse `width` periods wide, rising `delay` after
+    every n-th falling edge of out (from the first mark on), except the marks whose index is in
+    skip, plus pulses after the edges of index `extra`."""
+    t_edges = np.cumsum([0.2e-9] + list(periods))      # falling edges of out
+    tstop = t_edges[-1] + 0.2e-9
+    t = np.arange(0, tstop, DT)
+    vout = np.full_like(t, hi)
+    for a, b in zip(t_edges[:-1], t_edges[1:]):
+        m = (t >= a) & (t < b)
+        x = (t[m] - a) / (b - a)
+        # fast fall in the first 10 %, slow rise after
+        vout[m] = np.where(x < 0.1, hi - (hi - lo) * x / 0.1, lo + (hi - lo) * (x - 0.1) / 0.9)
+    vlast = np.zeros_like(t)
+    first = 3 if t_first is None else t_first
+    idx = list(range(first, len(t_edges) - 1, n))
+    idx = [k for j, k in enumerate(idx) if j not in skip] + list(extra)
+    for k in idx:
+        a = t_edges[k] + delay
+        w = width * (t_edges[k + 1] - t_edges[k])
+        vlast[(t >= a) & (t < a + w)] = VDD
+    return t, vout, vlast
+
+
+def segs_for(periods, split):
+    """Three levels covering the run, split at the given times."""
+    t_end = 0.2e-9 + sum(periods) + 0.2e-9
+    b = [0.0] + list(split) + [t_end]
+    return [(p, 0.0, b[k], b[k + 1], b[k] + (0.4e-9 if k == 0 else 0.12e-9))
+            for k, p in enumerate(dr.LEVELS)]
+
+
+def run(periods, n, split, **kw):
+    t, vout, vlast = signals(periods, n, **kw)
+    return dr.analyse(t, vout, vlast, VDD, segs_for(periods, split), n)
+
+
+def even(n_periods, per=250e-12):
+    return [per] * n_periods
+
+
+def test_right_count_passes_all_levels():
+    n = 16
+    per = even(5 * n + 8)
+    split = (0.2e-9 + 2 * n * 250e-12, 0.2e-9 + 3.3 * n * 250e-12)
+    res, enough = run(per, n, split, delay=40e-12)
+    assert enough
+    for p in dr.LEVELS:
+        assert res[p]["ok"] == 1, (p, res[p])
+        assert res[p]["bad"] == []
+        # out crosses the threshold (0.23 V, half-way down its fall of 25 ps) 12.5 ps after
+        # its fall starts; the marks rise 40 ps after it starts
+        assert res[p]["delay"] == pytest.approx(27.5e-12, abs=1.2e-12)
+        assert res[p]["f"] == pytest.approx(4e9, rel=1e-3)
+
+
+def test_count_of_twelve_fails_at_n16():
+    """A divider that divides by 12 where it must divide by 16 (the failure at ss, band 31)."""
+    per = even(5 * 16 + 8)
+    split = (0.2e-9 + 32 * 250e-12, 0.2e-9 + 53 * 250e-12)
+    res, _ = run(per, 12, split)
+    res16, _ = dr.analyse(*signals(per, 12), VDD, segs_for(per, split), 16)
+    assert all(res[p]["ok"] == 1 for p in dr.LEVELS)          # right for N = 12 ...
+    assert all(res16[p]["ok"] == 0 for p in dr.LEVELS)        # ... wrong for N = 16
+    assert 12 in res16["flo"]["bad"]
+
+
+def test_one_missing_mark_fails_only_where_it_is():
+    n = 16
+    per = even(6 * n + 8)
+    # marks at edges 3, 19, 35, 51, 67, 83; the fourth (51) missing: one interval of 32
+    split = (0.2e-9 + 30 * 250e-12, 0.2e-9 + 60 * 250e-12)
+    res, _ = run(per, n, split, skip=(3,))
+    # the interval of 32 runs from edge 35 (fmid) to edge 67 (fhi): both levels fail
+    assert res["fmid"]["ok"] == 0 and 32 in res["fmid"]["bad"]
+    assert res["fhi"]["ok"] == 0 and 32 in res["fhi"]["bad"]
+    assert res["flo"]["ok"] == 1
+
+
+def test_extra_mark_fails():
+    n = 24
+    per = even(5 * n + 8)
+    split = (0.2e-9 + 2 * n * 250e-12, 0.2e-9 + 3.3 * n * 250e-12)
+    res, _ = run(per, n, split, extra=(3 + n + 5,))
+    assert res["flo"]["ok"] == 0 or res["fmid"]["ok"] == 0
+    assert sorted(res["flo"]["bad"] + res["fmid"]["bad"])[:2] == [5, 19]
+
+
+def test_wide_mark_fails():
+    n = 16
+    per = even(5 * n + 8)
+    split = (0.2e-9 + 2 * n * 250e-12, 0.2e-9 + 3.3 * n * 250e-12)
+    res, _ = run(per, n, split, width=1.5)
+    assert all(res[p]["ok"] == 0 for p in dr.LEVELS)
+    res2, _ = run(per, n, split, width=0.9)
+    assert all(res2[p]["ok"] == 1 for p in dr.LEVELS)
+
+
+def test_short_level_asks_for_a_longer_run():
+    """A last level that ends before a mark follows its settled part: coverage short, every
+    interval right -> not enough (rerun), and the level not ok."""
+    n = 16
+    per = even(3 * n + 6)
+    split = (0.2e-9 + 2 * n * 250e-12, 0.2e-9 + 2.6 * n * 250e-12)
+    res, enough = run(per, n, split)
+    assert not enough
+    assert res["fhi"]["ok"] == 0 and res["fhi"]["bad"] == []
+
+
+def test_no_marks_fails():
+    n = 16
+    per = even(5 * n + 8)
+    split = (0.2e-9 + 2 * n * 250e-12, 0.2e-9 + 3.3 * n * 250e-12)
+    res, _ = run(per, n, split, skip=tuple(range(10)))
+    assert all(res[p]["ok"] == 0 for p in dr.LEVELS)
+    assert res["flo"]["marks"] == 0
+
+
+def test_swings_that_do_not_overlap_fail():
+    n = 16
+    per = even(5 * n + 8)
+    t, vout, vlast = signals(per, n)
+    split = (0.2e-9 + 2 * n * 250e-12, 0.2e-9 + 3.3 * n * 250e-12)
+    segs = segs_for(per, split)
+    vout = vout.copy()
+    vout[t > split[1]] += 0.5          # the last level's swing lies above the others'
+    with pytest.raises(spice.SimError):
+        dr.analyse(t, vout, vlast, VDD, segs, n)
+
+
+def test_plan_lengths():
+    """Each level holds its settling time and N + 1 guessed periods; the first N more, the last
+    N + 1 more."""
+    vpts = {"flo": 0.3, "fmid": 0.4, "fhi": 0.5}
+    g = {"flo": 1e9, "fmid": 2e9, "fhi": 4e9}
+    s = dr.plan(vpts, g, 16)
+    d = [b - a for _, _, a, b, _ in s]
+    assert d[0] == pytest.approx(dr.T_START + 33 / 1e9, rel=1e-5)
+    assert d[1] == pytest.approx(dr.T_SET + 17 / 2e9, rel=1e-5)
+    assert d[2] == pytest.approx(dr.T_SET + 34 / 4e9, rel=1e-5)
+    assert [x[1] for x in s] == [0.3, 0.4, 0.5]
+
+
+def test_deck_is_the_osc_deck_with_the_divider_driven(tmp_path):
+    vpts = {"flo": 0.29, "fmid": 0.38, "fhi": 0.47}
+    segs = dr.plan(vpts, {"flo": 1.4e9, "fmid": 1.6e9, "fhi": 1.8e9}, 24)
+    path, data = dr.deck(tmp_path, "h.sp", "n.sp", 31, 1, segs, 4e-12, "x")
+    text = path.read_text()
+    assert "Xdiv vdd vss out nsel rstb div last divider" in text
+    assert "Vns nsel 0 {vdd}" in text
+    assert f"wrdata {data} v(out) v(last)" in text
+    assert "Cw_last last 0 {cwire}" in text
+    # the band bits of 31, the control's levels in order, the osc deck's loads kept
+    assert all(f"Vb{i} b{i} 0 {{1*vdd}}" in text for i in range(5))
+    pwl = text.split("Vc vctrl 0 PWL(")[1].split(")")[0].split()
+    assert [float(v) for v in pwl[1::2]] == [0.29, 0.29, 0.38, 0.38, 0.47, 0.47]
+    assert "Xbuf vdd vss out clk_out outbuf" in text and "Cload clk_out 0 20f" in text
+    path0, _ = dr.deck(tmp_path, "h.sp", "n.sp", 0, 0, segs, 4e-12, "y")
+    assert "Vns nsel 0 0\n" in path0.read_text()

@@ -119,6 +119,7 @@ The lock-sense flags (circuits/lock_sense.sp).
 The divider (circuits/divider.sp).
 
 - [divider-low-swing-ss.md](divider-low-swing-ss.md): The divider miscounts at N = 16 when the ring's out swings 0.04 to 0.42 V (ss, band 31, flo)
+- [divider-slow-clock-leak.md](divider-slow-clock-leak.md): The divider miscounts with a slow clock at ss: the TSPC F cell's floating nodes leak (/12 at N = 16, 1.42 GHz)
 
 ## outbuf
 

@@ -23,12 +23,13 @@ uncovered_low, mode N = 16) visits band 31, where a count a third too high would
 look faster than it is. The model's divider is ideal and does not show this; the osc bench checks
 the divider alone with an ideal full-swing clock (divider_fmax_ghz), which it passes.
 
-**Cause.** Not analysed stage by stage: the swing of out at ss (the starved inverter's output does
-not reach the rails at slow bands and low control) leaves one of the /16 path's dynamic stages
-without a full evaluation; the /24 path (one more stage in the count) held in this run.
+**Cause** (found later, the note "The divider miscounts with a slow clock at ss: the TSPC F
+cell's floating nodes leak (/12 at N = 16, 1.42 GHz)"): not the swing. The divider's clock
+inverter gives a full-swing `ck` from that out, and the divider alone with an ideal full-swing
+clock at 1.416 GHz divides by 12 too: the TSPC F1/F2 cell's floating nodes leak within the half
+q0 period they must hold at 105 C. The first guess (one of the /16 path's dynamic stages left
+without a full evaluation by out's swing) was wrong.
 
-**Fix.** Not made (signoff/pending, divider-swing). Candidate: clock the divider from a restored
-full-swing copy of out (the output buffer's first stage, whose threshold sits at the middle of
-out's real swing: outbuf.sp), so that no count depends on out's swing; then the osc bench's and
-the model's ring decks load the buffer's node instead of out, and the select gate's `last` moves
-by that stage's delay.
+**Fix.** Static flops in F1, F2 and T3 (circuits/divider.sp), in that note. The candidate named
+here first (a full-swing clock from the output buffer's first stage) would not have helped: the
+clock was already full-swing at `ck`.
