@@ -31,7 +31,9 @@ def signals(periods, n, skip=(), extra=(), width=1.0, lo=0.04, hi=0.42, delay=15
         # fast fall in the first 10 %, slow rise after
         vout[m] = np.where(x < 0.1, hi - (hi - lo) * x / 0.1, lo + (hi - lo) * (x - 0.1) / 0.9)
     vlast = np.zeros_like(t)
-    first = 3 if t_first is None else t_first
+    # the first mark after the n-th edge after the release at T_RST (0.3 ns; edges at 0.2 ns +
+    # k periods)
+    first = n if t_first is None else t_first
     idx = list(range(first, len(t_edges) - 1, n))
     idx = [k for j, k in enumerate(idx) if j not in skip] + list(extra)
     for k in idx:
@@ -58,10 +60,16 @@ def even(n_periods, per=250e-12):
     return [per] * n_periods
 
 
+def split3(n, per=250e-12):
+    """Level boundaries as dr.plan lays them out for a guess that is right: flo to edge 2n + 3,
+    fmid to edge 3n + 5 (the run has 5n + 8 periods)."""
+    return (0.2e-9 + (2 * n + 3) * per, 0.2e-9 + (3 * n + 5) * per)
+
+
 def test_right_count_passes_all_levels():
     n = 16
     per = even(5 * n + 8)
-    split = (0.2e-9 + 2 * n * 250e-12, 0.2e-9 + 3.3 * n * 250e-12)
+    split = split3(n)
     res, enough = run(per, n, split, delay=40e-12)
     assert enough
     for p in dr.LEVELS:
@@ -76,7 +84,7 @@ def test_right_count_passes_all_levels():
 def test_count_of_twelve_fails_at_n16():
     """A divider that divides by 12 where it must divide by 16 (the failure at ss, band 31)."""
     per = even(5 * 16 + 8)
-    split = (0.2e-9 + 32 * 250e-12, 0.2e-9 + 53 * 250e-12)
+    split = split3(16)
     res, _ = run(per, 12, split)
     res16, _ = dr.analyse(*signals(per, 12), VDD, segs_for(per, split), 16)
     assert all(res[p]["ok"] == 1 for p in dr.LEVELS)          # right for N = 12 ...
@@ -87,28 +95,33 @@ def test_count_of_twelve_fails_at_n16():
 def test_one_missing_mark_fails_only_where_it_is():
     n = 16
     per = even(6 * n + 8)
-    # marks at edges 3, 19, 35, 51, 67, 83; the fourth (51) missing: one interval of 32
-    split = (0.2e-9 + 30 * 250e-12, 0.2e-9 + 60 * 250e-12)
+    # marks after edges 16, 32, 48, 64, 80, 96; the fourth (64) missing: an interval of 32
+    # from edge 48 (fmid, to edge 53) to 80 (fhi); flo keeps every count
+    split = split3(n)
     res, _ = run(per, n, split, skip=(3,))
-    # the interval of 32 runs from edge 35 (fmid) to edge 67 (fhi): both levels fail
-    assert res["fmid"]["ok"] == 0 and 32 in res["fmid"]["bad"]
     assert res["fhi"]["ok"] == 0 and 32 in res["fhi"]["bad"]
+    assert res["fmid"]["ok"] == 0 and 32 in res["fmid"]["bad"]
     assert res["flo"]["ok"] == 1
+    # the second mark (32) missing: an interval of 32 from edge 16 to 48, over flo and fmid
+    res, _ = run(per, n, split, skip=(1,))
+    assert res["flo"]["ok"] == 0 and res["fmid"]["ok"] == 0 and 32 in res["flo"]["bad"]
+    assert res["fhi"]["ok"] == 1
 
 
 def test_extra_mark_fails():
     n = 24
     per = even(5 * n + 8)
-    split = (0.2e-9 + 2 * n * 250e-12, 0.2e-9 + 3.3 * n * 250e-12)
-    res, _ = run(per, n, split, extra=(3 + n + 5,))
-    assert res["flo"]["ok"] == 0 or res["fmid"]["ok"] == 0
-    assert sorted(res["flo"]["bad"] + res["fmid"]["bad"])[:2] == [5, 19]
+    split = split3(n)
+    res, _ = run(per, n, split, extra=(n + 5,))
+    assert res["flo"]["ok"] == 0
+    assert sorted(res["flo"]["bad"]) == [5, 19]
+    assert res["fhi"]["ok"] == 1
 
 
 def test_wide_mark_fails():
     n = 16
     per = even(5 * n + 8)
-    split = (0.2e-9 + 2 * n * 250e-12, 0.2e-9 + 3.3 * n * 250e-12)
+    split = split3(n)
     res, _ = run(per, n, split, width=1.5)
     assert all(res[p]["ok"] == 0 for p in dr.LEVELS)
     res2, _ = run(per, n, split, width=0.9)
@@ -119,8 +132,8 @@ def test_short_level_asks_for_a_longer_run():
     """A last level that ends before a mark follows its settled part: coverage short, every
     interval right -> not enough (rerun), and the level not ok."""
     n = 16
-    per = even(3 * n + 6)
-    split = (0.2e-9 + 2 * n * 250e-12, 0.2e-9 + 2.6 * n * 250e-12)
+    per = even(3 * n + 8)
+    split = (0.2e-9 + (2 * n + 3) * 250e-12, 0.2e-9 + (2 * n + 6) * 250e-12)
     res, enough = run(per, n, split)
     assert not enough
     assert res["fhi"]["ok"] == 0 and res["fhi"]["bad"] == []
@@ -129,7 +142,7 @@ def test_short_level_asks_for_a_longer_run():
 def test_no_marks_fails():
     n = 16
     per = even(5 * n + 8)
-    split = (0.2e-9 + 2 * n * 250e-12, 0.2e-9 + 3.3 * n * 250e-12)
+    split = split3(n)
     res, _ = run(per, n, split, skip=tuple(range(10)))
     assert all(res[p]["ok"] == 0 for p in dr.LEVELS)
     assert res["flo"]["marks"] == 0
@@ -139,7 +152,7 @@ def test_swings_that_do_not_overlap_fail():
     n = 16
     per = even(5 * n + 8)
     t, vout, vlast = signals(per, n)
-    split = (0.2e-9 + 2 * n * 250e-12, 0.2e-9 + 3.3 * n * 250e-12)
+    split = split3(n)
     segs = segs_for(per, split)
     vout = vout.copy()
     vout[t > split[1]] += 0.5          # the last level's swing lies above the others'
@@ -176,3 +189,16 @@ def test_deck_is_the_osc_deck_with_the_divider_driven(tmp_path):
     assert "Xbuf vdd vss out clk_out outbuf" in text and "Cload clk_out 0 20f" in text
     path0, _ = dr.deck(tmp_path, "h.sp", "n.sp", 0, 0, segs, 4e-12, "y")
     assert "Vns nsel 0 0\n" in path0.read_text()
+
+
+def test_first_mark_after_the_release():
+    """A mark before the release (the unreset flop rising with the supply) is not counted; a
+    first mark N - 2 edges after the release fails flo."""
+    n = 16
+    per = even(5 * n + 8)
+    res, _ = run(per, n, split3(n), extra=(0,))
+    assert all(res[p]["ok"] == 1 for p in dr.LEVELS) and res["flo"]["first"] == n
+    res, _ = run(per, n, split3(n), t_first=n - 1)
+    assert res["flo"]["first"] == n - 1 and res["flo"]["ok"] == 1
+    res, _ = run(per, n, split3(n), t_first=n - 2)
+    assert res["flo"]["first"] == n - 2 and res["flo"]["ok"] == 0

@@ -22,6 +22,9 @@ SIGNOFF_VDD, SPICE_USERINIT_DIR); the deck includes circuits/ring.sp itself.
    part); `last` marks are its rising crossings at vdd/2.
    - every interval between two successive marks holds exactly N falling edges of out;
    - every mark's width (but the last one's) is one out period within 20 %;
+   - the first mark comes N - 1 or N falling edges of out after the release (flo's check);
+     marks before the release are not counted (`last`'s flop is not reset and may rise with the
+     supply);
    - coverage: at each level, at least N + 1 of out's periods in the settled part lie between
      the first and the last mark (so every edge there was counted in an interval checked
      above: a dropped or extra count anywhere makes an interval differ from N).
@@ -122,7 +125,10 @@ def deck(work, header, netlist, band, nsel, segs, tmax, tag):
 def analyse(t, vout, vlast, vdd, segs, n):
     """Checks of one run (docstring, 3).  Returns (per-level results, enough) where enough is
     False when a level's coverage is short although every interval held N."""
+    # marks after the reset's release only: `last`'s flop is not reset, so it may rise with the
+    # supply ramp and fall at the first clk edge
     marks = bands.crossings(t, vlast, vdd / 2)
+    marks = marks[marks > T_RST + 10e-12]
     falls_last = bands.crossings(t, vlast, vdd / 2, rising=False)
     lev = {}
     for p, _, t0, t1, ts in segs:
@@ -152,9 +158,14 @@ def analyse(t, vout, vlast, vdd, segs, n):
             widths.append((a, None))
             continue
         widths.append((a, (fl[0] - a) / (edges[k] - edges[k - 1])))
+    # the first mark after the release: N - 1 or N falling edges of out from the release (T0
+    # may toggle once early as rstb rises; circuits/divider.sp, "Reset")
+    first = int(np.count_nonzero((edges > T_RST) & (edges <= marks[0]))) if len(marks) else -1
     res, enough = {}, True
-    for p, L in lev.items():
+    for k, (p, L) in enumerate(lev.items()):
         ok = len(marks) >= 2
+        if k == 0:
+            ok = ok and first in (n - 1, n)
         inside = [iv for iv in ivals if iv[0] >= L["t0"] and iv[1] <= L["t1"]]
         touching = [iv for iv in ivals if iv[1] > L["ts"] and iv[0] < L["t1"]]
         bad = [iv for iv in touching if iv[2] != n]
@@ -176,7 +187,8 @@ def analyse(t, vout, vlast, vdd, segs, n):
             if before.size:
                 delays.append(a - before[-1])
         res[p] = dict(ok=int(ok), n_inside=len(inside), bad=[iv[2] for iv in bad],
-                      wbad=wbad, cov=cov, marks=len(marks), lo=L["lo"], hi=L["hi"], f=L["f"],
+                      wbad=wbad, cov=cov, marks=len(marks), first=first, lo=L["lo"], hi=L["hi"],
+                      f=L["f"],
                       delay=float(np.mean(delays)) if delays else float("nan"))
     return res, enough
 
@@ -210,7 +222,7 @@ def run_point(work, header, netlist, vdd, band, n, vpts, guess, log, counter):
         log(f"{tag} run {attempt + 1} (max step {tmax * 1e12:.2f} ps, {segs[-1][3] * 1e9:.2f} ns): " +
             "; ".join(f"{p} {meas[p] / 1e9:.3f} GHz out {res[p]['lo']:.3f}..{res[p]['hi']:.3f} V, "
                       f"marks {res[p]['marks']}, covered {res[p]['cov']}, intervals inside "
-                      f"{res[p]['n_inside']}, bad counts {res[p]['bad']}, bad widths "
+                      f"{res[p]['n_inside']}, first mark after {res[p]['first']} edges, bad counts {res[p]['bad']}, bad widths "
                       f"{[None if w is None else round(w, 2) for w in res[p]['wbad']]}"
                       for p in LEVELS))
         if enough:
