@@ -31,7 +31,7 @@ def signals(periods, n, skip=(), extra=(), width=1.0, lo=0.04, hi=0.42, delay=15
         # fast fall in the first 10 %, slow rise after
         vout[m] = np.where(x < 0.1, hi - (hi - lo) * x / 0.1, lo + (hi - lo) * (x - 0.1) / 0.9)
     vlast = np.zeros_like(t)
-    # the first mark after the n-th edge after the release at T_RST (0.3 ns; edges at 0.2 ns +
+    # the first mark after the n-th edge after the release at T_RST (0.4 ns; edges at 0.2 ns +
     # k periods)
     first = n if t_first is None else t_first
     idx = list(range(first, len(t_edges) - 1, n))
@@ -161,13 +161,13 @@ def test_swings_that_do_not_overlap_fail():
 
 
 def test_plan_lengths():
-    """Each level holds its settling time and N + 1 guessed periods; the first N more, the last
-    N + 1 more."""
+    """Each level holds its settling time and N + 1 guessed periods; the first and the last N + 1
+    more."""
     vpts = {"flo": 0.3, "fmid": 0.4, "fhi": 0.5}
     g = {"flo": 1e9, "fmid": 2e9, "fhi": 4e9}
     s = dr.plan(vpts, g, 16)
     d = [b - a for _, _, a, b, _ in s]
-    assert d[0] == pytest.approx(dr.T_START + 33 / 1e9, rel=1e-5)
+    assert d[0] == pytest.approx(dr.T_START + 34 / 1e9, rel=1e-5)
     assert d[1] == pytest.approx(dr.T_SET + 17 / 2e9, rel=1e-5)
     assert d[2] == pytest.approx(dr.T_SET + 34 / 4e9, rel=1e-5)
     assert [x[1] for x in s] == [0.3, 0.4, 0.5]

@@ -13,9 +13,10 @@ SIGNOFF_VDD, SPICE_USERINIT_DIR); the deck includes circuits/ring.sp itself.
    select gate with inj_en = 0, the PFD with sel = 0, the output buffer into 20 fF, the wire
    loads of out, fb and last), the control an ideal source that steps flo -> fmid -> fhi (a step
    up settles fastest: osc.py), the supply ramped in 20 ps, the divider's rstb released at
-   T_RST.  The divider counts through the steps.  Each level lasts T_SET (T_START for the first)
-   plus N + 1 periods of its guessed frequency, the first N more (the first mark comes N - 1 or
-   N edges after the release) and the last N + 1 more (a mark after its settled part).
+   T_RST (= T_START, once the ring runs).  The divider counts through the steps.  Each level
+   lasts T_SET (T_START for the first) plus N + 1 periods of its guessed frequency, the first
+   N + 1 more (the first mark comes N - 1 or N edges after the release) and the last N + 1 more
+   (a mark after its settled part).
 3. Checks, on the run's own waveforms: the ring's periods are counted as out's falling
    crossings at one threshold inside out's swing at every level (the middle of the range common
    to the levels' swings, each from out's lowest and highest value over the level's settled
@@ -67,7 +68,7 @@ LEVELS = ("flo", "fmid", "fhi")      # in the order of the run: vctrl rises
 T_START = 0.4e-9        # start-up of the first level (as osc.py)
 T_SET = 0.12e-9         # settling after each step of vctrl (as osc.py)
 T_RAMP = 10e-12         # vctrl ramps between levels in this time
-T_RST = 0.3e-9          # the divider's rstb rises here (10 ps ramp)
+T_RST = T_START         # the divider's rstb rises here (10 ps ramp), once the ring has started
 GUESS_SLOW = 0.92       # a guess from measured frequencies is taken 8 % slow
 WIDTH_TOL = 0.2         # a mark is one out period wide within 20 %
 MAX_RUNS = 3
@@ -87,7 +88,7 @@ def plan(vpts, guess, n):
         per = 1.0 / guess[p]
         dur = (T_START if k == 0 else T_SET) + (n + 1) * per
         if k == 0:
-            dur += n * per
+            dur += (n + 1) * per
         if k == len(LEVELS) - 1:
             dur += (n + 1) * per
         t1 = float(f"{t + dur:.6e}")
