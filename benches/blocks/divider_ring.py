@@ -34,7 +34,8 @@ SIGNOFF_VDD, SPICE_USERINIT_DIR); the deck includes circuits/ring.sp itself.
    mark's wrong width fails the point.  A run that falls into the kit's step trap goes again at
    3/4 of its max step, then at half of that (as the osc bench's runs).
    Guesses: osc.f_guess_for for the first band's N = 16 run, then the frequencies measured in
-   the runs before (ratio of osc.f_guess_for between bands), 8 % slow.
+   the runs before (the same band; else the period linear in the band through the last two
+   bands measured; else the ratio of osc.f_guess_for to the one band measured), 8 % slow.
 4. Prints per band b, level L (flo, fmid, fhi) and N (name = number):
    count_ok_bB_L_nN (1 when every check of that level holds), intervals_bB_L_nN (mark-to-mark
    intervals wholly inside the level), last_delay_ps_bB_L_nN (mean of `last`'s rising edge
@@ -266,6 +267,11 @@ def main(argv=None):
         for n in nl:
             if band in known:
                 guess = {p: GUESS_SLOW * known[band][p] for p in LEVELS}
+            elif len(known) >= 2:
+                # a binary bank: the period is about linear in the band code
+                (ba, fa), (bb, fb) = list(known.items())[-2:]
+                guess = {p: GUESS_SLOW / (1 / fa[p] + (band - ba) * (1 / fb[p] - 1 / fa[p]) / (bb - ba))
+                         for p in LEVELS}
             elif known:
                 b0 = next(iter(known))
                 r = osc.f_guess_for(band) / osc.f_guess_for(b0)
