@@ -55,4 +55,42 @@ clock-to-Q is longer than the TSPC one's on the N = 16 ripple. Every corner keep
 above its fastest count; at ff with doubled loads the margin stays what it was (14 against
 13.98 GHz), and the other helper's keeper on fb slows the bands by about 10 %.
 
-**The block bench with the ring's real out:** see "Block bench" below.
+## Block bench with the ring's real out
+
+benches/blocks/divider_ring.py (docstring): the osc bench's ring deck with its core loads, the
+filter's forced levels measured at the corner, the control stepping flo -> fmid -> fhi in one run
+per band and N; every interval between two `last` marks must hold N of out's falling edges,
+every level at least N + 1 covered periods, each mark one period wide, the first mark N - 1 or
+N edges after the release. Run through a scratch configuration that holds only this bench
+(`signoff sim build/div.toml divring --corner C --out build/div-ring-C`, 0.15 fF, 2026-12-20,
+one ngspice at a time, the machine shared with other helpers' runs).
+
+With the old divider (TSPC in every stage; the same bench through a scratch configuration whose
+cells come from a copy of circuits/ with the old divider.sp, `--bands 31 --ndiv 16`, ss): out
+0.000 to 0.425 V at flo (1.417 GHz), and no `last` mark at flo, fmid (1.684 GHz) or fhi
+(1.786 GHz): count_ok 0 at all three, divider_ring_ok 0, exit 1. So band 31 at ss failed at every
+forced level, not only at flo.
+
+With the new divider, every point holds (count_ok 1) at the corners run, 0.15 fF:
+
+CORNER_TABLES
+
+**`last`'s delay after out's falling edge** (bench figure last_delay_ps: `last` at vdd/2 after
+out's falling crossing at the bench's threshold, mean over the marks of the level), band 16,
+N = 16, old divider (`--bands 16 --ndiv 16` through the scratch configuration) against new:
+tt flo / fmid / fhi 25.63 / 25.53 / 25.65 ps against 25.3 / 25.4 / 25.5 ps; ss 30.50 / 30.83 /
+30.93 ps against 30.50 / 30.90 / 31.04 ps. RT, the flop that makes `last`, and the clock
+inverter are unchanged; the move is within 0.35 ps.
+
+**Hand-back** (`signoff sim benches/design.toml handback --corner C --at ndiv=16 --out
+build/div-hb-C`, new divider, 2026-12-20), against the same bench's figures on the old divider
+(the note on the hand-back's period-two memory, its table):
+
+| corner | slack / margin (ps) | slow_slack, slow_caught | memory_small / memory_20ps | spur (dBc) | first period (ps) | run |
+|---|---|---|---|---|---|---|
+| tt, new | 78.85 / +30.10 | 31.00, 1 | 0.760 / 0.783 | -59.37 | +0.455 | 11.8 min |
+| tt, old | 78.8 / +30.1 | | 0.760 / 0.783 | -59.9 | +0.45 | |
+| ss, new | 74.42 / +25.67 | 26.13, 1 | 0.505 / 0.470 | -38.79 | +2.64 | 17.2 min |
+| ss, old | 74.4 / +25.7 | | 0.504 / 0.469 | -38.8 | +2.64 | |
+
+Bands 14 (tt) and 6 (ss), as before; the window's timing did not move.
