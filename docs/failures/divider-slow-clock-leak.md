@@ -71,9 +71,88 @@ cells come from a copy of circuits/ with the old divider.sp, `--bands 31 --ndiv 
 (1.786 GHz): count_ok 0 at all three, divider_ring_ok 0, exit 1. So band 31 at ss failed at every
 forced level, not only at flo.
 
-With the new divider, every point holds (count_ok 1) at the corners run, 0.15 fF:
+With the new divider, 0.15 fF ("yes": count_ok 1):
 
-CORNER_TABLES
+tt (bench 6.6 min, 8 ngspice runs, step-trap reruns included):
+
+| band | level | f (GHz) | out (V) | N = 16 | N = 24 | last_delay_ps (N = 16) |
+|---|---|---|---|---|---|---|
+| 0 | flo | 8.190 | -0.000 to 0.540 | yes | yes | 23.0 |
+| 0 | fmid | 9.547 | -0.000 to 0.574 | yes | yes | 22.7 |
+| 0 | fhi | 10.024 | 0.000 to 0.585 | yes | yes | 22.6 |
+| 16 | flo | 3.159 | 0.018 to 0.475 | yes | yes | 25.3 |
+| 16 | fmid | 3.778 | 0.027 to 0.499 | yes | yes | 25.4 |
+| 16 | fhi | 4.009 | 0.030 to 0.507 | yes | yes | 25.5 |
+| 31 | flo | 2.016 | 0.027 to 0.467 | yes | yes | 24.8 |
+| 31 | fmid | 2.421 | 0.037 to 0.489 | yes | yes | 24.9 |
+| 31 | fhi | 2.574 | 0.041 to 0.494 | yes | yes | 24.8 |
+
+ss (bench 6.17 min, 6 ngspice runs, step-trap reruns included):
+
+| band | level | f (GHz) | out (V) | N = 16 | N = 24 | last_delay_ps (N = 16) |
+|---|---|---|---|---|---|---|
+| 0 | flo | 5.609 | 0.001 to 0.491 | yes | yes | 31.7 |
+| 0 | fmid | 6.462 | 0.001 to 0.522 | yes | yes | 30.5 |
+| 0 | fhi | 6.774 | 0.002 to 0.533 | yes | yes | 30.4 |
+| 16 | flo | 2.219 | 0.027 to 0.430 | yes | yes | 30.5 |
+| 16 | fmid | 2.626 | 0.037 to 0.448 | yes | yes | 30.9 |
+| 16 | fhi | 2.780 | 0.040 to 0.455 | yes | yes | 31.0 |
+| 31 | flo | 1.417 | 0.000 to 0.425 | yes | yes | 27.4 |
+| 31 | fmid | 1.684 | 0.049 to 0.438 | yes | yes | 27.7 |
+| 31 | fhi | 1.786 | 0.054 to 0.444 | yes | yes | 27.7 |
+
+ss_cold (bench 8.24 min, 7 ngspice runs, step-trap reruns included):
+
+| band | level | f (GHz) | out (V) | N = 16 | N = 24 | last_delay_ps (N = 16) |
+|---|---|---|---|---|---|---|
+| 0 | flo | 5.451 | -0.001 to 0.516 | yes | yes | 30.9 |
+| 0 | fmid | 6.665 | -0.001 to 0.554 | yes | yes | 29.7 |
+| 0 | fhi | 7.137 | -0.001 to 0.567 | yes | yes | 29.6 |
+| 16 | flo | 1.958 | 0.007 to 0.460 | yes | yes | 35.5 |
+| 16 | fmid | 2.449 | 0.013 to 0.489 | yes | yes | 35.7 |
+| 16 | fhi | 2.656 | 0.016 to 0.498 | yes | yes | 35.5 |
+| 31 | flo | 1.232 | -0.000 to 0.453 | yes | yes | 35.4 |
+| 31 | fmid | 1.543 | 0.020 to 0.479 | yes | yes | 35.5 |
+| 31 | fhi | 1.676 | 0.023 to 0.488 | yes | yes | 35.2 |
+
+ff (bench 9.36 min, 9 ngspice runs, step-trap reruns included):
+
+| band | level | f (GHz) | out (V) | N = 16 | N = 24 | last_delay_ps (N = 16) |
+|---|---|---|---|---|---|---|
+| 0 | flo | 12.091 | -0.001 to 0.578 | NO | NO | 17.6 |
+| 0 | fmid | 13.786 | 0.000 to 0.612 | yes | yes | 17.5 |
+| 0 | fhi | 14.341 | 0.001 to 0.622 | yes | yes | 17.5 |
+| 16 | flo | 4.818 | 0.023 to 0.505 | NO | NO | 19.7 |
+| 16 | fmid | 5.644 | 0.031 to 0.531 | yes | yes | 19.7 |
+| 16 | fhi | 5.933 | 0.034 to 0.538 | yes | yes | 19.7 |
+| 31 | flo | 3.099 | 0.032 to 0.499 | yes | yes | 19.9 |
+| 31 | fmid | 3.644 | 0.044 to 0.517 | yes | yes | 19.8 |
+| 31 | fhi | 3.838 | 0.047 to 0.524 | yes | yes | 19.9 |
+
+At tt, ss and ss_cold every point holds (divider_ring_ok 1). At ff every interval between two
+marks holds N at every point, but at flo of bands 0 and 16 the first mark came N - 2 edges after
+the release (14 at N = 16, 22 at N = 24), so count_ok is 0 there and the bench exits 1 (open,
+below).
+
+**Doubled wire loads (0.30 fF), open.** ss (`-D wire_ff=0.30`): band 0, N = 16, flo (5.417 GHz,
+out 0.001 to 0.495 V): no `last` mark at all at flo; the first came 47 edges after the release,
+in fmid, and the intervals after it held 16; three runs gave the same, and the bench stopped
+there ("the levels still held too few periods"). So at 0.30 fF, ss, band 0, flo the divider
+does not mark `last`; div was not saved, so whether it counts is not known. The other points at
+0.30 fF were not run (ff at 0.30 fF was started and stopped at the session's end).
+
+**Open.**
+- ss at 0.30 fF, band 0, flo: no `last` (above). Not analysed: a run with div and the inner
+  nodes saved is next; the old divider at the same point (scratch configuration, `--bands 0
+  --ndiv 16`) OLD_W030.
+- ff, 0.15 fF, flo of bands 0 and 16: the first mark after N - 2 edges from the release
+  (circuits/divider.sp says N - 1 or N, from the ideal-clock bench). The bench counts out's
+  edges after rstb starts to rise, at its own threshold; an out edge just before the release
+  that reaches T0 through the clock inverter after it may be counted by the divider and not by
+  the bench. Not settled: either the reset's own uncertainty is one edge more with the ring's
+  clock at ff, or the bench's window misses one edge. Intervals between marks hold N there.
+- The bench's time: 6.2 (ss), 6.6 (tt), 8.2 (ss_cold), 9.4 min (ff, three step-trap reruns) on
+  a shared machine, over the 5 minutes aimed at.
 
 **`last`'s delay after out's falling edge** (bench figure last_delay_ps: `last` at vdd/2 after
 out's falling crossing at the bench's threshold, mean over the marks of the level), band 16,
