@@ -144,7 +144,11 @@ does not mark `last`; div was not saved, so whether it counts is not known. The 
 **Open.**
 - ss at 0.30 fF, band 0, flo: no `last` (above). Not analysed: a run with div and the inner
   nodes saved is next; the old divider at the same point (scratch configuration, `--bands 0
-  --ndiv 16`) OLD_W030.
+  --ndiv 16`, ss, 0.30 fF) gives the same: no mark at flo, the first 47 edges after the
+  release, and a mark 0.79 periods wide at fmid; `last` comes 52.5 / 49.6 ps after out's edge
+  at fmid / fhi there, against about 30 ps at 0.15 fF. So it is older than this change, and
+  lies in the `last` path at 0.30 fF (RT's sampling of sb, or sb's ripple), not in the count
+  stages that this change made static.
 - ff, 0.15 fF, flo of bands 0 and 16: the first mark after N - 2 edges from the release
   (circuits/divider.sp says N - 1 or N, from the ideal-clock bench). The bench counts out's
   edges after rstb starts to rise, at its own threshold; an out edge just before the release
