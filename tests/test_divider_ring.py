@@ -173,22 +173,27 @@ def test_plan_lengths():
     assert [x[1] for x in s] == [0.3, 0.4, 0.5]
 
 
-def test_deck_is_the_osc_deck_with_the_divider_driven(tmp_path):
+def test_deck_is_the_osc_deck_with_the_divider_driven(tmp_path, monkeypatch):
+    # the bits' source resistance is measured by a kit deck (bitdrive.py): a known stand-in here
+    monkeypatch.setattr(dr.bitdrive, "resistance", lambda work, header=None, log=None: 987.0)
     vpts = {"flo": 0.29, "fmid": 0.38, "fhi": 0.47}
     segs = dr.plan(vpts, {"flo": 1.4e9, "fmid": 1.6e9, "fhi": 1.8e9}, 24)
     path, data = dr.deck(tmp_path, "h.sp", "n.sp", 31, 1, segs, 4e-12, "x")
     text = path.read_text()
     assert "Xdiv vdd vss out nsel rstb div last divider" in text
-    assert "Vns nsel 0 {vdd}" in text
+    assert "Vnsel nsel_drv 0 {vdd}\nRnsel_drv nsel_drv nsel 987.0" in text
+    assert "Rrstb_drv rstb_drv rstb 987.0" in text
     assert f"wrdata {data} v(out) v(last)" in text
     assert "Cw_last last 0 {cwire}" in text
     # the band bits of 31, the control's levels in order, the osc deck's loads kept
-    assert all(f"Vb{i} b{i} 0 {{1*vdd}}" in text for i in range(5))
+    assert all(f"Rb{i}_drv b{i}_drv b{i} 987.0" in text for i in range(5))
+    assert all(f"Vb{i} b{i}_drv 0 PWL(" in text for i in range(5))
     pwl = text.split("Vc vctrl 0 PWL(")[1].split(")")[0].split()
     assert [float(v) for v in pwl[1::2]] == [0.29, 0.29, 0.38, 0.38, 0.47, 0.47]
     assert "Xbuf vdd vss out clk_out outbuf" in text and "Cload clk_out 0 20f" in text
     path0, _ = dr.deck(tmp_path, "h.sp", "n.sp", 0, 0, segs, 4e-12, "y")
-    assert "Vns nsel 0 0\n" in path0.read_text()
+    t0 = path0.read_text()
+    assert "Vnsel nsel_drv 0 0\n" in t0 and all(f"Vb{i} b{i}_drv 0 0\n" in t0 for i in range(5))
 
 
 def test_first_mark_after_the_release():

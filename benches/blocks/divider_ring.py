@@ -61,6 +61,7 @@ ROOT = Path(__file__).resolve().parent.parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import osc  # noqa: E402
 from lib import bands  # noqa: E402
+from lib import bitdrive  # noqa: E402
 from lib import spice  # noqa: E402
 
 BANDS = (0, 16, 31)
@@ -104,15 +105,17 @@ def deck(work, header, netlist, band, nsel, segs, tmax, tag):
     beside out."""
     path, data = osc.osc_deck(work, header, netlist, band, segs[0][1], tag, segs[-1][3], tmax)
     text = path.read_text()
+    rdrv = bitdrive.resistance(str(work), header)
     pwl = []
     for k, (_, vc, t0, t1, _) in enumerate(segs):
         pwl.append(f"{t0 + (T_RAMP if k else 0):.6e} {vc:.6f}")
         pwl.append(f"{t1:.6e} {vc:.6f}")
     edits = [
         (f"Vc vctrl 0 {segs[0][1]:.6f}\n", f"Vc vctrl 0 PWL({' '.join(pwl)})\n"),
-        ("Xdiv vdd vss out vss vdd div last divider\n",
-         f"Vns nsel 0 {'{vdd}' if nsel else 0}\n"
-         f"Vr rstb 0 PWL(0 0 {T_RST:.4e} 0 {T_RST + 10e-12:.4e} {{vdd}})\n"
+        ("Xdiv vdd vss out vss vdd div last divider\n", ""
+         # nsel and rstb as a logic cell drives them (bitdrive.py), like the band bits
+         + bitdrive.source("nsel", "{vdd}" if nsel else "0", rdrv) + "\n"
+         + bitdrive.source("rstb", f"PWL(0 0 {T_RST:.4e} 0 {T_RST + 10e-12:.4e} {{vdd}})", rdrv) + "\n"
          "Xdiv vdd vss out nsel rstb div last divider\nCw_last last 0 {cwire}\n"),
         (f"wrdata {data} v(out)\n", f"wrdata {data} v(out) v(last)\n"),
     ]
