@@ -5,38 +5,53 @@ tt --at ndiv=24), from the project's root, with $SIGNOFF_HEADER (models, .temp, 
 cscale cwire ndiv) and $SIGNOFF_NETLIST (the leaf cells) set. The figure is defined at N = 24 only
 (specification, row static_phase_mismatch): the bench uses N = 24 and stops with an error when
 SIGNOFF_NDIV is set to anything else (the row has no `at`, so signoff sets no SIGNOFF_NDIV for it).
+The netlist must hold every block of the core (the presets run the whole core), so the
+configuration's bench lists all twelve cells.
 
-Mismatch: every transistor of the blocks below gets BSIM-CMG's instance parameter delvtrand drawn
-from a normal distribution of sigma 20 mV / sqrt(nfin) (specification, mismatch; the kit has no
+Mismatch: every transistor of the slice gets BSIM-CMG's instance parameter delvtrand drawn from a
+normal distribution of sigma 20 mV / sqrt(nfin) (specification, mismatch; the kit has no
 statistical models), from numpy's default_rng(seed) for seed = 1..20, by rewriting each device
-line in a copy of the netlist (benches/lib/mismatch.py). The blocks that appear more than once in
-the deck (starved_inv, cap_bank: three instances each) are copied under new names, so that each
-instance has its own draws. Seed 0 is the nominal deck (no shift).
+line in a copy of the netlist (benches/lib/mismatch.py). Each instance of a cell in the slice's
+two rings is a copy of its own (CELL_m1, CELL_m2, ...), with its own draws. Seed 0 is the nominal
+deck (no shift).
+
+Operating point, from this bench's own run, as the loop bench (benches/loop.py) makes its presets,
+at N = 24, on the nominal design (one set for all seeds):
+  - the filter's trim code from the calibration on the replica rc_cal (benches/lib/rccal.py);
+  - the band: coredeck.pick_band, the logic's rule (the slowest band whose count at the forced mid
+    control is at least 81);
+  - free runs of the core at that band with the filter forced low, to mid and high
+    (coredeck.free_run; the mid run is made again for its control voltage, and must give the band
+    search's frequency); the pump code from them (coredeck.pump_code, the logic's rule);
+  - the control: where the parabola through the three (control, frequency) points of the free
+    runs reaches N x 250 MHz (mismatch.control_at), i.e. where the free ring runs at the locked
+    frequency. The slice's control is an ideal source there, and the pump's output (the filter's
+    integrating node, which the filter's unity-gain follower holds at the control in lock) sits
+    at the same voltage.
 
 What it runs: not the whole loop but the blocks that set the static phase error, with ideal
-reference edges and ring-like `fb` edges, in one transient a seed ("ring slice"):
-  - fb is made as the ring makes it: the ring's second stage (starved_inv, its cap bank at band 8,
-    the 0.8 fF trim capacitor) driven by an ideal 15 ps `out`-like edge, loaded by what loads fb in
-    the core (the mux's ring input, the PFD, lock_sense, the wire load);
-  - the injection mux and the ring's first stage (starved_inv to `out`, its bank, trim capacitor),
-    `out` loaded as in the core: a second starved stage with its bank (the ring's fb stage, as a
-    load), the divider (held in reset, N = 24), the select gate (inj_en = 0; a load on y, ref and
-    out), the output buffer into 20 fF;
-  - the PFD, the charge pump (pump code 17, the real bias block on vbn) and lock_sense (its load
-    on up and dn), with the pump's output an ideal source at 0.40 V;
-  - sel is an ideal pulse, high from 35 ps before to 70 ps after the reference edge (the select
-    gate's timing in lock at N = 24: it rises on y two stage delays before the natural edge and
-    falls 16 ps after ref and out are high); the select gate's own mismatch therefore only enters
-    as a load. The filter is left out: its leakage into the integrating node (under 0.1 nA) is
-    under 0.05 ps of pump charge per cycle.
-  - vctrl: an ideal 0.40 V, band 8: the filter's forced mid, where the loop bench's band search
-    chose band 8 at tt for N = 24 (+0.04 % at mid, loop bench, CI run of 2026-12-19); pump code 17,
-    the code that the loop bench chose there. These are inputs of this bench, not measured by it.
+reference edges, in one transient a seed ("ring slice"):
+  - the ring: circuits/ring.sp itself, every element and load of it, opened at the input of its
+    fb stage (mismatch.open_ring: each element of the ring that connects both out and fb takes a
+    new port, outd, where it took out). outd, an ideal source, stands in for out there: two ring
+    periods (TREF / N) before each measured edge, high for out's high time, with out's edges.
+    A second copy of the opened ring, its outd port on the first's out (ref and sel at 0), puts
+    the fb stage's input load on out, so that out carries the ring's own loads. outd's timing is
+    calibrated on the nominal slice itself (calibrate(): out's high time, outd's fall to fb's
+    rise, out's 20-80 % edges, each run's measured values set for the next until none moves by
+    more than 1 ps), so that outd and out agree;
+  - out loaded as in the core (rotrak_core.sp): the divider (held in reset, N = 24), the select
+    gate (a load on y, ref and out, and the maker of sel), the output buffer into 20 fF;
+  - the PFD, the charge pump at the preset code (the real bias block on vbn) and lock_sense (its
+    load on up and dn), with the pump's output an ideal source at the control;
+  - `last` an ideal pulse (the divider's timing: high over the y rising edge of cycle N-1), so
+    the select gate sets sel on y's rising edge and releases it on ref and out as in the loop.
+    The filter is left out: its leakage into the integrating node (under 0.1 nA) is under
+    0.05 ps of pump charge per cycle.
+  - the wire loads of the core's local nets.
 Cycles (reference edge times T_k, one reference period apart as in the loop): 1.0 and 5.0 ns
 injected (sel from the select gate, ref and fb both rise, fb about dt_A and dt_B after ref), 9.0 ns
-natural (last = 0, sel low, only fb rises). Before each, outd gives two ring periods of `out`
-(high for the ring's out-high time, measured in each run, low for the rest of a 6 GHz period), so
-that y's rising edge that sets sel, and the stages' states, come as in the ring.
+natural (last = 0, sel low, only fb rises).
 Time step: 2 ps over the start-up and inside windows around the edges (a pacer source's
 breakpoints), 10 ps between them (nothing switches there), chgtol = 1e-17 (tool notes, "Step
 trap").
@@ -45,27 +60,26 @@ Per seed:
   (a) PFD + pump: the charge into the pump's output in each injected cycle (a whole reference
       period, T - 0.1 ns to T + 3.9 ns) against the measured fb-minus-ref time of the mid-supply
       crossings; z = the time of zero charge, by the line through the two cycles, when it lies
-      between them; else the seed is run again around the estimate (solve_seed). The loop's integrating filter drives the
-      net charge per cycle to zero, so in lock t_fb - t_ref = z.
-  (b) the mux: d_ref = out's rising crossing minus ref's in the injected cycles (the reference path
-      to out, taken at dt = z by the line through the two cycles), d_ring = out's rising crossing
-      minus fb's in the natural cycle (the ring path to out).
+      between them; else the seed is run again around the estimate (solve_seed). The loop's
+      integrating filter drives the net charge per cycle to zero, so in lock t_fb - t_ref = z.
+  (b) the paths to the output, at clk_out (the output buffer's output, where the loop bench
+      measures e_k): c_ref = clk_out's rising crossing minus ref's in the injected cycles (taken
+      at dt = z by the line through the two cycles), c_ring = clk_out's rising crossing minus
+      fb's in the natural cycle. The same at out (before the buffer): d_ref, d_ring.
   The static phase error of the seed: from the specification's
       e_k = (mean of the N-1 periods without the injected edge) - (the injected period),
-  with the natural out edge at t_fb + d_ring and the injected one at t_ref + d_ref, the injected
-  period is shorter than a natural one by (t_fb + d_ring) - (t_ref + d_ref), so
-      e = z + d_ring - d_ref.
+  with the natural edge at t_fb + c_ring and the injected one at t_ref + c_ref, the injected
+  period is shorter than a natural one by (t_fb + c_ring) - (t_ref + c_ref), so
+      e = z + c_ring - c_ref          (e_out = z + d_ring - d_ref at out).
   This takes the N-1 other periods as equal (the first period after an injection is taken to be a
   natural one).
-Prints per seed `mismatch.seed <s> z_ps .. d_ref_ps .. d_ring_ps .. e_ps ..`, the nominal
-(seed 0) parts, and the figures static_phase_ps (= |mean| + 3 sigma of e over seeds 1..20),
-mean_ps, sigma_ps, nominal_ps (e of seed 0; the closed loop's static phase at tt, N = 24 was
-1.37 ps in the CI run of 2026-12-19, |mean e_k|), sim_minutes. Exits non-zero when ngspice fails,
-stops short, or a crossing or charge is missing.
-
-Measured (`signoff sim signoff/rotrak.toml mismatch --corner tt --at ndiv=24 --out build/mm`,
-2026-12-19, machine loaded by other work): static_phase_ps = 30.2 (mean -3.59 ps, sigma 8.87 ps),
-nominal -1.58 ps, 21.3 minutes of simulation (about 1.9 slice runs a seed).
+Prints the presets, the calibration, per seed `mismatch.seed <s> z_ps .. d_ref_ps .. d_ring_ps ..
+e_out_ps .. e_ps ..`, the nominal (seed 0) parts, and the figures static_phase_ps (= |mean| + 3
+sigma of e over seeds 1..20), mean_ps, sigma_ps, nominal_ps (e of seed 0), band, pump_code,
+vctrl_v, presets_minutes, sim_minutes. Exits non-zero when ngspice fails, stops short, or a
+crossing, charge, preset or calibration is missing.
+Design options (sign-off runs none): --seeds S,S (or none: the nominal only), --only CELL,CELL
+(only those cells' devices get their shifts, the draws as in the full run).
 """
 import os
 import sys
@@ -77,14 +91,18 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__))))
 from lib import spice  # noqa: E402
 from lib import lockmeas  # noqa: E402
 from lib import mismatch as mm  # noqa: E402
+from lib import coredeck  # noqa: E402
+from lib import rccal  # noqa: E402
 
 NDIV = 24
 SEEDS = list(range(1, 21))
-BAND = 8                  # band code (see docstring)
-CODE = 17                 # pump code (see docstring)
-VCTRL = 0.40              # V, control voltage of the ring stages
-VPUMP = 0.40              # V, the pump's output (ideal source)
-TREF = 4e-9               # reference period: one comparison every TREF, as in the loop
+# operating point: set in main() from the bench's own presets (docstring), never a constant
+BAND = None               # band code (the band search's, coredeck.pick_band)
+CODE = None               # pump code (coredeck.pump_code from the three free runs)
+VCTRL = None              # V, control of the ring stages: where the free ring runs at N x f_ref
+VPUMP = None              # V, the pump's output (ideal source): the integrating node sits at the
+                          # control in lock (the filter's unity-gain follower)
+TREF = coredeck.TREF      # reference period: one comparison every TREF, as in the loop
 T_EDGES = [1.0e-9, 5.0e-9, 9.0e-9]   # reference edge times of the three cycles
 INJECTED = [True, True, False]
 TSTOP = 9.6e-9
@@ -94,21 +112,78 @@ T_START = 0.6e-9          # the start-up from the initial conditions is paced as
 PACE_STEP = 2e-12         # step inside the paced windows (PWL breakpoints of an isolated source)
 PACE_WIN = [(-0.32e-9, 0.22e-9)]   # around each edge T: the ring's two
                           # periods, the comparison, sel's release
-DS2 = 38e-12              # delay from the outd edge to fb's crossing, about (only places fb)
-PERIOD = 1 / 6.0e9        # the ring's period at N = 24
-HALF = 39e-12             # out's high time in the ring: outd is high this long before it falls
-                          # (out rises, fb falls, y rises, out falls: three fast edges; the bench
-                          # measures the sum in each run and fails beyond 10 ps from this; a
-                          # seed's own mismatch moves it by up to about 5 ps, which moves sel's
-                          # rise against the edges by as much)
+PERIOD = TREF / NDIV      # the ring's period in lock
+# outd, the ideal `out` that drives the fb stage: its timing is measured on the nominal slice
+# itself (calibrate(): each run's out gives the next run's outd) until it settles; these are
+# only the first run's starting values
+DS2 = 38e-12              # delay from outd's falling edge to fb's rising crossing (places fb)
+HALF = 39e-12             # out's high time in the ring (outd rise -> fb fall -> y rise -> out
+                          # fall); each seed's run fails beyond 10 ps from it
+TR_OUTD = 15e-12          # the first run's outd: a trapezoid with these edges; from then on
+OUTD_SHAPE = None         # outd replays out's waveform over the period before its fall in the
+                          # natural cycle of the run before ((time from the fall, V) pairs)
+SHAPE_END = 30e-12        # the replayed period ends this long after out's falling crossing
+SHAPE_STEP = 4e-12        # its sampling
+SHAPE_TOL = 0.02          # the shape has settled when no sample moves by more than this x vdd
+CAL_RUNS = 5              # at most this many calibration runs ...
+CAL_TOL = 1e-12           # ... until no timing moves by more than this
 TR = 10e-12               # reference edge
-TR_OUTD = 15e-12          # out-like edge into the fb stage
 Q_WIN = (-0.1e-9, TREF - 0.1e-9)  # charge window: one whole reference period (the loop's
                           # filter integrates the pump's current over all of it: the tails after
                           # the pulses and the leakage count)
-CELLS = ["inj_mux", "starved_inv", "cap_bank", "divider", "sel_gate", "pfd", "cpump", "bias",
-         "outbuf", "lock_sense"]
-COPIES = {"starved_inv": 3, "cap_bank": 3}
+OTHER_CELLS = ["divider", "sel_gate", "pfd", "cpump", "bias", "outbuf", "lock_sense"]
+RING_A, RING_L = "ring_slice_a", "ring_slice_l"   # the opened ring and its load copy
+
+
+def ring_cells():
+    """{cell: instances in ring.sp} (the cells that ring.sp instantiates, from ring.sp itself)."""
+    return mm.open_ring(open(coredeck.RING).read(), RING_A)[3]
+
+
+def slice_cells():
+    """The leaf cells the slice needs: ring.sp's and the other blocks of the slice."""
+    return sorted(ring_cells()) + OTHER_CELLS
+
+
+def core_cells():
+    """The leaf cells of the whole core (the presets' free runs and the trim calibration)."""
+    cells = {c for c in mm.open_ring(open(coredeck.RING).read(), RING_A)[3]}
+    _p, body = mm.ring_body(open(coredeck.CORE).read(), "rotrak_core")
+    for ln in body:
+        cell = mm.element_nodes(ln)[2]
+        if cell is not None and cell.lower() != "ring":
+            cells.add(cell.lower())
+    return sorted(cells)
+
+
+def copies():
+    """Copies of each ring cell for mismatch_netlist: one per instance in each of the two rings."""
+    return {c: 2 * k for c, k in ring_cells().items()}
+
+
+def ring_subckts():
+    """The two rings of the slice as subcircuit text, from ring.sp: RING_A, the ring opened at its
+    fb stage's input (port outd), and RING_L, the same opened ring whose fb stage, driven by
+    RING_A's out, is the load that the fb stage puts on out in the ring. Each instance of a cell
+    takes its own copy (CELL_m1, CELL_m2, ... as mismatch_netlist writes them). Returns (text,
+    ports of the opened ring, rewired elements)."""
+    text = open(coredeck.RING).read()
+    n = ring_cells()
+    a, ports, rewired, _ = mm.open_ring(text, RING_A, cell_names=lambda c, k: f"{c}_m{k}")
+    b, _, _, _ = mm.open_ring(text, RING_L, cell_names=lambda c, k: f"{c}_m{n[c] + k}")
+    unknown = [p for p in ports[:-1] if p not in mm.RING_PORTS_KNOWN]
+    if unknown:
+        raise spice.SimError(f"ring.sp has ports the slice does not drive: {', '.join(unknown)}")
+    return a + b, ports, rewired
+
+
+def ring_lines(ports):
+    """The two ring instances of the slice deck (ports from ring_subckts)."""
+    a = {"vss": "0", "outd": "outd"}
+    b = {"vss": "0", "ref": "0", "sel": "0", "out": "out_l", "fb": "fb_l", "y": "y_l",
+         "outd": "out"}
+    return [f"Xring " + " ".join(a.get(p, p) for p in ports) + f" {RING_A}",
+            f"Xringl " + " ".join(b.get(p, p) for p in ports) + f" {RING_L}"]
 
 
 def pace_points():
@@ -185,10 +260,16 @@ def deck(header, netlist, dts, title, ics, vdd_v):
             # N-1 (the divider's timing), so it covers the y rising edge of cycle N-1 only
             last += [(t_up0 + 60e-12 - TR / 2, 0), (t_up0 + 60e-12 + TR / 2, "{vdd}"),
                      (t_up + 60e-12 - TR / 2, "{vdd}"), (t_up + 60e-12 + TR / 2, 0)]
-        # two ring periods of out before the cycle's falling edge: high HALF, low PERIOD - HALF
-        for tu in (t_up0, t_up):
-            outd += [(tu - TR_OUTD / 2, 0), (tu + TR_OUTD / 2, "{vdd}"),
-                     (tu + HALF - TR_OUTD / 2, "{vdd}"), (tu + HALF + TR_OUTD / 2, 0)]
+        # two ring periods of out before the cycle's falling edge: out's own waveform, replayed
+        # (the first calibration run: high HALF, low PERIOD - HALF)
+        for k in (1, 0):
+            if OUTD_SHAPE is None:
+                tu = t_up - k * PERIOD
+                seg = [(tu - TR_OUTD / 2, 0), (tu + TR_OUTD / 2, "{vdd}"),
+                       (tu + HALF - TR_OUTD / 2, "{vdd}"), (tu + HALF + TR_OUTD / 2, 0)]
+            else:
+                seg = [(tf - k * PERIOD + tr, v) for tr, v in OUTD_SHAPE]
+            outd += [(tt, v) for tt, v in seg if tt > outd[-1][0] + 1e-15]
     # outd (out as Xs2 sees it) starts low (fb high) and is high for HALF in each ring period
     codes = [(CODE >> i) & 1 for i in range(6)]
     bands = [(BAND >> i) & 1 for i in range(5)]
@@ -204,21 +285,12 @@ def deck(header, netlist, dts, title, ics, vdd_v):
          f"Vref ref 0 {pwl(ref)}",
          f"Vlast last 0 {pwl(last)}",
          f"Voutd outd 0 {pwl(outd)}",
-         "* fb as the ring makes it: its second stage, bank and trim capacitor (ring.sp)",
-         "Xs2 vdd 0 vctrl outd fb starved_inv_m1",
-         "Xb2 vdd 0 fb b0 b1 b2 b3 b4 cap_bank_m1",
-         "Cf_fb fb 0 {0.8f*cscale}",
-         "* mux and first stage to out (ring.sp)",
-         "Xmux vdd 0 fb ref sel y inj_mux",
-         "Xs1 vdd 0 vctrl y out starved_inv_m2",
-         "Xb1 vdd 0 out b0 b1 b2 b3 b4 cap_bank_m2",
-         "Cf_out out 0 {0.8f*cscale}",
-         "Cw_y y 0 {cwire}",
-         "* the loads on out in the core: the ring's fb stage, divider, select gate, buffer",
-         "Xs2l vdd 0 vctrl out fbl starved_inv_m3",
-         "Xb2l vdd 0 fbl b0 b1 b2 b3 b4 cap_bank_m3",
-         "Cf_fbl fbl 0 {0.8f*cscale}",
-         "Cw_fbl fbl 0 {cwire}",
+         "* the ring (ring.sp, every element and load of it), opened at its fb stage's input:",
+         "* outd drives the elements between out and fb in place of out; a second copy, its fb",
+         "* stage driven by out, puts that stage's load on out (benches/lib/mismatch.py, open_ring)",
+         ] + ring_lines(ring_subckts()[1]) + [
+         "Cw_fb_l fb_l 0 {cwire}",
+         "* the other loads on out in the core: divider, select gate, buffer",
          "Vnsel nsel 0 {vdd}",
          "Vrstb rstb 0 0",
          "Vinj inj_en 0 {vdd}",
@@ -265,14 +337,17 @@ def deck(header, netlist, dts, title, ics, vdd_v):
 ONLY = None               # design work only (--only): the blocks whose devices get their shifts
 
 
-def run_seed(seed, base_netlist, header, work, dts, log):
+def run_seed(seed, base_netlist, header, work, dts, log, check_high=True):
     folder = os.path.join(work, f"seed{seed:02d}")
     os.makedirs(folder, exist_ok=True)
     only = None
+    cp = copies()
     if ONLY is not None:
-        only = {f"{c}_m{i}" for c in ONLY if c in COPIES for i in range(1, COPIES[c] + 1)}
-        only |= {c for c in ONLY if c not in COPIES}
-    text, draws = mm.mismatch_netlist(base_netlist, seed, copies=COPIES, only=only)
+        only = {f"{c}_m{i}" for c in ONLY if c in cp for i in range(1, cp[c] + 1)}
+        only |= {c for c in ONLY if c not in cp}
+    # the leaf cells and the two rings from ring.sp (their own devices, if any, are drawn too)
+    text, draws = mm.mismatch_netlist(base_netlist + "\n" + ring_subckts()[0], seed, copies=cp,
+                                      only=only)
     if seed > 0 and not draws:
         raise spice.SimError("no device got a mismatch shift")
     net = os.path.join(folder, "netlist_mm.sp")
@@ -293,7 +368,7 @@ def run_seed(seed, base_netlist, header, work, dts, log):
     data = spice.read_raw(os.path.join(folder, "out.raw"))
     t = data["time"]
     spice.check_reached(t, TSTOP, f"seed {seed}")
-    return measure(t, data, seed)
+    return measure(t, data, seed, check_high)
 
 
 def crossing_near(tc, T, lo, hi, what, seed):
@@ -303,7 +378,18 @@ def crossing_near(tc, T, lo, hi, what, seed):
     return float(sel[0])
 
 
-def measure(t, data, seed):
+def edge_time(t, v, t_mid, vdd, rising, seed, what):
+    """20-80 % time of the edge of v whose mid-supply crossing is t_mid (rising or falling)."""
+    w = v if rising else -v
+    first, second = (0.2, 0.8) if rising else (-0.8, -0.2)   # levels in the order crossed
+    t1 = crossing_near(lockmeas.rising_crossings(t, w, first * vdd), t_mid, -80e-12, 1e-15,
+                       what + " (first level)", seed)
+    t2 = crossing_near(lockmeas.rising_crossings(t, w, second * vdd), t_mid, -1e-15, 80e-12,
+                       what + " (second level)", seed)
+    return t2 - t1
+
+
+def measure(t, data, seed, check_high=True):
     vdd = float(os.environ["SIGNOFF_VDD"])
     tr = lockmeas.rising_crossings(t, data["v(ref)"], vdd / 2)
     tf = lockmeas.rising_crossings(t, data["v(fb)"], vdd / 2)
@@ -312,13 +398,21 @@ def measure(t, data, seed):
     i = data["i(vout)"]
     tu = lockmeas.rising_crossings(t, data["v(outd)"], vdd / 2)
     tof = lockmeas.rising_crossings(t, -data["v(out)"], -vdd / 2)
-    rows, highs = [], []
+    tdf = lockmeas.rising_crossings(t, -data["v(outd)"], -vdd / 2)
+    rows, highs, ds2, falls, rises = [], [], [], [], []
     for T, inj in zip(T_EDGES, INJECTED):
-        # out's high time as the ring would have it: outd rise -> fb fall -> y rise -> out fall
-        t_up = crossing_near(tu, T, -200e-12, -20e-12, "outd", seed)
-        highs.append(crossing_near(tof, t_up, 0, 150e-12, "out falling", seed) - t_up)
         t_fb = crossing_near(tf, T, -80e-12, 80e-12, "fb", seed)
+        # out's high time as the ring would have it: outd rise -> fb fall -> y rise -> out fall
+        # (outd's last rise before fb, as the deck places it: within half a ring period)
+        t_x = t_fb - DS2 - HALF
+        t_up = crossing_near(tu, t_x, -PERIOD / 2, PERIOD / 2, "outd", seed)
+        t_of = crossing_near(tof, t_up, 0, 150e-12, "out falling", seed)
+        highs.append(t_of - t_up)
+        # outd's falling edge to fb's rising crossing, and out's own edges (outd's calibration)
+        ds2.append(t_fb - crossing_near(tdf, t_fb, -150e-12, 0, "outd falling", seed))
+        falls.append(edge_time(t, data["v(out)"], t_of, vdd, False, seed, "out falling"))
         t_out = crossing_near(to, T, -60e-12, 200e-12, "out", seed)
+        rises.append(edge_time(t, data["v(out)"], t_out, vdd, True, seed, "out rising"))
         t_clk = crossing_near(tc, t_out, 0, 150e-12, "clk_out", seed)
         if inj:
             t_ref = crossing_near(tr, T, -20e-12, 20e-12, "ref", seed)
@@ -333,10 +427,14 @@ def measure(t, data, seed):
             rows.append({"dt": t_fb - t_ref, "q": q, "d_ref": t_out - t_ref, "c_ref": t_clk - t_ref,
                          "sel_on": t_ref - ts, "sel_off": tsf - t_ref})
         else:
-            rows.append({"d_ring": t_out - t_fb, "c_ring": t_clk - t_fb})
+            # out over the period before its fall (outd's shape for the next calibration run)
+            grid = np.arange(-PERIOD + SHAPE_END, SHAPE_END + 1e-15, SHAPE_STEP)
+            shape = [(float(g), round(float(v), 5)) for g, v in
+                     zip(grid, np.interp(t_of + grid, t, data["v(out)"]))]
+            rows.append({"d_ring": t_out - t_fb, "c_ring": t_clk - t_fb, "shape": shape})
     a, b, c = rows
     high = float(np.mean(highs))
-    if abs(high - HALF) > 10e-12:
+    if check_high and abs(high - HALF) > 10e-12:
         raise spice.SimError(f"seed {seed}: out's high time {high * 1e12:.1f} ps, more than 10 ps "
                              f"from the {HALF * 1e12:.0f} ps that the deck assumes")
     # the bias must have settled before the first measured cycle (it starts from its own
@@ -354,7 +452,8 @@ def measure(t, data, seed):
     return {"z": z, "d_ref": d_ref, "d_ring": d_ring, "e": z + d_ring - d_ref,
             "c_ref": c_ref, "c_ring": c_ring, "e_clk": z + c_ring - c_ref,
             "dts": (a["dt"], b["dt"]), "qs": (a["q"], b["q"]),
-            "high": high, "sel_on": 0.5 * (a["sel_on"] + b["sel_on"]), "sel_off": 0.5 * (a["sel_off"] + b["sel_off"])}
+            "high": high, "ds2": float(np.mean(ds2)), "out_fall": float(np.mean(falls)),
+            "out_rise": float(np.mean(rises)), "shape": c["shape"], "sel_on": 0.5 * (a["sel_on"] + b["sel_on"]), "sel_off": 0.5 * (a["sel_off"] + b["sel_off"])}
 
 
 def solve_seed(seed, base, header, work, center, log, half=12e-12, tries=5):
@@ -376,6 +475,58 @@ def solve_seed(seed, base, header, work, center, log, half=12e-12, tries=5):
     raise spice.SimError(f"seed {seed}: the zero of the charge did not settle in {tries} runs")
 
 
+def presets(work, header, netlist, vdd, log):
+    """The loop bench's presets at N = 24, as benches/loop.py makes them: the trim code from the
+    calibration on rc_cal, the band (coredeck.pick_band), the free runs at the band with the
+    filter forced low, to mid and high, the pump code (coredeck.pump_code, the logic's rule), and
+    the control at which the free ring runs at N x f_ref (mismatch.control_at, the parabola
+    through the three runs). Sets BAND, CODE, VCTRL and VPUMP."""
+    global BAND, CODE, VCTRL, VPUMP
+    rtrim = int(rccal.run_calibration(os.path.join(work, "rccal"), header, netlist, vdd))
+    band, fband, _ = coredeck.pick_band(work, NDIV, vdd, log, rtrim)
+    runs = {f: coredeck.free_run(work, band, NDIV, f, vdd, rtrim) for f in ("flo", "fmid", "fhi")}
+    if abs(runs["fmid"][0] / fband - 1) > 1e-6:
+        raise spice.SimError(f"band {band} at mid: {runs['fmid'][0] / 1e9:.6f} GHz in its second "
+                             f"run, {fband / 1e9:.6f} GHz in the band search (the same deck)")
+    code, c_lo, c_hi = coredeck.pump_code(runs["flo"][0], runs["fhi"][0], NDIV, f_mid=fband,
+                                          rtrim=rtrim)
+    target = NDIV / TREF
+    vlock = mm.control_at(target, [(v, f) for f, v in runs.values()])
+    BAND, CODE, VCTRL, VPUMP = band, code, vlock, vlock
+    log(f"presets: trim code {rtrim}, band {band} ({fband / 1e9:.4f} GHz at mid, "
+        f"{100 * (fband / target - 1):+.2f} %), free ring "
+        + ", ".join(f"{f / 1e9:.4f} GHz at {v:.4f} V" for f, v in runs.values())
+        + f", counts {c_lo:.2f} at flo and {c_hi:.2f} at fhi, pump code {code}; "
+        f"{target / 1e9:.3f} GHz at {vlock:.4f} V (the slice's control and the pump's output)")
+
+
+def calibrate(base, header, work, center, log):
+    """outd from the nominal slice itself: each run's out (its waveform over the period before its
+    fall in the natural cycle, its high time HALF, and the delay DS2 from outd's fall to fb's rise)
+    is set for the next, until the waveform moves by no more than SHAPE_TOL x vdd and HALF and DS2
+    by no more than CAL_TOL. Returns the fb-minus-ref target that puts the nominal's zero in the
+    middle of its two cycles."""
+    global HALF, DS2, OUTD_SHAPE
+    half = 12e-12
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    for k in range(CAL_RUNS):
+        r = run_seed(0, base, header, work, (center - half, center + half), log, check_high=False)
+        moved = (float("inf") if OUTD_SHAPE is None else
+                 max(abs(a[1] - b[1]) for a, b in zip(r["shape"], OUTD_SHAPE)) / vdd)
+        d_half, d_ds2 = abs(r["high"] - HALF), abs(r["ds2"] - DS2)
+        log(f"calibration run {k + 1}: out high {r['high'] * 1e12:.2f} ps (deck {HALF * 1e12:.2f}),"
+            f" outd fall to fb rise {r['ds2'] * 1e12:.2f} ps (deck {DS2 * 1e12:.2f}), out's "
+            f"20-80 % rise {r['out_rise'] * 1e12:.2f} ps and fall {r['out_fall'] * 1e12:.2f} ps, "
+            f"out against outd at most {moved * 100:.2f} % of vdd apart; zero of the charge at "
+            f"{r['z'] * 1e12:.2f} ps")
+        HALF, DS2, OUTD_SHAPE = r["high"], r["ds2"], r["shape"]
+        lo, hi = sorted(r["dts"])
+        center = r["z"] + (center - 0.5 * (lo + hi))
+        if moved <= SHAPE_TOL and d_half <= CAL_TOL and d_ds2 <= CAL_TOL:
+            return center
+    raise spice.SimError(f"outd did not settle in {CAL_RUNS} calibration runs")
+
+
 def main():
     global ONLY, SEEDS
     # design work only (sign-off runs it with no options): --only CELL,CELL shifts only those
@@ -386,7 +537,8 @@ def main():
         if opt == "--only" and args:
             ONLY = args.pop(0).split(",")
         elif opt == "--seeds" and args:
-            SEEDS = [int(x) for x in args.pop(0).split(",")]
+            v = args.pop(0)
+            SEEDS = [] if v == "none" else [int(x) for x in v.split(",")]
         else:
             raise spice.SimError(f"unknown option {opt}")
     spice.env_corner()
@@ -395,7 +547,9 @@ def main():
         raise spice.SimError(f"the figure is defined at N = {NDIV}; SIGNOFF_NDIV is {nd}")
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
-    spice.check_cells(netlist, CELLS)
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    # the presets' free runs and the trim calibration run the whole core: every block of it
+    spice.check_cells(netlist, sorted(set(core_cells()) | set(slice_cells())))
     work = os.environ["SIGNOFF_DIR"]
     base = open(netlist).read()
     logf = open(os.path.join(work, "mismatch_bench.txt"), "w")
@@ -405,31 +559,50 @@ def main():
         logf.write(msg + "\n")
         logf.flush()
 
-    log(f"mismatch bench, corner {os.environ['SIGNOFF_CORNER']}, N {NDIV}, band {BAND}, "
-        f"code {CODE}, vctrl {VCTRL} V, seeds {SEEDS[0]}..{SEEDS[-1]}"
-        + ("" if ONLY is None else f" (design run: shifts only in {','.join(ONLY)})"))
     t0 = time.time()
-    # nominal: first with a guess for the two fb-minus-ref times, then the seeds around its zero
-    nom, center = solve_seed(0, base, header, work, -16e-12, log)
+    log(f"mismatch bench, corner {os.environ['SIGNOFF_CORNER']}, N {NDIV}, seeds "
+        + (f"{SEEDS[0]}..{SEEDS[-1]}" if SEEDS else "none (design run: nominal only)")
+        + ("" if ONLY is None else
+                                       f" (design run: shifts only in {','.join(ONLY)})"))
+    presets(work, header, netlist, vdd, log)
+    t1 = time.time()
+    _t, _p, rewired = ring_subckts()
+    log(f"slice: ring.sp opened at {', '.join(rewired)} (outd in place of out)")
+    center = calibrate(base, header, work, -16e-12, log)
+    # nominal (seed 0), then the seeds around its zero
+    nom, center = solve_seed(0, base, header, work, center, log)
     log(f"mismatch.nominal z_ps {nom['z'] * 1e12:.3f} d_ref_ps {nom['d_ref'] * 1e12:.3f} "
-        f"d_ring_ps {nom['d_ring'] * 1e12:.3f} e_ps {nom['e'] * 1e12:.3f} (dt_ps "
-        f"{nom['dts'][0] * 1e12:.2f} / {nom['dts'][1] * 1e12:.2f}, q_fc "
-        f"{nom['qs'][0] * 1e15:.4f} / {nom['qs'][1] * 1e15:.4f}); sel rises "
-        f"{nom['sel_on'] * 1e12:.1f} ps before ref and falls {nom['sel_off'] * 1e12:.1f} ps after")
-    es = []
+        f"d_ring_ps {nom['d_ring'] * 1e12:.3f} e_out_ps {nom['e'] * 1e12:.3f} c_ref_ps "
+        f"{nom['c_ref'] * 1e12:.3f} c_ring_ps {nom['c_ring'] * 1e12:.3f} e_ps "
+        f"{nom['e_clk'] * 1e12:.3f} (dt_ps {nom['dts'][0] * 1e12:.2f} / {nom['dts'][1] * 1e12:.2f},"
+        f" q_fc {nom['qs'][0] * 1e15:.4f} / {nom['qs'][1] * 1e15:.4f}); out high "
+        f"{nom['high'] * 1e12:.1f} ps; sel rises {nom['sel_on'] * 1e12:.1f} ps before ref and "
+        f"falls {nom['sel_off'] * 1e12:.1f} ps after")
+    if not SEEDS:
+        print(f"nominal_ps = {nom['e_clk'] * 1e12:.4g}")
+        return 0
+    es, es_out = [], []
     for s in SEEDS:
         r, _ = solve_seed(s, base, header, work, center, log)
-        es.append(r["e"])
+        es.append(r["e_clk"])
+        es_out.append(r["e"])
         log(f"mismatch.seed {s} z_ps {r['z'] * 1e12:.3f} d_ref_ps {r['d_ref'] * 1e12:.3f} "
-            f"d_ring_ps {r['d_ring'] * 1e12:.3f} e_ps {r['e'] * 1e12:.3f} e_clk_out_ps "
+            f"d_ring_ps {r['d_ring'] * 1e12:.3f} e_out_ps {r['e'] * 1e12:.3f} e_ps "
             f"{r['e_clk'] * 1e12:.3f} out_high_ps {r['high'] * 1e12:.1f} sel_on_ps "
             f"{r['sel_on'] * 1e12:.1f}")
     wall = time.time() - t0
     fig, mean, sigma = mm.figure(es)
+    fig_o, mean_o, sigma_o = mm.figure(es_out)
+    log(f"at out (before the buffer): |mean| + 3 sigma {fig_o * 1e12:.3f} ps (mean "
+        f"{mean_o * 1e12:.3f}, sigma {sigma_o * 1e12:.3f} ps)")
     print(f"static_phase_ps = {fig * 1e12:.4g}")
     print(f"mean_ps = {mean * 1e12:.4g}")
     print(f"sigma_ps = {sigma * 1e12:.4g}")
-    print(f"nominal_ps = {nom['e'] * 1e12:.4g}")
+    print(f"nominal_ps = {nom['e_clk'] * 1e12:.4g}")
+    print(f"band = {BAND}")
+    print(f"pump_code = {CODE}")
+    print(f"vctrl_v = {VCTRL:.4f}")
+    print(f"presets_minutes = {(t1 - t0) / 60:.2f}")
     print(f"sim_minutes = {wall / 60:.2f}")
     return 0
 

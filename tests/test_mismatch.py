@@ -117,3 +117,112 @@ def test_only_keeps_the_draws_of_the_listed_blocks():
         assert p[3] == (f[3] if f[0] == "buf2" else 0.0)
     with pytest.raises(mm.MismatchError):
         mm.mismatch_netlist(case(), 4, only={"nosuch"})
+
+
+# ---- the ring opened at its fb stage (open_ring) and the lock control (control_at)
+
+RING = """* a ring for the test (written for it): mux, two stages, banks, a keeper between out and fb
+.subckt ring vdd vss vctrl ref sel b0 b1 out fb y
+Xmux vdd vss fb ref sel y inj_mux
+Xs1 vdd vss vctrl y out starved_inv
+Xs2 vdd vss vctrl out fb starved_inv
+Xb1 vdd vss out b0 b1
++ cap_bank
+Xb2 vdd vss fb b0 b1 cap_bank
+* keeper: outb = NOT out, a PMOS on fb gated by a NAND of fb and outb
+Nkop outb out vdd vdd pmos_slvt nfin=1 l=20n
+Nkn1 kb fb k1 vss nmos_slvt nfin=2 l=20n
+Nkx fb out vdd vdd pmos_slvt nfin=8 l=20n
+Cf_fb fb vss {9.5f*cscale}
+Cw_y y vss {cwire}
+.ends ring
+"""
+
+
+def test_open_ring_rewires_only_what_joins_out_and_fb():
+    text, ports, rewired, counts = mm.open_ring(RING, "ring_a", cell_names=lambda c, k: f"{c}_m{k}")
+    assert ports == "vdd vss vctrl ref sel b0 b1 out fb y outd".split()
+    assert rewired == ["Xs2", "Nkx"]
+    lines = text.splitlines()
+    assert lines[0] == ".subckt ring_a vdd vss vctrl ref sel b0 b1 out fb y outd"
+    assert lines[-1] == ".ends ring_a"
+    body = {ln.split()[0]: ln for ln in lines[1:-1]}
+    assert body["Xs2"] == "Xs2 vdd vss vctrl outd fb starved_inv_m2"
+    assert body["Xs1"] == "Xs1 vdd vss vctrl y out starved_inv_m1"
+    assert body["Nkx"] == "Nkx fb outd vdd vdd pmos_slvt nfin=8 l=20n"
+    # the keeper's inverter on out alone stays on out; the continuation line is joined
+    assert body["Nkop"] == "Nkop outb out vdd vdd pmos_slvt nfin=1 l=20n"
+    assert body["Xb1"] == "Xb1 vdd vss out b0 b1 cap_bank_m1"
+    assert body["Cf_fb"] == "Cf_fb fb vss {9.5f*cscale}"
+    # every element of the ring is there, once, and the counts are per cell
+    assert sorted(body) == sorted(["Xmux", "Xs1", "Xs2", "Xb1", "Xb2", "Nkop", "Nkn1", "Nkx",
+                                   "Cf_fb", "Cw_y"])
+    assert counts == {"inj_mux": 1, "starved_inv": 2, "cap_bank": 2}
+
+
+def test_open_ring_second_copy_takes_the_later_cells():
+    n = {"inj_mux": 1, "starved_inv": 2, "cap_bank": 2}
+    text = mm.open_ring(RING, "ring_l", cell_names=lambda c, k: f"{c}_m{n[c] + k}")[0]
+    assert "Xs1 vdd vss vctrl y out starved_inv_m3" in text
+    assert "Xs2 vdd vss vctrl outd fb starved_inv_m4" in text
+    assert "Xmux vdd vss fb ref sel y inj_mux_m2" in text
+
+
+def test_open_ring_on_the_project_ring():
+    ring = open(os.path.join(ROOT, "circuits", "ring.sp")).read()
+    text, ports, rewired, counts = mm.open_ring(ring, "ring_a")
+    assert ports[-1] == "outd" and "out" in ports and "fb" in ports
+    assert "Xs2" in rewired
+    # each element line of ring.sp's body is in the opened ring, with outd only where rewired
+    _p, body = mm.ring_body(ring)
+    got = text.splitlines()[1:-1]
+    assert len(got) == len(body)
+    for a, b in zip(body, got):
+        if a.split()[0] in rewired:
+            assert b.split()[1:] != a.split()[1:] and "outd" in b.split()
+        else:
+            assert b.split() == a.split()
+
+
+def test_open_ring_errors():
+    with pytest.raises(mm.MismatchError):          # no element joins out and fb
+        mm.open_ring(RING.replace("Xs2 vdd vss vctrl out fb", "Xs2 vdd vss vctrl outx fb")
+                     .replace("Nkx fb out", "Nkx fb outx"), "r")
+    with pytest.raises(mm.MismatchError):          # an element the slice cannot read
+        mm.open_ring(RING.replace("Cw_y y vss {cwire}", "Vx y vss 0"), "r")
+    with pytest.raises(mm.MismatchError):          # a dot card inside the body
+        mm.open_ring(RING.replace("Cw_y y vss {cwire}", ".param k=1"), "r")
+    with pytest.raises(mm.MismatchError):          # no such subcircuit
+        mm.open_ring(RING, "r", name="nosuch")
+    with pytest.raises(mm.MismatchError):          # the new port exists already
+        mm.open_ring(RING, "r", drive="y")
+    with pytest.raises(mm.MismatchError):          # a port missing
+        mm.open_ring(RING, "r", dst="fbx")
+
+
+def test_element_nodes():
+    assert mm.element_nodes("Xa n1 n2 cell w=1") == ("Xa", ["n1", "n2"], "cell")
+    assert mm.element_nodes("N1 d g s b nmos_rvt nfin=2") == ("N1", ["d", "g", "s", "b"], None)
+    assert mm.element_nodes("C1 a 0 {1f}") == ("C1", ["a", "0"], None)
+    for bad in ("Xa", "N1 d g s", "C1 a", "B1 a 0 v=1", "Xa n1 cell m = 2"):
+        with pytest.raises(mm.MismatchError):
+            mm.element_nodes(bad)
+
+
+def test_control_at_parabola():
+    # f = 4 + 10 v - 8 v^2 (GHz): the target 6.5 at v = (10 - sqrt(100 - 80)) / 16
+    f = lambda v: 4 + 10 * v - 8 * v * v  # noqa: E731
+    pts = [(v, f(v)) for v in (0.5, 0.3, 0.4)]      # unsorted on purpose
+    v = mm.control_at(6.5, pts)
+    assert v == pytest.approx((10 - math.sqrt(20)) / 16, abs=1e-12)
+    # a line through the three gives the linear answer; a falling curve works as well
+    assert mm.control_at(2.5, [(0.0, 1.0), (1.0, 3.0), (2.0, 5.0)]) == pytest.approx(0.75)
+    assert mm.control_at(2.5, [(0.0, 5.0), (1.0, 3.0), (2.0, 1.0)]) == pytest.approx(1.25)
+    with pytest.raises(mm.MismatchError):           # outside the measured frequencies
+        mm.control_at(7.5, pts)
+    with pytest.raises(mm.MismatchError):           # not monotonic
+        mm.control_at(2.0, [(0.0, 1.0), (1.0, 3.0), (2.0, 2.5)])
+    with pytest.raises(mm.MismatchError):           # two points only
+        mm.control_at(2.0, [(0.0, 1.0), (1.0, 3.0)])
+    with pytest.raises(mm.MismatchError):           # a repeated control
+        mm.control_at(2.0, [(0.0, 1.0), (0.0, 3.0), (1.0, 4.0)])

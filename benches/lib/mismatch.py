@@ -172,3 +172,125 @@ def figure(values):
     mean = float(v.mean())
     sigma = float(v.std(ddof=1))
     return abs(mean) + 3 * sigma, mean, sigma
+
+
+# ---- the ring opened at its fb stage (the mismatch bench's slice builds on ring.sp itself)
+
+RING_PORTS_KNOWN = ("vdd", "vss", "vctrl", "ref", "sel", "b0", "b1", "b2", "b3", "b4", "out", "fb",
+                    "y")
+
+
+def element_nodes(line):
+    """(name, nodes, subcircuit or None) of one element line of a subcircuit body. X lines: the
+    tokens up to the first parameter (k=v), the last of them the subcircuit; N and M (transistors):
+    four nodes; C, R and L: two. Any other element raises MismatchError (the slice cannot tell
+    what it connects)."""
+    toks = line.split()
+    if not toks:
+        raise MismatchError("empty element line")
+    name, kind = toks[0], toks[0][0].lower()
+    if any(t == "=" for t in toks):
+        raise MismatchError(f"cannot read the element line: {line.strip()}")
+    if kind == "x":
+        pos = []
+        for t in toks[1:]:
+            if "=" in t:
+                break
+            pos.append(t)
+        if len(pos) < 2:
+            raise MismatchError(f"subcircuit instance without nodes: {line.strip()}")
+        return name, pos[:-1], pos[-1]
+    if kind in "nm":
+        if len(toks) < 6:
+            raise MismatchError(f"transistor line with too few fields: {line.strip()}")
+        return name, toks[1:5], None
+    if kind in "crl":
+        if len(toks) < 4:
+            raise MismatchError(f"two-terminal line with too few fields: {line.strip()}")
+        return name, toks[1:3], None
+    raise MismatchError(f"element kind {name[0]} not handled in the ring: {line.strip()}")
+
+
+def ring_body(text, name="ring"):
+    """(ports, element lines) of .subckt NAME in a netlist text (continuations joined, comments
+    and blank lines dropped). Raises MismatchError when it is missing, holds no element or holds a
+    dot card other than its .ends."""
+    _pre, blocks, _order = split_subckts(text)
+    if name not in blocks:
+        raise MismatchError(f"no .subckt {name}")
+    lines = blocks[name]
+    ports = lines[0].split()[2:]
+    body = []
+    for ln in lines[1:-1]:
+        s = ln.strip()
+        if not s or s.startswith("*"):
+            continue
+        if s.startswith("."):
+            raise MismatchError(f".subckt {name}: dot card inside the body: {s}")
+        body.append(s)
+    if not body:
+        raise MismatchError(f".subckt {name} holds no element")
+    return ports, body
+
+
+def open_ring(text, new_name, src="out", dst="fb", drive="outd", cell_names=None, name="ring"):
+    """The ring of `text` as a subcircuit NEW_NAME opened at the input of its fb stage: every
+    element that connects both `src` (out) and `dst` (fb) -- the stage that makes fb from out,
+    with anything else that ring.sp puts between the two (a keeper) -- takes the new last port
+    `drive` where it took `src`; all else is ring.sp's, element for element. cell_names(cell, k)
+    gives the subcircuit that the k-th (from 1) instance of `cell` in the body instantiates
+    (default: the cell itself), so that each copy can carry its own mismatch draws.
+    Returns (text, ports with drive last, names of the rewired elements, {cell: instances})."""
+    ports, body = ring_body(text, name)
+    for p in (src, dst):
+        if p not in ports:
+            raise MismatchError(f".subckt {name} has no port {p}")
+    if drive in ports:
+        raise MismatchError(f".subckt {name} already has a port {drive}")
+    counts, rewired, out = {}, [], []
+    for ln in body:
+        el, nodes, cell = element_nodes(ln)
+        toks = ln.split()
+        n_nodes = len(nodes)
+        new_nodes = list(nodes)
+        if src in nodes and dst in nodes:
+            new_nodes = [drive if n == src else n for n in nodes]
+            rewired.append(el)
+        rest = toks[1 + n_nodes:]
+        if cell is not None:
+            k = counts.get(cell.lower(), 0) + 1
+            counts[cell.lower()] = k
+            sub = cell_names(cell.lower(), k) if cell_names else cell
+            rest = [sub] + rest[1:]
+        out.append(" ".join([el] + new_nodes + rest))
+    if not rewired:
+        raise MismatchError(f".subckt {name}: no element connects both {src} and {dst}")
+    new_ports = ports + [drive]
+    txt = "\n".join([f".subckt {new_name} " + " ".join(new_ports)] + out + [f".ends {new_name}", ""])
+    return txt, new_ports, rewired, counts
+
+
+def control_at(target, points):
+    """The control voltage at which the parabola through three (control, frequency) points reaches
+    the frequency target, inside the span of the points (the loop's control in lock: the free
+    ring at N x f_ref). Raises MismatchError when the target lies outside the frequencies measured
+    or the points are not three distinct, monotonic ones."""
+    pts = sorted((float(v), float(f)) for v, f in points)
+    if len(pts) != 3 or not all(math.isfinite(x) for p in pts for x in p):
+        raise MismatchError("need three finite (control, frequency) points")
+    (v0, f0), (v1, f1), (v2, f2) = pts
+    if not (v0 < v1 < v2):
+        raise MismatchError("the three controls are not distinct")
+    inc, dec = f0 < f1 < f2, f0 > f1 > f2
+    if not (inc or dec):
+        raise MismatchError("the frequency is not monotonic in the control")
+    t = float(target)
+    if not (min(f0, f2) <= t <= max(f0, f2)):
+        raise MismatchError(f"target {t:.6g} outside the measured {min(f0, f2):.6g} .. "
+                            f"{max(f0, f2):.6g}")
+    c = np.polyfit([v0, v1, v2], [f0 - t, f1 - t, f2 - t], 2)
+    roots = [r.real for r in np.roots(c) if abs(r.imag) < 1e-12 * max(1.0, abs(r.real))]
+    inside = [r for r in roots if v0 - 1e-12 <= r <= v2 + 1e-12]
+    if len(inside) != 1:
+        raise MismatchError(f"{len(inside)} controls inside {v0:.4g} .. {v2:.4g} reach the target")
+    return float(inside[0])
