@@ -119,15 +119,12 @@ PERIOD = TREF / NDIV      # the ring's period in lock
 DS2 = 38e-12              # delay from outd's falling edge to fb's rising crossing (places fb)
 HALF = 39e-12             # out's high time in the ring (outd rise -> fb fall -> y rise -> out
                           # fall); each seed's run fails beyond 10 ps from it
-TR_OUTD = 15e-12          # the first run's outd: a trapezoid with these edges; from then on
-OUTD_SHAPE = None         # outd replays out's waveform over the period before its fall in the
-                          # natural cycle of the run before ((time from the fall, V) pairs)
-SHAPE_END = 30e-12        # the replayed period ends this long after out's falling crossing
-SHAPE_STEP = 4e-12        # its sampling
-SHAPE_TOL = 0.02          # the shape has settled when no sample moves by more than this x vdd
+TR_OUTD = 15e-12          # outd's edges (an assumption of the slice: out's own rise is the
+                          # starved ramp and it peaks below vdd, docs/failures/mismatch-outd-replay.md)
 CAL_RUNS = 5              # at most this many calibration runs ...
 CAL_TOL = 1e-12           # ... until no timing moves by more than this
 TR = 10e-12               # reference edge
+FLAG_AT = 0.3e-9          # lock_sense's flags are read this long after each reference edge
 Q_WIN = (-0.1e-9, TREF - 0.1e-9)  # charge window: one whole reference period (the loop's
                           # filter integrates the pump's current over all of it: the tails after
                           # the pulses and the leakage count)
@@ -260,16 +257,10 @@ def deck(header, netlist, dts, title, ics, vdd_v):
             # N-1 (the divider's timing), so it covers the y rising edge of cycle N-1 only
             last += [(t_up0 + 60e-12 - TR / 2, 0), (t_up0 + 60e-12 + TR / 2, "{vdd}"),
                      (t_up + 60e-12 - TR / 2, "{vdd}"), (t_up + 60e-12 + TR / 2, 0)]
-        # two ring periods of out before the cycle's falling edge: out's own waveform, replayed
-        # (the first calibration run: high HALF, low PERIOD - HALF)
-        for k in (1, 0):
-            if OUTD_SHAPE is None:
-                tu = t_up - k * PERIOD
-                seg = [(tu - TR_OUTD / 2, 0), (tu + TR_OUTD / 2, "{vdd}"),
-                       (tu + HALF - TR_OUTD / 2, "{vdd}"), (tu + HALF + TR_OUTD / 2, 0)]
-            else:
-                seg = [(tf - k * PERIOD + tr, v) for tr, v in OUTD_SHAPE]
-            outd += [(tt, v) for tt, v in seg if tt > outd[-1][0] + 1e-15]
+        # two ring periods of out before the cycle's falling edge: high HALF, low PERIOD - HALF
+        for tu in (t_up0, t_up):
+            outd += [(tu - TR_OUTD / 2, 0), (tu + TR_OUTD / 2, "{vdd}"),
+                     (tu + HALF - TR_OUTD / 2, "{vdd}"), (tu + HALF + TR_OUTD / 2, 0)]
     # outd (out as Xs2 sees it) starts low (fb high) and is high for HALF in each ring period
     codes = [(CODE >> i) & 1 for i in range(6)]
     bands = [(BAND >> i) & 1 for i in range(5)]
@@ -326,7 +317,7 @@ def deck(header, netlist, dts, title, ics, vdd_v):
          ".control",
          "set num_threads=1",
          "set filetype=binary",
-         "save v(ref) v(fb) v(out) i(vout) v(vbn) v(sel) v(outd) v(clk_out)",
+         "save v(ref) v(fb) v(out) i(vout) v(vbn) v(sel) v(outd) v(clk_out) v(ld_up) v(ld_dn)",
          f"tran 0.5p {TSTOP:.4e} 0 {TMAX:.4e} uic",
          "write out.raw",
          ".endc",
@@ -378,17 +369,6 @@ def crossing_near(tc, T, lo, hi, what, seed):
     return float(sel[0])
 
 
-def edge_time(t, v, t_mid, vdd, rising, seed, what):
-    """20-80 % time of the edge of v whose mid-supply crossing is t_mid (rising or falling)."""
-    w = v if rising else -v
-    first, second = (0.2, 0.8) if rising else (-0.8, -0.2)   # levels in the order crossed
-    t1 = crossing_near(lockmeas.rising_crossings(t, w, first * vdd), t_mid, -80e-12, 1e-15,
-                       what + " (first level)", seed)
-    t2 = crossing_near(lockmeas.rising_crossings(t, w, second * vdd), t_mid, -1e-15, 80e-12,
-                       what + " (second level)", seed)
-    return t2 - t1
-
-
 def measure(t, data, seed, check_high=True):
     vdd = float(os.environ["SIGNOFF_VDD"])
     tr = lockmeas.rising_crossings(t, data["v(ref)"], vdd / 2)
@@ -399,7 +379,7 @@ def measure(t, data, seed, check_high=True):
     tu = lockmeas.rising_crossings(t, data["v(outd)"], vdd / 2)
     tof = lockmeas.rising_crossings(t, -data["v(out)"], -vdd / 2)
     tdf = lockmeas.rising_crossings(t, -data["v(outd)"], -vdd / 2)
-    rows, highs, ds2, falls, rises = [], [], [], [], []
+    rows, highs, ds2 = [], [], []
     for T, inj in zip(T_EDGES, INJECTED):
         t_fb = crossing_near(tf, T, -80e-12, 80e-12, "fb", seed)
         # out's high time as the ring would have it: outd rise -> fb fall -> y rise -> out fall
@@ -408,11 +388,9 @@ def measure(t, data, seed, check_high=True):
         t_up = crossing_near(tu, t_x, -PERIOD / 2, PERIOD / 2, "outd", seed)
         t_of = crossing_near(tof, t_up, 0, 150e-12, "out falling", seed)
         highs.append(t_of - t_up)
-        # outd's falling edge to fb's rising crossing, and out's own edges (outd's calibration)
+        # outd's falling edge to fb's rising crossing (outd's calibration)
         ds2.append(t_fb - crossing_near(tdf, t_fb, -150e-12, 0, "outd falling", seed))
-        falls.append(edge_time(t, data["v(out)"], t_of, vdd, False, seed, "out falling"))
         t_out = crossing_near(to, T, -60e-12, 200e-12, "out", seed)
-        rises.append(edge_time(t, data["v(out)"], t_out, vdd, True, seed, "out rising"))
         t_clk = crossing_near(tc, t_out, 0, 150e-12, "clk_out", seed)
         if inj:
             t_ref = crossing_near(tr, T, -20e-12, 20e-12, "ref", seed)
@@ -424,14 +402,13 @@ def measure(t, data, seed, check_high=True):
                                -300e-12, 60e-12, "sel rising", seed)
             tsf = crossing_near(lockmeas.rising_crossings(t, -data["v(sel)"], -vdd / 2), T,
                                 -60e-12, 300e-12, "sel falling", seed)
+            # lock_sense's flags after the comparison (they change 60 to 145 ps after ref)
+            flags = tuple(int(float(np.interp(T + FLAG_AT, t, data[f"v({n})"])) > vdd / 2)
+                          for n in ("ld_up", "ld_dn"))
             rows.append({"dt": t_fb - t_ref, "q": q, "d_ref": t_out - t_ref, "c_ref": t_clk - t_ref,
-                         "sel_on": t_ref - ts, "sel_off": tsf - t_ref})
+                         "sel_on": t_ref - ts, "sel_off": tsf - t_ref, "flags": flags})
         else:
-            # out over the period before its fall (outd's shape for the next calibration run)
-            grid = np.arange(-PERIOD + SHAPE_END, SHAPE_END + 1e-15, SHAPE_STEP)
-            shape = [(float(g), round(float(v), 5)) for g, v in
-                     zip(grid, np.interp(t_of + grid, t, data["v(out)"]))]
-            rows.append({"d_ring": t_out - t_fb, "c_ring": t_clk - t_fb, "shape": shape})
+            rows.append({"d_ring": t_out - t_fb, "c_ring": t_clk - t_fb})
     a, b, c = rows
     high = float(np.mean(highs))
     if check_high and abs(high - HALF) > 10e-12:
@@ -452,8 +429,9 @@ def measure(t, data, seed, check_high=True):
     return {"z": z, "d_ref": d_ref, "d_ring": d_ring, "e": z + d_ring - d_ref,
             "c_ref": c_ref, "c_ring": c_ring, "e_clk": z + c_ring - c_ref,
             "dts": (a["dt"], b["dt"]), "qs": (a["q"], b["q"]),
-            "high": high, "ds2": float(np.mean(ds2)), "out_fall": float(np.mean(falls)),
-            "out_rise": float(np.mean(rises)), "shape": c["shape"], "sel_on": 0.5 * (a["sel_on"] + b["sel_on"]), "sel_off": 0.5 * (a["sel_off"] + b["sel_off"])}
+            "high": high, "ds2": float(np.mean(ds2)),
+            "cycles": [(x["dt"], x["dt"] + c["c_ring"] - x["c_ref"], x["flags"]) for x in (a, b)],
+            "sel_on": 0.5 * (a["sel_on"] + b["sel_on"]), "sel_off": 0.5 * (a["sel_off"] + b["sel_off"])}
 
 
 def solve_seed(seed, base, header, work, center, log, half=12e-12, tries=5):
@@ -501,30 +479,24 @@ def presets(work, header, netlist, vdd, log):
 
 
 def calibrate(base, header, work, center, log):
-    """outd from the nominal slice itself: each run's out (its waveform over the period before its
-    fall in the natural cycle, its high time HALF, and the delay DS2 from outd's fall to fb's rise)
-    is set for the next, until the waveform moves by no more than SHAPE_TOL x vdd and HALF and DS2
-    by no more than CAL_TOL. Returns the fb-minus-ref target that puts the nominal's zero in the
-    middle of its two cycles."""
-    global HALF, DS2, OUTD_SHAPE
+    """outd's timing from the nominal slice itself: out's high time (HALF: outd's rise to out's
+    fall) and the delay from outd's fall to fb's rise (DS2), each run's measured values set for the
+    next, until neither moves by more than CAL_TOL. Returns the fb-minus-ref target that puts the
+    nominal's zero in the middle of its two cycles."""
+    global HALF, DS2
     half = 12e-12
-    vdd = float(os.environ["SIGNOFF_VDD"])
     for k in range(CAL_RUNS):
         r = run_seed(0, base, header, work, (center - half, center + half), log, check_high=False)
-        moved = (float("inf") if OUTD_SHAPE is None else
-                 max(abs(a[1] - b[1]) for a, b in zip(r["shape"], OUTD_SHAPE)) / vdd)
         d_half, d_ds2 = abs(r["high"] - HALF), abs(r["ds2"] - DS2)
         log(f"calibration run {k + 1}: out high {r['high'] * 1e12:.2f} ps (deck {HALF * 1e12:.2f}),"
-            f" outd fall to fb rise {r['ds2'] * 1e12:.2f} ps (deck {DS2 * 1e12:.2f}), out's "
-            f"20-80 % rise {r['out_rise'] * 1e12:.2f} ps and fall {r['out_fall'] * 1e12:.2f} ps, "
-            f"out against outd at most {moved * 100:.2f} % of vdd apart; zero of the charge at "
-            f"{r['z'] * 1e12:.2f} ps")
-        HALF, DS2, OUTD_SHAPE = r["high"], r["ds2"], r["shape"]
+            f" outd fall to fb rise {r['ds2'] * 1e12:.2f} ps (deck {DS2 * 1e12:.2f}); zero of the "
+            f"charge at {r['z'] * 1e12:.2f} ps")
+        HALF, DS2 = r["high"], r["ds2"]
         lo, hi = sorted(r["dts"])
         center = r["z"] + (center - 0.5 * (lo + hi))
-        if moved <= SHAPE_TOL and d_half <= CAL_TOL and d_ds2 <= CAL_TOL:
+        if d_half <= CAL_TOL and d_ds2 <= CAL_TOL:
             return center
-    raise spice.SimError(f"outd did not settle in {CAL_RUNS} calibration runs")
+    raise spice.SimError(f"outd's timing did not settle in {CAL_RUNS} calibration runs")
 
 
 def main():

@@ -9,7 +9,7 @@ prints), so that a change to a block can be tried at several corners without the
 runs:
 
     .venv/bin/python benches/blocks/static_slice.py --header H --band B --vctrl V --code K --out DIR
-        [--pfd FILE]
+        [--pfd FILE] [--scan D1,D2,...]
 
 H: a corner header as signoff writes it (models, .temp, .param vdd rscale cscale cwire), e.g. the
 header.spice of any signoff run folder of that corner; the cells are read from circuits/ of this
@@ -17,7 +17,11 @@ tree (the PFD from FILE with --pfd, for trying a cut); DIR is emptied first. SPI
 BSIM-CMG osdi (the spice/ folder of a signoff run). The pump's output sits at the control, as in
 the bench. outd's timing is calibrated on the slice as in the bench. Prints
 static_slice.nominal z_ps d_ref_ps d_ring_ps e_out_ps c_ref_ps c_ring_ps e_ps (e at clk_out) and
-the sel timing; exits non-zero when the slice fails (the bench's checks). Not a sign-off bench: no
+the sel timing. With --scan, lock_sense's flags: for each D (ps) one more run with fb
+D ps before and D ps after the nominal zero of the charge (the two injected cycles, in that
+order), printing per cycle `static_slice.flags dt_ps .. offset_ps .. e_ps .. ld_up .. ld_dn`, where
+e is the injected edge's error at clk_out for that cycle, dt + c_ring - c_ref (the nominal e at
+offset 0), read 0.3 ns after the reference edge; exits non-zero when the slice fails (the bench's checks). Not a sign-off bench: no
 row reads it.
 """
 import os
@@ -37,7 +41,7 @@ def main():
     opts = {}
     while args:
         k = args.pop(0)
-        if k in ("--header", "--band", "--vctrl", "--code", "--out", "--pfd") and args:
+        if k in ("--header", "--band", "--vctrl", "--code", "--out", "--pfd", "--scan") and args:
             opts[k[2:]] = args.pop(0)
         else:
             print(f"unknown option {k}", file=sys.stderr)
@@ -84,6 +88,11 @@ def main():
         f"{nom['c_ref'] * 1e12:.3f} c_ring_ps {nom['c_ring'] * 1e12:.3f} e_ps "
         f"{nom['e_clk'] * 1e12:.3f}; out high {nom['high'] * 1e12:.1f} ps; sel rises "
         f"{nom['sel_on'] * 1e12:.1f} ps before ref and falls {nom['sel_off'] * 1e12:.1f} ps after")
+    for d in [float(x) * 1e-12 for x in opts["scan"].split(",")] if "scan" in opts else []:
+        r = mb.run_seed(0, base, header, out, (nom["z"] - d, nom["z"] + d), log)
+        for dt, e, (up, dn) in r["cycles"]:
+            log(f"static_slice.flags dt_ps {dt * 1e12:.2f} offset_ps {(dt - nom['z']) * 1e12:+.2f} "
+                f"e_ps {e * 1e12:+.2f} ld_up {up} ld_dn {dn}")
     return 0
 
 
