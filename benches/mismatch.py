@@ -80,6 +80,14 @@ vctrl_v, presets_minutes, sim_minutes. Exits non-zero when ngspice fails, stops 
 crossing, charge, preset or calibration is missing.
 Design options (sign-off runs none): --seeds S,S (or none: the nominal only), --only CELL,CELL
 (only those cells' devices get their shifts, the draws as in the full run).
+
+Measured (`signoff sim CONFIG mismatch --corner tt`, CONFIG a design configuration with this bench
+and all twelve cells, 2026-12-20, 16:14 to 16:36 UTC, machine shared with other runs): presets
+trim code 12, band 6 (+1.98 % at mid), pump code 30 (the loop bench's at tt, N = 24), control
+0.3812 V; static_phase_ps = 19.63 (mean -0.23 ps, sigma 6.47 ps; at out 19.70 ps), nominal_ps =
++1.53 ps (the closed loop's static phase at tt, N = 24: 1.54 ps in the CI run of 2026-12-20, 1.66 ps
+in docs/failures/pfd-zero-charge-point.md), 42 slice runs (3 calibration runs, 1 nominal, 20 seeds
+with 2 run again), presets 4.79 min, sim_minutes = 20.64.
 """
 import os
 import sys
