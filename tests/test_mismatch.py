@@ -226,3 +226,33 @@ def test_control_at_parabola():
         mm.control_at(2.0, [(0.0, 1.0), (1.0, 3.0)])
     with pytest.raises(mm.MismatchError):           # a repeated control
         mm.control_at(2.0, [(0.0, 1.0), (0.0, 3.0), (1.0, 4.0)])
+
+
+def test_bench_slice_takes_the_ring_from_ring_sp(monkeypatch):
+    sys.path.insert(0, os.path.join(ROOT, "benches"))
+    import mismatch as mb
+    text, ports, rewired = mb.ring_subckts()
+    # both rings carry every element of ring.sp; each cell instance has its own copy
+    _p, body = mm.ring_body(open(os.path.join(ROOT, "circuits", "ring.sp")).read())
+    assert text.count(".ends ") == 2 and len(text.splitlines()) == 2 * (len(body) + 2)
+    counts = mm.open_ring(open(os.path.join(ROOT, "circuits", "ring.sp")).read(), "x")[3]
+    assert mb.copies() == {c: 2 * k for c, k in counts.items()}
+    for c, k in counts.items():
+        for i in range(1, 2 * k + 1):
+            assert text.count(f" {c}_m{i}\n") == 1
+    a, b = mb.ring_lines(ports)
+    pa, pb = a.split()[1:-1], b.split()[1:-1]
+    assert pa[ports.index("outd")] == "outd" and pa[ports.index("out")] == "out"
+    # the load copy: its fb stage driven by the slice's out, its own out/fb/y, no injection
+    assert pb[ports.index("outd")] == "out"
+    assert [pb[ports.index(p)] for p in ("out", "fb", "y", "ref", "sel", "vss")] == \
+        ["out_l", "fb_l", "y_l", "0", "0", "0"]
+    # the deck has no ring of its own: no fixed stage loads, the rings' instances instead
+    mb.BAND, mb.CODE, mb.VCTRL, mb.VPUMP = 6, 30, 0.38, 0.38
+    deck = mb.deck("h.sp", "n.sp", (-20e-12, -5e-12), "t", [".ic v(vbn)=0.3"], 0.7)
+    assert a in deck and b in deck and "0.8f" not in deck and "starved_inv" not in deck
+    # a port of ring.sp that the slice does not drive fails the bench
+    fake = os.path.join(ROOT, "tests", "cases", "ring_extra_port.sp")
+    monkeypatch.setattr(mb.coredeck, "RING", fake)
+    with pytest.raises(mb.spice.SimError):
+        mb.ring_subckts()

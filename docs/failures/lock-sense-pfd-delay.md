@@ -1,0 +1,33 @@
+# lock_sense: the PFD's reference delay moved both thresholds off the lock point
+
+**What failed.** The PFD takes ref through two slvt inverters before its UP cell (pfd.sp,
+docs/failures/pfd-zero-charge-point.md), so up comes a gate pair later against dn at every input
+time difference. lock_sense compares the PFD's own up and dn edges, so both of its thresholds
+moved by about +6.7 ps. The block bench (benches/blocks/lock_sense.sp: the real PFD in front,
+ideal 10 ps edges, thresholds as the fb-minus-ref time at which a flag flips; 2026-12-20) read
++15.23 / -3.59 ps at tt, +22.50 / -3.75 at ss, +18.83 / -4.30 at ss_cold and +11.33 / -3.44 at ff,
+against the design value of +-10 ps. At ss with the doubled wire load (0.30 fF) the bench failed:
+ld_dn read 1 from -40 to 0 ps.
+
+The same offset shows at the loop's own operating point. On the mismatch bench's nominal slice
+at tt (benches/blocks/static_slice.py at the bench's presets, band 6, control 0.3812 V, pump code
+30, `--scan 6,12,18`, 2026-12-20), with fb moved from the zero-charge point, where e is the
+injected edge's error at clk_out:
+
+| fb from the lock point | e | ld_up | ld_dn |
+|---|---|---|---|
+| -17.8 ps | -18.2 ps | 0 | 1 |
+| -11.8 ps | -11.9 ps | 0 | 1 |
+| -5.8 ps | -5.4 ps | 0 | 1 |
+| +6.2 ps | +8.0 ps | 0 | 0 |
+| +12.2 ps | +15.3 ps | 0 | 0 |
+| +18.2 ps | +23.4 ps | 1 | 0 |
+
+So ld_dn was set with errors of 5 ps, and ld_up clear with errors of 15 ps: the logic's lock flag
+could be claimed outside the specification's +-10 ps window on one side and refused inside it on
+the other.
+
+**Fix** (circuits/lock_sense.sp): dn goes through a copy of the PFD's reference delay (two slvt
+inverters, PMOS 1 + NMOS 2 fins, then 1 + 1) before both of its uses in lock_sense (the UP flop's
+sample of "dn seen" and the DN channel's clock). Delaying dn by the delay that up carries moves
+both thresholds back by it, and the copy tracks the PFD's delay over the corners.
