@@ -112,6 +112,7 @@ The lock-sense flags (circuits/lock_sense.sp).
 - [lock-sense-keeper.md](lock-sense-keeper.md): lock_sense: the first keeper held the flop's output against its own stage 3
 - [lock-sense-loop-timestep.md](lock-sense-loop-timestep.md): The closed loop at ff, N = 16 stops at lock_sense's flag: "Timestep too small" at ld_up
 - [lock-sense-trap-node-order.md](lock-sense-trap-node-order.md): The loop's step trap at ff, N = 16 is not at lock_sense: ngspice names the first node in its order
+- [lock-sense-pfd-delay.md](lock-sense-pfd-delay.md): lock_sense: the PFD's reference delay moved both thresholds off the lock point
 - [lock-sense-ss.md](lock-sense-ss.md): lock_sense at ss: thresholds three times tt's, and a DN flag set at dt = 0
 
 ## divider
