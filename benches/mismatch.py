@@ -37,9 +37,10 @@ reference edges, in one transient a seed ("ring slice"):
     periods (TREF / N) before each measured edge, high for out's high time, with out's edges.
     A second copy of the opened ring, its outd port on the first's out (ref and sel at 0), puts
     the fb stage's input load on out, so that out carries the ring's own loads. outd's timing is
-    calibrated on the nominal slice itself (calibrate(): out's high time, outd's fall to fb's
-    rise, out's 20-80 % edges, each run's measured values set for the next until none moves by
-    more than 1 ps), so that outd and out agree;
+    calibrated on the nominal slice itself (calibrate(): out's high time and outd's fall to
+    fb's rise, each run moving the deck's values half-way to what it measured, until both lie
+    within 1 ps of it), so that outd's timing and out's agree; its edges stay 15 ps, full swing
+    (docs/failures/mismatch-outd-replay.md);
   - out loaded as in the core (rotrak_core.sp): the divider (held in reset, N = 24), the select
     gate (a load on y, ref and out, and the maker of sel), the output buffer into 20 fF;
   - the PFD, the charge pump at the preset code (the real bias block on vbn) and lock_sense (its
@@ -87,7 +88,9 @@ trim code 12, band 6 (+1.98 % at mid), pump code 30 (the loop bench's at tt, N =
 0.3812 V; static_phase_ps = 19.63 (mean -0.23 ps, sigma 6.47 ps; at out 19.70 ps), nominal_ps =
 +1.53 ps (the closed loop's static phase at tt, N = 24: 1.54 ps in the CI run of 2026-12-20, 1.66 ps
 in docs/failures/pfd-zero-charge-point.md), 42 slice runs (3 calibration runs, 1 nominal, 20 seeds
-with 2 run again), presets 4.79 min, sim_minutes = 20.64.
+with 2 run again), presets 4.79 min, sim_minutes = 20.64. That run's calibration set each
+run's measured values for the next in full (it settled in 3 runs at tt); the half-way step came
+after it, for ff, where the full step alternated, and the bench has not been run in full with it.
 """
 import os
 import sys
@@ -122,15 +125,17 @@ PACE_WIN = [(-0.32e-9, 0.22e-9)]   # around each edge T: the ring's two
                           # periods, the comparison, sel's release
 PERIOD = TREF / NDIV      # the ring's period in lock
 # outd, the ideal `out` that drives the fb stage: its timing is measured on the nominal slice
-# itself (calibrate(): each run's out gives the next run's outd) until it settles; these are
-# only the first run's starting values
+# itself (calibrate()) until it agrees with out's; these are only the first run's starting values
 DS2 = 38e-12              # delay from outd's falling edge to fb's rising crossing (places fb)
 HALF = 39e-12             # out's high time in the ring (outd rise -> fb fall -> y rise -> out
                           # fall); each seed's run fails beyond 10 ps from it
 TR_OUTD = 15e-12          # outd's edges (an assumption of the slice: out's own rise is the
                           # starved ramp and it peaks below vdd, docs/failures/mismatch-outd-replay.md)
-CAL_RUNS = 5              # at most this many calibration runs ...
-CAL_TOL = 1e-12           # ... until no timing moves by more than this
+CAL_RUNS = 8              # at most this many calibration runs ...
+CAL_TOL = 1e-12           # ... until the deck's timing is within this of the run's own
+CAL_GAIN = 0.5            # each run moves the deck's timing this share of the way to the
+                          # measured one (at ff the full step alternated: out high 45.5, 38.2,
+                          # 46.4 ps in runs 1 to 3)
 TR = 10e-12               # reference edge
 FLAG_AT = 0.3e-9          # lock_sense's flags are read this long after each reference edge
 Q_WIN = (-0.1e-9, TREF - 0.1e-9)  # charge window: one whole reference period (the loop's
@@ -488,8 +493,9 @@ def presets(work, header, netlist, vdd, log):
 
 def calibrate(base, header, work, center, log):
     """outd's timing from the nominal slice itself: out's high time (HALF: outd's rise to out's
-    fall) and the delay from outd's fall to fb's rise (DS2), each run's measured values set for the
-    next, until neither moves by more than CAL_TOL. Returns the fb-minus-ref target that puts the
+    fall) and the delay from outd's fall to fb's rise (DS2), each run moving the deck's values
+    CAL_GAIN of the way to the measured ones, until both lie within CAL_TOL of what the run
+    measured. Returns the fb-minus-ref target that puts the
     nominal's zero in the middle of its two cycles."""
     global HALF, DS2
     half = 12e-12
@@ -499,11 +505,12 @@ def calibrate(base, header, work, center, log):
         log(f"calibration run {k + 1}: out high {r['high'] * 1e12:.2f} ps (deck {HALF * 1e12:.2f}),"
             f" outd fall to fb rise {r['ds2'] * 1e12:.2f} ps (deck {DS2 * 1e12:.2f}); zero of the "
             f"charge at {r['z'] * 1e12:.2f} ps")
-        HALF, DS2 = r["high"], r["ds2"]
         lo, hi = sorted(r["dts"])
         center = r["z"] + (center - 0.5 * (lo + hi))
         if d_half <= CAL_TOL and d_ds2 <= CAL_TOL:
             return center
+        HALF += CAL_GAIN * (r["high"] - HALF)
+        DS2 += CAL_GAIN * (r["ds2"] - DS2)
     raise spice.SimError(f"outd's timing did not settle in {CAL_RUNS} calibration runs")
 
 
