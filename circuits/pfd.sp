@@ -51,7 +51,7 @@
 *   Blind zone: a cell takes a new edge only once its input has fallen and ua has precharged;
 *     in this loop each input has one rising edge per sel window, so no edge is lost.
 *
-* Sizes: the fb port sees P 1 fin + N 3 fins (4 fins), the ref port the reference delay's 1 + 2 fins;
+* Sizes: the fb port sees P 1 fin + N 3 fins (4 fins), the ref port the reference delay's 2 + 4 fins;
 * sel sees 1 + 3 fins per cell.
 * Evaluation stack 3 fins each with the clock input (ref / fb) next to ubi, so that the set is one
 * discharge of ubi; P(ua) 3 fins and N(rst) 3 fins, NOR PMOS 4 fins: these set the reset pulse,
@@ -60,22 +60,32 @@
 * fins, the dn gate rvt 2+2 fins: with 2+2-fin second stages the input time difference for zero
 * net charge spreads least over the pump codes (8 to 40: 4.0 ps, against 6.5 ps with 1+1 fins);
 * the dn gate's size (1 to 3 fins) moved it by under 0.4 ps.
-* Reference delay: first inverter slvt PMOS 1 + NMOS 2 fins (its falling output, the one that
-* carries ref's rising edge, pulled down by 2 fins; 3 fins of load on ref against the 4 fins of
-* the UP cell's inputs that ref drove before), second slvt 1 + 1 fins (its rising output charges
-* the UP cell's 1 + 3 fins). The split of fins between the two inverters sets the shift: over the
-* splits tried e at tt ran from +1.66 to +4.22 ps, this one +3.24 ps (rvt 1+1 / 2+2: +9.07 ps).
-* slvt, not rvt: of the two tried, it spreads less over the corners (rvt moved e by +23.7 ps at ss
-* against +9.6 ps at ff).
+* Reference delay: first inverter slvt PMOS 2 + NMOS 4 fins (its falling output, the one that
+* carries ref's rising edge, pulled down by 4 fins), second slvt 2 + 2 fins (its rising output
+* charges the UP cell's 1 + 3 fins). The split of fins between the two inverters sets the shift:
+* over the splits tried (at half these sizes) e at tt ran from +1.66 to +4.22 ps (rvt 1+1 / 2+2:
+* +9.07 ps). slvt, not rvt: of the two tried, it spreads less over the corners (rvt moved e by
+* +23.7 ps at ss against +9.6 ps at ff). Twice the fins of the first cut (PMOS 1 + NMOS 2, then
+* 1 + 1), in the same ratio: the delay's threshold spread, 20 mV / sqrt(nfin), falls by 1/sqrt(2).
+* Its load doubles with it, so that the delay, and the loop's zero-charge point, stay: a copy of
+* the UP cell's input gates on refd (rvt PMOS 1 + NMOS 3 fins, drains and sources at their rails)
+* and 0.20 fF on rdb and refd (the wire's share: the doubled devices alone moved e by -2.8 ps, with
+* 0.15 fF each by -0.7 ps, on the mismatch bench's slice at tt; docs/failures/pfd-delay-mismatch.md).
 * Measured (the PFD + pump bench, the nominal slice at every corner, the closed loop with the
 * delay): docs/failures/pfd-design-runs.md.
-* Device count: 4 (reference delay) + 2 x (3 + 5 + 2) + 6 (output stages) + 4 (reset) = 34.
+* Device count: 4 (reference delay) + 2 (its dummy load) + 2 x (3 + 5 + 2) + 6 (output stages)
+* + 4 (reset) = 36.
 .subckt pfd vdd vss ref fb sel up upb dn dnb
 * ---- reference delay: ref -> rdb -> refd, two slvt inverters in front of the UP cell
-Nrap rdb  ref  vdd  vdd pmos_slvt l=20n nfin=1
-Nran rdb  ref  vss  vss nmos_slvt l=20n nfin=2
-Nrbp refd rdb  vdd  vdd pmos_slvt l=20n nfin=1
-Nrbn refd rdb  vss  vss nmos_slvt l=20n nfin=1
+Nrap rdb  ref  vdd  vdd pmos_slvt l=20n nfin=2
+Nran rdb  ref  vss  vss nmos_slvt l=20n nfin=4
+Nrbp refd rdb  vdd  vdd pmos_slvt l=20n nfin=2
+Nrbn refd rdb  vss  vss nmos_slvt l=20n nfin=2
+* the delay's doubled load: a copy of the UP cell's input gates on refd, and a capacitor on each node
+Nrdp vdd  refd vdd  vdd pmos_rvt l=20n nfin=1
+Nrdn vss  refd vss  vss nmos_rvt l=20n nfin=3
+Cd_rdb  rdb  vss {0.20f*cscale}
+Cd_refd refd vss {0.20f*cscale}
 * ---- UP cell: ua precharge node, ubi active-low up, up = NOT ubi
 Npu1 ux   refd vdd  vdd pmos_rvt l=20n nfin=1
 Npu2 ua   rst  ux   vdd pmos_rvt l=20n nfin=1
