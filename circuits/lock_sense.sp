@@ -43,8 +43,9 @@
 *         (ld_up -> qu, l = 300 nm) that holds qu statically while cku is low.
 *   The DN channel: gd from dnl (dn delayed, below), md, nd, ckd (first two inverters 2 fins, no
 *   capacitor), its flop on ckd samples gu.
-* dn's delay: dn -> dnr -> dnl, two slvt inverters of the sizes of the PFD's reference delay
-*   (PMOS 1 + NMOS 2 fins, then 1 + 1; pfd.sp), and dnl pulls gd down where dn did. Why: the PFD
+* dn's delay: dn -> dnr -> dnl, two slvt inverters of the PFD's reference delay at half its fins
+*   and load (PMOS 1 + NMOS 2 fins, then 1 + 1; pfd.sp doubles both for its mismatch), and dnl
+*   pulls gd down where dn did. Why: the PFD
 *   takes ref through those two inverters before its UP cell, so that up comes a gate pair later
 *   against dn at every input time difference; that moved both thresholds by about +6.7 ps at tt
 *   and the flags sat off the loop's lock point (ld_dn set with the injected edge's error at
