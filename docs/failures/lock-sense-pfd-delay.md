@@ -31,3 +31,14 @@ the other.
 inverters, PMOS 1 + NMOS 2 fins, then 1 + 1) before both of its uses in lock_sense (the UP flop's
 sample of "dn seen" and the DN channel's clock). Delaying dn by the delay that up carries moves
 both thresholds back by it, and the copy tracks the PFD's delay over the corners.
+
+**After the fix** (the block bench, `cd F && cp HEADER header.sp && ngspice -b
+benches/blocks/lock_sense.sp`, HEADER the corner's header from a signoff run at N = 24,
+2026-12-20; tt, ss and ss with 0.30 fF with the PFD before its delay was resized, the rest with
+the resized delay, pfd-delay-mismatch.md; its delay is the same by design):
+
+| corner | ld_up above (sticky) | ld_dn below (sticky) | flags change after the reference edge | before the fix |
+|---|---|---|---|---|
+| tt | +9.22 ps (0.47) | -9.84 ps (0.78) | 79 to 88 ps | +15.23 / -3.59 ps |
+| ss | +14.30 ps (1.56) | -12.27 ps (1.88) | 107 to 116 ps | +22.50 / -3.75 ps |
+| ss, cwire 0.30 fF | +12.03 ps (5.47) | -11.64 ps (4.38) | 136 to 211 ps | bench failed (ld_dn 1 from -40 to 0 ps) |
