@@ -43,12 +43,13 @@ the resized delay, pfd-delay-mismatch.md; its delay is the same by design):
 | ss | +14.30 ps (1.56) | -12.27 ps (1.88) | 107 to 116 ps | +22.50 / -3.75 ps |
 | ss, cwire 0.30 fF | +12.03 ps (5.47) | -11.64 ps (4.38) | 136 to 211 ps | bench failed (ld_dn 1 from -40 to 0 ps) |
 | ff | +6.95 ps (0.31) | -7.89 ps (0.31) | 64 to 76 ps | +11.33 / -3.44 ps |
+| ss_cold | +12.89 ps (1.25) | -10.55 ps (1.25) | 99 to 104 ps | +18.83 / -4.30 ps |
 
 Every run held both flags through 4 ns with sel low and changed them at the next injection
-(hold_ok = 1). The thresholds now sit on the PFD with its delay (the centre within 1.0 ps of zero
+(hold_ok = 1). The thresholds now sit on the PFD with its delay (the centre within 1.2 ps of zero
 at every corner run). What is left is tau's spread over the corners, a gate delay: about +-7.4 ps
 at ff to +-13.3 ps at ss, against the aim of about +-10 ps. At ss with 0.30 fF ld_dn fell 211 ps
 after the reference edge in the hold run, past the 200 ps that the interface asks for, and the
-flags' stickiness grew to 4.4 to 5.5 ps. Not run: ss_cold (if not in the table), tt with 0.30 fF,
+flags' stickiness grew to 4.4 to 5.5 ps. Not run: tt with 0.30 fF, ss_cold and ff with 0.30 fF,
 and the slice's flag scan with the fix (the mismatch bench's slice at the loop's operating point,
 in terms of the injected edge's error e).
