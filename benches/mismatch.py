@@ -88,7 +88,9 @@ trim code 12, band 6 (+1.98 % at mid), pump code 30 (the loop bench's at tt, N =
 0.3812 V; static_phase_ps = 19.63 (mean -0.23 ps, sigma 6.47 ps; at out 19.70 ps), nominal_ps =
 +1.53 ps (the closed loop's static phase at tt, N = 24: 1.54 ps in the CI run of 2026-12-20, 1.66 ps
 in docs/failures/pfd-zero-charge-point.md), 42 slice runs (3 calibration runs, 1 nominal, 20 seeds
-with 2 run again), presets 4.79 min, sim_minutes = 20.64. That run's calibration set each
+with 2 run again), presets 4.79 min, sim_minutes = 20.64; with the PFD's reference delay and
+lock_sense as they were before their changes of the same day (pfd-delay-mismatch.md,
+lock-sense-pfd-delay.md in docs/failures/). That run's calibration set each
 run's measured values for the next in full (it settled in 3 runs at tt); the half-way step came
 after it, for ff, where the full step alternated, and the bench has not been run in full with it.
 """
