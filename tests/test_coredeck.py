@@ -475,6 +475,8 @@ def test_handback_deck_bits_driven(monkeypatch, env):
 
 def test_mismatch_decks_bits_driven(env):
     mmb = bench_module("mismatch")
+    # the bench's presets (made in its own run) as module globals: a band and code with high bits
+    mmb.BAND, mmb.CODE, mmb.VCTRL, mmb.VPUMP = 6, 30, 0.38, 0.38
     text = mmb.deck("h.sp", "n.sp", (-1e-12, 1e-12), "t", [], 0.7, 1000.0)
     check_driven(text, [f"b{i}" for i in range(5)] + [f"c{i}" for i in range(6)]
                  + ["nsel", "rstb", "inj_en"])

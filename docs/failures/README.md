@@ -63,6 +63,7 @@ The select gate (circuits/sel_gate.sp).
 The phase-frequency detector (circuits/pfd.sp).
 
 - [pfd-design-runs.md](pfd-design-runs.md): pfd: the runs behind its sizes and its reference delay
+- [pfd-delay-mismatch.md](pfd-delay-mismatch.md): pfd: the reference delay's small devices, and its size doubled in the same ratio
 - [pfd-runt-up-drive.md](pfd-runt-up-drive.md): The pump's UP switch was driven by a runt: a static phase error of 8 to 10 ps
 - [pfd-zero-charge-point.md](pfd-zero-charge-point.md): The PFD and pump's zero-charge point left the injected edge 5 ps late: static phase and spur
 
@@ -113,6 +114,7 @@ The lock-sense flags (circuits/lock_sense.sp).
 - [lock-sense-keeper.md](lock-sense-keeper.md): lock_sense: the first keeper held the flop's output against its own stage 3
 - [lock-sense-loop-timestep.md](lock-sense-loop-timestep.md): The closed loop at ff, N = 16 stops at lock_sense's flag: "Timestep too small" at ld_up
 - [lock-sense-trap-node-order.md](lock-sense-trap-node-order.md): The loop's step trap at ff, N = 16 is not at lock_sense: ngspice names the first node in its order
+- [lock-sense-pfd-delay.md](lock-sense-pfd-delay.md): lock_sense: the PFD's reference delay moved both thresholds off the lock point
 - [lock-sense-ss.md](lock-sense-ss.md): lock_sense at ss: thresholds three times tt's, and a DN flag set at dt = 0
 
 ## divider
@@ -195,4 +197,6 @@ The noise budget (benches/lib/noise_budget.py, docs/noise.md).
 
 The mismatch bench (benches/mismatch.py).
 
+- [mismatch-outd-replay.md](mismatch-outd-replay.md): mismatch bench: replaying out's own waveform as the fb stage's input collapsed the swing
+- [mismatch-slice-stale-design.md](mismatch-slice-stale-design.md): mismatch bench: the slice was not the current design (fixed loads, old band, code and control)
 - [mismatch-slice-window.md](mismatch-slice-window.md): mismatch bench: the first ring slice took too short a charge window and the wrong sel timing
