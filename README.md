@@ -215,6 +215,8 @@ control, matplotlib, pytest). `.ci/run` fails when one of these tools is missing
                  # build/signoff-main.txt, plots to docs/plots/; fails when signoff fails
     make wire    # the doubled-load rerun (every wire load 0.30 fF, specification section 7):
                  # the whole sign-off run in build/signoff/rotrak-w0.30; not in CI, not run yet
+    make moves   # docs/wire-load-moves.md and docs/plots/tuning_wire.png (tools/wire_moves.py)
+                 # from the last 0.15 fF run (make test or make main) and make wire's run
     make test    # the tests: Python tests of the measurement code (tests/), then the whole
                  # signoff run; prints signoff/pending; fails on SIGNOFF FAIL or ERROR
 
@@ -222,7 +224,9 @@ control, matplotlib, pytest). `.ci/run` fails when one of these tools is missing
 corner: `signoff sim signoff/rotrak.toml loop --corner tt --at ndiv=24 --out build/me` (or `make
 osc`, `make filter`, `make loop16`, `make loop24`, `make model24`, `make logic`). Design checks
 that no row reads are in `benches/design.toml`: `acq` (the whole loop from the sequencer's band
-or one a few codes off it) and `handback` (the injection hand-back without the loop).
+or one a few codes off it), `handback` (the injection hand-back without the loop, with the phase
+kick that measures the injection's memory) and `divider_ring` (the divider clocked by the ring's
+real out at bands 0, 16, 31 and the filter's three forced levels).
 
 ## Layout of the project
 
@@ -246,4 +250,5 @@ or one a few codes off it) and `handback` (the injection hand-back without the l
   `failures/` (one note for each design failure met, with its cause and fix, and the run records
   moved out of the circuits' comments; `failures/README.md` lists them by block), `plots/`, and
   `results_table.py` (writes the results table above from a run's spec/values.csv).
+- `tools/`: `wire_moves.py` (the move report of the doubled wire load, `make moves`).
 - `signoff/`: the configuration, the locked limits and the pending list.
