@@ -8,8 +8,8 @@
 * its reset pulse drop out; only tau (a gate delay) and the PFD's up/dn output skew are left.
 * The flags change 60 to 105 ps after the reference edge (block bench; 145 ps at ss with the
 * doubled wire loads) and hold statically until the next injection. The ports ref and fb are not
-* used (they stay so that the ports hold); the block loads only up (2 fins), dn (3 fins) and
-* sel (4 fins).
+* used (they stay so that the ports hold); the block loads only up, dn (2 fins each) and sel
+* (4 fins).
 *
 * Design value: +-10 ps, the specification's "in lock" window on e_k (section "Rows and figures"),
 * which is what the lock detector (rtl/rotrak_lockdet.sv) turns the flags into: a cycle is good
@@ -41,18 +41,8 @@
 *         So qu = 1 when dn had been seen at the sample (error small), 0 when not (dn late).
 *   ld_up = NOT qu (output inverter: the port never touches a dynamic node), and a weak keeper
 *         (ld_up -> qu, l = 300 nm) that holds qu statically while cku is low.
-*   The DN channel: gd from dnl (dn delayed, below), md, nd, ckd (first two inverters 2 fins, no
-*   capacitor), its flop on ckd samples gu.
-* dn's delay: dn -> dnr -> dnl, two slvt inverters of the PFD's reference delay at half its fins
-*   and load (PMOS 1 + NMOS 2 fins, then 1 + 1; pfd.sp doubles both for its mismatch), and dnl
-*   pulls gd down where dn did. Why: the PFD
-*   takes ref through those two inverters before its UP cell, so that up comes a gate pair later
-*   against dn at every input time difference; that moved both thresholds by about +6.7 ps at tt
-*   and the flags sat off the loop's lock point (ld_dn set with the injected edge's error at
-*   -5.4 ps, ld_up clear at +15.3 ps, on the mismatch bench's slice at the loop's operating
-*   point; docs/failures/lock-sense-pfd-delay.md). The same pair on dn, in front of both of
-*   dn's uses here (the UP flop's sample of gd and the DN clock), moves both thresholds back by
-*   the same delay, and tracks the PFD's delay over the corners, since it is the same gates.
+*   The DN channel: gd from dn, md, nd, ckd (first two inverters 2 fins, no capacitor), its flop
+*   on ckd samples gu.
 * Why the two channels differ: dn comes out of the PFD one stage later than up (through its
 *   transmission gate, pfd.sp) and with a slower edge, so at zero input time difference gd falls
 *   several ps after gu; the UP clock gets the capacitor and the DN clock none, and its inverters
@@ -79,9 +69,9 @@
 *   (ld_dn rose 77 ps after the reference edge at tt, 143 ps at ss with the doubled loads).
 * Known limit: the flags of the first injection after power-up are whatever the keepers start in
 *   (the detector blanks 4 cycles).
-* Device count: 2 x 23 + 1 + 4 = 51 (latch 4, chain 6, TSPC 9, output inverter 2, keeper 2;
-*   override 1; dn's delay 4), over the aim of about 30: the latch's feedback (2) and the
-*   three-inverter clock (6) are what makes the sample robust at ss.
+* Device count: 2 x 23 + 1 = 47 (latch 4, chain 6, TSPC 9, output inverter 2, keeper 2; override
+*   1), over the aim of about 30: the latch's feedback (2) and the three-inverter clock (6) are
+*   what makes the sample robust at ss.
 *
 * Measured (thresholds, stickiness and flag timing at every corner and with the doubled wire
 * loads, the first cut's thresholds, the load on the PFD + pump pair; the commands):
@@ -124,16 +114,9 @@ Cw_qu qu vss {cwire}
 Cw_au1 au1 vss {cwire}
 Cw_bu1 bu1 vss {cwire}
 Cw_qu1 qu1 vss {cwire}
-* ======== dn delayed as the PFD delays ref: dn -> dnr -> dnl (the PFD's reference delay's sizes)
-Nrdp dnr dn  vdd vdd pmos_slvt l=20n nfin=1
-Nrdn dnr dn  vss vss nmos_slvt l=20n nfin=2
-Nrlp dnl dnr vdd vdd pmos_slvt l=20n nfin=1
-Nrln dnl dnr vss vss nmos_slvt l=20n nfin=1
-Cw_dnr dnr vss {cwire}
-Cw_dnl dnl vss {cwire}
 * ======== DN channel: dn seen (gd), its clock ckd, a flop sampling gu (up seen)
 Npcd gd  sel vdd vdd pmos_rvt l=20n nfin=1
-Nncd gd  dnl vss vss nmos_slvt l=20n nfin=2
+Nncd gd  dn  vss vss nmos_slvt l=20n nfin=2
 Nfad gd  md  fd  vss nmos_rvt l=20n nfin=1
 Nfbd fd  sel  vss  vss nmos_rvt l=20n nfin=1
 Cw_fd fd vss {cwire}

@@ -1,29 +1,27 @@
 * pfd: phase-frequency detector gated by sel, with a delay in its reset
 *
 * Ports: vdd vss ref fb sel up upb dn dnb
-*   up  set by the rising edge of (ref AND sel), ref taken through a fixed reference delay (below),
+*   up  set by the rising edge of (ref AND sel),
 *   dn by the rising edge of (fb AND sel); once both are high, both reset after the reset-loop
 *   delay; while sel = 0 both are held low.
 *   upb = NOT up drives the pump's UP switch, dn its DN switch; dnb = NOT dn (the pump does not
 *   use it; it stays a port so that the blocks page's port list holds).
 *
-* Topology: a reference delay, then two identical precharged cells (a dynamic PFD of the kind
-* described in "Design of High-Order Delay-Locked Loops for Frequency Selectivity", section 3.1: a
-* precharge stage, an evaluation stage, an output inverter and a reset device) and a NOR reset.
-*   Reference delay: refd = ref through two slvt inverters (ref -> rdb -> refd); the UP cell
-*     takes refd where it took ref. Why: the loop settles where the PFD and pump give zero net
-*     charge, and that point must put the injected edge where the ring's own edge would be.
-*     Both the mux's ring path and the DN cell are slowed by the slow, starved `fb` edge, by
-*     similar amounts that do not cancel: with ref straight into the UP cell the injected edge
-*     came about 5 ps late at tt (e = -4.94 ps on the mismatch bench's nominal slice; -4.75 to
-*     -7.87 ps over the corners), the injected output period long by that much, and the spur
-*     failed at every corner (docs/failures/pfd-zero-charge-point.md). The delay moves the
-*     zero-charge point, and e moves by about 1.4 times as much (the mux's reference path gets
-*     faster as fb comes later, about 0.4 ps a ps, at tt); it puts the injected edge a little
-*     early, so that the injected period's deviation (negative) cancels most of the first
-*     period's hand-back excess (+3 to +5 ps, positive), which is where the spur is smallest
-*     (docs/failures/pfd-zero-charge-point.md, the trade-off).
-*   UP cell (the DN cell is the same with fb for ref, and refd there is ref delayed):
+* Topology: two identical precharged cells (a dynamic PFD of the kind described in "Design of
+* High-Order Delay-Locked Loops for Frequency Selectivity", section 3.1: a precharge stage, an
+* evaluation stage, an output inverter and a reset device) and a NOR reset; ref goes straight into
+* the UP cell.
+*   No reference delay. The loop settles where the PFD and pump give zero net charge, and that
+*     point must put the injected edge where the ring's own edge would be. A two-inverter delay on
+*     ref was here while the ring handed back late (its first period after the injected edge
+*     +1 to +1.4 ps long): it put the injected edge a little early to cancel that excess at the
+*     spur. The ring's keepers (ring.sp) removed the excess (+0.3 ps, as every other period),
+*     and the delay then put the injected edge 5 to 10 ps early (static phase +5.1 to +9.5 ps,
+*     spur -26 to -31 dBc, ss_cold N = 24 out of the lock window), so it was taken out
+*     (docs/failures/pfd-delay-after-keepers.md). The mux's ring path and the DN cell are both
+*     slowed by the slow, starved `fb` edge, and what is left of that (e about -4 ps at tt, -6 ps at
+*     ss on the mismatch bench's slice without the delay) is the PFD's static offset.
+*   UP cell (the DN cell is the same with fb for ref):
 *     ua  : precharge node. P(ref)-P(rst) pull it high while ref is low and rst is low; N(rst)
 *           pulls it low (the reset). After a reset ua stays low until ref falls, so one ref
 *           edge sets up at most once (edge-triggered: no re-trigger while ref stays high).
@@ -51,7 +49,7 @@
 *   Blind zone: a cell takes a new edge only once its input has fallen and ua has precharged;
 *     in this loop each input has one rising edge per sel window, so no edge is lost.
 *
-* Sizes: the fb port sees P 1 fin + N 3 fins (4 fins), the ref port the reference delay's 2 + 4 fins;
+* Sizes: the fb port and the ref port each see P 1 fin + N 3 fins (4 fins);
 * sel sees 1 + 3 fins per cell.
 * Evaluation stack 3 fins each with the clock input (ref / fb) next to ubi, so that the set is one
 * discharge of ubi; P(ua) 3 fins and N(rst) 3 fins, NOR PMOS 4 fins: these set the reset pulse,
@@ -60,39 +58,17 @@
 * fins, the dn gate rvt 2+2 fins: with 2+2-fin second stages the input time difference for zero
 * net charge spreads least over the pump codes (8 to 40: 4.0 ps, against 6.5 ps with 1+1 fins);
 * the dn gate's size (1 to 3 fins) moved it by under 0.4 ps.
-* Reference delay: first inverter slvt PMOS 2 + NMOS 4 fins (its falling output, the one that
-* carries ref's rising edge, pulled down by 4 fins), second slvt 2 + 2 fins (its rising output
-* charges the UP cell's 1 + 3 fins). The split of fins between the two inverters sets the shift:
-* over the splits tried (at half these sizes) e at tt ran from +1.66 to +4.22 ps (rvt 1+1 / 2+2:
-* +9.07 ps). slvt, not rvt: of the two tried, it spreads less over the corners (rvt moved e by
-* +23.7 ps at ss against +9.6 ps at ff). Twice the fins of the first cut (PMOS 1 + NMOS 2, then
-* 1 + 1), in the same ratio: the delay's threshold spread, 20 mV / sqrt(nfin), falls by 1/sqrt(2).
-* Its load doubles with it, so that the delay, and the loop's zero-charge point, stay: a copy of
-* the UP cell's input gates on refd (rvt PMOS 1 + NMOS 3 fins, drains and sources at their rails)
-* and 0.20 fF on rdb and refd (the wire's share: the doubled devices alone moved e by -2.8 ps, with
-* 0.15 fF each by -0.7 ps, on the mismatch bench's slice at tt; docs/failures/pfd-delay-mismatch.md).
-* Measured (the PFD + pump bench, the nominal slice at every corner, the closed loop with the
-* delay): docs/failures/pfd-design-runs.md.
-* Device count: 4 (reference delay) + 2 (its dummy load) + 2 x (3 + 5 + 2) + 6 (output stages)
-* + 4 (reset) = 36.
+* Measured (the PFD + pump bench, the nominal slice at every corner, the closed loop with and
+* without the delay): docs/failures/pfd-design-runs.md, docs/failures/pfd-delay-after-keepers.md.
+* Device count: 2 x (3 + 5 + 2) + 6 (output stages) + 4 (reset) = 30.
 .subckt pfd vdd vss ref fb sel up upb dn dnb
-* ---- reference delay: ref -> rdb -> refd, two slvt inverters in front of the UP cell
-Nrap rdb  ref  vdd  vdd pmos_slvt l=20n nfin=2
-Nran rdb  ref  vss  vss nmos_slvt l=20n nfin=4
-Nrbp refd rdb  vdd  vdd pmos_slvt l=20n nfin=2
-Nrbn refd rdb  vss  vss nmos_slvt l=20n nfin=2
-* the delay's doubled load: a copy of the UP cell's input gates on refd, and a capacitor on each node
-Nrdp vdd  refd vdd  vdd pmos_rvt l=20n nfin=1
-Nrdn vss  refd vss  vss nmos_rvt l=20n nfin=3
-Cd_rdb  rdb  vss {0.20f*cscale}
-Cd_refd refd vss {0.20f*cscale}
 * ---- UP cell: ua precharge node, ubi active-low up, up = NOT ubi
-Npu1 ux   refd vdd  vdd pmos_rvt l=20n nfin=1
+Npu1 ux   ref  vdd  vdd pmos_rvt l=20n nfin=1
 Npu2 ua   rst  ux   vdd pmos_rvt l=20n nfin=1
 Nnu1 ua   rst  vss  vss nmos_rvt l=20n nfin=3
 Npu3 ubi   ua   vdd  vdd pmos_rvt l=20n nfin=3
 Npu4 ubi   sel  vdd  vdd pmos_rvt l=20n nfin=1
-Nnu2 ubi   refd uy   vss nmos_rvt l=20n nfin=3
+Nnu2 ubi   ref  uy   vss nmos_rvt l=20n nfin=3
 Nnu3 uy   ua   uz   vss nmos_rvt l=20n nfin=3
 Nnu4 uz   sel  vss  vss nmos_rvt l=20n nfin=3
 Npu5 up   ubi  vdd  vdd pmos_slvt l=20n nfin=3
@@ -122,8 +98,6 @@ Npr2 rst  dbi  rx   vdd pmos_rvt l=20n nfin=4
 Nnr1 rst  ubi  vss  vss nmos_rvt l=20n nfin=1
 Nnr2 rst  dbi  vss  vss nmos_rvt l=20n nfin=1
 * ---- wire load on every local net
-Cw_rdb  rdb  vss {cwire}
-Cw_refd refd vss {cwire}
 Cw_ux   ux   vss {cwire}
 Cw_ua   ua   vss {cwire}
 Cw_uy   uy   vss {cwire}
