@@ -69,8 +69,8 @@ Injection sequence, cycles counted by `out` rising edges R_k, injected edge R_N:
    (rtl/rotrak_seq.sv, KEEP; benches/lib/coredeck.py), so the ring starts between 1.25 % and one
    band step fast, on the side where it waits for the reference.
 3. The ring's natural `fb` rising edge and the reference's rising edge both reach the PFD, gated by
-   `sel`, the reference through the PFD's reference delay (two slvt inverters, below: "Static
-   phase"); the mux passes `ref`, so `out` rises 2 d after the reference edge.
+   `sel`, the reference straight into the PFD's UP cell (below: "Static phase"); the mux passes
+   `ref`, so `out` rises 2 d after the reference edge.
 4. `sel_gate` releases `sel` when `ref` and `out` are both high (about 2 d after the reference edge
    plus the gate's own delay), before `fb` falls, so the mux hands back to the ring without a glitch.
 5. The PFD is held reset while `sel` is low. Reference first gives UP (the ring is slow, vctrl rises,
@@ -93,15 +93,13 @@ hand-back's residue F (+3 to +5 ps in the loop); the spur is smallest at e = F, 
 period is as much short as the first one is long, and fails (-30 dBc) for e below about F - 5 ps
 or above about F + 4.5 ps at N = 24 (F - 7 and F + 7 ps at N = 16; benches/blocks/spur_pattern.py).
 Design value: e between +1 and +4 ps at tt, so that the spur has room on both sides and the
-stretch row static_phase (|e| <= 4 ps) holds at tt. The PFD's reference delay (circuits/pfd.sp:
-ref through two slvt inverters into the UP cell) shifts e by about 8 ps at tt (the loop moves
-further than the delay: d_ref falls by about 0.4 ps for each ps that `fb` comes later). The shift
-scales with the gate speed, and the mux's and PFD's errors do not quite, so e spreads over the
-corners: figures and the trade-off in docs/failures/pfd-zero-charge-point.md. With it the closed
-loop at tt, N = 24 settled at static_phase 1.66 ps with the injected period -2.25 ps against the
-first period's +2.85 ps, spur -44.74 dBc (loop bench, `signoff sim signoff/rotrak.toml loop
---corner tt --at ndiv=24`, 2026-12-20; -24.20 dBc and 5.31 ps before); its step_match got worse
-(27.09 % against 21.82 %), see that note.
+stretch row static_phase (|e| <= 4 ps) holds at tt. A reference delay in the PFD (ref through two slvt
+inverters into the UP cell) shifted e by about 8 ps at tt and put the injected edge early to meet
+the old ring's hand-back residue F (docs/failures/pfd-zero-charge-point.md). The ring's keepers
+(circuits/ring.sp) took F to about +0.3 ps, the delay then left e at +5 to +10 ps and the spur
+failed, so it is gone (docs/failures/pfd-delay-after-keepers.md): without it the loop settles at
+static_phase 1.51 / 2.13 ps at tt / ss, N = 24 and 2.70 ps at ss, N = 16, spur -40.5 / -34.1 /
+-37.3 dBc (loop bench, branch pfd2, 2026-12-20).
 
 ## Start margin at the corners
 

@@ -63,6 +63,7 @@ The select gate (circuits/sel_gate.sp).
 The phase-frequency detector (circuits/pfd.sp).
 
 - [pfd-design-runs.md](pfd-design-runs.md): pfd: the runs behind its sizes and its reference delay
+- [pfd-delay-after-keepers.md](pfd-delay-after-keepers.md): pfd: after the ring's keepers the reference delay put the injected edge 5 to 10 ps early: spur and lock failed
 - [pfd-delay-mismatch.md](pfd-delay-mismatch.md): pfd: the reference delay's small devices, and its size doubled in the same ratio
 - [pfd-runt-up-drive.md](pfd-runt-up-drive.md): The pump's UP switch was driven by a runt: a static phase error of 8 to 10 ps
 - [pfd-zero-charge-point.md](pfd-zero-charge-point.md): The PFD and pump's zero-charge point left the injected edge 5 ps late: static phase and spur
