@@ -54,8 +54,9 @@
 *  junctions); it sets the fast end, band 0 (the bank unit sets the slow end;
 *  docs/failures/ring-band-span.md).  It was 9.5 fF before the keepers, which slow band 0 by
 *  about 12 %: 6.0 fF puts band 0 back a little above where it was at ss 105 C (the slowest
-*  band 0), and leaves ff's band 0 slower than before (the divider's margin).  Every device is four times the first cut's width, so that
-*  the wire loads and the core's other loads on out and fb are a small share.  Cw_y: y's wire.
+*  band 0), and leaves ff's band 0 slower than before (the divider's margin).  Every device is
+*  four times the first cut's width, so that the wire loads and the core's other loads on out and
+*  fb are a small share.  Cw_y: y's wire.
 *  Known limit: a binary bank changes the period by the same amount at every code, so the
 *  relative step is largest at the fast end, which is where 6.0 GHz sits at ss_cold (about 9 %
 *  there against about 3 % near 4.0 GHz at ff).  Steps near 3.5 % at every corner would need
