@@ -60,7 +60,10 @@ runs 27.8 to 32.6 min.) At ss, N = 24 the first period after the injected edge i
 the injected period +2.33 ps (the hand-back pattern of the spur record), so the spur there,
 -34.1 dBc, has the least margin. Not run with the fix: tt, N = 16, ss_cold, N = 16 and ff in
 both modes (with the delay: static phase 5.13, 7.27, 1.85, 1.69 ps; without it e moves by about
--4.3 ps at tt and about -6 ps at ss, so ff is expected near -2 to -3 ps), the lock_sense block
-bench without the delay's copy at every corner (its cut before the copy read +8.59 / -10.39 ps at
-tt with this PFD, docs/failures/lock-sense-pfd-delay.md), the mismatch bench, the doubled wire
+-4.3 ps at tt and about -6 ps at ss, so ff is expected near -2 to -3 ps), the mismatch bench, the doubled wire
 load and the whole CI.
+
+lock_sense without the delay's copy, its block bench (benches/blocks/lock_sense.sp, this PFD, the
+CI run's headers, 0.15 fF, 2026-12-20, 20:00 UTC): thresholds +8.59 / -10.39 ps at tt, +13.36 /
+-13.28 at ss, +10.47 / -12.89 at ss_cold, +6.33 / -8.36 at ff; every flag held over sel's low time
+and changed at the next injection.
