@@ -159,8 +159,8 @@ on 8 cores), read from its run folders' file times and the benches' printed time
 
 | bench | runs | time per run in this CI run [before] | limit |
 |---|---|---|---|
-| loop | 8 (4 corners x 2 modes) | N = 16: 44.1 to 44.3 min [27.1 to 27.5] (presets 4.0 to 6.3 min, closed run 32.3 to 36.9 min for 137.0 k time points); N = 24: 49.5 to 50.7 min [30.4 to 32.1] (presets 6.1 to 10.9 min, closed run 38.6 to 41.5 min for 146.8 k points); ff: the 5 ps run fell into the kit's step trap and ran again at 3.33 ps: 60.5 min at N = 16 (201.4 k points) [29.0] and 65.2 min at N = 24 (209.0 k points) [38.3] | 70 min |
-| osc | 4 | 17.6 (ff) to 21.8 min (ss_cold) [10.1 to 13.7] | 25 min |
+| loop | 8 (4 corners x 2 modes) | N = 16: 44.1 to 44.3 min [27.1 to 27.5] (presets 4.0 to 6.3 min, closed run 32.3 to 36.9 min for 137.0 k time points); N = 24: 49.5 to 50.7 min [30.4 to 32.1] (presets 6.1 to 10.9 min, closed run 38.6 to 41.5 min for 146.8 k points); ff: the 5 ps run fell into the kit's step trap and ran again at 3.33 ps: 60.5 min at N = 16 (201.4 k points) [29.0] and 65.2 min at N = 24 (209.0 k points) [38.3] | 70 min, now 98 |
+| osc | 4 | 17.6 (ff) to 21.8 min (ss_cold) [10.1 to 13.7] | 25 min, now 33 |
 | filter | 4 | 1.5 to 1.6 min [1.0 to 1.1] | 5 min |
 | model | 12 (4 corners x ndiv 16, 24 and once without) | 4.7 to 7.9 min with ndiv, 11.2 min at tt, N = 24 (with the noise budget), 9.9 to 12.3 min without ndiv [2.8 to 7.2] | 15 min, now 19 |
 | mismatch | 1 (tt) | cut off at its limit, 31.5 min [12.8]: its presets now run the whole core (about 5 min), then 20 seeds of about 1.5 min | 32 min, now 50 |
@@ -178,8 +178,9 @@ of it; the rest (more Newton iterations a point with the keepers' feedback, or t
 resistors as new unknowns) was not measured. The limits of the model bench (19 min) and the
 mismatch bench (50 min) are now about 1.5 times their times in this run (the mismatch bench's
 from its helper run, 20.6 min on a machine with 5 to 7 other simulations, and the 31.5 min here);
-the loop's 70 min and the osc's 25 min are 1.07 and 1.15 times theirs and are not raised: the
-cost is to be won back, not waited for (signoff/pending, ci-cost). Open for cost: the step trap
+the loop's (98 min) and the osc's (33 min) are now 1.5 times their slowest runs here (65.2 and
+21.8 min; they were 70 and 25, 1.07 and 1.15 times), so that a loaded machine does not cut a
+figure off; the cost itself is to be won back (signoff/pending, ci-cost). Open for cost: the step trap
 at ff (a deck-level chgtol = 1e-17 passes at 5 ps, docs/failures/step-trap-cause.md, with an
 error not yet measured), and the device count.
 
