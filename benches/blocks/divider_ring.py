@@ -31,8 +31,8 @@ SIGNOFF_VDD, SPICE_USERINIT_DIR); the deck includes circuits/ring.sp itself.
      above: a dropped or extra count anywhere makes an interval differ from N).
    A run whose levels hold too few periods for the coverage (a guess too fast) goes again with
    the measured frequencies (at most twice); fewer than two marks, an interval other than N or a
-   mark's wrong width fails the point.  A run that falls into the kit's step trap goes again at
-   3/4 of its max step, then at half of that (as the osc bench's runs).
+   mark's wrong width fails the point.  A run that falls into the kit's step trap goes again once at
+   half its max step (spice.run_trap_retry, the handling of every bench); a second fall fails.
    Guesses: osc.f_guess_for for the first band's N = 16 run, then the frequencies measured in
    the runs before (the same band; else the period linear in the band through the last two
    bands measured; else the ratio of osc.f_guess_for to the one band measured), 8 % slow.
@@ -205,18 +205,18 @@ def run_point(work, header, netlist, vdd, band, n, vpts, guess, log, counter):
     for attempt in range(MAX_RUNS):
         segs = plan(vpts, guess, n)
         tmax = osc.tstep_free(max(guess.values()))
-        for trap in range(3):
-            path, data = deck(work, header, netlist, band, nsel, segs, tmax, tag)
-            try:
-                counter[0] += 1
-                spice.run(str(path), str(work / f"{tag}.log"))
-                break
-            except spice.SimError as e:
-                nxt = osc.next_tstep(tmax, trap)
-                if "Timestep too small" not in str(e) or trap == 2 or nxt is None:
-                    raise
-                (work / f"{tag}.log").replace(work / f"{tag}_trap{trap + 1}.log")
-                tmax = nxt
+        made = {}
+
+        def write(step):
+            counter[0] += 1
+            made["path"], made["data"] = deck(work, header, netlist, band, nsel, segs, step, tag)
+            return str(made["path"])
+
+        # the kit's step trap: the one handling of every bench (spice.run_trap_retry), once more
+        # at half the step as in the osc bench; a second fall fails the point
+        _, tmax = spice.run_trap_retry(write, tmax, osc.next_tstep(tmax, 1), log=log,
+                                       log_path=str(work / f"{tag}.log"))
+        data = made["data"]
         arr = np.loadtxt(data)
         t, vout, vlast = arr[:, 0], arr[:, 1], arr[:, 3]
         spice.check_reached(t, segs[-1][3], tag)
@@ -298,6 +298,7 @@ def main(argv=None):
     if a.bands or a.ndiv:
         figs["subset"] = 1
     figs["sim_runs"] = counter[0]
+    figs["trap_retries"] = spice.trap_retries()
     figs["bench_minutes"] = (time.time() - t_begin) / 60
     for k, v in figs.items():
         print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")
