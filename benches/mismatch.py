@@ -370,6 +370,8 @@ def run_seed(seed, base_netlist, header, work, dts, log, check_high=True):
     slice_text = deck(header, net, dts, f"mismatch ring slice, seed {seed}", ics,
                 float(os.environ["SIGNOFF_VDD"]), bitdrive.resistance(work, header, log))
     tran = f"tran 0.5p {TSTOP:.4e} 0 {TMAX:.4e} uic"
+    if slice_text.count(tran) != 1:   # the retry rewrites this line: it must be there, once
+        raise spice.SimError(f"seed {seed}: the slice deck has no single line {tran!r}")
 
     def write(step):
         with open(path, "w") as f:
