@@ -118,7 +118,8 @@ Sign-off figures of this stop, 2026-12-20 (README, "Results", says what the runs
 What the figures say, row by row (the CI run above):
 - Bands, filter, start-up, mode change, step settling, bandwidth, jitter (2.07 ps), uncovered
   references and the logic are met at every corner they name, as before.
-- The injection's memory is cut (the ring's fb and out keepers; docs/failures/handback-out-keeper.md:
+- The injection's memory is cut (the ring's fb and out keepers; docs/failures/handback-out-keeper.md; hand-back
+  bench, `signoff sim benches/design.toml handback --corner C --at ndiv=16`, 2026-12-20:
   0.06 to 0.14 under the 20 ps kick at the four corners and the fast condition, against 0.78 at
   tt and a limit cycle at ff before). With it, **ff, N = 16 locks** (spur -41.3 dBc) and
   **step_match is met wherever it was measured** (3.2 to 12.6 %, against 24.8 to 53.9 % at five

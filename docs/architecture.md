@@ -99,7 +99,8 @@ the old ring's hand-back residue F (docs/failures/pfd-zero-charge-point.md). The
 (circuits/ring.sp) took F to about +0.3 ps, the delay then left e at +5 to +10 ps and the spur
 failed, so it is gone (docs/failures/pfd-delay-after-keepers.md): without it the loop settles at
 static_phase 1.51 / 2.13 ps at tt / ss, N = 24 and 2.70 ps at ss, N = 16, spur -40.5 / -34.1 /
--37.3 dBc (loop bench, branch pfd2, 2026-12-20).
+-37.3 dBc (loop bench, `signoff sim signoff/rotrak.toml loop --corner C --at ndiv=N` on commit 713ae40,
+2026-12-20, 19:11 to 19:55 UTC; docs/failures/pfd-delay-after-keepers.md).
 
 ## Start margin at the corners
 
