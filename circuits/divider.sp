@@ -40,14 +40,14 @@
 *         `last` is high for one clk period.
 *   div : inverter on t3 (the logic's load never touches a flop's node).
 *
-* Why static flops in F1, F2, T3 (failure note "The divider miscounts with a slow clock at ss"): with TSPC flops
-*   in every stage, at ss (105 C) and a 1.42 GHz clock (band 31, filter forced low) the
+* Why static flops in F1, F2, T3 (failure note "The divider miscounts with a slow clock at
+*   ss"): with TSPC flops in every stage, at ss (105 C) and a 1.42 GHz clock (band 31, filter forced low) the
 *   divider divided by 12 at N = 16 and never marked `last`, with an ideal full-swing clock
 *   as with the ring's out: the F1/F2 cell's floating nodes leak within the half q0 period
 *   (0.7 ns) that they must hold.  T0 and T2 kept as TSPC: T0 holds its state at a 0.7 GHz
 *   clock at ss, and both sit on the N = 16 ripple above (with a static T2 the divider failed
-*   at 10 GHz at ss, where it holds with the TSPC T2); T3 (floats longest: half its period, 8 clk periods at N = 16) and the
-*   F cell made static, the divider divides at 0.5 GHz at ss.  RT's nodes float for at most
+*   at 10 GHz at ss, where it holds with the TSPC T2); T3 (floats longest: half its period,
+*   8 clk periods at N = 16) and the F cell made static, the divider divides at 0.5 GHz at ss.  RT's nodes float for at most
 *   one clk period.
 *
 * Reset (rstb = 0): T0: a PMOS (gate rstb) holds B high, an NMOS (gate rstb) in series with

@@ -136,6 +136,7 @@ The output buffer (circuits/outbuf.sp).
 
 The closed transistor loop (benches/loop.py, benches/lib/coredeck.py).
 
+- [ci-cost-after-repairs.md](ci-cost-after-repairs.md): CI: after the phase-B repairs every transistor bench costs 1.6 to 1.8 times as much a time point, and CI took 88 minutes
 - [loop-ff16-not-in-lock.md](loop-ff16-not-in-lock.md): ff, N = 16: the closed loop is not in lock at the end of its lock part (PFD with the reference delay)
 - [loop-fine-part.md](loop-fine-part.md): Loop bench: a fine-step part moved the figures instead of refining them
 - [loop-free-run-span.md](loop-free-run-span.md): Loop bench: the band search's free runs too short for the slow bands at ss_cold
