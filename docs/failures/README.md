@@ -39,6 +39,7 @@ The injection multiplexer (circuits/inj_mux.sp).
 
 The hand-back from the reference to the ring: the mux and the select gate together, and the hand-back bench (benches/handback.py).
 
+- [handback-ring-held-at-power-up.md](handback-ring-held-at-power-up.md): hand-back: a block deck with injection on from power-up holds the ring until the second reference edge
 - [handback-early-handover.md](handback-early-handover.md): hand-back: handing the mux back before fb falls removed only a third of the first period's excess
 - [handback-early-release-alternation.md](handback-early-release-alternation.md): hand-back: handing the mux back before fb falls made the wide ring alternate from cycle to cycle
 - [handback-fb-dummy-load.md](handback-fb-dummy-load.md): hand-back: a dummy load on fb during the injection did not shorten the first period
