@@ -45,8 +45,11 @@ circuits/ring.sp itself.
    0.3 ns) at DIV_FREQS, both N: the division holds when the `last` pulses come N clock periods
    apart, `div` has a period of N clock periods and `last` is one clock period wide (within 20 %).
    divider_fmax_ghz is the highest frequency of the list at which both N hold, found by bisection
-   over the list (N = 24 run only where N = 16 held): three or four frequencies in place of every
-   one up to the first failure.  The bisection takes a divider that divides at a frequency of the
+   over the list (N = 24 run only where N = 16 held): four or five frequencies in place of every
+   one up to the first failure.  The list runs from 4 to 28 GHz in 1 GHz steps: it reached down
+   to 8 GHz only, in 2 GHz steps, and so gave 0 GHz at ss with the doubled wire loads, where the
+   divider divided at 7.0 GHz (failure note "The divider's highest clock with the doubled wire
+   loads").  The bisection takes a divider that divides at a frequency of the
    list to divide at every lower one, as the CI run of 2026-12-19 found at each corner (every
    frequency below the first failure held: 16, 12 and 20 GHz at tt, ss_cold and ff).  It runs
    beside the band table in a thread of its own, sharing the bench's one ngspice process (SLOTS:
@@ -106,7 +109,7 @@ T_RAMP = 10e-12         # vctrl ramps between levels in this time
 N_PERIODS = 3           # periods measured at each level (at least)
 PUMP_CODE = 32          # the "mid code" of the compliance sweep
 PUMP_TOL = 0.10         # compliance: both currents within 10 % of their value at the forced mid
-DIV_FREQS = [8e9, 10e9, 12e9, 14e9, 16e9, 18e9, 20e9, 22e9, 24e9, 26e9, 28e9]
+DIV_FREQS = [k * 1e9 for k in range(4, 29)]     # 4 to 28 GHz in 1 GHz steps (docstring, item 3)
 TARGETS = ((16, 4.0e9), (24, 6.0e9))
 POINTS = ("end_lo", "c_lo", "flo", "fmid", "fhi", "c_hi", "end_hi")
 
@@ -651,7 +654,8 @@ def report(rows, vpts, info, corner, logfile, div_fmax):
     fig["fastest_count_ghz"] = fastest / 1e9
     fig["divider_fmax_ghz"] = div_fmax / 1e9
     lines.append(f"fastest counted frequency {fastest / 1e9:.3f} GHz (band 0 at fmid or a band at "
-                 f"fhi); divider divides up to {div_fmax / 1e9:.1f} GHz (list 8 to 28 GHz in 2 GHz steps, "
+                 f"fhi); divider divides up to {div_fmax / 1e9:.1f} GHz (list {DIV_FREQS[0] / 1e9:.0f} to "
+                 f"{DIV_FREQS[-1] / 1e9:.0f} GHz in {(DIV_FREQS[1] - DIV_FREQS[0]) / 1e9:.0f} GHz steps, "
                  f"by bisection)")
     for p in ("flo", "fmid", "fhi", "end_lo", "end_hi", "c_lo", "c_hi"):
         fig[f"vctrl_{p}_v"] = vpts[p]

@@ -58,12 +58,17 @@
 * early toggle when rstb rises (first `last` after N-1 or N falling edges). RT is not reset:
 * with the counter held, its input is 0 and `last` goes low at the first clk falling edge.
 *
-* Sizes: T0 and RT run at the full clock: 2 fins on their stage-2/3 devices, 1 fin elsewhere.
-* Every other device 1 fin (least load on q0, which drives 8 fins of F1/F2 and the q0b
-* inverter, about as many as the TSPC F cell did). Clock inverter Npck/Nnck: drives the clock
-* gates of T0 and RT (about 12 fins).
-* Highest clock (ideal clock, both N, 2 GHz grid; the same note):
-* tt 14, ss 10, ss_cold 10, ff 18 GHz (0.30 fF at ff: 14 GHz).
+* Sizes: T0 and RT run at the full clock: 2 fins on their stage-2/3 devices, 1 fin elsewhere,
+* but RT's stage 1 PMOS (Npr51..53: 2 fins).  Every other device 1 fin (least load on q0, which
+* drives 8 fins of F1/F2 and the q0b inverter, about as many as the TSPC F cell did). Clock
+* inverter Npck/Nnck: drives the clock gates of T0 and RT (about 12 fins).
+* Why RT's stage 1 PMOS are 2 fins: rta can only rise while ck is low, through three PMOS in
+*   series (sb, q0, ck), after q0's fall opens the window; with 1 fin and the doubled wire loads
+*   it reached 0.45 of 0.665 V by the ck rise at ss at 7.5 GHz, `last` came late and short, and
+*   the divider's highest clock there (7.0 GHz) was 4 % above the fastest count (failure note
+*   "The divider's highest clock with the doubled wire loads").
+* Highest clock (ideal clock, both N, 1 GHz grid; the same note): 0.15 fF: tt 16, ss 11,
+*   ss_cold 12, ff 20 GHz; 0.30 fF: tt 11, ss 8, ss_cold 8.5, ff 15 GHz.
 *
 * Device count: 4 (clk, rst inv) + 12 (T0) + 2 (q0b) + 6 (AOI) + 18 (F1) + 20 (F2, q2 inv)
 *               + 10 (T2) + 22 (T3, t2n inv) + 8 (NAND4) + 11 (RT) + 2 (div inv) = 115
@@ -195,9 +200,9 @@ Nns3 s2   t2n  s3   vss nmos_rvt l=20n nfin=1
 Nns4 s3   t3   vss  vss nmos_rvt l=20n nfin=1
 
 * ---- RT: retiming flop on ck, stage 1 = NOR(q0, sb): last' = NOT q0 AND NOT sb
-Npr51 rtx  sb  vdd  vdd pmos_rvt l=20n nfin=1
-Npr52 rtv  q0  rtx  vdd pmos_rvt l=20n nfin=1
-Npr53 rta  ck  rtv  vdd pmos_rvt l=20n nfin=1
+Npr51 rtx  sb  vdd  vdd pmos_rvt l=20n nfin=2
+Npr52 rtv  q0  rtx  vdd pmos_rvt l=20n nfin=2
+Npr53 rta  ck  rtv  vdd pmos_rvt l=20n nfin=2
 Nnr51 rta  q0  vss  vss nmos_rvt l=20n nfin=1
 Nnr52 rta  sb  vss  vss nmos_rvt l=20n nfin=1
 Npr54 rtb  ck  vdd  vdd pmos_rvt l=20n nfin=2

@@ -25,8 +25,9 @@ def test_bisect_finds_the_last_holding_index(n):
 
 
 def test_bisect_on_the_divider_list_as_the_ci_run_saw_it():
-    # first failure at 18 (tt), 14 (ss_cold), 22 GHz (ff): the highest holding 16, 12, 20 GHz
-    for first_fail, want in ((18e9, 16e9), (14e9, 12e9), (22e9, 20e9)):
+    # first failure at 18 (tt), 14 (ss_cold), 22 GHz (ff) (the CI run of 2026-12-19) and 7.5 GHz
+    # (ss with the doubled wire loads, 2026-12-20): the highest holding 17, 13, 21 and 7 GHz
+    for first_fail, want in ((18e9, 17e9), (14e9, 13e9), (22e9, 21e9), (7.5e9, 7e9)):
         i = osc.bisect_holds(len(osc.DIV_FREQS), lambda i: osc.DIV_FREQS[i] < first_fail)
         assert osc.DIV_FREQS[i] == want
 

@@ -125,6 +125,7 @@ The divider (circuits/divider.sp).
 
 - [divider-low-swing-ss.md](divider-low-swing-ss.md): The divider miscounts at N = 16 when the ring's out swings 0.04 to 0.42 V (ss, band 31, flo)
 - [divider-slow-clock-leak.md](divider-slow-clock-leak.md): The divider miscounts with a slow clock at ss: the TSPC F cell's floating nodes leak (/12 at N = 16, 1.42 GHz)
+- [divider-wire-fmax.md](divider-wire-fmax.md): The divider's highest clock with the doubled wire loads
 
 ## outbuf
 
