@@ -622,6 +622,7 @@ T_PRE = 2.6e-9           # the pre-run that measures the period and the crossing
 T_PRE_STEP = 1e-12       # max step of the pre-run
 RING_STEPS = 166         # max step of the kick runs: the period over this (1.0 ps at 6 GHz,
                          # 1.5 ps at 4 GHz; the step trap of the tool notes allows 2 ps)
+TRAP_RETRY = 2.0 / 3.0   # a trapped pair of kick runs is made again at this share of its step
 
 
 def _kick_plan(t_edge, t_est, cross):
@@ -741,13 +742,36 @@ def ring_isf(work, header, netlist, vdd, band, ndiv, vmid, log):
     plan = _kick_plan(e_last, t_est, cross)
     tmax = min(t_est / RING_STEPS, 2e-12)
     tstop = plan[-1][1] + 3.2 * t_est
-    t0 = time.time()
-    ctrl = _ring_run(work, "ring_ctrl", header, netlist, vdd, band, ndiv, vmid, plan, None, tstop,
-                     tmax, saves="v(out) v(fb) v(y) " + " ".join(f"v({n})" for n in inner))
-    t1 = time.time()
-    kick = _ring_run(work, "ring_kick", header, netlist, vdd, band, ndiv, vmid, plan, KICK_Q,
-                     tstop, tmax)
-    t2 = time.time()
+    saves = "v(out) v(fb) v(y) " + " ".join(f"v({n})" for n in inner)
+
+    def pair(step):
+        """The control and the kicked run at one max step (the ISF is their difference)."""
+        a = time.time()
+        c = _ring_run(work, "ring_ctrl", header, netlist, vdd, band, ndiv, vmid, plan, None,
+                      tstop, step, saves=saves)
+        b = time.time()
+        k = _ring_run(work, "ring_kick", header, netlist, vdd, band, ndiv, vmid, plan, KICK_Q,
+                      tstop, step)
+        return c, k, a, b, time.time()
+
+    # the kit's step trap (docs/failures/step-trap-cause.md): the trap is the simulator's, so as
+    # in every bench (spice.run_trap_retry) a trapped run is made once more at a finer step; here
+    # both runs of the pair, so that the kicked run and its control keep one step
+    try:
+        ctrl, kick, t0, t1, t2 = pair(tmax)
+    except NoiseError:
+        logs = [os.path.join(work, n, n + ".log") for n in ("ring_ctrl", "ring_kick")]
+        hit = [lp for lp in logs if spice.trapped(lp)]
+        if not hit:
+            raise
+        for lp in hit:
+            os.replace(lp, os.path.splitext(lp)[0] + "_trap.log")
+        retry = tmax * TRAP_RETRY
+        spice.TRAP_RETRIES.append((hit[0], tmax, retry))
+        log(f"ring: {os.path.basename(hit[0])[:-4]} fell into the step trap at a {tmax * 1e12:.2f} ps "
+            f"max step (log kept); the control and the kicked run made again at {retry * 1e12:.2f} ps")
+        tmax = retry
+        ctrl, kick, t0, t1, t2 = pair(tmax)
     tc, vc = ctrl["time"], ctrl["v(out)"]
     late = tc > 1e-9
     level = 0.5 * (vc[late].max() + vc[late].min())
