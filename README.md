@@ -15,8 +15,9 @@ filter's time constants against the reference through an RC replica, searches th
 Kd and sets the pump code; a behavioural model (`model/`: Verilog-A ring, filter, pump, PFD and
 select gate, the real logic through d_cosim) gives the start-up, mode-change, bandwidth and step
 rows, with a noise budget for the jitter; the whole transistor loop gives lock, spur, power,
-static phase and the step against the model. The logic's OpenROAD flow, the doubled wire loads
-and the datasheet come with the next issues (`signoff/pending` lists all that is open).
+static phase and the step against the model; `make wire` reruns every row with the wire loads
+doubled. The logic's OpenROAD flow and the datasheet come with the next issue (`signoff/pending`
+lists all that is open).
 
 ## Block diagram
 
