@@ -196,6 +196,7 @@ The noise budget (benches/lib/noise_budget.py, docs/noise.md).
 
 - [noise-isf-floor.md](noise-isf-floor.md): Noise budget: the ISF run's floor and linearity looked poor
 - [noise-ring-dc-point.md](noise-ring-dc-point.md): Noise budget: the ring's DC bias points are not found
+- [noise-budget-trap-and-wire.md](noise-budget-trap-and-wire.md): Noise budget: its kicked ring run fell into the step trap with no retry, and at 0.30 fF it printed 222298 ps
 
 ## mismatch
 
