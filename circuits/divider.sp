@@ -67,8 +67,8 @@
 *   it reached 0.45 of 0.665 V by the ck rise at ss at 7.5 GHz, `last` came late and short, and
 *   the divider's highest clock there (7.0 GHz) was 4 % above the fastest count (failure note
 *   "The divider's highest clock with the doubled wire loads").
-* Highest clock (ideal clock, both N, 1 GHz grid; the same note): 0.15 fF: tt 16, ss 11,
-*   ss_cold 12, ff 20 GHz; 0.30 fF: tt 11, ss 8, ss_cold 8.5, ff 15 GHz.
+* Highest clock (ideal clock, both N, 1 GHz grid, one 8.5 GHz point at ss_cold; the same note):
+*   0.15 fF: tt 16, ss 11, ss_cold 12, ff 20 GHz; 0.30 fF: tt 11, ss 8, ss_cold 8.5, ff 15 GHz.
 *
 * Device count: 4 (clk, rst inv) + 12 (T0) + 2 (q0b) + 6 (AOI) + 18 (F1) + 20 (F2, q2 inv)
 *               + 10 (T2) + 22 (T3, t2n inv) + 8 (NAND4) + 11 (RT) + 2 (div inv) = 115
