@@ -50,8 +50,9 @@ circuits/ring.sp itself.
    to 8 GHz only, in 2 GHz steps, and so gave 0 GHz at ss with the doubled wire loads, where the
    divider divided at 7.0 GHz (failure note "The divider's highest clock with the doubled wire
    loads").  The bisection takes a divider that divides at a frequency of the
-   list to divide at every lower one, as the CI run of 2026-12-19 found at each corner (every
-   frequency below the first failure held: 16, 12 and 20 GHz at tt, ss_cold and ff).  It runs
+   list to divide at every lower one. That was seen on the old 2 GHz list, run whole in the CI
+   run of 2026-12-19 (every frequency below the first failure held: 16, 12 and 20 GHz at tt,
+   ss_cold and ff); on the 1 GHz list it is a premise, not run at every frequency.  It runs
    beside the band table in a thread of its own, sharing the bench's one ngspice process (SLOTS:
    MAX_PROCS, one ngspice run of the bench at a time).  The fastest
    frequency that the sequencer counts is band 0 at fmid (the binary search can visit it) or any

@@ -193,3 +193,21 @@ def test_run_removes_old_outputs_first(tmp_path):
     with pytest.raises(nb.NoiseError):
         nb._run(str(tmp_path), "bad", deck)
     assert not (tmp_path / "old.raw").exists()
+
+
+def test_dc_outside_names_nodes_beyond_the_rails():
+    # the 0.30 fF bias point of docs/failures/noise-budget-trap-and-wire.md: gmin stepping ended
+    # with a bank's bb1 and x1 near -5e15 V
+    dc = {"xring.xb2.bb1": -5.268e15, "xring.xb2.x1": -2.634e15, "xring.xb2.x0": 0.6248,
+          "xring.ko": 1.16e-5, "xring.kb": 0.7498, "xring.m": float("nan")}
+    assert nb.dc_outside(dc, 0.7) == ["xring.xb2.bb1", "xring.xb2.x1", "xring.m"]
+    assert nb.dc_outside({"a": -0.09, "b": 0.79}, 0.7) == []
+    assert nb.dc_outside({"a": -0.11}, 0.7) == ["a"]
+
+
+def test_dc_values_reads_each_node_or_fails():
+    out = "v(xring.xb2.bb1) = -5.268280678e+15\nv(xring.k1) = 5.5095162510e-01\n"
+    assert nb._dc_values(out, ["xring.k1", "xring.xb2.bb1"], "p", "l") == {
+        "xring.k1": 0.5509516251, "xring.xb2.bb1": -5.268280678e15}
+    with pytest.raises(nb.NoiseError):
+        nb._dc_values(out, ["xring.ko"], "p", "l")

@@ -316,3 +316,55 @@ def test_trapped(tmp_path):
     p.write_text("singular matrix\n")
     assert not spice.trapped(str(p))
     assert not spice.trapped(str(tmp_path / "none.log"))
+
+
+# ---- run_group_trap_retry: a pair of decks that share one max step (the noise budget's ring runs)
+
+def group(tmp_path, outcomes):
+    """run_all for two decks a and b: outcome k of the list for call k of the pair ('ok', or
+    'trap_a' / 'trap_b': that deck's log shows the trap, or 'other': b fails otherwise)."""
+    steps = []
+
+    def run_all(step):
+        steps.append(step)
+        what = outcomes[len(steps) - 1]
+        for n in "ab":
+            (tmp_path / f"{n}.log").write_text("No. of Data Rows : 10\n")
+        if what.startswith("trap_"):
+            (tmp_path / f"{what[-1]}.log").write_text(TRAP_LOG)
+            raise RuntimeError("ngspice exited 1")
+        if what == "other":
+            (tmp_path / "b.log").write_text("singular matrix\n")
+            raise RuntimeError("ngspice exited 1")
+        return ("A", "B", step)
+    return run_all, [str(tmp_path / "a.log"), str(tmp_path / "b.log")], steps
+
+
+def test_group_retry_runs_both_again_at_the_finer_step(tmp_path, fresh_retries):
+    run_all, logs, steps = group(tmp_path, ["trap_b", "ok"])
+    msgs = []
+    out, step = spice.run_group_trap_retry(run_all, logs, 1e-12, 0.5e-12, log=msgs.append)
+    assert out == ("A", "B", 0.5e-12) and step == 0.5e-12
+    assert steps == [1e-12, 0.5e-12]                     # the whole pair again, at one step
+    assert "Timestep too small" in (tmp_path / "b_trap.log").read_text()
+    assert not (tmp_path / "a_trap.log").exists()
+    assert spice.trap_retries() == 1 and "0.50 ps" in msgs[0]
+
+
+def test_group_retry_second_trap_fails(tmp_path, fresh_retries):
+    run_all, logs, steps = group(tmp_path, ["trap_a", "trap_b"])
+    with pytest.raises(spice.SimError, match="again"):
+        spice.run_group_trap_retry(run_all, logs, 1e-12, 0.5e-12)
+
+
+def test_group_retry_other_failure_is_not_retried(tmp_path, fresh_retries):
+    run_all, logs, steps = group(tmp_path, ["other", "ok"])
+    with pytest.raises(RuntimeError, match="exited"):
+        spice.run_group_trap_retry(run_all, logs, 1e-12, 0.5e-12)
+    assert steps == [1e-12] and spice.trap_retries() == 0
+
+
+def test_group_retry_needs_a_finer_step(tmp_path, fresh_retries):
+    run_all, logs, steps = group(tmp_path, ["trap_a"])
+    with pytest.raises(spice.SimError, match="no finer"):
+        spice.run_group_trap_retry(run_all, logs, 1e-12, None)

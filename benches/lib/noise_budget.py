@@ -755,23 +755,11 @@ def ring_isf(work, header, netlist, vdd, band, ndiv, vmid, log):
         return c, k, a, b, time.time()
 
     # the kit's step trap (docs/failures/step-trap-cause.md): the trap is the simulator's, so as
-    # in every bench (spice.run_trap_retry) a trapped run is made once more at a finer step; here
-    # both runs of the pair, so that the kicked run and its control keep one step
-    try:
-        ctrl, kick, t0, t1, t2 = pair(tmax)
-    except NoiseError:
-        logs = [os.path.join(work, n, n + ".log") for n in ("ring_ctrl", "ring_kick")]
-        hit = [lp for lp in logs if spice.trapped(lp)]
-        if not hit:
-            raise
-        for lp in hit:
-            os.replace(lp, os.path.splitext(lp)[0] + "_trap.log")
-        retry = tmax * TRAP_RETRY
-        spice.TRAP_RETRIES.append((hit[0], tmax, retry))
-        log(f"ring: {os.path.basename(hit[0])[:-4]} fell into the step trap at a {tmax * 1e12:.2f} ps "
-            f"max step (log kept); the control and the kicked run made again at {retry * 1e12:.2f} ps")
-        tmax = retry
-        ctrl, kick, t0, t1, t2 = pair(tmax)
+    # in every bench a trapped run is made once more at a finer step; here both runs of the pair
+    # (spice.run_group_trap_retry), so that the kicked run and its control keep one step
+    logs = [os.path.join(work, n, n + ".log") for n in ("ring_ctrl", "ring_kick")]
+    (ctrl, kick, t0, t1, t2), tmax = spice.run_group_trap_retry(
+        pair, logs, tmax, tmax * TRAP_RETRY, log=log, what="ring: the control and the kicked run")
     tc, vc = ctrl["time"], ctrl["v(out)"]
     late = tc > 1e-9
     level = 0.5 * (vc[late].max() + vc[late].min())
@@ -819,6 +807,29 @@ def ring_isf(work, header, netlist, vdd, band, ndiv, vmid, log):
                 n_kicks=len(plan), tstop=tstop, sim_s=(t1 - t0, t2 - t1))
 
 
+# how far outside the rails a DC node may lie and still be a solution (junction drops and the
+# solver's tolerance, well under one device's forward drop)
+DC_RAIL_MARGIN = 0.1
+
+
+def dc_outside(dc, vdd, margin=DC_RAIL_MARGIN):
+    """Names of the nodes of a DC point (dict node -> V) that lie outside [-margin, vdd + margin]
+    or are not finite: such a point is no solution of a circuit fed by 0 and vdd alone."""
+    return [n for n, v in dc.items()
+            if not math.isfinite(v) or v < -margin or v > vdd + margin]
+
+
+def _dc_values(out, nodes, what, log_name):
+    """The `print v(node)` values of an op, every node or NoiseError."""
+    dc = {}
+    for n in nodes:
+        m = re.search(r"^v\(" + re.escape(n) + r"\)\s*=\s*([-+0-9.eE]+)", out, re.M | re.I)
+        if not m:
+            raise NoiseError(f"{what}: no DC value of {n} in {log_name}")
+        dc[n] = float(m.group(1))
+    return dc
+
+
 N_BIAS = 24              # DC bias points along the cycle
 # the ring's .noise sweep: 1 MHz (flicker), 100 MHz (white), and on to 10 GHz, so that the white
 # part can also be read at the oscillation's frequency (a check of taking it as white: sources
@@ -841,7 +852,13 @@ def ring_noise_points(work, header, netlist, vdd, band, vmid, ctrl, edges, inner
     point is the circuit's own with nothing but y, out and fb held (the same noise as the
     source-stepped solution within 1e-6, docs/failures/noise-ring-dc-point.md;
     without it, one deck that solved each point from the last one needed gmin and source
-    stepping on the ring of the band plan). Any stepping that fails fails the budget."""
+    stepping on the ring of the band plan). Any stepping that fails fails the budget.
+
+    A DC point is a solution only if every printed node lies within the rails (dc_outside):
+    ngspice can end its gmin stepping on a point far outside them (at 0.30 fF a bank's bb1 and
+    x1 at -5e15 V from the nodeset's start, whose noise then gave a 222298 ps figure:
+    docs/failures/noise-budget-trap-and-wire.md). Such a point is solved once more without its
+    nodeset (the circuit's own stepping from zero); if it is still outside, the budget fails."""
     t, = (ctrl["time"],)
     j0 = int(np.searchsorted(edges, T_SETTLE + 20 * (edges[1] - edges[0])))
     ta, tb = edges[j0], edges[j0 + 1]
@@ -858,7 +875,7 @@ def ring_noise_points(work, header, netlist, vdd, band, vmid, ctrl, edges, inner
     white_hf = {n: {} for n in RING_NODES}
     f_out = 1.0 / float(np.median(np.diff(edges)))
     dc_dev = np.zeros((N_BIAS, len(inner)))
-    stepped = 0
+    stepped = resolved = 0
     t0 = time.time()
     for j in range(N_BIAS):
         lines, names = [], []
@@ -897,13 +914,28 @@ op
 .end
 """
         out = _run(sub, f"rn_{j}", txt, allow=("warning: singular matrix",))
+        dc = _dc_values(out, inner, f"ring bias point {j}", f"rn_{j}.log")
+        bad = dc_outside(dc, vdd)
+        if bad:
+            # not a solution of the circuit: once more from the circuit's own start
+            os.replace(os.path.join(sub, f"rn_{j}.log"), os.path.join(sub, f"rn_{j}_outside.log"))
+            log(f"ring noise: bias point {j}'s DC point lies outside the rails ("
+                + ", ".join(f"{n} {dc[n]:.4g} V" for n in bad[:3])
+                + "); solved again without its nodeset (log kept as rn_{j}_outside.log)")
+            out = _run(sub, f"rn_{j}", txt.replace(nodeset, "* (no nodeset: see rn_"
+                                                   f"{j}_outside.log)"),
+                       allow=("warning: singular matrix",))
+            dc = _dc_values(out, inner, f"ring bias point {j}", f"rn_{j}.log")
+            bad = dc_outside(dc, vdd)
+            if bad:
+                raise NoiseError(f"ring bias point {j}: the DC point lies outside the rails with "
+                                 "and without its nodeset (" + ", ".join(
+                                     f"{n} {dc[n]:.4g} V" for n in bad[:3]) + f"); see rn_{j}.log")
+            resolved += 1
         if re.search(r"gmin stepping|source stepping", out, re.I):
             stepped += 1
         for i, n in enumerate(inner):
-            m = re.search(r"^v\(" + re.escape(n) + r"\)\s*=\s*([-+0-9.eE]+)", out, re.M | re.I)
-            if not m:
-                raise NoiseError(f"ring bias point {j}: no DC value of {n} in rn_{j}.log")
-            dc_dev[j, i] = float(m.group(1)) - ivals[n][j]
+            dc_dev[j, i] = dc[n] - ivals[n][j]
         # every analysis must have written its spectrum
         for n, fn in names:
             f, tot, devs = _noise_contrib(os.path.join(sub, fn))
@@ -921,10 +953,11 @@ op
     order = np.argsort(-worst)
     log(f"ring noise: {N_BIAS} bias points x {len(RING_NODES)} nodes in {time.time() - t0:.0f} s"
         f" ({N_BIAS} decks, {len(inner)} inner nodes set by .nodeset; {stepped} needed gmin or "
-        f"source stepping); inner nodes at DC against the transient, largest differences: "
+        f"source stepping; {resolved} solved again without the nodeset, their first point outside the "
+        f"rails); inner nodes at DC against the transient, largest differences: "
         + ", ".join(f"{inner[i]} {1e3 * worst[i]:.1f} mV" for i in order[:6]))
     return dict(phases=phases, white=white, flick=flick, vals=vals, stepped=stepped,
-                white_hf=white_hf, f_out=f_out,
+                resolved=resolved, white_hf=white_hf, f_out=f_out,
                 dc_dev={n: dc_dev[:, i] for i, n in enumerate(inner)})
 
 

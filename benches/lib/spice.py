@@ -96,6 +96,38 @@ def run_trap_retry(write, tmax, retry, log=None, log_path=None):
         raise
 
 
+def run_group_trap_retry(run_all, log_paths, tmax, retry, log=None, what="runs"):
+    """run_trap_retry for a group of decks that must share one max step (a kicked run and its
+    control, whose difference is the measure). run_all(step) runs them all at that step and
+    returns what they give; log_paths are their logs. When run_all raises and any of the logs
+    shows the step trap, those logs are kept as STEM_trap.log, the retry is logged and counted,
+    and the whole group runs once more at `retry`. A failure that is not the trap, a second
+    trap, or no finer retry raises (a second trap as SimError)."""
+    try:
+        return run_all(tmax), tmax
+    except Exception:
+        hit = [lp for lp in log_paths if trapped(lp)]
+        if not hit:
+            raise
+        if retry is None or not retry < tmax:
+            raise SimError(f"{what}: step trap at a {tmax * 1e12:.3g} ps max step, no finer "
+                           "retry") from None
+        for lp in hit:
+            os.replace(lp, os.path.splitext(lp)[0] + "_trap.log")
+        TRAP_RETRIES.append((hit[0], tmax, retry))
+        if log:
+            log(f"{what}: {', '.join(os.path.basename(h) for h in hit)} fell into the step trap at "
+                f"a {tmax * 1e12:.2f} ps max step (logs kept as *_trap.log); the group made again "
+                f"at {retry * 1e12:.2f} ps")
+    try:
+        return run_all(retry), retry
+    except Exception as e:
+        if any(trapped(lp) for lp in log_paths):
+            raise SimError(f"{what}: the step trap again at the retry's {retry * 1e12:.2f} ps max "
+                           f"step ({e})") from None
+        raise
+
+
 def trap_retries():
     """The number of step-trap retries made in this process (each bench prints it as
     trap_retries)."""
