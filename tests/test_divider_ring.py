@@ -16,11 +16,12 @@ DT = 1e-12
 
 
 def signals(periods, n, skip=(), extra=(), width=1.0, lo=0.04, hi=0.42, delay=15e-12,
-            t_first=None):
+            t_first=None, t_rel=0.4e-9):
     """out: a sawtooth-like wave (slow rise, fast fall) of the given periods (list of seconds,
     one per cycle), swinging lo..hi; last: a pulse `width` periods wide, rising `delay` after
     every n-th falling edge of out (from the first mark on), except the marks whose index is in
-    skip, plus pulses after the edges of index `extra`."""
+    skip, plus pulses after the edges of index `extra`; rstb: a 10 ps rise at t_rel (at the
+    default 0.4 ns out is high, 80 % into its period)."""
     t_edges = np.cumsum([0.2e-9] + list(periods))      # falling edges of out
     tstop = t_edges[-1] + 0.2e-9
     t = np.arange(0, tstop, DT)
@@ -31,16 +32,17 @@ def signals(periods, n, skip=(), extra=(), width=1.0, lo=0.04, hi=0.42, delay=15
         # fast fall in the first 10 %, slow rise after
         vout[m] = np.where(x < 0.1, hi - (hi - lo) * x / 0.1, lo + (hi - lo) * (x - 0.1) / 0.9)
     vlast = np.zeros_like(t)
-    # the first mark after the n-th edge after the release at T_RST (0.4 ns; edges at 0.2 ns +
-    # k periods)
-    first = n if t_first is None else t_first
+    # the first mark after the (n - 1)-th edge after the release (out high there: the divider's
+    # first count from its reset; edges at 0.2 ns + k periods, the release at 0.4 ns)
+    first = n - 1 if t_first is None else t_first
     idx = list(range(first, len(t_edges) - 1, n))
     idx = [k for j, k in enumerate(idx) if j not in skip] + list(extra)
     for k in idx:
         a = t_edges[k] + delay
         w = width * (t_edges[k + 1] - t_edges[k])
         vlast[(t >= a) & (t < a + w)] = VDD
-    return t, vout, vlast
+    vrstb = VDD * np.clip((t - t_rel) / 10e-12 + 0.5, 0.0, 1.0)
+    return t, vout, vlast, vrstb
 
 
 def segs_for(periods, split):
@@ -52,8 +54,8 @@ def segs_for(periods, split):
 
 
 def run(periods, n, split, **kw):
-    t, vout, vlast = signals(periods, n, **kw)
-    return dr.analyse(t, vout, vlast, VDD, segs_for(periods, split), n)
+    t, vout, vlast, vrstb = signals(periods, n, **kw)
+    return dr.analyse(t, vout, vlast, vrstb, VDD, segs_for(periods, split), n)
 
 
 def even(n_periods, per=250e-12):
@@ -86,7 +88,8 @@ def test_count_of_twelve_fails_at_n16():
     per = even(5 * 16 + 8)
     split = split3(16)
     res, _ = run(per, 12, split)
-    res16, _ = dr.analyse(*signals(per, 12), VDD, segs_for(per, split), 16)
+    t, vout, vlast, vrstb = signals(per, 12)
+    res16, _ = dr.analyse(t, vout, vlast, vrstb, VDD, segs_for(per, split), 16)
     assert all(res[p]["ok"] == 1 for p in dr.LEVELS)          # right for N = 12 ...
     assert all(res16[p]["ok"] == 0 for p in dr.LEVELS)        # ... wrong for N = 16
     assert 12 in res16["flo"]["bad"]
@@ -102,7 +105,7 @@ def test_one_missing_mark_fails_only_where_it_is():
     assert res["fhi"]["ok"] == 0 and 32 in res["fhi"]["bad"]
     assert res["fmid"]["ok"] == 0 and 32 in res["fmid"]["bad"]
     assert res["flo"]["ok"] == 1
-    # the second mark (32) missing: an interval of 32 from edge 16 to 48, over flo and fmid
+    # the second mark (31) missing: an interval of 32 from edge 15 to 47, over flo and fmid
     res, _ = run(per, n, split, skip=(1,))
     assert res["flo"]["ok"] == 0 and res["fmid"]["ok"] == 0 and 32 in res["flo"]["bad"]
     assert res["fhi"]["ok"] == 1
@@ -114,7 +117,8 @@ def test_extra_mark_fails():
     split = split3(n)
     res, _ = run(per, n, split, extra=(n + 5,))
     assert res["flo"]["ok"] == 0
-    assert sorted(res["flo"]["bad"]) == [5, 19]
+    # marks at edges n - 1 and 2n - 1 with the extra one at n + 5 between them: 6 and n - 6
+    assert sorted(res["flo"]["bad"]) == [6, n - 6]
     assert res["fhi"]["ok"] == 1
 
 
@@ -151,13 +155,13 @@ def test_no_marks_fails():
 def test_swings_that_do_not_overlap_fail():
     n = 16
     per = even(5 * n + 8)
-    t, vout, vlast = signals(per, n)
+    t, vout, vlast, vrstb = signals(per, n)
     split = split3(n)
     segs = segs_for(per, split)
     vout = vout.copy()
     vout[t > split[1]] += 0.5          # the last level's swing lies above the others'
     with pytest.raises(spice.SimError):
-        dr.analyse(t, vout, vlast, VDD, segs, n)
+        dr.analyse(t, vout, vlast, vrstb, VDD, segs, n)
 
 
 def test_plan_lengths():
@@ -197,13 +201,31 @@ def test_deck_is_the_osc_deck_with_the_divider_driven(tmp_path, monkeypatch):
 
 
 def test_first_mark_after_the_release():
-    """A mark before the release (the unreset flop rising with the supply) is not counted; a
-    first mark N - 2 edges after the release fails flo."""
+    """A mark before the release (the unreset flop rising with the supply) is not counted; with
+    out high at the release the first mark must come N - 1 edges after it (N - 2 or N fail);
+    with out low there (T0 toggles at once), N - 2 (N - 1 fails); near an edge of out, either."""
     n = 16
     per = even(5 * n + 8)
     res, _ = run(per, n, split3(n), extra=(0,))
-    assert all(res[p]["ok"] == 1 for p in dr.LEVELS) and res["flo"]["first"] == n
-    res, _ = run(per, n, split3(n), t_first=n - 1)
-    assert res["flo"]["first"] == n - 1 and res["flo"]["ok"] == 1
-    res, _ = run(per, n, split3(n), t_first=n - 2)
-    assert res["flo"]["first"] == n - 2 and res["flo"]["ok"] == 0
+    assert all(res[p]["ok"] == 1 for p in dr.LEVELS) and res["flo"]["first"] == n - 1
+    assert res["flo"]["first_ok"] == (n - 1,)
+    for bad in (n, n - 2):
+        res, _ = run(per, n, split3(n), t_first=bad)
+        assert res["flo"]["first"] == bad and res["flo"]["ok"] == 0
+    # release at 0.5 ns: 20 % into out's period, out low (below its mid-swing)
+    res, _ = run(per, n, split3(n), t_first=n - 1, t_rel=0.5e-9)
+    assert res["flo"]["first_ok"] == (n - 2,) and res["flo"]["first"] == n - 2
+    assert res["flo"]["ok"] == 1
+    res, _ = run(per, n, split3(n), t_first=n, t_rel=0.5e-9)
+    assert res["flo"]["first"] == n - 1 and res["flo"]["ok"] == 0
+    # release 5 ps after out's fall at 0.45 ns: either count
+    res, _ = run(per, n, split3(n), t_first=n - 1, t_rel=0.455e-9)
+    assert res["flo"]["first_ok"] == (n - 2, n - 1) and res["flo"]["ok"] == 1
+
+
+def test_rstb_must_cross_once():
+    n = 16
+    per = even(5 * n + 8)
+    t, vout, vlast, vrstb = signals(per, n)
+    with pytest.raises(spice.SimError, match="rstb"):
+        dr.analyse(t, vout, vlast, np.zeros_like(t), VDD, segs_for(per, split3(n)), n)

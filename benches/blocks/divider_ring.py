@@ -23,9 +23,12 @@ SIGNOFF_VDD, SPICE_USERINIT_DIR); the deck includes circuits/ring.sp itself.
    part); `last` marks are its rising crossings at vdd/2.
    - every interval between two successive marks holds exactly N falling edges of out;
    - every mark's width (but the last one's) is one out period within 20 %;
-   - the first mark comes N - 1 or N falling edges of out after the release (flo's check);
-     marks before the release are not counted (`last`'s flop is not reset and may rise with the
-     supply);
+   - the first mark after the release (rstb's mid-supply crossing, from the run) comes N - 1
+     falling edges of out after it when out is high at the release, and N - 2 when out is low
+     (flo's check): T0 evaluates at once when its reset ends while ck = NOT out is high
+     (circuits/divider.sp, "Reset"), a count ahead; when out crosses the threshold within
+     T_AMBIG of the release, either; marks before the release are not counted (`last`'s flop is
+     not reset and may rise with the supply);
    - coverage: at each level, at least N + 1 of out's periods in the settled part lie between
      the first and the last mark (so every edge there was counted in an interval checked
      above: a dropped or extra count anywhere makes an interval differ from N).
@@ -71,6 +74,7 @@ T_START = 0.4e-9        # start-up of the first level (as osc.py)
 T_SET = 0.12e-9         # settling after each step of vctrl (as osc.py)
 T_RAMP = 10e-12         # vctrl ramps between levels in this time
 T_RST = T_START         # the divider's rstb rises here (10 ps ramp), once the ring has started
+T_AMBIG = 20e-12        # an out crossing this close to rstb's crossing leaves T0's early toggle open
 GUESS_SLOW = 0.92       # a guess from measured frequencies is taken 8 % slow
 WIDTH_TOL = 0.2         # a mark is one out period wide within 20 %
 MAX_RUNS = 3
@@ -117,7 +121,7 @@ def deck(work, header, netlist, band, nsel, segs, tmax, tag):
          + bitdrive.source("nsel", "{vdd}" if nsel else "0", rdrv) + "\n"
          + bitdrive.source("rstb", f"PWL(0 0 {T_RST:.4e} 0 {T_RST + 10e-12:.4e} {{vdd}})", rdrv) + "\n"
          "Xdiv vdd vss out nsel rstb div last divider\nCw_last last 0 {cwire}\n"),
-        (f"wrdata {data} v(out)\n", f"wrdata {data} v(out) v(last)\n"),
+        (f"wrdata {data} v(out)\n", f"wrdata {data} v(out) v(last) v(rstb)\n"),
     ]
     for old, new in edits:
         if text.count(old) != 1:
@@ -127,13 +131,17 @@ def deck(work, header, netlist, band, nsel, segs, tmax, tag):
     return path, data
 
 
-def analyse(t, vout, vlast, vdd, segs, n):
+def analyse(t, vout, vlast, vrstb, vdd, segs, n):
     """Checks of one run (docstring, 3).  Returns (per-level results, enough) where enough is
     False when a level's coverage is short although every interval held N."""
+    rel = bands.crossings(t, vrstb, vdd / 2)
+    if rel.size != 1:
+        raise spice.SimError(f"rstb crosses mid-supply {rel.size} times, not once")
+    t_rel = float(rel[0])
     # marks after the reset's release only: `last`'s flop is not reset, so it may rise with the
     # supply ramp and fall at the first clk edge
     marks = bands.crossings(t, vlast, vdd / 2)
-    marks = marks[marks > T_RST + 10e-12]
+    marks = marks[marks > t_rel + 10e-12]
     falls_last = bands.crossings(t, vlast, vdd / 2, rising=False)
     lev = {}
     for p, _, t0, t1, ts in segs:
@@ -163,14 +171,20 @@ def analyse(t, vout, vlast, vdd, segs, n):
             widths.append((a, None))
             continue
         widths.append((a, (fl[0] - a) / (edges[k] - edges[k - 1])))
-    # the first mark after the release: N - 1 or N falling edges of out from the release (T0
-    # may toggle once early as rstb rises; circuits/divider.sp, "Reset")
-    first = int(np.count_nonzero((edges > T_RST) & (edges <= marks[0]))) if len(marks) else -1
+    # the first mark after the release: N - 1 falling edges of out from it, N - 2 when out is
+    # low there (T0 then evaluates at once: circuits/divider.sp, "Reset"), either when out
+    # crosses thr within T_AMBIG of it
+    first = int(np.count_nonzero((edges > t_rel) & (edges <= marks[0]))) if len(marks) else -1
+    near = np.concatenate([edges, bands.crossings(t, vout, thr)])
+    if np.any(np.abs(near - t_rel) < T_AMBIG):
+        first_ok = (n - 2, n - 1)
+    else:
+        first_ok = (n - 2,) if np.interp(t_rel, t, vout) < thr else (n - 1,)
     res, enough = {}, True
     for k, (p, L) in enumerate(lev.items()):
         ok = len(marks) >= 2
         if k == 0:
-            ok = ok and first in (n - 1, n)
+            ok = ok and first in first_ok
         inside = [iv for iv in ivals if iv[0] >= L["t0"] and iv[1] <= L["t1"]]
         touching = [iv for iv in ivals if iv[1] > L["ts"] and iv[0] < L["t1"]]
         bad = [iv for iv in touching if iv[2] != n]
@@ -192,7 +206,8 @@ def analyse(t, vout, vlast, vdd, segs, n):
             if before.size:
                 delays.append(a - before[-1])
         res[p] = dict(ok=int(ok), n_inside=len(inside), bad=[iv[2] for iv in bad],
-                      wbad=wbad, cov=cov, marks=len(marks), first=first, lo=L["lo"], hi=L["hi"],
+                      wbad=wbad, cov=cov, marks=len(marks), first=first, first_ok=first_ok,
+                      lo=L["lo"], hi=L["hi"],
                       f=L["f"],
                       delay=float(np.mean(delays)) if delays else float("nan"))
     return res, enough
@@ -218,16 +233,16 @@ def run_point(work, header, netlist, vdd, band, n, vpts, guess, log, counter):
                                        log_path=str(work / f"{tag}.log"))
         data = made["data"]
         arr = np.loadtxt(data)
-        t, vout, vlast = arr[:, 0], arr[:, 1], arr[:, 3]
+        t, vout, vlast, vrstb = arr[:, 0], arr[:, 1], arr[:, 3], arr[:, 5]
         spice.check_reached(t, segs[-1][3], tag)
-        res, enough = analyse(t, vout, vlast, vdd, segs, n)
+        res, enough = analyse(t, vout, vlast, vrstb, vdd, segs, n)
         meas = {p: res[p]["f"] for p in LEVELS}
         if any(not np.isfinite(meas[p]) for p in LEVELS):
             raise spice.SimError(f"{tag}: fewer than three periods of out at a level")
         log(f"{tag} run {attempt + 1} (max step {tmax * 1e12:.2f} ps, {segs[-1][3] * 1e9:.2f} ns): " +
             "; ".join(f"{p} {meas[p] / 1e9:.3f} GHz out {res[p]['lo']:.3f}..{res[p]['hi']:.3f} V, "
                       f"marks {res[p]['marks']}, covered {res[p]['cov']}, intervals inside "
-                      f"{res[p]['n_inside']}, first mark after {res[p]['first']} edges, bad counts {res[p]['bad']}, bad widths "
+                      f"{res[p]['n_inside']}, first mark after {res[p]['first']} edges (right: {' or '.join(map(str, res[p]['first_ok']))}), bad counts {res[p]['bad']}, bad widths "
                       f"{[None if w is None else round(w, 2) for w in res[p]['wbad']]}"
                       for p in LEVELS))
         if enough:

@@ -921,7 +921,7 @@ op
             os.replace(os.path.join(sub, f"rn_{j}.log"), os.path.join(sub, f"rn_{j}_outside.log"))
             log(f"ring noise: bias point {j}'s DC point lies outside the rails ("
                 + ", ".join(f"{n} {dc[n]:.4g} V" for n in bad[:3])
-                + "); solved again without its nodeset (log kept as rn_{j}_outside.log)")
+                + f"); solved again without its nodeset (log kept as rn_{j}_outside.log)")
             out = _run(sub, f"rn_{j}", txt.replace(nodeset, "* (no nodeset: see rn_"
                                                    f"{j}_outside.log)"),
                        allow=("warning: singular matrix",))

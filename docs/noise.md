@@ -212,6 +212,14 @@ the shares are those variances over the total.
   stages' sp and vpg within 10 mV, the mux's m up to 45 mV (its transmission gate's lag), the
   banks' on bits' x_i up to 110 mV (the switches' lag), the off bits' x_i up to 126 mV (at DC
   1 Gohm against the off switches' leakage; the transient starts them at 0 V with uic).
+  Since the ring's keepers (ring.sp), their gate outputs kb, ko and k1 and the inverters outb
+  and yb lie up to 0.71 V from the transient's at some points (tt, N = 24: the model bench's
+  "ring noise" line of the CI run on 8a9376a, 2026-12-21, and of the 0.30 fF run of
+  docs/failures/noise-budget-trap-and-wire.md): at DC they take the settled value of their
+  inputs, where in the cycle they lag them, so the keeper devices' noise is taken in the state
+  they reach, not the one they are in at that phase; how much of D that moves was not measured.
+  A point whose DC solution leaves the rails is solved again without its nodeset, and fails the
+  budget if it still does (docs/failures/noise-budget-trap-and-wire.md).
   The 24 points resolve the noise's phase well: 48 and 96 points move D by +1.1 and +1.3 %
   (the same control run and ISF, scratch decks, 2026-12-19).
   White noise is taken as white up to the oscillation's harmonics; for the starving mirror's

@@ -98,3 +98,16 @@ runs):
   (17:10 to 17:29 UTC, 11.6 min of simulation): bits through 1386 Ohm; band 14, memory_small
   0.768, memory_20ps 0.788, spur -60.92 dBc, trap_retries 0 (the hand-back runs of 2026-12-20
   with ideal bit sources: 0.76 / 0.78).
+
+**A later probe: a step pacer over the start-up** (2026-12-21, 03:50 to 04:00 UTC). In the CI
+runs of 2026-12-20 and 2026-12-21 every 5 ps closed run at ff fell into the trap before the
+release (4.15 ns at N = 16 and 6.64 ns at N = 24 in the second; named node b0), and each retry
+at 3.33 ps ran its whole 649 ns, which makes the loop at ff the CI's longest chain. Tried on a
+scratch branch: a second step pacer (an isolated sine of 1 / (7.5 x 3.33 ps), as loop.py's
+edge pacer, on its own 1 ohm / 1 pF node) from 0 to 2 ns after the release, so that the start-up
+takes 3.33 ps steps and the rest 5 ps (`signoff sim signoff/rotrak.toml loop --corner ff --at
+ndiv=16` and `--at ndiv=24`, run folders build/pace_ff16 and build/pace_ff24 of that branch,
+beside four other simulations). Both still fell into the trap inside the paced span, at 17.68
+ns (N = 16) and 12.45 ns (N = 24), again at b0, and the runs were stopped there. A 3.33 ps
+max step passes where steps of that size taken by the truncation control under the pacer do
+not: the pacer is no substitute for the max step. Not taken; the loop keeps its retry at 3.33 ps.
