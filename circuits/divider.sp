@@ -54,9 +54,10 @@
 * stage 2 stops its evaluation, an NMOS (gate rst = NOT rstb) pulls q0 low; T2: an NMOS (rst)
 * pulls t2 low; F1, F2: their output NOR pulls q1, q2b low (the slave's clocked inverter then
 * holds the slave node high while q0 is low); T3: its output NAND with rstb holds t3 high.
-* F1, F2, T2, T3 see no clock edge during reset (q0, q2b, t2 held low); T0 toggles once at
-* once when rstb rises while ck is high (out low), so the first `last` comes N-2 falling edges
-* after the release then and N-1 otherwise. RT is not reset:
+* F1, F2, T2, T3 see no clock edge during reset (q0, q2b, t2 held low); T0 toggles at once
+* when rstb rises while ck is high (out low) once its first stage t0a has precharged (during an
+* earlier ck low), so the first `last` comes N-2 falling edges after the release then and N-1
+* otherwise. RT is not reset:
 * with the counter held, its input is 0 and `last` goes low at the first clk falling edge.
 *
 * Sizes: T0 and RT run at the full clock: 2 fins on their stage-2/3 devices, 1 fin elsewhere,

@@ -203,7 +203,8 @@ def test_deck_is_the_osc_deck_with_the_divider_driven(tmp_path, monkeypatch):
 def test_first_mark_after_the_release():
     """A mark before the release (the unreset flop rising with the supply) is not counted; with
     out high at the release the first mark must come N - 1 edges after it (N - 2 or N fail);
-    with out low there (T0 toggles at once), N - 2 (N - 1 fails); near an edge of out, either."""
+    with out low there after a high phase (T0 toggles at once), N - 2 (N - 1 fails); low since
+    the supply came up, N - 1; near an edge of out, either."""
     n = 16
     per = even(5 * n + 8)
     res, _ = run(per, n, split3(n), extra=(0,))
@@ -218,6 +219,13 @@ def test_first_mark_after_the_release():
     assert res["flo"]["ok"] == 1
     res, _ = run(per, n, split3(n), t_first=n, t_rel=0.5e-9)
     assert res["flo"]["first"] == n - 1 and res["flo"]["ok"] == 0
+    # out low from the supply's start to the release at 0.5 ns: T0's first stage never
+    # precharged, so no early toggle: N - 1
+    t, vout, vlast, vrstb = signals(per, n, t_first=n, t_rel=0.5e-9)
+    vout = np.where(t < 0.5e-9, 0.04, vout)
+    res, _ = dr.analyse(t, vout, vlast, vrstb, VDD, segs_for(per, split3(n)), n)
+    assert res["flo"]["first_ok"] == (n - 1,) and res["flo"]["first"] == n - 1
+    assert res["flo"]["ok"] == 1
     # release 5 ps after out's fall at 0.45 ns: either count
     res, _ = run(per, n, split3(n), t_first=n - 1, t_rel=0.455e-9)
     assert res["flo"]["first_ok"] == (n - 2, n - 1) and res["flo"]["ok"] == 1

@@ -24,11 +24,12 @@ SIGNOFF_VDD, SPICE_USERINIT_DIR); the deck includes circuits/ring.sp itself.
    - every interval between two successive marks holds exactly N falling edges of out;
    - every mark's width (but the last one's) is one out period within 20 %;
    - the first mark after the release (rstb's mid-supply crossing, from the run) comes N - 1
-     falling edges of out after it when out is high at the release, and N - 2 when out is low
-     (flo's check): T0 evaluates at once when its reset ends while ck = NOT out is high
-     (circuits/divider.sp, "Reset"), a count ahead; when out crosses the threshold within
-     T_AMBIG of the release, either; marks before the release are not counted (`last`'s flop is
-     not reset and may rise with the supply);
+     falling edges of out after it, or N - 2 when out is low at the release and has been high
+     for T_AMBIG or more since the supply came up (flo's check): T0 evaluates at once, a count
+     ahead, when its reset ends while ck = NOT out is high and its first stage has precharged,
+     which it does while ck is low (circuits/divider.sp, "Reset"); when out crosses the
+     threshold within T_AMBIG of the release, either; marks before the release are not counted
+     (`last`'s flop is not reset and may rise with the supply);
    - coverage: at each level, at least N + 1 of out's periods in the settled part lie between
      the first and the last mark (so every edge there was counted in an interval checked
      above: a dropped or extra count anywhere makes an interval differ from N).
@@ -75,6 +76,7 @@ T_SET = 0.12e-9         # settling after each step of vctrl (as osc.py)
 T_RAMP = 10e-12         # vctrl ramps between levels in this time
 T_RST = T_START         # the divider's rstb rises here (10 ps ramp), once the ring has started
 T_AMBIG = 20e-12        # an out crossing this close to rstb's crossing leaves T0's early toggle open
+T_SUPPLY = 20e-12       # the supply's ramp (as the osc bench's deck): out's high time counts after it
 GUESS_SLOW = 0.92       # a guess from measured frequencies is taken 8 % slow
 WIDTH_TOL = 0.2         # a mark is one out period wide within 20 %
 MAX_RUNS = 3
@@ -172,14 +174,18 @@ def analyse(t, vout, vlast, vrstb, vdd, segs, n):
             continue
         widths.append((a, (fl[0] - a) / (edges[k] - edges[k - 1])))
     # the first mark after the release: N - 1 falling edges of out from it, N - 2 when out is
-    # low there (T0 then evaluates at once: circuits/divider.sp, "Reset"), either when out
-    # crosses thr within T_AMBIG of it
+    # low there after a high phase since the supply came up (T0, precharged, then evaluates at
+    # once: circuits/divider.sp, "Reset"), either when out crosses thr within T_AMBIG of it
     first = int(np.count_nonzero((edges > t_rel) & (edges <= marks[0]))) if len(marks) else -1
     near = np.concatenate([edges, bands.crossings(t, vout, thr)])
+    up = (t > T_SUPPLY) & (t < t_rel)
+    was_high = float(np.sum(np.diff(t)[up[:-1]] * (vout[:-1][up[:-1]] > thr)))
     if np.any(np.abs(near - t_rel) < T_AMBIG):
         first_ok = (n - 2, n - 1)
+    elif np.interp(t_rel, t, vout) < thr and was_high >= T_AMBIG:
+        first_ok = (n - 2,)
     else:
-        first_ok = (n - 2,) if np.interp(t_rel, t, vout) < thr else (n - 1,)
+        first_ok = (n - 1,)
     res, enough = {}, True
     for k, (p, L) in enumerate(lev.items()):
         ok = len(marks) >= 2
