@@ -87,8 +87,11 @@ COARSE_PS = {16: 5.0, 24: 5.0}   # max step outside the windows, by mode (5 ps: 
 # the reference edge (-200 to +100 ps). docs/failures/loop-step-options.md gives each figure's
 # error against runs at finer steps.
 EDGE_WINDOW = {16: (1.5, 25.0, 15.0), 24: (1.5, -50.0, 44.0)}
-TRAP_RETRY_PS = 3.33     # a closed run that ngspice ends with "Timestep too small" (the kit's step
-                         # trap) is made again once at this max step (the window kept)
+TRAP_RETRY_PS = 4.0      # a closed run that ngspice ends with "Timestep too small" (the kit's step
+                         # trap) is made again once at this max step (the window kept): still finer
+                         # than the 5 ps of every other run, 16 % fewer points than 3.33 ps; its
+                         # error against 3.33 ps at ff (docs/failures/loop-trap-retry-step.md):
+                         # static phase -0.28 / -0.14 ps, spur -0.7 / -0.2 dB at N = 16 / 24
 PACE_RATIO = 7.5         # trap takes about 7.5 steps a cycle of the isolated sine pacer
 
 

@@ -125,6 +125,7 @@ The lock-sense flags (circuits/lock_sense.sp).
 The divider (circuits/divider.sp).
 
 - [divider-low-swing-ss.md](divider-low-swing-ss.md): The divider miscounts at N = 16 when the ring's out swings 0.04 to 0.42 V (ss, band 31, flo)
+- [divider-ring-first-mark.md](divider-ring-first-mark.md): The divider ring bench's first-mark check expected one edge too many after the reset
 - [divider-slow-clock-leak.md](divider-slow-clock-leak.md): The divider miscounts with a slow clock at ss: the TSPC F cell's floating nodes leak (/12 at N = 16, 1.42 GHz)
 - [divider-wire-fmax.md](divider-wire-fmax.md): The divider's highest clock with the doubled wire loads
 
@@ -147,6 +148,7 @@ The closed transistor loop (benches/loop.py, benches/lib/coredeck.py).
 - [loop-model-lock-ss24.md](loop-model-lock-ss24.md): loop bench at ss, N = 24: the behavioural model is not in lock before the step
 - [loop-operating-point.md](loop-operating-point.md): loop bench: the whole core has no operating point that ngspice finds
 - [loop-step-alternation.md](loop-step-alternation.md): The transistor loop's step response alternates from cycle to cycle: step_match fails at tt, N = 16
+- [loop-trap-retry-step.md](loop-trap-retry-step.md): Loop bench: the closed run's trap retry at 3.33 ps made the loop at ff the CI's longest chain
 - [loop-step-options.md](loop-step-options.md): Loop bench: coarser steps and looser tolerances do not make the closed run cheap enough
 - [step-trap-cause.md](step-trap-cause.md): The kit's step trap is not set off by the ideal bit sources: it is the simulator's, and every bench now retries it once the same way
 
