@@ -3,8 +3,8 @@
 
 | run | load | commit | tracked files changed | start (UTC) | wall time | verdict |
 |---|---|---|---|---|---|---|
-| signoff-test.txt | 0.15 fF | 8a9376a8dd60 | 0 | 2026-12-20T23:55:02 | 80.8 min | SIGNOFF FAIL rotrak-w0.15 (not signed off): 1 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals, faults |
-| signoff-wire.txt | 0.30 fF | 8a9376a8dd60 | 0 | 2026-12-21T01:15:48 | 79.2 min | SIGNOFF FAIL rotrak-w0.30 (not signed off): 1 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals, faults |
+| signoff-test.txt | 0.15 fF | 55ba5ed00106 | 0 | 2026-12-21T05:36:35 | 73.0 min | SIGNOFF OPEN rotrak-w0.15 (not signed off): 1 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals, faults |
+| signoff-wire.txt | 0.30 fF | 55ba5ed00106 | 0 | 2026-12-21T06:49:37 | 61.2 min | SIGNOFF FAIL rotrak-w0.30 (not signed off): 1 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals, faults |
 
 Within: the figure lies within the row's limit (signoff/rotrak.limits.toml); this column is this report's comparison, and only the runs' verdicts above are signoff's.
 
@@ -40,32 +40,32 @@ Within: the figure lies within the row's limit (signoff/rotrak.limits.toml); thi
 | spur | ss ndiv=24 | dBc | -34.11 | -26.59 | +7.519 | +22.0 % | within | outside |
 | spur | ss_cold ndiv=16 | dBc | -40.19 | -36.29 | +3.894 | +9.7 % | within | within |
 | spur | ss_cold ndiv=24 | dBc | -44.26 | -29.28 | +14.98 | +33.8 % | within | outside |
-| spur | ff ndiv=16 | dBc | -35.89 | -34.28 | +1.61 | +4.5 % | within | within |
-| spur | ff ndiv=24 | dBc | -33.47 | -32.28 | +1.184 | +3.5 % | within | within |
+| spur | ff ndiv=16 | dBc | -36.56 | -34.28 | +2.287 | +6.3 % | within | within |
+| spur | ff ndiv=24 | dBc | -33.66 | -32.28 | +1.373 | +4.1 % | within | within |
 | power | tt ndiv=16 | mW | 0.3642 | 0.3715 | +0.007252 | +2.0 % | within | within |
 | power | tt ndiv=24 | mW | 0.3775 | 0.3809 | +0.00333 | +0.9 % | within | within |
 | power | ss ndiv=16 | mW | 0.2798 | 0.2849 | +0.005031 | +1.8 % | within | within |
 | power | ss ndiv=24 | mW | 0.2967 | 0.2957 | -0.001013 | -0.3 % | within | within |
 | power | ss_cold ndiv=16 | mW | 0.2475 | 0.2497 | +0.00214 | +0.9 % | within | within |
 | power | ss_cold ndiv=24 | mW | 0.2567 | 0.2901 | +0.0334 | +13.0 % | within | within |
-| power | ff ndiv=16 | mW | 0.5222 | 0.5361 | +0.0139 | +2.7 % | within | within |
-| power | ff ndiv=24 | mW | 0.5711 | 0.5375 | -0.03364 | -5.9 % | within | within |
+| power | ff ndiv=16 | mW | 0.5227 | 0.5361 | +0.01348 | +2.6 % | within | within |
+| power | ff ndiv=24 | mW | 0.5719 | 0.5375 | -0.03447 | -6.0 % | within | within |
 | step_match | tt ndiv=16 | % | 8.203 | 4.034 | -4.169 | -50.8 % | within | within |
 | step_match | tt ndiv=24 | % | 2.741 | 1.741 | -0.9999 | -36.5 % | within | within |
 | step_match | ss ndiv=16 | % | 6.117 | 3.198 | -2.919 | -47.7 % | within | within |
 | step_match | ss ndiv=24 | % | 1.087 | 1.354 | +0.2677 | +24.6 % | within | within |
 | step_match | ss_cold ndiv=16 | % | 7.839 | 7.296 | -0.543 | -6.9 % | within | within |
 | step_match | ss_cold ndiv=24 | % | 2.04 | 1.903 | -0.1375 | -6.7 % | within | within |
-| step_match | ff ndiv=16 | % | 8.864 | 11.15 | +2.291 | +25.9 % | within | within |
-| step_match | ff ndiv=24 | % | 6.3 | 2.895 | -3.405 | -54.0 % | within | within |
+| step_match | ff ndiv=16 | % | 9.5 | 11.15 | +1.655 | +17.4 % | within | within |
+| step_match | ff ndiv=24 | % | 6.218 | 2.895 | -3.323 | -53.4 % | within | within |
 | static_phase | tt ndiv=16 | ps | 2.166 | 3.695 | +1.529 | +70.6 % | within | within |
 | static_phase | tt ndiv=24 | ps | 1.512 | 2.591 | +1.078 | +71.3 % | within | within |
 | static_phase | ss ndiv=16 | ps | 2.704 | 5.242 | +2.538 | +93.9 % | within | outside |
 | static_phase | ss ndiv=24 | ps | 2.131 | 3.774 | +1.643 | +77.1 % | within | within |
 | static_phase | ss_cold ndiv=16 | ps | 1.617 | 3.344 | +1.727 | +106.8 % | within | within |
 | static_phase | ss_cold ndiv=24 | ps | 0.0606 | 3.265 | +3.205 | +5288.5 % | within | within |
-| static_phase | ff ndiv=16 | ps | 3.578 | 4.696 | +1.118 | +31.3 % | within | outside |
-| static_phase | ff ndiv=24 | ps | 3.601 | 3.923 | +0.3224 | +9.0 % | within | within |
+| static_phase | ff ndiv=16 | ps | 3.294 | 4.696 | +1.402 | +42.5 % | within | outside |
+| static_phase | ff ndiv=24 | ps | 3.462 | 3.923 | +0.4608 | +13.3 % | within | within |
 | static_phase_mismatch | tt | ps | 13.76 | 17.66 | +3.9 | +28.3 % | outside | outside |
 | bandwidth | tt ndiv=16 | MHz | 9.958 | 10.01 | +0.05142 | +0.5 % | within | within |
 | bandwidth | tt ndiv=24 | MHz | 9.427 | 10.68 | +1.254 | +13.3 % | within | within |
@@ -95,7 +95,7 @@ Within: the figure lies within the row's limit (signoff/rotrak.limits.toml); thi
 | step_settle | ss_cold ndiv=24 | ns | 53.08 | 57.08 | +4 | +7.5 % | within | within |
 | step_settle | ff ndiv=16 | ns | 49.1 | 49.1 | +0 | +0.0 % | within | within |
 | step_settle | ff ndiv=24 | ns | 49.08 | 49.08 | +0 | +0.0 % | within | within |
-| jitter | tt ndiv=24 | ps | - | 2.223e+05 | - | - | no figure | outside |
+| jitter | tt ndiv=24 | ps | 2.053 | 2.042 | -0.01141 | -0.6 % | within | within |
 | peaking | tt ndiv=16 | dB | 0 | 0 | +0 | - | within | within |
 | peaking | tt ndiv=24 | dB | 0 | 0 | +0 | - | within | within |
 | peaking | ss ndiv=16 | dB | 0 | 0 | +0 | - | within | within |

@@ -39,3 +39,6 @@ point 2 again outside the rails from its nodeset, solved again without it; jitte
 (ring 1.76, filter 1.03, pump 0.09 ps), ring white rate D 6.16e-15 s, 8.5 min, beside four
 other simulations. The 0.15 fF figure of the CI run on 8a9376a's design with the retry (run (b)
 of the README, 2026-12-21): 2.05 ps.
+In `make wire` on 55ba5ed (2026-12-21 06:49 to 07:50 UTC, the clone of the CI run on that
+commit) the same point was solved again without its nodeset and jitter came out 2.04 ps at 0.30
+fF (2.05 ps at 0.15 fF in that CI run, where no point left the rails).
