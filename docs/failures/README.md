@@ -126,6 +126,7 @@ The divider (circuits/divider.sp).
 
 - [divider-low-swing-ss.md](divider-low-swing-ss.md): The divider miscounts at N = 16 when the ring's out swings 0.04 to 0.42 V (ss, band 31, flo)
 - [divider-ring-first-mark.md](divider-ring-first-mark.md): The divider ring bench's first-mark check expected one edge too many after the reset
+- [divider-ring-timeout-ss-cold.md](divider-ring-timeout-ss-cold.md): The divider ring bench ran past its 14-minute limit at ss_cold, 0.15 fF
 - [divider-slow-clock-leak.md](divider-slow-clock-leak.md): The divider miscounts with a slow clock at ss: the TSPC F cell's floating nodes leak (/12 at N = 16, 1.42 GHz)
 - [divider-wire-fmax.md](divider-wire-fmax.md): The divider's highest clock with the doubled wire loads
 

@@ -15,7 +15,7 @@ PFD, the select gate and the ring carries twice the wire load.
 **Cause.** Split on the mismatch bench's nominal slice (seed 0, N = 24), with the presets held
 at the 0.15 fF run's (ss: band 1, code 32, control 0.3367 V; ss_cold: band 1, code 21, 0.3146 V;
 tt: band 6, code 30, 0.3812 V from the bench's docstring), each group's `Cw_` lines at 0.30 fF and
-every other net at 0.15 fF (a design driver around mismatch.calibrate and solve_seed, 2026-12-21).
+every other net at 0.15 fF (a design driver around mismatch.calibrate and solve_seed, 2026-12-21: build/split/split.py in the worktree of branch spur, not committed; its per-run folders and results.txt beside it).
 Move of z (the zero-charge fb - ref time) against the 0.15 fF slice, in ps:
 
 | loaded at 0.30 fF | ss | ss_cold |
