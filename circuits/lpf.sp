@@ -12,135 +12,69 @@
 *           rc_cal (same bits); see "Time-constant trim" below.
 *
 * Target (specification, section 1): F(s) = (4.2144 wc^3/alpha) / (s (s^2 + 4.2677 wc s + 6.9529 wc^2)),
-* wc = 2 pi 10 MHz, alpha = 2.0e-5 A/V: an integrator pole at 0 and a pair at wc (-2.1339 +- j1.5491)
-* (f0 = 26.37 MHz, Q = 0.618). The method is the cascade of an integrator and a unity-gain
-* Sallen-Key of "Design of High-Order Delay-Locked Loops for Frequency Selectivity", section 3.3.1;
-* here the integrator is a bare capacitor that the Sallen-Key's input loads, so the three poles are
-* designed jointly. With an ideal follower
-*   iin/vctrl = s [ (C0+C2) + s ((R1+R2) C0 C2 + R2 C1 C2) + s^2 C0 R1 R2 C1 C2 ]
-* so C0 + C2 = 1.6498 alpha/wc = 525.1 fF, (C0+C2)/(C0 R1 R2 C1 C2) = 6.9529 wc^2 and
-* (R1+R2)/(R1 R2 C1) + 1/(R1 C0) = 4.2677 wc (model/filter_design.py, which derives every value).
-*
-* Bench and model figures quoted below: the filter bench (benches/filter.py) and
-* model/filter_design.py; the runs that gave them are in docs/failures/lpf-design-runs.md.
+* wc = 2 pi 10 MHz, alpha = 2.0e-5 A/V: an integrator pole at 0 and a pair at wc (-2.1339 +- j1.5491).
+* Method: an integrator cascaded with a unity-gain Sallen-Key ("Design of High-Order Delay-Locked
+* Loops for Frequency Selectivity", section 3.3.1); here the integrator is a bare capacitor that the
+* Sallen-Key loads, so the three poles are designed jointly. model/filter_design.py derives every
+* value (C0 + C2 = 1.6498 alpha/wc sets the integrator's gain).
 *
 * Topology
 *   C0 iin-vss (integrator); R1 iin-m, R2 m-p, C2 p-vss, C1 m-vctrl (Sallen-Key, unity gain).
-*   R1 and R2 are trimmed resistors: a base in series with five binary-weighted segments, each
-*   shorted by a pmos_slvt switch whose gate is its trim bit (see "Time-constant trim").
-*   Follower: 5-transistor OTA in unity-gain feedback. nmos_slvt input pair NA (gate p) / NB (gate
-*   and drain vctrl), pmos_slvt mirror NC (diode, d1) / ND (output), tail NT1..NT8 (eight copies of
-*   the bias reference device at vbn: 8 x 10 uA = 80 uA).
-*   Forcing: a resistor string of 7 units (6 k from vss to t3, 2 k to t4, 2 k to t5, 4 k to the
-*   top) from vdd through the head switch NS (on while any force input is high: NOR3 of the three
-*   inputs drives its gate; off, the string draws nothing). Taps t3/t4/t5 (3/7, 4/7, 5/7 of vdd,
-*   rscale cancels) reach the shared node x through a transmission gate each (flo, fmid, fhi);
-*   x reaches iin through the main gate NGX and m and p through the small gates NGN and NGP, all
-*   on while any force input is high. So every node of the filter sits at the level while forced,
-*   no current flows in R1 and R2, and vctrl does not move on release. While no force input is
-*   high the guard gate NGG ties x to vctrl: the off main gate then sees only the follower's
-*   offset (a few mV) across it, so almost nothing leaks out of iin.
+*   R1, R2: a base in series with five binary segments, each shorted by a pmos_slvt switch whose
+*     gate is its trim bit (see "Time-constant trim").
+*   Follower: 5-transistor OTA in unity-gain feedback: nmos_slvt pair NA (gate p) / NB (gate and
+*     drain vctrl), pmos_slvt mirror NC (diode, d1) / ND (output), tail NT1..NT8 (eight copies of
+*     the bias reference device at vbn: 80 uA).
+*   Forcing: a string of 7 units (6 k vss-t3, 2 k t3-t4, 2 k t4-t5, 4 k t5-top) from vdd through
+*     the head switch NS (on while any force input is high: their NOR3 drives its gate). The taps
+*     t3/t4/t5 (3/7, 4/7, 5/7 of vdd) reach the shared node x through a transmission gate each; x
+*     reaches iin (main gate NGX), m and p (NGN, NGP) while any force input is high, so every node
+*     of the filter sits at the level and vctrl does not move on release. With no force input high
+*     the guard NGG ties x to vctrl: the off main gate sees only the follower's offset, and almost
+*     nothing leaks out of iin (docs/failures/lpf-force-settle.md).
 *
-* Free choices and sizes (why)
-*   C2 = 50 fF, C1 = 100 fF, the root of the R1 quadratic with the larger R1 (151.7 k, R2 53.1 k
-*     for an ideal follower). The follower's output resistance Ro = 1/(gm + go) in series with C1
-*     puts a complex zero pair at about sqrt(A C0 R1 / (Ro (C0 + C2))) times the biquad's 26 MHz; a
-*     first cut with C2 = 100 fF, C1 = 200 fF, R1 = 42 k and a 20 uA tail (Ro 3.3 k) had it near
-*     90 MHz and its fitted poles 8.5 % off (docs/failures/lpf-follower-zero.md). A large R1 and
-*     a small Ro push it up: the model's three-pole fit over 100 kHz-100 MHz then has a 3 % rms
-*     residual, and its fitted poles move by 0.1 % for gm -30 %.
-*     Noise: vctrl noise from R1 and R2 is 0.36 mV rms over 1-100 MHz (model, 25 C); ngspice
-*     .noise of the whole untrimmed filter with its bias at mid control gives 0.38 mV rms; the
-*     scan of C1, C2 reached 0.22 mV only with C1 = 400 fF and R1 near 28 k, where the zero pair
-*     falls in band. With the trim (model): 0.345 mV rms at code 12 (R1 is smaller, R2 larger;
-*     the switches' on-resistance is included); total C 0.60 pF (below 2 pF).
-*   C0, R1, R2 trimmed: model/filter_design.py (trim) solves the full small-signal network with the
-*     follower (gain 0.98, output resistance, input and output capacitance, mirror pole, wire loads)
-*     so that the poles found by the bench's own fit meet the target and the low-frequency gain
-*     A/(s Ctot) is that of the target; then the filter bench's measured offset at tt
-*     (-1.7e4 + j2.46e6 rad/s; of the model's follower parameters the input capacitance on C2 is
-*     the most sensitive: doubling it moves the fitted poles by 3.9 %) was taken out by the same
-*     trim (AIM_SHIFT). With the trim arrays in place the same solve (model, at code 12, the
-*     switches' on-resistance and channel capacitance and the arrays' wire loads included, same
-*     AIM_SHIFT) gives C0 449.09 fF,
-*     R1 113.16 k, R2 64.86 k: the arrays' capacitance, mostly that of R2's switches between m and
-*     p, takes the place of part of R1 (132.65 k untrimmed). Bench at tt, code 12: 0.138 %.
-*   Input pair nmos_slvt nfin=128 l=40n: 40 uA per 128 fins keeps the pair in weak inversion, Vgs
-*     about 0.17 V, so the tail stays in saturation down to vctrl near 0.25 V; l=40n doubles the
-*     output resistance (follower gain 0.98 instead of 0.96 at l=20n, DC sweep at tt).
-*   Mirror pmos_slvt nfin=128 l=40n: low Vsg (about 0.18 V) so the pair's diode-side device keeps
-*     its Vds up to vctrl = 0.55 V; l=40n for output resistance. Incremental follower gain over
-*     vctrl 0.25 to 0.55 V at tt: 0.954 to 0.982 (filter bench).
-*   Tail 80 uA: gm = 1.18 mS (Ro = 0.85 k); closed-loop follower bandwidth 16.7 GHz with 6 fF
-*     (AC, tt, ideal 10 uA reference), about 600 times the biquad's 26 MHz; the model's far
-*     poles are near 15 GHz. Power 56 uW.
-*   String: 14 k in all (50 uA, 35 uW, while forcing only). Thevenin 3.4 k at t4 plus the gates;
-*     a forced level settles within 1 % in 10 ns at tt from the far end of the range (filter
-*     bench), and vctrl moves by about 3 mV (charge injection of the main gate) on release.
-*   Gates rvt (low leakage): tap gates nfin=16, main gate nfin=32 (a few k at mid-supply against
-*     C0), m and p gates nfin=4 (their nodes carry 100 fF and 50 fF; small so that their
-*     capacitance is a small part of C2), guard nfin=2 (it only holds x). Leak out of iin with no
-*     force input high: 37 pA at tt (filter bench, untrimmed); with the trim arrays 136 pA at tt,
-*     239 pA at ss (the switches' junctions to their body at vdd), a static phase
-*     error of about 136 pA / 20 uA x 4 ns = 0.03 ps at tt.
-*   Head switch NS pmos_slvt nfin=48: well under 1 % of the string's 14 k (forced levels at tt
-*     0.302, 0.399, 0.496 V).
+* Sizes and why (the figures, their runs and these reasons at length:
+* docs/failures/lpf-design-runs.md)
+*   C2 50 fF, C1 100 fF and the root of the R1 quadratic with the larger R1: the follower's output
+*     resistance in series with C1 puts a zero pair in the fit band unless R1 is large against it
+*     (docs/failures/lpf-follower-zero.md).
+*   C0 449.09 fF, R1 113.16 k, R2 64.86 k (at code 12): the model's solve of the whole network
+*     (follower, trim switches, wire loads) so that the bench's fit meets the target, with the
+*     bench's measured offset at tt taken out (AIM_SHIFT).
+*   Pair NA/NB nmos_slvt nfin=128 l=40n: weak inversion (Vgs about 0.17 V), so the tail stays in
+*     saturation down to vctrl near 0.25 V; l=40n for output resistance (follower gain 0.98).
+*   Mirror NC/ND pmos_slvt nfin=128 l=40n: low Vsg (about 0.18 V), so the diode side keeps its Vds
+*     up to vctrl = 0.55 V; l=40n for output resistance.
+*   Tail 8 x 10 uA: gm 1.18 mS (output resistance 0.85 k): the follower about 600 times as fast as
+*     the biquad's 26 MHz, and the zero pair pushed out.
+*   String 14 k (50 uA, only while forcing): a forced level settles within 1 % in about 10 ns.
+*   NS pmos_slvt nfin=48: well under 1 % of the string's 14 k.
+*   Gates rvt (low leakage): taps nfin=16, main gate nfin=32 (a few k against C0), m and p gates
+*     nfin=4 (small, so that their capacitance is a small part of C2), guard nfin=2 (it only holds x).
 *   Logic (inverters for the gates' complements, NOR3) rvt nfin=2: speed does not matter.
 *
-* The PFD's sampling (model/filter_design.py, sampling_effect; the run:
-* docs/failures/lpf-design-runs.md):
-*   the reference (250 MHz) is only 25 times the loop bandwidth. The pump delivers one charge packet a
-*   reference period and the injected ring's error is the period error summed over the reference
-*   period, so the exact sampled loop is the zero-order-hold equivalent of the continuous loop
-*   (about half a reference period of extra delay, which the continuous Gaussian leaves out).
-*   Continuous Gaussian: step overshoot 0.06 %, peaking 0 dB, -3 dB at 10.00 MHz.
-*   Exact z-domain: step overshoot 2.44 %, no peaking (|T| stays below 1), -3 dB at 11.25 MHz.
-*   Pade delay of Tref/2 (order 5): overshoot 2.42 %, no peaking, -3 dB at 11.31 MHz.
-*   The filter is kept on the continuous Gaussian target anyway: the row filter_poles judges it there.
-*
 * Time-constant trim
-*   Why: the pair moves with 1/(rscale cscale): 0.79 at ss and ss_cold (R x1.15, C x1.10), 1.31 at
-*   ff (x0.85, x0.90); untrimmed, the pole error was 20.7 % (ss) and 30.3 % (ff) (filter bench;
-*   docs/failures/lpf-corners-rc.md).
-*   Law: R1 = R1n k, R2 = R2n k, k = 0.76 + 0.02 code (exact at tt, model/filter_design.py,
-*     array_values): code 0..31 gives k 0.76..1.38, the nominal k = 1 at code 12. Scaling R1 and
-*     R2 by one factor scales the pair exactly (both terms of its polynomial), and leaves C0 + C2,
-*     i.e. the integrator's gain A/(s Ctot), as it is: a resistor trim keeps the low-frequency gain
-*     (a capacitor trim of C0, C1, C2 would move it with the code). The needed factor is
-*     1/(rscale cscale) = 0.7905 .. 1.3072; the filter's own optimum (bench) lies at code 1.53 (ss),
-*     1.69 (ss_cold), 11.99 (tt), 27.40 (ff), which leaves 1.5 codes (3.8 %) below and 3.6 codes
-*     (5.5 %) above for the replica's and the follower's corner spread. A linear array cannot put
-*     the nominal in the middle of that span (the middle of 0.79..1.31 is 1.05): code 12 of 0..31.
-*   Step: 0.02 of nominal, i.e. 2.5 % of the pair at ss, 2.0 % at tt and 1.5 % at ff; so the
-*     quantisation alone leaves at most 1.25 %, 1.0 % and 0.75 % (half a step) after the SAR.
-*   Resistor array, not capacitor array: the gain argument above; and two arrays (R1, R2) instead
-*     of three (C0, C1, C2).
-*   Switches pmos_slvt, one device a segment, gate = the bit: no inverter, and at the filter's
-*     node voltages (4/7 of vdd, 0.38..0.42 V) Vsg = 0.38..0.42 V while nmos switches would see
-*     Vgs = vdd - 0.4 = 0.27..0.32 V. Off (gate at vdd) they are reverse-biased by about 0.3 V.
-*     A transmission gate would be flatter over vctrl but needs an inverter a bit: 30 devices
-*     instead of 10.
-*   Switch sizes: on-resistance against the segment, their capacitance, their noise. pmos_slvt
-*     on-resistance at 4/7 of vdd is 11.56 k fin (tt), 17.4 k (ss), 15.3 k (ss_cold), 10.8 k (ff);
-*     channel capacitance 0.061 fF a fin on, 0.023 off (docs/failures/lpf-design-runs.md). The
-*     segments are sized with the tt on-resistance in them (seg^2/(seg + Ron) = 2^i D R), so the
-*     code is exactly linear at tt; at the corners the on-resistance moves and the replica (same
-*     law, same kind of switch) follows it. The capacitance is what limits the size: the first cut
-*     had R2's switches at nfin=8 (Ron 1.2 x R2's step); at ss its 50 % larger on-resistance put the
-*     filter's optimum 0.4 code below the replica's, and the chosen code gave 2.1 %
-*     (docs/failures/lpf-trim-r2-switch-ron.md). R1's switches nfin=16 (723 ohm at tt, 0.32 of R1's
-*     2.26 k step), R2's nfin=24 (482 ohm, 0.37 of R2's 1.30 k step). The model's scan over nfin
-*     (16/8, 16/16, 16/24, 16/32) moves the optimum toward 1/(rscale cscale) as R2's switches grow,
-*     while their channel capacitance between m and p (1.5 fF each when on) makes the pair's steps
-*     uneven (2.4 % and 1.8 % on either side of code 12 at tt); 16/24 is the compromise. Noise: the
-*     on-resistances (at most 5 x 723 ohm in R1, 5 x 482 ohm in R2) add 4 kT Ron to 113 k and 65 k:
-*     under 4 % of the resistors' noise power (model: 345 uV rms with them at code 12).
-*   Placement: R1's array at the iin end (its nodes' capacitance lands next to C0, 449 fF), R2's at
-*     the m end (next to C1), LSB first from that end. Model: with R2's array at the p end the trim
-*     did not converge at nfin 16/36 (its capacitance then sits on C2's node); LSB first gave more
-*     even steps of the pair around code 12 than MSB first (2.1 / 1.9 % against 2.6 / 1.6 % at
-*     nfin 16/8).
-*   Devices added: 10 pmos (NQA0..4, NQB0..4), and 10 wire loads (a1..a5, b1..b5).
+*   The pair moves with 1/(rscale cscale): 0.79 at ss and ss_cold, 1.31 at ff; untrimmed, the pole
+*   error was 20.7 % at ss and 30.3 % at ff (docs/failures/lpf-corners-rc.md).
+*   Law: R1 = R1n k, R2 = R2n k, k = 0.76 + 0.02 code (code 0..31: k 0.76..1.38, nominal k = 1 at
+*   code 12). One factor on R1 and R2 scales the pair exactly and leaves C0 + C2, the integrator's
+*   gain, as it is (a capacitor trim would move it, and needs three arrays, not two). The step, 0.02
+*   of nominal, leaves at most half a step after the SAR: 1.25 % of the pair at ss, 0.75 % at ff.
+*   Switches pmos_slvt, one a segment, gate = the bit: no inverter, and at the filter's nodes
+*   (0.38..0.42 V) more overdrive than nmos switches would get. The segments are sized with the tt
+*   on-resistance in them, so the code is exactly linear at tt; at the corners the replica (same
+*   law, same kind of switch) follows the switches' drift.
+*   R1's switches nfin=16, R2's nfin=24 (0.32 and 0.37 of their arrays' step at tt): a small share
+*     of on-resistance for little channel capacitance between m and p; R2's at nfin=8 moved the
+*     filter's optimum away from the replica's at ss (docs/failures/lpf-trim-r2-switch-ron.md).
+*   R1's array at the iin end (its capacitance lands next to C0), R2's at the m end (next to C1),
+*     LSB first from that end: at the p end R2's array sits on C2's node.
+*
+* The PFD's sampling: the reference is only 25 times the loop bandwidth, so the exact sampled loop
+* is the zero-order-hold equivalent of the continuous one (about half a reference period of extra
+* delay, which the continuous Gaussian leaves out: more step overshoot, no peaking). The filter is
+* kept on the continuous Gaussian target anyway: the row filter_poles judges it there
+* (model/filter_design.py, sampling_effect; the figures: docs/failures/lpf-design-runs.md).
 *
 * Measured (the calibrated code and pole error at every corner, the codes around, the doubled
 * wire loads, the follower's range at the slow supply): docs/failures/lpf-design-runs.md.
