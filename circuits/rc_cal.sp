@@ -2,7 +2,8 @@
 *
 * Ports: vdd vss vbn en ref r0 r1 r2 r3 r4 q
 *   en  : 1 runs the block; 0 turns it off: no static current (the threshold divider's foot and
-*         the replica's discharge are cut, the replica rests charged at vdd).
+*         the replica's discharge are cut, the replica rests charged at vdd, the comparator's
+*         tail is off).
 *   ref : the 250 MHz reference (it clocks the comparator and sets the replica's two phases).
 *   r0..r4 : the filter's trim code rtrim (LSB first), the same bits as lpf's r0..r4.
 *   q   : 1 = with this code the replica's time constant is SHORTER than its target (a larger code
@@ -11,84 +12,55 @@
 *   vbn : not used (the comparator is dynamic); kept for the fixed port list.
 *
 * How it decides (the sequencer runs a 5-bit SAR on q, MSB first, two or more reference cycles a
-* bit; benches/lib/rccal.py runs the same SAR on this cell):
-*   While ref is high the replica capacitor CR is discharged and its resistor cut from vdd (head
-*   switch NPH off); at ref's falling edge it starts to charge from vss toward vdd through the
-*   trimmed resistor; at the next rising edge a StrongARM latch compares it with vth = vdd/2
-*   (RTA = RTB, so the supply cancels). CR crosses vdd/2 within Tref/2 = 2 ns exactly when its time
-*   constant is below 2 ns / ln 2 = 2.885 ns: then q = 1.
-*   Tracking: the replica's resistor follows the filter's trim law (k = 0.76 + 0.02 code, exact at
-*   tt, model/filter_design.py rc_cal_values), the same kinds of written R and C scale with rscale
-*   and cscale, and its switches are the filter's kind (pmos_slvt, gate = bit). So its time
-*   constant at a code moves with the corner as the filter's pair does; the SAR ends on the largest
-*   code whose replica is still short, i.e. about where k rscale cscale = 1.
+* bit; benches/lib/rccal.py runs the same SAR on this cell): while ref is high the replica
+* capacitor CR is discharged and its resistor cut from vdd (NPH off); from ref's falling edge it
+* charges toward vdd through the trimmed resistor; at the next rising edge a StrongARM latch
+* compares it with vth = vdd/2 (RTA = RTB: the supply cancels). CR crosses vdd/2 within
+* Tref/2 = 2 ns exactly when its time constant is below 2 ns / ln 2 = 2.885 ns: then q = 1.
+* The replica's resistor follows the filter's trim law (k = 0.76 + 0.02 code, model/filter_design.py
+* rc_cal_values) with the same kinds of R, C and switch, so at a code it moves with the corner as
+* the filter's pair does, and the SAR ends about where k rscale cscale = 1.
 *
-* Topology
+* Topology (34 transistors)
 *   NPH pmos_lvt (gate ref) from vdd to top; the array RRS0..RRS4 (LSB first from top) shunted by
 *   NQR0..NQR4 (gate r0..r4: bit 0 shorts its segment), then the base RRB to c; CR c-vss.
 *   Discharge c - NDL (gate rs) - NDS (gate ref) - NDE (gate en) - vss; rs is ref through RDL-CDL.
 *   Threshold RTA vdd-vth, RTB vth-nf, NTF nf-vss (gate en); CTH vth-vss.
-*   StrongARM: tail NCT (gate ref) over NCE (gate en), input pair NCA (c) / NCB (vth), cross-coupled NCL1/NCL2 and
-*   NCP1/NCP2, reset of the outputs (NCR1/NCR2) and of the inner nodes xa, xb (NCR3/NCR4) while
-*   ref is low. Output inverters NIA (oa -> pa), NIB (ob -> pb); NOR2 set-reset latch: pa high
-*   (the c side fell first: c above vth) sets q, pb high resets it, both low (reset phase) hold.
-*   Devices: 34 transistors (5 switches, head, 3 discharge, divider foot, 12 comparator, 4
-*   inverters, 8 latch).
+*   StrongARM: tail NCT (gate ref) over NCE (gate en), input pair NCA (c) / NCB (vth),
+*   cross-coupled NCL1/NCL2 and NCP1/NCP2, resets of the outputs (NCR1/NCR2) and of the inner
+*   nodes xa, xb (NCR3/NCR4) while ref is low. Output inverters NIA (oa -> pa), NIB (ob -> pb);
+*   NOR2 set-reset latch: pa high (c above vth) sets q, pb high resets it, both low hold.
 *
-* Sizes and why
+* Sizes and why (the figures, their runs and these reasons at length:
+* docs/failures/rc-cal-design-runs.md)
 *   Resistor: nominal 46.452 k (k = 1) for 60 fF + 1.5 fF of parasitics at the design boundary
-*     code 12.5 (tau 2.885 ns at k = 1.01): base 34.654 k, segments 1.0499 / 1.9859 / 3.8481 /
-*     7.5665 / 15.000 k, sized with the switches' tt on-resistance in them. The array sits at the
-*     vdd end: the switches' channel capacitance then charges through little resistance (it
-*     delays the start by a few ps instead of slowing tau) and leaves c's node alone.
-*   Switches NQR pmos_slvt nfin=52: on-resistance 7.1 k fin / 52 = 137 ohm at the array's node
-*     voltage (about vdd - 0.08 V) at tt, 0.30 % of the resistor, the same or lower share than in
-*     the filter's arrays (0.64 % R1, 0.74 % R2), so their corner drift barely moves the replica
-*     (nfin=26 in the first cut; 52 halves the on-resistance; its effect alone was not
-*     measured).
-*   CR 57.55 fF (60 fF the design value): tuned at tt so that the SAR boundary (found by scaling
-*     CR until q flips at code 12) lies at 12.28, a little below the design centre 12.5, because
-*     the other corners sat about 0.3 code above their filters' optimum + 0.5 (the tuning steps:
-*     docs/failures/rc-cal-design-runs.md). CTH = CR: the comparator's kick-back at the clock
-*     edge (about 8 mV on vth, settled again by the next edge to the same level each cycle) lands
-*     on equal capacitors on both inputs.
-*   Threshold divider 2 x 50 k (7 uA while en), foot switch NTF nmos_slvt nfin=16: at the
-*     decision vth sits at 0.5074 to 0.5078 of vdd over the four corners (the foot's resistance
-*     and the kick-back; the ratio's spread is what counts, 0.05 % of vdd, 0.07 code). Thevenin
-*     25 k with CTH: 1.45 ns; with en, vth falls from vdd and is within 1.4 mV of its level two
-*     cycles later,
-*     where the SAR's first decision (code 16) is 3.7 codes or more from the boundary at every
-*     corner.
-*   Head NPH pmos_lvt nfin=32: 222 ohm at tt (0.5 % of the resistor, 334 ohm at ss). lvt, not
-*     slvt: the slvt head leaked 0.65 uA at ss (105 C) while off, which the discharge had to fight;
-*     c then started each charge 3.8 mV above vss, worth 0.6 code at ss (docs/failures/rc-cal-
-*     head-leak.md); lvt leaks 0.11 uA there.
-*   Discharge NDL, NDS, NDE nmos_lvt nfin=12 in series: NDL's gate rs follows ref through
-*     50 k x 10 fF (500 ps), so the discharge starts some 200 ps after the rising edge, when the
-*     latch has decided (about 25 ps), and NDS (gate ref itself) ends it at the falling edge, when
-*     NPH turns on: the charge starts on ref's own edge. c is back at 0.5 mV (tt), 1.4 mV (ss),
-*     0.9 mV (ss_cold), 0.2 mV (ff) above vss when the charge starts: under 0.2 code. NDE (en)
-*     keeps the replica charged and idle while en = 0.
-*   Tail gate NCE nmos_slvt nfin=32 (gate en), under NCT: with en = 0 the replica and the
-*     threshold both rest at vdd, and a latch still clocked by ref compared two equal inputs every
-*     cycle; in the closed loop that metastable decision stopped the transient ("Timestep too
-*     small" at q, docs/failures/rc-cal-idle-metastable.md). Twice NCT's fins, so the pair of
-*     them adds about half of NCT's on-resistance to the tail.
-*   StrongARM: tail nmos_slvt nfin=16, input pair nmos_slvt nfin=64, latch nfin=4, resets
-*     nfin=2. The pair's size is set by mismatch (not by any corner): its threshold offset
-*     (20 mV / sqrt(nfin) a device) dominates the comparator's: 12 fixed seeds (tt, DC inputs,
-*     that sigma on every comparator device) gave 7.5 mV rms with nfin=16 and 3.6 mV rms
-*     (0.7 code) with nfin=64 (rc-cal-design-runs.md). The larger pair lengthened the replica by
-*     about 1 % (its gate on c), taken out by CR; the corners moved with tt to within 0.1 code.
-*     The inner nodes xa, xb are reset to vdd: without NCR3/NCR4 the rising c
-*     pumped xa through NCA's gate-drain capacitance (0.70 V against 0.64 V on xb at ss before the
-*     edge), a systematic 6 to 9 mV offset in the running replica (docs/failures/rc-cal-xnode-
-*     memory.md).
-*   Output inverters before the latch: the first cut drove a NAND2 set-reset latch straight from
-*     oa, ob; its inputs load oa and ob by the latch's state, which gave the comparator a
-*     hysteresis of -7 / +6 mV (about one code) (docs/failures/rc-cal-latch-hysteresis.md).
-*     With the inverters (identical, in the same state at every edge) the DC offset is within
-*     0.02 mV whatever q was.
+*     code 12.5; base 34.654 k, segments 1.0499 / 1.9859 / 3.8481 / 7.5665 / 15.000 k, sized with
+*     the switches' tt on-resistance in them. Array at the vdd end: the switches' channel
+*     capacitance then only delays the start by a few ps and leaves c's node alone.
+*   NQR pmos_slvt nfin=52: 137 ohm at tt, 0.30 % of the resistor, no larger a share than in the
+*     filter's arrays, so their corner drift barely moves the replica.
+*   CR 57.55 fF: tuned at tt so that the SAR boundary lies at code 12.28, a little below 12.5,
+*     because the other corners sat about 0.3 code above their filters' optimum + 0.5.
+*   CTH = CR: the comparator's kick-back at the clock edge lands on equal capacitors on both inputs.
+*   RTA, RTB 50 k each (7 uA while en), foot NTF nmos_slvt nfin=16: vth at 0.5074 to 0.5078 of vdd
+*     over the corners (0.07 code of spread); within 1.4 mV of its level two cycles after en, where
+*     the SAR's first decision is 3.7 codes or more from the boundary.
+*   NPH pmos_lvt nfin=32: 222 ohm at tt (0.5 % of the resistor); lvt, not slvt, because the slvt
+*     head leaked at 105 C and c started above vss (docs/failures/rc-cal-head-leak.md).
+*   NDL, NDS, NDE nmos_lvt nfin=12 in series: NDL's gate rs follows ref through 50 k x 10 fF, so the
+*     discharge starts about 200 ps after the rising edge, once the latch has decided; NDS ends it
+*     at the falling edge, when the charge starts; c is back within 1.4 mV of vss (under 0.2 code).
+*     NDE keeps the replica charged and idle while en = 0.
+*   NCE nmos_slvt nfin=32 (gate en) under the tail NCT: with en = 0 the latch does not evaluate two
+*     equal inputs every cycle (docs/failures/rc-cal-idle-metastable.md); twice NCT's fins, so the
+*     pair adds about half of NCT's on-resistance.
+*   StrongARM: tail nfin=16, input pair nfin=64 (slvt): the pair's threshold mismatch dominates the
+*     comparator's offset, 3.6 mV rms (0.7 code) with nfin=64 against 7.5 mV with nfin=16; latch
+*     nfin=4, resets nfin=2. NCR3/NCR4 reset xa, xb: without them the rising c pumped xa, a 6 to
+*     9 mV offset (docs/failures/rc-cal-xnode-memory.md).
+*   Output inverters NIA, NIB (identical, in the same state at every edge) before the latch: a
+*     latch loading oa, ob straight gave the comparator a hysteresis of about one code
+*     (docs/failures/rc-cal-latch-hysteresis.md).
 *   Logic rvt nfin=2.
 *
 * Known limit: the comparator's mismatch, 3.6 mV rms of offset, 0.7 code rms of the calibrated code

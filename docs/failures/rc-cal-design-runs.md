@@ -42,3 +42,40 @@ comparator device): 7.5 mV rms with nfin=16 and 3.6 mV rms (0.7 code) with nfin=
   rccal.supply_current): 7.0 uA with ref held low (the divider), 15.0 uA with ref running.
 - Mismatch: 3.6 mV rms of comparator offset, 0.7 code rms of the calibrated code at tt; no row
   judges it.
+
+## The reasons at length
+
+Moved from the comments of circuits/rc_cal.sp, which now gives each size's reason in a line or two.
+The figures are those of the runs above (2026-12-19) unless said; the filter's optima they are set
+against were found with the plain three-pole fit that the filter bench used until 2026-12-20
+(docs/failures/filter-three-pole-fit-bias.md).
+
+- Devices: 34 transistors (5 switches, head, 3 discharge, divider foot, 12 comparator, 4
+  inverters, 8 latch).
+- Resistor: the design boundary code 12.5 is tau = 2.885 ns at k = 1.01. The array at the vdd end:
+  the switches' channel capacitance then charges through little resistance (it delays the start by
+  a few ps instead of slowing tau) and leaves c's node alone.
+- Switches NQR pmos_slvt nfin=52: on-resistance 7.1 k fin / 52 = 137 ohm at the array's node
+  voltage (about vdd - 0.08 V) at tt, 0.30 % of the resistor, the same or lower share than in the
+  filter's arrays (0.64 % R1, 0.74 % R2). nfin=26 in the first cut; 52 halves the on-resistance;
+  its effect alone was not measured.
+- CTH = CR: the comparator's kick-back at the clock edge is about 8 mV on vth, settled again by the
+  next edge to the same level each cycle.
+- Threshold divider 2 x 50 k (7 uA while en), foot NTF nmos_slvt nfin=16: at the decision vth sits
+  at 0.5074 to 0.5078 of vdd over the four corners (the foot's resistance and the kick-back; the
+  ratio's spread is what counts, 0.05 % of vdd, 0.07 code). Thevenin 25 k with CTH: 1.45 ns; with
+  en, vth falls from vdd and is within 1.4 mV of its level two cycles later, where the SAR's first
+  decision (code 16) is 3.7 codes or more from the boundary at every corner.
+- Head NPH pmos_lvt nfin=32: 222 ohm at tt, 334 ohm at ss (docs/failures/rc-cal-head-leak.md for
+  the slvt head's leak).
+- Discharge: RDL-CDL is 500 ps; the latch decides in about 25 ps, so the discharge starting some
+  200 ps after the rising edge cannot reach it before it has decided; NDS (gate ref itself) ends
+  the discharge at the falling edge, when NPH turns on, so the charge starts on ref's own edge.
+  c is back at 0.5 mV (tt), 1.4 mV (ss), 0.9 mV (ss_cold), 0.2 mV (ff) above vss when the charge
+  starts.
+- Input pair: its size is set by mismatch, not by any corner (the seeds above). The larger pair
+  lengthened the replica by about 1 % (its gate on c), taken out by CR; the corners moved with tt
+  to within 0.1 code.
+- Output inverters: the first cut drove a NAND2 set-reset latch straight from oa, ob
+  (docs/failures/rc-cal-latch-hysteresis.md: -6.9 / +5.6 mV at tt); with the inverters the DC
+  offset is within 0.02 mV whatever q was.
