@@ -65,3 +65,33 @@ ndiv=24 --out build/swing-mm`, 2026-12-19): it runs through, clk_out's edge foun
 every ring slice; e_clk_out within 0.10 ps of e for all 20 seeds; static_phase_ps 36.26 (the CI
 run of 2026-12-19 with the first cut's buffer: 36.23). Loop bench:
 docs/failures/ring-out-swing-ss.md, "Fix".
+
+## The reasons at length
+
+Moved from the comments of circuits/outbuf.sp, which now gives each size's reason in a line or
+two; the figures are those of the runs above (2026-12-19) and of docs/failures/ring-out-swing-ss.md.
+
+- What `out` gives: the ring's output stage is starved on its rising edge and `out` is high only
+  for three fast edges (fb falls, y rises, out falls) against two starved ones and a fast one low,
+  so the starved ramp is cut off long before it reaches the supply. In the ring with its core loads
+  (bands 0 to 31 over the range flo to fhi of every corner and a little more) `out` peaks at 0.41
+  to 0.63 V and its bottom lies at 0.00 to 0.06 V (the falling edge of a heavy bank at the slow end
+  is slow too), so the middle of its swing lies at 0.22 to 0.31 V, under mid-supply (0.33 to
+  0.37 V). The first cut's buffer (1/3/9/27 rvt) had a threshold of 0.33 to 0.36 V.
+- The skewed stage: its ratio of two thresholds of the kit moves little over the corners (29 mV),
+  and lies within 0.03 V of the middle of out's least complete swings (ss band 31 at 0.28 V: 0.038
+  to 0.414 V, middle 0.226 V; ss band 0 at 0.28 V: 0.001 to 0.487 V, middle 0.244 V), with 0.18 V
+  or more to either end of them. A static stage gives the same edges in a free run, in the loop
+  and in the short ring slices of the mismatch bench.
+- The AC-coupled stage (docs/failures/outbuf-ac-coupled.md): its bias must hold over the slowest
+  band's period (about 0.8 ns), so its time constant (11 ns with 2 fF and 5 Mohm) is longer than
+  the benches' settling times; where `out` stops between bursts the bias would drift (reasoned, not
+  run).
+- A differential tap (out against fb) needs a second input port on the buffer and a load on fb,
+  the PFD's input node (rotrak_core.sp and the injection timing), for a duty cycle that the
+  single-ended stage gets to within the figures above.
+- Duty cycle: at the fast end of a band `out` is a sawtooth (a slow ramp up, a fast edge down)
+  whose part above the middle is less than half the period; the buffer's duty cycle is that share
+  plus the chain's skew (the 1-fin sram PMOS makes clk_out's falling edge a few ps later than its
+  rising one).
+- The first stage loads `out` with 3 fins of gate (the first cut 2).
