@@ -10,58 +10,43 @@
 *   out  : the ring's `out` node (sel falls when ref AND out)
 *
 * Topology (25 devices):
-*   Input inverter ck = NOT clk (slvt, 1 fin each: the least load on `y`, which drives the first
-*     starved stage). ck has the polarity that `fb` has, one stage later; everything below is
-*     clocked by ck.
-*   Stage 1, an n-clocked inverter that samples last on ck:
-*       a = NOT(last AND inj_en) while ck is high; while ck is low `a` can only rise.
-*     So `a` holds the value of last seen at the ck falling edge: last rises a clock-to-Q after
-*     an `out` falling edge, while ck is low (y high), so it can first set sel at the next ck
-*     falling edge, one ring cycle later; a fall of last while ck is low (at the end of the last
-*     cycle) turns the set path off.
-*   Set path, two series PMOS P(a)-P(ck) onto the latch node s: s is pulled high from the ck
-*     falling edge for as long as ck is low and `a` is low (ck device next to s, so that the
-*     inner node is already high and the set is one PMOS delay).
-*   Reset path, two series NMOS N(out)-N(ref) from s to vss: s is pulled low while ref and out
-*     are both high (out, the later input in lock, next to s).
-*   s is held by a weak keeper (the inverter sb -> s, 1 fin each, long channel so that the set
-*     and reset paths overpower it); s -> sb (inverter I1) -> sel.
-*   Fast set: an = NOT a; xb = NOT(clk AND an), a dynamic NAND whose only pull-up is P(an) (so
-*     that `y` sees one NMOS gate and no PMOS); sel = NAND(sb, xb) (the output stage I3, drives
-*     the mux's gate-line inverter and the PFD with fast edges).  While armed (a low), y rising
-*     pulls xb low and sel rises two gates after y instead of four (ck, s, sb, sel); the latch
-*     (s, sb) follows and holds sel once an falls (a rises when last falls, about 38 ps after y
-*     rose at tt, N = 24, before the reference edge).  xb is low only while armed and y high, the
-*     same condition as the set path P(a)-P(ck), so it adds no set of its own; it floats low only
-*     if y falls while a is still low, and then sel stays high until a rises (no such case in the
-*     runs).
-*   Apart from xb in that case, nothing in the gate is dynamic while sel must be held: s is
-*     static through the keeper, `a` is static while ck is high; `a`
-*     floats only while ck is low (under half a ring period). s floats (keeper half off) only
-*     while armed: from the ck rising edge that sees last = 1 to the next ck falling edge.
-*   inj_en = 0: stage 1 holds `a` high, so the set path is off and the keeper's pull-down (1 fin,
-*     20 nm, against the 150 nm pull-up) brings s and sel low and holds them there.
+*   Input inverter ck = NOT clk; everything below but the fast set is clocked by ck.
+*   Stage 1, an n-clocked inverter: a = NOT(last AND inj_en) while ck is high; while ck is low `a`
+*     can only rise. So `a` holds last as seen at the ck falling edge: last rises while ck is low
+*     and first sets sel one ring cycle later; a fall of last turns the set path off.
+*   Set path, P(a)-P(ck) in series onto the latch node s (ck device next to s: the inner node is
+*     already high, the set is one PMOS delay); reset path, N(out)-N(ref) from s to vss (out, the
+*     later input in lock, next to s): s falls while ref and out are both high.
+*   s is held by a weak keeper (sb -> s; its pull-down is off while `a` is low, so the set meets no
+*     fight; its pull-up is long, so the reset overpowers it); s -> sb (inverter I1) -> sel.
+*   Fast set: an = NOT a; xb = NOT(clk AND an), a dynamic NAND whose only pull-up is P(an) (so `y`
+*     sees one NMOS gate and no PMOS); sel = NAND(sb, xb) (I3, the output stage: fast edges into the
+*     mux's gate-line inverter and the PFD). While armed (a low), y rising pulls xb low and sel
+*     rises two gates after y instead of four; the latch follows and holds sel once an falls. xb is
+*     low only under the set path's own condition, so it adds no set of its own; it floats low only
+*     if y falls while a is still low (then sel stays high until a rises; no such case in the runs).
+*   Dynamic nodes: besides xb in that case, `a` floats only while ck is low (under half a ring
+*     period) and s (keeper half off) only while armed; sel is otherwise held statically.
+*   inj_en = 0: `a` stays high, the set path is off and the keeper brings s and sel low and holds
+*     them there.
 *
-* Sizes: clk port sees the input inverter, 1 + 1 fins, and xb's N(clk), 2 fins; ck drives P(ck)
-* 2 fins + N(ck) 1 fin; out port 3 fins; ref 3 fins; last and inj_en 2 fins. The timing path
-* (input inverter, set PMOS, reset NMOS, I1, I3) is slvt: on the block bench rvt gave a 27.7 ps
-* set and a 24.9 ps release, lvt 21.8 / 19.4 ps, slvt 18.0 / 16.1 ps.
-* Set PMOS 2 fins each (no fight: the keeper's pull-down is off while armed); reset NMOS 3 fins
-* each (2 in the cut before) against the keeper PMOS of 1 fin at l = 150 nm (about a third of a
-* 20 nm device's current: a weak keeper); keeper NMOS 1 fin. I1 3 (PMOS) + 2 fins (2 + 2 before).
-* Fast set: an inverter rvt 1 + 1 fins; xb: N(clk) slvt 2 fins, N(an) 3 fins, P(an) 1 fin (y's
-* load: 1+1 fins of the input inverter and these 2 fins; a static NAND with a PMOS on y too slowed
-* the ring by 1.1 %, this one by 0.55 %; a 1-fin N(clk) 0.28 % but 6.8 ps less slack); output NAND
-* slvt, PMOS 4 + 4 fins, series NMOS 6 (sb) + 4 (xb) fins (the release: the reset NMOS, I1's PMOS
-* and these set how soon sel falls after ref and out are high, and with it the mux's hand-back,
-* inj_mux.sp).
-* Why the set had to be faster: the reference must come after sel by more than a ring 1.3 % slow
-* lags over N - 1 free periods (49.8 ps at 6 GHz, N = 24); with the four-gate set the reference came
-* 42.6 ps after sel at tt, N = 24 (slack_margin -7.2 ps, the slow ring missed); with this set
-* 51.8 ps (slack_margin +2.0 ps; with a 1-fin N(clk) and 6-fin NMOS on xb 45.0 ps;
-* docs/failures/handback-sharp-release.md).
-* Measured: docs/failures/sel-gate-design-runs.md (the runs behind these figures, and the block
-* bench's figures of the cut before the fast set).
+* Sizes and their reasons (the runs and these reasons at length:
+* docs/failures/sel-gate-design-runs.md):
+*   Timing path slvt (input inverter, set PMOS, reset NMOS, I1, I3): the fastest set and release
+*     of rvt, lvt and slvt on the block bench.
+*   Input inverter 1 + 1 fins: the least load on `y`, which drives the first starved stage.
+*   Set PMOS 2 fins each (no fight). Reset NMOS 3 fins each against the keeper PMOS of 1 fin at
+*     l = 150 nm (about a third of a 20 nm device's current: a weak keeper); keeper NMOS 1 fin.
+*     I1 3 (PMOS) + 2 fins. Stage 1 and the an inverter rvt 1 fin each, off the slvt timing path
+*     (last and inj_en see 2 fins each); the reason for their size is not recorded.
+*   Fast set: N(clk) slvt 2 fins, N(an) 3 fins, P(an) 1 fin: a small load on `y` (this NAND slows
+*     the ring by 0.55 %, a static one by 1.1 %) for enough slack (a 1-fin N(clk) lost 6.8 ps);
+*     output NAND slvt, PMOS 4 + 4 fins, series NMOS 6 (sb) + 4 (xb): with the reset NMOS and I1's
+*     PMOS they set how soon sel falls after ref and out are high, and with it the mux's hand-back
+*     (inj_mux.sp).
+*   Why the set had to be fast: the reference must come after sel by more than a ring 1.3 % slow
+*     lags over N - 1 free periods (49.8 ps at 6 GHz, N = 24); the four-gate set missed it by
+*     7.2 ps at tt, N = 24, the fast set leaves 2.0 ps (docs/failures/handback-sharp-release.md).
 .subckt sel_gate vdd vss last clk ref inj_en sel out
 * input inverter: ck = NOT clk (clk is the ring's y, the mux output); ck falls when y rises
 Npi  ck   clk    vdd  vdd  pmos_slvt l=20n nfin=1

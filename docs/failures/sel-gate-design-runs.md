@@ -26,3 +26,26 @@ two gates after `y` instead of four. The gate went from 18 to 25 devices; reset 
   2026-12-18): set 21.9 ps from y rising, release 16.3 ps after the later of ref and out, width
   105.6 ps, 20-80 % rise 5.7 ps and fall 4.7 ps, held at 0.700 V through a 4 ns stall, 0.2 mV
   with inj_en = 0, no extra pulse.
+
+## The reasons at length
+
+Moved from the comments of circuits/sel_gate.sp, which now gives the topology and each size's
+reason in a few lines; the figures are those of the runs above.
+
+- Port loads: clk (the ring's `y`) sees the input inverter, 1 + 1 fins, and xb's N(clk), 2 fins;
+  ck drives P(ck) 2 fins + N(ck) 1 fin; the out port 3 fins; ref 3 fins; last and inj_en 2 fins.
+- ck has the polarity that `fb` has, one stage later.
+- Stage 1: last rises a clock-to-Q after an `out` falling edge, while ck is low (y high), so it
+  can first set sel at the next ck falling edge, one ring cycle later; a fall of last while ck is
+  low (at the end of the last cycle) turns the set path off.
+- Set path: s is pulled high from the ck falling edge for as long as ck is low and `a` is low.
+- The fast set: sel rises two gates after y instead of four (ck, s, sb, sel); the latch (s, sb)
+  follows and holds sel once an falls (a rises when last falls, about 38 ps after y rose at tt,
+  N = 24, before the reference edge). xb is low only while armed and y high, the same condition as
+  the set path P(a)-P(ck).
+- Dynamic nodes: s is static through the keeper, `a` is static while ck is high; s floats (keeper
+  half off) only while armed: from the ck rising edge that sees last = 1 to the next ck falling
+  edge.
+- inj_en = 0: the keeper's pull-down (1 fin, 20 nm, against the 150 nm pull-up) brings s and sel
+  low.
+- Sizes before the fast set: reset NMOS 2 fins each, I1 2 + 2 fins.
