@@ -33,14 +33,13 @@ cscale: it stands in for gate load, not for a written capacitor).
    iin_leak_pa).
 4. Dominant-pole fit (benches/lib/poles.py, dominant_poles) over 100 kHz to 100 MHz. The band holds
    more than the integrator and the biquad: the complex zero pair from the follower's output
-   resistance in series with C1 (244 to 348 MHz over the corners, Q 7 to 18) already lowers |H| by 8
-   to 17 % at 100 MHz, and the follower's far pole (3.5 to 4.8 GHz) adds phase. So rational models
-   of rising order are fitted in turn (three poles; and the next pole; three poles and a zero pair;
-   and the next pole; and the next two), each minimising the relative error, and the first whose rms
-   relative residual over the band is at most 1e-5 is kept (at every corner: three poles, a zero
-   pair and the next pole, residual 1.1e-7 to 5.4e-7, weighting_spread_pct at most 0.0011; runs
-   `signoff sim signoff/rotrak.toml filter --corner C`, 2026-12-20). Its three poles of least
-   magnitude are reported; every other pole and every zero must lie at least 1.5 times further out.
+   resistance in series with C1 lowers |H| already within the band, and the follower's far pole adds
+   phase (their figures at each corner: the failure note "filter: the three-pole fit's bias"). So
+   rational models of rising order are fitted in turn (three poles; and the next pole; three poles
+   and a zero pair; and the next pole; and the next two), each minimising the relative error, and
+   the first whose rms relative residual over the band is at most 1e-5 is kept (the model kept at
+   each corner, and its residual: the same note). Its three poles of least magnitude are reported;
+   every other pole and every zero must lie at least 1.5 times further out.
    The kept model is fitted again minimising the absolute error (the relative error weighted by |H|,
    about four decades across the band) and the two figures must agree within 0.01 points
    (weighting_spread_pct). pole_error_pct is the specification's figure (row filter_poles) from the
@@ -48,8 +47,8 @@ cscale: it stands in for gate load, not for a written capacitor).
    the integrator. Also printed: the parts, the kept order (fit_zeros, fit_poles) and residual, the
    figure under the absolute weighting, the residual of each model tried, the other poles and the
    zeros, and, for comparison only, the figure and residual of the plain three-pole fit this bench
-   used before 2026-12-20 (plain3_pole_error_pct, plain3_fit_residual; see the failure note "filter:
-   the three-pole fit's bias"). No model holding, poles or zeros too close to the three, or the two
+   used before (plain3_pole_error_pct, plain3_fit_residual; see the failure note "filter: the
+   three-pole fit's bias"). No model holding, poles or zeros too close to the three, or the two
    weightings disagreeing fail the bench.
 
 Any failed simulation or missing value exits non-zero.

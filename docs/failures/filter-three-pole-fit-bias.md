@@ -21,8 +21,9 @@ at the least relative error, and the first whose rms relative residual is at mos
 its three poles of least magnitude are reported, every other pole and zero must lie at least
 1.5 times further out, and the same model fitted at the least absolute error must give the same
 figure within 0.01 points, else the bench fails. At every corner the kept model is three poles, a
-zero pair and the next pole (three poles and a zero pair leave 1.2e-4 to 2.2e-4, and their pair
-moves by 0.07 points between the weightings). Tests (the fit's test cases, made from closed forms
+zero pair and the next pole, with a residual of 1.1e-7 to 5.4e-7 and weighting_spread_pct at
+most 0.0011 (three poles and a zero pair leave 1.2e-4 to 2.2e-4, and their pair moves by 0.07
+points between the weightings). Tests (the fit's test cases, made from closed forms
 by their committed generator): with a fourth pole at 70 MHz, a zero pair at 80 MHz, or the zero
 pair and far pole found at ss, the new fit's figure is within 1e-4 points of the answer while
 the old fit is 17, 14 and 1.4 points off on the same data.
