@@ -6,63 +6,43 @@
 *   fb  -> inj_mux (a input; ref and sel from outside) -> y
 *   y   -> starved_inv Xs1 -> out   (the ring's output: its rising edge is the injected edge)
 *   out -> starved_inv Xs2 -> fb    (back to the mux: its rising edge is the natural edge)
-* Both stages are starved on their rising edges (starved_inv.sp): the node still moving when the
-* reference edge comes is `fb`, on its starved rising ramp, and the injected edge pulls it down
-* through an unstarved NMOS, so a ring that waited for the reference carries little of the wait
-* into the next cycle (docs/failures/ring-incomplete-swing.md).
+* Both stages are starved on their rising edges (starved_inv.sp), so a ring that waited for the
+* reference carries little of the wait into the next cycle (docs/failures/ring-incomplete-swing.md).
 * `out` and `fb` are the stage nodes themselves, with no buffers (a buffer between fb and the PFD
-* would be an offset).  `y` is a port too: sel_gate sets `sel` on its rising edge (the ring's
-* falling edge has then passed the mux; docs/failures/sel-mid-edge-switch.md).  A cap bank (same
-* code b0..b4) sits on each of the two starved-driven nodes out and fb, so that the banked delay
-* is the one that vctrl controls and S changes little from band to band; y (driven by the mux's
-* unstarved inverter) carries no bank.
+* would be an offset). `y` is a port too: sel_gate sets `sel` on its rising edge
+* (docs/failures/sel-mid-edge-switch.md). A cap bank (same code b0..b4) sits on each of the two
+* starved-driven nodes out and fb, so that the banked delay is the one that vctrl controls and S
+* changes little from band to band; y (driven by the mux's unstarved inverter) carries no bank.
+* Two keepers drive fb and out to the rail once they have switched, so that their level at the
+* injected edge no longer depends on how long the ring waited (that level carried about 0.8 of each
+* cycle's phase error into the next with the opposite sign; failure notes "hand-back: the injected
+* ring carries most of each cycle's phase error into the next with the opposite sign" and
+* "hand-back: an fb keeper and an out keeper cut the period-2 memory"):
+* fb keeper: outb = NOT out, kb = NAND(fb, outb), PMOS Nkp from vdd to fb, gate kb: on while fb is
+*   high and out low; out's injected rise turns it off. Nkp slvt 8 fins; NAND slvt 1 + 1 (PMOS),
+*   2 + 2 (series NMOS); out's inverter slvt 1 + 1 (the least load on out).
+* out keeper: yb = NOT y, ko = NOR(out, yb), NMOS Nko from out to vss, gate ko: on while out is
+*   low and y high (the tail of out's fall through the bank's capacitance); y's fall (the injected
+*   edge) turns it off. Nko slvt 8 fins (4 fins left more of the memory at ff); NOR slvt 2 + 2
+*   (series PMOS), 1 + 1 (NMOS); y's inverter slvt 1 + 1 (the least load on y).
 * Devices: inj_mux 10 + 2 x starved_inv 6 + 2 x cap_bank 20 + the fb keeper 7 + the out
 * keeper 7 = 76 transistors.
 *
-* Why two keepers (failure notes "hand-back: the injected ring carries most of each cycle's phase
-* error into the next with the opposite sign" and "hand-back: an fb keeper and an out keeper cut
-* the period-2 memory"): in lock the ring barely waits for the reference, so the two nodes that
-* are still settling when the injected edge comes, fb on its starved rising ramp and out on the
-* tail of its fall, reach a level that depends on how long the ring waited; that level sets when
-* the injected out edge and the next fb edge come, so the ring carried about 0.8 of each cycle's
-* phase error into the next with the opposite sign (a period-2 mode that grew at ff).  Each keeper
-* drives its node to the rail once it has switched, so the level no longer depends on the wait.
-* fb keeper: outb = NOT out, kb = NAND(fb, outb), PMOS Nkp from vdd to fb, gate kb: on while fb is
-*   high and out low; out's injected rise turns it off (outb falls).  Nkp slvt 8 fins; NAND slvt
-*   1 + 1 (PMOS), 2 + 2 (series NMOS); out's inverter slvt 1 + 1 (the least load on out).
-* out keeper: yb = NOT y, ko = NOR(out, yb), NMOS Nko from out to vss, gate ko: on while out is
-*   low and y high (the tail of out's fall, where Xs1's NMOS alone leaves a 20 ps decay through
-*   the bank's capacitance); y's fall (the injected edge) turns it off.  Nko slvt 8 fins (4 fins
-*   left 0.22 of the memory at ff, 8 fins 0.14); NOR slvt 2 + 2 (series PMOS), 1 + 1 (NMOS); y's
-*   inverter slvt 1 + 1 (the least load on y).
-* Both keepers act in free runs too (each fights its node's next edge until its gate falls), which
-* slows every band; the fixed loads below were cut to win the fast end back.
-*
-* Band plan (issue "Self-calibrating loop at every corner"):
-*  What binds: the sequencer keeps the SLOWEST band whose count at the filter's forced mid (4/7 of
-*  vdd) is at least 81, i.e. 1.25 % or more above the target, so 6.0 GHz must lie below band 0 at
-*  ss and ss_cold (the slowest ring) and 4.0 GHz above band 31 at ff (the fastest), each with a
-*  band on either side and margin for the doubled wire loads; band_low / band_high / band_overlap
-*  at all four corners.
-*  Why the bank is wide: at one code the first cut ran 2.1 to 2.3 times as fast at ff as at
-*  ss_cold, more than its 2.6x bank could hold (docs/failures/ring-corner-bands.md): the spread
-*  comes from the starving current and from the capacitors (+-10 % each way, 1.22x on the bank's
-*  share).  So the ring is less starved and slvt (starved_inv.sp: about half the pull-up current
-*  from a long slvt floor, 1.76x between those corners), and the bank spans 3.8 to 4.3x in period
-*  at mid control (31 units of 3.0 fF on each node; cap_bank.sp).
+* Band plan (issue "Self-calibrating loop at every corner"; the runs and these reasons at length:
+* docs/failures/ring-band-plan-runs.md):
+*  The sequencer keeps the slowest band whose count at the forced mid is 1.25 % or more above the
+*  target, so 6.0 GHz must lie below band 0 at ss and ss_cold and 4.0 GHz above band 31 at ff, each
+*  with a band on either side and margin for the doubled wire loads.
+*  Bank: 31 units of 3.0 fF on each node (cap_bank.sp), 3.8 to 4.3x in period at mid control,
+*  wide enough for the ring's spread between ss_cold and ff at one code
+*  (docs/failures/ring-corner-bands.md).
 *  Cf_out, Cf_fb 6.0 fF: each node's fixed load (with about 18 fF of the bank's off-switch
-*  junctions); it sets the fast end, band 0 (the bank unit sets the slow end;
-*  docs/failures/ring-band-span.md).  It was 9.5 fF before the keepers, which slow band 0 by
-*  about 12 %: 6.0 fF puts band 0 back a little above where it was at ss 105 C (the slowest
-*  band 0), and leaves ff's band 0 slower than before (the divider's margin).  Every device is
-*  four times the first cut's width, so that the wire loads and the core's other loads on out and
-*  fb are a small share.  Cw_y: y's wire.
-*  Known limit: a binary bank changes the period by the same amount at every code, so the
-*  relative step is largest at the fast end, which is where 6.0 GHz sits at ss_cold (about 9 %
-*  there against about 3 % near 4.0 GHz at ff).  Steps near 3.5 % at every corner would need
-*  near-geometric bands (current-scaled top bits); that was tried and did not work in this ring
-*  (docs/failures/ring-segment-headroom.md).
-*  Measured (every corner, and with the doubled wire loads): docs/failures/ring-band-plan-runs.md.
+*  junctions); it sets the fast end, band 0 (docs/failures/ring-band-span.md); cut from 9.5 fF to
+*  win back the fast end that the keepers cost. Every device is four times the first cut's width,
+*  so that the wire loads and the core's other loads on out and fb are a small share. Cw_y: y's wire.
+*  Known limit: a binary bank's relative step is largest at the fast end, where 6.0 GHz sits at
+*  ss_cold (about 9 % there against about 3 % near 4.0 GHz at ff); near-geometric bands were tried
+*  and did not work in this ring (docs/failures/ring-segment-headroom.md).
 .subckt ring vdd vss vctrl ref sel b0 b1 b2 b3 b4 out fb y
 Xmux vdd vss fb ref sel y inj_mux
 Xs1 vdd vss vctrl y out starved_inv

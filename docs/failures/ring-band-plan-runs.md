@@ -93,3 +93,31 @@ loads at ff the divider has no margin over the fastest count.
 **After the two keepers** (fixed loads 9.5 -> 6.0 fF): the osc bench at ss, ss_cold (also at
 0.30 fF) and ff, 2026-12-20, are in the failure note "hand-back: an fb keeper and an out keeper
 cut the period-2 memory"; the figures above are of the design before them.
+
+## The reasons at length
+
+Moved from the comments of circuits/ring.sp and circuits/starved_inv.sp, which now give each size's
+reason in a line or two; the figures are those of the runs above and of the failure notes named.
+
+- ring.sp, keepers: in lock the ring barely waits for the reference, so the two nodes that are
+  still settling when the injected edge comes, fb on its starved rising ramp and out on the tail of
+  its fall (Xs1's NMOS alone leaves a 20 ps decay through the bank's capacitance), reach a level
+  that depends on how long the ring waited; that level sets when the injected out edge and the next
+  fb edge come, so the ring carried about 0.8 of each cycle's phase error into the next with the
+  opposite sign (a period-2 mode that grew at ff). Nko at 4 fins left 0.22 of the memory at ff,
+  8 fins 0.14 (the hand-back bench runs of the note "hand-back: an fb keeper and an out keeper cut
+  the period-2 memory"). Both keepers act in free runs too (each fights its node's next edge until
+  its gate falls), which slows every band; the fixed loads were cut to win the fast end back.
+- ring.sp, what binds: the sequencer keeps the slowest band whose count at the filter's forced mid
+  (4/7 of vdd) is at least 81, i.e. 1.25 % or more above the target; the rows band_low,
+  band_high and band_overlap judge the plan at all four corners.
+- ring.sp, Cf_out and Cf_fb: the fixed load sets the fast end, the bank unit the slow end. They
+  were 9.5 fF before the keepers, which slow band 0 by about 12 %: 6.0 fF puts band 0 back a
+  little above where it was at ss 105 C (the slowest band 0), and leaves ff's band 0 slower than
+  before (the divider's margin).
+- ring.sp, known limit: steps near 3.5 % at every corner would need near-geometric bands
+  (current-scaled top bits).
+- starved_inv.sp, the floor's effect on S (the ring's relative period change per volt at mid
+  control; starved_inv.sp cited ring.sp for them, whose measured figures are the runs above):
+  -1.1 to -1.3 /V at tt instead of the first cut's -1.8 to -2.0 /V; -0.9 to -1.1 at ff, -1.6 to
+  -1.8 at ss_cold.
