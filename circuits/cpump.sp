@@ -6,47 +6,41 @@
 *   vbp is not used (the pmos side is derived from the DAC current); it stays a port so that the
 *   architecture's port list holds. upb drives the UP switch; dnb is not used.
 *
-* Topology
+* Topology (the figures, their runs and these reasons at length: docs/failures/cpump-design-runs.md)
 *   1. DAC: six nmos_rvt sinks on vbn, each with its code switch in its drain (so that the switch's
-*      drop does not degenerate the sink's gate drive), summing into the pmos reference diode Npd.
-*      Unit 0.625 uA (= 10 uA / 16): bit4 is the bias's own device (nfin=2 l=40n, 10 uA), bit5 two
-*      of them (nfin=4), bit3 nfin=1 l=40n (5 uA); bits 2..0 (2.5, 1.25, 0.625 uA) are single fins
-*      made long (l = 95n, 210n, 460n, from a length sweep of an nfin=1 device on vbn at
-*      Vds = 0.3 V, tt: 2.0 uA at 120n, 1.05 uA at 240n, 0.64 uA at 400n, then trimmed on the
-*      pump's code 1 and 2 currents): one device a bit instead of series stacks, to stay lean.
+*      drop does not degenerate the sink's gate drive: docs/failures/cpump-dac-source-degeneration.md),
+*      summing into the pmos reference diode Npd. Unit 0.625 uA (= 10 uA / 16): bit4 is the bias's
+*      own device (nfin=2 l=40n, 10 uA), bit5 two of them (nfin=4), bit3 nfin=1 l=40n (5 uA); bits
+*      2..0 (2.5, 1.25, 0.625 uA) are single fins made long (l = 95n, 210n, 460n, from a length
+*      sweep on vbn, then trimmed on the pump's code 1 and 2 currents): one device a bit instead of
+*      series stacks, to stay lean.
 *   2. UP: the DAC current in Npd (pmos_lvt nfin=30) is copied 24:30 (x 0.8, so that
 *      code x 0.625 uA becomes code x 0.5 uA) into the UP source Nuo.
 *   3. DN by replica: Npc (= Nuo, with an always-on switch Npcs = Nus) feeds the replica sink Nnd
 *      (= Ndo, with an always-on switch Nnds = Nds) at node rx. The amplifier Na1..Na4 drives the
-*      common gate nd of Nnd and Ndo so that v(rx) = v(out). Npc then has the terminal voltages of
-*      Nuo and Nnd those of Ndo at any out, so DN = UP wherever out sits, including near the top
-*      of the range where the UP source leaves saturation (0.15 V of headroom at 0.55 V, 0.115 V
-*      at ss): without the amplifier (Nnd as a diode) the UP/DN ratio at 0.55 V was 0.91 (tt) and
-*      0.82 (ss). The amplifier is a tail-less nmos pair (Na1 on rx, Na2 on out) with a pmos mirror
-*      load: a tail would need 0.3 V of common mode above its own saturation and could not cover
-*      0.25..0.55 V in 0.7 V; long, single-fin rvt inputs (l=300n) keep its current at 6 nA
-*      (out 0.25 V) to 2.7 uA (out 0.55 V), and strong lvt loads (nfin=2 l=40n) keep the mirror in
-*      control of nd over the whole range (weaker rvt loads let nd latch low at out = 0.55 V with
-*      rx at vdd: the loads' current must exceed the inputs' at every common mode).
+*      common gate nd of Nnd and Ndo so that v(rx) = v(out), so DN = UP wherever out sits, also
+*      near the top of the range where the UP source leaves saturation
+*      (docs/failures/cpump-headroom-at-055.md). The amplifier is a tail-less nmos pair (Na1 on rx,
+*      Na2 on out) with a pmos mirror load: a tail would need 0.3 V of common mode above its own
+*      saturation and could not cover 0.25..0.55 V in 0.7 V. Long single-fin lvt inputs (l=300n)
+*      keep its current small (nA to a few uA over the range); strong lvt loads (nfin=4 l=40n) keep
+*      the mirror in control of nd over the whole range (the loads' current must exceed the inputs'
+*      at every common mode, or nd latches low at out = 0.55 V).
 *      Cnd (100 fF) on nd is the replica loop's dominant pole and holds nd against the kick of
 *      Ndo's source node; Cpd (100 fF) holds the pmos gates.
 *   4. Switching: switches in the sources (Nus: pmos, gate upb; Nds: nmos, gate dn), the current
-*      devices' drains tied to out. The switches never touch out, so their gate feed-through and
-*      channel charge go into the small source nodes ua/da and not into the filter. What is left
-*      is the off-edge charge: after a switch opens, ua (da) keeps discharging through the current
-*      device into (out of) out until that device cuts off. The UP half has about twice the fins
-*      on ua, so with both pulses equally wide (the lock condition) it left a net UP charge of
-*      0.12 fC (5.8 ps of Icp at code 40, tt, before the replica was added); Cda (0.7 fF) on da
-*      makes the DN half's off-edge charge equal (swept: 0.4 fF gave +2.4 ps, 0.8 fF -0.8 ps).
-*      Low-Vt pmos (lvt) for the current devices keeps the DAC's node pd high (0.36..0.54 V) so
-*      that the DAC sinks stay saturated; the switches are rvt, which keeps the leakage into out
-*      with up = dn = 0 at 0.1 nA or less at tt (4 nA at ss, 105 C).
+*      devices' drains tied to out, so the switches' gate feed-through and channel charge go into
+*      the small source nodes ua/da and not into the filter. What is left is the off-edge charge
+*      (ua, da discharging through the current device after the switch opens); the UP half has
+*      about twice the fins on ua, and Cda (0.7 fF) on da makes the DN half's equal
+*      (docs/failures/cpump-off-edge-charge.md).
+*      lvt current devices keep the DAC's node pd high (0.36..0.54 V), so that the DAC sinks stay
+*      saturated; rvt switches keep the leakage into out with up = dn = 0 at 0.1 nA or less at tt.
 *
 * Sizes
-*   Current devices l = 40n (twice the minimum). Longer current devices were tried at tt (60n and
-*   80n with the fins scaled, and 120n): the UP/DN ratio at 0.55 V got no better, since the loss
-*   there is headroom, not channel-length modulation. Wide devices (pmos nfin = 24, nmos 12: about
-*   1.3 uA/fin at code 63) keep the saturation voltage low.
+*   Current devices l = 40n (twice the minimum); longer ones did not help at the top of the range,
+*   where the loss is headroom, not channel-length modulation. Wide devices (pmos nfin = 24, nmos
+*   12: about 1.3 uA/fin at code 63) keep the saturation voltage low.
 *   Switches l = 20n: pmos nfin=12, nmos nfin=6: tens of mV of drop at 31.5 uA with a few fF on
 *   ua/da.
 *   Device count: 12 (DAC) + 2 (Npd, Npds) + 4 (Npc, Npcs, Nnd, Nnds) + 4 (amplifier)

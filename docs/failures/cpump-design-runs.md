@@ -16,3 +16,27 @@ block on vbn, out an ideal source):
   ff: 0.22 % and 0.30 %; offset +0.60 ps; leakage under 21 pA.
   Wire load doubled (cwire 0.30 fF, tt, before the replica was added): offset 0.29 ps.
 ```
+
+## The reasons at length
+
+Moved from the comments of circuits/cpump.sp, which now gives each size's reason in a line or two.
+No run is recorded for these figures beyond what the circuit said (the block bench of 2026-12-18
+and the failure notes named).
+
+- DAC LSBs: the lengths come from a length sweep of an nfin=1 device on vbn at Vds = 0.3 V, tt:
+  2.0 uA at 120n, 1.05 uA at 240n, 0.64 uA at 400n, then trimmed on the pump's code 1 and 2
+  currents.
+- DN by replica: Npc has the terminal voltages of Nuo and Nnd those of Ndo at any out, so DN = UP
+  wherever out sits, including near the top of the range where the UP source leaves saturation
+  (0.15 V of headroom at 0.55 V, 0.115 V at ss): without the amplifier (Nnd as a diode) the UP/DN
+  ratio at 0.55 V was 0.91 (tt) and 0.82 (ss).
+- The amplifier: its current was 6 nA (out 0.25 V) to 2.7 uA (out 0.55 V); weaker rvt loads let
+  nd latch low at out = 0.55 V with rx at vdd. The circuit's comment called the inputs rvt and the
+  loads nfin=2, while its netlist has nmos_lvt nfin=1 l=300n inputs and pmos_lvt nfin=4 l=40n
+  loads, as it has since the block's first commit; the comment now follows the netlist.
+- Off-edge charge: with both pulses equally wide (the lock condition) the UP half left a net UP
+  charge of 0.12 fC (5.8 ps of Icp at code 40, tt, before the replica was added); Cda swept: 0.4 fF
+  gave +2.4 ps, 0.8 fF -0.8 ps (docs/failures/cpump-off-edge-charge.md).
+- Leakage into out with up = dn = 0: 0.1 nA or less at tt, 4 nA at ss (105 C).
+- Longer current devices were tried at tt (60n and 80n with the fins scaled, and 120n): the UP/DN
+  ratio at 0.55 V got no better.
