@@ -7,41 +7,39 @@
 *   vbp : the same for a diode-connected pmos_rvt nfin=2 l=40n.
 *
 * Topology
-*   Core (low-threshold devices for the 0.70 V headroom): a beta multiplier.
-*     N1 nmos_slvt diode on ng, N2 nmos_slvt (4 x N1's width) with R1 in its source,
-*     N3 pmos_slvt diode on pg, N4 pmos_slvt mirror closing the loop into ng.
-*     The loop settles where Vgs(N1) = Vgs(N2) + I R1, so I ~ 1/(beta R1^2) in strong inversion
-*     (moves with rscale as about 1/R^1.5..1/R^2 here, as expected by the loop's code calibration).
-*     Why slvt in the core: with rvt devices a pmos diode (0.47 V at 10 uA) plus an nmos and the
-*     resistor drop do not fit in 0.665 V with the nmos in saturation; slvt diodes sit at 0.31 V
-*     (nmos) and 0.35 V (pmos) at tt, leaving about 0.3 V for N2 and R1.
-*   Outputs: the core current is copied 1:1 into the contract's own devices, so that vbn and vbp are
-*     exactly "the gate voltage of a diode-connected rvt nfin=2 l=40n device at I":
-*     N5 pmos_slvt (= N3) feeds the nmos_rvt diode N6 (vbn);
-*     N7 nmos_slvt (= N1) draws from the pmos_rvt diode N8 (vbp).
-*   Start-up: N14/N15 form an inverter sensing ng (x = NOT ng). With the core dead (ng near 0) x is
-*     high and N16 pulls pg down, which turns the pmos side on and charges ng; once ng is above the
-*     inverter's low threshold (weak long pmos N14 against slvt nmos N15) x falls and N16 is off.
-*     N16's source is enb, not vss: with en = 0 it cannot pull pg down (no current in the off state).
+*   Core: a beta multiplier. N1 nmos_slvt diode on ng, N2 nmos_slvt (4 x N1's width) with R1 in
+*     its source, N3 pmos_slvt diode on pg, N4 pmos_slvt mirror closing the loop into ng. The loop
+*     settles where Vgs(N1) = Vgs(N2) + I R1, so I ~ 1/(beta R1^2) in strong inversion (about
+*     1/R^1.5..1/R^2 here, as the loop's code calibration expects).
+*   Outputs: the core current copied 1:1 into the contract's own devices, so that vbn and vbp are
+*     exactly "the gate voltage of a diode-connected rvt nfin=2 l=40n device at I": N5 pmos_slvt
+*     (= N3) feeds the nmos_rvt diode N6 (vbn); N7 nmos_slvt (= N1) draws from the pmos_rvt diode
+*     N8 (vbp).
+*   Start-up: N14/N15, an inverter sensing ng (x = NOT ng). With the core dead (ng near 0) x is high
+*     and N16 pulls pg down, which turns the pmos side on and charges ng; once ng is above the
+*     inverter's low threshold x falls and N16 is off. N16's source is enb, not vss: with en = 0 it
+*     cannot pull pg down (no current in the off state).
 *   Enable: N9/N10 make enb. en = 0: N11 clamps ng to vss (core and N7 off, pg floats up to vdd
 *     through the N3 diode so N4/N5 are off), N12 pulls vbn to vss, N13 pulls vbp to vdd.
-*   C1 on vbn (to vss) and C2 on vbp (to vdd), 50 fF, hold the users' mirror gates against
-*     switching kick-back. 200 fF was tried first: the outputs then slew at 10 uA / 200 fF and the
-*     start-up took 15.7 ns from the supply ramp (tt); 50 fF gives 6.2 ns.
+*   C1 on vbn (to vss) and C2 on vbp (to vdd) hold the users' mirror gates against switching
+*     kick-back.
 *
-* Sizes
+* Sizes and their reasons (the figures and their runs: docs/failures/bias-design-runs.md)
+*   Core slvt: with rvt a pmos diode (0.47 V at 10 uA) plus an nmos and the resistor drop do not
+*     fit in 0.665 V with the nmos in saturation; slvt diodes sit at 0.31 V (nmos) and 0.35 V (pmos)
+*     at tt, leaving about 0.3 V for N2 and R1.
 *   l = 40n on every mirror/core device (twice the minimum) for output resistance and matching;
 *   nfin = 2 for the unit devices (the contract's size); N2 nfin = 8 (K = 4) gives a resistor drop
-*   of about 60 mV at 10 uA; R1 = 7.7 kOhm sets 10 uA at tt (swept 7k..8.5k: 11.3..8.8 uA).
+*   of about 60 mV at 10 uA; R1 = 7.7 kOhm sets 10 uA at tt.
 *   N14 pmos_rvt nfin=1 l=200n: weak pull-up (a few uA when on, about 0.1..0.5 uA static when the
 *   core runs); N15 nmos_slvt nfin=1: trips the inverter well below ng's running value (0.29..0.32 V).
 *   N16 nmos_rvt nfin=1: a strong kick (tens of uA) so start-up takes well under a nanosecond.
 *   Enable switches minimum (nfin=1, l=20n): they only hold nodes at the rails.
+*   C1, C2 50 fF: larger ones slow the start-up, since the outputs slew at 10 uA
+*     (docs/failures/bias-output-cap-slew.md).
 *   Device count: 16 transistors.
 *
-* The corner spread of the current (-8 % at ss, +13 % at ff) is smaller than 1/R^2 alone: mobility
-* falls at 105 C (ss) and rises at 0 C (ff), which moves 1/(beta R^2) the other way.
-* Measured (mirror currents, start-up, the off state at tt, ss and ff):
+* Measured (mirror currents, start-up, the off state at tt, ss and ff; the corner spread):
 * docs/failures/bias-design-runs.md.
 
 .subckt bias vdd vss en vbn vbp

@@ -14,3 +14,7 @@ Measured (benches/blocks/bias.sp, 2026-12-18; corners of signoff/rotrak.limits.t
   The corner spread (-8 % / +13 %) is smaller than 1/R^2 alone: mobility falls at 105 C (ss) and
   rises at 0 C (ff), which moves 1/(beta R^2) the other way.
 ```
+
+Moved from the comments of circuits/bias.sp as well (no run recorded beyond the block bench of
+2026-12-18): R1 swept from 7k to 8.5k gave 11.3 to 8.8 uA (tt); 200 fF output capacitors gave a
+start-up of 15.7 ns from the supply ramp (tt), 50 fF 6.2 ns (docs/failures/bias-output-cap-slew.md).
