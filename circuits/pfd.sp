@@ -11,16 +11,12 @@
 * High-Order Delay-Locked Loops for Frequency Selectivity", section 3.1: a precharge stage, an
 * evaluation stage, an output inverter and a reset device) and a NOR reset; ref goes straight into
 * the UP cell.
-*   No reference delay. The loop settles where the PFD and pump give zero net charge, and that
+*   No reference delay: the loop settles where the PFD and pump give zero net charge, and that
 *     point must put the injected edge where the ring's own edge would be. A two-inverter delay on
-*     ref was here while the ring handed back late (its first period after the injected edge
-*     +1 to +1.4 ps long): it put the injected edge a little early to cancel that excess at the
-*     spur. The ring's keepers (ring.sp) removed the excess (+0.3 ps, as every other period),
-*     and the delay then put the injected edge 5 to 10 ps early (static phase +5.1 to +9.5 ps,
-*     spur -26 to -31 dBc, ss_cold N = 24 out of the lock window), so it was taken out
-*     (docs/failures/pfd-delay-after-keepers.md). The mux's ring path and the DN cell are both
-*     slowed by the slow, starved `fb` edge, and what is left of that (e about -4 ps at tt, -6 ps at
-*     ss on the mismatch bench's slice without the delay) is the PFD's static offset.
+*     ref, there while the ring handed back late, put the injected edge 5 to 10 ps early once the
+*     ring's keepers (ring.sp) had removed that lateness, and was taken out
+*     (docs/failures/pfd-delay-after-keepers.md). What is left (the slow, starved `fb` edge slows
+*     both the mux's ring path and the DN cell) is the PFD's static offset.
 *   UP cell (the DN cell is the same with fb for ref):
 *     ua  : precharge node. P(ref)-P(rst) pull it high while ref is low and rst is low; N(rst)
 *           pulls it low (the reset). After a reset ua stays low until ref falls, so one ref
@@ -30,34 +26,29 @@
 *           is already high); P(ua) pulls it high when ua is low (reset); P(sel) holds it high
 *           while sel = 0 (comparison off; ubi is static for the whole time between injections,
 *           and an up that is still set when sel falls ends with sel).
-*     up  = NOT ubi (slvt inverter), upb = NOT up (a second slvt inverter): the pump's UP switch
-*           (upb, a 12-fin pmos) gets a full-swing pulse two inverters after ubi.
+*     up  = NOT ubi (slvt inverter), upb = NOT up (a second slvt inverter).
 *   DN cell outputs: dnx = NOT dbi (slvt inverter), dn = dnx through an always-on transmission
-*     gate (2+2 fins, a non-inverting stage with about an inverter's delay), dnb = NOT dnx. The
-*     pump's DN switch (dn, a 6-fin nmos) gets a full-swing pulse an inverter and a gate after dbi,
-*     so that both switches see the same number of stages from their cell.
-*   Why not the raw cell nodes: ubi and dbi are runts. The reset comes before the three-high
-*     evaluation stack has pulled them down (ubi reaches about 0.18 V, tt), and the first cut took
-*     upb from ubi through a transmission gate: the UP switch's gate then went down only to about
-*     0.16 V and for a shorter time, while DN (an inverter output) swung fully, and the pair needed
-*     UP ahead of DN for zero net charge: by 9.0 ps at pump code 17 on the PFD + pump bench, which
-*     set most of the loop's static phase (docs/failures/pfd-runt-up-drive.md).
+*     gate (a non-inverting stage with about an inverter's delay), dnb = NOT dnx. So both pump
+*     switches get a full-swing pulse with the same number of stages from their cell; the raw cell
+*     nodes ubi and dbi are runts (the reset comes before the evaluation stack has pulled them
+*     down), and a UP switch driven from ubi set most of the loop's static phase
+*     (docs/failures/pfd-runt-up-drive.md).
 *   Reset: rst = NOR(ubi, dbi) = up AND dn. Once both are set, rst rises, pulls ua and da low,
 *     ubi and dbi rise, up and dn fall, rst falls. The pulse that both outputs carry is the loop
-*     delay NOR + N(rst) + P(ua) + output inverter; sized for about 20 to 25 ps so that the pump's
+*     delay NOR + N(rst) + P(ua) + output inverter, sized for about 20 to 25 ps so that the pump's
 *     switches switch fully on every comparison (no dead zone, thesis section 3.1).
 *   Blind zone: a cell takes a new edge only once its input has fallen and ua has precharged;
 *     in this loop each input has one rising edge per sel window, so no edge is lost.
 *
-* Sizes: the fb port and the ref port each see P 1 fin + N 3 fins (4 fins);
-* sel sees 1 + 3 fins per cell.
-* Evaluation stack 3 fins each with the clock input (ref / fb) next to ubi, so that the set is one
-* discharge of ubi; P(ua) 3 fins and N(rst) 3 fins, NOR PMOS 4 fins: these set the reset pulse,
-* about 20 ps (a 2-fin stack, a 2-fin P(ua) and a 1-fin NOR gave 40 to 43 ps).
-* First output inverters (up, dnx) slvt 3+3 fins; second stages (upb and dnb inverters) slvt 2+2
-* fins, the dn gate rvt 2+2 fins: with 2+2-fin second stages the input time difference for zero
-* net charge spreads least over the pump codes (8 to 40: 4.0 ps, against 6.5 ps with 1+1 fins);
-* the dn gate's size (1 to 3 fins) moved it by under 0.4 ps.
+* Sizes and their reasons (the runs: docs/failures/pfd-design-runs.md):
+*   Inputs: the fb and ref ports each see P 1 fin + N 3 fins; sel 1 + 3 fins per cell.
+*   Evaluation stack 3 fins each with the clock input (ref / fb) next to ubi, so that the set is
+*     one discharge of ubi; P(ua) 3 fins, N(rst) 3 fins, NOR PMOS 4 fins: they set the reset pulse,
+*     about 20 ps (smaller ones gave twice that).
+*   First output inverters (up, dnx) slvt 3+3 fins; second stages (upb, dnb) slvt 2+2 fins and the
+*     dn gate rvt 2+2: with 2+2-fin second stages the input time difference for zero net charge
+*     spreads least over the pump codes (against 1+1 fins); the dn gate's size barely moves it.
+*   The rest (precharge devices, P(sel), NOR NMOS) 1 fin; the reason is not recorded.
 * Measured (the PFD + pump bench, the nominal slice at every corner, the closed loop with and
 * without the delay): docs/failures/pfd-design-runs.md, docs/failures/pfd-delay-after-keepers.md.
 * Device count: 2 x (3 + 5 + 2) + 6 (output stages) + 4 (reset) = 30.

@@ -42,3 +42,17 @@ docs/failures/pfd-zero-charge-point.md). PFD + pump bench with the delay
 (benches/blocks/pfd_cpump.sp, tt, 2026-12-20, sharp equal inputs): zero charge at fb +8.81 /
 +5.82 / +4.53 ps after ref at codes 8 / 17 / 40 (the delay as the cells see it: about 6.6 ps);
 charge slope at code 17 8.79 uA, worst deviation from a line 0.56 ps.
+
+**Moved from the circuit's comments** (circuits/pfd.sp now gives each size's reason in a line or
+two; these figures are of the runs above and of the failure notes named): the pump's switches are
+a 12-fin pmos (UP, gate upb) and a 6-fin nmos (DN, gate dn). ubi, the raw UP cell node, reaches
+about 0.18 V at tt before the reset; with upb taken from it through a transmission gate the UP
+switch's gate went down only to about 0.16 V, and the pair needed UP ahead of DN by 9.0 ps at pump
+code 17 for zero net charge (docs/failures/pfd-runt-up-drive.md). The two-inverter reference
+delay, while it was there after the keepers, gave a static phase of +5.1 to +9.5 ps, a spur of
+-26 to -31 dBc and ss_cold, N = 24 out of the lock window (the CI run of
+docs/failures/pfd-delay-after-keepers.md); the ring's first period after the injected edge had
+been +1 to +1.4 ps long before the keepers and +0.3 ps, as every other period, after them. Without
+the delay what is left is e about -4 ps at tt and -6 ps at ss on the mismatch bench's slice. The
+spread of the zero-charge point over pump codes 8 to 40 is 4.0 ps with 2+2-fin second stages
+against 6.5 ps with 1+1 fins (the output stages' figures above).
