@@ -6,29 +6,23 @@
 * by more than the lock tolerance; ld_dn = 1: up came more than about tau after dn (the reference
 * lagged). Both flags compare the PFD's own two edges with each other, so the PFD's set delay and
 * its reset pulse drop out; only tau (a gate delay) and the PFD's up/dn output skew are left.
-* The flags change 60 to 105 ps after the reference edge (block bench; 145 ps at ss with the
-* doubled wire loads) and hold statically until the next injection. The ports ref and fb are not
-* used (they stay so that the ports hold); the block loads only up, dn (2 fins each) and sel
-* (4 fins).
+* The flags change some 60 to 145 ps after the reference edge and hold statically until the next
+* injection. The ports ref and fb are not used (they stay so that the ports hold); the block loads
+* only up, dn (2 fins each) and sel (4 fins).
 *
 * Design value: +-10 ps, the specification's "in lock" window on e_k (section "Rows and figures"),
 * which is what the lock detector (rtl/rotrak_lockdet.sv) turns the flags into: a cycle is good
-* when both flags are 0, and 32 good cycles in a row claim lock. The PFD's input time difference
-* is the injected edge's error against the ring's own edge, so a threshold at the window's edge
-* makes "32 good cycles" mean "32 cycles within +-10 ps"; a threshold well above 10 ps would let
-* the logic claim a lock that the specification's criterion refuses, one well below it would
-* count the loop's static phase error (about 5 ps, README "Results") and jitter as bad cycles.
-* tau is a gate delay, so the thresholds scale with the corner's gate speed (about 0.75 times tt's
-* at ff, 1.4 times at ss; block bench).
+* when both flags are 0, and 32 good cycles in a row claim lock. A threshold well above 10 ps would
+* let the logic claim a lock that the specification's criterion refuses, one well below it would
+* count the loop's static phase error and jitter as bad cycles. tau is a gate delay, so the
+* thresholds scale with the corner's gate speed.
 *
 * Topology, per channel (UP shown; DN is the same with dn for up and the other channel's nodes):
 *   gu  : up seen, latched (active low). P(sel) precharges it while sel is low; N(up) (slvt,
 *         2 fins) pulls it low when up rises; a feedback N(mu)-N(sel) holds it low once it has
-*         crossed the first inverter's threshold, for the rest of the sel window. Why latched:
-*         the PFD's pulses are short (about 20 ps at tt) and dn's is a runt at its shortest
-*         (0.55 V peak at tt with fb 20 ps late), and without the feedback such a pulse left gd
-*         part-way down (0.2 V), so that the DN clock came late, as sel fell, and sampled gu
-*         while it was being precharged (ld_dn = 1 at +20 ps, tt).
+*         crossed the first inverter's threshold, for the rest of the sel window. Latched because
+*         the PFD's pulses are short and dn's is a runt at its shortest: without the feedback the
+*         DN clock came late and sampled gu while it was being precharged.
 *   mu, nu, cku: three slvt inverters from gu, with Cmu = 1.1 fF on mu: cku rises tau after gu
 *         falls; the last inverter (2 fins) drives the flop's four clock gates with a sharp edge.
 *         cku stays high until sel falls.
@@ -40,33 +34,28 @@
 *           stage 3  qu = NOT bu while cku is high.
 *         So qu = 1 when dn had been seen at the sample (error small), 0 when not (dn late).
 *   ld_up = NOT qu (output inverter: the port never touches a dynamic node), and a weak keeper
-*         (ld_up -> qu, l = 300 nm) that holds qu statically while cku is low.
+*         (ld_up -> qu, l = 300 nm) that holds qu statically while cku is low
+*         (docs/failures/lock-sense-keeper.md).
 *   The DN channel: gd from dn, md, nd, ckd (first two inverters 2 fins, no capacitor), its flop
 *   on ckd samples gu.
 * Why the two channels differ: dn comes out of the PFD one stage later than up (through its
 *   transmission gate, pfd.sp) and with a slower edge, so at zero input time difference gd falls
 *   several ps after gu; the UP clock gets the capacitor and the DN clock none, and its inverters
-*   are larger, so that the two thresholds come out about symmetric. With equal rvt chains and
-*   no capacitor ld_up was set already at dt = 0 and ld_dn flipped between -20 and -15 ps: the
-*   centre lay about 9 ps to the DN side (tt). The chains are slvt so
-*   that they stay well inside the sel window at ss (an rvt chain with the capacitor on the
-*   first node clocked the flop only as sel fell there).
-* Why this, not a fixed delay after (ref AND sel) (the first cut): that delay was a 1-fin rvt
-*   stack discharging a capacitor, which at ss grew far more than the PFD's set delay and reset
-*   pulse that it stood against, and whose discharge sel's fall (70 ps after the reference edge)
-*   cut part-way; with a slow clock edge the TSPC's stage 1 had not recovered from a dn pulse at
-*   the sample, and stage 3 and the keeper latched a wrong value for hundreds of ps
-*   (docs/failures/lock-sense-ss.md).
+*   are larger, so that the two thresholds come out about symmetric (equal chains put the centre
+*   about 9 ps to the DN side). The chains are slvt so that they stay well inside the sel window
+*   at ss.
+* Why this, not a fixed delay after (ref AND sel) (the first cut): that delay grew at ss far more
+*   than the PFD's set delay and reset pulse that it stood against, and sel's fall cut it
+*   part-way (docs/failures/lock-sense-ss.md).
 * Override Npov (1 fin, 20 nm, as in the first cut): while ld_up = 1 (qu low) it holds qd high,
 *   i.e. clears ld_dn. Why: when fb comes late, dn is the later and slower PFD edge, and at ss
-*   with the doubled wire loads (0.30 fF) it crossed mid-supply only 30 ps after fb, so that with
-*   fb 25 ps late the DN clock came after sel had fallen and sampled gu while it was being
-*   precharged: ld_dn read 1 beside ld_up = 1 and both hold runs failed (block bench, ss, cwire
-*   0.30 fF; docs/failures/lock-sense-dn-clock.md). A ring so late that fb does not rise while
+*   with the doubled wire loads the DN clock came after sel had fallen and read a stale 1 beside
+*   ld_up = 1 (docs/failures/lock-sense-dn-clock.md). A ring so late that fb does not rise while
 *   sel is high gives no DN clock at all; ld_up is 1 then and the override clears the stale ld_dn.
 *   When the DN flop samples a 1 while ld_up is still 1 from the cycle before, its stage 3 fights
-*   the override until the UP flop samples 0; ckd stays high until sel falls, so stage 3 wins then
-*   (ld_dn rose 77 ps after the reference edge at tt, 143 ps at ss with the doubled loads).
+*   the override until the UP flop samples 0; ckd stays high until sel falls, so stage 3 wins then.
+* Sizes not named above (the precharge and feedback devices, the flops' devices: 1 or 2 fins,
+*   rvt): the reason is not recorded.
 * Known limit: the flags of the first injection after power-up are whatever the keepers start in
 *   (the detector blanks 4 cycles).
 * Device count: 2 x 23 + 1 = 47 (latch 4, chain 6, TSPC 9, output inverter 2, keeper 2; override
@@ -74,8 +63,8 @@
 *   what makes the sample robust at ss.
 *
 * Measured (thresholds, stickiness and flag timing at every corner and with the doubled wire
-* loads, the first cut's thresholds, the load on the PFD + pump pair; the commands):
-* docs/failures/lock-sense-design-runs.md.
+* loads, the first cut's thresholds, the load on the PFD + pump pair; the commands; the figures
+* that these comments once held): docs/failures/lock-sense-design-runs.md.
 
 .subckt lock_sense vdd vss ref fb sel up dn ld_up ld_dn
 * ======== UP channel: up seen (gu), its clock cku, a flop sampling gd (dn seen)

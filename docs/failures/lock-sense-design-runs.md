@@ -44,3 +44,24 @@ dt = -10 and +10 ps, the bench's zero-charge line; tt, 2026-12-19): input time d
 net charge -0.674 ps without the block, -1.224 ps with the first cut, -1.399 ps with this one (run
 before the override was added; it loads no PFD node); charge per ps of input difference between
 those two points 9.15 / 9.31 / 9.33 aC/ps.
+
+**Moved from the circuit's comments** (circuits/lock_sense.sp now gives each reason in a line or
+two; the figures are of the block bench runs above unless said):
+- The flags change 60 to 105 ps after the reference edge (145 ps at ss with the doubled wire
+  loads); the thresholds scale with the corner's gate speed, about 0.75 times tt's at ff and 1.4
+  times at ss.
+- A threshold at the window's edge makes "32 good cycles" mean "32 cycles within +-10 ps"; the
+  loop's static phase error that a threshold well below 10 ps would count as bad cycles is about
+  5 ps (README "Results", as the comment quoted it).
+- Why latched: the PFD's pulses are about 20 ps at tt and dn's is a runt at its shortest (0.55 V
+  peak at tt with fb 20 ps late); without the feedback such a pulse left gd part-way down (0.2 V),
+  so that the DN clock came late, as sel fell, and sampled gu while it was being precharged
+  (ld_dn = 1 at +20 ps, tt).
+- slvt chains: an rvt chain with the capacitor on the first node clocked the flop only as sel fell
+  at ss.
+- The first cut's fixed delay was a 1-fin rvt stack discharging a capacitor; sel falls 70 ps after
+  the reference edge and cut its discharge part-way; with a slow clock edge the TSPC's stage 1 had
+  not recovered from a dn pulse at the sample, and stage 3 and the keeper latched a wrong value
+  for hundreds of ps (docs/failures/lock-sense-ss.md).
+- The override's case: at ss with 0.30 fF dn crossed mid-supply only 30 ps after fb, so that with
+  fb 25 ps late the DN clock came after sel had fallen.
