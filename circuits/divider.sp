@@ -41,14 +41,12 @@
 *   div : inverter on t3 (the logic's load never touches a flop's node).
 *
 * Why static flops in F1, F2, T3 (failure note "The divider miscounts with a slow clock at
-*   ss"): with TSPC flops in every stage, at ss (105 C) and a 1.42 GHz clock (band 31, filter forced low) the
-*   divider divided by 12 at N = 16 and never marked `last`, with an ideal full-swing clock
-*   as with the ring's out: the F1/F2 cell's floating nodes leak within the half q0 period
-*   (0.7 ns) that they must hold.  T0 and T2 kept as TSPC: T0 holds its state at a 0.7 GHz
-*   clock at ss, and both sit on the N = 16 ripple above (with a static T2 the divider failed
-*   at 10 GHz at ss, where it holds with the TSPC T2); T3 (floats longest: half its period,
-*   8 clk periods at N = 16) and the F cell made static, the divider divides at 0.5 GHz at ss.  RT's nodes float for at most
-*   one clk period.
+*   ss"): with TSPC flops in every stage the divider miscounted at ss (105 C) with the slowest
+*   band's clock, since the F1/F2 cell's floating nodes leak within the half q0 period that they
+*   must hold. T3 (its nodes would float longest: half its period, 8 clk periods at N = 16) and
+*   the F cell are static; T0 and T2 stay TSPC: T0 holds its state at the slowest clock, and both
+*   sit on the N = 16 ripple above, where a static T2 was too slow at the fast end. RT's nodes
+*   float for at most one clk period.
 *
 * Reset (rstb = 0): T0: a PMOS (gate rstb) holds B high, an NMOS (gate rstb) in series with
 * stage 2 stops its evaluation, an NMOS (gate rst = NOT rstb) pulls q0 low; T2: an NMOS (rst)
@@ -63,14 +61,11 @@
 * Sizes: T0 and RT run at the full clock: 2 fins on their stage-2/3 devices, 1 fin elsewhere,
 * but RT's stage 1 PMOS (Npr51..53: 2 fins).  Every other device 1 fin (least load on q0, which
 * drives 8 fins of F1/F2 and the q0b inverter, about as many as the TSPC F cell did). Clock
-* inverter Npck/Nnck: drives the clock gates of T0 and RT (about 12 fins).
+* inverter Npck/Nnck: drives the clock gates of T0 and RT (15 fins).
 * Why RT's stage 1 PMOS are 2 fins: rta can only rise while ck is low, through three PMOS in
-*   series (sb, q0, ck), after q0's fall opens the window; with 1 fin and the doubled wire loads
-*   it reached 0.45 of 0.665 V by the ck rise at ss at 7.5 GHz, `last` came late and short, and
-*   the divider's highest clock there (7.0 GHz) was 4 % above the fastest count (failure note
-*   "The divider's highest clock with the doubled wire loads").
-* Highest clock (ideal clock, both N, 1 GHz grid, one 8.5 GHz point at ss_cold; the same note):
-*   0.15 fF: tt 16, ss 11, ss_cold 12, ff 20 GHz; 0.30 fF: tt 11, ss 8, ss_cold 8.5, ff 15 GHz.
+*   series (sb, q0, ck), after q0's fall opens the window; at 1 fin it was the first stage to run
+*   out of time with the doubled wire loads (failure note "The divider's highest clock with the
+*   doubled wire loads", which gives the divider's highest clock at every corner and both loads).
 *
 * Device count: 4 (clk, rst inv) + 12 (T0) + 2 (q0b) + 6 (AOI) + 18 (F1) + 20 (F2, q2 inv)
 *               + 10 (T2) + 22 (T3, t2n inv) + 8 (NAND4) + 11 (RT) + 2 (div inv) = 115
@@ -155,7 +150,7 @@ Nnf4 sl2n q2b  vss  vss nmos_rvt l=20n nfin=1
 Npq2 q2   q2b  vdd  vdd pmos_rvt l=20n nfin=1
 Nnq2i q2  q2b  vss  vss nmos_rvt l=20n nfin=1
 
-* ---- T2: toggle on q2, t2, with reset
+* ---- T2: toggle on q2b rising, t2, with reset
 Np31 t2x  t2   vdd  vdd pmos_rvt l=20n nfin=1
 Np32 t2a  q2b  t2x  vdd pmos_rvt l=20n nfin=1
 Nn31 t2a  t2   vss  vss nmos_rvt l=20n nfin=1
@@ -191,7 +186,7 @@ Nnf8 u2n  t3   vss  vss nmos_rvt l=20n nfin=1
 Npt2 t2n  t2   vdd  vdd pmos_rvt l=20n nfin=1
 Nnt2 t2n  t2   vss  vss nmos_rvt l=20n nfin=1
 
-* ---- S: sb = NAND4(q1, q2b, t2, t3)
+* ---- S: sb = NAND4(q1, q2b, t2n, t3), t2n = NOT t2 (from T3's section)
 Nps1 sb   q1   vdd  vdd pmos_rvt l=20n nfin=1
 Nps2 sb   q2b  vdd  vdd pmos_rvt l=20n nfin=1
 Nps3 sb   t2n  vdd  vdd pmos_rvt l=20n nfin=1

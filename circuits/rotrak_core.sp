@@ -9,7 +9,8 @@
 * Topology (docs/architecture.md gives the contract and the injection timing):
 *   bias      beta multiplier; vbn/vbp feed the charge pump's DAC and the filter's follower.
 *   ring      inj_mux (y = NOT(sel ? ref : fb)) and two starved inverters (out, fb), 5-bit banks.
-*   divider   TSPC /16 or /24 clocked by the ring's out; `last` marks the cycle before injection.
+*   divider   /16 or /24 (TSPC and static flops) clocked by the ring's out; `last` marks the cycle
+*             before injection.
 *   sel_gate  raises sel on y's rising edge in the last cycle, drops it once ref and out are high.
 *   pfd       compares ref with fb while sel is high; reset delay against a dead zone; full-swing
 *             drives for the pump's switches (upb, dn).
