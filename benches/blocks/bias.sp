@@ -3,7 +3,8 @@
 * Run from a scratch folder that holds header.sp (the corner's models, .temp and
 * .param vdd rscale cscale cwire ndiv: a copy of $SIGNOFF_HEADER, for example), with
 * SPICE_USERINIT_DIR pointing to a .spiceinit that loads bsimcmg.osdi and sets num_threads=1:
-*     cd /tmp/run && cp "$SIGNOFF_HEADER" header.sp && ngspice -b /work/main/benches/blocks/bias.sp
+*     cd SCRATCH && cp "$SIGNOFF_HEADER" header.sp && ngspice -b ROOT/benches/blocks/bias.sp
+*   (SCRATCH that folder, ROOT the project's checkout)
 * The block is included relative to this deck (../../circuits/bias.sp).
 * Exits with code 2 when a measure fails or the transient stops short of its stop time.
 * The settling measures look for the last crossing of both the +2 % and the -2 % level; a current

@@ -3,7 +3,8 @@
 * Run from a scratch folder that holds header.sp (the corner's models, .temp and
 * .param vdd rscale cscale cwire ndiv: a copy of $SIGNOFF_HEADER, for example), with
 * SPICE_USERINIT_DIR pointing to a .spiceinit that loads bsimcmg.osdi and sets num_threads=1:
-*     cd /tmp/run && cp "$SIGNOFF_HEADER" header.sp && ngspice -b /work/main/benches/blocks/cpump.sp
+*     cd SCRATCH && cp "$SIGNOFF_HEADER" header.sp && ngspice -b ROOT/benches/blocks/cpump.sp
+*   (SCRATCH that folder, ROOT the project's checkout)
 * The blocks are included relative to this deck (../../circuits/). The pump is biased by the real
 * bias block (en = vdd). out is an ideal voltage source; its current is the pump's output current.
 * Exits with code 2 when a measure fails or the transient stops short of its stop time.

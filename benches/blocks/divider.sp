@@ -2,7 +2,8 @@
 * Run from a scratch folder that holds header.sp (the corner's models, .temp and
 * .param vdd rscale cscale cwire ndiv: a copy of $SIGNOFF_HEADER, for example), with
 * SPICE_USERINIT_DIR pointing to a .spiceinit that loads bsimcmg.osdi and sets num_threads=1:
-*     cd /tmp/run && cp "$SIGNOFF_HEADER" header.sp && ngspice -b /work/main/benches/blocks/divider.sp
+*     cd SCRATCH && cp "$SIGNOFF_HEADER" header.sp && ngspice -b ROOT/benches/blocks/divider.sp
+*   (SCRATCH that folder, ROOT the project's checkout)
 * (the cell is included relative to this deck, ../../circuits/divider.sp).  Any corner: the header
 * sets it.  The osc bench (benches/osc.py) repeats the frequency search at each corner and holds
 * the band search against it. Ideal square clock with 10 ps edges, rstb low until 0.30 ns

@@ -5,7 +5,8 @@
 * Run from a scratch folder that holds header.sp (the corner's models, .temp and
 * .param vdd rscale cscale cwire ndiv: a copy of $SIGNOFF_HEADER, for example), with
 * SPICE_USERINIT_DIR pointing to a .spiceinit that loads bsimcmg.osdi and sets num_threads=1:
-*     cd /tmp/run && cp "$SIGNOFF_HEADER" header.sp && ngspice -b /work/main/benches/blocks/lock_sense.sp
+*     cd SCRATCH && cp "$SIGNOFF_HEADER" header.sp && ngspice -b ROOT/benches/blocks/lock_sense.sp
+*   (SCRATCH that folder, ROOT the project's checkout)
 * The blocks are included relative to this deck (../../circuits/).
 *
 * Stimulus: ideal ref and fb pulses, 10 ps edges, 400 ps wide, injection cycles at T1..T4 = 0.3, 1.3,
@@ -82,8 +83,7 @@ set num_threads=1
 set wplot = $curplot
 let fail = 0
 * the supply from a 10 ps transient from the initial conditions, as every run below starts: the
-* operating point of the PFD has no DC solution at ss_cold (gmin and source stepping fail, with
-* either cut of this block; 2026-12-19)
+* operating point of the PFD has no DC solution at ss_cold (docs/failures/lock-sense-design-runs.md)
 tran 1p 10p 0 1p uic
 let vx = v(vdd)[length(time)-1]
 let vh = vx/2

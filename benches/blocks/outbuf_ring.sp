@@ -18,7 +18,7 @@
 * 20 fF. Bands 0, 8, 16, 24, 31 at control voltages 0.28, 0.40 and 0.53 V: 0.28 V lies under
 * the filter's forced low level (flo) at every corner and 0.53 V above its forced high level
 * (fhi) at every corner (flo / fhi: tt 0.302 / 0.496, ss 0.289 / 0.472, ss_cold 0.286 / 0.470,
-* ff 0.317 / 0.521 V, osc bench runs of 2026-12-19 named in circuits/ring.sp), so every band is
+* ff 0.317 / 0.521 V: the osc bench runs of docs/failures/ring-band-plan-runs.md), so every band is
 * taken over the whole range that the sequencer forces, at the fast and at the slow end, where
 * out's swing is least complete. One transient a point: trap, max step 1 ps, 2.5 ns (band 0),
 * 4 ns (band 8), 5 ns (band 16) or 7 ns (bands 24 and 31), enough for five rising edges of out

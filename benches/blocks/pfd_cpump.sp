@@ -5,7 +5,8 @@
 * Run from a scratch folder that holds header.sp (the corner's models, .temp and
 * .param vdd rscale cscale cwire ndiv: a copy of $SIGNOFF_HEADER, for example), with
 * SPICE_USERINIT_DIR pointing to a .spiceinit that loads bsimcmg.osdi and sets num_threads=1:
-*     cd /tmp/run && cp "$SIGNOFF_HEADER" header.sp && ngspice -b /work/main/benches/blocks/pfd_cpump.sp
+*     cd SCRATCH && cp "$SIGNOFF_HEADER" header.sp && ngspice -b ROOT/benches/blocks/pfd_cpump.sp
+*   (SCRATCH that folder, ROOT the project's checkout)
 * The blocks are included relative to this deck (../../circuits/). The real bias block feeds the
 * pump; out is an ideal source at 0.396 V (the locked control voltage of the tt loop runs).
 * ref and fb: ideal pulses, 10 ps edges, every 4 ns, fb dt after ref (dt > 0: ref first, UP

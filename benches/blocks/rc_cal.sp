@@ -3,7 +3,8 @@
 * Run from a scratch folder that holds header.sp (the corner's models, .temp and
 * .param vdd rscale cscale cwire: a copy of $SIGNOFF_HEADER, for example), with
 * SPICE_USERINIT_DIR pointing to a .spiceinit that loads bsimcmg.osdi and sets num_threads=1:
-*     cd /tmp/run && cp "$SIGNOFF_HEADER" header.sp && ngspice -b /work/main/benches/blocks/rc_cal.sp
+*     cd SCRATCH && cp "$SIGNOFF_HEADER" header.sp && ngspice -b ROOT/benches/blocks/rc_cal.sp
+*   (SCRATCH that folder, ROOT the project's checkout)
 * The block is included relative to this deck (../../circuits/rc_cal.sp). The code is the .param
 * code below (12, the nominal); edit it, or use benches/lib/rccal.py for the whole SAR.
 * Exits with code 2 when a measure fails or the transient stops short of its stop time.

@@ -65,3 +65,8 @@ two; the figures are of the block bench runs above unless said):
   for hundreds of ps (docs/failures/lock-sense-ss.md).
 - The override's case: at ss with 0.30 fF dn crossed mid-supply only 30 ps after fb, so that with
   fb 25 ps late the DN clock came after sel had fallen.
+
+**No DC operating point at ss_cold** (moved from a comment of benches/blocks/lock_sense.sp): the
+PFD in that deck has no DC solution at ss_cold, gmin and source stepping both fail, with either
+cut of this block (2026-12-19); so every run of the deck starts from the initial conditions, after
+a 10 ps transient that brings up the supply.
