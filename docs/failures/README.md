@@ -2,9 +2,10 @@
 
 One note for each design failure met (what was seen, its cause and its fix), and the run
 records moved out of the circuits' comments (the notes named `*-design-runs` and
-`ring-band-plan-runs`: the runs behind each circuit's sizes and figures). Each line names a
-note and gives its title; a test (tests/test_failures_index.py) checks that every note is
-listed here once and that every entry exists.
+`ring-band-plan-runs`: the runs behind each circuit's sizes and figures, and the reasons at
+length that the circuits now give in a line or two). Each line names a note and gives its title;
+a test (tests/test_failures_index.py) checks that every note is listed here once and that every
+entry exists.
 
 ## ring
 
