@@ -70,11 +70,12 @@
 *   R1's array at the iin end (its capacitance lands next to C0), R2's at the m end (next to C1),
 *     LSB first from that end: at the p end R2's array sits on C2's node.
 *
-* The PFD's sampling: the reference is only 25 times the loop bandwidth, so the exact sampled loop
-* is the zero-order-hold equivalent of the continuous one (about half a reference period of extra
-* delay, which the continuous Gaussian leaves out: more step overshoot, no peaking). The filter is
-* kept on the continuous Gaussian target anyway: the row filter_poles judges it there
-* (model/filter_design.py, sampling_effect; the figures: docs/failures/lpf-design-runs.md).
+* The PFD's sampling: the pump delivers one charge packet a reference period, and the reference is
+* only 25 times the loop bandwidth, so the exact sampled loop is the zero-order-hold equivalent of
+* the continuous one (about half a reference period of extra delay, which the continuous Gaussian
+* leaves out: more step overshoot, no peaking). The filter is kept on the continuous Gaussian
+* target anyway: the row filter_poles judges it there (model/filter_design.py, sampling_effect;
+* the figures: docs/failures/lpf-design-runs.md).
 *
 * Measured (the calibrated code and pole error at every corner, the codes around, the doubled
 * wire loads, the follower's range at the slow supply): docs/failures/lpf-design-runs.md.
