@@ -13,15 +13,21 @@ It measures everything it needs from the netlist, in this order:
    N x 250 MHz, the logic's rule), found by an interpolating search; Kd from free runs with the filter forced low and high, and the pump code
    from the three counts as the logic computes it. The free runs take 50 steps a cycle of the
    target (coredeck.run_tmax).
-2. One closed-loop run, and only one: ideal 250 MHz reference, the preset codes, the filter forced
-   to mid until the release at RELEASE_NS, then free; trap, a max step of COARSE_PS[N] with a
-   window of finer steps (EDGE_WINDOW[N]) around each reference edge, where the PFD's and pump's
-   pulses and the injected edge lie, and at N = 24 the ring's last natural edge before it (the
-   error of these steps against finer runs: docs/failures/loop-step-options.md). A run that
-   ngspice ends with "Timestep too small", the kit's step trap, is made once more at
-   TRAP_RETRY_PS. The lock part ends at the step, LOCK_SPAN_NS after ACQ_NS after the release:
-   every reference edge after it comes 20 ps later at once (the reference phase step of the row
-   step_match), and the run goes on for AFTER_NS.
+2. One closed-loop run, and only one, steered while it runs (benches/lib/closed_driver.py,
+   through ngspice's shared library): ideal 250 MHz reference, the preset codes, the filter
+   forced to mid until the release at RELEASE_NS, then free. The run halts every CHECK_NS after
+   release; at each halt its cycles so far give the lock as find_lock reads it (benches/lib/
+   steplan.py), and the reference step (every later reference edge 20 ps late at once, the row
+   step_match's step) goes in the middle of the reference's low phase LOCK_SPAN_NS +
+   LOCK_MARGIN_NS after the lock's begin (later when a cycle falls out of lock before it); the
+   run goes on for AFTER_NS after it. So the run spans the lock time, 200 ns in lock and the
+   300 ns of the step, the specification's own span. A loop that shows no lock that could begin
+   within 600 ns of release ends the run there (locked = 0). trap, a max step of COARSE_PS[N];
+   from STATIC_NS + FINE_LEAD_NS before the step on, windows of finer steps (EDGE_WINDOWS[N])
+   around each reference edge, where the PFD's and pump's pulses and the injected edge lie, and
+   at N = 24 the ring's last natural edge before it (the error of these steps against finer runs:
+   docs/failures/loop-step-options.md). A run that ngspice ends with "Timestep too small", the
+   kit's step trap, is made again at each of TRAP_RETRY_PS in turn.
 3. From the buffer's output: e_k per reference cycle (benches/lib/lockmeas.py) and the row lock
    as the specification defines it: in lock no later than 600 ns after release and for at least
    200 ns to the end of the lock part, and in lock again from POST_LOCK_NS after the step to the
@@ -30,12 +36,13 @@ It measures everything it needs from the netlist, in this order:
    of its lock window whatever happens after the step. Premises checked (the bench fails when one
    does not hold): the clk_out edge taken as the injected one is the buffered copy of the ring's
    first out edge after the reference edge, and the buffer's delay is under one output period
-   (lockmeas.check_injected_edges); the reference edges after the step are 20 ps late; the power
-   is positive.
+   (lockmeas.check_injected_edges); the reference edges lie on the grid before the step and 20 ps
+   late after it; the windows of finer steps were on from their gate and not before (check_steered);
+   the power is positive.
    In the lock window: the spur over the FINE_CYCLES whole reference cycles before the step, the
    hand-back pattern (the mean output period by its position in the reference cycle,
-   benches/lib/handback.py) over the same cycles, the static phase error and the power over the
-   whole lock window.
+   benches/lib/handback.py) over the same cycles, the static phase error over the last STATIC_NS
+   before the step (the specification's definition) and the power over the whole lock window.
    After the step: the output's phase per reference cycle over AFTER_NS (lockmeas.py,
    phase_per_cycle), against the behavioural model's, run from the same preset codes at the
    corner with its blocks measured from the same netlist (benches/lib/model_loop.py,
@@ -51,6 +58,7 @@ everything but step_match_pct, whose row then fails as not measured. It writes t
 step.csv, e_k per cycle as cycles.csv and the output edges as edges.csv in SIGNOFF_DIR.
 """
 import argparse
+import json
 import os
 import sys
 import time
@@ -58,21 +66,24 @@ import time
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__))))
+from lib import bitdrive  # noqa: E402
+from lib import closed_driver  # noqa: E402
 from lib import coredeck  # noqa: E402
 from lib import handback  # noqa: E402
 from lib import lockmeas  # noqa: E402
 from lib import model_loop  # noqa: E402
 from lib import rccal  # noqa: E402
 from lib import spice  # noqa: E402
-from lib.coredeck import RAMP, TREF, T_REF_NS  # noqa: E402
+from lib.coredeck import RAMP, TREF, T_EDGE, T_REF_NS  # noqa: E402
 
 RELEASE_NS = 20.0        # filter forced to mid until then
-ACQ_NS = 120.0           # the lock part's 200 ns begin this long after the release: the loop
-                         # came into lock 26 to 86 ns after release at seven of the eight corners
-                         # and modes (CI run of 2026-12-20); a loop that locks later fails the row
 LOCK_SPAN_NS = 200.0     # the specification asks the lock to hold at least 200 ns before the step
 MAX_LOCK_NS = 600.0      # ... and to begin no later than 600 ns after release
 POST_LOCK_NS = 150.0     # ... and to hold again from 150 ns after the step to the end of the run
+LOCK_TOL_PS = 10.0       # in lock: every cycle's |e_k| within this (the specification)
+CHECK_NS = 8.0           # the steered run halts this often after release to read its lock
+LOCK_MARGIN_NS = 4.0     # the step goes at least LOCK_SPAN_NS + this after the lock's begin, so
+                         # that find_lock's window over the finished lock part holds 200 ns
 STEP_PS = 20.0           # the reference phase step
 STEP_REF_TOL_PS = 0.5    # the reference edges after the step lie 20 ps +- this off the grid
 STEP_END_TOL = 0.10      # both step responses end (mean of their last 10 cycles) within 10 % of it
@@ -80,18 +91,24 @@ AFTER_NS = 300.0         # the step response is taken over this long
 FINE_CYCLES = 16         # whole reference cycles of the spur's record (the specification: >= 16)
 COARSE_PS = {16: 5.0, 24: 5.0}   # max step outside the windows, by mode (5 ps: the step trap
                          # aborts ASAP7 chains above it)
-# The window of finer steps around each reference rising edge, by mode: (step pacer's step, the
-# window's centre after the edge, its sigma), in ps; the window spans about +-3.4 sigma. At N = 16
-# it holds the PFD's pulses, the pump's current and the injected edge (-26 to +76 ps); at N = 24
-# also the ring's last natural edge before the injected one, one output period (167 ps) before
-# the reference edge (-200 to +100 ps). docs/failures/loop-step-options.md gives each figure's
-# error against runs at finer steps.
-EDGE_WINDOW = {16: (1.5, 25.0, 15.0), 24: (1.5, -50.0, 44.0)}
-TRAP_RETRY_PS = 4.0      # a closed run that ngspice ends with "Timestep too small" (the kit's step
-                         # trap) is made again once at this max step (the window kept): still finer
-                         # than the 5 ps of every other run, 16 % fewer points than 3.33 ps; its
-                         # error against 3.33 ps at ff (docs/failures/loop-trap-retry-step.md):
-                         # static phase -0.28 / -0.14 ps, spur -0.7 / -0.2 dB at N = 16 / 24
+# The windows of finer steps around each reference rising edge, by mode: (step pacer's step, the
+# window's centre after the edge, its sigma), in ps; a window spans about +-3.4 sigma. At N = 16 one
+# holds the PFD's pulses, the pump's current and the injected edge (-26 to +76 ps); at N = 24 a
+# second holds the ring's last natural edge before the injected one, about one output period
+# (167 ps) before the reference edge (-201 to -99 ps). The windows are on from FINE_LEAD_NS before
+# the static phase's 100 ns to the end: the figures taken with 1 ps accuracy (static phase, spur,
+# hand-back pattern, the step) lie there; the lock part before it is judged against +-10 ps.
+# docs/failures/loop-step-options.md gives each figure's error against finer runs.
+EDGE_WINDOWS = {16: ((1.5, 25.0, 15.0),), 24: ((1.5, -150.0, 15.0), (1.5, 25.0, 15.0))}
+STATIC_NS = 100.0        # the specification: static phase = |mean e_k| over the last 100 ns before
+                         # the step
+FINE_LEAD_NS = 10.0      # the windows begin this long before the static phase's span (in the
+                         # middle of a reference cycle, where no window is)
+TRAP_RETRY_PS = (4.75, 4.0)  # a closed run that ngspice ends with "Timestep too small" (the kit's
+                         # step trap, docs/failures/step-trap-cause.md: it moves with anything that
+                         # perturbs the time points) is made again at 4.75 ps, and if that traps too
+                         # at 4.0 ps (the windows kept); the error of each against 3.33 ps at ff:
+                         # docs/failures/loop-trap-retry-step.md
 PACE_RATIO = 7.5         # trap takes about 7.5 steps a cycle of the isolated sine pacer
 
 
@@ -101,42 +118,93 @@ def ref_edge_after(t):
     return T_REF_NS * 1e-9 + k * TREF
 
 
-def timeline():
-    """The run's instants: release, the step (the middle of a low phase of the reference, the
-    first after ACQ_NS + LOCK_SPAN_NS after the release) and the stop (AFTER_NS and one reference
-    cycle later)."""
-    t_rel = RELEASE_NS * 1e-9
-    t_step = ref_edge_after(t_rel + (ACQ_NS + LOCK_SPAN_NS) * 1e-9) + 0.75 * TREF
-    return dict(t_rel=t_rel, t_step=t_step, tstop=t_step + AFTER_NS * 1e-9 + TREF)
+def ref_pulse_params(vdd):
+    """The reference's PULSE (v0, v1, td, tr, tf, pw, per): rising edges centred on the grid
+    T_REF_NS + k Tref, high for Tref/2 between the mid-supply crossings, edges T_EDGE long (the
+    waveform of coredeck.ref_pwl). The step adds STEP_PS to td while the reference is low."""
+    return (0.0, vdd, T_REF_NS * 1e-9 - T_EDGE / 2, T_EDGE, T_EDGE, TREF / 2 - T_EDGE, TREF)
 
 
-def edge_pacer(step, centre, sigma):
-    """A step pacer in a window around every reference rising edge: an isolated sine of
-    1 / (PACE_RATIO step) under a Gaussian envelope centred `centre` after each edge (of the
-    reference grid T_REF_NS + k Tref), on a 1 ohm / 1 pF node. trap's truncation control takes
-    about PACE_RATIO steps a sine cycle wherever the envelope is above about 1e-5 (the charge's
-    relative tolerance holds down to chgtol), i.e. within about 3.4 sigma of the centre, and the
-    max step elsewhere. It shares no node with the core and its current is not in i(vdd)."""
-    fp = 1.0 / (PACE_RATIO * step)
-    c = T_REF_NS * 1e-9 + centre
-    phase = f"(time - {TREF:.4e}*floor((time - {c:.6e} + {TREF / 2:.4e})/{TREF:.4e}) - {c:.6e})"
-    return (f"Bepace epace 0 V = sin(6.283185307*{fp:.5e}*time) * exp(-pow({phase}/{sigma:.4e}, 2))\n"
+def edge_pacer(windows):
+    """A step pacer in windows around every reference rising edge while v(pg) is 1 (the driver
+    sets it, between windows, benches/lib/closed_driver.py): for each window
+    (step, centre, sigma) an isolated sine of 1 / (PACE_RATIO step) under a Gaussian envelope
+    centred `centre` after each edge (of the reference grid T_REF_NS + k Tref), summed on a 1 ohm /
+    1 pF node. trap's truncation control takes about PACE_RATIO steps a sine cycle wherever an
+    envelope is above about 1e-5 (the charge's relative tolerance holds down to chgtol), i.e.
+    within about 3.4 sigma of its centre, and the max step elsewhere. It shares no node with the
+    core and its current is not in i(vdd)."""
+    terms = []
+    for step, centre, sigma in windows:
+        fp = 1.0 / (PACE_RATIO * step)
+        c = T_REF_NS * 1e-9 + centre
+        phase = (f"(time - {TREF:.4e}*floor((time - {c:.6e} + {TREF / 2:.4e})/{TREF:.4e})"
+                 f" - {c:.6e})")
+        terms.append(f"sin(6.283185307*{fp:.5e}*time) * exp(-pow({phase}/{sigma:.4e}, 2))")
+    return ("Bepace epace 0 V = v(pg) * (" + " + ".join(terms) + ")\n"
             "Repace epace epacen 1\nCepace epacen 0 1p")
 
 
-def closed_run(work, name, band, code, rtrim, ndiv, vdd, tm, coarse, window, keep_raw, log=None):
-    """The closed-loop run on the timeline tm. Returns (data, wall seconds). A run that falls
-    into the kit's step trap is made once more at TRAP_RETRY_PS (coredeck.run_core)."""
-    fmid = f"PWL(0 0 100p {{vdd}} {tm['t_rel']:.4e} {{vdd}} {tm['t_rel'] + 10e-12:.4e} 0)"
-    pacer = edge_pacer(window[0] * 1e-12, window[1] * 1e-12, window[2] * 1e-12) if window else ""
-    ref = coredeck.ref_pwl(vdd, tm["tstop"], tm["t_step"], STEP_PS * 1e-12)
+def closed_run(work, name, band, code, rtrim, ndiv, vdd, coarse, windows, keep_raw, log=None):
+    """The closed-loop run, steered while it runs (benches/lib/closed_driver.py): the filter
+    forced to mid until RELEASE_NS, then free; the reference step LOCK_SPAN_NS after the lock that
+    the run shows (benches/lib/steplan.py), the windows of finer steps on from STATIC_NS +
+    FINE_LEAD_NS before it, the stop AFTER_NS and one reference period after it. A run that falls
+    into the kit's step trap is made again at each of TRAP_RETRY_PS in turn. Returns (data, the
+    timeline: t_rel, t_step (None when the loop showed no lock and the run ended early), tstop,
+    and the driver's record, wall seconds)."""
+    t_rel = RELEASE_NS * 1e-9
+    folder = os.path.join(work, name)
+    os.makedirs(folder, exist_ok=True)
+    deck = os.path.join(folder, name + ".sp")
+    raw = os.path.join(folder, closed_driver.RAW)
+    result = os.path.join(folder, closed_driver.RESULT)
+    plan_path = os.path.join(folder, "plan.json")
+    pulse = ref_pulse_params(vdd)
+    fmid = f"PWL(0 0 100p {{vdd}} {t_rel:.4e} {{vdd}} {t_rel + 10e-12:.4e} 0)"
+    pacer = ("Vpg pg 0 0\n" + edge_pacer([(w[0] * 1e-12, w[1] * 1e-12, w[2] * 1e-12)
+                                           for w in windows])) if windows else ""
+    ref = "PULSE(" + " ".join(f"{x:.9e}" for x in pulse) + ")"
+    rdrv = bitdrive.resistance(work, log=log)
+
+    def write(tmax):
+        for old in (raw, result):    # outputs of an earlier run are never read as this one's
+            if os.path.exists(old):
+                os.remove(old)
+        plan = closed_driver.make_plan(
+            t_rel=t_rel, t_ref0=T_REF_NS * 1e-9, tref=TREF, ndiv=ndiv, vdd=vdd, tmax=tmax,
+            pulse=pulse, step=STEP_PS * 1e-12, check=CHECK_NS * 1e-9,
+            fine_lead=(STATIC_NS + FINE_LEAD_NS) * 1e-9, after=AFTER_NS * 1e-9,
+            tol=LOCK_TOL_PS * 1e-12, max_lock=MAX_LOCK_NS * 1e-9,
+            span=LOCK_SPAN_NS * 1e-9, margin=LOCK_MARGIN_NS * 1e-9)
+        with open(plan_path, "w") as f:
+            json.dump(plan, f, indent=1)
+        with open(deck, "w") as f:
+            f.write(coredeck.core_deck(name, band=band, code=code, ndiv=ndiv,
+                                       controls={"fmid": fmid, "inj_en": RAMP},
+                                       tstop=plan["tstop_max"], tmax=tmax,
+                                       save="v(clk_out) v(ref) i(vdd) v(xcore.vctrl) v(xcore.out)",
+                                       ref=ref, rdrv=rdrv, rtrim=rtrim, extra=pacer,
+                                       analysis=False))
+        return deck
+
+    def runner(deck_path, log_path):
+        return spice.run_driver(deck_path, log_path, plan_path,
+                                outputs=(closed_driver.RAW, closed_driver.RESULT))
+
     t0 = time.time()
-    data = coredeck.run_core(work, name, tm["tstop"], band=band, code=code, ndiv=ndiv,
-                             controls={"fmid": fmid, "inj_en": RAMP}, tmax=coarse,
-                             save="v(clk_out) v(ref) i(vdd) v(xcore.vctrl) v(xcore.out)", ref=ref,
-                             extra=pacer, rtrim=rtrim, keep_raw=keep_raw,
-                             trap_retry=TRAP_RETRY_PS * 1e-12, log=log)
-    return data, time.time() - t0
+    spice.run_trap_retry(write, coarse, [r * 1e-12 for r in TRAP_RETRY_PS], log=log, runner=runner)
+    if not (os.path.isfile(raw) and os.path.isfile(result)):
+        raise spice.SimError(f"{name}: the driver wrote no raw file or no record")
+    rec = json.load(open(result))
+    data = spice.read_raw(raw)
+    if rec["give_up"] is None and rec["t_step"] is None:
+        raise spice.SimError(f"{name}: the driver's record has neither a step nor a reason to stop")
+    spice.check_reached(data["time"], rec["t_end"], name)
+    if not keep_raw:
+        os.remove(raw)
+    tm = dict(t_rel=t_rel, t_step=rec["t_step"], tstop=float(data["time"][-1]), rec=rec)
+    return data, tm, time.time() - t0
 
 
 def plot_step(folder, corner, ndiv, t, p_tr, p_mod):
@@ -158,6 +226,38 @@ def plot_step(folder, corner, ndiv, t, p_tr, p_mod):
     plt.close(fig)
 
 
+def static_window(lk, tm):
+    """The static phase's span: the last STATIC_NS before the step (the specification), which
+    must lie inside the lock window lk.window (else LockMeasError)."""
+    w = (tm["t_step"] - STATIC_NS * 1e-9, tm["t_step"])
+    if lk.window is None or w[0] < lk.window[0]:
+        raise lockmeas.LockMeasError(f"the static phase's span from {w[0] * 1e9:.2f} ns is not "
+                                     "inside the lock window")
+    return w
+
+
+def lock_power(t, vdd, i_vdd, window):
+    """The mean supply power over window from the supply source's current i_vdd (ngspice's sign:
+    negative when the source delivers power). Raises SimError unless it is positive."""
+    power = lockmeas.mean_power(t, vdd, -np.asarray(i_vdd), window)
+    if not power > 0:
+        raise spice.SimError(f"the mean supply power over the lock window is {power:.4g} W")
+    return power
+
+
+def step_end(phase, what, error):
+    """Premise of step_match: a step response (output phase per cycle after the step, s) ends at
+    the step: the mean of its last 10 cycles within STEP_END_TOL of STEP_PS. Raises `error`
+    (an exception class) when it does not, or when it has fewer than 10 cycles."""
+    phase = np.asarray(phase, dtype=float)
+    if phase.size < 10:
+        raise error(f"{what}: {phase.size} cycles after the step, fewer than 10")
+    end = float(np.mean(phase[-10:]))
+    if not abs(end - STEP_PS * 1e-12) <= STEP_END_TOL * STEP_PS * 1e-12:
+        raise error(f"{what} ends at {end * 1e12:.2f} ps after the {STEP_PS:.0f} ps step")
+    return end
+
+
 def sub_cycles(cyc, sel):
     """The cycles of cyc where sel holds."""
     return lockmeas.Cycles(n_div=cyc.n_div, t_ref=cyc.t_ref[sel], t_begin=cyc.t_begin[sel],
@@ -166,27 +266,80 @@ def sub_cycles(cyc, sel):
 
 
 def judge(data, tm, ndiv, vdd):
-    """e_k of the whole run, the lock over the lock part (release to the step) and the lock after
-    the step. Returns (cycles, lock-part cycles, Lock of the lock part, post-step verdict dict,
-    output edges, reference edges)."""
+    """e_k of the whole run, the lock over the lock part (release to the step, or to the end of
+    a run that the driver ended for want of lock) and the lock after the step. Returns (cycles,
+    lock-part cycles, Lock of the lock part, post-step verdict dict (None without a step), output
+    edges, reference edges)."""
     t = data["time"]
     t_out = lockmeas.rising_crossings(t, data["v(clk_out)"], vdd / 2)
     t_ref = lockmeas.rising_crossings(t, data["v(ref)"], vdd / 2)
     cyc = lockmeas.cycle_errors(t_out, t_ref, ndiv)
-    lock_cyc = sub_cycles(cyc, cyc.t_inj <= tm["t_step"])
-    lk = lockmeas.find_lock(lock_cyc, tm["t_rel"], t_stop=tm["t_step"])
-    post = lockmeas.hold_lock(cyc, tm["t_step"] + POST_LOCK_NS * 1e-9, tm["tstop"])
+    t_split = tm["t_step"] if tm["t_step"] is not None else tm["tstop"]
+    lock_cyc = sub_cycles(cyc, cyc.t_inj <= t_split)
+    lk = lockmeas.find_lock(lock_cyc, tm["t_rel"], t_stop=t_split)
+    post = None
+    if tm["t_step"] is not None:
+        post = lockmeas.hold_lock(cyc, tm["t_step"] + POST_LOCK_NS * 1e-9, tm["tstop"])
     return cyc, lock_cyc, lk, post, t_out, t_ref
+
+
+def window_step(t, t_ref, windows, t_from, t_to):
+    """The median time step inside the cores (+-sigma) of the windows around the reference edges
+    between t_from and t_to, s (NaN when no point lies there)."""
+    t = np.asarray(t, dtype=float)
+    dt = np.diff(t)
+    mid = 0.5 * (t[1:] + t[:-1])
+    inside = np.zeros(mid.size, dtype=bool)
+    for r in t_ref[(t_ref >= t_from) & (t_ref <= t_to)]:
+        for _step, centre, sigma in windows:
+            c = r + centre * 1e-12
+            inside |= np.abs(mid - c) <= sigma * 1e-12
+    return float(np.median(dt[inside])) if np.any(inside) else float("nan")
+
+
+def check_steered(t, t_ref, tm, windows):
+    """Premises of the steered run (benches/lib/closed_driver.py): the reference's edges lie on
+    the grid before the step and STEP_PS late after it, and the windows of finer steps were on
+    from the driver's gate (their median step within twice the window's) and off before it (the
+    median step there coarser than twice the window's). Raises SimError; returns the offsets."""
+    rec = tm["rec"]
+    before = t_ref[t_ref < (tm["t_step"] if tm["t_step"] is not None else tm["tstop"])]
+    early = lockmeas.grid_offset(before, T_REF_NS * 1e-9, TREF, t_from=tm["t_rel"])
+    if abs(early) > STEP_REF_TOL_PS * 1e-12:
+        raise spice.SimError(f"the reference edges before the step lie {early * 1e12:.2f} ps off "
+                             "the grid, not 0")
+    out = {"ref_offset_before_ps": early * 1e12}
+    if tm["t_step"] is not None:
+        late = lockmeas.grid_offset(t_ref, T_REF_NS * 1e-9, TREF, t_from=tm["t_step"])
+        if abs(late - STEP_PS * 1e-12) > STEP_REF_TOL_PS * 1e-12:
+            raise spice.SimError(f"the reference edges after the step lie {late * 1e12:.2f} ps off "
+                                 f"the grid, not {STEP_PS:.0f} ps")
+        out["ref_offset_after_ps"] = late * 1e12
+    if windows and tm["t_step"] is not None:
+        if rec.get("gate_at") is None:
+            raise spice.SimError("the windows of finer steps were never switched on")
+        fine = window_step(t, t_ref, windows, rec["gate_at"], tm["tstop"])
+        coarse = window_step(t, t_ref, windows, tm["t_rel"], rec["gate_at"])
+        w_step = max(w[0] for w in windows) * 1e-12
+        if not fine <= 2 * w_step:
+            raise spice.SimError(f"the median step in the windows after the gate is "
+                                 f"{fine * 1e12:.2f} ps, not the window's {w_step * 1e12:.2f} ps")
+        if not coarse > 2 * w_step:
+            raise spice.SimError(f"the median step in the windows before the gate is "
+                                 f"{coarse * 1e12:.2f} ps: the windows were on before it")
+        out.update(window_step_ps=fine * 1e12, window_step_before_ps=coarse * 1e12)
+    return out
 
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--coarse-ps", type=float, default=None,
                     help="max step outside the windows (design checks only; default: COARSE_PS)")
-    ap.add_argument("--window", type=float, nargs=3, default=None,
+    ap.add_argument("--window", type=float, nargs=3, default=None, action="append",
                     metavar=("STEP_PS", "CENTRE_PS", "SIGMA_PS"),
-                    help="the window of finer steps around each reference edge (design checks "
-                    "only; default: EDGE_WINDOW of the mode; a step of 0 for none)")
+                    help="a window of finer steps around each reference edge, given once per "
+                    "window (design checks only; default: EDGE_WINDOWS of the mode; a step of 0 "
+                    "for none)")
     ap.add_argument("--keep-raw", action="store_true",
                     help="keep the closed loop's raw file (design checks only)")
     a = ap.parse_args(argv)
@@ -195,9 +348,8 @@ def main(argv=None):
     if ndiv not in (16, 24):
         raise spice.SimError(f"SIGNOFF_NDIV must be 16 or 24, not {ndiv}")
     coarse = (a.coarse_ps or COARSE_PS[ndiv]) * 1e-12
-    window = tuple(a.window) if a.window else EDGE_WINDOW[ndiv]
-    if not window[0]:
-        window = None
+    windows = [tuple(w) for w in a.window] if a.window else list(EDGE_WINDOWS[ndiv])
+    windows = [w for w in windows if w[0]]
     vdd = float(os.environ["SIGNOFF_VDD"])
     corner = os.environ["SIGNOFF_CORNER"]
     work = os.environ["SIGNOFF_DIR"]
@@ -210,9 +362,10 @@ def main(argv=None):
 
     target = ndiv / TREF
     log(f"loop bench, corner {corner}, N {ndiv}, target {target / 1e9:.3f} GHz, max step "
-        f"{coarse * 1e12:.2f} ps" + (f", about {window[0]:.2f} ps from {window[1] - 3.4 * window[2]:.0f}"
-                                     f" to {window[1] + 3.4 * window[2]:.0f} ps around each "
-                                     "reference edge" if window else ", no window"))
+        f"{coarse * 1e12:.2f} ps" + ("".join(f", about {w[0]:.2f} ps from {w[1] - 3.4 * w[2]:.0f} to "
+                                             f"{w[1] + 3.4 * w[2]:.0f} ps" for w in windows)
+                                     + f" around each reference edge from {STATIC_NS + FINE_LEAD_NS:.0f}"
+                                     " ns before the step" if windows else ", no window"))
     t_begin = time.time()
     # the filter's time-constant trim, as the chip's calibration finds it on the replica rc_cal
     rtrim = int(rccal.run_calibration(os.path.join(work, "rccal"), os.environ["SIGNOFF_HEADER"],
@@ -228,33 +381,43 @@ def main(argv=None):
         f"and {c_hi:.2f} at fhi, pump code {code}, trim code {rtrim}")
     presets_min = (time.time() - t_begin) / 60
 
-    tm = timeline()
-    data, wall = closed_run(work, "closed", band, code, rtrim, ndiv, vdd, tm, coarse, window,
-                            a.keep_raw, log)
+    data, tm, wall = closed_run(work, "closed", band, code, rtrim, ndiv, vdd, coarse, windows,
+                                a.keep_raw, log)
     t = data["time"]
     cyc, lock_cyc, lk, post, t_out, t_ref = judge(data, tm, ndiv, vdd)
-    locked = int(bool(lk.locked and post["held"]))
-    log(f"closed loop run (step at {tm['t_step'] * 1e9:.2f} ns, stop at {tm['tstop'] * 1e9:.2f} "
-        f"ns): {len(t)} time points in {wall:.0f} s; lock part: {lk.locked} "
-        f"({lk.reason or 'in lock'}); after the step: {int(post['held'])} ({post['reason'] or 'in lock'})")
+    rec = tm["rec"]
+    if tm["t_step"] is None:
+        locked = 0
+        log(f"closed loop run ended at {tm['tstop'] * 1e9:.2f} ns without a step: {rec['give_up']};"
+            f" {len(t)} time points in {wall:.0f} s; lock part: {lk.locked} "
+            f"({lk.reason or 'in lock'})")
+    else:
+        locked = int(bool(lk.locked and post["held"]))
+        log(f"closed loop run (lock from {(rec['t_lock'] - tm['t_rel']) * 1e9:.2f} ns after release "
+            f"as the run showed it, {rec['replans']} later plans; windows on at "
+            f"{(rec['gate_at'] or float('nan')) * 1e9:.2f} ns; step at {tm['t_step'] * 1e9:.2f} ns, "
+            f"stop at {tm['tstop'] * 1e9:.2f} ns, {rec['halts']} halts): {len(t)} time points in "
+            f"{wall:.0f} s; lock part: {lk.locked} ({lk.reason or 'in lock'}); after the step: "
+            f"{int(post['held'])} ({post['reason'] or 'in lock'})")
     with open(os.path.join(work, "cycles.csv"), "w") as f:
         f.write("# reference cycles of the closed loop: t_ref_ns, e_ps, count\n")
         for k in range(len(cyc)):
             f.write(f"{cyc.t_ref[k] * 1e9:.4f},{cyc.e[k] * 1e12:.4f},{cyc.count[k]:.0f}\n")
     with open(os.path.join(work, "edges.csv"), "w") as f:
-        f.write(f"# output rising crossings (ns); step at {tm['t_step'] * 1e9:.4f} ns\n")
+        f.write(f"# output rising crossings (ns); step at {tm['t_step'] or float('nan'):.4e} s\n")
         f.write("\n".join(f"{x * 1e9:.6f}" for x in t_out) + "\n")
-    # premise: the reference was stepped (its edges after the step 20 ps late on the grid)
-    late = lockmeas.grid_offset(t_ref, T_REF_NS * 1e-9, TREF, t_from=tm["t_step"])
-    if abs(late - STEP_PS * 1e-12) > STEP_REF_TOL_PS * 1e-12:
-        raise spice.SimError(f"the reference edges after the step lie {late * 1e12:.2f} ps off the "
-                             f"grid, not {STEP_PS:.0f} ps")
-    figures = {"locked": locked, "locked_lock_part": lk.locked, "locked_after_step": int(post["held"]),
-               "e_post_max_ps": 1e12 * post["max_abs_e"]}
-    last = lock_cyc.t_inj > tm["t_step"] - 10 * TREF
+    # premises: the reference on the grid, then stepped; the windows on from the gate
+    steered = check_steered(t, t_ref, tm, windows)
+    figures = {"locked": locked, "locked_lock_part": lk.locked}
+    figures.update(steered)
+    if post is not None:
+        figures.update(locked_after_step=int(post["held"]), e_post_max_ps=1e12 * post["max_abs_e"],
+                       step_at_ns=tm["t_step"] * 1e9, lock_seen_ns=(rec["t_lock"] - tm["t_rel"]) * 1e9)
+    t_split = tm["t_step"] if tm["t_step"] is not None else tm["tstop"]
+    last = lock_cyc.t_inj > t_split - 10 * TREF
     if np.any(last):
         figures["e_last_max_ps"] = 1e12 * float(np.max(np.abs(lock_cyc.e[last])))
-    if lk.locked:
+    if lk.locked and tm["t_step"] is not None:
         # premise: the injected clk_out edge is the buffered injected edge of the ring's out
         win = (t >= lk.window[0]) & (t <= lk.window[1])
         vo = data["v(xcore.out)"][win]
@@ -270,15 +433,12 @@ def main(argv=None):
         if w0 < lk.window[0]:
             raise spice.SimError(f"the spur's record {w0 * 1e9:.2f} to {w1 * 1e9:.2f} ns is not "
                                  "inside the lock window")
-        figures["static_phase_ps"] = 1e12 * lockmeas.static_phase(lock_cyc, lk.window)
+        figures["static_phase_ps"] = 1e12 * lockmeas.static_phase(lock_cyc, static_window(lk, tm))
         sp = lockmeas.spur_dbc(t, data["v(clk_out)"], t_ref, ndiv, w0, n_cycles=FINE_CYCLES)
         figures["spur_dbc"] = sp["spur_dbc"]
         kw0 = int(np.searchsorted(t_ref, lk.window[0] - 1e-15))
         kw1 = int(np.searchsorted(t_ref, lk.window[1], side="right")) - 1
-        power = lockmeas.mean_power(t, vdd, -data["i(vdd)"], (t_ref[kw0], t_ref[kw1]))
-        if not power > 0:
-            raise spice.SimError(f"the mean supply power over the lock window is {power:.4g} W")
-        figures["power_mw"] = 1e3 * power
+        figures["power_mw"] = 1e3 * lock_power(t, vdd, data["i(vdd)"], (t_ref[kw0], t_ref[kw1]))
         figures["lock_time_ns"] = lk.lock_time * 1e9
         pp, pattern, m = handback.pattern_pp(t_out, lock_cyc, (w0, w1 + 0.5 * TREF))
         figures["handback_pp_ps"] = pp * 1e12
@@ -304,10 +464,7 @@ def main(argv=None):
             tc, ph = lockmeas.phase_per_cycle(t_out, t_ref, ndiv, tm["t_step"], TREF)
             after = (tc >= tm["t_step"]) & (tc <= tm["t_step"] + AFTER_NS * 1e-9)
             k_tr = np.round((tc[after] - tm["t_step"]) / TREF).astype(int)
-            end_tr = float(np.mean(ph[after][-10:]))
-            if abs(end_tr - STEP_PS * 1e-12) > STEP_END_TOL * STEP_PS * 1e-12:
-                raise lockmeas.LockMeasError(f"the transistors' phase ends at {end_tr * 1e12:.2f} "
-                                             f"ps after the {STEP_PS:.0f} ps step")
+            step_end(ph[after], "the transistors' phase", lockmeas.LockMeasError)
             step_ok = True
         except lockmeas.LockMeasError as e:
             log(f"step: the transistors' step response: {e}; step_match_pct is not printed")
@@ -324,10 +481,8 @@ def main(argv=None):
             common = np.intersect1d(k_tr, k_mod)
             if common.size < 0.9 * AFTER_NS * 1e-9 / TREF:
                 raise spice.SimError(f"only {common.size} cycles in common with the model")
-            end_mod = float(np.mean(mod["phase"][np.searchsorted(k_mod, common)][-10:]))
-            if abs(end_mod - STEP_PS * 1e-12) > STEP_END_TOL * STEP_PS * 1e-12:
-                raise spice.SimError(f"the model's phase ends at {end_mod * 1e12:.2f} ps after "
-                                     f"the {STEP_PS:.0f} ps step")
+            step_end(mod["phase"][np.searchsorted(k_mod, common)], "the model's phase",
+                     spice.SimError)
         except (RuntimeError, lockmeas.LockMeasError) as e:  # SimError, MeasError, no lock
             log(f"step: the model's step failed: {e}; step_match_pct is not printed")
             mod = None

@@ -79,7 +79,7 @@ def fake_read_raw(tstop):
 
 def core_kw(tmax):
     return dict(band=3, code=20, ndiv=24, controls={"fmid": coredeck.RAMP, "inj_en": "0"},
-                tmax=tmax, save="v(clk_out)", ref="0", rdrv=1234.5)
+                tmax=tmax, save="v(clk_out)", ref="0", rdrv=1234.5, rtrim=12)
 
 
 def test_run_core_trap_retried_at_the_retry_step(env, monkeypatch):
@@ -168,7 +168,7 @@ def test_free_run_one_run_when_six_edges(monkeypatch, tmp_path):
     # 3.0 GHz over the 3 ns span after 12 ns: 9 rising edges
     calls = []
     monkeypatch.setattr(coredeck, "run_core", fake_free_core(3.0e9, calls))
-    f, vc = coredeck.free_run(str(tmp_path), 5, 24, "fmid", 0.7)
+    f, vc = coredeck.free_run(str(tmp_path), 5, 24, "fmid", 0.7, 12)
     assert f == pytest.approx(3.0e9, rel=1e-6) and vc == pytest.approx(0.4)
     assert [c[1] for c in calls] == [pytest.approx(15e-9)]
     assert "b5" in calls[0][0] and "fmid" in calls[0][0]
@@ -178,7 +178,7 @@ def test_free_run_longer_when_fewer_than_six_edges(monkeypatch, tmp_path):
     # 1.2 GHz: 3 or 4 edges in 3 ns (too few), 14 or 15 in 12 ns
     calls = []
     monkeypatch.setattr(coredeck, "run_core", fake_free_core(1.2e9, calls))
-    f, _ = coredeck.free_run(str(tmp_path), 31, 16, "flo", 0.7)
+    f, _ = coredeck.free_run(str(tmp_path), 31, 16, "flo", 0.7, 12)
     assert f == pytest.approx(1.2e9, rel=1e-6)
     assert [c[1] for c in calls] == [pytest.approx(15e-9), pytest.approx(24e-9)]
 
@@ -188,7 +188,7 @@ def test_free_run_too_few_edges_in_the_long_run_raises(monkeypatch, tmp_path):
     calls = []
     monkeypatch.setattr(coredeck, "run_core", fake_free_core(0.35e9, calls))
     with pytest.raises(spice.SimError, match="output edges"):
-        coredeck.free_run(str(tmp_path), 31, 16, "flo", 0.7)
+        coredeck.free_run(str(tmp_path), 31, 16, "flo", 0.7, 12)
     assert len(calls) == 2
 
 
@@ -201,13 +201,14 @@ def run_pick(monkeypatch, tmp_path, table, ndiv, scale=KEEP):
     measured = []
     table = {c: f * scale for c, f in table.items()}
 
-    def free_run(work, band, nd, force, vdd, rtrim=16, log=None):
+    def free_run(work, band, nd, force, vdd, rtrim, log=None):
+        assert rtrim == 12
         assert force == "fmid" and nd == ndiv
         measured.append(band)
         return table[band], 0.4
     monkeypatch.setattr(coredeck, "free_run", free_run)
     msgs = []
-    out = coredeck.pick_band(str(tmp_path), ndiv, 0.7, msgs.append)
+    out = coredeck.pick_band(str(tmp_path), ndiv, 0.7, msgs.append, 12)
     return out, measured, msgs
 
 
@@ -346,7 +347,34 @@ def test_core_deck_drives_every_bit_through_the_driver(env, band, code, rtrim, n
 def test_core_deck_without_a_resistance_fails(env):
     with pytest.raises(spice.SimError):
         coredeck.core_deck("t", band=3, code=20, ndiv=16, controls={}, tstop=1e-9, tmax=5e-12,
-                           save="v(clk_out)", ref="0", rdrv=0.0)
+                           save="v(clk_out)", ref="0", rdrv=0.0, rtrim=12)
+
+
+@pytest.mark.parametrize("rtrim", [None, -1, 32, 12.5])
+def test_core_deck_without_a_trim_code_fails(env, rtrim):
+    with pytest.raises(spice.SimError, match="trim code"):
+        coredeck.core_deck("t", band=3, code=20, ndiv=16, controls={}, tstop=1e-9, tmax=5e-12,
+                           save="v(clk_out)", ref="0", rdrv=1000.0, rtrim=rtrim)
+
+
+def test_core_deck_trim_code_has_no_default(env):
+    with pytest.raises(TypeError):
+        coredeck.core_deck("t", band=3, code=20, ndiv=16, controls={}, tstop=1e-9, tmax=5e-12,
+                           save="v(clk_out)", ref="0", rdrv=1000.0)
+    with pytest.raises(TypeError):
+        coredeck.free_run("w", 3, 16, "fmid", 0.7)
+    with pytest.raises(TypeError):
+        coredeck.pick_band("w", 16, 0.7, print)
+
+
+def test_core_deck_for_a_steered_run_has_no_analysis(env):
+    kw = dict(band=3, code=20, ndiv=16, controls={}, tstop=1e-9, tmax=5e-12, save="v(clk_out)",
+              ref="0", rdrv=1000.0, rtrim=12)
+    batch = coredeck.core_deck("t", **kw)
+    steered = coredeck.core_deck("t", analysis=False, **kw)
+    assert "tran 1p" in batch and "write out.raw" in batch
+    assert "tran" not in steered and "write" not in steered
+    assert "save v(clk_out)" in steered and ".endc" in steered
 
 
 def test_run_core_measures_the_resistance_when_not_given(env, monkeypatch):

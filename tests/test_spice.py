@@ -368,3 +368,46 @@ def test_group_retry_needs_a_finer_step(tmp_path, fresh_retries):
     run_all, logs, steps = group(tmp_path, ["trap_a"])
     with pytest.raises(spice.SimError, match="no finer"):
         spice.run_group_trap_retry(run_all, logs, 1e-12, None)
+
+
+# ---- a chain of retry steps (the loop's closed run: 5 ps, then 4.75 ps, then 4.0 ps)
+
+def test_second_step_of_the_chain_taken_after_two_traps(tmp_path, monkeypatch, fresh_retries):
+    stub = StubRun(["trap", "trap", "ok"])
+    monkeypatch.setattr(spice, "run", stub)
+    text, step = spice.run_trap_retry(writer(tmp_path), 5e-12, (4.75e-12, 4.0e-12))
+    assert step == pytest.approx(4.0e-12)
+    assert stub.steps == pytest.approx([5e-12, 4.75e-12, 4.0e-12])
+    assert spice.trap_retries() == 2
+    assert (tmp_path / "d_trap.log").is_file() and (tmp_path / "d_trap2.log").is_file()
+
+
+def test_first_retry_of_the_chain_that_passes_ends_it(tmp_path, monkeypatch, fresh_retries):
+    stub = StubRun(["trap", "ok", "ok"])
+    monkeypatch.setattr(spice, "run", stub)
+    assert spice.run_trap_retry(writer(tmp_path), 5e-12, [4.75e-12, 4.0e-12])[1] == pytest.approx(4.75e-12)
+    assert len(stub.steps) == 2 and spice.trap_retries() == 1
+
+
+def test_trap_at_every_step_of_the_chain_fails(tmp_path, monkeypatch, fresh_retries):
+    stub = StubRun(["trap", "trap", "trap"])
+    monkeypatch.setattr(spice, "run", stub)
+    with pytest.raises(spice.SimError, match="step trap again at the retry's 4.00 ps"):
+        spice.run_trap_retry(writer(tmp_path), 5e-12, (4.75e-12, 4.0e-12))
+    assert len(stub.steps) == 3
+
+
+def test_a_chain_step_not_finer_than_the_one_before_is_no_retry(tmp_path, monkeypatch, fresh_retries):
+    stub = StubRun(["trap", "trap", "ok"])
+    monkeypatch.setattr(spice, "run", stub)
+    with pytest.raises(spice.SimError, match="no finer retry"):
+        spice.run_trap_retry(writer(tmp_path), 5e-12, (4.0e-12, 4.5e-12))
+    assert stub.steps == pytest.approx([5e-12, 4.0e-12])
+
+
+def test_other_failure_in_the_chain_is_not_retried(tmp_path, monkeypatch, fresh_retries):
+    stub = StubRun(["trap", "other", "ok"])
+    monkeypatch.setattr(spice, "run", stub)
+    with pytest.raises(spice.SimError):
+        spice.run_trap_retry(writer(tmp_path), 5e-12, (4.75e-12, 4.0e-12))
+    assert len(stub.steps) == 2

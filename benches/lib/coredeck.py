@@ -110,10 +110,16 @@ def ref_pwl(vdd, tstop, t_step, delay):
     return "PWL(" + "\n+ ".join(lines) + ")"
 
 
-def core_deck(title, band, code, ndiv, controls, tstop, tmax, save, ref, rdrv, extra="", rtrim=16):
+def core_deck(title, band, code, ndiv, controls, tstop, tmax, save, ref, rdrv, rtrim, extra="",
+              analysis=True):
     """A deck of rotrak_core with an ideal supply and reference, and every code and enable bit
     driven through rdrv ohm (bitdrive.py). controls: dict of fmid/flo/fhi/inj_en values as SPICE
-    source specs (DC values or PWL); ref: the reference source spec ('0' for none)."""
+    source specs (DC values or PWL); ref: the reference source spec ('0' for none); rtrim: the
+    filter's trim code (no default: the caller has it from the RC calibration of its run).
+    analysis=False leaves the tran and write out of the control block, for a run that another
+    program steers (benches/lib/closed_driver.py)."""
+    if rtrim is None or not 0 <= int(rtrim) <= 31 or int(rtrim) != rtrim:
+        raise spice.SimError(f"core_deck: trim code {rtrim!r} is not a code of 0 to 31")
     ports = core_ports()
     nsel = RAMP if ndiv == 24 else "0"
     lines = [f"* {title}",
@@ -146,10 +152,11 @@ def core_deck(title, band, code, ndiv, controls, tstop, tmax, save, ref, rdrv, e
               ".control",
               "set num_threads=1",
               "set filetype=binary",
-              f"save {save}",
-              f"tran 1p {tstop:.6e} 0 {tmax:.4e} uic",
-              "write out.raw",
-              ".endc",
+              f"save {save}"]
+    if analysis:
+        lines += [f"tran 1p {tstop:.6e} 0 {tmax:.4e} uic",
+                  "write out.raw"]
+    lines += [".endc",
               ".end", ""]
     return "\n".join(lines)
 
@@ -191,7 +198,7 @@ def run_core(work, name, tstop, keep_raw=False, trap_retry=None, log=None, **kw)
     return data
 
 
-def free_run(work, band, ndiv, force, vdd, rtrim=16, log=None):
+def free_run(work, band, ndiv, force, vdd, rtrim, log=None):
     """Free-running ring in the core (inj_en = 0), control forced by `force` (fmid/flo/fhi).
     Returns (frequency in Hz, mean control voltage). The run spans FREE_SPAN after FREE_T0;
     when that holds fewer than six output edges (a slow band), it is made again, four times as
@@ -215,7 +222,7 @@ def free_run(work, band, ndiv, force, vdd, rtrim=16, log=None):
     return freq, vc
 
 
-def pick_band(work, ndiv, vdd, log, rtrim=16):
+def pick_band(work, ndiv, vdd, log, rtrim):
     """The slowest band whose count at mid control is at least KEEP_COUNT (module docstring).
 
     The ring's period is close to linear in the code (a binary bank), so the search interpolates:

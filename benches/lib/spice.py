@@ -48,12 +48,47 @@ def run(deck_path, log_path=None, timeout_steps=None):
     text = open(log_path, errors="replace").read()
     if proc.returncode != 0:
         raise SimError(f"ngspice exited {proc.returncode} on {deck_path}; see {log_path}")
-    for bad in ("Timestep too small", "singular matrix", "simulation(s) aborted",
-                "simulation interrupted",
-                "Error on line", "doAnalyses: iteration limit", "no convergence",
-                "unknown subckt", "could not find", "fatal"):
+    check_log(text, deck_path, log_path)
+    return text
+
+
+BAD_LINES = ("Timestep too small", "singular matrix", "simulation(s) aborted",
+             "simulation interrupted",
+             "Error on line", "doAnalyses: iteration limit", "no convergence",
+             "unknown subckt", "could not find", "fatal")
+
+
+def check_log(text, deck_path, log_path):
+    """Raise SimError when the log of a run holds a line that ngspice prints on a failure."""
+    for bad in BAD_LINES:
         if bad.lower() in text.lower():
             raise SimError(f"ngspice reported '{bad}' on {deck_path}; see {log_path}")
+
+
+DRIVER = os.path.join(os.path.dirname(os.path.abspath(__file__)), "closed_driver.py")
+
+
+def run_driver(deck_path, log_path, plan_path, outputs=()):
+    """Run a deck that benches/lib/closed_driver.py steers through ngspice's shared library, in
+    a subprocess of its own (one circuit a process), in the deck's folder; its output is the log,
+    checked as spice.run checks a batch run's (closed_driver marks its own halts so that they are
+    not read as interruptions). The files named in outputs (in the deck's folder) are removed
+    first. Returns the log text; raises SimError on a non-zero exit or a failure in the log."""
+    import sys
+    folder = os.path.dirname(os.path.abspath(deck_path))
+    for name in outputs:
+        old = os.path.join(folder, name)
+        if os.path.isfile(old):
+            os.remove(old)
+    with open(log_path, "w") as log:
+        proc = subprocess.run([sys.executable, DRIVER, os.path.abspath(plan_path),
+                               os.path.basename(deck_path)], cwd=folder, stdout=log,
+                              stderr=subprocess.STDOUT)
+    text = open(log_path, errors="replace").read()
+    check_log(text, deck_path, log_path)
+    if proc.returncode != 0:
+        raise SimError(f"the closed-run driver exited {proc.returncode} on {deck_path}; see "
+                       f"{log_path}")
     return text
 
 
@@ -62,38 +97,46 @@ def trapped(log_path):
     return os.path.isfile(log_path) and TRAP_LINE in open(log_path, errors="replace").read().lower()
 
 
-def run_trap_retry(write, tmax, retry, log=None, log_path=None):
+def run_trap_retry(write, tmax, retry, log=None, log_path=None, runner=None):
     """The one handling of the kit's step trap for every bench (docs/failures/
     step-trap-cause.md: the trap is the simulator's, not the circuit's or a bit source's).
 
     write(step) writes the deck at max step `step` and returns its path. The deck is run at tmax;
-    when ngspice stops it with "Timestep too small", its log is kept as STEM_trap.log, the retry
-    is logged (log, a callable) and counted in TRAP_RETRIES, and the deck is written and run once
-    more at `retry` (finer than tmax). A second trap, any other failure, or a trap with no finer
-    retry raises SimError. Returns (the log text of the run that passed, its max step)."""
-    deck = write(tmax)
-    lp = log_path or os.path.splitext(deck)[0] + ".log"
-    try:
-        return run(deck, lp), tmax
-    except SimError as e:
-        if not trapped(lp):
-            raise
-        if retry is None or not retry < tmax:
-            raise SimError(f"{e} (step trap at a {tmax * 1e12:.3g} ps max step, no finer retry)") from None
-        kept = os.path.splitext(lp)[0] + "_trap.log"
-        os.replace(lp, kept)
-        TRAP_RETRIES.append((deck, tmax, retry))
-        if log:
-            log(f"{os.path.basename(deck)}: step trap at a {tmax * 1e12:.2f} ps max step (log kept "
-                f"as {os.path.basename(kept)}); made again at {retry * 1e12:.2f} ps")
-    deck = write(retry)
-    try:
-        return run(deck, lp), retry
-    except SimError as e:
-        if trapped(lp):
-            raise SimError(f"{e}: the step trap again at the retry's {retry * 1e12:.2f} ps max "
-                           "step") from None
-        raise
+    when ngspice stops it with "Timestep too small", its log is kept as STEM_trap.log (STEM_trap2.log
+    for a second trap, and so on), the retry is logged (log, a callable) and counted in
+    TRAP_RETRIES, and the deck is written and run once more at the next step of `retry` (a step, or
+    a sequence of steps, each finer than the one before it and than tmax). A trap at the last step,
+    any other failure, or a trap with no finer retry raises SimError. runner(deck, log_path) runs
+    a deck (default: spice.run, ngspice in batch). Returns (the log text of the run that passed,
+    its max step)."""
+    runner = runner or run
+    steps = [] if retry is None else list(retry) if isinstance(retry, (list, tuple)) else [retry]
+    step = tmax
+    for k in range(len(steps) + 1):
+        deck = write(step)
+        lp = log_path or os.path.splitext(deck)[0] + ".log"
+        try:
+            return runner(deck, lp), step
+        except SimError as e:
+            if not trapped(lp):
+                raise
+            if k < len(steps) and not steps[k] < step:
+                raise SimError(f"{e} (step trap at a {step * 1e12:.3g} ps max step, no finer "
+                               "retry)") from None
+            if k == len(steps):
+                if k == 0:
+                    raise SimError(f"{e} (step trap at a {tmax * 1e12:.3g} ps max step, no finer "
+                                   "retry)") from None
+                raise SimError(f"{e}: the step trap again at the retry's {step * 1e12:.2f} ps max "
+                               "step") from None
+            kept = os.path.splitext(lp)[0] + ("_trap.log" if k == 0 else f"_trap{k + 1}.log")
+            os.replace(lp, kept)
+            TRAP_RETRIES.append((deck, step, steps[k]))
+            if log:
+                log(f"{os.path.basename(deck)}: step trap at a {step * 1e12:.2f} ps max step (log "
+                    f"kept as {os.path.basename(kept)}); made again at {steps[k] * 1e12:.2f} ps")
+            step = steps[k]
+    raise SimError("internal: run_trap_retry fell through")
 
 
 def run_group_trap_retry(run_all, log_paths, tmax, retry, log=None, what="runs"):
