@@ -143,6 +143,47 @@ def test_run_core_no_raw_raises(env, monkeypatch):
         coredeck.run_core(str(env), "r6", 20e-9, **core_kw(3.33e-12))
 
 
+# ---- a raw file of an earlier run is never read as this one's (the real spice.run, with a
+# stand-in ngspice on PATH that exits 0 with a clean log and writes nothing)
+
+STALE_RAW = ("Title: an earlier run\nDate: x\nPlotname: Transient Analysis\nFlags: real\n"
+             "No. Variables: 2\nNo. Points: 2\nVariables:\n\t0\ttime\ttime\n"
+             "\t1\tv(clk_out)\tvoltage\nValues:\n 0\t0.0\n\t0.0\n 1\t2e-08\n\t0.35\n")
+
+
+def stale_run_core(env, monkeypatch, name):
+    """A stand-in ngspice first on PATH, and an earlier run's out.raw (complete to 20 ns) in
+    work/name; returns the raw file's path."""
+    bindir = env / "bin"
+    bindir.mkdir(exist_ok=True)
+    exe = bindir / "ngspice"
+    exe.write_text("#!/bin/sh\necho 'No. of Data Rows : 2'\nexit 0\n")
+    exe.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{bindir}{os.pathsep}{os.environ['PATH']}")
+    raw = env / name / "out.raw"
+    raw.parent.mkdir()
+    raw.write_text(STALE_RAW)
+    assert spice.read_raw(str(raw))["time"][-1] == pytest.approx(20e-9)   # readable, complete
+    return raw
+
+
+def test_run_core_stale_raw_is_not_read(env, monkeypatch):
+    raw = stale_run_core(env, monkeypatch, "s1")
+    with pytest.raises(spice.SimError, match="no raw"):
+        coredeck.run_core(str(env), "s1", 20e-9, **core_kw(3.33e-12))
+    assert not raw.exists()
+
+
+def test_run_core_removes_a_stale_raw_itself(env, monkeypatch):
+    # run_core's writer removes out.raw on its own, as for a deck whose write line spice.run
+    # would not find among its outputs: here spice.run is told of no output
+    raw = stale_run_core(env, monkeypatch, "s2")
+    monkeypatch.setattr(coredeck.spice, "outputs_of", lambda text: [])
+    with pytest.raises(spice.SimError, match="no raw"):
+        coredeck.run_core(str(env), "s2", 20e-9, **core_kw(3.33e-12))
+    assert not raw.exists()
+
+
 # ---- free_run: a second run four times as long when the first holds fewer than six edges
 
 def square(t0, tstop, f, first_edge, vdd, dt=1e-12):

@@ -122,3 +122,29 @@ def test_grid_offset_mixed_or_short_raises():
         lm.grid_offset(t_ref, 2e-9, TREF, t_ref[0])
     with pytest.raises(lm.LockMeasError):
         lm.grid_offset(t_ref, 2e-9, TREF, t_ref[-3])
+
+
+@pytest.mark.parametrize("ratio", [1.01, 0.99])
+def test_hold_lock_uninjected_ring_is_not_held(ratio):
+    # a ring that nothing injects, its period 1 % long (23.76 periods a reference cycle) or 1 %
+    # short (24.24): every period equal, so e_k = 0 in every cycle, within any tolerance; only the
+    # edge count (23 or 25 in some cycles, not N) tells that it is not locked
+    t_ref = 2e-9 + TREF * np.arange(40)
+    t_clk = 1.9e-9 + T_OUT * ratio * np.arange(int(40 * N / ratio) + 2)
+    cyc = cycles_of(t_ref, t_clk)
+    assert np.max(np.abs(cyc.e)) < 1e-15
+    assert set(cyc.count[1:].astype(int)) == ({23, 24} if ratio > 1 else {24, 25})
+    h = lm.hold_lock(cyc, t_ref[10], cyc.t_inj[-1])
+    assert not h["held"] and "without N output edges" in h["reason"]
+    assert h["max_abs_e"] < 1e-15 and h["n_cycles"] > 20
+
+
+def test_hold_lock_worst_error_either_order():
+    # two cycles off by 12 ps and 7 ps of either sign, in both orders: the figure is the larger
+    # magnitude (a max of e_k, not of |e_k|, or the last cycle's, gives another answer)
+    for a, b in ((12.0, -7.0), (-7.0, 12.0), (-12.0, 7.0), (7.0, -12.0)):
+        e = np.full(40, 1.0)
+        e[20], e[30] = a, b
+        t_ref, _, t_clk = train(e_ps=e)
+        h = lm.hold_lock(cycles_of(t_ref, t_clk), t_ref[10], t_ref[-1])
+        assert not h["held"] and h["max_abs_e"] == pytest.approx(12e-12, abs=1e-16)

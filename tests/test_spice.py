@@ -79,6 +79,36 @@ def test_run_error_line_raises(tmp_path, monkeypatch, line, case):
         spice.run(str(deck))
 
 
+STALE_DECK = """* deck that writes three files
+V1 a 0 1
+R1 a 0 1k
+.control
+op
+write out.raw
+wrdata w.txt v(a)
+print v(a) > p.txt
+.endc
+.end
+"""
+
+
+def test_outputs_of_names_every_written_file():
+    assert spice.outputs_of(STALE_DECK) == ["out.raw", "w.txt", "p.txt"]
+
+
+def test_run_removes_stale_outputs_first(tmp_path, monkeypatch):
+    # an earlier run's outputs lie in the folder; the stand-in ngspice exits 0 with a clean log
+    # and writes nothing: after run() none of the deck's outputs may be there to be read, and a
+    # file that the deck does not write stays
+    deck = fake_ngspice(tmp_path, monkeypatch, "Circuit: x\nNo. of Data Rows : 1\n", 0)
+    deck.write_text(STALE_DECK)
+    for name in ("out.raw", "w.txt", "p.txt", "keep.txt"):
+        (tmp_path / name).write_text("from an earlier run\n")
+    spice.run(str(deck))
+    assert not any((tmp_path / n).exists() for n in ("out.raw", "w.txt", "p.txt"))
+    assert (tmp_path / "keep.txt").exists()
+
+
 def test_run_log_path_given(tmp_path, monkeypatch):
     deck = fake_ngspice(tmp_path, monkeypatch, "Error on line 3\n", 0)
     log = tmp_path / "other.log"
@@ -151,12 +181,7 @@ def test_read_raw_truncated_or_garbled_raises(rc_raw, tmp_path, name, how):
         spice.read_raw(str(bad))
 
 
-# Listed miss: read_raw raises numpy's or Python's ValueError, not SimError, on a file cut in its
-# data (np.frombuffer: "buffer is smaller than requested size"; ascii: an inhomogeneous array)
-# or in its header (bytes.index: "subsection not found"), so run_core's promise "raises SimError
-# on any failure" does not hold for a cut raw file, and a caller that catches SimError only (the
-# loop bench's model step, the benches' main) gets a traceback instead of its message. The
-# bench still fails; the mend is in benches/lib/spice.py (not this branch's file).
+# a file cut in its data or header raises SimError (the callers catch SimError only)
 @pytest.mark.parametrize("name", ["rc_bin.raw", "rc_asc.raw"])
 @pytest.mark.parametrize("how", ["cut_data", "cut_header"])
 def test_read_raw_truncated_raises_simerror(rc_raw, tmp_path, name, how):
