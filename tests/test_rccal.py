@@ -55,7 +55,7 @@ def test_deck_sets_bits_and_reference():
     assert "Vr4 r4 0 0.700000" in txt
     assert "Xrc vdd 0 vbn en ref r0 r1 r2 r3 r4 q rc_cal" in txt
     assert "rscale" not in txt and "cscale" not in txt
-    assert "PULSE(0 0.700000" in txt and "4.0000e-09)" in txt
+    assert "PULSE(0 0.700000" in txt and "4.0000000000e-09)" in txt
     # the stop time leaves room after the read instant
     assert rccal.decision_time() + rccal.T_READ_AFTER < 11.5e-9 + 1e-15
 
@@ -145,3 +145,41 @@ def test_run_calibration_through_step(tmp_path, monkeypatch):
     assert [s["q"] for s in cal.steps] == [1, 0, 0, 1, 0]
     assert all(s["vcap_v"] == pytest.approx(0.3) and s["vth_v"] == pytest.approx(0.35)
                for s in cal.steps)
+
+
+# ---- the deck's times as written are the ones the checks compare
+
+def ngspice_like_run(calls):
+    """A spice.run stand-in that reads the stop time and the reference period from the deck as
+    written (what ngspice would read) and writes the waveform file up to exactly that stop time,
+    q high: a deck whose written stop time falls short of the one step() checks fails there."""
+    def run(deck, log_path=None, timeout_steps=None):
+        deck = Path(deck)
+        text = deck.read_text()
+        calls.append(text)
+        tran = [ln.split() for ln in text.splitlines() if ln.startswith("tran ")][0]
+        pulse = text.split("PULSE(")[1].split(")")[0].split()
+        stop, period = float(tran[2]), float(pulse[-1])
+        t = np.linspace(0, stop, 2001)
+        q = np.full(t.size, 0.7)
+        np.savetxt(deck.parent / (deck.stem + ".dat"),
+                   np.column_stack([t, q, np.full(t.size, 0.3), np.full(t.size, 0.35), t * 0]),
+                   fmt="%.15e")
+        calls.append((stop, period))
+        return "ok"
+    return run
+
+
+@pytest.mark.parametrize("f_ref", [250e6, 251.25e6, 248.75e6])
+def test_step_with_a_reference_off_250_mhz_reaches_its_stop_time(tmp_path, monkeypatch, f_ref):
+    # a reference 0.5 % off 250 MHz: 4 significant digits (1.1460e-08 against 1.14602e-08 at
+    # 251.25 MHz) stopped the deck 1.7e-5 short of the stop time that step() checks
+    monkeypatch.setattr(rccal, "TREF", 1 / f_ref)
+    calls = []
+    monkeypatch.setattr(rccal.spice, "run", ngspice_like_run(calls))
+    q, _, _ = rccal.step(tmp_path, "h.sp", "n.sp", 0.7, 16, "f")
+    stop, period = calls[1]
+    assert q == 1
+    assert stop == pytest.approx(rccal.stop_time(), rel=1e-9)
+    assert stop == pytest.approx(2e-9 + 2 / f_ref + 1.5e-9, rel=1e-9)
+    assert period == pytest.approx(1 / f_ref, rel=1e-9)

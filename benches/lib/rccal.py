@@ -48,9 +48,20 @@ def decision_time():
     return T_FIRST_RISE + (N_RISES - 1) * TREF
 
 
+def stop_time():
+    """A step's stop time: 0.5 ns after the read (the deck's and the check's one value)."""
+    return decision_time() + T_READ_AFTER + 0.5e-9
+
+
+def num(x):
+    """A time or level as a deck writes it: 11 significant digits, so that the value ngspice
+    reads is the one the checks compare (spice.check_reached: within 1e-6 of it)."""
+    return f"{x:.10e}"
+
+
 def deck_text(header, netlist, vdd, code, data_name):
     """One SAR step's deck: rc_cal with `code`, en = vdd, the reference from t = 0."""
-    tstop = decision_time() + T_READ_AFTER + 0.5e-9
+    tstop = stop_time()
     bits = "".join(f"Vr{i} r{i} 0 {vdd * ((code >> i) & 1):.6f}\n" for i in range(BITS))
     # PULSE(v1 v2 delay rise fall width period): low until T_FIRST_RISE
     high = TREF / 2 - EDGE
@@ -59,14 +70,14 @@ def deck_text(header, netlist, vdd, code, data_name):
 .include {netlist}
 Vdd vdd 0 {vdd:.6f}
 Ven en 0 {vdd:.6f}
-Vref ref 0 PULSE(0 {vdd:.6f} {T_FIRST_RISE - EDGE / 2:.4e} {EDGE:.3e} {EDGE:.3e} {high:.4e} {TREF:.4e})
+Vref ref 0 PULSE(0 {vdd:.6f} {num(T_FIRST_RISE - EDGE / 2)} {num(EDGE)} {num(EDGE)} {num(high)} {num(TREF)})
 {bits}Xrc vdd 0 vbn en ref r0 r1 r2 r3 r4 q rc_cal
 Rvbn vbn 0 1e6
 .control
 set num_threads=1
 set wr_singlescale
 option method=trap
-tran 1p {tstop:.4e} 0 {TSTEP_MAX:.3e}
+tran 1p {num(tstop)} 0 {num(TSTEP_MAX)}
 wrdata {data_name} v(q) v(xrc.c) v(xrc.vth) v(ref)
 quit
 .endc
@@ -102,7 +113,7 @@ def step(work_dir, header, netlist, vdd, code, tag):
     (work / data).unlink()          # waveform text, read: benches keep no waveforms
     td = decision_time()
     tread = td + T_READ_AFTER
-    spice.check_reached(t, tread + 0.5e-9, f"rc_cal step {tag}")
+    spice.check_reached(t, stop_time(), f"rc_cal step {tag}")
     qv = float(np.interp(tread, t, q))
     if 0.2 * vdd < qv < 0.8 * vdd:
         raise spice.SimError(f"rc_cal step {tag}: q = {qv:.3f} V is not a logic level at {tread:.3e} s")
@@ -151,8 +162,8 @@ def supply_current(work_dir, header, netlist, vdd, en, ref, code=0):
     v = f"{vdd:.6f}"
     ven = f"PWL(0 0 1n {v} 8n {v} 8.02n {vdd * en:.6f})"
     if ref == "run":
-        vref = (f"PULSE(0 {v} {8e-9 + TREF / 2:.4e} {EDGE:.3e} {EDGE:.3e} "
-                f"{TREF / 2 - EDGE:.4e} {TREF:.4e})")
+        vref = (f"PULSE(0 {v} {num(8e-9 + TREF / 2)} {num(EDGE)} {num(EDGE)} "
+                f"{num(TREF / 2 - EDGE)} {num(TREF)})")
     else:
         vref = f"PWL(0 0 3n 0 3.02n {v} 5n {v} 5.02n 0 8n 0 8.02n {vdd * ref:.6f})"
     t0, t1 = 32e-9, 40e-9
@@ -169,7 +180,7 @@ Rvbn vbn 0 1e6
 .control
 set num_threads=1
 set wr_singlescale
-tran 1p {t1:.4e} 0 {TSTEP_MAX:.3e}
+tran 1p {num(t1)} 0 {num(TSTEP_MAX)}
 wrdata {data} i(Vdd)
 quit
 .endc
