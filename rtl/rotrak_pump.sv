@@ -89,7 +89,7 @@ module rotrak_pump #(
   assign dd   = chi - clo;
   assign dm8  = $signed({5'b00000, dd}) - ($signed({5'b00000, cmid}) <<< 3) +
                 $signed((W+5)'(8 * TARGET));
-  assign r2   = {rem, (ph == P_DIV) ? LIM[n] : lq[QW-1]};
+  assign r2   = {rem, (ph == P_DIV) ? LIM[6'(n)] : lq[QW-1]};
   assign dsor = (ph == P_DIV) ? (RW+1)'(acd) : (RW+1)'(acq[QCW-1:0]);
   assign dif  = {1'b0, r2} - {1'b0, dsor};
   assign dge  = !dif[RW+1];
@@ -204,7 +204,7 @@ module rotrak_pump #(
           if (big || (st <= $signed({2'b00, lq[XW-1:0]}))) begin
             sa   <= XW'(st);
             sb   <= (sb >>> 1) + $signed(cb);
-            q[n] <= 1'b1;
+            q[3'(n)] <= 1'b1;              // n = 5..0 in the SAR
           end else begin
             sb   <= sb >>> 1;
           end
