@@ -219,7 +219,7 @@ def check_reached(time, tstop, what="transient"):
     """Raise SimError unless the transient's last point is at its stop time."""
     if len(time) == 0 or time[-1] < tstop * (1 - 1e-6):
         last = time[-1] if len(time) else float("nan")
-        raise SimError(f"{what} stopped at {last:.4e} s, short of {tstop:.4e} s")
+        raise SimError(f"{what} stopped at {last:.9e} s, short of {tstop:.9e} s")
 
 
 def env_corner():

@@ -5,9 +5,10 @@
 // printed as a MISS. Case 1 (power-up reset) scans every register and output for X and Z with
 // x_scan from xregs.svh, which benches/logic/xregs.sh writes from the RTL (run.sh passes its
 // folder with -I). Output: one line a scenario ("case NN name: pass|MISS, ...", no equals sign
-// with spaces), then "failures = N" and "cases = M". Fixed values only (no random numbers); every
-// wait is a bounded count of reference cycles; a watchdog on simulated time stops a runaway run
-// (no counts line then, so the runner fails).
+// with spaces), then "tb counts: failures N, cases M"; run.sh makes the figures from them against
+// the named list (benches/logic/cases.txt, benches/logic/check_cases.py). Fixed values only (no
+// random numbers); every wait is a bounded count of reference cycles; a watchdog on simulated
+// time stops a runaway run (no counts line then, so the runner fails).
 `timescale 1ps / 1fs
 module tb_rotrak;
   // ---------------------------------------------------------------- DUT and stand-in
@@ -243,6 +244,7 @@ module tb_rotrak;
   localparam real M0_F  = 60.0;      // trim fold (docs/registers.md)
   localparam real RT_NOM = 12.0;     // nominal trim code
   localparam real LEVEL = 0.9505;    // the logic's aim at the nominal trim, against the design
+  localparam real H_FORCE = 0.1;     // V, the forced half span (the stand-in's fhi - fmid, fmid - flo)
   function automatic real icp_want(input int b, input int mode, input real fref, input int rt);
     return ALPHA * nof(mode) * fref / (I_LSB * core.s_gain * f0(b)) * LEVEL *
            (M0_F + RT_NOM) / (M0_F + rt);
@@ -271,6 +273,23 @@ module tb_rotrak;
     if (lo > 63.0) lo = 63.0;
     if (hi > 63.0) hi = 63.0;
   endtask
+
+  // The constant. The window above cannot pin KX: it spans -10 % to +28 % (the counts'
+  // quantisation), and a KX 9 % high left every case inside it (2026-12-21). From the whole
+  // counts that the logic read (each within 1 of the stand-in's, checked on its own), the rule of
+  // docs/registers.md ("Calibration steps") in real numbers, with the design's constant in place
+  // of KX (LEVEL x ALPHA / I_LSB x 80 x 2 H_FORCE x (M0 + 12) = 43799, KX 43800):
+  //   Q = d^2 - 8 (c_hi + c_lo - 2 c_mid)(c_mid - 80), clamped to d^2/4 .. 4 d^2, d = c_hi - c_lo,
+  //   x = LEVEL (ALPHA / I_LSB) 80 (2 H_FORCE) (M0 + 12) / ((M0 + rtrim) sqrt(Q)),
+  // and the code is x rounded: within 0.5 of x, plus 1e-3 x for LEVEL's four digits, at most 63.
+  function automatic real icp_from_counts(input int cl, input int cm, input int ch, input int rt);
+    real dq, q;
+    dq = ch - cl;
+    q = dq * dq - 8.0 * (ch + cl - 2 * cm) * (cm - 80);
+    if (q < dq * dq / 4.0) q = dq * dq / 4.0;
+    if (q > 4.0 * dq * dq) q = 4.0 * dq * dq;
+    return LEVEL * ALPHA / I_LSB * 80.0 * 2.0 * H_FORCE * (M0_F + RT_NOM) / ((M0_F + rt) * $sqrt(q));
+  endfunction
 
   // ---------------------------------------------------------------- scenario helpers
   realtime t_rel;   // reset release
@@ -328,7 +347,7 @@ module tb_rotrak;
                            output string why);
     logic [7:0] st, sq, rt, bd, ip, kl, kh;
     int b, cl, cm, ch;
-    real rl, rm, rh, kw, klo, khi;
+    real rl, rm, rh, kw, klo, khi, kc, kclo, kchi;
     ok = 1'b1; why = "";
     apb_read(A_STATUS, st);
     apb_read(A_SEQ, sq);
@@ -339,9 +358,9 @@ module tb_rotrak;
     apb_read(A_KDHI, kh);
     b = bd; cl = kl; ch = kh;
     cm = dut.u_seq.cmid;             // the count at fmid (not in the register map)
-    rl = rcount(b, mode, fref, -0.1);
+    rl = rcount(b, mode, fref, -H_FORCE);
     rm = rcount(b, mode, fref, 0.0);
-    rh = rcount(b, mode, fref, 0.1);
+    rh = rcount(b, mode, fref, H_FORCE);
     if (!st[0] || !locked)                  begin ok = 0; why = {why, " not locked;"}; end
     if (st[3] || cal_fail)                  begin ok = 0; why = {why, " cal_fail set;"}; end
     if (!st[2])                             begin ok = 0; why = {why, " cal_done clear;"}; end
@@ -359,12 +378,19 @@ module tb_rotrak;
     icp_window(kw, rl, rm, rh, klo, khi);
     if (real'(ip) < klo || real'(ip) > khi || icp != ip[5:0])
                                             begin ok = 0; why = {why, " pump code off the loop design;"}; end
+    kc = icp_from_counts(cl, cm, ch, rt);
+    kclo = kc - 0.5 - 1.0e-3 * kc;
+    kchi = kc + 0.5 + 1.0e-3 * kc;
+    if (kclo > 63.0) kclo = 63.0;
+    if (kchi > 63.0) kchi = 63.0;
+    if (real'(ip) < kclo || real'(ip) > kchi)
+                                            begin ok = 0; why = {why, " pump code off the design constant;"}; end
     if (absr(core.v_release - 0.40) > 1.0e-6)
                                             begin ok = 0; why = {why, " control not at mid at release;"}; end
     if (!inj_en || fmid || flo || fhi || cal_en || !bias_en || !div_rstb)
                                             begin ok = 0; why = {why, " controls not released;"}; end
-    why = {$sformatf("band %0d, trim %0d (expected %0d), c_lo %0d (stand-in %.2f), c_mid %0d (%.2f), c_hi %0d (%.2f), icp %0d (design %.2f, window %.2f to %.2f);",
-                     b, rt, trim_expected(rc), cl, rl, cm, rm, ch, rh, ip, kw, klo, khi), why};
+    why = {$sformatf("band %0d, trim %0d (expected %0d), c_lo %0d (stand-in %.2f), c_mid %0d (%.2f), c_hi %0d (%.2f), icp %0d (design %.2f, window %.2f to %.2f; from the counts %.2f);",
+                     b, rt, trim_expected(rc), cl, rl, cm, rm, ch, rh, ip, kw, klo, khi, kc), why};
   endtask
 
   // Cold start: reset release, one CTRL write, then wait for the lock flag.
@@ -839,8 +865,7 @@ module tb_rotrak;
              $sformatf("3 bad cycles in a row keep the flag; one in two bad drops it (falls %0d); relock %0d", lock_falls - f0c, ok2));
     end
 
-    $display("failures = %0d", failures);
-    $display("cases = %0d", cases);
+    $display("tb counts: failures %0d, cases %0d", failures, cases);
     $finish;
   end
 endmodule

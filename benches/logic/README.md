@@ -5,11 +5,18 @@
 `rotrak_ctrl` with Yosys (`read_slang rtl/*.sv`, `proc`, the Q side of each flip-flop or latch)
 into `xregs.svh` in the run folder, then Icarus 13 (`iverilog -g2012`) compiles `rtl/*.sv` with
 `core_standin.sv` (a behavioural stand-in of the analog core) and `tb_rotrak.sv` (the scenarios,
-which include `xregs.svh`), and `vvp` runs them. It prints one line a scenario (`case NN name:
-pass|MISS, ...`), then `failures = N` and `cases = M`. The runner exits non-zero when the list
-(Yosys fails, finds no register, or names one by an internal name), compilation or simulation
-fails or either counts line is missing; a failing scenario only counts in `failures` and stays
-listed. Everything is fixed (no random numbers); every wait is a bounded count of reference
+which include `xregs.svh`), and `vvp` runs them. The bench prints one line a scenario (`case NN
+name: pass|MISS, ...`) and a counts line (`tb counts: failures N, cases M`); `check_cases.py` then
+makes the figures from these lines against the named list `cases.txt` (one name a line, the
+scenarios below): `failures` = the scenarios that printed MISS, plus one for each listed scenario
+that did not run, each extra run of one, and each run of a name that is not listed; `cases` = the
+listed scenarios that ran (specification, section 8, row logic_cases: "a named scenario that does
+not run is a failure"). A scenario added to the bench is added to `cases.txt`. The runner exits
+non-zero, with no figure, when the register list (Yosys fails, finds no register, or names one by
+an internal name), compilation or simulation fails, or the lines cannot be judged (the list
+missing or empty, a name listed twice, a scenario line that does not parse or is out of order, no
+counts line or one that disagrees with the scenario lines); a failing scenario only counts in
+`failures` and stays listed. Everything is fixed (no random numbers); every wait is a bounded count of reference
 cycles, and a watchdog on simulated time (2 ms) stops a runaway run without a counts line. While
 debugging, `vvp -n build/logic/.../tb_rotrak.vvp +trace` prints each state change.
 
@@ -72,6 +79,24 @@ benches/logic/run.sh` from a copy of the tree): 4 KX^2 made 16 KX^2 in rotrak_pu
 44 to 49 at the cold starts), the clamped Q taken x4 (codes /2: 11 to 13), and M0 = 38 (the value
 docs/registers.md named before, codes x1.44): failures = 11 each (cases 2, 3, 6, 7, 8, 19, 21,
 23, 24, 25, 26).
+
+**The pump constant** (the same scenarios). The window cannot pin KX: a KX 9 % high (47742 for
+43800 in rtl/rotrak_seq.sv) moved the cold starts' codes from 22-24 to 24-27 and left every
+scenario inside its window (failures = 0; 2026-12-21, on a copy of the tree as below). So
+check_cal also takes the whole counts that the logic read (c_lo, c_mid, c_hi, each checked within
+1 of the stand-in's) and the trim, and works the rule of docs/registers.md ("Calibration steps")
+in real numbers with the design's constant in place of KX: Q = d^2 - 8 (c_hi + c_lo - 2 c_mid)
+(c_mid - 80) clamped to d^2/4 .. 4 d^2, x = 0.9505 x 640 x 72 / ((60 + rtrim) sqrt(Q)) (0.9505 x
+640 x 72 = 43799); the code must lie within 0.5 + 0.001 x of x (the rounding, and 0.9505's four
+digits), at most 63 (tb_rotrak.sv, icp_from_counts). This check shares the rule with the logic,
+not its integer steps; the window above stays the check of the rule. On copies of the tree
+(2026-12-21, `rm -rf /tmp/ck-kx && mkdir -p /tmp/ck-kx/benches && cp -r rtl /tmp/ck-kx/ && cp -r
+benches/logic /tmp/ck-kx/benches/ && ln -s $PWD/.venv /tmp/ck-kx/.venv && cd /tmp/ck-kx && sed -i
+'s/PUMP_KX      = 43800/PUMP_KX      = 47742/' rtl/rotrak_seq.sv && SIGNOFF_DIR=/tmp/ck-kx/out sh
+benches/logic/run.sh`): KX x 1.09 (47742) failures = 10 (cases 2, 3, 6, 7, 8, 19, 21, 23, 24,
+25), KX x 0.92 (40296) 11 (those and 26), KX x 1.03 (45114) 7, x 1.02 (44676) 7, x 0.98 (42924)
+4. In the run of the tree as it is, x lies within 0.46 of the code in every scenario where the
+code is not clamped (the largest: 22 from 22.46 in reset_during_calibration).
 
 **The reset test** caught the trim_end flop without its reset, on a copy of the tree
 (2026-12-20): `rm -rf /tmp/lg-trimend && mkdir -p /tmp/lg-trimend/benches && cp -r rtl

@@ -106,6 +106,7 @@ The RC replica of the filter's calibration (circuits/rc_cal.sp).
 - [rc-cal-head-leak.md](rc-cal-head-leak.md): rc_cal: the slvt head switch leaks at 105 C and the replica starts above vss
 - [rc-cal-idle-metastable.md](rc-cal-idle-metastable.md): rc_cal off in the closed loop: its comparator decides between two equal inputs every cycle
 - [rc-cal-latch-hysteresis.md](rc-cal-latch-hysteresis.md): rc_cal: a NAND latch on the StrongARM's outputs gives the comparator a hysteresis
+- [rc-cal-deck-stop-digits.md](rc-cal-deck-stop-digits.md): rc_cal: the calibration deck stopped short of its own stop time at 251.25 MHz
 - [rc-cal-xnode-memory.md](rc-cal-xnode-memory.md): rc_cal: the rising replica pumps the StrongARM's inner node (a 6 to 9 mV offset)
 
 ## lock_sense
@@ -190,6 +191,8 @@ The first behavioural loop (benches/behav, retired: the model covers it).
 The logic and its bench (rtl/, benches/logic/).
 
 - [logic-bench-flag-latency.md](logic-bench-flag-latency.md): logic bench: a wait for the lock flag right after a mode change returned at once
+- [logic-bench-missing-case.md](logic-bench-missing-case.md): logic bench: a scenario that stopped running lowered a count and failed nothing
+- [logic-bench-pump-constant-unpinned.md](logic-bench-pump-constant-unpinned.md): logic bench: a pump constant 9 % off passed every scenario
 - [logic-commit-one-cycle-detour.md](logic-commit-one-cycle-detour.md): logic: code outputs took a one-cycle detour at each commit
 - [logic-ctrl-recal-default.md](logic-ctrl-recal-default.md): logic: the automatic recalibration was lost by a plain CTRL write
 - [logic-divcnt-reset-edge.md](logic-divcnt-reset-edge.md): logic: div counter X in simulation when the reset has no edge
