@@ -244,3 +244,34 @@ def test_coredeck_pump_code_mirrors_the_logic():
         got, c_lo, c_hi = coredeck.pump_code(f[0], f[2], n, f_mid=f[1], rtrim=rt)
         assert c_lo == pytest.approx(cl) and c_hi == pytest.approx(ch)
         assert got == code == code_oracle(cl, cm, ch, rt)
+
+
+# ---- the worst of a table, in both orders (section 8: band_low, band_high, band_overlap)
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_band_edges_either_way_round(swap):
+    # a band whose frequency falls as the control rises gives its edges the other way round;
+    # the least lower edge (3.6, band 1's high-control frequency) and the greatest upper edge
+    # (6.5, band 2's low-control one) must be found whichever end holds them
+    table = {0: (4.0, 5.0), 1: (4.6, 3.6), 2: (6.5, 5.5)}
+    if swap:
+        table = {c: (b, a) for c, (a, b) in table.items()}
+    assert bands.band_low(table) == 3.6
+    assert bands.band_high(table) == 6.5
+    assert bands.band_edges(table) == {0: (4.0, 5.0), 1: (3.6, 4.6), 2: (5.5, 6.5)}
+
+
+@pytest.mark.parametrize("first_small", [True, False])
+def test_band_overlap_least_pair_in_either_place(first_small):
+    # three bands sorted by centre, overlaps 1 % and 5 % (or 5 % and 1 %): the least is 1 %
+    # wherever it lies; codes given in an order other than the centres'
+    if first_small:
+        table = {7: (3.70, 4.04), 3: (4.00, 4.725), 5: (4.50, 5.0)}
+        want = [(7, 3, 1.0), (3, 5, 5.0)]
+    else:
+        table = {7: (3.70, 4.20), 3: (4.00, 4.545), 5: (4.50, 5.0)}
+        want = [(7, 3, 5.0), (3, 5, 1.0)]
+    least, pairs = bands.band_overlap_pct(table)
+    assert least == pytest.approx(1.0, rel=1e-9)
+    assert [(a, b) for a, b, _ in pairs] == [(a, b) for a, b, _ in want]
+    assert [p for _, _, p in pairs] == pytest.approx([p for _, _, p in want], rel=1e-9)

@@ -100,3 +100,17 @@ def test_edges_not_matching_the_cycles_raise():
     moved[8] += 1e-12                       # the first edge of cycle 2 is no longer an edge here
     with pytest.raises(lockmeas.LockMeasError, match="not found"):
         handback.period_pattern(moved, cyc, (t_out[0], t_out[-1]))
+
+
+@pytest.mark.parametrize("long_pos,short_pos", [(0, 5), (5, 0), (11, 2)])
+def test_peak_to_peak_of_a_long_and_a_short_period_either_order(long_pos, short_pos):
+    # N = 12, one period 3 ps long and one 5 ps short, in either order: peak to peak 8 ps (the
+    # largest magnitude alone, 5 ps less their mean, or the long one's excess would be other
+    # figures)
+    a = np.zeros(12)
+    a[long_pos], a[short_pos] = 3e-12, -5e-12
+    t_out, t_ref = edges(a, 8)
+    cyc = lockmeas.cycle_errors(t_out, t_ref, 12)
+    pp, pat, m = handback.pattern_pp(t_out, cyc, (t_out[0], t_out[-1]))
+    assert pp == pytest.approx(8e-12, abs=1e-16) and m == 7
+    assert int(np.argmax(pat)) == long_pos and int(np.argmin(pat)) == short_pos

@@ -1,10 +1,12 @@
 """Tests of the loop bench's premise checks in benches/lib/lockmeas.py (hold_lock, grid_offset,
-check_injected_edges), on synthetic edge trains whose answers are known by construction: an
+check_injected_edges) and of its section 8 definitions (cycle_errors, find_lock, static_phase,
+static_phase_before) on synthetic edge trains whose answers are known by construction: an
 injection-locked ring of N periods a reference cycle, its out edges a fixed delay after the
-reference edges, clk_out a fixed buffer delay after out.
+reference edges, clk_out a fixed buffer delay after out; and a ring that nothing injects.
 """
 import os
 import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -148,3 +150,91 @@ def test_hold_lock_worst_error_either_order():
         t_ref, _, t_clk = train(e_ps=e)
         h = lm.hold_lock(cycles_of(t_ref, t_clk), t_ref[10], t_ref[-1])
         assert not h["held"] and h["max_abs_e"] == pytest.approx(12e-12, abs=1e-16)
+
+
+# ---- the definitions of section 8 on signals where a near variant gives another answer
+
+def test_cycle_errors_takes_the_periods_that_end_at_the_injected_edge():
+    # e_k differs from cycle to cycle, so do the natural periods ((Tref + e_k) / N): the mean of
+    # the N - 1 other periods of the same cycle minus its injected period is e_k; the periods of
+    # the next cycle, or the mean of all N, give other values
+    e = np.array([(k % 5) * 2.0 - 3.0 for k in range(40)])
+    t_ref, _, t_clk = train(e_ps=e)
+    cyc = cycles_of(t_ref, t_clk)
+    assert len(cyc) == 39
+    assert np.allclose(cyc.e, e[1:] * 1e-12, atol=1e-16, rtol=0)
+    assert np.allclose(cyc.inj_period, (TREF + e[1:] * 1e-12) / N - e[1:] * 1e-12, atol=1e-16)
+
+
+def test_find_lock_starts_after_the_last_bad_cycle():
+    # in tolerance from cycle 1 on but for cycle 20 (15 ps): the lock begins with cycle 21, not
+    # with the first cycle in tolerance
+    e = np.full(100, 1.0)
+    e[20] = 15.0
+    t_ref, _, t_clk = train(n_cycles=100, e_ps=e)
+    cyc = cycles_of(t_ref, t_clk)             # index i is cycle i + 1
+    lk = lm.find_lock(cyc, t_ref[0], t_stop=cyc.t_inj[-1])
+    assert lk.locked == 1 and lk.k0 == 20
+    assert lk.t_lock == pytest.approx(cyc.t_begin[20], abs=1e-18)
+    assert lk.window == pytest.approx((cyc.t_begin[20], cyc.t_inj[-1]), abs=1e-18)
+
+
+@pytest.mark.parametrize("pattern,want", [((3.0, -1.0), 1.0), ((-1.0, 3.0), 1.0),
+                                          ((-2.0, -2.0), 2.0), ((-3.0, 1.0), 1.0)])
+def test_static_phase_is_the_mean_s_absolute_value(pattern, want):
+    # alternating e_k: |mean| (1 ps), not the mean of |e_k| (2 ps), and positive for a negative
+    # mean
+    e = np.array([pattern[k % 2] for k in range(41)])
+    t_ref, _, t_clk = train(n_cycles=41, e_ps=e)
+    cyc = cycles_of(t_ref, t_clk)
+    assert lm.static_phase(cyc, (cyc.t_begin[0], cyc.t_inj[-1])) == pytest.approx(
+        want * 1e-12, abs=1e-16)
+
+
+def settling_train(n_cycles=100, n_last=25, early=8.0, late=1.5):
+    """e_k `early` ps over the cycles before the last n_last, `late` ps over those; the step comes
+    in the low phase after the last reference edge."""
+    e = np.full(n_cycles, early)
+    e[-n_last:] = late
+    t_ref, _, t_clk = train(n_cycles=n_cycles, e_ps=e)
+    cyc = cycles_of(t_ref, t_clk)
+    return cyc, t_ref[-1] + 0.75 * TREF
+
+
+def test_static_phase_over_the_last_100_ns_before_the_step():
+    # 100 ns = 25 reference cycles: the last 25 cycles (1.5 ps) less the one that straddles the
+    # span's start; over the whole lock window (from cycle 1: cycle 0 has no edge count) the mean
+    # is above 6 ps
+    cyc, t_step = settling_train()
+    lk = lm.find_lock(cyc, cyc.t_begin[0], t_stop=cyc.t_inj[-1])
+    assert lk.locked == 1 and lk.k0 == 1
+    assert lm.static_phase(cyc, lk.window) > 6e-12
+    assert lm.static_phase_before(cyc, t_step, lk.window) == pytest.approx(1.5e-12, abs=1e-16)
+    # the same with the span's earlier cycles at another error: they do not count
+    cyc2, t_step2 = settling_train(early=-9.0)
+    lk2 = lm.find_lock(cyc2, cyc2.t_begin[0], t_stop=cyc2.t_inj[-1])
+    assert lm.static_phase_before(cyc2, t_step2, lk2.window) == pytest.approx(1.5e-12, abs=1e-16)
+
+
+def test_static_phase_before_needs_100_ns_of_lock():
+    cyc, t_step = settling_train()
+    # a lock window that begins 80 ns before the step: still acquiring at the span's start
+    with pytest.raises(lm.LockMeasError, match="not inside the lock window"):
+        lm.static_phase_before(cyc, t_step, (t_step - 80e-9, cyc.t_inj[-1]))
+    with pytest.raises(lm.LockMeasError):
+        lm.static_phase_before(cyc, t_step, None)
+    # a step placed beyond the cycles: too few whole cycles in its last 100 ns
+    with pytest.raises(lm.LockMeasError):
+        lm.static_phase_before(cyc, t_step + 60e-9, (cyc.t_begin[0], cyc.t_inj[-1]))
+
+
+@pytest.mark.xfail(strict=True, reason="benches/loop.py takes static_phase_ps over the whole lock "
+                   "window (lockmeas.static_phase(lock_cyc, lk.window)), acquisition's tail "
+                   "included; the specification (section 8) takes it over the last 100 ns before "
+                   "the reference step. Fix in benches/loop.py: lockmeas.static_phase_before("
+                   "lock_cyc, tm['t_step'], lk.window)")
+def test_loop_bench_static_phase_is_over_the_last_100_ns():
+    # a reading of the bench's one line that makes the figure (the bench runs only under signoff)
+    src = (Path(__file__).resolve().parent.parent / "benches" / "loop.py").read_text()
+    lines = [ln for ln in src.splitlines() if 'figures["static_phase_ps"]' in ln]
+    assert len(lines) == 1 and "static_phase_before(" in lines[0]

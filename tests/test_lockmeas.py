@@ -146,3 +146,47 @@ def test_power_raises_outside_data():
     with pytest.raises(lm.LockMeasError):
         lm.static_phase(lm.cycle_errors(lm.rising_crossings(t, vo, 0.35),
                                         lm.rising_crossings(t, vr, 0.35), 16), None)
+
+
+def two_tone_record(upper, lower, n_div=16, f_ref=250e6, n_ref=20, dt=0.5e-12):
+    """A sine carrier at N f_ref (amplitude 1) with one tone `upper` at f_out + f_ref and one
+    `lower` at f_out - f_ref (amplitudes): sidebands 20 log10(upper), 20 log10(lower) dBc."""
+    f0 = n_div * f_ref
+    t = np.arange(0.0, (n_ref + 2) / f_ref, dt)
+    v = (np.sin(2 * np.pi * f0 * t) + upper * np.sin(2 * np.pi * (f0 + f_ref) * t + 0.4)
+         + lower * np.sin(2 * np.pi * (f0 - f_ref) * t + 1.1))
+    t_ref = 0.3e-9 + np.arange(n_ref + 2) / f_ref
+    return t, v, t_ref
+
+
+@pytest.mark.parametrize("upper,lower", [(0.1, 0.03), (0.03, 0.1)])
+def test_spur_is_the_larger_sideband_either_side(upper, lower):
+    t, v, t_ref = two_tone_record(upper, lower)
+    s = lm.spur_dbc(t, v, t_ref, 16, 0.0, n_cycles=16)
+    assert s["upper_dbc"] == pytest.approx(20 * np.log10(upper), abs=0.01)
+    assert s["lower_dbc"] == pytest.approx(20 * np.log10(lower), abs=0.01)
+    assert s["spur_dbc"] == pytest.approx(-20.0, abs=0.01)
+    assert s["n_cycles"] == 16 and s["f_ref"] == pytest.approx(250e6, rel=1e-9)
+
+
+def test_spur_record_is_whole_reference_cycles_from_a_reference_edge():
+    # the record starts at the first reference edge at or after t_start and spans n_cycles
+    # periods of the reference edges given: with edges 1 % apart from 4 ns, f_ref follows them
+    t, v, t_ref = two_tone_record(0.1, 0.03)
+    tr = 0.3e-9 + np.arange(22) * 4.04e-9
+    s = lm.spur_dbc(t, v, tr, 16, 1.0e-9, n_cycles=16)
+    assert s["f_ref"] == pytest.approx(1 / 4.04e-9, rel=1e-9)
+    assert s["f_out"] == pytest.approx(16 / 4.04e-9, rel=1e-9)
+
+
+def test_mean_power_is_a_time_mean_over_unevenly_spaced_samples():
+    # current 1 mA to 1 ns, a 1 ps ramp to 3 mA, then 3 mA to 10 ns, sampled at its corners: the
+    # time mean over (0.5, 9.5) ns is (0.5 + 0.002 + 3 x 8.499) / 9 mA, not the samples' mean
+    t = np.array([0.0, 1.0, 1.001, 10.0]) * 1e-9
+    i = np.array([1.0, 1.0, 3.0, 3.0]) * 1e-3
+    p = lm.mean_power(t, 0.7, i, (0.5e-9, 9.5e-9))
+    assert p == pytest.approx(0.7 * (0.5 + 0.002 + 3 * 8.499) / 9 * 1e-3, rel=1e-12)
+    # vdd as a series: 0.7 V, then 0.8 V from 1.001 ns
+    p = lm.mean_power(t, np.array([0.7, 0.7, 0.8, 0.8]), i, (0.0, 10e-9))
+    want = (0.7 * 1.0 + (0.7 + 2.4) / 2 * 0.001 + 2.4 * 8.999) / 10 * 1e-3
+    assert p == pytest.approx(want, rel=1e-12)

@@ -106,6 +106,11 @@ def test_figure():
     assert sigma == pytest.approx(math.sqrt(5.0 / 3.0))
     assert fig == pytest.approx(2.5 + 3 * math.sqrt(5.0 / 3.0))
     assert mm.figure([-3.0, -1.0])[0] == pytest.approx(2.0 + 3 * math.sqrt(2.0))
+    # values of both signs: |mean| (1), not the mean of |values| (2); in either order
+    for v in ([-3.0, 1.0], [1.0, -3.0]):
+        assert mm.figure(v)[0] == pytest.approx(1.0 + 3 * math.sqrt(8.0))
+    # sample sigma (ddof = 1): [0, 2] gives sigma sqrt(2), not 1
+    assert mm.figure([0.0, 2.0])[2] == pytest.approx(math.sqrt(2.0))
     with pytest.raises(mm.MismatchError):
         mm.figure([1.0])
 

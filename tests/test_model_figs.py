@@ -174,3 +174,32 @@ def test_error_response_edge_time_jitter():
     num, den = mf.loop_tf(1.0, 1.0, 1, [a * tref], [1, 0], tref)
     e = mf.error_response(num, den, np.array([tref - 1e-15]), tref)
     assert e[0] == pytest.approx(-(np.exp(-a * tref) - 1.0), abs=2e-4)
+
+
+# ---- the definitions: -3 dB and peaking relative to T(0); settling "stays within"
+
+def test_bandwidth_is_relative_to_the_dc_gain_not_the_peak():
+    # T = g w^2 / (s^2 + 2 z w s + w^2), z = 0.2, g = 0.5: -3 dB below T(0) at
+    # w sqrt(1 - 2 z^2 + sqrt((1 - 2 z^2)^2 + 1)); 3 dB below the peak, or below 1, is elsewhere
+    w, z = 2 * np.pi * 10e6, 0.2
+    for g in (0.5, 1.0, 2.0):
+        fbw, peak = mf.bw_peaking([g * w * w], [1, 2 * z * w, w * w], npts=200000)
+        a = 1 - 2 * z * z
+        assert fbw == pytest.approx(10e6 * np.sqrt(a + np.sqrt(a * a + 1)), rel=1e-4)
+        assert peak == pytest.approx(20 * np.log10(1 / (2 * z * np.sqrt(1 - z * z))), abs=5e-3)
+
+
+def test_first_order_dc_gain_below_one():
+    # T = 0.5 a / (s + a): -3 dB at a / (2 pi) and no peaking, relative to T(0) = 0.5
+    a = 2 * np.pi * 5e6
+    fbw, peak = mf.bw_peaking([0.5 * a], [1, a])
+    assert fbw == pytest.approx(5e6, rel=1e-3) and peak == 0.0
+
+
+def test_settle_time_is_when_it_stays_within():
+    # within the band at 4 ns, out again at 8 and 16 ns (either sign): the figure is the last
+    # sample outside, 16 ns, not the first inside (4 ns)
+    t = np.arange(9) * 4e-9
+    dev = np.array([5.0, 0.1, -0.5, 0.2, 0.45, 0.1, 0.0, -0.1, 0.0])
+    assert mf.settle_time(t, dev, 0.4) == pytest.approx(16e-9)
+    assert mf.settle_time(t, -dev, 0.4) == pytest.approx(16e-9)

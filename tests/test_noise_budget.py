@@ -135,6 +135,21 @@ def test_period_average_white_and_integrate():
         np.sqrt(2e-30 * 99e6), rel=1e-6)
 
 
+def test_integrate_jitter_band_edges_and_both_sidebands():
+    # a grid from 0.1 MHz to 1 GHz whose PSD is 1e4 times larger outside 1 to 100 MHz: only the
+    # band counts, both sidebands: sqrt(2 x 1e-30 x 99e6)
+    f = np.logspace(5, 9, 401)
+    s = np.where((f >= 1e6 * (1 - 1e-9)) & (f <= 1e8 * (1 + 1e-9)), 1e-30, 1e-26)
+    assert nb.integrate_jitter(f, s) == pytest.approx(np.sqrt(2e-30 * 99e6), rel=1e-6)
+    # a 1/f^2 PSD A / f^2: 2 A (1/1 MHz - 1/100 MHz), to the trapezoid's accuracy
+    a = 1e-18
+    f = np.logspace(6, 8, 2001)
+    assert nb.integrate_jitter(f, a / f ** 2) == pytest.approx(np.sqrt(2 * a * (1e-6 - 1e-8)),
+                                                                rel=1e-5)
+    with pytest.raises(nb.NoiseError):
+        nb.integrate_jitter(np.logspace(5, 5.9, 50), np.full(50, 1e-30))
+
+
 def test_kick_plan_spacing_and_phases():
     T, t_edge = 165.7e-12, 2.47e-9
     cross = {"y": (0.33, 0.83), "out": (0.0, 0.5), "fb": (0.66, 0.16)}

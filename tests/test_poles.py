@@ -222,3 +222,36 @@ def test_fit_rational_rejects_bad_order_and_weighting():
         poles.fit_rational(f, h, 3, 3)
     with pytest.raises(poles.FitError):
         poles.fit_rational(f, h, 0, 3, weighting="log")
+
+
+# ---- pole_error_pct: the largest of its parts, each part found whichever way the poles come
+
+def test_pole_error_largest_part_either_one():
+    p0, ta, tb = poles.target_poles()
+    # the integrator's part the larger: 3 % against a pair 1 % off (outward along the pair)
+    e = poles.pole_error_pct(np.array([-0.03 * WC, ta * 1.01, tb * 1.01]))
+    assert e == pytest.approx((3.0, 3.0, 1.0), abs=1e-9)
+    # the pair's part the larger: 4 % against an integrator 0.5 %
+    e = poles.pole_error_pct(np.array([-0.005 * WC, ta * 1.04, tb * 1.04]))
+    assert e == pytest.approx((4.0, 0.5, 4.0), abs=1e-9)
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0), (1, 2, 0), (1, 0, 2)])
+def test_pole_error_real_pair_worst_pole_in_any_order(order):
+    # two real poles at 0.8 and 1.3 |p_target| on the negative axis: the pair's part is the
+    # farther one's distance from the target pair, whichever order the three poles come in
+    _, ta, _ = poles.target_poles()
+    r1, r2 = -0.8 * abs(ta), -1.3 * abs(ta)
+    p = np.array([-0.02 * WC, r1, r2])[list(order)]
+    e = poles.pole_error_pct(p)
+    want = 100 * max(abs(r1 - ta), abs(r2 - ta)) / abs(ta)
+    assert abs(r2 - ta) > abs(r1 - ta)
+    assert e == pytest.approx((max(2.0, want), 2.0, want), abs=1e-9)
+
+
+def test_pole_error_integrator_is_the_pole_of_least_magnitude():
+    # a real pole at 0.3 wc and a pair near the target: the integrator's part is that pole's
+    # 30 %, whatever its position in the list
+    _, ta, tb = poles.target_poles()
+    for p in ([-0.3 * WC, ta, tb], [ta, -0.3 * WC, tb], [tb, ta, -0.3 * WC]):
+        assert poles.pole_error_pct(np.array(p)) == pytest.approx((30.0, 30.0, 0.0), abs=1e-9)

@@ -18,7 +18,8 @@ Definitions follow the specification, section 8 ("Rows and figures"):
   and the span from the start of cycle k0 to the end of the last cycle is at least 200 ns. The count
   condition rejects a ring that is not injected at all (its periods are all equal, e_k = 0) but runs
   at another frequency.
-* Static phase error: |mean e_k| over the cycles of the lock window.
+* Static phase error: |mean e_k| over the cycles of a window; the specification's figure is over
+  the last 100 ns before the reference step, inside the lock window (static_phase_before).
 * Spur: clk_out resampled uniformly (linear interpolation) over M >= 16 whole reference cycles,
   from one reference rising crossing to the one M cycles later, with a periodic Hann window. The
   record holds a whole number of reference cycles, so in lock the carrier and the 250 MHz sidebands
@@ -188,6 +189,27 @@ def static_phase(cycles, window):
     if not np.any(sel):
         raise LockMeasError("no cycle in the window")
     return float(abs(np.mean(cycles.e[sel])))
+
+
+def static_phase_before(cycles, t_step, lock_window, span=100e-9):
+    """Static phase error as the specification defines it (section 8): |mean e_k| over the last
+    `span` (100 ns) before the reference step t_step, when the loop has settled: the cycles that
+    lie in (t_step - span, t_step) (begin at or after its start, end at or before t_step). The
+    span must lie inside lock_window (find_lock's window: in lock, not acquiring) and hold at least
+    span / (reference period) - 1 whole cycles; else LockMeasError."""
+    if lock_window is None:
+        raise LockMeasError("no lock window")
+    t0 = t_step - span
+    if lock_window[0] > t0 + 1e-15 or lock_window[1] > t_step + 1e-15:
+        raise LockMeasError(f"the last {span * 1e9:.0f} ns before the step "
+                            f"({t0 * 1e9:.2f} to {t_step * 1e9:.2f} ns) are not inside the lock "
+                            f"window ({lock_window[0] * 1e9:.2f} to {lock_window[1] * 1e9:.2f} ns)")
+    sel = (cycles.t_begin >= t0 - 1e-15) & (cycles.t_inj <= t_step + 1e-15)
+    tref = float(np.median(np.diff(cycles.t_ref))) if len(cycles) > 1 else np.inf
+    if sel.sum() < int(np.floor(span / tref + 1e-6)) - 1:
+        raise LockMeasError(f"{int(sel.sum())} whole cycles in the last {span * 1e9:.0f} ns "
+                            "before the step")
+    return static_phase(cycles, (t0, t_step))
 
 
 def spur_dbc(t, v, t_ref, n_div, t_start, n_cycles=None, samples_per_period=256, max_cycles=None):
