@@ -190,3 +190,16 @@ def test_mean_power_is_a_time_mean_over_unevenly_spaced_samples():
     p = lm.mean_power(t, np.array([0.7, 0.7, 0.8, 0.8]), i, (0.0, 10e-9))
     want = (0.7 * 1.0 + (0.7 + 2.4) / 2 * 0.001 + 2.4 * 8.999) / 10 * 1e-3
     assert p == pytest.approx(want, rel=1e-12)
+
+
+def test_spur_record_is_windowed():
+    # no sideband at all, but a tone at -10 dBc 5.5 bins above the upper sideband's bin (a bin is
+    # f_ref / 16 here): a rectangular window leaks it onto that bin's line at -29.7 dBc, the Hann
+    # window at -59.0
+    f_ref, n = 250e6, 16
+    t = np.arange(0.0, 18 / f_ref, 0.5e-12)
+    f_far = n * f_ref + f_ref + 5.5 * f_ref / 16
+    v = np.sin(2 * np.pi * n * f_ref * t) + 0.316 * np.sin(2 * np.pi * f_far * t)
+    t_ref = 0.3e-9 + np.arange(18) / f_ref
+    s = lm.spur_dbc(t, v, t_ref, n, 0.0, n_cycles=16)
+    assert s["upper_dbc"] < -50 and s["lower_dbc"] < -50
