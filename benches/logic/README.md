@@ -117,13 +117,14 @@ and every check of a lock), lol (11, 12), cal_fail (9, 10), bus_err (14, 16, 17,
 and read after each calibration); KDLO, KDHI (read after each calibration, 9, 10); every register
 and output free of X and Z from reset on (1).
 
-## Figures of the run (2026-12-20, `signoff sim signoff/rotrak.toml logic --corner tt --out build/lg-1`)
+## Figures of the run (2026-12-21 13:22 UTC, `signoff sim signoff/rotrak.toml logic --corner tt --out build/lg-final`)
 
-failures = 0, cases = 27. Power-up: 87 registers and 15 outputs scanned 1114 times, none unknown.
+failures = 0, cases = 27 (every listed scenario ran once). Power-up: 87 registers and 15 outputs scanned 1114 times, none unknown.
 Cold start (250 MHz): release 884 cycles after the enabling write in both modes (862 with the
 single-cycle CALC of before: the serial pump code adds 22 cycles); lock flag 3.771 us (N = 16)
 and 3.759 us (N = 24) after reset release. Pump codes 22 to 24 at S = 1.5 /V (design 22.26 to
-24.40), 63, 9 and 6 at S = 0.3, 4 and 6 /V (design 119.42, 8.77, 5.94). Mode change with stored
+24.40; from the counts 22.19 to 24.33), 63, 9 and 6 at S = 0.3, 4 and 6 /V (design 119.42, 8.77,
+5.94; from the counts 91.20, 8.59, 5.96). Mode change with stored
 codes: lock flag 240 ns (16 to 24) and 260 ns (24 to 16) after the write. The acquisition in
 these is the stand-in's, not the core's.
 
