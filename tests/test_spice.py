@@ -191,6 +191,21 @@ def test_read_raw_truncated_raises_simerror(rc_raw, tmp_path, name, how):
         spice.read_raw(str(bad))
 
 
+@pytest.mark.parametrize("name", ["rc_bin.raw", "rc_asc.raw"])
+def test_read_raw_nan_raises(rc_raw, tmp_path, name):
+    # one value of the file made NaN (binary: the last 8 bytes; ascii: the last number)
+    data = (rc_raw / name).read_bytes()
+    if name == "rc_bin.raw":
+        data = data[:-8] + np.array([np.nan], "<f8").tobytes()
+    else:
+        head, _, last = data.rstrip().rpartition(b"\t")
+        data = head + b"\tnan\n"
+    bad = tmp_path / name
+    bad.write_bytes(data)
+    with pytest.raises(spice.SimError, match="non-finite"):
+        spice.read_raw(str(bad))
+
+
 def test_read_raw_complex_raises(rc_raw, tmp_path):
     bad = tmp_path / "c.raw"
     bad.write_bytes((rc_raw / "rc_asc.raw").read_bytes().replace(b"Flags: real", b"Flags: complex"))
@@ -219,6 +234,12 @@ def test_check_reached():
         spice.check_reached(t[:-1], 5e-9)                 # one step short
     with pytest.raises(spice.SimError):
         spice.check_reached(np.array([]), 5e-9)
+    # a NaN compares false with everything: a time axis ending in NaN, or holding one, is no pass
+    for bad in (np.append(t, np.nan), np.concatenate((t[:10], [np.nan], t[10:]))):
+        with pytest.raises(spice.SimError):
+            spice.check_reached(bad, 5e-9)
+    with pytest.raises(spice.SimError):
+        spice.check_reached(t, float("nan"))
 
 
 def test_read_cols(tmp_path):
@@ -228,6 +249,12 @@ def test_read_cols(tmp_path):
     assert a.tolist() == [[0.0, 1.0, 2.0], [1e-9, 3.0, 4.0]]
     p.write_text("nothing here\n")
     with pytest.raises(spice.SimError):
+        spice.read_cols(str(p), 3)
+    p.write_text("time v(a) v(b)\n0 1 2\n1e-9 nan 4\n")        # a diverged node
+    with pytest.raises(spice.SimError, match="non-finite"):
+        spice.read_cols(str(p), 3)
+    p.write_text("0 1 2\n1e-9 3 inf\n")
+    with pytest.raises(spice.SimError, match="non-finite"):
         spice.read_cols(str(p), 3)
 
 

@@ -136,7 +136,8 @@ def trap_retries():
 
 def read_cols(path, ncols, error=SimError):
     """The rows of exactly ncols numbers in a wrdata / print text file, as an array; other lines
-    (headers, ngspice's notes) are not data. Raise error (SimError by default) when no row is."""
+    (headers, ngspice's notes) are not data. Raise error (SimError by default) when no row is, or
+    when a row holds a non-finite number (nan, inf: a diverged node is not data to measure)."""
     rows = []
     with open(path) as f:
         for ln in f.read().splitlines():
@@ -149,7 +150,11 @@ def read_cols(path, ncols, error=SimError):
                 continue
     if not rows:
         raise error(f"no data in {path}")
-    return np.array(rows)
+    arr = np.array(rows)
+    if not np.all(np.isfinite(arr)):
+        raise error(f"{path}: non-finite values in {int(np.sum(~np.all(np.isfinite(arr), axis=1)))} "
+                    "rows")
+    return arr
 
 
 def read_raw(path):
@@ -200,6 +205,8 @@ def _read_raw(path):
         arr = np.array(rows)
     if arr.shape[0] != npoints:
         raise SimError(f"{path}: {arr.shape[0]} of {npoints} points")
+    if not np.all(np.isfinite(arr)):
+        raise SimError(f"{path}: non-finite values")
     return {n: arr[:, k].copy() for k, n in enumerate(names)}
 
 
@@ -216,8 +223,10 @@ def check_cells(netlist, names):
 
 
 def check_reached(time, tstop, what="transient"):
-    """Raise SimError unless the transient's last point is at its stop time."""
-    if len(time) == 0 or time[-1] < tstop * (1 - 1e-6):
+    """Raise SimError unless the transient's last point is at its stop time (and every time is a
+    finite number: a NaN compares false with everything)."""
+    time = np.asarray(time, dtype=float)
+    if len(time) == 0 or not np.all(np.isfinite(time)) or not time[-1] >= tstop * (1 - 1e-6):
         last = time[-1] if len(time) else float("nan")
         raise SimError(f"{what} stopped at {last:.9e} s, short of {tstop:.9e} s")
 
