@@ -6,6 +6,7 @@ given log and exits with a given code), so that each listed line can be produced
 raw files come from real ngspice runs of a four-element RC deck (no kit, well under a second).
 """
 import os
+import re
 import shutil
 import stat
 import sys
@@ -192,17 +193,19 @@ def test_read_raw_truncated_raises_simerror(rc_raw, tmp_path, name, how):
 
 
 @pytest.mark.parametrize("name", ["rc_bin.raw", "rc_asc.raw"])
-def test_read_raw_nan_raises(rc_raw, tmp_path, name):
-    # one value of the file made NaN (binary: the last 8 bytes; ascii: the last number)
+def test_read_raw_nan_time_raises(rc_raw, tmp_path, name):
+    # the last point's time made NaN (binary: 3 doubles a point, time first; ascii: the number
+    # after the last point's index)
     data = (rc_raw / name).read_bytes()
     if name == "rc_bin.raw":
-        data = data[:-8] + np.array([np.nan], "<f8").tobytes()
+        data = data[:-24] + np.array([np.nan], "<f8").tobytes() + data[-16:]
     else:
-        head, _, last = data.rstrip().rpartition(b"\t")
-        data = head + b"\tnan\n"
+        n = int(data.split(b"No. Points:")[1].split()[0])
+        data, k = re.subn(rb"(\n\s*%d\t)[^\n]+" % (n - 1), rb"\1nan", data)
+        assert k == 1
     bad = tmp_path / name
     bad.write_bytes(data)
-    with pytest.raises(spice.SimError, match="non-finite"):
+    with pytest.raises(spice.SimError, match="non-finite time"):
         spice.read_raw(str(bad))
 
 

@@ -205,8 +205,8 @@ def _read_raw(path):
         arr = np.array(rows)
     if arr.shape[0] != npoints:
         raise SimError(f"{path}: {arr.shape[0]} of {npoints} points")
-    if not np.all(np.isfinite(arr)):
-        raise SimError(f"{path}: non-finite values")
+    if not np.all(np.isfinite(arr[:, 0])):      # the scale (time, frequency); the measures
+        raise SimError(f"{path}: non-finite {names[0]} values")   # check the vectors they use
     return {n: arr[:, k].copy() for k, n in enumerate(names)}
 
 
