@@ -119,14 +119,14 @@ and output free of X and Z from reset on (1).
 
 ## Figures of the run (2026-12-21 13:22 UTC, `signoff sim signoff/rotrak.toml logic --corner tt --out build/lg-final`)
 
-failures = 0, cases = 27 (every listed scenario ran once). Power-up: 87 registers and 15 outputs scanned 1114 times, none unknown.
-Cold start (250 MHz): release 884 cycles after the enabling write in both modes (862 with the
-single-cycle CALC of before: the serial pump code adds 22 cycles); lock flag 3.771 us (N = 16)
-and 3.759 us (N = 24) after reset release. Pump codes 22 to 24 at S = 1.5 /V (design 22.26 to
-24.40; from the counts 22.19 to 24.33), 63, 9 and 6 at S = 0.3, 4 and 6 /V (design 119.42, 8.77,
-5.94; from the counts 91.20, 8.59, 5.96). Mode change with stored
-codes: lock flag 240 ns (16 to 24) and 260 ns (24 to 16) after the write. The acquisition in
-these is the stand-in's, not the core's.
+failures = 0, cases = 27 (every listed scenario ran once). Power-up: 87 registers and 15 outputs
+scanned 1114 times, none unknown. Cold start (250 MHz): release 884 cycles after the enabling write
+in both modes (862 with the single-cycle CALC of before: the serial pump code adds 22 cycles); lock
+flag 3.771 us (N = 16) and 3.759 us (N = 24) after reset release. Pump codes 22 to 24 at S = 1.5 /V
+(design 22.26 to 24.40; from the counts 22.19 to 24.33), 63, 9 and 6 at S = 0.3, 4 and 6 /V (design
+119.42, 8.77, 5.94; from the counts 91.20, 8.59, 5.96). Mode change with stored codes: lock flag 240
+ns (16 to 24) and 260 ns (24 to 16) after the write. The acquisition in these is the stand-in's, not
+the core's.
 
 ## The pump-code datapath against the one it replaced (tb_pump_equiv.sv, run_pump_equiv.sh)
 
@@ -143,6 +143,12 @@ change gave 4022 and the Q accumulator 3 bits too narrow 115967.
 
 ## What this bench does not show
 
+- The specification's row logic_cases names a scenario that this bench does not run and
+  benches/logic/cases.txt does not list: "a loop whose comparisons stop (divider stalled,
+  injection off, lock-sense flags stuck) never claiming or keeping lock". As designed the logic
+  would fail it: its detector sees only `ld_up` and `ld_dn`, and flags that stay at 0 read as
+  good cycles (docs/registers.md, "Lock detector"). Listing it in cases.txt now would count it as
+  a failure (it does not run), which is what the row asks for.
 - The stand-in's flags stay at their last values between injections and are good before the
   first one, so the bench cannot tell whether the 4 blank cycles after release are needed
   (a run without them also passes); nor does it model a loop in which no injection happens.
