@@ -238,3 +238,25 @@ def test_loop_bench_static_phase_is_over_the_last_100_ns():
     src = (Path(__file__).resolve().parent.parent / "benches" / "loop.py").read_text()
     lines = [ln for ln in src.splitlines() if 'figures["static_phase_ps"]' in ln]
     assert len(lines) == 1 and "static_phase_before(" in lines[0]
+
+
+@pytest.mark.parametrize("where", [5, -5])
+def test_check_injected_edges_buffer_delays_must_agree_either_end(where):
+    # one buffer delay 50 ps longer than the others (spread above a quarter of the 167 ps
+    # period), near the start or near the end: fails; 30 ps longer passes, and the mean is given
+    t_ref, t_ring, t_clk = train()
+    cyc = cycles_of(t_ref, t_clk)
+    for extra, ok in ((50e-12, False), (30e-12, True)):
+        tc = t_clk.copy()
+        tc[where] += extra
+        cyc2 = cycles_of(t_ref, tc)
+        if ok:
+            r = lm.check_injected_edges(t_ring, tc, cyc2)
+            j0 = int(np.searchsorted(tc, cyc2.t_inj[0] - 1e-15)) - N
+            j1 = int(np.searchsorted(tc, cyc2.t_inj[-1] - 1e-15))
+            assert r["buffer_delay"] == pytest.approx(np.mean(tc[j0:j1 + 1] - t_ring[j0:j1 + 1]),
+                                                      abs=1e-18)
+        else:
+            with pytest.raises(lm.LockMeasError, match="buffer delays"):
+                lm.check_injected_edges(t_ring, tc, cyc2)
+    assert len(cyc) == len(cyc2)
