@@ -6,6 +6,7 @@ given log and exits with a given code), so that each listed line can be produced
 raw files come from real ngspice runs of a four-element RC deck (no kit, well under a second).
 """
 import os
+import re
 import shutil
 import stat
 import sys
@@ -77,6 +78,36 @@ def test_run_error_line_raises(tmp_path, monkeypatch, line, case):
     deck = fake_ngspice(tmp_path, monkeypatch, f"Circuit: x\nnote: {shown} at t = 1e-9\n", 0)
     with pytest.raises(spice.SimError):
         spice.run(str(deck))
+
+
+STALE_DECK = """* deck that writes three files
+V1 a 0 1
+R1 a 0 1k
+.control
+op
+write out.raw
+wrdata w.txt v(a)
+print v(a) > p.txt
+.endc
+.end
+"""
+
+
+def test_outputs_of_names_every_written_file():
+    assert spice.outputs_of(STALE_DECK) == ["out.raw", "w.txt", "p.txt"]
+
+
+def test_run_removes_stale_outputs_first(tmp_path, monkeypatch):
+    # an earlier run's outputs lie in the folder; the stand-in ngspice exits 0 with a clean log
+    # and writes nothing: after run() none of the deck's outputs may be there to be read, and a
+    # file that the deck does not write stays
+    deck = fake_ngspice(tmp_path, monkeypatch, "Circuit: x\nNo. of Data Rows : 1\n", 0)
+    deck.write_text(STALE_DECK)
+    for name in ("out.raw", "w.txt", "p.txt", "keep.txt"):
+        (tmp_path / name).write_text("from an earlier run\n")
+    spice.run(str(deck))
+    assert not any((tmp_path / n).exists() for n in ("out.raw", "w.txt", "p.txt"))
+    assert (tmp_path / "keep.txt").exists()
 
 
 def test_run_log_path_given(tmp_path, monkeypatch):
@@ -151,18 +182,30 @@ def test_read_raw_truncated_or_garbled_raises(rc_raw, tmp_path, name, how):
         spice.read_raw(str(bad))
 
 
-# Listed miss: read_raw raises numpy's or Python's ValueError, not SimError, on a file cut in its
-# data (np.frombuffer: "buffer is smaller than requested size"; ascii: an inhomogeneous array)
-# or in its header (bytes.index: "subsection not found"), so run_core's promise "raises SimError
-# on any failure" does not hold for a cut raw file, and a caller that catches SimError only (the
-# loop bench's model step, the benches' main) gets a traceback instead of its message. The
-# bench still fails; the mend is in benches/lib/spice.py (not this branch's file).
+# a file cut in its data or header raises SimError (the callers catch SimError only)
 @pytest.mark.parametrize("name", ["rc_bin.raw", "rc_asc.raw"])
 @pytest.mark.parametrize("how", ["cut_data", "cut_header"])
 def test_read_raw_truncated_raises_simerror(rc_raw, tmp_path, name, how):
     bad = tmp_path / name
     garble(rc_raw / name, bad, how)
     with pytest.raises(spice.SimError):
+        spice.read_raw(str(bad))
+
+
+@pytest.mark.parametrize("name", ["rc_bin.raw", "rc_asc.raw"])
+def test_read_raw_nan_time_raises(rc_raw, tmp_path, name):
+    # the last point's time made NaN (binary: 3 doubles a point, time first; ascii: the number
+    # after the last point's index)
+    data = (rc_raw / name).read_bytes()
+    if name == "rc_bin.raw":
+        data = data[:-24] + np.array([np.nan], "<f8").tobytes() + data[-16:]
+    else:
+        n = int(data.split(b"No. Points:")[1].split()[0])
+        data, k = re.subn(rb"(\n\s*%d\t)[^\n]+" % (n - 1), rb"\1nan", data)
+        assert k == 1
+    bad = tmp_path / name
+    bad.write_bytes(data)
+    with pytest.raises(spice.SimError, match="non-finite time"):
         spice.read_raw(str(bad))
 
 
@@ -194,6 +237,12 @@ def test_check_reached():
         spice.check_reached(t[:-1], 5e-9)                 # one step short
     with pytest.raises(spice.SimError):
         spice.check_reached(np.array([]), 5e-9)
+    # a NaN compares false with everything: a time axis ending in NaN, or holding one, is no pass
+    for bad in (np.append(t, np.nan), np.concatenate((t[:10], [np.nan], t[10:]))):
+        with pytest.raises(spice.SimError):
+            spice.check_reached(bad, 5e-9)
+    with pytest.raises(spice.SimError):
+        spice.check_reached(t, float("nan"))
 
 
 def test_read_cols(tmp_path):
@@ -203,6 +252,12 @@ def test_read_cols(tmp_path):
     assert a.tolist() == [[0.0, 1.0, 2.0], [1e-9, 3.0, 4.0]]
     p.write_text("nothing here\n")
     with pytest.raises(spice.SimError):
+        spice.read_cols(str(p), 3)
+    p.write_text("time v(a) v(b)\n0 1 2\n1e-9 nan 4\n")        # a diverged node
+    with pytest.raises(spice.SimError, match="non-finite"):
+        spice.read_cols(str(p), 3)
+    p.write_text("0 1 2\n1e-9 3 inf\n")
+    with pytest.raises(spice.SimError, match="non-finite"):
         spice.read_cols(str(p), 3)
 
 
