@@ -226,16 +226,6 @@ def plot_step(folder, corner, ndiv, t, p_tr, p_mod):
     plt.close(fig)
 
 
-def static_window(lk, tm):
-    """The static phase's span: the last STATIC_NS before the step (the specification), which
-    must lie inside the lock window lk.window (else LockMeasError)."""
-    w = (tm["t_step"] - STATIC_NS * 1e-9, tm["t_step"])
-    if lk.window is None or w[0] < lk.window[0]:
-        raise lockmeas.LockMeasError(f"the static phase's span from {w[0] * 1e9:.2f} ns is not "
-                                     "inside the lock window")
-    return w
-
-
 def lock_power(t, vdd, i_vdd, window):
     """The mean supply power over window from the supply source's current i_vdd (ngspice's sign:
     negative when the source delivers power). Raises SimError unless it is positive."""
@@ -433,7 +423,8 @@ def main(argv=None):
         if w0 < lk.window[0]:
             raise spice.SimError(f"the spur's record {w0 * 1e9:.2f} to {w1 * 1e9:.2f} ns is not "
                                  "inside the lock window")
-        figures["static_phase_ps"] = 1e12 * lockmeas.static_phase(lock_cyc, static_window(lk, tm))
+        figures["static_phase_ps"] = 1e12 * lockmeas.static_phase_before(
+            lock_cyc, tm["t_step"], lk.window, span=STATIC_NS * 1e-9)
         sp = lockmeas.spur_dbc(t, data["v(clk_out)"], t_ref, ndiv, w0, n_cycles=FINE_CYCLES)
         figures["spur_dbc"] = sp["spur_dbc"]
         kw0 = int(np.searchsorted(t_ref, lk.window[0] - 1e-15))

@@ -228,16 +228,11 @@ def test_static_phase_before_needs_100_ns_of_lock():
         lm.static_phase_before(cyc, t_step + 60e-9, (cyc.t_begin[0], cyc.t_inj[-1]))
 
 
-@pytest.mark.xfail(strict=True, reason="benches/loop.py takes static_phase_ps over the whole lock "
-                   "window (lockmeas.static_phase(lock_cyc, lk.window)), acquisition's tail "
-                   "included; the specification (section 8) takes it over the last 100 ns before "
-                   "the reference step. Fix in benches/loop.py: lockmeas.static_phase_before("
-                   "lock_cyc, tm['t_step'], lk.window)")
 def test_loop_bench_static_phase_is_over_the_last_100_ns():
     # a reading of the bench's one line that makes the figure (the bench runs only under signoff)
     src = (Path(__file__).resolve().parent.parent / "benches" / "loop.py").read_text()
-    lines = [ln for ln in src.splitlines() if 'figures["static_phase_ps"]' in ln]
-    assert len(lines) == 1 and "static_phase_before(" in lines[0]
+    i = [k for k, ln in enumerate(src.splitlines()) if 'figures["static_phase_ps"]' in ln]
+    assert len(i) == 1 and "static_phase_before(" in "".join(src.splitlines()[i[0]:i[0] + 2])
 
 
 @pytest.mark.parametrize("where", [5, -5])

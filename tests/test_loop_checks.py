@@ -11,43 +11,6 @@ import loop  # noqa: E402
 from lib import lockmeas, spice  # noqa: E402
 
 
-class Lk:
-    def __init__(self, window):
-        self.window = window
-
-
-TM = {"t_step": 343e-9, "t_rel": 20e-9, "tstop": 647e-9}
-
-
-def test_static_window_is_the_last_100_ns_before_the_step():
-    w = loop.static_window(Lk((150e-9, 342e-9)), TM)
-    assert w == pytest.approx((243e-9, 343e-9))
-
-
-def test_static_window_outside_the_lock_window_fails():
-    with pytest.raises(lockmeas.LockMeasError):
-        loop.static_window(Lk((250e-9, 342e-9)), TM)
-    with pytest.raises(lockmeas.LockMeasError):
-        loop.static_window(Lk(None), TM)
-
-
-def test_static_phase_over_the_span_not_the_whole_lock_window():
-    """e_k of +6 ps over the early lock window and +2 ps over the last 100 ns: the figure is 2 ps;
-    the whole window's mean would give another answer."""
-    t_ref = np.arange(150e-9, 343e-9, 4e-9)
-    e = np.where(t_ref >= 243e-9, 2e-12, 6e-12)
-    n = len(t_ref)
-    cyc = lockmeas.Cycles(n_div=16, t_ref=t_ref, t_begin=t_ref, t_inj=t_ref + 3.9e-9, e=e,
-                          inj_period=np.full(n, 250e-12), mean_other=np.full(n, 250e-12),
-                          count=np.full(n, 16.0))
-    lk = Lk((150e-9, float(t_ref[-1] + 3.9e-9)))
-    sel = (t_ref >= 243e-9) & (t_ref + 3.9e-9 <= 343e-9)
-    got = lockmeas.static_phase(cyc, loop.static_window(lk, TM))
-    assert got == pytest.approx(abs(np.mean(e[sel])))
-    assert got == pytest.approx(2e-12)
-    assert abs(got - lockmeas.static_phase(cyc, lk.window)) > 1e-12
-
-
 def test_lock_power_positive_from_a_delivering_source():
     t = np.linspace(0, 10e-9, 101)
     i = np.full_like(t, -1e-3)           # ngspice: the source delivers 1 mA
