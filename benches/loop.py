@@ -8,11 +8,13 @@ It measures everything it needs from the netlist, in this order:
 
 1. The presets, chosen as the sequencer chooses them (coredeck.py's docstring): the filter's
    time-constant trim by the chip's own calibration on the replica rc_cal (benches/lib/rccal.py,
-   run_calibration), the band by free runs of the ring in the core (injection off, the filter
-   forced to mid), the slowest band whose count is at least 81 (at least 81/80 of the target
-   N x 250 MHz, the logic's rule), found by an interpolating search; Kd from free runs with the filter forced low and high, and the pump code
-   from the three counts as the logic computes it. The free runs take 50 steps a cycle of the
-   target (coredeck.run_tmax).
+   run_calibration); then one free run of the ring in the core (injection off), steered while it
+   runs as the sequencer steers the chip (coredeck.steered_presets, benches/lib/free_driver.py):
+   with the filter forced to mid, the band search measures one band after another (the slowest
+   band whose count is at least 81, at least 81/80 of the target N x 250 MHz, the logic's rule,
+   found by an interpolating search), then at that band the filter forced low and high give Kd,
+   and the pump code follows from the three counts as the logic computes it. The free run takes
+   50 steps a cycle of the target (coredeck.run_tmax).
 2. One closed-loop run, and only one, steered while it runs (benches/lib/closed_driver.py,
    through ngspice's shared library): ideal 250 MHz reference, the preset codes, the filter
    forced to mid until the release at RELEASE_NS, then free. The run halts every CHECK_NS after
@@ -360,9 +362,7 @@ def main(argv=None):
     # the filter's time-constant trim, as the chip's calibration finds it on the replica rc_cal
     rtrim = int(rccal.run_calibration(os.path.join(work, "rccal"), os.environ["SIGNOFF_HEADER"],
                                       os.environ["SIGNOFF_NETLIST"], vdd))
-    band, fband, _ = coredeck.pick_band(work, ndiv, vdd, log, rtrim)
-    flo, vlo = coredeck.free_run(work, band, ndiv, "flo", vdd, rtrim)
-    fhi, vhi = coredeck.free_run(work, band, ndiv, "fhi", vdd, rtrim)
+    band, fband, _, (flo, vlo), (fhi, vhi) = coredeck.steered_presets(work, ndiv, vdd, rtrim, log)
     kd = (1 / fhi - 1 / flo) / (vhi - vlo)           # s/V, negative: higher control, faster
     # the logic's rule: the three counts at the band (fmid's from the band search) and the trim
     code, c_lo, c_hi = coredeck.pump_code(flo, fhi, ndiv, f_mid=fband, rtrim=rtrim)

@@ -75,6 +75,28 @@ def bits(value, n, prefix, rdrv):
     return bitdrive.bus(value, n, prefix, rdrv, RAMP)
 
 
+def steered_source(pin, value, rdrv):
+    """A pin that a steering program sets while the run goes on (core_deck, steer): the supply
+    times the DC source V{pin}_set (value 0 or 1), behind rdrv ohm as bitdrive.source drives it
+    (with the supply's ramp the same waveform as RAMP or 0)."""
+    if value not in (0, 1):
+        raise spice.SimError(f"steered {pin}: {value} is not 0 or 1")
+    return (f"V{pin}_set {pin}_set 0 {value}\n"
+            + bitdrive.source(pin, "0", rdrv).replace(f"V{pin} {pin}_drv 0 0",
+                                                     f"B{pin} {pin}_drv 0 V = v(vdd) * v({pin}_set)"))
+
+
+def steered_bits(value, n, prefix, rdrv, steer):
+    """bits(), with the bits named in steer as steered_source()s."""
+    out = []
+    for i in range(n):
+        pin = f"{prefix}{i}"
+        hi = (value >> i) & 1
+        out.append(steered_source(pin, hi, rdrv) if pin in steer
+                   else bitdrive.source(pin, RAMP if hi else "0", rdrv))
+    return "\n".join(out)
+
+
 def ref_pulse():
     """The ideal 250 MHz reference as a pulse source (rising edges at T_REF_NS + k Tref)."""
     return f"PULSE(0 {{vdd}} {T_REF_NS}n {T_EDGE:.3e} {T_EDGE:.3e} {TREF / 2 - T_EDGE:.4e} {TREF:.4e})"
@@ -111,13 +133,16 @@ def ref_pwl(vdd, tstop, t_step, delay):
 
 
 def core_deck(title, band, code, ndiv, controls, tstop, tmax, save, ref, rdrv, rtrim, extra="",
-              analysis=True):
+              analysis=True, steer=()):
     """A deck of rotrak_core with an ideal supply and reference, and every code and enable bit
     driven through rdrv ohm (bitdrive.py). controls: dict of fmid/flo/fhi/inj_en values as SPICE
     source specs (DC values or PWL); ref: the reference source spec ('0' for none); rtrim: the
     filter's trim code (no default: the caller has it from the RC calibration of its run).
     analysis=False leaves the tran and write out of the control block, for a run that another
-    program steers (benches/lib/closed_driver.py)."""
+    program steers (benches/lib/closed_driver.py, free_driver.py). steer: the band bits and
+    controls (b0..b4, fmid, flo, fhi) that such a program sets while the run goes on: each is
+    driven as the supply times the DC source V{pin}_set (0 or 1), which `alter` changes; it
+    starts at the value that band or controls give it ("0" or RAMP only: the same waveform)."""
     if rtrim is None or not 0 <= int(rtrim) <= 31 or int(rtrim) != rtrim:
         raise spice.SimError(f"core_deck: trim code {rtrim!r} is not a code of 0 to 31")
     ports = core_ports()
@@ -129,13 +154,19 @@ def core_deck(title, band, code, ndiv, controls, tstop, tmax, save, ref, rdrv, r
              f".include {CORE}",
              f"Vdd vdd 0 {RAMP}",
              f"Vref ref 0 {ref}",
-             bits(band, 5, "b", rdrv),
+             steered_bits(band, 5, "b", rdrv, steer),
              bits(code, 6, "c", rdrv),
              bitdrive.source("nsel", nsel, rdrv),
              bitdrive.source("bias_en", RAMP, rdrv),
              bitdrive.source("rstb", f"PWL(0 0 {T_RSTB_NS}n 0 {T_RSTB_NS + 0.01}n {{vdd}})", rdrv)]
     for name in ("inj_en", "fmid", "flo", "fhi"):
-        lines.append(bitdrive.source(name, controls.get(name, "0"), rdrv))
+        if name in steer:
+            spec = controls.get(name, "0")
+            if spec not in ("0", RAMP):
+                raise spice.SimError(f"core_deck: a steered {name} starts at 0 or RAMP, not {spec}")
+            lines.append(steered_source(name, int(spec == RAMP), rdrv))
+        else:
+            lines.append(bitdrive.source(name, controls.get(name, "0"), rdrv))
     if "r0" in ports:
         lines.append(bits(rtrim, 5, "r", rdrv))
     if "cal_en" in ports:
@@ -222,47 +253,110 @@ def free_run(work, band, ndiv, force, vdd, rtrim, log=None):
     return freq, vc
 
 
+def band_target(ndiv):
+    """The slowest frequency the band search keeps: KEEP_COUNT / COUNT_CYCLES of N x 250 MHz."""
+    return ndiv / TREF * KEEP_COUNT / COUNT_CYCLES
+
+
+def band_search_step(freq, target):
+    """One step of the band search (pick_band's docstring) on the frequencies measured so far
+    (dict code -> Hz at mid control). Returns ("measure", [codes]) for the codes to measure next,
+    or ("done", band). Raises SimError when even band 0 is too slow."""
+    if 8 not in freq or 24 not in freq:
+        return "measure", [c for c in (8, 24) if c not in freq]
+    p8, p24 = 1 / freq[8], 1 / freq[24]
+    cstar = 8 + (1 / target - p8) * 16 / (p24 - p8)
+    c0 = int(min(max(math.floor(cstar), 0), 30))
+    first = [c for c in (c0, c0 + 1) if c not in freq]
+    if first:
+        return "measure", first
+    known = sorted(freq)
+    pair = [a for a in known if a + 1 in freq and freq[a] >= target > freq[a + 1]]
+    if pair:
+        return "done", pair[0]
+    fastest, slowest = known[0], known[-1]
+    if freq[slowest] >= target:          # every measured code is fast enough: go slower
+        if slowest == 31:
+            return "done", 31
+        return "measure", [slowest + 1]
+    if freq[fastest] < target:           # every measured code is too slow: go faster
+        if fastest == 0:
+            raise spice.SimError(f"target {target / 1e9:.3f} GHz above band 0 at mid")
+        return "measure", [fastest - 1]
+    a = max(c for c in known if freq[c] >= target)   # bracketed by codes that are not neighbours
+    return "measure", [a + 1]
+
+
 def pick_band(work, ndiv, vdd, log, rtrim):
     """The slowest band whose count at mid control is at least KEEP_COUNT (module docstring).
 
     The ring's period is close to linear in the code (a binary bank), so the search interpolates:
     codes 8 and 24 first, then the two codes around the interpolated target, then one code at a
-    time until two neighbouring codes bracket the target (or the end of the bank is reached).
-    One ngspice run at a time. Returns (band, its frequency, the frequencies measured)."""
-    target = ndiv / TREF * KEEP_COUNT / COUNT_CYCLES   # the slowest frequency kept
+    time until two neighbouring codes bracket the target (or the end of the bank is reached):
+    band_search_step. One ngspice run at a time. Returns (band, its frequency, the frequencies
+    measured)."""
+    target = band_target(ndiv)
     freq = {}
-
-    def measure(codes):
-        codes = sorted({c for c in codes if 0 <= c <= 31 and c not in freq})
-        if not codes:
-            return
-        for c in codes:
+    for _ in range(40):
+        what, arg = band_search_step(freq, target)
+        if what == "done":
+            return arg, freq[arg], freq
+        for c in sorted(set(arg)):
             freq[c] = free_run(work, c, ndiv, "fmid", vdd, rtrim, log=log)[0]
             log(f"band {c:2d} at mid control: {freq[c] / 1e9:.4f} GHz")
-
-    measure([8, 24])
-    p8, p24 = 1 / freq[8], 1 / freq[24]
-    cstar = 8 + (1 / target - p8) * 16 / (p24 - p8)
-    c0 = int(min(max(math.floor(cstar), 0), 30))
-    measure([c0, c0 + 1])
-    for _ in range(32):
-        known = sorted(freq)
-        pair = [a for a in known if a + 1 in freq and freq[a] >= target > freq[a + 1]]
-        if pair:
-            return pair[0], freq[pair[0]], freq
-        fastest, slowest = known[0], known[-1]
-        if freq[slowest] >= target:          # every measured code is fast enough: go slower
-            if slowest == 31:
-                return 31, freq[31], freq
-            measure([slowest + 1])
-        elif freq[fastest] < target:         # every measured code is too slow: go faster
-            if fastest == 0:
-                raise spice.SimError(f"target {target / 1e9:.3f} GHz above band 0 at mid")
-            measure([fastest - 1])
-        else:                                # bracketed by codes that are not neighbours
-            a = max(c for c in known if freq[c] >= target)
-            measure([a + 1])
     raise spice.SimError("band search did not end")
+
+
+BAND_SETTLE = 1e-9       # steered presets: a band measured this long after its bits are set
+FORCE_SETTLE = FREE_T0   # ... and a forced level this long after it is set (as from power-up)
+STEER_BITS = ("b0", "b1", "b2", "b3", "b4", "fmid", "flo", "fhi")
+
+
+def steered_presets(work, ndiv, vdd, rtrim, log, name="presets"):
+    """The band search and the Kd runs of pick_band and free_run as one run, steered while it
+    runs (benches/lib/free_driver.py): the start-up once, then each band of the search SPAN after
+    BAND_SETTLE of its own, then the filter forced low and high at the chosen band, each
+    FORCE_SETTLE after it is set. Returns (band, its frequency at mid, the frequencies measured,
+    (f_lo, v_lo), (f_hi, v_hi)). A run that falls into the step trap is made once more at
+    FREE_RETRY_TMAX."""
+    import json
+    folder = os.path.join(work, name)
+    os.makedirs(folder, exist_ok=True)
+    deck = os.path.join(folder, name + ".sp")
+    plan_path = os.path.join(folder, "plan.json")
+    result = os.path.join(folder, "presets.json")
+    driver = os.path.join(os.path.dirname(os.path.abspath(__file__)), "free_driver.py")
+    rdrv = bitdrive.resistance(work, log=log)
+    first = band_search_step({}, band_target(ndiv))[1][0]
+
+    def write(tmax):
+        if os.path.exists(result):
+            os.remove(result)
+        plan = dict(ndiv=ndiv, vdd=vdd, t0=FREE_T0, span=FREE_SPAN, band_settle=BAND_SETTLE,
+                    force_settle=FORCE_SETTLE, target=band_target(ndiv), tmax=tmax,
+                    first_band=first, tstop_max=FREE_T0 + 40 * (BAND_SETTLE + 16 * FREE_SPAN))
+        with open(plan_path, "w") as f:
+            json.dump(plan, f, indent=1)
+        with open(deck, "w") as f:
+            f.write(core_deck(name, band=first, code=1, ndiv=ndiv,
+                              controls={"fmid": RAMP, "inj_en": "0"}, tstop=plan["tstop_max"],
+                              tmax=tmax, save="v(clk_out) v(xcore.vctrl)", ref="0", rdrv=rdrv,
+                              rtrim=rtrim, analysis=False, steer=STEER_BITS))
+        return deck
+
+    def runner(deck_path, log_path):
+        return spice.run_driver(deck_path, log_path, plan_path, outputs=("presets.json",),
+                                driver=driver)
+
+    spice.run_trap_retry(write, run_tmax(ndiv), FREE_RETRY_TMAX, log=log, runner=runner)
+    if not os.path.isfile(result):
+        raise spice.SimError(f"{name}: the driver wrote no record")
+    rec = json.load(open(result))
+    freq = {int(k): v for k, v in rec["freq"].items()}
+    band = int(rec["band"])
+    for c in sorted(freq):
+        log(f"band {c:2d} at mid control: {freq[c] / 1e9:.4f} GHz")
+    return band, freq[band], freq, tuple(rec["flo"]), tuple(rec["fhi"])
 
 
 def pump_code(f_lo, f_hi, ndiv, f_mid=None, rtrim=None):

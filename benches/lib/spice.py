@@ -68,8 +68,9 @@ def check_log(text, deck_path, log_path):
 DRIVER = os.path.join(os.path.dirname(os.path.abspath(__file__)), "closed_driver.py")
 
 
-def run_driver(deck_path, log_path, plan_path, outputs=()):
-    """Run a deck that benches/lib/closed_driver.py steers through ngspice's shared library, in
+def run_driver(deck_path, log_path, plan_path, outputs=(), driver=None):
+    """Run a deck that a driver (benches/lib/closed_driver.py, the default, or free_driver.py)
+    steers through ngspice's shared library, in
     a subprocess of its own (one circuit a process), in the deck's folder; its output is the log,
     checked as spice.run checks a batch run's (closed_driver marks its own halts so that they are
     not read as interruptions). The files named in outputs (in the deck's folder) are removed
@@ -81,13 +82,13 @@ def run_driver(deck_path, log_path, plan_path, outputs=()):
         if os.path.isfile(old):
             os.remove(old)
     with open(log_path, "w") as log:
-        proc = subprocess.run([sys.executable, DRIVER, os.path.abspath(plan_path),
+        proc = subprocess.run([sys.executable, driver or DRIVER, os.path.abspath(plan_path),
                                os.path.basename(deck_path)], cwd=folder, stdout=log,
                               stderr=subprocess.STDOUT)
     text = open(log_path, errors="replace").read()
     check_log(text, deck_path, log_path)
     if proc.returncode != 0:
-        raise SimError(f"the closed-run driver exited {proc.returncode} on {deck_path}; see "
+        raise SimError(f"the driver {os.path.basename(driver or DRIVER)} exited {proc.returncode} on {deck_path}; see "
                        f"{log_path}")
     return text
 
