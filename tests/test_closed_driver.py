@@ -57,3 +57,26 @@ def test_the_trap_line_is_never_marked():
                           "doAnalyses: TRAN:  Timestep too small; time = 3e-08"]]
     with pytest.raises(spice.SimError, match="Timestep too small"):
         spice.check_log("\n".join(out), "d.sp", "d.log")
+
+
+def test_driver_main_writes_the_record_and_maps_failures(tmp_path, monkeypatch):
+    from lib import ngshared
+    monkeypatch.chdir(tmp_path)
+    plan = tmp_path / "plan.json"
+    plan.write_text('{"a": 1}')
+    assert ngshared.driver_main(["d", str(plan), "x.sp"], lambda p, d: {"got": p["a"], "deck": d},
+                                "rec.json", "d") == 0
+    assert (tmp_path / "rec.json").read_text().count('"got": 1') == 1
+
+    def ng_fails(p, d):
+        raise ngshared.NgError("the run ended early")
+
+    def bug(p, d):
+        raise ZeroDivisionError
+
+    (tmp_path / "rec.json").unlink()
+    assert ngshared.driver_main(["d", str(plan), "x.sp"], ng_fails, "rec.json", "d") == 1
+    assert ngshared.driver_main(["d", str(plan), "x.sp"], bug, "rec.json", "d") == 2
+    assert ngshared.driver_main(["d", str(plan)], bug, "rec.json", "d") == 2
+    assert ngshared.driver_main(["d", str(tmp_path / "none.json"), "x.sp"], bug, "rec.json", "d") == 2
+    assert not (tmp_path / "rec.json").exists()

@@ -14,15 +14,13 @@ up, 1 when ngspice failed (the log says how: spice.check_log), 2 on a driver err
 """
 from __future__ import annotations
 
-import json
 import os
 import sys
-import traceback
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 from lib import lockmeas  # noqa: E402
 from lib import steplan  # noqa: E402
-from lib.ngshared import NgError, NgShared  # noqa: E402
+from lib.ngshared import NgError, NgShared, driver_main  # noqa: E402
 
 RAW = "out.raw"
 RESULT = "steps.json"
@@ -137,24 +135,6 @@ def drive(plan, deck, echo=print):
     return res
 
 
-def main(argv):
-    if len(argv) != 3:
-        print("usage: closed_driver.py PLAN.json DECK")
-        return 2
-    plan = json.load(open(argv[1]))
-    try:
-        res = drive(plan, argv[2])
-    except NgError as e:
-        print(f"closed_driver: {e}")
-        return 1
-    except Exception:
-        traceback.print_exc(file=sys.stdout)
-        return 2
-    with open(RESULT, "w") as f:
-        json.dump(res, f, indent=1)
-    return 0
-
-
 if __name__ == "__main__":
     sys.stdout.reconfigure(line_buffering=True)
-    sys.exit(main(sys.argv))
+    sys.exit(driver_main(sys.argv, drive, RESULT, "closed_driver.py"))

@@ -20,10 +20,8 @@ ngspice failed, 2 on a driver error or a premise that still fails.
 """
 from __future__ import annotations
 
-import json
 import os
 import sys
-import traceback
 
 import numpy as np
 
@@ -31,7 +29,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 from lib import coredeck  # noqa: E402
 from lib import lockmeas  # noqa: E402
 from lib.closed_driver import HaltMarker  # noqa: E402
-from lib.ngshared import NgError, NgShared  # noqa: E402
+from lib.ngshared import NgError, NgShared, driver_main  # noqa: E402
 
 RESULT = "presets.json"
 MIN_EDGES = 6
@@ -166,24 +164,6 @@ def drive(plan, deck, echo=print):
                 t_end=s.now(), windows=s.log)
 
 
-def main(argv):
-    if len(argv) != 3:
-        print("usage: free_driver.py PLAN.json DECK")
-        return 2
-    plan = json.load(open(argv[1]))
-    try:
-        res = drive(plan, argv[2])
-    except NgError as e:
-        print(f"free_driver: {e}")
-        return 1
-    except Exception:
-        traceback.print_exc(file=sys.stdout)
-        return 2
-    with open(RESULT, "w") as f:
-        json.dump(res, f, indent=1)
-    return 0
-
-
 if __name__ == "__main__":
     sys.stdout.reconfigure(line_buffering=True)
-    sys.exit(main(sys.argv))
+    sys.exit(driver_main(sys.argv, drive, RESULT, "free_driver.py"))

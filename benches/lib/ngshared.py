@@ -105,3 +105,28 @@ class NgShared:
         if v.v_length <= 0 or not v.v_realdata:
             raise NgError(f"vector {name} is empty or not real")
         return np.ctypeslib.as_array(v.v_realdata, shape=(v.v_length,)).copy()
+
+
+def driver_main(argv, drive, result, name):
+    """The command line of a steering driver (closed_driver.py, free_driver.py): `NAME PLAN.json
+    DECK` in the deck's folder; drive(plan, deck) runs it and returns its record, written as
+    JSON to `result`. Exit 0 on success, 1 when ngspice failed (NgError: the log says how), 2 on
+    a wrong command line or any other error (its traceback in the log)."""
+    import json
+    import sys
+    import traceback
+    if len(argv) != 3:
+        print(f"usage: {name} PLAN.json DECK")
+        return 2
+    try:
+        plan = json.load(open(argv[1]))
+        res = drive(plan, argv[2])
+    except NgError as e:
+        print(f"{name}: {e}")
+        return 1
+    except Exception:
+        traceback.print_exc(file=sys.stdout)
+        return 2
+    with open(result, "w") as f:
+        json.dump(res, f, indent=1)
+    return 0
