@@ -185,7 +185,7 @@ def core_deck(title, band, code, ndiv, controls, tstop, tmax, save, ref, rdrv, r
               "set filetype=binary",
               f"save {save}"]
     if analysis:
-        lines += [f"tran 1p {tstop:.6e} 0 {tmax:.4e} uic",
+        lines += [f"tran 1p {tstop:.10e} 0 {tmax:.4e} uic",
                   "write out.raw"]
     lines += [".endc",
               ".end", ""]
@@ -307,9 +307,17 @@ def pick_band(work, ndiv, vdd, log, rtrim):
     raise spice.SimError("band search did not end")
 
 
-BAND_SETTLE = 1e-9       # steered presets: a band measured this long after its bits are set
+FIRST_T0 = FREE_T0 + 4e-9  # steered presets: the first band measured from here (the forced control
+                         # is still 1.8 mV short of its settled level at FREE_T0 at tt: 0.3972 V at
+                         # 12 to 15 ns against 0.3987 V at 16 to 19 ns and 0.3990 V after;
+                         # docs/failures/loop-bench-cost.md), so that every band sees it settled
+BAND_SETTLE = 1e-9       # ... a band measured this long after its bits are set
 FORCE_SETTLE = FREE_T0   # ... and a forced level this long after it is set (as from power-up)
 STEER_BITS = ("b0", "b1", "b2", "b3", "b4", "fmid", "flo", "fhi")
+STEER_RETRY = (0.95, 0.8)  # a steered presets run that falls into the step trap is made again at
+                         # these shares of its max step, then at FREE_RETRY_TMAX (the trap moves
+                         # with anything that perturbs the time points: docs/failures/
+                         # step-trap-cause.md)
 
 
 def steered_presets(work, ndiv, vdd, rtrim, log, name="presets"):
@@ -317,8 +325,8 @@ def steered_presets(work, ndiv, vdd, rtrim, log, name="presets"):
     runs (benches/lib/free_driver.py): the start-up once, then each band of the search SPAN after
     BAND_SETTLE of its own, then the filter forced low and high at the chosen band, each
     FORCE_SETTLE after it is set. Returns (band, its frequency at mid, the frequencies measured,
-    (f_lo, v_lo), (f_hi, v_hi)). A run that falls into the step trap is made once more at
-    FREE_RETRY_TMAX."""
+    (f_lo, v_lo), (f_hi, v_hi)). A run that falls into the step trap is made again at each of
+    STEER_RETRY x its max step and FREE_RETRY_TMAX in turn."""
     import json
     folder = os.path.join(work, name)
     os.makedirs(folder, exist_ok=True)
@@ -332,7 +340,7 @@ def steered_presets(work, ndiv, vdd, rtrim, log, name="presets"):
     def write(tmax):
         if os.path.exists(result):
             os.remove(result)
-        plan = dict(ndiv=ndiv, vdd=vdd, t0=FREE_T0, span=FREE_SPAN, band_settle=BAND_SETTLE,
+        plan = dict(ndiv=ndiv, vdd=vdd, t0=FIRST_T0, span=FREE_SPAN, band_settle=BAND_SETTLE,
                     force_settle=FORCE_SETTLE, target=band_target(ndiv), tmax=tmax,
                     first_band=first, tstop_max=FREE_T0 + 40 * (BAND_SETTLE + 16 * FREE_SPAN))
         with open(plan_path, "w") as f:
@@ -348,7 +356,9 @@ def steered_presets(work, ndiv, vdd, rtrim, log, name="presets"):
         return spice.run_driver(deck_path, log_path, plan_path, outputs=("presets.json",),
                                 driver=driver)
 
-    spice.run_trap_retry(write, run_tmax(ndiv), FREE_RETRY_TMAX, log=log, runner=runner)
+    tmax = run_tmax(ndiv)
+    retries = [r * tmax for r in STEER_RETRY] + [FREE_RETRY_TMAX]
+    spice.run_trap_retry(write, tmax, [r for r in retries if r < tmax], log=log, runner=runner)
     if not os.path.isfile(result):
         raise spice.SimError(f"{name}: the driver wrote no record")
     rec = json.load(open(result))
