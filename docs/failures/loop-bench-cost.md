@@ -1,0 +1,67 @@
+# Loop bench: 340 core-minutes of CI could not hold eight closed runs of fixed length
+
+**What failed.** The review of main at ef0a16c (issue "A sign-off that fits the slowest machine of
+its kind ...") measured CI at 537 core-minutes on a fast machine and about 830 on a slow one, of
+which the loop bench took about 340 (eight runs of 37 to 52 minutes). Its closed run spanned a
+fixed 647 ns: release at 20 ns, the step 120 ns + 200 ns after it (ACQ_NS, a margin over the
+slowest lock seen) and 300 ns after the step, at 5 ps with a window of 1.5 ps steps around every
+reference edge from the start (N = 24: -200 to +100 ps); 137.0 k points at N = 16, 146.8 k at
+N = 24, and at ff, where every 5 ps run falls into the kit's step trap in its start-up, 169 k and
+178 k at the 4.0 ps retry. Its presets took 3.8 to 7.7 minutes in six or seven free runs of 15 ns,
+each 12 ns of start-up for 3 ns of measurement. The static phase was taken over the whole lock
+window, where the specification takes the last 100 ns before the step.
+
+**Cause.** The closed run's span held a fixed margin for the slowest lock at every corner; the
+fine windows were on where no figure needs them (acquisition and the start of the lock part); the
+free runs repeated the start-up once a band.
+
+**Fix** (benches/loop.py, benches/lib/closed_driver.py, steplan.py, free_driver.py, ngshared.py):
+- The closed run is steered while it runs, through ngspice's shared library (one circuit a
+  subprocess, its output the log that the batch runs' check reads). It halts every 8 ns after
+  release, reads its cycles so far as find_lock reads the finished lock part, and puts the 20 ps
+  step (the reference PULSE's delay altered in the middle of a low phase) 204 ns after the lock's
+  begin; a later bad cycle moves the step later. So the run spans the lock time, 200 ns in lock
+  and the 300 ns of the step, the specification's own span, and a loop that can no longer lock
+  within 600 ns of release ends the run there. The windows of finer steps are switched on (a DC
+  source that gates the pacer) 110 ns before the step, over the static phase's 100 ns, the
+  spur's 16 cycles and the step; at N = 24 they are two windows, around the ring's last natural
+  edge (-201 to -99 ps) and around the reference edge (-26 to +76 ps), in place of one from -200
+  to +100 ps. The bench checks the premises: the reference on the grid before the step and 20 ps
+  late after it, the windows' median step fine after the gate and coarse before it.
+- The static phase is the specification's: |mean e_k| over the last 100 ns before the step
+  (lockmeas.static_phase_before).
+- A trapped closed run is made again at 4.75 ps, then 4.0 ps.
+- The presets' free runs are one run steered as the sequencer steers the chip: the start-up once,
+  each band of the search 1 ns after its bits are set (the first at 16 ns, where the forced
+  control has settled), then flo and fhi at the band 12 ns after each is set; each window's
+  period drift is checked (within 0.2 % from its first half to its second).
+
+**Runs** (2026-12-21, `signoff sim signoff/rotrak.toml loop --corner C --at ndiv=N --out
+build/DIR`, this machine, 8 to 13 simulations on its 8 cores throughout, so every time here is
+longer than a CI run's): the fine runs are main at ef0a16c (DIR base-tt16 13:08 to 13:54 UTC,
+base-tt24 13:08 to 14:05); the steered closed run with the earlier presets is main at 13f7b56
+(new-tt16 13:32 to 14:20, new-tt24 13:32 to 14:24).
+
+| figure | tt, N = 16: fine / steered | difference | tt, N = 24: fine / steered | difference |
+|---|---|---|---|---|
+| locked | 1 / 1 | | 1 / 1 | |
+| lock time (ns after release) | 58.11 / 58.11 | 0 | 62.09 / 62.09 | 0 |
+| step at (ns) | 343 / 289 | -54 | 343 / 293 | -50 |
+| time points | 137 045 / 123 719 | -9.7 % | 146 791 / 127 385 | -13.2 % |
+| closed run (min, loaded machine) | 38.0 / 35.2 | -7.4 % | 41.9 / 36.0 | -14.1 % |
+| static_phase_ps | 2.166 (whole lock window) / 2.248 (last 100 ns) | +0.08 | 1.512 / 1.541 | +0.03 |
+| the fine run's e_k over its own last 100 ns | -2.454 ps mean | | | |
+| spur_dbc | -40.28 / -39.99 | +0.30 dB | -40.50 / -40.33 | +0.17 dB |
+| step_match_pct | 8.20 / 6.08 | -2.12 | 2.74 / 3.39 | +0.65 |
+| power_mw | 0.3642 / 0.3642 | 0 | 0.3775 / 0.3776 | +0.0001 |
+| handback_injected_ps | 2.378 / 2.132 | -0.25 | 1.683 / 1.452 | -0.23 |
+
+The static phase moves by the definition as much as by the run: the fine run's own e_k over its
+last 100 ns has a mean of -2.454 ps, against 2.166 ps over its whole lock window. The spur errs on
+the pessimistic side. step_match moves by 2.1 points at N = 16 with the step 54 ns earlier: in
+lock e_k wanders from cycle to cycle with a standard deviation of 1.0 ps (-4.4 to -0.9 ps over the
+last 25 cycles before the step, in both runs; at 5 ps the last natural edge before the injected
+one lies outside the N = 16 window), and the step response's first cycles carry the wander of the
+cycle the step lands in (transistor phase at cycle 1: 21.70 and 21.29 ps; the model's 20.06 and
+20.07). So step_match at N = 16 has an uncertainty of about 2 points from the step's instant,
+against a limit of 20 % and figures of 1 to 10 %; not a step-size error, and not removed here.
