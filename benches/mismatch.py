@@ -20,9 +20,9 @@ at N = 24, on the nominal design (one set for all seeds):
   - the filter's trim code from the calibration on the replica rc_cal (benches/lib/rccal.py);
   - the band: coredeck.pick_band, the logic's rule (the slowest band whose count at the forced mid
     control is at least 81);
-  - free runs of the core at that band with the filter forced low, to mid and high
-    (coredeck.free_run; the mid run is made again for its control voltage, and must give the band
-    search's frequency); the pump code from them (coredeck.pump_code, the logic's rule);
+  - free runs of the core at that band with the filter forced low and high (coredeck.free_run),
+    and the band search's own run at mid (band_search keeps each run's control as it returns);
+    the pump code from them (coredeck.pump_code, the logic's rule);
   - the control: where the parabola through the three (control, frequency) points of the free
     runs reaches N x 250 MHz (mismatch.control_at), i.e. where the free ring runs at the locked
     frequency. The slice's control is an ideal source there, and the pump's output (the filter's
@@ -38,9 +38,10 @@ reference edges, in one transient a seed ("ring slice"):
     A second copy of the opened ring, its outd port on the first's out (ref and sel at 0), puts
     the fb stage's input load on out, so that out carries the ring's own loads. outd's timing is
     calibrated on the nominal slice itself (calibrate(): out's high time and outd's fall to
-    fb's rise, each run moving the deck's values half-way to what it measured, until both lie
-    within 1 ps of it), so that outd's timing and out's agree; its edges stay 15 ps, full swing
-    (docs/failures/mismatch-outd-replay.md);
+    fb's rise, each run stepping the deck's values towards what it measured, all the way at
+    first, then by the slope seen over the last two runs, mismatch.calibration_step, until both
+    lie within 1 ps of it), so that outd's timing and out's agree; its edges stay 15 ps, full
+    swing (docs/failures/mismatch-outd-replay.md);
   - out loaded as in the core (rotrak_core.sp): the divider (held in reset, N = 24), the select
     gate (a load on y, ref and out, and the maker of sel), the output buffer into 20 fF;
   - the PFD, the charge pump at the preset code (the real bias block on vbn) and lock_sense (its
@@ -53,9 +54,11 @@ reference edges, in one transient a seed ("ring slice"):
 Cycles (reference edge times T_k, one reference period apart as in the loop): 1.0 and 5.0 ns
 injected (sel from the select gate, ref and fb both rise, fb about dt_A and dt_B after ref), 9.0 ns
 natural (last = 0, sel low, only fb rises).
-Time step: 2 ps over the start-up and inside windows around the edges (a pacer source's
-breakpoints), 10 ps between them (nothing switches there), chgtol = 1e-17 (tool notes, "Step
-trap").
+Time step: at most TMAX = 20 ps, with chgtol = 1e-17 (tool notes, "Step trap"), so that the
+truncation control takes the small steps at the edges itself and the long stretches where nothing
+switches (most of each charge window) cost few points; a run in the step trap is made again at
+10 ps (spice.run_trap_retry). No breakpoints pace the step: a breakpoint cuts the next step to a
+tenth of the gap to the next one and the order to one, so close breakpoints cost many points.
 
 Per seed:
   (a) PFD + pump: the charge into the pump's output in each injected cycle (a whole reference
@@ -77,22 +80,13 @@ Per seed:
 Prints the presets, the calibration, per seed `mismatch.seed <s> z_ps .. d_ref_ps .. d_ring_ps ..
 e_out_ps .. e_ps ..`, the nominal (seed 0) parts, and the figures static_phase_ps (= |mean| + 3
 sigma of e over seeds 1..20), mean_ps, sigma_ps, nominal_ps (e of seed 0), band, pump_code,
-vctrl_v, presets_minutes, sim_minutes. Exits non-zero when ngspice fails, stops short, or a
+vctrl_v, presets_minutes, sim_minutes, slice_runs (calibration, nominal, seeds and their runs
+again), trap_retries. Exits non-zero when ngspice fails, stops short, or a
 crossing, charge, preset or calibration is missing.
 Design options (sign-off runs none): --seeds S,S (or none: the nominal only), --only CELL,CELL
 (only those cells' devices get their shifts, the draws as in the full run).
-
-Measured (`signoff sim CONFIG mismatch --corner tt`, CONFIG a design configuration with this bench
-and all twelve cells, 2026-12-20, 16:14 to 16:36 UTC, machine shared with other runs): presets
-trim code 12, band 6 (+1.98 % at mid), pump code 30 (the loop bench's at tt, N = 24), control
-0.3812 V; static_phase_ps = 19.63 (mean -0.23 ps, sigma 6.47 ps; at out 19.70 ps), nominal_ps =
-+1.53 ps (the closed loop's static phase at tt, N = 24: 1.54 ps in the CI run of 2026-12-20, 1.66 ps
-in docs/failures/pfd-zero-charge-point.md), 42 slice runs (3 calibration runs, 1 nominal, 20 seeds
-with 2 run again), presets 4.79 min, sim_minutes = 20.64; with the PFD's reference delay and
-lock_sense as they were before their changes of the same day (pfd-delay-mismatch.md,
-lock-sense-pfd-delay.md in docs/failures/). That run's calibration set each
-run's measured values for the next in full (it settled in 3 runs at tt); the half-way step came
-after it, for ff, where the full step alternated, and the bench has not been run in full with it.
+Cost: docs/failures/mismatch-bench-cost.md (what each part takes, and the cheaper slice's error
+against the paced one).
 """
 import os
 import sys
@@ -120,12 +114,9 @@ TREF = coredeck.TREF      # reference period: one comparison every TREF, as in t
 T_EDGES = [1.0e-9, 5.0e-9, 9.0e-9]   # reference edge times of the three cycles
 INJECTED = [True, True, False]
 TSTOP = 9.6e-9
-TMAX = 10e-12             # max step between the paced windows (nothing switches there; 20 ps
-                          # aborted a seed's start-up with "timestep too small")
-T_START = 0.6e-9          # the start-up from the initial conditions is paced as well
-PACE_STEP = 2e-12         # step inside the paced windows (PWL breakpoints of an isolated source)
-PACE_WIN = [(-0.32e-9, 0.22e-9)]   # around each edge T: the ring's two
-                          # periods, the comparison, sel's release
+TMAX = 20e-12             # max step of the slice; the truncation control (chgtol=1e-17) takes
+                          # the small steps at the edges itself (docstring, "Time step"); a run in
+                          # the kit's step trap is made again at TMAX / 2
 PERIOD = TREF / NDIV      # the ring's period in lock
 # outd, the ideal `out` that drives the fb stage: its timing is measured on the nominal slice
 # itself (calibrate()) until it agrees with out's; these are only the first run's starting values
@@ -136,9 +127,11 @@ TR_OUTD = 15e-12          # outd's edges (an assumption of the slice: out's own 
                           # starved ramp and it peaks below vdd, docs/failures/mismatch-outd-replay.md)
 CAL_RUNS = 8              # at most this many calibration runs ...
 CAL_TOL = 1e-12           # ... until the deck's timing is within this of the run's own
-CAL_GAIN = 0.5            # each run moves the deck's timing this share of the way to the
-                          # measured one (at ff the full step alternated: out high 45.5, 38.2,
-                          # 46.4 ps in runs 1 to 3)
+CAL_FIRST = 1.0           # the first run moves the deck's timing all the way to the measured
+                          # one; later runs by the slope seen (mismatch.calibration_step), at
+                          # least CAL_LO of the way (a full step alternates where the measured
+                          # value falls steeply with the deck's)
+CAL_LO = 0.2
 TR = 10e-12               # reference edge
 FLAG_AT = 0.3e-9          # lock_sense's flags are read this long after each reference edge
 Q_WIN = (-0.1e-9, TREF - 0.1e-9)  # charge window: one whole reference period (the loop's
@@ -197,23 +190,6 @@ def ring_lines(ports):
          "outd": "out"}
     return [f"Xring " + " ".join(a.get(p, p) for p in ports) + f" {RING_A}",
             f"Xringl " + " ".join(b.get(p, p) for p in ports) + f" {RING_L}"]
-
-
-def pace_points():
-    """Corners of the pacer's PWL: 0 and 1 V alternating every PACE_STEP inside the windows."""
-    pts, k = [(0, 0)], 0
-    for j in range(1, int(round(T_START / PACE_STEP)) + 1):
-        pts.append((j * PACE_STEP, j % 2))
-    k = len(pts)
-    for T in T_EDGES:
-        for a, b in PACE_WIN:
-            n = int(round((b - a) / PACE_STEP))
-            for j in range(n + 1):
-                tt = T + a + j * PACE_STEP
-                if tt > pts[-1][0]:
-                    pts.append((tt, k % 2))
-                    k += 1
-    return pts
 
 
 def pwl(points):
@@ -323,11 +299,6 @@ def deck(header, netlist, dts, title, ics, vdd_v, rdrv):
               ["vdd", "nsel", "inj_en"] + [f"c{i}" for i, b in enumerate(codes) if b]
               + [f"b{i}" for i, b in enumerate(bands) if b]] + [
          f".ic v(vctrl)={VCTRL} v(iin)={VPUMP}",
-         "* step pacer: an isolated PWL source whose corners are breakpoints, every PACE_STEP",
-         "* inside the windows around the edges; elsewhere the max step is TMAX",
-         f"Vpace pace 0 {pwl(pace_points())}",
-         "Rpace pace pacen 1",
-         "Cpace pacen 0 1p",
          ".option method=trap chgtol=1e-17",
          ".control",
          "set num_threads=1",
@@ -343,7 +314,11 @@ def deck(header, netlist, dts, title, ics, vdd_v, rdrv):
 ONLY = None               # design work only (--only): the blocks whose devices get their shifts
 
 
+SLICE_RUNS = []           # (seed, targets) of every slice run made, in order (printed as a count)
+
+
 def run_seed(seed, base_netlist, header, work, dts, log, check_high=True):
+    SLICE_RUNS.append((seed, tuple(dts)))
     folder = os.path.join(work, f"seed{seed:02d}")
     os.makedirs(folder, exist_ok=True)
     only = None
@@ -393,6 +368,13 @@ def crossing_near(tc, T, lo, hi, what, seed):
     return float(sel[0])
 
 
+def high_check(high, seed):
+    """A seed's run fails when out's high time lies more than 10 ps from the deck's HALF."""
+    if abs(high - HALF) > 10e-12:
+        raise spice.SimError(f"seed {seed}: out's high time {high * 1e12:.1f} ps, more than 10 ps "
+                             f"from the {HALF * 1e12:.0f} ps that the deck assumes")
+
+
 def measure(t, data, seed, check_high=True):
     vdd = float(os.environ["SIGNOFF_VDD"])
     tr = lockmeas.rising_crossings(t, data["v(ref)"], vdd / 2)
@@ -435,9 +417,8 @@ def measure(t, data, seed, check_high=True):
             rows.append({"d_ring": t_out - t_fb, "c_ring": t_clk - t_fb})
     a, b, c = rows
     high = float(np.mean(highs))
-    if check_high and abs(high - HALF) > 10e-12:
-        raise spice.SimError(f"seed {seed}: out's high time {high * 1e12:.1f} ps, more than 10 ps "
-                             f"from the {HALF * 1e12:.0f} ps that the deck assumes")
+    if check_high:
+        high_check(high, seed)
     # the bias must have settled before the first measured cycle (it starts from its own
     # operating point; the pump's load changes it a little)
     vb = data["v(vbn)"]
@@ -458,38 +439,70 @@ def measure(t, data, seed, check_high=True):
             "sel_on": 0.5 * (a["sel_on"] + b["sel_on"]), "sel_off": 0.5 * (a["sel_off"] + b["sel_off"])}
 
 
+def settled(r, center):
+    """Whether a slice run's zero of the charge can be taken (it lies between the two cycles'
+    measured fb-minus-ref times, or within 1.5 ps of their middle), and the target that would
+    put the zero in the middle (center: the run's own target, as DS2 places it)."""
+    lo, hi = sorted(r["dts"])
+    mid = 0.5 * (lo + hi)
+    return lo <= r["z"] <= hi or abs(r["z"] - mid) <= 1.5e-12, r["z"] + (center - mid)
+
+
 def solve_seed(seed, base, header, work, center, log, half=12e-12, tries=5):
     """Run the slice with fb about center -+ half after ref (center: the target as DS2 places it).
-    The zero of the charge is taken by the line through the two cycles when it lies between
-    their measured fb-minus-ref times (or within 1.5 ps of their middle); otherwise the slice is
-    run again around the estimate, with the targets 4 ps either side (at most tries runs).
-    Returns the last run's result and the target that would put the zero in the middle."""
+    The zero of the charge is taken by the line through the two cycles when settled() holds;
+    otherwise the slice is run again around the estimate, with the targets 4 ps either side (at
+    most tries runs). Returns the last run's result and the target that would put the zero in
+    the middle."""
     for k in range(tries):
         r = run_seed(seed, base, header, work, (center - half, center + half), log)
-        lo, hi = sorted(r["dts"])
-        mid = 0.5 * (lo + hi)
-        target = r["z"] + (center - mid)
-        if lo <= r["z"] <= hi or abs(r["z"] - mid) <= 1.5e-12:
+        ok, target = settled(r, center)
+        if ok:
             return r, target
+        lo, hi = sorted(r["dts"])
         log(f"seed {seed}: zero at {r['z'] * 1e12:.2f} ps, outside the measured times "
             f"({lo * 1e12:.2f} and {hi * 1e12:.2f} ps): run again around it")
         center, half = target, 4e-12
     raise spice.SimError(f"seed {seed}: the zero of the charge did not settle in {tries} runs")
 
 
+def band_search(work, vdd, log, rtrim):
+    """coredeck.pick_band at N = 24, each of its free runs' (frequency, control) kept as it
+    returns: pick_band keeps only the frequencies, and the band's run at mid is one of the three
+    points of the control (presets()). Returns (band, its frequency at mid, {(band, force):
+    (frequency, control)}). Fails when the band's run at mid is not among the kept ones."""
+    kept = {}
+    free_run = coredeck.free_run
+
+    def keep(work_, band, ndiv, force, *args, **kw):
+        r = free_run(work_, band, ndiv, force, *args, **kw)
+        if ndiv == NDIV:
+            kept[(band, force)] = r
+        return r
+
+    coredeck.free_run = keep
+    try:
+        band, fband, _ = coredeck.pick_band(work, NDIV, vdd, log, rtrim)
+    finally:
+        coredeck.free_run = free_run
+    if (band, "fmid") not in kept or kept[(band, "fmid")][0] != fband:
+        raise spice.SimError(f"band {band}: the band search kept no run at mid of "
+                             f"{fband / 1e9:.6f} GHz")
+    return band, fband, kept
+
+
 def presets(work, header, netlist, vdd, log):
     """The loop bench's presets at N = 24, as benches/loop.py makes them: the trim code from the
     calibration on rc_cal, the band (coredeck.pick_band), the free runs at the band with the
-    filter forced low, to mid and high, the pump code (coredeck.pump_code, the logic's rule), and
-    the control at which the free ring runs at N x f_ref (mismatch.control_at, the parabola
-    through the three runs). Sets BAND, CODE, VCTRL and VPUMP."""
+    filter forced low and high (the run at mid is the band search's own), the pump code
+    (coredeck.pump_code, the logic's rule), and the control at which the free ring runs at N x
+    f_ref (mismatch.control_at, the parabola through the three runs). Sets BAND, CODE, VCTRL and
+    VPUMP."""
     global BAND, CODE, VCTRL, VPUMP
     rtrim = int(rccal.run_calibration(os.path.join(work, "rccal"), header, netlist, vdd))
-    band, fband, _ = coredeck.pick_band(work, NDIV, vdd, log, rtrim)
-    runs = {f: coredeck.free_run(work, band, NDIV, f, vdd, rtrim) for f in ("flo", "fmid", "fhi")}
-    if abs(runs["fmid"][0] / fband - 1) > 1e-6:
-        raise spice.SimError(f"band {band} at mid: {runs['fmid'][0] / 1e9:.6f} GHz in its second "
-                             f"run, {fband / 1e9:.6f} GHz in the band search (the same deck)")
+    band, fband, kept = band_search(work, vdd, log, rtrim)
+    runs = {f: coredeck.free_run(work, band, NDIV, f, vdd, rtrim) for f in ("flo", "fhi")}
+    runs = {"flo": runs["flo"], "fmid": kept[(band, "fmid")], "fhi": runs["fhi"]}
     code, c_lo, c_hi = coredeck.pump_code(runs["flo"][0], runs["fhi"][0], NDIV, f_mid=fband,
                                           rtrim=rtrim)
     target = NDIV / TREF
@@ -504,12 +517,13 @@ def presets(work, header, netlist, vdd, log):
 
 def calibrate(base, header, work, center, log):
     """outd's timing from the nominal slice itself: out's high time (HALF: outd's rise to out's
-    fall) and the delay from outd's fall to fb's rise (DS2), each run moving the deck's values
-    CAL_GAIN of the way to the measured ones, until both lie within CAL_TOL of what the run
-    measured. Returns the fb-minus-ref target that puts the
-    nominal's zero in the middle of its two cycles."""
+    fall) and the delay from outd's fall to fb's rise (DS2), each run stepping the deck's values
+    towards the measured ones (mismatch.calibration_step: the full step first, then by the slope
+    seen), until both lie within CAL_TOL of what the run measured. Returns the fb-minus-ref
+    target that puts the nominal's zero in the middle of its two cycles."""
     global HALF, DS2
     half = 12e-12
+    hist_half, hist_ds2 = [], []
     for k in range(CAL_RUNS):
         r = run_seed(0, base, header, work, (center - half, center + half), log, check_high=False)
         d_half, d_ds2 = abs(r["high"] - HALF), abs(r["ds2"] - DS2)
@@ -520,8 +534,10 @@ def calibrate(base, header, work, center, log):
         center = r["z"] + (center - 0.5 * (lo + hi))
         if d_half <= CAL_TOL and d_ds2 <= CAL_TOL:
             return center
-        HALF += CAL_GAIN * (r["high"] - HALF)
-        DS2 += CAL_GAIN * (r["ds2"] - DS2)
+        hist_half.append((HALF, r["high"]))
+        hist_ds2.append((DS2, r["ds2"]))
+        HALF = mm.calibration_step(hist_half, CAL_FIRST, CAL_LO)
+        DS2 = mm.calibration_step(hist_ds2, CAL_FIRST, CAL_LO)
     raise spice.SimError(f"outd's timing did not settle in {CAL_RUNS} calibration runs")
 
 
@@ -602,6 +618,7 @@ def main():
     print(f"vctrl_v = {VCTRL:.4f}")
     print(f"presets_minutes = {(t1 - t0) / 60:.2f}")
     print(f"sim_minutes = {wall / 60:.2f}")
+    print(f"slice_runs = {len(SLICE_RUNS)}")
     print(f"trap_retries = {spice.trap_retries()}")
     return 0
 

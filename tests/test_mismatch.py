@@ -256,3 +256,174 @@ def test_bench_slice_takes_the_ring_from_ring_sp(monkeypatch):
     monkeypatch.setattr(mb.coredeck, "RING", fake)
     with pytest.raises(mb.spice.SimError):
         mb.ring_subckts()
+
+
+# ---- the bench's cost: calibration steps, the nominal from the calibration, the band search's
+# runs kept, the slice's step
+
+def test_calibration_step_first_and_secant():
+    # one run: the share `first` of the way to the measured value
+    assert mm.calibration_step([(20.0, 10.0)]) == pytest.approx(10.0)
+    assert mm.calibration_step([(20.0, 10.0)], first=0.5) == pytest.approx(15.0)
+    # m(x) = 30 - x (slope -1: the full step alternates 20 -> 10 -> 20); the secant lands on 15
+    assert mm.calibration_step([(20.0, 10.0), (10.0, 20.0)]) == pytest.approx(15.0)
+    assert mm.calibration_step([(10.0, 20.0), (20.0, 10.0)]) == pytest.approx(15.0)
+    # m(x) = 6 - 0.5 x (slope -0.5): fixed point 4, from either side
+    m = lambda x: 6 - 0.5 * x  # noqa: E731
+    assert mm.calibration_step([(0.0, m(0.0)), (6.0, m(6.0))]) == pytest.approx(4.0)
+    assert mm.calibration_step([(6.0, m(6.0)), (0.0, m(0.0))]) == pytest.approx(4.0)
+    # only the last two runs count: an earlier run on another line changes nothing
+    assert mm.calibration_step([(100.0, -7.0), (0.0, m(0.0)), (6.0, m(6.0))]) == pytest.approx(4.0)
+
+
+def test_calibration_step_bounds():
+    # m rising with x (slope 0.5, fixed point 10): the full step, not the secant's double one
+    m = lambda x: 5 + 0.5 * x  # noqa: E731
+    assert mm.calibration_step([(20.0, m(20.0)), (15.0, m(15.0))]) == pytest.approx(12.5)
+    # slope 2 (>= 1): the full step
+    assert mm.calibration_step([(1.0, 2.0), (2.0, 4.0)]) == pytest.approx(4.0)
+    # slope -9: g = 0.1 is kept at lo = 0.2
+    assert mm.calibration_step([(0.0, 9.0), (1.0, 0.0)]) == pytest.approx(0.8)
+    assert mm.calibration_step([(0.0, 9.0), (1.0, 0.0)], lo=0.1) == pytest.approx(0.9)
+    # two runs at one deck value: the first step's share
+    assert mm.calibration_step([(3.0, 1.0), (3.0, 2.0)], first=0.5) == pytest.approx(2.5)
+
+
+def test_calibration_step_errors():
+    with pytest.raises(mm.MismatchError):
+        mm.calibration_step([])
+    with pytest.raises(mm.MismatchError):
+        mm.calibration_step([(1.0, float("nan"))])
+    with pytest.raises(mm.MismatchError):
+        mm.calibration_step([(1.0, 2.0)], lo=0.5, hi=0.4)
+    with pytest.raises(mm.MismatchError):
+        mm.calibration_step([(1.0, 2.0)], lo=0.0)
+    with pytest.raises(mm.MismatchError):
+        mm.calibration_step([(1.0, 2.0)], first=1.5)
+
+
+def bench():
+    sys.path.insert(0, os.path.join(ROOT, "benches"))
+    import mismatch as mb
+    return mb
+
+
+def fake_slice(mb, high, ds2, zero):
+    """A stand-in for run_seed: out's high time and outd's fall to fb's rise as functions of the
+    deck's HALF and DS2, and a charge zero at `zero` (s) whatever the targets; records each run."""
+    runs = []
+
+    def run_seed(seed, base, header, work, dts, log, check_high=True):
+        runs.append((seed, tuple(dts), mb.HALF, mb.DS2, check_high))
+        return {"high": high(mb.HALF), "ds2": ds2(mb.DS2), "z": zero, "dts": tuple(dts),
+                "e_clk": 1e-12}
+    return run_seed, runs
+
+
+def test_settled():
+    mb = bench()
+    ok, target = mb.settled({"z": -10e-12, "dts": (-4e-12, -28e-12)}, -16e-12)
+    assert ok and target == pytest.approx(-10e-12)            # the middle is -16 ps
+    ok, target = mb.settled({"z": -30e-12, "dts": (-28e-12, -4e-12)}, -20e-12)
+    assert not ok and target == pytest.approx(-34e-12)        # middle -16, center 4 ps above it
+    assert mb.settled({"z": -2.6e-12, "dts": (-3e-12, -1e-12)}, -2e-12)[0]   # within 1.5 ps
+    assert not mb.settled({"z": -4.6e-12, "dts": (-3e-12, -1e-12)}, -2e-12)[0]
+
+
+def test_calibrate_settles(monkeypatch):
+    mb = bench()
+    # tt-like: high falls a little with HALF, ds2 rises with DS2 (its fixed points 36.2 and 32.0 ps)
+    high = lambda x: 36.2e-12 - 0.1 * (x - 36.2e-12)  # noqa: E731
+    ds2 = lambda x: 32.0e-12 + 0.6 * (x - 32.0e-12)  # noqa: E731
+    run_seed, runs = fake_slice(mb, high, ds2, -14e-12)
+    monkeypatch.setattr(mb, "run_seed", run_seed)
+    monkeypatch.setattr(mb, "HALF", 39e-12)
+    monkeypatch.setattr(mb, "DS2", 38e-12)
+    center = mb.calibrate("b", "h", "w", -16e-12, lambda m: None)
+    # settled: the last run's measured values within CAL_TOL of the deck's (not of the fixed point)
+    assert abs(high(mb.HALF) - mb.HALF) <= mb.CAL_TOL and abs(ds2(mb.DS2) - mb.DS2) <= mb.CAL_TOL
+    assert runs[-1][2] == mb.HALF and runs[-1][3] == mb.DS2
+    assert abs(mb.HALF - 36.2e-12) < 1e-13        # slope -0.1: the secant's second step lands
+    # the full step first (HALF 39 -> 36.5 ps), the nominal deck, the out-high check off
+    assert runs[1][2] == pytest.approx(high(39e-12)) and runs[1][3] == pytest.approx(ds2(38e-12))
+    assert len(runs) == 3 and all(r[0] == 0 and r[4] is False for r in runs)
+    # first run around -16 ps (-28 and -4), the zero at -14 ps: then centred on it
+    assert runs[0][1] == pytest.approx((-28e-12, -4e-12))
+    assert runs[1][1] == pytest.approx((-26e-12, -2e-12)) and center == pytest.approx(-14e-12)
+
+
+def test_calibrate_alternating_and_failing(monkeypatch):
+    mb = bench()
+    # ff-like: high falls steeply with HALF (slope -1.1: a full step alternates); settles anyway
+    high = lambda x: 42e-12 - 1.1 * (x - 42e-12)  # noqa: E731
+    run_seed, runs = fake_slice(mb, high, lambda x: x, -14e-12)
+    monkeypatch.setattr(mb, "run_seed", run_seed)
+    monkeypatch.setattr(mb, "HALF", 39e-12)
+    monkeypatch.setattr(mb, "DS2", 38e-12)
+    mb.calibrate("b", "h", "w", -16e-12, lambda m: None)
+    assert abs(high(mb.HALF) - mb.HALF) <= mb.CAL_TOL and len(runs) == 3
+    # a measured value that runs away from the deck's: the calibration fails, never settles
+    run_seed, runs = fake_slice(mb, lambda x: 3 * x, lambda x: x, -14e-12)
+    monkeypatch.setattr(mb, "run_seed", run_seed)
+    monkeypatch.setattr(mb, "HALF", 39e-12)
+    with pytest.raises(mb.spice.SimError):
+        mb.calibrate("b", "h", "w", -16e-12, lambda m: None)
+    assert len(runs) == mb.CAL_RUNS
+
+
+def test_band_search_keeps_the_runs_at_mid(monkeypatch):
+    mb = bench()
+    calls = []
+
+    def free_run(work, band, ndiv, force, vdd, rtrim=16, log=None):
+        calls.append((band, force))
+        f = 8.0e9 / (1 + 0.06 * band)                   # slower with the code
+        v = {"flo": 0.30, "fmid": 0.40, "fhi": 0.50}[force]
+        return f * (1 + (v - 0.40)) + 1e6 * band, v + 1e-4 * band
+
+    monkeypatch.setattr(mb.coredeck, "free_run", free_run)
+    monkeypatch.setattr(mb.rccal, "run_calibration", lambda *a: 12)
+    monkeypatch.setattr(mb.coredeck, "pump_code", lambda flo, fhi, n, f_mid=None, rtrim=None:
+                        (21, flo, fhi))
+    mb.presets("w", "h", "n", 0.7, lambda m: None)
+    assert mb.coredeck.free_run is free_run               # put back
+    # the slowest band at or above 81/80 of 6 GHz
+    target = 24 / 4e-9 * 81 / 80
+    fmid = {b: free_run("w", b, 24, "fmid", 0.7)[0] for b in range(32)}
+    calls[-32:] = []
+    assert fmid[mb.BAND] >= target > fmid[mb.BAND + 1]
+    # one run at mid per band searched, then flo and fhi at the band: no second run at mid
+    assert calls.count((mb.BAND, "fmid")) == 1
+    assert calls[-2:] == [(mb.BAND, "flo"), (mb.BAND, "fhi")]
+    assert [c for c in calls if c[1] != "fmid"] == [(mb.BAND, "flo"), (mb.BAND, "fhi")]
+    # the control: where the parabola through the three runs reaches 6 GHz, the mid run's control
+    pts = [free_run("w", mb.BAND, 24, f, 0.7)[::-1] for f in ("flo", "fmid", "fhi")]
+    assert mb.VCTRL == pytest.approx(mm.control_at(24 / 4e-9, pts)) and mb.CODE == 21
+
+
+def test_band_search_fails_without_the_band_s_run(monkeypatch):
+    mb = bench()
+    monkeypatch.setattr(mb.coredeck, "free_run", lambda *a, **k: (6e9, 0.4))
+    monkeypatch.setattr(mb.coredeck, "pick_band", lambda work, n, vdd, log, rtrim: (5, 6.1e9, {}))
+    with pytest.raises(mb.spice.SimError):
+        mb.band_search("w", 0.7, lambda m: None, 12)
+
+    def broken(work, n, vdd, log, rtrim):
+        mb.coredeck.free_run("w", 5, n, "fmid", vdd, rtrim)
+        raise mb.spice.SimError("planted")
+    real = mb.coredeck.free_run
+    monkeypatch.setattr(mb.coredeck, "pick_band", broken)
+    with pytest.raises(mb.spice.SimError):
+        mb.band_search("w", 0.7, lambda m: None, 12)
+    assert mb.coredeck.free_run is real                   # put back after a failure too
+
+
+def test_slice_deck_step():
+    mb = bench()
+    mb.BAND, mb.CODE, mb.VCTRL, mb.VPUMP = 6, 30, 0.38, 0.38
+    deck = mb.deck("h.sp", "n.sp", (-20e-12, -5e-12), "t", [".ic v(vbn)=0.3"], 0.7, 1000.0)
+    tran = [ln for ln in deck.splitlines() if ln.startswith("tran ")]
+    assert tran == [f"tran 0.5p {mb.TSTOP:.4e} 0 {mb.TMAX:.4e} uic"] and mb.TMAX == 20e-12
+    # no source whose only purpose is breakpoints: every V source drives a node of the slice
+    assert "pace" not in deck.lower()
+    assert ".option method=trap chgtol=1e-17" in deck

@@ -8,6 +8,8 @@
 * zero_crossing: where a straight line through two points crosses zero.
 * interp: the value at x of the line through two points.
 * figure: |mean| + 3 sigma (sample standard deviation) of the per-seed values.
+* calibration_step: the next deck value of a fixed-point calibration (deck value = the value the
+  run measures), its gain from the slope seen over the last two runs.
 
 Every function raises MismatchError on unusable input; none returns a silent default.
 """
@@ -172,6 +174,30 @@ def figure(values):
     mean = float(v.mean())
     sigma = float(v.std(ddof=1))
     return abs(mean) + 3 * sigma, mean, sigma
+
+
+def calibration_step(history, first=1.0, lo=0.2, hi=1.0):
+    """The next deck value x of a calibration that seeks x = m(x), m the value a run with deck
+    value x measures. history: the runs so far as (x, m) pairs, the last run last. The step moves
+    the share g of the way from x to m: g = first after one run; after two or more, g = 1 / (1 -
+    b), b = the slope of m against x over the last two runs (for a straight m this lands on its
+    fixed point: the secant), kept within lo .. hi (hi = 1, the full step, where m rises with x;
+    lo where m falls steeply and a full step would alternate). Two runs at one x give g = first.
+    Raises MismatchError on no history, a non-finite value or bounds outside 0 < lo <= hi."""
+    if not history:
+        raise MismatchError("no calibration run to step from")
+    pts = [(float(x), float(m)) for x, m in history]
+    if not all(math.isfinite(v) for p in pts for v in p):
+        raise MismatchError("non-finite calibration value")
+    if not 0 < lo <= hi or not lo <= first <= hi:
+        raise MismatchError(f"calibration gains out of order: lo {lo}, first {first}, hi {hi}")
+    x, m = pts[-1]
+    g = first
+    if len(pts) >= 2 and pts[-2][0] != x:
+        x0, m0 = pts[-2]
+        b = (m - m0) / (x - x0)
+        g = hi if b >= 1 else min(max(1.0 / (1.0 - b), lo), hi)
+    return x + g * (m - x)
 
 
 # ---- the ring opened at its fb stage (the mismatch bench's slice builds on ring.sp itself)
