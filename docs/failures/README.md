@@ -206,6 +206,7 @@ The noise budget (benches/lib/noise_budget.py, docs/noise.md).
 
 The mismatch bench (benches/mismatch.py).
 
+- [mismatch-bench-cost.md](mismatch-bench-cost.md): mismatch bench: 31 minutes a run, most of it in 0.3 ps steps that a step pacer forced
 - [mismatch-outd-replay.md](mismatch-outd-replay.md): mismatch bench: replaying out's own waveform as the fb stage's input collapsed the swing
 - [mismatch-slice-stale-design.md](mismatch-slice-stale-design.md): mismatch bench: the slice was not the current design (fixed loads, old band, code and control)
 - [mismatch-slice-window.md](mismatch-slice-window.md): mismatch bench: the first ring slice took too short a charge window and the wrong sel timing
