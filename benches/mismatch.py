@@ -368,13 +368,6 @@ def crossing_near(tc, T, lo, hi, what, seed):
     return float(sel[0])
 
 
-def high_check(high, seed):
-    """A seed's run fails when out's high time lies more than 10 ps from the deck's HALF."""
-    if abs(high - HALF) > 10e-12:
-        raise spice.SimError(f"seed {seed}: out's high time {high * 1e12:.1f} ps, more than 10 ps "
-                             f"from the {HALF * 1e12:.0f} ps that the deck assumes")
-
-
 def measure(t, data, seed, check_high=True):
     vdd = float(os.environ["SIGNOFF_VDD"])
     tr = lockmeas.rising_crossings(t, data["v(ref)"], vdd / 2)
@@ -417,8 +410,9 @@ def measure(t, data, seed, check_high=True):
             rows.append({"d_ring": t_out - t_fb, "c_ring": t_clk - t_fb})
     a, b, c = rows
     high = float(np.mean(highs))
-    if check_high:
-        high_check(high, seed)
+    if check_high and abs(high - HALF) > 10e-12:
+        raise spice.SimError(f"seed {seed}: out's high time {high * 1e12:.1f} ps, more than 10 ps "
+                             f"from the {HALF * 1e12:.0f} ps that the deck assumes")
     # the bias must have settled before the first measured cycle (it starts from its own
     # operating point; the pump's load changes it a little)
     vb = data["v(vbn)"]
@@ -470,7 +464,9 @@ def band_search(work, vdd, log, rtrim):
     """coredeck.pick_band at N = 24, each of its free runs' (frequency, control) kept as it
     returns: pick_band keeps only the frequencies, and the band's run at mid is one of the three
     points of the control (presets()). Returns (band, its frequency at mid, {(band, force):
-    (frequency, control)}). Fails when the band's run at mid is not among the kept ones."""
+    (frequency, control)}). Fails when the band's run at mid is not among the kept ones.
+    (coredeck, shared with the loop and acquisition benches, is used as it stands: its free_run
+    is wrapped for the search's length only.)"""
     kept = {}
     free_run = coredeck.free_run
 
