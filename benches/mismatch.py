@@ -57,8 +57,9 @@ natural (last = 0, sel low, only fb rises).
 Time step: at most TMAX = 20 ps, with chgtol = 1e-17 (tool notes, "Step trap"), so that the
 truncation control takes the small steps at the edges itself and the long stretches where nothing
 switches (most of each charge window) cost few points; a run in the step trap is made again at
-10 ps (spice.run_trap_retry). No breakpoints pace the step: a breakpoint cuts the next step to a
-tenth of the gap to the next one and the order to one, so close breakpoints cost many points.
+10 ps (spice.run_trap_retry). No breakpoints pace the step: ngspice cuts the step after a
+breakpoint to a tenth of the shorter of the last step and the gap to the next breakpoint, and the
+order to one, so close breakpoints cost many points.
 
 Per seed:
   (a) PFD + pump: the charge into the pump's output in each injected cycle (a whole reference
@@ -81,8 +82,8 @@ Prints the presets, the calibration, per seed `mismatch.seed <s> z_ps .. d_ref_p
 e_out_ps .. e_ps ..`, the nominal (seed 0) parts, and the figures static_phase_ps (= |mean| + 3
 sigma of e over seeds 1..20), mean_ps, sigma_ps, nominal_ps (e of seed 0), band, pump_code,
 vctrl_v, presets_minutes, sim_minutes, slice_runs (calibration, nominal, seeds and their runs
-again), trap_retries. Exits non-zero when ngspice fails, stops short, or a
-crossing, charge, preset or calibration is missing.
+again), trap_retries. Exits non-zero when ngspice fails, stops short, or a crossing, charge,
+preset or calibration is missing.
 Design options (sign-off runs none): --seeds S,S (or none: the nominal only), --only CELL,CELL
 (only those cells' devices get their shifts, the draws as in the full run).
 Cost: docs/failures/mismatch-bench-cost.md (what each part takes, and the cheaper slice's error
