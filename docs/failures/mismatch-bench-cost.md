@@ -109,6 +109,26 @@ Each seed's static phase e at clk_out (ps), fine run / fixed (difference):
 The differences: mean +0.041 ps, standard deviation 0.069 ps, largest 0.201 ps (seed 9), against
 a sigma of 3.6 ps; they hold both the coarser step and the other end point of the calibration.
 
+**At the doubled wire load** (the rerun of the specification's section 7, which runs this bench
+too): `signoff sim signoff/rotrak.toml mismatch --corner tt -D wire_ff=0.30`, the code before this
+change (an export of ef0a16c under build/ of this worktree, `--out build/mm-fine-w30`) and the
+fixed code (`--out build/mm-new-w30`), side by side, 2026-12-21 from 13:55:40 UTC (to 14:24:51
+and 14:08:44), beside about eight other simulations: 29.15 against 13.06 minutes (1731 against
+764 s user); presets band 4, pump code 22, control 0.3376 V in both (the band search took five
+runs); the fixed code's calibration settled in 3 runs (the old one in 5), 24 slice runs, no seed
+run again, no step trap.
+
+| figure (0.30 fF) | code before | fixed | error |
+|---|---|---|---|
+| static_phase_ps | 17.658 | 17.702 | +0.044 ps (+0.25 %) |
+| mean_ps | -4.951 | -4.870 | +0.081 ps |
+| sigma_ps | 4.236 | 4.277 | +0.041 ps (+1.0 %) |
+| nominal_ps | -5.189 | -5.155 | +0.034 ps |
+| at out: abs(mean) + 3 sigma | 17.705 | 17.719 | +0.014 ps |
+
+Seed by seed the fixed run's e lay -0.061 to +0.226 ps from the old one's (mean +0.081,
+standard deviation 0.081 ps).
+
 **Moved from the bench's docstring** (its run log before the band plan's band 5 at tt): `signoff
 sim CONFIG mismatch --corner tt`, CONFIG a design configuration with this bench and all twelve
 cells, 2026-12-20, 16:14 to 16:36 UTC, machine shared with other runs: presets trim code 12,
