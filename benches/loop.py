@@ -362,7 +362,9 @@ def main(argv=None):
     # the filter's time-constant trim, as the chip's calibration finds it on the replica rc_cal
     rtrim = int(rccal.run_calibration(os.path.join(work, "rccal"), os.environ["SIGNOFF_HEADER"],
                                       os.environ["SIGNOFF_NETLIST"], vdd))
-    band, fband, _, (flo, vlo), (fhi, vhi) = coredeck.steered_presets(work, ndiv, vdd, rtrim, log)
+    pre = coredeck.steered_presets(work, ndiv, vdd, rtrim, log)
+    band, fband = pre["band"], pre["fmid"][0]
+    (flo, vlo), (fhi, vhi) = pre["flo"], pre["fhi"]
     kd = (1 / fhi - 1 / flo) / (vhi - vlo)           # s/V, negative: higher control, faster
     # the logic's rule: the three counts at the band (fmid's from the band search) and the trim
     code, c_lo, c_hi = coredeck.pump_code(flo, fhi, ndiv, f_mid=fband, rtrim=rtrim)

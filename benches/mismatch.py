@@ -18,11 +18,10 @@ deck (no shift).
 Operating point, from this bench's own run, as the loop bench (benches/loop.py) makes its presets,
 at N = 24, on the nominal design (one set for all seeds):
   - the filter's trim code from the calibration on the replica rc_cal (benches/lib/rccal.py);
-  - the band: coredeck.pick_band, the logic's rule (the slowest band whose count at the forced mid
-    control is at least 81);
-  - free runs of the core at that band with the filter forced low and high (coredeck.free_run),
-    and the band search's own run at mid (band_search keeps each run's control as it returns);
-    the pump code from them (coredeck.pump_code, the logic's rule);
+  - the band, the logic's rule (the slowest band whose count at the forced mid control is at least
+    81), and the ring at that band with the filter forced to mid, low and high, from one free run
+    of the core steered as the sequencer steers the chip (coredeck.steered_presets); the pump code
+    from them (coredeck.pump_code, the logic's rule);
   - the control: where the parabola through the three (control, frequency) points of the free
     runs reaches N x 250 MHz (mismatch.control_at), i.e. where the free ring runs at the locked
     frequency. The slice's control is an ideal source there, and the pump's output (the filter's
@@ -106,7 +105,7 @@ from lib import rccal  # noqa: E402
 NDIV = 24
 SEEDS = list(range(1, 21))
 # operating point: set in main() from the bench's own presets (docstring), never a constant
-BAND = None               # band code (the band search's, coredeck.pick_band)
+BAND = None               # band code (the band search's, coredeck.steered_presets)
 CODE = None               # pump code (coredeck.pump_code from the three free runs)
 VCTRL = None              # V, control of the ring stages: where the free ring runs at N x f_ref
 VPUMP = None              # V, the pump's output (ideal source): the integrating node sits at the
@@ -461,45 +460,19 @@ def solve_seed(seed, base, header, work, center, log, half=12e-12, tries=5):
     raise spice.SimError(f"seed {seed}: the zero of the charge did not settle in {tries} runs")
 
 
-def band_search(work, vdd, log, rtrim):
-    """coredeck.pick_band at N = 24, each of its free runs' (frequency, control) kept as it
-    returns: pick_band keeps only the frequencies, and the band's run at mid is one of the three
-    points of the control (presets()). Returns (band, its frequency at mid, {(band, force):
-    (frequency, control)}). Fails when the band's run at mid is not among the kept ones.
-    (coredeck, shared with the loop and acquisition benches, is used as it stands: its free_run
-    is wrapped for the search's length only.)"""
-    kept = {}
-    free_run = coredeck.free_run
-
-    def keep(work_, band, ndiv, force, *args, **kw):
-        r = free_run(work_, band, ndiv, force, *args, **kw)
-        if ndiv == NDIV:
-            kept[(band, force)] = r
-        return r
-
-    coredeck.free_run = keep
-    try:
-        band, fband, _ = coredeck.pick_band(work, NDIV, vdd, log, rtrim)
-    finally:
-        coredeck.free_run = free_run
-    if (band, "fmid") not in kept or kept[(band, "fmid")][0] != fband:
-        raise spice.SimError(f"band {band}: the band search kept no run at mid of "
-                             f"{fband / 1e9:.6f} GHz")
-    return band, fband, kept
-
-
 def presets(work, header, netlist, vdd, log):
     """The loop bench's presets at N = 24, as benches/loop.py makes them: the trim code from the
-    calibration on rc_cal, the band (coredeck.pick_band), the free runs at the band with the
-    filter forced low and high (the run at mid is the band search's own), the pump code
+    calibration on rc_cal, the band and the ring at the band with the filter forced to mid, low
+    and high (coredeck.steered_presets: one free run steered as the sequencer steers the chip),
+    the pump code
     (coredeck.pump_code, the logic's rule), and the control at which the free ring runs at N x
     f_ref (mismatch.control_at, the parabola through the three runs). Sets BAND, CODE, VCTRL and
     VPUMP."""
     global BAND, CODE, VCTRL, VPUMP
     rtrim = int(rccal.run_calibration(os.path.join(work, "rccal"), header, netlist, vdd))
-    band, fband, kept = band_search(work, vdd, log, rtrim)
-    runs = {f: coredeck.free_run(work, band, NDIV, f, vdd, rtrim) for f in ("flo", "fhi")}
-    runs = {"flo": runs["flo"], "fmid": kept[(band, "fmid")], "fhi": runs["fhi"]}
+    pre = coredeck.steered_presets(work, NDIV, vdd, rtrim, log)
+    band, fband = pre["band"], pre["fmid"][0]
+    runs = {f: pre[f] for f in ("flo", "fmid", "fhi")}
     code, c_lo, c_hi = coredeck.pump_code(runs["flo"][0], runs["fhi"][0], NDIV, f_mid=fband,
                                           rtrim=rtrim)
     target = NDIV / TREF

@@ -83,3 +83,33 @@ def test_a_steered_control_starts_at_0_or_the_ramp_only(monkeypatch):
         coredeck.core_deck("t", band=9, code=3, ndiv=16, controls={"fmid": "PWL(0 0 1n 0.7)"},
                            tstop=1e-9, tmax=5e-12, save="v(x)", ref="0", rdrv=1000.0, rtrim=12,
                            analysis=False, steer=("fmid",))
+
+
+def test_steered_presets_reads_the_drivers_record(monkeypatch, tmp_path):
+    """steered_presets returns the band, every band's frequency and the band's three runs from
+    the driver's record, and fails when the chosen band was not measured at mid."""
+    import json
+    monkeypatch.setenv("SIGNOFF_HEADER", "h")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "n")
+    monkeypatch.setattr(coredeck.bitdrive, "resistance", lambda work, log=None: 1000.0)
+    rec = {"band": 12, "freq": {"8": 5.27e9, "24": 2.64e9, "12": 4.21e9, "13": 4.01e9},
+           "vc": {"8": 0.397, "24": 0.399, "12": 0.399, "13": 0.399},
+           "flo": [3.56e9, 0.302], "fhi": [4.46e9, 0.495]}
+    steps = []
+
+    def fake_retry(write, tmax, retry, log=None, runner=None):
+        deck = write(tmax)
+        steps.append((tmax, list(retry)))
+        with open(os.path.join(os.path.dirname(deck), "presets.json"), "w") as f:
+            json.dump(rec, f)
+        return "ok", tmax
+    monkeypatch.setattr(coredeck.spice, "run_trap_retry", fake_retry)
+    out = coredeck.steered_presets(str(tmp_path), 16, 0.7, 12, lambda m: None)
+    assert out["band"] == 12 and out["fmid"] == (4.21e9, 0.399)
+    assert out["flo"] == (3.56e9, 0.302) and out["fhi"] == (4.46e9, 0.495)
+    assert out["freq"][24] == 2.64e9
+    assert steps[0][0] == pytest.approx(5e-12)
+    assert steps[0][1] == pytest.approx([4.75e-12, 4.0e-12, 2e-12])
+    rec["band"] = 14
+    with pytest.raises(spice.SimError, match="not measured"):
+        coredeck.steered_presets(str(tmp_path), 16, 0.7, 12, lambda m: None)

@@ -376,51 +376,27 @@ def test_calibrate_alternating_and_failing(monkeypatch):
     assert len(runs) == mb.CAL_RUNS
 
 
-def test_band_search_keeps_the_runs_at_mid(monkeypatch):
+def test_presets_take_the_band_and_its_three_runs_from_the_steered_presets(monkeypatch):
     mb = bench()
-    calls = []
-
-    def free_run(work, band, ndiv, force, vdd, rtrim=16, log=None):
-        calls.append((band, force))
-        f = 8.0e9 / (1 + 0.06 * band)                   # slower with the code
-        v = {"flo": 0.30, "fmid": 0.40, "fhi": 0.50}[force]
-        return f * (1 + (v - 0.40)) + 1e6 * band, v + 1e-4 * band
-
-    monkeypatch.setattr(mb.coredeck, "free_run", free_run)
+    pre = dict(band=5, freq={8: 5.3e9, 24: 2.6e9, 4: 6.55e9, 5: 6.31e9, 6: 6.05e9},
+               fmid=(6.31e9, 0.401), flo=(5.4e9, 0.302), fhi=(7.1e9, 0.497))
+    seen = []
+    monkeypatch.setattr(mb.coredeck, "steered_presets",
+                        lambda work, ndiv, vdd, rtrim, log: seen.append((ndiv, rtrim)) or pre)
     monkeypatch.setattr(mb.rccal, "run_calibration", lambda *a: 12)
+    codes = []
     monkeypatch.setattr(mb.coredeck, "pump_code", lambda flo, fhi, n, f_mid=None, rtrim=None:
-                        (21, flo, fhi))
+                        codes.append((flo, fhi, n, f_mid, rtrim)) or (21, 70.0, 90.0))
     mb.presets("w", "h", "n", 0.7, lambda m: None)
-    assert mb.coredeck.free_run is free_run               # put back
-    # the slowest band at or above 81/80 of 6 GHz
-    target = 24 / 4e-9 * 81 / 80
-    fmid = {b: free_run("w", b, 24, "fmid", 0.7)[0] for b in range(32)}
-    calls[-32:] = []
-    assert fmid[mb.BAND] >= target > fmid[mb.BAND + 1]
-    # one run at mid per band searched, then flo and fhi at the band: no second run at mid
-    assert calls.count((mb.BAND, "fmid")) == 1
-    assert calls[-2:] == [(mb.BAND, "flo"), (mb.BAND, "fhi")]
-    assert [c for c in calls if c[1] != "fmid"] == [(mb.BAND, "flo"), (mb.BAND, "fhi")]
-    # the control: where the parabola through the three runs reaches 6 GHz, the mid run's control
-    pts = [free_run("w", mb.BAND, 24, f, 0.7)[::-1] for f in ("flo", "fmid", "fhi")]
-    assert mb.VCTRL == pytest.approx(mm.control_at(24 / 4e-9, pts)) and mb.CODE == 21
-
-
-def test_band_search_fails_without_the_band_s_run(monkeypatch):
-    mb = bench()
-    monkeypatch.setattr(mb.coredeck, "free_run", lambda *a, **k: (6e9, 0.4))
-    monkeypatch.setattr(mb.coredeck, "pick_band", lambda work, n, vdd, log, rtrim: (5, 6.1e9, {}))
-    with pytest.raises(mb.spice.SimError):
-        mb.band_search("w", 0.7, lambda m: None, 12)
-
-    def broken(work, n, vdd, log, rtrim):
-        mb.coredeck.free_run("w", 5, n, "fmid", vdd, rtrim)
-        raise mb.spice.SimError("planted")
-    real = mb.coredeck.free_run
-    monkeypatch.setattr(mb.coredeck, "pick_band", broken)
-    with pytest.raises(mb.spice.SimError):
-        mb.band_search("w", 0.7, lambda m: None, 12)
-    assert mb.coredeck.free_run is real                   # put back after a failure too
+    assert seen == [(24, 12)]
+    assert codes == [(5.4e9, 7.1e9, 24, 6.31e9, 12)]
+    assert mb.BAND == 5 and mb.CODE == 21
+    # the control: where the parabola through the three runs (mid's own, not flo's twice)
+    # reaches 6 GHz
+    pts = [(0.302, 5.4e9), (0.401, 6.31e9), (0.497, 7.1e9)]
+    assert mb.VCTRL == pytest.approx(mm.control_at(24 / 4e-9, pts))
+    swapped = [(0.302, 5.4e9), (0.497, 7.1e9), (0.401, 6.31e9)]
+    assert mm.control_at(24 / 4e-9, swapped) == pytest.approx(mb.VCTRL)
 
 
 def test_slice_deck_step():

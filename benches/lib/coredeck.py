@@ -324,8 +324,9 @@ def steered_presets(work, ndiv, vdd, rtrim, log, name="presets"):
     """The band search and the Kd runs of pick_band and free_run as one run, steered while it
     runs (benches/lib/free_driver.py): the start-up once, then each band of the search SPAN after
     BAND_SETTLE of its own, then the filter forced low and high at the chosen band, each
-    FORCE_SETTLE after it is set. Returns (band, its frequency at mid, the frequencies measured,
-    (f_lo, v_lo), (f_hi, v_hi)). A run that falls into the step trap is made again at each of
+    FORCE_SETTLE after it is set. Returns a dict: band, freq (the frequency of every band measured
+    at mid), and fmid, flo, fhi: the band's (frequency, mean control voltage) with the filter
+    forced to mid, low and high. A run that falls into the step trap is made again at each of
     STEER_RETRY x its max step and FREE_RETRY_TMAX in turn."""
     import json
     folder = os.path.join(work, name)
@@ -363,10 +364,14 @@ def steered_presets(work, ndiv, vdd, rtrim, log, name="presets"):
         raise spice.SimError(f"{name}: the driver wrote no record")
     rec = json.load(open(result))
     freq = {int(k): v for k, v in rec["freq"].items()}
+    vc = {int(k): v for k, v in rec["vc"].items()}
     band = int(rec["band"])
+    if band not in freq or band not in vc:
+        raise spice.SimError(f"{name}: band {band} chosen but not measured at mid")
     for c in sorted(freq):
         log(f"band {c:2d} at mid control: {freq[c] / 1e9:.4f} GHz")
-    return band, freq[band], freq, tuple(rec["flo"]), tuple(rec["fhi"])
+    return dict(band=band, freq=freq, fmid=(freq[band], vc[band]), flo=tuple(rec["flo"]),
+                fhi=tuple(rec["fhi"]))
 
 
 def pump_code(f_lo, f_hi, ndiv, f_mid=None, rtrim=None):
