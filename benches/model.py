@@ -9,10 +9,12 @@ peaking, jitter) and without it (rows mode_change, uncovered_low, uncovered_high
 1. The blocks at the corner (benches/lib/model_meas.py): the filter's range, forced levels and
    transfer (at the trim code that benches/lib/rccal.py's run_calibration finds on the replica
    rc_cal; a netlist without rc_cal, an lpf without trim ports or a ring without one of its
-   loads, the lock sense among them, fails the bench), the pump's current at every code, and the
-   ring's free-running frequency at bands 0, 1, 2, 4, 8, 16, 31 at the three forced control
-   levels (one transient, each segment as long as its expected period needs, after a short
-   pilot transient that gives those periods), checked against two more points (band 21 between
+   loads, the lock sense among them, fails the bench), its three dominant poles fitted as the
+   filter bench fits them (benches/lib/poles.py, dominant_poles), the pump's current at every
+   code, and the ring's free-running frequency at bands 0, 1, 2, 4, 8, 16, 31 at the three
+   forced control levels (one transient a level, each segment as long as its expected period
+   needs, after a short pilot transient that gives those periods), checked against two more
+   points (band 21 between
    the low and mid levels, band 13 between mid and high). Without SIGNOFF_NDIV also band 31 at
    the low end and band 0 at the high end of the filter's range: the lowest and highest band
    edges.
@@ -33,7 +35,8 @@ peaking, jitter) and without it (rows mode_change, uncovered_low, uncovered_high
                      the step below -0.4 ps (it leaves the band at once), and the output's phase
                      (lockmeas.phase_per_cycle) over the last 10 cycles of the 300 ns within 10 %
                      of 20 ps
-     bw_mhz, peaking_db  python-control on the model's own parameters after the logic's trim:
+     bw_mhz, peaking_db  numpy on the model's own parameters after the logic's trim
+                     (model_figs.loop_tf, bw_peaking):
                      L(s) = Icp / Tref |Kd| N F(s) with the logic's pump code (the model pump's
                      mean current), Kd of the model ring's fit at the logic's band and the control
                      voltage in lock, F the model filter at the logic's trim code
@@ -41,9 +44,9 @@ peaking, jitter) and without it (rows mode_change, uncovered_low, uncovered_high
                      step the injected edge follows at once, so the loop sees the step as a
                      one-cycle pulse of the reference's phase, and e(t) = -20 ps (h_S(t) -
                      h_S(t - Tref)) with h_S the step response of 1 / (1 + L)
-                     (model_figs.error_response); the largest difference from the model's e_k
-                     (less its mean before the step) over 300 ns, in % of the step; over
-                     STEP_CHECK_MAX (10 %) the bench fails
+                     (model_figs.error_response, scipy.signal's step); the largest difference
+                     from the model's e_k (less its mean before the step) over 300 ns, in % of
+                     the step; over STEP_CHECK_MAX (10 %) the bench fails
      jitter_ps       (N = 24) benches/lib/noise_budget.py's run() at the logic's codes, with the
                      model's Kd and filter
 4. Without SIGNOFF_NDIV: one run at N = 16 then 24 (cold start in mode 0, CTRL = enable + mode 1
@@ -56,47 +59,18 @@ peaking, jitter) and without it (rows mode_change, uncovered_low, uncovered_high
                              calibration ends with cal_fail and locked never rises
      uncovered_high_flagged  reference 15 % above the highest band edge, mode 1: likewise
 Every run's reach of its stop time is checked; any failed simulation or figure that can't be
-measured exits 1, except the noise budget's own failure, which leaves jitter_ps unprinted (the
-row jitter then fails for want of a figure) and the other figures standing. Writes model_N.png
+measured exits 1, except the noise budget's own failures (its NoiseError and spice.SimError:
+budget_errors), which leave jitter_ps unprinted (the row jitter then fails for want of a figure)
+and the other figures standing; any other exception fails the bench with its traceback. Writes model_N.png
 (lock transient and step) and step_N.csv in $SIGNOFF_DIR.
 
-Run time, one core each (runs outside CI, two model benches at a time beside other projects'
-simulations, load 5 to 9 on the 8 cores, so the minutes carry +-20 %; 2026-12-20:
-`signoff sim signoff/rotrak.toml model --corner C -j 1 --out build/md-new1-C`, C = tt, ss, ff,
-ss_cold, all three runs a corner, and `--at ndiv=24 --out build/md-new2-tt24`): with ndiv 3.4
-to 5.0 min (block measurements 82 to 167 s, the ring's pilot and transient most of it; the cold
-start and step run 80 to 119 s, 0.97 to 1.21 M time points), tt N = 24 with the noise budget
-8.0 and 9.3 min (the budget 4.0 and 4.6 min, its two ring transients for the ISF 214 and 252 s
-of it); without ndiv 6.2 (tt), 7.6 (ss), 7.1 (ff) and 7.3 (ss_cold) min (the mode-change run
-1.56 to 1.68 M time points in 159 to 183 s, the uncovered runs 0.19 to 0.20 M and 0.43 to 0.48
-M points, 21 to 62 s each). The same runs of the code before (T/80 while injected, the fine
-pace from 250 ns before the step, 1 us mode-change windows, the uncovered runs at T/20 for 940
-cycles; build/md-base-C): with ndiv 3.9 to 6.1 min (cold start and step run 1.18 to 1.49 M
-points), tt N = 24 8.8 and 8.9 min, without ndiv 7.4 (tt), 9.0 (ss), 8.7 (ff) and 9.6 (ss_cold)
-min (mode-change run 2.44 to 2.56 M points). One run at a time (load 1 to 7): tt N = 24 8.6
-min (build/md-new3-tt24-alone) against 8.3 min for the code before (build/md-base3-tt24-alone,
-run after it at a lower load); the same decks run back to back by ngspice alone: the cold start
-and step run at tt, N = 24, 104 and 114 s against 124 and 115 s (19 % fewer points, the ones
-left out mostly cheap ones of the 1 ps pace), the mode-change run at tt 168 s against 257 s. In
-the CI run of 2026-12-20: 7.3 to 9.8 min with ndiv, 14.9 at tt N = 24, 15.7 to 17.9 without.
 What sets the time points: osc.va's step bound, T/40 while the injection is on (model_deck's
 NFINE_LOGIC, with its own kappa; the closed-loop bench's preset runs keep T/80) and T/20 while
-the ring free-runs for the logic's counts (8 to 12 ps), T/14 in the uncovered runs, where the
-ring only runs free; 1 ps from 150 ns before the phase step to the end (0.47 M points); the
-breakpoints of the bridges' edges about 5 % (steps below 1 ps). A T/20 pace in lock lost the
-lock (docs/failures/model-coarse-pace-in-lock.md). The cost of a time point: 45 us a Newton
-iteration, 3.5 iterations a point (the replica's comparator as a B source took about a fifth
-of it; model/calq.va). The block measurements and the noise
-budget are as before: a divider stand-in in the ring's transient and a coarser step in the
-ISF's were tried and not taken (docs/failures/model-bench-checks-and-cost.md).
-Against the code before (the finer settings, the same corners, the table in
-docs/failures/model-bench-checks-and-cost.md): the block figures, band and pump code at both
-N (the calibration's counts come before the injection, so the N = 16 pump code's knife edge,
-docs/failures/model-ring-segments-pump-code.md, is not touched), the uncovered flags and
-cal_fail's times unchanged; mode_change_ns unchanged but at ss_cold (-4 ns, one cycle);
-lock_time_us and release_to_lock_ns within one cycle (4 ns); bw_mhz within 0.02 %; jitter_ps
-within 0.01 %; step_settle_ns by one cycle at three runs (ff both N, ss_cold N = 24) and
-step_check_pct by up to 0.51: e_k at the 0.1 ps level of the step response's numerics.
+the ring free-runs for the logic's counts, T/14 in the uncovered runs, where the ring only runs
+free; 1 ps from 150 ns before the phase step to the end; the breakpoints of the bridges' edges.
+A T/20 pace in lock lost the lock (docs/failures/model-coarse-pace-in-lock.md). The runs behind
+these settings, the bench's run times and the savings' errors against finer runs are in
+docs/failures/model-bench-checks-and-cost.md and docs/failures/model-bench-cost.md.
 """
 from __future__ import annotations
 
@@ -126,10 +100,10 @@ STEP_CHECK_MAX = 10.0         # step_check_pct above this (%) fails the bench
 UNCOVERED_NFREE = 14          # osc.va's pace in the uncovered runs, where the ring only runs
                               # free (T / 14 with its kappa, model_deck.KAPPA; the other runs keep
                               # T / 20): the logic's counts there lie 15 % off every band's
-UNCOVERED_TMAX = 80e-12       # their max step: above T / 14 of the slowest band (47 ps at tt, 70
-                              # ps at ss, 73 ps at ss_cold: the lowest band edges of the CI run of
-                              # 2026-12-19), so that osc.va's own bound, for which its kappa is
-                              # set, holds the step there (the injection stays off in these runs)
+UNCOVERED_TMAX = 80e-12       # their max step: above T / 14 of the slowest band (47 to 73 ps over
+                              # the corners: docs/failures/model-bench-checks-and-cost.md), so
+                              # that osc.va's own bound, for which its kappa is set, holds the
+                              # step there (the injection stays off in these runs)
 UNCOVERED_CYCLES = 880        # their length in reference cycles from the write: cal_fail comes
                               # 845 cycles after the write's edge (850 after the write)
 MODE_WINDOW = 0.8e-6          # from a mode change's write to the next write, and from the last
@@ -337,7 +311,7 @@ def plot(folder, corner, ndiv, data, cyc, t_rel, t_lock, t_step, tk, de, lin):
     ax[1].set_ylabel("e_k (ps)")
     ax[1].set_xlabel("time after release (ns)")
     ax[2].plot(tk * 1e9, de * 1e12, ".", ms=3, label="model: e_k less its value before")
-    ax[2].plot(tk * 1e9, lin * 1e12, "-", lw=0.8, label="linear loop (python-control parameters)")
+    ax[2].plot(tk * 1e9, lin * 1e12, "-", lw=0.8, label="linear loop (the model's parameters)")
     ax[2].axhline(0.4, color="0.5", lw=0.6, ls="--")
     ax[2].axhline(-0.4, color="0.5", lw=0.6, ls="--")
     ax[2].set_xlabel("time after the 20 ps reference step (ns)")
@@ -469,17 +443,27 @@ def main():
     return 0
 
 
+def budget_errors():
+    """The failures that the noise budget raises on purpose: its own NoiseError (a measure or a
+    premise that does not hold) and spice.SimError (a simulation that failed or fell into the
+    step trap twice). Only these leave jitter_ps unprinted; any other exception is a fault of
+    the code and fails the bench with its traceback."""
+    from lib import noise_budget
+    return (noise_budget.NoiseError, spice.SimError)
+
+
 def jitter(work, header, netlist, vdd, extra, log):
     """benches/lib/noise_budget.py's run() at the logic's codes, the model's Kd and filter, with
     the ring's bias points taken at the model's lock voltage (vlock) rather than at the forced
     mid control."""
     from lib import noise_budget
+    BUDGET_ERRORS = budget_errors()
     try:
         res = noise_budget.run(os.path.join(work, "noise"), header, netlist, vdd, 24,
                                extra["band"], extra["icp"], extra["rtrim"], extra["kd"],
                                filter_tf=(extra["fnum"], extra["fden"]), log=log,
                                corner=os.environ["SIGNOFF_CORNER"], ring_vctrl=extra["vlock"])
-    except Exception as e:      # the noise budget's own failure: the row jitter gets no figure
+    except BUDGET_ERRORS as e:  # the budget's own failures: the row jitter gets no figure
         print(f"model bench: the noise budget failed, jitter_ps not measured: {e}",
               file=sys.stderr)
         log(f"jitter: the noise budget failed ({type(e).__name__}: {e}); jitter_ps not measured")

@@ -4,9 +4,8 @@
 // so the logic's SAR ends at code `target` (benches/lib/model_deck.py sets it to the code that the
 // transistor replica's calibration found at the corner):
 //     calq = vdd s(cal_en) 0.5 (1 + tanh((target + 0.5 - code) / 0.05)),  code = sum 2^i s(r_i),
-// s(x) = 0.5 (1 + tanh((x - vdd/2) / (0.04 vdd))), vdd the parameter vsup. The same equation was a B source in the deck;
-// as a compiled module it costs less a Newton iteration (a 400 ns stretch of the cold-start deck
-// at tt: the B source took about a quarter of the load time, 2026-12-20).
+// s(x) = 0.5 (1 + tanh((x - vdd/2) / (0.04 vdd))), vdd the parameter vsup. A compiled module,
+// not a B source: it costs less a Newton iteration (docs/failures/model-design-runs.md).
 `include "constants.vams"
 `include "disciplines.vams"
 

@@ -27,7 +27,7 @@
 // log(1/T) is the parabola through the band's three values (continued beyond v1 and v3 on its
 // end slope). bit_i = s(b_i - vdd/2). (A parabola in T put the tuning curve 0.9 % off halfway
 // between the mid and high levels, one in f 1.6 % off halfway between the low and mid levels;
-// in log f the largest of the check points was 0.9 %: tt, 2026-12-19, model_meas.py's segments.)
+// in log f the largest of the check points was 0.9 %: docs/failures/model-design-runs.md.)
 `include "constants.vams"
 `include "disciplines.vams"
 

@@ -8,7 +8,7 @@
 // half-period in which clk is high: when the reference comes before sel (a slow ring), the set
 // at clk's edge meets ref AND out, and sel rises once out has fallen, late, instead of being lost
 // (a first version that reset the master too lost it, and the model's loop then stayed
-// free-running after an overshoot to the slow side: tt, N = 24, 2026-12-19).
+// free-running after an overshoot to the slow side: docs/failures/model-design-runs.md).
 `include "constants.vams"
 `include "disciplines.vams"
 
@@ -33,7 +33,7 @@ module rotrak_selgate(vdd, vss, last, clk, ref, inj_en, sel, out);
         d = sg(V(last, vss), 0.5*vd, w*vd) * sg(V(inj_en, vss), 0.5*vd, w*vd);
         // master and slave clocked through thresholds 0.35 and 0.65 of vdd: never transparent
         // together, so a falling clk never sets sel (a first version with one threshold did, as
-        // the natural edge passed the mux: tt, N = 24, 2026-12-19)
+        // the natural edge passed the mux)
         ck = sg(V(clk, vss), 0.65*vd, w*vd);
         ckm = sg(V(clk, vss), 0.35*vd, w*vd);
         rst = 1 - (1 - sg(V(ref, vss), 0.5*vd, w*vd) * sg(V(out, vss), 0.5*vd, w*vd))

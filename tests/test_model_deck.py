@@ -56,3 +56,14 @@ def test_logic_and_preset_decks_paces():
     assert _pace(line, "nfine") == 80
     vp = next(ln for ln in pre.splitlines() if ln.startswith("Vpace"))
     assert float(vp.split()[5]) == pytest.approx(t_step - 250e-9, abs=1e-15)
+
+
+@pytest.mark.parametrize("key", ["rstep", "g0"])
+def test_lpf_line_has_no_defaults(key):
+    """The model filter's trim step and leak come from the measurement: a missing one fails
+    instead of becoming 0."""
+    line = md.lpf_model_line(PARAMS["lpf"])
+    assert "rstep=0.02 " in line and "g0=0.000000e+00 " in line
+    lpf = {k: v for k, v in PARAMS["lpf"].items() if k != key}
+    with pytest.raises(md.ModelError, match=key):
+        md.lpf_model_line(lpf)

@@ -26,12 +26,9 @@ MODEL = os.path.join(ROOT, "model")
 VA = ("osc", "lpf", "cpump", "pfd", "selgate", "calq")
 KAPPA = {80: 3.05591,    # osc.va: I0 = kappa Cn vdd / T gives a free-running period T. With a step
          40: 3.06895,    # bound of T / n the integration error is the same share of every period,
-         20: 3.11891,    # so kappa takes it out: free runs of osc.va alone (trap, band 0) at kappa
-         14: 3.21146}    # 3.05368 gave periods 1.00073 (T / 80), 1.02136 to 1.02152 (T / 20) times
-                         # T for T = 80 to 300 ps (2026-12-19); again 2026-12-20 (T = 80, 160, 300
-                         # and 700 ps, 350 periods): 1.000733 to 1.000736 (T / 80), 1.004998 to
-                         # 1.005001 (T / 40), 1.021423 to 1.021426 (T / 20), 1.051660 to 1.051677
-                         # (T / 14; each period within 0.5 % rms of the mean)
+         20: 3.11891,    # so kappa takes it out: 3.05368 times the free-running period's ratio to
+         14: 3.21146}    # T at that bound (free runs of osc.va alone, trap, band 0, T = 80 to
+                         # 700 ps: docs/failures/model-design-runs.md)
 NFINE_LOGIC = 40         # the pace while injected in the runs with the logic (T / 40: half the
                          # time points of T / 80 there; the preset runs of the closed-loop bench
                          # keep T / 80); the free runs keep T / 20 (NFREE), where the logic's
@@ -120,18 +117,25 @@ def cp_model_line(p):
     return ".model cp_m rotrak_cpump " + " ".join(parts)
 
 
+LPF_KEYS = ("c0", "c1", "c2", "r1", "r2", "g0", "code0", "rstep", "vmid", "vlo", "vhi")
+
+
 def lpf_model_line(p):
-    """.model line of lpf.va from p = {c0, c1, c2, r1, r2, g0, code0, rstep, vmid, vlo, vhi}."""
+    """.model line of lpf.va from p = {c0, c1, c2, r1, r2, g0, code0, rstep, vmid, vlo, vhi}
+    (every key required: a missing one, e.g. the trim's rstep, raises ModelError)."""
+    missing = [k for k in LPF_KEYS if k not in p]
+    if missing:
+        raise ModelError(f"the model filter's parameters lack {', '.join(missing)}")
     return (".model lpf_m rotrak_lpf "
             f"c0={p['c0']:.6e} c1={p['c1']:.6e} c2={p['c2']:.6e} rr1={p['r1']:.6e} "
-            f"rr2={p['r2']:.6e} g0={p.get('g0', 0):.6e} code0={p['code0']} "
-            f"rstep={p.get('rstep', 0):.6g} vmid={p['vmid']:.6f} vlo={p['vlo']:.6f} "
+            f"rr2={p['r2']:.6e} g0={p['g0']:.6e} code0={p['code0']} "
+            f"rstep={p['rstep']:.6g} vmid={p['vmid']:.6f} vlo={p['vlo']:.6f} "
             f"vhi={p['vhi']:.6f}")
 
 
 DLS = 23e-12    # pfd.va's lock-sense delay: with trst = 8 ps the flags rise for a lead or lag
-                # of 10 ps and more and stay 0 at 8 ps (pfd.va alone, 20 ps input ramps, trap,
-                # 2026-12-19), the interfaces' "about 10 ps"; dls = 20 ps gave 8 ps
+                # of 10 ps and more and stay 0 at 8 ps, the interfaces' "about 10 ps" (dls =
+                # 20 ps gave 8 ps: docs/failures/model-design-runs.md)
 
 
 def pfd_model_line(p=None):

@@ -3,14 +3,12 @@ corner; it is not a signoff bench of the project (the model's bench calls noise_
 
 Run by a temporary [[bench]] (command `.venv/bin/python benches/noise/driver.py`, every leaf
 cell in `cell`) as `signoff sim signoff/rotrak.toml noise --corner tt --at ndiv=24 --out
-build/noise`. It takes the codes of the band plan's ring at tt: N = 24 band 6, pump code 34 (the
-loop bench's presets, README "Results"), Kd -197 ps/V (S = -1.22 /V at 6.181 GHz, the osc bench's
-figure in circuits/ring.sp); N = 16 band 14, code 33, Kd -309 ps/V (S = -1.27 /V at 4.104 GHz,
-same source). The model bench passes its own (the logic's codes, the model's Kd and filter).
-NOISE_BAND, NOISE_ICP, NOISE_KD_PS_PER_V and NOISE_RTRIM override them, and NOISE_RING_VCTRL
-(V) takes the ring's ISF and noise at that control voltage instead of the mid (rtrim reaches the
-filter when the netlist's lpf has the trim ports r0..r4, as the present one has; by default 12,
-the logic's trim code at tt in the CI run of 2026-12-19, README). Prints the figures
+build/noise`, with its inputs in the environment, every one required (a missing one fails; no
+default stands in for a code): NOISE_BAND, NOISE_ICP (pump code), NOISE_KD_PS_PER_V (the ring's
+period change per volt at that band, negative) and NOISE_RTRIM (the filter's trim code), e.g.
+the loop bench's presets at the corner; NOISE_RING_VCTRL (V, optional) takes the ring's ISF and
+noise at that control voltage instead of the forced mid level. The model bench passes its own
+(the logic's codes, the model's Kd and filter). Prints the figures
 as `name = number` and writes phase_noise.png in SIGNOFF_DIR; exits 1 when a simulation fails.
 """
 import os
@@ -21,17 +19,19 @@ sys.path.insert(0, ROOT)
 from benches.lib import noise_budget as nb  # noqa: E402
 from benches.lib import spice  # noqa: E402
 
-PRESETS = {24: (6, 34, -197e-12), 16: (14, 33, -309e-12)}
+NEEDED = ("SIGNOFF_NDIV", "NOISE_BAND", "NOISE_ICP", "NOISE_KD_PS_PER_V", "NOISE_RTRIM")
 
 
 def main():
     spice.env_corner()
-    ndiv = int(round(float(os.environ.get("SIGNOFF_NDIV", "24"))))
-    band, icp, kd = PRESETS[ndiv]
-    band = int(os.environ.get("NOISE_BAND", band))
-    icp = int(os.environ.get("NOISE_ICP", icp))
-    kd = float(os.environ.get("NOISE_KD_PS_PER_V", kd * 1e12)) * 1e-12
-    rtrim = int(os.environ.get("NOISE_RTRIM", 12))
+    missing = [k for k in NEEDED if not os.environ.get(k)]
+    if missing:
+        raise nb.NoiseError("the driver's inputs are missing: " + ", ".join(missing))
+    ndiv = int(round(float(os.environ["SIGNOFF_NDIV"])))
+    band = int(os.environ["NOISE_BAND"])
+    icp = int(os.environ["NOISE_ICP"])
+    kd = float(os.environ["NOISE_KD_PS_PER_V"]) * 1e-12
+    rtrim = int(os.environ["NOISE_RTRIM"])
     work = os.environ["SIGNOFF_DIR"]
     logf = open(os.path.join(work, "noise_budget.txt"), "w")
 
