@@ -61,7 +61,8 @@ peaking, jitter) and without it (rows mode_change, uncovered_low, uncovered_high
 Every run's reach of its stop time is checked; any failed simulation or figure that can't be
 measured exits 1, except the noise budget's own failures (its NoiseError and spice.SimError:
 budget_errors), which leave jitter_ps unprinted (the row jitter then fails for want of a figure)
-and the other figures standing; any other exception fails the bench with its traceback. Writes model_N.png
+and the other figures standing; any other exception fails the bench with its traceback. Also
+printed: trap_retries (the runs made again after the kit's step trap) and bench_minutes. Writes model_N.png
 (lock transient and step) and step_N.csv in $SIGNOFF_DIR.
 
 What sets the time points: osc.va's step bound, T/40 while the injection is on (model_deck's
@@ -437,6 +438,7 @@ def main():
                                                      "uncovered_low", log)
         figs["uncovered_high_flagged"], _ = uncovered(work, params, osdi, so, trim, vdd, fhi, 1,
                                                       "uncovered_high", log)
+    figs["trap_retries"] = spice.trap_retries()
     figs["bench_minutes"] = (time.time() - t_all) / 60
     for k, v in figs.items():
         print(f"{k} = {v:.6g}")

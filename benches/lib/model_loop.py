@@ -1,9 +1,10 @@
 """Runs of the rotrak loop model, and the model's step response for the closed-loop bench.
 
 step_response() is the function that the closed-loop bench (benches/loop.py) calls for the row
-step_match: it measures the blocks at the corner (benches/lib/model_meas.py), runs the MODEL loop
-from the given preset codes (no logic: the divider alone through d_cosim) with the reference's
-edges delayed by 20 ps at once at t_step, and returns the output's phase per reference cycle
+step_match: it takes the blocks at the corner (preset_blocks: the filter and the pump measured by
+benches/lib/model_meas.py, the ring at the preset band only), runs the MODEL loop from the given
+preset codes (no logic: the divider alone through d_cosim) with the reference's edges delayed by
+20 ps at once at t_step, and returns the output's phase per reference cycle
 (lockmeas.phase_per_cycle) over the 300 ns after the step.
 """
 from __future__ import annotations
@@ -39,8 +40,46 @@ def run_preset(work, params, osdi, div_so, ndiv, band, code, trim, tstop, t_step
     return data, time.time() - t0
 
 
+RING_FREE_VTOL = 5e-3     # the caller's free-run control voltages against the filter's forced
+                          # levels measured here (V): the same lpf and bias at the same corner
+
+
+def preset_blocks(work, header, netlist, vdd, trim, band, ring_free=None, log=print):
+    """The model's blocks for a run at one band: (params, info) as model_meas.measure_blocks
+    gives them, the ring's fit holding only `band` (model_meas.band_osc). The filter and pump
+    are measured (model_meas.filter_meas, pump_meas); the ring's frequencies at the three forced
+    levels come from ring_free (see step_response), checked against the levels, or from
+    model_meas.ring_band_meas."""
+    fm = mm.filter_meas(os.path.join(work, "lpf"), header, netlist, vdd, trim)
+    lv = (fm["levels"]["flo"], fm["levels"]["fmid"], fm["levels"]["fhi"])
+    cp = mm.pump_meas(os.path.join(work, "cpump"), header, netlist, vdd, lv[1])
+    names = ("flo", "fmid", "fhi")
+    if ring_free is None:
+        _, freqs = mm.ring_band_meas(os.path.join(work, "ring"), header, netlist, vdd, lv, band)
+        how = "measured here at the band"
+    else:
+        if sorted(ring_free) != sorted(names):
+            raise mm.MeasError(f"ring_free must give flo, fmid and fhi, not {sorted(ring_free)}")
+        freqs = []
+        for name, level in zip(names, lv):
+            f, v = ring_free[name]
+            if v is not None and abs(v - level) > RING_FREE_VTOL:
+                raise mm.MeasError(f"ring_free's {name} run at {v:.4f} V, the filter's forced "
+                                   f"level here {level:.4f} V: not the same control")
+            freqs.append(float(f))
+        how = "the caller's free runs"
+    osc = mm.band_osc(lv, band, freqs)
+    log(f"model blocks at band {band}: ring ({how}) " + ", ".join(
+        f"{f / 1e9:.4f} GHz at {v:.4f} V" for f, v in zip(freqs, lv))
+        + f"; pump code 1 {cp['i_up'][0] * 1e6:.3f} uA; filter trim {trim}")
+    params = {"osc": osc, "cp": {"up": cp["up"], "dn": cp["dn"]}, "lpf": fm["lpf"], "pfd": {}}
+    info = {"filter": fm, "pump": cp, "ring_seg": [(v, band) for v in lv], "ring_f": freqs,
+            "levels": lv, "ring_from": how}
+    return params, info
+
+
 def step_response(header, netlist, work, ndiv, band, code, trim, t_step, vdd=None, log=print,
-                  blocks=None):
+                  blocks=None, ring_free=None):
     """The model's response to a 20 ps reference phase step, from preset codes.
 
     header, netlist: the corner's $SIGNOFF_HEADER and $SIGNOFF_NETLIST; work: a folder for the
@@ -48,30 +87,28 @@ def step_response(header, netlist, work, ndiv, band, code, trim, t_step, vdd=Non
     filter trim code (the transistor run's); t_step: the time of the step in the run (s; the
     filter is released at 20 ns, as in benches/loop.py; the step is put in the middle of the next
     low half-period of the reference at or after t_step, so that every later edge is delayed by
-    the whole step). vdd defaults to $SIGNOFF_VDD. blocks: (params, info) of
-    model_meas.measure_blocks, when the caller has them from the same netlist in this run.
+    the whole step). vdd defaults to $SIGNOFF_VDD.
+
+    The model's blocks (preset_blocks): the filter and the pump measured here, and the ring at
+    the preset band only, since the run holds the band. ring_free: the ring's free-running
+    frequencies at that band with the filter forced low, mid and high, measured in the caller's
+    own run ({"flo": (Hz, V), "fmid": (Hz, V or None), "fhi": (Hz, V)}, V the control voltage
+    the caller read in its free run); without it the ring is measured here at the band
+    (model_meas.ring_band_meas). blocks: (params, info) of model_meas.measure_blocks, when the
+    caller has them from the same netlist in this run (then nothing is measured here).
 
     Returns a dict: t (reference edge times of the cycles from the step to 300 ns after it, minus
     the step's time), phase (s, lockmeas.phase_per_cycle), t_step (the step's time used),
     lock_time (s after release, the specification's criterion on the model's output before the
     step), params, info, sim_seconds. Raises spice.SimError (or a subclass of RuntimeError) when a
-    simulation fails, and lockmeas.LockMeasError when the model is not in lock before the step.
-    Cost: the block measurements (about 3 minutes at tt on one core: filter, pump, the ring's
-    pilot of 3 segments and one transient of 23; 164 to 169 s in the model bench's runs at tt,
-    `signoff sim signoff/rotrak.toml model --corner tt -j 2 --out build/mc-tt`, 2026-12-20, run
-    outside CI) and one model run of t_step + 300 ns (about 20 s a microsecond). Interface and
-    step as before; only the ring's segments are shorter (benches/lib/model_meas.py, ring_meas).
-    Against the CI run of 2026-12-19 (its loop bench's presets at tt, step at 345 ns: N = 16
-    band 14, pump code 30, trim 12; N = 24 band 6, code 30, trim 12; this function called by a
-    scratch script on that run's header and cells, 2026-12-20, 219 and 218 s on one core): the
-    phase per cycle over the 75 cycles after the step within 0.080 ps (N = 16, rms 0.034 ps)
-    and 0.068 ps (N = 24, rms 0.029 ps), 0.4 % of the step at most.
+    simulation fails or ring_free's control voltages are not the filter's forced levels, and
+    lockmeas.LockMeasError when the model is not in lock before the step.
     """
     vdd = float(os.environ["SIGNOFF_VDD"]) if vdd is None else vdd
     os.makedirs(work, exist_ok=True)
     if blocks is None:
-        blocks = mm.measure_blocks(os.path.join(work, "blocks"), header, netlist, vdd, trim,
-                                   log=log)
+        blocks = preset_blocks(os.path.join(work, "blocks"), header, netlist, vdd, trim, band,
+                               ring_free=ring_free, log=log)
     params, info = blocks
     osdi = md.compile_va(work)
     div_so = md.compile_verilog(work, "rotrak_div.v")

@@ -9,10 +9,11 @@ figures; none reads another bench's results. Used by benches/model.py and by ste
   bias: the control range (DC sweep of the tied iin voltage from vss to vdd: vctrl at both ends, as
   the osc bench defines the range), the three forced levels (operating points with fmid, flo, fhi),
   and the small-signal transfer from the current into iin to vctrl at mid control (iin through
-  1 GOhm from the tied voltage that gives the forced mid level; AC 100 kHz to 1 GHz), fitted with
-  three poles (benches/lib/poles.py) over 100 kHz to 100 MHz. The model filter (model/lpf.va) is the
-  ideal RC network whose transfer is that fit, with the integrator's pole at 0 (the fitted one is
-  the 1 GOhm tie's).
+  1 GOhm from the tied voltage that gives the forced mid level; AC 100 kHz to 1 GHz), fitted as
+  the filter bench fits it (benches/lib/poles.py, dominant_poles: the first rational model of
+  rising order that holds over 100 kHz to 100 MHz; its three dominant poles and their gain). The
+  model filter (model/lpf.va) is the ideal RC network whose transfer is those three poles, with
+  the integrator's pole at 0 (the fitted one is the 1 GOhm tie's).
 * pump_meas: the cpump with the bias, its output held at the forced mid level by a voltage source:
   operating points at every code 1..63 with up on, then with dn on (one ngspice run a side; each
   point marked by a source set to its code and printed with the current, so that a failed point,
@@ -21,25 +22,24 @@ figures; none reads another bench's results. Used by benches/model.py and by ste
   DAC).
 * ring_meas: the ring with the blocks that load it in the core (divider, select gate, PFD, lock
   sense, output buffer into 20 fF; a netlist without one of them fails; wire loads on out and fb),
-  with an ideal control voltage, free-running (sel = 0) in one transient that steps through segments
-  of (control voltage, band): bands 0, 1, 2, 4, 8, 16 and 31 at the three forced levels give the
-  base period, the five bits' increments and the bank's sublinearity at each level (model/osc.va:
-  T = T0 + D - g D^2 with D the sum of the bits' increments at each level, and log(1/T) the parabola
-  through the band's three levels); band 21 halfway between the low and mid levels and band 13
-  halfway between the mid and high levels are the check points of that interpolation (their error is
-  printed). Each segment lasts SEG_PERIODS of its expected period (a pilot transient of band 0 at
-  the three levels, and T0 (1 + BAND_SLOPE band) from it: at least the period at every band, tt,
-  ss_cold and ff in the CI run of 2026-12-19); the first SETTLE_PERIODS periods after the switch are
-  left out and the frequency is the mean over the whole periods after them (at least MEAS_PERIODS,
-  else the measurement fails). Until 2026-12-20 every segment lasted 2 ns (4 ns for bands 16 and up,
-  6 ns for the extra ones) with its first 0.5 ns left out: 60 ns of transient at every corner (72 ns
-  with the band edges) at the 2 ps max step, against 35 ns (44 ns) at tt and 51 ns (65 ns) at ss
-  now, plus the pilot's 3.6 ns (runs outside CI, `signoff sim signoff/rotrak.toml model --corner tt
-  -j 1 --out build/mc-tt2`, the same at ss, 2026-12-20). The slow bands' second period, which the
-  0.5 ns kept, was 0.2 to 0.7 % off (docs/failures/model-ring-segments-pump-code.md).
+  with an ideal control voltage, free-running (sel = 0), through segments of (control voltage,
+  band): bands 0, 1, 2, 4, 8, 16 and 31 at the three forced levels give the base period, the five
+  bits' increments and the bank's sublinearity at each level (model/osc.va: T = T0 + D - g D^2
+  with D the sum of the bits' increments at each level, and log(1/T) the parabola through the
+  band's three levels); band 21 halfway between the low and mid levels and band 13 halfway
+  between the mid and high levels are the check points of that interpolation (their error is
+  printed). One transient through all the segments; when it falls into the kit's step trap, the
+  segments it completed keep their measure and the rest runs again at half the step, led in by
+  the segment before them (_ring_freqs). Each segment lasts
+  SEG_PERIODS of its expected period (a pilot transient of band 0 at the three levels, and
+  T0 (1 + BAND_SLOPE band) from it: at least the period at every band); the first
+  SETTLE_PERIODS periods after the switch are left out and the frequency is the mean over the
+  whole periods after them (at least MEAS_PERIODS, else the measurement fails).
+  ring_band_meas: the same at one band only (the preset runs of the closed-loop bench).
 """
 from __future__ import annotations
 
+import math
 import os
 import re
 
@@ -49,8 +49,8 @@ from . import bitdrive, spice
 from . import poles as poles_mod
 
 SETTLE_PERIODS = 2         # periods left out after a segment's switch (the 2nd was within
-                           # 0.75 %, the 3rd within 0.13 % of the settled period: free runs of
-                           # 2 to 6 ns a segment at tt, ss_cold and ff, CI run of 2026-12-19)
+                           # 0.75 %, the 3rd within 0.13 % of the settled period:
+                           # docs/failures/model-ring-segments-pump-code.md)
 MEAS_PERIODS = 3           # whole periods measured at least
 SEG_PERIODS = 6.5          # a segment's length in expected periods
 EXTRA_LONG = 1.5           # the extra segments (the ends of the control range) this much longer
@@ -164,7 +164,7 @@ def filter_meas(work, header, netlist, vdd, trim):
         raise MeasError("vctrl not monotonic in the tied iin voltage near mid control")
     vset = float(np.interp(vmid, vc[band], vin[band]))
     # 3. AC at mid control
-    v_ac, fr, h, pl, k, resid = _lpf_ac(work, header, netlist, base, ports, vset, "lpf_ac")
+    v_ac, fr, h, pl, k, fit = _lpf_ac(work, header, netlist, base, ports, vset, "lpf_ac")
     p0, pa, pb = poles_mod.split_poles(pl)
     lpf = rc_from_poles(k, pa, pb)
     # the trim's law, for a logic trim other than this code: the pair's magnitude at a code 4
@@ -176,7 +176,8 @@ def filter_meas(work, header, netlist, vdd, trim):
     rstep = (ratio - 1) / (c2 - trim)
     lpf.update(code0=trim, rstep=rstep, vmid=vmid, vlo=levels["flo"], vhi=levels["fhi"])
     return {"vmin": vmin, "vmax": vmax, "levels": levels, "v_ac": v_ac, "poles": (p0, pa, pb),
-            "k": k, "resid": resid, "lpf": lpf, "f": fr, "h": h}
+            "k": k, "resid": fit.chosen.resid, "order": (fit.chosen.nzeros, fit.chosen.npoles),
+            "lpf": lpf, "f": fr, "h": h}
 
 
 def _lpf_ac(work, header, netlist, base, ports, vset, tag):
@@ -198,10 +199,18 @@ def _lpf_ac(work, header, netlist, base, ports, vset, tag):
     fr, h = d[:, 0], d[:, 1] + 1j * d[:, 2]
     if len(fr) < 160 or fr[-1] < 0.99e9:
         raise MeasError("lpf AC sweep incomplete")
-    pl, k, resid = poles_mod.fit_three_poles(fr, h)
-    if resid > 0.25:
-        raise MeasError(f"lpf three-pole fit residual {resid:.3f}")
-    return v_ac, fr, h, pl, k, resid
+    fit = dominant_fit(fr, h)
+    return v_ac, fr, h, fit.poles, float(fit.chosen.k_dominant.real), fit
+
+
+def dominant_fit(fr, h):
+    """The filter bench's fit (benches/lib/poles.py, dominant_poles: the first rational model of
+    rising order that holds over 100 kHz to 100 MHz, its three dominant poles and the gain that
+    makes them alone match it at low frequency); a fit that can't be made raises MeasError."""
+    try:
+        return poles_mod.dominant_poles(fr, h)
+    except poles_mod.FitError as e:
+        raise MeasError(f"lpf: the dominant-pole fit failed: {e}") from e
 
 
 def rc_from_poles(k, pa, pb, c2=50e-15):
@@ -353,9 +362,12 @@ def ring_segments(levels, extra=()):
     return seg
 
 
-def _ring_run(work, name, header, netlist, vdd, text, seg, dur, title):
+def _ring_run(work, name, header, netlist, vdd, text, seg, dur, title, tmax=RING_TMAX,
+              retry=RING_TMAX / 2):
     """One free-running transient of the ring through the (vctrl, band) segments `seg`, each
-    lasting dur[k] (s); returns (rising edge times of out at vdd/2, segment boundaries)."""
+    lasting dur[k] (s), at the max step tmax (a trap made again at `retry`,
+    spice.run_trap_retry; None: the trap raises, leaving the partial raw file); returns (rising
+    edge times of out at vdd/2, segment boundaries)."""
     tb = np.concatenate(([0.0], np.cumsum(dur)))
     edge = 20e-12
     vpts, bpts = [f"0 {seg[0][0]:.6f}"], [[f"0 {vdd if (seg[0][1] >> i) & 1 else 0:.6f}"]
@@ -393,15 +405,12 @@ def _ring_run(work, name, header, netlist, vdd, text, seg, dur, title):
                     + ".endc\n.end\n")
         return deck
 
-    spice.run_trap_retry(write, RING_TMAX, RING_TMAX / 2, log=print)
+    spice.run_trap_retry(write, tmax, retry, log=print)
     data = spice.read_raw(raw)
     os.remove(raw)
     t = data["time"]
     spice.check_reached(t, tstop, f"ring free runs ({name})")
-    v = data["v(out)"]
-    i = np.nonzero((v[:-1] < vdd / 2) & (v[1:] >= vdd / 2))[0]
-    tc = t[i] + (vdd / 2 - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
-    return tc, tb
+    return _rising(t, data["v(out)"], vdd / 2), tb
 
 
 def _seg_freqs(tc, tb, seg):
@@ -432,12 +441,14 @@ def expected_period(t0, levels, band, v):
     return float(np.exp(lgt)) * (1 + BAND_SLOPE * band)
 
 
-def ring_meas(work, header, netlist, vdd, levels, extra=()):
+def ring_meas(work, header, netlist, vdd, levels, extra=(), seg=None):
     """Free-running frequency at each (vctrl, band) segment; returns (segments, freqs).
 
     A pilot transient (band 0 at the three levels, PILOT_NS each) gives the expected periods;
-    then one transient through the segments, each SEG_PERIODS expected periods long (EXTRA_LONG
-    times that for the `extra` ones, at the ends of the control range)."""
+    then one transient through the segments (ring_segments(levels, extra), or `seg`), each
+    SEG_PERIODS expected periods long (EXTRA_LONG times that for the `extra` ones, at the ends
+    of the control range). Each transient goes through _ring_freqs (the step trap's
+    continuation)."""
     os.makedirs(work, exist_ok=True)
     text = netlist_text(netlist)
     for c in ("inj_mux", "starved_inv", "cap_bank", "divider", "sel_gate", "pfd", "outbuf",
@@ -445,16 +456,82 @@ def ring_meas(work, header, netlist, vdd, levels, extra=()):
         if subckt_ports(text, c) is None:
             raise MeasError(f"the netlist holds no {c}")
     pseg = [(v, 0) for v in levels]
-    tc, tb = _ring_run(work, "ring_pilot", header, netlist, vdd, text, pseg,
-                       [PILOT_NS * 1e-9] * len(pseg), "ring pilot: band 0 at the three levels")
-    t0 = 1 / _seg_freqs(tc, tb, pseg)
-    seg = ring_segments(levels, extra)
+    t0 = 1 / _ring_freqs(work, "ring_pilot", header, netlist, vdd, text, pseg,
+                         [PILOT_NS * 1e-9] * len(pseg), "ring pilot: band 0 at the three levels")
+    if seg is None:
+        seg = ring_segments(levels, extra)
+    else:
+        seg, extra = list(seg), ()
     nx = len(seg) - len(extra)
     dur = [SEG_PERIODS * (EXTRA_LONG if k >= nx else 1) * expected_period(t0, levels, b, v)
            for k, (v, b) in enumerate(seg)]
-    tc, tb = _ring_run(work, "ring", header, netlist, vdd, text, seg, dur,
-                       "ring free runs, control and band stepped")
-    return seg, _seg_freqs(tc, tb, seg)
+    return seg, _ring_freqs(work, "ring", header, netlist, vdd, text, seg, dur,
+                            "ring free runs, control and band stepped")
+
+
+def _ring_freqs(work, name, header, netlist, vdd, text, seg, dur, title, log=print):
+    """The frequencies of the segments of one ring transient (_ring_run, _seg_freqs). When the
+    transient falls into the kit's step trap at RING_TMAX, the segments that it completed keep
+    their measure from its partial data, and the rest runs as a continuation at RING_TMAX / 2
+    (NAME_cont), led in by the segment before the first incomplete one for that segment's whole
+    length (not measured), so that each segment starts from the switch it has in the whole
+    transient; the trapped log is kept as NAME_trap.log and the retry counted
+    (spice.trap_retries). A trap in the continuation, or one with no partial data, fails."""
+    try:
+        tc, tb = _ring_run(work, name, header, netlist, vdd, text, seg, dur, title, retry=None)
+        return _seg_freqs(tc, tb, seg)
+    except spice.SimError:
+        lp = os.path.join(work, name + ".log")
+        if not spice.trapped(lp):
+            raise
+    raw = os.path.join(work, name + ".raw")
+    if not os.path.exists(raw):
+        raise MeasError(f"{name}: the step trap left no partial data")
+    data = spice.read_raw(raw)
+    os.remove(raw)
+    t_last = float(data["time"][-1])
+    tc = _rising(data["time"], data["v(out)"], vdd / 2)
+    tb = np.concatenate(([0.0], np.cumsum(dur)))
+    k0 = int(np.sum(tb[1:] <= t_last))           # segments the trapped run completed
+    kept = os.path.join(work, name + "_trap.log")
+    os.replace(lp, kept)
+    spice.TRAP_RETRIES.append((os.path.join(work, name + ".sp"), RING_TMAX, RING_TMAX / 2))
+    log(f"{name}: step trap at {t_last * 1e9:.4f} ns at a {RING_TMAX * 1e12:.2f} ps max step "
+        f"(log kept as {os.path.basename(kept)}); {k0} of {len(seg)} segments completed, the "
+        f"rest made again at {RING_TMAX / 2 * 1e12:.2f} ps")
+    done = list(_seg_freqs(tc, tb[:k0 + 1], seg[:k0])) if k0 else []
+    lead = [k0 - 1] if k0 else []
+    tc2, tb2 = _ring_run(work, name + "_cont", header, netlist, vdd, text,
+                         [seg[k] for k in lead] + list(seg[k0:]),
+                         [dur[k] for k in lead] + list(dur[k0:]),
+                         title + f" (continued from segment {k0} after the step trap)",
+                         tmax=RING_TMAX / 2, retry=None)
+    rest = list(_seg_freqs(tc2, tb2[len(lead):], seg[k0:]))
+    return np.array(done + rest)
+
+
+def _rising(t, v, level):
+    i = np.nonzero((v[:-1] < level) & (v[1:] >= level))[0]
+    return t[i] + (level - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
+
+
+def ring_band_meas(work, header, netlist, vdd, levels, band):
+    """The ring's free-running frequency at one band at the three levels (the pilot, then one
+    transient of three segments, as ring_meas): returns (segments, freqs)."""
+    return ring_meas(work, header, netlist, vdd, levels, seg=[(v, band) for v in levels])
+
+
+def band_osc(levels, band, freqs):
+    """osc.va's parameters for runs at one band only (the preset runs): the band's period at the
+    three levels as the base, no bit increments. Such a fit is the ring at `band` whatever
+    bits the deck drives; its "band" key names the band it holds."""
+    freqs = [float(f) for f in freqs]
+    if len(freqs) != 3 or not all(f > 0 and math.isfinite(f) for f in freqs):
+        raise MeasError(f"band {band}: three positive frequencies needed, got {freqs}")
+    if not (levels[0] < levels[1] < levels[2]):
+        raise MeasError(f"the forced levels {levels} are not rising")
+    return {"v": [float(v) for v in levels], "base": [1 / f for f in freqs],
+            "bits": [[0.0, 0.0, 0.0] for _ in range(5)], "g": [0.0, 0.0, 0.0], "band": int(band)}
 
 
 def _quad(x, xs, ys):
@@ -531,8 +608,9 @@ def measure_blocks(work, header, netlist, vdd, trim, edges=False, log=print):
     log(f"filter: range {fm['vmin']:.4f} to {fm['vmax']:.4f} V, forced lo/mid/hi "
         f"{lv[0]:.4f}/{lv[1]:.4f}/{lv[2]:.4f} V, trim {trim}"
         f" (R step {100 * fm['lpf']['rstep']:.2f} % a code); "
-        f"poles {fm['poles'][1].real:.4e} +- j{abs(fm['poles'][1].imag):.4e} rad/s, fit residual "
-        f"{fm['resid']:.4f}")
+        f"poles {fm['poles'][1].real:.4e} +- j{abs(fm['poles'][1].imag):.4e} rad/s (dominant "
+        f"three of the kept {fm['order'][0]} zeros / {fm['order'][1]} poles model, rms relative "
+        f"residual {fm['resid']:.2e})")
     cp = pump_meas(os.path.join(work, "cpump"), header, netlist, vdd, lv[1])
     log(f"pump: code 1 {cp['i_up'][0] * 1e6:.3f}/{cp['i_dn'][0] * 1e6:.3f} uA, code 63 "
         f"{cp['i_up'][-1] * 1e6:.2f}/{cp['i_dn'][-1] * 1e6:.2f} uA (up/dn); DAC fit error "

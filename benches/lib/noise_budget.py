@@ -7,8 +7,8 @@ models, .temp and .param vdd rscale cscale cwire): nothing is read from another 
 its sources and its assumptions are in docs/noise.md; in short:
 
 1. Filter (lpf with its bias, vctrl at the mid control voltage that fmid forces): an AC sweep of
-   vctrl / i(iin) (the transfer Z, fitted by three poles as the filter bench does, unless
-   filter_tf is given) and .noise of vctrl with per-device contributions: the filter's own devices
+   vctrl / i(iin) (the transfer Z; unless filter_tf is given, its three dominant poles as the
+   filter bench fits them, benches/lib/poles.py's dominant_poles) and .noise of vctrl with per-device contributions: the filter's own devices
    and resistors (share "filter") and the bias's devices through the follower (share "bias").
 2. Pump (cpump with its bias, code icp, UP and DN both on, output held at the integrating node's
    mid voltage by a source): .noise of the output current, per device. In lock the pump conducts
@@ -620,9 +620,13 @@ SPACING = 3              # periods between kicks (plus the rise of their phase; 
 T_SETTLE = 2.0e-9        # the first kick comes after this
 T_PRE = 2.6e-9           # the pre-run that measures the period and the crossings
 T_PRE_STEP = 1e-12       # max step of the pre-run
-RING_STEPS = 166         # max step of the kick runs: the period over this (1.0 ps at 6 GHz,
-                         # 1.5 ps at 4 GHz; the step trap of the tool notes allows 2 ps)
-TRAP_RETRY = 2.0 / 3.0   # a trapped pair of kick runs is made again at this share of its step
+RING_STEPS = 110         # max step of the kick runs: the period over this (1.5 ps at 6 GHz), at
+                         # most 2 ps (the step trap's limit in the tool notes). Against
+                         # T/166 the jitter moves by 0.6 % and the control run's floor rises to
+                         # about a tenth of the kicks' steps (docs/failures/model-bench-cost.md)
+RING_STEPS_RETRY = 249   # a trapped pair of kick runs is made again at the period over this (the
+                         # pair at T/166 fell into the trap at tt, N = 24, and passed at T/249:
+                         # docs/failures/model-bench-cost.md)
 
 
 def _kick_plan(t_edge, t_est, cross):
@@ -759,7 +763,8 @@ def ring_isf(work, header, netlist, vdd, band, ndiv, vmid, log):
     # (spice.run_group_trap_retry), so that the kicked run and its control keep one step
     logs = [os.path.join(work, n, n + ".log") for n in ("ring_ctrl", "ring_kick")]
     (ctrl, kick, t0, t1, t2), tmax = spice.run_group_trap_retry(
-        pair, logs, tmax, tmax * TRAP_RETRY, log=log, what="ring: the control and the kicked run")
+        pair, logs, tmax, min(t_est / RING_STEPS_RETRY, 2e-12), log=log,
+        what="ring: the control and the kicked run")
     tc, vc = ctrl["time"], ctrl["v(out)"]
     late = tc > 1e-9
     level = 0.5 * (vc[late].max() + vc[late].min())
@@ -972,15 +977,18 @@ F_PLOT = np.logspace(5, 8, 121)
 
 def _filter_ss(filter_tf, fz, z):
     """(A, B, C) of Z(s): from filter_tf (python-control TransferFunction, or (num, den) in s,
-    V/A), else a three-pole fit of the measured Z (benches/lib/poles.py, as the filter bench)."""
+    V/A), else the dominant three poles of the measured Z as the filter bench fits them
+    (benches/lib/poles.py, dominant_poles)."""
     import scipy.signal
     if filter_tf is None:
         from . import poles
-        p, k, resid = poles.fit_three_poles(fz, z)
-        if resid > 0.25:
-            raise NoiseError(f"three-pole fit of the filter: residual {resid:.3f}")
-        num, den = [float(k)], np.real(np.poly(p))
-        how = f"three-pole fit (rms residual {resid:.4f})"
+        try:
+            fit = poles.dominant_poles(fz, z)
+        except poles.FitError as e:
+            raise NoiseError(f"the filter's dominant-pole fit failed: {e}") from e
+        num, den = [float(fit.chosen.k_dominant.real)], np.real(np.poly(fit.poles))
+        how = (f"dominant three poles of the kept {fit.chosen.nzeros} zeros / {fit.chosen.npoles}"
+               f" poles fit (rms relative residual {fit.chosen.resid:.2e})")
     else:
         if hasattr(filter_tf, "num"):
             num = np.squeeze(np.asarray(filter_tf.num[0][0], float))
