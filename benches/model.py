@@ -12,12 +12,12 @@ peaking, jitter) and without it (rows mode_change, uncovered_low, uncovered_high
    loads, the lock sense among them, fails the bench), its three dominant poles fitted as the
    filter bench fits them (benches/lib/poles.py, dominant_poles), the pump's current at every
    code, and the ring's free-running frequency at bands 0, 1, 2, 4, 8, 16, 31 at the three
-   forced control levels (one transient a level, each segment as long as its expected period
-   needs, after a short pilot transient that gives those periods), checked against two more
-   points (band 21 between
-   the low and mid levels, band 13 between mid and high). Without SIGNOFF_NDIV also band 31 at
-   the low end and band 0 at the high end of the filter's range: the lowest and highest band
-   edges.
+   forced control levels (one transient, each segment as long as its expected period needs,
+   after a short pilot transient that gives those periods; after the kit's step trap only the
+   segments not yet measured run again, at half the step), checked against two more points
+   (band 21 between the low and mid levels, band 13 between mid and high). Without
+   SIGNOFF_NDIV also band 31 at the low end and band 0 at the high end of the filter's range:
+   the lowest and highest band edges.
 2. The model (benches/lib/model_deck.py): model/osc.va, lpf.va, cpump.va, pfd.va (with the
    lock-sense flags), selgate.va compiled by OpenVAF, and the logic (rtl/rotrak_ctrl.sv), the
    divider and a bus master (model/rotrak_cosim.v) through d_cosim, built by vlnggen; the RC

@@ -40,7 +40,8 @@ def test_ring_from_the_callers_free_runs(stand_ins, tmp_path):
                                     log=lambda m: None)
     assert stand_ins == []                      # no ring measured here
     osc = params["osc"]
-    assert osc["band"] == 6 and osc["v"] == [LEVELS["flo"], LEVELS["fmid"], LEVELS["fhi"]]
+    # each frequency at the control voltage of its free run (fmid's: the filter's level here)
+    assert osc["band"] == 6 and osc["v"] == [FREE["flo"][1], LEVELS["fmid"], FREE["fhi"][1]]
     for name, v in zip(("flo", "fmid", "fhi"), osc["v"]):
         # the model ring's period at the band and level is the free run's, at any band's bits
         for band in (0, 6, 31):
@@ -59,8 +60,8 @@ def test_ring_measured_at_the_band_without_free_runs(stand_ins, tmp_path):
 
 @pytest.mark.parametrize("bad", [
     {"flo": (5.1888e9, 0.3015), "fhi": (6.5226e9, 0.4962)},                   # fmid missing
-    {"flo": (5.1888e9, 0.3150), "fmid": (6.0150e9, None), "fhi": (6.5226e9, 0.4962)},  # 13 mV
-    {"flo": (5.1888e9, 0.3015), "fmid": (6.0150e9, None), "fhi": (6.5226e9, 0.4860)},
+    {"flo": (5.1888e9, 0.3250), "fmid": (6.0150e9, None), "fhi": (6.5226e9, 0.4962)},  # 23 mV
+    {"flo": (5.1888e9, 0.3015), "fmid": (6.0150e9, None), "fhi": (6.5226e9, 0.4700)},
     {"flo": (0.0, 0.3015), "fmid": (6.0150e9, None), "fhi": (6.5226e9, 0.4962)},
 ])
 def test_free_runs_that_are_not_the_filters_levels_fail(stand_ins, tmp_path, bad):

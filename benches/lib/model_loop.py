@@ -40,8 +40,10 @@ def run_preset(work, params, osdi, div_so, ndiv, band, code, trim, tstop, t_step
     return data, time.time() - t0
 
 
-RING_FREE_VTOL = 5e-3     # the caller's free-run control voltages against the filter's forced
-                          # levels measured here (V): the same lpf and bias at the same corner
+RING_FREE_VTOL = 20e-3    # the caller's free-run control voltages against the filter's forced
+                          # levels measured here (V): the same lpf and bias at the same corner,
+                          # within a few mV where the ring and pump load it in the core (tt 1 mV,
+                          # ss 3 to 5 mV); further off, they are not the forced levels
 
 
 def preset_blocks(work, header, netlist, vdd, trim, band, ring_free=None, log=print):
@@ -60,13 +62,15 @@ def preset_blocks(work, header, netlist, vdd, trim, band, ring_free=None, log=pr
     else:
         if sorted(ring_free) != sorted(names):
             raise mm.MeasError(f"ring_free must give flo, fmid and fhi, not {sorted(ring_free)}")
-        freqs = []
+        freqs, vs = [], []
         for name, level in zip(names, lv):
             f, v = ring_free[name]
             if v is not None and abs(v - level) > RING_FREE_VTOL:
                 raise mm.MeasError(f"ring_free's {name} run at {v:.4f} V, the filter's forced "
                                    f"level here {level:.4f} V: not the same control")
             freqs.append(float(f))
+            vs.append(level if v is None else float(v))
+        lv = tuple(vs)          # each frequency at the control voltage it was measured at
         how = "the caller's free runs"
     osc = mm.band_osc(lv, band, freqs)
     log(f"model blocks at band {band}: ring ({how}) " + ", ".join(
@@ -93,7 +97,8 @@ def step_response(header, netlist, work, ndiv, band, code, trim, t_step, vdd=Non
     the preset band only, since the run holds the band. ring_free: the ring's free-running
     frequencies at that band with the filter forced low, mid and high, measured in the caller's
     own run ({"flo": (Hz, V), "fmid": (Hz, V or None), "fhi": (Hz, V)}, V the control voltage
-    the caller read in its free run); without it the ring is measured here at the band
+    the caller read in its free run, which the model ring then holds the frequency at; None:
+    the filter's forced level measured here); without it the ring is measured here at the band
     (model_meas.ring_band_meas). blocks: (params, info) of model_meas.measure_blocks, when the
     caller has them from the same netlist in this run (then nothing is measured here).
 

@@ -167,6 +167,7 @@ The oscillator bench (benches/osc.py).
 The behavioural loop model (benches/model.py, model/).
 
 - [model-bench-checks-and-cost.md](model-bench-checks-and-cost.md): Model bench: checks that could not fail, and its cost
+- [model-bench-cost.md](model-bench-cost.md): Model bench: its cost in CI (12 runs, about 100 core-minutes) and the savings made
 - [model-design-runs.md](model-design-runs.md): model: the runs behind the loop model's settings and the bench's run times (moved out of the code)
 - [model-bandwidth-corners.md](model-bandwidth-corners.md): Loop bandwidth off its limits at ff and ss_cold after the logic's trim
 - [model-coarse-pace-in-lock.md](model-coarse-pace-in-lock.md): Loop model: the ring's T/20 pace while the lock flag is set loses the lock

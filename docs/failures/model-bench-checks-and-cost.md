@@ -235,4 +235,4 @@ and the runs here differ at that level.
 
 **Run times** (one core each, two model benches at a time on the machine beside other
 projects' simulations, load 5 to 9 on 8 cores, so the minutes carry some +-20 %): see
-benches/model.py's docstring.
+docs/failures/model-design-runs.md (moved there from benches/model.py's docstring).

@@ -11,7 +11,8 @@ trapped run once at a finer step (spice.run_trap_retry), but the noise budget's 
 retry. Its ISF is the difference of a control and a kicked run, so both must share one step.
 
 **Fix.** benches/lib/noise_budget.py (ring_isf): a trap in either run of the pair makes both again
-at 2/3 of the step, logged and counted in trap_retries. Run: `signoff sim signoff/rotrak.toml
+at 2/3 of the step, logged and counted in trap_retries (since docs/failures/model-bench-cost.md:
+the pair at T/110, a trapped pair again at T/249). Run: `signoff sim signoff/rotrak.toml
 model --corner tt --at ndiv=24 --out build/nz` on ec5c50d, 2026-12-21 01:19 to 01:38 UTC: the
 kicked run trapped at 1.02 ps, the pair ran at 0.68 ps, jitter 2.05 ps (2.07 ps on a387edb),
 18.4 min beside eight other simulations. No unit test of the retry.
