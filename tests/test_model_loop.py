@@ -28,7 +28,7 @@ def stand_ins(monkeypatch):
         "dn": [1e-8] + [5e-7 * 2 ** i for i in range(6)], "i_up": [5e-7], "i_dn": [5e-7]})
     calls = []
 
-    def ring(work, header, netlist, vdd, levels, band):
+    def ring(work, header, netlist, vdd, levels, band, log=print):
         calls.append((tuple(levels), band))
         return [(v, band) for v in levels], np.array([5.0e9, 5.9e9, 6.4e9])
     monkeypatch.setattr(mm, "ring_band_meas", ring)

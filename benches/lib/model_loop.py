@@ -57,7 +57,8 @@ def preset_blocks(work, header, netlist, vdd, trim, band, ring_free=None, log=pr
     cp = mm.pump_meas(os.path.join(work, "cpump"), header, netlist, vdd, lv[1])
     names = ("flo", "fmid", "fhi")
     if ring_free is None:
-        _, freqs = mm.ring_band_meas(os.path.join(work, "ring"), header, netlist, vdd, lv, band)
+        _, freqs = mm.ring_band_meas(os.path.join(work, "ring"), header, netlist, vdd, lv, band,
+                                     log=log)
         how = "measured here at the band"
     else:
         if sorted(ring_free) != sorted(names):

@@ -441,7 +441,7 @@ def expected_period(t0, levels, band, v):
     return float(np.exp(lgt)) * (1 + BAND_SLOPE * band)
 
 
-def ring_meas(work, header, netlist, vdd, levels, extra=(), seg=None):
+def ring_meas(work, header, netlist, vdd, levels, extra=(), seg=None, log=print):
     """Free-running frequency at each (vctrl, band) segment; returns (segments, freqs).
 
     A pilot transient (band 0 at the three levels, PILOT_NS each) gives the expected periods;
@@ -457,7 +457,8 @@ def ring_meas(work, header, netlist, vdd, levels, extra=(), seg=None):
             raise MeasError(f"the netlist holds no {c}")
     pseg = [(v, 0) for v in levels]
     t0 = 1 / _ring_freqs(work, "ring_pilot", header, netlist, vdd, text, pseg,
-                         [PILOT_NS * 1e-9] * len(pseg), "ring pilot: band 0 at the three levels")
+                         [PILOT_NS * 1e-9] * len(pseg), "ring pilot: band 0 at the three levels",
+                         log=log)
     if seg is None:
         seg = ring_segments(levels, extra)
     else:
@@ -466,7 +467,7 @@ def ring_meas(work, header, netlist, vdd, levels, extra=(), seg=None):
     dur = [SEG_PERIODS * (EXTRA_LONG if k >= nx else 1) * expected_period(t0, levels, b, v)
            for k, (v, b) in enumerate(seg)]
     return seg, _ring_freqs(work, "ring", header, netlist, vdd, text, seg, dur,
-                            "ring free runs, control and band stepped")
+                            "ring free runs, control and band stepped", log=log)
 
 
 def _ring_freqs(work, name, header, netlist, vdd, text, seg, dur, title, log=print):
@@ -515,10 +516,11 @@ def _rising(t, v, level):
     return t[i] + (level - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
 
 
-def ring_band_meas(work, header, netlist, vdd, levels, band):
+def ring_band_meas(work, header, netlist, vdd, levels, band, log=print):
     """The ring's free-running frequency at one band at the three levels (the pilot, then one
     transient of three segments, as ring_meas): returns (segments, freqs)."""
-    return ring_meas(work, header, netlist, vdd, levels, seg=[(v, band) for v in levels])
+    return ring_meas(work, header, netlist, vdd, levels, seg=[(v, band) for v in levels],
+                     log=log)
 
 
 def band_osc(levels, band, freqs):
@@ -618,7 +620,8 @@ def measure_blocks(work, header, netlist, vdd, trim, edges=False, log=print):
     extra = []
     if edges:
         extra = [(fm["vmin"], 31), (fm["vmax"], 0)]
-    seg, freqs = ring_meas(os.path.join(work, "ring"), header, netlist, vdd, lv, extra=extra)
+    seg, freqs = ring_meas(os.path.join(work, "ring"), header, netlist, vdd, lv, extra=extra,
+                           log=log)
     osc = osc_fit(lv, seg, freqs)
     nfit = 3 * len(FIT_BANDS)
     chk = osc_check(osc, seg, freqs, nfit)[:2]
