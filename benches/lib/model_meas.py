@@ -30,11 +30,11 @@ figures; none reads another bench's results. Used by benches/model.py and by ste
   between the mid and high levels are the check points of that interpolation (their error is
   printed). One transient through all the segments; when it falls into the kit's step trap, the
   segments it completed keep their measure and the rest runs again at half the step, led in by
-  the segment before them (_ring_freqs). Each segment lasts
-  SEG_PERIODS of its expected period (a pilot transient of band 0 at the three levels, and
-  T0 (1 + BAND_SLOPE band) from it: at least the period at every band); the first
-  SETTLE_PERIODS periods after the switch are left out and the frequency is the mean over the
-  whole periods after them (at least MEAS_PERIODS, else the measurement fails).
+  the segment before them (_ring_freqs). Each segment lasts SEG_PERIODS of its expected period
+  (a pilot transient of band 0 at the three levels, and T0 (1 + BAND_SLOPE band) from it: at
+  least the period at every band); the first SETTLE_PERIODS periods after the switch are left
+  out and the frequency is the mean over the whole periods after them (at least MEAS_PERIODS,
+  else the measurement fails).
   ring_band_meas: the same at one band only (the preset runs of the closed-loop bench).
 """
 from __future__ import annotations
