@@ -4,6 +4,7 @@ Closed forms where there are any; the closed-loop lifted analysis against a seed
 run of the same per-cycle model (case tests/cases/noise_mdll_gauss.json).
 """
 import json
+import os
 import sys
 from pathlib import Path
 
@@ -211,3 +212,24 @@ def test_dc_values_reads_each_node_or_fails():
         "xring.k1": 0.5509516251, "xring.xb2.bb1": -5.268280678e15}
     with pytest.raises(nb.NoiseError):
         nb._dc_values(out, ["xring.ko"], "p", "l")
+
+
+def test_driver_refuses_missing_codes(monkeypatch, tmp_path):
+    """benches/noise/driver.py takes its codes from the environment, none by default: a missing
+    one fails before any simulation."""
+    import importlib.util
+    spec = importlib.util.spec_from_file_location(
+        "noise_driver", os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))),
+                                     "benches", "noise", "driver.py"))
+    drv = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(drv)
+    for k, v in {"SIGNOFF_CORNER": "tt", "SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n",
+                 "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "0.7", "SIGNOFF_NDIV": "24",
+                 "NOISE_BAND": "6", "NOISE_ICP": "26", "NOISE_KD_PS_PER_V": "-238"}.items():
+        monkeypatch.setenv(k, v)
+    monkeypatch.delenv("NOISE_RTRIM", raising=False)
+    called = []
+    monkeypatch.setattr(drv.nb, "run", lambda *a, **k: called.append(1))
+    with pytest.raises(drv.nb.NoiseError, match="NOISE_RTRIM"):
+        drv.main()
+    assert not called
