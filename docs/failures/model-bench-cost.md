@@ -74,6 +74,7 @@ is given beside the wall time.
 | this change tt, N = 16 | as fine, `--out build/f-tt16` | 13:59:51 to 14:04:39 | 4.8 | 4.3 |
 | fine ss, no ndiv | benches/model.py run directly with the environment signoff gives it (the fine ss run's header without ndiv, its cells and start-up folder), scratch folder build/d/b-ssnone | 14:04:41 to 14:17:47 | 13.1 | 12.2 |
 | savings ss, no ndiv | the same, build/d/s-ssnone | 14:11:12 to 14:21:07 | 9.9 | 9.1 |
+| this change tt, no ndiv | the same on the fine tt run's header, build/d/f-ttnone | 14:17:47 to 14:25:10 | 7.4 | 6.7 |
 
 Every figure the bench prints for the row, fine against savings (figures not listed are equal):
 
@@ -153,7 +154,9 @@ every block figure equal):
 | ss, N = 16 | lock_time_us | 3.73601 | 3.73201 | -0.004 (one reference cycle) |
 | ss, N = 16 | release_to_lock_ns | 167.999 | 163.997 | -4.0 |
 
-peaking_db stays 0, step_settle_ns, band and pump_code stay, lock_time_us stays at tt. The bw moves
+peaking_db stays 0, step_settle_ns, band and pump_code stay, lock_time_us stays at tt. Without
+ndiv at tt every figure stays (mode_change_ns 224.012, both uncovered flags 1; the mode-change
+run 1 601 755 points against 1 602 035). The bw moves
 agree with the same loop computed from the fine runs' own AC data under either fit (scratch script:
 +0.11 %, +0.10 %, +0.61 %).
 
