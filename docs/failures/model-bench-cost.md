@@ -75,6 +75,8 @@ is given beside the wall time.
 | fine ss, no ndiv | benches/model.py run directly with the environment signoff gives it (the fine ss run's header without ndiv, its cells and start-up folder), scratch folder build/d/b-ssnone | 14:04:41 to 14:17:47 | 13.1 | 12.2 |
 | savings ss, no ndiv | the same, build/d/s-ssnone | 14:11:12 to 14:21:07 | 9.9 | 9.1 |
 | this change tt, no ndiv | the same on the fine tt run's header, build/d/f-ttnone | 14:17:47 to 14:25:10 | 7.4 | 6.7 |
+| fine ss, N = 24 | `... model --corner ss --at ndiv=24 --out build/b-ss24` | 14:22:15 to 14:30:56 | 8.7 | 8.4 |
+| savings ss, N = 24 | as fine, `--out build/s-ss24` | 14:25:15 to 14:32:06 | 6.9 | 6.5 |
 
 Every figure the bench prints for the row, fine against savings (figures not listed are equal):
 
@@ -88,6 +90,14 @@ Every figure the bench prints for the row, fine against savings (figures not lis
 | ss, N = 16 | lock_time_us | 3.74401 | 3.73601 | -0.008 (two reference cycles) |
 | ss, N = 16 | release_to_lock_ns | 175.992 | 167.999 | -7.99 |
 | ss, N = 16 | step_check_pct | 1.38275 | 1.24567 | -0.137 |
+| ss, N = 24 | ring_fit_err_pct | 3.179 | 3.17175 | -0.00725 |
+| ss, N = 24 | pump_code | 31 | 29 | -2 |
+| ss, N = 24 | bw_mhz | 11.1592 | 10.0274 | -1.132 (-10.1 %) |
+| ss, N = 24 | lock_time_us | 3.76001 | 3.76801 | +0.008 (two reference cycles) |
+| ss, N = 24 | release_to_lock_ns | 191.994 | 199.998 | +8.0 |
+| ss, N = 24 | step_check_pct | 1.15759 | 1.38727 | +0.230 |
+| ss, N = 24 | model_ring_err_pct | 0.113596 | 0.113975 | +0.000379 |
+| ss, N = 24 | pump_fit_err_pct, trim_code, band, peaking_db, step_settle_ns | 0.561889, 2, 1, 0, 49.0753 | equal | 0 |
 | ss, no ndiv | ring_fit_err_pct | 3.179 | 3.17175 | -0.00725 |
 | ss, no ndiv | mode_change_ns | 224.012 | 232.012 | +8 (two reference cycles) |
 | ss, no ndiv | uncovered_low_flagged, uncovered_high_flagged, pump_fit_err_pct, trim_code | 1, 1, 0.561889, 2 | equal | 0 |
@@ -100,16 +110,20 @@ ps; the fine run measured them again at 1 ps. The 2 ps step itself puts band 0's
 periods at band 7 move by +260, +384 and -4 ppm at the three levels, the mid level's count (80
 reference cycles) from 80.505 to 80.474, and the logic's pump code by two steps, which moves bw_mhz
 by 7.8 %: the knife edge of the N = 16 pump code (docs/failures/model-ring-segments-pump-code.md),
-here met by the step size that the other three corners already use for these segments. At tt, N =
-24 (no trap in the ring) only the noise budget changed: the pair at 1.54 ps (no trap; control 80 s,
-kicked 89 s) against the fine run's 0.68 ps (after its trap at 1.02 ps): jitter +2.14 %, the ISF's
-floor 11.5 fs rms against 1.93 fs (steps 86.7 against 76.5 fs rms), linearity 9.7 % against 4.1 %;
-the budget took 3.2 min against 11.5. Without ndiv at ss the same trap (13 of 25 segments
-completed) gave blocks in 334 s against 518 s; the references that no band covers came out 48.76
-and 358.86 MHz against 48.75 and 358.87 MHz, cal_fail at 17414 and 2387 ns against 17416 and 2387
-ns, the mode-change run 1.549 M points either way. Where no trap falls (tt, N = 16 and without
-ndiv, and in CI ss_cold and ff), the savings change no deck of the model bench: their figures are
-those of the fine runs (not run again here).
+here met by the step size that the other three corners already use for these segments. At N = 24
+(band 1) the same moves the pump code 31 -> 29 and bw_mhz by -10.1 %. These are the largest errors
+of the savings: every ss figure that follows from the ring's fit now carries the 2 ps step's numerics, as tt,
+ss_cold and ff always did, and the N = 16 and 24 pump codes at ss move with them; keeping the fine
+run's ss figures exactly needs the whole transient at 1 ps again (the code before), about 3.5
+core-minutes in each ss run. At tt, N = 24 (no trap in the ring) only the noise budget changed: the
+pair at 1.54 ps (no trap; control 80 s, kicked 89 s) against the fine run's 0.68 ps (after its trap
+at 1.02 ps): jitter +2.14 %, the ISF's floor 11.5 fs rms against 1.93 fs (steps 86.7 against 76.5
+fs rms), linearity 9.7 % against 4.1 %; the budget took 3.2 min against 11.5. Without ndiv at ss
+the same trap (13 of 25 segments completed) gave blocks in 334 s against 518 s; the references that
+no band covers came out 48.76 and 358.86 MHz against 48.75 and 358.87 MHz, cal_fail at 17414 and
+2387 ns against 17416 and 2387 ns, the mode-change run 1.549 M points either way. Where no trap
+falls (tt, N = 16 and without ndiv, and in CI ss_cold and ff), the savings change no deck of the
+model bench: their figures are those of the fine runs (not run again here).
 
 step_response (the loop bench's model step) at tt, N = 24, called by a scratch script with the loop
 bench's presets made as benches/loop.py makes them on the fine run's header and cells (band 5, pump
@@ -171,16 +185,18 @@ measures the ring at the preset band.
 **Open.** The aim of the issue (the 12 runs at most 45 core-minutes, none over 8 minutes) is not
 met by these savings. Taken from CI run (a)'s times, they save about 3.5 min in each of the three
 ss runs (the ring's trap) and about 8 min at tt, N = 24 (the budget's trap and step): about 19 of
-the 100 core-minutes, and step_response about 1.4 to 2 min in each of the loop bench's 8 runs. What
-remains: the ring's block measurement in every run (the pilot and 23 or 25 segments at 2 ps, 18.6 k
-points in 2.3 to 2.6 min at tt under load, about 30 core-minutes over the 12 runs), the cold start
-and step run (1.15 M points at tt, N = 24; by the paces' arithmetic, not counted: about 0.47 M of
-them the 1 ps pace over the 470 ns around the step, 0.43 M the free runs of the calibration at
-T/20, 0.22 M the injected T/40 between release and the pace) and the mode-change run (1.6 M points,
-4.6 min at tt under load). Any change to the ring's numerics (its step, its segments' order or
-length, a stand-in for its divider) moves the fit's periods by 1e-4 to 1e-3, and the N = 16 pump
-code, which moves with 2e-5 (docs/failures/model-ring-segments-pump-code.md), follows it: bw_mhz
-then moves by 8 to 17 % at N = 16. Until the logic's pump code is not on such a knife edge, the
-model bench's N = 16 figures do not resolve better than that, whatever its numerics. The three runs
-of a corner measure the same blocks three times; one run measuring them once would save about two
-thirds of their cost, but the rows' `at` (locked limits) ask for three runs.
+the 100 core-minutes (here, under load 7 to 13: ss N = 16 10.2 -> 6.3 min, N = 24 8.7 -> 6.9, no
+ndiv 13.1 -> 9.9, tt N = 24 17.0 -> 8.0), and step_response about 1.4 to 2 min in each of the loop
+bench's 8 runs. What remains: the ring's block measurement in every run (the pilot and 23 or 25
+segments at 2 ps, 18.6 k points in 2.3 to 2.6 min at tt under load, about 30 core-minutes over the
+12 runs), the cold start and step run (1.15 M points at tt, N = 24; by the paces' arithmetic, not
+counted: about 0.47 M of them the 1 ps pace over the 470 ns around the step, 0.43 M the free runs
+of the calibration at T/20, 0.22 M the injected T/40 between release and the pace) and the
+mode-change run (1.6 M points, 4.6 min at tt under load). Any change to the ring's numerics (its
+step, its segments' order or length, a stand-in for its divider) moves the fit's periods by 1e-4 to
+1e-3, and the N = 16 pump code, which moves with 2e-5
+(docs/failures/model-ring-segments-pump-code.md), follows it: bw_mhz then moves by 8 to 17 % at N =
+16. Until the logic's pump code is not on such a knife edge, the model bench's N = 16 figures do
+not resolve better than that, whatever its numerics. The three runs of a corner measure the same
+blocks three times; one run measuring them once would save about two thirds of their cost, but the
+rows' `at` (locked limits) ask for three runs.
