@@ -47,9 +47,10 @@ It measures everything it needs from the netlist, in this order:
    before the step (the specification's definition) and the power over the whole lock window.
    After the step: the output's phase per reference cycle over AFTER_NS (lockmeas.py,
    phase_per_cycle), against the behavioural model's, run from the same preset codes at the
-   corner with its blocks measured from the same netlist (benches/lib/model_loop.py,
-   step_response): step_match_pct = 100 max |model - transistors| / 20 ps (row step_match), only
-   when both responses end within STEP_END_TOL of the 20 ps step.
+   corner with its filter and pump measured from the same netlist and its ring held at this
+   run's own free runs at the band (benches/lib/model_loop.py, step_response, ring_free):
+   step_match_pct = 100 max |model - transistors| / 20 ps (row step_match), only when both
+   responses end within STEP_END_TOL of the 20 ps step.
 
 It prints locked, spur_dbc, power_mw, static_phase_ps, step_match_pct, and figures of its own
 (presets, lock time, hand-back pattern, run time), and exits non-zero when ngspice failed or
@@ -449,7 +450,8 @@ def main(argv=None):
     step_ok = False
     if locked:
         # the step: the transistors' output phase per reference cycle against the model's, run
-        # from the same preset codes at this corner (benches/lib/model_loop.py, step_response).
+        # from the same preset codes at this corner (benches/lib/model_loop.py, step_response),
+        # its ring held at this run's own free runs at the band (the presets' three levels).
         # A step response that cannot be measured (a cycle without N edges in the 150 ns after the
         # step, which the lock row allows) or that does not end at the step leaves step_match
         # unprinted (its row then fails as not measured) and the other figures standing.
@@ -469,7 +471,8 @@ def main(argv=None):
             mod = model_loop.step_response(os.environ["SIGNOFF_HEADER"],
                                            os.environ["SIGNOFF_NETLIST"],
                                            os.path.join(work, "model"), ndiv, band, code, rtrim,
-                                           tm["t_step"], vdd=vdd, log=log)
+                                           tm["t_step"], vdd=vdd, log=log,
+                                           ring_free={f: pre[f] for f in ("flo", "fmid", "fhi")})
             k_mod = np.round(mod["t"] / TREF).astype(int)
             common = np.intersect1d(k_tr, k_mod)
             if common.size < 0.9 * AFTER_NS * 1e-9 / TREF:
