@@ -20,8 +20,8 @@ fit_three_poles: the plain fit k / (s^3 + b2 s^2 + b1 s + b0) by the Sanathanan-
 alone, weighted by 1/|D_previous|: its fixed point is near the least absolute error of H (not the
 relative one). The filter bench used it until 2026-12-20 and prints its figure beside the new one;
 where the band holds a fourth pole or a zero pair its poles depend on the weighting (see the
-failure note "filter: the three-pole fit's bias"). model/filter_design.py, the model bench and
-the noise budget still use it.
+failure note "filter: the three-pole fit's bias"). model/filter_design.py still uses it; the model
+bench and the noise budget use dominant_poles, as the filter bench does.
 
 pole_error_pct: the specification's figure (section "Rows and figures", row filter_poles): for the
 complex pair 100 |p - p_target| / |p_target|, for the integrator's pole 100 |p0| / wc; the largest.

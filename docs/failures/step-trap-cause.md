@@ -73,8 +73,8 @@ start-up (0.27 ns) to the next fast PFD event (4.19 ns), not away.
 trap_retries.
 
 Not made: a deck or circuit change that removes the trap (none found); the model bench
-prints no trap_retries yet (benches/model.py belongs to other work; its block measurements
-retry and log);
+printed no trap_retries then (it does since the issue "A sign-off that fits the slowest machine of
+its kind ...": docs/failures/model-bench-cost.md);
 the RC calibration's decks (benches/lib/rccal.py), the filter bench's trim bits and the noise
 budget's decks still drive their bits from ideal sources (files of other work).
 
