@@ -191,7 +191,7 @@ def forcing(work, header, netlist, vdd, code):
 .control
 set num_threads=1
 set wr_singlescale
-tran 10p {tstop:.4e} 0 10p
+tran 10p {tstop:.10e} 0 10p
 wrdata {data.name} v(vctrl)
 quit
 .endc

@@ -167,7 +167,7 @@ Cw_dnb dnb 0 {{cwire}}
 set num_threads=1
 set filetype=binary
 save {save}
-tran 1p {tstop:.6e} 0 {tmax:.4e} uic
+tran 1p {tstop:.10e} 0 {tmax:.4e} uic
 write out.raw
 .endc
 .end

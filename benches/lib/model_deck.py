@@ -177,7 +177,7 @@ def control_block(osdi, tstop, tmax, save, extra_cmds=""):
         "set num_threads=1",
         "set filetype=binary",
         f"save {save}",
-        f"tran 1p {tstop:.6e} 0 {tmax:.4e} uic",
+        f"tran 1p {tstop:.10e} 0 {tmax:.4e} uic",
         "write out.raw",
         extra_cmds,
         ".endc",

@@ -401,7 +401,7 @@ def _ring_run(work, name, header, netlist, vdd, text, seg, dur, title, tmax=RING
                     + "Xbuf vdd 0 out clk_out outbuf\nCload clk_out 0 20f\n"
                     + "Cw_out out 0 {cwire}\nCw_fb fb 0 {cwire}\n"
                     + ".option method=trap\n.control\nset num_threads=1\nset filetype=binary\n"
-                    + f"save v(out)\ntran 1p {tstop:.6e} 0 {tmax:.3e}\nwrite {name}.raw\n"
+                    + f"save v(out)\ntran 1p {tstop:.10e} 0 {tmax:.3e}\nwrite {name}.raw\n"
                     + ".endc\n.end\n")
         return deck
 

@@ -688,7 +688,7 @@ Xring vdd 0 vctrl ref sel b0 b1 b2 b3 b4 out fb y ring
 set num_threads=1
 set filetype=binary
 save {saves}
-tran 0.5p {tstop:.6e} 0 {tmax:.3e} uic
+tran 0.5p {tstop:.10e} 0 {tmax:.3e} uic
 write ring.raw
 .endc
 .end
