@@ -224,7 +224,9 @@ still makes the loop at ff the longest bench, and the device count.
 The project needs `signoff`, the sign-off command on this machine (`signoff help`): it judges every
 row of the specification from the benches' printed figures. Only a run whose last line is
 **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything that failed is on the pending
-list, `signoff/pending`. It also needs ngspice 45 with the ASAP7 kit under `$PDK_ROOT`, OpenVAF
+list, `signoff/pending`. It also needs ngspice 45 with the ASAP7 kit under `$PDK_ROOT` and
+ngspice's shared library (libngspice, through which the loop bench steers its closed run and its
+presets while they run: benches/lib/ngshared.py), OpenVAF
 (the model's Verilog-A), Verilator (the logic in the model, through ngspice's d_cosim), Icarus
 Verilog (the logic bench), and Python 3 (the venv that the commands below make: numpy, scipy,
 control, matplotlib, pytest). `.ci/run` fails when one of these tools is missing.
@@ -256,7 +258,9 @@ real out at bands 0, 16, 31 and the filter's three forced levels).
 - `model/`: the behavioural model's Verilog-A blocks and its d_cosim wrapper, and the filter's
   design script (`filter_design.py`).
 - `benches/`: `osc.py` (bands), `filter.py` (the RC calibration, then the pole fit), `loop.py`
-  (the closed transistor loop and the step against the model), `model.py` (the behavioural loop
+  (the closed transistor loop and the step against the model; its runs are steered while they
+  run by `lib/closed_driver.py` and `lib/free_driver.py`, through `lib/ngshared.py`, with
+  `lib/steplan.py` placing the step after the lock), `model.py` (the behavioural loop
   with the real logic, and the noise budget), `mismatch.py` (20 seeds), `logic/` (the logic's
   SystemVerilog bench), `acq.py` and `handback.py` (design checks; their configuration is
   `design.toml`), `lib/` (their deck builders
