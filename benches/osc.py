@@ -20,57 +20,60 @@ circuits/ring.sp itself.
 2. For each code 0..31 the ring free-runs (sel = 0, ref = 0) at seven control voltages: the two ends
    of the reach, flo, fmid, fhi and the two ends of the compliance range, in ONE transient a code:
    vctrl steps from the lowest level up (the mirror settles fastest on a step up), each level held
-   for T_SET (T_START for the first, from the supply ramp) plus N_PERIODS + 1.2 periods of its
-   guessed frequency; the frequency of a level is the mean period between the rising mid-supply
-   crossings of `out` after its settling time. Trap, vdd ramped from 0 in 20 ps (the ramp starts the
+   for its settling time (T_START for the first, from the supply ramp; T_SET for the others at
+   first) plus N_PERIODS + 1.2 periods of its guessed frequency.  The frequency of a level is the
+   mean period between the rising mid-supply crossings of `out` in its window (after its settling
+   time), from the first whose period lies within SETTLE_TOL of the window's last (settled): a
+   ring that is still settling (after the step from c_lo to flo vpg falls by about 0.35 V, which
+   takes about 0.5 ns) has its leading periods left out, and the level's settling time grows by
+   as much for the codes that follow.  Trap, vdd ramped from 0 in 20 ps (the ramp starts the
    ring; a corner every picosecond keeps the steps on it short), max step for the fastest level f
    (tstep_free): 1/(STEPS_PER_CYCLE f) (the tool notes: 50 steps a cycle for a frequency) at most
-   TSTEP_CAP (2 ps), or, where coarser (f below 6.25 GHz), 1/(STEPS_SLOW f) at most TSTEP_CAP_SLOW
-   (1/(80 f), 4.5 ps): every frequency then lies within about 0.06 % of its figure at 2 ps. A run
+   TSTEP_CAP, or, where coarser (f below 6.25 GHz), 1/(STEPS_SLOW f) at most TSTEP_CAP_SLOW.  A run
    that falls into the kit's step trap ("Timestep too small") goes again once at half the step
-   (spice.run_trap_retry, the handling of every bench); a second fall fails the bench. The band
-   bits b0..b4 (and the divider's nsel and rstb) are driven through the kit logic cell's output
-   resistance (benches/lib/bitdrive.py), measured at the corner. The two end codes run first
-   from a rough guess (their slow branch taken at twice the guess, which can be half the true
-   frequency); the others' guesses interpolate their periods,
-   and they run longest first. A level with fewer than N_PERIODS periods, or a step too coarse for
-   the measured frequency, makes the run go again with the measured frequencies (at most three
-   runs). The levels' lengths decide which crossings each level's mean takes, and the first period
-   after a step of vctrl is not yet settled (ss_cold code 30 at flo: 775.9 ps, then 791.8, 792.3,
-   792.3 ps; 2 ps probe run of the CI run's deck of 2026-12-19), so the lengths and guesses are
-   those of that run's bench: the same crossings are measured, and the figures move only by the
-   step's error. --check CODES reruns codes as separate runs at a fixed 1 ps step and 8 periods
-   after 0.6 ns (the first cut's settings) and prints the differences.
+   (spice.run_trap_retry, the handling of every bench); a second fall fails the bench.  The band
+   bits b0..b4 are driven through the kit logic cell's output resistance (benches/lib/bitdrive.py),
+   measured at the corner.  The codes run in code_order: the lowest from a rough guess (its slow
+   branch taken at twice the guess, which can be half the true frequency), the highest from the
+   lowest's frequencies scaled by the bank's rule (guess_from), every other between two measured
+   codes (guess_between).  A level with fewer than N_PERIODS settled periods, or a step too coarse
+   for the measured frequency, makes the run go again with the measured frequencies (at most
+   MAX_RUNS runs; a level still settling at its end settles for all of its length in the next,
+   as c_lo does at ss, where the ring takes about 2.5 ns to settle after the step from end_lo).  --check CODES reruns codes as separate runs (the whole divider) at a fixed 1 ps
+   step and 8 periods after 0.6 ns and prints the differences.
 3. The divider alone (an ideal clock, 10 ps edges or a fifth of the period, rstb released after
-   0.3 ns) at DIV_FREQS, both N: the division holds when the `last` pulses come N clock periods
-   apart, `div` has a period of N clock periods and `last` is one clock period wide (within 20 %).
-   divider_fmax_ghz is the highest frequency of the list at which both N hold, found by bisection
-   over the list (N = 24 run only where N = 16 held): four or five frequencies in place of every
-   one up to the first failure.  The list runs from 4 to 28 GHz in 1 GHz steps: it reached down
-   to 8 GHz only, in 2 GHz steps, and so gave 0 GHz at ss with the doubled wire loads, where the
-   divider divided at 7.0 GHz (failure note "The divider's highest clock with the doubled wire
-   loads").  The bisection takes a divider that divides at a frequency of the
-   list to divide at every lower one. That was seen on the old 2 GHz list, run whole in the CI
-   run of 2026-12-19 (every frequency below the first failure held: 16, 12 and 20 GHz at tt,
-   ss_cold and ff); on the 1 GHz list it is a premise, not run at every frequency.  It runs
-   beside the band table in a thread of its own, sharing the bench's one ngspice process (SLOTS:
-   MAX_PROCS, one ngspice run of the bench at a time).  The fastest
-   frequency that the sequencer counts is band 0 at fmid (the binary search can visit it) or any
-   band at fhi (the Kd count); the bench fails (exit 1) when it exceeds divider_fmax_ghz.
+   0.3 ns; nsel and rstb through the logic cell's resistance) at DIV_MARGIN times the fastest
+   frequency that the sequencer counts, N = 16 and N = 24 (two runs): the division holds when the
+   `last` pulses come N clock periods apart, `div` has a period of N clock periods and `last` is
+   one clock period wide (within 20 %).  The fastest counted frequency is band 0 at fmid (the
+   binary search can visit it) or any band at fhi (the Kd count).  The bench fails (exit 1) when
+   either N fails there: the divider then counts right at every frequency that the sequencer
+   counts, with 10 % to spare, given the premise that a divider that divides at a clock divides
+   at every slower one down to the slowest band (a premise, not run at every frequency; the
+   slow-clock leak at ss is the failure note "The divider miscounts with a slow clock at ss").
+   No highest clock is sought: divider_check_ghz is the clock it was run at.
 4. Prints band_low_ghz, band_high_ghz, band_overlap_pct (specification, rows band_low, band_high,
    band_overlap: the band edges are the frequencies at the two ends of the reach),
    band_overlap_compliance_pct (the same rule with the edges at the ends of the compliance range),
    the forced levels, and for each target (4.0 GHz at N = 16, 6.0 GHz at N = 24) the band that the
    sequencer keeps (the slowest whose count at fmid is at least 81), its error at fmid, the steps
    to its neighbours, S at mid (the parabola through flo, fmid, fhi), the counts at flo and fhi,
-   the pump code by the sequencer's integer formula and the exact one; writes the band table to
-   $SIGNOFF_DIR/bands.log and stdout, and the tuning curves to $SIGNOFF_DIR/tuning_CORNER.png.
-   It fails (exit 1) on a failed simulation or measure.
+   the pump code by the sequencer's integer formula and the exact one, the divider's check and
+   divider_load_err_pct (below); writes the band table to $SIGNOFF_DIR/bands.log and stdout, and
+   the tuning curves to $SIGNOFF_DIR/tuning_CORNER.png.  It fails (exit 1) on a failed
+   simulation or measure.
 
 Loads: the ring carries the blocks that load it in rotrak_core, as the core wires them: the
-divider (clock = out, running, N = 16), the select gate (clock = fb, out = out; inj_en = 0 so its
+divider's clock pin (clock = out), the select gate (clock = y, the mux's output; out = out; inj_en = 0 so its
 output is idle), the PFD (fb input, sel = 0) and the output buffer driving 20 fF; out and fb carry
 their wire loads {cwire}, as local nets of the core do (docs/failures/osc-stand-in-loads.md).
+The ring sees the divider only through its clock stage, so the free runs carry that stage in the
+divider's place (clock_stage: the devices on the clock pin, and the devices on the node they
+drive as gate loads), built from the corner's divider netlist at every run; the whole divider,
+whose fast inner edges cost most of a run's time, is run once, at the lowest code (the least
+bank capacitance, where its share of the load is largest), through the same levels at the same
+step, and the bench fails when any of that code's seven frequencies moves by more than
+DIV_LOAD_TOL (printed as divider_load_err_pct).
 
 Options: --codes LIST (design work: only these codes; the rows are then not printed).
 """
@@ -80,9 +83,7 @@ import argparse
 import os
 import re
 import sys
-import threading
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -95,34 +96,31 @@ from lib import spice  # noqa: E402
 
 RING = ROOT / "circuits" / "ring.sp"
 NCODES = 32
-MAX_PROCS = 1           # one ngspice process (one thread) at a time: signoff runs -j 8 benches at once
 STEPS_PER_CYCLE = 50    # max step 1/(50 f) (tool notes: 50 steps a cycle for a frequency)
 MIN_STEPS = 40          # a run with fewer steps a cycle than this at its measured f is rerun
 TSTEP_CAP = 2e-12       # the cap of 1/(50 f) (the step trap: ASAP7 chains abort at 5 ps, 3 ps failed at ff)
 STEPS_SLOW = 80         # a free run may go up to 1/(80 f) ...
-TSTEP_CAP_SLOW = 4.5e-12  # ... at most 4.5 ps (slow runs; see tstep_free)
-TRAP_RETRY = 0.75       # next_tstep's first rung (3/4 of the step); the bench's one retry after
-                        # the step trap is its second (half the step), spice.run_trap_retry
+TSTEP_CAP_SLOW = 6e-12  # ... at most 6 ps (slow runs; see tstep_free)
 TSTEP_FLOOR = 0.5e-12
 T_START = 0.4e-9        # start-up time left out of the frequency (first level of a run)
-T_SET = 0.12e-9         # settling time left out after each step of vctrl
+T_SET = 0.12e-9         # settling time left out after each step of vctrl (at first: settled)
+SETTLE_TOL = 5e-4       # a level's periods count from the first within 0.05 % of its last
+MAX_RUNS = 5            # runs of one code at most (reruns for a level still settling or a coarse step)
 T_RAMP = 10e-12         # vctrl ramps between levels in this time
-N_PERIODS = 3           # periods measured at each level (at least)
+N_PERIODS = 2           # periods measured at each level (at least)
+GUESS_SLOW = 0.97       # a code's guess: 0.97 of its neighbours' interpolated frequency
+END_GUESS_SLOW = 0.85   # the highest code's guess: 0.85 of the lowest code's, scaled (guess_from)
 PUMP_CODE = 32          # the "mid code" of the compliance sweep
 PUMP_TOL = 0.10         # compliance: both currents within 10 % of their value at the forced mid
-DIV_FREQS = [k * 1e9 for k in range(4, 29)]     # 4 to 28 GHz in 1 GHz steps (docstring, item 3)
+DIV_LOAD_TOL = 5e-4     # the clock stage in place of the divider: within 0.05 % at the lowest code
+DIV_MARGIN = 1.10       # the divider is checked at 1.10 x the fastest counted frequency (docstring, item 3)
 TARGETS = ((16, 4.0e9), (24, 6.0e9))
 POINTS = ("end_lo", "c_lo", "flo", "fmid", "fhi", "c_hi", "end_hi")
 
 
-SLOTS = threading.BoundedSemaphore(MAX_PROCS)   # every ngspice run of the bench holds one
-
-
 def run_spice(deck, log):
-    """spice.run, holding one of the MAX_PROCS slots: the band table and the divider's search
-    share the bench's ngspice process."""
-    with SLOTS:
-        return spice.run(str(deck), str(log))
+    """spice.run on a deck of the bench (one ngspice run at a time: signoff runs -j 8 benches)."""
+    return spice.run(str(deck), str(log))
 
 
 def env(name):
@@ -205,8 +203,7 @@ def control_points(work, header, netlist, vdd):
     spice.check_cells(Path(netlist), ["lpf", "bias", "cpump"])
     jobs = {"end_lo": ("0", None), "end_hi": ("{vdd}", None),
             "fmid": (None, "fmid"), "flo": (None, "flo"), "fhi": (None, "fhi")}
-    with ThreadPoolExecutor(max_workers=MAX_PROCS) as ex:
-        vals = dict(zip(jobs, ex.map(lambda k: op_vctrl(work, header, netlist, k, *jobs[k]), jobs)))
+    vals = {k: op_vctrl(work, header, netlist, k, *jobs[k]) for k in jobs}
     step = 0.005
     stop = round(vdd / step) * step
     # the filter's DC transfer iin -> vctrl (no force)
@@ -245,55 +242,94 @@ def tstep_for(f):
 
 
 def tstep_free(f, slow_margin=1.0):
-    """Max step of a free run whose fastest level is guessed at f: 1/(50 f) capped at 2 ps (as the
-    divider's), or 1/(80 f) capped at 4.5 ps where that is coarser, i.e. below 6.25 GHz.
+    """Max step of a free run whose fastest level is guessed at f: 1/(50 f) capped at TSTEP_CAP
+    (as the divider's), or 1/(80 f) capped at TSTEP_CAP_SLOW where that is coarser, i.e. below
+    6.25 GHz.  Trap's error on a ring's frequency grows with the square of (step x f), about
+    3 x (step f)^2, so 1/(80 f) keeps every frequency within about 0.05 % of its figure at a fine
+    step, and 1/(50 f) within about 0.12 %.  The caps bound the exposure to the kit's step trap,
+    which grows with the step (docs/failures/osc-step-cap-6ps.md, osc-bench-cost.md).
 
-    Why 1/(80 f): trap's error on a ring's frequency grows with the square of (step x f): against
-    the 2 ps runs of the CI run of 2026-12-19 the frequency fell by 301 % x the growth of
-    (step f)^2 (ff code 25 at 4 ps: -0.075 % at 4.56 GHz; ss_cold code 12 at 3.81 ps: -0.028 %;
-    ss_cold code 30 at 5 ps: -0.017 % at 1.78 GHz; probe runs of that run's decks, 2026-12-20).
-    The interior codes' guesses are 10 % slow, so their steps are 1/(72 f) of the true f, and
-    every frequency lies within 301 % / 72^2 = 0.058 % of its 2 ps figure, less the 2 ps run's own
-    share (about 0.035 % at 3 to 5 GHz); 1/(50 f) would move it by up to 0.12 %.  Why 4.5 ps: the
-    step trap ("Timestep too small", at xring.xmux.selb) grows more frequent with the step: in
-    the bench's runs with a 6 ps cap (tt and ss_cold, 2026-12-20) 4 of the 12 runs at 6 ps fell
-    in, 1 of 6 at 5 to 5.9 ps and 1 of 13 at 4 to 5 ps (and probe runs: tt code 20 at 3.49 ps, ff
-    code 13 at 2.96 ps), and each fall costs the partial run and a rerun at a finer step, which
-    outweighs the points that a coarser cap saves (6 ps: 3300 to 3800 points a code; 11 ps fell
-    in at once).  Most falls at ff came on the supply ramp (7 of 8, 14 to 17 ps), which the deck
-    therefore draws with a corner every picosecond (osc_deck).  With both, the trap still strikes
-    in mid-run (ss_cold: 6 falls at 3.4 and 4.5 ps; ff: 5 at 2.6 to 3.5 ps; the bench's runs of
-    2026-12-20), and the reruns keep the bench at ss_cold above 8 min
-    (docs/failures/osc-step-cap-6ps.md).
-
-    slow_margin: the end codes' first runs start from a rough guess, up to half the true
-    frequency (ff code 31: 1.94 GHz guessed at end_hi, 3.93 GHz measured), so band_table takes
-    their slow branch at twice the guess (the fast branch, as in the CI run, at the guess)."""
+    slow_margin: the lowest code's first run starts from a rough guess, which can be half the true
+    frequency, so band_table takes its slow branch at twice the guess."""
     fast = min(1.0 / (STEPS_PER_CYCLE * f), TSTEP_CAP)
     slow = min(1.0 / (STEPS_SLOW * slow_margin * f), TSTEP_CAP_SLOW)
     return max(max(fast, slow), TSTEP_FLOOR)
 
 
-def next_tstep(tmax, trap):
-    """The max step of the rerun after the trap-th fall (0, 1) into the step trap: TRAP_RETRY of
-    the step after the first, half the step after the second (None below TSTEP_FLOOR: the
-    failure stands).  The trap strikes a deck at one step and spares it at a step a little finer
-    (ss_cold code 12 fell in at 4.26 ps, codes 13 to 20 ran at 4.45 to 5.83 ps), so the first
-    rerun stays coarse; the second halves the step, as the CI run's ss code 17 needed (2 ps
-    failed, 1 ps reached its end)."""
-    nxt = (TRAP_RETRY if trap == 0 else 0.5) * tmax
+def next_tstep(tmax):
+    """The max step of the rerun after a fall into the step trap: half the step (spice.
+    run_trap_retry's one retry), None below TSTEP_FLOOR (the failure stands)."""
+    nxt = 0.5 * tmax
     return nxt if nxt >= TSTEP_FLOOR * 0.999 else None
 
 
 # the supply's ramp from 0 to vdd in 20 ps, drawn with a corner every picosecond: the corners are
-# breakpoints, which keep the steps on the ramp short (the step trap struck there at 2.4 to 4.5 ps
-# without them: 7 of the 8 falls of the bench's run at ff, 2026-12-20; ff code 31 at 4.5 ps
-# fell in at 14.1 ps, and with the corners reached its end, 6306 points against 6178 for its
-# length over the step)
+# breakpoints, which keep the steps on the ramp short (without them the step trap struck on the
+# ramp: docs/failures/osc-step-cap-6ps.md)
 VDD_RAMP = " ".join(f"{k}p {{{k / 20:.2f}*vdd}}" for k in range(1, 21))
 
 
-def osc_deck(work, header, netlist, code, vc, tag, tstop, tmax):
+def subckt_body(text, name):
+    """The ports and the element lines of .subckt `name` in a netlist's text (comments and blank
+    lines left out; continuation lines are not expected in the project's cells)."""
+    m = re.search(r"^\s*\.subckt\s+" + name + r"\s+([^\n]*)\n(.*?)^\s*\.ends", text, re.S | re.M | re.I)
+    if not m:
+        raise RuntimeError(f"no .subckt {name} in the netlist")
+    ports = [p for p in m.group(1).split() if "=" not in p]
+    lines = [ln.split("$")[0].strip() for ln in m.group(2).splitlines()]
+    lines = [ln for ln in lines if ln and ln[0] not in "*"]
+    if any(ln.startswith("+") for ln in lines):
+        raise RuntimeError(f".subckt {name}: continuation lines are not read by this bench")
+    return ports, lines
+
+
+def clock_stage(text, name="divider", clk_index=2, outputs=("div", "last")):
+    """The divider's load on the ring (its clock pin) as a sub-circuit of the same ports, NAME_clk_load:
+    the devices whose gate is the clock pin, as they stand (the clock stage), and the devices
+    whose gate is a node that the clock stage drives (ck), with their drain and source on their
+    bulk's rail, and the capacitors on those nodes; the outputs held low through 1 kOhm.  The
+    rest of the divider, which the ring sees only through ck's devices, is left out; the bench
+    checks that at the code where the load weighs most (divider_load_err_pct, main).  Raises when
+    the clock pin touches a device's drain or source (a pass gate: not a gate load), when no
+    device has it as its gate, or when an output is not a port."""
+    ports, lines = subckt_body(text, name)
+    clk = ports[clk_index].lower()
+    rails = {ports[0].lower(), ports[1].lower()}
+    devs = []
+    for ln in lines:
+        w = ln.split()
+        if w[0][0].lower() == "n":
+            if len(w) < 6:
+                raise RuntimeError(f"{name}: device line not read: {ln}")
+            devs.append(w)
+    first = [w for w in devs if w[2].lower() == clk]
+    if not first:
+        raise RuntimeError(f"{name}: no device has the clock pin {clk} as its gate")
+    if any(clk in (w[1].lower(), w[3].lower(), w[4].lower()) for w in devs):
+        raise RuntimeError(f"{name}: the clock pin {clk} reaches a drain, source or bulk")
+    driven = {n.lower() for w in first for n in (w[1], w[3])} - rails - {clk}
+    if not driven:
+        raise RuntimeError(f"{name}: the clock stage drives no node")
+    out = [f".subckt {name}_clk_load " + " ".join(ports)]
+    out += [" ".join(w) for w in first]
+    for w in devs:
+        if w[2].lower() in driven and w not in first:
+            out.append(" ".join([w[0], w[4], w[2], w[4]] + w[4:]))
+    for ln in lines:
+        w = ln.split()
+        if w[0][0].lower() == "c" and ({w[1].lower(), w[2].lower()} & (driven | {clk})):
+            out.append(ln)
+    for port in outputs:
+        if port.lower() not in [q.lower() for q in ports]:
+            raise RuntimeError(f"{name}: no output port {port}")
+        out.append(f"R{name}_hold_{port} {port} {ports[1]} 1k")
+    out.append(f".ends {name}_clk_load")
+    return "\n".join(out) + "\n"
+
+
+def osc_deck(work, header, netlist, code, vc, tag, tstop, tmax, load=None):
+    """The free-running ring at one code, loaded as in rotrak_core; load: None for the whole
+    divider, or clock_stage's sub-circuit text in its place."""
     # the band bits as a logic cell drives them (bitdrive.py; high bits rise with the supply)
     bits = bitdrive.bus(code, 5, "b", bitdrive.resistance(str(work), header),
                         f"PWL(0 0 {VDD_RAMP})") + "\n"
@@ -308,9 +344,9 @@ Vc vctrl 0 {vc:.6f}
 Vref ref 0 0
 Vsel sel 0 0
 {bits}Xring vdd vss vctrl ref sel b0 b1 b2 b3 b4 out fb y ring
-* the ring's loads in rotrak_core: divider and select gate (running, inj_en = 0), PFD (sel = 0),
-* output buffer driving 20 fF
-Xdiv vdd vss out vss vdd div last divider
+* the ring's loads in rotrak_core: divider ({'whole' if load is None else 'its clock stage'}) and
+* select gate (inj_en = 0), PFD (sel = 0), output buffer driving 20 fF
+{'' if load is None else load}Xdiv vdd vss out vss vdd div last {'divider' if load is None else 'divider_clk_load'}
 Xsel vdd vss last y ref vss selx out sel_gate
 Xpfd vdd vss ref fb vss up upb dn dnb pfd
 Xbuf vdd vss out clk_out outbuf
@@ -332,91 +368,159 @@ quit
     return deck, data
 
 
-def stepped_deck(work, header, netlist, code, segs, tag, tmax):
+def stepped_deck(work, header, netlist, code, segs, tag, tmax, load=None):
     """One transient for one code: vctrl steps through the levels of segs, a list of
     (vctrl, t_begin, t_end); returns (deck, data)."""
     pwl = []
     for k, (vc, t0, t1) in enumerate(segs):
         pwl.append(f"{t0 + (T_RAMP if k else 0):.6e} {vc:.6f}")
         pwl.append(f"{t1:.6e} {vc:.6f}")
-    deck, data = osc_deck(work, header, netlist, code, segs[0][0], tag, segs[-1][2], tmax)
+    deck, data = osc_deck(work, header, netlist, code, segs[0][0], tag, segs[-1][2], tmax, load)
     text = deck.read_text().replace(f"Vc vctrl 0 {segs[0][0]:.6f}", "Vc vctrl 0 PWL(" + " ".join(pwl) + ")")
     deck.write_text(text)
     return deck, data
 
 
-def plan_levels(vpts, guess):
+def first_settle(vpts):
+    """Each level's settling time before its window (run_levels): T_START for the lowest level
+    (from the supply ramp), T_SET for the others; measure_code lengthens a level's where its
+    periods show that the ring had not settled."""
+    low = min(vpts, key=lambda p: vpts[p])
+    return {p: T_START if p == low else T_SET for p in vpts}
+
+
+def plan_levels(vpts, guess, settle=None):
     """The levels of one stepped run, from the lowest vctrl up: a list of (vctrl, t_begin, t_end),
-    each level T_SET (T_START for the first) plus N_PERIODS + 1.2 periods of its guessed
-    frequency long, times rounded to 7 digits as the deck writes them."""
+    each level its settling time (settle, by default first_settle) plus N_PERIODS + 1.2 periods of
+    its guessed frequency long, times rounded to 7 digits as the deck writes them."""
+    settle = first_settle(vpts) if settle is None else settle
     segs, t = [], 0.0
-    for k, p in enumerate(sorted(vpts, key=lambda p: vpts[p])):
-        dur = (T_START if k == 0 else T_SET) + (N_PERIODS + 1.2) / guess[p]
+    for p in sorted(vpts, key=lambda p: vpts[p]):
+        dur = settle[p] + (N_PERIODS + 1.2) / guess[p]
         segs.append((vpts[p], t, t + dur))
         t += dur
     return [(v, float(f"{a:.6e}"), float(f"{b:.6e}")) for v, a, b in segs]
 
 
-def run_cost(vpts, guess):
-    """Time points that a free run is expected to take: its length over its max step."""
-    return plan_levels(vpts, guess)[-1][2] / tstep_free(max(guess.values()))
+def settled(w, tol=None):
+    """The crossings of a level's window from the first whose period lies within tol (SETTLE_TOL)
+    of the window's last period: the leading periods of a ring that is still settling after the
+    step of vctrl are left out (ss_cold code 1 after the step to flo: 209.95, 184.14, 180.51,
+    180.18, then 180.15 ps)."""
+    tol = SETTLE_TOL if tol is None else tol
+    w = np.asarray(w, dtype=float)
+    per = np.diff(w)
+    k = 0
+    while k < len(per) - 1 and abs(per[k] / per[-1] - 1) > tol:
+        k += 1
+    return w[k:]
 
 
-def measure_code(work, header, netlist, vdd, code, vpts, f_guess, slow_margin=1.0):
+def run_levels(work, header, netlist, vdd, code, vpts, segs, tmax, settle, load=None, tag=None):
+    """One stepped transient of `code` through the levels segs (plan_levels) at max step tmax;
+    returns ({point: the crossings of `out` in its window}, the max step run).  The window of a
+    level: from its settling time (settle) after its start to its end."""
+    order = sorted(vpts, key=lambda p: vpts[p])
+    tag = tag or f"osc_c{code:02d}"
+    made = {}
+
+    def write(step):
+        made["data"] = stepped_deck(work, header, netlist, code, segs, tag, step, load)[1]
+        return str(work / f"{tag}.sp")
+
+    # ASAP7's step trap (docs/failures/step-trap-cause.md): the one handling of every bench
+    # (spice.run_trap_retry), once more at half the step; a second fall, or a step below
+    # TSTEP_FLOOR, stands.  The failed log stays as TAG_trap.log.
+    _, tmax = spice.run_trap_retry(write, tmax, next_tstep(tmax), log=print,
+                                   log_path=str(work / f"{tag}.log"))
+    data = made["data"]
+    arr = np.loadtxt(data)
+    if arr.ndim != 2 or arr.shape[1] < 2:
+        raise RuntimeError(f"{tag}: no waveform in {data}")
+    tt, v = arr[:, 0], arr[:, 1]
+    if tt[-1] < segs[-1][2] * (1 - 1e-6):
+        raise RuntimeError(f"{tag}: transient stopped at {tt[-1]:.4e} s, short of {segs[-1][2]:.4e} s")
+    data.unlink()
+    tc = bands.crossings(tt, v, vdd / 2)
+    wins = {}
+    for k, p in enumerate(order):
+        _, t0, t1 = segs[k]
+        wins[p] = tc[(tc >= t0 + settle[p]) & (tc <= t1)]
+    return wins, tmax
+
+
+def judge_levels(wins, segs, order, settle, guess, last, tag):
+    """One run's levels judged (measure_code): wins (point -> crossings of its window, run_levels),
+    segs (plan_levels) and order (the points from the lowest vctrl up) of the run.  Returns
+    ({point: frequency} of the levels with N_PERIODS settled periods, whether the run must go
+    again); updates settle (a level whose leading periods were left out settles until its first
+    settled crossing; one still settling at its end, for all of its length) and guess (the
+    measured frequency, or 0.9 of what an unfinished level showed, or half the guess where it
+    showed under one period; on the last run that fails)."""
+    res, again = {}, False
+    for k, p in enumerate(order):
+        w = wins[p]
+        ws = settled(w)
+        if len(ws) < len(w):     # the ring settled later: so much longer for what follows
+            settle[p] = max(settle[p], float(ws[0] - segs[k][1]))
+        if len(ws) >= N_PERIODS + 1:
+            res[p] = (len(ws) - 1) / (ws[-1] - ws[0])
+            guess[p] = res[p]
+            continue
+        again = True
+        if len(ws) < len(w):     # still settling at the level's end: all of it settles
+            settle[p] = max(settle[p], segs[k][2] - segs[k][1])
+        if len(w) >= 2:          # a frequency from what was seen, a little slow for margin
+            guess[p] = 0.9 * (len(w) - 1) / (w[-1] - w[0])
+        elif last:
+            raise RuntimeError(f"{tag}: the ring did not oscillate at {p}")
+        else:
+            guess[p] *= 0.5
+    return res, again
+
+
+def measure_code(work, header, netlist, vdd, code, vpts, f_guess, slow_margin=1.0, load=None,
+                 tag=None, settle=None):
     """Frequencies of one code at every point of vpts, from one transient in which vctrl steps
-    from the lowest level up: a step up turns the mirror's input device on harder, which pulls vpg
-    down within tens of ps, whereas after a step down only the diode's own shrinking current pulls
-    vpg up (stepping down, c_lo came out 1.6 % fast against a separate run; tt, 2026-12-19); at
-    the supply ramp Cpg carries vpg up with vdd, so the lowest level starts settled; each level holds for T_SET (T_START for the first) plus N_PERIODS + 1.2 periods of its
-    guessed frequency.  Reruns, at most twice, with the measured frequencies when a level showed
-    fewer than N_PERIODS periods or the step was too coarse for the fastest level."""
+    from the lowest level up (run_levels): a step up turns the mirror's input device on harder,
+    which pulls vpg down, whereas after a step down only the diode's own shrinking current pulls
+    vpg up; at the supply ramp Cpg carries vpg up with vdd, so the lowest level starts settled.
+    Each level holds for its settling time plus N_PERIODS + 1.2 periods of its guessed frequency;
+    a level's frequency is the mean period of the settled crossings of its window (settled).
+    settle (point -> s, first_settle by default; band_table passes one for all codes) grows,
+    for this run's rerun and the codes after it, where a level's leading periods were left out.
+    Reruns (MAX_RUNS runs at most) with the measured frequencies when a level showed fewer than
+    N_PERIODS settled periods (a level still settling at its end then settles for all of its
+    length) or the step was too coarse for the fastest level.  Returns (the
+    frequencies, (the levels, the max step) of the run that gave them)."""
     order = sorted(vpts, key=lambda p: vpts[p])
     guess = {p: f_guess[p] for p in order}
-    for attempt in range(3):
-        segs = plan_levels(vpts, guess)
+    settle = first_settle(vpts) if settle is None else settle
+    tag = tag or f"osc_c{code:02d}"
+    for attempt in range(MAX_RUNS):
+        segs = plan_levels(vpts, guess, settle)
+        used = dict(settle)
         tmax = tstep_free(max(guess.values()), slow_margin if attempt == 0 else 1.0)
-        tag = f"osc_c{code:02d}"
-        made = {}
+        wins, tmax = run_levels(work, header, netlist, vdd, code, vpts, segs, tmax, used, load,
+                                tag)
+        res, again = judge_levels(wins, segs, order, settle, guess, attempt == MAX_RUNS - 1, tag)
+        if not again and (1.0 / (max(res.values()) * tmax) >= MIN_STEPS - 1e-9
+                          or tmax <= TSTEP_FLOOR * 1.001):
+            return res, (segs, tmax, used)
+    raise RuntimeError(f"{tag}: no clean measure after {MAX_RUNS} runs")
 
-        def write(step):
-            made["data"] = stepped_deck(work, header, netlist, code, segs, tag, step)[1]
-            return str(work / f"{tag}.sp")
 
-        # ASAP7's step trap (docs/failures/step-trap-cause.md): the one handling of every bench
-        # (spice.run_trap_retry), once more at half the step (next_tstep's second rung: ss code
-        # 17 fell in at 2 ps and reached its end at 1 ps, CI run of 2026-12-19); a second fall,
-        # or a step below TSTEP_FLOOR, stands.  The failed log stays as TAG_trap.log.
-        with SLOTS:
-            _, tmax = spice.run_trap_retry(write, tmax, next_tstep(tmax, 1), log=print,
-                                           log_path=str(work / f"{tag}.log"))
-        data = made["data"]
-        arr = np.loadtxt(data)
-        tt, v = arr[:, 0], arr[:, 1]
-        if tt[-1] < segs[-1][2] * (1 - 1e-6):
-            raise RuntimeError(f"{tag}: transient stopped at {tt[-1]:.4e} s, short of {segs[-1][2]:.4e} s")
-        tc = bands.crossings(tt, v, vdd / 2)
-        res, again = {}, False
-        for k, p in enumerate(order):
-            _, t0, t1 = segs[k]
-            w = tc[(tc >= t0 + (T_START if k == 0 else T_SET)) & (tc <= t1)]
-            if len(w) >= N_PERIODS + 1:
-                res[p] = (len(w) - 1) / (w[-1] - w[0])
-                guess[p] = res[p]
-            else:
-                again = True
-                if len(w) >= 2:      # a frequency from what was seen, a little slow for margin
-                    guess[p] = 0.9 * (len(w) - 1) / (w[-1] - w[0])
-                elif attempt == 2:
-                    raise RuntimeError(f"{tag}: the ring did not oscillate at {p}")
-                else:
-                    guess[p] *= 0.5
-        if not again and 1.0 / (max(res.values()) * tmax) >= MIN_STEPS - 1e-9:
-            data.unlink()
-            return res
-        if not again and tmax <= TSTEP_FLOOR * 1.001:
-            data.unlink()
-            return res
-    raise RuntimeError(f"osc_c{code:02d}: no clean measure after three runs")
+def frequencies_of(wins, tag):
+    """Each level's mean frequency from the settled crossings of its window (run_levels,
+    settled); fails on a level with fewer than N_PERIODS settled periods."""
+    res = {}
+    for p, w in wins.items():
+        ws = settled(w)
+        if len(ws) < N_PERIODS + 1:
+            raise RuntimeError(f"{tag}: {max(len(ws) - 1, 0)} settled periods at {p}, fewer than "
+                               f"{N_PERIODS}")
+        res[p] = (len(ws) - 1) / (ws[-1] - ws[0])
+    return res
 
 
 def f_guess_for(code):
@@ -425,40 +529,73 @@ def f_guess_for(code):
     return 0.65 / (100e-12 + 12e-12 * code)     # tt's ring, 35 % slow (ss_cold is slower)
 
 
-def band_table(work, header, netlist, vdd, vpts, codes, log, side=None):
-    """Frequencies of every code at every point of vpts (name -> vctrl), one stepped run a code.
-    The two end codes run first; the others' guesses interpolate their periods linearly in the
-    code (a binary bank), 10 % slow so that a level rather holds too long than too short.  The
-    others then run longest first (run_cost).  `side`, if
-    given, is called once the end codes are under way (main starts the divider's search there: it
-    takes a process whenever one is free)."""
-    ends = [c for c in (min(codes), max(codes))]
-    ends = sorted(set(ends))
+def code_order(codes):
+    """The order in which band_table runs the codes: the lowest and the highest, then each
+    interval's middle, breadth first, so that every code after the first two lies between two
+    codes already measured."""
+    cs = sorted(set(codes))
+    if not cs:
+        raise ValueError("no codes")
+    order = [cs[0]] + ([cs[-1]] if len(cs) > 1 else [])
+    spans = [(0, len(cs) - 1)]
+    while spans:
+        nxt = []
+        for lo, hi in spans:
+            if hi - lo > 1:
+                mid = (lo + hi) // 2
+                order.append(cs[mid])
+                nxt += [(lo, mid), (mid, hi)]
+        spans = nxt
+    return order
 
-    def first_guess(c):
-        fm = f_guess_for(c)
-        return {p: fm * max(0.3, 1 + 1.5 * (vpts[p] - vpts["fmid"])) for p in vpts}
 
-    meas = {}
-    with ThreadPoolExecutor(max_workers=MAX_PROCS) as ex:
-        futs = [ex.submit(measure_code, work, header, netlist, vdd, c, vpts, first_guess(c), 2.0)
-                for c in ends]
-        if side is not None:
-            side()
-        for c, fu in zip(ends, futs):
-            meas[c] = fu.result()
-        log(f"end codes {ends} done")
-        c0, c1 = ends[0], ends[-1]
+def guess_between(meas, code, slow=None):
+    """Guessed frequencies of `code` at every point, from the nearest measured codes below and
+    above it: each point's period interpolated linearly in the code (the bank's capacitance is
+    linear in the code), GUESS_SLOW of the frequency (slow, so that a level rather holds too
+    long than too short)."""
+    slow = GUESS_SLOW if slow is None else slow
+    below = [c for c in meas if c < code]
+    above = [c for c in meas if c > code]
+    if not below or not above:
+        raise ValueError(f"code {code} does not lie between two measured codes")
+    lo, hi = max(below), min(above)
+    x = (code - lo) / (hi - lo)
+    return {p: slow / ((1 - x) / meas[lo][p] + x / meas[hi][p]) for p in meas[lo]}
 
-        def guess(c):
-            x = 0.0 if c1 == c0 else (c - c0) / (c1 - c0)
-            return {p: 0.9 / ((1 - x) / meas[c0][p] + x / meas[c1][p]) for p in vpts}
 
-        rest = sorted((c for c in codes if c not in meas),
-                      key=lambda c: (-run_cost(vpts, guess(c)), c))
-        for c, f in zip(rest, ex.map(lambda c: measure_code(work, header, netlist, vdd, c, vpts,
-                                                              guess(c)), rest)):
-            meas[c] = f
+def guess_from(meas_code, code_meas, code):
+    """Guessed frequencies of `code` from one measured code: its frequencies scaled by the ratio
+    of f_guess_for at the two codes, END_GUESS_SLOW of that.  The ratio is the bank's, and the
+    corner nearly cancels in it (docs/failures/osc-bench-cost.md); a guess too fast costs a
+    rerun only."""
+    r = f_guess_for(code) / f_guess_for(code_meas)
+    return {p: END_GUESS_SLOW * r * f for p, f in meas_code.items()}
+
+
+def band_table(work, header, netlist, vdd, vpts, codes, log, load=None):
+    """Frequencies of every code at every point of vpts (name -> vctrl), one stepped run a code,
+    in code_order: the lowest code from a rough guess (f_guess_for; its slow branch taken at
+    twice the guess), the highest from the lowest's frequencies (guess_from), every other from
+    its measured neighbours (guess_between)."""
+    order = code_order(codes)
+    meas, plans = {}, {}
+    settle = first_settle(vpts)
+    for k, c in enumerate(order):
+        if k == 0:
+            fm = f_guess_for(c)
+            g = {p: fm * max(0.3, 1 + 1.5 * (vpts[p] - vpts["fmid"])) for p in vpts}
+            meas[c], plans[c] = measure_code(work, header, netlist, vdd, c, vpts, g, 2.0, load,
+                                                       settle=settle)
+        elif k == 1:
+            meas[c], plans[c] = measure_code(work, header, netlist, vdd, c, vpts,
+                                             guess_from(meas[order[0]], order[0], c), 1.0, load,
+                                             settle=settle)
+            log(f"end codes {order[:2]} done")
+        else:
+            meas[c], plans[c] = measure_code(work, header, netlist, vdd, c, vpts,
+                                             guess_between(meas, c), 1.0, load,
+                                             settle=settle)
     rows = []
     for c in codes:
         f = {p: meas[c][p] for p in POINTS}
@@ -466,7 +603,21 @@ def band_table(work, header, netlist, vdd, vpts, codes, log, side=None):
                                   [f["flo"], f["fmid"], f["fhi"]])
         kd2 = (1 / f["fhi"] - 1 / f["flo"]) / (vpts["fhi"] - vpts["flo"])
         rows.append(dict(code=c, f=f, kd=kd, s=s, kd_seq=kd2))
-    return rows
+    return rows, plans
+
+
+def load_check(rows, plans, run):
+    """The premise of the divider's clock-stage load (clock_stage): the lowest code of the table
+    (the least bank capacitance, where the divider's share of the load is largest) run again with
+    the whole divider, through the same levels at the same max step: run(code, segs, tmax)
+    returns its frequencies.  Returns (the largest relative difference over the points, the
+    whole run's frequencies)."""
+    low = min(rows, key=lambda r: r["code"])
+    segs, tmax, settle = plans[low["code"]]
+    whole = run(low["code"], segs, tmax, settle)
+    if set(whole) != set(low["f"]):
+        raise RuntimeError("the whole divider's run measured other points")
+    return max(abs(low["f"][p] / whole[p] - 1) for p in low["f"]), whole
 
 
 def reference_check(work, header, netlist, vdd, vpts, rows, codes, log):
@@ -481,12 +632,12 @@ def reference_check(work, header, netlist, vdd, vpts, rows, codes, log):
                                   byc[c]["f"][p])
 
     worst = 0.0
-    with ThreadPoolExecutor(max_workers=MAX_PROCS) as ex:
-        for (c, p), f in ex.map(one, jobs):
-            d = byc[c]["f"][p] / f - 1
-            worst = max(worst, abs(d))
-            log(f"check code {c} {p}: bench {byc[c]['f'][p] / 1e9:.4f} GHz, 1 ps reference "
-                f"{f / 1e9:.4f} GHz, {100 * d:+.3f} %")
+    for c, p in jobs:
+        f = one((c, p))[1]
+        d = byc[c]["f"][p] / f - 1
+        worst = max(worst, abs(d))
+        log(f"check code {c} {p}: bench {byc[c]['f'][p] / 1e9:.4f} GHz, 1 ps reference "
+            f"{f / 1e9:.4f} GHz, {100 * d:+.3f} %")
     return worst
 
 
@@ -508,7 +659,7 @@ def divider_run(work, header, netlist, vdd, f, nsel):
     tr = min(10e-12, 0.2 / f)
     trel = 0.3e-9
     tstop = trel + (3 * n + 3) / f
-    tag = f"div_{f / 1e9:.0f}g_n{n}"
+    tag = f"div_{f / 1e9:.3f}g_n{n}"
     data = work / f"{tag}.dat"
     deck = work / f"{tag}.sp"
     deck.write_text(f"""* osc bench: divider alone, clock {f / 1e9:.1f} GHz, N = {n}
@@ -553,35 +704,31 @@ quit
     return bool(ok)
 
 
-def bisect_holds(n, holds):
-    """The largest index i of 0..n-1 with holds(i), for a holds() that is true up to some index
-    and false beyond it; -1 when holds(0) is false.  Calls holds() about log2(n + 1) times."""
-    lo, hi = -1, n          # holds(lo) (or lo = -1), not holds(hi) (or hi = n)
-    while hi - lo > 1:
-        mid = (lo + hi) // 2
-        if holds(mid):
-            lo = mid
-        else:
-            hi = mid
-    return lo
+def fastest_count(rows):
+    """The fastest frequency that the sequencer counts: the lowest code of the table (band 0)
+    at fmid, which the binary search can visit, or any band at fhi (the Kd count)."""
+    if not rows:
+        raise ValueError("no band table")
+    low = min(rows, key=lambda r: r["code"])
+    return max([low["f"]["fmid"]] + [r["f"]["fhi"] for r in rows])
 
 
-def divider_fmax(work, header, netlist, vdd, log):
-    """The highest frequency of DIV_FREQS at which the divider divides at both N, by bisection
-    over the list: N = 16 first, then N = 24 where N = 16 held."""
-    def holds(i):
-        f = DIV_FREQS[i]
-        ok16 = divider_run(work, header, netlist, vdd, f, 0)
-        ok24 = divider_run(work, header, netlist, vdd, f, 1) if ok16 else None
-        log(f"divider alone at {f / 1e9:.1f} GHz: N 16 {'divides' if ok16 else 'FAILS'}, "
-            f"N 24 {'not run' if ok24 is None else 'divides' if ok24 else 'FAILS'}")
-        return bool(ok16 and ok24)
+def divider_check(f_count, run, log):
+    """The divider's check from two runs: run(f, nsel) (divider_run) at DIV_MARGIN x f_count,
+    N = 16 (nsel 0) and N = 24 (nsel 1), both run whatever the first gives.  Returns (the clock,
+    {16: divides, 24: divides})."""
+    if not f_count > 0:
+        raise ValueError(f"no fastest counted frequency to check the divider at ({f_count})")
+    f = DIV_MARGIN * f_count
+    ok = {}
+    for nsel, n in ((0, 16), (1, 24)):
+        ok[n] = bool(run(f, nsel))
+        log(f"divider alone at {f / 1e9:.3f} GHz ({DIV_MARGIN:.2f} x the fastest count "
+            f"{f_count / 1e9:.3f} GHz): N {n} {'divides' if ok[n] else 'FAILS'}")
+    return f, ok
 
-    i = bisect_holds(len(DIV_FREQS), holds)
-    return DIV_FREQS[i] if i >= 0 else 0.0
 
-
-def report(rows, vpts, info, corner, logfile, div_fmax):
+def report(rows, vpts, info, corner, logfile, div):
     pts = ", ".join(f"{p} {vpts[p]:.4f} V" for p in POINTS)
     lines = [f"osc band table, corner {corner}; vctrl points: {pts}",
              f"pump compliance (code {PUMP_CODE}, UP and DN within {100 * PUMP_TOL:.0f} % of "
@@ -651,13 +798,15 @@ def report(rows, vpts, info, corner, logfile, div_fmax):
     wc = min(pairs_c, key=lambda p: p[2])
     lines.append(f"least overlap over the reach between codes {w[0]} and {w[1]}: {w[2]:.2f} %; "
                  f"over the compliance range between {wc[0]} and {wc[1]}: {wc[2]:.2f} %")
-    fastest = max([fmid[min(fmid)]] + [r["f"]["fhi"] for r in rows])
+    fastest = fastest_count(rows)
+    f_div, ok = div
     fig["fastest_count_ghz"] = fastest / 1e9
-    fig["divider_fmax_ghz"] = div_fmax / 1e9
+    fig["divider_check_ghz"] = f_div / 1e9
+    fig["divider_n16_ok"] = int(ok[16])
+    fig["divider_n24_ok"] = int(ok[24])
     lines.append(f"fastest counted frequency {fastest / 1e9:.3f} GHz (band 0 at fmid or a band at "
-                 f"fhi); divider divides up to {div_fmax / 1e9:.1f} GHz (list {DIV_FREQS[0] / 1e9:.0f} to "
-                 f"{DIV_FREQS[-1] / 1e9:.0f} GHz in {(DIV_FREQS[1] - DIV_FREQS[0]) / 1e9:.0f} GHz steps, "
-                 f"by bisection)")
+                 f"fhi); the divider alone at {f_div / 1e9:.3f} GHz ({DIV_MARGIN:.2f} times it): "
+                 + ", ".join(f"N {n} {'divides' if ok[n] else 'FAILS'}" for n in (16, 24)))
     for p in ("flo", "fmid", "fhi", "end_lo", "end_hi", "c_lo", "c_hi"):
         fig[f"vctrl_{p}_v"] = vpts[p]
     text = "\n".join(lines)
@@ -690,6 +839,23 @@ def plot(rows, vpts, png, corner):
     fig.savefig(png, dpi=80)
 
 
+def verdict(load_err, div, fastest):
+    """The bench's own failures after its figures: the divider's clock stage off the whole
+    divider by more than DIV_LOAD_TOL, or the divider alone failing at either N at
+    DIV_MARGIN x the fastest count (div: divider_check's answer)."""
+    bad = []
+    if not load_err <= DIV_LOAD_TOL:
+        bad.append(f"the divider's clock stage moves the lowest code by {100 * load_err:.4f} % "
+                   f"against the whole divider (at most {100 * DIV_LOAD_TOL:.3f} %)")
+    f_div, ok = div
+    failed = [n for n in (16, 24) if not ok[n]]
+    if failed:
+        bad.append(f"the divider alone does not divide by N = {' and '.join(map(str, failed))} at "
+                   f"{f_div / 1e9:.3f} GHz, {DIV_MARGIN:.2f} times the fastest frequency that the "
+                   f"sequencer counts ({fastest / 1e9:.3f} GHz)")
+    return bad
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--codes", help="design work only: comma-separated codes (no rows printed)")
@@ -707,28 +873,32 @@ def main(argv=None):
     def log(msg):
         print(f"[{time.time() - t0:6.0f} s] {msg}", flush=True)
 
-    # the divider's search runs beside the band table, in its own thread, from the moment the
-    # end codes are under way; SLOTS keeps the two at MAX_PROCS ngspice runs together
-    dex = ThreadPoolExecutor(max_workers=1)
-    dfut = []
-
-    def start_divider():
-        dfut.append(dex.submit(divider_fmax, work, header, netlist, vdd, log))
-
     try:
         spice.check_cells(Path(netlist), ["inj_mux", "starved_inv", "cap_bank", "divider",
                                           "sel_gate", "pfd", "outbuf"])
-        # the bits' source resistance, measured before the divider's thread starts (one ngspice
-        # at a time; later decks read it from bitdrive's cache)
+        # the bits' source resistance, measured once (later decks read it from bitdrive's cache)
         bitdrive.resistance(str(work), header, log)
         vpts, info = control_points(work, header, netlist, vdd)
         log("control points: " + ", ".join(f"{p} {vpts[p]:.4f}" for p in POINTS))
         if not (0 < vpts["end_lo"] < vpts["flo"] < vpts["fmid"] < vpts["fhi"] < vpts["end_hi"] < vdd):
             raise RuntimeError("control points out of order")
         codes = list(range(NCODES)) if not a.codes else [int(c) for c in a.codes.split(",")]
-        rows = band_table(work, header, netlist, vdd, vpts, codes, log,
-                          side=None if a.codes else start_divider)
+        load = clock_stage(Path(netlist).read_text())
+        rows, plans = band_table(work, header, netlist, vdd, vpts, codes, log, load)
         log("band table done")
+
+        def whole_run(code, segs, tmax, settle):
+            tag = f"osc_c{code:02d}_whole"
+            wins, used = run_levels(work, header, netlist, vdd, code, vpts, segs, tmax, settle,
+                                    None, tag)
+            if used != tmax:
+                log(f"{tag}: run at {used * 1e12:.2f} ps after the step trap, the clock stage's "
+                    f"at {tmax * 1e12:.2f} ps")
+            return frequencies_of(wins, tag)
+
+        load_err, _ = load_check(rows, plans, whole_run)
+        log(f"the divider's clock stage against the whole divider at code {min(codes)}: "
+            f"{100 * load_err:.4f} % at most")
         if a.codes:
             for r in rows:
                 print(r["code"], " ".join(f"{p} {r['f'][p] / 1e9:.4f}" for p in POINTS),
@@ -738,26 +908,23 @@ def main(argv=None):
             worst = reference_check(work, header, netlist, vdd, vpts, rows,
                                     [int(c) for c in a.check.split(",")], log)
             log(f"check: largest difference {100 * worst:.3f} %")
-        if not dfut:
-            raise RuntimeError("the divider's search was not started")
-        div_fmax = dfut[0].result()
+        div = divider_check(fastest_count(rows),
+                            lambda f, nsel: divider_run(work, header, netlist, vdd, f, nsel), log)
         log("divider done")
-        fig, fastest = report(rows, vpts, info, corner, work / "bands.log", div_fmax)
+        fig, fastest = report(rows, vpts, info, corner, work / "bands.log", div)
+        fig["divider_load_err_pct"] = 100 * load_err
         plot(rows, vpts, work / f"tuning_{corner}.png", corner)
     except (RuntimeError, ValueError, OSError) as e:
         print(f"osc: FAILED: {e}", file=sys.stderr)
         return 1
-    finally:
-        dex.shutdown(wait=True)
     fig["bench_minutes"] = (time.time() - t0) / 60
     fig["trap_retries"] = spice.trap_retries()
     for key, val in fig.items():
         print(f"{key} = {val:.6g}" if isinstance(val, float) else f"{key} = {val}")
-    if fastest > div_fmax:
-        print(f"osc: FAILED: the sequencer counts {fastest / 1e9:.3f} GHz, above the divider's "
-              f"{div_fmax / 1e9:.1f} GHz", file=sys.stderr)
-        return 1
-    return 0
+    bad = verdict(load_err, div, fastest)
+    for msg in bad:
+        print(f"osc: FAILED: {msg}", file=sys.stderr)
+    return 1 if bad else 0
 
 
 if __name__ == "__main__":
