@@ -29,18 +29,20 @@ circuits/ring.sp itself.
    as much for the codes that follow.  Trap, vdd ramped from 0 in 20 ps (the ramp starts the
    ring; a corner every picosecond keeps the steps on it short), max step for the fastest level f
    (tstep_free): 1/(STEPS_PER_CYCLE f) (the tool notes: 50 steps a cycle for a frequency) at most
-   TSTEP_CAP, or, where coarser (f below 6.25 GHz), 1/(STEPS_SLOW f) at most TSTEP_CAP_SLOW.  A run
+   TSTEP_CAP, or, where coarser (f below 6.9 GHz), 1/(STEPS_SLOW f) at most TSTEP_CAP_SLOW.  A run
    that falls into the kit's step trap ("Timestep too small") goes again once at half the step
    (spice.run_trap_retry, the handling of every bench); a second fall fails the bench.  The band
    bits b0..b4 are driven through the kit logic cell's output resistance (benches/lib/bitdrive.py),
-   measured at the corner.  The codes run in code_order: the lowest from a rough guess (its slow
-   branch taken at twice the guess, which can be half the true frequency), the highest from the
-   lowest's frequencies scaled by the bank's rule (guess_from), every other between two measured
-   codes (guess_between).  A level with fewer than N_PERIODS settled periods, or a step too coarse
-   for the measured frequency, makes the run go again with the measured frequencies (at most
-   MAX_RUNS runs; a level still settling at its end settles for all of its length in the next,
-   as c_lo does at ss, where the ring takes about 2.5 ns to settle after the step from end_lo).  --check CODES reruns codes as separate runs (the whole divider) at a fixed 1 ps
-   step and 8 periods after 0.6 ns and prints the differences.
+   measured at the corner.  The codes run in code_order: the lowest from a rough guess, the
+   highest from the lowest's frequencies scaled by the bank's rule (guess_from), their step's
+   slow branch taken at twice and 1.5 times the guess (the guesses can be half and a third slow), every
+   other between two measured codes (guess_between).  A level with fewer than N_PERIODS settled
+   periods, or a step coarser than STEP_SLACK times the rule at the measured frequency, makes
+   the run go again with the measured frequencies (at most MAX_RUNS runs; a level still settling
+   at its end settles for all of its length in the next, as c_lo does at ss, where the ring takes
+   about 2.5 ns to settle after the step from end_lo).  --check CODES reruns codes as separate
+   runs (the whole divider) at a fixed 1 ps step and 8 periods after 0.6 ns and prints the
+   differences.
 3. The divider alone (an ideal clock, 10 ps edges or a fifth of the period, rstb released after
    0.3 ns; nsel and rstb through the logic cell's resistance) at DIV_MARGIN times the fastest
    frequency that the sequencer counts, N = 16 and N = 24 (two runs): the division holds when the
@@ -97,9 +99,9 @@ from lib import spice  # noqa: E402
 RING = ROOT / "circuits" / "ring.sp"
 NCODES = 32
 STEPS_PER_CYCLE = 50    # max step 1/(50 f) (tool notes: 50 steps a cycle for a frequency)
-MIN_STEPS = 40          # a run with fewer steps a cycle than this at its measured f is rerun
+STEP_SLACK = 1.10       # a run whose step is coarser than 1.10 x tstep_free(measured f) is rerun
 TSTEP_CAP = 2e-12       # the cap of 1/(50 f) (the step trap: ASAP7 chains abort at 5 ps, 3 ps failed at ff)
-STEPS_SLOW = 80         # a free run may go up to 1/(80 f) ...
+STEPS_SLOW = 72         # a free run may go up to 1/(72 f) ...
 TSTEP_CAP_SLOW = 6e-12  # ... at most 6 ps (slow runs; see tstep_free)
 TSTEP_FLOOR = 0.5e-12
 T_START = 0.4e-9        # start-up time left out of the frequency (first level of a run)
@@ -243,14 +245,15 @@ def tstep_for(f):
 
 def tstep_free(f, slow_margin=1.0):
     """Max step of a free run whose fastest level is guessed at f: 1/(50 f) capped at TSTEP_CAP
-    (as the divider's), or 1/(80 f) capped at TSTEP_CAP_SLOW where that is coarser, i.e. below
-    6.25 GHz.  Trap's error on a ring's frequency grows with the square of (step x f), about
-    3 x (step f)^2, so 1/(80 f) keeps every frequency within about 0.05 % of its figure at a fine
-    step, and 1/(50 f) within about 0.12 %.  The caps bound the exposure to the kit's step trap,
+    (as the divider's), or 1/(72 f) capped at TSTEP_CAP_SLOW where that is coarser, i.e. below
+    6.9 GHz.  Trap's error on a ring's frequency grows with the square of (step x f), about
+    3 x (step f)^2, so 1/(72 f) keeps every frequency within about 0.06 % of its figure at a fine
+    step (the bench before took 1/(80 f) of guesses 10 % slow, i.e. the same), and 1/(50 f)
+    within about 0.12 %.  The caps bound the exposure to the kit's step trap,
     which grows with the step (docs/failures/osc-step-cap-6ps.md, osc-bench-cost.md).
 
-    slow_margin: the lowest code's first run starts from a rough guess, which can be half the true
-    frequency, so band_table takes its slow branch at twice the guess."""
+    slow_margin: the slow branch is taken at slow_margin times f, for a guess that is slow on
+    purpose (band_table: 2 and 1.5 for the end codes' guesses, 1 / GUESS_SLOW for the others')."""
     fast = min(1.0 / (STEPS_PER_CYCLE * f), TSTEP_CAP)
     slow = min(1.0 / (STEPS_SLOW * slow_margin * f), TSTEP_CAP_SLOW)
     return max(max(fast, slow), TSTEP_FLOOR)
@@ -449,6 +452,12 @@ def run_levels(work, header, netlist, vdd, code, vpts, segs, tmax, settle, load=
     return wins, tmax
 
 
+def step_ok(tmax, res):
+    """Whether a run's max step tmax keeps to the rule (tstep_free) at its fastest level's
+    measured frequency, within STEP_SLACK; a step at TSTEP_FLOOR passes."""
+    return tmax <= STEP_SLACK * tstep_free(max(res.values())) or tmax <= TSTEP_FLOOR * 1.001
+
+
 def judge_levels(wins, segs, order, settle, guess, last, tag):
     """One run's levels judged (measure_code): wins (point -> crossings of its window, run_levels),
     segs (plan_levels) and order (the points from the lowest vctrl up) of the run.  Returns
@@ -491,7 +500,8 @@ def measure_code(work, header, netlist, vdd, code, vpts, f_guess, slow_margin=1.
     for this run's rerun and the codes after it, where a level's leading periods were left out.
     Reruns (MAX_RUNS runs at most) with the measured frequencies when a level showed fewer than
     N_PERIODS settled periods (a level still settling at its end then settles for all of its
-    length) or the step was too coarse for the fastest level.  Returns (the
+    length) or the step was coarser than STEP_SLACK times tstep_free at the fastest level's
+    measured frequency.  Returns (the
     frequencies, (the levels, the max step) of the run that gave them)."""
     order = sorted(vpts, key=lambda p: vpts[p])
     guess = {p: f_guess[p] for p in order}
@@ -504,8 +514,7 @@ def measure_code(work, header, netlist, vdd, code, vpts, f_guess, slow_margin=1.
         wins, tmax = run_levels(work, header, netlist, vdd, code, vpts, segs, tmax, used, load,
                                 tag)
         res, again = judge_levels(wins, segs, order, settle, guess, attempt == MAX_RUNS - 1, tag)
-        if not again and (1.0 / (max(res.values()) * tmax) >= MIN_STEPS - 1e-9
-                          or tmax <= TSTEP_FLOOR * 1.001):
+        if not again and step_ok(tmax, res):
             return res, (segs, tmax, used)
     raise RuntimeError(f"{tag}: no clean measure after {MAX_RUNS} runs")
 
@@ -524,8 +533,9 @@ def frequencies_of(wins, tag):
 
 
 def f_guess_for(code):
-    """First guess at fmid for the two end codes (sets the run's length and step; a wrong guess
-    costs a rerun only)."""
+    """A rough frequency at fmid by code: the lowest code's first guess, and by its ratio between
+    two codes the highest code's (guess_from).  It sets a run's length and step; a wrong guess
+    costs a rerun only."""
     return 0.65 / (100e-12 + 12e-12 * code)     # tt's ring, 35 % slow (ss_cold is slower)
 
 
@@ -575,9 +585,11 @@ def guess_from(meas_code, code_meas, code):
 
 def band_table(work, header, netlist, vdd, vpts, codes, log, load=None):
     """Frequencies of every code at every point of vpts (name -> vctrl), one stepped run a code,
-    in code_order: the lowest code from a rough guess (f_guess_for; its slow branch taken at
-    twice the guess), the highest from the lowest's frequencies (guess_from), every other from
-    its measured neighbours (guess_between)."""
+    in code_order: the lowest code from a rough guess (f_guess_for), the highest from the
+    lowest's frequencies (guess_from; the bank's ratio moves with the corner, so the guess can
+    be a third slow, at ff), their step's slow branch taken at twice and 1.5 times the guess, every
+    other from its measured neighbours (guess_between), its step at the interpolated frequency
+    (the guess over GUESS_SLOW)."""
     order = code_order(codes)
     meas, plans = {}, {}
     settle = first_settle(vpts)
@@ -589,12 +601,12 @@ def band_table(work, header, netlist, vdd, vpts, codes, log, load=None):
                                                        settle=settle)
         elif k == 1:
             meas[c], plans[c] = measure_code(work, header, netlist, vdd, c, vpts,
-                                             guess_from(meas[order[0]], order[0], c), 1.0, load,
+                                             guess_from(meas[order[0]], order[0], c), 1.5, load,
                                              settle=settle)
             log(f"end codes {order[:2]} done")
         else:
             meas[c], plans[c] = measure_code(work, header, netlist, vdd, c, vpts,
-                                             guess_between(meas, c), 1.0, load,
+                                             guess_between(meas, c), 1 / GUESS_SLOW, load,
                                              settle=settle)
     rows = []
     for c in codes:

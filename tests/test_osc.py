@@ -12,15 +12,17 @@ sys.path.insert(0, str(ROOT / "benches"))
 import osc  # noqa: E402
 
 
-def test_free_step_is_the_fast_rule_above_6p25_ghz():
-    for f in (6.3e9, 8e9, 10e9, 14.6e9, 30e9):
+def test_free_step_is_the_fast_rule_above_6p9_ghz():
+    for f in (7e9, 8e9, 10e9, 14.6e9, 30e9):
         assert osc.tstep_free(f) == pytest.approx(osc.tstep_for(f))
 
 
-def test_free_step_below_6p25_ghz():
-    assert osc.tstep_free(5e9) == pytest.approx(1 / (80 * 5e9))
-    assert osc.tstep_free(3.2e9) == pytest.approx(1 / (80 * 3.2e9))
-    assert osc.tstep_free(2.5e9) == pytest.approx(1 / (80 * 2.5e9))
+def test_free_step_below_6p9_ghz():
+    assert osc.STEPS_SLOW == 72
+    assert osc.tstep_free(6.5e9) == pytest.approx(1 / (72 * 6.5e9))
+    assert osc.tstep_free(5e9) == pytest.approx(1 / (72 * 5e9))
+    assert osc.tstep_free(3.2e9) == pytest.approx(1 / (72 * 3.2e9))
+    assert osc.tstep_free(2.5e9) == pytest.approx(1 / (72 * 2.5e9))
     assert osc.tstep_free(2e9) == pytest.approx(6e-12)
     assert osc.tstep_free(1e9) == pytest.approx(6e-12)
     for f in (1e9, 3e9, 5e9, 6e9):
@@ -72,7 +74,7 @@ def test_settled_leaves_out_the_periods_of_a_settling_ring():
 
 
 def test_slow_margin_takes_the_slow_branch_at_a_multiple():
-    assert osc.tstep_free(1.94e9, 2.0) == pytest.approx(1 / (80 * 3.88e9))
+    assert osc.tstep_free(1.94e9, 2.0) == pytest.approx(1 / (72 * 3.88e9))
     assert osc.tstep_free(9.2e9, 2.0) == pytest.approx(osc.tstep_for(9.2e9))
 
 
@@ -291,3 +293,17 @@ def test_judge_levels_all_settled_and_the_last_run():
     assert again and guess["a"] == pytest.approx(0.45 * 2.5e9)
     with pytest.raises(RuntimeError, match="did not oscillate"):
         osc.judge_levels({"a": np.array([])}, segs, order, settle, guess, True, "t")
+
+
+def test_step_ok_keeps_the_rule_at_the_measured_frequency():
+    # 4 GHz fastest: the rule is 1/(72 f) = 3.47 ps, 3.82 ps with the slack
+    res = {"a": 2e9, "b": 4e9}
+    assert osc.step_ok(3.47e-12, res)
+    assert osc.step_ok(3.8e-12, res)
+    assert not osc.step_ok(3.9e-12, res)
+    assert not osc.step_ok(3.9e-12, {"b": 4e9, "a": 2e9})
+    # a guess a third slow (ff code 31: 4.8 ps for 3.9 GHz) is rerun
+    assert not osc.step_ok(4.8e-12, {"end_hi": 3.9e9})
+    # 10 GHz: the fast rule, 2 ps
+    assert osc.step_ok(2.0e-12, {"a": 10e9}) and not osc.step_ok(2.3e-12, {"a": 10e9})
+    assert osc.step_ok(osc.TSTEP_FLOOR, {"a": 1e12})
