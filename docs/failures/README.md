@@ -157,6 +157,7 @@ The closed transistor loop (benches/loop.py, benches/lib/coredeck.py).
 
 The oscillator bench (benches/osc.py).
 
+- [osc-bench-cost.md](osc-bench-cost.md): osc bench: its cost, and two levels measured before the ring had settled
 - [osc-fixed-mid.md](osc-fixed-mid.md): osc bench: a fixed "mid" of 0.40 V disagreed with the loop
 - [osc-stand-in-loads.md](osc-stand-in-loads.md): osc bench: stand-in load capacitors made the bands 18 % slower than in the core
 - [osc-step-cap-6ps.md](osc-step-cap-6ps.md): osc bench: coarser steps for the free runs, held back by the kit's step trap
