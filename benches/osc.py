@@ -35,8 +35,8 @@ circuits/ring.sp itself.
    bits b0..b4 are driven through the kit logic cell's output resistance (benches/lib/bitdrive.py),
    measured at the corner.  The codes run in code_order: the lowest from a rough guess, the
    highest from the lowest's frequencies scaled by the bank's rule (guess_from), their step's
-   slow branch taken at twice and 1.5 times the guess (the guesses can be half and a third slow), every
-   other between two measured codes (guess_between).  A level with fewer than N_PERIODS settled
+   slow branch taken at twice and 1.5 times the guess (the guesses can be half and a third
+   slow), every other between two measured codes (guess_between).  A level with fewer than N_PERIODS settled
    periods, or a step coarser than STEP_SLACK times the rule at the measured frequency, makes
    the run go again with the measured frequencies (at most MAX_RUNS runs; a level still settling
    at its end settles for all of its length in the next, as c_lo does at ss, where the ring takes
@@ -66,9 +66,10 @@ circuits/ring.sp itself.
    simulation or measure.
 
 Loads: the ring carries the blocks that load it in rotrak_core, as the core wires them: the
-divider's clock pin (clock = out), the select gate (clock = y, the mux's output; out = out; inj_en = 0 so its
-output is idle), the PFD (fb input, sel = 0) and the output buffer driving 20 fF; out and fb carry
-their wire loads {cwire}, as local nets of the core do (docs/failures/osc-stand-in-loads.md).
+divider's clock pin (clock = out), the select gate (clock = y, the mux's output; out = out;
+inj_en = 0 so its output is idle), the PFD (fb input, sel = 0) and the output buffer driving
+20 fF; out and fb carry their wire loads {cwire}, as local nets of the core do
+(docs/failures/osc-stand-in-loads.md).
 The ring sees the divider only through its clock stage, so the free runs carry that stage in the
 divider's place (clock_stage: the devices on the clock pin, and the devices on the node they
 drive as gate loads), built from the corner's divider netlist at every run; the whole divider,
