@@ -50,9 +50,12 @@ at 6 ps by 0.01 %).
   "the divider divides at both N at 1.10 times the fastest count", which gives the sequencer's
   counts 10 % of margin where the list's 1 GHz steps gave 0 to 1 GHz; the premise that a divider
   that divides at a clock divides at every slower one is the same as before. divider_fmax_ghz is
-  gone; divider_check_ghz, divider_n16_ok and divider_n24_ok are printed. The margins at the
-  doubled wire loads in the note "The divider's highest clock with the doubled wire loads" were
-  13 to 19 % at its 1 GHz grid, so 10 % holds there as those runs stand (not run here).
+  gone; divider_check_ghz, divider_n16_ok and divider_n24_ok are printed. At the doubled wire
+  loads the note "The divider's highest clock with the doubled wire loads" found the divider
+  dividing at 13 to 19 % over the fastest count (tt 11, ss 8, ss_cold 8.5, ff 15 GHz, a 1 GHz
+  grid and 0.5 GHz at ss_cold), and the README's results give 9 to 19 % on the bench's 1 GHz
+  list (9 % at ss_cold, 8 GHz, where 8.5 GHz held in those runs): 10 % holds at every corner as
+  those runs stand, with 3 % to spare at tt. Not run here at 0.30 fF.
 - Levels of N_PERIODS = 2 periods at least (3 before). The codes run in code_order (the lowest
   and the highest code, then each interval's middle) and every interior code is guessed from its
   measured neighbours (guess_between: periods interpolated linearly in the code, 0.97 of it),
