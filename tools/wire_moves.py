@@ -14,7 +14,7 @@ The report has, for every row, corner and mode of either run: the figure at each
 in signoff/rotrak.limits.toml (a comparison for this report: signoff's verdict, in the runs'
 last lines, is the sign-off). Then the oscillator's own moves, from each corner's bands.log: the
 band the sequencer's rule picks for each target with its error, Kd, S and the steps to the bands
-beside it, and the divider's highest clock.
+beside it, and the divider alone at its margin over the fastest count.
 """
 from __future__ import annotations
 
@@ -112,7 +112,8 @@ BAND_RE = re.compile(
     r"target (?P<f>[\d.]+) GHz \(N (?P<n>\d+)\): band (?P<band>\d+), fmid (?P<fmid>[\d.]+) GHz "
     r"\(error (?P<err>[-+\d.]+) %\), step to band -?\d+ (?P<up>[\d.]+ %|-), from band -?\d+ "
     r"(?P<down>[\d.]+ %|-); S (?P<s>[-+\d.]+) /V, Kd\(flo\.\.fhi\) (?P<kd>[-+\d.]+) ps/V")
-DIV_RE = re.compile(r"divider divides up to (?P<div>[\d.]+) GHz")
+DIV_RE = re.compile(r"the divider alone at (?P<div>[\d.]+) GHz \((?P<m>[\d.]+) times it\): "
+                    r"N 16 (?P<n16>divides|FAILS), N 24 (?P<n24>divides|FAILS)")
 
 
 def read_bands(run, corner):
@@ -126,7 +127,9 @@ def read_bands(run, corner):
     d = DIV_RE.search(txt)
     if d is None:
         raise ReportError(f"{path}: no divider line")
-    return targets, float(d["div"])
+    fails = [n for n in ("16", "24") if d[f"n{n}"] == "FAILS"]
+    return targets, (float(d["div"]), "both N divide" if not fails else
+                     " and ".join(f"N {n}" for n in fails) + " FAILS", float(d["m"]))
 
 
 TABLE_RE = re.compile(r"^\s*(\d+)((?:\s+-?[\d.]+){9})\s*$", re.M)
@@ -237,8 +240,10 @@ def report(base, base_log, wire, wire_log):
             out.append(f"| {c} | {n} | {a['band']} / {b['band']} | {a['err']} / {b['err']} | "
                        f"{a['kd']} / {b['kd']} ({kd}) | {a['s']} / {b['s']} | {a['up']} / {b['up']} | "
                        f"{a['down']} / {b['down']} |".replace(" %", ""))
-    out += ["", "| corner | divider's highest clock, GHz, 0.15 / 0.30 fF |", "|---|---|"]
-    out += [f"| {c} | {a:.1f} / {b:.1f} |" for c, a, b in divs]
+    out += ["", "| corner | the divider alone at its margin times the fastest count, GHz, 0.15 / "
+            "0.30 fF |", "|---|---|"]
+    out += [f"| {c} | {a[0]:.3f} ({a[2]:.2f} x, {a[1]}) / {b[0]:.3f} ({b[2]:.2f} x, {b[1]}) |"
+            for c, a, b in divs]
     return "\n".join(out) + "\n"
 
 
