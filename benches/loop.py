@@ -27,8 +27,8 @@ It measures everything it needs from the netlist, in this order:
    within 600 ns of release ends the run there (locked = 0). trap, a max step of COARSE_PS[N];
    from STATIC_NS + FINE_LEAD_NS before the step on, windows of finer steps (EDGE_WINDOWS[N])
    around each reference edge, where the PFD's and pump's pulses and the injected edge lie, and
-   at N = 24 the ring's last natural edge before it (the error of these steps against finer runs:
-   docs/failures/loop-step-options.md). A run that ngspice ends with "Timestep too small", the
+   around the ring's last natural edge before it and its copy at clk_out (the error of these
+   steps against finer runs: docs/failures/loop-step-options.md, loop-bench-cost.md). A run that ngspice ends with "Timestep too small", the
    kit's step trap, is made again at each of TRAP_RETRY_PS in turn.
 3. From the buffer's output: e_k per reference cycle (benches/lib/lockmeas.py) and the row lock
    as the specification defines it: in lock no later than 600 ns after release and for at least
@@ -95,14 +95,17 @@ FINE_CYCLES = 16         # whole reference cycles of the spur's record (the spec
 COARSE_PS = {16: 5.0, 24: 5.0}   # max step outside the windows, by mode (5 ps: the step trap
                          # aborts ASAP7 chains above it)
 # The windows of finer steps around each reference rising edge, by mode: (step pacer's step, the
-# window's centre after the edge, its sigma), in ps; a window spans about +-3.4 sigma. At N = 16 one
-# holds the PFD's pulses, the pump's current and the injected edge (-26 to +76 ps); at N = 24 a
-# second holds the ring's last natural edge before the injected one, about one output period
-# (167 ps) before the reference edge (-201 to -99 ps). The windows are on from FINE_LEAD_NS before
-# the static phase's 100 ns to the end: the figures taken with 1 ps accuracy (static phase, spur,
-# hand-back pattern, the step) lie there; the lock part before it is judged against +-10 ps.
+# window's centre after the edge, its sigma), in ps; a window spans about +-3.4 sigma. Each holds
+# the ring's last natural edge before the injected one and its buffered copy at clk_out, and the
+# PFD's pulses, the pump's current and the injected edge: at N = 16 in two windows, -216 to -100 ps
+# (the natural edge about one output period, 250 ps, before the injected one) and -26 to +76 ps;
+# at N = 24 in one, -200 to +100 ps (167 ps). At 5 ps outside a window that edge leaves e_k a
+# cycle-to-cycle error of 1.0 to 1.6 ps rms at N = 16 (0.2 ps at N = 24 with it, 0.1 to 0.4 ps at
+# 4 ps: docs/failures/loop-bench-cost.md). The windows are on from FINE_LEAD_NS before the static
+# phase's 100 ns to the end: the figures taken with 1 ps accuracy (static phase, spur, hand-back
+# pattern, the step) lie there; the lock part before it is judged against +-10 ps.
 # docs/failures/loop-step-options.md gives each figure's error against finer runs.
-EDGE_WINDOWS = {16: ((1.5, 25.0, 15.0),), 24: ((1.5, -150.0, 15.0), (1.5, 25.0, 15.0))}
+EDGE_WINDOWS = {16: ((1.5, -158.0, 17.0), (1.5, 25.0, 15.0)), 24: ((1.5, -50.0, 44.0),)}
 STATIC_NS = 100.0        # the specification: static phase = |mean e_k| over the last 100 ns before
                          # the step
 FINE_LEAD_NS = 10.0      # the windows begin this long before the static phase's span (in the

@@ -65,3 +65,30 @@ one lies outside the N = 16 window), and the step response's first cycles carry 
 cycle the step lands in (transistor phase at cycle 1: 21.70 and 21.29 ps; the model's 20.06 and
 20.07). So step_match at N = 16 has an uncertainty of about 2 points from the step's instant,
 against a limit of 20 % and figures of 1 to 10 %; not a step-size error, and not removed here.
+
+**A later finding: the N = 16 window missed the last natural edge.** The steered runs at the
+other corners (main at 0fff8d7 and later, 2026-12-21 14:00 to 15:00 UTC, same commands; the ff
+runs fell into the trap at 5 and 4.75 ps in their first 22 ns and ran at 4.0 ps) gave, against the
+CI run of 2026-12-21 on 55ba5ed (run (a) of the README then, the one window from the start, the
+static phase over the whole lock window):
+
+| corner, N | static_phase_ps | spur_dbc | step_match_pct | power_mw |
+|---|---|---|---|---|
+| ff, 16 (4.0 ps) | 3.294 / 2.993 | -36.56 / -36.54 | 9.50 / 10.12 | 0.5227 / 0.5217 |
+| ff, 24 (4.0 ps) | 3.462 / 2.721 | -33.66 / -34.08 | 6.22 / 6.26 | 0.5719 / 0.5719 |
+| ss_cold, 16 | 1.617 / 1.792 | -40.19 / -42.13 | 7.84 / 12.58 | |
+
+(run (a)'s presets at these corners are not on record, so a preset that the steered presets
+chose otherwise is not told apart here.) At ss_cold, N = 16 e_k varied from cycle to cycle by
+1.59 ps rms over the last 100 ns before the step (-3.35 to +2.33 ps), and the transistors' phase
+after the step alternated by about 1.3 ps (22.60, 20.79, 22.25, 22.38, 19.86 ps), so step_match
+(2.52 ps at cycle 1) was mostly that scatter. The scatter follows the step, not the corner: e_k
+over the last 100 ns varied by 1.00 and 1.06 ps rms at tt, N = 16 (fine and steered runs), 0.37 ps
+at ff, N = 16 (run at 4.0 ps), and 0.17 to 0.24 ps at every N = 24 run, whose window held the ring's
+last natural edge before the injected one and its copy at clk_out. At N = 16 that edge lies about
+175 ps (out) and 125 ps (clk_out) before the reference edge, outside the one window (-26 to
++76 ps), so it was taken at 5 ps. Fix: a second window at N = 16 from -216 to -100 ps (about 5 %
+more points), and at N = 24 the one window from -200 to +100 ps again (the two narrower windows
+left clk_out's natural edge, about -78 ps at tt, N = 24, at 5 ps: the like-for-like static phase
+over the last 100 ns moved -0.21 ps at tt at both N with them, against the fine runs' 2.455 and
+1.756 ps). The CI run that the README names is the first whole run with these windows.
