@@ -29,7 +29,7 @@ It measures everything it needs from the netlist, in this order:
    around each reference edge, where the PFD's and pump's pulses and the injected edge lie, and
    around the ring's last natural edge before it and its copy at clk_out (the error of these
    steps against finer runs: docs/failures/loop-step-options.md, loop-bench-cost.md). A run that ngspice ends with "Timestep too small", the
-   kit's step trap, is made again at each of TRAP_RETRY_PS in turn.
+   kit's step trap, is made again at TRAP_RETRY_PS.
 3. From the buffer's output: e_k per reference cycle (benches/lib/lockmeas.py) and the row lock
    as the specification defines it: in lock no later than 600 ns after release and for at least
    200 ns to the end of the lock part, and in lock again from POST_LOCK_NS after the step to the
@@ -110,10 +110,10 @@ STATIC_NS = 100.0        # the specification: static phase = |mean e_k| over the
                          # the step
 FINE_LEAD_NS = 10.0      # the windows begin this long before the static phase's span (in the
                          # middle of a reference cycle, where no window is)
-TRAP_RETRY_PS = (4.75, 4.0)  # a closed run that ngspice ends with "Timestep too small" (the kit's
-                         # step trap, docs/failures/step-trap-cause.md: it moves with anything that
-                         # perturbs the time points) is made again at 4.75 ps, and if that traps too
-                         # at 4.0 ps (the windows kept); the error of each against 3.33 ps at ff:
+TRAP_RETRY_PS = (4.0,)    # a closed run that ngspice ends with "Timestep too small" (the kit's step
+                         # trap, docs/failures/step-trap-cause.md) is made again at 4.0 ps (the
+                         # windows kept; at ff every 5 ps and 4.75 ps run fell in within 22 ns,
+                         # docs/failures/loop-bench-cost.md); its error against 3.33 ps at ff:
                          # docs/failures/loop-trap-retry-step.md
 PACE_RATIO = 7.5         # trap takes about 7.5 steps a cycle of the isolated sine pacer
 
@@ -230,6 +230,22 @@ def plot_step(folder, corner, ndiv, t, p_tr, p_mod):
     fig.tight_layout()
     fig.savefig(os.path.join(folder, f"step_{ndiv}.png"))
     plt.close(fig)
+
+
+def static_drift(cyc, t_step):
+    """How far the loop still moves before the step (printed, gates nothing): the mean e_k over the
+    last STATIC_NS / 2 before the step minus the mean over the STATIC_NS / 2 before that, s. The
+    specification takes the static phase 'when the loop has settled'; a drift of a picosecond
+    says that the figure is a snapshot of a loop still settling. LockMeasError when either half
+    holds no whole cycle."""
+    h = 0.5 * STATIC_NS * 1e-9
+    means = []
+    for a, b in ((t_step - 2 * h, t_step - h), (t_step - h, t_step)):
+        sel = (cyc.t_begin >= a - 1e-15) & (cyc.t_inj <= b + 1e-15)
+        if not np.any(sel):
+            raise lockmeas.LockMeasError(f"no whole cycle from {a * 1e9:.2f} to {b * 1e9:.2f} ns")
+        means.append(float(np.mean(cyc.e[sel])))
+    return means[1] - means[0]
 
 
 def lock_power(t, vdd, i_vdd, window):
@@ -431,6 +447,7 @@ def main(argv=None):
                                  "inside the lock window")
         figures["static_phase_ps"] = 1e12 * lockmeas.static_phase_before(
             lock_cyc, tm["t_step"], lk.window, span=STATIC_NS * 1e-9)
+        figures["static_drift_ps"] = 1e12 * static_drift(lock_cyc, tm["t_step"])
         sp = lockmeas.spur_dbc(t, data["v(clk_out)"], t_ref, ndiv, w0, n_cycles=FINE_CYCLES)
         figures["spur_dbc"] = sp["spur_dbc"]
         kw0 = int(np.searchsorted(t_ref, lk.window[0] - 1e-15))

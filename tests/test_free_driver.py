@@ -109,7 +109,7 @@ def test_steered_presets_reads_the_drivers_record(monkeypatch, tmp_path):
     assert out["flo"] == (3.56e9, 0.302) and out["fhi"] == (4.46e9, 0.495)
     assert out["freq"][24] == 2.64e9
     assert steps[0][0] == pytest.approx(5e-12)
-    assert steps[0][1] == pytest.approx([4.75e-12, 4.0e-12, 2e-12])
+    assert steps[0][1] == pytest.approx([4.0e-12, 2e-12])
     rec["band"] = 14
     with pytest.raises(spice.SimError, match="not measured"):
         coredeck.steered_presets(str(tmp_path), 16, 0.7, 12, lambda m: None)

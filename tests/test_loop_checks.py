@@ -132,3 +132,23 @@ def test_window_step_reads_only_the_window_cores():
     assert loop.window_step(t, t_ref, WINDOWS, 0.0, 600e-9) == pytest.approx(1.5e-12, rel=0.05)
     # a window placed where no fine steps are reads the coarse step
     assert loop.window_step(t, t_ref, [(1.5, 1000.0, 15.0)], 0.0, 600e-9) == pytest.approx(5e-12, rel=0.05)
+
+
+def drift_cycles(e_early, e_late, t_step=343e-9):
+    t_ref = np.arange(200e-9, t_step, 4e-9)
+    e = np.where(t_ref >= t_step - 50e-9, e_late, e_early)
+    n = len(t_ref)
+    return lockmeas.Cycles(n_div=16, t_ref=t_ref, t_begin=t_ref - 3.97e-9, t_inj=t_ref + 30e-12,
+                           e=e, inj_period=np.full(n, 250e-12), mean_other=np.full(n, 250e-12),
+                           count=np.full(n, 16.0))
+
+
+@pytest.mark.parametrize("early,late", [(-3e-12, -2e-12), (-2e-12, -3e-12), (1e-12, 1e-12)])
+def test_static_drift_is_the_late_half_minus_the_early_half(early, late):
+    assert loop.static_drift(drift_cycles(early, late), 343e-9) == pytest.approx(late - early,
+                                                                               abs=1e-16)
+
+
+def test_static_drift_without_cycles_fails():
+    with pytest.raises(lockmeas.LockMeasError):
+        loop.static_drift(drift_cycles(0.0, 0.0), 150e-9)

@@ -314,10 +314,10 @@ FIRST_T0 = FREE_T0 + 4e-9  # steered presets: the first band measured from here 
 BAND_SETTLE = 1e-9       # ... a band measured this long after its bits are set
 FORCE_SETTLE = FREE_T0   # ... and a forced level this long after it is set (as from power-up)
 STEER_BITS = ("b0", "b1", "b2", "b3", "b4", "fmid", "flo", "fhi")
-STEER_RETRY = (0.95, 0.8)  # a steered presets run that falls into the step trap is made again at
-                         # these shares of its max step, then at FREE_RETRY_TMAX (the trap moves
-                         # with anything that perturbs the time points: docs/failures/
-                         # step-trap-cause.md)
+STEER_RETRY = (0.8,)     # a steered presets run that falls into the step trap is made again at
+                         # this share of its max step, then at FREE_RETRY_TMAX (at ff, N = 16 the
+                         # 5 ps and 4.75 ps runs fell in, 4.0 ps passed: docs/failures/
+                         # loop-bench-cost.md)
 
 
 def steered_presets(work, ndiv, vdd, rtrim, log, name="presets"):
