@@ -92,3 +92,43 @@ more points), and at N = 24 the one window from -200 to +100 ps again (the two n
 left clk_out's natural edge, about -78 ps at tt, N = 24, at 5 ps: the like-for-like static phase
 over the last 100 ns moved -0.21 ps at tt at both N with them, against the fine runs' 2.455 and
 1.756 ps). The CI run that the README names is the first whole run with these windows.
+
+**The CI run with every change** (`.ci/run` on a clean clone of f6eb528, 2026-12-21 15:01:35 to
+15:52:04 UTC, 50 min 29 s, 359.9 core-minutes user, nothing else on the machine; SIGNOFF OPEN),
+against the CI run on 55ba5ed (README's run (a) of the last stop; same circuits):
+
+| corner, N | spur_dbc | static_phase_ps | step_match_pct | e_k by 50 ns before the step (ps) |
+|---|---|---|---|---|
+| tt, 16 | -40.28 / -42.16 | 2.166 / 2.840 | 8.20 / 6.34 | -0.75 -2.17 -2.91 -2.65 |
+| tt, 24 | -40.50 / -40.48 | 1.512 / 1.798 | 2.74 / 2.39 | +0.60 -1.47 -1.83 -1.79 |
+| ss, 16 | -37.29 / -37.76 | 2.704 / 3.533 | 6.12 / 6.46 | -1.78 -3.81 -3.72 -3.38 |
+| ss, 24 | -34.11 / -34.31 | 2.131 / 2.547 | 1.09 / 0.94 | -1.04 -3.46 -2.79 -2.36 |
+| ss_cold, 16 | -40.19 / -44.10 | 1.617 / 1.888 | 7.84 / 9.14 | -3.14 -2.54 -2.41 -1.47 |
+| ss_cold, 24 | -44.26 / -36.53 | 0.061 / 2.062 | 2.04 / 1.89 | -3.46 -3.08 -2.57 -1.70 |
+| ff, 16 | -36.56 / -36.47 | 3.294 / 3.528 | 9.50 / 10.14 | -2.14 -2.24 -3.27 -3.73 |
+| ff, 24 | -33.66 / -33.43 | 3.462 / 3.141 | 6.22 / 6.47 | -2.81 -2.18 -2.94 -3.31 |
+
+Three causes move these figures, none a step-size error:
+- The static phase's span: the specification's last 100 ns before the step in place of the
+  whole lock window; e_k still moves over the lock part (the last column), so the two differ by
+  up to 0.8 ps.
+- The step's instant: 200 ns after the lock the loop is still settling at some corners (e_k's
+  mean moves 0.3 to 0.9 ps between the last two 50 ns at ss_cold and ss, N = 24); from 150 ns
+  after the step e_k's mean lies within 0.3 ps of its last 50 ns before the step at every corner
+  (ss_cold, N = 24: -1.99 ps against -1.70). The bench prints that move as static_drift_ps
+  (signoff/pending, loop-settling).
+- The presets at ss_cold, N = 24: the steered presets pick band 2 (6.1205 GHz at mid, +2.01 %),
+  the earlier free runs band 1, since they measured band 2 at 6.0411 GHz from power-up at 12 to
+  15 ns, before the forced control had settled (the earlier presets' band search repeated on
+  the CI run's own header and cells at ss_cold, N = 24, 2026-12-21 15:58 UTC: bands 8, 24, 2, 3, 1
+  at 3.6907, 1.7856, 6.0411, 5.5016, 6.6639 GHz). The sequencer counts with the filter long
+  settled, so band 2 is its choice; the spur at ss_cold, N = 24 moves with it (-44.26 ->
+  -36.53 dBc).
+
+At N = 16 the second window did not take the cycle-to-cycle scatter of e_k away (over the last
+50 ns before the step 0.90 ps rms at tt and 2.08 ps at ss_cold, 0.12 to 0.18 at ss and ff, against
+0.16 to 0.37 at N = 24): at tt it is larger with the windows on (0.52 ps rms over the 50 ns before
+they start, 1.10 over the next 50 ns), so it is not the coarse step's alone; cause not found
+(signoff/pending, loop-settling). The ff runs fell into the trap at 5 ps and at 4.75 ps every
+time (both closed runs, and the ff, N = 16 presets), so the retries now go straight to 4.0 ps (the
+presets' to 0.8 of their step).
