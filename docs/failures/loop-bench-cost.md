@@ -127,8 +127,9 @@ Three causes move these figures, none a step-size error:
 
 At N = 16 the second window did not take the cycle-to-cycle scatter of e_k away (over the last
 50 ns before the step 0.90 ps rms at tt and 2.08 ps at ss_cold, 0.12 to 0.18 at ss and ff, against
-0.16 to 0.37 at N = 24): at tt it is larger with the windows on (0.52 ps rms over the 50 ns before
-they start, 1.10 over the next 50 ns), so it is not the coarse step's alone; cause not found
+0.07 to 0.37 at N = 24): at tt it is larger with the windows on (0.52 ps rms in each 50 ns of the
+100 ns before they start at 179 ns, 1.10 and 0.90 in the two 50 ns after), so it is not the coarse
+step's alone; cause not found
 (signoff/pending, loop-settling). The ff runs fell into the trap at 5 ps and at 4.75 ps every
 time (both closed runs, and the ff, N = 16 presets), so the retries now go straight to 4.0 ps (the
 presets' to 0.8 of their step).
