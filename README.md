@@ -220,6 +220,8 @@ and ff on the osc's when they end (5 to 8 minutes in), the model and mismatch ru
 free their places; the loop at ff, at 4.0 ps after the step trap, ends last but for the model's
 last runs.
 
+The landing commit's own run: `.ci/run` on a clean clone of a78f7f0 (this README's commit but for this paragraph), 2026-12-21 16:49:23 to 17:41:28 UTC, nothing else on the machine: exit 0, SIGNOFF OPEN, 52 min 04 s wall, 371.7 core-minutes user, figures identical to (a) (values.csv compared); bench times from its run folders: loop 29.1 to 34.0 (ff at 4.0 ps: 37.3 and 39.5) min ( 265.8 core-min); osc 5.3 to 7.0 min ( 24.1 core-min); filter 1.1 to 1.3 min ( 4.6 core-min); model 4.2 to 9.8 min ( 73.5 core-min); mismatch 10.1 min ( 10.1 core-min); logic 0.1 min ( 0.1 core-min); all ( 378.2 core-min). Every limit is at least 2.5 times these too (the loop's slowest, 39.5 min at ff, against 105).
+
 ## Tools
 
 The project needs `signoff`, the sign-off command on this machine (`signoff help`): it judges every
