@@ -2,10 +2,11 @@
 
 Run by signoff as the command bench `handback` (signoff sim benches/design.toml handback --corner
 tt --at ndiv=24), from the project's root, with $SIGNOFF_HEADER and $SIGNOFF_NETLIST set. The deck
-holds the ring (circuits/ring.sp with its banks), the divider, the select gate, the PFD (as a load
+holds the reference buffer (circuits/refbuf.sp), the ring (circuits/ring.sp with its banks), the divider, the select gate, the PFD (as a load
 on fb, ref and sel, its outputs on 1 fF each) and the output buffer into 20 fF, wired as
 circuits/rotrak_core.sp wires them, with the core's wire loads on their nets. The control voltage
-comes from an ideal source, the reference is an ideal 250 MHz pulse (10 ps edges), so nothing of
+comes from an ideal source, the reference is a 250 MHz pulse (10 ps edges) through the clock
+buffer's resistance onto refbuf (as in the core), so nothing of
 the pump and filter (no ripple on vctrl) is in it: what is left in the pattern is the ring's own
 response to the injection and the hand-back.
 
@@ -118,9 +119,14 @@ def ref_pwl(tstop, k_step=None, step=0.0):
     return "PWL(" + " ".join(f"{t:.6e} {v}" for t, v in pts) + ")"
 
 
-def deck(name, band, ndiv, vctrl, tstop, tmax, rdrv, inj_en=True, extra="", save=None, ref=None):
+def deck(name, band, ndiv, vctrl, tstop, tmax, rdrv, inj_en=True, extra="", save=None, ref=None,
+         *, rref):
     """The block deck. vctrl: a SPICE source spec for the control voltage; ref: one for the
-    reference (default the ideal 250 MHz pulse); rdrv: the bits' source resistance (bitdrive)."""
+    reference source (default the 250 MHz pulse), driven onto the pin `ref` through rref ohm (the
+    clock buffer's resistance, bitdrive.CLOCK_CELL) and into refbuf as in the core; rdrv: the
+    bits' source resistance (bitdrive)."""
+    if not rref > 0:
+        raise spice.SimError(f"handback deck: no reference source resistance ({rref!r})")
     nsel = RAMP if ndiv == 24 else "0"
     b = bitdrive.bus(band, 5, "b", rdrv, RAMP)
     bitsrc = "\n".join([bitdrive.source("nsel", nsel, rdrv),
@@ -137,13 +143,15 @@ def deck(name, band, ndiv, vctrl, tstop, tmax, rdrv, inj_en=True, extra="", save
 .include {RING}
 Vdd vdd 0 {RAMP}
 Vctrl vctrl 0 {vctrl}
-Vref ref 0 {ref}
+Vref ref_drv 0 {ref}
+Rref_drv ref_drv ref {rref:.1f}
+Xrb   vdd 0 ref refc refs refbuf
 {b}
 {bitsrc}
-Xring vdd 0 vctrl ref sel b0 b1 b2 b3 b4 out fb y ring
+Xring vdd 0 vctrl refc sel b0 b1 b2 b3 b4 out fb y ring
 Xdiv  vdd 0 out nsel rstb div last divider
-Xsel  vdd 0 last y ref inj_en sel out sel_gate
-Xpfd  vdd 0 ref fb sel up upb dn dnb pfd
+Xsel  vdd 0 last y refs inj_en sel out sel_gate
+Xpfd  vdd 0 refc fb sel up upb dn dnb pfd
 Xbuf  vdd 0 out clk_out outbuf
 Cload clk_out 0 20f
 Cdiv div 0 1f
@@ -152,6 +160,7 @@ Cupb upb 0 1f
 Cdn dn 0 1f
 Cdnb dnb 0 1f
 * the core's wire loads on these nets (rotrak_core.sp)
+Cw_ref ref 0 {{cwire}}
 Cw_vctrl vctrl 0 {{cwire}}
 Cw_sel sel 0 {{cwire}}
 Cw_out out 0 {{cwire}}
@@ -187,12 +196,14 @@ class Bench:
         path = os.path.join(folder, name + ".sp")
         raw = os.path.join(folder, "out.raw")
         rdrv = bitdrive.resistance(self.work, log=self.log)
+        rref = bitdrive.resistance(self.work, log=self.log, cell=bitdrive.CLOCK_CELL)
 
         def write(tmax):
             if os.path.exists(raw):
                 os.remove(raw)
             with open(path, "w") as f:
-                f.write(deck(name, ndiv=self.ndiv, tstop=tstop, rdrv=rdrv, **dict(kw, tmax=tmax)))
+                f.write(deck(name, ndiv=self.ndiv, tstop=tstop, rdrv=rdrv, rref=rref,
+                             **dict(kw, tmax=tmax)))
             return path
 
         t0 = time.time()

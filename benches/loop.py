@@ -172,6 +172,7 @@ def closed_run(work, name, band, code, rtrim, ndiv, vdd, coarse, windows, keep_r
                                            for w in windows])) if windows else ""
     ref = "PULSE(" + " ".join(f"{x:.9e}" for x in pulse) + ")"
     rdrv = bitdrive.resistance(work, log=log)
+    rref = bitdrive.resistance(work, log=log, cell=bitdrive.CLOCK_CELL)
 
     def write(tmax):
         for old in (raw, result):    # outputs of an earlier run are never read as this one's
@@ -191,7 +192,7 @@ def closed_run(work, name, band, code, rtrim, ndiv, vdd, coarse, windows, keep_r
                                        tstop=plan["tstop_max"], tmax=tmax,
                                        save="v(clk_out) v(ref) i(vdd) v(xcore.vctrl) v(xcore.out)",
                                        ref=ref, rdrv=rdrv, rtrim=rtrim, extra=pacer,
-                                       analysis=False))
+                                       analysis=False, rref=rref))
         return deck
 
     def runner(deck_path, log_path):

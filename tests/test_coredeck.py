@@ -79,7 +79,7 @@ def fake_read_raw(tstop):
 
 def core_kw(tmax):
     return dict(band=3, code=20, ndiv=24, controls={"fmid": coredeck.RAMP, "inj_en": "0"},
-                tmax=tmax, save="v(clk_out)", ref="0", rdrv=1234.5, rtrim=12)
+                tmax=tmax, save="v(clk_out)", ref="0", rdrv=1234.5, rtrim=12, rref=567.8)
 
 
 def test_run_core_trap_retried_at_the_retry_step(env, monkeypatch):
@@ -361,7 +361,7 @@ def test_core_deck_drives_every_bit_through_the_driver(env, band, code, rtrim, n
     text = coredeck.core_deck("t", band=band, code=code, ndiv=ndiv,
                               controls={"fmid": "PWL(0 0 100p {vdd} 20n {vdd} 20.01n 0)",
                                         "inj_en": coredeck.RAMP},
-                              tstop=1e-9, tmax=5e-12, save="v(clk_out)", ref="0", rdrv=1234.5,
+                              tstop=1e-9, tmax=5e-12, save="v(clk_out)", ref="0", rdrv=1234.5, rref=567.8,
                               rtrim=rtrim)
     els = deck_elements(text)
     want = {f"b{i}": (band >> i) & 1 for i in range(5)}
@@ -388,20 +388,20 @@ def test_core_deck_drives_every_bit_through_the_driver(env, band, code, rtrim, n
 def test_core_deck_without_a_resistance_fails(env):
     with pytest.raises(spice.SimError):
         coredeck.core_deck("t", band=3, code=20, ndiv=16, controls={}, tstop=1e-9, tmax=5e-12,
-                           save="v(clk_out)", ref="0", rdrv=0.0, rtrim=12)
+                           save="v(clk_out)", ref="0", rdrv=0.0, rtrim=12, rref=567.8)
 
 
 @pytest.mark.parametrize("rtrim", [None, -1, 32, 12.5])
 def test_core_deck_without_a_trim_code_fails(env, rtrim):
     with pytest.raises(spice.SimError, match="trim code"):
         coredeck.core_deck("t", band=3, code=20, ndiv=16, controls={}, tstop=1e-9, tmax=5e-12,
-                           save="v(clk_out)", ref="0", rdrv=1000.0, rtrim=rtrim)
+                           save="v(clk_out)", ref="0", rdrv=1000.0, rtrim=rtrim, rref=567.8)
 
 
 def test_core_deck_trim_code_has_no_default(env):
     with pytest.raises(TypeError):
         coredeck.core_deck("t", band=3, code=20, ndiv=16, controls={}, tstop=1e-9, tmax=5e-12,
-                           save="v(clk_out)", ref="0", rdrv=1000.0)
+                           save="v(clk_out)", ref="0", rdrv=1000.0, rref=567.8)
     with pytest.raises(TypeError):
         coredeck.free_run("w", 3, 16, "fmid", 0.7)
     with pytest.raises(TypeError):
@@ -410,7 +410,7 @@ def test_core_deck_trim_code_has_no_default(env):
 
 def test_core_deck_for_a_steered_run_has_no_analysis(env):
     kw = dict(band=3, code=20, ndiv=16, controls={}, tstop=1e-9, tmax=5e-12, save="v(clk_out)",
-              ref="0", rdrv=1000.0, rtrim=12)
+              ref="0", rdrv=1000.0, rtrim=12, rref=567.8)
     batch = coredeck.core_deck("t", **kw)
     steered = coredeck.core_deck("t", analysis=False, **kw)
     assert "tran 1p" in batch and "write out.raw" in batch
@@ -420,7 +420,7 @@ def test_core_deck_for_a_steered_run_has_no_analysis(env):
 
 def test_run_core_measures_the_resistance_when_not_given(env, monkeypatch):
     seen = []
-    monkeypatch.setattr(coredeck.bitdrive, "resistance", lambda work, log=None: seen.append(work) or 987.0)
+    monkeypatch.setattr(coredeck.bitdrive, "resistance", lambda work, log=None, cell=None: seen.append(work) or 987.0)
     monkeypatch.setattr(coredeck.spice, "run", FakeRun(["ok"]))
     monkeypatch.setattr(coredeck.spice, "read_raw", fake_read_raw(20e-9))
     kw = core_kw(3.33e-12)
@@ -538,7 +538,7 @@ def check_driven(text, pins, r="1000.0"):
 
 def test_handback_deck_bits_driven(monkeypatch, env):
     hb = bench_module("handback")
-    text = hb.deck("t", band=21, ndiv=24, vctrl="0.4", tstop=1e-9, tmax=2e-12, rdrv=1000.0)
+    text = hb.deck("t", band=21, ndiv=24, vctrl="0.4", tstop=1e-9, tmax=2e-12, rdrv=1000.0, rref=567.8)
     check_driven(text, [f"b{i}" for i in range(5)] + ["nsel", "inj_en", "rstb"])
 
 
@@ -554,7 +554,7 @@ def test_mismatch_decks_bits_driven(env):
 
 def test_osc_deck_bits_driven(monkeypatch, tmp_path):
     osc = bench_module("osc")
-    monkeypatch.setattr(osc.bitdrive, "resistance", lambda work, header=None, log=None: 1000.0)
+    monkeypatch.setattr(osc.bitdrive, "resistance", lambda work, header=None, log=None, cell=None: 1000.0)
     deck, _ = osc.osc_deck(tmp_path, "h.sp", "n.sp", 19, 0.4, "t", 1e-9, 2e-12)
     check_driven(deck.read_text(), [f"b{i}" for i in range(5)])
     # code 19 = 10011: b0, b1, b4 rise with the supply, b2, b3 low
@@ -565,7 +565,7 @@ def test_osc_deck_bits_driven(monkeypatch, tmp_path):
 
 def test_model_meas_ring_run_bits_driven_and_retried(monkeypatch, tmp_path):
     from benches.lib import model_meas
-    monkeypatch.setattr(model_meas.bitdrive, "resistance", lambda work, header=None, log=None: 1000.0)
+    monkeypatch.setattr(model_meas.bitdrive, "resistance", lambda work, header=None, log=None, cell=None: 1000.0)
     seen = {}
 
     def fake_retry(write, tmax, retry, log=None, log_path=None):
@@ -578,3 +578,17 @@ def test_model_meas_ring_run_bits_driven_and_retried(monkeypatch, tmp_path):
                              [1e-9, 1e-9], "t")
     check_driven(seen["deck"], [f"b{i}" for i in range(5)])
     assert seen["steps"] == (model_meas.RING_TMAX, model_meas.RING_TMAX / 2)
+
+
+def test_core_deck_drives_the_reference_through_the_clock_buffer(env):
+    kw = dict(band=3, code=20, ndiv=16, controls={}, tstop=1e-9, tmax=5e-12, save="v(clk_out)",
+              ref=coredeck.ref_pulse(), rdrv=1000.0, rtrim=12)
+    els = deck_elements(coredeck.core_deck("t", rref=567.8, **kw))
+    touching = [w for w in els if "ref" in w[1:3] and w[0][0].lower() != "x"]
+    assert [w[0] for w in touching] == ["Rref_drv"]
+    assert touching[0][1:4] == ["ref_drv", "ref", "567.8"]
+    assert [w[1:3] for w in els if w[0] == "Vref"] == [["ref_drv", "0"]]
+    with pytest.raises(TypeError):
+        coredeck.core_deck("t", **kw)
+    with pytest.raises(spice.SimError, match="reference source resistance"):
+        coredeck.core_deck("t", rref=0.0, **kw)

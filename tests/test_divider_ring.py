@@ -179,7 +179,7 @@ def test_plan_lengths():
 
 def test_deck_is_the_osc_deck_with_the_divider_driven(tmp_path, monkeypatch):
     # the bits' source resistance is measured by a kit deck (bitdrive.py): a known stand-in here
-    monkeypatch.setattr(dr.bitdrive, "resistance", lambda work, header=None, log=None: 987.0)
+    monkeypatch.setattr(dr.bitdrive, "resistance", lambda work, header=None, log=None, cell=None: 987.0)
     vpts = {"flo": 0.29, "fmid": 0.38, "fhi": 0.47}
     segs = dr.plan(vpts, {"flo": 1.4e9, "fmid": 1.6e9, "fhi": 1.8e9}, 24)
     path, data = dr.deck(tmp_path, "h.sp", "n.sp", 31, 1, segs, 4e-12, "x")

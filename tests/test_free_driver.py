@@ -66,7 +66,7 @@ def test_core_deck_steers_only_the_named_pins(monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", "h")
     monkeypatch.setenv("SIGNOFF_NETLIST", "n")
     d = coredeck.core_deck("t", band=9, code=3, ndiv=16, controls={"fmid": coredeck.RAMP},
-                           tstop=1e-9, tmax=5e-12, save="v(x)", ref="0", rdrv=1000.0, rtrim=12,
+                           tstop=1e-9, tmax=5e-12, save="v(x)", ref="0", rdrv=1000.0, rtrim=12, rref=567.8,
                            analysis=False, steer=("b0", "b1", "b2", "b3", "b4", "fmid", "flo"))
     lines = d.splitlines()
     for i, bit in enumerate([1, 0, 0, 1, 0]):                 # band 9
@@ -81,7 +81,7 @@ def test_a_steered_control_starts_at_0_or_the_ramp_only(monkeypatch):
     monkeypatch.setenv("SIGNOFF_NETLIST", "n")
     with pytest.raises(spice.SimError):
         coredeck.core_deck("t", band=9, code=3, ndiv=16, controls={"fmid": "PWL(0 0 1n 0.7)"},
-                           tstop=1e-9, tmax=5e-12, save="v(x)", ref="0", rdrv=1000.0, rtrim=12,
+                           tstop=1e-9, tmax=5e-12, save="v(x)", ref="0", rdrv=1000.0, rtrim=12, rref=567.8,
                            analysis=False, steer=("fmid",))
 
 
@@ -91,7 +91,7 @@ def test_steered_presets_reads_the_drivers_record(monkeypatch, tmp_path):
     import json
     monkeypatch.setenv("SIGNOFF_HEADER", "h")
     monkeypatch.setenv("SIGNOFF_NETLIST", "n")
-    monkeypatch.setattr(coredeck.bitdrive, "resistance", lambda work, log=None: 1000.0)
+    monkeypatch.setattr(coredeck.bitdrive, "resistance", lambda work, log=None, cell=None: 1000.0)
     rec = {"band": 12, "freq": {"8": 5.27e9, "24": 2.64e9, "12": 4.21e9, "13": 4.01e9},
            "vc": {"8": 0.397, "24": 0.399, "12": 0.399, "13": 0.399},
            "flo": [3.56e9, 0.302], "fhi": [4.46e9, 0.495]}

@@ -255,7 +255,7 @@ def _stand_in_ring(monkeypatch, tmp_path, trap_at=None, trap_cont=False):
     monkeypatch.setattr(mm.spice, "run_trap_retry", fake_run_trap_retry)
     monkeypatch.setattr(mm.spice, "read_raw", lambda path: WRITTEN[
         os.path.splitext(os.path.basename(path))[0]])
-    monkeypatch.setattr(mm.bitdrive, "resistance", lambda work, header=None, log=None: 1000.0)
+    monkeypatch.setattr(mm.bitdrive, "resistance", lambda work, header=None, log=None, cell=None: 1000.0)
     return calls, SEEN
 
 

@@ -47,13 +47,19 @@ def test_calibration_is_an_int_with_steps():
 
 
 def test_deck_sets_bits_and_reference():
-    txt = rccal.deck_text("h.sp", "n.sp", 0.7, 0b10110, "x.dat")
+    txt = rccal.deck_text("h.sp", "n.sp", 0.7, 0b10110, "x.dat", 567.8)
     assert "Vr0 r0 0 0.000000" in txt
     assert "Vr1 r1 0 0.700000" in txt
     assert "Vr2 r2 0 0.700000" in txt
     assert "Vr3 r3 0 0.000000" in txt
     assert "Vr4 r4 0 0.700000" in txt
-    assert "Xrc vdd 0 vbn en ref r0 r1 r2 r3 r4 q rc_cal" in txt
+    assert "Xrc vdd 0 vbn en refs r0 r1 r2 r3 r4 q rc_cal" in txt
+    # the reference through the clock buffer's resistance onto refbuf, rc_cal on its branch refs
+    assert "Rref_drv ref_drv ref 567.8" in txt
+    assert "Xrb vdd 0 ref refc refs refbuf" in txt
+    assert txt.count("Vref ref_drv 0 PULSE(") == 1
+    with pytest.raises(rccal.spice.SimError, match="reference source resistance"):
+        rccal.deck_text("h.sp", "n.sp", 0.7, 0b10110, "x.dat", 0.0)
     assert "rscale" not in txt and "cscale" not in txt
     assert "PULSE(0 0.700000" in txt and "4.0000000000e-09)" in txt
     # the stop time leaves room after the read instant
@@ -89,7 +95,7 @@ def fake_step_run(q_final, stop=11.5e-9, q_at_read=None, write=True):
 def test_step_reads_q_and_the_edge_values(tmp_path, monkeypatch):
     run, calls = fake_step_run(0.7)
     monkeypatch.setattr(rccal.spice, "run", run)
-    q, vcap, vth = rccal.step(tmp_path, "h.sp", "n.sp", 0.7, 0b01101, "t1")
+    q, vcap, vth = rccal.step(tmp_path, "h.sp", "n.sp", 0.7, 0b01101, "t1", 567.8)
     assert q == 1
     assert vcap == pytest.approx(0.30 + 0.01 * 10.0, abs=1e-6)       # c at 10 ns: 0.40 V
     assert vth == pytest.approx(0.355, abs=1e-9)
@@ -100,7 +106,7 @@ def test_step_reads_q_and_the_edge_values(tmp_path, monkeypatch):
 def test_step_q_low(tmp_path, monkeypatch):
     run, _ = fake_step_run(0.0)
     monkeypatch.setattr(rccal.spice, "run", run)
-    q, _, _ = rccal.step(tmp_path, "h.sp", "n.sp", 0.7, 16, "t2")
+    q, _, _ = rccal.step(tmp_path, "h.sp", "n.sp", 0.7, 16, "t2", 567.8)
     assert q == 0
 
 
@@ -108,21 +114,21 @@ def test_step_q_not_a_logic_level_raises(tmp_path, monkeypatch):
     run, _ = fake_step_run(0.7, q_at_read=0.35)
     monkeypatch.setattr(rccal.spice, "run", run)
     with pytest.raises(rccal.spice.SimError, match="logic level"):
-        rccal.step(tmp_path, "h.sp", "n.sp", 0.7, 16, "t3")
+        rccal.step(tmp_path, "h.sp", "n.sp", 0.7, 16, "t3", 567.8)
 
 
 def test_step_stopped_short_raises(tmp_path, monkeypatch):
     run, _ = fake_step_run(0.7, stop=11.2e-9)
     monkeypatch.setattr(rccal.spice, "run", run)
     with pytest.raises(rccal.spice.SimError, match="short of"):
-        rccal.step(tmp_path, "h.sp", "n.sp", 0.7, 16, "t4")
+        rccal.step(tmp_path, "h.sp", "n.sp", 0.7, 16, "t4", 567.8)
 
 
 def test_step_no_data_raises(tmp_path, monkeypatch):
     run, _ = fake_step_run(0.7, write=False)
     monkeypatch.setattr(rccal.spice, "run", run)
     with pytest.raises((rccal.spice.SimError, OSError)):
-        rccal.step(tmp_path, "h.sp", "n.sp", 0.7, 16, "t5")
+        rccal.step(tmp_path, "h.sp", "n.sp", 0.7, 16, "t5", 567.8)
     (tmp_path / "t6.dat").write_text("no numbers here\n")
     with pytest.raises(rccal.spice.SimError, match="no data"):
         rccal.read_step(tmp_path / "t6.dat")
@@ -139,6 +145,7 @@ def test_run_calibration_through_step(tmp_path, monkeypatch):
                    np.column_stack([t, q, np.full(t.size, 0.3), np.full(t.size, 0.35), t * 0]))
         return "ok"
     monkeypatch.setattr(rccal.spice, "run", run)
+    monkeypatch.setattr(rccal.bitdrive, "resistance", lambda work, header=None, log=None, cell=None: 567.8)
     cal = rccal.run_calibration(tmp_path, "h.sp", "n.sp", 0.7)
     assert cal == 18
     assert [s["code"] for s in cal.steps] == [16, 24, 20, 18, 19]
@@ -177,7 +184,7 @@ def test_step_with_a_reference_off_250_mhz_reaches_its_stop_time(tmp_path, monke
     monkeypatch.setattr(rccal, "TREF", 1 / f_ref)
     calls = []
     monkeypatch.setattr(rccal.spice, "run", ngspice_like_run(calls))
-    q, _, _ = rccal.step(tmp_path, "h.sp", "n.sp", 0.7, 16, "f")
+    q, _, _ = rccal.step(tmp_path, "h.sp", "n.sp", 0.7, 16, "f", 567.8)
     stop, period = calls[1]
     assert q == 1
     assert stop == pytest.approx(rccal.stop_time(), rel=1e-9)

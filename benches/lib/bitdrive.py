@@ -17,8 +17,14 @@ cell itself: the cost of a time point is the device count (about 91 % of the tim
 load, tool notes), and 25 buffers would add 150 devices to the core's 384; the bits are static
 within a run but at their edges, where the resistor's RC with the pin's load gives the edge.
 
-`resistance` measures once per header in a process (the deck in WORK/bitdrive/) and fails when
-the cell, its output levels or the slopes are not as expected.
+The reference (the core's `ref` pin) is driven the same way by a clock buffer, the kit's
+BUFx4f_ASAP7_75t_R (CLOCK_CELL; the kit has no cell named as a clock buffer, and BUFx4f is its
+fast-edge buffer of the size a single clock input takes), its resistance measured the same way
+(`resistance(..., cell=CLOCK_CELL)`), specification section 2.
+
+`resistance` measures once per header and cell in a process (the deck in WORK/bitdrive/ or
+WORK/bitdrive_CELL/) and fails when the cell, its output levels or the slopes are not as
+expected.
 """
 from __future__ import annotations
 
@@ -29,11 +35,12 @@ import threading
 from . import spice
 
 CELL = "BUFx2_ASAP7_75t_R"
+CLOCK_CELL = "BUFx4f_ASAP7_75t_R"   # the reference's driver
 I_TEST = 1e-6            # current drawn from / pushed into the output for the slope, A
 R_RANGE = (100.0, 100e3)  # a driver's resistance outside this is a failed measurement, ohm
 LEVEL_TOL = 5e-3         # an unloaded output within this of its rail, V
 
-_CACHE: dict[str, float] = {}
+_CACHE: dict[tuple, float] = {}
 _LOCK = threading.Lock()
 
 
@@ -84,19 +91,19 @@ def cell_text(netlist_text, cell=CELL):
     return "\n".join(out) + "\n"
 
 
-def measure_deck(header, cellfile):
+def measure_deck(header, cellfile, cell=CELL):
     """Two buffers a side: A high (output held by the pull-up) and A low (pull-down), one of each
     loaded by I_TEST."""
-    return f"""* bit driver: output resistance of {CELL} (written by benches/lib/bitdrive.py)
+    return f"""* bit driver: output resistance of {cell} (written by benches/lib/bitdrive.py)
 .include {header}
 .include {cellfile}
 Vdd vdd 0 {{vdd}}
 Vhi ahi 0 {{vdd}}
-Xh0 0 vdd ahi yh0 {CELL}
-Xh1 0 vdd ahi yh1 {CELL}
+Xh0 0 vdd ahi yh0 {cell}
+Xh1 0 vdd ahi yh1 {cell}
 Ih1 yh1 0 DC {I_TEST:.3e}
-Xl0 0 vdd 0 yl0 {CELL}
-Xl1 0 vdd 0 yl1 {CELL}
+Xl0 0 vdd 0 yl0 {cell}
+Xl1 0 vdd 0 yl1 {cell}
 Il1 0 yl1 DC {I_TEST:.3e}
 .control
 set num_threads=1
@@ -128,30 +135,32 @@ def parse(text):
     return r_up, r_dn
 
 
-def resistance(work, header=None, log=None):
-    """The bits' source resistance at the corner of `header` (default $SIGNOFF_HEADER), ohm:
-    measured once per header in this process, in WORK/bitdrive/."""
+def resistance(work, header=None, log=None, cell=CELL):
+    """The source resistance of `cell` (the bits' CELL or the reference's CLOCK_CELL) at the
+    corner of `header` (default $SIGNOFF_HEADER), ohm: measured once per header and cell in this
+    process, in WORK/bitdrive/ (CELL) or WORK/bitdrive_<cell>/."""
     header = header or os.environ.get("SIGNOFF_HEADER")
     if not header:
         raise DriveError("no header: SIGNOFF_HEADER is not set")
     with _LOCK:
-        if header in _CACHE:
-            return _CACHE[header]
-        folder = os.path.join(work, "bitdrive")
+        if (header, cell) in _CACHE:
+            return _CACHE[(header, cell)]
+        folder = os.path.join(work, "bitdrive" if cell == CELL else f"bitdrive_{cell}")
         os.makedirs(folder, exist_ok=True)
-        cellfile = os.path.join(folder, CELL + ".sp")
+        cellfile = os.path.join(folder, cell + ".sp")
         with open(cellfile, "w") as f:
-            f.write(f"* {CELL} from {kit_netlist()} (benches/lib/bitdrive.py, cell_text)\n")
-            f.write(cell_text(open(kit_netlist(), errors="replace").read()))
+            f.write(f"* {cell} from {kit_netlist()} (benches/lib/bitdrive.py, cell_text)\n")
+            f.write(cell_text(open(kit_netlist(), errors="replace").read(), cell))
         deck = os.path.join(folder, "bitdrive.sp")
         with open(deck, "w") as f:
-            f.write(measure_deck(header, cellfile))
+            f.write(measure_deck(header, cellfile, cell))
         r_up, r_dn = parse(spice.run(deck))
         r = max(r_up, r_dn)
         if log:
-            log(f"bit driver {CELL}: {r_up:.0f} ohm pull-up, {r_dn:.0f} ohm pull-down; the bits "
-                f"are driven through {r:.0f} ohm")
-        _CACHE[header] = r
+            what = "the bits are" if cell == CELL else "the reference is"
+            log(f"driver {cell}: {r_up:.0f} ohm pull-up, {r_dn:.0f} ohm pull-down; {what} "
+                f"driven through {r:.0f} ohm")
+        _CACHE[(header, cell)] = r
         return r
 
 

@@ -133,10 +133,12 @@ def ref_pwl(vdd, tstop, t_step, delay):
 
 
 def core_deck(title, band, code, ndiv, controls, tstop, tmax, save, ref, rdrv, rtrim, extra="",
-              analysis=True, steer=()):
-    """A deck of rotrak_core with an ideal supply and reference, and every code and enable bit
-    driven through rdrv ohm (bitdrive.py). controls: dict of fmid/flo/fhi/inj_en values as SPICE
-    source specs (DC values or PWL); ref: the reference source spec ('0' for none); rtrim: the
+              analysis=True, steer=(), *, rref):
+    """A deck of rotrak_core with an ideal supply, the reference driven through rref ohm (the
+    clock buffer's output resistance, bitdrive.CLOCK_CELL) and every code and enable bit driven
+    through rdrv ohm (bitdrive.py). controls: dict of fmid/flo/fhi/inj_en values as SPICE
+    source specs (DC values or PWL); ref: the reference source spec ('0' for none: the pin held
+    low by its driver); rtrim: the
     filter's trim code (no default: the caller has it from the RC calibration of its run).
     analysis=False leaves the tran and write out of the control block, for a run that another
     program steers (benches/lib/closed_driver.py, free_driver.py). steer: the band bits and
@@ -145,6 +147,8 @@ def core_deck(title, band, code, ndiv, controls, tstop, tmax, save, ref, rdrv, r
     starts at the value that band or controls give it ("0" or RAMP only: the same waveform)."""
     if rtrim is None or not 0 <= int(rtrim) <= 31 or int(rtrim) != rtrim:
         raise spice.SimError(f"core_deck: trim code {rtrim!r} is not a code of 0 to 31")
+    if not rref > 0:
+        raise spice.SimError(f"core_deck: no reference source resistance ({rref!r})")
     ports = core_ports()
     nsel = RAMP if ndiv == 24 else "0"
     lines = [f"* {title}",
@@ -153,7 +157,8 @@ def core_deck(title, band, code, ndiv, controls, tstop, tmax, save, ref, rdrv, r
              f".include {RING}",
              f".include {CORE}",
              f"Vdd vdd 0 {RAMP}",
-             f"Vref ref 0 {ref}",
+             f"Vref ref_drv 0 {ref}",
+             f"Rref_drv ref_drv ref {rref:.1f}",
              steered_bits(band, 5, "b", rdrv, steer),
              bits(code, 6, "c", rdrv),
              bitdrive.source("nsel", nsel, rdrv),
@@ -211,6 +216,8 @@ def run_core(work, name, tstop, keep_raw=False, trap_retry=None, log=None, **kw)
     raw = os.path.join(folder, "out.raw")
     if "rdrv" not in kw:
         kw["rdrv"] = bitdrive.resistance(work, log=log)
+    if "rref" not in kw:
+        kw["rref"] = bitdrive.resistance(work, log=log, cell=bitdrive.CLOCK_CELL)
 
     def write(tmax):
         if os.path.exists(raw):      # a raw file of an earlier run is never read as this one's
@@ -336,6 +343,7 @@ def steered_presets(work, ndiv, vdd, rtrim, log, name="presets"):
     result = os.path.join(folder, "presets.json")
     driver = os.path.join(os.path.dirname(os.path.abspath(__file__)), "free_driver.py")
     rdrv = bitdrive.resistance(work, log=log)
+    rref = bitdrive.resistance(work, log=log, cell=bitdrive.CLOCK_CELL)
     first = band_search_step({}, band_target(ndiv))[1][0]
 
     def write(tmax):
@@ -350,7 +358,7 @@ def steered_presets(work, ndiv, vdd, rtrim, log, name="presets"):
             f.write(core_deck(name, band=first, code=1, ndiv=ndiv,
                               controls={"fmid": RAMP, "inj_en": "0"}, tstop=plan["tstop_max"],
                               tmax=tmax, save="v(clk_out) v(xcore.vctrl)", ref="0", rdrv=rdrv,
-                              rtrim=rtrim, analysis=False, steer=STEER_BITS))
+                              rtrim=rtrim, analysis=False, steer=STEER_BITS, rref=rref))
         return deck
 
     def runner(deck_path, log_path):

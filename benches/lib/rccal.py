@@ -4,8 +4,11 @@ The sequencer (rtl/rotrak_ctrl.sv) raises cal_en and then, MSB first, sets the n
 waits two or more reference cycles and keeps the bit if cal_q = 1 ("the replica's time constant is
 shorter than its target: a larger code is needed"). Here each step is one short transistor
 transient of rc_cal alone (the cell from $SIGNOFF_NETLIST, the corner from $SIGNOFF_HEADER) with the
-candidate code on r0..r4, en = vdd and an ideal 250 MHz reference (edges 20 ps, low at t = 0, first
-rising edge at 2 ns): the first rising edge decides on the replica as the operating point left it
+candidate code on r0..r4, en = vdd and the 250 MHz reference as the chip gives it to rc_cal: a
+source with 20 ps edges (low at t = 0, first rising edge at 2 ns) through the clock buffer's
+measured output resistance (bitdrive.CLOCK_CELL) onto the core's input buffer refbuf, whose side
+branch refs drives rc_cal (circuits/rotrak_core.sp), so that the buffer's rise and fall delays
+are in the half period that the replica times: the first rising edge decides on the replica as the operating point left it
 (charged, the code change in the chip), the next two on full reference cycles with the candidate
 code, as the logic's two-cycle wait does; q is read 1 ns after the third rising edge (10 ns), where
 the interface says it is valid. The replica's voltage and the threshold at the middle of that edge
@@ -13,7 +16,7 @@ are recorded too (q flips where the replica is 0.2 to 0.7 mV below the threshold
 four corners). Nothing here reads rscale or cscale: the corner reaches the decision only through
 the netlist's devices.
 
-Cost: five transients of 11.5 ns of a 33-device cell, 3 to 4 s each (16 to 20 s in all).
+Cost: five transients of 11.5 ns of a 33-device cell and the 6-device buffer, 3 to 4 s each.
 
     code = run_calibration(work_dir, header, netlist, vdd)   # an int; code.steps holds the record
 
@@ -24,7 +27,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import spice
+from . import bitdrive, spice
 
 TREF = 4e-9
 EDGE = 20e-12
@@ -59,8 +62,11 @@ def num(x):
     return f"{x:.10e}"
 
 
-def deck_text(header, netlist, vdd, code, data_name):
-    """One SAR step's deck: rc_cal with `code`, en = vdd, the reference from t = 0."""
+def deck_text(header, netlist, vdd, code, data_name, rref):
+    """One SAR step's deck: rc_cal with `code`, en = vdd, the reference from t = 0 through rref
+    ohm onto refbuf, rc_cal on its branch refs (as in rotrak_core)."""
+    if not rref > 0:
+        raise spice.SimError(f"rc_cal deck: no reference source resistance ({rref!r})")
     tstop = stop_time()
     bits = "".join(f"Vr{i} r{i} 0 {vdd * ((code >> i) & 1):.6f}\n" for i in range(BITS))
     # PULSE(v1 v2 delay rise fall width period): low until T_FIRST_RISE
@@ -70,8 +76,12 @@ def deck_text(header, netlist, vdd, code, data_name):
 .include {netlist}
 Vdd vdd 0 {vdd:.6f}
 Ven en 0 {vdd:.6f}
-Vref ref 0 PULSE(0 {vdd:.6f} {num(T_FIRST_RISE - EDGE / 2)} {num(EDGE)} {num(EDGE)} {num(high)} {num(TREF)})
-{bits}Xrc vdd 0 vbn en ref r0 r1 r2 r3 r4 q rc_cal
+Vref ref_drv 0 PULSE(0 {vdd:.6f} {num(T_FIRST_RISE - EDGE / 2)} {num(EDGE)} {num(EDGE)} {num(high)} {num(TREF)})
+Rref_drv ref_drv ref {rref:.1f}
+Cw_ref ref 0 {{cwire}}
+Xrb vdd 0 ref refc refs refbuf
+Cw_refs refs 0 {{cwire}}
+{bits}Xrc vdd 0 vbn en refs r0 r1 r2 r3 r4 q rc_cal
 Rvbn vbn 0 1e6
 .control
 set num_threads=1
@@ -101,13 +111,13 @@ def read_step(path):
     return d[:, 0], d[:, 1], d[:, 2], d[:, 3]
 
 
-def step(work_dir, header, netlist, vdd, code, tag):
+def step(work_dir, header, netlist, vdd, code, tag, rref):
     """Run one SAR step; return (q, vcap and vth at the middle of the deciding edge)."""
     work = Path(work_dir)
     work.mkdir(parents=True, exist_ok=True)
     deck = work / f"{tag}.sp"
     data = f"{tag}.dat"
-    deck.write_text(deck_text(header, netlist, vdd, code, data))
+    deck.write_text(deck_text(header, netlist, vdd, code, data, rref))
     spice.run(str(deck))
     t, q, vc, vth = read_step(work / data)
     (work / data).unlink()          # waveform text, read: benches keep no waveforms
@@ -142,9 +152,12 @@ def run_calibration(work_dir, header, netlist, vdd):
     """The 5-bit SAR on rc_cal at the corner of header and netlist (one transient a step).
 
     Returns the code (a Calibration, i.e. an int with .steps: one dict per step with step, code,
-    q, keep, vcap_v, vth_v)."""
+    q, keep, vcap_v, vth_v). The reference's source resistance is the clock buffer's, measured
+    at the corner (bitdrive.resistance)."""
+    rref = bitdrive.resistance(str(work_dir), header, cell=bitdrive.CLOCK_CELL)
+
     def decide(trial, n):
-        q, vcap, vth = step(work_dir, header, netlist, vdd, trial, f"sar{n}_code{trial}")
+        q, vcap, vth = step(work_dir, header, netlist, vdd, trial, f"sar{n}_code{trial}", rref)
         return q, dict(vcap_v=vcap, vth_v=vth)
     code, steps = sar(decide)
     return Calibration(code, steps)
