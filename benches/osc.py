@@ -345,6 +345,8 @@ def osc_deck(work, header, netlist, code, vc, tag, tstop, tmax, load=None):
 Vdd vdd 0 PWL(0 0 {VDD_RAMP})
 Vss vss 0 0
 Vc vctrl 0 {vc:.6f}
+* ref stands for refbuf's refc and refs, held low in a free run: the buffer's outputs sit
+* at the rail with no edge, so its six static devices are left out (each costs a time point)
 Vref ref 0 0
 Vsel sel 0 0
 {bits}Xring vdd vss vctrl ref sel b0 b1 b2 b3 b4 out fb y ring

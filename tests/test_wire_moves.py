@@ -50,6 +50,18 @@ def test_moves_and_limits(tmp_path):
     assert "| tt | 16 | 14 / 13 |" in txt and "(-10.0)" in txt and "| ss | 11.025 (1.10 x, both N divide) / 10.800 (1.10 x, N 24 FAILS) |" in txt
 
 
+def test_labels_for_a_design_change(tmp_path):
+    a = make_run(tmp_path, "base", {("band_high", "ss"): 6.9}, "abc123")
+    b = make_run(tmp_path, "wire", {("band_high", "ss"): 6.5}, "def456")
+    txt = wire_moves.report(*a, *b, labels=("before", "after"), title="Design-change moves")
+    assert "# Design-change moves" in txt and "Wire-load moves" not in txt
+    assert "| row | where | unit | before | after | move | move % | before | after |" in txt
+    line = next(ln for ln in txt.splitlines() if ln.startswith("| band_high | ss |"))
+    assert [c.strip() for c in line.split("|")][4:8] == ["6.9", "6.5", "-0.4", "-5.8 %"]
+    # two commits are the point of such a report, not a warning; no make target names it
+    assert "different commits" not in txt and "make moves" not in txt
+
+
 def test_different_commits_are_named(tmp_path):
     a = make_run(tmp_path, "base", {("band_high", "ss"): 6.9}, "abc123")
     b = make_run(tmp_path, "wire", {("band_high", "ss"): 6.8}, "def456")

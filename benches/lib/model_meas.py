@@ -393,6 +393,7 @@ def _ring_run(work, name, header, netlist, vdd, text, seg, dur, title, tmax=RING
                     + f"Vc vctrl 0 PWL({' '.join(vpts)})\n"
                     + "".join(bitdrive.source(f"b{i}", f"PWL({' '.join(bpts[i])})", rdrv) + "\n"
                               for i in range(5))
+                    + "* ref: refbuf's outputs, static and low in a free run (buffer left out)\n"
                     + "Vref ref 0 0\nVsel sel 0 0\n"
                     + "Xring vdd 0 vctrl ref sel b0 b1 b2 b3 b4 out fb y ring\n"
                     + "Xdiv vdd 0 out 0 vdd div last divider\n"

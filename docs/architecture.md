@@ -23,7 +23,7 @@ by an inverter, so that the stage inverts) and two current-starved inverters (`s
 starved on their rising edges through a PMOS mirrored from `vctrl`, so that the edge that an
 injection starts is an unstarved one (docs/failures/ring-incomplete-swing.md).
 
-    y  = NOT( sel ? ref : fb )        inj_mux
+    y  = NOT( sel ? ref : fb )        inj_mux (ref here is refbuf's refc, below)
     out = NOT y  (starved_inv)        the ring's output: its rising edge is the injected edge
     fb  = NOT out (starved_inv)       the mux's ring input: its rising edge is the Nth (natural) edge
 
@@ -70,7 +70,11 @@ Injection sequence, cycles counted by `out` rising edges R_k, injected edge R_N:
    band step fast, on the side where it waits for the reference.
 3. The ring's natural `fb` rising edge and the reference's rising edge both reach the PFD, gated by
    `sel`, the reference straight into the PFD's UP cell (below: "Static phase"); the mux passes
-   `ref`, so `out` rises 2 d after the reference edge.
+   `ref`, so `out` rises 2 d after the reference edge. The reference that the PFD and the mux see is
+   one net, refc, the comparison branch of the core's input buffer refbuf (two inverters from the
+   pin); the select gate, rc_cal and lock_sense take the matched side branch refs, so that their
+   loads stay off the PFD's edge (circuits/refbuf.sp). Every time below is from refc's edge; the
+   static phase is taken from the pin.
 4. `sel_gate` releases `sel` when `ref` and `out` are both high (about 2 d after the reference edge
    plus the gate's own delay), before `fb` falls, so the mux hands back to the ring without a glitch.
 5. The PFD is held reset while `sel` is low. Reference first gives UP (the ring is slow, vctrl rises,

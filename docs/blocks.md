@@ -12,6 +12,8 @@ The blocks page allows blocks to gain ports where a design needs them, recorded 
 | `rc_cal` | new block: `vdd vss vbn en ref r0 r1 r2 r3 r4 q` | the RC replica that the chip's calibration times against half a reference period; the sequencer's SAR turns `q` into rtrim (circuits/rc_cal.sp) |
 | `lock_sense` | new block: `vdd vss ref fb sel up dn ld_up ld_dn` | the lock detector must observe the phase: each of the PFD's UP and DN, latched on its own rising edge, samples a fixed gate delay later whether the other has risen, which gives the logic one flag each when the error is beyond about 10 ps (circuits/lock_sense.sp; ref and fb stay in the port list and are not used) |
 | `rotrak_core` | gains `r0 r1 r2 r3 r4 cal_en cal_q ld_up ld_dn` after `rstb` | the trim bits to `lpf` and `rc_cal`, the replica's enable and decision, and the lock-sense flags, all to and from the logic |
+| `refbuf` | new block: `vdd vss ref refc refs` | the core's own reference input (specification, section 2: the reference is driven onto `ref` through a real source impedance, and the `ref` net carries its wire load): an input inverter and two matched output inverters, `refc` to the PFD and the mux (one edge for both), `refs` to the select gate, `rc_cal` and `lock_sense`, so that rc_cal's gates do not load the PFD's edge (circuits/refbuf.sp) |
+| `rotrak_core` | no port change; `ref` now enters through `refbuf`, and every port net carries `{cwire}` | before, `ref` fanned out to the mux, the PFD, the select gate, rc_cal and lock_sense straight from the pin, and the port nets carried no wire load |
 | `rotrak_ctrl` | gains `cal_q`, `ld_up`, `ld_dn` inputs and `rtrim[4:0]`, `cal_en`, `div_rstb` outputs | the filter-trim calibration, the lock detector's inputs and the divider's reset (docs/registers.md) |
 
 No port was renamed or removed.
