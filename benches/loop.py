@@ -190,7 +190,7 @@ def closed_run(work, name, band, code, rtrim, ndiv, vdd, coarse, windows, keep_r
             f.write(coredeck.core_deck(name, band=band, code=code, ndiv=ndiv,
                                        controls={"fmid": fmid, "inj_en": RAMP},
                                        tstop=plan["tstop_max"], tmax=tmax,
-                                       save="v(clk_out) v(ref) i(vdd) v(xcore.vctrl) v(xcore.out)",
+                                       save="v(clk_out) v(ref) v(ref_drv) i(vdd) v(xcore.vctrl) v(xcore.out)",
                                        ref=ref, rdrv=rdrv, rtrim=rtrim, extra=pacer,
                                        analysis=False, rref=rref))
         return deck
@@ -310,11 +310,43 @@ def window_step(t, t_ref, windows, t_from, t_to):
     return float(np.median(dt[inside])) if np.any(inside) else float("nan")
 
 
-def check_steered(t, t_ref, tm, windows):
-    """Premises of the steered run (benches/lib/closed_driver.py): the reference's edges lie on
-    the grid before the step and STEP_PS late after it, and the windows of finer steps were on
-    from the driver's gate (their median step within twice the window's) and off before it (the
-    median step there coarser than twice the window's). Raises SimError; returns the offsets."""
+def pin_delay(t_src, t_pin, t_split):
+    """The core's ref pin behind its source (the clock buffer's resistance into the pin's load):
+    each source edge against the first pin edge after it; returns the mean delay before and
+    after t_split, s. Raises SimError when an edge has no pin edge within a tenth of a period,
+    when the delays scatter by more than STEP_REF_TOL_PS on either side, or differ between the
+    two sides by more than that (the step moved the source, not the pin, or the reverse)."""
+    t_src, t_pin = np.asarray(t_src, float), np.asarray(t_pin, float)
+    if t_src.size < 5 or t_pin.size < 5:
+        raise spice.SimError(f"the reference has {t_src.size} source and {t_pin.size} pin edges")
+    k = np.searchsorted(t_pin, t_src)
+    if k.max() >= t_pin.size:
+        raise spice.SimError("a reference source edge has no pin edge after it")
+    d = t_pin[k] - t_src
+    if d.min() < 0 or d.max() > 0.1 * TREF:
+        raise spice.SimError(f"the ref pin lags its source by {d.min() * 1e12:.2f} to "
+                             f"{d.max() * 1e12:.2f} ps")
+    out = []
+    for part in (d[t_src < t_split], d[t_src >= t_split]):
+        if part.size == 0:
+            continue
+        if part.max() - part.min() > STEP_REF_TOL_PS * 1e-12:
+            raise spice.SimError(f"the ref pin's delay behind its source scatters by "
+                                 f"{(part.max() - part.min()) * 1e12:.2f} ps")
+        out.append(float(part.mean()))
+    if len(out) == 2 and abs(out[1] - out[0]) > STEP_REF_TOL_PS * 1e-12:
+        raise spice.SimError(f"the ref pin's delay behind its source is {out[0] * 1e12:.2f} ps "
+                             f"before the step and {out[1] * 1e12:.2f} ps after it")
+    return out
+
+
+def check_steered(t, t_ref, tm, windows, t_pin=None):
+    """Premises of the steered run (benches/lib/closed_driver.py): the reference source's edges
+    (t_ref, the node before the clock buffer's resistance) lie on the grid before the step and
+    STEP_PS late after it, the core's ref pin (t_pin) follows them at one delay (pin_delay), and
+    the windows of finer steps were on from the driver's gate (their median step within twice
+    the window's) and off before it (the median step there coarser than twice the window's).
+    Raises SimError; returns the offsets and the pin's delay."""
     rec = tm["rec"]
     before = t_ref[t_ref < (tm["t_step"] if tm["t_step"] is not None else tm["tstop"])]
     early = lockmeas.grid_offset(before, T_REF_NS * 1e-9, TREF, t_from=tm["t_rel"])
@@ -328,6 +360,9 @@ def check_steered(t, t_ref, tm, windows):
             raise spice.SimError(f"the reference edges after the step lie {late * 1e12:.2f} ps off "
                                  f"the grid, not {STEP_PS:.0f} ps")
         out["ref_offset_after_ps"] = late * 1e12
+    if t_pin is not None:
+        delays = pin_delay(t_ref, t_pin, tm["t_step"] if tm["t_step"] is not None else tm["tstop"])
+        out["ref_pin_delay_ps"] = delays[0] * 1e12
     if windows and tm["t_step"] is not None:
         if rec.get("gate_at") is None:
             raise spice.SimError("the windows of finer steps were never switched on")
@@ -419,8 +454,10 @@ def main(argv=None):
     with open(os.path.join(work, "edges.csv"), "w") as f:
         f.write(f"# output rising crossings (ns); step at {tm['t_step'] or float('nan'):.4e} s\n")
         f.write("\n".join(f"{x * 1e9:.6f}" for x in t_out) + "\n")
-    # premises: the reference on the grid, then stepped; the windows on from the gate
-    steered = check_steered(t, t_ref, tm, windows)
+    # premises: the reference source on the grid, then stepped, the pin behind it at one delay;
+    # the windows on from the gate
+    t_src = lockmeas.rising_crossings(t, data["v(ref_drv)"], vdd / 2)
+    steered = check_steered(t, t_src, tm, windows, t_pin=t_ref)
     figures = {"locked": locked, "locked_lock_part": lk.locked}
     figures.update(steered)
     if post is not None:

@@ -120,6 +120,29 @@ def test_steered_premises_fail(kw):
         loop.check_steered(t, t_ref, tm, WINDOWS)
 
 
+def test_ref_pin_delay_is_read_behind_its_source():
+    t, t_src, tm = steered_case()
+    out = loop.check_steered(t, t_src, tm, WINDOWS, t_pin=t_src + 3.2e-12)
+    assert out["ref_pin_delay_ps"] == pytest.approx(3.2, abs=1e-6)
+    assert loop.pin_delay(t_src, t_src + 0.8e-12, tm["t_step"]) == pytest.approx([0.8e-12] * 2)
+
+
+@pytest.mark.parametrize("how", ["late_after_step", "scatter", "ahead", "missing"])
+def test_ref_pin_delay_fails(how):
+    t, t_src, tm = steered_case()
+    pin = t_src + 3.0e-12
+    if how == "late_after_step":       # the pin did not take the step (or took it twice)
+        pin = np.where(t_src > tm["t_step"], pin + 2e-12, pin)
+    elif how == "scatter":
+        pin = pin + np.where(np.arange(pin.size) % 2 == 0, 0.0, 0.9e-12)
+    elif how == "ahead":               # a pin edge before its source: not this source's pin
+        pin = t_src - 2e-12
+    else:
+        pin = pin[:-3]
+    with pytest.raises(spice.SimError):
+        loop.check_steered(t, t_src, tm, WINDOWS, t_pin=pin)
+
+
 def test_steered_premises_fail_without_a_gate():
     t, t_ref, tm = steered_case()
     tm["rec"]["gate_at"] = None
