@@ -6,14 +6,17 @@ cscale cwire ndiv) and $SIGNOFF_NETLIST (the leaf cells) set. The figure is defi
 (specification, row static_phase_mismatch): the bench uses N = 24 and stops with an error when
 SIGNOFF_NDIV is set to anything else (the row has no `at`, so signoff sets no SIGNOFF_NDIV for it).
 The netlist must hold every block of the core (the presets run the whole core), so the
-configuration's bench lists all twelve cells.
+configuration's bench lists all thirteen cells.
 
 Mismatch: every transistor of the slice gets BSIM-CMG's instance parameter delvtrand drawn from a
 normal distribution of sigma 20 mV / sqrt(nfin) (specification, mismatch; the kit has no
 statistical models), from numpy's default_rng(seed) for seed = 1..20, by rewriting each device
 line in a copy of the netlist (benches/lib/mismatch.py). Each instance of a cell in the slice's
 two rings is a copy of its own (CELL_m1, CELL_m2, ...), with its own draws. Seed 0 is the nominal
-deck (no shift).
+deck (no shift). The reference's input buffer refbuf takes its draws as every other leaf cell:
+the draws follow the netlist's order, refbuf's last of the leaf cells, so every cell before it
+keeps the draws it had before refbuf came; the two opened rings' own devices (the keepers of
+ring.sp), drawn after the leaf cells, take other draws than before.
 
 Operating point, from this bench's own run, as the loop bench (benches/loop.py) makes its presets,
 at N = 24, on the nominal design (one set for all seeds):
@@ -28,8 +31,13 @@ at N = 24, on the nominal design (one set for all seeds):
     integrating node, which the filter's unity-gain follower holds at the control in lock) sits
     at the same voltage.
 
-What it runs: not the whole loop but the blocks that set the static phase error, with ideal
-reference edges, in one transient a seed ("ring slice"):
+What it runs: not the whole loop but the blocks that set the static phase error, in one
+transient a seed ("ring slice"), with the reference as the core takes it (rotrak_core.sp): the pin
+`ref` driven by a PWL source (10 ps edges) through the measured output resistance of the clock
+buffer (bitdrive.resistance, CLOCK_CELL) and {cwire}, into refbuf, whose branch refc goes to the
+mux (ring.sp's `ref`) and the PFD and whose branch refs goes to the select gate, lock_sense and
+the replica rc_cal (idle: cal_en low, its bits at the trim code, as in the closed loop). The
+figures' reference instant is the pin's v(ref):
   - the ring: circuits/ring.sp itself, every element and load of it, opened at the input of its
     fb stage (mismatch.open_ring: each element of the ring that connects both out and fb takes a
     new port, outd, where it took out). outd, an ideal source, stands in for out there: two ring
@@ -41,15 +49,25 @@ reference edges, in one transient a seed ("ring slice"):
     first, then by the slope seen over the last two runs, mismatch.calibration_step, until both
     lie within 1 ps of it), so that outd's timing and out's agree; its edges stay 15 ps, full
     swing (docs/failures/mismatch-outd-replay.md);
+  - the ring closed around each measured edge: outd is a behavioural source that gives the PWL
+    or, while the control cl is 1, out itself (outd = PWL + cl (out - PWL)), from CLOSE_AT
+    after each reference edge to 2 PERIOD + OPEN_AFTER after it, both where out and the PWL are
+    low (checked: out below 0.1 vdd over each 10 ps ramp), so that outd does not jump. In the
+    closed ring the fb stage sees out as it is (its load on out is the second copy's, as
+    before), and the first period after the cycle's edge, up to the next clk_out edge, is the
+    ring's own; the ring then comes to rest as before (out high, fb high, outd low);
   - out loaded as in the core (rotrak_core.sp): the divider (held in reset, N = 24), the select
-    gate (a load on y, ref and out, and the maker of sel), the output buffer into 20 fF;
+    gate (a load on y, refs and out, and the maker of sel), the output buffer into 20 fF;
   - the PFD, the charge pump at the preset code (the real bias block on vbn) and lock_sense (its
     load on up and dn), with the pump's output an ideal source at the control;
   - `last` an ideal pulse (the divider's timing: high over the y rising edge of cycle N-1), so
-    the select gate sets sel on y's rising edge and releases it on ref and out as in the loop.
+    the select gate sets sel on y's rising edge and releases it on refs and out as in the loop.
     The filter is left out: its leakage into the integrating node (under 0.1 nA) is under
     0.05 ps of pump charge per cycle.
-  - the wire loads of the core's local nets.
+  - {cwire} on every net of rotrak_core.sp that carries it there and is a net of the slice, its
+    port nets among them (read from the core's Cw_ lines: core_wire_nets; the core's `last` is
+    the divider's output, lastd here; vctrl and iin are ideal sources here and fmid, flo and fhi
+    go to the filter only), and 1 fF on cal_q, ld_up and ld_dn as coredeck's decks put them.
 Cycles (reference edge times T_k, one reference period apart as in the loop): 1.0 and 5.0 ns
 injected (sel from the select gate, ref and fb both rise, fb about dt_A and dt_B after ref), 9.0 ns
 natural (last = 0, sel low, only fb rises).
@@ -77,12 +95,28 @@ Per seed:
       e = z + c_ring - c_ref          (e_out = z + d_ring - d_ref at out).
   This takes the N-1 other periods as equal (the first period after an injection is taken to be a
   natural one).
+  (c) the spur: the first period after the edge (clk_out's edge to the next, in the closed ring)
+      in the injected cycles (taken at dt = z by the line through the two) less the same in the
+      natural cycle is the first period's excess over the ring's own period, F_nat
+      (mismatch.first_excess; the slice's control is the nominal's, so a seed's ring does not run
+      at N x 250 MHz and only the difference from its own period is the hand-back's). F, the
+      excess over the mean period Tref / N as the hand-back pattern takes it, is F_nat + (e -
+      F_nat) / N (spurpattern.over_mean), and the seed's spur is spurpattern.spur_of(N, F, e):
+      the loop bench's measure (lockmeas.spur_dbc, 16 cycles) on an ideal clock whose periods
+      repeat the pattern of F and e (the first period F long, the injected edge e early, the
+      others equal; benches/lib/spurpattern.py). The control ripple that the pump puts on vctrl
+      in the loop is not in the slice (its control is an ideal source), nor is anything that
+      lasts beyond the first period.
 Prints the presets, the calibration, per seed `mismatch.seed <s> z_ps .. d_ref_ps .. d_ring_ps ..
-e_out_ps .. e_ps ..`, the nominal (seed 0) parts, and the figures static_phase_ps (= |mean| + 3
-sigma of e over seeds 1..20), mean_ps, sigma_ps, nominal_ps (e of seed 0), band, pump_code,
+e_out_ps .. e_ps .. p_nat_ps .. f_nat_ps .. f_ps .. spur_dbc ..`, the nominal (seed 0) parts, and
+the figures static_phase_ps (= |mean| + 3 sigma of e over seeds 1..20), mean_ps, sigma_ps
+(sigma of e over the seeds), nominal_ps (e of seed 0), f_mean_ps and f_sigma_ps (F over the
+seeds), nominal_f_ps, nominal_spur_dbc, spur_seeds_missing_30 (the seeds whose spur lies above
+-30 dBc), spur_worst_dbc and spur_worst_seed (the largest spur and its seed), band, pump_code,
 vctrl_v, presets_minutes, sim_minutes, slice_runs (calibration, nominal, seeds and their runs
-again), trap_retries. Exits non-zero when ngspice fails, stops short, or a crossing, charge,
-preset or calibration is missing.
+again), trap_retries. The slice runs one at a time (one ngspice at a time, in CI too). Exits
+non-zero when ngspice fails, stops short, or a crossing, charge, period, preset or calibration is
+missing.
 Design options (sign-off runs none): --seeds S,S (or none: the nominal only), --only CELL,CELL
 (only those cells' devices get their shifts, the draws as in the full run).
 Cost: docs/failures/mismatch-bench-cost.md (what each part takes, and the cheaper slice's error
@@ -101,12 +135,14 @@ from lib import lockmeas  # noqa: E402
 from lib import mismatch as mm  # noqa: E402
 from lib import coredeck  # noqa: E402
 from lib import rccal  # noqa: E402
+from lib import spurpattern  # noqa: E402
 
 NDIV = 24
 SEEDS = list(range(1, 21))
 # operating point: set in main() from the bench's own presets (docstring), never a constant
 BAND = None               # band code (the band search's, coredeck.steered_presets)
 CODE = None               # pump code (coredeck.pump_code from the three free runs)
+RTRIM = None              # the filter's trim code (the calibration on rc_cal), on the replica's bits
 VCTRL = None              # V, control of the ring stages: where the free ring runs at N x f_ref
 VPUMP = None              # V, the pump's output (ideal source): the integrating node sits at the
                           # control in lock (the filter's unity-gain follower)
@@ -137,8 +173,33 @@ FLAG_AT = 0.3e-9          # lock_sense's flags are read this long after each ref
 Q_WIN = (-0.1e-9, TREF - 0.1e-9)  # charge window: one whole reference period (the loop's
                           # filter integrates the pump's current over all of it: the tails after
                           # the pulses and the leakage count)
-OTHER_CELLS = ["divider", "sel_gate", "pfd", "cpump", "bias", "outbuf", "lock_sense"]
+OTHER_CELLS = ["refbuf", "divider", "sel_gate", "pfd", "cpump", "bias", "outbuf", "lock_sense",
+               "rc_cal"]
 RING_A, RING_L = "ring_slice_a", "ring_slice_l"   # the opened ring and its load copy
+# The ring closed around each measured edge (outd follows out), for the first period after it:
+CLOSE_AT = 5e-12          # closed from this long after each cycle's reference edge T (out and outd
+                          # both low there: out fell with outd about DS2 before fb's rise, and
+                          # rises d_ref or d_ring, about 75 ps at tt, after T) ...
+OPEN_AFTER = 5e-12        # ... until this long after T + 2 PERIOD: one period after the first
+                          # period's closing edge (at out about T + PERIOD + 75 ps at tt, at
+                          # clk_out 25 ps later), in out's next low phase (out below 0.1 vdd over
+                          # about -13 to +23 ps of it at tt), so that outd = out = 0 when the PWL
+                          # takes over again and the measured edges all lie in the closed ring
+CL_EDGE = 10e-12          # the closing's and the opening's ramps
+CL_LOW = 0.1              # out must lie below this share of vdd over each ramp (outd = out there)
+SPUR_LIMIT = -30.0        # dBc: the spur row's limit at 0.15 fF (specification, row spur); the
+                          # seeds whose spur from e and F lies above it are counted
+# rotrak_core.sp's nets with a wire load that the slice does not hold as nets of its own; every
+# other net of the core's Cw_ lines carries {cwire} in the slice too (core_wire_nets)
+WIRE_NOT_IN_SLICE = {
+    "vctrl": "the control is an ideal source in the slice",
+    "iin": "the pump's output is an ideal source in the slice",
+    "fmid": "to the filter only, which the slice leaves out",
+    "flo": "to the filter only",
+    "fhi": "to the filter only",
+}
+WIRE_RENAMED = {"last": "lastd"}  # the divider's `last` output is lastd in the slice (last there is
+                                  # the ideal pulse that stands in for it at the select gate)
 
 
 def ring_cells():
@@ -160,6 +221,25 @@ def core_cells():
         if cell is not None and cell.lower() != "ring":
             cells.add(cell.lower())
     return sorted(cells)
+
+
+def core_wire_nets():
+    """The nets that carry {cwire} in rotrak_core.sp (its Cw_ lines), in its order, as the slice
+    names them (WIRE_RENAMED), without those the slice does not hold (WIRE_NOT_IN_SLICE). Raises
+    SimError when the core has no Cw_ line or a Cw_ line that is not a net to vss with {cwire}."""
+    _p, body = mm.ring_body(open(coredeck.CORE).read(), "rotrak_core")
+    nets = []
+    for ln in body:
+        name, nodes, _cell = mm.element_nodes(ln)
+        if not name.lower().startswith("cw_"):
+            continue
+        if nodes[1] != "vss" or "{cwire}" not in ln:
+            raise spice.SimError(f"rotrak_core.sp: a wire load the slice cannot read: {ln}")
+        if nodes[0] not in WIRE_NOT_IN_SLICE:
+            nets.append(WIRE_RENAMED.get(nodes[0], nodes[0]))
+    if not nets:
+        raise spice.SimError("rotrak_core.sp holds no wire load (Cw_ line)")
+    return nets
 
 
 def copies():
@@ -185,7 +265,7 @@ def ring_subckts():
 
 def ring_lines(ports):
     """The two ring instances of the slice deck (ports from ring_subckts)."""
-    a = {"vss": "0", "outd": "outd"}
+    a = {"vss": "0", "outd": "outd", "ref": "refc"}
     b = {"vss": "0", "ref": "0", "sel": "0", "out": "out_l", "fb": "fb_l", "y": "y_l",
          "outd": "out"}
     return [f"Xring " + " ".join(a.get(p, p) for p in ports) + f" {RING_A}",
@@ -197,10 +277,12 @@ def pwl(points):
 
 
 def op_deck(header, netlist, rdrv):
-    """Operating point of the bias and the idle pump (switches off, output at VPUMP, code CODE):
-    its node voltages start the slice's transient (the slice itself has no operating point that
-    ngspice finds: the cap banks' switched nodes float at DC)."""
-    L = ["* operating point of bias and pump (generated by benches/mismatch.py); do not edit",
+    """Operating point of the bias and the idle pump (switches off, output at VPUMP, code CODE),
+    and of the reference's input buffer and the idle replica rc_cal (cal_en low, trim code RTRIM)
+    with the pin low: their node voltages start the slice's transient (the slice itself has no
+    operating point that ngspice finds: the cap banks' switched nodes float at DC)."""
+    L = ["* operating point of bias, pump, refbuf and rc_cal (generated by benches/mismatch.py); "
+         "do not edit",
          f".include {header}",
          f".include {netlist}",
          "Vdd vdd 0 {vdd}",
@@ -209,6 +291,11 @@ def op_deck(header, netlist, rdrv):
          "Vup up 0 0", "Vupb upb 0 {vdd}", "Vdn dn 0 0", "Vdnb dnb 0 {vdd}",
          "Xcp vdd 0 vbn vbp up upb dn dnb c0 c1 c2 c3 c4 c5 iin cpump",
          f"Vout iin 0 {VPUMP}",
+         "Vref ref 0 0",
+         "Xrb vdd 0 ref refc refs refbuf",
+         bitdrive.bus(RTRIM, 5, "r", rdrv, "{vdd}"),
+         bitdrive.source("cal_en", "0", rdrv),
+         "Xcal vdd 0 vbn cal_en refs r0 r1 r2 r3 r4 cal_q rc_cal",
          "Cw_vbn vbn 0 {cwire}", "Cw_vbp vbp 0 {cwire}",
          ".nodeset v(xbias.ng)=0.31 v(xbias.pg)=0.35",
          ".control", "set num_threads=1", "set filetype=binary", "op", "write op.raw", ".endc",
@@ -217,23 +304,43 @@ def op_deck(header, netlist, rdrv):
 
 
 def ic_lines(op):
-    """.ic lines from an operating point (dict name -> 1-point array) for the bias's and the pump's
-    nodes (vbn, vbp and every xbias.* and xcp.* node)."""
+    """.ic lines from an operating point (dict name -> 1-point array) for the nodes of the bias,
+    the pump, the reference's input buffer and rc_cal (vbn, vbp, refc, refs and every xbias.*,
+    xcp.*, xrb.* and xcal.* node)."""
     out = []
     for name, v in sorted(op.items()):
         n = name[2:-1] if name.startswith("v(") and name.endswith(")") else name
         if "#" in n or n == "time":
             continue
-        if n in ("vbn", "vbp") or n.startswith("xbias.") or n.startswith("xcp."):
+        if n in ("vbn", "vbp", "refc", "refs") or n.startswith(("xbias.", "xcp.", "xrb.", "xcal.")):
             out.append(f".ic v({n})={float(v[0]):.6g}")
     if not any(ln.startswith(".ic v(vbn)") for ln in out):
         raise spice.SimError("the operating point holds no vbn")
     return out
 
 
-def deck(header, netlist, dts, title, ics, vdd_v, rdrv):
+def closing_pwl():
+    """The closing's control cl (0: outd is the deck's own PWL, 1: outd follows out): closed from
+    CLOSE_AT after each cycle's reference edge to 2 PERIOD + OPEN_AFTER after it, CL_EDGE ramps
+    (module docstring, "the ring closed around each measured edge")."""
+    pts = [(0, 0)]
+    for t_close, t_open in closing_times():
+        pts += [(t_close - CL_EDGE / 2, 0), (t_close + CL_EDGE / 2, 1),
+                (t_open - CL_EDGE / 2, 1), (t_open + CL_EDGE / 2, 0)]
+    return pwl(pts)
+
+
+def closing_times():
+    """(middle of the closing ramp, middle of the opening ramp) of each cycle."""
+    return [(T + CLOSE_AT, T + 2 * PERIOD + OPEN_AFTER) for T in T_EDGES]
+
+
+def deck(header, netlist, dts, title, ics, vdd_v, rdrv, *, rref):
     """Deck text for one seed; dts = fb-minus-ref targets (s) of the two measured injected cycles;
-    ics = .ic lines for the bias and pump nodes."""
+    ics = .ic lines for the bias, pump, refbuf and rc_cal nodes; rdrv, rref: the bits' and the
+    reference's source resistances (bitdrive.CELL and CLOCK_CELL)."""
+    if not rref > 0:
+        raise spice.SimError(f"slice deck: no reference source resistance ({rref!r})")
     ref, last, outd = [(0, 0)], [(0, 0)], [(0, 0)]
     dt_cyc = [dts[0], dts[1], 0.0]
     for T, inj, dt in zip(T_EDGES, INJECTED, dt_cyc):
@@ -255,21 +362,29 @@ def deck(header, netlist, dts, title, ics, vdd_v, rdrv):
     # outd (out as Xs2 sees it) starts low (fb high) and is high for HALF in each ring period
     codes = [(CODE >> i) & 1 for i in range(6)]
     bands = [(BAND >> i) & 1 for i in range(5)]
+    trims = [(RTRIM >> i) & 1 for i in range(5)]
     L = [f"* {title}",
          "* generated by benches/mismatch.py (one seed of the mismatch bench); do not edit",
          f".include {header}",
          f".include {netlist}",
          "Vdd vdd 0 {vdd}",
-         "Xbias vdd 0 vdd vbn vbp bias",
+         bitdrive.source("bias_en", "{vdd}", rdrv),
+         "Xbias vdd 0 bias_en vbn vbp bias",
          bitdrive.bus(CODE, 6, "c", rdrv, "{vdd}"),
          bitdrive.bus(BAND, 5, "b", rdrv, "{vdd}"),
          f"Vvc vctrl 0 {VCTRL}",
-         f"Vref ref 0 {pwl(ref)}",
+         "* the reference: the pin driven through the clock buffer's resistance, into refbuf",
+         f"Vref ref_drv 0 {pwl(ref)}",
+         f"Rref_drv ref_drv ref {rref:.1f}",
+         "Xrb vdd 0 ref refc refs refbuf",
          f"Vlast last 0 {pwl(last)}",
-         f"Voutd outd 0 {pwl(outd)}",
+         f"Voutd outd_pwl 0 {pwl(outd)}",
+         f"Vcl cl 0 {closing_pwl()}",
+         "Boutd outd 0 V = v(outd_pwl) + v(cl) * (v(out) - v(outd_pwl))",
          "* the ring (ring.sp, every element and load of it), opened at its fb stage's input:",
-         "* outd drives the elements between out and fb in place of out; a second copy, its fb",
-         "* stage driven by out, puts that stage's load on out (benches/lib/mismatch.py, open_ring)",
+         "* outd drives the elements between out and fb in place of out (the deck's PWL, or out",
+         "* itself while cl = 1: the ring closed); a second copy, its fb stage driven by out,",
+         "* puts that stage's load on out (benches/lib/mismatch.py, open_ring)",
          ] + ring_lines(ring_subckts()[1]) + [
          "Cw_fb_l fb_l 0 {cwire}",
          "* the other loads on out in the core: divider, select gate, buffer",
@@ -278,32 +393,35 @@ def deck(header, netlist, dts, title, ics, vdd_v, rdrv):
          bitdrive.source("inj_en", "{vdd}", rdrv),
          "Xdiv vdd 0 out nsel rstb div lastd divider",
          "Cdiv div 0 1f",
-         "Cw_lastd lastd 0 {cwire}",
-         "* the select gate: sel set on y's rising edge while last = 1, released on ref and out",
-         "Xsg vdd 0 last y ref inj_en sel out sel_gate",
+         "* the select gate: sel set on y's rising edge while last = 1, released on refs and out",
+         "Xsg vdd 0 last y refs inj_en sel out sel_gate",
          "Xbuf vdd 0 out clk_out outbuf",
          "Cload clk_out 0 20f",
-         "* PFD, pump (output an ideal source), lock-sense",
-         "Xpfd vdd 0 ref fb sel up upb dn dnb pfd",
+         "* PFD, pump (output an ideal source), lock-sense, the idle replica rc_cal (on refs)",
+         "Xpfd vdd 0 refc fb sel up upb dn dnb pfd",
          "Xcp vdd 0 vbn vbp up upb dn dnb c0 c1 c2 c3 c4 c5 iin cpump",
          f"Vout iin 0 {VPUMP}",
-         "Xls vdd 0 ref fb sel up dn ld_up ld_dn lock_sense",
-         "* wire loads of the core's local nets (rotrak_core.sp)",
-         ] + [f"Cw_{n} {n} 0 {{cwire}}" for n in
-              ("vbn", "vbp", "sel", "out", "fb", "last", "up", "upb", "dn", "dnb", "ld_up",
-               "ld_dn")] + [
+         "Xls vdd 0 refs fb sel up dn ld_up ld_dn lock_sense",
+         bitdrive.bus(RTRIM, 5, "r", rdrv, "{vdd}"),
+         bitdrive.source("cal_en", "0", rdrv),
+         "Xcal vdd 0 vbn cal_en refs r0 r1 r2 r3 r4 cal_q rc_cal",
+         "* the digital outputs' load outside the core (as in coredeck.core_deck)",
+         "Ccal_q cal_q 0 1f", "Cld_up ld_up 0 1f", "Cld_dn ld_dn 0 1f",
+         "* wire loads of the core's nets, its port nets among them (rotrak_core.sp)",
+         ] + [f"Cw_{n} {n} 0 {{cwire}}" for n in core_wire_nets()] + [
          ] + list(ics) + [
          "* with uic the capacitors start from the .ic node voltages (unlisted nodes at 0 V), so",
          "* the nodes that sources hold high at t = 0 are listed too",
          ] + [f".ic v({n})={vdd_v:.6g}" for n in
-              ["vdd", "nsel", "inj_en"] + [f"c{i}" for i, b in enumerate(codes) if b]
-              + [f"b{i}" for i, b in enumerate(bands) if b]] + [
+              ["vdd", "nsel", "inj_en", "bias_en"] + [f"c{i}" for i, b in enumerate(codes) if b]
+              + [f"b{i}" for i, b in enumerate(bands) if b]
+              + [f"r{i}" for i, b in enumerate(trims) if b]] + [
          f".ic v(vctrl)={VCTRL} v(iin)={VPUMP}",
          ".option method=trap chgtol=1e-17",
          ".control",
          "set num_threads=1",
          "set filetype=binary",
-         "save v(ref) v(fb) v(out) i(vout) v(vbn) v(sel) v(outd) v(clk_out) v(ld_up) v(ld_dn)",
+         "save v(ref) v(fb) v(out) i(vout) v(vbn) v(sel) v(outd_pwl) v(clk_out) v(ld_up) v(ld_dn)",
          f"tran 0.5p {TSTOP:.4e} 0 {TMAX:.4e} uic",
          "write out.raw",
          ".endc",
@@ -343,7 +461,8 @@ def run_seed(seed, base_netlist, header, work, dts, log, check_high=True):
     ics = ic_lines(spice.read_raw(os.path.join(folder, "op.raw")))
     path = os.path.join(folder, "slice.sp")
     slice_text = deck(header, net, dts, f"mismatch ring slice, seed {seed}", ics,
-                float(os.environ["SIGNOFF_VDD"]), bitdrive.resistance(work, header, log))
+                      float(os.environ["SIGNOFF_VDD"]), bitdrive.resistance(work, header, log),
+                      rref=bitdrive.resistance(work, header, log, cell=bitdrive.CLOCK_CELL))
     tran = f"tran 0.5p {TSTOP:.4e} 0 {TMAX:.4e} uic"
     if slice_text.count(tran) != 1:   # the retry rewrites this line: it must be there, once
         raise spice.SimError(f"seed {seed}: the slice deck has no single line {tran!r}")
@@ -375,11 +494,13 @@ def measure(t, data, seed, check_high=True):
     to = lockmeas.rising_crossings(t, data["v(out)"], vdd / 2)
     tc = lockmeas.rising_crossings(t, data["v(clk_out)"], vdd / 2)
     i = data["i(vout)"]
-    tu = lockmeas.rising_crossings(t, data["v(outd)"], vdd / 2)
+    # outd's edges as the deck places them (outd itself follows out while the ring is closed)
+    tu = lockmeas.rising_crossings(t, data["v(outd_pwl)"], vdd / 2)
     tof = lockmeas.rising_crossings(t, -data["v(out)"], -vdd / 2)
-    tdf = lockmeas.rising_crossings(t, -data["v(outd)"], -vdd / 2)
+    tdf = lockmeas.rising_crossings(t, -data["v(outd_pwl)"], -vdd / 2)
+    check_closing(t, data["v(out)"], vdd, seed)
     rows, highs, ds2 = [], [], []
-    for T, inj in zip(T_EDGES, INJECTED):
+    for (T, inj), (_t_close, t_open) in zip(zip(T_EDGES, INJECTED), closing_times()):
         t_fb = crossing_near(tf, T, -80e-12, 80e-12, "fb", seed)
         # out's high time as the ring would have it: outd rise -> fb fall -> y rise -> out fall
         # (outd's last rise before fb, as the deck places it: within half a ring period)
@@ -389,8 +510,18 @@ def measure(t, data, seed, check_high=True):
         highs.append(t_of - t_up)
         # outd's falling edge to fb's rising crossing (outd's calibration)
         ds2.append(t_fb - crossing_near(tdf, t_fb, -150e-12, 0, "outd falling", seed))
-        t_out = crossing_near(to, T, -60e-12, 200e-12, "out", seed)
+        t_out = crossing_near(to, T, -60e-12, 120e-12, "out", seed)
         t_clk = crossing_near(tc, t_out, 0, 150e-12, "clk_out", seed)
+        # the first period after the edge, in the ring closed around it: to the next clk_out
+        # edge, which must come before the ring opens again
+        t_out2 = crossing_near(to, t_out + PERIOD, -PERIOD / 2, PERIOD / 2, "out after the edge",
+                               seed)
+        t_clk2 = crossing_near(tc, t_out2, 0, 150e-12, "clk_out after the edge", seed)
+        if not t_clk2 < t_open - CL_EDGE / 2:
+            raise spice.SimError(f"seed {seed}: clk_out's edge at {t_clk2 * 1e9:.4f} ns, which ends"
+                                 f" the first period, comes after the opening at "
+                                 f"{t_open * 1e9:.4f} ns")
+        p1 = t_clk2 - t_clk
         if inj:
             t_ref = crossing_near(tr, T, -20e-12, 20e-12, "ref", seed)
             w = (t >= T + Q_WIN[0]) & (t <= T + Q_WIN[1])
@@ -405,9 +536,9 @@ def measure(t, data, seed, check_high=True):
             flags = tuple(int(float(np.interp(T + FLAG_AT, t, data[f"v({n})"])) > vdd / 2)
                           for n in ("ld_up", "ld_dn"))
             rows.append({"dt": t_fb - t_ref, "q": q, "d_ref": t_out - t_ref, "c_ref": t_clk - t_ref,
-                         "sel_on": t_ref - ts, "sel_off": tsf - t_ref, "flags": flags})
+                         "sel_on": t_ref - ts, "sel_off": tsf - t_ref, "flags": flags, "p1": p1})
         else:
-            rows.append({"d_ring": t_out - t_fb, "c_ring": t_clk - t_fb})
+            rows.append({"d_ring": t_out - t_fb, "c_ring": t_clk - t_fb, "p1": p1})
     a, b, c = rows
     high = float(np.mean(highs))
     if check_high and abs(high - HALF) > 10e-12:
@@ -425,12 +556,37 @@ def measure(t, data, seed, check_high=True):
     d_ring = c["d_ring"]
     c_ref = mm.interp(a["dt"], a["c_ref"], b["dt"], b["c_ref"], z)
     c_ring = c["c_ring"]
+    e_clk = z + c_ring - c_ref
+    # the first period's excess over the natural one (at clk_out, at dt = z), F against the mean
+    # period, and the spur that F and e give (docstring, "Spur")
+    f_nat = mm.first_excess(a["dt"], a["p1"], b["dt"], b["p1"], z, c["p1"])
+    f = spurpattern.over_mean(f_nat, e_clk, NDIV)
     return {"z": z, "d_ref": d_ref, "d_ring": d_ring, "e": z + d_ring - d_ref,
-            "c_ref": c_ref, "c_ring": c_ring, "e_clk": z + c_ring - c_ref,
+            "c_ref": c_ref, "c_ring": c_ring, "e_clk": e_clk,
+            "p_nat": c["p1"], "f_nat": f_nat, "f": f, "spur": spurpattern.spur_of(NDIV, f, e_clk),
             "dts": (a["dt"], b["dt"]), "qs": (a["q"], b["q"]),
             "high": high, "ds2": float(np.mean(ds2)),
             "cycles": [(x["dt"], x["dt"] + c["c_ring"] - x["c_ref"], x["flags"]) for x in (a, b)],
             "sel_on": 0.5 * (a["sel_on"] + b["sel_on"]), "sel_off": 0.5 * (a["sel_off"] + b["sel_off"])}
+
+
+def check_closing(t, v_out, vdd, seed):
+    """The closing's premise: out lies below CL_LOW x vdd over each ramp of cl (where the deck's
+    outd is low too), so that outd does not jump when it starts or stops following out."""
+    t = np.asarray(t, dtype=float)
+    v_out = np.asarray(v_out, dtype=float)
+    for t_close, t_open in closing_times():
+        for what, x in (("closing", t_close), ("opening", t_open)):
+            lo, hi = x - CL_EDGE / 2, x + CL_EDGE / 2
+            if not (t[0] <= lo and hi <= t[-1]):
+                raise spice.SimError(f"seed {seed}: the run does not cover the {what} at "
+                                     f"{x * 1e9:.4f} ns")
+            w = (t > lo) & (t < hi)
+            v = np.concatenate([v_out[w], np.interp([lo, hi], t, v_out)])
+            if v.max() >= CL_LOW * vdd:
+                raise spice.SimError(f"seed {seed}: out reaches {v.max():.3f} V during the {what} "
+                                     f"of the ring at {x * 1e9:.4f} ns (must stay below "
+                                     f"{CL_LOW * vdd:.3f} V)")
 
 
 def settled(r, center):
@@ -467,8 +623,8 @@ def presets(work, header, netlist, vdd, log):
     the pump code
     (coredeck.pump_code, the logic's rule), and the control at which the free ring runs at N x
     f_ref (mismatch.control_at, the parabola through the three runs). Sets BAND, CODE, VCTRL and
-    VPUMP."""
-    global BAND, CODE, VCTRL, VPUMP
+    VPUMP, and RTRIM (the replica rc_cal in the slice takes the trim code on its bits)."""
+    global BAND, CODE, VCTRL, VPUMP, RTRIM
     rtrim = int(rccal.run_calibration(os.path.join(work, "rccal"), header, netlist, vdd))
     pre = coredeck.steered_presets(work, NDIV, vdd, rtrim, log)
     band, fband = pre["band"], pre["fmid"][0]
@@ -477,7 +633,7 @@ def presets(work, header, netlist, vdd, log):
                                           rtrim=rtrim)
     target = NDIV / TREF
     vlock = mm.control_at(target, [(v, f) for f, v in runs.values()])
-    BAND, CODE, VCTRL, VPUMP = band, code, vlock, vlock
+    BAND, CODE, VCTRL, VPUMP, RTRIM = band, code, vlock, vlock, rtrim
     log(f"presets: trim code {rtrim}, band {band} ({fband / 1e9:.4f} GHz at mid, "
         f"{100 * (fband / target - 1):+.2f} %), free ring "
         + ", ".join(f"{f / 1e9:.4f} GHz at {v:.4f} V" for f, v in runs.values())
@@ -561,28 +717,45 @@ def main():
         f"{nom['e_clk'] * 1e12:.3f} (dt_ps {nom['dts'][0] * 1e12:.2f} / {nom['dts'][1] * 1e12:.2f},"
         f" q_fc {nom['qs'][0] * 1e15:.4f} / {nom['qs'][1] * 1e15:.4f}); out high "
         f"{nom['high'] * 1e12:.1f} ps; sel rises {nom['sel_on'] * 1e12:.1f} ps before ref and "
-        f"falls {nom['sel_off'] * 1e12:.1f} ps after")
+        f"falls {nom['sel_off'] * 1e12:.1f} ps after; first period {nom['p_nat'] * 1e12:.3f} ps "
+        f"after a natural edge, F_nat_ps {nom['f_nat'] * 1e12:.3f} F_ps {nom['f'] * 1e12:.3f} "
+        f"spur_dbc {nom['spur']:.2f}")
     if not SEEDS:
         print(f"nominal_ps = {nom['e_clk'] * 1e12:.4g}")
+        print(f"nominal_f_ps = {nom['f'] * 1e12:.4g}")
+        print(f"nominal_spur_dbc = {nom['spur']:.4g}")
         return 0
-    es, es_out = [], []
+    es, es_out, fs, spurs = [], [], [], []
     for s in SEEDS:
         r, _ = solve_seed(s, base, header, work, center, log)
         es.append(r["e_clk"])
         es_out.append(r["e"])
+        fs.append(r["f"])
+        spurs.append(r["spur"])
         log(f"mismatch.seed {s} z_ps {r['z'] * 1e12:.3f} d_ref_ps {r['d_ref'] * 1e12:.3f} "
             f"d_ring_ps {r['d_ring'] * 1e12:.3f} e_out_ps {r['e'] * 1e12:.3f} e_ps "
             f"{r['e_clk'] * 1e12:.3f} out_high_ps {r['high'] * 1e12:.1f} sel_on_ps "
-            f"{r['sel_on'] * 1e12:.1f}")
+            f"{r['sel_on'] * 1e12:.1f} p_nat_ps {r['p_nat'] * 1e12:.3f} f_nat_ps "
+            f"{r['f_nat'] * 1e12:.3f} f_ps {r['f'] * 1e12:.3f} spur_dbc {r['spur']:.2f}")
     wall = time.time() - t0
     fig, mean, sigma = mm.figure(es)
     fig_o, mean_o, sigma_o = mm.figure(es_out)
+    _f3, f_mean, f_sigma = mm.figure(fs)
+    k_worst, spur_worst = spurpattern.worst(spurs)
     log(f"at out (before the buffer): |mean| + 3 sigma {fig_o * 1e12:.3f} ps (mean "
         f"{mean_o * 1e12:.3f}, sigma {sigma_o * 1e12:.3f} ps)")
+    log("spur from e and F by seed (dBc): " + " ".join(f"{s}:{x:.2f}" for s, x in zip(SEEDS, spurs)))
     print(f"static_phase_ps = {fig * 1e12:.4g}")
     print(f"mean_ps = {mean * 1e12:.4g}")
     print(f"sigma_ps = {sigma * 1e12:.4g}")
     print(f"nominal_ps = {nom['e_clk'] * 1e12:.4g}")
+    print(f"f_mean_ps = {f_mean * 1e12:.4g}")
+    print(f"f_sigma_ps = {f_sigma * 1e12:.4g}")
+    print(f"nominal_f_ps = {nom['f'] * 1e12:.4g}")
+    print(f"nominal_spur_dbc = {nom['spur']:.4g}")
+    print(f"spur_seeds_missing_30 = {spurpattern.missing(spurs, SPUR_LIMIT)}")
+    print(f"spur_worst_dbc = {spur_worst:.4g}")
+    print(f"spur_worst_seed = {SEEDS[k_worst]}")
     print(f"band = {BAND}")
     print(f"pump_code = {CODE}")
     print(f"vctrl_v = {VCTRL:.4f}")

@@ -525,12 +525,17 @@ def bench_module(name):
     return mod
 
 
-def check_driven(text, pins, r="1000.0"):
+def check_driven(text, pins, r="1000.0", wire=False):
     """Every pin of `pins` is touched by exactly its R<pin>_drv (from <pin>_drv, fed by V<pin>)
-    among the deck's non-instance elements."""
+    among the deck's non-instance elements; wire=True: and by its wire load Cw_<pin> <pin> 0
+    {cwire} (a deck that puts the core's port-net loads outside any subcircuit)."""
     els = deck_elements(text)
     for pin in pins:
         touching = [w for w in els if pin in w[1:3] and w[0][0].lower() not in "xn"]
+        if wire:
+            cw = [w for w in touching if w[0] == f"Cw_{pin}"]
+            assert [w[1:] for w in cw] == [[pin, "0", "{cwire}"]], (pin, touching)
+            touching = [w for w in touching if w[0] != f"Cw_{pin}"]
         assert [w[0] for w in touching] == [f"R{pin}_drv"], (pin, touching)
         assert touching[0][1:4] == [f"{pin}_drv", pin, r], pin
         assert [w[1:3] for w in els if w[0] == f"V{pin}"] == [[f"{pin}_drv", "0"]], pin
@@ -545,11 +550,13 @@ def test_handback_deck_bits_driven(monkeypatch, env):
 def test_mismatch_decks_bits_driven(env):
     mmb = bench_module("mismatch")
     # the bench's presets (made in its own run) as module globals: a band and code with high bits
-    mmb.BAND, mmb.CODE, mmb.VCTRL, mmb.VPUMP = 6, 30, 0.38, 0.38
-    text = mmb.deck("h.sp", "n.sp", (-1e-12, 1e-12), "t", [], 0.7, 1000.0)
+    mmb.BAND, mmb.CODE, mmb.VCTRL, mmb.VPUMP, mmb.RTRIM = 6, 30, 0.38, 0.38, 12
+    text = mmb.deck("h.sp", "n.sp", (-1e-12, 1e-12), "t", [], 0.7, 1000.0, rref=700.0)
     check_driven(text, [f"b{i}" for i in range(5)] + [f"c{i}" for i in range(6)]
-                 + ["nsel", "rstb", "inj_en"])
-    check_driven(mmb.op_deck("h.sp", "n.sp", 1000.0), [f"c{i}" for i in range(6)])
+                 + [f"r{i}" for i in range(5)] + ["nsel", "rstb", "inj_en", "bias_en", "cal_en"],
+                 wire=True)
+    check_driven(mmb.op_deck("h.sp", "n.sp", 1000.0), [f"c{i}" for i in range(6)]
+                 + [f"r{i}" for i in range(5)] + ["cal_en"])
 
 
 def test_osc_deck_bits_driven(monkeypatch, tmp_path):

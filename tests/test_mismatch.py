@@ -253,8 +253,9 @@ def test_bench_slice_takes_the_ring_from_ring_sp(monkeypatch):
     assert [pb[ports.index(p)] for p in ("out", "fb", "y", "ref", "sel", "vss")] == \
         ["out_l", "fb_l", "y_l", "0", "0", "0"]
     # the deck has no ring of its own: no fixed stage loads, the rings' instances instead
-    mb.BAND, mb.CODE, mb.VCTRL, mb.VPUMP = 6, 30, 0.38, 0.38
-    deck = mb.deck("h.sp", "n.sp", (-20e-12, -5e-12), "t", [".ic v(vbn)=0.3"], 0.7, 1000.0)
+    mb.BAND, mb.CODE, mb.VCTRL, mb.VPUMP, mb.RTRIM = 6, 30, 0.38, 0.38, 12
+    deck = mb.deck("h.sp", "n.sp", (-20e-12, -5e-12), "t", [".ic v(vbn)=0.3"], 0.7, 1000.0,
+                   rref=700.0)
     assert a in deck and b in deck and "0.8f" not in deck and "starved_inv" not in deck
     # a port of ring.sp that the slice does not drive fails the bench
     fake = os.path.join(ROOT, "tests", "cases", "ring_extra_port.sp")
@@ -401,10 +402,142 @@ def test_presets_take_the_band_and_its_three_runs_from_the_steered_presets(monke
 
 def test_slice_deck_step():
     mb = bench()
-    mb.BAND, mb.CODE, mb.VCTRL, mb.VPUMP = 6, 30, 0.38, 0.38
-    deck = mb.deck("h.sp", "n.sp", (-20e-12, -5e-12), "t", [".ic v(vbn)=0.3"], 0.7, 1000.0)
+    mb.BAND, mb.CODE, mb.VCTRL, mb.VPUMP, mb.RTRIM = 6, 30, 0.38, 0.38, 12
+    deck = mb.deck("h.sp", "n.sp", (-20e-12, -5e-12), "t", [".ic v(vbn)=0.3"], 0.7, 1000.0,
+                   rref=700.0)
     tran = [ln for ln in deck.splitlines() if ln.startswith("tran ")]
     assert tran == [f"tran 0.5p {mb.TSTOP:.4e} 0 {mb.TMAX:.4e} uic"] and mb.TMAX == 20e-12
-    # no source whose only purpose is breakpoints: every V source drives a node of the slice
+    # no source whose only purpose is breakpoints: every V source drives a node of the slice (cl
+    # drives the closing of the ring)
     assert "pace" not in deck.lower()
     assert ".option method=trap chgtol=1e-17" in deck
+
+
+# ---- the slice as the core takes the reference (refbuf), the core's wire loads, the closing
+
+def slice_deck(mb, rref=700.0):
+    mb.BAND, mb.CODE, mb.VCTRL, mb.VPUMP, mb.RTRIM = 5, 22, 0.342, 0.342, 0b10110
+    return mb.deck("h.sp", "n.sp", (-20e-12, -5e-12), "t", [".ic v(vbn)=0.3"], 0.7, 1000.0,
+                   rref=rref)
+
+
+def instance(deck, cell):
+    lines = [ln.split() for ln in deck.splitlines() if ln.split()[-1:] == [cell]
+             and ln.startswith("X")]
+    assert len(lines) == 1, cell
+    return lines[0][1:-1]
+
+
+def test_slice_takes_the_reference_as_the_core_does():
+    mb = bench()
+    deck = slice_deck(mb)
+    # the pin driven through the clock buffer's resistance, into refbuf
+    assert "Rref_drv ref_drv ref 700.0" in deck and re.search(r"^Vref ref_drv 0 PWL", deck, re.M)
+    assert instance(deck, "refbuf") == ["vdd", "0", "ref", "refc", "refs"]
+    # refc to the mux (the opened ring's ref port) and the PFD; refs to the select gate,
+    # lock_sense and rc_cal: each block's reference port as rotrak_core.sp wires it
+    _p, ports, _r = mb.ring_subckts()
+    assert instance(deck, mb.RING_A)[ports.index("ref")] == "refc"
+    assert instance(deck, mb.RING_L)[ports.index("ref")] == "0"
+    assert instance(deck, "pfd")[2] == "refc"
+    assert instance(deck, "sel_gate")[4] == "refs"
+    assert instance(deck, "lock_sense")[2] == "refs"
+    assert instance(deck, "rc_cal")[:5] == ["vdd", "0", "vbn", "cal_en", "refs"]
+    core = open(os.path.join(ROOT, "circuits", "rotrak_core.sp")).read()
+    for cell, port in (("pfd", 2), ("sel_gate", 4), ("lock_sense", 2), ("rc_cal", 4)):
+        line = next(ln.split() for ln in core.splitlines() if ln.split()[-1:] == [cell])
+        assert line[1 + port] == instance(deck, cell)[port], cell
+    # the replica idle at the trim code (r1, r2, r4 high), the pin's figure instant saved
+    assert "Vcal_en cal_en_drv 0 0" in deck
+    assert [f"Vr{i} r{i}_drv 0 {{vdd}}" in deck for i in range(5)] == [False, True, True, False,
+                                                                      True]
+    assert "v(ref)" in next(ln for ln in deck.splitlines() if ln.startswith("save "))
+    with pytest.raises(mb.spice.SimError):
+        slice_deck(mb, rref=0.0)
+    with pytest.raises(mb.spice.SimError):
+        slice_deck(mb, rref=float("nan"))
+
+
+def test_slice_carries_every_wire_load_of_the_core():
+    mb = bench()
+    deck = slice_deck(mb)
+    nets = mb.core_wire_nets()
+    core = open(os.path.join(ROOT, "circuits", "rotrak_core.sp")).read()
+    core_nets = re.findall(r"^Cw_\S+\s+(\S+)\s+vss\s+\{cwire\}", core, re.M)
+    assert len(core_nets) > 20
+    for n in core_nets:
+        if n in mb.WIRE_NOT_IN_SLICE:
+            assert n not in nets
+        else:
+            assert mb.WIRE_RENAMED.get(n, n) in nets
+            assert f"Cw_{mb.WIRE_RENAMED.get(n, n)} {mb.WIRE_RENAMED.get(n, n)} 0 {{cwire}}" in deck
+    # the port nets among them, and the divider's last is the slice's lastd
+    for n in ("ref", "clk_out", "div", "b0", "c5", "nsel", "inj_en", "rstb", "r4", "cal_en",
+              "bias_en", "lastd"):
+        assert n in nets
+    assert "last" not in nets
+
+
+def test_core_wire_nets_fail_on_an_unreadable_core(monkeypatch, tmp_path):
+    mb = bench()
+    bad = tmp_path / "core.sp"
+    bad.write_text(".subckt rotrak_core vdd vss ref\nXrb vdd vss ref refc refs refbuf\n"
+                   "Cw_p_ref ref vdd {cwire}\n.ends rotrak_core\n")
+    monkeypatch.setattr(mb.coredeck, "CORE", str(bad))
+    with pytest.raises(mb.spice.SimError):
+        mb.core_wire_nets()
+    bad.write_text(".subckt rotrak_core vdd vss ref\nXrb vdd vss ref refc refs refbuf\n"
+                   ".ends rotrak_core\n")
+    with pytest.raises(mb.spice.SimError):
+        mb.core_wire_nets()
+
+
+def test_closing_follows_out_between_the_ramps():
+    mb = bench()
+    deck = slice_deck(mb)
+    assert "Boutd outd 0 V = v(outd_pwl) + v(cl) * (v(out) - v(outd_pwl))" in deck
+    assert re.search(r"^Voutd outd_pwl 0 PWL", deck, re.M)
+    times = mb.closing_times()
+    assert len(times) == len(mb.T_EDGES)
+    for (tc, to), T in zip(times, mb.T_EDGES):
+        assert tc == pytest.approx(T + mb.CLOSE_AT)
+        assert to == pytest.approx(T + 2 * mb.PERIOD + mb.OPEN_AFTER)
+    # cl: 0 before the first closing, 1 between a closing and its opening, 0 after
+    pts = [float(x) for x in deck.split("Vcl cl 0 PWL(")[1].split(")")[0].split()]
+    t, v = np.array(pts[0::2]), np.array(pts[1::2])
+    for tc, to in times:
+        assert np.interp(tc - mb.CL_EDGE, t, v) == 0 and np.interp(tc + mb.CL_EDGE, t, v) == 1
+        assert np.interp(0.5 * (tc + to), t, v) == 1 and np.interp(to + mb.CL_EDGE, t, v) == 0
+
+
+def test_check_closing():
+    mb = bench()
+    t = np.linspace(0, mb.TSTOP, 200001)
+    low = np.zeros_like(t)
+    mb.check_closing(t, low, 0.7, 0)              # out low over every ramp: passes
+    tc, to = mb.closing_times()[1]
+    for x in (tc, to):                             # out high over one ramp: fails
+        v = np.where(np.abs(t - x) < 2e-12, 0.35, 0.0)
+        with pytest.raises(mb.spice.SimError):
+            mb.check_closing(t, v, 0.7, 3)
+    with pytest.raises(mb.spice.SimError):         # a run that stops short
+        mb.check_closing(t[t < 5e-9], low[t < 5e-9], 0.7, 0)
+
+
+def test_first_excess():
+    # the first period 1.0 ps long at dt = -20 ps and 3.0 ps at -4 ps over a natural 166 ps:
+    # at z = -12 ps, 2.0 ps of excess
+    p = 166e-12
+    assert mm.first_excess(-20e-12, p + 1e-12, -4e-12, p + 3e-12, -12e-12, p) == \
+        pytest.approx(2e-12, abs=1e-16)
+    # the two cycles in either order
+    assert mm.first_excess(-4e-12, p + 3e-12, -20e-12, p + 1e-12, -12e-12, p) == \
+        pytest.approx(2e-12, abs=1e-16)
+    # a first period shorter than the natural one gives a negative excess
+    assert mm.first_excess(-20e-12, p - 1e-12, -4e-12, p - 3e-12, -12e-12, p) == \
+        pytest.approx(-2e-12, abs=1e-16)
+    for bad in ((None, p, -4e-12, p, 0.0, p), (-20e-12, p, -4e-12, p, 0.0, None),
+                (-20e-12, float("nan"), -4e-12, p, 0.0, p), (-20e-12, p, -4e-12, p, 0.0, -p),
+                (-4e-12, p, -4e-12, p, 0.0, p)):
+        with pytest.raises(mm.MismatchError):
+            mm.first_excess(*bad)

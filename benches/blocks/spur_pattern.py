@@ -2,7 +2,8 @@
 
 Builds an ideal clock (rail-to-rail, 5 ps linear edges) whose output periods repeat one reference
 cycle's pattern, and measures its reference spur with the loop bench's own measure
-(benches/lib/lockmeas.spur_dbc, 16 cycles). The pattern is the one a locked loop shows with:
+(benches/lib/lockmeas.spur_dbc, 16 cycles), both in benches/lib/spurpattern.py (which the mismatch
+bench uses for each seed's spur). The pattern is the one a locked loop shows with:
   F  the first period after the injected edge longer by F ps (the hand-back residue),
   e  the static phase error e_k (specification: the mean of the N - 1 periods without the injected
      edge minus the injected period), the injected edge e ps early against the ring's own edge,
@@ -20,40 +21,17 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
-from lib import lockmeas  # noqa: E402
-
-TREF = 4e-9
-EDGE = 5e-12
-CYCLES = 16
-
-
-def clock(pattern_ps, n):
-    """Edge times of CYCLES + 2 reference cycles of the pattern; returns (t, v, t_ref)."""
-    t_out = TREF / n
-    dev = np.asarray(pattern_ps, dtype=float) * 1e-12
-    dev = dev - dev.mean()
-    periods = np.tile(t_out + dev, CYCLES + 2)
-    rise = np.concatenate([[0.0], np.cumsum(periods)])
-    t, v = [], []
-    for k in range(rise.size - 1):
-        r, p = rise[k], rise[k + 1] - rise[k]
-        f = r + p / 2
-        t += [r - EDGE / 2, r + EDGE / 2, f - EDGE / 2, f + EDGE / 2]
-        v += [0.0, 1.0, 1.0, 0.0]
-    # the reference edge a fixed time before each injected edge (position 0 follows it)
-    t_ref = rise[::n] + 0.3 * t_out
-    return np.array(t), np.array(v), t_ref
+from lib import spurpattern  # noqa: E402
 
 
 def spur(pattern_ps):
-    n = len(pattern_ps)
-    t, v, t_ref = clock(pattern_ps, n)
-    return lockmeas.spur_dbc(t, v, t_ref, n, t_ref[1], n_cycles=CYCLES)["spur_dbc"]
+    """The spur (dBc) of a pattern in ps (benches/lib/spurpattern.py, spur)."""
+    return spurpattern.spur([p * 1e-12 for p in pattern_ps])
 
 
 def pattern(n, f_ps, e_ps):
-    m = (e_ps - f_ps) / (n - 1)
-    return [f_ps] + [m] * (n - 2) + [m - e_ps]
+    """The pattern of F and e (ps; benches/lib/spurpattern.py, pattern)."""
+    return spurpattern.pattern(n, f_ps, e_ps)
 
 
 def main():

@@ -7,6 +7,8 @@
   names (NAME_m1, NAME_m2, ...), each copy with its own draws.
 * zero_crossing: where a straight line through two points crosses zero.
 * interp: the value at x of the line through two points.
+* first_excess: the first output period's excess after the injected edge over the natural one,
+  taken at the zero of the charge by the line through the two injected cycles.
 * figure: |mean| + 3 sigma (sample standard deviation) of the per-seed values.
 * calibration_step: the next deck value of a fixed-point calibration (deck value = the value the
   run measures), its gain from the slope seen over the last two runs.
@@ -162,6 +164,22 @@ def interp(x0, y0, x1, y1, x):
     if x1 == x0:
         raise MismatchError("the two points have the same x")
     return y0 + (y1 - y0) * (x - x0) / (x1 - x0)
+
+
+def first_excess(dt_a, p_a, dt_b, p_b, z, p_nat):
+    """The first output period's excess after the injected edge over the natural one: the first
+    period after the injected edge at fb-minus-ref dt = z (the line through the two injected
+    cycles' (dt, period) points) less the first period after a natural edge, p_nat. Raises
+    MismatchError on a missing or non-finite input, a period that is not positive or two cycles
+    at one dt."""
+    vals = [dt_a, p_a, dt_b, p_b, z, p_nat]
+    if any(v is None for v in vals):
+        raise MismatchError("a missing input to the first period's excess")
+    p_a, p_b, p_nat = float(p_a), float(p_b), float(p_nat)
+    if not all(math.isfinite(v) and v > 0 for v in (p_a, p_b, p_nat)):
+        raise MismatchError(f"periods must be finite and positive (got {p_a!r}, {p_b!r}, "
+                            f"{p_nat!r})")
+    return interp(dt_a, p_a, dt_b, p_b, z) - p_nat
 
 
 def figure(values):
