@@ -51,11 +51,12 @@ figures' reference instant is the pin's v(ref):
     swing (docs/failures/mismatch-outd-replay.md);
   - the ring closed around each measured edge: outd is a behavioural source that gives the PWL
     or, while the control cl is 1, out itself (outd = PWL + cl (out - PWL)), from CLOSE_AT
-    after each reference edge to 2 PERIOD + OPEN_AFTER after it, both where out and the PWL are
-    low (checked: out below 0.1 vdd over each 10 ps ramp), so that outd does not jump. In the
-    closed ring the fb stage sees out as it is (its load on out is the second copy's, as
+    after each reference edge (where out and the PWL are both low, checked: out below 0.1 vdd
+    over the 10 ps ramp, so that outd does not jump) to 2 PERIOD + OPEN_AFTER after it (after the
+    measured edges, checked; outd may step there: out's phase then depends on the seed's period).
+    In the closed ring the fb stage sees out as it is (its load on out is the second copy's, as
     before), and the first period after the cycle's edge, up to the next clk_out edge, is the
-    ring's own; the ring then comes to rest as before (out high, fb high, outd low);
+    ring's own; once opened the ring comes to rest as before (out high, fb high, outd low);
   - out loaded as in the core (rotrak_core.sp): the divider (held in reset, N = 24), the select
     gate (a load on y, refs and out, and the maker of sel), the output buffer into 20 fF;
   - the PFD, the charge pump at the preset code (the real bias block on vbn) and lock_sense (its
@@ -180,13 +181,13 @@ RING_A, RING_L = "ring_slice_a", "ring_slice_l"   # the opened ring and its load
 CLOSE_AT = 5e-12          # closed from this long after each cycle's reference edge T (out and outd
                           # both low there: out fell with outd about DS2 before fb's rise, and
                           # rises d_ref or d_ring, about 75 ps at tt, after T) ...
-OPEN_AFTER = 5e-12        # ... until this long after T + 2 PERIOD: one period after the first
-                          # period's closing edge (at out about T + PERIOD + 75 ps at tt, at
-                          # clk_out 25 ps later), in out's next low phase (out below 0.1 vdd over
-                          # about -13 to +23 ps of it at tt), so that outd = out = 0 when the PWL
-                          # takes over again and the measured edges all lie in the closed ring
+OPEN_AFTER = 5e-12        # ... until this long after T + 2 PERIOD: about one period after the
+                          # first period's closing edge (at out about T + PERIOD + 75 ps at tt, at
+                          # clk_out 25 ps later; a seed's period lies within 7 ps of PERIOD), so
+                          # that the measured edges all lie in the closed ring (checked)
 CL_EDGE = 10e-12          # the closing's and the opening's ramps
-CL_LOW = 0.1              # out must lie below this share of vdd over each ramp (outd = out there)
+CL_LOW = 0.1              # out must lie below this share of vdd over each closing ramp (outd =
+                          # out there)
 SPUR_LIMIT = -30.0        # dBc: the spur row's limit at 0.15 fF (specification, row spur); the
                           # seeds whose spur from e and F lies above it are counted
 # rotrak_core.sp's nets with a wire load that the slice does not hold as nets of its own; every
@@ -468,13 +469,19 @@ def run_seed(seed, base_netlist, header, work, dts, log, check_high=True):
         raise spice.SimError(f"seed {seed}: the slice deck has no single line {tran!r}")
 
     def write(step):
+        raw = os.path.join(folder, "out.raw")
+        if os.path.exists(raw):      # a raw file of an earlier run is never read as this one's
+            os.remove(raw)
         with open(path, "w") as f:
             f.write(slice_text.replace(tran, f"tran 0.5p {TSTOP:.4e} 0 {step:.4e} uic"))
         return path
 
     # the kit's step trap: once more at half the step (spice.run_trap_retry)
     spice.run_trap_retry(write, TMAX, TMAX / 2, log=log)
+    if not os.path.exists(os.path.join(folder, "out.raw")):
+        raise spice.SimError(f"seed {seed}: no raw file written")
     data = spice.read_raw(os.path.join(folder, "out.raw"))
+    os.remove(os.path.join(folder, "out.raw"))   # read: the bench keeps no waveform
     t = data["time"]
     spice.check_reached(t, TSTOP, f"seed {seed}")
     return measure(t, data, seed, check_high)
@@ -571,22 +578,23 @@ def measure(t, data, seed, check_high=True):
 
 
 def check_closing(t, v_out, vdd, seed):
-    """The closing's premise: out lies below CL_LOW x vdd over each ramp of cl (where the deck's
-    outd is low too), so that outd does not jump when it starts or stops following out."""
+    """The closing's premise: out lies below CL_LOW x vdd over each closing ramp of cl (where the
+    deck's outd is low too), so that outd does not jump when it starts to follow out. (The
+    opening comes after the measured edges, measure() checks that; outd may step there, and the
+    ring then comes to rest, out high and fb high, as outd = 0 leaves it.)"""
     t = np.asarray(t, dtype=float)
     v_out = np.asarray(v_out, dtype=float)
-    for t_close, t_open in closing_times():
-        for what, x in (("closing", t_close), ("opening", t_open)):
-            lo, hi = x - CL_EDGE / 2, x + CL_EDGE / 2
-            if not (t[0] <= lo and hi <= t[-1]):
-                raise spice.SimError(f"seed {seed}: the run does not cover the {what} at "
-                                     f"{x * 1e9:.4f} ns")
-            w = (t > lo) & (t < hi)
-            v = np.concatenate([v_out[w], np.interp([lo, hi], t, v_out)])
-            if v.max() >= CL_LOW * vdd:
-                raise spice.SimError(f"seed {seed}: out reaches {v.max():.3f} V during the {what} "
-                                     f"of the ring at {x * 1e9:.4f} ns (must stay below "
-                                     f"{CL_LOW * vdd:.3f} V)")
+    for x, _t_open in closing_times():
+        lo, hi = x - CL_EDGE / 2, x + CL_EDGE / 2
+        if not (t[0] <= lo and hi <= t[-1]):
+            raise spice.SimError(f"seed {seed}: the run does not cover the closing at "
+                                 f"{x * 1e9:.4f} ns")
+        w = (t > lo) & (t < hi)
+        v = np.concatenate([v_out[w], np.interp([lo, hi], t, v_out)])
+        if v.max() >= CL_LOW * vdd:
+            raise spice.SimError(f"seed {seed}: out reaches {v.max():.3f} V during the closing of "
+                                 f"the ring at {x * 1e9:.4f} ns (must stay below "
+                                 f"{CL_LOW * vdd:.3f} V)")
 
 
 def settled(r, center):

@@ -516,10 +516,11 @@ def test_check_closing():
     low = np.zeros_like(t)
     mb.check_closing(t, low, 0.7, 0)              # out low over every ramp: passes
     tc, to = mb.closing_times()[1]
-    for x in (tc, to):                             # out high over one ramp: fails
-        v = np.where(np.abs(t - x) < 2e-12, 0.35, 0.0)
-        with pytest.raises(mb.spice.SimError):
-            mb.check_closing(t, v, 0.7, 3)
+    v = np.where(np.abs(t - tc) < 2e-12, 0.35, 0.0)   # out high over a closing ramp: fails
+    with pytest.raises(mb.spice.SimError):
+        mb.check_closing(t, v, 0.7, 3)
+    # at an opening (after the measured edges) out may be anywhere
+    mb.check_closing(t, np.where(np.abs(t - to) < 2e-12, 0.35, 0.0), 0.7, 3)
     with pytest.raises(mb.spice.SimError):         # a run that stops short
         mb.check_closing(t[t < 5e-9], low[t < 5e-9], 0.7, 0)
 
