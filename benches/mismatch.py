@@ -121,7 +121,8 @@ missing.
 Design options (sign-off runs none): --seeds S,S (or none: the nominal only), --only CELL,CELL
 (only those cells' devices get their shifts, the draws as in the full run).
 Cost: docs/failures/mismatch-bench-cost.md (what each part takes, and the cheaper slice's error
-against the paced one).
+against the paced one); docs/failures/mismatch-refbuf-and-spur.md (refbuf, rc_cal and the closed
+ring: about 1.5 times the cost of a slice run before them).
 """
 import os
 import sys

@@ -203,7 +203,7 @@ benches of the earlier code (ef0a16c) on the slower machine of the issue's revie
 | osc | 4 | 5.9 to 8.3 min | 27.1 | 5.3 to 7.5 min (24.3) | 21 min | 23.8 to over 26 (cut off at ss, ss_cold) min |
 | filter | 4 | 1.2 to 1.3 min | 5.1 | 1.1 min (4.5) | 5 min | 2.3 min |
 | model | 12 (4 corners x ndiv 16, 24 and once without) | 3.8 to 9.7 min | 70.8 | 3.6 to 10.3 min (78.9) | 26 min | up to 19.2 min |
-| mismatch | 1 (tt) | 8.6 min | 8.6 | 9.1 min (9.1) | 30 min | 41.0 min |
+| mismatch | 1 (tt) | 8.6 min | 8.6 | 9.1 min (9.1) | 35 min | 41.0 min |
 | logic | 1 | 2 s | 0.0 | 2 s (0.0) | 0.2 min | - |
 | all | 30 | | 369.9 | (366.5) | | about 830 core-min |
 

@@ -218,3 +218,4 @@ The mismatch bench (benches/mismatch.py).
 - [mismatch-outd-replay.md](mismatch-outd-replay.md): mismatch bench: replaying out's own waveform as the fb stage's input collapsed the swing
 - [mismatch-slice-stale-design.md](mismatch-slice-stale-design.md): mismatch bench: the slice was not the current design (fixed loads, old band, code and control)
 - [mismatch-slice-window.md](mismatch-slice-window.md): mismatch bench: the first ring slice took too short a charge window and the wrong sel timing
+- [mismatch-refbuf-and-spur.md](mismatch-refbuf-and-spur.md): mismatch bench: the slice took an ideal reference on every block, and gave no spur
