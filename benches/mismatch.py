@@ -184,8 +184,9 @@ CLOSE_AT = 5e-12          # closed from this long after each cycle's reference e
                           # rises d_ref or d_ring, about 75 ps at tt, after T) ...
 OPEN_AFTER = 5e-12        # ... until this long after T + 2 PERIOD: about one period after the
                           # first period's closing edge (at out about T + PERIOD + 75 ps at tt, at
-                          # clk_out 25 ps later; a seed's period lies within 7 ps of PERIOD), so
-                          # that the measured edges all lie in the closed ring (checked)
+                          # clk_out 25 ps later; the seeds' periods lay 7 ps below to 11 ps above
+                          # PERIOD at tt), so that the measured edges all lie in the closed ring
+                          # (checked)
 CL_EDGE = 10e-12          # the closing's and the opening's ramps
 CL_LOW = 0.1              # out must lie below this share of vdd over each closing ramp (outd =
                           # out there)

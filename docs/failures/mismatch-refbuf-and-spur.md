@@ -103,7 +103,7 @@ not the loop's.
 **Cost.** The bench is dearer: each slice run holds 459 devices in place of 419 (refbuf 6, rc_cal
 34) and about 1900 time points in place of about 1400 (seed 1 at the same targets: 1402 with the
 code of 72288d2, 1437 with refbuf and rc_cal but the ring not closed, 1910 closed), so a slice run
-costs about 1.5 times as much (points times devices). Seed 1's slice side by side, user seconds:
+costs about 1.5 times as much (points times devices). Seed 1's slice side by side (19:25 to 19:28 UTC, after mm-run2), user seconds:
 the code of 72288d2 16.1 and this code 30.7 (run together), this code open 15.8 and closed 21.7
 (run together): the load moves them by a third. mm-run2 took 13.87 minutes (presets 3.4, trim
 and drivers 0.3, calibration and nominal 4 runs 1.9, 20 seeds 8.3 at 25 s a slice run), against
