@@ -25,7 +25,7 @@ response to the injection and the hand-back.
    injected edge; with a fixed control and an ideal reference the cycles repeat, settle_ps says
    by how much they still differ); the spur (lockmeas.spur_dbc) of a record made of the measured
    cycles repeated to SPUR_CYCLES cycles; the window's slack (the reference's rising edge after
-   sel's, mid-supply) in lock and in the cycle wholly at the slow control, and whether that
+   the mux's select line selm's, mid-supply) in lock and in the cycle wholly at the slow control, and whether that
    cycle's injection was caught (the reference edge after sel's, N periods of out in the cycle; a
    reference edge that comes before sel gives an injected edge that follows sel, and the injected
    edge's delay after the reference is printed beside it); slack_margin_ps is the slack in lock less the lag that a ring SLOW_PCT slow gathers over
@@ -148,9 +148,9 @@ Rref_drv ref_drv ref {rref:.1f}
 Xrb   vdd 0 ref refc refs refbuf
 {b}
 {bitsrc}
-Xring vdd 0 vctrl refc sel b0 b1 b2 b3 b4 out fb y ring
+Xring vdd 0 vctrl refc selm b0 b1 b2 b3 b4 out fb y ring
 Xdiv  vdd 0 out nsel rstb div last divider
-Xsel  vdd 0 last y refs inj_en sel out sel_gate
+Xsel  vdd 0 last y refs inj_en sel out fb selm sel_gate
 Xpfd  vdd 0 refc fb sel up upb dn dnb pfd
 Xbuf  vdd 0 out clk_out outbuf
 Cload clk_out 0 20f
@@ -163,6 +163,7 @@ Cdnb dnb 0 1f
 Cw_ref ref 0 {{cwire}}
 Cw_vctrl vctrl 0 {{cwire}}
 Cw_sel sel 0 {{cwire}}
+Cw_selm selm 0 {{cwire}}
 Cw_out out 0 {{cwire}}
 Cw_fb fb 0 {{cwire}}
 Cw_last last 0 {{cwire}}
@@ -295,7 +296,7 @@ class Bench:
                  "Rpace pace pacen 1\nCpace pacen 0 1p")
         d = self.run(name, tstop, band=band, vctrl=self.ctrl_pwl(steps), tmax=COARSE_TMAX,
                      extra=extra,
-                     save="v(clk_out) v(ref) v(sel) v(out) v(fb) v(y) v(up) v(dn)")
+                     save="v(clk_out) v(ref) v(sel) v(selm) v(out) v(fb) v(y) v(up) v(dn)")
         return d, dict(t_m0=t_m0, t_m1=t_m1, t_slow=t_slow, tstop=tstop, t_f0=t_f0, t_f1=t_f1)
 
     def kick(self, name, band, v_fast, v_meas, step):
@@ -512,10 +513,11 @@ def main():
     rows = [per[int(np.searchsorted(t_out, cyc.t_begin[k] - 1e-15)):][:ndiv] for k in kf]
     settle = float(np.max(np.abs(rows[1] - rows[0])))
     sp = tiled_spur(t, d["v(clk_out)"], cyc.t_ref[kf[0]] - TREF, cyc.t_ref[kf[-1]], ndiv)
-    t_sel = lockmeas.rising_crossings(t, d["v(sel)"], vdd / 2)
+    # the window is the mux's: its own select line selm (circuits/sel_gate.sp)
+    t_sel = lockmeas.rising_crossings(t, d["v(selm)"], vdd / 2)
 
     def slack(k):
-        """Reference edge after sel's rising edge (mid-supply) in cycle k."""
+        """Reference edge after selm's rising edge (mid-supply) in cycle k."""
         r = cyc.t_ref[k]
         near = t_sel[(t_sel < r + 0.5 / b.target) & (t_sel > r - TREF / 2)]
         if near.size != 1:
@@ -559,7 +561,7 @@ def main():
     # one injection's edge timing (the last measured cycle), mid-supply crossings
     r = cyc.t_ref[kf[-1]]
     rows = []
-    for node in ("ref", "sel", "fb", "y", "out", "clk_out"):
+    for node in ("ref", "sel", "selm", "fb", "y", "out", "clk_out"):
         v_ = d[f"v({node})"]
         w_ = (t > r - 0.4e-9) & (t < r + 0.5e-9)
 

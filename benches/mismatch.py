@@ -46,7 +46,8 @@ reference edges, in one transient a seed ("ring slice"):
   - the PFD, the charge pump at the preset code (the real bias block on vbn) and lock_sense (its
     load on up and dn), with the pump's output an ideal source at the control;
   - `last` an ideal pulse (the divider's timing: high over the y rising edge of cycle N-1), so
-    the select gate sets sel on y's rising edge and releases it on ref and out as in the loop.
+    the select gate sets sel on y's rising edge and releases it on ref and out, and the mux's
+    line selm on ref and fb, as in the loop.
     The filter is left out: its leakage into the integrating node (under 0.1 nA) is under
     0.05 ps of pump charge per cycle.
   - the wire loads of the core's local nets.
@@ -185,7 +186,7 @@ def ring_subckts():
 
 def ring_lines(ports):
     """The two ring instances of the slice deck (ports from ring_subckts)."""
-    a = {"vss": "0", "outd": "outd"}
+    a = {"vss": "0", "outd": "outd", "sel": "selm"}
     b = {"vss": "0", "ref": "0", "sel": "0", "out": "out_l", "fb": "fb_l", "y": "y_l",
          "outd": "out"}
     return [f"Xring " + " ".join(a.get(p, p) for p in ports) + f" {RING_A}",
@@ -279,8 +280,9 @@ def deck(header, netlist, dts, title, ics, vdd_v, rdrv):
          "Xdiv vdd 0 out nsel rstb div lastd divider",
          "Cdiv div 0 1f",
          "Cw_lastd lastd 0 {cwire}",
-         "* the select gate: sel set on y's rising edge while last = 1, released on ref and out",
-         "Xsg vdd 0 last y ref inj_en sel out sel_gate",
+         "* the select gate: sel and selm set on y's rising edge while last = 1, sel released on ref",
+         "* and out, selm (the mux's line) on ref and fb",
+         "Xsg vdd 0 last y ref inj_en sel out fb selm sel_gate",
          "Xbuf vdd 0 out clk_out outbuf",
          "Cload clk_out 0 20f",
          "* PFD, pump (output an ideal source), lock-sense",
@@ -290,7 +292,7 @@ def deck(header, netlist, dts, title, ics, vdd_v, rdrv):
          "Xls vdd 0 ref fb sel up dn ld_up ld_dn lock_sense",
          "* wire loads of the core's local nets (rotrak_core.sp)",
          ] + [f"Cw_{n} {n} 0 {{cwire}}" for n in
-              ("vbn", "vbp", "sel", "out", "fb", "last", "up", "upb", "dn", "dnb", "ld_up",
+              ("vbn", "vbp", "sel", "selm", "out", "fb", "last", "up", "upb", "dn", "dnb", "ld_up",
                "ld_dn")] + [
          ] + list(ics) + [
          "* with uic the capacitors start from the .ic node voltages (unlisted nodes at 0 V), so",

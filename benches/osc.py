@@ -351,7 +351,7 @@ Vsel sel 0 0
 * the ring's loads in rotrak_core: divider ({'whole' if load is None else 'its clock stage'}) and
 * select gate (inj_en = 0), PFD (sel = 0), output buffer driving 20 fF
 {'' if load is None else load}Xdiv vdd vss out vss vdd div last {'divider' if load is None else 'divider_clk_load'}
-Xsel vdd vss last y ref vss selx out sel_gate
+Xsel vdd vss last y ref vss selx out fb selmx sel_gate
 Xpfd vdd vss ref fb vss up upb dn dnb pfd
 Xbuf vdd vss out clk_out outbuf
 Cload clk_out 0 20f

@@ -15,12 +15,15 @@
 *  - Output inverter rvt nfin=8, l=20n: drives y, the first starved stage (four times the first
 *    cut's width since the band plan, starved_inv.sp), and its wire.
 *  - selb inverter slvt 4 (PMOS) + 3 (NMOS) fins, seld inverter slvt 3 + 3, l=20n: they time the
-*    hand-back. When sel falls, the a-gate must take m over from the reference within a few ps,
-*    about 5 ps after fb, as in a free cycle: with rvt 2 + 2-fin inverters the two gates fought
-*    over m and the first output period after the injected edge was 11 ps long
-*    (docs/failures/ring-wide-handback-spur.md, handback-sharp-release.md). Not much earlier: a
-*    hand-back before fb falls lets the ring's memory of the phase error through
-*    (docs/failures/handback-early-release-alternation.md). selb loads sel with 7 fins.
+*    hand-back. When sel falls, the a-gate must take m over from the reference within a few ps:
+*    with rvt 2 + 2-fin inverters the two gates fought over m and the first output period after
+*    the injected edge was 11 ps long (docs/failures/ring-wide-handback-spur.md,
+*    handback-sharp-release.md). sel here is the select gate's mux line selm, which falls once
+*    ref and fb are both high, i.e. before fb falls: the objection to a hand-back before fb falls
+*    (fb's level carried the phase error into the next cycle,
+*    docs/failures/handback-early-release-alternation.md) predates the ring's fb keeper, which now
+*    holds fb at the rail (ring.sp; docs/failures/handback-level-safe-release.md). selb loads
+*    selm with 7 fins.
 .subckt inj_mux vdd vss a ref sel y
 Nsp selb sel vdd vdd pmos_slvt nfin=4 l=20n
 Nsn selb sel vss vss nmos_slvt nfin=3 l=20n

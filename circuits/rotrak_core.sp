@@ -14,7 +14,9 @@
 *   ring      inj_mux (y = NOT(sel ? ref : fb)) and two starved inverters (out, fb), 5-bit banks.
 *   divider   /16 or /24 (TSPC and static flops) clocked by the ring's out; `last` marks the cycle
 *             before injection.
-*   sel_gate  raises sel on y's rising edge in the last cycle, drops it once ref and out are high.
+*   sel_gate  raises sel (to the PFD and lock_sense) and selm (the mux's own select line) on y's
+*             rising edge in the last cycle; drops sel once ref and out are high, selm once ref
+*             and fb are high (else with sel).
 *   pfd       compares ref with fb while sel is high; reset delay against a dead zone; full-swing
 *             drives for the pump's switches (upb, dn).
 *   cpump     6-bit current DAC into the filter's integrating node iin.
@@ -34,9 +36,9 @@
 + fmid flo fhi rstb r0 r1 r2 r3 r4 cal_en cal_q ld_up ld_dn
 Xrb   vdd vss ref refc refs refbuf
 Xbias vdd vss bias_en vbn vbp bias
-Xring vdd vss vctrl refc sel b0 b1 b2 b3 b4 out fb y ring
+Xring vdd vss vctrl refc selm b0 b1 b2 b3 b4 out fb y ring
 Xdiv  vdd vss out nsel rstb div last divider
-Xsel  vdd vss last y refs inj_en sel out sel_gate
+Xsel  vdd vss last y refs inj_en sel out fb selm sel_gate
 Xpfd  vdd vss refc fb sel up upb dn dnb pfd
 Xcp   vdd vss vbn vbp up upb dn dnb c0 c1 c2 c3 c4 c5 iin cpump
 Xlpf  vdd vss vbn iin vctrl fmid flo fhi r0 r1 r2 r3 r4 lpf
@@ -48,6 +50,7 @@ Cw_vbn   vbn   vss {cwire}
 Cw_vbp   vbp   vss {cwire}
 Cw_vctrl vctrl vss {cwire}
 Cw_sel   sel   vss {cwire}
+Cw_selm  selm  vss {cwire}
 Cw_out   out   vss {cwire}
 Cw_fb    fb    vss {cwire}
 Cw_last  last  vss {cwire}

@@ -3,13 +3,18 @@
 * edge of the last cycle has passed the mux, released when both the reference and the ring clock
 * are high).
 *
-* Ports: vdd vss last clk ref inj_en sel out
+* Ports: vdd vss last clk ref inj_en sel out fb selm
 *   clk  : the ring's `y` node, the mux output (its rising edge sets sel while last = 1 and
 *          inj_en = 1: the ring's falling edge has then gone through the mux, see
 *          docs/failures/sel-mid-edge-switch.md)
-*   out  : the ring's `out` node (sel falls when ref AND out)
+*   sel  : the PFD's and lock_sense's window; falls when ref AND out (late: the lock sense samples
+*          up to about 70 ps after the reference edge)
+*   out  : the ring's `out` node
+*   fb   : the ring's `fb` node, the mux's ring input
+*   selm : the mux's own select line (set with sel; falls once ref AND fb are high while sel is,
+*          so the mux hands back while both of its inputs are high; else with sel)
 *
-* Topology (25 devices):
+* Topology (39 devices):
 *   Input inverter ck = NOT clk; everything below but the fast set is clocked by ck.
 *   Stage 1, an n-clocked inverter: a = NOT(last AND inj_en) while ck is high; while ck is low `a`
 *     can only rise. So `a` holds last as seen at the ck falling edge: last rises while ck is low
@@ -20,34 +25,51 @@
 *   s is held by a weak keeper (sb -> s; its pull-down is off while `a` is low, so the set meets no
 *     fight; its pull-up is long, so the reset overpowers it); s -> sb (inverter I1) -> sel.
 *   Fast set: an = NOT a; xb = NOT(clk AND an), a dynamic NAND whose only pull-up is P(an) (so `y`
-*     sees one NMOS gate and no PMOS); sel = NAND(sb, xb) (I3, the output stage: fast edges into the
-*     mux's gate-line inverter and the PFD). While armed (a low), y rising pulls xb low and sel
-*     rises two gates after y instead of four; the latch follows and holds sel once an falls. xb is
-*     low only under the set path's own condition, so it adds no set of its own; it floats low only
-*     if y falls while a is still low (then sel stays high until a rises; no such case in the runs).
+*     sees one NMOS gate and no PMOS); sel = NAND(sb, xb) (I3, into the PFD and lock_sense). While
+*     armed (a low), y rising pulls xb low and sel rises two gates after y instead of four; the
+*     latch follows and holds sel once an falls. xb is low only under the set path's own
+*     condition, so it adds no set of its own; it floats low only if y falls while a is still low
+*     (then sel stays high until a rises; no such case in the runs).
+*   Mux line: h precharged by P(sel) while sel is low, discharged by N(ref)-N(fb)-N(sel) once ref
+*     and fb are both high in the window; hb = NOT h; a half keeper holds h (weak P(hb) high,
+*     N(hb) onto the stack's N(sel) low). selm = NOT(hb OR (sb AND xb)) (an OAI21, I4): it rises
+*     with sel's set (xb or sb) and falls at hb, i.e. once the injected reference edge and the
+*     ring's own fb are both high. In lock fb is high (the fb keeper holds it at the rail) before
+*     the reference comes, so the mux hands back within a few gates of the reference edge, while
+*     m is held high from both sides: the ring's next edge (fb's fall after out's rise) then goes
+*     through the mux as in a free cycle, whatever the wire and gate loads on sel. A ring so slow
+*     that fb has not risen by the reference edge leaves h high: selm then falls with sel
+*     (ref AND out, as before). sel falls only once sb and xb are high, so h's precharge and hb's
+*     fall come when (sb AND xb) already holds selm low: no second pulse.
 *   Dynamic nodes: besides xb in that case, `a` floats only while ck is low (under half a ring
 *     period) and s (keeper half off) only while armed; sel is otherwise held statically.
 *   inj_en = 0: `a` stays high, the set path is off and the keeper brings s and sel low and holds
-*     them there.
+*     them there; h stays precharged and selm low.
 *
 * Sizes and their reasons (the runs and these reasons at length:
-* docs/failures/sel-gate-design-runs.md):
-*   Timing path slvt (input inverter, set PMOS, reset NMOS, I1, I3): the fastest set and release
-*     of rvt, lvt and slvt on the block bench.
+* docs/failures/sel-gate-design-runs.md, handback-level-safe-release.md):
+*   Timing path slvt (input inverter, set PMOS, reset NMOS, I1, I3, I4 and the h stage): the
+*     fastest set and release of rvt, lvt and slvt on the block bench.
 *   Input inverter 1 + 1 fins: the least load on `y`, which drives the first starved stage.
 *   Set PMOS 2 fins each (no fight). Reset NMOS 3 fins each against the keeper PMOS of 1 fin at
 *     l = 150 nm (about a third of a 20 nm device's current: a weak keeper); keeper NMOS 1 fin.
 *     I1 3 (PMOS) + 2 fins. Stage 1 and the an inverter rvt 1 fin each, off the slvt timing path
 *     (last and inj_en see 2 fins each); the reason for their size is not recorded.
 *   Fast set: N(clk) slvt 2 fins, N(an) 3 fins, P(an) 1 fin: a small load on `y` (this NAND slows
-*     the ring by 0.55 %, a static one by 1.1 %) for enough slack (a 1-fin N(clk) lost 6.8 ps);
-*     output NAND slvt, PMOS 4 + 4 fins, series NMOS 6 (sb) + 4 (xb): with the reset NMOS and I1's
-*     PMOS they set how soon sel falls after ref and out are high, and with it the mux's hand-back
-*     (inj_mux.sp).
+*     the ring by 0.55 %, a static one by 1.1 %) for enough slack (a 1-fin N(clk) lost 6.8 ps).
+*   I3 (sel, now 8 fins of PFD and 4 of lock_sense and 3 of the h stage): PMOS 3 + 3, series NMOS
+*     5 (sb) + 3 (xb), a little smaller than when it drove the mux too (4 + 4, 6 + 4), since xb
+*     now drives I4 as well.
+*   I4 (selm, the mux's 7 fins): P(hb) 5 fins at vdd, P(sb) and P(xb) 4 fins each next to selm (the
+*     set through P(xb) with P(hb) already on), N(hb) 3 fins (the hand-back: one NMOS), series
+*     N(sb) 4 + N(xb) 3.
+*   h stage: precharge P(sel) 1 fin (h has until the next window to rise); stack 2 fins each, ref
+*     (the later input in lock) next to h; hb inverter 3 + 2 fins (its rise is the hand-back);
+*     keeper P(hb) rvt 1 fin at l = 150 nm, N(hb) rvt 1 fin. fb and refs see 2 fins each.
 *   Why the set had to be fast: the reference must come after sel by more than a ring 1.3 % slow
 *     lags over N - 1 free periods (49.8 ps at 6 GHz, N = 24); the four-gate set missed it by
 *     7.2 ps at tt, N = 24, the fast set leaves 2.0 ps (docs/failures/handback-sharp-release.md).
-.subckt sel_gate vdd vss last clk ref inj_en sel out
+.subckt sel_gate vdd vss last clk ref inj_en sel out fb selm
 * input inverter: ck = NOT clk (clk is the ring's y, the mux output); ck falls when y rises
 Npi  ck   clk    vdd  vdd  pmos_slvt l=20n nfin=1
 Nni  ck   clk    vss  vss  nmos_slvt l=20n nfin=1
@@ -78,10 +100,32 @@ Nnan an   a      vss  vss  nmos_rvt l=20n nfin=1
 Npx2 xb   an     vdd  vdd  pmos_slvt l=20n nfin=1
 Nnx1 xb   clk    xx   vss  nmos_slvt l=20n nfin=2
 Nnx2 xx   an     vss  vss  nmos_slvt l=20n nfin=3
-Np7  sel  sb     vdd  vdd  pmos_slvt l=20n nfin=4
-Np7b sel  xb     vdd  vdd  pmos_slvt l=20n nfin=4
-Nn8  sel  sb     sx3  vss  nmos_slvt l=20n nfin=6
-Nn8b sx3  xb     vss  vss  nmos_slvt l=20n nfin=4
+Np7  sel  sb     vdd  vdd  pmos_slvt l=20n nfin=3
+Np7b sel  xb     vdd  vdd  pmos_slvt l=20n nfin=3
+Nn8  sel  sb     sx3  vss  nmos_slvt l=20n nfin=5
+Nn8b sx3  xb     vss  vss  nmos_slvt l=20n nfin=3
+* mux line: h precharged while sel is low, discharged once ref and fb are high in the window;
+* selm = NOT(hb OR (sb AND xb)) (I4)
+Nhpc h    sel    vdd  vdd  pmos_slvt l=20n nfin=1
+Nhr  h    ref    h1   vss  nmos_slvt l=20n nfin=2
+Nhf  h1   fb     h2   vss  nmos_slvt l=20n nfin=2
+Nhs  h2   sel    vss  vss  nmos_slvt l=20n nfin=2
+Nhip hb   h      vdd  vdd  pmos_slvt l=20n nfin=3
+Nhin hb   h      vss  vss  nmos_slvt l=20n nfin=2
+Nhkp h    hb     vdd  vdd  pmos_rvt l=150n nfin=1
+Nhkn h    hb     h2   vss  nmos_rvt l=20n nfin=1
+Nmp1 pm   hb     vdd  vdd  pmos_slvt l=20n nfin=5
+Nmp2 selm sb     pm   vdd  pmos_slvt l=20n nfin=4
+Nmp3 selm xb     pm   vdd  pmos_slvt l=20n nfin=4
+Nmn1 selm hb     vss  vss  nmos_slvt l=20n nfin=3
+Nmn2 selm sb     mx   vss  nmos_slvt l=20n nfin=4
+Nmn3 mx   xb     vss  vss  nmos_slvt l=20n nfin=3
+Cw_h   h   vss {cwire}
+Cw_h1  h1  vss {cwire}
+Cw_h2  h2  vss {cwire}
+Cw_hb  hb  vss {cwire}
+Cw_pm  pm  vss {cwire}
+Cw_mx  mx  vss {cwire}
 Cw_an  an  vss {cwire}
 Cw_xb  xb  vss {cwire}
 Cw_xx  xx  vss {cwire}

@@ -59,7 +59,7 @@ Xring vdd 0 vctrl ref sel b0 b1 b2 b3 b4 out fb y ring
 * the ring's loads in rotrak_core (as in the osc bench): divider and select gate (inj_en = 0),
 * PFD (sel = 0), the buffer into 20 fF, the wire loads of out and fb
 Xdiv vdd 0 out 0 vdd div last divider
-Xsel vdd 0 last y ref 0 selx out sel_gate
+Xsel vdd 0 last y ref 0 selx out fb selmx sel_gate
 Xpfd vdd 0 ref fb 0 up upb dn dnb pfd
 Xbuf vddb 0 out clk_out outbuf
 Cload clk_out 0 20f

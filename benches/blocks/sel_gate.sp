@@ -1,6 +1,8 @@
 * sel_gate characterisation bench (plain ngspice deck).
 * Run from any folder:  SPICE_USERINIT_DIR=<folder whose .spiceinit holds
 *   "set num_threads=1" and "osdi $PDK_ROOT/asap7/models/osdi/bsimcmg.osdi">  ngspice -b sel_gate.sp
+* selm (the mux's line) is loaded by 1 fF and not measured by this deck (its hand-back is
+* measured in the hand-back bench).
 * Corner: tt, 0.70 V, 25 C (the .include and .temp/.param lines below; for another corner change the
 * model file, .temp and .param values). Ideal sources; ring timing of 6.0 GHz, N = 24 (T = 166.67 ps,
 * stage delay d = T/6), reference 250 MHz aligned as in lock (its rising edge at the ring's natural
@@ -18,14 +20,18 @@ Vdd vdd 0 {vdd}
 * A: periodic ring (out rises at k T, y at k T + 2 d), injection each N cycles
 Vout out 0 pulse(0 {vdd} 0 {tr} {tr} {3*d-tr} {T})
 Vy   y   0 pulse(0 {vdd} {2*d} {tr} {tr} {3*d-tr} {T})
+* fb: the natural edge at k T + 4 d, its fall d after out's rise
+Vfb  fb  0 pulse(0 {vdd} {4*d} {tr} {tr} {3*d-tr} {T})
 Vref ref 0 pulse(0 {vdd} {(N-1)*T+4*d} {tr} {tr} {N*T/2} {N*T})
 Vlst lst 0 pulse(0 {vdd} {(N-2)*T+3*d+20p} {tr} {tr} {T-tr} {N*T})
 Ven  en  0 {vdd}
 Ven0 en0 0 0
-XA vdd 0 lst y ref en  sela out sel_gate
+XA vdd 0 lst y ref en  sela out fb selma sel_gate
+CLMA selma 0 1f
 CLA sela 0 1f
 * C: the same with inj_en = 0
-XC vdd 0 lst y ref en0 selc out sel_gate
+XC vdd 0 lst y ref en0 selc out fb selmc sel_gate
+CLMC selmc 0 1f
 CLC selc 0 1f
 * B: hold test: sel set at 1.0 ns + d, the ring then stopped (y held high by the mux while ref is
 *    low, out low) for 4 ns, ref rising at 5.0 ns, y falling d and out 2 d later
@@ -33,7 +39,9 @@ VyB  yB  0 pwl(0 0 {1n+d} 0 {1n+d+tr} {vdd} {5n+d} {vdd} {5n+d+tr} 0)
 VouB outB 0 pwl(0 0 5n 0 {5n+2*d} 0 {5n+2*d+tr} {vdd})
 VreB refB 0 pwl(0 0 5n 0 {5n+tr} {vdd})
 VlsB lstB 0 pwl(0 0 0.9n 0 {0.9n+tr} {vdd} 1.1n {vdd} {1.1n+tr} 0)
-XB vdd 0 lstB yB refB en selb outB sel_gate
+VfbB fbB 0 pwl(0 0 {1n+3*d} 0 {1n+3*d+tr} {vdd} {5n+3*d} {vdd} {5n+3*d+tr} 0)
+XB vdd 0 lstB yB refB en selb outB fbB selmb sel_gate
+CLMB selmb 0 1f
 CLB selb 0 1f
 .option method=trap
 .tran 0.5p 12.2n uic

@@ -396,7 +396,7 @@ def _ring_run(work, name, header, netlist, vdd, text, seg, dur, title, tmax=RING
                     + "Vref ref 0 0\nVsel sel 0 0\n"
                     + "Xring vdd 0 vctrl ref sel b0 b1 b2 b3 b4 out fb y ring\n"
                     + "Xdiv vdd 0 out 0 vdd div last divider\n"
-                    + "Xsel vdd 0 last y ref 0 selx out sel_gate\n"
+                    + "Xsel vdd 0 last y ref 0 selx out fb selmx sel_gate\n"
                     + "Xpfd vdd 0 ref fb 0 up upb dn dnb pfd\n" + ls
                     + "Xbuf vdd 0 out clk_out outbuf\nCload clk_out 0 20f\n"
                     + "Cw_out out 0 {cwire}\nCw_fb fb 0 {cwire}\n"

@@ -580,12 +580,13 @@ write pfd_pulse.raw
 
 
 # The ring's loads in the core (rotrak_core.sp): out drives the divider's clock inverter, the
-# select gate and the output buffer; fb the PFD; y the select gate. The divider (85 devices) is
+# select gate and the output buffer; fb the PFD and the select gate; y the select gate (its selm
+# drives the ring's sel net, its PFD line selp the PFD). The divider (85 devices) is
 # replaced by its clock input stage, an rvt 2+2-fin inverter as in the divider, loaded by the
 # fins that its node ck drives there (6 pmos, 8 nmos): it keeps the load on out and cuts the
 # transient's cost. inj_en = 0 and last = 0: the ring free-runs; ref = 0.
-RING_LOADS = """Xsel vdd 0 last y ref inj_en sel out sel_gate
-Xpfd vdd 0 ref fb sel up upb dn dnb pfd
+RING_LOADS = """Xsel vdd 0 last y ref inj_en selp out fb sel sel_gate
+Xpfd vdd 0 ref fb selp up upb dn dnb pfd
 Xbuf vdd 0 out clk_out outbuf
 Cload clk_out 0 20f
 Nck_p dck out vdd vdd pmos_rvt l=20n nfin=2
@@ -597,6 +598,7 @@ Cw_dckl dckl 0 {cwire}
 Vlast last 0 0
 Vinj inj_en 0 0
 Cw_sel sel 0 {cwire}
+Cw_selp selp 0 {cwire}
 Cw_out out 0 {cwire}
 Cw_fb fb 0 {cwire}
 Cw_last last 0 {cwire}

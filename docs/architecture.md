@@ -71,8 +71,13 @@ Injection sequence, cycles counted by `out` rising edges R_k, injected edge R_N:
 3. The ring's natural `fb` rising edge and the reference's rising edge both reach the PFD, gated by
    `sel`, the reference straight into the PFD's UP cell (below: "Static phase"); the mux passes
    `ref`, so `out` rises 2 d after the reference edge.
-4. `sel_gate` releases `sel` when `ref` and `out` are both high (about 2 d after the reference edge
-   plus the gate's own delay), before `fb` falls, so the mux hands back to the ring without a glitch.
+4. `sel_gate` releases the mux's own select line `selm` once `ref` and `fb` are both high (in lock
+   `fb` is high at the rail before the reference edge, so a few gates after it), while both of the
+   mux's inputs are high: the mux hands back without a glitch, and the ring's next edge (`fb`'s
+   fall after the injected `out` rise) goes through the mux as in a free cycle. A ring so slow
+   that `fb` has not risen by then leaves `selm` to fall with `sel`. `sel` (the PFD's and the lock
+   sense's window) is released when `ref` and `out` are both high (about 2 d after the reference
+   edge plus the gate's own delay).
 5. The PFD is held reset while `sel` is low. Reference first gives UP (the ring is slow, vctrl rises,
    the ring speeds up), `fb` first gives DN. A `fb` edge that comes before `sel` gives DN from the
    rising edge of `sel`, a reference edge before `sel` UP from it: the sign stays right.
@@ -164,7 +169,7 @@ stops lies in benches/acq.py. Not run: any offset start (ACQ_OFFSET), tt and ss_
 | `cap_bank` | `vdd vss node b0 b1 b2 b3 b4` | binary switched capacitors from `node` to `vss` through transmission gates; code 0 is fastest |
 | `ring` | `vdd vss vctrl ref sel b0 b1 b2 b3 b4 out fb y` | the three stages, a bank on the stage nodes |
 | `divider` | `vdd vss clk nsel rstb div last` | TSPC, counts falling edges of `clk`; nsel = 0: N = 16, 1: N = 24; `div` is a clock at f/N for the logic; `rstb` = 0 resets |
-| `sel_gate` | `vdd vss last clk ref inj_en sel out` | set on the rising edge of `clk` (= ring `y`, the mux output) while `last`; reset while `ref` and `out` are high |
+| `sel_gate` | `vdd vss last clk ref inj_en sel out fb selm` | `sel` and `selm` set on the rising edge of `clk` (= ring `y`, the mux output) while `last`; `sel` (PFD, lock_sense) reset while `ref` and `out` are high, `selm` (the mux) once `ref` and `fb` are high in the window, else with `sel` |
 | `pfd` | `vdd vss ref fb sel up upb dn dnb` | UP on the rising edge of (ref AND sel), the reference through a delay of two slvt inverters ("Static phase" above), DN on that of (fb AND sel), both reset after a delay once both are high, and held reset while sel is low |
 | `cpump` | `vdd vss vbn vbp up upb dn dnb c0 c1 c2 c3 c4 c5 out` | UP sources, DN sinks code x 0.5 uA (code 1 to 63) |
 | `lpf` | `vdd vss vbn iin vctrl fmid flo fhi r0 r1 r2 r3 r4` | integrating C on `iin`, unity-gain Sallen-Key around a differential-pair follower to `vctrl`; fmid/flo/fhi force the control to its mid, low, high voltage; r0..r4 trim R1 and R2 (k = 0.76 + 0.02 code) |

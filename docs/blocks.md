@@ -6,6 +6,7 @@ The blocks page allows blocks to gain ports where a design needs them, recorded 
 |---|---|---|
 | `ring` | gains `fb` and `y` after `out` | `fb` is the mux's ring input, whose rising edge is the ring's own (natural) Nth edge: the PFD compares it with the reference; `y` is the mux output, on whose rising edge `sel_gate` opens its window (docs/architecture.md, "Ring and injection timing") |
 | `sel_gate` | gains `out` after `sel`; its `clk` is the ring's `y` | `sel` is released once the reference edge has gone through the mux, i.e. when `ref` and `out` are both high, so the mux hands back to the ring without a glitch; the set edge is `y`'s rising edge, once the ring's falling edge has passed the mux and about a stage delay before the natural edge (set on `fb`'s falling edge, the mux was switched while that edge was still in it: docs/failures/sel-mid-edge-switch.md) |
+| `sel_gate` | gains `fb` and `selm` after `out` | `selm` is the mux's own select line (the ring's `sel` port takes it), apart from `sel`, which the PFD and lock_sense keep: `selm` falls once `ref` and `fb` are both high, so that the mux hands back while both its inputs are high and the first period after the injected edge no longer waits for a release timed by `out` through `sel`'s load (docs/failures/handback-level-safe-release.md); `sel` stays as it was (released on `ref` and `out`), since the lock sense samples up to about 70 ps after the reference edge |
 | `cap_bank` | gains `vdd` before `vss` | each bit's switch is a transmission gate, whose PMOS needs the complement of the bit (made by inverters in the bank) and an n-well tie: with an NMOS alone the bank capacitors crept towards vdd below threshold and gave the ring a memory of its last phase error (docs/failures/cap-bank-nmos-memory.md) |
 
 | `lpf` | gains `r0 r1 r2 r3 r4` after `fhi` | the filter's time-constant trim (rtrim, LSB first; a larger code, larger R1 and R2): at the corners the pole pair moves with 1/(R C), 20.7 % at ss and 30.3 % at ff untrimmed (circuits/lpf.sp, "Time-constant trim") |
