@@ -38,8 +38,9 @@ It measures everything it needs from the netlist, in this order:
    of its lock window whatever happens after the step. Premises checked (the bench fails when one
    does not hold): the clk_out edge taken as the injected one is the buffered copy of the ring's
    first out edge after the reference edge, and the buffer's delay is under one output period
-   (lockmeas.check_injected_edges); the reference edges lie on the grid before the step and 20 ps
-   late after it; the windows of finer steps were on from their gate and not before (check_steered);
+   (lockmeas.check_injected_edges); the reference edges (at the pin, behind the clock buffer's
+   resistance) lie on the grid within REF_PIN_TOL_PS before the step and 20 ps later than that
+   after it; the windows of finer steps were on from their gate and not before (check_steered);
    the power is positive.
    In the lock window: the spur over the FINE_CYCLES whole reference cycles before the step, the
    hand-back pattern (the mean output period by its position in the reference cycle,
@@ -88,7 +89,10 @@ CHECK_NS = 8.0           # the steered run halts this often after release to rea
 LOCK_MARGIN_NS = 4.0     # the step goes at least LOCK_SPAN_NS + this after the lock's begin, so
                          # that find_lock's window over the finished lock part holds 200 ns
 STEP_PS = 20.0           # the reference phase step
-STEP_REF_TOL_PS = 0.5    # the reference edges after the step lie 20 ps +- this off the grid
+STEP_REF_TOL_PS = 0.5    # the reference edges after the step lie 20 ps +- this later than before it
+REF_PIN_TOL_PS = 2.0     # ... and before the step within this after the grid: the pin is driven
+                         # through the clock buffer's resistance (about 1.1 kOhm) into its load
+                         # (refbuf's input and the wire), a fixed delay of 0.8 ps at ss, 0.30 fF
 STEP_END_TOL = 0.10      # both step responses end (mean of their last 10 cycles) within 10 % of it
 AFTER_NS = 300.0         # the step response is taken over this long
 FINE_CYCLES = 16         # whole reference cycles of the spur's record (the specification: >= 16)
@@ -312,21 +316,23 @@ def window_step(t, t_ref, windows, t_from, t_to):
 
 def check_steered(t, t_ref, tm, windows):
     """Premises of the steered run (benches/lib/closed_driver.py): the reference's edges lie on
-    the grid before the step and STEP_PS late after it, and the windows of finer steps were on
+    the grid before the step (within REF_PIN_TOL_PS: the pin's own delay behind its driving
+    resistance) and STEP_PS later than that after it, and the windows of finer steps were on
     from the driver's gate (their median step within twice the window's) and off before it (the
     median step there coarser than twice the window's). Raises SimError; returns the offsets."""
     rec = tm["rec"]
     before = t_ref[t_ref < (tm["t_step"] if tm["t_step"] is not None else tm["tstop"])]
     early = lockmeas.grid_offset(before, T_REF_NS * 1e-9, TREF, t_from=tm["t_rel"])
-    if abs(early) > STEP_REF_TOL_PS * 1e-12:
+    if abs(early) > REF_PIN_TOL_PS * 1e-12:
         raise spice.SimError(f"the reference edges before the step lie {early * 1e12:.2f} ps off "
-                             "the grid, not 0")
+                             f"the grid, more than {REF_PIN_TOL_PS:.1f} ps")
     out = {"ref_offset_before_ps": early * 1e12}
     if tm["t_step"] is not None:
         late = lockmeas.grid_offset(t_ref, T_REF_NS * 1e-9, TREF, t_from=tm["t_step"])
-        if abs(late - STEP_PS * 1e-12) > STEP_REF_TOL_PS * 1e-12:
+        if abs(late - early - STEP_PS * 1e-12) > STEP_REF_TOL_PS * 1e-12:
             raise spice.SimError(f"the reference edges after the step lie {late * 1e12:.2f} ps off "
-                                 f"the grid, not {STEP_PS:.0f} ps")
+                                 f"the grid, not {STEP_PS:.0f} ps after the {early * 1e12:.2f} ps "
+                                 "before it")
         out["ref_offset_after_ps"] = late * 1e12
     if windows and tm["t_step"] is not None:
         if rec.get("gate_at") is None:

@@ -91,10 +91,10 @@ WINDOWS = [(1.5, 25.0, 15.0)]
 def steered_case(step_ps=20.0, gate_at=200e-9, fine_dt=1.5e-12, coarse_dt=5e-12, t_step=302.75e-9,
                  tstop=608e-9, early_ps=0.0):
     """Time points at coarse_dt, and (unless fine_dt is None) fine_dt within +-60 ps of 25 ps after each reference edge
-    from gate_at on; reference edges on the grid (early_ps off before the step), step_ps late
-    after t_step."""
+    from gate_at on; reference edges early_ps off the grid (the pin's delay), step_ps later than
+    that after t_step."""
     t_ref = loop.T_REF_NS * 1e-9 + loop.TREF * np.arange(int(tstop / loop.TREF))
-    t_ref = np.where(t_ref > t_step, t_ref + step_ps * 1e-12, t_ref + early_ps * 1e-12)
+    t_ref = t_ref + early_ps * 1e-12 + np.where(t_ref > t_step, step_ps * 1e-12, 0.0)
     pts = [np.arange(0, tstop, coarse_dt)]
     for r in t_ref[t_ref >= gate_at] if fine_dt else []:
         pts.append(np.arange(r - 35e-12, r + 85e-12, fine_dt))
@@ -112,8 +112,19 @@ def test_steered_premises_hold_on_a_good_run():
     assert out["window_step_before_ps"] == pytest.approx(5.0, rel=0.05)
 
 
+def test_steered_premises_hold_with_the_pins_delay():
+    """The pin behind the clock buffer's resistance lags the grid by a fixed delay (0.8 ps at
+    ss, 0.30 fF): the step is read against it."""
+    t, t_ref, tm = steered_case(early_ps=0.8)
+    out = loop.check_steered(t, t_ref, tm, WINDOWS)
+    assert out["ref_offset_before_ps"] == pytest.approx(0.8, abs=1e-6)
+    assert out["ref_offset_after_ps"] == pytest.approx(20.8, abs=1e-6)
+
+
 @pytest.mark.parametrize("kw", [dict(step_ps=0.0), dict(step_ps=-20.0), dict(step_ps=40.0),
-                                dict(early_ps=5.0), dict(fine_dt=None), dict(gate_at=0.0)])
+                                dict(early_ps=5.0), dict(early_ps=-3.0),
+                                dict(early_ps=0.8, step_ps=19.2), dict(early_ps=0.8, step_ps=20.8),
+                                dict(fine_dt=None), dict(gate_at=0.0)])
 def test_steered_premises_fail(kw):
     t, t_ref, tm = steered_case(**kw)
     with pytest.raises(spice.SimError):
