@@ -151,6 +151,7 @@ The closed transistor loop (benches/loop.py, benches/lib/coredeck.py).
 - [loop-model-lock-ss24.md](loop-model-lock-ss24.md): loop bench at ss, N = 24: the behavioural model is not in lock before the step
 - [loop-operating-point.md](loop-operating-point.md): loop bench: the whole core has no operating point that ngspice finds
 - [loop-step-alternation.md](loop-step-alternation.md): The transistor loop's step response alternates from cycle to cycle: step_match fails at tt, N = 16
+- [loop-ref-pin-offset.md](loop-ref-pin-offset.md): Loop bench: the reference pin lags the grid behind the clock buffer's resistance, and the premise check failed
 - [loop-trap-retry-step.md](loop-trap-retry-step.md): Loop bench: the closed run's trap retry at 3.33 ps made the loop at ff the CI's longest chain
 - [loop-step-options.md](loop-step-options.md): Loop bench: coarser steps and looser tolerances do not make the closed run cheap enough
 - [loop-bench-cost.md](loop-bench-cost.md): Loop bench: 340 core-minutes of CI could not hold eight closed runs of fixed length
