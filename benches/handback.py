@@ -25,9 +25,10 @@ response to the injection and the hand-back.
    injected edge; with a fixed control and an ideal reference the cycles repeat, settle_ps says
    by how much they still differ); the spur (lockmeas.spur_dbc) of a record made of the measured
    cycles repeated to SPUR_CYCLES cycles; the window's slack (the reference's rising edge after
-   the mux's select line selm's, mid-supply) in lock and in the cycle wholly at the slow control, and whether that
-   cycle's injection was caught (the reference edge after sel's, N periods of out in the cycle; a
-   reference edge that comes before sel gives an injected edge that follows sel, and the injected
+   that of selm, the mux's own select line, mid-supply) in lock and in the cycle wholly at the
+   slow control, and whether that cycle's injection was caught (the reference edge after selm's,
+   N periods of out in the cycle; a reference edge that comes before selm gives an injected edge
+   that follows selm, and the injected
    edge's delay after the reference is printed beside it); slack_margin_ps is the slack in lock less the lag that a ring SLOW_PCT slow gathers over
    N - 1 periods.
 
