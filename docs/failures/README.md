@@ -50,6 +50,7 @@ The hand-back from the reference to the ring: the mux and the select gate togeth
 - [handback-period-two-memory.md](handback-period-two-memory.md): hand-back: the injected ring carries most of each cycle's phase error into the next with the opposite sign (the period-2 mode)
 - [handback-mux-ref-coupling.md](handback-mux-ref-coupling.md): hand-back: the reference's falling edge coupled into y through the mux's data devices
 - [handback-mux-static-phase.md](handback-mux-static-phase.md): hand-back: the clocked-inverter mux removed the pattern but moved the PFD's balance point
+- [handback-level-safe-release.md](handback-level-safe-release.md): hand-back: the mux's own select line, released once ref and fb are high (a level-safe, early hand-back)
 - [handback-sharp-release.md](handback-sharp-release.md): hand-back: a sharp, earlier release cut the first period from +11.0 to +2.5 ps; the slow ring is still missed
 - [handback-tg-mux.md](handback-tg-mux.md): hand-back: clocked-inverter mux with its data devices at the rails shortened the first period
 
