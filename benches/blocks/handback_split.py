@@ -18,7 +18,9 @@ must name a folder whose .spiceinit loads the BSIM-CMG osdi (the spice/ folder o
 Groups: ring (ring.sp, inj_mux, starved_inv, cap_bank; nets out, fb), sel_gate (the subcircuit;
 nets sel, selm, last), pfd (the subcircuit; nets up, upb, dn, dnb), refbuf (the subcircuit; net
 ref), divider, outbuf. The control is held at V in every run, so each group's move of F is read at
-one control (its e_k move is printed beside it). Prints `handback_split.GROUP e_ps .. first_ps ..
+one control (its e_k move is printed beside it): a measure of F only for groups that barely move
+the ring's frequency (at ss, band 0, every load at 0.15 fF at the 0.30 fF run's control left the
+ring waiting 301 ps for each reference). Prints `handback_split.GROUP e_ps .. first_ps ..
 second_ps .. injected_ps .. pp_ps ..` per run. Not a sign-off bench: no row reads it. Exits
 non-zero when a run fails (the bench's checks).
 """

@@ -13,9 +13,9 @@ ss) into the pin's load (refbuf's 6 + 6-fin input inverter and the pin's wire). 
 the reference's edges at the pin (where e_k is taken), and they now lie a fixed RC delay after the
 ideal source's grid: 0.81 ps at ss, 0.30 fF (the first edge of that run's cycles.csv: 10.0008 ns
 against 10.0000). The change of this branch does not touch the pin's load, so main's loop would
-fail the same check there; at 0.15 fF the delay is smaller by the wire's share, about 0.15 ps by
-the same RC, so likely still over 0.5 ps (not measured: the run at 0.15 fF was stopped before it
-got there, and main's loop was not run).
+fail the same check there (main's loop was not run). The delay in this branch's later runs
+(ref_offset_before_ps): 0.64 ps at ss, N = 24, 0.15 fF, 0.64 ps at ss_cold, N = 24, 0.30 fF, 0.41
+ps at ff, N = 16, 0.15 fF, so the old check would have failed the first two as well.
 
 **Fix** (benches/loop.py, tests/test_loop_checks.py): the edges before the step must lie within
 REF_PIN_TOL_PS = 2 ps of the grid (the pin's own delay, about 2.5 times the largest seen), and the
