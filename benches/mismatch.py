@@ -62,7 +62,8 @@ figures' reference instant is the pin's v(ref):
   - the PFD, the charge pump at the preset code (the real bias block on vbn) and lock_sense (its
     load on up and dn), with the pump's output an ideal source at the control;
   - `last` an ideal pulse (the divider's timing: high over the y rising edge of cycle N-1), so
-    the select gate sets sel on y's rising edge and releases it on refs and out as in the loop.
+    the select gate sets sel on y's rising edge and releases it on refs and out, and the mux's
+    line selm on refs and fb, as in the loop.
     The filter is left out: its leakage into the integrating node (under 0.1 nA) is under
     0.05 ps of pump charge per cycle.
   - {cwire} on every net of rotrak_core.sp that carries it there and is a net of the slice, its
@@ -268,7 +269,7 @@ def ring_subckts():
 
 def ring_lines(ports):
     """The two ring instances of the slice deck (ports from ring_subckts)."""
-    a = {"vss": "0", "outd": "outd", "ref": "refc"}
+    a = {"vss": "0", "outd": "outd", "ref": "refc", "sel": "selm"}
     b = {"vss": "0", "ref": "0", "sel": "0", "out": "out_l", "fb": "fb_l", "y": "y_l",
          "outd": "out"}
     return [f"Xring " + " ".join(a.get(p, p) for p in ports) + f" {RING_A}",
@@ -396,8 +397,9 @@ def deck(header, netlist, dts, title, ics, vdd_v, rdrv, *, rref):
          bitdrive.source("inj_en", "{vdd}", rdrv),
          "Xdiv vdd 0 out nsel rstb div lastd divider",
          "Cdiv div 0 1f",
-         "* the select gate: sel set on y's rising edge while last = 1, released on refs and out",
-         "Xsg vdd 0 last y refs inj_en sel out sel_gate",
+         "* the select gate: sel and selm set on y's rising edge while last = 1, sel released on",
+         "* refs and out, selm (the mux's line) on refs and fb",
+         "Xsg vdd 0 last y refs inj_en sel out fb selm sel_gate",
          "Xbuf vdd 0 out clk_out outbuf",
          "Cload clk_out 0 20f",
          "* PFD, pump (output an ideal source), lock-sense, the idle replica rc_cal (on refs)",
