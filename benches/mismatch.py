@@ -287,7 +287,7 @@ def deck(header, netlist, dts, title, ics, vdd_v, rdrv):
          "Xpfd vdd 0 ref fb sel up upb dn dnb pfd",
          "Xcp vdd 0 vbn vbp up upb dn dnb c0 c1 c2 c3 c4 c5 iin cpump",
          f"Vout iin 0 {VPUMP}",
-         "Xls vdd 0 ref fb sel up dn ld_up ld_dn lock_sense",
+         "Xls vdd 0 ref fb sel up dn ld_up ld_dn ld_cmp lock_sense",
          "* wire loads of the core's local nets (rotrak_core.sp)",
          ] + [f"Cw_{n} {n} 0 {{cwire}}" for n in
               ("vbn", "vbp", "sel", "out", "fb", "last", "up", "upb", "dn", "dnb", "ld_up",

@@ -1,4 +1,4 @@
-* lock_sense: lock-sense flags of rotrak (ports: vdd vss ref fb sel up dn ld_up ld_dn)
+* lock_sense: lock-sense flags of rotrak (ports: vdd vss ref fb sel up dn ld_up ld_dn ld_cmp)
 *
 * Function (docs/blocks.md, lock_sense): in each injection the UP channel samples whether the PFD's
 * dn has risen a fixed delay tau after up rose, the DN channel whether up has risen tau after dn
@@ -47,6 +47,15 @@
 * Why this, not a fixed delay after (ref AND sel) (the first cut): that delay grew at ss far more
 *   than the PFD's set delay and reset pulse that it stood against, and sel's fall cut it
 *   part-way (docs/failures/lock-sense-ss.md).
+* Comparison sign ld_cmp: a 9-device TSPC toggle (the same flop, d = its own qc) on cku, an
+*   output inverter and a weak keeper as on the flags (13 devices, all 1 fin rvt: it runs once a
+*   reference cycle, and at 1 fin its four clock gates load cku least). It changes level once in
+*   every window in which the UP channel clocked, i.e. the comparison was made and the flags were
+*   sampled, and holds between windows. A sense that never clocks (no sel: divider stalled,
+*   injection off; no reference edge) leaves it where it was, and the detector counts such a
+*   cycle as bad (rtl/rotrak_lockdet.sv): flags that are merely left at 0 never read as good
+*   (docs/failures/lock-sense-stopped-comparisons.md). On cku, not ckd: a window with up and no
+*   dn sets ld_up anyway (bad), one with no up leaves ld_cmp still (bad), so cku suffices.
 * Override Npov (1 fin, 20 nm, as in the first cut): while ld_up = 1 (qu low) it holds qd high,
 *   i.e. clears ld_dn. Why: when fb comes late, dn is the later and slower PFD edge, and at ss
 *   with the doubled wire loads the DN clock came after sel had fallen and read a stale 1 beside
@@ -58,15 +67,15 @@
 *   rvt): the reason is not recorded.
 * Known limit: the flags of the first injection after power-up are whatever the keepers start in
 *   (the detector blanks 4 cycles).
-* Device count: 2 x 23 + 1 = 47 (latch 4, chain 6, TSPC 9, output inverter 2, keeper 2; override
-*   1), over the aim of about 30: the latch's feedback (2) and the three-inverter clock (6) are
-*   what makes the sample robust at ss.
+* Device count: 2 x 23 + 1 + 13 = 60 (per channel latch 4, chain 6, TSPC 9, output inverter 2,
+*   keeper 2; override 1; comparison sign 13), over the aim of about 30: the latch's feedback (2)
+*   and the three-inverter clock (6) are what makes the sample robust at ss.
 *
 * Measured (thresholds, stickiness and flag timing at every corner and with the doubled wire
 * loads, the first cut's thresholds, the load on the PFD + pump pair; the commands; the figures
 * that these comments once held): docs/failures/lock-sense-design-runs.md.
 
-.subckt lock_sense vdd vss ref fb sel up dn ld_up ld_dn
+.subckt lock_sense vdd vss ref fb sel up dn ld_up ld_dn ld_cmp
 * ======== UP channel: up seen (gu), its clock cku, a flop sampling gd (dn seen)
 Npcu gu  sel vdd vdd pmos_rvt l=20n nfin=1
 Nncu gu  up  vss vss nmos_slvt l=20n nfin=2
@@ -140,4 +149,24 @@ Cw_bd1 bd1 vss {cwire}
 * ======== override: ld_up = 1 (qu low) holds qd high, i.e. clears ld_dn
 Npov qd  qu  vdd vdd pmos_rvt l=20n nfin=1
 Cw_qd1 qd1 vss {cwire}
+* ======== comparison sign: TSPC toggle on cku (d = qc), ld_cmp = NOT qc, keeper on qc
+Np1c ac1 qc  vdd vdd pmos_rvt l=20n nfin=1
+Np2c ac  cku ac1 vdd pmos_rvt l=20n nfin=1
+Nn1c ac  qc  vss vss nmos_rvt l=20n nfin=1
+Np3c bc  cku vdd vdd pmos_rvt l=20n nfin=1
+Nn2c bc  ac  bc1 vss nmos_rvt l=20n nfin=1
+Nn3c bc1 cku vss vss nmos_rvt l=20n nfin=1
+Np4c qc  bc  vdd vdd pmos_rvt l=20n nfin=1
+Nn4c qc  bc  qc1 vss nmos_rvt l=20n nfin=1
+Nn5c qc1 cku vss vss nmos_rvt l=20n nfin=1
+Np6c ld_cmp qc vdd vdd pmos_rvt l=20n nfin=1
+Nn6c ld_cmp qc vss vss nmos_rvt l=20n nfin=1
+Np7c qc  ld_cmp vdd vdd pmos_rvt l=300n nfin=1
+Nn7c qc  ld_cmp vss vss nmos_rvt l=300n nfin=1
+Cw_ac ac vss {cwire}
+Cw_ac1 ac1 vss {cwire}
+Cw_bc bc vss {cwire}
+Cw_bc1 bc1 vss {cwire}
+Cw_qc qc vss {cwire}
+Cw_qc1 qc1 vss {cwire}
 .ends lock_sense

@@ -1,10 +1,12 @@
 * rotrak_core: the analog top of rotrak (an injection-locked ring clock multiplier, a multiplying DLL).
 *
 * Ports (SPICE order): vdd vss ref clk_out div b0 b1 b2 b3 b4 c0 c1 c2 c3 c4 c5 nsel inj_en bias_en
-*                      fmid flo fhi rstb r0 r1 r2 r3 r4 cal_en cal_q ld_up ld_dn
+*                      fmid flo fhi rstb r0 r1 r2 r3 r4 cal_en cal_q ld_up ld_dn ld_cmp
 *   r0..r4 : the filter's time-constant trim (rtrim, LSB first), to lpf and to the replica rc_cal.
 *   cal_en, cal_q : the replica calibration's enable and its comparator's decision (to the logic).
 *   ld_up, ld_dn : the lock-sense flags (to the logic's lock detector).
+*   ld_cmp : the lock sense's comparison sign, one change of level in every injection whose
+*            comparison was made (to the lock detector, which counts a cycle without one as bad).
 *
 * Topology (docs/architecture.md gives the contract and the injection timing):
 *   refbuf    the reference input: the pin `ref` into two branches, refc (the PFD and the mux,
@@ -31,7 +33,7 @@
 * This file is included by the decks that use it (it is not a library cell): the leaf cells come
 * from the bench's netlist, and ring.sp is included beside it.
 .subckt rotrak_core vdd vss ref clk_out div b0 b1 b2 b3 b4 c0 c1 c2 c3 c4 c5 nsel inj_en bias_en
-+ fmid flo fhi rstb r0 r1 r2 r3 r4 cal_en cal_q ld_up ld_dn
++ fmid flo fhi rstb r0 r1 r2 r3 r4 cal_en cal_q ld_up ld_dn ld_cmp
 Xrb   vdd vss ref refc refs refbuf
 Xbias vdd vss bias_en vbn vbp bias
 Xring vdd vss vctrl refc sel b0 b1 b2 b3 b4 out fb y ring
@@ -41,7 +43,7 @@ Xpfd  vdd vss refc fb sel up upb dn dnb pfd
 Xcp   vdd vss vbn vbp up upb dn dnb c0 c1 c2 c3 c4 c5 iin cpump
 Xlpf  vdd vss vbn iin vctrl fmid flo fhi r0 r1 r2 r3 r4 lpf
 Xcal  vdd vss vbn cal_en refs r0 r1 r2 r3 r4 cal_q rc_cal
-Xls   vdd vss refs fb sel up dn ld_up ld_dn lock_sense
+Xls   vdd vss refs fb sel up dn ld_up ld_dn ld_cmp lock_sense
 Xbuf  vdd vss out clk_out outbuf
 * wire loads on the local nets
 Cw_vbn   vbn   vss {cwire}
@@ -58,8 +60,9 @@ Cw_dnb   dnb   vss {cwire}
 Cw_iin   iin   vss {cwire}
 Cw_ldup  ld_up vss {cwire}
 Cw_lddn  ld_dn vss {cwire}
+Cw_ldcmp ld_cmp vss {cwire}
 Cw_calq  cal_q vss {cwire}
-* wire loads on the port nets (ld_up, ld_dn and cal_q are above)
+* wire loads on the port nets (ld_up, ld_dn, ld_cmp and cal_q are above)
 Cw_p_ref ref vss {cwire}
 Cw_p_clk_out clk_out vss {cwire}
 Cw_p_div div vss {cwire}

@@ -12,7 +12,7 @@ the bias starts within about 6 ns and the forced filter within 10 ns (their benc
 
 The core's ports are read from its .subckt line, so a deck serves the core as it stands: the
 trim bits r0..r4 are driven from the trim code, cal_en is held low (the RC replica off) and the
-digital outputs cal_q, ld_up and ld_dn carry 1 fF each.
+digital outputs cal_q, ld_up, ld_dn and ld_cmp carry 1 fF each.
 
 How the sequencer's choices are mirrored here (docs/architecture.md, "Loop design values"; the
 logic's integer form is in rtl/rotrak_seq.sv):
@@ -176,7 +176,7 @@ def core_deck(title, band, code, ndiv, controls, tstop, tmax, save, ref, rdrv, r
         lines.append(bits(rtrim, 5, "r", rdrv))
     if "cal_en" in ports:
         lines.append(bitdrive.source("cal_en", "0", rdrv))
-    for out in ("cal_q", "ld_up", "ld_dn"):
+    for out in ("cal_q", "ld_up", "ld_dn", "ld_cmp"):
         if out in ports:
             lines.append(f"C{out} {out} 0 1f")
     nodes = ["vdd" if p == "vdd" else "0" if p == "vss" else p for p in ports]

@@ -380,7 +380,7 @@ def _ring_run(work, name, header, netlist, vdd, text, seg, dur, title, tmax=RING
             b = vdd if (seg[k][1] >> i) & 1 else 0
             bpts[i].append(f"{t:.6e} {a:.6f} {t + edge:.6e} {b:.6f}")
     tstop = float(tb[-1])
-    ls = "Xls vdd 0 ref fb 0 up dn ld_up ld_dn lock_sense\n"
+    ls = "Xls vdd 0 ref fb 0 up dn ld_up ld_dn ld_cmp lock_sense\n"
     deck = os.path.join(work, name + ".sp")
     raw = os.path.join(work, name + ".raw")
     rdrv = bitdrive.resistance(work, header)

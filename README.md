@@ -42,7 +42,7 @@ lists all that is open).
         |        |                       +------------+   |           +---------+----------+
         +--- out |                       | lock_sense |   |                     |
                  |                       +------------+   |                     +--> vctrl
-                 |                          | ld_up ld_dn  |
+                 |                          | ld_up ld_dn ld_cmp
                  |        +--------+        |         +------+
                  |        | rc_cal |--cal_q-+         | bias | (beta multiplier, bias_en)
                  |        +--------+ (RC replica, r[4:0], cal_en)
