@@ -1,7 +1,7 @@
 // pfd.va: behavioural gated PFD with the lock-sense flags, for the rotrak loop model (OpenVAF,
 // continuous-time only: every flip-flop is a master-slave pair of first-order latch nodes).
 //
-// Ports: vdd vss ref fb sel up dn ld_up ld_dn
+// Ports: vdd vss ref fb sel up dn ld_up ld_dn ld_cmp
 //   up: D flip-flop (D = 1) clocked by ref AND sel; dn: clocked by fb AND sel; both reset once
 //   both are high, through a first-order reset delay (trst), and held reset while sel is low
 //   (as circuits/pfd.sp and docs/architecture.md, "Ring and injection timing", step 5). The
@@ -11,14 +11,17 @@
 //   delay dls after the gated reference (ring) edge, and holds it until the next one; 1 means that
 //   pulse was still high, i.e. the reference led (lagged) by more than about dls minus the reset
 //   path's delay (the lock tolerance).
+//   ld_cmp (the comparison sign): a toggle flip-flop on the same delayed gated reference clock as
+//   the ld_up flip-flop, so it changes level once in every window in which the flags are sampled
+//   and holds while none is (as circuits/lock_sense.sp's, on its UP channel clock).
 // Internal state nodes are normalised to 0..1 V; a latch node follows its target at rate 1/tl.
 `include "constants.vams"
 `include "disciplines.vams"
 
-module rotrak_pfd(vdd, vss, ref, fb, sel, up, dn, ld_up, ld_dn);
-    inout vdd, vss, ref, fb, sel, up, dn, ld_up, ld_dn;
-    electrical vdd, vss, ref, fb, sel, up, dn, ld_up, ld_dn;
-    electrical cku, ckd, mu, qu, md, qd, rd, lu1, lu2, ld1, ld2, smu, squ, smd, sqd;
+module rotrak_pfd(vdd, vss, ref, fb, sel, up, dn, ld_up, ld_dn, ld_cmp);
+    inout vdd, vss, ref, fb, sel, up, dn, ld_up, ld_dn, ld_cmp;
+    electrical vdd, vss, ref, fb, sel, up, dn, ld_up, ld_dn, ld_cmp;
+    electrical cku, ckd, mu, qu, md, qd, rd, lu1, lu2, ld1, ld2, smu, squ, smd, sqd, smc, sqc;
 
     parameter real tl = 2p;         // latch time constant (resolved by the time step: trap rings on a
                                     // node much faster than the step)
@@ -79,5 +82,9 @@ module rotrak_pfd(vdd, vss, ref, fb, sel, up, dn, ld_up, ld_dn);
         I(sqd) <+ tl * ddt(V(sqd)) - (ed * (V(smd) - V(sqd)));
         V(ld_up, vss) <+ vd * sg(V(squ), 0.5, wl) + rout * I(ld_up, vss);
         V(ld_dn, vss) <+ vd * sg(V(sqd), 0.5, wl) + rout * I(ld_dn, vss);
+        // comparison sign: master follows NOT slave while the sampling clock is low
+        I(smc) <+ tl * ddt(V(smc)) - ((1 - eum) * ((1 - V(sqc)) - V(smc)));
+        I(sqc) <+ tl * ddt(V(sqc)) - (eu * (V(smc) - V(sqc)));
+        V(ld_cmp, vss) <+ vd * sg(V(sqc), 0.5, wl) + rout * I(ld_cmp, vss);
     end
 endmodule

@@ -5,19 +5,20 @@
 //   - the behavioural divider (rotrak_div.v) on the ring's out, reset by the logic's div_rstb;
 //   - a bus master that writes CTRL (address 0x0) with the value on wdata each time the input
 //     `go` changes level (either edge): an APB setup cycle, then the access cycle, on clk_ref.
-// din  = {wdata[7:0], go, rst_n, cal_q, ld_dn, ld_up, out, clk_ref}                (15 bits)
+// din  = {wdata[7:0], go, rst_n, cal_q, ld_cmp, ld_dn, ld_up, out, clk_ref}        (16 bits)
 // dout = {div, last, cal_fail, locked, div_rstb, cal_en, fhi, flo, fmid, bias_en,
 //         inj_en, nsel, rtrim[4:0], icp[5:0], band[4:0]}                          (28 bits)
 `timescale 1ns / 1ps
-module rotrak_cosim(input [14:0] din, output [27:0] dout);
+module rotrak_cosim(input [15:0] din, output [27:0] dout);
     wire clk_ref = din[0];
     wire ring    = din[1];
     wire ld_up   = din[2];
     wire ld_dn   = din[3];
-    wire cal_q   = din[4];
-    wire rst_n   = din[5];
-    wire go      = din[6];
-    wire [7:0] wdata = din[14:7];
+    wire ld_cmp  = din[4];
+    wire cal_q   = din[5];
+    wire rst_n   = din[6];
+    wire go      = din[7];
+    wire [7:0] wdata = din[15:8];
 
     // bus master
     reg go_s1 = 1'b0, go_s2 = 1'b0, go_s3 = 1'b0;
@@ -50,7 +51,7 @@ module rotrak_cosim(input [14:0] din, output [27:0] dout);
         .clk_ref(clk_ref), .rst_n(rst_n),
         .psel(psel), .penable(penable), .pwrite(1'b1), .paddr(4'd0), .pwdata(pwdata),
         .prdata(prdata), .pready(pready),
-        .div(dv[0]), .ld_up(ld_up), .ld_dn(ld_dn), .cal_q(cal_q),
+        .div(dv[0]), .ld_up(ld_up), .ld_dn(ld_dn), .ld_cmp(ld_cmp), .cal_q(cal_q),
         .band(band), .icp(icp), .rtrim(rtrim),
         .nsel(nsel), .inj_en(inj_en), .bias_en(bias_en), .fmid(fmid), .flo(flo), .fhi(fhi),
         .cal_en(cal_en), .div_rstb(div_rstb), .locked(locked), .cal_fail(cal_fail));

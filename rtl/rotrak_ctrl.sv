@@ -2,8 +2,8 @@
 // Port list as fixed by the session's interfaces ("Logic top"). It joins the register block
 // (rotrak_regs), the stored codes (rotrak_codes), the sequencer (rotrak_seq), the lock detector
 // (rotrak_lockdet) and the div counter (rotrak_divcnt, the only logic clocked by div).
-// Asynchronous inputs: div (a clock of its own), ld_up, ld_dn and cal_q (each through a two-flop
-// synchroniser). Register map and behaviour: docs/registers.md.
+// Asynchronous inputs: div (a clock of its own), ld_up, ld_dn, ld_cmp and cal_q (each through a
+// two-flop synchroniser). Register map and behaviour: docs/registers.md.
 `timescale 1ns / 1ps
 module rotrak_ctrl (
   input  logic       clk_ref, rst_n,
@@ -14,6 +14,7 @@ module rotrak_ctrl (
   output logic       pready,
   input  logic       div,            // ring / N, asynchronous
   input  logic       ld_up, ld_dn,   // lock-sense flags (asynchronous, see above)
+  input  logic       ld_cmp,         // lock-sense comparison sign: one change a comparison made
   input  logic       cal_q,          // RC replica comparator
   output logic [4:0] band,
   output logic [5:0] icp,
@@ -66,6 +67,7 @@ module rotrak_ctrl (
 
   rotrak_lockdet u_lock (
     .clk(clk_ref), .rst_n(rst_n), .run(inj_en), .ld_up(ld_up), .ld_dn(ld_dn),
+    .ld_cmp(ld_cmp),
     .locked(locked), .lol_event(lol_event), .relock_timeout(relock_timeout));
 
   rotrak_seq #(.W(W)) u_seq (

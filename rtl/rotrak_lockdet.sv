@@ -1,6 +1,10 @@
 // rotrak_lockdet: lock and loss-of-lock detection from the lock-sense flags.
 // ld_up / ld_dn (asynchronous; 1 = the reference led / lagged by more than the tolerance in the
-// last injection) each pass a two-flop synchroniser; a cycle is good when both are 0.
+// last injection) and ld_cmp (the comparison sign: lock_sense changes its level once in every
+// injection whose comparison was made) each pass a two-flop synchroniser. A cycle is good when
+// both flags are 0 AND ld_cmp changed since the cycle before; any other cycle is bad, so a loop
+// whose comparisons stop (no select window: divider stalled, injection off; a sense that no
+// longer clocks) cannot be counted into lock by flags left at 0.
 // While run = 1 (the sequencer's RUN state, i.e. inj_en):
 //   - the first BLANK_CYC cycles are ignored (stale flags in the synchronisers);
 //   - unlocked: LOCK_RUN good cycles in a row set locked;
@@ -21,14 +25,21 @@ module rotrak_lockdet #(
   input  logic run,
   input  logic ld_up,
   input  logic ld_dn,
+  input  logic ld_cmp,
   output logic locked,
   output logic lol_event,
   output logic relock_timeout
 );
-  logic up_s, dn_s, bad;
+  logic up_s, dn_s, cmp_s, cmp_d, bad;
   rotrak_sync #(.W(1)) u_up (.clk(clk), .rst_n(rst_n), .d(ld_up), .q(up_s));
   rotrak_sync #(.W(1)) u_dn (.clk(clk), .rst_n(rst_n), .d(ld_dn), .q(dn_s));
-  assign bad = up_s | dn_s;
+  rotrak_sync #(.W(1)) u_cmp (.clk(clk), .rst_n(rst_n), .d(ld_cmp), .q(cmp_s));
+  // cmp_d: the synchronised sign one cycle before; no change in a cycle = no comparison = bad
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) cmp_d <= 1'b0;
+    else        cmp_d <= cmp_s;
+  end
+  assign bad = up_s | dn_s | (cmp_s == cmp_d);
 
   logic [5:0] good;      // run of good cycles, up to LOCK_RUN - 1
   logic [4:0] bucket;    // leaky count of bad cycles while locked, below LOSS_LEVEL

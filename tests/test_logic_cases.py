@@ -35,43 +35,45 @@ def log(names, miss=(), counts=None, extra=()):
 
 
 def test_the_list_names_the_specification_scenarios():
-    assert len(NAMES) == 27 and len(set(NAMES)) == 27
+    assert len(NAMES) == 30 and len(set(NAMES)) == 30
     for n in ("cold_start_mode0_N16", "cold_start_mode1_N24", "mode_change_N16_to_N24_stored",
               "mode_change_N24_to_N16_stored", "band_search_lowest_code0", "band_search_middle",
               "band_search_highest_code31", "uncovered_reference_below_N16",
               "uncovered_reference_above_N24", "loss_of_lock_and_relock", "registers_every_field",
-              "reset_during_calibration", "power_up_reset_no_unknown"):
+              "reset_during_calibration", "power_up_reset_no_unknown",
+              "stopped_comparisons_divider_stalled", "stopped_comparisons_injection_off",
+              "stopped_comparisons_flags_stuck_0"):
         assert n in NAMES
 
 
 def test_all_ran_and_passed():
     out, f, c = cc.judge(NAMES, log(NAMES))
-    assert (f, c) == (0, 27)
-    assert len(out) == 28 and not any("MISS" in ln for ln in out)   # the note line passes through
+    assert (f, c) == (0, 30)
+    assert len(out) == 31 and not any("MISS" in ln for ln in out)   # the note line passes through
 
 
 def test_a_failing_scenario_counts():
     out, f, c = cc.judge(NAMES, log(NAMES, miss={NAMES[4], NAMES[20]}))
-    assert (f, c) == (2, 27)
+    assert (f, c) == (2, 30)
 
 
-@pytest.mark.parametrize("k", [0, 13, 26])
+@pytest.mark.parametrize("k", [0, 13, 29])
 def test_a_listed_scenario_that_does_not_run_is_a_failure(k):
     ran = NAMES[:k] + NAMES[k + 1:]
     out, f, c = cc.judge(NAMES, log(ran))
-    assert (f, c) == (1, 26)
+    assert (f, c) == (1, 29)
     assert out[-1] == f"case -- {NAMES[k]}: MISS, listed in benches/logic/cases.txt and did not run"
 
 
 def test_missing_and_failing_add_up():
     ran = NAMES[:5] + NAMES[8:]
     out, f, c = cc.judge(NAMES, log(ran, miss={NAMES[0]}))
-    assert (f, c) == (4, 24)
+    assert (f, c) == (4, 27)
 
 
 def test_a_scenario_run_twice_is_a_failure():
     out, f, c = cc.judge(NAMES, log(NAMES + [NAMES[3]]))
-    assert (f, c) == (1, 27) and "ran 2 times" in out[-1]
+    assert (f, c) == (1, 30) and "ran 2 times" in out[-1]
 
 
 def test_an_unlisted_scenario_is_a_failure():
@@ -80,7 +82,7 @@ def test_an_unlisted_scenario_is_a_failure():
     ran = list(NAMES)
     ran[9] = "uncovered_reference_above_n24"
     out, f, c = cc.judge(NAMES, log(ran))
-    assert (f, c) == (2, 26)
+    assert (f, c) == (2, 29)
     assert any("not in benches/logic/cases.txt" in ln for ln in out)
 
 
@@ -93,9 +95,9 @@ def test_a_log_that_cannot_be_judged_raises(how):
     elif how == "two_counts":
         lines.append(lines[-1])
     elif how == "counts_fail":
-        lines = log(NAMES, counts=(1, 27))
+        lines = log(NAMES, counts=(1, 30))
     elif how == "counts_cases":
-        lines = log(NAMES, counts=(0, 28))       # a scenario line lost
+        lines = log(NAMES, counts=(0, 31))       # a scenario line lost
     elif how == "garbled_case":
         lines[5] = lines[5].replace(": pass,", " pass")
     elif how == "numbering":
@@ -123,7 +125,7 @@ def test_main_prints_figures_and_fails_without_input(tmp_path, capsys):
     lg.write_text("\n".join(log(NAMES[1:])) + "\n")
     assert cc.main(["x", str(LIST), str(lg)]) == 0
     out = capsys.readouterr().out.splitlines()
-    assert out[-2:] == ["failures = 1", "cases = 26"]
+    assert out[-2:] == ["failures = 1", "cases = 29"]
     assert not any(ln.startswith("tb counts") for ln in out)
     assert cc.main(["x", str(LIST), str(tmp_path / "none.log")]) == 2
     lg.write_text("")
@@ -153,12 +155,12 @@ def bench_copy(tmp_path, old, new):
 
 def test_the_bench_counts_a_scenario_that_stopped_reporting(tmp_path):
     # the real bench (Yosys, Icarus) with the scenario start_without_enable no longer reporting:
-    # failures = 1, cases = 26, and its MISS line
+    # failures = 1, cases = 29, and its MISS line
     p = bench_copy(tmp_path, '    report("start_without_enable", ok,',
                    '    if (0) report("start_without_enable", ok,')
     assert p.returncode == 0, p.stdout[-2000:]
     lines = p.stdout.splitlines()
-    assert lines[-2:] == ["failures = 1", "cases = 26"]
+    assert lines[-2:] == ["failures = 1", "cases = 29"]
     assert "case -- start_without_enable: MISS, listed in benches/logic/cases.txt and did not run" in lines
 
 

@@ -151,11 +151,11 @@ def bits_sources(value, n, prefix, level="{vdd}"):
 
 def analog_part(params, osdi, nfine=80, nfree=NFREE):
     """The Verilog-A instances and models (nodes: vdd ref out fb y sel last vctrl iin up dn
-    ld_up ld_dn b0..b4 c0..c5 r0..r4 fmid flo fhi inj_en); nfine: osc.va's pace while
+    ld_up ld_dn ld_cmp b0..b4 c0..c5 r0..r4 fmid flo fhi inj_en); nfine: osc.va's pace while
     injected (T / nfine), nfree while it runs free (T / nfree)."""
     lines = [f"* compiled Verilog-A: {', '.join(sorted(osdi))}",
              "Nosc vdd 0 vctrl ref sel b0 b1 b2 b3 b4 out fb y inj_en pace osc_m",
-             "Npfd vdd 0 ref fb sel up dn ld_up ld_dn pfd_m",
+             "Npfd vdd 0 ref fb sel up dn ld_up ld_dn ld_cmp pfd_m",
              "Nsel vdd 0 last y ref inj_en sel out sel_m",
              "Ncp vdd 0 up dn c0 c1 c2 c3 c4 c5 iin cp_m",
              "Nlpf vdd 0 0 iin vctrl fmid flo fhi r0 r1 r2 r3 r4 lpf_m",
@@ -259,7 +259,7 @@ def run_deck(text, folder, name):
 
 
 COSIM_IN = ["wd7", "wd6", "wd5", "wd4", "wd3", "wd2", "wd1", "wd0", "go", "rstn", "calq",
-            "ld_dn", "ld_up", "out", "ref"]                          # din[14:0], MSB first
+            "ld_cmp", "ld_dn", "ld_up", "out", "ref"]                # din[15:0], MSB first
 COSIM_OUT = (["div", "last", "calfail", "locked", "rstb", "cal_en", "fhi", "flo", "fmid",
               "bias_en", "inj_en", "nsel"] + [f"r{i}" for i in range(4, -1, -1)]
              + [f"c{i}" for i in range(5, -1, -1)] + [f"b{i}" for i in range(4, -1, -1)])

@@ -10,7 +10,13 @@
 //  - div: ring / N (nsel: 16 or 24) while div_rstb = 1; with injection on (inj_en = 1 and v inside
 //    its reach) the ring is held to the reference, so div runs at the reference frequency.
 //  - phase error e = N / f - Tref (+ a disturbance the bench may set); ld_up = e > 10 ps, ld_dn =
-//    e < -10 ps, updated 150 ps after each reference rising edge while injecting.
+//    e < -10 ps, updated 150 ps after each reference rising edge while injecting, and the
+//    comparison sign ld_cmp changes level at the same time (one change a comparison made).
+//  - stopped comparisons (the bench sets them): div_stall (the divider stops: div holds its
+//    level, no select window, no comparison: flags and ld_cmp hold, no pump charge), inj_dead
+//    (no injection although inj_en = 1: the ring runs free, div at ring / N, no comparison),
+//    sense_stuck0 (the lock sense stops clocking with its flags at 0: ld_up = ld_dn = 0 and
+//    ld_cmp holds, while the loop itself goes on).
 //  - RC replica: time constant relative to its target tau(code) = (1 + rc_err)(1 + 0.03 (code -
 //    16)); cal_q = 1 when tau < 1, 1 ns after a reference rising edge, for the rtrim of the
 //    cycle that ended at that edge (so a change of rtrim shows in cal_q from 1 ns after the next
@@ -25,7 +31,7 @@ module core_standin (
   input  logic       nsel, inj_en, bias_en, fmid, flo, fhi, cal_en, div_rstb,
   output logic       div,
   output logic       cal_q,
-  output logic       ld_up, ld_dn
+  output logic       ld_up, ld_dn, ld_cmp
 );
   // set by the bench
   real f_ref_hz  = 250.0e6;
@@ -33,6 +39,9 @@ module core_standin (
   real e_dist_ps = 0.0;     // disturbance added to the phase error
   bit  dist_hold = 0;       // 1: the control voltage is frozen (the loop cannot correct)
   real s_gain    = 1.5;     // S, relative frequency change per volt of control
+  bit  div_stall    = 0;    // stopped comparisons (see above)
+  bit  inj_dead     = 0;
+  bit  sense_stuck0 = 0;
 
   localparam real VMID  = 0.40;
   localparam real VLO   = 0.30;
@@ -87,7 +96,7 @@ module core_standin (
     if (cal_age < 2) q = ~q;          // not yet warmed up: a wrong answer
     if (!(cal_en && bias_en)) q = 1'b0;
     // loop
-    if (bias_en && inj_en && div_rstb && !(fmid || flo || fhi)) begin
+    if (bias_en && inj_en && div_rstb && !(fmid || flo || fhi) && !div_stall && !inj_dead) begin
       if (!loop_was_on) v_release = v;
       loop_was_on = 1'b1;
       f = fring(band, v);
@@ -99,8 +108,14 @@ module core_standin (
         if (v > VMAX) v = VMAX;
       end
       #150;
-      ld_up = (e_ps > TOL * 1.0e12);
-      ld_dn = (e_ps < -TOL * 1.0e12);
+      if (sense_stuck0) begin
+        ld_up = 1'b0;
+        ld_dn = 1'b0;
+      end else begin
+        ld_up = (e_ps > TOL * 1.0e12);
+        ld_dn = (e_ps < -TOL * 1.0e12);
+        ld_cmp = ~ld_cmp;
+      end
       #850;
       cal_q = q;
     end else begin
@@ -113,6 +128,7 @@ module core_standin (
   initial begin
     ld_up = 1'b0;
     ld_dn = 1'b0;
+    ld_cmp = 1'b0;
     cal_q = 1'b0;
   end
 
@@ -122,7 +138,7 @@ module core_standin (
     int n;
     n = ndiv(nsel);
     vl = VMID + (n * f_ref_hz / f0(band) - 1.0) / s_gain;   // control at which the ring is on target
-    return inj_en && !(fmid || flo || fhi) && (vl >= VMIN) && (vl <= VMAX);
+    return inj_en && !inj_dead && !(fmid || flo || fhi) && (vl >= VMIN) && (vl <= VMAX);
   endfunction
 
   initial begin : div_proc
@@ -134,7 +150,8 @@ module core_standin (
         if (injecting()) half_ps = 0.5e12 / f_ref_hz;
         else             half_ps = 0.5e12 * ndiv(nsel) / fring(band, v);
         #(half_ps);
-        if (div_rstb && bias_en) div = ~div;
+        if (div_stall)                div = div;
+        else if (div_rstb && bias_en) div = ~div;
         else                     div = 1'b0;
       end else begin
         div = 1'b0;

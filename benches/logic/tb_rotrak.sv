@@ -19,7 +19,7 @@ module tb_rotrak;
   logic [7:0] pwdata = 8'h00;
   wire  [7:0] prdata;
   wire        pready;
-  wire        div, ld_up, ld_dn, cal_q;
+  wire        div, ld_up, ld_dn, ld_cmp, cal_q;
   wire  [4:0] band, rtrim;
   wire  [5:0] icp;
   wire        nsel, inj_en, bias_en, fmid, flo, fhi, cal_en, div_rstb, locked, cal_fail;
@@ -27,14 +27,14 @@ module tb_rotrak;
   rotrak_ctrl dut (
     .clk_ref(clk_ref), .rst_n(rst_n), .psel(psel), .penable(penable), .pwrite(pwrite),
     .paddr(paddr), .pwdata(pwdata), .prdata(prdata), .pready(pready), .div(div),
-    .ld_up(ld_up), .ld_dn(ld_dn), .cal_q(cal_q), .band(band), .icp(icp), .rtrim(rtrim),
-    .nsel(nsel), .inj_en(inj_en), .bias_en(bias_en), .fmid(fmid), .flo(flo), .fhi(fhi),
+    .ld_up(ld_up), .ld_dn(ld_dn), .ld_cmp(ld_cmp), .cal_q(cal_q), .band(band), .icp(icp),
+    .rtrim(rtrim), .nsel(nsel), .inj_en(inj_en), .bias_en(bias_en), .fmid(fmid), .flo(flo), .fhi(fhi),
     .cal_en(cal_en), .div_rstb(div_rstb), .locked(locked), .cal_fail(cal_fail));
 
   core_standin core (
     .ref_clk(clk_ref), .band(band), .icp(icp), .rtrim(rtrim), .nsel(nsel), .inj_en(inj_en),
     .bias_en(bias_en), .fmid(fmid), .flo(flo), .fhi(fhi), .cal_en(cal_en), .div_rstb(div_rstb),
-    .div(div), .cal_q(cal_q), .ld_up(ld_up), .ld_dn(ld_dn));
+    .div(div), .cal_q(cal_q), .ld_up(ld_up), .ld_dn(ld_dn), .ld_cmp(ld_cmp));
 
   // ---------------------------------------------------------------- register addresses, states
   localparam logic [3:0] A_CTRL = 4'h0, A_STATUS = 4'h1, A_SEQ = 4'h2, A_RTRIM = 4'h3,
@@ -61,7 +61,9 @@ module tb_rotrak;
   int  lock_rises = 0, lock_falls = 0, inj_rises = 0;
   int  fmid_run = 0, fmid_max = 0;     // longest run of fmid cycles
   int  cyc_inj = 0;                    // cycle of the last release (inj_en rise)
-  int  good_run = 0;                   // stand-in flags good for this many cycles in a row
+  int  good_run = 0;                   // stand-in flags good (both 0 and ld_cmp changed since the
+                                       // cycle before) for this many cycles in a row
+  logic cmp_prev = 1'b0;
   int  early_locks = 0;                // lock flag rises after fewer than 32 good cycles
   int  code_glitches = 0;              // a code output off the stored code where it should hold it
   bit  chk_codes_d = 1'b0, chk_trim_d = 1'b0;
@@ -90,8 +92,9 @@ module tb_rotrak;
     exp_band_d  <= dut.active_mode ? dut.band1 : dut.band0;
     exp_icp_d   <= dut.active_mode ? dut.icp1 : dut.icp0;
     exp_rtrim_d <= dut.rtrim_st;
-    if (!inj_en || ld_up || ld_dn) good_run <= 0;
-    else                           good_run <= good_run + 1;
+    if (!inj_en || ld_up || ld_dn || (ld_cmp == cmp_prev)) good_run <= 0;
+    else                                                   good_run <= good_run + 1;
+    cmp_prev <= ld_cmp;
     if (locked && !lk_prev) begin
       lock_rises <= lock_rises + 1;
       if (good_run < 32) early_locks <= early_locks + 1;
@@ -301,6 +304,9 @@ module tb_rotrak;
     core.e_dist_ps = 0.0;
     core.dist_hold = 1'b0;
     core.s_gain = 1.5;
+    core.div_stall = 1'b0;
+    core.inj_dead = 1'b0;
+    core.sense_stuck0 = 1'b0;
     core.rc_err = rc;
     core.f_ref_hz = fref;
     fref_now = fref;
@@ -465,6 +471,49 @@ module tb_rotrak;
          !((c0 <= 80) && (c1 >= 80) && (c1 > c0));
     report(name, ok, $sformatf("reference %.1f MHz, mode %0d: state %0d, cal_fail %0d, band %0d, c_lo %0d, c_hi %0d, lock flag rises %0d, injection starts %0d",
                                fref * 1.0e-6, mode, d2[3:0], cal_fail, band, c0, c1, lock_rises, inj_rises));
+  endtask
+
+  // Stopped comparisons (kind 0: divider stalled, 1: injection off, 2: lock sense stopped with its
+  // flags at 0; core_standin.sv): (a) from lock, the fault drops the flag within 10 cycles and sets
+  // lol, no relock in 400 cycles (under RELOCK_CYC, so no recalibration either); (b) from a cold
+  // start with the fault set at the release into RUN, no lock flag in 600 cycles; in both, once the
+  // fault goes, lock within 300 cycles (the fault, not the loop, kept it off).
+  task automatic set_stop(input int kind, input bit on);
+    if (kind == 0) core.div_stall = on;
+    else if (kind == 1) core.inj_dead = on;
+    else core.sense_stuck0 = on;
+  endtask
+
+  task automatic sc_stopped(input string name, input int kind);
+    bit oka, okb, oka2, okb2;
+    int ca, r0c, rb;
+    cold_start(0, 250.0e6, 0.0, 2000, lk, t_us, nc);
+    cycles(50);
+    oka = lk && locked;
+    @(posedge clk_ref); #10; set_stop(kind, 1'b1);
+    c0 = cyc;
+    for (int i = 0; i < 20 && locked; i++) @(posedge clk_ref);
+    ca = cyc - c0;
+    apb_read(A_STATUS, d);
+    oka = oka && !locked && d[1] && (ca <= 10);
+    r0c = lock_rises;
+    cycles(400);
+    r0c = lock_rises - r0c;
+    oka = oka && !locked && (r0c == 0) && (dut.state == S_RUN);
+    set_stop(kind, 1'b0);
+    wait_locked(300, oka2);
+    reset_all(250.0e6, 0.0);
+    apb_write(A_CTRL, C_EN);
+    wait_state(S_RUN, 2000, okb);
+    set_stop(kind, 1'b1);
+    cycles(600);
+    rb = lock_rises;
+    okb = okb && !locked && (rb == 0) && (dut.state == S_RUN);
+    set_stop(kind, 1'b0);
+    wait_locked(300, okb2);
+    report(name, oka && oka2 && okb && okb2,
+           $sformatf("from lock: flag dropped %0d cycles after the stop, lol %0d, relock while stopped %0d, lock once going again %0d; from release: lock flag rises in 600 stopped cycles %0d, lock once going again %0d",
+                     ca, d[1], r0c, oka2, rb, okb2));
   endtask
 
   initial begin
@@ -864,6 +913,11 @@ module tb_rotrak;
       report("loss_of_lock_criterion", okl && ok2,
              $sformatf("3 bad cycles in a row keep the flag; one in two bad drops it (falls %0d); relock %0d", lock_falls - f0c, ok2));
     end
+
+    // -------------------------------------------------------------- 28-30: stopped comparisons
+    sc_stopped("stopped_comparisons_divider_stalled", 0);
+    sc_stopped("stopped_comparisons_injection_off", 1);
+    sc_stopped("stopped_comparisons_flags_stuck_0", 2);
 
     $display("tb counts: failures %0d, cases %0d", failures, cases);
     $finish;

@@ -174,7 +174,10 @@ more.
 
 ## Lock detector
 
-- `ld_up` and `ld_dn` each pass a two-flop synchroniser; a cycle is good when both are 0.
+- `ld_up`, `ld_dn` and `ld_cmp` (the comparison sign: lock_sense changes its level once in every
+  injection whose comparison was made) each pass a two-flop synchroniser; a cycle is good when
+  both flags are 0 and the synchronised `ld_cmp` differs from its value in the cycle before. Any
+  other cycle is bad: a cycle without a comparison never counts as a good one.
 - In RUN the first 4 cycles after release are ignored [BLANK_CYC] (stale flags in the
   synchronisers); then 32 consecutive good cycles [LOCK_RUN] set `locked`.
   Why 32: 128 ns in tolerance is about 8 time constants of the 10 MHz loop (16 ns), so a loop
@@ -189,9 +192,12 @@ more.
 - After a loss the loop keeps running with its codes and the detector counts good cycles again:
   32 in a row relock (`locked` rises again, lol stays set until cleared). With `no_recal` = 0 and
   no relock in 512 cycles the sequencer recalibrates once.
-- The detector sees only what `lock_sense` flags; it relies on the flags being refreshed in each
-  injection (interfaces: "ld_up, ld_dn"). A loop in which no injection takes place and whose
-  flags stay at 0 would be seen as locked.
+- A loop whose comparisons stop (no select window: divider stalled, injection off; a lock sense
+  that no longer clocks, its flags left at 0) gives no change of `ld_cmp`, so every cycle is bad:
+  lock is dropped within the loss-of-lock time (4 bad cycles, about 7 cycles with the
+  synchronisers) and not claimed while the comparisons stay stopped (logic bench, scenarios
+  stopped_comparisons_divider_stalled, _injection_off, _flags_stuck_0). What it cannot see: a
+  sense that goes on clocking with flags stuck at 0 (ld_cmp still changing).
 
 ## Bad input and the logic's answer
 
@@ -273,5 +279,6 @@ the loop's acquisition, against the 600 ns limit. The bench measured 240 ns (N =
   `u_seq.cnt_en` (clk_ref) to `u_cnt.en_d1` (div), one bit; `u_cnt.gray[9:0]` (div) to
   `u_cnt.u_sync.s1` (clk_ref), gray code: constrain its skew (max delay of one `div` period,
   datapath only) rather than cutting it, so that one edge changes one captured bit;
-  `ld_up`, `ld_dn`, `cal_q` (inputs) to `u_lock.u_up`, `u_lock.u_dn`, `u_seq.u_calq`.
+  `ld_up`, `ld_dn`, `ld_cmp`, `cal_q` (inputs) to `u_lock.u_up`, `u_lock.u_dn`, `u_lock.u_cmp`,
+  `u_seq.u_calq`.
 - `rst_n` is an asynchronous reset of every flop (both domains).
