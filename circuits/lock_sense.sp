@@ -23,7 +23,7 @@
 *         crossed the first inverter's threshold, for the rest of the sel window. Latched because
 *         the PFD's pulses are short and dn's is a runt at its shortest: without the feedback the
 *         DN clock came late and sampled gu while it was being precharged.
-*   mu, nu, cku: three slvt inverters from gu, with Cmu = 1.1 fF on mu: cku rises tau after gu
+*   mu, nu, cku: three slvt inverters from gu, with Cmu = 0.6 fF on mu: cku rises tau after gu
 *         falls; the last inverter (2 fins) drives the flop's four clock gates with a sharp edge.
 *         cku stays high until sel falls.
 *   a 9-device positive-edge TSPC flop (the divider's kind) on cku with d = gd (the DN channel's
@@ -36,14 +36,18 @@
 *   ld_up = NOT qu (output inverter: the port never touches a dynamic node), and a weak keeper
 *         (ld_up -> qu, l = 300 nm) that holds qu statically while cku is low
 *         (docs/failures/lock-sense-keeper.md).
-*   The DN channel: gd from dn, md, nd, ckd (first two inverters 2 fins, no capacitor), its flop
-*   on ckd samples gu.
+*   The DN channel: gd from dn, md, nd, ckd (first two inverters 2 fins, Cmd = 1.1 fF on md), its
+*   flop on ckd samples gu.
 * Why the two channels differ: dn comes out of the PFD one stage later than up (through its
 *   transmission gate, pfd.sp) and with a slower edge, so at zero input time difference gd falls
-*   several ps after gu; the UP clock gets the capacitor and the DN clock none, and its inverters
-*   are larger, so that the two thresholds come out about symmetric (equal chains put the centre
-*   about 9 ps to the DN side). The chains are slvt so that they stay well inside the sel window
-*   at ss.
+*   several ps after gu; the loop settles where the pump's charge is zero, with fb some 18 ps
+*   (tt) before ref at the PFD's inputs, and the flags' window must lie about that point.
+*   Cmu = 0.6 fF and Cmd = 1.1 fF (the DN chain's inverters 2 fins, so it takes the larger
+*   capacitor for its delay) put the thresholds about +-10 ps from it with the real edges (the
+*   ring's slow starved fb edge, the reference through refbuf, the pump's switches as the load:
+*   benches/blocks/lock_sense.py); Cmu 1.1 fF and no Cmd, sized with ideal edges, left the DN
+*   threshold 3.8 ps from it at tt (docs/failures/lock-sense-real-edges.md). The chains are slvt
+*   so that they stay well inside the sel window at ss.
 * Why this, not a fixed delay after (ref AND sel) (the first cut): that delay grew at ss far more
 *   than the PFD's set delay and reset pulse that it stood against, and sel's fall cut it
 *   part-way (docs/failures/lock-sense-ss.md).
@@ -73,7 +77,8 @@
 *
 * Measured (thresholds, stickiness and flag timing at every corner and with the doubled wire
 * loads, the first cut's thresholds, the load on the PFD + pump pair; the commands; the figures
-* that these comments once held): docs/failures/lock-sense-design-runs.md.
+* that these comments once held): docs/failures/lock-sense-design-runs.md (ideal edges, the cut
+* before Cmd); with real edges, the zero-charge point and ld_cmp: docs/failures/lock-sense-real-edges.md.
 
 .subckt lock_sense vdd vss ref fb sel up dn ld_up ld_dn ld_cmp
 * ======== UP channel: up seen (gu), its clock cku, a flop sampling gd (dn seen)
@@ -84,7 +89,7 @@ Nfbu fu  sel  vss  vss nmos_rvt l=20n nfin=1
 Cw_fu fu vss {cwire}
 Npi1u mu  gu  vdd vdd pmos_slvt l=20n nfin=1
 Nni1u mu  gu  vss vss nmos_slvt l=20n nfin=1
-Cmu  mu  vss {1.1f*cscale}
+Cmu  mu  vss {0.6f*cscale}
 Npi2u nu  mu  vdd vdd pmos_slvt l=20n nfin=1
 Nni2u nu  mu  vss vss nmos_slvt l=20n nfin=1
 Npi3u cku nu  vdd vdd pmos_slvt l=20n nfin=2
@@ -120,6 +125,7 @@ Nfbd fd  sel  vss  vss nmos_rvt l=20n nfin=1
 Cw_fd fd vss {cwire}
 Npi1d md  gd  vdd vdd pmos_slvt l=20n nfin=2
 Nni1d md  gd  vss vss nmos_slvt l=20n nfin=2
+Cmd  md  vss {1.1f*cscale}
 Npi2d nd  md  vdd vdd pmos_slvt l=20n nfin=2
 Nni2d nd  md  vss vss nmos_slvt l=20n nfin=2
 Npi3d ckd nd  vdd vdd pmos_slvt l=20n nfin=2

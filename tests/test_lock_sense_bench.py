@@ -1,0 +1,138 @@
+"""Tests of the lock_sense block bench's own measurements (benches/blocks/lock_sense.py): the
+zero-charge point from the cycles' charges, the reading of a bisection run's flags, the crossing
+picked near an edge, the PWL pulses, and the comparison sign's checks on made-up waveforms."""
+import importlib.util
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+_spec = importlib.util.spec_from_file_location("ls_bench", ROOT / "benches" / "blocks" / "lock_sense.py")
+ls = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(ls)
+
+
+def test_zero_charge_known_line():
+    # q = 0.01 fC/ps x (dt + 18 ps): zero at -18 ps, in either order of the points
+    pts = [(x * 1e-12, 0.01e-15 * (x + 18)) for x in (-40, -30, -20, -10, 0, 20, 40)]
+    assert ls.zero_charge(pts) == pytest.approx(-18e-12, abs=1e-15)
+    assert ls.zero_charge(list(reversed(pts))) == pytest.approx(-18e-12, abs=1e-15)
+
+
+def test_zero_charge_interpolates_between_the_two_about_the_change():
+    pts = [(-30e-12, -3e-16), (-20e-12, -1e-16), (-10e-12, 3e-16), (10e-12, 9e-16)]
+    assert ls.zero_charge(pts) == pytest.approx(-17.5e-12, abs=1e-15)
+
+
+@pytest.mark.parametrize("pts", [
+    [(-40e-12, 1e-16), (-20e-12, 2e-16), (0.0, 3e-16), (20e-12, 4e-16)],        # never negative
+    [(-40e-12, 1e-16), (-20e-12, -1e-16), (0.0, -2e-16), (20e-12, -3e-16)],     # sign swapped
+    [(-40e-12, -1e-16), (-20e-12, 1e-16), (0.0, -1e-16), (20e-12, 1e-16)],      # three changes
+    [(-40e-12, -1e-16), (20e-12, 1e-16)],                                       # too few
+])
+def test_zero_charge_refuses_bad_input(pts):
+    with pytest.raises(ls.LsError):
+        ls.zero_charge(pts)
+
+
+def rows(flags):
+    return [{"up": u, "dn": d, "dt": 0.0} for u, d in flags]
+
+
+def test_read_bisection_takes_the_measured_cycles():
+    r = rows([(0, 1), (1, 0), (0, 1), (0, 1), (1, 0), (0, 0), (1, 0), (1, 1)])
+    assert ls.read_bisection(r, "x") == (1, 1, 0, 1)
+
+
+@pytest.mark.parametrize("k", [0, 2, 4, 6])
+def test_read_bisection_checks_each_set_up_cycle(k):
+    f = [(0, 1), (0, 0), (0, 1), (0, 0), (1, 0), (0, 0), (1, 0), (0, 0)]
+    f[k] = (1, 1)
+    with pytest.raises(ls.LsError):
+        ls.read_bisection(rows(f), "x")
+
+
+def test_bisection_cycles_order():
+    c = ls.bisection_cycles(1e-12, -2e-12, 3e-12, -4e-12)
+    s = ls.SETUP_DT
+    assert [dt for _, dt in c] == [-s, 1e-12, -s, -2e-12, s, 3e-12, s, -4e-12]
+    assert all(b - a == pytest.approx(ls.GAP) for (a, _), (b, _) in zip(c, c[1:]))
+
+
+def test_near_picks_the_one_crossing():
+    assert ls.near([1.0e-9, 1.05e-9, 2.0e-9], 1.04e-9, -20e-12, 20e-12, "x") == 1.05e-9
+    with pytest.raises(ls.LsError):
+        ls.near([1.0e-9, 1.01e-9], 1.0e-9, -20e-12, 20e-12, "x")        # two
+    with pytest.raises(ls.LsError):
+        ls.near([2.0e-9], 1.0e-9, -20e-12, 20e-12, "x")                  # none
+
+
+def test_pulses_and_order():
+    p = ls.pulses(0, "{vdd}", [(2e-9, 3e-9), (1e-9, 1.4e-9)], 10e-12)
+    assert p.startswith("PWL(0.000000e+00 0 9.950000e-10 0 1.005000e-09 {vdd}")
+    with pytest.raises(ls.LsError):
+        ls.pulses(0, 1, [(1e-9, 1.5e-9), (1.4e-9, 2e-9)], 10e-12)       # overlapping spans
+
+
+class _B(ls.Bench):
+    def __init__(self, vdd):                   # no simulation: only the checks on waveforms
+        self.vdd = vdd
+        self.cmp_windows = 0
+        self.cmp_change = 0.0
+
+
+def cmp_wave(t, edges, vdd, glitch=None):
+    """ld_cmp toggling at the given times (10 ps ramps), optionally with a glitch."""
+    v = np.zeros_like(t)
+    lev = 0
+    for k, e in enumerate(edges):
+        lev ^= 1
+        v = np.where(t >= e, lev * vdd, v)
+    if glitch is not None:
+        v = np.where((t >= glitch) & (t < glitch + 20e-12), vdd - v, v)
+    return v
+
+
+def cmp_rows(t_refc, wave, t, vdd):
+    out = []
+    for tr in t_refc:
+        out.append({"t_refc": tr,
+                    "cmp_before": int(np.interp(tr - ls.BEFORE, t, wave) > vdd / 2),
+                    "cmp_after": int(np.interp(tr + ls.READ_AT, t, wave) > vdd / 2)})
+    return out
+
+
+def test_check_cmp_counts_and_times_the_changes():
+    vdd = 0.7
+    t = np.arange(0, 4e-9, 1e-12)
+    refc = [1.0e-9, 2.0e-9, 3.0e-9]
+    w = cmp_wave(t, [r + 100e-12 for r in refc], vdd)
+    b = _B(vdd)
+    b.check_cmp(t, w, cmp_rows(refc, w, t, vdd), "x")
+    assert b.cmp_windows == 3
+    assert b.cmp_change == pytest.approx(100e-12, abs=2e-12)
+
+
+def test_check_cmp_fails_on_a_missed_window_and_on_a_glitch():
+    vdd = 0.7
+    t = np.arange(0, 4e-9, 1e-12)
+    refc = [1.0e-9, 2.0e-9, 3.0e-9]
+    w = cmp_wave(t, [refc[0] + 100e-12, refc[2] + 100e-12], vdd)        # none in window 2
+    with pytest.raises(ls.LsError):
+        _B(vdd).check_cmp(t, w, cmp_rows(refc, w, t, vdd), "x")
+    w = cmp_wave(t, [r + 100e-12 for r in refc], vdd, glitch=1.6e-9)      # between windows
+    with pytest.raises(ls.LsError):
+        _B(vdd).check_cmp(t, w, cmp_rows(refc, w, t, vdd), "x")
+
+
+def test_level_reads_rails_and_refuses_the_middle():
+    b = _B(0.7)
+    t = np.array([0.0, 1.0])
+    assert b.level(t, np.array([0.69, 0.69]), 0.5, "x") == 1
+    assert b.level(t, np.array([0.01, 0.01]), 0.5, "x") == 0
+    assert b.level(t, np.array([0.35, 0.35]), 0.5, "x", strict=False) is None
+    with pytest.raises(ls.LsError):
+        b.level(t, np.array([0.35, 0.35]), 0.5, "x")

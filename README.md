@@ -250,8 +250,10 @@ corner: `signoff sim signoff/rotrak.toml loop --corner tt --at ndiv=24 --out bui
 osc`, `make filter`, `make loop16`, `make loop24`, `make model24`, `make logic`). Design checks
 that no row reads are in `benches/design.toml`: `acq` (the whole loop from the sequencer's band
 or one a few codes off it), `handback` (the injection hand-back without the loop, with the phase
-kick that measures the injection's memory) and `divider_ring` (the divider clocked by the ring's
-real out at bands 0, 16, 31 and the filter's three forced levels).
+kick that measures the injection's memory), `divider_ring` (the divider clocked by the ring's
+real out at bands 0, 16, 31 and the filter's three forced levels) and `lock_sense` (the lock-sense
+thresholds about the PFD and pump's zero-charge point, with the real PFD from real edges and the
+pump as its load, and the comparison sign `ld_cmp`).
 
 ## Layout of the project
 
@@ -267,7 +269,8 @@ real out at bands 0, 16, 31 and the filter's three forced levels).
   with the real logic, and the noise budget), `mismatch.py` (20 seeds), `logic/` (the logic's
   SystemVerilog bench), `acq.py` and `handback.py` (design checks; their configuration is
   `design.toml`), `lib/` (their deck builders
-  and measurement code), `blocks/` (block benches, plain ngspice decks), `noise/` (the noise
+  and measurement code), `blocks/` (block benches, plain ngspice decks, and the scripts of
+  `divider_ring`, `lock_sense` and the static slice), `noise/` (the noise
   budget's driver). The first behavioural loop (benches/behav) is retired: the model covers it
   (docs/failures/behav-pfd-swap-n16.md).
 - `tests/`: Python tests of the measurement code on cases in `tests/cases/` whose answers are known

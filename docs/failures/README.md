@@ -121,6 +121,8 @@ The lock-sense flags (circuits/lock_sense.sp).
 - [lock-sense-trap-node-order.md](lock-sense-trap-node-order.md): The loop's step trap at ff, N = 16 is not at lock_sense: ngspice names the first node in its order
 - [lock-sense-pfd-delay.md](lock-sense-pfd-delay.md): lock_sense: the PFD's reference delay moved both thresholds off the lock point
 - [lock-sense-ss.md](lock-sense-ss.md): lock_sense at ss: thresholds three times tt's, and a DN flag set at dt = 0
+- [lock-sense-real-edges.md](lock-sense-real-edges.md): lock_sense with real edges: the DN threshold sat 3.8 ps from the loop's lock point
+- [lock-sense-stopped-comparisons.md](lock-sense-stopped-comparisons.md): lock detection: a loop whose comparisons stop was counted into lock by flags left at 0
 
 ## divider
 
