@@ -52,8 +52,11 @@
 *   than the PFD's set delay and reset pulse that it stood against, and sel's fall cut it
 *   part-way (docs/failures/lock-sense-ss.md).
 * Comparison sign ld_cmp: a 9-device TSPC toggle (the same flop, d = its own qc) on cku, an
-*   output inverter and a weak keeper as on the flags (13 devices, all 1 fin rvt: it runs once a
-*   reference cycle, and at 1 fin its four clock gates load cku least). It changes level once in
+*   output inverter and a weak keeper as on the flags (13 devices, rvt). Stage 2's nmos and
+*   stage 3's three devices 2 fins, the rest 1 fin: unlike a flag, it changes state in every
+*   window, within cku's high time, which at ss with the doubled wire loads is some 60 ps when
+*   dn came first (cku rises just before sel falls); with all 1 fin, qc had risen only to 0.6 V
+*   when cku fell and fell back (docs/failures/lock-sense-real-edges.md). It changes level once in
 *   every window in which the UP channel clocked, i.e. the comparison was made and the flags were
 *   sampled, and holds between windows. A sense that never clocks (no sel: divider stalled,
 *   injection off; no reference edge) leaves it where it was, and the detector counts such a
@@ -160,11 +163,11 @@ Np1c ac1 qc  vdd vdd pmos_rvt l=20n nfin=1
 Np2c ac  cku ac1 vdd pmos_rvt l=20n nfin=1
 Nn1c ac  qc  vss vss nmos_rvt l=20n nfin=1
 Np3c bc  cku vdd vdd pmos_rvt l=20n nfin=1
-Nn2c bc  ac  bc1 vss nmos_rvt l=20n nfin=1
-Nn3c bc1 cku vss vss nmos_rvt l=20n nfin=1
-Np4c qc  bc  vdd vdd pmos_rvt l=20n nfin=1
-Nn4c qc  bc  qc1 vss nmos_rvt l=20n nfin=1
-Nn5c qc1 cku vss vss nmos_rvt l=20n nfin=1
+Nn2c bc  ac  bc1 vss nmos_rvt l=20n nfin=2
+Nn3c bc1 cku vss vss nmos_rvt l=20n nfin=2
+Np4c qc  bc  vdd vdd pmos_rvt l=20n nfin=2
+Nn4c qc  bc  qc1 vss nmos_rvt l=20n nfin=2
+Nn5c qc1 cku vss vss nmos_rvt l=20n nfin=2
 Np6c ld_cmp qc vdd vdd pmos_rvt l=20n nfin=1
 Nn6c ld_cmp qc vss vss nmos_rvt l=20n nfin=1
 Np7c qc  ld_cmp vdd vdd pmos_rvt l=300n nfin=1

@@ -29,16 +29,21 @@ figures the bench computes itself.
   while injecting.
 - Forces: fmid 0.40 V, flo 0.30 V, fhi 0.50 V, each taking hold 10 ns after it is applied.
 - Loop: v += icp x 0.5 uA x e / 0.52 pF each reference cycle, e = N / f - Tref, clamped to 0.25 to
-  0.55 V; `ld_up` / `ld_dn` = e beyond +-10 ps, 150 ps after each reference edge. The bench can add
-  a phase error (`e_dist_ps`) and freeze the control (`dist_hold`).
+  0.55 V; `ld_up` / `ld_dn` = e beyond +-10 ps, 150 ps after each reference edge, and `ld_cmp`
+  (the comparison sign) changes level at the same time. The bench can add a phase error
+  (`e_dist_ps`) and freeze the control (`dist_hold`).
+- Stopped comparisons, set by the bench: `div_stall` (div holds its level; no comparison: flags
+  and `ld_cmp` hold, no pump charge), `inj_dead` (no injection although inj_en = 1: the ring runs
+  free, div at ring / N, no comparison), `sense_stuck0` (the lock sense stops clocking with its
+  flags at 0: `ld_cmp` holds; the loop goes on).
 - RC replica: tau / target = (1 + rc_err)(1 + 0.03 (rtrim - 16)), `cal_q` = tau < 1, 1 ns after
   each reference edge for the rtrim of the cycle before; wrong for 2 edges after `cal_en` rises.
 
-## Scenarios (27)
+## Scenarios (30)
 
 | # | name | what it checks |
 |---|---|---|
-| 1 | power_up_reset_no_unknown | from t = 0 (every flop X, as at power-up) rst_n falls at 1 ns, before the first clock edge, for 8 cycles; then 64 idle cycles, a read of all 16 addresses, a cold start to the lock flag and 50 cycles in lock: `$isunknown` on every register (87, from `xregs.sh`) and every output port (15) at each falling clock edge and 1 ps after rst_n falls; one X or Z anywhere fails |
+| 1 | power_up_reset_no_unknown | from t = 0 (every flop X, as at power-up) rst_n falls at 1 ns, before the first clock edge, for 8 cycles; then 64 idle cycles, a read of all 16 addresses, a cold start to the lock flag and 50 cycles in lock: `$isunknown` on every register (90, from `xregs.sh`) and every output port (15) at each falling clock edge and 1 ps after rst_n falls; one X or Z anywhere fails |
 | 2, 3 | cold_start_mode0_N16, cold_start_mode1_N24 | reset release, one CTRL write, lock flag under 5 us; band is the slowest not slower than the target (within the count's +-1), trim as the replica's table, the counts c_lo, c_mid (the band search's sixth count, read from `u_seq.cmid`) and c_hi within 1 of the stand-in's, pump code within the loop design's window (below), stored codes valid, controls released, the flag stays up 200 cycles |
 | 4, 5 | mode_change_N16_to_N24_stored, ..._N24_to_N16_stored | use_stored: no search, stored band and pump code, at most 8 cycles of fmid, control at mid at release, lock flag within 600 ns of the write |
 | 6, 7, 8 | band_search_lowest_code0, ..._highest_code31, ..._middle | search ends at band 0 (reference 6.5 GHz / 24), band 31 (2.15 GHz / 16) and a middle band (200 MHz, N = 24), each then locks with the checks of 2 |
@@ -60,6 +65,7 @@ figures the bench computes itself.
 | 25 | trim_at_range_ends | replica 40 % short: trim 31, 90 % long: trim 0, trim_end set in both, clear at mid |
 | 26 | pump_code_range | S = 0.3 /V: code clamped to 63; S = 4 /V and 6 /V: small codes (9 and 6), each within the loop design's window |
 | 27 | loss_of_lock_criterion | 3 bad cycles in a row keep the flag; one cycle in two bad drops it; relock |
+| 28, 29, 30 | stopped_comparisons_divider_stalled, ..._injection_off, ..._flags_stuck_0 | the specification's "a loop whose comparisons stop (divider stalled, injection off, lock-sense flags stuck) never claiming or keeping lock": from lock (cold start, N = 16), the stop drops the flag within 10 cycles and sets lol, no relock in the 400 stopped cycles that follow; from a cold start stopped at the release into RUN, no lock flag in 600 cycles; in both, lock within 300 cycles once the comparisons go on |
 
 **The pump-code check** (every scenario that calibrates: 2, 3, 6-8, 19, 21, 23-26) does not
 repeat the logic's arithmetic. The code the loop design asks for follows from the stand-in's
@@ -106,7 +112,7 @@ benches/logic/run.sh` gave `case 1 power_up_reset_no_unknown: MISS, ... 179 scan
 unknown, register reads UNKNOWN, ...; first at 1.001 ns (state 0): 1 unknown: u_seq.trim_end`,
 failures = 1, cases = 27 (every other case passed: trim_end is set at the first trim's end).
 
-Every scenario also fails if the lock flag ever rose before the stand-in's flags had been good for
+Every scenario also fails if the lock flag ever rose before the stand-in's flags had been good (both 0, `ld_cmp` changed) for
 32 cycles in a row, or if a code output left its stored value for a cycle where it should hold it
 (`band`/`icp` in PRESET and RUN, `rtrim` outside TRIM; docs/failures/logic-commit-one-cycle-detour.md).
 
@@ -117,16 +123,18 @@ and every check of a lock), lol (11, 12), cal_fail (9, 10), bus_err (14, 16, 17,
 and read after each calibration); KDLO, KDHI (read after each calibration, 9, 10); every register
 and output free of X and Z from reset on (1).
 
-## Figures of the run (2026-12-21 13:22 UTC, `signoff sim signoff/rotrak.toml logic --corner tt --out build/lg-final`)
+## Figures of the run (2026-12-21 20:08 UTC, `signoff sim signoff/rotrak.toml logic --corner tt --out build/lg-lock`)
 
-failures = 0, cases = 27 (every listed scenario ran once). Power-up: 87 registers and 15 outputs
+failures = 0, cases = 30 (every listed scenario ran once). Power-up: 90 registers and 15 outputs
 scanned 1114 times, none unknown. Cold start (250 MHz): release 884 cycles after the enabling write
-in both modes (862 with the single-cycle CALC of before: the serial pump code adds 22 cycles); lock
-flag 3.771 us (N = 16) and 3.759 us (N = 24) after reset release. Pump codes 22 to 24 at S = 1.5 /V
-(design 22.26 to 24.40; from the counts 22.19 to 24.33), 63, 9 and 6 at S = 0.3, 4 and 6 /V (design
-119.42, 8.77, 5.94; from the counts 91.20, 8.59, 5.96). Mode change with stored codes: lock flag 240
-ns (16 to 24) and 260 ns (24 to 16) after the write. The acquisition in these is the stand-in's, not
-the core's.
+in both modes; lock flag 3.771 us (N = 16) and 3.759 us (N = 24) after reset release, as in the run
+before the comparison sign (13:22 UTC, `--out build/lg-final`, cases = 27). Pump codes 22 to 24 at
+S = 1.5 /V (design 22.26 to 24.40; from the counts 22.19 to 24.33), 63, 9 and 6 at S = 0.3, 4 and
+6 /V (design 119.42, 8.77, 5.94; from the counts 91.20, 8.59, 5.96). Mode change with stored codes:
+lock flag 240 ns (16 to 24) and 260 ns (24 to 16) after the write. Stopped comparisons: the flag
+dropped 7, 7 and 6 cycles after the stop (divider stalled, injection off, flags stuck at 0), no
+relock while stopped, no lock flag in 600 cycles stopped from the release, lock once going again.
+The acquisition in these is the stand-in's, not the core's.
 
 ## The pump-code datapath against the one it replaced (tb_pump_equiv.sv, run_pump_equiv.sh)
 
@@ -143,15 +151,18 @@ change gave 4022 and the Q accumulator 3 bits too narrow 115967.
 
 ## What this bench does not show
 
-- The specification's row logic_cases names a scenario that this bench does not run and
-  benches/logic/cases.txt does not list: "a loop whose comparisons stop (divider stalled,
-  injection off, lock-sense flags stuck) never claiming or keeping lock". As designed the logic
-  would fail it: its detector sees only `ld_up` and `ld_dn`, and flags that stay at 0 read as
-  good cycles (docs/registers.md, "Lock detector"). Listing it in cases.txt now would count it as
-  a failure (it does not run), which is what the row asks for.
-- The stand-in's flags stay at their last values between injections and are good before the
-  first one, so the bench cannot tell whether the 4 blank cycles after release are needed
-  (a run without them also passes); nor does it model a loop in which no injection happens.
+- Scenarios 28 to 30 stop the comparisons in the stand-in, not in the core: that the real
+  lock_sense's `ld_cmp` holds when no window comes and changes in every one is its block bench's
+  (benches/blocks/lock_sense.py). A sense that goes on clocking with its flags stuck at 0 (ld_cmp
+  still changing) is not caught, by design. With the detector of before (a cycle good when both
+  flags are 0), 28 to 30 fail: on a copy of the tree (2026-12-21, `rm -rf /tmp/ck-lock && mkdir -p
+  /tmp/ck-lock/benches && cp -r rtl /tmp/ck-lock/ && cp -r benches/logic /tmp/ck-lock/benches/ &&
+  ln -s $PWD/.venv /tmp/ck-lock/.venv && cd /tmp/ck-lock && sed -i 's/  assign bad = up_s | dn_s |
+  (cmp_s == cmp_d);/  assign bad = up_s | dn_s;/' rtl/rotrak_lockdet.sv && SIGNOFF_DIR=/tmp/ck-lock/out
+  sh benches/logic/run.sh`) failures = 3 (cases 28, 29, 30: the flag kept for the 20 cycles
+  watched, lol 0, and a lock flag in the stopped cycles after release).
+- The stand-in's flags are good before the first injection, so the bench cannot tell whether the
+  4 blank cycles after release are needed (a run without them also passes).
 - It checks the logic's decisions, not the analog timing of the real core (band settling, the
   filter's force settling at a corner, the lock-sense delay): those come with the model's d_cosim
   run and the transistor deck.

@@ -26,6 +26,14 @@ on the mux output's rise, a stage before out falls, so the bench now raises sel 
 interface's 200 ps to reach a rail (the flop sampled at its threshold; its keeper latch resolves
 slowly); the bench reads the flags 800 ps after the edge and counts those cases.
 
+**The comparison sign at ss with the doubled wire loads.** With every device of ld_cmp's toggle
+at 1 fin, its first run at ss, cwire 0.30 fF (19:39 UTC) stopped at the range-ends run: in a cycle
+where dn came 40 ps before up, cku rose 62 ps after refc's edge (just before sel fell) and stayed
+high some 60 ps; stage 2 discharged, but stage 3's 1-fin pull-up had taken qc only to 0.6 V when
+cku fell, and the keeper latch took it back: ld_cmp dipped to 0.36 V and returned, a missed
+change. Stage 2's nmos and stage 3's devices at 2 fins (the flags' stage 2 has 2 fins too) fixed
+it (same run and corner, 19:45 UTC).
+
 **Tries** (tt, cwire 0.15 fF, `signoff sim benches/design.toml lock_sense --corner tt`, from
 copies of the tree with only lock_sense.sp changed, two runs at a time beside other projects'
 simulations, 2026-12-21; thresholds as dt, and in brackets about the zero-charge point):
@@ -41,24 +49,31 @@ simulations, 2026-12-21; thresholds as dt, and in brackets about the zero-charge
 About 10 ps of UP threshold per fF on mu (1-fin inverter), 5 ps of DN threshold per fF on md
 (2-fin inverter).
 
-**Fix.** Cmu 0.6 fF, Cmd 1.1 fF (no device added). At the four corners (cwire 0.15 fF,
-`signoff sim benches/design.toml lock_sense --corner C --out build/ls_C`, two at a time):
+**Fix.** Cmu 0.6 fF, Cmd 1.1 fF (no device added), and the toggle's stage 2 nmos and stage 3 at
+2 fins. The bench as committed, `signoff sim benches/design.toml lock_sense --corner C --out
+build/ls_C` (with `-D wire_ff=0.30` for the doubled loads), two runs at a time beside other
+projects' simulations, 2026-12-21 (thresholds as dt at the PFD's inputs, in brackets about the
+zero-charge point; flags' and ld_cmp's change times after refc's edge, hold run):
 
-| corner | ld_up above (from zero) | ld_dn below (from zero) | zero charge | flags change | ld_cmp changes | run (UTC) |
-|---|---|---|---|---|---|---|
-| tt | -8.24 ps (+9.93) | -28.32 ps (-10.15) | -18.17 ps | 80 to 100 ps | 88 ps | 19:18-19:24 (a) |
-| ss | -8.39 ps (+12.65) | -35.84 ps (-14.80) | -21.04 ps | 109 to 135 ps | 120 ps | 19:24-19:31 (a) |
-| ss_cold | -17.27 ps (+11.71) | -42.04 ps (-13.05) | -28.98 ps | 99 to 123 ps | 109 ps | 19:31-19:39 |
-| ff | -5.14 ps (+9.38) | -20.61 ps (-6.10) | -14.51 ps | 65 to 82 ps | 72 ps | 19:31-19:39 |
+| corner, cwire | ld_up above | ld_dn below | zero charge | hysteresis up / dn | flags change | ld_cmp changes | run (UTC) |
+|---|---|---|---|---|---|---|---|
+| tt, 0.15 fF | -8.07 ps (+10.40) | -28.08 ps (-9.61) | -18.47 ps | 0.92 / 0.21 ps | 81 to 101 ps | 78 ps | 19:52-20:00 |
+| ss, 0.15 fF | -8.22 ps (+13.44) | -35.87 ps (-14.21) | -21.66 ps | 1.59 / 0.95 ps | 110 to 136 ps | 106 ps | 20:00-20:08 |
+| ss_cold, 0.15 fF | -17.12 ps (+11.87) | -42.04 ps (-13.05) | -28.98 ps | 1.23 / 0.68 ps | 100 to 123 ps | 96 ps | 20:00-20:08 |
+| ff, 0.15 fF | -4.98 ps (+9.54) | -20.61 ps (-6.10) | -14.51 ps | 0.30 / 0.22 ps | 65 to 83 ps | 62 ps | 19:52-20:00 (b) |
+| ss, 0.30 fF | -13.99 ps (+12.72) | -39.61 ps (-12.90) | -26.71 ps | 3.15 / 2.35 ps | 135 to 171 ps | 127 ps | 19:45-19:52 |
+| ss_cold, 0.30 fF | -23.04 ps (+11.36) | -46.24 ps (-11.84) | -34.40 ps | 2.47 / 1.61 ps | 123 to 157 ps | 115 ps | 19:45-19:52 |
+| tt, 0.30 fF | -11.35 ps (+10.35) | -30.89 ps (-9.19) | -21.70 ps | 1.23 / 0.68 ps | 98 to 126 ps | 92 ps | 20:08-20:16 |
+| ff, 0.30 fF | -7.01 ps (+9.34) | -22.48 ps (-6.14) | -16.35 ps | 0.60 / 0.21 ps | 77 to 101 ps | 73 ps | 20:08-20:16 (b) |
 
-(a) the bench before its last two changes (the DN range -40 to 0 ps, set-up cycles -50 / +25 ps,
-hold run +-40 ps, a flag still off the rails at 800 ps a failure); the circuit as committed.
-Hysteresis (the two starting states) 0.22 to 1.31 ps; every flag held through both 4 ns stretches
-with sel low and changed at the next cycle; ld_cmp changed in all 86 windows of each run and held
-between them. The window is a gate delay wide, so it spans 15.5 ps at ff and 27.5 ps at ss; its DN
-side scales more with the corner (-6.1 ps at ff to -14.8 ps at ss) than its UP side (+9.4 to
-+12.7 ps). Not met: the aim +-10 +- 3 ps at ss (DN -14.8) and ff (DN -6.1); a cheap size change
-moves the centre, not that spread.
+(b) one run made again at a 0.5 ps max step (the kit's step trap). In every run every flag held
+through both 4 ns stretches with sel low and changed at the next cycle, and ld_cmp changed in all
+86 windows and held between them and through the stretches. The window is a gate delay wide
+(15.6 ps at ff, 28 ps at ss, 0.15 fF); its DN side scales with the corner more than its UP side
+(-6.1 ps at ff to -14.2 ps at ss against +9.5 to +13.4 ps). Against the aim +-10 +- 3 ps: met at
+tt at both loads and at ss and ss_cold with 0.30 fF; not at ff (DN, -6.1 ps at both loads), nor
+at ss (both sides) and ss_cold (DN, -13.05 ps) with 0.15 fF. A cheap size change moves the
+centre, not that spread; not tried further.
 
-Bench cost (design check, not in CI): 12 runs of about 9.7 k time points, 6.1 to 7.7 minutes a
-corner with two runs at a time.
+Bench cost (design check, not in CI): 12 runs of about 9.7 k time points each, 6.9 to 7.9 minutes
+a corner, two runs at a time.

@@ -15,7 +15,8 @@ cleared to 0 read as good).
 **Fix.**
 - lock_sense gains a third output, `ld_cmp` (after `ld_dn`), the comparison sign: a 9-device TSPC
   toggle (the flags' flop with d = its own stage-3 node) on the UP channel's clock `cku`, an output
-  inverter and a 300 nm keeper as on the flags (13 devices, 1 fin each). It changes level once in
+  inverter and a 300 nm keeper as on the flags (13 devices; stage 2's nmos and stage 3 at 2 fins,
+  docs/failures/lock-sense-real-edges.md, the rest 1 fin). It changes level once in
   every window in which the UP channel clocked, so a sense that never clocks never changes it. On
   cku alone: a window with up but no dn sets `ld_up` (bad anyway), one with no up leaves `ld_cmp`
   still (bad). rotrak_core passes it out after `ld_dn` with its {cwire}; coredeck loads it with
@@ -32,8 +33,8 @@ cleared to 0 read as good).
   in the run) and sets lol, no relock in 400 stopped cycles, and from a cold start stopped at the
   release no lock flag in 600 cycles; lock comes back once the comparisons go on. With the detector
   of before, all three fail (benches/logic/README.md, "What this bench does not show", gives the
-  command). Run: `sh benches/logic/run.sh` (SIGNOFF_DIR=build/lg1), 2026-12-21 18:47 UTC:
-  failures = 0, cases = 30.
+  command). Run: `signoff sim signoff/rotrak.toml logic --corner tt --out build/lg-lock`,
+  2026-12-21 20:08 UTC: failures = 0, cases = 30.
 - Block bench (benches/blocks/lock_sense.py): `ld_cmp` must change in every window of every run
   and hold between windows and through the hold run's idle stretches with sel low (outd toggling,
   a reference pulse): docs/failures/lock-sense-real-edges.md has the runs.
