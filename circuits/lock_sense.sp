@@ -6,13 +6,15 @@
 * by more than the lock tolerance; ld_dn = 1: up came more than about tau after dn (the reference
 * lagged). Both flags compare the PFD's own two edges with each other, so the PFD's set delay and
 * its reset pulse drop out; only tau (a gate delay) and the PFD's up/dn output skew are left.
-* The flags change some 60 to 145 ps after the reference edge and hold statically until the next
-* injection. The ports ref and fb are not used (they stay so that the ports hold); the block loads
-* only up, dn (2 fins each) and sel (4 fins).
+* ld_cmp (the comparison sign) changes level once in every injection whose comparison was made.
+* The flags and ld_cmp change some 60 to 175 ps after the reference edge and hold statically until
+* the next injection. The ports ref and fb are not used (they stay so that the ports hold); the
+* block loads only up, dn (2 fins each) and sel (4 fins).
 *
 * Design value: +-10 ps, the specification's "in lock" window on e_k (section "Rows and figures"),
 * which is what the lock detector (rtl/rotrak_lockdet.sv) turns the flags into: a cycle is good
-* when both flags are 0, and 32 good cycles in a row claim lock. A threshold well above 10 ps would
+* when both flags are 0 and ld_cmp changed, and 32 good cycles in a row claim lock. The window is
+* held about the PFD and pump's zero-charge point (where the loop settles), not about dt = 0. A threshold well above 10 ps would
 * let the logic claim a lock that the specification's criterion refuses, one well below it would
 * count the loop's static phase error and jitter as bad cycles. tau is a gate delay, so the
 * thresholds scale with the corner's gate speed.
