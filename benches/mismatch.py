@@ -69,7 +69,7 @@ figures' reference instant is the pin's v(ref):
   - {cwire} on every net of rotrak_core.sp that carries it there and is a net of the slice, its
     port nets among them (read from the core's Cw_ lines: core_wire_nets; the core's `last` is
     the divider's output, lastd here; vctrl and iin are ideal sources here and fmid, flo and fhi
-    go to the filter only), and 1 fF on cal_q, ld_up and ld_dn as coredeck's decks put them.
+    go to the filter only), and 1 fF on cal_q, ld_up, ld_dn and ld_cmp as coredeck's decks put them.
 Cycles (reference edge times T_k, one reference period apart as in the loop): 1.0 and 5.0 ns
 injected (sel from the select gate, ref and fb both rise, fb about dt_A and dt_B after ref), 9.0 ns
 natural (last = 0, sel low, only fb rises).
@@ -406,12 +406,12 @@ def deck(header, netlist, dts, title, ics, vdd_v, rdrv, *, rref):
          "Xpfd vdd 0 refc fb sel up upb dn dnb pfd",
          "Xcp vdd 0 vbn vbp up upb dn dnb c0 c1 c2 c3 c4 c5 iin cpump",
          f"Vout iin 0 {VPUMP}",
-         "Xls vdd 0 refs fb sel up dn ld_up ld_dn lock_sense",
+         "Xls vdd 0 refs fb sel up dn ld_up ld_dn ld_cmp lock_sense",
          bitdrive.bus(RTRIM, 5, "r", rdrv, "{vdd}"),
          bitdrive.source("cal_en", "0", rdrv),
          "Xcal vdd 0 vbn cal_en refs r0 r1 r2 r3 r4 cal_q rc_cal",
          "* the digital outputs' load outside the core (as in coredeck.core_deck)",
-         "Ccal_q cal_q 0 1f", "Cld_up ld_up 0 1f", "Cld_dn ld_dn 0 1f",
+         "Ccal_q cal_q 0 1f", "Cld_up ld_up 0 1f", "Cld_dn ld_dn 0 1f", "Cld_cmp ld_cmp 0 1f",
          "* wire loads of the core's nets, its port nets among them (rotrak_core.sp)",
          ] + [f"Cw_{n} {n} 0 {{cwire}}" for n in core_wire_nets()] + [
          ] + list(ics) + [
