@@ -72,6 +72,7 @@ Exits non-zero when a transient stops short, a crossing or a level is missing, a
 wrong, a cycle's dt is off its target, or a flag or ld_cmp does not hold or change.
 """
 import os
+import re
 import sys
 import time
 
@@ -360,7 +361,10 @@ def main():
     netlist = os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     work = os.environ["SIGNOFF_DIR"]
-    cwire = os.environ.get("SIGNOFF_CWIRE", "?")
+    m = re.search(r"\bcwire\s*=\s*(\S+)", open(header).read())
+    if not m:
+        raise spice.SimError(f"{header}: no cwire parameter (the wire load)")
+    cwire = m.group(1)
     spice.check_cells(netlist, CELLS)
     logf = open(os.path.join(work, "lock_sense_bench.txt"), "w")
 
