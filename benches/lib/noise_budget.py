@@ -515,7 +515,10 @@ print v(mk) i(Vam)
 .endc
 .end
 """
-    out = _run(work, "pump_noise", txt)
+    # a singular-matrix warning that dynamic gmin stepping recovers from is not a failure (as in
+    # the ring's decks; a "failed" stepping still is): the UP-alone point at some codes starts
+    # singular at the mirror's node pd (docs/failures/noise-ring-dc-point.md, "Seen next")
+    out = _run(work, "pump_noise", txt, allow=("warning: singular matrix",))
     from .model_meas import MeasError, marked_values
     try:
         inet, iup = marked_values(out, "i(vam)", [1, 2], "pump deck")

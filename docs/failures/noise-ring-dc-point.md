@@ -49,3 +49,13 @@ transient operating point found them; the shunt's effect on those points' noise 
 Same driver run with the fix (`--out build/noise-dev2`, 2026-12-19): no point needed gmin or source
 stepping, 24 decks in 7 s. The budget still fails on any "failed" line, and it logs how many points
 needed stepping.
+
+**Seen next, in the pump's deck** (pump_noise of benches/lib/noise_budget.py; `signoff sim
+signoff/rotrak.toml model --corner tt --at ndiv=24 --out build/m-model-tt24` on main after the
+select gate's selm and lock_sense's comparison sign, 2026-12-21 20:41 to 20:51 UTC): the model's
+pump code came out 58 (52 in the CI run on a78f7f0), and the deck's second operating point (UP
+alone, after `alter Vdn dc = 0`) logged "Warning: singular matrix: check nodes xcp.pd and
+vdd#branch" before dynamic gmin stepping completed; the budget took the warning as a failure,
+so jitter_ps was not printed. The point's UP current, 29.8 uA, is the code's 58 x 0.5 uA within
+3 %, the range the budget checks. **Fix.** The pump's deck allows that warning as the ring's
+decks do; a "failed" stepping or any other sign of failure still fails it.
