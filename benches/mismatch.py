@@ -462,7 +462,9 @@ def run_seed(seed, base_netlist, header, work, dts, log, check_high=True):
     opp = os.path.join(folder, "op.sp")
     with open(opp, "w") as f:
         f.write(op_deck(header, net, bitdrive.resistance(work, header, log)))
-    spice.run(opp)
+    # an operating point only: a singular matrix that gmin stepping resolves is not a failure
+    # (seen at the nominal seed once rc_cal and refbuf were in the deck, at n.xcp.npc#di)
+    spice.run(opp, op_singular_ok=True)
     ics = ic_lines(spice.read_raw(os.path.join(folder, "op.raw")))
     path = os.path.join(folder, "slice.sp")
     slice_text = deck(header, net, dts, f"mismatch ring slice, seed {seed}", ics,

@@ -599,3 +599,21 @@ def test_core_deck_drives_the_reference_through_the_clock_buffer(env):
         coredeck.core_deck("t", **kw)
     with pytest.raises(spice.SimError, match="reference source resistance"):
         coredeck.core_deck("t", rref=0.0, **kw)
+
+
+@pytest.mark.parametrize("log,ok", [
+    ("Warning: singular matrix:  check nodes a\nNote: Dynamic gmin stepping completed\n", True),
+    ("Warning: singular matrix:  check nodes a\n", False),
+    ("Warning: singular matrix: a\nNote: Dynamic gmin stepping completed\n"
+     "Warning: singular matrix: b\n", False),
+    ("Warning: singular matrix: a\nWarning: Dynamic gmin stepping failed\n"
+     "Note: true gmin stepping completed\n", False),
+])
+def test_check_log_resolved_singular_matrix(log, ok):
+    if ok:
+        spice.check_log(log, "d.sp", "d.log", op_singular_ok=True)
+    else:
+        with pytest.raises(spice.SimError, match="singular matrix"):
+            spice.check_log(log, "d.sp", "d.log", op_singular_ok=True)
+    with pytest.raises(spice.SimError, match="singular matrix"):
+        spice.check_log(log, "d.sp", "d.log")

@@ -32,10 +32,11 @@ def outputs_of(deck_text):
     return names
 
 
-def run(deck_path, log_path=None, timeout_steps=None):
+def run(deck_path, log_path=None, timeout_steps=None, op_singular_ok=False):
     """Run ngspice -b on deck_path in its folder; return the log text. Raise SimError on failure.
     The files that the deck writes are removed first, so that an output of an earlier run is never
-    read as this one's."""
+    read as this one's. op_singular_ok (a deck of operating points only): a 'singular matrix'
+    warning that ngspice's gmin stepping then resolves is not a failure (check_log)."""
     folder = os.path.dirname(os.path.abspath(deck_path))
     log_path = log_path or os.path.splitext(deck_path)[0] + ".log"
     for name in outputs_of(open(deck_path, errors="replace").read()):
@@ -48,7 +49,7 @@ def run(deck_path, log_path=None, timeout_steps=None):
     text = open(log_path, errors="replace").read()
     if proc.returncode != 0:
         raise SimError(f"ngspice exited {proc.returncode} on {deck_path}; see {log_path}")
-    check_log(text, deck_path, log_path)
+    check_log(text, deck_path, log_path, op_singular_ok=op_singular_ok)
     return text
 
 
@@ -58,10 +59,16 @@ BAD_LINES = ("Timestep too small", "singular matrix", "simulation(s) aborted",
              "unknown subckt", "could not find", "fatal")
 
 
-def check_log(text, deck_path, log_path):
-    """Raise SimError when the log of a run holds a line that ngspice prints on a failure."""
+def check_log(text, deck_path, log_path, op_singular_ok=False):
+    """Raise SimError when the log of a run holds a line that ngspice prints on a failure. With
+    op_singular_ok, 'singular matrix' warnings are accepted when as many gmin steppings completed
+    (each one resolved: the rule of model_meas._run_ops); a failed stepping still fails."""
+    low = text.lower()
     for bad in BAD_LINES:
-        if bad.lower() in text.lower():
+        if bad.lower() in low:
+            if (bad == "singular matrix" and op_singular_ok and "stepping failed" not in low
+                    and low.count("singular matrix") <= low.count("gmin stepping completed")):
+                continue
             raise SimError(f"ngspice reported '{bad}' on {deck_path}; see {log_path}")
 
 
