@@ -22,18 +22,17 @@ lists all that is open).
 ## Block diagram
 
 ```
- ref (250 MHz) --+----------------------+-----------------------------+
-                 |                      |                             |
-                 v                      v                             v
-          +-------------+  sel   +------------------------------+   out   +--------+
+ ref (250 MHz, through a clock buffer) --> refbuf --refc--> inj_mux, pfd (one edge for both)
+                                                  --refs--> sel_gate, rc_cal, lock_sense
+          +-------------+  selm  +------------------------------+   out   +--------+
  last --->|  sel_gate   |------->| ring                         |----+--->| outbuf |--> clk_out
-          | (set on y,  |---+    |  inj_mux -> y                |    |    +--------+    (20 fF)
-          |  release on |   |    |  starved_inv -> out          |    |
-          |  ref & out) |   |    |  starved_inv -> fb           |    |
-          +-------------+   |    |  cap_bank b[4:0] on out, fb  |    |
-                ^           |    +------------------------------+    |
-                |           |        ^ vctrl        | fb             |
-                |           v        |              v                |
+          | (set on y;  |        |  inj_mux -> y                |    |    +--------+    (20 fF)
+          |  selm off on|  sel   |  starved_inv -> out          |    |
+          |  ref & fb,  |---+    |  starved_inv -> fb           |    |
+          |  sel on     |   |    |  cap_bank b[4:0] on out, fb  |    |
+          |  ref & out) |   |    +------------------------------+    |
+          +-------------+   |        ^ vctrl        | fb             |
+                ^           v        |              v                |
    +------------+----+   +-----------------+  up/dn   +-------+  iin  +--------------------+
    | divider /16 /24 |   | pfd, gated by   |--------->| cpump |------>| lpf: integrating C |
    | (TSPC, nsel)    |   | sel (ref vs fb) |    |     | c[5:0]|       | + Sallen-Key       |
