@@ -110,11 +110,13 @@ STATIC_NS = 100.0        # the specification: static phase = |mean e_k| over the
                          # the step
 FINE_LEAD_NS = 10.0      # the windows begin this long before the static phase's span (in the
                          # middle of a reference cycle, where no window is)
-TRAP_RETRY_PS = (4.0,)    # a closed run that ngspice ends with "Timestep too small" (the kit's step
-                         # trap, docs/failures/step-trap-cause.md) is made again at 4.0 ps (the
+TRAP_RETRY_PS = (4.0, 3.33)  # a closed run that ngspice ends with "Timestep too small" (the kit's
+                         # step trap, docs/failures/step-trap-cause.md) is made again at 4.0 ps (the
                          # windows kept; at ff every 5 ps and 4.75 ps run fell in within 22 ns,
-                         # docs/failures/loop-bench-cost.md); its error against 3.33 ps at ff:
-                         # docs/failures/loop-trap-retry-step.md
+                         # docs/failures/loop-bench-cost.md), and once more at 3.33 ps, the step
+                         # at which the trap's note found it passes (at ff, N = 24 with refbuf the
+                         # 4.0 ps run fell in too, at the ref pin: docs/failures/loop-ff24-trap-ref-pin.md);
+                         # the error of 4.0 against 3.33 ps at ff: docs/failures/loop-trap-retry-step.md
 PACE_RATIO = 7.5         # trap takes about 7.5 steps a cycle of the isolated sine pacer
 
 

@@ -156,6 +156,7 @@ The closed transistor loop (benches/loop.py, benches/lib/coredeck.py).
 - [loop-step-alternation.md](loop-step-alternation.md): The transistor loop's step response alternates from cycle to cycle: step_match fails at tt, N = 16
 - [loop-trap-retry-step.md](loop-trap-retry-step.md): Loop bench: the closed run's trap retry at 3.33 ps made the loop at ff the CI's longest chain
 - [loop-step-options.md](loop-step-options.md): Loop bench: coarser steps and looser tolerances do not make the closed run cheap enough
+- [loop-ff24-trap-ref-pin.md](loop-ff24-trap-ref-pin.md): Loop bench at ff, N = 24: the closed run fell into the step trap at its retry, at the ref pin
 - [loop-ref-pin-lag.md](loop-ref-pin-lag.md): Loop bench: the reference pin behind the clock buffer's resistance failed the grid premise
 - [loop-bench-cost.md](loop-bench-cost.md): Loop bench: 340 core-minutes of CI could not hold eight closed runs of fixed length
 - [step-trap-cause.md](step-trap-cause.md): The kit's step trap is not set off by the ideal bit sources: it is the simulator's, and every bench now retries it once the same way
