@@ -180,7 +180,21 @@ What the figures say, row by row (at 0.15 fF: run (a); the doubled load: run (b)
   docs/failures/loop-ff24-trap-ref-pin.md).
 - Everything unmet, and why, is in `signoff/pending`.
 
-The doubled wire loads: `make wire` on this commit had not ended when this README was written; the rows' figures at 0.30 fF of the runs it had finished are in signoff/pending (wire-0.30, wire-0.30-spur, wire-0.30-static-phase), and docs/wire-load-moves.md is still that of the make wire on 55ba5ed (earlier benches and circuits): `make moves` was not run on this commit.
+The doubled wire loads: `make wire` on this commit, run (b), had not ended when this README was
+written (its loop at ff, N = 24 takes three closed runs after the step trap; the model and
+mismatch runs at 0.30 fF were still running), so it has no verdict, and
+docs/wire-load-moves.md is still that of the make wire on 55ba5ed (earlier circuits and
+benches): `make moves` was not run on this commit. What its finished runs printed (their
+command logs, read at 22:56 UTC), at 0.30 fF against 0.15 fF in run (a):
+- osc and filter at all four corners within their limits: band_high 6.88 GHz at ss (7.48 at
+  0.15 fF), and the divider alone divides right at 1.10 times the fastest count at all four
+  corners (the check that the last make wire could not run).
+- Lock at all six loop corner-modes that had ended (ff not yet); the spur within -30 dBc at all
+  six, -30.63 dBc at ss, N = 24 the worst (-35.50 at 0.15 fF; -26.59 before this issue), -30.80 at
+  ss, N = 16; step_match 0.91 to 7.29 %.
+- The stretch static phase at 0.30 fF: 3.98 ps at tt, N = 24, and 4.44 to 6.69 ps at the other
+  five (signoff/pending, wire-0.30-static-phase).
+The figures at 0.30 fF stand in signoff/pending (wire-0.30 and the rows under wire-0.30-*).
 
 Plots (docs/plots/): `tuning_tt.png`, `tuning_ss.png`, `tuning_ss_cold.png`, `tuning_ff.png` (the
 32 bands at each corner), `lock_tt_24.png`, `step_tt_24.png`, `lock_tt_16.png`, `step_tt_16.png`,
