@@ -86,7 +86,7 @@ both loads and under mismatch, and a lock detector that a stopped loop cannot fo
   (3.2 ps at ss, N = 24, 0.30 fF before; +0.0 to +0.3 ps after): the doubled-load spur's attempt
   2 of 3. Attempt 3, a full-scale replica of the mux path on both PFD inputs, brought the static
   phase to 0.2 to 1.4 ps where it ran, but made the ff, N = 16 closed run fall into the kit's
-  step trap at its retry, and is not merged (docs/failures/pfd-replica-front-end.md; branch
+  step trap at its retry, and is not merged (docs/failures/pfd-replica-front-end.md on branch
   i18-fe).
 - lock_sense gives a comparison sign ld_cmp that changes once in every window in which it
   compared, and the lock detector counts a cycle as good only when both flags are 0 and ld_cmp
