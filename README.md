@@ -194,6 +194,10 @@ command logs, read at 22:56 UTC), at 0.30 fF against 0.15 fF in run (a):
   ss, N = 16; step_match 0.91 to 7.29 %.
 - The stretch static phase at 0.30 fF: 3.98 ps at tt, N = 24, and 4.44 to 6.69 ps at the other
   five (signoff/pending, wire-0.30-static-phase).
+- The model's eight runs with ndiv (read at 23:05 UTC): bandwidth 7.94 to 12.05 MHz, no peaking,
+  cold start 3.75 to 3.77 us, step settling 49 to 69 ns, jitter 2.00 ps at tt, N = 24, all
+  within their limits; static_phase_mismatch 22.68 ps (sigma 5.92 ps, 9 of 20 seeds missing
+  -30 dBc).
 The figures at 0.30 fF stand in signoff/pending (wire-0.30 and the rows under wire-0.30-*).
 
 Plots (docs/plots/): `tuning_tt.png`, `tuning_ss.png`, `tuning_ss_cold.png`, `tuning_ff.png` (the
