@@ -112,3 +112,14 @@ counts, about 2.5 minutes more than before in run (a)'s conditions (its 24 slice
 minutes, times 1.5), i.e. about +2.5 core-minutes in CI (one run, tt; once more in `make
 wire`). Its limit goes from 30 to 35 minutes (signoff/rotrak.toml), 2.5 times mm-run2's 13.87
 until a CI run times it. The slice runs one ngspice at a time, in CI too.
+
+**Seen next: the operating point's singular matrix** (`signoff sim signoff/rotrak.toml mismatch
+--corner tt --out build/m-mismatch` on main after the select gate's selm and lock_sense's
+comparison sign were merged, 2026-12-21 21:01 to 21:09 UTC): the bench stopped at seed 0's
+operating-point deck (op.sp: bias, pump, refbuf and the idle rc_cal) on "Warning: singular matrix:
+check nodes n.xcp.npc#di and vdd#branch", which dynamic gmin stepping then resolved; the control
+voltage from the presets had moved to 0.3431 V. **Cause**: the check took every singular-matrix
+line as a failure, where the model's operating points already accept one that gmin stepping
+resolves. **Fix**: spice.run(..., op_singular_ok=True) for that deck only (spice.check_log: as
+many completed gmin steppings as singular-matrix lines, and no failed stepping); tests in
+tests/test_coredeck.py. The CI runs on 6ac682c and 4792cb3 then ran the bench to its end.
