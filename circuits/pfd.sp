@@ -7,16 +7,25 @@
 *   upb = NOT up drives the pump's UP switch, dn its DN switch; dnb = NOT dn (the pump does not
 *   use it; it stays a port so that the blocks page's port list holds).
 *
-* Topology: two identical precharged cells (a dynamic PFD of the kind described in "Design of
-* High-Order Delay-Locked Loops for Frequency Selectivity", section 3.1: a precharge stage, an
-* evaluation stage, an output inverter and a reset device) and a NOR reset; ref goes straight into
-* the UP cell.
+* Topology: a replica front end on each input, two identical precharged cells (a dynamic PFD of
+* the kind described in "Design of High-Order Delay-Locked Loops for Frequency Selectivity",
+* section 3.1: a precharge stage, an evaluation stage, an output inverter and a reset device) and a
+* NOR reset.
+*   Front end: each input passes a full-scale copy of the mux path that its edge stands for
+*     (inj_mux.sp: the reference's or the a-input's transmission gate, here always on, the 8-fin
+*     output inverter, and y's gate load), ref -> rm -> ry -> ri into the UP cell, fb -> fm -> fy ->
+*     fi into the DN cell. The load copy is an inverter with y's gate fins, so the cells get a
+*     sharp rising edge (ri, fi stand for the cells' ref and fb below). The loop then compares
+*     the two edges as the mux passes them: the mux's path difference (d_ring - d_ref, the slow
+*     starved fb against the sharp reference) and its move with the wire loads become common to
+*     both inputs, and the cells' threshold-to-time gain acts on sharp edges only
+*     (docs/failures/pfd-zero-charge-point.md, pfd-wire-spur.md). The mux's off gate on m is not
+*     copied (its diffusion would load both copies alike).
 *   No reference delay: the loop settles where the PFD and pump give zero net charge, and that
 *     point must put the injected edge where the ring's own edge would be. A two-inverter delay on
 *     ref, there while the ring handed back late, put the injected edge 5 to 10 ps early once the
 *     ring's keepers (ring.sp) had removed that lateness, and was taken out
-*     (docs/failures/pfd-delay-after-keepers.md). What is left (the slow, starved `fb` edge slows
-*     both the mux's ring path and the DN cell) is the PFD's static offset.
+*     (docs/failures/pfd-delay-after-keepers.md).
 *   UP cell (the DN cell is the same with fb for ref):
 *     ua  : precharge node. P(ref)-P(rst) pull it high while ref is low and rst is low; N(rst)
 *           pulls it low (the reset). After a reset ua stays low until ref falls, so one ref
@@ -40,37 +49,61 @@
 *   Blind zone: a cell takes a new edge only once its input has fallen and ua has precharged;
 *     in this loop each input has one rising edge per sel window, so no edge is lost.
 *
-* Sizes and their reasons (the runs: docs/failures/pfd-design-runs.md):
-*   Inputs: the fb and ref ports each see P 1 fin + N 3 fins; sel 1 + 3 fins per cell.
+* Sizes and their reasons (the runs: docs/failures/pfd-design-runs.md, pfd-replica-front-end.md):
+*   Front end: the mux's sizes (gates rvt 4 + 4 fins, inverter rvt 8 + 8), so that each copy has
+*     the mux's own sensitivity to its input's slope. Load copy slvt, 30 gate fins as y carries
+*     (the first starved stage 12 + 12, the select gate's 1 + 1 + 2, the out keeper's 1 + 1), split
+*     PMOS 28 + NMOS 2: it then trips early in y's fall, as the starved stage's PMOS turns on near
+*     the top of it (a 15 + 15 copy, tripping at mid swing, answered the slow fb edge 3.7 ps later
+*     than the mux at ss). The ref and fb ports see a gate's diffusion (4 + 4 fins) and, through it,
+*     the 8 + 8-fin inverter, as at the mux; sel 1 + 3 fins per cell. Cs_ri, Cs_fi 2 fF: the load
+*     copy's edge into the cells, about 1 ps without them, is where the kit's step trap fell at
+*     the loop's 5 ps and 4 ps steps (ff, N = 16); with them a few ps, still sharp against fb's.
 *   Evaluation stack 3 fins each with the clock input (ref / fb) next to ubi, so that the set is
 *     one discharge of ubi; P(ua) 3 fins, N(rst) 3 fins, NOR PMOS 4 fins: they set the reset pulse,
 *     about 20 ps (smaller ones gave twice that).
-*   First output inverters (up, dnx) slvt 3+3 fins; second stages (upb, dnb) slvt 2+2 fins and the
-*     dn gate rvt 2+2: with 2+2-fin second stages the input time difference for zero net charge
-*     spreads least over the pump codes (against 1+1 fins); the dn gate's size barely moves it.
+*   First output inverters (up, dnx) slvt 3+3 fins; second stages (upb, dnb) slvt 2+2 fins: with
+*     2+2-fin second stages the input time difference for zero net charge spreads least over the
+*     pump codes (against 1+1 fins). The dn gate rvt 4+4: its series resistance into dn's wire
+*     moved the DN side with the wire load by more than upb's inverter moves UP (2+2 fins: 0.3 ps
+*     more of the wire move at ss).
 *   The rest (precharge devices, P(sel), NOR NMOS) 1 fin; the reason is not recorded.
 * Measured (the PFD + pump bench, the nominal slice at every corner, the closed loop with and
-* without the delay): docs/failures/pfd-design-runs.md, docs/failures/pfd-delay-after-keepers.md.
-* Device count: 2 x (3 + 5 + 2) + 6 (output stages) + 4 (reset) = 30.
+* without the delay): docs/failures/pfd-design-runs.md, docs/failures/pfd-delay-after-keepers.md;
+* the front end's slices and loop runs: docs/failures/pfd-replica-front-end.md.
+* Device count: 2 x 6 (front end) + 2 x (3 + 5 + 2) + 6 (output stages) + 4 (reset) = 42.
 .subckt pfd vdd vss ref fb sel up upb dn dnb
+* ---- front end: copies of the mux's paths (gate always on, output inverter, y's gate load)
+Ntrn ref  vdd  rm   vss nmos_rvt l=20n nfin=4
+Ntrp ref  vss  rm   vdd pmos_rvt l=20n nfin=4
+Nyrp ry   rm   vdd  vdd pmos_rvt l=20n nfin=8
+Nyrn ry   rm   vss  vss nmos_rvt l=20n nfin=8
+Nlrp ri   ry   vdd  vdd pmos_slvt l=20n nfin=28
+Nlrn ri   ry   vss  vss nmos_slvt l=20n nfin=2
+Ntfn fb   vdd  fm   vss nmos_rvt l=20n nfin=4
+Ntfp fb   vss  fm   vdd pmos_rvt l=20n nfin=4
+Nyfp fy   fm   vdd  vdd pmos_rvt l=20n nfin=8
+Nyfn fy   fm   vss  vss nmos_rvt l=20n nfin=8
+Nlfp fi   fy   vdd  vdd pmos_slvt l=20n nfin=28
+Nlfn fi   fy   vss  vss nmos_slvt l=20n nfin=2
 * ---- UP cell: ua precharge node, ubi active-low up, up = NOT ubi
-Npu1 ux   ref  vdd  vdd pmos_rvt l=20n nfin=1
+Npu1 ux   ri   vdd  vdd pmos_rvt l=20n nfin=1
 Npu2 ua   rst  ux   vdd pmos_rvt l=20n nfin=1
 Nnu1 ua   rst  vss  vss nmos_rvt l=20n nfin=3
 Npu3 ubi   ua   vdd  vdd pmos_rvt l=20n nfin=3
 Npu4 ubi   sel  vdd  vdd pmos_rvt l=20n nfin=1
-Nnu2 ubi   ref  uy   vss nmos_rvt l=20n nfin=3
+Nnu2 ubi   ri   uy   vss nmos_rvt l=20n nfin=3
 Nnu3 uy   ua   uz   vss nmos_rvt l=20n nfin=3
 Nnu4 uz   sel  vss  vss nmos_rvt l=20n nfin=3
 Npu5 up   ubi  vdd  vdd pmos_slvt l=20n nfin=3
 Nnu5 up   ubi  vss  vss nmos_slvt l=20n nfin=3
 * ---- DN cell: da, dbi (its output stage is below)
-Npd1 dx   fb   vdd  vdd pmos_rvt l=20n nfin=1
+Npd1 dx   fi   vdd  vdd pmos_rvt l=20n nfin=1
 Npd2 da   rst  dx   vdd pmos_rvt l=20n nfin=1
 Nnd1 da   rst  vss  vss nmos_rvt l=20n nfin=3
 Npd3 dbi   da   vdd  vdd pmos_rvt l=20n nfin=3
 Npd4 dbi   sel  vdd  vdd pmos_rvt l=20n nfin=1
-Nnd2 dbi   fb   dy   vss nmos_rvt l=20n nfin=3
+Nnd2 dbi   fi   dy   vss nmos_rvt l=20n nfin=3
 Nnd3 dy   da   dz   vss nmos_rvt l=20n nfin=3
 Nnd4 dz   sel  vss  vss nmos_rvt l=20n nfin=3
 * ---- output stages: upb = NOT up; dnx = NOT dbi, dn = dnx through an always-on gate,
@@ -79,8 +112,8 @@ Npub upb  up   vdd  vdd pmos_slvt l=20n nfin=2
 Nnub upb  up   vss  vss nmos_slvt l=20n nfin=2
 Npdx dnx  dbi  vdd  vdd pmos_slvt l=20n nfin=3
 Nndx dnx  dbi  vss  vss nmos_slvt l=20n nfin=3
-Ntdn dn   vdd  dnx  vss nmos_rvt l=20n nfin=2
-Ntdp dn   vss  dnx  vdd pmos_rvt l=20n nfin=2
+Ntdn dn   vdd  dnx  vss nmos_rvt l=20n nfin=4
+Ntdp dn   vss  dnx  vdd pmos_rvt l=20n nfin=4
 Npdb dnb  dnx  vdd  vdd pmos_slvt l=20n nfin=2
 Nndb dnb  dnx  vss  vss nmos_slvt l=20n nfin=2
 * ---- reset: rst = NOR(ubi, dbi) = up AND dn
@@ -88,7 +121,16 @@ Npr1 rx   ubi  vdd  vdd pmos_rvt l=20n nfin=4
 Npr2 rst  dbi  rx   vdd pmos_rvt l=20n nfin=4
 Nnr1 rst  ubi  vss  vss nmos_rvt l=20n nfin=1
 Nnr2 rst  dbi  vss  vss nmos_rvt l=20n nfin=1
-* ---- wire load on every local net
+* ---- the cells' input edges slowed to a few ps (Sizes)
+Cs_ri   ri   vss {2f*cscale}
+Cs_fi   fi   vss {2f*cscale}
+* ---- wire load on every local net (rm, fm as the mux's m; ry, fy as y)
+Cw_rm   rm   vss {cwire}
+Cw_ry   ry   vss {cwire}
+Cw_ri   ri   vss {cwire}
+Cw_fm   fm   vss {cwire}
+Cw_fy   fy   vss {cwire}
+Cw_fi   fi   vss {cwire}
 Cw_ux   ux   vss {cwire}
 Cw_ua   ua   vss {cwire}
 Cw_uy   uy   vss {cwire}

@@ -69,7 +69,7 @@ Injection sequence, cycles counted by `out` rising edges R_k, injected edge R_N:
    (rtl/rotrak_seq.sv, KEEP; benches/lib/coredeck.py), so the ring starts between 1.25 % and one
    band step fast, on the side where it waits for the reference.
 3. The ring's natural `fb` rising edge and the reference's rising edge both reach the PFD, gated by
-   `sel`, the reference straight into the PFD's UP cell (below: "Static phase"); the mux passes
+   `sel`, each through a copy of the mux path that its edge stands for (below: "Static phase"); the mux passes
    `ref`, so `out` rises 2 d after the reference edge.
 4. `sel_gate` releases `sel` when `ref` and `out` are both high (about 2 d after the reference edge
    plus the gate's own delay), before `fb` falls, so the mux hands back to the ring without a glitch.
@@ -101,6 +101,12 @@ failed, so it is gone (docs/failures/pfd-delay-after-keepers.md): without it the
 static_phase 1.51 / 2.13 ps at tt / ss, N = 24 and 2.70 ps at ss, N = 16, spur -40.5 / -34.1 /
 -37.3 dBc (loop bench, `signoff sim signoff/rotrak.toml loop --corner C --at ndiv=N` on commit 713ae40,
 2026-12-20, 19:11 to 19:55 UTC; docs/failures/pfd-delay-after-keepers.md).
+With the doubled wire loads z moved by more than d_ring - d_ref (the PFD's small nodes carry the
+wire), and the spur failed at ss, N = 24 (docs/failures/pfd-wire-spur.md). So each PFD input now
+passes a full-scale copy of its mux path (the always-on gate, the 8-fin inverter, y's gate load):
+the cells compare the two edges as the mux passes them, d_ring - d_ref and its move with the wire
+are common to both inputs, and e is left to the cells', output stages' and pump's own offset and
+their wire loads (docs/failures/pfd-replica-front-end.md).
 
 ## Start margin at the corners
 
@@ -165,7 +171,7 @@ stops lies in benches/acq.py. Not run: any offset start (ACQ_OFFSET), tt and ss_
 | `ring` | `vdd vss vctrl ref sel b0 b1 b2 b3 b4 out fb y` | the three stages, a bank on the stage nodes |
 | `divider` | `vdd vss clk nsel rstb div last` | TSPC, counts falling edges of `clk`; nsel = 0: N = 16, 1: N = 24; `div` is a clock at f/N for the logic; `rstb` = 0 resets |
 | `sel_gate` | `vdd vss last clk ref inj_en sel out` | set on the rising edge of `clk` (= ring `y`, the mux output) while `last`; reset while `ref` and `out` are high |
-| `pfd` | `vdd vss ref fb sel up upb dn dnb` | UP on the rising edge of (ref AND sel), the reference through a delay of two slvt inverters ("Static phase" above), DN on that of (fb AND sel), both reset after a delay once both are high, and held reset while sel is low |
+| `pfd` | `vdd vss ref fb sel up upb dn dnb` | UP on the rising edge of (ref AND sel), DN on that of (fb AND sel), each input through a copy of its mux path ("Static phase" above), both reset after a delay once both are high, and held reset while sel is low |
 | `cpump` | `vdd vss vbn vbp up upb dn dnb c0 c1 c2 c3 c4 c5 out` | UP sources, DN sinks code x 0.5 uA (code 1 to 63) |
 | `lpf` | `vdd vss vbn iin vctrl fmid flo fhi r0 r1 r2 r3 r4` | integrating C on `iin`, unity-gain Sallen-Key around a differential-pair follower to `vctrl`; fmid/flo/fhi force the control to its mid, low, high voltage; r0..r4 trim R1 and R2 (k = 0.76 + 0.02 code) |
 | `rc_cal` | `vdd vss vbn en ref r0 r1 r2 r3 r4 q` | RC replica of the filter's time constants with the same trim; q = 1 when its time constant at this code is shorter than its target (half a reference period to vdd/2) |

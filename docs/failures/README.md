@@ -69,6 +69,7 @@ The phase-frequency detector (circuits/pfd.sp).
 - [pfd-delay-mismatch.md](pfd-delay-mismatch.md): pfd: the reference delay's small devices, and its size doubled in the same ratio
 - [pfd-runt-up-drive.md](pfd-runt-up-drive.md): The pump's UP switch was driven by a runt: a static phase error of 8 to 10 ps
 - [pfd-zero-charge-point.md](pfd-zero-charge-point.md): The PFD and pump's zero-charge point left the injected edge 5 ps late: static phase and spur
+- [pfd-replica-front-end.md](pfd-replica-front-end.md): pfd: a full-scale replica of the mux path on both inputs (the spur's attempt 3 at 0.30 fF)
 - [pfd-wire-spur.md](pfd-wire-spur.md): The spur at ss and ss_cold, N = 24 fails with the doubled wire loads
 
 ## cpump
