@@ -64,6 +64,9 @@ mid-period; on main's ss, N = 24 run before refbuf it reads -34.01 dBc where tha
 | ss_cold, N = 24, 0.30 fF, sharp | 19:36 to 20:16 | -33.88 | 0.87 | +2.77 / +0.68 | 1 | 1.68 %, 0.3104 mW | trap at 5 ps (2.02 ns); 153 833 points, 2100 s at 4.0 ps |
 | ff, N = 16, 0.15 fF, sharp | 19:42 to 19:48 | - | - | - | - | - | trap at 5 ps (47.53 ns) and again at 4.0 ps (2.02 ns): the run fails |
 | ff, N = 16, 0.15 fF, soft | 20:00 to 20:05 | - | - | - | - | - | trap at 5 ps (4.17 ns) and again at 4.0 ps (2.019 ns, the same instant as sharp): the run fails |
+| tt, N = 24, 0.15 fF, soft | 20:16 to 20:47 | -42.50 | 0.17 | +0.32 / +0.03 | 1 | 2.52 %, 0.4047 mW | 130 927 points, 1560 s, 5 ps, no trap |
+| the same on main (72288d2), that session's run | 18:34 to 19:08 | -40.66 | 2.27 | +0.27 / - | 1 | 3.24 %, 0.3803 mW | 130 927 points, 1771 s, 5 ps, no trap |
+| ff, N = 16, 0.15 fF, main's PFD (this branch's tree with main's pfd.sp) | from 20:17 | see below | | | | | trap at 5 ps (11.11 ns); the 4.0 ps retry passed 2.019 ns and ran on |
 
 Before refbuf (make wire on 55ba5ed; pfd-wire-spur.md): ss, N = 24 -26.59 dBc and 3.77 ps,
 ss_cold -29.28 dBc and 3.27 ps at 0.30 fF; ss at 0.15 fF -33.96 dBc (main's run before refbuf,
@@ -79,7 +82,21 @@ static phase 2.53 ps read as above).
   edge to a few ps (slice at ss, 0.15 fF: e -1.61 ps against -1.26 sharp); it moved the 5 ps
   trap (47.53 -> 4.17 ns) and not the retry's (2.019 ns both times), so the cells' input edge is
   not what sets the retry's trap.
+- The ff, N = 16 run with main's PFD in the same tree passed the retry's first 250 ns, so the
+  retry's trap at 2.019 ns comes with the front end (not with refbuf).
+- Power: +0.024 mW at tt, N = 24 (0.4047 against 0.3803 mW): the fb copy switches every ring
+  period.
 - Cost: 12 devices more in the core (434 -> 446). Where the run does not trap, the same points
   and time as main (ss, 0.30 fF: -1.3 % points, -2.5 % time, both beside other runs); a trapped run
   runs at 4.0 ps: +25 % points at ss, 0.15 fF against main's 5 ps run before refbuf (125 749
   points, 1597 s), plus the trapped start.
+
+**Verdict.** The front end helps the spur and the static phase where it ran (ss and ss_cold at
+0.30 fF met, tt and ss at 0.15 fF better than main), and it cannot be merged as it stands: the
+ff, N = 16 closed run falls into the kit's step trap at its retry, which fails the run (with and
+without the 2 fF on the cells' inputs). Not run: ss, ss_cold and ff at N = 16, ff at N = 24, tt at
+N = 16, the 0.30 fF runs but ss and ss_cold at N = 24, the soft cut at ss and ss_cold, the
+mismatch bench, lock_sense's block bench (its flags take the PFD's up and dn, whose timing the dn
+gate's size moves). The UP and DN output stages are not made identical: upb must be an even
+number of inversions from the cell's active-low node and dn an odd number, so with this pump one
+side keeps a non-inverting stage (the dn gate).
