@@ -66,7 +66,7 @@ mid-period; on main's ss, N = 24 run before refbuf it reads -34.01 dBc where tha
 | ff, N = 16, 0.15 fF, soft | 20:00 to 20:05 | - | - | - | - | - | trap at 5 ps (4.17 ns) and again at 4.0 ps (2.019 ns, the same instant as sharp): the run fails |
 | tt, N = 24, 0.15 fF, soft | 20:16 to 20:47 | -42.50 | 0.17 | +0.32 / +0.03 | 1 | 2.52 %, 0.4047 mW | 130 927 points, 1560 s, 5 ps, no trap |
 | the same on main (72288d2), that session's run | 18:34 to 19:08 | -40.66 | 2.27 | +0.27 / - | 1 | 3.24 %, 0.3803 mW | 130 927 points, 1771 s, 5 ps, no trap |
-| ff, N = 16, 0.15 fF, main's PFD (this branch's tree with main's pfd.sp) | from 20:17 | see below | | | | | trap at 5 ps (11.11 ns); the 4.0 ps retry passed 2.019 ns and ran on |
+| ff, N = 16, 0.15 fF, main's PFD (this branch's tree with main's pfd.sp) | 20:17 to 20:52 | -36.07 | 3.96 | +0.20 / +3.73 | 1 | 10.07 %, 0.5256 mW | trap at 5 ps (11.11 ns); 156 468 points, 1641 s at 4.0 ps (trap_retries 2) |
 
 Before refbuf (make wire on 55ba5ed; pfd-wire-spur.md): ss, N = 24 -26.59 dBc and 3.77 ps,
 ss_cold -29.28 dBc and 3.27 ps at 0.30 fF; ss at 0.15 fF -33.96 dBc (main's run before refbuf,
@@ -82,7 +82,7 @@ static phase 2.53 ps read as above).
   edge to a few ps (slice at ss, 0.15 fF: e -1.61 ps against -1.26 sharp); it moved the 5 ps
   trap (47.53 -> 4.17 ns) and not the retry's (2.019 ns both times), so the cells' input edge is
   not what sets the retry's trap.
-- The ff, N = 16 run with main's PFD in the same tree passed the retry's first 250 ns, so the
+- The ff, N = 16 run with main's PFD in the same tree ran its whole retry at 4.0 ps, so the
   retry's trap at 2.019 ns comes with the front end (not with refbuf).
 - Power: +0.024 mW at tt, N = 24 (0.4047 against 0.3803 mW): the fb copy switches every ring
   period.
