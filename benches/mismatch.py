@@ -180,9 +180,11 @@ OTHER_CELLS = ["refbuf", "divider", "sel_gate", "pfd", "cpump", "bias", "outbuf"
                "rc_cal"]
 RING_A, RING_L = "ring_slice_a", "ring_slice_l"   # the opened ring and its load copy
 # The ring closed around each measured edge (outd follows out), for the first period after it:
-CLOSE_AT = 5e-12          # closed from this long after each cycle's reference edge T (out and outd
-                          # both low there: out fell with outd about DS2 before fb's rise, and
-                          # rises d_ref or d_ring, about 75 ps at tt, after T) ...
+CLOSE_AT = 15e-12         # closed from this long after each cycle's reference edge T (out and outd
+                          # both low there: out fell with outd about DS2 before fb's rise, which
+                          # comes within a few ps of T in lock, so out's tail can reach past T + 5
+                          # ps; out rises d_ref or d_ring, about 75 ps at tt, after T; checked:
+                          # check_closing) ...
 OPEN_AFTER = 5e-12        # ... until this long after T + 2 PERIOD: about one period after the
                           # first period's closing edge (at out about T + PERIOD + 75 ps at tt, at
                           # clk_out 25 ps later; the seeds' periods lay 7 ps below to 11 ps above

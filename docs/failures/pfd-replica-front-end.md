@@ -100,3 +100,41 @@ mismatch bench, lock_sense's block bench (its flags take the PFD's up and dn, wh
 gate's size moves). The UP and DN output stages are not made identical: upb must be an even
 number of inversions from the cell's active-low node and dn an odd number, so with this pump one
 side keeps a non-inverting stage (the dn gate).
+
+## Merged, with the select gate's selm (attempts 2 and 3 together)
+
+**What was run.** Branch i18-fe merged onto main d7fcee5 (the mux's own select line selm, the
+comparison sign ld_cmp, the closed run's trap chain 5 -> 4.0 -> 3.33 ps), branch i18-fe2;
+`signoff sim signoff/rotrak.toml loop --corner C --at ndiv=N [-D wire_ff=0.30] --out build/fe2-...`,
+seven runs and the mismatch bench at once on the 8 cores, 2026-12-21 23:49 UTC to 2026-12-22
+00:26 UTC:
+
+| run | spur (dBc) | static phase (ps) | step_match (%) | power (mW) | closed run |
+|---|---|---|---|---|---|
+| tt, N = 16, 0.15 fF | -60.31 | 1.09 | 7.14 | 0.3850 | 5 ps, no trap |
+| ss, N = 16, 0.15 fF | -42.21 | 1.98 | 6.58 | 0.2996 | 5 ps, no trap |
+| ff, N = 16, 0.15 fF | -44.52 | 1.49 | 11.65 | 0.5476 | trap at 5 ps (6.02 ns) and 4.0 ps (2.019 ns, node ref), whole run at 3.33 ps |
+| ff, N = 24, 0.15 fF | -43.30 | 1.25 | 7.08 | 0.5625 | trap at 5 ps (2.16 ns) and 4.0 ps (18.0 ns, node ref), whole run at 3.33 ps |
+| ss, N = 24, 0.30 fF | -41.68 | 2.11 | 1.89 | 0.3274 | 5 ps, no trap |
+| ss_cold, N = 24, 0.30 fF | -42.25 | 0.40 | 1.63 | 0.2821 | 5 ps |
+| ff, N = 16, 0.30 fF | -39.52 | 1.94 | 16.16 | 0.5637 | 5 ps, no trap |
+
+Against main (CI run on 4792cb3 at 0.15 fF; the unfinished make wire on 4792cb3 at 0.30 fF): the
+spur -32.37 dBc at ff, N = 24 and -30.63 dBc at ss, N = 24, 0.30 fF become -43.30 and -41.68; the
+static phase 4.18 ps at ss, N = 16 and 5.59 ps at ss, N = 24, 0.30 fF become 1.98 and 2.11. With F
+near zero (selm) and e near zero (the front end) the spur's two causes are both small.
+
+The ff, N = 16 run at 0.15 fF falls into the trap at 4.0 ps at the same instant as before the
+merge (2.019 ns), and its 3.33 ps run, the chain's third, ends: the run that could not be merged
+before the chain had a third step now passes. Both ff runs lose their trapped runs early (at most
+18 ns), so their closed runs cost one 3.33 ps run each (26.1 and 28.3 min of simulation beside
+seven other runs).
+
+The mismatch bench (`signoff sim signoff/rotrak.toml mismatch --corner tt`): static_phase_mismatch
+12.33 ps (|mean| 0.54 ps, sigma 3.93 ps; 18.35 ps and sigma 5.21 ps on main), the nominal slice's e
+-1.10 ps, 5 of 20 seeds missing -30 dBc by their own e and F (7 on main), the worst -27.08 dBc. Its
+first run stopped on the bench's closing premise (docs/failures/mismatch-closing-out-tail.md).
+
+**Not run before the merge:** tt, ss and ss_cold at N = 24 and ss_cold at N = 16 at 0.15 fF, the
+other 0.30 fF corner-modes, the osc bench (fb now drives the copy's gate too); the CI run and
+make wire on the merged commit run them.

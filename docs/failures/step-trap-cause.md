@@ -111,3 +111,13 @@ beside four other simulations). Both still fell into the trap inside the paced s
 ns (N = 16) and 12.45 ns (N = 24), again at b0, and the runs were stopped there. A 3.33 ps
 max step passes where steps of that size taken by the truncation control under the pacer do
 not: the pacer is no substitute for the max step. Not taken; the loop keeps its retry at 3.33 ps.
+
+**A probe of the reference's driver** (2026-12-22, 00:20 to 00:26 UTC). The closed runs at ff now
+fall in at the core's ref pin, the node behind the clock buffer's resistance (loop-ff24-trap-ref-pin.md;
+with the PFD's replica front end, ff, N = 16 at 2.019 ns at 4.0 ps). The closed deck of that run, cut
+to a batch `tran` of 8 to 80 ns, with the resistor: trapped at 2.019 ns at 4.0 ps, as in the
+bench. The same deck with the kit's BUFx4f_ASAP7_75t_R itself (its extracted netlist, 12
+transistors) in place of the resistor: no trap to 8 ns at 4.0 ps, then trapped at 22.0 ns at
+4.0 ps and at 2.26 ns at 5 ps (ff, N = 16) and 2.24 ns at 5 ps (ff, N = 24), each time at the
+cell's own output drain node (xrefdrv.n_m0_d). A stiff small node behind a driver traps wherever it
+is; the real cell does not remove the trap, so the decks keep the resistor and the retry chain.
