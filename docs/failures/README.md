@@ -225,4 +225,4 @@ The mismatch bench (benches/mismatch.py).
 - [mismatch-slice-stale-design.md](mismatch-slice-stale-design.md): mismatch bench: the slice was not the current design (fixed loads, old band, code and control)
 - [mismatch-slice-window.md](mismatch-slice-window.md): mismatch bench: the first ring slice took too short a charge window and the wrong sel timing
 - [mismatch-refbuf-and-spur.md](mismatch-refbuf-and-spur.md): mismatch bench: the slice took an ideal reference on every block, and gave no spur
-- [mismatch-closing-out-tail.md](mismatch-closing-out-tail.md): mismatch bench: out's falling tail reached past the ring's closing once the static phase came near zero
+- [mismatch-closing-out-tail.md](mismatch-closing-out-tail.md): mismatch bench: out's falling tail reached past the ring's closing
