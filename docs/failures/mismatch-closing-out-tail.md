@@ -1,4 +1,4 @@
-# Mismatch bench: out's falling tail reached past the ring's closing
+# mismatch bench: out's falling tail reached past the ring's closing
 
 **Seen.** With the PFD's replica front end (pfd-replica-front-end.md, "Merged"), the mismatch bench
 at tt (`signoff sim signoff/rotrak.toml mismatch --corner tt`, 2026-12-21 23:49 UTC) stopped on
