@@ -559,6 +559,19 @@ def test_mismatch_decks_bits_driven(env):
                  + [f"r{i}" for i in range(5)] + ["cal_en"])
 
 
+def test_mismatch_op_deck_without_rc_cal(env):
+    """lock_sense's block bench takes the slice's operating point without rc_cal (its netlist has
+    none): no trim bits, no Xcal, and no trim code needed; with rc_cal a missing code fails."""
+    mmb = bench_module("mismatch")
+    mmb.BAND, mmb.CODE, mmb.VCTRL, mmb.VPUMP, mmb.RTRIM = 6, 30, 0.38, 0.38, None
+    text = mmb.op_deck("h.sp", "n.sp", 1000.0, rc_cal=False)
+    names = [w[0] for w in deck_elements(text)]
+    assert "Xcal" not in names and not any(re.fullmatch(r"Vr[0-4]", n) for n in names)
+    assert "Xrb" in names and "Xcp" in names
+    with pytest.raises(mmb.spice.SimError):
+        mmb.op_deck("h.sp", "n.sp", 1000.0)
+
+
 def test_osc_deck_bits_driven(monkeypatch, tmp_path):
     osc = bench_module("osc")
     monkeypatch.setattr(osc.bitdrive, "resistance", lambda work, header=None, log=None, cell=None: 1000.0)

@@ -160,7 +160,7 @@ class Bench:
         os.makedirs(opfolder, exist_ok=True)
         opp = os.path.join(opfolder, "op.sp")
         with open(opp, "w") as f:
-            f.write(mb.op_deck(header, netlist, self.rdrv))
+            f.write(mb.op_deck(header, netlist, self.rdrv, rc_cal=False))  # no rc_cal here
         spice.run(opp)
         self.ics = mb.ic_lines(spice.read_raw(os.path.join(opfolder, "op.raw")))
         self.dref, self.dfb = GUESS_DREF, GUESS_DFB

@@ -116,6 +116,7 @@ The RC replica of the filter's calibration (circuits/rc_cal.sp).
 
 The lock-sense flags (circuits/lock_sense.sp).
 
+- [lock-sense-bench-op-deck.md](lock-sense-bench-op-deck.md): lock_sense block bench: the slice's operating point asked for a trim code it does not have
 - [lock-sense-design-runs.md](lock-sense-design-runs.md): lock_sense: the block bench's thresholds and the runs behind the second cut
 - [lock-sense-dn-clock.md](lock-sense-dn-clock.md): lock_sense: the DN channel's clock was swallowed when fb came late
 - [lock-sense-keeper.md](lock-sense-keeper.md): lock_sense: the first keeper held the flop's output against its own stage 3
