@@ -161,7 +161,7 @@ class Bench:
         opp = os.path.join(opfolder, "op.sp")
         with open(opp, "w") as f:
             f.write(mb.op_deck(header, netlist, self.rdrv, rc_cal=False))  # no rc_cal here
-        spice.run(opp)
+        spice.run(opp, op_singular_ok=True)  # a singular matrix that gmin stepping resolves, as mismatch.py
         self.ics = mb.ic_lines(spice.read_raw(os.path.join(opfolder, "op.raw")))
         self.dref, self.dfb = GUESS_DREF, GUESS_DFB
         self.nrun = 0
