@@ -53,7 +53,8 @@ lists all that is open).
           +------------------------------------------------------------------+
 ```
 
-The timing of the injection (which edge opens the select window, which releases it, what the PFD
+The PFD takes ref and fb each through a copy of the mux path that its edge stands for (circuits/pfd.sp,
+"Front end"). The timing of the injection (which edge opens the select window, which releases it, what the PFD
 compares) is in docs/architecture.md, "Ring and injection timing"; ports are those of the blocks
 page, with the changes recorded in docs/blocks.md; the register map, the sequencer's states and the
 start-up timing are in docs/registers.md.
@@ -61,15 +62,20 @@ start-up timing are in docs/registers.md.
 ## Results
 
 Status: **not signed off**. The whole run of this stop's code, on a clean clone with shared/
-beside it, CI=true and an empty HOME; nothing else ran on the machine but, for the run's last
-9 minutes (22:24 to 22:33 UTC, while only its loop at ff, N = 24 was left), the doubled-load
-rerun (b) in a second clean clone of the same commit:
+beside it, CI=true and an empty HOME, with nothing else on the machine, and the doubled-load rerun
+of the same commit after it:
 
 - (a) `.ci/run` (it runs `make test`: the Python tests, then `signoff run signoff/rotrak.toml
-  -j 8` at the four corners) on commit "Loop bench: a third closed run at 3.33 ps after the step trap ..." (4792cb3),
-  2026-12-21 21:51:42 to 22:33:09 UTC, 41 min 26 s: **SIGNOFF OPEN** (exit 0: what failed, the flow's three rows and the stretch rows static_phase at ss and ff, N = 16 and static_phase_mismatch, is on the pending list).
+  -j 8` at the four corners) on commit "mismatch-closing-out-tail: the note's title as the index
+  gives it" (0457ba5), 2026-12-22 00:29:11 to 01:10:10 UTC, 40 min 59 s: **SIGNOFF OPEN** (exit
+  0: what failed, the flow's three rows and the stretch row static_phase_mismatch, is on the
+  pending list).
 - (b) `make wire JOBS=6` (every wire load 0.30 fF, specification section 7) in a clean clone of
-  the same commit, from 2026-12-21 22:24:22 UTC: not finished when this README was written; what its runs had given by then is in signoff/pending, wire-0.30, and below.
+  the same commit, 2026-12-22 01:11:01 to 02:00:28 UTC (49 min 27 s): **SIGNOFF OPEN**. Beside it, two at a time in a third clone,
+  the hand-back bench at N = 24, 0.30 fF and lock_sense's block bench at both loads, each at the
+  four corners (benches/design.toml; signoff/pending, injection-handback and
+  lock-sense-thresholds); lock_sense's on the two commits after 0457ba5 that mend that bench
+  (docs/failures/lock-sense-bench-op-deck.md).
 
 What changed in the circuits (issue "A reference driven as a chip drives it, a spur that holds at
 both loads and under mismatch, and a lock detector that a stopped loop cannot fool"):
@@ -83,168 +89,172 @@ both loads and under mismatch, and a lock detector that a stopped loop cannot fo
   fb keeper holds fb at the rail), so the mux hands back as a free cycle would; sel (the PFD's
   and lock_sense's window) is released on ref and out as before
   (docs/failures/handback-level-safe-release.md). This removed the ring's first-period excess F
-  (3.2 ps at ss, N = 24, 0.30 fF before; +0.0 to +0.3 ps after): the doubled-load spur's attempt
-  2 of 3. Attempt 3, a full-scale replica of the mux path on both PFD inputs, brought the static
-  phase to 0.2 to 1.4 ps where it ran, but made the ff, N = 16 closed run fall into the kit's
-  step trap at its retry, and is not merged (docs/failures/pfd-replica-front-end.md on branch
-  i18-fe).
+  (3.2 ps at ss, N = 24, 0.30 fF before; +0.3 ps after): the doubled-load spur's attempt 2.
+- The PFD takes each input through a full-scale copy of the mux path that its edge stands for
+  (the always-on transmission gate, the 8-fin inverter, y's gate load), so the mux's path
+  difference and its move with the wire load are common to both inputs and the cells see sharp
+  edges (circuits/pfd.sp, "Front end"; docs/failures/pfd-replica-front-end.md): attempt 3, merged
+  with attempt 2 once the closed run's trap chain had its 3.33 ps step (the ff, N = 16 run falls
+  in at 5 and 4.0 ps and runs to the end at 3.33 ps).
 - lock_sense gives a comparison sign ld_cmp that changes once in every window in which it
   compared, and the lock detector counts a cycle as good only when both flags are 0 and ld_cmp
   changed: a loop whose comparisons stop (divider stalled, injection off, flags stuck at 0) can
   no longer be counted into lock (three named logic cases;
-  docs/failures/lock-sense-stopped-comparisons.md). Its block bench now runs on real edges (the
-  real PFD from refbuf and the ring's fb stage, the real pump as the load): thresholds
-  +9.5 / -6.1 ps (ff) to +13.4 / -14.2 ps (ss) about the zero-charge point (signoff/pending,
+  docs/failures/lock-sense-stopped-comparisons.md). Its block bench runs on real edges (the real
+  PFD from refbuf and the ring's fb stage, the real pump as the load; signoff/pending,
   lock-sense-thresholds; docs/failures/lock-sense-real-edges.md).
 - The mismatch bench's slice takes the reference through refbuf, holds rc_cal and the port
   nets' loads, closes the ring around each measured edge and gives each seed's spur from its e
-  and measured F (docs/failures/mismatch-refbuf-and-spur.md).
-The move of every row, corner and mode from the CI run of the last stop (on a78f7f0) to run (a)
-is in [docs/issue18-moves.md](docs/issue18-moves.md) (tools/wire_moves.py with two labels).
-This README's commit differs from 4792cb3 in the README, docs/, the plots and signoff/pending
-only; `.ci/run` was not run again on it (a whole run takes 41 minutes here, more than was left of
-this session).
+  and measured F (docs/failures/mismatch-refbuf-and-spur.md, mismatch-closing-out-tail.md).
+
+The move of every row, corner and mode from the CI run before this issue (on a78f7f0) to run (a)
+is in [docs/issue18-moves.md](docs/issue18-moves.md); the move of each from run (a) to run (b),
+with the oscillator's own, in [docs/wire-load-moves.md](docs/wire-load-moves.md) (both by
+tools/wire_moves.py). After 0457ba5 only lock_sense's block bench (not in CI) and the mismatch
+bench's operating-point deck that it shares changed, with a test, beside the README, docs/, the
+plots and signoff/pending.
 
 <!-- results table: begin -->
 <!-- generated by docs/results_table.py from the spec/values.csv of the runs named below; do not edit by hand -->
 
-Sign-off figures of this stop, 2026-12-21 (README, "Results", says what the run was). Runs: (a) CI run, .ci/run on a clean clone, commit 4792cb3, 2026-12-21 21:51 to 22:33 UTC, SIGNOFF OPEN. A cell is the figure and the run it came from; '-' where no run gave a figure; 'n/a' where the row names other corners.
+Sign-off figures of this stop, 2026-12-22 (README, "Results", says what the runs were), both SIGNOFF OPEN. Runs: (a) .ci/run on a clean clone of 0457ba5, 2026-12-22 00:29 to 01:10 UTC; (b) make wire JOBS=6 on a clean clone of 0457ba5, 01:11 to 02:00 UTC [0.30 fF]. A cell is the figure and the run it came from; '-' where no run gave a figure; 'n/a' where the row names other corners. Each cell: the figure at 0.15 fF / at 0.30 fF (the doubled wire load).
 
 | row | mode | limit | tt | ss | ss_cold | ff |
 |---|---|---|---|---|---|---|
-| band_low | - | <= 3.8 GHz | 1.382 (a) | 0.914 (a) | 0.9426 (a) | 2.097 (a) |
-| band_high | - | >= 6.3 GHz | 10.69 (a) | 7.46 (a) | 8.148 (a) | 14.42 (a) |
-| band_overlap | - | >= 3 % | 50.96 (a) | 54.04 (a) | 50.11 (a) | 51.09 (a) |
-| filter_poles | - | <= 5 % | 0.2156 (a) | 2.183 (a) | 1.993 (a) | 0.9363 (a) |
-| lock | N = 16 | >= 1 | 1 (a) | 1 (a) | 1 (a) | 1 (a) |
-| lock | N = 24 | >= 1 | 1 (a) | 1 (a) | 1 (a) | 1 (a) |
-| spur | N = 16 | <= -30 dBc | -36.68 (a) | -35.7 (a) | -37.52 (a) | -35.67 (a) |
-| spur | N = 24 | <= -30 dBc | -38.93 (a) | -35.5 (a) | -36.91 (a) | -32.37 (a) |
-| power | N = 24 | <= 6.5 mW | 0.3815 (a) | n/a | n/a | n/a |
-| step_match | N = 16 | <= 20 % | 7.992 (a) | 5.907 (a) | 8.774 (a) | 10.08 (a) |
-| step_match | N = 24 | <= 20 % | 3.568 (a) | 1.25 (a) | 3.382 (a) | 4.292 (a) |
-| static_phase (stretch) | N = 16 | <= 4 ps | 3.299 (a) | 4.175 (a) | 3.096 (a) | 4.005 (a) |
-| static_phase (stretch) | N = 24 | <= 4 ps | 2.632 (a) | 3.596 (a) | 3.485 (a) | 3.897 (a) |
-| static_phase_mismatch (stretch) | - | <= 4 ps | 18.35 (a) | n/a | n/a | n/a |
-| bandwidth | N = 16 | >= 7 and <= 13 MHz | 9.273 (a) | 9.159 (a) | 7.888 (a) | 11.17 (a) |
-| bandwidth | N = 24 | >= 7 and <= 13 MHz | 10.96 (a) | 9.972 (a) | 9.713 (a) | 10.95 (a) |
-| cold_start | N = 16 | <= 5 us | 3.76 (a) | 3.772 (a) | 3.768 (a) | 3.748 (a) |
-| cold_start | N = 24 | <= 5 us | 3.752 (a) | 3.768 (a) | 3.748 (a) | 3.752 (a) |
-| mode_change | - | <= 600 ns | 228 (a) | 236 (a) | 240 (a) | 216 (a) |
-| step_settle | N = 16 | <= 150 ns | 49.1 (a) | 53.1 (a) | 53.1 (a) | 45.1 (a) |
-| step_settle | N = 24 | <= 150 ns | 49.08 (a) | 53.08 (a) | 49.08 (a) | 49.08 (a) |
-| jitter | N = 24 | <= 4 ps | 2.128 (a) | n/a | n/a | n/a |
-| peaking (stretch) | N = 16 | <= 0.1 dB | 0 (a) | 0 (a) | 0 (a) | 0 (a) |
-| peaking (stretch) | N = 24 | <= 0.1 dB | 0 (a) | 0 (a) | 0 (a) | 0 (a) |
-| uncovered_low | - | >= 1 | 1 (a) | 1 (a) | 1 (a) | 1 (a) |
-| uncovered_high | - | >= 1 | 1 (a) | 1 (a) | 1 (a) | 1 (a) |
-| logic | - | <= 0 cases | 0 (a) | n/a | n/a | n/a |
-| logic_cases | - | >= 10 cases | 30 (a) | n/a | n/a | n/a |
-| flow_setup | - | >= 0 ps | - | n/a | n/a | n/a |
-| flow_hold | - | >= 0 ps | - | n/a | n/a | n/a |
-| flow_drc | - | <= 0 markers | - | n/a | n/a | n/a |
+| band_low | - | <= 3.8 GHz | 1.379 (a) / 1.331 (b) | 0.9128 (a) / 0.8776 (b) | 0.941 (a) / 0.9086 (b) | 2.091 (a) / 2.02 (b) |
+| band_high | - | >= 6.3 GHz | 10.41 (a) / 9.61 (b) | 7.292 (a) / 6.716 (b) | 7.957 (a) / 7.32 (b) | 14.01 (a) / 12.98 (b) |
+| band_overlap | - | >= 3 % | 50.63 (a) / 46.56 (b) | 53.61 (a) / 52.44 (b) | 50.03 (a) / 48.71 (b) | 50.64 (a) / 48.62 (b) |
+| filter_poles | - | <= 5 % | 0.2156 (a) / 0.9016 (b) | 2.183 (a) / 0.3287 (b) | 1.993 (a) / 2.09 (b) | 0.9363 (a) / 0.5165 (b) |
+| lock | N = 16 | >= 1 | 1 (a) / 1 (b) | 1 (a) / 1 (b) | 1 (a) / 1 (b) | 1 (a) / 1 (b) |
+| lock | N = 24 | >= 1 | 1 (a) / 1 (b) | 1 (a) / 1 (b) | 1 (a) / 1 (b) | 1 (a) / 1 (b) |
+| spur | N = 16 | <= -30 dBc | -60.31 (a) / -45.15 (b) | -42.21 (a) / -38.35 (b) | -56.61 (a) / -47.3 (b) | -44.52 (a) / -39.52 (b) |
+| spur | N = 24 | <= -30 dBc | -44.92 (a) / -47.98 (b) | -47.66 (a) / -41.68 (b) | -37.66 (a) / -42.25 (b) | -43.3 (a) / -45.81 (b) |
+| power | N = 24 | <= 6.5 mW | 0.4065 (a) / 0.4125 (b) | n/a | n/a | n/a |
+| step_match | N = 16 | <= 20 % | 7.144 (a) / 5.828 (b) | 6.579 (a) / 4.055 (b) | 6.669 (a) / 6.861 (b) | 11.65 (a) / 16.16 (b) |
+| step_match | N = 24 | <= 20 % | 4.11 (a) / 1.821 (b) | 2.299 (a) / 1.893 (b) | 2.416 (a) / 1.632 (b) | 7.075 (a) / 3.34 (b) |
+| static_phase (stretch) | N = 16 | <= 4 ps | 1.09 (a) / 1.771 (b) | 1.978 (a) / 2.905 (b) | 0.7353 (a) / 0.9357 (b) | 1.493 (a) / 1.941 (b) |
+| static_phase (stretch) | N = 24 | <= 4 ps | 0.5329 (a) / 1.092 (b) | 1.031 (a) / 2.111 (b) | 0.9267 (a) / 0.3958 (b) | 1.25 (a) / 1.917 (b) |
+| static_phase_mismatch (stretch) | - | <= 4 ps | 12.33 (a) / 16.41 (b) | n/a | n/a | n/a |
+| bandwidth | N = 16 | >= 7 and <= 13 MHz | 10.77 (a) / 9.987 (b) | 10.15 (a) / 9.893 (b) | 8.582 (a) / 8.815 (b) | 11.41 (a) / 9.827 (b) |
+| bandwidth | N = 24 | >= 7 and <= 13 MHz | 10.45 (a) / 11.45 (b) | 11.62 (a) / 10.72 (b) | 7.743 (a) / 7.622 (b) | 9.766 (a) / 10.99 (b) |
+| cold_start | N = 16 | <= 5 us | 3.748 (a) / 3.768 (b) | 3.764 (a) / 3.764 (b) | 3.764 (a) / 3.752 (b) | 3.736 (a) / 3.756 (b) |
+| cold_start | N = 24 | <= 5 us | 3.74 (a) / 3.72 (b) | 3.756 (a) / 3.76 (b) | 3.796 (a) / 3.748 (b) | 3.748 (a) / 3.748 (b) |
+| mode_change | - | <= 600 ns | 216 (a) / 232 (b) | 228 (a) / 228 (b) | 260 (a) / 220 (b) | 220 (a) / 216 (b) |
+| step_settle | N = 16 | <= 150 ns | 49.1 (a) / 53.1 (b) | 49.1 (a) / 53.1 (b) | 53.1 (a) / 49.1 (b) | 49.1 (a) / 49.1 (b) |
+| step_settle | N = 24 | <= 150 ns | 49.08 (a) / 49.08 (b) | 45.08 (a) / 49.08 (b) | 57.08 (a) / 57.08 (b) | 49.08 (a) / 45.08 (b) |
+| jitter | N = 24 | <= 4 ps | 2.042 (a) / 1.627 (b) | n/a | n/a | n/a |
+| peaking (stretch) | N = 16 | <= 0.1 dB | 0 (a) / 0 (b) | 0 (a) / 0 (b) | 0 (a) / 0 (b) | 0 (a) / 0 (b) |
+| peaking (stretch) | N = 24 | <= 0.1 dB | 0 (a) / 0 (b) | 0 (a) / 0 (b) | 0 (a) / 0 (b) | 0 (a) / 0 (b) |
+| uncovered_low | - | >= 1 | 1 (a) / 1 (b) | 1 (a) / 1 (b) | 1 (a) / 1 (b) | 1 (a) / 1 (b) |
+| uncovered_high | - | >= 1 | 1 (a) / 1 (b) | 1 (a) / 1 (b) | 1 (a) / 1 (b) | 1 (a) / 1 (b) |
+| logic | - | <= 0 cases | 0 (a) / 0 (b) | n/a | n/a | n/a |
+| logic_cases | - | >= 10 cases | 30 (a) / 30 (b) | n/a | n/a | n/a |
+| flow_setup | - | >= 0 ps | - / - | n/a | n/a | n/a |
+| flow_hold | - | >= 0 ps | - / - | n/a | n/a | n/a |
+| flow_drc | - | <= 0 markers | - / - | n/a | n/a | n/a |
 <!-- results table: end -->
 
-What the figures say, row by row (at 0.15 fF: run (a); the doubled load: run (b), below):
-- **Every row of the specification is met at every corner and mode it names** but the flow's
-  three (not built: the next issue), the stretch row static_phase at ss and ff, N = 16 (4.18 and 4.00 ps against 4), and the
-  stretch row static_phase_mismatch (18.35 ps against 4 ps: |mean| 2.72 ps + 3 sigma 15.63 ps
-  over 20 seeds at tt, N = 24; 7 of the 20 seeds miss -30 dBc by their own e and F; no offset
-  trim in this design); all three on the pending list.
-- Lock at all eight corner-modes, in the lock part and again from 150 ns after the step to the
-  end; spur -32.37 (ff, N = 24) to -38.93 dBc (tt, N = 24) against -30 (the issue's aim, -33 or less at all eight, met); static
-  phase 2.63 (tt, N = 24) to 4.18 ps (ss, N = 16) against the stretch 4 ps; step_match 1.25 (ss, N = 24) to 10.08 % (ff, N = 16) against 20; power
-  0.381 mW at tt, N = 24; jitter 2.13 ps at tt, N = 24 against 4 ps; the model's rows
-  (bandwidth 7.9 to 11.2 MHz, no peaking, cold start 3.75 to 3.77 us, mode change 216 to 240
-  ns, step settling 45 to 53 ns) met.
-- Against the CI run of the last stop (on a78f7f0; every move in docs/issue18-moves.md): with the
-  mux handing back on ref and fb the ring's first period after the injection carries no excess
-  (F +0.2 to +0.3 ps, from up to 3.2 ps), and the spur follows the static phase alone. The
-  static phase rose by 0.46 to 1.42 ps at all eight (ss, N = 16 3.53 -> 4.18 ps and ff, N = 16
-  3.53 -> 4.00 ps, now over the stretch 4 ps), and the spur moved by -1.2 (ss, N = 24: -34.31 ->
-  -35.50 dBc) to +6.6 dB (ss_cold, N = 16: -44.10 -> -37.52); ff, N = 24 went from -33.43 to
-  -32.37 dBc, within the limit of -30 but over the issue's aim of -33 (signoff/pending,
-  wire-0.30-spur). Why the static phase rose with selm was not split by block. The refbuf's
-  delay (about 11 ps from the pin to refc at tt) is common to the PFD and the mux: with refbuf
-  alone, tt, N = 24 gave -40.68 dBc against -40.48 (`signoff sim signoff/rotrak.toml loop
-  --corner tt --at ndiv=24`, 2026-12-21 18:36 to 19:08 UTC). The model's start-up rows moved by under
-  4 %; its bandwidth by -16.5 to +16.2 % (ss, N = 16 10.96 -> 9.16 MHz; tt, N = 24 9.44 ->
-  10.96 MHz), with the pump code that the model's Kd gives (58 for 52 at tt, N = 24), within
-  the limits; power rose about 1 % (the buffer and the new gates), 0.38 mW at tt, N = 24.
+What the figures say, row by row (0.15 fF: run (a); 0.30 fF: run (b)):
+- **Every row of the specification is met at every corner and mode it names, at both loads**,
+  but the flow's three (not built: the next issue) and the stretch row static_phase_mismatch
+  (12.33 ps at 0.15 fF and 16.41 ps at 0.30 fF against 4 ps; signoff/pending,
+  stretch-static-phase-mismatch).
+- Lock at all eight corner-modes at both loads, in the lock part and again from 150 ns after the
+  step to the end. Spur -37.66 (ss_cold, N = 24) to -60.31 dBc (tt, N = 16) at 0.15 fF and
+  -38.35 (ss, N = 16) to -47.98 dBc at 0.30 fF, against -30: the issue's aims (-33 or less at all
+  eight at 0.15 fF, -30 or less at 0.30 fF) met. Static phase 0.53 to 1.98 ps at 0.15 fF and 0.40
+  to 2.90 ps at 0.30 fF: the stretch 4 ps met at every corner-mode at both loads (it was missed at
+  ss and ff, N = 16 at 0.15 fF and at five corner-modes at 0.30 fF before the front end).
+  step_match 2.30 to 11.65 % at 0.15 fF and 1.63 to 16.16 % at 0.30 fF against 20 (ff, N = 16 at
+  0.30 fF has the least margin). Power 0.407 / 0.413 mW at tt, N = 24; jitter 2.04 / 1.63 ps at
+  tt, N = 24 against 4 ps; the model's rows (bandwidth 7.6 to 11.6 MHz, no peaking, cold start
+  3.72 to 3.80 us, mode change 216 to 260 ns, step settling 45 to 57 ns) met at both loads.
+- Under mismatch (the mismatch bench, 20 seeds at tt, N = 24): sigma(e) 3.93 ps at 0.15 fF
+  (5.21 ps with selm alone, 3.60 ps before this issue) and 4.75 ps at 0.30 fF, the issue's aim of
+  1.8 ps not met; by each seed's own e and F, 5 of 20 seeds miss -30 dBc at 0.15 fF (worst
+  -27.08) and 9 of 20 at 0.30 fF (worst -24.62). So the spur row, met on the nominal design at
+  every corner with 7 dB or more of margin, would be missed on about a quarter of dies at tt by
+  this estimate: the spread is the PFD and pump's zero-charge point, and this design has no
+  offset trim (signoff/pending, stretch-static-phase-mismatch).
+- Against the CI run before this issue (on a78f7f0; every move in docs/issue18-moves.md): the
+  spur fell by 1.1 (ss_cold, N = 24) to 18.2 dB (tt, N = 16) and the static phase by 1.1 to
+  2.0 ps at every corner-mode; power rose by up to 9.5 % (ss, N = 24; 0.3776 -> 0.4065 mW at tt,
+  N = 24: the reference buffer, the select gate's selm, the front end's fb copy, which switches
+  every ring period); the model's bandwidth moved by -7.6 to +15.2 % within its limits.
 - The lock detector can no longer be fooled by a stopped loop: logic bench 30 named cases, the
-  three stopped-comparison scenarios among them (logic_cases 30, failures 0).
+  three stopped-comparison scenarios among them (logic_cases 30, failures 0). lock_sense's
+  thresholds about the zero-charge point (its block bench on real edges, with the front end):
+  +10.2 / -10.1 ps at tt, +12.9 / -15.4 at ss, +11.2 / -13.8 at ss_cold, +9.4 / -6.4 at ff at
+  0.15 fF; at ss and 0.30 fF the bench stops on its own set-up premise, which shows the UP
+  channel's clock some 7 ps before sel's fall in the core there (signoff/pending, lock-sense-thresholds).
+- The hand-back at N = 24, 0.30 fF (hand-back bench, four corners): memory 0.06 to 0.17 under a
+  small kick and 0.02 to 0.06 under a 20 ps kick, within 0.2; the first period's excess F +0.23
+  to +0.26 ps; a ring that starts 1.3 % slow is still not caught at any corner
+  (signoff/pending, start-margin, injection-handback).
 - The loop bench checks its premises (the reference's source on the grid before the step and
   20 ps late after it, the pin behind it at one delay, the windows of finer steps on from their
   gate only, the injected edge the buffered copy of the ring's, power positive, lock after the
-  step too). At ff the closed runs fall into the kit's step trap at 5 ps and are made again at
-  4.0 ps, and at ff, N = 24 once more at 3.33 ps (signoff/pending, step-trap;
-  docs/failures/loop-ff24-trap-ref-pin.md).
+  step too). At ff both closed runs at 0.15 fF fall into the kit's step trap at 5 and 4.0 ps
+  (node ref) and run to the end at 3.33 ps; at 0.30 fF none fell in (signoff/pending, step-trap).
 - Everything unmet, and why, is in `signoff/pending`.
 
-The doubled wire loads: `make wire` on this commit, run (b), had not ended when this README was
-written (its loop at ff, N = 24 takes three closed runs after the step trap; the model and
-mismatch runs at 0.30 fF were still running), so it has no verdict, and
-docs/wire-load-moves.md is still that of the make wire on 55ba5ed (earlier circuits and
-benches): `make moves` was not run on this commit. What its finished runs printed (their
-command logs, read at 22:56 UTC), at 0.30 fF against 0.15 fF in run (a):
-- osc and filter at all four corners within their limits: band_high 6.88 GHz at ss (7.48 at
-  0.15 fF), and the divider alone divides right at 1.10 times the fastest count at all four
-  corners (the check that the last make wire could not run).
-- Lock at all six loop corner-modes that had ended (ff not yet); the spur within -30 dBc at all
-  six, -30.63 dBc at ss, N = 24 the worst (-35.50 at 0.15 fF; -26.59 before this issue), -30.80 at
-  ss, N = 16; step_match 0.91 to 7.29 %.
-- The stretch static phase at 0.30 fF: 3.98 ps at tt, N = 24, and 4.44 to 6.69 ps at the other
-  five (signoff/pending, wire-0.30-static-phase).
-- The model's eight runs with ndiv (read at 23:05 UTC): bandwidth 7.94 to 12.05 MHz, no peaking,
-  cold start 3.75 to 3.77 us, step settling 49 to 69 ns, jitter 2.00 ps at tt, N = 24, all
-  within their limits; static_phase_mismatch 22.68 ps (sigma 5.92 ps, 9 of 20 seeds missing
-  -30 dBc).
-The figures at 0.30 fF stand in signoff/pending (wire-0.30 and the rows under wire-0.30-*).
+The doubled wire loads (run (b) against run (a), the same commit; every row, corner and mode and
+the oscillator's own moves in [docs/wire-load-moves.md](docs/wire-load-moves.md)). The largest
+moves and why:
+- The static phase about doubles at N = 24 (tt 0.53 -> 1.09 ps, ss 1.03 -> 2.11 ps) and rises
+  0.2 to 0.9 ps at N = 16: the front end makes the mux's path difference common to both PFD
+  inputs, and what is left of the wire move lies on nets it does not reach, the PFD's output
+  nets and the pump's switch nodes (the slice split in docs/failures/pfd-replica-front-end.md);
+  the spur follows it (tt, N = 16 -60.31 -> -45.15 dBc).
+- The bands slow by 3 to 8 %: band_high at ss 7.29 -> 6.72 GHz (limit 6.3), and the sequencer's
+  band moves one code faster at seven of the eight corner-modes; Kd moves by -6.7 to +6.6 %.
+- step_match at ff, N = 16 11.65 -> 16.16 % (limit 20): that run's step response, not split.
+- The filter's three-pole fit: 0.22 -> 0.90 % at tt, 2.18 -> 0.33 % at ss; the filter's own
+  nets carry the wire load, and the fit's residual is of the order of the move.
+- Jitter 2.04 -> 1.63 ps at tt, N = 24 (the model's noise budget with the ring at 0.30 fF); its
+  split by source at the doubled load was not read.
+- The divider alone divides right at 1.10 times the fastest count at all four corners at both
+  loads (10.35 GHz at tt at 0.30 fF).
 
 Plots (docs/plots/): `tuning_tt.png`, `tuning_ss.png`, `tuning_ss_cold.png`, `tuning_ff.png` (the
 32 bands at each corner), `lock_tt_24.png`, `step_tt_24.png`, `lock_tt_16.png`, `step_tt_16.png`,
 `lock_ss_16.png`, `step_ss_16.png`, `lock_ff_16.png` (the lock transient and the 20 ps step,
 transistors against the model), `noise_tt_24.png` and `noise_isf_tt_24.png` (the phase noise by
-source and the ring's impulse sensitivity), all from run (a); `noise_tt_16.png` (a noise driver
-run of an earlier stop, docs/noise.md); `tuning_wire.png` (both loads) from the runs on 55ba5ed
-by `make moves` (earlier circuits).
+source and the ring's impulse sensitivity), all from run (a); `tuning_wire.png` (the bands at
+both loads at ss_cold and ff) from runs (a) and (b) by tools/wire_moves.py; `noise_tt_16.png` (a
+noise driver run of an earlier stop, docs/noise.md).
 
 ## Cost
 
 CI runs `make test`: the Python tests, then `signoff run signoff/rotrak.toml -j 8`, every bench at
 every corner that its rows name, eight benches at once; each bench runs one ngspice (one thread)
-at a time. Times from run (a) of "Results" (`.ci/run` on a clean clone, commit 4792cb3,
-2026-12-21 21:51:42 to 22:33:09 UTC; the doubled-load rerun (b) beside it for its last 9
-minutes, when only the loop at ff, N = 24 was left), read from the run folders' file times; the
-limit is each bench's `minutes` in signoff/rotrak.toml, at least 2.5 times the bench's slowest
-run there (so that a machine of this kind 1.9 times slower still passes); the last column gives
-the CI run of the last stop (a78f7f0, 2026-12-21 16:49:23 to 17:41:28 UTC, 52 min 04 s, 371.7
-core-minutes), on this machine then:
+at a time. Times from run (a) of "Results" (`.ci/run` on a clean clone, commit 0457ba5,
+2026-12-22 00:29:11 to 01:10:10 UTC, nothing else on the machine), read from the run folders'
+file times; the limit is each bench's `minutes` in signoff/rotrak.toml, at least 2.5 times the
+bench's slowest run there (so that a machine of this kind 1.9 times slower still passes); the last
+column gives the CI run of the last stop (4792cb3, 2026-12-21 21:51:42 to 22:33:09 UTC, 41 min 26 s,
+255.4 core-minutes), on this machine then:
 
-| bench | runs | time per run in (a) | core-min in (a) | limit | the last stop's CI run (a78f7f0) |
+| bench | runs | time per run in (a) | core-min in (a) | limit | the last stop's CI run (4792cb3) |
 |---|---|---|---|---|---|
-| loop | 8 (4 corners x 2 modes) | 19.1 to 21.4 (ff, N = 16 / 24: 23.6 / 36.0) min | 182.1 | 105 min | 29.1 to 39.5 min (265.8) |
-| osc | 4 | 3.7 to 5.0 min | 17.0 | 21 min | 5.3 to 7.0 min (24.1) |
-| filter | 4 | 0.7 min | 2.8 | 5 min | 1.1 to 1.3 min (4.6) |
-| model | 12 (4 corners x ndiv 16, 24 and once without) | 2.8 to 6.0 min | 51.0 | 26 min | 4.2 to 9.8 min (73.5) |
-| mismatch | 1 (tt) | 9.0 min | 9.0 | 35 min | 10.1 min (10.1) |
-| logic | 1 | 2 s | 0.0 | 0.2 min | 0.1 min (0.1) |
-| all | 30 | | 261.9 | | (378.2) |
+| loop | 8 (4 corners x 2 modes) | 23.2 to 27.6 (ff, N = 16 / 24: 32.0 / 34.0) min | 216.8 | 105 min | 19.1 to 36.0 min (182.1) |
+| osc | 4 | 4.7 to 6.4 min | 21.2 | 21 min | 3.7 to 5.0 min (17.0) |
+| filter | 4 | 0.9 to 1.0 min | 3.8 | 5 min | 0.7 to 0.7 min (2.8) |
+| model | 12 (4 corners x ndiv 16, 24 and once without) | 2.9 to 6.3 min | 53.3 | 26 min | 2.8 to 6.0 min (51.0) |
+| mismatch | 1 (tt) | 10.3 min | 10.3 | 35 min | 9.0 min (9.0) |
+| logic | 1 | 0.0 min | 0.0 | 0.2 min | 0.0 min (0.0) |
+| all | 30 | | 305.4 | | (261.9) |
 
-`.ci/run` of (a): 41 min 26 s wall, 255.4 core-minutes (`time`, user; 4.9 system); the benches'
-run folders' times add up to 261.9 minutes. The same benches took 20 to 40 % less time in every
-run than in the last stop's CI run, although this stop's core has about 60 devices more (the
-reference buffer, the select gate's selm, the comparison sign) and its loop at ff, N = 24 now
-runs three closed runs (5 ps and 4.0 ps fell into the step trap, 3.33 ps ran to the end: 36.0
-min): the machine of this session runs faster than the one of the last stop's CI run (machines
-of this kind run 1.3 to 1.9 times apart), so the two columns are of two machines, not a saving.
-The failed first CI run of this stop (6ac682c, 21:09:58 to 21:42:18 UTC, SIGNOFF FAIL on the
-step trap at ff, N = 24, docs/failures/loop-ff24-trap-ref-pin.md) took 32 min 25 s and 233.8
-core-minutes with that run cut short. On the last stop's machine this stop's benches would take,
-scaled by the 0.65 ratio of the loop's six non-ff runs (the same circuits but for this stop's
-changes), about 394 core-minutes and 64 minutes wall (an estimate, not a run): over the
-55-minute aim and near the 400 core-minutes there (signoff/pending, ci-cost). The slowest
-chain is the loop at ff, N = 24, whose three closed runs end last.
+`.ci/run` of (a): 40 min 59 s wall, 300.2 core-minutes (`time`, user; 5.1 system); the benches'
+run folders' times add up to 305.4 minutes: within the 400 core-minutes and 55 minutes that this
+machine allows, with about 100 core-minutes left for the flow and the faults to come. Against the
+last stop's run: the loop at ff makes one 3.33 ps closed run at both N now (the trap at 5 and
+4.0 ps falls in the first 18 ns, so little is lost before it), and the core has 12 devices more
+(the front end); the filter bench, whose circuit did not change, took 0.9 to 1.0 min against 0.7,
+so part of the rise is the machine's (the filter took 1.1 to 1.3 min in the CI run on a78f7f0,
+two stops ago). The slowest chain is the loop at ff, N = 24 (34.0 min). `make wire` (run (b)) took
+49 min 27 s wall with six benches at once (its loops 21.0 to 24.4 min, none trapped at 0.30 fF;
+269.6 minutes of run folders), beside two to three block-bench runs in a third clone.
 
 ## Tools
 

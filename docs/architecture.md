@@ -115,7 +115,11 @@ wire), and the spur failed at ss, N = 24 (docs/failures/pfd-wire-spur.md). So ea
 passes a full-scale copy of its mux path (the always-on gate, the 8-fin inverter, y's gate load):
 the cells compare the two edges as the mux passes them, d_ring - d_ref and its move with the wire
 are common to both inputs, and e is left to the cells', output stages' and pump's own offset and
-their wire loads (docs/failures/pfd-replica-front-end.md).
+their wire loads (docs/failures/pfd-replica-front-end.md). With it and the select gate's selm
+(F +0.2 to +0.3 ps), the closed loop settles at a static phase of 0.53 to 1.98 ps at 0.15 fF and
+0.40 to 2.90 ps at 0.30 fF over the eight corner-modes, spur -37.7 to -60.3 and -38.4 to -48.0 dBc
+(`.ci/run` and `make wire` on clean clones of 0457ba5, 2026-12-22 00:29 to 02:00 UTC; README,
+"Results").
 
 ## Start margin at the corners
 

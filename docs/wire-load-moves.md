@@ -3,27 +3,27 @@
 
 | run | load | commit | tracked files changed | start (UTC) | wall time | verdict |
 |---|---|---|---|---|---|---|
-| signoff-test.txt | 0.15 fF | 55ba5ed00106 | 0 | 2026-12-21T05:36:35 | 73.0 min | SIGNOFF OPEN rotrak-w0.15 (not signed off): 1 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals, faults |
-| signoff-wire.txt | 0.30 fF | 55ba5ed00106 | 0 | 2026-12-21T06:49:37 | 61.2 min | SIGNOFF FAIL rotrak-w0.30 (not signed off): 1 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals, faults |
+| signoff-test.txt | 0.15 fF | 0457ba52badf | 0 | 2026-12-22T00:29:42 | 40.5 min | SIGNOFF OPEN rotrak-w0.15 (not signed off): 1 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals, faults |
+| signoff-wire.txt | 0.30 fF | 0457ba52badf | 0 | 2026-12-22T01:11:01 | 49.5 min | SIGNOFF OPEN rotrak-w0.30 (not signed off): 1 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals, faults |
 
 Within: the figure lies within the row's limit (signoff/rotrak.limits.toml); this column is this report's comparison, and only the runs' verdicts above are signoff's.
 
 | row | where | unit | 0.15 fF | 0.30 fF | move | move % | 0.15 fF | 0.30 fF |
 |---|---|---|---|---|---|---|---|---|
-| band_low | tt | GHz | 1.382 | 1.335 | -0.04716 | -3.4 % | within | within |
-| band_low | ss | GHz | 0.9143 | 0.8794 | -0.03494 | -3.8 % | within | within |
-| band_low | ss_cold | GHz | 0.9429 | 0.9108 | -0.03208 | -3.4 % | within | within |
-| band_low | ff | GHz | 2.099 | 2.028 | -0.07024 | -3.3 % | within | within |
-| band_high | tt | GHz | 10.71 | 9.902 | -0.8063 | -7.5 % | within | within |
-| band_high | ss | GHz | 7.475 | 6.899 | -0.5763 | -7.7 % | within | within |
-| band_high | ss_cold | GHz | 8.163 | 7.524 | -0.6383 | -7.8 % | within | within |
-| band_high | ff | GHz | 14.45 | 13.42 | -1.036 | -7.2 % | within | within |
-| band_overlap | tt | % | 50.95 | 46.42 | -4.525 | -8.9 % | within | within |
-| band_overlap | ss | % | 54.04 | 52.66 | -1.381 | -2.6 % | within | within |
-| band_overlap | ss_cold | % | 50.09 | 48.57 | -1.521 | -3.0 % | within | within |
-| band_overlap | ff | % | 51.09 | 49.02 | -2.062 | -4.0 % | within | within |
+| band_low | tt | GHz | 1.379 | 1.331 | -0.04761 | -3.5 % | within | within |
+| band_low | ss | GHz | 0.9128 | 0.8776 | -0.03516 | -3.9 % | within | within |
+| band_low | ss_cold | GHz | 0.941 | 0.9086 | -0.03244 | -3.4 % | within | within |
+| band_low | ff | GHz | 2.091 | 2.02 | -0.07063 | -3.4 % | within | within |
+| band_high | tt | GHz | 10.41 | 9.61 | -0.8039 | -7.7 % | within | within |
+| band_high | ss | GHz | 7.292 | 6.716 | -0.5769 | -7.9 % | within | within |
+| band_high | ss_cold | GHz | 7.957 | 7.32 | -0.6373 | -8.0 % | within | within |
+| band_high | ff | GHz | 14.01 | 12.98 | -1.029 | -7.3 % | within | within |
+| band_overlap | tt | % | 50.63 | 46.56 | -4.071 | -8.0 % | within | within |
+| band_overlap | ss | % | 53.61 | 52.44 | -1.177 | -2.2 % | within | within |
+| band_overlap | ss_cold | % | 50.03 | 48.71 | -1.319 | -2.6 % | within | within |
+| band_overlap | ff | % | 50.64 | 48.62 | -2.015 | -4.0 % | within | within |
 | filter_poles | tt | % | 0.2156 | 0.9016 | +0.686 | +318.2 % | within | within |
-| filter_poles | ss | % | 2.183 | 2.572 | +0.3889 | +17.8 % | within | within |
+| filter_poles | ss | % | 2.183 | 0.3287 | -1.854 | -84.9 % | within | within |
 | filter_poles | ss_cold | % | 1.993 | 2.09 | +0.0964 | +4.8 % | within | within |
 | filter_poles | ff | % | 0.9363 | 0.5165 | -0.4198 | -44.8 % | within | within |
 | lock | tt ndiv=16 |  | 1 | 1 | +0 | +0.0 % | within | within |
@@ -34,68 +34,68 @@ Within: the figure lies within the row's limit (signoff/rotrak.limits.toml); thi
 | lock | ss_cold ndiv=24 |  | 1 | 1 | +0 | +0.0 % | within | within |
 | lock | ff ndiv=16 |  | 1 | 1 | +0 | +0.0 % | within | within |
 | lock | ff ndiv=24 |  | 1 | 1 | +0 | +0.0 % | within | within |
-| spur | tt ndiv=16 | dBc | -40.28 | -34.77 | +5.514 | +13.7 % | within | within |
-| spur | tt ndiv=24 | dBc | -40.5 | -34.45 | +6.052 | +14.9 % | within | within |
-| spur | ss ndiv=16 | dBc | -37.29 | -32.15 | +5.14 | +13.8 % | within | within |
-| spur | ss ndiv=24 | dBc | -34.11 | -26.59 | +7.519 | +22.0 % | within | outside |
-| spur | ss_cold ndiv=16 | dBc | -40.19 | -36.29 | +3.894 | +9.7 % | within | within |
-| spur | ss_cold ndiv=24 | dBc | -44.26 | -29.28 | +14.98 | +33.8 % | within | outside |
-| spur | ff ndiv=16 | dBc | -36.56 | -34.28 | +2.287 | +6.3 % | within | within |
-| spur | ff ndiv=24 | dBc | -33.66 | -32.28 | +1.373 | +4.1 % | within | within |
-| power | tt ndiv=16 | mW | 0.3642 | 0.3715 | +0.007252 | +2.0 % | within | within |
-| power | tt ndiv=24 | mW | 0.3775 | 0.3809 | +0.00333 | +0.9 % | within | within |
-| power | ss ndiv=16 | mW | 0.2798 | 0.2849 | +0.005031 | +1.8 % | within | within |
-| power | ss ndiv=24 | mW | 0.2967 | 0.2957 | -0.001013 | -0.3 % | within | within |
-| power | ss_cold ndiv=16 | mW | 0.2475 | 0.2497 | +0.00214 | +0.9 % | within | within |
-| power | ss_cold ndiv=24 | mW | 0.2567 | 0.2901 | +0.0334 | +13.0 % | within | within |
-| power | ff ndiv=16 | mW | 0.5227 | 0.5361 | +0.01348 | +2.6 % | within | within |
-| power | ff ndiv=24 | mW | 0.5719 | 0.5375 | -0.03447 | -6.0 % | within | within |
-| step_match | tt ndiv=16 | % | 8.203 | 4.034 | -4.169 | -50.8 % | within | within |
-| step_match | tt ndiv=24 | % | 2.741 | 1.741 | -0.9999 | -36.5 % | within | within |
-| step_match | ss ndiv=16 | % | 6.117 | 3.198 | -2.919 | -47.7 % | within | within |
-| step_match | ss ndiv=24 | % | 1.087 | 1.354 | +0.2677 | +24.6 % | within | within |
-| step_match | ss_cold ndiv=16 | % | 7.839 | 7.296 | -0.543 | -6.9 % | within | within |
-| step_match | ss_cold ndiv=24 | % | 2.04 | 1.903 | -0.1375 | -6.7 % | within | within |
-| step_match | ff ndiv=16 | % | 9.5 | 11.15 | +1.655 | +17.4 % | within | within |
-| step_match | ff ndiv=24 | % | 6.218 | 2.895 | -3.323 | -53.4 % | within | within |
-| static_phase | tt ndiv=16 | ps | 2.166 | 3.695 | +1.529 | +70.6 % | within | within |
-| static_phase | tt ndiv=24 | ps | 1.512 | 2.591 | +1.078 | +71.3 % | within | within |
-| static_phase | ss ndiv=16 | ps | 2.704 | 5.242 | +2.538 | +93.9 % | within | outside |
-| static_phase | ss ndiv=24 | ps | 2.131 | 3.774 | +1.643 | +77.1 % | within | within |
-| static_phase | ss_cold ndiv=16 | ps | 1.617 | 3.344 | +1.727 | +106.8 % | within | within |
-| static_phase | ss_cold ndiv=24 | ps | 0.0606 | 3.265 | +3.205 | +5288.5 % | within | within |
-| static_phase | ff ndiv=16 | ps | 3.294 | 4.696 | +1.402 | +42.5 % | within | outside |
-| static_phase | ff ndiv=24 | ps | 3.462 | 3.923 | +0.4608 | +13.3 % | within | within |
-| static_phase_mismatch | tt | ps | 13.76 | 17.66 | +3.9 | +28.3 % | outside | outside |
-| bandwidth | tt ndiv=16 | MHz | 9.958 | 10.01 | +0.05142 | +0.5 % | within | within |
-| bandwidth | tt ndiv=24 | MHz | 9.427 | 10.68 | +1.254 | +13.3 % | within | within |
-| bandwidth | ss ndiv=16 | MHz | 10.11 | 10.05 | -0.0614 | -0.6 % | within | within |
-| bandwidth | ss ndiv=24 | MHz | 11.16 | 11.01 | -0.1506 | -1.3 % | within | within |
-| bandwidth | ss_cold ndiv=16 | MHz | 8.931 | 7.979 | -0.9521 | -10.7 % | within | within |
-| bandwidth | ss_cold ndiv=24 | MHz | 8.348 | 7.491 | -0.8571 | -10.3 % | within | within |
-| bandwidth | ff ndiv=16 | MHz | 10.72 | 10.02 | -0.6982 | -6.5 % | within | within |
-| bandwidth | ff ndiv=24 | MHz | 9.801 | 10.25 | +0.4503 | +4.6 % | within | within |
-| cold_start | tt ndiv=16 | us | 3.752 | 3.752 | +0 | +0.0 % | within | within |
-| cold_start | tt ndiv=24 | us | 3.76 | 3.748 | -0.012 | -0.3 % | within | within |
-| cold_start | ss ndiv=16 | us | 3.744 | 3.764 | +0.02 | +0.5 % | within | within |
-| cold_start | ss ndiv=24 | us | 3.76 | 3.764 | +0.004 | +0.1 % | within | within |
-| cold_start | ss_cold ndiv=16 | us | 3.768 | 3.764 | -0.004 | -0.1 % | within | within |
-| cold_start | ss_cold ndiv=24 | us | 3.756 | 3.776 | +0.02 | +0.5 % | within | within |
+| spur | tt ndiv=16 | dBc | -60.31 | -45.15 | +15.16 | +25.1 % | within | within |
+| spur | tt ndiv=24 | dBc | -44.92 | -47.98 | -3.067 | -6.8 % | within | within |
+| spur | ss ndiv=16 | dBc | -42.21 | -38.35 | +3.858 | +9.1 % | within | within |
+| spur | ss ndiv=24 | dBc | -47.66 | -41.68 | +5.975 | +12.5 % | within | within |
+| spur | ss_cold ndiv=16 | dBc | -56.61 | -47.3 | +9.318 | +16.5 % | within | within |
+| spur | ss_cold ndiv=24 | dBc | -37.66 | -42.25 | -4.584 | -12.2 % | within | within |
+| spur | ff ndiv=16 | dBc | -44.52 | -39.52 | +5.007 | +11.2 % | within | within |
+| spur | ff ndiv=24 | dBc | -43.3 | -45.81 | -2.509 | -5.8 % | within | within |
+| power | tt ndiv=16 | mW | 0.385 | 0.394 | +0.008934 | +2.3 % | within | within |
+| power | tt ndiv=24 | mW | 0.4065 | 0.4125 | +0.005975 | +1.5 % | within | within |
+| power | ss ndiv=16 | mW | 0.2996 | 0.307 | +0.007471 | +2.5 % | within | within |
+| power | ss ndiv=24 | mW | 0.325 | 0.3274 | +0.002388 | +0.7 % | within | within |
+| power | ss_cold ndiv=16 | mW | 0.2643 | 0.2675 | +0.003205 | +1.2 % | within | within |
+| power | ss_cold ndiv=24 | mW | 0.2804 | 0.2821 | +0.001672 | +0.6 % | within | within |
+| power | ff ndiv=16 | mW | 0.5476 | 0.5637 | +0.01613 | +2.9 % | within | within |
+| power | ff ndiv=24 | mW | 0.5625 | 0.5757 | +0.01325 | +2.4 % | within | within |
+| step_match | tt ndiv=16 | % | 7.144 | 5.828 | -1.315 | -18.4 % | within | within |
+| step_match | tt ndiv=24 | % | 4.11 | 1.821 | -2.289 | -55.7 % | within | within |
+| step_match | ss ndiv=16 | % | 6.579 | 4.055 | -2.524 | -38.4 % | within | within |
+| step_match | ss ndiv=24 | % | 2.299 | 1.893 | -0.4066 | -17.7 % | within | within |
+| step_match | ss_cold ndiv=16 | % | 6.669 | 6.861 | +0.1926 | +2.9 % | within | within |
+| step_match | ss_cold ndiv=24 | % | 2.416 | 1.632 | -0.7842 | -32.5 % | within | within |
+| step_match | ff ndiv=16 | % | 11.65 | 16.16 | +4.504 | +38.6 % | within | within |
+| step_match | ff ndiv=24 | % | 7.075 | 3.34 | -3.736 | -52.8 % | within | within |
+| static_phase | tt ndiv=16 | ps | 1.09 | 1.771 | +0.681 | +62.5 % | within | within |
+| static_phase | tt ndiv=24 | ps | 0.5329 | 1.092 | +0.5591 | +104.9 % | within | within |
+| static_phase | ss ndiv=16 | ps | 1.978 | 2.905 | +0.9262 | +46.8 % | within | within |
+| static_phase | ss ndiv=24 | ps | 1.031 | 2.111 | +1.08 | +104.8 % | within | within |
+| static_phase | ss_cold ndiv=16 | ps | 0.7353 | 0.9357 | +0.2004 | +27.2 % | within | within |
+| static_phase | ss_cold ndiv=24 | ps | 0.9267 | 0.3958 | -0.531 | -57.3 % | within | within |
+| static_phase | ff ndiv=16 | ps | 1.493 | 1.941 | +0.4481 | +30.0 % | within | within |
+| static_phase | ff ndiv=24 | ps | 1.25 | 1.917 | +0.6671 | +53.4 % | within | within |
+| static_phase_mismatch | tt | ps | 12.33 | 16.41 | +4.08 | +33.1 % | outside | outside |
+| bandwidth | tt ndiv=16 | MHz | 10.77 | 9.987 | -0.7783 | -7.2 % | within | within |
+| bandwidth | tt ndiv=24 | MHz | 10.45 | 11.45 | +0.9946 | +9.5 % | within | within |
+| bandwidth | ss ndiv=16 | MHz | 10.15 | 9.893 | -0.2546 | -2.5 % | within | within |
+| bandwidth | ss ndiv=24 | MHz | 11.62 | 10.72 | -0.9039 | -7.8 % | within | within |
+| bandwidth | ss_cold ndiv=16 | MHz | 8.582 | 8.815 | +0.2335 | +2.7 % | within | within |
+| bandwidth | ss_cold ndiv=24 | MHz | 7.743 | 7.622 | -0.1211 | -1.6 % | within | within |
+| bandwidth | ff ndiv=16 | MHz | 11.41 | 9.827 | -1.587 | -13.9 % | within | within |
+| bandwidth | ff ndiv=24 | MHz | 9.766 | 10.99 | +1.229 | +12.6 % | within | within |
+| cold_start | tt ndiv=16 | us | 3.748 | 3.768 | +0.02 | +0.5 % | within | within |
+| cold_start | tt ndiv=24 | us | 3.74 | 3.72 | -0.02 | -0.5 % | within | within |
+| cold_start | ss ndiv=16 | us | 3.764 | 3.764 | +0 | +0.0 % | within | within |
+| cold_start | ss ndiv=24 | us | 3.756 | 3.76 | +0.004 | +0.1 % | within | within |
+| cold_start | ss_cold ndiv=16 | us | 3.764 | 3.752 | -0.012 | -0.3 % | within | within |
+| cold_start | ss_cold ndiv=24 | us | 3.796 | 3.748 | -0.048 | -1.3 % | within | within |
 | cold_start | ff ndiv=16 | us | 3.736 | 3.756 | +0.02 | +0.5 % | within | within |
-| cold_start | ff ndiv=24 | us | 3.756 | 3.752 | -0.004 | -0.1 % | within | within |
-| mode_change | tt | ns | 224 | 216 | -7.999 | -3.6 % | within | within |
-| mode_change | ss | ns | 224 | 232 | +8 | +3.6 % | within | within |
-| mode_change | ss_cold | ns | 232 | 232 | +0 | +0.0 % | within | within |
-| mode_change | ff | ns | 220 | 220 | +0 | +0.0 % | within | within |
-| step_settle | tt ndiv=16 | ns | 49.1 | 49.1 | +0 | +0.0 % | within | within |
+| cold_start | ff ndiv=24 | us | 3.748 | 3.748 | +0 | +0.0 % | within | within |
+| mode_change | tt | ns | 216 | 232 | +16 | +7.4 % | within | within |
+| mode_change | ss | ns | 228 | 228 | +0 | +0.0 % | within | within |
+| mode_change | ss_cold | ns | 260 | 220 | -40 | -15.4 % | within | within |
+| mode_change | ff | ns | 220 | 216 | -4 | -1.8 % | within | within |
+| step_settle | tt ndiv=16 | ns | 49.1 | 53.1 | +4 | +8.1 % | within | within |
 | step_settle | tt ndiv=24 | ns | 49.08 | 49.08 | +0 | +0.0 % | within | within |
-| step_settle | ss ndiv=16 | ns | 49.1 | 49.1 | +0 | +0.0 % | within | within |
-| step_settle | ss ndiv=24 | ns | 49.08 | 49.08 | +0 | +0.0 % | within | within |
-| step_settle | ss_cold ndiv=16 | ns | 49.1 | 53.1 | +4 | +8.1 % | within | within |
-| step_settle | ss_cold ndiv=24 | ns | 53.08 | 57.08 | +4 | +7.5 % | within | within |
+| step_settle | ss ndiv=16 | ns | 49.1 | 53.1 | +4 | +8.1 % | within | within |
+| step_settle | ss ndiv=24 | ns | 45.08 | 49.08 | +4 | +8.9 % | within | within |
+| step_settle | ss_cold ndiv=16 | ns | 53.1 | 49.1 | -4 | -7.5 % | within | within |
+| step_settle | ss_cold ndiv=24 | ns | 57.08 | 57.08 | +0 | +0.0 % | within | within |
 | step_settle | ff ndiv=16 | ns | 49.1 | 49.1 | +0 | +0.0 % | within | within |
-| step_settle | ff ndiv=24 | ns | 49.08 | 49.08 | +0 | +0.0 % | within | within |
-| jitter | tt ndiv=24 | ps | 2.053 | 2.042 | -0.01141 | -0.6 % | within | within |
+| step_settle | ff ndiv=24 | ns | 49.08 | 45.08 | -4 | -8.2 % | within | within |
+| jitter | tt ndiv=24 | ps | 2.042 | 1.627 | -0.4148 | -20.3 % | within | within |
 | peaking | tt ndiv=16 | dB | 0 | 0 | +0 | - | within | within |
 | peaking | tt ndiv=24 | dB | 0 | 0 | +0 | - | within | within |
 | peaking | ss ndiv=16 | dB | 0 | 0 | +0 | - | within | within |
@@ -113,7 +113,7 @@ Within: the figure lies within the row's limit (signoff/rotrak.limits.toml); thi
 | uncovered_high | ss_cold |  | 1 | 1 | +0 | +0.0 % | within | within |
 | uncovered_high | ff |  | 1 | 1 | +0 | +0.0 % | within | within |
 | logic | tt | cases | 0 | 0 | +0 | - | within | within |
-| logic_cases | tt | cases | 27 | 27 | +0 | +0.0 % | within | within |
+| logic_cases | tt | cases | 30 | 30 | +0 | +0.0 % | within | within |
 | flow_setup | (no run) | ps | - | - | - | - | no figure | no figure |
 | flow_hold | (no run) | ps | - | - | - | - | no figure | no figure |
 | flow_drc | (no run) | markers | - | - | - | - | no figure | no figure |
@@ -122,20 +122,20 @@ Within: the figure lies within the row's limit (signoff/rotrak.limits.toml); thi
 
 Band: the sequencer's rule (the slowest band whose count at the filter's forced mid is at least 81); error: its frequency at fmid against the target; steps to the next slower / from the next faster band at fmid (- where there is none).
 
-| corner | N | band 0.15 / 0.30 | error % 0.15 / 0.30 | Kd ps/V 0.15 / 0.30 (move %) | S /V 0.15 / 0.30 | step to slower % | step from faster % |
+| corner | N | band 0.15 fF / 0.30 fF | error % | Kd ps/V (move %) | S /V | step to slower % | step from faster % |
 |---|---|---|---|---|---|---|---|
-| tt | 16 | 12 / 11 | +5.60 / +5.14 | -294.1 / -291.2 (+1.0) | -1.239 / -1.221 | 5.09 / 4.92 | 5.35 / 5.65 |
-| tt | 24 | 5 / 4 | +8.64 / +9.34 | -186.0 / -179.5 (+3.5) | -1.209 / -1.174 | 7.63 / 8.00 | 8.09 / 8.01 |
-| ss | 16 | 6 / 5 | +5.03 / +4.91 | -289.9 / -282.9 (+2.4) | -1.213 / -1.182 | 7.22 / 7.37 | 7.69 / 8.02 |
-| ss | 24 | 1 / 0 | +5.88 / +7.43 | -178.5 / -166.6 (+6.7) | -1.129 / -1.069 | 9.55 / 10.08 | 9.84 / - |
-| ss_cold | 16 | 6 / 5 | +8.16 / +9.11 | -393.0 / -379.9 (+3.3) | -1.696 / -1.654 | 7.70 / 7.91 | 8.27 / 8.65 |
-| ss_cold | 24 | 2 / 1 | +2.20 / +3.91 | -270.7 / -253.6 (+6.3) | -1.656 / -1.577 | 9.87 / 10.04 | 10.25 / 10.47 |
-| ff | 16 | 22 / 21 | +3.36 / +2.49 | -255.0 / -254.0 (+0.4) | -1.052 / -1.039 | 3.28 / 3.27 | 3.38 / 3.67 |
-| ff | 24 | 12 / 10 | +1.43 / +6.32 | -169.5 / -157.9 (+6.8) | -1.029 / -1.005 | 4.88 / 5.41 | 5.04 / 5.43 |
+| tt | 16 | 12 / 11 | +4.65 / +4.04 | -294.9 / -292.5 (+0.8) | -1.231 / -1.214 | 5.03 / 4.85 | 5.27 / 5.57 |
+| tt | 24 | 5 / 4 | +6.91 / +7.30 | -186.9 / -180.9 (+3.2) | -1.196 / -1.162 | 7.47 / 7.81 | 7.90 / 7.78 |
+| ss | 16 | 6 / 5 | +3.76 / +3.42 | -290.3 / -283.8 (+2.2) | -1.200 / -1.169 | 7.12 / 7.23 | 7.56 / 7.86 |
+| ss | 24 | 1 / 0 | +3.67 / +4.61 | -178.6 / -166.8 (+6.6) | -1.106 / -1.042 | 9.27 / 9.68 | 9.49 / - |
+| ss_cold | 16 | 6 / 5 | +6.77 / +7.43 | -391.1 / -379.1 (+3.1) | -1.666 / -1.625 | 7.59 / 7.75 | 8.13 / 8.46 |
+| ss_cold | 24 | 1 / 1 | +10.18 / +1.40 | -230.9 / -246.4 (-6.7) | -1.523 / -1.496 | 10.00 / 9.74 | 10.01 / 10.12 |
+| ff | 16 | 22 / 21 | +2.65 / +1.70 | -255.9 / -255.0 (+0.4) | -1.049 / -1.035 | 3.24 / 3.24 | 3.34 / 3.55 |
+| ff | 24 | 11 / 10 | +5.28 / +4.91 | -161.1 / -159.1 (+1.2) | -1.016 / -0.999 | 4.95 / 5.33 | 5.32 / 5.33 |
 
-| corner | divider's highest clock, GHz, 0.15 / 0.30 fF |
+| corner | the divider alone at its margin times the fastest count, GHz, 0.15 fF / 0.30 fF |
 |---|---|
-| tt | 16.0 / 11.0 |
-| ss | 11.0 / 8.0 |
-| ss_cold | 12.0 / 8.0 |
-| ff | 20.0 / 15.0 |
+| tt | 11.218 (1.10 x, both N divide) / 10.354 (1.10 x, both N divide) |
+| ss | 7.843 (1.10 x, both N divide) / 7.224 (1.10 x, both N divide) |
+| ss_cold | 8.523 (1.10 x, both N divide) / 7.843 (1.10 x, both N divide) |
+| ff | 15.155 (1.10 x, both N divide) / 14.043 (1.10 x, both N divide) |

@@ -138,3 +138,9 @@ first run stopped on the bench's closing premise (docs/failures/mismatch-closing
 **Not run before the merge:** tt, ss and ss_cold at N = 24 and ss_cold at N = 16 at 0.15 fF, the
 other 0.30 fF corner-modes, the osc bench (fb now drives the copy's gate too); the CI run and
 make wire on the merged commit run them.
+
+**In CI and make wire** (`.ci/run` and `make wire JOBS=6` on clean clones of 0457ba5, 2026-12-22
+00:29 to 01:10 and 01:11 to 02:00 UTC; README, "Results"): lock at all eight corner-modes at both
+loads; spur -37.66 to -60.31 dBc at 0.15 fF and -38.35 to -47.98 dBc at 0.30 fF; static phase 0.53
+to 1.98 ps and 0.40 to 2.90 ps; step_match at most 11.65 and 16.16 % (ff, N = 16); the osc bench
+within its limits at both loads; static_phase_mismatch 12.33 and 16.41 ps.
