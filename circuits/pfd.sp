@@ -56,9 +56,11 @@
 *     PMOS 28 + NMOS 2: it then trips early in y's fall, as the starved stage's PMOS turns on near
 *     the top of it (a 15 + 15 copy, tripping at mid swing, answered the slow fb edge 3.7 ps later
 *     than the mux at ss). The ref and fb ports see a gate's diffusion (4 + 4 fins) and, through it,
-*     the 8 + 8-fin inverter, as at the mux; sel 1 + 3 fins per cell. Cs_ri, Cs_fi 2 fF: the load
-*     copy's edge into the cells, about 1 ps without them, is where the kit's step trap fell at
-*     the loop's 5 ps and 4 ps steps (ff, N = 16); with them a few ps, still sharp against fb's.
+*     the 8 + 8-fin inverter, as at the mux; sel 1 + 3 fins per cell. Cs_ri, Cs_fi 2 fF: they slow
+*     the load copy's edge into the cells from about 1 ps to a few ps, still sharp against fb's;
+*     added where the kit's step trap fell at the loop's 5 ps step (ff, N = 16), they moved that
+*     trap but not the one at the 4.0 ps retry, so they are not the trap's fix; kept because every
+*     run of this design (the CI run and make wire) was made with them.
 *   Evaluation stack 3 fins each with the clock input (ref / fb) next to ubi, so that the set is
 *     one discharge of ubi; P(ua) 3 fins, N(rst) 3 fins, NOR PMOS 4 fins: they set the reset pulse,
 *     about 20 ps (smaller ones gave twice that).
