@@ -123,6 +123,7 @@ The lock-sense flags (circuits/lock_sense.sp).
 - [lock-sense-loop-timestep.md](lock-sense-loop-timestep.md): The closed loop at ff, N = 16 stops at lock_sense's flag: "Timestep too small" at ld_up
 - [lock-sense-trap-node-order.md](lock-sense-trap-node-order.md): The loop's step trap at ff, N = 16 is not at lock_sense: ngspice names the first node in its order
 - [lock-sense-pfd-delay.md](lock-sense-pfd-delay.md): lock_sense: the PFD's reference delay moved both thresholds off the lock point
+- [lock-sense-sel-release-margin.md](lock-sense-sel-release-margin.md): lock_sense: with the PFD's front end the UP channel's clock comes near sel's fall at ss, 0.30 fF
 - [lock-sense-ss.md](lock-sense-ss.md): lock_sense at ss: thresholds three times tt's, and a DN flag set at dt = 0
 - [lock-sense-real-edges.md](lock-sense-real-edges.md): lock_sense with real edges: the DN threshold sat 3.8 ps from the loop's lock point
 - [lock-sense-stopped-comparisons.md](lock-sense-stopped-comparisons.md): lock detection: a loop whose comparisons stop was counted into lock by flags left at 0
