@@ -2,8 +2,10 @@
 // Port list as fixed by the session's interfaces ("Logic top"). It joins the register block
 // (rotrak_regs), the stored codes (rotrak_codes), the sequencer (rotrak_seq), the lock detector
 // (rotrak_lockdet) and the div counter (rotrak_divcnt, the only logic clocked by div).
-// Asynchronous inputs: div (a clock of its own), ld_up, ld_dn, ld_cmp and cal_q (each through a
-// two-flop synchroniser). Register map and behaviour: docs/registers.md.
+// Asynchronous inputs: div (a clock of its own) and cal_q (through a two-flop synchroniser);
+// ld_up, ld_dn and ld_cmp change at a known time after the reference edge and are captured on
+// clk_ref's falling edge, then pass a two-flop synchroniser (rotrak_lockdet). Register map,
+// behaviour and the timing the flow must hold: docs/registers.md.
 `timescale 1ns / 1ps
 module rotrak_ctrl (
   input  logic       clk_ref, rst_n,
@@ -13,7 +15,7 @@ module rotrak_ctrl (
   output logic [7:0] prdata,
   output logic       pready,
   input  logic       div,            // ring / N, asynchronous
-  input  logic       ld_up, ld_dn,   // lock-sense flags (asynchronous, see above)
+  input  logic       ld_up, ld_dn,   // lock-sense flags (see above)
   input  logic       ld_cmp,         // lock-sense comparison sign: one change a comparison made
   input  logic       cal_q,          // RC replica comparator
   output logic [4:0] band,

@@ -1,10 +1,23 @@
 // rotrak_lockdet: lock and loss-of-lock detection from the lock-sense flags.
-// ld_up / ld_dn (asynchronous; 1 = the reference led / lagged by more than the tolerance in the
-// last injection) and ld_cmp (the comparison sign: lock_sense changes its level once in every
-// injection whose comparison was made) each pass a two-flop synchroniser. A cycle is good when
-// both flags are 0 AND ld_cmp changed since the cycle before; any other cycle is bad, so a loop
-// whose comparisons stop (no select window: divider stalled, injection off; a sense that no
-// longer clocks) cannot be counted into lock by flags left at 0.
+// ld_up / ld_dn (1 = the reference led / lagged by more than the tolerance in the last injection)
+// and ld_cmp (the comparison sign: lock_sense changes its level once in every injection whose
+// comparison was made). A cycle is good when both flags are 0 AND ld_cmp changed since the cycle
+// before; any other cycle is bad, so a loop whose comparisons stop (no select window: divider
+// stalled, injection off; a sense that no longer clocks) cannot be counted into lock by flags
+// left at 0.
+// Sampling: lock_sense changes all three 60 to 175 ps after the reference's rising edge, and
+// clk_ref's rising edge at these flops is that edge plus the clock tree, so a rising-edge sample
+// can land on the change: with jitter one sample comes before it and the next after the next one,
+// two samples then read the same ld_cmp and the cycle counts as bad (or a cycle's flags are read
+// twice or never). So each input is first captured on clk_ref's FALLING edge, half a reference
+// period from its change (the window the flow must hold: docs/registers.md, "Timing the flow
+// must hold"), then passes the two-flop synchroniser on the rising edge as before (the capture
+// flop resolves for half a period, the synchroniser behind it for a full one, so a capture that
+// ever goes metastable is at least as safe as before; the latency to the synchronised value is
+// the same two rising edges after a change). ld_up and ld_dn are levels: a late or early sample of
+// a level is wrong only in a cycle where it changes, but there it can drop a lone bad cycle or
+// count it twice, and it would pair the flags with another comparison than ld_cmp's; so they take
+// the same falling-edge capture, and each synchronised sample holds one comparison's three values.
 // While run = 1 (the sequencer's RUN state, i.e. inj_en):
 //   - the first BLANK_CYC cycles are ignored (stale flags in the synchronisers);
 //   - unlocked: LOCK_RUN good cycles in a row set locked;
@@ -30,10 +43,25 @@ module rotrak_lockdet #(
   output logic lol_event,
   output logic relock_timeout
 );
+  // falling-edge captures (see above), one flop an input, nothing else on their outputs
+  logic up_f, dn_f, cmp_f;
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      up_f <= 1'b0;
+      dn_f <= 1'b0;
+    end else begin
+      up_f <= ld_up;
+      dn_f <= ld_dn;
+    end
+  end
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) cmp_f <= 1'b0;
+    else        cmp_f <= ld_cmp;
+  end
   logic up_s, dn_s, cmp_s, cmp_d, bad;
-  rotrak_sync #(.W(1)) u_up (.clk(clk), .rst_n(rst_n), .d(ld_up), .q(up_s));
-  rotrak_sync #(.W(1)) u_dn (.clk(clk), .rst_n(rst_n), .d(ld_dn), .q(dn_s));
-  rotrak_sync #(.W(1)) u_cmp (.clk(clk), .rst_n(rst_n), .d(ld_cmp), .q(cmp_s));
+  rotrak_sync #(.W(1)) u_up (.clk(clk), .rst_n(rst_n), .d(up_f), .q(up_s));
+  rotrak_sync #(.W(1)) u_dn (.clk(clk), .rst_n(rst_n), .d(dn_f), .q(dn_s));
+  rotrak_sync #(.W(1)) u_cmp (.clk(clk), .rst_n(rst_n), .d(cmp_f), .q(cmp_s));
   // cmp_d: the synchronised sign one cycle before; no change in a cycle = no comparison = bad
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) cmp_d <= 1'b0;

@@ -1,6 +1,7 @@
 // rotrak_sync: two-flop synchroniser for signals that reach the reference domain asynchronously
-// (ld_up, ld_dn, ld_cmp, cal_q, the div counter's gray value). W bits, each bit on its own; a bus passed
-// through it must change one bit at a time (gray code).
+// (cal_q, the div counter's gray value; ld_up, ld_dn, ld_cmp after their falling-edge capture in
+// rotrak_lockdet). W bits, each bit on its own; a bus passed through it must change one bit at a
+// time (gray code).
 `timescale 1ns / 1ps
 module rotrak_sync #(
   parameter int W = 1

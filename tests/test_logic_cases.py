@@ -19,6 +19,10 @@ cc = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(cc)
 
 NAMES = cc.read_list(LIST)
+N = len(NAMES)
+
+
+CHECKED = "synchronisers_in_netlist"     # reported by benches/logic/syncs.py, not the simulation
 
 
 def log(names, miss=(), counts=None, extra=()):
@@ -35,45 +39,47 @@ def log(names, miss=(), counts=None, extra=()):
 
 
 def test_the_list_names_the_specification_scenarios():
-    assert len(NAMES) == 30 and len(set(NAMES)) == 30
+    assert len(NAMES) == 34 and len(set(NAMES)) == 34
     for n in ("cold_start_mode0_N16", "cold_start_mode1_N24", "mode_change_N16_to_N24_stored",
               "mode_change_N24_to_N16_stored", "band_search_lowest_code0", "band_search_middle",
               "band_search_highest_code31", "uncovered_reference_below_N16",
               "uncovered_reference_above_N24", "loss_of_lock_and_relock", "registers_every_field",
               "reset_during_calibration", "power_up_reset_no_unknown",
               "stopped_comparisons_divider_stalled", "stopped_comparisons_injection_off",
-              "stopped_comparisons_flags_stuck_0"):
+              "stopped_comparisons_flags_stuck_0", "lock_sense_change_at_clock_edge",
+              "loss_of_lock_one_bad_cycle_in_six", "manual_code_write_clears_valid",
+              "synchronisers_in_netlist"):
         assert n in NAMES
 
 
 def test_all_ran_and_passed():
     out, f, c = cc.judge(NAMES, log(NAMES))
-    assert (f, c) == (0, 30)
-    assert len(out) == 31 and not any("MISS" in ln for ln in out)   # the note line passes through
+    assert (f, c) == (0, N)
+    assert len(out) == N + 1 and not any("MISS" in ln for ln in out)   # the note line passes through
 
 
 def test_a_failing_scenario_counts():
     out, f, c = cc.judge(NAMES, log(NAMES, miss={NAMES[4], NAMES[20]}))
-    assert (f, c) == (2, 30)
+    assert (f, c) == (2, N)
 
 
-@pytest.mark.parametrize("k", [0, 13, 29])
+@pytest.mark.parametrize("k", [0, 13, 33])
 def test_a_listed_scenario_that_does_not_run_is_a_failure(k):
     ran = NAMES[:k] + NAMES[k + 1:]
     out, f, c = cc.judge(NAMES, log(ran))
-    assert (f, c) == (1, 29)
+    assert (f, c) == (1, N - 1)
     assert out[-1] == f"case -- {NAMES[k]}: MISS, listed in benches/logic/cases.txt and did not run"
 
 
 def test_missing_and_failing_add_up():
     ran = NAMES[:5] + NAMES[8:]
     out, f, c = cc.judge(NAMES, log(ran, miss={NAMES[0]}))
-    assert (f, c) == (4, 27)
+    assert (f, c) == (4, N - 3)
 
 
 def test_a_scenario_run_twice_is_a_failure():
     out, f, c = cc.judge(NAMES, log(NAMES + [NAMES[3]]))
-    assert (f, c) == (1, 30) and "ran 2 times" in out[-1]
+    assert (f, c) == (1, N) and "ran 2 times" in out[-1]
 
 
 def test_an_unlisted_scenario_is_a_failure():
@@ -82,7 +88,7 @@ def test_an_unlisted_scenario_is_a_failure():
     ran = list(NAMES)
     ran[9] = "uncovered_reference_above_n24"
     out, f, c = cc.judge(NAMES, log(ran))
-    assert (f, c) == (2, 29)
+    assert (f, c) == (2, N - 1)
     assert any("not in benches/logic/cases.txt" in ln for ln in out)
 
 
@@ -95,9 +101,9 @@ def test_a_log_that_cannot_be_judged_raises(how):
     elif how == "two_counts":
         lines.append(lines[-1])
     elif how == "counts_fail":
-        lines = log(NAMES, counts=(1, 30))
+        lines = log(NAMES, counts=(1, N))
     elif how == "counts_cases":
-        lines = log(NAMES, counts=(0, 31))       # a scenario line lost
+        lines = log(NAMES, counts=(0, N + 1))    # a scenario line lost
     elif how == "garbled_case":
         lines[5] = lines[5].replace(": pass,", " pass")
     elif how == "numbering":
@@ -120,13 +126,46 @@ def test_list_errors(tmp_path):
     assert cc.read_list(p) == ["a_case", "b_case"]
 
 
+def check_log(miss=False):
+    return ["a line of the check's own", f"check {CHECKED}: {'MISS' if miss else 'pass'}, a: detail"]
+
+
+def test_a_check_line_is_a_scenario_numbered_after_the_simulation():
+    sim = [n for n in NAMES if n != CHECKED]
+    out, f, c = cc.judge(NAMES, log(sim), check_log())
+    assert (f, c) == (0, N)
+    assert out[-1] == f"case {N} {CHECKED}: pass, a: detail"
+    out, f, c = cc.judge(NAMES, log(sim), check_log(miss=True))
+    assert (f, c) == (1, N)
+
+
+@pytest.mark.parametrize("lines", [[], ["syncs: yosys failed"], [f"check {CHECKED} pass, x"]])
+def test_a_check_log_that_cannot_be_judged_raises(lines):
+    sim = [n for n in NAMES if n != CHECKED]
+    with pytest.raises(cc.CaseError):
+        cc.judge(NAMES, log(sim), lines)
+
+
+def test_without_its_check_line_the_scenario_did_not_run():
+    sim = [n for n in NAMES if n != CHECKED]
+    out, f, c = cc.judge(NAMES, log(sim))
+    assert (f, c) == (1, N - 1)
+    assert out[-1] == f"case -- {CHECKED}: MISS, listed in benches/logic/cases.txt and did not run"
+
+
 def test_main_prints_figures_and_fails_without_input(tmp_path, capsys):
     lg = tmp_path / "sim.log"
     lg.write_text("\n".join(log(NAMES[1:])) + "\n")
     assert cc.main(["x", str(LIST), str(lg)]) == 0
     out = capsys.readouterr().out.splitlines()
-    assert out[-2:] == ["failures = 1", "cases = 29"]
+    assert out[-2:] == ["failures = 1", f"cases = {N - 1}"]
     assert not any(ln.startswith("tb counts") for ln in out)
+    ck = tmp_path / "syncs.log"
+    ck.write_text("\n".join(check_log()) + "\n")
+    assert cc.main(["x", str(LIST), str(lg), str(ck)]) == 0
+    # NAMES[0] did not run, and CHECKED ran twice (in the simulation's log and the check's)
+    assert capsys.readouterr().out.splitlines()[-2:] == ["failures = 2", f"cases = {N - 1}"]
+    assert cc.main(["x", str(LIST), str(lg), str(tmp_path / "none.log")]) == 2
     assert cc.main(["x", str(LIST), str(tmp_path / "none.log")]) == 2
     lg.write_text("")
     assert cc.main(["x", str(LIST), str(lg)]) == 2
@@ -155,12 +194,12 @@ def bench_copy(tmp_path, old, new):
 
 def test_the_bench_counts_a_scenario_that_stopped_reporting(tmp_path):
     # the real bench (Yosys, Icarus) with the scenario start_without_enable no longer reporting:
-    # failures = 1, cases = 29, and its MISS line
+    # failures = 1, cases = N - 1, and its MISS line
     p = bench_copy(tmp_path, '    report("start_without_enable", ok,',
                    '    if (0) report("start_without_enable", ok,')
     assert p.returncode == 0, p.stdout[-2000:]
     lines = p.stdout.splitlines()
-    assert lines[-2:] == ["failures = 1", "cases = 29"]
+    assert lines[-2:] == ["failures = 1", f"cases = {N - 1}"]
     assert "case -- start_without_enable: MISS, listed in benches/logic/cases.txt and did not run" in lines
 
 

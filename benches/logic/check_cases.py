@@ -1,9 +1,12 @@
 """The logic bench's figures from its run: checks the scenarios that ran against the named list.
 
-    python benches/logic/check_cases.py benches/logic/cases.txt SIM_LOG
+    python benches/logic/check_cases.py benches/logic/cases.txt SIM_LOG [CHECK_LOG]
 
 SIM_LOG is the output of tb_rotrak.sv: one line a scenario, `case NN name: pass|MISS, detail`
 (NN = 1, 2, ... in the order they ran), and one counts line `tb counts: failures F, cases M`.
+CHECK_LOG, when given, is the output of a check that runs beside the simulation (the structural
+check benches/logic/syncs.py): lines `check name: pass|MISS, detail`, at least one, each a
+scenario like the bench's, numbered on after them (other lines pass through).
 The list (one name a line; `#` starts a comment) is what should run. Printed: the log's lines
 (but the counts line), then one `case -- name: MISS, ...` line for each listed name that did not
 run, ran more than once, or ran but is not listed, then the figures
@@ -11,16 +14,17 @@ run, ran more than once, or ran but is not listed, then the figures
     cases = (listed scenarios that ran)
 (specification, section 8, row logic_cases: a named scenario that does not run is a failure).
 
-Exits 2, with no figure, when the input cannot be judged: the list or the log missing or empty, a
+Exits 2, with no figure, when the input cannot be judged: the list or a log missing or empty, a
 name listed twice, a line that starts like a scenario line but does not parse, scenario numbers
-that are not 1, 2, ... in order, no counts line or more than one, or a counts line that disagrees
-with the scenario lines (a line lost or garbled).
+that are not 1, 2, ... in order, no counts line or more than one, a counts line that disagrees
+with the scenario lines (a line lost or garbled), or a CHECK_LOG without a check line.
 """
 import re
 import sys
 
 CASE = re.compile(r"^case (\d+) ([A-Za-z0-9_]+): (pass|MISS), ")
 COUNTS = re.compile(r"^tb counts: failures (\d+), cases (\d+)$")
+CHECK = re.compile(r"^check ([A-Za-z0-9_]+): (pass|MISS), (.*)$")
 
 
 class CaseError(ValueError):
@@ -48,7 +52,7 @@ def read_list(path):
     return names
 
 
-def judge(names, log_lines):
+def judge(names, log_lines, check_lines=None):
     """Returns (lines to print, failures, cases). Raises CaseError on a log that cannot be
     judged (module docstring)."""
     out, ran, misses, counts = [], [], 0, []
@@ -71,6 +75,21 @@ def judge(names, log_lines):
     if counts[0] != (misses, len(ran)):
         raise CaseError(f"the counts line says failures {counts[0][0]}, cases {counts[0][1]}; the "
                         f"scenario lines say {misses} and {len(ran)}")
+    if check_lines is not None:
+        n_chk = 0
+        for ln in check_lines:
+            if not ln.startswith("check "):
+                out.append(ln)
+                continue
+            c = CHECK.match(ln)
+            if not c:
+                raise CaseError(f"a check line that does not parse: {ln!r}")
+            ran.append(c.group(1))
+            misses += c.group(2) == "MISS"
+            n_chk += 1
+            out.append(f"case {len(ran)} {c.group(1)}: {c.group(2)}, {c.group(3)}")
+        if n_chk == 0:
+            raise CaseError("the check log holds no check line")
     extra = 0
     for n in names:
         k = ran.count(n)
@@ -87,19 +106,25 @@ def judge(names, log_lines):
     return out, misses + extra, cases
 
 
+def read_log(path):
+    try:
+        lines = open(path, errors="replace").read().splitlines()
+    except OSError as e:
+        raise CaseError(f"no log: {e}") from None
+    if not lines:
+        raise CaseError(f"{path}: empty log")
+    return lines
+
+
 def main(argv):
-    if len(argv) != 3:
-        print("usage: check_cases.py CASES_LIST SIM_LOG")
+    if len(argv) not in (3, 4):
+        print("usage: check_cases.py CASES_LIST SIM_LOG [CHECK_LOG]")
         return 2
     try:
         names = read_list(argv[1])
-        try:
-            lines = open(argv[2], errors="replace").read().splitlines()
-        except OSError as e:
-            raise CaseError(f"no log: {e}") from None
-        if not lines:
-            raise CaseError(f"{argv[2]}: empty log")
-        out, failures, cases = judge(names, lines)
+        lines = read_log(argv[2])
+        checks = read_log(argv[3]) if len(argv) == 4 else None
+        out, failures, cases = judge(names, lines, checks)
     except CaseError as e:
         print(f"logic bench: {e}")
         return 2

@@ -10,13 +10,21 @@
 //  - div: ring / N (nsel: 16 or 24) while div_rstb = 1; with injection on (inj_en = 1 and v inside
 //    its reach) the ring is held to the reference, so div runs at the reference frequency.
 //  - phase error e = N / f - Tref (+ a disturbance the bench may set); ld_up = e > 10 ps, ld_dn =
-//    e < -10 ps, updated 150 ps after each reference rising edge while injecting, and the
-//    comparison sign ld_cmp changes level at the same time (one change a comparison made).
+//    e < -10 ps, updated sense_dly_ps (150 ps unless the bench sets it) after each reference rising
+//    edge while injecting, and the comparison sign ld_cmp changes level at the same time (one
+//    change a comparison made). sense_jit_ps adds a fixed pattern to that time: -, +, -, + ...
+//    (alternating, one step a comparison, no random numbers), so that with sense_dly_ps = Tref
+//    the changes fall 20 ps before and after the logic's next rising clock edge in turn. Each
+//    comparison's values are worked out at its reference edge and appear on the pins at that time
+//    (nonblocking assignments with a delay, so a time beyond the next edge is kept too).
+//    good_run counts the comparisons in a row with both flags 0 as they reach the pins (0 after a
+//    cycle without a comparison), n_cmp the comparisons made and n_flagged those with a flag set,
+//    for the bench's checks.
 //  - stopped comparisons (the bench sets them): div_stall (the divider stops: div holds its
 //    level, no select window, no comparison: flags and ld_cmp hold, no pump charge), inj_dead
 //    (no injection although inj_en = 1: the ring runs free, div at ring / N, no comparison),
 //    sense_stuck0 (the lock sense stops clocking with its flags at 0: ld_up = ld_dn = 0 and
-//    ld_cmp holds, while the loop itself goes on).
+//    ld_cmp holds, while the loop itself goes on); each is read at the reference edge.
 //  - RC replica: time constant relative to its target tau(code) = (1 + rc_err)(1 + 0.03 (code -
 //    16)); cal_q = 1 when tau < 1, 1 ns after a reference rising edge, for the rtrim of the
 //    cycle that ended at that edge (so a change of rtrim shows in cal_q from 1 ns after the next
@@ -42,6 +50,12 @@ module core_standin (
   bit  div_stall    = 0;    // stopped comparisons (see above)
   bit  inj_dead     = 0;
   bit  sense_stuck0 = 0;
+  real sense_dly_ps = 150.0; // flags and ld_cmp change this long after the reference edge
+  real sense_jit_ps = 0.0;   // plus -/+ this, alternating from one comparison to the next
+  // kept for the bench
+  int  good_run  = 0;        // comparisons in a row with both flags 0, as they reach the pins
+  int  n_cmp     = 0;        // comparisons made
+  int  n_flagged = 0;        // of which with ld_up or ld_dn set
 
   localparam real VMID  = 0.40;
   localparam real VLO   = 0.30;
@@ -81,9 +95,11 @@ module core_standin (
 
   // ---- loop, flags, replica: once each reference cycle ----
   int cal_age = 0;    // edges since cal_en rose
+  logic cmp_lvl = 1'b0;     // the sense's comparison sign, as worked out at the reference edge
+  int   run_next = 0;       // good_run once this cycle's values reach the pins
   always @(posedge ref_clk) begin : cycle_proc
-    real tref, f, e, tau;
-    logic q;
+    real tref, f, e, tau, dly;
+    logic q, up, dn;
     int n, rt;
     update_v();
     tref = 1.0 / f_ref_hz;
@@ -95,7 +111,9 @@ module core_standin (
     q = (tau < 1.0);
     if (cal_age < 2) q = ~q;          // not yet warmed up: a wrong answer
     if (!(cal_en && bias_en)) q = 1'b0;
+    cal_q <= #1000 q;
     // loop
+    dly = sense_dly_ps + ((n_cmp % 2 == 0) ? -sense_jit_ps : sense_jit_ps);
     if (bias_en && inj_en && div_rstb && !(fmid || flo || fhi) && !div_stall && !inj_dead) begin
       if (!loop_was_on) v_release = v;
       loop_was_on = 1'b1;
@@ -107,22 +125,26 @@ module core_standin (
         if (v < VMIN) v = VMIN;
         if (v > VMAX) v = VMAX;
       end
-      #150;
       if (sense_stuck0) begin
-        ld_up = 1'b0;
-        ld_dn = 1'b0;
+        ld_up <= #(dly) 1'b0;
+        ld_dn <= #(dly) 1'b0;
+        run_next = 0;
       end else begin
-        ld_up = (e_ps > TOL * 1.0e12);
-        ld_dn = (e_ps < -TOL * 1.0e12);
-        ld_cmp = ~ld_cmp;
+        up = (e_ps > TOL * 1.0e12);
+        dn = (e_ps < -TOL * 1.0e12);
+        cmp_lvl = ~cmp_lvl;
+        ld_up  <= #(dly) up;
+        ld_dn  <= #(dly) dn;
+        ld_cmp <= #(dly) cmp_lvl;
+        n_cmp = n_cmp + 1;
+        if (up || dn) n_flagged = n_flagged + 1;
+        run_next = (up || dn) ? 0 : run_next + 1;
       end
-      #850;
-      cal_q = q;
     end else begin
       loop_was_on = 1'b0;
-      #1000;
-      cal_q = q;
+      run_next = 0;
     end
+    good_run <= #(dly) run_next;
   end
 
   initial begin

@@ -61,10 +61,10 @@ module tb_rotrak;
   int  lock_rises = 0, lock_falls = 0, inj_rises = 0;
   int  fmid_run = 0, fmid_max = 0;     // longest run of fmid cycles
   int  cyc_inj = 0;                    // cycle of the last release (inj_en rise)
-  int  good_run = 0;                   // stand-in flags good (both 0 and ld_cmp changed since the
-                                       // cycle before) for this many cycles in a row
-  logic cmp_prev = 1'b0;
-  int  early_locks = 0;                // lock flag rises after fewer than 32 good cycles
+  int  early_locks = 0;                // lock flag rises after fewer than 32 good comparisons of
+                                       // the stand-in in a row (core.good_run: both flags 0 and
+                                       // ld_cmp changed, counted as they reach the pins, so that a
+                                       // change time at the clock edge does not confuse it)
   int  code_glitches = 0;              // a code output off the stored code where it should hold it
   bit  chk_codes_d = 1'b0, chk_trim_d = 1'b0;
   logic [4:0] exp_band_d = 5'd16, exp_rtrim_d = 5'd16;
@@ -92,12 +92,9 @@ module tb_rotrak;
     exp_band_d  <= dut.active_mode ? dut.band1 : dut.band0;
     exp_icp_d   <= dut.active_mode ? dut.icp1 : dut.icp0;
     exp_rtrim_d <= dut.rtrim_st;
-    if (!inj_en || ld_up || ld_dn || (ld_cmp == cmp_prev)) good_run <= 0;
-    else                                                   good_run <= good_run + 1;
-    cmp_prev <= ld_cmp;
     if (locked && !lk_prev) begin
       lock_rises <= lock_rises + 1;
-      if (good_run < 32) early_locks <= early_locks + 1;
+      if (core.good_run < 32) early_locks <= early_locks + 1;
     end
     if (!locked && lk_prev) lock_falls <= lock_falls + 1;
     lk_prev <= locked;
@@ -107,6 +104,23 @@ module tb_rotrak;
       fmid_run <= fmid_run + 1;
       if (fmid_run + 1 > fmid_max) fmid_max <= fmid_run + 1;
     end else fmid_run <= 0;
+  end
+
+  // Where the stand-in's ld_cmp changes against the logic's rising clock edge: the offset of each
+  // change from the nearest rising edge of clk_ref (negative: before it), its least and largest
+  // value and the number of changes, while edge_mon (scenario lock_sense_change_at_clock_edge).
+  bit      edge_mon = 1'b0;
+  realtime t_rise = 0.0;
+  real     off_min = 1.0e9, off_max = -1.0e9;
+  int      n_changes = 0;
+  always @(posedge clk_ref) t_rise = $realtime;
+  always @(ld_cmp) if (edge_mon) begin : change_offset
+    real o;
+    o = $realtime - t_rise;
+    if (o > tref_ps / 2.0) o = o - tref_ps;
+    if (o < off_min) off_min = o;
+    if (o > off_max) off_max = o;
+    n_changes = n_changes + 1;
   end
 
   // +trace prints each state change (for debugging the bench; off in the signoff run)
@@ -307,6 +321,8 @@ module tb_rotrak;
     core.div_stall = 1'b0;
     core.inj_dead = 1'b0;
     core.sense_stuck0 = 1'b0;
+    core.sense_dly_ps = 150.0;
+    core.sense_jit_ps = 0.0;
     core.rc_err = rc;
     core.f_ref_hz = fref;
     fref_now = fref;
@@ -514,6 +530,19 @@ module tb_rotrak;
     report(name, oka && oka2 && okb && okb2,
            $sformatf("from lock: flag dropped %0d cycles after the stop, lol %0d, relock while stopped %0d, lock once going again %0d; from release: lock flag rises in 600 stopped cycles %0d, lock once going again %0d",
                      ca, d[1], r0c, oka2, rb, okb2));
+  endtask
+
+  // A manual code write in RUN (scenario manual_code_write_clears_valid): CTRL = ctrl | override,
+  // then v to the code register a of mode m; ok when SEQ then reads mode m's valid bit 0 and the
+  // other mode's 1, the state RUN, and the register v. Appends what it read to w.
+  task automatic man_write(input logic [7:0] ctrl, input logic [3:0] a, input logic [7:0] v,
+                           input int m, input string nm, output bit ok_w, inout string w);
+    logic [7:0] sq, rv;
+    apb_write(A_CTRL, ctrl | C_OVR);
+    apb_write(a, v);
+    apb_read(A_SEQ, sq); apb_read(a, rv);
+    ok_w = !sq[4 + m] && sq[5 - m] && (rv == v) && (sq[3:0] == S_RUN);
+    w = {w, $sformatf(" %s written: SEQ %02h, %s %0d;", nm, sq, nm, rv)};
   endtask
 
   initial begin
@@ -919,6 +948,123 @@ module tb_rotrak;
     sc_stopped("stopped_comparisons_injection_off", 1);
     sc_stopped("stopped_comparisons_flags_stuck_0", 2);
 
+    // -------------------------------------------------------------- 31: sense change at the clock edge
+    // The lock sense's change moved onto the logic's rising clock edge: sense_dly_ps = Tref with the
+    // pattern -20, +20, -20, ... ps (core_standin.sv), so the changes fall 20 ps before and 20 ps
+    // after a rising edge in turn (a rising-edge sample would see two changes, then none). From
+    // reset, a cold start (N = 16) with the checks of 2, then 600 cycles: the flag held, lol clear.
+    // Premises: the changes' offsets from the nearest rising edge (-20 and +20 ps, both seen) and a
+    // comparison in each of the 600 cycles.
+    begin : sense_edge
+      bit oke;
+      int f0c, nc0, nc1;
+      reset_all(250.0e6, 0.0);
+      core.sense_dly_ps = tref_ps;
+      core.sense_jit_ps = 20.0;
+      off_min = 1.0e9; off_max = -1.0e9; n_changes = 0; edge_mon = 1'b1;
+      apb_write(A_CTRL, C_EN);
+      wait_locked(2000, lk);
+      if (lk) check_cal(0, 250.0e6, 0.0, ok, why); else begin ok = 0; why = "no lock flag in 2000 cycles;"; end
+      f0c = lock_falls;
+      nc0 = core.n_cmp;
+      cycles(600);
+      nc1 = core.n_cmp - nc0;
+      edge_mon = 1'b0;
+      apb_read(A_STATUS, d);
+      oke = ok && locked && (lock_falls == f0c) && !d[1] && (nc1 >= 599) && (nc1 <= 600) &&
+            (absr(off_min + 20.0) < 0.01) && (absr(off_max - 20.0) < 0.01);
+      report("lock_sense_change_at_clock_edge", oke,
+             $sformatf("ld_cmp changed %0d times, %.1f to %.1f ps from the nearest rising clock edge; lock %0d, then over 600 cycles (%0d comparisons) flag falls %0d, status %02h; %s",
+                       n_changes, off_min, off_max, lk, nc1, lock_falls - f0c, d, why));
+    end
+
+    // -------------------------------------------------------------- 32: one bad cycle in six
+    // In lock (cold start, N = 16), 100 times: one comparison flagged (a 40 ps disturbance for one
+    // cycle), then five good ones: 600 cycles at a bad share of one in six, under the criterion's
+    // one in five. The flag must hold, lol clear. Premises: the stand-in flagged 100 comparisons,
+    // and the detector saw 100 bad cycles while locked, its leaky count reaching LOSS_BAD.
+    begin : bad_in_six
+      bit okb;
+      int f0c, nf0, nbad, bmax;
+      cold_start(0, 250.0e6, 0.0, 2000, lk, t_us, nc);
+      cycles(50);
+      f0c = lock_falls;
+      nf0 = core.n_flagged;
+      nbad = 0; bmax = 0;
+      fork
+        begin : watch
+          forever begin
+            @(posedge clk_ref);
+            if (dut.u_lock.locked && dut.u_lock.bad) nbad = nbad + 1;
+            if (dut.u_lock.bucket > bmax) bmax = dut.u_lock.bucket;
+          end
+        end
+        begin
+          for (int k = 0; k < 100; k++) begin
+            @(posedge clk_ref); #10; core.e_dist_ps = 40.0;
+            @(posedge clk_ref); #10; core.e_dist_ps = 0.0;
+            cycles(4);
+          end
+          cycles(8);
+          disable watch;
+        end
+      join
+      apb_read(A_STATUS, d);
+      okb = lk && locked && (lock_falls == f0c) && !d[1] && (core.n_flagged - nf0 == 100) &&
+            (nbad == 100) && (bmax == 4);
+      report("loss_of_lock_one_bad_cycle_in_six", okb,
+             $sformatf("600 cycles, %0d comparisons flagged, %0d bad cycles seen while locked, leaky count up to %0d: flag falls %0d, locked %0d, status %02h",
+                       core.n_flagged - nf0, nbad, bmax, lock_falls - f0c, locked, d));
+    end
+
+    // -------------------------------------------------------------- 33: manual write clears valid
+    // Both modes calibrated (valid0 = valid1 = 1), then with override each of BAND0, ICP0, BAND1,
+    // ICP1 written once in RUN (docs/registers.md, SEQ: a valid bit is cleared by a manual write of
+    // its mode's band or pump code): its mode's valid bit reads 0, the other mode's 1, the register
+    // the written value; between writes a calibration of that mode (start, or a mode change without
+    // use_stored) sets the bit again. Last, with BAND1 written and override off, a mode change to
+    // N = 24 with use_stored must search (its codes are not valid), lock with the checks of 2 and
+    // set valid1 again.
+    begin : valid_after_write
+      bit okv, okw;
+      int nb0;
+      string wv;
+      logic [7:0] sq;
+      cold_start(0, 250.0e6, 0.0, 2000, lk, t_us, nc);
+      apb_write(A_CTRL, C_EN | C_MODE);                        // mode 1 searched: valid1
+      wait_relocked(2000, ok2);
+      apb_read(A_SEQ, sq);
+      okv = lk && ok2 && sq[4] && sq[5];
+      wv = $sformatf("both calibrated: SEQ %02h;", sq);
+      man_write(C_EN | C_MODE, A_ICP1, 8'd21, 1, "ICP1", okw, wv);     // active mode 1
+      apb_write(A_CTRL, C_EN | C_MODE | C_START);              // recalibrate mode 1
+      wait_relocked(2000, ok2);
+      okv = okv && okw && ok2;
+      man_write(C_EN | C_MODE, A_BAND0, 8'd14, 0, "BAND0", okw, wv);   // mode 0, not active
+      apb_write(A_CTRL, C_EN);                                 // mode 0 searched again
+      wait_relocked(2000, ok2);
+      okv = okv && okw && ok2;
+      man_write(C_EN, A_ICP0, 8'd25, 0, "ICP0", okw, wv);              // active mode 0
+      apb_write(A_CTRL, C_EN | C_START);                       // recalibrate mode 0
+      wait_relocked(2000, ok2);
+      okv = okv && okw && ok2;
+      man_write(C_EN, A_BAND1, 8'd3, 1, "BAND1", okw, wv);             // mode 1, not active
+      okv = okv && okw;
+      // the manual code is not used as a calibrated one
+      apb_write(A_CTRL, C_EN);                                 // override off
+      nb0 = n_band;
+      apb_write(A_CTRL, C_EN | C_STORED | C_MODE);
+      wait_relocked(2000, ok2);
+      if (ok2) check_cal(1, 250.0e6, 0.0, ok, why); else begin ok = 0; why = "no lock;"; end
+      apb_read(A_SEQ, sq);
+      okv = okv && ok2 && ok && (n_band == nb0 + 1) && sq[5];
+      report("manual_code_write_clears_valid", okv,
+             {wv, $sformatf(" then use_stored to N 24: search runs %0d, lock %0d, SEQ %02h: ", n_band - nb0, ok2, sq), why});
+    end
+
+    // The structural check (scenario synchronisers_in_netlist) is not here: benches/logic/syncs.py
+    // runs it on the synthesised netlist beside this simulation, and check_cases.py numbers its
+    // line after these.
     $display("tb counts: failures %0d, cases %0d", failures, cases);
     $finish;
   end
