@@ -7,17 +7,17 @@
 // left at 0.
 // Sampling: lock_sense changes all three 60 to 175 ps after the reference's rising edge, and
 // clk_ref's rising edge at these flops is that edge plus the clock tree, so a rising-edge sample
-// can land on the change: with jitter one sample comes before it and the next after the next one,
-// two samples then read the same ld_cmp and the cycle counts as bad (or a cycle's flags are read
-// twice or never). So each input is first captured on clk_ref's FALLING edge, half a reference
-// period from its change (the window the flow must hold: docs/registers.md, "Timing the flow
-// must hold"), then passes the two-flop synchroniser on the rising edge as before (the capture
-// flop resolves for half a period, the synchroniser behind it for a full one, so a capture that
-// ever goes metastable is at least as safe as before; the latency to the synchronised value is
-// the same two rising edges after a change). ld_up and ld_dn are levels: a late or early sample of
-// a level is wrong only in a cycle where it changes, but there it can drop a lone bad cycle or
-// count it twice, and it would pair the flags with another comparison than ld_cmp's; so they take
-// the same falling-edge capture, and each synchronised sample holds one comparison's three values.
+// can land on the change; with jitter one sample then comes before a change and the next after
+// the following one, two samples read the same ld_cmp and the cycle counts as bad. So each input
+// is captured on clk_ref's FALLING edge, half a period from its change (the window the flow must
+// hold: "rotrak logic: register map, sequencer and start-up timing", "Timing the flow must
+// hold"), then passes the two-flop synchroniser on the rising edge as before. The capture flop
+// resolves for half a period and the synchroniser behind it for a full one, so a capture that
+// ever goes metastable is at least as safe as before, and the synchronised value still comes two
+// rising edges after a change. ld_up and ld_dn are levels, wrong in an early or late sample only
+// in a cycle where they change; but there a lone bad cycle can be lost or counted twice, and they
+// would be paired with another comparison than ld_cmp's, so they take the same capture: each
+// synchronised sample holds one comparison's three values.
 // While run = 1 (the sequencer's RUN state, i.e. inj_en):
 //   - the first BLANK_CYC cycles are ignored (stale flags in the synchronisers);
 //   - unlocked: LOCK_RUN good cycles in a row set locked;

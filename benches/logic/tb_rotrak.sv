@@ -1019,7 +1019,7 @@ module tb_rotrak;
 
     // -------------------------------------------------------------- 33: manual write clears valid
     // Both modes calibrated (valid0 = valid1 = 1), then with override each of BAND0, ICP0, BAND1,
-    // ICP1 written once in RUN (docs/registers.md, SEQ: a valid bit is cleared by a manual write of
+    // ICP1 written once in RUN (register map, SEQ: a valid bit is cleared by a manual write of
     // its mode's band or pump code): its mode's valid bit reads 0, the other mode's 1, the register
     // the written value; between writes a calibration of that mode (start, or a mode change without
     // use_stored) sets the bit again. Last, with BAND1 written and override off, a mode change to

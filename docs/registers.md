@@ -172,12 +172,33 @@ comparison with (2k - 1)^2 Q, updating it by shifts and adds (37-bit sums), gave
 72 levels with CALC at 19 cycles; the division by Q narrows the SAR to 16 bits for 14 cycles
 more.
 
+**Size now.** The same command on 2026-12-22 (07:49 UTC, Yosys 0.69): 3140 cells, 441
+flip-flops, a longest path of 57 levels. Of the flip-flops, 3 are on the falling edge (the
+lock-sense captures), 424 (342 with an enable) on the rising edge with an asynchronous reset to 0
+and 14 (8 with an enable) with one to 1. The tree just before the falling-edge captures gave 3110
+cells and 438 flip-flops in a run of the same command that morning (07:43 UTC): the captures add
+3 flip-flops and no combinational logic to the RTL, and the other 27 cells differ in ABC's mapping.
+The brief form `yosys -p 'read_slang rtl/*.sv; synth -top rotrak_ctrl'` gives the same 3140
+cells.
+
 ## Lock detector
 
 - `ld_up`, `ld_dn` and `ld_cmp` (the comparison sign: lock_sense changes its level once in every
-  injection whose comparison was made) each pass a two-flop synchroniser; a cycle is good when
-  both flags are 0 and the synchronised `ld_cmp` differs from its value in the cycle before. Any
-  other cycle is bad: a cycle without a comparison never counts as a good one.
+  injection whose comparison was made) are each captured on the falling edge of `clk_ref`, then
+  pass a two-flop synchroniser on its rising edge; a cycle is good when both flags are 0 and the
+  synchronised `ld_cmp` differs from its value in the cycle before. Any other cycle is bad: a
+  cycle without a comparison never counts as a good one.
+- Why the falling edge: lock_sense changes the three 60 to 175 ps after the reference's rising
+  edge, and `clk_ref` at the logic's flops is that edge plus the clock tree, so a rising-edge
+  sample can land on the change. With jitter one sample then comes just before a change and the
+  next just after the next change: two samples read the same `ld_cmp` and the cycle counts as bad
+  (the issue's bench with the change at the clock edge +-5 ps: never locked, 1595 of 3111 cycles
+  bad). The falling edge lies half a period (2 ns) from the change. The flags are levels, wrong
+  in a late or early sample only in a cycle where they change, but there a lone bad cycle can be
+  lost or counted twice, and they would be paired with another comparison than `ld_cmp`'s; so they
+  take the same capture. The capture adds no cycle: the synchroniser's first flop still takes the
+  value at the first rising edge after the change (logic bench, lock flags as before the change).
+  The capture edge is a timing the flow must hold ("Timing the flow must hold").
 - In RUN the first 4 cycles after release are ignored [BLANK_CYC] (stale flags in the
   synchronisers); then 32 consecutive good cycles [LOCK_RUN] set `locked`.
   Why 32: 128 ns in tolerance is about 8 time constants of the 10 MHz loop (16 ns), so a loop
@@ -234,7 +255,7 @@ rising edge that closes the APB access phase); exact counts of the RTL unless ma
 | CALC | 33 | 132 | Q and d^2 (10 shift-add steps), clamp, floor(L / Q) (14 division steps), 6 SAR steps, store; m^2 = (60 + rtrim)^2, L and G ran in KDHI |
 | PRESET | 6 | 24 | filter settles to mid in 10.2 ns at tt (docs/failures, "lpf: forcing only the integrating node settles slowly and leaks") |
 | release (`inj_en`, `div_rstb` rise; `fmid` falls) | 1 | 4 | registered outputs: 884 cycles after the write's edge |
-| lock flag: synchroniser, blank, good run | 2 + 4 + 32 | 152 | at least 38 cycles after release, plus the loop's own acquisition |
+| lock flag: synchroniser, blank, good run | 2 + 4 + 32 | 152 | at least 38 cycles after release, plus the loop's own acquisition (the falling-edge capture of the lock-sense inputs lies inside the synchroniser's first cycle) |
 | logic total, write edge to lock flag | 922 + acquisition | 3688 + acquisition | |
 | left within 5 us (1250 cycles) for the bus write and the loop's acquisition | 328 | 1312 | |
 
@@ -279,6 +300,38 @@ the loop's acquisition, against the 600 ns limit. The bench measured 240 ns (N =
   `u_seq.cnt_en` (clk_ref) to `u_cnt.en_d1` (div), one bit; `u_cnt.gray[9:0]` (div) to
   `u_cnt.u_sync.s1` (clk_ref), gray code: constrain its skew (max delay of one `div` period,
   datapath only) rather than cutting it, so that one edge changes one captured bit;
-  `ld_up`, `ld_dn`, `ld_cmp`, `cal_q` (inputs) to `u_lock.u_up`, `u_lock.u_dn`, `u_lock.u_cmp`,
-  `u_seq.u_calq`.
+  `cal_q` (input) to `u_seq.u_calq`; `ld_up`, `ld_dn`, `ld_cmp` (inputs) to their falling-edge
+  captures `u_lock.up_f`, `u_lock.dn_f`, `u_lock.cmp_f` (timed, see below), then `u_lock.u_up`,
+  `u_lock.u_dn`, `u_lock.u_cmp`.
 - `rst_n` is an asynchronous reset of every flop (both domains).
+- The logic bench checks this structure on Yosys's synthesised netlist (`synth -flatten`; scenario
+  synchronisers_in_netlist, benches/logic/syncs.py): each of `ld_up`, `ld_dn`, `ld_cmp` goes
+  port, falling-edge flop, rising-edge flop, rising-edge flop, and `cal_q` port, flop, flop, with
+  nothing else on the port or on the first flops' outputs; every flop whose data reach another
+  clock's flop or an asynchronous input through logic is a first stage wired straight to its
+  source with its output on the next flop only; `clk_ref` and `div` reach only clock pins and
+  `rst_n` only asynchronous resets. In the bench's run of 2026-12-22 (`signoff sim
+  signoff/rotrak.toml logic --corner tt --out build/lg-4`) it found 441 flops (420 on `clk_ref`,
+  21 on `div`) and the crossings div to clk_ref 10 bits (the gray count) and clk_ref to div 1 bit
+  (the count enable), and nothing else.
+
+## Timing the flow must hold
+
+For the OpenROAD flow's SDC (it comes two issues on). Times are at rotrak_ctrl's pins, relative to
+the rising edge of `clk_ref` at its port, at the 250 MHz reference (T = 4000 ps); the reference
+edge that lock_sense compares on is taken as that same edge, so any skew between lock_sense's
+reference and the logic's `clk_ref` port adds to the input window below and must be stated with
+it.
+
+| what | pins | captured by | edge | window (ps from clk_ref's rising edge) | SDC |
+|---|---|---|---|---|---|
+| lock-sense flags and sign | `ld_up`, `ld_dn`, `ld_cmp` (inputs) | `u_lock.up_f`, `u_lock.dn_f`, `u_lock.cmp_f` | falling | each input changes 60 to 175 ps after a rising edge (lock_sense) and holds to the next change, so it is stable from 175 to T + 60 = 4060 ps; the capture, T/2 = 2000 ps plus the clock tree's insertion delay at these flops (and the reference's duty-cycle error), must lie inside it with setup before and hold after: insertion delay within -1825 + t_setup to +2060 - t_hold ps | `set_input_delay -clock clk_ref -max 0.175` and `-min 0.060` on the three ports: timed paths, no false path; the clock's falling edge from the reference's measured duty cycle (`create_clock -waveform`) |
+| capture to synchroniser | `u_lock.*_f` to `u_lock.u_*.s1` | rising-edge flops | falling to rising | half a period, T/2 = 2000 ps | timed as it is (no exception) |
+| RC replica's decision | `cal_q` (input) | `u_seq.u_calq.s1` | rising | none: asynchronous for the logic (its time is the replica's, not one the flow holds) | `set_false_path -from [get_ports cal_q]`: the sequencer reads the synchronised value 7 cycles after each trim change (2 for the replica, 2 for the synchroniser, "Calibration steps"), so a late capture or a first stage that goes metastable costs nothing |
+| div counter's gray value | `u_cnt.gray[9:0]` (div) | `u_cnt.u_sync.s1[9:0]` (clk_ref) | rising | none (asynchronous clocks) | `set_max_delay -datapath_only 1.0` from the gray flops to the first stages, not a false path: the bits' skew stays under one `div` period (1 ns at its fastest), so one `div` edge changes one captured bit; the count is read only after the counter has stopped (DRAIN) |
+| count enable | `u_seq.cnt_en` (clk_ref) | `u_cnt.en_d1` (div) | rising | none | `set_false_path` from `u_seq.cnt_en` to `u_cnt.en_d1`: one level, held for the 80-cycle window, whose two-edge delay through `en_d1`/`en_d2` is the same at its rise and its fall ("Calibration steps", counting) |
+| clocks | `clk_ref`, `div` | | | | `create_clock -period 4.0 [get_ports clk_ref]`, `create_clock -period 1.0 [get_ports div]`; no `set_clock_groups -asynchronous` between them, which would cut the gray value's max delay as well |
+
+Not in this record: `rst_n` (asynchronous assertion; its release against `clk_ref` and `div` goes
+with the chip's reset, not analysed here), the bus inputs (synchronous to `clk_ref` from the bus
+master) and the outputs to the core.

@@ -5,18 +5,22 @@
 `rotrak_ctrl` with Yosys (`read_slang rtl/*.sv`, `proc`, the Q side of each flip-flop or latch)
 into `xregs.svh` in the run folder, then Icarus 13 (`iverilog -g2012`) compiles `rtl/*.sv` with
 `core_standin.sv` (a behavioural stand-in of the analog core) and `tb_rotrak.sv` (the scenarios,
-which include `xregs.svh`), and `vvp` runs them. The bench prints one line a scenario (`case NN
-name: pass|MISS, ...`) and a counts line (`tb counts: failures N, cases M`); `check_cases.py` then
-makes the figures from these lines against the named list `cases.txt` (one name a line, the
-scenarios below): `failures` = the scenarios that printed MISS, plus one for each listed scenario
-that did not run, each extra run of one, and each run of a name that is not listed; `cases` = the
-listed scenarios that ran (specification, section 8, row logic_cases: "a named scenario that does
-not run is a failure"). A scenario added to the bench is added to `cases.txt`. The runner exits
-non-zero, with no figure, when the register list (Yosys fails, finds no register, or names one by
-an internal name), compilation or simulation fails, or the lines cannot be judged (the list
-missing or empty, a name listed twice, a scenario line that does not parse or is out of order, no
-counts line or one that disagrees with the scenario lines); a failing scenario only counts in
-`failures` and stays listed. Everything is fixed (no random numbers); every wait is a bounded count of reference
+which include `xregs.svh`), and `vvp` runs them. Beside the simulation (started first, in the
+background), `syncs.py` synthesises `rotrak_ctrl` with Yosys (`synth -flatten`) and checks its
+synchronisers on the netlist (scenario 34, below). The bench prints one line a scenario (`case NN
+name: pass|MISS, ...`) and a counts line (`tb counts: failures N, cases M`), `syncs.py` one line
+`check synchronisers_in_netlist: pass|MISS, ...`; `check_cases.py` then makes the figures from
+these lines (the check's numbered after the bench's) against the named list `cases.txt` (one
+name a line, the scenarios below): `failures` = the scenarios that printed MISS, plus one for
+each listed scenario that did not run, each extra run of one, and each run of a name that is not
+listed; `cases` = the listed scenarios that ran (specification, section 8, row logic_cases: "a
+named scenario that does not run is a failure"). A scenario added to the bench is added to
+`cases.txt`. The runner exits non-zero, with no figure, when the register list (Yosys fails,
+finds no register, or names one by an internal name), compilation, simulation or the structural
+check fails to run (Yosys fails, its netlist cannot be read, a port it names is missing), or the
+lines cannot be judged (the list missing or empty, a name listed twice, a scenario line that does
+not parse or is out of order, no counts line or one that disagrees with the scenario lines, no
+check line); a failing scenario only counts in `failures` and stays listed. Everything is fixed (no random numbers); every wait is a bounded count of reference
 cycles, and a watchdog on simulated time (2 ms) stops a runaway run without a counts line. While
 debugging, `vvp -n build/logic/.../tb_rotrak.vvp +trace` prints each state change.
 
@@ -29,17 +33,23 @@ figures the bench computes itself.
   while injecting.
 - Forces: fmid 0.40 V, flo 0.30 V, fhi 0.50 V, each taking hold 10 ns after it is applied.
 - Loop: v += icp x 0.5 uA x e / 0.52 pF each reference cycle, e = N / f - Tref, clamped to 0.25 to
-  0.55 V; `ld_up` / `ld_dn` = e beyond +-10 ps, 150 ps after each reference edge, and `ld_cmp`
-  (the comparison sign) changes level at the same time. The bench can add a phase error
-  (`e_dist_ps`) and freeze the control (`dist_hold`).
+  0.55 V; `ld_up` / `ld_dn` = e beyond +-10 ps, and `ld_cmp` (the comparison sign) changes level,
+  `sense_dly_ps` after each reference edge (150 ps; a scenario may set it), plus `sense_jit_ps`
+  taken -, +, -, + ... from one comparison to the next (a fixed pattern, 0 unless set). Each
+  comparison's values are worked out at its reference edge and reach the pins at that time, so a
+  time beyond the next edge works too. The bench can add a phase error (`e_dist_ps`) and freeze
+  the control (`dist_hold`). The stand-in counts the comparisons with both flags 0 in a row as
+  they reach the pins (`good_run`), the comparisons made (`n_cmp`) and those flagged
+  (`n_flagged`), for the bench's checks.
 - Stopped comparisons, set by the bench: `div_stall` (div holds its level; no comparison: flags
   and `ld_cmp` hold, no pump charge), `inj_dead` (no injection although inj_en = 1: the ring runs
   free, div at ring / N, no comparison), `sense_stuck0` (the lock sense stops clocking with its
-  flags at 0: `ld_cmp` holds; the loop goes on).
+  flags at 0: `ld_cmp` holds; the loop goes on). Each is read at the reference edge whose
+  comparison it stops.
 - RC replica: tau / target = (1 + rc_err)(1 + 0.03 (rtrim - 16)), `cal_q` = tau < 1, 1 ns after
   each reference edge for the rtrim of the cycle before; wrong for 2 edges after `cal_en` rises.
 
-## Scenarios (30)
+## Scenarios (34)
 
 | # | name | what it checks |
 |---|---|---|
@@ -66,6 +76,10 @@ figures the bench computes itself.
 | 26 | pump_code_range | S = 0.3 /V: code clamped to 63; S = 4 /V and 6 /V: small codes (9 and 6), each within the loop design's window |
 | 27 | loss_of_lock_criterion | 3 bad cycles in a row keep the flag; one cycle in two bad drops it; relock |
 | 28, 29, 30 | stopped_comparisons_divider_stalled, ..._injection_off, ..._flags_stuck_0 | the specification's "a loop whose comparisons stop (divider stalled, injection off, lock-sense flags stuck) never claiming or keeping lock": from lock (cold start, N = 16), the stop drops the flag within 10 cycles and sets lol, no relock in the 400 stopped cycles that follow; from a cold start stopped at the release into RUN, no lock flag in 600 cycles; in both, lock within 300 cycles once the comparisons go on |
+| 31 | lock_sense_change_at_clock_edge | the lock sense's change on the logic's rising clock edge: `sense_dly_ps` = Tref with the pattern -20, +20, -20 ... ps, so the changes fall 20 ps before and 20 ps after a rising edge in turn (a rising-edge sample reads two changes, then none); from reset a cold start (N = 16) must lock with the checks of 2 and hold the flag 600 cycles with lol clear; premises: each change's offset from the nearest rising edge (-20.0 and +20.0 ps both seen) and a comparison in each of the 600 cycles |
+| 32 | loss_of_lock_one_bad_cycle_in_six | in lock, 100 times one flagged comparison (40 ps for one cycle) and five good ones: 600 cycles at one bad in six, under the criterion's one in five; the flag must hold, lol clear; premises: 100 comparisons flagged, 100 bad cycles seen by the detector while locked, its leaky count reaching 4 |
+| 33 | manual_code_write_clears_valid | both modes calibrated, then with override each of BAND0, ICP0, BAND1, ICP1 written once in RUN: that mode's valid bit reads 0 ("rotrak logic: register map, sequencer and start-up timing", register map, SEQ), the other mode's 1, the register the value written, state RUN; a calibration of that mode sets the bit again before the next write; last, BAND1 written and override off, a mode change to N = 24 with use_stored searches (codes not valid), locks with the checks of 2, valid1 set again |
+| 34 | synchronisers_in_netlist | `syncs.py` on Yosys's `synth -flatten` netlist: `ld_up`, `ld_dn`, `ld_cmp` each port, falling-edge flop, rising-edge flop, rising-edge flop, and `cal_q` port, flop, flop (all on `clk_ref`), with nothing else on the port or the first flops' outputs; every flop whose data reach, through any logic, a flop of the other clock, an asynchronous input or a clock port is a first stage: plain flop (no enable or synchronous reset), D wired straight to its one source, output only on the D of a rising-edge flop of its own clock; at least one crossing each way (div to clk_ref, clk_ref to div); `clk_ref` and `div` only on clock pins, `rst_n` only on asynchronous resets; no latch |
 
 **The pump-code check** (every scenario that calibrates: 2, 3, 6-8, 19, 21, 23-26) does not
 repeat the logic's arithmetic. The code the loop design asks for follows from the stand-in's
@@ -112,8 +126,9 @@ benches/logic/run.sh` gave `case 1 power_up_reset_no_unknown: MISS, ... 179 scan
 unknown, register reads UNKNOWN, ...; first at 1.001 ns (state 0): 1 unknown: u_seq.trim_end`,
 failures = 1, cases = 27 (every other case passed: trim_end is set at the first trim's end).
 
-Every scenario also fails if the lock flag ever rose before the stand-in's flags had been good (both 0, `ld_cmp` changed) for
-32 cycles in a row, or if a code output left its stored value for a cycle where it should hold it
+Every scenario also fails if the lock flag ever rose before the stand-in had made 32 good
+comparisons in a row (both flags 0, `ld_cmp` changed; its `good_run`, counted as they reach the
+pins, so that a change at the clock edge does not confuse it), or if a code output left its stored value for a cycle where it should hold it
 (`band`/`icp` in PRESET and RUN, `rtrim` outside TRIM; docs/failures/logic-commit-one-cycle-detour.md).
 
 Register fields, where each is written and read: CTRL enable, mode, use_stored, override,
@@ -123,18 +138,50 @@ and every check of a lock), lol (11, 12), cal_fail (9, 10), bus_err (14, 16, 17,
 and read after each calibration); KDLO, KDHI (read after each calibration, 9, 10); every register
 and output free of X and Z from reset on (1).
 
-## Figures of the run (2026-12-21 20:08 UTC, `signoff sim signoff/rotrak.toml logic --corner tt --out build/lg-lock`)
+## Figures of the run (2026-12-22 07:58 UTC, `signoff sim signoff/rotrak.toml logic --corner tt --out build/lg-final`, tree at c3d86cb)
 
-failures = 0, cases = 30 (every listed scenario ran once). Power-up: 90 registers and 15 outputs
-scanned 1114 times, none unknown. Cold start (250 MHz): release 884 cycles after the enabling write
-in both modes; lock flag 3.771 us (N = 16) and 3.759 us (N = 24) after reset release, as in the run
-before the comparison sign (13:22 UTC, `--out build/lg-final`, cases = 27). Pump codes 22 to 24 at
-S = 1.5 /V (design 22.26 to 24.40; from the counts 22.19 to 24.33), 63, 9 and 6 at S = 0.3, 4 and
-6 /V (design 119.42, 8.77, 5.94; from the counts 91.20, 8.59, 5.96). Mode change with stored codes:
-lock flag 240 ns (16 to 24) and 260 ns (24 to 16) after the write. Stopped comparisons: the flag
-dropped 7, 7 and 6 cycles after the stop (divider stalled, injection off, flags stuck at 0), no
-relock while stopped, no lock flag in 600 cycles stopped from the release, lock once going again.
-The acquisition in these is the stand-in's, not the core's.
+failures = 0, cases = 34 (every listed scenario ran once). Power-up: 93 registers and 15 outputs
+scanned 1114 times, none unknown (90 before the three falling-edge captures). Cold start (250 MHz):
+release 884 cycles after the enabling write in both modes; lock flag 3.771 us (N = 16) and 3.759
+us (N = 24) after reset release, as in the run before the captures (2026-12-21 20:08 UTC, `--out
+build/lg-lock`, cases = 30). Pump codes 22 to 24 at S = 1.5 /V (design 22.26 to 24.40; from the
+counts 22.19 to 24.33), 63, 9 and 6 at S = 0.3, 4 and 6 /V (design 119.42, 8.77, 5.94; from the
+counts 91.20, 8.59, 5.96). Mode change with stored codes: lock flag 240 ns (16 to 24) and 260 ns
+(24 to 16) after the write. Stopped comparisons: the flag dropped 7, 7 and 7 cycles after the stop
+(divider stalled, injection off, flags stuck at 0; the last was 6 before the stand-in read
+`sense_stuck0` at the reference edge rather than 150 ps after it, so the stop written 10 ps after
+an edge now takes the next comparison), no relock while stopped, no lock flag in 600 cycles
+stopped from the release, lock once going again. Change at the clock edge (31): 678 changes of
+`ld_cmp`, -20.0 to +20.0 ps from the nearest rising edge, lock, then 599 comparisons in the 600
+cycles watched, the flag held. One bad cycle in six (32): 100 comparisons flagged, 100 bad cycles
+seen while locked, the leaky count up to 4, the flag held. Valid bits (33): SEQ 18, 28, 28, 18
+after the writes of ICP1, BAND0, ICP0, BAND1 (the written mode's bit 0, the other's 1), then the
+mode change with use_stored searched once and locked (SEQ 38). Synchronisers (34): 441 flops (420
+on `clk_ref`, 21 on `div`), crossings div to clk_ref 10 bits and clk_ref to div 1 bit, no miss.
+The acquisition in these is the stand-in's, not the core's. The bench took 7.0 s on its own
+(`sh benches/logic/run.sh`, 2026-12-22, with the machine's 8 cores loaded about 8.7) against 4.5 s
+for the tree before (30 scenarios, no structural check) in the same minute; the structural check
+(about 4 s, Yosys) runs beside the simulation (about 5 s).
+
+## Planted bugs (tests/test_logic_bugs.py)
+
+Each patch of tests/cases/logic_bugs/ (first lines: a deliberate test bug) is applied to a copy of
+rtl/ and this folder, and the bench runs there; the test asks for failures > 0 and a MISS of the
+scenario named here (2026-12-22, tree at c3d86cb, each copy run by the test):
+
+| patch | bug | caught by | also MISS |
+|---|---|---|---|
+| no_lock_sense_synchronisers | `ld_up`, `ld_dn`, `ld_cmp` straight into the detector's logic | 34 (ports with logic loads) | 31 (no lock flag in 2000 cycles) |
+| loss_count_never_leaks | the loss count takes nothing for a good cycle | 32 (the flag fell at the 4th bad cycle) | none |
+| manual_write_keeps_valid | a manual code write leaves its mode's valid bit set | 33 (SEQ 38 after every write; the use_stored mode change took the manual band 3 with no search) | none |
+| ld_cmp_rising_edge | `ld_cmp` captured on the rising edge again | 31 (no lock flag in 2000 cycles: the samples alternately read two changes and none) | 34 (a rising-edge first stage) |
+
+The same test runs the clean copy (failures = 0, cases = 34) and one whose structural check
+cannot run (Yosys given a pass that does not exist: the bench exits non-zero with no figure), and
+checks syncs.py on the real netlist with one fault wired into a copy of it: a load on `cal_q`'s
+first flop or on `ld_up`'s second, an inverter between a gray bit or the count enable and its
+first stage, `div` on a flop's D, `rst_n` into logic (each a miss), and a port removed (the check
+cannot run).
 
 ## The pump-code datapath against the one it replaced (tb_pump_equiv.sv, run_pump_equiv.sh)
 
@@ -150,6 +197,12 @@ mismatches = 255191; in the first serial form (the SAR on (2k - 1)^2 Q, commit 2
 change gave 4022 and the Q accumulator 3 bits too narrow 115967.
 
 ## What this bench does not show
+
+- Metastability: no simulation shows it. The structural check (34) shows that each asynchronous
+  input has its synchroniser in the synthesised netlist, not the flow's timing: whether the
+  falling-edge capture lies inside the lock-sense inputs' window is the SDC's ("rotrak logic:
+  register map, sequencer and start-up timing", section "Timing the flow must hold"). A change near the falling edge is outside that timing and is not
+  a scenario.
 
 - Scenarios 28 to 30 stop the comparisons in the stand-in, not in the core: that the real
   lock_sense's `ld_cmp` holds when no window comes and changes in every one is its block bench's

@@ -204,11 +204,13 @@ The first behavioural loop (benches/behav, retired: the model covers it).
 The logic and its bench (rtl/, benches/logic/).
 
 - [logic-bench-flag-latency.md](logic-bench-flag-latency.md): logic bench: a wait for the lock flag right after a mode change returned at once
+- [logic-bench-three-bugs-survived.md](logic-bench-three-bugs-survived.md): logic bench: three of sixteen planted bugs survived
 - [logic-bench-missing-case.md](logic-bench-missing-case.md): logic bench: a scenario that stopped running lowered a count and failed nothing
 - [logic-bench-pump-constant-unpinned.md](logic-bench-pump-constant-unpinned.md): logic bench: a pump constant 9 % off passed every scenario
 - [logic-commit-one-cycle-detour.md](logic-commit-one-cycle-detour.md): logic: code outputs took a one-cycle detour at each commit
 - [logic-ctrl-recal-default.md](logic-ctrl-recal-default.md): logic: the automatic recalibration was lost by a plain CTRL write
 - [logic-divcnt-reset-edge.md](logic-divcnt-reset-edge.md): logic: div counter X in simulation when the reset has no edge
+- [logic-ld-cmp-sampled-at-its-change.md](logic-ld-cmp-sampled-at-its-change.md): logic: ld_cmp sampled on the clock edge where it changes
 
 ## noise
 
