@@ -5,7 +5,8 @@
 // Asynchronous inputs: div (a clock of its own) and cal_q (through a two-flop synchroniser);
 // ld_up, ld_dn and ld_cmp change at a known time after the reference edge and are captured on
 // clk_ref's falling edge, then pass a two-flop synchroniser (rotrak_lockdet). Register map,
-// behaviour and the timing the flow must hold: "rotrak logic: register map, sequencer and start-up timing".
+// behaviour and the timing the flow must hold: "rotrak logic: register map, sequencer and
+// start-up timing".
 `timescale 1ns / 1ps
 module rotrak_ctrl (
   input  logic       clk_ref, rst_n,

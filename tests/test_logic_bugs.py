@@ -3,8 +3,8 @@ says in its first lines that it is a deliberate test bug): each is applied to a 
 benches/logic/ in a temporary folder, the bench runs there as signoff runs it
 (benches/logic/run.sh), and it must finish with failures > 0 and the named scenario reported as
 MISS. The clean copy must give failures = 0 with every listed scenario run, and a copy whose
-structural check cannot run must end the bench with no figure. The six runs go two at a time
-(about 7 s each on its own).
+structural check cannot run must end the bench with no figure. The runs go two at a time (about
+7 s each on its own; the last one is short).
 """
 import copy
 import importlib.util
@@ -31,12 +31,20 @@ N_LISTED = sum(1 for ln in (ROOT / "benches" / "logic" / "cases.txt").read_text(
 
 
 def break_the_check(tmp):
-    """The structural check's Yosys script made to fail (a pass that does not exist)."""
+    """The structural check's Yosys script made to fail (a pass that does not exist); the
+    simulation cut to its counts line, so that only the check can fail the bench (and the run
+    is short)."""
     f = tmp / "benches" / "logic" / "syncs.py"
     text = f.read_text()
     old = 'synth -flatten -top rotrak_ctrl; "'
     assert text.count(old) == 1
     f.write_text(text.replace(old, 'no_such_pass; "'))
+    f = tmp / "benches" / "logic" / "tb_rotrak.sv"
+    text = f.read_text()
+    old = "  initial begin\n    // -------------------------------------------------------------- 1:"
+    assert text.count(old) == 1
+    f.write_text(text.replace(old, old.replace(
+        "begin\n", 'begin\n    $display("tb counts: failures 0, cases 0"); $finish;\n')))
 
 
 def run_copy(tmp, patch):

@@ -161,8 +161,12 @@ class Netlist:
 def sole_flop_load(nl, bit, what, clock, pol, misses):
     """The flop whose D is bit's only load (plain, on clock/pol), or None with a miss noted."""
     ld = nl.loads.get(bit, [])
-    if len(ld) != 1 or ld[0][0] == "port" or ld[0][1] != "D" or not nl.is_seq(ld[0][0]):
-        misses.append(f"{what} has {len(ld)} loads, not the D of one flop")
+    if len(ld) != 1:
+        misses.append(f"{what} has {len(ld)} loads (one, a flop's D, is due)")
+        return None
+    if ld[0][0] == "port" or ld[0][1] != "D" or not nl.is_seq(ld[0][0]):
+        kind = "an output port" if ld[0][0] == "port" else f"pin {ld[0][1]} of a {nl.cells[ld[0][0]]['type']}"
+        misses.append(f"{what} drives {kind}, not a flop's D")
         return None
     cn = ld[0][0]
     if not PLAIN.match(nl.cells[cn]["type"]):

@@ -311,7 +311,7 @@ the loop's acquisition, against the 600 ns limit. The bench measured 240 ns (N =
   clock's flop or an asynchronous input through logic is a first stage wired straight to its
   source with its output on the next flop only; `clk_ref` and `div` reach only clock pins and
   `rst_n` only asynchronous resets. In the bench's run of 2026-12-22 (`signoff sim
-  signoff/rotrak.toml logic --corner tt --out build/lg-4`) it found 441 flops (420 on `clk_ref`,
+  signoff/rotrak.toml logic --corner tt --out build/lg-final`, 08:01 UTC) it found 441 flops (420 on `clk_ref`,
   21 on `div`) and the crossings div to clk_ref 10 bits (the gray count) and clk_ref to div 1 bit
   (the count enable), and nothing else.
 

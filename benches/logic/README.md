@@ -138,7 +138,7 @@ and every check of a lock), lol (11, 12), cal_fail (9, 10), bus_err (14, 16, 17,
 and read after each calibration); KDLO, KDHI (read after each calibration, 9, 10); every register
 and output free of X and Z from reset on (1).
 
-## Figures of the run (2026-12-22 07:58 UTC, `signoff sim signoff/rotrak.toml logic --corner tt --out build/lg-final`, tree at c3d86cb)
+## Figures of the run (2026-12-22 08:01 UTC, `signoff sim signoff/rotrak.toml logic --corner tt --out build/lg-final`, tree at cdd377a)
 
 failures = 0, cases = 34 (every listed scenario ran once). Power-up: 93 registers and 15 outputs
 scanned 1114 times, none unknown (90 before the three falling-edge captures). Cold start (250 MHz):
@@ -167,7 +167,7 @@ for the tree before (30 scenarios, no structural check) in the same minute; the 
 
 Each patch of tests/cases/logic_bugs/ (first lines: a deliberate test bug) is applied to a copy of
 rtl/ and this folder, and the bench runs there; the test asks for failures > 0 and a MISS of the
-scenario named here (2026-12-22, tree at c3d86cb, each copy run by the test):
+scenario named here (2026-12-22 08:03 UTC, tree at cdd377a, each copy run by the test):
 
 | patch | bug | caught by | also MISS |
 |---|---|---|---|

@@ -19,4 +19,4 @@ synchronisers_in_netlist (benches/logic/syncs.py on Yosys's synthesised netlist:
 input port goes straight to a flop and on through its synchroniser with nothing else on the first
 flops, every clock crossing through a first stage). Each of the three bugs is a patch in
 tests/cases/logic_bugs/, applied to a copy by tests/test_logic_bugs.py, which expects failures > 0
-and the MISS of its scenario; on 2026-12-22 (tree at c3d86cb) each was caught.
+and the MISS of its scenario; on 2026-12-22 (tree at cdd377a) each was caught.
