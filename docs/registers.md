@@ -328,7 +328,7 @@ it.
 | lock-sense flags and sign | `ld_up`, `ld_dn`, `ld_cmp` (inputs) | `u_lock.up_f`, `u_lock.dn_f`, `u_lock.cmp_f` | falling | each input changes 60 to 175 ps after a rising edge (lock_sense) and holds to the next change, so it is stable from 175 to T + 60 = 4060 ps; the capture, T/2 = 2000 ps plus the clock tree's insertion delay at these flops (and the reference's duty-cycle error), must lie inside it with setup before and hold after: insertion delay within -1825 + t_setup to +2060 - t_hold ps | `set_input_delay -clock clk_ref -max 0.175` and `-min 0.060` on the three ports: timed paths, no false path; the clock's falling edge from the reference's measured duty cycle (`create_clock -waveform`) |
 | capture to synchroniser | `u_lock.*_f` to `u_lock.u_*.s1` | rising-edge flops | falling to rising | half a period, T/2 = 2000 ps | timed as it is (no exception) |
 | RC replica's decision | `cal_q` (input) | `u_seq.u_calq.s1` | rising | none: asynchronous for the logic (its time is the replica's, not one the flow holds) | `set_false_path -from [get_ports cal_q]`: the sequencer reads the synchronised value 7 cycles after each trim change (2 for the replica, 2 for the synchroniser, "Calibration steps"), so a late capture or a first stage that goes metastable costs nothing |
-| div counter's gray value | `u_cnt.gray[9:0]` (div) | `u_cnt.u_sync.s1[9:0]` (clk_ref) | rising | none (asynchronous clocks) | `set_max_delay -datapath_only 1.0` from the gray flops to the first stages, not a false path: the bits' skew stays under one `div` period (1 ns at its fastest), so one `div` edge changes one captured bit; the count is read only after the counter has stopped (DRAIN) |
+| div counter's gray value | `u_cnt.gray[9:0]` (div) | `u_cnt.u_sync.s1[9:0]` (clk_ref) | rising | none (asynchronous clocks) | `set_max_delay 1.0 -ignore_clock_latency` (OpenSTA's form of a datapath-only limit) from the gray flops to the first stages, not a false path: the bits' skew stays under one `div` period (1 ns at its fastest), so one `div` edge changes one captured bit; the count is read only after the counter has stopped (DRAIN) |
 | count enable | `u_seq.cnt_en` (clk_ref) | `u_cnt.en_d1` (div) | rising | none | `set_false_path` from `u_seq.cnt_en` to `u_cnt.en_d1`: one level, held for the 80-cycle window, whose two-edge delay through `en_d1`/`en_d2` is the same at its rise and its fall ("Calibration steps", counting) |
 | clocks | `clk_ref`, `div` | | | | `create_clock -period 4.0 [get_ports clk_ref]`, `create_clock -period 1.0 [get_ports div]`; no `set_clock_groups -asynchronous` between them, which would cut the gray value's max delay as well |
 
