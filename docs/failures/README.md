@@ -111,6 +111,7 @@ The RC replica of the filter's calibration (circuits/rc_cal.sp).
 - [rc-cal-latch-hysteresis.md](rc-cal-latch-hysteresis.md): rc_cal: a NAND latch on the StrongARM's outputs gives the comparator a hysteresis
 - [rc-cal-deck-stop-digits.md](rc-cal-deck-stop-digits.md): rc_cal: the calibration deck stopped short of its own stop time at 251.25 MHz
 - [rc-cal-xnode-memory.md](rc-cal-xnode-memory.md): rc_cal: the rising replica pumps the StrongARM's inner node (a 6 to 9 mV offset)
+- [rc-cal-latch-power-up.md](rc-cal-latch-power-up.md): rc_cal: the output latch has no defined state at the operating point (tt, 0.665 V)
 
 ## lock_sense
 

@@ -1,0 +1,34 @@
+# rc_cal: the output latch has no defined state at the operating point (tt, 0.665 V)
+
+**What failed.** The review of main at 96f7e64 ran the loop bench at tt, 0.665 V, N = 24 (a
+held-out condition inside the specified range): it stopped in the RC calibration's SAR
+(benches/lib/rccal.py) with "ngspice reported 'singular matrix'" at the operating point of a step
+deck (node n.xrc.nsp2#di), which ngspice's gmin stepping then resolved; rc_cal's set-reset latch
+sat at q = qb = 0.328 V there. The same stop, on the same design: `signoff sim
+signoff/rotrak.toml filter --corner tt --at vdd=0.665 --out build/filter-tt0665-before`
+(2026-12-22, on 96f7e64): "singular matrix" in step 2 (code 12), "check nodes n.xrc.nsp2#di and
+vdd#branch".
+
+**Cause.** Each SAR deck held en = vdd from t = 0 with the reference low. The operating point
+then has the comparator in reset (oa = ob = vdd), so both of the NOR2 latch's inputs pa, pb are
+low: the latch holds, and its symmetric point q = qb is as much a solution of the DC equations as
+its two stable states. Which one Newton reaches depends on the supply and the corner; at tt,
+0.665 V it came to the metastable one, where the matrix goes singular. On a chip the latch powers
+up in some state; nothing in the circuit said which.
+
+**Fix (circuits/rc_cal.sp, benches/lib/rccal.py).**
+- A reset of the latch: NSR, a pmos_rvt nfin=4 from vdd to qb with its gate on en. cal_en is 0
+  from the sequencer's reset, so at power-up and whenever the block is idle the latch is in one
+  state, q = 0 (qb = vdd); off while en = 1. One device; it sits after the output inverters, so
+  the comparator's loads (oa, ob) are unchanged.
+- The SAR's step deck starts as the chip does: en low in the operating point (the latch reset),
+  rising at 0.1 ns through the bit driver's measured output resistance (bitdrive.CELL); the first
+  reference edge moved from 2 ns to 6 ns, so that the threshold divider (1.44 ns) has settled
+  (4.1 time constants before the first edge, 9.6 before the deciding one). Every step's deck is
+  15.5 ns long (11.5 before).
+- Checked in scratch decks built from that run's step decks (tt, 0.665 V, `build/scratch`):
+  operating point q = 0.1 uV, qb = 0.665 V; a latch at q = 0.665 V (code 8 decided) goes to q = 0
+  within 1.4 ns of en's fall.
+
+**Results.** See the report's figures below (filter bench at the four corners and at tt, 0.665 V;
+loop bench at tt, 0.665 V, N = 24).
