@@ -12,8 +12,9 @@
 *   netlist at the corner of header.sp, as the loop bench measures them: benches/lib/bitdrive.py)
 * The block and the reference's input buffer are included relative to this deck
 * (../../circuits/rc_cal.sp, refbuf.sp). The code is the .param code below (12, the nominal);
-* edit it, or use benches/lib/rccal.py for the whole SAR. Exits with code 2 when a measure fails,
-* the drivers' resistances are missing, or the transient stops short of its stop time.
+* edit it, or use benches/lib/rccal.py for the whole SAR. Exits with code 2 when a measure fails or
+* the transient stops short of its stop time, and ngspice with 1 when an include (header.sp,
+* refdrv.sp) is missing.
 *
 * How ref and en are driven (as in the core and in benches/lib/rccal.py's SAR decks)
 *   ref : a source with 20 ps edges through rref onto the pin ref (its wire), then refbuf; its

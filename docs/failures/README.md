@@ -112,6 +112,7 @@ The RC replica of the filter's calibration (circuits/rc_cal.sp).
 - [rc-cal-deck-stop-digits.md](rc-cal-deck-stop-digits.md): rc_cal: the calibration deck stopped short of its own stop time at 251.25 MHz
 - [rc-cal-xnode-memory.md](rc-cal-xnode-memory.md): rc_cal: the rising replica pumps the StrongARM's inner node (a 6 to 9 mV offset)
 - [rc-cal-latch-power-up.md](rc-cal-latch-power-up.md): rc_cal: the output latch has no defined state at the operating point (tt, 0.665 V)
+- [rc-cal-ideal-ref-decks.md](rc-cal-ideal-ref-decks.md): rc_cal: the supply-current deck and the block deck drove ref from an ideal source
 
 ## lock_sense
 
@@ -218,6 +219,7 @@ The noise budget (benches/lib/noise_budget.py, docs/noise.md).
 - [noise-isf-floor.md](noise-isf-floor.md): Noise budget: the ISF run's floor and linearity looked poor
 - [noise-ring-dc-point.md](noise-ring-dc-point.md): Noise budget: the ring's DC bias points are not found
 - [noise-budget-trap-and-wire.md](noise-budget-trap-and-wire.md): Noise budget: its kicked ring run fell into the step trap with no retry, and at 0.30 fF it printed 222298 ps
+- [noise-pfd-ideal-ref.md](noise-pfd-ideal-ref.md): Noise budget: the PFD on-time deck drove the PFD's reference input from an ideal source
 
 ## mismatch
 

@@ -30,5 +30,22 @@ up in some state; nothing in the circuit said which.
   operating point q = 0.1 uV, qb = 0.665 V; a latch at q = 0.665 V (code 8 decided) goes to q = 0
   within 1.4 ns of en's fall.
 
-**Results.** See the report's figures below (filter bench at the four corners and at tt, 0.665 V;
-loop bench at tt, 0.665 V, N = 24).
+**Seen also: the mismatch bench's operating point.** benches/mismatch.py's op_deck (bias, idle
+pump, refbuf and the idle rc_cal with cal_en low), whose node voltages start its slice's
+transient through .ic lines, put the latch at the same point with no warning: q = qb = 0.3276 V at
+tt, 0.665 V and 0.3560 V at tt, 0.735 V with HEAD's rc_cal; with NSR q = 0.1 uV and qb = vdd at
+both (a scratch script that writes that deck with op_deck, build/scratch/opcheck.py, tt headers
+as the filter bench writes them at those supplies, 2026-12-22). The other deck builders start
+from 0 V with the supply ramped (coredeck, closed and free drivers, handback, osc, model_meas:
+an operating point at vdd = 0 has one solution), or hold no rc_cal (lock_sense's block bench,
+the noise budget, the model deck's behavioural replica).
+
+**Results** (2026-12-22; `signoff sim signoff/rotrak.toml filter --corner C [--at vdd=V] --out
+build/...` on the change).
+- Filter bench at the four corners: rtrim code and pole error tt 12, 0.2156 %; ss 2, 2.1832 %;
+  ss_cold 2, 1.9931 %; ff 27, 0.9363 %: the codes and errors of the README's CI run on 0457ba5
+  (0.2156, 2.183, 1.993, 0.9363). At tt every SAR step's replica and threshold at the deciding
+  edge equal those on 96f7e64 to 0.1 mV (build/filter-tt-before against build/filter-tt-a1).
+- tt, 0.665 V: code 12, 0.3501 %, no singular matrix in any step (it stopped on 96f7e64);
+  tt, 0.735 V: code 12, 0.179 %.
+- The loop bench at tt, 0.665 V, N = 24: in the report of this change.
