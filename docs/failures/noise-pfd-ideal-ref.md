@@ -15,6 +15,9 @@ there and must show the two within 0.25 ps, or the budget fails.
 
 **Figures** (a scratch probe that runs the budget's filter deck and pump_noise with the code of
 HEAD and of the change, build/scratch/pfdprobe.py; tt header as the filter bench writes it, the
-cells bias, cpump, pfd, refbuf, lpf; pump code 10; 2026-12-22): on-time 21.51 ps before (upb
-22.7 ps, dn 20.3 ps), 21.53 ps after (upb 22.5, dn 20.5); refc's edge 11.8 ps behind the source,
-the clock buffer 716 ohm. The model bench's own run: see the report of this change.
+cells bias, cpump, pfd, refbuf, lpf; 2026-12-22): at pump code 10 the on-time is 21.51 ps before
+(upb 22.7 ps, dn 20.3 ps) and 21.53 ps after (upb 22.5, dn 20.5); at code 31 21.52 ps (22.70,
+20.35) before and 21.55 ps (22.57, 20.53) after; refc's edge 11.8 ps behind the source, the clock
+buffer 716 ohm. The model bench with the change (`signoff sim signoff/rotrak.toml model --corner
+tt --at ndiv=24 --out build/model-tt24`, 2026-12-22, 0.15 fF): pump code 31, on-time 21.5 ps
+(upb 22.6, dn 20.5), jitter_ps 2.0423 (the README's CI run on 0457ba5: 2.042).

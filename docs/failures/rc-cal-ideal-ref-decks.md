@@ -23,7 +23,8 @@ at 6, 10 and 14 ns as in the SAR's decks.
   35.74 and rc_cal_off_running_ua 0.0679 on 96f7e64 (build/filter-tt-before); 35.75 and 0.0660
   with the change (build/filter-tt-a1; that run also has the latch's reset NSR, so the two
   changes are not separated). ss, ss_cold, ff with the change: 219.62 / 0.3594, 11.76 / 0.0201,
-  21.99 / 0.0429.
+  21.99 / 0.0429; ff on 96f7e64 (the same command in an archive of that commit,
+  build/filter-ff-before): 21.99 / 0.0449.
 - Block deck at code 12 (tt header from that filter run): qv 0.700 V both; at the deciding edge
   vc 0.35447 V, vt 0.35357 V before, vc 0.35397 V, vt 0.35551 V after (the SAR's step at code 12
   in the filter bench: replica 0.3540 V, threshold 0.3555 V); vcs 0.49 mV before, 0.53 mV after;

@@ -45,7 +45,10 @@ build/...` on the change).
 - Filter bench at the four corners: rtrim code and pole error tt 12, 0.2156 %; ss 2, 2.1832 %;
   ss_cold 2, 1.9931 %; ff 27, 0.9363 %: the codes and errors of the README's CI run on 0457ba5
   (0.2156, 2.183, 1.993, 0.9363). At tt every SAR step's replica and threshold at the deciding
-  edge equal those on 96f7e64 to 0.1 mV (build/filter-tt-before against build/filter-tt-a1).
+  edge equal those on 96f7e64 to 0.1 mV (build/filter-tt-before against build/filter-tt-a1), and
+  at ff too (build/filter-ff-before, the same command in an archive of 96f7e64). There the last
+  step (code 27, q = 1) has the replica 0.1 mV above the threshold, where q flips 0.2 mV below
+  it: about 0.06 code of margin, the same before and after.
 - tt, 0.665 V: code 12, 0.3501 %, no singular matrix in any step (it stopped on 96f7e64);
   tt, 0.735 V: code 12, 0.179 %.
 - The loop bench at tt, 0.665 V, N = 24: in the report of this change.
