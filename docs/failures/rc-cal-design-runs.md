@@ -51,7 +51,7 @@ against were found with the plain three-pole fit that the filter bench used unti
 (docs/failures/filter-three-pole-fit-bias.md).
 
 - Devices: 34 transistors (5 switches, head, 3 discharge, divider foot, 12 comparator, 4
-  inverters, 8 latch).
+  inverters, 8 latch); 35 since the latch's reset NSR (docs/failures/rc-cal-latch-power-up.md).
 - Resistor: the design boundary code 12.5 is tau = 2.885 ns at k = 1.01. The array at the vdd end:
   the switches' channel capacitance then charges through little resistance (it delays the start by
   a few ps instead of slowing tau) and leaves c's node alone.
