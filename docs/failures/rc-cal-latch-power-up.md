@@ -51,4 +51,16 @@ build/...` on the change).
   it: about 0.06 code of margin, the same before and after.
 - tt, 0.665 V: code 12, 0.3501 %, no singular matrix in any step (it stopped on 96f7e64);
   tt, 0.735 V: code 12, 0.179 %.
-- The loop bench at tt, 0.665 V, N = 24: in the report of this change.
+- The loop bench at tt, 0.665 V, N = 24 (`signoff sim signoff/rotrak.toml loop --corner tt --at
+  ndiv=24 --at vdd=0.665 --out build/loop-tt-0665`, on 630e406, 0.15 fF, 2026-12-22 07:46 to
+  08:42 UTC, 47.7 min of simulation beside one other run): lock 1 (lock at 58.1 ns), spur
+  -45.75 dBc, step_match 2.41 %, static phase 0.58 ps, power 0.351 mW, trim code 12, no step-trap
+  retry; the review's copy with the singular point accepted gave -45.7 dBc, 2.4 % and 0.58 ps.
+- The model bench at tt, 0.665 V, N = 24 (`signoff sim signoff/rotrak.toml model --corner tt --at
+  ndiv=24 --at vdd=0.665 --out build/model-tt24-0665`, on 9151210, 2026-12-22): trim code 12,
+  jitter 2.687 ps, bandwidth 10.05 MHz, cold start 3.77 us; its only singular matrices are the
+  ones its decks accept by design, each resolved by gmin stepping: the cap banks' switch nodes in
+  the ring's DC points and the pump's node pd in the UP-alone point (floating nodes at DC, not a
+  latch).
+- The lock_sense block bench's operating point (op_deck without rc_cal: bias, pump, refbuf), in
+  the scratch script build/scratch/opcheck_ls.py at tt, 0.665 and 0.735 V: no singular matrix.
