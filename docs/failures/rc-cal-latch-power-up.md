@@ -56,6 +56,12 @@ build/...` on the change).
   08:42 UTC, 47.7 min of simulation beside one other run): lock 1 (lock at 58.1 ns), spur
   -45.75 dBc, step_match 2.41 %, static phase 0.58 ps, power 0.351 mW, trim code 12, no step-trap
   retry; the review's copy with the singular point accepted gave -45.7 dBc, 2.4 % and 0.58 ps.
+- The loop bench at tt, 0.735 V, N = 16 (`signoff sim signoff/rotrak.toml loop --corner tt --at
+  ndiv=16 --at vdd=0.735 --out build/loop-tt-0735-n16`, on 630e406, 0.15 fF, 2026-12-22 08:13 to
+  09:05 UTC, 44.1 min of simulation beside one other run): lock 1 (at 50.1 ns), spur -43.97 dBc,
+  step_match 12.64 %, static phase 1.28 ps, power 0.460 mW, trim code 12, no retry.
+- The filter bench at ss, 0.735 V (code 2, 1.6286 %) and ff, 0.665 V (code 28, 1.427 %): no
+  singular matrix in any SAR step.
 - The model bench at tt, 0.665 V, N = 24 (`signoff sim signoff/rotrak.toml model --corner tt --at
   ndiv=24 --at vdd=0.665 --out build/model-tt24-0665`, on 9151210, 2026-12-22): trim code 12,
   jitter 2.687 ps, bandwidth 10.05 MHz, cold start 3.77 us; its only singular matrices are the
