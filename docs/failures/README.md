@@ -154,6 +154,7 @@ The closed transistor loop (benches/loop.py, benches/lib/coredeck.py).
 - [loop-fine-part.md](loop-fine-part.md): Loop bench: a fine-step part moved the figures instead of refining them
 - [loop-free-run-span.md](loop-free-run-span.md): Loop bench: the band search's free runs too short for the slow bands at ss_cold
 - [loop-late-lock-rerun.md](loop-late-lock-rerun.md): Loop bench: a loop in lock just after the spur record's start was run twice
+- [loop-n16-scatter.md](loop-n16-scatter.md): Loop bench at N = 16: e_k jumped by 3 ps from cycle to cycle, because 5 ps is a whole part of the output period
 - [loop-model-lock-ss24.md](loop-model-lock-ss24.md): loop bench at ss, N = 24: the behavioural model is not in lock before the step
 - [loop-operating-point.md](loop-operating-point.md): loop bench: the whole core has no operating point that ngspice finds
 - [loop-step-alternation.md](loop-step-alternation.md): The transistor loop's step response alternates from cycle to cycle: step_match fails at tt, N = 16
