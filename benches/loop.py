@@ -112,11 +112,11 @@ def coarse_step(ndiv):
 # the ring's last natural edge before the injected one and its buffered copy at clk_out, and the
 # PFD's pulses, the pump's current and the injected edge: at N = 16 in two windows, -216 to -100 ps
 # (the natural edge about one output period, 250 ps, before the injected one) and -26 to +76 ps;
-# at N = 24 in one, -200 to +100 ps (167 ps). At 5 ps outside a window that edge leaves e_k a
-# cycle-to-cycle error of 1.0 to 1.6 ps rms at N = 16 (0.2 ps at N = 24 with it, 0.1 to 0.4 ps at
-# 4 ps: docs/failures/loop-bench-cost.md). The windows are on from FINE_LEAD_NS before the static
-# phase's 100 ns to the end: the figures taken with 1 ps accuracy (static phase, spur, hand-back
-# pattern, the step) lie there; the lock part before it is judged against +-10 ps.
+# at N = 24 in one, -200 to +100 ps (167 ps) (docs/failures/loop-bench-cost.md; the scatter of e_k
+# at N = 16 that note left open was the max step's grid: STEPS_A_PERIOD). The windows are on from
+# FINE_LEAD_NS before the static phase's 100 ns to the end: the figures taken with 1 ps accuracy
+# (static phase, spur, hand-back pattern, the step) lie there; the lock part before it is judged
+# against +-10 ps.
 # docs/failures/loop-step-options.md gives each figure's error against finer runs.
 EDGE_WINDOWS = {16: ((1.5, -158.0, 17.0), (1.5, 25.0, 15.0)), 24: ((1.5, -50.0, 44.0),)}
 STATIC_NS = 100.0        # the specification: static phase = |mean e_k| over the last 100 ns before
