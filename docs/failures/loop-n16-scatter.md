@@ -102,5 +102,16 @@ where the rest lies: the period before the injected one reads -0.64 ps in the ba
 around the ring's last natural edge. So B's spur is still about 3 to 6 dB optimistic against the
 fine step at N = 16; not mended here (the row's limit is -30 dBc).
 
-**Not run:** the fix at ss and ff, N = 16 (at ss_cold, N = 16 it was running at the note's commit), and whether 4.967 ps falls into the kit's step trap
+**At ss_cold, N = 16** (C: the same command with `--corner ss_cold --out
+build/loop-sscold16-after`, the fix's worktree, 08:36 to 09:29 UTC; presets band 6, pump code 24,
+trim 2; lock 66.1 ns after release, step at 297 ns, no trap retry, 129 418 points in 40.2 min),
+against the README's run (a) (CI on 0457ba5, the same circuits) and the issue's CI run on 96f7e64:
+e_k over the last 100 ns before the step -1.87 to +0.04 ps, settling from -1.4 to -0.1 ps, its
+cycle-to-cycle change 0.36 ps rms and at most 0.69 ps (the issue's run: kicks to -5.4 ps); over
+the last 50 ns 0.21 ps rms (2.08 ps in the CI run on f6eb528, docs/failures/loop-bench-cost.md);
+from 150 ns after the step 0.21 ps rms. static_phase_ps 0.591 (run (a) 0.735), spur_dbc -54.65
+(-56.61), step_match_pct 2.98 (6.67), power_mw 0.2643, static_drift_ps 0.569. What is left at
+ss_cold alternates by 0.3 to 0.4 ps from cycle to cycle, a tenth of the kicks.
+
+**Not run:** the fix at ss and ff, N = 16, and whether 4.967 ps falls into the kit's step trap
 where 5 ps did not (at ff, 5 ps and 4.75 ps fell in within 22 ns and the run went at 4.0 ps).
