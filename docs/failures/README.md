@@ -80,6 +80,7 @@ The charge pump (circuits/cpump.sp).
 - [cpump-dac-source-degeneration.md](cpump-dac-source-degeneration.md): cpump: DAC current low with the code switches in the sinks' sources
 - [cpump-design-runs.md](cpump-design-runs.md): cpump: the block bench's figures at the corners
 - [cpump-headroom-at-055.md](cpump-headroom-at-055.md): cpump: UP current falls near the top of the control range
+- [cpump-matching.md](cpump-matching.md): cpump: the static phase's spread under mismatch came from the pump's current pairs
 - [cpump-off-edge-charge.md](cpump-off-edge-charge.md): cpump: static offset from unequal off-edge charge of the UP and DN halves
 
 ## lpf
@@ -223,6 +224,7 @@ The noise budget (benches/lib/noise_budget.py, docs/noise.md).
 The mismatch bench (benches/mismatch.py).
 
 - [mismatch-bench-cost.md](mismatch-bench-cost.md): mismatch bench: 31 minutes a run, most of it in 0.3 ps steps that a step pacer forced
+- [mismatch-only-ring-copies.md](mismatch-only-ring-copies.md): mismatch bench: --only with the ring's cells stopped before its first slice
 - [mismatch-outd-replay.md](mismatch-outd-replay.md): mismatch bench: replaying out's own waveform as the fb stage's input collapsed the swing
 - [mismatch-slice-stale-design.md](mismatch-slice-stale-design.md): mismatch bench: the slice was not the current design (fixed loads, old band, code and control)
 - [mismatch-slice-window.md](mismatch-slice-window.md): mismatch bench: the first ring slice took too short a charge window and the wrong sel timing

@@ -1,0 +1,74 @@
+# cpump: the static phase's spread under mismatch came from the pump's current pairs
+
+**What failed.** The mismatch bench at tt, 0.15 fF (20 seeds, N = 24) on main 96f7e64 gave
+sigma(e) 3.94 ps, 5 of 20 seeds above -30 dBc; with only the pump's devices drawn 3.47 ps (the
+review of issue 23). The aim of issue 23, Build item 1: sigma(e) <= 2.0 ps and at most 1 of 20
+seeds missing -30 dBc.
+
+**Cause.** UP and DN are set by two current pairs, Npc:Nuo (pmos_lvt 24 fins, l=40n) and Nnd:Ndo
+(nmos_rvt 12 fins, l=40n). An .op at tt, code 24, out 0.3515 V (the mismatch bench's own presets
+of 2026-12-22) gave gm/I 23.5 /V (pmos) and 23.6 /V (nmos), so sigma(dI/I) = gm/I x 20 mV /
+sqrt(nfin) x sqrt(2) is 13.5 % (pmos pair) and 19.3 % (nmos pair), 23.6 % with the replica
+amplifier's offset (39 mV through the gds/I of Npc and Nnd, 2.1 %). UP and DN are both on for the
+PFD's reset pulse (about 20 ps), and the lead of zero net charge moves by about -(dI/I) x that
+time, plus the part of the off-edge charge that moves with Vt (below).
+
+**Split by block before the change** (the bench's design option `--only`, through
+`MISMATCH_DESIGN_OPTIONS`, e.g. `MISMATCH_DESIGN_OPTIONS="--only pfd" signoff sim
+signoff/rotrak.toml mismatch --corner tt --out build/mm-before-pfd`; main 96f7e64 plus the
+option's commit, 2026-12-22, 07:40 to 08:38 UTC, beside other helpers' runs):
+
+| devices drawn | sigma(e) ps | mean(e) ps | sigma(z) ps | sigma(d_ring - d_ref) ps | seeds above -30 dBc |
+|---|---|---|---|---|---|
+| all (the review of issue 23) | 3.94 | | 3.28 | 1.50 | 5 |
+| cpump (the review of issue 23) | 3.47 | | 3.24 | | 4 |
+| pfd | 1.546 | -1.118 | 1.446 | 0.099 | 0 |
+| ring cells (inj_mux, starved_inv, cap_bank, ring.sp's own) | 0.819 | -1.437 | 0.776 | 1.220 | 0 |
+| the rest (refbuf, divider, sel_gate, bias, outbuf, lock_sense, rc_cal) | 1.892 | -0.007 | 1.763 | 0.356 | 0 |
+
+The first ring-cell run stopped ("no subcircuit cap_bank_m1"): the bench passed the copies' names
+where the netlist writer takes the cells' own; fixed in the same commit as the option (a test
+covers it). Without the pump the three other groups add up to 2.58 ps (root sum of squares):
+the aim is out of the pump's reach alone.
+
+**What was tried** (a design scratch script, not in the repository: the pump and the bias block
+alone, with the mismatch bench's own draws for cpump's devices (mismatch_netlist on the bench's
+netlist, only = cpump; seeds 1..20), UP and DN as ideal PWL pulses with 8 ps edges, the later one
+dt after the leading one, both ending 20 ps after the later one starts, out an ideal source; z =
+the dt of zero charge from two events at dt = -5 and +5 ps; tt, 2026-12-22 07:45 to 08:30 UTC).
+kp scales Npd, Npc, Nuo and kn Nnd, Ndo, fins and length together.
+
+| design | balance | sigma(z) ps | notes |
+|---|---|---|---|
+| as on main (kp = kn = 1), code 22, 0.34 V | Cda 0.7 fF | 4.04 | DC sigma(dI/I) 16.8 % over the seeds |
+| kp 2, kn 4 | Cda 0.39 fF | 3.22 | |
+| kp 4, kn 8 | Cda 0.14 fF | 3.00 | pairs alone 1.78 (pmos), 1.79 (nmos); amplifier 0.58; DAC and Npd 0.46 |
+| kp 4, kn 8, pmos pair alone | Cda 0.14 fF | 0.48 / 1.78 / 2.90 | both-on time 10 / 20 / 30 ps |
+| pmos pair alone, kp 1 / 2 / 3 | Cda 0.7 fF | 2.26 / 1.66 / 1.41 | |
+| nmos pair alone, kn 1 / 2 / 3 / 4 | Cda 0.7 fF | 2.99 / 2.26 / 1.95 / 1.79 | |
+| kp = kn = 3 | Cda 2.0 fF | 3.36 | charge slope 8.3 uA against 12: the DN tail too slow |
+| kp = kn = 3 | Cdk 0.31 fF (dn to da), no Cda | 2.03 | DC sigma(dI/I) 9.9 %; DAC and Npd alone 1.08; nominal z +0.69 / -0.30 / -1.00 ps at code 20 / 24 / 28 |
+| kp = kn = 1 | Cdk 0.14 fF | 3.49 | the same sizes as main, only the balance moved |
+| kp = kn = 4 | Cdk 0.40 fF | 1.92 | pairs 1.40, 1.63; DAC and Npd 1.66; one seed's DC point found a second solution (DN off) |
+| kp = kn = 5 / 8 | Cdk | | charge slope 14.6 / 28 uA against 12: rejected |
+| kp 3, kn 6 / kp 4, kn 8 | Cdk 0.035 / 0.05 fF | 3.14 / 2.66 | nominal flat over the codes, but the long nmos channels' tail |
+
+What the table says: with the switches in the sources, after a switch opens its source node
+discharges through the current device into out until the device cuts off, and that charge is C
+x (cut-off voltage): it moves with the device's Vt. Its share grows with the current device's
+gate area (fins x length, the square of the scale), while the pair's mismatch falls only with the
+square root of the fins. A balance cap from da to vss (Cda) adds to that Vt-dependent charge;
+a cap from dn to da (Cdk) adds charge by a step of dn that no threshold sets. So the balance moved
+to Cdk, and the pairs went up three times: kp = kn = 4 gained 0.1 ps more in this proxy, at twice
+the gate area again and with a second DC solution seen.
+
+**Fix.** circuits/cpump.sp: Npc, Nuo pmos_lvt nfin=72 l=120n, Npd nfin=90 l=120n, Nnd, Ndo
+nmos_rvt nfin=36 l=120n (fins and length x 3: the same current per fin per unit W/L; at tt, code
+24: gm/I 24.5 and 25.3 /V, saturation voltage 0.107 and 0.119 V); Cda removed, Cdk 0.31 fF from
+dn to da. Same device count (26), so every other cell keeps its draws in the mismatch bench.
+Compliance (a DC sweep of out at code 32, UP on and DN on, the range where both currents stay
+within 10 % of their value at 0.36 V, as the osc bench takes it, but in out's volts; design
+scratch, 2026-12-22): ss 0.155..0.529 V before, 0.151..0.541 V after; ss_cold 0.105..0.554
+before, 0.100..0.565 after.
+
+**Result.** See "Runs after the change" below.
