@@ -14,7 +14,7 @@
 *      2..0 (2.5, 1.25, 0.625 uA) are single fins made long (l = 95n, 210n, 460n, from a length
 *      sweep on vbn, then trimmed on the pump's code 1 and 2 currents): one device a bit instead of
 *      series stacks, to stay lean.
-*   2. UP: the DAC current in Npd (pmos_lvt nfin=90 l=120n) is copied 72:90 (x 0.8, so that
+*   2. UP: the DAC current in Npd (pmos_lvt nfin=30) is copied 24:30 (x 0.8, so that
 *      code x 0.625 uA becomes code x 0.5 uA) into the UP source Nuo.
 *   3. DN by replica: Npc (= Nuo, with an always-on switch Npcs = Nus) feeds the replica sink Nnd
 *      (= Ndo, with an always-on switch Nnds = Nds) at node rx. The amplifier Na1..Na4 drives the
@@ -31,32 +31,36 @@
 *   4. Switching: switches in the sources (Nus: pmos, gate upb; Nds: nmos, gate dn), the current
 *      devices' drains tied to out, so the switches' gate feed-through and channel charge go into
 *      the small source nodes ua/da and not into the filter. What is left is the off-edge charge
-*      (ua, da discharging through the current device after the switch opens, until it cuts
-*      off); the UP half has twice the gate area on ua. Cdk (dn to da, 0.31 fF) makes the DN
-*      half's equal: dn's fall kicks da down by a step that no threshold sets, where a cap from
-*      da to vss (Cda, 0.7 fF before) added a charge C x (cut-off voltage), which moves with Vt
-*      and the static phase with it (docs/failures/cpump-off-edge-charge.md, cpump-matching.md).
+*      (ua, da discharging through the current device after the switch opens); the UP half has
+*      about twice the fins on ua, and Cda (0.7 fF) on da makes the DN half's equal
+*      (docs/failures/cpump-off-edge-charge.md). Its charge, C x (the current device's cut-off
+*      voltage), moves with that device's Vt; a cap from dn to da (Cdk) balances by a step that
+*      no threshold sets, but, balanced behind the real PFD at tt, it moved the block bench's
+*      offset by -1.8 to -4.0 ps over the four corners (docs/failures/cpump-matching.md).
 *      lvt current devices keep the DAC's node pd high (0.36..0.54 V), so that the DAC sinks stay
 *      saturated; rvt switches keep the leakage into out with up = dn = 0 at 0.1 nA or less at tt.
 *
 * Both on: UP and DN are both on for the PFD's reset pulse, about 20 ps (pfd.sp), on every
 *   comparison, so that each switch switches fully and the charge is linear in the time
 *   difference near zero (no dead zone). An UP/DN mismatch e moves the time difference of zero
-*   charge by about -e x that time: the static phase's spread under mismatch scales with it.
+*   charge by about -e x that time, plus the share of the off-edge charge that moves with Vt: the
+*   static phase's spread under mismatch scales with it.
 *
-* Sizes (matching: sigma(dI/I) = gm/I x sigmaVt a device, sigmaVt = 20 mV / sqrt(nfin), times
-*   sqrt(2) a pair; gm/I from an .op at tt, code 24, out 0.35 V)
-*   Npc:Nuo pmos_lvt nfin=72 l=120n: gm/I 24.5 /V, 2.36 mV, 5.8 % a device, 8.2 % the pair.
-*   Nnd:Ndo nmos_rvt nfin=36 l=120n: gm/I 25.3 /V, 3.33 mV, 8.4 % a device, 11.9 % the pair.
-*   Npd (nfin=90 l=120n) is common to UP and DN: it sets the code's current, not the match.
-*   Na1:Na2 (1 fin l=300n, 28 mV a pair) and the loads Na3:Na4 (4 fins, 14 mV, times gm3/gm1 =
-*   1.9): 39 mV between rx and out, acting through the gds/I of Npc and Nnd (0.47 /V): 1.8 %.
-*   Together 14.6 % (the pairs at 24 / 12 fins, l=40n, gm/I 23.5: 23.6 %).
-*   Fins and length went up three times together, so each pair keeps its current per fin per
-*   unit W/L, its inversion level and its saturation voltage (0.10 -> 0.11 V: the compliance at
-*   ss kept). Larger pairs (4x; the nmos pair 6x or 8x) lost more to the off-edge charge of the
-*   longer channels than they gained in match, or made the charge slope (the gain) exceed Icp
-*   (docs/failures/cpump-matching.md).
+* Sizes
+*   Matching: sigma(dI/I) = gm/I x sigmaVt a device, sigmaVt = 20 mV / sqrt(nfin) (the mismatch
+*   bench's), times sqrt(2) a pair; gm/I from an .op at tt, code 24, out 0.35 V:
+*     Npc:Nuo (pmos_lvt 24 fins): gm/I 23.5 /V, 4.08 mV, 9.6 % a device, 13.5 % the pair;
+*     Nnd:Ndo (nmos_rvt 12 fins): gm/I 23.6 /V, 5.77 mV, 13.6 % a device, 19.3 % the pair;
+*     Na1:Na2 (1 fin, 28 mV a pair) with Na3:Na4 (4 fins, 14 mV, x gm3/gm1 = 1.9): 39 mV from rx
+*     to out, acting through the gds/I of Npc and Nnd (0.56 /V): 2.2 %; together 23.7 %.
+*     Npd is common to UP and DN: it sets the code's current, not the match.
+*   These pairs set most of the spread; three times the fins and length (the same inversion
+*   level and saturation voltage) spread it more, not less: the source nodes' off-edge charge
+*   grows with the gate area and moves with Vt, and behind the real PFD's pulses it did not
+*   settle (docs/failures/cpump-matching.md).
+*   Current devices l = 40n (twice the minimum); longer ones did not help at the top of the range,
+*   where the loss is headroom, not channel-length modulation. Wide devices (pmos nfin = 24, nmos
+*   12: about 1.3 uA/fin at code 63) keep the saturation voltage low.
 *   Switches l = 20n: pmos nfin=12, nmos nfin=6: tens of mV of drop at 31.5 uA with a few fF on
 *   ua/da.
 *   Device count: 12 (DAC) + 2 (Npd, Npds) + 4 (Npc, Npcs, Nnd, Nnds) + 4 (amplifier)
@@ -81,11 +85,11 @@ N5a d5 vbn vss vss nmos_rvt nfin=4 l=40n
 N5b pd c5 d5 vss nmos_rvt nfin=4 l=20n
 * --- pmos reference diode (DAC current) with its always-on series switch
 Npds pa vss vdd vdd pmos_rvt nfin=12 l=20n
-Npd pd pd pa vdd pmos_lvt nfin=90 l=120n
+Npd pd pd pa vdd pmos_lvt nfin=30 l=40n
 * --- copy into the nmos reference diode
 Npcs pc vss vdd vdd pmos_rvt nfin=12 l=20n
-Npc rx pd pc vdd pmos_lvt nfin=72 l=120n
-Nnd rx nd nc vss nmos_rvt nfin=36 l=120n
+Npc rx pd pc vdd pmos_lvt nfin=24 l=40n
+Nnd rx nd nc vss nmos_rvt nfin=12 l=40n
 Nnds nc vdd vss vss nmos_rvt nfin=6 l=20n
 * --- replica amplifier: nd = A (v(rx) - v(out)); tail-less nmos pair, pmos mirror load
 Na1 ad rx vss vss nmos_lvt nfin=1 l=300n
@@ -94,15 +98,15 @@ Na3 ad ad vdd vdd pmos_lvt nfin=4 l=40n
 Na4 nd ad vdd vdd pmos_lvt nfin=4 l=40n
 * --- UP: switch in the source
 Nus ua upb vdd vdd pmos_rvt nfin=12 l=20n
-Nuo out pd ua vdd pmos_lvt nfin=72 l=120n
+Nuo out pd ua vdd pmos_lvt nfin=24 l=40n
 * --- DN: switch in the source
-Ndo out nd da vss nmos_rvt nfin=36 l=120n
+Ndo out nd da vss nmos_rvt nfin=12 l=40n
 Nds da dn vss vss nmos_rvt nfin=6 l=20n
 * --- mirror-gate hold capacitors
 Cpd pd vdd {100f*cscale}
 Cnd nd vss {100f*cscale}
-* --- off-edge charge balance: dn's fall kicks da, DN's tail made equal to UP's (see Switching)
-Cdk dn da {0.31f*cscale}
+* --- off-edge charge balance: DN's source node made to match UP's larger one (see Switching)
+Cda da vss {0.7f*cscale}
 * --- wire loads on the local nets
 Cw_d0 d0 vss {cwire}
 Cw_d1 d1 vss {cwire}

@@ -17,6 +17,16 @@ block on vbn, out an ideal source):
   Wire load doubled (cwire 0.30 fF, tt, before the replica was added): offset 0.29 ps.
 ```
 
+Same-day runs (2026-12-22, benches/blocks/cpump.sp with headers written as signoff writes
+$SIGNOFF_HEADER for each corner, cwire 0.15 fF, the netlist of main 96f7e64):
+
+| corner | worst UP/DN mismatch, codes 16..63: at 0.40 V / over 0.25..0.55 V | code 40 at 0.40 V, UP / DN | charge slope | offset at 0 ps | worst residual | leakage at 0.25 / 0.40 / 0.55 V |
+|---|---|---|---|---|---|---|
+| tt | 0.25 / 0.54 % | 20.54 / 20.57 uA | 20.24 uA | -0.30 ps | 0.56 ps | 102 / 77 / 44 pA |
+| ss | 0.34 / 2.01 % | 18.69 / 18.73 uA | 18.44 uA | -2.19 ps | 0.89 ps | 4.16 / 3.64 / 2.94 nA |
+| ss_cold | 0.12 / 2.03 % | 15.44 / 15.44 uA | 15.18 uA | -1.20 ps | 1.12 ps | 16 / 8 / -2 pA |
+| ff | 0.30 / 0.53 % | 23.52 / 23.55 uA | 23.17 uA | +0.59 ps | 0.30 ps | 20 / 9 / -9 pA |
+
 ## The reasons at length
 
 Moved from the comments of circuits/cpump.sp, which now gives each size's reason in a line or two.

@@ -62,7 +62,7 @@ a cap from dn to da (Cdk) adds charge by a step of dn that no threshold sets. So
 to Cdk, and the pairs went up three times: kp = kn = 4 gained 0.1 ps more in this proxy, at twice
 the gate area again and with a second DC solution seen.
 
-**Fix.** circuits/cpump.sp: Npc, Nuo pmos_lvt nfin=72 l=120n, Npd nfin=90 l=120n, Nnd, Ndo
+**Attempt 1's design.** circuits/cpump.sp at 6ad25fc: Npc, Nuo pmos_lvt nfin=72 l=120n, Npd nfin=90 l=120n, Nnd, Ndo
 nmos_rvt nfin=36 l=120n (fins and length x 3: the same current per fin per unit W/L; at tt, code
 24: gm/I 24.5 and 25.3 /V, saturation voltage 0.107 and 0.119 V); Cda removed, Cdk 0.31 fF from
 dn to da. Same device count (26), so every other cell keeps its draws in the mismatch bench.
@@ -71,4 +71,45 @@ within 10 % of their value at 0.36 V, as the osc bench takes it, but in out's vo
 scratch, 2026-12-22): ss 0.155..0.529 V before, 0.151..0.541 V after; ss_cold 0.105..0.554
 before, 0.100..0.565 after.
 
-**Result.** See "Runs after the change" below.
+**Attempt 1** (the sizes above, Cdk 0.31 fF; commit 6ad25fc): `signoff sim signoff/rotrak.toml
+mismatch --corner tt --out build/mm-after1-full`, 2026-12-22 08:30 to 09:01 UTC: sigma(e) 5.55
+ps, mean -4.86 ps, nominal e -7.57 ps (z -4.71 ps against +1.28 before), sigma(z) 4.97 ps,
+sigma(d_ring - d_ref) 1.51 ps, 13 of 20 seeds above -30 dBc (worst -22.2 dBc, seed 17), nominal
+spur -25.8 dBc. Missed, and worse than before. Two causes:
+- the balance was made on ideal pulses; behind the real PFD (the PFD + pump bench's deck, code
+  24, out 0.3514 V, tt) the zero of the charge lay at -7.95 ps against -1.68 ps for the pump on
+  main: Cdk 0.31 fF was about 0.2 fF short there (0.40 / 0.46 / 0.51 fF gave -4.94 / -3.25 /
+  -2.04 ps);
+- the charge slope behind the real PFD, (q(+5 ps) - q(-5 ps)) / 10 ps, was 17.4 uA at code 24
+  against 13.6 uA for main's pump (Icp 12.4 uA): the three times larger source nodes do not
+  settle within the PFD's pulses, so the charge depends on the pulse widths, and with them on the
+  seeds' currents, beyond what the ideal pulses of the proxy showed.
+The split of this design (--only cpump) and its run at 0.30 fF were stopped once the nominal
+offset was seen (08:49 UTC): they would have measured a design that was being changed.
+
+**Attempt 2** (main's sizes, Cda removed, Cdk 0.25 fF from dn to da, set so that the PFD + pump
+bench's deck (code 24, out 0.3514 V) gives the zero of main's pump at tt: -1.36 ps at 0.26 fF,
+-3.37 ps at 0.20 fF, main -1.68 ps; the ideal-pulse proxy had given sigma(z) 3.49 against 4.04
+ps for main). `signoff sim signoff/rotrak.toml mismatch --corner tt --out build/mm-after2-full`
+and the same with `-D wire_ff=0.30` (`build/mm-after2-full030`), from 09:12 and 09:13 UTC:
+nominal z 1.305 ps, e -1.155 ps (main: 1.280 and -1.101), but seeds 1, 2, 3 at e = 8.74, 3.28,
+3.25 ps (0.30 fF: 8.49, 3.91, 2.72 ps). Same-day block bench (benches/blocks/cpump.sp, code 40,
+out 0.40 V), charge offset at tt / ss / ss_cold / ff: main -0.30 / -2.19 / -1.20 / +0.59 ps,
+attempt 2 -2.63 / -4.02 / -5.17 / -1.38 ps. The PFD + pump deck at ss and ff: main -1.11 and
+-2.57 ps, attempt 2 -3.90 and -1.89 ps (at ss_cold the deck's operating point failed for main's
+pump: "timestep too small", not run for attempt 2).
+
+**Decision.** Neither attempt is better than main; the circuit keeps main's netlist (Cda 0.7 fF,
+the pairs at 24 and 12 fins, l=40n). Its comments now give each pair's sigma(dI/I) from the
+measured gm/I and the time that UP and DN are both on. The aim (sigma(e) <= 2.0 ps, at most 1
+of 20 seeds above -30 dBc) is missed; best figure main's 3.94 ps and 5 of 20 (the review of issue
+23). What limits it:
+- the other blocks: with only their devices drawn, pfd 1.55 ps, the ring's cells 0.82 ps and the
+  rest 1.89 ps (root sum of squares 2.58 ps), before any share of the pump;
+- the pump's off-edge charge: with the switches in the sources, the charge that the source node
+  gives after the switch opens is C x (cut-off voltage) and moves with Vt; larger current devices
+  raise C with the gate area, so the pairs' smaller mismatch is eaten by it;
+- the both-on time (the PFD's reset pulse, about 20 ps): the proxy's pmos pair alone, at 4x, gave
+  sigma(z) 0.48 / 1.78 / 2.90 ps at 10 / 20 / 30 ps.
+Not run: the split with only cpump drawn on this design (the review's 3.47 ps stands), the
+split after either attempt, the loop bench with either attempt.

@@ -10,7 +10,7 @@
 - Fix: an added 0.7 fF on da (Cda, scaled by cscale). Swept at tt: 0.4 fF gave +2.4 ps, 0.8 fF
   -0.8 ps, 0.7 fF 0.003 ps. Remaining: the offset moves with out (+1.5 ps at 0.25 V, -4.0 ps at
   0.55 V, tt) and with corner (-1.8 ps ss, +0.85 ps ff at 0.40 V).
-- Superseded (issue 23, the pump's matching): Cda added charge C x (the current device's cut-off
-  voltage), which moves with its Vt, and so spread the static phase under mismatch. The balance
-  is now Cdk, 0.31 fF from dn to da (dn's fall kicks da down by a step that no threshold sets),
-  with the current pairs three times larger (docs/failures/cpump-matching.md).
+- Issue 23 (the pump's matching): Cda adds a charge C x (the current device's cut-off voltage),
+  which moves with its Vt. A cap from dn to da (Cdk) in its place, with the pairs as here or three
+  times larger, did not lower the spread under mismatch and moved the corners' offsets; Cda stays
+  (docs/failures/cpump-matching.md).
