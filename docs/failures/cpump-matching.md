@@ -92,8 +92,16 @@ bench's deck (code 24, out 0.3514 V) gives the zero of main's pump at tt: -1.36 
 -3.37 ps at 0.20 fF, main -1.68 ps; the ideal-pulse proxy had given sigma(z) 3.49 against 4.04
 ps for main). `signoff sim signoff/rotrak.toml mismatch --corner tt --out build/mm-after2-full`
 and the same with `-D wire_ff=0.30` (`build/mm-after2-full030`), from 09:12 and 09:13 UTC:
-nominal z 1.305 ps, e -1.155 ps (main: 1.280 and -1.101), but seeds 1, 2, 3 at e = 8.74, 3.28,
-3.25 ps (0.30 fF: 8.49, 3.91, 2.72 ps). Same-day block bench (benches/blocks/cpump.sp, code 40,
+nominal z 1.305 ps, e -1.155 ps (main: 1.280 and -1.101), but sigma(e) 8.65 ps, mean 3.31 ps,
+sigma(z) 7.43 ps, sigma(d_ring - d_ref) 1.81 ps, 11 of 20 seeds above -30 dBc (worst -12.6 dBc,
+seed 17, e 30.5 ps, its zero 28.9 ps late; attempt 1's seed 17 was the worst there too, e 12.2
+ps); 09:12 to 09:33 UTC. The run at 0.30 fF stopped at seed 17 (09:34 UTC): "out reaches 0.080 V
+during the closing of the ring at 5.0150 ns (must stay below 0.070 V)", the bench's own check
+that out is low where it closes the ring: that seed's zero lay too far from the nominal's for the
+slice's timing; seeds 1 to 16 had run. So Cdk's charge moves with the seeds far more than Cda's behind
+the real PFD: dn's fall kicks da while the DN switch is still turning off, so how much of the
+kick is left on da depends on when that switch cuts off (its Vt and dn's edge); the ideal-pulse
+proxy, 8 ps edges, did not show it. This cause is read from the numbers, not isolated by a run. Same-day block bench (benches/blocks/cpump.sp, code 40,
 out 0.40 V), charge offset at tt / ss / ss_cold / ff: main -0.30 / -2.19 / -1.20 / +0.59 ps,
 attempt 2 -2.63 / -4.02 / -5.17 / -1.38 ps. The PFD + pump deck at ss and ff: main -1.11 and
 -2.57 ps, attempt 2 -3.90 and -1.89 ps (at ss_cold the deck's operating point failed for main's
