@@ -33,11 +33,31 @@
 *      the small source nodes ua/da and not into the filter. What is left is the off-edge charge
 *      (ua, da discharging through the current device after the switch opens); the UP half has
 *      about twice the fins on ua, and Cda (0.7 fF) on da makes the DN half's equal
-*      (docs/failures/cpump-off-edge-charge.md).
+*      (docs/failures/cpump-off-edge-charge.md). Its charge, C x (the current device's cut-off
+*      voltage), moves with that device's Vt; a cap from dn to da (Cdk) balances by a step that
+*      no threshold sets, but, balanced behind the real PFD at tt, it moved the block bench's
+*      offset by -1.8 to -4.0 ps over the four corners (docs/failures/cpump-matching.md).
 *      lvt current devices keep the DAC's node pd high (0.36..0.54 V), so that the DAC sinks stay
 *      saturated; rvt switches keep the leakage into out with up = dn = 0 at 0.1 nA or less at tt.
 *
+* Both on: UP and DN are both on for the PFD's reset pulse, about 20 ps (pfd.sp), on every
+*   comparison, so that each switch switches fully and the charge is linear in the time
+*   difference near zero (no dead zone). An UP/DN mismatch e moves the time difference of zero
+*   charge by about -e x that time, plus the share of the off-edge charge that moves with Vt: the
+*   static phase's spread under mismatch scales with it.
+*
 * Sizes
+*   Matching: sigma(dI/I) = gm/I x sigmaVt a device, sigmaVt = 20 mV / sqrt(nfin) (the mismatch
+*   bench's), times sqrt(2) a pair; gm/I from an .op at tt, code 24, out 0.35 V:
+*     Npc:Nuo (pmos_lvt 24 fins): gm/I 23.5 /V, 4.08 mV, 9.6 % a device, 13.5 % the pair;
+*     Nnd:Ndo (nmos_rvt 12 fins): gm/I 23.6 /V, 5.77 mV, 13.6 % a device, 19.3 % the pair;
+*     Na1:Na2 (1 fin, 28 mV a pair) with Na3:Na4 (4 fins, 14 mV, x gm3/gm1 = 1.9): 39 mV from rx
+*     to out, acting through the gds/I of Npc and Nnd (0.56 /V): 2.2 %; together 23.7 %.
+*     Npd is common to UP and DN: it sets the code's current, not the match.
+*   These pairs set most of the spread; three times the fins and length (the same inversion
+*   level and saturation voltage) spread it more, not less: the source nodes' off-edge charge
+*   grows with the gate area and moves with Vt, and behind the real PFD's pulses it did not
+*   settle (docs/failures/cpump-matching.md).
 *   Current devices l = 40n (twice the minimum); longer ones did not help at the top of the range,
 *   where the loss is headroom, not channel-length modulation. Wide devices (pmos nfin = 24, nmos
 *   12: about 1.3 uA/fin at code 63) keep the saturation voltage low.
