@@ -101,7 +101,7 @@ def cmp_rows(t_refc, wave, t, vdd):
     for tr in t_refc:
         out.append({"t_refc": tr,
                     "cmp_before": int(np.interp(tr - ls.BEFORE, t, wave) > vdd / 2),
-                    "cmp_after": int(np.interp(tr + ls.READ_AT, t, wave) > vdd / 2)})
+                    "cmp_after": int(np.interp(tr + ls.CMP_AT, t, wave) > vdd / 2)})
     return out
 
 

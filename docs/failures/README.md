@@ -127,6 +127,7 @@ The lock-sense flags (circuits/lock_sense.sp).
 - [lock-sense-ss.md](lock-sense-ss.md): lock_sense at ss: thresholds three times tt's, and a DN flag set at dt = 0
 - [lock-sense-real-edges.md](lock-sense-real-edges.md): lock_sense with real edges: the DN threshold sat 3.8 ps from the loop's lock point
 - [lock-sense-stopped-comparisons.md](lock-sense-stopped-comparisons.md): lock detection: a loop whose comparisons stop was counted into lock by flags left at 0
+- [lock-sense-sample-before-precharge.md](lock-sense-sample-before-precharge.md): lock_sense: the sample came before sel's precharge only by timing; the two channels differed
 
 ## divider
 
