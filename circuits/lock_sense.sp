@@ -40,9 +40,11 @@
 *   Precharge pmos rvt 1 fin each: gX has the whole time between windows to rise, and 1 fin is
 *     the least load on mX, ckXb and seld.
 *   Chain slvt 1 fin (mX, nX), the last 2 fins (ckX drives the flop's four clock gates and
-*     ckXb); Cm = 0.26 fF on mX sets tau, the window's half-width: without it the window was
-*     +-6 ps at tt, about 12.5 ps of half-width per fF. ckXb slvt 2 + 2 fins: it drives the
-*     toggle's four clock gates (UP side) and the precharge pmos.
+*     ckXb); Cm = 0.17 fF on mX sets tau, the window's half-width, which scales with gate speed
+*     (about 1.65 times wider at ss than at ff): sized so that the widest corner (ss) and the
+*     narrowest (ff) lie about equally far outside +-10 +- 3 ps (the runs: docs/failures/
+*     lock-sense-sample-before-precharge.md). ckXb slvt 2 + 2 fins: it drives the toggle's four
+*     clock gates (UP side) and the precharge pmos.
 *   Flops (rvt): stage 1 P(d)-P(clk) 2 fins each (a series pair as fast as the 1-fin nmos),
 *     stage 2 nmos 2 fins (discharges bu within the clock's rise), the rest 1 fin; the toggle's
 *     stage 2 nmos and stage 3 2 fins (it changes state in every window, docs/failures/
@@ -74,7 +76,7 @@ Npmu gu  md  pu  vdd pmos_rvt l=20n nfin=1
 Npku gu  ckdb pu vdd pmos_rvt l=20n nfin=1
 Npi1u mu  gu  vdd vdd pmos_slvt l=20n nfin=1
 Nni1u mu  gu  vss vss nmos_slvt l=20n nfin=1
-Cmu  mu  vss {0.26f*cscale}
+Cmu  mu  vss {0.17f*cscale}
 Npi2u nu  mu  vdd vdd pmos_slvt l=20n nfin=1
 Nni2u nu  mu  vss vss nmos_slvt l=20n nfin=1
 Npi3u cku nu  vdd vdd pmos_slvt l=20n nfin=2
@@ -116,7 +118,7 @@ Npmd gd  mu  pd  vdd pmos_rvt l=20n nfin=1
 Npkd gd  ckub pd vdd pmos_rvt l=20n nfin=1
 Npi1d md  gd  vdd vdd pmos_slvt l=20n nfin=1
 Nni1d md  gd  vss vss nmos_slvt l=20n nfin=1
-Cmd  md  vss {0.26f*cscale}
+Cmd  md  vss {0.17f*cscale}
 Npi2d nd  md  vdd vdd pmos_slvt l=20n nfin=1
 Nni2d nd  md  vss vss nmos_slvt l=20n nfin=1
 Npi3d ckd nd  vdd vdd pmos_slvt l=20n nfin=2

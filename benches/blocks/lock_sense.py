@@ -380,8 +380,10 @@ class Bench:
         control, which place outd from then on."""
         cycles = list(zip(times(len(PILOT_DT)), PILOT_DT))
         placed = [(T + self.dref + dt - self.dfb_at(dt), self.half, self.low) for T, dt in cycles]
-        rows, t, d = self.run(f"pilot {k}", cycles, check_dt=False, win=200e-12,
-                              premises=False)
+        # fb's crossing looked for within less than half a ring period of its target (the
+        # early rise of the period before lies HALF + LOW earlier)
+        win = min(PILOT_WIN, 0.45 * (self.half + self.low))
+        rows, t, d = self.run(f"pilot {k}", cycles, check_dt=False, win=win, premises=False)
         h = self.vdd / 2
         fb_up = lockmeas.rising_crossings(t, d["v(fb)"], h)
         fb_dn = lockmeas.rising_crossings(t, -d["v(fb)"], -h)
@@ -433,8 +435,8 @@ class Bench:
         for ch, ck, other, inp in (("up", "v(xls.cku)", "v(xls.gd)", "v(up)"),
                                    ("dn", "v(xls.ckd)", "v(xls.gu)", "v(dn)")):
             a, b = ton, tr + WINDOW_AFTER
-            ups = [x for x in lockmeas.rising_crossings(t, d[ck], h) if a <= x <= b]
-            ins = [x for x in lockmeas.rising_crossings(t, d[inp], h) if a <= x <= b]
+            ups = [x for x in crossings(t, d[ck], h) if a <= x <= b]
+            ins = [x for x in crossings(t, d[inp], h) if a <= x <= b]
             if len(ups) > 1 or len(ins) > 1:
                 raise LsError(f"{where}: {len(ups)} rises of {ck}, {len(ins)} of {inp} in the window")
             if ins:
@@ -442,11 +444,18 @@ class Bench:
             if not ups:
                 continue
             tc = ups[0]
+            lev = PRE_LEVEL * self.vdd
             v_at = float(np.interp(tc, t, d[other]))
-            if v_at > PRE_LEVEL * self.vdd:
-                continue           # the sampled node was high (not seen): no precharge to race
+            if v_at > lev:
+                # high at the edge: never fell in the window (not seen: nothing to race), or fell
+                # and was precharged before the edge (a negative margin)
+                w = (t >= ton) & (t <= tc)
+                back = crossings(t[w], d[other][w], lev)
+                if len(crossings(t[w], -d[other][w], -lev)) and len(back):
+                    self.premise.append((title, k, ch, float(back[-1] - tc)))
+                continue
             w = (t >= tc)
-            rise = lockmeas.rising_crossings(t[w], d[other][w], PRE_LEVEL * self.vdd)
+            rise = crossings(t[w], d[other][w], lev)
             if len(rise) == 0:
                 raise LsError(f"{where}: {other} never precharged after {ck}'s edge")
             self.premise.append((title, k, ch, float(rise[0] - tc)))
@@ -456,9 +465,9 @@ class Bench:
             # dn's rise after up's at the block, and each one's 20-80 % rise time
             rt = []
             for inp in ("v(up)", "v(dn)"):
-                x20 = [x for x in lockmeas.rising_crossings(t, d[inp], 0.2 * self.vdd)
+                x20 = [x for x in crossings(t, d[inp], 0.2 * self.vdd)
                        if ton <= x <= tr + WINDOW_AFTER]
-                x80 = [x for x in lockmeas.rising_crossings(t, d[inp], 0.8 * self.vdd)
+                x80 = [x for x in crossings(t, d[inp], 0.8 * self.vdd)
                        if ton <= x <= tr + WINDOW_AFTER]
                 rt.append(x80[0] - x20[0] if x20 and x80 and x80[0] > x20[0] else float("nan"))
             self.skew.append((tf - tr, inputs[1] - inputs[0], rt[0], rt[1]))
@@ -495,11 +504,21 @@ class Bench:
                 raise LsError(f"{title}: ld_cmp moved {dev:.3f} V from its level after cycle {k + 1}")
 
 
+def crossings(t, v, level):
+    """Rising crossings of level (lockmeas.rising_crossings), none as an empty list."""
+    try:
+        return list(lockmeas.rising_crossings(t, v, level))
+    except lockmeas.LockMeasError as e:
+        if "no rising crossing" in str(e):
+            return []
+        raise
+
+
 def window_edges(t, v, level, a, b, where, name):
     """(rise, fall) of a pulse that rises once and falls once within [a, b], rise first."""
     w = (t >= a) & (t <= b)
-    r = lockmeas.rising_crossings(t[w], v[w], level)
-    f = lockmeas.rising_crossings(t[w], -v[w], -level)
+    r = crossings(t[w], v[w], level)
+    f = crossings(t[w], -v[w], -level)
     if len(r) != 1 or len(f) != 1 or not r[0] < f[0]:
         raise LsError(f"{where}: {name} rose {len(r)} and fell {len(f)} times in "
                       f"[{a:.4e}, {b:.4e}] s (once each, rise first)")
