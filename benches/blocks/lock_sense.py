@@ -121,6 +121,8 @@ VC_FRAC = 4.0 / 7.0       # control and pump output: the filter's forced mid (ci
 LEAD = 1.5e-9             # first reference edge (the stages' bias nodes settle before it)
 GAP = 1.0e-9              # between injection cycles
 IDLE = 4.0e-9             # sel low this long between hold-run cycles (as at N = 24)
+IDLE_END = 100e-12        # the hold run's idle toggling ends this long before a cycle's period
+                          # of out (at ss_cold out's high and low times add up to 406 ps)
 TR = coredeck.T_EDGE      # reference source edge
 TR_OUTD = 15e-12          # outd's edges (as the mismatch slice's)
 WP = 400e-12              # ref and fb pulse width in an injection cycle
@@ -661,7 +663,9 @@ def main():
     t1 = LEAD
     hc = [(t1, -SETUP_DT), (t1 + GAP, HOLD_DT), (t1 + 2 * GAP + IDLE, -HOLD_DT),
           (t1 + 3 * GAP + 2 * IDLE, HOLD_DT)]
-    idles = [(hc[1][0] + 0.6e-9, hc[2][0] - 0.4e-9), (hc[2][0] + 0.6e-9, hc[3][0] - 0.4e-9)]
+    # the idle toggling ends IDLE_END before the next cycle's period of out (outd's first fall)
+    pre = [b.outd_low([c])[0][0] for c in hc]
+    idles = [(hc[1][0] + 0.6e-9, pre[2] - IDLE_END), (hc[2][0] + 0.6e-9, pre[3] - IDLE_END)]
     extra = [hc[1][0] + GAP + IDLE / 2 - 0.5e-9, hc[2][0] + GAP + IDLE / 2 - 0.5e-9]
     rows, t, d = b.run("hold", hc, idles, extra, check_dt=False, win=60e-12)
     holdok = 1

@@ -32,6 +32,30 @@ source (70 ps after refc), so it could not see the margin.
 - The override (ld_up = 1 clears ld_dn) stays: a ring so late that dn never rises while sel is
   high leaves the DN flop unclocked.
 
+**The cases, read in the netlist** (X samples gY; "clocked" = ckX has risen):
+- In lock (up and dn within the window): both latch nodes fall while sel is high, both clocks
+  sample a fallen node, both flags read 0; after sel falls each node waits for the other
+  channel's clock, which has long passed, so the precharge follows seld.
+- up late (the ring early, dn first): ckd samples gu before up (ld_dn = 1); up, which comes
+  before sel's fall because the select gate releases sel only once the reference and out are
+  high, starts cku, and gd's precharge waits for cku, so cku reads dn as seen (ld_up = 0) however
+  late it lands. In the cut before, a cku after sel's fall read a precharged gd: ld_up = 1 and,
+  through the override, ld_dn = 0, the wrong sign.
+- dn late (the ring late, up first): cku samples gd before dn (ld_up = 1); a dn that rises while
+  sel is high starts ckd, and gu's precharge waits for it, so ckd reads up as seen (ld_dn = 0).
+- no dn in the window (the ring very late): cku reads gd high (ld_up = 1); gd never falls, the DN
+  flop is not clocked and keeps its flag, which the override clears.
+- no up (no reference edge): sel does not fall (the select gate needs the reference); cku never
+  rises and ld_cmp does not change, so the logic counts the cycle as bad; ckd (if dn rose) reads
+  gu high (ld_dn = 1).
+- First window after power-up: with sel low the precharge path is on whenever mX is low or ckXb
+  low; from all nodes at 0 the chains settle to gX high, ckX low within a few gate delays, so the
+  first window starts precharged; the flops' and the toggle's levels are whatever their keepers
+  start in, and the detector blanks its first 4 cycles.
+- An input that starts while sel is falling can leave its latch node part-way: its clock may be
+  a runt (a metastable flag). That input came at the end of the window, where the other flag is
+  already set (the ring is far from lock), so the cycle reads bad either way.
+
 **The bench** (benches/blocks/lock_sense.py) now takes sel from the real select gate, wired as in
 the core (clk = the ring's y, out, fb, ref = refbuf's refs, inj_en high, `last` a source timed from
 the ring's own edges), with the ring opened at its fb stage and its load copy as the mismatch
@@ -49,4 +73,32 @@ RESULTS
 
 **Tries.**
 
-TRIES
+Attempts on the threshold aim (thresholds about the bench's zero-charge point, 0.15 fF; the
+bench as it stood in the working tree between c08cea3 and e6c9be8, same deck and figures):
+
+| cut | tt | ss | ff | run (UTC, 2026-12-22) |
+|---|---|---|---|---|
+| 2-fin set and foot, Cm 0.6 fF (1 ps max step) | +12.78 / -15.94 | | | tt 07:59-08:15 |
+| attempt 1: 4-fin, Cm 0.26 fF | +9.54 / -10.80 | +11.59 / -15.73 | +9.34 / -7.32 | tt 08:24-08:35, ss 08:30-08:44, ff 08:37-08:48 |
+| attempt 2: 4-fin, Cm 0.17 fF (e6c9be8) | table above | | | |
+
+Attempt 1's half-widths were 10.2 ps (tt), 13.7 (ss) and 8.3 (ff), and the window's centre lay
+-0.6, -2.1 and +1.0 ps from the zero-charge point, following the PFD's own up/dn skew there
+(skew_at_zero_ps +0.18, +1.85, -1.17: dn's path through the rvt transmission gate against up's
+slvt inverter). With one circuit on both channels the window centres where up and dn reach the
+block together, so that skew cannot be taken out inside lock_sense without making the channels
+differ; it is the PFD's (its dn output path), and this cut leaves it. With a half-width that
+scales 1.65 times from ff to ss and a centre that moves by 3 ps, no one Cm meets +-10 +- 3 at
+both ss (DN side) and ff (DN side): attempt 2 takes Cm so that they miss by about the same.
+
+Probe runs (a scratch script on the bench's own deck, 8 cycles 6 ps apart about the zero-charge
+point at tt, 0.15 fF, 08:14-08:22 UTC; not committed): with 2-fin stacks gd fell 6.1 ps after dn
+and gu 5.0 ps after up (dn's rise time 10 ps against up's 4.6 ps); with 4-fin stacks 3.5 and 3.2
+ps. The flop needs its sampled node to have crossed mid-supply about 9.5 ps before its clock's
+mid-supply rise. Without Cm the window was about +6 / -6 ps. The same run at a 2 ps and a 1 ps
+max step gave clock-to-node margins within 0.3 ps of each other (5105 against 9773 time points),
+so the bench runs at 2 ps.
+
+Bench cost: 14 runs (pilots until converged, usually four; two range ends; seven bisection
+steps; the hold run), 10 to 13 minutes a corner, two runs at a time beside other helpers'
+simulations.

@@ -18,3 +18,6 @@ bad).
 mismatch slice does (its sel timing then comes from the design, not a constant), and the design
 gains margin by an earlier UP-channel sample or a later release of sel (sel must still fall before
 fb's next rise, about 74 ps later at 6 GHz). Recorded in signoff/pending, lock-sense-thresholds.
+
+**Later.** The sample now comes before the precharge by construction, and the bench takes sel
+from the real select gate: docs/failures/lock-sense-sample-before-precharge.md.
