@@ -69,7 +69,31 @@ rise carries the cycle before it); the figures use the measured dt throughout.
 build/ls-C-W`, 2026-12-22, two at a time beside other helpers' simulations; thresholds about the
 bench's zero-charge point):
 
-RESULTS
+| corner, load | ld_up above | ld_dn below | zero charge (dt) | hysteresis up / dn | premise margin (least) | sel falls after refc | dn - up at zero charge | flags change | ld_cmp changes | minutes | run (UTC) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt, 0.15 fF | +8.60 | -9.35 | -16.28 | 0.42 / 0.03 | 24.9 | 54 to 111 | +0.05 | 88 to 124 | 205 | 8.65 | 09:02-09:10 |
+| tt, 0.30 fF | +9.44 | -10.79 | -18.36 | 0.50 / 0.05 | 39.6 | 56 to 118 | +0.12 | 106 to 147 | 239 | 7.66 | 09:30-09:38 |
+| ss, 0.15 fF | +9.79 | -14.10 | -21.17 | 0.70 / 0.09 | 43.3 | 53 to 157 | +1.84 | 117 to 148 | 286 | 12.36 | 08:49-09:02 |
+| ss, 0.30 fF | +10.91 | -15.25 | -24.55 | 1.32 / 0.08 | 62.5 | 57 to 169 | +1.48 | 143 to 183 | 336 | 7.57 | 09:32-09:39 |
+| ss_cold, 0.15 fF | +8.22 | -12.23 | -25.62 | 0.42 / 0.03 | 71.3 | 59 to 159 | +1.35 | 107 to 131 | 275 | 9.38 | 09:14-09:23 |
+| ss_cold, 0.30 fF | +8.86 | -13.36 | -29.51 | 0.77 / 0.31 | 82.2 | 71 to 169 | +1.32 | 131 to 166 | 321 | 8.64 | 09:23-09:32 |
+| ff, 0.15 fF | +8.69 | -6.44 | -12.01 | 0.35 / 0.01 | 40.0 | 56 to 79 | -1.17 | 71 to 117 | 155 | 12.17 | 08:49-09:02 |
+| ff, 0.30 fF | +9.21 | -7.69 | -13.49 | 0.36 / 0.01 | 17.4 | 62 to 85 | -1.26 | 84 to 135 | 179 | 8.60 | 09:22-09:30 |
+
+Commits: tt, ss and ff at 0.15 fF on e6c9be8; ss_cold at both loads and ff at 0.30 fF on 1d003c3
+(the hold run's idle span mended: on e6c9be8 ss_cold at 0.15 fF stopped in its hold run, "pulses
+... overlap", after its bisections); ss and tt at 0.30 fF on 05e2296 (bisection ranges widened: on
+1d003c3 ss at 0.30 fF stopped with "bisection up1: one end never moved"). The design is the same
+in all of them. Figures in ps; thresholds, the zero-charge point and the skew as the PFD's input
+time difference dt (fb minus refc); premise: the least time, over all windows of the run, from a
+clock's edge to the start of the precharge of the low latch node it sampled; hysteresis the
+difference of the from-0 and from-1 bisections. Every run: every flag held through the 4 ns
+stretches and changed at the next cycle, ld_cmp changed in every window and held between them
+(hold_ok 1, cmp_windows all), no flag unresolved at 800 ps.
+
+Against the aim +-10 +- 3 ps: met at tt (both loads), ss_cold at 0.15 fF and ff at 0.30 fF;
+missed on the DN side at ss (-14.10 at 0.15 fF, -15.25 at 0.30 fF), ss_cold at 0.30 fF (-13.36)
+and ff at 0.15 fF (-6.44). This is attempt 2 (below).
 
 **Tries.**
 
@@ -80,7 +104,7 @@ bench as it stood in the working tree between c08cea3 and e6c9be8, same deck and
 |---|---|---|---|---|
 | 2-fin set and foot, Cm 0.6 fF (1 ps max step) | +12.78 / -15.94 | | | tt 07:59-08:15 |
 | attempt 1: 4-fin, Cm 0.26 fF | +9.54 / -10.80 | +11.59 / -15.73 | +9.34 / -7.32 | tt 08:24-08:35, ss 08:30-08:44, ff 08:37-08:48 |
-| attempt 2: 4-fin, Cm 0.17 fF (e6c9be8) | table above | | | |
+| attempt 2: 4-fin, Cm 0.17 fF (e6c9be8) | +8.60 / -9.35 | +9.79 / -14.10 | +8.69 / -6.44 | table above |
 
 Attempt 1's half-widths were 10.2 ps (tt), 13.7 (ss) and 8.3 (ff), and the window's centre lay
 -0.6, -2.1 and +1.0 ps from the zero-charge point, following the PFD's own up/dn skew there
