@@ -53,6 +53,7 @@ The hand-back from the reference to the ring: the mux and the select gate togeth
 - [handback-level-safe-release.md](handback-level-safe-release.md): hand-back: the mux's own select line, released once ref and fb are high (a level-safe, early hand-back)
 - [handback-sharp-release.md](handback-sharp-release.md): hand-back: a sharp, earlier release cut the first period from +11.0 to +2.5 ps; the slow ring is still missed
 - [handback-tg-mux.md](handback-tg-mux.md): hand-back: clocked-inverter mux with its data devices at the rails shortened the first period
+- [handback-slack-at-refc.md](handback-slack-at-refc.md): hand-back bench: the window's slack was read at the pin, not at the mux's own reference refc
 
 ## sel_gate
 
@@ -60,6 +61,7 @@ The select gate (circuits/sel_gate.sp).
 
 - [sel-gate-design-runs.md](sel-gate-design-runs.md): sel_gate: the set too slow for a slow ring, and the runs behind the fast set
 - [sel-mid-edge-switch.md](sel-mid-edge-switch.md): sel switched the mux while the ring's edge was still in it: a static error of 91 ps
+- [sel-xb-float.md](sel-xb-float.md): sel_gate: the fast set's xb floated low after y's fall in the early-reference cycle
 
 ## pfd
 
@@ -72,6 +74,7 @@ The phase-frequency detector (circuits/pfd.sp).
 - [pfd-zero-charge-point.md](pfd-zero-charge-point.md): The PFD and pump's zero-charge point left the injected edge 5 ps late: static phase and spur
 - [pfd-replica-front-end.md](pfd-replica-front-end.md): pfd: a full-scale replica of the mux path on both inputs (the spur's attempt 3 at 0.30 fF)
 - [pfd-wire-spur.md](pfd-wire-spur.md): The spur at ss and ss_cold, N = 24 fails with the doubled wire loads
+- [pfd-dn-arming-race.md](pfd-dn-arming-race.md): pfd: the DN cell was armed at sel's rise while the fb front end's fi was still high
 
 ## cpump
 

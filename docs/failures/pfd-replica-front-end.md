@@ -144,3 +144,21 @@ make wire on the merged commit run them.
 loads; spur -37.66 to -60.31 dBc at 0.15 fF and -38.35 to -47.98 dBc at 0.30 fF; static phase 0.53
 to 1.98 ps and 0.40 to 2.90 ps; step_match at most 11.65 and 16.16 % (ff, N = 16); the osc bench
 within its limits at both loads; static_phase_mismatch 12.33 and 16.41 ps.
+
+## Moved from the comments of circuits/pfd.sp (2026-12-22)
+
+The circuit now gives the front end's topology and each size's present reason; this history
+was in its comments:
+- The load copy is an inverter with y's gate fins, so the cells get a sharp rising edge; the
+  cells' threshold-to-time gain then acts on sharp edges only.
+- No reference delay: a two-inverter delay on ref, there while the ring handed back late, put
+  the injected edge 5 to 10 ps early once the ring's keepers (ring.sp) had removed that lateness,
+  and was taken out (pfd-delay-after-keepers.md).
+- Cs_ri, Cs_fi (2 fF) were added where the kit's step trap fell at the loop's 5 ps step (ff,
+  N = 16); they moved that trap but not the one at the 4.0 ps retry, so they are not the trap's
+  fix; they were kept because every run of this design (the CI run and make wire) was made with
+  them. The comment now gives their present reason (the cells' input edges of a few ps, equal on
+  both inputs). They also make fi fall late after sel's rise: pfd-dn-arming-race.md.
+- "The rest (precharge devices, P(sel), NOR NMOS) 1 fin; the reason is not recorded": the
+  comment now gives a design reason for each (the precharge devices changed with the DN cell's
+  arming, pfd-dn-arming-race.md).

@@ -49,3 +49,9 @@ reason in a few lines; the figures are those of the runs above.
 - inj_en = 0: the keeper's pull-down (1 fin, 20 nm, against the 150 nm pull-up) brings s and sel
   low.
 - Sizes before the fast set: reset NMOS 2 fins each, I1 2 + 2 fins.
+
+**Removed from the comment (2026-12-22).** "The four-gate set missed it by 7.2 ps at tt, N = 24,
+the fast set leaves 2.0 ps": both were the bench's pin-based slack margin of 2026-12-19, before
+refbuf, selm and the PFD's front end; the fast set no longer leaves 2.0 ps (the hand-back bench's
+slow cycle was missed at all four corners on 2026-12-22). The bench now reads the slack at refc;
+its present figures are in handback-slack-at-refc.md.

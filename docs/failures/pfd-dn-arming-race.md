@@ -1,0 +1,54 @@
+# pfd: the DN cell was armed at sel's rise while the fb front end's fi was still high
+
+**Seen (read in the netlist, then measured).** The fb front end's load copy (28 + 2 fins, its
+NMOS 2 fins) drives Cs_fi (2 fF), so fi falls late after fb; sel rises two gates after y, and y
+rises on fb's fall. The DN cell's precharge node da was precharged across windows (P(fi)-P(rst),
+in every free fi-low phase), so at sel's rise the evaluation stack N(fi)-N(da)-N(sel) could be on:
+dbi droops, or DN sets at sel's rise if fi stays high long enough.
+
+Measured in the core's timing (the hand-back bench's deck, `signoff sim benches/design.toml
+handback --corner ss --at ndiv=24 --out build/probe-ss` with the PFD's and the select gate's inner
+nodes saved, 2026-12-22 07:42 to 07:47 UTC; its first injected run, at the control where the free
+ring runs at the target, mean e_k -8.06 ps; Vt = nmos_rvt's vth at the corner, 0.348 V): fi fell
+through Vt 4.8 to 5.0 ps after sel rose through it, in every one of the 12 injections; v(da) was
+0.68 V there; dbi drooped by 16.1 to 16.6 mV before the compared fi edge. At ff (the same bench,
+attempt 1's PFD, its run at 1.65 ps after the step trap at 3.3 ps) fi fell 4.1 ps after sel. So
+the race is there at both corners; the droop was small, but nothing bounded it.
+
+**Fix.** The DN cell is armed only inside the window (circuits/pfd.sp, "DN cell"): dsb = NOT sel;
+da's precharge is P(dsb)-P(fi)-P(rst), and N(dsb) holds da low while sel = 0. da therefore rises
+only once fi is low with sel high, and dbi evaluates only on an fi rise that follows a fall of fi
+inside the window. The compared fb edge always follows sel (sel is set from y's rise, which follows
+fb's fall), so DN loses no edge. The UP cell is not armed this way: a reference that comes before
+sel must set UP at sel's rise. The new timing condition is that da rise between fi's fall and
+its next rise, about half a ring period after sel's set.
+
+**Attempts.**
+1. P(dsb) rvt 2 fins, P(fi) and P(rst) rvt 1 fin as before (same ss deck, 07:48 to 07:53 UTC):
+   v(da) 0 V at sel's rise and dbi's droop 1.9 to 3.0 mV, but da reached only 0.39 to 0.41 V by the
+   compared fi edge (a timing probe of the cell alone at ss: 50 % 37 ps and 90 % 71 ps after
+   sel's rise): the DN set would start from a half-armed stack. Not kept.
+2. (kept) P(dsb) slvt 4 fins, P(fi) slvt 3, P(rst) slvt 1 in the DN cell; P(ri) slvt 3 in the UP
+   cell so that ri and fi carry equal loads (cell probe at ss: 90 % 35 ps after sel's rise; with
+   P(rst) at 2 or 3 fins the reset pulse grew by 1.5 to 2.4 ps). Same ss deck with the select
+   gate's keeper (07:55 to 08:07 UTC): v(da) 0 V at sel's rise, da at 90 % 9.5 to 11.2 ps before
+   the compared fi edge, dbi's droop 1.4 to 1.6 mV (against 16 mV).
+
+**The PFD's block bench** (benches/blocks/pfd.sp, ideal edges, sel rising 100 ps before the
+edges, so no race there; corner variants of the deck made in /tmp by swapping its model, .temp and
+.param lines and the measure levels to vdd / 2, 2026-12-22 07:56 to 08:08 UTC), before -> after:
+
+| corner | offset_ps (zero-charge point) | reset_pulse_ps | gain |
+|---|---|---|---|
+| tt | 1.160 -> 0.950 | 19.70 -> 20.14 | -1.027 -> -1.025 |
+| ss | 1.629 -> 1.258 | 26.50 -> 26.94 | -1.040 -> -1.037 |
+| ss_cold | 1.549 -> 1.395 | 24.96 -> 25.49 | -1.024 -> -1.021 |
+| ff | 0.863 -> 0.681 | 15.49 -> 15.90 | -1.026 -> -1.023 |
+
+The zero-charge point moves by 0.15 to 0.37 ps and the reset pulse by 0.4 to 0.5 ps.
+
+**Cost.** 4 devices (the PFD 42 -> 46), 2 fins more on sel.
+
+The hand-back bench now prints these figures in every run (pfd_fi_after_sel_ps, pfd_da_at_sel_v,
+pfd_dbi_droop_mv and their slow-cycle twins); the runs of the final design are in
+handback-slack-at-refc.md.
