@@ -66,12 +66,13 @@
 *     reset pulse, about 20 ps (smaller ones gave twice that).
 *   DN precharge P(dsb)-P(fi)-P(rst) slvt 4, 3 and 1 fins: armed in the window, da must rise
 *     between fi's fall and its next rise, which comes about half a ring period after sel's set,
-*     so within some 30 ps at ss, 6 GHz (rvt 2 + 1 + 1 fins took 71 ps to 90 % at ss); P(rst)
+*     so within about 45 ps at ss, 6 GHz (rvt 2 + 1 + 1 fins took 71 ps to 90 % at ss); P(rst)
 *     stays 1 fin, as rst's load sets the reset pulse. UP precharge P(ri) slvt 3 fins, so that ri
 *     and fi carry equal loads, and P(rst) rvt 1 fin (ua has until the next window). N(dsb) rvt
 *     1 fin (it has the time between windows); the dsb inverter slvt 1 + 1 (2 fins more on sel).
-*   P(sel) 1 fin: it only holds ubi / dbi high between windows. NOR NMOS 1 fin: rst's fall ends
-*     the reset only once ubi and dbi are back high, and 1 fin loads them least.
+*   P(sel) 1 fin: it only holds ubi / dbi high between windows. NOR NMOS 1 fin: rst's fall is
+*     not on the reset pulse's path (it only lets the precharge on again), and 1 fin loads ubi
+*     and dbi least.
 *   First output inverters (up, dnx) slvt 3 + 3 fins; second stages (upb, dnb) slvt 2 + 2 fins:
 *     with 2 + 2 the input time difference for zero net charge spreads least over the pump codes
 *     (against 1 + 1). The dn gate rvt 4 + 4: its resistance into dn's wire moved DN with the wire
