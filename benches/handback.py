@@ -456,25 +456,86 @@ def kick_memory(b, band, v_fast, v_meas, log):
     return out
 
 
-def main():
+def window_timing(d, cyc, kf, k_s, vt, vdd, target):
+    """The select window and the PFD's arming in an injected run's data d (v(selm), v(refc),
+    v(sel), v(y), the PFD's fi, da, dbi and the select gate's xb, an): for the measured cycles kf
+    and the slow cycle k_s of cyc (lockmeas.Cycles on the pin's reference). The window is the
+    mux's: its own select line selm (circuits/sel_gate.sp) against the reference that the mux's
+    gate sees, refbuf's refc: the one refc edge within REFC_MAX after each pin edge
+    (handback.matched_edges), less the one selm rise (mid-supply) from half a reference period
+    before it to half an output period after it (this cycle's injection, whether the reference
+    comes before it or after). The DN cell's arming (handback.dn_arming at vt) and xb's hold
+    (handback.xb_hold) in a window of a quarter reference period about refc's edge. Returns a
+    dict: t_refc, slack_f (mean over kf), slack_s, refc_delay (mean over kf), arm_f (a list of
+    (arming, hold) over kf), arm_s, xb_s, vt."""
+    t = d["time"]
+    t_sel = lockmeas.rising_crossings(t, d["v(selm)"], vdd / 2)
+    t_refc = handback.matched_edges(cyc.t_ref, lockmeas.rising_crossings(t, d["v(refc)"], vdd / 2),
+                                    REFC_MAX)
+
+    def slack(k):
+        r = t_refc[k]
+        near = t_sel[(t_sel < r + 0.5 / target) & (t_sel > r - TREF / 2)]
+        if near.size != 1:
+            raise spice.SimError(f"cycle at {r * 1e9:.2f} ns: {near.size} selm edges near refc's")
+        return r - near[0]
+
+    def arming(k):
+        r = t_refc[k]
+        a_ = handback.dn_arming(t, d["v(sel)"], d["v(xpfd.fi)"], d["v(xpfd.dbi)"],
+                                d["v(xpfd.da)"], vt, vdd, r - TREF / 4, r + TREF / 4)
+        x_ = handback.xb_hold(t, d["v(y)"], d["v(xsel.xb)"], d["v(xsel.an)"], vdd, a_["t_sel"],
+                              r + TREF / 4)
+        return a_, x_
+
+    arm_f = [arming(k) for k in kf]
+    if not all(a_["evaluated"] for a_, _ in arm_f):
+        raise spice.SimError("a measured cycle's fi does not rise while sel is high")
+    arm_s, xb_s = arming(k_s)
+    return dict(t_refc=t_refc, slack_f=float(np.mean([slack(k) for k in kf])),
+                slack_s=slack(k_s), refc_delay=float(np.mean(t_refc[kf] - cyc.t_ref[kf])),
+                arm_f=arm_f, arm_s=arm_s, xb_s=xb_s, vt=vt)
+
+
+def timing_figures(wt):
+    """The printed figures of window_timing's dict (the worst of the measured cycles)."""
+    arm_f, arm_s, xb_s = wt["arm_f"], wt["arm_s"], wt["xb_s"]
+    return {
+        "refc_delay_ps": wt["refc_delay"] * 1e12, "nmos_vth_v": wt["vt"],
+        "pfd_fi_after_sel_ps": max(a_["race"] for a_, _ in arm_f) * 1e12,
+        "pfd_da_at_sel_v": max(a_["da"] for a_, _ in arm_f),
+        "pfd_dbi_droop_mv": max(a_["droop"] for a_, _ in arm_f) * 1e3,
+        "slow_pfd_fi_after_sel_ps": arm_s["race"] * 1e12, "slow_pfd_da_at_sel_v": arm_s["da"],
+        "slow_pfd_dbi_droop_mv": arm_s["droop"] * 1e3,
+        "xb_low_after_y_ps": max(x_["low_after_y"] for _, x_ in arm_f) * 1e12,
+        "slow_xb_low_after_y_ps": xb_s["low_after_y"] * 1e12,
+        "slow_y_high_ps": xb_s["y_high"] * 1e12}
+
+
+def start(txt):
+    """signoff's settings for a bench on this deck: returns (Bench, log, corner); log prints a
+    line and writes it to txt in the run folder."""
     spice.env_corner()
     ndiv = int(round(float(os.environ.get("SIGNOFF_NDIV", "0"))))
     if ndiv not in (16, 24):
         raise spice.SimError(f"SIGNOFF_NDIV must be 16 or 24, not {ndiv}")
     vdd = float(os.environ["SIGNOFF_VDD"])
-    corner = os.environ["SIGNOFF_CORNER"]
     work = os.environ["SIGNOFF_DIR"]
-    logf = open(os.path.join(work, "handback.txt"), "w")
+    logf = open(os.path.join(work, txt), "w")
 
     def log(msg):
         print(msg)
         logf.write(msg + "\n")
         logf.flush()
 
-    t_begin = time.time()
-    b = Bench(work, ndiv, vdd, log)
-    log(f"handback bench, corner {corner}, N {ndiv}, target {b.target / 1e9:.3f} GHz")
-    vmid = 4.0 / 7.0 * vdd
+    return Bench(work, ndiv, vdd, log), log, os.environ["SIGNOFF_CORNER"]
+
+
+def free_controls(b, log):
+    """Steps 1 and 2 of the module's docstring: the band, and from three free runs of it the
+    controls at which the free ring runs at the target (v0), FAST_PCT fast (v_fast) and
+    SLOW_PCT slow (v_slow_off, from v0). Returns a dict with band, kd (s/V) and those."""
+    vmid = 4.0 / 7.0 * b.vdd
     band, fband = b.pick_band(vmid)
     dv = 0.025
     f_lo, f_hi = b.free(band, vmid - dv), b.free(band, vmid + dv)
@@ -498,6 +559,16 @@ def main():
     log(f"band {band} ({fband / 1e9:.4f} GHz at {vmid:.3f} V, {100 * (fband / b.target - 1):+.2f} %),"
         f" Kd {kd * 1e12:.1f} ps/V; free ring at the target at {v0:.4f} V, {SLOW_PCT} % slow "
         f"{v_slow_off * 1e3:+.2f} mV from it")
+    return dict(band=band, kd=kd, v0=v0, v_fast=v_fast, v_slow_off=v_slow_off)
+
+
+def main():
+    t_begin = time.time()
+    b, log, corner = start("handback.txt")
+    ndiv, vdd, work = b.ndiv, b.vdd, b.work
+    log(f"handback bench, corner {corner}, N {ndiv}, target {b.target / 1e9:.3f} GHz")
+    fc = free_controls(b, log)
+    band, kd, v0, v_fast, v_slow_off = fc["band"], fc["kd"], fc["v0"], fc["v_fast"], fc["v_slow_off"]
 
     v = v0
     slope = ndiv * kd
@@ -558,25 +629,13 @@ def main():
     rows = [per[int(np.searchsorted(t_out, cyc.t_begin[k] - 1e-15)):][:ndiv] for k in kf]
     settle = float(np.max(np.abs(rows[1] - rows[0])))
     sp = tiled_spur(t, d["v(clk_out)"], cyc.t_ref[kf[0]] - TREF, cyc.t_ref[kf[-1]], ndiv)
-    # the window is the mux's: its own select line selm (circuits/sel_gate.sp), against the
-    # reference that the mux's gate sees, refbuf's refc (the pin's edge through refbuf): the one
-    # refc edge within REFC_MAX after each pin edge (handback.matched_edges)
-    t_sel = lockmeas.rising_crossings(t, d["v(selm)"], vdd / 2)
-    t_refc = handback.matched_edges(cyc.t_ref, lockmeas.rising_crossings(t, d["v(refc)"], vdd / 2),
-                                    REFC_MAX)
-
-    def slack(k):
-        """refc's edge after selm's rising edge (mid-supply) in cycle k: the one selm edge from
-        half a reference period before refc's edge to half an output period after it (the
-        injection of this cycle, whether the reference comes before it or after)."""
-        r = t_refc[k]
-        near = t_sel[(t_sel < r + 0.5 / b.target) & (t_sel > r - TREF / 2)]
-        if near.size != 1:
-            raise spice.SimError(f"cycle at {r * 1e9:.2f} ns: {near.size} selm edges near refc's")
-        return r - near[0]
-
-    slack_f = float(np.mean([slack(k) for k in kf]))
-    refc_delay = float(np.mean(t_refc[kf] - cyc.t_ref[kf]))
+    ks = window(cyc, tm["t_slow"], tm["tstop"])
+    if ks.size != SLOW_CYCLES:
+        raise spice.SimError(f"slow part: {ks.size} cycles, not {SLOW_CYCLES}")
+    k_s = ks[-1]                      # the cycle wholly at the slow control
+    wt = window_timing(d, cyc, kf, k_s, nmos_vth(work, log), vdd, b.target)
+    t_refc, slack_f, slack_s, refc_delay = wt["t_refc"], wt["slack_f"], wt["slack_s"], wt["refc_delay"]
+    arm_f, arm_s, xb_s, vt = wt["arm_f"], wt["arm_s"], wt["xb_s"], wt["vt"]
     # the PFD's view in the measured cycles: dn's rising edge after up's (mid-supply); the loop
     # settles where the pump's net charge is zero, so a change of this figure between two designs
     # at e_k = 0 is about the change of the loop's static phase
@@ -592,11 +651,6 @@ def main():
     skew = float(np.mean([first_after(t_dn, cyc.t_ref[k] - 0.2e-9)
                           - first_after(t_up, cyc.t_ref[k] - 0.2e-9) for k in kf]))
     delay_f = float(np.mean(cyc.t_inj[kf] - cyc.t_ref[kf]))
-    ks = window(cyc, tm["t_slow"], tm["tstop"])
-    if ks.size != SLOW_CYCLES:
-        raise spice.SimError(f"slow part: {ks.size} cycles, not {SLOW_CYCLES}")
-    k_s = ks[-1]                      # the cycle wholly at the slow control
-    slack_s = slack(k_s)
     delay_s = cyc.t_inj[k_s] - cyc.t_ref[k_s]
     # the slow cycle's periods are counted on the ring's own out, not on clk_out: the buffer's
     # delay (about 120 ps at N = 24, against 166.7 ps periods) puts the last free clk_out edge
@@ -610,22 +664,6 @@ def main():
     caught = int(slack_s > 0 and cyc_ring.count[k_r[0]] == ndiv)
     lag = SLOW_PCT / 100 * (ndiv - 1) / b.target
 
-    # the PFD's DN cell as sel opens the window (handback.dn_arming), and the select gate's xb
-    # after the set (handback.xb_hold), in the measured cycles and in the slow one
-    vt = nmos_vth(work, log)
-
-    def arming(k):
-        r = t_refc[k]
-        a_ = handback.dn_arming(t, d["v(sel)"], d["v(xpfd.fi)"], d["v(xpfd.dbi)"],
-                                d["v(xpfd.da)"], vt, vdd, r - TREF / 4, r + TREF / 4)
-        x_ = handback.xb_hold(t, d["v(y)"], d["v(xsel.xb)"], d["v(xsel.an)"], vdd, a_["t_sel"],
-                              r + TREF / 4)
-        return a_, x_
-
-    arm_f = [arming(k) for k in kf]
-    arm_s, xb_s = arming(k_s)
-    if not all(a_["evaluated"] for a_, _ in arm_f):
-        raise spice.SimError("a measured cycle's fi does not rise while sel is high")
 
     # one injection's edge timing (the last measured cycle), mid-supply crossings
     r = cyc.t_ref[kf[-1]]
@@ -677,18 +715,10 @@ def main():
         "band": band, "vctrl_v": v_meas, "e_ps": e * 1e12, "handback_pp_ps": pp * 1e12,
         "handback_first_ps": pattern[0] * 1e12, "handback_second_ps": pattern[1] * 1e12,
         "handback_injected_ps": pattern[-1] * 1e12, "settle_ps": settle * 1e12,
-        "spur_dbc": sp["spur_dbc"], "slack_ps": slack_f * 1e12, "refc_delay_ps": refc_delay * 1e12,
+        "spur_dbc": sp["spur_dbc"], "slack_ps": slack_f * 1e12,
         "slack_margin_ps": (slack_f - lag) * 1e12, "slow_slack_ps": slack_s * 1e12,
         "slow_caught": caught, "inj_delay_ps": delay_f * 1e12, "pfd_dn_after_up_ps": skew * 1e12,
-        "nmos_vth_v": vt,
-        "pfd_fi_after_sel_ps": max(a_["race"] for a_, _ in arm_f) * 1e12,
-        "pfd_da_at_sel_v": max(a_["da"] for a_, _ in arm_f),
-        "pfd_dbi_droop_mv": max(a_["droop"] for a_, _ in arm_f) * 1e3,
-        "slow_pfd_fi_after_sel_ps": arm_s["race"] * 1e12, "slow_pfd_da_at_sel_v": arm_s["da"],
-        "slow_pfd_dbi_droop_mv": arm_s["droop"] * 1e3,
-        "xb_low_after_y_ps": max(x_["low_after_y"] for _, x_ in arm_f) * 1e12,
-        "slow_xb_low_after_y_ps": xb_s["low_after_y"] * 1e12,
-        "slow_y_high_ps": xb_s["y_high"] * 1e12,
+        **timing_figures(wt),
         **mem, "sim_runs": b.runs, "sim_minutes": b.sim_s / 60,
         "run_minutes": (time.time() - t_begin) / 60}
     for k_, v_ in figures.items():
