@@ -34,7 +34,8 @@ response to the injection and the hand-back.
    gathers over N - 1 periods.
    The DN cell's arming (handback.dn_arming), in the measured cycles (the worst of them) and in
    the slow cycle: fi's fall through Vt (the cell's NMOS threshold at the corner, nmos_vth) less
-   sel's rise through Vt, v(da) at sel's rise (a race needs da high), and dbi's droop from sel's
+   sel's rise through Vt, v(da) at sel's rise (a race needs da high) and at the compared fi
+   edge (the arming's precharge must be done by then), and dbi's droop from sel's
    rise to the compared fi edge. The select gate's xb (handback.xb_hold): how long xb stays low
    after y falls (held by its keeper, circuits/sel_gate.sp, until an falls). The slow cycle's
    edges and levels of these nodes are in handback.txt.
@@ -56,7 +57,7 @@ Prints (name = number): band, vctrl_v, e_ps (mean e_k of the measured cycles), h
 handback_first_ps, handback_second_ps, handback_injected_ps, settle_ps, spur_dbc, slack_ps,
 slack_margin_ps, slow_slack_ps, slow_caught, refc_delay_ps, inj_delay_ps, pfd_dn_after_up_ps (the
 PFD's dn rising edge after up's in the measured cycles), nmos_vth_v, pfd_fi_after_sel_ps,
-pfd_da_at_sel_v, pfd_dbi_droop_mv, slow_pfd_fi_after_sel_ps, slow_pfd_da_at_sel_v,
+pfd_da_at_sel_v, pfd_da_at_edge_v, pfd_dbi_droop_mv, slow_pfd_fi_after_sel_ps, slow_pfd_da_at_sel_v,
 slow_pfd_dbi_droop_mv, xb_low_after_y_ps, slow_xb_low_after_y_ps, slow_y_high_ps, memory_small, memory_small_residual,
 memory_small_cycles, memory_20ps, memory_20ps_residual, memory_20ps_cycles (the cycles of the
 response that the fit used), memory_base_pp_ps (the base run's e_k peak-to-peak over those cycles:
@@ -504,6 +505,7 @@ def timing_figures(wt):
         "refc_delay_ps": wt["refc_delay"] * 1e12, "nmos_vth_v": wt["vt"],
         "pfd_fi_after_sel_ps": max(a_["race"] for a_, _ in arm_f) * 1e12,
         "pfd_da_at_sel_v": max(a_["da"] for a_, _ in arm_f),
+        "pfd_da_at_edge_v": min(a_["da_ev"] for a_, _ in arm_f),
         "pfd_dbi_droop_mv": max(a_["droop"] for a_, _ in arm_f) * 1e3,
         "slow_pfd_fi_after_sel_ps": arm_s["race"] * 1e12, "slow_pfd_da_at_sel_v": arm_s["da"],
         "slow_pfd_dbi_droop_mv": arm_s["droop"] * 1e3,

@@ -60,7 +60,7 @@ def test_dn_arming_race_is_fi_fall_less_sel_rise(fi_fall):
     assert a["race"] == pytest.approx((fi_fall - 200.0) * PS, abs=0.01 * PS)
     assert a["t_ev"] == pytest.approx(600 * PS, abs=0.01 * PS) and a["evaluated"]
     assert a["droop"] == pytest.approx(0.02, abs=1e-9)
-    assert a["da"] == pytest.approx(VDD)
+    assert a["da"] == pytest.approx(VDD) and a["da_ev"] == pytest.approx(VDD)
 
 
 def test_dn_arming_droop_after_the_compared_edge_is_not_counted():

@@ -120,7 +120,8 @@ def dn_arming(t, sel, fi, dbi, da, vt, vdd, t0, t1):
     ends fi's previous high phase). Returns dict(race = t_fi - t_sel (> 0: the evaluation stack
     N(fi)-N(da)-N(sel) is on for that long before the compared edge), droop = vdd - min(dbi)
     from t_sel to t_ev (what dbi lost before its evaluation), dbi_min, da (v(da) at t_sel),
-    t_sel, t_fi, t_ev, evaluated (whether fi rose while sel was high)). Raises LockMeasError when
+    da_ev (v(da) at t_ev: the arming's precharge when the compared edge comes), t_sel, t_fi,
+    t_ev, evaluated (whether fi rose while sel was high)). Raises LockMeasError when
     a required edge is missing."""
     t = np.asarray(t, dtype=float)
     s_up = _crossings(rising_crossings, t, sel, vt, t0, t1)
@@ -142,8 +143,9 @@ def dn_arming(t, sel, fi, dbi, da, vt, vdd, t0, t1):
     dbi = np.asarray(dbi, dtype=float)
     ends = np.interp([t_sel, t_ev], t, dbi)
     dbi_min = float(min(np.min(dbi[seg]) if np.any(seg) else np.inf, ends.min()))
+    da = np.asarray(da, dtype=float)
     return dict(race=t_fi - t_sel, droop=vdd - dbi_min, dbi_min=dbi_min,
-                da=float(np.interp(t_sel, t, np.asarray(da, dtype=float))), t_sel=t_sel,
+                da=float(np.interp(t_sel, t, da)), da_ev=float(np.interp(t_ev, t, da)), t_sel=t_sel,
                 t_fi=t_fi, t_ev=t_ev, evaluated=evaluated)
 
 

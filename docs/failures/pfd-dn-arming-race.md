@@ -52,3 +52,14 @@ The zero-charge point moves by 0.15 to 0.37 ps and the reset pulse by 0.4 to 0.5
 The hand-back bench now prints these figures in every run (pfd_fi_after_sel_ps, pfd_da_at_sel_v,
 pfd_dbi_droop_mv and their slow-cycle twins); the runs of the final design are in
 handback-slack-at-refc.md.
+
+**The loop at ff, N = 16 (attempt 2's design).** `signoff sim signoff/rotrak.toml loop --corner
+ff --at ndiv=16 --out build/loop-ff16` (commit a707cc6, 2026-12-22 08:08 to 08:26 UTC, beside
+about six other sessions' runs): the presets fell into the kit's step trap at 5 ps and ran at
+4.0 ps (preset band 22, pump code 26, trim code 27); the closed run fell in at 5 ps (0.24 ns),
+at 4.0 ps (17.86 ns) and at the last retry's 3.33 ps (101.95 ns), node ref each time, so the
+bench failed with no figures. Before this change the same run fell in at 5 and 4.0 ps and ran to
+its end at 3.33 ps (CI run on 0457ba5; signoff/pending, step-trap). The trap is the simulator's
+(step-trap-cause.md); this design moves it to a point that the retry chain of benches/loop.py no
+longer passes. Not fixed here (the loop bench is not this change's to edit); not run: the loop at
+any other corner or load with this design.
