@@ -14,7 +14,8 @@
 * pfd.skew_up_ps / pfd.skew_dn_ps = upb fall - up rise / dnb fall - dn rise (mid-supply),
 * pfd.sel0_max_v = the largest up or dn while sel = 0 with ref and fb toggling.
 * The late-fi case (instance Xlf, second cycle): fb high when sel rises at 1.1 ns and falling
-* 10 ps after sel's 50 % point (as the fb front end's fi falls after sel in the core), rising
+* 10 ps after sel's 50 % point (so fi falls some 40 ps after sel: a harder case than the core's,
+* where fi fell up to 5 ps after sel; docs/failures/pfd-dn-arming-race.md), rising
 * again at 1.2 ns with ref (dt = 0): pfd.latefi_dbi_min_v = the least v(dbi) from 1.1 to 1.19 ns
 * (an evaluation armed at sel's rise discharges dbi there), pfd.latefi_dn_max_v = the largest dn
 * then, pfd.latefi_dw_ps = up width - dn width of the compared edges (against pfd.dw_p0_ps).

@@ -63,3 +63,34 @@ its end at 3.33 ps (CI run on 0457ba5; signoff/pending, step-trap). The trap is 
 (step-trap-cause.md); this design moves it to a point that the retry chain of benches/loop.py no
 longer passes. Not fixed here (the loop bench is not this change's to edit); not run: the loop at
 any other corner or load with this design.
+
+**The block bench's late-fi case** (benches/blocks/pfd.sp, instance Xlf: fb falling 10 ps after
+sel's rise, so fi some 40 ps after it; the ss variant of the deck made as above, 2026-12-22 09:33
+to 09:35 UTC): before the change dbi fell to -0.03 V and dn rose to 0.665 V at sel's rise (DN set
+by the stale fi), and the deck failed its width measure (the compared edges no longer paired);
+after it dbi's least value is 0.662 V, dn at most 0.4 mV, and the compared edges' width difference
+0.96 ps against 1.19 ps for the plain dt = 0 instance.
+
+**The final design in the core's timing** (2026-12-22 08:45 to 09:45 UTC, commits a707cc6 to
+11afc0a, which change only the benches' code; ss, 0.30 fF from the hand-back bench at e_k = 0, the
+others from the short bench pfd_sel_timing at the control where the free ring runs at the target,
+so at the e_ps shown; `signoff sim benches/design.toml handback|pfd_sel_timing --corner C --at
+ndiv=24 [-D wire_ff=0.30] --out build/...`; pfd_da_at_edge_v was added after the hand-back run and
+the ff, 0.15 fF run; times in ps, the worst of the measured cycles; "slow" the cycle wholly at the
+slow control):
+
+| corner, load | bench | e_ps | refc_delay_ps | slack_ps | slow_slack_ps | pfd_fi_after_sel_ps | pfd_da_at_sel_v | pfd_da_at_edge_v | pfd_dbi_droop_mv | slow_pfd_dbi_droop_mv | xb_low_after_y_ps | slow_y_high_ps | slow_xb_low_after_y_ps |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss, 0.30 fF | handback | +0.0 | +17.0 | +34.9 | -31.8 | +1.2 | -0.000 | - | 1.3 | 1.7 | +22.6 | +44.7 | +49.8 |
+| ss, 0.15 fF | pfd_sel_timing | -8.1 | +15.9 | +45.5 | -19.2 | +3.6 | -0.001 | 0.669 | 1.5 | 2.4 | +5.6 | +38.6 | +41.1 |
+| ss_cold, 0.15 fF | pfd_sel_timing | -6.0 | +15.2 | +46.1 | -15.9 | +2.2 | 0.001 | 0.685 | 1.7 | 2.5 | +1.5 | +35.7 | +40.8 |
+| ss_cold, 0.30 fF | pfd_sel_timing | -6.7 | +16.2 | +43.6 | -19.2 | -0.1 | 0.000 | 0.648 | 1.4 | 1.8 | +13.6 | +41.3 | +49.2 |
+| tt, 0.15 fF | pfd_sel_timing | +3.8 | +12.8 | +35.6 | -26.6 | +2.3 | -0.000 | 0.722 | 1.8 | 2.7 | +4.5 | +29.9 | +33.7 |
+| tt, 0.30 fF | pfd_sel_timing | +6.0 | +13.5 | +31.8 | -34.2 | +0.7 | -0.000 | 0.698 | 1.4 | 1.8 | +16.3 | +33.9 | +42.8 |
+| ff, 0.15 fF | pfd_sel_timing | -4.5 | +10.9 | +46.8 | -4.7 | +1.5 | -0.000 | - | 2.0 | 2.4 | -8.8 | +25.0 | +32.0 |
+| ff, 0.30 fF | pfd_sel_timing | +0.5 | +11.4 | +40.1 | -21.5 | +0.4 | -0.000 | 0.751 | 1.5 | 2.0 | +3.1 | +28.4 | +35.9 |
+
+In every run v(da) is 0 V at sel's rise (in lock and in the slow cycle), so the stack cannot
+evaluate on the fi that sel found high; da has reached 0.648 V or more (97 % of vdd at ss_cold)
+by the compared fi edge; dbi droops 1.3 to 2.7 mV (16 mV before at ss). fi still falls through
+Vt up to 3.6 ps after sel's rise, now without effect.

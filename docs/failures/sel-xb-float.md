@@ -28,3 +28,9 @@ cycle, now on a held node.
 
 The hand-back bench prints xb_low_after_y_ps and slow_xb_low_after_y_ps, and the slow cycle's
 edges of y, an and xb in handback.txt (handback-slack-at-refc.md has the final runs).
+
+**After** (the runs of the table in pfd-dn-arming-race.md, 2026-12-22 08:45 to 09:45 UTC): in the
+slow cycle y stays high 25.0 to 44.7 ps and xb, now held low by the keeper, rises 32.0 to 49.8 ps
+after y's fall, once an has fallen (at ss, 0.30 fF: y rises +26.0, falls +70.7, an falls +95.4,
+xb rises +120.4, sel falls +141.1 ps from the pin's edge; hand-back bench, build/hb-ss-0.30). In
+lock xb rises -8.8 to +22.6 ps from y's fall, pulled up by P(an) against the keeper.
