@@ -1,0 +1,96 @@
+# pfd: the DN cell was armed at sel's rise while the fb front end's fi was still high
+
+**Seen (read in the netlist, then measured).** The fb front end's load copy (28 + 2 fins, its
+NMOS 2 fins) drives Cs_fi (2 fF), so fi falls late after fb; sel rises two gates after y, and y
+rises on fb's fall. The DN cell's precharge node da was precharged across windows (P(fi)-P(rst),
+in every free fi-low phase), so at sel's rise the evaluation stack N(fi)-N(da)-N(sel) could be on:
+dbi droops, or DN sets at sel's rise if fi stays high long enough.
+
+Measured in the core's timing (the hand-back bench's deck, `signoff sim benches/design.toml
+handback --corner ss --at ndiv=24 --out build/probe-ss` with the PFD's and the select gate's inner
+nodes saved, 2026-12-22 07:42 to 07:47 UTC; its first injected run, at the control where the free
+ring runs at the target, mean e_k -8.06 ps; Vt = nmos_rvt's vth at the corner, 0.348 V): fi fell
+through Vt 4.8 to 5.0 ps after sel rose through it, in every one of the 12 injections; v(da) was
+0.68 V there; dbi drooped by 16.1 to 16.6 mV before the compared fi edge. At ff (the same bench,
+attempt 1's PFD, its run at 1.65 ps after the step trap at 3.3 ps) fi fell 4.1 ps after sel. So
+the race is there at both corners; the droop was small, but nothing bounded it.
+
+**Fix.** The DN cell is armed only inside the window (circuits/pfd.sp, "DN cell"): dsb = NOT sel;
+da's precharge is P(dsb)-P(fi)-P(rst), and N(dsb) holds da low while sel = 0. da therefore rises
+only once fi is low with sel high, and dbi evaluates only on an fi rise that follows a fall of fi
+inside the window. The compared fb edge always follows sel (sel is set from y's rise, which follows
+fb's fall), so DN loses no edge. The UP cell is not armed this way: a reference that comes before
+sel must set UP at sel's rise. The new timing condition is that da rise between fi's fall and
+its next rise, about half a ring period after sel's set.
+
+**Attempts.**
+1. P(dsb) rvt 2 fins, P(fi) and P(rst) rvt 1 fin as before (same ss deck, 07:48 to 07:53 UTC):
+   v(da) 0 V at sel's rise and dbi's droop 1.9 to 3.0 mV, but da reached only 0.39 to 0.41 V by the
+   compared fi edge (a timing probe of the cell alone at ss: 50 % 37 ps and 90 % 71 ps after
+   sel's rise): the DN set would start from a half-armed stack. Not kept.
+2. (kept) P(dsb) slvt 4 fins, P(fi) slvt 3, P(rst) slvt 1 in the DN cell; P(ri) slvt 3 in the UP
+   cell so that ri and fi carry equal loads (cell probe at ss: 90 % 35 ps after sel's rise; with
+   P(rst) at 2 or 3 fins the reset pulse grew by 1.5 to 2.4 ps). Same ss deck with the select
+   gate's keeper (07:55 to 08:07 UTC): v(da) 0 V at sel's rise, da at 90 % 9.5 to 11.2 ps before
+   the compared fi edge, dbi's droop 1.4 to 1.6 mV (against 16 mV).
+
+**The PFD's block bench** (benches/blocks/pfd.sp, ideal edges, sel rising 100 ps before the
+edges, so no race there; corner variants of the deck made in /tmp by swapping its model, .temp and
+.param lines and the measure levels to vdd / 2, 2026-12-22 07:56 to 08:08 UTC), before -> after:
+
+| corner | offset_ps (zero-charge point) | reset_pulse_ps | gain |
+|---|---|---|---|
+| tt | 1.160 -> 0.950 | 19.70 -> 20.14 | -1.027 -> -1.025 |
+| ss | 1.629 -> 1.258 | 26.50 -> 26.94 | -1.040 -> -1.037 |
+| ss_cold | 1.549 -> 1.395 | 24.96 -> 25.49 | -1.024 -> -1.021 |
+| ff | 0.863 -> 0.681 | 15.49 -> 15.90 | -1.026 -> -1.023 |
+
+The zero-charge point moves by 0.15 to 0.37 ps and the reset pulse by 0.4 to 0.5 ps.
+
+**Cost.** 4 devices (the PFD 42 -> 46), 2 fins more on sel.
+
+The hand-back bench now prints these figures in every run (pfd_fi_after_sel_ps, pfd_da_at_sel_v,
+pfd_dbi_droop_mv and their slow-cycle twins); the runs of the final design are in
+handback-slack-at-refc.md.
+
+**The loop at ff, N = 16 (attempt 2's design).** `signoff sim signoff/rotrak.toml loop --corner
+ff --at ndiv=16 --out build/loop-ff16` (commit a707cc6, 2026-12-22 08:08 to 08:26 UTC, beside
+about six other sessions' runs): the presets fell into the kit's step trap at 5 ps and ran at
+4.0 ps (preset band 22, pump code 26, trim code 27); the closed run fell in at 5 ps (0.24 ns),
+at 4.0 ps (17.86 ns) and at the last retry's 3.33 ps (101.95 ns), node ref each time, so the
+bench failed with no figures. Before this change the same run fell in at 5 and 4.0 ps and ran to
+its end at 3.33 ps (CI run on 0457ba5; signoff/pending, step-trap). The trap is the simulator's
+(step-trap-cause.md); this design moves it to a point that the retry chain of benches/loop.py no
+longer passes. Not fixed here (the loop bench is not this change's to edit); not run: the loop at
+any other corner or load with this design.
+
+**The block bench's late-fi case** (benches/blocks/pfd.sp, instance Xlf: fb falling 10 ps after
+sel's rise, so fi some 40 ps after it; the ss variant of the deck made as above, 2026-12-22 09:33
+to 09:35 UTC): before the change dbi fell to -0.03 V and dn rose to 0.665 V at sel's rise (DN set
+by the stale fi), and the deck failed its width measure (the compared edges no longer paired);
+after it dbi's least value is 0.662 V, dn at most 0.4 mV, and the compared edges' width difference
+0.96 ps against 1.19 ps for the plain dt = 0 instance.
+
+**The final design in the core's timing** (2026-12-22 08:45 to 09:45 UTC, commits a707cc6 to
+11afc0a, which change only the benches' code; ss, 0.30 fF from the hand-back bench at e_k = 0, the
+others from the short bench pfd_sel_timing at the control where the free ring runs at the target,
+so at the e_ps shown; `signoff sim benches/design.toml handback|pfd_sel_timing --corner C --at
+ndiv=24 [-D wire_ff=0.30] --out build/...`; pfd_da_at_edge_v was added after the hand-back run and
+the ff, 0.15 fF run; times in ps, the worst of the measured cycles; "slow" the cycle wholly at the
+slow control):
+
+| corner, load | bench | e_ps | refc_delay_ps | slack_ps | slow_slack_ps | pfd_fi_after_sel_ps | pfd_da_at_sel_v | pfd_da_at_edge_v | pfd_dbi_droop_mv | slow_pfd_dbi_droop_mv | xb_low_after_y_ps | slow_y_high_ps | slow_xb_low_after_y_ps |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss, 0.30 fF | handback | +0.0 | +17.0 | +34.9 | -31.8 | +1.2 | -0.000 | - | 1.3 | 1.7 | +22.6 | +44.7 | +49.8 |
+| ss, 0.15 fF | pfd_sel_timing | -8.1 | +15.9 | +45.5 | -19.2 | +3.6 | -0.001 | 0.669 | 1.5 | 2.4 | +5.6 | +38.6 | +41.1 |
+| ss_cold, 0.15 fF | pfd_sel_timing | -6.0 | +15.2 | +46.1 | -15.9 | +2.2 | 0.001 | 0.685 | 1.7 | 2.5 | +1.5 | +35.7 | +40.8 |
+| ss_cold, 0.30 fF | pfd_sel_timing | -6.7 | +16.2 | +43.6 | -19.2 | -0.1 | 0.000 | 0.648 | 1.4 | 1.8 | +13.6 | +41.3 | +49.2 |
+| tt, 0.15 fF | pfd_sel_timing | +3.8 | +12.8 | +35.6 | -26.6 | +2.3 | -0.000 | 0.722 | 1.8 | 2.7 | +4.5 | +29.9 | +33.7 |
+| tt, 0.30 fF | pfd_sel_timing | +6.0 | +13.5 | +31.8 | -34.2 | +0.7 | -0.000 | 0.698 | 1.4 | 1.8 | +16.3 | +33.9 | +42.8 |
+| ff, 0.15 fF | pfd_sel_timing | -4.5 | +10.9 | +46.8 | -4.7 | +1.5 | -0.000 | - | 2.0 | 2.4 | -8.8 | +25.0 | +32.0 |
+| ff, 0.30 fF | pfd_sel_timing | +0.5 | +11.4 | +40.1 | -21.5 | +0.4 | -0.000 | 0.751 | 1.5 | 2.0 | +3.1 | +28.4 | +35.9 |
+
+In every run v(da) is 0 V at sel's rise (in lock and in the slow cycle), so the stack cannot
+evaluate on the fi that sel found high; da has reached 0.648 V or more (97 % of vdd at ss_cold)
+by the compared fi edge; dbi droops 1.3 to 2.7 mV (16 mV before at ss). fi still falls through
+Vt up to 3.6 ps after sel's rise, now without effect.
