@@ -1,0 +1,138 @@
+# Run records of earlier stops
+
+The narrative of each stop's runs and circuit changes, moved out of the README, which keeps the
+current results table, its runs and the cost. Newest first. Each figure names the run that made it.
+
+## Issue "A reference driven as a chip drives it, a spur that holds at both loads and under mismatch, and a lock detector that a stopped loop cannot fool" (stop of 2026-12-22)
+
+Status: **not signed off**. The whole run of this stop's code, on a clean clone with shared/
+beside it, CI=true and an empty HOME, with nothing else on the machine, and the doubled-load rerun
+of the same commit after it:
+
+- (a) `.ci/run` (it runs `make test`: the Python tests, then `signoff run signoff/rotrak.toml
+  -j 8` at the four corners) on commit "mismatch-closing-out-tail: the note's title as the index
+  gives it" (0457ba5), 2026-12-22 00:29:11 to 01:10:10 UTC, 40 min 59 s: **SIGNOFF OPEN** (exit
+  0: what failed, the flow's three rows and the stretch row static_phase_mismatch, is on the
+  pending list).
+- (b) `make wire JOBS=6` (every wire load 0.30 fF, specification section 7) in a clean clone of
+  the same commit, 2026-12-22 01:11:01 to 02:00:28 UTC (49 min 27 s): **SIGNOFF OPEN**. Beside it, two at a time in a third clone,
+  the hand-back bench at N = 24, 0.30 fF and lock_sense's block bench at both loads, each at the
+  four corners (benches/design.toml; signoff/pending, injection-handback and
+  lock-sense-thresholds); lock_sense's on the two commits after 0457ba5 that mend that bench
+  (docs/failures/lock-sense-bench-op-deck.md).
+
+What changed in the circuits (issue "A reference driven as a chip drives it, a spur that holds at
+both loads and under mismatch, and a lock detector that a stopped loop cannot fool"):
+- The reference enters through the core's own buffer refbuf (circuits/refbuf.sp): the pin into
+  two matched branches, refc to the PFD and the mux (one edge for both), refs to the select
+  gate, rc_cal and lock_sense. Every bench drives the pin through the measured output resistance
+  of the kit's BUFx4f (716 ohm at tt) with 10 ps edges, and every port net of the core carries
+  its wire load. The loop bench checks the reference's grid and step on the source and that the
+  pin follows it at one delay (docs/failures/loop-ref-pin-lag.md).
+- The select gate drives the mux's own select line selm, released once ref and fb are high (the
+  fb keeper holds fb at the rail), so the mux hands back as a free cycle would; sel (the PFD's
+  and lock_sense's window) is released on ref and out as before
+  (docs/failures/handback-level-safe-release.md). This removed the ring's first-period excess F
+  (3.2 ps at ss, N = 24, 0.30 fF before; +0.3 ps after): the doubled-load spur's attempt 2.
+- The PFD takes each input through a full-scale copy of the mux path that its edge stands for
+  (the always-on transmission gate, the 8-fin inverter, y's gate load), so the mux's path
+  difference and its move with the wire load are common to both inputs and the cells see sharp
+  edges (circuits/pfd.sp, "Front end"; docs/failures/pfd-replica-front-end.md): attempt 3, merged
+  with attempt 2 once the closed run's trap chain had its 3.33 ps step (the ff, N = 16 run falls
+  in at 5 and 4.0 ps and runs to the end at 3.33 ps).
+- lock_sense gives a comparison sign ld_cmp that changes once in every window in which it
+  compared, and the lock detector counts a cycle as good only when both flags are 0 and ld_cmp
+  changed: a loop whose comparisons stop (divider stalled, injection off, flags stuck at 0) can
+  no longer be counted into lock (three named logic cases;
+  docs/failures/lock-sense-stopped-comparisons.md). Its block bench runs on real edges (the real
+  PFD from refbuf and the ring's fb stage, the real pump as the load; signoff/pending,
+  lock-sense-thresholds; docs/failures/lock-sense-real-edges.md).
+- The mismatch bench's slice takes the reference through refbuf, holds rc_cal and the port
+  nets' loads, closes the ring around each measured edge and gives each seed's spur from its e
+  and measured F (docs/failures/mismatch-refbuf-and-spur.md, mismatch-closing-out-tail.md).
+
+The move of every row, corner and mode from the CI run before this issue (on a78f7f0) to run (a)
+is in [docs/issue18-moves.md](docs/issue18-moves.md); the move of each from run (a) to run (b),
+with the oscillator's own, in [docs/wire-load-moves.md](docs/wire-load-moves.md) (both by
+tools/wire_moves.py). After 0457ba5 only lock_sense's block bench (not in CI) and the mismatch
+bench's operating-point deck that it shares changed, with a test, beside the README, docs/, the
+plots and signoff/pending. `.ci/run` on clean clones (the same conditions) of 73f1497, 2026-12-22
+02:04:32 to 02:47:53 UTC (43 min 21 s, 308.5 core-minutes user), and of 75284d6 (a comment of
+circuits/pfd.sp and a failure note more), 02:51:36 to 03:36:44 UTC (45 min 08 s, 327.7
+core-minutes user, 5.7 system): both SIGNOFF OPEN, each with a spec/values.csv identical to run
+(a)'s. Bench times in the run on 75284d6 (the machine ran some 10 % slower than in run (a)): loop
+25.1 to 28.9 min (ff, N = 16 / 24: 34.7 / 36.9), osc 4.9 to 6.7, filter 0.8 to 0.9, model 3.3 to
+7.1, mismatch 12.6, logic under 0.1 min; 333.3 minutes of run folders; each limit still at least
+2.5 times its bench's slowest run (mismatch 35 against 31.5). This README's commit differs from
+75284d6 in this paragraph only.
+
+
+What the figures say, row by row (0.15 fF: run (a); 0.30 fF: run (b)):
+- **Every row of the specification is met at every corner and mode it names, at both loads**,
+  but the flow's three (not built: the next issue) and the stretch row static_phase_mismatch
+  (12.33 ps at 0.15 fF and 16.41 ps at 0.30 fF against 4 ps; signoff/pending,
+  stretch-static-phase-mismatch).
+- Lock at all eight corner-modes at both loads, in the lock part and again from 150 ns after the
+  step to the end. Spur -37.66 (ss_cold, N = 24) to -60.31 dBc (tt, N = 16) at 0.15 fF and
+  -38.35 (ss, N = 16) to -47.98 dBc at 0.30 fF, against -30: the issue's aims (-33 or less at all
+  eight at 0.15 fF, -30 or less at 0.30 fF) met. Static phase 0.53 to 1.98 ps at 0.15 fF and 0.40
+  to 2.90 ps at 0.30 fF: the stretch 4 ps met at every corner-mode at both loads (it was missed at
+  ss and ff, N = 16 at 0.15 fF and at five corner-modes at 0.30 fF before the front end).
+  step_match 2.30 to 11.65 % at 0.15 fF and 1.63 to 16.16 % at 0.30 fF against 20 (ff, N = 16 at
+  0.30 fF has the least margin). Power 0.407 / 0.413 mW at tt, N = 24; jitter 2.04 / 1.63 ps at
+  tt, N = 24 against 4 ps; the model's rows (bandwidth 7.6 to 11.6 MHz, no peaking, cold start
+  3.72 to 3.80 us, mode change 216 to 260 ns, step settling 45 to 57 ns) met at both loads.
+- Under mismatch (the mismatch bench, 20 seeds at tt, N = 24): sigma(e) 3.93 ps at 0.15 fF
+  (5.21 ps with selm alone, 3.60 ps before this issue) and 4.75 ps at 0.30 fF, the issue's aim of
+  1.8 ps not met; by each seed's own e and F, 5 of 20 seeds miss -30 dBc at 0.15 fF (worst
+  -27.08) and 9 of 20 at 0.30 fF (worst -24.62). So the spur row, met on the nominal design at
+  every corner with 7 dB or more of margin, would be missed on about a quarter of dies at tt by
+  this estimate: the spread is the PFD and pump's zero-charge point, and this design has no
+  offset trim (signoff/pending, stretch-static-phase-mismatch).
+- Against the CI run before this issue (on a78f7f0; every move in docs/issue18-moves.md): the
+  spur fell by 1.1 (ss_cold, N = 24) to 18.2 dB (tt, N = 16) and the static phase by 1.1 to
+  2.0 ps at every corner-mode; power rose by up to 9.5 % (ss, N = 24; 0.3776 -> 0.4065 mW at tt,
+  N = 24: the reference buffer, the select gate's selm, the front end's fb copy, which switches
+  every ring period); the model's bandwidth moved by -7.6 to +15.2 % within its limits.
+- The lock detector can no longer be fooled by a stopped loop: logic bench 30 named cases, the
+  three stopped-comparison scenarios among them (logic_cases 30, failures 0). lock_sense's
+  thresholds about the zero-charge point (its block bench on real edges, with the front end):
+  +10.2 / -10.1 ps at tt, +12.9 / -15.4 at ss, +11.2 / -13.8 at ss_cold, +9.4 / -6.4 at ff at
+  0.15 fF; at ss and 0.30 fF the bench stops on its own set-up premise, which shows the UP
+  channel's clock some 7 ps before sel's fall in the core there (signoff/pending, lock-sense-thresholds).
+- The hand-back at N = 24, 0.30 fF (hand-back bench, four corners): memory 0.06 to 0.17 under a
+  small kick and 0.02 to 0.06 under a 20 ps kick, within 0.2; the first period's excess F +0.23
+  to +0.26 ps; a ring that starts 1.3 % slow is still not caught at any corner
+  (signoff/pending, start-margin, injection-handback).
+- The loop bench checks its premises (the reference's source on the grid before the step and
+  20 ps late after it, the pin behind it at one delay, the windows of finer steps on from their
+  gate only, the injected edge the buffered copy of the ring's, power positive, lock after the
+  step too). At ff both closed runs at 0.15 fF fall into the kit's step trap at 5 and 4.0 ps
+  (node ref) and run to the end at 3.33 ps; at 0.30 fF none fell in (signoff/pending, step-trap).
+- Everything unmet, and why, is in `signoff/pending`.
+
+The doubled wire loads (run (b) against run (a), the same commit; every row, corner and mode and
+the oscillator's own moves in [docs/wire-load-moves.md](docs/wire-load-moves.md)). The largest
+moves and why:
+- The static phase about doubles at N = 24 (tt 0.53 -> 1.09 ps, ss 1.03 -> 2.11 ps) and rises
+  0.2 to 0.9 ps at N = 16: the front end makes the mux's path difference common to both PFD
+  inputs, and what is left of the wire move lies on nets it does not reach, the PFD's output
+  nets and the pump's switch nodes (the slice split in docs/failures/pfd-replica-front-end.md);
+  the spur follows it (tt, N = 16 -60.31 -> -45.15 dBc).
+- The bands slow by 3 to 8 %: band_high at ss 7.29 -> 6.72 GHz (limit 6.3), and the sequencer's
+  band moves one code faster at seven of the eight corner-modes; Kd moves by -6.7 to +6.6 %.
+- step_match at ff, N = 16 11.65 -> 16.16 % (limit 20): that run's step response, not split.
+- The filter's three-pole fit: 0.22 -> 0.90 % at tt, 2.18 -> 0.33 % at ss; the filter's own
+  nets carry the wire load, and the fit's residual is of the order of the move.
+- Jitter 2.04 -> 1.63 ps at tt, N = 24 (the model's noise budget with the ring at 0.30 fF); its
+  split by source at the doubled load was not read.
+- The divider alone divides right at 1.10 times the fastest count at all four corners at both
+  loads (10.35 GHz at tt at 0.30 fF).
+
+Plots (docs/plots/): `tuning_tt.png`, `tuning_ss.png`, `tuning_ss_cold.png`, `tuning_ff.png` (the
+32 bands at each corner), `lock_tt_24.png`, `step_tt_24.png`, `lock_tt_16.png`, `step_tt_16.png`,
+`lock_ss_16.png`, `step_ss_16.png`, `lock_ff_16.png` (the lock transient and the 20 ps step,
+transistors against the model), `noise_tt_24.png` and `noise_isf_tt_24.png` (the phase noise by
+source and the ring's impulse sensitivity), all from run (a); `tuning_wire.png` (the bands at
+both loads at ss_cold and ff) from runs (a) and (b) by tools/wire_moves.py; `noise_tt_16.png` (a
+noise driver run of an earlier stop, docs/noise.md).
