@@ -119,5 +119,10 @@ of 20 seeds above -30 dBc) is missed; best figure main's 3.94 ps and 5 of 20 (th
   raise C with the gate area, so the pairs' smaller mismatch is eaten by it;
 - the both-on time (the PFD's reset pulse, about 20 ps): the proxy's pmos pair alone, at 4x, gave
   sigma(z) 0.48 / 1.78 / 2.90 ps at 10 / 20 / 30 ps.
-Not run: the split with only cpump drawn on this design (the review's 3.47 ps stands), the
-split after either attempt, the loop bench with either attempt.
+Only cpump drawn on this design (main's netlist; `MISMATCH_DESIGN_OPTIONS="--only cpump" signoff
+sim signoff/rotrak.toml mismatch --corner tt --out build/mm-main-cpump`, 09:23 to 09:44 UTC):
+stopped at seed 13's operating point ("singular matrix", nodes r3 and vdd#branch; gmin stepping
+failed and source stepping resolved it, which the bench's check does not accept: the trap of
+rc_cal's operating point that issue 23 names). Seeds 1 to 12: sigma(e) 3.62 ps, mean -1.65 ps,
+sigma(z) 3.40 ps, 3 of 12 above -30 dBc (the review's 20 seeds: 3.47 ps, 4 of 20).
+Not run: the split after either attempt, the loop bench with either attempt.
