@@ -29,7 +29,7 @@ It measures everything it needs from the netlist, in this order:
    around each reference edge, where the PFD's and pump's pulses and the injected edge lie, and
    around the ring's last natural edge before it and its copy at clk_out (the error of these
    steps against finer runs: docs/failures/loop-step-options.md, loop-bench-cost.md). A run that ngspice ends with "Timestep too small", the
-   kit's step trap, is made again at TRAP_RETRY_PS.
+   kit's step trap, is made again at each of retry_steps(N) in turn.
 3. From the buffer's output: e_k per reference cycle (benches/lib/lockmeas.py) and the row lock
    as the specification defines it: in lock no later than 600 ns after release and for at least
    200 ns to the end of the lock part, and in lock again from POST_LOCK_NS after the step to the
@@ -123,13 +123,26 @@ STATIC_NS = 100.0        # the specification: static phase = |mean e_k| over the
                          # the step
 FINE_LEAD_NS = 10.0      # the windows begin this long before the static phase's span (in the
                          # middle of a reference cycle, where no window is)
-TRAP_RETRY_PS = (4.0, 3.33)  # a closed run that ngspice ends with "Timestep too small" (the kit's
-                         # step trap, docs/failures/step-trap-cause.md) is made again at 4.0 ps (the
-                         # windows kept; at ff every 5 ps and 4.75 ps run fell in within 22 ns,
-                         # docs/failures/loop-bench-cost.md), and once more at 3.33 ps, the step
-                         # at which the trap's note found it passes (at ff, N = 24 with refbuf the
-                         # 4.0 ps run fell in too, at the ref pin: docs/failures/loop-ff24-trap-ref-pin.md);
-                         # the error of 4.0 against 3.33 ps at ff: docs/failures/loop-trap-retry-step.md
+# A closed run that ngspice ends with "Timestep too small" (the kit's step trap, docs/failures/
+# step-trap-cause.md: the simulator's, at the ref pin behind the clock buffer's resistance) is made
+# again at each retry step of its mode in turn, the windows kept: the output period over
+# RETRY_STEPS_A_PERIOD[N], about 4.0, 3.3, 3.0 and 2.5 ps, each a third of a step over a whole number
+# a period for the reason of STEPS_A_PERIOD (3.33 ps was 75.08 steps a period at N = 16 and 50.05
+# at N = 24). At ff the 5 ps and 4.0 ps runs fall in early (docs/failures/loop-bench-cost.md,
+# loop-ff24-trap-ref-pin.md); where the trap falls moves with any change of the circuit, and with
+# lock_sense's, the PFD's and the select gate's changes of the issue "A pump that matches ..." the
+# ff, N = 16 run fell in at 3.33 ps too (65.9 ns), so the chain goes on to 3.0 and 2.5 ps
+# (docs/failures/loop-trap-retry-chain.md); the error of 4.0 against 3.33 ps at ff:
+# docs/failures/loop-trap-retry-step.md.
+RETRY_STEPS_A_PERIOD = {16: (62 + 1 / 3, 75 + 1 / 3, 83 + 1 / 3, 100 + 1 / 3),
+                        24: (41 + 2 / 3, 50 + 1 / 3, 55 + 1 / 3, 66 + 1 / 3)}
+
+
+def retry_steps(ndiv):
+    """The closed run's retry max steps after a step trap at mode ndiv, s, coarsest first."""
+    return [TREF / ndiv / n for n in RETRY_STEPS_A_PERIOD[ndiv]]
+
+
 PACE_RATIO = 7.5         # trap takes about 7.5 steps a cycle of the isolated sine pacer
 
 
@@ -171,7 +184,7 @@ def closed_run(work, name, band, code, rtrim, ndiv, vdd, coarse, windows, keep_r
     forced to mid until RELEASE_NS, then free; the reference step LOCK_SPAN_NS after the lock that
     the run shows (benches/lib/steplan.py), the windows of finer steps on from STATIC_NS +
     FINE_LEAD_NS before it, the stop AFTER_NS and one reference period after it. A run that falls
-    into the kit's step trap is made again at each of TRAP_RETRY_PS in turn. Returns (data, the
+    into the kit's step trap is made again at each of retry_steps(ndiv) in turn. Returns (data, the
     timeline: t_rel, t_step (None when the loop showed no lock and the run ended early), tstop,
     and the driver's record, wall seconds)."""
     t_rel = RELEASE_NS * 1e-9
@@ -215,7 +228,7 @@ def closed_run(work, name, band, code, rtrim, ndiv, vdd, coarse, windows, keep_r
                                 outputs=(closed_driver.RAW, closed_driver.RESULT))
 
     t0 = time.time()
-    spice.run_trap_retry(write, coarse, [r * 1e-12 for r in TRAP_RETRY_PS], log=log, runner=runner)
+    spice.run_trap_retry(write, coarse, retry_steps(ndiv), log=log, runner=runner)
     if not (os.path.isfile(raw) and os.path.isfile(result)):
         raise spice.SimError(f"{name}: the driver wrote no raw file or no record")
     rec = json.load(open(result))
