@@ -1,7 +1,8 @@
 # Run records of earlier stops
 
 The narrative of each stop's runs and circuit changes, moved out of the README, which keeps the
-current results table, its runs and the cost. Newest first. Each figure names the run that made it.
+current results table, its runs and the cost. Newest first. Each figure names the run that made it;
+each stop's results table stands in the README of that stop's last commit (the one below: 96f7e64).
 
 ## Issue "A reference driven as a chip drives it, a spur that holds at both loads and under mismatch, and a lock detector that a stopped loop cannot fool" (stop of 2026-12-22)
 

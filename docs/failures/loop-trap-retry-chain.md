@@ -31,3 +31,12 @@ max step has it (docs/failures/loop-n16-scatter.md; 3.33 ps had been 75.08 steps
 16 and 50.05 at N = 24). A run that falls in at every step still fails. Cost: a run that needs the
 3.0 or 2.5 ps step takes about 1.1 or 1.35 times a 3.33 ps run, plus the runs that fell in; the
 loop's 105-minute limit holds that, the CI's 55 minutes may not (README, "Cost").
+
+**The second CI run** (clean clone of 4fc9e5d, with this chain, 2026-12-22 10:24 UTC; make wire
+beside it for its first 30 minutes): both ff closed runs fell in at 5 (or 4.97), 4.0 and 3.3 ps
+and ran on at 3.0 ps, at about 7 ns of simulated time a minute (285 ns after 44 minutes at N =
+16), against about 24 ns a minute for a 3.33 ps ff run of the design before: on course for well
+over the loop's 105-minute limit, and stopped at 11:32 UTC. The tt runs fell in at their first step
+and ran at 4.0 ps (54.8 and 57.3 minutes beside the rest); the ss and ss_cold runs did not fall in.
+The PFD's DN arming and the select gate's xb keeper were then taken out of main's cut
+(docs/failures/pfd-dn-arming-race.md, "Not in main's cut"); the chain stays.

@@ -94,3 +94,20 @@ In every run v(da) is 0 V at sel's rise (in lock and in the slow cycle), so the 
 evaluate on the fi that sel found high; da has reached 0.648 V or more (97 % of vdd at ss_cold)
 by the compared fi edge; dbi droops 1.3 to 2.7 mV (16 mV before at ss). fi still falls through
 Vt up to 3.6 ps after sel's rise, now without effect.
+
+## Not in main's cut (2026-12-22)
+
+The DN arming and the select gate's xb keeper were merged onto main with the issue's other
+changes (lock_sense's new channels, rc_cal's latch reset, the loop's N = 16 step), and the CI runs
+of that design (clean clones of 020960a and 4fc9e5d, 2026-12-22 09:42 and 10:24 UTC) ran both ff
+closed runs into the kit's step trap at every step down to 3.3 ps (node ref) and on at 3.0 ps at
+about 7 ns of simulated time a minute, a quarter of a 3.33 ps run's pace before: the ff loop
+benches would have run past their 105-minute limit, and the CI past its 55 minutes
+(docs/failures/loop-trap-retry-chain.md). The same design without the PFD's and the select gate's
+change had fallen in at 5 and 4.0 ps only, as main's design did. So main keeps the PFD and the
+select gate of before (circuits/pfd.sp, sel_gate.sp: their netlists as on 96f7e64, their comments
+with the race and this note), and the race stands as measured above: in the core's timing fi
+falls 4.8 to 5.0 ps after sel rises at ss, 0.15 fF with v(da) 0.68 V, and dbi droops 16 mV, which
+does not set DN; the hand-back bench prints these margins (pfd_fi_after_sel_ps, pfd_dbi_droop_mv).
+The other corners and loads of the old PFD's margins were not run. The arming's netlist is on the
+branch i23-pfdsel (a707cc6).

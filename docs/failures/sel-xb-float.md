@@ -34,3 +34,12 @@ slow cycle y stays high 25.0 to 44.7 ps and xb, now held low by the keeper, rise
 after y's fall, once an has fallen (at ss, 0.30 fF: y rises +26.0, falls +70.7, an falls +95.4,
 xb rises +120.4, sel falls +141.1 ps from the pin's edge; hand-back bench, build/hb-ss-0.30). In
 lock xb rises -8.8 to +22.6 ps from y's fall, pulled up by P(an) against the keeper.
+
+## Not in main's cut (2026-12-22)
+
+The keeper went onto main with the PFD's DN arming and was taken out with it: with both, the
+loop's ff closed runs fell into the kit's step trap at every step down to 3.3 ps and ran on at
+3.0 ps at a quarter of the pace before (docs/failures/pfd-dn-arming-race.md, "Not in main's cut";
+which of the two moved the trap was not split). xb floats low in the slow cycle as described
+above; the hand-back bench prints xb_low_after_y_ps and the slow cycle's xb figures. The keeper's
+netlist is on the branch i23-pfdsel (a707cc6).
