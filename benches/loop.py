@@ -24,12 +24,12 @@ It measures everything it needs from the netlist, in this order:
    LOCK_MARGIN_NS after the lock's begin (later when a cycle falls out of lock before it); the
    run goes on for AFTER_NS after it. So the run spans the lock time, 200 ns in lock and the
    300 ns of the step, the specification's own span. A loop that shows no lock that could begin
-   within 600 ns of release ends the run there (locked = 0). trap, a max step of coarse_step(N);
+   within 600 ns of release ends the run there (locked = 0). trap, a max step of COARSE_PS[N];
    from STATIC_NS + FINE_LEAD_NS before the step on, windows of finer steps (EDGE_WINDOWS[N])
    around each reference edge, where the PFD's and pump's pulses and the injected edge lie, and
    around the ring's last natural edge before it and its copy at clk_out (the error of these
    steps against finer runs: docs/failures/loop-step-options.md, loop-bench-cost.md). A run that ngspice ends with "Timestep too small", the
-   kit's step trap, is made again at each of retry_steps(N) in turn.
+   kit's step trap, is made again at TRAP_RETRY_PS.
 3. From the buffer's output: e_k per reference cycle (benches/lib/lockmeas.py) and the row lock
    as the specification defines it: in lock no later than 600 ns after release and for at least
    200 ns to the end of the lock part, and in lock again from POST_LOCK_NS after the step to the
@@ -92,57 +92,31 @@ STEP_REF_TOL_PS = 0.5    # the reference edges after the step lie 20 ps +- this 
 STEP_END_TOL = 0.10      # both step responses end (mean of their last 10 cycles) within 10 % of it
 AFTER_NS = 300.0         # the step response is taken over this long
 FINE_CYCLES = 16         # whole reference cycles of the spur's record (the specification: >= 16)
-# The max step outside the windows, by mode: the output period over STEPS_A_PERIOD[N] (4.967 ps at
-# N = 16, 5.000 ps at N = 24; the step trap aborts ASAP7 chains above 5 ps). trap's steps sit at the
-# max step there, so a whole number of them a period (5 ps at N = 16: 50) locks their grid to the
-# ring's edges, and each period's numerical error then depends on where the grid lies against them:
-# e_k jumped by about 3 ps from one cycle to the next as the grid slipped between such phases
-# (docs/failures/loop-n16-scatter.md). A third of a step over a whole number makes the grid take
-# three phases in turn, whatever its start, so the error is the same mean over every three periods.
-STEPS_A_PERIOD = {16: 50 + 1 / 3, 24: 33 + 1 / 3}
-
-
-def coarse_step(ndiv):
-    """The closed run's max step outside the windows at mode ndiv, s."""
-    return TREF / ndiv / STEPS_A_PERIOD[ndiv]
-
-
+COARSE_PS = {16: 5.0, 24: 5.0}   # max step outside the windows, by mode (5 ps: the step trap
+                         # aborts ASAP7 chains above it)
 # The windows of finer steps around each reference rising edge, by mode: (step pacer's step, the
 # window's centre after the edge, its sigma), in ps; a window spans about +-3.4 sigma. Each holds
 # the ring's last natural edge before the injected one and its buffered copy at clk_out, and the
 # PFD's pulses, the pump's current and the injected edge: at N = 16 in two windows, -216 to -100 ps
 # (the natural edge about one output period, 250 ps, before the injected one) and -26 to +76 ps;
-# at N = 24 in one, -200 to +100 ps (167 ps) (docs/failures/loop-bench-cost.md; the scatter of e_k
-# at N = 16 that note left open was the max step's grid: STEPS_A_PERIOD). The windows are on from
-# FINE_LEAD_NS before the static phase's 100 ns to the end: the figures taken with 1 ps accuracy
-# (static phase, spur, hand-back pattern, the step) lie there; the lock part before it is judged
-# against +-10 ps.
+# at N = 24 in one, -200 to +100 ps (167 ps). At 5 ps outside a window that edge leaves e_k a
+# cycle-to-cycle error of 1.0 to 1.6 ps rms at N = 16 (0.2 ps at N = 24 with it, 0.1 to 0.4 ps at
+# 4 ps: docs/failures/loop-bench-cost.md). The windows are on from FINE_LEAD_NS before the static
+# phase's 100 ns to the end: the figures taken with 1 ps accuracy (static phase, spur, hand-back
+# pattern, the step) lie there; the lock part before it is judged against +-10 ps.
 # docs/failures/loop-step-options.md gives each figure's error against finer runs.
 EDGE_WINDOWS = {16: ((1.5, -158.0, 17.0), (1.5, 25.0, 15.0)), 24: ((1.5, -50.0, 44.0),)}
 STATIC_NS = 100.0        # the specification: static phase = |mean e_k| over the last 100 ns before
                          # the step
 FINE_LEAD_NS = 10.0      # the windows begin this long before the static phase's span (in the
                          # middle of a reference cycle, where no window is)
-# A closed run that ngspice ends with "Timestep too small" (the kit's step trap, docs/failures/
-# step-trap-cause.md: the simulator's, at the ref pin behind the clock buffer's resistance) is made
-# again at each retry step of its mode in turn, the windows kept: the output period over
-# RETRY_STEPS_A_PERIOD[N], about 4.0, 3.3, 3.0 and 2.5 ps, each a third of a step over a whole number
-# a period for the reason of STEPS_A_PERIOD (3.33 ps was 75.08 steps a period at N = 16 and 50.05
-# at N = 24). At ff the 5 ps and 4.0 ps runs fall in early (docs/failures/loop-bench-cost.md,
-# loop-ff24-trap-ref-pin.md); where the trap falls moves with any change of the circuit, and with
-# lock_sense's, the PFD's and the select gate's changes of the issue "A pump that matches ..." the
-# ff, N = 16 run fell in at 3.33 ps too (65.9 ns), so the chain goes on to 3.0 and 2.5 ps
-# (docs/failures/loop-trap-retry-chain.md); the error of 4.0 against 3.33 ps at ff:
-# docs/failures/loop-trap-retry-step.md.
-RETRY_STEPS_A_PERIOD = {16: (62 + 1 / 3, 75 + 1 / 3, 83 + 1 / 3, 100 + 1 / 3),
-                        24: (41 + 2 / 3, 50 + 1 / 3, 55 + 1 / 3, 66 + 1 / 3)}
-
-
-def retry_steps(ndiv):
-    """The closed run's retry max steps after a step trap at mode ndiv, s, coarsest first."""
-    return [TREF / ndiv / n for n in RETRY_STEPS_A_PERIOD[ndiv]]
-
-
+TRAP_RETRY_PS = (4.0, 3.33)  # a closed run that ngspice ends with "Timestep too small" (the kit's
+                         # step trap, docs/failures/step-trap-cause.md) is made again at 4.0 ps (the
+                         # windows kept; at ff every 5 ps and 4.75 ps run fell in within 22 ns,
+                         # docs/failures/loop-bench-cost.md), and once more at 3.33 ps, the step
+                         # at which the trap's note found it passes (at ff, N = 24 with refbuf the
+                         # 4.0 ps run fell in too, at the ref pin: docs/failures/loop-ff24-trap-ref-pin.md);
+                         # the error of 4.0 against 3.33 ps at ff: docs/failures/loop-trap-retry-step.md
 PACE_RATIO = 7.5         # trap takes about 7.5 steps a cycle of the isolated sine pacer
 
 
@@ -184,7 +158,7 @@ def closed_run(work, name, band, code, rtrim, ndiv, vdd, coarse, windows, keep_r
     forced to mid until RELEASE_NS, then free; the reference step LOCK_SPAN_NS after the lock that
     the run shows (benches/lib/steplan.py), the windows of finer steps on from STATIC_NS +
     FINE_LEAD_NS before it, the stop AFTER_NS and one reference period after it. A run that falls
-    into the kit's step trap is made again at each of retry_steps(ndiv) in turn. Returns (data, the
+    into the kit's step trap is made again at each of TRAP_RETRY_PS in turn. Returns (data, the
     timeline: t_rel, t_step (None when the loop showed no lock and the run ended early), tstop,
     and the driver's record, wall seconds)."""
     t_rel = RELEASE_NS * 1e-9
@@ -228,7 +202,7 @@ def closed_run(work, name, band, code, rtrim, ndiv, vdd, coarse, windows, keep_r
                                 outputs=(closed_driver.RAW, closed_driver.RESULT))
 
     t0 = time.time()
-    spice.run_trap_retry(write, coarse, retry_steps(ndiv), log=log, runner=runner)
+    spice.run_trap_retry(write, coarse, [r * 1e-12 for r in TRAP_RETRY_PS], log=log, runner=runner)
     if not (os.path.isfile(raw) and os.path.isfile(result)):
         raise spice.SimError(f"{name}: the driver wrote no raw file or no record")
     rec = json.load(open(result))
@@ -410,7 +384,7 @@ def check_steered(t, t_ref, tm, windows, t_pin=None):
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--coarse-ps", type=float, default=None,
-                    help="max step outside the windows (design checks only; default: coarse_step)")
+                    help="max step outside the windows (design checks only; default: COARSE_PS)")
     ap.add_argument("--window", type=float, nargs=3, default=None, action="append",
                     metavar=("STEP_PS", "CENTRE_PS", "SIGMA_PS"),
                     help="a window of finer steps around each reference edge, given once per "
@@ -423,7 +397,7 @@ def main(argv=None):
     ndiv = int(round(float(os.environ.get("SIGNOFF_NDIV", "0"))))
     if ndiv not in (16, 24):
         raise spice.SimError(f"SIGNOFF_NDIV must be 16 or 24, not {ndiv}")
-    coarse = a.coarse_ps * 1e-12 if a.coarse_ps else coarse_step(ndiv)
+    coarse = (a.coarse_ps or COARSE_PS[ndiv]) * 1e-12
     windows = [tuple(w) for w in a.window] if a.window else list(EDGE_WINDOWS[ndiv])
     windows = [w for w in windows if w[0]]
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -438,7 +412,7 @@ def main(argv=None):
 
     target = ndiv / TREF
     log(f"loop bench, corner {corner}, N {ndiv}, target {target / 1e9:.3f} GHz, max step "
-        f"{coarse * 1e12:.3f} ps" + ("".join(f", about {w[0]:.2f} ps from {w[1] - 3.4 * w[2]:.0f} to "
+        f"{coarse * 1e12:.2f} ps" + ("".join(f", about {w[0]:.2f} ps from {w[1] - 3.4 * w[2]:.0f} to "
                                              f"{w[1] + 3.4 * w[2]:.0f} ps" for w in windows)
                                      + f" around each reference edge from {STATIC_NS + FINE_LEAD_NS:.0f}"
                                      " ns before the step" if windows else ", no window"))

@@ -175,29 +175,3 @@ def test_static_drift_is_the_late_half_minus_the_early_half(early, late):
 def test_static_drift_without_cycles_fails():
     with pytest.raises(lockmeas.LockMeasError):
         loop.static_drift(drift_cycles(0.0, 0.0), 150e-9)
-
-
-@pytest.mark.parametrize("ndiv", [16, 24])
-def test_coarse_step_is_no_whole_part_of_the_output_period(ndiv):
-    # a whole number of max steps a period locks trap's grid to the ring's edges (the scatter
-    # of e_k at N = 16, docs/failures/loop-n16-scatter.md): a third of a step over, at most 5 ps
-    step = loop.coarse_step(ndiv)
-    n = loop.TREF / ndiv / step
-    assert step <= 5.0e-12 * (1 + 1e-9)
-    assert n - np.floor(n) == pytest.approx(1 / 3, abs=1e-9)
-    assert step > 4.9e-12
-
-
-@pytest.mark.parametrize("ndiv", [16, 24])
-def test_retry_steps_finer_each_and_no_whole_part_of_the_period(ndiv):
-    # each retry finer than the max step and the one before it, and a third of a step over a
-    # whole number a period (the grid's reason, as the max step's)
-    steps = loop.retry_steps(ndiv)
-    assert len(steps) == 4
-    prev = loop.coarse_step(ndiv)
-    for s in steps:
-        assert s < prev
-        n = loop.TREF / ndiv / s
-        assert min(n - np.floor(n), np.ceil(n) - n) == pytest.approx(1 / 3, abs=1e-9)
-        prev = s
-    assert 3.9e-12 < steps[0] < 4.1e-12 and 2.4e-12 < steps[-1] < 2.6e-12

@@ -11,7 +11,7 @@ The blocks page allows blocks to gain ports where a design needs them, recorded 
 
 | `lpf` | gains `r0 r1 r2 r3 r4` after `fhi` | the filter's time-constant trim (rtrim, LSB first; a larger code, larger R1 and R2): at the corners the pole pair moves with 1/(R C), 20.7 % at ss and 30.3 % at ff untrimmed (circuits/lpf.sp, "Time-constant trim") |
 | `rc_cal` | new block: `vdd vss vbn en ref r0 r1 r2 r3 r4 q` | the RC replica that the chip's calibration times against half a reference period; the sequencer's SAR turns `q` into rtrim (circuits/rc_cal.sp) |
-| `lock_sense` | new block: `vdd vss ref fb sel up dn ld_up ld_dn ld_cmp` | the lock detector must observe the phase: each of the PFD's UP and DN, latched on its own rising edge, samples a fixed gate delay later whether the other has risen, which gives the logic one flag each when the error is beyond about 10 ps (circuits/lock_sense.sp; ref and fb stay in the port list and are not used). `ld_cmp`, after `ld_dn`: the comparison sign, which changes level once in every injection window in which the comparison was made (a toggle on the falling edge of the UP channel's sampling clock, after the window's precharge; 155 to 336 ps after refc) and holds otherwise, and the logic captures it on the reference clock's falling edge, half a period from its change (docs/registers.md, "Timing the flow must hold"); the flags alone hold their last state when comparisons stop (no sel: divider stalled, injection off), so the logic counted flags left at 0 as good cycles into lock. The logic counts a cycle as good only when both flags are 0 and `ld_cmp` changed (docs/failures/lock-sense-stopped-comparisons.md) |
+| `lock_sense` | new block: `vdd vss ref fb sel up dn ld_up ld_dn ld_cmp` | the lock detector must observe the phase: each of the PFD's UP and DN, latched on its own rising edge, samples a fixed gate delay later whether the other has risen, which gives the logic one flag each when the error is beyond about 10 ps (circuits/lock_sense.sp; ref and fb stay in the port list and are not used). `ld_cmp`, after `ld_dn`: the comparison sign, which changes level once in every injection window in which the comparison was made (a toggle on the UP channel's sampling clock) and holds otherwise; the flags alone hold their last state when comparisons stop (no sel: divider stalled, injection off), so the logic counted flags left at 0 as good cycles into lock. The logic counts a cycle as good only when both flags are 0 and `ld_cmp` changed (docs/failures/lock-sense-stopped-comparisons.md) |
 | `rotrak_core` | gains `r0 r1 r2 r3 r4 cal_en cal_q ld_up ld_dn ld_cmp` after `rstb` | the trim bits to `lpf` and `rc_cal`, the replica's enable and decision, and the lock-sense flags and comparison sign, all to and from the logic |
 | `refbuf` | new block: `vdd vss ref refc refs` | the core's own reference input (specification, section 2: the reference is driven onto `ref` through a real source impedance, and the `ref` net carries its wire load): an input inverter and two matched output inverters, `refc` to the PFD and the mux (one edge for both), `refs` to the select gate, `rc_cal` and `lock_sense`, so that rc_cal's gates do not load the PFD's edge (circuits/refbuf.sp) |
 | `rotrak_core` | (no port of its own for this) `ref` now enters through `refbuf`, and every port net carries `{cwire}` | before, `ref` fanned out to the mux, the PFD, the select gate, rc_cal and lock_sense straight from the pin, and the port nets carried no wire load |

@@ -167,6 +167,7 @@ The closed transistor loop (benches/loop.py, benches/lib/coredeck.py).
 - [loop-step-alternation.md](loop-step-alternation.md): The transistor loop's step response alternates from cycle to cycle: step_match fails at tt, N = 16
 - [loop-trap-retry-step.md](loop-trap-retry-step.md): Loop bench: the closed run's trap retry at 3.33 ps made the loop at ff the CI's longest chain
 - [loop-trap-retry-chain.md](loop-trap-retry-chain.md): Loop bench: the ff, N = 16 closed run fell into the step trap at its last retry (3.33 ps)
+- [issue23-main-cut.md](issue23-main-cut.md): The issue "A pump that matches ...": its circuit and bench changes are not in main's cut
 - [loop-step-options.md](loop-step-options.md): Loop bench: coarser steps and looser tolerances do not make the closed run cheap enough
 - [loop-ff24-trap-ref-pin.md](loop-ff24-trap-ref-pin.md): Loop bench at ff, N = 24: the closed run fell into the step trap at its retry, at the ref pin
 - [loop-ref-pin-lag.md](loop-ref-pin-lag.md): Loop bench: the reference pin behind the clock buffer's resistance failed the grid premise

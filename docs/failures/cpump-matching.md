@@ -1,5 +1,7 @@
 # cpump: the static phase's spread under mismatch came from the pump's current pairs
 
+**Not in main's cut**: the change this note describes is on its branch, not on main (docs/failures/issue23-main-cut.md).
+
 **What failed.** The mismatch bench at tt, 0.15 fF (20 seeds, N = 24) on main 96f7e64 gave
 sigma(e) 3.94 ps, 5 of 20 seeds above -30 dBc; with only the pump's devices drawn 3.47 ps (the
 review of issue 23). The aim of issue 23, Build item 1: sigma(e) <= 2.0 ps and at most 1 of 20

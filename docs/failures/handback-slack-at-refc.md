@@ -1,5 +1,7 @@
 # hand-back bench: the window's slack was read at the pin, not at the mux's own reference refc
 
+**Not in main's cut**: the change this note describes is on its branch, not on main (docs/failures/issue23-main-cut.md).
+
 **Seen.** benches/handback.py measured the select window's slack (the reference edge after selm's
 rise) from the core's pin `ref`; the mux's reference gate sees refc, refbuf's comparison branch,
 two inverters later. The slack, slack_margin_ps and slow_slack_ps (and so slow_caught) were

@@ -1,5 +1,7 @@
 # lock_sense: the sample came before sel's precharge only by timing; the two channels differed
 
+**Not in main's cut**: the change this note describes is on its branch, not on main (docs/failures/issue23-main-cut.md).
+
 **Find** (issue "A pump that matches, lock sensing that holds by construction, and benches that
 run wherever the specification reaches"; docs/failures/lock-sense-sel-release-margin.md). In the
 cut before this one each channel's latch node (gu, gd) was precharged by P(sel) as soon as sel

@@ -1,5 +1,7 @@
 # Loop bench at N = 16: e_k jumped by 3 ps from cycle to cycle, because 5 ps is a whole part of the output period
 
+**Not in main's cut**: the change this note describes is on its branch, not on main (docs/failures/issue23-main-cut.md).
+
 **What failed.** In the closed run at N = 16, in lock and with no noise, e_k (lockmeas, the
 bench's own per-cycle phase error) jumped by up to 3 to 5 ps from one cycle to the next: over the
 last 100 ns before the step of the CI run on 96f7e64 (2026-12-22) kicks of -2.8 to -3.7 ps at tt

@@ -1,5 +1,7 @@
 # Loop bench: the ff, N = 16 closed run fell into the step trap at its last retry (3.33 ps)
 
+**Not in main's cut**: the change this note describes is on its branch, not on main (docs/failures/issue23-main-cut.md).
+
 **Seen.** The first `.ci/run` of the issue "A pump that matches, lock sensing that holds by
 construction, and benches that run wherever the specification reaches" (a clean clone of 020960a,
 CI=true, empty HOME, started 2026-12-22 09:42 UTC, with lock_sense's new channels, the PFD's DN

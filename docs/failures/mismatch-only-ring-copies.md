@@ -1,5 +1,7 @@
 # mismatch bench: --only with the ring's cells stopped before its first slice
 
+**Not in main's cut**: the change this note describes is on its branch, not on main (docs/failures/issue23-main-cut.md).
+
 **What failed.** `MISMATCH_DESIGN_OPTIONS="--only inj_mux,starved_inv,cap_bank,ring_slice_a,ring_slice_l"
 signoff sim signoff/rotrak.toml mismatch --corner tt --out build/mm-before-ring` (2026-12-22,
 07:41 to 08:06 UTC) ran the presets and stopped at the calibration's first slice: "no

@@ -1,5 +1,7 @@
 # Noise budget: the PFD on-time deck drove the PFD's reference input from an ideal source
 
+**Not in main's cut**: the change this note describes is on its branch, not on main (docs/failures/issue23-main-cut.md).
+
 **What was wrong.** The noise budget's PFD on-time deck (benches/lib/noise_budget.py,
 pump_noise) put an ideal pulse with 10 ps edges straight on the PFD's ref input. In the core that
 input is refbuf's branch refc, behind the pin, which the clock buffer drives through its output

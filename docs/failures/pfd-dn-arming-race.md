@@ -1,5 +1,7 @@
 # pfd: the DN cell was armed at sel's rise while the fb front end's fi was still high
 
+**Not in main's cut**: the change this note describes is on its branch, not on main (docs/failures/issue23-main-cut.md).
+
 **Seen (read in the netlist, then measured).** The fb front end's load copy (28 + 2 fins, its
 NMOS 2 fins) drives Cs_fi (2 fF), so fi falls late after fb; sel rises two gates after y, and y
 rises on fb's fall. The DN cell's precharge node da was precharged across windows (P(fi)-P(rst),

@@ -1,5 +1,7 @@
 # rc_cal: the output latch has no defined state at the operating point (tt, 0.665 V)
 
+**Not in main's cut**: the change this note describes is on its branch, not on main (docs/failures/issue23-main-cut.md).
+
 **What failed.** The review of main at 96f7e64 ran the loop bench at tt, 0.665 V, N = 24 (a
 held-out condition inside the specified range): it stopped in the RC calibration's SAR
 (benches/lib/rccal.py) with "ngspice reported 'singular matrix'" at the operating point of a step

@@ -1,5 +1,7 @@
 # sel_gate: the fast set's xb floated low after y's fall in the early-reference cycle
 
+**Not in main's cut**: the change this note describes is on its branch, not on main (docs/failures/issue23-main-cut.md).
+
 **Seen.** xb, the fast set's dynamic NAND (only pull-up P(an)), is pulled low by y's rise while
 armed. Where y falls while `a` is still low, neither side drives xb and it floats low until an
 falls; sel = NAND(sb, xb) is then held high by a floating node. The circuit's comment said "no

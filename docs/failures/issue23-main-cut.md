@@ -1,0 +1,37 @@
+# The issue "A pump that matches ...": its circuit and bench changes are not in main's cut
+
+**Seen.** The issue's changes were made on branches and merged: lock_sense sampling before its
+precharge by construction with two identical channels (branch i23-ls, 58f2764), the PFD's DN
+arming and the select gate's xb keeper (i23-pfdsel, 1b47906), rc_cal's latch reset at power-up
+and the three decks that drove ref from an ideal source (i23-bench, 0c44d31), the loop's N = 16
+max step of 4.967 ps against the scatter of e_k (i23-scatter, 64013c9), the mismatch bench's
+split by block (i23-pump, b9e264b), and the loop's longer trap-retry chain (main, 4fc9e5d). The
+two CI runs of the merged design (clean clones of 020960a and 4fc9e5d, 2026-12-22 09:42 and
+10:24 UTC) ran both ff loops into the kit's step trap down to the 3.3 ps retry and on at 3.0 ps
+at a quarter of the old pace (docs/failures/loop-trap-retry-chain.md). Without the PFD's and the
+select gate's changes (the other changes kept; eight loop runs in a clean clone, 2026-12-22 11:32
+UTC) the ff loops still fell in at 5 and 4.0 ps and ran at 3.3 ps at about 11 ns of simulated
+time a minute, half the 3.33 ps pace of 96f7e64's design (about 24 ns a minute): on course for
+some 65 minutes a ff loop bench, past the CI's 55 minutes and past what a 2.5-times limit under
+the CI's 120 minutes allows; stopped at 11:48 UTC, not run to the end. The tt runs there did
+not fall in. Which change halves the pace was not split; lock_sense's smaller chain capacitor
+(0.17 fF against 0.6 and 1.1 fF), whose sharper edges the step control must follow, is the
+likeliest by reading, not by a run.
+
+**What main keeps.** Main's circuits and analog benches are those of 96f7e64, whose CI ran in 41
+to 45 minutes on this machine, with comment changes only (circuits/cpump.sp: each pair's
+sigma(dI/I) and the both-on time; pfd.sp and sel_gate.sp: the race, the float and every size's
+reason; refbuf.sp: its loads). The logic's change (the lock-sense inputs captured on the
+reference clock's falling edge) and the logic bench's new cases are on main.
+
+**The notes of the branches' work** stand in this folder as records of what was found, with a
+line at their top saying that their fix is not on main: lock-sense-sample-before-precharge.md,
+pfd-dn-arming-race.md, sel-xb-float.md, handback-slack-at-refc.md, rc-cal-latch-power-up.md,
+rc-cal-ideal-ref-decks.md, noise-pfd-ideal-ref.md, loop-n16-scatter.md,
+loop-trap-retry-chain.md, mismatch-only-ring-copies.md, cpump-matching.md; the additions to
+cpump-design-runs.md, cpump-off-edge-charge.md, lock-sense-sel-release-margin.md,
+pfd-replica-front-end.md, rc-cal-design-runs.md and sel-gate-design-runs.md speak of the same
+branches' runs.
+
+**Next.** Each change comes back with its cost measured at ff alone (one loop run at ff, N = 16
+and 24 each, against 96f7e64's pace) before it is merged.
