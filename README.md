@@ -9,14 +9,14 @@ current DAC, a third-order filter) trims the ring so that the injected edge land
 own would have. The loop is designed by pole-zero positioning on a third-order Gaussian closed
 loop, and the filter is derived from it (docs/architecture.md, "Loop design values").
 
-This cut calibrates itself and runs every row at the four corners of the locked limits (tt, ss,
-ss_cold, ff): the logic (`rtl/`: sequencer, lock detector, stored codes, registers) trims the
-filter's time constants against the reference through an RC replica, searches the band, measures
-Kd and sets the pump code; a behavioural model (`model/`: Verilog-A ring, filter, pump, PFD and
-select gate, the real logic through d_cosim) gives the start-up, mode-change, bandwidth and step
-rows, with a noise budget for the jitter; the whole transistor loop gives lock, spur, power,
-static phase and the step against the model; `make wire` reruns every row with the wire loads
-doubled. The logic's OpenROAD flow and the datasheet come with the next issue (`signoff/pending`
+It calibrates itself: the logic (`rtl/`: sequencer, lock detector, stored codes, registers) trims
+the filter's time constants against the reference through an RC replica, searches the band,
+measures Kd and sets the pump code. Every row runs at the four corners of the locked limits (tt,
+ss, ss_cold, ff): a behavioural model (`model/`: Verilog-A ring, filter, pump, PFD and select gate,
+the real logic through d_cosim) gives the start-up, mode-change, bandwidth and step rows, with a
+noise budget for the jitter; the whole transistor loop gives lock, spur, power, static phase and
+the step against the model; `make wire` reruns every row with the wire loads doubled. The logic's
+OpenROAD flow, the planted faults and the datasheet come with a later issue (`signoff/pending`
 lists all that is open).
 
 ## Block diagram
@@ -61,66 +61,19 @@ start-up timing are in docs/registers.md.
 
 ## Results
 
-Status: **not signed off**. The whole run of this stop's code, on a clean clone with shared/
-beside it, CI=true and an empty HOME, with nothing else on the machine, and the doubled-load rerun
-of the same commit after it:
+Status: **not signed off**. Main's circuits and analog benches are, in their netlists and code,
+those of 96f7e64, whose runs below made the table (comments of circuits/cpump.sp, pfd.sp,
+sel_gate.sp and refbuf.sp changed since; docs/failures/issue23-main-cut.md says why the issue's
+circuit changes are not on main). The logic changed (the lock-sense inputs captured on the
+reference clock's falling edge) and so did its bench, so the rows logic and logic_cases and the
+model's rows (the model runs the real logic) are of this stop's own runs, given after the table.
+This stop made no whole `.ci/run` and no `make wire` of main's cut (signoff/pending, ci-cost and
+wire-rerun).
 
-- (a) `.ci/run` (it runs `make test`: the Python tests, then `signoff run signoff/rotrak.toml
-  -j 8` at the four corners) on commit "mismatch-closing-out-tail: the note's title as the index
-  gives it" (0457ba5), 2026-12-22 00:29:11 to 01:10:10 UTC, 40 min 59 s: **SIGNOFF OPEN** (exit
-  0: what failed, the flow's three rows and the stretch row static_phase_mismatch, is on the
-  pending list).
-- (b) `make wire JOBS=6` (every wire load 0.30 fF, specification section 7) in a clean clone of
-  the same commit, 2026-12-22 01:11:01 to 02:00:28 UTC (49 min 27 s): **SIGNOFF OPEN**. Beside it, two at a time in a third clone,
-  the hand-back bench at N = 24, 0.30 fF and lock_sense's block bench at both loads, each at the
-  four corners (benches/design.toml; signoff/pending, injection-handback and
-  lock-sense-thresholds); lock_sense's on the two commits after 0457ba5 that mend that bench
-  (docs/failures/lock-sense-bench-op-deck.md).
-
-What changed in the circuits (issue "A reference driven as a chip drives it, a spur that holds at
-both loads and under mismatch, and a lock detector that a stopped loop cannot fool"):
-- The reference enters through the core's own buffer refbuf (circuits/refbuf.sp): the pin into
-  two matched branches, refc to the PFD and the mux (one edge for both), refs to the select
-  gate, rc_cal and lock_sense. Every bench drives the pin through the measured output resistance
-  of the kit's BUFx4f (716 ohm at tt) with 10 ps edges, and every port net of the core carries
-  its wire load. The loop bench checks the reference's grid and step on the source and that the
-  pin follows it at one delay (docs/failures/loop-ref-pin-lag.md).
-- The select gate drives the mux's own select line selm, released once ref and fb are high (the
-  fb keeper holds fb at the rail), so the mux hands back as a free cycle would; sel (the PFD's
-  and lock_sense's window) is released on ref and out as before
-  (docs/failures/handback-level-safe-release.md). This removed the ring's first-period excess F
-  (3.2 ps at ss, N = 24, 0.30 fF before; +0.3 ps after): the doubled-load spur's attempt 2.
-- The PFD takes each input through a full-scale copy of the mux path that its edge stands for
-  (the always-on transmission gate, the 8-fin inverter, y's gate load), so the mux's path
-  difference and its move with the wire load are common to both inputs and the cells see sharp
-  edges (circuits/pfd.sp, "Front end"; docs/failures/pfd-replica-front-end.md): attempt 3, merged
-  with attempt 2 once the closed run's trap chain had its 3.33 ps step (the ff, N = 16 run falls
-  in at 5 and 4.0 ps and runs to the end at 3.33 ps).
-- lock_sense gives a comparison sign ld_cmp that changes once in every window in which it
-  compared, and the lock detector counts a cycle as good only when both flags are 0 and ld_cmp
-  changed: a loop whose comparisons stop (divider stalled, injection off, flags stuck at 0) can
-  no longer be counted into lock (three named logic cases;
-  docs/failures/lock-sense-stopped-comparisons.md). Its block bench runs on real edges (the real
-  PFD from refbuf and the ring's fb stage, the real pump as the load; signoff/pending,
-  lock-sense-thresholds; docs/failures/lock-sense-real-edges.md).
-- The mismatch bench's slice takes the reference through refbuf, holds rc_cal and the port
-  nets' loads, closes the ring around each measured edge and gives each seed's spur from its e
-  and measured F (docs/failures/mismatch-refbuf-and-spur.md, mismatch-closing-out-tail.md).
-
-The move of every row, corner and mode from the CI run before this issue (on a78f7f0) to run (a)
-is in [docs/issue18-moves.md](docs/issue18-moves.md); the move of each from run (a) to run (b),
-with the oscillator's own, in [docs/wire-load-moves.md](docs/wire-load-moves.md) (both by
-tools/wire_moves.py). After 0457ba5 only lock_sense's block bench (not in CI) and the mismatch
-bench's operating-point deck that it shares changed, with a test, beside the README, docs/, the
-plots and signoff/pending. `.ci/run` on clean clones (the same conditions) of 73f1497, 2026-12-22
-02:04:32 to 02:47:53 UTC (43 min 21 s, 308.5 core-minutes user), and of 75284d6 (a comment of
-circuits/pfd.sp and a failure note more), 02:51:36 to 03:36:44 UTC (45 min 08 s, 327.7
-core-minutes user, 5.7 system): both SIGNOFF OPEN, each with a spec/values.csv identical to run
-(a)'s. Bench times in the run on 75284d6 (the machine ran some 10 % slower than in run (a)): loop
-25.1 to 28.9 min (ff, N = 16 / 24: 34.7 / 36.9), osc 4.9 to 6.7, filter 0.8 to 0.9, model 3.3 to
-7.1, mismatch 12.6, logic under 0.1 min; 333.3 minutes of run folders; each limit still at least
-2.5 times its bench's slowest run (mismatch 35 against 31.5). This README's commit differs from
-75284d6 in this paragraph only.
+- (a) `.ci/run` on a clean clone of 0457ba5 (shared/ beside, CI=true, empty HOME, nothing else on
+  the machine), 2026-12-22 00:29:11 to 01:10:10 UTC, 40 min 59 s: **SIGNOFF OPEN**.
+- (b) `make wire JOBS=6` in a clean clone of the same commit, 01:11:01 to 02:00:28 UTC:
+  **SIGNOFF OPEN**.
 
 <!-- results table: begin -->
 <!-- generated by docs/results_table.py from the spec/values.csv of the runs named below; do not edit by hand -->
@@ -162,86 +115,53 @@ Sign-off figures of this stop, 2026-12-22 (README, "Results", says what the runs
 | flow_drc | - | <= 0 markers | - / - | n/a | n/a | n/a |
 <!-- results table: end -->
 
-What the figures say, row by row (0.15 fF: run (a); 0.30 fF: run (b)):
-- **Every row of the specification is met at every corner and mode it names, at both loads**,
-  but the flow's three (not built: the next issue) and the stretch row static_phase_mismatch
-  (12.33 ps at 0.15 fF and 16.41 ps at 0.30 fF against 4 ps; signoff/pending,
-  stretch-static-phase-mismatch).
-- Lock at all eight corner-modes at both loads, in the lock part and again from 150 ns after the
-  step to the end. Spur -37.66 (ss_cold, N = 24) to -60.31 dBc (tt, N = 16) at 0.15 fF and
-  -38.35 (ss, N = 16) to -47.98 dBc at 0.30 fF, against -30: the issue's aims (-33 or less at all
-  eight at 0.15 fF, -30 or less at 0.30 fF) met. Static phase 0.53 to 1.98 ps at 0.15 fF and 0.40
-  to 2.90 ps at 0.30 fF: the stretch 4 ps met at every corner-mode at both loads (it was missed at
-  ss and ff, N = 16 at 0.15 fF and at five corner-modes at 0.30 fF before the front end).
-  step_match 2.30 to 11.65 % at 0.15 fF and 1.63 to 16.16 % at 0.30 fF against 20 (ff, N = 16 at
-  0.30 fF has the least margin). Power 0.407 / 0.413 mW at tt, N = 24; jitter 2.04 / 1.63 ps at
-  tt, N = 24 against 4 ps; the model's rows (bandwidth 7.6 to 11.6 MHz, no peaking, cold start
-  3.72 to 3.80 us, mode change 216 to 260 ns, step settling 45 to 57 ns) met at both loads.
-- Under mismatch (the mismatch bench, 20 seeds at tt, N = 24): sigma(e) 3.93 ps at 0.15 fF
-  (5.21 ps with selm alone, 3.60 ps before this issue) and 4.75 ps at 0.30 fF, the issue's aim of
-  1.8 ps not met; by each seed's own e and F, 5 of 20 seeds miss -30 dBc at 0.15 fF (worst
-  -27.08) and 9 of 20 at 0.30 fF (worst -24.62). So the spur row, met on the nominal design at
-  every corner with 7 dB or more of margin, would be missed on about a quarter of dies at tt by
-  this estimate: the spread is the PFD and pump's zero-charge point, and this design has no
-  offset trim (signoff/pending, stretch-static-phase-mismatch).
-- Against the CI run before this issue (on a78f7f0; every move in docs/issue18-moves.md): the
-  spur fell by 1.1 (ss_cold, N = 24) to 18.2 dB (tt, N = 16) and the static phase by 1.1 to
-  2.0 ps at every corner-mode; power rose by up to 9.5 % (ss, N = 24; 0.3776 -> 0.4065 mW at tt,
-  N = 24: the reference buffer, the select gate's selm, the front end's fb copy, which switches
-  every ring period); the model's bandwidth moved by -7.6 to +15.2 % within its limits.
-- The lock detector can no longer be fooled by a stopped loop: logic bench 30 named cases, the
-  three stopped-comparison scenarios among them (logic_cases 30, failures 0). lock_sense's
-  thresholds about the zero-charge point (its block bench on real edges, with the front end):
-  +10.2 / -10.1 ps at tt, +12.9 / -15.4 at ss, +11.2 / -13.8 at ss_cold, +9.4 / -6.4 at ff at
-  0.15 fF; at ss and 0.30 fF the bench stops on its own set-up premise, which shows the UP
-  channel's clock some 7 ps before sel's fall in the core there (signoff/pending, lock-sense-thresholds).
-- The hand-back at N = 24, 0.30 fF (hand-back bench, four corners): memory 0.06 to 0.17 under a
-  small kick and 0.02 to 0.06 under a 20 ps kick, within 0.2; the first period's excess F +0.23
-  to +0.26 ps; a ring that starts 1.3 % slow is still not caught at any corner
-  (signoff/pending, start-margin, injection-handback).
-- The loop bench checks its premises (the reference's source on the grid before the step and
-  20 ps late after it, the pin behind it at one delay, the windows of finer steps on from their
-  gate only, the injected edge the buffered copy of the ring's, power positive, lock after the
-  step too). At ff both closed runs at 0.15 fF fall into the kit's step trap at 5 and 4.0 ps
-  (node ref) and run to the end at 3.33 ps; at 0.30 fF none fell in (signoff/pending, step-trap).
-- Everything unmet, and why, is in `signoff/pending`.
+This stop's runs of main's cut:
+- Logic bench (`signoff sim signoff/rotrak.toml logic --corner tt --out build/logic-main`, on
+  7518b6e, 2026-12-22 08:25 UTC, whose rtl/ and benches/logic/ are main's): failures 0, cases 34
+  (logic_cases: 34 against 30 in the table).
+- Model bench at the four corners, all three modes, on main's cut: started 2026-12-22 11:48 UTC
+  (`signoff sim signoff/rotrak.toml model --corner C --out build/m-C`); not ended when this
+  README was written, so the model's cells above are run (a)'s, made with the logic before.
 
-The doubled wire loads (run (b) against run (a), the same commit; every row, corner and mode and
-the oscillator's own moves in [docs/wire-load-moves.md](docs/wire-load-moves.md)). The largest
-moves and why:
-- The static phase about doubles at N = 24 (tt 0.53 -> 1.09 ps, ss 1.03 -> 2.11 ps) and rises
-  0.2 to 0.9 ps at N = 16: the front end makes the mux's path difference common to both PFD
-  inputs, and what is left of the wire move lies on nets it does not reach, the PFD's output
-  nets and the pump's switch nodes (the slice split in docs/failures/pfd-replica-front-end.md);
-  the spur follows it (tt, N = 16 -60.31 -> -45.15 dBc).
-- The bands slow by 3 to 8 %: band_high at ss 7.29 -> 6.72 GHz (limit 6.3), and the sequencer's
-  band moves one code faster at seven of the eight corner-modes; Kd moves by -6.7 to +6.6 %.
-- step_match at ff, N = 16 11.65 -> 16.16 % (limit 20): that run's step response, not split.
-- The filter's three-pole fit: 0.22 -> 0.90 % at tt, 2.18 -> 0.33 % at ss; the filter's own
-  nets carry the wire load, and the fit's residual is of the order of the move.
-- Jitter 2.04 -> 1.63 ps at tt, N = 24 (the model's noise budget with the ring at 0.30 fF); its
-  split by source at the doubled load was not read.
-- The divider alone divides right at 1.10 times the fastest count at all four corners at both
-  loads (10.35 GHz at tt at 0.30 fF).
+What the issue "A pump that matches, lock sensing that holds by construction, and benches that
+run wherever the specification reaches" left on main:
+- The logic captures ld_up, ld_dn and ld_cmp on the reference clock's falling edge, half a period
+  from their change (60 to 175 ps after the reference edge), then through its two-flop
+  synchronisers; the timing the flow's SDC must hold is in docs/registers.md, "Timing the flow
+  must hold". The logic bench has 34 named cases, among them ld_cmp changing at the clock's edge
+  +-20 ps, a bad cycle in six over 600 cycles, the valid bit after a manual write, and a
+  structural check of the synthesised netlist that each asynchronous input passes its
+  synchroniser; tests/test_logic_bugs.py applies four deliberate test bugs to copies (no
+  synchronisers, a loss counter that never leaks, a manual write that keeps its valid bit,
+  ld_cmp on the rising edge), and each fails the bench.
+- The comments of cpump.sp (each current pair's sigma(dI/I) from its measured gm/I, and the
+  time UP and DN are both on), pfd.sp (the DN arming race), sel_gate.sp (the floating xb) and
+  refbuf.sp (its loads), and every size's reason where it was "not recorded".
 
-Plots (docs/plots/): `tuning_tt.png`, `tuning_ss.png`, `tuning_ss_cold.png`, `tuning_ff.png` (the
-32 bands at each corner), `lock_tt_24.png`, `step_tt_24.png`, `lock_tt_16.png`, `step_tt_16.png`,
-`lock_ss_16.png`, `step_ss_16.png`, `lock_ff_16.png` (the lock transient and the 20 ps step,
-transistors against the model), `noise_tt_24.png` and `noise_isf_tt_24.png` (the phase noise by
-source and the ring's impulse sensitivity), all from run (a); `tuning_wire.png` (the bands at
-both loads at ss_cold and ff) from runs (a) and (b) by tools/wire_moves.py; `noise_tt_16.png` (a
-noise driver run of an earlier stop, docs/noise.md).
+What was built and measured on branches, and is not on main (the merged design's ff loops ran
+at a quarter to a half of the old pace in the kit's step trap's retries, past the CI's cost;
+docs/failures/issue23-main-cut.md), each with its figures in signoff/pending:
+- lock_sense sampling before its precharge by construction, with two identical channels and a
+  block bench whose sel comes from the real select gate (lock-sense-thresholds);
+- the PFD's DN cell armed only inside the window, and a keeper on the select gate's xb
+  (pfd-dn-arming, injection-handback); the hand-back bench's slack read at refc (start-margin);
+- rc_cal's latch reset at power-up, which ran the loop bench to its figures at tt, 0.665 V, and
+  the three decks that drove ref from an ideal source (rc-cal-power-up);
+- the cause of e_k's scatter at N = 16: the simulator's step grid (loop-settling);
+- the pump sized for matching, twice, both worse; the mismatch bench's split by block
+  (stretch-static-phase-mismatch).
+
+The move of every row from the run before (a) is in docs/issue18-moves.md and from (a) to (b) in
+docs/wire-load-moves.md; the narrative of those runs is in docs/run-records.md. Plots
+(docs/plots/) are of runs (a) and (b).
 
 ## Cost
 
-CI runs `make test`: the Python tests, then `signoff run signoff/rotrak.toml -j 8`, every bench at
-every corner that its rows name, eight benches at once; each bench runs one ngspice (one thread)
-at a time. Times from run (a) of "Results" (`.ci/run` on a clean clone, commit 0457ba5,
-2026-12-22 00:29:11 to 01:10:10 UTC, nothing else on the machine), read from the run folders'
-file times; the limit is each bench's `minutes` in signoff/rotrak.toml, at least 2.5 times the
-bench's slowest run there (so that a machine of this kind 1.9 times slower still passes); the last
-column gives the CI run of the last stop (4792cb3, 2026-12-21 21:51:42 to 22:33:09 UTC, 41 min 26 s,
-255.4 core-minutes), on this machine then:
+From run (a) (`.ci/run` on 0457ba5, nothing else on the machine; read from the run folders' file
+times; limit: each bench's `minutes` in signoff/rotrak.toml, at least 2.5 times its time there).
+The logic bench now takes about 8 s (its structural check adds Yosys), against a limit of 0.5
+min; the rest is unchanged in code. This stop made no whole CI run of main's cut, so these are
+not of it (signoff/pending, ci-cost).
 
 | bench | runs | time per run in (a) | core-min in (a) | limit | the last stop's CI run (4792cb3) |
 |---|---|---|---|---|---|
@@ -250,7 +170,7 @@ column gives the CI run of the last stop (4792cb3, 2026-12-21 21:51:42 to 22:33:
 | filter | 4 | 0.9 to 1.0 min | 3.8 | 5 min | 0.7 to 0.7 min (2.8) |
 | model | 12 (4 corners x ndiv 16, 24 and once without) | 2.9 to 6.3 min | 53.3 | 26 min | 2.8 to 6.0 min (51.0) |
 | mismatch | 1 (tt) | 10.3 min | 10.3 | 35 min | 9.0 min (9.0) |
-| logic | 1 | 0.0 min | 0.0 | 0.2 min | 0.0 min (0.0) |
+| logic | 1 | 0.0 min (0.1 min now) | 0.0 | 0.5 min | 0.0 min (0.0) |
 | all | 30 | | 305.4 | | (261.9) |
 
 `.ci/run` of (a): 40 min 59 s wall, 300.2 core-minutes (`time`, user; 5.1 system); the benches'
@@ -322,5 +242,7 @@ pump as its load, and the comparison sign `ld_cmp`).
   `failures/` (one note for each design failure met, with its cause and fix, and the run records
   moved out of the circuits' comments; `failures/README.md` lists them by block), `plots/`, and
   `results_table.py` (writes the results table above from a run's spec/values.csv).
-- `tools/`: `wire_moves.py` (the move report of the doubled wire load, `make moves`).
+- `tools/`: `wire_moves.py` (the move report of the doubled wire load, `make moves`) and
+  `table_moves.py` (every row's move against an earlier commit's README results table).
+- `docs/run-records.md`: the run narrative of earlier stops, moved out of this README.
 - `signoff/`: the configuration, the locked limits and the pending list.
