@@ -119,9 +119,12 @@ This stop's runs of main's cut:
 - Logic bench (`signoff sim signoff/rotrak.toml logic --corner tt --out build/logic-main`, on
   7518b6e, 2026-12-22 08:25 UTC, whose rtl/ and benches/logic/ are main's): failures 0, cases 34
   (logic_cases: 34 against 30 in the table).
-- Model bench at the four corners, all three modes, on main's cut: started 2026-12-22 11:48 UTC
-  (`signoff sim signoff/rotrak.toml model --corner C --out build/m-C`); not ended when this
-  README was written, so the model's cells above are run (a)'s, made with the logic before.
+- Model bench at the four corners in all three modes on main's cut (`signoff sim
+  signoff/rotrak.toml model --corner C --out build/m-C`, on 88dc1eb, 2026-12-22 11:48 to 12:01
+  UTC, four at once): every model row met; the figures equal run (a)'s in the table to its four
+  digits (cold start 3.736 to 3.796 us, bandwidth 7.743 to 11.62 MHz, no peaking, step settling
+  45.08 to 57.08 ns, mode change 216 to 260 ns, jitter 2.042 ps at tt, N = 24, both uncovered
+  references flagged), so capturing the lock-sense inputs on the falling edge moved none of them.
 
 What the issue "A pump that matches, lock sensing that holds by construction, and benches that
 run wherever the specification reaches" left on main:
