@@ -61,8 +61,8 @@
 *     comparison sees two edges of one slope); the 1 ps edge is where the loop deck's 5 ps step
 *     fell into the kit's step trap. They also slow fi's fall: fi can still be high when sel
 *     rises (a race, docs/failures/pfd-dn-arming-race.md: a DN cell armed only in the window was
-*     built and is not in this cut, as the loop's ff runs then fell into the step trap down to
-*     3.0 ps; in the core's timing dbi droops 16 mV at ss and DN does not set).
+*     built and is not in this cut, as the loop's ff runs then fell into the step trap at every
+*     step down to 3.3 ps; in the core's timing dbi droops 16 mV at ss and DN does not set).
 *   Evaluation stack 3 fins each with the clock input (ref / fb) next to ubi, so that the set is
 *     one discharge of ubi; P(ua) 3 fins, N(rst) 3 fins, NOR PMOS 4 fins: they set the reset pulse,
 *     about 20 ps (smaller ones gave twice that).

@@ -32,7 +32,7 @@
 *     in the hand-back bench's slow cycle where a reference edge comes before sel (sel then stays
 *     high until a rises; docs/failures/sel-xb-float.md). A weak keeper on xb was built and is not
 *     in this cut: with it and the PFD's DN arming the loop's ff runs fell into the kit's step
-*     trap down to 3.0 ps (same note).
+*     trap at every step down to 3.3 ps and ran on at 3.0 ps (same note).
 *   Mux line: h precharged by P(sel) while sel is low, discharged by N(ref)-N(fb)-N(sel) once ref
 *     and fb are both high in the window; hb = NOT h; a half keeper holds h (weak P(hb) high,
 *     N(hb) onto the stack's N(sel) low). selm = NOT(hb OR (sb AND xb)) (an OAI21, I4): it rises
