@@ -62,13 +62,19 @@ start-up timing are in docs/registers.md.
 ## Results
 
 Status: **not signed off**. Main's circuits and analog benches are, in their netlists and code,
-those of 96f7e64, whose runs below made the table (comments of circuits/cpump.sp, pfd.sp,
+those of 96f7e64; the table is of the runs below (comments of circuits/cpump.sp, pfd.sp,
 sel_gate.sp and refbuf.sp changed since; docs/failures/issue23-main-cut.md says why the issue's
 circuit changes are not on main). The logic changed (the lock-sense inputs captured on the
 reference clock's falling edge) and so did its bench, so the rows logic and logic_cases and the
 model's rows (the model runs the real logic) are of this stop's own runs, given after the table.
-This stop made no whole `.ci/run` and no `make wire` of main's cut (signoff/pending, ci-cost and
-wire-rerun).
+This stop made no whole `.ci/run` and no `make wire` of main's cut that ended (signoff/pending,
+ci-cost and wire-rerun): a `.ci/run` on a clean clone of 7675c4c (shared/ copied beside it,
+CI=true, an empty HOME; `time bash .ci/run`) was started at 2026-12-22 12:04:18 UTC, some 30
+minutes before this stop's end, and had not ended by then, so its wall time, core-minutes and
+bench times are not in this README; the runs (a) and (b) below are of 0457ba5, whose circuits'
+netlists and analog benches' sign-off code main has (the commits after it changed lock_sense's
+design bench and the mismatch bench's operating-point deck, and the CI runs of 73f1497 and
+75284d6 gave a spec/values.csv identical to (a)'s; README of 96f7e64).
 
 - (a) `.ci/run` on a clean clone of 0457ba5 (shared/ beside, CI=true, empty HOME, nothing else on
   the machine), 2026-12-22 00:29:11 to 01:10:10 UTC, 40 min 59 s: **SIGNOFF OPEN**.
