@@ -70,8 +70,10 @@ model's rows (the model runs the real logic) are of this stop's own runs, given 
 This stop made no whole `.ci/run` and no `make wire` of main's cut that ended (signoff/pending,
 ci-cost and wire-rerun): a `.ci/run` on a clean clone of 7675c4c (shared/ copied beside it,
 CI=true, an empty HOME; `time bash .ci/run`) was started at 2026-12-22 12:04:18 UTC, some 30
-minutes before this stop's end, and had not ended by then, so its wall time, core-minutes and
-bench times are not in this README; the runs (a) and (b) below are of 0457ba5, whose circuits'
+minutes before this stop's end, and had not ended by then, so its wall time and core-minutes
+are not in this README (the benches that had ended by 12:17 UTC: osc 7.6 to 10.2 min, filter 1.2
+to 1.3 min, about 1.5 times run (a)'s on the same circuits, so this machine ran slower than
+(a)'s; the osc bench's limit is now 26 min, 2.5 times its 10.2); the runs (a) and (b) below are of 0457ba5, whose circuits'
 netlists and analog benches' sign-off code main has (the commits after it changed lock_sense's
 design bench and the mismatch bench's operating-point deck, and the CI runs of 73f1497 and
 75284d6 gave a spec/values.csv identical to (a)'s; README of 96f7e64).
@@ -175,7 +177,7 @@ not of it (signoff/pending, ci-cost).
 | bench | runs | time per run in (a) | core-min in (a) | limit | the last stop's CI run (4792cb3) |
 |---|---|---|---|---|---|
 | loop | 8 (4 corners x 2 modes) | 23.2 to 27.6 (ff, N = 16 / 24: 32.0 / 34.0) min | 216.8 | 105 min | 19.1 to 36.0 min (182.1) |
-| osc | 4 | 4.7 to 6.4 min | 21.2 | 21 min | 3.7 to 5.0 min (17.0) |
+| osc | 4 | 4.7 to 6.4 min | 21.2 | 26 min (21 in (a)) | 3.7 to 5.0 min (17.0) |
 | filter | 4 | 0.9 to 1.0 min | 3.8 | 5 min | 0.7 to 0.7 min (2.8) |
 | model | 12 (4 corners x ndiv 16, 24 and once without) | 2.9 to 6.3 min | 53.3 | 26 min | 2.8 to 6.0 min (51.0) |
 | mismatch | 1 (tt) | 10.3 min | 10.3 | 35 min | 9.0 min (9.0) |
