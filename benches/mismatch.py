@@ -120,7 +120,10 @@ again), trap_retries. The slice runs one at a time (one ngspice at a time, in CI
 non-zero when ngspice fails, stops short, or a crossing, charge, period, preset or calibration is
 missing.
 Design options (sign-off runs none): --seeds S,S (or none: the nominal only), --only CELL,CELL
-(only those cells' devices get their shifts, the draws as in the full run).
+(only those cells' devices get their shifts, the draws as in the full run), on the command line or
+through `signoff sim` in the environment variable MISMATCH_DESIGN_OPTIONS (design_options). The
+split by block is one run per set of cells, e.g. --only cpump, --only pfd, --only
+inj_mux,starved_inv,cap_bank.
 Cost: docs/failures/mismatch-bench-cost.md (what each part takes, and the cheaper slice's error
 against the paced one); docs/failures/mismatch-refbuf-and-spur.md (refbuf, rc_cal and the closed
 ring: about 1.5 times the cost of a slice run before them).
@@ -451,11 +454,9 @@ def run_seed(seed, base_netlist, header, work, dts, log, check_high=True):
     SLICE_RUNS.append((seed, tuple(dts)))
     folder = os.path.join(work, f"seed{seed:02d}")
     os.makedirs(folder, exist_ok=True)
-    only = None
     cp = copies()
-    if ONLY is not None:
-        only = {f"{c}_m{i}" for c in ONLY if c in cp for i in range(1, cp[c] + 1)}
-        only |= {c for c in ONLY if c not in cp}
+    # mismatch_netlist takes the names in the text: a ring cell's name covers all its copies
+    only = None if ONLY is None else set(ONLY)
     # the leaf cells and the two rings from ring.sp (their own devices, if any, are drawn too)
     text, draws = mm.mismatch_netlist(base_netlist + "\n" + ring_subckts()[0], seed, copies=cp,
                                       only=only)
@@ -688,20 +689,37 @@ def calibrate(base, header, work, center, log):
     raise spice.SimError(f"outd's timing did not settle in {CAL_RUNS} calibration runs")
 
 
-def main():
-    global ONLY, SEEDS
-    # design work only (sign-off runs it with no options): --only CELL,CELL shifts only those
-    # blocks' devices (same draws as the full run), --seeds S,S runs those seeds
-    args = sys.argv[1:]
+DESIGN_ENV = "MISMATCH_DESIGN_OPTIONS"
+
+
+def design_options(argv, env, only, seeds):
+    """The design options (--only CELL,CELL and --seeds S,S or none) from the command line and from
+    the environment variable DESIGN_ENV (env: its value or None), which `signoff sim` passes through
+    to the command (signoff/rotrak.toml's command takes no arguments):
+        MISMATCH_DESIGN_OPTIONS="--only cpump" signoff sim signoff/rotrak.toml mismatch ...
+    Sign-off sets neither (CI runs in a clean environment). Returns (only, seeds); raises SimError
+    on an unknown option, a missing value or an empty cell list."""
+    args = list(argv) + (env.split() if env else [])
     while args:
         opt = args.pop(0)
         if opt == "--only" and args:
-            ONLY = args.pop(0).split(",")
+            only = [c for c in args.pop(0).split(",") if c]
+            if not only:
+                raise spice.SimError("--only takes at least one cell")
         elif opt == "--seeds" and args:
             v = args.pop(0)
-            SEEDS = [] if v == "none" else [int(x) for x in v.split(",")]
+            seeds = [] if v == "none" else [int(x) for x in v.split(",")]
         else:
             raise spice.SimError(f"unknown option {opt}")
+    return only, seeds
+
+
+def main():
+    global ONLY, SEEDS
+    # design work only (sign-off runs it with no options): --only CELL,CELL shifts only those
+    # blocks' devices (same draws as the full run), --seeds S,S runs those seeds; given on the
+    # command line or, through `signoff sim`, in $MISMATCH_DESIGN_OPTIONS (design_options)
+    ONLY, SEEDS = design_options(sys.argv[1:], os.environ.get(DESIGN_ENV), ONLY, SEEDS)
     spice.env_corner()
     nd = os.environ.get("SIGNOFF_NDIV")
     if nd and int(round(float(nd))) != NDIV:

@@ -542,3 +542,46 @@ def test_first_excess():
                 (-4e-12, p, -4e-12, p, 0.0, p)):
         with pytest.raises(mm.MismatchError):
             mm.first_excess(*bad)
+
+
+def test_design_options_from_the_command_line_and_the_environment():
+    mb = bench()
+    # none given: the sign-off run's defaults stay
+    assert mb.design_options([], None, None, [1, 2]) == (None, [1, 2])
+    assert mb.design_options([], "", None, [1, 2]) == (None, [1, 2])
+    # one set of cells for the split by block, through the environment as `signoff sim` passes it
+    only, seeds = mb.design_options([], "--only inj_mux,starved_inv,cap_bank", None, [1, 2])
+    assert only == ["inj_mux", "starved_inv", "cap_bank"] and seeds == [1, 2]
+    # the command line and the environment together; seeds none = the nominal only
+    assert mb.design_options(["--seeds", "3,5"], "--only cpump", None, [1]) == (["cpump"], [3, 5])
+    assert mb.design_options([], "--seeds none", None, [1]) == (None, [])
+    for argv, env in ((["--only"], None), ([], "--only ,"), ([], "--split cpump"),
+                      ([], "--seeds x")):
+        with pytest.raises((mb.spice.SimError, ValueError)):
+            mb.design_options(argv, env, None, [1])
+
+
+def test_only_ring_cells_reach_every_copy(monkeypatch, tmp_path):
+    """--only with the ring's cells shifts every copy of them in both rings (a design run that
+    passed the copies' names, CELL_m1 .., stopped with 'no subcircuit cap_bank_m1')."""
+    mb = bench()
+    seen = {}
+    real = mm.mismatch_netlist
+
+    class Stop(Exception):
+        pass
+
+    def draw(text, seed, copies=None, only=None):
+        t, d = real(text, seed, copies=copies, only=only)
+        seen["draws"] = d
+        raise Stop
+    monkeypatch.setattr(mb.mm, "mismatch_netlist", draw)
+    monkeypatch.setattr(mb, "ONLY", ["inj_mux", "starved_inv", "cap_bank"])
+    base = "".join(open(os.path.join(ROOT, "circuits", f"{c}.sp")).read() + "\n"
+                   for c in mb.slice_cells())
+    with pytest.raises(Stop):
+        mb.run_seed(1, base, "header.sp", str(tmp_path), (0.0, 1e-12), print)
+    shifted = {name for name, _dev, _nfin, dv in seen["draws"] if dv != 0}
+    copies = mb.copies()
+    assert shifted == {f"{c}_m{i}" for c in ("inj_mux", "starved_inv", "cap_bank")
+                       for i in range(1, copies[c] + 1)}
