@@ -1,6 +1,6 @@
 # hand-back bench: the window's slack was read at the pin, not at the mux's own reference refc
 
-**Not in main's cut**: the change this note describes is on its branch, not on main (docs/failures/issue23-main-cut.md).
+**On main**: this bench change (the slack at refc, the DN cell's arming and xb's hold measured) came to main on 2026-12-22 from branch i23-pfdsel without that branch's circuit changes, so on main the bench measures main's PFD and select gate (docs/failures/issue23-main-cut.md).
 
 **Seen.** benches/handback.py measured the select window's slack (the reference edge after selm's
 rise) from the core's pin `ref`; the mux's reference gate sees refc, refbuf's comparison branch,
