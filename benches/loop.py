@@ -24,7 +24,7 @@ It measures everything it needs from the netlist, in this order:
    LOCK_MARGIN_NS after the lock's begin (later when a cycle falls out of lock before it); the
    run goes on for AFTER_NS after it. So the run spans the lock time, 200 ns in lock and the
    300 ns of the step, the specification's own span. A loop that shows no lock that could begin
-   within 600 ns of release ends the run there (locked = 0). trap, a max step of COARSE_PS[N];
+   within 600 ns of release ends the run there (locked = 0). trap, a max step of coarse_step(N);
    from STATIC_NS + FINE_LEAD_NS before the step on, windows of finer steps (EDGE_WINDOWS[N])
    around each reference edge, where the PFD's and pump's pulses and the injected edge lie, and
    around the ring's last natural edge before it and its copy at clk_out (the error of these
@@ -92,18 +92,31 @@ STEP_REF_TOL_PS = 0.5    # the reference edges after the step lie 20 ps +- this 
 STEP_END_TOL = 0.10      # both step responses end (mean of their last 10 cycles) within 10 % of it
 AFTER_NS = 300.0         # the step response is taken over this long
 FINE_CYCLES = 16         # whole reference cycles of the spur's record (the specification: >= 16)
-COARSE_PS = {16: 5.0, 24: 5.0}   # max step outside the windows, by mode (5 ps: the step trap
-                         # aborts ASAP7 chains above it)
+# The max step outside the windows, by mode: the output period over STEPS_A_PERIOD[N] (4.967 ps at
+# N = 16, 5.000 ps at N = 24; the step trap aborts ASAP7 chains above 5 ps). trap's steps sit at the
+# max step there, so a whole number of them a period (5 ps at N = 16: 50) locks their grid to the
+# ring's edges, and each period's numerical error then depends on where the grid lies against them:
+# e_k jumped by about 3 ps from one cycle to the next as the grid slipped between such phases
+# (docs/failures/loop-n16-scatter.md). A third of a step over a whole number makes the grid take
+# three phases in turn, whatever its start, so the error is the same mean over every three periods.
+STEPS_A_PERIOD = {16: 50 + 1 / 3, 24: 33 + 1 / 3}
+
+
+def coarse_step(ndiv):
+    """The closed run's max step outside the windows at mode ndiv, s."""
+    return TREF / ndiv / STEPS_A_PERIOD[ndiv]
+
+
 # The windows of finer steps around each reference rising edge, by mode: (step pacer's step, the
 # window's centre after the edge, its sigma), in ps; a window spans about +-3.4 sigma. Each holds
 # the ring's last natural edge before the injected one and its buffered copy at clk_out, and the
 # PFD's pulses, the pump's current and the injected edge: at N = 16 in two windows, -216 to -100 ps
 # (the natural edge about one output period, 250 ps, before the injected one) and -26 to +76 ps;
-# at N = 24 in one, -200 to +100 ps (167 ps). At 5 ps outside a window that edge leaves e_k a
-# cycle-to-cycle error of 1.0 to 1.6 ps rms at N = 16 (0.2 ps at N = 24 with it, 0.1 to 0.4 ps at
-# 4 ps: docs/failures/loop-bench-cost.md). The windows are on from FINE_LEAD_NS before the static
-# phase's 100 ns to the end: the figures taken with 1 ps accuracy (static phase, spur, hand-back
-# pattern, the step) lie there; the lock part before it is judged against +-10 ps.
+# at N = 24 in one, -200 to +100 ps (167 ps) (docs/failures/loop-bench-cost.md; the scatter of e_k
+# at N = 16 that note left open was the max step's grid: STEPS_A_PERIOD). The windows are on from
+# FINE_LEAD_NS before the static phase's 100 ns to the end: the figures taken with 1 ps accuracy
+# (static phase, spur, hand-back pattern, the step) lie there; the lock part before it is judged
+# against +-10 ps.
 # docs/failures/loop-step-options.md gives each figure's error against finer runs.
 EDGE_WINDOWS = {16: ((1.5, -158.0, 17.0), (1.5, 25.0, 15.0)), 24: ((1.5, -50.0, 44.0),)}
 STATIC_NS = 100.0        # the specification: static phase = |mean e_k| over the last 100 ns before
@@ -384,7 +397,7 @@ def check_steered(t, t_ref, tm, windows, t_pin=None):
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--coarse-ps", type=float, default=None,
-                    help="max step outside the windows (design checks only; default: COARSE_PS)")
+                    help="max step outside the windows (design checks only; default: coarse_step)")
     ap.add_argument("--window", type=float, nargs=3, default=None, action="append",
                     metavar=("STEP_PS", "CENTRE_PS", "SIGMA_PS"),
                     help="a window of finer steps around each reference edge, given once per "
@@ -397,7 +410,7 @@ def main(argv=None):
     ndiv = int(round(float(os.environ.get("SIGNOFF_NDIV", "0"))))
     if ndiv not in (16, 24):
         raise spice.SimError(f"SIGNOFF_NDIV must be 16 or 24, not {ndiv}")
-    coarse = (a.coarse_ps or COARSE_PS[ndiv]) * 1e-12
+    coarse = a.coarse_ps * 1e-12 if a.coarse_ps else coarse_step(ndiv)
     windows = [tuple(w) for w in a.window] if a.window else list(EDGE_WINDOWS[ndiv])
     windows = [w for w in windows if w[0]]
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -412,7 +425,7 @@ def main(argv=None):
 
     target = ndiv / TREF
     log(f"loop bench, corner {corner}, N {ndiv}, target {target / 1e9:.3f} GHz, max step "
-        f"{coarse * 1e12:.2f} ps" + ("".join(f", about {w[0]:.2f} ps from {w[1] - 3.4 * w[2]:.0f} to "
+        f"{coarse * 1e12:.3f} ps" + ("".join(f", about {w[0]:.2f} ps from {w[1] - 3.4 * w[2]:.0f} to "
                                              f"{w[1] + 3.4 * w[2]:.0f} ps" for w in windows)
                                      + f" around each reference edge from {STATIC_NS + FINE_LEAD_NS:.0f}"
                                      " ns before the step" if windows else ", no window"))

@@ -3,12 +3,13 @@
 * Ports: vdd vss vbn en ref r0 r1 r2 r3 r4 q
 *   en  : 1 runs the block; 0 turns it off: no static current (the threshold divider's foot and
 *         the replica's discharge are cut, the replica rests charged at vdd, the comparator's
-*         tail is off).
+*         tail is off), and the output latch is reset (q = 0).
 *   ref : the 250 MHz reference (it clocks the comparator and sets the replica's two phases).
 *   r0..r4 : the filter's trim code rtrim (LSB first), the same bits as lpf's r0..r4.
 *   q   : 1 = with this code the replica's time constant is SHORTER than its target (a larger code
 *         is needed); 0 = longer. One decision a reference cycle, at the rising edge; q settles
-*         within about 50 ps of that edge and holds until the next one.
+*         within about 50 ps of that edge and holds until the next one. 0 while en = 0 and from
+*         en's rise until the first decision.
 *   vbn : not used (the comparator is dynamic); kept for the fixed port list.
 *
 * How it decides (the sequencer runs a 5-bit SAR on q, MSB first, two or more reference cycles a
@@ -21,7 +22,7 @@
 * rc_cal_values) with the same kinds of R, C and switch, so at a code it moves with the corner as
 * the filter's pair does, and the SAR ends about where k rscale cscale = 1.
 *
-* Topology (34 transistors)
+* Topology (35 transistors)
 *   NPH pmos_lvt (gate ref) from vdd to top; the array RRS0..RRS4 (LSB first from top) shunted by
 *   NQR0..NQR4 (gate r0..r4: bit 0 shorts its segment), then the base RRB to c; CR c-vss.
 *   Discharge c - NDL (gate rs) - NDS (gate ref) - NDE (gate en) - vss; rs is ref through RDL-CDL.
@@ -29,7 +30,8 @@
 *   StrongARM: tail NCT (gate ref) over NCE (gate en), input pair NCA (c) / NCB (vth),
 *   cross-coupled NCL1/NCL2 and NCP1/NCP2, resets of the outputs (NCR1/NCR2) and of the inner
 *   nodes xa, xb (NCR3/NCR4) while ref is low. Output inverters NIA (oa -> pa), NIB (ob -> pb);
-*   NOR2 set-reset latch: pa high (c above vth) sets q, pb high resets it, both low hold.
+*   NOR2 set-reset latch: pa high (c above vth) sets q, pb high resets it, both low hold;
+*   NSR (gate en) pulls qb to vdd while en = 0: the idle latch has one state (q = 0).
 *
 * Sizes and why (the figures, their runs and these reasons at length:
 * docs/failures/rc-cal-design-runs.md)
@@ -62,6 +64,11 @@
 *     latch loading oa, ob straight gave the comparator a hysteresis of about one code
 *     (docs/failures/rc-cal-latch-hysteresis.md).
 *   Logic rvt nfin=2.
+*   NSR pmos_rvt nfin=4: the latch's reset while en = 0 (cal_en is 0 from the sequencer's reset
+*     on), so that at power-up and while idle the latch is in one stable state, never at the
+*     metastable point of two held-low inputs (docs/failures/rc-cal-latch-power-up.md); twice
+*     the fins of the nmos (NSN4, nfin=2) that holds qb low when q = 1, so that it flips the
+*     latch; off while en = 1, on qb after the inverters, so it adds no load to oa or ob.
 *
 * Known limit: the comparator's mismatch, 3.6 mV rms of offset, 0.7 code rms of the calibrated code
 * at tt; no row judges it, and an offset cancellation would be the next step.
@@ -127,6 +134,8 @@ NSP3 s2 pa vdd vdd pmos_rvt nfin=2 l=20n
 NSP4 qb q s2 vdd pmos_rvt nfin=2 l=20n
 NSN3 qb pa vss vss nmos_rvt nfin=2 l=20n
 NSN4 qb q vss vss nmos_rvt nfin=2 l=20n
+* reset of the latch while en = 0: qb high, so q = 0
+NSR qb en vdd vdd pmos_rvt nfin=4 l=20n
 
 * wire loads on the local nets
 Cw_top top vss {cwire}

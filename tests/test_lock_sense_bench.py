@@ -101,7 +101,7 @@ def cmp_rows(t_refc, wave, t, vdd):
     for tr in t_refc:
         out.append({"t_refc": tr,
                     "cmp_before": int(np.interp(tr - ls.BEFORE, t, wave) > vdd / 2),
-                    "cmp_after": int(np.interp(tr + ls.READ_AT, t, wave) > vdd / 2)})
+                    "cmp_after": int(np.interp(tr + ls.CMP_AT, t, wave) > vdd / 2)})
     return out
 
 
@@ -136,3 +136,78 @@ def test_level_reads_rails_and_refuses_the_middle():
     assert b.level(t, np.array([0.35, 0.35]), 0.5, "x", strict=False) is None
     with pytest.raises(ls.LsError):
         b.level(t, np.array([0.35, 0.35]), 0.5, "x")
+
+
+def test_window_edges_once_each():
+    t = np.arange(0, 1e-9, 1e-12)
+    v = np.where((t > 200e-12) & (t < 600e-12), 0.7, 0.0)
+    r, f = ls.window_edges(t, v, 0.35, 0.0, 1e-9, "x", "sel")
+    assert r == pytest.approx(200e-12, abs=2e-12) and f == pytest.approx(600e-12, abs=2e-12)
+    v2 = np.where(((t > 200e-12) & (t < 300e-12)) | ((t > 400e-12) & (t < 600e-12)), 0.7, 0.0)
+    with pytest.raises(ls.LsError):
+        ls.window_edges(t, v2, 0.35, 0.0, 1e-9, "x", "sel")       # two pulses
+
+
+class _W(ls.Bench):
+    def __init__(self, vdd):                   # no simulation: check_window on made-up waveforms
+        self.vdd = vdd
+        self.sel_fall, self.late_open, self.premise, self.sel_after, self.skew = [], [], [], [], []
+
+
+def step(t, at, lo, hi):
+    return np.where(t >= at, hi, lo).astype(float)
+
+
+def window_waves(t, vdd, t_gd_pre):
+    """sel high 100..400 ps, up at 150, dn at 160 ps, gu and gd fall 5 ps after them, cku and
+    ckd rise 20 ps after that; gd (sampled by cku) precharged at t_gd_pre, gu at 450 ps."""
+    d = {"v(sel)": step(t, 100e-12, 0, vdd) - step(t, 400e-12, 0, vdd),
+         "v(up)": step(t, 150e-12, 0, vdd) - step(t, 180e-12, 0, vdd),
+         "v(dn)": step(t, 160e-12, 0, vdd) - step(t, 180e-12, 0, vdd),
+         "v(xls.gu)": vdd - step(t, 155e-12, 0, vdd) + step(t, 450e-12, 0, vdd),
+         "v(xls.gd)": vdd - step(t, 165e-12, 0, vdd) + step(t, t_gd_pre, 0, vdd),
+         "v(xls.cku)": step(t, 175e-12, 0, vdd) - step(t, 500e-12, 0, vdd),
+         "v(xls.ckd)": step(t, 185e-12, 0, vdd) - step(t, 500e-12, 0, vdd)}
+    return d
+
+
+def margins(t_gd_pre, d=None):
+    """check_window on window_waves (or d): the bench and {channel: premise margin}."""
+    vdd = 0.7
+    t = np.arange(0, 1e-9, 0.5e-12)
+    w = _W(vdd)
+    w.check_window(t, d if d is not None else window_waves(t, vdd, t_gd_pre), 150e-12, 160e-12,
+                   "x", 1)
+    return w, {ch: x for _, _, ch, x in w.premise}
+
+
+def test_check_window_measures_the_premise_margin():
+    w, m = margins(420e-12)
+    assert m["up"] == pytest.approx(420e-12 - 175e-12, abs=2e-12)   # gd precharged after cku
+    assert m["dn"] == pytest.approx(450e-12 - 185e-12, abs=2e-12)
+    assert w.sel_after[0][2] == pytest.approx(400e-12 - 160e-12, abs=2e-12)
+    assert w.sel_fall[0] == pytest.approx(400e-12 - 150e-12, abs=2e-12)
+
+
+def test_check_window_sees_a_precharge_before_the_clock():
+    # gd fell at 165 ps and was precharged at 170 ps, before cku's edge at 175 ps: a negative
+    # margin; a node that never fell in the window gives none
+    _, m = margins(170e-12)
+    assert m["up"] == pytest.approx(170e-12 - 175e-12, abs=2e-12)
+    t = np.arange(0, 1e-9, 0.5e-12)
+    d = window_waves(t, 0.7, 420e-12)
+    d["v(xls.gd)"] = np.full_like(t, 0.7)                              # dn never seen
+    _, m = margins(None, d)
+    assert list(m) == ["dn"]
+
+
+def test_check_window_wants_sel_open_at_both_edges():
+    vdd = 0.7
+    t = np.arange(0, 1e-9, 0.5e-12)
+    d = window_waves(t, vdd, 420e-12)
+    d["v(sel)"] = step(t, 155e-12, 0, vdd) - step(t, 400e-12, 0, vdd)   # after refc (150 ps)
+    with pytest.raises(ls.LsError):
+        _W(vdd).check_window(t, d, 150e-12, 160e-12, "x", 1)
+    w = _W(vdd)
+    w.check_window(t, d, 150e-12, 160e-12, "x", 1, open_first=False)      # a set-up cycle
+    assert len(w.late_open) == 1

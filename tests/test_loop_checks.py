@@ -175,3 +175,14 @@ def test_static_drift_is_the_late_half_minus_the_early_half(early, late):
 def test_static_drift_without_cycles_fails():
     with pytest.raises(lockmeas.LockMeasError):
         loop.static_drift(drift_cycles(0.0, 0.0), 150e-9)
+
+
+@pytest.mark.parametrize("ndiv", [16, 24])
+def test_coarse_step_is_no_whole_part_of_the_output_period(ndiv):
+    # a whole number of max steps a period locks trap's grid to the ring's edges (the scatter
+    # of e_k at N = 16, docs/failures/loop-n16-scatter.md): a third of a step over, at most 5 ps
+    step = loop.coarse_step(ndiv)
+    n = loop.TREF / ndiv / step
+    assert step <= 5.0e-12 * (1 + 1e-9)
+    assert n - np.floor(n) == pytest.approx(1 / 3, abs=1e-9)
+    assert step > 4.9e-12

@@ -248,3 +248,52 @@ def test_driver_refuses_missing_codes(monkeypatch, tmp_path):
     with pytest.raises(drv.nb.NoiseError, match="NOISE_RTRIM"):
         drv.main()
     assert not called
+
+
+# ---- the PFD on-time deck: the reference as the core's pin gets it, fb placed on refc's edge
+
+def test_pfd_on_deck_drives_ref_through_the_buffer_and_refbuf():
+    txt = nb.pfd_on_deck("h.sp", "n.sp", 9, 0.35, 757.0, 1.0123e-9)
+    assert "Vref ref_drv 0 PULSE(" in txt and "Rref_drv ref_drv ref 757.0" in txt
+    assert "Xrb vdd 0 ref refc refs refbuf" in txt
+    assert "Xp vdd 0 refc fb sel up upb dn dnb pfd" in txt       # the PFD on refbuf's refc
+    assert "Vfb fb 0 PULSE(0 {vdd} 1.012300e-09 " in txt
+    assert "Vref ref 0" not in txt                                 # no ideal source on the pin
+    with pytest.raises(nb.NoiseError, match="source resistance"):
+        nb.pfd_on_deck("h.sp", "n.sp", 9, 0.35, 0.0, 1e-9)
+
+
+def _fake_pfd_runs(monkeypatch, delay, drift=0.0):
+    """Stand-ins for the PFD deck's run: refc rises `delay` after the source's edge (plus `drift`
+    in the second run), fb where the deck puts it; upb and dn pulse from the later edge."""
+    runs = []
+
+    def fake_run(work, name, text, allow=()):
+        t_fb = float(text.split("Vfb fb 0 PULSE(0 {vdd} ")[1].split()[0])
+        runs.append(t_fb)
+        t = np.linspace(0, 1.6e-9, 16001)
+        tc = nb.PFD_TW + 5e-12 + delay + (drift if len(runs) > 1 else 0.0)
+        ramp = lambda t0: np.clip((t - t0) / 10e-12, 0, 1) * 0.7       # noqa: E731
+        tr = max(tc, t_fb + 5e-12) + 22e-12
+        d = {"time": t, "v(refc)": ramp(tc - 5e-12), "v(fb)": ramp(t_fb),
+             "v(upb)": 0.7 - ramp(tc) + ramp(tr), "v(dn)": ramp(t_fb + 5e-12) - ramp(tr)}
+        runs.append(d)
+        return "ok"
+    monkeypatch.setattr(nb, "_run", fake_run)
+    monkeypatch.setattr(nb, "_read_raw", lambda path: runs[-1])
+    monkeypatch.setattr(nb.bitdrive, "resistance", lambda work, header=None, log=None, cell=None: 757.0)
+    return runs
+
+
+def test_pfd_fb_is_placed_on_refc_edge(monkeypatch, tmp_path):
+    runs = _fake_pfd_runs(monkeypatch, 23e-12)
+    d = nb._pfd_fb_aligned(str(tmp_path), "h.sp", "n.sp", 0.7, 9, 0.35, lambda m: None)
+    assert runs[0] == pytest.approx(nb.PFD_TW)
+    assert runs[2] == pytest.approx(nb.PFD_TW + 23e-12, abs=0.05e-12)
+    assert d is runs[3]
+
+
+def test_pfd_alignment_that_does_not_hold_fails(monkeypatch, tmp_path):
+    _fake_pfd_runs(monkeypatch, 23e-12, drift=1e-12)
+    with pytest.raises(nb.NoiseError, match="after the alignment"):
+        nb._pfd_fb_aligned(str(tmp_path), "h.sp", "n.sp", 0.7, 9, 0.35, lambda m: None)

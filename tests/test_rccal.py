@@ -47,7 +47,7 @@ def test_calibration_is_an_int_with_steps():
 
 
 def test_deck_sets_bits_and_reference():
-    txt = rccal.deck_text("h.sp", "n.sp", 0.7, 0b10110, "x.dat", 567.8)
+    txt = rccal.deck_text("h.sp", "n.sp", 0.7, 0b10110, "x.dat", 567.8, 1234.5)
     assert "Vr0 r0 0 0.000000" in txt
     assert "Vr1 r1 0 0.700000" in txt
     assert "Vr2 r2 0 0.700000" in txt
@@ -58,20 +58,32 @@ def test_deck_sets_bits_and_reference():
     assert "Rref_drv ref_drv ref 567.8" in txt
     assert "Xrb vdd 0 ref refc refs refbuf" in txt
     assert txt.count("Vref ref_drv 0 PULSE(") == 1
+    # en low in the operating point (the latch in its reset state), rising through the bit
+    # driver's resistance
+    assert "Ven en_drv 0 PWL(0 0 " in txt and "Ren_drv en_drv en 1234.5" in txt
+    assert "Ven en 0" not in txt
     with pytest.raises(rccal.spice.SimError, match="reference source resistance"):
-        rccal.deck_text("h.sp", "n.sp", 0.7, 0b10110, "x.dat", 0.0)
+        rccal.deck_text("h.sp", "n.sp", 0.7, 0b10110, "x.dat", 0.0, 1234.5)
+    with pytest.raises(rccal.spice.SimError, match="source resistance"):
+        rccal.deck_text("h.sp", "n.sp", 0.7, 0b10110, "x.dat", 567.8, 0.0)
     assert "rscale" not in txt and "cscale" not in txt
     assert "PULSE(0 0.700000" in txt and "4.0000000000e-09)" in txt
-    # the stop time leaves room after the read instant
-    assert rccal.decision_time() + rccal.T_READ_AFTER < 11.5e-9 + 1e-15
+    # the stop time leaves room after the read instant; en rises before the first edge
+    assert rccal.decision_time() + rccal.T_READ_AFTER < rccal.stop_time()
+    assert 0 < rccal.T_EN_RISE < rccal.T_FIRST_RISE
 
 
 # ---- step(): one SAR step through a stand-in spice.run that writes the wrdata file ngspice would
-# (columns t, v(q), v(xrc.c), v(xrc.vth), v(ref)); the deciding edge is at 10 ns, q read at 11 ns
+# (columns t, v(q), v(xrc.c), v(xrc.vth), v(ref)); the deciding edge at TD, q read 1 ns later
 
-def fake_step_run(q_final, stop=11.5e-9, q_at_read=None, write=True):
-    """A spice.run stand-in: q goes from 0 to q_final at 10.05 ns (or sits at q_at_read from
-    10.5 ns on); c ramps 0.30 + 0.01 V/ns x t, vth is 0.355 V; the record ends at `stop`."""
+TD = rccal.decision_time()
+
+
+def fake_step_run(q_final, stop=None, q_at_read=None, write=True):
+    """A spice.run stand-in: q goes from 0 to q_final at TD + 0.05 ns (or sits at q_at_read from
+    TD + 0.5 ns on); c ramps 0.30 + 0.01 V/ns x (t - TD + 10 ns), vth is 0.355 V; the record ends
+    at `stop` (default the step's stop time)."""
+    stop = rccal.stop_time() if stop is None else stop
     calls = []
 
     def run(deck, log_path=None, timeout_steps=None):
@@ -79,11 +91,11 @@ def fake_step_run(q_final, stop=11.5e-9, q_at_read=None, write=True):
         calls.append(deck.read_text())
         if not write:
             return "ok"
-        t = np.linspace(0, stop, 2301)
-        q = np.where(t < 10.05e-9, 0.0, q_final)
+        t = np.linspace(0, stop, 3101)
+        q = np.where(t < TD + 0.05e-9, 0.0, q_final)
         if q_at_read is not None:
-            q = np.where(t < 10.5e-9, q, q_at_read)
-        c = 0.30 + 0.01e9 * t
+            q = np.where(t < TD + 0.5e-9, q, q_at_read)
+        c = 0.30 + 0.01e9 * (t - TD + 10e-9)
         vth = np.full(t.size, 0.355)
         ref = np.zeros(t.size)
         data = deck.parent / (deck.stem + ".dat")
@@ -95,9 +107,9 @@ def fake_step_run(q_final, stop=11.5e-9, q_at_read=None, write=True):
 def test_step_reads_q_and_the_edge_values(tmp_path, monkeypatch):
     run, calls = fake_step_run(0.7)
     monkeypatch.setattr(rccal.spice, "run", run)
-    q, vcap, vth = rccal.step(tmp_path, "h.sp", "n.sp", 0.7, 0b01101, "t1", 567.8)
+    q, vcap, vth = rccal.step(tmp_path, "h.sp", "n.sp", 0.7, 0b01101, "t1", 567.8, 1234.5)
     assert q == 1
-    assert vcap == pytest.approx(0.30 + 0.01 * 10.0, abs=1e-6)       # c at 10 ns: 0.40 V
+    assert vcap == pytest.approx(0.30 + 0.01 * 10.0, abs=1e-6)       # c at TD: 0.40 V
     assert vth == pytest.approx(0.355, abs=1e-9)
     assert len(calls) == 1 and "code 13" in calls[0] and "Vr2 r2 0 0.700000" in calls[0]
     assert not (tmp_path / "t1.dat").exists()                        # waveform text removed
@@ -106,7 +118,7 @@ def test_step_reads_q_and_the_edge_values(tmp_path, monkeypatch):
 def test_step_q_low(tmp_path, monkeypatch):
     run, _ = fake_step_run(0.0)
     monkeypatch.setattr(rccal.spice, "run", run)
-    q, _, _ = rccal.step(tmp_path, "h.sp", "n.sp", 0.7, 16, "t2", 567.8)
+    q, _, _ = rccal.step(tmp_path, "h.sp", "n.sp", 0.7, 16, "t2", 567.8, 1234.5)
     assert q == 0
 
 
@@ -114,21 +126,21 @@ def test_step_q_not_a_logic_level_raises(tmp_path, monkeypatch):
     run, _ = fake_step_run(0.7, q_at_read=0.35)
     monkeypatch.setattr(rccal.spice, "run", run)
     with pytest.raises(rccal.spice.SimError, match="logic level"):
-        rccal.step(tmp_path, "h.sp", "n.sp", 0.7, 16, "t3", 567.8)
+        rccal.step(tmp_path, "h.sp", "n.sp", 0.7, 16, "t3", 567.8, 1234.5)
 
 
 def test_step_stopped_short_raises(tmp_path, monkeypatch):
-    run, _ = fake_step_run(0.7, stop=11.2e-9)
+    run, _ = fake_step_run(0.7, stop=rccal.stop_time() - 0.3e-9)
     monkeypatch.setattr(rccal.spice, "run", run)
     with pytest.raises(rccal.spice.SimError, match="short of"):
-        rccal.step(tmp_path, "h.sp", "n.sp", 0.7, 16, "t4", 567.8)
+        rccal.step(tmp_path, "h.sp", "n.sp", 0.7, 16, "t4", 567.8, 1234.5)
 
 
 def test_step_no_data_raises(tmp_path, monkeypatch):
     run, _ = fake_step_run(0.7, write=False)
     monkeypatch.setattr(rccal.spice, "run", run)
     with pytest.raises((rccal.spice.SimError, OSError)):
-        rccal.step(tmp_path, "h.sp", "n.sp", 0.7, 16, "t5", 567.8)
+        rccal.step(tmp_path, "h.sp", "n.sp", 0.7, 16, "t5", 567.8, 1234.5)
     (tmp_path / "t6.dat").write_text("no numbers here\n")
     with pytest.raises(rccal.spice.SimError, match="no data"):
         rccal.read_step(tmp_path / "t6.dat")
@@ -139,7 +151,7 @@ def test_run_calibration_through_step(tmp_path, monkeypatch):
     def run(deck, log_path=None, timeout_steps=None):
         deck = Path(deck)
         code = int(deck.read_text().split("code ")[1].split()[0])
-        t = np.linspace(0, 11.5e-9, 1151)
+        t = np.linspace(0, rccal.stop_time(), 1551)
         q = np.full(t.size, 0.7 if code < 19 else 0.0)
         np.savetxt(deck.parent / (deck.stem + ".dat"),
                    np.column_stack([t, q, np.full(t.size, 0.3), np.full(t.size, 0.35), t * 0]))
@@ -184,9 +196,39 @@ def test_step_with_a_reference_off_250_mhz_reaches_its_stop_time(tmp_path, monke
     monkeypatch.setattr(rccal, "TREF", 1 / f_ref)
     calls = []
     monkeypatch.setattr(rccal.spice, "run", ngspice_like_run(calls))
-    q, _, _ = rccal.step(tmp_path, "h.sp", "n.sp", 0.7, 16, "f", 567.8)
+    q, _, _ = rccal.step(tmp_path, "h.sp", "n.sp", 0.7, 16, "f", 567.8, 1234.5)
     stop, period = calls[1]
     assert q == 1
     assert stop == pytest.approx(rccal.stop_time(), rel=1e-9)
-    assert stop == pytest.approx(2e-9 + 2 / f_ref + 1.5e-9, rel=1e-9)
+    assert stop == pytest.approx(rccal.T_FIRST_RISE + 2 / f_ref + 1.5e-9, rel=1e-9)
     assert period == pytest.approx(1 / f_ref, rel=1e-9)
+
+
+# ---- the block deck benches/blocks/rc_cal.sp and its drivers' file
+
+def test_refdrv_written_from_the_corner(tmp_path, monkeypatch):
+    seen = []
+
+    def res(work, header=None, log=None, cell=rccal.bitdrive.CELL):
+        seen.append((header, cell))
+        return 757.0 if cell == rccal.bitdrive.CLOCK_CELL else 1468.7
+    monkeypatch.setattr(rccal.bitdrive, "resistance", res)
+    assert rccal.main(["refdrv", str(tmp_path)]) == 1            # no header.sp: fails
+    assert not (tmp_path / "refdrv.sp").exists()
+    (tmp_path / "header.sp").write_text("* header\n")
+    assert rccal.main(["refdrv", str(tmp_path)]) == 0
+    text = (tmp_path / "refdrv.sp").read_text()
+    assert text.startswith("* refdrv.sp: generated by benches/lib/rccal.py")
+    assert ".param rref=757.0 rdrv=1468.7" in text
+    assert {c for _, c in seen} == {rccal.bitdrive.CELL, rccal.bitdrive.CLOCK_CELL}
+    assert all(h == str(tmp_path.resolve() / "header.sp") for h, _ in seen)
+    assert rccal.main(["other"]) == 2
+
+
+def test_block_deck_drives_ref_and_en_as_the_core():
+    text = (Path(rccal.__file__).resolve().parents[1] / "blocks" / "rc_cal.sp").read_text()
+    assert ".include refdrv.sp" in text and ".include ../../circuits/refbuf.sp" in text
+    assert "Rref_drv ref_drv ref {rref}" in text and "Xrb vdd 0 ref refc refs refbuf" in text
+    assert "X1 vdd 0 vbn en refs r0 r1 r2 r3 r4 q rc_cal" in text
+    assert "Ren_drv en_drv en {rdrv}" in text and "Ven en_drv 0 PWL(0 0 " in text
+    assert "Vref ref 0" not in text and "Ven en 0" not in text

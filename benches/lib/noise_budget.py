@@ -13,7 +13,9 @@ its sources and its assumptions are in docs/noise.md; in short:
 2. Pump (cpump with its bias, code icp, UP and DN both on, output held at the integrating node's
    mid voltage by a source): .noise of the output current, per device. In lock the pump conducts
    only while the PFD's reset pulse holds both switches on; a short transient of the PFD with
-   coincident edges (loaded by the pump) gives that on-time t_on, and the pump's noise is that of
+   coincident edges at its inputs (loaded by the pump; the reference through the clock buffer's
+   measured output resistance and refbuf, as the core's pin is driven, fb placed on refc's edge)
+   gives that on-time t_on, and the pump's noise is that of
    the on-state current gated by a rectangular window of duty t_on / Tref (the window's Fourier
    series folds the on-state PSD, so white noise scales by the duty and flicker by its square).
    The bias's devices in that deck give the bias's share through the pump (UP and DN both follow
@@ -50,7 +52,7 @@ import time
 import numpy as np
 import scipy.linalg
 
-from . import spice
+from . import bitdrive, spice
 
 K_B = 1.380649e-23
 TREF = 4e-9
@@ -478,6 +480,80 @@ write filter_noise.raw all
                                                                               kv[1][0]))[:5])
 
 
+PFD_TW = 1.0e-9          # the PFD on-time deck: the reference source's first rising edge
+PFD_ALIGN_TOL = 0.25e-12 # fb's edge within this of refc's at the PFD's inputs, else it fails
+
+
+def pfd_on_deck(header, netlist, icp, viin, rref, t_fb):
+    """The PFD (loaded by the pump at code icp, output held at viin) with the reference driven as
+    the core's pin is driven: a source with 10 ps edges (first rising edge PFD_TW) through rref ohm
+    (the clock buffer's measured output resistance, benches/lib/bitdrive.py, as the loop bench's
+    core decks) onto the pin ref with its wire, then refbuf, whose branch refc is the PFD's
+    reference input (circuits/rotrak_core.sp); refs carries its wire. fb an ideal pulse whose first
+    rising edge starts at t_fb; sel an ideal window."""
+    if not rref > 0:
+        raise NoiseError(f"PFD deck: no reference source resistance ({rref!r})")
+    return _deck_head("PFD reset pulse with coincident edges", header, netlist) + f"""
+Vdd vdd 0 {{vdd}}
+Xbias vdd 0 vdd vbn vbp bias
+{_bits("c", icp, 6, "{vdd}")}
+Vref ref_drv 0 PULSE(0 {{vdd}} {PFD_TW:.3e} 10p 10p 1n 4n)
+Rref_drv ref_drv ref {rref:.1f}
+Cw_ref ref 0 {{cwire}}
+Xrb vdd 0 ref refc refs refbuf
+Cw_refs refs 0 {{cwire}}
+Vfb fb 0 PULSE(0 {{vdd}} {t_fb:.6e} 10p 10p 1n 4n)
+Vsel sel 0 PULSE(0 {{vdd}} 0.7n 10p 10p 0.5n 4n)
+Xp vdd 0 refc fb sel up upb dn dnb pfd
+Xcp vdd 0 vbn vbp up upb dn dnb c0 c1 c2 c3 c4 c5 out cpump
+Cw_up up 0 {{cwire}}
+Cw_upb upb 0 {{cwire}}
+Cw_dn dn 0 {{cwire}}
+Cw_dnb dnb 0 {{cwire}}
+Vout out 0 {viin:.6f}
+.option method=trap
+.control
+set num_threads=1
+set filetype=binary
+save v(upb) v(dn) v(refc) v(fb)
+tran 0.2p 1.6n 0 0.5p
+write pfd_pulse.raw
+.endc
+.end
+"""
+
+
+def _first_rise(t, v, level, what):
+    e = _edges(t, v, level, 0.0)
+    if len(e) == 0:
+        raise NoiseError(f"PFD pulse: {what} never rises through {level:.3f} V")
+    return float(e[0])
+
+
+def _pfd_fb_aligned(work, header, netlist, vdd, icp, viin, log):
+    """The PFD on-time deck run with fb's edge on refc's: a first run with fb at PFD_TW gives the
+    reference's delay through the driver and refbuf (refc's mid-supply crossing against fb's),
+    the second puts fb's crossing there; the second must show them within PFD_ALIGN_TOL.
+    Returns the second run's waveforms."""
+    rref = bitdrive.resistance(work, header, log=log, cell=bitdrive.CLOCK_CELL)
+    t_fb = PFD_TW
+    for k in range(2):
+        _run(work, "pfd_pulse", pfd_on_deck(header, netlist, icp, viin, rref, t_fb))
+        d = _read_raw(os.path.join(work, "pfd_pulse.raw"))
+        spice.check_reached(d["time"], 1.6e-9, "PFD pulse transient")
+        skew = (_first_rise(d["time"], d["v(refc)"], vdd / 2, "refc")
+                - _first_rise(d["time"], d["v(fb)"], vdd / 2, "fb"))
+        if k == 0:
+            t_fb += skew
+    if abs(skew) > PFD_ALIGN_TOL:
+        raise NoiseError(f"PFD pulse: fb's edge {skew * 1e12:.3f} ps from refc's after the "
+                         "alignment")
+    log(f"PFD on-time deck: the reference through {rref:.0f} ohm and refbuf; refc's edge "
+        f"{(t_fb - PFD_TW) * 1e12:.2f} ps after the source's, fb placed on it "
+        f"({skew * 1e12:+.3f} ps)")
+    return d
+
+
 def pump_noise(work, header, netlist, vdd, icp, viin, log):
     """cpump with its bias, code icp, UP and DN on, output held at viin: one-sided current noise
     PSD (A^2/Hz) of the output, split into pump and bias devices; and the PFD's on-time."""
@@ -529,35 +605,9 @@ print v(mk) i(Vam)
         raise NoiseError(f"pump: UP current {iup * 1e6:.2f} uA at code {icp}")
     f, tot, devs = _noise_contrib(os.path.join(work, "pump_noise.raw"))
     bias = sum((v[0] for k, v in devs.items() if ".xbias." in k), np.zeros_like(f))
-    # on-time: the PFD with coincident edges, loaded by the pump
-    tw = 1.0e-9
-    txt = _deck_head("PFD reset pulse with coincident edges", header, netlist) + f"""
-Vdd vdd 0 {{vdd}}
-Xbias vdd 0 vdd vbn vbp bias
-{_bits("c", icp, 6, "{vdd}")}
-Vref ref 0 PULSE(0 {{vdd}} {tw:.3e} 10p 10p 1n 4n)
-Vfb fb 0 PULSE(0 {{vdd}} {tw:.3e} 10p 10p 1n 4n)
-Vsel sel 0 PULSE(0 {{vdd}} 0.7n 10p 10p 0.5n 4n)
-Xp vdd 0 ref fb sel up upb dn dnb pfd
-Xcp vdd 0 vbn vbp up upb dn dnb c0 c1 c2 c3 c4 c5 out cpump
-Cw_up up 0 {{cwire}}
-Cw_upb upb 0 {{cwire}}
-Cw_dn dn 0 {{cwire}}
-Cw_dnb dnb 0 {{cwire}}
-Vout out 0 {viin:.6f}
-.option method=trap
-.control
-set num_threads=1
-set filetype=binary
-save v(upb) v(dn)
-tran 0.2p 1.6n 0 0.5p
-write pfd_pulse.raw
-.endc
-.end
-"""
-    _run(work, "pfd_pulse", txt)
-    d = _read_raw(os.path.join(work, "pfd_pulse.raw"))
-    spice.check_reached(d["time"], 1.6e-9, "PFD pulse transient")
+    # on-time: the PFD with coincident edges at its inputs, loaded by the pump; the reference
+    # reaches the PFD as in the core (pfd_on_deck), fb is placed on refc's edge
+    d = _pfd_fb_aligned(work, header, netlist, vdd, icp, viin, log)
     t = d["time"]
     widths = []
     for name, sign in (("v(upb)", -1), ("v(dn)", 1)):
@@ -1082,7 +1132,7 @@ def run(work_dir, header, netlist, vdd, ndiv, band, icp, rtrim, kd_s_per_v, filt
     if not kd_s_per_v < 0:
         raise NoiseError(f"kd_s_per_v must be negative (got {kd_s_per_v})")
     spice.check_cells(netlist, ["inj_mux", "starved_inv", "cap_bank", "cpump", "lpf", "bias",
-                                "pfd", "sel_gate", "outbuf"])
+                                "pfd", "sel_gate", "outbuf", "refbuf"])
     fo = ndiv / TREF
     to = 1 / fo
     flt = filter_noise(work_dir, header, netlist, vdd, rtrim, log)

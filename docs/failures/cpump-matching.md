@@ -1,6 +1,6 @@
 # cpump: the static phase's spread under mismatch came from the pump's current pairs
 
-**Not in main's cut**: the change this note describes is on its branch, not on main (docs/failures/issue23-main-cut.md).
+**Partly on main**: the mismatch bench's split by block (its design options) is on main since 2026-12-22 (second stop); neither pump sizing was kept, on the branch or on main, so the pump's netlist is main's (docs/failures/issue23-main-cut.md).
 
 **What failed.** The mismatch bench at tt, 0.15 fF (20 seeds, N = 24) on main 96f7e64 gave
 sigma(e) 3.94 ps, 5 of 20 seeds above -30 dBc; with only the pump's devices drawn 3.47 ps (the

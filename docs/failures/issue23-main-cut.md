@@ -18,7 +18,7 @@ not fall in. Which change halves the pace was not split; lock_sense's smaller ch
 (0.17 fF against 0.6 and 1.1 fF), whose sharper edges the step control must follow, is the
 likeliest by reading, not by a run.
 
-**What main keeps.** Main's circuits and analog benches are those of 96f7e64, whose CI ran in 41
+**What main kept at the first stop** (what came back since: "Brought back", below). Main's circuits and analog benches are those of 96f7e64, whose CI ran in 41
 to 45 minutes on this machine, with comment changes only (circuits/cpump.sp: each pair's
 sigma(dI/I) and the both-on time; pfd.sp and sel_gate.sp: the race, the float and every size's
 reason; refbuf.sp: its loads). The logic's change (the lock-sense inputs captured on the
@@ -35,3 +35,32 @@ branches' runs.
 
 **Next.** Each change comes back with its cost measured at ff alone (one loop run at ff, N = 16
 and 24 each, against 96f7e64's pace) before it is merged.
+
+## Brought back (2026-12-22, second stop)
+
+Each change ran the loop bench at ff (`signoff sim signoff/rotrak.toml loop --corner ff --at
+ndiv=N`, N = 16 and 24) in a clone of main (54293a6) with only that change's files, all nine
+runs at once from 12:31 UTC on this machine's 8 cores (eight to ten runs at a time), main itself
+among them. Times are the bench's whole run:
+
+| change (files from the branch) | ff, N = 16 | ff, N = 24 | taken |
+|---|---|---|---|
+| none (main, 54293a6) | 29.2 min, every row met | 32.0 min, every row met | |
+| lock_sense (i23-ls) | stopped at 285 ns at main's pace (to free a core) | 32.3 min, every row met | yes |
+| rc_cal's latch reset and its decks (i23-bench) | stopped at 285 ns at main's pace | stopped at 289 ns at main's pace | yes |
+| the N = 16 step of 4.967 ps (i23-scatter) | stopped at 285 ns at main's pace | (N = 16 only) | yes |
+| the three together (clone x-comb, from 12:45) | 29.8 min, every row met | 31.7 min, every row met | yes |
+| the PFD's DN arming alone (i23-pfdsel's pfd.sp) | failed: the step trap at the 3.33 ps retry | failed: the same | no |
+| the PFD's arming with the select gate's keeper | failed: the same | failed: the same | no |
+| the select gate's xb keeper alone (i23-pfdsel's sel_gate.sp) | see sel-xb-float.md | 32.9 min, every row met | see sel-xb-float.md |
+
+All of them fell into the trap at 5 and 4.0 ps and ran on at 3.33 ps, at about 24 ns of simulated
+time a minute before the fine windows and 10 to 13 after, as main did. So the half pace that the
+merged design without the PFD's change showed in the stop before (above) was not any one of
+these changes, nor the three together; what made it was not found (that run had the longer retry
+chain's 3.3 ps in place of 3.33 ps, and ran beside other work). The PFD's arming is what falls in
+at the last retry (docs/failures/pfd-dn-arming-race.md, "The arming alone at ff").
+
+The mismatch bench's design options (i23-pump, 2f7911b) and the hand-back bench's slack at refc
+with the DN arming's and xb's figures (i23-pfdsel's benches, without its circuits) came back too:
+sign-off runs neither option, and the hand-back bench is a design bench.

@@ -1,6 +1,6 @@
 # lock_sense: the sample came before sel's precharge only by timing; the two channels differed
 
-**Not in main's cut**: the change this note describes is on its branch, not on main (docs/failures/issue23-main-cut.md).
+**On main** since 2026-12-22 (second stop): circuits/lock_sense.sp and its bench came back from branch i23-ls after the loop at ff, N = 16 and 24 ran at main's pace with them (docs/failures/issue23-main-cut.md, "Brought back").
 
 **Find** (issue "A pump that matches, lock sensing that holds by construction, and benches that
 run wherever the specification reaches"; docs/failures/lock-sense-sel-release-margin.md). In the

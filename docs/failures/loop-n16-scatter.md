@@ -1,6 +1,6 @@
 # Loop bench at N = 16: e_k jumped by 3 ps from cycle to cycle, because 5 ps is a whole part of the output period
 
-**Not in main's cut**: the change this note describes is on its branch, not on main (docs/failures/issue23-main-cut.md).
+**On main** since 2026-12-22 (second stop): the N = 16 max step of 4.967 ps came back from branch i23-scatter after the loop at ff, N = 16 ran at main's pace with it (docs/failures/issue23-main-cut.md, "Brought back").
 
 **What failed.** In the closed run at N = 16, in lock and with no noise, e_k (lockmeas, the
 bench's own per-cycle phase error) jumped by up to 3 to 5 ps from one cycle to the next: over the

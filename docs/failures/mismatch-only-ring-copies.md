@@ -1,6 +1,6 @@
 # mismatch bench: --only with the ring's cells stopped before its first slice
 
-**Not in main's cut**: the change this note describes is on its branch, not on main (docs/failures/issue23-main-cut.md).
+**On main** since 2026-12-22 (second stop): the bench's fix came back from branch i23-pump with its design options (docs/failures/issue23-main-cut.md, "Brought back").
 
 **What failed.** `MISMATCH_DESIGN_OPTIONS="--only inj_mux,starved_inv,cap_bank,ring_slice_a,ring_slice_l"
 signoff sim signoff/rotrak.toml mismatch --corner tt --out build/mm-before-ring` (2026-12-22,

@@ -1,6 +1,6 @@
 # Noise budget: the PFD on-time deck drove the PFD's reference input from an ideal source
 
-**Not in main's cut**: the change this note describes is on its branch, not on main (docs/failures/issue23-main-cut.md).
+**On main** since 2026-12-22 (second stop): this deck came back from branch i23-bench (docs/failures/issue23-main-cut.md, "Brought back").
 
 **What was wrong.** The noise budget's PFD on-time deck (benches/lib/noise_budget.py,
 pump_noise) put an ideal pulse with 10 ps edges straight on the PFD's ref input. In the core that

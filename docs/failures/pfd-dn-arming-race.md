@@ -113,3 +113,17 @@ falls 4.8 to 5.0 ps after sel rises at ss, 0.15 fF with v(da) 0.68 V, and dbi dr
 does not set DN; the hand-back bench prints these margins (pfd_fi_after_sel_ps, pfd_dbi_droop_mv).
 The other corners and loads of the old PFD's margins were not run. The arming's netlist is on the
 branch i23-pfdsel (a707cc6).
+
+## The arming alone at ff (2026-12-22, 12:33 to 12:40 UTC)
+
+To split what made the merged design fall into the trap, main (54293a6) with only circuits/pfd.sp
+taken from i23-pfdsel (the arming; main's select gate) ran `signoff sim signoff/rotrak.toml loop
+--corner ff --at ndiv=16` and `--at ndiv=24` in a clone of its own, beside eight other loop runs.
+Both closed runs fell in at 5 ps (0.24 and 2.16 ns), at 4.0 ps (13.68 and 13.67 ns) and again at
+the last retry, 3.33 ps (13.68 and 49.87 ns), each time at node ref: the bench fails ("the step
+trap again at the retry's 3.33 ps max step"). The same with pfd.sp and sel_gate.sp of the branch
+(main's refbuf.sp is the branch's): the same failure at the 3.33 ps retry (N = 16 at 101.9
+ns, N = 24 at 17.79 ns, node ref). Main itself (54293a6), in the same batch, fell in at
+5 and 4.0 ps and ran both ff loops to the end at 3.33 ps (29.2 and 32.0 min; every row met). So
+the arming by itself is what the retry chain of main cannot carry at ff; the step trap, not the
+circuit's function, keeps it off main. Attempt 1 of 3.

@@ -1,6 +1,6 @@
 # rc_cal: the supply-current deck and the block deck drove ref from an ideal source
 
-**Not in main's cut**: the change this note describes is on its branch, not on main (docs/failures/issue23-main-cut.md).
+**On main** since 2026-12-22 (second stop): these decks came back from branch i23-bench (docs/failures/issue23-main-cut.md, "Brought back").
 
 **What was wrong.** Two of rc_cal's decks put an ideal pulse on the cell's ref input: the supply
 current deck (benches/lib/rccal.py, supply_current, whose en = 0 figures the filter bench

@@ -1,6 +1,6 @@
 # rc_cal: the output latch has no defined state at the operating point (tt, 0.665 V)
 
-**Not in main's cut**: the change this note describes is on its branch, not on main (docs/failures/issue23-main-cut.md).
+**On main** since 2026-12-22 (second stop): the latch's reset and the SAR decks' start came back from branch i23-bench after the loop at ff, N = 16 and 24 ran at main's pace with them (docs/failures/issue23-main-cut.md, "Brought back").
 
 **What failed.** The review of main at 96f7e64 ran the loop bench at tt, 0.665 V, N = 24 (a
 held-out condition inside the specified range): it stopped in the RC calibration's SAR
