@@ -14,7 +14,7 @@
 *   selm : the mux's own select line (set with sel; falls once ref AND fb are high while sel is,
 *          so the mux hands back while both of its inputs are high; else with sel)
 *
-* Topology (39 devices):
+* Topology (42 devices):
 *   Input inverter ck = NOT clk; everything below but the fast set is clocked by ck.
 *   Stage 1, an n-clocked inverter: a = NOT(last AND inj_en) while ck is high; while ck is low `a`
 *     can only rise. So `a` holds last as seen at the ck falling edge: last rises while ck is low
@@ -28,11 +28,15 @@
 *     sees one NMOS gate and no PMOS); sel = NAND(sb, xb) (I3, into the PFD and lock_sense). While
 *     armed (a low), y rising pulls xb low and sel rises two gates after y instead of four; the
 *     latch follows and holds sel once an falls. xb is low only under the set path's own
-*     condition, so it adds no set of its own; it floats low if y falls while a is still low, as
-*     in the hand-back bench's slow cycle where a reference edge comes before sel (sel then stays
-*     high until a rises; docs/failures/sel-xb-float.md). A weak keeper on xb was built and is not
-*     in this cut: with it and the PFD's DN arming the loop's ff runs fell into the kit's step
-*     trap at every step down to 3.3 ps and ran on at 3.0 ps (same note).
+*     condition, so it adds no set of its own.
+*   xb's keeper: xk = NOT xb and a weak long-channel N(xk) from xb to vss hold xb low when y
+*     falls while `a` is still low, where neither P(an) nor the NMOS stack drives it. That is the
+*     early-reference cycle: a reference edge before sel, so the mux takes the already high
+*     reference as soon as selm rises and cuts y's high phase short; sel then stays high until
+*     `a` rises (last's fall) on a held node, not a floating one (docs/failures/sel-xb-float.md).
+*     In lock `a` rises before the reference edge, so P(an) is already pulling xb up when y
+*     falls. No pull-up half: it would fight the set (a full keeper cost the set 2.6 ps at ss);
+*     xb floats high only while armed before y rises, under half a ring period.
 *   Mux line: h precharged by P(sel) while sel is low, discharged by N(ref)-N(fb)-N(sel) once ref
 *     and fb are both high in the window; hb = NOT h; a half keeper holds h (weak P(hb) high,
 *     N(hb) onto the stack's N(sel) low). selm = NOT(hb OR (sb AND xb)) (an OAI21, I4): it rises
@@ -44,8 +48,8 @@
 *     that fb has not risen by the reference edge leaves h high: selm then falls with sel
 *     (ref AND out, as before). sel falls only once sb and xb are high, so h's precharge and hb's
 *     fall come when (sb AND xb) already holds selm low: no second pulse.
-*   Dynamic nodes: besides xb in that case, `a` floats only while ck is low (under half a ring
-*     period) and s (keeper half off) only while armed; sel is otherwise held statically.
+*   Dynamic nodes: `a` floats only while ck is low (under half a ring period) and s (keeper half
+*     off) only while armed; sel is otherwise held statically.
 *   inj_en = 0: `a` stays high, the set path is off and the keeper brings s and sel low and holds
 *     them there; h stays precharged and selm low.
 *
@@ -61,9 +65,14 @@
 *     inj_en (2 fins each) and `a`.
 *   Fast set: N(clk) slvt 2 fins, N(an) 3 fins, P(an) 1 fin: a small load on `y` (this NAND slows
 *     the ring by 0.55 %, a static one by 1.1 %) for enough slack (a 1-fin N(clk) lost 6.8 ps).
-*   I3 (sel, now 8 fins of PFD and 4 of lock_sense and 3 of the h stage): PMOS 3 + 3, series NMOS
-*     5 (sb) + 3 (xb), a little smaller than when it drove the mux too (4 + 4, 6 + 4), since xb
-*     now drives I4 as well.
+*   xb's keeper: inverter rvt 1 + 1 fins (it drives only the keeper's gate); N(xk) rvt 1 fin at
+*     l = 150 nm, about a third of a 20 nm rvt device's current, so that P(an) (the disarm)
+*     overpowers it; none of it loads `y`.
+*   I3 (sel, 8 fins of PFD, 10 of lock_sense (its two 4-fin set feet and seld's 1 + 1-fin
+*     inverter) and 3 of the h stage): PMOS 3 + 3, series NMOS 5 (sb) + 3 (xb), a little smaller
+*     than when it drove the mux too (4 + 4, 6 + 4), since xb now drives I4 as well. Sized when
+*     lock_sense took 4 fins; with its 10 the window's slack in lock is 34.9 to 42.7 ps at refc
+*     (hand-back bench, N = 24, both loads, the four corners: docs/failures/sel-xb-float.md).
 *   I4 (selm, the mux's 7 fins): P(hb) 5 fins at vdd, P(sb) and P(xb) 4 fins each next to selm (the
 *     set through P(xb) with P(hb) already on), N(hb) 3 fins (the hand-back: one NMOS), series
 *     N(sb) 4 + N(xb) 3.
@@ -105,6 +114,10 @@ Nnan an   a      vss  vss  nmos_rvt l=20n nfin=1
 Npx2 xb   an     vdd  vdd  pmos_slvt l=20n nfin=1
 Nnx1 xb   clk    xx   vss  nmos_slvt l=20n nfin=2
 Nnx2 xx   an     vss  vss  nmos_slvt l=20n nfin=3
+* xb's keeper: xk = NOT xb, a weak (l = 150 nm) pull-down back onto xb (holds xb low)
+Nxip xk   xb     vdd  vdd  pmos_rvt l=20n nfin=1
+Nxin xk   xb     vss  vss  nmos_rvt l=20n nfin=1
+Nxkn xb   xk     vss  vss  nmos_rvt l=150n nfin=1
 Np7  sel  sb     vdd  vdd  pmos_slvt l=20n nfin=3
 Np7b sel  xb     vdd  vdd  pmos_slvt l=20n nfin=3
 Nn8  sel  sb     sx3  vss  nmos_slvt l=20n nfin=5
@@ -134,6 +147,7 @@ Cw_mx  mx  vss {cwire}
 Cw_an  an  vss {cwire}
 Cw_xb  xb  vss {cwire}
 Cw_xx  xx  vss {cwire}
+Cw_xk  xk  vss {cwire}
 Cw_sx3 sx3 vss {cwire}
 * wire load on every local net
 Cw_ck  ck  vss {cwire}

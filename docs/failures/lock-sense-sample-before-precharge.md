@@ -128,3 +128,33 @@ so the bench runs at 2 ps.
 Bench cost: 14 runs (pilots until converged, usually four; two range ends; seven bisection
 steps; the hold run), 10 to 13 minutes a corner, two runs at a time beside other helpers'
 simulations.
+
+## On main: the eight corner-loads again (2026-12-22, second stop)
+
+`signoff sim benches/design.toml lock_sense --corner C [-D wire_ff=0.30] --out build/ls-C-W` in a
+clone of main with this netlist and bench (the files of commit 908c60c), 13:05 to 13:09 UTC
+(0.15 fF) and 13:17 to 13:21 UTC (0.30 fF), four at a time beside four loop runs, 4.3 to 4.7
+minutes each. Thresholds from the zero-charge point, ps:
+
+| corner, load | ld_up above | ld_dn below | zero charge (dt) | premise margin (least) | sel falls after refc | skew at zero charge | hold_ok |
+|---|---|---|---|---|---|---|---|
+| tt, 0.15 fF | +8.39 | -9.73 | -16.07 | 24.9 | 54 to 111 | +0.23 | 1 |
+| tt, 0.30 fF | +9.44 | -10.79 | -18.36 | 39.6 | 56 to 118 | +0.12 | 1 |
+| ss, 0.15 fF | +10.08 | -13.99 | -21.35 | 43.3 | 53 to 157 | +1.69 | 1 |
+| ss, 0.30 fF | +10.91 | -15.25 | -24.55 | 62.5 | 57 to 169 | +1.48 | 1 |
+| ss_cold, 0.15 fF | +8.14 | -12.20 | -25.48 | 71.3 | 59 to 159 | +1.50 | 1 |
+| ss_cold, 0.30 fF | +8.32 | -13.91 | -29.09 | 82.2 | 71 to 169 | +1.73 | 1 |
+| ff, 0.15 fF | +8.58 | -6.48 | -12.02 | 28.0 | 56 to 79 | -1.19 | 1 |
+| ff, 0.30 fF | +9.14 | -7.82 | -13.41 | 17.4 | 62 to 85 | -1.18 | 1 |
+
+Every premise margin is positive (each clock sampled its latch node before that node's
+precharge began, by 17.4 ps or more), ld_cmp changed in all 76 windows of every run, no flag was
+unresolved. Against +-10 +- 3 ps: met at tt (both loads) and ss_cold at 0.15 fF; missed on the DN
+side at ss (both loads), ss_cold at 0.30 fF and ff (both loads): four of eight, as on the branch
+(within 0.6 ps of its figures). Why it is out of the reach of Cm (attempt 2's analysis above):
+the window's centre, (up + dn) / 2, lies at -1.96 to -2.80 ps at ss and ss_cold and +0.66 to
++1.05 ps at ff, following the PFD's own skew at zero charge (dn's path through the rvt gate), and
+its half-width scales 1.73 times from ff, 0.15 fF (7.53 ps) to ss, 0.30 fF (13.08 ps). For every
+threshold in [7, 13] ps the half-width must stay within [7 + |centre|, 13 - |centre|] at every
+corner-load: ff, 0.15 fF needs a scale of tau of 1.07 or more and ss, 0.30 fF 0.83 or less. No one
+Cm does both; the next lever is the PFD's dn output path (its skew), not lock_sense.

@@ -127,3 +127,19 @@ ns, N = 24 at 17.79 ns, node ref). Main itself (54293a6), in the same batch, fel
 5 and 4.0 ps and ran both ff loops to the end at 3.33 ps (29.2 and 32.0 min; every row met). So
 the arming by itself is what the retry chain of main cannot carry at ff; the step trap, not the
 circuit's function, keeps it off main. Attempt 1 of 3.
+
+## Main's PFD in the core's timing, four corners and both loads (2026-12-22, second stop)
+
+With the arming off main, the issue's other way is taken: the race shown with its margins. The
+hand-back bench (its deck: refbuf, the ring, divider, select gate and this PFD in the core's
+wiring; main's PFD, the select gate with its xb keeper) at N = 24, the four corners and both
+loads: table in docs/failures/sel-xb-float.md, "Back on main". In every run fi falls through the
+cell's NMOS Vt after sel rises through it (the bench prints the largest lead over its measured
+cycles and the slow cycle's: +0.17 to +3.99 ps), with v(da) at 0.675 to 0.760 V there (the cell
+armed): the race stands at all eight corner-loads. What it
+costs is dbi's droop before the compared edge: 8.5 to 15.3 mV in lock and 12.7 to 24.8 mV in
+the slow cycle (ss_cold, 0.15 fF the most), so dbi stays at 0.64 V or more (ss_cold, 0.15 fF, the slow
+cycle), against the DN output inverter's switching point near half the supply: a margin
+of some 300 mV; in the measured cycles dn rose 1.4 to 4.2 ps after up, as
+in a plain comparison (the bench's pfd_dn_after_up_ps). The margin is the droop's,
+not a timing margin: fi's fall is not ordered after sel's rise by construction.

@@ -1,6 +1,6 @@
 # sel_gate: the fast set's xb floated low after y's fall in the early-reference cycle
 
-**Not in main's cut**: the change this note describes is on its branch, not on main (docs/failures/issue23-main-cut.md).
+**On main** since 2026-12-22 (second stop): the keeper came back alone, without the PFD's DN arming, after the loop at ff, N = 16 and 24 ran at main's pace with it (below, "Back on main").
 
 **Seen.** xb, the fast set's dynamic NAND (only pull-up P(an)), is pulled low by y's rise while
 armed. Where y falls while `a` is still low, neither side drives xb and it floats low until an
@@ -45,3 +45,34 @@ loop's ff closed runs fell into the kit's step trap at every step down to 3.3 ps
 which of the two moved the trap was not split). xb floats low in the slow cycle as described
 above; the hand-back bench prints xb_low_after_y_ps and the slow cycle's xb figures. The keeper's
 netlist is on the branch i23-pfdsel (a707cc6).
+
+## Back on main (2026-12-22, second stop)
+
+The keeper alone (main 54293a6 with only circuits/sel_gate.sp of i23-pfdsel) ran the loop bench
+at ff, N = 24 (12:37 to 13:10 UTC, 32.9 min, every row met) and N = 16 (12:55 to 13:21 UTC,
+26.3 min, every row met), and with the three changes of 908c60c as well (a clone of main 908c60c plus this
+sel_gate.sp, 13:24 to 13:58 UTC): ff, N = 16 31.8 min (spur -42.45 dBc, static phase 1.88 ps,
+step_match 11.19 %), N = 24 33.7 min (-40.30 dBc, 1.71 ps, 6.01 %), both fallen in at 5 and
+4.0 ps and run at 3.33 ps as main's design is. So it is the PFD's arming, not this keeper, that
+the retry chain cannot carry (pfd-dn-arming-race.md, "The arming alone at ff").
+
+The hand-back bench in the same clone (`signoff sim benches/design.toml handback --corner C
+--at ndiv=24 -D wire_ff=W --out build/hb-C-W`, eight at once beside two loop runs and one more,
+13:24 to 13:45 UTC, 16 to 22 minutes each), figures in ps from mid-supply crossings but where a
+threshold is named:
+
+| corner, load | slack in lock at refc | slow cycle's slack | refc after the pin | fi < Vt after sel > Vt (lock / slow) | v(da) at sel's rise | dbi droop, mV (lock / slow) | xb rises after y falls (lock / slow) | y high in the slow cycle | memory small / 20 ps | trap retries |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt, 0.15 fF | 39.2 | -24.5 | 12.8 | +2.58 / +2.66 | 0.723 | 14.2 / 19.4 | +0.9 / +34.3 | 29.7 | 0.073 / 0.058 | 0 |
+| tt, 0.30 fF | 37.4 | -27.8 | 13.6 | +0.93 / +0.97 | 0.713 | 10.0 / 14.8 | +12.0 / +42.7 | 33.9 | 0.121 / 0.043 | 0 |
+| ss, 0.15 fF | 37.7 | -26.2 | 15.9 | +3.99 / +3.99 | 0.683 | 15.2 / 16.0 | +12.7 / +41.1 | 38.5 | 0.111 / 0.035 | 0 |
+| ss, 0.30 fF | 34.9 | -31.9 | 17.0 | +1.56 / +1.54 | 0.675 | 10.5 / 12.7 | +22.6 / +49.7 | 44.7 | 0.091 / 0.025 | 0 |
+| ss_cold, 0.15 fF | 40.3 | -21.1 | 15.2 | +2.54 / +2.45 | 0.686 | 15.3 / 24.8 | +8.7 / +41.0 | 35.6 | 0.107 / 0.034 | 0 |
+| ss_cold, 0.30 fF | 37.1 | -25.6 | 16.2 | +0.26 / +0.17 | 0.676 | 10.9 / 16.0 | +18.1 / +49.2 | 41.2 | 0.055 / 0.029 | 0 |
+| ff, 0.15 fF | 42.7 | -8.8 | 10.9 | +1.78 / +1.85 | 0.760 | 12.0 / 24.7 | -4.7 / +32.3 | 24.8 | 0.157 / 0.098 | 5 |
+| ff, 0.30 fF | 40.1 | -21.5 | 11.4 | +0.62 / +0.63 | 0.750 | 8.5 / 19.1 | +3.1 / +35.9 | 28.4 | 0.114 / 0.064 | 0 |
+
+In the slow cycle (a reference edge before sel) xb now rises 32 to 50 ps after y's fall, held low
+by the keeper until an falls, at every corner-load; sel stays high on a held node. In lock xb
+rises -4.7 to +22.6 ps from y's fall, pulled up by P(an). The slow cycle is still missed at every
+corner-load (slack -8.8 to -31.9 ps at refc): signoff/pending, start-margin.
