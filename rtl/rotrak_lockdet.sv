@@ -5,7 +5,8 @@
 // before; any other cycle is bad, so a loop whose comparisons stop (no select window: divider
 // stalled, injection off; a sense that no longer clocks) cannot be counted into lock by flags
 // left at 0.
-// Sampling: lock_sense changes all three 60 to 175 ps after the reference's rising edge, and
+// Sampling: lock_sense changes its flags 71 to 183 ps and ld_cmp 155 to 336 ps after the
+// reference's rising edge at refbuf's refc (its block bench, four corners, both loads), and
 // clk_ref's rising edge at these flops is that edge plus the clock tree, so a rising-edge sample
 // can land on the change; with jitter one sample then comes before a change and the next after
 // the following one, two samples read the same ld_cmp and the cycle counts as bad. So each input

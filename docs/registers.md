@@ -188,8 +188,9 @@ cells.
   pass a two-flop synchroniser on its rising edge; a cycle is good when both flags are 0 and the
   synchronised `ld_cmp` differs from its value in the cycle before. Any other cycle is bad: a
   cycle without a comparison never counts as a good one.
-- Why the falling edge: lock_sense changes the three 60 to 175 ps after the reference's rising
-  edge, and `clk_ref` at the logic's flops is that edge plus the clock tree, so a rising-edge
+- Why the falling edge: lock_sense changes its flags 71 to 183 ps and `ld_cmp` 155 to 336 ps
+  after the reference's rising edge at refbuf's refc (its block bench at the four corners and both
+  loads, 2026-12-22: docs/failures/lock-sense-sample-before-precharge.md, "On main"), and `clk_ref` at the logic's flops is that edge plus the clock tree, so a rising-edge
   sample can land on the change. With jitter one sample then comes just before a change and the
   next just after the next change: two samples read the same `ld_cmp` and the cycle counts as bad
   (the issue's bench with the change at the clock edge +-5 ps: never locked, 1595 of 3111 cycles
@@ -325,7 +326,7 @@ it.
 
 | what | pins | captured by | edge | window (ps from clk_ref's rising edge) | SDC |
 |---|---|---|---|---|---|
-| lock-sense flags and sign | `ld_up`, `ld_dn`, `ld_cmp` (inputs) | `u_lock.up_f`, `u_lock.dn_f`, `u_lock.cmp_f` | falling | each input changes 60 to 175 ps after a rising edge (lock_sense) and holds to the next change, so it is stable from 175 to T + 60 = 4060 ps; the capture, T/2 = 2000 ps plus the clock tree's insertion delay at these flops (and the reference's duty-cycle error), must lie inside it with setup before and hold after: insertion delay within -1825 + t_setup to +2060 - t_hold ps | `set_input_delay -clock clk_ref -max 0.175` and `-min 0.060` on the three ports: timed paths, no false path; the clock's falling edge from the reference's measured duty cycle (`create_clock -waveform`) |
+| lock-sense flags and sign | `ld_up`, `ld_dn`, `ld_cmp` (inputs) | `u_lock.up_f`, `u_lock.dn_f`, `u_lock.cmp_f` | falling | each input changes within 70 to 340 ps after a rising edge at refc (lock_sense: flags 71 to 183 ps, ld_cmp 155 to 336 ps) and holds to the next change, so it is stable from 340 to T + 70 = 4070 ps; the capture, T/2 = 2000 ps plus the clock tree's insertion delay at these flops (and the reference's duty-cycle error), must lie inside it with setup before and hold after: insertion delay within -1660 + t_setup to +2070 - t_hold ps | `set_input_delay -clock clk_ref -max 0.340` and `-min 0.070` on the three ports: timed paths, no false path; the clock's falling edge from the reference's measured duty cycle (`create_clock -waveform`) |
 | capture to synchroniser | `u_lock.*_f` to `u_lock.u_*.s1` | rising-edge flops | falling to rising | half a period, T/2 = 2000 ps | timed as it is (no exception) |
 | RC replica's decision | `cal_q` (input) | `u_seq.u_calq.s1` | rising | none: asynchronous for the logic (its time is the replica's, not one the flow holds) | `set_false_path -from [get_ports cal_q]`: the sequencer reads the synchronised value 7 cycles after each trim change (2 for the replica, 2 for the synchroniser, "Calibration steps"), so a late capture or a first stage that goes metastable costs nothing |
 | div counter's gray value | `u_cnt.gray[9:0]` (div) | `u_cnt.u_sync.s1[9:0]` (clk_ref) | rising | none (asynchronous clocks) | `set_max_delay 1.0 -ignore_clock_latency` (OpenSTA's form of a datapath-only limit) from the gray flops to the first stages, not a false path: the bits' skew stays under one `div` period (1 ns at its fastest), so one `div` edge changes one captured bit; the count is read only after the counter has stopped (DRAIN) |
