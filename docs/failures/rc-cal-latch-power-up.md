@@ -72,3 +72,10 @@ build/...` on the change).
   latch).
 - The lock_sense block bench's operating point (op_deck without rc_cal: bias, pump, refbuf), in
   the scratch script build/scratch/opcheck_ls.py at tt, 0.665 and 0.735 V: no singular matrix.
+
+**On main** (2026-12-22, second stop): the loop bench at tt, 0.665 V, N = 24 in a clone of main
+with 908c60c's files (this latch reset, lock_sense's new cut, the N = 16 step; main's select gate
+before its xb keeper): `signoff sim signoff/rotrak.toml loop --corner tt --at vdd=0.665 --at
+ndiv=24 --out build/tt0665-24`, 13:22 to 14:00 UTC beside eight to ten other runs: lock 1, spur
+-47.76 dBc, step_match 2.33 %, static phase 1.29 ps, power 0.351 mW, trim code 12, band 4,
+pump code 24: it runs to its figures there. Not run with 4dc6fed's select gate (its keeper).
