@@ -13,6 +13,12 @@
 * pfd.lin_err_small_ps = the same over -10..+10 ps, pfd.reset_pulse_ps = up (= dn) width at dt = 0,
 * pfd.skew_up_ps / pfd.skew_dn_ps = upb fall - up rise / dnb fall - dn rise (mid-supply),
 * pfd.sel0_max_v = the largest up or dn while sel = 0 with ref and fb toggling.
+* The late-fi case (instance Xlf, second cycle): fb high when sel rises at 1.1 ns and falling
+* 10 ps after sel's 50 % point (so fi falls some 40 ps after sel: a harder case than the core's,
+* where fi fell up to 5 ps after sel; docs/failures/pfd-dn-arming-race.md), rising
+* again at 1.2 ns with ref (dt = 0): pfd.latefi_dbi_min_v = the least v(dbi) from 1.1 to 1.19 ns
+* (an evaluation armed at sel's rise discharges dbi there), pfd.latefi_dn_max_v = the largest dn
+* then, pfd.latefi_dw_ps = up width - dn width of the compared edges (against pfd.dw_p0_ps).
 * Exit code 1 on any failed measure or a run that stops short.
 .include $PDK_ROOT/asap7/models/ngspice/7nm_TT.pm
 .include ../../circuits/pfd.sp
@@ -80,6 +86,14 @@ Cdbm2 dbm2 0 0.5f
 Vrp0 rp0 0 pulse(0 {vdd} {200p+0p/2-tr/2} {tr} {tr} 400p 1n)
 Vfp0 fp0 0 pulse(0 {vdd} {200p-0p/2-tr/2} {tr} {tr} 400p 1n)
 Xp0 vdd 0 rp0 fp0 sel up0 ubp0 dp0 dbp0 pfd
+* late fi: fb high from 0.9 ns (before sel's rise at 1.1 ns), falling at 1.105 + 0.010 ns
+Vflf flf 0 pwl(0 0 0.5n 0 {0.5n+tr} {vdd} {1.1n+tr/2+10p-tr/2} {vdd} {1.1n+tr/2+10p+tr/2} 0
++ {1.2n-tr/2} 0 {1.2n+tr/2} {vdd} {1.6n} {vdd} {1.6n+tr} 0)
+Xlf vdd 0 rp0 flf sel ulf ublf dlf dblf pfd
+Culf ulf 0 0.5f
+Cublf ublf 0 0.5f
+Cdlf dlf 0 0.5f
+Cdblf dblf 0 0.5f
 Cup0 up0 0 0.5f
 Cubp0 ubp0 0 0.5f
 Cdp0 dp0 0 0.5f
@@ -380,6 +394,30 @@ if m0d > m0u
   let m0 = m0d
 end
 echo "pfd.sel0_max_v = $&m0"
+let lfmin = -999
+let lfdn = -999
+let wulf = -999
+let wdlf = -999
+meas tran lfmin min v(xlf.dbi) from=1.1n to=1.19n
+meas tran lfdn max v(dlf) from=1.1n to=1.19n
+meas tran wulf trig v(ulf) val=0.35 rise=1 td=1.15n targ v(ulf) val=0.35 fall=1 td=1.15n
+meas tran wdlf trig v(dlf) val=0.35 rise=1 td=1.15n targ v(dlf) val=0.35 fall=1 td=1.15n
+if lfmin = -999
+  let fail = 1
+end
+if lfdn = -999
+  let fail = 1
+end
+if wulf = -999
+  let fail = 1
+end
+if wdlf = -999
+  let fail = 1
+end
+let lfdw = (wulf - wdlf)*1e12
+echo "pfd.latefi_dbi_min_v = $&lfmin"
+echo "pfd.latefi_dn_max_v = $&lfdn"
+echo "pfd.latefi_dw_ps = $&lfdw"
 if fail = 1
   echo "FAIL: a measure failed"
   quit 1

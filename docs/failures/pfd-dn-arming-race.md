@@ -144,11 +144,11 @@ of some 300 mV; in the measured cycles dn rose 1.4 to 4.2 ps after up, as
 in a plain comparison (the bench's pfd_dn_after_up_ps). The margin is the droop's,
 not a timing margin: fi's fall is not ordered after sel's rise by construction.
 
-The PFD block bench's late-fi case (benches/blocks/pfd.sp on i23-pfdsel: fb high when sel rises
-and falling 10 ps after sel's 50 % point, so that fi falls some 40 ps after sel) was brought to
-main with the hand-back bench and run on main's PFD (`ngspice -b pfd.sp` at tt, 2026-12-22 14:45
-UTC): dbi fell to -0.04 V and dn reached 0.70 V before the compared edge, so DN set at sel's rise
-and the case's width measure found no pulse (the deck exits 1). With fi 40 ps late the race sets
-DN; in the core's timing fi is at most 3.99 ps late and dbi droops 24.8 mV at most (above).
-How late fi may come before DN sets was not bisected. The case needs the arming, so it left
-main's deck again (the deck as before it; the case stays on i23-pfdsel).
+The PFD block bench's late-fi case (benches/blocks/pfd.sp, instance Xlf: fb high when sel rises
+and falling 10 ps after sel's 50 % point, so that fi falls some 40 ps after sel; brought to main
+with the hand-back bench) on main's PFD (`ngspice -b pfd.sp` at tt, 2026-12-22 14:45 UTC): dbi
+fell to -0.04 V and dn reached 0.70 V before the compared edge, so DN set at sel's rise and the
+case's width measure found no pulse: the deck exits 1 ("FAIL: a measure failed"). The case stays
+in the deck as a listed miss (signoff/pending, pfd-dn-arming; the deck is a design bench, not in
+CI). With fi 40 ps late the race sets DN; in the core's timing fi is at most 3.99 ps late and
+dbi droops 24.8 mV at most (above). How late fi may come before DN sets was not bisected.
