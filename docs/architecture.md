@@ -188,7 +188,7 @@ stops lies in benches/acq.py. Not run: any offset start (ACQ_OFFSET), tt and ss_
 | `cpump` | `vdd vss vbn vbp up upb dn dnb c0 c1 c2 c3 c4 c5 out` | UP sources, DN sinks code x 0.5 uA (code 1 to 63) |
 | `lpf` | `vdd vss vbn iin vctrl fmid flo fhi r0 r1 r2 r3 r4` | integrating C on `iin`, unity-gain Sallen-Key around a differential-pair follower to `vctrl`; fmid/flo/fhi force the control to its mid, low, high voltage; r0..r4 trim R1 and R2 (k = 0.76 + 0.02 code) |
 | `rc_cal` | `vdd vss vbn en ref r0 r1 r2 r3 r4 q` | RC replica of the filter's time constants with the same trim; q = 1 when its time constant at this code is shorter than its target (half a reference period to vdd/2) |
-| `lock_sense` | `vdd vss ref fb sel up dn ld_up ld_dn ld_cmp` | each channel latches its own PFD output's rising edge for the rest of the sel window and, a fixed gate delay later, samples whether the other's has come: a flag when the phase error is beyond about 10 ps; `ld_cmp` changes level once in every window in which the UP channel sampled (a comparison made), and holds otherwise (ref and fb kept in the port list, not used) |
+| `lock_sense` | `vdd vss ref fb sel up dn ld_up ld_dn ld_cmp` | each channel latches its own PFD output's rising edge for the rest of the sel window and, a fixed gate delay later, samples whether the other's has come (the node it samples is not precharged until its own clock has passed, by construction); two identical channels: a flag when the phase error is beyond about 10 ps; `ld_cmp` changes level once in every window in which the UP channel sampled (a comparison made), and holds otherwise (ref and fb kept in the port list, not used) |
 | `bias` | `vdd vss en vbn vbp` | beta multiplier with start-up; en = 0 turns it off |
 | `outbuf` | `vdd vss in out` | inverter chain, non-inverting, driving 20 fF |
 | `rotrak_core` | `vdd vss ref clk_out div b0 b1 b2 b3 b4 c0 c1 c2 c3 c4 c5 nsel inj_en bias_en fmid flo fhi rstb r0 r1 r2 r3 r4 cal_en cal_q ld_up ld_dn ld_cmp` | the analog top |
