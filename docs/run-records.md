@@ -2,7 +2,19 @@
 
 The narrative of each stop's runs and circuit changes, moved out of the README, which keeps the
 current results table, its runs and the cost. Newest first. Each figure names the run that made it;
-each stop's results table stands in the README of that stop's last commit (the one below: 96f7e64).
+each stop's results table stands in the README of that stop's last commit.
+
+## Issue "A pump that matches, lock sensing that holds by construction, and benches that run wherever the specification reaches" (stops of 2026-12-22)
+
+The first stop merged the issue's circuit and bench changes, found the ff loops running at a
+quarter to a half of their pace in the step trap's retries, and cut main back to 96f7e64's
+circuits with the logic's changes (docs/failures/issue23-main-cut.md). Its results table is the
+README's of 54293a6 (runs of 0457ba5). The second stop brought the changes back one at a time,
+each after the loop at ff, N = 16 and 24 ran at main's pace with it (same note, "Brought back"):
+all but the PFD's DN arming, which fails the ff loop at the 3.33 ps retry. Its runs (a), `.ci/run`
+on a clean clone of 4dc6fed (14:02 to 14:40 UTC, 38 min 0 s, 276.2 core-minutes) and (b), `make
+wire` in the same clone (14:41 to 15:33 UTC), both SIGNOFF OPEN, make the README's table of
+that stop's last commit.
 
 ## Issue "A reference driven as a chip drives it, a spur that holds at both loads and under mismatch, and a lock detector that a stopped loop cannot fool" (stop of 2026-12-22)
 

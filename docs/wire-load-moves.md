@@ -3,8 +3,8 @@
 
 | run | load | commit | tracked files changed | start (UTC) | wall time | verdict |
 |---|---|---|---|---|---|---|
-| signoff-test.txt | 0.15 fF | 0457ba52badf | 0 | 2026-12-22T00:29:42 | 40.5 min | SIGNOFF OPEN rotrak-w0.15 (not signed off): 1 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals, faults |
-| signoff-wire.txt | 0.30 fF | 0457ba52badf | 0 | 2026-12-22T01:11:01 | 49.5 min | SIGNOFF OPEN rotrak-w0.30 (not signed off): 1 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals, faults |
+| signoff-test.txt | 0.15 fF | 4dc6fed266b9 | 0 | 2026-12-22T14:02:42 | 37.4 min | SIGNOFF OPEN rotrak-w0.15 (not signed off): 1 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals, faults |
+| signoff-wire.txt | 0.30 fF | 4dc6fed266b9 | 0 | 2026-12-22T14:41:23 | 51.8 min | SIGNOFF OPEN rotrak-w0.30 (not signed off): 1 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals, faults |
 
 Within: the figure lies within the row's limit (signoff/rotrak.limits.toml); this column is this report's comparison, and only the runs' verdicts above are signoff's.
 
@@ -14,14 +14,14 @@ Within: the figure lies within the row's limit (signoff/rotrak.limits.toml); thi
 | band_low | ss | GHz | 0.9128 | 0.8776 | -0.03516 | -3.9 % | within | within |
 | band_low | ss_cold | GHz | 0.941 | 0.9086 | -0.03244 | -3.4 % | within | within |
 | band_low | ff | GHz | 2.091 | 2.02 | -0.07063 | -3.4 % | within | within |
-| band_high | tt | GHz | 10.41 | 9.61 | -0.8039 | -7.7 % | within | within |
+| band_high | tt | GHz | 10.41 | 9.61 | -0.804 | -7.7 % | within | within |
 | band_high | ss | GHz | 7.292 | 6.716 | -0.5769 | -7.9 % | within | within |
 | band_high | ss_cold | GHz | 7.957 | 7.32 | -0.6373 | -8.0 % | within | within |
 | band_high | ff | GHz | 14.01 | 12.98 | -1.029 | -7.3 % | within | within |
 | band_overlap | tt | % | 50.63 | 46.56 | -4.071 | -8.0 % | within | within |
-| band_overlap | ss | % | 53.61 | 52.44 | -1.177 | -2.2 % | within | within |
+| band_overlap | ss | % | 53.61 | 52.44 | -1.178 | -2.2 % | within | within |
 | band_overlap | ss_cold | % | 50.03 | 48.71 | -1.319 | -2.6 % | within | within |
-| band_overlap | ff | % | 50.64 | 48.62 | -2.015 | -4.0 % | within | within |
+| band_overlap | ff | % | 50.64 | 48.62 | -2.013 | -4.0 % | within | within |
 | filter_poles | tt | % | 0.2156 | 0.9016 | +0.686 | +318.2 % | within | within |
 | filter_poles | ss | % | 2.183 | 0.3287 | -1.854 | -84.9 % | within | within |
 | filter_poles | ss_cold | % | 1.993 | 2.09 | +0.0964 | +4.8 % | within | within |
@@ -34,68 +34,68 @@ Within: the figure lies within the row's limit (signoff/rotrak.limits.toml); thi
 | lock | ss_cold ndiv=24 |  | 1 | 1 | +0 | +0.0 % | within | within |
 | lock | ff ndiv=16 |  | 1 | 1 | +0 | +0.0 % | within | within |
 | lock | ff ndiv=24 |  | 1 | 1 | +0 | +0.0 % | within | within |
-| spur | tt ndiv=16 | dBc | -60.31 | -45.15 | +15.16 | +25.1 % | within | within |
-| spur | tt ndiv=24 | dBc | -44.92 | -47.98 | -3.067 | -6.8 % | within | within |
-| spur | ss ndiv=16 | dBc | -42.21 | -38.35 | +3.858 | +9.1 % | within | within |
-| spur | ss ndiv=24 | dBc | -47.66 | -41.68 | +5.975 | +12.5 % | within | within |
-| spur | ss_cold ndiv=16 | dBc | -56.61 | -47.3 | +9.318 | +16.5 % | within | within |
-| spur | ss_cold ndiv=24 | dBc | -37.66 | -42.25 | -4.584 | -12.2 % | within | within |
-| spur | ff ndiv=16 | dBc | -44.52 | -39.52 | +5.007 | +11.2 % | within | within |
-| spur | ff ndiv=24 | dBc | -43.3 | -45.81 | -2.509 | -5.8 % | within | within |
-| power | tt ndiv=16 | mW | 0.385 | 0.394 | +0.008934 | +2.3 % | within | within |
-| power | tt ndiv=24 | mW | 0.4065 | 0.4125 | +0.005975 | +1.5 % | within | within |
-| power | ss ndiv=16 | mW | 0.2996 | 0.307 | +0.007471 | +2.5 % | within | within |
-| power | ss ndiv=24 | mW | 0.325 | 0.3274 | +0.002388 | +0.7 % | within | within |
-| power | ss_cold ndiv=16 | mW | 0.2643 | 0.2675 | +0.003205 | +1.2 % | within | within |
-| power | ss_cold ndiv=24 | mW | 0.2804 | 0.2821 | +0.001672 | +0.6 % | within | within |
-| power | ff ndiv=16 | mW | 0.5476 | 0.5637 | +0.01613 | +2.9 % | within | within |
-| power | ff ndiv=24 | mW | 0.5625 | 0.5757 | +0.01325 | +2.4 % | within | within |
-| step_match | tt ndiv=16 | % | 7.144 | 5.828 | -1.315 | -18.4 % | within | within |
-| step_match | tt ndiv=24 | % | 4.11 | 1.821 | -2.289 | -55.7 % | within | within |
-| step_match | ss ndiv=16 | % | 6.579 | 4.055 | -2.524 | -38.4 % | within | within |
-| step_match | ss ndiv=24 | % | 2.299 | 1.893 | -0.4066 | -17.7 % | within | within |
-| step_match | ss_cold ndiv=16 | % | 6.669 | 6.861 | +0.1926 | +2.9 % | within | within |
-| step_match | ss_cold ndiv=24 | % | 2.416 | 1.632 | -0.7842 | -32.5 % | within | within |
-| step_match | ff ndiv=16 | % | 11.65 | 16.16 | +4.504 | +38.6 % | within | within |
-| step_match | ff ndiv=24 | % | 7.075 | 3.34 | -3.736 | -52.8 % | within | within |
-| static_phase | tt ndiv=16 | ps | 1.09 | 1.771 | +0.681 | +62.5 % | within | within |
-| static_phase | tt ndiv=24 | ps | 0.5329 | 1.092 | +0.5591 | +104.9 % | within | within |
-| static_phase | ss ndiv=16 | ps | 1.978 | 2.905 | +0.9262 | +46.8 % | within | within |
-| static_phase | ss ndiv=24 | ps | 1.031 | 2.111 | +1.08 | +104.8 % | within | within |
-| static_phase | ss_cold ndiv=16 | ps | 0.7353 | 0.9357 | +0.2004 | +27.2 % | within | within |
-| static_phase | ss_cold ndiv=24 | ps | 0.9267 | 0.3958 | -0.531 | -57.3 % | within | within |
-| static_phase | ff ndiv=16 | ps | 1.493 | 1.941 | +0.4481 | +30.0 % | within | within |
-| static_phase | ff ndiv=24 | ps | 1.25 | 1.917 | +0.6671 | +53.4 % | within | within |
-| static_phase_mismatch | tt | ps | 12.33 | 16.41 | +4.08 | +33.1 % | outside | outside |
-| bandwidth | tt ndiv=16 | MHz | 10.77 | 9.987 | -0.7783 | -7.2 % | within | within |
-| bandwidth | tt ndiv=24 | MHz | 10.45 | 11.45 | +0.9946 | +9.5 % | within | within |
-| bandwidth | ss ndiv=16 | MHz | 10.15 | 9.893 | -0.2546 | -2.5 % | within | within |
-| bandwidth | ss ndiv=24 | MHz | 11.62 | 10.72 | -0.9039 | -7.8 % | within | within |
-| bandwidth | ss_cold ndiv=16 | MHz | 8.582 | 8.815 | +0.2335 | +2.7 % | within | within |
-| bandwidth | ss_cold ndiv=24 | MHz | 7.743 | 7.622 | -0.1211 | -1.6 % | within | within |
-| bandwidth | ff ndiv=16 | MHz | 11.41 | 9.827 | -1.587 | -13.9 % | within | within |
-| bandwidth | ff ndiv=24 | MHz | 9.766 | 10.99 | +1.229 | +12.6 % | within | within |
+| spur | tt ndiv=16 | dBc | -44.4 | -41.97 | +2.43 | +5.5 % | within | within |
+| spur | tt ndiv=24 | dBc | -47.28 | -46.28 | +1.006 | +2.1 % | within | within |
+| spur | ss ndiv=16 | dBc | -38.77 | -36.12 | +2.657 | +6.9 % | within | within |
+| spur | ss ndiv=24 | dBc | -42.99 | -37.9 | +5.088 | +11.8 % | within | within |
+| spur | ss_cold ndiv=16 | dBc | -46.95 | -42.89 | +4.065 | +8.7 % | within | within |
+| spur | ss_cold ndiv=24 | dBc | -40.41 | -47.3 | -6.889 | -17.0 % | within | within |
+| spur | ff ndiv=16 | dBc | -42.45 | -41.56 | +0.8951 | +2.1 % | within | within |
+| spur | ff ndiv=24 | dBc | -40.3 | -42.54 | -2.237 | -5.6 % | within | within |
+| power | tt ndiv=16 | mW | 0.3852 | 0.3944 | +0.009149 | +2.4 % | within | within |
+| power | tt ndiv=24 | mW | 0.4068 | 0.4129 | +0.006067 | +1.5 % | within | within |
+| power | ss ndiv=16 | mW | 0.2998 | 0.3073 | +0.007548 | +2.5 % | within | within |
+| power | ss ndiv=24 | mW | 0.3252 | 0.3277 | +0.002452 | +0.8 % | within | within |
+| power | ss_cold ndiv=16 | mW | 0.2645 | 0.2683 | +0.003826 | +1.4 % | within | within |
+| power | ss_cold ndiv=24 | mW | 0.2806 | 0.2823 | +0.001757 | +0.6 % | within | within |
+| power | ff ndiv=16 | mW | 0.548 | 0.5644 | +0.01637 | +3.0 % | within | within |
+| power | ff ndiv=24 | mW | 0.5629 | 0.5763 | +0.01335 | +2.4 % | within | within |
+| step_match | tt ndiv=16 | % | 6.58 | 5.694 | -0.8856 | -13.5 % | within | within |
+| step_match | tt ndiv=24 | % | 4.133 | 1.912 | -2.221 | -53.7 % | within | within |
+| step_match | ss ndiv=16 | % | 6.821 | 4.262 | -2.559 | -37.5 % | within | within |
+| step_match | ss ndiv=24 | % | 2.34 | 1.881 | -0.4595 | -19.6 % | within | within |
+| step_match | ss_cold ndiv=16 | % | 2.922 | 3.512 | +0.5899 | +20.2 % | within | within |
+| step_match | ss_cold ndiv=24 | % | 2.601 | 1.774 | -0.8271 | -31.8 % | within | within |
+| step_match | ff ndiv=16 | % | 11.19 | 9.309 | -1.878 | -16.8 % | within | within |
+| step_match | ff ndiv=24 | % | 6.007 | 3.202 | -2.805 | -46.7 % | within | within |
+| static_phase | tt ndiv=16 | ps | 1.702 | 2.278 | +0.5767 | +33.9 % | within | within |
+| static_phase | tt ndiv=24 | ps | 1.096 | 1.613 | +0.5168 | +47.2 % | within | within |
+| static_phase | ss ndiv=16 | ps | 2.771 | 3.724 | +0.9529 | +34.4 % | within | within |
+| static_phase | ss ndiv=24 | ps | 1.867 | 2.901 | +1.033 | +55.3 % | within | within |
+| static_phase | ss_cold ndiv=16 | ps | 1.34 | 1.656 | +0.3166 | +23.6 % | within | within |
+| static_phase | ss_cold ndiv=24 | ps | 0.06578 | 0.314 | +0.2482 | +377.3 % | within | within |
+| static_phase | ff ndiv=16 | ps | 1.879 | 2.577 | +0.6975 | +37.1 % | within | within |
+| static_phase | ff ndiv=24 | ps | 1.712 | 2.361 | +0.6485 | +37.9 % | within | within |
+| static_phase_mismatch | tt | ps | 14.51 | 18.56 | +4.05 | +27.9 % | outside | outside |
+| bandwidth | tt ndiv=16 | MHz | 10.77 | 9.988 | -0.7786 | -7.2 % | within | within |
+| bandwidth | tt ndiv=24 | MHz | 10.45 | 11.45 | +0.9959 | +9.5 % | within | within |
+| bandwidth | ss ndiv=16 | MHz | 10.15 | 9.893 | -0.255 | -2.5 % | within | within |
+| bandwidth | ss ndiv=24 | MHz | 11.62 | 10.72 | -0.9037 | -7.8 % | within | within |
+| bandwidth | ss_cold ndiv=16 | MHz | 8.582 | 8.816 | +0.234 | +2.7 % | within | within |
+| bandwidth | ss_cold ndiv=24 | MHz | 7.743 | 7.622 | -0.1213 | -1.6 % | within | within |
+| bandwidth | ff ndiv=16 | MHz | 11.41 | 9.828 | -1.584 | -13.9 % | within | within |
+| bandwidth | ff ndiv=24 | MHz | 9.768 | 11 | +1.233 | +12.6 % | within | within |
 | cold_start | tt ndiv=16 | us | 3.748 | 3.768 | +0.02 | +0.5 % | within | within |
 | cold_start | tt ndiv=24 | us | 3.74 | 3.72 | -0.02 | -0.5 % | within | within |
 | cold_start | ss ndiv=16 | us | 3.764 | 3.764 | +0 | +0.0 % | within | within |
-| cold_start | ss ndiv=24 | us | 3.756 | 3.76 | +0.004 | +0.1 % | within | within |
-| cold_start | ss_cold ndiv=16 | us | 3.764 | 3.752 | -0.012 | -0.3 % | within | within |
+| cold_start | ss ndiv=24 | us | 3.756 | 3.764 | +0.008 | +0.2 % | within | within |
+| cold_start | ss_cold ndiv=16 | us | 3.76 | 3.752 | -0.008 | -0.2 % | within | within |
 | cold_start | ss_cold ndiv=24 | us | 3.796 | 3.748 | -0.048 | -1.3 % | within | within |
-| cold_start | ff ndiv=16 | us | 3.736 | 3.756 | +0.02 | +0.5 % | within | within |
-| cold_start | ff ndiv=24 | us | 3.748 | 3.748 | +0 | +0.0 % | within | within |
+| cold_start | ff ndiv=16 | us | 3.728 | 3.752 | +0.024 | +0.6 % | within | within |
+| cold_start | ff ndiv=24 | us | 3.748 | 3.74 | -0.008 | -0.2 % | within | within |
 | mode_change | tt | ns | 216 | 232 | +16 | +7.4 % | within | within |
 | mode_change | ss | ns | 228 | 228 | +0 | +0.0 % | within | within |
 | mode_change | ss_cold | ns | 260 | 220 | -40 | -15.4 % | within | within |
-| mode_change | ff | ns | 220 | 216 | -4 | -1.8 % | within | within |
+| mode_change | ff | ns | 216 | 216 | +0 | +0.0 % | within | within |
 | step_settle | tt ndiv=16 | ns | 49.1 | 53.1 | +4 | +8.1 % | within | within |
 | step_settle | tt ndiv=24 | ns | 49.08 | 49.08 | +0 | +0.0 % | within | within |
 | step_settle | ss ndiv=16 | ns | 49.1 | 53.1 | +4 | +8.1 % | within | within |
-| step_settle | ss ndiv=24 | ns | 45.08 | 49.08 | +4 | +8.9 % | within | within |
-| step_settle | ss_cold ndiv=16 | ns | 53.1 | 49.1 | -4 | -7.5 % | within | within |
-| step_settle | ss_cold ndiv=24 | ns | 57.08 | 57.08 | +0 | +0.0 % | within | within |
+| step_settle | ss ndiv=24 | ns | 49.08 | 49.08 | +0 | +0.0 % | within | within |
+| step_settle | ss_cold ndiv=16 | ns | 53.1 | 53.1 | +0 | +0.0 % | within | within |
+| step_settle | ss_cold ndiv=24 | ns | 57.08 | 53.08 | -4 | -7.0 % | within | within |
 | step_settle | ff ndiv=16 | ns | 49.1 | 49.1 | +0 | +0.0 % | within | within |
-| step_settle | ff ndiv=24 | ns | 49.08 | 45.08 | -4 | -8.2 % | within | within |
-| jitter | tt ndiv=24 | ps | 2.042 | 1.627 | -0.4148 | -20.3 % | within | within |
+| step_settle | ff ndiv=24 | ns | 49.08 | 49.08 | +0 | +0.0 % | within | within |
+| jitter | tt ndiv=24 | ps | 2.041 | 1.627 | -0.4139 | -20.3 % | within | within |
 | peaking | tt ndiv=16 | dB | 0 | 0 | +0 | - | within | within |
 | peaking | tt ndiv=24 | dB | 0 | 0 | +0 | - | within | within |
 | peaking | ss ndiv=16 | dB | 0 | 0 | +0 | - | within | within |
@@ -113,7 +113,7 @@ Within: the figure lies within the row's limit (signoff/rotrak.limits.toml); thi
 | uncovered_high | ss_cold |  | 1 | 1 | +0 | +0.0 % | within | within |
 | uncovered_high | ff |  | 1 | 1 | +0 | +0.0 % | within | within |
 | logic | tt | cases | 0 | 0 | +0 | - | within | within |
-| logic_cases | tt | cases | 30 | 30 | +0 | +0.0 % | within | within |
+| logic_cases | tt | cases | 34 | 34 | +0 | +0.0 % | within | within |
 | flow_setup | (no run) | ps | - | - | - | - | no figure | no figure |
 | flow_hold | (no run) | ps | - | - | - | - | no figure | no figure |
 | flow_drc | (no run) | markers | - | - | - | - | no figure | no figure |

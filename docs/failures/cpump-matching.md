@@ -128,3 +128,56 @@ failed and source stepping resolved it, which the bench's check does not accept:
 rc_cal's operating point that issue 23 names). Seeds 1 to 12: sigma(e) 3.62 ps, mean -1.65 ps,
 sigma(z) 3.40 ps, 3 of 12 above -30 dBc (the review's 20 seeds: 3.47 ps, 4 of 20).
 Not run: the split after either attempt, the loop bench with either attempt.
+
+## The split on main's design, and attempt 3: a shorter both-on time (2026-12-22, second stop)
+
+**Main's design at 4dc6fed** (lock_sense's new cut, rc_cal's latch reset, the select gate's xb
+keeper; the pump's netlist unchanged). The CI run on 4dc6fed (README, "Results", run (a)):
+sigma(e) 4.485 ps, mean -1.056 ps, nominal e -1.771 ps, 6 of 20 seeds above -30 dBc (worst
+-23.89 dBc, seed 1), static_phase_mismatch 14.51 ps. With one block's devices drawn (`MISMATCH_DESIGN_OPTIONS="--only CELLS"
+signoff sim signoff/rotrak.toml mismatch --corner tt --out build/mm-CELLS` in a clean clone of
+4dc6fed, 14:42 to 14:57 UTC, three at once beside make wire):
+
+| devices drawn | sigma(e) ps | mean(e) ps | seeds above -30 dBc |
+|---|---|---|---|
+| all (CI run (a)) | 4.485 | -1.056 | 6 |
+| cpump | 4.027 | -0.277 | 6 |
+| pfd | 0.894 | -2.077 | 0 |
+| lock_sense and sel_gate | 0.042 | -1.781 | 0 |
+
+The bench draws every device's shift from one generator in the netlist's order (the ring's cells,
+refbuf, divider, sel_gate, pfd, cpump, ...), so the select gate's three keeper devices give the
+PFD, the pump and every later block other draws than on 96f7e64: a new sample of 20 dies. On it
+the pump alone gives 4.03 ps (3.47 on the old sample) and the PFD 0.89 (1.55): the rise from 3.94
+to 4.49 ps is the sample's, by these splits, not the new blocks' (0.04 ps together). With 20
+seeds a sigma has a standard error of about 16 %.
+
+**Attempt 3** (branch i23-pump3, 53ba96f): the pump's share scales with the time UP and DN are
+both on (the proxy above: 0.48 / 1.78 / 2.90 ps at 10 / 20 / 30 ps), and that time is the PFD's
+reset pulse. The NOR's two PMOS slvt in place of rvt (4 fins each) shorten it, by the PFD block
+bench (benches/blocks/pfd.sp at each corner's model, supply and temperature, 2026-12-22 14:45
+UTC): 19.7 -> 14.3 ps at tt, 26.0 -> 18.3 at ss, 15.8 -> 11.6 at ff; the width gain near dt = 0
+from -1.08 to -1.24 and its linearity error over +-10 ps from 0.60 to 1.74 ps at tt (the pulses
+near zero shorter than their own rise). The reset NMOS slvt as well gave 11.7 ps at tt and 9.8 at
+ff, with a linearity error of 2.30 ps: not taken. The mismatch bench on that design (same
+commands in the branch's worktree, 14:47 to 15:00 UTC):
+
+| devices drawn | sigma(e) ps | mean(e) ps | nominal e ps | seeds above -30 dBc | static_phase_mismatch ps |
+|---|---|---|---|---|---|
+| all | 3.180 | -2.578 | -2.724 | 4 (worst -25.01 dBc) | 12.12 |
+| cpump | 2.597 | -1.839 | | 3 | 9.63 |
+
+The pump's share falls from 4.03 to 2.60 ps (-36 %) and sigma(e) from 4.49 to 3.18 ps (-29 %),
+4 of 20 seeds above -30 dBc against 6. The nominal e moves from -1.77 to -2.72 ps (the nominal
+spur from -38.06 to -33.97 dBc): the shorter pulse moves the zero-charge point, which the off-edge
+balance (Cda) was set for at 20 ps. Missed: the aim (sigma(e) 2.0 ps or less, at most 1 of 20);
+attempt 3 of 3. Not on main: the loop bench and the whole CI were not run on it before this
+stop's end but for the loop at ff (below), nor the balance made again for the shorter pulse.
+
+Attempt 3's loop at ff (`signoff sim signoff/rotrak.toml loop --corner ff --at ndiv=N` in the
+branch's worktree, 14:57 to 15:29 UTC, beside make wire): N = 16 in 28.8 min, spur -42.71 dBc,
+static phase 1.95 ps, step_match 11.45 %; N = 24 in 31.2 min, -40.60 dBc, 1.81 ps, 6.15 %; both
+fell into the step trap at 5 and 4.0 ps and ran to the end at 3.33 ps, as main's design does (the
+CI run on 4dc6fed: 1.88 and 1.71 ps, -42.45 and -40.30 dBc). Not run on it: the other corners,
+the model, make wire, the lock_sense and hand-back benches. It is the next change to bring to main
+once a whole CI run and make wire run on it.

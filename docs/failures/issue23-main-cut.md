@@ -64,3 +64,10 @@ at the last retry (docs/failures/pfd-dn-arming-race.md, "The arming alone at ff"
 The mismatch bench's design options (i23-pump, 2f7911b) and the hand-back bench's slack at refc
 with the DN arming's and xb's figures (i23-pfdsel's benches, without its circuits) came back too:
 sign-off runs neither option, and the hand-back bench is a design bench.
+
+Main's cut at the second stop's end: 4dc6fed's circuits, benches and logic (later commits change
+docs, comments and signoff/pending): `.ci/run` on a clean clone, 2026-12-22 14:02 to 14:40 UTC,
+SIGNOFF OPEN in 38 min 0 s and 276.2 core-minutes, and `make wire` in the same clone, 14:41 to
+15:33 UTC, SIGNOFF OPEN (README, "Results"). The pump's attempt 3 (a shorter both-on time,
+branch i23-pump3) ran the ff loop at main's pace but had no whole CI run: not on main
+(cpump-matching.md).
