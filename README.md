@@ -147,7 +147,9 @@ the notes named):
   ps (ld_up) and -6.48 to -15.25 ps (ld_dn), the aim of +-10 +- 3 ps missed on the DN side at
   four of eight (docs/failures/lock-sense-sample-before-precharge.md, "On main"; pending
   lock-sense-thresholds);
-- the hand-back bench at N = 24, the four corners and both loads: the injection's memory 0.025 to
+- the hand-back bench at N = 24 and 16, the four corners and both loads (and the fast condition
+  at N = 16): at N = 16 the memory misses 0.2 at tt, 0.15 fF (0.210) and ff, 0.15 fF stopped on
+  the bench's premise (pending injection-handback); at N = 24: the injection's memory 0.025 to
   0.157 (aim 0.2), the window's slack at refc 34.9 to 42.7 ps in lock, the slow cycle still missed
   (-8.8 to -31.9 ps), xb held low by its keeper in that cycle, and the PFD's DN race with its
   margin (fi falls at most 3.99 ps after sel's rise, dbi droops at most 24.8 mV; docs/failures/
@@ -156,8 +158,8 @@ the notes named):
   1.29 ps (docs/failures/rc-cal-latch-power-up.md, "On main"; 908c60c's files, before the keeper);
 - the ten ff loop runs that chose what came back from the branches (issue23-main-cut.md, "Brought
   back");
-- the mismatch bench with one block's devices drawn (cpump 4.03 ps, pfd 0.89, lock_sense and
-  sel_gate 0.04) and the pump's attempt 3 on branch i23-pump3 (the PFD's reset pulse 19.7 -> 14.3
+- the mismatch bench with one block's devices drawn (cpump 4.03 ps, pfd 0.89, ring cells 0.81,
+  the rest 1.62, lock_sense and sel_gate 0.04 of it) and the pump's attempt 3 on branch i23-pump3 (the PFD's reset pulse 19.7 -> 14.3
   ps at tt: sigma(e) 3.18 ps, 4 of 20 dies above -30 dBc; not on main: pending
   stretch-static-phase-mismatch).
 

@@ -181,3 +181,21 @@ fell into the step trap at 5 and 4.0 ps and ran to the end at 3.33 ps, as main's
 CI run on 4dc6fed: 1.88 and 1.71 ps, -42.45 and -40.30 dBc). Not run on it: the other corners,
 the model, make wire, the lock_sense and hand-back benches. It is the next change to bring to main
 once a whole CI run and make wire run on it.
+
+The whole split, before and after attempt 3 (the same commands with `--only
+inj_mux,starved_inv,cap_bank` and `--only refbuf,divider,sel_gate,bias,outbuf,lock_sense,rc_cal`,
+15:37 to 16:04 UTC, five at once beside nine hand-back runs):
+
+| devices drawn | main (4dc6fed) sigma(e) ps | seeds above -30 dBc | attempt 3 (53ba96f) sigma(e) ps | seeds above -30 dBc |
+|---|---|---|---|---|
+| all | 4.485 | 6 | 3.180 | 4 |
+| cpump | 4.027 | 6 | 2.597 | 3 |
+| pfd | 0.894 | 0 | 0.905 | 0 |
+| ring cells | 0.807 | 0 | 0.889 | 1 |
+| the rest (refbuf, divider, sel_gate, bias, outbuf, lock_sense, rc_cal) | 1.618 | 0 | 0.972 | 0 |
+
+The root sum of squares of the four groups is 4.50 ps (main) and 3.05 ps (attempt 3) against
+4.49 and 3.18 from all devices at once. The shorter both-on time lowers the pump's share and the
+rest's (the bias sets the pump's current, so its mismatch acts through the same time); the PFD's
+and the ring's stay. Without the pump the other groups give 1.97 ps (main) and 1.58 ps (attempt
+3): the aim of 2.0 ps is out of the pump's reach alone unless its share falls under about 1.2 ps.

@@ -76,3 +76,29 @@ In the slow cycle (a reference edge before sel) xb now rises 32 to 50 ps after y
 by the keeper until an falls, at every corner-load; sel stays high on a held node. In lock xb
 rises -4.7 to +22.6 ps from y's fall, pulled up by P(an). The slow cycle is still missed at every
 corner-load (slack -8.8 to -31.9 ps at refc): signoff/pending, start-margin.
+
+The same bench at N = 16 (`signoff sim benches/design.toml handback --corner C --at ndiv=16 -D
+wire_ff=W`, and the fast condition `--corner tt --at ndiv=16 --at vdd=0.735 --at temp=0`, in a
+clean clone of e9aadc3, whose circuits are 4dc6fed's; 15:37 to 16:04 UTC, nine at once beside
+five mismatch runs, 19 to 23 minutes each):
+
+| corner, load | band | slack in lock | slow cycle's slack (caught) | fi < Vt after sel (lock / slow) | dbi droop, mV (lock / slow) | xb after y, slow | memory small / 20 ps | spur dBc |
+|---|---|---|---|---|---|---|---|---|
+| tt, 0.15 fF | 12 | 63.3 | +8.3 (1) | +3.79 / +3.72 | 15.3 / 26.6 | +38.5 | 0.210 / 0.101 | -60.27 |
+| tt, 0.30 fF | 11 | 62.6 | +7.4 (1) | +2.14 / +2.15 | 10.8 / 19.7 | +47.0 | 0.020 / 0.066 | -64.10 |
+| ss, 0.15 fF | 6 | 55.9 | +0.9 (1) | +5.97 / +5.98 | 17.4 / 20.3 | +48.6 | 0.150 / 0.094 | -58.52 |
+| ss, 0.30 fF | 5 | 54.8 | -0.9 (0) | +3.46 / +3.49 | 11.3 / 13.1 | +59.7 | 0.119 / 0.063 | -58.69 |
+| ss_cold, 0.15 fF | 6 | 64.8 | +8.9 (1) | +3.46 / +3.45 | 15.9 / 24.2 | +40.3 | 0.077 / 0.056 | -49.74 |
+| ss_cold, 0.30 fF | 6 | 62.9 | +10.1 (1) | +1.25 / +1.25 | 11.2 / 16.8 | +55.4 | 0.087 / 0.040 | -53.78 |
+| ff, 0.15 fF | | | | | | | (0.196 / 0.144, logged) | |
+| ff, 0.30 fF | 21 | 67.5 | +15.9 (1) | +1.77 / +1.78 | 9.6 / 19.7 | +36.6 | 0.030 / 0.104 | -59.26 |
+| tt, 0.735 V, 0 C, 0.15 fF | 15 | 66.4 | +16.7 (1) | +4.41 / +4.41 | 15.9 / 29.1 | +31.9 | 0.062 / 0.126 | -56.02 |
+
+ff, 0.15 fF stopped on the bench's own premise after its kick runs ("only 195 steps a cycle in the
+fine part": its injected runs fell into the step trap at 3.30 ps and ran again at 1.65 ps, and
+the fine part of the measured cycles then held fewer steps than the bench requires), so its
+pattern, slack and timing figures were not measured; the kick runs had logged memory +0.196
+(small) and +0.144 (20 ps). At N = 16 the window has some 55 to 68 ps of slack and the slow
+cycle is caught but at ss, 0.30 fF (-0.9 ps); the memory is within 0.2 but at tt, 0.15 fF (0.210,
+small kick). The PFD's race at N = 16: fi falls at most 5.98 ps after sel's rise (ss, 0.15 fF),
+dbi droops at most 29.1 mV (the fast condition's slow cycle).
