@@ -116,10 +116,9 @@ Sign-off figures of this stop, 2026-12-22 (README, "Results", says what the runs
 Every row but the two open ones is met at every corner-mode at both loads (the binding rows:
 band, filter, lock, spur, power, step_match, the model's rows and the logic's). The least
 margins: spur -36.12 dBc at ss, N = 16, 0.30 fF (against -30) and the stretch row static_phase
-3.72 ps there (against 4). The move of every
-row from the table before (the README of 54293a6: runs of 0457ba5) to run (a) is in
-docs/issue23-moves.md (tools/table_moves.py); from (a) to (b) in docs/wire-load-moves.md (`make
-moves`). The moves and their causes:
+3.72 ps there (against 4). The move of every row from the table before (the README of
+54293a6: runs of 0457ba5) to run (a) is in docs/issue23-moves.md (tools/table_moves.py); from
+(a) to (b) in docs/wire-load-moves.md (`make moves`). The moves and their causes:
 - static_phase rose by 0.39 to 0.84 ps at seven of the eight corner-modes (ss, N = 16 the largest,
   2.77 ps against 4): lock_sense's new cut loads the PFD's up and dn with its 4-fin set devices;
   at ff, N = 24 lock_sense alone moved it from 1.25 to 1.67 ps (docs/failures/issue23-main-cut.md,
@@ -148,8 +147,9 @@ the notes named):
   four of eight (docs/failures/lock-sense-sample-before-precharge.md, "On main"; pending
   lock-sense-thresholds);
 - the hand-back bench at N = 24 and 16, the four corners and both loads (and the fast condition
-  at N = 16): at N = 16 the memory misses 0.2 at tt, 0.15 fF (0.210) and ff, 0.15 fF stopped on
-  the bench's premise (pending injection-handback); at N = 24: the injection's memory 0.025 to
+  at N = 16): at N = 16 the memory misses 0.2 at tt, 0.15 fF (0.210), ff, 0.15 fF stopped on the
+  bench's premise, and the slow cycle is caught but at ss, 0.30 fF (-0.9 ps; pending
+  injection-handback, start-margin); at N = 24: the injection's memory 0.025 to
   0.157 (aim 0.2), the window's slack at refc 34.9 to 42.7 ps in lock, the slow cycle still missed
   (-8.8 to -31.9 ps), xb held low by its keeper in that cycle, and the PFD's DN race with its
   margin (fi falls at most 3.99 ps after sel's rise, dbi droops at most 24.8 mV; docs/failures/
@@ -159,8 +159,9 @@ the notes named):
 - the ten ff loop runs that chose what came back from the branches (issue23-main-cut.md, "Brought
   back");
 - the mismatch bench with one block's devices drawn (cpump 4.03 ps, pfd 0.89, ring cells 0.81,
-  the rest 1.62, lock_sense and sel_gate 0.04 of it) and the pump's attempt 3 on branch i23-pump3 (the PFD's reset pulse 19.7 -> 14.3
-  ps at tt: sigma(e) 3.18 ps, 4 of 20 dies above -30 dBc; not on main: pending
+  the rest 1.62, lock_sense and sel_gate 0.04 of it) and the pump's attempt 3 on branch
+  i23-pump3 (the PFD's reset pulse 19.7 -> 14.3 ps at tt: sigma(e) 3.18 ps, the pump alone 2.60,
+  4 of 20 dies above -30 dBc; its ff loops ran at main's pace; not on main: pending
   stretch-static-phase-mismatch).
 
 What the issue "A pump that matches, lock sensing that holds by construction, and benches that
