@@ -201,7 +201,12 @@ and the faults to come. The slowest chain is the loop at ff, N = 24 (31.9 min: i
 falls into the step trap at 5 and 4.0 ps and runs at 3.33 ps); on a machine 2.4 times slower it
 would take some 77 minutes, under its 105-minute limit and the CI's 120. `make wire` (run (b)) took 51 min 50 s wall, eight benches at
 once beside three to five design runs (392.6 minutes of run folders; its loops 29.7 to 36.5
-min; no loop run fell into the step trap at 0.30 fF).
+min; no loop run fell into the step trap at 0.30 fF). A second `.ci/run` on a clean clone of b5a2ada (docs and pending
+changed since 4dc6fed), alone on the machine, 2026-12-22 16:05 to 16:50 UTC: SIGNOFF OPEN, 44 min
+36 s, 317.1 core-minutes (5.8 system), every figure in spec/values.csv equal to (a)'s; its
+benches ran 5 to 20 % slower (loop 23.7 to 36.8 min, ff, N = 24 the slowest; model 3.6 to 7.8;
+mismatch 12.2; osc 4.3 to 5.8; filter 0.8), each still under 2.5 times its limit's share
+(loop 92 against 105, mismatch 30.6 against 35).
 
 ## Tools
 
