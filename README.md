@@ -205,8 +205,8 @@ min; no loop run fell into the step trap at 0.30 fF). A second `.ci/run` on a cl
 changed since 4dc6fed), alone on the machine, 2026-12-22 16:05 to 16:50 UTC: SIGNOFF OPEN, 44 min
 36 s, 317.1 core-minutes (5.8 system), every figure in spec/values.csv equal to (a)'s; its
 benches ran 5 to 20 % slower (loop 23.7 to 36.8 min, ff, N = 24 the slowest; model 3.6 to 7.8;
-mismatch 12.2; osc 4.3 to 5.8; filter 0.8), each still under 2.5 times its limit's share
-(loop 92 against 105, mismatch 30.6 against 35).
+mismatch 12.2; osc 4.3 to 5.8; filter 0.8), each limit still at least 2.5 times its time
+(loop: 2.5 x 36.8 = 92 against 105; mismatch 30.6 against 35).
 
 ## Tools
 
