@@ -8,10 +8,9 @@ logged memory +0.196 (small kick) and +0.144 (20 ps); then the bench stopped: "o
 cycle in the fine part" (it requires 0.98 x FINE_STEPS = 196 steps an output cycle there). No
 pattern, slack, timing or memory figure was printed: the run gives no figure.
 
-**Cause** (read from the log, not isolated by a run). The fine part's steps come from the step
-pacer (PACE_RATIO, an isolated sine that trap follows at about 7.5 steps a cycle); at ff, N = 16
-the output period is the shortest the bench sees at this load, and the pacer's count came out 2.5 %
-under the bench's target in the retried run. The same bench at ff, N = 16, 0.30 fF and at the
+**Cause** (not isolated by a run). The fine part's steps come from the step pacer (PACE_RATIO,
+an isolated sine that trap follows at about 7.5 steps a cycle); in the run retried at 1.65 ps the
+count came out 2.5 % under the bench's target. Why this run and not the others was not found. The same bench at ff, N = 16, 0.30 fF and at the
 other corners met the premise.
 
 **Fix.** None made: the premise is the bench's guard on its own accuracy and stays as it is (no
