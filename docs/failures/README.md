@@ -54,6 +54,7 @@ The hand-back from the reference to the ring: the mux and the select gate togeth
 - [handback-sharp-release.md](handback-sharp-release.md): hand-back: a sharp, earlier release cut the first period from +11.0 to +2.5 ps; the slow ring is still missed
 - [handback-tg-mux.md](handback-tg-mux.md): hand-back: clocked-inverter mux with its data devices at the rails shortened the first period
 - [handback-slack-at-refc.md](handback-slack-at-refc.md): hand-back bench: the window's slack was read at the pin, not at the mux's own reference refc
+- [handback-ff16-fine-steps.md](handback-ff16-fine-steps.md): hand-back bench at ff, N = 16, 0.15 fF: stopped on its fine-step premise
 
 ## sel_gate
 
