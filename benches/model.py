@@ -402,14 +402,18 @@ def main():
     t_all = time.time()
     log(f"model bench, corner {corner}, {'N = ' + str(ndiv) if ndiv else 'no ndiv: mode change and uncovered references'}")
     trim = trim_code(work, header, netlist, vdd, log)
+    osdi = md.compile_va(work)
     t0 = time.time()
+    ndivs = (ndiv,) if ndiv else (16, 24)
     params, info = mm.measure_blocks(os.path.join(work, "blocks"), header, netlist, vdd, trim,
-                                     edges=ndiv is None, log=log)
+                                     osdi, ndivs, edges=ndiv is None, log=log)
     t_blocks = time.time() - t0
     log(f"block measurements: {t_blocks:.0f} s")
     with open(os.path.join(work, "model_params.json"), "w") as f:
-        json.dump(params, f, indent=1, default=float)
-    osdi = md.compile_va(work)
+        json.dump({"corner": corner, "ndiv": ndiv, "params": params,
+                   "figures": {"force": info["force"], "timing": info["timing"],
+                               "timing_s": info["timing_s"]}},
+                  f, indent=1, default=float)
     so = md.compile_cosim(work)
     figs = {}
     chk = max(abs(c[4]) for c in info["ring_check"])

@@ -9,8 +9,11 @@
 // three-pole fit of the transistor filter's measured transfer at the corner and trim code.
 // Trim: R1 and R2 scale by (1 + rstep (code - code0)), code = r4..r0 (binary, r0 the LSB), so a
 // larger code is a longer time constant; at code0 the filter is the measured one.
-// Forcing: fmid, flo, fhi pull iin, m and p through gf to the measured forced levels vmid, vlo,
-// vhi of the transistor filter; released, the filter rests at that voltage. vbn is not used.
+// Forcing: fmid, flo, fhi pull iin through gfi, and m and p through gfmp each, to the measured
+// forced levels vmid, vlo, vhi of the transistor filter; released, the filter rests at that
+// voltage. gfi is the transistor's small-signal conductance from iin to its forced level, gfmp
+// the conductance that gives the model vctrl's measured settle time when the forcing switches
+// from flo to fhi (benches/lib/model_meas.py, forcing_meas and forcing_params). vbn is not used.
 `include "constants.vams"
 `include "disciplines.vams"
 
@@ -29,7 +32,8 @@ module rotrak_lpf(vdd, vss, vbn, iin, vctrl, fmid, flo, fhi, r0, r1, r2, r3, r4)
     parameter real vmid = 0.40;
     parameter real vlo = 0.30;
     parameter real vhi = 0.50;
-    parameter real gf = 1m;
+    parameter real gfi = 1m;       // set from the measurement (model_deck requires it)
+    parameter real gfmp = 1m;
     parameter real w = 0.04;
     real vd, code, ks, fm, fl, fh, fe, fv;
 
@@ -56,8 +60,8 @@ module rotrak_lpf(vdd, vss, vbn, iin, vctrl, fmid, flo, fhi, r0, r1, r2, r3, r4)
         I(m, vctrl) <+ c1 * ddt(V(m, vctrl));
         I(p, vss) <+ c2 * ddt(V(p, vss));
         V(vctrl, vss) <+ V(p, vss);
-        I(iin, vss) <+ gf * (fe * V(iin, vss) - fv);
-        I(m, vss) <+ gf * (fe * V(m, vss) - fv);
-        I(p, vss) <+ gf * (fe * V(p, vss) - fv);
+        I(iin, vss) <+ gfi * (fe * V(iin, vss) - fv);
+        I(m, vss) <+ gfmp * (fe * V(m, vss) - fv);
+        I(p, vss) <+ gfmp * (fe * V(p, vss) - fv);
     end
 endmodule

@@ -26,6 +26,11 @@ def stand_ins(monkeypatch):
     monkeypatch.setattr(mm, "pump_meas", lambda *a, **k: {
         "up": [1e-8] + [5e-7 * 2 ** i for i in range(6)],
         "dn": [1e-8] + [5e-7 * 2 ** i for i in range(6)], "i_up": [5e-7], "i_dn": [5e-7]})
+    monkeypatch.setattr(mm, "forcing_meas", lambda *a, **k: {"g_iin": 2e-4, "t_settle": 1e-8})
+    monkeypatch.setattr(mm, "forcing_params", lambda *a, **k: {"gfi": 2e-4, "gfmp": 1.2e-5})
+    monkeypatch.setattr(mm, "timing_meas", lambda *a, **k: (
+        {"pfd": {"trst": 1e-11}, "sel": {"tset": 1e-11}, "ring": {a[7][0]: {"tinj": 1e-12}}},
+        {}, {}))
     calls = []
 
     def ring(work, header, netlist, vdd, levels, band, log=print):
@@ -36,11 +41,12 @@ def stand_ins(monkeypatch):
 
 
 def test_ring_from_the_callers_free_runs(stand_ins, tmp_path):
-    params, info = ml.preset_blocks(str(tmp_path), "h", "n", 0.7, 12, 6, ring_free=FREE,
+    params, info = ml.preset_blocks(str(tmp_path), "h", "n", 0.7, 12, 6, {}, 24, ring_free=FREE,
                                     log=lambda m: None)
     assert stand_ins == []                      # no ring measured here
     osc = params["osc"]
     # each frequency at the control voltage of its free run (fmid's: the filter's level here)
+    assert params["ring"] == {"tinj": 1e-12} and params["lpf"]["gfmp"] == 1.2e-5
     assert osc["band"] == 6 and osc["v"] == [FREE["flo"][1], LEVELS["fmid"], FREE["fhi"][1]]
     for name, v in zip(("flo", "fmid", "fhi"), osc["v"]):
         # the model ring's period at the band and level is the free run's, at any band's bits
@@ -53,7 +59,7 @@ def test_ring_from_the_callers_free_runs(stand_ins, tmp_path):
 
 
 def test_ring_measured_at_the_band_without_free_runs(stand_ins, tmp_path):
-    params, info = ml.preset_blocks(str(tmp_path), "h", "n", 0.7, 12, 9, log=lambda m: None)
+    params, info = ml.preset_blocks(str(tmp_path), "h", "n", 0.7, 12, 9, {}, 24, log=lambda m: None)
     assert stand_ins == [((LEVELS["flo"], LEVELS["fmid"], LEVELS["fhi"]), 9)]
     assert params["osc"]["base"] == pytest.approx([1 / 5.0e9, 1 / 5.9e9, 1 / 6.4e9])
 
@@ -66,7 +72,8 @@ def test_ring_measured_at_the_band_without_free_runs(stand_ins, tmp_path):
 ])
 def test_free_runs_that_are_not_the_filters_levels_fail(stand_ins, tmp_path, bad):
     with pytest.raises(mm.MeasError):
-        ml.preset_blocks(str(tmp_path), "h", "n", 0.7, 12, 6, ring_free=bad, log=lambda m: None)
+        ml.preset_blocks(str(tmp_path), "h", "n", 0.7, 12, 6, {}, 24, ring_free=bad,
+                         log=lambda m: None)
 
 
 def test_band_osc_refuses_a_bad_measure():

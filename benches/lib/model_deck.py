@@ -117,12 +117,14 @@ def cp_model_line(p):
     return ".model cp_m rotrak_cpump " + " ".join(parts)
 
 
-LPF_KEYS = ("c0", "c1", "c2", "r1", "r2", "g0", "code0", "rstep", "vmid", "vlo", "vhi")
+LPF_KEYS = ("c0", "c1", "c2", "r1", "r2", "g0", "code0", "rstep", "vmid", "vlo", "vhi", "gfi",
+            "gfmp")
 
 
 def lpf_model_line(p):
-    """.model line of lpf.va from p = {c0, c1, c2, r1, r2, g0, code0, rstep, vmid, vlo, vhi}
-    (every key required: a missing one, e.g. the trim's rstep, raises ModelError)."""
+    """.model line of lpf.va from p = {c0, c1, c2, r1, r2, g0, code0, rstep, vmid, vlo, vhi, gfi,
+    gfmp} (every key required: a missing one, e.g. the trim's rstep or the forcing's
+    conductances, raises ModelError)."""
     missing = [k for k in LPF_KEYS if k not in p]
     if missing:
         raise ModelError(f"the model filter's parameters lack {', '.join(missing)}")
@@ -130,18 +132,19 @@ def lpf_model_line(p):
             f"c0={p['c0']:.6e} c1={p['c1']:.6e} c2={p['c2']:.6e} rr1={p['r1']:.6e} "
             f"rr2={p['r2']:.6e} g0={p['g0']:.6e} code0={p['code0']} "
             f"rstep={p['rstep']:.6g} vmid={p['vmid']:.6f} vlo={p['vlo']:.6f} "
-            f"vhi={p['vhi']:.6f}")
+            f"vhi={p['vhi']:.6f} gfi={p['gfi']:.6e} gfmp={p['gfmp']:.6e}")
 
 
-DLS = 23e-12    # pfd.va's lock-sense delay: with trst = 8 ps the flags rise for a lead or lag
-                # of 10 ps and more and stay 0 at 8 ps, the interfaces' "about 10 ps" (dls =
-                # 20 ps gave 8 ps: docs/failures/model-design-runs.md)
-
-
-def pfd_model_line(p=None):
-    p = p or {}
-    return (".model pfd_m rotrak_pfd "
-            f"trst={p.get('trst', 8e-12):.4e} dls={p.get('dls', DLS):.4e}")
+def timing_lines(params):
+    """The .model lines of the blocks whose timing is measured at the corner: pfd.va (reset,
+    skew, lock-sense delays: benches/lib/model_pfd.py), selgate.va (set and release delays:
+    benches/lib/model_sel.py). Each block's parameters must be in params ("pfd", "sel"); there
+    is no default timing: a missing block raises ModelError."""
+    from . import model_pfd, model_sel
+    for key in ("pfd", "sel", "ring"):
+        if not params.get(key):
+            raise ModelError(f"the model's {key} timing was not measured: no parameters")
+    return [model_pfd.model_line(params["pfd"]), model_sel.model_line(params["sel"])]
 
 
 def bits_sources(value, n, prefix, level="{vdd}"):
@@ -153,18 +156,20 @@ def analog_part(params, osdi, nfine=80, nfree=NFREE):
     """The Verilog-A instances and models (nodes: vdd ref out fb y sel last vctrl iin up dn
     ld_up ld_dn ld_cmp b0..b4 c0..c5 r0..r4 fmid flo fhi inj_en); nfine: osc.va's pace while
     injected (T / nfine), nfree while it runs free (T / nfree)."""
+    from . import model_ring
     lines = [f"* compiled Verilog-A: {', '.join(sorted(osdi))}",
-             "Nosc vdd 0 vctrl ref sel b0 b1 b2 b3 b4 out fb y inj_en pace osc_m",
+             "* the mux takes selm, the select gate's own line for it; the PFD and its lock sense",
+             "* take sel (circuits/rotrak_core.sp)",
+             "Nosc vdd 0 vctrl ref selm b0 b1 b2 b3 b4 out fb y inj_en pace osc_m",
              "Npfd vdd 0 ref fb sel up dn ld_up ld_dn ld_cmp pfd_m",
-             "Nsel vdd 0 last y ref inj_en sel out sel_m",
+             "Nsel vdd 0 last y ref inj_en sel out fb selm sel_m",
              "Ncp vdd 0 up dn c0 c1 c2 c3 c4 c5 iin cp_m",
              "Nlpf vdd 0 0 iin vctrl fmid flo fhi r0 r1 r2 r3 r4 lpf_m",
-             osc_model_line(params["osc"], nfine, nfree),
+             osc_model_line(params["osc"], nfine, nfree) + " "
+             + model_ring.osc_line_part(params["ring"]),
              cp_model_line(params["cp"]),
              lpf_model_line(params["lpf"]),
-             pfd_model_line(params.get("pfd")),
-             ".model sel_m rotrak_selgate",
-             ]
+             ] + timing_lines(params)
     return "\n".join(lines)
 
 

@@ -46,7 +46,7 @@ RING_FREE_VTOL = 20e-3    # the caller's free-run control voltages against the f
                           # ss 3 to 5 mV); further off, they are not the forced levels
 
 
-def preset_blocks(work, header, netlist, vdd, trim, band, ring_free=None, log=print):
+def preset_blocks(work, header, netlist, vdd, trim, band, osdi, ndiv, ring_free=None, log=print):
     """The model's blocks for a run at one band: (params, info) as model_meas.measure_blocks
     gives them, the ring's fit holding only `band` (model_meas.band_osc). The filter and pump
     are measured (model_meas.filter_meas, pump_meas); the ring's frequencies at the three forced
@@ -74,12 +74,18 @@ def preset_blocks(work, header, netlist, vdd, trim, band, ring_free=None, log=pr
         lv = tuple(vs)          # each frequency at the control voltage it was measured at
         how = "the caller's free runs"
     osc = mm.band_osc(lv, band, freqs)
+    force = mm.forcing_meas(os.path.join(work, "force"), header, netlist, vdd, trim)
+    fm["lpf"].update(mm.forcing_params(os.path.join(work, "force"), fm["lpf"], force, vdd, osdi,
+                                       log=log))
+    tp, tf, ts = mm.timing_meas(work, header, netlist, vdd, osdi, osc, lv, (ndiv,), band=band,
+                                log=log)
+    tp["ring"] = tp["ring"][ndiv]
     log(f"model blocks at band {band}: ring ({how}) " + ", ".join(
         f"{f / 1e9:.4f} GHz at {v:.4f} V" for f, v in zip(freqs, lv))
         + f"; pump code 1 {cp['i_up'][0] * 1e6:.3f} uA; filter trim {trim}")
-    params = {"osc": osc, "cp": {"up": cp["up"], "dn": cp["dn"]}, "lpf": fm["lpf"], "pfd": {}}
+    params = {"osc": osc, "cp": {"up": cp["up"], "dn": cp["dn"]}, "lpf": fm["lpf"], **tp}
     info = {"filter": fm, "pump": cp, "ring_seg": [(v, band) for v in lv], "ring_f": freqs,
-            "levels": lv, "ring_from": how}
+            "levels": lv, "ring_from": how, "force": force, "timing": tf, "timing_s": ts}
     return params, info
 
 
@@ -112,11 +118,11 @@ def step_response(header, netlist, work, ndiv, band, code, trim, t_step, vdd=Non
     """
     vdd = float(os.environ["SIGNOFF_VDD"]) if vdd is None else vdd
     os.makedirs(work, exist_ok=True)
+    osdi = md.compile_va(work)
     if blocks is None:
         blocks = preset_blocks(os.path.join(work, "blocks"), header, netlist, vdd, trim, band,
-                               ring_free=ring_free, log=log)
+                               osdi, ndiv, ring_free=ring_free, log=log)
     params, info = blocks
-    osdi = md.compile_va(work)
     div_so = md.compile_verilog(work, "rotrak_div.v")
     ts = md.step_time(1 / TREF, 2e-9, t_step)
     tstop = ts + AFTER_STEP + 2 * TREF

@@ -604,8 +604,88 @@ def osc_check(osc, seg, freqs, start):
     return out
 
 
-def measure_blocks(work, header, netlist, vdd, trim, edges=False, log=print):
-    """Everything the model needs at this corner: returns (params for model_deck, info)."""
+def lock_point(osc, levels, ndiv, f_ref=250e6):
+    """The band and control at which the logic will lock the model ring, from its fit: the band
+    search's rule (benches/lib/coredeck.py, band_target: the slowest band whose frequency at the
+    forced mid level is at least KEEP_COUNT / COUNT_CYCLES of N f_ref), then the control voltage
+    at which that band runs at N f_ref (bisection on the fit between the low and high forced
+    levels, continued 0.1 V beyond them). Raises MeasError when no band is fast enough or the
+    band's tuning does not reach N f_ref."""
+    from .coredeck import band_target
+    target, f0 = band_target(ndiv), ndiv * f_ref
+    vmid = levels[1]
+    fast = [b for b in range(32) if 1 / osc_period(osc, b, vmid) >= target]
+    if not fast:
+        raise MeasError(f"no band of the ring's fit runs {target / 1e9:.4f} GHz at mid control")
+    band = max(fast)
+    return band, lock_control(osc, band, levels, ndiv, f_ref)
+
+
+def lock_control(osc, band, levels, ndiv, f_ref=250e6):
+    """The control voltage at which `band` of the ring's fit runs at N f_ref (bisection between
+    the low and high forced levels, continued 0.1 V beyond them); MeasError when the band's
+    tuning does not reach it there."""
+    f0 = ndiv * f_ref
+    lo, hi = levels[0] - 0.1, levels[2] + 0.1
+    flo, fhi = 1 / osc_period(osc, band, lo), 1 / osc_period(osc, band, hi)
+    if not (min(flo, fhi) < f0 < max(flo, fhi)):
+        raise MeasError(f"band {band}'s fit does not reach {f0 / 1e9:.4f} GHz between {lo:.3f} "
+                        f"and {hi:.3f} V")
+    rising = fhi > flo
+    for _ in range(60):
+        v = 0.5 * (lo + hi)
+        if (1 / osc_period(osc, band, v) < f0) == rising:
+            lo = v
+        else:
+            hi = v
+    return 0.5 * (lo + hi)
+
+
+def timing_meas(work, header, netlist, vdd, osdi, osc, levels, ndivs, band=None, log=print):
+    """The blocks' timing at the corner, each by its own short transistor deck and the model's
+    solve to it: the PFD's reset on-times, skew and lock-sense thresholds (model_pfd), the select
+    gate's set and release delays (model_sel), and the mux's path difference and the injection's
+    memory of the ring at the band and control where the logic will lock it for each N of ndivs
+    (model_ring, at lock_point; with `band` given, at that band and the control where it runs
+    at N f_ref: the preset runs). Returns (params {"pfd", "sel", "ring"}, figures {"pfd", "sel",
+    "ring"}, seconds by block)."""
+    import time
+    from . import model_pfd, model_ring, model_sel
+    secs, figs, params = {}, {}, {}
+    t0 = time.time()
+    figs["pfd"] = model_pfd.measure(os.path.join(work, "pfd"), header, netlist, vdd, log=log)
+    params["pfd"] = model_pfd.model_params(figs["pfd"], os.path.join(work, "pfd_model"), vdd,
+                                           log=log)
+    secs["pfd"] = time.time() - t0
+    t0 = time.time()
+    figs["sel"] = model_sel.measure(os.path.join(work, "sel"), header, netlist, vdd, log=log)
+    params["sel"] = model_sel.model_params(figs["sel"], os.path.join(work, "sel_model"), vdd,
+                                           log=log)
+    secs["sel"] = time.time() - t0
+    t0 = time.time()
+    figs["ring"], params["ring"] = {}, {}
+    for n in ndivs:
+        if band is None:
+            b, v = lock_point(osc, levels, n)
+        else:
+            b, v = band, lock_control(osc, band, levels, n)
+        log(f"ring timing at N = {n}: band {b}, control {v:.4f} V (the fit's lock point)")
+        f = model_ring.measure(os.path.join(work, f"ring_{n}"), header, netlist, vdd, b, v, n,
+                               log=log)
+        figs["ring"][n] = f
+        params["ring"][n] = model_ring.model_params(f, osc, os.path.join(work, f"ring_model_{n}"),
+                                                    vdd, log=log)
+    secs["ring"] = time.time() - t0
+    return params, figs, secs
+
+
+def measure_blocks(work, header, netlist, vdd, trim, osdi, ndivs, edges=False, log=print):
+    """Everything the model needs at this corner: returns (params for model_deck, info).
+    osdi: model_deck.compile_va's compiled blocks (the forcing's and the timing's solves run
+    them); ndivs: the N of the run's modes (the ring's timing is measured at each one's lock
+    point; params["ring"] then holds one set by N)."""
+    import time
+    t0 = time.time()
     fm = filter_meas(os.path.join(work, "lpf"), header, netlist, vdd, trim)
     lv = (fm["levels"]["flo"], fm["levels"]["fmid"], fm["levels"]["fhi"])
     log(f"filter: range {fm['vmin']:.4f} to {fm['vmax']:.4f} V, forced lo/mid/hi "
@@ -614,6 +694,12 @@ def measure_blocks(work, header, netlist, vdd, trim, edges=False, log=print):
         f"poles {fm['poles'][1].real:.4e} +- j{abs(fm['poles'][1].imag):.4e} rad/s (dominant "
         f"three of the kept {fm['order'][0]} zeros / {fm['order'][1]} poles model, rms relative "
         f"residual {fm['resid']:.2e})")
+    force = forcing_meas(os.path.join(work, "force"), header, netlist, vdd, trim)
+    fp = forcing_params(os.path.join(work, "force"), fm["lpf"], force, vdd, osdi, log=log)
+    fm["lpf"].update(fp)
+    log(f"forcing: iin {force['g_iin'] * 1e3:.4f} mS to its level; vctrl settles (1 %) in "
+        f"{force['t_settle'] * 1e9:.3f} ns from flo to fhi; model gfi {fp['gfi'] * 1e3:.4f} mS, "
+        f"gfmp {fp['gfmp'] * 1e3:.4f} mS")
     cp = pump_meas(os.path.join(work, "cpump"), header, netlist, vdd, lv[1])
     log(f"pump: code 1 {cp['i_up'][0] * 1e6:.3f}/{cp['i_dn'][0] * 1e6:.3f} uA, code 63 "
         f"{cp['i_up'][-1] * 1e6:.2f}/{cp['i_dn'][-1] * 1e6:.2f} uA (up/dn); DAC fit error "
@@ -629,10 +715,168 @@ def measure_blocks(work, header, netlist, vdd, trim, edges=False, log=print):
     for v, b, f, ff, e in chk:
         log(f"ring check: band {b} at {v:.4f} V: measured {f / 1e9:.4f} GHz, fit {ff / 1e9:.4f} GHz "
             f"({e:+.3f} %)")
+    t_old = time.time() - t0
+    tp, tf, ts = timing_meas(work, header, netlist, vdd, osdi, osc, lv, ndivs, log=log)
+    log(f"block timing: {sum(ts.values()):.0f} s (" + ", ".join(f"{k} {v:.0f} s" for k, v in ts.items())
+        + f"); the filter, forcing, pump and ring before it {t_old:.0f} s")
     info = {"filter": fm, "pump": cp, "ring_seg": seg, "ring_f": freqs, "ring_check": chk,
-            "levels": lv}
+            "levels": lv, "force": force, "timing": tf, "timing_s": ts}
     if edges:
         info["band_low_hz"] = float(freqs[-2])
         info["band_high_hz"] = float(freqs[-1])
-    params = {"osc": osc, "cp": {"up": cp["up"], "dn": cp["dn"]}, "lpf": fm["lpf"], "pfd": {}}
+    params = {"osc": osc, "cp": {"up": cp["up"], "dn": cp["dn"]}, "lpf": fm["lpf"], **tp}
     return params, info
+
+
+# --- the filter's forcing (model/lpf.va: gfi on iin, gfmp on m and p) ---------------------------
+FORCE_ITEST = 1e-6        # the test current into iin while fmid forces it (A): a few mV against
+                          # the forcing path's few kOhm, well inside the switches' linear range
+FORCE_T_SWITCH = 4e-9     # flo forced until then, fhi from then (the switch's settle figure)
+FORCE_TSTOP = 40e-9       # the string settles a level within 1 % in about 10 ns (circuits/lpf.sp)
+FORCE_TMAX = 10e-12       # max step of the settle transients (transistor and model)
+FORCE_SETTLE = 0.01       # the settle figure: vctrl within this share of the step from its end
+FORCE_TOL = 0.03          # the model's settle time within this share of the transistor's
+FORCE_ITER = 12           # secant steps on log(gfmp) at most
+
+
+def settle_time(t, v, t0, tol=FORCE_SETTLE):
+    """Time after t0 from which v stays within tol x |step| of its final value (the mean of its
+    last 2 % of samples), the step being that value less v at t0; MeasError when v does not move
+    or does not settle before the record's last 10 %."""
+    t = np.asarray(t, float)
+    v = np.asarray(v, float)
+    v0 = float(np.interp(t0, t, v))
+    tail = t >= t[0] + 0.98 * (t[-1] - t[0])
+    vf = float(np.mean(v[tail]))
+    step = vf - v0
+    if not abs(step) > 1e-3:
+        raise MeasError(f"settle_time: the step is {step * 1e3:.3f} mV: nothing moved")
+    out = np.nonzero((t > t0) & (np.abs(v - vf) > tol * abs(step)))[0]
+    if len(out) == 0:
+        raise MeasError("settle_time: v within the band at once after the switch")
+    k = int(out[-1])
+    if t[k] > t[0] + 0.9 * (t[-1] - t[0]):
+        raise MeasError("settle_time: v settles only in the record's last 10 %")
+    return float(t[k] - t0)
+
+
+def forcing_meas(work, header, netlist, vdd, trim):
+    """The lpf's forcing at the trim code: g_iin, the small-signal conductance from iin to its
+    forced level with fmid high (two operating points, FORCE_ITEST into and out of iin; the
+    forced level itself is filter_meas's), and t_settle, vctrl's settle time (FORCE_SETTLE of
+    the step) when the forcing switches from flo to fhi at FORCE_T_SWITCH (the force inputs
+    through the bit driver's resistance, iin loaded only by its wire, as with the pump off).
+    Returns {"g_iin": S, "t_settle": s, "v_lo": V, "v_hi": V} (the levels before and after)."""
+    os.makedirs(work, exist_ok=True)
+    text = netlist_text(netlist)
+    ports = subckt_ports(text, "lpf")
+    if ports is None:
+        raise MeasError("the netlist holds no lpf")
+    rdrv = bitdrive.resistance(work, header)
+    base = (f"Vdd vdd 0 {{vdd}}\nXbias vdd 0 vdd vbn vbp bias\nCload vctrl 0 5f\n"
+            + _bits(trim, 5, "r", rdrv) + "Cw_iin iin 0 {cwire}\n")
+    # 1. g_iin: two operating points, the test current out of and into iin
+    deck = os.path.join(work, "force_g.sp")
+    with open(deck, "w") as f:
+        f.write(_head("lpf forcing conductance at iin", header, netlist) + base
+                + bitdrive.source("fm", "{vdd}", rdrv) + "\n"
+                + _lpf_inst(ports, fmid="fm")
+                + f"Itest 0 iin dc {FORCE_ITEST:.3e}\n.control\nset num_threads=1\nop\n"
+                "print v(iin)\nalter Itest dc = " + f"{-FORCE_ITEST:.3e}" + "\nop\nprint v(iin)\n"
+                "quit\n.endc\n.end\n")
+    out = spice.run(deck)
+    vals = [float(x) for x in re.findall(r"^v\(iin\)\s*=\s*([-+0-9.eE]+)", out, re.M)]
+    if len(vals) != 2:
+        raise MeasError(f"forcing: {len(vals)} of 2 operating points printed v(iin)")
+    dv = vals[0] - vals[1]
+    if not dv > 0:
+        raise MeasError(f"forcing: v(iin) did not rise with the current into it ({dv:.3e} V)")
+    g_iin = 2 * FORCE_ITEST / dv
+    # 2. t_settle: flo, then fhi
+    edge = 20e-12
+    ts = FORCE_T_SWITCH
+    lo = f"PWL(0 {{vdd}} {ts:.6e} {{vdd}} {ts + edge:.6e} 0)"
+    hi = f"PWL(0 0 {ts:.6e} 0 {ts + edge:.6e} {{vdd}})"
+    deck = os.path.join(work, "force_settle.sp")
+    raw = os.path.join(work, "force_settle.raw")
+    with open(deck, "w") as f:
+        f.write(_head("lpf forcing switched from flo to fhi", header, netlist) + base
+                + bitdrive.source("fl", lo, rdrv) + "\n" + bitdrive.source("fh", hi, rdrv) + "\n"
+                + _lpf_inst(ports, flo="fl", fhi="fh")
+                + ".option method=trap\n.control\nset num_threads=1\nset filetype=binary\n"
+                f"save v(vctrl)\ntran 1p {FORCE_TSTOP:.6e} 0 {FORCE_TMAX:.3e}\n"
+                "write force_settle.raw\nquit\n.endc\n.end\n")
+    _fresh(raw)
+    spice.run(deck)
+    d = spice.read_raw(raw)
+    os.remove(raw)
+    spice.check_reached(d["time"], FORCE_TSTOP, "lpf forcing settle")
+    t, v = d["time"], d["v(vctrl)"]
+    v_lo = float(np.interp(ts, t, v))
+    v_hi = float(np.mean(v[t >= 0.98 * FORCE_TSTOP]))
+    if not v_hi > v_lo + 0.05:
+        raise MeasError(f"forcing: vctrl went from {v_lo:.4f} to {v_hi:.4f} V on the switch to fhi")
+    return {"g_iin": g_iin, "t_settle": settle_time(t, v, ts), "v_lo": v_lo, "v_hi": v_hi}
+
+
+def _lpf_model_settle(work, lpf, gfi, gfmp, vdd, osdi, tag):
+    """vctrl's settle time in model/lpf.va with the forcing switched from flo to fhi as in
+    forcing_meas (ideal force inputs: the model is behavioural)."""
+    from . import model_deck as md
+    p = dict(lpf, gfi=gfi, gfmp=gfmp)
+    ts, edge = FORCE_T_SWITCH, 20e-12
+    deck = os.path.join(work, tag + ".sp")
+    raw = os.path.join(work, tag + ".raw")
+    with open(deck, "w") as f:
+        f.write(f"* model lpf forcing settle (written by benches/lib/model_meas.py)\n"
+                f".param vdd={vdd:.6f}\nVdd vdd 0 {{vdd}}\n"
+                + bitdrive_free_bits(p["code0"])
+                + f"Vfl flo 0 PWL(0 {{vdd}} {ts:.6e} {{vdd}} {ts + edge:.6e} 0)\n"
+                + f"Vfh fhi 0 PWL(0 0 {ts:.6e} 0 {ts + edge:.6e} {{vdd}})\nVfm fmid 0 0\n"
+                "Nlpf vdd 0 0 iin vctrl fmid flo fhi r0 r1 r2 r3 r4 lpf_m\n"
+                + md.lpf_model_line(p) + "\n.option method=trap\n.control\n"
+                + f"pre_osdi {osdi['lpf']}\nset num_threads=1\nset filetype=binary\n"
+                f"save v(vctrl)\ntran 1p {FORCE_TSTOP:.6e} 0 {FORCE_TMAX:.3e}\nwrite {tag}.raw\n"
+                "quit\n.endc\n.end\n")
+    _fresh(raw)
+    spice.run(deck)
+    d = spice.read_raw(raw)
+    os.remove(raw)
+    spice.check_reached(d["time"], FORCE_TSTOP, "model lpf forcing settle")
+    return settle_time(d["time"], d["v(vctrl)"], ts)
+
+
+def bitdrive_free_bits(code):
+    """The trim bits of a model deck as ideal levels (the model is behavioural)."""
+    return "".join(f"Vr{i} r{i} 0 {'{vdd}' if (code >> i) & 1 else 0}\n" for i in range(5))
+
+
+def forcing_params(work, lpf, force, vdd, osdi, log=print):
+    """model/lpf.va's forcing: gfi = the measured g_iin (the model's iin is forced through gfi
+    alone, so its small-signal conductance to the level is gfi, as the transistor's g_iin), and
+    gfmp (m and p) solved by a secant on log(gfmp) until the model's settle time is within
+    FORCE_TOL of the transistor's t_settle; a miss or a model settle that does not move with
+    gfmp raises MeasError. Returns {"gfi": S, "gfmp": S}."""
+    gfi = float(force["g_iin"])
+    target = float(force["t_settle"])
+    xs, ys = [], []
+    x = np.log(gfi)
+    for k in range(FORCE_ITER):
+        t = _lpf_model_settle(work, lpf, gfi, float(np.exp(x)), vdd, osdi, f"force_model_{k}")
+        xs.append(x)
+        ys.append(np.log(t / target))
+        log(f"forcing: model gfmp {np.exp(x) * 1e3:.4f} mS settles in {t * 1e9:.3f} ns (the "
+            f"transistor's {target * 1e9:.3f} ns)")
+        if abs(t / target - 1) <= FORCE_TOL:
+            return {"gfi": gfi, "gfmp": float(np.exp(x))}
+        if len(xs) == 1:
+            x = x + (0.7 if ys[0] > 0 else -0.7)
+            continue
+        slope = (ys[-1] - ys[-2]) / (xs[-1] - xs[-2])
+        if not slope < 0:
+            raise MeasError(f"forcing: the model's settle time does not fall as gfmp rises "
+                            f"(slope {slope:.3g}); its fastest is not the transistor's")
+        x = xs[-1] - ys[-1] / slope
+        x = float(np.clip(x, xs[-1] - 2.0, xs[-1] + 2.0))
+    raise MeasError(f"forcing: no gfmp within {100 * FORCE_TOL:.0f} % of the transistor's settle "
+                    f"time in {FORCE_ITER} model runs")
