@@ -66,7 +66,8 @@ of ideal PWL sources with the gate's input edges (figs["stim"]: same mid-supply 
 times and levels), measured by the same gate_figures; a secant on each of the four lags (each
 figure depends on its own lag), at most N_ITER runs, until t_set_sel, t_set_selm, t_rel_sel and
 t_rel_selm are each within TOL of the transistor's; else MeasError. The B and C figures are logged
-as checks (one lag a output: the model's release is the same from either input).
+as checks, not fitted: one lag an output makes the model's release the same from either input,
+and it misses the transistor's there by up to 10 ps (docs/failures/model-select-gate-order.md).
 model_line(p) -> ".model sel_m rotrak_selgate tset=... tsetm=... trel=... trelm=...".
 Instance line of the model (node order of model/selgate.va):
   Nsel vdd 0 last y ref inj_en sel out fb selm sel_m

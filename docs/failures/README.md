@@ -197,6 +197,7 @@ The behavioural loop model (benches/model.py, model/).
 - [model-ring-fit.md](model-ring-fit.md): Loop model: the ring's fitted frequency was 1 to 2 % off between the measured points
 - [model-ring-segments-pump-code.md](model-ring-segments-pump-code.md): Model bench: shorter ring segments moved the logic's pump code at N = 16
 - [model-select-gate.md](model-select-gate.md): Loop model: the select gate lost late sets and set on a falling clock
+- [model-select-gate-order.md](model-select-gate-order.md): Loop model: the select gate model's release misses the transistor's in the other input orders
 - [model-step-scatter.md](model-step-scatter.md): Loop model: numerical scatter of 0.5 ps on e_k, above the step-settle tolerance
 
 ## behavioural loop (retired)
