@@ -15,6 +15,24 @@
 //   the ld_up flip-flop, so it changes level once in every window in which the flags are sampled
 //   and holds while none is (as circuits/lock_sense.sp's, on its UP channel clock).
 // Internal state nodes are normalised to 0..1 V; a latch node follows its target at rate 1/tl.
+//
+// Timing parameters set from the transistors at the corner (benches/lib/model_pfd.py); at their
+// neutral values (dck = 0, tdo = 0, dlsu = dlsd = -1) the block is the one described above:
+//   gated clocks    tcku ddt(cku) = ref_s sel_s - cku,  tcku = tck + max(-dck, 0)
+//                   tckd ddt(ckd) = fb_s sel_s - ckd,   tckd = tck + max(dck, 0)
+//                   (dck > 0 lags the dn side's clock: its set, and so the reset of both, comes
+//                   later; sets on_up - on_dn; dck < 0 lags the up side's)
+//   reset           trst ddt(rd) = qu_s qd_s - rd;  rst = 1 - (1 - [rd > 0.5]) sel_s
+//                   (trst sets both on-times)
+//   outputs         tuo ddt(uo) = qu_s - uo,  tdno ddt(dno) = qd_s - dno;  up = vdd uo,
+//                   dn = vdd dno;  tdno = max(tdo, 0), tuo = max(-tdo, 0) (a lag on the dn
+//                   output alone, or on the up output when tdo < 0: the rise skew that the
+//                   clock lag leaves, i.e. the fall skew; at 0 the lag node is the latch's level)
+//   lock sense      ld_up: the up-side gated clock through two lags of dlsu / 1.678 each (the
+//                   pair's step response reaches half way after dlsu), the sampling clock of a
+//                   flip-flop with D = qu_s; ld_dn the same with dlsd on the dn side; dlsu, dlsd
+//                   < 0 take dls (the one delay of both before they were measured apart)
+//   (x_s: the node's smooth step at half its level, sg below.)
 `include "constants.vams"
 `include "disciplines.vams"
 
@@ -22,17 +40,23 @@ module rotrak_pfd(vdd, vss, ref, fb, sel, up, dn, ld_up, ld_dn, ld_cmp);
     inout vdd, vss, ref, fb, sel, up, dn, ld_up, ld_dn, ld_cmp;
     electrical vdd, vss, ref, fb, sel, up, dn, ld_up, ld_dn, ld_cmp;
     electrical cku, ckd, mu, qu, md, qd, rd, lu1, lu2, ld1, ld2, smu, squ, smd, sqd, smc, sqc;
+    electrical uo, dno;
 
     parameter real tl = 2p;         // latch time constant (resolved by the time step: trap rings on a
                                     // node much faster than the step)
     parameter real tck = 3p;        // gated clock lag
     parameter real trst = 8p;       // reset delay (first-order)
+    parameter real dck = 0;         // extra lag of the dn side's gated clock (< 0: the up side's)
+    parameter real tdo = 0;         // lag of the dn output (< 0: of the up output)
     parameter real dls = 12p;       // lock-sense sampling delay (each of two first-order lags: dls/1.68)
+    parameter real dlsu = -1;       // ld_up's sampling delay (< 0: dls)
+    parameter real dlsd = -1;       // ld_dn's sampling delay (< 0: dls)
     parameter real w = 0.04;        // input window, fraction of vdd
     parameter real wl = 0.05;       // latch-level window (normalised)
     parameter real rout = 100;      // output resistance
 
-    real vd, sr, sf, ss, clu, cld, clum, cldm, rst, eu, ed, eum, edm, qun, qdn, tlsd;
+    real vd, sr, sf, ss, clu, cld, clum, cldm, rst, eu, ed, eum, edm, qun, qdn, tlsu, tlsd;
+    real tcku, tckd, tuo, tdno;
 
     analog function real sg;        // smooth step of x about x0 with width ww
         input x, x0, ww;
@@ -46,8 +70,10 @@ module rotrak_pfd(vdd, vss, ref, fb, sel, up, dn, ld_up, ld_dn, ld_cmp);
         sf = sg(V(fb, vss), 0.5*vd, w*vd);
         ss = sg(V(sel, vss), 0.5*vd, w*vd);
         // gated clocks with a short lag
-        I(cku) <+ tck * ddt(V(cku)) - (sr * ss - V(cku));
-        I(ckd) <+ tck * ddt(V(ckd)) - (sf * ss - V(ckd));
+        tcku = tck + max(-dck, 0);
+        tckd = tck + max(dck, 0);
+        I(cku) <+ tcku * ddt(V(cku)) - (sr * ss - V(cku));
+        I(ckd) <+ tckd * ddt(V(ckd)) - (sf * ss - V(ckd));
         // master and slave see their clock through thresholds 0.35 and 0.65 apart, so they are
         // never transparent together (no set on a falling clock, as an edge-triggered flop)
         clu = sg(V(cku), 0.65, wl);
@@ -64,12 +90,18 @@ module rotrak_pfd(vdd, vss, ref, fb, sel, up, dn, ld_up, ld_dn, ld_cmp);
         I(qu) <+ tl * ddt(V(qu)) - (clu * (V(mu) - V(qu)) - 10 * rst * V(qu));
         I(md) <+ tl * ddt(V(md)) - ((1 - cldm) * (1 - V(md)) - 10 * rst * V(md));
         I(qd) <+ tl * ddt(V(qd)) - (cld * (V(md) - V(qd)) - 10 * rst * V(qd));
-        V(up, vss) <+ vd * qun + rout * I(up, vss);
-        V(dn, vss) <+ vd * qdn + rout * I(dn, vss);
+        // outputs, one of them through a lag (the rise skew the clock lag leaves)
+        tuo = max(-tdo, 0);
+        tdno = max(tdo, 0);
+        I(uo) <+ tuo * ddt(V(uo)) - (qun - V(uo));
+        I(dno) <+ tdno * ddt(V(dno)) - (qdn - V(dno));
+        V(up, vss) <+ vd * V(uo) + rout * I(up, vss);
+        V(dn, vss) <+ vd * V(dno) + rout * I(dn, vss);
         // lock sense: the gated clocks delayed by two lags, then flip-flops with D = up (dn)
-        tlsd = dls / 1.678;
-        I(lu1) <+ tlsd * ddt(V(lu1)) - (clu - V(lu1));
-        I(lu2) <+ tlsd * ddt(V(lu2)) - (V(lu1) - V(lu2));
+        tlsu = (dlsu < 0 ? dls : dlsu) / 1.678;
+        tlsd = (dlsd < 0 ? dls : dlsd) / 1.678;
+        I(lu1) <+ tlsu * ddt(V(lu1)) - (clu - V(lu1));
+        I(lu2) <+ tlsu * ddt(V(lu2)) - (V(lu1) - V(lu2));
         I(ld1) <+ tlsd * ddt(V(ld1)) - (cld - V(ld1));
         I(ld2) <+ tlsd * ddt(V(ld2)) - (V(ld1) - V(ld2));
         eu = sg(V(lu2), 0.65, wl);
