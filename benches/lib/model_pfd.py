@@ -88,8 +88,9 @@ with the parameters solved at tt at TMAX_MODEL = 0.25 ps, the model's figures at
 lay within 0.12 ps of them, at 2.5 ps on_dn was 0.63 ps longer and thr_up 0.75 ps lower, at 5 ps
 the on-times 1.1 to 1.7 ps longer and the thresholds 1.8 and 2.8 ps lower; so a loop model that
 runs at a coarser step bound should have them solved at that step (model_params' tmax).
-Cost at tt (one thread): the transistor runs about 26 to 32 s (40 cycles, 0.4 k points a
-comparison), the model's about 6 s.
+Cost (one thread, 2026-12-22): at tt measure 28.8 s (an operating point and three transient runs,
+40 cycles, 11.2 k time points) and model_params 6.2 s (11 model runs), 35.0 s together; at ff,
+ss, ss_cold and tt at 0.30 fF 29.6 to 33.6 s together, two such runs at a time.
 """
 from __future__ import annotations
 

@@ -198,6 +198,7 @@ The behavioural loop model (benches/model.py, model/).
 - [model-ring-segments-pump-code.md](model-ring-segments-pump-code.md): Model bench: shorter ring segments moved the logic's pump code at N = 16
 - [model-select-gate.md](model-select-gate.md): Loop model: the select gate lost late sets and set on a falling clock
 - [model-step-scatter.md](model-step-scatter.md): Loop model: numerical scatter of 0.5 ps on e_k, above the step-settle tolerance
+- [model-pfd-timing-first-cuts.md](model-pfd-timing-first-cuts.md): Model PFD timing: four first cuts of its measurement and calibration that failed
 
 ## behavioural loop (retired)
 
