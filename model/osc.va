@@ -18,6 +18,25 @@
 // No cross, timer, transition or absdelay: injection
 // happens by itself when the select passes the reference's edge to the first stage.
 //
+// Injection timing (benches/lib/model_ring.py measures both on the transistor ring and sets them):
+//   path difference, gref: while sel is high the first stage runs at gref times its current,
+//     i1 = i0 (1 + s(sel) (gref exp(-2 kap gref mem qs) - 1)),
+//     so that the injected edge (ref -> y) is faster (gref > 1) or slower than the ring's own
+//     (fb -> y): the transistor mux's reference edge is sharp and fb a starved ramp. With sel low
+//     the stage is as before, so the free-running period (and KAPPA) is unchanged.
+//   memory, mem: the injected edge is later by mem times the ring's wait. The wait is the node qw
+//     (in periods), which integrates 1/T while the ring waits in the window,
+//         dqw/dt = s(sel) s(fb - 0.2 vdd) (1 - s(out)) (1 - s(ref)) / T - (1 - s(sel)) qw / (T/20),
+//     i.e. from fb's rise through 0.2 vdd (about 0.1 T before its mid-supply crossing, so the law
+//     has no kink at a ring that waits a little or not at all) to the reference's edge, held
+//     through the injected edge and cleared once sel falls (T/20: gone within T/4). qs =
+//     QSAT tanh(qw / QSAT) bounds it (QSAT = 0.5 period: a ring that waits long, in acquisition,
+//     keeps a bounded delay), and exp(-2 kap gref mem qs) makes the first stage's delay, about
+//     T / (2 kap gref), longer by mem T qs to first order: t_inj = t_ref + const + mem x wait,
+//     i.e. e_{k+1} = -mem e_k for the injection's own part (the rest of the model adds its own,
+//     near 0). With sel low qw is 0 and nothing changes.
+//   gref = 1, mem = 0: the block as before.
+//
 // T(band, vctrl) is fitted to the transistor ring at the corner (benches/lib/model_meas.py): the
 // banks are binary capacitors on the starved nodes, so the period is additive in the bits,
 //     T = T0(v) + sum_i bit_i dT_i(v),
@@ -34,6 +53,7 @@
 module rotrak_osc(vdd, vss, vctrl, ref, sel, b0, b1, b2, b3, b4, out, fb, y, fine, pace);
     inout vdd, vss, vctrl, ref, sel, b0, b1, b2, b3, b4, out, fb, y, fine, pace;
     electrical vdd, vss, vctrl, ref, sel, b0, b1, b2, b3, b4, out, fb, y, fine, pace;
+    electrical qw;                   // the ring's wait in the window, in periods (internal)
 
     parameter real v1 = 0.3;
     parameter real v2 = 0.4;
@@ -57,9 +77,11 @@ module rotrak_osc(vdd, vss, vctrl, ref, sel, b0, b1, b2, b3, b4, out, fb, y, fin
     parameter real wrail = 0.05;     // rail roll-off, fraction of vdd
     parameter real tmin = 20p;       // floor of the period
     parameter real tmax = 2n;        // ceiling of the period
+    parameter real gref = 1;         // first stage's current factor while sel is high (path difference)
+    parameter real mem = 0;          // injected edge later by mem x the ring's wait (memory)
 
     real vd, vin, sselv, u, tp, ta, tb, tc, i0, sf, sp, kap, bs, bit0, bit1, bit2, bit3, bit4;
-    real sa, sb, sc;
+    real sa, sb, sc, aw, qs, i1;
 
     analog function real quad;       // parabola through (x1,a) (x2,b) (x3,c), linear beyond ends
         input x, x1, x2, x3, a, b, c;
@@ -112,18 +134,24 @@ module rotrak_osc(vdd, vss, vctrl, ref, sel, b0, b1, b2, b3, b4, out, fb, y, fin
         i0 = kap * cn * vd / tp;
         sselv = 0.5 * (1 + tanh((V(sel, vss) - 0.5*vd) / (win*vd)));
         u = sselv * V(ref, vss) + (1 - sselv) * V(fb, vss);
+        sb = 0.5 * (1 + tanh((V(y, vss) - 0.5*vd) / (win*vd)));
+        sc = 0.5 * (1 + tanh((V(out, vss) - 0.5*vd) / (win*vd)));
+        // the wait (header): fb risen through 0.2 vdd, out low, the reference not yet come
+        aw = sselv * 0.5 * (1 + tanh((V(fb, vss) - 0.2*vd) / (win*vd))) * (1 - sc)
+             * 0.5 * (1 - tanh((V(ref, vss) - 0.5*vd) / (win*vd)));
+        I(qw) <+ 1e-15 * (ddt(V(qw)) - aw / tp + (1 - sselv) * V(qw) * 20 / tp);
+        qs = 0.5 * tanh(V(qw) / 0.5);
+        i1 = i0 * (1 + sselv * (gref * exp(-2 * kap * gref * mem * qs) - 1));
         // stage 1: y = NOT u
         sa = 0.5 * (1 + tanh((u - 0.5*vd) / (win*vd)));
-        I(vss, y) <+ i0 * ((1 - sa) * tanh(max(V(vdd, y), 0) / (wrail*vd))
+        I(vss, y) <+ i1 * ((1 - sa) * tanh(max(V(vdd, y), 0) / (wrail*vd))
                            - sa * tanh(max(V(y, vss), 0) / (wrail*vd)));
         I(y, vss) <+ cn * ddt(V(y, vss));
         // stage 2: out = NOT y
-        sb = 0.5 * (1 + tanh((V(y, vss) - 0.5*vd) / (win*vd)));
         I(vss, out) <+ i0 * ((1 - sb) * tanh(max(V(vdd, out), 0) / (wrail*vd))
                              - sb * tanh(max(V(out, vss), 0) / (wrail*vd)));
         I(out, vss) <+ cn * ddt(V(out, vss));
         // stage 3: fb = NOT out
-        sc = 0.5 * (1 + tanh((V(out, vss) - 0.5*vd) / (win*vd)));
         I(vss, fb) <+ i0 * ((1 - sc) * tanh(max(V(vdd, fb), 0) / (wrail*vd))
                             - sc * tanh(max(V(fb, vss), 0) / (wrail*vd)));
         I(fb, vss) <+ cn * ddt(V(fb, vss));
