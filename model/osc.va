@@ -22,8 +22,10 @@
 //   path difference, gref: while sel is high the first stage runs at gref times its current,
 //     i1 = i0 (1 + s(sel) (gref exp(-2 kap gref mem qs) - 1)),
 //     so that the injected edge (ref -> y) is faster (gref > 1) or slower than the ring's own
-//     (fb -> y): the transistor mux's reference edge is sharp and fb a starved ramp. With sel low
-//     the stage is as before, so the free-running period (and KAPPA) is unchanged.
+//     (fb -> y): the transistor mux's reference edge is sharp and fb a starved ramp, and its
+//     injected edge leads its own by 7 to 13 ps (tt, ss, ff; N = 16, 24), where the block's two
+//     differ by under 1 ps: a lag on ref could only delay the injected edge. With sel low the
+//     stage is as before, so the free-running period (and KAPPA) is unchanged.
 //   memory, mem: the injected edge is later by mem times the ring's wait. The wait is the node qw
 //     (in periods), which integrates 1/T while the ring waits in the window,
 //         dqw/dt = s(sel) s(fb - 0.2 vdd) (1 - s(out)) (1 - s(ref)) / T - (1 - s(sel)) qw / (T/20),

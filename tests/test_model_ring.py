@@ -83,7 +83,7 @@ def test_schedule_and_sources():
 
 
 def synthetic_kick(T=250 * PS, k=4, m=0.15, t_ref_y=10 * PS, t_fb_y=21.5 * PS, d_yo=30 * PS,
-                   drb=12.8 * PS, n_pre=3, n_post=4, kick=20 * PS, drop=None, sel_low_at=None):
+                   drb=12.8 * PS, n_pre=mr.N_PRE, n_post=4, kick=20 * PS, drop=None, sel_low_at=None):
     """Edges of an injected ring (module docstring) under mr.schedule's reference."""
     w_star = t_fb_y - t_ref_y                # the settled wait (T_ref = k T): the ring starts there
     sched = mr.schedule(fb0=0.3e-9, out_fall0=0.5e-9, period=T, t_first=0.6e-9, k_cycle=k,
@@ -146,7 +146,7 @@ def test_dropped_edge_low_select_and_unsettled_fail():
         mr.injections(pins, refc, yf, out, fb, sel_at, T, k, 0.7)
     pins, refc, yf, out, fb, sel_at, T, k = synthetic_kick(m=0.2)
     inj = mr.injections(pins, refc, yf, out, fb, sel_at, T, k, 0.7)
-    inj["W"][1] += 1 * PS                   # the injection before the kick's partner off by 1 ps
+    inj["W"][mr.N_PRE - 2] += 1 * PS        # the first of the two before the kick off by 1 ps
     with pytest.raises(model_meas.MeasError, match="not settled"):
         mr.kick_figures(inj, 21.5 * PS)
 

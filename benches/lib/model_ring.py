@@ -38,10 +38,9 @@ TMAX_RETRY, spice.run_trap_retry):
      selm on y's rise and releases them as in lock. N_PRE injections (the first, then settling),
      then the reference's phase steps by KICK, N_POST injections from the kicked one on.
 K_CYCLE = 4 periods in place of the loop's N: the ring's state after an injection has settled
-before the next (at tt, N = 16, band 13, 0.4 V: m 0.103 with K = 4, 0.106 with K = 3 and about
-0.10 with K = 16, t_ref_y 9.914 ps with K = 4 and 16; at a 1 ps max step m 0.106 and d_mux 0.1 ps
-apart from 2 ps: docs/failures/model-ring-injection-timing.md), and 4 periods cost a quarter of
-16.
+before the next (tt, N = 16, band 13, 0.4 V, the same kick: m 0.103 with K = 4, 0.106 with K = 3,
+about 0.10 with K = 16; t_ref_y 9.914 ps with K = 4 and with K = 16; at a 1 ps max step m 0.106
+and d_mux 0.1 ps from the 2 ps step's), and 4 periods cost a quarter of 16.
 
 The model (model_params): osc.va alone with selgate.va (the model loop's own select gate) in a
 small deck, driven the same way: a free run (sel low) for T, the phase and t_fb_y; then a kick run
@@ -55,8 +54,9 @@ runs at most) until within D_TOL and M_TOL, else MeasError. The free period with
 parameters must equal that of the neutral block (gref = 1, mem = 0) within FREE_TOL: the new
 parameters act only while sel is high, so model_deck.KAPPA stays valid.
 
-Cost (tt, one thread): the free run about 700 points, the kick run about 3400 at N = 16 (6.7 ns
-at 2 ps); the model runs under 0.5 s each.
+Cost (one thread, 2 ps max step): the free run about 700 points (N = 16) or 520 (N = 24), the
+kick run about 4100 (N = 16, 7.8 ns) or 3000 (N = 24); 20 to 30 s of ngspice at tt, ss and ff,
+and the model's runs under 0.5 s each (2 to 3 s with OpenVAF).
 """
 from __future__ import annotations
 
@@ -78,8 +78,8 @@ F_REF = 250e6           # the specification's reference: in lock the ring runs a
 K_CYCLE = 4             # reference period of the kick run in ring periods (module docstring)
 KICK = 20e-12           # the reference's phase step (the loop bench's step, the hand-back bench's
                         # large kick: its response stands well above the edges' numerical scatter)
-N_PRE = 3               # injections before the kick: the first, then two to settle (the first
-                        # lay within 0.7 ps of the settled wait at tt, the third within 0.03 ps)
+N_PRE = 4               # injections before the kick: the first, then three to settle (at tt,
+                        # N = 24 two left 0.42 ps between the two before the kick)
 N_POST = 4              # injections from the kicked one on (x_0 .. x_3: three pairs to fit)
 N_PRE_MODEL = 6         # the same in the model's kick runs, which cost little: the model starts
                         # from the transistor's settled wait, whose d_mux it has only once solved
@@ -406,17 +406,17 @@ def measure(work, header, netlist, vdd, band, vctrl, ndiv, log=print):
     inj = injections(t_pin, rising(t, d["v(refc)"], h), falling(t, d["v(y)"], h),
                      rising(t, d["v(out)"], h), rising(t, d["v(fb)"], h),
                      lambda x: float(np.interp(x, t, selm)), per, K_CYCLE, vdd)
+    log(f"model_ring: kick run ({len(sched)} injections every {K_CYCLE} periods, "
+        f"{KICK * 1e12:.0f} ps step at injection {N_PRE}): refc -> y "
+        + " ".join(f"{v * 1e12:.3f}" for v in inj["t_ref_y"]) + " ps; W "
+        + " ".join(f"{v * 1e12:+.3f}" for v in inj["W"]) + " ps; refc after fb's rise "
+        + " ".join(f"{v * 1e12:.2f}" for v in inj["wait"]) + " ps; refc after the pin "
+        f"{np.mean(inj['inner_delay']) * 1e12:.2f} ps; {t.size} points, {sec:.1f} s")
     figs = kick_figures(inj, fr["t_fb_y"])
     figs.update(period=per, band=int(band), vctrl=float(vctrl), ndiv=int(ndiv), kick=KICK,
                 k_cycle=K_CYCLE, refc_delay=float(np.mean(inj["inner_delay"])),
                 W=inj["W"], seconds=(fr["seconds"], sec), points=(fr["points"], int(t.size)),
                 tmax=(fr["tmax"], step))
-    log(f"model_ring: kick run ({len(sched)} injections every {K_CYCLE} periods, "
-        f"{KICK * 1e12:.0f} ps step at injection {N_PRE}): refc -> y "
-        + " ".join(f"{v * 1e12:.3f}" for v in inj["t_ref_y"]) + " ps; W "
-        + " ".join(f"{v * 1e12:+.3f}" for v in inj["W"]) + " ps; refc after fb's rise "
-        + " ".join(f"{v * 1e12:.2f}" for v in inj["wait"]) + f" ps; refc after the pin "
-        f"{figs['refc_delay'] * 1e12:.2f} ps; {t.size} points, {sec:.1f} s")
     log(f"model_ring: transistor d_mux = {figs['d_mux'] * 1e12:+.3f} ps (refc -> y "
         f"{figs['t_ref_y'] * 1e12:.3f} ps, fb -> y {figs['t_fb_y'] * 1e12:.3f} ps); m = "
         f"{figs['m']:+.4f} (residual {figs['m_residual']:.3f}; response "
