@@ -38,9 +38,9 @@ TMAX_RETRY, spice.run_trap_retry):
      selm on y's rise and releases them as in lock. N_PRE injections (the first, then settling),
      then the reference's phase steps by KICK, N_POST injections from the kicked one on.
 K_CYCLE = 4 periods in place of the loop's N: the ring's state after an injection has settled
-before the next (tt, N = 16, band 13, 0.4 V, the same kick: m 0.103 with K = 4, 0.106 with K = 3,
-about 0.10 with K = 16; t_ref_y 9.914 ps with K = 4 and with K = 16; at a 1 ps max step m 0.106
-and d_mux 0.1 ps from the 2 ps step's), and 4 periods cost a quarter of 16.
+before the next (tt, N = 16, band 13, 0.4 V, this measurement with K_CYCLE = 16 = N: d_mux
+-11.688 ps, m 0.100; with 4: -11.689 ps, 0.106; with 3: m 0.106; at a 1 ps max step d_mux and m
+within 0.1 ps and 0.003 of the 2 ps step's), and 4 periods cost a quarter of 16.
 
 The model (model_params): osc.va alone with selgate.va (the model loop's own select gate) in a
 small deck, driven the same way: a free run (sel low) for T, the phase and t_fb_y; then a kick run
