@@ -38,6 +38,9 @@
 //     i.e. e_{k+1} = -mem e_k for the injection's own part (the rest of the model adds its own,
 //     near 0). With sel low qw is 0 and nothing changes.
 //   gref = 1, mem = 0: the block as before.
+//   Both are measured at each mode's lock point (the memory halves from N = 16 to N = 24: the
+//   band differs), so the block holds one pair a mode: gref, mem while nsel is low (N = 16) and
+//   gref24, mem24 while it is high (N = 24), blended by s(nsel) as the bits are.
 //
 // T(band, vctrl) is fitted to the transistor ring at the corner (benches/lib/model_meas.py): the
 // banks are binary capacitors on the starved nodes, so the period is additive in the bits,
@@ -52,9 +55,9 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module rotrak_osc(vdd, vss, vctrl, ref, sel, b0, b1, b2, b3, b4, out, fb, y, fine, pace);
-    inout vdd, vss, vctrl, ref, sel, b0, b1, b2, b3, b4, out, fb, y, fine, pace;
-    electrical vdd, vss, vctrl, ref, sel, b0, b1, b2, b3, b4, out, fb, y, fine, pace;
+module rotrak_osc(vdd, vss, vctrl, ref, sel, b0, b1, b2, b3, b4, out, fb, y, fine, pace, nsel);
+    inout vdd, vss, vctrl, ref, sel, b0, b1, b2, b3, b4, out, fb, y, fine, pace, nsel;
+    electrical vdd, vss, vctrl, ref, sel, b0, b1, b2, b3, b4, out, fb, y, fine, pace, nsel;
     electrical qw;                   // the ring's wait in the window, in periods (internal)
 
     parameter real v1 = 0.3;
@@ -81,9 +84,11 @@ module rotrak_osc(vdd, vss, vctrl, ref, sel, b0, b1, b2, b3, b4, out, fb, y, fin
     parameter real tmax = 2n;        // ceiling of the period
     parameter real gref = 1;         // first stage's current factor while sel is high (path difference)
     parameter real mem = 0;          // injected edge later by mem x the ring's wait (memory)
+    parameter real gref24 = 1;       // the same two while nsel is high (N = 24)
+    parameter real mem24 = 0;
 
     real vd, vin, sselv, u, tp, ta, tb, tc, i0, sf, sp, kap, bs, bit0, bit1, bit2, bit3, bit4;
-    real sa, sb, sc, aw, qs, i1;
+    real sa, sb, sc, aw, qs, i1, sn, gr, mr;
 
     analog function real quad;       // parabola through (x1,a) (x2,b) (x3,c), linear beyond ends
         input x, x1, x2, x3, a, b, c;
@@ -143,7 +148,10 @@ module rotrak_osc(vdd, vss, vctrl, ref, sel, b0, b1, b2, b3, b4, out, fb, y, fin
              * 0.5 * (1 - tanh((V(ref, vss) - 0.5*vd) / (win*vd)));
         I(qw) <+ 1e-15 * (ddt(V(qw)) - aw / tp + (1 - sselv) * V(qw) * 20 / tp);
         qs = 0.5 * tanh(V(qw) / 0.5);
-        i1 = i0 * (1 + sselv * (gref * exp(-2 * kap * gref * mem * qs) - 1));
+        sn = 0.5 * (1 + tanh((V(nsel, vss) - 0.5*vd) / (win*vd)));
+        gr = gref + sn * (gref24 - gref);
+        mr = mem + sn * (mem24 - mem);
+        i1 = i0 * (1 + sselv * (gr * exp(-2 * kap * gr * mr * qs) - 1));
         // stage 1: y = NOT u
         sa = 0.5 * (1 + tanh((u - 0.5*vd) / (win*vd)));
         I(vss, y) <+ i1 * ((1 - sa) * tanh(max(V(vdd, y), 0) / (wrail*vd))

@@ -15,7 +15,11 @@ OSC = {"v": [0.3, 0.4, 0.5], "base": [120e-12, 105e-12, 100e-12],
 PARAMS = {"osc": OSC, "cp": {"up": [1e-8] + [5e-7 * 2 ** i for i in range(6)],
                              "dn": [1e-8] + [5e-7 * 2 ** i for i in range(6)]},
           "lpf": {"c0": 4e-13, "c1": 1e-13, "c2": 5e-14, "r1": 1e5, "r2": 1e5, "g0": 0.0,
-                  "code0": 12, "rstep": 0.02, "vmid": 0.4, "vlo": 0.3, "vhi": 0.5}, "pfd": {}}
+                  "code0": 12, "rstep": 0.02, "vmid": 0.4, "vlo": 0.3, "vhi": 0.5,
+                  "gfi": 2e-4, "gfmp": 1.2e-5},
+          "pfd": {"trst": 33e-12, "dck": 0.75e-12, "tdo": 4.7e-12, "dlsu": 37e-12, "dlsd": 47e-12},
+          "sel": {"tset": 16.7e-12, "tsetm": 15.2e-12, "trel": 27.4e-12, "trelm": 26.2e-12},
+          "ring": {16: {"gref": 1.57, "mem": 0.10}, 24: {"gref": 1.61, "mem": 0.06}}}
 OSDI = {n: f"/nowhere/{n}.osdi" for n in md.VA}
 
 
@@ -58,7 +62,26 @@ def test_logic_and_preset_decks_paces():
     assert float(vp.split()[5]) == pytest.approx(t_step - 250e-9, abs=1e-15)
 
 
-@pytest.mark.parametrize("key", ["rstep", "g0"])
+def test_timing_lines_by_block_and_mode():
+    """Every block's timing goes on its .model line; the ring's pair by mode on osc.va's; a block
+    whose timing was not measured fails instead of taking a default."""
+    text = md.analog_part(PARAMS, OSDI)
+    osc = next(ln for ln in text.splitlines() if ln.startswith(".model osc_m"))
+    assert "gref=1.57 mem=0.1 gref24=1.61 mem24=0.06" in osc
+    assert any(ln.startswith(".model pfd_m rotrak_pfd") and "dlsd=" in ln
+               for ln in text.splitlines())
+    assert any(ln.startswith(".model sel_m rotrak_selgate") and "trelm=" in ln
+               for ln in text.splitlines())
+    one = dict(PARAMS, ring={24: {"gref": 1.61, "mem": 0.06}})
+    assert "gref=1.61 mem=0.06 gref24=1.61 mem24=0.06" in md.analog_part(one, OSDI)
+    for key in ("pfd", "sel", "ring"):
+        with pytest.raises(md.ModelError):
+            md.analog_part({k: v for k, v in PARAMS.items() if k != key}, OSDI)
+    with pytest.raises(md.ModelError):
+        md.analog_part(dict(PARAMS, ring={32: {"gref": 1.6, "mem": 0.06}}), OSDI)
+
+
+@pytest.mark.parametrize("key", ["rstep", "g0", "gfi", "gfmp"])
 def test_lpf_line_has_no_defaults(key):
     """The model filter's trim step and leak come from the measurement: a missing one fails
     instead of becoming 0."""

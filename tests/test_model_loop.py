@@ -46,7 +46,7 @@ def test_ring_from_the_callers_free_runs(stand_ins, tmp_path):
     assert stand_ins == []                      # no ring measured here
     osc = params["osc"]
     # each frequency at the control voltage of its free run (fmid's: the filter's level here)
-    assert params["ring"] == {"tinj": 1e-12} and params["lpf"]["gfmp"] == 1.2e-5
+    assert params["ring"] == {24: {"tinj": 1e-12}} and params["lpf"]["gfmp"] == 1.2e-5
     assert osc["band"] == 6 and osc["v"] == [FREE["flo"][1], LEVELS["fmid"], FREE["fhi"][1]]
     for name, v in zip(("flo", "fmid", "fhi"), osc["v"]):
         # the model ring's period at the band and level is the free run's, at any band's bits

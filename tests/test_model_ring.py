@@ -166,7 +166,10 @@ def test_solver_reaches_a_coupled_target():
 
 
 def test_osc_line_part():
-    assert mr.osc_line_part({"gref": 1.5, "mem": 0.1}) == "gref=1.5 mem=0.1"
+    assert (mr.osc_line_part({"gref": 1.5, "mem": 0.1})
+            == "gref=1.5 mem=0.1 gref24=1.5 mem24=0.1")
+    assert (mr.osc_line_part({"gref": 1.5, "mem": 0.1}, {"gref": 1.6, "mem": 0.06})
+            == "gref=1.5 mem=0.1 gref24=1.6 mem24=0.06")
     for bad in ({"gref": 1.5}, {"mem": 0.1}, {}):
         with pytest.raises(model_deck.ModelError):
             mr.osc_line_part(bad)
@@ -194,7 +197,9 @@ def test_model_ring_neutral_free_period_and_memory(tmp_path):
     T = 250 * PS
     osc = model_meas.band_osc((0.35, 0.4, 0.45), 13, [1 / T] * 3)
     osdi = model_deck.compile_va(str(tmp_path))
-    ring = mr.ModelRing(str(tmp_path), osdi, osc, 0.7, 13, 0.4, 12 * PS, log=lambda s: None)
+    sel = {"tset": 16.7 * PS, "tsetm": 15.2 * PS, "trel": 27.4 * PS, "trelm": 26.2 * PS}
+    ring = mr.ModelRing(str(tmp_path), osdi, osc, sel, 0.7, 13, 0.4, 12 * PS,
+                        log=lambda s: None)
     fr0 = ring.free()
     fr1 = ring.free(1.5, 0.1)
     assert fr1["period"] == pytest.approx(fr0["period"], rel=mr.FREE_TOL)

@@ -138,13 +138,26 @@ def lpf_model_line(p):
 def timing_lines(params):
     """The .model lines of the blocks whose timing is measured at the corner: pfd.va (reset,
     skew, lock-sense delays: benches/lib/model_pfd.py), selgate.va (set and release delays:
-    benches/lib/model_sel.py). Each block's parameters must be in params ("pfd", "sel"); there
-    is no default timing: a missing block raises ModelError."""
+    benches/lib/model_sel.py); the ring's (model_ring: the mux's path difference, the memory)
+    go on osc.va's line (ring_line_part). Each block's parameters must be in params ("pfd",
+    "sel", "ring"); there is no default timing: a missing block raises ModelError."""
     from . import model_pfd, model_sel
     for key in ("pfd", "sel", "ring"):
         if not params.get(key):
             raise ModelError(f"the model's {key} timing was not measured: no parameters")
     return [model_pfd.model_line(params["pfd"]), model_sel.model_line(params["sel"])]
+
+
+def ring_line_part(ring):
+    """osc.va's injection timing by mode from ring = {N: {"gref", "mem"}} (benches/lib/
+    model_meas.py, timing_meas): N = 16's pair while nsel is low, N = 24's while it is high. A run
+    that measured one N only (it runs at that N: nsel never changes) gives that pair to both."""
+    from . import model_ring
+    ring = {int(k): v for k, v in ring.items()}
+    if not ring or set(ring) - {16, 24}:
+        raise ModelError(f"the ring's injection timing by N must hold 16 or 24, not {sorted(ring)}")
+    one = next(iter(ring.values()))
+    return model_ring.osc_line_part(ring.get(16, one), ring.get(24, one))
 
 
 def bits_sources(value, n, prefix, level="{vdd}"):
@@ -156,20 +169,21 @@ def analog_part(params, osdi, nfine=80, nfree=NFREE):
     """The Verilog-A instances and models (nodes: vdd ref out fb y sel last vctrl iin up dn
     ld_up ld_dn ld_cmp b0..b4 c0..c5 r0..r4 fmid flo fhi inj_en); nfine: osc.va's pace while
     injected (T / nfine), nfree while it runs free (T / nfree)."""
-    from . import model_ring
+    timing = timing_lines(params)           # first: a block without its timing fails here
     lines = [f"* compiled Verilog-A: {', '.join(sorted(osdi))}",
-             "* the mux takes selm, the select gate's own line for it; the PFD and its lock sense",
-             "* take sel (circuits/rotrak_core.sp)",
-             "Nosc vdd 0 vctrl ref selm b0 b1 b2 b3 b4 out fb y inj_en pace osc_m",
+             "* the model mux takes sel, as the PFD does: its three equal stages put y's fall",
+             "* 27 to 42 ps after ref, after selm's fall (the transistor mux's 10 ps edge comes",
+             "* before it), so selm would hand the model mux back in the middle of its edge; the",
+             "* early hand-back's part in the next period is in the measured memory (osc.va mem)",
+             "Nosc vdd 0 vctrl ref sel b0 b1 b2 b3 b4 out fb y inj_en pace nsel osc_m",
              "Npfd vdd 0 ref fb sel up dn ld_up ld_dn ld_cmp pfd_m",
              "Nsel vdd 0 last y ref inj_en sel out fb selm sel_m",
              "Ncp vdd 0 up dn c0 c1 c2 c3 c4 c5 iin cp_m",
              "Nlpf vdd 0 0 iin vctrl fmid flo fhi r0 r1 r2 r3 r4 lpf_m",
-             osc_model_line(params["osc"], nfine, nfree) + " "
-             + model_ring.osc_line_part(params["ring"]),
+             osc_model_line(params["osc"], nfine, nfree) + " " + ring_line_part(params["ring"]),
              cp_model_line(params["cp"]),
              lpf_model_line(params["lpf"]),
-             ] + timing_lines(params)
+             ] + timing
     return "\n".join(lines)
 
 

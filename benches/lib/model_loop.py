@@ -79,7 +79,6 @@ def preset_blocks(work, header, netlist, vdd, trim, band, osdi, ndiv, ring_free=
                                        log=log))
     tp, tf, ts = mm.timing_meas(work, header, netlist, vdd, osdi, osc, lv, (ndiv,), band=band,
                                 log=log)
-    tp["ring"] = tp["ring"][ndiv]
     log(f"model blocks at band {band}: ring ({how}) " + ", ".join(
         f"{f / 1e9:.4f} GHz at {v:.4f} V" for f, v in zip(freqs, lv))
         + f"; pump code 1 {cp['i_up'][0] * 1e6:.3f} uA; filter trim {trim}")

@@ -673,8 +673,9 @@ def timing_meas(work, header, netlist, vdd, osdi, osc, levels, ndivs, band=None,
         f = model_ring.measure(os.path.join(work, f"ring_{n}"), header, netlist, vdd, b, v, n,
                                log=log)
         figs["ring"][n] = f
-        params["ring"][n] = model_ring.model_params(f, osc, os.path.join(work, f"ring_model_{n}"),
-                                                    vdd, log=log)
+        params["ring"][n] = model_ring.model_params(f, osc, params["sel"],
+                                                    os.path.join(work, f"ring_model_{n}"), vdd,
+                                                    log=log)
     secs["ring"] = time.time() - t0
     return params, figs, secs
 

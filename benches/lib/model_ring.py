@@ -66,7 +66,7 @@ import time
 
 import numpy as np
 
-from . import bitdrive, model_deck, model_meas, spice
+from . import bitdrive, model_deck, model_meas, model_sel, spice
 from .handback import fit_memory
 from .lockmeas import LockMeasError
 
@@ -441,19 +441,27 @@ def model_ref_expr(sched, tau):
     return "{vdd}*0.5*(" + "+".join(terms) + ")"
 
 
-def osc_line_part(p):
+def osc_line_part(p, p24=None):
     """The "key=value" part of osc.va's .model line for the injection timing (appended to
-    model_deck.osc_model_line's); every key required (ModelError)."""
-    missing = [k for k in ("gref", "mem") if k not in p]
-    if missing:
-        raise model_deck.ModelError(f"the model ring's injection timing lacks {', '.join(missing)}")
-    g, m = float(p["gref"]), float(p["mem"])
-    if not (math.isfinite(g) and g > 0 and math.isfinite(m)):
-        raise model_deck.ModelError(f"gref {g}, mem {m}: not a valid injection timing")
-    return f"gref={g:.6g} mem={m:.6g}"
+    model_deck.osc_model_line's): p the pair for nsel low (N = 16), p24 for nsel high (N = 24);
+    p24 None gives both modes p's pair, for a deck whose nsel never changes (this module's own
+    model decks tie it low; a run at one N uses only that N's pair). Every key required
+    (ModelError)."""
+    out = []
+    for q, sfx in ((p, ""), (p if p24 is None else p24, "24")):
+        missing = [k for k in ("gref", "mem") if k not in q]
+        if missing:
+            raise model_deck.ModelError(f"the model ring's injection timing lacks "
+                                        f"{', '.join(missing)}")
+        g, m = float(q["gref"]), float(q["mem"])
+        if not (math.isfinite(g) and g > 0 and math.isfinite(m)):
+            raise model_deck.ModelError(f"gref {g}, mem {m}: not a valid injection timing")
+        out.append(f"gref{sfx}={g:.6g} mem{sfx}={m:.6g}")
+    return " ".join(out)
 
 
-def _model_deck(name, osc_line, osdi, vdd, band, vctrl, tstop, ref_expr, last_spec, inj_en, raw):
+def _model_deck(name, osc_line, sel_line, osdi, vdd, band, vctrl, tstop, ref_expr, last_spec,
+                inj_en, raw):
     bits = "\n".join(f"Vb{i} b{i} 0 {'{vdd}' if (band >> i) & 1 else 0}" for i in range(5))
     return f"""* {name}: the model ring alone (written by benches/lib/model_ring.py)
 .param vdd={vdd:.6f}
@@ -465,17 +473,17 @@ Vlast last 0 {last_spec}
 Vinj inj_en 0 {'{vdd}' if inj_en else 0}
 Vfine fine 0 {{vdd}}
 Vpace pace 0 {{vdd}}
-Nosc vdd 0 vctrl ref sel b0 b1 b2 b3 b4 out fb y fine pace osc_m
-Nsel vdd 0 last y ref inj_en sel out sel_m
+Nosc vdd 0 vctrl ref sel b0 b1 b2 b3 b4 out fb y fine pace 0 osc_m
+Nsel vdd 0 last y ref inj_en sel out fb selm sel_m
 {osc_line}
-.model sel_m rotrak_selgate
+{sel_line}
 .option method=trap
 .control
 pre_osdi {os.path.abspath(osdi['osc'])}
 pre_osdi {os.path.abspath(osdi['selgate'])}
 set num_threads=1
 set filetype=binary
-save v(out) v(fb) v(y) v(ref) v(sel)
+save v(out) v(fb) v(y) v(ref) v(sel) v(selm)
 tran 0.5p {tstop:.10e} 0 {MODEL_TMAX:.3e} uic
 write {os.path.basename(raw)}
 .endc
@@ -486,8 +494,9 @@ write {os.path.basename(raw)}
 class ModelRing:
     """The model ring's decks at one (band, vctrl): free() and kick(gref, mem)."""
 
-    def __init__(self, work, osdi, osc_params, vdd, band, vctrl, lead, log=print):
+    def __init__(self, work, osdi, osc_params, sel_params, vdd, band, vctrl, lead, log=print):
         self.work, self.osdi, self.osc, self.vdd = work, osdi, osc_params, vdd
+        self.sel = sel_params
         self.band, self.vctrl, self.lead, self.log = band, vctrl, lead, log
         self.runs, self.seconds = 0, 0.0
         os.makedirs(work, exist_ok=True)
@@ -502,7 +511,8 @@ class ModelRing:
         if os.path.exists(raw):
             os.remove(raw)
         with open(deck, "w") as f:
-            f.write(_model_deck(name, self._line(gref, mem), self.osdi, self.vdd, self.band,
+            f.write(_model_deck(name, self._line(gref, mem), model_sel.model_line(self.sel),
+                                self.osdi, self.vdd, self.band,
                                 self.vctrl, tstop, ref_expr, last_spec, inj_en, raw))
         t0 = time.time()
         spice.run(deck)
@@ -518,7 +528,7 @@ class ModelRing:
     def free(self, gref=1.0, mem=0.0):
         d = self._run("model_free", MODEL_FREE_NS * 1e-9, gref, mem, "0", "0", False)
         t, h = d["time"], self.vdd / 2
-        if np.max(d["v(sel)"][t > MODEL_T0]) > 0.1 * self.vdd:
+        if np.max(d["v(selm)"][t > MODEL_T0]) > 0.1 * self.vdd:
             raise MeasError("model free run: sel rose with inj_en low")
         return free_figures(rising(t, d["v(out)"], h), rising(t, d["v(fb)"], h),
                             falling(t, d["v(out)"], h), falling(t, d["v(y)"], h), MODEL_T0)
@@ -534,7 +544,7 @@ class ModelRing:
         t_ref = rising(t, d["v(ref)"], h)
         if t_ref.size != len(sched):
             raise MeasError(f"model kick run: {t_ref.size} reference edges, not {len(sched)}")
-        sel = d["v(sel)"]
+        sel = d["v(sel)"]           # the model mux's select (model_deck.analog_part)
         inj = injections(t_ref, t_ref, falling(t, d["v(y)"], h), rising(t, d["v(out)"], h),
                          rising(t, d["v(fb)"], h), lambda x: float(np.interp(x, t, sel)), per,
                          K_CYCLE, self.vdd, what="model kick run")
@@ -586,18 +596,20 @@ def _solve(f, x0, y0, x1, target, aim, max_runs, log=None):
     return best()
 
 
-def model_params(figs, osc_params, work, vdd, log=print):
+def model_params(figs, osc_params, sel_params, work, vdd, log=print):
     """osc.va's gref and mem that give the model ring, alone with selgate.va and driven as the
     transistor ring was, the transistor's d_mux and m (figs from measure) within D_TOL and M_TOL.
-    osc_params: the ring fit (model_meas.osc_fit, or band_osc for one band). Returns
+    osc_params: the ring fit (model_meas.osc_fit, or band_osc for one band); sel_params: the
+    select gate's timing (benches/lib/model_sel.py, model_params), whose sel the model mux
+    takes, as in the loop model (model_deck.analog_part says why not selm). Returns
     {"gref": .., "mem": ..}."""
     for k in FIG_KEYS:
         if k not in figs:
             raise MeasError(f"model_ring: the transistor figures lack {k}")
     os.makedirs(work, exist_ok=True)
     osdi = model_deck.compile_va(work)
-    ring = ModelRing(work, osdi, osc_params, vdd, figs["band"], figs["vctrl"], figs["wait"],
-                     log=log)
+    ring = ModelRing(work, osdi, osc_params, sel_params, vdd, figs["band"], figs["vctrl"],
+                     figs["wait"], log=log)
     fr0 = ring.free()
     per_fit = model_meas.osc_period(osc_params, figs["band"], figs["vctrl"])
     log(f"model_ring: model free ring: T = {fr0['period'] * 1e12:.3f} ps (the fit's "
