@@ -17,10 +17,19 @@ peaking, jitter) and without it (rows mode_change, uncovered_low, uncovered_high
    segments not yet measured run again, at half the step), checked against two more points
    (band 21 between the low and mid levels, band 13 between mid and high). Without
    SIGNOFF_NDIV also band 31 at the low end and band 0 at the high end of the filter's range:
-   the lowest and highest band edges.
+   the lowest and highest band edges. Then the blocks' timing, each by a short deck of its own
+   and the model block solved to it with the same stimulus (model_meas.timing_meas,
+   forcing_params; docs/architecture.md, "The model's measured parameters"): the filter's
+   forcing (lpf.va gfi, gfmp), the PFD's on-times, skews and lock-sense thresholds (pfd.va
+   trst, dck, tdo, dlsu, dlsd: benches/lib/model_pfd.py), the select gate's set and release
+   delays (selgate.va tset, tsetm, trel, trelm: model_sel.py), and the mux's path difference and
+   the injection's memory at the band and control where the logic will lock the ring (osc.va
+   gref, mem for N = 16 and gref24, mem24 for N = 24: model_ring.py; both modes in the run
+   without SIGNOFF_NDIV). A measurement or solve that fails fails the bench: no block has a
+   default timing (model_deck.timing_lines).
 2. The model (benches/lib/model_deck.py): model/osc.va, lpf.va, cpump.va, pfd.va (with the
-   lock-sense flags), selgate.va compiled by OpenVAF, and the logic (rtl/rotrak_ctrl.sv), the
-   divider and a bus master (model/rotrak_cosim.v) through d_cosim, built by vlnggen; the RC
+   lock-sense flags), selgate.va, with the timing of step 1, compiled by OpenVAF, and the logic
+   (rtl/rotrak_ctrl.sv), the divider and a bus master (model/rotrak_cosim.v) through d_cosim, built by vlnggen; the RC
    replica is a comparator that leads the logic's trim to the code of step 1.
 3. With SIGNOFF_NDIV = N: one run: reset released at 10 ns, then CTRL = enable (+ mode) written;
    the logic biases, trims, searches the band, measures Kd, sets the pump code and releases; after
@@ -58,7 +67,8 @@ peaking, jitter) and without it (rows mode_change, uncovered_low, uncovered_high
      uncovered_low_flagged   reference 15 % below the lowest band edge, mode 0: 1 when the
                              calibration ends with cal_fail and locked never rises
      uncovered_high_flagged  reference 15 % above the highest band edge, mode 1: likewise
-Every run's reach of its stop time is checked; any failed simulation or figure that can't be
+Writes model_params.json in $SIGNOFF_DIR: the model's parameters and the timing's transistor
+figures (tools/model_table.py reads it). Every run's reach of its stop time is checked; any failed simulation or figure that can't be
 measured exits 1, except the noise budget's own failures (its NoiseError and spice.SimError:
 budget_errors), which leave jitter_ps unprinted (the row jitter then fails for want of a figure)
 and the other figures standing; any other exception fails the bench with its traceback. Also
@@ -413,7 +423,7 @@ def main():
         json.dump({"corner": corner, "ndiv": ndiv, "params": params,
                    "figures": {"force": info["force"], "timing": info["timing"],
                                "timing_s": info["timing_s"]}},
-                  f, indent=1, default=float)
+                  f, indent=1, default=_json_value)
     so = md.compile_cosim(work)
     figs = {}
     chk = max(abs(c[4]) for c in info["ring_check"])
@@ -447,6 +457,18 @@ def main():
     for k, v in figs.items():
         print(f"{k} = {v:.6g}")
     return 0
+
+
+def _json_value(x):
+    """json.dump's fallback: numpy arrays as lists, complex numbers as [re, im], numpy scalars
+    as floats; anything else is an error (the record must hold what was measured)."""
+    if isinstance(x, np.ndarray):
+        return x.tolist()
+    if isinstance(x, (complex, np.complexfloating)):
+        return [float(x.real), float(x.imag)]
+    if isinstance(x, np.generic):
+        return x.item()
+    raise TypeError(f"model_params.json: {type(x).__name__} is not recorded")
 
 
 def budget_errors():

@@ -38,6 +38,11 @@
 //     i.e. e_{k+1} = -mem e_k for the injection's own part (the rest of the model adds its own,
 //     near 0). With sel low qw is 0 and nothing changes.
 //   gref = 1, mem = 0: the block as before.
+//   The PFD's front end: rc and fc are the reference and fb as copies of the mux's two paths
+//   pass them (yr: stage 1's equation driven by ref at gref's speed, no wait or memory; yf: the
+//   same driven by fb at the ring path's; rc = NOT yr, fc = NOT yf), as circuits/pfd.sp's
+//   replica front end passes them to its cells: the model PFD on rc and fc balances where the
+//   injected edge meets the ring's own, as the transistor loop does.
 //   Both are measured at each mode's lock point (the memory halves from N = 16 to N = 24: the
 //   band differs), so the block holds one pair a mode: gref, mem while nsel is low (N = 16) and
 //   gref24, mem24 while it is high (N = 24), blended by s(nsel) as the bits are.
@@ -55,10 +60,12 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module rotrak_osc(vdd, vss, vctrl, ref, sel, b0, b1, b2, b3, b4, out, fb, y, fine, pace, nsel);
-    inout vdd, vss, vctrl, ref, sel, b0, b1, b2, b3, b4, out, fb, y, fine, pace, nsel;
-    electrical vdd, vss, vctrl, ref, sel, b0, b1, b2, b3, b4, out, fb, y, fine, pace, nsel;
+module rotrak_osc(vdd, vss, vctrl, ref, sel, b0, b1, b2, b3, b4, out, fb, y, fine, pace, nsel,
+                  rc, fc);
+    inout vdd, vss, vctrl, ref, sel, b0, b1, b2, b3, b4, out, fb, y, fine, pace, nsel, rc, fc;
+    electrical vdd, vss, vctrl, ref, sel, b0, b1, b2, b3, b4, out, fb, y, fine, pace, nsel, rc, fc;
     electrical qw;                   // the ring's wait in the window, in periods (internal)
+    electrical yr, yf;               // the PFD's copies of the mux's two paths (internal)
 
     parameter real v1 = 0.3;
     parameter real v2 = 0.4;
@@ -88,7 +95,7 @@ module rotrak_osc(vdd, vss, vctrl, ref, sel, b0, b1, b2, b3, b4, out, fb, y, fin
     parameter real mem24 = 0;
 
     real vd, vin, sselv, u, tp, ta, tb, tc, i0, sf, sp, kap, bs, bit0, bit1, bit2, bit3, bit4;
-    real sa, sb, sc, aw, qs, i1, sn, gr, mr;
+    real sa, sb, sc, aw, qs, i1, sn, gr, mr, sra, sfa;
 
     analog function real quad;       // parabola through (x1,a) (x2,b) (x3,c), linear beyond ends
         input x, x1, x2, x3, a, b, c;
@@ -157,6 +164,21 @@ module rotrak_osc(vdd, vss, vctrl, ref, sel, b0, b1, b2, b3, b4, out, fb, y, fin
         I(vss, y) <+ i1 * ((1 - sa) * tanh(max(V(vdd, y), 0) / (wrail*vd))
                            - sa * tanh(max(V(y, vss), 0) / (wrail*vd)));
         I(y, vss) <+ cn * ddt(V(y, vss));
+        // the PFD's front end (circuits/pfd.sp: each input through a copy of its mux path): yr a
+        // copy of stage 1 driven by ref at the injected path's speed (gr; the ring's wait and
+        // memory are the ring's own, not the copy's), yf one driven by fb at the ring path's;
+        // rc = NOT yr and fc = NOT yf go to the model PFD, which so compares the two edges as
+        // the mux passes them (docs/architecture.md, "Static phase")
+        sra = 0.5 * (1 + tanh((V(ref, vss) - 0.5*vd) / (win*vd)));
+        sfa = 0.5 * (1 + tanh((V(fb, vss) - 0.5*vd) / (win*vd)));
+        I(vss, yr) <+ i0 * gr * ((1 - sra) * tanh(max(V(vdd, yr), 0) / (wrail*vd))
+                                 - sra * tanh(max(V(yr, vss), 0) / (wrail*vd)));
+        I(yr, vss) <+ cn * ddt(V(yr, vss));
+        I(vss, yf) <+ i0 * ((1 - sfa) * tanh(max(V(vdd, yf), 0) / (wrail*vd))
+                            - sfa * tanh(max(V(yf, vss), 0) / (wrail*vd)));
+        I(yf, vss) <+ cn * ddt(V(yf, vss));
+        V(rc, vss) <+ vd - V(yr, vss) + 100 * I(rc, vss);
+        V(fc, vss) <+ vd - V(yf, vss) + 100 * I(fc, vss);
         // stage 2: out = NOT y
         I(vss, out) <+ i0 * ((1 - sb) * tanh(max(V(vdd, out), 0) / (wrail*vd))
                              - sb * tanh(max(V(out, vss), 0) / (wrail*vd)));

@@ -473,7 +473,7 @@ Vlast last 0 {last_spec}
 Vinj inj_en 0 {'{vdd}' if inj_en else 0}
 Vfine fine 0 {{vdd}}
 Vpace pace 0 {{vdd}}
-Nosc vdd 0 vctrl ref sel b0 b1 b2 b3 b4 out fb y fine pace 0 osc_m
+Nosc vdd 0 vctrl ref sel b0 b1 b2 b3 b4 out fb y fine pace 0 rc fc osc_m
 Nsel vdd 0 last y ref inj_en sel out fb selm sel_m
 {osc_line}
 {sel_line}

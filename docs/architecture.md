@@ -203,3 +203,23 @@ stops lies in benches/acq.py. Not run: any offset start (ACQ_OFFSET), tt and ss_
 - Filter: F(s) = (4.2144 wc^3 / alpha) / (s (s^2 + 4.2677 wc s + 6.9529 wc^2)), wc = 2 pi 10 MHz.
 - Control range: the follower is linear over at least 0.25 to 0.55 V at tt; fmid, flo and fhi force
   about 0.40, 0.30 and 0.50 V (ratios of vdd).
+
+## The model's measured parameters
+
+The behavioural loop model (benches/model.py; specification, section 6) takes every block
+parameter from the transistor blocks at the corner, in the model bench's own run, and has no
+default timing (benches/lib/model_deck.py refuses a deck without it). Filter, pump and ring
+frequency: benches/lib/model_meas.py (filter_meas, pump_meas, ring_meas). The blocks' timing:
+each measured by a short deck of its own, then the Verilog-A block driven alone by the same
+stimulus (ideal sources: the model is behavioural) and its parameters solved, a fixed number of
+runs at most, until its figures equal the transistor's within a tolerance (the PFD's on-times and
+skew 0.2 ps, its thresholds 0.3 ps, the select gate's delays 0.3 ps, the mux's path difference
+0.3 ps, the memory 0.03, the forcing's settle time 3 %); a miss fails the bench. Where the
+model's figures depend on its own step (the PFD's, at a coarser step than the solve's 0.25 ps:
+benches/lib/model_pfd.py, docstring), the solve's step is named there. What is left out:
+the select gate's release from an input order other than that of lock (docs/failures/
+model-select-gate-order.md), the lock sense's thresholds from a flag at 1, and the mux's edge
+with the ring's own fb slope in the PFD's deck (its fb is a refbuf copy, for matched edges).
+
+<!-- model parameters: begin -->
+<!-- model parameters: end -->
