@@ -53,7 +53,11 @@ peaking, jitter) and without it (rows mode_change, uncovered_low, uncovered_high
                      step the injected edge follows at once, so the loop sees the step as a
                      one-cycle pulse of the reference's phase, and e(t) = -20 ps (h_S(t) -
                      h_S(t - Tref)) with h_S the step response of 1 / (1 + L)
-                     (model_figs.error_response, scipy.signal's step); the largest difference
+                     (model_figs.error_response, scipy.signal's step), convolved with the
+                     injected ring's own response to a reference step, measured on the
+                     transistor ring at this N (model_ring's kick run: the kicked cycle's
+                     1 + 0.05 and the memory's alternating tail, model_figs.with_injection;
+                     without it the check missed by 10.6 % at tt, N = 16); the largest difference
                      from the model's e_k (less its mean before the step) over 300 ns, in % of
                      the step; over STEP_CHECK_MAX (10 %) the bench fails
      jitter_ps       (N = 24) benches/lib/noise_budget.py's run() at the logic's codes, with the
@@ -251,7 +255,11 @@ def cold_and_step(work, params, info, osdi, so, ndiv, trim, vdd, corner, log):
     fnum, fden = model_filter_tf(lpf)
     num, den = mf.loop_tf(icp_a, kd, ndiv, fnum, fden, TREF)
     bw, peak = mf.bw_peaking(num, den)
-    lin = STEP * mf.error_response(num, den, tk, TREF)
+    # the injection's own response, as the transistor ring's kick run measured it at this N
+    from lib import model_ring
+    h_inj = np.asarray(info["timing"]["ring"][ndiv]["x"], float) / model_ring.KICK
+    lin = mf.with_injection(STEP * mf.error_response(num, den, tk, TREF), h_inj)
+    log(f"injection response (transistor, N = {ndiv}): " + " ".join(f"{x:+.4f}" for x in h_inj))
     check = mf.step_check_pct(de, lin, STEP, STEP_CHECK_MAX)
     alpha = icp_a / TREF * abs(kd) * ndiv
     log(f"loop: Kd {kd * 1e12:.1f} ps/V at {vlock:.4f} V, Icp {icp_a * 1e6:.2f} uA, alpha "

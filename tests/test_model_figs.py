@@ -203,3 +203,15 @@ def test_settle_time_is_when_it_stays_within():
     dev = np.array([5.0, 0.1, -0.5, 0.2, 0.45, 0.1, 0.0, -0.1, 0.0])
     assert mf.settle_time(t, dev, 0.4) == pytest.approx(16e-9)
     assert mf.settle_time(t, -dev, 0.4) == pytest.approx(16e-9)
+
+
+def test_with_injection_convolves_the_response():
+    """A one-cycle error of -1 through the response [1.05, -0.1, 0.01] gives that response
+    negated; h = [1] leaves the sequence; a response that does not decay fails."""
+    import numpy as np
+    e = mf.with_injection([-1.0, 0.0, 0.0, 0.0], [1.05, -0.1, 0.01])
+    assert np.allclose(e, [-1.05, 0.1, -0.01, 0.0])
+    assert np.allclose(mf.with_injection([0.3, -0.2, 0.5], [1.0]), [0.3, -0.2, 0.5])
+    for bad in ([1.0, -1.2], [float("nan")], []):
+        with pytest.raises(mf.FigError):
+            mf.with_injection([1.0, 0.0], bad)

@@ -86,6 +86,23 @@ def error_response(num, den, t, tref=4e-9):
     return -(h1 - h0)
 
 
+def with_injection(e, h):
+    """The injection's own response on a per-cycle error sequence: e0 (error_response's, a ring
+    whose injected edge follows the reference at once) convolved with h, the injected ring's
+    response to a reference phase step of one (h_0 the kicked cycle's share, about 1 plus the
+    first cycle's excess; h_1, h_2, ... the memory's alternating tail: benches/lib/model_ring.py's
+    kick run, x / KICK), so e_k = sum_j h_j e0_{k-j}. e: consecutive cycles from the step's
+    first on. Raises FigError for an empty or non-finite h or one whose tail does not decay
+    (|h_last| >= |h_0| when h has a tail)."""
+    h = np.asarray(h, float)
+    if h.ndim != 1 or h.size == 0 or not np.all(np.isfinite(h)):
+        raise FigError(f"with_injection: not a response: {h!r}")
+    if h.size > 1 and not abs(h[-1]) < abs(h[0]):
+        raise FigError(f"with_injection: the response does not decay ({h!r})")
+    e0 = np.asarray(e, float)
+    return np.convolve(e0, h)[:e0.size]
+
+
 def settle_time(t, dev, tol):
     """The time of the last sample outside +-tol (the deviation stays within tol after it).
     t: sample times after the step (sorted), dev: the deviation. Raises FigError when no sample

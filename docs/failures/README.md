@@ -200,6 +200,8 @@ The behavioural loop model (benches/model.py, model/).
 - [model-select-gate-order.md](model-select-gate-order.md): Loop model: the select gate model's release misses the transistor's in the other input orders
 - [model-step-scatter.md](model-step-scatter.md): Loop model: numerical scatter of 0.5 ps on e_k, above the step-settle tolerance
 - [model-pfd-timing-first-cuts.md](model-pfd-timing-first-cuts.md): Model PFD timing: four first cuts of its measurement and calibration that failed
+- [model-pfd-raw-inputs.md](model-pfd-raw-inputs.md): Loop model: with the mux's measured path difference, a PFD on the raw ref and fb locked 12 ps off
+- [model-lock-sense-window.md](model-lock-sense-window.md): Loop model: the lock sense's sample did not complete before sel fell, and ld_cmp stuck at mid-supply
 
 ## behavioural loop (retired)
 
