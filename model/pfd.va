@@ -28,8 +28,9 @@
 //                   dn = vdd dno;  tdno = max(tdo, 0), tuo = max(-tdo, 0) (a lag on the dn
 //                   output alone, or on the up output when tdo < 0: the rise skew that the
 //                   clock lag leaves, i.e. the fall skew; at 0 the lag node is the latch's level)
-//   lock sense      ld_up: the up-side gated clock, latched (lcu: set by it, decaying over tlr
-//                   once it and sel are low), through two lags of dlsu / 1.678 each (the
+//   lock sense      ld_up: the up-side gated clock, latched (lcu: set by it, cleared once it and
+//                   sel are low and the sample's slave has opened), through two lags of
+//                   dlsu / 1.678 each (the
 //                   pair's step response reaches half way after dlsu), the sampling clock of a
 //                   flip-flop with D = qu_s; ld_dn the same with dlsd on the dn side; dlsu, dlsd
 //                   < 0 take dls (the one delay of both before they were measured apart)
@@ -55,7 +56,6 @@ module rotrak_pfd(vdd, vss, ref, fb, sel, up, dn, ld_up, ld_dn, ld_cmp);
     parameter real w = 0.04;        // input window, fraction of vdd
     parameter real wl = 0.05;       // latch-level window (normalised)
     parameter real rout = 100;      // output resistance
-    parameter real tlr = 300p;      // the lock sense's latched clocks' decay once sel is low
 
     real vd, sr, sf, ss, clu, cld, clum, cldm, rst, eu, ed, eum, edm, qun, qdn, tlsu, tlsd;
     real tcku, tckd, tuo, tdno;
@@ -102,18 +102,20 @@ module rotrak_pfd(vdd, vss, ref, fb, sel, up, dn, ld_up, ld_dn, ld_cmp);
         // lock sense: the gated clocks delayed by two lags, then flip-flops with D = up (dn)
         tlsu = (dlsu < 0 ? dls : dlsu) / 1.678;
         tlsd = (dlsd < 0 ? dls : dlsd) / 1.678;
-        // each side's clock latched for the window and past it (set by its gated clock, decaying
-        // over tlr once both it and sel are low), as lock_sense latches its own PFD output's edge:
-        // the sample then completes when sel falls first (the model's sel falls 45 to 65 ps after
-        // the reference, its sample's slave opens later: docs/failures/model-lock-sense-window.md)
-        I(lcu) <+ tl * ddt(V(lcu)) - (clu * (1 - V(lcu)) - (1 - clu) * (1 - ss) * V(lcu) * tl / tlr);
-        I(lcd) <+ tl * ddt(V(lcd)) - (cld * (1 - V(lcd)) - (1 - cld) * (1 - ss) * V(lcd) * tl / tlr);
+        // each side's clock latched for the window and past it (set by its gated clock, cleared
+        // once it and sel are low and the sample's slave has opened, eu), as lock_sense latches
+        // its own PFD output's edge: the sample then completes when sel falls first (the model's
+        // sel falls 45 to 65 ps after the reference, its sample's slave opens later:
+        // docs/failures/model-lock-sense-window.md); with sel high past the sample the latch
+        // clears as the gated clock falls, as before
+        eu = sg(V(lu2), 0.65, wl);
+        ed = sg(V(ld2), 0.65, wl);
+        I(lcu) <+ tl * ddt(V(lcu)) - (clu * (1 - V(lcu)) - (1 - clu) * (1 - ss) * eu * V(lcu));
+        I(lcd) <+ tl * ddt(V(lcd)) - (cld * (1 - V(lcd)) - (1 - cld) * (1 - ss) * ed * V(lcd));
         I(lu1) <+ tlsu * ddt(V(lu1)) - (V(lcu) - V(lu1));
         I(lu2) <+ tlsu * ddt(V(lu2)) - (V(lu1) - V(lu2));
         I(ld1) <+ tlsd * ddt(V(ld1)) - (V(lcd) - V(ld1));
         I(ld2) <+ tlsd * ddt(V(ld2)) - (V(ld1) - V(ld2));
-        eu = sg(V(lu2), 0.65, wl);
-        ed = sg(V(ld2), 0.65, wl);
         eum = sg(V(lu2), 0.35, wl);
         edm = sg(V(ld2), 0.35, wl);
         I(smu) <+ tl * ddt(V(smu)) - ((1 - eum) * (qun - V(smu)));
