@@ -47,8 +47,11 @@ It measures everything it needs from the netlist, in this order:
    before the step (the specification's definition) and the power over the whole lock window.
    After the step: the output's phase per reference cycle over AFTER_NS (lockmeas.py,
    phase_per_cycle), against the behavioural model's, run from the same preset codes at the
-   corner with its filter and pump measured from the same netlist and its ring held at this
-   run's own free runs at the band (benches/lib/model_loop.py, step_response, ring_free):
+   corner with its filter and pump measured from the same netlist, its ring held at this
+   run's own free runs at the band, and every block's timing (the filter's forcing, the PFD, the
+   select gate, the mux's path difference and the injection's memory at the band) measured
+   from the same netlist in this run (benches/lib/model_loop.py, step_response, ring_free;
+   benches/lib/model_meas.py, timing_meas):
    step_match_pct = 100 max |model - transistors| / 20 ps (row step_match), only when both
    responses end within STEP_END_TOL of the 20 ps step.
 
