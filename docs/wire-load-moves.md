@@ -3,8 +3,8 @@
 
 | run | load | commit | tracked files changed | start (UTC) | wall time | verdict |
 |---|---|---|---|---|---|---|
-| signoff-test.txt | 0.15 fF | 4dc6fed266b9 | 0 | 2026-12-22T14:02:42 | 37.4 min | SIGNOFF OPEN rotrak-w0.15 (not signed off): 1 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals, faults |
-| signoff-wire.txt | 0.30 fF | 4dc6fed266b9 | 0 | 2026-12-22T14:41:23 | 51.8 min | SIGNOFF OPEN rotrak-w0.30 (not signed off): 1 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals, faults |
+| signoff-test.txt | 0.15 fF | 6a045e8b5141 | 0 | 2026-12-22T19:00:22 | 43.4 min | SIGNOFF OPEN rotrak-w0.15 (not signed off): 1 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals, faults |
+| signoff-wire.txt | 0.30 fF | 6a045e8b5141 | 0 | 2026-12-22T19:44:14 | 39.5 min | SIGNOFF OPEN rotrak-w0.30 (not signed off): 1 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals, faults |
 
 Within: the figure lies within the row's limit (signoff/rotrak.limits.toml); this column is this report's comparison, and only the runs' verdicts above are signoff's.
 
@@ -50,14 +50,14 @@ Within: the figure lies within the row's limit (signoff/rotrak.limits.toml); thi
 | power | ss_cold ndiv=24 | mW | 0.2806 | 0.2823 | +0.001757 | +0.6 % | within | within |
 | power | ff ndiv=16 | mW | 0.548 | 0.5644 | +0.01637 | +3.0 % | within | within |
 | power | ff ndiv=24 | mW | 0.5629 | 0.5763 | +0.01335 | +2.4 % | within | within |
-| step_match | tt ndiv=16 | % | 6.58 | 5.694 | -0.8856 | -13.5 % | within | within |
-| step_match | tt ndiv=24 | % | 4.133 | 1.912 | -2.221 | -53.7 % | within | within |
-| step_match | ss ndiv=16 | % | 6.821 | 4.262 | -2.559 | -37.5 % | within | within |
-| step_match | ss ndiv=24 | % | 2.34 | 1.881 | -0.4595 | -19.6 % | within | within |
-| step_match | ss_cold ndiv=16 | % | 2.922 | 3.512 | +0.5899 | +20.2 % | within | within |
-| step_match | ss_cold ndiv=24 | % | 2.601 | 1.774 | -0.8271 | -31.8 % | within | within |
-| step_match | ff ndiv=16 | % | 11.19 | 9.309 | -1.878 | -16.8 % | within | within |
-| step_match | ff ndiv=24 | % | 6.007 | 3.202 | -2.805 | -46.7 % | within | within |
+| step_match | tt ndiv=16 | % | 1.43 | 1.361 | -0.06963 | -4.9 % | within | within |
+| step_match | tt ndiv=24 | % | 1.373 | 2.162 | +0.789 | +57.5 % | within | within |
+| step_match | ss ndiv=16 | % | 1.109 | 1.543 | +0.4346 | +39.2 % | within | within |
+| step_match | ss ndiv=24 | % | 1.214 | 1.716 | +0.5015 | +41.3 % | within | within |
+| step_match | ss_cold ndiv=16 | % | 2.395 | 2.15 | -0.2454 | -10.2 % | within | within |
+| step_match | ss_cold ndiv=24 | % | 2.64 | 2.277 | -0.3629 | -13.7 % | within | within |
+| step_match | ff ndiv=16 | % | 1.58 | 1.849 | +0.2688 | +17.0 % | within | within |
+| step_match | ff ndiv=24 | % | 2.065 | 2.538 | +0.4728 | +22.9 % | within | within |
 | static_phase | tt ndiv=16 | ps | 1.702 | 2.278 | +0.5767 | +33.9 % | within | within |
 | static_phase | tt ndiv=24 | ps | 1.096 | 1.613 | +0.5168 | +47.2 % | within | within |
 | static_phase | ss ndiv=16 | ps | 2.771 | 3.724 | +0.9529 | +34.4 % | within | within |
@@ -67,35 +67,35 @@ Within: the figure lies within the row's limit (signoff/rotrak.limits.toml); thi
 | static_phase | ff ndiv=16 | ps | 1.879 | 2.577 | +0.6975 | +37.1 % | within | within |
 | static_phase | ff ndiv=24 | ps | 1.712 | 2.361 | +0.6485 | +37.9 % | within | within |
 | static_phase_mismatch | tt | ps | 14.51 | 18.56 | +4.05 | +27.9 % | outside | outside |
-| bandwidth | tt ndiv=16 | MHz | 10.77 | 9.988 | -0.7786 | -7.2 % | within | within |
-| bandwidth | tt ndiv=24 | MHz | 10.45 | 11.45 | +0.9959 | +9.5 % | within | within |
-| bandwidth | ss ndiv=16 | MHz | 10.15 | 9.893 | -0.255 | -2.5 % | within | within |
-| bandwidth | ss ndiv=24 | MHz | 11.62 | 10.72 | -0.9037 | -7.8 % | within | within |
-| bandwidth | ss_cold ndiv=16 | MHz | 8.582 | 8.816 | +0.234 | +2.7 % | within | within |
-| bandwidth | ss_cold ndiv=24 | MHz | 7.743 | 7.622 | -0.1213 | -1.6 % | within | within |
-| bandwidth | ff ndiv=16 | MHz | 11.41 | 9.828 | -1.584 | -13.9 % | within | within |
-| bandwidth | ff ndiv=24 | MHz | 9.768 | 11 | +1.233 | +12.6 % | within | within |
-| cold_start | tt ndiv=16 | us | 3.748 | 3.768 | +0.02 | +0.5 % | within | within |
-| cold_start | tt ndiv=24 | us | 3.74 | 3.72 | -0.02 | -0.5 % | within | within |
-| cold_start | ss ndiv=16 | us | 3.764 | 3.764 | +0 | +0.0 % | within | within |
-| cold_start | ss ndiv=24 | us | 3.756 | 3.764 | +0.008 | +0.2 % | within | within |
-| cold_start | ss_cold ndiv=16 | us | 3.76 | 3.752 | -0.008 | -0.2 % | within | within |
-| cold_start | ss_cold ndiv=24 | us | 3.796 | 3.748 | -0.048 | -1.3 % | within | within |
-| cold_start | ff ndiv=16 | us | 3.728 | 3.752 | +0.024 | +0.6 % | within | within |
-| cold_start | ff ndiv=24 | us | 3.748 | 3.74 | -0.008 | -0.2 % | within | within |
-| mode_change | tt | ns | 216 | 232 | +16 | +7.4 % | within | within |
-| mode_change | ss | ns | 228 | 228 | +0 | +0.0 % | within | within |
-| mode_change | ss_cold | ns | 260 | 220 | -40 | -15.4 % | within | within |
-| mode_change | ff | ns | 216 | 216 | +0 | +0.0 % | within | within |
-| step_settle | tt ndiv=16 | ns | 49.1 | 53.1 | +4 | +8.1 % | within | within |
-| step_settle | tt ndiv=24 | ns | 49.08 | 49.08 | +0 | +0.0 % | within | within |
-| step_settle | ss ndiv=16 | ns | 49.1 | 53.1 | +4 | +8.1 % | within | within |
-| step_settle | ss ndiv=24 | ns | 49.08 | 49.08 | +0 | +0.0 % | within | within |
-| step_settle | ss_cold ndiv=16 | ns | 53.1 | 53.1 | +0 | +0.0 % | within | within |
-| step_settle | ss_cold ndiv=24 | ns | 57.08 | 53.08 | -4 | -7.0 % | within | within |
-| step_settle | ff ndiv=16 | ns | 49.1 | 49.1 | +0 | +0.0 % | within | within |
-| step_settle | ff ndiv=24 | ns | 49.08 | 49.08 | +0 | +0.0 % | within | within |
-| jitter | tt ndiv=24 | ps | 2.041 | 1.627 | -0.4139 | -20.3 % | within | within |
+| bandwidth | tt ndiv=16 | MHz | 10.62 | 9.715 | -0.9047 | -8.5 % | within | within |
+| bandwidth | tt ndiv=24 | MHz | 11.34 | 12.18 | +0.8445 | +7.4 % | within | within |
+| bandwidth | ss ndiv=16 | MHz | 10.05 | 9.803 | -0.2459 | -2.4 % | within | within |
+| bandwidth | ss ndiv=24 | MHz | 11.52 | 10.62 | -0.9022 | -7.8 % | within | within |
+| bandwidth | ss_cold ndiv=16 | MHz | 8.508 | 8.275 | -0.2329 | -2.7 % | within | within |
+| bandwidth | ss_cold ndiv=24 | MHz | 7.697 | 7.481 | -0.2156 | -2.8 % | within | within |
+| bandwidth | ff ndiv=16 | MHz | 11.18 | 10.86 | -0.3143 | -2.8 % | within | within |
+| bandwidth | ff ndiv=24 | MHz | 10.16 | 10.84 | +0.6867 | +6.8 % | within | within |
+| cold_start | tt ndiv=16 | us | 3.748 | 3.736 | -0.012 | -0.3 % | within | within |
+| cold_start | tt ndiv=24 | us | 3.74 | 3.748 | +0.008 | +0.2 % | within | within |
+| cold_start | ss ndiv=16 | us | 3.764 | 3.756 | -0.008 | -0.2 % | within | within |
+| cold_start | ss ndiv=24 | us | 3.752 | 3.756 | +0.004 | +0.1 % | within | within |
+| cold_start | ss_cold ndiv=16 | us | 3.756 | 3.736 | -0.02 | -0.5 % | within | within |
+| cold_start | ss_cold ndiv=24 | us | 3.792 | 3.74 | -0.052 | -1.4 % | within | within |
+| cold_start | ff ndiv=16 | us | 3.724 | 3.752 | +0.028 | +0.8 % | within | within |
+| cold_start | ff ndiv=24 | us | 3.748 | 3.744 | -0.004 | -0.1 % | within | within |
+| mode_change | tt | ns | 216 | 216 | +0 | +0.0 % | within | within |
+| mode_change | ss | ns | 228 | 220 | -8 | -3.5 % | within | within |
+| mode_change | ss_cold | ns | 252 | 204 | -48 | -19.0 % | within | within |
+| mode_change | ff | ns | 212 | 212 | +0 | +0.0 % | within | within |
+| step_settle | tt ndiv=16 | ns | 53.09 | 53.09 | -0.0009 | -0.0 % | within | within |
+| step_settle | tt ndiv=24 | ns | 49.07 | 49.07 | -0.0004 | -0.0 % | within | within |
+| step_settle | ss ndiv=16 | ns | 57.09 | 53.09 | -4.001 | -7.0 % | within | within |
+| step_settle | ss ndiv=24 | ns | 53.07 | 53.07 | +0.0003 | +0.0 % | within | within |
+| step_settle | ss_cold ndiv=16 | ns | 61.09 | 57.09 | -4.001 | -6.6 % | within | within |
+| step_settle | ss_cold ndiv=24 | ns | 61.06 | 57.06 | -4 | -6.6 % | within | within |
+| step_settle | ff ndiv=16 | ns | 53.09 | 53.09 | -0.0006 | -0.0 % | within | within |
+| step_settle | ff ndiv=24 | ns | 53.07 | 53.07 | -0.0003 | -0.0 % | within | within |
+| jitter | tt ndiv=24 | ps | 1.995 | 1.622 | -0.3729 | -18.7 % | within | within |
 | peaking | tt ndiv=16 | dB | 0 | 0 | +0 | - | within | within |
 | peaking | tt ndiv=24 | dB | 0 | 0 | +0 | - | within | within |
 | peaking | ss ndiv=16 | dB | 0 | 0 | +0 | - | within | within |
