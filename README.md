@@ -114,8 +114,8 @@ Sign-off figures of this stop, 2026-12-22 (README, "Results", says what the runs
 Every row but the two open ones is met at every corner-mode at both loads (the binding rows:
 band, filter, lock, spur, power, step_match, the model's rows and the logic's). The least
 margins: spur -36.12 dBc at ss, N = 16, 0.30 fF (against -30), the stretch row static_phase
-3.72 ps there (against 4), and bandwidth 7.48 MHz at ss_cold, N = 24, 0.30 fF (against 7). The move of every
-row from the table before (the README of 947b495: runs of 4dc6fed) to run (a) is in
+3.72 ps there (against 4), and bandwidth 7.48 MHz at ss_cold, N = 24, 0.30 fF (against 7).
+The move of every row from the table before (the README of 947b495: runs of 4dc6fed) to run (a) is in
 docs/issue24-moves.md (tools/table_moves.py); from (a) to (b) in docs/wire-load-moves.md (`make
 moves`). Only the model's rows and step_match moved (the issue "A model that takes every
 parameter from its corner": the circuits, the transistor benches and the logic are those of
@@ -125,8 +125,8 @@ parameter from its corner": the circuits, the transistor benches and the logic a
   ring now carries the mux's measured path difference and the injection's measured memory, the
   model PFD compares the two edges through copies of the mux's paths as the transistor PFD does
   (docs/failures/model-pfd-raw-inputs.md), and the select gate and the PFD have their measured
-  delays, so the model's second and later cycles after the step follow the transistors'. At
-  0.30 fF the same: 1.77 to 9.31 % -> 1.36 to 2.54 %.
+  delays (which of these gave how much of the fall was not split by runs). At 0.30 fF the
+  same: 1.77 to 9.31 % -> 1.36 to 2.54 %.
 - step_settle rose by one or two 4 ns cycles at seven corner-modes (49.1 -> 53.1 ns at tt,
   N = 16; 49.1 -> 57.1 ns at ss, N = 16; tt, N = 24 unchanged): the memory's alternating tail
   (m 0.011 to 0.133, docs/architecture.md, "The model's measured parameters") keeps e_k outside
@@ -163,8 +163,8 @@ the most: 222 against 122 s). Design failures of this issue: docs/failures/model
 model-lock-sense-window.md, model-select-gate-order.md, model-pfd-timing-first-cuts.md. The
 issue before it ("A pump that matches, lock sensing that holds by construction, ..."): its moves
 in docs/issue23-moves.md and what it left on main in docs/failures/issue23-main-cut.md; its
-missed aims stand in signoff/pending. Plots (docs/plots/) are of runs (a) and (b), but noise_tt_16.png
-(the noise driver at N = 16 of 2026-12-19, docs/noise.md).
+missed aims stand in signoff/pending. Plots (docs/plots/) are of runs (a) and (b), but
+noise_tt_16.png (the noise driver at N = 16 of 2026-12-19, docs/noise.md).
 
 ## Cost
 
