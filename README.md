@@ -160,7 +160,8 @@ copy, for matched edges). The issue's cost aim, at most 1.5 minutes more a model
 the runs at N = 16 and 24 (block measurements 34 to 71 s longer than in the run before) and
 missed by the runs without ndiv, which measure the ring at both modes (59 to 100 s longer; ff
 the most: 222 against 122 s; pending model-timing-cost). Design failures of this issue: docs/failures/model-pfd-raw-inputs.md,
-model-lock-sense-window.md, model-select-gate-order.md, model-pfd-timing-first-cuts.md. The
+model-lock-sense-window.md, model-step-check-memory.md, model-mux-on-selm.md,
+model-select-gate-order.md, model-pfd-timing-first-cuts.md. The
 issue before it ("A pump that matches, lock sensing that holds by construction, ..."): its moves
 in docs/issue23-moves.md and what it left on main in docs/failures/issue23-main-cut.md; its
 missed aims stand in signoff/pending. Plots (docs/plots/) are of runs (a) and (b), but

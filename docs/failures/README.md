@@ -202,6 +202,8 @@ The behavioural loop model (benches/model.py, model/).
 - [model-pfd-timing-first-cuts.md](model-pfd-timing-first-cuts.md): Model PFD timing: four first cuts of its measurement and calibration that failed
 - [model-pfd-raw-inputs.md](model-pfd-raw-inputs.md): Loop model: with the mux's measured path difference, a PFD on the raw ref and fb locked 12 ps off
 - [model-lock-sense-window.md](model-lock-sense-window.md): Loop model: the lock sense's sample did not complete before sel fell, and ld_cmp stuck at mid-supply
+- [model-step-check-memory.md](model-step-check-memory.md): Model bench: with the measured memory, the step check against a memory-free linear loop missed 10 %
+- [model-mux-on-selm.md](model-mux-on-selm.md): Loop model: the model mux on selm handed the injection back in the middle of its edge
 
 ## behavioural loop (retired)
 

@@ -4,8 +4,8 @@
 issue "A model that takes every parameter from its corner" (the commit before a87baa4, 2026-12-22
 17:40 UTC): the logic set its lock flag at 3758 ns, and the bench failed on "the lock flag is set
 but the output is not in lock": every cycle after the flag had e_k between +11.3 and +14.1 ps
-(mean +12.1 ps; the criterion is 10 ps), read from the cold-start deck run again by hand and its
-e_k taken with lockmeas.cycle_errors.
+(mean +12.1 ps; the criterion is 10 ps), read from the bench's cold-start deck run again alone in
+ngspice, its e_k taken with lockmeas.cycle_errors.
 
 **Cause.** osc.va now carries the mux's measured path difference (gref: the injected edge refc ->
 y is 11.78 ps faster than the ring's own fb -> y at tt, N = 16, band 13), but pfd.va compared the
