@@ -194,6 +194,14 @@ would take some 81 minutes, under its 105-minute limit and the CI's 120. `make w
 took 39 min 27 s wall (287.3 minutes of run folders; its loops 22.0 to 24.9 min, its model runs
 4.4 to 8.1 min).
 
+A second `.ci/run` on a clean clone of 49ceeda (the commits since 6a045e8 change docs, the
+generated tables, tools/model_table.py's header line and signoff/pending), alone on the machine,
+2026-12-22 20:33:03 to 21:17:47 UTC: SIGNOFF OPEN, 44 min 44 s, 319.8 core-minutes (`time`, user;
+6.0 system), every figure in spec/values.csv equal to (a)'s. Its benches: loop 23.1 to 27.2 min
+(ff, N = 16 / 24: 31.9 / 34.2), osc 4.5 to 6.2, filter 1.0, model 4.6 to 8.2, mismatch 10.8,
+logic 0.05 (325.6 minutes of run folders); each limit at least 2.5 times its slowest run (loop
+2.5 x 34.2 = 85.5 against 105, mismatch 27.0 against 35, model 20.5 against 30).
+
 ## Tools
 
 The project needs `signoff`, the sign-off command on this machine (`signoff help`): it judges every
