@@ -76,7 +76,10 @@ figures (tools/model_table.py reads it). Every run's reach of its stop time is c
 measured exits 1, except the noise budget's own failures (its NoiseError and spice.SimError:
 budget_errors), which leave jitter_ps unprinted (the row jitter then fails for want of a figure)
 and the other figures standing; any other exception fails the bench with its traceback. Also
-printed: trap_retries (the runs made again after the kit's step trap) and bench_minutes. Writes model_N.png
+printed: trap_retries (the runs made again after the kit's step trap) and bench_minutes; with ndiv,
+band, pump_code, trim_code, release_to_lock_ns and the cold start's sequencer steps in ns
+(STARTUP_STEPS, from the logic's outputs in the same run: startup_write_ns, _bias, _trim, _band,
+_kd, _calc, _lock; the datasheet's start-up timing). Writes model_N.png
 (lock transient and step) and step_N.csv in $SIGNOFF_DIR.
 
 What sets the time points: osc.va's step bound, T/40 while the injection is on (model_deck's
@@ -170,6 +173,53 @@ def write_edge(t_ref_edges, t_go):
     return float(t_ref_edges[k + 4])
 
 
+# The cold start's sequencer steps, each from the logic's own outputs in the model run (the
+# register map page, "Start-up timing"): (figure, the edge that starts it, the edge that ends it).
+# An edge is (signal, rising): bias_en rises on entering BIAS, cal_en is high through TRIM, flo
+# rises on entering KDLO (so BAND ends there), fhi falls on leaving KDHI, inj_en rises at the
+# release, and the lock flag ends the last.
+STARTUP_STEPS = (
+    ("startup_write_ns", None, ("bias_en", True)),        # reset release, bus write, IDLE
+    ("startup_bias_ns", ("bias_en", True), ("cal_en", True)),
+    ("startup_trim_ns", ("cal_en", True), ("cal_en", False)),
+    ("startup_band_ns", ("cal_en", False), ("flo", True)),
+    ("startup_kd_ns", ("flo", True), ("fhi", False)),
+    ("startup_calc_ns", ("fhi", False), ("inj_en", True)),  # CALC and PRESET
+    ("startup_lock_ns", ("inj_en", True), ("locked", True)),
+)
+
+
+def startup_steps(t, data, vdd, t_release):
+    """Durations (s) of the cold start's steps, STARTUP_STEPS, from the run's logic outputs: each
+    step from the first edge of its start signal after the reset release to the first edge of its
+    end signal after that. A missing edge, or steps out of order, raises BenchError."""
+    h = vdd / 2
+    out, t_prev = {}, t_release
+    for name, start, end in STARTUP_STEPS:
+        ts = t_release if start is None else _first_edge(t, data, start, h, t_release, name)
+        if ts < t_prev - 1e-15:
+            raise BenchError(f"{name}: its start ({ts * 1e9:.2f} ns) is before the step before "
+                             f"it ended ({t_prev * 1e9:.2f} ns)")
+        te = _first_edge(t, data, end, h, ts, name)
+        out[name] = te - ts
+        t_prev = te
+    return out
+
+
+def _first_edge(t, data, edge, h, after, name):
+    sig, rising = edge
+    key = f"v({sig})"
+    if key not in data:
+        raise BenchError(f"{name}: the run saved no {key}")
+    v = np.asarray(data[key], float)
+    e = edges_of(t, v, h) if rising else edges_of(t, -v, -h)
+    e = e[e >= after]
+    if len(e) == 0:
+        raise BenchError(f"{name}: no {'rising' if rising else 'falling'} edge of {sig} after "
+                         f"{after * 1e9:.2f} ns")
+    return float(e[0])
+
+
 def model_filter_tf(lpf):
     """(num, den) of the model filter vctrl / i(iin) at its trim (g0 = 0): 1 / (s (...))."""
     c0, c1, c2, r1, r2 = (lpf[x] for x in ("c0", "c1", "c2", "r1", "r2"))
@@ -219,6 +269,8 @@ def cold_and_step(work, params, info, osdi, so, ndiv, trim, vdd, corner, log):
     if not np.all((np.abs(cyc.e[w]) <= 10e-12) & (cyc.count[w] == ndiv)):
         raise BenchError("the lock flag is set but the output is not in lock (e_k or edge count)")
     lock_time = t_lock - T_RST
+    steps = startup_steps(t, data, vdd, T_RST)
+    log("start-up steps: " + ", ".join(f"{k[8:-3]} {v * 1e9:.1f} ns" for k, v in steps.items()))
     ring_err = model_ring_check(data, params, vdd, log)
     log(f"logic: band {band}, pump code {icp}, trim {rtrim}; release {t_rel * 1e9:.1f} ns, lock "
         f"flag {t_lock * 1e9:.1f} ns ({(t_lock - t_rel) * 1e9:.1f} ns after release)")
@@ -276,7 +328,8 @@ def cold_and_step(work, params, info, osdi, so, ndiv, trim, vdd, corner, log):
     figs = {"lock_time_us": lock_time * 1e6, "step_settle_ns": settle * 1e9, "bw_mhz": bw / 1e6,
             "peaking_db": peak, "step_check_pct": check, "model_ring_err_pct": ring_err}
     extra = {"band": band, "icp": icp, "rtrim": rtrim, "kd": kd, "fnum": fnum, "fden": fden,
-             "vlock": vlock, "sim_s": wall, "release_to_lock_ns": (t_lock - t_rel) * 1e9}
+             "vlock": vlock, "sim_s": wall, "release_to_lock_ns": (t_lock - t_rel) * 1e9,
+             "steps": steps}
     return figs, extra
 
 
@@ -444,6 +497,7 @@ def main():
         figs["band"] = extra["band"]
         figs["pump_code"] = extra["icp"]
         figs["release_to_lock_ns"] = extra["release_to_lock_ns"]
+        figs.update({k: v * 1e9 for k, v in extra["steps"].items()})
         if ndiv == 24 and corner == "tt":
             jit = jitter(work, header, netlist, vdd, extra, log)
             if jit is not None:

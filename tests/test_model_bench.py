@@ -60,3 +60,47 @@ def test_budget_result_is_the_figure(bench, monkeypatch):
     mod, nb, tmp = bench
     monkeypatch.setattr(nb, "run", lambda *a, **k: {"jitter_ps": 1.9585, "share_pct": {}})
     assert mod.jitter(str(tmp), "h", "n", 0.7, EXTRA, print) == pytest.approx(1.9585)
+
+
+def _steps_data(drop=None, late_trim=False):
+    """Logic outputs of a made-up cold start (ns): bias_en up at 50, cal_en 120..270, flo up at
+    2600, fhi down at 3420, inj_en up at 3550, locked up at 3720."""
+    import numpy as np
+    t = np.arange(0, 4000e-9, 1e-9)
+
+    def level(t_on, t_off=None):
+        v = np.where(t >= t_on * 1e-9, 0.7, 0.0)
+        if t_off is not None:
+            v = np.where(t >= t_off * 1e-9, 0.0, v)
+        return v
+    d = {"time": t, "v(bias_en)": level(50.5), "v(cal_en)": level(120.5, 270.5),
+         "v(flo)": level(2600.5, 3000.5), "v(fhi)": level(3010.5, 3420.5),
+         "v(inj_en)": level(3550.5), "v(locked)": level(3720.5)}
+    if late_trim:
+        d["v(cal_en)"] = level(20.5, 30.5)
+    if drop:
+        del d[drop]
+    return t, d
+
+
+def test_startup_steps_known():
+    mod = _bench()
+    t, d = _steps_data()
+    s = mod.startup_steps(t, d, 0.7, 10e-9)
+    want = {"startup_write_ns": 40.5, "startup_bias_ns": 70, "startup_trim_ns": 150,
+            "startup_band_ns": 2330, "startup_kd_ns": 820, "startup_calc_ns": 130,
+            "startup_lock_ns": 170}
+    assert set(s) == set(want)
+    for k, v in want.items():
+        assert s[k] * 1e9 == pytest.approx(v, abs=0.01), k
+
+
+def test_startup_steps_missing_or_out_of_order():
+    mod = _bench()
+    t, d = _steps_data(drop="v(flo)")
+    with pytest.raises(mod.BenchError, match="flo"):
+        mod.startup_steps(t, d, 0.7, 10e-9)
+    t, d = _steps_data(late_trim=True)
+    # cal_en's only pulse lies before bias_en rises: no rising cal_en after BIAS began
+    with pytest.raises(mod.BenchError):
+        mod.startup_steps(t, d, 0.7, 10e-9)

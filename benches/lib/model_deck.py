@@ -321,7 +321,7 @@ def logic_deck(params, osdi, cosim_so, writes, f_ref, tstop, trim_target, t_rele
     tmax: the transient's max step; nfine, nfree: osc.va's pace while injected (T / nfine) and
     while it runs free (T / nfree)."""
     save = save or ("v(out) v(ref) v(vctrl) v(locked) v(calfail) v(inj_en) v(fmid) v(flo) "
-                    "v(fhi) v(nsel) v(cal_en) " + " ".join(f"v(b{i})" for i in range(5)) + " "
+                    "v(fhi) v(nsel) v(cal_en) v(bias_en) " + " ".join(f"v(b{i})" for i in range(5)) + " "
                     + " ".join(f"v(c{i})" for i in range(6)) + " "
                     + " ".join(f"v(r{i})" for i in range(5)))
     rst = (f"PWL(0 0 0.3n 0 0.32n {{vdd}} 0.6n {{vdd}} 0.62n 0 {t_release_rst:.6e} 0 "
