@@ -46,6 +46,10 @@ is 1 (0 while `psel` is 0). Reads have no side effects. Data are 8 bits, address
 
 Unused bits of a register read 0. Stored codes and their valid bits are reset by `rst_n` only.
 
+The map's one source is docs/regmap.toml: this table, the RTL's constants (rtl/rotrak_regs.sv,
+rtl/rotrak_codes.sv) and the logic bench's expectations are checked against it each way
+(tests/test_regmap.py); `python3 tools/regmap.py table` prints the table from it.
+
 ## Driver recipes
 
 | to | bus writes (after reset release) | then |
@@ -166,20 +170,15 @@ What starts a sequence (checked in IDLE, RUN and FAIL; `enable` = 0 wins everywh
 "read_slang rtl/*.sv --top rotrak_ctrl; synth -top rotrak_ctrl; stat; ltp -noff"`, 2026-12-20):
 9361 cells (364 flip-flops) and a longest path of 112 levels with the single-cycle CALC of
 before (its products d^2, the curvature term, (M0 + rtrim)^2 Q and the SAR's 64-bit
-(2k - 1)^2 product, one cycle each); 3110 cells (435 flip-flops) and 57 levels with the serial
+(2k - 1)^2 product, one cycle each); 3110 cells and 57 levels with the serial
 datapath (rotrak_pump synthesised on its own: 1992 cells). A first serial form that kept the
 comparison with (2k - 1)^2 Q, updating it by shifts and adds (37-bit sums), gave 3560 cells and
 72 levels with CALC at 19 cycles; the division by Q narrows the SAR to 16 bits for 14 cycles
 more.
 
-**Size now.** The same command on 2026-12-22 (07:49 UTC, Yosys 0.69): 3140 cells, 441
-flip-flops, a longest path of 57 levels. Of the flip-flops, 3 are on the falling edge (the
-lock-sense captures), 424 (342 with an enable) on the rising edge with an asynchronous reset to 0
-and 14 (8 with an enable) with one to 1. The tree just before the falling-edge captures gave 3110
-cells and 438 flip-flops in a run of the same command that morning (07:43 UTC): the captures add
-3 flip-flops and no combinational logic to the RTL, and the other 27 cells differ in ABC's mapping.
-The brief form `yosys -p 'read_slang rtl/*.sv; synth -top rotrak_ctrl'` gives the same 3140
-cells.
+**Size now.** Not kept on this page: the logic's present size (cells, flip-flops, area,
+utilisation after placement and routing) stands in the datasheet ("Logic after the flow"),
+which tools/datasheet.py writes from the flow's report of the run it names.
 
 ## Lock detector
 
