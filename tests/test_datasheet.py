@@ -51,8 +51,9 @@ def test_sections_and_cells(runs):
     assert line(t, "| 1 | 24 | 6.0 GHz | tt | CI |") == "| 1 | 24 | 6.0 GHz | tt | CI | 6 | 33 | 12 | 5 | 24 | 12 |"
     w = line(t, "| 1 | 24 | 6.0 GHz | tt | wire |")
     assert w.startswith("| 1 | 24 | 6.0 GHz | tt | wire | 7 | - (wire's model run at tt_ndiv_24 printed no pump_code) |")
-    assert "- (no loop run at tt_ndiv_24 in wire)" in w
-    assert "| 0 | 16 | 4.0 GHz | ff | CI | - (no model run at ff_ndiv_16 in CI) |" in t
+    assert w.endswith("| - (no loop run at tt_ndiv_24 in wire) | - | - |")
+    assert line(t, "| 0 | 16 | 4.0 GHz | ff | CI |") == ("| 0 | 16 | 4.0 GHz | ff | CI | - (no model run at ff_ndiv_16 "
+                                                     "in CI) | - | - | - (no loop run at ff_ndiv_16 in CI) | - | - |")
     # start-up: reset release = lock flag 3750 ns - 3.74001 us
     assert line(t, "| tt | 24 | CI |") == "| tt | 24 | CI | 3568.0 | 172.0 | 3.74 |"
     assert line(t, "| tt | 24 | wire |").startswith("| tt | 24 | wire | - (wire's model run at tt_ndiv_24 printed no")

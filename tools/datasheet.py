@@ -242,6 +242,8 @@ def spec_modes(spec_text):
 
 def code_cells(run, bench, where, names):
     f = run.figures(bench, where)
+    if f is None:                     # no such run: the reason once, then '-'
+        return [f"- ({why_missing(run, bench, where, '')})"] + ["-"] * (len(names) - 1)
     out = []
     for n in names:
         if f is not None and n in f:

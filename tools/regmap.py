@@ -338,9 +338,10 @@ def check_bench(rm, tb):
         want.add((f["tb"], ((1 << (hi - lo + 1)) - 1) << lo))
     out += _both_ways("bench CTRL bit constants", want, set(p["masks"].items()),
                       "docs/regmap.toml", "benches/logic/tb_rotrak.sv")
-    if 16 - 6 != max(r["addr"] for r in rm["register"]) + 1 or len(rm["register"]) != 10:
-        out.append("bench reset read-back: the map is not registers 0x0..0x9 with 0xA-0xF unmapped")
+    # the bench's read-back is {48'h0 (0xF..0xA), 8'hXX at 0x9, ..., 8'hXX at 0x0}
     byaddr = {r["addr"]: register_reset(r) for r in rm["register"]}
+    if sorted(byaddr) != list(range(10)):
+        out.append("bench reset read-back: the map is not registers 0x0..0x9 with 0xA-0xF unmapped")
     want_bytes = [byaddr.get(a) for a in range(9, -1, -1)]
     for n, got in enumerate(p["resets"]):
         if got != want_bytes:
