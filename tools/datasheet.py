@@ -122,9 +122,6 @@ class Run:
                 out[m.group(1)] = float(m.group(2))
         return out
 
-    def where_text(self):
-        return f"({self.label}, {self.wire_ff} fF)"
-
 
 def why_missing(run, bench, where, name):
     d = run.spec / bench / where
