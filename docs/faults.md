@@ -28,10 +28,11 @@ Figures (row logic at tt, the row's only corner):
 
 - Clean, 2026-12-22 22:06 UTC, tree at 6052087: `signoff sim signoff/rotrak.toml logic --corner tt
   --out build/lf-clean`: failures = 0, cases = 34 (row logic met, row logic_cases met); 3.2 s.
-- Faulted, 2026-12-22 22:06 UTC, a clone of the tree with the patch applied (`patch -p1 <
-  tests/faults/lockdet_bad_cycle_weight_one.patch`, `../shared` copied beside it): `signoff sim
-  signoff/rotrak.toml logic --corner tt --out build/f-tt`: failures = 6, cases = 34 (row logic
-  missed: 6 cases, at most 0; row logic_cases met); 2.9 s.
+- Faulted, 2026-12-22 22:07 UTC, a clone of the tree at 07ae41a with the patch applied (`patch
+  -p1 < tests/faults/lockdet_bad_cycle_weight_one.patch`, `../shared` copied beside it): `signoff
+  sim signoff/rotrak.toml logic --corner tt --out build/f-tt`: failures = 6, cases = 34 (row logic
+  missed: 6 cases, at most 0; row logic_cases met); 2.8 s. The patch's first lines say it is a
+  deliberate test bug and name the slip; `patch` takes them as leading garbage.
 
 The planted bugs of the logic bench's own test (tests/cases/logic_bugs/) include a loss count
 that never leaks (caught by loss_of_lock_one_bad_cycle_in_six alone); this fault is the other
