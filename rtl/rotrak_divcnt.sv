@@ -9,8 +9,11 @@
 // a window of en_ref counts the div rising edges inside it. The sequencer reads the count only
 // after the counter has stopped (en_ref low for DRAIN cycles) and takes the difference with a
 // snapshot taken while stopped, so the counter is never cleared.
-// The div-domain flops reset asynchronously with rst_n; at reset release their D inputs equal
-// their reset values (en_ref is 0), so a release near a div edge cannot change their state.
+// The div-domain flops reset asynchronously with rst_n at once and are released through a reset
+// synchroniser clocked by div (rst_d1, rst_div_n: released on div's second rising edge after
+// rst_n rises), so the release of the counter's flops is timed against div like any other path;
+// the synchroniser's own flops take rst_n's release asynchronously (the flow's constraints name
+// them). While the ring is off, div is still and the counter stays reset, as it should.
 `timescale 1ns / 1ps
 module rotrak_divcnt #(
   parameter int W = 10
@@ -27,8 +30,19 @@ module rotrak_divcnt #(
 
   assign bin_nx = bin + 1'b1;
 
+  logic         rst_d1, rst_div_n;
   always_ff @(posedge div or negedge rst_n) begin
     if (!rst_n) begin
+      rst_d1    <= 1'b0;
+      rst_div_n <= 1'b0;
+    end else begin
+      rst_d1    <= 1'b1;
+      rst_div_n <= rst_d1;
+    end
+  end
+
+  always_ff @(posedge div or negedge rst_div_n) begin
+    if (!rst_div_n) begin
       en_d1 <= 1'b0;
       en_d2 <= 1'b0;
       bin   <= '0;

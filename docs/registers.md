@@ -317,7 +317,8 @@ the loop's acquisition, against the 600 ns limit. The bench measured 240 ns (N =
 
 ## Timing the flow must hold
 
-For the OpenROAD flow's SDC (it comes two issues on). Times are at rotrak_ctrl's pins, relative to
+The record behind the flow's constraints, flow/rotrak_ctrl.sdc, which writes it in ps (the asap7
+flow's unit; the table's SDC column gives the forms in ns as first recorded). Times are at rotrak_ctrl's pins, relative to
 the rising edge of `clk_ref` at its port, at the 250 MHz reference (T = 4000 ps); the reference
 edge that lock_sense compares on is taken as that same edge, so any skew between lock_sense's
 reference and the logic's `clk_ref` port adds to the input window below and must be stated with
@@ -332,6 +333,10 @@ it.
 | count enable | `u_seq.cnt_en` (clk_ref) | `u_cnt.en_d1` (div) | rising | none | `set_false_path` from `u_seq.cnt_en` to `u_cnt.en_d1`: one level, held for the 80-cycle window, whose two-edge delay through `en_d1`/`en_d2` is the same at its rise and its fall ("Calibration steps", counting) |
 | clocks | `clk_ref`, `div` | | | | `create_clock -period 4.0 [get_ports clk_ref]`, `create_clock -period 1.0 [get_ports div]`; no `set_clock_groups -asynchronous` between them, which would cut the gray value's max delay as well |
 
-Not in this record: `rst_n` (asynchronous assertion; its release against `clk_ref` and `div` goes
-with the chip's reset, not analysed here), the bus inputs (synchronous to `clk_ref` from the bus
-master) and the outputs to the core.
+`rst_n`: asserted asynchronously everywhere; released against `clk_ref` as a bus input (the chip's
+reset synchroniser drives it from the reference), and into the div domain through rotrak_divcnt's
+own reset synchroniser (`u_cnt.rst_d1`, `u_cnt.rst_div_n`), whose two flops are the SDC's one
+false path from `rst_n` (docs/failures/flow-div-reset-recovery.md). The bus inputs and the outputs
+to the core and the chip take the budgets written in flow/rotrak_ctrl.sdc; the loads of the
+outputs to the core and the cells driving the core's outputs come from the core's netlist at each
+flow run (flow/core_loads.py).

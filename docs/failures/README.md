@@ -229,6 +229,10 @@ The logic and its bench (rtl/, benches/logic/).
 - [logic-divcnt-reset-edge.md](logic-divcnt-reset-edge.md): logic: div counter X in simulation when the reset has no edge
 - [logic-ld-cmp-sampled-at-its-change.md](logic-ld-cmp-sampled-at-its-change.md): logic: ld_cmp sampled on the clock edge where it changes
 
+## flow
+- [flow-div-reset-recovery.md](flow-div-reset-recovery.md): flow: the div counter's reset release failed recovery against div
+- [flow-klayout-drc-cost.md](flow-klayout-drc-cost.md): flow: the kit's KLayout rule deck is too slow for the CI
+
 ## noise
 
 The noise budget (benches/lib/noise_budget.py, docs/noise.md).
