@@ -1,0 +1,102 @@
+# rotrak planted faults
+
+Each planted fault is a patch in tests/faults/, listed as a `[[fault]]` in the sign-off
+configuration with the row that must catch it (specification, section 11). signoff applies the
+patch with `patch -p1` to a copy of the project and runs that row alone at every corner the row
+names; the bench must run to its figures and print one that misses the limit. The patch's first
+lines say that it is a deliberate test bug and what slip it plants. The clean figures are those of
+README, "Results", run (a) (`.ci/run` on a clean clone of 6a045e8, 2026-12-22).
+
+## lpf: the trim switch of bit 2 on r1 (row filter_poles)
+
+Patch `tests/faults/lpf_trim_bit2_on_r1.patch`; entry `fails = "spec:filter_poles"`.
+
+**The slip.** In circuits/lpf.sp the switches that short segment 2 of the two trim arrays (NQA2
+in R1's, NQB2 in R2's) take their gate from r1 instead of r2. Segment 2 (4 steps of the trim law
+k = 0.76 + 0.02 code, 0.08 of the nominal R1 and R2) then follows bit 1: at tt the calibration's
+code 12 (bits 2 and 3) leaves it shorted, so the filter runs at k = 0.92 instead of 1.00; at ss
+and ss_cold (code 2, bit 1) and at ff (code 27, bits 0, 1, 3, 4) it stays in, 4 steps too many.
+The replica rc_cal is not touched, so the calibration still returns the code of the intended law.
+
+**Why a designer could make it.** The ten switch lines differ only in their nodes and their bit;
+one typed with its neighbour's bit, and the R2 array's lines copied from R1's, gives this slip in
+both arrays. Bits 1 and 2 are the only two bits whose levels differ at every corner's calibrated
+code (12, 2, 2, 27), so a switch of one on the other's line moves the filter at all four corners;
+segment 2 on r1 moves it by 4 steps, segment 1 on r2 by only 2.
+
+**Which row catches it.** filter_poles (pole_error_pct at most 5 %) at tt, ss and ss_cold; at ff
+the pair moves by 4 steps on k = 1.30 and the figure stays within the limit.
+
+Command `signoff sim signoff/rotrak.toml filter --corner C --out build/f-C` on a scratch clone
+with the patch applied (`git clone` of the branch, `patch -p1`), 2026-12-22 22:21 to 22:23 UTC,
+two runs at once (bench time in brackets; an edited copy of the same lpf.sp gave the same figures
+in 49 to 57 s):
+
+| corner | clean (run (a)) | faulted | trim code |
+|---|---|---|---|
+| tt | 0.2156 % | **8.083 %** (49.4 s) | 12 |
+| ss | 2.183 % | **10.469 %** (53.8 s) | 2 |
+| ss_cold | 1.993 % | **10.218 %** (48.8 s) | 2 |
+| ff | 0.9363 % | 4.797 % (53.6 s), within the limit | 27 |
+
+Also tried (the same command, 2026-12-22) and not kept: the ten trim switches written as
+nmos_slvt (bulk vss) in place of pmos_slvt, which would invert the code's sense. The bench exits
+before its figures at tt and ff (the AC operating point puts vctrl 9.6 mV and 6.1 mV from the mid
+control, against its 5 mV), which is no catch.
+
+## lpf: C2 on vctrl instead of vss (row jitter)
+
+Patch `tests/faults/lpf_c2_on_vctrl.patch`; entry `fails = "spec:jitter"`.
+
+**The slip.** In circuits/lpf.sp the Sallen-Key's capacitor C2 runs from p to vctrl instead of
+from p to vss. vctrl is the follower's output and follows p (gain 0.98), so C2 carries almost no
+current and p keeps only its parasitic capacitance. The model bench's fit of the filter at tt
+puts the pair at -2.261e8 +- j5.313e8 rad/s (92 MHz, Q 1.28) against -1.321e8 +- j9.700e7 rad/s
+(26 MHz, Q 0.62) for the clean filter (the pump try below, whose lpf is clean). The resistors'
+thermal noise, which C2 rolled off above the pair, now reaches vctrl across the jitter band
+(1 to 100 MHz) and peaks near the moved pair.
+
+**Why a designer could make it.** C2's line sits under C1's (`C1 m vctrl`), and the two differ
+only in their second node; with the second node copied, the netlist still simulates and the
+loop still locks and calibrates.
+
+**How it reaches the jitter** (rotrak noise budget, sections "The loop per reference cycle" and
+"The figure"). The ring's noise is reset by the injection each reference cycle and does not
+depend on the filter; the pump's and the bias's noise (0.2 % and 0.05 % of the variance) would
+have to grow more than a thousandfold to raise the variance fourfold, and a pump of twice the
+current (the try below) moved the jitter by 10 %. The vctrl noise enters every period through Kd
+and is only band-passed by the tuning loop, so a filter whose noise no longer rolls off inside
+the band raises the filter's part (35.6 % of the variance in the noise budget's sign-off
+figure). The vctrl noise of the budget's filter deck (tt, trim 12, `.noise` of v(vctrl)),
+clean against faulted: 53.1 / 62.3 nV/rtHz at 10 MHz, 43.6 / 103.1 at 31.6 MHz,
+16.1 / 292.9 at 100 MHz; in the faulted filter R2's base resistor R2B alone gives 39 % of it at
+10 MHz and 61 % at 100 MHz (the same deck with C2 restored and with the slip, ngspice,
+2026-12-22).
+
+**Which row catches it.** jitter (model.jitter_ps at most 4 ps, tt, N = 24). Command
+`signoff sim signoff/rotrak.toml model --corner tt --at ndiv=24 --out build/m-tt` on a scratch
+clone with the patch applied (`git clone` of the branch, `patch -p1`), 2026-12-22 22:21 to
+22:28 UTC: 431.1 s for the command, bench_minutes 7.16 (an edited copy of the same lpf.sp, 22:12 to 22:19 UTC, gave
+the same figures to the last digit in 421.9 s, bench_minutes 7.00):
+
+| figure (tt, N = 24) | clean (run (a)) | faulted |
+|---|---|---|
+| jitter_ps | 1.995 | **5.192** |
+| parts of the faulted jitter | | ring 1.747 ps (11.3 %), filter 4.877 ps (88.2 %), bias 0.338 ps (0.4 %), pump 0.091 ps (0.0 %) |
+| bw_mhz | 11.34 | 7.809 (within 7 to 13) |
+| peaking_db | 0 | 0 |
+| step_settle_ns | 49.07 | 49.07 |
+| lock_time_us | 3.74 | 3.736 |
+
+The logic's codes in the faulted run (band 6, pump code 33, trim 12) are those of the pump try's
+run below, whose lpf is clean, and the bench printed every figure of the N = 24 run
+(step_check_pct 1.71).
+
+**Other slips tried for this row** (the same command, 2026-12-22), which did not catch it:
+
+- C2 at 5 fF in place of 50 fF (a dropped digit): the model bench fails before its figures (the
+  forcing solve: "the model's settle time does not fall as gfmp rises"; the filter's pair at
+  -1.905e8 +- j3.597e8 rad/s), which is no catch.
+- The pump DAC's bit 5 sink at twice its weight (N5a nfin=8 in circuits/cpump.sp; code 63 gives
+  47.85 uA against 32.50): jitter_ps 2.194 (within), while the same run misses bandwidth
+  (21.68 MHz against at most 13) and peaking (2.02 dB against at most 0.1), 6.95 min.
