@@ -6,13 +6,18 @@
 #   make moves  docs/wire-load-moves.md from the last 0.15 fF run (make test or make main) and make wire
 #   make test   the Python tests of the measurement code, then the whole sign-off run (all benches at
 #               every corner the limits name); prints signoff/pending
+#   make flow   the logic's flow bench alone (flow/run.sh through signoff)
+#   make layout-png  docs/plots/flow_layout.png, the routed block drawn from the last run's flow
+#               folder (tools/draw_layout.py through $PYTHON_EXE's klayout module)
+#   make flow-drc  the kit's KLayout rule deck (ORFS's make drc) on the last run's routed GDS;
+#               recorded, not in CI (docs/failures/flow-klayout-drc-cost.md)
 SHELL := /bin/bash
 VENV  := .venv
 PY    := $(VENV)/bin/python
 CFG   := signoff/rotrak.toml
 JOBS  ?= $(shell nproc)
 
-.PHONY: venv osc filter loop16 loop24 model16 model24 logic main wire moves pytest signoff test clean
+.PHONY: venv osc filter loop16 loop24 model16 model24 logic flow layout-png flow-drc main wire moves pytest signoff test clean
 
 # A run's record beside its log (tools/wire_moves.py reads it): the commit, whether the tree had
 # changes, and the start and end in UTC.
@@ -48,6 +53,24 @@ model24: $(PY)
 logic: $(PY)
 	signoff sim $(CFG) logic --corner tt
 
+flow: $(PY)
+	signoff sim $(CFG) flow
+
+# The last run's flow folder (make test or make main); the ORFS tree under it is never committed.
+FLOW_RUN := build/signoff/rotrak-w0.15/spec/flow/tt
+layout-png:
+	test -f $(FLOW_RUN)/flow_report.json || { echo "no flow run in $(FLOW_RUN)"; exit 1; }
+	$${PYTHON_EXE:?PYTHON_EXE not set} tools/draw_layout.py \
+	  $(FLOW_RUN)/orfs/results/asap7/rotrak_ctrl/base/6_final.gds NONE $(FLOW_RUN)/flow_report.json \
+	  docs/plots/flow_layout.png
+
+flow-drc:
+	test -f $(FLOW_RUN)/flow_report.json || { echo "no flow run in $(FLOW_RUN)"; exit 1; }
+	set -o pipefail; ROTRAK_ROOT=$(CURDIR) FLOW_SDC=$(CURDIR)/flow/rotrak_ctrl.sdc \
+	  FLOW_CORE_SDC=$(CURDIR)/$(FLOW_RUN)/core_loads.sdc TMPDIR=/tmp \
+	  $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/config.mk \
+	  WORK_HOME=$(CURDIR)/$(FLOW_RUN)/orfs drc 2>&1 | tee build/flow-drc.txt
+
 # The main job: the whole sign-off run, then the plots that the benches wrote in their run folders
 # are copied to docs/plots (tuning curves at the four corners, the lock transient and the step at
 # tt in both modes, the phase noise by source at tt, N = 24).
@@ -60,6 +83,7 @@ main: $(PY)
 	for c in tt ss ss_cold ff; do cp $(RUN)/osc/$$c/tuning_$$c.png docs/plots/tuning_$$c.png; done
 	for n in 16 24; do cp $(RUN)/loop/tt_ndiv_$$n/lock_$$n.png docs/plots/lock_tt_$$n.png; \
 	  cp $(RUN)/loop/tt_ndiv_$$n/step_$$n.png docs/plots/step_tt_$$n.png; done
+	$(MAKE) layout-png
 
 # The doubled-load rerun (specification, section 7): the whole sign-off run with every wire load at
 # 0.30 fF, in its own folder (build/signoff/rotrak-w0.30); not in CI. It fails when signoff fails.
