@@ -15,9 +15,12 @@ measures Kd and sets the pump code. Every row runs at the four corners of the lo
 ss, ss_cold, ff): a behavioural model (`model/`: Verilog-A ring, filter, pump, PFD and select gate,
 the real logic through d_cosim) gives the start-up, mode-change, bandwidth and step rows, with a
 noise budget for the jitter; the whole transistor loop gives lock, spur, power, static phase and
-the step against the model; `make wire` reruns every row with the wire loads doubled. The logic's
-OpenROAD flow, the planted faults and the datasheet come with a later issue (`signoff/pending`
-lists all that is open).
+the step against the model; `make wire` reruns every row with the wire loads doubled. The logic
+goes through the kit's stock OpenROAD flow (`flow/`), four planted faults show that the benches
+catch a broken design (`tests/faults/`), and the datasheet, **docs/datasheet.md**, is generated
+from the runs by tools/datasheet.py: pins, supply and conditions, the register map, the mode
+table, the start-up timing, every row's figure with its corner, mode, wire load and source, the
+noise budget and the flow's figures. `signoff/pending` lists all that is open.
 
 ## Block diagram
 
@@ -202,6 +205,44 @@ generated tables, tools/model_table.py's header line and signoff/pending), alone
 logic 0.05 (325.6 minutes of run folders); each limit at least 2.5 times its slowest run (loop
 2.5 x 34.2 = 85.5 against 105, mismatch 27.0 against 35, model 20.5 against 30).
 
+## The logic's flow
+
+`flow/run.sh` (the command bench `flow`, `no_corners`: the flow times its own library corners)
+takes rtl/*.sv through ORFS on asap7 from synthesis (Yosys with read_slang) to the final GDS with
+flow/config.mk (synthesis on the slow library, `CORNERS = slow fast`, `HOLD_SLACK_MARGIN` 20 ps,
+45 % core utilisation, density 0.55, two threads) and flow/rotrak_ctrl.sdc (ps and fF: clk_ref
+4000 ps, div 1000 ps, a 5 % derate early and late, the lock-sense inputs captured on the falling
+edge, input and output budgets for the core's ports with their loads and driving cells read from
+the core's netlist at each run by flow/core_loads.py, and false paths only into synchronisers'
+first stages, each with its reason); then flow/sta.tcl times the routed block with the flow's
+extracted parasitics at each library corner alone (setup at the slow corner, hold at the fast
+one). Rows flow_setup, flow_hold, flow_drc; the block's figures (cells, area, utilisation,
+flip-flops) go to the datasheet, and `make layout-png` draws docs/plots/flow_layout.png from the
+run's GDS. flow_drc counts the detailed router's markers after its last pass and its antenna
+violations; the kit's KLayout deck (ORFS's `make drc`) is not in CI (it spent minutes a rule on
+the cells' device layers: docs/failures/flow-klayout-drc-cost.md) and is `make flow-drc`. The
+flow's `make lvs` fails as installed on this machine and is no row: nothing here checks the
+routed netlist against the synthesised one but the flow's own steps. The first run found the div
+counter's reset release untimed against div; rtl/rotrak_divcnt.sv now releases it through a
+reset synchroniser (docs/failures/flow-div-reset-recovery.md).
+
+## Faults
+
+Four `[[fault]]` entries in signoff/rotrak.toml (specification, section 11), each a patch in
+tests/faults/ whose first lines say that it is a deliberate test bug; signoff's faults check
+applies each to a copy of the project and reruns its row, which must turn from met to missed
+(docs/faults.md gives each slip, why a designer could make it and the runs behind it):
+
+| fault | where | row that catches it |
+|---|---|---|
+| lpf_trim_bit2_on_r1 | circuit: the filter's bit-2 trim switches on r1 | filter_poles (filter bench, tt, ss, ss_cold; ff stays within 5 %) |
+| lpf_c2_on_vctrl | circuit: the filter's C2 to vctrl instead of vss | jitter (the model at tt, N = 24: the resistors' noise no longer rolls off) |
+| lockdet_bad_cycle_weight_one | logic: a bad cycle adds 1, not 4, to the loss count | logic (six scenarios of the logic bench miss) |
+| sdc_div_period_ns | the flow's constraints: div's period in ns (1.0) where the flow reads ps | flow_setup |
+
+The specification's fourth fault belongs in a layout; on ASAP7 nothing analog is drawn and the
+project has no layout of its own, so the fourth is in the flow's constraints instead.
+
 ## Tools
 
 The project needs `signoff`, the sign-off command on this machine (`signoff help`): it judges every
@@ -212,7 +253,9 @@ ngspice's shared library (libngspice, through which the loop bench steers its cl
 presets while they run: benches/lib/ngshared.py), OpenVAF
 (the model's Verilog-A), Verilator (the logic in the model, through ngspice's d_cosim), Icarus
 Verilog (the logic bench), and Python 3 (the venv that the commands below make: numpy, scipy,
-control, matplotlib, pytest). `.ci/run` fails when one of these tools is missing.
+control, matplotlib, pytest), and for the flow ORFS in `$FLOW_HOME` (OpenROAD, Yosys with
+read_slang) and KLayout (`$PYTHON_EXE`'s klayout module draws the layout's picture).
+`.ci/run` fails when one of these tools is missing.
 
 ## Commands
 
