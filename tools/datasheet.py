@@ -1,17 +1,17 @@
 #!/usr/bin/env python3
-"""Writes rotrak's datasheet (docs/datasheet.md) from sign-off runs, the flow's report and the
+"""Writes rotrak's datasheet (docs/datasheet.md) from sign-off runs, signoff/rotrak.toml and the
 register map's source.
 
     python3 tools/datasheet.py --run LABEL=RUN_FOLDER [--run LABEL=RUN_FOLDER ...]
-                               --flow LABEL=FLOW_REPORT.json
-                               --text "LABEL=command, date, commit" (one for every label)
+                               --text "LABEL=command, date, commit" (one for every run)
                                [--out docs/datasheet.md]
 
 RUN_FOLDER is a whole sign-off run's folder, build/signoff/rotrak-wX (X the wire load in fF, read
-from the folder's name): spec/values.csv and spec/BENCH/WHERE/command.log (WHERE = CORNER or
-CORNER_ndiv_N). The CI run is rotrak-w0.15, make wire's rotrak-w0.30; each run is a column of the
-figures' table. FLOW_REPORT.json is the flow script's report (keys FLOW_KEYS). A LABEL=VALUE
-argument splits at the first "=" for --text and at the last one otherwise.
+from the folder's name): report.json, spec/values.csv and spec/BENCH/WHERE/command.log (WHERE =
+CORNER or CORNER_ndiv_N; a `signoff sim --at ndiv=N` folder is CORNER_ndiv_N.0, and either is
+read). The first --run is the CI run (rotrak-w0.15): the start-up steps, the flow and the faults
+are its own; make wire's rotrak-w0.30 may follow. Each run is a column of the figures' table. A
+LABEL=VALUE argument splits at the first "=" for --text and at the last one otherwise.
 
 What each section reads:
   what it is        the specification's first paragraph (../shared/specification.md)
@@ -22,19 +22,31 @@ What each section reads:
                     log (band, pump_code, trim_code: the codes the logic stored in its cold start)
                     and loop CORNER_ndiv_N command log (preset_band, preset_code, rtrim_code: the
                     preset the loop bench's own calibration found for the transistor loop)
-  start-up timing   the model runs' "logic: ... release R ns, lock flag L ns" line and
-                    lock_time_us (CORNER_ndiv_N), and the mode-change run's sequence lines (CORNER)
+  start-up timing   the CI run's model CORNER_ndiv_N command logs: the cold start's steps
+                    (benches/model.py's STARTUP_STEPS, whose names are read from that file),
+                    lock_time_us and release_to_lock_ns; the steps must add up to lock_time_us
+                    within STEP_SUM_NS or this raises. values.csv holds only the rows' figures,
+                    so these are read as docs/results_table.py reads a row that values.csv left
+                    out: the log's "name = number" lines. Then each run's mode-change run's
+                    sequence lines (model CORNER)
   figures           every [[spec]] row of the limits at its modes and corners: spec/values.csv,
                     and the command logs where values.csv left a row out (docs/results_table.py);
-                    the flow rows from the flow's report
+                    the flow's rows too (the flow bench prints them like any bench)
   noise budget      the model run at tt, N = 24: its "noise budget: jitter ..." line
   plots             docs/plots/*.png
-  flow              the flow's report
+  flow              the CI run's flow bench folder, spec/flow/WHERE/flow_report.json (keys
+                    FLOW_KEYS; WHERE the one corner that the limits' flow rows name: signoff names
+                    the folder of a no_corners bench tt); flow/config.mk's PLATFORM, DESIGN_NAME;
+                    flow/rotrak_ctrl.sdc's set_timing_derate lines; docs/plots/flow_layout.png
+  faults            signoff/rotrak.toml's [[fault]] entries; the CI run's report.json, its check
+                    "faults" (status, items, notes)
 A missing input, or a line the parser expects and cannot read, raises DatasheetError; a figure
 that a run did not print is '-' with the reason (no run folder, or no such line in its log).
 """
 import argparse
+import ast
 import csv
+import json
 import re
 import sys
 import tomllib
@@ -50,13 +62,32 @@ import results_table  # noqa: E402
 # checks": every figure says whether it comes from the model, the schematic or a layout)
 SOURCE = {"loop": "schematic", "osc": "schematic", "filter": "schematic", "mismatch": "schematic",
           "model": "model", "logic": "logic bench (RTL)", "flow": "flow (routed logic)"}
-FLOW_KEYS = {"setup_slack_ps": ("worst setup slack, slow library corner", "ps"),
-             "hold_slack_ps": ("worst hold slack, fast library corner", "ps"),
-             "drc_violations": ("design-rule violations after routing", "markers"),
-             "cells": ("standard cells", ""),
-             "flip_flops": ("flip-flops", ""),
-             "area_um2": ("cell area", "um^2"),
-             "utilisation_pct": ("core utilisation", "%")}
+# the flow bench's report (flow/report.py's docstring): key -> (what, unit, integer)
+FLOW_KEYS = {"setup_slack_ps": ("worst setup slack, slow library corner (row flow_setup)", "ps", False),
+             "hold_slack_ps": ("worst hold slack, fast library corner (row flow_hold)", "ps", False),
+             "setup_slack_fast_ps": ("worst setup slack, fast library corner", "ps", False),
+             "hold_slack_slow_ps": ("worst hold slack, slow library corner", "ps", False),
+             "drc_router": ("detailed router's violations after its last pass", "markers", True),
+             "antenna_violations": ("router's antenna check: violating nets plus pins", "", True),
+             "drc_violations": ("their sum (row flow_drc)", "markers", True),
+             "cells": ("standard cells", "", True),
+             "area_um2": ("cell area", "um^2", False),
+             "utilisation_pct": ("core utilisation", "%", False),
+             "flip_flops": ("flip-flops", "", True),
+             "flow_minutes": ("the flow run's time", "min", False)}
+# what each of the cold start's steps holds: the sequencer's states ("rotrak logic: register map,
+# sequencer and start-up timing", section "Start-up timing"); its keys must be benches/model.py's
+# STARTUP_STEPS names, in their order
+STEP_TEXT = {"startup_write_ns": "reset release, bus write, IDLE",
+             "startup_bias_ns": "BIAS",
+             "startup_trim_ns": "TRIM (the RC trim)",
+             "startup_band_ns": "BAND (the band search)",
+             "startup_kd_ns": "KDLO and KDHI",
+             "startup_calc_ns": "CALC and PRESET",
+             "startup_lock_ns": "release to the lock flag"}
+# the steps tile the cold start (each starts at the edge that ends the one before it) and are
+# printed to 6 digits like lock_time_us (0.01 ns at 3.7 us): their sum must meet it this closely
+STEP_SUM_NS = 0.1
 GENERATED = ("<!-- generated by tools/datasheet.py from the runs named below; do not edit by hand -->")
 
 
@@ -103,6 +134,29 @@ class Run:
             raise DatasheetError(f"{values}: no row,where,value header")
         # the logs first, values.csv after it, so that values.csv's figure stands where both have one
         self.cells = results_table.read_cells([self.spec, values], "aa", limits)
+
+    def where(self, bench, corner, n=None):
+        """The folder name of BENCH's run at CORNER (and N): CORNER_ndiv_N in a `signoff run`,
+        CORNER_ndiv_N.0 in a `signoff sim --at ndiv=N`; the first if the run has neither, and
+        both at once raises."""
+        if n is None:
+            return corner
+        names = [f"{corner}_ndiv_{n}", f"{corner}_ndiv_{n}.0"]
+        have = [w for w in names if (self.spec / bench / w).is_dir()]
+        if len(have) > 1:
+            raise DatasheetError(f"{self.label}: both {bench}/{have[0]} and {bench}/{have[1]}")
+        return have[0] if have else names[0]
+
+    def report(self):
+        """The run's report.json (signoff's), as a dict."""
+        path = need(self.folder / "report.json")
+        try:
+            d = json.loads(path.read_text())
+        except json.JSONDecodeError as e:
+            raise DatasheetError(f"{path}: not JSON ({e})")
+        if not isinstance(d, dict) or not isinstance(d.get("checks"), dict):
+            raise DatasheetError(f"{path}: no checks")
+        return d
 
     def log(self, bench, where):
         """command.log's lines of spec/BENCH/WHERE, or None if the run has no such folder."""
@@ -260,47 +314,102 @@ def section_modes(spec_text, limits, runs):
     for mode, n, f_out in spec_modes(spec_text):
         for c in (x["name"] for x in limits["corner"]):
             for r in runs:
-                w = f"{c}_ndiv_{n}"
-                cells = (code_cells(r, "model", w, ("band", "pump_code", "trim_code"))
-                         + code_cells(r, "loop", w, ("preset_band", "preset_code", "rtrim_code")))
+                cells = (code_cells(r, "model", r.where("model", c, n), ("band", "pump_code", "trim_code"))
+                         + code_cells(r, "loop", r.where("loop", c, n),
+                                      ("preset_band", "preset_code", "rtrim_code")))
                 out.append(f"| {mode} | {n} | {f_out} | {c} | {r.label} | " + " | ".join(cells) + " |")
     return out + [""]
 
 
-LOGIC_LINE = re.compile(r"logic: band (\d+), pump code (\d+), trim (\d+); release ([0-9.]+) ns, "
-                        r"lock flag ([0-9.]+) ns \(([0-9.]+) ns after release\)")
 SEQ_LINE = re.compile(r"(cold start, N = \d+|calibrate N = \d+|N = \d+ to \d+, stored codes): "
                       r"write edge ([0-9.]+) ns, lock flag ([0-9.]+) ns \(([0-9.]+) ns\), "
                       r"band (\d+), pump code (\d+)")
 
 
-def section_startup(limits, runs, modes):
+def startup_step_names(model_py):
+    """benches/model.py's STARTUP_STEPS (figure, start edge, end edge), read from its source
+    (the bench's imports are not needed here); the names must be STEP_TEXT's, in its order."""
+    for node in ast.parse(model_py).body:
+        if (isinstance(node, ast.Assign) and len(node.targets) == 1
+                and getattr(node.targets[0], "id", None) == "STARTUP_STEPS"):
+            try:
+                steps = ast.literal_eval(node.value)
+            except ValueError:
+                raise DatasheetError("benches/model.py: STARTUP_STEPS is not a literal")
+            break
+    else:
+        raise DatasheetError("benches/model.py: no STARTUP_STEPS")
+    names = [st[0] for st in steps]
+    if names != list(STEP_TEXT):
+        raise DatasheetError(f"benches/model.py's STARTUP_STEPS {names} are not the datasheet's "
+                             f"steps {list(STEP_TEXT)}")
+    return steps
+
+
+def edge_text(edge):
+    return "reset release" if edge is None else f"`{edge[0]}` {'rises' if edge[1] else 'falls'}"
+
+
+def startup_column(run, corner, n, steps):
+    """One corner and mode of the start-up table: its cells (the steps, their sum, lock_time_us in
+    ns, the difference, release_to_lock_ns) and the difference (None where a figure is missing).
+    The sum missing lock_time_us by more than STEP_SUM_NS raises."""
+    w = run.where("model", corner, n)
+    f = run.figures("model", w)
+    if f is None:
+        return [f"- ({why_missing(run, 'model', w, '')})"] + ["-"] * (len(steps) + 3), None
+
+    def cell(name, form):
+        return form.format(f[name]) if name in f else f"- ({why_missing(run, 'model', w, name)})"
+    names = [st[0] for st in steps]
+    have = [k for k in names if k in f]
+    if not have:                      # a bench that prints no steps: the reason once
+        cells = [f"- ({why_missing(run, 'model', w, 'start-up steps')})"] + ["-"] * len(names)
+    else:
+        cells = [cell(k, "{:.1f}") for k in names]
+        cells.append(f"{sum(f[k] for k in names):.2f}" if len(have) == len(names) else "- (not every step)")
+    lock = f["lock_time_us"] * 1e3 if "lock_time_us" in f else None
+    cells.append(f"{lock:.2f}" if lock is not None else f"- ({why_missing(run, 'model', w, 'lock_time_us')})")
+    diff = None
+    if len(have) == len(names) and lock is not None:
+        diff = sum(f[k] for k in names) - lock
+        if not abs(diff) <= STEP_SUM_NS:    # a nan figure fails too
+            raise DatasheetError(f"{run.label} model {w}: the start-up steps add up to {diff + lock:.3f} ns, "
+                                 f"lock_time_us is {lock:.3f} ns (more than {STEP_SUM_NS} ns apart)")
+    cells.append("-" if diff is None else f"{diff:+.3f}")
+    cells.append(cell("release_to_lock_ns", "{:.1f}"))
+    return cells, diff
+
+
+def section_startup(limits, runs, modes, model_py):
+    ci = runs[0]
+    steps = startup_step_names(model_py)
+    cols = [(c["name"], mode, n) for c in limits["corner"] for mode, n, _ in modes]
     out = ["## Start-up timing", "",
-           "Cold start in the model (the real logic through d_cosim, one write CTRL = `enable` "
-           "(+ `mode`) after the reset release): the release of the loop (`inj_en` rises) and the "
-           "lock flag, from the reset release (the reset release is the lock flag's time less the "
-           "cold_start figure).", "",
-           "| corner | N | run | reset release to release (ns) | release to lock flag (ns) | "
-           "reset release to lock flag (us) |", "|---|---|---|---|---|---|"]
-    for c in (x["name"] for x in limits["corner"]):
-        for _, n, _ in modes:
-            for r in runs:
-                w = f"{c}_ndiv_{n}"
-                lines = r.log("model", w)
-                if lines is None:
-                    out.append(f"| {c} | {n} | {r.label} | - ({why_missing(r, 'model', w, 'cold start')}) | - | - |")
-                    continue
-                hits = [LOGIC_LINE.search(ln) for ln in lines if ln.startswith("logic: band")]
-                if any(h is None for h in hits):
-                    raise DatasheetError(f"{r.label} model {w}: a 'logic: band' line not recognised")
-                f = r.figures("model", w)
-                if not hits or "lock_time_us" not in f:
-                    out.append(f"| {c} | {n} | {r.label} | - ({why_missing(r, 'model', w, 'logic line or lock_time_us')}) | - | - |")
-                    continue
-                rel, lock, after = (float(hits[-1].group(k)) for k in (4, 5, 6))
-                t0 = lock - f["lock_time_us"] * 1e3
-                out.append(f"| {c} | {n} | {r.label} | {rel - t0:.1f} | {after:.1f} | {fig(f['lock_time_us'])} |")
-    out += ["", "Sequences of the mode-change run (model, from the write's edge to the lock flag):", "",
+           f"Cold start in the model ({ci.label}, the real logic through d_cosim, one write CTRL = "
+           "`enable` (+ `mode`) after the reset release), step by step from the logic's own outputs "
+           "in the same run (the model bench's STARTUP_STEPS: each step from its start edge to the "
+           "first end edge after it, the next step starting there), in ns, at each corner and "
+           "mode.", "",
+           "| step | states | from | to | " + " | ".join(f"{c}, mode {m} (N = {n})" for c, m, n in cols) + " |",
+           "|---|---|---|---|" + "---|" * len(cols)]
+    columns = [startup_column(ci, c, n, steps) for c, _, n in cols]
+    labels = [(f"`{name}`", STEP_TEXT[name], edge_text(a), edge_text(b)) for name, a, b in steps]
+    labels += [("sum of the steps", "", "reset release", "lock flag"),
+               ("`lock_time_us` x 1000", "row cold_start", "reset release", "lock flag"),
+               ("sum less lock time", f"must be within +-{STEP_SUM_NS} ns", "", ""),
+               ("`release_to_lock_ns`", "the bench's own release to lock", "`inj_en` rises", "lock flag")]
+    for i, lab in enumerate(labels):
+        out.append("| " + " | ".join(lab) + " | " + " | ".join(col[0][i] for col in columns) + " |")
+    diffs = [col[1] for col in columns if col[1] is not None]
+    out += [""]
+    if diffs:
+        out += [f"In the {len(diffs)} of {len(columns)} columns with every figure, the steps add up "
+                f"to lock_time_us within {STEP_SUM_NS} ns (the largest difference "
+                f"{max(abs(d) for d in diffs):.3f} ns); tools/datasheet.py raises when they do not.", ""]
+    else:
+        out += ["No column has every figure: the sum is not checked.", ""]
+    out += ["Sequences of the mode-change run (model, from the write's edge to the lock flag):", "",
             "| corner | run | sequence | write edge to lock flag (ns) | band | pump code |",
             "|---|---|---|---|---|---|"]
     for c in (x["name"] for x in limits["corner"]):
@@ -317,17 +426,26 @@ def section_startup(limits, runs, modes):
                 if not m:
                     raise DatasheetError(f"{r.label} model {c}: sequence line not recognised: {ln}")
                 out.append(f"| {c} | {r.label} | {m.group(1)} | {m.group(4)} | {m.group(5)} | {m.group(6)} |")
-    out += ["", "The runs print no time of the sequencer's single steps (bias, RC trim, band search, "
-            "Kd, pump code); their cycle counts are the RTL's (the register page, \"Start-up timing\").", ""]
-    return out
+    return out + [""]
+
+
+def flow_where(limits):
+    """The one corner that the limits' flow rows name: the folder of the flow bench's run (signoff
+    names a no_corners bench's folder tt)."""
+    names = {c for sp in limits["spec"] if sp.get("figure", "").startswith("flow.")
+             for c in sp.get("corners", [])}
+    if len(names) != 1:
+        raise DatasheetError(f"limits: the flow rows name {sorted(names) or 'no'} corners, not one")
+    return names.pop()
 
 
 def read_flow(path):
-    import json
     try:
         d = json.loads(need(path).read_text())
     except json.JSONDecodeError as e:
         raise DatasheetError(f"flow report {path}: not JSON ({e})")
+    if not isinstance(d, dict):
+        raise DatasheetError(f"flow report {path}: not a JSON object")
     for k in FLOW_KEYS:
         if k not in d:
             raise DatasheetError(f"flow report {path}: no {k}")
@@ -336,10 +454,13 @@ def read_flow(path):
     return d
 
 
-def section_rows(limits, runs, flow, flow_label):
+def section_rows(limits, runs):
     out = ["## Figures", "",
            "Every row of the limits at its modes and corners; a cell is the figure of the run named "
-           "in its column, '-' with the reason where that run has no figure.", "",
+           "in its column (its label and wire load), '-' with the reason where that run has no "
+           "figure. The source says which bench gave the figure: the model (the behavioural loop "
+           "with the real logic), the schematic (transistors, no extracted layout: ASAP7 has none "
+           "for the analog blocks), the logic bench (RTL) or the flow (the routed logic).", "",
            "| row | what | mode | corner | limit | unit | source | " + " | ".join(
                f"{r.label} ({r.wire_ff} fF)" for r in runs) + " |",
            "|---|---|---|---|---|---|---|" + "---|" * len(runs)]
@@ -354,21 +475,16 @@ def section_rows(limits, runs, flow, flow_label):
         corners = spec.get("corners", [c["name"] for c in limits["corner"]])
         lim = results_table.limit_text(spec)
         title = spec["name"] + (" (stretch)" if spec.get("stretch") else "")
+        src = SOURCE[bench]
+        if bench == "flow":
+            src += ", its own slow and fast library corners (signoff's folder tt)"
         for n in modes:
             mode = f"N = {n}" if n else ""
             for c in corners:
-                if bench == "flow":
-                    # the flow's figure is the report's (no wire load): in the first column
-                    cells = [f"{fig(flow[name])} ({flow_label})" if name in flow
-                             else f"- (no {name} in the flow report)"]
-                    cells += [f"- ({r.label} has no flow figure: the flow's report is one)" for r in runs[1:]]
-                    src = SOURCE[bench] + ", its own slow and fast library corners"
-                else:
-                    cells, src = [], SOURCE[bench]
-                    for r in runs:
-                        v = r.cells.get((spec["name"], mode, c))
-                        w = c + (f"_ndiv_{n}" if n else "")
-                        cells.append(fig(v[0]) if v else f"- ({why_missing(r, bench, w, name)})")
+                cells = []
+                for r in runs:
+                    v = r.cells.get((spec["name"], mode, c))
+                    cells.append(fig(v[0]) if v else f"- ({why_missing(r, bench, r.where(bench, c, n), name)})")
                 out.append(f"| {title} | {spec['about'].replace('|', chr(92) + '|')} | {mode or '-'} | {c} | {lim} | "
                            f"{spec.get('unit', '')} | {src} | " + " | ".join(cells) + " |")
     return out + [""]
@@ -384,12 +500,13 @@ def section_noise(runs):
            "noise budget at tt, N = 24, by source.", "",
            "| run | source | jitter (ps rms) | share of the variance (%) |", "|---|---|---|---|"]
     for r in runs:
-        lines = r.log("model", "tt_ndiv_24")
+        w = r.where("model", "tt", 24)
+        lines = r.log("model", w)
         if lines is None:
-            raise DatasheetError(f"{r.label}: no model run at tt_ndiv_24 for the noise budget")
+            raise DatasheetError(f"{r.label}: no model run at {w} for the noise budget")
         hits = [NOISE_LINE.fullmatch(ln.strip()) for ln in lines if ln.startswith("noise budget: jitter")]
         if len(hits) != 1 or hits[0] is None:
-            raise DatasheetError(f"{r.label} model tt_ndiv_24: not one readable 'noise budget: jitter' line")
+            raise DatasheetError(f"{r.label} model {w}: not one readable 'noise budget: jitter' line")
         m = hits[0]
         parts = [p.strip() for p in m.group(3).split(",")]
         for p in parts:
@@ -408,62 +525,141 @@ def section_plots(plot_dir):
     return out + [""]
 
 
-def section_flow(flow, flow_label):
-    out = ["## Logic after the flow", "", f"From the flow's report ({flow_label}).", "",
+def make_vars(mk_text, names):
+    """'export NAME = value' lines of a make file, for NAMES (each must be there)."""
+    got = dict(re.findall(r"^export\s+(\w+)\s*=\s*(.*?)\s*$", mk_text, re.M))
+    for k in names:
+        if k not in got:
+            raise DatasheetError(f"flow/config.mk: no 'export {k} = ...'")
+    return {k: got[k] for k in names}
+
+
+def section_flow(run, limits, root):
+    w = flow_where(limits)
+    path = run.spec / "flow" / w / "flow_report.json"
+    flow = read_flow(path)
+    mk = make_vars(need(root / "flow" / "config.mk").read_text(), ("PLATFORM", "DESIGN_NAME"))
+    derate = re.findall(r"^set_timing_derate\s+(-early|-late)\s+([0-9.]+)\s*$",
+                        need(root / "flow" / "rotrak_ctrl.sdc").read_text(), re.M)
+    if sorted(k for k, _ in derate) != ["-early", "-late"]:
+        raise DatasheetError("flow/rotrak_ctrl.sdc: not one set_timing_derate -early and one -late line")
+    der = dict(derate)
+    out = ["## Logic after the flow", "",
+           f"`{mk['DESIGN_NAME']}` (rtl/*.sv) through the kit's stock OpenROAD flow (ORFS, platform "
+           f"{mk['PLATFORM']}) with flow/config.mk and flow/rotrak_ctrl.sdc (derate: early paths x{der['-early']}, "
+           f"late ones x{der['-late']}), from synthesis to the routed GDS; the routed block is then "
+           "timed at each library corner alone, setup and hold at both. From the flow bench's report "
+           f"in {run.label} (spec/flow/{w}/flow_report.json).", "",
            "| figure | value | unit |", "|---|---|---|"]
-    out += [f"| {what} | {fig(flow[k]) if k not in ('cells', 'flip_flops', 'drc_violations') else int(flow[k])} | {u} |"
-            for k, (what, u) in FLOW_KEYS.items()]
-    return out + [""]
+    out += [f"| {what} | {int(flow[k]) if integer else fig(flow[k])} | {u} |"
+            for k, (what, u, integer) in FLOW_KEYS.items()]
+    out += ["", "The design-rule markers are the detailed router's and its antenna check's. The kit's "
+            "KLayout rule deck is not run in CI: its front-end rules are too slow for the CI "
+            "on this block (\"Design failures and run records, by block\", section flow: \"flow: the "
+            "kit's KLayout rule deck is too slow for the CI\"); `make flow-drc` runs it on a run's "
+            "GDS. The flow's `make lvs` fails as the kit installs it and is no row.", ""]
+    png = root / "docs" / "plots" / "flow_layout.png"
+    out += ([f"![the routed {mk['DESIGN_NAME']}](plots/flow_layout.png)", ""] if png.exists()
+            else ["No docs/plots/flow_layout.png (`make layout-png` draws it from a run's flow folder).", ""])
+    return out
+
+
+def fault_item_name(entry):
+    """The name of a [[fault]] entry's item in signoff's faults check: its name, or its patch's
+    stem."""
+    if "name" in entry:
+        return entry["name"]
+    if "patch" not in entry:
+        raise DatasheetError(f"signoff/rotrak.toml: a [[fault]] with neither name nor patch: {entry}")
+    return Path(entry["patch"]).stem
+
+
+def section_faults(run, config, limits, root):
+    faults = config.get("fault")
+    if not faults:
+        raise DatasheetError("signoff/rotrak.toml: no [[fault]]")
+    check = run.report()["checks"].get("faults")
+    if not isinstance(check, dict) or "status" not in check or not isinstance(check.get("items"), list):
+        raise DatasheetError(f"{run.folder / 'report.json'}: no faults check with status and items")
+    items = {}
+    for it in check["items"]:
+        if not isinstance(it, dict) or not {"name", "status"} <= set(it):
+            raise DatasheetError(f"{run.folder / 'report.json'}: a faults item without name or status: {it}")
+        items[it["name"]] = it
+    about = {sp["name"]: sp.get("about", "") for sp in limits["spec"]}
+    out = ["## Planted faults", "",
+           "The [[fault]] entries of signoff/rotrak.toml: each a deliberate slip in a patch that signoff "
+           "applies to a copy of the project and that must turn its row from met to missed (the "
+           "page \"rotrak planted faults\" says what each plants). On ASAP7 there is no analog "
+           "layout, so the layout's fault is one in the flow's constraints. The verdict is the faults "
+           f"check's in {run.label}'s report ({run.folder.name}/report.json), as it stands.", "",
+           "| fault | patch | fails | row | verdict | what the check says |", "|---|---|---|---|---|---|"]
+    for e in faults:
+        name = fault_item_name(e)
+        if "fails" not in e:
+            raise DatasheetError(f"signoff/rotrak.toml: fault {name} has no fails")
+        if "patch" in e:
+            need(root / e["patch"])
+        row = e["fails"].split(":", 1)[1] if e["fails"].startswith("spec:") else ""
+        it = items.pop(name, None)
+        verdict, text = ((it["status"], str(it.get("text", "")).replace("|", chr(92) + "|")) if it
+                         else ("-", f"no item for it in {run.label}'s report"))
+        out.append(f"| {name} | {e.get('patch', '-')} | {e['fails']} | "
+                   f"{row + ': ' + about[row] if row in about else row or '-'} | {verdict} | {text} |")
+    for name, it in items.items():
+        out.append(f"| {name} | - | - | - | {it['status']} | {str(it.get('text', '')).replace('|', chr(92) + '|')} "
+                   "(an item of the report with no entry in signoff/rotrak.toml) |")
+    out += ["", f"The faults check in {run.label}: {check['status']}"
+            + "".join(f"; {n}" for n in check.get("notes", [])) + ".", ""]
+    return out
 
 
 # ------------------------------------------------------------------------------- the whole page
-def build(runs_args, flow_arg, texts, root=ROOT, spec_path=None, plot_dir=None):
-    """The datasheet's text. runs_args: ['LABEL=FOLDER', ...]; flow_arg: 'LABEL=REPORT';
-    texts: ['LABEL=text', ...], one for every label."""
+def build(runs_args, texts, root=ROOT, spec_path=None, plot_dir=None):
+    """The datasheet's text. runs_args: ['LABEL=FOLDER', ...], the CI run first; texts:
+    ['LABEL=text', ...], one for every run."""
     root = Path(root)
     if not runs_args:
         raise DatasheetError("no run given")
     tx = dict(label_value(t, first=True) for t in texts)
     limits = tomllib.loads(need(root / "signoff" / "rotrak.limits.toml").read_text())
+    config = tomllib.loads(need(root / "signoff" / "rotrak.toml").read_text())
     runs = []
     for a in runs_args:
         lab, folder = label_value(a)
         if lab not in tx:
             raise DatasheetError(f"run {lab}: no --text {lab}=...")
         runs.append(Run(lab, folder, tx[lab], limits))
-    flow_label, flow_path = label_value(flow_arg)
-    if flow_label not in tx:
-        raise DatasheetError(f"flow {flow_label}: no --text {flow_label}=...")
-    flow = read_flow(flow_path)
     spec_text = need(spec_path or root.parent / "shared" / "specification.md").read_text()
     rm = regmap.load(need(root / "docs" / "regmap.toml"))
     modes = spec_modes(spec_text)
     out = [GENERATED, "", "# rotrak datasheet", "",
-           "Generated by tools/datasheet.py from the runs named here; do not edit by hand.", ""]
+           "Generated by tools/datasheet.py from the runs named here; do not edit by hand. The first "
+           "is the CI run: the start-up steps, the flow and the faults are its own.", ""]
     out += [f"- {r.label}: {r.text} (folder {r.folder.name}, wire load {r.wire_ff} fF)" for r in runs]
-    out += [f"- {flow_label}: {tx[flow_label]} (flow report {Path(flow_path).name})", ""]
+    out += [""]
     out += section_ip(spec_text)
     out += section_pins(need(root / "circuits" / "rotrak_core.sp").read_text(),
                         need(root / "rtl" / "rotrak_ctrl.sv").read_text())
     out += section_conditions(limits, runs)
     out += section_registers(rm)
     out += section_modes(spec_text, limits, runs)
-    out += section_startup(limits, runs, modes)
-    out += section_rows(limits, runs, flow, flow_label)
+    out += section_startup(limits, runs, modes, need(root / "benches" / "model.py").read_text())
+    out += section_rows(limits, runs)
     out += section_noise(runs)
     out += section_plots(plot_dir or root / "docs" / "plots")
-    out += section_flow(flow, flow_label)
+    out += section_flow(runs[0], limits, root)
+    out += section_faults(runs[0], config, limits, root)
     return "\n".join(out)
 
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    ap.add_argument("--run", action="append", required=True, help="LABEL=RUN_FOLDER")
-    ap.add_argument("--flow", required=True, help="LABEL=FLOW_REPORT.json")
+    ap.add_argument("--run", action="append", required=True, help="LABEL=RUN_FOLDER (the CI run first)")
     ap.add_argument("--text", action="append", required=True, help="LABEL=command, date, commit")
     ap.add_argument("--out", default=str(ROOT / "docs" / "datasheet.md"))
     a = ap.parse_args(argv)
-    text = build(a.run, a.flow, a.text)
+    text = build(a.run, a.text)
     Path(a.out).write_text(text + "\n")
 
 
