@@ -1,6 +1,6 @@
-"""tools/datasheet.py on small fixtures (tests/cases/datasheet_runs.json, tests/cases/flow_report.json):
-known cells of each section, '-' with its reason where a run has no figure, and a missing or
-garbled input that must fail."""
+"""tools/datasheet.py on small fixtures (tests/cases/datasheet_runs.json, tests/cases/flow_report.json,
+the latter copied to the CI run's flow bench folder): known cells of each section, '-' with its
+reason where a run has no figure, and a missing or garbled input that must fail."""
 import json
 import shutil
 import sys
@@ -22,13 +22,15 @@ def runs(tmp_path):
         p = tmp_path / rel
         p.parent.mkdir(parents=True, exist_ok=True)
         p.write_text(text)
+    flow = tmp_path / "rotrak-w0.15" / "spec" / "flow" / "tt"
+    flow.mkdir(parents=True)
+    shutil.copy(FLOW, flow / "flow_report.json")
     return tmp_path
 
 
-def args(t, flow=FLOW):
-    return ([f"CI={t / 'rotrak-w0.15'}", f"wire={t / 'rotrak-w0.30'}"], f"flow={flow}",
-            ["CI=.ci/run, 2026-12-22, abc1234", "wire=make wire, 2026-12-22, abc1234",
-             "flow=flow script, 2026-12-22, abc1234"])
+def args(t):
+    return ([f"CI={t / 'rotrak-w0.15'}", f"wire={t / 'rotrak-w0.30'}"],
+            ["CI=.ci/run, 2026-12-22, abc1234", "wire=make wire, 2026-12-22, abc1234"])
 
 
 def line(text, start):
@@ -54,9 +56,21 @@ def test_sections_and_cells(runs):
     assert w.endswith("| - (no loop run at tt_ndiv_24 in wire) | - | - |")
     assert line(t, "| 0 | 16 | 4.0 GHz | ff | CI |") == ("| 0 | 16 | 4.0 GHz | ff | CI | - (no model run at ff_ndiv_16 "
                                                      "in CI) | - | - | - (no loop run at ff_ndiv_16 in CI) | - | - |")
-    # start-up: reset release = lock flag 3750 ns - 3.74001 us
-    assert line(t, "| tt | 24 | CI |") == "| tt | 24 | CI | 3568.0 | 172.0 | 3.74 |"
-    assert line(t, "| tt | 24 | wire |").startswith("| tt | 24 | wire | - (wire's model run at tt_ndiv_24 printed no")
+    # modes: N = 16 from the CORNER_ndiv_N.0 folder of a signoff sim
+    assert line(t, "| 0 | 16 | 4.0 GHz | tt | CI |").startswith("| 0 | 16 | 4.0 GHz | tt | CI | 13 | 29 | 12 | - (no loop")
+    # start-up: the CI run's steps at each corner and mode (columns tt N = 16, tt N = 24, ss N = 16, ...)
+    assert line(t, "| `startup_band_ns` |") == (
+        "| `startup_band_ns` | BAND (the band search) | `cal_en` falls | `flo` rises | 2064.0 | 2360.0 | "
+        "- | - | - | - | - | - |")
+    assert line(t, "| `startup_write_ns` |").startswith(
+        "| `startup_write_ns` | reset release, bus write, IDLE | reset release | `bias_en` rises | 40.0 | 40.0 | "
+        "- (no model run at ss_ndiv_16 in CI) |")
+    assert line(t, "| sum of the steps |").startswith("| sum of the steps |  | reset release | lock flag | 3468.01 | 3740.02 | - |")
+    assert line(t, "| `lock_time_us` x 1000 |").startswith("| `lock_time_us` x 1000 | row cold_start | reset release | lock flag | 3468.02 | 3740.01 |")
+    assert line(t, "| sum less lock time |").startswith("| sum less lock time | must be within +-0.1 ns |  |  | -0.010 | +0.010 | - |")
+    assert line(t, "| `release_to_lock_ns` |").endswith("| 188.0 | 172.0 | - | - | - | - | - | - |")
+    assert ("In the 2 of 8 columns with every figure, the steps add up to lock_time_us within 0.1 ns "
+            "(the largest difference 0.010 ns)") in t
     assert line(t, "| tt | CI | N = 16 to 24, stored codes |") == "| tt | CI | N = 16 to 24, stored codes | 200.0 | 6 | 33 |"
     # figures: values.csv, the log where values.csv has no row, '-' with the reason
     assert line(t, "| band_high | Highest frequency that the bands reach | - | tt |").endswith(
@@ -65,51 +79,131 @@ def test_sections_and_cells(runs):
         "| 7.957 | - (no osc run at ss_cold in wire) |")
     assert line(t, "| cold_start | Cold start to lock, band search included | N = 24 | tt |").endswith(
         "| model | 3.74 | - (wire's model run at tt_ndiv_24 printed no lock_time_us) |")
-    assert line(t, "| flow_hold |").endswith("| 18.25 (flow) | - (wire has no flow figure: the flow's report is one) |")
+    # the flow's rows from values.csv like any bench's; the wire run has no flow folder
+    assert line(t, "| flow_hold |").endswith("| flow (routed logic), its own slow and fast library corners "
+                                             "(signoff's folder tt) | 18.25 | - (no flow run at tt in wire) |")
     # noise budget by source
     assert line(t, "| CI | ring |") == "| CI | ring | 1.7339 | 75.5 |"
     assert line(t, "| wire | total") == "| wire | total (1 to 100 MHz, both sidebands) | 2.1000 | 100 |"
     assert "- [tuning_tt](plots/tuning_tt.png)" in t
+    # the flow: the CI run's spec/flow/tt/flow_report.json, every key
     assert line(t, "| flip-flops |") == "| flip-flops | 441 |  |"
     assert line(t, "| core utilisation |") == "| core utilisation | 41.5 | % |"
+    assert line(t, "| worst hold slack, slow library corner |") == "| worst hold slack, slow library corner | 55.5 | ps |"
+    assert line(t, "| worst setup slack, fast library corner |") == "| worst setup slack, fast library corner | 731 | ps |"
+    assert line(t, "| the flow run's time |") == "| the flow run's time | 6.5 | min |"
+    assert "platform asap7) with flow/config.mk and flow/rotrak_ctrl.sdc (derate: early paths x0.95, late ones x1.05)" in t
+    assert "The flow's `make lvs` fails as the kit installs it and is no row." in t
+    assert "KLayout rule deck is not run in CI" in t
+    # the faults: signoff/rotrak.toml's entries, the CI report's verdicts as they stand
+    assert line(t, "| lockdet_bad_cycle_weight_one |") == (
+        "| lockdet_bad_cycle_weight_one | tests/faults/lockdet_bad_cycle_weight_one.patch | spec:logic | "
+        "logic: Logic bench scenarios that fail | pass | caught by spec:logic: 6 cases (at most 0) at tt |")
+    assert line(t, "| sdc_div_period_ns |").endswith("| fail | not caught: spec:flow_setup passes with the fault |")
+    assert line(t, "| lpf_c2_on_vctrl |").endswith("| - | no item for it in CI's report |")
+    assert line(t, "| stray_fault |").endswith("(an item of the report with no entry in signoff/rotrak.toml) |")
+    assert "The faults check in CI: fail; one fault was not caught." in t
 
 
 def test_writes_the_file(runs):
     out = runs / "ds.md"
-    r, f, tx = args(runs)
-    datasheet.main(sum((["--run", a] for a in r), []) + ["--flow", f] + sum((["--text", a] for a in tx), [])
+    r, tx = args(runs)
+    datasheet.main(sum((["--run", a] for a in r), []) + sum((["--text", a] for a in tx), [])
                    + ["--out", str(out)])
     assert out.read_text().startswith("<!-- generated by tools/datasheet.py")
 
 
-def test_missing_flow_key_fails(runs, tmp_path):
+def test_missing_flow_key_fails(runs):
+    path = runs / "rotrak-w0.15" / "spec" / "flow" / "tt" / "flow_report.json"
     d = json.loads(FLOW.read_text())
-    del d["hold_slack_ps"]
-    bad = tmp_path / "flow.json"
-    bad.write_text(json.dumps(d))
-    with pytest.raises(datasheet.DatasheetError, match="no hold_slack_ps"):
-        datasheet.build(*args(runs, bad))
-    bad.write_text(json.dumps(dict(d, hold_slack_ps="12")))
+    for key in ("hold_slack_ps", "flow_minutes", "antenna_violations"):
+        path.write_text(json.dumps({k: v for k, v in d.items() if k != key}))
+        with pytest.raises(datasheet.DatasheetError, match=f"no {key}"):
+            datasheet.build(*args(runs))
+    path.write_text(json.dumps(dict(d, hold_slack_ps="12")))
     with pytest.raises(datasheet.DatasheetError, match="not a number"):
-        datasheet.build(*args(runs, bad))
-    with pytest.raises(datasheet.DatasheetError, match="missing input"):
-        datasheet.build(*args(runs, tmp_path / "none.json"))
+        datasheet.build(*args(runs))
+    path.unlink()
+    with pytest.raises(datasheet.DatasheetError, match="missing input: .*flow_report.json"):
+        datasheet.build(*args(runs))
 
 
 def test_missing_inputs_fail(runs):
-    r, f, tx = args(runs)
+    r, tx = args(runs)
     with pytest.raises(datasheet.DatasheetError, match="no --text wire"):
-        datasheet.build(r, f, tx[:1] + tx[2:])
+        datasheet.build(r, tx[:1])
     (runs / "rotrak-w0.30" / "spec" / "values.csv").unlink()
     with pytest.raises(datasheet.DatasheetError, match="missing input"):
-        datasheet.build(r, f, tx)
+        datasheet.build(r, tx)
+
+
+def test_no_report_fails(runs):
+    rep = runs / "rotrak-w0.15" / "report.json"
+    d = json.loads(rep.read_text())
+    rep.write_text(json.dumps(dict(d, checks={})))
+    with pytest.raises(datasheet.DatasheetError, match="no faults check"):
+        datasheet.build(*args(runs))
+    rep.write_text("{")
+    with pytest.raises(datasheet.DatasheetError, match="not JSON"):
+        datasheet.build(*args(runs))
+    rep.unlink()
+    with pytest.raises(datasheet.DatasheetError, match="missing input: .*report.json"):
+        datasheet.build(*args(runs))
+
+
+def test_steps_that_miss_the_lock_time_fail(runs):
+    p = runs / "rotrak-w0.15" / "spec" / "model" / "tt_ndiv_24" / "command.log"
+    text = p.read_text()
+    # 0.2 ns more in one step: the sum misses lock_time_us by 0.21 ns, over the 0.1 ns allowed
+    p.write_text(text.replace("startup_kd_ns = 795.994", "startup_kd_ns = 796.194"))
+    with pytest.raises(datasheet.DatasheetError, match="tt_ndiv_24: the start-up steps add up to 3740.220 ns"):
+        datasheet.build(*args(runs))
+    # and 0.2 ns less, the other sign
+    p.write_text(text.replace("startup_kd_ns = 795.994", "startup_kd_ns = 795.794"))
+    with pytest.raises(datasheet.DatasheetError, match="add up to 3739.820 ns"):
+        datasheet.build(*args(runs))
+    p.write_text(text.replace("startup_kd_ns = 795.994", "startup_kd_ns = nan"))
+    with pytest.raises(datasheet.DatasheetError, match="add up to nan ns"):
+        datasheet.build(*args(runs))
+    # a step left out: '-' with the reason and no sum, nothing raised
+    p.write_text(text.replace("startup_kd_ns = 795.994\n", ""))
+    t = datasheet.build(*args(runs))
+    assert line(t, "| `startup_kd_ns` |").split(" | ")[5] == "- (CI's model run at tt_ndiv_24 printed no startup_kd_ns)"
+    assert line(t, "| sum of the steps |").split(" | ")[5] == "- (not every step)"
+
+
+def test_a_bench_without_steps_gives_the_reason_once(runs):
+    p = runs / "rotrak-w0.15" / "spec" / "model" / "tt_ndiv_24" / "command.log"
+    p.write_text("\n".join(ln for ln in p.read_text().splitlines() if not ln.startswith("startup_")) + "\n")
+    t = datasheet.build(*args(runs))
+    assert line(t, "| `startup_write_ns` |").split(" | ")[5] == "- (CI's model run at tt_ndiv_24 printed no start-up steps)"
+    assert line(t, "| `startup_bias_ns` |").split(" | ")[5] == "-"
+    assert line(t, "| `lock_time_us` x 1000 |").split(" | ")[5] == "3740.01"
+
+
+def test_both_folder_forms_fail(runs):
+    shutil.copytree(runs / "rotrak-w0.15" / "spec" / "model" / "tt_ndiv_16.0",
+                    runs / "rotrak-w0.15" / "spec" / "model" / "tt_ndiv_16")
+    with pytest.raises(datasheet.DatasheetError, match="both model/tt_ndiv_16 and model/tt_ndiv_16.0"):
+        datasheet.build(*args(runs))
+
+
+def test_step_names_are_the_benchs():
+    steps = datasheet.startup_step_names((ROOT / "benches" / "model.py").read_text())
+    assert [s[0] for s in steps] == list(datasheet.STEP_TEXT)
+    assert steps[0][1] is None and steps[-1][2] == ("locked", True)
+    src = "STARTUP_STEPS = (('startup_write_ns', None, ('bias_en', True)), ('startup_bias_ns', 1, 2))\n"
+    with pytest.raises(datasheet.DatasheetError, match="are not the datasheet's steps"):
+        datasheet.startup_step_names(src)
+    with pytest.raises(datasheet.DatasheetError, match="no STARTUP_STEPS"):
+        datasheet.startup_step_names("STEPS = ()\n")
 
 
 def test_no_wire_load_in_the_name_fails(runs):
     shutil.move(runs / "rotrak-w0.30", runs / "rotrak-wide")
-    r, f, tx = args(runs)
+    r, tx = args(runs)
     with pytest.raises(datasheet.DatasheetError, match="no wire load"):
-        datasheet.build([r[0], f"wire={runs / 'rotrak-wide'}"], f, tx)
+        datasheet.build([r[0], f"wire={runs / 'rotrak-wide'}"], tx)
 
 
 def test_no_noise_budget_fails(runs):
@@ -121,8 +215,6 @@ def test_no_noise_budget_fails(runs):
 @pytest.mark.parametrize("rel,old,new,match", [
     ("rotrak-w0.15/spec/model/tt_ndiv_24/command.log", "ring 1.7339 ps (75.5 %)", "ring 1.7339 ps",
      "source 'ring 1.7339 ps' not recognised"),
-    ("rotrak-w0.15/spec/model/tt_ndiv_24/command.log", "release 3578.0 ns", "release soon",
-     "'logic: band' line not recognised"),
     ("rotrak-w0.15/spec/model/tt/command.log", "(200.0 ns), band 6", "(200.0 ns) band 6",
      "sequence line not recognised"),
     ("rotrak-w0.15/spec/values.csv", "row,where,value", "row;where;value", "no row,where,value header"),
