@@ -7,6 +7,7 @@
 #   make test   the Python tests of the measurement code, then the whole sign-off run (all benches at
 #               every corner the limits name); prints signoff/pending
 #   make flow   the logic's flow bench alone (flow/run.sh through signoff)
+#   make plots  the last 0.15 fF run's plots to docs/plots/ (make main does it too)
 #   make layout-png  docs/plots/flow_layout.png, the routed block drawn from the last run's flow
 #               folder (tools/draw_layout.py through $PYTHON_EXE's klayout module)
 #   make flow-drc  the kit's KLayout rule deck (ORFS's make drc) on the last run's routed GDS;
@@ -17,7 +18,7 @@ PY    := $(VENV)/bin/python
 CFG   := signoff/rotrak.toml
 JOBS  ?= $(shell nproc)
 
-.PHONY: venv osc filter loop16 loop24 model16 model24 logic flow layout-png flow-drc main wire moves pytest signoff test clean
+.PHONY: venv osc filter loop16 loop24 model16 model24 logic flow plots layout-png flow-drc main wire moves pytest signoff test clean
 
 # A run's record beside its log (tools/wire_moves.py reads it): the commit, whether the tree had
 # changes, and the start and end in UTC.
@@ -80,6 +81,12 @@ main: $(PY)
 	$(call META_START,build/signoff-main.meta)
 	set -o pipefail; signoff run $(CFG) -j $(JOBS) | tee build/signoff-main.txt; rc=$$?; \
 	  $(call META_END,build/signoff-main.meta); exit $$rc
+	$(MAKE) plots
+
+# The plots of the last 0.15 fF run (make test or make main) to docs/plots: the tuning curves at
+# the four corners, the lock transient and the step at tt in both modes, and the routed block.
+plots:
+	mkdir -p docs/plots
 	for c in tt ss ss_cold ff; do cp $(RUN)/osc/$$c/tuning_$$c.png docs/plots/tuning_$$c.png; done
 	for n in 16 24; do cp $(RUN)/loop/tt_ndiv_$$n/lock_$$n.png docs/plots/lock_tt_$$n.png; \
 	  cp $(RUN)/loop/tt_ndiv_$$n/step_$$n.png docs/plots/step_tt_$$n.png; done

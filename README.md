@@ -173,37 +173,33 @@ noise_tt_16.png (the noise driver at N = 16 of 2026-12-19, docs/noise.md).
 ## Cost
 
 Each bench's time is its runs' time in run (a), read from the run folders (a run's time from the
-write of its command file, command.log.cmd, to the last write of its command.log). The model
-bench measures every block's timing now: its block measurements took 34 to 100 s longer a run in
-(a) than in the run before (pfd 26 to 41 s, sel 8 to 14 s, the ring 19 to 33 s a mode; the runs
-without ndiv measure the ring at both modes), and the loop bench's model step measures the same.
+write of its command file, command.log.cmd, to the last write of its command.log); a fault's time
+is its run folder's (run.log.cmd to run.log, under build/signoff/rotrak-w0.15/faults/). signoff
+runs the benches eight at a time, then the four faults at once, each rerunning its row alone.
 
-| bench | runs | time per run in (a) | core-min in (a) | limit | 2.5 x slowest | the run before (4dc6fed) |
+| bench | runs | time per run in (a) | core-min in (a) | limit | 2.5 x slowest | the run before (6a045e8) |
 |---|---|---|---|---|---|---|
-| loop | 8 (4 corners x 2 modes) | 22.2 to 27.1 (ff, N = 16 / 24: 30.7 / 33.8) min | 210.6 | 105 min | 84.5 | 20.3 to 25.6 (29.2 / 31.9) min (196.8) |
-| osc | 4 | 4.1 to 5.8 min | 19.0 | 26 min | 14.6 | 3.8 to 5.2 min (17.2) |
-| filter | 4 | 0.86 to 0.95 min | 3.6 | 5 min | 2.4 | 0.75 to 0.77 min (3.1) |
-| model | 12 (4 corners x ndiv 16, 24 and once without) | 4.1 to 8.6 min | 74.9 | 30 min | 21.4 | 2.9 to 6.5 min (53.6) |
-| mismatch | 1 (tt) | 10.3 min | 10.3 | 35 min | 25.7 | 10.3 min (10.3) |
-| logic | 1 | 0.04 min (2 s) | 0.04 | 0.5 min | 0.1 | 0.05 min (0.05) |
-| all | 30 | | 318.4 | | | (281.0) |
+| loop | 8 (4 corners x 2 modes) | 22.1 to 25.4 (ff, N = 16 / 24: 30.3 / 32.0) min | 204.7 | 105 min | 80.0 | 22.2 to 27.1 (30.7 / 33.8) min (210.6) |
+| osc | 4 | 4.7 to 6.3 min | 21.2 | 26 min | 15.7 | 4.1 to 5.8 min (19.0) |
+| filter | 4 | 1.0 to 1.1 min | 4.3 | 5 min | 2.7 | 0.86 to 0.95 min (3.6) |
+| model | 12 (4 corners x ndiv 16, 24 and once without) | 4.3 to 8.4 min | 72.3 | 30 min | 20.9 | 4.1 to 8.6 min (74.9) |
+| mismatch | 1 (tt) | 9.5 min | 9.5 | 35 min | 23.9 | 10.3 min (10.3) |
+| logic | 1 | 0.07 min (4 s) | 0.07 | 0.5 min | 0.18 | 0.04 min |
+| flow | 1 (two threads) | 7.9 min | 11.6 (user time of its steps, two threads) | 30 min | 19.8 | new |
+| all benches | 31 | | 323.7 (the flow at its user time) | | | (318.4) |
+| fault lockdet_bad_cycle_weight_one | the logic bench | 3 s | 0.05 | (logic's 0.5 min) | | new |
+| fault lpf_trim_bit2_on_r1 | the filter bench at 4 corners | 122 s (all four) | about 4 | (filter's 5 min) | | new |
+| fault lpf_c2_on_vctrl | the model at tt, N = 24 | 7.7 min | 7.7 | (model's 30 min) | 19.3 | new |
+| fault sdc_div_period_ns | the flow | 8.8 min | 13.4 (user time of its steps) | (flow's 30 min) | 22.0 | new |
 
-`.ci/run` of (a): 44 min 7 s wall, 313.2 core-minutes (`time`, user; 6.1 system), the Python tests
-included; the benches' run folders' times add up to 318.4 minutes: within the 400 core-minutes and
-55 minutes that this machine allows, with about 87 core-minutes and 11 minutes left for the flow
-and the faults to come. The slowest chain is the loop at ff, N = 24 (33.8 min: its closed run
-falls into the step trap at 5 and 4.0 ps and runs at 3.33 ps); on a machine 2.4 times slower it
-would take some 81 minutes, under its 105-minute limit and the CI's 120. `make wire` (run (b))
-took 39 min 27 s wall (287.3 minutes of run folders; its loops 22.0 to 24.9 min, its model runs
-4.4 to 8.1 min).
-
-A second `.ci/run` on a clean clone of 49ceeda (the commits since 6a045e8 change docs, the
-generated tables, tools/model_table.py's header line and signoff/pending), alone on the machine,
-2026-12-22 20:33:03 to 21:17:47 UTC: SIGNOFF OPEN, 44 min 44 s, 319.8 core-minutes (`time`, user;
-6.0 system), every figure in spec/values.csv equal to (a)'s. Its benches: loop 23.1 to 27.2 min
-(ff, N = 16 / 24: 31.9 / 34.2), osc 4.5 to 6.2, filter 1.0, model 4.6 to 8.2, mismatch 10.8,
-logic 0.05 (325.6 minutes of run folders); each limit at least 2.5 times its slowest run (loop
-2.5 x 34.2 = 85.5 against 105, mismatch 27.0 against 35, model 20.5 against 30).
+`.ci/run` of (a): 52 min 51 s wall, 341.7 core-minutes (`time`, user; 8.0 system), the Python tests
+included: the spec group took 2599 s (43.3 min) and the faults 528 s (8.8 min), within the 400
+core-minutes and 55 minutes that this machine allows (58 core-minutes and 2 minutes to spare).
+The slowest chain is the loop at ff, N = 24 (32.0 min: its closed run falls into the step trap at
+5 and 4.0 ps and runs at 3.33 ps), then the faults, whose slowest is the flow's (8.8 min); the
+flow bench itself started 35 minutes into the run, when a slot came free. On a machine 2.4 times
+slower the loop would take some 77 minutes, under its 105-minute limit. `make
+wire` (run (b)) took MINUTES_WIRE.
 
 ## The logic's flow
 
