@@ -3,8 +3,8 @@
 
 | run | load | commit | tracked files changed | start (UTC) | wall time | verdict |
 |---|---|---|---|---|---|---|
-| signoff-test.txt | 0.15 fF | 6a045e8b5141 | 0 | 2026-12-22T19:00:22 | 43.4 min | SIGNOFF OPEN rotrak-w0.15 (not signed off): 1 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals, faults |
-| signoff-wire.txt | 0.30 fF | 6a045e8b5141 | 0 | 2026-12-22T19:44:14 | 39.5 min | SIGNOFF OPEN rotrak-w0.30 (not signed off): 1 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals, faults |
+| signoff-test.txt | 0.15 fF | d328a7b73793 | 0 | 2026-12-22T22:40:15 | 52.1 min | SIGNOFF PASS rotrak-w0.15: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals |
+| signoff-wire.txt | 0.30 fF | d328a7b73793 | 0 | 2026-12-22T23:35:08 | 52.5 min | SIGNOFF PASS rotrak-w0.30: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals |
 
 Within: the figure lies within the row's limit (signoff/rotrak.limits.toml); this column is this report's comparison, and only the runs' verdicts above are signoff's.
 
@@ -114,9 +114,9 @@ Within: the figure lies within the row's limit (signoff/rotrak.limits.toml); thi
 | uncovered_high | ff |  | 1 | 1 | +0 | +0.0 % | within | within |
 | logic | tt | cases | 0 | 0 | +0 | - | within | within |
 | logic_cases | tt | cases | 34 | 34 | +0 | +0.0 % | within | within |
-| flow_setup | (no run) | ps | - | - | - | - | no figure | no figure |
-| flow_hold | (no run) | ps | - | - | - | - | no figure | no figure |
-| flow_drc | (no run) | markers | - | - | - | - | no figure | no figure |
+| flow_setup | tt | ps | 126.2 | 126.2 | +0 | +0.0 % | within | within |
+| flow_hold | tt | ps | 19.48 | 19.48 | +0 | +0.0 % | within | within |
+| flow_drc | tt | markers | 0 | 0 | +0 | - | within | within |
 
 ## The oscillator's own moves (osc bench, bands.log)
 
