@@ -5,7 +5,16 @@ configuration with the row that must catch it (specification, section 11). signo
 patch with `patch -p1` to a copy of the project and runs that row alone at every corner the row
 names; the bench must run to its figures and print one that misses the limit. The patch's first
 lines say that it is a deliberate test bug and what slip it plants. The clean figures are those of
-README, "Results", run (a) (`.ci/run` on a clean clone of 6a045e8, 2026-12-22).
+README, "Results", run (a) of 6a045e8 (`.ci/run` on a clean clone, 2026-12-22) where a section says
+so. signoff's faults check caught all four in the runs of d328a7b (README, "Results": (a) `.ci/run`
+at 0.15 fF and (b) `make wire` at 0.30 fF, 2026-12-22 and 23), as its report.json says:
+
+| fault | caught in (a), 0.15 fF | caught in (b), 0.30 fF |
+|---|---|---|
+| lpf_trim_bit2_on_r1 | filter_poles 10.4687 % at ss; 3 of 4 corners outside 5 % | 10.5178 % at ss_cold; tt 7.68, ff 5.13 %; ss 0.33 % (its code at 0.30 fF is 1, where bits 1 and 2 are both 0) |
+| lpf_c2_on_vctrl | jitter 5.1921 ps at tt, N = 24 | 4.48147 ps |
+| lockdet_bad_cycle_weight_one | logic 6 cases | 6 cases |
+| sdc_div_period_ns | flow_setup -702.936 ps | -702.936 ps |
 
 ## lpf: the trim switch of bit 2 on r1 (row filter_poles)
 
@@ -140,3 +149,28 @@ Figures (row logic at tt, the row's only corner):
 The planted bugs of the logic bench's own test (tests/cases/logic_bugs/) include a loss count
 that never leaks (caught by loss_of_lock_one_bad_cycle_in_six alone); this fault is the other
 side of the same count, its bad cycle's weight, and is caught by six scenarios.
+
+## Flow constraints: sdc_div_period_ns (row flow_setup)
+
+Patch `tests/faults/sdc_div_period_ns.patch`; entry `fails = "spec:flow_setup"`.
+
+**The slip.** flow/rotrak_ctrl.sdc creates div with `-period 1.0`: the divided clock's period
+written in ns, as the register map page's timing record first gave it, where the asap7 flow's SDC
+is in ps. div is then constrained to 1 ps, and every div-clocked path of the counter misses setup.
+
+**Why a designer could make it.** The asap7 platform is the one kit here whose SDC is in ps; the
+record of the timing (docs/registers.md, "Timing the flow must hold") was written in ns, and its
+lines read like SDC.
+
+**Which row catches it.** flow_setup (worst setup slack at the slow corner, at least 0 ps). The
+layout's fault of the specification has no place on ASAP7 (nothing analog is drawn and the
+project has no layout of its own), so this one stands in its place.
+
+Runs (the flow bench, `no_corners`):
+- Faulted, `signoff sim signoff/rotrak.toml flow --out build/fl-fault` on a copy of the tree with
+  the patch applied, 2026-12-22 22:28 to 22:36 UTC: setup_slack_ps -702.94, hold_slack_ps -5.13,
+  drc_violations 0, 4479 cells (the repair's buffers); 8.1 min. The clean flow in the same minutes
+  (`signoff sim signoff/rotrak.toml flow --out build/fl-sim`): setup 126.18 ps, hold 19.48 ps,
+  0 markers, 4430 cells; 7.1 min.
+- signoff's faults check in run (a) (`.ci/run` on a clean clone of d328a7b, 2026-12-22): caught
+  by spec:flow_setup, -702.936 ps; the faulted run took 526 s. The same figure in make wire's run (b).
