@@ -138,7 +138,20 @@ flow-klayout-drc-cost.md. Plots (docs/plots/) are of run (a) (equal byte for byt
 run before but flow_layout.png, new) and of (b) (tuning_wire.png), but noise_tt_16.png (the noise
 driver at N = 16 of 2026-12-19, docs/noise.md).
 
-RELEASE_HERE
+**The release run.** `signoff run signoff/rotrak.toml --release -j 8` on a clean clone of 71bb669
+(shared/ beside it, an empty HOME, nothing else on the machine; the commits after it change docs
+only), 2026-12-23 00:36:19 to 01:26:23 UTC, 50 min 5 s; its spec/values.csv equals run (a)'s line
+for line. Its last line:
+
+    SIGNOFF PASS rotrak-w0.15: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+
+What stands open at the release: the stretch row static_phase_mismatch, missed (14.51 ps against
+4; signoff notes a stretch row, it does not judge it), whose pending row gives its best figure, the
+analysis and three attempts for the specification's owner to decide on `out_of_reach`; and the
+project's own aims of earlier issues in signoff/pending (band steps, start margin, lock-sense
+thresholds, the hand-back's memory, the divider's swing, the tuning gain's share of the jitter, the
+PFD's DN arming, the step trap, the loop's settling, the model's timing cost), none a row of the
+specification.
 
 ## Cost
 
@@ -169,7 +182,8 @@ The slowest chain is the loop at ff, N = 24 (32.0 min: its closed run falls into
 5 and 4.0 ps and runs at 3.33 ps), then the faults, whose slowest is the flow's (8.8 min); the
 flow bench itself started 35 minutes into the run, when a slot came free. On a machine 2.4 times
 slower the loop would take some 77 minutes, under its 105-minute limit. `make
-wire` (run (b)) took 52 min 27 s wall (344.7 core-minutes, `time`, user), its faults 534 s.
+wire` (run (b)) took 52 min 27 s wall (344.7 core-minutes, `time`, user), its faults 534 s; the
+release run 50 min 5 s (328.6 core-minutes), its faults 520 s.
 
 ## The logic's flow
 
