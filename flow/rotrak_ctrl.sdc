@@ -24,10 +24,13 @@ set_timing_derate -late 1.05
 # each run (flow/core_loads.py writes core_loads.sdc beside the flow's run; run.sh names it).
 source $::env(FLOW_CORE_SDC)
 # ld_up, ld_dn, ld_cmp: lock_sense changes its flags 71 to 183 ps and ld_cmp 155 to 336 ps after the
-# reference's rising edge at refc (its block bench, four corners, both loads); refbuf puts refc up
-# to 60 ps behind the reference at the logic's clk_ref port (a bound on its delay at ss), so the
-# change lies 70 to 400 ps after clk_ref's rising edge. They are captured on the FALLING edge, half
-# a period on (rtl/rotrak_lockdet.sv): timed paths, no exception.
+# reference's rising edge at refc (its block bench, four corners, both loads). refc lies behind the
+# reference at the logic's clk_ref port by refbuf's delay, which no bench gives alone (at tt the
+# mux's y falls 29.2 ps after the core's ref pin, refbuf included: the failure note "hand-back: the
+# mux's own select line, released once ref and fb are high"); 60 ps is taken as a bound for it,
+# a chosen margin, not a measured figure. So the change is taken to lie 70 to 400 ps after
+# clk_ref's rising edge. They are captured on the FALLING edge, half a period on
+# (rtl/rotrak_lockdet.sv): timed paths, no exception.
 set_input_delay -clock clk_ref -max 400.0 [get_ports {ld_up ld_dn ld_cmp}]
 set_input_delay -clock clk_ref -min 70.0 [get_ports {ld_up ld_dn ld_cmp}]
 # cal_q: the RC replica's comparator, asynchronous to the logic (its decision time is the replica's);
