@@ -18,9 +18,11 @@ export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
 export HOLD_SLACK_MARGIN  = 20
 export SETUP_SLACK_MARGIN = 20
 
-# Floorplan: about 4200 instances, 490 um^2 of cells in the first trial. 45 % utilisation leaves
-# the router room (ASAP7's detailed routing is the flow's longest step: 757 violations in the
-# first pass at 50 % and density 0.6); density 0.55 spreads the cells a little further.
+# Floorplan: the issue's trial of the stock flow on rtl/ (50 % utilisation, density 0.6) placed
+# 4183 instances, 489 um^2, and its detailed routing was its longest step (757 violations in the
+# first pass). 45 % and density 0.55 leave the router more room: 713 in the first pass, 0 after
+# the fourth, 4 min 12 s of the flow's 7 min 12 s (build/flow-t1, 2026-12-22 22:24 UTC; 4430
+# cells, 505 um^2, 51 % after the repairs).
 export CORE_UTILIZATION = 45
 export CORE_ASPECT_RATIO = 1
 export PLACE_DENSITY    = 0.55

@@ -24,7 +24,7 @@ threads="${FLOW_THREADS:-2}"
 : "${FLOW_HOME:?FLOW_HOME not set}"
 command -v openroad >/dev/null || { echo "flow: openroad not found"; exit 1; }
 command -v yosys >/dev/null || { echo "flow: yosys not found"; exit 1; }
-command -v klayout >/dev/null || { echo "flow: klayout not found"; exit 1; }
+command -v klayout >/dev/null || { echo "flow: klayout not found (ORFS merges the GDS with it)"; exit 1; }
 t0=$(date +%s)
 lib="$FLOW_HOME/platforms/asap7/lib/NLDM"
 export ROTRAK_ROOT="$root" FLOW_SDC="$root/flow/rotrak_ctrl.sdc" FLOW_CORE_SDC="$out/core_loads.sdc"
@@ -35,7 +35,6 @@ orfs() {
 }
 if ! orfs > "$out/flow.log" 2>&1; then tail -n 40 "$out/flow.log"; echo "flow: ORFS failed"; exit 1; fi
 res="$out/orfs/results/asap7/rotrak_ctrl/base"
-rep="$out/orfs/reports/asap7/rotrak_ctrl/base"
 logs="$out/orfs/logs/asap7/rotrak_ctrl/base"
 for f in "$res/6_final.odb" "$res/6_final.spef" "$res/6_final.gds" "$logs/6_report.json" "$logs/5_2_route.json"; do
   test -s "$f" || { echo "flow: missing $f"; exit 1; }
@@ -51,4 +50,4 @@ slow=$(libs WC_NLDM_LIB_FILES); fast=$(libs BC_NLDM_LIB_FILES)
 test -n "$slow" && test -n "$fast" || { echo "flow: no Liberty lists from the platform"; exit 1; }
 sta slow "$slow"
 sta fast "$fast"
-test -f flow/report.py && python3 flow/report.py "$out" "$t0"
+python3 flow/report.py "$out" "$t0"
