@@ -185,6 +185,17 @@ slower the loop would take some 77 minutes, under its 105-minute limit. `make
 wire` (run (b)) took 52 min 27 s wall (344.7 core-minutes, `time`, user), its faults 534 s; the
 release run 50 min 5 s (328.6 core-minutes), its faults 520 s.
 
+Run (c), the check before the stop: `.ci/run` on a clean clone of 348869f (shared/ beside it,
+CI=true, an empty HOME, nothing else on the machine; `time bash .ci/run`), 2026-12-23 01:31:01 to
+02:21:03 UTC: **SIGNOFF PASS**, 50 min 3 s wall, 325.5 core-minutes (`time`, user; 7.6 system),
+the spec group 2458 s and the faults 488 s (4 of 4 caught); its spec/values.csv equals (a)'s line
+for line. Its benches (run folders): loop 21.0 to 24.4 min (ff, N = 16 / 24: 28.3 / 30.4; limit
+105, 2.5 x 30.4 = 76.1), osc 4.5 to 6.1 (26; 15.3), filter 0.9 (5; 2.3), model 4.0 to 7.6 (30;
+19.1), mismatch 9.3 (35; 23.2), logic 0.04 (0.5; 0.1), flow 7.3 (30; 18.2; 10.8 min of user
+time); faults: logic 4 s, filter 107 s, jitter 7.2 min, flow 8.1 min. The commit after it
+(f95f429) changes flow/run.sh (an unused variable and a guard on report.py dropped) and a comment
+of flow/config.mk: its flow bench alone was run again (below, "The logic's flow").
+
 ## The logic's flow
 
 `flow/run.sh` (the command bench `flow`, `no_corners`: the flow times its own library corners)
@@ -204,7 +215,9 @@ the cells' device layers: docs/failures/flow-klayout-drc-cost.md) and is `make f
 flow's `make lvs` fails as installed on this machine and is no row: nothing here checks the
 routed netlist against the synthesised one but the flow's own steps. The first run found the div
 counter's reset release untimed against div; rtl/rotrak_divcnt.sv now releases it through a
-reset synchroniser (docs/failures/flow-div-reset-recovery.md).
+reset synchroniser (docs/failures/flow-div-reset-recovery.md). The flow bench alone on f95f429 (`signoff sim
+signoff/rotrak.toml flow --out build/fl-final`, 2026-12-23 02:23 to 02:30 UTC): setup 126.18 ps,
+hold 19.48 ps, 0 markers, 4430 cells, 6.7 min, as in runs (a) and (c).
 
 ## Faults
 
