@@ -4,85 +4,49 @@
 * are high).
 *
 * Ports: vdd vss last clk ref inj_en sel out fb selm
-*   clk  : the ring's `y` node, the mux output (its rising edge sets sel while last = 1 and
-*          inj_en = 1: the ring's falling edge has then gone through the mux, see
-*          docs/failures/sel-mid-edge-switch.md)
-*   sel  : the PFD's and lock_sense's window; falls when ref AND out (late: the lock sense samples
-*          up to about 70 ps after the reference edge)
-*   out  : the ring's `out` node
-*   fb   : the ring's `fb` node, the mux's ring input
-*   selm : the mux's own select line (set with sel; falls once ref AND fb are high while sel is,
-*          so the mux hands back while both of its inputs are high; else with sel)
+*   clk  : the ring's `y` (mux output); its rise sets sel while last = 1 and inj_en = 1
+*   sel  : the PFD's and lock_sense's window; falls when ref AND out are high
+*   out, fb : the ring's out and fb nodes
+*   selm : the mux's select line: set with sel, falls once ref AND fb are high in the window (the
+*          mux hands back while both its inputs are high), else with sel
 *
-* Topology (42 devices):
-*   Input inverter ck = NOT clk; everything below but the fast set is clocked by ck.
-*   Stage 1, an n-clocked inverter: a = NOT(last AND inj_en) while ck is high; while ck is low `a`
-*     can only rise. So `a` holds last as seen at the ck falling edge: last rises while ck is low
-*     and first sets sel one ring cycle later; a fall of last turns the set path off.
-*   Set path, P(a)-P(ck) in series onto the latch node s (ck device next to s: the inner node is
-*     already high, the set is one PMOS delay); reset path, N(out)-N(ref) from s to vss (out, the
-*     later input in lock, next to s): s falls while ref and out are both high.
-*   s is held by a weak keeper (sb -> s; its pull-down is off while `a` is low, so the set meets no
-*     fight; its pull-up is long, so the reset overpowers it); s -> sb (inverter I1) -> sel.
-*   Fast set: an = NOT a; xb = NOT(clk AND an), a dynamic NAND whose only pull-up is P(an) (so `y`
-*     sees one NMOS gate and no PMOS); sel = NAND(sb, xb) (I3, into the PFD and lock_sense). While
-*     armed (a low), y rising pulls xb low and sel rises two gates after y instead of four; the
-*     latch follows and holds sel once an falls. xb is low only under the set path's own
-*     condition, so it adds no set of its own.
-*   xb's keeper: xk = NOT xb and a weak long-channel N(xk) from xb to vss hold xb low when y
-*     falls while `a` is still low, where neither P(an) nor the NMOS stack drives it. That is the
-*     early-reference cycle: a reference edge before sel, so the mux takes the already high
-*     reference as soon as selm rises and cuts y's high phase short; sel then stays high until
-*     `a` rises (last's fall) on a held node, not a floating one (docs/failures/sel-xb-float.md).
-*     In lock `a` rises before the reference edge, so P(an) is already pulling xb up when y
-*     falls. No pull-up half: it would fight the set (a full keeper cost the set 2.6 ps at ss);
-*     xb floats high only while armed before y rises, under half a ring period.
-*   Mux line: h precharged by P(sel) while sel is low, discharged by N(ref)-N(fb)-N(sel) once ref
-*     and fb are both high in the window; hb = NOT h; a half keeper holds h (weak P(hb) high,
-*     N(hb) onto the stack's N(sel) low). selm = NOT(hb OR (sb AND xb)) (an OAI21, I4): it rises
-*     with sel's set (xb or sb) and falls at hb, i.e. once the injected reference edge and the
-*     ring's own fb are both high. In lock fb is high (the fb keeper holds it at the rail) before
-*     the reference comes, so the mux hands back within a few gates of the reference edge, while
-*     m is held high from both sides: the ring's next edge (fb's fall after out's rise) then goes
-*     through the mux as in a free cycle, whatever the wire and gate loads on sel. A ring so slow
-*     that fb has not risen by the reference edge leaves h high: selm then falls with sel
-*     (ref AND out, as before). sel falls only once sb and xb are high, so h's precharge and hb's
-*     fall come when (sb AND xb) already holds selm low: no second pulse.
-*   Dynamic nodes: `a` floats only while ck is low (under half a ring period) and s (keeper half
-*     off) only while armed; sel is otherwise held statically.
-*   inj_en = 0: `a` stays high, the set path is off and the keeper brings s and sel low and holds
-*     them there; h stays precharged and selm low.
+* Topology (42 devices)
+*   ck = NOT clk. Stage 1, n-clocked by ck: a = NOT(last AND inj_en), which can only rise while ck
+*     is low, so `a` holds last as seen at ck's fall.
+*   Latch s: set by P(a)-P(ck) (ck next to s), reset by N(out)-N(ref) (out, the later input in
+*     lock, next to s); a weak keeper sb -> s whose pull-down is off while `a` is low (the set
+*     meets no fight) and whose long pull-up the reset overpowers; s -> sb (I1).
+*   Fast set: an = NOT a; xb = NOT(clk AND an), a dynamic NAND with P(an) its only pull-up (y sees
+*     one NMOS gate); sel = NAND(sb, xb) (I3): sel rises two gates after y, and the latch holds it
+*     once an falls. xb is low only under the set path's own condition.
+*   xb's keeper: xk = NOT xb and a weak N(xk) hold xb low when y falls while `a` is still low (a
+*     reference edge before sel: the mux cuts y's high phase short); no pull-up half, which
+*     would fight the set.
+*   Mux line: h precharged by P(sel) while sel is low, discharged by N(ref)-N(fb)-N(sel) in the
+*     window; hb = NOT h with a half keeper; selm = NOT(hb OR (sb AND xb)) (OAI21, I4). sel falls
+*     only once sb and xb are high, so h's precharge comes when selm is already held low.
+*   Dynamic nodes: `a` floats only while ck is low, s (keeper half off) only while armed.
+*   inj_en = 0: `a` stays high, the keeper holds s and sel low; h stays precharged, selm low.
 *
-* Sizes and their reasons (the runs and these reasons at length:
-* docs/failures/sel-gate-design-runs.md, handback-level-safe-release.md):
-*   Timing path slvt (input inverter, set PMOS, reset NMOS, I1, I3, I4 and the h stage): the
-*     fastest set and release of rvt, lvt and slvt on the block bench.
-*   Input inverter 1 + 1 fins: the least load on `y`, which drives the first starved stage.
-*   Set PMOS 2 fins each (no fight). Reset NMOS 3 fins each against the keeper PMOS of 1 fin at
-*     l = 150 nm (about a third of a 20 nm device's current: a weak keeper); keeper NMOS 1 fin.
-*     I1 3 (PMOS) + 2 fins. Stage 1 and the an inverter rvt 1 fin each: off the timing path (they
-*     arm during ck's high phase, half a ring period before y rises), so the least load on last,
-*     inj_en (2 fins each) and `a`.
-*   Fast set: N(clk) slvt 2 fins, N(an) 3 fins, P(an) 1 fin: a small load on `y` (this NAND slows
-*     the ring by 0.55 %, a static one by 1.1 %) for enough slack (a 1-fin N(clk) lost 6.8 ps).
-*   xb's keeper: inverter rvt 1 + 1 fins (it drives only the keeper's gate); N(xk) rvt 1 fin at
-*     l = 150 nm, about a third of a 20 nm rvt device's current, so that P(an) (the disarm)
-*     overpowers it; none of it loads `y`.
-*   I3 (sel, 8 fins of PFD, 10 of lock_sense (its two 4-fin set feet and seld's 1 + 1-fin
-*     inverter) and 3 of the h stage): PMOS 3 + 3, series NMOS 5 (sb) + 3 (xb), a little smaller
-*     than when it drove the mux too (4 + 4, 6 + 4), since xb now drives I4 as well. Sized when
-*     lock_sense took 4 fins; with its 10 the window's slack in lock is 34.9 to 42.7 ps at refc
-*     (hand-back bench, N = 24, both loads, the four corners: docs/failures/sel-xb-float.md).
-*   I4 (selm, the mux's 7 fins): P(hb) 5 fins at vdd, P(sb) and P(xb) 4 fins each next to selm (the
-*     set through P(xb) with P(hb) already on), N(hb) 3 fins (the hand-back: one NMOS), series
-*     N(sb) 4 + N(xb) 3.
-*   h stage: precharge P(sel) 1 fin (h has until the next window to rise); stack 2 fins each, ref
-*     (the later input in lock) next to h; hb inverter 3 + 2 fins (its rise is the hand-back);
-*     keeper P(hb) rvt 1 fin at l = 150 nm, N(hb) rvt 1 fin. fb and refs see 2 fins each.
+* Sizes and their reasons (the runs: docs/failures/sel-gate-design-runs.md)
+*   Timing path slvt (input inverter, set PMOS, reset NMOS, I1, I3, I4, the h stage): the fastest
+*     set and release on the block bench.
+*   Input inverter 1 + 1 fins: the least load on y, which drives the first starved stage.
+*   Set PMOS 2 fins each (no fight). Reset NMOS 3 fins each against the keeper's 1-fin PMOS at
+*     l = 150 nm (a third of a 20 nm device's current); keeper NMOS 1 fin. I1 3 + 2 fins.
+*   Stage 1 and the an inverter rvt 1 fin: off the timing path (they arm half a ring period
+*     before y rises), so the least load on last, inj_en and `a`.
+*   Fast set: N(clk) slvt 2 fins, N(an) 3, P(an) 1: a small load on y for enough slack.
+*   xb's keeper: inverter rvt 1 + 1; N(xk) rvt 1 fin at l = 150 nm, so that P(an) overpowers it.
+*   I3 drives the PFD (8 fins), lock_sense (10) and the h stage (3): PMOS 3 + 3, series NMOS 5 (sb)
+*     + 3 (xb).
+*   I4 drives the mux's 7 fins: P(hb) 5 at vdd, P(sb), P(xb) 4 each, N(hb) 3 (the hand-back is one
+*     NMOS), series N(sb) 4 + N(xb) 3.
+*   h stage: P(sel) 1 fin (h has until the next window); stack 2 fins each, ref next to h; hb
+*     inverter 3 + 2 (its rise is the hand-back); keeper P(hb) rvt 1 fin at l = 150 nm, N(hb) 1.
 *   Why the set is fast: the reference must come after sel by more than a ring 1.3 % slow lags
-*     over N - 1 free periods (49.8 ps at 6 GHz, N = 24); the two-gate set gains two gate delays
-*     on the four-gate one (docs/failures/sel-gate-design-runs.md, handback-sharp-release.md; the
-*     present slack is the hand-back bench's slack_margin_ps).
+*     over N - 1 free periods (49.8 ps at 6 GHz, N = 24); the hand-back bench prints the slack
+*     (slack_margin_ps).
 .subckt sel_gate vdd vss last clk ref inj_en sel out fb selm
 * input inverter: ck = NOT clk (clk is the ring's y, the mux output); ck falls when y rises
 Npi  ck   clk    vdd  vdd  pmos_slvt l=20n nfin=1

@@ -55,3 +55,26 @@ the fast set leaves 2.0 ps": both were the bench's pin-based slack margin of 202
 refbuf, selm and the PFD's front end; the fast set no longer leaves 2.0 ps (the hand-back bench's
 slow cycle was missed at all four corners on 2026-12-22). The bench now reads the slack at refc;
 its present figures are in handback-slack-at-refc.md.
+
+## Reasons moved from the circuit's header (2026-12-23)
+
+The header of circuits/sel_gate.sp was cut to its topology and sizes; these reasons and figures,
+which were there, stand here:
+- The set on y's rise: the ring's falling edge has then gone through the mux
+  (docs/failures/sel-mid-edge-switch.md). sel falls late, on ref AND out: the lock sense samples
+  up to about 70 ps after the reference edge.
+- The mux hand-back on ref AND fb: in lock fb is high (the fb keeper holds it at the rail) before
+  the reference comes, so the mux hands back within a few gates of the reference edge, while m is
+  held high from both sides; the ring's next edge then goes through the mux as in a free cycle,
+  whatever the wire and gate loads on sel. A ring so slow that fb has not risen by the reference
+  edge leaves h high, and selm then falls with sel.
+- xb's keeper: in lock `a` rises before the reference edge, so P(an) is already pulling xb up
+  when y falls; xb floats high only while armed before y rises, under half a ring period. A full
+  keeper (with a pull-up half) cost the set 2.6 ps at ss (docs/failures/sel-xb-float.md).
+- The fast set's NAND slows the ring by 0.55 % (a static one by 1.1 %); a 1-fin N(clk) lost
+  6.8 ps of slack (the runs above).
+- I3 is a little smaller than when it drove the mux too (4 + 4, 6 + 4), since xb now drives I4
+  as well. It was sized when lock_sense took 4 fins; with its 10 the window's slack in lock is
+  34.9 to 42.7 ps at refc (hand-back bench, N = 24, both loads, the four corners;
+  docs/failures/sel-xb-float.md).
+- The two-gate set gains two gate delays on the four-gate one (handback-sharp-release.md).
