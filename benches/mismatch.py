@@ -176,6 +176,22 @@ CAL_FIRST = 1.0           # the first run moves the deck's timing all the way to
 CAL_LO = 0.2
 TR = 10e-12               # reference edge
 FLAG_AT = 0.3e-9          # lock_sense's flags are read this long after each reference edge
+# The flag cycles (docstring, "Lock-sense flags"): two more injected cycles after the natural one,
+# placed while the run goes on at z -+ FLAG_DELTA (benches/lib/mismatch.py, drive)
+T_FLAGS = [10.0e-9, 11.0e-9]   # their reference edges: after the natural cycle's closed ring
+                          # (to 9.34 ns) and the halt at TSTOP; 1 ns apart, as the lock_sense block
+                          # bench's cycles (its thresholds were measured so)
+FLAG_REF_W = 0.4e-9       # their reference pulse (the next edge 1 ns on)
+FLAG_DELTA = 1.5e-12      # the two flag cycles aim at z - FLAG_DELTA and z + FLAG_DELTA ...
+FLAG_NEAR = 3e-12         # ... and must lie within this of z, one on each side (premise); the
+                          # flags' window is about -10 to +8.5 ps about z at tt, so a bracket of
+                          # a few ps reads the flags at z unless a threshold lies inside it
+FLAG_READ = 0.5e-9        # the flags and ld_cmp are read this long after a flag cycle's edge
+                          # (they change up to 183 and 336 ps after it at the four corners:
+                          # docs/registers.md, "Lock detector"), and must hold from there ...
+FLAG_NEXT = 0.3e-9        # ... to this long before the next flag cycle's edge (outd's first
+                          # pulse of that cycle starts about 0.27 ns before it), or to the run's end
+TSTOP_FLAGS = T_FLAGS[-1] + 0.9e-9   # the steered run's end (the halt is at TSTOP)
 Q_WIN = (-0.1e-9, TREF - 0.1e-9)  # charge window: one whole reference period (the loop's
                           # filter integrates the pump's current over all of it: the tails after
                           # the pulses and the leakage count)
@@ -349,12 +365,23 @@ def closing_times():
     return [(T + CLOSE_AT, T + 2 * PERIOD + OPEN_AFTER) for T in T_EDGES]
 
 
-def deck(header, netlist, dts, title, ics, vdd_v, rdrv, *, rref):
+def flag_pulse_line(name, v, plus, minus):
+    """One PULSE source of a flag cycle (mm.flag_pulses' tuple), in series: plus minus."""
+    return f"{name} {plus} {minus} PULSE(" + " ".join(f"{x:.9e}" for x in v) + ")"
+
+
+def deck(header, netlist, dts, title, ics, vdd_v, rdrv, *, rref, flags=None):
     """Deck text for one seed; dts = fb-minus-ref targets (s) of the two measured injected cycles;
     ics = .ic lines for the bias, pump, refbuf and rc_cal nodes; rdrv, rref: the bits' and the
-    reference's source resistances (bitdrive.CELL and CLOCK_CELL)."""
+    reference's source resistances (bitdrive.CELL and CLOCK_CELL). flags: None, or the two flag
+    cycles' first fb-minus-ref targets (the steered run moves them to the run's own z: their
+    outd and `last` pulses are PULSE sources in series with the PWLs, Vf<k>_outd0, Vf<k>_outd1,
+    Vf<k>_last, which the driver alters); then the control block holds no tran (the driver,
+    benches/lib/mismatch.py drive, runs it) and lock_sense's clocks and ld_cmp are saved too."""
     if not rref > 0:
         raise spice.SimError(f"slice deck: no reference source resistance ({rref!r})")
+    if flags is not None and len(flags) != len(T_FLAGS):
+        raise spice.SimError(f"slice deck: {len(flags)} flag targets for {len(T_FLAGS)} cycles")
     ref, last, outd = [(0, 0)], [(0, 0)], [(0, 0)]
     dt_cyc = [dts[0], dts[1], 0.0]
     for T, inj, dt in zip(T_EDGES, INJECTED, dt_cyc):
@@ -374,6 +401,26 @@ def deck(header, netlist, dts, title, ics, vdd_v, rdrv, *, rref):
             outd += [(tu - TR_OUTD / 2, 0), (tu + TR_OUTD / 2, "{vdd}"),
                      (tu + HALF - TR_OUTD / 2, "{vdd}"), (tu + HALF + TR_OUTD / 2, 0)]
     # outd (out as Xs2 sees it) starts low (fb high) and is high for HALF in each ring period
+    # the flag cycles: the reference's pulses at fixed times, outd's and last's as PULSE sources
+    # in series (outd_pwl and last are the sums), which the driver moves to the run's own z
+    src_outd = [f"Voutd outd_pwl 0 {pwl(outd)}"]
+    src_last = [f"Vlast last 0 {pwl(last)}"]
+    if flags is not None:
+        for T in T_FLAGS:
+            ref += [(T - TR / 2, 0), (T + TR / 2, "{vdd}"), (T + FLAG_REF_W - TR / 2, "{vdd}"),
+                    (T + FLAG_REF_W + TR / 2, 0)]
+        srcs = []             # (source, its pulse, "outd" or "last") in series order
+        for k, (T, dt) in enumerate(zip(T_FLAGS, flags)):
+            ps = mm.flag_pulses(T, dt, ds2=DS2, half=HALF, period=PERIOD, tr_outd=TR_OUTD, tr=TR,
+                                vdd=vdd_v)
+            srcs += [(f"Vf{k}_outd0", ps["outd0"], "outd"), (f"Vf{k}_outd1", ps["outd1"], "outd"),
+                     (f"Vf{k}_last", ps["last"], "last")]
+        for net, end, lines in (("outd", "outd_pwl", src_outd), ("last", "last", src_last)):
+            chain = [(n, v) for n, v, w in srcs if w == net]
+            lines[0] = lines[0].replace(f" {end} 0 ", f" {net}_f0 0 ", 1)
+            for j, (name, v) in enumerate(chain):
+                plus = end if j == len(chain) - 1 else f"{net}_f{j + 1}"
+                lines.append(flag_pulse_line(name, v, plus, f"{net}_f{j}"))
     codes = [(CODE >> i) & 1 for i in range(6)]
     bands = [(BAND >> i) & 1 for i in range(5)]
     trims = [(RTRIM >> i) & 1 for i in range(5)]
@@ -391,8 +438,7 @@ def deck(header, netlist, dts, title, ics, vdd_v, rdrv, *, rref):
          f"Vref ref_drv 0 {pwl(ref)}",
          f"Rref_drv ref_drv ref {rref:.1f}",
          "Xrb vdd 0 ref refc refs refbuf",
-         f"Vlast last 0 {pwl(last)}",
-         f"Voutd outd_pwl 0 {pwl(outd)}",
+         ] + src_last + src_outd + [
          f"Vcl cl 0 {closing_pwl()}",
          "Boutd outd 0 V = v(outd_pwl) + v(cl) * (v(out) - v(outd_pwl))",
          "* the ring (ring.sp, every element and load of it), opened at its fb stage's input:",
@@ -436,11 +482,12 @@ def deck(header, netlist, dts, title, ics, vdd_v, rdrv, *, rref):
          ".control",
          "set num_threads=1",
          "set filetype=binary",
-         "save v(ref) v(fb) v(out) i(vout) v(vbn) v(sel) v(outd_pwl) v(clk_out) v(ld_up) v(ld_dn)",
-         f"tran 0.5p {TSTOP:.4e} 0 {TMAX:.4e} uic",
-         "write out.raw",
-         ".endc",
-         ".end", ""]
+         "save v(ref) v(fb) v(out) i(vout) v(vbn) v(sel) v(outd_pwl) v(clk_out) v(ld_up) v(ld_dn)"
+         + (" v(ld_cmp) v(xls.cku) v(xls.ckd)" if flags is not None else "")]
+    if flags is None:
+        L += [f"tran 0.5p {TSTOP:.4e} 0 {TMAX:.4e} uic",
+              "write out.raw"]
+    L += [".endc", ".end", ""]
     return "\n".join(L)
 
 
@@ -450,7 +497,25 @@ ONLY = None               # design work only (--only): the blocks whose devices 
 SLICE_RUNS = []           # (seed, targets) of every slice run made, in order (printed as a count)
 
 
-def run_seed(seed, base_netlist, header, work, dts, log, check_high=True):
+FLAG_DRIVER = os.path.abspath(mm.__file__)   # the steered run's driver (its __main__)
+
+
+def flag_plan(dts, tmax, vdd):
+    """The steered run's numbers (benches/lib/mismatch.py, drive): the halt after the two
+    injected cycles' charge windows (at TSTOP), the end, and what flag_placement and flag_pulses
+    take."""
+    return dict(t_halt=TSTOP, tstop=TSTOP_FLAGS, tmax=tmax, vdd=vdd, q_win=list(Q_WIN),
+                t_inj=[T for T, inj in zip(T_EDGES, INJECTED) if inj], dts=list(dts),
+                delta=FLAG_DELTA, settle_tol=SETTLE_TOL, t_flags=list(T_FLAGS), ds2=DS2,
+                half=HALF, period=PERIOD, tr_outd=TR_OUTD, tr=TR)
+
+
+def run_seed(seed, base_netlist, header, work, dts, log, check_high=True, flags=False):
+    """One slice run of a seed at the fb-minus-ref targets dts; returns measure()'s figures.
+    flags: run it steered with the two flag cycles at the run's own z (benches/lib/mismatch.py,
+    drive) and add their reading (read_flag_cycles): r["flags_z"] is the verdict at z, or None
+    when the run's zero did not settle (the driver then ends the run at TSTOP; the bench runs the
+    seed again)."""
     SLICE_RUNS.append((seed, tuple(dts)))
     folder = os.path.join(work, f"seed{seed:02d}")
     os.makedirs(folder, exist_ok=True)
@@ -475,9 +540,14 @@ def run_seed(seed, base_netlist, header, work, dts, log, check_high=True):
     spice.run(opp, op_singular_ok=True)
     ics = ic_lines(spice.read_raw(os.path.join(folder, "op.raw")))
     path = os.path.join(folder, "slice.sp")
-    slice_text = deck(header, net, dts, f"mismatch ring slice, seed {seed}", ics,
-                      float(os.environ["SIGNOFF_VDD"]), bitdrive.resistance(work, header, log),
-                      rref=bitdrive.resistance(work, header, log, cell=bitdrive.CLOCK_CELL))
+    vdd_v = float(os.environ["SIGNOFF_VDD"])
+    mid = 0.5 * (dts[0] + dts[1])
+    slice_text = deck(header, net, dts, f"mismatch ring slice, seed {seed}", ics, vdd_v,
+                      bitdrive.resistance(work, header, log),
+                      rref=bitdrive.resistance(work, header, log, cell=bitdrive.CLOCK_CELL),
+                      flags=[mid - FLAG_DELTA, mid + FLAG_DELTA] if flags else None)
+    if flags:
+        return run_steered(seed, folder, path, slice_text, dts, vdd_v, log, check_high)
     tran = f"tran 0.5p {TSTOP:.4e} 0 {TMAX:.4e} uic"
     if slice_text.count(tran) != 1:   # the retry rewrites this line: it must be there, once
         raise spice.SimError(f"seed {seed}: the slice deck has no single line {tran!r}")
@@ -499,6 +569,90 @@ def run_seed(seed, base_netlist, header, work, dts, log, check_high=True):
     t = data["time"]
     spice.check_reached(t, TSTOP, f"seed {seed}")
     return measure(t, data, seed, check_high)
+
+
+def run_steered(seed, folder, path, slice_text, dts, vdd, log, check_high):
+    """The slice run with the flag cycles (run_seed with flags): the driver halts it at TSTOP,
+    places the flag cycles about the run's own z and runs on to TSTOP_FLAGS (benches/lib/
+    mismatch.py, drive; spice.run_driver, the step trap as spice.run_trap_retry handles it).
+    Premises: the driver's z is measure()'s (the same waveform up to TSTOP), and it placed the
+    flag cycles exactly when measure()'s zero settled."""
+    import json
+    raw = os.path.join(folder, mm.DRIVE_RAW)
+    result = os.path.join(folder, mm.DRIVE_RESULT)
+    plan_path = os.path.join(folder, "plan.json")
+
+    def write(step):
+        for old in (raw, result):    # outputs of an earlier run are never read as this one's
+            if os.path.exists(old):
+                os.remove(old)
+        with open(plan_path, "w") as f:
+            json.dump(flag_plan(dts, step, vdd), f, indent=1)
+        with open(path, "w") as f:
+            f.write(slice_text)
+        return path
+
+    def runner(deck_path, log_path):
+        return spice.run_driver(deck_path, log_path, plan_path,
+                                outputs=(mm.DRIVE_RAW, mm.DRIVE_RESULT), driver=FLAG_DRIVER)
+
+    spice.run_trap_retry(write, TMAX, TMAX / 2, log=log, runner=runner)
+    if not (os.path.isfile(raw) and os.path.isfile(result)):
+        raise spice.SimError(f"seed {seed}: the driver wrote no raw file or no record")
+    rec = json.load(open(result))
+    data = spice.read_raw(raw)
+    os.remove(raw)               # read: the bench keeps no waveform
+    t = data["time"]
+    spice.check_reached(t, TSTOP, f"seed {seed}")
+    r = measure(t, data, seed, check_high)
+    pl = rec["placement"]
+    if abs(pl["z"] - r["z"]) > 1e-14:
+        raise spice.SimError(f"seed {seed}: the driver's zero {pl['z'] * 1e12:.4f} ps is not the "
+                             f"run's {r['z'] * 1e12:.4f} ps")
+    ok = mm.zero_settled(r["z"], r["dts"], SETTLE_TOL)
+    if ok != bool(pl["settled"]) or ok != (rec["pulses"] is not None):
+        raise spice.SimError(f"seed {seed}: the driver placed the flag cycles "
+                             f"({rec['pulses'] is not None}) where the zero's settling is {ok}")
+    r["flags_z"], r["flag_cycles"], r["flag_targets"] = None, [], pl["targets"]
+    if ok:
+        spice.check_reached(t, TSTOP_FLAGS, f"seed {seed}, flag cycles")
+        r["flag_cycles"] = read_flag_cycles(t, data, vdd, f"seed {seed}")
+        r["flags_z"] = mm.flag_verdict(r["z"], r["flag_cycles"], FLAG_NEAR)
+    return r
+
+
+def read_flag_cycles(t, data, vdd, what):
+    """lock_sense's outputs in each flag cycle (mm.read_flags: read FLAG_READ after its edge,
+    held to FLAG_NEXT before the next flag cycle's edge or to the run's end)."""
+    waves = {k: data[f"v({n})"] for k, n in (("sel", "sel"), ("ref", "ref"), ("fb", "fb"),
+                                             ("cku", "xls.cku"), ("ckd", "xls.ckd"),
+                                             ("ld_up", "ld_up"), ("ld_dn", "ld_dn"),
+                                             ("ld_cmp", "ld_cmp"))}
+    out = []
+    for k, T in enumerate(T_FLAGS):
+        t_next = T_FLAGS[k + 1] - FLAG_NEXT if k + 1 < len(T_FLAGS) else float(t[-1])
+        out.append(mm.read_flags(t, waves, T, T + FLAG_READ, t_next, vdd,
+                                 f"{what}: flag cycle {k + 1}"))
+    return out
+
+
+def flags_line(name, r):
+    """The printed line of one seed's flag reading (docstring, "Lock-sense flags")."""
+    v = r["flags_z"]
+    if v is None:
+        raise spice.SimError(f"{name}: no flag reading")
+    f = lambda x: "x" if x is None else str(x)  # noqa: E731
+    cyc = r["flag_cycles"]
+    txt = (f"mismatch.flags {name} ld_up {f(v['up'])} ld_dn {f(v['dn'])} ld_cmp_changed "
+           f"{f(v['cmp_changed'])} good {v['good']}")
+    detail = (f"z_ps {r['z'] * 1e12:.3f}; flag cycles at dt_ps "
+              + " / ".join("x" if c["dt"] is None else f"{c['dt'] * 1e12:.3f}" for c in cyc)
+              + ": ld_up " + "/".join(f(c["up"]) for c in cyc)
+              + " ld_dn " + "/".join(f(c["dn"]) for c in cyc)
+              + " ld_cmp_changed " + "/".join(f(c["cmp_changed"]) for c in cyc))
+    if v["premise"]:
+        detail += f"; premise failed: {v['premise']}"
+    return f"{txt} ({detail})"
 
 
 def crossing_near(tc, T, lo, hi, what, seed):
@@ -611,25 +765,31 @@ def check_closing(t, v_out, vdd, seed):
                                  f"{CL_LOW * vdd:.3f} V)")
 
 
+SETTLE_TOL = 1.5e-12      # a zero outside the two cycles is taken within this of their middle
+
+
 def settled(r, center):
     """Whether a slice run's zero of the charge can be taken (it lies between the two cycles'
     measured fb-minus-ref times, or within 1.5 ps of their middle), and the target that would
     put the zero in the middle (center: the run's own target, as DS2 places it)."""
     lo, hi = sorted(r["dts"])
     mid = 0.5 * (lo + hi)
-    return lo <= r["z"] <= hi or abs(r["z"] - mid) <= 1.5e-12, r["z"] + (center - mid)
+    return mm.zero_settled(r["z"], r["dts"], SETTLE_TOL), r["z"] + (center - mid)
 
 
-def solve_seed(seed, base, header, work, center, log, half=12e-12, tries=5):
+def solve_seed(seed, base, header, work, center, log, half=12e-12, tries=5, flags=True):
     """Run the slice with fb about center -+ half after ref (center: the target as DS2 places it).
     The zero of the charge is taken by the line through the two cycles when settled() holds;
     otherwise the slice is run again around the estimate, with the targets 4 ps either side (at
-    most tries runs). Returns the last run's result and the target that would put the zero in
-    the middle."""
+    most tries runs). flags: each run steered with the flag cycles at its own z (run_seed), the
+    settled run's reading in r["flags_z"]. Returns the last run's result and the target that
+    would put the zero in the middle."""
     for k in range(tries):
-        r = run_seed(seed, base, header, work, (center - half, center + half), log)
+        r = run_seed(seed, base, header, work, (center - half, center + half), log, flags=flags)
         ok, target = settled(r, center)
         if ok:
+            if flags and r.get("flags_z") is None:
+                raise spice.SimError(f"seed {seed}: a settled run without its flag reading")
             return r, target
         lo, hi = sorted(r["dts"])
         log(f"seed {seed}: zero at {r['z'] * 1e12:.2f} ps, outside the measured times "
@@ -759,14 +919,19 @@ def main():
         f"falls {nom['sel_off'] * 1e12:.1f} ps after; first period {nom['p_nat'] * 1e12:.3f} ps "
         f"after a natural edge, F_nat_ps {nom['f_nat'] * 1e12:.3f} F_ps {nom['f'] * 1e12:.3f} "
         f"spur_dbc {nom['spur']:.2f}")
+    log(flags_line("nominal", nom))
     if not SEEDS:
+        print(f"nominal_lock_good = {nom['flags_z']['good']}")
         print(f"nominal_ps = {nom['e_clk'] * 1e12:.4g}")
         print(f"nominal_f_ps = {nom['f'] * 1e12:.4g}")
         print(f"nominal_spur_dbc = {nom['spur']:.4g}")
         return 0
-    es, es_out, fs, spurs = [], [], [], []
+    es, es_out, fs, spurs, goods, premise_failed = [], [], [], [], [], []
     for s in SEEDS:
         r, _ = solve_seed(s, base, header, work, center, log)
+        goods.append(r["flags_z"]["good"])
+        if r["flags_z"]["premise"]:
+            premise_failed.append(s)
         es.append(r["e_clk"])
         es_out.append(r["e"])
         fs.append(r["f"])
@@ -776,6 +941,7 @@ def main():
             f"{r['e_clk'] * 1e12:.3f} out_high_ps {r['high'] * 1e12:.1f} sel_on_ps "
             f"{r['sel_on'] * 1e12:.1f} p_nat_ps {r['p_nat'] * 1e12:.3f} f_nat_ps "
             f"{r['f_nat'] * 1e12:.3f} f_ps {r['f'] * 1e12:.3f} spur_dbc {r['spur']:.2f}")
+        log(flags_line(s, r))
     wall = time.time() - t0
     fig, mean, sigma = mm.figure(es)
     fig_o, mean_o, sigma_o = mm.figure(es_out)
@@ -784,6 +950,15 @@ def main():
     log(f"at out (before the buffer): |mean| + 3 sigma {fig_o * 1e12:.3f} ps (mean "
         f"{mean_o * 1e12:.3f}, sigma {sigma_o * 1e12:.3f} ps)")
     log("spur from e and F by seed (dBc): " + " ".join(f"{s}:{x:.2f}" for s, x in zip(SEEDS, spurs)))
+    over = ("seeds 1..20" if SEEDS == list(range(1, 21)) else
+            "the seeds given by --seeds: " + ",".join(str(x) for x in SEEDS))
+    log(f"lock-sense flags good at z (the lock detector's rule) in {sum(goods)} of {len(SEEDS)} "
+        f"seeds, over {over}; not good: "
+        + (",".join(str(x) for x, g in zip(SEEDS, goods) if not g) or "none")
+        + "; premise failed: " + (",".join(str(x) for x in premise_failed) or "none"))
+    print(f"lock_good_seeds = {sum(goods)}")
+    print(f"lock_flag_premise_failed = {len(premise_failed)}")
+    print(f"nominal_lock_good = {nom['flags_z']['good']}")
     print(f"static_phase_ps = {fig * 1e12:.4g}")
     print(f"mean_ps = {mean * 1e12:.4g}")
     print(f"sigma_ps = {sigma * 1e12:.4g}")

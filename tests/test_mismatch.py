@@ -585,3 +585,215 @@ def test_only_ring_cells_reach_every_copy(monkeypatch, tmp_path):
     copies = mb.copies()
     assert shifted == {f"{c}_m{i}" for c in ("inj_mux", "starved_inv", "cap_bank")
                        for i in range(1, copies[c] + 1)}
+
+
+# ---- the lock-sense flags at each seed's zero-charge point (flag cycles, the lock detector's rule)
+
+VDD = 0.7
+
+
+def ramp(t, t0, v0, v1, edge=10e-12):
+    """A level v0 that moves to v1 over `edge` centred on t0 (t0 None: stays at v0)."""
+    if t0 is None:
+        return np.full_like(t, v0)
+    return v0 + (v1 - v0) * np.clip((t - t0) / edge + 0.5, 0.0, 1.0)
+
+
+def flag_table(T=1e-9, dt=-16e-12, sel_on=-100e-12, sel_off=80e-12, cku=40e-12, ckd=45e-12,
+               up=(0, None), dn=(0, None), cmp=(0, 200e-12), stop=3e-9):
+    """A waveform table of one window (reference edge at T): ref and fb rise (fb dt after ref),
+    sel high from T + sel_on to T + sel_off, lock_sense's clocks rise at T + cku and T + ckd
+    (None: no rise), and each of ld_up, ld_dn, ld_cmp starts at a level and moves to the other
+    at T + the given time (None: holds)."""
+    t = np.arange(0.0, stop, 1e-12)
+    at = lambda x: None if x is None else T + x  # noqa: E731
+    w = {"ref": ramp(t, T, 0, VDD), "fb": ramp(t, T + dt, 0, VDD),
+         "sel": ramp(t, T + sel_on, 0, VDD) - ramp(t, T + sel_off, 0, VDD),
+         "cku": ramp(t, at(cku), 0, VDD) - ramp(t, at(cku) and at(cku) + 150e-12, 0, VDD),
+         "ckd": ramp(t, at(ckd), 0, VDD) - ramp(t, at(ckd) and at(ckd) + 150e-12, 0, VDD)}
+    for n, (lev, when) in (("ld_up", up), ("ld_dn", dn), ("ld_cmp", cmp)):
+        w[n] = ramp(t, at(when), lev * VDD, (1 - lev) * VDD)
+    return t, w
+
+
+def read(t, w, T=1e-9):
+    return mm.read_flags(t, w, T, T + 0.5e-9, 2.7e-9, VDD, "test")
+
+
+def test_read_flags_good_and_bad_windows():
+    t, w = flag_table()
+    r = read(t, w)
+    assert (r["up"], r["dn"], r["cmp_changed"], r["premise"]) == (0, 0, 1, None)
+    assert r["dt"] == pytest.approx(-16e-12, abs=1e-15)
+    assert mm.cycle_good(r["up"], r["dn"], r["cmp_changed"]) == 1
+    # the ring late: ld_up set 100 ps after the edge (flags change before the read)
+    t, w = flag_table(up=(0, 100e-12))
+    r = read(t, w)
+    assert (r["up"], r["dn"], r["cmp_changed"], r["premise"]) == (1, 0, 1, None)
+    # ld_dn held at 1 from an earlier window: read as 1
+    t, w = flag_table(dn=(1, None))
+    assert read(t, w)["dn"] == 1
+    # ld_cmp did not change (the flags 0): a bad cycle by the lock detector's rule
+    t, w = flag_table(cmp=(1, None))
+    r = read(t, w)
+    assert (r["up"], r["dn"], r["cmp_changed"], r["premise"]) == (0, 0, 0, None)
+    assert mm.cycle_good(r["up"], r["dn"], r["cmp_changed"]) == 0
+
+
+def test_read_flags_premises_fail_the_reading():
+    cases = {
+        "changes after the read": dict(up=(0, 700e-12)),        # a planted late change
+        "sel opens after ref": dict(sel_on=5e-12),
+        "DN flop not clocked": dict(ckd=None),
+        "UP flop not clocked": dict(cku=None),
+        "sel still high at the read": dict(sel_off=600e-12),
+    }
+    for name, kw in cases.items():
+        t, w = flag_table(**kw)
+        r = read(t, w)
+        assert r["premise"], name
+        assert r["up"] is None and r["dn"] is None and r["cmp_changed"] is None, name
+    # a flag half-way between the rails at the read (an unresolved flop)
+    t, w = flag_table()
+    w["ld_dn"] = np.full_like(t, 0.5 * VDD)
+    assert "not at a rail" in read(t, w)["premise"]
+    # a run that stops before the next window: the hold cannot be checked
+    t, w = flag_table(stop=2.0e-9)
+    assert "does not hold" in read(t, w)["premise"]
+
+
+def test_cycle_good_is_the_lock_detectors_rule():
+    # rtl/rotrak_lockdet.sv: bad = up_s | dn_s | (cmp_s == cmp_d)
+    for up in (0, 1):
+        for dn in (0, 1):
+            for ch in (0, 1):
+                assert mm.cycle_good(up, dn, ch) == int(not (up or dn or not ch))
+    with pytest.raises(mm.MismatchError):
+        mm.cycle_good(None, 0, 1)
+
+
+def cyc(dt, up=0, dn=0, ch=1, premise=None):
+    return {"dt": dt, "up": up, "dn": dn, "cmp_changed": ch, "premise": premise}
+
+
+def test_flag_verdict_brackets_z():
+    z = -16e-12
+    v = mm.flag_verdict(z, [cyc(z - 1.4e-12), cyc(z + 1.6e-12)], 3e-12)
+    assert (v["up"], v["dn"], v["cmp_changed"], v["good"], v["premise"]) == (0, 0, 1, 1, None)
+    # in either order
+    assert mm.flag_verdict(z, [cyc(z + 1.6e-12), cyc(z - 1.4e-12)], 3e-12)["good"] == 1
+    # the upper cycle reads ld_up: a threshold inside the bracket, ld_up at z unknown, not good
+    v = mm.flag_verdict(z, [cyc(z - 1.5e-12), cyc(z + 1.5e-12, up=1)], 3e-12)
+    assert v["up"] is None and v["dn"] == 0 and v["good"] == 0 and v["premise"] is None
+    # both read ld_dn: ld_dn = 1 at z (monotonic), bad
+    v = mm.flag_verdict(z, [cyc(z - 1.5e-12, dn=1), cyc(z + 1.5e-12, dn=1)], 3e-12)
+    assert v["dn"] == 1 and v["good"] == 0
+    # ld_cmp unchanged in one of them: not good
+    assert mm.flag_verdict(z, [cyc(z - 1e-12), cyc(z + 1e-12, ch=0)], 3e-12)["good"] == 0
+
+
+def test_flag_verdict_premises():
+    z = -16e-12
+    # both on one side of z (a planted misplacement): no verdict, not good
+    v = mm.flag_verdict(z, [cyc(z + 0.5e-12), cyc(z + 2e-12)], 3e-12)
+    assert v["good"] == 0 and "bracket" in v["premise"]
+    # bracketing but one too far from z
+    v = mm.flag_verdict(z, [cyc(z - 4e-12), cyc(z + 1e-12)], 3e-12)
+    assert v["good"] == 0 and "more than" in v["premise"]
+    # a cycle whose own premise failed: its reason passes through, even if its flags look good
+    v = mm.flag_verdict(z, [cyc(z - 1e-12), cyc(z + 1e-12, premise="late change")], 3e-12)
+    assert v["good"] == 0 and v["premise"] == "late change"
+    # one cycle only
+    assert mm.flag_verdict(z, [cyc(z)], 3e-12)["premise"]
+    with pytest.raises(mm.MismatchError):
+        mm.flag_verdict(float("nan"), [cyc(z), cyc(z)], 3e-12)
+
+
+def charge_table(dts=(-28e-12, -4e-12), qs=(-2e-16, 1e-16), meas_off=0.7e-12, t_inj=(1e-9, 5e-9)):
+    """ref and fb edges of two injected cycles (fb meas_off later than the targets dts) and a
+    pump current whose charge over each cycle's window is qs."""
+    t = np.arange(0.0, 9.6e-9, 1e-12)
+    ref = sum(ramp(t, T, 0, VDD) - ramp(t, T + 1e-9, 0, VDD) for T in t_inj)
+    fb = sum(ramp(t, T + d + meas_off, 0, VDD) - ramp(t, T + d + meas_off + 1e-9, 0, VDD)
+             for T, d in zip(t_inj, dts))
+    i = np.zeros_like(t)
+    for T, q in zip(t_inj, qs):      # a smooth pulse of charge q, 20 ps wide, 50 ps after T
+        i += q * np.exp(-0.5 * ((t - T - 50e-12) / 20e-12) ** 2) / (20e-12 * np.sqrt(2 * np.pi))
+    return t, ref, fb, i
+
+
+def test_flag_placement_takes_z_and_the_offset():
+    plan = dict(vdd=VDD, q_win=[-0.1e-9, 3.9e-9], t_inj=[1e-9, 5e-9], dts=[-28e-12, -4e-12],
+                delta=1.5e-12, settle_tol=1.5e-12)
+    t, ref, fb, i = charge_table()
+    p = mm.flag_placement(t, ref, fb, i, plan)
+    # measured dt -27.3 and -3.3 ps, charges -2 and +1 (x 1e-16): zero at -27.3 + 16 = -11.3 ps
+    assert p["z"] == pytest.approx(-11.3e-12, abs=0.02e-12)
+    assert p["offset"] == pytest.approx(0.7e-12, abs=0.01e-12)
+    assert p["settled"] and p["targets"] == pytest.approx([-13.5e-12, -10.5e-12], abs=0.03e-12)
+    # the zero outside the two cycles (and far from their middle): no targets
+    t, ref, fb, i = charge_table(qs=(1e-16, 2e-16))
+    p = mm.flag_placement(t, ref, fb, i, plan)
+    assert not p["settled"] and p["targets"] is None
+    # a run without the second cycle's fb edge fails
+    t, ref, fb, i = charge_table()
+    fb[t > 4.5e-9] = 0.0
+    with pytest.raises(mm.MismatchError):
+        mm.flag_placement(t, ref, fb, i, plan)
+
+
+def test_flag_pulses_place_outd_and_last_as_the_deck_places_a_cycle():
+    T, dt, ds2, half, period, e = 10e-9, -16e-12, 34e-12, 37e-12, 4e-9 / 24, 15e-12
+    ps = mm.flag_pulses(T, dt, ds2=ds2, half=half, period=period, tr_outd=e, tr=10e-12, vdd=VDD)
+    tf = T + dt - ds2
+    for key, rise in (("outd1", tf - half), ("outd0", tf - half - period)):
+        v0, v1, td, tr, tfall, pw, per = ps[key]
+        assert (v0, v1, tr, tfall) == (0.0, VDD, e, e) and per > 1e-6
+        assert td + tr / 2 == pytest.approx(rise)                    # mid-rise at the deck's tu
+        assert td + tr + pw + tfall / 2 == pytest.approx(rise + half)  # mid-fall half later
+    v0, v1, td, tr, tfall, pw, per = ps["last"]
+    assert td + tr / 2 == pytest.approx(tf - half - period + 60e-12)
+    assert td + tr + pw + tfall / 2 == pytest.approx(tf - half + 60e-12)
+
+
+def test_slice_deck_with_flag_cycles():
+    mb = bench()
+    mb.BAND, mb.CODE, mb.VCTRL, mb.VPUMP, mb.RTRIM = 5, 22, 0.342, 0.342, 12
+    d = mb.deck("h.sp", "n.sp", (-28e-12, -4e-12), "t", [], 0.7, 1000.0, rref=700.0,
+                flags=[-17.5e-12, -14.5e-12])
+    lines = d.splitlines()
+    # the driver runs the transient: no tran, no write; ld_cmp and the clocks saved
+    assert not [ln for ln in lines if ln.startswith(("tran ", "write "))]
+    save = [ln for ln in lines if ln.startswith("save ")][0].split()
+    assert {"v(ld_cmp)", "v(xls.cku)", "v(xls.ckd)", "v(ld_up)", "v(ld_dn)"} <= set(save)
+    # the series chains end on outd_pwl and last, one PULSE a flag cycle's outd period and last
+    el = {ln.split()[0]: ln.split()[1:3] for ln in lines if ln[:1] == "V"}
+    for k in range(len(mb.T_FLAGS)):
+        for p in ("outd0", "outd1", "last"):
+            assert f"Vf{k}_{p}" in el and "PULSE(" in d.split(f"Vf{k}_{p} ")[1].split("\n")[0]
+    ends = [v[0] for n, v in el.items() if n.startswith(("Vf", "Voutd", "Vlast"))]
+    assert ends.count("outd_pwl") == 1 and ends.count("last") == 1
+    # the reference PWL holds the flag cycles' edges
+    assert f"{mb.T_FLAGS[1] - mb.TR / 2:.6e} 0" in d
+    # without flags the deck is the batch one (tran and write, no PULSE)
+    plain = mb.deck("h.sp", "n.sp", (-28e-12, -4e-12), "t", [], 0.7, 1000.0, rref=700.0)
+    assert "PULSE(" not in plain and f"tran 0.5p {mb.TSTOP:.4e} 0 {mb.TMAX:.4e} uic" in plain
+    with pytest.raises(mb.spice.SimError):
+        mb.deck("h.sp", "n.sp", (-28e-12, -4e-12), "t", [], 0.7, 1000.0, rref=700.0, flags=[0.0])
+
+
+def test_flags_line_and_the_flag_cycles_timing():
+    mb = bench()
+    r = {"z": -16e-12, "flag_cycles": [cyc(-17.4e-12), cyc(-14.6e-12, up=1)]}
+    r["flags_z"] = mm.flag_verdict(r["z"], r["flag_cycles"], mb.FLAG_NEAR)
+    line = mb.flags_line(3, r)
+    assert line.startswith("mismatch.flags 3 ld_up x ld_dn 0 ld_cmp_changed 1 good 0 (")
+    with pytest.raises(mb.spice.SimError):
+        mb.flags_line(3, {"flags_z": None})
+    # the flag cycles come after the natural cycle's closed ring and after the halt, each read
+    # before the next one's first pulse, and the run ends after the last read
+    assert mb.T_FLAGS[0] - 0.3e-9 > max(o for _c, o in mb.closing_times())
+    assert mb.T_FLAGS[0] - 0.3e-9 > mb.TSTOP
+    for a, b in zip(mb.T_FLAGS, mb.T_FLAGS[1:]):
+        assert a + mb.FLAG_READ < b - mb.FLAG_NEXT and a + mb.FLAG_REF_W < b - 0.3e-9
+    assert mb.TSTOP_FLAGS > mb.T_FLAGS[-1] + mb.FLAG_READ

@@ -338,3 +338,277 @@ def control_at(target, points):
     if len(inside) != 1:
         raise MismatchError(f"{len(inside)} controls inside {v0:.4g} .. {v2:.4g} reach the target")
     return float(inside[0])
+
+
+# ---- the lock-sense flags at the seed's zero-charge point (the mismatch bench's flag cycles)
+#
+# The rule of a good cycle is the logic's lock detector's (rtl/rotrak_lockdet.sv, its header;
+# docs/registers.md, "Lock detector"): both flags 0 AND ld_cmp changed since the cycle before;
+# any other cycle is bad.
+
+FLAG_RAIL = 0.15         # a flag or ld_cmp is read within this share of vdd of a rail
+
+
+def cycle_good(up, dn, cmp_changed):
+    """The lock detector's rule for one cycle (rtl/rotrak_lockdet.sv: bad = up | dn | (cmp_s ==
+    cmp_d)): 1 when both flags are 0 and ld_cmp changed, else 0. Raises MismatchError on a value
+    that is not 0 or 1."""
+    vals = (up, dn, cmp_changed)
+    if any(v not in (0, 1) for v in vals):
+        raise MismatchError(f"flags must be 0 or 1 (got {vals!r})")
+    return int(up == 0 and dn == 0 and cmp_changed == 1)
+
+
+def zero_settled(z, dts, tol=1.5e-12):
+    """Whether a slice run's zero of the charge z can be taken from its two injected cycles at
+    fb-minus-ref times dts: it lies between them, or within tol of their middle."""
+    lo, hi = sorted(float(x) for x in dts)
+    return lo <= z <= hi or abs(z - 0.5 * (lo + hi)) <= tol
+
+
+def _crossings(t, v, level, rising=True):
+    """Linear-interpolated crossings of level (rising, or falling with rising=False)."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float) - level
+    if not rising:
+        v = -v
+    k = np.nonzero((v[:-1] < 0) & (v[1:] >= 0))[0]
+    return t[k] - v[k] * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
+
+
+def one_crossing(t, v, level, a, b, what, rising=True):
+    """The one crossing of level in [a, b]; MismatchError when there are none or several."""
+    c = _crossings(t, v, level, rising)
+    c = c[(c >= a) & (c <= b)]
+    if c.size != 1:
+        raise MismatchError(f"{c.size} {'rising' if rising else 'falling'} crossings of {what} in "
+                            f"[{a * 1e9:.4f}, {b * 1e9:.4f}] ns")
+    return float(c[0])
+
+
+def cycle_dt_charge(t, v_ref, v_fb, i_pump, T, vdd, q_win):
+    """(fb-minus-ref time of the mid-supply rising crossings, the pump's charge over T + q_win) of
+    one injected cycle whose reference edge is at T (ref within 20 ps of T, fb within 80 ps, as
+    the bench's measure() looks for them). MismatchError on a missing crossing, a window the run
+    does not cover or too few points in it."""
+    t = np.asarray(t, dtype=float)
+    h = vdd / 2
+    t_ref = one_crossing(t, v_ref, h, T - 20e-12, T + 20e-12, "ref")
+    t_fb = one_crossing(t, v_fb, h, T - 80e-12, T + 80e-12, "fb")
+    a, b = T + q_win[0], T + q_win[1]
+    if not (t[0] <= a and b <= t[-1]):
+        raise MismatchError(f"the run does not cover the charge window [{a * 1e9:.3f}, "
+                            f"{b * 1e9:.3f}] ns")
+    w = (t >= a) & (t <= b)
+    if np.count_nonzero(w) < 10:
+        raise MismatchError("too few points in the charge window")
+    i = np.asarray(i_pump, dtype=float)
+    return t_fb - t_ref, float(np.sum(0.5 * (i[w][1:] + i[w][:-1]) * np.diff(t[w])))
+
+
+def flag_placement(t, v_ref, v_fb, i_pump, plan):
+    """Where the flag cycles go, from the run so far (the steered slice run halts after its two
+    injected cycles' charge windows): z, the zero of the charge by the line through the two
+    cycles (as the bench's measure() takes it), and the fb-minus-ref targets of the flag cycles,
+    z - delta and z + delta less the run's placement offset (the mean of the two cycles' measured
+    dt minus their targets: the seed's own delays move fb against the deck's outd). plan: vdd,
+    q_win, t_inj (the two cycles' reference edges), dts (their targets), delta, settle_tol.
+    Returns a dict: z, dts_meas, qs, offset, settled (mismatch.zero_settled), targets (None when
+    not settled: the bench runs the seed again and reads no flags in this run)."""
+    rows = [cycle_dt_charge(t, v_ref, v_fb, i_pump, T, plan["vdd"], plan["q_win"])
+            for T in plan["t_inj"]]
+    (d0, q0), (d1, q1) = rows
+    z = zero_crossing(d0, q0, d1, q1)
+    offset = 0.5 * ((d0 - plan["dts"][0]) + (d1 - plan["dts"][1]))
+    ok = zero_settled(z, (d0, d1), plan["settle_tol"])
+    targets = [z - plan["delta"] - offset, z + plan["delta"] - offset] if ok else None
+    return dict(z=z, dts_meas=[d0, d1], qs=[q0, q1], offset=offset, settled=bool(ok),
+                targets=targets)
+
+
+def flag_pulses(T, dt, *, ds2, half, period, tr_outd, tr, vdd):
+    """The PULSE sources (v0, v1, td, tr, tf, pw, per) of one flag cycle whose reference edge is
+    at T and whose fb should rise dt after it, placed as the bench's deck places an injected
+    cycle: outd (out as the fb stage sees it) high for `half` in each of the two ring periods
+    before fb's rise, falling ds2 before it; `last` high from 60 ps after the first of those
+    rises to 60 ps after the second (the divider's timing: it covers the y rise of cycle N-1).
+    One pulse each (per far beyond the run). (The reference's pulse, at a fixed time, is in the
+    deck's PWL.)"""
+    tf = T + dt - ds2
+    t_up = tf - half
+    t_up0 = t_up - period
+    per = 1.0
+    top = lambda a, b, e: (0.0, vdd, a - e / 2, e, e, (b - a) - e, per)  # noqa: E731
+    return {"outd0": top(t_up0, t_up0 + half, tr_outd), "outd1": top(t_up, t_up + half, tr_outd),
+            "last": top(t_up0 + 60e-12, t_up + 60e-12, tr)}
+
+
+def _level(t, v, at, vdd, rail=FLAG_RAIL):
+    x = float(np.interp(at, t, v))
+    if x >= (1 - rail) * vdd:
+        return 1, x
+    if x <= rail * vdd:
+        return 0, x
+    return None, x
+
+
+def read_flags(t, waves, T, t_read, t_next, vdd, what="flag cycle"):
+    """The lock-sense outputs of one injected window, read where the logic would read them, with
+    the premises that the reading is of this window (a waveform table: t and waves, a dict with
+    sel, ref, fb, cku, ckd, ld_up, ld_dn, ld_cmp):
+      - the window: sel rises once before the earlier of ref's and fb's mid-supply rises (within
+        500 ps before T) and falls once after the later, before t_read;
+      - the flops clocked in it: lock_sense's clocks cku (the UP channel, whose clock also
+        toggles ld_cmp) and ckd (the DN channel) each rose once after sel's rise and before
+        t_read;
+      - the level read after the sample and before the next window: ld_up, ld_dn and ld_cmp each
+        at a rail (within FLAG_RAIL x vdd) at t_read, after both clocks, and with no mid-supply
+        crossing from t_read to t_next (the next window's opening, or the end of the run): each
+        change of the window lies before the read, and the level read holds to the next window;
+      - ld_cmp's level before the window (at sel's rise less 20 ps) at a rail.
+    Returns a dict: up, dn, cmp_changed (0 or 1; None when a premise fails), premise (None, or
+    the first failed premise as text), t_sel_on, t_sel_off, dt (fb-minus-ref at mid-supply)."""
+    t = np.asarray(t, dtype=float)
+    h = vdd / 2
+    res = dict(up=None, dn=None, cmp_changed=None, premise=None, dt=None, t_sel_on=None,
+               t_sel_off=None)
+    try:
+        if not (t[0] <= T - 500e-12 and t_next <= t[-1] + 1e-15 and T < t_read < t_next):
+            raise MismatchError(f"the run ({t[0] * 1e9:.3f} to {t[-1] * 1e9:.3f} ns) does not hold "
+                                f"the window at {T * 1e9:.3f} ns, its read and the next window")
+        t_ref = one_crossing(t, waves["ref"], h, T - 20e-12, T + 20e-12, "ref")
+        t_fb = one_crossing(t, waves["fb"], h, T - 80e-12, T + 80e-12, "fb")
+        res["dt"] = t_fb - t_ref
+        on = one_crossing(t, waves["sel"], h, T - 500e-12, t_read, "sel")
+        off = one_crossing(t, waves["sel"], h, on, t_read, "sel", rising=False)
+        res["t_sel_on"], res["t_sel_off"] = on, off
+        if not on < min(t_ref, t_fb):
+            raise MismatchError(f"sel rose {(on - min(t_ref, t_fb)) * 1e12:+.1f} ps after the "
+                                "earlier of ref and fb (the window must be open at both)")
+        if not off > max(t_ref, t_fb):
+            raise MismatchError("sel fell before the later of ref and fb")
+        for ck in ("cku", "ckd"):
+            one_crossing(t, waves[ck], h, on, t_read, ck)
+        cmp_before, x = _level(t, waves["ld_cmp"], on - 20e-12, vdd)
+        if cmp_before is None:
+            raise MismatchError(f"ld_cmp at {x:.3f} V before the window (not at a rail)")
+        lev = {}
+        for n in ("ld_up", "ld_dn", "ld_cmp"):
+            v = np.asarray(waves[n], dtype=float)
+            lev[n], x = _level(t, v, t_read, vdd)
+            if lev[n] is None:
+                raise MismatchError(f"{n} at {x:.3f} V at the read, {(t_read - T) * 1e12:.0f} ps "
+                                    "after the edge (not at a rail)")
+            late = [c for r in (True, False) for c in _crossings(t, v, h, r)
+                    if t_read <= c <= t_next]
+            if late:
+                raise MismatchError(f"{n} crosses mid-supply at {late[0] * 1e9:.4f} ns, after the "
+                                    f"read and before the next window at {t_next * 1e9:.4f} ns")
+        res.update(up=lev["ld_up"], dn=lev["ld_dn"], cmp_changed=int(lev["ld_cmp"] != cmp_before))
+    except MismatchError as e:
+        res.update(up=None, dn=None, cmp_changed=None, premise=f"{what}: {e}")
+    return res
+
+
+def flag_verdict(z, cycles, near):
+    """The die's lock-sense reading at its zero-charge point z, from the flag cycles (read_flags'
+    dicts, each with its dt) that bracket it. Premises (any one failed: premise says which, and
+    good = 0): every cycle's own premises hold; two cycles, one at dt <= z and one at dt >= z,
+    each within `near` of z. The flags are monotonic in dt (ld_up = 1 above a threshold, ld_dn =
+    1 below one: lock_sense's header), so the flag at z lies between its values at the two
+    cycles: where they agree, that is its value at z; where they differ a threshold lies inside
+    the bracket and the flag at z is not known (None). good = 1 only when both cycles are good
+    by the lock detector's rule (cycle_good): then ld_up(z) <= ld_up(upper) = 0, ld_dn(z) <=
+    ld_dn(lower) = 0, and ld_cmp changed in both. Returns a dict: up, dn, cmp_changed (at z, or
+    None), good, premise, lo and hi (the two cycles' dt)."""
+    z = float(z)
+    out = dict(up=None, dn=None, cmp_changed=None, good=0, premise=None, lo=None, hi=None)
+    if not math.isfinite(z) or not near > 0:
+        raise MismatchError(f"bad zero {z!r} or distance {near!r}")
+    if len(cycles) != 2:
+        out["premise"] = f"{len(cycles)} flag cycles (need two about z)"
+        return out
+    bad = [c["premise"] for c in cycles if c.get("premise")]
+    if bad:
+        out["premise"] = bad[0]
+        return out
+    lo, hi = sorted(cycles, key=lambda c: c["dt"])
+    out["lo"], out["hi"] = lo["dt"], hi["dt"]
+    if not (lo["dt"] <= z <= hi["dt"]):
+        out["premise"] = (f"the flag cycles at dt {lo['dt'] * 1e12:.2f} and {hi['dt'] * 1e12:.2f} "
+                          f"ps do not bracket z = {z * 1e12:.2f} ps")
+        return out
+    if max(z - lo["dt"], hi["dt"] - z) > near:
+        out["premise"] = (f"a flag cycle lies more than {near * 1e12:.1f} ps from z = "
+                          f"{z * 1e12:.2f} ps (dt {lo['dt'] * 1e12:.2f}, {hi['dt'] * 1e12:.2f} ps)")
+        return out
+    for k in ("up", "dn", "cmp_changed"):
+        out[k] = lo[k] if lo[k] == hi[k] else None
+    out["good"] = int(cycle_good(lo["up"], lo["dn"], lo["cmp_changed"]) == 1
+                      and cycle_good(hi["up"], hi["dn"], hi["cmp_changed"]) == 1)
+    return out
+
+
+# ---- the steered slice run (python benches/lib/mismatch.py PLAN.json DECK, spice.run_driver)
+
+DRIVE_RAW = "out.raw"
+DRIVE_RESULT = "flags.json"
+
+
+def drive(plan, deck, echo=print):
+    """The slice run with flag cycles, steered while it runs (benches/lib/ngshared.py): it halts
+    at plan t_halt (after the two injected cycles' charge windows), takes z and the flag cycles'
+    targets from the run so far (flag_placement), moves the flag cycles' outd and `last` pulses
+    there (alter), and resumes to plan tstop. When z is not settled the run ends at the halt
+    (the bench runs the seed again; no flags are read in it). Writes DRIVE_RAW; returns the
+    record (placement, the pulses, the halt)."""
+    import os
+    import sys
+    sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+    from lib.ngshared import NgError, NgShared
+    from lib.closed_driver import HaltMarker
+    ng = NgShared(echo=None)
+    mark = HaltMarker()
+    ng._echo = lambda text: echo(mark(text))
+    ng.start_up()
+    ng.cmd(f"source {deck}")
+    p = plan
+    ng.cmd(f"stop when time > {p['t_halt']:.9e}")
+    ng.cmd(f"tran 0.5p {p['tstop']:.9e} 0 {p['tmax']:.4e} uic")
+    t = ng.vec("time")
+    if t[-1] < p["t_halt"]:
+        raise NgError(f"the run ended at {t[-1] * 1e9:.4f} ns, before its halt at "
+                      f"{p['t_halt'] * 1e9:.4f} ns")
+    pl = flag_placement(t, ng.vec("v(ref)"), ng.vec("v(fb)"), ng.vec("i(vout)"), p)
+    rec = dict(t_halt=float(t[-1]), placement=pl, pulses=None, t_end=None)
+    if pl["targets"] is not None:
+        pulses = {}
+        for k, (T, dt) in enumerate(zip(p["t_flags"], pl["targets"])):
+            ps = flag_pulses(T, dt, ds2=p["ds2"], half=p["half"], period=p["period"],
+                             tr_outd=p["tr_outd"], tr=p["tr"], vdd=p["vdd"])
+            for src in ("outd0", "outd1", "last"):
+                name = f"vf{k}_{src}"
+                v = ps[src]
+                ng.cmd(f"alter @{name}[pulse] = [ " + " ".join(f"{x:.9e}" for x in v) + " ]")
+                pulses[name] = list(v)
+        rec["pulses"] = pulses
+        echo(f"mismatch driver: z {pl['z'] * 1e12:.3f} ps at {t[-1] * 1e9:.3f} ns; flag cycles "
+             "at fb-minus-ref targets " + ", ".join(f"{x * 1e12:.3f}" for x in pl["targets"])
+             + f" ps (placement offset {pl['offset'] * 1e12:+.3f} ps)")
+        ng.cmd("delete all")
+        ng.cmd("resume")
+    else:
+        echo(f"mismatch driver: z {pl['z'] * 1e12:.3f} ps not settled between "
+             + ", ".join(f"{x * 1e12:.3f}" for x in pl["dts_meas"]) + " ps: the run ends here")
+    rec["t_end"] = float(ng.vec("time")[-1])
+    ng.cmd(f"write {DRIVE_RAW}")
+    return rec
+
+
+if __name__ == "__main__":
+    import os as _os
+    import sys as _sys
+    _sys.path.insert(0, _os.path.dirname(_os.path.dirname(_os.path.abspath(__file__))))
+    from lib.ngshared import driver_main
+    _sys.stdout.reconfigure(line_buffering=True)
+    _sys.exit(driver_main(_sys.argv, drive, DRIVE_RESULT, "mismatch.py (driver)"))
