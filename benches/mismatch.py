@@ -72,7 +72,8 @@ figures' reference instant is the pin's v(ref):
     go to the filter only), and 1 fF on cal_q, ld_up, ld_dn and ld_cmp as coredeck's decks put them.
 Cycles (reference edge times T_k, one reference period apart as in the loop): 1.0 and 5.0 ns
 injected (sel from the select gate, ref and fb both rise, fb about dt_A and dt_B after ref), 9.0 ns
-natural (last = 0, sel low, only fb rises).
+natural (last = 0, sel low, only fb rises); in the seeds' and the nominal's runs two more injected
+cycles, the flag cycles at 10.0 and 11.0 ns ("Lock-sense flags" below).
 Time step: at most TMAX = 20 ps, with chgtol = 1e-17 (tool notes, "Step trap"), so that the
 truncation control takes the small steps at the edges itself and the long stretches where nothing
 switches (most of each charge window) cost few points; a run in the step trap is made again at
@@ -109,17 +110,63 @@ Per seed:
       others equal; benches/lib/spurpattern.py). The control ripple that the pump puts on vctrl
       in the loop is not in the slice (its control is an ideal source), nor is anything that
       lasts beyond the first period.
+  (d) the lock-sense flags at z ("Lock-sense flags" below).
+Lock-sense flags: does the die's lock detector read its cycles as good where its loop sits, at
+its own zero-charge point z? (lock_sense sees the die's offset as an up/dn skew: circuits/
+lock_sense.sp's header.) The rule of a good cycle is the logic's (rtl/rotrak_lockdet.sv, its
+header; docs/registers.md, "Lock detector"): ld_up = 0 and ld_dn = 0 and ld_cmp changed since
+the cycle before; any other cycle is bad (benches/lib/mismatch.py, cycle_good).
+  Where: the measured cycles run at z -+ about 12 ps, outside the flags' window (at tt about
+  -9.7 to +8.4 ps about the zero-charge point in the lock_sense block bench: docs/failures/
+  lock-sense-sample-before-precharge.md, "On main"), so the flags are
+  read in two more injected cycles, the flag cycles (T_FLAGS, 1 ns apart as the lock_sense block
+  bench's cycles, after the natural cycle), placed while the run goes on: the run is steered
+  through ngspice's shared library (benches/lib/mismatch.py, drive, its __main__ the driver of
+  spice.run_driver): it halts at TSTOP, after the two measured cycles' charge windows, takes z
+  from them as measure() does (flag_placement) and moves the flag cycles' outd and `last` pulses
+  (PULSE sources in series with the deck's PWLs) so that fb rises at z - FLAG_DELTA and z +
+  FLAG_DELTA after ref (less the run's placement offset: the seed's measured minus target dt in
+  the two cycles), then runs on to TSTOP_FLAGS. A run whose zero does not settle ends at the halt
+  (solve_seed runs the seed again). Premises checked: the driver's z is measure()'s, and it
+  placed the cycles exactly when measure()'s zero settled.
+  The reading (mismatch.read_flags, each flag cycle): the window was open at both edges (sel,
+  the select gate's own, rose before the earlier of ref and fb and fell after the later); the
+  flops clocked in it (lock_sense's cku and ckd each rose once after sel's rise, and ld_cmp's
+  change shows the toggle on cku); ld_up, ld_dn and ld_cmp read FLAG_READ after the edge, at a
+  rail (within 15 % of vdd), with no mid-supply crossing from the read to FLAG_NEXT before the
+  next flag cycle (or to the run's end): the level read is the one after the sample and holds to
+  the next window; ld_cmp_changed compares ld_cmp at the read with its level before sel rose.
+  The verdict at z (mismatch.flag_verdict): the two cycles must bracket z, one on each side, each
+  within FLAG_NEAR of it; the flags are monotonic in dt (ld_up = 1 above a threshold, ld_dn = 1
+  below one), so where the two cycles agree that is the flag's value at z, and where they differ a
+  threshold lies inside the bracket (printed x). good = 1 only when both cycles are good by the
+  rule: then ld_up(z) <= ld_up(upper) = 0 and ld_dn(z) <= ld_dn(lower) = 0. A failed premise gives
+  good 0 with the premise printed, and is counted (lock_flag_premise_failed). The first flag
+  cycle follows the natural one, whose flags are those of the cycle at z + 12 ps (ld_up 1 at tt),
+  the second the first: the flops' hysteresis (0.4 ps at tt, lock_sense block bench) is well
+  inside FLAG_DELTA. What the slice does not show: the logic's sample at clk_ref's falling edge,
+  2 ns after the edge (the flag cycles are 1 ns apart; the block bench checks that the flags hold
+  over 4 ns), and the jitter of a running loop about z.
+  Cost: the flag cycles add about 800 time points (two injected cycles) to a run of about 1950;
+  the steered deck's extra sources change the step sequence before the halt, which moves a seed's
+  z and e by a few hundredths of a ps (docs/failures/mismatch-lock-flags.md).
 Prints the presets, the calibration, per seed `mismatch.seed <s> z_ps .. d_ref_ps .. d_ring_ps ..
-e_out_ps .. e_ps .. p_nat_ps .. f_nat_ps .. f_ps .. spur_dbc ..`, the nominal (seed 0) parts, and
-the figures static_phase_ps (= |mean| + 3 sigma of e over seeds 1..20), mean_ps, sigma_ps
+e_out_ps .. e_ps .. p_nat_ps .. f_nat_ps .. f_ps .. spur_dbc ..` and `mismatch.flags <s> ld_up ..
+ld_dn .. ld_cmp_changed .. good .. (z_ps ..; flag cycles at dt_ps .. / ..: the two cycles' flags;
+premise failed: .. when one failed)` (ld_up, ld_dn, ld_cmp_changed at z: 0, 1 or x), the nominal
+(seed 0) parts and its `mismatch.flags nominal ..` line, and the figures lock_good_seeds (the
+seeds that read good at z: over seeds 1..20, or over the seeds given by --seeds, which the log
+names), lock_flag_premise_failed (of those seeds, how many had no verdict), nominal_lock_good
+(the nominal's good), static_phase_ps (= |mean| + 3 sigma of e over seeds 1..20), mean_ps, sigma_ps
 (sigma of e over the seeds), nominal_ps (e of seed 0), f_mean_ps and f_sigma_ps (F over the
 seeds), nominal_f_ps, nominal_spur_dbc, spur_seeds_missing_30 (the seeds whose spur lies above
 -30 dBc), spur_worst_dbc and spur_worst_seed (the largest spur and its seed), band, pump_code,
 vctrl_v, presets_minutes, sim_minutes, slice_runs (calibration, nominal, seeds and their runs
 again), trap_retries. The slice runs one at a time (one ngspice at a time, in CI too). Exits
 non-zero when ngspice fails, stops short, or a crossing, charge, period, preset or calibration is
-missing.
-Design options (sign-off runs none): --seeds S,S (or none: the nominal only), --only CELL,CELL
+missing, or when the steered run's driver and measure() disagree on z or on its settling.
+Design options (sign-off runs none): --seeds S,S (or none: the nominal only; then the figures
+are nominal_ps, nominal_f_ps, nominal_spur_dbc and nominal_lock_good), --only CELL,CELL
 (only those cells' devices get their shifts, the draws as in the full run), on the command line or
 through `signoff sim` in the environment variable MISMATCH_DESIGN_OPTIONS (design_options). The
 split by block is one run per set of cells, e.g. --only cpump, --only pfd, --only
@@ -184,8 +231,9 @@ T_FLAGS = [10.0e-9, 11.0e-9]   # their reference edges: after the natural cycle'
 FLAG_REF_W = 0.4e-9       # their reference pulse (the next edge 1 ns on)
 FLAG_DELTA = 1.5e-12      # the two flag cycles aim at z - FLAG_DELTA and z + FLAG_DELTA ...
 FLAG_NEAR = 3e-12         # ... and must lie within this of z, one on each side (premise); the
-                          # flags' window is about -10 to +8.5 ps about z at tt, so a bracket of
-                          # a few ps reads the flags at z unless a threshold lies inside it
+                          # flags' window is about -9.7 to +8.4 ps about z at tt (lock_sense block
+                          # bench), so a bracket of a few ps reads the flags at z unless a
+                          # threshold lies inside it
 FLAG_READ = 0.5e-9        # the flags and ld_cmp are read this long after a flag cycle's edge
                           # (they change up to 183 and 336 ps after it at the four corners:
                           # docs/registers.md, "Lock detector"), and must hold from there ...

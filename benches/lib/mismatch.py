@@ -12,8 +12,14 @@
 * figure: |mean| + 3 sigma (sample standard deviation) of the per-seed values.
 * calibration_step: the next deck value of a fixed-point calibration (deck value = the value the
   run measures), its gain from the slope seen over the last two runs.
+* the lock-sense flags at a seed's zero-charge point: cycle_good (the lock detector's rule),
+  read_flags (one window's flags from a waveform table, with the premises that the reading is of
+  that window), flag_verdict (the flags at z from two cycles that bracket it), flag_placement
+  and flag_pulses (where the steered run puts its flag cycles), and drive, the steered run
+  itself (this file's __main__ is its driver for spice.run_driver).
 
-Every function raises MismatchError on unusable input; none returns a silent default.
+Every function raises MismatchError on unusable input; none returns a silent default
+(read_flags returns a failed premise as text, which flag_verdict passes on as no verdict).
 """
 from __future__ import annotations
 

@@ -135,6 +135,7 @@ The lock-sense flags (circuits/lock_sense.sp).
 - [lock-sense-real-edges.md](lock-sense-real-edges.md): lock_sense with real edges: the DN threshold sat 3.8 ps from the loop's lock point
 - [lock-sense-stopped-comparisons.md](lock-sense-stopped-comparisons.md): lock detection: a loop whose comparisons stop was counted into lock by flags left at 0
 - [lock-sense-sample-before-precharge.md](lock-sense-sample-before-precharge.md): lock_sense: the sample came before sel's precharge only by timing; the two channels differed
+- [lock-sense-mismatch-dies.md](lock-sense-mismatch-dies.md): lock_sense: three of 20 mismatch dies do not read good at their own zero-charge point
 
 ## divider
 
@@ -253,3 +254,4 @@ The mismatch bench (benches/mismatch.py).
 - [mismatch-slice-window.md](mismatch-slice-window.md): mismatch bench: the first ring slice took too short a charge window and the wrong sel timing
 - [mismatch-refbuf-and-spur.md](mismatch-refbuf-and-spur.md): mismatch bench: the slice took an ideal reference on every block, and gave no spur
 - [mismatch-closing-out-tail.md](mismatch-closing-out-tail.md): mismatch bench: out's falling tail reached past the ring's closing
+- [mismatch-lock-flags.md](mismatch-lock-flags.md): mismatch bench: no run read the lock-sense flags on a die with mismatch
