@@ -825,13 +825,14 @@ def settled(r, center):
     return mm.zero_settled(r["z"], r["dts"], SETTLE_TOL), r["z"] + (center - mid)
 
 
-def solve_seed(seed, base, header, work, center, log, half=12e-12, tries=5, flags=True):
+def solve_seed(seed, base, header, work, center, log, half=12e-12, tries=5, flags=False):
     """Run the slice with fb about center -+ half after ref (center: the target as DS2 places it).
     The zero of the charge is taken by the line through the two cycles when settled() holds;
     otherwise the slice is run again around the estimate, with the targets 4 ps either side (at
     most tries runs). flags: each run steered with the flag cycles at its own z (run_seed), the
-    settled run's reading in r["flags_z"]. Returns the last run's result and the target that
-    would put the zero in the middle."""
+    settled run's reading in r["flags_z"] (the bench's nominal and seeds; off by default, so that
+    benches/blocks/static_slice.py's nominal stays a batch run). Returns the last run's result
+    and the target that would put the zero in the middle."""
     for k in range(tries):
         r = run_seed(seed, base, header, work, (center - half, center + half), log, flags=flags)
         ok, target = settled(r, center)
@@ -957,7 +958,7 @@ def main():
     log(f"slice: ring.sp opened at {', '.join(rewired)} (outd in place of out)")
     center = calibrate(base, header, work, -16e-12, log)
     # nominal (seed 0), then the seeds around its zero
-    nom, center = solve_seed(0, base, header, work, center, log)
+    nom, center = solve_seed(0, base, header, work, center, log, flags=True)
     log(f"mismatch.nominal z_ps {nom['z'] * 1e12:.3f} d_ref_ps {nom['d_ref'] * 1e12:.3f} "
         f"d_ring_ps {nom['d_ring'] * 1e12:.3f} e_out_ps {nom['e'] * 1e12:.3f} c_ref_ps "
         f"{nom['c_ref'] * 1e12:.3f} c_ring_ps {nom['c_ring'] * 1e12:.3f} e_ps "
@@ -976,7 +977,7 @@ def main():
         return 0
     es, es_out, fs, spurs, goods, premise_failed = [], [], [], [], [], []
     for s in SEEDS:
-        r, _ = solve_seed(s, base, header, work, center, log)
+        r, _ = solve_seed(s, base, header, work, center, log, flags=True)
         goods.append(r["flags_z"]["good"])
         if r["flags_z"]["premise"]:
             premise_failed.append(s)
