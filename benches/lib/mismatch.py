@@ -459,9 +459,11 @@ def _level(t, v, at, vdd, rail=FLAG_RAIL):
 
 
 def read_flags(t, waves, T, t_read, t_next, vdd, what="flag cycle"):
-    """The lock-sense outputs of one injected window, read where the logic would read them, with
-    the premises that the reading is of this window (a waveform table: t and waves, a dict with
-    sel, ref, fb, cku, ckd, ld_up, ld_dn, ld_cmp):
+    """The lock-sense outputs of one injected window, read at t_read, after the window's changes,
+    and held from there to t_next (the logic captures them at clk_ref's falling edge, half a
+    reference period after the edge: docs/registers.md, "Lock detector"), with the premises that
+    the reading is of this window (a waveform table: t and waves, a dict with sel, ref, fb, cku,
+    ckd, ld_up, ld_dn, ld_cmp):
       - the window: sel rises once before the earlier of ref's and fb's mid-supply rises (within
         500 ps before T) and falls once after the later, before t_read;
       - the flops clocked in it: lock_sense's clocks cku (the UP channel, whose clock also
