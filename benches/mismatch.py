@@ -148,8 +148,9 @@ the cycle before; any other cycle is bad (benches/lib/mismatch.py, cycle_good).
   2 ns after the edge (the flag cycles are 1 ns apart; the block bench checks that the flags hold
   over 4 ns), and the jitter of a running loop about z.
   Cost: the flag cycles add about 800 time points (two injected cycles) to a run of about 1950;
-  the steered deck's extra sources change the step sequence before the halt, which moves a seed's
-  z and e by a few hundredths of a ps (docs/failures/mismatch-lock-flags.md).
+  the steered deck's extra sources and its halt change the step sequence before the halt, which
+  moves a seed's z and e by some hundredths of a ps and F by some tenths (docs/failures/
+  mismatch-lock-flags.md, mismatch-first-period-step-noise.md).
 Prints the presets, the calibration, per seed `mismatch.seed <s> z_ps .. d_ref_ps .. d_ring_ps ..
 e_out_ps .. e_ps .. p_nat_ps .. f_nat_ps .. f_ps .. spur_dbc ..` and `mismatch.flags <s> ld_up ..
 ld_dn .. ld_cmp_changed .. good .. (z_ps ..; flag cycles at dt_ps .. / ..: the two cycles' flags;
@@ -173,7 +174,9 @@ split by block is one run per set of cells, e.g. --only cpump, --only pfd, --onl
 inj_mux,starved_inv,cap_bank.
 Cost: docs/failures/mismatch-bench-cost.md (what each part takes, and the cheaper slice's error
 against the paced one); docs/failures/mismatch-refbuf-and-spur.md (refbuf, rc_cal and the closed
-ring: about 1.5 times the cost of a slice run before them).
+ring: about 1.5 times the cost of a slice run before them); docs/failures/mismatch-lock-flags.md
+(the flag cycles: about 1.4 times a seed's slice run, 1.3 times the bench; the step sequence's
+effect on the figures, F's in docs/failures/mismatch-first-period-step-noise.md).
 """
 import os
 import sys

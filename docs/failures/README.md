@@ -255,3 +255,4 @@ The mismatch bench (benches/mismatch.py).
 - [mismatch-refbuf-and-spur.md](mismatch-refbuf-and-spur.md): mismatch bench: the slice took an ideal reference on every block, and gave no spur
 - [mismatch-closing-out-tail.md](mismatch-closing-out-tail.md): mismatch bench: out's falling tail reached past the ring's closing
 - [mismatch-lock-flags.md](mismatch-lock-flags.md): mismatch bench: no run read the lock-sense flags on a die with mismatch
+- [mismatch-first-period-step-noise.md](mismatch-first-period-step-noise.md): mismatch bench: the first period's excess F moves with the step sequence by as much as its spread over the seeds

@@ -68,5 +68,21 @@ beside other worktrees' runs (load average 4.7 to 11 on the 8 cores): lock_good_
 flag cycle lay 1.34 to 1.44 ps below z and the upper one 1.42 to 1.66 ps above it. The dies that do not read good are the design's finding:
 "lock_sense: three of 20 mismatch dies do not read good at their own zero-charge point".
 
-**Cost.** See the bench's timing against the bench before this change in the same conditions in
-the section below.
+**Cost.** The bench before this change, main's files (`git archive main`, 06d48a0) in a scratch
+folder, `signoff sim signoff/rotrak.toml mismatch --corner tt --out build/mm-old`, 2026-12-23
+06:19:48 to 06:34:47 UTC, right after the run above and beside other worktrees' runs (load
+average about 6): 14 min 59 s wall, 896.6 s user, sim_minutes 14.96 (presets 4.04), the 20 seeds
+from 06:25:47 to 06:34:46 (27 s a seed). The run above: sim_minutes 19.72 (presets 4.67), the
+seeds from 06:06:42 to 06:19:11 (37 s a seed), 1182.7 s user: +32 % wall and user, +39 % a
+seed's slice run; the machine's load moved between the two, so the split is rough. On the
+machine of the README's run (c), where the bench took 9.3 min, that is some 12 min, under the
+35-minute limit (2.5 x 12 = 30).
+
+**Figures against the bench before** (the two runs above): static_phase_ps 14.51 in both (mean
+-1.052 against -1.056 ps, sigma 4.487 against 4.485 ps); per seed z moved by -0.046 to +0.024 ps
+and e by -0.046 to +0.073 ps (the step sequence, above). The first period's excess moved more:
+F by -0.245 to +0.207 ps a seed (f_mean_ps 0.2129 against 0.2337, f_sigma_ps 0.150 against
+0.178, nominal_f_ps 0.364 against 0.218), and with it the spur of the seeds whose e is small
+(seed 6: -56.55 against -62.05 dBc; spur_worst_dbc -23.98 against -23.89 at seed 1,
+spur_seeds_missing_30 6 in both): "mismatch bench: the first period's excess F moves with the
+step sequence by as much as its spread over the seeds".
