@@ -65,7 +65,11 @@ of sel_gate.sp), 2026-12-23 05:59:27 to 06:19:12 UTC, 19 min 44 s wall, 1182.7 s
 beside other worktrees' runs (load average 4.7 to 11 on the 8 cores): lock_good_seeds = 17 (seeds
 1..20; not good: 8, 11, 18), lock_flag_premise_failed = 0, nominal_lock_good = 1; 24 slice runs
 (3 calibration, 1 nominal, 20 seeds, none run again), no step trap; in the nominal and every seed the lower
-flag cycle lay 1.34 to 1.44 ps below z and the upper one 1.42 to 1.66 ps above it. The dies that do not read good are the design's finding:
+flag cycle lay 1.34 to 1.44 ps below z and the upper one 1.42 to 1.66 ps above it. Made again on
+the final code (e4d2b1b: solve_seed reads the flags only when asked, and the bench asks; later
+commits change comments and notes only), `--out build/mm-flags2`, 06:36:01 to 06:50:22 UTC: every
+`mismatch.seed`, `mismatch.flags` and `mismatch.nominal` line and every figure the same, but the
+times (14 min 21 s wall, 859.3 s user, sim_minutes 14.32, presets 3.79). The dies that do not read good are the design's finding:
 "lock_sense: three of 20 mismatch dies do not read good at their own zero-charge point".
 
 **Cost.** The bench before this change, main's files (`git archive main`, 06d48a0) in a scratch
@@ -74,9 +78,13 @@ folder, `signoff sim signoff/rotrak.toml mismatch --corner tt --out build/mm-old
 average about 6): 14 min 59 s wall, 896.6 s user, sim_minutes 14.96 (presets 4.04), the 20 seeds
 from 06:25:47 to 06:34:46 (27 s a seed). The run above: sim_minutes 19.72 (presets 4.67), the
 seeds from 06:06:42 to 06:19:11 (37 s a seed), 1182.7 s user: +32 % wall and user, +39 % a
-seed's slice run; the machine's load moved between the two, so the split is rough. On the
-machine of the README's run (c), where the bench took 9.3 min, that is some 12 min, under the
-35-minute limit (2.5 x 12 = 30).
+seed's slice run. But the run on the final code (build/mm-flags2, right after build/mm-old, load
+average 5.5 to 7.5) took 14.32 sim minutes, 859.3 s user and 27.7 s a seed (06:41:09 to 06:50:22):
+no more than the bench before. The machine's load swings more than the flag cycles cost, so these
+runs do not resolve it; what does not depend on the load is the time points: +40 % a seed's run
+(the probes above: 2750 against 1957, +29 % of a batch run's seconds there). At +30 % the bench
+would take some 12 min on the machine of the README's run (c), where it took 9.3, under its
+35-minute limit (2.5 x 12 = 30); a clean CI run is to tell.
 
 **Figures against the bench before** (the two runs above): static_phase_ps 14.51 in both (mean
 -1.052 against -1.056 ps, sigma 4.487 against 4.485 ps); per seed z moved by -0.046 to +0.024 ps
