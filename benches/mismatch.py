@@ -114,12 +114,13 @@ Per seed:
 Lock-sense flags: does the die's lock detector read its cycles as good where its loop sits, at
 its own zero-charge point z? (lock_sense sees the die's offset as an up/dn skew: circuits/
 lock_sense.sp's header.) The rule of a good cycle is the logic's (rtl/rotrak_lockdet.sv, its
-header; docs/registers.md, "Lock detector"): ld_up = 0 and ld_dn = 0 and ld_cmp changed since
-the cycle before; any other cycle is bad (benches/lib/mismatch.py, cycle_good).
+header; "rotrak logic: register map, sequencer and start-up timing", "Lock detector"): ld_up = 0
+and ld_dn = 0 and ld_cmp changed since the cycle before; any other cycle is bad (benches/lib/
+mismatch.py, cycle_good).
   Where: the measured cycles run at z -+ about 12 ps, outside the flags' window (at tt about
-  -9.7 to +8.4 ps about the zero-charge point in the lock_sense block bench: docs/failures/
-  lock-sense-sample-before-precharge.md, "On main"), so the flags are
-  read in two more injected cycles, the flag cycles (T_FLAGS, 1 ns apart as the lock_sense block
+  -9.7 to +8.4 ps about the zero-charge point in the lock_sense block bench: "lock_sense: the
+  sample came before sel's precharge only by timing; the two channels differed", "On main"), so
+  the flags are read in two more injected cycles, the flag cycles (T_FLAGS, 1 ns apart as the lock_sense block
   bench's cycles, after the natural cycle), placed while the run goes on: the run is steered
   through ngspice's shared library (benches/lib/mismatch.py, drive, its __main__ the driver of
   spice.run_driver): it halts at TSTOP, after the two measured cycles' charge windows, takes z
@@ -149,8 +150,9 @@ the cycle before; any other cycle is bad (benches/lib/mismatch.py, cycle_good).
   over 4 ns), and the jitter of a running loop about z.
   Cost: the flag cycles add about 800 time points (two injected cycles) to a run of about 1950;
   the steered deck's extra sources and its halt change the step sequence before the halt, which
-  moves a seed's z and e by some hundredths of a ps and F by some tenths (docs/failures/
-  mismatch-lock-flags.md, mismatch-first-period-step-noise.md).
+  moves a seed's z and e by some hundredths of a ps and F by some tenths ("mismatch bench: no run
+  read the lock-sense flags on a die with mismatch"; "mismatch bench: the first period's excess F
+  moves with the step sequence by as much as its spread over the seeds").
 Prints the presets, the calibration, per seed `mismatch.seed <s> z_ps .. d_ref_ps .. d_ring_ps ..
 e_out_ps .. e_ps .. p_nat_ps .. f_nat_ps .. f_ps .. spur_dbc ..` and `mismatch.flags <s> ld_up ..
 ld_dn .. ld_cmp_changed .. good .. (z_ps ..; flag cycles at dt_ps .. / ..: the two cycles' flags;
@@ -174,9 +176,10 @@ split by block is one run per set of cells, e.g. --only cpump, --only pfd, --onl
 inj_mux,starved_inv,cap_bank.
 Cost: docs/failures/mismatch-bench-cost.md (what each part takes, and the cheaper slice's error
 against the paced one); docs/failures/mismatch-refbuf-and-spur.md (refbuf, rc_cal and the closed
-ring: about 1.5 times the cost of a slice run before them); docs/failures/mismatch-lock-flags.md
-(the flag cycles: about 1.4 times a seed's slice run, 1.3 times the bench; the step sequence's
-effect on the figures, F's in docs/failures/mismatch-first-period-step-noise.md).
+ring: about 1.5 times the cost of a slice run before them); "mismatch bench: no run read the
+lock-sense flags on a die with mismatch" (the flag cycles: about 1.4 times a seed's run's time
+points; the bench's time against the bench before, within the machine's load swings; the step
+sequence's effect on the figures).
 """
 import os
 import sys
@@ -238,8 +241,8 @@ FLAG_NEAR = 3e-12         # ... and must lie within this of z, one on each side 
                           # bench), so a bracket of a few ps reads the flags at z unless a
                           # threshold lies inside it
 FLAG_READ = 0.5e-9        # the flags and ld_cmp are read this long after a flag cycle's edge
-                          # (they change up to 183 and 336 ps after it at the four corners:
-                          # docs/registers.md, "Lock detector"), and must hold from there ...
+                          # (they change up to 183 and 336 ps after it at the four corners: the
+                          # register map's "Lock detector"), and must hold from there ...
 FLAG_NEXT = 0.3e-9        # ... to this long before the next flag cycle's edge (outd's first
                           # pulse of that cycle starts about 0.27 ns before it), or to the run's end
 TSTOP_FLAGS = T_FLAGS[-1] + 0.9e-9   # the steered run's end (the halt is at TSTOP)

@@ -349,8 +349,8 @@ def control_at(target, points):
 # ---- the lock-sense flags at the seed's zero-charge point (the mismatch bench's flag cycles)
 #
 # The rule of a good cycle is the logic's lock detector's (rtl/rotrak_lockdet.sv, its header;
-# docs/registers.md, "Lock detector"): both flags 0 AND ld_cmp changed since the cycle before;
-# any other cycle is bad.
+# the register map, "rotrak logic: register map, sequencer and start-up timing", section "Lock
+# detector"): both flags 0 AND ld_cmp changed since the cycle before; any other cycle is bad.
 
 FLAG_RAIL = 0.15         # a flag or ld_cmp is read within this share of vdd of a rail
 
@@ -461,8 +461,8 @@ def _level(t, v, at, vdd, rail=FLAG_RAIL):
 def read_flags(t, waves, T, t_read, t_next, vdd, what="flag cycle"):
     """The lock-sense outputs of one injected window, read at t_read, after the window's changes,
     and held from there to t_next (the logic captures them at clk_ref's falling edge, half a
-    reference period after the edge: docs/registers.md, "Lock detector"), with the premises that
-    the reading is of this window (a waveform table: t and waves, a dict with sel, ref, fb, cku,
+    reference period after the edge: "rotrak logic: register map, sequencer and start-up
+    timing", "Lock detector"), with the premises that the reading is of this window (a waveform table: t and waves, a dict with sel, ref, fb, cku,
     ckd, ld_up, ld_dn, ld_cmp):
       - the window: sel rises once before the earlier of ref's and fb's mid-supply rises (within
         500 ps before T) and falls once after the later, before t_read;

@@ -17,9 +17,10 @@ All three sit on the UP side (the reference ahead of the ring at the flags), and
 lock by the specification's meaning (|e| within 10 ps: 5.9, 8.9 and 2.5 ps). Seed 11's detector
 would read its cycles as bad (ld_up = 1 on both sides of z) and not set `locked`; seeds 8 and 18
 sit on a threshold, where a running loop's jitter about z would make a share of the cycles bad
-(reasoning from the slice's static reading: no closed loop was run with these draws) (32 good cycles in a row set
-`locked`; in lock, a bad share above one in five for long drops it: docs/registers.md, "Lock
-detector"). Seed 10 (z 7.375 ps) reads good.
+(reasoning from the slice's static reading: no closed loop was run with these draws) (32 good
+cycles in a row set `locked`; in lock, a bad share above one in five for long drops it: "rotrak
+logic: register map, sequencer and start-up timing", "Lock detector"). Seed 10 (z 7.375 ps) reads
+good.
 
 **Cause** (from these figures; no run split it by block). The flags' window is fixed about the
 nominal zero-charge point (about -9.7 to +8.4 ps about it at tt in the block bench: "lock_sense:

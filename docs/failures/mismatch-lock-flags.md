@@ -59,18 +59,19 @@ misplacement (the nominal with the cycles aimed 12 ps either side of z, 50.6 s):
 ld_dn = 1 at -11.22 ps and ld_up = 1 at +12.72 ps, and the verdict failed its premise (more than
 3 ps from z), good 0, as it must.
 
-**The run.** `signoff sim signoff/rotrak.toml mismatch --corner tt --out build/mm-flags` on
-branch i29-mm at 6b092cd (main's circuits: main's later commit 06d48a0 changes only comment lines
-of sel_gate.sp), 2026-12-23 05:59:27 to 06:19:12 UTC, 19 min 44 s wall, 1182.7 s user (`time`),
+**The run.** `signoff sim signoff/rotrak.toml mismatch --corner tt --out build/mm-flags` on branch
+i29-mm at 6b092cd (main's circuits: main's later commit 06d48a0 changes only comment lines of
+sel_gate.sp), 2026-12-23 05:59:27 to 06:19:12 UTC, 19 min 44 s wall, 1182.7 s user (`time`),
 beside other worktrees' runs (load average 4.7 to 11 on the 8 cores): lock_good_seeds = 17 (seeds
-1..20; not good: 8, 11, 18), lock_flag_premise_failed = 0, nominal_lock_good = 1; 24 slice runs
-(3 calibration, 1 nominal, 20 seeds, none run again), no step trap; in the nominal and every seed the lower
-flag cycle lay 1.34 to 1.44 ps below z and the upper one 1.42 to 1.66 ps above it. Made again on
-the final code (e4d2b1b: solve_seed reads the flags only when asked, and the bench asks; later
-commits change comments and notes only), `--out build/mm-flags2`, 06:36:01 to 06:50:22 UTC: every
-`mismatch.seed`, `mismatch.flags` and `mismatch.nominal` line and every figure the same, but the
-times (14 min 21 s wall, 859.3 s user, sim_minutes 14.32, presets 3.79). The dies that do not read good are the design's finding:
-"lock_sense: three of 20 mismatch dies do not read good at their own zero-charge point".
+1..20; not good: 8, 11, 18), lock_flag_premise_failed = 0, nominal_lock_good = 1; 24 slice runs (3
+calibration, 1 nominal, 20 seeds, none run again), no step trap; in the nominal and every seed the
+lower flag cycle lay 1.34 to 1.44 ps below z and the upper one 1.42 to 1.66 ps above it. Made
+again on the final code (e4d2b1b: solve_seed reads the flags only when asked, and the bench asks;
+later commits change comments and notes only), `--out build/mm-flags2`, 06:36:01 to 06:50:22 UTC:
+every `mismatch.seed`, `mismatch.flags` and `mismatch.nominal` line and every figure the same, but
+the times (14 min 21 s wall, 859.3 s user, sim_minutes 14.32, presets 3.79). The dies that do not
+read good are the design's finding: "lock_sense: three of 20 mismatch dies do not read good at
+their own zero-charge point".
 
 **Cost.** The bench before this change, main's files (`git archive main`, 06d48a0) in a scratch
 folder, `signoff sim signoff/rotrak.toml mismatch --corner tt --out build/mm-old`, 2026-12-23
