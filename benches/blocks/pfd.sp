@@ -10,7 +10,12 @@
 * Prints: pfd.dw_<dt>_ps = (up width - dn width) at each dt (m = minus), pfd.gain = least-squares
 * slope of dw against dt over -50..+50 ps, pfd.gain_small = the slope between -10 and +10 ps,
 * pfd.offset_ps = that line's dw at dt = 0, pfd.lin_err_ps = largest deviation from that line,
-* pfd.lin_err_small_ps = the same over -10..+10 ps, pfd.reset_pulse_ps = up (= dn) width at dt = 0,
+* pfd.lin_err_small_ps = the same over -10..+10 ps; pfd.gain_pm10, pfd.offset_pm10_ps and
+* pfd.lin_err_pm10_ps = the least-squares line through the seven points within -10..+10 ps alone and
+* the largest deviation from it (the width gain near zero and its linearity: a dead zone bends it);
+* pfd.peak_min_frac = the least peak of up and dn over all dt (the late output's pulse too) over the
+* supply, which must reach 0.9 (else the deck fails: a pulse that does not swing fully is the
+* start of a dead zone); pfd.reset_pulse_ps = up width at dt = 0, pfd.reset_pulse_dn_ps = dn's,
 * pfd.skew_up_ps / pfd.skew_dn_ps = upb fall - up rise / dnb fall - dn rise (mid-supply),
 * pfd.sel0_max_v = the largest up or dn while sel = 0 with ref and fb toggling.
 * The late-fi case (instance Xlf, second cycle): fb high when sel rises at 1.1 ns and falling
@@ -363,8 +368,207 @@ echo "pfd.gain_small = $&gains"
 echo "pfd.offset_ps = $&off"
 echo "pfd.lin_err_ps = $&linerr"
 echo "pfd.lin_err_small_ps = $&linerrs"
+* least-squares line through the seven points within -10..+10 ps, and the largest deviation from it
+let xs = vector(7)
+let ys = vector(7)
+let xs[0] = dtv[3]
+let xs[1] = dtv[4]
+let xs[2] = dtv[5]
+let xs[3] = dtv[6]
+let xs[4] = dtv[7]
+let xs[5] = dtv[8]
+let xs[6] = dtv[9]
+let ys[0] = dwv[3]
+let ys[1] = dwv[4]
+let ys[2] = dwv[5]
+let ys[3] = dwv[6]
+let ys[4] = dwv[7]
+let ys[5] = dwv[8]
+let ys[6] = dwv[9]
+let sx7 = mean(xs)*7
+let sy7 = mean(ys)*7
+let sxx7 = mean(xs*xs)*7
+let sxy7 = mean(xs*ys)*7
+let g7 = (7*sxy7 - sx7*sy7)/(7*sxx7 - sx7*sx7)
+let o7 = (sy7 - g7*sx7)/7
+let le7 = vecmax(abs(ys - g7*xs - o7))
+echo "pfd.gain_pm10 = $&g7"
+echo "pfd.offset_pm10_ps = $&o7"
+echo "pfd.lin_err_pm10_ps = $&le7"
+* no dead zone: every output pulse of the compared edges (the late one's too) reaches 90 % of the
+* supply; pfd.peak_min_frac = the least peak of up and dn over all dt, over the supply
+let vsup = -999
+meas tran vsup avg v(vdd) from=0.5n to=0.6n
+if vsup = -999
+  let fail = 1
+end
+let pk = vector(26)
+let pum50 = -999
+let pdm50 = -999
+meas tran pum50 max v(um50) from=1.1n to=1.36n
+meas tran pdm50 max v(dm50) from=1.1n to=1.36n
+if pum50 = -999
+  let fail = 1
+end
+if pdm50 = -999
+  let fail = 1
+end
+let pk[0] = pum50
+let pk[1] = pdm50
+let pum30 = -999
+let pdm30 = -999
+meas tran pum30 max v(um30) from=1.1n to=1.36n
+meas tran pdm30 max v(dm30) from=1.1n to=1.36n
+if pum30 = -999
+  let fail = 1
+end
+if pdm30 = -999
+  let fail = 1
+end
+let pk[2] = pum30
+let pk[3] = pdm30
+let pum20 = -999
+let pdm20 = -999
+meas tran pum20 max v(um20) from=1.1n to=1.36n
+meas tran pdm20 max v(dm20) from=1.1n to=1.36n
+if pum20 = -999
+  let fail = 1
+end
+if pdm20 = -999
+  let fail = 1
+end
+let pk[4] = pum20
+let pk[5] = pdm20
+let pum10 = -999
+let pdm10 = -999
+meas tran pum10 max v(um10) from=1.1n to=1.36n
+meas tran pdm10 max v(dm10) from=1.1n to=1.36n
+if pum10 = -999
+  let fail = 1
+end
+if pdm10 = -999
+  let fail = 1
+end
+let pk[6] = pum10
+let pk[7] = pdm10
+let pum5 = -999
+let pdm5 = -999
+meas tran pum5 max v(um5) from=1.1n to=1.36n
+meas tran pdm5 max v(dm5) from=1.1n to=1.36n
+if pum5 = -999
+  let fail = 1
+end
+if pdm5 = -999
+  let fail = 1
+end
+let pk[8] = pum5
+let pk[9] = pdm5
+let pum2 = -999
+let pdm2 = -999
+meas tran pum2 max v(um2) from=1.1n to=1.36n
+meas tran pdm2 max v(dm2) from=1.1n to=1.36n
+if pum2 = -999
+  let fail = 1
+end
+if pdm2 = -999
+  let fail = 1
+end
+let pk[10] = pum2
+let pk[11] = pdm2
+let pup0 = -999
+let pdp0 = -999
+meas tran pup0 max v(up0) from=1.1n to=1.36n
+meas tran pdp0 max v(dp0) from=1.1n to=1.36n
+if pup0 = -999
+  let fail = 1
+end
+if pdp0 = -999
+  let fail = 1
+end
+let pk[12] = pup0
+let pk[13] = pdp0
+let pup2 = -999
+let pdp2 = -999
+meas tran pup2 max v(up2) from=1.1n to=1.36n
+meas tran pdp2 max v(dp2) from=1.1n to=1.36n
+if pup2 = -999
+  let fail = 1
+end
+if pdp2 = -999
+  let fail = 1
+end
+let pk[14] = pup2
+let pk[15] = pdp2
+let pup5 = -999
+let pdp5 = -999
+meas tran pup5 max v(up5) from=1.1n to=1.36n
+meas tran pdp5 max v(dp5) from=1.1n to=1.36n
+if pup5 = -999
+  let fail = 1
+end
+if pdp5 = -999
+  let fail = 1
+end
+let pk[16] = pup5
+let pk[17] = pdp5
+let pup10 = -999
+let pdp10 = -999
+meas tran pup10 max v(up10) from=1.1n to=1.36n
+meas tran pdp10 max v(dp10) from=1.1n to=1.36n
+if pup10 = -999
+  let fail = 1
+end
+if pdp10 = -999
+  let fail = 1
+end
+let pk[18] = pup10
+let pk[19] = pdp10
+let pup20 = -999
+let pdp20 = -999
+meas tran pup20 max v(up20) from=1.1n to=1.36n
+meas tran pdp20 max v(dp20) from=1.1n to=1.36n
+if pup20 = -999
+  let fail = 1
+end
+if pdp20 = -999
+  let fail = 1
+end
+let pk[20] = pup20
+let pk[21] = pdp20
+let pup30 = -999
+let pdp30 = -999
+meas tran pup30 max v(up30) from=1.1n to=1.36n
+meas tran pdp30 max v(dp30) from=1.1n to=1.36n
+if pup30 = -999
+  let fail = 1
+end
+if pdp30 = -999
+  let fail = 1
+end
+let pk[22] = pup30
+let pk[23] = pdp30
+let pup50 = -999
+let pdp50 = -999
+meas tran pup50 max v(up50) from=1.1n to=1.36n
+meas tran pdp50 max v(dp50) from=1.1n to=1.36n
+if pup50 = -999
+  let fail = 1
+end
+if pdp50 = -999
+  let fail = 1
+end
+let pk[24] = pup50
+let pk[25] = pdp50
+let pkmin = vecmin(pk)/vsup
+echo "pfd.peak_min_frac = $&pkmin"
+if pkmin < 0.9
+  echo "FAIL: an output pulse of the compared edges stays below 90 % of the supply (a dead zone)"
+  let fail = 1
+end
 let rp = wup0*1e12
 echo "pfd.reset_pulse_ps = $&rp"
+let rpd = wdp0*1e12
+echo "pfd.reset_pulse_dn_ps = $&rpd"
 let sku = -999
 let skd = -999
 meas tran sku trig v(ubp0) val=0.35 fall=1 td=1n targ v(up0) val=0.35 rise=1 td=1n

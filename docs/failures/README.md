@@ -76,6 +76,7 @@ The phase-frequency detector (circuits/pfd.sp).
 - [pfd-replica-front-end.md](pfd-replica-front-end.md): pfd: a full-scale replica of the mux path on both inputs (the spur's attempt 3 at 0.30 fF)
 - [pfd-wire-spur.md](pfd-wire-spur.md): The spur at ss and ss_cold, N = 24 fails with the doubled wire loads
 - [pfd-dn-arming-race.md](pfd-dn-arming-race.md): pfd: the DN cell was armed at sel's rise while the fb front end's fi was still high
+- [pfd-reset-pulse.md](pfd-reset-pulse.md): pfd: a shorter reset pulse from the raw cell nodes made the late output a runt
 
 ## cpump
 
