@@ -2,7 +2,8 @@
 *
 * Ports: vdd vss ref fb sel up upb dn dnb
 *   up set by the rising edge of (ref AND sel), also by sel's rise while ref is already high; dn by
-*   the rising edge of (fb AND sel); once both are high, both reset; while sel = 0 both are low.
+*   a rising edge of fb inside the window (after sel has risen); once both are high, both reset;
+*   while sel = 0 both are low.
 *   upb = NOT up drives the pump's UP switch, dn its DN switch, dnb = NOT dn.
 *
 * Topology: a replica front end on each input, two precharged cells (a dynamic PFD of the kind in
@@ -14,11 +15,20 @@
 *     mux's path difference and its move with the wire loads are common to both inputs
 *     (docs/failures/pfd-zero-charge-point.md, pfd-replica-front-end.md). No reference delay
 *     (docs/failures/pfd-delay-after-keepers.md).
-*   UP cell (the DN cell is the same with fi, da, dbi):
+*   UP cell:
 *     ua : precharge node; P(ri)-P(rst) pull it high while ri and rst are low, N(rst) pulls it
 *          low. After a reset ua stays low until ri falls: one edge sets at most once.
-*     ubi: active-low up; N(ri)-N(ua)-N(sel) discharge it (the set), P(ua) pulls it high (the
-*          reset), P(sel) holds it high while sel = 0.
+*     ubi: active-low up; N(ri)-N(ua)-N(sel) discharge it (the set: ri's rise in the window, or
+*          sel's rise while ri is already high, a reference that came before the window), P(ua)
+*          pulls it high (the reset), P(sel) holds it high while sel = 0.
+*   DN cell: the UP cell's circuit with fi, da, dbi, armed only inside the window: dsb = NOT sel,
+*     da's precharge is P(dsb)-P(fi)-P(rst) and N(dsb) holds da low while sel = 0. So da rises
+*     only once fi is low with sel high, and dbi's stack evaluates only on an fi rise that follows
+*     a fall of fi inside the window: an fi still high at sel's rise (fi falls late, through the
+*     load copy's 2-fin NMOS into Cs_fi) cannot set DN however late it falls
+*     (docs/failures/pfd-dn-arming-race.md). The compared fb edge always follows sel (sel is set
+*     from y's rise, which follows fb's fall), so the arming costs DN no edge. The UP cell is not
+*     armed so: a reference that comes before sel must set UP at sel's rise.
 *   Outputs: up = NOT ubi, upb = NOT up; dnx = NOT dbi, dn = dnx through an always-on
 *     transmission gate, dnb = NOT dnx: each pump switch gets a full-swing drive the same number
 *     of stages from its cell (docs/failures/pfd-runt-up-drive.md).
@@ -31,14 +41,14 @@
 *     has risen; each input has one rising edge per sel window, so no edge is lost.
 *
 * Sizes and their reasons (runs: docs/failures/pfd-design-runs.md, pfd-replica-front-end.md,
-* pfd-reset-pulse.md):
+* pfd-dn-arming-race.md, pfd-reset-pulse.md):
 *   Front end: the mux's sizes (gates rvt 4 + 4 fins, inverter rvt 8 + 8), so that each copy has
 *     the mux's sensitivity to its input's slope. Load copy slvt with the 30 gate fins that y
 *     carries, split PMOS 28 + NMOS 2 so that it trips early in y's fall as the starved stage's
 *     PMOS does. Cs_ri, Cs_fi 2 fF: the cells' input edges of a few ps, equal on both inputs (the
 *     load copy's 1 ps edge is where the loop deck's 5 ps step fell into the kit's step trap).
-*     They also slow fi's fall: fi can still be high when sel rises
-*     (docs/failures/pfd-dn-arming-race.md).
+*     They also slow fi's fall: fi can still be high when sel rises, which the DN arming makes
+*     harmless.
 *   Evaluation stacks rvt 3 fins each, the clock input (ri / fi) next to ubi / dbi.
 *   Reset loop, all slvt for a short pulse (about 15 ps at tt): NAND NMOS 4 + 4 fins (its fall
 *     sets when the reset starts), NAND PMOS 1 + 1 (rstb's rise is off the pulse's path), rst
@@ -47,9 +57,15 @@
 *     part of the pulse. Second stages (upb, dnb) slvt 2 + 2: the input time difference for zero
 *     net charge spreads least over the pump codes (against 1 + 1). The dn gate rvt 4 + 4: its
 *     resistance into dn's wire moves DN with the wire load as upb's inverter moves UP.
-*   Precharge devices rvt 1 fin (ua / da have until the next window to rise). P(sel) 1 fin: it
-*     only holds ubi / dbi high between windows.
-* Device count: 2 x 6 (front end) + 2 x (3 + 5 + 2) + 6 (output stages) + 6 (reset) = 44.
+*   DN precharge P(dsb)-P(fi)-P(rst) slvt 4, 3 and 1 fins: armed in the window, da must rise
+*     between fi's fall and its next rise, about half a ring period after sel's set, so within
+*     some 30 ps at ss, 6 GHz (slvt, and wide for a series stack of three); P(rst) 1 fin, as
+*     rst's load is in the reset pulse. N(dsb) rvt 1 fin (it has the time between windows); the
+*     dsb inverter slvt 1 + 1. UP precharge P(ri) slvt 3 fins, so that ri and fi carry equal
+*     loads, and P(rst) rvt 1 fin (ua has until the next window). P(sel) 1 fin: it only holds
+*     ubi / dbi high between windows.
+* Device count: 2 x 6 (front end) + (3 + 5 + 2) + (7 + 5 + 2) + 6 (output stages) + 6 (reset)
+* = 48.
 .subckt pfd vdd vss ref fb sel up upb dn dnb
 * ---- front end: copies of the mux's paths (gate always on, output inverter, y's gate load)
 Ntrn ref  vdd  rm   vss nmos_rvt l=20n nfin=4
@@ -65,23 +81,27 @@ Nyfn fy   fm   vss  vss nmos_rvt l=20n nfin=8
 Nlfp fi   fy   vdd  vdd pmos_slvt l=20n nfin=28
 Nlfn fi   fy   vss  vss nmos_slvt l=20n nfin=2
 * ---- UP cell: ua precharge node, ubi active-low up, up = NOT ubi
-Npu1 ux   ri   vdd  vdd pmos_rvt l=20n nfin=1
+Npu1 ux   ri   vdd  vdd pmos_slvt l=20n nfin=3
 Npu2 ua   rst  ux   vdd pmos_rvt l=20n nfin=1
 Nnu1 ua   rst  vss  vss nmos_slvt l=20n nfin=4
 Npu3 ubi  ua   vdd  vdd pmos_slvt l=20n nfin=4
-Npu4 ubi   sel  vdd  vdd pmos_rvt l=20n nfin=1
-Nnu2 ubi   ri   uy   vss nmos_rvt l=20n nfin=3
+Npu4 ubi  sel  vdd  vdd pmos_rvt l=20n nfin=1
+Nnu2 ubi  ri   uy   vss nmos_rvt l=20n nfin=3
 Nnu3 uy   ua   uz   vss nmos_rvt l=20n nfin=3
 Nnu4 uz   sel  vss  vss nmos_rvt l=20n nfin=3
 Npu5 up   ubi  vdd  vdd pmos_slvt l=20n nfin=5
 Nnu5 up   ubi  vss  vss nmos_slvt l=20n nfin=5
-* ---- DN cell: da, dbi (its output stage is below)
-Npd1 dx   fi   vdd  vdd pmos_rvt l=20n nfin=1
-Npd2 da   rst  dx   vdd pmos_rvt l=20n nfin=1
+* ---- DN cell: da armed in the window (dsb = NOT sel), dbi (its output stage is below)
+Npd0 dw   dsb  vdd  vdd pmos_slvt l=20n nfin=4
+Npd1 dx   fi   dw   vdd pmos_slvt l=20n nfin=3
+Npd2 da   rst  dx   vdd pmos_slvt l=20n nfin=1
 Nnd1 da   rst  vss  vss nmos_slvt l=20n nfin=4
+Nnd0 da   dsb  vss  vss nmos_rvt l=20n nfin=1
+Npsb dsb  sel  vdd  vdd pmos_slvt l=20n nfin=1
+Nnsb dsb  sel  vss  vss nmos_slvt l=20n nfin=1
 Npd3 dbi  da   vdd  vdd pmos_slvt l=20n nfin=4
-Npd4 dbi   sel  vdd  vdd pmos_rvt l=20n nfin=1
-Nnd2 dbi   fi   dy   vss nmos_rvt l=20n nfin=3
+Npd4 dbi  sel  vdd  vdd pmos_rvt l=20n nfin=1
+Nnd2 dbi  fi   dy   vss nmos_rvt l=20n nfin=3
 Nnd3 dy   da   dz   vss nmos_rvt l=20n nfin=3
 Nnd4 dz   sel  vss  vss nmos_rvt l=20n nfin=3
 * ---- output stages: upb = NOT up; dnx = NOT dbi, dn = dnx through an always-on gate,
@@ -116,6 +136,8 @@ Cw_ua   ua   vss {cwire}
 Cw_uy   uy   vss {cwire}
 Cw_uz   uz   vss {cwire}
 Cw_dx   dx   vss {cwire}
+Cw_dw   dw   vss {cwire}
+Cw_dsb  dsb  vss {cwire}
 Cw_da   da   vss {cwire}
 Cw_dy   dy   vss {cwire}
 Cw_dz   dz   vss {cwire}

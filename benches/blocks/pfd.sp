@@ -23,7 +23,10 @@
 * where fi fell up to 5 ps after sel; docs/failures/pfd-dn-arming-race.md), rising
 * again at 1.2 ns with ref (dt = 0): pfd.latefi_dbi_min_v = the least v(dbi) from 1.1 to 1.19 ns
 * (an evaluation armed at sel's rise discharges dbi there), pfd.latefi_dn_max_v = the largest dn
-* then, pfd.latefi_dw_ps = up width - dn width of the compared edges (against pfd.dw_p0_ps).
+* then, pfd.latefi_dw_ps = up width - dn width of the compared edges, pfd.latefi_fi_after_sel_ps =
+* fi's fall after sel's rise (mid-supply). The deck fails when fi does not fall after sel (the
+* case's premise), when dn rises above half the supply there (DN set by the stale fi) or when
+* latefi_dw_ps differs from pfd.dw_p0_ps by more than 1 ps.
 * Exit code 1 on any failed measure or a run that stops short.
 .include $PDK_ROOT/asap7/models/ngspice/7nm_TT.pm
 .include ../../circuits/pfd.sp
@@ -622,6 +625,28 @@ let lfdw = (wulf - wdlf)*1e12
 echo "pfd.latefi_dbi_min_v = $&lfmin"
 echo "pfd.latefi_dn_max_v = $&lfdn"
 echo "pfd.latefi_dw_ps = $&lfdw"
+* the case's premise: fi falls after sel's rise (both at mid-supply), and by how much
+let lflate = -999
+meas tran lflate trig v(sel) val=0.35 rise=2 targ v(xlf.fi) val=0.35 fall=1 td=1.05n
+if lflate = -999
+  let fail = 1
+end
+let lflp = lflate*1e12
+echo "pfd.latefi_fi_after_sel_ps = $&lflp"
+if lflp < 0
+  echo "FAIL: the late-fi case's fi fell before sel rose (no race to test)"
+  let fail = 1
+end
+* the check: DN must not set on the fi that sel found high, and the compared edges must pair as
+* in the plain dt = 0 instance (within 1 ps)
+if lfdn > vsup/2
+  echo "FAIL: the late-fi case set DN at sel's rise (the stale fi)"
+  let fail = 1
+end
+if abs(lfdw - dwp0) > 1
+  echo "FAIL: the late-fi case's compared edges differ from the dt = 0 instance by more than 1 ps"
+  let fail = 1
+end
 if fail = 1
   echo "FAIL: a measure failed"
   quit 1

@@ -152,3 +152,48 @@ case's width measure found no pulse: the deck exits 1 ("FAIL: a measure failed")
 in the deck as a listed miss (signoff/pending, pfd-dn-arming; the deck is a design bench, not in
 CI). With fi 40 ps late the race sets DN; in the core's timing fi is at most 3.99 ps late and
 dbi droops 24.8 mV at most (above). How late fi may come before DN sets was not bisected.
+
+## Armed again, with the reset from the outputs (2026-12-23, issue "... armed by construction")
+
+circuits/pfd.sp carries the arming of i23-pfdsel (dsb = NOT sel; P(dsb)-P(fi)-P(rst) slvt 4, 3,
+1 fins; N(dsb) rvt 1; P(ri) slvt 3) together with the reset taken from the output stages
+(pfd-reset-pulse.md). The block bench's late-fi case is now a check that can fail (the deck
+exits 1 when dn rises above half the supply before the compared edge, when the compared edges'
+width difference differs from the dt = 0 instance's by more than 1 ps, or when fi does not fall
+after sel, the case's premise); it also prints fi's fall after sel's rise (mid-supply).
+benches/blocks/pfd.sp with its model, .temp, .param and measure levels swapped for the corner
+(`ngspice -b`, 2026-12-23 06:51 to 06:54 UTC); every run exits 0:
+
+| corner, load | latefi_fi_after_sel_ps | latefi_dbi_min_v | latefi_dn_max_v (mV) | latefi_dw_ps | dw_p0_ps | sel0_max_v (mV) | exit |
+|---|---|---|---|---|---|---|---|
+| tt, 0.15 fF | 33.4 | 0.698 | 0.35 | 0.86 | 0.85 | 1.49 | 0 |
+| tt, 0.30 fF | 34.9 | 0.698 | 0.25 | 0.98 | 0.94 | 1.17 | 0 |
+| ss, 0.15 fF | 41.7 | 0.663 | 0.35 | 1.24 | 1.17 | 1.24 | 0 |
+| ss, 0.30 fF | 43.8 | 0.663 | 0.29 | 1.51 | 1.33 | 2.02 | 0 |
+| ss_cold, 0.15 fF | 39.3 | 0.663 | 0.25 | 1.35 | 1.36 | 1.19 | 0 |
+| ss_cold, 0.30 fF | 41.2 | 0.664 | 0.17 | 1.56 | 1.53 | 0.93 | 0 |
+| ff, 0.15 fF | 28.4 | 0.733 | 0.51 | 0.60 | 0.58 | 1.90 | 0 |
+| ff, 0.30 fF | 29.4 | 0.733 | 0.37 | 0.68 | 0.65 | 1.52 | 0 |
+
+So fi falling 28 to 44 ps after sel (4.7 to 7.3 times the 5.98 ps measured in the core's
+timing) leaves dbi at the supply; the compared edges pair as at dt = 0 within 0.2 ps. The same
+case sets DN on main's PFD and on the unarmed PFD with the new reset (tt: dbi to -0.02 V, dn
+0.70 V).
+
+**How late fi may come on an unarmed cell** (bisected for the fallback; one PFD, fb falling a
+delay D after sel's 50 % point and rising again with ref at 1.2 ns, fi's lateness taken through
+nmos_rvt's Vt at the corner as the hand-back bench takes it, DN set = dn above half the supply
+before 1.19 ns; seven halvings of D in -20 to 45 ps; build/bis of this branch's worktree,
+2026-12-23 06:41 to 06:45 UTC):
+1. The unarmed PFD with the new reset (commit 0b2a04e), tt, 0.15 fF: no DN at 16.50 ps (dbi
+   down to 0.332 V, dn to 0.224 V), DN set at 17.16 ps: under the 18 ps (three times 5.98 ps).
+2. Its evaluation stacks at 2 fins: 21.1 (tt), 28.9 (ss), 25.5 (ss_cold), 17.35 (ff) ps at
+   0.15 fF, 26.2, 35.6, 31.4, 21.0 ps at 0.30 fF: ff, 0.15 fF under 18 ps.
+3. Stacks 2 + 2 fins and N(sel) 1 fin: 22.4 ps at ff and 27.3 ps at tt (0.15 fF), but the slower
+   set left the late output at 0.893 of the supply (the block bench's dead-zone check fails);
+   with the NAND's NMOS at 2 + 2 fins the late output reaches 0.958 (tt) and 0.932 (ss), at a
+   reset pulse of 16.9 ps (tt) and 22.1 ps (ss).
+So an unarmed cell holds 18 ps only with a weaker stack and a longer pulse, and its margin is a
+droop's, not the arming's; not taken.
+
+**The loop at ff on this design**: LOOP_G1

@@ -68,3 +68,11 @@ Main's PFD (c11382d) with the same deck and swaps (2026-12-23 06:24 to 06:27 UTC
 | ff | 15.49 / 14.68 | -1.088 | 0.192 | 0.792 | 0.578 | 0.920 |
 
 **Cost.** Two devices (42 -> 44; the NOR's four become a NAND and an inverter).
+
+**The loop at ff.** The PFD of this fix, not armed (commit 0b2a04e), in a scratch worktree of
+main 53b0bb0 with only circuits/pfd.sp replaced: `signoff sim signoff/rotrak.toml loop --corner
+ff --at ndiv=16` (2026-12-23 06:30 to 06:39 UTC) fell into the kit's step trap at 4.97 ps
+(6.017 ns), 4.0 ps (2.019 ns) and at the last retry, 3.33 ps (102.037 ns, 37 ps after the
+reference edge: the comparison), so the bench failed with no figures; main's PFD passes at
+3.33 ps. The same holds for the armed PFD of the final design (pfd-dn-arming-race.md,
+step-trap-cause.md): the trap, not the circuit's function, stops both.

@@ -121,3 +121,42 @@ transistors) in place of the resistor: no trap to 8 ns at 4.0 ps, then trapped a
 4.0 ps and at 2.26 ns at 5 ps (ff, N = 16) and 2.24 ns at 5 ps (ff, N = 24), each time at the
 cell's own output drain node (xrefdrv.n_m0_d). A stiff small node behind a driver traps wherever it
 is; the real cell does not remove the trap, so the decks keep the resistor and the retry chain.
+
+## Where it falls on the armed PFD and on the PFD reset from its outputs (2026-12-23)
+
+The loop bench at ff, N = 16 (`signoff sim signoff/rotrak.toml loop --corner ff --at ndiv=16`,
+each in a scratch worktree of main 53b0bb0 with only circuits/pfd.sp replaced; one bench at a
+time beside the other sessions' runs). Reference edges at 2 + 4k ns; "after" is after the
+nearest reference edge:
+
+| PFD | run (UTC) | 4.97 ps | 4.0 ps | 3.33 ps (the last retry) |
+|---|---|---|---|---|
+| armed only in the window (i23-pfdsel, a707cc6), main's reset | 05:44 to 05:59 | 6.017 ns (+17 ps) | 17.863 ns (-137 ps) | 65.931 ns (-69 ps) |
+| armed, reset from the outputs (this branch's final) | 06:22 to 06:28 | 2.032 ns (+32 ps) | 2.035 ns (+35 ps) | 29.857 ns (-143 ps) |
+| not armed, reset from the outputs (commit 0b2a04e) | 06:30 to 06:39 | 6.017 ns (+17 ps) | 2.019 ns (+19 ps) | 102.037 ns (+37 ps) |
+
+Every one names node "ref" (the first unknown in ngspice's order that has not converged:
+lock-sense-trap-node-order.md). The presets fell in at 5 ps and ran at 4.0 ps in all three. The
+two decks of the first row were run again as they are but in batch (`tran 1p 1.14u 0 <step>
+uic`, every node saved; build/trap of this branch's worktree, 06:10 to 06:29 UTC): each fell in at
+the same instant and the same time point (4525 and 1248 points), so the trap is deterministic
+for a deck and step. The nodes that moved most over the last accepted step:
+- at 17.863 ns (4.0 ps): sel's rise, with all of its inverters in one step: the select gate's sb
+  (0.79 -> 0.36 V), the mux's selb (0.74 -> 0.26 V), lock_sense's selx (0.75 -> 0.36 V), the
+  select gate's h2, and the arming's dsb (0.74 -> 0.44 V);
+- at 6.017 ns (4.97 ps): the reference's rise through refbuf (o3 0.59 -> 0.17 V, refs
+  0.32 -> 0.68 V) and the PFD's front end (rm 0.37 -> 0.65 V, ry 0.76 -> 0.36 V, ri 0.00 ->
+  0.27 V).
+So the trap falls at the loop's fastest events (the reference edge and the comparison just after
+it, sel's rise), not at one node of the arming: the PFD that is not armed but has the faster
+reset falls in at its 3.33 ps retry too, at the comparison (+37 ps). Main's PFD passed at
+3.33 ps in each ff run recorded (loop-trap-retry-chain.md); of the PFD changes run at ff, issue
+23's slvt NOR passed (cpump-matching.md) and these three did not.
+
+**An option of the deck** (chgtol, which the probes above found to carry deck C through at 5 ps).
+The armed PFD's closed deck at ff, N = 16 (the second row's, its plan's tstop) with `option
+chgtol=1e-17` added before its `tran 1p 100n 0 4.9669e-12 uic`, in batch (build/trap/g1,
+06:29 to 06:39 UTC): it ran to 100 ns (42 144 points) past all three instants where the same
+deck fell in at 4.97, 4.0 and 3.33 ps. The 3.33 ps run would take about 30 000 + the windows'
+points for those 100 ns, so the option costs about a third more points than the last retry.
+CHGTOL_LOOP
