@@ -195,5 +195,21 @@ before 1.19 ns; seven halvings of D in -20 to 45 ps; build/bis of this branch's 
    reset pulse of 16.9 ps (tt) and 22.1 ps (ss).
 So an unarmed cell holds 18 ps only with a weaker stack and a longer pulse, and its margin is a
 droop's, not the arming's; not taken.
+The bisection was made by a script outside the benches (build/bis/bis.py of the worktree, not
+committed). A sweep of the same case in the block bench (13 more PFDs, fb falling -20 to 40 ps
+after sel by 5 ps, the lateness through the NMOS threshold) was tried on the final design
+(2026-12-23 07:14 to 07:38 UTC): at tt, 0.15 fF it gave no DN set up to 63.3 ps (ss, 0.15 fF:
+70.7 ps; ff, 0.15 fF: 58.9 ps), but at tt, 0.30 fF the deck itself fell into the kit's step trap
+at 1.30556 ns (its 0.5 ps step) in two runs, so the sweep was taken out of the deck again.
 
-**The loop at ff on this design**: LOOP_G1
+**The loop at ff on this design**: 
+`signoff sim signoff/rotrak.toml loop --corner ff --at ndiv=16` and
+`--at ndiv=24`, each in a scratch worktree of main 53b0bb0 with only circuits/pfd.sp replaced by
+this design's netlist. N = 16 (2026-12-23 06:22 to 06:28 UTC; presets band 22, pump code 26, trim
+code 27): the closed run fell into the step trap at 4.97 ps (2.032 ns), 4.0 ps (2.035 ns) and
+the last retry, 3.33 ps (29.857 ns): the bench failed, no figures. N = 24 (06:54 to 07:13 UTC;
+presets band 11, pump code 23, trim code 27): at 5.00 ps (2.0325 ns), 4.0 ps (2.035 ns) and
+3.33 ps (217.974 ns): failed, no figures. Node "ref" each time. So the arming is again kept off
+the loop's figures by the trap, as the unarmed PFD with the same reset is (pfd-reset-pulse.md,
+"The loop at ff"); where the trap falls and a deck option that carried the armed deck past it:
+step-trap-cause.md, last section.

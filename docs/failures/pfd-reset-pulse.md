@@ -67,6 +67,20 @@ Main's PFD (c11382d) with the same deck and swaps (2026-12-23 06:24 to 06:27 UTC
 | ss_cold | 24.96 / 23.49 | -1.077 | 0.132 | 1.456 | 0.538 | 0.949 |
 | ff | 15.49 / 14.68 | -1.088 | 0.192 | 0.792 | 0.578 | 0.920 |
 
+With the DN cell armed (the final design, pfd-dn-arming-race.md; the same deck and swaps,
+2026-12-23 06:51 to 06:54 UTC, every run exits 0):
+
+| corner, load | reset_pulse_ps (up / dn) | gain_pm10 | lin_err_pm10_ps | offset_pm10_ps | lin_err_ps (+-50 ps) | peak_min_frac |
+|---|---|---|---|---|---|---|
+| tt, 0.15 fF | 15.02 / 14.17 | -1.060 | 0.119 | 0.780 | 0.376 | 0.953 |
+| ss, 0.15 fF | 19.29 / 18.11 | -1.076 | 0.140 | 1.095 | 0.466 | 0.927 |
+| ss_cold, 0.15 fF | 17.60 / 16.24 | -1.062 | 0.116 | 1.279 | 0.390 | 0.953 |
+| ff, 0.15 fF | 12.57 / 11.99 | -1.054 | 0.099 | 0.523 | 0.341 | 0.963 |
+| tt, 0.30 fF | 17.38 / 16.44 | -1.059 | 0.107 | 0.876 | 0.363 | 0.966 |
+| ss, 0.30 fF | 22.71 / 21.38 | -1.073 | 0.132 | 1.253 | 0.455 | 0.945 |
+| ss_cold, 0.30 fF | 20.67 / 19.14 | -1.060 | 0.112 | 1.454 | 0.364 | 0.968 |
+| ff, 0.30 fF | 14.29 / 13.64 | -1.054 | 0.096 | 0.585 | 0.336 | 0.971 |
+
 **Cost.** Two devices (42 -> 44; the NOR's four become a NAND and an inverter).
 
 **The loop at ff.** The PFD of this fix, not armed (commit 0b2a04e), in a scratch worktree of

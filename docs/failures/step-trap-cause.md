@@ -135,7 +135,9 @@ nearest reference edge:
 | armed, reset from the outputs (this branch's final) | 06:22 to 06:28 | 2.032 ns (+32 ps) | 2.035 ns (+35 ps) | 29.857 ns (-143 ps) |
 | not armed, reset from the outputs (commit 0b2a04e) | 06:30 to 06:39 | 6.017 ns (+17 ps) | 2.019 ns (+19 ps) | 102.037 ns (+37 ps) |
 
-Every one names node "ref" (the first unknown in ngspice's order that has not converged:
+At N = 24 (`--at ndiv=24`, the armed PFD with the reset from the outputs, 06:54 to 07:13 UTC)
+the closed run fell in at 5.00 ps (2.0325 ns, +33 ps), 4.0 ps (2.035 ns, +35 ps) and 3.33 ps
+(217.974 ns, -26 ps). Every one names node "ref" (the first unknown in ngspice's order that has not converged:
 lock-sense-trap-node-order.md). The presets fell in at 5 ps and ran at 4.0 ps in all three. The
 two decks of the first row were run again as they are but in batch (`tran 1p 1.14u 0 <step>
 uic`, every node saved; build/trap of this branch's worktree, 06:10 to 06:29 UTC): each fell in at
@@ -154,9 +156,20 @@ reset falls in at its 3.33 ps retry too, at the comparison (+37 ps). Main's PFD 
 23's slvt NOR passed (cpump-matching.md) and these three did not.
 
 **An option of the deck** (chgtol, which the probes above found to carry deck C through at 5 ps).
-The armed PFD's closed deck at ff, N = 16 (the second row's, its plan's tstop) with `option
-chgtol=1e-17` added before its `tran 1p 100n 0 4.9669e-12 uic`, in batch (build/trap/g1,
+The armed PFD's closed deck at ff, N = 16 (the second row's) with `option chgtol=1e-17` added
+before a `tran 1p 100n 0 4.9669e-12 uic`, in batch (build/trap/g1,
 06:29 to 06:39 UTC): it ran to 100 ns (42 144 points) past all three instants where the same
-deck fell in at 4.97, 4.0 and 3.33 ps. The 3.33 ps run would take about 30 000 + the windows'
-points for those 100 ns, so the option costs about a third more points than the last retry.
-CHGTOL_LOOP
+deck fell in at 4.97, 4.0 and 3.33 ps. A 3.33 ps run takes about 30 000 points for those 100 ns (the
+fine windows begin later), so the option costs about 1.4 times the points of the last retry.
+The same option in the whole loop bench (a probe in a third scratch worktree of main
+53b0bb0 with this design's PFD, benches/loop.py changed there only: `extra=pacer +
+"\n.option chgtol=1e-17"` in closed_run's core_deck call, so that the closed deck carries the
+option; `signoff sim signoff/rotrak.toml loop --corner ff --at ndiv=16`, 2026-12-23 06:54 to
+07:31 UTC): the closed run at 4.97 ps did not fall in through 285 ns of simulated time (the
+driver found the lock from 74.1 ns and planned the step at 285 ns), at about 9.5 ns a minute
+beside the other sessions' runs; it was stopped there, short of its end (about 590 ns), to free
+the core for this branch's last runs, so it gave no figures, and no fine run of the same deck was
+made to judge the option's error on them. The mend that this points to is in the loop bench,
+not in a circuit: the closed deck's `.option chgtol=1e-17` (benches/loop.py, closed_run, not
+this branch's file), with its figures checked against a fine run of the same deck before it is
+taken; its cost is about 1.4 times the points of a 3.33 ps run (above). Not made here.
