@@ -202,6 +202,14 @@ after sel by 5 ps, the lateness through the NMOS threshold) was tried on the fin
 70.7 ps; ff, 0.15 fF: 58.9 ps), but at tt, 0.30 fF the deck itself fell into the kit's step trap
 at 1.30556 ns (its 0.5 ps step) in two runs, so the sweep was taken out of the deck again.
 
+**In the core's timing** (`signoff sim benches/design.toml pfd_sel_timing --corner C --at
+ndiv=24 --out build/pst-C` on this design, 0.15 fF, 2026-12-23 07:39 to 07:46 UTC, two at once):
+ss: e_ps -8.05, fi falls 3.59 ps after sel (slow cycle 3.63), v(da) at sel's rise -0.001 V,
+v(da) at the compared edge 0.656 V, dbi's droop 1.07 mV (slow cycle 1.11 mV), slack 45.5 ps,
+slow_slack -19.2 ps, trap_retries 0; ff: e_ps -4.54, fi 1.51 ps after sel (1.58), v(da) 0.000 V
+at sel's rise and 0.761 V at the compared edge, droop 1.50 mV (1.56 mV), slack 46.8 ps,
+slow_slack -4.7 ps, trap_retries 1. Not run with this design: tt, ss_cold and the 0.30 fF loads.
+
 **The loop at ff on this design**: 
 `signoff sim signoff/rotrak.toml loop --corner ff --at ndiv=16` and
 `--at ndiv=24`, each in a scratch worktree of main 53b0bb0 with only circuits/pfd.sp replaced by
