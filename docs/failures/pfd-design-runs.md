@@ -56,3 +56,29 @@ been +1 to +1.4 ps long before the keepers and +0.3 ps, as every other period, a
 the delay what is left is e about -4 ps at tt and -6 ps at ss on the mismatch bench's slice. The
 spread of the zero-charge point over pump codes 8 to 40 is 4.0 ps with 2+2-fin second stages
 against 6.5 ps with 1+1 fins (the output stages' figures above).
+
+## Reasons moved from the circuit's header (2026-12-23)
+
+The header of circuits/pfd.sp was cut to its topology and sizes; these reasons and figures, which
+were there, stand here:
+- The front end's load copy: a 15 + 15-fin copy, tripping at mid swing, answered the slow fb edge
+  3.7 ps later than the mux at ss (pfd-replica-front-end.md). The mux's off gate on m is not copied
+  (its diffusion would load both copies alike). The cells' 1 ps input edge without Cs_ri, Cs_fi was
+  where the loop deck's 5 ps step fell into the kit's step trap.
+- A two-inverter delay on ref, there while the ring handed back late, put the injected edge 5 to
+  10 ps early once the ring's keepers had removed that lateness, and was taken out
+  (pfd-delay-after-keepers.md).
+- The raw cell nodes ubi and dbi are runts (the reset comes before the evaluation stack has
+  pulled them down); a UP switch driven from ubi set most of the loop's static phase
+  (pfd-runt-up-drive.md).
+- Reset devices: smaller ones than P(ua) 3, N(rst) 3, NOR PMOS 4 fins gave about twice the 20 ps
+  pulse.
+- Second output stages: with 2 + 2 fins the zero-charge point spreads least over the pump codes,
+  against 1 + 1. The dn gate rvt 4 + 4: its series resistance into dn's wire moved the DN side
+  with the wire load by more than upb's inverter moves UP (2 + 2 fins: 0.3 ps more of the wire
+  move at ss).
+- Blind zone: a cell takes a new edge only once its input has fallen and ua has precharged; each
+  input has one rising edge per sel window, so no edge is lost.
+- fi's race with sel: docs/failures/pfd-dn-arming-race.md (the DN cell armed only in the window
+  is built and recorded there; main keeps the unarmed cell, whose ff loop runs pass the kit's
+  step trap at 3.33 ps).
