@@ -83,31 +83,31 @@ N4a d4 vbn vss vss nmos_rvt nfin=2 l=40n
 N4b pd c4 d4 vss nmos_rvt nfin=2 l=20n
 N5a d5 vbn vss vss nmos_rvt nfin=4 l=40n
 N5b pd c5 d5 vss nmos_rvt nfin=4 l=20n
-* --- pmos reference diode (DAC current) with its always-on series switch
-Npds pa vss vdd vdd pmos_rvt nfin=12 l=20n
-Npd pd pd pa vdd pmos_lvt nfin=30 l=40n
-* --- copy into the nmos reference diode
-Npcs pc vss vdd vdd pmos_rvt nfin=12 l=20n
-Npc rx pd pc vdd pmos_lvt nfin=24 l=40n
-Nnd rx nd nc vss nmos_rvt nfin=12 l=40n
-Nnds nc vdd vss vss nmos_rvt nfin=6 l=20n
-* --- replica amplifier: nd = A (v(rx) - v(out)); tail-less nmos pair, pmos mirror load
-Na1 ad rx vss vss nmos_lvt nfin=1 l=300n
-Na2 nd out vss vss nmos_lvt nfin=1 l=300n
-Na3 ad ad vdd vdd pmos_lvt nfin=4 l=40n
-Na4 nd ad vdd vdd pmos_lvt nfin=4 l=40n
-* --- UP: switch in the source
-Nus ua upb vdd vdd pmos_rvt nfin=12 l=20n
-Nuo out pd ua vdd pmos_lvt nfin=24 l=40n
-* --- DN: switch in the source
-Ndo out nd da vss nmos_rvt nfin=12 l=40n
-Nds da dn vss vss nmos_rvt nfin=6 l=20n
-* --- mirror-gate hold capacitors
+* --- pmos reference diode (DAC current)
+Npd pd pd vdd vdd pmos_lvt nfin=30 l=40n
+* --- UP source, always on, steered by two transmission gates: to out (up = 1) or to dum
+Nuo us pd vdd vdd pmos_lvt nfin=24 l=40n
+Nutn upd vdd up vss nmos_rvt nfin=2 l=20n
+Nutp upd vss up vdd pmos_rvt nfin=2 l=20n
+Nuop out upb us vdd pmos_slvt nfin=2 l=20n
+Nuon out upd us vss nmos_slvt nfin=2 l=20n
+Nudp dum upd us vdd pmos_slvt nfin=2 l=20n
+Nudn dum upb us vss nmos_slvt nfin=2 l=20n
+* --- DN sink, always on, steered to out (dn = 1) or to dum
+Ndo ds nd vss vss nmos_rvt nfin=12 l=40n
+Ndon out dn ds vss nmos_slvt nfin=2 l=20n
+Ndop out dnb ds vdd pmos_slvt nfin=2 l=20n
+Nddn dum dnb ds vss nmos_slvt nfin=2 l=20n
+Nddp dum dn ds vdd pmos_slvt nfin=2 l=20n
+* --- servo amplifier: nd rises with v(dum) - v(out); tail-less nmos pair, pmos mirror load
+Na1 ad dum vss vss nmos_lvt nfin=32 l=600n
+Na2 nd out vss vss nmos_lvt nfin=32 l=600n
+Na3 ad ad vdd vdd pmos_lvt nfin=16 l=200n
+Na4 nd ad vdd vdd pmos_lvt nfin=16 l=200n
+Rz nd nz {7k*rscale}
+Cnd nz vss {300f*cscale}
+Cdum dum vss {200f*cscale}
 Cpd pd vdd {100f*cscale}
-Cnd nd vss {100f*cscale}
-* --- off-edge charge balance: DN's source node made to match UP's larger one (see Switching)
-Cda da vss {0.7f*cscale}
-* --- wire loads on the local nets
 Cw_d0 d0 vss {cwire}
 Cw_d1 d1 vss {cwire}
 Cw_d2 d2 vss {cwire}
@@ -115,12 +115,11 @@ Cw_d3 d3 vss {cwire}
 Cw_d4 d4 vss {cwire}
 Cw_d5 d5 vss {cwire}
 Cw_pd pd vss {cwire}
-Cw_pa pa vss {cwire}
-Cw_pc pc vss {cwire}
+Cw_us us vss {cwire}
+Cw_ds ds vss {cwire}
+Cw_dum dum vss {cwire}
 Cw_nd nd vss {cwire}
-Cw_rx rx vss {cwire}
+Cw_nz nz vss {cwire}
 Cw_ad ad vss {cwire}
-Cw_nc nc vss {cwire}
-Cw_ua ua vss {cwire}
-Cw_da da vss {cwire}
+Cw_upd upd vss {cwire}
 .ends cpump
