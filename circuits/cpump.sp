@@ -93,17 +93,25 @@ Nuop out upb us vdd pmos_slvt nfin=2 l=20n
 Nuon out upd us vss nmos_slvt nfin=2 l=20n
 Nudp dum upd us vdd pmos_slvt nfin=2 l=20n
 Nudn dum upb us vss nmos_slvt nfin=2 l=20n
+* --- UP replica: into dum while up = 1 (stands in for UP there)
+Nur ur pd vdd vdd pmos_lvt nfin=24 l=40n
+Nurp dum upb ur vdd pmos_slvt nfin=2 l=20n
+Nurn dum upd ur vss nmos_slvt nfin=2 l=20n
 * --- DN sink, always on, steered to out (dn = 1) or to dum
 Ndo ds nd vss vss nmos_rvt nfin=12 l=40n
 Ndon out dn ds vss nmos_slvt nfin=2 l=20n
 Ndop out dnb ds vdd pmos_slvt nfin=2 l=20n
 Nddn dum dnb ds vss nmos_slvt nfin=2 l=20n
 Nddp dum dn ds vdd pmos_slvt nfin=2 l=20n
+* --- DN replica: from dum while dn = 1
+Ndr dr nd vss vss nmos_rvt nfin=12 l=40n
+Ndrn dum dn dr vss nmos_slvt nfin=2 l=20n
+Ndrp dum dnb dr vdd pmos_slvt nfin=2 l=20n
 * --- servo amplifier: nd rises with v(dum) - v(out); tail-less nmos pair, pmos mirror load
-Na1 ad dum vss vss nmos_lvt nfin=32 l=600n
-Na2 nd out vss vss nmos_lvt nfin=32 l=600n
-Na3 ad ad vdd vdd pmos_lvt nfin=16 l=200n
-Na4 nd ad vdd vdd pmos_lvt nfin=16 l=200n
+Na1 ad dum vss vss nmos_lvt nfin=32 l=1200n
+Na2 nd out vss vss nmos_lvt nfin=32 l=1200n
+Na3 ad ad vdd vdd pmos_lvt nfin=64 l=200n
+Na4 nd ad vdd vdd pmos_lvt nfin=64 l=200n
 Rz nd nz {7k*rscale}
 Cnd nz vss {300f*cscale}
 Cdum dum vss {200f*cscale}
@@ -122,4 +130,6 @@ Cw_nd nd vss {cwire}
 Cw_nz nz vss {cwire}
 Cw_ad ad vss {cwire}
 Cw_upd upd vss {cwire}
+Cw_ur ur vss {cwire}
+Cw_dr dr vss {cwire}
 .ends cpump
