@@ -87,31 +87,30 @@ N5b pd c5 d5 vss nmos_rvt nfin=4 l=20n
 Npd pd pd vdd vdd pmos_lvt nfin=30 l=40n
 * --- UP source, always on, steered by two transmission gates: to out (up = 1) or to dum
 Nuo us pd vdd vdd pmos_lvt nfin=24 l=40n
-Nutn upd vdd up vss nmos_rvt nfin=2 l=20n
-Nutp upd vss up vdd pmos_rvt nfin=2 l=20n
-Nuop out upb us vdd pmos_slvt nfin=2 l=20n
-Nuon out upd us vss nmos_slvt nfin=2 l=20n
-Nudp dum upd us vdd pmos_slvt nfin=2 l=20n
-Nudn dum upb us vss nmos_slvt nfin=2 l=20n
+Nutn upd vdd up vss nmos_rvt nfin=4 l=20n
+Nutp upd vss up vdd pmos_rvt nfin=4 l=20n
+Nuop out upb us vdd pmos_slvt nfin=8 l=20n
+Nudp dum upd us vdd pmos_slvt nfin=8 l=20n
 * --- UP replica: into dum while up = 1 (stands in for UP there)
-Nur ur pd vdd vdd pmos_lvt nfin=24 l=40n
-Nurp dum upb ur vdd pmos_slvt nfin=2 l=20n
-Nurn dum upd ur vss nmos_slvt nfin=2 l=20n
+Nur ur pur vdd vdd pmos_lvt nfin=24 l=40n
+Nurp dum upb ur vdd pmos_slvt nfin=8 l=20n
 * --- DN sink, always on, steered to out (dn = 1) or to dum
 Ndo ds nd vss vss nmos_rvt nfin=12 l=40n
-Ndon out dn ds vss nmos_slvt nfin=2 l=20n
-Ndop out dnb ds vdd pmos_slvt nfin=2 l=20n
-Nddn dum dnb ds vss nmos_slvt nfin=2 l=20n
-Nddp dum dn ds vdd pmos_slvt nfin=2 l=20n
+Ndon out dn ds vss nmos_slvt nfin=4 l=20n
+Nddn dum dnb ds vss nmos_slvt nfin=4 l=20n
 * --- DN replica: from dum while dn = 1
-Ndr dr nd vss vss nmos_rvt nfin=12 l=40n
-Ndrn dum dn dr vss nmos_slvt nfin=2 l=20n
-Ndrp dum dnb dr vdd pmos_slvt nfin=2 l=20n
+Ndr dr ndr vss vss nmos_rvt nfin=12 l=40n
+Ndrn dum dn dr vss nmos_slvt nfin=4 l=20n
 * --- servo amplifier: nd rises with v(dum) - v(out); tail-less nmos pair, pmos mirror load
 Na1 ad dum vss vss nmos_lvt nfin=32 l=1200n
 Na2 nd out vss vss nmos_lvt nfin=32 l=1200n
 Na3 ad ad vdd vdd pmos_lvt nfin=64 l=200n
 Na4 nd ad vdd vdd pmos_lvt nfin=64 l=200n
+Rpr pd pur {100k*rscale}
+Cpr pur vdd {50f*cscale}
+Rdr nd ndr {100k*rscale}
+Cdr ndr vss {50f*cscale}
+C1 nd vss {50f*cscale}
 Rz nd nz {7k*rscale}
 Cnd nz vss {300f*cscale}
 Cdum dum vss {200f*cscale}
@@ -129,6 +128,8 @@ Cw_dum dum vss {cwire}
 Cw_nd nd vss {cwire}
 Cw_nz nz vss {cwire}
 Cw_ad ad vss {cwire}
+Cw_pur pur vss {cwire}
+Cw_ndr ndr vss {cwire}
 Cw_upd upd vss {cwire}
 Cw_ur ur vss {cwire}
 Cw_dr dr vss {cwire}
