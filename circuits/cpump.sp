@@ -90,7 +90,10 @@ Nuo us pd vdd vdd pmos_lvt nfin=24 l=40n
 Nutn upd vdd up vss nmos_rvt nfin=4 l=20n
 Nutp upd vss up vdd pmos_rvt nfin=4 l=20n
 Nuop out upb us vdd pmos_slvt nfin=8 l=20n
-Nudp dum upd us vdd pmos_slvt nfin=8 l=20n
+Nudp dum upd us vdd pmos_slvt nfin=3 l=20n
+Nudq dum upbb us vdd pmos_slvt nfin=5 l=20n
+Nibn upbb upb vss vss nmos_slvt nfin=1 l=20n
+Nibp upbb upb vdd vdd pmos_slvt nfin=1 l=20n
 * --- UP replica: into dum while up = 1 (stands in for UP there)
 Nur ur pur vdd vdd pmos_lvt nfin=24 l=40n
 Nurp dum upb ur vdd pmos_slvt nfin=8 l=20n
@@ -131,6 +134,7 @@ Cw_ad ad vss {cwire}
 Cw_pur pur vss {cwire}
 Cw_ndr ndr vss {cwire}
 Cw_upd upd vss {cwire}
+Cw_upbb upbb vss {cwire}
 Cw_ur ur vss {cwire}
 Cw_dr dr vss {cwire}
 .ends cpump
