@@ -15,11 +15,14 @@
 *   cpump.mid_match_worst_pct      max |up/dn - 1| over the codes >= 16 at out = 0.40 V
 *   cpump.range_match_worst_pct    the same over out = 0.25, 0.40, 0.55 V
 *   cpump.table leak out <v> pa <I>   out current with up = dn = 0, code 63
+*   cpump.table servo out <v> dum_minus_out_mv <x>   the dummy node's offset from out (up = dn = 0,
+*                                  code 63); cpump.servo_offset_mv the same at 0.40 V (the bench
+*                                  fails above 10 mV: the servo does not hold)
 *   cpump.table charge dt_ps <t> q_fc <Q>
 *                                  charge per event into out at code 40, out = 0.40 V, for an
 *                                  UP-DN difference t (ps; t > 0: UP leads): the leading pulse
 *                                  starts t earlier, both end together 20 ps (a PFD reset delay)
-*                                  after the later one starts; 5 ps edges; events 2 ns apart, each
+*                                  after the later one starts; 5 ps edges, upb 5 ps after up; events 2 ns apart, each
 *                                  integrated over 2 ns; t = -50 -40 -30 -20 -10 -5 -2 0 2 5 10 20
 *                                  30 40 50
 *   cpump.icp40_ua                 code 40 current at 0.40 V, mean of UP and DN
@@ -129,6 +132,24 @@ foreach v 0.25 0.40 0.55
   setplot $wplot
   echo "cpump.table leak out $v pa $sil"
 end
+* --- the servo's hold: v(dum) - v(out) with up = dn = 0 (code 63); the pump's charge offset
+* moves by the switched nodes' capacitance times it
+foreach v 0.25 0.40 0.55
+  alterparam vo = $v
+  reset
+  op
+  let dmo = (v(x1.dum) - v(out))*1e3
+  set sdmo = "$&dmo"
+  setplot $wplot
+  echo "cpump.table servo out $v dum_minus_out_mv $sdmo"
+  if abs($v - 0.40) < 0.01
+    echo "cpump.servo_offset_mv = $sdmo"
+    if abs($sdmo) > 10
+      echo "cpump: the servo does not hold dum at out (out 0.40 V)"
+      let fail = 1
+    end
+  end
+end
 * --- code 40 currents at mid, for the charge scale
 alterparam vc5 = $svdd
 alterparam vc4 = 0
@@ -202,7 +223,8 @@ while k < 15
 end
 alter @vup[pwl] = [ $pu ]
 alter @vdn[pwl] = [ $pd ]
-* complements: vdd minus the true signal
+* complements: vdd minus the true signal; upb 5 ps after up (the PFD makes upb = NOT up one gate
+* later), dnb with dn (the PFD makes dn and dnb from dnx in parallel)
 set pub = "0 $svdd"
 set pdb = "0 $svdd"
 let k = 0
@@ -223,7 +245,11 @@ while k < 15
   let a4 = tf + 5e-12
   let e1 = td
   let e2 = td + 5e-12
-  set pub = "$pub $&a1 $svdd $&a2 0 $&a3 0 $&a4 $svdd"
+  let g1 = a1 + 5e-12
+  let g2 = a2 + 5e-12
+  let g3 = a3 + 5e-12
+  let g4 = a4 + 5e-12
+  set pub = "$pub $&g1 $svdd $&g2 0 $&g3 0 $&g4 $svdd"
   set pdb = "$pdb $&e1 $svdd $&e2 0 $&a3 0 $&a4 $svdd"
   let k = k + 1
 end

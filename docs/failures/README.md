@@ -87,6 +87,7 @@ The charge pump (circuits/cpump.sp).
 - [cpump-headroom-at-055.md](cpump-headroom-at-055.md): cpump: UP current falls near the top of the control range
 - [cpump-matching.md](cpump-matching.md): cpump: the static phase's spread under mismatch came from the pump's current pairs
 - [cpump-off-edge-charge.md](cpump-off-edge-charge.md): cpump: static offset from unequal off-edge charge of the UP and DN halves
+- [cpump-steering-servo.md](cpump-steering-servo.md): cpump: switches out of the sources, UP and DN steered, DN servoed to UP on a dummy node
 
 ## lpf
 
