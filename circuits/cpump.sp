@@ -14,7 +14,7 @@
 *      0.625 uA (10 uA / 16): bit4 the bias's own device (nfin=2 l=40n), bit5 two of them, bit3
 *      nfin=1 l=40n; bits 2..0 single fins made long (95n, 210n, 460n, trimmed on codes 1 and 2).
 *   2. UP: Nuo copies Npd 24:30 (x 0.8: code x 0.625 uA becomes code x 0.5 uA) and is always on.
-*      Its drain us is steered: Nuop (gate upb) to out while up = 1, else Nudp/Nudq to dum.
+*      Its drain us is steered: Nuop (gate upb) to out while up = 1, else Nudp (gate upd) to dum.
 *   3. DN: Ndo is always on; its drain ds goes by Ndon (gate dn) to out while dn = 1, else by
 *      Nddn (gate dnb) to dum. No switch sits in a current device's source, so no source node
 *      discharges after a switch opens (the off-edge charge that set main's spread:
@@ -25,7 +25,7 @@
 *      is a tail-less nmos pair (Na1 on dum, Na2 on out) with a pmos mirror load (a tail would not
 *      fit 0.15..0.55 V of common mode in 0.665 V); Cdum (200 fF, with Na1's gate) holds dum
 *      while one side is out; Rz + Cnd (7 kOhm, 300 fF) make its integrator with a zero, since
-*      dum is itself an integrator (without Rz the loop rang at 2 GHz); C1 (50 fF) holds nd
+*      dum is itself an integrator (without Rz the loop rang at 2 GHz); Cnh (50 fF) holds nd
 *      against the switching kick of ds.
 *   5. Replicas: Nur (= Nuo, gate pur) goes to dum by Nurp while up = 1, Ndr (= Ndo, gate ndr)
 *      by Ndrn while dn = 1. So dum stays balanced in every state: during one-sided pulses in
@@ -33,29 +33,27 @@
 *      (model, osc): DN then equals UP through the replica, as main's replica pump did. Their
 *      gates sit behind Rpr/Cpr, Rdr/Cdr (100 kOhm, 50 fF): their drains jump by about 0.35 V
 *      when their switch closes, and that kick on nd moved DN by 16 mV of gate during the pulse.
-*   6. Make/break: upd = up through an always-on transmission gate (rvt 4+4, as the PFD's dn
-*      gate) and upbb = NOT upb (slvt 1+1). UP's dummy switch is split, 3 fins on upd (about
-*      with upb) and 5 on upbb (one gate after upb: out on before dum off, dum on after out off);
-*      with one gate the charge per event was +56 aC (all on upd) or -38 aC (all on upbb) at
-*      tt behind the real PFD, with the split 5 aC (code 8 against 40), so the zero of the
-*      charge does not move with the code.
+*   6. Make/break: UP's pair switches on upb (to out) and upd = up through an always-on
+*      transmission gate (rvt 4+4, as the PFD's dn gate), so that both gates move together, as
+*      DN's dn and dnb do (the PFD makes those from dnx through a gate and an inverter): with upb
+*      against up itself, one gate earlier, the charge per event moved by -80 aC (ideal pulses).
 *
 * Sizes
 *   Nuo, Nur pmos_lvt 24 fins, Ndo, Ndr nmos_rvt 12 fins, l = 40n: saturation voltage about
 *     0.10 V at code 24 (an .op at tt), so that the compliance holds at ss. Their matching is
 *     not what sets UP = DN (item 4).
 *   Switches l = 20n slvt (they carry the current with 0.15 V of gate drive at the ends of the
-*     range): Nuop 8 fins (UP at the top of the range), Ndon 4; larger switches moved the zero
-*     of the charge by their channel charge (behind the real PFD at tt: UP 2 -> 4 fins +2.1 ps,
-*     DN 8 -> 12 fins as one side's transmission gates: docs/failures/cpump-steering-servo.md).
+*     range), one device each, the kind that conducts where its side has the least headroom:
+*     pmos on UP (8 fins, for the top of the range), nmos on DN (4 fins). Larger switches move
+*     the zero of the charge by their channel charge (DN 4 -> 12 fins: +6.8 ps at code 8, tt).
 *   Amplifier: Na1, Na2 nmos_lvt 32 fins l=1200n (offset 20 mV / sqrt(32) a device; the long
 *     channel keeps its current to tens of uA at out = 0.55 V), Na3, Na4 pmos_lvt 64 fins
 *     l=200n (stronger than the inputs at every common mode, or the offset rose to 150 mV at
-*     0.55 V). Its offset acts twice: through the switched nodes' capacitance (the charge moves
-*     by about 1.8 aC per mV) and through gds/I of Nuo and Ndo (0.56 /V).
+*     0.55 V). Its offset acts twice: through the switched nodes' capacitance (1.8 aC per mV
+*     with the first cut's 4-fin gates, ideal pulses) and through gds/I of Nuo and Ndo.
 *   UP/DN match, servoed: see the MATCH line below.
 *   Device count: 12 (DAC) + 1 (Npd) + 2 (Nuo, Nur) + 2 (Ndo, Ndr) + 6 (switches)
-*   + 4 (upd gate, upbb inverter) + 4 (amplifier) = 31.
+*   + 2 (upd gate) + 4 (amplifier) = 29.
 *
 * Measured (UP/DN match, leakage, charge against time difference at the corners, the mismatch
 * bench's split): docs/failures/cpump-steering-servo.md.

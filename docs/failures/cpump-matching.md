@@ -1,5 +1,7 @@
 # cpump: the static phase's spread under mismatch came from the pump's current pairs
 
+**Followed by** docs/failures/cpump-steering-servo.md (issue 29): the switches taken out of the sources, UP and DN steered between out and a dummy node, DN servoed to UP on it.
+
 **Partly on main**: the mismatch bench's split by block (its design options) is on main since 2026-12-22 (second stop); neither pump sizing was kept, on the branch or on main, so the pump's netlist is main's (docs/failures/issue23-main-cut.md).
 
 **What failed.** The mismatch bench at tt, 0.15 fF (20 seeds, N = 24) on main 96f7e64 gave
