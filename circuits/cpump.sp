@@ -44,8 +44,10 @@
 *     not what sets UP = DN (item 4).
 *   Switches l = 20n slvt (they carry the current with 0.15 V of gate drive at the ends of the
 *     range), one device each, the kind that conducts where its side has the least headroom:
-*     pmos on UP (8 fins, for the top of the range), nmos on DN (4 fins). Larger switches move
-*     the zero of the charge by their channel charge (DN 4 -> 12 fins: +6.8 ps at code 8, tt).
+*     pmos on UP, nmos on DN, 4 fins each. The charge per event that does not scale with the
+*     current grows with the switches (UP 4 -> 8 fins: 29 -> 56 aC, tt), and through it the
+*     bias's offset moves the zero; 4 fins keep the compliance (code 32 within 10 % over
+*     0.15..0.50 V at ss, 0.11..0.55 V at tt: DC sweeps of out).
 *   Amplifier: Na1, Na2 nmos_lvt 32 fins l=1200n (offset 20 mV / sqrt(32) a device; the long
 *     channel keeps its current to tens of uA at out = 0.55 V), Na3, Na4 pmos_lvt 64 fins
 *     l=200n (stronger than the inputs at every common mode, or the offset rose to 150 mV at
@@ -78,11 +80,11 @@ Npd pd pd vdd vdd pmos_lvt nfin=30 l=40n
 Nuo us pd vdd vdd pmos_lvt nfin=24 l=40n
 Nutn upd vdd up vss nmos_rvt nfin=4 l=20n
 Nutp upd vss up vdd pmos_rvt nfin=4 l=20n
-Nuop out upb us vdd pmos_slvt nfin=8 l=20n
-Nudp dum upd us vdd pmos_slvt nfin=8 l=20n
+Nuop out upb us vdd pmos_slvt nfin=4 l=20n
+Nudp dum upd us vdd pmos_slvt nfin=4 l=20n
 * --- UP replica: into dum while up = 1 (stands in for UP there)
 Nur ur pur vdd vdd pmos_lvt nfin=24 l=40n
-Nurp dum upb ur vdd pmos_slvt nfin=8 l=20n
+Nurp dum upb ur vdd pmos_slvt nfin=4 l=20n
 * --- DN sink, always on: from out while dn = 1, else from dum (dnb high)
 Ndo ds nd vss vss nmos_rvt nfin=12 l=40n
 Ndon out dn ds vss nmos_slvt nfin=4 l=20n

@@ -88,3 +88,29 @@ dn as PWL pulses with 8 ps edges, both on 20 ps, out 0.35 V, code 24.
    pump -38.06 dBc on its own PFD), its e +4.92 ps against -1.77 ps. In the slice the zero lies
    5.6 ps later than in the PFD + pump deck at code 24 (6.62 against 0.98 ps at 0.396 V and 1.59
    at the slice's 0.3514 V); before the merge it lay 3.5 ps later (3.27 against -0.20).
+8. The split against the slice: the mismatch bench's nominal only (`MISMATCH_DESIGN_OPTIONS="--only
+   cpump --seeds none"`, copies of the worktree with the dummy switch changed, 06:59 to 07:09
+   UTC): all 8 fins on upd gave z 3.947 ps, e 1.818 ps, nominal spur -40.83 dBc; the first
+   calibration run's zero lay at 2.33 ps (8 on upd), 6.66 (6 on upd, 2 on upbb), 6.31 (4 and 4)
+   and 5.76 (3 and 5, the kept split's). So any switch on upbb moved the slice's zero by about
+   +3 ps, where the PFD + pump deck showed +0.75 ps at code 24; the cause is not found. Main's
+   pump on the merged PFD in the PFD + pump deck: z +2.64 / -0.96 / -1.76 ps at codes 8 / 24 /
+   40 (this design's split: +1.96 / +0.98 / +0.87).
+9. All 8 fins on upd again (a14f7da), merged PFD, the mismatch bench (build/mm-f-*, 07:09 to
+   07:22 UTC):
+
+| devices drawn, seeds | sigma(e) ps | mean(e) ps | nominal e ps | seeds above -30 dBc | worst dBc (seed) | abs(mean) + 3 sigma ps |
+|---|---|---|---|---|---|---|
+| cpump, 1..20 | 1.042 | 1.724 | 1.775 | 0 | -30.16 (1) | 4.851 |
+| cpump, 21..40 | 0.694 | 1.927 | 1.775 | 0 | -34.17 (28) | 4.010 |
+| bias and cpump, 1..20 | 2.161 | 2.266 | 1.775 | 2 | -24.70 (19) | 8.748 |
+
+   The nominal spur is -40.70 dBc. The pump alone meets the aim on both sets of seeds, but with
+   the bias drawn the spread doubles: this design leaves about +56 aC a event that does not
+   scale with the current (the zero at z = t0 + Q0 / I moves with the code), so the bias's
+   offset, which sets I, moves the zero by Q0 dI / I^2. With the split (attempt 7, Q0 about
+   5 aC) the bias added only 0.42 ps in quadrature. So the tail with the bias drawn is the
+   charge per event that does not scale with the current, acting through the current that the
+   bias sets; no device left saturation (the servo's dum stayed within 0.5 mV of its DC point
+   between events) and the amplifier was not at its limit (v(dum) - v(out) -0.9 mV at 0.40 V,
+   code 63, tt, the block bench).
