@@ -53,7 +53,10 @@
 *     l=200n (stronger than the inputs at every common mode, or the offset rose to 150 mV at
 *     0.55 V). Its offset acts twice: through the switched nodes' capacitance (1.8 aC per mV
 *     with the first cut's 4-fin gates, ideal pulses) and through gds/I of Nuo and Ndo.
-*   UP/DN match, servoed: see the MATCH line below.
+*   UP/DN match (servoed): sigma(dI/I) 0.39 % at code 24, out 0.3514 V, tt, from the seeds'
+*     offsets v(dum) - v(out) (sigma 6.7 mV) times (gds(Nuo) + gds(Ndo)) / I, by .op on the pump's
+*     own draws (20 mV / sqrt(nfin), seeds 1..20; 2026-12-23 07:49 UTC); the idle currents agree
+*     to 0.02 %. The code current (Npd:Nuo and the DAC) spreads 17 % (loop gain only).
 *   Device count: 12 (DAC) + 1 (Npd) + 2 (Nuo, Nur) + 2 (Ndo, Ndr) + 6 (switches)
 *   + 2 (upd gate) + 4 (amplifier) = 29.
 *

@@ -1,5 +1,7 @@
 # cpump: the block bench's figures at the corners
 
+The figures below are of main's pump (switches in the sources). For the steered, servoed pump of issue 29 the block figures are in docs/failures/cpump-steering-servo.md.
+
 Moved from the comments of circuits/cpump.sp (the circuit keeps the design and its reasons; the runs
 are here). The failures these runs belong to: docs/failures/cpump-dac-source-degeneration.md,
 docs/failures/cpump-headroom-at-055.md and docs/failures/cpump-off-edge-charge.md.

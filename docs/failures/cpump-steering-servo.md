@@ -111,6 +111,44 @@ dn as PWL pulses with 8 ps edges, both on 20 ps, out 0.35 V, code 24.
    offset, which sets I, moves the zero by Q0 dI / I^2. With the split (attempt 7, Q0 about
    5 aC) the bias added only 0.42 ps in quadrature. So the tail with the bias drawn is the
    charge per event that does not scale with the current, acting through the current that the
-   bias sets; no device left saturation (the servo's dum stayed within 0.5 mV of its DC point
-   between events) and the amplifier was not at its limit (v(dum) - v(out) -0.9 mV at 0.40 V,
-   code 63, tt, the block bench).
+   bias sets; the amplifier was not at its limit at the nominal (v(dum) - v(out) -0.9 mV at 0.40 V, code
+   63, tt, the block bench on the split design); whether a device left saturation on the worst
+   seeds was not checked.
+10. (kept, deb7c1b) UP's switches 4 fins (Nuop, Nudp, Nurp), all on upd: in the PFD + pump deck
+   before the merge (attempt 4) z +2.99 / -2.18 / -2.72 ps at codes 8 / 24 / 40, 29 aC a event
+   that does not scale with the current, half of 8 fins'. The mismatch bench (copies of the
+   worktree at deb7c1b's netlist, build/probe-S4/build/mm-*, 07:22 to 07:45 UTC, three at once
+   beside other helpers' runs, 22 min each):
+
+| devices drawn, seeds | sigma(e) ps | mean(e) ps | nominal e ps | seeds above -30 dBc | worst dBc (seed) | abs(mean) + 3 sigma ps |
+|---|---|---|---|---|---|---|
+| cpump, 1..20 | 0.499 | -0.207 | -0.196 | 0 | -40.43 (11) | 1.703 |
+| cpump, 21..40 | 0.372 | -0.082 | -0.196 | 0 | -43.22 (36) | 1.197 |
+| bias and cpump, 1..20 | 1.010 | 0.158 | -0.196 | 0 | -33.48 (19) | 3.188 |
+
+   Nominal spur -49.33 dBc (main's pump: e -1.771 ps, -38.06 dBc). Against main's pump alone
+   (4.027 ps on seeds 1..20, 7.77 ps on 21..40) the spread falls 8 to 20 times; with the bias
+   drawn it is 1.01 ps (main's pump and bias on seeds 21..40: the worst die 21.5 ps off, the
+   issue's review). The bias still adds 0.87 ps in
+   quadrature through the charge per event that does not scale with the current (attempt 9).
+
+**Not run on the kept design**: the mismatch bench with every device drawn, the loop, osc,
+model and lock_sense benches, and the 0.30 fF rerun; the PFD + pump deck at ss_cold and ff.
+
+**Block figures of the kept design** (benches/blocks/cpump.sp, ideal pulses, upb 5 ps after
+up, code 40, out 0.40 V unless named; `ngspice -b` with headers written as signoff writes them
+for each corner, 0.15 fF; 2026-12-23 07:45 to 07:50 UTC):
+
+| corner | UP/DN worst, codes 16..63: 0.40 V / 0.25..0.55 V | Icp (code 40) | slope | offset at 0 ps | worst residual | v(dum) - v(out) at 0.25 / 0.40 / 0.55 V | leakage at 0.25 / 0.40 / 0.55 V |
+|---|---|---|---|---|---|---|---|
+| tt | 0.21 / 0.73 % | 19.27 uA | 19.27 uA | +1.07 ps | 0.19 ps | -2.1 / -0.9 / +2.9 mV | -3 / -31 / -46 pA |
+| ss | 1.04 / 2.00 % | 17.29 uA | 17.27 uA | +0.43 ps | 0.14 ps | -3.5 / -1.6 / +1.9 mV | -64 / 215 / 5451 pA |
+| ss_cold | 0.07 / 2.97 % | 14.41 uA | 14.41 uA | +1.15 ps | 0.18 ps | -1.2 / +0.8 / +6.4 mV | -1 / -23 / -48 pA |
+| ff | 0.21 / (27.7 %, a stale point) | 22.23 uA | 22.26 uA | +1.27 ps | 0.18 ps | -2.3 / -1.6 / +0.9 mV | -2 / -27 / -97 pA |
+
+At ff the DN point at code 56, 0.25 V printed the value of the point before it (24.77 uA, the
+code 48 / 0.55 V DN figure): its operating point failed and the deck printed the last one; the
+deck does not yet catch a failed op in its current table (open). The charge is linear near zero
+at every corner (steps of 2 ps resolved, worst residual 0.19 ps over -50..+50 ps). The leakage at
+ss, 0.55 V (5.5 nA, main's pump 2.9 nA) is not located (the amplifier's input gate on out is a
+candidate).
