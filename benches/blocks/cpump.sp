@@ -22,9 +22,9 @@
 *                                  charge per event into out at code 40, out = 0.40 V, for an
 *                                  UP-DN difference t (ps; t > 0: UP leads): the leading pulse
 *                                  starts t earlier, both end together 20 ps (a PFD reset delay)
-*                                  after the later one starts; 5 ps edges, upb 5 ps after up; events 2 ns apart, each
-*                                  integrated over 2 ns; t = -50 -40 -30 -20 -10 -5 -2 0 2 5 10 20
-*                                  30 40 50
+*                                  after the later one starts; 5 ps edges, upb 5 ps after up;
+*                                  events 2 ns apart, each integrated over 2 ns;
+*                                  t = -50 -40 -30 -20 -10 -5 -2 0 2 5 10 20 30 40 50
 *   cpump.icp40_ua                 code 40 current at 0.40 V, mean of UP and DN
 *   cpump.q_slope_ua               least-squares slope dQ/dt over t = -50..50 ps (should be Icp)
 *   cpump.q_offset_ps              charge at t = 0 divided by icp40 (the static phase it causes)
