@@ -152,3 +152,9 @@ deck does not yet catch a failed op in its current table (open). The charge is l
 at every corner (steps of 2 ps resolved, worst residual 0.19 ps over -50..+50 ps). The leakage at
 ss, 0.55 V (5.5 nA, main's pump 2.9 nA) is not located (the amplifier's input gate on out is a
 candidate).
+
+**PFD + pump deck on the kept design** (benches/blocks/pfd_cpump.sp, the merged PFD, out 0.396 V,
+`ngspice -b` with the corner's header, 2026-12-23 07:45 to 07:53 UTC): tt: z +3.64 / -0.72 /
+-2.35 ps at codes 8 / 17 / 40, slope 8.53 uA at code 17 over -40..+40 ps, worst residual
+0.30 ps; ss: +3.37 / -0.95 / -2.32 ps, 7.90 uA, 0.44 ps. Main's pump on main's PFD, tt (same
+deck, 05:50 to 06:00 UTC): +1.54 / -0.97 / -2.40 ps, 8.81 uA, 0.47 ps. Not run: ss_cold, ff.
