@@ -1,63 +1,65 @@
 * lock_sense: lock-sense flags of rotrak (ports: vdd vss ref fb sel up dn ld_up ld_dn ld_cmp)
 *
 * Function (docs/blocks.md, lock_sense): in each injection window the UP channel samples, a fixed
-* delay tau after the PFD's up rose, whether dn has risen; the DN channel the same with up and dn
+* delay tau after its input rose, whether dn has risen; the DN channel the same with up and dn
 * swapped. ld_up = 1: dn came more than about tau after up (the reference led, the ring is late);
 * ld_dn = 1: up came more than about tau after dn. Window: +-10 ps about the PFD and pump's
-* zero-charge point (specification, "in lock" on e_k), which the lock detector
-* (rtl/rotrak_lockdet.sv) reads as good or bad cycles. ld_cmp changes level once in every window
-* in which the UP channel clocked. ref and fb are not used (they keep the blocks page's ports).
+* zero-charge point (specification, "in lock" on e_k), read by the lock detector
+* (rtl/rotrak_lockdet.sv) as good or bad cycles. ld_cmp changes level once in every window in
+* which the UP channel clocked. ref and fb are not used (they keep the blocks page's ports).
 *
-* Topology. Two identical channels X (U: input up, samples gd; D: input dn, samples gu):
+* Topology.
+*   Matched taps: the PFD gives up one inverter after its cell node ubi, and dn one inverter plus
+*     an always-on transmission gate after dbi (pfd.sp). The UP channel takes up through a copy
+*     of that gate (Ntun, Ntup -> upt), so both channels' inputs are an inverter plus a gate from
+*     their cells, with edges of the same kind; the window then centres where the PFD's two cells
+*     fire together, not on the gate's delay.
+*   Two identical channels X (U: input upt, samples gd; D: input dn, samples gu):
 *   gX   latch node, active low: N(in)-N(sel) pulls it low when its input rises while sel is
 *        high; N(mX) beside N(in) holds it low for the rest of the window. After sel has fallen
 *        no input can start a clock.
-*   mX, nX, ckX: three inverters (Cm on mX): ckX rises tau after gX falls; ckXb = NOT ckX.
+*   mX, nX, ckX: three inverters, a gate load on mX: ckX rises tau after gX falls; ckXb = NOT ckX.
 *   a positive-edge TSPC flop (the divider's kind, 9 devices) on ckX with d = gY; qX = 1 when
 *        the other channel had been seen at the sample; ldX = NOT qX; a 300 nm keeper on qX.
-* Sample before precharge, by construction: gY (the node that X's flop samples) is precharged by
-*   P(seld) in series with P(mX) || P(ckXb): only once sel has fallen (seld: sel through two
-*   inverters) AND channel X has either not started (mX low) or already clocked (ckXb low). So a
-*   clock started in the window holds off the precharge of what it samples until its own edge
-*   has passed; the release follows that edge through ckXb and the pmos pair (two gates, the
-*   flop's hold). seld's two gates cover the last input that can start while sel falls (mX rises
-*   one gate after gX falls). Nothing but the window's input sets gX, so a window without an
-*   input never clocks that channel (its flag holds).
-* The comparison sign ld_cmp: a TSPC toggle (d = its own qc) on ckub, i.e. on cku's falling edge,
-*   which comes once the window's precharge has run; ld_cmp = NOT qc, 300 nm keeper. It changes
-*   once in every window in which cku rose and holds otherwise (no sel, no reference edge: no
-*   cku). Clocking it from ckub keeps cku's load equal to ckd's.
+* Sample before precharge: gY (the node that X's flop samples) is precharged by P(seld) in series
+*   with P(mX) || P(ckXb): only once sel has fallen (seld: sel through two inverters) AND channel X
+*   has either not started (mX low) or already clocked (ckXb low). A clock started in the window
+*   holds off the precharge of what it samples until its own edge has passed. Nothing but the
+*   window's input sets gX, so a window without an input never clocks that channel.
+* ld_cmp: a TSPC toggle (d = its own qc) on ckub, i.e. on cku's fall, which comes once the window's
+*   precharge has run; ld_cmp = NOT qc, 300 nm keeper. It changes once in every window in which cku
+*   rose and holds otherwise (no sel, no reference edge: no cku). Clocking it from ckub keeps cku's
+*   load equal to ckd's.
 * Override Npov: while ld_up = 1 (qu low) it holds qd high (ld_dn = 0): a ring so late that dn
 *   never rises in the window leaves the DN flop unclocked, and the override clears its old flag.
 *   It sits on the DN flop's storage node, after the sample, so the thresholds do not see it.
 *
 * Sizes and their reasons:
+*   Tap gate Ntun, Ntup rvt 4 + 4 fins, gates tied on: the PFD's dn gate's own sizes, so that its
+*     delay and its edge follow the PFD's over the corners.
 *   N(in) slvt 4 fins, N(sel) slvt 4 fins (the stack's foot, as wide as the set): a strong pull
-*     against gX's small load trips the latch early in its input's rise, so that dn's slower edge
-*     (through the PFD's transmission gate) is answered almost as soon as up's (2-fin stacks left
-*     gd falling 1.1 ps later after dn than gu after up). up and dn see 4 fins each.
+*     against gX's small load trips the latch early in its input's rise.
 *   N(mX) rvt 1 fin: holds gX low against leakage only.
 *   Precharge pmos rvt 1 fin each: gX has the whole time between windows to rise, and 1 fin is
 *     the least load on mX, ckXb and seld.
-*   Chain slvt 1 fin (mX, nX), the last 2 fins (ckX drives the flop's four clock gates and
-*     ckXb); Cm = 0.17 fF on mX sets tau, the window's half-width, which scales with gate speed
-*     (about 1.65 times wider at ss than at ff): sized so that the widest corner (ss) and the
-*     narrowest (ff) lie about equally far outside +-10 +- 3 ps (the runs: docs/failures/
-*     lock-sense-sample-before-precharge.md). ckXb slvt 2 + 2 fins: it drives the toggle's four
-*     clock gates (UP side) and the precharge pmos.
+*   Chain slvt 1 fin (mX, nX), the last 2 fins (ckX drives the flop's four clock gates and ckXb).
+*     tau, the window's half-width, is set by the load on mX: an slvt nmos and pmos of 2 fins each
+*     with source and drain on their rails (Ncxn, Ncxp), not an ideal capacitor: a gate load moves
+*     with the gates that drive it, while an ideal one moves with cscale (+-10 %) on top of them,
+*     which widened the window's spread from ff to ss (docs/failures/lock-sense-taps.md).
+*     ckXb slvt 2 + 2 fins: it drives the toggle's four clock gates (UP side) and the precharge
+*     pmos.
 *   Flops (rvt): stage 1 P(d)-P(clk) 2 fins each (a series pair as fast as the 1-fin nmos),
 *     stage 2 nmos 2 fins (discharges bu within the clock's rise), the rest 1 fin; the toggle's
-*     stage 2 nmos and stage 3 2 fins (it changes state in every window, docs/failures/
-*     lock-sense-real-edges.md). Keepers 1 fin at l = 300 nm: weak against stage 3
-*     (docs/failures/lock-sense-keeper.md). Output inverters 1 + 1 fin (1 fF of logic input).
+*     stage 2 nmos and stage 3 2 fins (it changes state in every window). Keepers 1 fin at
+*     l = 300 nm: weak against stage 3. Output inverters 1 + 1 fin (1 fF of logic input).
 *   sel inverters slvt 1 + 1 fin (seld drives two 1-fin gates). Npov rvt 1 fin: clears ld_dn
-*     within the window (docs/failures/lock-sense-dn-clock.md).
-* Device count: 2 x 27 (latch 3, precharge 3, chain 6, ckXb 2, flop 9, output 2, keeper 2) + 4
-*   (seld) + 13 (toggle) + 1 (override) = 72.
+*     within the window.
+* Device count: 2 (tap gate) + 2 x 29 (latch 3, precharge 3, chain 6, gate load 2, ckXb 2, flop 9,
+*   output 2, keeper 2) + 4 (seld) + 13 (toggle) + 1 (override) = 78.
 * Known limit: the flags of the first window after power-up are whatever the keepers start in
 *   (the detector blanks 4 cycles).
-* Measured: docs/failures/lock-sense-sample-before-precharge.md (this cut); earlier cuts:
-*   lock-sense-real-edges.md, lock-sense-sel-release-margin.md, lock-sense-design-runs.md.
+* Measured: docs/failures/lock-sense-taps.md; the cuts before it: docs/failures/lock-sense-*.md.
 
 .subckt lock_sense vdd vss ref fb sel up dn ld_up ld_dn ld_cmp
 * ======== sel delayed by two gates for the precharge
@@ -67,8 +69,12 @@ Nsbp seld selx vdd vdd pmos_slvt l=20n nfin=1
 Nsbn seld selx vss vss nmos_slvt l=20n nfin=1
 Cw_selx selx vss {cwire}
 Cw_seld seld vss {cwire}
-* ======== UP channel: gu (up seen), cku, a flop sampling gd
-Nncu gu  up  fu  vss nmos_slvt l=20n nfin=4
+* ======== UP channel: gu (upt seen), cku, a flop sampling gd
+* the tap gate: up through a copy of the PFD's dn gate
+Ntun upt vdd  up  vss nmos_rvt l=20n nfin=4
+Ntup upt vss  up  vdd pmos_rvt l=20n nfin=4
+Cw_upt upt vss {cwire}
+Nncu gu  upt fu  vss nmos_slvt l=20n nfin=4
 Nfau gu  mu  fu  vss nmos_rvt l=20n nfin=1
 Nfbu fu  sel vss vss nmos_slvt l=20n nfin=4
 Npcu pu  seld vdd vdd pmos_rvt l=20n nfin=1
@@ -76,7 +82,8 @@ Npmu gu  md  pu  vdd pmos_rvt l=20n nfin=1
 Npku gu  ckdb pu vdd pmos_rvt l=20n nfin=1
 Npi1u mu  gu  vdd vdd pmos_slvt l=20n nfin=1
 Nni1u mu  gu  vss vss nmos_slvt l=20n nfin=1
-Cmu  mu  vss {0.17f*cscale}
+Ncun vss mu vss vss nmos_slvt l=20n nfin=2
+Ncup vdd mu vdd vdd pmos_slvt l=20n nfin=2
 Npi2u nu  mu  vdd vdd pmos_slvt l=20n nfin=1
 Nni2u nu  mu  vss vss nmos_slvt l=20n nfin=1
 Npi3u cku nu  vdd vdd pmos_slvt l=20n nfin=2
@@ -118,7 +125,8 @@ Npmd gd  mu  pd  vdd pmos_rvt l=20n nfin=1
 Npkd gd  ckub pd vdd pmos_rvt l=20n nfin=1
 Npi1d md  gd  vdd vdd pmos_slvt l=20n nfin=1
 Nni1d md  gd  vss vss nmos_slvt l=20n nfin=1
-Cmd  md  vss {0.17f*cscale}
+Ncdn vss md vss vss nmos_slvt l=20n nfin=2
+Ncdp vdd md vdd vdd pmos_slvt l=20n nfin=2
 Npi2d nd  md  vdd vdd pmos_slvt l=20n nfin=1
 Nni2d nd  md  vss vss nmos_slvt l=20n nfin=1
 Npi3d ckd nd  vdd vdd pmos_slvt l=20n nfin=2

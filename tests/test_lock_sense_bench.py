@@ -187,6 +187,9 @@ def test_check_window_measures_the_premise_margin():
     assert m["dn"] == pytest.approx(450e-12 - 185e-12, abs=2e-12)
     assert w.sel_after[0][2] == pytest.approx(400e-12 - 160e-12, abs=2e-12)
     assert w.sel_fall[0] == pytest.approx(400e-12 - 150e-12, abs=2e-12)
+    # the skew of the inputs (dn 10 ps after up) and of the latch nodes (gd 10 ps after gu)
+    assert w.skew[0][1] == pytest.approx(10e-12, abs=1e-12)
+    assert w.skew[0][4] == pytest.approx(165e-12 - 155e-12, abs=1e-12)
 
 
 def test_check_window_sees_a_precharge_before_the_clock():
@@ -197,8 +200,9 @@ def test_check_window_sees_a_precharge_before_the_clock():
     t = np.arange(0, 1e-9, 0.5e-12)
     d = window_waves(t, 0.7, 420e-12)
     d["v(xls.gd)"] = np.full_like(t, 0.7)                              # dn never seen
-    _, m = margins(None, d)
+    w, m = margins(None, d)
     assert list(m) == ["dn"]
+    assert np.isnan(w.skew[0][4])                                      # no latch skew then
 
 
 def test_check_window_wants_sel_open_at_both_edges():

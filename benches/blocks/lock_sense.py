@@ -90,6 +90,11 @@ Printed lines
   skew_at_zero_ps = <t>   dn's rise minus up's at the block (mid-supply), fitted over the cycles
                                      within SKEW_SPAN of the zero-charge point, at that point;
                                      up_rise_time_ps, dn_rise_time_ps: their 20-80 % rise times there
+  latch_skew_at_zero_ps = <t>   gd's fall minus gu's (lock_sense's latch nodes, mid-supply), fitted
+                                     the same way: the window's centre lies about minus this from
+                                     the zero-charge point (the channels are one circuit after them)
+  centre_from_zero_ps = <t>     (up_from_zero_ps + dn_from_zero_ps) / 2, the window's centre
+  half_width_ps = <t>           (up_from_zero_ps - dn_from_zero_ps) / 2
   late_open = <n>         set-up and hold cycles (the ring HOLD_DT late or more) in which sel
                                      rose after the reference edge (each logged)
   sel_after_input_min_ps = <t>   the least time from the later of up and dn (at the block) to
@@ -474,7 +479,13 @@ class Bench:
                 x80 = [x for x in crossings(t, d[inp], 0.8 * self.vdd)
                        if ton <= x <= tr + WINDOW_AFTER]
                 rt.append(x80[0] - x20[0] if x20 and x80 and x80[0] > x20[0] else float("nan"))
-            self.skew.append((tf - tr, inputs[1] - inputs[0], rt[0], rt[1]))
+            # the latch nodes' falls (mid-supply): gd's minus gu's, the skew that the window's
+            # centre follows (both channels are one circuit after their latch nodes)
+            falls = []
+            for g in ("v(xls.gu)", "v(xls.gd)"):
+                x = [x for x in crossings(t, -d[g], -h) if ton <= x <= tr + WINDOW_AFTER]
+                falls.append(x[0] if x else float("nan"))
+            self.skew.append((tf - tr, inputs[1] - inputs[0], rt[0], rt[1], falls[1] - falls[0]))
 
     def level(self, t, v, at, what, strict=True):
         x = float(np.interp(at, t, v))
@@ -733,6 +744,16 @@ def main():
         figs["skew_at_zero_ps"] = float(np.polyval(c, z)) * 1e12
         figs["up_rise_time_ps"] = float(np.nanmean([r[2] for r in near_z])) * 1e12
         figs["dn_rise_time_ps"] = float(np.nanmean([r[3] for r in near_z])) * 1e12
+        lz = [r for r in near_z if np.isfinite(r[4])]
+        if len(lz) >= 2:
+            c = np.polyfit([r[0] for r in lz], [r[4] for r in lz], 1)
+            figs["latch_skew_at_zero_ps"] = float(np.polyval(c, z)) * 1e12
+        else:
+            fail.append(f"{len(lz)} cycles with both latch nodes falling within "
+                        f"{SKEW_SPAN * 1e12:.0f} ps of the zero-charge point (their skew is unmeasured)")
+    if "up_from_zero_ps" in figs and "dn_from_zero_ps" in figs:
+        figs["centre_from_zero_ps"] = (figs["up_from_zero_ps"] + figs["dn_from_zero_ps"]) / 2
+        figs["half_width_ps"] = (figs["up_from_zero_ps"] - figs["dn_from_zero_ps"]) / 2
     else:
         fail.append(f"{len(near_z)} cycles with both up and dn within {SKEW_SPAN * 1e12:.0f} ps of "
                     "the zero-charge point (the skew there is unmeasured)")
