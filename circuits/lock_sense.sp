@@ -43,10 +43,12 @@
 *   Precharge pmos rvt 1 fin each: gX has the whole time between windows to rise, and 1 fin is
 *     the least load on mX, ckXb and seld.
 *   Chain slvt 1 fin (mX, nX), the last 2 fins (ckX drives the flop's four clock gates and ckXb).
-*     tau, the window's half-width, is set by the load on mX: an slvt nmos and pmos of 2 fins each
-*     with source and drain on their rails (Ncxn, Ncxp), not an ideal capacitor: a gate load moves
-*     with the gates that drive it, while an ideal one moves with cscale (+-10 %) on top of them,
-*     which widened the window's spread from ff to ss (docs/failures/lock-sense-taps.md).
+*     tau, the window's half-width, is set by the load on mX: slvt gates with source and drain on
+*     their rails, an nmos of 2 fins and a pmos of 1 (Ncxn, Ncxp), not an ideal capacitor: a gate
+*     load moves with the gates that drive it, an ideal one with cscale (+-10 %) on top of them,
+*     which widened the window's spread from ff to ss; 2 + 1 fins put ff, 0.15 fF and ss, 0.30 fF
+*     (the narrowest and the widest) about equally far inside 7 .. 13 ps
+*     (docs/failures/lock-sense-taps.md).
 *     ckXb slvt 2 + 2 fins: it drives the toggle's four clock gates (UP side) and the precharge
 *     pmos.
 *   Flops (rvt): stage 1 P(d)-P(clk) 2 fins each (a series pair as fast as the 1-fin nmos),
@@ -83,7 +85,7 @@ Npku gu  ckdb pu vdd pmos_rvt l=20n nfin=1
 Npi1u mu  gu  vdd vdd pmos_slvt l=20n nfin=1
 Nni1u mu  gu  vss vss nmos_slvt l=20n nfin=1
 Ncun vss mu vss vss nmos_slvt l=20n nfin=2
-Ncup vdd mu vdd vdd pmos_slvt l=20n nfin=2
+Ncup vdd mu vdd vdd pmos_slvt l=20n nfin=1
 Npi2u nu  mu  vdd vdd pmos_slvt l=20n nfin=1
 Nni2u nu  mu  vss vss nmos_slvt l=20n nfin=1
 Npi3u cku nu  vdd vdd pmos_slvt l=20n nfin=2
@@ -126,7 +128,7 @@ Npkd gd  ckub pd vdd pmos_rvt l=20n nfin=1
 Npi1d md  gd  vdd vdd pmos_slvt l=20n nfin=1
 Nni1d md  gd  vss vss nmos_slvt l=20n nfin=1
 Ncdn vss md vss vss nmos_slvt l=20n nfin=2
-Ncdp vdd md vdd vdd pmos_slvt l=20n nfin=2
+Ncdp vdd md vdd vdd pmos_slvt l=20n nfin=1
 Npi2d nd  md  vdd vdd pmos_slvt l=20n nfin=1
 Nni2d nd  md  vss vss nmos_slvt l=20n nfin=1
 Npi3d ckd nd  vdd vdd pmos_slvt l=20n nfin=2
