@@ -134,6 +134,7 @@ The lock-sense flags (circuits/lock_sense.sp).
 - [lock-sense-sel-release-margin.md](lock-sense-sel-release-margin.md): lock_sense: with the PFD's front end the UP channel's clock comes near sel's fall at ss, 0.30 fF
 - [lock-sense-ss.md](lock-sense-ss.md): lock_sense at ss: thresholds three times tt's, and a DN flag set at dt = 0
 - [lock-sense-real-edges.md](lock-sense-real-edges.md): lock_sense with real edges: the DN threshold sat 3.8 ps from the loop's lock point
+- [lock-sense-taps.md](lock-sense-taps.md): lock_sense: the window's centre followed the PFD's tap skew, and its width moved with cscale
 - [lock-sense-stopped-comparisons.md](lock-sense-stopped-comparisons.md): lock detection: a loop whose comparisons stop was counted into lock by flags left at 0
 - [lock-sense-sample-before-precharge.md](lock-sense-sample-before-precharge.md): lock_sense: the sample came before sel's precharge only by timing; the two channels differed
 

@@ -1,0 +1,87 @@
+# lock_sense: the window's centre followed the PFD's tap skew, and its width moved with cscale
+
+**Seen** (the issue of 2026-12-23 on main at c11382d, item 3). The block bench's
+thresholds from the zero-charge point missed +-10 +- 3 ps at four of the eight corner-loads (ss at
+both loads, ss_cold at 0.30 fF and ff at 0.15 fF; docs/failures/lock-sense-sample-before-precharge.md,
+"On main"). The window's centre, (up + dn) / 2 from the zero-charge point, lay at -1.96 to -2.80 ps
+at ss and ss_cold and +0.66 to +1.05 ps at ff; its half-width grew 1.74 times from ff, 0.15 fF
+(7.53 ps) to ss, 0.30 fF (13.08 ps). Attempts 1 and 2 of this aim changed Cm only.
+
+**Cause.**
+- The centre. With two identical channels the window centres where the two latch nodes, gu and
+  gd, fall together. lock_sense took up one inverter after the PFD's cell node ubi and dn one
+  inverter plus the always-on transmission gate after dbi, so it centred where up and dn reach
+  its pins together, a point that no other block uses. A probe on the bench's deck (below) gives
+  gd's fall minus gu's at the zero-charge point, x: the centre lies at -x. On main (PFD and pump
+  of c11382d) x was +2.10 ps at ss and -1.24 ps at ff (0.15 fF): dn's rise minus up's at the
+  pins, +2.02 and -1.34 ps, plus the latch's answer to dn's slower edge (0.1 ps). That skew is
+  the sum of the dn gate's delay (3.0 ps at ss, 1.7 ps at ff) and where the pump balances against
+  the PFD's first inverters (dnx minus up at zero charge: -0.98 ps at ss, -3.07 ps at ff).
+- The width. tau was set by Cm, an ideal capacitor scaled by cscale (1.10 at ss and ss_cold, 0.90
+  at ff): on top of the gates' own spread, Cm's share of tau spread another 22 % from ff to ss.
+
+**Fix** (circuits/lock_sense.sp).
+1. Matched taps: the UP channel takes up through a copy of the PFD's dn gate (rvt 4 + 4 fins,
+   gates tied on; node upt), so both channels' inputs are an inverter plus a gate from their
+   cells, with edges of one kind. The window then centres where the PFD's two cells fire together
+   (up and dnx at the same time), which is where a pump whose UP and DN switches both take their
+   drives one stage after up and dnx balances (branch i29-pump's steering pump: UP steered by upb
+   and a gate copy of up, DN by dn and dnb).
+2. tau from a gate load on mX in place of Cm: an slvt nmos of 2 fins and an slvt pmos of 1 fin
+   with source and drain on their rails. It moves with the process as the gates that drive it do,
+   not with cscale.
+
+**Runs.** Probe (a scratch script on the bench's own deck and Bench class, not committed: the
+bench's pilots, then one run of seven cycles 3 ps apart about the pilots' zero-charge point,
+every PFD output and lock_sense's latch nodes saved; x and the zero-charge point fitted over the
+seven cycles; 0.15 fF, 2026-12-23 05:46 to 06:45 UTC). Centre = -x, ps from zero charge:
+
+| lock_sense taps | PFD | pump | ss | ff |
+|---|---|---|---|---|
+| main's (up and dn as they come) | main | main | -2.11 | +1.26 |
+| matched (gate copy on up) | main | main | +1.19 | +3.02 |
+| matched | main | i29-pump 73e324f | -6.99 | -7.10 |
+| matched | i29-pfd 0b2a04e | main | -0.24 | +2.22 |
+| matched | i29-pfd 0b2a04e | i29-pump 73e324f | -7.26 | -8.21 |
+| matched | i29-pfd 0b2a04e | i29-pump 179e492 | -2.39 | -3.51 |
+
+With main's taps the centre follows the pump's balance against the PFD's outputs and the dn gate's
+delay, which move apart over the corners (a spread of 3.4 ps from ss to ff). With matched taps
+and a steering pump the centre's spread over ss and ff is 0.1 to 1.1 ps, and what is left is a
+common offset: the pump's own zero-charge point against the PFD's cells (dnx minus up at zero
+charge, +1.7 ps at ss and +3.2 ps at ff on 179e492), which lock_sense cannot see and which moves
+the loop's static phase alike. On main's pump (switches in the sources, UP on upb, DN on dn) the
+matched taps leave a centre of +1.2 to +3.0 ps: main's pump balances 1 to 3.6 ps away from the
+cells' coincidence, more at ff.
+
+Width: lock_sense alone with ideal inputs (a scratch deck: up and dn from PWL sources with 5 and
+9 ps edges, sel 200 ps before, the flags read per window over dn - up in 0.5 ps steps; its
+half-widths lay within 0.1 ps of the bench's on main's circuit: 9.00 / 12.00 / 10.25 / 7.50 ps
+at tt / ss / ss_cold / ff against the bench's 9.06 / 12.04 / 10.17 / 7.53). Half-widths, ps:
+
+| load on mX | tt | ss | ss_cold | ff | ss / ff |
+|---|---|---|---|---|---|
+| Cm 0.17 fF x cscale (main) | 9.00 | 12.00 | 10.25 | 7.50 | 1.60 |
+| rvt nmos 2 + pmos 2 fins | 9.00 | 11.25 | 9.25 | 8.00 | 1.41 |
+| slvt nmos 2 + pmos 2 fins | 9.50 | 11.50 | 9.75 | 8.50 | 1.35 |
+| rvt nmos 4 fins | | 10.50 | | 7.50 | 1.40 |
+| rvt pmos 4 fins | | 12.00 | | 8.50 | 1.41 |
+| rvt nmos 1 + pmos 1 fin, l = 40 nm | | 10.50 | | 7.50 | 1.40 |
+
+With the gate copy on up (both inputs' edges 9 ps), at the two extremes, ss at 0.30 fF and ff at
+0.15 fF: slvt 2 + 2 fins 12.75 / 8.50 ps, slvt nmos 2 + pmos 1 11.75 / 8.00, slvt nmos 1 + pmos 2
+11.75 / 8.00, rvt 2 + 2 12.25 / 8.00. The cut takes slvt nmos 2 + pmos 1: both extremes about
+1 ps inside 7 .. 13 ps, so the thresholds hold for a centre within about +-1 ps of the zero-charge
+point.
+
+The block bench's figures on this cut are in "Bench runs" below.
+
+**What the header said before** (moved here): the 4-fin set was chosen because 2-fin stacks left
+gd falling 1.1 ps later after dn than gu after up (dn's slower edge through the PFD's gate); Cm was
+set so that ss and ff lay about equally far outside +-10 +- 3 ps (attempt 2); the runs behind the
+earlier cuts are in lock-sense-real-edges.md, lock-sense-sel-release-margin.md and
+lock-sense-design-runs.md.
+
+## Bench runs
+
+(filled in from the runs below)
