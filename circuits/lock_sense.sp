@@ -13,7 +13,9 @@
 *     an always-on transmission gate after dbi (pfd.sp). The UP channel takes up through a copy
 *     of that gate (Ntun, Ntup -> upt), so both channels' inputs are an inverter plus a gate from
 *     their cells, with edges of the same kind; the window then centres where the PFD's two cells
-*     fire together, not on the gate's delay.
+*     fire together (up with dnx), not on the gate's delay. A pump whose UP and DN switches both
+*     take their drives one stage after up and dnx balances there too; where the pump's own
+*     zero-charge point lies off it, the window is off by as much (docs/failures/lock-sense-taps.md).
 *   Two identical channels X (U: input upt, samples gd; D: input dn, samples gu):
 *   gX   latch node, active low: N(in)-N(sel) pulls it low when its input rises while sel is
 *        high; N(mX) beside N(in) holds it low for the rest of the window. After sel has fallen
