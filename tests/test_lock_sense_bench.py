@@ -27,6 +27,18 @@ def test_zero_charge_interpolates_between_the_two_about_the_change():
     assert ls.zero_charge(pts) == pytest.approx(-17.5e-12, abs=1e-15)
 
 
+def test_zero_charge_takes_cycles_at_one_dt_as_one_point():
+    # two cycles 0.02 ps apart straddle zero (the charge carries the cycle before): one point,
+    # their mean, and the one sign change lies between it and the next point up
+    pts = [(-16.6e-12, -6.2e-17), (-13.5e-12, -3.4e-17), (-10.39e-12, 1.7e-18),
+           (-10.37e-12, -2.3e-18), (-6.62e-12, 4.4e-17), (-4.1e-12, 7.5e-17)]
+    z = ls.zero_charge(pts)
+    x0, y0, x1, y1 = -10.38e-12, -0.3e-18, -6.62e-12, 4.4e-17
+    assert z == pytest.approx(x0 - y0 * (x1 - x0) / (y1 - y0), abs=1e-16)
+    with pytest.raises(ls.LsError):                                     # not within the tie
+        ls.zero_charge([(p[0] + 0.5e-12 * (i == 3), p[1]) for i, p in enumerate(pts)])
+
+
 @pytest.mark.parametrize("pts", [
     [(-40e-12, 1e-16), (-20e-12, 2e-16), (0.0, 3e-16), (20e-12, 4e-16)],        # never negative
     [(-40e-12, 1e-16), (-20e-12, -1e-16), (0.0, -2e-16), (20e-12, -3e-16)],     # sign swapped

@@ -169,6 +169,7 @@ PILOT_WIN = 250e-12       # out's fall looked for this long after fb's (one fall
 PILOT_TOL = 2e-12         # within DT_TOL of their targets and its out high and low times within
                           # this of those it was placed with (fb's rise depends on out's high time)
 Q_WIN = (-100e-12, GAP - 100e-12)   # the pump's charge of a cycle: integrated over this window
+Q_TIE = 0.1e-12           # cycles this close in measured dt are one point of the charge line
 DT_TOL = 5e-12            # the last pilot's cycles within this of their targets
 RUN_TOL = 25e-12          # every later cycle's measured dt within this of its target: the figures
                           # use the measured dt; at ss a cycle after one with the ring late came
@@ -551,13 +552,23 @@ def near(times, t0, lo, hi, what):
     return c[0]
 
 
-def zero_charge(points, least=4):
+def zero_charge(points, least=4, tie=Q_TIE):
     """The dt at which the pump's charge per comparison is zero: the one sign change of the
     charge over the cycles sorted by dt (negative below, positive above), linearly between its
-    two points."""
+    two points. Cycles whose measured dt lie within `tie` of the first of their group are taken
+    as one point, their mean: the from-0 and from-1 bisections put cycles at the same target
+    after set-up cycles of either sign, and the charge carries a little of the cycle before
+    (0.004 fC, about 0.4 ps of dt at ff), so two such cycles can straddle zero."""
     pts = sorted(points)
     if len(pts) < least:
         raise LsError("too few cycles for the zero-charge point")
+    groups = []
+    for x, y in pts:
+        if groups and x - groups[-1][0][0] <= tie:
+            groups[-1].append((x, y))
+        else:
+            groups.append([(x, y)])
+    pts = [(float(np.mean([x for x, _ in g])), float(np.mean([y for _, y in g]))) for g in groups]
     if not (pts[0][1] < 0 < pts[-1][1]):
         raise LsError(f"the pump's charge is {pts[0][1]:.3e} C at dt {pts[0][0] * 1e12:.1f} ps and "
                       f"{pts[-1][1]:.3e} C at {pts[-1][0] * 1e12:.1f} ps: not negative below and "
