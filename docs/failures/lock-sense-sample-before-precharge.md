@@ -1,5 +1,7 @@
 # lock_sense: the sample came before sel's precharge only by timing; the two channels differed
 
+**After this cut** (branch i29-ls, 2026-12-23): the UP channel takes up through a copy of the PFD's dn gate and tau comes from a gate load in place of Cm (docs/failures/lock-sense-taps.md); the figures below are of the cut before that.
+
 **On main** since 2026-12-22 (second stop): circuits/lock_sense.sp and its bench came back from branch i23-ls after the loop at ff, N = 16 and 24 ran at main's pace with them (docs/failures/issue23-main-cut.md, "Brought back").
 
 **Find** (issue "A pump that matches, lock sensing that holds by construction, and benches that
