@@ -48,8 +48,8 @@
 *     tau, the window's half-width, is set by the load on mX: slvt gates with source and drain on
 *     their rails, an nmos of 2 fins and a pmos of 1 (Ncxn, Ncxp), not an ideal capacitor: a gate
 *     load moves with the gates that drive it, an ideal one with cscale (+-10 %) on top of them,
-*     which widened the window's spread from ff to ss; 2 + 1 fins put ff, 0.15 fF and ss, 0.30 fF
-*     (the narrowest and the widest) about equally far inside 7 .. 13 ps
+*     which widened the window's spread from ff to ss; 2 + 1 fins give half-widths from 7.6 ps
+*     (ff, 0.15 fF, the narrowest) to 11.8 ps (ss, 0.30 fF, the widest), both inside 7 .. 13 ps
 *     (docs/failures/lock-sense-taps.md).
 *     ckXb slvt 2 + 2 fins: it drives the toggle's four clock gates (UP side) and the precharge
 *     pmos.

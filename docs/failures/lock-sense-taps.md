@@ -84,4 +84,47 @@ lock-sense-design-runs.md.
 
 ## Bench runs
 
-(filled in from the runs below)
+`signoff sim benches/design.toml lock_sense --corner C [-D wire_ff=0.30] --out build/S3-C-W` on
+branch i29-ls at a9104f8 (this cut merged with i29-pfd at 1bfb05a: the PFD's DN cell armed in the
+window, its reset from the output stages; main's pump), 2026-12-23, two at a time: ff 0.15 and
+ss 0.30 07:00 to 07:09 UTC, tt 07:09 to 07:15, ss 0.15 and ss_cold 0.30 07:15 to 07:21, ss_cold
+0.15 and ff 0.30 07:21 to 07:29 (the last three pairs on 061b971, which adds a line to a note only).
+Thresholds from the zero-charge point, ps:
+
+| corner, load | ld_up above | ld_dn below | centre | half-width | latch skew at zero | zero charge (dt) | hysteresis up / dn | premise (least) | aim |
+|---|---|---|---|---|---|---|---|---|---|
+| tt, 0.15 fF | +9.51 | -7.71 | +0.90 | 8.61 | -1.05 | -14.99 | 0.47 / 0.04 | 43.6 | met |
+| tt, 0.30 fF | +10.78 | -8.18 | +1.30 | 9.48 | -1.32 | -16.59 | 0.81 / 0.03 | 55.2 | met |
+| ss, 0.15 fF | +10.76 | -10.72 | +0.02 | 10.74 | -0.05 | -19.85 | 0.64 / 0.02 | 60.7 | met |
+| ss, 0.30 fF | +12.69 | -10.84 | +0.92 | 11.77 | -0.93 | -22.43 | 1.17 / 0.38 | 75.7 | met |
+| ss_cold, 0.15 fF | +9.08 | -8.86 | +0.11 | 8.97 | -0.18 | -24.16 | 0.32 / 0.27 | 83.8 | met |
+| ss_cold, 0.30 fF | +10.56 | -8.83 | +0.87 | 9.69 | -0.93 | -27.48 | 0.71 / 0.13 | 92.5 | met |
+| ff, 0.15 fF | +9.45 | -5.70 | +1.87 | 7.58 | -1.94 | -10.85 | 0.39 / 0.01 | 15.4 | missed (DN) |
+| ff, 0.30 fF | +10.84 | -6.31 | +2.27 | 8.57 | -2.31 | -12.07 | 0.39 / 0.01 | 23.8 | missed (DN) |
+
+Every run: hold_ok 1, ld_cmp changed in all 76 windows, no flag unresolved at 800 ps, every
+clock sampled its latch node before that node's precharge began (premise, least margin 15.4 ps at
+ff, 0.15 fF), 14 transients, 5.9 to 8.2 minutes. The aim +-10 +- 3 ps is met at six of the eight
+corner-loads (four on main before) and missed on the DN side at ff at both loads. The centre lies
+at minus the latch skew within 0.16 ps everywhere. Against main's cut (the note above): the
+centre's spread over the eight corner-loads fell from 3.85 ps (-2.80 to +1.05) to 2.25 ps (+0.02
+to +2.27), the half-width's from 1.74 times (7.53 to 13.08 ps) to 1.55 times (7.58 to 11.77 ps).
+What is left at ff is the pump: main's pump (switches in the sources, UP on upb, DN on dn)
+balances 2 to 3 ps away from where the PFD's cells fire together at ff, less at ss (the probes
+above), and no one half-width puts ff's DN side above 7 ps (it needs 7 + 1.87 = 8.87 ps at ff,
+0.15 fF) while ss, 0.30 fF stays within 13 - 0.92 = 12.08 ps: a ratio of 1.36 against the 1.55
+that the gates give.
+
+Bench changes made for these runs (benches/blocks/lock_sense.py): the bisection ranges' outer
+side 30 ps from the pilots' zero-charge point (40 before: at ff, 0.15 fF on i29-pfd's first commit
+the range end put the ring so late that the select gate opened the window 1.5 ps after refc's
+edge, and the window premise stopped the bench); cycles within 0.1 ps of one another in measured
+dt are one point of the zero-charge line (two cycles at one target, after set-up cycles of either
+sign, lay 0.02 ps apart with charges of +0.0017 and -0.0023 fC and stopped the bench with "the
+pump's charge changes sign 3 times"); new figures latch_skew_at_zero_ps, centre_from_zero_ps,
+half_width_ps.
+
+**Attempts on this aim** (thresholds within 7 .. 13 ps at all eight corner-loads): 1, Cm 0.26 fF;
+2, Cm 0.17 fF (both in the note above: four of eight met); 3, this cut: matched taps and a gate
+load for tau, six of eight met on i29-pfd's PFD and main's pump, ff missed on the DN side
+(best: -6.31 ps at 0.30 fF, -5.70 at 0.15 fF).
