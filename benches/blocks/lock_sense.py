@@ -154,14 +154,17 @@ BEFORE = 50e-12           # ld_cmp's level before a window, read this long befor
 SETUP_DT = 70e-12          # the bisection runs' set-up cycles: -70 ps sets ld_dn, +70 ps ld_up
 HOLD_DT = 60e-12           # the hold run's cycles: +-60 ps, beyond both thresholds at every corner
 UP_SPAN = (-20e-12, 30e-12)    # bisection ranges (targets) about the pilots' zero-charge point:
-DN_SPAN = (-30e-12, 20e-12)    # the aim is +-10 +- 3 ps, a threshold outside fails the bench;
+DN_SPAN = (-40e-12, 20e-12)    # the aim is +-10 +- 3 ps, a threshold outside fails the bench;
                                # 20 ps on the inner side: a cycle after a set-up cycle with the
-                               # ring late lands up to 17.5 ps after its target (RUN_TOL); 30 ps
-                               # on the outer side, 17 ps beyond the aim: at +40 ps (the span
-                               # before) the ring is so late at ff, 0.15 fF that the select gate
-                               # opened the window 1.5 ps after refc's edge (the window premise,
-                               # which the range ends are held to as every bisection cycle)
-BISECT = 7                # steps: brackets 50 ps / 2^7 = 0.39 ps
+                               # ring late lands up to 17.5 ps after its target (RUN_TOL). UP's
+                               # outer side 30 ps, 17 ps beyond the aim: at +40 ps the ring is so
+                               # late at ff, 0.15 fF that the select gate opened the window 1.5 ps
+                               # after refc's edge (the window premise, which the range ends are
+                               # held to as every bisection cycle). DN's outer side 40 ps: the
+                               # from-0 DN cycle follows a ring-late set-up cycle and lands up to
+                               # 19.4 ps late (ss, 0.30 fF), so at 30 ps its end lay at -11 ps
+                               # and did not reach a threshold of -12.4 ps
+BISECT = 7                # steps: brackets 50 ps (UP) and 60 ps (DN) / 2^7 = 0.39 and 0.47 ps
 PILOT_DT = (-70e-12, 0.0, 70e-12)   # the pilots' cycles
 PILOTS = 5                # at most; outd placed from the run before, until a pilot's dt lie
 PILOT_WIN = 250e-12       # out's fall looked for this long after fb's (one fall: out rises next
