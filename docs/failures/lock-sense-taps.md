@@ -124,6 +124,20 @@ sign, lay 0.02 ps apart with charges of +0.0017 and -0.0023 fC and stopped the b
 pump's charge changes sign 3 times"); new figures latch_skew_at_zero_ps, centre_from_zero_ps,
 half_width_ps.
 
+The DN range's outer side went back to 40 ps after these runs (eb78de0): with i29-pump's pump at
+ss its from-0 cycle, which follows a ring-late set-up cycle and lands up to 19.4 ps late, did not
+reach the DN threshold from a 30 ps range end. In the eight runs above every range end read its
+value and every bisection closed, so the narrower DN range changed no figure there.
+
+**With i29-pump's pump** (pump-ready came at 07:22 UTC, after this task's 07:15 cut-off, so this
+branch does not merge it): the same bench in a scratch worktree of this branch merged with
+i29-pump at 4d59a4f (2026-12-23, two at a time, 07:29 to 07:43 UTC, DN range as above at 30 ps):
+ff, 0.15 fF +4.43 / -10.71 ps (centre -3.14, half-width 7.57, zero charge -4.39 ps; missed on the
+UP side); ff, 0.30 fF +7.51 / -9.22 ps (centre -0.85, half-width 8.36, zero charge -7.09 ps; met);
+ss at both loads stopped on the DN range's end (the reason for eb78de0). That pump's zero-charge
+point moves 2.7 ps with the wire load at ff, against 1.2 ps for main's pump, and lock_sense's
+window does not move with it.
+
 **Attempts on this aim** (thresholds within 7 .. 13 ps at all eight corner-loads): 1, Cm 0.26 fF;
 2, Cm 0.17 fF (both in the note above: four of eight met); 3, this cut: matched taps and a gate
 load for tau, six of eight met on i29-pfd's PFD and main's pump, ff missed on the DN side
