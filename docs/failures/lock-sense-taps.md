@@ -134,7 +134,9 @@ branch does not merge it): the same bench in a scratch worktree of this branch m
 i29-pump at 4d59a4f (2026-12-23, two at a time, 07:29 to 07:43 UTC, DN range as above at 30 ps):
 ff, 0.15 fF +4.43 / -10.71 ps (centre -3.14, half-width 7.57, zero charge -4.39 ps; missed on the
 UP side); ff, 0.30 fF +7.51 / -9.22 ps (centre -0.85, half-width 8.36, zero charge -7.09 ps; met);
-ss at both loads stopped on the DN range's end (the reason for eb78de0). That pump's zero-charge
+ss at both loads stopped on the DN range's end (the reason for eb78de0). With eb78de0's bench
+(07:43 to 07:48 UTC): tt, 0.15 fF +5.93 / -11.44 ps (centre -2.76, half-width 8.68, zero charge
+-9.40 ps; missed on the UP side); ss_cold, 0.30 fF +10.75 / -8.94 ps (centre +0.90; met). That pump's zero-charge
 point moves 2.7 ps with the wire load at ff, against 1.2 ps for main's pump, and lock_sense's
 window does not move with it.
 
