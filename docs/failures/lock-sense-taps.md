@@ -136,7 +136,12 @@ ff, 0.15 fF +4.43 / -10.71 ps (centre -3.14, half-width 7.57, zero charge -4.39 
 UP side); ff, 0.30 fF +7.51 / -9.22 ps (centre -0.85, half-width 8.36, zero charge -7.09 ps; met);
 ss at both loads stopped on the DN range's end (the reason for eb78de0). With eb78de0's bench
 (07:43 to 07:48 UTC): tt, 0.15 fF +5.93 / -11.44 ps (centre -2.76, half-width 8.68, zero charge
--9.40 ps; missed on the UP side); ss_cold, 0.30 fF +10.75 / -8.94 ps (centre +0.90; met). That pump's zero-charge
+-9.40 ps; missed on the UP side); ss_cold, 0.30 fF +10.75 / -8.94 ps (centre +0.90; met); 07:48 to 07:53 UTC: ss, 0.15 fF +8.41 /
+-13.05 ps (centre -2.32; missed on the DN side by 0.05 ps), ss, 0.30 fF +11.52 / -12.24 ps (centre
+-0.36; met). Not run with that pump: ss_cold 0.15 fF, tt 0.30 fF. On it the window's centre lies
+-3.1 to +0.9 ps from the zero-charge point, -2.3 to -3.1 ps at 0.15 fF: that pump balances 2 to
+3 ps off the point where the PFD's cells fire together at 0.15 fF (it merged i29-pfd at 0b2a04e,
+these runs carry 1bfb05a). That pump's zero-charge
 point moves 2.7 ps with the wire load at ff, against 1.2 ps for main's pump, and lock_sense's
 window does not move with it.
 
