@@ -90,6 +90,11 @@ Printed lines
   skew_at_zero_ps = <t>   dn's rise minus up's at the block (mid-supply), fitted over the cycles
                                      within SKEW_SPAN of the zero-charge point, at that point;
                                      up_rise_time_ps, dn_rise_time_ps: their 20-80 % rise times there
+  latch_skew_at_zero_ps = <t>   gd's fall minus gu's (lock_sense's latch nodes, mid-supply), fitted
+                                     the same way: the window's centre lies about minus this from
+                                     the zero-charge point (the channels are one circuit after them)
+  centre_from_zero_ps = <t>     (up_from_zero_ps + dn_from_zero_ps) / 2, the window's centre
+  half_width_ps = <t>           (up_from_zero_ps - dn_from_zero_ps) / 2
   late_open = <n>         set-up and hold cycles (the ring HOLD_DT late or more) in which sel
                                      rose after the reference edge (each logged)
   sel_after_input_min_ps = <t>   the least time from the later of up and dn (at the block) to
@@ -148,11 +153,18 @@ FLAG_LATE = 800e-12       # ... and the flags once more this long after it: at t
 BEFORE = 50e-12           # ld_cmp's level before a window, read this long before refc's edge
 SETUP_DT = 70e-12          # the bisection runs' set-up cycles: -70 ps sets ld_dn, +70 ps ld_up
 HOLD_DT = 60e-12           # the hold run's cycles: +-60 ps, beyond both thresholds at every corner
-UP_SPAN = (-20e-12, 40e-12)    # bisection ranges (targets) about the pilots' zero-charge point:
+UP_SPAN = (-20e-12, 30e-12)    # bisection ranges (targets) about the pilots' zero-charge point:
 DN_SPAN = (-40e-12, 20e-12)    # the aim is +-10 +- 3 ps, a threshold outside fails the bench;
                                # 20 ps on the inner side: a cycle after a set-up cycle with the
-                               # ring late lands up to 17.5 ps after its target (RUN_TOL)
-BISECT = 7                # steps: brackets 60 ps / 2^7 = 0.47 ps
+                               # ring late lands up to 17.5 ps after its target (RUN_TOL). UP's
+                               # outer side 30 ps, 17 ps beyond the aim: at +40 ps the ring is so
+                               # late at ff, 0.15 fF that the select gate opened the window 1.5 ps
+                               # after refc's edge (the window premise, which the range ends are
+                               # held to as every bisection cycle). DN's outer side 40 ps: the
+                               # from-0 DN cycle follows a ring-late set-up cycle and lands up to
+                               # 19.4 ps late (ss, 0.30 fF), so at 30 ps its end lay at -11 ps
+                               # and did not reach a threshold of -12.4 ps
+BISECT = 7                # steps: brackets 50 ps (UP) and 60 ps (DN) / 2^7 = 0.39 and 0.47 ps
 PILOT_DT = (-70e-12, 0.0, 70e-12)   # the pilots' cycles
 PILOTS = 5                # at most; outd placed from the run before, until a pilot's dt lie
 PILOT_WIN = 250e-12       # out's fall looked for this long after fb's (one fall: out rises next
@@ -160,6 +172,7 @@ PILOT_WIN = 250e-12       # out's fall looked for this long after fb's (one fall
 PILOT_TOL = 2e-12         # within DT_TOL of their targets and its out high and low times within
                           # this of those it was placed with (fb's rise depends on out's high time)
 Q_WIN = (-100e-12, GAP - 100e-12)   # the pump's charge of a cycle: integrated over this window
+Q_TIE = 0.1e-12           # cycles this close in measured dt are one point of the charge line
 DT_TOL = 5e-12            # the last pilot's cycles within this of their targets
 RUN_TOL = 25e-12          # every later cycle's measured dt within this of its target: the figures
                           # use the measured dt; at ss a cycle after one with the ring late came
@@ -474,7 +487,13 @@ class Bench:
                 x80 = [x for x in crossings(t, d[inp], 0.8 * self.vdd)
                        if ton <= x <= tr + WINDOW_AFTER]
                 rt.append(x80[0] - x20[0] if x20 and x80 and x80[0] > x20[0] else float("nan"))
-            self.skew.append((tf - tr, inputs[1] - inputs[0], rt[0], rt[1]))
+            # the latch nodes' falls (mid-supply): gd's minus gu's, the skew that the window's
+            # centre follows (both channels are one circuit after their latch nodes)
+            falls = []
+            for g in ("v(xls.gu)", "v(xls.gd)"):
+                x = [x for x in crossings(t, -d[g], -h) if ton <= x <= tr + WINDOW_AFTER]
+                falls.append(x[0] if x else float("nan"))
+            self.skew.append((tf - tr, inputs[1] - inputs[0], rt[0], rt[1], falls[1] - falls[0]))
 
     def level(self, t, v, at, what, strict=True):
         x = float(np.interp(at, t, v))
@@ -536,13 +555,23 @@ def near(times, t0, lo, hi, what):
     return c[0]
 
 
-def zero_charge(points, least=4):
+def zero_charge(points, least=4, tie=Q_TIE):
     """The dt at which the pump's charge per comparison is zero: the one sign change of the
     charge over the cycles sorted by dt (negative below, positive above), linearly between its
-    two points."""
+    two points. Cycles whose measured dt lie within `tie` of the first of their group are taken
+    as one point, their mean: the from-0 and from-1 bisections put cycles at the same target
+    after set-up cycles of either sign, and the charge carries a little of the cycle before
+    (0.004 fC, about 0.4 ps of dt at ff), so two such cycles can straddle zero."""
     pts = sorted(points)
     if len(pts) < least:
         raise LsError("too few cycles for the zero-charge point")
+    groups = []
+    for x, y in pts:
+        if groups and x - groups[-1][0][0] <= tie:
+            groups[-1].append((x, y))
+        else:
+            groups.append([(x, y)])
+    pts = [(float(np.mean([x for x, _ in g])), float(np.mean([y for _, y in g]))) for g in groups]
     if not (pts[0][1] < 0 < pts[-1][1]):
         raise LsError(f"the pump's charge is {pts[0][1]:.3e} C at dt {pts[0][0] * 1e12:.1f} ps and "
                       f"{pts[-1][1]:.3e} C at {pts[-1][0] * 1e12:.1f} ps: not negative below and "
@@ -733,6 +762,16 @@ def main():
         figs["skew_at_zero_ps"] = float(np.polyval(c, z)) * 1e12
         figs["up_rise_time_ps"] = float(np.nanmean([r[2] for r in near_z])) * 1e12
         figs["dn_rise_time_ps"] = float(np.nanmean([r[3] for r in near_z])) * 1e12
+        lz = [r for r in near_z if np.isfinite(r[4])]
+        if len(lz) >= 2:
+            c = np.polyfit([r[0] for r in lz], [r[4] for r in lz], 1)
+            figs["latch_skew_at_zero_ps"] = float(np.polyval(c, z)) * 1e12
+        else:
+            fail.append(f"{len(lz)} cycles with both latch nodes falling within "
+                        f"{SKEW_SPAN * 1e12:.0f} ps of the zero-charge point (their skew is unmeasured)")
+    if "up_from_zero_ps" in figs and "dn_from_zero_ps" in figs:
+        figs["centre_from_zero_ps"] = (figs["up_from_zero_ps"] + figs["dn_from_zero_ps"]) / 2
+        figs["half_width_ps"] = (figs["up_from_zero_ps"] - figs["dn_from_zero_ps"]) / 2
     else:
         fail.append(f"{len(near_z)} cycles with both up and dn within {SKEW_SPAN * 1e12:.0f} ps of "
                     "the zero-charge point (the skew there is unmeasured)")
