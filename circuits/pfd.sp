@@ -2,8 +2,8 @@
 *
 * Ports: vdd vss ref fb sel up upb dn dnb
 *   up set by the rising edge of (ref AND sel), dn by that of (fb AND sel); once both are high
-*   both reset after the reset loop's delay; while sel = 0 both are held low. upb = NOT up drives
-*   the pump's UP steering, dn and dnb = NOT dn its DN steering.
+*   both reset after the reset loop's delay; while sel = 0 both are held low. upb = NOT up and up
+*   drive the pump's UP steering, dn and dnb its DN steering (cpump.sp).
 *
 * Topology: a replica front end on each input, two identical precharged cells (the dynamic PFD of
 * "Design of High-Order Delay-Locked Loops for Frequency Selectivity", section 3.1: precharge,
