@@ -206,3 +206,36 @@ def test_model_line_requires_every_key():
         mp.model_line({k: v for k, v in p.items() if k != "tdo"})
     with pytest.raises(ModelError):
         mp.model_line(dict(p, trst=0.0))
+
+
+def _spread_run(calls, tu, td, gain):
+    """A fake block whose measured dt is the target's times `gain` (the cycles' offsets spread a
+    bracket's target width in measured dt), thresholds tu (up) and td (dn) in measured dt."""
+    def run(dts, tag):
+        calls.append(list(dts))
+        out = []
+        for dt in dts:
+            m = dt * gain
+            out.append(_row(dt, m, (20 + 0.7 * m / PS) * PS, (19 - 0.5 * m / PS) * PS,
+                            (4 + m / PS) * PS, lu=int(m > tu), ld=int(-m > td)))
+        return out
+    return run
+
+
+def test_sweep_halves_a_bracket_that_stays_wide_in_measured_dt():
+    """A 0.25 ps target bracket that measures 0.35 ps wide (gain 1.4, as ld_dn's 8.703 .. 9.056
+    ps in the loop bench at ff, N = 16): one run more halves it, and only that run is added."""
+    calls = []
+    f = mp.sweep(_spread_run(calls, 5.13 * PS * 1.4, 8.9 * PS * 1.4, 1.4), lambda s: None, "fake")
+    assert len(calls) == 4
+    for b in (f["thr_up_bracket"], f["thr_dn_bracket"]):
+        assert b[1] - b[0] <= mp.RES + mp.DT_SLACK
+
+
+def test_sweep_fails_when_the_halvings_do_not_narrow_the_bracket():
+    """A measured dt that moves 6 times as fast as the target: after EXTRA_HALVINGS runs more the
+    bracket is still too wide, and the sweep raises (no figure from a wide bracket)."""
+    calls = []
+    with pytest.raises(mp.MeasError, match="wider than"):
+        mp.sweep(_spread_run(calls, 5.13 * PS * 6, 8.9 * PS * 6, 6.0), lambda s: None, "fake")
+    assert len(calls) == 3 + mp.EXTRA_HALVINGS

@@ -67,7 +67,8 @@ lock_sense bench's bisections "from 0"). The three runs: COARSE targets (3 ps ap
 points inside each flag's bracket (0.75 ps apart), then two inside that (0.25 ps apart); the
 threshold is the middle of the last bracket between the largest measured dt that read 0 and the
 smallest that read 1 (a flag must be monotonic in dt over all its tests, and the last bracket no
-wider than RES + DT_SLACK). Every cycle's measured dt must lie within DT_TOL of its target, up and
+wider than RES + DT_SLACK; a bracket still wider in measured dt after the three runs, since the
+cycles' offsets spread its target width, is halved by up to EXTRA_HALVINGS runs more). Every cycle's measured dt must lie within DT_TOL of its target, up and
 dn must each rise and fall once in every comparison, sel must be high over it.
 
 Model (model_params): pfd.va alone (model_deck), driven by ideal PWL sources of the same times
@@ -138,6 +139,9 @@ COARSE = tuple(float(x) * 1e-12 for x in np.arange(2.0, 30.0, 3.0))   # targets 
 SUBDIV = (4, 3)           # the later runs split each bracket into this many parts: 3 ps / 4 /
                           # 3 = 0.25 ps, the resolution asked for
 RES = 0.25e-12            # the last bracket's width at most (measured dt), plus DT_SLACK
+EXTRA_HALVINGS = 2        # runs after SUBDIV's that halve a flag's bracket still wider than that
+                          # in measured dt (the loop bench at ff, N = 16 with the steering pump:
+                          # ld_dn's last bracket 8.703 .. 9.056 ps after SUBDIV's runs)
 DT_SLACK = 0.05e-12       # measured brackets differ from target ones by the cycles' offsets
 DT_TOL = 1.5e-12          # a cycle's measured dt within this of its target (0.4 ps at 0.15 fF)
 REPEAT_TOL = 0.1e-12      # the runs' coincident figures agree within this
@@ -390,6 +394,21 @@ def sweep(run, log, what, timing=True):
         if level < len(SUBDIV):
             n = SUBDIV[level]
             tests = interior(bu[2], bu[3], n) + [-x for x in interior(bd[2], bd[3], n)]
+    for extra in range(EXTRA_HALVINGS):
+        # a bracket still wider than RES + DT_SLACK in measured dt (the cycles' offsets spread
+        # its target width): halve that flag's target bracket, one more run, a fixed count
+        wide = [(b, sign) for b, sign in ((bu, 1), (bd, -1)) if b[1] - b[0] > RES + DT_SLACK]
+        if not wide:
+            break
+        tests = [sign * x for b, sign in wide for x in interior(b[2], b[3], 2)]
+        tag = f"{what} {len(SUBDIV) + 2 + extra}"
+        rows = run_plan(run, run_targets(first, tests), tag)
+        check_flags(rows, tag)
+        if timing:
+            tim.append(timing_at_zero(rows, tag))
+        allrows += rows
+        bu = bracket(allrows, "ld_up")
+        bd = bracket(allrows, "ld_dn")
     for b, flag in ((bu, "ld_up"), (bd, "ld_dn")):
         if b[1] - b[0] > RES + DT_SLACK:
             raise MeasError(f"{what}: {flag}'s last bracket {b[0] * 1e12:.3f} .. "
