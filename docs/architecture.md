@@ -185,7 +185,7 @@ stops lies in benches/acq.py. Not run: any offset start (ACQ_OFFSET), tt and ss_
 | `divider` | `vdd vss clk nsel rstb div last` | TSPC, counts falling edges of `clk`; nsel = 0: N = 16, 1: N = 24; `div` is a clock at f/N for the logic; `rstb` = 0 resets |
 | `sel_gate` | `vdd vss last clk ref inj_en sel out fb selm` | `sel` and `selm` set on the rising edge of `clk` (= ring `y`, the mux output) while `last`; `sel` (PFD, lock_sense) reset while `ref` and `out` are high, `selm` (the mux) once `ref` and `fb` are high in the window, else with `sel` |
 | `pfd` | `vdd vss ref fb sel up upb dn dnb` | UP on the rising edge of (ref AND sel), DN on that of (fb AND sel), each input through a copy of its mux path ("Static phase" above), both reset after a delay once both are high, and held reset while sel is low |
-| `cpump` | `vdd vss vbn vbp up upb dn dnb c0 c1 c2 c3 c4 c5 out` | UP sources, DN sinks code x 0.5 uA (code 1 to 63) |
+| `cpump` | `vdd vss vbn vbp up upb dn dnb c0 c1 c2 c3 c4 c5 out` | UP sources, DN sinks code x 0.5 uA (code 1 to 63); both always on, each steered between `out` and a shared dummy node that a servo on DN's gate holds at `out`, so that DN = UP (circuits/cpump.sp) |
 | `lpf` | `vdd vss vbn iin vctrl fmid flo fhi r0 r1 r2 r3 r4` | integrating C on `iin`, unity-gain Sallen-Key around a differential-pair follower to `vctrl`; fmid/flo/fhi force the control to its mid, low, high voltage; r0..r4 trim R1 and R2 (k = 0.76 + 0.02 code) |
 | `rc_cal` | `vdd vss vbn en ref r0 r1 r2 r3 r4 q` | RC replica of the filter's time constants with the same trim; q = 1 when its time constant at this code is shorter than its target (half a reference period to vdd/2) |
 | `lock_sense` | `vdd vss ref fb sel up dn ld_up ld_dn ld_cmp` | each channel latches its own PFD output's rising edge for the rest of the sel window and, a fixed gate delay later, samples whether the other's has come (the node it samples is not precharged until its own clock has passed, by construction); two identical channels: a flag when the phase error is beyond about 10 ps; `ld_cmp` changes level once in every window in which the UP channel sampled (a comparison made), and holds otherwise (ref and fb kept in the port list, not used) |

@@ -1,5 +1,7 @@
 # pfd: the DN cell was armed at sel's rise while the fb front end's fi was still high
 
+**Not on main**: the arming with the reset from the outputs is commit 1bfb05a of branch i29-pfd, merged into main and then set back to main's PFD (commit 7cf5817), since its ff loop runs fell into the kit's step trap at the last retry (section "Armed again, with the reset from the outputs" below; docs/failures/step-trap-cause.md, last section). Main's PFD is the unarmed cell.
+
 **Not in main's cut**: the change this note describes is on its branch, not on main (docs/failures/issue23-main-cut.md).
 
 **Seen (read in the netlist, then measured).** The fb front end's load copy (28 + 2 fins, its

@@ -1,5 +1,7 @@
 # pfd: a shorter reset pulse from the raw cell nodes made the late output a runt
 
+**Not on main**: the reset from the output stages is on branch i29-pfd (commits 0b2a04e, and 1bfb05a with the DN arming), which main merged and then set back to its own PFD (commit 7cf5817): every ff loop run on either fell into the kit's step trap at its last retry (docs/failures/step-trap-cause.md, last section). circuits/pfd.sp on main is the NOR reset from the raw cell nodes, 19.7 ps at tt.
+
 **Seen.** The issue "A pump that matches ..." asked for a shorter both-on time (the PFD's reset
 pulse, 19.7 ps at tt) with no dead zone; its attempt 3 (docs/failures/cpump-matching.md) took the
 reset NOR's PMOS to slvt: 14.3 ps at tt, but the width gain near dt = 0 rose from -1.08 to -1.24
