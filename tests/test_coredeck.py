@@ -621,6 +621,10 @@ def test_core_deck_drives_the_reference_through_the_clock_buffer(env):
      "Warning: singular matrix: b\n", False),
     ("Warning: singular matrix: a\nWarning: Dynamic gmin stepping failed\n"
      "Note: true gmin stepping completed\n", False),
+    # one stepping that prints two warnings on its way (the PFD model's operating point at ff)
+    ("Note: Starting dynamic gmin stepping\nWarning: singular matrix:  check node xrb.rb\n"
+     "Warning: singular matrix:  check node n.xrb.npc#t\nNote: Dynamic gmin stepping completed\n",
+     True),
 ])
 def test_check_log_resolved_singular_matrix(log, ok):
     if ok:

@@ -59,15 +59,32 @@ BAD_LINES = ("Timestep too small", "singular matrix", "simulation(s) aborted",
              "unknown subckt", "could not find", "fatal")
 
 
+def singular_resolved(text):
+    """Whether every 'singular matrix' warning in a log of operating points is resolved: a gmin
+    stepping that completes after it resolves every warning since the last completed one (one
+    stepping may print several warnings on its way: the PFD model's operating point at ff with
+    the steering pump printed two, then "Dynamic gmin stepping completed"); a failed stepping, or
+    a warning with no completed stepping after it, is not resolved."""
+    unresolved = 0
+    for line in text.lower().splitlines():
+        if "stepping failed" in line:
+            return False
+        if "singular matrix" in line:
+            unresolved += 1
+        elif "gmin stepping completed" in line:
+            unresolved = 0
+    return unresolved == 0
+
+
 def check_log(text, deck_path, log_path, op_singular_ok=False):
     """Raise SimError when the log of a run holds a line that ngspice prints on a failure. With
-    op_singular_ok, 'singular matrix' warnings are accepted when as many gmin steppings completed
-    (each one resolved: the rule of model_meas._run_ops); a failed stepping still fails."""
+    op_singular_ok, 'singular matrix' warnings are accepted when a completed gmin stepping
+    follows each (singular_resolved; model_meas._run_ops, whose warnings and notes land in two
+    files, counts them instead)."""
     low = text.lower()
     for bad in BAD_LINES:
         if bad.lower() in low:
-            if (bad == "singular matrix" and op_singular_ok and "stepping failed" not in low
-                    and low.count("singular matrix") <= low.count("gmin stepping completed")):
+            if bad == "singular matrix" and op_singular_ok and singular_resolved(text):
                 continue
             raise SimError(f"ngspice reported '{bad}' on {deck_path}; see {log_path}")
 
