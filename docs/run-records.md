@@ -4,6 +4,16 @@ The narrative of each stop's runs and circuit changes, moved out of the README, 
 current results table, its runs and the cost. Newest first. Each figure names the run that made it;
 each stop's results table stands in the README of that stop's last commit.
 
+## Issue "The logic routed on ASAP7, four planted faults, a datasheet generated from the runs, and the release run" (stop of 2026-12-22 to 23)
+
+The stop put the logic's flow, four planted faults, the register map's source and the generated
+datasheet on main. Its runs (a), `.ci/run` on a clean clone of d328a7b (2026-12-22 22:39 to 23:32
+UTC, 52 min 51 s, 341.7 core-minutes) and (b), `make wire` in the same clone (23:35 to 00:28
+UTC), both SIGNOFF PASS, and the release run on 71bb669 (00:36 to 01:26 UTC, SIGNOFF PASS), make
+the README's table of c11382d; run (c), `.ci/run` on a clean clone of 348869f (01:31 to 02:21 UTC,
+50 min 3 s, 325.5 core-minutes, SIGNOFF PASS), gave the same figures. The README of c11382d holds
+each bench's time in those runs.
+
 ## Issue "A pump that matches, lock sensing that holds by construction, and benches that run wherever the specification reaches" (stops of 2026-12-22)
 
 The first stop merged the issue's circuit and bench changes, found the ff loops running at a
