@@ -208,6 +208,7 @@ The behavioural loop model (benches/model.py, model/).
 - [model-lock-sense-window.md](model-lock-sense-window.md): Loop model: the lock sense's sample did not complete before sel fell, and ld_cmp stuck at mid-supply
 - [model-step-check-memory.md](model-step-check-memory.md): Model bench: with the measured memory, the step check against a memory-free linear loop missed 10 %
 - [model-mux-on-selm.md](model-mux-on-selm.md): Loop model: the model mux on selm handed the injection back in the middle of its edge
+- [model-pfd-op-and-bracket.md](model-pfd-op-and-bracket.md): model: the PFD's measurement stopped twice on the steering pump at ff
 
 ## behavioural loop (retired)
 

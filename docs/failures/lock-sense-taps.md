@@ -149,3 +149,31 @@ window does not move with it.
 2, Cm 0.17 fF (both in the note above: four of eight met); 3, this cut: matched taps and a gate
 load for tau, six of eight met on i29-pfd's PFD and main's pump, ff missed on the DN side
 (best: -6.31 ps at 0.30 fF, -5.70 at 0.15 fF).
+
+## On main: main's PFD with the steering pump (2026-12-23)
+
+Main keeps its PFD (the armed PFD of 1bfb05a falls into the kit's step trap in the ff loop:
+docs/failures/pfd-dn-arming-race.md) and takes the steering pump (docs/failures/
+cpump-steering-servo.md), so this cut was measured again on main's circuits: `signoff sim
+benches/design.toml lock_sense --corner C [-D wire_ff=0.30] --out build/ls-C-W` in a worktree of
+ff9fe52 (2026-12-23 08:40 to 08:51 UTC, fifteen design runs at once on eight cores). Thresholds
+from the zero-charge point (up / dn), the window's centre and half-width, the latch nodes' skew at
+zero charge and the zero-charge point itself, ps:
+
+| corner | load | up / dn | centre | half-width | latch skew at zero | zero charge | aim |
+|---|---|---|---|---|---|---|---|
+| tt | 0.15 fF | +11.73 / -5.41 | +3.16 | 8.57 | -2.96 | -13.80 | missed |
+| ss | 0.15 fF | +13.26 / -8.21 | +2.53 | 10.73 | -2.29 | -18.09 | missed |
+| ss_cold | 0.15 fF | +12.40 / -5.83 | +3.28 | 9.11 | -3.12 | -23.38 | missed |
+| ff | 0.15 fF | +9.59 / -5.66 | +1.97 | 7.62 | -1.81 | -8.09 | missed |
+| tt | 0.30 fF | +14.32 / -4.55 | +4.88 | 9.43 | -4.57 | -16.24 | missed |
+| ss | 0.30 fF | +16.07 / -7.46 | +4.31 | 11.77 | -4.10 | -20.98 | missed |
+| ss_cold | 0.30 fF | - | - | - | - | - | no figure: the bench stopped ("the pump's charge changes sign 3 times over dt") |
+| ff | 0.30 fF | +12.18 / -4.85 | +3.66 | 8.51 | -3.60 | -10.39 | missed |
+
+Every run that reached its figures held (hold_ok 1). The window's centre lies +2.0 to +4.9 ps from
+the zero-charge point (the latch skew at zero -1.8 to -4.6 ps): on main's PFD the steering pump
+balances that far from the PFD cells' coincidence, on which the matched taps centre the window,
+and the offset grows with the wire load (+1.7 ps from 0.15 to 0.30 fF at tt and ff). The aim is
+missed at this design; attempt 3 of 3 (signoff/pending, lock-sense-thresholds). The ss_cold,
+0.30 fF run stopped in the bench's zero-charge search, a bench limit of this design not mended.
