@@ -17,7 +17,7 @@
 *      Its drain us is steered: Nuop (gate upb) to out while up = 1, else Nudp (gate upd) to dum.
 *   3. DN: Ndo is always on; its drain ds goes by Ndon (gate dn) to out while dn = 1, else by
 *      Nddn (gate dnb) to dum. No switch sits in a current device's source, so no source node
-*      discharges after a switch opens (the off-edge charge that set main's spread:
+*      discharges after a switch opens (the off-edge charge of a source-switched pump:
 *      docs/failures/cpump-off-edge-charge.md, cpump-matching.md).
 *   4. Servo: while both are off, UP flows into dum and DN out of it, so KCL on dum forces
 *      I(Ndo) = I(Nuo) once the amplifier Na1..Na4 has set Ndo's gate nd so that v(dum) = v(out):
@@ -30,7 +30,7 @@
 *   5. Replicas: Nur (= Nuo, gate pur) goes to dum by Nurp while up = 1, Ndr (= Ndo, gate ndr)
 *      by Ndrn while dn = 1. So dum stays balanced in every state: during one-sided pulses in
 *      the transient, and in DC with up or dn held at 1, where the benches measure UP and DN
-*      (model, osc): DN then equals UP through the replica, as main's replica pump did. Their
+*      (model, osc): DN then equals UP through the replica. Their
 *      gates sit behind Rpr/Cpr, Rdr/Cdr (100 kOhm, 50 fF): their drains jump by about 0.35 V
 *      when their switch closes, and that kick on nd moved DN by 16 mV of gate during the pulse.
 *   6. Make/break: UP's pair switches on upb (to out) and upd = up through an always-on
@@ -51,8 +51,8 @@
 *   Amplifier: Na1, Na2 nmos_lvt 32 fins l=1200n (offset 20 mV / sqrt(32) a device; the long
 *     channel keeps its current to tens of uA at out = 0.55 V), Na3, Na4 pmos_lvt 64 fins
 *     l=200n (stronger than the inputs at every common mode, or the offset rose to 150 mV at
-*     0.55 V). Its offset acts twice: through the switched nodes' capacitance (1.8 aC per mV
-*     with the first cut's 4-fin gates, ideal pulses) and through gds/I of Nuo and Ndo.
+*     0.55 V). Its offset acts twice: through the switched nodes' capacitance (about 1.8 aC
+*     per mV, ideal pulses) and through gds/I of Nuo and Ndo.
 *   UP/DN match (servoed): sigma(dI/I) 0.39 % at code 24, out 0.3514 V, tt, from the seeds'
 *     offsets v(dum) - v(out) (sigma 6.7 mV) times (gds(Nuo) + gds(Ndo)) / I, by .op on the pump's
 *     own draws (20 mV / sqrt(nfin), seeds 1..20; 2026-12-23 07:49 UTC); the idle currents agree

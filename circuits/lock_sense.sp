@@ -4,7 +4,7 @@
 * delay tau after its input rose, whether dn has risen; the DN channel the same with up and dn
 * swapped. ld_up = 1: dn came more than about tau after up (the reference led, the ring is late);
 * ld_dn = 1: up came more than about tau after dn. Window: about +-10 ps (specification, "in
-* lock" on e_k) about the point where the PFD's cells fire together; on main's PFD the steering
+* lock" on e_k) about the point where the PFD's cells fire together; on this PFD the steering
 * pump's zero-charge point lies 2 to 5 ps from it (docs/failures/lock-sense-taps.md, "On main"),
 * and the window with it. Read by the lock detector
 * (rtl/rotrak_lockdet.sv) as good or bad cycles. ld_cmp changes level once in every window in
