@@ -68,8 +68,9 @@ points inside each flag's bracket (0.75 ps apart), then two inside that (0.25 ps
 threshold is the middle of the last bracket between the largest measured dt that read 0 and the
 smallest that read 1 (a flag must be monotonic in dt over all its tests, and the last bracket no
 wider than RES + DT_SLACK; a bracket still wider in measured dt after the three runs, since the
-cycles' offsets spread its target width, is halved by up to EXTRA_HALVINGS runs more). Every cycle's measured dt must lie within DT_TOL of its target, up and
-dn must each rise and fall once in every comparison, sel must be high over it.
+cycles' offsets spread its target width, is halved by up to EXTRA_HALVINGS runs more). Every
+cycle's measured dt must lie within DT_TOL of its target, up and dn must each rise and fall once
+in every comparison, sel must be high over it.
 
 Model (model_params): pfd.va alone (model_deck), driven by ideal PWL sources of the same times
 (its inputs have the target dt exactly), instances side by side where a run tries several
