@@ -169,14 +169,17 @@ def edge_pacer(windows):
             "Repace epace epacen 1\nCepace epacen 0 1p")
 
 
-def closed_run(work, name, band, code, rtrim, ndiv, vdd, coarse, windows, keep_raw, log=None):
+def closed_run(work, name, band, code, rtrim, ndiv, vdd, coarse, windows, keep_raw, log=None,
+               step_ps=STEP_PS, after_ns=AFTER_NS):
     """The closed-loop run, steered while it runs (benches/lib/closed_driver.py): the filter
     forced to mid until RELEASE_NS, then free; the reference step LOCK_SPAN_NS after the lock that
     the run shows (benches/lib/steplan.py), the windows of finer steps on from STATIC_NS +
     FINE_LEAD_NS before it, the stop AFTER_NS and one reference period after it. A run that falls
     into the kit's step trap is made again at each of TRAP_RETRY_PS in turn. Returns (data, the
     timeline: t_rel, t_step (None when the loop showed no lock and the run ended early), tstop,
-    and the driver's record, wall seconds)."""
+    and the driver's record, wall seconds). step_ps and after_ns: the step and the span after it
+    (the loop bench's STEP_PS and AFTER_NS; the thermal bench makes a step of 0 ps and stops
+    soon after it)."""
     t_rel = RELEASE_NS * 1e-9
     folder = os.path.join(work, name)
     os.makedirs(folder, exist_ok=True)
@@ -186,8 +189,8 @@ def closed_run(work, name, band, code, rtrim, ndiv, vdd, coarse, windows, keep_r
     plan_path = os.path.join(folder, "plan.json")
     pulse = ref_pulse_params(vdd)
     fmid = f"PWL(0 0 100p {{vdd}} {t_rel:.4e} {{vdd}} {t_rel + 10e-12:.4e} 0)"
-    pacer = ("Vpg pg 0 0\n" + edge_pacer([(w[0] * 1e-12, w[1] * 1e-12, w[2] * 1e-12)
-                                           for w in windows])) if windows else ""
+    pacer = "Vpg pg 0 0" + ("\n" + edge_pacer([(w[0] * 1e-12, w[1] * 1e-12, w[2] * 1e-12)
+                                               for w in windows]) if windows else "")
     ref = "PULSE(" + " ".join(f"{x:.9e}" for x in pulse) + ")"
     rdrv = bitdrive.resistance(work, log=log)
     rref = bitdrive.resistance(work, log=log, cell=bitdrive.CLOCK_CELL)
@@ -198,8 +201,8 @@ def closed_run(work, name, band, code, rtrim, ndiv, vdd, coarse, windows, keep_r
                 os.remove(old)
         plan = closed_driver.make_plan(
             t_rel=t_rel, t_ref0=T_REF_NS * 1e-9, tref=TREF, ndiv=ndiv, vdd=vdd, tmax=tmax,
-            pulse=pulse, step=STEP_PS * 1e-12, check=CHECK_NS * 1e-9,
-            fine_lead=(STATIC_NS + FINE_LEAD_NS) * 1e-9, after=AFTER_NS * 1e-9,
+            pulse=pulse, step=step_ps * 1e-12, check=CHECK_NS * 1e-9,
+            fine_lead=(STATIC_NS + FINE_LEAD_NS) * 1e-9, after=after_ns * 1e-9,
             tol=LOCK_TOL_PS * 1e-12, max_lock=MAX_LOCK_NS * 1e-9,
             span=LOCK_SPAN_NS * 1e-9, margin=LOCK_MARGIN_NS * 1e-9)
         with open(plan_path, "w") as f:
