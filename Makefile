@@ -3,6 +3,8 @@
 #               (build/signoff-main.txt) and copies the plots to docs/plots/; fails when signoff
 #               fails (SIGNOFF FAIL or ERROR)
 #   make wire   the same at the doubled wire load (0.30 fF), build/signoff-wire.txt; not in CI
+#   make thermal  codes calibrated at one end of 0 to 105 C, the loop run at the other (design rows
+#               temp_hold, temp_hold_freq), build/signoff-thermal.txt; not in CI
 #   make moves  docs/wire-load-moves.md from the last 0.15 fF run (make test or make main) and make wire
 #   make test   the Python tests of the measurement code, then the whole sign-off run (all benches at
 #               every corner the limits name); prints signoff/pending
@@ -18,7 +20,7 @@ PY    := $(VENV)/bin/python
 CFG   := signoff/rotrak.toml
 JOBS  ?= $(shell nproc)
 
-.PHONY: venv osc filter loop16 loop24 model16 model24 logic flow plots layout-png flow-drc main wire moves pytest signoff test clean
+.PHONY: venv osc filter loop16 loop24 model16 model24 logic flow plots layout-png flow-drc main wire thermal moves pytest signoff test clean
 
 # A run's record beside its log (tools/wire_moves.py reads it): the commit, whether the tree had
 # changes, and the start and end in UTC.
@@ -99,6 +101,17 @@ wire: $(PY)
 	$(call META_START,build/signoff-wire.meta)
 	set -o pipefail; signoff run $(CFG) -D wire_ff=0.30 -j $(JOBS) | tee build/signoff-wire.txt; rc=$$?; \
 	  $(call META_END,build/signoff-wire.meta); exit $$rc
+
+# The codes calibrated at one end of 0 to 105 C held while the loop runs at the other (benches/
+# design.toml, rows temp_hold and temp_hold_freq; benches/thermal.py): the thermal bench at tt, ss
+# and ff, the loop at 0 and 105 C, N = 16 and 24 (12 runs), build/signoff/thermal; not in CI
+# (README, "Cost"). signoff's spec group of the design checks runs only the rows' bench; its
+# verdict is SIGNOFF PARTIAL, so the target fails when a row is missed.
+thermal: $(PY)
+	mkdir -p build
+	$(call META_START,build/signoff-thermal.meta)
+	set -o pipefail; signoff run benches/design.toml --only spec -j $(JOBS) --out build/signoff/thermal \
+	  | tee build/signoff-thermal.txt; rc=$$?; $(call META_END,build/signoff-thermal.meta); exit $$rc
 
 # The move report: the 0.15 fF run of make test (CI) or, if newer, of make main, against make wire.
 BASE_LOG = $(shell ls -t build/signoff-test.txt build/signoff-main.txt 2>/dev/null | head -n 1)
