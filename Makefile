@@ -104,14 +104,16 @@ wire: $(PY)
 
 # The codes calibrated at one end of 0 to 105 C held while the loop runs at the other (benches/
 # design.toml, rows temp_hold and temp_hold_freq; benches/thermal.py): the thermal bench at tt, ss
-# and ff, the loop at 0 and 105 C, N = 16 and 24 (12 runs), build/signoff/thermal; not in CI
-# (README, "Cost"). signoff's spec group of the design checks runs only the rows' bench; its
-# verdict is SIGNOFF PARTIAL, so the target fails when a row is missed.
+# and ff, the loop at 0 and 105 C, N = 16 and 24 (12 runs, the rows' own `at`), in
+# build/signoff/thermal, whose spec/table.md holds each row's verdict; not in CI (README, "Cost").
+# `signoff sim`, since `signoff run` on benches/design.toml would judge the specification's rows
+# too, which have no bench there.
 thermal: $(PY)
 	mkdir -p build
 	$(call META_START,build/signoff-thermal.meta)
-	set -o pipefail; signoff run benches/design.toml --only spec -j $(JOBS) --out build/signoff/thermal \
-	  | tee build/signoff-thermal.txt; rc=$$?; $(call META_END,build/signoff-thermal.meta); exit $$rc
+	set -o pipefail; signoff sim benches/design.toml thermal --corner tt,ss,ff -j $(JOBS) \
+	  --out build/signoff/thermal | tee build/signoff-thermal.txt; rc=$$?; \
+	  $(call META_END,build/signoff-thermal.meta); exit $$rc
 
 # The move report: the 0.15 fF run of make test (CI) or, if newer, of make main, against make wire.
 BASE_LOG = $(shell ls -t build/signoff-test.txt build/signoff-main.txt 2>/dev/null | head -n 1)

@@ -638,3 +638,31 @@ def test_check_log_resolved_singular_matrix(log, ok):
             spice.check_log(log, "d.sp", "d.log", op_singular_ok=True)
     with pytest.raises(spice.SimError, match="singular matrix"):
         spice.check_log(log, "d.sp", "d.log")
+
+
+# ---- search_outcomes: every band the logic's search can end at, from real-valued counts
+
+def _freq(counts, ndiv=24):
+    """code -> Hz from code -> real count over 80 reference cycles."""
+    return {c: x * ndiv / (80 * 4e-9) for c, x in counts.items()}
+
+
+def test_search_outcomes_one_or_two_bands():
+    # a bracket 11 (x 79.5) / 12 (x 75.1): 12 always, 11 never (it reads 79 or 80)
+    base = {8: 95.0, 24: 50.0, 11: 79.5, 12: 75.1}
+    assert coredeck.search_outcomes(_freq(base), 24) == [12]
+    # 11 at 78.6 may read 78: both
+    assert coredeck.search_outcomes(_freq({**base, 11: 78.6}), 24) == [11, 12]
+    # 12 at exactly 78 may read 79: 13 too
+    assert coredeck.search_outcomes(_freq({**base, 11: 80.5, 12: 78.0}), 24) == [12, 13]
+
+
+def test_search_outcomes_at_the_ends_and_unfinished():
+    slow = {c: 70.0 - c for c in range(32)}           # every band at most 78: band 0 alone
+    assert coredeck.search_outcomes(_freq(slow), 24) == [0]
+    fast = {c: 120.0 - c for c in range(32)}          # every band too fast: 31 (x(30) 90)
+    assert coredeck.search_outcomes(_freq(fast), 24) == [31]
+    edge = {**fast, 30: 78.5, 31: 78.2}          # 31 too fast, 30 may read 78
+    assert coredeck.search_outcomes(_freq(edge), 24) == [30, 31]
+    with pytest.raises(spice.SimError, match="no finished"):
+        coredeck.search_outcomes(_freq({8: 95.0, 24: 50.0}), 24)

@@ -255,3 +255,57 @@ def test_check_injected_edges_buffer_delays_must_agree_either_end(where):
             with pytest.raises(lm.LockMeasError, match="buffer delays"):
                 lm.check_injected_edges(t_ring, tc, cyc2)
     assert len(cyc) == len(cyc2)
+
+
+def rest_train(n_rest=16, runt=True, buf_rest=60e-12, **kw):
+    """train(), with n_rest free-running out edges (period T_OUT) before it, copied to clk_out
+    buf_rest later, and with runt one more out edge between them and the first injected cycle
+    that clk_out does not copy (a runt at an injection before the release)."""
+    t_ref, t_ring, t_clk = train(**kw)
+    rest = t_ring[0] - 2 * T_OUT - T_OUT * np.arange(n_rest)[::-1]
+    extra = [t_ring[0] - 0.5 * T_OUT] if runt else []
+    ring = np.concatenate((rest, extra, t_ring))
+    clk = np.concatenate((rest + buf_rest, t_clk))
+    return t_ref, ring, clk
+
+
+def test_check_injected_edges_rest_pairing_passes_a_runt():
+    t_ref, t_ring, t_clk = rest_train()
+    cyc = cycles_of(t_ref, t_clk)
+    # paired from the start, the runt puts every clk_out edge a period and 60 ps after its out edge
+    with pytest.raises(lm.LockMeasError, match="do not pair"):
+        lm.check_injected_edges(t_ring, t_clk, cyc)
+    r = lm.check_injected_edges(t_ring, t_clk, cyc, rest_pairs=16)
+    assert r["pair_offset"] == -1
+    assert r["buffer_delay"] == pytest.approx(60e-12, abs=1e-15)
+    assert r["ref_to_out"] == pytest.approx(30e-12, abs=1e-15)
+    # without the runt the offset is 0 and the answer the same
+    t_ref, t_ring, t_clk = rest_train(runt=False)
+    r0 = lm.check_injected_edges(t_ring, t_clk, cycles_of(t_ref, t_clk), rest_pairs=16)
+    assert r0["pair_offset"] == 0 and r0["buffer_delay"] == pytest.approx(60e-12, abs=1e-15)
+
+
+def test_check_injected_edges_rest_pairing_still_fails_long_paths():
+    # a buffer of 150 ps at rest and after: reference to clk_out beyond a period (the first clk_out
+    # edge after the reference edge is the natural edge's copy)
+    # (the first cycle then begins an edge earlier, so 12 edges at rest)
+    t_ref, t_ring, t_clk = rest_train(buf=150e-12, buf_rest=150e-12, runt=False)
+    with pytest.raises(lm.LockMeasError, match="not the copy"):
+        lm.check_injected_edges(t_ring, t_clk, cycles_of(t_ref, t_clk), rest_pairs=12)
+    # delays at rest beyond a period
+    t_ref, t_ring, t_clk = rest_train(buf_rest=180e-12)
+    with pytest.raises(lm.LockMeasError, match="at rest"):
+        lm.check_injected_edges(t_ring, t_clk, cycles_of(t_ref, t_clk), rest_pairs=16)
+
+
+def test_check_injected_edges_rest_pairing_delay_must_match():
+    # the cycles' delay (60 + 80 ps) half a period off the delay at rest (60 ps): no offset fits
+    t_ref, t_ring, t_clk = rest_train(buf=140e-12)
+    with pytest.raises(lm.LockMeasError, match="0 pairings"):
+        lm.check_injected_edges(t_ring, t_clk, cycles_of(t_ref, t_clk), rest_pairs=12)
+    # too few edges at rest, or more than lie before the cycles
+    t_ref, t_ring, t_clk = rest_train()
+    cyc = cycles_of(t_ref, t_clk)
+    for n in (1, 10 ** 6):
+        with pytest.raises(lm.LockMeasError, match="at rest"):
+            lm.check_injected_edges(t_ring, t_clk, cyc, rest_pairs=n)

@@ -300,6 +300,27 @@ def band_search_step(freq, target):
     return "measure", [a + 1]
 
 
+def search_outcomes(freq, ndiv):
+    """Every band that the logic's search can end at, given the search's real-valued frequencies
+    at flo (freq: code -> Hz, as steered_presets returns them, holding the bracket band_search_step
+    ended on): a count of a window of 80 reference cycles reads floor(x) or floor(x) + 1 of the
+    real count x, by the window's phase against div, so a band whose x lies within a count of
+    KEEP_LO_COUNT may read either side. With the bracket a, a + 1 (x(a) > 78 >= x(a + 1)): a + 1
+    always; a when x(a) < 79 (it may read 78); a + 2 when x(a + 1) >= 78 (it may read 79). At the
+    ends of the bank: band 0 when it is slow enough; band 31 when every band is too fast, and 30
+    with it when x(30) < 79. Returns sorted codes. SimError when freq holds no finished search."""
+    x = {c: f * COUNT_CYCLES * TREF / ndiv for c, f in freq.items()}
+    what, band = band_search_step(freq, band_target(ndiv))
+    if what != "done":
+        raise spice.SimError("search_outcomes: the frequencies hold no finished band search")
+    out = {band}
+    if band - 1 in x and x[band - 1] > KEEP_LO_COUNT and x[band - 1] < KEEP_LO_COUNT + 1:
+        out.add(band - 1)
+    if band <= 30 and x[band] >= KEEP_LO_COUNT:
+        out.add(band + 1)
+    return sorted(out)
+
+
 def pick_band(work, ndiv, vdd, log, rtrim):
     """The fastest band whose count with the filter forced low is at most KEEP_LO_COUNT (module
     docstring).

@@ -266,6 +266,9 @@ read_slang) and KLayout (`$PYTHON_EXE`'s klayout module draws the layout's pictu
                  # build/signoff-main.txt, plots to docs/plots/; fails when signoff fails
     make wire    # the doubled-load rerun (every wire load 0.30 fF, specification section 7):
                  # the whole sign-off run in build/signoff/rotrak-w0.30; not in CI (README, "Results")
+    make thermal # codes calibrated at one end of 0 to 105 C held while the transistor loop runs
+                 # at the other (design rows temp_hold, temp_hold_freq at tt, ss, ff, both run
+                 # temperatures and modes; benches/thermal.py); not in CI (README, "Cost")
     make moves   # docs/wire-load-moves.md and docs/plots/tuning_wire.png (tools/wire_moves.py)
                  # from the last 0.15 fF run (make test or make main) and make wire's run
     make flow    # the logic's flow bench alone; make layout-png draws its picture, make plots
@@ -286,7 +289,11 @@ or one a few codes off it), `handback` (the injection hand-back without the loop
 kick that measures the injection's memory), `divider_ring` (the divider clocked by the ring's
 real out at bands 0, 16, 31 and the filter's three forced levels) and `lock_sense` (the lock-sense
 thresholds about the PFD and pump's zero-charge point, with the real PFD from real edges and the
-pump as its load, and the comparison sign `ld_cmp`).
+pump as its load, and the comparison sign `ld_cmp`). The same file holds the project's own rows
+temp_hold and temp_hold_freq (not the specification's: no locked limit) with their bench
+`thermal`, run by `make thermal` (`signoff sim benches/design.toml thermal --corner tt,ss,ff`:
+every corner and `at` of the rows, each row's verdict in the run's spec/table.md; `signoff run`
+on that file would judge the specification's rows too, which have no bench there).
 
 ## Layout of the project
 
@@ -297,7 +304,8 @@ pump as its load, and the comparison sign `ld_cmp`).
   timing (`sta.tcl`), the core's loads for the SDC (`core_loads.py`) and the report (`report.py`).
 - `model/`: the behavioural model's Verilog-A blocks and its d_cosim wrapper, and the filter's
   design script (`filter_design.py`).
-- `benches/`: `osc.py` (bands), `filter.py` (the RC calibration, then the pole fit), `loop.py`
+- `benches/`: `osc.py` (bands), `filter.py` (the RC calibration, then the pole fit), `thermal.py`
+  (codes from one end of the temperature range, the whole loop at the other), `loop.py`
   (the closed transistor loop and the step against the model; its runs are steered while they
   run by `lib/closed_driver.py` and `lib/free_driver.py`, through `lib/ngshared.py`, with
   `lib/steplan.py` placing the step after the lock), `model.py` (the behavioural loop
@@ -319,6 +327,7 @@ pump as its load, and the comparison sign `ld_cmp`).
   `results_table.py` (writes the results table above from a run's spec/values.csv).
 - `tools/`: `datasheet.py` (docs/datasheet.md from a CI run's and make wire's folders),
   `regmap.py` (the register map's source against the RTL, the logic bench and docs/registers.md),
+  `band_margins.py` (the band search's rule against 0 to 105 C, from the osc bench's band tables),
   `draw_layout.py` (the routed block's picture), `model_table.py`, `wire_moves.py` (the move report
   of the doubled wire load, `make moves`) and `table_moves.py` (every row's move against an
   earlier commit's README results table).
