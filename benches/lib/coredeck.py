@@ -294,6 +294,22 @@ def band_search_step(freq, target):
     return "measure", [a + 1]
 
 
+def search_outcomes(freq, ndiv):
+    """Every band that this logic's search (the slowest band whose count at fmid is at least
+    KEEP_COUNT) can end at, given the search's real-valued frequencies at fmid: a count of a
+    window of 80 reference cycles reads floor(x) or floor(x) + 1 of the real count x. With the
+    bracket a, a + 1 (x(a) >= 81 > x(a + 1)): a always; a + 1 when x(a + 1) >= 80 (it may read
+    81). Returns sorted codes."""
+    x = {c: f * COUNT_CYCLES * TREF / ndiv for c, f in freq.items()}
+    what, band = band_search_step(freq, band_target(ndiv))
+    if what != "done":
+        raise spice.SimError("search_outcomes: the frequencies hold no finished band search")
+    out = {band}
+    if band + 1 in x and KEEP_COUNT - 1 <= x[band + 1] < KEEP_COUNT:
+        out.add(band + 1)
+    return sorted(out)
+
+
 def pick_band(work, ndiv, vdd, log, rtrim):
     """The slowest band whose count at mid control is at least KEEP_COUNT (module docstring).
 

@@ -404,7 +404,10 @@ def grid_offset(t_edges, t0, period, t_from):
     return float(off.mean())
 
 
-def check_injected_edges(t_ring, t_clk, cycles):
+REPAIR_MAX = 3      # check_injected_edges: the pairing's offset from rest sought up to this
+
+
+def check_injected_edges(t_ring, t_clk, cycles, rest_pairs=None):
     """Premise of cycle_errors in a run: the clk_out edge that it takes as cycle k's injected edge
     (the first clk_out edge after reference edge k) is the buffered copy of the ring's injected
     edge (the ring's first out edge after reference edge k), i.e. the delay from the reference
@@ -417,7 +420,15 @@ def check_injected_edges(t_ring, t_clk, cycles):
     other periods) and the delays must agree within a quarter period; the ring's first out edge
     after each reference edge must come within half an output period of it, and its copy must be
     the injected edge taken. Returns a dict: buffer_delay (mean, s), ref_to_out (mean, s),
-    ref_to_clk (largest, s). Raises LockMeasError when a premise fails."""
+    ref_to_clk (largest, s), pair_offset (o below, 0 without rest_pairs). Raises LockMeasError
+    when a premise fails.
+
+    rest_pairs: pair by index from rest only over the run's first rest_pairs edges (a free-running
+    ring before any injection), whose delays must lie between 0 and one period; in the cycles
+    checked, clk_out edge j is then the copy of out edge j - o for the one offset o (at most
+    REPAIR_MAX edges either way) whose delays all lie within a quarter period of those at rest:
+    an out edge that the buffer did not pass (a runt at an injection before the release) or one
+    that it made up shifts the pairing by o, but not the buffer's delay."""
     t_ring = np.asarray(t_ring, dtype=float)
     t_clk = np.asarray(t_clk, dtype=float)
     if not isinstance(cycles, Cycles) or len(cycles) == 0:
@@ -433,7 +444,31 @@ def check_injected_edges(t_ring, t_clk, cycles):
     j0, j1 = int(j.min()) - cycles.n_div, int(j.max())
     if j0 < 0:
         raise LockMeasError("check_injected_edges: the cycles begin before the first edges")
-    d = t_clk[j0:j1 + 1] - t_ring[j0:j1 + 1]
+    o = 0
+    if rest_pairs is not None:
+        n0 = int(rest_pairs)
+        if n0 < 2 or n0 > min(t_ring.size, t_clk.size) or n0 > j0:
+            raise LockMeasError(f"check_injected_edges: {n0} edges at rest, against the cycles "
+                                f"from edge {j0}")
+        d0 = t_clk[:n0] - t_ring[:n0]
+        if d0.min() <= 0 or d0.max() >= period or d0.max() - d0.min() > 0.25 * period:
+            raise LockMeasError(f"check_injected_edges: buffer delays at rest {d0.min() * 1e12:.1f}"
+                                f" to {d0.max() * 1e12:.1f} ps against an output period of "
+                                f"{period * 1e12:.1f} ps")
+        fits = []
+        for oo in range(-REPAIR_MAX, REPAIR_MAX + 1):
+            if j0 - oo < 0 or j1 - oo >= t_ring.size:
+                continue
+            dd = t_clk[j0:j1 + 1] - t_ring[j0 - oo:j1 + 1 - oo]
+            if np.all(np.abs(dd - d0.mean()) <= 0.25 * period):
+                fits.append(oo)
+        if len(fits) != 1:
+            raise LockMeasError(f"check_injected_edges: {len(fits)} pairings of the cycles' edges "
+                                f"agree with the buffer's delay at rest ({d0.mean() * 1e12:.1f} ps)")
+        o = fits[0]
+    if j0 - o < 0 or j1 - o >= t_ring.size:
+        raise LockMeasError("check_injected_edges: out and clk_out edges do not pair")
+    d = t_clk[j0:j1 + 1] - t_ring[j0 - o:j1 + 1 - o]
     if d.min() <= 0 or d.max() >= period or d.max() - d.min() > 0.25 * period:
         raise LockMeasError(f"check_injected_edges: buffer delays {d.min() * 1e12:.1f} to "
                             f"{d.max() * 1e12:.1f} ps against an output period of "
@@ -446,9 +481,9 @@ def check_injected_edges(t_ring, t_clk, cycles):
         raise LockMeasError(f"check_injected_edges: the ring's out edge comes up to "
                             f"{r2o.max() * 1e12:.1f} ps after the reference edge (half a period "
                             f"is {0.5 * period * 1e12:.1f} ps)")
-    if np.any(i != j):
-        raise LockMeasError(f"check_injected_edges: in {int(np.sum(i != j))} cycles the clk_out edge "
-                            "taken as injected is not the copy of the ring's injected out edge")
+    if np.any(i != j - o):
+        raise LockMeasError(f"check_injected_edges: in {int(np.sum(i != j - o))} cycles the clk_out "
+                            "edge taken as injected is not the copy of the ring's injected out edge")
     r2c = cycles.t_inj - cycles.t_ref
     return {"buffer_delay": float(d.mean()), "ref_to_out": float(r2o.mean()),
-            "ref_to_clk": float(r2c.max())}
+            "ref_to_clk": float(r2c.max()), "pair_offset": o}
