@@ -138,46 +138,45 @@ which of the pump's measured parameters lowered the bandwidth was not isolated b
 The bands, the filter's poles, the logic and the flow did not move (the same circuits
 and RTL).
 
-What the issue "A pump whose matching can be bought with area, a PFD armed by construction, and
-a centred lock-sense window" put on main, and what it did not:
-- **The pump** (circuits/cpump.sp; docs/failures/cpump-steering-servo.md, ten attempts): no
-  switch in any current source. The UP source and the DN sink are always on, each steered by a
-  single slvt switch (4 fins) between `out` and one shared dummy node; a long-channel servo
-  amplifier sets DN's gate so that the dummy node sits at `out`, so while both are off KCL on
-  that node makes DN's current equal UP's for the very devices that then switch to `out`
-  (servoed match sigma(dI/I) 0.39 % at code 24, tt, from a DC run on the pump's own draws);
-  replicas of UP and DN feed the dummy node while their side is on. The pump alone in the
-  mismatch bench: sigma(e) 0.531 ps on seeds 1..20 and 0.502 ps on seeds 21..40 (aim
-  1.2 ps; main's pump 4.03 ps; the runs are in signoff/pending, stretch-static-phase-mismatch).
-  With the bias drawn too, 2.049 ps: the pump leaves a charge per comparison that does not
-  scale with its current, so the bias's offset, which sets that current, now holds the largest
-  share. Compliance at ss 0.15 to 0.50 V at code 32 (main's 0.155 to 0.529 V), 29 devices.
-- **lock_sense** (circuits/lock_sense.sp; docs/failures/lock-sense-taps.md): `up` passes a copy
-  of the PFD's dn transmission gate, so both channels see an inverter plus a gate from their PFD
-  cells, and tau comes from a slvt gate load in place of the ideal Cm. On main's circuits the
-  window centres 2 to 5 ps from the zero-charge point (the steering pump on main's PFD balances
-  that far from the PFD cells' coincidence), and the thresholds miss +-10 +- 3 ps: attempt 3 of
-  3, open (signoff/pending, lock-sense-thresholds). Under mismatch every die reads good
-  (20 of 20, against 17 of 20 before).
-- **The mismatch bench** prints each seed's lock flags: two more injected cycles in the same run,
-  placed while it runs at the die's own zero-charge point -1.5 and +1.5 ps and read by the lock
-  detector's rule (ld_up = 0, ld_dn = 0, ld_cmp changed), with `lock_good_seeds` the count
-  (benches/mismatch.py, docstring "Lock-sense flags"; docs/failures/mismatch-lock-flags.md).
-- **The PFD**: main keeps its PFD. The DN cell armed only inside the window, with the reset taken
-  from the output stages (15.0 ps both-on time at tt), is built and in the project's history
-  (1bfb05a, set back by 7cf5817): its late-fi case holds at all eight corner-loads, but every ff
-  loop run on it, and on the faster reset alone, falls into the kit's step trap at the last
-  retry; `.option chgtol=1e-17` carried its closed deck past the trap at about 1.4 times the
-  points, which no full run, fine run or CI cost has judged yet (signoff/pending, pfd-dn-arming,
-  pfd-both-on-time, step-trap).
-- **The model's PFD measurement** at ff: up to two more halvings of a lock-sense bracket that the
-  cycles' offsets leave too wide, and an operating point whose gmin stepping resolves several
-  warnings accepted (docs/failures/model-pfd-op-and-bracket.md).
-- The headers of cpump, pfd, lock_sense and sel_gate are cut to topology and sizes; their
-  history is in docs/failures (cpump-steering-servo.md, pfd-design-runs.md, lock-sense-taps.md,
-  sel-gate-design-runs.md).
-- Not run on this design in this stop: `make wire` (so no figure at 0.30 fF stands for it), `make
-  moves`, the release run.
+What the issue "Codes calibrated at 0 C lose lock when the die heats to 105 C: ff, 0.735 V,
+N = 24" put on main, and what it did not:
+- **The row** (asked first): the thermal bench (benches/thermal.py; benches/design.toml, the
+  project's rows temp_hold and temp_hold_freq; `make thermal`) calibrates at one end of 0 to
+  105 C as the loop bench makes its presets (the RC trim, the steered band search and Kd counts,
+  the pump code by the logic's rule) and runs the whole transistor loop at the other end with
+  those codes, at tt, ss and ff (ss_cold is ss at 0 C), both run temperatures and both modes:
+  lock by the specification's criterion and N x 250 MHz at clk_out (output periods counted over
+  the last 200 ns). The bench's counts are real-valued and the chip's a window's whole count,
+  floor(x) or floor(x) + 1 by its phase against div, so it runs every band that the logic's
+  search can end at (coredeck.search_outcomes; one or two), each with its own pump code. Not in
+  CI (README, "Cost"). Its runs: THERMAL_RUNS
+- **The cause and the mend** (docs/failures/thermal-band-reach.md; docs/architecture.md, "Band
+  choice over temperature"): the band search kept the slowest band whose count at fmid was at
+  least 81, so the lock sat just below fmid, where a band calibrated at 0 C has only the
+  flattened top of its tuning left for the ring's slowing to 105 C. The search now runs with
+  the filter forced low and keeps the fastest band whose count there is at most 78
+  (rtl/rotrak_seq.sv, KEEP_LO; the search on the inverted code; c_mid then counted at fmid): the
+  lock lies just above flo, low in the band, and the whole flattened top is left above it. Over
+  the osc bench's band tables at 0 and 105 C (tools/band_margins.py), the least reach above the
+  lock at the far temperature went from -1.0 % to +8.4 %, the reach below stays 23 % or more,
+  flo lies at least 1.3 % below the target at calibration (the Kd check holds by construction),
+  and the ring at the preset starts 3.0 % fast or more (up to 5.4 % slow before). The structure
+  is kept: the three-stage ring, its mux and 5-bit bank, the band search by 80-cycle counts a
+  step, the Kd counts at flo and fhi. The cold start's BAND step is 4 cycles longer (the count
+  at the result settles 8 cycles after the forcing changes; docs/registers.md).
+- **With it**: the benches' mirror of the rule (benches/lib/coredeck.py, free_driver.py,
+  bands.py, model_meas.lock_point, osc.py, acq.py), the logic bench's band rule and its band-31
+  case, and the model bench's start-up steps (BAND ends at the flo rise after c_mid's fmid
+  rise). The model's select gate had written its output lags as tau(p) ddt(p), which stalled
+  the model's cold start once the ring waited 440 ps at the preset (ff, N = 24); it is now
+  ddt(p) = (latch - p) / tau (docs/failures/model-selgate-lag-stall.md). The injected-edge
+  premise (lockmeas.check_injected_edges) can pair clk_out's edges with out's from rest over the
+  first edges only (rest_pairs, used by the thermal bench: at ff, 105 C a runt before the release
+  put the pairing from the run's start one edge off); the loop bench keeps its pairing from the
+  start.
+- Not done: the issue "Bandwidth after trim at ff, N = 24: 6.1 MHz on the circuit ..." (the next
+  issue); `make wire`, `make moves` and the release run on this design (signoff/pending,
+  wire-rerun).
 
 ## Cost
 
