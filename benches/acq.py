@@ -10,9 +10,9 @@ mid until the release at 20 ns, trap, the loop bench's coarse max step throughou
 so no spur, power or static phase figures), run to 250 ns after the release; a run that falls
 into the kit's step trap is made once more at 2 ps (spice.run_trap_retry), counted in
 `trap_retries`. The presets are
-found as the loop bench finds them (the fastest band whose count with the filter forced low is
-at most 78, the pump code from the counts at fmid, flo and fhi), then the band is moved by
-ACQ_OFFSET codes (positive: slower).
+found as the loop bench finds them (the slowest band whose count at mid control is at least 81,
+the pump code from the counts at flo and fhi), then the band is moved by ACQ_OFFSET codes
+(positive: slower).
 
 It prints `locked` (the specification's criterion over the run, which needs the lock to begin
 within 50 ns of release to leave 200 ns), `lock_time_ns`, `early_ref_cycles` (injections after the
@@ -50,24 +50,25 @@ def main():
     target = ndiv / TREF
     rtrim = int(rccal.run_calibration(os.path.join(work, "rccal"), os.environ["SIGNOFF_HEADER"],
                                       os.environ["SIGNOFF_NETLIST"], vdd))
-    pick, _, _ = coredeck.pick_band(work, ndiv, vdd, print, rtrim)
+    pick, fpick, freq = coredeck.pick_band(work, ndiv, vdd, print, rtrim)
     band = pick + offset
     if not 0 <= band <= 31:
         raise spice.SimError(f"band {band} (pick {pick} {offset:+d}) is outside 0..31")
-    with ThreadPoolExecutor(max_workers=4) as ex:
+    with ThreadPoolExecutor(max_workers=3) as ex:
         jobs = {f: ex.submit(coredeck.free_run, work, pick, ndiv, f, vdd, rtrim)
-                for f in ("fmid", "flo", "fhi")}
-        if band != pick:
-            jobs["band"] = ex.submit(coredeck.free_run, work, band, ndiv, "fmid", vdd, rtrim)
+                for f in ("flo", "fhi")}
+        if band not in freq:
+            jobs["fmid"] = ex.submit(coredeck.free_run, work, band, ndiv, "fmid", vdd, rtrim)
         res = {f: j.result() for f, j in jobs.items()}
-    f_band = res["band" if band != pick else "fmid"][0]
+    if band not in freq:
+        freq[band] = res["fmid"][0]
     # the logic's rule: the three counts at the picked band and the trim code
-    code, c_lo, c_hi = coredeck.pump_code(res["flo"][0], res["fhi"][0], ndiv,
-                                          f_mid=res["fmid"][0], rtrim=rtrim)
+    code, c_lo, c_hi = coredeck.pump_code(res["flo"][0], res["fhi"][0], ndiv, f_mid=freq[pick],
+                                          rtrim=rtrim)
     # the presets first, so that a closed-loop run that stops still leaves them in the log
     print(f"pick_band = {pick}")
     print(f"band = {band}")
-    print(f"band_error_pct = {100 * (f_band / target - 1):.3f}")
+    print(f"band_error_pct = {100 * (freq[band] / target - 1):.3f}")
     print(f"pump_code = {code}", flush=True)
     t_rel = RELEASE_NS * 1e-9
     tstop = t_rel + AFTER_NS * 1e-9

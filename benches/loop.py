@@ -10,10 +10,10 @@ It measures everything it needs from the netlist, in this order:
    time-constant trim by the chip's own calibration on the replica rc_cal (benches/lib/rccal.py,
    run_calibration); then one free run of the ring in the core (injection off), steered while it
    runs as the sequencer steers the chip (coredeck.steered_presets, benches/lib/free_driver.py):
-   with the filter forced low, the band search measures one band after another (the fastest
-   band whose count there is at most 78, at most 78/80 of the target N x 250 MHz, the logic's
-   rule, found by an interpolating search), then at that band the filter forced to mid, low and
-   high give the three counts, and the pump code follows from them as the logic computes it. The free run takes
+   with the filter forced to mid, the band search measures one band after another (the slowest
+   band whose count is at least 81, at least 81/80 of the target N x 250 MHz, the logic's rule,
+   found by an interpolating search), then at that band the filter forced low and high give Kd,
+   and the pump code follows from the three counts as the logic computes it. The free run takes
    50 steps a cycle of the target (coredeck.run_tmax).
 2. One closed-loop run, and only one, steered while it runs (benches/lib/closed_driver.py,
    through ngspice's shared library): ideal 250 MHz reference, the preset codes, the filter

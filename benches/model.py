@@ -175,41 +175,32 @@ def write_edge(t_ref_edges, t_go):
 
 # The cold start's sequencer steps, each from the logic's own outputs in the model run (the
 # register map page, "Start-up timing"): (figure, the edge that starts it, the edge that ends it).
-# An edge is (signal, rising), or a chain of such edges, each the first after the one before:
-# bias_en rises on entering BIAS, cal_en is high through TRIM, BAND's search runs with flo and
-# its count at the result with fmid, and flo rises again on entering KDLO (so BAND ends at the
-# first flo rise after that fmid rise), fhi falls on leaving KDHI, inj_en rises at the release,
-# and the lock flag ends the last.
+# An edge is (signal, rising): bias_en rises on entering BIAS, cal_en is high through TRIM, flo
+# rises on entering KDLO (so BAND ends there), fhi falls on leaving KDHI, inj_en rises at the
+# release, and the lock flag ends the last.
 STARTUP_STEPS = (
     ("startup_write_ns", None, ("bias_en", True)),        # reset release, bus write, IDLE
     ("startup_bias_ns", ("bias_en", True), ("cal_en", True)),
     ("startup_trim_ns", ("cal_en", True), ("cal_en", False)),
-    ("startup_band_ns", ("cal_en", False), (("fmid", True), ("flo", True))),
+    ("startup_band_ns", ("cal_en", False), ("flo", True)),
     ("startup_kd_ns", ("flo", True), ("fhi", False)),
     ("startup_calc_ns", ("fhi", False), ("inj_en", True)),  # CALC and PRESET
     ("startup_lock_ns", ("inj_en", True), ("locked", True)),
 )
 
 
-STEP_JOIN = 1e-12        # each step starts at the edge that ends the one before it, within this
-
-
 def startup_steps(t, data, vdd, t_release):
     """Durations (s) of the cold start's steps, STARTUP_STEPS, from the run's logic outputs: each
-    step from the first edge of its start signal at or after the end of the step before it to the
-    first edge of its end signal (or the last of its chain) after that. A missing edge, or a step
-    whose start is not the edge that ended the step before (within STEP_JOIN), raises
-    BenchError."""
+    step from the first edge of its start signal after the reset release to the first edge of its
+    end signal after that. A missing edge, or steps out of order, raises BenchError."""
     h = vdd / 2
     out, t_prev = {}, t_release
     for name, start, end in STARTUP_STEPS:
-        ts = t_release if start is None else _first_edge(t, data, start, h, t_prev, name)
-        if ts - t_prev > STEP_JOIN:
-            raise BenchError(f"{name}: its start ({ts * 1e9:.4f} ns) is not the edge that ended "
-                             f"the step before it ({t_prev * 1e9:.4f} ns)")
-        te = ts
-        for edge in (end if isinstance(end[0], tuple) else (end,)):
-            te = _first_edge(t, data, edge, h, te, name)
+        ts = t_release if start is None else _first_edge(t, data, start, h, t_release, name)
+        if ts < t_prev - 1e-15:
+            raise BenchError(f"{name}: its start ({ts * 1e9:.2f} ns) is before the step before "
+                             f"it ended ({t_prev * 1e9:.2f} ns)")
+        te = _first_edge(t, data, end, h, ts, name)
         out[name] = te - ts
         t_prev = te
     return out

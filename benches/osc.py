@@ -58,7 +58,7 @@ circuits/ring.sp itself.
    band_overlap: the band edges are the frequencies at the two ends of the reach),
    band_overlap_compliance_pct (the same rule with the edges at the ends of the compliance range),
    the forced levels, and for each target (4.0 GHz at N = 16, 6.0 GHz at N = 24) the band that the
-   sequencer keeps (the fastest whose count at flo is at most 78), its error at fmid, the steps
+   sequencer keeps (the slowest whose count at fmid is at least 81), its error at fmid, the steps
    to its neighbours, S at mid (the parabola through flo, fmid, fhi), the counts at flo and fhi,
    the pump code by the sequencer's integer formula and the exact one, the divider's check and
    divider_load_err_pct (below); writes the band table to $SIGNOFF_DIR/bands.log and stdout, and
@@ -765,12 +765,12 @@ def report(rows, vpts, info, corner, logfile, div):
                  " ".join(f"{100 * steps[c]:.2f}" for c in sorted(steps)))
     for ndiv, target in TARGETS:
         g = f"{target / 1e9:.0f}g"
-        c = bands.choose_band({r["code"]: r["f"]["flo"] for r in rows}, ndiv)
+        c = bands.choose_band(fmid, ndiv)
         near = [steps[a] for a in steps if abs(fmid[a] / target - 1) <= 0.10
                 or abs(fmid[a + 1] / target - 1) <= 0.10]
         fig[f"step_max_near_{g}_pct"] = 100 * max(near, default=float("nan"))
         if c is None:
-            lines.append(f"target {target / 1e9:.1f} GHz (N {ndiv}): no band is slow enough at flo")
+            lines.append(f"target {target / 1e9:.1f} GHz (N {ndiv}): no band is fast enough at fmid")
             fig[f"band_{g}"] = -1
             continue
         r = byc[c]

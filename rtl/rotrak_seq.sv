@@ -1,6 +1,5 @@
 // rotrak_seq: the sequencer. IDLE -> BIAS -> TRIM (5-bit SAR on rtrim with cal_q) -> BAND (binary
-// band search with the filter forced low, div counted over 80 reference cycles a step, then a sixth
-// count at the result with the filter forced to mid) ->
+// band search, div counted over 80 reference cycles a step, then a sixth count at the result) ->
 // KDLO, KDHI (counts at flo and fhi) -> CALC (pump code in integer arithmetic, serial: rotrak_pump)
 // -> PRESET (fmid, codes, divider held) -> RUN (release, lock detection); FAIL when the target lies
 // outside the chosen band's forced reach. The states, what starts and leaves each one and the
@@ -91,20 +90,14 @@ module rotrak_seq #(
   typedef enum logic [1:0] {M_SETTLE = 2'd0, M_COUNT = 2'd1, M_DRAIN = 2'd2} mph_t;
 
   localparam logic [W-1:0] TARGET = W'(COUNT_CYC);      // count at exactly N x f_ref
-  // Band search (docs/registers.md, "Calibration steps"): with the filter forced low, the result
-  // is the fastest band whose count is at most KEEP_LO = 78, i.e. at flo at least a count slower
-  // than the target while the next faster band is not: the lock lies just above flo, low in the
-  // band, where the reach above it holds the ring's slowing from 0 to 105 C (docs/architecture.md,
-  // "Band choice over temperature"). The search runs on the inverted code u = 31 - band (u
-  // larger: faster); a step keeps its bit of u when its count is at most KEEP_LO.
-  localparam logic [W-1:0] KEEP_LO = W'(COUNT_CYC - 2);
+  localparam logic [W-1:0] KEEP   = W'(COUNT_CYC + 1);  // a band step keeps its bit at >= 81
 
   st_t         st;
   mph_t        mph;
   logic [7:0]  timer;
   logic [2:0]  idx;          // bit under trial (TRIM, BAND)
-  logic [4:0]  trial;        // code under trial (TRIM: rtrim; BAND: the inverted band code u)
-  logic [4:0]  bres;         // band search result (the band code)
+  logic [4:0]  trial;        // code under trial (TRIM, BAND)
+  logic [4:0]  bres;         // band search result
   logic [W-1:0] snap, clo, chi;
   logic        skip;         // BIAS goes to PRESET (codes not calibrated)
   logic        act_mode;
@@ -257,7 +250,7 @@ module rotrak_seq #(
                 else begin
                   mph <= M_SETTLE;
                   if (st == S_BAND) begin
-                    // keep the bit of u when the trial band is not faster than the target at flo
+                    // keep the bit when the trial band is not slower than the target
                     if (midc) begin
                       // the extra count: the chosen band at fmid
                       cmid  <= meas;
@@ -265,13 +258,13 @@ module rotrak_seq #(
                       st    <= S_KDLO;
                       timer <= 8'(SETTLE_FORCE - 1);
                     end else if (idx == 3'd0) begin
-                      // the search's result, then one more count at it with fmid forced
-                      bres  <= ~((meas <= KEEP_LO) ? trial : (trial & ~bitm));
-                      trial <= (meas <= KEEP_LO) ? trial : (trial & ~bitm);
+                      // the search's result, then one more count at it (fmid stays on)
+                      bres  <= (meas >= KEEP) ? trial : (trial & ~bitm);
+                      trial <= (meas >= KEEP) ? trial : (trial & ~bitm);
                       midc  <= 1'b1;
-                      timer <= 8'(SETTLE_FORCE - 1);
+                      timer <= 8'(SETTLE_BAND - 1);
                     end else begin
-                      trial <= ((meas <= KEEP_LO) ? trial : (trial & ~bitm)) | (bitm >> 1);
+                      trial <= ((meas >= KEEP) ? trial : (trial & ~bitm)) | (bitm >> 1);
                       idx   <= idx - 3'd1;
                       timer <= 8'(SETTLE_BAND - 1);
                     end
@@ -368,16 +361,16 @@ module rotrak_seq #(
   always_comb begin
     n_bias  = (st != S_IDLE);
     n_cal   = (st == S_TRIM);
-    n_fmid  = (st == S_BIAS) || (st == S_TRIM) || ((st == S_BAND) && midc) || (st == S_CALC) ||
+    n_fmid  = (st == S_BIAS) || (st == S_TRIM) || (st == S_BAND) || (st == S_CALC) ||
               (st == S_PRESET) || (st == S_FAIL);
-    n_flo   = ((st == S_BAND) && !midc) || (st == S_KDLO);
+    n_flo   = (st == S_KDLO);
     n_fhi   = (st == S_KDHI);
     n_inj   = (st == S_RUN);
     n_divr  = (st == S_BAND) || (st == S_KDLO) || (st == S_KDHI) || (st == S_CALC) ||
               (st == S_RUN) || (st == S_FAIL);
     n_icp   = act_mode ? icp1 : icp0;
     if (st == S_BAND)
-      n_band = ~trial;
+      n_band = trial;
     else if ((st == S_KDLO) || (st == S_KDHI) || (st == S_CALC) || (st == S_FAIL))
       n_band = bres;
     else

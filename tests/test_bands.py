@@ -108,18 +108,12 @@ def test_count_and_choose_band():
     assert bands.count(6.0e9, 24) == 80
     assert bands.count(6.0e9 * 81 / 80, 24) == 81
     assert bands.count(6.0e9 * 81 / 80 * (1 - 1e-6), 24) == 80
-    # geometric bands at flo, code 0 fastest: f = 8 GHz / 1.05^code
+    # geometric bands, code 0 fastest: f = 8 GHz / 1.05^code
     f = {c: 8e9 / 1.05 ** c for c in range(32)}
     c = bands.choose_band(f, 24)
-    # fastest band whose count is at most 78, i.e. f < 79/80 x 6 GHz = 5.925 GHz:
-    # 1.05^c > 8/5.925 -> c > 6.15
-    assert c == 7
-    assert bands.count(f[6], 24) == 79 and bands.count(f[7], 24) == 75
-    # the order of the table does not matter, and a band counting exactly 78 is kept
-    assert bands.choose_band(dict(reversed(list(f.items()))), 24) == 7
-    assert bands.choose_band({0: 6.2e9, 1: 78 / 80 * 6e9, 2: 5.5e9}, 24) == 1
-    # no band slow enough at flo: None (the logic ends at band 31 and fails its Kd check)
-    assert bands.choose_band({30: 6.3e9, 31: 6.1e9}, 24) is None
+    # slowest band with f >= 6.075 GHz: 1.05^c <= 8/6.075 -> c <= 5.64
+    assert c == 5
+    assert bands.choose_band({0: 5.9e9, 1: 5.5e9}, 24) is None
 
 
 # The logic's constants, from rtl/rotrak_seq.sv (parameters PUMP_KX and PUMP_M0): the oracles

@@ -7,13 +7,12 @@
   small" once, then a success; two such failures; a failure of another kind);
 * free_run's longer second run when the first holds fewer than six output edges (run_core
   monkeypatched to return synthetic square waves of known frequency);
-* pick_band's rule on synthetic frequency tables (free_run monkeypatched, the filter forced
-  low): the fastest band whose count there is at most 78 (a frequency not above 78/80 of the
-  target N x 250 MHz, the logic's rule), with the band search's start on either side of the
-  answer, every band slow enough (0), every band too fast (31). The tables below are written
-  against the kept frequency f_keep = 78/80 N x 250 MHz: run_pick multiplies each table by 78/80,
-  so that each hand-worked answer is the one for the target named in its test; one test checks
-  the 78/80 itself.
+* pick_band's rule on synthetic frequency tables (free_run monkeypatched): the slowest band whose
+  count at mid control is at least 81 (a frequency not below 81/80 of the target N x 250 MHz, the
+  logic's rule), with the band search's start on either side of the answer, band 0 too slow
+  (raises), every band fast enough (31). The tables below are written against the kept frequency
+  f_keep = 81/80 N x 250 MHz: run_pick multiplies each table by 81/80, so that each hand-worked
+  answer is the one for the target named in its test; one test checks the 81/80 itself.
 
 The answers are worked out by hand in each test from the table it builds.
 """
@@ -236,7 +235,7 @@ def test_free_run_too_few_edges_in_the_long_run_raises(monkeypatch, tmp_path):
 
 # ---- pick_band on synthetic tables
 
-KEEP = 78 / 80      # the logic keeps a band whose count over 80 reference cycles at flo is <= 78
+KEEP = 81 / 80      # the logic keeps a band whose count over 80 reference cycles is >= 81
 
 
 def run_pick(monkeypatch, tmp_path, table, ndiv, scale=KEEP):
@@ -245,7 +244,7 @@ def run_pick(monkeypatch, tmp_path, table, ndiv, scale=KEEP):
 
     def free_run(work, band, nd, force, vdd, rtrim, log=None):
         assert rtrim == 12
-        assert force == "flo" and nd == ndiv
+        assert force == "fmid" and nd == ndiv
         measured.append(band)
         return table[band], 0.4
     monkeypatch.setattr(coredeck, "free_run", free_run)
@@ -255,13 +254,13 @@ def run_pick(monkeypatch, tmp_path, table, ndiv, scale=KEEP):
 
 
 def test_pick_band_start_above_the_answer(monkeypatch, tmp_path):
-    # f = 8 GHz / 1.05^c, target 6 GHz (N = 24): 1.05^c >= 4/3 -> c >= 5.896: band 6
+    # f = 8 GHz / 1.05^c, target 6 GHz (N = 24): 1.05^c <= 4/3 -> c <= 5.896: band 5
     # (5: 6.268 GHz, 6: 5.970 GHz). The period is convex in c, so the chord through codes 8 and
-    # 24 reaches the target's period at c* = 6.68: the search starts at 6 and 7, both slow
-    # enough, and must go one code faster to find 5 too fast
+    # 24 reaches the target's period at c* = 6.68: the search starts at 6 and 7, both too slow,
+    # and must go one code faster
     table = {c: 8e9 / 1.05 ** c for c in range(32)}
     (band, f, freq), measured, msgs = run_pick(monkeypatch, tmp_path, table, 24)
-    assert band == 6 and f == pytest.approx(table[6] * KEEP)
+    assert band == 5 and f == pytest.approx(table[5] * KEEP)
     assert {5, 6, 7, 8, 24}.issubset(measured) and set(freq) == set(measured)
     assert len(measured) == len(set(measured)) == len(msgs)      # each band measured once
 
@@ -269,57 +268,54 @@ def test_pick_band_start_above_the_answer(monkeypatch, tmp_path):
 def test_pick_band_start_below_the_answer(monkeypatch, tmp_path):
     # T = 200 ps + 10 ps (c - 8) from code 8 on, and T = 150 ps + 3 ps c below 8; target 6 GHz
     # (166.67 ps): the line through 8 and 24 gives c* = 4.67, a start at 4 and 5 (162 and 165 ps,
-    # both too fast); code 6 (168 ps, 5.95 GHz) is slow enough: band 6, found going slower
+    # both fast enough); code 6 (168 ps, 5.95 GHz) is too slow: band 5, found going slower
     table = {c: 1 / ((150e-12 + 3e-12 * c) if c < 8 else 200e-12 + 10e-12 * (c - 8))
              for c in range(32)}
     (band, _, _), measured, _ = run_pick(monkeypatch, tmp_path, table, 24)
-    assert band == 6 and {4, 5, 6}.issubset(measured)
+    assert band == 5 and {4, 5, 6}.issubset(measured)
 
 
 def test_pick_band_start_below_past_code_24(monkeypatch, tmp_path):
     # T = 100 ps + 4 ps (c - 8) up to 24 (164 ps), then 0.8 ps a code: target 6 GHz (166.67 ps)
     # lies past 24 (c* = 24.67, start at 24 and 25, both fast); 26 (165.6 ps) and 27 (166.4 ps)
-    # are fast, 28 (167.2 ps, 5.981 GHz) slow enough: band 28
+    # are fast, 28 (167.2 ps, 5.981 GHz) too slow: band 27
     table = {c: 1 / ((100e-12 + 4e-12 * (c - 8)) if c <= 24 else 164e-12 + 0.8e-12 * (c - 24))
              for c in range(32)}
     (band, _, _), measured, _ = run_pick(monkeypatch, tmp_path, table, 24)
-    assert band == 28 and {25, 26, 27, 28}.issubset(measured)
+    assert band == 27 and {25, 26, 27, 28}.issubset(measured)
 
 
 def test_pick_band_bracket_at_once(monkeypatch, tmp_path):
     # a concave period curve T = 100 ps + 300 ps (c/31)^0.5; target 4 GHz (N = 16, 250 ps):
-    # (c/31)^0.5 = 0.5 -> c = 7.75: band 8 (252.4 ps, 3.962 GHz; band 7 245.3 ps, 4.077 GHz);
+    # (c/31)^0.5 = 0.5 -> c = 7.75: band 7 (245.3 ps, 4.077 GHz; band 8 252.4 ps, 3.962 GHz);
     # c* = 7.66 starts at 7 and 8, which bracket the target
     table = {c: 1 / (100e-12 + 300e-12 * (c / 31) ** 0.5) for c in range(32)}
     (band, _, _), measured, _ = run_pick(monkeypatch, tmp_path, table, 16)
-    assert band == 8 and sorted(measured) == [7, 8, 24]
+    assert band == 7 and sorted(measured) == [7, 8, 24]
 
 
 def test_pick_band_frequency_equal_to_the_target_is_kept(monkeypatch, tmp_path):
     # T = 200 ps + 10 ps (c - 8), target 4 GHz (N = 16, 250 ps): code 13 runs at the target
-    # exactly, which is not above it: band 13, not 14
-    # (the table scaled here, with code 13 at the kept frequency as band_target computes it)
-    table = {c: KEEP / (200e-12 + 10e-12 * (c - 8)) for c in range(32)}
-    table[13] = coredeck.band_target(16)
-    (band, f, _), _, _ = run_pick(monkeypatch, tmp_path, table, 16, scale=1.0)
-    assert band == 13 and f == coredeck.band_target(16)
-    assert f == pytest.approx(16 / 4e-9 * KEEP, rel=1e-15)
+    # exactly, which is not below it: band 13, not 12
+    table = {c: 1 / (200e-12 + 10e-12 * (c - 8)) for c in range(32)}
+    table[13] = 16 / 4e-9
+    (band, f, _), _, _ = run_pick(monkeypatch, tmp_path, table, 16)
+    assert band == 13 and f == pytest.approx(16 / 4e-9 * KEEP, rel=1e-15)
 
 
-def test_pick_band_keeps_count_78_not_the_target(monkeypatch, tmp_path):
-    # N = 24: band 7 at 2.4 % below 6 GHz (count 78.08) is not kept, band 8 at 2.55 % below
-    # (count 77.96) is; no scaling of the table here
-    table = {c: 6e9 * (0.976 if c == 7 else 0.9745 if c == 8 else
-                       1.1 ** (7 - c) if c < 7 else 0.97 * 1.1 ** (8 - c)) for c in range(32)}
+def test_pick_band_keeps_count_81_not_the_target(monkeypatch, tmp_path):
+    # N = 24: band 9 at +1.0 % above 6 GHz (count 80.8) is not kept, band 8 at +1.3 % (count
+    # 81.04) is; no scaling of the table here
+    table = {c: 6e9 * (1.013 if c == 8 else 1.010 if c == 9 else 1.1 ** (8 - c)) for c in range(32)}
     assert all(x > y for x, y in zip([table[c] for c in range(32)], [table[c] for c in range(1, 32)]))
     (band, _, _), _, _ = run_pick(monkeypatch, tmp_path, table, 24, scale=1.0)
     assert band == 8
 
 
-def test_pick_band_all_slow_returns_0(monkeypatch, tmp_path):
+def test_pick_band_band_zero_too_slow_raises(monkeypatch, tmp_path):
     table = {c: 5.9e9 / 1.02 ** c for c in range(32)}     # all below 6 GHz
-    (band, f, _), _, _ = run_pick(monkeypatch, tmp_path, table, 24)
-    assert band == 0 and f == pytest.approx(table[0] * KEEP)
+    with pytest.raises(spice.SimError, match="above band 0"):
+        run_pick(monkeypatch, tmp_path, table, 24)
 
 
 def test_pick_band_all_fast_returns_31(monkeypatch, tmp_path):
@@ -332,7 +328,7 @@ def test_pick_band_all_fast_returns_31(monkeypatch, tmp_path):
 def test_pick_band_every_position(monkeypatch, tmp_path, ndiv):
     # the target between codes a and a + 1 for every a: T(c) = Tt + g(c - a - 0.5) with
     # g(x) = 2 ps x + 0.002 ps x^3 (rising, odd: T = Tt half-way between a and a + 1, and the
-    # chord through 8 and 24 off the curve); the answer is a + 1 each time
+    # chord through 8 and 24 off the curve); the answer is a each time
     tt = TREF / ndiv
     for a in range(31):
         table = {c: 1 / (tt + 2e-12 * (c - a - 0.5) + 0.002e-12 * (c - a - 0.5) ** 3)
@@ -340,7 +336,7 @@ def test_pick_band_every_position(monkeypatch, tmp_path, ndiv):
         f = [table[c] for c in range(32)]
         assert min(f) > 0 and all(x > y for x, y in zip(f, f[1:]))
         (band, _, _), _, _ = run_pick(monkeypatch, tmp_path, table, ndiv)
-        assert band == a + 1, f"target between {a} and {a + 1}"
+        assert band == a, f"target between {a} and {a + 1}"
 
 
 # ---- the bit sources (benches/lib/bitdrive.py) in core_deck
@@ -648,21 +644,11 @@ def _freq(counts, ndiv=24):
 
 
 def test_search_outcomes_one_or_two_bands():
-    # a bracket 11 (x 79.5) / 12 (x 75.1): 12 always, 11 never (it reads 79 or 80)
-    base = {8: 95.0, 24: 50.0, 11: 79.5, 12: 75.1}
-    assert coredeck.search_outcomes(_freq(base), 24) == [12]
-    # 11 at 78.6 may read 78: both
-    assert coredeck.search_outcomes(_freq({**base, 11: 78.6}), 24) == [11, 12]
-    # 12 at exactly 78 may read 79: 13 too
-    assert coredeck.search_outcomes(_freq({**base, 11: 80.5, 12: 78.0}), 24) == [12, 13]
-
-
-def test_search_outcomes_at_the_ends_and_unfinished():
-    slow = {c: 70.0 - c for c in range(32)}           # every band at most 78: band 0 alone
-    assert coredeck.search_outcomes(_freq(slow), 24) == [0]
-    fast = {c: 120.0 - c for c in range(32)}          # every band too fast: 31 (x(30) 90)
-    assert coredeck.search_outcomes(_freq(fast), 24) == [31]
-    edge = {**fast, 30: 78.5, 31: 78.2}          # 31 too fast, 30 may read 78
-    assert coredeck.search_outcomes(_freq(edge), 24) == [30, 31]
+    # the bracket 11 (x 84.2) / 12 (x 79.5) at fmid: 11 always, 12 never (it reads 79 or 80)
+    base = {8: 95.0, 24: 50.0, 11: 84.2, 12: 79.5}
+    assert coredeck.search_outcomes(_freq(base), 24) == [11]
+    # 12 at 80.1 may read 81 (the chip of the issue "Codes calibrated at 0 C lose lock ...",
+    # ff, 0 C, N = 24): both
+    assert coredeck.search_outcomes(_freq({**base, 12: 80.1}), 24) == [11, 12]
     with pytest.raises(spice.SimError, match="no finished"):
         coredeck.search_outcomes(_freq({8: 95.0, 24: 50.0}), 24)

@@ -60,7 +60,7 @@ def test_sections_and_cells(runs):
     assert line(t, "| 0 | 16 | 4.0 GHz | tt | CI |").startswith("| 0 | 16 | 4.0 GHz | tt | CI | 13 | 29 | 12 | - (no loop")
     # start-up: the CI run's steps at each corner and mode (columns tt N = 16, tt N = 24, ss N = 16, ...)
     assert line(t, "| `startup_band_ns` |") == (
-        "| `startup_band_ns` | BAND (the band search) | `cal_en` falls | `flo` rises after `fmid` rises | 2064.0 | 2360.0 | "
+        "| `startup_band_ns` | BAND (the band search) | `cal_en` falls | `flo` rises | 2064.0 | 2360.0 | "
         "- | - | - | - | - | - |")
     assert line(t, "| `startup_write_ns` |").startswith(
         "| `startup_write_ns` | reset release, bus write, IDLE | reset release | `bias_en` rises | 40.0 | 40.0 | "

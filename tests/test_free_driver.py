@@ -86,16 +86,15 @@ def test_a_steered_control_starts_at_0_or_the_ramp_only(monkeypatch):
 
 
 def test_steered_presets_reads_the_drivers_record(monkeypatch, tmp_path):
-    """steered_presets returns the band, every band's frequency in the search (at flo) and the
-    band's three runs from the driver's record, and fails when the chosen band was not measured
-    in the search."""
+    """steered_presets returns the band, every band's frequency and the band's three runs from
+    the driver's record, and fails when the chosen band was not measured at mid."""
     import json
     monkeypatch.setenv("SIGNOFF_HEADER", "h")
     monkeypatch.setenv("SIGNOFF_NETLIST", "n")
     monkeypatch.setattr(coredeck.bitdrive, "resistance", lambda work, log=None, cell=None: 1000.0)
-    rec = {"band": 12, "freq": {"8": 4.45e9, "24": 2.23e9, "12": 3.56e9, "13": 3.39e9},
-           "vc": {"8": 0.301, "24": 0.302, "12": 0.302, "13": 0.302},
-           "fmid": [4.21e9, 0.399], "flo": [3.56e9, 0.302], "fhi": [4.46e9, 0.495]}
+    rec = {"band": 12, "freq": {"8": 5.27e9, "24": 2.64e9, "12": 4.21e9, "13": 4.01e9},
+           "vc": {"8": 0.397, "24": 0.399, "12": 0.399, "13": 0.399},
+           "flo": [3.56e9, 0.302], "fhi": [4.46e9, 0.495]}
     steps = []
 
     def fake_retry(write, tmax, retry, log=None, runner=None):
@@ -108,67 +107,9 @@ def test_steered_presets_reads_the_drivers_record(monkeypatch, tmp_path):
     out = coredeck.steered_presets(str(tmp_path), 16, 0.7, 12, lambda m: None)
     assert out["band"] == 12 and out["fmid"] == (4.21e9, 0.399)
     assert out["flo"] == (3.56e9, 0.302) and out["fhi"] == (4.46e9, 0.495)
-    assert out["freq"][24] == 2.23e9
+    assert out["freq"][24] == 2.64e9
     assert steps[0][0] == pytest.approx(5e-12)
     assert steps[0][1] == pytest.approx([4.0e-12, 2e-12])
     rec["band"] = 14
     with pytest.raises(spice.SimError, match="not measured"):
         coredeck.steered_presets(str(tmp_path), 16, 0.7, 12, lambda m: None)
-
-
-class FakeSteer:
-    """A stand-in for free_driver.Steer: the ring's frequency from a table by band and forced
-    level, and a record of every measurement (band, level)."""
-    table = None
-
-    def __init__(self, plan, deck, echo=print):
-        self.band, self.force, self.log, self.seen = plan["first_band"], coredeck.SEARCH_FORCE, [], []
-        self.t = 0.0
-
-    def set_band(self, band):
-        self.band = band
-
-    def set_force(self, force):
-        self.force = force
-
-    def now(self):
-        return self.t
-
-    def measure(self, settle, what):
-        self.t += settle + 3e-9
-        self.seen.append((self.band, self.force))
-        return self.table[self.force](self.band), {"flo": 0.3, "fmid": 0.4, "fhi": 0.5}[self.force]
-
-
-@pytest.mark.parametrize("target_band", [0, 9, 17, 31])
-def test_drive_searches_at_flo_then_counts_mid_lo_hi(monkeypatch, target_band):
-    """The driver's band search runs with the filter forced low only and ends at the fastest band
-    at most band_target there (bands f_lo(b) = 5.2 GHz / 1.04^b, N = 24 scaled so that the answer
-    is target_band, or 0 / 31 at the ends); then the chosen band is measured at fmid, flo and fhi,
-    in that order, and the record carries those three."""
-    ndiv = 24
-    keep = coredeck.band_target(ndiv)
-    # f_lo(b) = keep x 1.04^(target_band - b - 0.5): band target_band is the first at or below keep
-    f_lo = lambda b: keep * 1.04 ** (target_band - b - 0.5)       # noqa: E731
-    FakeSteer.table = {"flo": f_lo, "fmid": lambda b: 1.15 * f_lo(b), "fhi": lambda b: 1.25 * f_lo(b)}
-    made = []
-
-    def fake(plan, deck, echo=print):
-        s = FakeSteer(plan, deck, echo)
-        made.append(s)
-        return s
-    monkeypatch.setattr(free_driver, "Steer", fake)
-    plan = dict(target=keep, first_band=coredeck.band_search_step({}, keep)[1][0], t0=16e-9,
-                band_settle=1e-9, force_settle=12e-9)
-    rec = free_driver.drive(plan, "deck.sp", echo=lambda m: None)
-    s = made[0]
-    assert rec["band"] == target_band
-    search, tail = s.seen[:-3], s.seen[-3:]
-    assert all(force == "flo" for _, force in search)
-    assert tail == [(target_band, "fmid"), (target_band, "flo"), (target_band, "fhi")]
-    assert rec["fmid"][0] == pytest.approx(1.15 * f_lo(target_band))
-    assert rec["flo"][0] == pytest.approx(f_lo(target_band))
-    assert rec["fhi"][0] == pytest.approx(1.25 * f_lo(target_band))
-    assert float(rec["freq"][str(target_band)]) <= keep
-    if target_band > 0:
-        assert float(rec["freq"][str(target_band - 1)]) > keep

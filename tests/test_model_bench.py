@@ -63,10 +63,8 @@ def test_budget_result_is_the_figure(bench, monkeypatch):
 
 
 def _steps_data(drop=None, late_trim=False):
-    """Logic outputs of a made-up cold start (ns): bias_en up at 50, cal_en 120..270, fmid
-    50..270 (BIAS, TRIM), flo 270..2200 (the band search), fmid 2200..2600 (the count at the
-    result), flo 2600..3000 (KDLO), fhi 3000..3420, fmid 3420..3550 (CALC, PRESET), inj_en up at
-    3550, locked up at 3720."""
+    """Logic outputs of a made-up cold start (ns): bias_en up at 50, cal_en 120..270, flo up at
+    2600, fhi down at 3420, inj_en up at 3550, locked up at 3720."""
     import numpy as np
     t = np.arange(0, 4000e-9, 1e-9)
 
@@ -76,8 +74,7 @@ def _steps_data(drop=None, late_trim=False):
             v = np.where(t >= t_off * 1e-9, 0.0, v)
         return v
     d = {"time": t, "v(bias_en)": level(50.5), "v(cal_en)": level(120.5, 270.5),
-         "v(fmid)": level(50.5, 270.5) + level(2200.5, 2600.5) + level(3420.5, 3550.5),
-         "v(flo)": level(270.5, 2200.5) + level(2600.5, 3000.5), "v(fhi)": level(3000.5, 3420.5),
+         "v(flo)": level(2600.5, 3000.5), "v(fhi)": level(3010.5, 3420.5),
          "v(inj_en)": level(3550.5), "v(locked)": level(3720.5)}
     if late_trim:
         d["v(cal_en)"] = level(20.5, 30.5)
@@ -90,7 +87,6 @@ def test_startup_steps_known():
     mod = _bench()
     t, d = _steps_data()
     s = mod.startup_steps(t, d, 0.7, 10e-9)
-    # BAND ends at the flo rise after fmid's rise (2600), not at the search's flo rise (270)
     want = {"startup_write_ns": 40.5, "startup_bias_ns": 70, "startup_trim_ns": 150,
             "startup_band_ns": 2330, "startup_kd_ns": 820, "startup_calc_ns": 130,
             "startup_lock_ns": 170}
@@ -104,20 +100,7 @@ def test_startup_steps_missing_or_out_of_order():
     t, d = _steps_data(drop="v(flo)")
     with pytest.raises(mod.BenchError, match="flo"):
         mod.startup_steps(t, d, 0.7, 10e-9)
-    t, d = _steps_data(drop="v(fmid)")
-    with pytest.raises(mod.BenchError, match="fmid"):
-        mod.startup_steps(t, d, 0.7, 10e-9)
     t, d = _steps_data(late_trim=True)
     # cal_en's only pulse lies before bias_en rises: no rising cal_en after BIAS began
     with pytest.raises(mod.BenchError):
-        mod.startup_steps(t, d, 0.7, 10e-9)
-
-
-def test_startup_steps_must_join(monkeypatch):
-    """A step whose start is not the edge that ended the step before it raises."""
-    mod = _bench()
-    t, d = _steps_data()
-    monkeypatch.setattr(mod, "STARTUP_STEPS", (("startup_write_ns", None, ("bias_en", True)),
-                                              ("startup_bias_ns", ("cal_en", True), ("cal_en", False))))
-    with pytest.raises(mod.BenchError, match="not the edge that ended"):
         mod.startup_steps(t, d, 0.7, 10e-9)

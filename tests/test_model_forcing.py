@@ -40,13 +40,11 @@ def test_lock_point_takes_the_band_search_rule():
     osc, levels = _fit()
     band, v = mm.lock_point(osc, levels, 16)
     from benches.lib.coredeck import band_target
-    # the fastest band at most band_target(16) = 3.9 GHz at the low level (0.3 V), and the next
-    # faster one not: (5 GHz - b x 100 MHz) x 0.8 <= 3.9 GHz from b = 1.25 on, so band 2
-    assert band == 2
-    assert 1 / mm.osc_period(osc, band, 0.3) <= band_target(16)
-    assert 1 / mm.osc_period(osc, band - 1, 0.3) > band_target(16)
+    # the slowest band at least band_target(16) at mid control, and the next slower one not
+    assert 1 / mm.osc_period(osc, band, 0.4) >= band_target(16)
+    assert band == 31 or 1 / mm.osc_period(osc, band + 1, 0.4) < band_target(16)
     assert 1 / mm.osc_period(osc, band, v) == pytest.approx(4e9, rel=1e-6)
     with pytest.raises(mm.MeasError):
-        mm.lock_point(osc, levels, 30)       # 7.5 GHz: band 0 kept, its tuning tops at 7 GHz
+        mm.lock_point(osc, levels, 24)                           # no band reaches 6.0 GHz
     with pytest.raises(mm.MeasError):
         mm.lock_control(osc, 0, levels, 8)                       # 2 GHz: outside band 0's reach

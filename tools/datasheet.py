@@ -347,13 +347,7 @@ def startup_step_names(model_py):
 
 
 def edge_text(edge):
-    """An edge of STARTUP_STEPS in words; a chain of edges (each the first after the one before)
-    is named by its last, after the ones before it."""
-    if edge is None:
-        return "reset release"
-    if isinstance(edge[0], (tuple, list)):
-        return " after ".join(edge_text(e) for e in reversed(edge))
-    return f"`{edge[0]}` {'rises' if edge[1] else 'falls'}"
+    return "reset release" if edge is None else f"`{edge[0]}` {'rises' if edge[1] else 'falls'}"
 
 
 def startup_column(run, corner, n, steps):

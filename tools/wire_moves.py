@@ -232,8 +232,8 @@ def report(base, base_log, wire, wire_log, labels=("0.15 fF", "0.30 fF"), title=
         out.append(f"| {row} | {where} | {ua or ub or specs[row].get('unit', '')} | {fmt(a)} | {fmt(b)} | {d} | {p} | "
                    f"{within(specs[row], a)} | {within(specs[row], b)} |")
     out += ["", "## The oscillator's own moves (osc bench, bands.log)", "",
-            "Band: the sequencer's rule (the fastest band whose count with the filter forced low "
-            "is at most 78); error: its frequency at fmid against the target; steps to the next "
+            "Band: the sequencer's rule (the slowest band whose count at the filter's forced mid is "
+            "at least 81); error: its frequency at fmid against the target; steps to the next "
             "slower / from the next faster band at fmid (- where there is none).", "",
             f"| corner | N | band {la} / {lb} | error % | Kd ps/V (move %) | "
             "S /V | step to slower % | step from faster % |", "|---|---|---|---|---|---|---|---|"]

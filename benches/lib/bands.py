@@ -117,16 +117,12 @@ def count(f, ndiv, n_ref=N_COUNT, tref=TREF):
     return int(np.floor(f * n_ref * tref / ndiv + 1e-9))
 
 
-KEEP_LO = N_COUNT - 2  # the band search's threshold at flo (rtl/rotrak_seq.sv, KEEP_LO)
-
-
-def choose_band(f_lo, ndiv, n_ref=N_COUNT):
-    """The band the sequencer keeps: the FASTEST (lowest code) whose count with the filter forced
-    low is at most n_ref - 2 (KEEP_LO), i.e. at flo at least a count slower than the target.
-    `f_lo` maps code -> Hz at flo.  Returns None when no band is slow enough there (the logic
-    then ends at band 31, whose Kd check fails)."""
-    ok = [c for c, f in f_lo.items() if count(f, ndiv, n_ref) <= n_ref - 2]
-    return min(ok) if ok else None
+def choose_band(f_mid, ndiv, n_ref=N_COUNT):
+    """The band the sequencer keeps: the SLOWEST (highest code) whose count at mid control is at
+    least n_ref + 1, i.e. not slower than the target.  `f_mid` maps code -> Hz.  Returns None when
+    no band is fast enough."""
+    ok = [c for c, f in f_mid.items() if count(f, ndiv, n_ref) >= n_ref + 1]
+    return max(ok) if ok else None
 
 
 PUMP_KX = 43800      # the logic's pump-code constant (rtl/rotrak_seq.sv, PUMP_KX)

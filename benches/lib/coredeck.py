@@ -16,12 +16,10 @@ digital outputs cal_q, ld_up, ld_dn and ld_cmp carry 1 fF each.
 
 How the sequencer's choices are mirrored here (docs/architecture.md, "Loop design values"; the
 logic's integer form is in rtl/rotrak_seq.sv):
-- band: the FASTEST band whose count with the filter forced LOW is at most KEEP_LO_COUNT (78),
-  the logic's rule (rtl/rotrak_seq.sv, KEEP_LO): at flo a frequency at most 78/80 of the target
-  N x 250 MHz, so that the lock lies low in the band and the reach above it holds the ring's
-  slowing over 0 to 105 C, while the ring at the preset (fmid) starts fast, where it waits for the
-  reference (docs/architecture.md, "Band choice over temperature"; the counts are real-valued
-  here, the logic's whole numbers);
+- band: the SLOWEST band whose count with the filter forced to mid is at least KEEP_COUNT (81),
+  the logic's rule (rtl/rotrak_seq.sv, KEEP): a frequency at least 81/80 of the target N x 250
+  MHz, since a fast ring waits for the reference while a slow one lets the reference edge come
+  before the select window (the counts are real-valued here, the logic's whole numbers);
 - pump code: from the ring's cycle counts over 80 reference cycles at the chosen band with the
   filter forced low, to mid and high (c_lo, c_mid, c_hi), and the trim code: the count's slope
   where the loop operates (the parabola through the three counts, at the count of lock, 80), then
@@ -43,8 +41,7 @@ TREF = 4e-9               # 250 MHz reference period
 ALPHA = 2.0e-5            # design value of alpha = Kp Kd N, A/V (docs/architecture.md)
 I_LSB = 0.5e-6            # pump DAC step, A
 COUNT_CYCLES = 80         # reference cycles a count of the sequencer
-KEEP_LO_COUNT = 78        # the band search keeps the fastest band whose count at flo is at most this
-SEARCH_FORCE = "flo"      # the forced level of the band search
+KEEP_COUNT = 81           # the band search keeps the slowest band whose count is at least this
 FORCE_DV_RATIO = 2.0 / 7  # fhi - flo as a share of vdd (lpf.sp: 5/7 and 3/7 of vdd)
 RAMP = "PWL(0 0 100p {vdd})"
 T_RSTB_NS = 10.0          # the divider is held in reset until then
@@ -264,17 +261,14 @@ def free_run(work, band, ndiv, force, vdd, rtrim, log=None):
 
 
 def band_target(ndiv):
-    """The fastest frequency at flo that the band search keeps: KEEP_LO_COUNT / COUNT_CYCLES of
-    N x 250 MHz."""
-    return ndiv / TREF * KEEP_LO_COUNT / COUNT_CYCLES
+    """The slowest frequency the band search keeps: KEEP_COUNT / COUNT_CYCLES of N x 250 MHz."""
+    return ndiv / TREF * KEEP_COUNT / COUNT_CYCLES
 
 
 def band_search_step(freq, target):
     """One step of the band search (pick_band's docstring) on the frequencies measured so far
-    (dict code -> Hz with the filter forced low): the fastest code whose frequency is at most
-    target. Returns ("measure", [codes]) for the codes to measure next, or ("done", band): band 0
-    when band 0 is slow enough, band 31 when even band 31 is too fast (the logic's result; its Kd
-    check then fails when band 31 counts above 80 at flo)."""
+    (dict code -> Hz at mid control). Returns ("measure", [codes]) for the codes to measure next,
+    or ("done", band). Raises SimError when even band 0 is too slow."""
     if 8 not in freq or 24 not in freq:
         return "measure", [c for c in (8, 24) if c not in freq]
     p8, p24 = 1 / freq[8], 1 / freq[24]
@@ -284,52 +278,46 @@ def band_search_step(freq, target):
     if first:
         return "measure", first
     known = sorted(freq)
-    pair = [a for a in known if a + 1 in freq and freq[a] > target >= freq[a + 1]]
+    pair = [a for a in known if a + 1 in freq and freq[a] >= target > freq[a + 1]]
     if pair:
-        return "done", pair[0] + 1
+        return "done", pair[0]
     fastest, slowest = known[0], known[-1]
-    if freq[fastest] <= target:          # every measured code is slow enough: go faster
-        if fastest == 0:
-            return "done", 0
-        return "measure", [fastest - 1]
-    if freq[slowest] > target:           # every measured code is too fast: go slower
+    if freq[slowest] >= target:          # every measured code is fast enough: go slower
         if slowest == 31:
             return "done", 31
         return "measure", [slowest + 1]
-    a = max(c for c in known if freq[c] > target)    # bracketed by codes that are not neighbours
+    if freq[fastest] < target:           # every measured code is too slow: go faster
+        if fastest == 0:
+            raise spice.SimError(f"target {target / 1e9:.3f} GHz above band 0 at mid")
+        return "measure", [fastest - 1]
+    a = max(c for c in known if freq[c] >= target)   # bracketed by codes that are not neighbours
     return "measure", [a + 1]
 
 
 def search_outcomes(freq, ndiv):
-    """Every band that the logic's search can end at, given the search's real-valued frequencies
-    at flo (freq: code -> Hz, as steered_presets returns them, holding the bracket band_search_step
-    ended on): a count of a window of 80 reference cycles reads floor(x) or floor(x) + 1 of the
-    real count x, by the window's phase against div, so a band whose x lies within a count of
-    KEEP_LO_COUNT may read either side. With the bracket a, a + 1 (x(a) > 78 >= x(a + 1)): a + 1
-    always; a when x(a) < 79 (it may read 78); a + 2 when x(a + 1) >= 78 (it may read 79). At the
-    ends of the bank: band 0 when it is slow enough; band 31 when every band is too fast, and 30
-    with it when x(30) < 79. Returns sorted codes. SimError when freq holds no finished search."""
+    """Every band that this logic's search (the slowest band whose count at fmid is at least
+    KEEP_COUNT) can end at, given the search's real-valued frequencies at fmid: a count of a
+    window of 80 reference cycles reads floor(x) or floor(x) + 1 of the real count x. With the
+    bracket a, a + 1 (x(a) >= 81 > x(a + 1)): a always; a + 1 when x(a + 1) >= 80 (it may read
+    81). Returns sorted codes."""
     x = {c: f * COUNT_CYCLES * TREF / ndiv for c, f in freq.items()}
     what, band = band_search_step(freq, band_target(ndiv))
     if what != "done":
         raise spice.SimError("search_outcomes: the frequencies hold no finished band search")
     out = {band}
-    if band - 1 in x and x[band - 1] > KEEP_LO_COUNT and x[band - 1] < KEEP_LO_COUNT + 1:
-        out.add(band - 1)
-    if band <= 30 and x[band] >= KEEP_LO_COUNT:
+    if band + 1 in x and KEEP_COUNT - 1 <= x[band + 1] < KEEP_COUNT:
         out.add(band + 1)
     return sorted(out)
 
 
 def pick_band(work, ndiv, vdd, log, rtrim):
-    """The fastest band whose count with the filter forced low is at most KEEP_LO_COUNT (module
-    docstring).
+    """The slowest band whose count at mid control is at least KEEP_COUNT (module docstring).
 
     The ring's period is close to linear in the code (a binary bank), so the search interpolates:
     codes 8 and 24 first, then the two codes around the interpolated target, then one code at a
     time until two neighbouring codes bracket the target (or the end of the bank is reached):
-    band_search_step. One ngspice run at a time. Returns (band, its frequency at flo, the
-    frequencies measured at flo)."""
+    band_search_step. One ngspice run at a time. Returns (band, its frequency, the frequencies
+    measured)."""
     target = band_target(ndiv)
     freq = {}
     for _ in range(40):
@@ -337,17 +325,15 @@ def pick_band(work, ndiv, vdd, log, rtrim):
         if what == "done":
             return arg, freq[arg], freq
         for c in sorted(set(arg)):
-            freq[c] = free_run(work, c, ndiv, SEARCH_FORCE, vdd, rtrim, log=log)[0]
-            log(f"band {c:2d} with the filter forced low: {freq[c] / 1e9:.4f} GHz")
+            freq[c] = free_run(work, c, ndiv, "fmid", vdd, rtrim, log=log)[0]
+            log(f"band {c:2d} at mid control: {freq[c] / 1e9:.4f} GHz")
     raise spice.SimError("band search did not end")
 
 
-FIRST_T0 = FREE_T0 + 4e-9  # steered presets: the first band measured from here (the forced mid was
-                         # still 1.8 mV short of its settled level at FREE_T0 at tt: 0.3972 V at
+FIRST_T0 = FREE_T0 + 4e-9  # steered presets: the first band measured from here (the forced control
+                         # is still 1.8 mV short of its settled level at FREE_T0 at tt: 0.3972 V at
                          # 12 to 15 ns against 0.3987 V at 16 to 19 ns and 0.3990 V after;
-                         # docs/failures/loop-bench-cost.md; the search's forced low settles within
-                         # the driver's premise, free_driver.SETTLED), so that every band sees it
-                         # settled
+                         # docs/failures/loop-bench-cost.md), so that every band sees it settled
 BAND_SETTLE = 1e-9       # ... a band measured this long after its bits are set
 FORCE_SETTLE = FREE_T0   # ... and a forced level this long after it is set (as from power-up)
 STEER_BITS = ("b0", "b1", "b2", "b3", "b4", "fmid", "flo", "fhi")
@@ -359,13 +345,12 @@ STEER_RETRY = (0.8,)     # a steered presets run that falls into the step trap i
 
 def steered_presets(work, ndiv, vdd, rtrim, log, name="presets"):
     """The band search and the Kd runs of pick_band and free_run as one run, steered while it
-    runs (benches/lib/free_driver.py), in the logic's order: the start-up once with the filter
-    forced low, then each band of the search SPAN after BAND_SETTLE of its own, then at the chosen
-    band the filter forced to mid (c_mid), low and high, each FORCE_SETTLE after it is set.
-    Returns a dict: band, freq (the frequency of every band measured in the search, at flo), and
-    fmid, flo, fhi: the band's (frequency, mean control voltage) with the filter forced to mid,
-    low and high. A run that falls into the step trap is made again at each of STEER_RETRY x its
-    max step and FREE_RETRY_TMAX in turn."""
+    runs (benches/lib/free_driver.py): the start-up once, then each band of the search SPAN after
+    BAND_SETTLE of its own, then the filter forced low and high at the chosen band, each
+    FORCE_SETTLE after it is set. Returns a dict: band, freq (the frequency of every band measured
+    at mid), and fmid, flo, fhi: the band's (frequency, mean control voltage) with the filter
+    forced to mid, low and high. A run that falls into the step trap is made again at each of
+    STEER_RETRY x its max step and FREE_RETRY_TMAX in turn."""
     import json
     folder = os.path.join(work, name)
     os.makedirs(folder, exist_ok=True)
@@ -387,8 +372,7 @@ def steered_presets(work, ndiv, vdd, rtrim, log, name="presets"):
             json.dump(plan, f, indent=1)
         with open(deck, "w") as f:
             f.write(core_deck(name, band=first, code=1, ndiv=ndiv,
-                              controls={SEARCH_FORCE: RAMP, "inj_en": "0"},
-                              tstop=plan["tstop_max"],
+                              controls={"fmid": RAMP, "inj_en": "0"}, tstop=plan["tstop_max"],
                               tmax=tmax, save="v(clk_out) v(xcore.vctrl)", ref="0", rdrv=rdrv,
                               rtrim=rtrim, analysis=False, steer=STEER_BITS, rref=rref))
         return deck
@@ -404,12 +388,13 @@ def steered_presets(work, ndiv, vdd, rtrim, log, name="presets"):
         raise spice.SimError(f"{name}: the driver wrote no record")
     rec = json.load(open(result))
     freq = {int(k): v for k, v in rec["freq"].items()}
+    vc = {int(k): v for k, v in rec["vc"].items()}
     band = int(rec["band"])
-    if band not in freq:
-        raise spice.SimError(f"{name}: band {band} chosen but not measured in the search")
+    if band not in freq or band not in vc:
+        raise spice.SimError(f"{name}: band {band} chosen but not measured at mid")
     for c in sorted(freq):
-        log(f"band {c:2d} with the filter forced low: {freq[c] / 1e9:.4f} GHz")
-    return dict(band=band, freq=freq, fmid=tuple(rec["fmid"]), flo=tuple(rec["flo"]),
+        log(f"band {c:2d} at mid control: {freq[c] / 1e9:.4f} GHz")
+    return dict(band=band, freq=freq, fmid=(freq[band], vc[band]), flo=tuple(rec["flo"]),
                 fhi=tuple(rec["fhi"]))
 
 

@@ -1,9 +1,9 @@
 """The presets' free runs of the ring in the core as one run, steered while it runs (coredeck,
-steered_presets): the ring free-running (injection off), the filter forced low; after the
+steered_presets): the ring free-running (injection off), the filter forced to mid; after the
 start-up (FREE_T0) the band search (coredeck.band_search_step) measures one band after another,
 each over SPAN after a BAND_SETTLE of its own, the band bits set while the run goes on (as the
-sequencer sets them on the chip); then, at the chosen band, the filter forced to mid, low and
-high in turn (the logic's c_mid, c_lo, c_hi), each measured over SPAN after FORCE_SETTLE. ngspice's shared library halts the run where a
+sequencer sets them on the chip); then, at the chosen band, the filter forced low and then high,
+each measured over SPAN after FORCE_SETTLE. ngspice's shared library halts the run where a
 measurement ends (benches/lib/ngshared.py) and `alter` sets the steered sources (core_deck,
 steer).
 
@@ -70,7 +70,7 @@ class Steer:
         self.ng.cmd(f"source {deck}")
         self.started = False
         self.band = plan["first_band"]
-        self.force = coredeck.SEARCH_FORCE
+        self.force = "fmid"
         self.log = []
 
     def run_to(self, t):
@@ -145,25 +145,23 @@ def drive(plan, deck, echo=print):
             if first:
                 if c != s.band:
                     raise PremiseError(f"the deck starts at band {s.band}, the search at {c}")
-                f, vc = s.measure(plan["t0"], f"band {c} at flo")
+                f, vc = s.measure(plan["t0"], f"band {c} at mid")
                 first = False
             else:
                 s.set_band(c)
-                f, vc = s.measure(plan["band_settle"], f"band {c} at flo")
+                f, vc = s.measure(plan["band_settle"], f"band {c} at mid")
             freq[c], vcs[c] = f, vc
     else:
         raise PremiseError("band search did not end")
     if s.band != band:
         s.set_band(band)
-    s.set_force("fmid")
-    fmid = s.measure(plan["force_settle"], "fmid at the band")
     s.set_force("flo")
     flo = s.measure(plan["force_settle"], "flo at the band")
     s.set_force("fhi")
     fhi = s.measure(plan["force_settle"], "fhi at the band")
     return dict(band=band, freq={str(k): v for k, v in freq.items()},
-                vc={str(k): v for k, v in vcs.items()}, fmid=list(fmid), flo=list(flo),
-                fhi=list(fhi), t_end=s.now(), windows=s.log)
+                vc={str(k): v for k, v in vcs.items()}, flo=list(flo), fhi=list(fhi),
+                t_end=s.now(), windows=s.log)
 
 
 if __name__ == "__main__":

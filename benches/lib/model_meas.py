@@ -606,19 +606,18 @@ def osc_check(osc, seg, freqs, start):
 
 def lock_point(osc, levels, ndiv, f_ref=250e6):
     """The band and control at which the logic will lock the model ring, from its fit: the band
-    search's rule (benches/lib/coredeck.py, band_target: the fastest band whose frequency at the
-    forced low level is at most KEEP_LO_COUNT / COUNT_CYCLES of N f_ref), then the control
-    voltage at which that band runs at N f_ref (bisection on the fit between the low and high
-    forced levels, continued 0.1 V beyond them). Raises MeasError when no band is slow enough at
-    the low level or the band's tuning does not reach N f_ref."""
+    search's rule (benches/lib/coredeck.py, band_target: the slowest band whose frequency at the
+    forced mid level is at least KEEP_COUNT / COUNT_CYCLES of N f_ref), then the control voltage
+    at which that band runs at N f_ref (bisection on the fit between the low and high forced
+    levels, continued 0.1 V beyond them). Raises MeasError when no band is fast enough or the
+    band's tuning does not reach N f_ref."""
     from .coredeck import band_target
-    target = band_target(ndiv)
-    vlo = levels[0]
-    slow = [b for b in range(32) if 1 / osc_period(osc, b, vlo) <= target]
-    if not slow:
-        raise MeasError(f"no band of the ring's fit runs {target / 1e9:.4f} GHz or less at the "
-                        "low forced level")
-    band = min(slow)
+    target, f0 = band_target(ndiv), ndiv * f_ref
+    vmid = levels[1]
+    fast = [b for b in range(32) if 1 / osc_period(osc, b, vmid) >= target]
+    if not fast:
+        raise MeasError(f"no band of the ring's fit runs {target / 1e9:.4f} GHz at mid control")
+    band = max(fast)
     return band, lock_control(osc, band, levels, ndiv, f_ref)
 
 

@@ -229,14 +229,12 @@ module tb_rotrak;
   function automatic real rcount(input int b, input int mode, input real fref, input real dv);
     return 80.0 * f0(b) * (1.0 + core.s_gain * dv) / (nof(mode) * fref);
   endfunction
-  // a band the search may end at (with the filter forced low, the fastest band whose count is at
-  // most 78): it can count 78 or less there (r < 79), or it is band 31, and the next faster band
-  // can count more than 78 (r > 78), or it is band 0; the count of a window is within one of r;
-  // the stand-in's flo is 0.1 V below its mid (H_FORCE, below)
+  // a band the search may end at: it can count 81 (r > 80) and the next slower band cannot be
+  // sure to (r < 82); the count of a window is within one of r
   function automatic bit band_ok(input int b, input int mode, input real fref);
-    if (b != 31 && rcount(b, mode, fref, -0.1) >= 79.0) return 1'b0;
-    if (b == 0) return 1'b1;
-    return rcount(b - 1, mode, fref, -0.1) > 78.0;
+    if (rcount(b, mode, fref, 0.0) <= 80.0) return 1'b0;
+    if (b == 31) return 1'b1;
+    return rcount(b + 1, mode, fref, 0.0) < 82.0;
   endfunction
   function automatic int trim_expected(input real rc);
     int c;
@@ -392,7 +390,7 @@ module tb_rotrak;
     if (st[5] != mode[0] || nsel != mode[0]) begin ok = 0; why = {why, " wrong mode;"}; end
     if (sq[3:0] != S_RUN)                   begin ok = 0; why = {why, " state not RUN;"}; end
     if (!sq[4 + mode])                      begin ok = 0; why = {why, " codes not valid;"}; end
-    if (!band_ok(b, mode, fref))            begin ok = 0; why = {why, " band not the fastest counting at most 78 at flo;"}; end
+    if (!band_ok(b, mode, fref))            begin ok = 0; why = {why, " band not the slowest at or above target;"}; end
     if (band != bd[4:0])                    begin ok = 0; why = {why, " band output differs from stored;"}; end
     if (rt != 8'(trim_expected(rc)) || rtrim != rt[4:0])
                                             begin ok = 0; why = {why, " trim wrong;"}; end
@@ -596,9 +594,8 @@ module tb_rotrak;
     if (lk) check_cal(1, 6.5e9 / 24.0, 0.0, ok, why); else begin ok = 0; why = "no lock"; end
     report("band_search_lowest_code0", ok && (band == 5'd0), why);
 
-    // N x fref 1.92 GHz: band 31 counts 77.9 at flo, band 30 80.7 (more than 78)
-    cold_start(0, 1.92e9 / 16.0, 0.0, 2000, lk, t_us, nc);
-    if (lk) check_cal(0, 1.92e9 / 16.0, 0.0, ok, why); else begin ok = 0; why = "no lock"; end
+    cold_start(0, 2.15e9 / 16.0, 0.0, 2000, lk, t_us, nc);
+    if (lk) check_cal(0, 2.15e9 / 16.0, 0.0, ok, why); else begin ok = 0; why = "no lock"; end
     report("band_search_highest_code31", ok && (band == 5'd31), why);
 
     cold_start(1, 200.0e6, 0.05, 2000, lk, t_us, nc);

@@ -69,7 +69,7 @@ rtl/rotrak_codes.sv) and the logic bench's expectations are checked against it e
 | 0 | IDLE | none: `bias_en`, `cal_en`, `inj_en`, forces and `div_rstb` all 0 | `enable` = 1 |
 | 1 | BIAS | `bias_en`, `fmid` | after 16 cycles [BIAS_CYC]: TRIM, or PRESET when the codes are not calibrated (override, or use_stored with valid codes and no start) |
 | 2 | TRIM | `bias_en`, `fmid`, `cal_en`; `rtrim` = SAR trial | after 4 + 5 x 7 cycles [TRIM_WARM, TRIM_BIT]: BAND |
-| 3 | BAND | `bias_en`, `div_rstb`; `flo` with `band` = trial in the 5 search counts, then `fmid` with `band` = the result in one count at it | after 5 search counts and one count at the result: KDLO |
+| 3 | BAND | `bias_en`, `fmid`, `div_rstb`; `band` = trial, then the result | after 5 search counts and one count at the result: KDLO |
 | 4 | KDLO | `bias_en`, `flo`, `div_rstb`; `band` = search result | after one count: KDHI |
 | 5 | KDHI | `bias_en`, `fhi`, `div_rstb`; the pump code's first part runs (see "Calibration steps") | after one count: CALC, or FAIL |
 | 6 | CALC | `bias_en`, `fmid`, `div_rstb` | pump code computed and stored: PRESET |
@@ -102,16 +102,13 @@ What starts a sequence (checked in IDLE, RUN and FAIL; `enable` = 0 wins everywh
   synchroniser on `cal_q`, 1 for the registered output, 2 spare. `cal_q` = 1 (time constant too
   short) keeps the bit. The result is the largest code whose replica is still short of its
   target (within one LSB of it); it is stored at the end of TRIM.
-- Band search: `inj_en` = 0, `flo` = 1, binary over 5 steps on the inverted code u = 31 - band
-  (trial = result | bit, MSB first; `band` = 31 - trial); a step keeps its bit of u (tries a
-  faster band) when its count is at most 78 [KEEP_LO]. The result is the fastest band whose count
-  with the filter forced low is at most 78: the lock then lies just above flo, low in the band,
-  where the reach above it holds the ring's slowing from 0 to 105 C (docs/architecture.md, "Band
-  choice over temperature"). A reference above every band ends at band 0, one below every band
-  at band 31; both then fail the Kd check below. A sixth count, with `fmid` = 1 (8 cycles'
-  settling [SETTLE_FORCE] after the forcing changes), is made at the result: c_mid, the chosen
-  band's count at mid control, which the pump code uses to place the operating point on the
-  tuning curve (not in the register map; the logic bench reads it from `u_seq.cmid`).
+- Band search: `inj_en` = 0, `fmid` = 1, binary over 5 steps (trial = result | bit, MSB first);
+  a step keeps its bit when its count is at least 81. The result is the slowest band that is not
+  slower than the target (interfaces: "Sequence"). A reference above every band ends at band 0,
+  one below every band at band 31; both then fail the Kd check below. A sixth count, still with
+  `fmid` = 1, is made at the result: c_mid, the chosen band's count at mid control, which the pump
+  code uses to place the operating point on the tuning curve (not in the register map; the logic
+  bench reads it from `u_seq.cmid`).
 - Counting: `div` clocks a 10-bit gray counter in its own domain, enabled through a two-flop
   synchroniser clocked by `div` from a registered enable in the reference domain; its gray value
   reaches the reference domain through two flops. A count is: settle (8 cycles after a forcing
@@ -124,8 +121,8 @@ What starts a sequence (checked in IDLE, RUN and FAIL; `enable` = 0 wins everywh
 - Kd: counts c_lo with `flo` = 1 and c_hi with `fhi` = 1 at the chosen band. Calibration fails
   (FAIL, `cal_fail` = 1, `locked` never set) unless c_lo <= 80 <= c_hi and c_hi > c_lo.
 - Pump code: alpha = (Icp / Tref) |Kd| N must meet its design value where the loop operates,
-  i.e. at the control voltage where the chosen band's count is 80 (the band is chosen at most 78
-  at flo and its next faster band above, so that point lies just above flo, below fmid). The ring's tuning curve bends (a large unstarved
+  i.e. at the control voltage where the chosen band's count is 80 (the band is chosen fast at
+  mid, so that point lies between flo and fmid). The ring's tuning curve bends (a large unstarved
   floor: at tt, N = 24 the counts were 69 / 82 / 87 at flo / fmid / fhi), so the secant from flo
   to fhi is not the slope there: at ss, N = 24 the model ring's slope at the lock was 1.69 times
   the secant (docs/failures/model-bandwidth-corners.md). The logic takes the slope of the
@@ -253,26 +250,29 @@ rising edge that closes the APB access phase); exact counts of the RTL unless ma
 | IDLE to BIAS | 1 | 4 | |
 | BIAS | 16 | 64 | bias starts in 3.8 ns at ss (docs/failures, "bias: start-up slowed by the output hold capacitors"); `fmid` settles the filter meanwhile |
 | TRIM | 39 | 156 | 4 warm-up + 5 bits x 7 |
-| BAND | 590 | 2360 | (8 + 80 + 13) + 4 x (4 + 80 + 13) + (8 + 80 + 13): five search counts (the first after the forcing changes to flo) and c_mid (after it changes to fmid) |
+| BAND | 586 | 2344 | (8 + 80 + 13) + 5 x (4 + 80 + 13): five search counts and c_mid |
 | KDLO, KDHI | 202 | 808 | 2 x (8 + 80 + 13) |
 | CALC | 33 | 132 | Q and d^2 (10 shift-add steps), clamp, floor(L / Q) (14 division steps), 6 SAR steps, store; m^2 = (60 + rtrim)^2, L and G ran in KDHI |
 | PRESET | 6 | 24 | filter settles to mid in 10.2 ns at tt (docs/failures, "lpf: forcing only the integrating node settles slowly and leaks") |
-| release (`inj_en`, `div_rstb` rise; `fmid` falls) | 1 | 4 | registered outputs: 888 cycles after the write's edge |
+| release (`inj_en`, `div_rstb` rise; `fmid` falls) | 1 | 4 | registered outputs: 884 cycles after the write's edge |
 | lock flag: synchroniser, blank, good run | 2 + 4 + 32 | 152 | at least 38 cycles after release, plus the loop's own acquisition (the falling-edge capture of the lock-sense inputs lies inside the synchroniser's first cycle) |
-| logic total, write edge to lock flag | 926 + acquisition | 3704 + acquisition | |
-| left within 5 us (1250 cycles) for the bus write and the loop's acquisition | 324 | 1296 | |
+| logic total, write edge to lock flag | 922 + acquisition | 3688 + acquisition | |
+| left within 5 us (1250 cycles) for the bus write and the loop's acquisition | 328 | 1312 | |
 
-The logic bench (`signoff sim signoff/rotrak.toml logic --corner tt --out build/lg-i38`,
-2026-12-23, on commit 462f240; stand-in of the core, benches/logic/README.md) measured the release
-888 cycles after the write in both modes, and the lock flag 60 (N = 16) and 62 (N = 24) cycles
-after release, i.e. 3.807 us and 3.815 us after reset release. The stand-in's acquisition is not
-the core's: the model's cold_start row measures the real figure, with this logic through d_cosim
-(README, "Results").
+The logic bench (`signoff sim signoff/rotrak.toml logic --corner tt --out build/lg-1`, 2026-12-20;
+stand-in of the core, benches/logic/README.md) measured the release 884 cycles after the write in
+both modes, and the lock flag 55 (N = 16) and 52 (N = 24) cycles after release, i.e. 3.771 us and
+3.759 us after reset release (862 cycles, 3.683 and 3.671 us, with the single-cycle CALC). The
+stand-in's acquisition (11 to 14 cycles) is not the core's: the model's cold_start row measures
+the real figure (`signoff sim signoff/rotrak.toml model --corner tt --at ndiv=24 --out
+build/lg-model24`, 2026-12-20, the model with this logic through d_cosim: release 3578 ns, lock
+flag 3762 ns, cold_start 3.752 us against 3.668 us in the CI run of 2026-12-20 with the
+single-cycle CALC).
 
 Mode change with stored codes, from the write's edge: 1 (to PRESET) + 6 (PRESET) + 1 (registered
 release) = 8 cycles to release (32 ns), then at least 38 to the lock flag: 46 cycles (184 ns) plus
-the loop's acquisition, against the 600 ns limit. The same logic bench run measured 280 ns each
-way with the stand-in.
+the loop's acquisition, against the 600 ns limit. The bench measured 240 ns (N = 16 to 24) and
+260 ns (N = 24 to 16) with the stand-in.
 
 ## Notes for simulation and integration
 

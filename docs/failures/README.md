@@ -209,7 +209,6 @@ The behavioural loop model (benches/model.py, model/).
 - [model-step-check-memory.md](model-step-check-memory.md): Model bench: with the measured memory, the step check against a memory-free linear loop missed 10 %
 - [model-mux-on-selm.md](model-mux-on-selm.md): Loop model: the model mux on selm handed the injection back in the middle of its edge
 - [model-pfd-op-and-bracket.md](model-pfd-op-and-bracket.md): model: the PFD's measurement stopped twice on the steering pump at ff
-- [model-selgate-lag-stall.md](model-selgate-lag-stall.md): model: the select gate's output lag stalled the cold start at ff, N = 24
 
 ## behavioural loop (retired)
 
@@ -234,7 +233,7 @@ The logic and its bench (rtl/, benches/logic/).
 - [logic-ctrl-recal-default.md](logic-ctrl-recal-default.md): logic: the automatic recalibration was lost by a plain CTRL write
 - [logic-divcnt-reset-edge.md](logic-divcnt-reset-edge.md): logic: div counter X in simulation when the reset has no edge
 - [logic-ld-cmp-sampled-at-its-change.md](logic-ld-cmp-sampled-at-its-change.md): logic: ld_cmp sampled on the clock edge where it changes
-- [thermal-band-reach.md](thermal-band-reach.md): logic: codes calibrated at 0 C lost lock when the die heated to 105 C (ff, N = 24)
+- [thermal-band-reach.md](thermal-band-reach.md): logic: codes calibrated at 0 C lose lock when the die heats to 105 C (ff, N = 24)
 
 ## flow
 - [flow-div-reset-recovery.md](flow-div-reset-recovery.md): flow: the div counter's reset release failed recovery against div

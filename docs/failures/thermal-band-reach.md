@@ -1,4 +1,4 @@
-# logic: codes calibrated at 0 C lost lock when the die heated to 105 C (ff, N = 24)
+# logic: codes calibrated at 0 C lose lock when the die heats to 105 C (ff, N = 24)
 
 **What failed.** The issue "Codes calibrated at 0 C lose lock when the die heats to 105 C: ff,
 0.735 V, N = 24" held the logic's codes from a calibration at 0 C (band 12, pump code 27 or 28,
