@@ -138,46 +138,39 @@ which of the pump's measured parameters lowered the bandwidth was not isolated b
 The bands, the filter's poles, the logic and the flow did not move (the same circuits
 and RTL).
 
-What the issue "A pump whose matching can be bought with area, a PFD armed by construction, and
-a centred lock-sense window" put on main, and what it did not:
-- **The pump** (circuits/cpump.sp; docs/failures/cpump-steering-servo.md, ten attempts): no
-  switch in any current source. The UP source and the DN sink are always on, each steered by a
-  single slvt switch (4 fins) between `out` and one shared dummy node; a long-channel servo
-  amplifier sets DN's gate so that the dummy node sits at `out`, so while both are off KCL on
-  that node makes DN's current equal UP's for the very devices that then switch to `out`
-  (servoed match sigma(dI/I) 0.39 % at code 24, tt, from a DC run on the pump's own draws);
-  replicas of UP and DN feed the dummy node while their side is on. The pump alone in the
-  mismatch bench: sigma(e) 0.531 ps on seeds 1..20 and 0.502 ps on seeds 21..40 (aim
-  1.2 ps; main's pump 4.03 ps; the runs are in signoff/pending, stretch-static-phase-mismatch).
-  With the bias drawn too, 2.049 ps: the pump leaves a charge per comparison that does not
-  scale with its current, so the bias's offset, which sets that current, now holds the largest
-  share. Compliance at ss 0.15 to 0.50 V at code 32 (main's 0.155 to 0.529 V), 29 devices.
-- **lock_sense** (circuits/lock_sense.sp; docs/failures/lock-sense-taps.md): `up` passes a copy
-  of the PFD's dn transmission gate, so both channels see an inverter plus a gate from their PFD
-  cells, and tau comes from a slvt gate load in place of the ideal Cm. On main's circuits the
-  window centres 2 to 5 ps from the zero-charge point (the steering pump on main's PFD balances
-  that far from the PFD cells' coincidence), and the thresholds miss +-10 +- 3 ps: attempt 3 of
-  3, open (signoff/pending, lock-sense-thresholds). Under mismatch every die reads good
-  (20 of 20, against 17 of 20 before).
-- **The mismatch bench** prints each seed's lock flags: two more injected cycles in the same run,
-  placed while it runs at the die's own zero-charge point -1.5 and +1.5 ps and read by the lock
-  detector's rule (ld_up = 0, ld_dn = 0, ld_cmp changed), with `lock_good_seeds` the count
-  (benches/mismatch.py, docstring "Lock-sense flags"; docs/failures/mismatch-lock-flags.md).
-- **The PFD**: main keeps its PFD. The DN cell armed only inside the window, with the reset taken
-  from the output stages (15.0 ps both-on time at tt), is built and in the project's history
-  (1bfb05a, set back by 7cf5817): its late-fi case holds at all eight corner-loads, but every ff
-  loop run on it, and on the faster reset alone, falls into the kit's step trap at the last
-  retry; `.option chgtol=1e-17` carried its closed deck past the trap at about 1.4 times the
-  points, which no full run, fine run or CI cost has judged yet (signoff/pending, pfd-dn-arming,
-  pfd-both-on-time, step-trap).
-- **The model's PFD measurement** at ff: up to two more halvings of a lock-sense bracket that the
-  cycles' offsets leave too wide, and an operating point whose gmin stepping resolves several
-  warnings accepted (docs/failures/model-pfd-op-and-bracket.md).
-- The headers of cpump, pfd, lock_sense and sel_gate are cut to topology and sizes; their
-  history is in docs/failures (cpump-steering-servo.md, pfd-design-runs.md, lock-sense-taps.md,
-  sel-gate-design-runs.md).
-- Not run on this design in this stop: `make wire` (so no figure at 0.30 fF stands for it), `make
-  moves`, the release run.
+What the issue "Codes calibrated at 0 C lose lock when the die heats to 105 C: ff, 0.735 V,
+N = 24" put on main, and what it did not:
+- **The row** (asked first): the thermal bench (benches/thermal.py; benches/design.toml, the
+  project's rows temp_hold and temp_hold_freq, not the specification's; `make thermal`)
+  calibrates at one end of 0 to 105 C as the loop bench makes its presets (the RC trim, the
+  steered band search and Kd counts, the pump code by the logic's rule) and runs the whole
+  transistor loop at the other end with those codes, at tt, ss and ff (ss_cold is ss at 0 C),
+  both run temperatures and both modes: lock by the specification's criterion, and N x 250 MHz
+  at clk_out (output periods counted over the last 200 ns). The bench's counts are real-valued
+  and the chip's a window's whole count, floor(x) or floor(x) + 1 by its phase against div, so
+  it runs every band that the logic's search can end at (coredeck.search_outcomes; one or two),
+  each with its own pump code. Not in CI (README, "Cost"). On this design the row is missed at
+  ff, N = 24 with codes from 0 C, with the issue's band 12 (signoff/pending, design:spec:temp_hold; the runs
+  in docs/failures/thermal-band-reach.md).
+- **The mend, attempt 1, not on main** (branch i38-flo; docs/failures/thermal-band-reach.md):
+  the band search with the filter forced low, keeping the fastest band whose count there is at
+  most 78, so that the lock lies just above flo and the flattened top of the tuning is left
+  above it (over the osc bench's tables at 0 and 105 C, tools/band_margins.py: the least reach
+  above the lock at the far temperature -1.0 % now, +8.4 % with it). It met the thermal rows in
+  every case that ran to its end (9 of 12), but its `.ci/run` on a clean clone of 7ec72eb missed
+  two rows of the specification (bandwidth 6.478 MHz at ss_cold, N = 16: the pump code's slope
+  from the parabola at a lock near flo; no jitter: the noise budget's ring operating point at the
+  new lock failed), so main keeps the search at fmid.
+- **With it on main**: the injected-edge premise (lockmeas.check_injected_edges) can pair
+  clk_out's edges with out's from rest over the first edges only (rest_pairs; the thermal bench
+  uses it: at ff, 105 C a runt before the release put the pairing from the run's start one edge
+  off); the loop bench keeps its pairing from the start. loop.closed_run takes the step and the
+  span after it (the thermal bench makes a step of 0 ps). tools/band_margins.py gives any band
+  rule's margins over the temperature range from the osc bench's tables.
+- Not done: the mend (attempt 1 of 3); the issue "Bandwidth after trim at ff, N = 24: 6.1 MHz on
+  the circuit ..." (the next issue, which a next attempt needs: the pump code's slope at a lock
+  low in the band); `make wire`, `make moves` and the release run on this design
+  (signoff/pending, wire-rerun).
 
 ## Cost
 
@@ -266,6 +259,9 @@ read_slang) and KLayout (`$PYTHON_EXE`'s klayout module draws the layout's pictu
                  # build/signoff-main.txt, plots to docs/plots/; fails when signoff fails
     make wire    # the doubled-load rerun (every wire load 0.30 fF, specification section 7):
                  # the whole sign-off run in build/signoff/rotrak-w0.30; not in CI (README, "Results")
+    make thermal # codes calibrated at one end of 0 to 105 C held while the transistor loop runs
+                 # at the other (design rows temp_hold, temp_hold_freq at tt, ss, ff, both run
+                 # temperatures and modes; benches/thermal.py); not in CI (README, "Cost")
     make moves   # docs/wire-load-moves.md and docs/plots/tuning_wire.png (tools/wire_moves.py)
                  # from the last 0.15 fF run (make test or make main) and make wire's run
     make flow    # the logic's flow bench alone; make layout-png draws its picture, make plots
@@ -286,7 +282,11 @@ or one a few codes off it), `handback` (the injection hand-back without the loop
 kick that measures the injection's memory), `divider_ring` (the divider clocked by the ring's
 real out at bands 0, 16, 31 and the filter's three forced levels) and `lock_sense` (the lock-sense
 thresholds about the PFD and pump's zero-charge point, with the real PFD from real edges and the
-pump as its load, and the comparison sign `ld_cmp`).
+pump as its load, and the comparison sign `ld_cmp`). The same file holds the project's own rows
+temp_hold and temp_hold_freq (not the specification's: no locked limit) with their bench
+`thermal`, run by `make thermal` (`signoff sim benches/design.toml thermal --corner tt,ss,ff`:
+every corner and `at` of the rows, each row's verdict in the run's spec/table.md; `signoff run`
+on that file would judge the specification's rows too, which have no bench there).
 
 ## Layout of the project
 
@@ -297,7 +297,8 @@ pump as its load, and the comparison sign `ld_cmp`).
   timing (`sta.tcl`), the core's loads for the SDC (`core_loads.py`) and the report (`report.py`).
 - `model/`: the behavioural model's Verilog-A blocks and its d_cosim wrapper, and the filter's
   design script (`filter_design.py`).
-- `benches/`: `osc.py` (bands), `filter.py` (the RC calibration, then the pole fit), `loop.py`
+- `benches/`: `osc.py` (bands), `filter.py` (the RC calibration, then the pole fit), `thermal.py`
+  (codes from one end of the temperature range, the whole loop at the other), `loop.py`
   (the closed transistor loop and the step against the model; its runs are steered while they
   run by `lib/closed_driver.py` and `lib/free_driver.py`, through `lib/ngshared.py`, with
   `lib/steplan.py` placing the step after the lock), `model.py` (the behavioural loop
@@ -319,6 +320,7 @@ pump as its load, and the comparison sign `ld_cmp`).
   `results_table.py` (writes the results table above from a run's spec/values.csv).
 - `tools/`: `datasheet.py` (docs/datasheet.md from a CI run's and make wire's folders),
   `regmap.py` (the register map's source against the RTL, the logic bench and docs/registers.md),
+  `band_margins.py` (a band search rule against 0 to 105 C, from the osc bench's band tables),
   `draw_layout.py` (the routed block's picture), `model_table.py`, `wire_moves.py` (the move report
   of the doubled wire load, `make moves`) and `table_moves.py` (every row's move against an
   earlier commit's README results table).

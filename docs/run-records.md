@@ -4,6 +4,51 @@ The narrative of each stop's runs and circuit changes, moved out of the README, 
 current results table, its runs and the cost. Newest first. Each figure names the run that made it;
 each stop's results table stands in the README of that stop's last commit.
 
+## Issue "A pump whose matching can be bought with area, a PFD armed by construction, and a centred lock-sense window" (stop of 2026-12-23)
+
+The stop's run (a), `.ci/run` on a clean clone of 7c5716a (2026-12-23 08:59:57 to 09:50:02 UTC,
+50 min 5 s, 326.5 core-minutes, SIGNOFF PASS), makes the README's table of 6f2bc12, which holds
+each bench's time in it. What the README of that stop said the issue put on main, as it stood:
+
+- **The pump** (circuits/cpump.sp; docs/failures/cpump-steering-servo.md, ten attempts): no
+  switch in any current source. The UP source and the DN sink are always on, each steered by a
+  single slvt switch (4 fins) between `out` and one shared dummy node; a long-channel servo
+  amplifier sets DN's gate so that the dummy node sits at `out`, so while both are off KCL on
+  that node makes DN's current equal UP's for the very devices that then switch to `out`
+  (servoed match sigma(dI/I) 0.39 % at code 24, tt, from a DC run on the pump's own draws);
+  replicas of UP and DN feed the dummy node while their side is on. The pump alone in the
+  mismatch bench: sigma(e) 0.531 ps on seeds 1..20 and 0.502 ps on seeds 21..40 (aim
+  1.2 ps; main's pump 4.03 ps; the runs are in signoff/pending, stretch-static-phase-mismatch).
+  With the bias drawn too, 2.049 ps: the pump leaves a charge per comparison that does not
+  scale with its current, so the bias's offset, which sets that current, now holds the largest
+  share. Compliance at ss 0.15 to 0.50 V at code 32 (main's 0.155 to 0.529 V), 29 devices.
+- **lock_sense** (circuits/lock_sense.sp; docs/failures/lock-sense-taps.md): `up` passes a copy
+  of the PFD's dn transmission gate, so both channels see an inverter plus a gate from their PFD
+  cells, and tau comes from a slvt gate load in place of the ideal Cm. On main's circuits the
+  window centres 2 to 5 ps from the zero-charge point (the steering pump on main's PFD balances
+  that far from the PFD cells' coincidence), and the thresholds miss +-10 +- 3 ps: attempt 3 of
+  3, open (signoff/pending, lock-sense-thresholds). Under mismatch every die reads good
+  (20 of 20, against 17 of 20 before).
+- **The mismatch bench** prints each seed's lock flags: two more injected cycles in the same run,
+  placed while it runs at the die's own zero-charge point -1.5 and +1.5 ps and read by the lock
+  detector's rule (ld_up = 0, ld_dn = 0, ld_cmp changed), with `lock_good_seeds` the count
+  (benches/mismatch.py, docstring "Lock-sense flags"; docs/failures/mismatch-lock-flags.md).
+- **The PFD**: main keeps its PFD. The DN cell armed only inside the window, with the reset taken
+  from the output stages (15.0 ps both-on time at tt), is built and in the project's history
+  (1bfb05a, set back by 7cf5817): its late-fi case holds at all eight corner-loads, but every ff
+  loop run on it, and on the faster reset alone, falls into the kit's step trap at the last
+  retry; `.option chgtol=1e-17` carried its closed deck past the trap at about 1.4 times the
+  points, which no full run, fine run or CI cost has judged yet (signoff/pending, pfd-dn-arming,
+  pfd-both-on-time, step-trap).
+- **The model's PFD measurement** at ff: up to two more halvings of a lock-sense bracket that the
+  cycles' offsets leave too wide, and an operating point whose gmin stepping resolves several
+  warnings accepted (docs/failures/model-pfd-op-and-bracket.md).
+- The headers of cpump, pfd, lock_sense and sel_gate are cut to topology and sizes; their
+  history is in docs/failures (cpump-steering-servo.md, pfd-design-runs.md, lock-sense-taps.md,
+  sel-gate-design-runs.md).
+- Not run on this design in this stop: `make wire` (so no figure at 0.30 fF stands for it), `make
+  moves`, the release run.
+
 ## Issue "The logic routed on ASAP7, four planted faults, a datasheet generated from the runs, and the release run" (stop of 2026-12-22 to 23)
 
 The stop put the logic's flow, four planted faults, the register map's source and the generated

@@ -3,28 +3,63 @@
 **What failed.** The issue "Codes calibrated at 0 C lose lock when the die heats to 105 C: ff,
 0.735 V, N = 24" held the logic's codes from a calibration at 0 C (band 12, pump code 27 or 28,
 rtrim 27) while the whole core ran at 105 C: clk_out at 5.72 GHz (-46 400 ppm), no cycle in lock.
-The thermal bench (benches/thermal.py, design rows temp_hold and temp_hold_freq) shows it on the
-whole transistor loop: RESULTS_BEFORE
 
-**Cause.** The band search kept the slowest band whose count with the filter forced to mid was at
-least 81, so the lock sat just below fmid, and the ring's tuning flattens above fmid (at ff, 0 C,
-band 12: 5.178 / 6.018 / 6.393 GHz at flo, fmid and the pump's compliance top c_hi). From 0 to
-105 C the ring slows by 5 to 7 % at tt and ff, more than the flattened top holds: with ff's 0 C
-codes band 12 tops at 5.94 GHz at 105 C (c_hi 0.569 V there), 1.0 % short of 6.0 GHz, and with
-band 11 (the pick when band 12 reads 80) 3.8 % is left. Which of the two a chip picks is the
-window's phase against `div`. Nothing in the band choice left room for the temperature range;
-no bench held one end's codes at the other end.
+**The row.** The thermal bench (benches/thermal.py; benches/design.toml, rows temp_hold and
+temp_hold_freq; `make thermal`) calibrates at one end of 0 to 105 C as the loop bench makes its
+presets and runs the whole transistor loop at the other end with those codes, at tt, ss and ff,
+both run temperatures and both modes. Its counts are real-valued; the chip's are a window's whole
+count, floor(x) or floor(x) + 1 by its phase against div, so the bench runs every band that the
+logic's search can end at (coredeck.search_outcomes), each with its own pump code.
+- Its first form ran the mirror's band only (`signoff run benches/design.toml --only spec -j 8`
+  in a worktree of 5909445, 2026-12-23 18:28 to 19:17 UTC): 11 of the 12 cases locked (every
+  tt and ss case, ff N = 16 both ways, ff N = 24 with codes from 105 C), with vctrl at the end
+  0.327 to 0.468 V. At ff, N = 24 with codes from 0 C the mirror took band 11 (band 12 counted
+  80.11, under 81), and the run stopped on the injected-edge premise: an injection before the
+  release left a runt on out that the buffer did not pass, so the pairing of clk_out's edges
+  with out's from the run's start was one edge off (buffer delays read 185.7 to 196.4 ps against
+  a 166.8 ps period; 29.1 ps paired by time). lockmeas.check_injected_edges now pairs from rest
+  over the first edges only (rest_pairs) and then by the one offset whose delays match; on that
+  run's closed loop made again with its raw file (band 11, code 23) band 11 locks, 86 ns after
+  the release, pair offset -1.
+- In its second form (every band the search can end at; branch i38-before, 789ae32, on the
+  logic of before: `signoff sim benches/design.toml thermal --corner ff --at temp=105 --at
+  ndiv=24`, 19:40 UTC on) the same case takes bands 11 and 12 (band 12: counts 68.91 / 80.07 /
+  83.97, pump code 33, the issue's band). Band 11 locked (vctrl 0.440 V at the end); band 12's
+  run had not ended at the bench's 90 minutes, slowed by a CI run beside it (2026-12-23 21:12
+  UTC). BAND12_RESULT
 
-**Fix.** The band search runs with the filter forced low and keeps the fastest band whose count
-there is at most 78 (rtl/rotrak_seq.sv, KEEP_LO; the search on the inverted code; the count at
-the result then with fmid forced): the lock lies just above flo, low in the band, where the curve
-is steep, and the flattened top is all left above it. Over the band tables of the osc bench at
-0 and 105 C (tools/band_margins.py; docs/architecture.md, "Band choice over temperature", with
-the runs), the least reach above the lock at the far temperature went from -1.0 % to +8.4 %, the
-reach below stays 23 % or more, flo stays at least 1.3 % below the target at calibration (the Kd
-check c_lo <= 80 holds by construction), and the ring at the preset starts at least 3.0 % fast at
-either temperature (it started up to 5.4 % slow before). Thresholds tried on the same tables:
-75 to 77 at flo and 84 or 85 at fmid leave 3.8 % at ff, N = 24; 79 at flo leaves flo 0.3 % below
-the target; 86 at fmid the same. The mirror of the rule in the benches (coredeck, free_driver,
-bands, osc, model_meas.lock_point, acq) and the logic bench's band rule moved with it. On the
-whole transistor loop: RESULTS_AFTER
+**Cause.** The band search keeps the slowest band whose count with the filter forced to mid is
+at least 81, so the lock sits just below fmid, and the ring's tuning flattens above fmid (at ff,
+0 C, band 12: 5.178 / 6.018 / 6.393 GHz at flo, fmid and the pump's compliance top c_hi). From 0
+to 105 C the ring slows by 5 to 7 % at tt and ff, more than the flattened top holds: with ff's
+0 C codes, band 12 tops at 5.94 GHz at 105 C (c_hi 0.569 V there), 1.0 % short of 6.0 GHz, and
+band 11 (the pick when band 12 reads 80) has 3.8 % left. Which of the two a chip picks is the
+window's phase against div. Over the osc bench's band tables at 0 and 105 C (tools/band_margins.py
+on `signoff sim signoff/rotrak.toml osc --corner C --at temp=T`, C tt, ss, ff, T 0 and 105, main
+6f2bc12, 2026-12-23 18:22 to 18:40 UTC), the least reach above the lock at the far temperature
+is -1.0 % (ff, N = 24, 0 to 105 C, band 12), the reach below it 27.1 % or more, and the ring at
+the preset starts up to 5.4 % slow there.
+
+**Attempt 1 (branch i38-flo, 462f240 to 7a40972; not on main).** The band search with the filter
+forced low, keeping the fastest band whose count there is at most 78 (KEEP_LO; the search on the
+inverted code; c_mid then counted at fmid), so that the lock lies just above flo and the whole
+flattened top is left above it. On the same tables: reach above +8.4 % at least (tt, N = 24,
+band 5), below 23.1 %, flo 1.3 % below the target at calibration, the ring 3.0 % fast or more
+at the preset (thresholds 75 to 77 at flo and 84 or 85 at fmid leave 3.8 %). The thermal bench
+on it (`signoff sim benches/design.toml thermal --corner tt,ss,ff -j 6`, a worktree of 5c2b698,
+2026-12-23 19:38 to 21:11 UTC, stopped then for the CI run): every band of 9 of the 12 cases
+locked (tt and ss N = 16 both ways, tt N = 24 both ways with bands 4 and 5 from 0 C, ss N = 24
+from 0 C, ff N = 16 both ways); ss N = 24 from 105 C locked with band 1, band 0 not run; ff
+N = 24 not run to its end either way. The model's select gate stalled on it (its lags as
+tau(p) ddt(p), docs/failures/model-selgate-lag-stall.md; mended on the branch). `.ci/run` on a
+clean clone of 7ec72eb (2026-12-23 20:18 to 21:10 UTC, beside the thermal runs at nice 19):
+SIGNOFF FAIL, spec 18 of 20: the bandwidth after trim 6.478 MHz at ss_cold, N = 16 (8 values
+6.478 to 10.992 MHz; the pump code from the parabola's slope at a lock near flo left alpha at
+1.61e-5 A/V against 2.0e-5 there, and 2.31e-5 at ss, N = 16), and no jitter at tt, N = 24: the
+noise budget's ring operating point at the new lock (vctrl 0.346 V) lay outside the rails, and
+without its nodeset ngspice's dynamic gmin stepping failed. Every other row was met (the loop's
+rows at every corner-mode, step_match 2.21 % at tt, N = 16, the model's cold start 3.796 to
+3.816 us at ff). So main keeps the search at fmid, and the row stays open (signoff/pending,
+design:spec:temp_hold). A next attempt has to carry the pump code's slope to a lock low in the band (the
+issue "Bandwidth after trim at ff, N = 24: 6.1 MHz on the circuit ..." asks for that slope on
+the circuit) and the noise budget's operating point there.
