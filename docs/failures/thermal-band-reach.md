@@ -25,8 +25,12 @@ logic's search can end at (coredeck.search_outcomes), each with its own pump cod
   logic of before: `signoff sim benches/design.toml thermal --corner ff --at temp=105 --at
   ndiv=24`, 19:40 UTC on) the same case takes bands 11 and 12 (band 12: counts 68.91 / 80.07 /
   83.97, pump code 33, the issue's band). Band 11 locked (vctrl 0.440 V at the end); band 12's
-  run had not ended at the bench's 90 minutes, slowed by a CI run beside it (2026-12-23 21:12
-  UTC). BAND12_RESULT
+  run had not ended at the bench's 90 minutes, slowed by a CI run beside it. Band 12's closed
+  run made alone (benches/thermal.py's run_at for band 12 and pump code 33 from that run's
+  calibration, 2026-12-23 21:12 to 22:16 UTC, at the lowest priority beside a CI run): not in
+  lock (no lock could begin within 600 ns of the release), clk_out -502 551 ppm over the last
+  200 ns, vctrl 0.051 V at the end: the loop ran to the bottom of its control, where the issue's
+  run had found clk_out at 5.72 GHz. The row is missed on this design.
 
 **Cause.** The band search keeps the slowest band whose count with the filter forced to mid is
 at least 81, so the lock sits just below fmid, and the ring's tuning flattens above fmid (at ff,
@@ -57,9 +61,9 @@ SIGNOFF FAIL, spec 18 of 20: the bandwidth after trim 6.478 MHz at ss_cold, N = 
 6.478 to 10.992 MHz; the pump code from the parabola's slope at a lock near flo left alpha at
 1.61e-5 A/V against 2.0e-5 there, and 2.31e-5 at ss, N = 16), and no jitter at tt, N = 24: the
 noise budget's ring operating point at the new lock (vctrl 0.346 V) lay outside the rails, and
-without its nodeset ngspice's dynamic gmin stepping failed. Every other row was met (the loop's
-rows at every corner-mode, step_match 2.21 % at tt, N = 16, the model's cold start 3.796 to
-3.816 us at ff). So main keeps the search at fmid, and the row stays open (signoff/pending,
+without its nodeset ngspice's dynamic gmin stepping failed. Every other row was met in that run (the loop's
+rows at every corner-mode: spur -37.93 to -54.48 dBc, step_match 1.25 to 2.21 %; the model's
+cold start 3.772 to 3.848 us). So main keeps the search at fmid, and the row stays open (signoff/pending,
 design:spec:temp_hold). A next attempt has to carry the pump code's slope to a lock low in the band (the
 issue "Bandwidth after trim at ff, N = 24: 6.1 MHz on the circuit ..." asks for that slope on
 the circuit) and the noise budget's operating point there.
