@@ -20,7 +20,7 @@ PY    := $(VENV)/bin/python
 CFG   := signoff/rotrak.toml
 JOBS  ?= $(shell nproc)
 
-.PHONY: venv osc filter loop16 loop24 model16 model24 logic flow plots layout-png flow-drc main wire thermal moves pytest signoff test clean
+.PHONY: venv osc filter loop16 loop24 model16 model24 logic flow plots layout-png flow-drc main wire thermal bwcirc moves pytest signoff test clean
 
 # A run's record beside its log (tools/wire_moves.py reads it): the commit, whether the tree had
 # changes, and the start and end in UTC.
@@ -114,6 +114,16 @@ thermal: $(PY)
 	set -o pipefail; signoff sim benches/design.toml thermal --corner tt,ss,ff -j $(JOBS) \
 	  --out build/signoff/thermal | tee build/signoff-thermal.txt; rc=$$?; \
 	  $(call META_END,build/signoff-thermal.meta); exit $$rc
+
+# The closed-loop bandwidth after trim from the transistor blocks at the logic's codes (benches/
+# design.toml, rows bw_circuit_min and bw_circuit_max; benches/bw_circuit.py): tt, ss, ss_cold and
+# ff, N = 16 and 24 (8 runs), in build/signoff/bwcirc; not in CI. `signoff sim`, as for thermal.
+bwcirc: $(PY)
+	mkdir -p build
+	$(call META_START,build/signoff-bwcirc.meta)
+	set -o pipefail; signoff sim benches/design.toml bw_circuit --corner tt,ss,ss_cold,ff \
+	  -j $(JOBS) --out build/signoff/bwcirc | tee build/signoff-bwcirc.txt; rc=$$?; \
+	  $(call META_END,build/signoff-bwcirc.meta); exit $$rc
 
 # The move report: the 0.15 fF run of make test (CI) or, if newer, of make main, against make wire.
 BASE_LOG = $(shell ls -t build/signoff-test.txt build/signoff-main.txt 2>/dev/null | head -n 1)

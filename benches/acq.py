@@ -10,7 +10,7 @@ mid until the release at 20 ns, trap, the loop bench's coarse max step throughou
 so no spur, power or static phase figures), run to 250 ns after the release; a run that falls
 into the kit's step trap is made once more at 2 ps (spice.run_trap_retry), counted in
 `trap_retries`. The presets are
-found as the loop bench finds them (the slowest band whose count at mid control is at least 81,
+found as the loop bench finds them (the slowest band whose count at mid control is at least 85,
 the pump code from the counts at flo and fhi), then the band is moved by ACQ_OFFSET codes
 (positive: slower).
 

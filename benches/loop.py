@@ -11,7 +11,7 @@ It measures everything it needs from the netlist, in this order:
    run_calibration); then one free run of the ring in the core (injection off), steered while it
    runs as the sequencer steers the chip (coredeck.steered_presets, benches/lib/free_driver.py):
    with the filter forced to mid, the band search measures one band after another (the slowest
-   band whose count is at least 81, at least 81/80 of the target N x 250 MHz, the logic's rule,
+   band whose count is at least 85, at least 85/80 of the target N x 250 MHz, the logic's rule,
    found by an interpolating search), then at that band the filter forced low and high give Kd,
    and the pump code follows from the three counts as the logic computes it. The free run takes
    50 steps a cycle of the target (coredeck.run_tmax).

@@ -22,7 +22,7 @@ Operating point, from this bench's own run, as the loop bench (benches/loop.py) 
 at N = 24, on the nominal design (one set for all seeds):
   - the filter's trim code from the calibration on the replica rc_cal (benches/lib/rccal.py);
   - the band, the logic's rule (the slowest band whose count at the forced mid control is at least
-    81), and the ring at that band with the filter forced to mid, low and high, from one free run
+    85), and the ring at that band with the filter forced to mid, low and high, from one free run
     of the core steered as the sequencer steers the chip (coredeck.steered_presets); the pump code
     from them (coredeck.pump_code, the logic's rule);
   - the control: where the parabola through the three (control, frequency) points of the free

@@ -15,7 +15,9 @@ peaking, jitter) and without it (rows mode_change, uncovered_low, uncovered_high
    forced control levels (one transient, each segment as long as its expected period needs,
    after a short pilot transient that gives those periods; after the kit's step trap only the
    segments not yet measured run again, at half the step), checked against two more points
-   (band 21 between the low and mid levels, band 13 between mid and high). Without
+   (band 21 between the low and mid levels, band 13 between mid and high), then the bands
+   around the logic's pick in each mode at the three levels on their own (model_meas.fix_bands:
+   osc.va takes their measured periods). Without
    SIGNOFF_NDIV also band 31 at the low end and band 0 at the high end of the filter's range:
    the lowest and highest band edges. Then the blocks' timing, each by a short deck of its own
    and the model block solved to it with the same stimulus (model_meas.timing_meas,
@@ -62,6 +64,11 @@ peaking, jitter) and without it (rows mode_change, uncovered_low, uncovered_high
                      the step; over STEP_CHECK_MAX (10 %) the bench fails
      jitter_ps       (N = 24) benches/lib/noise_budget.py's run() at the logic's codes, with the
                      model's Kd and filter
+     model_kd_err_pct  the model ring's |Kd| at its lock against the transistor ring's at the
+                     logic's band and the same control voltage (ring_kd_check: the ring with its
+                     core loads free-running there and 10 mV either side), in %; with it
+                     model_lock_freq_err_pct, the transistor ring's frequency there against N x
+                     250 MHz (how far the model's lock sits from the ring's)
 4. Without SIGNOFF_NDIV: one run at N = 16 then 24 (cold start in mode 0, CTRL = enable + mode 1
    to calibrate mode 1, then CTRL = enable + use_stored + mode 0 and + mode 1: two mode changes
    with stored codes, each given 0.8 us to its lock flag, else the bench fails), then two cold
@@ -299,6 +306,7 @@ def cold_and_step(work, params, info, osdi, so, ndiv, trim, vdd, corner, log):
     # the linear loop on the model's own parameters
     vlock = float(np.mean(data["v(vctrl)"][(t > t_step - 100e-9) & (t < t_step)]))
     kd = mm.osc_kd(params["osc"], band, vlock)
+    kd_err, f_err = ring_kd_check(work, band, vlock, kd, ndiv, vdd, info["levels"], log)
     icp_a = mm.pump_current(params["cp"], icp)
     lpf = dict(params["lpf"])
     ks = 1 + lpf["rstep"] * (rtrim - lpf["code0"])
@@ -326,11 +334,34 @@ def cold_and_step(work, params, info, osdi, so, ndiv, trim, vdd, corner, log):
             f.write(f"{a * 1e9:.4f},{b * 1e12:.4f},{c * 1e12:.4f},{d * 1e12:.4f}\n")
     plot(os.environ["SIGNOFF_DIR"], corner, ndiv, data, cyc, t_rel, t_lock, t_step, tk, de, lin)
     figs = {"lock_time_us": lock_time * 1e6, "step_settle_ns": settle * 1e9, "bw_mhz": bw / 1e6,
-            "peaking_db": peak, "step_check_pct": check, "model_ring_err_pct": ring_err}
+            "peaking_db": peak, "step_check_pct": check, "model_ring_err_pct": ring_err,
+            "model_kd_err_pct": kd_err, "model_lock_freq_err_pct": f_err}
     extra = {"band": band, "icp": icp, "rtrim": rtrim, "kd": kd, "fnum": fnum, "fden": fden,
              "vlock": vlock, "sim_s": wall, "release_to_lock_ns": (t_lock - t_rel) * 1e9,
              "steps": steps}
     return figs, extra
+
+
+KD_CHECK_DV = 0.010        # ring_kd_check: the transistor ring at the model's lock and this either side
+
+
+def ring_kd_check(work, band, vlock, kd, ndiv, vdd, levels, log):
+    """The model ring's Kd at its lock against the transistor ring's: the ring with the blocks
+    that load it in the core (model_meas.ring_meas) free-running at the logic's band at the
+    model's lock voltage and KD_CHECK_DV either side; |Kd| of the transistor ring by the central
+    difference of its periods. Returns (100 (|kd| / |Kd_ring| - 1), 100 (f_ring(vlock) / (N
+    f_ref) - 1): how far the transistor ring runs from the lock's frequency there)."""
+    seg = [(vlock - KD_CHECK_DV, band), (vlock, band), (vlock + KD_CHECK_DV, band)]
+    _, fr = mm.ring_meas(os.path.join(work, "blocks", f"kd_check_{ndiv}"),
+                         os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd, levels,
+                         seg=seg, log=log)
+    kd_ring = abs(1 / fr[0] - 1 / fr[2]) / (2 * KD_CHECK_DV)
+    err = 100 * (abs(kd) / kd_ring - 1)
+    f_err = 100 * (fr[1] * TREF / ndiv - 1)
+    log(f"ring check at the lock: band {band}, {vlock:.4f} V: transistor ring {fr[1] / 1e9:.4f} "
+        f"GHz ({f_err:+.2f} % against N x 250 MHz), |Kd| {kd_ring * 1e12:.1f} ps/V over +-"
+        f"{KD_CHECK_DV * 1e3:.0f} mV; the model's {abs(kd) * 1e12:.1f} ps/V ({err:+.2f} %)")
+    return err, f_err
 
 
 def model_ring_check(data, params, vdd, log):

@@ -58,7 +58,7 @@ circuits/ring.sp itself.
    band_overlap: the band edges are the frequencies at the two ends of the reach),
    band_overlap_compliance_pct (the same rule with the edges at the ends of the compliance range),
    the forced levels, and for each target (4.0 GHz at N = 16, 6.0 GHz at N = 24) the band that the
-   sequencer keeps (the slowest whose count at fmid is at least 81), its error at fmid, the steps
+   sequencer keeps (the slowest whose count at fmid is at least 85), its error at fmid, the steps
    to its neighbours, S at mid (the parabola through flo, fmid, fhi), the counts at flo and fhi,
    the pump code by the sequencer's integer formula and the exact one, the divider's check and
    divider_load_err_pct (below); writes the band table to $SIGNOFF_DIR/bands.log and stdout, and
@@ -777,13 +777,15 @@ def report(rows, vpts, info, corner, logfile, div):
         cl = bands.count(r["f"]["flo"], ndiv)
         ch = bands.count(r["f"]["fhi"], ndiv)
         cm = bands.count(r["f"]["fmid"], ndiv)
-        # the logic's rule on the three counts; this bench does not run the RC calibration, so
-        # the code is at the nominal trim (bands.TRIM_NOM)
-        code = bands.pump_code(cl, ch, cm)
+        # the logic's rule on its three counts (c_lo, c_mid over 160 cycles, c_hi doubled:
+        # bands.logic_counts); this bench does not run the RC calibration, so the code is at the
+        # nominal trim (bands.TRIM_NOM)
+        kl, km, kh = bands.logic_counts(r["f"]["flo"], r["f"]["fmid"], r["f"]["fhi"], ndiv)
+        code = bands.pump_code(kl, kh, km)
         exact = bands.pump_code_exact(r["kd_seq"], ndiv)
         s_up = steps.get(c)            # to the next slower band
         s_dn = steps.get(c - 1)        # from the next faster band
-        cal_ok = cl <= bands.N_COUNT <= ch and ch > cl
+        cal_ok = kl <= bands.N_KD and ch >= bands.N_COUNT and kh > kl   # the logic's Kd check
         lines.append(
             f"target {target / 1e9:.1f} GHz (N {ndiv}): band {c}, fmid {r['f']['fmid'] / 1e9:.4f} GHz "
             f"(error {100 * (r['f']['fmid'] / target - 1):+.2f} %), step to band {c + 1} "

@@ -30,9 +30,10 @@
 *
 * Band plan (issue "Self-calibrating loop at every corner"; the runs and these reasons at length:
 * docs/failures/ring-band-plan-runs.md):
-*  The sequencer keeps the slowest band whose count at the forced mid is 1.25 % or more above the
-*  target, so 6.0 GHz must lie below band 0 at ss and ss_cold and 4.0 GHz above band 31 at ff, each
-*  with a band on either side and margin for the doubled wire loads.
+*  The sequencer keeps the slowest band whose count at the forced mid is 6.25 % or more above the
+*  target (a count of 85), so 6.0 GHz must lie below band 0's flo-to-fmid reach at ss and ss_cold
+*  and 4.0 GHz above band 31 at ff, each with a band on either side and margin for the doubled
+*  wire loads.
 *  Bank: 31 units of 3.0 fF on each node (cap_bank.sp), 3.8 to 4.3x in period at mid control,
 *  wide enough for the ring's spread between ss_cold and ff at one code
 *  (docs/failures/ring-corner-bands.md).

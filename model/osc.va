@@ -54,7 +54,9 @@
 // band 31 is shorter than the sum) as T = T0 + D - g D^2, D = sum_i bit_i dT_i, with T0, dT_i and
 // g measured at three control voltages v1 < v2 < v3 (the filter's forced levels); between them
 // log(1/T) is the parabola through the band's three values (continued beyond v1 and v3 on its
-// end slope). bit_i = s(b_i - vdd/2). (A parabola in T put the tuning curve 0.9 % off halfway
+// end slope). bit_i = s(b_i - vdd/2). Up to six bands (slots e0..e5) carry their own measured
+// periods at the three levels as factors on the fit's (the bands around the logic's pick, where
+// the bit fit's error would move the band search's choice and the lock). (A parabola in T put the tuning curve 0.9 % off halfway
 // between the mid and high levels, one in f 1.6 % off halfway between the low and mid levels;
 // in log f the largest of the check points was 0.9 %: docs/failures/model-design-runs.md.)
 `include "constants.vams"
@@ -78,6 +80,27 @@ module rotrak_osc(vdd, vss, vctrl, ref, sel, b0, b1, b2, b3, b4, out, fb, y, fin
     parameter real d3a = 24p;   parameter real d3b = 24p;  parameter real d3c = 24p;
     parameter real d4a = 48p;   parameter real d4b = 48p;  parameter real d4c = 48p;
     parameter real ga = 0;      parameter real gb = 0;     parameter real gc = 0;     // 1/s
+    // up to six bands measured on their own (the bands around the logic's pick at the corner):
+    // slot j on (ej = 1) at the band whose bits are qj0..qj4 multiplies its period at v1, v2, v3
+    // by kja, kjb, kjc (the measured period over the bit fit's), so that it is the ring's there
+    parameter real e0 = 0; parameter real q00 = 0; parameter real q01 = 0; parameter real q02 = 0;
+    parameter real q03 = 0; parameter real q04 = 0;
+    parameter real k0a = 1; parameter real k0b = 1; parameter real k0c = 1;
+    parameter real e1 = 0; parameter real q10 = 0; parameter real q11 = 0; parameter real q12 = 0;
+    parameter real q13 = 0; parameter real q14 = 0;
+    parameter real k1a = 1; parameter real k1b = 1; parameter real k1c = 1;
+    parameter real e2 = 0; parameter real q20 = 0; parameter real q21 = 0; parameter real q22 = 0;
+    parameter real q23 = 0; parameter real q24 = 0;
+    parameter real k2a = 1; parameter real k2b = 1; parameter real k2c = 1;
+    parameter real e3 = 0; parameter real q30 = 0; parameter real q31 = 0; parameter real q32 = 0;
+    parameter real q33 = 0; parameter real q34 = 0;
+    parameter real k3a = 1; parameter real k3b = 1; parameter real k3c = 1;
+    parameter real e4 = 0; parameter real q40 = 0; parameter real q41 = 0; parameter real q42 = 0;
+    parameter real q43 = 0; parameter real q44 = 0;
+    parameter real k4a = 1; parameter real k4b = 1; parameter real k4c = 1;
+    parameter real e5 = 0; parameter real q50 = 0; parameter real q51 = 0; parameter real q52 = 0;
+    parameter real q53 = 0; parameter real q54 = 0;
+    parameter real k5a = 1; parameter real k5b = 1; parameter real k5c = 1;
     parameter real nfine = 80;       // steps a period at most with fine = 1 (the injected loop)
     parameter real nfree = 20;       // the same with fine = 0 (the free runs)
     parameter real kfine = 3.05591;  // I0 = kappa Cn vdd / T at a step bound of T/nfine (KAPPA)
@@ -95,7 +118,15 @@ module rotrak_osc(vdd, vss, vctrl, ref, sel, b0, b1, b2, b3, b4, out, fb, y, fin
     parameter real mem24 = 0;
 
     real vd, vin, sselv, u, tp, ta, tb, tc, i0, sf, sp, kap, bs, bit0, bit1, bit2, bit3, bit4;
-    real sa, sb, sc, aw, qs, i1, sn, gr, mr, sra, sfa;
+    real sa, sb, sc, aw, qs, i1, sn, gr, mr, sra, sfa, m0, m1, m2, m3, m4, m5;
+    analog function real match;      // 1 at the band with bits q0..q4, 0 at every other
+        input x0, x1, x2, x3, x4, q0, q1, q2, q3, q4;
+        real x0, x1, x2, x3, x4, q0, q1, q2, q3, q4;
+        begin
+            match = (1 - q0 - x0 + 2*q0*x0) * (1 - q1 - x1 + 2*q1*x1) * (1 - q2 - x2 + 2*q2*x2)
+                  * (1 - q3 - x3 + 2*q3*x3) * (1 - q4 - x4 + 2*q4*x4);
+        end
+    endfunction
 
     analog function real quad;       // parabola through (x1,a) (x2,b) (x3,c), linear beyond ends
         input x, x1, x2, x3, a, b, c;
@@ -140,6 +171,18 @@ module rotrak_osc(vdd, vss, vctrl, ref, sel, b0, b1, b2, b3, b4, out, fb, y, fin
         ta = lvl(bit0, bit1, bit2, bit3, bit4, t0a, d0a, d1a, d2a, d3a, d4a, ga);
         tb = lvl(bit0, bit1, bit2, bit3, bit4, t0b, d0b, d1b, d2b, d3b, d4b, gb);
         tc = lvl(bit0, bit1, bit2, bit3, bit4, t0c, d0c, d1c, d2c, d3c, d4c, gc);
+        m0 = e0 * match(bit0, bit1, bit2, bit3, bit4, q00, q01, q02, q03, q04);
+        m1 = e1 * match(bit0, bit1, bit2, bit3, bit4, q10, q11, q12, q13, q14);
+        m2 = e2 * match(bit0, bit1, bit2, bit3, bit4, q20, q21, q22, q23, q24);
+        m3 = e3 * match(bit0, bit1, bit2, bit3, bit4, q30, q31, q32, q33, q34);
+        m4 = e4 * match(bit0, bit1, bit2, bit3, bit4, q40, q41, q42, q43, q44);
+        m5 = e5 * match(bit0, bit1, bit2, bit3, bit4, q50, q51, q52, q53, q54);
+        ta = ta * (1 + m0 * (k0a - 1) + m1 * (k1a - 1) + m2 * (k2a - 1) + m3 * (k3a - 1)
+                     + m4 * (k4a - 1) + m5 * (k5a - 1));
+        tb = tb * (1 + m0 * (k0b - 1) + m1 * (k1b - 1) + m2 * (k2b - 1) + m3 * (k3b - 1)
+                     + m4 * (k4b - 1) + m5 * (k5b - 1));
+        tc = tc * (1 + m0 * (k0c - 1) + m1 * (k1c - 1) + m2 * (k2c - 1) + m3 * (k3c - 1)
+                     + m4 * (k4c - 1) + m5 * (k5c - 1));
         tp = exp(-quad(vin, v1, v2, v3, -ln(ta), -ln(tb), -ln(tc)));
         tp = min(max(tp, tmin), tmax);
         sf = 0.5 * (1 + tanh((V(fine, vss) - 0.5*vd) / (win*vd)));

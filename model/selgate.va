@@ -20,8 +20,9 @@
 //   tl dm/dt  = (1 - ckm) (d - m)                               master
 //   tl dq/dt  = ck (m - q) - 10 rs q                            sel's slave
 //   tl dqm/dt = ck (m - qm) - 10 rm qm                          selm's slave
-//   ts dps/dt = sg(q; 0.5, wl) - ps,   ts = trel + (tset - trel) u,   u = sg(sg(q) - ps; 0, 0.05)
-//   tm dpm/dt = sg(qm; 0.5, wl) - pm,  tm = trelm + (tsetm - trelm) um (the same for selm)
+//   dps/dt = (sg(q; 0.5, wl) - ps) / ts,   ts = trel + (tset - trel) u,   u = sg(sg(q) - ps; 0, 0.05)
+//   dpm/dt = (sg(qm; 0.5, wl) - pm) / tm,  tm = trelm + (tsetm - trelm) um (the same for selm;
+//   each tau at least 1 fs)
 //   sel = vdd ps,  selm = vdd pm  (through rout)
 // The last two lines are the timing: a first-order lag on each output whose time constant is
 // tset (tsetm) while the output rises and trel (trelm) while it falls, so that a latch's step
@@ -29,8 +30,8 @@
 // rise; trel: the later of ref's and out's rises to sel's fall; trelm: the later of ref's and
 // fb's rises to selm's fall (each the measured delay less the latches' own, fitted by
 // benches/lib/model_sel.py to the transistor gate at the corner). At the neutral values
-// tset = tsetm = trel = trelm = 0 the lags vanish (ps = sg(q)), sel is the earlier model's
-// output and selm follows its own reset at the latches' speed.
+// tset = tsetm = trel = trelm = 0 the lags shrink to 1 fs (ps = sg(q)), sel is the earlier
+// model's output and selm follows its own reset at the latches' speed.
 `include "constants.vams"
 `include "disciplines.vams"
 
@@ -47,6 +48,7 @@ module rotrak_selgate(vdd, vss, last, clk, ref, inj_en, sel, out, fb, selm);
     parameter real trel = 0 from [0:inf);    // sel's fall lag (s)
     parameter real trelm = 0 from [0:inf);   // selm's fall lag (s)
     real vd, d, ck, ckm, en, rfo, rs, rm, qn, qmn, us, um, ts, tm;
+    localparam real TFLOOR = 1e-15;          // the lags' least time constant (s)
 
     analog function real sg;
         input x, x0, ww;
@@ -76,8 +78,11 @@ module rotrak_selgate(vdd, vss, last, clk, ref, inj_en, sel, out, fb, selm);
         um = sg(qmn - V(pm), 0, 0.05);
         ts = trel + (tset - trel) * us;
         tm = trelm + (tsetm - trelm) * um;
-        I(ps) <+ ts * ddt(V(ps)) - (qn - V(ps));
-        I(pm) <+ tm * ddt(V(pm)) - (qmn - V(pm));
+        // the lags as dp/dt = (latch - p) / tau, each tau at least TFLOOR (a femtosecond:
+        // nothing at the loop's scale); tau ddt(p), with tau a function of p, stalls the solver
+        // (docs/failures/model-selgate-lag-stall.md)
+        I(ps) <+ 1e-12 * (ddt(V(ps)) - (qn - V(ps)) / max(ts, TFLOOR));
+        I(pm) <+ 1e-12 * (ddt(V(pm)) - (qmn - V(pm)) / max(tm, TFLOOR));
         V(sel, vss) <+ vd * V(ps) + rout * I(sel, vss);
         V(selm, vss) <+ vd * V(pm) + rout * I(selm, vss);
     end

@@ -1,13 +1,14 @@
 // rotrak_seq: the sequencer. IDLE -> BIAS -> TRIM (5-bit SAR on rtrim with cal_q) -> BAND (binary
-// band search, div counted over 80 reference cycles a step, then a sixth count at the result) ->
-// KDLO, KDHI (counts at flo and fhi) -> CALC (pump code in integer arithmetic, serial: rotrak_pump)
+// band search, div counted over 80 reference cycles a step, then a sixth count at the result over
+// 160) -> KDLO, KDHI (counts at flo over 160 cycles and at fhi over 80) -> CALC (pump code in
+// integer arithmetic, serial: rotrak_pump)
 // -> PRESET (fmid, codes, divider held) -> RUN (release, lock detection); FAIL when the target lies
 // outside the chosen band's forced reach. The states, what starts and leaves each one and the
 // cycle budget are in docs/registers.md ("Sequencer states", "Calibration steps", "Start-up
 // timing").
 // All analog controls are registered decodes of the state (one cycle after it), so they never
 // glitch. The count enable to the div domain (cnt_en) is a flop that is high for exactly
-// COUNT_CYC cycles a count.
+// COUNT_CYC cycles a count (KD_CYC for the sixth count and KDLO's).
 // Stored codes are committed (combinational strobes to rotrak_codes) at the edge that leaves TRIM
 // and CALC, so the code outputs go from the trial values straight to the stored ones.
 `timescale 1ns / 1ps
@@ -19,9 +20,18 @@ module rotrak_seq #(
   parameter int SETTLE_FORCE = 8,    // settling after a forcing or divider change, before a count
   parameter int SETTLE_BAND  = 4,    // settling after a band change, before a count
   parameter int COUNT_CYC    = 80,   // count window (interfaces: 80 reference cycles)
+  parameter int KD_CYC       = 160,  // window of the two counts the pump code is most sensitive
+                                     // to (c_mid, c_lo): a count is within one of its real value,
+                                     // so twice the window halves their share of the code's error
+                                     // (docs/registers.md, "Calibration steps")
   parameter int DRAIN        = 13,   // after the window: enable falls through, value crosses back
   parameter int PRESET_CYC   = 6,    // forcing to mid before release
-  parameter int PUMP_KX      = 43800, // pump code constant (docs/registers.md, "Calibration steps")
+  parameter int KEEP_CNT     = 85,   // a band step keeps its bit at a count of at least this at
+                                     // fmid: the lock then lies 6.25 % to one band step below
+                                     // fmid, low in the band, where the tuning curve still has
+                                     // reach above it for the ring's slowing from 0 to 105 C
+                                     // (docs/architecture.md, "Band choice over temperature")
+  parameter int PUMP_KX      = 87600, // pump code constant (docs/registers.md, "Calibration steps")
   parameter int PUMP_M0      = 60     // pump code's trim fold: divides by (PUMP_M0 + rtrim)
 ) (
   input  logic         clk,
@@ -90,7 +100,8 @@ module rotrak_seq #(
   typedef enum logic [1:0] {M_SETTLE = 2'd0, M_COUNT = 2'd1, M_DRAIN = 2'd2} mph_t;
 
   localparam logic [W-1:0] TARGET = W'(COUNT_CYC);      // count at exactly N x f_ref
-  localparam logic [W-1:0] KEEP   = W'(COUNT_CYC + 1);  // a band step keeps its bit at >= 81
+  localparam logic [W-1:0] KD_TARGET = W'(KD_CYC);      // the same over KD_CYC cycles
+  localparam logic [W-1:0] KEEP   = W'(KEEP_CNT);       // a band step keeps its bit at >= 85
 
   st_t         st;
   mph_t        mph;
@@ -103,9 +114,9 @@ module rotrak_seq #(
   logic        act_mode;
 
   // Pump code (docs/registers.md, "Calibration steps"): the count's slope where the loop
-  // operates, from the parabola through the three counts (clo at flo, cmid at fmid, chi at fhi,
-  // the chosen band), taken at the count of lock (80):
-  //   Q = (chi - clo)^2 - 8 (chi + clo - 2 cmid) (cmid - 80)   (= (2 c')^2, c' the slope a half span)
+  // operates, from the parabola through the three counts (clo at flo and cmid at fmid over 160
+  // cycles, chi at fhi over 80 and doubled, the chosen band), taken at the count of lock (160):
+  //   Q = (chi - clo)^2 - 8 (chi + clo - 2 cmid) (cmid - 160)  (= (2 c')^2, c' the slope a half span)
   //   clamped to d^2 / 4 .. 4 d^2 (d = chi - clo: the slope within 0.5 to 2 times the secant's),
   // then icp = round(KX / ((M0 + rtrim) sqrt(Q))), clamped to 1..63. The trim code rises with the
   // passives' 1 / (R C) (the RC calibration), and the pump's step (beta-multiplier bias) and the
@@ -119,9 +130,13 @@ module rotrak_seq #(
   logic               midc;             // the band search's extra count at its result is running
   logic               pump_pre, pump_go, pump_done;
   logic [5:0]         pcode;
-  rotrak_pump #(.W(W), .TARGET(COUNT_CYC), .KX(PUMP_KX), .M0(PUMP_M0)) u_pump (
+  // c_lo and c_mid are counted over KD_CYC cycles, c_hi over COUNT_CYC: the pump works on the
+  // KD_CYC scale, c_hi doubled (KD_CYC = 2 COUNT_CYC)
+  logic [W-1:0] chi2;
+  assign chi2 = (chi > W'((1 << (W - 1)) - 1)) ? '1 : (chi << 1);   // saturates
+  rotrak_pump #(.W(W), .TARGET(KD_CYC), .KX(PUMP_KX), .M0(PUMP_M0)) u_pump (
     .clk(clk), .rst_n(rst_n), .pre_go(pump_pre), .calc_go(pump_go),
-    .clo(clo), .cmid(cmid), .chi(chi), .rtrim(rtrim_st), .done(pump_done), .code(pcode));
+    .clo(clo), .cmid(cmid), .chi(chi2), .rtrim(rtrim_st), .done(pump_done), .code(pcode));
 
   logic cal_q_s;
   rotrak_sync #(.W(1)) u_calq (.clk(clk), .rst_n(rst_n), .d(cal_q), .q(cal_q_s));
@@ -234,7 +249,7 @@ module rotrak_seq #(
                   snap   <= cnt;               // counter stopped: stable
                   cnt_en <= 1'b1;
                   mph    <= M_COUNT;
-                  timer  <= 8'(COUNT_CYC - 1);
+                  timer  <= (midc || (st == S_KDLO)) ? 8'(KD_CYC - 1) : 8'(COUNT_CYC - 1);
                 end
               end
               M_COUNT: begin
@@ -275,7 +290,8 @@ module rotrak_seq #(
                     pump_pre <= 1'b1;
                   end else begin
                     chi <= meas;
-                    if ((clo <= TARGET) && (meas >= TARGET) && (meas > clo)) begin
+                    if ((clo <= KD_TARGET) && (meas >= TARGET) &&
+                        (({1'b0, meas} << 1) > {1'b0, clo})) begin
                       st      <= S_CALC;
                       pump_go <= 1'b1;
                     end else begin

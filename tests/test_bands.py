@@ -111,14 +111,19 @@ def test_count_and_choose_band():
     # geometric bands, code 0 fastest: f = 8 GHz / 1.05^code
     f = {c: 8e9 / 1.05 ** c for c in range(32)}
     c = bands.choose_band(f, 24)
-    # slowest band with f >= 6.075 GHz: 1.05^c <= 8/6.075 -> c <= 5.64
-    assert c == 5
+    # slowest band with f >= 6.375 GHz (a count of 85): 1.05^c <= 8/6.375 -> c <= 4.66
+    assert c == 4
+    # the keep threshold as an argument: 81 (6.075 GHz) -> c <= 5.64
+    assert bands.choose_band(f, 24, keep=81) == 5
     assert bands.choose_band({0: 5.9e9, 1: 5.5e9}, 24) is None
 
 
-# The logic's constants, from rtl/rotrak_seq.sv (parameters PUMP_KX and PUMP_M0): the oracles
-# below use these numbers, not the Python module's, and a test checks that the three agree.
-KX, M0 = 43800, 60
+# The logic's constants, from rtl/rotrak_seq.sv (parameters PUMP_KX, PUMP_M0 and KD_CYC): a test
+# checks that the RTL, the Python module and these agree. The rule's arithmetic is tested below at
+# a count of lock of 80 with KX 43800 (the hand-worked cases, TGT and KX), passed explicitly: the
+# same arithmetic serves any count of lock; the logic's own scale (160) is tested after them.
+KX_LOGIC, M0, KD = 87600, 60, 160
+KX, TGT = 43800, 80
 
 
 def test_constants_match_the_logic():
@@ -126,8 +131,14 @@ def test_constants_match_the_logic():
     kx = re.search(r"parameter\s+int\s+PUMP_KX\s*=\s*(\d+)", rtl)
     m0 = re.search(r"parameter\s+int\s+PUMP_M0\s*=\s*(\d+)", rtl)
     assert kx and m0, "PUMP_KX / PUMP_M0 not found in rtl/rotrak_seq.sv"
-    assert (int(kx.group(1)), int(m0.group(1))) == (KX, M0)
-    assert (bands.PUMP_KX, bands.TRIM_M0) == (KX, M0)
+    assert (int(kx.group(1)), int(m0.group(1))) == (KX_LOGIC, M0)
+    assert (bands.PUMP_KX, bands.TRIM_M0) == (KX_LOGIC, M0)
+    kd = re.search(r"parameter\s+int\s+KD_CYC\s*=\s*(\d+)", rtl)
+    assert kd and int(kd.group(1)) == KD == bands.N_KD
+    keep = re.search(r"parameter\s+int\s+KEEP_CNT\s*=\s*(\d+)", rtl)
+    assert keep, "KEEP_CNT not found in rtl/rotrak_seq.sv"
+    from benches.lib import coredeck
+    assert int(keep.group(1)) == bands.KEEP == coredeck.KEEP_COUNT
 
 
 def q_oracle(c_lo, c_mid, c_hi):
@@ -180,9 +191,9 @@ HAND = [
 def test_pump_code_hand_answers(case, q, code):
     c_lo, c_mid, c_hi, rt = case
     assert q_oracle(c_lo, c_mid, c_hi) == q
-    assert bands.pump_q(c_lo, c_mid, c_hi) == q
-    assert bands.pump_code(c_lo, c_hi, c_mid, rt) == code
-    assert bands.pump_code_real(c_lo, c_hi, c_mid, rt) == code
+    assert bands.pump_q(c_lo, c_mid, c_hi, TGT) == q
+    assert bands.pump_code(c_lo, c_hi, c_mid, rt, kx=KX, target=TGT) == code
+    assert bands.pump_code_real(c_lo, c_hi, c_mid, rt, kx=KX, target=TGT) == code
 
 
 def test_pump_q_secant_and_none():
@@ -200,16 +211,29 @@ def test_pump_code_integer_rounding_is_exact():
         for cm in range(cl + 1, 100, 5):
             for ch in range(max(cm, 81), 120, 6):
                 for rt in (0, 2, 12, 27, 31):
-                    assert bands.pump_code(cl, ch, cm, rt) == code_oracle(cl, cm, ch, rt), \
-                        (cl, cm, ch, rt)
+                    assert bands.pump_code(cl, ch, cm, rt, kx=KX, target=TGT) == \
+                        code_oracle(cl, cm, ch, rt), (cl, cm, ch, rt)
 
 
 def test_pump_code_local_slope_for_bent_curve():
     # c(v) = 82 + 9 v - 4 v^2 (v in half spans of 0.1 V): the code follows the slope at c = 80
     # (sqrt 113 = 10.63 counts a half span: 29), not the secant from flo to fhi (9 counts a half
     # span: x = 43800 / (72 x 18) = 33.8, 34)
-    assert bands.pump_code(69, 87, 82, 12) == 29
-    assert bands.pump_code(69, 87, None, 12) == 34
+    assert bands.pump_code(69, 87, 82, 12, kx=KX, target=TGT) == 29
+    assert bands.pump_code(69, 87, None, 12, kx=KX, target=TGT) == 34
+
+
+def test_pump_code_on_the_logic_scale():
+    # the logic counts c_lo and c_mid over 160 cycles and doubles c_hi: the same ring as a
+    # hand case above (counts 69 / 82 / 87 over 80: Q = 452, code 29 with KX 43800) gives twice
+    # the counts, four times Q, and with KX = 2 x 43800 the same code
+    assert bands.pump_q(138, 164, 174) == 4 * 452
+    assert bands.pump_code(138, 174, 164, 12, kx=2 * KX) == 29
+    # logic_scale / logic_counts: 160 cycles for flo and fmid, 80 doubled for fhi
+    tref, n = 4e-9, 24
+    f = [c * n / (80 * tref) for c in (69.5, 82.25, 87.75)]
+    assert bands.logic_scale(*f, n) == pytest.approx((139.0, 164.5, 175.5))
+    assert bands.logic_counts(*f, n) == (139, 164, 174)
 
 
 def test_monotonic_and_steps():
@@ -235,8 +259,11 @@ def test_compliance_range():
 
 def test_coredeck_pump_code_mirrors_the_logic():
     # benches/lib/coredeck.py's pump_code (real-valued counts from the free runs' frequencies)
-    # gives the logic's code when the counts are whole numbers (hand answers above)
+    # gives the logic's code when the counts are whole numbers: on the logic's scale (c_lo and
+    # c_mid over 160 cycles, c_hi doubled) these rings give twice the 80-cycle counts of the hand
+    # cases, so with the logic's KX (2 x 43800) the hand answers
     from lib import coredeck
+    assert bands.PUMP_KX == 2 * KX
     tref, n = 4e-9, 24
     for (cl, cm, ch, rt), code in (((69, 82, 87, 12), 29), ((75, 86, 90, 2), 30),
                                    ((70, 83, 96, 27), 19), ((66, 81, 87, 2), 31)):

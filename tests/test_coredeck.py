@@ -8,11 +8,11 @@
 * free_run's longer second run when the first holds fewer than six output edges (run_core
   monkeypatched to return synthetic square waves of known frequency);
 * pick_band's rule on synthetic frequency tables (free_run monkeypatched): the slowest band whose
-  count at mid control is at least 81 (a frequency not below 81/80 of the target N x 250 MHz, the
+  count at mid control is at least 85 (a frequency not below 85/80 of the target N x 250 MHz, the
   logic's rule), with the band search's start on either side of the answer, band 0 too slow
   (raises), every band fast enough (31). The tables below are written against the kept frequency
-  f_keep = 81/80 N x 250 MHz: run_pick multiplies each table by 81/80, so that each hand-worked
-  answer is the one for the target named in its test; one test checks the 81/80 itself.
+  f_keep = 85/80 N x 250 MHz: run_pick multiplies each table by 85/80, so that each hand-worked
+  answer is the one for the target named in its test; one test checks the 85/80 itself.
 
 The answers are worked out by hand in each test from the table it builds.
 """
@@ -235,7 +235,7 @@ def test_free_run_too_few_edges_in_the_long_run_raises(monkeypatch, tmp_path):
 
 # ---- pick_band on synthetic tables
 
-KEEP = 81 / 80      # the logic keeps a band whose count over 80 reference cycles is >= 81
+KEEP = 85 / 80      # the logic keeps a band whose count over 80 reference cycles is >= 85
 
 
 def run_pick(monkeypatch, tmp_path, table, ndiv, scale=KEEP):
@@ -303,10 +303,11 @@ def test_pick_band_frequency_equal_to_the_target_is_kept(monkeypatch, tmp_path):
     assert band == 13 and f == pytest.approx(16 / 4e-9 * KEEP, rel=1e-15)
 
 
-def test_pick_band_keeps_count_81_not_the_target(monkeypatch, tmp_path):
-    # N = 24: band 9 at +1.0 % above 6 GHz (count 80.8) is not kept, band 8 at +1.3 % (count
-    # 81.04) is; no scaling of the table here
-    table = {c: 6e9 * (1.013 if c == 8 else 1.010 if c == 9 else 1.1 ** (8 - c)) for c in range(32)}
+def test_pick_band_keeps_count_85_not_the_target(monkeypatch, tmp_path):
+    # N = 24: band 9 at +6.0 % above 6 GHz (count 84.8) is not kept, band 8 at +6.3 % (count
+    # 85.04) is; no scaling of the table here
+    table = {c: 6e9 * (1.063 if c == 8 else 1.060 if c == 9 else 1.063 * 1.1 ** (8 - c))
+             for c in range(32)}
     assert all(x > y for x, y in zip([table[c] for c in range(32)], [table[c] for c in range(1, 32)]))
     (band, _, _), _, _ = run_pick(monkeypatch, tmp_path, table, 24, scale=1.0)
     assert band == 8
@@ -644,11 +645,10 @@ def _freq(counts, ndiv=24):
 
 
 def test_search_outcomes_one_or_two_bands():
-    # the bracket 11 (x 84.2) / 12 (x 79.5) at fmid: 11 always, 12 never (it reads 79 or 80)
-    base = {8: 95.0, 24: 50.0, 11: 84.2, 12: 79.5}
+    # the bracket 11 (x 88.2) / 12 (x 83.5) at fmid: 11 always, 12 never (it reads 83 or 84)
+    base = {8: 102.0, 24: 50.0, 11: 88.2, 12: 83.5}
     assert coredeck.search_outcomes(_freq(base), 24) == [11]
-    # 12 at 80.1 may read 81 (the chip of the issue "Codes calibrated at 0 C lose lock ...",
-    # ff, 0 C, N = 24): both
-    assert coredeck.search_outcomes(_freq({**base, 12: 80.1}), 24) == [11, 12]
+    # 12 at 84.1 may read 85: both
+    assert coredeck.search_outcomes(_freq({**base, 12: 84.1}), 24) == [11, 12]
     with pytest.raises(spice.SimError, match="no finished"):
-        coredeck.search_outcomes(_freq({8: 95.0, 24: 50.0}), 24)
+        coredeck.search_outcomes(_freq({8: 102.0, 24: 50.0}), 24)

@@ -294,3 +294,53 @@ def test_ring_freqs_trap_in_the_first_segment_and_a_second_trap(monkeypatch, tmp
     calls, seen = _stand_in_ring(monkeypatch, tmp_path, trap_at=6.2e-9, trap_cont=True)
     with pytest.raises(mm.spice.SimError):
         mm._ring_freqs(str(tmp_path), "ring", "h", "n", 0.7, "", SEG, DUR, "t", log=print)
+
+
+def test_fix_bands_measures_the_pick_and_its_neighbours(monkeypatch, tmp_path):
+    """fix_bands measures the fit's pick and the band either side at the three levels (not the
+    fit bands, exact already), and the corrected fit is the 'ring' there; the pick is taken
+    again on the corrected fit. The stand-in ring is the bit fit with band 12 2 % slower at every
+    level and band 13 0.5 % faster, so that the pick for a target just under band 12 moves."""
+    levels, seg, freqs, base, bits, g = _osc()
+    osc = mm.osc_fit(levels, seg, freqs)
+    truth = {12: 1.02, 13: 1 / 1.005}
+    calls = []
+
+    def ring_meas(work, header, netlist, vdd, lv, seg=None, log=print, extra=()):
+        calls.append(sorted({b for _, b in seg}))
+        return seg, np.array([1 / (mm.osc_period(dict(osc, fix=[]), b, v) * truth.get(b, 1.0))
+                              for v, b in seg])
+    monkeypatch.setattr(mm, "ring_meas", ring_meas)
+    # a target the fit puts at band 12 at mid control (N = 16: count 85 at 85/80 x 4 GHz)
+    from benches.lib.coredeck import band_target
+    f12 = 1 / mm.osc_period(osc, 12, 0.4)
+    ndiv = 16
+    scale = 0.999 * f12 / band_target(ndiv)
+    osc_s = {**osc, "base": [x * scale for x in osc["base"]],
+             "bits": [[x * scale for x in b] for b in osc["bits"]],
+             "g": [x / scale for x in osc["g"]]}
+    osc = osc_s
+    assert mm.fit_pick(osc, levels, ndiv) == 12
+    fix = dict(mm.fix_bands(str(tmp_path), "h", "n", 0.7, levels, osc, (ndiv,), log=lambda m: None))
+    # band 12 is 2 % slower: the corrected pick is 11, whose neighbours 10 and 12 are measured too
+    assert calls[0] == [11, 12, 13]
+    assert set(fix) >= {10, 11, 12, 13}
+    assert fix[12] == pytest.approx([1.02] * 3, rel=1e-9)
+    assert fix[13] == pytest.approx([1 / 1.005] * 3, rel=1e-9)
+    assert mm.fit_pick(dict(osc, fix=sorted(fix.items())), levels, ndiv) == 11
+    for (b, k) in fix.items():
+        assert mm.osc_period(dict(osc, fix=sorted(fix.items())), b, 0.4) == pytest.approx(
+            mm.osc_period(dict(osc, fix=[]), b, 0.4) * k[1], rel=1e-12)
+
+
+def test_osc_line_carries_the_measured_bands():
+    from benches.lib import model_deck as md
+    levels, seg, freqs, base, bits, g = _osc()
+    osc = mm.osc_fit(levels, seg, freqs)
+    osc["fix"] = [(12, [1.01, 1.02, 1.03]), (5, [0.99, 0.98, 0.97])]
+    line = md.osc_model_line(osc)
+    assert "e0=1 q00=0 q01=0 q02=1 q03=1 q04=0 k0a=1.01000000 k0b=1.02000000 k0c=1.03000000" in line
+    assert "e1=1 q10=1 q11=0 q12=1 q13=0 q14=0" in line
+    osc["fix"] = [(b, [1.0] * 3) for b in range(md.OSC_FIX_SLOTS + 1)]
+    with pytest.raises(md.ModelError):
+        md.osc_model_line(osc)

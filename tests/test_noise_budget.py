@@ -297,3 +297,18 @@ def test_pfd_alignment_that_does_not_hold_fails(monkeypatch, tmp_path):
     _fake_pfd_runs(monkeypatch, 23e-12, drift=1e-12)
     with pytest.raises(nb.NoiseError, match="after the alignment"):
         nb._pfd_fb_aligned(str(tmp_path), "h.sp", "n.sp", 0.7, 9, 0.35, lambda m: None)
+
+
+def test_stepping_recovered_needs_a_completion_after_each_failure():
+    # ngspice's cascade of 2026-12-24 (tt, N = 24, bias point 2): dynamic and true gmin stepping
+    # failed, source stepping completed, then the noise analyses' own points completed
+    ok = ("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+          "Note: Starting true gmin stepping\nWarning: True gmin stepping failed\n"
+          "Note: Starting source stepping\nNote: Source stepping completed\n"
+          "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n")
+    assert nb.stepping_recovered(ok)
+    assert nb.stepping_recovered("no stepping at all\n")
+    # the log ends on a failure
+    assert not nb.stepping_recovered(ok + "Note: Starting dynamic gmin stepping\n"
+                                     "Warning: Dynamic gmin stepping failed\n")
+    assert not nb.stepping_recovered("Warning: Source stepping failed\n")

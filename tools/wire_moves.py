@@ -233,7 +233,7 @@ def report(base, base_log, wire, wire_log, labels=("0.15 fF", "0.30 fF"), title=
                    f"{within(specs[row], a)} | {within(specs[row], b)} |")
     out += ["", "## The oscillator's own moves (osc bench, bands.log)", "",
             "Band: the sequencer's rule (the slowest band whose count at the filter's forced mid is "
-            "at least 81); error: its frequency at fmid against the target; steps to the next "
+            "at least 85); error: its frequency at fmid against the target; steps to the next "
             "slower / from the next faster band at fmid (- where there is none).", "",
             f"| corner | N | band {la} / {lb} | error % | Kd ps/V (move %) | "
             "S /V | step to slower % | step from faster % |", "|---|---|---|---|---|---|---|---|"]

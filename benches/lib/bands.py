@@ -117,31 +117,52 @@ def count(f, ndiv, n_ref=N_COUNT, tref=TREF):
     return int(np.floor(f * n_ref * tref / ndiv + 1e-9))
 
 
-def choose_band(f_mid, ndiv, n_ref=N_COUNT):
+KEEP = 85            # the logic's band rule (rtl/rotrak_seq.sv, KEEP_CNT)
+
+
+def choose_band(f_mid, ndiv, n_ref=N_COUNT, keep=KEEP):
     """The band the sequencer keeps: the SLOWEST (highest code) whose count at mid control is at
-    least n_ref + 1, i.e. not slower than the target.  `f_mid` maps code -> Hz.  Returns None when
-    no band is fast enough."""
-    ok = [c for c, f in f_mid.items() if count(f, ndiv, n_ref) >= n_ref + 1]
+    least `keep` (85: 6.25 % fast of the target at mid).  `f_mid` maps code -> Hz.  Returns None
+    when no band is fast enough."""
+    ok = [c for c, f in f_mid.items() if count(f, ndiv, n_ref) >= keep]
     return max(ok) if ok else None
 
 
-PUMP_KX = 43800      # the logic's pump-code constant (rtl/rotrak_seq.sv, PUMP_KX)
+PUMP_KX = 87600      # the logic's pump-code constant (rtl/rotrak_seq.sv, PUMP_KX)
+N_KD = 160           # the logic's window of c_lo and c_mid, and its count of lock on the pump's
+                     # scale (rtl/rotrak_seq.sv, KD_CYC); c_hi is counted over N_COUNT and doubled
 TRIM_M0 = 60         # the logic's trim fold: the code divides by TRIM_M0 + rtrim (PUMP_M0)
 
 
 TRIM_NOM = 12        # the filter's nominal trim code (factor 1.00)
 
 
-def pump_q(c_lo, c_mid, c_hi):
-    """The logic's Q = (2 c')^2, c' the count's slope a half span at the count of lock (80), from
-    the parabola through the counts at flo, fmid and fhi, clamped to d^2/4 .. 4 d^2 (d = c_hi -
-    c_lo). Integer counts give the logic's integer; real counts its real-valued form. c_mid None:
-    Q = d^2 (the secant alone: not the logic's rule)."""
+def logic_scale(f_lo, f_mid, f_hi, ndiv, tref=TREF):
+    """Real-valued counts on the pump's scale from the chosen band's frequencies (Hz) at flo,
+    fmid and fhi: c_lo and c_mid over N_KD reference cycles, c_hi over N_COUNT doubled (the
+    logic's chi2), so that the count of lock is N_KD."""
+    return (f_lo * N_KD * tref / ndiv, f_mid * N_KD * tref / ndiv,
+            2 * f_hi * N_COUNT * tref / ndiv)
+
+
+def logic_counts(f_lo, f_mid, f_hi, ndiv, tref=TREF):
+    """The whole counts that a phase-aligned start reads on the pump's scale (logic_scale): c_lo
+    and c_mid floored over N_KD cycles, c_hi floored over N_COUNT and doubled."""
+    return (count(f_lo, ndiv, N_KD, tref), count(f_mid, ndiv, N_KD, tref),
+            2 * count(f_hi, ndiv, N_COUNT, tref))
+
+
+def pump_q(c_lo, c_mid, c_hi, target=N_KD):
+    """The logic's Q = (2 c')^2, c' the count's slope a half span at the count of lock (`target`:
+    N_KD on the pump's scale, logic_scale), from the parabola through the counts at flo, fmid and
+    fhi, clamped to d^2/4 .. 4 d^2 (d = c_hi - c_lo). Integer counts give the logic's integer;
+    real counts its real-valued form. c_mid None: Q = d^2 (the secant alone: not the logic's
+    rule)."""
     d = c_hi - c_lo
     d2 = d * d
     if c_mid is None:
         return d2
-    q = d2 - 8 * (c_hi + c_lo - 2 * c_mid) * (c_mid - N_COUNT)
+    q = d2 - 8 * (c_hi + c_lo - 2 * c_mid) * (c_mid - target)
     if isinstance(d2, (int, np.integer)):
         lo, hi = d2 >> 2, d2 << 2
     else:
@@ -149,9 +170,10 @@ def pump_q(c_lo, c_mid, c_hi):
     return min(max(q, lo), hi)
 
 
-def pump_code(c_lo, c_hi, c_mid=None, rtrim=None, kx=PUMP_KX, m0=None):
-    """The sequencer's pump code from its three counts at the chosen band (c_lo at flo, c_mid at
-    fmid, c_hi at fhi) and the trim code, in its integer arithmetic (rtl/rotrak_seq.sv, CALC): the
+def pump_code(c_lo, c_hi, c_mid=None, rtrim=None, kx=PUMP_KX, m0=None, target=N_KD):
+    """The sequencer's pump code from its three counts at the chosen band on the pump's scale
+    (logic_counts: c_lo at flo, c_mid at fmid, c_hi at fhi; the count of lock `target`) and the
+    trim code, in its integer arithmetic (rtl/rotrak_seq.sv, CALC): the
     largest k in 1..63 with (2k - 1)^2 (m0 + rtrim)^2 Q <= 4 kx^2, i.e. round(kx / ((m0 + rtrim)
     sqrt(Q))) (half up), 0 giving 1. None when c_hi <= c_lo (the logic fails the calibration).
     Without c_mid (Q = d^2) or rtrim (the nominal 12) it is not the logic's code: callers that
@@ -162,7 +184,7 @@ def pump_code(c_lo, c_hi, c_mid=None, rtrim=None, kx=PUMP_KX, m0=None):
     c_mid = None if c_mid is None else int(c_mid)
     rtrim = TRIM_NOM if rtrim is None else int(rtrim)
     m0 = TRIM_M0 if m0 is None else m0
-    p = (m0 + rtrim) ** 2 * pump_q(c_lo, c_mid, c_hi)
+    p = (m0 + rtrim) ** 2 * pump_q(c_lo, c_mid, c_hi, target)
     lim = 4 * kx * kx
     k = 0
     for bit in (32, 16, 8, 4, 2, 1):
@@ -172,13 +194,13 @@ def pump_code(c_lo, c_hi, c_mid=None, rtrim=None, kx=PUMP_KX, m0=None):
     return max(k, 1)
 
 
-def pump_code_real(c_lo, c_hi, c_mid=None, rtrim=None, kx=PUMP_KX):
-    """The same rule on real-valued counts (the transistor benches' free runs): round(kx /
-    ((TRIM_M0 + rtrim) sqrt(Q))), half up, clamped to 1..63. None when c_hi <= c_lo."""
+def pump_code_real(c_lo, c_hi, c_mid=None, rtrim=None, kx=PUMP_KX, target=N_KD):
+    """The same rule on real-valued counts (the transistor benches' free runs, logic_scale):
+    round(kx / ((TRIM_M0 + rtrim) sqrt(Q))), half up, clamped to 1..63. None when c_hi <= c_lo."""
     if not c_hi > c_lo:
         return None
     rtrim = TRIM_NOM if rtrim is None else rtrim
-    q = pump_q(float(c_lo), None if c_mid is None else float(c_mid), float(c_hi))
+    q = pump_q(float(c_lo), None if c_mid is None else float(c_mid), float(c_hi), target)
     x = kx / ((TRIM_M0 + rtrim) * np.sqrt(q))
     return int(min(max(np.floor(x + 0.5), 1), 63))
 

@@ -16,16 +16,17 @@ digital outputs cal_q, ld_up, ld_dn and ld_cmp carry 1 fF each.
 
 How the sequencer's choices are mirrored here (docs/architecture.md, "Loop design values"; the
 logic's integer form is in rtl/rotrak_seq.sv):
-- band: the SLOWEST band whose count with the filter forced to mid is at least KEEP_COUNT (81),
-  the logic's rule (rtl/rotrak_seq.sv, KEEP): a frequency at least 81/80 of the target N x 250
-  MHz, since a fast ring waits for the reference while a slow one lets the reference edge come
-  before the select window (the counts are real-valued here, the logic's whole numbers);
-- pump code: from the ring's cycle counts over 80 reference cycles at the chosen band with the
-  filter forced low, to mid and high (c_lo, c_mid, c_hi), and the trim code: the count's slope
-  where the loop operates (the parabola through the three counts, at the count of lock, 80), then
-  code = round(KX / ((M0 + rtrim) sqrt(Q))) (rtl/rotrak_seq.sv, CALC; benches/lib/bands.py,
-  pump_code_real); the counts are f x 80 Tref / N, real-valued here (the logic's are whole
-  numbers).
+- band: the SLOWEST band whose count with the filter forced to mid is at least KEEP_COUNT (85),
+  the logic's rule (rtl/rotrak_seq.sv, KEEP_CNT): a frequency at least 85/80 of the target N x
+  250 MHz at mid, so that the lock lies low in the band, with reach above it for the ring's
+  slowing over 0 to 105 C, and the ring starts fast at the preset, where it waits for the
+  reference (the counts are real-valued here, the logic's whole numbers);
+- pump code: from the ring's cycle counts at the chosen band with the filter forced low, to mid
+  and high (c_lo and c_mid over 160 reference cycles, c_hi over 80 and doubled: the logic's pump
+  scale, bands.logic_scale), and the trim code: the count's slope where the loop operates (the
+  parabola through the three counts, at the count of lock, 160), then code = round(KX / ((M0 +
+  rtrim) sqrt(Q))) (rtl/rotrak_seq.sv, CALC; benches/lib/bands.py, pump_code_real); the counts
+  are f x 160 Tref / N and 2 f x 80 Tref / N, real-valued here (the logic's are whole numbers).
 """
 from __future__ import annotations
 
@@ -41,7 +42,7 @@ TREF = 4e-9               # 250 MHz reference period
 ALPHA = 2.0e-5            # design value of alpha = Kp Kd N, A/V (docs/architecture.md)
 I_LSB = 0.5e-6            # pump DAC step, A
 COUNT_CYCLES = 80         # reference cycles a count of the sequencer
-KEEP_COUNT = 81           # the band search keeps the slowest band whose count is at least this
+KEEP_COUNT = 85           # the band search keeps the slowest band whose count is at least this
 FORCE_DV_RATIO = 2.0 / 7  # fhi - flo as a share of vdd (lpf.sp: 5/7 and 3/7 of vdd)
 RAMP = "PWL(0 0 100p {vdd})"
 T_RSTB_NS = 10.0          # the divider is held in reset until then
@@ -298,8 +299,8 @@ def search_outcomes(freq, ndiv):
     """Every band that this logic's search (the slowest band whose count at fmid is at least
     KEEP_COUNT) can end at, given the search's real-valued frequencies at fmid: a count of a
     window of 80 reference cycles reads floor(x) or floor(x) + 1 of the real count x. With the
-    bracket a, a + 1 (x(a) >= 81 > x(a + 1)): a always; a + 1 when x(a + 1) >= 80 (it may read
-    81). Returns sorted codes."""
+    bracket a, a + 1 (x(a) >= K > x(a + 1), K = KEEP_COUNT): a always; a + 1 when x(a + 1) >= K - 1
+    (it may read K). Returns sorted codes."""
     x = {c: f * COUNT_CYCLES * TREF / ndiv for c, f in freq.items()}
     what, band = band_search_step(freq, band_target(ndiv))
     if what != "done":
@@ -401,7 +402,8 @@ def steered_presets(work, ndiv, vdd, rtrim, log, name="presets"):
 def pump_code(f_lo, f_hi, ndiv, f_mid=None, rtrim=None):
     """The sequencer's pump code from the ring's frequencies with the filter forced low, high and
     (f_mid) to mid at the chosen band, and the filter's trim code (module docstring). Returns
-    (code, c_lo, c_hi); c_lo and c_hi are the counts over 80 reference cycles, real-valued.
+    (code, c_lo, c_hi); c_lo and c_hi are the counts over 80 reference cycles, real-valued (the
+    rule itself runs on the logic's pump scale: bands.logic_scale).
 
     The rule is the logic's (rtl/rotrak_seq.sv, CALC; benches/lib/bands.py, pump_code_real, which
     this calls): the count's slope where the loop operates (the parabola through the three counts,
@@ -411,10 +413,11 @@ def pump_code(f_lo, f_hi, ndiv, f_mid=None, rtrim=None):
     from . import bands
     c_lo = f_lo * COUNT_CYCLES * TREF / ndiv
     c_hi = f_hi * COUNT_CYCLES * TREF / ndiv
-    c_mid = None if f_mid is None else f_mid * COUNT_CYCLES * TREF / ndiv
     if not c_hi > c_lo:
         raise spice.SimError(f"no tuning: count {c_lo:.2f} at flo, {c_hi:.2f} at fhi")
-    code = bands.pump_code_real(c_lo, c_hi, c_mid, rtrim)
+    # the logic counts c_lo and c_mid over 160 cycles and doubles c_hi (bands.logic_scale)
+    x_lo, x_mid, x_hi = bands.logic_scale(f_lo, f_hi if f_mid is None else f_mid, f_hi, ndiv)
+    code = bands.pump_code_real(x_lo, x_hi, None if f_mid is None else x_mid, rtrim)
     return code, c_lo, c_hi
 
 

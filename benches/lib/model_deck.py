@@ -93,6 +93,9 @@ def step_time(f_ref, t0, t_after):
     return t0 + (k + 0.75) / f_ref
 
 
+OSC_FIX_SLOTS = 6          # osc.va's slots for bands measured on their own (e0..e5)
+
+
 def osc_model_line(p, nfine=80, nfree=NFREE):
     """.model line of osc.va from p = {'v': [v1, v2, v3], 'base': [..3], 'bits': [[..3] x 5]};
     the step bound T / nfine while fine = 1 and T / nfree while fine = 0 (keys of KAPPA)."""
@@ -102,6 +105,12 @@ def osc_model_line(p, nfine=80, nfree=NFREE):
     for i, d in enumerate(p["bits"]):
         parts.append(f"d{i}a={d[0]:.6e} d{i}b={d[1]:.6e} d{i}c={d[2]:.6e}")
     parts.append("ga={:.6e} gb={:.6e} gc={:.6e}".format(*p["g"]))
+    fix = p.get("fix", [])
+    if len(fix) > OSC_FIX_SLOTS:
+        raise ModelError(f"{len(fix)} bands measured on their own, osc.va has {OSC_FIX_SLOTS} slots")
+    for j, (band, k) in enumerate(fix):
+        parts.append(f"e{j}=1 " + " ".join(f"q{j}{i}={(band >> i) & 1}" for i in range(5))
+                     + f" k{j}a={k[0]:.8f} k{j}b={k[1]:.8f} k{j}c={k[2]:.8f}")
     for n in (nfine, nfree):
         if n not in KAPPA:
             raise ModelError(f"no kappa for a step bound of T / {n}")

@@ -28,7 +28,11 @@ figures; none reads another bench's results. Used by benches/model.py and by ste
   with D the sum of the bits' increments at each level, and log(1/T) the parabola through the
   band's three levels); band 21 halfway between the low and mid levels and band 13 halfway
   between the mid and high levels are the check points of that interpolation (their error is
-  printed). One transient through all the segments; when it falls into the kit's step trap, the
+  printed). Then the bands around the logic's pick in each mode (the pick on the fit and the band
+  either side, fix_bands) are measured at the three levels on their own, and osc.va carries
+  their measured periods (its slots): the bit fit is 1 to 4 % off at some bands, enough to move
+  the pick by a band against the search's threshold and the lock along the curve. One
+  transient through all the segments; when it falls into the kit's step trap, the
   segments it completed keep their measure and the rest runs again at half the step, led in by
   the segment before them (_ring_freqs). Each segment lasts SEG_PERIODS of its expected period
   (a pilot transient of band 0 at the three levels, and T0 (1 + BAND_SLOPE band) from it: at
@@ -117,8 +121,10 @@ def _fresh(*paths):
             os.remove(p)
 
 
-def filter_meas(work, header, netlist, vdd, trim):
-    """Control range, forced levels and fitted transfer of the lpf at trim code `trim`."""
+def _lpf_setup(work, header, netlist, trim):
+    """The lpf's ports, its deck base at trim code `trim` (supply, bias, 5 fF on vctrl, the trim
+    bits behind the bit driver's resistance) and the trim bits' lines; MeasError when the
+    netlist has no lpf with trim ports or no bias."""
     os.makedirs(work, exist_ok=True)
     text = netlist_text(netlist)
     ports = subckt_ports(text, "lpf")
@@ -130,7 +136,11 @@ def filter_meas(work, header, netlist, vdd, trim):
     rdrv = bitdrive.resistance(work, header)
     trimsrc = _bits(trim, 5, "r", rdrv)
     base = (f"Vdd vdd 0 {{vdd}}\nXbias vdd 0 vdd vbn vbp bias\nCload vctrl 0 5f\n{trimsrc}")
-    # 1. reach: DC sweep of the tied iin voltage
+    return ports, base, trimsrc, rdrv
+
+
+def _lpf_reach(work, header, netlist, base, ports, vdd):
+    """The reach: DC sweep of the tied iin voltage from 0 to vdd; (vin, vctrl) arrays."""
     deck = os.path.join(work, "lpf_reach.sp")
     dat = os.path.join(work, "lpf_reach.dat")
     with open(deck, "w") as f:
@@ -143,6 +153,14 @@ def filter_meas(work, header, netlist, vdd, trim):
     vin, vc = d[:, 0], d[:, 1]
     if abs(vin[-1] - vdd) > 3e-3 or len(vin) < 100:
         raise MeasError("lpf reach sweep incomplete")
+    return vin, vc
+
+
+def filter_meas(work, header, netlist, vdd, trim):
+    """Control range, forced levels and fitted transfer of the lpf at trim code `trim`."""
+    ports, base, trimsrc, rdrv = _lpf_setup(work, header, netlist, trim)
+    # 1. reach: DC sweep of the tied iin voltage
+    vin, vc = _lpf_reach(work, header, netlist, base, ports, vdd)
     vmin, vmax = float(vc[0]), float(vc[-1])
     # 2. forced levels
     levels = {}
@@ -178,6 +196,34 @@ def filter_meas(work, header, netlist, vdd, trim):
     return {"vmin": vmin, "vmax": vmax, "levels": levels, "v_ac": v_ac, "poles": (p0, pa, pb),
             "k": k, "resid": fit.chosen.resid, "order": (fit.chosen.nzeros, fit.chosen.npoles),
             "lpf": lpf, "f": fr, "h": h}
+
+
+def filter_ac_at(work, header, netlist, vdd, trim, vctrl):
+    """The lpf's small-signal transfer from the current into iin to vctrl at trim code `trim`,
+    with its tied input set so that vctrl sits at `vctrl` (the reach sweep of filter_meas, then
+    its AC deck): dict v_ac (the AC run's operating point), f, h (complex V/A), poles (p0, pa,
+    pb of the dominant-pole fit), k (their gain)."""
+    ports, base, _, _ = _lpf_setup(work, header, netlist, trim)
+    vin, vc = _lpf_reach(work, header, netlist, base, ports, vdd)
+    near = (vc > vctrl - 0.05) & (vc < vctrl + 0.05)
+    if near.sum() < 5 or np.any(np.diff(vc[near]) <= 0):
+        raise MeasError(f"vctrl not monotonic in the tied iin voltage near {vctrl:.4f} V")
+    vset = float(np.interp(vctrl, vc[near], vin[near]))
+    # the AC deck ties iin through 1 GOhm, across which iin's DC leakage drops: the tie voltage
+    # is moved by the control's error (the reach sweep's slope) until vctrl is within
+    # AC_VCTRL_TOL of its aim, AC_VCTRL_STEPS runs at most
+    gain = float(np.polyfit(vin[near], vc[near], 1)[0])
+    for _ in range(AC_VCTRL_STEPS):
+        v_ac, fr, h, pl, k, _ = _lpf_ac(work, header, netlist, base, ports, vset, "lpf_ac")
+        if abs(v_ac - vctrl) <= AC_VCTRL_TOL:
+            break
+        vset += (vctrl - v_ac) / gain
+    return {"v_ac": v_ac, "f": fr, "h": h, "poles": poles_mod.split_poles(pl), "k": k,
+            "v_tie": vset}
+
+
+AC_VCTRL_TOL = 1e-3       # filter_ac_at: vctrl within this of its aim (V)
+AC_VCTRL_STEPS = 6        # ... after at most this many AC runs
 
 
 def _lpf_ac(work, header, netlist, base, ports, vset, tag):
@@ -300,16 +346,18 @@ def marked_values(text, vector, codes, what):
     return [v for _, v in pairs]
 
 
-def pump_meas(work, header, netlist, vdd, vout):
-    """Up and down current of the cpump at every code 1..63 (output held at vout); fitted DAC."""
+def pump_currents(work, header, netlist, vdd, vout, codes, tag="cp"):
+    """{"up": [A], "dn": [A]}: the cpump's up and down current (both positive) at each of `codes`
+    with its output held at vout, one ngspice run a side, each point an operating point marked
+    by a source set to its code (marked_values: a failed point fails)."""
     os.makedirs(work, exist_ok=True)
     text = netlist_text(netlist)
     if subckt_ports(text, "cpump") is None:
         raise MeasError("the netlist holds no cpump")
+    codes = list(codes)
     res = {}
-    codes = list(range(1, 64))
     for side in ("up", "dn"):
-        deck = os.path.join(work, f"cp_{side}.sp")
+        deck = os.path.join(work, f"{tag}_{side}.sp")
         up, dn = ("vdd", "0") if side == "up" else ("0", "vdd")
         upb, dnb = ("0", "vdd") if side == "up" else ("vdd", "0")
         cmds = []
@@ -334,7 +382,17 @@ def pump_meas(work, header, netlist, vdd, vout):
         vals = marked_values(out, "i(vout)", codes, f"cpump {side}")
         # i(vout) is the current into the source's + node from out: UP sources into out, so the
         # source takes it in (positive); DN sinks from out, the source delivers it (negative)
-        cur = np.array(vals) if side == "up" else -np.array(vals)
+        res[side] = np.array(vals) if side == "up" else -np.array(vals)
+    return res
+
+
+def pump_meas(work, header, netlist, vdd, vout):
+    """Up and down current of the cpump at every code 1..63 (output held at vout); fitted DAC."""
+    codes = list(range(1, 64))
+    meas = pump_currents(work, header, netlist, vdd, vout, codes)
+    res = {}
+    for side in ("up", "dn"):
+        cur = meas[side]
         cv = np.array(codes)
         a = np.column_stack([np.ones(63)] + [((cv >> i) & 1).astype(float) for i in range(6)])
         # relative weights, so that the low codes (the loop's) are fitted as well as the high ones
@@ -580,11 +638,14 @@ def osc_fit(levels, seg, freqs):
 
 
 def osc_period(osc, band, v):
-    """The period that osc.va's fit gives at a band and control voltage (s)."""
+    """The period that osc.va's fit gives at a band and control voltage (s): the bit fit, times
+    the band's own factors where it was measured on its own (osc["fix"])."""
+    fix = dict(osc.get("fix", []))
     fl = []
     for k in range(3):
         d = sum(osc["bits"][i][k] for i in range(5) if (band >> i) & 1)
-        fl.append(1 / (osc["base"][k] + d - osc["g"][k] * d * d))
+        t = osc["base"][k] + d - osc["g"][k] * d * d
+        fl.append(1 / (t * (fix[band][k] if band in fix else 1.0)))
     lf = _quad(v, osc["v"], np.log(fl))
     return float(min(max(np.exp(-lf), 20e-12), TMAX_MODEL))
 
@@ -602,6 +663,60 @@ def osc_check(osc, seg, freqs, start):
         ff = 1 / osc_period(osc, b, v)
         out.append((v, b, f, ff, 100 * (ff / f - 1)))
     return out
+
+
+FIX_ROUNDS = 3            # fix_bands: rounds of measuring the bands around the pick at most
+
+
+def fit_pick(osc, levels, ndiv):
+    """The band that the logic's search keeps on the fit (lock_point's rule), band 0 when no band
+    is fast enough at mid control."""
+    from .coredeck import band_target
+    fast = [b for b in range(32) if 1 / osc_period(osc, b, levels[1]) >= band_target(ndiv)]
+    return max(fast) if fast else 0
+
+
+def fix_bands(work, header, netlist, vdd, levels, osc, ndivs, log=print):
+    """The bands around the logic's pick measured on their own: for each mode, the band that the
+    search keeps on the fit and the bands either side of it (the bit fit puts a band 1 to 4 %
+    off at mid control, which moves the pick by a band against the search's threshold and the
+    lock along the curve), each at the three forced levels in one ring transient (ring_meas),
+    unless it is a fit band (FIT_BANDS, exact already). Each measured band's periods over the
+    bit fit's are its factors (osc.va's slots); then the pick is taken again on the corrected
+    fit, and its neighbours measured too, FIX_ROUNDS rounds at most. Returns the list of (band,
+    [factor at each level]); MeasError when more bands are needed than osc.va has slots."""
+    from .model_deck import OSC_FIX_SLOTS
+    done = {}
+    for rnd in range(FIX_ROUNDS):
+        cur = dict(osc, fix=sorted(done.items()))
+        want = set()
+        for n in ndivs:
+            b = fit_pick(cur, levels, n)
+            want |= {c for c in (b - 1, b, b + 1) if 0 <= c <= 31}
+        want -= set(FIT_BANDS) | set(done)
+        if not want:
+            break
+        if len(done) + len(want) > OSC_FIX_SLOTS:
+            raise MeasError(f"the bands around the pick need {len(done) + len(want)} of osc.va's "
+                            f"{OSC_FIX_SLOTS} slots")
+        seg = [(v, c) for c in sorted(want) for v in levels]
+        _, fr = ring_meas(os.path.join(work, f"fix{rnd}"), header, netlist, vdd, levels, seg=seg,
+                          log=log)
+        base = dict(osc, fix=[])
+        for (v, c), f in zip(seg, fr):
+            k = levels.index(v)
+            done.setdefault(c, [1.0, 1.0, 1.0])[k] = (1 / f) / osc_period(base, c, v)
+        log("ring: bands measured on their own (period over the bit fit's at lo/mid/hi): "
+            + "; ".join(f"band {c} " + " / ".join(f"{x:.4f}" for x in done[c])
+                        for c in sorted(want)))
+    else:
+        cur = dict(osc, fix=sorted(done.items()))
+        if any({c for n in ndivs for c in (fit_pick(cur, levels, n) - 1, fit_pick(cur, levels, n),
+                                          fit_pick(cur, levels, n) + 1) if 0 <= c <= 31}
+               - set(FIT_BANDS) - set(done)):
+            raise MeasError(f"the pick still moves after {FIX_ROUNDS} rounds of measuring the "
+                            "bands around it")
+    return sorted(done.items())
 
 
 def lock_point(osc, levels, ndiv, f_ref=250e6):
@@ -716,6 +831,8 @@ def measure_blocks(work, header, netlist, vdd, trim, osdi, ndivs, edges=False, l
     for v, b, f, ff, e in chk:
         log(f"ring check: band {b} at {v:.4f} V: measured {f / 1e9:.4f} GHz, fit {ff / 1e9:.4f} GHz "
             f"({e:+.3f} %)")
+    osc["fix"] = fix_bands(os.path.join(work, "ring"), header, netlist, vdd, lv, osc, ndivs,
+                           log=log)
     t_old = time.time() - t0
     tp, tf, ts = timing_meas(work, header, netlist, vdd, osdi, osc, lv, ndivs, log=log)
     log(f"block timing: {sum(ts.values()):.0f} s (" + ", ".join(f"{k} {v:.0f} s" for k, v in ts.items())

@@ -344,6 +344,20 @@ def _run(work, name, text, allow=()):
     return out
 
 
+def stepping_recovered(out):
+    """True when every failed gmin stepping in an ngspice log is followed by a stepping that
+    completed (ngspice's cascade for an operating point: dynamic gmin, true gmin, then source
+    stepping), False when the log ends on a failure. A stepping that ends on no solution also
+    prints a no-convergence line, which _run fails on."""
+    pending = False
+    for ln in out.lower().splitlines():
+        if "stepping failed" in ln:
+            pending = True
+        elif "stepping completed" in ln:
+            pending = False
+    return not pending
+
+
 def written_files(text):
     """The files that a deck's control block writes (write and wrdata commands), in order."""
     return re.findall(r"^\s*(?:write|wrdata)\s+(\S+)", text, re.M | re.I)
@@ -891,6 +905,13 @@ def _dc_values(out, nodes, what, log_name):
 
 
 N_BIAS = 24              # DC bias points along the cycle
+# log lines of a ring bias point's deck that are not failures by themselves: the singular-matrix
+# warnings that a stepping recovers from, and a gmin stepping that failed when a later stepping
+# of ngspice's cascade completed (stepping_recovered; the point must then lie within the rails:
+# at tt, N = 24, band 5, 0.346 V, point 2 failed dynamic and true gmin stepping without its
+# nodeset and source stepping completed; docs/failures/noise-ring-dc-point.md, "Seen again")
+RING_ALLOW = ("warning: singular matrix", "warning: dynamic gmin stepping failed",
+              "warning: true gmin stepping failed")
 # the ring's .noise sweep: 1 MHz (flicker), 100 MHz (white), and on to 10 GHz, so that the white
 # part can also be read at the oscillation's frequency (a check of taking it as white: sources
 # behind a capacitance, the banks' switches and the mirror behind Cpg, change between the two)
@@ -912,7 +933,9 @@ def ring_noise_points(work, header, netlist, vdd, band, vmid, ctrl, edges, inner
     point is the circuit's own with nothing but y, out and fb held (the same noise as the
     source-stepped solution within 1e-6, docs/failures/noise-ring-dc-point.md;
     without it, one deck that solved each point from the last one needed gmin and source
-    stepping on the ring of the band plan). Any stepping that fails fails the budget.
+    stepping on the ring of the band plan). A gmin stepping that fails is accepted only when a
+    later stepping of ngspice's cascade completes (stepping_recovered) and the point lies within
+    the rails; a point left without a solution fails the budget.
 
     A DC point is a solution only if every printed node lies within the rails (dc_outside):
     ngspice can end its gmin stepping on a point far outside them (at 0.30 fF a bank's bb1 and
@@ -973,7 +996,10 @@ op
 .endc
 .end
 """
-        out = _run(sub, f"rn_{j}", txt, allow=("warning: singular matrix",))
+        out = _run(sub, f"rn_{j}", txt, allow=RING_ALLOW)
+        if not stepping_recovered(out):
+            raise NoiseError(f"ring bias point {j}: a gmin stepping failed and no stepping "
+                             f"completed after it; see rn_{j}.log")
         dc = _dc_values(out, inner, f"ring bias point {j}", f"rn_{j}.log")
         bad = dc_outside(dc, vdd)
         if bad:
@@ -984,7 +1010,10 @@ op
                 + f"); solved again without its nodeset (log kept as rn_{j}_outside.log)")
             out = _run(sub, f"rn_{j}", txt.replace(nodeset, "* (no nodeset: see rn_"
                                                    f"{j}_outside.log)"),
-                       allow=("warning: singular matrix",))
+                       allow=RING_ALLOW)
+            if not stepping_recovered(out):
+                raise NoiseError(f"ring bias point {j}: a gmin stepping failed and no stepping "
+                                 f"completed after it; see rn_{j}.log")
             dc = _dc_values(out, inner, f"ring bias point {j}", f"rn_{j}.log")
             bad = dc_outside(dc, vdd)
             if bad:

@@ -1,10 +1,12 @@
 // tb_pump_equiv: the serial pump-code datapath (rtl/rotrak_pump.sv) against the single-cycle one
 // it replaced (the CALC step of rtl/rotrak_seq.sv before the change, commit 256ff19: its
-// arithmetic copied below as a function, same widths and expressions). Run by
-// benches/logic/run_pump_equiv.sh (Verilator). Inputs as the sequencer can give them: clo <= 80,
-// chi >= 80, chi > clo (else it fails the calibration before CALC), cmid any 10-bit count, rtrim
-// 0..31. Vector sets:
-//   A  every rtrim, clo 50..80, cmid 55..115, chi 80..135 (the counts near the operating point);
+// arithmetic copied below as a function, same widths and expressions, with the sequencer's
+// parameters of now in place of its 43800 and 80: KXV = PUMP_KX, TGT = KD_CYC, the pump's count
+// of lock). Run by benches/logic/run_pump_equiv.sh (Verilator). Inputs as the sequencer can give
+// them: clo <= TGT, chi >= TGT, chi > clo (else it fails the calibration before CALC), cmid any
+// 10-bit count, rtrim 0..31. Vector sets:
+//   A  every rtrim, clo TGT - 60 .. TGT, cmid TGT - 50 .. TGT + 70, chi TGT .. TGT + 110, each in
+//      steps of 2 (the counts near the operating point; the sequencer's chi is even, c_hi doubled);
 //   B  every rtrim x edge values of clo, cmid and chi (0, 1, the target, the counter's top, ...);
 //   C  random over the whole input range, fixed seed (NRAND vectors, +nrand=N).
 // Each vector: pre_go with clo, cmid and rtrim, then calc_go with chi PRE_WAIT cycles later (the
@@ -15,6 +17,8 @@
 module tb_pump_equiv;
   localparam int W = 10;
   localparam int PRE_WAIT = 45;
+  localparam int TGT = 160;       // rtl/rotrak_seq.sv, KD_CYC: the pump's count of lock
+  localparam int KXV = 87600;     // rtl/rotrak_seq.sv, PUMP_KX
 
   logic clk = 1'b0, rst_n = 1'b1, pre_go = 1'b0, calc_go = 1'b0;
   logic [W-1:0] clo = '0, cmid = '0, chi = '0;
@@ -22,17 +26,18 @@ module tb_pump_equiv;
   logic done;
   logic [5:0] code;
 
-  rotrak_pump #(.W(W), .TARGET(80), .KX(43800), .M0(60)) dut (
+  rotrak_pump #(.W(W), .TARGET(TGT), .KX(KXV), .M0(60)) dut (
     .clk(clk), .rst_n(rst_n), .pre_go(pre_go), .calc_go(calc_go), .clo(clo), .cmid(cmid),
     .chi(chi), .rtrim(rtrim), .done(done), .code(code));
 
   always #1 clk = ~clk;
 
-  // the single-cycle CALC of rtl/rotrak_seq.sv at commit 256ff19 (KX 43800, M0 60, TARGET 80)
+  // the single-cycle CALC of rtl/rotrak_seq.sv at commit 256ff19 (there KX 43800, M0 60, TARGET
+  // 80; here KXV and TGT)
   function automatic logic [5:0] ref_code(input logic [W-1:0] clo_i, input logic [W-1:0] cmid_i,
                                           input logic [W-1:0] chi_i, input logic [4:0] rt);
-    localparam logic [63:0] RLIM = 64'(4) * 64'(43800) * 64'(43800);
-    localparam logic [W-1:0] TARGET = W'(80);
+    localparam logic [63:0] RLIM = 64'(4) * 64'(KXV) * 64'(KXV);
+    localparam logic [W-1:0] TARGET = W'(TGT);
     logic signed [31:0] qd2, qcv, qq;
     logic [13:0] mm2;
     logic [47:0] pp;
@@ -102,9 +107,9 @@ module tb_pump_equiv;
     end
   endtask
 
-  int edge_lo [0:6]  = '{0, 1, 2, 40, 78, 79, 80};
-  int edge_hi [0:8]  = '{80, 81, 82, 83, 200, 511, 1021, 1022, 1023};
-  int edge_md [0:12] = '{0, 1, 2, 40, 79, 80, 81, 82, 200, 511, 1021, 1022, 1023};
+  int edge_lo [0:6]  = '{0, 1, 2, 80, TGT - 2, TGT - 1, TGT};
+  int edge_hi [0:8]  = '{TGT, TGT + 1, TGT + 2, TGT + 3, 400, 511, 1021, 1022, 1023};
+  int edge_md [0:12] = '{0, 1, 2, 80, TGT - 1, TGT, TGT + 1, TGT + 2, 400, 511, 1021, 1022, 1023};
 
   initial begin
     int nrand, a, b, c, r;
@@ -115,9 +120,9 @@ module tb_pump_equiv;
     #4 rst_n = 1'b1;
     // A: near the operating point
     for (int rt = 0; rt < 32; rt++)
-      for (int cl = 50; cl <= 80; cl++)
-        for (int cm = 55; cm <= 115; cm++)
-          for (int ch = 80; ch <= 135; ch++)
+      for (int cl = TGT - 60; cl <= TGT; cl += 2)
+        for (int cm = TGT - 50; cm <= TGT + 70; cm += 2)
+          for (int ch = TGT; ch <= TGT + 110; ch += 2)
             if (ch > cl) one(cl, cm, ch, rt, PRE_WAIT);
     na = nvec;
     // B: edge values
@@ -129,16 +134,16 @@ module tb_pump_equiv;
     nb = nvec - na;
     // C: random over the whole range (fixed seed)
     for (int i = 0; i < nrand; i++) begin
-      a = int'(rnd() % 81);           // clo 0..80
+      a = int'(rnd() % (TGT + 1));    // clo 0..TGT
       b = int'(rnd() % 1024);         // cmid 0..1023
-      c = 80 + int'(rnd() % 944);     // chi 80..1023
+      c = TGT + int'(rnd() % (1024 - TGT));  // chi TGT..1023
       r = int'(rnd() % 32);
       if (c <= a) c = a + 1;
       one(a, b, c, r, PRE_WAIT);
     end
     nc = nvec - na - nb;
     // D: calc_go before the pre is done (the pump waits for it)
-    for (int w = 0; w <= 40; w++) one(70, 83, 96, 12, w);
+    for (int w = 0; w <= 40; w++) one(TGT - 20, TGT + 6, TGT + 32, 12, w);
     $display("set A %0d, set B %0d, set C %0d, set D 41 vectors", na, nb, nc);
     $write("codes seen:");
     for (int i = 0; i < 64; i++) if (hist[i] != 0) $write(" %0d:%0d", i, hist[i]);

@@ -229,12 +229,14 @@ module tb_rotrak;
   function automatic real rcount(input int b, input int mode, input real fref, input real dv);
     return 80.0 * f0(b) * (1.0 + core.s_gain * dv) / (nof(mode) * fref);
   endfunction
-  // a band the search may end at: it can count 81 (r > 80) and the next slower band cannot be
-  // sure to (r < 82); the count of a window is within one of r
+  // a band the search may end at: it can count KEEP (r > KEEP - 1), or it is band 0, where the
+  // search ends when no band counts KEEP; and the next slower band cannot be sure to (r < KEEP +
+  // 1); the count of a window is within one of r
+  localparam real KEEP_R = 85.0;     // the logic's band rule (rtl/rotrak_seq.sv, KEEP_CNT)
   function automatic bit band_ok(input int b, input int mode, input real fref);
-    if (rcount(b, mode, fref, 0.0) <= 80.0) return 1'b0;
+    if (b != 0 && rcount(b, mode, fref, 0.0) <= KEEP_R - 1.0) return 1'b0;
     if (b == 31) return 1'b1;
-    return rcount(b + 1, mode, fref, 0.0) < 82.0;
+    return rcount(b + 1, mode, fref, 0.0) < KEEP_R + 1.0;
   endfunction
   function automatic int trim_expected(input real rc);
     int c;
@@ -252,37 +254,42 @@ module tb_rotrak;
   // |Kd| = S f0(b) / (N fref)^2, so k_alpha = ALPHA Tref / (I_LSB |Kd| N) = ALPHA N fref / (I_LSB S f0(b)).
   // The logic scales its code by the trim fold, (M0 + 12) / (M0 + rtrim) (the core's pump step and
   // integrator gain rise with the trim code; 12 the nominal trim), and aims at LEVEL x k_alpha at
-  // the nominal trim (docs/registers.md, "Calibration steps": KX / (M0 + 12) = 608.3 against
-  // ALPHA / I_LSB x 80 x 2 h = 640, h = 0.1 V the forced half span); the stand-in's pump step
-  // and capacitor are fixed, so both factors show here as they are:
+  // the nominal trim (docs/registers.md, "Calibration steps": KX / (M0 + 12) against ALPHA /
+  // I_LSB x 160 x 2 h = 1280 on the pump's scale, h = 0.1 V the forced half span, so LEVEL = KX /
+  // 92160); the stand-in's pump step and capacitor are fixed, so both factors show here as they
+  // are:
   //   k_want = k_alpha x LEVEL x (M0 + 12) / (M0 + rtrim).
   localparam real ALPHA = 2.0e-5;    // A/V, design value (docs/architecture.md, "Loop design values")
   localparam real I_LSB = 0.5e-6;    // A, pump step (the stand-in's)
   localparam real M0_F  = 60.0;      // trim fold (docs/registers.md)
   localparam real RT_NOM = 12.0;     // nominal trim code
-  localparam real LEVEL = 0.9505;    // the logic's aim at the nominal trim, against the design
+  localparam real KX_R  = 87600.0;   // the logic's PUMP_KX (rtl/rotrak_seq.sv)
+  localparam real KD_R  = 160.0;     // the logic's KD_CYC: c_lo and c_mid over 160 cycles
+  localparam real LEVEL = KX_R / (ALPHA / I_LSB * KD_R * 2.0 * 0.1 * 72.0); // the logic's aim at
+                                     // the nominal trim, against the design (H_FORCE 0.1, M0 + 12)
   localparam real H_FORCE = 0.1;     // V, the forced half span (the stand-in's fhi - fmid, fmid - flo)
   function automatic real icp_want(input int b, input int mode, input real fref, input int rt);
     return ALPHA * nof(mode) * fref / (I_LSB * core.s_gain * f0(b)) * LEVEL *
            (M0_F + RT_NOM) / (M0_F + rt);
   endfunction
   // Tolerance, from the counts' quantisation only: the logic takes the slope from whole counts,
-  // each within 1 of the stand-in's real count (r_lo, r_mid, r_hi: checked on their own). On the
-  // stand-in's straight tuning line the slope estimate's square Q = d^2 - 8 K M (d = c_hi - c_lo,
-  // K = c_hi + c_lo - 2 c_mid, M = c_mid - 80) has d within 2 of d0 = r_hi - r_lo, |K| <= 4
-  // (0 for real counts) and |M| <= |r_mid - 80| + 1, and the logic clamps it to d^2/4 .. 4 d^2;
-  // the code goes as 1 / sqrt(Q), with 0.5 for its rounding and the range 1..63:
-  //   [k_want d0 / sqrt(Q_hi) - 0.5, k_want d0 / sqrt(Q_lo) + 0.5], Q_lo = max((d0-2)^2 - 32 M1,
-  //   (d0-2)^2 / 4), Q_hi = min((d0+2)^2 + 32 M1, 4 (d0+2)^2), M1 = |r_mid - 80| + 1.
+  // each within 1 of the stand-in's real count in its own window (r_lo, r_mid over 160 cycles,
+  // r_hi over 80: checked on their own), on the pump's scale with c_hi doubled (within 2 of
+  // 2 r_hi). On the stand-in's straight tuning line the slope estimate's square Q = d^2 - 8 K M
+  // (d = 2 c_hi - c_lo, K = 2 c_hi + c_lo - 2 c_mid, M = c_mid - 160) has d within 3 of d0 =
+  // 2 r_hi - r_lo, |K| <= 5 (0 for real counts) and |M| <= |r_mid - 160| + 1, and the logic clamps
+  // it to d^2/4 .. 4 d^2; the code goes as 1 / sqrt(Q), with 0.5 for its rounding and 1..63:
+  //   [k_want d0 / sqrt(Q_hi) - 0.5, k_want d0 / sqrt(Q_lo) + 0.5], Q_lo = max((d0-3)^2 - 40 M1,
+  //   (d0-3)^2 / 4), Q_hi = min((d0+3)^2 + 40 M1, 4 (d0+3)^2), M1 = |r_mid - 160| + 1.
   task automatic icp_window(input real kw, input real rl, input real rm, input real rh,
                             output real lo, output real hi);
     real d0, m1, qlo, qhi;
-    d0 = rh - rl;
-    m1 = absr(rm - 80.0) + 1.0;
-    qlo = (d0 - 2.0) * (d0 - 2.0) - 32.0 * m1;
-    if (qlo < (d0 - 2.0) * (d0 - 2.0) / 4.0) qlo = (d0 - 2.0) * (d0 - 2.0) / 4.0;
-    qhi = (d0 + 2.0) * (d0 + 2.0) + 32.0 * m1;
-    if (qhi > 4.0 * (d0 + 2.0) * (d0 + 2.0)) qhi = 4.0 * (d0 + 2.0) * (d0 + 2.0);
+    d0 = 2.0 * rh - rl;
+    m1 = absr(rm - KD_R) + 1.0;
+    qlo = (d0 - 3.0) * (d0 - 3.0) - 40.0 * m1;
+    if (qlo < (d0 - 3.0) * (d0 - 3.0) / 4.0) qlo = (d0 - 3.0) * (d0 - 3.0) / 4.0;
+    qhi = (d0 + 3.0) * (d0 + 3.0) + 40.0 * m1;
+    if (qhi > 4.0 * (d0 + 3.0) * (d0 + 3.0)) qhi = 4.0 * (d0 + 3.0) * (d0 + 3.0);
     lo = kw * d0 / $sqrt(qhi) - 0.5;
     hi = kw * d0 / $sqrt(qlo) + 0.5;
     if (lo < 1.0) lo = 1.0;
@@ -295,17 +302,18 @@ module tb_rotrak;
   // quantisation), and a KX 9 % high left every case inside it (2026-12-21). From the whole
   // counts that the logic read (each within 1 of the stand-in's, checked on its own), the rule of
   // docs/registers.md ("Calibration steps") in real numbers, with the design's constant in place
-  // of KX (LEVEL x ALPHA / I_LSB x 80 x 2 H_FORCE x (M0 + 12) = 43799, KX 43800):
-  //   Q = d^2 - 8 (c_hi + c_lo - 2 c_mid)(c_mid - 80), clamped to d^2/4 .. 4 d^2, d = c_hi - c_lo,
-  //   x = LEVEL (ALPHA / I_LSB) 80 (2 H_FORCE) (M0 + 12) / ((M0 + rtrim) sqrt(Q)),
-  // and the code is x rounded: within 0.5 of x, plus 1e-3 x for LEVEL's four digits, at most 63.
+  // of KX (LEVEL x ALPHA / I_LSB x 160 x 2 H_FORCE x (M0 + 12) = KX), on the pump's scale (c_lo,
+  // c_mid over 160 cycles, c_hi over 80 doubled):
+  //   Q = d^2 - 8 (2 c_hi + c_lo - 2 c_mid)(c_mid - 160), clamped to d^2/4 .. 4 d^2, d = 2 c_hi - c_lo,
+  //   x = LEVEL (ALPHA / I_LSB) 160 (2 H_FORCE) (M0 + 12) / ((M0 + rtrim) sqrt(Q)),
+  // and the code is x rounded: within 0.5 of x, plus 1e-3 x for the constants' rounding, at most 63.
   function automatic real icp_from_counts(input int cl, input int cm, input int ch, input int rt);
     real dq, q;
-    dq = ch - cl;
-    q = dq * dq - 8.0 * (ch + cl - 2 * cm) * (cm - 80);
+    dq = 2 * ch - cl;
+    q = dq * dq - 8.0 * (2 * ch + cl - 2 * cm) * (cm - KD_R);
     if (q < dq * dq / 4.0) q = dq * dq / 4.0;
     if (q > 4.0 * dq * dq) q = 4.0 * dq * dq;
-    return LEVEL * ALPHA / I_LSB * 80.0 * 2.0 * H_FORCE * (M0_F + RT_NOM) / ((M0_F + rt) * $sqrt(q));
+    return LEVEL * ALPHA / I_LSB * KD_R * 2.0 * H_FORCE * (M0_F + RT_NOM) / ((M0_F + rt) * $sqrt(q));
   endfunction
 
   // ---------------------------------------------------------------- scenario helpers
@@ -380,9 +388,9 @@ module tb_rotrak;
     apb_read(A_KDHI, kh);
     b = bd; cl = kl; ch = kh;
     cm = dut.u_seq.cmid;             // the count at fmid (not in the register map)
-    rl = rcount(b, mode, fref, -H_FORCE);
-    rm = rcount(b, mode, fref, 0.0);
-    rh = rcount(b, mode, fref, H_FORCE);
+    rl = 2.0 * rcount(b, mode, fref, -H_FORCE);     // over 160 cycles (KD_CYC)
+    rm = 2.0 * rcount(b, mode, fref, 0.0);          // over 160 cycles
+    rh = rcount(b, mode, fref, H_FORCE);            // over 80
     if (!st[0] || !locked)                  begin ok = 0; why = {why, " not locked;"}; end
     if (st[3] || cal_fail)                  begin ok = 0; why = {why, " cal_fail set;"}; end
     if (!st[2])                             begin ok = 0; why = {why, " cal_done clear;"}; end
@@ -594,8 +602,10 @@ module tb_rotrak;
     if (lk) check_cal(1, 6.5e9 / 24.0, 0.0, ok, why); else begin ok = 0; why = "no lock"; end
     report("band_search_lowest_code0", ok && (band == 5'd0), why);
 
-    cold_start(0, 2.15e9 / 16.0, 0.0, 2000, lk, t_us, nc);
-    if (lk) check_cal(0, 2.15e9 / 16.0, 0.0, ok, why); else begin ok = 0; why = "no lock"; end
+    // band 31 counts KEEP + 1.5 at mid
+    cold_start(0, f0(31) * 80.0 / (KEEP_R + 1.5) / 16.0, 0.0, 2000, lk, t_us, nc);
+    if (lk) check_cal(0, f0(31) * 80.0 / (KEEP_R + 1.5) / 16.0, 0.0, ok, why);
+    else begin ok = 0; why = "no lock"; end
     report("band_search_highest_code31", ok && (band == 5'd31), why);
 
     cold_start(1, 200.0e6, 0.05, 2000, lk, t_us, nc);
@@ -891,11 +901,12 @@ module tb_rotrak;
       bit okp;
       int q1, q2, q3;
       string w1, w2, w3;
-      // S 0.3 /V: c_hi - c_lo small, code clamped to 63; S 4 and 6 /V: small codes
+      // S 0.3 /V: c_hi - c_lo small, code clamped to 63 (band 0 counts 81.5 at mid, no band
+      // counts KEEP: a band that did would hold 80 above its flo count); S 4 and 6 /V: small codes
       reset_all(250.0e6, 0.0);
       rst_n = 1'b0;
       core.s_gain = 0.3;
-      core.f_ref_hz = f0(10) * 80.0 / 81.5 / 16.0; fref_now = core.f_ref_hz;
+      core.f_ref_hz = f0(0) * 80.0 / 81.5 / 16.0; fref_now = core.f_ref_hz;
       tref_ps = 1.0e12 / core.f_ref_hz;
       cycles(2); rst_n = 1'b1; clear_monitors();
       apb_write(A_CTRL, C_EN);

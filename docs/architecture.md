@@ -65,9 +65,10 @@ Injection sequence, cycles counted by `out` rising edges R_k, injected edge R_N:
    3.0 % step between bands 22 and 23; about 160 ps) or 4.7 % slow (band 9 at N = 24, about
    180 ps), where the first injections miss; a ring that starts beyond it still acquires here,
    slowly. The band presets should keep the first cycles inside it: the band search
-   picks the slowest band whose count at mid control is at least 81, i.e. at least 1.25 % fast
-   (rtl/rotrak_seq.sv, KEEP; benches/lib/coredeck.py), so the ring starts between 1.25 % and one
-   band step fast, on the side where it waits for the reference.
+   picks the slowest band whose count at mid control is at least 85, i.e. at least 6.25 % fast
+   (rtl/rotrak_seq.sv, KEEP_CNT; benches/lib/coredeck.py; "Band choice over temperature", below),
+   so at the calibration's temperature the ring starts between 6.25 % and one band step fast, on
+   the side where it waits for the reference.
 3. The ring's natural `fb` rising edge and the reference's rising edge both reach the PFD, gated by
    `sel`, each through a copy of the mux path that its edge stands for (below: "Static phase"); the mux passes
    `ref`, so `out` rises 2 d after the reference edge. The reference that the PFD and the mux see is
@@ -123,9 +124,10 @@ their wire loads (docs/failures/pfd-replica-front-end.md). With it and the selec
 
 ## Start margin at the corners
 
-The select window's slow side (step 2 of "Ring and injection timing") is why the band search
-picks the slowest band whose count at mid control is at least 81 (1.25 % fast): the ring then
-starts between 1.25 % and one band step fast, where it waits for the reference. The acquisition design check
+The select window's slow side (step 2 of "Ring and injection timing") is why the band presets
+leave the ring fast at the preset, where it waits for the reference. The runs below were made with
+the band search of before "Band choice over temperature" (the slowest band whose count at mid
+control is at least 81, so the ring started between 1.25 % and one band step fast). The acquisition design check
 (benches/acq.py, benches/design.toml `acq`: the whole transistor loop from the presets that the
 sequencer would choose, filter forced to mid until the release at 20 ns, 250 ns after it, the loop
 bench's coarse 3.3 ps step) was asked to show this at ss and ff. Runs of 2026-12-19 on branch ls,
@@ -173,6 +175,44 @@ is band 0, the fastest, 7.6 % fast: on the side of the window where the ring wai
 did not get to the closed loop. At ff both picks start 1.1 to 1.4 % fast, on the waiting side,
 and the runs stopped at rc_cal's comparator before any figure of the closed loop. None of the
 stops lies in benches/acq.py. Not run: any offset start (ACQ_OFFSET), tt and ss_cold.
+
+## Band choice over temperature
+
+The codes are calibrated once and held while the die's temperature moves anywhere in 0 to
+105 C (the register map recalibrates only after a loss of lock), so the band must leave the loop
+room on both sides of its lock for the ring's drift over that range. The ring slows from 0 to
+105 C at tt and ff (at ff, band 11: 6.317 GHz at fmid at 0 C, 5.947 GHz at 105 C) and its tuning
+flattens above fmid (at ff, 0 C, band 11: 5.44 / 6.32 / 6.71 GHz at flo, fmid and the pump's
+compliance top c_hi, 0.600 V). A band kept at a count of 81 at fmid puts the lock just below
+fmid, where a band calibrated at 0 C has only its flattened top left for 105 C: at ff, N = 24,
+band 12 (the pick when its count reads 81) tops at 5.94 GHz at 105 C, 1.0 % short of 6.0 GHz,
+and the loop does not lock (docs/failures/thermal-band-reach.md).
+
+The band search therefore keeps the slowest band whose count at mid control is at least 85
+(rtl/rotrak_seq.sv, KEEP_CNT): the lock lies 6.25 % to one band step below fmid, in the steep
+part of the curve between flo and fmid, and fmid's reach and the flattened top are left above it.
+The lock stays above flo at the calibration's temperature (the Kd counts c_lo <= 80 <= c_hi), and
+at the preset (fmid) the ring starts fast. The other side needs little: the reach below the lock
+runs down to the pump's compliance bottom c_lo, 0.11 to 0.15 V, where every band is 19 % or more
+below the target.
+
+Margins of the rule over the band tables of the oscillator bench at 0 and 105 C
+(tools/band_margins.py on `signoff sim signoff/rotrak.toml osc --corner C --at temp=T`, C tt, ss,
+ff, T 0 and 105, 0.15 fF, 2026-12-24 00:33 to 00:45 UTC, on this design's circuits), the least over
+the process and supply corners tt, ss and ff, both modes, calibration at either end and the loop
+at either end, each count read one low, as it is and one high:
+
+| rule | reach above the lock at the run temperature (to c_hi) | reach below it (to c_lo) | flo below the target at calibration | ring at the preset against the target |
+|---|---|---|---|---|
+| count of at least 81 at fmid (before) | -1.0 % (ff, N = 24, 0 to 105 C, band 12) | +27.1 % | +7.0 % | -5.4 % (slow) |
+| count of at least 85 at fmid (now) | +3.8 % (ff, N = 24, 0 to 105 C, band 11) | +19.2 % (ss, N = 24, band 0) | +1.2 % (ss, N = 24, band 0) | -0.9 % (ff, N = 24, 0 to 105 C) |
+
+A count of 84 leaves the same least reach above (band 11 at ff, N = 24 from 0 C), 86 leaves 8.4 %
+but flo only 0.3 % below the target at ff, N = 16 (cal_fail when c_lo reads 81), and the fastest
+band whose count at flo is at most 78 (a search at flo) leaves 8.4 % and 1.3 %
+(tools/band_margins.py prints every rule it tries). The whole transistor loop with codes from one
+end and the loop at the other is the thermal bench (benches/thermal.py, `make thermal`: design
+rows temp_hold and temp_hold_freq; README, "Results").
 
 ## Blocks
 

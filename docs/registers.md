@@ -103,9 +103,12 @@ What starts a sequence (checked in IDLE, RUN and FAIL; `enable` = 0 wins everywh
   short) keeps the bit. The result is the largest code whose replica is still short of its
   target (within one LSB of it); it is stored at the end of TRIM.
 - Band search: `inj_en` = 0, `fmid` = 1, binary over 5 steps (trial = result | bit, MSB first);
-  a step keeps its bit when its count is at least 81. The result is the slowest band that is not
-  slower than the target (interfaces: "Sequence"). A reference above every band ends at band 0,
-  one below every band at band 31; both then fail the Kd check below. A sixth count, still with
+  a step keeps its bit when its count is at least 85 [KEEP_CNT]. The result is the slowest band
+  whose count at mid control is at least 85, i.e. at least 6.25 % faster than the target there,
+  so that the lock lies low in the band with reach above it for the temperature range
+  (docs/architecture.md, "Band choice over temperature"). A reference above every band's count of
+  85 ends at band 0, which still locks when its reach holds the target (c_lo <= 80 below); one
+  below every band ends at band 31; beyond the reach both fail the Kd check below. A sixth count, still with
   `fmid` = 1, is made at the result: c_mid, the chosen band's count at mid control, which the pump
   code uses to place the operating point on the tuning curve (not in the register map; the logic
   bench reads it from `u_seq.cmid`).

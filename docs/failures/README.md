@@ -209,7 +209,7 @@ The behavioural loop model (benches/model.py, model/).
 - [model-step-check-memory.md](model-step-check-memory.md): Model bench: with the measured memory, the step check against a memory-free linear loop missed 10 %
 - [model-mux-on-selm.md](model-mux-on-selm.md): Loop model: the model mux on selm handed the injection back in the middle of its edge
 - [model-pfd-op-and-bracket.md](model-pfd-op-and-bracket.md): model: the PFD's measurement stopped twice on the steering pump at ff
-- [model-selgate-lag-stall.md](model-selgate-lag-stall.md): model: the select gate's output lag stalled the cold start at ff, N = 24 (branch i38-flo)
+- [model-selgate-lag-stall.md](model-selgate-lag-stall.md): model: the select gate's output lag stalled the cold start at ff, N = 24
 
 ## behavioural loop (retired)
 

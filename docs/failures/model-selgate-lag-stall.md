@@ -1,4 +1,4 @@
-# model: the select gate's output lag stalled the cold start at ff, N = 24 (branch i38-flo)
+# model: the select gate's output lag stalled the cold start at ff, N = 24
 
 **What failed.** With the band search at flo (branch i38-flo; docs/failures/thermal-band-reach.md, attempt 1) the model's
 cold start at ff, N = 24 starts band 10 about 11 % fast at the preset (fmid), so after the
@@ -15,9 +15,8 @@ ddt(p)` into an implicit equation for ddt(p), whose Jacobian then carries the sw
 the long wait the latch and the output sit within a hair of each other, on the switch, and the
 step collapsed there.
 
-**Fix (on branch i38-flo, 0603246; not on main, whose band search starts the ring at most
-about 10 % fast, at ss_cold, N = 24, where the model's CI runs end).** The same lag written explicitly, `ddt(p) = (latch - p) / tau`, with tau at least 1 fs
-(model/selgate.va on the branch): the same equation wherever tau > 0, and 1 fs of lag where the bench's neutral
+**Fix.** The same lag written explicitly, `ddt(p) = (latch - p) / tau`, with tau at least 1 fs
+(model/selgate.va): the same equation wherever tau > 0, and 1 fs of lag where the bench's neutral
 values set tau = 0. The same deck with the rewritten gate ran through the cold start to its end
 (4.933 us; the lock flag at 3.822 us, 228 ns after the release; 2026-12-23 19:00 UTC). The gate's
 fit (benches/lib/model_sel.py) fits the model's own constants, so it carries the change. The
@@ -25,3 +24,9 @@ model bench with it at ff (N = 16, 24 and without) and tt (N = 16) met every row
 (a worktree of 0603246 and 5c2b698, 2026-12-23 19:05 to 20:10 UTC); with the old form the
 branch's run at tt, N = 16 (beside ten other runs) had not ended its cold run after the bench's
 30 minutes, which was not looked into further.
+
+**Seen again on main** (2026-12-24, the band search keeping a count of 85 at fmid, so the ring
+starts 6 to 14 % fast at the preset): the model bench at tt, N = 16 stopped the same way,
+"Timestep too small; time = 3.58203e-06 ... trouble with node nsel#implicit_equation_0", 4 ns
+after the release (`signoff sim signoff/rotrak.toml model --corner tt,ss,ff --at ndiv=16`,
+01:13 UTC, with selgate.va's old form). Main takes the explicit form of 0603246.

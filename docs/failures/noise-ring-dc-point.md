@@ -59,3 +59,18 @@ vdd#branch" before dynamic gmin stepping completed; the budget took the warning 
 so jitter_ps was not printed. The point's UP current, 29.8 uA, is the code's 58 x 0.5 uA within
 3 %, the range the budget checks. **Fix.** The pump's deck allows that warning as the ring's
 decks do; a "failed" stepping or any other sign of failure still fails it.
+
+**Seen again** (the model bench at tt, N = 24 with the band search's count of 85: band 5, the
+lock at 0.346 V; `signoff sim signoff/rotrak.toml model --corner tt --at ndiv=24`, 2026-12-24
+00:48 to 01:20 UTC; the same failure in the `.ci/run` on a clean clone of 7ec72eb, 2026-12-23,
+with the band search at flo and the lock at 0.346 V): bias point 2 (phase 0.083) from its nodeset
+ended outside the rails (xring.xb2.bb1 at -7.9e15 V), and without the nodeset ngspice's dynamic
+and true gmin stepping failed and its source stepping completed, with every printed node within
+the rails (bb1 at 0.69998 V, the off bits' x_i between 0.15 and 0.63 V); the budget stopped on
+the "failed" line.
+
+**Fix.** A gmin stepping that fails is no failure when a later stepping of the same cascade
+completes (noise_budget.stepping_recovered) and the point lies within the rails (dc_outside);
+a cascade that ends on a failure, a point outside the rails, or a missing spectrum still fails.
+The source-stepped solution is the circuit's (above: the same noise within 1e-6 as the
+nodeset's solution at point 2 of 2026-12-19).
