@@ -72,7 +72,7 @@ peaking, jitter) and without it (rows mode_change, uncovered_low, uncovered_high
 4. Without SIGNOFF_NDIV: one run at N = 16 then 24 (cold start in mode 0, CTRL = enable + mode 1
    to calibrate mode 1, then CTRL = enable + use_stored + mode 0 and + mode 1: two mode changes
    with stored codes, each given 0.8 us to its lock flag, else the bench fails), then two cold
-   starts with references that no band covers (880 reference cycles each). Prints
+   starts with references that no band covers (1040 reference cycles each). Prints
      mode_change_ns          the slower, from the write's edge (the reference edge that closes the
                              APB access) to the lock flag in the new mode
      uncovered_low_flagged   reference 15 % below the lowest band edge, mode 0: 1 when the
@@ -118,7 +118,8 @@ TREF = 4e-9
 STEP = 20e-12
 T_RST = 10e-9                 # reset release
 T_WRITE = 22e-9               # the first bus write (go toggles; the write's edge is 5 edges later)
-LOCK_BUDGET = 4.6e-6          # the step comes this long after the reset release at the latest
+LOCK_BUDGET = 5.2e-6          # the step comes this long after the reset release at the latest
+                              # (the lock flag 200 ns before it: by 5.0 us, the cold_start limit)
 AFTER_STEP = 320e-9
 STEP_WINDOW = 300e-9          # the cycles after the step that the step's figures use
 STEP_CHECK_MAX = 10.0         # step_check_pct above this (%) fails the bench
@@ -129,8 +130,9 @@ UNCOVERED_TMAX = 80e-12       # their max step: above T / 14 of the slowest band
                               # the corners: docs/failures/model-bench-checks-and-cost.md), so
                               # that osc.va's own bound, for which its kappa is set, holds the
                               # step there (the injection stays off in these runs)
-UNCOVERED_CYCLES = 880        # their length in reference cycles from the write: cal_fail comes
-                              # 845 cycles after the write's edge (850 after the write)
+UNCOVERED_CYCLES = 1040       # their length in reference cycles from the write: cal_fail comes
+                              # about 1005 cycles after the write's edge (c_lo and c_mid over
+                              # 160 cycles; 845 with them over 80)
 MODE_WINDOW = 0.8e-6          # from a mode change's write to the next write, and from the last
                               # to the end: the 600 ns limit and 200 ns more
 
@@ -437,8 +439,8 @@ def lock_after(t, locked, t0, h):
 def mode_changes(work, params, osdi, so, trim, vdd, log):
     """Cold start in mode 0, calibrate mode 1, then the two mode changes with stored codes."""
     w1 = T_WRITE
-    w2 = w1 + 4.4e-6             # a calibration with the band search's sixth count: 862 cycles
-    w3 = w2 + 4.4e-6             # to release (3.45 us) plus the acquisition and the lock flag
+    w2 = w1 + 5.0e-6             # a calibration with the band search's sixth count: 1044 cycles
+    w3 = w2 + 5.0e-6             # to release (4.18 us) plus the acquisition and the lock flag
     w4 = w3 + MODE_WINDOW
     tstop = w4 + MODE_WINDOW
     writes = [(w1, 0x01), (w2, 0x03), (w3, 0x05), (w4, 0x07)]

@@ -54,7 +54,7 @@
 // band 31 is shorter than the sum) as T = T0 + D - g D^2, D = sum_i bit_i dT_i, with T0, dT_i and
 // g measured at three control voltages v1 < v2 < v3 (the filter's forced levels); between them
 // log(1/T) is the parabola through the band's three values (continued beyond v1 and v3 on its
-// end slope). bit_i = s(b_i - vdd/2). Up to six bands (slots e0..e5) carry their own measured
+// end slope). bit_i = s(b_i - vdd/2). Up to ten bands (slots e0..e9) carry their own measured
 // periods at the three levels as factors on the fit's (the bands around the logic's pick, where
 // the bit fit's error would move the band search's choice and the lock). (A parabola in T put the tuning curve 0.9 % off halfway
 // between the mid and high levels, one in f 1.6 % off halfway between the low and mid levels;
@@ -80,7 +80,7 @@ module rotrak_osc(vdd, vss, vctrl, ref, sel, b0, b1, b2, b3, b4, out, fb, y, fin
     parameter real d3a = 24p;   parameter real d3b = 24p;  parameter real d3c = 24p;
     parameter real d4a = 48p;   parameter real d4b = 48p;  parameter real d4c = 48p;
     parameter real ga = 0;      parameter real gb = 0;     parameter real gc = 0;     // 1/s
-    // up to six bands measured on their own (the bands around the logic's pick at the corner):
+    // up to ten bands measured on their own (the bands around the logic's pick at the corner):
     // slot j on (ej = 1) at the band whose bits are qj0..qj4 multiplies its period at v1, v2, v3
     // by kja, kjb, kjc (the measured period over the bit fit's), so that it is the ring's there
     parameter real e0 = 0; parameter real q00 = 0; parameter real q01 = 0; parameter real q02 = 0;
@@ -101,6 +101,18 @@ module rotrak_osc(vdd, vss, vctrl, ref, sel, b0, b1, b2, b3, b4, out, fb, y, fin
     parameter real e5 = 0; parameter real q50 = 0; parameter real q51 = 0; parameter real q52 = 0;
     parameter real q53 = 0; parameter real q54 = 0;
     parameter real k5a = 1; parameter real k5b = 1; parameter real k5c = 1;
+    parameter real e6 = 0; parameter real q60 = 0; parameter real q61 = 0; parameter real q62 = 0;
+    parameter real q63 = 0; parameter real q64 = 0;
+    parameter real k6a = 1; parameter real k6b = 1; parameter real k6c = 1;
+    parameter real e7 = 0; parameter real q70 = 0; parameter real q71 = 0; parameter real q72 = 0;
+    parameter real q73 = 0; parameter real q74 = 0;
+    parameter real k7a = 1; parameter real k7b = 1; parameter real k7c = 1;
+    parameter real e8 = 0; parameter real q80 = 0; parameter real q81 = 0; parameter real q82 = 0;
+    parameter real q83 = 0; parameter real q84 = 0;
+    parameter real k8a = 1; parameter real k8b = 1; parameter real k8c = 1;
+    parameter real e9 = 0; parameter real q90 = 0; parameter real q91 = 0; parameter real q92 = 0;
+    parameter real q93 = 0; parameter real q94 = 0;
+    parameter real k9a = 1; parameter real k9b = 1; parameter real k9c = 1;
     parameter real nfine = 80;       // steps a period at most with fine = 1 (the injected loop)
     parameter real nfree = 20;       // the same with fine = 0 (the free runs)
     parameter real kfine = 3.05591;  // I0 = kappa Cn vdd / T at a step bound of T/nfine (KAPPA)
@@ -118,7 +130,7 @@ module rotrak_osc(vdd, vss, vctrl, ref, sel, b0, b1, b2, b3, b4, out, fb, y, fin
     parameter real mem24 = 0;
 
     real vd, vin, sselv, u, tp, ta, tb, tc, i0, sf, sp, kap, bs, bit0, bit1, bit2, bit3, bit4;
-    real sa, sb, sc, aw, qs, i1, sn, gr, mr, sra, sfa, m0, m1, m2, m3, m4, m5;
+    real sa, sb, sc, aw, qs, i1, sn, gr, mr, sra, sfa, m0, m1, m2, m3, m4, m5, m6, m7, m8, m9;
     analog function real match;      // 1 at the band with bits q0..q4, 0 at every other
         input x0, x1, x2, x3, x4, q0, q1, q2, q3, q4;
         real x0, x1, x2, x3, x4, q0, q1, q2, q3, q4;
@@ -177,12 +189,19 @@ module rotrak_osc(vdd, vss, vctrl, ref, sel, b0, b1, b2, b3, b4, out, fb, y, fin
         m3 = e3 * match(bit0, bit1, bit2, bit3, bit4, q30, q31, q32, q33, q34);
         m4 = e4 * match(bit0, bit1, bit2, bit3, bit4, q40, q41, q42, q43, q44);
         m5 = e5 * match(bit0, bit1, bit2, bit3, bit4, q50, q51, q52, q53, q54);
+        m6 = e6 * match(bit0, bit1, bit2, bit3, bit4, q60, q61, q62, q63, q64);
+        m7 = e7 * match(bit0, bit1, bit2, bit3, bit4, q70, q71, q72, q73, q74);
+        m8 = e8 * match(bit0, bit1, bit2, bit3, bit4, q80, q81, q82, q83, q84);
+        m9 = e9 * match(bit0, bit1, bit2, bit3, bit4, q90, q91, q92, q93, q94);
         ta = ta * (1 + m0 * (k0a - 1) + m1 * (k1a - 1) + m2 * (k2a - 1) + m3 * (k3a - 1)
-                     + m4 * (k4a - 1) + m5 * (k5a - 1));
+                     + m4 * (k4a - 1) + m5 * (k5a - 1) + m6 * (k6a - 1) + m7 * (k7a - 1)
+                     + m8 * (k8a - 1) + m9 * (k9a - 1));
         tb = tb * (1 + m0 * (k0b - 1) + m1 * (k1b - 1) + m2 * (k2b - 1) + m3 * (k3b - 1)
-                     + m4 * (k4b - 1) + m5 * (k5b - 1));
+                     + m4 * (k4b - 1) + m5 * (k5b - 1) + m6 * (k6b - 1) + m7 * (k7b - 1)
+                     + m8 * (k8b - 1) + m9 * (k9b - 1));
         tc = tc * (1 + m0 * (k0c - 1) + m1 * (k1c - 1) + m2 * (k2c - 1) + m3 * (k3c - 1)
-                     + m4 * (k4c - 1) + m5 * (k5c - 1));
+                     + m4 * (k4c - 1) + m5 * (k5c - 1) + m6 * (k6c - 1) + m7 * (k7c - 1)
+                     + m8 * (k8c - 1) + m9 * (k9c - 1));
         tp = exp(-quad(vin, v1, v2, v3, -ln(ta), -ln(tb), -ln(tc)));
         tp = min(max(tp, tmin), tmax);
         sf = 0.5 * (1 + tanh((V(fine, vss) - 0.5*vd) / (win*vd)));

@@ -1,14 +1,16 @@
 // rotrak_pump: the pump-code datapath of the sequencer (rotrak_seq), serial: one add (or compare
 // and subtract) a cycle, no multiplier array. Rule (docs/registers.md, "Calibration steps"):
-//   d = chi - clo, Q = d^2 - 8 (chi + clo - 2 cmid) (cmid - 80), clamped to d^2/4 .. 4 d^2,
+//   d = chi - clo, Q = d^2 - 8 (chi + clo - 2 cmid) (cmid - TARGET), clamped to d^2/4 .. 4 d^2,
 //   code = the largest k in 0..63 with (2k - 1)^2 (M0 + rtrim)^2 Q <= 4 KX^2.
 // The same integers as a single-cycle form of the rule, in other steps (for integers x, y > 0
 // and z: x y <= z exactly when x <= floor(z / y)):
 //   - pre (pre_go, in KDHI while c_hi is counted; clo, cmid and rtrim are fixed by then):
 //     m^2 = (M0 + rtrim)^2 by shift-add (MW cycles); L = floor(4 KX^2 / m^2) by restoring
-//     division (QW cycles); G = 16 (cmid - clo)(cmid - 80) by shift-add on |cmid - 80| (W cycles).
+//     division (QW cycles); G = 16 (cmid - clo)(cmid - TARGET) by shift-add on |cmid - TARGET|
+//     (W cycles).
 //   - calc (calc_go, in CALC): with chi + clo - 2 cmid = d - 2 (cmid - clo),
-//     Q = G + d (d - 8 (cmid - 80)) and d^2 by shift-add on the bits of d (W cycles, both at once);
+//     Q = G + d (d - 8 (cmid - TARGET)) and d^2 by shift-add on the bits of d (W cycles, both at
+//     once);
 //     the clamp (1 cycle); X = floor(L / Q) by restoring division on the same subtractor (XW
 //     cycles; X >= 2^XW, Q = 0 included, gives 63: (2 x 63 - 1)^2 < 2^XW); then a 6-step SAR on k,
 //     (2k - 1)^2 <= X, that updates u^2 (u = 2k - 1) by adds: with b the bit under trial,
@@ -19,8 +21,8 @@
 `timescale 1ns / 1ps
 module rotrak_pump #(
   parameter int W      = 10,      // count width
-  parameter int TARGET = 80,      // count of lock
-  parameter int KX     = 43800,   // pump code constant
+  parameter int TARGET = 160,     // count of lock (rotrak_seq: KD_CYC, the pump's scale)
+  parameter int KX     = 87600,   // pump code constant (rotrak_seq: PUMP_KX)
   parameter int M0     = 60       // trim fold
 ) (
   input  logic         clk,
@@ -68,10 +70,10 @@ module rotrak_pump #(
 
   // operands (combinational)
   logic [MW-1:0]         m;
-  logic                  mneg;    // cmid < 80
-  logic [W-1:0]          mabs;    // |cmid - 80|
-  logic signed [W+1:0]   e_s;     // (cmid - clo), sign of (cmid - 80) folded in
-  logic signed [W+4:0]   dm8;     // d - 8 (cmid - 80)
+  logic                  mneg;    // cmid < TARGET
+  logic [W-1:0]          mabs;    // |cmid - TARGET|
+  logic signed [W+1:0]   e_s;     // (cmid - clo), sign of (cmid - TARGET) folded in
+  logic signed [W+4:0]   dm8;     // d - 8 (cmid - TARGET)
   logic [W-1:0]          dd;      // d = chi - clo
   logic [RW:0]           r2;      // remainder with the next dividend bit
   logic [RW:0]           dsor;    // divisor: m^2 (P_DIV) or the clamped Q (P_XDIV)
@@ -147,7 +149,7 @@ module rotrak_pump #(
           rem <= dge ? RW'(dif) : RW'(r2);
           lq  <= {lq[QW-2:0], dge};
           if (n != 5'd0) n <= n - 5'd1;
-          else if (ph == P_DIV) begin    // G = 16 (cmid - clo)(cmid - 80), on |cmid - 80|
+          else if (ph == P_DIV) begin    // G = 16 (cmid - clo)(cmid - TARGET), on |cmid - TARGET|
             ph  <= P_G;
             n   <= 5'(W - 1);
             mr  <= mabs;
@@ -169,7 +171,7 @@ module rotrak_pump #(
           else           ph <= P_READY;
         end
         P_READY: begin
-          if (calc_go || pend) begin     // Q = G + d (d - 8 (cmid - 80)), d^2
+          if (calc_go || pend) begin     // Q = G + d (d - 8 (cmid - TARGET)), d^2
             ph    <= P_MUL;
             n     <= 5'(W - 1);
             pend  <= 1'b0;

@@ -94,8 +94,9 @@ def test_bench_reset_readback_change_fails():
     ("| 0x9 | KDHI | 7:0 |", "| 0xB | KDHI | 7:0 |", 2),                 # one address: 1 each way
     ("| | | 5 | `valid1` | 0 | R | same for mode 1 |\n", "", 1),               # a field gone
     ("| | | 7 | `busy` | 0 | R | 1 in BIAS", "| | | 7 | `busy` | 1 | R | 1 in BIAS", 2),
-    ("| 0x9 | KDHI | 7:0 | `c_hi` | 0 | R | same with `fhi` = 1 |\n",
-     "| 0x9 | KDHI | 7:0 | `c_hi` | 0 | R | same with `fhi` = 1 |\n| 0xA | SPARE | 7:0 | `x` | 0 | R | x |\n", 1),
+    ("| 0x9 | KDHI | 7:0 | `c_hi` | 0 | R | div count over 80 cycles with `fhi` = 1, last calibration |\n",
+     "| 0x9 | KDHI | 7:0 | `c_hi` | 0 | R | div count over 80 cycles with `fhi` = 1, last calibration |\n"
+     "| 0xA | SPARE | 7:0 | `x` | 0 | R | x |\n", 1),
 ])
 def test_doc_change_fails(old, new, n):
     got = regmap.check_doc(RM, once(DOC, old, new))

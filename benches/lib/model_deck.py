@@ -93,7 +93,7 @@ def step_time(f_ref, t0, t_after):
     return t0 + (k + 0.75) / f_ref
 
 
-OSC_FIX_SLOTS = 6          # osc.va's slots for bands measured on their own (e0..e5)
+OSC_FIX_SLOTS = 10         # osc.va's slots for bands measured on their own (e0..e9)
 
 
 def osc_model_line(p, nfine=80, nfree=NFREE):

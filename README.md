@@ -265,6 +265,9 @@ read_slang) and KLayout (`$PYTHON_EXE`'s klayout module draws the layout's pictu
     make thermal # codes calibrated at one end of 0 to 105 C held while the transistor loop runs
                  # at the other (design rows temp_hold, temp_hold_freq at tt, ss, ff, both run
                  # temperatures and modes; benches/thermal.py); not in CI (README, "Cost")
+    make bwcirc  # the bandwidth after trim from the transistor blocks at the logic's codes, over
+                 # every whole reading of its counts (design rows bw_circuit_min, bw_circuit_max
+                 # at every corner, both modes; benches/bw_circuit.py); not in CI (README, "Cost")
     make moves   # docs/wire-load-moves.md and docs/plots/tuning_wire.png (tools/wire_moves.py)
                  # from the last 0.15 fF run (make test or make main) and make wire's run
     make flow    # the logic's flow bench alone; make layout-png draws its picture, make plots
@@ -289,7 +292,9 @@ pump as its load, and the comparison sign `ld_cmp`). The same file holds the pro
 temp_hold and temp_hold_freq (not the specification's: no locked limit) with their bench
 `thermal`, run by `make thermal` (`signoff sim benches/design.toml thermal --corner tt,ss,ff`:
 every corner and `at` of the rows, each row's verdict in the run's spec/table.md; `signoff run`
-on that file would judge the specification's rows too, which have no bench there).
+on that file would judge the specification's rows too, which have no bench there), and the rows
+bw_circuit_min and bw_circuit_max with their bench `bw_circuit`, run by `make bwcirc` (the same
+way, at tt, ss, ss_cold and ff).
 
 ## Layout of the project
 

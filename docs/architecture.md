@@ -191,7 +191,7 @@ and the loop does not lock (docs/failures/thermal-band-reach.md).
 The band search therefore keeps the slowest band whose count at mid control is at least 85
 (rtl/rotrak_seq.sv, KEEP_CNT): the lock lies 6.25 % to one band step below fmid, in the steep
 part of the curve between flo and fmid, and fmid's reach and the flattened top are left above it.
-The lock stays above flo at the calibration's temperature (the Kd counts c_lo <= 80 <= c_hi), and
+The lock stays above flo at the calibration's temperature (the Kd check: c_lo <= 160 over 160 cycles, c_hi >= 80), and
 at the preset (fmid) the ring starts fast. The other side needs little: the reach below the lock
 runs down to the pump's compliance bottom c_lo, 0.11 to 0.15 V, where every band is 19 % or more
 below the target.
@@ -249,7 +249,11 @@ rows temp_hold and temp_hold_freq; README, "Results").
 The behavioural loop model (benches/model.py; specification, section 6) takes every block
 parameter from the transistor blocks at the corner, in the model bench's own run, and has no
 default timing (benches/lib/model_deck.py refuses a deck without it). Filter, pump and ring
-frequency: benches/lib/model_meas.py (filter_meas, pump_meas, ring_meas). The blocks' timing:
+frequency: benches/lib/model_meas.py (filter_meas, pump_meas, ring_meas; the ring's bit fit
+from bands 0, 1, 2, 4, 8, 16 and 31, and the bands around the logic's pick in each mode measured
+on their own, fix_bands: the bit fit ran 0.5 to 3.5 % fast there, which moved the pick by a band
+at tt and ss, N = 16). The model bench checks the model ring's Kd at its lock against the
+transistor ring's at the same band and voltage (row model_kd, within 10 %). The blocks' timing:
 each measured by a short deck of its own, then the Verilog-A block driven alone by the same
 stimulus (ideal sources: the model is behavioural) and its parameters solved, a fixed number of
 runs at most, until its figures equal the transistor's within a tolerance (the PFD's on-times and

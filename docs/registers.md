@@ -26,7 +26,7 @@ is 1 (0 while `psel` is 0). Reads have no side effects. Data are 8 bits, address
 | 0x1 | STATUS | 0 | `locked` | 0 | R | lock flag (also the `locked` port) |
 | | | 1 | `lol` | 0 | R/W1C | loss of lock, sticky: set when `locked` falls because of bad cycles; a write of 1 clears it |
 | | | 2 | `cal_done` | 0 | R | the sequence has passed calibration: set on entering PRESET (codes ready, from calibration, stored codes or override) or FAIL; cleared when a new sequence starts |
-| | | 3 | `cal_fail` | 0 | R | last calibration failed (also the `cal_fail` port): the target is outside the chosen band's forced reach (c_lo <= 80 <= c_hi and c_hi > c_lo do not hold); cleared when a new sequence starts |
+| | | 3 | `cal_fail` | 0 | R | last calibration failed (also the `cal_fail` port): the target is outside the chosen band's forced reach (c_lo <= 160, c_hi >= 80 and 2 c_hi > c_lo do not hold: c_lo over 160 cycles, c_hi over 80); cleared when a new sequence starts |
 | | | 4 | `bus_err` | 0 | R/W1C | sticky: a bus write was refused (see "Bad input"); a write of 1 clears it |
 | | | 5 | `active_mode` | 0 | R | mode that `nsel` and the codes in use belong to |
 | | | 6 | `trim_end` | 0 | R | the last trim ended at code 0 or 31 (the replica may be outside the trim range); information only |
@@ -40,8 +40,8 @@ is 1 (0 while `psel` is 0). Reads have no side effects. Data are 8 bits, address
 | 0x5 | ICP0 | 5:0 | `icp0` | 0x14 | R, W if `override` | stored pump code of mode 0 (1..63, Icp = code x 0.5 uA); a manual write clears `valid0` |
 | 0x6 | BAND1 | 4:0 | `band1` | 0x10 | R, W if `override` | stored band code of mode 1; a manual write clears `valid1` |
 | 0x7 | ICP1 | 5:0 | `icp1` | 0x14 | R, W if `override` | stored pump code of mode 1; a manual write clears `valid1` |
-| 0x8 | KDLO | 7:0 | `c_lo` | 0 | R | div count over 80 cycles with `flo` = 1, last calibration (255 if it was 255 or more) |
-| 0x9 | KDHI | 7:0 | `c_hi` | 0 | R | same with `fhi` = 1 |
+| 0x8 | KDLO | 7:0 | `c_lo` | 0 | R | div count over 160 cycles with `flo` = 1, last calibration (255 if it was 255 or more) |
+| 0x9 | KDHI | 7:0 | `c_hi` | 0 | R | div count over 80 cycles with `fhi` = 1, last calibration |
 | 0xA-0xF | - | - | - | - | - | unmapped: read 0; a write is refused |
 
 Unused bits of a register read 0. Stored codes and their valid bits are reset by `rst_n` only.
@@ -107,34 +107,44 @@ What starts a sequence (checked in IDLE, RUN and FAIL; `enable` = 0 wins everywh
   whose count at mid control is at least 85, i.e. at least 6.25 % faster than the target there,
   so that the lock lies low in the band with reach above it for the temperature range
   (docs/architecture.md, "Band choice over temperature"). A reference above every band's count of
-  85 ends at band 0, which still locks when its reach holds the target (c_lo <= 80 below); one
-  below every band ends at band 31; beyond the reach both fail the Kd check below. A sixth count, still with
-  `fmid` = 1, is made at the result: c_mid, the chosen band's count at mid control, which the pump
-  code uses to place the operating point on the tuning curve (not in the register map; the logic
-  bench reads it from `u_seq.cmid`).
+  85 ends at band 0, which still locks when its reach holds the target (the Kd check below); one
+  below every band ends at band 31; beyond the reach both fail the Kd check. A sixth count, still
+  with `fmid` = 1 and over 160 cycles [KD_CYC], is made at the result: c_mid, the chosen band's
+  count at mid control, which the pump code uses to place the operating point on the tuning
+  curve (not in the register map; the logic bench reads it from `u_seq.cmid`).
 - Counting: `div` clocks a 10-bit gray counter in its own domain, enabled through a two-flop
   synchroniser clocked by `div` from a registered enable in the reference domain; its gray value
   reaches the reference domain through two flops. A count is: settle (8 cycles after a forcing
   or divider change [SETTLE_FORCE], 4 after a band change [SETTLE_BAND]), snapshot the stopped
-  counter, enable for exactly 80 cycles, then 13 cycles [DRAIN] for the enable to fall through the
-  `div`-side synchroniser and the value to cross back, then difference with the snapshot.
-  The two-edge delay of the `div`-side synchroniser is the same at start and stop, so the count is
-  the number of `div` rising edges in the 80-cycle window; the drain is long enough for `div`
+  counter, enable for exactly 80 cycles (160 for c_mid and c_lo [KD_CYC]), then 13 cycles [DRAIN]
+  for the enable to fall through the `div`-side synchroniser and the value to cross back, then
+  difference with the snapshot. The two-edge delay of the `div`-side synchroniser is the same at
+  start and stop, so the count is the number of `div` rising edges in the window; the drain is long enough for `div`
   down to about 50 MHz (ring 1.2 GHz at N = 24). `clk_ref` never samples `div`.
-- Kd: counts c_lo with `flo` = 1 and c_hi with `fhi` = 1 at the chosen band. Calibration fails
-  (FAIL, `cal_fail` = 1, `locked` never set) unless c_lo <= 80 <= c_hi and c_hi > c_lo.
+- Kd: counts c_lo with `flo` = 1 over 160 cycles and c_hi with `fhi` = 1 over 80 at the chosen
+  band. Calibration fails (FAIL, `cal_fail` = 1, `locked` never set) unless c_lo <= 160, c_hi >= 80
+  and 2 c_hi > c_lo (the target lies between the forced levels).
+- Count windows: a count is within one of the real count x (floor(x) or floor(x) + 1, by the
+  window's phase against `div`), and the code below goes as the parabola's slope, to which c_mid
+  and c_lo weigh the most: at tt, N = 16 over 80 cycles each, a count of c_mid moved the code by
+  about 11 %, one of c_lo by 6 % and one of c_hi by 1.5 % (the bw_circuit bench's readings: eight
+  whole readings of one ring gave codes 20 to 24 and bandwidths of 10.25 to 13.00 MHz). Their
+  window is therefore twice as long, 160 cycles, which halves their share; c_hi, the least
+  weighty, stays at 80 cycles, and the cold start takes 640 ns more (docs/failures/
+  bandwidth-circuit-counts.md).
 - Pump code: alpha = (Icp / Tref) |Kd| N must meet its design value where the loop operates,
-  i.e. at the control voltage where the chosen band's count is 80 (the band is chosen fast at
-  mid, so that point lies between flo and fmid). The ring's tuning curve bends (a large unstarved
+  i.e. at the control voltage where the chosen band runs at N x 250 MHz (the band is chosen fast
+  at mid, so that point lies between flo and fmid). The counts are taken on the pump's scale,
+  c_lo and c_mid over 160 cycles and c_hi doubled (c_hi2 = 2 c_hi; its count of lock 160). The ring's tuning curve bends (a large unstarved
   floor: at tt, N = 24 the counts were 69 / 82 / 87 at flo / fmid / fhi), so the secant from flo
   to fhi is not the slope there: at ss, N = 24 the model ring's slope at the lock was 1.69 times
   the secant (docs/failures/model-bandwidth-corners.md). The logic takes the slope of the
-  parabola through the three counts at the count 80; with d = c_hi - c_lo,
-      Q = d^2 - 8 (c_hi + c_lo - 2 c_mid) (c_mid - 80)  (= (2 c')^2, c' the counts a half span),
+  parabola through the three counts at the count of lock, 160; with d = c_hi2 - c_lo,
+      Q = d^2 - 8 (c_hi2 + c_lo - 2 c_mid) (c_mid - 160)  (= (2 c')^2, c' the counts a half span),
   clamped to d^2 / 4 .. 4 d^2 (a slope between half and twice the secant's), then
       icp = round(KX / ((M0 + rtrim) sqrt(Q))), half up, clamped to 1..63,
-  KX = 43800 [PUMP_KX], M0 = 60 [PUMP_M0]. At Kd N = Tref c' / (80 h) (h the half span in volts)
-  the design code is alpha 80 h / (I_lsb c'). The trim code rises with the passives' 1 / (R C)
+  KX = 87600 [PUMP_KX], M0 = 60 [PUMP_M0]. At Kd N = Tref c' / (160 h) (h the half span in
+  volts) the design code is alpha 160 h / (I_lsb c'). The trim code rises with the passives' 1 / (R C)
   (the RC calibration sets k = 0.76 + 0.02 rtrim to about 1 / (rscale cscale)), and the pump's
   step (beta-multiplier bias, about 1 / R^2) and the integrator's gain (1 / C) rise with it;
   dividing by (M0 + rtrim) takes out the share that the model runs measured between ss
@@ -146,10 +156,10 @@ What starts a sequence (checked in IDLE, RUN and FAIL; `enable` = 0 wins everywh
   two apart (docs/failures/model-bandwidth-corners.md, attempt 2). The
   arithmetic is exact integer: the code is the largest k in 0..63 with (2k - 1)^2 (M0 + rtrim)^2 Q
   <= 4 KX^2 (0 gives 1), worked out serially, one add or subtract a cycle (rtl/rotrak_pump.sv).
-  In KDHI, while c_hi is counted (c_lo, c_mid and rtrim are fixed by then), 40 cycles of the
+  In KDHI, while c_hi is counted (c_lo, c_mid and rtrim are fixed by then), 41 cycles of the
   101: m^2 = (60 + rtrim)^2 by shift-add (7 cycles), L = floor(4 KX^2 / m^2) by restoring
-  division (22), G = 16 (c_mid - c_lo)(c_mid - 80) by shift-add (10). In CALC (33 cycles), with
-  c_hi + c_lo - 2 c_mid = d - 2 (c_mid - c_lo): Q = G + d (d - 8 (c_mid - 80)) and d^2 by
+  division (24), G = 16 (c_mid - c_lo)(c_mid - 160) by shift-add (10). In CALC (33 cycles), with
+  c_hi2 + c_lo - 2 c_mid = d - 2 (c_mid - c_lo): Q = G + d (d - 8 (c_mid - 160)) and d^2 by
   shift-add on the bits of d (10), the clamp (1), X = floor(L / Q) by restoring division on the
   same subtractor (14; X of 2^14 or more, and Q = 0, give 63), then a 6-step SAR on k with
   (2k - 1)^2 <= X, the square updated by adds, (u + 2b)^2 = u^2 + 4bu + 4b^2 for the bit b under
@@ -160,11 +170,10 @@ What starts a sequence (checked in IDLE, RUN and FAIL; `enable` = 0 wins everywh
   c_mid 55..115, c_hi 80..135; edge values; 10^6 random sets over the whole range, fixed seed)
   and found no difference (2026-12-20). Band and pump
   code are then stored for the mode and its valid bit set.
-  Each count is within one of the true edge count (the window's phase against `div`), and the
-  slope rests on differences of about 13 to 24 counts, so the code moves by up to about 10 %
-  between two calibrations of the same ring (model, attempt 2 of the failure note: the bandwidth
-  over every floor/ceiling choice of the three counts). The window is fixed at 80 cycles by the
-  interfaces; a longer one would shrink this.
+  Each count is within one of the true edge count (the window's phase against `div`): with
+  c_lo and c_mid over 160 cycles the code moves by about 5 to 10 % between the eight whole
+  readings of one ring (the bw_circuit bench), against 10 to 20 % with all three over 80. The
+  band search's windows stay at 80 cycles (interfaces).
 - Preset and release: 6 cycles with `fmid` = 1, `inj_en` = 0 and the divider held in reset, then
   `fmid` = 0, `inj_en` = 1 and `div_rstb` = 1 together at one reference edge, so the divider's
   first `last` comes about one reference period after the release.
@@ -253,24 +262,21 @@ rising edge that closes the APB access phase); exact counts of the RTL unless ma
 | IDLE to BIAS | 1 | 4 | |
 | BIAS | 16 | 64 | bias starts in 3.8 ns at ss (docs/failures, "bias: start-up slowed by the output hold capacitors"); `fmid` settles the filter meanwhile |
 | TRIM | 39 | 156 | 4 warm-up + 5 bits x 7 |
-| BAND | 586 | 2344 | (8 + 80 + 13) + 5 x (4 + 80 + 13): five search counts and c_mid |
-| KDLO, KDHI | 202 | 808 | 2 x (8 + 80 + 13) |
+| BAND | 666 | 2664 | (8 + 80 + 13) + 4 x (4 + 80 + 13) + (4 + 160 + 13): five search counts and c_mid |
+| KDLO, KDHI | 282 | 1128 | (8 + 160 + 13) + (8 + 80 + 13) |
 | CALC | 33 | 132 | Q and d^2 (10 shift-add steps), clamp, floor(L / Q) (14 division steps), 6 SAR steps, store; m^2 = (60 + rtrim)^2, L and G ran in KDHI |
 | PRESET | 6 | 24 | filter settles to mid in 10.2 ns at tt (docs/failures, "lpf: forcing only the integrating node settles slowly and leaks") |
-| release (`inj_en`, `div_rstb` rise; `fmid` falls) | 1 | 4 | registered outputs: 884 cycles after the write's edge |
+| release (`inj_en`, `div_rstb` rise; `fmid` falls) | 1 | 4 | registered outputs: 1044 cycles after the write's edge |
 | lock flag: synchroniser, blank, good run | 2 + 4 + 32 | 152 | at least 38 cycles after release, plus the loop's own acquisition (the falling-edge capture of the lock-sense inputs lies inside the synchroniser's first cycle) |
-| logic total, write edge to lock flag | 922 + acquisition | 3688 + acquisition | |
-| left within 5 us (1250 cycles) for the bus write and the loop's acquisition | 328 | 1312 | |
+| logic total, write edge to lock flag | 1082 + acquisition | 4328 + acquisition | |
+| left within 5 us (1250 cycles) for the bus write and the loop's acquisition | 168 | 672 | |
 
-The logic bench (`signoff sim signoff/rotrak.toml logic --corner tt --out build/lg-1`, 2026-12-20;
-stand-in of the core, benches/logic/README.md) measured the release 884 cycles after the write in
-both modes, and the lock flag 55 (N = 16) and 52 (N = 24) cycles after release, i.e. 3.771 us and
-3.759 us after reset release (862 cycles, 3.683 and 3.671 us, with the single-cycle CALC). The
-stand-in's acquisition (11 to 14 cycles) is not the core's: the model's cold_start row measures
-the real figure (`signoff sim signoff/rotrak.toml model --corner tt --at ndiv=24 --out
-build/lg-model24`, 2026-12-20, the model with this logic through d_cosim: release 3578 ns, lock
-flag 3762 ns, cold_start 3.752 us against 3.668 us in the CI run of 2026-12-20 with the
-single-cycle CALC).
+The logic bench (`SIGNOFF_DIR=/tmp/lb sh benches/logic/run.sh`, 2026-12-24 01:30 UTC; stand-in of
+the core, benches/logic/README.md) measured the release 1044 cycles after the write in both
+modes, and the lock flag 58 (N = 16) and 59 (N = 24) cycles after release, i.e. 4.423 us and
+4.427 us after reset release (884 cycles and 3.771 / 3.759 us with c_lo and c_mid over 80
+cycles). The stand-in's acquisition (14 to 15 cycles) is not the core's: the model's cold_start
+row measures the real figure (README, "Results").
 
 Mode change with stored codes, from the write's edge: 1 (to PRESET) + 6 (PRESET) + 1 (registered
 release) = 8 cycles to release (32 ns), then at least 38 to the lock flag: 46 cycles (184 ns) plus

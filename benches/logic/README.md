@@ -103,20 +103,22 @@ docs/registers.md named before, codes x1.44): failures = 11 each (cases 2, 3, 6,
 **The pump constant** (the same scenarios). The window cannot pin KX: a KX 9 % high (47742 for
 43800 in rtl/rotrak_seq.sv) moved the cold starts' codes from 22-24 to 24-27 and left every
 scenario inside its window (failures = 0; 2026-12-21, on a copy of the tree as below). So
-check_cal also takes the whole counts that the logic read (c_lo, c_mid, c_hi, each checked within
-1 of the stand-in's) and the trim, and works the rule of docs/registers.md ("Calibration steps")
-in real numbers with the design's constant in place of KX: Q = d^2 - 8 (c_hi + c_lo - 2 c_mid)
-(c_mid - 80) clamped to d^2/4 .. 4 d^2, x = 0.9505 x 640 x 72 / ((60 + rtrim) sqrt(Q)) (0.9505 x
-640 x 72 = 43799); the code must lie within 0.5 + 0.001 x of x (the rounding, and 0.9505's four
-digits), at most 63 (tb_rotrak.sv, icp_from_counts). This check shares the rule with the logic,
+check_cal also takes the whole counts that the logic read (c_lo and c_mid over 160 cycles, c_hi
+over 80, each checked within 1 of the stand-in's) and the trim, and works the rule of
+docs/registers.md ("Calibration steps") in real numbers on the pump's scale (c_hi doubled) with
+the design's constant in place of KX: Q = d^2 - 8 (2 c_hi + c_lo - 2 c_mid) (c_mid - 160) clamped
+to d^2/4 .. 4 d^2, d = 2 c_hi - c_lo, x = LEVEL x 1280 x 72 / ((60 + rtrim) sqrt(Q)) with LEVEL =
+KX_R / 92160 (KX_R = 87600, the logic's PUMP_KX written in the bench); the code must lie within
+0.5 + 0.001 x of x, at most 63 (tb_rotrak.sv, icp_from_counts). This check shares the rule with the logic,
 not its integer steps; the window above stays the check of the rule. On copies of the tree
 (2026-12-21, `rm -rf /tmp/ck-kx && mkdir -p /tmp/ck-kx/benches && cp -r rtl /tmp/ck-kx/ && cp -r
 benches/logic /tmp/ck-kx/benches/ && ln -s $PWD/.venv /tmp/ck-kx/.venv && cd /tmp/ck-kx && sed -i
 's/PUMP_KX      = 43800/PUMP_KX      = 47742/' rtl/rotrak_seq.sv && SIGNOFF_DIR=/tmp/ck-kx/out sh
 benches/logic/run.sh`): KX x 1.09 (47742) failures = 10 (cases 2, 3, 6, 7, 8, 19, 21, 23, 24,
 25), KX x 0.92 (40296) 11 (those and 26), KX x 1.03 (45114) 7, x 1.02 (44676) 7, x 0.98 (42924)
-4. In the run of the tree as it is, x lies within 0.46 of the code in every scenario where the
-code is not clamped (the largest: 22 from 22.46 in reset_during_calibration).
+4 (with all three counts over 80 cycles and KX 43800). With c_lo and c_mid over 160 cycles
+(2026-12-24, the same copies with 87600 in place of 43800): KX x 1.09 (95484) failures = 13, x
+1.02 (89352) 7, x 0.98 (85848) 6.
 
 **The reset test** caught the trim_end flop without its reset, on a copy of the tree
 (2026-12-20): `rm -rf /tmp/lg-trimend && mkdir -p /tmp/lg-trimend/benches && cp -r rtl
