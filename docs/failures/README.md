@@ -235,6 +235,7 @@ The logic and its bench (rtl/, benches/logic/).
 - [logic-divcnt-reset-edge.md](logic-divcnt-reset-edge.md): logic: div counter X in simulation when the reset has no edge
 - [logic-ld-cmp-sampled-at-its-change.md](logic-ld-cmp-sampled-at-its-change.md): logic: ld_cmp sampled on the clock edge where it changes
 - [thermal-band-reach.md](thermal-band-reach.md): logic: codes calibrated at 0 C lose lock when the die heats to 105 C (ff, N = 24)
+- [bandwidth-circuit-counts.md](bandwidth-circuit-counts.md): calibration: the bandwidth after trim on the circuit, off the model's and out of its window
 
 ## flow
 - [flow-div-reset-recovery.md](flow-div-reset-recovery.md): flow: the div counter's reset release failed recovery against div
