@@ -28,8 +28,7 @@ point where the loop locks. Nothing is taken from another run.
      and |Kd| = |dT/dv| there. The lock must lie inside the fitted points (else the bench fails).
    - Icp: the pump with the bias at each of the band's codes, its output held at v_lock
      (model_meas.pump_currents: an operating point at each code, up and down), the mean of the
-     two; for the study's file also at every code from 6 to 63 (a failed point there leaves them
-     out of the file, not the figures).
+     two.
    - F: the filter's small-signal transfer from the current into iin to vctrl at the trim code,
      its tied input set so that vctrl sits at v_lock (model_meas.filter_ac_at), 100 kHz to 1 GHz,
      40 points a decade.
@@ -69,7 +68,6 @@ SWEEP_POINTS = 11        # control points, centred on the predicted lock
 FIT_POINTS = 5           # the quadratic of T(v) over the points nearest the lock
 VLOCK_TOL = 0.005        # the filter's AC operating point within this of v_lock (V)
 F_REF_AC = 1e5           # T's reference frequency (L is large there)
-STUDY_CODES = list(range(6, 64))   # pump codes measured for the study's file only
 
 
 class BenchError(RuntimeError):
@@ -205,15 +203,6 @@ def main():
         cp = model_meas.pump_currents(os.path.join(work, f"pump_b{b}"), header, netlist, vdd,
                                       vlock, need)
         icp_of = {c: 0.5 * (u + d) for c, u, d in zip(need, cp["up"], cp["dn"])}
-        # every code from STUDY_CODES[0] on, for the study's file only (a point that fails there
-        # leaves the file without them; the figures use the codes above)
-        try:
-            st = model_meas.pump_currents(os.path.join(work, f"pump_b{b}"), header, netlist, vdd,
-                                          vlock, STUDY_CODES, tag="study")
-            study = {c: 0.5 * (u + d) for c, u, d in zip(STUDY_CODES, st["up"], st["dn"])}
-        except (spice.SimError, model_meas.MeasError) as e:
-            log(f"band {b}: the study's pump currents were not measured ({e})")
-            study = {}
         ac = model_meas.filter_ac_at(os.path.join(work, f"lpf_b{b}"), header, netlist, vdd,
                                      rtrim, vlock)
         if abs(ac["v_ac"] - vlock) > VLOCK_TOL:
@@ -257,7 +246,7 @@ def main():
                        "levels": levels, "counts": x,
                        "counts_windows": [bands.N_KD, bands.N_KD, COUNT_CYCLES], "vs": list(map(float, vs)),
                        "freqs": list(map(float, fr)), "vlock": vlock, "kd": kd,
-                       "icp": {str(c): float(v) for c, v in {**study, **icp_of}.items()},
+                       "icp": {str(c): float(v) for c, v in icp_of.items()},
                        "f": list(map(float, fr_ac)), "h_re": list(map(float, h.real)),
                        "h_im": list(map(float, h.imag))}, f)
         read = [bws[c] for c in codes.values() if c is not None]

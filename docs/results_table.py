@@ -16,7 +16,8 @@ explains. The table replaces what stands between the README's lines `<!-- result
 `<!-- results table: end -->`; its first line says that it is generated, by this script, from which
 file, and names the run (RUN TEXT: command, commit, date). One line a row and mode, one column a
 corner; a cell is the figure as signoff recorded it, or "-" where the run gave none. The limits
-come from signoff/rotrak.limits.toml. Nothing else in the README is touched.
+come from signoff/rotrak.limits.toml, then the project's own rows of signoff/rotrak.toml. Nothing
+else in the README is touched.
 """
 import csv
 import re
@@ -84,6 +85,9 @@ def read_cells(files, letters, limits):
 
 def main(run_text, files, wire=()):
     limits = tomllib.loads((ROOT / "signoff" / "rotrak.limits.toml").read_text())
+    # the project's own rows (signoff/rotrak.toml's [[spec]], e.g. model_kd) after the locked ones
+    own = tomllib.loads((ROOT / "signoff" / "rotrak.toml").read_text()).get("spec", [])
+    limits["spec"] = list(limits.get("spec", [])) + list(own)
     labels = [f.rsplit("=", 1)[0] for f in list(files) + list(wire)]
     paths = [f.rsplit("=", 1)[1] for f in list(files) + list(wire)]
     letters = "abcdefghij"[:len(paths)]

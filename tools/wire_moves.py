@@ -94,9 +94,13 @@ def read_meta(log):
 
 
 def limits():
+    """The rows with their limits: the locked file's, then the project's own rows of
+    signoff/rotrak.toml ([[spec]], e.g. model_kd)."""
     with open(LIMITS, "rb") as f:
         cfg = tomllib.load(f)
-    return {s["name"]: s for s in cfg.get("spec", [])}
+    with open(os.path.join(ROOT, "signoff", "rotrak.toml"), "rb") as f:
+        own = tomllib.load(f)
+    return {s["name"]: s for s in cfg.get("spec", []) + own.get("spec", [])}
 
 
 def within(spec, v):

@@ -63,7 +63,27 @@ SIGNOFF FAIL, spec 18 of 20: the bandwidth after trim 6.478 MHz at ss_cold, N = 
 noise budget's ring operating point at the new lock (vctrl 0.346 V) lay outside the rails, and
 without its nodeset ngspice's dynamic gmin stepping failed. Every other row was met in that run (the loop's
 rows at every corner-mode: spur -37.93 to -54.48 dBc, step_match 1.25 to 2.21 %; the model's
-cold start 3.772 to 3.848 us). So main keeps the search at fmid, and the row stays open (signoff/pending,
-design:spec:temp_hold). A next attempt has to carry the pump code's slope to a lock low in the band (the
-issue "Bandwidth after trim at ff, N = 24: 6.1 MHz on the circuit ..." asks for that slope on
-the circuit) and the noise budget's operating point there.
+cold start 3.772 to 3.848 us). So main kept the search at fmid; a next attempt had to carry
+the pump code's slope to a lock low in the band and the noise budget's operating point there.
+
+**Attempt 2 (main, 2026-12-24).** The band search stays at fmid and keeps the slowest band whose
+count there is at least 85 (rtl/rotrak_seq.sv, KEEP_CNT; 81 before), so that the lock lies 6.25 %
+to a band step below fmid, in the steep part of the curve between flo and fmid. On the same
+tables (made again on this design, 2026-12-24 00:33 to 00:45 UTC; docs/architecture.md, "Band
+choice over temperature"): reach above the lock at the far temperature +3.8 % at least (ff,
+N = 24, band 11 from 0 C, the band that locked in the first form's run), below it 19.2 %, flo
+1.2 % below the target at calibration, the ring at the preset 0.9 % slow at worst (across the
+range; 6.25 % fast or more at the calibration's temperature). The two things that stopped
+attempt 1 are mended with it: the pump code's counts c_lo and c_mid over 160 cycles (the issue
+"Bandwidth after trim at ff, N = 24 ...": its note, docs/failures/bandwidth-circuit-counts.md,
+gives the bandwidth on the circuit at every corner-mode, 7.63 to 11.72 MHz over every count
+reading), and the noise budget's ring operating point at the new lock (a gmin stepping that a
+later stepping recovers is accepted when the point lies within the rails; docs/failures/
+noise-ring-dc-point.md, "Seen again"): jitter 2.010 ps at tt, N = 24 (`signoff sim
+signoff/rotrak.toml model --corner tt,ss,ss_cold,ff -j 5`, 2026-12-24 01:45 to 03:10 UTC). The
+model's select gate takes the lag form of 0603246 (its cold start stalled again at tt, N = 16
+with the ring 6 % fast at the preset: docs/failures/model-selgate-lag-stall.md).
+The thermal bench on this design (`signoff sim benches/design.toml thermal --corner tt,ss,ff -j
+5` in the project's tree at f652ed7, whose circuits, band rule and pump-code mirror are this
+change's; 2026-12-24 01:42 UTC on, beside the model and bw_circuit benches and then a `.ci/run`):
+
