@@ -12,6 +12,7 @@ import results_table  # noqa: E402
 def setup(tmp_path, monkeypatch):
     (tmp_path / "signoff").mkdir()
     shutil.copy(ROOT / "signoff" / "rotrak.limits.toml", tmp_path / "signoff")
+    shutil.copy(ROOT / "signoff" / "rotrak.toml", tmp_path / "signoff")
     (tmp_path / "README.md").write_text(f"head\n{results_table.BEGIN}\nold\n{results_table.END}\ntail\n")
     monkeypatch.setattr(results_table, "ROOT", tmp_path)
     for name, hi in (("a.csv", 6.9), ("b.csv", 6.2)):
@@ -40,3 +41,17 @@ def test_both_loads(tmp_path, monkeypatch):
     assert table_line(text, "| band_high |") == "| band_high | - | >= 6.3 GHz | - / - | 6.9 (a) / 6.2 (b) | - / - | - / - |"
     assert table_line(text, "| lock | N = 16 |").endswith("| 0 (a) / 0 (b) |")
     assert "(b) run B [0.30 fF]" in text
+
+
+def test_the_projects_own_rows_follow_the_locked_ones(tmp_path, monkeypatch):
+    # signoff/rotrak.toml's [[spec]] (model_kd) gets its line, with its own limits, after the
+    # locked file's rows
+    t = setup(tmp_path, monkeypatch)
+    (t / "c.csv").write_text("row,where,value,unit,netlist\nmodel_kd,ss ndiv=24,-6.477,%,schematic\n"
+                             "band_high,ss,6.9,GHz,schematic\n")
+    results_table.main("RUN", [f"run C={t / 'c.csv'}"])
+    text = (t / "README.md").read_text()
+    assert table_line(text, "| model_kd | N = 24 |") == \
+        "| model_kd | N = 24 | >= -10 and <= 10 % | - | -6.477 (a) | - | - |"
+    rows = [ln.split("|")[1].strip() for ln in text.splitlines() if ln.startswith("| ")]
+    assert rows.index("model_kd") > rows.index("flow_drc")
