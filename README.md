@@ -166,7 +166,9 @@ while the model reports 9.59" put on main:
   reading of its three counts, and computes the bandwidth after trim from the ring's Kd at the
   lock (a fine control sweep), the pump at its codes at the lock voltage and the filter's AC
   there. On this design it is met at every corner-mode: 7.631 to 11.72 MHz over every reading
-  (least ss_cold, N = 24, greatest tt, N = 16; BWCRUN).
+  (least ss_cold, N = 24, greatest tt, N = 16; `signoff sim benches/design.toml bw_circuit
+  --corner tt,ss,ss_cold,ff --at ndiv=16,24 -j 3` on ec4b85a, 2026-12-24 04:54 to 05:27 UTC:
+  both rows met on the schematic).
 - **The model's ring** (cause 2): the bands around the logic's pick in each mode are measured on
   their own and osc.va carries their periods (model_meas.fix_bands), so the model picks the
   circuit's band (it picked one band slower at tt and ss, N = 16, before); the project's row

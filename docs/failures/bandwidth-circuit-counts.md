@@ -59,3 +59,15 @@ N = 16: band 21, one of the circuit's two; ss, N = 16: band 5). A check that can
 with it: the model ring's |Kd| at its lock against the transistor ring's at the same band and
 voltage (model_kd_err_pct, the ring with its core loads at the lock and 10 mV either side):
 +0.9 % at ff, N = 16 and -4.8 % at ss, N = 16 in those runs.
+
+**The row on this design** (`signoff sim benches/design.toml bw_circuit --corner tt,ss,ss_cold,ff
+--at ndiv=16,24 -j 3` on ec4b85a, 2026-12-24 04:54 to 05:27 UTC): both rows met at every
+corner-mode, the least 7.631 MHz (ss_cold, N = 24), the greatest 11.72 MHz (tt, N = 16); by
+corner-mode, the least to the greatest over the readings: tt N = 16 10.25 to 11.72, tt N = 24
+10.00 to 11.14, ss N = 16 9.92 to 11.60, ss N = 24 10.45 to 11.51, ss_cold N = 16 7.99 to 8.45,
+ss_cold N = 24 7.63 to 8.72, ff N = 16 9.52 to 11.29 (bands 20 and 21), ff N = 24 9.16 to 10.92
+(bands 10 and 11); no reading fails the calibration. The model bench's bandwidth in the `.ci/run`
+on e348828 lies 7.678 to 9.512 MHz, with the model ring's Kd at its lock -6.48 to +2.40 % of the
+transistor ring's (row model_kd); the model reads 15 % below the circuit at ss, N = 24 (8.738
+against 10.45 to 11.51 MHz): its pump code there is 22 against the circuit readings' 23 to 25,
+its Kd 6.5 % low, and the rest was not split between the model's pump and filter.

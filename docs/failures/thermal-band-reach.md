@@ -87,3 +87,13 @@ The thermal bench on this design (`signoff sim benches/design.toml thermal --cor
 5` in the project's tree at f652ed7, whose circuits, band rule and pump-code mirror are this
 change's; 2026-12-24 01:42 UTC on, beside the model and bw_circuit benches and then a `.ci/run`):
 
+- Met in 7 of the 12 cases, every band locked and clk_out at N x 250 MHz (0 ppm over the last 200
+  ns), the lock 62 to 90 ns after the release: tt, N = 16 from 105 C (band 11, code 26; vctrl
+  0.330 V at the end) and from 0 C (bands 11 and 12, codes 19 and 23; 0.338 and 0.376 V); tt,
+  N = 24 from 105 C (band 4, 0.307 V) and from 0 C (band 5, 0.373 V); ss, N = 16 from 105 C (band
+  5, 0.311 V) and from 0 C (band 6, 0.351 V); ss, N = 24 from 105 C (band 0, 0.286 V).
+- The other five (ss, N = 24 from 0 C; ff, both modes, both ways) ran past the bench's 90 minutes
+  while the `.ci/run` took the machine, and were made again (`signoff sim benches/design.toml
+  thermal --corner C --at ndiv=N --at temp=T`, one a case, five at once, from 04:56 UTC, on the
+  project's tree of then: the circuits, band rule and pump-code mirror of f652ed7; the bench's
+  time-out 240 minutes): FFRESULTS
