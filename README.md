@@ -153,7 +153,13 @@ while the model reports 9.59" put on main:
   in the steep part of the curve between flo and fmid, and the flattened top is left above it for
   the ring's slowing over 0 to 105 C: over the osc bench's band tables at 0 and 105 C the least
   reach above the lock at the far temperature is +3.8 % (-1.0 % before; docs/architecture.md,
-  "Band choice over temperature"). The thermal rows: THERMAL.
+  "Band choice over temperature"). The thermal rows (benches/design.toml, `make thermal`) are met
+  in all 12 cases, every band the search can end at locked with clk_out at N x 250 MHz: at ff,
+  N = 24 with codes from 0 C and the loop at 105 C, bands 10 and 11 lock at 0.377 and 0.440 V
+  (`signoff sim benches/design.toml thermal --corner tt,ss,ff -j 5` on f652ed7's circuits and
+  rule, 2026-12-24 01:42 to 03:08 UTC, seven cases; the other five, which ran past the bench's
+  90 minutes beside the `.ci/run`, made again one a case, 04:56 to 05:57 UTC; docs/failures/
+  thermal-band-reach.md).
 - **The count windows** (the second issue's cause 1; docs/failures/bandwidth-circuit-counts.md):
   c_lo and c_mid, to which the pump code is the most sensitive, are counted over 160 reference
   cycles and c_hi over 80 (KD_CYC; the band search's counts stay at 80 cycles); KX 87600 on the
@@ -213,10 +219,11 @@ at the lowest priority (their session's autogroup at nice 19; 2 to 9 % of a core
 03:34 UTC). Each bench's limit now holds 2.5 times its time in (a) (signoff/rotrak.toml,
 `minutes`). No bench was made cheaper in this stop.
 
-The thermal bench (design rows temp_hold and temp_hold_freq, `make thermal`) is not in CI: its
-twelve cases took 18 to 28 minutes each with one band (291 minutes in all, a worktree of
-5909445, 2026-12-23 18:28 to 19:17 UTC, eight to twelve runs at once on the 8 cores), and every
-case with two bands adds a closed run, against the CI's 400 core-minutes.
+The design benches are not in CI. The thermal bench (rows temp_hold and temp_hold_freq, `make
+thermal`): a closed run of 23 to 47 minutes a band in this stop's runs (fifteen closed runs for
+the twelve cases, two bands in three of them; ff at 0 C 32 to 35 minutes, at 105 C 23 to 28),
+476 core-minutes of closed runs and their calibrations besides. The bw_circuit bench (rows bw_circuit_min and bw_circuit_max, `make bwcirc`): 8.0 to 15.6
+minutes a corner-mode, 82 minutes for the eight (the run on ec4b85a, three at once).
 
 ## The logic's flow
 

@@ -212,7 +212,9 @@ but flo only 0.3 % below the target at ff, N = 16 (cal_fail when c_lo reads 81),
 band whose count at flo is at most 78 (a search at flo) leaves 8.4 % and 1.3 %
 (tools/band_margins.py prints every rule it tries). The whole transistor loop with codes from one
 end and the loop at the other is the thermal bench (benches/thermal.py, `make thermal`: design
-rows temp_hold and temp_hold_freq; README, "Results").
+rows temp_hold and temp_hold_freq): with this rule every band locks in all 12 cases (tt, ss, ff;
+both modes; either end), at ff, N = 24 from 0 C bands 10 and 11 at 0.377 and 0.440 V at 105 C
+(README, "Results"; docs/failures/thermal-band-reach.md).
 
 ## Blocks
 

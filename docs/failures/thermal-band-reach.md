@@ -96,4 +96,10 @@ change's; 2026-12-24 01:42 UTC on, beside the model and bw_circuit benches and t
   while the `.ci/run` took the machine, and were made again (`signoff sim benches/design.toml
   thermal --corner C --at ndiv=N --at temp=T`, one a case, five at once, from 04:56 UTC, on the
   project's tree of then: the circuits, band rule and pump-code mirror of f652ed7; the bench's
-  time-out 240 minutes): FFRESULTS
+  time-out 240 minutes; 04:56 to 05:57 UTC): all five met, every band locked and 0 ppm, the
+  lock 54 to 98 ns after the release: ss, N = 24 from 0 C (band 1, code 22; vctrl 0.352 V at the
+  end); ff, N = 16 from 105 C (band 19, 0.329 V) and from 0 C (bands 20 and 21, codes 18 and 21;
+  0.374 and 0.409 V); ff, N = 24 from 105 C (band 9, 0.313 V) and from 0 C, the issue's case
+  (bands 10 and 11, codes 18 and 23; 0.377 and 0.440 V, the latter 0.13 V below c_hi at 105 C).
+- So the rows temp_hold and temp_hold_freq are met in all 12 cases, with every band the search
+  can end at; they stay in benches/design.toml, not in CI (README, "Cost").
