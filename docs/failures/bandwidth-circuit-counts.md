@@ -71,3 +71,16 @@ on e348828 lies 7.678 to 9.512 MHz, with the model ring's Kd at its lock -6.48 t
 transistor ring's (row model_kd); the model reads 15 % below the circuit at ss, N = 24 (8.738
 against 10.45 to 11.51 MHz): its pump code there is 22 against the circuit readings' 23 to 25,
 its Kd 6.5 % low, and the rest was not split between the model's pump and filter.
+
+**Seen with the fixes.**
+- The model bench stopped at every corner-mode with "lock flag at 4434 ns: too late for the step"
+  (`signoff sim signoff/rotrak.toml model --corner tt,ss,ss_cold,ff --at ndiv=16,24`, 2026-12-24
+  01:34 UTC): its step came 4.6 us after the reset release, which the 640 ns of longer counts
+  left too early. The step now comes at 5.2 us (the lock flag by 5.0 us, the cold_start limit);
+  the mode-change run gives each calibration 5.0 us and the uncovered runs 1040 cycles.
+- The model bench without ndiv at ff needed eight of osc.va's six slots for the bands measured on
+  their own (the pick moved by a band in each mode once its neighbours were measured): ten slots.
+- The bw_circuit bench's table of every pump code for its study file met an operating point that
+  ngspice could not find (ff, N = 16, a code the loop does not use); its printed error voided the
+  run for signoff, although the figures' own codes were measured. The table is gone: the bench
+  measures the codes its figures use.
